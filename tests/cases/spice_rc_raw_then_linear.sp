@@ -1,0 +1,13 @@
+* RC, 2 ns: one vector written as simulated (for the end time), then all on a 1 ps grid
+V1 in 0 PULSE(0 0.7 100p 25p 25p 400p 1n)
+R1 in out 1k
+C1 out 0 100f
+.tran 1p 2n 0 1p
+.control
+run
+set wr_vecnames
+wrdata spice_rc_raw.dat v(out)
+linearize v(in) v(out)
+wrdata spice_rc_grid.dat v(in) v(out)
+.endc
+.end
