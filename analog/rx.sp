@@ -20,7 +20,9 @@
 * Ladder: taps vt0..vt95 in three windows of 32 (low vt0..vt31, middle vt32..vt63, high
 * vt64..vt95); the two slicers of one threshold take their selectors from the same window.
 * Wire loads: the pad net and the thresholds are local nets (wire_local); ck and ckb are clock
-* nets (wire_clk); nets inside the blocks carry their own.
+* nets (wire_clk); the 4 GHz nets of the WCK path between wckbuf, pi and ckdrv (wo_*, pio_*) are
+* clock nets of the WCK buffer's and the interpolator's wiring (wire_clk times wire_wck_scale,
+* which the rows that double those wire loads set); nets inside the blocks carry their own.
 
 .subckt rx pad wi wib wq wqb s0 s1 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 ibias c00 c01
 + c02 c03 c04 c10 c11 c12 c13 c14 c20 c21 c22 c23 c24 c30 c31 c32 c33 c34 c40 c41 c42 c43 c44
@@ -54,12 +56,12 @@ Cw_vth2 vth2 vss {wire_local*cap_scale}
 Cw_vth3 vth3 vss {wire_local*cap_scale}
 Cw_vth4 vth4 vss {wire_local*cap_scale}
 Cw_vth5 vth5 vss {wire_local*cap_scale}
-Cw_wo_i wo_i vss {wire_local*cap_scale}
-Cw_wo_ib wo_ib vss {wire_local*cap_scale}
-Cw_wo_q wo_q vss {wire_local*cap_scale}
-Cw_wo_qb wo_qb vss {wire_local*cap_scale}
-Cw_pio_p pio_p vss {wire_local*cap_scale}
-Cw_pio_n pio_n vss {wire_local*cap_scale}
+Cw_wo_i wo_i vss {wire_clk*cap_scale*wire_wck_scale}
+Cw_wo_ib wo_ib vss {wire_clk*cap_scale*wire_wck_scale}
+Cw_wo_q wo_q vss {wire_clk*cap_scale*wire_wck_scale}
+Cw_wo_qb wo_qb vss {wire_clk*cap_scale*wire_wck_scale}
+Cw_pio_p pio_p vss {wire_clk*cap_scale*wire_wck_scale}
+Cw_pio_n pio_n vss {wire_clk*cap_scale*wire_wck_scale}
 Cw_ck ck vss {wire_clk*cap_scale}
 Cw_ckb ckb vss {wire_clk*cap_scale}
 .ends rx

@@ -5,52 +5,63 @@
 * termination (PAM4 levels about 0 .. 300 mV), inn its threshold from vsel (35 .. 265 mV). The
 * input common mode is low, so the input pair is PMOS with its tail to vdd.
 *
+* Ports (direction, domain, swing):
+*   inp   in   -       0 .. 0.3 V     the pad (gate of Nmp_in_p, 16 fins)
+*   inn   in   -       35 .. 265 mV   the threshold (gate of Nmp_in_n, 16 fins; driven by vsel's
+*                                     500 fF hold capacitor)
+*   ck    in   vdd_rx  0 .. vdd       4 GHz clock from ckdrv (ck or ckb of rx); loads it with the
+*                                     gates of Nmp_ckinv + Nmn_ckinv (6 + 6 fins); the wire load
+*                                     of the ck net itself is in rx
+*   q qb  out  vdd_rx  CMOS           decision and its complement, held for the period; each
+*                                     drives a kit cell input (BUFx2_ASAP7_75t_R)
+*   vdd vss            supply (vdd_rx in the lane) and ground
+*
 * Clock phases (ck rail to rail, 4 GHz, 50 % duty; ckn is ck inverted inside the block):
 *   reset    ck = 0, ckn = vdd (about 125 ps): Nmp_tail off; Nmn_rst_* hold mp, mm, op, om at
-*            0 V; tail floats down toward the inputs (about 0.2 .. 0.35 V in the run at tt);
-*            op = om = 0 leaves the NOR latch holding the last decision.
-*   evaluate ck = vdd, ckn = 0 (about 125 ps): tail rises to about 0.68 V; the input pair charges
-*            mp and mm, then through Nmp_lat_* the outputs op and om; the side with the lower
-*            input (more current) rises first and the cross-coupled pair regenerates: op -> vdd,
-*            om -> 0 V when inp > inn (the inn device carries more current). op = 1 sets q.
-*
-* Ports (direction, domain, swing):
-*   inp   in   -     0 .. 0.3 V     the pad
-*   inn   in   -     35 .. 265 mV   the threshold (high impedance: vsel's hold capacitor)
-*   ck    in   vdd   0 .. vdd       4 GHz clock from ckdrv; loads it with Nmp_ckinv + Nmn_ckinv
-*                                   (6 + 6 fins) and wire_clk
-*   q qb  out  vdd   CMOS           decision and its complement, held for the period; each
-*                                   drives a kit cell input (BUFx2_ASAP7_75t_R)
-*   vdd vss          supply (vdd_rx in the lane) and ground
+*            0 V; tail floats down toward the inputs through the input pair; op = om = 0
+*            leaves the NOR latch holding the last decision.
+*   evaluate ck = vdd, ckn = 0 (about 125 ps): tail rises toward vdd; the input pair charges
+*            mp and mm, then through Nmp_lat_* the outputs op and om; the cross-coupled pairs
+*            regenerate: op -> vdd, om -> 0 V when inp > inn (the inn device, Nmp_in_n, then
+*            carries more current into mp, the source of Nmp_lat_p). op = 1 sets q.
 *
 * Topology: vdd - Nmp_tail (gate ckn) - tail - Nmp_in_p (gate inp) / Nmp_in_n (gate inn) - mm / mp
 * - Nmp_lat_m / Nmp_lat_p (gates op / om) - om / op - Nmn_lat_m / Nmn_lat_p (gates op / om) - vss;
-* reset NMOS from mp, mm, op, om to vss (gate ckn); a NOR SR latch (S = op, R = om) gives q, qb.
-* The PMOS StrongARM is the NMOS one mirrored: the outputs reset to 0 V, so the latch that
-* follows is a NOR latch, which holds while both outputs are low.
-* Node voltages: reset: mp = mm = op = om = 0 V, ckn = vdd, tail about 0.2 .. 0.35 V;
-* evaluate: tail about 0.68 V, mp = mm -> about vdd, op/om one at vdd and one at 0 V; xq/xqb
-* (NOR stack nodes) at vdd or floating toward the output. No static current: 21 uW a slicer
-* at 4 GHz, tt (slicer_tran: 63.5 uW for three), 5.3 fJ a decision.
-* Measured (benches/slicer_tran.sp, +-3 mV about each threshold, 72 samples a corner):
-* decision errors 0 at tt, ss and ff; ck 50 % to q/qb 50 % at most 55.5 ps (tt), 75.2 ps (ss),
-* 43.1 ps (ff), inside the 250 ps period.
+* reset NMOS from mp, mm, op, om to vss (gate ckn); a NOR SR latch (S = op, R = om) gives q, qb:
+* q = NOR(om, qb), qb = NOR(op, q). The PMOS StrongARM is the NMOS one mirrored: the outputs
+* reset to 0 V, so the latch that follows is a NOR latch, which holds while both outputs are low.
+* Inner nodes: ckn (clock, wire_clk); tail, mp, mm, op, om (StrongARM); xq, xqb (the nodes
+* between the two series PMOS of each NOR). Reset: mp = mm = op = om = 0 V, ckn = vdd, tail
+* between the inputs and vdd; evaluate: tail near vdd, mp and mm rise toward vdd, one of op/om at
+* vdd and the other at 0 V; xq, xqb at vdd or following their output. These node voltages are
+* read from the topology: no bench prints them. No static current but leakage.
+*
+* Results at tt (signoff sim build/rxrev/rxrev.toml rx_slicer_tran --corner tt, 2026-12-18,
+* deck benches/slicer_tran.sp: three slicers on one 4 GHz clock, inputs +-3 mV about the low,
+* middle and high thresholds, 72 samples): decision_errors 0 of 72; clk_to_q 55.5 ps at most
+* (ck 50 % to q/qb 50 %), inside the 250 ps period; 63.5 uW for the three slicers, 21.2 uW a
+* slicer, 5.3 fJ a decision at 4 GHz; kickback onto inn 0.82 .. 1.14 mV peak to peak on vsel's
+* 500 fF (about 0.4 .. 0.6 fC an evaluation), mean vth 0.30 .. 0.39 mV above its tap, vth 10 ps
+* after the clock edge within 0.07 mV of its tap. The kickback is mostly the same at every
+* evaluation whatever the decision, since both mid nodes charge toward vdd each time (reasoned,
+* not measured). ss and ff are not in this run.
+*
 * Mismatch (specification: 15 mV for one fin over sqrt(nfin), on every device): each input
 * device of 16 fins has 15/sqrt(16) = 3.75 mV, the pair sqrt(2) x that = 5.30 mV at the input.
-* Offset estimate (the run of a bisection on a DC input at tt, 150 mV, one device at a time
-* shifted by +-1 sigma through delvtrand, root sum of squares): input pair 3.75 mV each, PMOS
-* latch pair 2.97 mV each, NMOS latch pair 0.79 mV each, resets and tail < 0.06 mV: sigma about
-* 6.9 mV against the specification's 11 mV (offset_sigma). Linear estimate, not a Monte Carlo
-* (the mismatch bench draws all devices at once with fixed seeds). Kickback onto inn: about
-* 0.4 .. 0.6 fC a cycle, 0.82 .. 1.14 mV peak to peak on vsel's 500 fF at tt (1.64 mV at ff),
-* mostly common mode (both mid nodes charge to vdd in every evaluation); vth 10 ps after the
-* ck edge within 0.07 mV of its tap at tt, ss and ff.
+* Offset estimate, stated from a bisection on a DC input at tt, 150 mV, one device at a time
+* shifted by +-1 sigma through delvtrand, root sum of squares (that deck is not in the
+* repository and was not rerun on 2026-12-18): input pair 3.75 mV each, PMOS latch pair
+* 2.97 mV each, NMOS latch pair 0.79 mV each, resets and tail < 0.06 mV: sigma about 6.9 mV
+* (sqrt(2 x (3.75^2 + 2.97^2 + 0.79^2)) = 6.86 mV) against the specification's 11 mV
+* (offset_sigma). Linear estimate, not a Monte Carlo (the mismatch bench, not yet built, is to
+* draw all devices at once with fixed seeds).
 *
 * Devices (ASAP7 BSIM-CMG, l=21n, nf=1; junctions asej=adej=nfin*27n*27n, psej=pdej=2*(nfin*27n+27n)):
 *   name         role                 device     nfin  reason                                     alternative rejected
-*   Nmp_in_p/n   input pair           pmos_lvt   16    offset: 5.30 mV from the pair, well inside the    8 fins: 7.5 mV from the pair alone, too
-*                                                      specification's 11 mV; |Vgs| 0.4 .. 0.6 V  near 11 mV with the latch's share; NMOS
-*                                                      at the low input common mode               pair: off below 0.3 V
+*   Nmp_in_p/n   input pair           pmos_lvt   16    offset: 5.30 mV from the pair, well inside  8 fins: 7.5 mV from the pair alone, too
+*                                                      the specification's 11 mV; |Vgs| = tail    near 11 mV with the latch's share; NMOS
+*                                                      - input, 0.4 .. 0.7 V with the tail near   pair: off below 0.3 V
+*                                                      vdd and the inputs at 0 .. 0.3 V
 *   Nmp_tail     tail switch          pmos_lvt   16    as wide as one input device: the tail      wider: more kickback through the tail
 *                                                      stays near vdd while the pair integrates  node for little more speed
 *   Nmp_lat_p/m  PMOS of the latch    pmos_lvt   8     half the input: passes the pair's current  as wide as the pair: more capacitance
@@ -60,11 +71,12 @@
 *                                                      as strong a fin as PMOS                    rise of the winning side
 *   Nmn_rst_mp/mm reset of mp, mm     nmos_lvt   2     clears the mid nodes in 125 ps with margin 1 fin: a slow reset at ss leaves
 *   Nmn_rst_op/om reset of op, om     nmos_lvt   2     clears the outputs in 125 ps                memory of the last decision
-*   Nmp_ckinv    clock inverter       pmos_lvt   6     drives ckn: tail gate (16) and 4 resets  driving the tail from ck directly:
-*   Nmn_ckinv                         nmos_lvt   6     (2+2+2+2); fan-out about 2         the tail then evaluates on ck low
-*   Nmp_norq*, Nmp_norqb*  NOR PMOS   pmos_lvt   4     two in series, twice the NMOS              a NAND latch: needs inverters after
-*   Nmn_norq*, Nmn_norqb*  NOR NMOS   nmos_lvt   2     pull q/qb down against the held state     the StrongARM (its outputs reset low)
-*   Cw_*         wire loads           wire_clk on ckn, wire_local on every other inner net
+*   Nmp_ckinv    clock inverter       pmos_lvt   6     drives ckn: tail gate (16) and 4 resets    driving the tail from ck directly:
+*   Nmn_ckinv                         nmos_lvt   6     (2+2+2+2), 24 fins from 12: fan-out 2      the tail then evaluates on ck low
+*   Nmp_norq_a/b, Nmp_norqb_a/b  NOR PMOS  pmos_lvt 4  two in series, twice the NMOS             a NAND latch: needs inverters after
+*   Nmn_norq_a/b, Nmn_norqb_a/b  NOR NMOS  nmos_lvt 2  pull q/qb down against the held state     the StrongARM (its outputs reset low)
+*   Cw_NET       wire loads           wire_clk x cap_scale on ckn, wire_local x cap_scale on every
+*                                     other inner net and on q, qb
 * The alternatives in the last column were reasoned from the sizes, not simulated.
 
 .subckt slicer inp inn ck q qb vdd vss

@@ -2,48 +2,65 @@
 *
 * Function: three resistor strings from vdd to vss, one a window, give 96 static taps. Window w
 * (w = 0 low, 1 middle, 2 high) holds taps vt(32w) .. vt(32w+31), rising by 80/31 mV = 2.58 mV a
-* tap from its nominal threshold - 40 mV to its nominal + 40 mV; taps 15 and 16 straddle the
-* nominal (-1.29 mV, +1.29 mV). Nominal thresholds 75, 150, 225 mV at vdd = 0.7 V, that is
-* 0.1071, 0.2143, 0.3214 of vdd. No clock: the taps are static.
+* tap from its nominal threshold - 40 mV to its nominal + 40 mV; taps 15 and 16 of a window
+* straddle the nominal (-1.29 mV, +1.29 mV). Nominal thresholds 75, 150, 225 mV at vdd = 0.7 V,
+* that is 0.1071, 0.2143, 0.3214 of vdd. No clock: the taps are static.
 *
-* Ports (direction, domain, swing):
-*   vt0 .. vt31   out  vdd   35.0 .. 115.0 mV   low window   (code j of its vsel selects vt(j))
-*   vt32 .. vt63  out  vdd  110.0 .. 190.0 mV   middle window
-*   vt64 .. vt95  out  vdd  185.0 .. 265.0 mV   high window
-*   vdd vss            supply (vdd_rx in the lane) and ground
+* Ports (direction, domain, swing at tt, 0.7 V; every tap is vdd times a fixed ratio):
+*   vt0 .. vt31   out  vdd_rx   35.0 .. 115.0 mV   low window    (code j of its vsel selects its tap j)
+*   vt32 .. vt63  out  vdd_rx  110.0 .. 190.0 mV   middle window
+*   vt64 .. vt95  out  vdd_rx  185.0 .. 265.0 mV   high window
+*   vdd vss       supply (vdd_rx in the lane) and ground
+* Each tap feeds one level-0 pass device in each of the two vsel of its window (rx has six
+* vsel, two a window); no DC load but leakage.
 *
-* Topology: per window, Rbot (vss to the first tap), 31 unit resistors Ru between taps and Rtop
-* (last tap to vdd). The windows overlap (the low window ends at 115 mV, the middle one starts
-* at 110 mV), so one monotonic string cannot hold all three with equal 2.58 mV steps and exact
-* nominals: three strings in parallel do. Every tap is a local net with its wire load.
+* Topology: per window W, Rbot_wW (vss to the window's first tap), 31 unit resistors Ru_wW_k
+* (k = 0 .. 30, from the window's tap k to its tap k+1), and Rtop_wW (the last tap to vdd): three strings in parallel across
+* the supply. The windows overlap (the low window ends at 115 mV, the middle one starts at
+* 110 mV; the middle ends at 190 mV, the high one starts at 185 mV), so one monotonic string
+* cannot hold all three with equal 2.58 mV steps and exact nominals: three strings do.
+* Inner nodes: none; every net of the block is a port, and each tap carries its wire load
+* Cw_vtN (wire_local).
 *
 * Current: 10 uA a string at tt (70 kohm from vdd to vss), 30 uA in all: 21 uW from vdd_rx at
 * 0.7 V, 1.3 fJ/bit at 16 Gb/s. It scales as vdd/res_scale: 23.8 uA in all at ss (0.665 V,
-* res x1.2), 39.4 uA at ff (0.735 V, res x0.8). Thevenin resistance at a tap 3.3 .. 17 kohm
-* at tt: it sets only how fast a selector's hold capacitor settles after a code change (static
-* codes), not the kickback, which the hold capacitor in vsel takes.
+* res x1.2), 39.4 uA at ff (0.735 V, res x0.8) by arithmetic. Thevenin resistance at a tap at
+* tt (R below the tap in parallel with R above it): 3.3 .. 9.6 kohm in the low window,
+* 9.3 .. 13.8 kohm in the middle one, 13.6 .. 16.5 kohm in the high one. It sets only how fast
+* a selector's hold capacitor settles after a code change (the codes are static), not the
+* kickback, which the hold capacitor in vsel takes.
 *
-* Tracking over corners: every tap is a ratio of resistors times vdd, so res_scale cancels
-* (the run of benches/vsel_dc.sp gave steps of 2.4507, 2.5806, 2.7097 mV and high-window
-* midpoints of 213.75, 225.00, 236.25 mV at ss, tt, ff: vdd times the same ratios). The received
-* levels are held over res_scale by the driver's V/R bias (its iref is V over an on-die resistor
-* of the kind of the terminations, so I*R at the pad holds). vdd moves the thresholds by its own
-* +-5 %: +-3.8, +-7.5, +-11.3 mV at 75, 150, 225 mV, inside the +-40 mV window that the threshold
-* training searches.
+* Tracking over corners: every tap is a ratio of resistors times vdd, so res_scale cancels:
+* at ss and ff the steps are vdd x 258.065/70000 = 2.4516 and 2.7097 mV and the high-window
+* midpoints vdd x 0.3214 = 213.75 and 236.25 mV by arithmetic (benches/vsel_dc.sp is run at
+* tt only in the results below). The received levels are meant to hold over res_scale through
+* the driver's V/R bias (its iref is a voltage over an on-die resistor of the kind of the
+* terminations, so that I*R at the pad holds; a property of drv and its benches, not checked
+* here). vdd moves the thresholds by its own +-5 %: +-3.8, +-7.5, +-11.3 mV at 75,
+* 150, 225 mV, inside the +-40 mV window that the threshold training searches.
 *
-* Devices (all ideal resistors, {R*res_scale}; the kit has no resistor device):
-*   role                 value (x res_scale)  reason                          alternative rejected
-*   Ru_wW_k  unit step   258.06 ohm x31       2.58 mV at 10 uA                one shared string (windows overlap)
-*   Rbot_w0  low base    3500 ohm            tap 0 = 75 - 40 = 35 mV
-*   Rtop_w0  low head    58500 ohm           vdd - 115 mV at 10 uA
-*   Rbot_w1  mid base    11000 ohm           tap 32 = 150 - 40 = 110 mV
-*   Rtop_w1  mid head    51000 ohm           vdd - 190 mV at 10 uA
-*   Rbot_w2  high base   18500 ohm           tap 64 = 225 - 40 = 185 mV
-*   Rtop_w2  high head   43500 ohm           vdd - 265 mV at 10 uA
-*   Cw_vtN   wire load   wire_local           every tap is a local net
-*   String current 10 uA: 1 uA would give taps of up to 170 kohm and code changes that settle in
-*   tens of ns on the hold capacitor; 100 uA would cost 210 uW (13 fJ/bit) for no gain against
-*   kickback, which the hold capacitor takes.
+* Results at tt (signoff sim build/rxrev/rxrev.toml rx_vsel_dc --corner tt, 2026-12-18, deck
+* benches/vsel_dc.sp; taps read through a vsel loaded by a slicer in reset): step 2.5806 mV in
+* each window, midpoints of codes 15 and 16 at 75.000, 150.001, 225.000 mV, codes 0 and 31 at
+* 35.001 / 115.000, 110.001 / 190.001, 185.000 / 265.000 mV (within 0.0013 mV of the ideal
+* taps); 30.009 uA from the supply of the ladder and the twelve selectors of that bench.
+*
+* Devices (all ideal resistors, {R*res_scale}: the kit has no resistor device; no transistor):
+*   name      role         value (x res_scale)  reason                               alternative rejected
+*   Ru_wW_k   unit step    258.065 ohm, x31 a   2.58 mV a tap at 10 uA (80 mV/31)    one shared string: the
+*                          window                                                     windows overlap
+*   Rbot_w0   low base     3500 ohm             tap 0 = 75 - 40 = 35 mV at 10 uA
+*   Rtop_w0   low head     58500 ohm            vdd - 115 mV at 10 uA
+*   Rbot_w1   mid base     11000 ohm            tap 32 = 150 - 40 = 110 mV
+*   Rtop_w1   mid head     51000 ohm            vdd - 190 mV at 10 uA
+*   Rbot_w2   high base    18500 ohm            tap 64 = 225 - 40 = 185 mV
+*   Rtop_w2   high head    43500 ohm            vdd - 265 mV at 10 uA
+*   Cw_vtN    wire load    wire_local x cap_scale  every tap is a local net
+* String current 10 uA (Rbot + 31 Ru + Rtop = 70 kohm in each window): 1 uA would give taps of
+* up to 165 kohm and, with the pass devices, time constants up to about 90 ns on the 500 fF
+* hold capacitor of vsel after a code change; 100 uA would cost 210 uW (13 fJ/bit) for no gain
+* against kickback, which the hold capacitor takes. These alternatives were reasoned, not
+* simulated.
 
 .subckt vladder vt0 vt1 vt2 vt3 vt4 vt5 vt6 vt7 vt8 vt9 vt10 vt11 vt12 vt13 vt14 vt15 vt16 vt17
 + vt18 vt19 vt20 vt21 vt22 vt23 vt24 vt25 vt26 vt27 vt28 vt29 vt30 vt31 vt32 vt33 vt34 vt35 vt36

@@ -5,38 +5,51 @@
 * kickback. Static: the code bits are register outputs; no clock.
 *
 * Ports (direction, domain, swing):
-*   c0 .. c4     in   vdd   CMOS static   code bits, c0 the LSB (a bit at vdd is 1)
-*   v0 .. v31    in   -     35 .. 265 mV  the 32 ladder taps of one window (vladder)
-*   vth          out  -     35 .. 265 mV  selected threshold, to a slicer's inn
-*   vdd vss           supply (vdd_rx in the lane) and ground
+*   c0 .. c4     in   vdd_rx  CMOS static   code bits, c0 the LSB (a bit at vdd is 1)
+*   v0 .. v31    in   -       one window of vladder: 35 .. 115, 110 .. 190 or 185 .. 265 mV
+*                             at tt (80 mV a window, 2.58 mV a tap)
+*   vth          out  -       35 .. 265 mV  the selected tap, to a slicer's inn
+*   vdd vss                   supply (vdd_rx in the lane) and ground
 *
-* Topology: a binary tree of NMOS pass devices, five levels (level k switched by code bit c(k) and
-* its complement cb_k from the block's own inverter): 32 taps -> m0_0..15 -> m1_0..7 -> m2_0..3
-* -> m3_0..1 -> vth. At level k the even input passes while c(k) = 0 (gate cb_k), the odd one
-* while c(k) = 1 (gate c(k)). One path of five on-devices from the selected tap to vth; all other
-* devices off with Vgs <= 0. Chold at vth holds the threshold against kickback; the ladder and
-* the five pass devices (about 3 .. 17 + 5 x 4 kohm at tt) recharge it: a code change settles
-* with a time constant of about 12 .. 20 ns (within 0.1 LSB in about 60 ns).
-* Node voltages: every tree node sits at a tap voltage (35 .. 265 mV) with no DC current but
-* leakage; cb_k at vdd or 0 V. vth = v(j) within the leakage of the off devices times the path
-* resistance (benches/vsel_dc.sp prints it).
+* Topology: an inverter a code bit gives its complement cb_k; a binary tree of NMOS pass
+* devices, five levels, level k switched by c(k) and cb_k: 32 taps -> m0_0..15 -> m1_0..7 ->
+* m2_0..3 -> m3_0..1 -> vth. At level k the even input passes while c(k) = 0 (gate cb_k), the
+* odd one while c(k) = 1 (gate c(k)). One path of five on-devices from the selected tap to
+* vth; every other device is off with its gate at 0 V and its source and drain at tap voltages
+* (Vgs <= -35 mV). Chold at vth holds the threshold against kickback.
+* Inner nodes: cb_0 .. cb_4 (complements, at vdd or 0 V); m0_0 .. m0_15, m1_0 .. m1_7,
+* m2_0 .. m2_3, m3_0, m3_1 (tree nodes, each at a tap voltage, 35 .. 265 mV, with no DC current
+* but leakage). Every inner net and vth carry a wire load Cw_NET (wire_local).
+* Settling after a code change (estimate, not simulated): the ladder's Thevenin resistance
+* (3.3 .. 16.5 kohm at tt) plus five on-devices of about 4 kohm each (estimate) charge the
+* 500 fF: a time constant of about 12 .. 18 ns; a change of 31 codes settles to 0.1 LSB in
+* ln(310) = 5.7 time constants, about 65 .. 105 ns.
 *
-* Devices (ASAP7 BSIM-CMG, l=21n; junctions asej=adej=nfin*27n*27n, psej=pdej=2*(nfin*27n+27n)):
-*   role                    device        size        reason                           alternative rejected
-*   Nmn_pass_Lk_i a/b pass  nmos_lvt      nfin=2      Vgs >= 0.40 V even at ss (0.665 V  transmission gates: the PMOS half
-*                                                       gate, 265 mV tap): about 4 kohm on; sees |Vgs| <= 0.3 V at these taps,
-*                                                       leak moves vth <= 0.02 mV         adds its capacitance, no conductance
-*                                                       (vsel_dc at ss, 105 C); 62 devices
-*   Nmp_inv_k / Nmn_inv_k   pmos/nmos_lvt nfin=1      static complement of c(k); no  a larger inverter: the code is static
-*                                                       speed needed
-*   Chold   hold capacitor  ideal C       500f x cap_scale  the slicer kicks 0.4 .. 0.6 fC   100 fF: the run of slicer_tran gave
-*                                                       onto inn each evaluation: 0.82 .. 4.6 .. 6.4 mV peak to peak and up
-*                                                       1.14 mV peak to peak at tt     to 2.8 mV at the decision instant
-*                                                       (1.64 at ff), under an LSB;
-*                                                       vth at the decision within
-*                                                       0.07 mV of its tap
-*   Cw_*    wire load       wire_local    every local net (tree nodes, complements)
-* Of the alternatives, only the 100 fF hold capacitor was simulated; the others were reasoned.
+* Results at tt, 2026-12-18:
+*   signoff sim build/rxrev/rxrev.toml rx_vsel_dc --corner tt (benches/vsel_dc.sp; codes 0, 15,
+*   16, 31 of each window, each vth loaded by a slicer in reset): vth within 0.0013 mV of its
+*   ideal tap; step 2.5806 mV; midpoints of codes 15 and 16 at 75.000, 150.001, 225.000 mV.
+*   signoff sim build/rxrev/rxrev.toml rx_slicer_tran --corner tt (benches/slicer_tran.sp; a
+*   slicer clocked at 4 GHz on vth): kickback 0.816 .. 1.142 mV peak to peak on vth; mean vth
+*   0.30 .. 0.39 mV above its tap; vth 10 ps after the clock edge 0.023 .. 0.069 mV below it.
+*   Not in these runs: ss (105 C, where leakage is highest) and ff.
+*
+* Devices (ASAP7 BSIM-CMG, l=21n, nf=1; junctions asej=adej=nfin*27n*27n, psej=pdej=2*(nfin*27n+27n)):
+*   name                    role          device         size        reason                              alternative rejected
+*   Nmn_pass_Lk_ia/b        pass device,  nmos_lvt       nfin=2      Vgs >= 0.40 V even at ss (0.665 V    transmission gates: the PMOS
+*   (62: 32+16+8+4+2)       level k,                                  gate, 265 mV tap): about 4 kohm on   half sees |Vgs| <= 0.3 V at
+*                           pair i                                    (estimate); its leakage moved vth    these taps, adds capacitance,
+*                                                                     by <= 0.0013 mV at tt (vsel_dc)      not conductance
+*   Nmp_inv_k / Nmn_inv_k   complement    pmos_lvt /     nfin=1      static complement of c(k); no        a larger inverter: the code
+*   (k = 0 .. 4)            of c(k)       nmos_lvt                   speed needed                          is static
+*   Chold                   hold          ideal C        500f x      the slicer kicks about 0.4 .. 0.6 fC  100 fF: the run of
+*                           capacitor                    cap_scale   onto inn an evaluation (the 0.82 ..  slicer_tran gave 4.6 .. 6.4 mV
+*                                                                    1.14 mV peak to peak at tt times     peak to peak and up to 2.8 mV
+*                                                                    500 fF), under an LSB; vth at the    at the decision instant
+*                                                                    decision within 0.07 mV of its tap
+*   Cw_NET                  wire load     wire_local x cap_scale     every inner net and vth
+* Of the alternatives, only the 100 fF hold capacitor was simulated ("Design failures met",
+* Receiver: kickback moved the threshold); the others were reasoned.
 
 .subckt vsel c0 c1 c2 c3 c4 v0 v1 v2 v3 v4 v5 v6 v7 v8 v9 v10 v11 v12 v13 v14 v15 v16 v17 v18 v19
 + v20 v21 v22 v23 v24 v25 v26 v27 v28 v29 v30 v31 vth vdd vss

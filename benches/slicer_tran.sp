@@ -2,24 +2,38 @@
 *
 * What it runs: three copies of one receiver slice, one a threshold (low code 16, mid code 15,
 * high code 16 of their windows), on one clock net as three slicers of rx share ck. Each copy:
-* a vladder, a vsel (its 100 fF hold capacitor), a slicer, kit cells BUFx2_ASAP7_75t_R on q
-* and qb. The pad is driven by a PWL source with 25 ps edges behind 25 ohm (the 50 ohm
-* termination and the channel's 50 ohm in parallel) into 200 fF of pad; ck is a 0..vdd
-* trapezoid, 250 ps period, 25 ps edges, behind 100 ohm, with wire_clk.
+* a vladder (one window of it used), a vsel (with its 500 fF hold capacitor Chold), a slicer,
+* kit cells BUFx2_ASAP7_75t_R on q and qb. Code bits are tied to vdd_lad (1) or vss (0). The
+* pad is driven by a PWL source with 25 ps edges behind 25 ohm (the 50 ohm termination and the
+* channel's 50 ohm in parallel, at tt) into 200 fF of pad and a wire load; ck is a 0..vdd
+* trapezoid, 250 ps period, 25 ps edges, rising 50 % at 75 ps + n x 250 ps, behind 100 ohm,
+* with wire_clk. Supplies: vdd_sl feeds the three slicers only, vdd_lad the ladders and
+* selectors, vdd the kit cells. Transient of 6500 ps, step 0.5 ps.
 * Input: 8 GBd symbols of 125 ps. The even symbols, sampled by the rising edge of ck at their
-* centre, sit at the selected threshold (vdd times the ladder's ratio) +-3 mV in a fixed
-* pattern of 24; the odd symbols between them alternate between 0 and 300 mV, the outer PAM4
-* levels, so that each small decision follows a full swing.
+* centre (ck edges at 325 + n x 250 ps, n = 0 .. 23), sit at the selected threshold (vdd times
+* the ladder's ratio) +-3 mV in a fixed pattern of 24; the odd symbols between them alternate
+* between 0 and 300 mV, the outer PAM4 levels, so that each small decision follows a full
+* swing. The first symbol is held from 0 to 375 ps as a lead-in.
 * Prints: decision_errors (samples whose q, read 200 ps after the ck edge, differs from the
-* sign of pad - threshold, over 3 x 24 samples), clk_to_q_ps (the slowest of ck rising 50 %
-* to q or qb crossing 50 %, over the toggles at 3 mV), kickback_W_mv (peak-to-peak of vth of
-* window W over the checked samples) and kickback_mv (the largest), vth_err_W_mv (mean vth less
-* the ideal tap), vth_dec_err_W_mv (vth 10 ps after each ck edge, mean, less the
-* ideal tap: the threshold that the slicer decides against), slicer_uw (power of the three slicers from their supply), t_end_ps (the transient's
-* end; an echo line with Error voids the run if it stopped short). Intermediate measures go
-* to meas.log in the run folder.
-* What it does not prove: offset (no mismatch is drawn here; the mismatch bench does that),
-* noise (ngspice's devices are silent in transient), the six-slicer load on one pad and clock.
+* sign of pad - threshold), samples (3 x 24 = 72), clk_to_q_ps (the slowest of ck rising 50 %
+* to q or qb crossing 50 %, over the samples where q toggled), kickback_W_mv (peak to peak of vth
+* of window W from 325 to 6250 ps) and kickback_mv (the largest), vth_err_W_mv (mean vth over
+* the same span less the ideal tap), vth_dec_err_W_mv (vth 10 ps after each ck edge, mean over
+* the 24, less the ideal tap: the threshold that the slicer decides against), slicer_uw (power
+* of the three slicers from vdd_sl, 250 .. 6250 ps), t_end_ps (the transient's end; an echo
+* line with Error voids the run if it stopped short). Intermediate measures go to meas.log in
+* the run folder.
+* What it does not prove: offset (no mismatch is drawn here; that is for the mismatch bench,
+* not yet built), noise (ngspice's devices are silent in transient), the six-slicer load on one
+* pad and clock, q between the ck edge and the read 200 ps later where q does not toggle,
+* settling after a code change (the codes are static), corners other than the one run.
+*
+* Results at tt (signoff sim build/rxrev/rxrev.toml rx_slicer_tran --corner tt, 2026-12-18):
+* decision_errors = 0, samples = 72, clk_to_q_ps = 55.532, kickback_low_mv = 1.142,
+* kickback_mid_mv = 0.96914, kickback_high_mv = 0.81597, kickback_mv = 1.142,
+* vth_err_low_mv = 0.38801, vth_err_mid_mv = 0.3537, vth_err_high_mv = 0.3026,
+* vth_dec_err_low_mv = -0.068754, vth_dec_err_mid_mv = -0.037692,
+* vth_dec_err_high_mv = -0.022579, slicer_uw = 63.482, t_end_ps = 6500 (no Error line).
 
 * ---- parameters (defaults for a run by hand; signoff's header comes after and wins)
 .param vdd=0.7 res_scale=1 cap_scale=1 wire_local=0.15f wire_clk=1f

@@ -3,12 +3,24 @@
 * What it runs: one vladder feeds twelve vsel, four a window (codes 0, 15, 16, 31), each vth
 * loaded by a slicer input as in rx; the slicers are held in reset (ck at vss) with their inp
 * at a 150 mV pad behind 25 ohm, and their q, qb drive kit cell inputs (BUFx2_ASAP7_75t_R).
-* Code bits are static register outputs: tied to vdd (1) or vss (0). An operating point.
+* Code bits are static register outputs: tied to vdd (1) or vss (0). Supplies: vdd_lad feeds
+* the ladder and the twelve selectors, vdd the slicers and kit cells. An operating point.
 * Prints vth_W_cJ_mv for each window W (low, mid, high) and code J, step_W_mv (code 0 to 31
 * over 31), thr_W_mv (the midpoint of codes 15 and 16, the nominal threshold), ladder_ua (the
-* ladder's current from vdd) and vdd_v.
+* current from vdd_lad: the three strings' 30 uA at tt plus the selectors' leakage) and vdd_v.
 * What it does not prove: settling after a code change and kickback (benches/slicer_tran.sp
-* runs those), and any mismatch of the resistors (ideal, one res_scale for all).
+* runs the kickback; no bench runs a code change), and any mismatch of the resistors (ideal,
+* one res_scale for all).
+*
+* Results at tt (signoff sim build/rxrev/rxrev.toml rx_vsel_dc --corner tt, 2026-12-18):
+* vth_low_c0_mv = 35.001, vth_low_c15_mv = 73.71, vth_low_c16_mv = 76.29,
+* vth_low_c31_mv = 115, step_low_mv = 2.5806, thr_low_mv = 75,
+* vth_mid_c0_mv = 110, vth_mid_c15_mv = 148.71, vth_mid_c16_mv = 151.29,
+* vth_mid_c31_mv = 190, step_mid_mv = 2.5806, thr_mid_mv = 150,
+* vth_high_c0_mv = 185, vth_high_c15_mv = 223.71, vth_high_c16_mv = 226.29,
+* vth_high_c31_mv = 265, step_high_mv = 2.5806, thr_high_mv = 225,
+* ladder_ua = 30.009, vdd_v = 0.7 (as signoff prints them, 5 digits; every vth within
+* 0.0013 mV of its ideal tap in the run's log). No Error line.
 
 * ---- parameters (defaults for a run by hand; signoff's header comes after and wins)
 .param vdd=0.7 res_scale=1 cap_scale=1 wire_local=0.15f wire_clk=1f
