@@ -1,0 +1,183 @@
+* pi: WCK path bench. wckbuf + pi + ckdrv loaded by the six slicers' clock inputs; all 64 codes
+* in one transient, the code stepped live 0, 1, ..., 63 and back to 0.
+*
+* Sources (docs/conventions.md, "Bench sources"): 4 GHz quadrature WCK, 0..vdd trapezoids of
+* 25 ps edges behind 100 ohm; wq lags wi by 62.5 ps, wib and wqb are their complements. The
+* interpolator's bias is a current {25u/res_scale} from the WCK supply.
+* Code: the training changes the PI code live through its register, so here the code bits
+* s0 s1 t0..t15 (mapping of docs/conventions.md, "Codes") are 0..vdd trapezoids of 25 ps edges
+* behind 100 ohm, each a PULSE with a count of pulses, and one transient steps the code through
+* 0, 1, ..., 63 and back to 0. Code 0 holds from t = 0 to T_1 = pi_t1 (start-up), then code n of
+* the sequence from T_n (the 50 % points of its bits' edges) to T_(n+1): pi_short for most codes,
+* pi_long for a code that enters a quadrant (16, 32, 48 and the final 0), since a change of
+* quadrant moves every unit and the input multiplexers and settles slower. A quadrant of codes
+* 16q .. 16q+15 is thus one block of pi_block = pi_long + 15*pi_short (T_0 = pi_t0 stands for
+* the start of a first block):
+*   t_j (j = 0..14) high over codes 16q+j+1 .. 16q+15 of each quadrant q: four pulses, period pi_block
+*   s0 high over codes 16..31 and 48..63: two pulses, period 2*pi_block;  s1 high over 32..63: one pulse
+*   t15 is never high for codes 0..63: a 0 V source behind the same 100 ohm.
+* Timing: pi_short = 2 WCK periods + 1 LSB (503.906 ps), pi_long = 6 periods + 1 LSB
+* (1503.906 ps): a dwell one LSB longer than whole periods keeps each change at the same place
+* against ck, which moves one LSB a code; pi_t1 = 2.8 ns puts it about 180 ps before the new
+* code's first rising edge of ck (about 70 ps after the old code's last one). End:
+* pi_t1 + 60*pi_short + 4*pi_long = 39.05 ns.
+* Settling at tt (decks and runs in build/pibench/, not committed; signoff sim
+* build/pibench/pibench.toml pi_settle | pi_phase | pi_quad | pi_static --corner tt):
+*   start-up: code 0 from t = 0 is within 0.04 ps of its final delay by 2.5 ns (read at 2.73 ns).
+*   one-code step inside a quadrant: the error of ck's delay falls about 2.8 times a WCK period
+*   (ckdrv's AC coupling); at the first edge after the change it is up to 0.46 ps, and its
+*   size depends on where in the period the code changes: 0.44 ps for a change 24 ps after a
+*   ck edge, -0.46 ps for one 122 ps before the next, 0.02 ps for one 177 ps before the next.
+*   change of quadrant: larger and slower; 63 -> 0 with the change 35 ps before a ck edge:
+*   1.3 ps after 600 ps, 0.2 ps after 1.1 ns, 0.07 ps after 1.35 ns.
+*   this schedule: each dwell's delay is read in its last period, 430 ps after a short change
+*   and 1430 ps after a long one. The period before had still moved by up to 0.29 ps (0.075 LSB,
+*   codes 14 and 15 of each quadrant) in the short dwells and 0.026 ps in the long ones; against
+*   runs of one code held 4 ns (pi_static) the delays read here are 0.19 to 0.20 ps early at
+*   codes 14, 15, 31, 47, 63 and within 0.025 ps at codes 0, 16, 32, 48, so a step between two
+*   short dwells reads within 0.003 LSB (14 -> 15: 0.711 against 0.714 LSB) and a step into a
+*   quadrant 0.047 to 0.050 LSB high (15 -> 16: 1.015 against 0.965 LSB). benches/pi_post.py
+*   prints the moves (settle_check_lsb, settle_step_lsb) and fails beyond 0.25 LSB.
+* Loads: as in analog/rx.sp, the 4 GHz nets between wckbuf, pi and ckdrv carry clock-net wire
+* loads of the WCK path {wire_clk*cap_scale*wire_wck_scale}; ck and ckb each carry a clock-net
+* wire segment {wire_clk*cap_scale} between the clock driver and the slicers, and three slicers (analog/slicer.sp) on each, as in
+* rx: slicers 0..2 on ck, 3..5 on ckb, on their own supply. Their inputs sit near 150 mV DC:
+* inp at 160 mV behind 25 ohm (the pad's 50 ohm termination against the line's 50 ohm), inn at
+* 140 mV behind 1 kohm (a threshold selector's output), so each slicer decides every cycle and
+* kicks back on its clock as in the lane; q and qb each drive a kit cell BUFx2_ASAP7_75t_R.
+* Run: one transient to 39.05 ns, steps of at most 2 ps, KLU; the operating point is found with
+* ck low and ckb high (.ic), released at t = 0. The deck writes the raw time points (no
+* linearize) of wi, ck, ckb, the code bits s0 s1 t0 t7 t14 and the WCK supply current into
+* pi_wave.txt and prints no figure of its own.
+* Measurement: benches/pi_post.py (the bench's post script, ebbquad/pi_measure.py) checks that
+* the data reach the transient's end and fits the schedule to the code bits' edges (each within
+* 3 ps), takes per dwell the rising edges of ck (vdd/2) in its last WCK period, their mean delay
+* from wi's previous rising edge (vdd/2), the 64 steps between codes (63 -> 0 the last, from the
+* code-63 dwell to the final code-0 dwell, wrapped into half a WCK period either way), and
+* prints dnl_lsb (largest |step/LSB - 1|, LSB = the measured wi period / 64 = 3.906 ps, which
+* is the mean step whenever the 64 steps wind the phase once), nonmonotonic_steps (steps <= 0)
+* and phase figures.
+
+.param vdd=0.7 res_scale=1 cap_scale=1 wire_local=0.15f wire_clk=1f wire_wck_scale=1
+* code schedule (benches/pi_post.py fits it to the code bits themselves)
+.param pi_t1=2.8n pi_short=503.90625p pi_long=1503.90625p pi_edge=25p
+.param pi_block={pi_long+15*pi_short} pi_t0={pi_t1-pi_long}
+
+* supplies: WCK path (wckbuf, pi, ckdrv) on its own source for its power
+Vdd_wck vddw 0 {vdd}
+
+* 4 GHz quadrature WCK behind 100 ohm
+Vwi swi 0 PULSE(0 {vdd} 100p 25p 25p 100p 250p)
+Vwib swib 0 PULSE({vdd} 0 100p 25p 25p 100p 250p)
+Vwq swq 0 PULSE(0 {vdd} 162.5p 25p 25p 100p 250p)
+Vwqb swqb 0 PULSE({vdd} 0 162.5p 25p 25p 100p 250p)
+Rs_wi swi wi 100
+Rs_wib swib wib 100
+Rs_wq swq wq 100
+Rs_wqb swqb wqb 100
+
+* PI code bits, stepped live: quadrant on s1 s0, units on t0..t(k-1), each behind 100 ohm
+Vs0 ss0 0 PULSE(0 {vdd} {pi_t0+pi_block-pi_edge/2} {pi_edge} {pi_edge} {pi_block-pi_edge} {2*pi_block} 2)
+Vs1 ss1 0 PULSE(0 {vdd} {pi_t0+2*pi_block-pi_edge/2} {pi_edge} {pi_edge} {2*pi_block-pi_edge} {4*pi_block} 1)
+Vt0 st0 0 PULSE(0 {vdd} {pi_t1+0*pi_short-pi_edge/2} {pi_edge} {pi_edge} {15*pi_short-pi_edge} {pi_block} 4)
+Vt1 st1 0 PULSE(0 {vdd} {pi_t1+1*pi_short-pi_edge/2} {pi_edge} {pi_edge} {14*pi_short-pi_edge} {pi_block} 4)
+Vt2 st2 0 PULSE(0 {vdd} {pi_t1+2*pi_short-pi_edge/2} {pi_edge} {pi_edge} {13*pi_short-pi_edge} {pi_block} 4)
+Vt3 st3 0 PULSE(0 {vdd} {pi_t1+3*pi_short-pi_edge/2} {pi_edge} {pi_edge} {12*pi_short-pi_edge} {pi_block} 4)
+Vt4 st4 0 PULSE(0 {vdd} {pi_t1+4*pi_short-pi_edge/2} {pi_edge} {pi_edge} {11*pi_short-pi_edge} {pi_block} 4)
+Vt5 st5 0 PULSE(0 {vdd} {pi_t1+5*pi_short-pi_edge/2} {pi_edge} {pi_edge} {10*pi_short-pi_edge} {pi_block} 4)
+Vt6 st6 0 PULSE(0 {vdd} {pi_t1+6*pi_short-pi_edge/2} {pi_edge} {pi_edge} {9*pi_short-pi_edge} {pi_block} 4)
+Vt7 st7 0 PULSE(0 {vdd} {pi_t1+7*pi_short-pi_edge/2} {pi_edge} {pi_edge} {8*pi_short-pi_edge} {pi_block} 4)
+Vt8 st8 0 PULSE(0 {vdd} {pi_t1+8*pi_short-pi_edge/2} {pi_edge} {pi_edge} {7*pi_short-pi_edge} {pi_block} 4)
+Vt9 st9 0 PULSE(0 {vdd} {pi_t1+9*pi_short-pi_edge/2} {pi_edge} {pi_edge} {6*pi_short-pi_edge} {pi_block} 4)
+Vt10 st10 0 PULSE(0 {vdd} {pi_t1+10*pi_short-pi_edge/2} {pi_edge} {pi_edge} {5*pi_short-pi_edge} {pi_block} 4)
+Vt11 st11 0 PULSE(0 {vdd} {pi_t1+11*pi_short-pi_edge/2} {pi_edge} {pi_edge} {4*pi_short-pi_edge} {pi_block} 4)
+Vt12 st12 0 PULSE(0 {vdd} {pi_t1+12*pi_short-pi_edge/2} {pi_edge} {pi_edge} {3*pi_short-pi_edge} {pi_block} 4)
+Vt13 st13 0 PULSE(0 {vdd} {pi_t1+13*pi_short-pi_edge/2} {pi_edge} {pi_edge} {2*pi_short-pi_edge} {pi_block} 4)
+Vt14 st14 0 PULSE(0 {vdd} {pi_t1+14*pi_short-pi_edge/2} {pi_edge} {pi_edge} {1*pi_short-pi_edge} {pi_block} 4)
+Vt15 st15 0 0
+Rs_s0 ss0 s0 100
+Rs_s1 ss1 s1 100
+Rs_t0 st0 t0 100
+Rs_t1 st1 t1 100
+Rs_t2 st2 t2 100
+Rs_t3 st3 t3 100
+Rs_t4 st4 t4 100
+Rs_t5 st5 t5 100
+Rs_t6 st6 t6 100
+Rs_t7 st7 t7 100
+Rs_t8 st8 t8 100
+Rs_t9 st9 t9 100
+Rs_t10 st10 t10 100
+Rs_t11 st11 t11 100
+Rs_t12 st12 t12 100
+Rs_t13 st13 t13 100
+Rs_t14 st14 t14 100
+Rs_t15 st15 t15 100
+
+* interpolator bias from outside the IP
+Ib_pi vddw ibias {25u/res_scale}
+
+* the WCK path
+Xwck wi wib wq wqb oi oib oq oqb vddw 0 wckbuf
+Xpi oi oib oq oqb s0 s1 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 ibias pio_p pio_n vddw 0 pi
+Xckd pio_p pio_n ck ckb vddw 0 ckdrv
+* wire loads of the nets between blocks
+Cw_oi oi 0 {wire_clk*cap_scale*wire_wck_scale}
+Cw_oib oib 0 {wire_clk*cap_scale*wire_wck_scale}
+Cw_oq oq 0 {wire_clk*cap_scale*wire_wck_scale}
+Cw_oqb oqb 0 {wire_clk*cap_scale*wire_wck_scale}
+Cw_pio_p pio_p 0 {wire_clk*cap_scale*wire_wck_scale}
+Cw_pio_n pio_n 0 {wire_clk*cap_scale*wire_wck_scale}
+* clock-net segment from the clock driver to the slicers
+Cw_ck ck 0 {wire_clk*cap_scale}
+Cw_ckb ckb 0 {wire_clk*cap_scale}
+* slicers: three on ck, three on ckb, inputs near 150 mV
+Vdd_rx vddr 0 {vdd}
+Vpad spad 0 0.16
+Rs_pad spad pad 25
+Vth sth 0 0.14
+Rs_th sth vth 1k
+Xsl0 pad vth ck q0 qb0 vddr 0 slicer
+Xsl1 pad vth ck q1 qb1 vddr 0 slicer
+Xsl2 pad vth ck q2 qb2 vddr 0 slicer
+Xsl3 pad vth ckb q3 qb3 vddr 0 slicer
+Xsl4 pad vth ckb q4 qb4 vddr 0 slicer
+Xsl5 pad vth ckb q5 qb5 vddr 0 slicer
+Cw_pad pad 0 {wire_local*cap_scale}
+Cw_vth vth 0 {wire_local*cap_scale}
+* The clock driver is AC-coupled, so its DC solution has ck and ckb at mid-rail, where the
+* StrongARMs are metastable and the operating point does not converge; the operating point is
+* found with ck low and ckb high, released at t = 0 (settled long before the first change).
+.ic v(ck)=0 v(ckb)={vdd}
+* the logic's first flip-flop stands behind each slicer output: a kit cell input
+Xbq0 0 vddr q0 yq0 BUFx2_ASAP7_75t_R
+Xbqb0 0 vddr qb0 yqb0 BUFx2_ASAP7_75t_R
+Xbq1 0 vddr q1 yq1 BUFx2_ASAP7_75t_R
+Xbqb1 0 vddr qb1 yqb1 BUFx2_ASAP7_75t_R
+Xbq2 0 vddr q2 yq2 BUFx2_ASAP7_75t_R
+Xbqb2 0 vddr qb2 yqb2 BUFx2_ASAP7_75t_R
+Xbq3 0 vddr q3 yq3 BUFx2_ASAP7_75t_R
+Xbqb3 0 vddr qb3 yqb3 BUFx2_ASAP7_75t_R
+Xbq4 0 vddr q4 yq4 BUFx2_ASAP7_75t_R
+Xbqb4 0 vddr qb4 yqb4 BUFx2_ASAP7_75t_R
+Xbq5 0 vddr q5 yq5 BUFx2_ASAP7_75t_R
+Xbqb5 0 vddr qb5 yqb5 BUFx2_ASAP7_75t_R
+
+.include ../analog/wckbuf.sp
+.include ../analog/pi.sp
+.include ../analog/ckdrv.sp
+.include ../analog/slicer.sp
+
+* KLU: the sparse solver for large transients; only the vectors that the post script reads are kept.
+.options klu
+.save v(wi) v(ck) v(ckb) v(s0) v(s1) v(t0) v(t7) v(t14) i(vdd_wck)
+
+.control
+set noaskquit
+* end = pi_t1 + 60*pi_short + 4*pi_long: code 0, 63 one-code steps up, the step 63 -> 0, one dwell of code 0
+tran 1p 39.05n 0 2p
+set wr_vecnames
+* the raw time points (no linearize): the post script checks from them that the run reached the end
+wrdata pi_wave.txt v(wi) v(ck) v(ckb) v(s0) v(s1) v(t0) v(t7) v(t14) i(vdd_wck)
+.endc
+.end

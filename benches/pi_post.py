@@ -1,0 +1,113 @@
+"""Post script of the bench `pi`: the interpolator's 64 steps from one live-stepped transient.
+
+signoff runs it in the project root after benches/pi.sp, with SIGNOFF_DIR set to the run folder
+and SIGNOFF_VDD to the corner's supply. It reads from that folder the deck as run (run.sp: the
+stop time of its `tran`), the ngspice log (run.log: no error line) and the raw time points that
+the deck wrote (pi_wave.txt: wi, ck, ckb, the code bits s0 s1 t0 t7 t14 and the WCK supply's
+current, written before any linearize), checks that the data reach the stop time and that the
+code bits follow the schedule, and prints (ebbquad/pi_measure.py does the measuring):
+
+    dnl_lsb              largest |step/LSB - 1| over the 64 steps, 63 -> 0 among them
+    nonmonotonic_steps   steps that do not move ck later (<= 0)
+    and lsb_ps, period_sum_ps, inl_lsb, step_min_ps, step_max_ps, worst_step, delay_code0_ps,
+    phase_ps_c16 / c32 / c48, code0_repeat_ps, settle_check_lsb, ckb_dnl_lsb,
+    ckb_nonmonotonic_steps, ckb_skew_ps, wck_power_uw, dwell_ps, settle_ps
+
+and writes pi_summary.json (every dwell's delay and every step) beside the data. A missing,
+empty, garbled or truncated input, or a run that stopped short, gives a message on stderr and
+exit code 1, never a figure. Run by hand:
+    python3 benches/pi_post.py --dir build/pibench/run_tt/spec/pi_dev/tt --vdd 0.7
+"""
+
+import argparse
+import json
+import os
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from ebbquad import pi_measure, spicerun  # noqa: E402
+
+WAVEFORM = "pi_wave.txt"
+DECK = "run.sp"
+LOG = "run.log"
+# the vectors of the deck's wrdata line, in its order, and the names analyse() knows them by
+VECTORS = ["v(wi)", "v(ck)", "v(ckb)", "v(s0)", "v(s1)", "v(t0)", "v(t7)", "v(t14)", "i(vdd_wck)"]
+NAMES = ["wi", "ck", "ckb", "s0", "s1", "t0", "t7", "t14", "i_wck"]
+
+_SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+           "f": 1e-15, "a": 1e-18}
+_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$", re.IGNORECASE)
+
+
+def spice_number(word):
+    """A SPICE number with its scale suffix (1p, 50n, 2.5meg, 1e-9) as a float."""
+    match = _NUMBER.fullmatch(word.strip())
+    if not match:
+        raise pi_measure.PiMeasureError(f"{word!r} is not a SPICE number")
+    return float(match[1]) * _SUFFIX.get((match[2] or "").lower(), 1.0)
+
+
+def tran_stop(deck_text):
+    """The stop time (s) of the one `tran` of a deck's text; more or none is refused."""
+    found = re.findall(r"(?im)^\s*\.?tran\s+(\S+)\s+(\S+)", deck_text)
+    if len(found) != 1:
+        raise pi_measure.PiMeasureError(f"the deck holds {len(found)} tran lines, not one")
+    return spice_number(found[0][1])
+
+
+def measure(folder, vdd):
+    """The figures (dict) of the run in folder; raises PiMeasureError or SpiceError."""
+    folder = Path(folder)
+    deck = folder / DECK
+    if not deck.is_file():
+        raise pi_measure.PiMeasureError(f"no deck {deck}")
+    stop = tran_stop(deck.read_text(errors="replace"))
+    log = folder / LOG
+    if log.is_file():
+        found = spicerun.log_errors(log.read_text(errors="replace"))
+        if found:
+            raise pi_measure.PiMeasureError(f"{log} holds an error line: {found[0]}")
+    data = folder / WAVEFORM
+    reached = spicerun.last_time(data)
+    if reached < stop * (1 - spicerun.END_TIME_RTOL):
+        raise pi_measure.PiMeasureError(f"the transient stopped at {reached:.6g} s, before its end "
+                                        f"{stop:.6g} s ({data})")
+    t, w = spicerun.read_wrdata(data, VECTORS)
+    waves = {name: w[vector] for name, vector in zip(NAMES, VECTORS)}
+    return pi_measure.analyse(t, waves, vdd)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--vdd", type=float, default=None, help="supply in V (default $SIGNOFF_VDD)")
+    args = parser.parse_args(argv)
+    try:
+        if not args.dir:
+            raise pi_measure.PiMeasureError("no run folder: set SIGNOFF_DIR or give --dir")
+        vdd = args.vdd
+        if vdd is None:
+            if not os.environ.get("SIGNOFF_VDD"):
+                raise pi_measure.PiMeasureError("no supply: set SIGNOFF_VDD or give --vdd")
+            vdd = float(os.environ["SIGNOFF_VDD"])
+        figures = measure(args.dir, vdd)
+        summary = {"delays_ps": figures.pop("_delays_ps"), "steps_lsb": figures.pop("_steps_lsb"),
+                   "codes": pi_measure.SEQUENCE, "figures": figures}
+        (Path(args.dir) / "pi_summary.json").write_text(json.dumps(summary, indent=1))
+    except (pi_measure.PiMeasureError, spicerun.SpiceError, ValueError, OSError) as problem:
+        print(f"pi_post: can't measure the interpolator: {problem}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if isinstance(value, int):
+            print(f"{name} = {value:d}")
+        else:
+            print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

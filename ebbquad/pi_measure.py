@@ -1,0 +1,329 @@
+"""Measurement of the phase interpolator bench (benches/pi.sp): one transient, the code stepped live.
+
+The bench holds code 0 from t = 0 to T_1, then code SEQUENCE[n] over dwell n = 1 .. 64
+(SEQUENCE: 0, 1, ..., 63, 0), from T_n to T_(n+1). A dwell is `short`, except that a code that
+enters a quadrant (16, 32, 48 and the final 0) holds `long`, since a change of quadrant takes
+longer to settle; so T_n = t1 + a_n*short + b_n*long, a_n and b_n the short and long dwells
+before dwell n, and the run ends at T_65. The code bits are real waveforms; the schedule (t1,
+short, long) is fitted to their edges and checked against them (schedule_from_bits), not assumed.
+
+Per dwell n, the rising edges of ck (vdd/2) in the last WCK period before the next change,
+[T_(n+1) - period, T_(n+1)), are the settled ones (dwell 0: the period before T_1); those of
+the period before that, [T_(n+1) - 2*period, T_(n+1) - period), serve the settling check. A
+delay is ck's rising edge less the previous rising edge of wi (vdd/2), in [0, period); a
+dwell's delay is the mean of its settled delays. Step k (k = 0 .. 63) is delay(dwell k+1) -
+delay(dwell k) wrapped into (-period/2, period/2]: step 63 is 63 -> 0, from the code-63 dwell
+to the final code-0 dwell, carried over the period by the wrap. The phase moves forward (ck
+later) a code, so a step <= 0 is non-monotonic.
+
+LSB: the ideal step is the measured wi period / 64 (3.906 ps at 4 GHz): the locked table and the
+block list give the DNL in LSB of 3.906 ps, and when the 64 steps wind the phase once their mean
+is exactly period/64, so the two readings agree; when they don't wind once (period_sum != period)
+the mean step is no LSB at all, and period/64 still is.
+
+Units: time in s, voltage in V, current in A. Every function raises PiMeasureError (a ValueError)
+on input it can't measure and never returns a figure then. Nothing here prints.
+"""
+
+import numpy as np
+
+from ebbquad import codes
+
+CODES = codes.PI_CODES
+SEQUENCE = list(range(CODES)) + [0]      # the code of dwell n, n = 0 .. 64
+DWELLS = len(SEQUENCE)
+LONG = [n >= 1 and SEQUENCE[n] % codes.PI_UNITS == 0 for n in range(DWELLS)]  # dwells 16 32 48 64
+MIN_SETTLE_S = 250e-12                   # a settled edge comes at least this long after its change
+SCHEDULE_TOL_S = 3e-12                   # a code bit's edge must lie this close to its place
+PERIOD_TOL_S = 0.05e-12                  # wi's periods must agree to this
+SETTLE_CHECK_LSB = 0.25                  # largest move allowed from the period before the settled one
+BITS = ("s0", "s1", "t0", "t7", "t14")  # the code bits that benches/pi.sp writes
+
+
+class PiMeasureError(ValueError):
+    """Data that can't be measured: the message says what."""
+
+
+def _trace(t, v, name):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or v.shape != t.shape or t.size < 2:
+        raise PiMeasureError(f"t and {name} must be 1-D arrays of the same length (two or more points)")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise PiMeasureError(f"t or {name} holds a value that is not finite")
+    if np.any(np.diff(t) <= 0):
+        raise PiMeasureError("t must rise strictly")
+    return t, v
+
+
+def crossings(t, v, level, rising=True, name="v"):
+    """Times (s) at which v crosses level upward (rising) or downward, linearly interpolated."""
+    t, v = _trace(t, v, name)
+    above = v > level
+    idx = np.flatnonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))
+    return t[idx] + (level - v[idx]) / (v[idx + 1] - v[idx]) * (t[idx + 1] - t[idx])
+
+
+def wrap(x, period):
+    """x (s, scalar or array) wrapped into (-period/2, period/2]."""
+    return np.asarray(x) - period * np.ceil(np.asarray(x) / period - 0.5)
+
+
+def _coefficients():
+    """(a, b) for n = 0 .. 65: T_n = t1 + a_n*short + b_n*long (a_0, b_0 are unused)."""
+    a, b = np.zeros(DWELLS + 1), np.zeros(DWELLS + 1)
+    for n in range(2, DWELLS + 1):
+        a[n] = a[n - 1] + (not LONG[n - 1])
+        b[n] = b[n - 1] + LONG[n - 1]
+    return a, b
+
+
+def change_times(t1, short, long):
+    """T_n (s) for n = 0 .. 65: T_1 = t1 the first change, T_65 the end; T_0 = 0 (start-up)."""
+    a, b = _coefficients()
+    times = t1 + a * short + b * long
+    times[0] = 0.0
+    return times
+
+
+def _bit(bit, code):
+    s0, s1, t = codes.pi_bits(code)
+    if bit == "s0":
+        return s0
+    if bit == "s1":
+        return s1
+    if bit.startswith("t") and bit[1:].isdigit() and int(bit[1:]) < codes.PI_UNITS:
+        return t[int(bit[1:])]
+    raise PiMeasureError(f"{bit!r} is no PI code bit")
+
+
+def expected_bit_edges(bit):
+    """(rising, falling): the dwells n (1 .. 64) at whose start T_n code bit `bit` rises / falls."""
+    rising, falling = [], []
+    for n in range(1, DWELLS):
+        before, after = _bit(bit, SEQUENCE[n - 1]), _bit(bit, SEQUENCE[n])
+        if after > before:
+            rising.append(n)
+        elif after < before:
+            falling.append(n)
+    return rising, falling
+
+
+def schedule_from_bits(t, bits, vdd, tol=SCHEDULE_TOL_S):
+    """(t1, short, long) in s fitted to the code bits' edges; PiMeasureError unless all fit.
+
+    bits: {name: waveform (V)}, t0 among them (its edges at T_1, T_16, T_17, ... fix all three).
+    Each bit must rise and fall (vdd/2) exactly as often as SEQUENCE makes it, each edge within
+    tol of its T_n, and the data must reach the end T_65 (a run that stopped early fails here).
+    """
+    if "t0" not in bits:
+        raise PiMeasureError("the code bit t0 is needed to read the schedule")
+    a, b = _coefficients()
+    rows, times, seen = [], [], []
+    for name, wave in bits.items():
+        want_up, want_down = expected_bit_edges(name)
+        for kind, got, want in (("rises", crossings(t, wave, vdd / 2, True, name), want_up),
+                                ("falls", crossings(t, wave, vdd / 2, False, name), want_down)):
+            if got.size != len(want):
+                raise PiMeasureError(f"code bit {name} {kind} {got.size} times where the schedule of "
+                                     f"benches/pi.sp has {len(want)} (at codes "
+                                     f"{[SEQUENCE[n] for n in want]}); the run stopped early or is another")
+            rows += [[1.0, a[n], b[n]] for n in want]
+            times += list(got)
+            seen += [(name, kind, n) for n in want]
+    rows, times = np.array(rows), np.array(times)
+    fit, _, rank, _ = np.linalg.lstsq(rows, times, rcond=None)
+    if rank < 3:
+        raise PiMeasureError("the code bits' edges do not fix t1, short and long")
+    t1, short, long = (float(x) for x in fit)
+    miss = np.abs(rows @ fit - times)
+    if np.max(miss) > tol:
+        name, kind, n = seen[int(np.argmax(miss))]
+        raise PiMeasureError(f"code bit {name} {kind} {np.max(miss) * 1e12:.2f} ps away from T_{n} of the "
+                             f"schedule (t1 {t1 * 1e9:.4f} ns, short {short * 1e12:.3f} ps, long "
+                             f"{long * 1e12:.3f} ps), more than {tol * 1e12:g} ps")
+    if not (short > 0 and long > 0 and t1 > 0):
+        raise PiMeasureError("the code bits give a schedule with no positive dwell")
+    end = change_times(t1, short, long)[-1]
+    if t[-1] < end - tol:
+        raise PiMeasureError(f"the data end at {t[-1] * 1e9:.4f} ns, before the end of the last dwell "
+                             f"{end * 1e9:.4f} ns")
+    return t1, short, long
+
+
+def period_guess(wi_edges):
+    """The median spacing (s) of wi's rising edges: the period to size a window with."""
+    e = np.asarray(wi_edges)
+    if e.size < 3:
+        raise PiMeasureError(f"only {e.size} rising edges of wi")
+    return float(np.median(np.diff(e)))
+
+
+def wck_period(wi_edges, start, stop, tol=PERIOD_TOL_S):
+    """The period (s) of wi's rising edges within [start, stop]; they must be evenly spaced."""
+    e = np.asarray(wi_edges)
+    e = e[(e >= start) & (e <= stop)]
+    if e.size < 3:
+        raise PiMeasureError(f"only {e.size} rising edges of wi between {start * 1e9:.4f} and {stop * 1e9:.4f} ns")
+    d = np.diff(e)
+    period = float(np.mean(d))
+    if np.max(np.abs(d - period)) > tol:
+        raise PiMeasureError(f"wi's periods spread over {np.ptp(d) * 1e12:.3f} ps, more than {tol * 1e12:g} ps")
+    return period
+
+
+def edge_delays(ck_edges, wi_edges, period):
+    """Delay (s) of each ck edge from the previous wi rising edge, in [0, period)."""
+    ck = np.asarray(ck_edges, dtype=float)
+    wi = np.asarray(wi_edges, dtype=float)
+    idx = np.searchsorted(wi, ck, side="right") - 1
+    if np.any(idx < 0):
+        raise PiMeasureError("a ck edge comes before the first rising edge of wi")
+    d = ck - wi[idx]
+    if np.any(d >= period * 1.01):
+        raise PiMeasureError("a ck edge lies more than a period after the previous wi edge (wi missing edges)")
+    return np.mod(d, period)
+
+
+def circular_mean(delays, period):
+    """Mean of delays (s) taken about the first one, wrapped into [0, period)."""
+    d = np.asarray(delays, dtype=float)
+    if d.size == 0:
+        raise PiMeasureError("no delay to average")
+    unwrapped = d[0] + wrap(d - d[0], period)
+    return float(np.mod(np.mean(unwrapped), period))
+
+
+def dwell_delays(ck_edges, wi_edges, times, period, min_settle=MIN_SETTLE_S):
+    """Per dwell n = 0 .. 64: (delay (s), number of settled edges, delay of the period before).
+
+    times: T_0 .. T_65 of change_times. Settled edges of dwell n: ck rising edges in
+    [T_(n+1) - period, T_(n+1)), which must start min_settle or more after T_n (n >= 1). The
+    period before: the edges in [T_(n+1) - 2*period, T_(n+1) - period), for the settling check
+    (nan where that period starts before T_n).
+    """
+    ck = np.asarray(ck_edges, dtype=float)
+    times = np.asarray(times, dtype=float)
+    if times.shape != (DWELLS + 1,):
+        raise PiMeasureError(f"need {DWELLS + 1} change times, got {times.size}")
+    out, counts, before = np.empty(DWELLS), np.zeros(DWELLS, dtype=int), np.full(DWELLS, np.nan)
+    for n in range(DWELLS):
+        stop = times[n + 1]
+        if n > 0 and stop - period - times[n] < min_settle:
+            raise PiMeasureError(f"dwell {n} (code {SEQUENCE[n]}) lasts {(stop - times[n]) * 1e12:.1f} ps: its "
+                                 f"last period starts less than {min_settle * 1e12:g} ps after the change")
+        sel = ck[(ck >= stop - period) & (ck < stop)]
+        if sel.size == 0:
+            raise PiMeasureError(f"dwell {n} (code {SEQUENCE[n]}) has no rising edge of ck in its last period")
+        out[n] = circular_mean(edge_delays(sel, wi_edges, period), period)
+        counts[n] = sel.size
+        early = ck[(ck >= stop - 2 * period) & (ck < stop - period)]
+        if stop - 2 * period >= times[n] and early.size:
+            before[n] = circular_mean(edge_delays(early, wi_edges, period), period)
+    return out, counts, before
+
+
+def steps(delays, period):
+    """The 64 steps (s) between successive dwells, each wrapped into (-period/2, period/2]."""
+    d = np.asarray(delays, dtype=float)
+    if d.shape != (DWELLS,):
+        raise PiMeasureError(f"need {DWELLS} dwell delays (codes 0 .. 63 and 0 again), got {d.size}")
+    return wrap(np.diff(d), period)
+
+
+def dnl(step, lsb):
+    """(largest |step/lsb - 1|, index of the step where it is): the first of equal ones."""
+    s = np.asarray(step, dtype=float)
+    if s.size == 0 or not lsb > 0:
+        raise PiMeasureError("no steps, or an LSB that is not positive")
+    err = np.abs(s / lsb - 1)
+    k = int(np.argmax(err))
+    return float(err[k]), k
+
+
+def nonmonotonic(step):
+    """Count of steps that do not move the phase forward (<= 0)."""
+    return int(np.count_nonzero(np.asarray(step) <= 0))
+
+
+def inl(step, lsb):
+    """Largest |sum of (step/lsb - 1)| over codes 0 .. 63 (the line through codes 0 and 64 = 0 + period)."""
+    s = np.asarray(step, dtype=float)
+    walk = np.concatenate(([0.0], np.cumsum(s / lsb - 1)))[:-1]
+    return float(np.max(np.abs(walk)))
+
+
+def analyse(t, waves, vdd, settle_check=SETTLE_CHECK_LSB):
+    """All the figures of the bench from its waveforms: a dict of name -> number.
+
+    waves: {'wi', 'ck', 'ckb', the code bits of BITS, and optionally 'i_wck' (the WCK supply's
+    current, A, ngspice's sign)}. Raises PiMeasureError when the data can't be measured, and
+    when at some dwell the period before the settled one already differs from it by more than
+    settle_check LSB (the settled edge would then not be settled; a longer dwell is needed).
+    Settling figures: settle_check_lsb, the largest such move; settle_step_lsb, the largest
+    difference of the moves of two successive dwells. A residual that decays by a ratio r a
+    period is r/(1-r) times the move; on this bench at tt it was 0.64 to 0.72 times the move
+    (codes 14 and 15 against runs of one code held 4 ns), and the error it puts on a step is
+    about that share of settle_step_lsb.
+    The entries _delays_ps and _steps_lsb hold every dwell's delay and every step.
+    """
+    for name in ("wi", "ck", "ckb", *BITS):
+        if name not in waves:
+            raise PiMeasureError(f"no waveform {name}")
+    if not vdd > 0:
+        raise PiMeasureError(f"vdd must be positive, not {vdd!r}")
+    t1, short, long = schedule_from_bits(t, {b: waves[b] for b in BITS}, vdd)
+    times = change_times(t1, short, long)
+    end = times[-1]
+    wi = crossings(t, waves["wi"], vdd / 2, True, "wi")
+    period = wck_period(wi, t1 - period_guess(wi), end)
+    lsb = period / CODES
+    results = {}
+    for clock in ("ck", "ckb"):
+        edges = crossings(t, waves[clock], vdd / 2, True, clock)
+        delays, _, before = dwell_delays(edges, wi, times, period)
+        results[clock] = (delays, steps(delays, period), before)
+    delays, step, before = results["ck"]
+    worst, k = dnl(step, lsb)
+    moved = wrap(delays - before, period) / lsb          # signed, LSB; nan without a period before
+    if not np.all(np.isfinite(moved)):
+        n = int(np.flatnonzero(~np.isfinite(moved))[0])
+        raise PiMeasureError(f"dwell {n} (code {SEQUENCE[n]}) has no edge in the period before its last "
+                             "to check the settling on")
+    n_moved = int(np.argmax(np.abs(moved)))
+    d_b, step_b, _ = results["ckb"]
+    figures = {
+        "dnl_lsb": worst,
+        "nonmonotonic_steps": nonmonotonic(step),
+        "worst_step": k,
+        "lsb_ps": lsb * 1e12,
+        "period_sum_ps": float(np.sum(step)) * 1e12,
+        "inl_lsb": inl(step, lsb),
+        "step_min_ps": float(np.min(step)) * 1e12,
+        "step_max_ps": float(np.max(step)) * 1e12,
+        "delay_code0_ps": delays[0] * 1e12,
+        "phase_ps_c16": delays[16] * 1e12,
+        "phase_ps_c32": delays[32] * 1e12,
+        "phase_ps_c48": delays[48] * 1e12,
+        "code0_repeat_ps": float(wrap(delays[-1] - delays[0], period)) * 1e12,
+        "settle_check_lsb": float(abs(moved[n_moved])),
+        "settle_step_lsb": float(np.max(np.abs(np.diff(moved)))),
+        "ckb_dnl_lsb": dnl(step_b, lsb)[0],
+        "ckb_nonmonotonic_steps": nonmonotonic(step_b),
+        "ckb_skew_ps": float(np.max(np.abs(wrap(d_b - delays - period / 2, period)))) * 1e12,
+        "dwell_short_ps": short * 1e12,
+        "dwell_long_ps": long * 1e12,
+        "first_change_ns": t1 * 1e9,
+    }
+    if figures["settle_check_lsb"] > settle_check:
+        raise PiMeasureError(f"not settled: at dwell {n_moved} (code {SEQUENCE[n_moved]}) the period before the "
+                             f"measured one differs from it by {figures['settle_check_lsb']:.3f} LSB, more "
+                             f"than {settle_check:g} LSB; lengthen the dwell")
+    if "i_wck" in waves:
+        tt, i = _trace(t, waves["i_wck"], "i_wck")
+        sel = (tt >= t1) & (tt <= end)
+        mean_i = np.trapezoid(i[sel], tt[sel]) / (tt[sel][-1] - tt[sel][0])
+        figures["wck_power_uw"] = float(-mean_i * vdd) * 1e6
+    figures["_delays_ps"] = (delays * 1e12).tolist()
+    figures["_steps_lsb"] = (step / lsb).tolist()
+    return figures
