@@ -1,0 +1,189 @@
+* driver: bench `driver`, the transmit path (mux4, s2d, predrv, drv of analog/tx.sp) into the
+* pad and the channel, the de-emphasis code swept from 0 to 7.
+*
+* What it runs: analog/tx.sp driven as the lane drives it: four 2 GHz quarter-rate clocks
+* (0..vdd trapezoids, 25 ps edges, behind 100 ohm), sixteen 2 GBd streams through kit cells
+* BUFx4_ASAP7_75t_R (each from a trapezoid of 25 ps edges behind 100 ohm), d_i changing 250 ps
+* before its window, the post rails the inverted copy of the main rails one UI late. The pad
+* drives channel/channel.sp (packages, 50 mm board, 200 fF at each end); the DRAM end is
+* terminated by 50 ohm {50*res_scale} to vss, the quiet neighbour's two ends by 50 ohm each.
+* iref = 100 uA/res_scale into the driver. Level codes lm = 2, ll = 3 (the hand-set codes; see
+* benches/driver_rlm.sp); the de-emphasis code kd (DC sources of vdd*bit on d0..d6) is swept by
+* a .control loop of alterparam and reset, one transient per code.
+*
+* Pattern (symbol n leaves the serialiser at 500 ps + n*UI): symbol 0 for 12 UI, symbol 3 (both
+* rails) for 16 UI, then symbol 0; 4.1 ns of transient, steps of 2 ps at most.
+* Measurement at the driver pad, per code k:
+*   vlo    mean of v(pad) over 1.35..2.05 ns (settled symbol 0, before the step reaches the pad)
+*   vhi    mean of v(pad) over 3.6..4.05 ns (settled symbol 3, the last four UI of the hold)
+*   tc     the pad's rising crossing of (vlo + vhi)/2 after 1.875 ns
+*   vfirst v(pad) at tc + UI/2, the middle of the first UI after the step
+*   deemph_db_code_k = 20*log10((vfirst - vlo)/(vhi - vlo)): the first UI's swing over the
+*   settled swing of a full-scale step (the specification's and blocks.md's definition)
+* Figures: deemph_off_db (code 0), deemph_max_db (code 7), and per code deemph_db_code_k,
+* pad_low_v_code_k, pad_high_v_code_k, pad_first_v_code_k. A transient that stops short of its
+* end time prints an error line, which voids the run.
+*
+* Results are in the run logs of `signoff sim build/drv/drv.toml driver --corner CORNER`.
+
+.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include /opt/pdk/asap7/netlist/asap7sc7p5t_28_R.sp
+.include analog/mux4.sp
+.include analog/s2d.sp
+.include analog/predrv.sp
+.include analog/drv.sp
+.include analog/tx.sp
+.include channel/channel.sp
+
+.param vdd=0.7 res_scale=1 cap_scale=1 wire_local=0.15f wire_clk=1f
+.param lmc=2 llc=3 kd=0 iref_a=100u
+
+* supplies: the IP's two domains and the bench's own kit cells
+* the supplies and code bits rise from 0 V over 200 ps and the transient starts from all nodes
+* at 0 V (uic): the operating point of the path failed (gmin and source stepping)
+Vser vdd_ser 0 PWL(0 0 200p {vdd})
+Vdrv vdd_drv 0 PWL(0 0 200p {vdd})
+Vbench vdd_bench 0 PWL(0 0 200p {vdd})
+* ground: node 0 itself; with a net vss tied to 0 by a 0 V source the kit cells that signoff
+* converts (BUFx4_ASAP7_75t_R) gave a singular operating point
+* quarter-rate clocks: 0..vdd trapezoids, 25 ps edges, behind 100 ohm; ck0 rises through
+* vdd/2 at 500 ps, the others 125, 250, 375 ps later (period 500 ps)
+Vs_ck0 s_ck0 0 pulse(0 {vdd} 487.5p 25p 25p 225p 500p)
+Rs_ck0 s_ck0 ck0 100
+Vs_ck90 s_ck90 0 pulse(0 {vdd} 612.5p 25p 25p 225p 500p)
+Rs_ck90 s_ck90 ck90 100
+Vs_ck180 s_ck180 0 pulse(0 {vdd} 737.5p 25p 25p 225p 500p)
+Rs_ck180 s_ck180 ck180 100
+Vs_ck270 s_ck270 0 pulse(0 {vdd} 862.5p 25p 25p 225p 500p)
+Rs_ck270 s_ck270 ck270 100
+* the sixteen 2 GBd streams (the logic's 8:4 stage): trapezoids of 25 ps edges behind
+* 100 ohm into kit cells BUFx4_ASAP7_75t_R; d_i changes 250 ps before its window opens;
+* post rails: the inverted copy of their main rail one UI late
+Vs_dm0 s_dm0 0 pwl(
++ 0p 0 1737.5p 0 1762.5p {vdd} 3737.5p {vdd} 3762.5p 0 )
+Rs_dm0 s_dm0 a_dm0 100
+Xbuf_dm0 0 vdd_bench a_dm0 dm0 BUFx4_ASAP7_75t_R
+Vs_dm1 s_dm1 0 pwl(
++ 0p 0 1862.5p 0 1887.5p {vdd} 3862.5p {vdd} 3887.5p 0 )
+Rs_dm1 s_dm1 a_dm1 100
+Xbuf_dm1 0 vdd_bench a_dm1 dm1 BUFx4_ASAP7_75t_R
+Vs_dm2 s_dm2 0 pwl(
++ 0p 0 1987.5p 0 2012.5p {vdd} 3987.5p {vdd} 4012.5p 0 )
+Rs_dm2 s_dm2 a_dm2 100
+Xbuf_dm2 0 vdd_bench a_dm2 dm2 BUFx4_ASAP7_75t_R
+Vs_dm3 s_dm3 0 pwl(
++ 0p 0 2112.5p 0 2137.5p {vdd} 4112.5p {vdd} 4137.5p 0 )
+Rs_dm3 s_dm3 a_dm3 100
+Xbuf_dm3 0 vdd_bench a_dm3 dm3 BUFx4_ASAP7_75t_R
+Vs_dl0 s_dl0 0 pwl(
++ 0p 0 1737.5p 0 1762.5p {vdd} 3737.5p {vdd} 3762.5p 0 )
+Rs_dl0 s_dl0 a_dl0 100
+Xbuf_dl0 0 vdd_bench a_dl0 dl0 BUFx4_ASAP7_75t_R
+Vs_dl1 s_dl1 0 pwl(
++ 0p 0 1862.5p 0 1887.5p {vdd} 3862.5p {vdd} 3887.5p 0 )
+Rs_dl1 s_dl1 a_dl1 100
+Xbuf_dl1 0 vdd_bench a_dl1 dl1 BUFx4_ASAP7_75t_R
+Vs_dl2 s_dl2 0 pwl(
++ 0p 0 1987.5p 0 2012.5p {vdd} 3987.5p {vdd} 4012.5p 0 )
+Rs_dl2 s_dl2 a_dl2 100
+Xbuf_dl2 0 vdd_bench a_dl2 dl2 BUFx4_ASAP7_75t_R
+Vs_dl3 s_dl3 0 pwl(
++ 0p 0 2112.5p 0 2137.5p {vdd} 4112.5p {vdd} 4137.5p 0 )
+Rs_dl3 s_dl3 a_dl3 100
+Xbuf_dl3 0 vdd_bench a_dl3 dl3 BUFx4_ASAP7_75t_R
+Vs_pm0 s_pm0 0 pwl(
++ 0p {vdd} 2237.5p {vdd} 2262.5p 0 )
+Rs_pm0 s_pm0 a_pm0 100
+Xbuf_pm0 0 vdd_bench a_pm0 pm0 BUFx4_ASAP7_75t_R
+Vs_pm1 s_pm1 0 pwl(
++ 0p {vdd} 1862.5p {vdd} 1887.5p 0 3862.5p 0 3887.5p {vdd} )
+Rs_pm1 s_pm1 a_pm1 100
+Xbuf_pm1 0 vdd_bench a_pm1 pm1 BUFx4_ASAP7_75t_R
+Vs_pm2 s_pm2 0 pwl(
++ 0p {vdd} 1987.5p {vdd} 2012.5p 0 3987.5p 0 4012.5p {vdd} )
+Rs_pm2 s_pm2 a_pm2 100
+Xbuf_pm2 0 vdd_bench a_pm2 pm2 BUFx4_ASAP7_75t_R
+Vs_pm3 s_pm3 0 pwl(
++ 0p {vdd} 2112.5p {vdd} 2137.5p 0 4112.5p 0 4137.5p {vdd} )
+Rs_pm3 s_pm3 a_pm3 100
+Xbuf_pm3 0 vdd_bench a_pm3 pm3 BUFx4_ASAP7_75t_R
+Vs_pl0 s_pl0 0 pwl(
++ 0p {vdd} 2237.5p {vdd} 2262.5p 0 )
+Rs_pl0 s_pl0 a_pl0 100
+Xbuf_pl0 0 vdd_bench a_pl0 pl0 BUFx4_ASAP7_75t_R
+Vs_pl1 s_pl1 0 pwl(
++ 0p {vdd} 1862.5p {vdd} 1887.5p 0 3862.5p 0 3887.5p {vdd} )
+Rs_pl1 s_pl1 a_pl1 100
+Xbuf_pl1 0 vdd_bench a_pl1 pl1 BUFx4_ASAP7_75t_R
+Vs_pl2 s_pl2 0 pwl(
++ 0p {vdd} 1987.5p {vdd} 2012.5p 0 3987.5p 0 4012.5p {vdd} )
+Rs_pl2 s_pl2 a_pl2 100
+Xbuf_pl2 0 vdd_bench a_pl2 pl2 BUFx4_ASAP7_75t_R
+Vs_pl3 s_pl3 0 pwl(
++ 0p {vdd} 2112.5p {vdd} 2137.5p 0 4112.5p 0 4137.5p {vdd} )
+Rs_pl3 s_pl3 a_pl3 100
+Xbuf_pl3 0 vdd_bench a_pl3 pl3 BUFx4_ASAP7_75t_R
+* static codes: DC sources of vdd*bit (thermometer codes lmc, llc and kd)
+Vlm0 lm0 0 PWL(0 0 200p {vdd*(lmc>0)})
+Vlm1 lm1 0 PWL(0 0 200p {vdd*(lmc>1)})
+Vlm2 lm2 0 PWL(0 0 200p {vdd*(lmc>2)})
+Vlm3 lm3 0 PWL(0 0 200p {vdd*(lmc>3)})
+Vll0 ll0 0 PWL(0 0 200p {vdd*(llc>0)})
+Vll1 ll1 0 PWL(0 0 200p {vdd*(llc>1)})
+Vll2 ll2 0 PWL(0 0 200p {vdd*(llc>2)})
+Vll3 ll3 0 PWL(0 0 200p {vdd*(llc>3)})
+Vd0 d0 0 PWL(0 0 200p {vdd*(kd>0)})
+Vd1 d1 0 PWL(0 0 200p {vdd*(kd>1)})
+Vd2 d2 0 PWL(0 0 200p {vdd*(kd>2)})
+Vd3 d3 0 PWL(0 0 200p {vdd*(kd>3)})
+Vd4 d4 0 PWL(0 0 200p {vdd*(kd>4)})
+Vd5 d5 0 PWL(0 0 200p {vdd*(kd>5)})
+Vd6 d6 0 PWL(0 0 200p {vdd*(kd>6)})
+* reference current into the driver's iref: a voltage over an on-die resistor of the
+* terminations' kind, so I = 100 uA/res_scale
+Iiref vdd_drv iref {iref_a/res_scale}
+* the transmitter, the channel and the DRAM end's 50 ohm; the neighbour DQ quiet, its
+* ends terminated by 50 ohm
+Xtx dm0 dm1 dm2 dm3 dl0 dl1 dl2 dl3 pm0 pm1 pm2 pm3 pl0 pl1 pl2 pl3 ck0 ck90 ck180 ck270
++ lm0 lm1 lm2 lm3 ll0 ll1 ll2 ll3 d0 d1 d2 d3 d4 d5 d6 iref pad vdd_ser vdd_drv 0 tx
+Xch pad pad_rx na nb 0 channel
+Rfar pad_rx 0 {50*res_scale}
+Rna na 0 {50*res_scale}
+Rnb nb 0 {50*res_scale}
+
+* KLU: a large transient; the operating point that failed under the default solver is skipped (uic)
+.options klu
+.tran 1p 4.1n 0 2p uic
+.control
+set tstop = 4.1e-9
+foreach k 0 1 2 3 4 5 6 7
+  alterparam kd=$k
+  reset
+  run
+  let tend = time[length(time)-1]
+  if tend < 4.1e-9*0.999
+    echo Error: the transient of code $k stopped at $&tend s
+  end
+  meas tran vlo avg v(pad) from=1.35n to=2.05n
+  meas tran vhi avg v(pad) from=3.6n to=4.05n
+  let vmid = (vlo + vhi)/2
+  meas tran tc when v(pad)=vmid rise=1 td=1.875n
+  let tf = tc + 62.5p
+  meas tran vfirst find v(pad) at=tf
+  let db = 20*log10((vfirst - vlo)/(vhi - vlo))
+  echo deemph_db_code_$k = $&db
+  echo pad_low_v_code_$k = $&vlo
+  echo pad_high_v_code_$k = $&vhi
+  echo pad_first_v_code_$k = $&vfirst
+  if $k = 0
+    set offdb = $&db
+  end
+  if $k = 7
+    set maxdb = $&db
+  end
+  destroy all
+end
+echo deemph_off_db = $offdb
+echo deemph_max_db = $maxdb
+.endc
+.end

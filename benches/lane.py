@@ -1,0 +1,747 @@
+#!/usr/bin/env python3
+"""Command bench `lane`: the whole transistor lane, PAM4 PRBS7 through pads and channel.
+
+signoff runs `python3 benches/lane.py` from the project's root with SIGNOFF_HEADER (models,
+.temp, vdd and the corner's parameters), SIGNOFF_NETLIST (the cells: the leaf blocks and the kit
+cells BUFx4_ASAP7_75t_R, BUFx2_ASAP7_75t_R), SIGNOFF_DIR (the run folder) and SIGNOFF_CORNER,
+_VDD, _TEMP, _SEED and one SIGNOFF_<PARAM> per corner parameter set. The script writes its decks
+into SIGNOFF_DIR, runs ngspice there (one thread), and prints its figures as `name = number`:
+
+    symbol_errors     PRBS7 symbols in error among those compared (slicer decisions, decoded)
+    symbols           symbols compared with those sent (127 + margin sent)
+    subeye_height_mv  smallest sub-eye at the slicer input (the rx pad), height at its centre
+    subeye_width_ui   smallest sub-eye width at +-15 mV about its threshold (noiseless)
+    energy_pj_bit     energy of vdd_ser + vdd_drv + vdd_wck + vdd_rx over the compared window,
+                      per bit carried (2 bits a symbol); energy_ser_pj_bit, _drv_, _wck_, _rx_:
+                      the same for each supply alone
+    rlm_trained       RLM at the driver pad on the linearity pattern, codes of codes/handset.toml
+    rlm_0db           the same with de-emphasis code 0 (a second, short run: only the pattern)
+
+It exits non-zero, printing no figure, when a simulation fails or a figure can't be measured.
+
+Run 1 (main): symbols leave the serialiser at k*UI, k = 0, 1, ...:
+    0  .. 15    settling prefix: level 0 (clocks, bias and PI start up)
+    16 .. 47    linearity pattern: levels 0, 1, 2, 3, each held 8 UI (RLM at the driver pad)
+    48 .. 191   PRBS7 from the seed named "lane", 144 symbols (127 + 17 for the lag search)
+    then 12 UI more of simulated time for the channel, the slicers and their latches.
+The neighbour DQ idles at level 0 over the prefix and the linearity pattern (so that RLM
+measures the driver, not crosstalk) and runs PRBS7 from the seed "neighbour" with the lane's PRBS.
+Run 2 (rlm_0db): the prefix and the linearity pattern only, de-emphasis code 0.
+
+Options (not used by signoff):
+    --report DIR   print, from a finished run folder, the eye centre, the sampling instants of
+                   ck and ckb and the PI and threshold codes nearest the eye centre
+    --plot DIR     write docs/img/eye_tt.png, the eye at the rx pad of that run
+    --behavioural  use the stand-in lane of benches/behavioural/ (for developing this script;
+                   no signoff row uses it)
+    --no-0db       skip run 2 (prints no rlm_0db)
+    --reuse        analyse the data already in SIGNOFF_DIR (a run of this script there) again
+"""
+
+import argparse
+import datetime
+import json
+import os
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from ebbquad import codes, measure, spicerun, stimulus as st  # noqa: E402
+
+UI = st.UI
+EDGE = st.EDGE
+IDLE_UI = 16                 # settling prefix at level 0
+HOLD_UI = 8                  # linearity pattern: each level held 8 UI
+PRBS_SYMBOLS = 144           # 127 + 17: at least 128 compared for any lag up to MAX_LAG
+TAIL_UI = 12                 # simulated after the last symbol leaves the serialiser
+MAX_LAG = 16                 # symbols: bound of the alignment search (2 ns; the lane's
+                             # latency from serialiser to slicer is about 1 ns)
+CK_PERIOD = 500e-12          # quarter-rate serialiser clocks, 2 GHz
+WCK_PERIOD = 250e-12         # 4 GHz
+WCK_PHASE = 0.0              # s: wi rises (50 % point) at WCK_PHASE + n*250 ps; wq 62.5 ps later
+CLOCK_R = 100.0              # ohm, source impedance of every bench clock and data source
+NEIGHBOUR_EMF = 0.6          # V, open-circuit full scale of the neighbour's Thevenin source:
+                             # 0..300 mV into its matched 50 ohm line, the lane's own pad swing
+Q_SAMPLE = 0.85              # a slicer's latched q is read this share of the ck period after ck rises
+TSTEP = 5e-12                # transient step and largest internal step; ngspice cuts it at
+                             # every edge (breakpoints, truncation error). Against 2 ps on a
+                             # 9.5 ns lane at tt (docs/runs.md, "Step of the lane"): v(pad_rx)
+                             # within 2.5 mV, ck's edges within 0.7 ps, the same 7 errors of 40,
+                             # sub-eye heights within 1.5 mV, in 61 % of the time
+RETRY_STEPS = (4e-12, 2e-12)  # a run that ngspice stops with "Timestep too small" is run again
+                             # at these, in turn: at ff 5 ps met one at 4.76 ns (a WCK input,
+                             # the same time with and without KLU); 4 and 2 ps passed it
+                             # (docs/failures.md). The step used is printed (tstep_ps).
+POWER_UP = 200e-12           # supplies ramp from 0 V to vdd over this, from t = 0
+PI_STEP = 250e-12 / 64       # s a PI code (docs/conventions.md); a higher code delays ck
+THRESHOLD_STEP = 0.080 / 31  # V a threshold code (nominal; the taps themselves are read)
+
+# The sweep behind the hand-set level and de-emphasis codes (--sweep, `make sweep-codes`): short
+# lanes of SWEEP_SYMBOLS PRBS7 symbols at each pair of level codes (msb, lsb) and each
+# de-emphasis code, run side by side; the pair that gives the largest smallest sub-eye height
+# (the level trim's aim in the specification) is printed with its report.
+SWEEP_LEVELS = [(2, 3), (4, 2), (4, 1), (4, 0)]
+SWEEP_DEEMPH = [3, 4, 5]
+SWEEP_SYMBOLS = 64
+SWEEP_JOBS = 5
+
+SUPPLIES = ["vdd_ser", "vdd_drv", "vdd_wck", "vdd_rx"]
+# Ground of the deck: node 0 itself. With a net "vss" tied to 0 by a 0 V source, the kit cells'
+# netlist that signoff gives (BUFx4/BUFx2 with their parasitic subcircuits) found no operating
+# point (NaN), alone too; with node 0 it does.
+GND = "0"
+HANDSET = ROOT / "codes" / "handset.toml"
+LANE_FILES = ["analog/tx.sp", "analog/rx.sp", "analog/lane.sp", "channel/channel.sp"]
+BEHAVIOURAL_FILES = ["benches/behavioural/lane.sp"]
+
+
+class BenchError(RuntimeError):
+    """The bench can't give a figure: the message says why."""
+
+
+# ---------------------------------------------------------------------------------- inputs
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set: run this bench through signoff "
+                         "(signoff sim CONFIG lane --corner tt)")
+    return value
+
+
+def read_codes(path=HANDSET):
+    """The hand-set codes: {'msb', 'lsb', 'deemph', 'pi', 'thresholds', 'iref_a', 'ibias_a'}."""
+    with open(path, "rb") as file:
+        data = tomllib.load(file)
+    try:
+        out = {
+            "msb": data["level"]["msb"], "lsb": data["level"]["lsb"],
+            "deemph": data["deemph"]["code"], "pi": data["pi"]["code"],
+            "thresholds": list(data["threshold"]["codes"]),
+            "iref_a": float(data["bias"]["iref_a"]), "ibias_a": float(data["bias"]["ibias_a"]),
+        }
+    except KeyError as missing:
+        raise BenchError(f"{path}: no {missing} entry") from None
+    if len(out["thresholds"]) != 6:
+        raise BenchError(f"{path}: [threshold] codes must hold six numbers")
+    # the code functions raise ValueError on a code out of range
+    codes.level_bits(out["msb"]), codes.level_bits(out["lsb"]), codes.deemph_bits(out["deemph"])
+    codes.pi_bits(out["pi"])
+    for c in out["thresholds"]:
+        codes.threshold_bits(c)
+    return out
+
+
+def subckt_ports(path, name):
+    """The ports of `.subckt NAME` in a netlist file, continuation lines joined."""
+    lines = Path(path).read_text().splitlines()
+    for i, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name:
+            ports = words[2:]
+            for more in lines[i + 1:]:
+                if not more.startswith("+"):
+                    break
+                ports += more[1:].split()
+            return [p for p in ports if "=" not in p]
+    raise BenchError(f"{path}: no .subckt {name}")
+
+
+# ------------------------------------------------------------------------------- stimulus
+
+def sequences(prbs=True, prbs_symbols=None):
+    """(lane levels, neighbour levels, index of the first PRBS symbol, index of the first hold)."""
+    prbs_symbols = PRBS_SYMBOLS if prbs_symbols is None else prbs_symbols
+    prefix = np.zeros(IDLE_UI, dtype=np.int8)
+    lin = st.linearity_pattern(HOLD_UI)
+    if prbs:
+        body = st.prbs7_levels(prbs_symbols, "lane")
+        neighbour = st.prbs7_levels(prbs_symbols, "neighbour")
+    else:
+        body = np.zeros(8, dtype=np.int8)   # a few UI after the pattern's last hold
+        neighbour = np.zeros(8, dtype=np.int8)
+    lane = np.concatenate((prefix, lin, body))
+    quiet = np.zeros(IDLE_UI + len(lin), dtype=np.int8)
+    return lane, np.concatenate((quiet, neighbour)), IDLE_UI + len(lin), IDLE_UI
+
+
+def stream_sources(levels):
+    """{port: PWL corners (s, 0/1)} of the sixteen mux4 streams for the lane's symbol sequence."""
+    msb, lsb = st.rails(levels)
+    rails = {"dm": msb, "dl": lsb, "pm": st.post_copy(msb), "pl": st.post_copy(lsb)}
+    out = {}
+    for prefix, rail in rails.items():
+        for i, stream in enumerate(st.split_streams(rail)):
+            times, values = st.stream_changes(stream, i)
+            # the first value holds from t = 0 (times[0] is negative for streams 0 and 1)
+            times = np.maximum(times, 0.0)
+            keep = np.concatenate(([True], np.diff(times) > 0))
+            pts = st.pwl_points(times[keep], values[keep], lambda b: float(b), t_start=0.0)
+            out[f"{prefix}{i}"] = pts
+    return out
+
+
+def pulse(phase, period, high):
+    """PULSE text of a 0..vdd clock with 25 ps edges whose 50 % rising point is at phase mod period."""
+    delay = (phase - EDGE / 2) % period
+    return (f"PULSE(0 {{vdd}} {delay * 1e12:.3f}p {EDGE * 1e12:g}p {EDGE * 1e12:g}p "
+            f"{(high - EDGE) * 1e12:.3f}p {period * 1e12:g}p)")
+
+
+# ----------------------------------------------------------------------------------- deck
+
+def tie_net(port, c):
+    """Net of a static code bit port: its domain's supply for 1, ground for 0; None if not a code."""
+    m = re.fullmatch(r"lm([0-3])", port)
+    if m:
+        return "vdd_drv" if codes.level_bits(c["msb"])[int(m[1])] else GND
+    m = re.fullmatch(r"ll([0-3])", port)
+    if m:
+        return "vdd_drv" if codes.level_bits(c["lsb"])[int(m[1])] else GND
+    m = re.fullmatch(r"d([0-6])", port)
+    if m:
+        return "vdd_drv" if codes.deemph_bits(c["deemph"])[int(m[1])] else GND
+    s0, s1, t = codes.pi_bits(c["pi"])
+    if port == "s0":
+        return "vdd_wck" if s0 else GND
+    if port == "s1":
+        return "vdd_wck" if s1 else GND
+    m = re.fullmatch(r"t([0-9]|1[0-5])", port)
+    if m:
+        return "vdd_wck" if t[int(m[1])] else GND
+    m = re.fullmatch(r"c([0-5])([0-4])", port)
+    if m:
+        return "vdd_rx" if codes.threshold_bits(c["thresholds"][int(m[1])])[int(m[2])] else GND
+    return None
+
+
+def threshold_deck(folder, c, header, netlist):
+    """Write lane_vth.sp: the threshold path alone (vladder and six vsel at the lane's codes).
+
+    Its operating point gives the node voltages that the lane's transient starts from on the
+    ladder taps and the six thresholds (see write_deck). Returns (deck, data, vectors, tstop).
+    """
+    out = [f"* lane bench, threshold path's operating point: written by benches/lane.py (corner "
+           f"{os.environ.get('SIGNOFF_CORNER', '?')}); do not edit",
+           f".include {header}", f".include {netlist}", ""]
+    out.append(f"Vvdd_rx vdd_rx {GND} {{vdd}}")
+    taps = " ".join(f"vt{j}" for j in range(96))
+    out.append(f"Xlad {taps} vdd_rx {GND} vladder")
+    for k in range(6):
+        bits = ["vdd_rx" if b else GND for b in codes.threshold_bits(c["thresholds"][k])]
+        window = " ".join(f"vt{32 * (k % 3) + j}" for j in range(32))
+        out.append(f"Xsel{k} {' '.join(bits)} {window} vth{k} vdd_rx {GND} vsel")
+    vectors = [f"v(vth{k})" for k in range(6)] + [f"v(vt{j})" for j in range(96)]
+    tstop = 10e-12
+    out += [".control",
+            "* the operating point, then a 10 ps transient from it whose data the runner checks",
+            f"tran 1p {tstop * 1e12:g}p",
+            "set wr_vecnames",
+            "wrdata lane_vth.txt " + " ".join(vectors),
+            ".endc", ".end"]
+    deck = folder / "lane_vth.sp"
+    deck.write_text("\n".join(out) + "\n")
+    return deck, folder / "lane_vth.txt", vectors, tstop
+
+
+def threshold_start(folder, c, header, netlist):
+    """{lane node: volts} of the ladder taps and thresholds at the threshold path's operating point."""
+    deck, data, vectors, tstop = threshold_deck(folder, c, header, netlist)
+    spicerun.run_ngspice(deck, tstop, folder / "lane_vth.log")
+    t, w = spicerun.read_wrdata(data, vectors)
+    ic = {f"xlane.xrx.vth{k}": float(w[f"v(vth{k})"][0]) for k in range(6)}
+    ic.update({f"xlane.xrx.vt{j}": float(w[f"v(vt{j})"][0]) for j in range(96)})
+    for node, v in ic.items():
+        if not 0.0 < v < 0.5:
+            raise BenchError(f"threshold path: {node} at {v} V at its operating point")
+    return ic
+
+
+def write_deck(folder, name, c, prbs, header, netlist, lane_files, probes_taps, vdd, ic=None,
+               prbs_symbols=None, tstep=TSTEP):
+    """Write deck NAME.sp into folder; returns (deck path, data path, vector names, tstop, info).
+
+    ic: {node: volts} of the lane's start (.ic, used by the transient's uic); the threshold
+    path's operating point (threshold_start): its 500 fF hold capacitors charge through the
+    selectors with time constants of tens of ns, longer than the run, so the run starts where
+    a receiver powered up long before would be. No node is held after t = 0.
+    """
+    lane, neighbour, first_prbs, first_hold = sequences(prbs, prbs_symbols)
+    tstop = (len(lane) + TAIL_UI) * UI
+    lane_file = next(f for f in lane_files if f.endswith("lane.sp"))
+    ports = subckt_ports(ROOT / lane_file, "lane")
+
+    out = [f"* lane bench, run '{name}': written by benches/lane.py (corner "
+           f"{os.environ.get('SIGNOFF_CORNER', '?')}); do not edit",
+           f".include {header}", f".include {netlist}"]
+    out += [f".include {ROOT / f}" for f in lane_files]
+    out.append("")
+    out.append("* supplies of the IP, each recorded; the bench's own cells have vdd_bench. They power")
+    out.append(f"* up from 0 V over {POWER_UP * 1e12:g} ps and the transient starts from all nodes at 0 V (uic):")
+    out.append("* the lane's operating point failed (gmin and source stepping, with and without KLU).")
+    for s in SUPPLIES + ["vdd_bench"]:
+        out.append(f"V{s} {s} {GND} PWL(0 0 {POWER_UP * 1e12:g}p {{vdd}})")
+
+    conn = []
+    streams = stream_sources(lane)
+    for p in ports:
+        tied = tie_net(p, c)
+        if tied is not None:
+            conn.append(tied)
+            continue
+        conn.append(p)
+        if p in streams:
+            out.append(f"Vs_{p} s_{p} {GND} " + st.pwl_text([(tp, b * vdd) for tp, b in streams[p]]))
+            out.append(f"Rs_{p} s_{p} a_{p} {CLOCK_R:g}")
+            out.append(f"Xbuf_{p} {GND} vdd_bench a_{p} {p} BUFx4_ASAP7_75t_R")
+        elif p in ("ck0", "ck90", "ck180", "ck270"):
+            phase = int(p[2:]) / 90 * UI
+            out.append(f"Vs_{p} s_{p} {GND} {pulse(phase, CK_PERIOD, CK_PERIOD / 2)}")
+            out.append(f"Rs_{p} s_{p} {p} {CLOCK_R:g}")
+        elif p in ("wi", "wq", "wib", "wqb"):
+            phase = WCK_PHASE + {"wi": 0, "wq": 0.25, "wib": 0.5, "wqb": 0.75}[p] * WCK_PERIOD
+            out.append(f"Vs_{p} s_{p} {GND} {pulse(phase, WCK_PERIOD, WCK_PERIOD / 2)}")
+            out.append(f"Rs_{p} s_{p} {p} {CLOCK_R:g}")
+        elif p == "iref":
+            out.append(f"Iiref vdd_drv iref {{{c['iref_a']:g}/res_scale}}")
+        elif p == "ibias":
+            out.append(f"Iibias vdd_wck ibias {{{c['ibias_a']:g}/res_scale}}")
+        elif re.fullmatch(r"qb?[0-5]", p):
+            out.append(f"Xld_{p} {GND} vdd_bench {p} ld_{p} BUFx2_ASAP7_75t_R")
+        elif p == "na":
+            t, v = st.symbol_changes(neighbour)
+            pts = st.pwl_points(t, v, lambda lv: lv / 3 * NEIGHBOUR_EMF)
+            out.append(f"Vnb s_na {GND} " + st.pwl_text(pts))
+            out.append("Rnb_src s_na na {50*res_scale}")
+        elif p == "nb":
+            out.append(f"Rnb_term nb {GND} {{50*res_scale}}")
+        elif p == "vss":
+            conn[-1] = GND
+        elif p in SUPPLIES or p in ("pad_tx", "pad_rx"):
+            pass
+        else:
+            raise BenchError(f"{lane_file}: port {p} of lane has no bench connection")
+    missing = {f"{r}{i}" for r in ("dm", "dl", "pm", "pl") for i in range(4)} - set(ports)
+    if missing:
+        raise BenchError(f"{lane_file}: lane has no ports {sorted(missing)}")
+    line = "Xlane"
+    body = []
+    for n in conn + ["lane"]:
+        if len(line) + len(n) > 100:
+            body.append(line)
+            line = "+"
+        line += " " + n
+    body.append(line)
+    out += body
+
+    vectors = ["v(pad_tx)", "v(pad_rx)"] + [f"i(v{s})" for s in SUPPLIES]
+    if prbs:
+        vectors += ["v(xlane.xrx.ck)", "v(xlane.xrx.ckb)"] + [f"v(q{k})" for k in range(6)]
+        vectors += [f"v(xlane.xrx.vth{k})" for k in range(6)]
+    taps = [f"v(xlane.xrx.vt{j})" for j in range(96)] if probes_taps else []
+    data = f"{name}.txt"
+    # KLU: with the default sparse solver one 1 ps step of the whole lane took about 0.24 s (tt);
+    # the operating point that failed under KLU is skipped (uic, supplies ramped from 0 V)
+    if ic:
+        out.append("* start of the threshold path: its operating point (threshold_start)")
+        items = [f"v({n})={v:.6g}" for n, v in ic.items()]
+        for i in range(0, len(items), 6):
+            out.append(".ic " + " ".join(items[i:i + 6]))
+    out.append(".options klu")
+    out.append(".save " + " ".join(vectors + taps))
+    out.append(".control")
+    out.append(f"tran {tstep * 1e12:g}p {tstop * 1e12:.3f}p 0 {tstep * 1e12:g}p uic")
+    out.append("rusage all")
+    # ladder taps at the end of the run (static, long settled)
+    for j in range(len(taps)):
+        out.append(f"let tap{j} = v(xlane.xrx.vt{j})[length(time)-1]")
+        out.append(f"echo ladder_tap {j} $&tap{j}")
+    out.append("set wr_vecnames")
+    # the raw time points of one vector: they show how far the transient got (linearize fills
+    # its grid up to the stop time wherever the run stopped)
+    out.append(f"wrdata {name}_end.txt v(pad_tx)")
+    out.append("linearize " + " ".join(vectors))
+    out.append(f"wrdata {data} " + " ".join(vectors))
+    out.append(".endc")
+    out.append(".end")
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join(out) + "\n")
+    info = {"first_prbs": first_prbs, "first_hold": first_hold, "tstop": tstop,
+            "lane": lane.tolist(), "prbs": prbs}
+    return deck, folder / data, vectors, tstop, info
+
+
+def simulate(folder, name, reuse, **deck_args):
+    """Write deck NAME and run it at TSTEP, then at each of RETRY_STEPS while ngspice stops with
+    "Timestep too small"; returns write_deck's tuple and the step used (s). Any other failure,
+    or the last step failing too, raises."""
+    for i, step in enumerate((TSTEP,) + RETRY_STEPS):
+        deck, data, vectors, tstop, info = write_deck(folder, name, tstep=step, **deck_args)
+        if reuse and data.is_file():
+            return deck, data, vectors, tstop, info, step
+        try:
+            spicerun.run_ngspice(deck, tstop, folder / f"{name}.log")
+            return deck, data, vectors, tstop, info, step
+        except spicerun.SpiceError as error:
+            if "timestep too small" not in str(error).lower() or i == len(RETRY_STEPS):
+                raise
+            kept = folder / f"{name}_step{step * 1e12:g}ps.log"
+            (folder / f"{name}.log").replace(kept)
+            print(f"lane: {name} stopped at a step of {step * 1e12:g} ps (Timestep too small, "
+                  f"log kept as {kept.name}); run again at {(RETRY_STEPS[i]) * 1e12:g} ps",
+                  file=sys.stderr)
+    raise AssertionError("unreachable")
+
+
+def spiceinit(folder):
+    """A .spiceinit beside the decks (one thread, the kit's OSDI model) unless signoff gives one."""
+    if os.environ.get("SPICE_USERINIT_DIR"):
+        return
+    (folder / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\nosdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\n")
+
+
+# -------------------------------------------------------------------------------- analysis
+
+def arrival(t, v, levels, first, count, d_max=3e-9):
+    """Delay (s) from the serialiser's symbol grid to waveform v: the lag of best correlation.
+
+    The ideal waveform is levels[k] over [k*UI, (k+1)*UI); it is correlated with v over the
+    symbols first .. first+count-1, for delays 0 .. d_max on a 1 ps grid (v interpolated).
+    """
+    from scipy.signal import correlate
+    dt = 1e-12
+    lv = np.asarray(levels, dtype=float)
+    lo = first * UI
+    hi = min((first + count) * UI, t[-1])
+    if hi - lo - d_max < 10 * UI:
+        raise BenchError("too short a window to find the arrival time")
+    grid_u = lo + dt * np.arange(int(round((hi - lo) / dt)))
+    grid_v = grid_u[grid_u >= lo + d_max - dt / 2]
+    u = lv[np.floor(grid_u / UI + 1e-9).astype(int)]
+    vs = np.interp(grid_v, t, v)
+    vs = vs - vs.mean()
+    score = correlate(u, vs, mode="valid")      # score[j]: delay d = (offset - j)*dt
+    offset = len(grid_u) - len(grid_v)
+    j = int(np.argmax(score))
+    return float((offset - j) * dt)
+
+
+def rising_edges(t, v, level):
+    """Times (s) at which v rises through level, interpolated."""
+    above = v > level
+    idx = np.flatnonzero(~above[:-1] & above[1:])
+    return t[idx] + (level - v[idx]) / (v[idx + 1] - v[idx]) * (t[idx + 1] - t[idx])
+
+
+def analyse_main(t, w, info, vdd, c):
+    """Figures and report of run 1."""
+    lane = np.array(info["lane"])
+    first = info["first_prbs"]
+    sent = lane[first:]
+    # slicer decisions: slicers 0,1,2 on ck, 3,4,5 on ckb; q read Q_SAMPLE of a period after
+    edges = {}
+    for clock in ("ck", "ckb"):
+        e = rising_edges(t, w[f"v(xlane.xrx.{clock})"], vdd / 2)
+        e = e[(e >= first * UI) & (e + Q_SAMPLE * WCK_PERIOD <= t[-1])]
+        if e.size < 10:
+            raise BenchError(f"{clock} has only {e.size} rising edges in the PRBS window")
+        edges[clock] = e
+    got = []
+    for clock, ks in (("ck", (0, 1, 2)), ("ckb", (3, 4, 5))):
+        at = edges[clock] + Q_SAMPLE * WCK_PERIOD
+        q = [measure.sample(t, w[f"v(q{k})"], at, 0.5, vdd) for k in ks]
+        got += list(zip(edges[clock], measure.decode(*q)))
+    got.sort()
+    received = np.array([s for _, s in got])
+    lag, errors, compared = measure.align_and_count(sent, received, MAX_LAG)
+
+    # the rx pad: arrival of the symbol grid, sub-eyes against each clock's three thresholds
+    v_rx = w["v(pad_rx)"]
+    d_rx = arrival(t, v_rx, lane, first, len(sent))
+    t_first = first * UI + d_rx
+    n_fit = int(np.floor((t[-1] - t_first) / UI)) - 1
+    symbols = sent[:min(n_fit, len(sent))]
+    win = (t >= first * UI) & (t <= t[-1])
+    th_even = [float(np.mean(w[f"v(xlane.xrx.vth{k})"][win])) for k in (0, 1, 2)]
+    th_odd = [float(np.mean(w[f"v(xlane.xrx.vth{k})"][win])) for k in (3, 4, 5)]
+    eyes = [measure.subeyes(t, v_rx, symbols, UI, t_first, th) for th in (th_even, th_odd)]
+    height = min(float(np.min(e["height_v"])) for e in eyes)
+    width = min(float(np.min(e["width_ui"])) for e in eyes)
+
+    # RLM at the driver pad on the linearity pattern
+    v_tx = w["v(pad_tx)"]
+    d_tx = arrival(t, v_tx, lane, first, len(sent))
+    starts = [(info["first_hold"] + j * HOLD_UI) * UI + d_tx for j in range(4)]
+    tx_levels = measure.levels_from_holds(t, v_tx, starts, UI, HOLD_UI)
+    rlm_trained = measure.rlm(tx_levels)
+
+    # energy of the four supplies over the compared symbols (as they leave the serialiser)
+    t0 = first * UI
+    t1 = t0 + compared * UI
+    energy = measure.energy_pj_per_bit(t, {s: w[f"i(v{s})"] for s in SUPPLIES},
+                                       {s: vdd for s in SUPPLIES}, t0, t1, 2 * compared)
+    energy_by = {s: measure.energy_pj_per_bit(t, {s: w[f"i(v{s})"]}, {s: vdd}, t0, t1, 2 * compared)
+                 for s in SUPPLIES}
+
+    # report: eye centre, sampling instants, codes nearest the eye's centres
+    centre = float(np.mean(eyes[0]["centre_t"]))  # s into the UI at the rx pad
+    phases = {}
+    for clock in ("ck", "ckb"):
+        phases[clock] = float(np.median(((edges[clock] - t_first) % UI)))
+    k = np.arange(len(symbols))
+    at = t_first + k * UI + centre
+    samples = np.interp(at, t, v_rx)
+    level_v = [float(np.mean(samples[symbols == lv])) for lv in range(4)]
+    mids = [0.5 * (np.max(samples[symbols == j]) + np.min(samples[symbols == j + 1])) for j in range(3)]
+    shift = (centre - phases["ck"] + UI / 2) % UI - UI / 2   # ck must move this much later
+    pi_new = int(round(c["pi"] + shift / PI_STEP)) % 64
+    report = {
+        "t_first_rx_s": t_first, "delay_tx_s": d_tx, "delay_rx_s": d_rx,
+        "eye_centre_in_ui_s": centre, "eye_centres_s": [e["centre_t"].tolist() for e in eyes],
+        "ck_rise_in_ui_s": phases["ck"], "ckb_rise_in_ui_s": phases["ckb"],
+        "ck_shift_s": float(shift), "pi_code": c["pi"], "pi_code_nearest_centre": pi_new,
+        "levels_rx_v": level_v, "subeye_mid_v": [float(m) for m in mids],
+        "thresholds_even_v": th_even, "thresholds_odd_v": th_odd,
+        "heights_v": [e["height_v"].tolist() for e in eyes],
+        "widths_ui": [e["width_ui"].tolist() for e in eyes],
+        "levels_tx_v": tx_levels.tolist(), "lag": lag,
+    }
+    figures = {"symbol_errors": errors, "symbols": compared,
+               "subeye_height_mv": height * 1e3, "subeye_width_ui": width,
+               "energy_pj_bit": energy, "rlm_trained": rlm_trained}
+    figures.update({f"energy_{s[4:]}_pj_bit": e for s, e in energy_by.items()})
+    return figures, report
+
+
+def analyse_0db(t, w, info):
+    lane = np.array(info["lane"])
+    v_tx = w["v(pad_tx)"]
+    first = info["first_hold"]
+    d_tx = arrival(t, v_tx, lane, first, 4 * HOLD_UI, d_max=1e-9)
+    starts = [(first + j * HOLD_UI) * UI + d_tx for j in range(4)]
+    return measure.rlm(measure.levels_from_holds(t, v_tx, starts, UI, HOLD_UI))
+
+
+def threshold_report(report, taps, c):
+    """Add the threshold codes whose ladder taps lie nearest the sub-eyes' vertical centres."""
+    if taps is None or len(taps) != 96:
+        return
+    nearest = []
+    for k in range(6):
+        window = np.array(taps[32 * (k % 3): 32 * (k % 3) + 32])
+        nearest.append(int(np.argmin(np.abs(window - report["subeye_mid_v"][k % 3]))))
+    report["threshold_codes"] = c["thresholds"]
+    report["threshold_codes_nearest_centre"] = nearest
+
+
+def read_taps(log):
+    taps = {}
+    for line in Path(log).read_text(errors="replace").splitlines():
+        m = re.match(r"\s*ladder_tap\s+(\d+)\s+(\S+)", line)
+        if m:
+            taps[int(m[1])] = float(m[2])
+    return [taps[j] for j in range(96)] if len(taps) == 96 else None
+
+
+def print_report(report, out=sys.stdout):
+    ps = 1e12
+    r = report
+    lines = [
+        "lane report (eye at the rx pad; times in ps within the UI from the symbol grid there)",
+        f"  corner {r.get('corner')}, run {r.get('when')}",
+        f"  delay serialiser -> tx pad {r['delay_tx_s'] * ps:.1f} ps, -> rx pad {r['delay_rx_s'] * ps:.1f} ps",
+        f"  eye centre (ck's sub-eyes low/mid/high) {[round(x * ps, 1) for x in r['eye_centres_s'][0]]} ps,"
+        f" mean {r['eye_centre_in_ui_s'] * ps:.1f} ps",
+        f"  ck rises at {r['ck_rise_in_ui_s'] * ps:.1f} ps, ckb at {r['ckb_rise_in_ui_s'] * ps:.1f} ps",
+        f"  ck to move {r['ck_shift_s'] * ps:+.1f} ps: PI code {r['pi_code']} -> {r['pi_code_nearest_centre']}"
+        " (a code delays ck by 3.906 ps)",
+        f"  levels at the rx pad {[round(x * 1e3, 1) for x in r['levels_rx_v']]} mV,"
+        f" sub-eye centres {[round(x * 1e3, 1) for x in r['subeye_mid_v']]} mV",
+        f"  thresholds ck {[round(x * 1e3, 1) for x in r['thresholds_even_v']]} mV,"
+        f" ckb {[round(x * 1e3, 1) for x in r['thresholds_odd_v']]} mV",
+        f"  heights ck {[round(x * 1e3, 1) for x in r['heights_v'][0]]} mV, ckb "
+        f"{[round(x * 1e3, 1) for x in r['heights_v'][1]]} mV",
+        f"  widths ck {[round(x, 3) for x in r['widths_ui'][0]]} UI, ckb {[round(x, 3) for x in r['widths_ui'][1]]} UI",
+        f"  levels at the tx pad {[round(x * 1e3, 1) for x in r['levels_tx_v']]} mV, lag {r['lag']} symbols",
+    ]
+    if "threshold_codes_nearest_centre" in r:
+        lines.append(f"  threshold codes {r['threshold_codes']} -> nearest the sub-eye centres "
+                     f"{r['threshold_codes_nearest_centre']}")
+    print("\n".join(lines), file=out)
+
+
+# ------------------------------------------------------------------------------------ plot
+
+def plot_eye(folder, png):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    folder = Path(folder)
+    summary = json.loads((folder / "lane_summary.json").read_text())
+    t, w = spicerun.read_wrdata(folder / "lane_main.txt", summary["vectors"])
+    r = summary["report"]
+    v = w["v(pad_rx)"]
+    t0 = r["t_first_rx_s"]
+    n = len(summary["info"]["lane"]) - summary["info"]["first_prbs"]
+    fig, ax = plt.subplots(figsize=(4.8, 3.2), dpi=80)
+    span = 2 * UI
+    for k in range(0, n - 2, 2):
+        a = t0 + k * UI - UI / 2
+        sel = (t >= a) & (t <= a + span)
+        if t[sel].size and t[sel][-1] <= t[-1]:
+            ax.plot((t[sel] - a) * 1e12, v[sel] * 1e3, color="tab:blue", lw=0.4, alpha=0.5)
+    for th in r["thresholds_even_v"]:
+        ax.axhline(th * 1e3, color="tab:red", lw=0.6, ls="--")
+    ax.set_xlabel("time (ps), 2 UI")
+    ax.set_ylabel("rx pad (mV)")
+    ax.set_title(f"Eye at the rx pad, corner {summary['corner']}, {n} PRBS7 symbols (schematic)",
+                 fontsize=8)
+    fig.text(0.01, 0.01, f"generated by benches/lane.py --plot from {summary['folder']}", fontsize=5)
+    fig.tight_layout()
+    Path(png).parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(png)
+
+
+# ------------------------------------------------------------------------------------ main
+
+def run(args):
+    folder = Path(env("SIGNOFF_DIR"))
+    header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
+    vdd = float(env("SIGNOFF_VDD"))
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    c = read_codes()
+    files = BEHAVIOURAL_FILES if args.behavioural else LANE_FILES
+    for f in files + [header, netlist]:
+        if not (ROOT / f).is_file():
+            raise BenchError(f"{f}: missing")
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+
+    ic = None if args.behavioural else threshold_start(folder, c, header, netlist)
+    deck, data, vectors, tstop, info, step = simulate(
+        folder, "lane_main", args.reuse, c=c, prbs=True, header=header, netlist=netlist,
+        lane_files=files, probes_taps=True, vdd=vdd, ic=ic)
+    t, w = spicerun.read_wrdata(data, vectors)
+    figures, report = analyse_main(t, w, info, vdd, c)
+    figures["tstep_ps"] = step * 1e12
+    threshold_report(report, read_taps(folder / "lane_main.log"), c)
+    report["corner"] = corner
+    report["when"] = datetime.date.today().isoformat()
+    summary = {"corner": corner, "folder": str(folder.relative_to(ROOT) if folder.is_relative_to(ROOT)
+                                                   else folder),
+               "vectors": vectors, "info": info, "report": report, "figures": figures}
+    (folder / "lane_summary.json").write_text(json.dumps(summary, indent=1))
+    with open(folder / "lane_report.txt", "w") as file:
+        print_report(report, file)
+
+    if not args.no_0db:
+        c0 = dict(c, deemph=0)
+        deck0, data0, vec0, tstop0, info0, step0 = simulate(
+            folder, "lane_0db", args.reuse, c=c0, prbs=False, header=header, netlist=netlist,
+            lane_files=files, probes_taps=False, vdd=vdd, ic=ic)
+        figures["tstep_0db_ps"] = step0 * 1e12
+        t0, w0 = spicerun.read_wrdata(data0, vec0)
+        figures["rlm_0db"] = analyse_0db(t0, w0, info0)
+        summary["figures"] = figures
+        (folder / "lane_summary.json").write_text(json.dumps(summary, indent=1))
+
+    for name in ("symbol_errors", "symbols", "subeye_height_mv", "subeye_width_ui",
+                 "energy_pj_bit", "energy_ser_pj_bit", "energy_drv_pj_bit", "energy_wck_pj_bit",
+                 "energy_rx_pj_bit", "rlm_trained", "rlm_0db", "tstep_ps", "tstep_0db_ps"):
+        if name in figures:
+            value = figures[name]
+            print(f"{name} = {value:d}" if isinstance(value, int) else f"{name} = {value:.6g}")
+
+
+def sweep(args):
+    """Short lanes over SWEEP_LEVELS x SWEEP_DEEMPH; prints each point's figures and the best."""
+    from concurrent.futures import ThreadPoolExecutor
+    folder = Path(env("SIGNOFF_DIR"))
+    header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
+    vdd = float(env("SIGNOFF_VDD"))
+    base = read_codes()
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    ic = threshold_start(folder, base, header, netlist)
+    points = []
+    for msb, lsb in SWEEP_LEVELS:
+        for k in SWEEP_DEEMPH:
+            c = dict(base, msb=msb, lsb=lsb, deemph=k)
+            name = f"sweep_l{msb}{lsb}_d{k}"
+            deck, data, vectors, tstop, info = write_deck(
+                folder, name, c, True, header, netlist, LANE_FILES, probes_taps=True, vdd=vdd,
+                ic=ic, prbs_symbols=SWEEP_SYMBOLS)
+            points.append((c, name, deck, data, vectors, tstop, info))
+
+    def one(point):
+        c, name, deck, data, vectors, tstop, info = point
+        if not (args.reuse and data.is_file()):
+            spicerun.run_ngspice(deck, tstop, folder / f"{name}.log")
+        t, w = spicerun.read_wrdata(data, vectors)
+        figures, report = analyse_main(t, w, info, vdd, c)
+        threshold_report(report, read_taps(folder / f"{name}.log"), c)
+        heights = [min(a, b) for a, b in zip(*report["heights_v"])]
+        return {"msb": c["msb"], "lsb": c["lsb"], "deemph": c["deemph"], "figures": figures,
+                "heights_mv": [h * 1e3 for h in heights], "report": report}
+
+    with ThreadPoolExecutor(args.jobs) as pool:
+        results = list(pool.map(one, points))
+    (folder / "sweep_summary.json").write_text(json.dumps(results, indent=1))
+    print("sweep: msb lsb deemph | sub-eye heights low mid high (mV) | rlm at the tx pad | "
+          "errors | pi code and threshold codes nearest the eye centres")
+    for r in results:
+        rep = r["report"]
+        print(f"sweep: {r['msb']} {r['lsb']} {r['deemph']} | "
+              + " ".join(f"{h:6.1f}" for h in r["heights_mv"])
+              + f" | {r['figures']['rlm_trained']:.3f} | {r['figures']['symbol_errors']}"
+              + f" | {rep['pi_code_nearest_centre']} {rep.get('threshold_codes_nearest_centre')}")
+    best = max(results, key=lambda r: min(r["heights_mv"]))
+    print(f"sweep_best_msb = {best['msb']}")
+    print(f"sweep_best_lsb = {best['lsb']}")
+    print(f"sweep_best_deemph = {best['deemph']}")
+    print(f"sweep_best_height_mv = {min(best['heights_mv']):.4g}")
+    print(f"sweep_best_pi = {best['report']['pi_code_nearest_centre']}")
+    print_report(best["report"])
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--report", metavar="DIR", help="print the report of a finished run folder")
+    parser.add_argument("--plot", metavar="DIR", help="write docs/img/eye_tt.png from a run folder")
+    parser.add_argument("--png", default=str(ROOT / "docs" / "img" / "eye_tt.png"))
+    parser.add_argument("--behavioural", action="store_true", help="the stand-in lane (no signoff row)")
+    parser.add_argument("--no-0db", action="store_true", help="skip the rlm_0db run")
+    parser.add_argument("--sweep", action="store_true",
+                        help="the sweep of level and de-emphasis codes (make sweep-codes; no row)")
+    parser.add_argument("--jobs", type=int, default=SWEEP_JOBS, help="ngspice runs side by side in --sweep")
+    parser.add_argument("--reuse", action="store_true",
+                        help="analyse the data already in SIGNOFF_DIR instead of simulating again "
+                             "(for developing the analysis; signoff never passes it)")
+    args = parser.parse_args()
+    try:
+        if args.report:
+            summary = json.loads((Path(args.report) / "lane_summary.json").read_text())
+            print_report(summary["report"])
+            return 0
+        if args.plot:
+            plot_eye(args.plot, args.png)
+            return 0
+        if args.sweep:
+            sweep(args)
+            return 0
+        run(args)
+    except (BenchError, spicerun.SpiceError, ValueError, OSError, KeyError) as error:
+        print(f"lane: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

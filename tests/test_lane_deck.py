@@ -1,0 +1,269 @@
+"""Tests of benches/lane.py: the deck it writes and its analysis, on signals with known answers."""
+
+import importlib.util
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+spec = importlib.util.spec_from_file_location("lane_bench", ROOT / "benches" / "lane.py")
+lane = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(lane)
+
+UI = lane.UI
+CODES = {"msb": 2, "lsb": 3, "deemph": 2, "pi": 5, "thresholds": [16, 3, 31, 0, 17, 8],
+         "iref_a": 100e-6, "ibias_a": 25e-6}
+
+
+def test_subckt_ports_joins_continuation_lines():
+    ports = lane.subckt_ports(CASES / "lane_ports.sp", "lane")
+    assert ports == ["a", "b", "c", "d", "e", "vss"]
+    with pytest.raises(lane.BenchError):
+        lane.subckt_ports(CASES / "lane_ports.sp", "nothere")
+
+
+def test_tie_net_follows_the_codes():
+    c = CODES
+    assert [lane.tie_net(f"lm{i}", c) for i in range(4)] == ["vdd_drv", "vdd_drv", "0", "0"]
+    assert [lane.tie_net(f"ll{i}", c) for i in range(4)] == ["vdd_drv"] * 3 + ["0"]
+    assert [lane.tie_net(f"d{i}", c) for i in range(7)] == ["vdd_drv"] * 2 + ["0"] * 5
+    # PI code 5: quadrant 0 (s0 = s1 = 0), five units
+    assert lane.tie_net("s0", c) == "0" and lane.tie_net("s1", c) == "0"
+    assert [lane.tie_net(f"t{i}", c) for i in range(16)] == ["vdd_wck"] * 5 + ["0"] * 11
+    # slicer 0 code 16 = 10000 (c04 high), slicer 2 code 31, slicer 3 code 0, slicer 5 code 8
+    assert [lane.tie_net(f"c0{b}", c) for b in range(5)] == ["0"] * 4 + ["vdd_rx"]
+    assert [lane.tie_net(f"c2{b}", c) for b in range(5)] == ["vdd_rx"] * 5
+    assert [lane.tie_net(f"c3{b}", c) for b in range(5)] == ["0"] * 5
+    assert [lane.tie_net(f"c5{b}", c) for b in range(5)] == ["0", "0", "0", "vdd_rx", "0"]
+    assert lane.tie_net("dm0", c) is None and lane.tie_net("q0", c) is None
+    c_quad = dict(c, pi=53)   # quadrant 3: s0 = s1 = 1, five units
+    assert lane.tie_net("s0", c_quad) == "vdd_wck" and lane.tie_net("s1", c_quad) == "vdd_wck"
+
+
+def test_deck_holds_what_the_bench_needs(tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    deck, data, vectors, tstop, info = lane.write_deck(
+        tmp_path, "lane_main", CODES, True, str(header), str(netlist), lane.LANE_FILES, True, 0.7)
+    text = deck.read_text()
+    lines = text.splitlines()
+    assert f".include {header}" in lines and f".include {netlist}" in lines
+    for f in lane.LANE_FILES:
+        assert f".include {ROOT / f}" in lines
+    # one Xlane, its nodes in the order of the .subckt lane line, mapped by name
+    joined = re.sub(r"\n\+", " ", text)
+    xl = [ln for ln in joined.splitlines() if ln.startswith("Xlane")]
+    assert len(xl) == 1
+    nodes = xl[0].split()[1:-1]
+    ports = lane.subckt_ports(ROOT / "analog" / "lane.sp", "lane")
+    assert len(nodes) == len(ports)
+    by_port = dict(zip(ports, nodes))
+    assert by_port["dm0"] == "dm0" and by_port["pad_rx"] == "pad_rx" and by_port["vss"] == "0"
+    assert by_port["c04"] == "vdd_rx" and by_port["t4"] == "vdd_wck" and by_port["t5"] == "0"
+    # four recorded supplies of {vdd}, sixteen BUFx4 streams, twelve BUFx2 loads
+    for s in lane.SUPPLIES:
+        assert f"V{s} {s} 0 PWL(0 0 200p {{vdd}})" in lines
+        assert f"i(v{s})" in vectors
+    assert sum(ln.endswith("BUFx4_ASAP7_75t_R") for ln in lines) == 16
+    assert sum(ln.endswith("BUFx2_ASAP7_75t_R") for ln in lines) == 12
+    assert "Iiref vdd_drv iref {0.0001/res_scale}" in lines
+    assert "Iibias vdd_wck ibias {2.5e-05/res_scale}" in lines
+    # clocks: 2 GHz phases 125 ps apart with 25 ps edges behind 100 ohm
+    ck90 = next(ln for ln in lines if ln.startswith("Vs_ck90"))
+    assert "PULSE(0 {vdd} 112.500p 25p 25p 225.000p 500p)" in ck90
+    assert "Rs_ck90 s_ck90 ck90 100" in lines
+    wq = next(ln for ln in lines if ln.startswith("Vs_wq "))
+    assert "50.000p 25p 25p 100.000p 250p" in wq
+    # transient step and largest step of 5 ps (compared with 2 ps, docs/runs.md), uic, a wrdata
+    # before and after linearize
+    tran = next(ln for ln in lines if ln.startswith("tran "))
+    assert tran.split()[1] == "5p" and tran.split()[4] == "5p"
+    assert any(ln.startswith("wrdata lane_main_end.txt") for ln in lines)
+    assert any(ln.startswith("wrdata lane_main.txt") for ln in lines)
+    assert tstop == pytest.approx((lane.IDLE_UI + 32 + lane.PRBS_SYMBOLS + lane.TAIL_UI) * UI)
+    assert info["first_prbs"] - info["first_hold"] == 32
+
+
+def test_stream_pwl_reassembles_the_rails():
+    levels, _, first, _ = lane.sequences(True)
+    pwl = lane.stream_sources(levels)
+    msb, lsb = lane.st.rails(levels)
+
+    def value_at(points, t):
+        ts = np.array([p[0] for p in points])
+        vs = np.array([p[1] for p in points])
+        return np.interp(t, ts, vs)
+
+    # the mux window of symbol k is [k*UI, (k+1)*UI): the stream must hold its value all over it
+    for k in range(4, len(levels) - 4):
+        i = k % 4
+        for frac in (0.0, 0.5, 0.99):
+            t = (k + frac) * UI
+            assert value_at(pwl[f"dm{i}"], t) == msb[k]
+            assert value_at(pwl[f"dl{i}"], t) == lsb[k]
+            assert value_at(pwl[f"pm{i}"], t) == 1 - msb[k - 1]
+            assert value_at(pwl[f"pl{i}"], t) == 1 - lsb[k - 1]
+
+
+def test_arrival_finds_a_known_delay():
+    t = np.arange(0, 40e-9, 1e-12)
+    levels, _, first, _ = lane.sequences(True)
+    for delay in (0.437e-9, 1.25e-9):
+        k = np.clip(np.floor((t - delay) / UI).astype(int), 0, len(levels) - 1)
+        v = 0.1 * levels[k]
+        assert lane.arrival(t, v, levels, first, 120) == pytest.approx(delay, abs=1.5e-12)
+
+
+def synthetic_run(d_rx=0.6e-9, d_tx=0.08e-9, flip=None, tx_levels=(0, 0.1, 0.2, 0.3)):
+    """Waveforms of an ideal lane: levels 0..0.3 V, ck in the middle of the even symbols."""
+    vdd = 0.7
+    levels, _, first, first_hold = lane.sequences(True)
+    tstop = (len(levels) + lane.TAIL_UI) * UI
+    t = np.arange(0, tstop + 0.5e-12, 1e-12)
+    ramp = np.ones(20) / 20
+
+    def wave(delay, volts):
+        k = np.clip(np.floor((t - delay) / UI).astype(int), 0, len(levels) - 1)
+        return np.convolve(np.asarray(volts)[levels[k]], ramp, mode="same")
+
+    w = {"v(pad_tx)": wave(d_tx, tx_levels), "v(pad_rx)": wave(d_rx, (0, 0.1, 0.2, 0.3))}
+    # ck rises in the middle of the symbols k = 0, 2, 4, ... at the rx pad, ckb of the odd ones
+    t_ck0 = d_rx + 0.5 * UI
+    phase = (t - t_ck0) % (2 * UI)
+    ck = np.where(phase < UI, vdd, 0.0)
+    w["v(xlane.xrx.ck)"], w["v(xlane.xrx.ckb)"] = ck, vdd - ck
+    th = [0.05, 0.15, 0.25]
+    for k in range(6):
+        w[f"v(xlane.xrx.vth{k})"] = np.full(t.shape, th[k % 3])
+    v_rx = w["v(pad_rx)"]
+    for k in range(6):
+        offset = 0 if k < 3 else UI
+        edges = t_ck0 + offset + 2 * UI * np.arange(int(tstop / (2 * UI)) + 1)
+        q = np.zeros(t.shape)
+        for n, e in enumerate(edges):
+            d = float(np.interp(e, t, v_rx) > th[k % 3])
+            if flip is not None and k == flip[0] and n == flip[1]:
+                d = 1 - d
+            q[t >= e + 30e-12] = d * vdd
+        w[f"v(q{k})"] = q
+    for s in lane.SUPPLIES:
+        w[f"i(v{s})"] = np.full(t.shape, -1e-3)
+    info = {"lane": levels.tolist(), "first_prbs": first, "first_hold": first_hold,
+            "tstop": tstop, "prbs": True}
+    return t, w, info, vdd
+
+
+def test_analysis_of_an_ideal_lane():
+    t, w, info, vdd = synthetic_run()
+    fig, rep = lane.analyse_main(t, w, info, vdd, CODES)
+    assert fig["symbol_errors"] == 0
+    assert fig["symbols"] == lane.PRBS_SYMBOLS
+    # 100 mV steps with 20 ps ramps: the sub-eyes are 100 mV high, 1 - 20/125 - ramp at +-15 mV
+    assert fig["subeye_height_mv"] == pytest.approx(100, abs=1)
+    assert 0.75 < fig["subeye_width_ui"] < 0.9
+    # four supplies of 1 mA at 0.7 V: 2.8 mW over 125 ps a symbol, 2 bits a symbol
+    assert fig["energy_pj_bit"] == pytest.approx(2.8e-3 * UI / 2 * 1e12, rel=1e-3)
+    assert fig["rlm_trained"] == pytest.approx(1.0, abs=1e-3)
+    # the eye centre sits half a UI into the symbol, where ck already samples: PI code kept
+    assert rep["eye_centre_in_ui_s"] == pytest.approx(UI / 2, abs=3e-12)
+    assert rep["ck_rise_in_ui_s"] == pytest.approx(UI / 2, abs=2e-12)
+    assert rep["pi_code_nearest_centre"] == CODES["pi"]
+
+
+def test_analysis_counts_one_wrong_decision_and_swapped_slicers():
+    t, w, info, vdd = synthetic_run(flip=(1, 70))
+    fig, _ = lane.analyse_main(t, w, info, vdd, CODES)
+    assert fig["symbol_errors"] == 1
+    # the middle and high slicers of ck swapped: bubbles wherever they differ
+    t, w, info, vdd = synthetic_run()
+    w["v(q1)"], w["v(q2)"] = w["v(q2)"], w["v(q1)"]
+    fig, _ = lane.analyse_main(t, w, info, vdd, CODES)
+    assert fig["symbol_errors"] > 20
+
+
+def test_rlm_reads_the_holds_at_the_tx_pad():
+    # level 2 low by 20 mV: Smin = 40 mV, RLM = 6*0.04/0.3 = 0.8
+    t, w, info, vdd = synthetic_run(tx_levels=(0, 0.1, 0.18, 0.3))
+    fig, _ = lane.analyse_main(t, w, info, vdd, CODES)
+    assert fig["rlm_trained"] == pytest.approx(0.8, abs=2e-3)
+
+
+def test_pi_code_moves_by_the_eye_offset():
+    # ck 31.25 ps (8 codes) early: the report asks for 8 codes more
+    t, w, info, vdd = synthetic_run()
+    shift = 31.25e-12
+    for name in ("v(xlane.xrx.ck)", "v(xlane.xrx.ckb)"):
+        w[name] = np.interp(t + shift, t, w[name])
+    _, rep = lane.analyse_main(t, w, info, vdd, CODES)
+    assert rep["pi_code_nearest_centre"] == CODES["pi"] + 8
+
+
+def test_missing_codes_fail(tmp_path):
+    bad = tmp_path / "handset.toml"
+    bad.write_text("[level]\nmsb = 2\nlsb = 2\n")
+    with pytest.raises(lane.BenchError):
+        lane.read_codes(bad)
+    text, n = re.subn(r"(?m)^code = \d+$", "code = 9", open(lane.HANDSET).read(), count=1)
+    assert n == 1                          # the de-emphasis code, out of its range 0..7
+    bad.write_text(text)
+    with pytest.raises(ValueError):
+        lane.read_codes(bad)
+
+
+def test_taps_are_read_from_the_log(tmp_path):
+    log = tmp_path / "x.log"
+    log.write_text("".join(f"ladder_tap {j} {0.035 + j * 0.001:.4f}\n" for j in range(96)))
+    taps = lane.read_taps(log)
+    assert len(taps) == 96 and taps[5] == pytest.approx(0.040)
+    log.write_text("ladder_tap 0 0.1\n")
+    assert lane.read_taps(log) is None
+
+
+def _deck_args(tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    return dict(c=CODES, prbs=False, header=str(header), netlist=str(netlist),
+                lane_files=lane.LANE_FILES, probes_taps=False, vdd=0.7)
+
+
+def test_simulate_runs_again_at_a_smaller_step_only_on_a_lost_step(tmp_path, monkeypatch):
+    steps = []
+
+    def fake_run(deck, tstop, log):
+        tran = next(ln for ln in Path(deck).read_text().splitlines() if ln.startswith("tran "))
+        steps.append(tran.split()[1])
+        Path(log).write_text("log\n")
+        if len(steps) == 1:
+            raise lane.spicerun.SpiceError("ngspice failed: doAnalyses: TRAN:  Timestep too small")
+
+    monkeypatch.setattr(lane.spicerun, "run_ngspice", fake_run)
+    *_, step = lane.simulate(tmp_path, "lane_0db", False, **_deck_args(tmp_path))
+    assert steps == ["5p", "4p"] and step == pytest.approx(4e-12)
+    assert (tmp_path / "lane_0db_step5ps.log").is_file()
+
+    def other_error(deck, tstop, log):
+        raise lane.spicerun.SpiceError("ngspice failed: the transient stopped at 1 ns of 7 ns")
+
+    monkeypatch.setattr(lane.spicerun, "run_ngspice", other_error)
+    with pytest.raises(lane.spicerun.SpiceError, match="stopped at"):
+        lane.simulate(tmp_path, "lane_0db", False, **_deck_args(tmp_path))
+
+
+def test_simulate_fails_when_every_step_is_lost(tmp_path, monkeypatch):
+    tried = []
+
+    def always(deck, tstop, log):
+        tried.append(deck)
+        Path(log).write_text("log\n")
+        raise lane.spicerun.SpiceError("doAnalyses: TRAN:  Timestep too small")
+
+    monkeypatch.setattr(lane.spicerun, "run_ngspice", always)
+    with pytest.raises(lane.spicerun.SpiceError, match="Timestep too small"):
+        lane.simulate(tmp_path, "lane_0db", False, **_deck_args(tmp_path))
+    assert len(tried) == 1 + len(lane.RETRY_STEPS)

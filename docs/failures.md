@@ -1,0 +1,94 @@
+# Design failures met, with cause and fix
+
+Short notes, newest last within each block. Each names the run or check that showed it.
+
+## Channel
+- **Transient too slow to serve CI.** The first pulse run took 3 min 25 s (0.2 mm sections, a
+  0.5 ps step, about 22 000 unknowns). Cause: sections far shorter than the edge needs. Fix:
+  sections of at most a fifth of the 15 ps edge (3 ps of delay), a 1 ps step and KLU: 33-37 s.
+- **Skin-effect branches rippled 20-30 % about sqrt(f).** Cause: a chain of parallel R||L cells in
+  series can't follow sqrt(f) smoothly. Fix: five series R-L branches in parallel, one a decade;
+  R(f) within 6 % of sqrt(f) from 0.1 to 30 GHz.
+- **Dielectric branches missed G by about 80 %.** Cause: fitting C and G together let C dominate
+  the error. Fix: fit G alone, then set the high-frequency C so that C is right at 4 GHz; G within
+  7 % from 0.15 to 30 GHz (22 % low at 0.1 GHz).
+- **The FFT pulse reached above the ladder's cut-off.** Cause: a 150 GHz upper frequency against a
+  106 GHz ladder cut-off. Fix: 100 GHz; the pulse error did not change.
+
+## Receiver (ladder, selector, slicer)
+- **Kickback moved the threshold.** With a 100 fF hold capacitor at the selector's output, vth
+  moved 4.6-6.4 mV peak to peak and up to 2.8 mV at the decision. Cause: the StrongARM kicks about
+  0.4-0.6 fC onto inn each evaluation, mostly common mode. Fix: 500 fF; about 1 mV peak to peak
+  and under 0.07 mV at the decision instant (benches/slicer_tran.sp at tt).
+- **A bench line was read as a redirection.** `let errs = errs + (q < half)` in the control
+  language wrote a stray file and error lines. Fix: the `lt`/`gt` operators.
+- **A measure that finds nothing voided the run.** A clock-to-q measure on a slicer whose q did not
+  toggle printed an error line. Fix: it runs only where q toggled, so a wrong decision is counted
+  as a decision error instead.
+
+## Measurements and runner
+- **Eye widths one grid step short** (0.7903 UI measured against 0.792 UI by hand, in the test of
+  a synthetic eye). Cause: the folding grid stopped one step short of 1 UI. Fix: the grid holds
+  both 0 and 1 UI, joined with a zero-length step.
+- **`linearize` hid an early stop.** A run that stopped at 1.2 ns of 2 ns gave a linearized file
+  ending at 2 ns, padded. Fix: the runner takes the end time only from files written before the
+  first `linearize`.
+- **A `.spiceinit` in the deck's folder shadowed signoff's.** ngspice reads the deck folder's file
+  first. Fix: the runner refuses two different start-up files.
+
+## Lane and its benches
+- **The transmit path's operating point failed.** `benches/driver.sp` stopped at "Transient op
+  failed, timestep too small" after gmin and source stepping (singular matrix at a gate of the
+  driver's code steering), with its ground a net tied to node 0 by a 0 V source and again with
+  node 0 itself. Fix: as in the lane, the supplies and code bits rise from 0 V over 200 ps and
+  the transient starts from all nodes at 0 V (`uic`).
+- **The lane timed out at 40 minutes** (signoff sim lane at tt), and the pi bench at 30. Cause,
+  found with ngspice's `rusage` on pieces of the lane: the kit cells of the bench
+  (BUFx4_ASAP7_75t_R, BUFx2_ASAP7_75t_R) in the kit's netlist hold their layout's R and C,
+  resistors of 0.05 to 20 ohm between nodes of 0.0003 to 0.1 fF; with KLU ngspice iterated about
+  14 times a time point on 16 such cells (2 ns in 25 s). Fix: `tools/kitcells.py` writes a C-only
+  netlist of each (the kit's transistors and all its extracted capacitance, the resistance
+  joined), named by `[[cell]] netlist` in `signoff/ebb_quad.toml`: 4.6 s for the same 2 ns.
+  With those, a time point of the lane costs about 3 iterations, most of it in the BSIM-CMG
+  devices' load; the largest step went from 1 to 5 ps after a comparison (`docs/runs.md`).
+- **The thresholds had not settled when the PRBS arrived.** The first short lane started from
+  0 V (`uic`) and its thresholds were at 15 to 53 mV at 9 ns, against 75, 150 and 225 mV: the
+  selectors' 500 fF hold capacitors charge through their pass gates with time constants of tens
+  of ns. Fix: a run of the threshold path alone (ladder and six selectors at the lane's codes)
+  gives its operating point, and the lane's transient starts from it on the taps and the
+  thresholds (`.ic`), as a receiver powered long before would; nothing holds them after t = 0.
+- **The pi bench timed out (over 30 minutes at tt).** Cause: 64 transients of 2.5 ns, one per
+  code, 160 ns in all. Fix: one transient of 39 ns in which the bench's code sources step the
+  code live from 0 to 63 and back to 0 (as the training does), KLU, and a post script that reads
+  the last settled period of each code: 7 min 16 s at tt.
+- **A live code step takes WCK periods to settle, a quadrant change longer.** ckdrv's AC
+  coupling moves the edge by up to 0.46 ps at the first edge after a one-code step, and by 1.3 ps
+  600 ps after a change of quadrant. Fix: each code is held 2 WCK periods and one LSB (6 periods
+  at a quadrant's first code) and read in its last period; against codes held 4 ns, the steps
+  read within 0.05 LSB. The static 2.5 ns runs of the first bench were not quite settled either.
+- **Wire loads of the WCK path disagreed between the lane and the pi bench.** The 4 GHz nets
+  between wckbuf, pi and ckdrv carried local-net loads, while the bench scaled ck's load by
+  wire_wck_scale. Fix: those nets are clock nets of the WCK path in both, `{wire_clk*cap_scale*
+  wire_wck_scale}`; ck and ckb carry `{wire_clk*cap_scale}` as in rx.
+
+## Driver
+- **The first UI after a full-scale step is low at de-emphasis code 0** (`signoff sim
+  signoff/ebb_quad.toml driver --corner tt`, 2026-12-18: -1.55 dB against 0 +- 0.5 dB; code 7
+  gives 4.10 dB against at least 6 dB). The pad reaches 84 % of its settled swing half a UI after
+  its crossing: the pad's edge is slower than the de-emphasis measure allows. The likely
+  causes, not yet separated by a run, are the pad switches' drain capacitance (2550 fins of pad
+  switches on the pad's 25 ohm) and the pre-drivers' 500 ohm pull-ups on the switch gates. Not
+  fixed yet: the rows stay on
+  `signoff/pending`; the fix is in the driver's sizes (smaller pad switches with a lower tail
+  node, or stronger pull-ups), after the lane carries data.
+- **The interpolator's start-up was not settled at ss.** With the first code change at 2.8 ns,
+  `signoff sim signoff/ebb_quad.toml pi --corner ss` read code 0 0.92 ps apart at the start and
+  at the end, and with wire_wck_scale = 2 the post script refused the run (the period before the
+  measured one 0.28 LSB away, over its 0.25 LSB bound). Fix: the first change at 3.8 ns, four
+  WCK periods later (the same phase against ck).
+- **The lane stopped at ff with "Timestep too small"** at 4.7575 ns, trouble at a WCK input
+  (`signoff sim signoff/ebb_quad.toml lane --corner ff`, 5 ps step). The same deck cut to 5.5 ns
+  stopped at the same instant with and without KLU, with `gmin=1e-11` too, and earlier with
+  `method=gear`; at 4, 3 and 2 ps it passed. Fix: `benches/lane.py` runs a deck that ngspice
+  stops so again at 4 ps, then 2 ps, keeps the failed run's log, and prints the step it used
+  (`tstep_ps`); any other failure still fails the bench.

@@ -1,0 +1,41 @@
+# Runs behind the figures
+
+Each record names the command, the corner, the date and what it gave. Run folders are under
+`build/` (not committed); the command remakes each.
+
+## Step of the lane (2026-12-18, tt)
+A lane of 76 UI (16 UI of settling, the linearity pattern held 2 UI a level, 40 PRBS7 symbols,
+12 UI of tail), hand-set codes of that day (level 2/3, de-emphasis 2, PI 0, thresholds 16),
+written by `benches/lane.py`'s `write_deck` with the largest step at 2 ps and at 5 ps, run by
+ngspice 45 alone (outside signoff, with the lane's cells and the tt header):
+| step | time (s, machine shared by 6 runs) | v(pad_rx) vs 2 ps | ck edges vs 2 ps | errors | sub-eye heights (mV) |
+|---|---|---|---|---|---|
+| 2 ps | 357 | - | - | 7 of 40 | 51.8, 15.2, 20.0 |
+| 5 ps | 218 | within 2.50 mV | within 0.69 ps | 7 of 40 | 51.3, 13.7, 19.1 |
+The lane runs at 5 ps since.
+
+## Sweep of level and de-emphasis codes (2026-12-18, tt)
+`make sweep-codes` (`signoff sim build/sim/sweep.toml lane_sweep --corner tt --out
+build/sim/sweep_tt`, the configuration written by the Makefile): twelve short lanes of 124 UI
+(16 UI of settling, the linearity pattern held 8 UI a level, 64 PRBS7 symbols, 12 UI of tail),
+step 5 ps, PI code 0 and thresholds at code 16 (the codes before this sweep), five ngspice runs
+side by side. Heights are at each sub-eye's centre, the smaller of the ck and ckb slicers';
+errors count against thresholds at code 16, which the sweep does not choose.
+| msb lsb | de-emphasis | sub-eye heights low, mid, high (mV) | RLM at the tx pad | errors of 64 | PI code, threshold codes nearest the eye centres |
+|---|---|---|---|---|---|
+| 2 3 | 3 | 40.5 31.4 33.6 | 0.974 | 9 | 3; 27 16 6 |
+| 2 3 | 4 | 39.7 37.5 35.7 | 0.976 | 29 | 0; 28 16 5 |
+| 2 3 | 5 | 32.7 31.6 33.6 | 0.977 | 28 | 60; 28 16 4 |
+| 4 2 | 3 | 39.8 34.2 32.3 | 0.944 | 10 | 2; 28 17 7 |
+| 4 2 | 4 | 39.2 40.3 34.8 | 0.948 | 24 | 0; 28 17 6 |
+| 4 2 | 5 | 32.4 33.6 33.0 | 0.951 | 29 | 60; 29 17 5 |
+| 4 1 | 3 | 38.4 35.9 31.0 | 0.926 | 9 | 2; 27 16 7 |
+| 4 1 | 4 | 38.0 41.8 34.0 | 0.930 | 30 | 0; 27 16 5 |
+| 4 1 | 5 | 31.4 34.6 32.3 | 0.934 | 29 | 60; 28 16 4 |
+| 4 0 | 3 | 35.3 39.7 27.8 | 0.881 | 18 | 2; 26 15 6 |
+| 4 0 | 4 | 35.1 45.4 31.5 | 0.886 | 29 | 0; 26 15 4 |
+| 4 0 | 5 | 29.2 37.3 30.3 | 0.892 | 30 | 60; 27 15 3 |
+Chosen (`codes/handset.toml`): level 2/3, de-emphasis 4 (the largest smallest height, 35.7 mV),
+PI code 0 (ck 0.5 ps after the eye centre), thresholds 28 16 5 (the taps nearest the sub-eye
+centres 106.1, 151.6, 196.8 mV). After this sweep the WCK path's nets between its blocks took
+clock-net wire loads (1 fF in place of 0.15 fF), so the lane runs below are on that netlist.
