@@ -69,15 +69,16 @@ CLOCK_R = 100.0              # ohm, source impedance of every bench clock and da
 NEIGHBOUR_EMF = 0.6          # V, open-circuit full scale of the neighbour's Thevenin source:
                              # 0..300 mV into its matched 50 ohm line, the lane's own pad swing
 Q_SAMPLE = 0.85              # a slicer's latched q is read this share of the ck period after ck rises
-TSTEP = 5e-12                # transient step and largest internal step; ngspice cuts it at
-                             # every edge (breakpoints, truncation error). Against 2 ps on a
-                             # 9.5 ns lane at tt (docs/runs.md, "Step of the lane"): v(pad_rx)
+TSTEP = 4e-12                # transient step and largest internal step; ngspice cuts it at
+                             # every edge (breakpoints, truncation error). 5 ps against 2 ps on
+                             # a 9.5 ns lane at tt (docs/runs.md, "Step of the lane"): v(pad_rx)
                              # within 2.5 mV, ck's edges within 0.7 ps, the same 7 errors of 40,
-                             # sub-eye heights within 1.5 mV, in 61 % of the time
-RETRY_STEPS = (4e-12, 2e-12)  # a run that ngspice stops with "Timestep too small" is run again
-                             # at these, in turn: at ff 5 ps met one at 4.76 ns (a WCK input,
-                             # the same time with and without KLU); 4 and 2 ps passed it
-                             # (docs/failures.md). The step used is printed (tstep_ps).
+                             # sub-eye heights within 1.5 mV, in 61 % of the time; but at ff
+                             # ngspice lost its step at 5 ps (4.76 ns, at a WCK input) and not at
+                             # 4 ps, which costs about as much (docs/failures.md)
+RETRY_STEPS = (2e-12,)       # a run that ngspice stops for a lost step is run again at these,
+                             # in turn; the step used is printed (tstep_ps), and the first run's
+                             # failure goes to stderr, which voids a signoff run
 POWER_UP = 200e-12           # supplies ramp from 0 V to vdd over this, from t = 0
 PI_STEP = 250e-12 / 64       # s a PI code (docs/conventions.md); a higher code delays ck
 THRESHOLD_STEP = 0.080 / 31  # V a threshold code (nominal; the taps themselves are read)
@@ -115,8 +116,16 @@ def env(name):
     return value
 
 
-def read_codes(path=HANDSET):
-    """The hand-set codes: {'msb', 'lsb', 'deemph', 'pi', 'thresholds', 'iref_a', 'ibias_a'}."""
+CORNER_KEYS = {"pi": "pi", "thresholds": "thresholds"}   # what a [corner.NAME] table may set
+
+
+def read_codes(path=HANDSET, corner=None):
+    """The hand-set codes: {'msb', 'lsb', 'deemph', 'pi', 'thresholds', 'iref_a', 'ibias_a'}.
+
+    A table [corner.NAME] may set pi and thresholds for corner NAME (the receiver's codes, which
+    the training sets at each corner); its other entries are refused, and so is a corner table
+    without chosen_by.
+    """
     with open(path, "rb") as file:
         data = tomllib.load(file)
     try:
@@ -128,6 +137,16 @@ def read_codes(path=HANDSET):
         }
     except KeyError as missing:
         raise BenchError(f"{path}: no {missing} entry") from None
+    tables = data.get("corner", {})
+    if corner and corner in tables:
+        table = dict(tables[corner])
+        if "chosen_by" not in table:
+            raise BenchError(f"{path}: [corner.{corner}] has no chosen_by")
+        table.pop("chosen_by")
+        for key, value in table.items():
+            if key not in CORNER_KEYS:
+                raise BenchError(f"{path}: [corner.{corner}] may set only {sorted(CORNER_KEYS)}, not {key}")
+            out[CORNER_KEYS[key]] = list(value) if key == "thresholds" else value
     if len(out["thresholds"]) != 6:
         raise BenchError(f"{path}: [threshold] codes must hold six numbers")
     # the code functions raise ValueError on a code out of range
@@ -393,9 +412,8 @@ def simulate(folder, name, reuse, **deck_args):
                 raise
             kept = folder / f"{name}_step{step * 1e12:g}ps.log"
             (folder / f"{name}.log").replace(kept)
-            print(f"lane: {name} stopped at a step of {step * 1e12:g} ps (Timestep too small, "
-                  f"log kept as {kept.name}); run again at {(RETRY_STEPS[i]) * 1e12:g} ps",
-                  file=sys.stderr)
+            print(f"lane: {name} at a step of {step * 1e12:g} ps: {error} (log kept as "
+                  f"{kept.name}); run again at {(RETRY_STEPS[i]) * 1e12:g} ps", file=sys.stderr)
     raise AssertionError("unreachable")
 
 
@@ -616,7 +634,7 @@ def run(args):
     header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
     vdd = float(env("SIGNOFF_VDD"))
     corner = os.environ.get("SIGNOFF_CORNER", "")
-    c = read_codes()
+    c = read_codes(corner=corner)
     files = BEHAVIOURAL_FILES if args.behavioural else LANE_FILES
     for f in files + [header, netlist]:
         if not (ROOT / f).is_file():

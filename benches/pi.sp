@@ -18,12 +18,18 @@
 *   t15 is never high for codes 0..63: a 0 V source behind the same 100 ohm.
 * Timing: pi_short = 2 WCK periods + 1 LSB (503.906 ps), pi_long = 6 periods + 1 LSB
 * (1503.906 ps): a dwell one LSB longer than whole periods keeps each change at the same place
-* against ck, which moves one LSB a code; pi_t1 = 2.8 ns puts it about 180 ps before the new
+* against ck, which moves one LSB a code; pi_t1 = 3.8 ns puts it about 180 ps before the new
 * code's first rising edge of ck (about 70 ps after the old code's last one). End:
-* pi_t1 + 60*pi_short + 4*pi_long = 39.05 ns.
+* pi_t1 + 60*pi_short + 4*pi_long = 40.05 ns.
+* Results at tt (signoff sim signoff/ebb_quad.toml pi --corner tt, 2026-12-18, with the WCK
+* path's clock-net wire loads): dnl_lsb 0.283 (worst step into code 15), nonmonotonic_steps 0,
+* inl_lsb 0.696, steps 2.80 to 4.40 ps, delay wi to ck at code 0 115.2 ps, 323 uW from the WCK
+* supply; with wire_wck_scale = 2: dnl_lsb 0.310, nonmonotonic_steps 0, code 0 delay 121.4 ps.
 * Settling at tt (decks and runs in build/pibench/, not committed; signoff sim
 * build/pibench/pibench.toml pi_settle | pi_phase | pi_quad | pi_static --corner tt):
 *   start-up: code 0 from t = 0 is within 0.04 ps of its final delay by 2.5 ns (read at 2.73 ns).
+*   at ss with wire_wck_scale = 2 the first cut's start-up of 2.8 ns left code 0 0.28 LSB from
+*   settled (pi_post.py refused it), so the first change is at 3.8 ns, four periods later.
 *   one-code step inside a quadrant: the error of ck's delay falls about 2.8 times a WCK period
 *   (ckdrv's AC coupling); at the first edge after the change it is up to 0.46 ps, and its
 *   size depends on where in the period the code changes: 0.44 ps for a change 24 ps after a
@@ -45,7 +51,7 @@
 * inp at 160 mV behind 25 ohm (the pad's 50 ohm termination against the line's 50 ohm), inn at
 * 140 mV behind 1 kohm (a threshold selector's output), so each slicer decides every cycle and
 * kicks back on its clock as in the lane; q and qb each drive a kit cell BUFx2_ASAP7_75t_R.
-* Run: one transient to 39.05 ns, steps of at most 2 ps, KLU; the operating point is found with
+* Run: one transient to 40.05 ns, steps of at most 2 ps, KLU; the operating point is found with
 * ck low and ckb high (.ic), released at t = 0. The deck writes the raw time points (no
 * linearize) of wi, ck, ckb, the code bits s0 s1 t0 t7 t14 and the WCK supply current into
 * pi_wave.txt and prints no figure of its own.
@@ -60,7 +66,7 @@
 
 .param vdd=0.7 res_scale=1 cap_scale=1 wire_local=0.15f wire_clk=1f wire_wck_scale=1
 * code schedule (benches/pi_post.py fits it to the code bits themselves)
-.param pi_t1=2.8n pi_short=503.90625p pi_long=1503.90625p pi_edge=25p
+.param pi_t1=3.8n pi_short=503.90625p pi_long=1503.90625p pi_edge=25p
 .param pi_block={pi_long+15*pi_short} pi_t0={pi_t1-pi_long}
 
 * supplies: WCK path (wckbuf, pi, ckdrv) on its own source for its power
@@ -175,7 +181,7 @@ Xbqb5 0 vddr qb5 yqb5 BUFx2_ASAP7_75t_R
 .control
 set noaskquit
 * end = pi_t1 + 60*pi_short + 4*pi_long: code 0, 63 one-code steps up, the step 63 -> 0, one dwell of code 0
-tran 1p 39.05n 0 2p
+tran 1p 40.05n 0 2p
 set wr_vecnames
 * the raw time points (no linearize): the post script checks from them that the run reached the end
 wrdata pi_wave.txt v(wi) v(ck) v(ckb) v(s0) v(s1) v(t0) v(t7) v(t14) i(vdd_wck)

@@ -79,10 +79,10 @@ def test_deck_holds_what_the_bench_needs(tmp_path):
     assert "Rs_ck90 s_ck90 ck90 100" in lines
     wq = next(ln for ln in lines if ln.startswith("Vs_wq "))
     assert "50.000p 25p 25p 100.000p 250p" in wq
-    # transient step and largest step of 5 ps (compared with 2 ps, docs/runs.md), uic, a wrdata
+    # transient step and largest step of 4 ps (docs/runs.md, docs/failures.md), uic, a wrdata
     # before and after linearize
     tran = next(ln for ln in lines if ln.startswith("tran "))
-    assert tran.split()[1] == "5p" and tran.split()[4] == "5p"
+    assert tran.split()[1] == "4p" and tran.split()[4] == "4p"
     assert any(ln.startswith("wrdata lane_main_end.txt") for ln in lines)
     assert any(ln.startswith("wrdata lane_main.txt") for ln in lines)
     assert tstop == pytest.approx((lane.IDLE_UI + 32 + lane.PRBS_SYMBOLS + lane.TAIL_UI) * UI)
@@ -244,8 +244,8 @@ def test_simulate_runs_again_at_a_smaller_step_only_on_a_lost_step(tmp_path, mon
 
     monkeypatch.setattr(lane.spicerun, "run_ngspice", fake_run)
     *_, step = lane.simulate(tmp_path, "lane_0db", False, **_deck_args(tmp_path))
-    assert steps == ["5p", "4p"] and step == pytest.approx(4e-12)
-    assert (tmp_path / "lane_0db_step5ps.log").is_file()
+    assert steps == ["4p", "2p"] and step == pytest.approx(2e-12)
+    assert (tmp_path / "lane_0db_step4ps.log").is_file()
 
     def other_error(deck, tstop, log):
         raise lane.spicerun.SpiceError("ngspice failed: the transient stopped at 1 ns of 7 ns")
@@ -267,3 +267,23 @@ def test_simulate_fails_when_every_step_is_lost(tmp_path, monkeypatch):
     with pytest.raises(lane.spicerun.SpiceError, match="Timestep too small"):
         lane.simulate(tmp_path, "lane_0db", False, **_deck_args(tmp_path))
     assert len(tried) == 1 + len(lane.RETRY_STEPS)
+
+
+def test_corner_table_sets_the_receiver_codes_only(tmp_path):
+    base = open(lane.HANDSET).read().split("\n[corner.")[0]    # the file less its corner tables
+    f = tmp_path / "handset.toml"
+    f.write_text(base + '\n[corner.ss]\npi = 61\nthresholds = [27, 16, 3, 27, 16, 3]\n'
+                 'chosen_by = "a run"\n')
+    tt, ss = lane.read_codes(f, "tt"), lane.read_codes(f, "ss")
+    assert ss["pi"] == 61 and ss["thresholds"] == [27, 16, 3, 27, 16, 3]
+    assert tt["pi"] != 61 or tt["thresholds"] != ss["thresholds"]
+    assert (ss["msb"], ss["lsb"], ss["deemph"]) == (tt["msb"], tt["lsb"], tt["deemph"])
+    f.write_text(base + '\n[corner.ss]\ndeemph = 2\nchosen_by = "a run"\n')
+    with pytest.raises(lane.BenchError, match="may set only"):
+        lane.read_codes(f, "ss")
+    f.write_text(base + '\n[corner.ss]\npi = 61\n')
+    with pytest.raises(lane.BenchError, match="chosen_by"):
+        lane.read_codes(f, "ss")
+    f.write_text(base + '\n[corner.ss]\npi = 64\nchosen_by = "a run"\n')
+    with pytest.raises(ValueError):
+        lane.read_codes(f, "ss")

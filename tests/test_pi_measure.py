@@ -25,7 +25,7 @@ VDD = 0.7
 P = 250e-12
 LSB = P / 64
 EDGE = 20e-12
-T1 = 2.8e-9                   # the schedule of benches/pi.sp (test_deck_writes_what_the_post_reads)
+T1 = 3.8e-9                   # the schedule of benches/pi.sp (test_deck_writes_what_the_post_reads)
 SHORT = 503.90625e-12
 LONG = 1503.90625e-12
 D0 = 113e-12                  # delay of ck at code 0
@@ -212,7 +212,7 @@ def test_ideal_run_gives_zero_dnl_and_the_delays():
     assert f["wck_power_uw"] == pytest.approx(210.0, rel=1e-9)
     assert f["dwell_short_ps"] == pytest.approx(503.90625, abs=1e-6)
     assert f["dwell_long_ps"] == pytest.approx(1503.90625, abs=1e-6)
-    assert f["first_change_ns"] == pytest.approx(2.8, abs=1e-9)
+    assert f["first_change_ns"] == pytest.approx(T1 * 1e9, abs=1e-9)
 
 
 def test_known_dnl_with_the_wrap_step_the_worst():
@@ -279,7 +279,7 @@ def test_schedule_is_read_from_the_bits_and_checked():
 
 
 def test_a_run_cut_short_fails():
-    t, w = synthetic(end_cut=38.5e-9)          # inside the last dwell: every bit edge is there
+    t, w = synthetic(end_cut=39.5e-9)          # inside the last dwell: every bit edge is there
     with pytest.raises(pm.PiMeasureError, match="end"):
         pm.analyse(t, w, VDD)
     t, w = synthetic(end_cut=30e-9)            # bit edges missing

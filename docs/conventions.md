@@ -80,11 +80,16 @@ parameter its rows set.
   kind of the terminations, so that the swing I*R holds over res_scale.
 - Every output is loaded by its next stage; the slicers' `q`, `qb` by a kit cell input
   (`BUFx2_ASAP7_75t_R`), standing for the logic's first flip-flop.
+- The kit cells of the benches are the kit's transistors with their layout's extracted
+  capacitance and without its extracted resistance (`tools/kitcells.py` writes them into
+  `build/kit/`; `make kit`); the kit's full RC netlist made ngspice iterate about 14 times a
+  time point (docs/failures.md).
 
 ## Runs
 - `set num_threads=1` (signoff's start-up file sets it); one run folder a worker under `build/`.
-- ASAP7 may need a step of 1 ps or less, and ngspice can abort with exit code 0: every script
-  checks that a transient reached its end time, and fails otherwise.
+- ASAP7 may need a small step, and ngspice can abort with exit code 0: every script checks that
+  a transient reached its end time, and fails otherwise. The lane runs at a largest step of 4 ps
+  (compared with 2 ps in docs/runs.md), the block benches at 2 ps or less.
 - A script that can't measure fails with a clear message and a non-zero exit, never a figure.
 - Seeds are fixed and named.
 

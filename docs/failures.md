@@ -89,6 +89,7 @@ Short notes, newest last within each block. Each names the run or check that sho
 - **The lane stopped at ff with "Timestep too small"** at 4.7575 ns, trouble at a WCK input
   (`signoff sim signoff/ebb_quad.toml lane --corner ff`, 5 ps step). The same deck cut to 5.5 ns
   stopped at the same instant with and without KLU, with `gmin=1e-11` too, and earlier with
-  `method=gear`; at 4, 3 and 2 ps it passed. Fix: `benches/lane.py` runs a deck that ngspice
-  stops so again at 4 ps, then 2 ps, keeps the failed run's log, and prints the step it used
-  (`tstep_ps`); any other failure still fails the bench.
+  `method=gear`; at 4, 3 and 2 ps it passed, 4 ps at about the cost of 5 ps. Fix: the lane runs
+  at 4 ps at every corner; a deck that ngspice stops so all the same is run again at 2 ps, with
+  the failed run's log kept and its failure on stderr (which voids a signoff run), and the step
+  used is printed (`tstep_ps`); any other failure fails the bench.

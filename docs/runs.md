@@ -12,13 +12,14 @@ ngspice 45 alone (outside signoff, with the lane's cells and the tt header):
 |---|---|---|---|---|---|
 | 2 ps | 357 | - | - | 7 of 40 | 51.8, 15.2, 20.0 |
 | 5 ps | 218 | within 2.50 mV | within 0.69 ps | 7 of 40 | 51.3, 13.7, 19.1 |
-The lane runs at 5 ps since.
+The lane then ran at 5 ps, until ngspice lost its step at ff at 5 ps (and not at 4, 3 or 2 ps,
+on the same deck cut to 5.5 ns; docs/failures.md); it runs at 4 ps since, at about the same cost.
 
 ## Sweep of level and de-emphasis codes (2026-12-18, tt)
 `make sweep-codes` (`signoff sim build/sim/sweep.toml lane_sweep --corner tt --out
 build/sim/sweep_tt`, the configuration written by the Makefile): twelve short lanes of 124 UI
 (16 UI of settling, the linearity pattern held 8 UI a level, 64 PRBS7 symbols, 12 UI of tail),
-step 5 ps, PI code 0 and thresholds at code 16 (the codes before this sweep), five ngspice runs
+step 5 ps (before the change to 4 ps), PI code 0 and thresholds at code 16 (the codes before this sweep), five ngspice runs
 side by side. Heights are at each sub-eye's centre, the smaller of the ck and ckb slicers';
 errors count against thresholds at code 16, which the sweep does not choose.
 | msb lsb | de-emphasis | sub-eye heights low, mid, high (mV) | RLM at the tx pad | errors of 64 | PI code, threshold codes nearest the eye centres |
@@ -39,3 +40,22 @@ Chosen (`codes/handset.toml`): level 2/3, de-emphasis 4 (the largest smallest he
 PI code 0 (ck 0.5 ps after the eye centre), thresholds 28 16 5 (the taps nearest the sub-eye
 centres 106.1, 151.6, 196.8 mV). After this sweep the WCK path's nets between its blocks took
 clock-net wire loads (1 fF in place of 0.15 fF), so the lane runs below are on that netlist.
+
+## Lane runs (2026-12-19)
+Each `make sim-lane CORNER=C` (`signoff sim signoff/ebb_quad.toml lane --corner C --out
+build/sim/lane_C`): 16 UI of settling, the linearity pattern (8 UI a level), 144 PRBS7 symbols,
+12 UI of tail, then the linearity pattern again at de-emphasis 0; codes of `codes/handset.toml`
+(level 2/3, de-emphasis 4; PI and thresholds as below).
+| run | corner | step | PI, thresholds | errors of 144 | smallest height | RLM trained / 0 dB | energy (pJ/bit) |
+|---|---|---|---|---|---|---|---|
+| L1 | tt | 4 ps | 0; 28 16 5 | 0 | 35.3 mV | 0.976 / 0.959 | 0.892 |
+| - | tt | 5 ps | 0; 28 16 5 | 0 | 35.1 mV | 0.976 / 0.959 | 0.892 |
+| - | ss | 5 ps | 0; 28 16 5 (the tt codes) | 14 | 24.2 mV | 0.974 / 0.987 | 0.649 |
+| - | ss | 5 ps | 61; 27 16 3 | 5 | 24.2 mV | 0.974 / 0.987 | 0.649 |
+| - | ss | 4 ps | 59; 27 16 3 (in a copy of the project with that code) | 2 | 24.5 mV | 0.973 / 0.987 | 0.649 |
+| L2 | ss | 4 ps | 58; 27 16 3 | 0 | 24.5 mV | 0.973 / 0.987 | 0.649 |
+| - | ff | 5 ps, then 4 ps | 0; 28 16 5 | 0 | 38.4 mV | 0.960 / - | 1.228 |
+| L3 | ff | 4 ps | 0; 28 16 5 | 0 | 38.4 mV | 0.960 / 0.929 | 1.228 |
+At tt (L1) ck rises 1.7 ps after the mean eye centre; at ss (L2) 4.3 ps before it. The first ff
+run lost its step at 5 ps (its retry at 4 ps gave the figures above, and the message of the
+lost step voided it as a signoff run); L3 ran at 4 ps from the start.

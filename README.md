@@ -1,0 +1,139 @@
+# ebb-quad
+
+ebb-quad is product IP: the write-data slice of a GDDR-style PAM4 memory interface, one DQ lane
+at 8 GBd (16 Gb/s a pin) on the ASAP7 FinFET kit at 0.7 V. It runs from the controller's
+serialiser through a one-slice PMOS current-mode driver whose post-cursor de-emphasis is set by
+steering tail current between the main and the post tap (the total held constant), a lossy
+channel of the project's own (controller package, 50 mm board trace, DRAM package, one coupled
+neighbour), and the DRAM's 50 ohm termination and six StrongARM slicers, clocked by a forwarded
+4 GHz WCK through a buffer, a 64-code phase interpolator and a clock driver. It is a pre-layout
+design on predictive models: every figure below comes from the transistor schematics with
+estimated wire loads, simulated in ngspice 45.
+
+This is the first lane: every block of the data path is transistors and the lane carries PRBS7
+through pads and channel at the typical corner. The training logic (RTL), the bit-by-bit model,
+the mismatch bench and the layout of the logic are not built yet; `signoff/pending` lists each
+row that is not met or not built, with its reason.
+
+## Block diagram
+
+```
+ controller side (TX)                                                    DRAM side (RX)
+                      vdd_ser          vdd_drv
+ 16 x 2 GBd  ->  4 x mux4 --8 GBd--> s2d -> predrv --+                  vdd_rx
+ (MSB, LSB main;  (quarter rate,     (MSB rails: two  |   drv: PMOS current-mode,   +-> 6 x slicer -> q0..q5
+  MSB, LSB post)   ck0..ck270)        in parallel)    +-> main + post tap, one slice |   (StrongARM; 3 on ck,
+                                      lm, ll level      de-emphasis d0..d6 steers    |    3 on ckb)
+                                      codes             tail current, 50 ohm to VSS  |       ^ vth0..vth5
+                                                              |                      |   vladder -> 6 x vsel
+                                                         pad_tx (200 fF)          pad_rx (200 fF), 50 ohm to VSS
+                                                              |                      |
+                                                              +--- channel ----------+
+                                                                   package, 50 mm board,
+                                                                   package; neighbour DQ
+                                                                   coupled (na, nb)
+                                                                          vdd_wck
+                                                 WCK 4 GHz I/Q -> wckbuf -> pi (s0 s1, t0..t15) -> ckdrv -> ck, ckb
+```
+
+## Results
+
+Each figure with its limit from the specification's table, the corner, the source (schematic:
+the transistor netlists with estimated wire loads) and the run that made it (`docs/runs.md`).
+
+| row | figure | limit | corners | tt | ss | ff | source | run |
+|---|---|---|---|---|---|---|---|---|
+| prbs_tt_errors | PRBS7 symbols in error, through pads and channel | 0 | tt | **0** | | | schematic | L1 |
+| prbs_tt_symbols | symbols compared | >= 127 | tt | **144** | | | schematic | L1 |
+| prbs_errors | symbols in error | 0 | all | 0 | 0 | 0 | schematic | L1, L2, L3 |
+| prbs_symbols | symbols compared | >= 127 | all | 144 | 144 | 144 | schematic | L1, L2, L3 |
+| rlm_0db | RLM at the driver pad, de-emphasis off | >= 0.92 | all | 0.959 | 0.987 | 0.929 | schematic | L1, L2, L3 |
+| rlm_trained | RLM at the driver pad, hand-set de-emphasis | >= 0.92 | all | 0.976 | 0.973 | 0.960 | schematic | L1, L2, L3 |
+| rlm_0db_stretch, rlm_trained_stretch | the same, stretch | >= 0.95 | all | met | met | 0.929 missed, 0.960 met | schematic | L1, L2, L3 |
+| subeye_height | smallest sub-eye height (noiseless) | >= 40 mV | all | 35.3 mV | 24.5 mV | 38.4 mV | schematic | L1, L2, L3 |
+| subeye_width | smallest sub-eye width at +-15 mV | >= 0.30 UI | all | 0 | 0 | 0 | schematic | L1, L2, L3 |
+| energy | energy a bit, four domains | <= 2.2 pJ | tt | 0.892 pJ | (0.649) | (1.228) | schematic | L1 |
+| pi_dnl, pi_monotonic | PI DNL, non-monotonic steps | <= 1 LSB, 0 | all | 0.283, 0 | 0.561, 0 | 0.244, 0 | schematic | P1, P2, P3 |
+| pi_dnl_wire2x, pi_monotonic_wire2x | the same, WCK wire loads doubled | <= 1 LSB, 0 | all | 0.310, 0 | 0.555, 0 | 0.263, 0 | schematic | P1, P2, P3 |
+| deemph_max | de-emphasis at code 7 | >= 6 dB | all | 4.10 dB | 1.15 dB | 6.87 dB | schematic | D1, D2, D3 |
+| deemph_off | de-emphasis at code 0 | 0 +- 0.5 dB | all | -1.55 dB | -3.13 dB | -0.35 dB | schematic | D1, D2, D3 |
+| channel_loss | loss at 4 GHz between 50 ohm ports | 8.0 to 8.5 dB | tt | **8.234 dB** | | | channel model | C1 |
+| channel_pulse | pulse, ngspice against the FFT of the RLGC equations | <= 5 % | tt | **0.0925 %** | | | channel model | C1 |
+| agree_height, agree_width | model against transistors | <= 20 % | all | not built | | | model | - |
+| offset_sigma, mismatch_pi_dnl, mismatch_samples | mismatch over fixed seeds | <= 11 mV, <= 1 LSB, >= 20 | tt | not built | | | schematic | - |
+| margin, train_time, train_pi, train_threshold | timing margin at 1e-12, training | see the table | all | not built | | | model | - |
+| logic_*, reset_*, flow_* | the logic's bench, reset test and layout | see the table | tt | not built | | | RTL, layout | - |
+
+Bold: the rows this first lane closes. Every row not met, and every part not built, is on
+`signoff/pending` with its reason; the stretch rows gate nothing. Runs (`docs/datasheet.md`,
+"Runs"; `docs/runs.md`): L = `make sim-lane CORNER=C`, P = `make sim-pi`, D = `make sim-driver`,
+C = `make sim-channel`, all of 2026-12-19. Codes: `codes/handset.toml` (level 2/3, de-emphasis
+4, PI 0 and thresholds 28 16 5; at ss PI 58 and thresholds 27 16 3), chosen by the runs that it
+names. The lane's energy splits at tt (L1) into 0.862 pJ/bit for the driver path (its constant
+supply current: the driver's 12.7 mA at de-emphasis 4 and six pre-drivers of about 1.1 mA, as
+their headers give them), 0.020 for the WCK path, 0.0085 for the receiver and 0.0016 for the
+serialisers, whose clocks come from the controller.
+
+## Commands
+
+Two commands set up and run everything on a fresh machine (Debian with the machine image's
+ngspice 45, ASAP7 kit under `$PDK_ROOT` and `signoff`):
+
+```
+make setup && make lane     # the main job: the transistor lane at tt (errors, eye, energy, plots)
+make test                   # the tests, as CI runs them (.ci/run calls it after make setup)
+```
+
+`make test` runs pytest, then `signoff run signoff/ebb_quad.toml` whole (every bench at every
+corner that its rows name), then prints `signoff/pending`. `make help` lists the other targets:
+one bench at one corner (`make sim-lane CORNER=tt`), the lane's report of the codes nearest its
+eye centres (`make choose-codes`), and the plots.
+
+The project needs `signoff`, the machine's sign-off command: it judges every figure against the
+specification's table. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is on `signoff/pending`; CI passes on it and on
+PASS, and fails on FAIL or ERROR.
+
+Python packages (pinned in `requirements.txt`): numpy, scipy, matplotlib, pytest. cocotb is named
+by the specification for the logic's bench, which is not built yet, so it is not installed.
+
+## Blocks
+
+| block | file | function |
+|---|---|---|
+| mux4 | `analog/mux4.sp` | quarter-rate 4:1 serialiser, four 2 GBd CMOS streams to one 8 GBd stream |
+| s2d | `analog/s2d.sp` | single-to-differential converter (inverters, pass gate, cross-coupled pair) |
+| predrv | `analog/predrv.sp` | resistively loaded pre-driver; 4-bit thermometer code sets the switches' low level |
+| drv | `analog/drv.sp` | one-slice PMOS current-mode driver, main and post taps, MSB legs twice the LSB legs, 7-bit de-emphasis by steering tail current, 50 ohm back-termination |
+| vladder | `analog/vladder.sp` | resistor ladder, 96 taps in three windows of 32 about 75, 150, 225 mV |
+| vsel | `analog/vsel.sp` | 5-bit selector of one threshold from a 32-tap window, 500 fF hold |
+| slicer | `analog/slicer.sp` | PMOS-input StrongARM comparator with output latch |
+| wckbuf | `analog/wckbuf.sp` | CML buffers of the 4 GHz I and Q WCK, band-limited for linear mixing |
+| pi | `analog/pi.sp` | CML current-steering interpolator, 2 quadrant bits, 16 thermometer units |
+| ckdrv | `analog/ckdrv.sp` | AC-coupled self-biased inverter chains to rail-to-rail ck and ckb |
+| tx, rx, lane | `analog/tx.sp`, `analog/rx.sp`, `analog/lane.sp` | the levels above the leaves (not cells) |
+| channel | `channel/channel.sp` | the RLGC ladder of the channel and its neighbour (not IP) |
+
+The conventions that every block, bench and script keeps to are in `docs/conventions.md`; each
+block's header gives its ports, topology, inner nodes and a table of its devices with the reason
+for each size. Design failures met on the way, with cause and fix: `docs/failures.md`. The
+datasheet: `docs/datasheet.md`.
+
+## Benches
+
+| bench | what | figures |
+|---|---|---|
+| `channel` | `benches/channel.sp` + `channel/pulse_check.py`: loss between 50 ohm ports at 4 GHz; the ngspice pulse against the pulse from the FFT of the ladder's own RLGC equations | `loss_4ghz_db`, `pulse_error_pct` |
+| `driver` | `benches/driver.sp`: serialiser, s2d, pre-drivers and driver into pad and channel, de-emphasis code 0..7 | `deemph_off_db`, `deemph_max_db` |
+| `pi` | `benches/pi.sp` + `benches/pi_post.py`: WCK buffer, interpolator, clock driver loaded by six slicers, all 64 codes in one transient | `dnl_lsb`, `nonmonotonic_steps` |
+| `lane` | `benches/lane.py`: the whole transistor lane, PRBS7 through pads and channel, the six slicers decoded and compared with the symbols sent | `symbol_errors`, `symbols`, `subeye_height_mv`, `subeye_width_ui`, `energy_pj_bit`, `rlm_trained`, `rlm_0db` |
+
+Block benches that no row uses (run by hand, `signoff sim` with a private configuration):
+`benches/mux4_tran.sp`, `benches/s2d_tran.sp`, `benches/drv_dc.sp`, `benches/driver_rlm.sp`,
+`benches/vsel_dc.sp`, `benches/slicer_tran.sp`. Each header gives its last results and the
+command that made them.
+
+## Plots
+
+- `docs/img/channel_loss.png`: the channel's loss, crosstalk and pulse (`python3 channel/plot_loss.py`).
+- `docs/img/eye_tt.png`: the eye at the DRAM pad at tt (`python3 benches/lane.py --plot RUN`).
