@@ -27,7 +27,7 @@ on input it can't measure and never returns a figure then. Nothing here prints.
 
 import numpy as np
 
-from ebbquad import codes
+from ebbquad import codes, measure
 
 CODES = codes.PI_CODES
 SEQUENCE = list(range(CODES)) + [0]      # the code of dwell n, n = 0 .. 64
@@ -45,15 +45,11 @@ class PiMeasureError(ValueError):
 
 
 def _trace(t, v, name):
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or v.shape != t.shape or t.size < 2:
-        raise PiMeasureError(f"t and {name} must be 1-D arrays of the same length (two or more points)")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise PiMeasureError(f"t or {name} holds a value that is not finite")
-    if np.any(np.diff(t) <= 0):
-        raise PiMeasureError("t must rise strictly")
-    return t, v
+    """The checks of ebbquad.measure on a waveform, raising PiMeasureError."""
+    try:
+        return measure._trace(t, v, name)
+    except ValueError as error:
+        raise PiMeasureError(str(error)) from None
 
 
 def crossings(t, v, level, rising=True, name="v"):
