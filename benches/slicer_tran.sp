@@ -13,7 +13,7 @@
 * centre (ck edges at 325 + n x 250 ps, n = 0 .. 23), sit at the selected threshold (vdd times
 * the ladder's ratio) +-3 mV in a fixed pattern of 24; the odd symbols between them alternate
 * between 0 and 300 mV, the outer PAM4 levels, so that each small decision follows a full
-* swing. The first symbol is held from 0 to 375 ps as a lead-in.
+* swing. The first symbol is held from 0 to 375 ps before the pattern starts.
 * Prints: decision_errors (samples whose q, read 200 ps after the ck edge, differs from the
 * sign of pad - threshold), samples (3 x 24 = 72), clk_to_q_ps (the slowest of ck rising 50 %
 * to q or qb crossing 50 %, over the samples where q toggled), kickback_W_mv (peak to peak of vth
