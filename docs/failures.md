@@ -93,3 +93,22 @@ Short notes, newest last within each block. Each names the run or check that sho
   at 4 ps at every corner; a deck that ngspice stops so all the same is run again at 2 ps, with
   the failed run's log kept and its failure on stderr (which voids a signoff run), and the step
   used is printed (`tstep_ps`); any other failure fails the bench.
+- **The pad's slow step is not in the s2d or the pre-drivers' pull-ups** (three attempts at ss,
+  each `signoff sim signoff/ebb_quad.toml driver --corner ss` in a copy of the project with one
+  change, 2026-12-19; `docs/runs.md`, "Driver attempts"): the s2d's devices doubled, the
+  pull-ups at 300 ohm in place of 500, and both, moved de-emphasis at code 0 from -3.13 dB to
+  -3.15, -2.97 and -2.98 dB and at code 7 from 1.15 dB to 1.13, 1.33 and 1.32 dB. None was kept;
+  the cause is still to be found at the pad (the switches' and the tails' own response).
+
+## Serialiser and s2d (block benches)
+- **The s2d's outputs rise in 43 to 45 ps and fall in 26 to 27 ps** into their real pre-driver
+  (`benches/s2d_tran.sp` at tt), with the crossings up to 10 ps apart and a duty of 54.7 %
+  from a 51 % input. The pre-driver restores 17 to 20 ps edges, so it costs delay and duty; not
+  changed yet (doubling the s2d did not move the driver's de-emphasis, above).
+- **The s2d and mux4 benches loaded the s2d with 1 fF** for the pre-driver's input, which draws
+  about 6.6 fF. Fix: both benches load it with the real next stages (pre-driver and driver).
+- **A measurement window too short for the real load** cut every s2d edge. Fix: 120 ps, and a
+  window that does not hold its whole edge prints an error line.
+- **The mux4 bench's clock power read about 0**: an ideal source behind 100 ohm takes back on the
+  falling edge what it gave on the rising one. Fix: vdd times the clock's charge a period. Its
+  power figures had been printed after `linearize`, where the vectors no longer exist; fixed.

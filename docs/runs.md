@@ -59,3 +59,14 @@ build/sim/lane_C`): 16 UI of settling, the linearity pattern (8 UI a level), 144
 At tt (L1) ck rises 1.7 ps after the mean eye centre; at ss (L2) 4.3 ps before it. The first ff
 run lost its step at 5 ps (its retry at 4 ps gave the figures above, and the message of the
 lost step voided it as a signoff run); L3 ran at 4 ps from the start.
+
+## Driver attempts (2026-12-19, ss)
+`signoff sim signoff/ebb_quad.toml driver --corner ss --out build/drv_ss` in copies of the
+project (build/trialA, B, C) that differ from it by one change each:
+| attempt | change | de-emphasis code 0 | code 7 |
+|---|---|---|---|
+| - | none (the project, `--out build/int/driver_ss`) | -3.13 dB | 1.15 dB |
+| A | s2d devices doubled (inverters 4 and 6 fins, pass gate 4, cross-coupled pair 2) | -3.15 dB | 1.13 dB |
+| B | pre-driver pull-ups 300 ohm in place of 500 | -2.97 dB | 1.33 dB |
+| C | A and B | -2.98 dB | 1.32 dB |
+None is kept (docs/failures.md, Driver).
