@@ -113,8 +113,8 @@
 * the benches kept, and its figures are estimates.
 *
 * Wire loads: wire_local on every inner net (vbp, db<k>, gm<k>, gp<k>, the four tail nodes, dump)
-* and on the port iref; the eight input nets carry theirs in the level above (analog/tx.sp). The
-* pad net carries none, here or in analog/tx.sp; the channel's 200 fF pad capacitance is at it.
+* and on the port iref; the eight input nets and the pad net carry theirs in the level above
+* (analog/tx.sp), where the channel's 200 fF pad capacitance also sits.
 * The code nets d0..d6 are static and carry none.
 *
 * What was run (tt): benches/drv_dc.sp (tail currents per code, pad levels and the inner nodes

@@ -21,7 +21,8 @@
 *
 * Strength: the MSB path is twice the LSB path, by two s2d and two pre-drivers in parallel on
 * each MSB rail (the driver's MSB legs are twice its LSB legs and load them twice as much).
-* Wire loads: every net between blocks is a local net and carries wire_local.
+* Wire loads: every net between blocks, and the pad's net, is a local net and carries wire_local
+* (the static code nets carry none: they do not move).
 
 .subckt tx dm0 dm1 dm2 dm3 dl0 dl1 dl2 dl3 pm0 pm1 pm2 pm3 pl0 pl1 pl2 pl3 ck0 ck90 ck180 ck270 lm0 lm1
 + lm2 lm3 ll0 ll1 ll2 ll3 d0 d1 d2 d3 d4 d5 d6 iref pad vdd_ser vdd_drv vss
@@ -67,4 +68,5 @@ Cw_gmp_p gmp_p vss {wire_local*cap_scale}
 Cw_gmp_n gmp_n vss {wire_local*cap_scale}
 Cw_glp_p glp_p vss {wire_local*cap_scale}
 Cw_glp_n glp_n vss {wire_local*cap_scale}
+Cw_pad pad vss {wire_local*cap_scale}
 .ends tx
