@@ -10,10 +10,12 @@ neighbour), and the DRAM's 50 ohm termination and six StrongARM slicers, clocked
 design on predictive models: every figure below comes from the transistor schematics with
 estimated wire loads, simulated in ngspice 45.
 
-This is the first lane: every block of the data path is transistors and the lane carries PRBS7
-through pads and channel at the typical corner. The training logic (RTL), the bit-by-bit model,
-the mismatch bench and the layout of the logic are not built yet; `signoff/pending` lists each
-row that is not met or not built, with its reason.
+This is the first lane: every block of the data path is transistors, and the lane carries PRBS7
+through pads and channel with no symbol in error at the typical, slow and fast corners, on
+hand-set codes (the receiver's PI and threshold codes set again at the slow corner). The
+training logic (RTL), the bit-by-bit model, the mismatch bench and the layout of the logic are
+not built yet; `signoff/pending` lists each row that is not met and each part not built, with
+its reason.
 
 ## Block diagram
 
@@ -107,7 +109,7 @@ by the specification for the logic's bench, which is not built yet, so it is not
 | drv | `analog/drv.sp` | one-slice PMOS current-mode driver, main and post taps, MSB legs twice the LSB legs, 7-bit de-emphasis by steering tail current, 50 ohm back-termination |
 | vladder | `analog/vladder.sp` | resistor ladder, 96 taps in three windows of 32 about 75, 150, 225 mV |
 | vsel | `analog/vsel.sp` | 5-bit selector of one threshold from a 32-tap window, 500 fF hold |
-| slicer | `analog/slicer.sp` | PMOS-input StrongARM comparator with output latch |
+| slicer | `analog/slicer.sp` | PMOS-input StrongARM comparator with a NOR SR output latch |
 | wckbuf | `analog/wckbuf.sp` | CML buffers of the 4 GHz I and Q WCK, band-limited for linear mixing |
 | pi | `analog/pi.sp` | CML current-steering interpolator, 2 quadrant bits, 16 thermometer units |
 | ckdrv | `analog/ckdrv.sp` | AC-coupled self-biased inverter chains to rail-to-rail ck and ckb |
@@ -131,7 +133,10 @@ datasheet: `docs/datasheet.md`.
 Block benches that no row uses (run by hand, `signoff sim` with a private configuration):
 `benches/mux4_tran.sp`, `benches/s2d_tran.sp`, `benches/drv_dc.sp`, `benches/driver_rlm.sp`,
 `benches/vsel_dc.sp`, `benches/slicer_tran.sp`. Each header gives its last results and the
-command that made them.
+command that made them. `benches/behavioural/` holds a stand-in lane of B sources and ideal
+delays for developing `benches/lane.py` in seconds; no row uses it and it is no design.
+`make sweep-codes` runs the sweep of level and de-emphasis codes behind `codes/handset.toml`.
+`tools/kitcells.py` writes the C-only netlists of the benches' kit cells (`make kit`).
 
 ## Plots
 
