@@ -11,12 +11,15 @@
 * benches/driver_rlm.sp); the de-emphasis code kd (DC sources of vdd*bit on d0..d6) is swept by
 * a .control loop of alterparam and reset, one transient per code.
 *
-* Pattern (symbol n leaves the serialiser at 500 ps + n*UI): symbol 0 for 12 UI, symbol 3 (both
-* rails) for 16 UI, then symbol 0; 4.1 ns of transient, steps of 2 ps at most.
+* Pattern (symbol n leaves the serialiser at 500 ps + n*UI): symbol 0 for 36 UI, symbol 3 (both
+* rails) for 16 UI, then symbol 0; 7.1 ns of transient, steps of 2 ps at most. The 36 UI (4.5 ns)
+* of symbol 0 let the driver's tail bias settle from the ramped start: vbp moves with a time
+* constant of about 0.7 ns (400 fF of decoupling and the tails' gates on the reference diode), and
+* with 12 UI it was still 22 mV from its final value at the step (docs/failures.md, Driver).
 * Measurement at the driver pad, per code k:
-*   vlo    mean of v(pad) over 1.35..2.05 ns (settled symbol 0, before the step reaches the pad)
-*   vhi    mean of v(pad) over 3.6..4.05 ns (settled symbol 3, the last four UI of the hold)
-*   tc     the pad's rising crossing of (vlo + vhi)/2 after 1.875 ns
+*   vlo    mean of v(pad) over 4.35..5.05 ns (settled symbol 0, before the step reaches the pad)
+*   vhi    mean of v(pad) over 6.6..7.05 ns (settled symbol 3, the last four UI of the hold)
+*   tc     the pad's rising crossing of (vlo + vhi)/2 after 4.875 ns
 *   vfirst v(pad) at tc + UI/2, the middle of the first UI after the step
 *   deemph_db_code_k = 20*log10((vfirst - vlo)/(vhi - vlo)): the first UI's swing over the
 *   settled swing of a full-scale step (the specification's and blocks.md's definition)
@@ -24,7 +27,10 @@
 * pad_low_v_code_k, pad_high_v_code_k, pad_first_v_code_k. A transient that stops short of its
 * end time prints an error line, which voids the run.
 *
-* Results are in the run logs of `signoff sim build/drv/drv.toml driver --corner CORNER`.
+* Results (signoff sim signoff/ebb_quad.toml driver --corner C, 2026-12-19): de-emphasis at code 0
+* and code 7: tt -0.96 and 6.13 dB, ss -1.61 and 5.10 dB, ff -0.23 and 6.95 dB. After its 20 ps
+* edge the pad still creeps up by 10 % (tt) to 17 % (ss) over about a nanosecond, which is what
+* keeps code 0 off 0 dB (docs/failures.md, Driver).
 
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .include /opt/pdk/asap7/netlist/asap7sc7p5t_28_R.sp
@@ -60,67 +66,67 @@ Rs_ck270 s_ck270 ck270 100
 * 100 ohm into kit cells BUFx4_ASAP7_75t_R; d_i changes 250 ps before its window opens;
 * post rails: the inverted copy of their main rail one UI late
 Vs_dm0 s_dm0 0 pwl(
-+ 0p 0 1737.5p 0 1762.5p {vdd} 3737.5p {vdd} 3762.5p 0 )
++ 0p 0 4737.5p 0 4762.5p {vdd} 6737.5p {vdd} 6762.5p 0 )
 Rs_dm0 s_dm0 a_dm0 100
 Xbuf_dm0 0 vdd_bench a_dm0 dm0 BUFx4_ASAP7_75t_R
 Vs_dm1 s_dm1 0 pwl(
-+ 0p 0 1862.5p 0 1887.5p {vdd} 3862.5p {vdd} 3887.5p 0 )
++ 0p 0 4862.5p 0 4887.5p {vdd} 6862.5p {vdd} 6887.5p 0 )
 Rs_dm1 s_dm1 a_dm1 100
 Xbuf_dm1 0 vdd_bench a_dm1 dm1 BUFx4_ASAP7_75t_R
 Vs_dm2 s_dm2 0 pwl(
-+ 0p 0 1987.5p 0 2012.5p {vdd} 3987.5p {vdd} 4012.5p 0 )
++ 0p 0 4987.5p 0 5012.5p {vdd} 6987.5p {vdd} 7012.5p 0 )
 Rs_dm2 s_dm2 a_dm2 100
 Xbuf_dm2 0 vdd_bench a_dm2 dm2 BUFx4_ASAP7_75t_R
 Vs_dm3 s_dm3 0 pwl(
-+ 0p 0 2112.5p 0 2137.5p {vdd} 4112.5p {vdd} 4137.5p 0 )
++ 0p 0 5112.5p 0 5137.5p {vdd} 7112.5p {vdd} 7137.5p 0 )
 Rs_dm3 s_dm3 a_dm3 100
 Xbuf_dm3 0 vdd_bench a_dm3 dm3 BUFx4_ASAP7_75t_R
 Vs_dl0 s_dl0 0 pwl(
-+ 0p 0 1737.5p 0 1762.5p {vdd} 3737.5p {vdd} 3762.5p 0 )
++ 0p 0 4737.5p 0 4762.5p {vdd} 6737.5p {vdd} 6762.5p 0 )
 Rs_dl0 s_dl0 a_dl0 100
 Xbuf_dl0 0 vdd_bench a_dl0 dl0 BUFx4_ASAP7_75t_R
 Vs_dl1 s_dl1 0 pwl(
-+ 0p 0 1862.5p 0 1887.5p {vdd} 3862.5p {vdd} 3887.5p 0 )
++ 0p 0 4862.5p 0 4887.5p {vdd} 6862.5p {vdd} 6887.5p 0 )
 Rs_dl1 s_dl1 a_dl1 100
 Xbuf_dl1 0 vdd_bench a_dl1 dl1 BUFx4_ASAP7_75t_R
 Vs_dl2 s_dl2 0 pwl(
-+ 0p 0 1987.5p 0 2012.5p {vdd} 3987.5p {vdd} 4012.5p 0 )
++ 0p 0 4987.5p 0 5012.5p {vdd} 6987.5p {vdd} 7012.5p 0 )
 Rs_dl2 s_dl2 a_dl2 100
 Xbuf_dl2 0 vdd_bench a_dl2 dl2 BUFx4_ASAP7_75t_R
 Vs_dl3 s_dl3 0 pwl(
-+ 0p 0 2112.5p 0 2137.5p {vdd} 4112.5p {vdd} 4137.5p 0 )
++ 0p 0 5112.5p 0 5137.5p {vdd} 7112.5p {vdd} 7137.5p 0 )
 Rs_dl3 s_dl3 a_dl3 100
 Xbuf_dl3 0 vdd_bench a_dl3 dl3 BUFx4_ASAP7_75t_R
 Vs_pm0 s_pm0 0 pwl(
-+ 0p {vdd} 2237.5p {vdd} 2262.5p 0 )
++ 0p {vdd} 5237.5p {vdd} 5262.5p 0 )
 Rs_pm0 s_pm0 a_pm0 100
 Xbuf_pm0 0 vdd_bench a_pm0 pm0 BUFx4_ASAP7_75t_R
 Vs_pm1 s_pm1 0 pwl(
-+ 0p {vdd} 1862.5p {vdd} 1887.5p 0 3862.5p 0 3887.5p {vdd} )
++ 0p {vdd} 4862.5p {vdd} 4887.5p 0 6862.5p 0 6887.5p {vdd} )
 Rs_pm1 s_pm1 a_pm1 100
 Xbuf_pm1 0 vdd_bench a_pm1 pm1 BUFx4_ASAP7_75t_R
 Vs_pm2 s_pm2 0 pwl(
-+ 0p {vdd} 1987.5p {vdd} 2012.5p 0 3987.5p 0 4012.5p {vdd} )
++ 0p {vdd} 4987.5p {vdd} 5012.5p 0 6987.5p 0 7012.5p {vdd} )
 Rs_pm2 s_pm2 a_pm2 100
 Xbuf_pm2 0 vdd_bench a_pm2 pm2 BUFx4_ASAP7_75t_R
 Vs_pm3 s_pm3 0 pwl(
-+ 0p {vdd} 2112.5p {vdd} 2137.5p 0 4112.5p 0 4137.5p {vdd} )
++ 0p {vdd} 5112.5p {vdd} 5137.5p 0 7112.5p 0 7137.5p {vdd} )
 Rs_pm3 s_pm3 a_pm3 100
 Xbuf_pm3 0 vdd_bench a_pm3 pm3 BUFx4_ASAP7_75t_R
 Vs_pl0 s_pl0 0 pwl(
-+ 0p {vdd} 2237.5p {vdd} 2262.5p 0 )
++ 0p {vdd} 5237.5p {vdd} 5262.5p 0 )
 Rs_pl0 s_pl0 a_pl0 100
 Xbuf_pl0 0 vdd_bench a_pl0 pl0 BUFx4_ASAP7_75t_R
 Vs_pl1 s_pl1 0 pwl(
-+ 0p {vdd} 1862.5p {vdd} 1887.5p 0 3862.5p 0 3887.5p {vdd} )
++ 0p {vdd} 4862.5p {vdd} 4887.5p 0 6862.5p 0 6887.5p {vdd} )
 Rs_pl1 s_pl1 a_pl1 100
 Xbuf_pl1 0 vdd_bench a_pl1 pl1 BUFx4_ASAP7_75t_R
 Vs_pl2 s_pl2 0 pwl(
-+ 0p {vdd} 1987.5p {vdd} 2012.5p 0 3987.5p 0 4012.5p {vdd} )
++ 0p {vdd} 4987.5p {vdd} 5012.5p 0 6987.5p 0 7012.5p {vdd} )
 Rs_pl2 s_pl2 a_pl2 100
 Xbuf_pl2 0 vdd_bench a_pl2 pl2 BUFx4_ASAP7_75t_R
 Vs_pl3 s_pl3 0 pwl(
-+ 0p {vdd} 2112.5p {vdd} 2137.5p 0 4112.5p 0 4137.5p {vdd} )
++ 0p {vdd} 5112.5p {vdd} 5137.5p 0 7112.5p 0 7137.5p {vdd} )
 Rs_pl3 s_pl3 a_pl3 100
 Xbuf_pl3 0 vdd_bench a_pl3 pl3 BUFx4_ASAP7_75t_R
 * static codes: DC sources of vdd*bit (thermometer codes lmc, llc and kd)
@@ -153,21 +159,21 @@ Rnb nb 0 {50*res_scale}
 
 * KLU: a large transient; the operating point that failed under the default solver is skipped (uic)
 .options klu
-.tran 1p 4.1n 0 2p uic
+.tran 1p 7.1n 0 2p uic
 .control
-set tstop = 4.1e-9
+set tstop = 7.1e-9
 foreach k 0 1 2 3 4 5 6 7
   alterparam kd=$k
   reset
   run
   let tend = time[length(time)-1]
-  if tend < 4.1e-9*0.999
+  if tend < 7.1e-9*0.999
     echo Error: the transient of code $k stopped at $&tend s
   end
-  meas tran vlo avg v(pad) from=1.35n to=2.05n
-  meas tran vhi avg v(pad) from=3.6n to=4.05n
+  meas tran vlo avg v(pad) from=4.35n to=5.05n
+  meas tran vhi avg v(pad) from=6.6n to=7.05n
   let vmid = (vlo + vhi)/2
-  meas tran tc when v(pad)=vmid rise=1 td=1.875n
+  meas tran tc when v(pad)=vmid rise=1 td=4.875n
   let tf = tc + 62.5p
   meas tran vfirst find v(pad) at=tf
   let db = 20*log10((vfirst - vlo)/(vhi - vlo))

@@ -16,13 +16,19 @@ into SIGNOFF_DIR, runs ngspice there (one thread), and prints its figures as `na
                       the same for each supply alone
     rlm_trained       RLM at the driver pad on the linearity pattern, codes of codes/handset.toml
     rlm_0db           the same with de-emphasis code 0 (a second, short run: only the pattern)
+    tstep_ps, tstep_0db_ps  the largest transient step that each run used (RETRY_STEPS)
+
+Before run 1, the threshold path alone (ladder and six selectors at the lane's codes) gives its
+operating point, from which both runs start on the ladder's taps and the thresholds (.ic); the
+rest of the lane starts at 0 V with its supplies ramped (uic). The codes are those of
+codes/handset.toml, with its [corner.NAME] table at corner NAME.
 
 It exits non-zero, printing no figure, when a simulation fails or a figure can't be measured.
 
 Run 1 (main): symbols leave the serialiser at k*UI, k = 0, 1, ...:
-    0  .. 15    settling prefix: level 0 (clocks, bias and PI start up)
-    16 .. 47    linearity pattern: levels 0, 1, 2, 3, each held 8 UI (RLM at the driver pad)
-    48 .. 191   PRBS7 from the seed named "lane", 144 symbols (127 + 17 for the lag search)
+    0  .. 39    settling prefix: level 0 (clocks, bias and PI start up)
+    40 .. 71    linearity pattern: levels 0, 1, 2, 3, each held 8 UI (RLM at the driver pad)
+    72 .. 215   PRBS7 from the seed named "lane", 144 symbols (127 + 17 for the lag search)
     then 12 UI more of simulated time for the channel, the slicers and their latches.
 The neighbour DQ idles at level 0 over the prefix and the linearity pattern (so that RLM
 measures the driver, not crosstalk) and runs PRBS7 from the seed "neighbour" with the lane's PRBS.
@@ -36,6 +42,8 @@ Options (not used by signoff):
                    no signoff row uses it)
     --no-0db       skip run 2 (prints no rlm_0db)
     --reuse        analyse the data already in SIGNOFF_DIR (a run of this script there) again
+    --sweep        short lanes over SWEEP_LEVELS x SWEEP_DEEMPH, side by side (--jobs N); the
+                   sweep behind the level and de-emphasis codes (make sweep-codes)
 """
 
 import argparse
@@ -56,7 +64,8 @@ from ebbquad import codes, measure, spicerun, stimulus as st  # noqa: E402
 
 UI = st.UI
 EDGE = st.EDGE
-IDLE_UI = 16                 # settling prefix at level 0
+IDLE_UI = 40                 # settling prefix at level 0 (5 ns): the driver's tail bias settles
+                             # from the ramped start with a time constant of about 0.7 ns
 HOLD_UI = 8                  # linearity pattern: each level held 8 UI
 PRBS_SYMBOLS = 144           # 127 + 17: at least 128 compared for any lag up to MAX_LAG
 TAIL_UI = 12                 # simulated after the last symbol leaves the serialiser

@@ -49,16 +49,16 @@ the transistor netlists with estimated wire loads) and the run that made it (`do
 | prbs_tt_symbols | symbols compared | >= 127 | tt | **144** | | | schematic | L1 |
 | prbs_errors | symbols in error | 0 | all | 0 | 0 | 0 | schematic | L1, L2, L3 |
 | prbs_symbols | symbols compared | >= 127 | all | 144 | 144 | 144 | schematic | L1, L2, L3 |
-| rlm_0db | RLM at the driver pad, de-emphasis off | >= 0.92 | all | 0.959 | 0.987 | 0.929 | schematic | L1, L2, L3 |
-| rlm_trained | RLM at the driver pad, hand-set de-emphasis | >= 0.92 | all | 0.976 | 0.973 | 0.960 | schematic | L1, L2, L3 |
-| rlm_0db_stretch, rlm_trained_stretch | the same, stretch | >= 0.95 | all | met | met | 0.929 missed, 0.960 met | schematic | L1, L2, L3 |
-| subeye_height | smallest sub-eye height (noiseless) | >= 40 mV | all | 35.3 mV | 24.5 mV | 38.4 mV | schematic | L1, L2, L3 |
+| rlm_0db | RLM at the driver pad, de-emphasis off | >= 0.92 | all | 0.959 | 0.980 | 0.929 | schematic | L1, L2, L3 |
+| rlm_trained | RLM at the driver pad, hand-set de-emphasis | >= 0.92 | all | 0.983 | 0.993 | 0.956 | schematic | L1, L2, L3 |
+| rlm_0db_stretch, rlm_trained_stretch | the same, stretch | >= 0.95 | all | met | met | 0.929 missed, 0.956 met | schematic | L1, L2, L3 |
+| subeye_height | smallest sub-eye height (noiseless) | >= 40 mV | all | 35.2 mV | 24.5 mV | 38.3 mV | schematic | L1, L2, L3 |
 | subeye_width | smallest sub-eye width at +-15 mV | >= 0.30 UI | all | 0 | 0 | 0 | schematic | L1, L2, L3 |
 | energy | energy a bit, four domains | <= 2.2 pJ | tt | 0.892 pJ | (0.649) | (1.228) | schematic | L1 |
 | pi_dnl, pi_monotonic | PI DNL, non-monotonic steps | <= 1 LSB, 0 | all | 0.283, 0 | 0.561, 0 | 0.244, 0 | schematic | P1, P2, P3 |
 | pi_dnl_wire2x, pi_monotonic_wire2x | the same, WCK wire loads doubled | <= 1 LSB, 0 | all | 0.310, 0 | 0.555, 0 | 0.263, 0 | schematic | P1, P2, P3 |
-| deemph_max | de-emphasis at code 7 | >= 6 dB | all | 4.10 dB | 1.15 dB | 6.87 dB | schematic | D1, D2, D3 |
-| deemph_off | de-emphasis at code 0 | 0 +- 0.5 dB | all | -1.55 dB | -3.13 dB | -0.35 dB | schematic | D1, D2, D3 |
+| deemph_max | de-emphasis at code 7 | >= 6 dB | all | 6.13 dB | 5.10 dB | 6.95 dB | schematic | D1, D2, D3 |
+| deemph_off | de-emphasis at code 0 | 0 +- 0.5 dB | all | -0.96 dB | -1.61 dB | -0.23 dB | schematic | D1, D2, D3 |
 | channel_loss | loss at 4 GHz between 50 ohm ports | 8.0 to 8.5 dB | tt | **8.234 dB** | | | channel model | C1 |
 | channel_pulse | pulse, ngspice against the FFT of the RLGC equations | <= 5 % | tt | **0.0925 %** | | | channel model | C1 |
 | agree_height, agree_width | model against transistors | <= 20 % | all | not built | | | model | - |

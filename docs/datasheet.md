@@ -44,21 +44,21 @@ Supply domains: `vdd_ser` (four serialisers), `vdd_drv` (s2d, pre-drivers, drive
 
 ## Performance at the typical corner (tt, 0.70 V, 25 C)
 Codes: level 2 (MSB) / 3 (LSB), de-emphasis 4, PI 0, thresholds 28 16 5 (`codes/handset.toml`).
-Lane runs at a largest step of 4 ps.
+Lane runs at a largest step of 4 ps, after 40 UI of settling.
 
 | figure | value | limit | run |
 |---|---|---|---|
 | PRBS7 symbols in error, through pads and channel | 0 of 144 | 0 of at least 127 | L1 |
-| smallest sub-eye height at the slicer input (noiseless) | 35.3 mV | >= 40 mV | L1 |
+| smallest sub-eye height at the slicer input (noiseless) | 35.2 mV | >= 40 mV | L1 |
 | smallest sub-eye width at +-15 mV about its threshold | 0 UI | >= 0.30 UI | L1 |
-| RLM at the driver pad, de-emphasis 4 | 0.976 | >= 0.92 | L1 |
+| RLM at the driver pad, de-emphasis 4 | 0.983 | >= 0.92 | L1 |
 | RLM at the driver pad, de-emphasis off | 0.959 | >= 0.92 | L1 |
 | energy a bit, four domains | 0.892 pJ | <= 2.2 pJ | L1 |
 | of which: serialisers / driver path / WCK path / receiver | 0.0016 / 0.862 / 0.020 / 0.0085 pJ | | L1 |
-| levels at the driver pad (de-emphasis 4, held 8 UI) | 70.9, 135.7, 196.7, 257.4 mV | | L1 |
-| levels at the DRAM pad (means at the eye centre) | 78.2, 128.9, 174.8, 220.3 mV | | L1 |
+| levels at the driver pad (de-emphasis 4, held 8 UI) | 71.5, 135.3, 196.2, 256.9 mV | | L1 |
+| levels at the DRAM pad (means at the eye centre) | 78.4, 129.0, 175.0, 220.4 mV | | L1 |
 | delay serialiser to DRAM pad | 548 ps | | L1 |
-| de-emphasis at code 0 / code 7 (first UI over settled swing) | -1.55 / 4.10 dB | 0 +- 0.5 / >= 6 dB | D1 |
+| de-emphasis at code 0 / code 7 (first UI over settled swing) | -0.96 / 6.13 dB | 0 +- 0.5 / >= 6 dB | D1 |
 | PI DNL / non-monotonic steps (64 codes) | 0.283 LSB / 0 | <= 1 LSB / 0 | P1 |
 | PI DNL / non-monotonic steps, WCK wire loads doubled | 0.310 LSB / 0 | <= 1 LSB / 0 | P1 |
 | PI INL; delay wi to ck at code 0 | 0.69 LSB; 115.2 ps | | P1 |
@@ -75,11 +75,11 @@ Lane runs at a largest step of 4 ps.
 | figure | ss (0.665 V, 105 C) | ff (0.735 V, 0 C) | run |
 |---|---|---|---|
 | PRBS7 symbols in error | 0 of 144 (PI 58, thresholds 27 16 3) | 0 of 144 (the tt codes) | L2, L3 |
-| smallest sub-eye height | 24.5 mV | 38.4 mV | L2, L3 |
-| RLM, trained / off | 0.973 / 0.987 | 0.960 / 0.929 | L2, L3 |
+| smallest sub-eye height | 24.5 mV | 38.3 mV | L2, L3 |
+| RLM, trained / off | 0.993 / 0.980 | 0.956 / 0.929 | L2, L3 |
 | energy a bit | 0.649 pJ | 1.228 pJ | L2, L3 |
 | PI DNL / non-monotonic (wire loads doubled) | 0.561 / 0 (0.555 / 0) | 0.244 / 0 (0.263 / 0) | P2, P3 |
-| de-emphasis code 0 / code 7 | -3.13 / 1.15 dB | -0.35 / 6.87 dB | D2, D3 |
+| de-emphasis code 0 / code 7 | -1.61 / 5.10 dB | -0.23 / 6.95 dB | D2, D3 |
 
 At ss, on the codes chosen at tt, the lane's eye centre sat 12 ps before ck and its high
 sub-eye 4 mV below its threshold: 14 errors of 144. Its receiver codes at ss (PI 58, thresholds
@@ -93,7 +93,7 @@ corner: its pad step is slowest at ss.
 | L1 | `signoff sim signoff/ebb_quad.toml lane --corner tt --out build/sim/lane_tt` (figures of the domains: `benches/lane.py --reuse` on that folder) | 2026-12-19 |
 | L2 | `signoff sim signoff/ebb_quad.toml lane --corner ss --out build/sim/lane_ss` (`make sim-lane CORNER=ss`) | 2026-12-19 |
 | L3 | `signoff sim signoff/ebb_quad.toml lane --corner ff --out build/sim/lane_ff` | 2026-12-19 |
-| D1, D2, D3 | `signoff sim signoff/ebb_quad.toml driver --corner tt` (ss, ff) | 2026-12-19 |
+| D1, D2, D3 | `signoff sim signoff/ebb_quad.toml driver --corner tt --out build/int/drvL_tt` (ss, ff) | 2026-12-19 |
 | P1, P2, P3 | `signoff sim signoff/ebb_quad.toml pi --corner tt` (ss, ff) | 2026-12-19 |
 | C1 | `signoff sim signoff/ebb_quad.toml channel --corner tt` | 2026-12-19 |
 | R1 | `signoff sim CONFIG rx_vsel_dc --corner tt`, CONFIG a private configuration that includes `signoff/ebb_quad.toml` and adds `[[bench]] name = "rx_vsel_dc", deck = "benches/vsel_dc.sp"` | 2026-12-18 |

@@ -97,8 +97,15 @@ Short notes, newest last within each block. Each names the run or check that sho
   each `signoff sim signoff/ebb_quad.toml driver --corner ss` in a copy of the project with one
   change, 2026-12-19; `docs/runs.md`, "Driver attempts"): the s2d's devices doubled, the
   pull-ups at 300 ohm in place of 500, and both, moved de-emphasis at code 0 from -3.13 dB to
-  -3.15, -2.97 and -2.98 dB and at code 7 from 1.15 dB to 1.13, 1.33 and 1.32 dB. None was kept;
-  the cause is still to be found at the pad (the switches' and the tails' own response).
+  -3.15, -2.97 and -2.98 dB and at code 7 from 1.15 dB to 1.13, 1.33 and 1.32 dB. None was kept.
+- **The driver bench measured its step before the tail bias had settled.** Waveforms of the
+  bench at code 0 (a copy of `benches/driver.sp` writing v(pad), the driver's vbp and tail
+  nodes, `signoff sim` at tt and ss): the pad's edge takes about 20 ps, but then the pad creeps
+  from 0.26 to 0.31 V over 1.5 ns at tt, and vbp drifts from 0.322 to 0.300 V over the same
+  time, before and after the step alike: the bias from the ramped start settles with a time
+  constant of about 0.7 ns (400 fF of decoupling and the tails' gates on the reference diode),
+  and the bench stepped at 2 ns (12 UI of symbol 0, cut from 24 UI to save time). Fix: 36 UI
+  (4.5 ns) of symbol 0 before the step, and the lane's settling prefix from 16 to 40 UI.
 
 ## Serialiser and s2d (block benches)
 - **The s2d's outputs rise in 43 to 45 ps and fall in 26 to 27 ps** into their real pre-driver

@@ -43,22 +43,27 @@ clock-net wire loads (1 fF in place of 0.15 fF), so the lane runs below are on t
 
 ## Lane runs (2026-12-19)
 Each `make sim-lane CORNER=C` (`signoff sim signoff/ebb_quad.toml lane --corner C --out
-build/sim/lane_C`): 16 UI of settling, the linearity pattern (8 UI a level), 144 PRBS7 symbols,
+build/sim/lane_C`): 16 UI of settling (40 UI in L1, L2, L3), the linearity pattern (8 UI a level), 144 PRBS7 symbols,
 12 UI of tail, then the linearity pattern again at de-emphasis 0; codes of `codes/handset.toml`
 (level 2/3, de-emphasis 4; PI and thresholds as below).
 | run | corner | step | PI, thresholds | errors of 144 | smallest height | RLM trained / 0 dB | energy (pJ/bit) |
 |---|---|---|---|---|---|---|---|
-| L1 | tt | 4 ps | 0; 28 16 5 | 0 | 35.3 mV | 0.976 / 0.959 | 0.892 |
+| - | tt | 4 ps | 0; 28 16 5 | 0 | 35.3 mV | 0.976 / 0.959 | 0.892 |
 | - | tt | 5 ps | 0; 28 16 5 | 0 | 35.1 mV | 0.976 / 0.959 | 0.892 |
 | - | ss | 5 ps | 0; 28 16 5 (the tt codes) | 14 | 24.2 mV | 0.974 / 0.987 | 0.649 |
 | - | ss | 5 ps | 61; 27 16 3 | 5 | 24.2 mV | 0.974 / 0.987 | 0.649 |
 | - | ss | 4 ps | 59; 27 16 3 (in a copy of the project with that code) | 2 | 24.5 mV | 0.973 / 0.987 | 0.649 |
-| L2 | ss | 4 ps | 58; 27 16 3 | 0 | 24.5 mV | 0.973 / 0.987 | 0.649 |
+| - | ss | 4 ps | 58; 27 16 3 | 0 | 24.5 mV | 0.973 / 0.987 | 0.649 |
 | - | ff | 5 ps, then 4 ps | 0; 28 16 5 | 0 | 38.4 mV | 0.960 / - | 1.228 |
-| L3 | ff | 4 ps | 0; 28 16 5 | 0 | 38.4 mV | 0.960 / 0.929 | 1.228 |
-At tt (L1) ck rises 1.7 ps after the mean eye centre; at ss (L2) 4.3 ps before it. The first ff
-run lost its step at 5 ps (its retry at 4 ps gave the figures above, and the message of the
-lost step voided it as a signoff run); L3 ran at 4 ps from the start.
+| - | ff | 4 ps | 0; 28 16 5 | 0 | 38.4 mV | 0.960 / 0.929 | 1.228 |
+| L1 | tt | 4 ps, 40 UI of settling | 0; 28 16 5 | 0 | 35.2 mV | 0.983 / 0.959 | 0.892 |
+| L2 | ss | 4 ps, 40 UI of settling | 58; 27 16 3 | 0 | 24.5 mV | 0.993 / 0.980 | 0.649 |
+| L3 | ff | 4 ps, 40 UI of settling | 0; 28 16 5 | 0 | 38.3 mV | 0.956 / 0.929 | 1.228 |
+At tt (L1) ck rises 1.7 ps after the mean eye centre; at ss (L2) 4.7 ps before it, at ff (L3)
+4.7 ps before it. The first ff run lost its step at 5 ps (its retry at 4 ps gave the figures of
+its row, and the message of the lost step voided it as a signoff run). The settling prefix went
+from 16 to 40 UI after the driver's tail bias was seen to settle with a time constant of about
+0.7 ns (docs/failures.md, Driver): the RLM at tt and ss rose, the errors and heights stayed.
 
 ## Driver attempts (2026-12-19, ss)
 `signoff sim signoff/ebb_quad.toml driver --corner ss --out build/drv_ss` in copies of the
@@ -69,4 +74,11 @@ project (build/trialA, B, C) that differ from it by one change each:
 | A | s2d devices doubled (inverters 4 and 6 fins, pass gate 4, cross-coupled pair 2) | -3.15 dB | 1.13 dB |
 | B | pre-driver pull-ups 300 ohm in place of 500 | -2.97 dB | 1.33 dB |
 | C | A and B | -2.98 dB | 1.32 dB |
-None is kept (docs/failures.md, Driver).
+None is kept (docs/failures.md, Driver). Then the bench's idle before the step went from 12 to
+36 UI, letting the tail bias settle (`signoff sim signoff/ebb_quad.toml driver --corner C --out
+build/int/drvL_C`, the project as committed with that change):
+| corner | de-emphasis code 0 | code 7 | first UI / settled at code 0 |
+|---|---|---|---|
+| tt | -0.96 dB | 6.13 dB | 0.281 / 0.314 V |
+| ss | -1.61 dB | 5.10 dB | 0.232 / 0.279 V |
+| ff | -0.23 dB | 6.95 dB | - |
