@@ -125,7 +125,7 @@ def env(name):
     return value
 
 
-CORNER_KEYS = {"pi": "pi", "thresholds": "thresholds"}   # what a [corner.NAME] table may set
+CORNER_KEYS = ("pi", "thresholds")   # what a [corner.NAME] table may set
 
 
 def read_codes(path=HANDSET, corner=None):
@@ -155,7 +155,7 @@ def read_codes(path=HANDSET, corner=None):
         for key, value in table.items():
             if key not in CORNER_KEYS:
                 raise BenchError(f"{path}: [corner.{corner}] may set only {sorted(CORNER_KEYS)}, not {key}")
-            out[CORNER_KEYS[key]] = list(value) if key == "thresholds" else value
+            out[key] = list(value) if key == "thresholds" else value
     if len(out["thresholds"]) != 6:
         raise BenchError(f"{path}: [threshold] codes must hold six numbers")
     # the code functions raise ValueError on a code out of range

@@ -17,7 +17,8 @@ on the same deck cut to 5.5 ns; docs/failures.md); it runs at 4 ps since, at abo
 
 ## Sweep of level and de-emphasis codes (2026-12-18, tt)
 `make sweep-codes` (`signoff sim build/sim/sweep.toml lane_sweep --corner tt --out
-build/sim/sweep_tt`, the configuration written by the Makefile): twelve short lanes of 124 UI
+build/sim/sweep_tt`, the configuration that the Makefile wrote then; the same bench is now
+`benches/lane_sweep.toml`): twelve short lanes of 124 UI
 (16 UI of settling, the linearity pattern held 8 UI a level, 64 PRBS7 symbols, 12 UI of tail),
 step 5 ps (before the change to 4 ps), PI code 0 and thresholds at code 16 (the codes before this sweep), five ngspice runs
 side by side. Heights are at each sub-eye's centre, the smaller of the ck and ckb slicers';
