@@ -31,6 +31,9 @@ sys.path.insert(0, str(ROOT))
 
 from ebbquad import pi_measure, spicerun  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "channel"))
+import rlgc  # noqa: E402
+
 WAVEFORM = "pi_wave.txt"
 DECK = "run.sp"
 LOG = "run.log"
@@ -38,17 +41,13 @@ LOG = "run.log"
 VECTORS = ["v(wi)", "v(ck)", "v(ckb)", "v(s0)", "v(s1)", "v(t0)", "v(t7)", "v(t14)", "i(vdd_wck)"]
 NAMES = ["wi", "ck", "ckb", "s0", "s1", "t0", "t7", "t14", "i_wck"]
 
-_SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
-           "f": 1e-15, "a": 1e-18}
-_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$", re.IGNORECASE)
-
-
 def spice_number(word):
-    """A SPICE number with its scale suffix (1p, 50n, 2.5meg, 1e-9) as a float."""
-    match = _NUMBER.fullmatch(word.strip())
-    if not match:
-        raise pi_measure.PiMeasureError(f"{word!r} is not a SPICE number")
-    return float(match[1]) * _SUFFIX.get((match[2] or "").lower(), 1.0)
+    """A SPICE number with its scale suffix (1p, 50n, 2.5meg, 1e-9) as a float: the channel's
+    reader of netlist values (channel/rlgc.py), raising PiMeasureError."""
+    try:
+        return rlgc.spice_number(word)
+    except rlgc.NetlistError as error:
+        raise pi_measure.PiMeasureError(f"{word!r} is not a SPICE number ({error})") from None
 
 
 def tran_stop(deck_text):

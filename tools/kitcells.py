@@ -23,12 +23,14 @@ of the cell can't be read.
 """
 
 import os
-import re
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 OUT = ROOT / "build" / "kit"
+
+sys.path.insert(0, str(ROOT / "channel"))
+import rlgc  # noqa: E402
 
 
 class KitError(RuntimeError):
@@ -137,12 +139,11 @@ def flatten(subckts, cell):
 
 
 def spice_number(text):
-    m = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[fpnumkgt])?", text.lower())
-    if not m:
-        raise KitError(f"can't read the number {text!r}")
-    scale = {None: 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
-             "meg": 1e6, "g": 1e9, "t": 1e12}[m.group(2)]
-    return float(m.group(1)) * scale
+    """A SPICE number as a float: the channel's reader of netlist values (channel/rlgc.py)."""
+    try:
+        return rlgc.spice_number(text)
+    except rlgc.NetlistError:
+        raise KitError(f"can't read the number {text!r}") from None
 
 
 def merge(ports, devices, resistors, caps):
