@@ -1,0 +1,79 @@
+# ebb-quad: where the logic, the model and the transistor benches meet
+
+One page that the RTL (`rtl/`), the model (`model/`), the characterisation of the blocks and the
+benches keep to. The conventions of the circuits are in `docs/conventions.md`.
+
+## Clocks and symbols
+- Word clock `clk_word_i`, 1 GHz: one 16-bit word a lane a cycle, 8 PAM4 symbols.
+- Fast clock `clk_fast_i`, 2 GHz, rising with every rising edge of the word clock and once
+  between: the 8:4 stage hands 4 symbols a lane a fast cycle.
+- Symbol order: bit pair j of a word (bits 2j+1, 2j: MSB first) is symbol j, sent j UI after the
+  word's first symbol. Gray mapping 00, 01, 11, 10 -> levels 0, 1, 2, 3 (`ebbquad/stimulus.py`).
+- Rails: MSB rail = level // 2, LSB rail = level % 2 (the driver's MSB legs are twice the LSB's).
+  Post rails: each rail inverted and one UI late, across word boundaries (post[k] = not rail[k-1]).
+
+## The RTL top (`rtl/ebb_quad_top.sv`), 8 DQ lanes
+| port | dir | width | meaning |
+|---|---|---|---|
+| `clk_word_i`, `clk_fast_i`, `rst_ni` | in | 1 | clocks above; reset active low, asynchronous assert |
+| `tx_lines_o` | out | 8*16 | lane l, rail r (0 MSB main, 1 LSB main, 2 MSB post, 3 LSB post), stream i: bit `16*l + 4*r + i`; on `clk_fast_i`, stream i carries symbol 4n+i of fast cycle n, in the order in which `analog/mux4.sp` serialises d0..d3 |
+| `rx_q_i` | in | 8*24 | lane l, symbol j of the received word (0..7), threshold m (0 low, 1 middle, 2 high): bit `24*l + 3*j + m`, 1 when the slicer's input was above its threshold; from slicer m on ck for even j and slicer 3+m on ckb for odd j; sampled on `clk_word_i` |
+| `lvl_msb_o`, `lvl_lsb_o` | out | 8*4 | level trim, thermometer (`lm0..lm3`, `ll0..ll3` of lane l at bits `4*l ..`) |
+| `deemph_o` | out | 8*7 | de-emphasis, thermometer `d0..d6` |
+| `pi_s_o`, `pi_t_o` | out | 8*2, 8*16 | PI quadrant `s0 s1` and thermometer `t0..t15` |
+| `th_c_o` | out | 8*30 | threshold selector k of lane l: `c0..c4` at bits `30*l + 5*k ..` |
+| `wdata_i` | in | 8*16 | mission words, sent when PRBS is off |
+| `train_start_i` | in | 1 | a rising level starts the training of every lane |
+| `train_done_o`, `train_busy_o` | out | 1 | all lanes done (none timed out); training running |
+| `reg_*` | | | the register interface (the RTL header gives the map); an unmapped address sets the sticky error flag `reg_err_o` and changes nothing |
+
+Code numbers are those of `docs/conventions.md` ("Codes"): level 0..4 per rail, de-emphasis
+0..7, PI 0..63, thresholds 0..31 (c0 the LSB).
+
+## The model (`model/`)
+Parameters: one JSON file a corner, written by the characterisation from block simulations at
+that corner, read and checked by `model.params.load(path)`, which raises `model.params.ParamsError`
+naming the file and the entry (and, for a JSON syntax error, the line) for a missing, garbled,
+non-monotonic (PI phases) or wrong-corner file.
+
+```
+{"format": "ebb-quad model parameters 1",
+ "generator": "...", "run": "...",            # the script and the run that made it
+ "corner": "tt", "vdd_v": 0.7, "temp_c": 25, "wire_wck_scale": 1.0,
+ "ui_s": 125e-12,
+ "tx":   {"pad_rx_v": [5][5][8][4][4], "pad_tx_v": [5][5][8][4][4]},
+         # DC volts at the DRAM pad and the driver pad: [msb code][lsb code][de-emphasis code]
+         # [symbol][previous symbol], transistor TX path with the channel and the 50 ohm end
+ "step": {"dt_s": ..., "t0_s": ..., "rx": [...], "tx": [...]},
+         # the transistor driver's full-scale step into the channel, normalised 0 -> 1 at each
+         # pad; sample n is at t0_s + n*dt_s after the stepped symbol's serialiser window opens
+ "xtalk": {"dt_s": ..., "rx_v_per_v": [...]},
+         # DRAM pad's response to a unit step of the neighbour's source (0 -> 1 V open circuit)
+ "pi":   {"ck_rise_s": [64], "ckb_rise_s": [64]},
+         # 50 % rising crossings of ck and ckb at the slicers for each PI code, in 0 .. 250 ps
+         # after the rising 50 % crossing of the bench's wi (the lane bench's WCK_PHASE = 0)
+ "ladder": {"taps_v": [96]},
+ "slicer": {"aperture_s": ...},               # sampling instant after ck's 50 % crossing
+ "vsel":   {"tau_s": ...}}                    # a threshold's settling time constant
+```
+
+The lane bench's time frame: the serialiser's symbol k opens its window at k*UI (ck0 rises at
+0 mod 500 ps) and wi rises at 0 mod 250 ps.
+
+API used by the logic's bench:
+- `model.slice.Slice(params, lanes=8, seed="slice", ...)`: 8 lanes and WCK; each lane has its
+  own slicer offsets (11 mV sigma) and skew drawn from fixed, named seeds.
+- `Slice.set_codes(lane, msb, lsb, deemph, pi, thresholds)`: raises ValueError out of range; a PI
+  change takes effect after the WCK periods that the pi bench shows, a threshold moves with the
+  selector's time constant.
+- `Slice.word(symbols)`: symbols sent this word clock, int array (lanes, 8); returns the
+  decisions received in this word clock, bool array (lanes, 8, 3) in the order of `rx_q_i`.
+- `Slice.eye_centre(lane)`: the model's eye centre at the lane's current level and de-emphasis
+  codes: the PI code at the middle of the run of PI codes where every slicer has an open sub-eye,
+  and at that code each slicer's threshold code at the middle of its run of error-free codes
+  (noiseless, with the slicer's offset). train_pi and train_threshold compare the RTL's codes with it.
+
+## Settling that the sequencer waits for
+Stated in the RTL header with the bench that gave each: a PI step (pi bench: 2 WCK periods and
+one LSB, 6 periods at a quadrant's first code), a threshold change (the selector's 500 fF hold,
+tens of ns), a level or de-emphasis change (the driver's tail bias, about 0.7 ns).
