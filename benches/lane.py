@@ -467,6 +467,16 @@ def rising_edges(t, v, level):
     return t[idx] + (level - v[idx]) / (v[idx + 1] - v[idx]) * (t[idx + 1] - t[idx])
 
 
+def clock_parity(edges, t_first):
+    """0 or 1: the parity of the symbols whose UI at the rx pad (symbol k over [t_first + k*UI,
+    t_first + (k+1)*UI)) holds most of a clock's rising edges (s)."""
+    index = np.floor((np.asarray(edges) - t_first) / UI).astype(int) % 2
+    odd = int(np.count_nonzero(index))
+    if 2 * odd == index.size:
+        raise BenchError("a clock's edges fall as often in even as in odd symbols")
+    return int(2 * odd > index.size)
+
+
 def analyse_main(t, w, info, vdd, c):
     """Figures and report of run 1."""
     lane = np.array(info["lane"])
@@ -498,9 +508,18 @@ def analyse_main(t, w, info, vdd, c):
     win = (t >= first * UI) & (t <= t[-1])
     th_even = [float(np.mean(w[f"v(xlane.xrx.vth{k})"][win])) for k in (0, 1, 2)]
     th_odd = [float(np.mean(w[f"v(xlane.xrx.vth{k})"][win])) for k in (3, 4, 5)]
-    eyes = [measure.subeyes(t, v_rx, symbols, UI, t_first, th) for th in (th_even, th_odd)]
+    # each clock's three slicers see only the symbols that its rising edges sample: fold those
+    parity = {clock: clock_parity(edges[clock], t_first) for clock in ("ck", "ckb")}
+    if parity["ck"] == parity["ckb"]:
+        raise BenchError("ck and ckb sample symbols of the same parity")
+    eyes = [measure.subeyes(t, v_rx, symbols, UI, t_first, th, parity=parity[clock])
+            for th, clock in ((th_even, "ck"), (th_odd, "ckb"))]
     height = min(float(np.min(e["height_v"])) for e in eyes)
     width = min(float(np.min(e["width_ui"])) for e in eyes)
+    # the same folds' widths at the thresholds themselves (no window): the model's comparison
+    at_threshold = [measure.subeyes(t, v_rx, symbols, UI, t_first, th, window_v=0.0,
+                                    parity=parity[clock])["width_ui"]
+                    for th, clock in ((th_even, "ck"), (th_odd, "ckb"))]
 
     # RLM at the driver pad on the linearity pattern
     v_tx = w["v(pad_tx)"]
@@ -538,6 +557,8 @@ def analyse_main(t, w, info, vdd, c):
         "thresholds_even_v": th_even, "thresholds_odd_v": th_odd,
         "heights_v": [e["height_v"].tolist() for e in eyes],
         "widths_ui": [e["width_ui"].tolist() for e in eyes],
+        "widths_at_threshold_ui": [w.tolist() for w in at_threshold],
+        "parity": parity,
         "levels_tx_v": tx_levels.tolist(), "lag": lag,
     }
     figures = {"symbol_errors": errors, "symbols": compared,

@@ -132,12 +132,15 @@ def _walk(mask, start):
     return visited, ends
 
 
-def subeyes(t, v, symbols, ui, t_first, thresholds, window_v=0.015):
+def subeyes(t, v, symbols, ui, t_first, thresholds, window_v=0.015, parity=None):
     """Height (V), width (UI) and centre (s) of the three PAM4 sub-eyes of a noiseless waveform.
 
     t (s), v (V): the waveform. symbols: the symbol 0..3 of each UI, symbol k occupying
     [t_first + k*ui, t_first + (k+1)*ui) (s). thresholds: the low, middle and high thresholds (V).
     window_v: the half-height (V) of the window about each threshold for the width.
+    parity: None folds every symbol's UI; 0 or 1 folds only the UIs of symbols k with
+    k % 2 == parity, the symbols that one of the two half-rate clocks samples (its three slicers
+    see no other UI).
 
     The waveform is folded on the UI at PHASES_PER_UI + 1 phases, 0 to 1 UI inclusive (the
     data must cover [t_first, t_first + len(symbols)*ui]). For sub-eye j (0 low, 1 middle,
@@ -168,10 +171,16 @@ def subeyes(t, v, symbols, ui, t_first, thresholds, window_v=0.015):
         raise ValueError("thresholds must be three finite voltages (low, middle, high)")
     if not ui > 0 or not window_v >= 0:
         raise ValueError("ui must be > 0 s and window_v >= 0 V")
+    if parity not in (None, 0, 1):
+        raise ValueError("parity must be None, 0 or 1")
     n = PHASES_PER_UI
     phase = np.arange(n + 1) / n * ui
     _inside(t, t_first, t_first + symbols.size * ui, "the symbols' UIs")
-    traces = np.interp(t_first + ui * np.arange(symbols.size)[:, None] + phase[None, :], t, v)
+    index = np.arange(symbols.size)
+    if parity is not None:
+        index = index[index % 2 == parity]
+        symbols = symbols[index]
+    traces = np.interp(t_first + ui * index[:, None] + phase[None, :], t, v)
 
     height, width, centre = (np.zeros(LEVELS - 1) for _ in range(3))
     for j, threshold in enumerate(thresholds):

@@ -287,3 +287,26 @@ def test_corner_table_sets_the_receiver_codes_only(tmp_path):
     f.write_text(base + '\n[corner.ss]\npi = 64\nchosen_by = "a run"\n')
     with pytest.raises(ValueError):
         lane.read_codes(f, "ss")
+
+
+@pytest.mark.parametrize("parity", [0, 1])
+def test_clock_parity_names_the_symbols_a_clock_samples(parity):
+    # edges in the middle of the UIs of one parity, with two strays in the other
+    t_first = 40e-12
+    k = np.arange(parity, 40, 2)
+    edges = np.concatenate((t_first + (k + 0.5) * UI, t_first + np.array([1.5, 3.5]) * UI + parity * UI))
+    assert lane.clock_parity(edges, t_first) == parity
+
+
+def test_clock_parity_refuses_a_tie():
+    t_first = 0.0
+    edges = (np.arange(10) + 0.5) * UI
+    with pytest.raises(lane.BenchError):
+        lane.clock_parity(edges, t_first)
+
+
+def test_analysis_folds_each_clocks_own_symbols():
+    # ck samples the even symbols (synthetic_run): its sub-eyes are those of the even UIs only
+    t, w, info, vdd = synthetic_run()
+    _, rep = lane.analyse_main(t, w, info, vdd, CODES)
+    assert rep["parity"] == {"ck": 0, "ckb": 1}

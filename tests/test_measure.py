@@ -186,6 +186,46 @@ def test_subeyes_threshold_outside_open_eye_gives_zero_width():
     assert eyes["width_ui"][1] == 0.0
 
 
+def _pam4_two_parities(even_levels, odd_levels, symbols, edge=30e-12, t_first=50e-12):
+    """Like _pam4, but the UIs of even symbols settle to even_levels and those of odd symbols to
+    odd_levels: the eye that the slicers on one half-rate clock see differs from the other's."""
+    t, v = [0.0], [even_levels[symbols[0]]]
+    last = even_levels[symbols[0]]
+    for k, symbol in enumerate(symbols):
+        level = (even_levels if k % 2 == 0 else odd_levels)[symbol]
+        start = t_first + k * UI
+        t += [start, start + edge]
+        v += [last, level]
+        last = level
+    t.append(t_first + len(symbols) * UI + 10e-12)
+    v.append(last)
+    return np.array(t), np.array(v)
+
+
+@pytest.mark.parametrize("small", [0, 1])
+def test_subeyes_parity_folds_one_clocks_symbols(small):
+    # The low sub-eye of the UIs of parity `small` is 0.06 V high, the other parity's 0.1 V. In a
+    # pattern where each level of one parity follows every level of the other, every fold has
+    # UIs whose edge comes from the far side, so each fold opens widest on the flat part of its
+    # UIs: its height is its own level step.
+    symbols = np.random.default_rng(7).integers(0, 4, 400)
+    narrow, wide = [0.0, 0.06, 0.2, 0.3], [0.0, 0.10, 0.2, 0.3]
+    even, odd = (narrow, wide) if small == 0 else (wide, narrow)
+    t, v = _pam4_two_parities(even, odd, symbols)
+    thresholds = [0.03, 0.15, 0.25]
+    folds = {p: subeyes(t, v, symbols, UI, 50e-12, thresholds, parity=p) for p in (0, 1)}
+    both = subeyes(t, v, symbols, UI, 50e-12, thresholds)
+    assert folds[small]["height_v"][0] == pytest.approx(0.06, abs=1e-9)
+    assert folds[1 - small]["height_v"][0] == pytest.approx(0.10, abs=1e-9)
+    assert both["height_v"][0] == pytest.approx(0.06, abs=1e-9)
+
+
+def test_subeyes_parity_refuses_other_values():
+    t, v = _pam4([0.0, 0.1, 0.2, 0.3], PATTERN, 30e-12, 30e-12)
+    with pytest.raises(ValueError):
+        subeyes(t, v, PATTERN, UI, 50e-12, [0.05, 0.15, 0.25], parity=2)
+
+
 def test_walk_wraps_through_the_ui_edge():
     # A noiseless waveform whose labels are right is always closed at the UI edge for a sub-eye
     # with symbols on both sides (one instant can't be above and below a threshold), so the wrap
