@@ -6,7 +6,7 @@ CONFIG := signoff/ebb_quad.toml
 CORNER ?= tt
 
 .PHONY: help setup kit lane sweep-codes test pytest signoff pending sim-channel sim-driver sim-pi sim-lane \
-        choose-codes plots clean
+        choose-codes plots clean rtl-lint reset logic rtl-cells
 
 help:
 	@echo "make setup            install what the project uses (apt and pip) and check the tools"
@@ -17,6 +17,10 @@ help:
 	@echo "make sweep-codes      short lanes over level and de-emphasis codes at CORNER (about 20 min, 5 cores)"
 	@echo "make choose-codes     the report of the last lane run: PI and threshold codes nearest its eye centres"
 	@echo "make plots            the committed plots (channel loss, eye at tt) from the last lane run"
+	@echo "make rtl-lint         the RTL through verilator --lint-only -Wall, iverilog -g2012 and yosys read_slang"
+	@echo "make reset            the reset bench: the top in Icarus, every output bit after reset"
+	@echo "make logic            the logic bench: cocotb with Verilator, the RTL against the model of 8 lanes"
+	@echo "make rtl-cells        a yosys synthesis of the top mapped to the ASAP7 cells (count only)"
 
 setup:
 	bash tools/setup.sh
@@ -71,6 +75,33 @@ sweep-codes: kit
 plots:
 	$(PYTHON) channel/plot_loss.py
 	$(PYTHON) benches/lane.py --plot $(LANE_RUN)
+
+# ---- The logic (rtl/): lint in the three tools, the reset bench, the logic bench ----
+RTL_SOURCES := $(shell cat rtl/sources.f)
+VERILATOR ?= /usr/local/bin/verilator
+
+rtl-lint:
+	$(VERILATOR) --lint-only -Wall --top-module ebb_quad_top $(RTL_SOURCES)
+	mkdir -p build/rtl && iverilog -g2012 -o build/rtl/lint.vvp -s ebb_quad_top $(RTL_SOURCES)
+	yosys -q -p "read_slang $(RTL_SOURCES); hierarchy -top ebb_quad_top"
+
+reset:
+	$(PYTHON) rtl/tb/reset/run.py
+
+logic:
+	$(PYTHON) rtl/tb/logic/run.py --trace docs/img/training_trace.png
+
+# Cell count on ASAP7 (slow corner libraries of the stock flow's platform), for sizing only.
+ASAP7_LIB := /opt/orfs/flow/platforms/asap7/lib/NLDM
+rtl-cells:
+	mkdir -p build/rtl/lib
+	for f in SIMPLE AO OA INVBUF; do zcat $(ASAP7_LIB)/asap7sc7p5t_$${f}_RVT_SS_nldm_2*.lib.gz > build/rtl/lib/$$f.lib; done
+	cp $(ASAP7_LIB)/asap7sc7p5t_SEQ_RVT_SS_nldm_220123.lib build/rtl/lib/SEQ.lib
+	yosys -p "read_slang $(RTL_SOURCES); synth -top ebb_quad_top -flatten; \
+	  dfflibmap -liberty build/rtl/lib/SEQ.lib; \
+	  abc -liberty build/rtl/lib/SIMPLE.lib -liberty build/rtl/lib/AO.lib -liberty build/rtl/lib/OA.lib -liberty build/rtl/lib/INVBUF.lib; \
+	  opt_clean; stat" > build/rtl/cells.log
+	grep -E "^ +[0-9]+ +(cells|DFF|HB1|INVx1)" build/rtl/cells.log | tail -4
 
 clean:
 	rm -rf build

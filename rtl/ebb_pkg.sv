@@ -1,0 +1,168 @@
+// ebb_pkg: constants, types and PRBS7 functions of the ebb-quad logic.
+//
+// PRBS7 is x^7 + x^6 + 1 in Fibonacci form, as the project's stimulus reference (module
+// ebbquad.stimulus) has it: the state holds the last seven bits, s6 the oldest and s0 the
+// newest; each new bit is s6 xor s5 (b[n] = b[n-7] xor b[n-6]) and shifts in at s0.
+// Bits in time order t[0..15] make a word of 8 symbols: symbol j is the pair (t[2j], t[2j+1]),
+// MSB first, which is the word's bit pair (2j+1, 2j) ("ebb-quad: where the logic, the model
+// and the transistor benches meet", section "Clocks and symbols").
+
+`default_nettype none
+
+package ebb_pkg;
+
+  localparam int unsigned NumLanes   = 8;   // DQ lanes
+  localparam int unsigned NumSlicers = 6;   // slicers a lane: 0..2 on ck, 3..5 on ckb
+  localparam int unsigned NumSyms    = 8;   // PAM4 symbols a word
+
+  // Code ranges ("ebb-quad: conventions of the circuits, benches and scripts", "Codes").
+  localparam logic [2:0] LvlCodeMax = 3'd4;   // level trim 0..4 a rail
+  localparam logic [4:0] ThNomCode  = 5'd16;  // codes 15 and 16 straddle the nominal threshold
+
+  localparam logic [6:0] Prbs7Seed = 7'h7F;   // the stimulus reference's seed "lane"
+
+  // Operations that the shared schedule (ebb_train_ctrl) issues to every lane's datapath
+  // (ebb_lane_train). Each lane applies them to its own codes and registers.
+  typedef enum logic [4:0] {
+    OpNone     = 5'd0,
+    OpStart    = 5'd1,   // clear flags, thresholds to nominal, start codes as best
+    OpAcqPt    = 5'd2,   // acquisition: PI to 4*arg, then lock and count at nominal thresholds
+    OpAcqEnd   = 5'd3,   // acquisition: PI to the point of fewest middle-slicer errors
+    OpTGrid    = 5'd4,   // threshold scan: every slicer at code 4*arg+3
+    OpTLo1     = 5'd5,   // lower edge, first halving
+    OpTLo2     = 5'd6,   // lower edge, second halving
+    OpTHi1     = 5'd7,   // upper edge, first halving
+    OpTHi2     = 5'd8,   // upper edge, second halving
+    OpTCentre  = 5'd9,   // thresholds to the middle of their error-free runs
+    OpPGrid    = 5'd10,  // PI scan about the lane's code, one UI in steps of 4 codes
+    OpPHi1     = 5'd11,  // PI run's upper edge, +2
+    OpPHi2     = 5'd12,  // PI run's upper edge, +1
+    OpPLo1     = 5'd13,  // PI run's lower edge, -2
+    OpPLo2     = 5'd14,  // PI run's lower edge, -1
+    OpPCentre  = 5'd15,  // PI to the middle of the run where every slicer is open
+    OpLvl      = 5'd16,  // level trim: combination arg (de-emphasis, then MSB, then LSB axis)
+    OpTrimEval = 5'd17,  // level trim: smallest sub-eye of this combination against the best
+    OpLvlBest  = 5'd18,  // level trim: the best combination
+    OpFinish   = 5'd19   // lane done unless timed out
+  } op_e;
+
+  // One lane's codes: the outputs of the training, in fixed registers a lane.
+  typedef struct packed {
+    logic [2:0]      msb;      // level trim, MSB rail, 0..4
+    logic [2:0]      lsb;      // level trim, LSB rail, 0..4
+    logic [2:0]      de;       // de-emphasis 0..7
+    logic [5:0]      pi;       // PI 0..63
+    logic [5:0][4:0] th;       // thresholds 0..31, slicer k at th[k]
+  } codes_t;
+
+  // One lane's status flags, in fixed registers a lane.
+  typedef struct packed {
+    logic active;              // training and not timed out
+    logic done;                // the training ended with no time-out
+    logic to_lock;             // acquisition's time-out: no lock at any PI point
+    logic to_trim;             // level trim's time-out: no combination with an open eye
+    logic to_eye;              // eye search's time-out: a slicer or the PI run not open
+  } flags_t;
+
+  // One lane's search registers, which rotate through the shared datapath (ebb_train_lanes).
+  typedef struct packed {
+    logic            acq;      // locked at some acquisition point
+    logic [6:0]      acq_best; // fewest middle-slicer errors at a point
+    logic [2:0]      bmsb;     // best level combination so far
+    logic [2:0]      blsb;
+    logic [2:0]      bde;
+    logic [5:0]      bh;       // its smallest sub-eye, codes
+    logic [5:0]      pbase;    // PI code that the PI search runs about
+    logic [5:0]      plo;      // PI run's lower edge, offset from pbase (two's complement)
+    logic [5:0]      phi;      // PI run's upper edge, offset from pbase
+    logic            popen;    // pbase open
+    logic            pup;      // the scan up still in the run
+    logic            pdn;      // the scan down still in the run
+    logic [5:0][4:0] lo;       // lowest open threshold code (during the grid: first open point)
+    logic [5:0][4:0] hi;       // highest open threshold code (during the grid: last open point)
+    logic [5:0]      found;    // the slicer has an open code
+    logic [5:0][5:0] offb;     // lo + hi of the first pass, half-codes; 63: no open code
+    logic [5:0]      offa;     // (lo + hi) mod 2 of the final pass, half-codes
+  } rec_t;
+
+  // A lane's counts as the shared datapath reads them.
+  typedef struct packed {
+    logic       lock;          // the lane's checker is locked
+    logic [5:0] open;          // slicer k locked with a count of 0
+    logic [6:0] mid_err;       // counts of the middle slicers 1 and 4 (6 bits each)
+  } res_t;
+
+  // Widths of the records, for flat vectors of eight lanes (lane l at [W*l +: W]).
+  localparam int unsigned CodesBits = 45;
+  localparam int unsigned FlagsBits = 5;
+  localparam int unsigned RecBits   = 152;
+
+  // Arguments of OpTCentre and OpPCentre: which pass of the search this is.
+  localparam logic [4:0] ArgT0 = 5'd0;  // first threshold pass: offsets before trim
+  localparam logic [4:0] ArgT2 = 5'd1;  // after the level trim
+  localparam logic [4:0] ArgT3 = 5'd2;  // final pass: offsets after trim, time-out if not open
+  localparam logic [4:0] ArgP0 = 5'd0;  // first PI pass
+  localparam logic [4:0] ArgP1 = 5'd1;  // final PI pass: time-out if not open
+
+  // The next 16 bits t[0..15] (bit k of the result is t[k]) from a state.
+  function automatic logic [15:0] prbs7_bits(logic [6:0] state);
+    logic [22:0] hist;
+    hist = '0;
+    for (int k = 0; k < 7; k++) begin
+      hist[k] = state[6-k];
+    end
+    for (int n = 0; n < 16; n++) begin
+      hist[n+7] = hist[n] ^ hist[n+1];
+    end
+    return hist[22:7];
+  endfunction
+
+  // The state after those 16 bits: s6 = t[9] .. s0 = t[15].
+  function automatic logic [6:0] prbs7_after(logic [6:0] state);
+    logic [15:0] t;
+    logic [6:0]  nxt;
+    t = prbs7_bits(state);
+    for (int k = 0; k < 7; k++) begin
+      nxt[6-k] = t[9+k];
+    end
+    return nxt;
+  endfunction
+
+  // The state after a word from the MSBs of its symbols 1..7 alone (m[j-1] = t[2j]).
+  // The MSBs of a PRBS7 are a PRBS7 of the same polynomial (a decimation by 2 of a sequence of
+  // odd period), so seven of them fix the state; the masks are the GF(2) solution of
+  // t[2j] = f_j(state) for j = 1..7, mapped to s6..s0 = t[9..15] (tests/test_rtl_prbs.py
+  // derives them again from the recurrence).
+  // msb_mask(k): the MSBs whose xor is state bit s_k (bit j-1 of a mask is the MSB of symbol j).
+  function automatic logic [6:0] msb_mask(int k);
+    logic [6:0] mask;
+    unique case (k)
+      6:       mask = 7'b0010011;
+      5:       mask = 7'b0010000;
+      4:       mask = 7'b0100110;
+      3:       mask = 7'b0100000;
+      2:       mask = 7'b1001100;
+      1:       mask = 7'b1000000;
+      default: mask = 7'b0011011;   // s0
+    endcase
+    return mask;
+  endfunction
+
+  function automatic logic [6:0] prbs7_from_msb(logic [6:0] m);
+    logic [6:0] nxt;
+    for (int k = 0; k < 7; k++) begin
+      nxt[k] = ^(m & msb_mask(k));
+    end
+    return nxt;
+  endfunction
+
+  // Thermometer of n ones in a 16-bit field (callers take the width they need).
+  function automatic logic [15:0] therm16(logic [4:0] n);
+    logic [15:0] t;
+    for (int b = 0; b < 16; b++) begin
+      t[b] = (n > 5'(b));
+    end
+    return t;
+  endfunction
+
+endpackage

@@ -1,0 +1,316 @@
+// ebb_quad_top: the logic of ebb-quad, the write-data slice of a PAM4 memory interface:
+// 8 DQ lanes and the training of their codes.
+//
+// Clocks: clk_word_i, 1 GHz, one 16-bit word a lane a cycle; clk_fast_i, 2 GHz, rising with
+// every rising edge of clk_word_i and once between (the two come from one source, so the
+// paths between them are timed as synchronous). rst_ni resets every flip-flop, asserted
+// asynchronously; its release must be synchronous to clk_word_i.
+//
+// Ports (the interface of "ebb-quad: where the logic, the model and the transistor benches
+// meet", section "The RTL top"):
+//   clk_word_i       in   1        word clock, 1 GHz
+//   clk_fast_i       in   1        fast clock of the 8:4 stage, 2 GHz
+//   rst_ni           in   1        reset, active low, asynchronous assert
+//   tx_lines_o       out  8*16     lane l, rail r (0 MSB main, 1 LSB main, 2 MSB post, 3 LSB
+//                                  post), stream i at bit 16*l + 4*r + i, on clk_fast_i:
+//                                  stream i carries symbol 4n+i of fast cycle n (mux4's d_i)
+//   rx_q_i           in   8*24     lane l, symbol j of the received word, threshold m (0 low,
+//                                  1 middle, 2 high) at bit 24*l + 3*j + m, 1 when the
+//                                  slicer's input was above its threshold; on clk_word_i
+//   lvl_msb_o        out  8*4      level trim lm0..lm3 of lane l at bits 4*l .., thermometer
+//   lvl_lsb_o        out  8*4      level trim ll0..ll3, thermometer
+//   deemph_o         out  8*7      de-emphasis d0..d6 of lane l at bits 7*l .., thermometer
+//   pi_s_o           out  8*2      PI quadrant s0 s1 of lane l at bits 2*l ..
+//   pi_t_o           out  8*16     PI units t0..t15 of lane l at bits 16*l .., thermometer
+//   th_c_o           out  8*30     threshold selector k of lane l, c0..c4 at bits 30*l + 5*k ..
+//   wdata_i          in   8*16     mission words, lane l at bits 16*l .., sent when PRBS is off
+//   train_start_i    in   1        a rising level starts the training of every lane
+//   train_done_o     out  1        the training has ended with every lane done (none timed out)
+//   train_busy_o     out  1        the training is running
+//   reg_req_i        in   1        register access, one word clock
+//   reg_we_i         in   1        1: write, 0: read
+//   reg_addr_i       in   8        register address (map below)
+//   reg_wdata_i      in   16       write data
+//   reg_rdata_o      out  16       read data, from the word clock after a read, held
+//   reg_err_o        out  1        sticky error flag (map below)
+//
+// Transmit: the shared PRBS7 word (ebb_prbs_gen, x^7 + x^6 + 1, seed 7'h7F), or each lane's
+// mission word when PRBS is off (CTRL bit 0 low and no training), Gray-coded into MSB and
+// LSB rails with post copies inverted and one UI late across word boundaries (ebb_tx_word),
+// then four 2 GBd streams a rail (ebb_ser84). Receive: a self-synchronising PRBS7 checker a
+// lane (ebb_prbs_chk) with lock, saturating bit-error counts and, per slicer, the count of
+// decisions that differ from the expected decision (expected symbol > m).
+//
+// Training (ebb_train_ctrl: one schedule; ebb_train_lanes and ebb_train_alu: each lane's
+// codes and search registers, one datapath time-shared by the lanes in bursts of 8 word
+// clocks). Every lane trains in parallel from a rising train_start_i and takes its own
+// decisions from its own counts; the codes in place are the start codes (reset: level 2/3,
+// de-emphasis 4, PI 0, thresholds 16). A probe sets codes, waits,
+// relocks after a PI change, counts 32 words (256 symbols: each slicer sees all 127 PRBS7
+// positions) and calls a slicer open if its count is 0 while locked.
+//   1. Acquisition: thresholds to nominal (16); 16 PI points 0, 4, .., 60, each relocked
+//      and counted; the point with the fewest middle-slicer errors among the locked ones is
+//      kept. The middle slicers alone can lock the checker, so the outer slicers, off their
+//      sub-eyes at nominal codes, and a PI code on a crossing (the lane's skew is unknown)
+//      don't stop it. No lock at any point: lock time-out, the lane stops.
+//   2. Threshold pass T0 at that PI: every slicer at once at codes 3, 7, .., 31; the lowest
+//      open code lies in the 4 codes at or below the first open point and is found in two
+//      halvings, the highest likewise above the last; each threshold goes to the middle
+//      (lo + hi) / 2 of its run of error-free codes. lo + hi is each slicer's offset before
+//      trim (half-codes from the nominal 31 = 2 * 15.5).
+//   3. PI pass P0: at those thresholds, PI codes at -16, -12, .., +12 about the lane's code;
+//      the run of open points that holds it, each end refined in two halvings (+-2, +-1);
+//      PI to the middle of the run, where every slicer has an open sub-eye.
+//   4. Level trim, a coordinate search: de-emphasis 0..7, then the MSB level 0..4, then the
+//      LSB level 0..4 (18 combinations), the other codes at the best so far; each combination
+//      measured by a threshold pass (as T0, without the centre), its smallest sub-eye the
+//      smallest run of error-free codes of the six slicers; the largest is kept (the first
+//      of equals). None open: trim time-out, the lane stops.
+//   5. T2, P1 and T3 as T0 and P0 at the best combination: the PI code at the middle of the
+//      run of PI codes where every slicer is open, then each threshold code at the middle of
+//      its run of error-free codes. T3's (lo + hi) mod 2 is the offset left after trim
+//      (half-codes). The base PI code shut in P1, or a slicer with no open code in T3: eye
+//      time-out, the lane stops.
+//   A lane that stops keeps its codes, and is not done; train_done_o needs every lane done.
+//
+// Waits after a code change (word clocks of 1 ns, each with LatCycles = 8 more for the loop's
+// latency: code register, the bench's model, rx_q_i, the checker's register and count, 3 word
+// clocks in the logic's bench, and the channel's delay inside the model's word):
+//   PI step: PiWaitCycles = 2: the pi bench shows 2 WCK periods and one LSB for a step in a
+//     quadrant and 6 periods (1.5 ns) at a quadrant's first code (benches/pi.sp, header).
+//   Threshold: the selector's 500 fF hold, time constant 12 .. 18 ns, 31 codes to 0.1 LSB in
+//     65 .. 105 ns (analog/vsel.sp, header); at 18 ns: ThFarCycles = 104 for any jump
+//     (ln 310 = 5.7 time constants), Th4Cycles = 67 for 4 codes (ln 40), Th1Cycles = 42 for
+//     one code (ln 10).
+//   Level or de-emphasis: the driver's tail bias settles with about 0.7 ns (design failures
+//     of the driver, "The driver bench measured its step before the tail bias had settled");
+//     LvlWaitCycles = 4 (5.7 time constants).
+//   Relock after a PI change: at most LockWaitCycles = 40 (a trial lock takes 9 words).
+//
+// Word clocks, worst case (every relock waiting its 40). An operation takes 8 (apply burst)
+// + its wait + its relock + 32 (window) + 8 (eval burst), as it has them: start 8 + 112 = 120;
+// an acquisition point 8 + 10 + 40 + 32 + 8 = 98, 16 of them, and the end 8 + 10 + 40 = 58,
+// so acquisition 1746; a threshold pass 160 + 7 x 123 + 160 + 98 + 160 + 98 + 120 = 1657; a
+// PI pass 12 x 98 + 58 = 1234; a trim combination 20 + 1537 + 8 = 1565, 18 of them, and 20
+// for the best; the end 8. From the rising start to the end: 1746 + 1657 + 1234 + 28170 + 20
+// + 1657 + 1234 + 1657 + 8 = 37383 word clocks, against the specification's 50,000. A full
+// 64 x 32 scan at one level combination would take 64 x 32 x 74 = 151552. The watchdog
+// (TrainMaxCycles = 50000) ends a training that runs longer, with STATUS bit 3.
+//
+// Register map (16-bit registers; reg_addr_i[7] = 0 global, 1 a lane: lane reg_addr_i[6:4],
+// register reg_addr_i[3:0]). rw: read and write; ro: read only (a write is an error).
+//   0x00 CTRL     rw  [0] PRBS on (reset 1); [1] write 1: clear the counts of every lane;
+//                     [2] write 1: every checker hunts again; [15:3] must be 0
+//   0x01 STATUS   ro  [0] done, [1] busy, [2] error flag, [3] watchdog time-out, [15:8] lane
+//                     locked; a write of 0x0004 clears the error flag (other bits must be 0)
+//   0x02 CYCLES   ro  word clocks of the running or last training, saturating
+//   0x03 SUMMARY  ro  [7:0] lanes done, [15:8] lanes timed out
+//   0x8L.. lane L (address 0x80 + 16*L + register):
+//   +0x0 LEVEL    rw  [2:0] MSB level 0..4, [6:4] LSB level 0..4, [10:8] de-emphasis 0..7
+//   +0x1 PI       rw  [5:0] PI code 0..63
+//   +0x2 TH_A     rw  threshold codes of slicers 0, 1, 2 at [4:0], [9:5], [14:10]
+//   +0x3 TH_B     rw  slicers 3, 4, 5, likewise
+//   +0x4 FLAGS    ro  [0] done, [1] locked, [2] lock time-out, [3] trim time-out, [4] eye
+//                     time-out, [5] active (training, not timed out)
+//   +0x5 BITERR   ro  received bits in error while locked, saturating at 0xFFFF
+//   +0x6 SERR01   ro  slicer 0 count [7:0], slicer 1 [15:8], saturating at 63
+//   +0x7 SERR23   ro  slicers 2, 3;  +0x8 SERR45: slicers 4, 5
+//   +0x9 OFFB01   ro  slicer 0 [5:0], slicer 1 [13:8]: lo + hi of T0, half-codes; the
+//                     offset before trim is value - 31 half-codes (1.29 mV a half-code);
+//                     63: no open code
+//   +0xA OFFB23, +0xB OFFB45  slicers 2, 3 and 4, 5, likewise
+//   +0xC OFFA     ro  bit k: slicer k's offset after trim, (lo + hi) mod 2 of T3, half-codes
+//   +0xD HEIGHT   ro  [5:0] the trim's best smallest sub-eye, codes
+//   Every other address is unmapped. Code writes (LEVEL, PI, TH_A, TH_B) out of range, with
+//   reserved bits set or while busy are refused: they set the error flag and change nothing.
+
+`default_nettype none
+
+module ebb_quad_top
+  import ebb_pkg::*;
+(
+  input  logic                    clk_word_i,
+  input  logic                    clk_fast_i,
+  input  logic                    rst_ni,
+  output logic [NumLanes*16-1:0]  tx_lines_o,
+  input  logic [NumLanes*24-1:0]  rx_q_i,
+  output logic [NumLanes*4-1:0]   lvl_msb_o,
+  output logic [NumLanes*4-1:0]   lvl_lsb_o,
+  output logic [NumLanes*7-1:0]   deemph_o,
+  output logic [NumLanes*2-1:0]   pi_s_o,
+  output logic [NumLanes*16-1:0]  pi_t_o,
+  output logic [NumLanes*30-1:0]  th_c_o,
+  input  logic [NumLanes*16-1:0]  wdata_i,
+  input  logic                    train_start_i,
+  output logic                    train_done_o,
+  output logic                    train_busy_o,
+  input  logic                    reg_req_i,
+  input  logic                    reg_we_i,
+  input  logic [7:0]              reg_addr_i,
+  input  logic [15:0]             reg_wdata_i,
+  output logic [15:0]             reg_rdata_o,
+  output logic                    reg_err_o
+);
+
+  logic [15:0]            prbs_word;
+  logic                   prbs_en, prbs_sel;
+  logic [NumLanes*16-1:0] rails;
+  logic [NumLanes*2-1:0]  prev;
+
+  op_e                    op;
+  logic [4:0]             arg;
+  logic                   apply, eval, win_clr, ctrl_resync, reg_resync, cnt_clr;
+  logic                   busy, fin, to_total;
+  logic [15:0]            cycles;
+
+  logic [NumLanes-1:0]    lock, active, lane_done;
+  logic [NumLanes-1:0]    we_lvl, we_pi, we_tha, we_thb;
+  logic [NumLanes*CodesBits-1:0] codes;   // lane l: codes_t at [CodesBits*l +: CodesBits]
+  logic [NumLanes*FlagsBits-1:0] flags;   // lane l: flags_t at [FlagsBits*l +: FlagsBits]
+  logic [NumLanes*16-1:0] biterr;
+  logic [NumLanes*48-1:0] serr;
+  logic [35:0]            rd_offb;
+  logic [5:0]             rd_offa, rd_height;
+
+  assign prbs_sel = prbs_en | busy;
+
+  ebb_prbs_gen u_gen (
+    .clk_i  (clk_word_i),
+    .rst_ni (rst_ni),
+    .en_i   (prbs_sel),
+    .word_o (prbs_word)
+  );
+
+  ebb_tx_word u_tx_word (
+    .clk_i       (clk_word_i),
+    .rst_ni      (rst_ni),
+    .prbs_sel_i  (prbs_sel),
+    .prbs_word_i (prbs_word),
+    .wdata_i     (wdata_i),
+    .rails_o     (rails),
+    .prev_o      (prev)
+  );
+
+  ebb_ser84 u_ser84 (
+    .clk_word_i (clk_word_i),
+    .clk_fast_i (clk_fast_i),
+    .rst_ni     (rst_ni),
+    .rails_i    (rails),
+    .prev_i     (prev),
+    .lines_o    (tx_lines_o)
+  );
+
+  ebb_train_ctrl u_ctrl (
+    .clk_i      (clk_word_i),
+    .rst_ni     (rst_ni),
+    .start_i    (train_start_i),
+    .lock_i     (lock),
+    .active_i   (active),
+    .op_o       (op),
+    .arg_o      (arg),
+    .apply_o    (apply),
+    .eval_o     (eval),
+    .win_clr_o  (win_clr),
+    .resync_o   (ctrl_resync),
+    .busy_o     (busy),
+    .fin_o      (fin),
+    .to_total_o (to_total),
+    .cycles_o   (cycles)
+  );
+
+  ebb_train_lanes u_lanes (
+    .clk_i       (clk_word_i),
+    .rst_ni      (rst_ni),
+    .op_i        (op),
+    .arg_i       (arg),
+    .apply_i     (apply),
+    .eval_i      (eval),
+    .lock_i      (lock),
+    .serr_i      (serr),
+    .we_lvl_i    (we_lvl),
+    .we_pi_i     (we_pi),
+    .we_tha_i    (we_tha),
+    .we_thb_i    (we_thb),
+    .wdata_i     (reg_wdata_i),
+    .codes_o     (codes),
+    .flags_o     (flags),
+    .rd_lane_i   (reg_addr_i[6:4]),
+    .rd_offb_o   (rd_offb),
+    .rd_offa_o   (rd_offa),
+    .rd_height_o (rd_height)
+  );
+
+  for (genvar l = 0; l < NumLanes; l++) begin : gen_lane
+    codes_t c;
+    flags_t f;
+    assign c            = codes[CodesBits*l +: CodesBits];
+    assign f            = flags[FlagsBits*l +: FlagsBits];
+    assign active[l]    = f.active;
+    assign lane_done[l] = f.done;
+
+    // the time-out flags reach the outputs through the registers (ebb_regs) alone
+    logic unused_f;
+    assign unused_f = ^{f.to_lock, f.to_trim, f.to_eye};
+
+    ebb_prbs_chk u_chk (
+      .clk_i     (clk_word_i),
+      .rst_ni    (rst_ni),
+      .rx_i      (rx_q_i[24*l +: 24]),
+      .resync_i  (ctrl_resync | reg_resync),
+      .win_clr_i (win_clr),
+      .hold_i    (eval),
+      .cnt_clr_i (cnt_clr),
+      .lock_o    (lock[l]),
+      .biterr_o  (biterr[16*l +: 16]),
+      .serr_o    (serr[48*l +: 48])
+    );
+
+    ebb_code_dec u_dec (
+      .msb_i (c.msb),
+      .lsb_i (c.lsb),
+      .de_i  (c.de),
+      .pi_i  (c.pi),
+      .lm_o  (lvl_msb_o[4*l +: 4]),
+      .ll_o  (lvl_lsb_o[4*l +: 4]),
+      .d_o   (deemph_o[7*l +: 7]),
+      .s_o   (pi_s_o[2*l +: 2]),
+      .t_o   (pi_t_o[16*l +: 16])
+    );
+
+    assign th_c_o[30*l +: 30] = c.th;
+  end
+
+  ebb_regs u_regs (
+    .clk_i       (clk_word_i),
+    .rst_ni      (rst_ni),
+    .reg_req_i   (reg_req_i),
+    .reg_we_i    (reg_we_i),
+    .reg_addr_i  (reg_addr_i),
+    .reg_wdata_i (reg_wdata_i),
+    .reg_rdata_o (reg_rdata_o),
+    .reg_err_o   (reg_err_o),
+    .busy_i      (busy),
+    .done_i      (train_done_o),
+    .to_total_i  (to_total),
+    .cycles_i    (cycles),
+    .codes_i     (codes),
+    .flags_i     (flags),
+    .lock_i      (lock),
+    .biterr_i    (biterr),
+    .serr_i      (serr),
+    .offb_i      (rd_offb),
+    .offa_i      (rd_offa),
+    .height_i    (rd_height),
+    .we_lvl_o    (we_lvl),
+    .we_pi_o     (we_pi),
+    .we_tha_o    (we_tha),
+    .we_thb_o    (we_thb),
+    .prbs_en_o   (prbs_en),
+    .cnt_clr_o   (cnt_clr),
+    .resync_o    (reg_resync)
+  );
+
+  assign train_done_o = fin & ~to_total & (&lane_done);
+  assign train_busy_o = busy;
+
+endmodule

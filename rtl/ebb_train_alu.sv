@@ -1,0 +1,382 @@
+// ebb_train_alu: the training's datapath for one lane, combinational; ebb_train_lanes passes
+// each lane's registers through it once in every 8-cycle burst of the schedule.
+//
+// An operation of the schedule (ebb_pkg::op_e, with arg_i) is applied to the lane's codes at
+// apply_i, and its counts are read at eval_i. A lane whose flags say it is not active (timed
+// out, or not started) passes through unchanged, except at OpStart. What each operation does
+// is written at its case below; the search as a whole is described in the header of
+// ebb_quad_top. A slicer is open when the lane is locked and the slicer's count is 0; the PI
+// code is open when every slicer is open.
+
+`default_nettype none
+
+module ebb_train_alu
+  import ebb_pkg::*;
+(
+  input  op_e        op_i,
+  input  logic [4:0] arg_i,
+  input  logic       apply_i,
+  input  logic       eval_i,
+  input  rec_t       rec_i,
+  input  codes_t     codes_i,
+  input  flags_t     flags_i,
+  input  res_t       res_i,
+  output rec_t       rec_o,
+  output codes_t     codes_o,
+  output flags_t     flags_o
+);
+
+  // Per-slicer fields as flat vectors, slicer k at [5*k +: 5] (or [6*k +: 6]), so that a loop
+  // index selects them in every simulator.
+  logic [29:0]     lo, hi;   // the record's edges
+  logic [5:0]      found;
+  logic [5:0]      open;     // res_i.open
+  logic [29:0]     th_n, lo_n, hi_n;   // next values
+  logic [5:0]      found_n;
+  logic [35:0]     offb_n;
+  logic            all_open;
+  logic [35:0]     sum;      // lo + hi
+  logic [35:0]     height;   // hi - lo + 1, 0 if no open code
+  logic [29:0]     lo_g1;    // 4g+1 of the first open grid point g
+  logic [29:0]     lo_g3;    // 4g+3
+  logic [29:0]     lo_m1;    // lo - 1
+  logic [29:0]     hi_g3;    // 4g+3 of the last open grid point g
+  logic [29:0]     hi_g5;    // 4g+5
+  logic [29:0]     hi_p1;    // hi + 1, held at 31
+  logic [5:0]      hi_top;   // the last open grid point is the top one (31)
+  logic [5:0]      hi_max;   // hi is 31
+  logic [29:0]     mid;      // (lo + hi) / 2
+  logic [5:0]      sum_odd;  // (lo + hi) mod 2
+  logic [5:0]      hmin;
+  logic [5:0]      goff;     // offset of PI scan point arg
+  logic [5:0]      psum;     // plo + phi
+  logic [5:0]      pmid;     // (plo + phi) / 2, rounded down
+  logic [4:0]      grid;     // grid code 4*arg + 3
+  logic            act;
+
+  assign lo    = rec_i.lo;
+  assign hi    = rec_i.hi;
+  assign found = rec_i.found;
+  assign open  = res_i.open;
+
+  for (genvar k = 0; k < NumSlicers; k++) begin : gen_slc
+    assign lo_g1[5*k +: 5] = {lo[5*k +: 3], 2'b01};
+    assign lo_g3[5*k +: 5] = {lo[5*k +: 3], 2'b11};
+    assign lo_m1[5*k +: 5] = lo[5*k +: 5] - 5'd1;
+    assign hi_g3[5*k +: 5] = {hi[5*k +: 3], 2'b11};
+    assign hi_g5[5*k +: 5] = {hi[5*k +: 3], 2'b11} + 5'd2;
+    assign hi_top[k]       = (hi[5*k +: 3] == 3'd7);
+    assign hi_max[k]       = (hi[5*k +: 5] == 5'd31);
+    assign hi_p1[5*k +: 5] = hi_max[k] ? 5'd31 : hi[5*k +: 5] + 5'd1;
+    assign sum[6*k +: 6]   = {1'b0, lo[5*k +: 5]} + {1'b0, hi[5*k +: 5]};
+    assign mid[5*k +: 5]   = sum[6*k+1 +: 5];
+    assign sum_odd[k]      = sum[6*k];
+    assign height[6*k +: 6] = found[k] ? ({1'b0, hi[5*k +: 5]} - {1'b0, lo[5*k +: 5]} + 6'd1)
+                                       : 6'd0;
+  end
+
+  assign all_open = &open;
+  assign grid     = {arg_i[2:0], 2'b11};
+  assign act      = flags_i.active;
+  assign psum     = rec_i.plo + rec_i.phi;
+  assign pmid     = {psum[5], psum[5:1]};
+
+  logic unused_psum;
+  assign unused_psum = psum[0];
+
+  always_comb begin
+    hmin = height[5:0];
+    for (int k = 1; k < NumSlicers; k++) begin
+      if (height[6*k +: 6] < hmin) begin
+        hmin = height[6*k +: 6];
+      end
+    end
+    // PI scan points: arg 0 the base, 1..3 up by 4, 8, 12; 4..7 down by 4, 8, 12, 16
+    if (arg_i[2:0] < 3'd4) begin
+      goff = {1'b0, arg_i[2:0], 2'b00};
+    end else begin
+      goff = 6'd0 - {1'b0, arg_i[2:0] - 3'd3, 2'b00};
+    end
+  end
+
+  always_comb begin
+    rec_o   = rec_i;
+    codes_o = codes_i;
+    flags_o = flags_i;
+    th_n    = codes_i.th;
+    lo_n    = lo;
+    hi_n    = hi;
+    found_n = found;
+    offb_n  = rec_i.offb;
+
+    if (apply_i && (act || op_i == OpStart)) begin
+      unique case (op_i)
+        // OpStart: flags cleared, thresholds to nominal, the codes in place as best so far
+        OpStart: begin
+          flags_o.active  = 1'b1;
+          flags_o.done    = 1'b0;
+          flags_o.to_lock = 1'b0;
+          flags_o.to_trim = 1'b0;
+          flags_o.to_eye  = 1'b0;
+          rec_o.acq      = 1'b0;
+          rec_o.acq_best = '1;
+          rec_o.bmsb     = codes_i.msb;
+          rec_o.blsb     = codes_i.lsb;
+          rec_o.bde      = codes_i.de;
+          rec_o.bh       = '0;
+          found_n        = '0;
+          rec_o.offa     = '0;
+          offb_n         = {NumSlicers{6'd63}};
+          th_n           = {NumSlicers{ThNomCode}};
+        end
+        // OpAcqPt: coarse PI point 4*arg
+        OpAcqPt: begin
+          codes_o.pi = {arg_i[3:0], 2'b00};
+        end
+        // OpAcqEnd: never locked is the acquisition's time-out; else the best point
+        OpAcqEnd: begin
+          if (!rec_i.acq) begin
+            flags_o.to_lock = 1'b1;
+            flags_o.active  = 1'b0;
+          end else begin
+            codes_o.pi = rec_i.pbase;
+          end
+        end
+        // OpTGrid: every slicer at 4*arg + 3 (3, 7, .. 31); a new scan forgets the last
+        OpTGrid: begin
+          th_n = {NumSlicers{grid}};
+          if (arg_i[2:0] == 3'd0) begin
+            found_n = '0;
+          end
+        end
+        // OpTLo1: the lowest open code lies in 4g .. 4g+3 (g = first open point): try 4g+1
+        OpTLo1: begin
+          for (int k = 0; k < NumSlicers; k++) begin
+            if (found[k]) begin
+              th_n[5*k +: 5] = lo_g1[5*k +: 5];
+            end
+          end
+        end
+        // OpTLo2: lo holds the lowest known open code; try the one below
+        OpTLo2: begin
+          for (int k = 0; k < NumSlicers; k++) begin
+            if (found[k]) begin
+              th_n[5*k +: 5] = lo_m1[5*k +: 5];
+            end
+          end
+        end
+        // OpTHi1: the highest open code lies in 4g+3 .. 4g+6 (g = last open point): try 4g+5
+        OpTHi1: begin
+          for (int k = 0; k < NumSlicers; k++) begin
+            if (found[k]) begin
+              th_n[5*k +: 5] = hi_top[k] ? 5'd31 : hi_g5[5*k +: 5];
+            end
+          end
+        end
+        // OpTHi2: hi holds the highest known open code; try the one above
+        OpTHi2: begin
+          for (int k = 0; k < NumSlicers; k++) begin
+            if (found[k]) begin
+              th_n[5*k +: 5] = hi_p1[5*k +: 5];
+            end
+          end
+        end
+        // OpTCentre: each threshold to the middle of its run (nominal if none); offsets
+        OpTCentre: begin
+          for (int k = 0; k < NumSlicers; k++) begin
+            th_n[5*k +: 5] = found[k] ? mid[5*k +: 5] : ThNomCode;
+            if (arg_i == ArgT0) begin
+              offb_n[6*k +: 6] = found[k] ? sum[6*k +: 6] : 6'd63;
+            end
+          end
+          if (arg_i == ArgT3) begin
+            rec_o.offa = sum_odd;
+            if (!(&found)) begin
+              flags_o.to_eye = 1'b1;
+              flags_o.active = 1'b0;
+            end
+          end
+        end
+        // OpPGrid: point 0 takes the lane's code as the base; the others move about it
+        OpPGrid: begin
+          if (arg_i[2:0] == 3'd0) begin
+            rec_o.pbase = codes_i.pi;
+          end else begin
+            codes_o.pi = rec_i.pbase + goff;
+          end
+        end
+        // OpPHi1 .. OpPLo2: halve the gaps between the last open and the first closed points
+        OpPHi1: begin
+          codes_o.pi = rec_i.popen ? rec_i.pbase + rec_i.phi + 6'd2 : rec_i.pbase;
+        end
+        OpPHi2: begin
+          codes_o.pi = rec_i.popen ? rec_i.pbase + rec_i.phi + 6'd1 : rec_i.pbase;
+        end
+        OpPLo1: begin
+          codes_o.pi = rec_i.popen ? rec_i.pbase + rec_i.plo - 6'd2 : rec_i.pbase;
+        end
+        OpPLo2: begin
+          codes_o.pi = rec_i.popen ? rec_i.pbase + rec_i.plo - 6'd1 : rec_i.pbase;
+        end
+        // OpPCentre: the middle of the run; the final pass times out if the base was shut
+        OpPCentre: begin
+          codes_o.pi = rec_i.popen ? rec_i.pbase + pmid : rec_i.pbase;
+          if (arg_i == ArgP1 && !rec_i.popen) begin
+            flags_o.to_eye = 1'b1;
+            flags_o.active = 1'b0;
+          end
+        end
+        // OpLvl: combination arg: 0..7 de-emphasis, 8..12 MSB level, 13..17 LSB level, the
+        // other codes at the best so far
+        OpLvl: begin
+          codes_o.msb = rec_i.bmsb;
+          codes_o.lsb = rec_i.blsb;
+          codes_o.de  = rec_i.bde;
+          if (arg_i < 5'd8) begin
+            codes_o.de = arg_i[2:0];
+          end else if (arg_i < 5'd13) begin
+            codes_o.msb = 3'(arg_i - 5'd8);
+          end else begin
+            codes_o.lsb = 3'(arg_i - 5'd13);
+          end
+        end
+        // OpTrimEval: keep this combination if its smallest sub-eye beats the best
+        OpTrimEval: begin
+          if (hmin > rec_i.bh) begin
+            rec_o.bh   = hmin;
+            rec_o.bmsb = codes_i.msb;
+            rec_o.blsb = codes_i.lsb;
+            rec_o.bde  = codes_i.de;
+          end
+        end
+        // OpLvlBest: the best combination; none open is the trim's time-out
+        OpLvlBest: begin
+          codes_o.msb = rec_i.bmsb;
+          codes_o.lsb = rec_i.blsb;
+          codes_o.de  = rec_i.bde;
+          if (rec_i.bh == 6'd0) begin
+            flags_o.to_trim = 1'b1;
+            flags_o.active  = 1'b0;
+          end
+        end
+        // OpFinish: done, as no loop timed out
+        OpFinish: begin
+          flags_o.done = 1'b1;
+        end
+        default: begin
+        end
+      endcase
+    end
+
+    if (eval_i && act) begin
+      unique case (op_i)
+        // OpAcqPt: the point with the fewest middle-slicer errors, among locked points
+        OpAcqPt: begin
+          if (res_i.lock) begin
+            rec_o.acq = 1'b1;
+            if (res_i.mid_err < rec_i.acq_best) begin
+              rec_o.acq_best = res_i.mid_err;
+              rec_o.pbase    = codes_i.pi;
+            end
+          end
+        end
+        // OpTGrid: first and last open points of each slicer
+        OpTGrid: begin
+          for (int k = 0; k < NumSlicers; k++) begin
+            if (open[k]) begin
+              if (!found[k]) begin
+                lo_n[5*k +: 5] = {2'b00, arg_i[2:0]};
+              end
+              hi_n[5*k +: 5] = {2'b00, arg_i[2:0]};
+              found_n[k]     = 1'b1;
+            end
+          end
+        end
+        // OpTLo1: lowest known open code 4g+1 if open, else 4g+3
+        OpTLo1: begin
+          for (int k = 0; k < NumSlicers; k++) begin
+            if (found[k]) begin
+              lo_n[5*k +: 5] = open[k] ? lo_g1[5*k +: 5] : lo_g3[5*k +: 5];
+            end
+          end
+        end
+        // OpTLo2: one lower if open
+        OpTLo2: begin
+          for (int k = 0; k < NumSlicers; k++) begin
+            if (found[k] && open[k]) begin
+              lo_n[5*k +: 5] = lo_m1[5*k +: 5];
+            end
+          end
+        end
+        // OpTHi1: highest known open code 4g+5 if open (and in range), else 4g+3
+        OpTHi1: begin
+          for (int k = 0; k < NumSlicers; k++) begin
+            if (found[k]) begin
+              hi_n[5*k +: 5] = (open[k] && !hi_top[k]) ? hi_g5[5*k +: 5] : hi_g3[5*k +: 5];
+            end
+          end
+        end
+        // OpTHi2: one higher if open (and in range)
+        OpTHi2: begin
+          for (int k = 0; k < NumSlicers; k++) begin
+            if (found[k] && open[k] && !hi_max[k]) begin
+              hi_n[5*k +: 5] = hi_p1[5*k +: 5];
+            end
+          end
+        end
+        // OpPGrid: the run of open points that holds the base, up and down
+        OpPGrid: begin
+          if (arg_i[2:0] == 3'd0) begin
+            rec_o.popen = all_open;
+            rec_o.pup   = all_open;
+            rec_o.pdn   = all_open;
+            rec_o.plo   = '0;
+            rec_o.phi   = '0;
+          end else if (arg_i[2:0] < 3'd4) begin
+            if (rec_i.pup && all_open) begin
+              rec_o.phi = goff;
+            end else begin
+              rec_o.pup = 1'b0;
+            end
+          end else begin
+            if (rec_i.pdn && all_open) begin
+              rec_o.plo = goff;
+            end else begin
+              rec_o.pdn = 1'b0;
+            end
+          end
+        end
+        // OpPHi1 .. OpPLo2: move the edge if the probe was open
+        OpPHi1: begin
+          if (rec_i.popen && all_open) begin
+            rec_o.phi = rec_i.phi + 6'd2;
+          end
+        end
+        OpPHi2: begin
+          if (rec_i.popen && all_open) begin
+            rec_o.phi = rec_i.phi + 6'd1;
+          end
+        end
+        OpPLo1: begin
+          if (rec_i.popen && all_open) begin
+            rec_o.plo = rec_i.plo - 6'd2;
+          end
+        end
+        OpPLo2: begin
+          if (rec_i.popen && all_open) begin
+            rec_o.plo = rec_i.plo - 6'd1;
+          end
+        end
+        default: begin
+        end
+      endcase
+    end
+
+    codes_o.th  = th_n;
+    rec_o.lo    = lo_n;
+    rec_o.hi    = hi_n;
+    rec_o.found = found_n;
+    rec_o.offb  = offb_n;
+  end
+
+endmodule

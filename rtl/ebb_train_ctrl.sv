@@ -1,0 +1,407 @@
+// ebb_train_ctrl: the training schedule, shared by the eight lanes, on the word clock (1 GHz).
+//
+// One schedule steps through the operations of the search (ebb_pkg::op_e); the shared
+// datapath applies each operation to every lane's codes and takes each lane's decision from
+// that lane's counts (ebb_train_lanes), so the eight lanes train in parallel from one
+// control. Each operation is: apply (a burst of 8 word clocks, one a lane), wait for the
+// codes to settle (WaitPi, WaitThFar, WaitTh4, WaitTh1 or WaitLvl, each with the loop's
+// latency), relock after a PI change (until every active lane is locked, at most
+// LockWaitCycles), clear the counts and count WinCycles words, then eval (a burst of 8 word
+// clocks, the counts held). The waits, the schedule and its count of word clocks are in the
+// header of ebb_quad_top. A watchdog ends a training at TrainMaxCycles with its own time-out
+// flag: the schedule's worst case is below it, and the watchdog is the schedule's own
+// time-out.
+
+`default_nettype none
+
+module ebb_train_ctrl
+  import ebb_pkg::*;
+#(
+  parameter int unsigned LatCycles      = 8,    // code out -> bench -> decisions -> counts
+  parameter int unsigned PiWaitCycles   = 2,    // PI settling: 6 WCK periods (1.5 ns)
+  parameter int unsigned ThFarCycles    = 104,  // threshold, any jump up to 31 codes
+  parameter int unsigned Th4Cycles      = 67,   // threshold, a jump of 4 codes
+  parameter int unsigned Th1Cycles      = 42,   // threshold, a jump of 1 code
+  parameter int unsigned LvlWaitCycles  = 4,    // level or de-emphasis: the driver's tail bias
+  parameter int unsigned LockWaitCycles = 40,   // relock after a PI change
+  parameter int unsigned WinCycles      = 32,   // counting window: 256 symbols, two PRBS7 periods
+  parameter int unsigned TrainMaxCycles = 50000
+) (
+  input  logic                clk_i,      // word clock, 1 GHz
+  input  logic                rst_ni,     // asynchronous reset, active low
+  input  logic                start_i,    // a rising level starts the training
+  input  logic [NumLanes-1:0] lock_i,     // checkers' lock
+  input  logic [NumLanes-1:0] active_i,   // lanes not timed out
+  output op_e                 op_o,
+  output logic [4:0]          arg_o,
+  output logic                apply_o,
+  output logic                eval_o,
+  output logic                win_clr_o,
+  output logic                resync_o,
+  output logic                busy_o,
+  output logic                fin_o,      // the schedule has ended (done or watchdog)
+  output logic                to_total_o, // the watchdog ended it
+  output logic [15:0]         cycles_o    // word clocks of the running or last training
+);
+
+  typedef enum logic [2:0] {
+    StIdle  = 3'd0,
+    StApply = 3'd1,
+    StWait  = 3'd2,
+    StLock  = 3'd3,
+    StWin   = 3'd4,
+    StEval  = 3'd5,
+    StDone  = 3'd6
+  } ctrl_st_e;
+
+  typedef enum logic [2:0] {
+    PhAcq  = 3'd0,
+    PhT0   = 3'd1,
+    PhP0   = 3'd2,
+    PhTrim = 3'd3,
+    PhT2   = 3'd4,
+    PhP1   = 3'd5,
+    PhT3   = 3'd6,
+    PhFin  = 3'd7
+  } phase_e;
+
+  typedef enum logic [2:0] {
+    WtNone  = 3'd0,
+    WtPi    = 3'd1,
+    WtThFar = 3'd2,
+    WtTh4   = 3'd3,
+    WtTh1   = 3'd4,
+    WtLvl   = 3'd5
+  } wait_e;
+
+  localparam logic [6:0] WaitPi    = 7'(PiWaitCycles + LatCycles);
+  localparam logic [6:0] WaitThFar = 7'(ThFarCycles + LatCycles);
+  localparam logic [6:0] WaitTh4   = 7'(Th4Cycles + LatCycles);
+  localparam logic [6:0] WaitTh1   = 7'(Th1Cycles + LatCycles);
+  localparam logic [6:0] WaitLvl   = 7'(LvlWaitCycles + LatCycles);
+
+  ctrl_st_e   st_q, st_d;
+  phase_e     ph_q, ph_d;
+  logic [4:0] step_q, step_d;      // step within the phase (trim: within the combination)
+  logic [4:0] combo_q, combo_d;    // level-trim combination 0..18
+  logic [6:0] cnt_q, cnt_d;
+  logic [15:0] cycles_q, cycles_d;
+  logic       to_total_q, to_total_d;
+  logic       start_q;
+  logic       start_rise;
+
+  // Decoded step
+  op_e        op;
+  logic [4:0] arg;
+  wait_e      wt;
+  logic       relock, win, last;
+  logic [6:0] wait_len;
+  logic       all_locked;
+  logic       advance;             // the current operation ends this cycle
+
+  assign start_rise = start_i & ~start_q;
+  assign all_locked = &(lock_i | ~active_i);
+
+  // Threshold search steps, shared by the T passes and the trim's measurements: tsub 0..7
+  // grid points, 8, 9 lower edge, 10, 11 upper edge.
+  logic [4:0] tsub;
+  op_e        t_op;
+  wait_e      t_wt;
+
+  assign tsub = (ph_q == PhTrim) ? step_q - 5'd1 : step_q;
+
+  always_comb begin
+    t_op = OpTGrid;
+    t_wt = WtTh4;
+    unique case (tsub)
+      // the first grid point may be far from the last code
+      5'd0: begin
+        t_wt = WtThFar;
+      end
+      // lower edge: a jump from the top of the grid, then one code
+      5'd8: begin
+        t_op = OpTLo1;
+        t_wt = WtThFar;
+      end
+      5'd9: begin
+        t_op = OpTLo2;
+        t_wt = WtTh1;
+      end
+      // upper edge: a jump from the lower edge, then one code
+      5'd10: begin
+        t_op = OpTHi1;
+        t_wt = WtThFar;
+      end
+      5'd11: begin
+        t_op = OpTHi2;
+        t_wt = WtTh1;
+      end
+      // grid points 1..7: four codes up
+      default: begin
+      end
+    endcase
+  end
+
+  always_comb begin
+    op     = OpNone;
+    arg    = '0;
+    wt     = WtNone;
+    relock = 1'b0;
+    win    = 1'b0;
+    last   = 1'b0;
+    unique case (ph_q)
+      // PhAcq: start, 16 coarse PI points at nominal thresholds, then the best point
+      PhAcq: begin
+        if (step_q == 5'd0) begin
+          op = OpStart;
+          wt = WtThFar;
+        end else if (step_q <= 5'd16) begin
+          op     = OpAcqPt;
+          arg    = step_q - 5'd1;
+          wt     = WtPi;
+          relock = 1'b1;
+          win    = 1'b1;
+        end else begin
+          op     = OpAcqEnd;
+          wt     = WtPi;
+          relock = 1'b1;
+          last   = 1'b1;
+        end
+      end
+      // PhT0, PhT2, PhT3: threshold grid, edge halving, centre
+      PhT0, PhT2, PhT3: begin
+        if (step_q < 5'd12) begin
+          op  = t_op;
+          arg = tsub;
+          wt  = t_wt;
+          win = 1'b1;
+        end else begin
+          op   = OpTCentre;
+          arg  = (ph_q == PhT0) ? ArgT0 : (ph_q == PhT2) ? ArgT2 : ArgT3;
+          wt   = WtThFar;
+          last = 1'b1;
+        end
+      end
+      // PhP0, PhP1: PI grid about the lane's code, edge halving, centre
+      PhP0, PhP1: begin
+        wt     = WtPi;
+        relock = 1'b1;
+        win    = 1'b1;
+        arg    = step_q;
+        unique case (step_q)
+          5'd8:    op = OpPHi1;
+          5'd9:    op = OpPHi2;
+          5'd10:   op = OpPLo1;
+          5'd11:   op = OpPLo2;
+          5'd12: begin
+            op   = OpPCentre;
+            arg  = (ph_q == PhP0) ? ArgP0 : ArgP1;
+            win  = 1'b0;
+            last = 1'b1;
+          end
+          default: op = OpPGrid;
+        endcase
+      end
+      // PhTrim: 18 combinations, each: set, threshold grid and halving, compare; then the best
+      PhTrim: begin
+        if (combo_q == 5'd18) begin
+          op   = OpLvlBest;
+          wt   = WtLvl;
+          last = 1'b1;
+        end else if (step_q == 5'd0) begin
+          op  = OpLvl;
+          arg = combo_q;
+          wt  = WtLvl;
+        end else if (step_q <= 5'd12) begin
+          op  = t_op;
+          arg = tsub;
+          wt  = t_wt;
+          win = 1'b1;
+        end else begin
+          op = OpTrimEval;
+        end
+      end
+      // PhFin: every lane not timed out is done
+      PhFin: begin
+        op   = OpFinish;
+        last = 1'b1;
+      end
+      default: begin
+        last = 1'b1;
+      end
+    endcase
+  end
+
+  always_comb begin
+    unique case (wt)
+      WtPi:    wait_len = WaitPi;
+      WtThFar: wait_len = WaitThFar;
+      WtTh4:   wait_len = WaitTh4;
+      WtTh1:   wait_len = WaitTh1;
+      WtLvl:   wait_len = WaitLvl;
+      default: wait_len = 7'd0;
+    endcase
+  end
+
+  always_comb begin
+    st_d       = st_q;
+    ph_d       = ph_q;
+    step_d     = step_q;
+    combo_d    = combo_q;
+    cnt_d      = cnt_q;
+    cycles_d   = cycles_q;
+    to_total_d = to_total_q;
+    apply_o    = 1'b0;
+    eval_o     = 1'b0;
+    win_clr_o  = 1'b0;
+    resync_o   = 1'b0;
+    advance    = 1'b0;
+
+    unique case (st_q)
+      // StIdle, StDone: wait for a rising start
+      StIdle, StDone: begin
+        if (start_rise) begin
+          st_d       = StApply;
+          cnt_d      = 7'(NumLanes - 1);
+          ph_d       = PhAcq;
+          step_d     = '0;
+          combo_d    = '0;
+          cycles_d   = '0;
+          to_total_d = 1'b0;
+        end
+      end
+      // StApply: the lanes change their codes, one a word clock
+      StApply: begin
+        apply_o = 1'b1;
+        if (cnt_q != 7'd0) begin
+          cnt_d = cnt_q - 7'd1;
+        end else if (wait_len != 7'd0) begin
+          st_d  = StWait;
+          cnt_d = wait_len - 7'd1;
+        end else if (win) begin
+          st_d      = StWin;
+          cnt_d     = 7'(WinCycles - 1);
+          win_clr_o = 1'b1;
+        end else begin
+          advance = 1'b1;
+        end
+      end
+      // StWait: settling and latency
+      StWait: begin
+        if (cnt_q != 7'd0) begin
+          cnt_d = cnt_q - 7'd1;
+        end else if (relock) begin
+          st_d     = StLock;
+          cnt_d    = 7'(LockWaitCycles - 1);
+          resync_o = 1'b1;
+        end else if (win) begin
+          st_d      = StWin;
+          cnt_d     = 7'(WinCycles - 1);
+          win_clr_o = 1'b1;
+        end else begin
+          advance = 1'b1;
+        end
+      end
+      // StLock: until every active lane is locked, or the lock wait is over
+      StLock: begin
+        if (all_locked || cnt_q == 7'd0) begin
+          if (win) begin
+            st_d      = StWin;
+            cnt_d     = 7'(WinCycles - 1);
+            win_clr_o = 1'b1;
+          end else begin
+            advance = 1'b1;
+          end
+        end else begin
+          cnt_d = cnt_q - 7'd1;
+        end
+      end
+      // StWin: the counting window
+      StWin: begin
+        if (cnt_q != 7'd0) begin
+          cnt_d = cnt_q - 7'd1;
+        end else begin
+          st_d  = StEval;
+          cnt_d = 7'(NumLanes - 1);
+        end
+      end
+      // StEval: the lanes read their counts, one a word clock (the counts are held)
+      StEval: begin
+        eval_o = 1'b1;
+        if (cnt_q != 7'd0) begin
+          cnt_d = cnt_q - 7'd1;
+        end else begin
+          advance = 1'b1;
+        end
+      end
+      default: begin
+        st_d = StIdle;
+      end
+    endcase
+
+    // Next operation of the schedule
+    if (advance) begin
+      st_d  = StApply;
+      cnt_d = 7'(NumLanes - 1);
+      if (ph_q == PhTrim && !last) begin
+        if (step_q == 5'd13) begin
+          step_d  = '0;
+          combo_d = combo_q + 5'd1;
+        end else begin
+          step_d = step_q + 5'd1;
+        end
+      end else if (last) begin
+        step_d  = '0;
+        combo_d = '0;
+        if (ph_q == PhFin) begin
+          st_d = StDone;
+        end else begin
+          ph_d = phase_e'(ph_q + 3'd1);
+        end
+      end else begin
+        step_d = step_q + 5'd1;
+      end
+    end
+
+    // Word clocks of the training, and the watchdog
+    if (st_q != StIdle && st_q != StDone) begin
+      if (cycles_q != 16'hFFFF) begin
+        cycles_d = cycles_q + 16'd1;
+      end
+      if (cycles_q >= 16'(TrainMaxCycles - 1)) begin
+        st_d       = StDone;
+        to_total_d = 1'b1;
+      end
+    end
+  end
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      st_q       <= StIdle;
+      ph_q       <= PhAcq;
+      step_q     <= '0;
+      combo_q    <= '0;
+      cnt_q      <= '0;
+      cycles_q   <= '0;
+      to_total_q <= 1'b0;
+      start_q    <= 1'b0;
+    end else begin
+      st_q       <= st_d;
+      ph_q       <= ph_d;
+      step_q     <= step_d;
+      combo_q    <= combo_d;
+      cnt_q      <= cnt_d;
+      cycles_q   <= cycles_d;
+      to_total_q <= to_total_d;
+      start_q    <= start_i;
+    end
+  end
+
+  assign op_o       = op;
+  assign arg_o      = arg;
+  assign busy_o     = (st_q != StIdle) && (st_q != StDone);
+  assign fin_o      = (st_q == StDone);
+  assign to_total_o = to_total_q;
+  assign cycles_o   = cycles_q;
+
+endmodule
