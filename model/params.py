@@ -1,0 +1,206 @@
+"""The model's parameter file: one JSON file a corner (docs/logic_model.md, "The model").
+
+load(path, corner=None) reads and checks the file and returns a Params object; every problem
+raises ParamsError naming the file and the entry (and, for a JSON syntax error, the line and
+column). Units in the file are SI: seconds, volts, volts per volt; nothing is scaled on reading.
+
+Checks, entry by entry:
+- format: exactly FORMAT; corner: a string, and equal to the corner asked for, if one is;
+  vdd_v, temp_c, wire_wck_scale, ui_s: finite numbers (vdd_v, wire_wck_scale, ui_s > 0).
+- tx.pad_rx_v, tx.pad_tx_v: nested lists of shape [5][5][8][4][4] (msb code, lsb code,
+  de-emphasis code, symbol, previous symbol) of finite volts within -1 .. 2 V.
+- step.dt_s > 0, step.t0_s finite; step.rx, step.tx: lists of at least 8 finite numbers, the
+  normalised step 0 -> 1 (first sample within STEP_TOLERANCE of 0, last within it of 1).
+- xtalk.dt_s > 0; xtalk.rx_v_per_v: a list of at least 2 finite numbers within -1 .. 1 V/V.
+- pi.ck_rise_s, pi.ckb_rise_s: 64 finite times in [0, 250 ps); monotonic: every step from code c
+  to c+1, and from 63 to 0, moves the crossing later, taken modulo the 250 ps WCK period
+  (0 < step < 125 ps), and the 64 steps add up to one period.
+- ladder.taps_v: 96 finite volts, rising within each window of 32 (taps 32*m .. 32*m+31 for
+  threshold m).
+- slicer.aperture_s: finite, |aperture| < 50 ps; vsel.tau_s: finite and > 0.
+"""
+
+import json
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+FORMAT = "ebb-quad model parameters 1"
+WCK_PERIOD_S = 250e-12
+PI_CODES = 64
+LEVEL_CODES = 5
+DEEMPH_CODES = 8
+LEVELS = 4
+TAPS = 96
+WINDOW = 32
+STEP_TOLERANCE = 0.1       # a normalised step starts within this of 0 and ends within it of 1
+TABLE_SHAPE = (LEVEL_CODES, LEVEL_CODES, DEEMPH_CODES, LEVELS, LEVELS)
+
+
+class ParamsError(ValueError):
+    """A parameter file that can't be used: the message names the file and the entry."""
+
+
+@dataclass
+class Params:
+    """A checked parameter file. Arrays are numpy float arrays in SI units (s, V, V/V).
+
+    pad_rx_v, pad_tx_v: (5, 5, 8, 4, 4) DC volts [msb][lsb][de][symbol][previous symbol].
+    step_rx, step_tx: the normalised steps at the pads, sample n at step_t0_s + n*step_dt_s (s)
+    after the stepped symbol's serialiser window opens. xtalk_rx: the DRAM pad's response (V/V)
+    to a unit step of the neighbour's source, sample n at n*xtalk_dt_s (s) after the step.
+    ck_rise_s, ckb_rise_s: (64,) s after wi's rising 50 % crossing. taps_v: (96,) V.
+    raw: the file's JSON as read (params["vsel"]["tau_s"] reads it).
+    """
+    path: str
+    corner: str
+    vdd_v: float
+    temp_c: float
+    wire_wck_scale: float
+    ui_s: float
+    pad_rx_v: np.ndarray
+    pad_tx_v: np.ndarray
+    step_dt_s: float
+    step_t0_s: float
+    step_rx: np.ndarray
+    step_tx: np.ndarray
+    xtalk_dt_s: float
+    xtalk_rx: np.ndarray
+    ck_rise_s: np.ndarray
+    ckb_rise_s: np.ndarray
+    taps_v: np.ndarray
+    aperture_s: float
+    vsel_tau_s: float
+    generator: str = ""
+    run: str = ""
+    raw: dict = field(default_factory=dict, repr=False)
+
+    def __getitem__(self, key):
+        return self.raw[key]
+
+
+def _fail(path, entry, problem):
+    raise ParamsError(f"{path}: {entry}: {problem}")
+
+
+def _get(path, data, dotted):
+    node = data
+    for part in dotted.split("."):
+        if not isinstance(node, dict) or part not in node:
+            _fail(path, dotted, "missing")
+        node = node[part]
+    return node
+
+
+def _number(path, data, dotted, positive=False, low=None, high=None):
+    value = _get(path, data, dotted)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        _fail(path, dotted, f"{value!r} is not a finite number")
+    if positive and not value > 0:
+        _fail(path, dotted, f"{value!r} must be > 0")
+    if (low is not None and value < low) or (high is not None and value > high):
+        _fail(path, dotted, f"{value!r} lies outside {low} .. {high}")
+    return float(value)
+
+
+def _array(path, data, dotted, shape=None, min_length=None, low=None, high=None):
+    value = _get(path, data, dotted)
+    try:
+        array = np.array(value, dtype=float)
+    except (TypeError, ValueError):
+        _fail(path, dotted, "not a (nested) list of numbers of one shape")
+    if array.dtype == object or (array.ndim == 0):
+        _fail(path, dotted, "not a (nested) list of numbers of one shape")
+    if shape is not None and array.shape != tuple(shape):
+        _fail(path, dotted, f"shape {list(array.shape)}, not {list(shape)}")
+    if min_length is not None and (array.ndim != 1 or array.size < min_length):
+        _fail(path, dotted, f"must be a list of at least {min_length} numbers, not of shape {list(array.shape)}")
+    if not np.all(np.isfinite(array)):
+        bad = tuple(int(i) for i in np.argwhere(~np.isfinite(array))[0])
+        _fail(path, dotted, f"value at index {list(bad)} is not finite")
+    if low is not None and array.min() < low or high is not None and array.max() > high:
+        worst = array.min() if low is not None and array.min() < low else array.max()
+        _fail(path, dotted, f"value {worst!r} lies outside {low} .. {high}")
+    return array
+
+
+def check_pi(path, entry, phases):
+    """Raise ParamsError unless the 64 crossings (s) lie in [0, 250 ps) and move later each code.
+
+    The step from code c to c+1 (and from 63 to 0) is taken modulo the WCK period; it must lie
+    strictly between 0 and half a period, and the 64 steps must add up to one period.
+    """
+    if np.any(phases < 0) or np.any(phases >= WCK_PERIOD_S):
+        c = int(np.flatnonzero((phases < 0) | (phases >= WCK_PERIOD_S))[0])
+        _fail(path, entry, f"code {c}: {phases[c]!r} s lies outside 0 .. 250 ps")
+    steps = (np.roll(phases, -1) - phases) % WCK_PERIOD_S
+    for c, step in enumerate(steps):
+        if not 0 < step < WCK_PERIOD_S / 2:
+            _fail(path, entry, f"not monotonic: the step from code {c} to {(c + 1) % PI_CODES} "
+                               f"is {step * 1e12:.3f} ps modulo 250 ps (it must move later)")
+    if abs(steps.sum() - WCK_PERIOD_S) > 1e-15:
+        _fail(path, entry, f"the 64 steps add up to {steps.sum() * 1e12:.3f} ps, not one 250 ps period")
+
+
+def load(path, corner=None):
+    """The checked Params of the JSON file at path; corner: the corner it must be (e.g. "ss")."""
+    path = str(path)
+    file = Path(path)
+    if not file.is_file():
+        raise ParamsError(f"{path}: missing (no such file)")
+    text = file.read_text(errors="replace")
+    try:
+        data = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise ParamsError(f"{path}: line {error.lineno}, column {error.colno}: garbled JSON: {error.msg}") from None
+    if not isinstance(data, dict):
+        raise ParamsError(f"{path}: (top level): not a JSON object")
+    if data.get("format") != FORMAT:
+        _fail(path, "format", f"{data.get('format')!r}, not {FORMAT!r}")
+    got_corner = _get(path, data, "corner")
+    if not isinstance(got_corner, str) or not got_corner:
+        _fail(path, "corner", f"{got_corner!r} is not a corner name")
+    if corner is not None and got_corner != corner:
+        _fail(path, "corner", f"the file is of corner {got_corner!r}, not {corner!r}")
+
+    ui = _number(path, data, "ui_s", positive=True, high=1e-9)
+    tables = {name: _array(path, data, f"tx.{name}", shape=TABLE_SHAPE, low=-1.0, high=2.0)
+              for name in ("pad_rx_v", "pad_tx_v")}
+    steps = {}
+    for pad in ("rx", "tx"):
+        s = _array(path, data, f"step.{pad}", min_length=8)
+        if abs(s[0]) > STEP_TOLERANCE or abs(s[-1] - 1) > STEP_TOLERANCE:
+            _fail(path, f"step.{pad}", f"not a normalised 0 -> 1 step: starts at {s[0]:.4g}, ends at {s[-1]:.4g}")
+        steps[pad] = s
+    xtalk = _array(path, data, "xtalk.rx_v_per_v", min_length=2, low=-1.0, high=1.0)
+    phases = {}
+    for name in ("ck_rise_s", "ckb_rise_s"):
+        phases[name] = _array(path, data, f"pi.{name}", shape=(PI_CODES,))
+        check_pi(path, f"pi.{name}", phases[name])
+    taps = _array(path, data, "ladder.taps_v", shape=(TAPS,), low=-1.0, high=2.0)
+    for m in range(TAPS // WINDOW):
+        window = taps[WINDOW * m: WINDOW * (m + 1)]
+        if np.any(np.diff(window) <= 0):
+            j = int(np.flatnonzero(np.diff(window) <= 0)[0])
+            _fail(path, "ladder.taps_v", f"window {m} does not rise at code {j + 1} (tap {WINDOW * m + j + 1})")
+    return Params(
+        path=path, corner=got_corner,
+        vdd_v=_number(path, data, "vdd_v", positive=True),
+        temp_c=_number(path, data, "temp_c"),
+        wire_wck_scale=_number(path, data, "wire_wck_scale", positive=True),
+        ui_s=ui,
+        pad_rx_v=tables["pad_rx_v"], pad_tx_v=tables["pad_tx_v"],
+        step_dt_s=_number(path, data, "step.dt_s", positive=True, high=ui),
+        step_t0_s=_number(path, data, "step.t0_s", low=-1e-6, high=1e-6),
+        step_rx=steps["rx"], step_tx=steps["tx"],
+        xtalk_dt_s=_number(path, data, "xtalk.dt_s", positive=True, high=ui),
+        xtalk_rx=xtalk,
+        ck_rise_s=phases["ck_rise_s"], ckb_rise_s=phases["ckb_rise_s"],
+        taps_v=taps,
+        aperture_s=_number(path, data, "slicer.aperture_s", low=-50e-12, high=50e-12),
+        vsel_tau_s=_number(path, data, "vsel.tau_s", positive=True),
+        generator=str(data.get("generator", "")), run=str(data.get("run", "")),
+        raw=data,
+    )

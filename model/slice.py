@@ -1,0 +1,433 @@
+"""The bit-by-bit model of the slice: 8 DQ lanes and the forwarded WCK, one word clock a call.
+
+The logic's cocotb bench calls Slice.word() once a word clock (docs/logic_model.md, "The model").
+Each call takes the 8 symbols a lane sent in this word clock and returns the decisions of the six
+slicers received in it, (lanes, 8, 3) booleans in the order of rx_q_i.
+
+Time frame: the first call's symbol 0 opens its serialiser window at t = 0; call n sends symbols
+8n .. 8n+7, symbol k at k*UI; codes set before call n are set at t = 8n*UI. wi rises at
+0 mod 250 ps, as in the lane bench.
+
+What a call computes, lane by lane (model/README.md has the equations):
+- the DC level V_k = table[msb][lsb][de][s_k][s_{k-1}] of each new symbol at the lane's codes
+  (model.tx.Driver), and the pad's waveform v(t) = sum_k (V_k - V_{k-1}) g(t - k*UI - skew - d_k):
+  g the driver's step through the channel and the receiver stage (model.rx.RxStage, identity
+  now), skew the lane's own data delay against WCK, d_k the symbol's data jitter (1 ps rms);
+- the neighbour DQ's crosstalk: its PRBS7 (seed "neighbour", symbol/3*0.6 V) through the
+  crosstalk step, its symbol at index k being neighbour[(k + alignment) % 127];
+- the sampling instants: received slot r = 2m (even) at ck's rising crossing m*250 ps +
+  ck_rise_s[pi] plus the slicer's aperture, slot 2m+1 at the ckb crossing after it, each plus
+  WCK jitter (1 ps rms, one draw a slot); v is taken there to first order in both jitters;
+- slicer k of a slot (0..2 on even slots, 3..5 on odd: low, middle, high) decides
+  v + noise > threshold + offset, noise 2 mV rms a decision, offset fixed a slicer;
+- call n returns slots 8(n-1) .. 8(n-1)+7: the samples taken in the word clock before the call.
+  A sent symbol k appears in slot k + lag(lane), lag about 5 UI here (the channel's delay).
+Settling: a PI change holds after Clock.settle_s (2 WCK periods and an LSB, 6 periods at a
+quadrant's first code) for the slots sampled from then on; a threshold moves towards its new tap
+as 1 - exp(-t/tau_s), one update a word clock; a level or de-emphasis change applies to the
+symbols sent 0.7 ns or more after it (the driver's tail bias). A PI change across the wrap
+between codes 63 and 0 moves the received stream by one ck period (two slots).
+"""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from . import eye, rx, tx
+from .rx import Clock, Ladder, RxStage, named_rng
+from .tx import Driver, check_code
+
+WORD = 8
+LEVEL_SETTLE_S = 0.7e-9
+SKEW_MAX_S = 250e-12            # |skew| a lane may be given (2 UI)
+JITTER_ROOM_S = 20e-12          # room for jitter when the cursors' span is fixed
+NOISE_BLOCK = 1024              # word clocks of random numbers drawn at a time
+DEFAULT_CODES = dict(msb=2, lsb=3, deemph=4, pi=0, thresholds=(16, 16, 16, 16, 16, 16))
+SLOT_SLICERS = np.array([[0, 1, 2] if j % 2 == 0 else [3, 4, 5] for j in range(WORD)])
+SLOT_PARITY = np.arange(WORD) % 2
+
+
+@dataclass
+class EyeCentre:
+    """The model's eye centre of one lane (Slice.eye_centre).
+
+    pi: the PI code at the middle of the longest run of codes where every slicer has an open
+    sub-eye; thresholds: each slicer's code at the middle of its run of error-free codes at that
+    PI code; pi_runs: every run of open codes as (first code, length), circular; pi_alternatives:
+    the middle code of each run (the runs one UI apart are equally valid centres).
+    """
+    pi: int
+    thresholds: tuple
+    pi_runs: list
+    pi_alternatives: list
+
+
+class ClosedEye(ValueError):
+    """No PI code opens every sub-eye of the lane: there is no eye centre."""
+
+
+class Slice:
+    """The bit-by-bit model of 8 DQ lanes and WCK (one word clock a word() call).
+
+    params: a model.params.Params. lanes: number of DQ lanes. seed: the name from which the
+    offsets ("SEED/offset"), skews ("SEED/skew") and noise ("SEED/noise") are drawn.
+    offset_sigma_v: slicer offset sigma (V, 11 mV: the specification's raw offset; 33 mV for the
+    3 sigma case), one offset a slicer a lane; offsets_v: (lanes, 6) offsets (V) instead.
+    skew: the lanes' data skew against WCK (s): a number draws each lane's from a normal of that
+    rms, a sequence of `lanes` numbers gives them (|skew| <= 250 ps); set_skew() sets one lane's.
+    noise: False turns slicer noise and both jitters off (noiseless), else noise_v (V rms, a
+    decision), rj_data_s and rj_wck_s (s rms: a symbol's edge, a sampling instant) apply.
+    closed: the levels shorted (every level of a code set their mean), so that no code opens the
+    eye. neighbour: False leaves the neighbour DQ quiet; alignment: its PRBS7 offset (0..126),
+    one for all lanes or one a lane.
+    """
+
+    def __init__(self, params, lanes=8, seed="slice", offset_sigma_v=11e-3, skew=10e-12,
+                 noise=True, noise_v=2e-3, rj_data_s=1e-12, rj_wck_s=1e-12, closed=False,
+                 neighbour=True, alignment=0, offsets_v=None):
+        if isinstance(lanes, bool) or not isinstance(lanes, (int, np.integer)) or lanes < 1:
+            raise ValueError(f"lanes must be a whole number >= 1, not {lanes!r}")
+        self.params = params
+        self.lanes = L = int(lanes)
+        self.ui = float(params.ui_s)
+        self.seed = str(seed)
+        self.driver = Driver(params, "rx", closed=closed)
+        self.rx_stage = RxStage()
+        self.step = self.rx_stage.step(tx.pad_step(params, "rx"))
+        self.xstep = tx.xtalk_step(params)
+        self.clock = Clock(params)
+        self.ladder = Ladder(params)
+        self.neighbour = bool(neighbour)
+        self.noise = bool(noise)
+        self.noise_v = float(noise_v) if noise else 0.0
+        self.rj_data_s = float(rj_data_s) if noise else 0.0
+        self.rj_wck_s = float(rj_wck_s) if noise else 0.0
+        if min(self.noise_v, self.rj_data_s, self.rj_wck_s) < 0:
+            raise ValueError("noise and jitter must not be negative")
+
+        if offsets_v is not None:
+            offsets = np.array(offsets_v, dtype=float)
+            if offsets.shape != (L, rx.SLICERS) or not np.all(np.isfinite(offsets)):
+                raise ValueError(f"offsets_v must be {L} x 6 finite volts")
+        else:
+            if not offset_sigma_v >= 0:
+                raise ValueError("offset_sigma_v must be >= 0")
+            offsets = named_rng(f"{self.seed}/offset").standard_normal((L, rx.SLICERS)) * offset_sigma_v
+        self.offsets_v = offsets
+        if np.ndim(skew) == 0:
+            if not float(skew) >= 0:
+                raise ValueError("a skew rms must be >= 0 s")
+            skews = named_rng(f"{self.seed}/skew").standard_normal(L) * float(skew)
+        else:
+            skews = np.array(skew, dtype=float)
+            if skews.shape != (L,):
+                raise ValueError(f"skew must be one rms or {L} skews (s)")
+        if np.any(np.abs(skews) > SKEW_MAX_S) or not np.all(np.isfinite(skews)):
+            raise ValueError(f"every skew must lie within +-{SKEW_MAX_S * 1e12:g} ps")
+        self.skew_s = skews
+        al = np.broadcast_to(np.asarray(alignment), (L,))
+        self.alignment = np.array([check_code("alignment", int(a) if float(a) == int(a) else a, 126)
+                                   for a in al])
+        self._rng = named_rng(f"{self.seed}/noise")
+        self._block, self._block_i = None, NOISE_BLOCK
+
+        # the cursors' span: every instant a code, a skew and jitter can give
+        te, to = self.clock.instants(np.arange(rx.PI_CODES))
+        tau_max = max(te.max(), to.max()) + SKEW_MAX_S + JITTER_ROOM_S
+        tau_min = min(te.min(), to.min()) - SKEW_MAX_S - JITTER_ROOM_S
+        self._i_lo = int(np.floor((self.step.t0_s - tau_max) / self.ui))
+        self._i_hi = int(np.ceil((self.step.t_end - tau_min) / self.ui))
+        if self._i_lo < -WORD:
+            raise ValueError("the step starts more than a word before the sampling instants: "
+                             "the model's one-word latency can't hold it")
+        self._w = self._i_hi - self._i_lo + 1
+        self._H = self._i_hi + 2 * WORD + 1
+        self._s0 = self._H - 2 * WORD - self._i_hi       # first window's start in the history
+        # codes and state
+        self.codes = [dict(DEFAULT_CODES, thresholds=tuple(DEFAULT_CODES["thresholds"])) for _ in range(L)]
+        self._k = 0                                        # next symbol's index
+        self._table = np.zeros((L, 16))                    # V[s*4 + previous] of each lane
+        for lane in range(L):
+            self._table[lane] = self._levels(lane).ravel()
+        self._tflat = self._table.ravel()                  # a view: the lookup of word()
+        self._shape = (L, WORD)
+        self._sym = np.zeros((L, WORD + 2), dtype=np.intp)  # last symbol, this word's, the lane
+        self._sym[:, -1] = np.arange(L)
+        self._K = np.zeros((WORD + 2, WORD), dtype=np.intp)
+        for j in range(WORD):
+            self._K[j + 1, j] += 4                         # the symbol
+            self._K[j, j] += 1                             # its predecessor
+        self._K[WORD + 1, :] = 16                          # the lane's rows of the table
+        H = self._H
+        # history, two buffers used in turn: symbol k at column k - (next symbol's k) + H; rows
+        # V_k - V_{k-1}, (V_k - V_{k-1})*d_k (d_k its data jitter), V_k
+        self._bufs = [np.zeros((L, 3, H)), np.zeros((L, 3, H))]
+        for b in self._bufs:
+            b[:, 2, :] = self._table[:, :1]                # idle: symbol 0 after symbol 0
+        self._views = [dict(dV=b[:, 0, -WORD:], dVd=b[:, 1, -WORD:], V=b[:, 2, -WORD:],
+                            Vprev=b[:, 2, -WORD - 1:-1], base=b[:, 2, self._s0 - 1: self._s0 - 1 + WORD])
+                       for b in self._bufs]
+        self._cur = 0
+        self._M = np.zeros((L, H, 2 * WORD))               # banded cursors: g, then g'
+        self._R = np.zeros((L, 3, 2 * WORD))
+        self._X = np.zeros((L, 2 * tx.PRBS_PERIOD + WORD))  # crosstalk at slot r (r mod 254)
+        self._tau = np.zeros((L, 2))
+        self._phase_code = [c["pi"] for c in self.codes]
+        for lane in range(L):
+            self._set_phase(lane, self.codes[lane]["pi"])
+        self._th_target = np.array([[self.ladder.volts(k, c) for k, c in enumerate(self.codes[l]["thresholds"])]
+                                    for l in range(L)])
+        self._th = self._th_target.copy()
+        self._decay = np.exp(-WORD * self.ui / self.ladder.tau_s)
+        self._settling = False
+        self._thr8 = None
+        self._update_thresholds()
+        self._pending_pi = [[] for _ in range(L)]          # (time, code), in order
+        self._any_pending_pi = False
+        self._pending_levels = [[] for _ in range(L)]      # (symbol index, table), in order
+        self._n_pending_levels = 0
+
+    # ------------------------------------------------------------------ construction helpers
+
+    def _levels(self, lane, codes=None):
+        c = self.codes[lane] if codes is None else codes
+        return self.driver.levels(c["msb"], c["lsb"], c["deemph"])
+
+    def _phase_arrays(self, lane, code):
+        """(tau (2,), G (2, w), Gd (2, w), X (2, 127)) of a lane at a PI code: the even and odd
+        slots' instants (s), the step and its slope (1/s) at their cursors (window element q is
+        cursor i_hi - q) and the crosstalk (V) at slot q of the neighbour's period."""
+        te, to = self.clock.instants(code)
+        tau = np.array([te, to]) - self.skew_s[lane]
+        i = self._i_hi - np.arange(self._w)              # window element q is cursor i_hi - q
+        x = i[None, :] * self.ui + tau[:, None]
+        g, gd = self.step.at(x), self.step.slope(x)
+        if self.neighbour:
+            levels = np.roll(tx.neighbour_volts(), -int(self.alignment[lane]))
+            X = tx.periodic_response(self.xstep, levels, self.ui, tau)
+        else:
+            X = np.zeros((2, tx.PRBS_PERIOD))
+        return tau, g, gd, X
+
+    def _set_phase(self, lane, code):
+        """Put a lane's cursors and crosstalk at a PI code's instants (less its skew)."""
+        tau, g, gd, X = self._phase_arrays(lane, code)
+        self._tau[lane] = tau
+        self._M[lane] = 0.0
+        w = self._w
+        for j in range(WORD):
+            rows = slice(self._s0 + j, self._s0 + j + w)
+            self._M[lane, rows, j] = g[j % 2]
+            self._M[lane, rows, WORD + j] = gd[j % 2]
+        r = np.arange(self._X.shape[1])
+        self._X[lane] = X[r % 2, r % tx.PRBS_PERIOD]
+
+    def _update_thresholds(self):
+        self._thr8 = (self._th + self.offsets_v)[:, SLOT_SLICERS]
+
+    # ------------------------------------------------------------------------------ API
+
+    def set_codes(self, lane, msb, lsb, deemph, pi, thresholds):
+        """Set a lane's codes: level msb, lsb 0..4, de-emphasis 0..7, PI 0..63, six thresholds 0..31.
+
+        Raises ValueError on a lane or code out of range (and changes nothing then). The codes
+        are set at the start of the next word() call's word clock; each takes effect as the
+        module's docstring says (PI after its settling, thresholds with tau_s, levels 0.7 ns on).
+        """
+        lane = check_code("lane", lane, self.lanes - 1)
+        new = dict(msb=check_code("level (msb)", msb, 4), lsb=check_code("level (lsb)", lsb, 4),
+                   deemph=check_code("de-emphasis", deemph, 7), pi=check_code("PI", pi, rx.PI_CODES - 1))
+        if isinstance(thresholds, (str, bytes)) or np.ndim(thresholds) != 1 or len(thresholds) != rx.SLICERS:
+            raise ValueError(f"thresholds must be six codes, not {thresholds!r}")
+        new["thresholds"] = tuple(check_code(f"threshold {k}", c, rx.THRESHOLD_CODES - 1)
+                                  for k, c in enumerate(thresholds))
+        old = self.codes[lane]
+        now = self._k * self.ui
+        if (new["msb"], new["lsb"], new["deemph"]) != (old["msb"], old["lsb"], old["deemph"]):
+            k_eff = self._k + int(np.ceil(LEVEL_SETTLE_S / self.ui - 1e-9))
+            self._pending_levels[lane].append((k_eff, self._levels(lane, new).ravel()))
+            self._n_pending_levels += 1
+        if new["pi"] != old["pi"]:
+            self._pending_pi[lane].append((now + Clock.settle_s(old["pi"], new["pi"]), new["pi"]))
+            self._any_pending_pi = True
+        if new["thresholds"] != old["thresholds"]:
+            self._th_target[lane] = [self.ladder.volts(k, c) for k, c in enumerate(new["thresholds"])]
+            self._settling = True
+        self.codes[lane] = new
+
+    def set_skew(self, lane, skew_s):
+        """Set one lane's data skew against WCK (s, |skew| <= 250 ps); it holds from the next call."""
+        lane = check_code("lane", lane, self.lanes - 1)
+        if not abs(float(skew_s)) <= SKEW_MAX_S:
+            raise ValueError(f"skew {skew_s!r} s lies outside +-{SKEW_MAX_S * 1e12:g} ps")
+        self.skew_s[lane] = float(skew_s)
+        self._set_phase(lane, self._pi_now(lane))
+
+    def _pi_now(self, lane):
+        """The PI code whose phase the lane's slots use now (pending changes not yet in effect)."""
+        return self._phase_code[lane]
+
+    def word(self, symbols):
+        """Send a word clock's symbols, (lanes, 8) ints 0..3; return (lanes, 8, 3) bool decisions.
+
+        decisions[l, j, m]: slot j of the word clock before this call (rx_q_i's symbol j), threshold
+        m (0 low, 1 middle, 2 high), True when the slicer's input was above its threshold; from
+        slicer m on ck for even j, slicer 3+m on ckb for odd j.
+        """
+        s = np.asarray(symbols)
+        if s.shape != self._shape or s.dtype.kind not in "iu":
+            raise ValueError(f"symbols must be whole numbers of shape ({self.lanes}, 8), not "
+                             f"{s.dtype} of shape {s.shape}")
+        if np.count_nonzero(s & ~3):
+            raise ValueError("symbols must be 0..3")
+        k0 = self._k
+        buf = self._sym
+        buf[:, 1:WORD + 1] = s
+        idx = buf @ self._K                               # 4*s_k + s_{k-1} + 16*lane
+        V = self._tflat[idx]
+        buf[:, 0] = buf[:, WORD]
+        if self._n_pending_levels:
+            self._apply_levels(idx, V, k0)
+        old, self._cur = self._bufs[self._cur], 1 - self._cur
+        h, views = self._bufs[self._cur], self._views[self._cur]
+        h[:, :, :-WORD] = old[:, :, WORD:]
+        views["V"][...] = V
+        dV = np.subtract(V, views["Vprev"], out=views["dV"])
+        self._k = k0 + WORD
+
+        r0 = k0 - WORD                                    # first slot returned
+        a = r0 % (2 * tx.PRBS_PERIOD)
+        M, X8 = self._phase_this_word(r0, a) if self._any_pending_pi else (self._M, self._X[:, a:a + WORD])
+        if self.noise:
+            jitter, noise = self._normals()
+            np.multiply(dV, jitter[0], out=views["dVd"])
+            R = np.matmul(h, M, out=self._R)
+            v = R[:, 0, :WORD] + views["base"]
+            v += X8
+            slope = R[:, 0, WORD:] * jitter[1]
+            v += slope
+            v -= R[:, 1, WORD:]
+            decisions = np.add(v[:, :, None], noise) > self._thr8
+        else:
+            R = np.matmul(h, M, out=self._R)
+            v = R[:, 0, :WORD] + views["base"]
+            v += X8
+            decisions = v[:, :, None] > self._thr8
+        if self._settling:
+            self._settle_thresholds()
+        return decisions
+
+    def _settle_thresholds(self):
+        self._th = self._th_target + (self._th - self._th_target) * self._decay
+        if np.max(np.abs(self._th - self._th_target)) < 1e-7:
+            self._th = self._th_target.copy()
+            self._settling = False
+        self._update_thresholds()
+
+    def _refill(self):
+        """Draw the next NOISE_BLOCK word clocks of random numbers, scaled: jitter (words, 2,
+        lanes, 8) in s (data, then WCK), slicer noise (words, lanes, 8, 3) in V."""
+        L = self.lanes
+        z = self._rng.standard_normal(NOISE_BLOCK * L * WORD * 5, dtype=np.float32)
+        jitter = z[:NOISE_BLOCK * L * WORD * 2].reshape(NOISE_BLOCK, 2, L, WORD).astype(float)
+        jitter[:, 0] *= self.rj_data_s
+        jitter[:, 1] *= self.rj_wck_s
+        noise = z[NOISE_BLOCK * L * WORD * 2:].reshape(NOISE_BLOCK, L, WORD, 3) * self.noise_v
+        self._block, self._block_i = (jitter, noise.astype(float)), 0
+
+    def _normals(self):
+        """This word clock's draws: jitter (2, lanes, 8) s and slicer noise (lanes, 8, 3) V."""
+        if self._block_i >= NOISE_BLOCK:
+            self._refill()
+        i = self._block_i
+        self._block_i = i + 1
+        return self._block[0][i], self._block[1][i]
+
+    def _normals_bulk(self, words):
+        """The draws of the next `words` word clocks, as _normals() would give them in turn."""
+        parts_j, parts_n, left = [], [], words
+        while left:
+            if self._block_i >= NOISE_BLOCK:
+                self._refill()
+            take = min(left, NOISE_BLOCK - self._block_i)
+            i = self._block_i
+            parts_j.append(self._block[0][i:i + take])
+            parts_n.append(self._block[1][i:i + take])
+            self._block_i += take
+            left -= take
+        return np.concatenate(parts_j), np.concatenate(parts_n)
+
+    def _apply_levels(self, idx, V, k0):
+        """Levels of the symbols sent at or after a pending level change's symbol (in place)."""
+        idx = idx - 16 * np.arange(self.lanes)[:, None]
+        for lane in range(self.lanes):
+            pending = self._pending_levels[lane]
+            while pending and pending[0][0] <= k0 + WORD - 1:
+                k_eff, table = pending.pop(0)
+                self._n_pending_levels -= 1
+                j = max(0, k_eff - k0)
+                V[lane, j:] = table[idx[lane, j:]]
+                self._table[lane] = table
+
+    def _phase_this_word(self, r0, a):
+        """M and X8 for this call's slots, with the PI changes that take effect in them."""
+        M = self._M.copy()
+        X8 = self._X[:, a:a + WORD].copy()
+        for lane in range(self.lanes):
+            pending = self._pending_pi[lane]
+            while pending:
+                t_eff, code = pending[0]
+                times = (r0 + np.arange(WORD)) * self.ui + self._tau[lane][SLOT_PARITY]
+                hit = times >= t_eff
+                if not hit.any():
+                    break
+                pending.pop(0)
+                self._set_phase(lane, code)
+                self._phase_code[lane] = code
+                cols = np.concatenate((hit, hit))
+                M[lane][:, cols] = self._M[lane][:, cols]
+                X8[lane, hit] = self._X[lane, a:a + WORD][hit]
+        self._any_pending_pi = any(self._pending_pi)
+        return M, X8
+
+    # ------------------------------------------------------------------ eye centre, lag
+
+    def _pattern(self, seed):
+        from ebbquad import stimulus
+        return stimulus.prbs7_levels(tx.PRBS_PERIOD, seed)
+
+    def _xlevels(self, lane):
+        if not self.neighbour:
+            return None
+        return np.roll(tx.neighbour_volts(), -int(self.alignment[lane]))
+
+    def eye_centre(self, lane, pi=None, seed="lane"):
+        """The model's eye centre of a lane at its current level and de-emphasis codes (EyeCentre).
+
+        Noiseless, with the lane's slicer offsets, skew and neighbour: over all 64 PI codes, the
+        lane's PRBS7 (from the named seed, steady state) is sampled at ck's and ckb's instants;
+        a slicer's sub-eye is open at a code when some threshold code decides every symbol right.
+        pi: the middle of the longest circular run of codes where all six are open (on a tie the
+        run that starts at the lower code); thresholds: each slicer's code at the middle of its
+        run of error-free codes at that PI code, or at the PI code given. Raises ClosedEye when
+        no code opens every sub-eye (or, with pi given, some slicer has no error-free code there).
+        """
+        lane = check_code("lane", lane, self.lanes - 1)
+        if pi is not None:
+            pi = check_code("PI", pi, rx.PI_CODES - 1)
+        found, thresholds, runs, _ = eye.centre(
+            self.step, self._levels(lane), self.clock, self.ladder, self.offsets_v[lane],
+            self.skew_s[lane], self._pattern(seed), self.xstep if self.neighbour else None,
+            self._xlevels(lane), pi=pi)
+        if found is None or thresholds is None or None in thresholds:
+            raise ClosedEye(f"lane {lane}: no PI code opens every sub-eye at levels "
+                            f"{self.codes[lane]['msb']}/{self.codes[lane]['lsb']}, de-emphasis "
+                            f"{self.codes[lane]['deemph']}" + ("" if pi is None else f" (at PI {pi})"))
+        return EyeCentre(pi=int(found), thresholds=tuple(int(c) for c in thresholds), pi_runs=runs,
+                         pi_alternatives=[eye._middle(a, n, rx.PI_CODES) for a, n in runs])
+
+    def lag(self, lane):
+        """Slots after which a sent symbol is decided: symbol k is decided in slot k + lag (even
+        slots, the PI phase now in effect; received word n of word() holds slots 8(n-1) ..)."""
+        lane = check_code("lane", lane, self.lanes - 1)
+        return int(eye.lag(self.step, self._tau[lane][0], self.ui))

@@ -1,0 +1,119 @@
+#!/usr/bin/env python3
+"""Writes tests/cases/model_params_synthetic.json: a test input made by hand, not a corner.
+
+It stands in for the characterisation's parameter file while the model is developed and tested:
+the format is docs/logic_model.md's, the numbers are a hand-made driver and clock on the
+channel's own RLGC equations (channel/rlgc.py), not transistor runs:
+- steps: V(pad) for a 0 -> 1 source step behind 50 ohm (the driver's back-termination) with a
+  30 ps linear edge starting SERIALISER_DELAY_S after the symbol's serialiser window opens, at
+  the DRAM pad (b, 50 ohm load) and at the driver pad (a), normalised by their DC values;
+- xtalk: V(b) per volt of a 0 -> 1 V step of the neighbour's source behind 50 ohm with the lane
+  bench's 25 ps edge (by the symmetry of the pair, V(nb) when the victim is driven);
+- levels: 12 mA full scale (MSB rail 8 mA, LSB 4 mA), a level code scaling its rail's current
+  by 0.94 + 0.03*code, de-emphasis code k moving k/19 of each rail to the post tap (on when the
+  previous bit was 0), the current compressed by 1/(1 + 0.05*V/0.3 V) at the driver pad, the DRAM
+  pad's level the driver pad's times the channel's DC ratio;
+- PI: 115.2 ps + 3.906 ps a code + a 0.45 LSB sine over each quadrant; ckb 125.8 ps after ck;
+- ladder: 75, 150, 225 mV +- 40 mV in 31 steps; aperture 6 ps; threshold time constant 20 ns.
+
+Run: python3 tests/cases/make_model_params.py (a few seconds).
+"""
+
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from channel import rlgc  # noqa: E402
+
+OUT = Path(__file__).resolve().parent / "model_params_synthetic.json"
+UI = 125e-12
+DT = 2e-12
+LENGTH_S = 5.0e-9
+SERIALISER_DELAY_S = 80e-12
+DRIVER_EDGE_S = 30e-12
+NEIGHBOUR_EDGE_S = 25e-12
+PERIOD_S = 16e-9
+F_MAX = 100e9
+COMPRESSION = 0.05
+LSB_PS = 250 / 64
+
+
+def responses():
+    subckts, defaults = rlgc.read_channel()
+    freq = np.arange(0, F_MAX + 0.5 / PERIOD_S, 1 / PERIOD_S)
+    t_abcd = rlgc.abcd(subckts, "channel", freq, {**defaults, "cap_scale": 1.0})
+    v_left, v_right = rlgc.terminated(t_abcd, 50.0, 50.0)
+    return freq, {"rx": v_right[:, 0], "tx": v_left[:, 0], "xtalk": v_right[:, 1]}
+
+
+def step_response(freq, h, t, delay, edge):
+    """V(t) for a unit step of the source (linear edge) that lasts PERIOD_S/2, by Fourier series."""
+    spectrum = h * rlgc.trapezoid_spectrum(freq, 1.0, delay, edge, PERIOD_S / 2 - edge) / PERIOD_S
+    out = np.full(t.shape, spectrum[0].real)
+    for start in range(1, len(freq), 512):
+        chunk = slice(start, start + 512)
+        out += 2 * (np.exp(2j * np.pi * np.outer(t, freq[chunk])) @ spectrum[chunk]).real
+    return out
+
+
+def levels(dc_tx, dc_rx):
+    """pad_tx_v, pad_rx_v: [msb][lsb][de][symbol][previous] (V)."""
+    tx = np.zeros((5, 5, 8, 4, 4))
+    for cm in range(5):
+        for cl in range(5):
+            im, il = 8e-3 * (0.94 + 0.03 * cm), 4e-3 * (0.94 + 0.03 * cl)
+            for de in range(8):
+                a = de / 19
+                for s in range(4):
+                    for p in range(4):
+                        i = ((1 - a) * (im * (s >> 1) + il * (s & 1))
+                             + a * (im * (1 - (p >> 1)) + il * (1 - (p & 1))))
+                        v = 50.0 * dc_tx * i
+                        tx[cm, cl, de, s, p] = v / (1 + COMPRESSION * v / 0.3)
+    return tx, tx * dc_rx / dc_tx
+
+
+def main():
+    freq, h = responses()
+    t = DT * np.arange(int(round(LENGTH_S / DT)))
+    steps = {}
+    for pad in ("rx", "tx"):
+        v = step_response(freq, h[pad], t, SERIALISER_DELAY_S, DRIVER_EDGE_S)
+        steps[pad] = v / h[pad][0].real
+    xtalk = step_response(freq, h["xtalk"], t, 0.0, NEIGHBOUR_EDGE_S)
+    tx, rx = levels(h["tx"][0].real, h["rx"][0].real)
+    codes = np.arange(64)
+    ck = (115.2 + codes * LSB_PS + 0.45 * LSB_PS * np.sin(2 * np.pi * codes / 16)) % 250 * 1e-12
+    ckb = (ck * 1e12 + 125.8) % 250 * 1e-12
+    taps = [centre + (-40 + j * 80 / 31) * 1e-3 for centre in (0.075, 0.150, 0.225) for j in range(32)]
+    data = {
+        "note": "A test input made by hand, not a corner: tests/cases/make_model_params.py wrote it "
+                "from channel/rlgc.py's equations and a hand-made driver and clock.",
+        "format": "ebb-quad model parameters 1",
+        "generator": "tests/cases/make_model_params.py",
+        "run": "python3 tests/cases/make_model_params.py",
+        "corner": "synthetic", "vdd_v": 0.7, "temp_c": 25, "wire_wck_scale": 1.0,
+        "ui_s": UI,
+        "tx": {"pad_rx_v": np.round(rx, 6).tolist(), "pad_tx_v": np.round(tx, 6).tolist()},
+        "step": {"dt_s": DT, "t0_s": 0.0, "rx": np.round(steps["rx"], 6).tolist(),
+                 "tx": np.round(steps["tx"], 6).tolist()},
+        "xtalk": {"dt_s": DT, "rx_v_per_v": np.round(xtalk, 7).tolist()},
+        "pi": {"ck_rise_s": [round(x, 16) for x in ck.tolist()],
+               "ckb_rise_s": [round(x, 16) for x in ckb.tolist()]},
+        "ladder": {"taps_v": [round(x, 6) for x in taps]},
+        "slicer": {"aperture_s": 6e-12},
+        "vsel": {"tau_s": 20e-9},
+    }
+    OUT.write_text(json.dumps(data, indent=None, separators=(",", ":")).replace('],"', '],\n"') + "\n")
+    print(f"wrote {OUT}: rx step at 1 ns {np.interp(1e-9, t, steps['rx']):.3f}, last {steps['rx'][-1]:.4f}; "
+          f"tx last {steps['tx'][-1]:.4f}; xtalk peak {np.abs(xtalk).max() * 1e3:.2f} mV/V; "
+          f"DC rx/tx {h['rx'][0].real / h['tx'][0].real:.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,113 @@
+"""Tests of model.params.load: the synthetic test input loads; each kind of bad file is refused
+with a message that names the file and the entry (and the line of a JSON syntax error)."""
+
+import json
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import params
+from model.params import ParamsError
+
+CASES = Path(__file__).resolve().parent / "cases"
+SYNTHETIC = CASES / "model_params_synthetic.json"
+
+
+def _data():
+    return json.loads(SYNTHETIC.read_text())
+
+
+def _write(tmp_path, data, name="p.json"):
+    path = tmp_path / name
+    path.write_text(json.dumps(data, indent=1))
+    return path
+
+
+def test_synthetic_loads_with_its_shapes():
+    p = params.load(SYNTHETIC)
+    assert p.corner == "synthetic"
+    assert p.pad_rx_v.shape == (5, 5, 8, 4, 4) and p.ck_rise_s.shape == (64,)
+    assert p.taps_v.shape == (96,) and p["vsel"]["tau_s"] == pytest.approx(20e-9)
+    assert p.ui_s == pytest.approx(125e-12)
+
+
+def test_missing_file_is_refused(tmp_path):
+    with pytest.raises(ParamsError, match=r"nothere\.json: missing"):
+        params.load(tmp_path / "nothere.json")
+
+
+def test_garbled_json_names_its_line(tmp_path):
+    path = tmp_path / "garbled.json"
+    path.write_text('{"format": "ebb-quad model parameters 1",\n "corner": "tt",\n "ui_s": 1.25e-10,,\n}\n')
+    with pytest.raises(ParamsError, match=r"garbled\.json: line 3, column"):
+        params.load(path)
+
+
+def test_wrong_format_is_refused(tmp_path):
+    data = _data()
+    data["format"] = "something else"
+    with pytest.raises(ParamsError, match=r"p\.json: format"):
+        params.load(_write(tmp_path, data))
+
+
+@pytest.mark.parametrize("entry, change", [
+    ("tx.pad_rx_v", lambda d: d["tx"].__setitem__("pad_rx_v", d["tx"]["pad_rx_v"][:4])),
+    ("tx.pad_tx_v", lambda d: d["tx"]["pad_tx_v"][0][0][0].__setitem__(0, [0.1, 0.2, 0.3])),
+    ("pi.ck_rise_s", lambda d: d["pi"].__setitem__("ck_rise_s", d["pi"]["ck_rise_s"][:63])),
+    ("ladder.taps_v", lambda d: d["ladder"].__setitem__("taps_v", d["ladder"]["taps_v"] + [0.3])),
+    ("step.rx", lambda d: d["step"].__setitem__("rx", [0.0, 1.0])),
+    ("xtalk.rx_v_per_v", lambda d: d["xtalk"].__setitem__("rx_v_per_v", "none")),
+    ("slicer.aperture_s", lambda d: d["slicer"].pop("aperture_s")),
+    ("vsel.tau_s", lambda d: d["vsel"].__setitem__("tau_s", -1.0)),
+])
+def test_wrong_shape_or_value_names_the_entry(tmp_path, entry, change):
+    data = _data()
+    change(data)
+    with pytest.raises(ParamsError, match=r"p\.json: " + re.escape(entry)):
+        params.load(_write(tmp_path, data))
+
+
+def test_step_not_normalised_is_refused(tmp_path):
+    data = _data()
+    data["step"]["rx"] = [2 * x for x in data["step"]["rx"]]
+    with pytest.raises(ParamsError, match=r"step\.rx: not a normalised"):
+        params.load(_write(tmp_path, data))
+
+
+def test_non_monotonic_pi_is_refused(tmp_path):
+    data = _data()
+    ck = data["pi"]["ck_rise_s"]
+    ck[20], ck[21] = ck[21], ck[20]          # two codes swapped: the step 20 -> 21 goes back (by 3.8 ps, 246.2 ps modulo 250)
+    with pytest.raises(ParamsError, match=r"pi\.ck_rise_s: not monotonic: the step from code 20 to 21 is -?[0-9.]+ ps"):
+        params.load(_write(tmp_path, data))
+
+
+def test_pi_wrap_anywhere_is_accepted_but_two_turns_are_not(tmp_path):
+    data = _data()
+    # phases moved by 100 ps: the 250 ps wrap now falls between two codes inside the range
+    data["pi"]["ckb_rise_s"] = [(x + 100e-12) % 250e-12 for x in data["pi"]["ckb_rise_s"]]
+    p = params.load(_write(tmp_path, data))
+    assert np.count_nonzero(np.diff(p.ckb_rise_s) < 0) == 1
+    # every code twice as far: the phases wind twice round the period
+    data["pi"]["ck_rise_s"] = [(2 * c * 250e-12 / 64 + 1e-12) % 250e-12 for c in range(64)]
+    with pytest.raises(ParamsError, match=r"pi\.ck_rise_s"):
+        params.load(_write(tmp_path, data, "q.json"))
+
+
+def test_wrong_corner_is_refused(tmp_path):
+    data = _data()
+    data["corner"] = "tt"
+    path = _write(tmp_path, data, "tt.json")
+    assert params.load(path, corner="tt").corner == "tt"
+    with pytest.raises(ParamsError, match=r"tt\.json: corner: the file is of corner 'tt', not 'ss'"):
+        params.load(path, corner="ss")
+
+
+def test_ladder_not_rising_is_refused(tmp_path):
+    data = _data()
+    taps = data["ladder"]["taps_v"]
+    taps[40], taps[41] = taps[41], taps[40]
+    with pytest.raises(ParamsError, match=r"ladder\.taps_v: window 1"):
+        params.load(_write(tmp_path, data))
