@@ -6,7 +6,7 @@ CONFIG := signoff/ebb_quad.toml
 CORNER ?= tt
 
 .PHONY: help setup kit lane sweep-codes test pytest signoff pending sim-channel sim-driver sim-pi sim-lane \
-        choose-codes plots clean
+        choose-codes plots clean bench-model
 
 help:
 	@echo "make setup            install what the project uses (apt and pip) and check the tools"
@@ -17,6 +17,7 @@ help:
 	@echo "make sweep-codes      short lanes over level and de-emphasis codes at CORNER (about 20 min, 5 cores)"
 	@echo "make choose-codes     the report of the last lane run: PI and threshold codes nearest its eye centres"
 	@echo "make plots            the committed plots (channel loss, eye at tt) from the last lane run"
+	@echo "make bench-model      the model's speed, symbols a second a lane on one core (a benchmark, no test)"
 
 setup:
 	bash tools/setup.sh
@@ -71,6 +72,10 @@ sweep-codes: kit
 plots:
 	$(PYTHON) channel/plot_loss.py
 	$(PYTHON) benches/lane.py --plot $(LANE_RUN)
+
+# The model's speed (PARAMS=file for another parameter file than the synthetic test input).
+bench-model:
+	$(PYTHON) model/bench_speed.py $(PARAMS)
 
 clean:
 	rm -rf build

@@ -42,6 +42,7 @@ LEVEL_SETTLE_S = 0.7e-9
 SKEW_MAX_S = 250e-12            # |skew| a lane may be given (2 UI)
 JITTER_ROOM_S = 20e-12          # room for jitter when the cursors' span is fixed
 NOISE_BLOCK = 1024              # word clocks of random numbers drawn at a time
+RUN_CHUNK = 4096                # word clocks computed together by run()
 DEFAULT_CODES = dict(msb=2, lsb=3, deemph=4, pi=0, thresholds=(16, 16, 16, 16, 16, 16))
 SLOT_SLICERS = np.array([[0, 1, 2] if j % 2 == 0 else [3, 4, 5] for j in range(WORD)])
 SLOT_PARITY = np.arange(WORD) % 2
@@ -317,6 +318,72 @@ class Slice:
             self._settle_thresholds()
         return decisions
 
+    def run(self, words):
+        """word() for each of words (N, lanes, 8), in turn: (N, lanes, 8, 3) decisions.
+
+        The same decisions as N calls of word() (the same random draws in the same order), but
+        vectorised over the word clocks once no code change is pending and the thresholds have
+        settled (the calls before that go through word()): for long runs at fixed codes.
+        """
+        w = np.asarray(words)
+        if w.ndim != 3 or w.shape[1:] != self._shape or w.dtype.kind not in "iu":
+            raise ValueError(f"words must be whole numbers of shape (N, {self.lanes}, 8), not "
+                             f"{w.dtype} of shape {w.shape}")
+        if np.count_nonzero(w & ~3):
+            raise ValueError("symbols must be 0..3")
+        out = np.empty(w.shape + (3,), dtype=bool)
+        n = 0
+        while n < len(w) and (self._any_pending_pi or self._n_pending_levels or self._settling):
+            out[n] = self.word(w[n])
+            n += 1
+        while n < len(w):
+            chunk = min(len(w) - n, RUN_CHUNK)
+            out[n:n + chunk] = self._bulk(w[n:n + chunk])
+            n += chunk
+        return out
+
+    def _bulk(self, w):
+        """run() for words at fixed, settled codes: the word() equations over all of them."""
+        N, L, H = len(w), self.lanes, self._H
+        s = w.transpose(1, 0, 2).reshape(L, WORD * N).astype(np.intp)
+        prev = np.concatenate((self._sym[:, :1], s[:, :-1]), axis=1)
+        V = self._tflat[s * 4 + prev + 16 * np.arange(L)[:, None]]
+        old = self._bufs[self._cur]
+        ext = np.empty((L, 3, H + WORD * N))
+        ext[:, :, :H] = old
+        ext[:, 2, H:] = V
+        np.subtract(V, ext[:, 2, H - 1:H - 1 + WORD * N], out=ext[:, 0, H:])
+        if self.noise:
+            jitter, noise = self._normals_bulk(N)                     # (N, 2, L, 8), (N, L, 8, 3)
+            np.multiply(ext[:, 0, H:].reshape(L, N, WORD), jitter[:, 0].transpose(1, 0, 2),
+                        out=ext[:, 1, H:].reshape(L, N, WORD))
+        else:
+            ext[:, 1, H:] = 0.0
+        stride = ext.strides[2]
+        v = np.empty((N, L, WORD))
+        for lane in range(L):
+            rows = ext[lane]
+            windows = [np.lib.stride_tricks.as_strided(rows[r, WORD:], shape=(N, H),
+                                                       strides=(WORD * stride, stride), writeable=False)
+                       for r in (0, 1, 2)]
+            A = windows[0] @ self._M[lane]                                 # (N, 16)
+            vl = A[:, :WORD] + windows[2][:, self._s0 - 1:self._s0 - 1 + WORD]
+            if self.noise:
+                vl += A[:, WORD:] * jitter[:, 1, lane]
+                vl -= windows[1] @ self._M[lane][:, WORD:]
+            v[:, lane] = vl
+        r0 = self._k - WORD
+        slots = (r0 + np.arange(WORD * N)) % (2 * tx.PRBS_PERIOD)
+        v += self._X[:, slots].reshape(L, N, WORD).transpose(1, 0, 2)
+        if self.noise:
+            decisions = np.add(v[..., None], noise) > self._thr8
+        else:
+            decisions = v[..., None] > self._thr8
+        self._bufs[self._cur][...] = ext[:, :, WORD * N:]
+        self._sym[:, 0] = s[:, -1]
+        self._k += WORD * N
+        return decisions
+
     def _settle_thresholds(self):
         self._th = self._th_target + (self._th - self._th_target) * self._decay
         if np.max(np.abs(self._th - self._th_target)) < 1e-7:
@@ -329,11 +396,12 @@ class Slice:
         lanes, 8) in s (data, then WCK), slicer noise (words, lanes, 8, 3) in V."""
         L = self.lanes
         z = self._rng.standard_normal(NOISE_BLOCK * L * WORD * 5, dtype=np.float32)
-        jitter = z[:NOISE_BLOCK * L * WORD * 2].reshape(NOISE_BLOCK, 2, L, WORD).astype(float)
-        jitter[:, 0] *= self.rj_data_s
-        jitter[:, 1] *= self.rj_wck_s
-        noise = z[NOISE_BLOCK * L * WORD * 2:].reshape(NOISE_BLOCK, L, WORD, 3) * self.noise_v
-        self._block, self._block_i = (jitter, noise.astype(float)), 0
+        jitter = z[:NOISE_BLOCK * L * WORD * 2].reshape(NOISE_BLOCK, 2, L, WORD)
+        jitter[:, 0] *= np.float32(self.rj_data_s)
+        jitter[:, 1] *= np.float32(self.rj_wck_s)
+        noise = z[NOISE_BLOCK * L * WORD * 2:].reshape(NOISE_BLOCK, L, WORD, 3)
+        noise *= np.float32(self.noise_v)
+        self._block, self._block_i = (jitter, noise), 0
 
     def _normals(self):
         """This word clock's draws: jitter (2, lanes, 8) s and slicer noise (lanes, 8, 3) V."""
