@@ -6,7 +6,7 @@ CONFIG := signoff/ebb_quad.toml
 CORNER ?= tt
 
 .PHONY: help setup kit lane sweep-codes test pytest signoff pending sim-channel sim-driver sim-pi sim-lane \
-        choose-codes plots clean rtl-lint reset logic rtl-cells
+        choose-codes plots clean rtl-lint reset logic rtl-cells bench-model
 
 help:
 	@echo "make setup            install what the project uses (apt and pip) and check the tools"
@@ -21,6 +21,7 @@ help:
 	@echo "make reset            the reset bench: the top in Icarus, every output bit after reset"
 	@echo "make logic            the logic bench: cocotb with Verilator, the RTL against the model of 8 lanes"
 	@echo "make rtl-cells        a yosys synthesis of the top mapped to the ASAP7 cells (count only)"
+	@echo "make bench-model      the model's speed, symbols a second a lane on one core (a benchmark, no test)"
 
 setup:
 	bash tools/setup.sh
@@ -102,6 +103,9 @@ rtl-cells:
 	  abc -liberty build/rtl/lib/SIMPLE.lib -liberty build/rtl/lib/AO.lib -liberty build/rtl/lib/OA.lib -liberty build/rtl/lib/INVBUF.lib; \
 	  opt_clean; stat" > build/rtl/cells.log
 	grep -E "^ +[0-9]+ +(cells|DFF|HB1|INVx1)" build/rtl/cells.log | tail -4
+# The model's speed (PARAMS=file for another parameter file than the synthetic test input).
+bench-model:
+	$(PYTHON) model/bench_speed.py $(PARAMS)
 
 clean:
 	rm -rf build
