@@ -26,8 +26,8 @@ package ebb_pkg;
   typedef enum logic [4:0] {
     OpNone     = 5'd0,
     OpStart    = 5'd1,   // clear flags, thresholds to nominal, start codes as best
-    OpAcqPt    = 5'd2,   // acquisition: PI to 4*arg, then lock and count at nominal thresholds
-    OpAcqEnd   = 5'd3,   // acquisition: PI to the point of fewest middle-slicer errors
+    OpAcqPi    = 5'd2,   // acquisition: PI to 8*arg (four points over one UI), relock
+    OpAcqEnd   = 5'd3,   // acquisition: PI and thresholds to the best point's
     OpTGrid    = 5'd4,   // threshold scan: every slicer at code 4*arg+3
     OpTLo1     = 5'd5,   // lower edge, first halving
     OpTLo2     = 5'd6,   // lower edge, second halving
@@ -43,7 +43,8 @@ package ebb_pkg;
     OpLvl      = 5'd16,  // level trim: combination arg (de-emphasis, then MSB, then LSB axis)
     OpTrimEval = 5'd17,  // level trim: smallest sub-eye of this combination against the best
     OpLvlBest  = 5'd18,  // level trim: the best combination
-    OpFinish   = 5'd19   // lane done unless timed out
+    OpFinish   = 5'd19,  // lane done unless timed out
+    OpAcqEval  = 5'd20   // acquisition: this PI point's open sub-eyes against the best
   } op_e;
 
   // One lane's codes: the outputs of the training, in fixed registers a lane.
@@ -66,8 +67,9 @@ package ebb_pkg;
 
   // One lane's search registers, which rotate through the shared datapath (ebb_train_lanes).
   typedef struct packed {
-    logic            acq;      // locked at some acquisition point
-    logic [6:0]      acq_best; // fewest middle-slicer errors at a point
+    logic            acq;      // some acquisition point had an open sub-eye
+    logic [8:0]      acq_best; // best point's score: {slicers open, open grid points}
+    logic [5:0][2:0] agrid;    // best point's middle open grid point of each slicer
     logic [2:0]      bmsb;     // best level combination so far
     logic [2:0]      blsb;
     logic [2:0]      bde;
@@ -87,15 +89,13 @@ package ebb_pkg;
 
   // A lane's counts as the shared datapath reads them.
   typedef struct packed {
-    logic       lock;          // the lane's checker is locked
-    logic [5:0] open;          // slicer k locked with a count of 0
-    logic [6:0] mid_err;       // counts of the middle slicers 1 and 4 (6 bits each)
+    logic [5:0] open;          // slicer k: the lane locked and the slicer's count 0
   } res_t;
 
   // Widths of the records, for flat vectors of eight lanes (lane l at [W*l +: W]).
   localparam int unsigned CodesBits = 45;
   localparam int unsigned FlagsBits = 5;
-  localparam int unsigned RecBits   = 152;
+  localparam int unsigned RecBits   = 172;
 
   // Arguments of OpTCentre and OpPCentre: which pass of the search this is.
   localparam logic [4:0] ArgT0 = 5'd0;  // first threshold pass: offsets before trim

@@ -48,11 +48,15 @@
 // de-emphasis 4, PI 0, thresholds 16). A probe sets codes, waits,
 // relocks after a PI change, counts 32 words (256 symbols: each slicer sees all 127 PRBS7
 // positions) and calls a slicer open if its count is 0 while locked.
-//   1. Acquisition: thresholds to nominal (16); 16 PI points 0, 4, .., 60, each relocked
-//      and counted; the point with the fewest middle-slicer errors among the locked ones is
-//      kept. The middle slicers alone can lock the checker, so the outer slicers, off their
-//      sub-eyes at nominal codes, and a PI code on a crossing (the lane's skew is unknown)
-//      don't stop it. No lock at any point: lock time-out, the lane stops.
+//   1. Acquisition: 4 PI points over one UI (0, 8, 16, 24: the eye repeats a UI later);
+//      at each, after a relock, every threshold at once at codes 3, 7, .., 31, each point
+//      counted once the lane is locked (at most LockWaitCycles); the point's score is the
+//      number of slicers with an open grid point, then the number of open grid points; the
+//      best point is kept with each slicer at its middle open grid point. The checker locks
+//      on the middle slicers' bits alone, so the outer slicers, off their sub-eyes at nominal
+//      codes, don't stop it, and the grid brings an offset middle slicer onto its sub-eye; a
+//      PI code on a crossing (the lane's skew is unknown) scores low. No open sub-eye at any
+//      point: acquisition (lock) time-out, the lane stops.
 //   2. Threshold pass T0 at that PI: every slicer at once at codes 3, 7, .., 31; the lowest
 //      open code lies in the 4 codes at or below the first open point and is found in two
 //      halvings, the highest likewise above the last; each threshold goes to the middle
@@ -60,7 +64,9 @@
 //      trim (half-codes from the nominal 31 = 2 * 15.5).
 //   3. PI pass P0: at those thresholds, PI codes at -16, -12, .., +12 about the lane's code;
 //      the run of open points that holds it, each end refined in two halvings (+-2, +-1);
-//      PI to the middle of the run, where every slicer has an open sub-eye.
+//      PI to the middle of the run, where every slicer has an open sub-eye (in P0, every
+//      slicer that T0 found open: one that the coarse acquisition left off its sub-eye does
+//      not keep the others from being centred).
 //   4. Level trim, a coordinate search: de-emphasis 0..7, then the MSB level 0..4, then the
 //      LSB level 0..4 (18 combinations), the other codes at the best so far; each combination
 //      measured by a threshold pass (as T0, without the centre), its smallest sub-eye the
@@ -72,6 +78,7 @@
 //      (half-codes). The base PI code shut in P1, or a slicer with no open code in T3: eye
 //      time-out, the lane stops.
 //   A lane that stops keeps its codes, and is not done; train_done_o needs every lane done.
+//   When every lane has stopped the schedule ends.
 //
 // Waits after a code change (word clocks of 1 ns, each with LatCycles = 8 more for the loop's
 // latency: code register, the bench's model, rx_q_i, the checker's register and count, 3 word
@@ -87,15 +94,16 @@
 //     LvlWaitCycles = 4 (5.7 time constants).
 //   Relock after a PI change: at most LockWaitCycles = 40 (a trial lock takes 9 words).
 //
-// Word clocks, worst case (every relock waiting its 40). An operation takes 8 (apply burst)
-// + its wait + its relock + 32 (window) + 8 (eval burst), as it has them: start 8 + 112 = 120;
-// an acquisition point 8 + 10 + 40 + 32 + 8 = 98, 16 of them, and the end 8 + 10 + 40 = 58,
-// so acquisition 1746; a threshold pass 160 + 7 x 123 + 160 + 98 + 160 + 98 + 120 = 1657; a
-// PI pass 12 x 98 + 58 = 1234; a trim combination 20 + 1537 + 8 = 1565, 18 of them, and 20
-// for the best; the end 8. From the rising start to the end: 1746 + 1657 + 1234 + 28170 + 20
-// + 1657 + 1234 + 1657 + 8 = 37383 word clocks, against the specification's 50,000. A full
-// 64 x 32 scan at one level combination would take 64 x 32 x 74 = 151552. The watchdog
-// (TrainMaxCycles = 50000) ends a training that runs longer, with STATUS bit 3.
+// Word clocks, worst case (every lock wait its 40). An operation takes 8 (apply burst) + its
+// wait + its lock wait + 32 (window) + 8 (eval burst), as it has them: start 8 + 112 = 120;
+// an acquisition point 18 (PI) + 200 + 7 x 163 (grid) + 8 (score) = 1367, 4 of them, and the
+// end 8 + 112 + 40 = 160, so acquisition 5628; a threshold pass 160 + 7 x 123 + 160 + 98 +
+// 160 + 98 + 120 = 1657; a PI pass 12 x 98 + 58 = 1234; a trim combination 20 + 1537 + 8 =
+// 1565, 18 of them, and 20 for the best; the end 8. From the rising start to the end: 120 +
+// 5628 + 1657 + 1234 + 28170 + 20 + 1657 + 1234 + 1657 + 8 = 41385 word clocks, against the
+// specification's 50,000. A full 64 x 32 scan at one level combination would take
+// 64 x 32 x 74 = 151552. The watchdog (TrainMaxCycles = 50000) ends a training that runs
+// longer, with STATUS bit 3.
 //
 // Register map (16-bit registers; reg_addr_i[7] = 0 global, 1 a lane: lane reg_addr_i[6:4],
 // register reg_addr_i[3:0]). rw: read and write; ro: read only (a write is an error).

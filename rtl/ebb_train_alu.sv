@@ -5,8 +5,9 @@
 // apply_i, and its counts are read at eval_i. A lane whose flags say it is not active (timed
 // out, or not started) passes through unchanged, except at OpStart. What each operation does
 // is written at its case below; the search as a whole is described in the header of
-// ebb_quad_top. A slicer is open when the lane is locked and the slicer's count is 0; the PI
-// code is open when every slicer is open.
+// ebb_quad_top. A slicer is open when the lane is locked and the slicer's count is 0; a PI
+// code is open when every slicer that had an open threshold code in the last threshold pass is
+// open (the final pass needs all six: the threshold pass after it times out otherwise).
 
 `default_nettype none
 
@@ -52,12 +53,18 @@ module ebb_train_alu
   logic [5:0]      psum;     // plo + phi
   logic [5:0]      pmid;     // (plo + phi) / 2, rounded down
   logic [4:0]      grid;     // grid code 4*arg + 3
+  logic [2:0]      nfound;   // slicers with an open code
+  logic [5:0]      gsum;     // open grid points (contiguous runs assumed), all slicers
+  logic [8:0]      score;    // an acquisition point's score
+  logic [17:0]     agrid_n;  // its middle open grid points
+  logic [17:0]     agrid;    // the best point's (rec_i.agrid)
   logic            act;
 
   assign lo    = rec_i.lo;
   assign hi    = rec_i.hi;
   assign found = rec_i.found;
   assign open  = res_i.open;
+  assign agrid = rec_i.agrid;
 
   for (genvar k = 0; k < NumSlicers; k++) begin : gen_slc
     assign lo_g1[5*k +: 5] = {lo[5*k +: 3], 2'b01};
@@ -75,7 +82,10 @@ module ebb_train_alu
                                        : 6'd0;
   end
 
-  assign all_open = &open;
+  // a PI code is open when every slicer with an open threshold code in the last threshold
+  // pass is open there (and one is at least): a slicer that the acquisition left off its
+  // sub-eye does not keep the PI pass from centring the others
+  assign all_open = (|found) && (&(open | ~found));
   assign grid     = {arg_i[2:0], 2'b11};
   assign act      = flags_i.active;
   assign psum     = rec_i.plo + rec_i.phi;
@@ -85,6 +95,17 @@ module ebb_train_alu
   assign unused_psum = psum[0];
 
   always_comb begin
+    nfound = '0;
+    gsum   = '0;
+    for (int k = 0; k < NumSlicers; k++) begin
+      nfound = nfound + 3'(found[k]);
+      gsum   = gsum + height[6*k +: 6];
+    end
+    score = {nfound, gsum};
+    for (int k = 0; k < NumSlicers; k++) begin
+      // a slicer with no open point takes grid point 4 (code 19, next to nominal)
+      agrid_n[3*k +: 3] = found[k] ? mid[5*k +: 3] : 3'd4;
+    end
     hmin = height[5:0];
     for (int k = 1; k < NumSlicers; k++) begin
       if (height[6*k +: 6] < hmin) begin
@@ -119,7 +140,7 @@ module ebb_train_alu
           flags_o.to_trim = 1'b0;
           flags_o.to_eye  = 1'b0;
           rec_o.acq      = 1'b0;
-          rec_o.acq_best = '1;
+          rec_o.acq_best = '0;
           rec_o.bmsb     = codes_i.msb;
           rec_o.blsb     = codes_i.lsb;
           rec_o.bde      = codes_i.de;
@@ -129,17 +150,30 @@ module ebb_train_alu
           offb_n         = {NumSlicers{6'd63}};
           th_n           = {NumSlicers{ThNomCode}};
         end
-        // OpAcqPt: coarse PI point 4*arg
-        OpAcqPt: begin
-          codes_o.pi = {arg_i[3:0], 2'b00};
+        // OpAcqPi: coarse PI point 8*arg (0, 8, 16, 24: one UI, the eye repeats a UI later)
+        OpAcqPi: begin
+          codes_o.pi = {1'b0, arg_i[1:0], 3'b000};
         end
-        // OpAcqEnd: never locked is the acquisition's time-out; else the best point
+        // OpAcqEval: the point's score, slicers open then open grid points, against the best
+        OpAcqEval: begin
+          if (score > rec_i.acq_best) begin
+            rec_o.acq      = 1'b1;
+            rec_o.acq_best = score;
+            rec_o.pbase    = codes_i.pi;
+            rec_o.agrid    = agrid_n;
+          end
+        end
+        // OpAcqEnd: no open sub-eye at any point is the acquisition's time-out; else the best
+        // point's PI code and each slicer at its middle open grid point there
         OpAcqEnd: begin
           if (!rec_i.acq) begin
             flags_o.to_lock = 1'b1;
             flags_o.active  = 1'b0;
           end else begin
             codes_o.pi = rec_i.pbase;
+            for (int k = 0; k < NumSlicers; k++) begin
+              th_n[5*k +: 5] = {agrid[3*k +: 3], 2'b11};
+            end
           end
         end
         // OpTGrid: every slicer at 4*arg + 3 (3, 7, .. 31); a new scan forgets the last
@@ -270,16 +304,6 @@ module ebb_train_alu
 
     if (eval_i && act) begin
       unique case (op_i)
-        // OpAcqPt: the point with the fewest middle-slicer errors, among locked points
-        OpAcqPt: begin
-          if (res_i.lock) begin
-            rec_o.acq = 1'b1;
-            if (res_i.mid_err < rec_i.acq_best) begin
-              rec_o.acq_best = res_i.mid_err;
-              rec_o.pbase    = codes_i.pi;
-            end
-          end
-        end
         // OpTGrid: first and last open points of each slicer
         OpTGrid: begin
           for (int k = 0; k < NumSlicers; k++) begin

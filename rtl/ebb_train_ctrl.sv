@@ -23,7 +23,7 @@ module ebb_train_ctrl
   parameter int unsigned Th4Cycles      = 67,   // threshold, a jump of 4 codes
   parameter int unsigned Th1Cycles      = 42,   // threshold, a jump of 1 code
   parameter int unsigned LvlWaitCycles  = 4,    // level or de-emphasis: the driver's tail bias
-  parameter int unsigned LockWaitCycles = 40,   // relock after a PI change
+  parameter int unsigned LockWaitCycles = 40,   // lock after a PI change (or while unlocked)
   parameter int unsigned WinCycles      = 32,   // counting window: 256 symbols, two PRBS7 periods
   parameter int unsigned TrainMaxCycles = 50000
 ) (
@@ -54,15 +54,16 @@ module ebb_train_ctrl
     StDone  = 3'd6
   } ctrl_st_e;
 
-  typedef enum logic [2:0] {
-    PhAcq  = 3'd0,
-    PhT0   = 3'd1,
-    PhP0   = 3'd2,
-    PhTrim = 3'd3,
-    PhT2   = 3'd4,
-    PhP1   = 3'd5,
-    PhT3   = 3'd6,
-    PhFin  = 3'd7
+  typedef enum logic [3:0] {
+    PhStart = 4'd0,
+    PhAcq   = 4'd1,
+    PhT0    = 4'd2,
+    PhP0    = 4'd3,
+    PhTrim  = 4'd4,
+    PhT2    = 4'd5,
+    PhP1    = 4'd6,
+    PhT3    = 4'd7,
+    PhFin   = 4'd8
   } phase_e;
 
   typedef enum logic [2:0] {
@@ -83,7 +84,7 @@ module ebb_train_ctrl
   ctrl_st_e   st_q, st_d;
   phase_e     ph_q, ph_d;
   logic [4:0] step_q, step_d;      // step within the phase (trim: within the combination)
-  logic [4:0] combo_q, combo_d;    // level-trim combination 0..18
+  logic [4:0] combo_q, combo_d;    // acquisition point 0..4, level-trim combination 0..18
   logic [6:0] cnt_q, cnt_d;
   logic [15:0] cycles_q, cycles_d;
   logic       to_total_q, to_total_d;
@@ -94,7 +95,8 @@ module ebb_train_ctrl
   op_e        op;
   logic [4:0] arg;
   wait_e      wt;
-  logic       relock, win, last;
+  logic       resync, lockwait, win, last;
+  logic       sub_last;            // the last step of an acquisition point or trim combination
   logic [6:0] wait_len;
   logic       all_locked;
   logic       advance;             // the current operation ends this cycle
@@ -108,7 +110,7 @@ module ebb_train_ctrl
   op_e        t_op;
   wait_e      t_wt;
 
-  assign tsub = (ph_q == PhTrim) ? step_q - 5'd1 : step_q;
+  assign tsub = (ph_q == PhTrim || ph_q == PhAcq) ? step_q - 5'd1 : step_q;
 
   always_comb begin
     t_op = OpTGrid;
@@ -143,29 +145,44 @@ module ebb_train_ctrl
   end
 
   always_comb begin
-    op     = OpNone;
-    arg    = '0;
-    wt     = WtNone;
-    relock = 1'b0;
-    win    = 1'b0;
-    last   = 1'b0;
+    op       = OpNone;
+    arg      = '0;
+    wt       = WtNone;
+    resync   = 1'b0;
+    lockwait = 1'b0;
+    win      = 1'b0;
+    last     = 1'b0;
+    sub_last = 1'b0;
     unique case (ph_q)
-      // PhAcq: start, 16 coarse PI points at nominal thresholds, then the best point
+      // PhStart: flags cleared, thresholds to nominal
+      PhStart: begin
+        op   = OpStart;
+        wt   = WtThFar;
+        last = 1'b1;
+      end
+      // PhAcq: 4 PI points over one UI; at each a threshold grid shared by every slicer,
+      // counted once the lane is locked; the point's score; then the best point
       PhAcq: begin
-        if (step_q == 5'd0) begin
-          op = OpStart;
-          wt = WtThFar;
-        end else if (step_q <= 5'd16) begin
-          op     = OpAcqPt;
-          arg    = step_q - 5'd1;
+        if (combo_q == 5'd4) begin
+          op       = OpAcqEnd;
+          wt       = WtThFar;
+          resync   = 1'b1;
+          lockwait = 1'b1;
+          last     = 1'b1;
+        end else if (step_q == 5'd0) begin
+          op     = OpAcqPi;
+          arg    = combo_q;
           wt     = WtPi;
-          relock = 1'b1;
-          win    = 1'b1;
+          resync = 1'b1;
+        end else if (step_q <= 5'd8) begin
+          op       = OpTGrid;
+          arg      = tsub;
+          wt       = t_wt;
+          lockwait = 1'b1;
+          win      = 1'b1;
         end else begin
-          op     = OpAcqEnd;
-          wt     = WtPi;
-          relock = 1'b1;
-          last   = 1'b1;
+          op       = OpAcqEval;
+          sub_last = 1'b1;
         end
       end
       // PhT0, PhT2, PhT3: threshold grid, edge halving, centre
@@ -182,12 +199,13 @@ module ebb_train_ctrl
           last = 1'b1;
         end
       end
-      // PhP0, PhP1: PI grid about the lane's code, edge halving, centre
+      // PhP0, PhP1: PI grid about the lane's code, edge halving, centre; a relock each
       PhP0, PhP1: begin
-        wt     = WtPi;
-        relock = 1'b1;
-        win    = 1'b1;
-        arg    = step_q;
+        wt       = WtPi;
+        resync   = 1'b1;
+        lockwait = 1'b1;
+        win      = 1'b1;
+        arg      = step_q;
         unique case (step_q)
           5'd8:    op = OpPHi1;
           5'd9:    op = OpPHi2;
@@ -218,7 +236,8 @@ module ebb_train_ctrl
           wt  = t_wt;
           win = 1'b1;
         end else begin
-          op = OpTrimEval;
+          op       = OpTrimEval;
+          sub_last = 1'b1;
         end
       end
       // PhFin: every lane not timed out is done
@@ -263,7 +282,7 @@ module ebb_train_ctrl
         if (start_rise) begin
           st_d       = StApply;
           cnt_d      = 7'(NumLanes - 1);
-          ph_d       = PhAcq;
+          ph_d       = PhStart;
           step_d     = '0;
           combo_d    = '0;
           cycles_d   = '0;
@@ -288,12 +307,12 @@ module ebb_train_ctrl
       end
       // StWait: settling and latency
       StWait: begin
+        resync_o = resync && (cnt_q == 7'd0);
         if (cnt_q != 7'd0) begin
           cnt_d = cnt_q - 7'd1;
-        end else if (relock) begin
-          st_d     = StLock;
-          cnt_d    = 7'(LockWaitCycles - 1);
-          resync_o = 1'b1;
+        end else if (lockwait) begin
+          st_d  = StLock;
+          cnt_d = 7'(LockWaitCycles - 1);
         end else if (win) begin
           st_d      = StWin;
           cnt_d     = 7'(WinCycles - 1);
@@ -343,23 +362,25 @@ module ebb_train_ctrl
     if (advance) begin
       st_d  = StApply;
       cnt_d = 7'(NumLanes - 1);
-      if (ph_q == PhTrim && !last) begin
-        if (step_q == 5'd13) begin
-          step_d  = '0;
-          combo_d = combo_q + 5'd1;
-        end else begin
-          step_d = step_q + 5'd1;
-        end
+      if (sub_last) begin
+        step_d  = '0;
+        combo_d = combo_q + 5'd1;
       end else if (last) begin
         step_d  = '0;
         combo_d = '0;
         if (ph_q == PhFin) begin
           st_d = StDone;
         end else begin
-          ph_d = phase_e'(ph_q + 3'd1);
+          ph_d = phase_e'(ph_q + 4'd1);
         end
       end else begin
         step_d = step_q + 5'd1;
+      end
+      // every lane timed out: nothing is left to train
+      if (ph_q != PhStart && ph_q != PhFin && active_i == '0) begin
+        ph_d    = PhFin;
+        step_d  = '0;
+        combo_d = '0;
       end
     end
 
@@ -378,7 +399,7 @@ module ebb_train_ctrl
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       st_q       <= StIdle;
-      ph_q       <= PhAcq;
+      ph_q       <= PhStart;
       step_q     <= '0;
       combo_q    <= '0;
       cnt_q      <= '0;

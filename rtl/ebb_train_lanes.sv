@@ -83,9 +83,7 @@ module ebb_train_lanes
     for (int k = 0; k < NumSlicers; k++) begin
       open_h[k] = lock_h && (serr_h[8*k +: 8] == 8'd0);
     end
-    res_h.lock    = lock_h;
-    res_h.open    = open_h;
-    res_h.mid_err = {1'b0, serr_h[13:8]} + {1'b0, serr_h[37:32]};
+    res_h.open = open_h;
   end
 
   ebb_train_alu u_alu (

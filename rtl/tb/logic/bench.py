@@ -1,0 +1,417 @@
+"""The logic bench's driver: the RTL in Verilator (through cocotb) closed around the model.
+
+On each falling edge of the fast clock the driver reads the 16 lines of every lane and rebuilds
+their symbols by its own decode (not the RTL's): line 16*l + 4*r + i is lane l, rail r (0 MSB
+main, 1 LSB main, 2 MSB post, 3 LSB post), mux4 input d_i, and d_i leaves i-th in the fast cycle
+(the order of analog/mux4.sp's header), so stream i is symbol 4n+i; the symbol's level is
+2*MSB + LSB of the main rails, and each post rail must be the main rail inverted one UI late.
+After the fast cycle that carries symbols 4..7 (the word clock high) it hands the word's 8
+symbols a lane to Slice.word() and drives rx_q_i with the decisions, which the RTL samples at
+the next rising word edge. Once a word clock it reads the code outputs (one vector, codes_all,
+gathered by the wrapper tb_logic.sv), decodes the thermometers itself and calls
+Slice.set_codes() for each lane whose codes changed. Register accesses are queued and driven
+one a word clock by the same loop, so the model keeps running while they happen.
+
+Everything is vectorised over the 8 lanes; what is per word is a few handle accesses and one
+Slice.word() call.
+"""
+
+import json
+import math
+
+import numpy as np
+
+from cocotb.triggers import Event, FallingEdge
+
+LANES = 8
+SLICERS = 6
+MV_PER_CODE = 80.0 / 31.0          # threshold code step ("Codes": 80/31 mV)
+HALF_CODE_MV = MV_PER_CODE / 2.0
+TRAIN_LIMIT = 50000                # the specification's training limit, word clocks
+PI_TOLERANCE = 2                   # the specification's: within 2 PI codes
+TH_TOLERANCE = 1                   # and 1 threshold code of the model's eye centre
+
+# codes_all of tb_logic.sv, from bit 0: lvl_msb_o, lvl_lsb_o, deemph_o, pi_s_o, pi_t_o, th_c_o
+FIELDS = {"lvl_msb": (0, 32), "lvl_lsb": (32, 32), "deemph": (64, 56), "pi_s": (120, 16),
+          "pi_t": (136, 128), "th_c": (264, 240)}
+CODES_BITS = 504
+
+# register map (header of rtl/ebb_quad_top.sv)
+CTRL, STATUS, CYCLES, SUMMARY = 0x00, 0x01, 0x02, 0x03
+LEVEL, PI, TH_A, TH_B, FLAGS, BITERR = 0, 1, 2, 3, 4, 5
+SERR = (6, 7, 8)
+OFFB = (9, 10, 11)
+OFFA, HEIGHT = 12, 13
+
+
+def lane_addr(lane, reg):
+    return 0x80 + 16 * lane + reg
+
+
+class BenchError(Exception):
+    """The bench read something it can't use (an unknown value, a garbled code)."""
+
+
+def bits_of(value, width):
+    """Bits 0..width-1 of an integer, as uint8."""
+    raw = np.frombuffer(int(value).to_bytes((width + 7) // 8, "little"), dtype=np.uint8)
+    return np.unpackbits(raw, bitorder="little")[:width]
+
+
+def int_of(bits):
+    """The integer of bits (bit 0 first)."""
+    packed = np.packbits(np.asarray(bits, dtype=np.uint8).ravel(), bitorder="little")
+    return int.from_bytes(packed.tobytes(), "little")
+
+
+def thermometer(bits, name):
+    """Count of a thermometer code, bits (..., n) with b0 first; raises on a bubble."""
+    bits = np.asarray(bits)
+    count = bits.sum(axis=-1)
+    want = (np.arange(bits.shape[-1]) < count[..., None]).astype(bits.dtype)
+    if not np.array_equal(bits, want):
+        raise BenchError(f"{name} is no thermometer code: {bits.tolist()}")
+    return count
+
+
+def decode_codes(value):
+    """The codes of every lane from codes_all: dict of arrays (lanes,) and thresholds (lanes, 6)."""
+    b = bits_of(value, CODES_BITS)
+    f = {k: b[o:o + w] for k, (o, w) in FIELDS.items()}
+    msb = thermometer(f["lvl_msb"].reshape(LANES, 4), "lvl_msb_o")
+    lsb = thermometer(f["lvl_lsb"].reshape(LANES, 4), "lvl_lsb_o")
+    de = thermometer(f["deemph"].reshape(LANES, 7), "deemph_o")
+    s = f["pi_s"].reshape(LANES, 2).astype(int)
+    units = thermometer(f["pi_t"].reshape(LANES, 16), "pi_t_o")
+    pi = 16 * (s[:, 0] + 2 * s[:, 1]) + units
+    if np.any(units == 16):
+        raise BenchError("pi_t_o has all 16 units on, which no PI code gives")
+    th = f["th_c"].reshape(LANES, SLICERS, 5).astype(int) @ (1 << np.arange(5))
+    return {"msb": msb.astype(int), "lsb": lsb.astype(int), "deemph": de.astype(int),
+            "pi": pi.astype(int), "thresholds": th.astype(int)}
+
+
+def rebuild(lines):
+    """(lanes, rails, 4) bits of one fast cycle: stream i of lane l, rail r is line 16l+4r+i."""
+    return bits_of(lines, 128).reshape(LANES, 4, 4).astype(np.int8)
+
+
+def pack_decisions(decisions):
+    """rx_q_i from (lanes, 8, 3) decisions: bit 24*l + 3*j + m."""
+    return int_of(np.asarray(decisions, dtype=np.uint8).reshape(-1))
+
+
+def value(handle):
+    """An output's value as an integer; raises BenchError on x or z."""
+    v = handle.value
+    try:
+        return v.to_unsigned()
+    except (ValueError, AttributeError):
+        try:
+            return int(v)
+        except ValueError as err:
+            raise BenchError(f"{handle._name} holds an unknown value: {v}") from err
+
+
+class Driver:
+    """The loop around the RTL: tx lines to the model, the model's decisions to rx_q_i."""
+
+    def __init__(self, dut, model, pattern_log=0):
+        self.dut = dut
+        self.model = model
+        self.word = 0                      # word clocks handed to the model
+        self.post_errors = np.zeros(LANES, dtype=int)
+        self.last_main = None              # (lanes, 2) main rails of the last symbol
+        self.half = None                   # the first half's rails, (lanes, 4, 4)
+        self.codes_raw = None
+        self.codes = None
+        self.code_changes = []             # (word, codes) on every change
+        self.hooks = []                    # f(driver, decisions) before rx_q_i is driven
+        self.word_events = []              # (word, Event) to set once that word is reached
+        self.busy = 0
+        self.done = 0
+        self.reg_queue = []                # [we, addr, data, event, result]
+        self.reg_inflight = None
+        self.symbols_log = []              # the last `pattern_log` words of symbols, kept
+        self.pattern_log = pattern_log
+        self.error = None
+
+    def start(self):
+        import cocotb
+        self.task = cocotb.start_soon(self._loop())
+
+    async def _loop(self):
+        dut = self.dut
+        try:
+            while True:
+                await FallingEdge(dut.clk_fast)
+                rails = rebuild(value(dut.tx_lines_o))
+                if value(dut.clk_word) == 0:
+                    self.half = rails
+                    continue
+                if self.half is None:
+                    continue
+                self._word(np.concatenate((self.half, rails), axis=2))
+                self.half = None
+        except Exception as err:                 # raised again by the waiting test
+            self.error = err
+            for _, ev in self.word_events:
+                ev.set()
+            for item in self.reg_queue:
+                item[3].set()
+            raise
+
+    def _word(self, rails):
+        dut = self.dut
+        main = rails[:, :2, :]                                   # (lanes, 2, 8)
+        post = rails[:, 2:, :]
+        if self.last_main is not None:
+            prev = np.concatenate((self.last_main[:, :, None], main[:, :, :-1]), axis=2)
+            self.post_errors += np.count_nonzero(post != 1 - prev, axis=(1, 2))
+        self.last_main = main[:, :, -1].copy()
+        symbols = (2 * main[:, 0, :] + main[:, 1, :]).astype(np.int64)
+        if self.pattern_log:
+            self.symbols_log.append(symbols.copy())
+            if len(self.symbols_log) > self.pattern_log:
+                self.symbols_log.pop(0)
+        # codes: once a word clock, before this word's call
+        raw = value(dut.codes_all)
+        if raw != self.codes_raw:
+            codes = decode_codes(raw)
+            for lane in range(LANES):
+                if self.codes is None or any(
+                        np.any(codes[k][lane] != self.codes[k][lane]) for k in codes):
+                    self.model.set_codes(lane, int(codes["msb"][lane]), int(codes["lsb"][lane]),
+                                         int(codes["deemph"][lane]), int(codes["pi"][lane]),
+                                         [int(c) for c in codes["thresholds"][lane]])
+            self.codes_raw, self.codes = raw, codes
+            self.code_changes.append((self.word, codes))
+        decisions = self.model.word(symbols)
+        for hook in self.hooks:
+            hook(self, decisions)
+        dut.rx_q_i.value = pack_decisions(decisions)
+        self.busy = value(dut.train_busy_o)
+        self.done = value(dut.train_done_o)
+        # registers: the access driven last word clock has its result now
+        if self.reg_inflight is not None:
+            item = self.reg_inflight
+            item[4] = (value(dut.reg_rdata_o), value(dut.reg_err_o))
+            item[3].set()
+            self.reg_inflight = None
+        if self.reg_queue:
+            item = self.reg_queue.pop(0)
+            dut.reg_req_i.value = 1
+            dut.reg_we_i.value = item[0]
+            dut.reg_addr_i.value = item[1]
+            dut.reg_wdata_i.value = item[2]
+            self.reg_inflight = item
+        else:
+            dut.reg_req_i.value = 0
+            dut.reg_we_i.value = 0
+        self.word += 1
+        for entry in list(self.word_events):
+            if self.word >= entry[0]:
+                entry[1].set()
+                self.word_events.remove(entry)
+
+    def _check(self):
+        if self.error is not None:
+            raise BenchError(f"the driver loop stopped: {self.error!r}") from self.error
+
+    async def words(self, n):
+        """Wait n word clocks of the loop."""
+        ev = Event()
+        self.word_events.append((self.word + n, ev))
+        await ev.wait()
+        self._check()
+
+    async def reg(self, we, addr, data=0):
+        """One register access; returns (read data, error flag) the word clock after it."""
+        item = [int(we), int(addr), int(data), Event(), None]
+        self.reg_queue.append(item)
+        await item[3].wait()
+        self._check()
+        return item[4]
+
+    async def read(self, addr):
+        return (await self.reg(0, addr))[0]
+
+    async def write(self, addr, data):
+        return await self.reg(1, addr, data)
+
+
+async def reset(dut, cycles=8):
+    """Inputs to 0 and the reset held for `cycles` word clocks."""
+    from cocotb.triggers import RisingEdge
+    dut.rst_ni.value = 0
+    dut.rx_q_i.value = 0
+    dut.wdata_i.value = 0
+    dut.train_start_i.value = 0
+    dut.reg_req_i.value = 0
+    dut.reg_we_i.value = 0
+    dut.reg_addr_i.value = 0
+    dut.reg_wdata_i.value = 0
+    for _ in range(cycles):
+        await RisingEdge(dut.clk_word)
+    await FallingEdge(dut.clk_word)
+    dut.rst_ni.value = 1
+
+
+def cyclic(a, b, n=64):
+    d = abs(int(a) - int(b)) % n
+    return min(d, n - d)
+
+
+def reference(model, lane, pi):
+    """The model's eye centre of a lane that a trained PI code is judged against.
+
+    Slice.eye_centre gives the middle of the longest run of open PI codes and, as equally valid
+    centres, the middle of every run (the runs one UI apart). The reference is the middle of the
+    run nearest the trained code, and the thresholds at that code (Slice.eye_centre with pi).
+    Returns (eye centre, reference PI, reference thresholds) or raises model's ClosedEye.
+    """
+    ec = model.eye_centre(lane)
+    ref_pi = min(ec.pi_alternatives, key=lambda c: (cyclic(c, pi), c != ec.pi))
+    ref = model.eye_centre(lane, pi=ref_pi)
+    return ec, ref_pi, ref.thresholds
+
+
+async def train(drv, limit=60000, trace=None):
+    """Start the training, wait for its end, read its results; returns a dict.
+
+    trace: a dict to fill with the time series of the plot (lane 0's slicer counts are read
+    through the registers every 16 word clocks while the training runs).
+    """
+    dut = drv.dut
+    start = drv.word
+    dut.train_start_i.value = 1
+    seen_busy = False
+    n = 0
+    if trace is not None:
+        trace.setdefault("serr", [])
+    while True:
+        if trace is not None and n % 16 == 0:
+            counts = []
+            for reg in SERR:
+                v = await drv.read(lane_addr(0, reg))
+                counts += [v & 0xFF, v >> 8]
+            trace["serr"].append((drv.word - start, counts))
+        else:
+            await drv.words(1)
+        n += 1
+        seen_busy = seen_busy or drv.busy
+        if seen_busy and not drv.busy:
+            break
+        if drv.word - start > limit:
+            raise BenchError(f"the training had not ended after {limit} word clocks")
+    words = drv.word - start
+    dut.train_start_i.value = 0
+    await drv.words(2)
+    res = {"word_clocks": words, "done": int(drv.done)}
+    res["cycles_register"] = await drv.read(CYCLES)
+    status = await drv.read(STATUS)
+    res["watchdog"] = (status >> 3) & 1
+    lanes = []
+    for lane in range(LANES):
+        f = await drv.read(lane_addr(lane, FLAGS))
+        offb = []
+        for reg in OFFB:
+            v = await drv.read(lane_addr(lane, reg))
+            offb += [v & 0x3F, (v >> 8) & 0x3F]
+        offa = await drv.read(lane_addr(lane, OFFA))
+        height = await drv.read(lane_addr(lane, HEIGHT))
+        lv = await drv.read(lane_addr(lane, LEVEL))
+        pi = await drv.read(lane_addr(lane, PI))
+        tha = await drv.read(lane_addr(lane, TH_A))
+        thb = await drv.read(lane_addr(lane, TH_B))
+        th = [(tha >> (5 * k)) & 31 for k in range(3)] + [(thb >> (5 * k)) & 31 for k in range(3)]
+        codes = drv.codes
+        out = {"lane": lane, "done": f & 1, "locked": (f >> 1) & 1,
+               "timeout_lock": (f >> 2) & 1, "timeout_trim": (f >> 3) & 1,
+               "timeout_eye": (f >> 4) & 1,
+               "msb": lv & 7, "lsb": (lv >> 4) & 7, "deemph": (lv >> 8) & 7, "pi": pi,
+               "thresholds": th, "height_codes": height,
+               "offset_before_half_codes": [None if v == 63 else v - 31 for v in offb],
+               "offset_after_half_codes": [(offa >> k) & 1 for k in range(SLICERS)]}
+        # the registers and the outputs (bench's own decode) must agree
+        out["outputs_agree"] = bool(
+            codes["pi"][lane] == pi and list(codes["thresholds"][lane]) == th and
+            codes["msb"][lane] == out["msb"] and codes["lsb"][lane] == out["lsb"] and
+            codes["deemph"][lane] == out["deemph"])
+        out["offset_before_mv"] = [None if v is None else v * HALF_CODE_MV
+                                   for v in out["offset_before_half_codes"]]
+        out["offset_after_mv"] = [v * HALF_CODE_MV for v in out["offset_after_half_codes"]]
+        lanes.append(out)
+    res["lanes"] = lanes
+    res["post_errors"] = drv.post_errors.tolist()
+    if trace is not None:
+        trace["changes"] = [(w - start, c["pi"].tolist(), c["thresholds"].tolist())
+                            for w, c in drv.code_changes if w >= start]
+        trace["word_clocks"] = words
+    return res
+
+
+def judge(model, res):
+    """Compare a training's results with the model's eye centres; adds the figures and the
+    reasons it misses; returns the list of misses (empty: within every limit)."""
+    from model.slice import ClosedEye
+    misses = []
+    if res["word_clocks"] > TRAIN_LIMIT:
+        misses.append(f"{res['word_clocks']} word clocks > {TRAIN_LIMIT}")
+    if not res["done"]:
+        misses.append("train_done_o low at the end")
+    if res["watchdog"]:
+        misses.append("the watchdog ended the training")
+    pi_err = th_err = 0
+    before, after = [], []
+    for out in res["lanes"]:
+        lane = out["lane"]
+        if not out["done"]:
+            misses.append(f"lane {lane} not done (flags lock/trim/eye "
+                          f"{out['timeout_lock']}{out['timeout_trim']}{out['timeout_eye']})")
+        if not out["outputs_agree"]:
+            misses.append(f"lane {lane}: registers and outputs disagree")
+        try:
+            ec, ref_pi, ref_th = reference(model, lane, out["pi"])
+        except ClosedEye as err:
+            misses.append(f"lane {lane}: the model has no eye centre ({err})")
+            continue
+        out["model_pi"] = ec.pi
+        out["model_pi_runs"] = ec.pi_runs
+        out["reference_pi"] = ref_pi
+        out["reference_thresholds"] = list(ref_th)
+        out["pi_code_error"] = cyclic(out["pi"], ref_pi)
+        out["threshold_code_error"] = max(abs(a - b) for a, b in zip(out["thresholds"], ref_th))
+        pi_err = max(pi_err, out["pi_code_error"])
+        th_err = max(th_err, out["threshold_code_error"])
+        before += [abs(v) for v in out["offset_before_mv"] if v is not None]
+        after += [abs(v) for v in out["offset_after_mv"]]
+        if out["pi_code_error"] > PI_TOLERANCE:
+            misses.append(f"lane {lane}: PI {out['pi']} is {out['pi_code_error']} codes from "
+                          f"the model's {ref_pi}")
+        if out["threshold_code_error"] > TH_TOLERANCE:
+            misses.append(f"lane {lane}: thresholds {out['thresholds']} against the model's "
+                          f"{list(ref_th)}")
+    if any(res["post_errors"]):
+        misses.append(f"post rails wrong in {res['post_errors']} symbols")
+    res["pi_code_error"] = pi_err
+    res["threshold_code_error"] = th_err
+    res["offset_before_mv"] = max(before) if before else float("nan")
+    res["offset_after_mv"] = max(after) if after else float("nan")
+    res["misses"] = misses
+    return misses
+
+
+def write_json(path, data):
+    def clean(x):
+        if isinstance(x, dict):
+            return {k: clean(v) for k, v in x.items()}
+        if isinstance(x, (list, tuple)):
+            return [clean(v) for v in x]
+        if isinstance(x, (np.integer,)):
+            return int(x)
+        if isinstance(x, (np.floating, float)):
+            return None if not math.isfinite(float(x)) else float(x)
+        return x
+    with open(path, "w") as fh:
+        json.dump(clean(data), fh, indent=1)

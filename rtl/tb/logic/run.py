@@ -1,0 +1,268 @@
+#!/usr/bin/env python3
+"""The logic bench: cocotb 2.1 with Verilator 5.046, the RTL against the model of 8 lanes and WCK.
+
+Builds rtl/sources.f and the wrapper rtl/tb/logic/tb_logic.sv with Verilator (through
+cocotb_tools.runner), runs the cases of rtl/tb/logic/test_logic.py and prints each case's name,
+result and figures, then
+
+    failures = N
+    cases = M
+
+It exits non-zero when the build or the run fails or the results can't be read (a failed case
+is a figure, not an exit code).
+
+  python3 rtl/tb/logic/run.py [--trace PNG]     the cases; --trace writes the training trace
+                                                 (PI codes, threshold codes and lane 0's counts
+                                                 against word clocks) of the tt case
+  python3 rtl/tb/logic/run.py --train PARAMS --json OUT [--seed NAME]
+                                                 one training on a parameter file, its results
+                                                 to OUT (for the model bench)
+
+Verilator must be 5.036 or newer (cocotb 2.x): /usr/local/bin/verilator is taken before PATH.
+"""
+
+import argparse
+import json
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+import time
+import xml.etree.ElementTree as ET
+
+HERE = pathlib.Path(__file__).resolve().parent
+ROOT = HERE.parents[2]
+CASES = ["registers", "tx_order", "train_tt", "train_ss", "train_ff", "closed_eye",
+         "offsets_3sigma", "skew", "bit_error"]
+MIN_VERILATOR = (5, 36)
+BUILD_JOBS = 2
+
+
+class LogicBenchError(Exception):
+    pass
+
+
+def verilator():
+    """The Verilator the bench builds with: /usr/local/bin first, and at least 5.036."""
+    path = os.environ.get("VERILATOR") or ("/usr/local/bin/verilator"
+                                           if os.path.exists("/usr/local/bin/verilator")
+                                           else shutil.which("verilator"))
+    if not path:
+        raise LogicBenchError("verilator not found")
+    out = subprocess.run([path, "--version"], capture_output=True, text=True).stdout
+    m = re.search(r"Verilator (\d+)\.(\d+)", out)
+    if not m or (int(m.group(1)), int(m.group(2))) < MIN_VERILATOR:
+        raise LogicBenchError(f"{path} is {out.strip()!r}; cocotb 2.x needs 5.036 or newer")
+    return path
+
+
+def sources():
+    files = [ROOT / line.strip() for line in (ROOT / "rtl" / "sources.f").read_text().splitlines()
+             if line.strip()]
+    files.append(HERE / "tb_logic.sv")
+    for f in files:
+        if not f.is_file():
+            raise LogicBenchError(f"source {f} is missing")
+    return files
+
+
+def build(work):
+    from cocotb_tools import runner as cr
+    vl = verilator()
+    os.environ["PATH"] = str(pathlib.Path(vl).parent) + os.pathsep + os.environ["PATH"]
+    cr.MAX_PARALLEL_BUILD_JOBS = BUILD_JOBS
+    r = cr.get_runner("verilator")
+    r.build(sources=sources(), hdl_toplevel="tb_logic", build_dir=str(work / "sim_build"),
+            build_args=["--timing", "-Wno-fatal", "-O3"], timescale=("1ps", "1ps"),
+            always=False, log_file=str(work / "build.log"))
+    return r
+
+
+def run_tests(r, work, testcases, env):
+    from cocotb_tools import runner as cr  # noqa: F401
+    results = work / "results.xml"
+    if results.exists():
+        results.unlink()
+    extra = {"PYTHONPATH": os.pathsep.join([str(HERE), str(ROOT)] + sys.path)}
+    extra.update(env)
+    r.test(test_module="test_logic", hdl_toplevel="tb_logic", testcase=testcases,
+           build_dir=str(work / "sim_build"), test_dir=str(HERE), results_xml=str(results),
+           extra_env=extra, log_file=str(work / "sim.log"))
+    if not results.is_file():
+        raise LogicBenchError(f"the run wrote no {results}")
+    return read_results(results)
+
+
+def read_results(path):
+    """{case: (passed, message)} from cocotb's xUnit file; raises if it can't be read."""
+    try:
+        tree = ET.parse(path)
+    except ET.ParseError as err:
+        raise LogicBenchError(f"{path}: {err}") from err
+    out = {}
+    for tc in tree.iter("testcase"):
+        name = tc.get("name")
+        fail = tc.find("failure")
+        err = tc.find("error")
+        skip = tc.find("skipped")
+        if skip is not None:
+            out[name] = (None, "skipped")
+        elif fail is not None or err is not None:
+            node = fail if fail is not None else err
+            out[name] = (False, (node.get("message") or node.text or "failed").strip())
+        else:
+            out[name] = (True, "")
+    if not out:
+        raise LogicBenchError(f"{path} holds no test case")
+    return out
+
+
+def figures(case, cases_dir):
+    """A one-line summary of a case's figures from its JSON."""
+    f = cases_dir / f"{case}.json"
+    if not f.is_file():
+        return "no figures written"
+    d = json.loads(f.read_text())
+    if case.startswith("train") or case in ("offsets_3sigma", "skew"):
+        lanes = d.get("lanes", [])
+        s = (f"word clocks {d.get('word_clocks')}, done {d.get('done')}, PI error "
+             f"{d.get('pi_code_error')} codes, threshold error {d.get('threshold_code_error')} "
+             f"codes, offsets before {fmt(d.get('offset_before_mv'))} mV, after "
+             f"{fmt(d.get('offset_after_mv'))} mV, lanes done {sum(o['done'] for o in lanes)}/8")
+    elif case == "closed_eye":
+        lanes = d.get("lanes", [])
+        s = (f"word clocks {d.get('word_clocks')}, done {d.get('done')}, lanes with a lock "
+             f"time-out {sum(o['timeout_lock'] for o in lanes)}/8, trim "
+             f"{sum(o['timeout_trim'] for o in lanes)}/8, eye {sum(o['timeout_eye'] for o in lanes)}/8")
+    elif case == "bit_error":
+        s = f"bit errors counted {d.get('biterr')}, lane 0 slicer counts {d.get('serr', [[]])[0]}"
+    elif case == "tx_order":
+        s = f"PRBS7 symbols compared {d.get('prbs_symbols_compared')}, post errors {d.get('post_errors')}"
+    elif case == "registers":
+        s = f"register checks {d.get('checks')}"
+    else:
+        s = ""
+    if d.get("note"):
+        s += f" [{d['note']}]"
+    elif d.get("params"):
+        s += f" [parameters {d['params']}]"
+    return s
+
+
+def fmt(x):
+    return "-" if x is None else f"{x:.2f}"
+
+
+def plot_trace(trace_json, png):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    d = json.loads(pathlib.Path(trace_json).read_text())
+    ch = d["changes"]
+    end = d["word_clocks"]
+    w = [c[0] for c in ch] + [end]
+    pi = [c[1] for c in ch]
+    th0 = [c[2][0] for c in ch]
+    fig, ax = plt.subplots(3, 1, figsize=(10, 9), sharex=True)
+    for lane in range(8):
+        ax[0].step(w, [p[lane] for p in pi] + [pi[-1][lane]], where="post", lw=0.8,
+                   label=f"lane {lane}")
+    ax[0].set_ylabel("PI code")
+    ax[0].legend(ncol=8, fontsize=7, loc="upper right")
+    names = ["0 low (ck)", "1 mid (ck)", "2 high (ck)", "3 low (ckb)", "4 mid (ckb)", "5 high (ckb)"]
+    for k in range(6):
+        ax[1].step(w, [t[k] for t in th0] + [th0[-1][k]], where="post", lw=0.8, label=names[k])
+    ax[1].set_ylabel("lane 0 threshold code")
+    ax[1].legend(ncol=3, fontsize=7, loc="upper right")
+    sw = [s[0] for s in d["serr"]]
+    for k in range(6):
+        ax[2].plot(sw, [s[1][k] for s in d["serr"]], lw=0.6, label=names[k])
+    ax[2].set_ylabel("lane 0 slicer count (SERR)")
+    ax[2].set_xlabel("word clocks from the rising train_start_i")
+    ax[2].legend(ncol=3, fontsize=7, loc="upper right")
+    fig.suptitle(f"Training on the model ({d['case']}, parameters {d['params']}): "
+                 f"{end} word clocks", fontsize=10)
+    fig.text(0.01, 0.005, "made by rtl/tb/logic/run.py --trace (the logic bench, case "
+             f"{d['case']}, {time.strftime('%Y-%m-%d')})", fontsize=7)
+    fig.tight_layout(rect=(0, 0.02, 1, 0.97))
+    png = pathlib.Path(png)
+    png.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(png, dpi=110, metadata={"Software": "rtl/tb/logic/run.py --trace"})
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--trace", help="PNG of the training trace (case train_tt)")
+    ap.add_argument("--train", help="a model parameter file: one training, no cases")
+    ap.add_argument("--json", help="with --train: where to write the results")
+    ap.add_argument("--seed", default="slice", help="with --train: the Slice's seed name")
+    ap.add_argument("--cases", help="comma-separated cases (default: all)")
+    ap.add_argument("--workdir", help="run folder (default: $SIGNOFF_DIR/logic, else build/logic)")
+    args = ap.parse_args(argv)
+    base = args.workdir or (os.path.join(os.environ["SIGNOFF_DIR"], "logic")
+                            if os.environ.get("SIGNOFF_DIR") else str(ROOT / "build" / "logic"))
+    work = pathlib.Path(base).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    cases_dir = work / "cases"
+    try:
+        t0 = time.time()
+        r = build(work)
+        t_build = time.time() - t0
+        if args.train:
+            if not args.json:
+                raise LogicBenchError("--train needs --json")
+            params = pathlib.Path(args.train).resolve()
+            if not params.is_file():
+                raise LogicBenchError(f"parameter file {params} is missing")
+            out = pathlib.Path(args.json).resolve()
+            if out.exists():
+                out.unlink()
+            res = run_tests(r, work, ["train_params"],
+                            {"LOGIC_TRAIN_PARAMS": str(params), "LOGIC_TRAIN_JSON": str(out),
+                             "LOGIC_TRAIN_SEED": args.seed, "LOGIC_OUT": str(cases_dir)})
+            ok, msg = res.get("train_params", (False, "not run"))
+            if not ok or not out.is_file():
+                raise LogicBenchError(f"the training run failed: {msg}")
+            print(f"training results in {out}")
+            return 0
+        cases = args.cases.split(",") if args.cases else CASES
+        if cases_dir.exists():
+            shutil.rmtree(cases_dir)
+        env = {"LOGIC_OUT": str(cases_dir)}
+        if args.trace:
+            env["LOGIC_TRACE"] = "1"
+        t1 = time.time()
+        res = run_tests(r, work, cases, env)
+        t_run = time.time() - t1
+    except LogicBenchError as err:
+        print(f"logic bench failed: {err}", file=sys.stderr)
+        return 1
+    except (SystemExit, subprocess.CalledProcessError, OSError) as err:
+        print(f"logic bench failed: {err!r}", file=sys.stderr)
+        return 1
+    failures = 0
+    for case in cases:
+        ok, msg = res.get(case, (False, "not run"))
+        passed = ok is True
+        failures += 0 if passed else 1
+        line = f"case {case}: {'PASS' if passed else 'FAIL'} - {figures(case, cases_dir)}"
+        if not passed:
+            line += f" - {msg}"
+        print(line)
+    print(f"build {t_build:.0f} s, cases {t_run:.0f} s (wall)")
+    if args.trace:
+        tj = cases_dir / "train_tt_trace.json"
+        if not tj.is_file():
+            print(f"logic bench failed: no trace written by train_tt", file=sys.stderr)
+            return 1
+        plot_trace(tj, args.trace)
+        print(f"trace: {args.trace}")
+    print(f"failures = {failures}")
+    print(f"cases = {len(cases)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

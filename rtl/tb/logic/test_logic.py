@@ -1,0 +1,333 @@
+"""The logic bench's cases (cocotb 2.1 with Verilator 5.046): the RTL against the model of
+8 DQ lanes and WCK. rtl/tb/logic/run.py builds and runs them and prints the results.
+
+Each case writes its figures to $LOGIC_OUT/<case>.json; a case passes when it raises nothing.
+Parameters of the model: model/params/<corner>.json from the characterisation; where that file
+is not committed the case runs on the model's synthetic test input
+(tests/cases/model_params_synthetic.json, a hand-made file, no corner) and says so.
+"""
+
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+import cocotb
+
+ROOT = pathlib.Path(__file__).resolve().parents[3]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+
+import bench  # noqa: E402
+from bench import LANES, SLICERS, lane_addr  # noqa: E402
+from ebbquad import stimulus  # noqa: E402
+from model import params as mparams  # noqa: E402
+from model.slice import Slice  # noqa: E402
+
+SYNTHETIC = ROOT / "tests" / "cases" / "model_params_synthetic.json"
+OUT = pathlib.Path(os.environ.get("LOGIC_OUT", ROOT / "build" / "logic" / "cases"))
+
+
+def params_for(corner):
+    """(Params, path, note) of a corner: model/params/CORNER.json, else the synthetic file."""
+    path = pathlib.Path(os.environ.get("LOGIC_PARAMS_DIR", ROOT / "model" / "params")) / f"{corner}.json"
+    if path.is_file():
+        return mparams.load(path, corner=corner), str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path), ""
+    note = (f"{path.relative_to(ROOT) if path.is_relative_to(ROOT) else path} is not committed: "
+            f"ran on the synthetic test input {SYNTHETIC.relative_to(ROOT)}")
+    return mparams.load(SYNTHETIC), str(SYNTHETIC.relative_to(ROOT)), note
+
+
+def record(name, data):
+    OUT.mkdir(parents=True, exist_ok=True)
+    bench.write_json(OUT / f"{name}.json", data)
+
+
+async def start(dut, model, **kw):
+    await bench.reset(dut)
+    drv = bench.Driver(dut, model, **kw)
+    drv.start()
+    await drv.words(4)
+    return drv
+
+
+async def train_case(dut, name, corner, trace_path=None, **slice_kw):
+    p, path, note = params_for(corner)
+    model = Slice(p, **slice_kw)
+    drv = await start(dut, model)
+    trace = {} if trace_path else None
+    res = await bench.train(drv, trace=trace)
+    misses = bench.judge(model, res)
+    res.update(case=name, params=path, note=note, slice=dict(
+        (k, v) for k, v in slice_kw.items() if k != "offsets_v"))
+    record(name, res)
+    if trace_path:
+        trace.update(params=path, case=name)
+        bench.write_json(OUT / f"{name}_trace.json", trace)
+    assert not misses, "; ".join(misses)
+    return res
+
+
+@cocotb.test()
+async def registers(dut):
+    """Reset values, read-back, refused writes and unmapped addresses."""
+    model = Slice(params_for("tt")[0], noise=False)
+    drv = await start(dut, model)
+    checks = []
+
+    async def expect(addr, want, what):
+        got, err = await drv.reg(0, addr)
+        checks.append((what, hex(addr), got, want, got == want))
+        assert got == want, f"{what}: 0x{addr:02x} reads 0x{got:04x}, not 0x{want:04x}"
+
+    async def expect_err(err, want, what):
+        checks.append((what, err, want, err == want))
+        assert err == want, f"{what}: error flag {err}, not {want}"
+
+    # reset values
+    await expect(bench.CTRL, 0x0001, "CTRL reset: PRBS on")
+    st = await drv.read(bench.STATUS)
+    assert st & 0xF == 0, f"STATUS reset 0x{st:04x}: done, busy, error and watchdog must be 0"
+    await expect(bench.CYCLES, 0, "CYCLES reset")
+    await expect(bench.SUMMARY, 0, "SUMMARY reset")
+    for lane in range(LANES):
+        await expect(lane_addr(lane, bench.LEVEL), 0x0432, f"lane {lane} LEVEL reset 2/3/4")
+        await expect(lane_addr(lane, bench.PI), 0, f"lane {lane} PI reset")
+        await expect(lane_addr(lane, bench.TH_A), 16 | 16 << 5 | 16 << 10, f"lane {lane} TH_A reset")
+        await expect(lane_addr(lane, bench.TH_B), 16 | 16 << 5 | 16 << 10, f"lane {lane} TH_B reset")
+        for reg in bench.OFFB:
+            await expect(lane_addr(lane, reg), 63 | 63 << 8, f"lane {lane} OFFB reset")
+        for reg in (bench.OFFA, bench.HEIGHT):
+            await expect(lane_addr(lane, reg), 0, f"lane {lane} register {reg} reset")
+        # FLAGS: no flag but the lock (the checker locks on the model's live decisions)
+        f = await drv.read(lane_addr(lane, bench.FLAGS))
+        checks.append((f"lane {lane} FLAGS reset", f))
+        assert f & ~0x2 == 0, f"lane {lane} FLAGS reads 0x{f:04x} after reset"
+    codes = drv.codes
+    assert np.all(codes["msb"] == 2) and np.all(codes["lsb"] == 3) and np.all(codes["deemph"] == 4)
+    assert np.all(codes["pi"] == 0) and np.all(codes["thresholds"] == 16)
+
+    # read-back and the outputs
+    _, err = await drv.write(lane_addr(5, bench.LEVEL), 0x0714)      # msb 4, lsb 1, de 7
+    await expect_err(err, 0, "LEVEL write in range")
+    _, err = await drv.write(lane_addr(5, bench.PI), 45)
+    _, err = await drv.write(lane_addr(5, bench.TH_B), 3 | 30 << 5 | 17 << 10)
+    await drv.words(2)
+    await expect(lane_addr(5, bench.LEVEL), 0x0714, "LEVEL read-back")
+    await expect(lane_addr(5, bench.PI), 45, "PI read-back")
+    await expect(lane_addr(5, bench.TH_B), 3 | 30 << 5 | 17 << 10, "TH_B read-back")
+    codes = drv.codes
+    assert (codes["msb"][5], codes["lsb"][5], codes["deemph"][5], codes["pi"][5]) == (4, 1, 7, 45)
+    assert list(codes["thresholds"][5]) == [16, 16, 16, 3, 30, 17]
+    assert codes["pi"][4] == 0 and codes["msb"][4] == 2, "another lane moved"
+    assert model.codes[5]["pi"] == 45, "the model did not take the lane's new PI"
+
+    # refused writes: the error flag rises, nothing changes
+    for addr, data, what in ((lane_addr(5, bench.LEVEL), 0x0005, "MSB level 5"),
+                             (lane_addr(5, bench.LEVEL), 0x0050, "LSB level 5"),
+                             (lane_addr(5, bench.LEVEL), 0x0814, "reserved LEVEL bit"),
+                             (lane_addr(5, bench.PI), 64, "PI 64"),
+                             (lane_addr(5, bench.TH_A), 0x8000, "reserved TH_A bit"),
+                             (lane_addr(5, bench.FLAGS), 1, "write to FLAGS (read only)"),
+                             (bench.CYCLES, 1, "write to CYCLES (read only)"),
+                             (0x05, 0, "write to unmapped 0x05"),
+                             (lane_addr(5, 0xE), 0, "write to unmapped lane register 0xE")):
+        await drv.write(bench.STATUS, 0x0004)                        # clear the flag
+        _, err = await drv.reg(0, bench.CTRL)
+        await expect_err(err, 0, f"flag clear before {what}")
+        _, err = await drv.write(addr, data)
+        _, err = await drv.reg(0, bench.CTRL)
+        await expect_err(err, 1, what)
+        await expect(lane_addr(5, bench.LEVEL), 0x0714, f"LEVEL unchanged after {what}")
+        await expect(lane_addr(5, bench.PI), 45, f"PI unchanged after {what}")
+        await expect(lane_addr(5, bench.TH_A), 16 | 16 << 5 | 16 << 10, f"TH_A unchanged after {what}")
+    # unmapped reads: sticky flag
+    await drv.write(bench.STATUS, 0x0004)
+    for addr in (0x04, 0x7F, lane_addr(0, 0xE), lane_addr(7, 0xF)):
+        _, err = await drv.reg(0, addr)
+        _, err = await drv.reg(0, bench.CTRL)
+        await expect_err(err, 1, f"read of unmapped 0x{addr:02x}")
+        _, err = await drv.reg(0, bench.CTRL)
+        await expect_err(err, 1, f"flag still set after 0x{addr:02x}")
+        await drv.write(bench.STATUS, 0x0004)
+    assert dut.reg_err_o.value == 0
+    # a code write while the training is busy is refused
+    dut.train_start_i.value = 1
+    await drv.words(4)
+    assert drv.busy, "the training did not start"
+    _, err = await drv.write(lane_addr(2, bench.TH_A), 1 | 2 << 5 | 3 << 10)
+    _, err = await drv.reg(0, bench.CTRL)
+    await expect_err(err, 1, "TH_A write while busy")
+    assert list(drv.codes["thresholds"][2][:3]) != [1, 2, 3]
+    record("registers", {"case": "registers", "checks": len(checks)})
+
+
+@cocotb.test()
+async def tx_order(dut):
+    """The tx lines: PRBS7 of the reference, post copies, and mission words."""
+    model = Slice(params_for("tt")[0], noise=False)
+    drv = await start(dut, model, pattern_log=64)
+    await drv.words(64)
+    sent = np.concatenate(drv.symbols_log, axis=1)                # (lanes, 512)
+    ref = np.tile(stimulus.prbs7_levels(127), 6)
+    starts = [k for k in range(127) if np.array_equal(sent[0, :127], ref[k:k + 127])]
+    assert len(starts) == 1, "lane 0 does not send PRBS7 of the reference"
+    k = starts[0]
+    for lane in range(LANES):
+        assert np.array_equal(sent[lane], ref[k:k + sent.shape[1]]), f"lane {lane} differs"
+    assert not drv.post_errors.any(), f"post rails wrong: {drv.post_errors.tolist()}"
+    # mission words: PRBS off, a known word a lane
+    await drv.write(bench.CTRL, 0x0000)
+    words = [(0x1B4E * (l + 1)) & 0xFFFF for l in range(LANES)]
+    dut.wdata_i.value = sum(w << (16 * l) for l, w in enumerate(words))
+    drv.symbols_log.clear()
+    await drv.words(8)
+    got = drv.symbols_log[-1]
+    for lane, w in enumerate(words):
+        msb = np.array([(w >> (2 * j + 1)) & 1 for j in range(8)])
+        lsb = np.array([(w >> (2 * j)) & 1 for j in range(8)])
+        want = stimulus.gray_levels(np.ravel(np.column_stack((msb, lsb))))
+        assert np.array_equal(got[lane], want), f"lane {lane}: {got[lane]} for word {w:04x}"
+    assert not drv.post_errors.any(), f"post rails wrong: {drv.post_errors.tolist()}"
+    record("tx_order", {"case": "tx_order", "prbs_symbols_compared": int(sent.size),
+                        "post_errors": drv.post_errors.tolist()})
+
+
+@cocotb.test()
+async def train_tt(dut):
+    """Training on the model at tt: every lane done within the limits."""
+    await train_case(dut, "train_tt", "tt", trace_path=os.environ.get("LOGIC_TRACE"))
+
+
+@cocotb.test()
+async def train_ss(dut):
+    """Training on the model at ss."""
+    await train_case(dut, "train_ss", "ss")
+
+
+@cocotb.test()
+async def train_ff(dut):
+    """Training on the model at ff."""
+    await train_case(dut, "train_ff", "ff")
+
+
+@cocotb.test()
+async def closed_eye(dut):
+    """The model's levels shorted: no code opens the eye, so the training must end in a
+    time-out flag on every lane, with train_done_o low, within the schedule's worst case."""
+    p, path, note = params_for("tt")
+    model = Slice(p, closed=True)
+    drv = await start(dut, model)
+    res = await bench.train(drv)
+    flags = [(o["timeout_lock"], o["timeout_trim"], o["timeout_eye"]) for o in res["lanes"]]
+    res.update(case="closed_eye", params=path, note=note)
+    record("closed_eye", res)
+    assert not res["done"] and value_of(dut.train_done_o) == 0, "done with a closed eye"
+    assert all(not o["done"] for o in res["lanes"]), "a lane is done with a closed eye"
+    assert all(any(f) for f in flags), f"a lane ended with no time-out flag: {flags}"
+    assert res["word_clocks"] <= bench.TRAIN_LIMIT
+
+
+def value_of(handle):
+    return bench.value(handle)
+
+
+@cocotb.test()
+async def offsets_3sigma(dut):
+    """Every slicer offset at 3 sigma (33 mV), each in the sign that keeps its sub-eye in the
+    threshold range (the sign that moves its centre code toward 15.5)."""
+    p, path, note = params_for("tt")
+    probe = Slice(p, offset_sigma_v=0.0)
+    offsets = np.zeros((LANES, SLICERS))
+    for lane in range(LANES):
+        centre = probe.eye_centre(lane)
+        for k, code in enumerate(centre.thresholds):
+            # v > threshold + offset: a positive offset moves the centre code down
+            offsets[lane, k] = 33e-3 if code > 15.5 else -33e-3
+    await train_case(dut, "offsets_3sigma", "tt", offsets_v=offsets)
+
+
+@cocotb.test()
+async def skew(dut):
+    """Lane 3 skewed by most of a UI (100 ps = 0.8 UI) against the others."""
+    p, path, note = params_for("tt")
+    skews = list(Slice(p).skew_s)
+    skews[3] = 100e-12
+    await train_case(dut, "skew", "tt", skew=skews)
+
+
+@cocotb.test()
+async def bit_error(dut):
+    """A single planted bit error is counted exactly once.
+
+    The codes are set by register writes at the model's eye centre (noiseless model), the
+    checkers relocked and the counts cleared; then one decision is flipped: lane 0, symbol 2,
+    middle threshold. Symbol 2 sits on ck (an even symbol), so it is slicer 1's; its Gray MSB is
+    that decision alone (msb = d1), so one received bit changes. The checker's reference runs free
+    once locked and never takes received bits, so the bad bit is compared once: BITERR of lane 0
+    must read 1 and slicer 1's count 1, every other count 0. (A reference predicted from the
+    received bits would count the bad bit itself and then the two later bits whose taps
+    b[n-7], b[n-6] it feeds: 3.)
+    """
+    p, path, note = params_for("tt")
+    model = Slice(p, noise=False)
+    drv = await start(dut, model)
+    for lane in range(LANES):
+        ec = model.eye_centre(lane)
+        th = ec.thresholds
+        await drv.write(lane_addr(lane, bench.PI), ec.pi)
+        await drv.write(lane_addr(lane, bench.TH_A), th[0] | th[1] << 5 | th[2] << 10)
+        await drv.write(lane_addr(lane, bench.TH_B), th[3] | th[4] << 5 | th[5] << 10)
+    await drv.words(120)                                  # thresholds settle (far jump)
+    await drv.write(bench.CTRL, 0x0005)                   # resync every checker, PRBS on
+    await drv.words(40)
+    locked = [(await drv.read(lane_addr(l, bench.FLAGS)) >> 1) & 1 for l in range(LANES)]
+    assert all(locked), f"not every lane locked at the eye centre: {locked}"
+    await drv.write(bench.CTRL, 0x0003)                   # clear the counts, PRBS on
+    await drv.words(64)
+    before = [await drv.read(lane_addr(l, bench.BITERR)) for l in range(LANES)]
+    assert not any(before), f"bit errors before the planted one: {before}"
+    planted = {"done": False}
+
+    def flip(drv_, decisions):
+        if not planted["done"]:
+            decisions[0, 2, 1] = not decisions[0, 2, 1]
+            planted["done"] = True
+            planted["word"] = drv_.word
+    drv.hooks.append(flip)
+    await drv.words(64)
+    drv.hooks.remove(flip)
+    biterr = [await drv.read(lane_addr(l, bench.BITERR)) for l in range(LANES)]
+    serr = []
+    for l in range(LANES):
+        row = []
+        for reg in bench.SERR:
+            v = await drv.read(lane_addr(l, reg))
+            row += [v & 0xFF, v >> 8]
+        serr.append(row)
+    still = [(await drv.read(lane_addr(l, bench.FLAGS)) >> 1) & 1 for l in range(LANES)]
+    record("bit_error", {"case": "bit_error", "params": path, "note": note,
+                         "biterr": biterr, "serr": serr, "locked_after": still})
+    assert biterr == [1] + [0] * 7, f"bit errors counted {biterr}, not [1, 0, ..]"
+    assert serr[0] == [0, 1, 0, 0, 0, 0], f"lane 0 slicer counts {serr[0]}"
+    assert all(row == [0] * 6 for row in serr[1:]), f"other lanes counted {serr[1:]}"
+    assert all(still), "a checker lost its lock"
+
+
+@cocotb.test(skip=os.environ.get("LOGIC_TRAIN_PARAMS") is None)
+async def train_params(dut):
+    """The training driver for another script (the model bench): one parameter file, results
+    to $LOGIC_TRAIN_JSON. Not a case of the logic bench."""
+    path = pathlib.Path(os.environ["LOGIC_TRAIN_PARAMS"])
+    p = mparams.load(path)
+    seed = os.environ.get("LOGIC_TRAIN_SEED", "slice")
+    model = Slice(p, seed=seed)
+    drv = await start(dut, model)
+    res = await bench.train(drv)
+    misses = bench.judge(model, res)
+    res.update(params=str(path), seed=seed, corner=p.corner,
+               train_word_clocks=res["word_clocks"],
+               timeouts=[{k: o[k] for k in ("timeout_lock", "timeout_trim", "timeout_eye")}
+                         for o in res["lanes"]])
+    bench.write_json(os.environ["LOGIC_TRAIN_JSON"], res)
