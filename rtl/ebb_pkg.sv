@@ -28,7 +28,7 @@ package ebb_pkg;
     OpStart    = 5'd1,   // clear flags, thresholds to nominal, start codes as best
     OpAcqPi    = 5'd2,   // acquisition: PI to 8*arg (four points over one UI), relock
     OpAcqEnd   = 5'd3,   // acquisition: PI and thresholds to the best point's
-    OpTGrid    = 5'd4,   // threshold scan: every slicer at code 4*arg+3
+    OpTGrid    = 5'd4,   // threshold scan: every slicer at grid point arg (codes 0, 4, .. 28, 31)
     OpTLo1     = 5'd5,   // lower edge, first halving
     OpTLo2     = 5'd6,   // lower edge, second halving
     OpTHi1     = 5'd7,   // upper edge, first halving
@@ -69,7 +69,7 @@ package ebb_pkg;
   typedef struct packed {
     logic            acq;      // some acquisition point had an open sub-eye
     logic [8:0]      acq_best; // best point's score: {slicers open, open grid points}
-    logic [5:0][2:0] agrid;    // best point's middle open grid point of each slicer
+    logic [5:0][3:0] agrid;    // best point's middle open grid point of each slicer
     logic [2:0]      bmsb;     // best level combination so far
     logic [2:0]      blsb;
     logic [2:0]      bde;
@@ -95,7 +95,7 @@ package ebb_pkg;
   // Widths of the records, for flat vectors of eight lanes (lane l at [W*l +: W]).
   localparam int unsigned CodesBits = 45;
   localparam int unsigned FlagsBits = 5;
-  localparam int unsigned RecBits   = 172;
+  localparam int unsigned RecBits   = 178;
 
   // Arguments of OpTCentre and OpPCentre: which pass of the search this is.
   localparam logic [4:0] ArgT0 = 5'd0;  // first threshold pass: offsets before trim
@@ -154,6 +154,14 @@ package ebb_pkg;
       nxt[k] = ^(m & msb_mask(k));
     end
     return nxt;
+  endfunction
+
+  // The threshold grid: 9 points, codes 0, 4, .., 28 and 31, so that both ends of the range
+  // are probed; between points at most 4 codes.
+  localparam int unsigned GridPoints = 9;
+
+  function automatic logic [4:0] grid_code(logic [3:0] g);
+    return (g >= 4'd8) ? 5'd31 : {g[2:0], 2'b00};
   endfunction
 
   // Thermometer of n ones in a 16-bit field (callers take the width they need).

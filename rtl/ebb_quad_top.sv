@@ -49,7 +49,8 @@
 // relocks after a PI change, counts 32 words (256 symbols: each slicer sees all 127 PRBS7
 // positions) and calls a slicer open if its count is 0 while locked.
 //   1. Acquisition: 4 PI points over one UI (0, 8, 16, 24: the eye repeats a UI later);
-//      at each, after a relock, every threshold at once at codes 3, 7, .., 31, each point
+//      at each, after a relock, every threshold at once at the 9 grid codes 0, 4, .., 28, 31
+//      (both ends of the range probed, at most 4 codes apart), each point
 //      counted once the lane is locked (at most LockWaitCycles); the point's score is the
 //      number of slicers with an open grid point, then the number of open grid points; the
 //      best point is kept with each slicer at its middle open grid point. The checker locks
@@ -57,9 +58,10 @@
 //      codes, don't stop it, and the grid brings an offset middle slicer onto its sub-eye; a
 //      PI code on a crossing (the lane's skew is unknown) scores low. No open sub-eye at any
 //      point: acquisition (lock) time-out, the lane stops.
-//   2. Threshold pass T0 at that PI: every slicer at once at codes 3, 7, .., 31; the lowest
-//      open code lies in the 4 codes at or below the first open point and is found in two
-//      halvings, the highest likewise above the last; each threshold goes to the middle
+//   2. Threshold pass T0 at that PI: every slicer at once at the 9 grid codes; the lowest
+//      open code lies in the 4 codes at or below the first open point (the point below it
+//      shut; 0 if the first open point is 0) and is found in two halvings, the highest
+//      likewise above the last (31 if it is 31); each threshold goes to the middle
 //      (lo + hi) / 2 of its run of error-free codes. lo + hi is each slicer's offset before
 //      trim (half-codes from the nominal 31 = 2 * 15.5).
 //   3. PI pass P0: at those thresholds, PI codes at -16, -12, .., +12 about the lane's code;
@@ -96,11 +98,11 @@
 //
 // Word clocks, worst case (every lock wait its 40). An operation takes 8 (apply burst) + its
 // wait + its lock wait + 32 (window) + 8 (eval burst), as it has them: start 8 + 112 = 120;
-// an acquisition point 18 (PI) + 200 + 7 x 163 (grid) + 8 (score) = 1367, 4 of them, and the
-// end 8 + 112 + 40 = 160, so acquisition 5628; a threshold pass 160 + 7 x 123 + 160 + 98 +
-// 160 + 98 + 120 = 1657; a PI pass 12 x 98 + 58 = 1234; a trim combination 20 + 1537 + 8 =
-// 1565, 18 of them, and 20 for the best; the end 8. From the rising start to the end: 120 +
-// 5628 + 1657 + 1234 + 28170 + 20 + 1657 + 1234 + 1657 + 8 = 41385 word clocks, against the
+// an acquisition point 18 (PI) + 200 + 8 x 163 (grid) + 8 (score) = 1530, 4 of them, and the
+// end 8 + 112 + 40 = 160, so acquisition 6280; a threshold pass 160 + 8 x 123 + 160 + 98 +
+// 160 + 98 + 120 = 1780; a PI pass 12 x 98 + 58 = 1234; a trim combination 20 + 1660 + 8 =
+// 1688, 18 of them, and 20 for the best; the end 8. From the rising start to the end: 120 +
+// 6280 + 1780 + 1234 + 30384 + 20 + 1780 + 1234 + 1780 + 8 = 44620 word clocks, against the
 // specification's 50,000. A full 64 x 32 scan at one level combination would take
 // 64 x 32 x 74 = 151552. The watchdog (TrainMaxCycles = 50000) ends a training that runs
 // longer, with STATUS bit 3.

@@ -38,13 +38,13 @@ module ebb_train_alu
   logic            all_open;
   logic [35:0]     sum;      // lo + hi
   logic [35:0]     height;   // hi - lo + 1, 0 if no open code
-  logic [29:0]     lo_g1;    // 4g+1 of the first open grid point g
-  logic [29:0]     lo_g3;    // 4g+3
+  logic [29:0]     lo_c;     // code of the first open grid point
+  logic [5:0]      lo_zero;  // that point is code 0 (the lowest open code is 0)
   logic [29:0]     lo_m1;    // lo - 1
-  logic [29:0]     hi_g3;    // 4g+3 of the last open grid point g
-  logic [29:0]     hi_g5;    // 4g+5
+  logic [5:0]      lo_is0;   // lo is code 0
+  logic [29:0]     hi_c;     // code of the last open grid point
+  logic [5:0]      hi_top;   // that point is code 31 (the highest open code is 31)
   logic [29:0]     hi_p1;    // hi + 1, held at 31
-  logic [5:0]      hi_top;   // the last open grid point is the top one (31)
   logic [5:0]      hi_max;   // hi is 31
   logic [29:0]     mid;      // (lo + hi) / 2
   logic [5:0]      sum_odd;  // (lo + hi) mod 2
@@ -52,12 +52,12 @@ module ebb_train_alu
   logic [5:0]      goff;     // offset of PI scan point arg
   logic [5:0]      psum;     // plo + phi
   logic [5:0]      pmid;     // (plo + phi) / 2, rounded down
-  logic [4:0]      grid;     // grid code 4*arg + 3
+  logic [4:0]      grid;     // code of grid point arg
   logic [2:0]      nfound;   // slicers with an open code
   logic [5:0]      gsum;     // open grid points (contiguous runs assumed), all slicers
   logic [8:0]      score;    // an acquisition point's score
-  logic [17:0]     agrid_n;  // its middle open grid points
-  logic [17:0]     agrid;    // the best point's (rec_i.agrid)
+  logic [23:0]     agrid_n;  // its middle open grid points
+  logic [23:0]     agrid;    // the best point's (rec_i.agrid)
   logic            act;
 
   assign lo    = rec_i.lo;
@@ -67,26 +67,23 @@ module ebb_train_alu
   assign agrid = rec_i.agrid;
 
   for (genvar k = 0; k < NumSlicers; k++) begin : gen_slc
-    assign lo_g1[5*k +: 5] = {lo[5*k +: 3], 2'b01};
-    assign lo_g3[5*k +: 5] = {lo[5*k +: 3], 2'b11};
-    assign lo_m1[5*k +: 5] = lo[5*k +: 5] - 5'd1;
-    assign hi_g3[5*k +: 5] = {hi[5*k +: 3], 2'b11};
-    assign hi_g5[5*k +: 5] = {hi[5*k +: 3], 2'b11} + 5'd2;
-    assign hi_top[k]       = (hi[5*k +: 3] == 3'd7);
-    assign hi_max[k]       = (hi[5*k +: 5] == 5'd31);
-    assign hi_p1[5*k +: 5] = hi_max[k] ? 5'd31 : hi[5*k +: 5] + 5'd1;
-    assign sum[6*k +: 6]   = {1'b0, lo[5*k +: 5]} + {1'b0, hi[5*k +: 5]};
-    assign mid[5*k +: 5]   = sum[6*k+1 +: 5];
-    assign sum_odd[k]      = sum[6*k];
+    assign lo_c[5*k +: 5]   = grid_code(lo[5*k +: 4]);
+    assign lo_zero[k]       = (lo[5*k +: 4] == 4'd0);
+    assign lo_is0[k]        = (lo[5*k +: 5] == 5'd0);
+    assign lo_m1[5*k +: 5]  = lo[5*k +: 5] - 5'd1;
+    assign hi_c[5*k +: 5]   = grid_code(hi[5*k +: 4]);
+    assign hi_top[k]        = (hi[5*k +: 4] >= 4'd8);
+    assign hi_max[k]        = (hi[5*k +: 5] == 5'd31);
+    assign hi_p1[5*k +: 5]  = hi_max[k] ? 5'd31 : hi[5*k +: 5] + 5'd1;
+    assign sum[6*k +: 6]    = {1'b0, lo[5*k +: 5]} + {1'b0, hi[5*k +: 5]};
+    assign mid[5*k +: 5]    = sum[6*k+1 +: 5];
+    assign sum_odd[k]       = sum[6*k];
     assign height[6*k +: 6] = found[k] ? ({1'b0, hi[5*k +: 5]} - {1'b0, lo[5*k +: 5]} + 6'd1)
                                        : 6'd0;
   end
 
-  // a PI code is open when every slicer with an open threshold code in the last threshold
-  // pass is open there (and one is at least): a slicer that the acquisition left off its
-  // sub-eye does not keep the PI pass from centring the others
   assign all_open = (|found) && (&(open | ~found));
-  assign grid     = {arg_i[2:0], 2'b11};
+  assign grid     = grid_code(arg_i[3:0]);
   assign act      = flags_i.active;
   assign psum     = rec_i.plo + rec_i.phi;
   assign pmid     = {psum[5], psum[5:1]};
@@ -103,8 +100,8 @@ module ebb_train_alu
     end
     score = {nfound, gsum};
     for (int k = 0; k < NumSlicers; k++) begin
-      // a slicer with no open point takes grid point 4 (code 19, next to nominal)
-      agrid_n[3*k +: 3] = found[k] ? mid[5*k +: 3] : 3'd4;
+      // a slicer with no open point takes grid point 4 (code 16, nominal)
+      agrid_n[4*k +: 4] = found[k] ? mid[5*k +: 4] : 4'd4;
     end
     hmin = height[5:0];
     for (int k = 1; k < NumSlicers; k++) begin
@@ -150,7 +147,7 @@ module ebb_train_alu
           offb_n         = {NumSlicers{6'd63}};
           th_n           = {NumSlicers{ThNomCode}};
         end
-        // OpAcqPi: coarse PI point 8*arg (0, 8, 16, 24: one UI, the eye repeats a UI later)
+        // OpAcqPi: coarse PI point 8*arg (0, 8, 16, 24: one UI; the eye repeats a UI later)
         OpAcqPi: begin
           codes_o.pi = {1'b0, arg_i[1:0], 3'b000};
         end
@@ -172,22 +169,24 @@ module ebb_train_alu
           end else begin
             codes_o.pi = rec_i.pbase;
             for (int k = 0; k < NumSlicers; k++) begin
-              th_n[5*k +: 5] = {agrid[3*k +: 3], 2'b11};
+              th_n[5*k +: 5] = grid_code(agrid[4*k +: 4]);
             end
           end
         end
-        // OpTGrid: every slicer at 4*arg + 3 (3, 7, .. 31); a new scan forgets the last
+        // OpTGrid: every slicer at grid point arg (codes 0, 4, .. 28, 31); a new scan forgets
+        // the last
         OpTGrid: begin
           th_n = {NumSlicers{grid}};
-          if (arg_i[2:0] == 3'd0) begin
+          if (arg_i[3:0] == 4'd0) begin
             found_n = '0;
           end
         end
-        // OpTLo1: the lowest open code lies in 4g .. 4g+3 (g = first open point): try 4g+1
+        // OpTLo1: the lowest open code lies in c-3 .. c (c = code of the first open point,
+        // the point below it shut): try c-2 (c = 0: the lowest open code is 0)
         OpTLo1: begin
           for (int k = 0; k < NumSlicers; k++) begin
             if (found[k]) begin
-              th_n[5*k +: 5] = lo_g1[5*k +: 5];
+              th_n[5*k +: 5] = lo_zero[k] ? 5'd0 : lo_c[5*k +: 5] - 5'd2;
             end
           end
         end
@@ -195,15 +194,16 @@ module ebb_train_alu
         OpTLo2: begin
           for (int k = 0; k < NumSlicers; k++) begin
             if (found[k]) begin
-              th_n[5*k +: 5] = lo_m1[5*k +: 5];
+              th_n[5*k +: 5] = lo_is0[k] ? 5'd0 : lo_m1[5*k +: 5];
             end
           end
         end
-        // OpTHi1: the highest open code lies in 4g+3 .. 4g+6 (g = last open point): try 4g+5
+        // OpTHi1: the highest open code lies in c .. c+3 (c = code of the last open point,
+        // the point above it shut): try c+2 (c = 31: the highest open code is 31)
         OpTHi1: begin
           for (int k = 0; k < NumSlicers; k++) begin
             if (found[k]) begin
-              th_n[5*k +: 5] = hi_top[k] ? 5'd31 : hi_g5[5*k +: 5];
+              th_n[5*k +: 5] = hi_top[k] ? 5'd31 : hi_c[5*k +: 5] + 5'd2;
             end
           end
         end
@@ -309,34 +309,36 @@ module ebb_train_alu
           for (int k = 0; k < NumSlicers; k++) begin
             if (open[k]) begin
               if (!found[k]) begin
-                lo_n[5*k +: 5] = {2'b00, arg_i[2:0]};
+                lo_n[5*k +: 5] = {1'b0, arg_i[3:0]};
               end
-              hi_n[5*k +: 5] = {2'b00, arg_i[2:0]};
+              hi_n[5*k +: 5] = {1'b0, arg_i[3:0]};
               found_n[k]     = 1'b1;
             end
           end
         end
-        // OpTLo1: lowest known open code 4g+1 if open, else 4g+3
+        // OpTLo1: lowest known open code c-2 if open, else c (0 if c = 0)
         OpTLo1: begin
           for (int k = 0; k < NumSlicers; k++) begin
             if (found[k]) begin
-              lo_n[5*k +: 5] = open[k] ? lo_g1[5*k +: 5] : lo_g3[5*k +: 5];
+              lo_n[5*k +: 5] = lo_zero[k] ? 5'd0
+                             : open[k] ? lo_c[5*k +: 5] - 5'd2 : lo_c[5*k +: 5];
             end
           end
         end
-        // OpTLo2: one lower if open
+        // OpTLo2: one lower if open (and in range)
         OpTLo2: begin
           for (int k = 0; k < NumSlicers; k++) begin
-            if (found[k] && open[k]) begin
+            if (found[k] && open[k] && !lo_is0[k]) begin
               lo_n[5*k +: 5] = lo_m1[5*k +: 5];
             end
           end
         end
-        // OpTHi1: highest known open code 4g+5 if open (and in range), else 4g+3
+        // OpTHi1: highest known open code c+2 if open, else c (31 if c = 31)
         OpTHi1: begin
           for (int k = 0; k < NumSlicers; k++) begin
             if (found[k]) begin
-              hi_n[5*k +: 5] = (open[k] && !hi_top[k]) ? hi_g5[5*k +: 5] : hi_g3[5*k +: 5];
+              hi_n[5*k +: 5] = hi_top[k] ? 5'd31
+                             : open[k] ? hi_c[5*k +: 5] + 5'd2 : hi_c[5*k +: 5];
             end
           end
         end

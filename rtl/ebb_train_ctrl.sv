@@ -104,8 +104,8 @@ module ebb_train_ctrl
   assign start_rise = start_i & ~start_q;
   assign all_locked = &(lock_i | ~active_i);
 
-  // Threshold search steps, shared by the T passes and the trim's measurements: tsub 0..7
-  // grid points, 8, 9 lower edge, 10, 11 upper edge.
+  // Threshold search steps, shared by the T passes, the acquisition and the trim: tsub 0..8
+  // grid points, 9, 10 lower edge, 11, 12 upper edge.
   logic [4:0] tsub;
   op_e        t_op;
   wait_e      t_wt;
@@ -121,24 +121,24 @@ module ebb_train_ctrl
         t_wt = WtThFar;
       end
       // lower edge: a jump from the top of the grid, then one code
-      5'd8: begin
+      5'd9: begin
         t_op = OpTLo1;
         t_wt = WtThFar;
       end
-      5'd9: begin
+      5'd10: begin
         t_op = OpTLo2;
         t_wt = WtTh1;
       end
       // upper edge: a jump from the lower edge, then one code
-      5'd10: begin
+      5'd11: begin
         t_op = OpTHi1;
         t_wt = WtThFar;
       end
-      5'd11: begin
+      5'd12: begin
         t_op = OpTHi2;
         t_wt = WtTh1;
       end
-      // grid points 1..7: four codes up
+      // grid points 1..8: four codes up (three to the last)
       default: begin
       end
     endcase
@@ -174,7 +174,7 @@ module ebb_train_ctrl
           arg    = combo_q;
           wt     = WtPi;
           resync = 1'b1;
-        end else if (step_q <= 5'd8) begin
+        end else if (step_q <= 5'(GridPoints)) begin
           op       = OpTGrid;
           arg      = tsub;
           wt       = t_wt;
@@ -187,7 +187,7 @@ module ebb_train_ctrl
       end
       // PhT0, PhT2, PhT3: threshold grid, edge halving, centre
       PhT0, PhT2, PhT3: begin
-        if (step_q < 5'd12) begin
+        if (step_q < 5'd13) begin
           op  = t_op;
           arg = tsub;
           wt  = t_wt;
@@ -230,7 +230,7 @@ module ebb_train_ctrl
           op  = OpLvl;
           arg = combo_q;
           wt  = WtLvl;
-        end else if (step_q <= 5'd12) begin
+        end else if (step_q <= 5'd13) begin
           op  = t_op;
           arg = tsub;
           wt  = t_wt;

@@ -130,6 +130,9 @@ class Driver:
         self.word_events = []              # (word, Event) to set once that word is reached
         self.busy = 0
         self.done = 0
+        self.busy_rise = None              # word clocks at which train_busy_o rose and fell
+        self.busy_fall = None
+        self.req_driven = None
         self.reg_queue = []                # [we, addr, data, event, result]
         self.reg_inflight = None
         self.symbols_log = []              # the last `pattern_log` words of symbols, kept
@@ -190,7 +193,12 @@ class Driver:
         for hook in self.hooks:
             hook(self, decisions)
         dut.rx_q_i.value = pack_decisions(decisions)
-        self.busy = value(dut.train_busy_o)
+        busy = value(dut.train_busy_o)
+        if busy and not self.busy:
+            self.busy_rise = self.word
+        if self.busy and not busy:
+            self.busy_fall = self.word
+        self.busy = busy
         self.done = value(dut.train_done_o)
         # registers: the access driven last word clock has its result now
         if self.reg_inflight is not None:
@@ -205,9 +213,11 @@ class Driver:
             dut.reg_addr_i.value = item[1]
             dut.reg_wdata_i.value = item[2]
             self.reg_inflight = item
-        else:
+            self.req_driven = 1
+        elif self.req_driven != 0:
             dut.reg_req_i.value = 0
             dut.reg_we_i.value = 0
+            self.req_driven = 0
         self.word += 1
         for entry in list(self.word_events):
             if self.word >= entry[0]:
@@ -284,27 +294,28 @@ async def train(drv, limit=60000, trace=None):
     """
     dut = drv.dut
     start = drv.word
+    drv.busy_rise = drv.busy_fall = None
     dut.train_start_i.value = 1
-    seen_busy = False
     n = 0
     if trace is not None:
         trace.setdefault("serr", [])
-    while True:
-        if trace is not None and n % 16 == 0:
+    while drv.busy_fall is None:
+        if trace is not None:
             counts = []
             for reg in SERR:
                 v = await drv.read(lane_addr(0, reg))
                 counts += [v & 0xFF, v >> 8]
             trace["serr"].append((drv.word - start, counts))
+            await drv.words(13)
         else:
-            await drv.words(1)
+            await drv.words(64)
         n += 1
-        seen_busy = seen_busy or drv.busy
-        if seen_busy and not drv.busy:
-            break
         if drv.word - start > limit:
             raise BenchError(f"the training had not ended after {limit} word clocks")
-    words = drv.word - start
+    if drv.busy_rise is None:
+        raise BenchError("train_busy_o fell without having risen")
+    # train_start_i was driven in the word clock `start`; the RTL saw it at the next edge
+    words = drv.busy_fall - start
     dut.train_start_i.value = 0
     await drv.words(2)
     res = {"word_clocks": words, "done": int(drv.done)}

@@ -53,6 +53,8 @@ async def start(dut, model, **kw):
 
 
 async def train_case(dut, name, corner, trace_path=None, **slice_kw):
+    if os.environ.get("LOGIC_TRACE_CASE") == name:      # a trace of another case, for study
+        trace_path = "1"
     p, path, note = params_for(corner)
     model = Slice(p, **slice_kw)
     drv = await start(dut, model)

@@ -1,0 +1,164 @@
+"""Tests of the logic bench's own decode and judgement (rtl/tb/logic/bench.py, run.py), without a
+simulator: thermometer and code decode, line and decision packing, the reference eye centre,
+the limits and the results file."""
+
+import importlib.util
+import pathlib
+import sys
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from ebbquad import codes as ecodes
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "rtl" / "tb" / "logic"))
+import bench  # noqa: E402
+
+spec = importlib.util.spec_from_file_location("logic_run", ROOT / "rtl" / "tb" / "logic" / "run.py")
+logic_run = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(logic_run)
+
+
+def codes_all(lanes):
+    """codes_all of tb_logic.sv built with ebbquad.codes (the project's own code-to-bit map)."""
+    bits = np.zeros(bench.CODES_BITS, dtype=np.uint8)
+    for l, c in enumerate(lanes):
+        o = bench.FIELDS
+        bits[o["lvl_msb"][0] + 4 * l: o["lvl_msb"][0] + 4 * l + 4] = ecodes.level_bits(c["msb"])
+        bits[o["lvl_lsb"][0] + 4 * l: o["lvl_lsb"][0] + 4 * l + 4] = ecodes.level_bits(c["lsb"])
+        bits[o["deemph"][0] + 7 * l: o["deemph"][0] + 7 * l + 7] = ecodes.deemph_bits(c["deemph"])
+        s0, s1, t = ecodes.pi_bits(c["pi"])
+        bits[o["pi_s"][0] + 2 * l: o["pi_s"][0] + 2 * l + 2] = [s0, s1]
+        bits[o["pi_t"][0] + 16 * l: o["pi_t"][0] + 16 * l + 16] = t
+        for k, th in enumerate(c["thresholds"]):
+            base = o["th_c"][0] + 30 * l + 5 * k
+            bits[base: base + 5] = ecodes.threshold_bits(th)
+    return bench.int_of(bits)
+
+
+LANES = [dict(msb=l % 5, lsb=(l + 2) % 5, deemph=7 - l, pi=(9 * l + 5) % 64,
+              thresholds=[(l + 5 * k) % 32 for k in range(6)]) for l in range(8)]
+
+
+def test_thermometer_known_answers():
+    assert bench.thermometer(np.array([1, 1, 0, 0]), "x") == 2
+    assert bench.thermometer(np.array([0, 0, 0, 0, 0, 0, 0]), "x") == 0
+    assert bench.thermometer(np.array([1] * 7), "x") == 7
+    with pytest.raises(bench.BenchError):
+        bench.thermometer(np.array([1, 0, 1, 0]), "x")
+    with pytest.raises(bench.BenchError):
+        bench.thermometer(np.array([0, 1, 0, 0]), "x")
+
+
+def test_decode_codes_round_trip():
+    d = bench.decode_codes(codes_all(LANES))
+    for l, c in enumerate(LANES):
+        assert d["msb"][l] == c["msb"] and d["lsb"][l] == c["lsb"] and d["deemph"][l] == c["deemph"]
+        assert d["pi"][l] == c["pi"]
+        assert list(d["thresholds"][l]) == c["thresholds"]
+
+
+def test_decode_codes_garbled_fails():
+    good = codes_all(LANES)
+    # a bubble in lane 2's PI units
+    t0 = bench.FIELDS["pi_t"][0] + 16 * 2
+    bad = good ^ (1 << (t0 + 15))
+    lanes = [dict(c) for c in LANES]
+    assert lanes[2]["pi"] % 16 != 15
+    with pytest.raises(bench.BenchError):
+        bench.decode_codes(bad)
+    # all 16 units on: no PI code gives it
+    allon = good | (((1 << 16) - 1) << t0)
+    with pytest.raises(bench.BenchError):
+        bench.decode_codes(allon)
+    # a bubble in lane 0's de-emphasis (code 7: d0 off, d1..d6 on)
+    assert LANES[0]["deemph"] == 7
+    with pytest.raises(bench.BenchError):
+        bench.decode_codes(good ^ (1 << bench.FIELDS["deemph"][0]))
+
+
+def test_rebuild_lane_rail_stream():
+    rails = bench.rebuild(1 << (16 * 3 + 4 * 1 + 2))
+    assert rails.shape == (8, 4, 4)
+    assert rails.sum() == 1 and rails[3, 1, 2] == 1
+    rails = bench.rebuild(1 << (16 * 7 + 4 * 3 + 0))
+    assert rails[7, 3, 0] == 1 and rails.sum() == 1
+
+
+def test_pack_decisions_bit_order():
+    d = np.zeros((8, 8, 3), dtype=bool)
+    d[5, 6, 2] = True
+    assert bench.pack_decisions(d) == 1 << (24 * 5 + 3 * 6 + 2)
+    d[0, 0, 0] = True
+    assert bench.pack_decisions(d) == (1 << (24 * 5 + 3 * 6 + 2)) | 1
+
+
+def test_cyclic_distance():
+    assert bench.cyclic(63, 1) == 2
+    assert bench.cyclic(1, 63) == 2
+    assert bench.cyclic(0, 32) == 32
+    assert bench.cyclic(10, 7) == 3
+
+
+class FakeModel:
+    """eye_centre of a model with two runs of PI codes, a UI apart."""
+
+    def __init__(self, pi, alternatives, thresholds_at):
+        self.pi, self.alt, self.th = pi, alternatives, thresholds_at
+
+    def eye_centre(self, lane, pi=None):
+        if pi is None:
+            return SimpleNamespace(pi=self.pi, pi_alternatives=self.alt, pi_runs=[], thresholds=self.th[self.pi])
+        return SimpleNamespace(pi=pi, pi_alternatives=self.alt, pi_runs=[], thresholds=self.th[pi])
+
+
+def test_reference_takes_the_run_nearest_the_trained_code():
+    th = {3: (20, 10, 5, 20, 10, 5), 35: (21, 11, 6, 21, 11, 6)}
+    m = FakeModel(3, [3, 35], th)
+    assert bench.reference(m, 0, 34)[1:] == (35, th[35])
+    assert bench.reference(m, 0, 2)[1:] == (3, th[3])
+    m2 = FakeModel(35, [3, 35], th)          # the other order
+    assert bench.reference(m2, 0, 34)[1:] == (35, th[35])
+    assert bench.reference(m2, 0, 2)[1:] == (3, th[3])
+
+
+def result(pis, ths, words=30000, done=1):
+    lanes = []
+    for l, (p, t) in enumerate(zip(pis, ths)):
+        lanes.append(dict(lane=l, done=1, pi=p, thresholds=list(t), outputs_agree=True,
+                          timeout_lock=0, timeout_trim=0, timeout_eye=0,
+                          offset_before_mv=[1.29 * (l + 1)] * 6, offset_after_mv=[0.0] * 6))
+    return dict(word_clocks=words, done=done, watchdog=0, lanes=lanes, post_errors=[0] * 8)
+
+
+def test_judge_limits_and_worst_in_both_orders():
+    th = {3: (20, 10, 5, 20, 10, 5)}
+    m = FakeModel(3, [3], th)
+    ok = result([3, 5], [th[3], (21, 9, 5, 20, 10, 6)])
+    assert bench.judge(m, ok) == []
+    assert ok["pi_code_error"] == 2 and ok["threshold_code_error"] == 1
+    assert ok["offset_before_mv"] == pytest.approx(2.58)
+    for pis in ([3, 6], [6, 3]):                        # 3 codes off, in either lane
+        r = result(pis, [th[3], th[3]])
+        misses = bench.judge(m, r)
+        assert r["pi_code_error"] == 3 and len(misses) == 1 and "PI 6" in misses[0]
+    for ths in ([th[3], (22, 10, 5, 20, 10, 5)], [(22, 10, 5, 20, 10, 5), th[3]]):
+        r = result([3, 3], ths)
+        assert bench.judge(m, r) and r["threshold_code_error"] == 2
+    r = result([3, 3], [th[3], th[3]], words=50001)
+    assert any("50001" in x for x in bench.judge(m, r))
+    r = result([3, 3], [th[3], th[3]], done=0)
+    assert bench.judge(m, r)
+
+
+def test_results_file():
+    res = logic_run.read_results(CASES / "logic_results_mixed.xml")
+    assert res["registers"] == (True, "")
+    assert res["train_tt"] == (False, "lane 3 not done")
+    assert res["train_params"][0] is None
+    for name in ("logic_results_garbled.xml", "logic_results_empty.xml", "no_such_results.xml"):
+        with pytest.raises((logic_run.LogicBenchError, OSError)):
+            logic_run.read_results(CASES / name)
