@@ -26,6 +26,11 @@ missing=()
 command -v ngspice >/dev/null 2>&1 || missing+=("ngspice (45, on the machine image)")
 command -v signoff >/dev/null 2>&1 || missing+=("signoff (the sign-off command, on the machine image)")
 [ -n "${PDK_ROOT:-}" ] && [ -f "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" ] || missing+=("the ASAP7 kit under \$PDK_ROOT")
+# the logic's tools: Verilator 5.036 or newer for cocotb 2.x (the image's /usr/local/bin), Icarus, Yosys
+[ -x /usr/local/bin/verilator ] || command -v verilator >/dev/null 2>&1 || missing+=("verilator (5.036 or newer, on the machine image)")
+command -v iverilog >/dev/null 2>&1 || missing+=("iverilog (Icarus 13, on the machine image)")
+command -v vvp >/dev/null 2>&1 || missing+=("vvp (Icarus 13, on the machine image)")
+command -v yosys >/dev/null 2>&1 || missing+=("yosys (with read_slang, on the machine image)")
 if [ ${#missing[@]} -gt 0 ]; then
   printf 'setup: missing: %s\n' "${missing[@]}" >&2
   exit 1

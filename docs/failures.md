@@ -119,3 +119,42 @@ Short notes, newest last within each block. Each names the run or check that sho
 - **The mux4 bench's clock power read about 0**: an ideal source behind 100 ohm takes back on the
   falling edge what it gave on the rising one. Fix: vdd times the clock's charge a period. Its
   power figures had been printed after `linearize`, where the vectors no longer exist; fixed.
+
+## Logic (RTL, its benches)
+- **The first RTL was 29,296 cells in a generic yosys synthesis** (`synth -top ebb_quad_top
+  -flatten`, 2026-12-19; 26k on the ASAP7 cells): each of the 8 lanes had its own training
+  datapath (1,942 ASAP7 cells a lane, 204 flip-flops) and the register block's read-back used
+  variable part-selects that yosys builds as shifters. Fix: one training datapath
+  (`ebb_train_alu`) time-shared by the lanes, their search registers in a ring that turns by
+  one lane a word clock (`ebb_train_lanes`), the schedule's apply and eval held for bursts of 8
+  word clocks; the read-back selects a lane with a one-hot AND-OR. Then 13,972 ASAP7 cells.
+- **The ring cost one inverter a flip-flop.** The kit's flip-flops with reset
+  (`DFFASRHQNx1`) have an inverting output only, so a flip-flop that feeds the next one straight
+  needs an inverter (1,694 inverters in `ebb_train_lanes`). Fix: odd places of the ring hold
+  their record inverted, so each place takes the next one's QN as it is (628 inverters left).
+  With the slicer counts cut from 8 to 6 bits: 13,299 cells, of which 1,066 are the buffers
+  that abc puts on flip-flop-to-flip-flop wires (`make rtl-cells`).
+- **Icarus 13 rejected a loop index into a multi-dimensional packed array or a packed struct's
+  member** ("A reference to a net or variable (`k') is not allowed in a constant expression",
+  and an assertion in `elab_lval.cc`), which Verilator and yosys-slang read. Fix: the per-slicer
+  and per-lane fields are flat vectors indexed by `[W*k +: W]`, and structs are read and written
+  whole through a local variable.
+- **The acquisition at nominal thresholds chose a PI code outside the eye** (logic bench,
+  `train_tt`, synthetic parameters, lane 0: PI 52 against the model's runs 28..36 and 60..4;
+  the lane then timed out in the trim). It kept the PI point with the fewest middle-slicer
+  errors; that lane's middle slicer on ck sat 10 codes from its sub-eye at code 16, so its
+  count was high at every PI code and its minimum fell anywhere. Fix: a two-dimensional
+  acquisition, 4 PI points over one UI each with a threshold grid shared by the six slicers,
+  scored by open sub-eyes.
+- **The first PI pass timed the lane out when the acquisition left it at an eye's edge**
+  (`train_tt`, lane 3: an eye 8 PI codes wide, the acquisition's points 8 codes apart, PI 0 at
+  the edge where the high slicer had no open code). The pass asked every slicer to be open, so
+  no PI code was. Fix: the pass asks the slicers that the threshold pass before it found open;
+  the final PI pass still needs all six through the threshold pass after it.
+- **The threshold grid 3, 7, .., 31 missed a run of open codes in 0..2** (`skew`, lane 3, the
+  high slicer on ck: the model's centre at code 0). Fix: 9 grid points, 0, 4, .., 28, 31, so that
+  both ends are probed.
+- Open: with slicer noise a run of error-free codes shrinks at both ends and its middle stays;
+  a run cut by the end of the code range shrinks at one end only, so its middle moves by half
+  the shrink (seen once at 2 codes before the grid change: lane 7, slicer 2, trained 2 against
+  the model's 4). The bench's cases met 1 code after it.
