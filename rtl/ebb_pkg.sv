@@ -34,7 +34,8 @@ package ebb_pkg;
     OpTHi1     = 5'd7,   // upper edge, first halving
     OpTHi2     = 5'd8,   // upper edge, second halving
     OpTCentre  = 5'd9,   // thresholds to the middle of their error-free runs
-    OpPGrid    = 5'd10,  // PI scan about the lane's code, one UI in steps of 4 codes
+    OpPGrid    = 5'd10,  // PI scan about the lane's code, one UI in steps of 4 codes (arg[4]:
+                         // the probe's second window)
     OpPHi1     = 5'd11,  // PI run's upper edge, +2
     OpPHi2     = 5'd12,  // PI run's upper edge, +1
     OpPLo1     = 5'd13,  // PI run's lower edge, -2
@@ -78,6 +79,7 @@ package ebb_pkg;
     logic [5:0]      plo;      // PI run's lower edge, offset from pbase (two's complement)
     logic [5:0]      phi;      // PI run's upper edge, offset from pbase
     logic            popen;    // pbase open
+    logic [5:0]      popa;     // a PI probe's first window: slicers open at their lower quarter
     logic            pup;      // the scan up still in the run
     logic            pdn;      // the scan down still in the run
     logic [5:0][4:0] lo;       // lowest open threshold code (during the grid: first open point)
@@ -95,7 +97,7 @@ package ebb_pkg;
   // Widths of the records, for flat vectors of eight lanes (lane l at [W*l +: W]).
   localparam int unsigned CodesBits = 45;
   localparam int unsigned FlagsBits = 5;
-  localparam int unsigned RecBits   = 178;
+  localparam int unsigned RecBits   = 184;
 
   // Arguments of OpTCentre and OpPCentre: which pass of the search this is.
   localparam logic [4:0] ArgT0 = 5'd0;  // first threshold pass: offsets before trim
@@ -158,7 +160,6 @@ package ebb_pkg;
 
   // The threshold grid: 9 points, codes 0, 4, .., 28 and 31, so that both ends of the range
   // are probed; between points at most 4 codes.
-  localparam int unsigned GridPoints = 9;
 
   function automatic logic [4:0] grid_code(logic [3:0] g);
     return (g >= 4'd8) ? 5'd31 : {g[2:0], 2'b00};

@@ -49,8 +49,8 @@
 // relocks after a PI change, counts 32 words (256 symbols: each slicer sees all 127 PRBS7
 // positions) and calls a slicer open if its count is 0 while locked.
 //   1. Acquisition: 4 PI points over one UI (0, 8, 16, 24: the eye repeats a UI later);
-//      at each, after a relock, every threshold at once at the 9 grid codes 0, 4, .., 28, 31
-//      (both ends of the range probed, at most 4 codes apart), each point
+//      at each, after a relock, every threshold at once at codes 0, 8, 16, 24, 31 (every other
+//      point of the threshold passes' grid), each point
 //      counted once the lane is locked (at most LockWaitCycles); the point's score is the
 //      number of slicers with an open grid point, then the number of open grid points; the
 //      best point is kept with each slicer at its middle open grid point. The checker locks
@@ -64,11 +64,15 @@
 //      likewise above the last (31 if it is 31); each threshold goes to the middle
 //      (lo + hi) / 2 of its run of error-free codes. lo + hi is each slicer's offset before
 //      trim (half-codes from the nominal 31 = 2 * 15.5).
-//   3. PI pass P0: at those thresholds, PI codes at -16, -12, .., +12 about the lane's code;
-//      the run of open points that holds it, each end refined in two halvings (+-2, +-1);
-//      PI to the middle of the run, where every slicer has an open sub-eye (in P0, every
-//      slicer that T0 found open: one that the coarse acquisition left off its sub-eye does
-//      not keep the others from being centred).
+//   3. PI pass P0: PI codes at -16, -12, .., +12 about the lane's code; the run of open
+//      points that holds it, each end refined in two halvings (+-2, +-1); PI to the middle of
+//      the run, where every slicer has an open sub-eye. A probe counts each slicer in two
+//      windows, at the lower and the upper quarter point of its run from the threshold pass
+//      before, and takes it as open if either is error-free: near the ends of the PI run a
+//      sub-eye shrinks toward a part of its height that its shape sets (toward the cut end of
+//      a run cut by the code range), which one fixed threshold would miss on one side. A probe
+//      needs every slicer that the threshold pass before it found open (in P0, one that the
+//      coarse acquisition left off its sub-eye does not keep the others from being centred).
 //   4. Level trim, a coordinate search: de-emphasis 0..7, then the MSB level 0..4, then the
 //      LSB level 0..4 (18 combinations), the other codes at the best so far; each combination
 //      measured by a threshold pass (as T0, without the centre), its smallest sub-eye the
@@ -89,8 +93,8 @@
 //     quadrant and 6 periods (1.5 ns) at a quadrant's first code (benches/pi.sp, header).
 //   Threshold: the selector's 500 fF hold, time constant 12 .. 18 ns, 31 codes to 0.1 LSB in
 //     65 .. 105 ns (analog/vsel.sp, header); at 18 ns: ThFarCycles = 104 for any jump
-//     (ln 310 = 5.7 time constants), Th4Cycles = 67 for 4 codes (ln 40), Th1Cycles = 42 for
-//     one code (ln 10).
+//     (ln 310 = 5.7 time constants), Th8Cycles = 79 for 8 codes (ln 80), Th4Cycles = 67 for
+//     4 codes (ln 40), Th1Cycles = 42 for one code (ln 10).
 //   Level or de-emphasis: the driver's tail bias settles with about 0.7 ns (design failures
 //     of the driver, "The driver bench measured its step before the tail bias had settled");
 //     LvlWaitCycles = 4 (5.7 time constants).
@@ -98,12 +102,12 @@
 //
 // Word clocks, worst case (every lock wait its 40). An operation takes 8 (apply burst) + its
 // wait + its lock wait + 32 (window) + 8 (eval burst), as it has them: start 8 + 112 = 120;
-// an acquisition point 18 (PI) + 200 + 8 x 163 (grid) + 8 (score) = 1530, 4 of them, and the
-// end 8 + 112 + 40 = 160, so acquisition 6280; a threshold pass 160 + 8 x 123 + 160 + 98 +
-// 160 + 98 + 120 = 1780; a PI pass 12 x 98 + 58 = 1234; a trim combination 20 + 1660 + 8 =
-// 1688, 18 of them, and 20 for the best; the end 8. From the rising start to the end: 120 +
-// 6280 + 1780 + 1234 + 30384 + 20 + 1780 + 1234 + 1780 + 8 = 44620 word clocks, against the
-// specification's 50,000. A full 64 x 32 scan at one level combination would take
+// an acquisition point 18 (PI) + 200 + 4 x 175 (grid) + 8 (score) = 926, 4 of them, and the
+// end 8 + 112 + 40 = 160, so acquisition 3864; a threshold pass 160 + 8 x 123 + 160 + 98 +
+// 160 + 98 + 120 = 1780; a PI pass 12 x (175 + 135) + 135 = 3855; a trim combination
+// 20 + 1660 + 8 = 1688, 18 of them, and 20 for the best; the end 8. From the rising start to
+// the end: 120 + 3864 + 1780 + 3855 + 30384 + 20 + 1780 + 3855 + 1780 + 8 = 47446 word clocks,
+// against the specification's 50,000. A full 64 x 32 scan at one level combination would take
 // 64 x 32 x 74 = 151552. The watchdog (TrainMaxCycles = 50000) ends a training that runs
 // longer, with STATUS bit 3.
 //

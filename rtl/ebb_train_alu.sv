@@ -47,6 +47,10 @@ module ebb_train_alu
   logic [29:0]     hi_p1;    // hi + 1, held at 31
   logic [5:0]      hi_max;   // hi is 31
   logic [29:0]     mid;      // (lo + hi) / 2
+  logic [29:0]     qlo;      // (3 lo + hi) / 4, the run's lower quarter point
+  logic [29:0]     qhi;      // (lo + 3 hi) / 4, its upper quarter point
+  logic [5:0]      p_open;   // a PI probe's slicers open at either quarter point
+  logic            second;   // the PI probe's second window
   logic [5:0]      sum_odd;  // (lo + hi) mod 2
   logic [5:0]      hmin;
   logic [5:0]      goff;     // offset of PI scan point arg
@@ -77,12 +81,23 @@ module ebb_train_alu
     assign hi_p1[5*k +: 5]  = hi_max[k] ? 5'd31 : hi[5*k +: 5] + 5'd1;
     assign sum[6*k +: 6]    = {1'b0, lo[5*k +: 5]} + {1'b0, hi[5*k +: 5]};
     assign mid[5*k +: 5]    = sum[6*k+1 +: 5];
+    assign qlo[5*k +: 5]    = 5'(({2'b00, lo[5*k +: 5]} + {1'b0, lo[5*k +: 5], 1'b0} +
+                                 {2'b00, hi[5*k +: 5]}) >> 2);
+    assign qhi[5*k +: 5]    = 5'(({2'b00, hi[5*k +: 5]} + {1'b0, hi[5*k +: 5], 1'b0} +
+                                 {2'b00, lo[5*k +: 5]}) >> 2);
     assign sum_odd[k]       = sum[6*k];
     assign height[6*k +: 6] = found[k] ? ({1'b0, hi[5*k +: 5]} - {1'b0, lo[5*k +: 5]} + 6'd1)
                                        : 6'd0;
   end
 
-  assign all_open = (|found) && (&(open | ~found));
+  // A PI probe counts each slicer in two windows, at the lower and at the upper quarter point
+  // of its run from the last threshold pass, and takes it as open if either window is: near
+  // the edges of the PI run a sub-eye shrinks toward a part of its height that depends on its
+  // shape (toward the cut end of a run cut by the code range), which one fixed threshold would
+  // miss on one side only.
+  assign second   = arg_i[4];
+  assign p_open   = rec_i.popa | open;
+  assign all_open = (|found) && (&(p_open | ~found));
   assign grid     = grid_code(arg_i[3:0]);
   assign act      = flags_i.active;
   assign psum     = rec_i.plo + rec_i.phi;
@@ -231,30 +246,48 @@ module ebb_train_alu
             end
           end
         end
-        // OpPGrid: point 0 takes the lane's code as the base; the others move about it
-        OpPGrid: begin
-          if (arg_i[2:0] == 3'd0) begin
-            rec_o.pbase = codes_i.pi;
-          end else begin
-            codes_o.pi = rec_i.pbase + goff;
+        // OpPGrid: point 0 takes the lane's code as the base; the others move about it. First
+        // window: PI to the point, thresholds to the lower quarter points; second window:
+        // thresholds to the upper quarter points
+        OpPGrid, OpPHi1, OpPHi2, OpPLo1, OpPLo2: begin
+          for (int k = 0; k < NumSlicers; k++) begin
+            if (found[k]) begin
+              th_n[5*k +: 5] = second ? qhi[5*k +: 5] : qlo[5*k +: 5];
+            end
           end
-        end
-        // OpPHi1 .. OpPLo2: halve the gaps between the last open and the first closed points
-        OpPHi1: begin
-          codes_o.pi = rec_i.popen ? rec_i.pbase + rec_i.phi + 6'd2 : rec_i.pbase;
-        end
-        OpPHi2: begin
-          codes_o.pi = rec_i.popen ? rec_i.pbase + rec_i.phi + 6'd1 : rec_i.pbase;
-        end
-        OpPLo1: begin
-          codes_o.pi = rec_i.popen ? rec_i.pbase + rec_i.plo - 6'd2 : rec_i.pbase;
-        end
-        OpPLo2: begin
-          codes_o.pi = rec_i.popen ? rec_i.pbase + rec_i.plo - 6'd1 : rec_i.pbase;
+          if (!second) begin
+            unique case (op_i)
+              OpPGrid: begin
+                if (arg_i[2:0] == 3'd0) begin
+                  rec_o.pbase = codes_i.pi;
+                end else begin
+                  codes_o.pi = rec_i.pbase + goff;
+                end
+              end
+              // OpPHi1 .. OpPLo2: halve the gaps between the last open and first closed points
+              OpPHi1: begin
+                codes_o.pi = rec_i.popen ? rec_i.pbase + rec_i.phi + 6'd2 : rec_i.pbase;
+              end
+              OpPHi2: begin
+                codes_o.pi = rec_i.popen ? rec_i.pbase + rec_i.phi + 6'd1 : rec_i.pbase;
+              end
+              OpPLo1: begin
+                codes_o.pi = rec_i.popen ? rec_i.pbase + rec_i.plo - 6'd2 : rec_i.pbase;
+              end
+              default: begin   // OpPLo2
+                codes_o.pi = rec_i.popen ? rec_i.pbase + rec_i.plo - 6'd1 : rec_i.pbase;
+              end
+            endcase
+          end
         end
         // OpPCentre: the middle of the run; the final pass times out if the base was shut
         OpPCentre: begin
           codes_o.pi = rec_i.popen ? rec_i.pbase + pmid : rec_i.pbase;
+          for (int k = 0; k < NumSlicers; k++) begin
+            if (found[k]) begin
+              th_n[5*k +: 5] = mid[5*k +: 5];
+            end
+          end
           if (arg_i == ArgP1 && !rec_i.popen) begin
             flags_o.to_eye = 1'b1;
             flags_o.active = 1'b0;
@@ -350,47 +383,56 @@ module ebb_train_alu
             end
           end
         end
-        // OpPGrid: the run of open points that holds the base, up and down
-        OpPGrid: begin
-          if (arg_i[2:0] == 3'd0) begin
-            rec_o.popen = all_open;
-            rec_o.pup   = all_open;
-            rec_o.pdn   = all_open;
-            rec_o.plo   = '0;
-            rec_o.phi   = '0;
-          end else if (arg_i[2:0] < 3'd4) begin
-            if (rec_i.pup && all_open) begin
-              rec_o.phi = goff;
-            end else begin
-              rec_o.pup = 1'b0;
-            end
+        // OpPGrid .. OpPLo2, first window: the slicers open at their lower quarter points
+        OpPGrid, OpPHi1, OpPHi2, OpPLo1, OpPLo2: begin
+          if (!second) begin
+            rec_o.popa = open;
           end else begin
-            if (rec_i.pdn && all_open) begin
-              rec_o.plo = goff;
-            end else begin
-              rec_o.pdn = 1'b0;
-            end
-          end
-        end
-        // OpPHi1 .. OpPLo2: move the edge if the probe was open
-        OpPHi1: begin
-          if (rec_i.popen && all_open) begin
-            rec_o.phi = rec_i.phi + 6'd2;
-          end
-        end
-        OpPHi2: begin
-          if (rec_i.popen && all_open) begin
-            rec_o.phi = rec_i.phi + 6'd1;
-          end
-        end
-        OpPLo1: begin
-          if (rec_i.popen && all_open) begin
-            rec_o.plo = rec_i.plo - 6'd2;
-          end
-        end
-        OpPLo2: begin
-          if (rec_i.popen && all_open) begin
-            rec_o.plo = rec_i.plo - 6'd1;
+            unique case (op_i)
+              // OpPGrid: the run of open points that holds the base, up and down
+              OpPGrid: begin
+                if (arg_i[2:0] == 3'd0) begin
+                  rec_o.popen = all_open;
+                  rec_o.pup   = all_open;
+                  rec_o.pdn   = all_open;
+                  rec_o.plo   = '0;
+                  rec_o.phi   = '0;
+                end else if (arg_i[2:0] < 3'd4) begin
+                  if (rec_i.pup && all_open) begin
+                    rec_o.phi = goff;
+                  end else begin
+                    rec_o.pup = 1'b0;
+                  end
+                end else begin
+                  if (rec_i.pdn && all_open) begin
+                    rec_o.plo = goff;
+                  end else begin
+                    rec_o.pdn = 1'b0;
+                  end
+                end
+              end
+              // OpPHi1 .. OpPLo2: move the edge if the probe was open
+              OpPHi1: begin
+                if (rec_i.popen && all_open) begin
+                  rec_o.phi = rec_i.phi + 6'd2;
+                end
+              end
+              OpPHi2: begin
+                if (rec_i.popen && all_open) begin
+                  rec_o.phi = rec_i.phi + 6'd1;
+                end
+              end
+              OpPLo1: begin
+                if (rec_i.popen && all_open) begin
+                  rec_o.plo = rec_i.plo - 6'd2;
+                end
+              end
+              default: begin   // OpPLo2
+                if (rec_i.popen && all_open) begin
+                  rec_o.plo = rec_i.plo - 6'd1;
+                end
+              end
+            endcase
           end
         end
         default: begin

@@ -4,8 +4,8 @@
 // datapath applies each operation to every lane's codes and takes each lane's decision from
 // that lane's counts (ebb_train_lanes), so the eight lanes train in parallel from one
 // control. Each operation is: apply (a burst of 8 word clocks, one a lane), wait for the
-// codes to settle (WaitPi, WaitThFar, WaitTh4, WaitTh1 or WaitLvl, each with the loop's
-// latency), relock after a PI change (until every active lane is locked, at most
+// codes to settle (WaitPi, WaitThFar, WaitTh8, WaitTh4, WaitTh1 or WaitLvl, each with the
+// loop's latency), relock after a PI change (until every active lane is locked, at most
 // LockWaitCycles), clear the counts and count WinCycles words, then eval (a burst of 8 word
 // clocks, the counts held). The waits, the schedule and its count of word clocks are in the
 // header of ebb_quad_top. A watchdog ends a training at TrainMaxCycles with its own time-out
@@ -20,6 +20,7 @@ module ebb_train_ctrl
   parameter int unsigned LatCycles      = 8,    // code out -> bench -> decisions -> counts
   parameter int unsigned PiWaitCycles   = 2,    // PI settling: 6 WCK periods (1.5 ns)
   parameter int unsigned ThFarCycles    = 104,  // threshold, any jump up to 31 codes
+  parameter int unsigned Th8Cycles      = 79,   // threshold, a jump of 8 codes
   parameter int unsigned Th4Cycles      = 67,   // threshold, a jump of 4 codes
   parameter int unsigned Th1Cycles      = 42,   // threshold, a jump of 1 code
   parameter int unsigned LvlWaitCycles  = 4,    // level or de-emphasis: the driver's tail bias
@@ -72,11 +73,13 @@ module ebb_train_ctrl
     WtThFar = 3'd2,
     WtTh4   = 3'd3,
     WtTh1   = 3'd4,
-    WtLvl   = 3'd5
+    WtLvl   = 3'd5,
+    WtTh8   = 3'd6
   } wait_e;
 
   localparam logic [6:0] WaitPi    = 7'(PiWaitCycles + LatCycles);
   localparam logic [6:0] WaitThFar = 7'(ThFarCycles + LatCycles);
+  localparam logic [6:0] WaitTh8   = 7'(Th8Cycles + LatCycles);
   localparam logic [6:0] WaitTh4   = 7'(Th4Cycles + LatCycles);
   localparam logic [6:0] WaitTh1   = 7'(Th1Cycles + LatCycles);
   localparam logic [6:0] WaitLvl   = 7'(LvlWaitCycles + LatCycles);
@@ -110,7 +113,7 @@ module ebb_train_ctrl
   op_e        t_op;
   wait_e      t_wt;
 
-  assign tsub = (ph_q == PhTrim || ph_q == PhAcq) ? step_q - 5'd1 : step_q;
+  assign tsub = (ph_q == PhTrim) ? step_q - 5'd1 : step_q;
 
   always_comb begin
     t_op = OpTGrid;
@@ -160,8 +163,9 @@ module ebb_train_ctrl
         wt   = WtThFar;
         last = 1'b1;
       end
-      // PhAcq: 4 PI points over one UI; at each a threshold grid shared by every slicer,
-      // counted once the lane is locked; the point's score; then the best point
+      // PhAcq: 4 PI points over one UI; at each a coarse threshold grid (grid points 0, 2, 4,
+      // 6, 8: codes 0, 8, 16, 24, 31) shared by every slicer, counted once the lane is locked;
+      // the point's score; then the best point
       PhAcq: begin
         if (combo_q == 5'd4) begin
           op       = OpAcqEnd;
@@ -174,10 +178,14 @@ module ebb_train_ctrl
           arg    = combo_q;
           wt     = WtPi;
           resync = 1'b1;
-        end else if (step_q <= 5'(GridPoints)) begin
+        end else if (step_q <= 5'd5) begin
           op       = OpTGrid;
-          arg      = tsub;
-          wt       = t_wt;
+          arg      = {step_q[3:0] - 4'd1, 1'b0};
+          if (step_q == 5'd1) begin
+            wt = WtThFar;
+          end else begin
+            wt = WtTh8;
+          end
           lockwait = 1'b1;
           win      = 1'b1;
         end else begin
@@ -199,23 +207,28 @@ module ebb_train_ctrl
           last = 1'b1;
         end
       end
-      // PhP0, PhP1: PI grid about the lane's code, edge halving, centre; a relock each
+      // PhP0, PhP1: PI grid about the lane's code, edge halving, centre; each probe in two
+      // windows (step even: PI and lower quarter thresholds, relocked; odd: upper quarter)
       PhP0, PhP1: begin
-        wt       = WtPi;
-        resync   = 1'b1;
-        lockwait = 1'b1;
-        win      = 1'b1;
-        arg      = step_q;
-        unique case (step_q)
-          5'd8:    op = OpPHi1;
-          5'd9:    op = OpPHi2;
-          5'd10:   op = OpPLo1;
-          5'd11:   op = OpPLo2;
-          5'd12: begin
-            op   = OpPCentre;
-            arg  = (ph_q == PhP0) ? ArgP0 : ArgP1;
-            win  = 1'b0;
-            last = 1'b1;
+        wt  = WtTh8;
+        win = 1'b1;
+        arg = {step_q[0], step_q[4:1]};
+        if (!step_q[0]) begin
+          resync   = 1'b1;
+          lockwait = 1'b1;
+        end
+        unique case (step_q[4:1])
+          4'd8:    op = OpPHi1;
+          4'd9:    op = OpPHi2;
+          4'd10:   op = OpPLo1;
+          4'd11:   op = OpPLo2;
+          4'd12: begin
+            op       = OpPCentre;
+            arg      = (ph_q == PhP0) ? ArgP0 : ArgP1;
+            resync   = 1'b1;
+            lockwait = 1'b1;
+            win      = 1'b0;
+            last     = 1'b1;
           end
           default: op = OpPGrid;
         endcase
@@ -255,6 +268,7 @@ module ebb_train_ctrl
     unique case (wt)
       WtPi:    wait_len = WaitPi;
       WtThFar: wait_len = WaitThFar;
+      WtTh8:   wait_len = WaitTh8;
       WtTh4:   wait_len = WaitTh4;
       WtTh1:   wait_len = WaitTh1;
       WtLvl:   wait_len = WaitLvl;

@@ -326,7 +326,10 @@ async def train_params(dut):
     seed = os.environ.get("LOGIC_TRAIN_SEED", "slice")
     model = Slice(p, seed=seed)
     drv = await start(dut, model)
-    res = await bench.train(drv)
+    trace = {} if os.environ.get("LOGIC_TRAIN_TRACE") else None
+    res = await bench.train(drv, trace=trace)
+    if trace is not None:
+        bench.write_json(os.environ["LOGIC_TRAIN_TRACE"], trace)
     misses = bench.judge(model, res)
     res.update(params=str(path), seed=seed, corner=p.corner,
                train_word_clocks=res["word_clocks"],

@@ -13,9 +13,11 @@ estimated wire loads, simulated in ngspice 45.
 This is the first lane: every block of the data path is transistors, and the lane carries PRBS7
 through pads and channel with no symbol in error at the typical, slow and fast corners, on
 hand-set codes (the receiver's PI and threshold codes set again at the slow corner). The
-training logic (RTL), the bit-by-bit model, the mismatch bench and the layout of the logic are
-not built yet; `signoff/pending` lists each row that is not met and each part not built, with
-its reason.
+logic (RTL: transmit word path, 8:4 stage, PRBS7 generator and checker, training sequencer,
+registers) passes its reset test in Icarus and its cocotb bench on the model (`rtl/`, "Logic"
+below); the mismatch bench and the layout of the logic are not built yet, and the lane does not
+yet take the codes that the logic finds. `signoff/pending` lists each row that is not met and
+each part not built, with its reason.
 
 ## Block diagram
 
@@ -64,12 +66,15 @@ the transistor netlists with estimated wire loads) and the run that made it (`do
 | agree_height, agree_width | model against transistors | <= 20 % | all | not built | | | model | - |
 | offset_sigma, mismatch_pi_dnl, mismatch_samples | mismatch over fixed seeds | <= 11 mV, <= 1 LSB, >= 20 | tt | not built | | | schematic | - |
 | margin, train_time, train_pi, train_threshold | timing margin at 1e-12, training | see the table | all | not built | | | model | - |
-| logic_*, reset_*, flow_* | the logic's bench, reset test and layout | see the table | tt | not built | | | RTL, layout | - |
+| logic_failures, logic_cases | the logic's cocotb bench on the model | 0, >= 6 | tt | **0, 9** | | | RTL, model | G1 |
+| reset_unknown, reset_outputs | outputs unknown after reset, outputs checked | 0, >= 16 | tt | **0, 651** | | | RTL | R1 |
+| flow_* | the layout of the logic | see the table | tt | not built | | | layout | - |
 
-Bold: the rows this first lane closes. Every row not met, and every part not built, is on
+Bold: the rows closed (by the first lane and by the logic). Every row not met, and every part not built, is on
 `signoff/pending` with its reason; the stretch rows gate nothing. Runs (`docs/datasheet.md`,
 "Runs"; `docs/runs.md`): L = `make sim-lane CORNER=C`, P = `make sim-pi`, D = `make sim-driver`,
-C = `make sim-channel`, all of 2026-12-19. Codes: `codes/handset.toml` (level 2/3, de-emphasis
+C = `make sim-channel`, G = `signoff sim signoff/ebb_quad.toml logic --corner tt`, R = `signoff
+sim signoff/ebb_quad.toml reset --corner tt`, all of 2026-12-19. Codes: `codes/handset.toml` (level 2/3, de-emphasis
 4, PI 0 and thresholds 28 16 5; at ss PI 58 and thresholds 27 16 3), chosen by the runs that it
 names. The lane's energy splits at tt (L1) into 0.862 pJ/bit for the driver path (its constant
 supply current: the driver's 12.7 mA at de-emphasis 4 and six pre-drivers of about 1.1 mA, as
@@ -96,8 +101,10 @@ specification's table. Its last line is the verdict, and only SIGNOFF PASS is si
 SIGNOFF OPEN means that everything that failed is on `signoff/pending`; CI passes on it and on
 PASS, and fails on FAIL or ERROR.
 
-Python packages (pinned in `requirements.txt`): numpy, scipy, matplotlib, pytest. cocotb is named
-by the specification for the logic's bench, which is not built yet, so it is not installed.
+Python packages (pinned in `requirements.txt`): numpy, scipy, matplotlib, pytest, cocotb 2.1.0
+(the logic's bench). The logic's tools come with the machine image: Verilator 5.046
+(`/usr/local/bin/verilator`; Debian's 5.032 is too old for cocotb 2.x), Icarus 13, Yosys with
+read_slang.
 
 ## Blocks
 
@@ -115,6 +122,7 @@ by the specification for the logic's bench, which is not built yet, so it is not
 | ckdrv | `analog/ckdrv.sp` | AC-coupled self-biased inverter chains to rail-to-rail ck and ckb |
 | tx, rx, lane | `analog/tx.sp`, `analog/rx.sp`, `analog/lane.sp` | the levels above the leaves (not cells) |
 | channel | `channel/channel.sp` | the RLGC ladder of the channel and its neighbour (not IP) |
+| logic | `rtl/*.sv` (`rtl/sources.f`), top `rtl/ebb_quad_top.sv` | SystemVerilog: 8 DQ lanes' word path (PRBS7 or mission words, Gray rails, post copies), the 8:4 stage at 2 GHz, a PRBS7 checker a lane, the training of PI, thresholds, levels and de-emphasis, the register block; the top's header gives every port, the register map, the waits and the training's worst case (44,620 word clocks) |
 
 The conventions that every block, bench and script keeps to are in `docs/conventions.md`; each
 block's header gives its ports, topology, inner nodes and a table of its devices with the reason
@@ -138,7 +146,25 @@ delays for developing `benches/lane.py` in seconds; no row uses it and it is no 
 `make sweep-codes` runs the sweep of level and de-emphasis codes behind `codes/handset.toml`.
 `tools/kitcells.py` writes the C-only netlists of the benches' kit cells (`make kit`).
 
+## Logic
+
+| bench | what | figures |
+|---|---|---|
+| `logic` | `rtl/tb/logic/run.py`: cocotb 2.1 with Verilator 5.046, the RTL against the model (`model.slice.Slice`) of 8 lanes and WCK; cases registers, tx_order, train_tt, train_ss, train_ff, closed_eye, offsets_3sigma, skew, bit_error | `failures`, `cases` |
+| `reset` | `rtl/tb/reset/run.py`: the top in Icarus, every output bit checked for x or z during and after reset | `unknown_outputs`, `output_bits` |
+
+`make rtl-lint` runs `verilator --lint-only -Wall`, `iverilog -g2012` and yosys `read_slang` on
+the RTL; `make reset` and `make logic` run the two benches (`make logic` also writes
+`docs/img/training_trace.png`); `make rtl-cells` counts the cells of a yosys synthesis mapped
+to the ASAP7 cells. `python3 rtl/tb/logic/run.py --train PARAMS --json OUT` runs one training on
+a model parameter file and writes its results (word clocks, trained and model codes, offsets,
+time-outs) for the model bench. Until the characterisation commits `model/params/{tt,ss,ff}.json`
+the corner cases of the logic bench run on the model's synthetic test input
+(`tests/cases/model_params_synthetic.json`, no corner) and each says so in its result line.
+
 ## Plots
 
 - `docs/img/channel_loss.png`: the channel's loss, crosstalk and pulse (`python3 channel/plot_loss.py`).
 - `docs/img/eye_tt.png`: the eye at the DRAM pad at tt (`python3 benches/lane.py --plot RUN`).
+- `docs/img/training_trace.png`: the training on the model, PI codes of the 8 lanes, lane 0's
+  threshold codes and slicer counts against word clocks (`make logic`).

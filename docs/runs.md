@@ -83,3 +83,23 @@ build/int/drvL_C`, the project as committed with that change):
 | tt | -0.96 dB | 6.13 dB | 0.281 / 0.314 V |
 | ss | -1.61 dB | 5.10 dB | 0.232 / 0.279 V |
 | ff | -0.23 dB | 6.95 dB | - |
+
+## Logic runs (2026-12-19)
+The logic (`rtl/`) on this machine's Verilator 5.046, Icarus 13.0 and Yosys 0.69 with
+read_slang; the model (`model/`, branch model as merged on 2026-12-19) on its synthetic test
+input `tests/cases/model_params_synthetic.json` (a hand-made parameter file, no corner: the
+characterisation's `model/params/{tt,ss,ff}.json` were not committed yet, so the cases train_tt,
+train_ss and train_ff ran on the same file and say so in their result lines).
+| run | command | figures |
+|---|---|---|
+| R1 | `signoff sim signoff/ebb_quad.toml reset --corner tt --out build/sim/reset` | unknown_outputs = 0, output_bits = 651; 1.4 s wall |
+| G1 | `signoff sim signoff/ebb_quad.toml logic --corner tt --out build/sim/logic` (the RTL of the commit "Threshold grid of 9 points") | failures = 0, cases = 9; 3 min 46 s wall (Verilator build 35 s, about 25 s a training); train_* 43,033 word clocks, PI error 1 code, threshold error 1 code; closed_eye 6,369 word clocks, every lane's lock time-out, done low; offsets_3sigma 43,179, 1 and 1; skew 43,119, 1 and 1; bit_error: 1 bit error counted on lane 0, slicer 1's count 1, all else 0 |
+| F1 | the project copied by `git archive` into `build/fault_logic`, `patch -p1 < tests/faults/fault_logic.patch`, `python3 rtl/tb/logic/run.py` there | failures = 6 of 9: tx_order and the five training cases (post rails wrong in every symbol); closed_eye, registers and bit_error pass |
+| S1 | `python3 rtl/tb/logic/run.py --train tests/cases/model_params_synthetic.json --json ... --seed NAME`, seeds s1..s4, same RTL as G1 | s1: 42,811 word clocks, PI error 2, threshold 1; s2: 42,682, 2, 1; s3: 43,003, 1, 2 (lane 0, slicer 1: 7 against 9); s4: lane 3 timed out in the trim, where the model has no eye centre at its codes |
+| Y1 | `make rtl-cells` (yosys `synth -flatten`, `dfflibmap` and `abc` on the slow-corner ASAP7 libraries of the stock flow's platform) | 13,299 cells of which 2,727 flip-flops and 1,066 buffers on flip-flop-to-flip-flop wires, for the RTL of the commit "Training: coarse two-dimensional acquisition" |
+The PI error of 2 in S1 comes from the PI pass's fixed thresholds: at the edges of the PI run a
+sub-eye cut by the end of the code range (or tilted) stays open only near one end of its run,
+so one threshold at the run's middle closes early on one side. Worked on the model (noiseless,
+seed s1, lane 2): the run of PI codes where every slicer is open at some threshold is 24..37
+(middle 30); at the thresholds of its middle, 27..35 (middle 31). The PI passes now count a
+slicer open at either quarter point of its run (the commit "PI passes in two windows").
