@@ -103,3 +103,16 @@ so one threshold at the run's middle closes early on one side. Worked on the mod
 seed s1, lane 2): the run of PI codes where every slicer is open at some threshold is 24..37
 (middle 30); at the thresholds of its middle, 27..35 (middle 31). The PI passes now count a
 slicer open at either quarter point of its run (the commit "PI passes in two windows").
+
+With the PI passes in two windows (the commit "PI passes in two windows"; the RTL as committed):
+| run | command | figures |
+|---|---|---|
+| G2 | `signoff sim signoff/ebb_quad.toml logic --corner tt --out build/sim/logic` | failures = 0, cases = 9; 3 min 55 s wall, 4 min 23 s CPU (Verilator build included); train_tt, train_ss, train_ff (the same synthetic file) 46,237 word clocks, PI error 1 code, threshold error 1 code, largest offset before trim 40.0 mV, after 1.29 mV; closed_eye 3,953 word clocks (every lane's lock time-out; the schedule ends when no lane is left), done low; offsets_3sigma 46,437, 1 and 1; skew 46,555, 1 and 1; bit_error 1 bit counted, slicer 1's count 1, all else 0 |
+| S2 | `python3 rtl/tb/logic/run.py --workdir build/logic_seeds --train tests/cases/model_params_synthetic.json --json build/logic_seeds/q_train_SEED.json --seed SEED`, seeds s1..s6 | PI error at most 1 code in all six; threshold error 1 in s1, s2, s3, s6 and 2 in s4 (lane 0, slicer 1: 12 against 10) and s5 (lane 2, slicer 3: 22 against 24); s1 lane 0 and s4 lane 3 ended in the trim's time-out at codes where the model has no eye centre; 46,126 to 46,339 word clocks |
+| T2 | `python3 rtl/tb/logic/run.py --workdir build/logic_trace --cases train_tt --trace docs/img/training_trace.png` | the committed training trace |
+| Y2 | `make rtl-cells` | 14,652 cells, of which 2,984 flip-flops and 1,290 buffers on flip-flop-to-flip-flop wires |
+The threshold errors of 2 in S2 are the noisy measurement against the model's noiseless centre:
+the two ends of a run of error-free codes shrink by different amounts under 2 mV of slicer
+noise and 1 ps of jitter where the sub-eye's two edges have different slopes (worked on the
+model for s5, lane 2, slicer 3: noiseless run 17..31, middle 24; the RTL found 31 shut and
+ended at 28).
