@@ -114,5 +114,6 @@ With the PI passes in two windows (the commit "PI passes in two windows"; the RT
 The threshold errors of 2 in S2 are the noisy measurement against the model's noiseless centre:
 the two ends of a run of error-free codes shrink by different amounts under 2 mV of slicer
 noise and 1 ps of jitter where the sub-eye's two edges have different slopes (worked on the
-model for s5, lane 2, slicer 3: noiseless run 17..31, middle 24; the RTL found 31 shut and
-ended at 28).
+model for s5, lane 2, slicer 3: noiseless run 17..31, middle 24; the trained code 22 is the
+middle of a run from 17 to 27 or 28, so the noisy windows found the codes above that shut; this
+is read from the codes, the run's ends are not registers).
