@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIG := signoff/ebb_quad.toml
 CORNER ?= tt
 
-.PHONY: help setup kit lane sweep-codes test pytest signoff pending sim-channel sim-driver sim-pi sim-lane \
+.PHONY: help setup kit lane test pytest signoff pending sim-channel sim-driver sim-pi sim-lane \
         choose-codes plots clean rtl-lint reset logic rtl-cells bench-model
 
 help:
@@ -13,8 +13,7 @@ help:
 	@echo "make kit              C-only netlists of the benches' kit cells into build/kit/ (every run needs them)"
 	@echo "make lane             the main job: the transistor lane at tt (errors, eye, energy, plots)"
 	@echo "make test             the tests: pytest, signoff run (whole), then signoff/pending"
-	@echo "make sim-BENCH        one bench at one corner (CORNER=tt): channel driver pi lane"
-	@echo "make sweep-codes      short lanes over level and de-emphasis codes at CORNER (about 20 min, 5 cores)"
+	@echo "make sim-BENCH        one bench at one corner (CORNER=tt): channel driver pi lane model"
 	@echo "make choose-codes     the report of the last lane run: PI and threshold codes nearest its eye centres"
 	@echo "make plots            the committed plots (channel loss, eye at tt) from the last lane run"
 	@echo "make rtl-lint         the RTL through verilator --lint-only -Wall, iverilog -g2012 and yosys read_slang"
@@ -57,21 +56,16 @@ pending:
 	@cat signoff/pending
 
 # One bench at one corner, in a run folder of its own: build/sim/BENCH_CORNER.
-BENCHES := channel driver pi lane
+BENCHES := channel driver pi lane model
 $(addprefix sim-,$(BENCHES)): sim-%: kit
 	signoff sim $(CONFIG) $* --corner $(CORNER) --out build/sim/$*_$(CORNER)
 
 LANE_RUN := build/sim/lane_$(CORNER)/spec/lane/$(CORNER)
 
 # The lane's report: eye centre against the clock edges and the thresholds against the sub-eye
-# centres, with the PI and threshold codes nearest them (the choice of codes/handset.toml).
+# centres, with the PI and threshold codes nearest them (a check of the training's codes).
 choose-codes:
 	$(PYTHON) benches/lane.py --report $(LANE_RUN)
-
-# The sweep behind the hand-set level and de-emphasis codes: a configuration of its own that
-# includes the project's (the sweep is no row), run in build/sim/sweep_CORNER.
-sweep-codes: kit
-	signoff sim benches/lane_sweep.toml lane_sweep --corner $(CORNER) --out build/sim/sweep_$(CORNER)
 
 plots:
 	$(PYTHON) channel/plot_loss.py

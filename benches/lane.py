@@ -14,14 +14,40 @@ into SIGNOFF_DIR, runs ngspice there (one thread), and prints its figures as `na
     energy_pj_bit     energy of vdd_ser + vdd_drv + vdd_wck + vdd_rx over the compared window,
                       per bit carried (2 bits a symbol); energy_ser_pj_bit, _drv_, _wck_, _rx_:
                       the same for each supply alone
-    rlm_trained       RLM at the driver pad on the linearity pattern, codes of codes/handset.toml
+    rlm_trained       RLM at the driver pad on the linearity pattern, at the trained codes
     rlm_0db           the same with de-emphasis code 0 (a second, short run: only the pattern)
+    agree_height_pct  the model against the transistors: 100 |model - transistors| / transistors
+                      for the smallest sub-eye's height at its centre (noiseless, same symbols,
+                      neighbour and codes); model_height_mv, lane_height_mv its two figures
+    agree_width_pct   the same for that sub-eye's width at the slicer's threshold;
+                      model_width_at_threshold_ui, lane_width_at_threshold_ui
+    trained_msb, _lsb, _deemph, _pi  the codes that the training found (thresholds: a line)
+    char_*            the characterisation's own figures (model/characterise.py)
     tstep_ps, tstep_0db_ps  the largest transient step that each run used (RETRY_STEPS)
+
+The codes: the specification's loop, block benches at this corner -> model -> the RTL's
+training on the model -> codes -> the transistor lane -> model against transistors. The blocks
+are characterised at this corner (model/characterise.py), the model's parameter file written
+(params.json in SIGNOFF_DIR), and the RTL (rtl/, Verilator, rtl/tb/logic/run.py --train) trains
+the 8 lanes of the model with zero slicer offsets and zero skew (the transistor lane draws no
+mismatch); the transistor lane runs on the codes of lane 0.
+
+With --bench model (signoff's `model` bench: the same script, no transistor lane) the training
+runs on the 8 lanes of the Slice of seed "slice" (11 mV offsets, 10 ps rms skews) and it prints
+
+    margin_ui             at the trained codes, the worst distance (UI) from a slicer's sampling
+                          instant to where the estimated SER crosses 1e-12 (model.ser.margin;
+                          1 ps rms jitter on data and WCK, 2 mV rms slicer noise: an estimate)
+    margin_linear_ui      the same with linear levels and ideal 3.906 ps PI steps
+    train_word_clocks     reset to done of the 8 lanes' training (the RTL in Verilator)
+    pi_code_error         trained PI code against the model's eye centre, worst lane
+    threshold_code_error  trained threshold codes against the model's eye centre, worst slicer
+    offset_before_mv, offset_after_mv  the largest slicer offsets that the training measured
+    margin_lane, margin_slicer, lanes_done
 
 Before run 1, the threshold path alone (ladder and six selectors at the lane's codes) gives its
 operating point, from which both runs start on the ladder's taps and the thresholds (.ic); the
-rest of the lane starts at 0 V with its supplies ramped (uic). The codes are those of
-codes/handset.toml, with its [corner.NAME] table at corner NAME.
+rest of the lane starts at 0 V with its supplies ramped (uic).
 
 It exits non-zero, printing no figure, when a simulation fails or a figure can't be measured.
 
@@ -42,8 +68,8 @@ Options (not used by signoff):
                    no signoff row uses it)
     --no-0db       skip run 2 (prints no rlm_0db)
     --reuse        analyse the data already in SIGNOFF_DIR (a run of this script there) again
-    --sweep        short lanes over SWEEP_LEVELS x SWEEP_DEEMPH, side by side (--jobs N); the
-                   sweep behind the level and de-emphasis codes (make sweep-codes)
+    --codes TOML   the transistor lane on the codes of a file (read_codes), no characterisation
+                   and no training, for runs by hand
 """
 
 import argparse
@@ -92,21 +118,11 @@ POWER_UP = 200e-12           # supplies ramp from 0 V to vdd over this, from t =
 PI_STEP = 250e-12 / 64       # s a PI code (docs/conventions.md); a higher code delays ck
 THRESHOLD_STEP = 0.080 / 31  # V a threshold code (nominal; the taps themselves are read)
 
-# The sweep behind the hand-set level and de-emphasis codes (--sweep, `make sweep-codes`): short
-# lanes of SWEEP_SYMBOLS PRBS7 symbols at each pair of level codes (msb, lsb) and each
-# de-emphasis code, run side by side; the pair that gives the largest smallest sub-eye height
-# (the level trim's aim in the specification) is printed with its report.
-SWEEP_LEVELS = [(2, 3), (4, 2), (4, 1), (4, 0)]
-SWEEP_DEEMPH = [3, 4, 5]
-SWEEP_SYMBOLS = 64
-SWEEP_JOBS = 5
-
 SUPPLIES = ["vdd_ser", "vdd_drv", "vdd_wck", "vdd_rx"]
 # Ground of the deck: node 0 itself. With a net "vss" tied to 0 by a 0 V source, the kit cells'
 # netlist that signoff gives (BUFx4/BUFx2 with their parasitic subcircuits) found no operating
 # point (NaN), alone too; with node 0 it does.
 GND = "0"
-HANDSET = ROOT / "codes" / "handset.toml"
 LANE_FILES = ["analog/tx.sp", "analog/rx.sp", "analog/lane.sp", "channel/channel.sp"]
 BEHAVIOURAL_FILES = ["benches/behavioural/lane.sp"]
 
@@ -128,12 +144,13 @@ def env(name):
 CORNER_KEYS = ("pi", "thresholds")   # what a [corner.NAME] table may set
 
 
-def read_codes(path=HANDSET, corner=None):
-    """The hand-set codes: {'msb', 'lsb', 'deemph', 'pi', 'thresholds', 'iref_a', 'ibias_a'}.
+def read_codes(path, corner=None):
+    """Codes of a file for a run by hand (--codes): {'msb', 'lsb', 'deemph', 'pi', 'thresholds',
+    'iref_a', 'ibias_a'}, the bias currents those of ebbquad/stimulus.py.
 
-    A table [corner.NAME] may set pi and thresholds for corner NAME (the receiver's codes, which
-    the training sets at each corner); its other entries are refused, and so is a corner table
-    without chosen_by.
+    Tables [level] msb, lsb; [deemph] code; [pi] code; [threshold] codes (six). A table
+    [corner.NAME] may set pi and thresholds for corner NAME (the receiver's codes); its other
+    entries are refused, and so is a corner table without chosen_by.
     """
     with open(path, "rb") as file:
         data = tomllib.load(file)
@@ -142,7 +159,7 @@ def read_codes(path=HANDSET, corner=None):
             "msb": data["level"]["msb"], "lsb": data["level"]["lsb"],
             "deemph": data["deemph"]["code"], "pi": data["pi"]["code"],
             "thresholds": list(data["threshold"]["codes"]),
-            "iref_a": float(data["bias"]["iref_a"]), "ibias_a": float(data["bias"]["ibias_a"]),
+            "iref_a": st.IREF_A, "ibias_a": st.IBIAS_A,
         }
     except KeyError as missing:
         raise BenchError(f"{path}: no {missing} entry") from None
@@ -657,6 +674,110 @@ def plot_eye(folder, png):
     fig.savefig(png)
 
 
+# ------------------------------------------------------------- the model and its training
+
+TRAIN_RUNNER = ROOT / "rtl" / "tb" / "logic" / "run.py"
+MODEL_FIGURES = ("margin_ui", "margin_linear_ui", "train_word_clocks", "pi_code_error",
+                 "threshold_code_error", "offset_before_mv", "offset_after_mv")
+
+
+def characterise_and_train(folder, header, netlist, vdd, corner, bench, ideal):
+    """The loop of the specification up to the codes: the blocks measured at this corner
+    (model/characterise.py), the model's parameter file written from them, and the RTL's
+    training on the model of 8 lanes and WCK under Verilator (rtl/tb/logic/run.py --train).
+
+    ideal: the model's lanes have zero slicer offsets and zero skew (the lane that the
+    transistor lane stands for, which draws no mismatch); else the offsets and skews of the
+    Slice's seed "slice". Returns (Params, training results dict). Raises BenchError when a step
+    fails; a training that times out is a result, not a failure.
+    """
+    from model import characterise, params as mparams
+    wire = float(env("SIGNOFF_WIRE_WCK_SCALE"))
+    run_text = (f"signoff bench {bench}, corner {corner}, wire_wck_scale {wire:g}, "
+                f"{datetime.date.today().isoformat()}")
+
+    def report(name, value):
+        print(f"char_{name} = {value:d}" if isinstance(value, int) else f"char_{name} = {value:.6g}",
+              flush=True)
+
+    params = characterise.characterise(folder / "char", header, netlist, corner, vdd, wire,
+                                       run=run_text, report=report)
+    params.pop("figures", None)
+    path = folder / "params.json"
+    path.write_text(characterise.params_text(params))
+    loaded = mparams.load(path, corner=corner)
+    out = folder / "train.json"
+    if out.exists():
+        out.unlink()
+    cmd = [sys.executable, str(TRAIN_RUNNER), "--train", str(path), "--json", str(out),
+           "--workdir", str(folder / "logic")] + (["--ideal"] if ideal else [])
+    import subprocess
+    done = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
+    (folder / "train.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or not out.is_file():
+        tail = (done.stdout + done.stderr).strip().splitlines()[-5:]
+        raise BenchError(f"the training on the model failed (train.log): {' | '.join(tail)}")
+    return loaded, json.loads(out.read_text())
+
+
+def trained_codes(result, lane=0):
+    """{'msb', 'lsb', 'deemph', 'pi', 'thresholds'} that the training left in one lane."""
+    row = result["lanes"][lane]
+    try:
+        c = {k: row[k] for k in ("msb", "lsb", "deemph", "pi")}
+        c["thresholds"] = [int(x) for x in row["thresholds"]]
+    except KeyError as missing:
+        raise BenchError(f"training results: lane {lane} has no {missing}") from None
+    codes.level_bits(c["msb"]), codes.level_bits(c["lsb"]), codes.deemph_bits(c["deemph"])
+    codes.pi_bits(c["pi"])
+    for code in c["thresholds"]:
+        codes.threshold_bits(code)
+    if len(c["thresholds"]) != 6:
+        raise BenchError("training results: a lane needs six threshold codes")
+    return c
+
+
+def model_figures(params, result):
+    """The model bench's figures from the parameter file and the training's results.
+
+    margin_ui and margin_linear_ui: model.ser.margin at the trained codes of the 8 lanes, on the
+    Slice of the same seed as the training (its offsets and skews). pi_code_error and
+    threshold_code_error: the training's codes against the model's eye centre (the logic
+    bench's judge); they are left out, so that their rows fail, when some lane has no
+    model eye centre to compare with. Error rates are estimates (model/README.md).
+    """
+    from model import ser
+    from model.slice import Slice
+    model = Slice(params, seed=result.get("seed", "slice"))
+    for lane, row in enumerate(result["lanes"]):
+        c = trained_codes(result, lane)
+        model.set_codes(lane, c["msb"], c["lsb"], c["deemph"], c["pi"], c["thresholds"])
+    real = ser.margin(model)
+    linear = ser.margin(model, linear=True)
+    figures = {"margin_ui": real["margin_ui"], "margin_linear_ui": linear["margin_ui"],
+               "margin_lane": real["lane"], "margin_slicer": real["slicer"],
+               "train_word_clocks": int(result["train_word_clocks"]),
+               "offset_before_mv": result["offset_before_mv"],
+               "offset_after_mv": result["offset_after_mv"]}
+    if all("reference_pi" in row for row in result["lanes"]):
+        figures["pi_code_error"] = int(result["pi_code_error"])
+        figures["threshold_code_error"] = int(result["threshold_code_error"])
+    else:
+        missing = [row.get("lane") for row in result["lanes"] if "reference_pi" not in row]
+        print(f"lane: no model eye centre for lanes {missing}: pi_code_error and "
+              "threshold_code_error not printed")
+    figures["lanes_done"] = sum(1 for row in result["lanes"] if row.get("done"))
+    return figures
+
+
+def print_figures(figures, names):
+    for name in names:
+        if name in figures and figures[name] is not None:
+            value = figures[name]
+            print(f"{name} = {value:d}" if isinstance(value, (int, np.integer))
+                  else f"{name} = {float(value):.6g}")
+
+
 # ------------------------------------------------------------------------------------ main
 
 def run(args):
@@ -664,13 +785,31 @@ def run(args):
     header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
     vdd = float(env("SIGNOFF_VDD"))
     corner = os.environ.get("SIGNOFF_CORNER", "")
-    c = read_codes(corner=corner)
     files = BEHAVIOURAL_FILES if args.behavioural else LANE_FILES
     for f in files + [header, netlist]:
         if not (ROOT / f).is_file():
             raise BenchError(f"{f}: missing")
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
+    params = None
+    if args.codes:
+        c = read_codes(Path(args.codes), corner=corner)
+        print(f"lane: codes of {args.codes}, not trained")
+    else:
+        params, result = characterise_and_train(folder, header, netlist, vdd, corner, args.bench,
+                                                ideal=args.bench == "lane")
+        if args.bench == "model":
+            print_figures(model_figures(params, result),
+                          MODEL_FIGURES + ("margin_lane", "margin_slicer", "lanes_done"))
+            return
+        if not result["lanes"][0].get("done"):
+            raise BenchError("the training did not end in done on the lane of zero offset and "
+                             "skew: the transistor lane has no trained codes")
+        c = dict(trained_codes(result, 0), iref_a=st.IREF_A, ibias_a=st.IBIAS_A)
+        print(f"lane: trained codes: level {c['msb']}/{c['lsb']}, de-emphasis {c['deemph']}, "
+              f"PI {c['pi']}, thresholds {c['thresholds']}")
+        for key in ("msb", "lsb", "deemph", "pi"):
+            print(f"trained_{key} = {c[key]}")
 
     ic = None if args.behavioural else threshold_start(folder, c, header, netlist)
     deck, data, vectors, tstop, info, step = simulate(
@@ -700,63 +839,48 @@ def run(args):
         summary["figures"] = figures
         (folder / "lane_summary.json").write_text(json.dumps(summary, indent=1))
 
-    for name in ("symbol_errors", "symbols", "subeye_height_mv", "subeye_width_ui",
-                 "energy_pj_bit", "energy_ser_pj_bit", "energy_drv_pj_bit", "energy_wck_pj_bit",
-                 "energy_rx_pj_bit", "rlm_trained", "rlm_0db", "tstep_ps", "tstep_0db_ps"):
-        if name in figures:
-            value = figures[name]
-            print(f"{name} = {value:d}" if isinstance(value, int) else f"{name} = {value:.6g}")
+    if params is not None:
+        figures.update(agreement(params, info, c, report))
+        summary["figures"] = figures
+        (folder / "lane_summary.json").write_text(json.dumps(summary, indent=1))
+    print_figures(figures, ("symbol_errors", "symbols", "subeye_height_mv", "subeye_width_ui",
+                            "energy_pj_bit", "energy_ser_pj_bit", "energy_drv_pj_bit",
+                            "energy_wck_pj_bit", "energy_rx_pj_bit", "rlm_trained", "rlm_0db",
+                            "agree_height_pct", "agree_width_pct", "model_height_mv",
+                            "model_width_at_threshold_ui", "lane_height_mv",
+                            "lane_width_at_threshold_ui", "tstep_ps", "tstep_0db_ps"))
 
 
-def sweep(args):
-    """Short lanes over SWEEP_LEVELS x SWEEP_DEEMPH; prints each point's figures and the best."""
-    from concurrent.futures import ThreadPoolExecutor
-    folder = Path(env("SIGNOFF_DIR"))
-    header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
-    vdd = float(env("SIGNOFF_VDD"))
-    base = read_codes()
-    folder.mkdir(parents=True, exist_ok=True)
-    spiceinit(folder)
-    ic = threshold_start(folder, base, header, netlist)
-    points = []
-    for msb, lsb in SWEEP_LEVELS:
-        for k in SWEEP_DEEMPH:
-            c = dict(base, msb=msb, lsb=lsb, deemph=k)
-            name = f"sweep_l{msb}{lsb}_d{k}"
-            deck, data, vectors, tstop, info = write_deck(
-                folder, name, c, True, header, netlist, LANE_FILES, probes_taps=True, vdd=vdd,
-                ic=ic, prbs_symbols=SWEEP_SYMBOLS)
-            points.append((c, name, deck, data, vectors, tstop, info))
+def agreement(params, info, c, report):
+    """The model against the transistors on the smallest sub-eye of the lane's run.
 
-    def one(point):
-        c, name, deck, data, vectors, tstop, info = point
-        if not (args.reuse and data.is_file()):
-            spicerun.run_ngspice(deck, tstop, folder / f"{name}.log")
-        t, w = spicerun.read_wrdata(data, vectors)
-        figures, report = analyse_main(t, w, info, vdd, c)
-        threshold_report(report, read_taps(folder / f"{name}.log"), c)
-        heights = [min(a, b) for a, b in zip(*report["heights_v"])]
-        return {"msb": c["msb"], "lsb": c["lsb"], "deemph": c["deemph"], "figures": figures,
-                "heights_mv": [h * 1e3 for h in heights], "report": report}
-
-    with ThreadPoolExecutor(args.jobs) as pool:
-        results = list(pool.map(one, points))
-    (folder / "sweep_summary.json").write_text(json.dumps(results, indent=1))
-    print("sweep: msb lsb deemph | sub-eye heights low mid high (mV) | rlm at the tx pad | "
-          "errors | pi code and threshold codes nearest the eye centres")
-    for r in results:
-        rep = r["report"]
-        print(f"sweep: {r['msb']} {r['lsb']} {r['deemph']} | "
-              + " ".join(f"{h:6.1f}" for h in r["heights_mv"])
-              + f" | {r['figures']['rlm_trained']:.3f} | {r['figures']['symbol_errors']}"
-              + f" | {rep['pi_code_nearest_centre']} {rep.get('threshold_codes_nearest_centre')}")
-    best = max(results, key=lambda r: min(r["heights_mv"]))
-    print(f"sweep_best_msb = {best['msb']}")
-    print(f"sweep_best_lsb = {best['lsb']}")
-    print(f"sweep_best_deemph = {best['deemph']}")
-    print(f"sweep_best_height_mv = {min(best['heights_mv']):.4g}")
-    print(f"sweep_best_pi = {best['report']['pi_code_nearest_centre']}")
-    print_report(best["report"])
+    The model's noiseless waveform of the same symbols, neighbour and codes (model.eye.lane_eye,
+    no offsets, no skew, as the transistor lane), folded the same way: for the transistors'
+    smallest sub-eye (its clock and its level), the height at its centre and the width at the
+    slicer's threshold itself. agree_*_pct = 100 * |model - transistors| / transistors.
+    """
+    from model import eye
+    lane_levels = np.array(info["lane"])
+    _, neighbour, first, _ = sequences(True)
+    if len(neighbour) != len(lane_levels) or first != info["first_prbs"]:
+        raise BenchError("the model's run and the lane's disagree in their symbols")
+    m = eye.lane_eye(params, lane_levels, c["msb"], c["lsb"], c["deemph"], c["pi"],
+                     c["thresholds"], first=first, neighbour=neighbour / 3.0 * NEIGHBOUR_EMF,
+                     window_v=0.0)
+    heights = np.array(report["heights_v"])                  # [clock][sub-eye]
+    clock, j = np.unravel_index(int(np.argmin(heights)), heights.shape)
+    name = ("ck", "ckb")[clock]
+    lane_h = float(heights[clock, j])
+    lane_w = float(report["widths_at_threshold_ui"][clock][j])
+    model_h = float(m[name]["height_v"][j])
+    model_w = float(m[name]["width_ui"][j])
+    if not lane_h > 0 or not lane_w > 0:
+        raise BenchError(f"the transistor lane's smallest sub-eye ({name}, {j}) is closed: "
+                         "no agreement can be measured")
+    return {"agree_height_pct": 100 * abs(model_h - lane_h) / lane_h,
+            "agree_width_pct": 100 * abs(model_w - lane_w) / lane_w,
+            "model_height_mv": model_h * 1e3, "model_width_at_threshold_ui": model_w,
+            "lane_height_mv": lane_h * 1e3, "lane_width_at_threshold_ui": lane_w}
 
 
 def main():
@@ -766,9 +890,11 @@ def main():
     parser.add_argument("--png", default=str(ROOT / "docs" / "img" / "eye_tt.png"))
     parser.add_argument("--behavioural", action="store_true", help="the stand-in lane (no signoff row)")
     parser.add_argument("--no-0db", action="store_true", help="skip the rlm_0db run")
-    parser.add_argument("--sweep", action="store_true",
-                        help="the sweep of level and de-emphasis codes (make sweep-codes; no row)")
-    parser.add_argument("--jobs", type=int, default=SWEEP_JOBS, help="ngspice runs side by side in --sweep")
+    parser.add_argument("--bench", choices=("lane", "model"), default="lane",
+                        help="model: the characterisation, the model and the training only")
+    parser.add_argument("--codes", metavar="TOML",
+                        help="run the transistor lane on the codes of this file instead of the "
+                             "training's (by hand; no signoff row uses it)")
     parser.add_argument("--reuse", action="store_true",
                         help="analyse the data already in SIGNOFF_DIR instead of simulating again "
                              "(for developing the analysis; signoff never passes it)")
@@ -780,9 +906,6 @@ def main():
             return 0
         if args.plot:
             plot_eye(args.plot, args.png)
-            return 0
-        if args.sweep:
-            sweep(args)
             return 0
         run(args)
     except (BenchError, spicerun.SpiceError, ValueError, OSError, KeyError) as error:

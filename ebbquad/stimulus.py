@@ -25,6 +25,11 @@ UI = 125e-12                  # s, one symbol at 8 GBd
 STREAMS = 4                   # mux4 inputs per rail
 STREAM_PERIOD = STREAMS * UI  # s, one 2 GBd bit of a stream
 EDGE = 25e-12                 # s, 0-100 % edge of every bench trapezoid
+# Bias currents from outside the IP (docs/conventions.md, "Bench sources"), each given by the
+# benches as {I/res_scale}: the design values of analog/drv.sp (12 mA full scale from 100 uA)
+# and analog/pi.sp (25 uA).
+IREF_A = 100e-6
+IBIAS_A = 25e-6
 
 PRBS7_PERIOD = 127
 # Named initial states (7 bits, never 0). The lane and the neighbour DQ use different ones.

@@ -208,7 +208,7 @@ def test_missing_codes_fail(tmp_path):
     bad.write_text("[level]\nmsb = 2\nlsb = 2\n")
     with pytest.raises(lane.BenchError):
         lane.read_codes(bad)
-    text, n = re.subn(r"(?m)^code = \d+$", "code = 9", open(lane.HANDSET).read(), count=1)
+    text, n = re.subn(r"(?m)^code = \d+$", "code = 9", open(CASES / "lane_codes.toml").read(), count=1)
     assert n == 1                          # the de-emphasis code, out of its range 0..7
     bad.write_text(text)
     with pytest.raises(ValueError):
@@ -270,7 +270,7 @@ def test_simulate_fails_when_every_step_is_lost(tmp_path, monkeypatch):
 
 
 def test_corner_table_sets_the_receiver_codes_only(tmp_path):
-    base = open(lane.HANDSET).read().split("\n[corner.")[0]    # the file less its corner tables
+    base = open(CASES / "lane_codes.toml").read().split("\n[corner.")[0]    # the file less its corner tables
     f = tmp_path / "handset.toml"
     f.write_text(base + '\n[corner.ss]\npi = 61\nthresholds = [27, 16, 3, 27, 16, 3]\n'
                  'chosen_by = "a run"\n')

@@ -14,9 +14,10 @@ is a figure, not an exit code).
   python3 rtl/tb/logic/run.py [--trace PNG]     the cases; --trace writes the training trace
                                                  (PI codes, threshold codes and lane 0's counts
                                                  against word clocks) of the tt case
-  python3 rtl/tb/logic/run.py --train PARAMS --json OUT [--seed NAME]
+  python3 rtl/tb/logic/run.py --train PARAMS --json OUT [--seed NAME] [--ideal]
                                                  one training on a parameter file, its results
-                                                 to OUT (for the model bench)
+                                                 to OUT (for the model and lane benches;
+                                                 --ideal: zero offsets and skews)
 
 Verilator must be 5.036 or newer (cocotb 2.x): /usr/local/bin/verilator is taken before PATH.
 """
@@ -198,6 +199,8 @@ def main(argv=None):
     ap.add_argument("--train", help="a model parameter file: one training, no cases")
     ap.add_argument("--json", help="with --train: where to write the results")
     ap.add_argument("--seed", default="slice", help="with --train: the Slice's seed name")
+    ap.add_argument("--ideal", action="store_true",
+                    help="with --train: lanes with zero slicer offsets and zero skew")
     ap.add_argument("--cases", help="comma-separated cases (default: all)")
     ap.add_argument("--workdir", help="run folder (default: $SIGNOFF_DIR/logic, else build/logic)")
     args = ap.parse_args(argv)
@@ -221,7 +224,8 @@ def main(argv=None):
                 out.unlink()
             res = run_tests(r, work, ["train_params"],
                             {"LOGIC_TRAIN_PARAMS": str(params), "LOGIC_TRAIN_JSON": str(out),
-                             "LOGIC_TRAIN_SEED": args.seed, "LOGIC_OUT": str(cases_dir)})
+                             "LOGIC_TRAIN_SEED": args.seed, "LOGIC_OUT": str(cases_dir),
+                             "LOGIC_TRAIN_IDEAL": "1" if args.ideal else "0"})
             ok, msg = res.get("train_params", (False, "not run"))
             if not ok or not out.is_file():
                 raise LogicBenchError(f"the training run failed: {msg}")

@@ -324,14 +324,17 @@ async def train_params(dut):
     path = pathlib.Path(os.environ["LOGIC_TRAIN_PARAMS"])
     p = mparams.load(path)
     seed = os.environ.get("LOGIC_TRAIN_SEED", "slice")
-    model = Slice(p, seed=seed)
+    # LOGIC_TRAIN_IDEAL: every lane with zero slicer offsets and zero skew, the lane that the
+    # transistor lane bench stands for (it draws no mismatch); else the seed's offsets and skews
+    ideal = os.environ.get("LOGIC_TRAIN_IDEAL") == "1"
+    model = Slice(p, seed=seed, offset_sigma_v=0.0, skew=0.0) if ideal else Slice(p, seed=seed)
     drv = await start(dut, model)
     trace = {} if os.environ.get("LOGIC_TRAIN_TRACE") else None
     res = await bench.train(drv, trace=trace)
     if trace is not None:
         bench.write_json(os.environ["LOGIC_TRAIN_TRACE"], trace)
     misses = bench.judge(model, res)
-    res.update(params=str(path), seed=seed, corner=p.corner,
+    res.update(params=str(path), seed=seed, corner=p.corner, ideal=ideal,
                train_word_clocks=res["word_clocks"],
                timeouts=[{k: o[k] for k in ("timeout_lock", "timeout_trim", "timeout_eye")}
                          for o in res["lanes"]])

@@ -1,7 +1,9 @@
-# Hand-set codes of the transistor lane (benches/lane.py), until the RTL's training sets them.
-# Code numbers as in docs/conventions.md ("Codes"); ebbquad/codes.py maps them to bits.
-# Each entry names the make target whose run chose it, the run's date and corner, and the
-# figure it gave (docs/runs.md, "Sweep of level and de-emphasis codes").
+# Test input of benches/lane.py's read_codes (tests/test_lane_deck.py), and an example of a
+# codes file for a lane run by hand (benches/lane.py --codes FILE): the hand-set codes that the
+# first transistor lane ran on before the RTL's training set them. The lane bench of signoff
+# uses the training's codes, never this file. Code numbers as in docs/conventions.md ("Codes").
+# Each entry names the run that chose it then (docs/runs.md, "Sweep of level and de-emphasis
+# codes", "Lane runs").
 
 [level]
 # pre-driver level trim, thermometer code 0..4 per rail (the MSB rail's two pre-drivers share
@@ -25,12 +27,6 @@ chosen_by = "make sweep-codes (tt, 2026-12-18): the report of its best point put
 # codes 15 and 16 straddle the nominal threshold
 codes = [28, 16, 5, 28, 16, 5]
 chosen_by = "make sweep-codes (tt, 2026-12-18): the ladder taps nearest the sub-eye centres of its best point (106.1, 151.6, 196.8 mV)"
-
-[bias]
-# currents from outside the IP, given by the bench as {I/res_scale}
-iref_a = 100e-6
-ibias_a = 25e-6
-chosen_by = "the design values in the headers of analog/drv.sp (12 mA full scale from 100 uA) and analog/pi.sp (25 uA); no sweep"
 
 # Receiver codes at other corners (the training sets PI and thresholds at each corner; until
 # it exists, runs of the lane at that corner chose these, as chosen_by says).
