@@ -1,0 +1,290 @@
+"""The model's estimate of the symbol error rate against sampling phase, and the timing margin.
+
+An estimate, with the noise and jitter the specification assumes: 2 mV rms slicer noise and 1 ps
+rms random jitter on data and on WCK, over random (independent, equiprobable) PAM4 symbols.
+
+The sample of the decided symbol k at x seconds after its serialiser window opens is
+
+    v = sum_i V(s_{k-i}, s_{k-i-1}) p(x + i*UI) + X + n,    p(y) = g(y) - g(y - UI),
+
+V the driver's level table (compressed, as characterised), g the step at the slicer input,
+X the neighbour's crosstalk and n the slicer's Gaussian noise. Since a level depends on a symbol
+and its predecessor, the symbols form a four-state chain (the state: the previous symbol), and
+the distribution of the sum is built cursor by cursor, oldest first, as a forward recursion of
+the level distributions conditioned on the state (in characteristic functions, exact for the
+discrete levels):
+
+    F_i(s, w) = 1/4 sum_{s'} F_{i+1}(s', w) exp(-j w V(s, s') p(x + i*UI)),
+
+ending on the decided symbol (i = 0), then continued over the precursors (i < 0) with the decided
+symbol kept in the state. The crosstalk multiplies in as the mean of exp(-j w X) over the 127
+positions of the neighbour's PRBS7 (independent of the lane's random data), the noise as
+exp(-w^2 sigma^2 / 2). The probability that v lies below (or above) a threshold is the integral of
+the density's Fourier series on a window that holds the support and 15 sigma either side.
+
+Jitter: the data jitter and the WCK jitter (1 ps rms each) are taken as one Gaussian error of the
+sampling instant against the data, of sqrt(1^2 + 1^2) ps rms: the error rate against phase is
+convolved with it. (The bit-by-bit model draws them per edge and per sampling instant; the
+comparison with its Monte Carlo is in tests/test_model_ser.py.)
+
+SER of sub-eye m at a threshold theta (V, with the slicer's offset): the probability that the
+slicer decides wrong, 1/4 [sum_{s > m} P(v < theta | s) + sum_{s <= m} P(v > theta | s)].
+
+Units: seconds, volts; margins in UI.
+"""
+
+import numpy as np
+
+from . import eye, rx, tx
+
+GRID_S = 0.5e-12              # phase grid of the error rate (interpolated finer for the jitter)
+FINE_S = 0.05e-12             # grid of the jitter's convolution
+WINDOW_SIGMAS = 15.0          # the density's window: its support and this many noise sigmas each side
+OMEGA_SIGMAS = 9.5            # frequencies up to w*sigma = 9.5: the Gaussian factor below 3e-20
+TARGET_SER = 1e-12
+SER_FLOOR = 1e-20             # error rates below this are taken as this (the series' rounding is ~1e-16)
+NOISE_V = 2e-3
+RJ_DATA_S = 1e-12
+RJ_WCK_S = 1e-12
+JITTER_SPAN = 8.0             # the jitter kernel reaches +-8 sigma
+SCAN_UI = 0.5                 # the margin is searched within +-SCAN_UI of the sampling instant
+CHUNK = 64                    # phases a step of the recursion
+
+
+class LevelDistribution:
+    """The distribution of the noisy sample of the decided symbol over a grid of phases.
+
+    step: the step at the slicer input (tx.Step); table: V[s, previous] (V); x_s: the phases (s
+    after the decided symbol's serialiser window opens); noise_v: the slicer noise rms (V, > 0);
+    xstep, xlevels: the neighbour's crosstalk step and its 127 source levels (V), or None.
+    After construction, cdf_below(theta) and cdf_above(theta) give P(v < theta | s) and
+    P(v > theta | s), (phases, 4) arrays, s the decided symbol.
+    """
+
+    def __init__(self, step, table, ui, x_s, noise_v=NOISE_V, xstep=None, xlevels=None):
+        if not noise_v > 0:
+            raise ValueError("the statistical error rate needs noise_v > 0")
+        self.x = np.asarray(x_s, dtype=float)
+        self.ui, self.noise_v = float(ui), float(noise_v)
+        table = np.asarray(table, dtype=float)
+        i_lo = int(np.ceil((step.t0_s - self.x.max()) / ui)) - 1
+        i_hi = int(np.floor((step.t_end + ui - self.x.min()) / ui)) + 1
+        self.cursors = np.arange(i_lo, i_hi + 1)
+        y = self.x[:, None] + self.cursors[None, :] * ui
+        pulse = step.at(y) - step.at(y - ui)                              # (T, I)
+        x_values = None
+        if xstep is not None:
+            x_values = tx.periodic_response(xstep, xlevels, ui, self.x)     # (T, 127)
+        # the window: every value the sum can take, and WINDOW_SIGMAS noise sigmas beyond
+        low = np.minimum(pulse[:, :, None, None] * table, 0).min(axis=(2, 3)).sum(axis=1)
+        high = np.maximum(pulse[:, :, None, None] * table, 0).max(axis=(2, 3)).sum(axis=1)
+        if x_values is not None:
+            low, high = low + x_values.min(axis=1), high + x_values.max(axis=1)
+        span = WINDOW_SIGMAS * self.noise_v
+        self.a = float(low.min() - span)
+        self.length = float(high.max() + span - self.a)
+        count = int(np.ceil(OMEGA_SIGMAS / self.noise_v * self.length / (2 * np.pi)))
+        self.omega = 2 * np.pi * np.arange(1, count + 1) / self.length        # (K,)
+        self.F = np.empty((self.x.size, count, 4), dtype=complex)
+        for start in range(0, self.x.size, CHUNK):
+            part = slice(start, start + CHUNK)
+            self.F[part] = self._chain(pulse[part], table)
+            if x_values is not None:
+                self.F[part] *= self._powers(x_values[part]).mean(axis=2)[:, :, None]
+        self.F *= np.exp(-0.5 * (self.omega * self.noise_v) ** 2)[None, :, None]
+
+    def _powers(self, c):
+        """exp(-j w_k c) for the grid's w_k = k*dw, k = 1..K: (..., K, M) for c (..., M) in V.
+
+        As the powers z^k of z = exp(-j dw c), by a cumulative product (its rounding grows as k
+        times the machine's epsilon, below 1e-13 here)."""
+        z = np.exp(-1j * (self.omega[0] * c))
+        shape = c.shape[:-1] + (self.omega.size, c.shape[-1])
+        return np.cumprod(np.broadcast_to(z[..., None, :], shape), axis=-2)
+
+    def _chain(self, pulse, table):
+        """F(w) of the sum, conditioned on the decided symbol: (T, K, 4)."""
+        T, K = pulse.shape[0], self.omega.size
+        i0 = int(np.flatnonzero(self.cursors == 0)[0])
+
+        def factors(n):      # exp(-j w V(s, s') p): (T, K, s, s')
+            return self._powers(pulse[:, n, None] * table.ravel()[None, :]).reshape(T, K, 4, 4)
+
+        # oldest cursor first; the state is the symbol of the cursor just taken
+        F = None
+        for n in range(len(self.cursors) - 1, i0 - 1, -1):
+            E = factors(n)
+            F = E.mean(axis=3) if F is None else np.einsum("tkp,tksp->tks", F, E) / 4.0
+        # precursors: symbols after the decided one; keep the decided symbol d in the state
+        G = None
+        for n in range(i0 - 1, -1, -1):
+            E = factors(n)
+            if G is None:
+                G = F[:, :, :, None] * np.swapaxes(E, 2, 3) / 4.0       # (T,K,d,s): V(s, d)
+            else:
+                G = np.einsum("tkdp,tksp->tkds", G, E) / 4.0
+        return F if G is None else G.sum(axis=3)
+
+    def _integral(self, lo, hi):
+        """P(lo < v < hi | s), (T, 4), for lo, hi (V) within the window, from the Fourier series."""
+        w = self.omega
+        terms = (np.exp(1j * w * hi) - np.exp(1j * w * lo)) / (1j * w)               # (K,)
+        series = np.einsum("tks,k->ts", self.F, terms)
+        return (hi - lo) / self.length + 2.0 / self.length * series.real
+
+    def cdf_below(self, theta):
+        """P(v < theta | decided symbol s), (phases, 4)."""
+        theta = float(np.clip(theta, self.a, self.a + self.length))
+        return np.clip(self._integral(self.a, theta), 0.0, 1.0)
+
+    def cdf_above(self, theta):
+        """P(v > theta | decided symbol s), (phases, 4)."""
+        theta = float(np.clip(theta, self.a, self.a + self.length))
+        return np.clip(self._integral(theta, self.a + self.length), 0.0, 1.0)
+
+    def ser(self, m, theta):
+        """The error rate of sub-eye m (0 low, 1 middle, 2 high) at threshold theta (V): (phases,)."""
+        below, above = self.cdf_below(theta), self.cdf_above(theta)
+        return 0.25 * (below[:, m + 1:].sum(axis=1) + above[:, :m + 1].sum(axis=1))
+
+
+def jittered(ser, grid_s, sigma_s):
+    """The error rate against phase convolved with a Gaussian sampling error of sigma_s (s).
+
+    ser: on a uniform grid of grid_s (s); the result holds only where the kernel (+-8 sigma)
+    lies inside the grid: elsewhere it is NaN.
+    """
+    ser = np.asarray(ser, dtype=float)
+    if sigma_s <= 0:
+        return ser.copy()
+    half = int(np.ceil(JITTER_SPAN * sigma_s / grid_s))
+    e = np.arange(-half, half + 1) * grid_s
+    kernel = np.exp(-0.5 * (e / sigma_s) ** 2)
+    kernel /= kernel.sum()
+    out = np.full(ser.shape, np.nan)
+    if ser.size > 2 * half:
+        out[half:ser.size - half] = np.convolve(ser, kernel, mode="valid")
+    return out
+
+
+def crossing_distances(x, ser, x0, target=TARGET_SER):
+    """(left, right) distances (s) from x0 to where ser first reaches target on each side.
+
+    x: rising phases (s) of a uniform grid, ser: the error rate there, x0 inside the grid. The
+    crossing is interpolated linearly in log10(ser). Where ser at x0 already reaches the target
+    both are 0. Raises ValueError when a side has no crossing inside the grid (or meets NaN
+    first, the edge of a jittered curve).
+    """
+    x, ser = np.asarray(x, dtype=float), np.asarray(ser, dtype=float)
+    log = np.log10(np.maximum(ser, 1e-300))
+    level = np.log10(target)
+    i0 = int(np.clip(np.searchsorted(x, x0), 1, x.size - 1))
+    i0 = i0 if abs(x[i0] - x0) < abs(x[i0 - 1] - x0) else i0 - 1
+    f0 = np.interp(x0, x, log)
+    if not np.isfinite(f0):
+        raise ValueError("the error rate at the sampling instant is not known (grid edge)")
+    if f0 >= level:
+        return 0.0, 0.0
+    out = []
+    for direction in (-1, 1):
+        i = i0
+        previous_x, previous_f = x0, f0
+        while True:
+            if (direction < 0 and x[i] > x0) or (direction > 0 and x[i] < x0):
+                i += direction
+                continue
+            if i < 0 or i >= x.size or not np.isfinite(log[i]):
+                raise ValueError(f"no crossing of {target:g} on the {'left' if direction < 0 else 'right'} "
+                                 "inside the phase grid")
+            if log[i] >= level:
+                fraction = (level - previous_f) / (log[i] - previous_f)
+                out.append(abs(previous_x + fraction * (x[i] - previous_x) - x0))
+                break
+            previous_x, previous_f = x[i], log[i]
+            i += direction
+    return out[0], out[1]
+
+
+def fine_jittered(x_grid, ser, sigma_s, fine_s=FINE_S):
+    """(x_fine, ser with jitter): ser (on x_grid, s) onto a grid of fine_s, then convolved with
+    the jitter (jittered).
+
+    Between grid points it is interpolated as a Gaussian tail: y = sqrt(-2 ln ser) (ser floored
+    at SER_FLOOR) by a monotone cubic (PCHIP, no overshoot), ser = exp(-y^2/2). Where the
+    waveform is locally linear in phase, y is nearly linear in phase (y is about the distance to
+    the threshold in noise sigmas), so the steep tails between grid points are kept.
+    """
+    from scipy.interpolate import PchipInterpolator
+    x_fine = np.arange(x_grid[0], x_grid[-1] + fine_s / 2, fine_s)
+    clipped = np.clip(np.asarray(ser, dtype=float), SER_FLOOR, 1.0)
+    y = np.sqrt(-2.0 * np.log(clipped))
+    fine = np.exp(-0.5 * PchipInterpolator(x_grid, y)(x_fine) ** 2)
+    return x_fine, jittered(fine, fine_s, sigma_s)
+
+
+def slicer_margins(dist, x_grid, x_star, thresholds_v, sigma_t_s, target=TARGET_SER):
+    """Margins (s) of the three slicers of one clock at sampling phase x_star (s).
+
+    dist: a LevelDistribution on x_grid; thresholds_v: the low, middle and high slicers'
+    thresholds with their offsets (V). Returns [(left, right)] for sub-eyes 0, 1, 2.
+    """
+    out = []
+    for m, theta in enumerate(thresholds_v):
+        x_fine, curve = fine_jittered(x_grid, dist.ser(m, theta), sigma_t_s)
+        out.append(crossing_distances(x_fine, curve, x_star, target))
+    return out
+
+
+def lane_margin(model, lane, linear=False, ideal_pi=False, noise_v=NOISE_V, rj_data_s=RJ_DATA_S,
+                rj_wck_s=RJ_WCK_S, target=TARGET_SER, cache=None):
+    """The timing margin of one lane of a Slice at its codes now: the worst of its six slicers.
+
+    The sampling instant of each clock is the PI code's phase (ideal_pi: code 0's plus 3.906 ps
+    a code) plus the aperture, less the lane's skew; thresholds are the ladder's taps at the
+    codes plus the slicers' offsets; levels the table's (linear: the plane through its end
+    points). Returns {'margin_ui', 'slicer', 'side' ('left' early, 'right' late), 'per_slicer':
+    [(left_ui, right_ui)] for slicers 0..5}.
+    """
+    codes = model.codes[lane]
+    ui = model.ui
+    table = model.driver.levels(codes["msb"], codes["lsb"], codes["deemph"], linear=linear)
+    clock = rx.Clock(model.params, ideal=ideal_pi)
+    tau = np.array(clock.instants(codes["pi"])) - model.skew_s[lane]
+    delay = eye.pad_delay(model.step)
+    lags = eye.lag(model.step, tau, ui)
+    x_star = tau + lags * ui                                    # in [delay, delay + UI)
+    sigma_t = float(np.hypot(rj_data_s, rj_wck_s))
+    reach = SCAN_UI * ui + JITTER_SPAN * sigma_t + 2 * GRID_S
+    x_grid = np.arange(delay - reach, delay + ui + reach + GRID_S / 2, GRID_S)
+    xlevels = model._xlevels(lane)
+    key = (table.tobytes(), None if xlevels is None else xlevels.tobytes(), noise_v)
+    if cache is not None and key in cache:
+        dist = cache[key]
+    else:
+        dist = LevelDistribution(model.step, table, ui, x_grid, noise_v,
+                                 model.xstep if xlevels is not None else None, xlevels)
+        if cache is not None:
+            cache[key] = dist
+    per_slicer = []
+    for parity, slicers in ((0, (0, 1, 2)), (1, (3, 4, 5))):
+        thresholds = [model.ladder.volts(k, codes["thresholds"][k]) + model.offsets_v[lane, k] for k in slicers]
+        for left, right in slicer_margins(dist, x_grid, x_star[parity], thresholds, sigma_t, target):
+            per_slicer.append((left / ui, right / ui))
+    flat = [(d, k, side) for k, pair in enumerate(per_slicer) for side, d in zip(("left", "right"), pair)]
+    worst = min(flat)
+    return {"margin_ui": float(worst[0]), "slicer": worst[1], "side": worst[2], "per_slicer": per_slicer}
+
+
+def margin(model, linear=False, lanes=None, **kwargs):
+    """The timing margin (UI) of a Slice at its codes now: the worst over sub-eyes, slicers, lanes.
+
+    linear=True: linear levels and ideal PI steps (the statistical-eye flow's assumptions).
+    Returns {'margin_ui', 'lane', 'slicer', 'side', 'per_lane': [lane_margin results]}.
+    """
+    lanes = range(model.lanes) if lanes is None else lanes
+    cache = {}
+    per_lane = [lane_margin(model, lane, linear=linear, ideal_pi=linear, cache=cache, **kwargs) for lane in lanes]
+    worst = min(range(len(per_lane)), key=lambda i: per_lane[i]["margin_ui"])
+    w = per_lane[worst]
+    return {"margin_ui": w["margin_ui"], "lane": list(lanes)[worst], "slicer": w["slicer"], "side": w["side"],
+            "per_lane": per_lane}

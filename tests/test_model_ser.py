@@ -1,0 +1,163 @@
+"""Tests of model.ser: the chain against enumeration, the jitter convolution, the crossing search,
+the margin against a case with a known crossing, the worst picked in both orders, and the
+estimate against a brute-force Monte Carlo of the bit-by-bit model (model.slice.Slice.run)."""
+
+import itertools
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+from scipy.stats import norm
+
+from model import eye, params, ser, tx
+from model.slice import Slice
+
+import model_cases
+
+UI = 125e-12
+SIGMA = 2e-3
+
+
+def enumerated_cdf(p, x, theta, sigma=SIGMA):
+    """P(v < theta | s) (4,) by enumerating the symbols s_{k+1} .. s_{k-5} on the two-tap case."""
+    step = tx.pad_step(p)
+    table = tx.Driver(p).levels(0, 0, 0)
+    cursors = np.arange(-1, 5)
+    pulse = step.at(x + cursors * UI) - step.at(x + (cursors - 1) * UI)
+    seq = np.array(list(itertools.product(range(4), repeat=len(cursors) + 1)))   # s_{k+1}, s_k, ...
+    v = sum(table[seq[:, n], seq[:, n + 1]] * pulse[n] for n in range(len(cursors)))
+    phi = norm.cdf((theta - v) / sigma) / 4 ** len(cursors)
+    return np.bincount(seq[:, 1], weights=phi, minlength=4)
+
+
+@pytest.fixture(scope="module")
+def post():
+    """The two-tap channel with a post tap: levels 0.1*s - 0.005*previous (V). On the plateau
+    sub-eye 1 runs from 0.9*0.1 + 0.1*0.3 = 0.12 V to 0.9*(0.2 - 0.015) - 0.1*0.015 = 0.165 V."""
+    return model_cases.two_tap(post_v=-0.005)
+
+
+def test_chain_matches_enumeration_deep_in_the_tails(post):
+    xs = np.array([310e-12, 335e-12, 400e-12, 428e-12])
+    dist = ser.LevelDistribution(tx.pad_step(post), tx.Driver(post).levels(0, 0, 0), UI, xs, SIGMA)
+    for theta in (0.03, 0.10, 0.17):
+        below, above = dist.cdf_below(theta), dist.cdf_above(theta)
+        for n, x in enumerate(xs):
+            want = enumerated_cdf(post, x, theta)
+            for got, exact in ((below[n], want), (above[n], 1 - want)):
+                big = exact > 1e-12
+                assert np.allclose(got[big], exact[big], rtol=1e-6, atol=0)
+                assert np.all(np.abs(got[~big] - exact[~big]) < 1e-13)
+    assert np.allclose(below + above, 1.0, atol=1e-12)
+
+
+def test_jitter_turns_a_step_into_a_gaussian():
+    grid = 0.01e-12
+    x = np.arange(-20e-12, 20e-12, grid)
+    curve = ser.jittered((x >= 0).astype(float), grid, 1.5e-12)
+    inside = np.isfinite(curve)
+    assert np.allclose(curve[inside], norm.cdf(x[inside] / 1.5e-12), atol=3e-3)
+    assert np.isnan(curve[0]) and np.isnan(curve[-1])
+    assert curve[np.argmin(np.abs(x - 1.5e-12))] == pytest.approx(0.841, abs=4e-3)
+
+
+def test_crossing_distances_on_known_curves():
+    x = np.arange(0, 100e-12, 0.1e-12)
+    # log10 ser falls 1 decade a ps from the left wall at 20 ps, rises 2 a ps to the right wall at 70 ps
+    log = np.maximum(-1 - (x - 20e-12) / 1e-12, -1 - (70e-12 - x) / 0.5e-12)
+    left, right = ser.crossing_distances(x, 10 ** log, 50e-12)
+    assert left == pytest.approx(50e-12 - 31e-12, abs=1e-15)     # -12 reached at 20 + 11 ps
+    assert right == pytest.approx(64.5e-12 - 50e-12, abs=1e-15)  # and at 70 - 5.5 ps
+    assert ser.crossing_distances(x, 10 ** log, 21e-12) == (0.0, 0.0)
+    with pytest.raises(ValueError, match="no crossing"):
+        ser.crossing_distances(x, np.full(x.size, 1e-20), 50e-12)
+
+
+def test_margin_against_the_known_crossing(post):
+    """Noise only: the crossing of 1e-12 by root finding on the enumerated error rate."""
+    step, table = tx.pad_step(post), tx.Driver(post).levels(0, 0, 0)
+    theta = 0.1425
+    m = 1
+
+    def log_ser(x):
+        c = enumerated_cdf(post, x, theta)
+        return np.log10(0.25 * (c[m + 1:].sum() + (1 - c[:m + 1]).sum())) + 12
+
+    x0 = 380e-12
+    grid = np.arange(x0 - 80e-12, x0 + 80e-12, ser.GRID_S)
+    dist = ser.LevelDistribution(step, table, UI, grid, SIGMA)
+    (_, _), (left, right), (_, _) = ser.slicer_margins(dist, grid, x0, [0.05, theta, 0.24], 0.0)
+    exact_left = x0 - brentq(log_ser, x0 - 70e-12, x0, xtol=1e-17)
+    exact_right = brentq(log_ser, x0, x0 + 70e-12, xtol=1e-17) - x0
+    assert left == pytest.approx(exact_left, abs=0.05e-12)
+    assert right == pytest.approx(exact_right, abs=0.05e-12)
+    assert 20e-12 < left < 70e-12 and 20e-12 < right < 70e-12
+
+
+def _trained(p, lanes, skews):
+    model = Slice(p, lanes=lanes, offsets_v=np.zeros((lanes, 6)), skew=skews, neighbour=False)
+    for lane in range(lanes):
+        c = model.eye_centre(lane)
+        model.set_codes(lane, 2, 3, 4, c.pi, c.thresholds)
+    return model
+
+
+def test_margin_picks_the_worst_lane_in_both_orders():
+    p = model_cases.two_tap()
+    for worse in (0, 1):
+        skews = np.zeros(2)
+        model = _trained(p, 2, skews)
+        # move the worse lane's data 12 ps late after its training: its late side shrinks
+        model.set_skew(worse, 12e-12)
+        out = ser.margin(model)
+        assert out["lane"] == worse
+        assert out["side"] == "left"
+        other_left = min(left for left, _ in out["per_lane"][1 - worse]["per_slicer"])
+        assert out["margin_ui"] == pytest.approx(other_left - 12e-12 / UI, abs=0.01)
+
+
+def test_linear_margin_uses_ideal_steps_and_linear_levels(post):
+    model = _trained(post, 1, np.zeros(1))
+    real, linear = ser.margin(model), ser.margin(model, linear=True)
+    # the two-tap case's levels are already a plane and its PI already ideal: the same margin
+    assert linear["margin_ui"] == pytest.approx(real["margin_ui"], abs=1e-5)
+
+
+@pytest.mark.parametrize("pi_shift", [5, -5])
+def test_estimate_against_monte_carlo_of_the_bit_by_bit_model(pi_shift):
+    """Synthetic parameter file, 8 lanes alike, random symbols: 240k a lane, codes 5 PI codes off
+    the eye centre so that the high sub-eye errs at about 1e-3 .. 3e-2."""
+    p = params.load(model_cases.SYNTHETIC)
+    model = Slice(p, offsets_v=np.zeros((8, 6)), skew=np.zeros(8), neighbour=False)
+    c = model.eye_centre(0)
+    pi = (c.pi + pi_shift) % 64
+    for lane in range(8):
+        model.set_codes(lane, 2, 3, 4, pi, c.thresholds)
+    words = np.random.default_rng(7).integers(0, 4, (30000, 8, 8))
+    decisions = model.run(words)
+    sent = words.transpose(1, 0, 2).reshape(8, -1)
+    dec = decisions.transpose(1, 0, 2, 3).reshape(8, -1, 3)
+    r = np.arange(dec.shape[1]) - 8
+    k = r - model.lag(0)
+    ok = (k >= 8000) & (k < sent.shape[1])
+    table = model.driver.levels(2, 3, 4)
+    checked = 0
+    for parity in (0, 1):
+        sel = ok & (r % 2 == parity)
+        tau = np.array(model.clock.instants(pi))[parity]
+        x0 = tau + eye.lag(model.step, tau, UI) * UI
+        grid = np.arange(x0 - 15e-12, x0 + 15e-12, ser.GRID_S)
+        dist = ser.LevelDistribution(model.step, table, UI, grid, SIGMA)
+        for m in range(3):
+            truth = sent[:, k[sel]] > m
+            errors = int(np.count_nonzero(dec[:, sel, m] != truth))
+            theta = model.ladder.volts(3 * parity + m, c.thresholds[3 * parity + m])
+            x_fine, curve = ser.fine_jittered(grid, dist.ser(m, theta), np.hypot(1e-12, 1e-12))
+            estimate = float(np.interp(x0, x_fine, curve)) * truth.size
+            if estimate < 300:
+                continue
+            checked += 1
+            assert abs(errors - estimate) < 4 * np.sqrt(estimate) + 0.1 * estimate, (parity, m, errors, estimate)
+    assert checked >= 2
