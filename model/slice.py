@@ -187,6 +187,8 @@ class Slice:
         self._any_pending_pi = False
         self._pending_levels = [[] for _ in range(L)]      # (symbol index, table), in order
         self._n_pending_levels = 0
+        self.last_v = None      # the slicer inputs (V) of the last word() call's slots, (lanes, 8),
+                                # with jitter, without slicer noise
 
     # ------------------------------------------------------------------ construction helpers
 
@@ -314,6 +316,7 @@ class Slice:
             v = R[:, 0, :WORD] + views["base"]
             v += X8
             decisions = v[:, :, None] > self._thr8
+        self.last_v = v
         if self._settling:
             self._settle_thresholds()
         return decisions

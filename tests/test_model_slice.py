@@ -102,3 +102,97 @@ def test_set_codes_out_of_range_is_refused(p, kwargs):
 def test_word_refuses_bad_symbols(p, symbols):
     with pytest.raises(ValueError):
         Slice(p).word(symbols)
+
+
+# ---- settling of code changes ---------------------------------------------------------------
+
+def _pair(p, code_a, code_b):
+    """A model at PI code_a, and references held at code_a and code_b from the start (noiseless)."""
+    models = [Slice(p, noise=False, neighbour=False, skew=np.zeros(8)) for _ in range(3)]
+    for m, code in zip(models, (code_a, code_a, code_b)):
+        for lane in range(8):
+            m.set_codes(lane, 2, 3, 4, code, [16] * 6)
+    return models
+
+
+def _step(models, word):
+    for m in models:
+        m.word(word)
+
+
+@pytest.mark.parametrize("old, new, calls", [(10, 11, 2), (15, 16, 3), (40, 39, 2)])
+def test_pi_change_takes_effect_after_the_pi_bench_settling(p, old, new, calls):
+    """Set at t = 8n UI (before call n); a step inside a quadrant holds 2 WCK periods and an LSB
+    later (503.9 ps), a code that enters a quadrant 6 periods and an LSB later (1503.9 ps): from the
+    first slot sampled after that on. Call n returns the slots sampled before t = 8n UI, so the
+    change shows inside call n+1 (n+2 for a quadrant), its earlier slots at the old phase."""
+    model, ref_old, ref_new = models = _pair(p, old, new)
+    words = np.random.default_rng(2).integers(0, 4, (60, 8, 8))
+    for w in words[:50]:
+        _step(models, w)
+    for lane in range(8):
+        model.set_codes(lane, 2, 3, 4, new, [16] * 6)
+    t_eff = 50 * 8 * p.ui_s + model.clock.settle_s(old, new)
+    for n in range(1, calls + 1):
+        _step(models, words[50 + n - 1])
+    slots = (50 + calls - 2) * 8 + np.arange(8)          # the slots of the last call
+    tau = np.array(model.clock.instants(new))[np.arange(8) % 2]
+    expect_new = slots * p.ui_s + tau >= t_eff - 1e-15
+    assert 0 < np.count_nonzero(expect_new) < 8         # the change falls inside this call
+    for j in range(8):
+        ref = ref_new if expect_new[j] else ref_old
+        assert np.allclose(model.last_v[:, j], ref.last_v[:, j], atol=1e-12), j
+    _step(models, words[50 + calls])
+    assert np.allclose(model.last_v, ref_new.last_v, atol=1e-12)
+
+
+def test_threshold_moves_with_the_selector_time_constant(p):
+    model = Slice(p, noise=False)
+    before = model._th[0, 1]
+    model.set_codes(0, 2, 3, 4, 0, [16, 26, 16, 16, 16, 16])
+    target = model.ladder.volts(1, 26)
+    for n in range(1, 41):
+        model.word(np.zeros((8, 8), int))
+        want = target + (before - target) * np.exp(-n * 8 * p.ui_s / p.vsel_tau_s)
+        assert model._th[0, 1] == pytest.approx(want, abs=1e-9)
+    assert abs(model._th[0, 1] - target) < 0.15 * abs(target - before)   # two time constants on
+
+
+def test_level_change_applies_to_symbols_sent_0p7_ns_on(p):
+    model = Slice(p, noise=False)
+    w = np.full((8, 8), 3)
+    for _ in range(3):
+        model.word(w)
+    model.set_codes(0, 2, 3, 7, 0, [16] * 6)          # de-emphasis 4 -> 7 at t = 3 ns
+    model.word(w)
+    levels = model._bufs[model._cur][0, 2, -8:]
+    old, new = model.driver.levels(2, 3, 4)[3, 3], model.driver.levels(2, 3, 7)[3, 3]
+    assert np.allclose(levels[:6], old) and np.allclose(levels[6:], new)    # 6 UI = 0.75 ns >= 0.7 ns
+    assert not np.isclose(old, new)
+    model.word(w)
+    assert np.allclose(model._bufs[model._cur][0, 2, -8:], new)
+    assert np.allclose(model._bufs[model._cur][1, 2, -8:], old)           # the other lanes keep theirs
+
+
+def test_run_gives_the_decisions_of_word_calls(p):
+    """run() over many word clocks against word() one at a time: the same draws, the same
+    decisions, also across a pending PI change and a threshold still settling at the start."""
+    a, b = Slice(p), Slice(p)
+    for m in (a, b):
+        for lane in range(8):
+            c = m.eye_centre(lane)
+            m.set_codes(lane, 2, 3, 4, (c.pi + 3) % 64, c.thresholds)   # near the edge: errors occur
+    words = np.random.default_rng(11).integers(0, 4, (3000, 8, 8))
+    one = np.array([a.word(w) for w in words])
+    bulk = b.run(words)
+    assert bulk.shape == (3000, 8, 8, 3)
+    assert np.array_equal(one, bulk)
+    more = np.random.default_rng(12).integers(0, 4, (100, 8, 8))
+    assert np.array_equal(np.array([a.word(w) for w in more]), b.run(more))
+
+
+def test_run_refuses_bad_words(p):
+    with pytest.raises(ValueError):
+        Slice(p).run(np.zeros((4, 8, 7), int))
+    with pytest.raises(ValueError):
+        Slice(p).run(np.full((4, 8, 8), 5))
