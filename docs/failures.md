@@ -119,3 +119,18 @@ Short notes, newest last within each block. Each names the run or check that sho
 - **The mux4 bench's clock power read about 0**: an ideal source behind 100 ohm takes back on the
   falling edge what it gave on the rising one. Fix: vdd times the clock's charge a period. Its
   power figures had been printed after `linearize`, where the vectors no longer exist; fixed.
+
+## Model
+- **The margin search found crossings of 1e-12 that were not there.** The error rate against
+  phase, computed on a 0.5 ps grid, was put onto a finer grid for the jitter's convolution by a
+  cubic spline through log10(rate); where the rate fell to 0 or to the series' rounding (1e-16)
+  the spline rang between grid points, and on the two-tap known-answer case
+  (tests/test_model_ser.py, `python3 -m pytest tests/test_model_ser.py`, 2026-12-19) the left
+  crossing came out 4 ps from the enumerated one. Fix: the rate floored at 1e-20 and interpolated
+  as a Gaussian tail, sqrt(-2 ln rate), by a monotone cubic (PCHIP); the crossing then lies within
+  0.05 ps of the enumerated one (the test's bound). The first comparison also used scipy's
+  brentq with its default xtol of 2e-12, which in seconds is 2 ps; the test gives xtol in seconds.
+- **BLAS threads slowed the model's long runs** on this shared machine: a 8192 x 60 by 60 x 16
+  product took about 10 ms with OpenBLAS's threads and 1 ms on one (2026-12-19, `make
+  bench-model` drafts). Fix: bench_speed.py and report.py set OPENBLAS_NUM_THREADS=1 before numpy
+  is imported (one core, as the benchmark states).

@@ -60,18 +60,40 @@ non-monotonic (PI phases) or wrong-corner file.
 The lane bench's time frame: the serialiser's symbol k opens its window at k*UI (ck0 rises at
 0 mod 500 ps) and wi rises at 0 mod 250 ps.
 
-API used by the logic's bench:
-- `model.slice.Slice(params, lanes=8, seed="slice", ...)`: 8 lanes and WCK; each lane has its
-  own slicer offsets (11 mV sigma) and skew drawn from fixed, named seeds.
-- `Slice.set_codes(lane, msb, lsb, deemph, pi, thresholds)`: raises ValueError out of range; a PI
-  change takes effect after the WCK periods that the pi bench shows, a threshold moves with the
-  selector's time constant.
+API used by the logic's bench (`model/README.md` has the equations):
+- `model.slice.Slice(params, lanes=8, seed="slice", offset_sigma_v=11e-3, skew=10e-12, noise=True,
+  closed=False, neighbour=True, alignment=0, offsets_v=None)`: 8 lanes and WCK; each lane has its
+  own slicer offsets (11 mV sigma, seed "slice/offset") and data skew against WCK (10 ps rms, seed
+  "slice/skew"). Options of the bench: `offset_sigma_v=33e-3` (the 3 sigma case: the same draws
+  three times larger) or `offsets_v` (lanes x 6 volts); `skew` a sequence of the lanes' skews (s,
+  within +-250 ps) or `set_skew(lane, s)` (one lane's, most of a UI); `closed=True` shorts the
+  levels (every level of a code set their mean, so no code opens an eye); `noise=False` turns the
+  slicer noise and both jitters off (for `eye_centre` and the comparison with the noiseless
+  transistor lane).
+- `Slice.set_codes(lane, msb, lsb, deemph, pi, thresholds)`: raises ValueError out of range (and
+  changes nothing); the codes are set at the start of the next `word()` call's word clock. A PI
+  change holds after the WCK periods that the pi bench shows (2 and an LSB, 6 and an LSB at a
+  quadrant's first code), from the first slot sampled after that; a threshold moves with the
+  selector's time constant (`vsel.tau_s`, one update a word clock); a level or de-emphasis change
+  applies to the symbols sent 0.7 ns or more after it. A PI change across the wrap between codes 63
+  and 0 moves the received stream by one ck period (two slots).
 - `Slice.word(symbols)`: symbols sent this word clock, int array (lanes, 8); returns the
-  decisions received in this word clock, bool array (lanes, 8, 3) in the order of `rx_q_i`.
-- `Slice.eye_centre(lane)`: the model's eye centre at the lane's current level and de-emphasis
-  codes: the PI code at the middle of the run of PI codes where every slicer has an open sub-eye,
-  and at that code each slicer's threshold code at the middle of its run of error-free codes
-  (noiseless, with the slicer's offset). train_pi and train_threshold compare the RTL's codes with it.
+  decisions received in this word clock, bool array (lanes, 8, 3) in the order of `rx_q_i`: the
+  slots sampled in the word clock before the call. A sent symbol k is decided in slot
+  k + `Slice.lag(lane)` (a few UI: the channel's delay less the sampling phase), the first call
+  returning slots -8 .. -1.
+  `Slice.run(words)` does the same for (N, lanes, 8) words at once (long runs at fixed codes).
+- `Slice.eye_centre(lane, pi=None)`: the model's eye centre at the lane's current level and
+  de-emphasis codes, an `EyeCentre(pi, thresholds, pi_runs, pi_alternatives)`: the PI code at the
+  middle of the longest circular run of PI codes where every slicer has an open sub-eye (on a tie,
+  the run that starts at the lower code), and at that code each slicer's threshold code at the
+  middle of its run of error-free codes (noiseless, with the slicer's offset, on the lane's PRBS7
+  from the seed "lane", steady state). ck samples every other symbol and its period is 2 UI, so the
+  open codes come in two runs about 32 codes apart, equally valid: `pi_alternatives` lists the
+  middle of each run, and `eye_centre(lane, pi=c)` gives the threshold codes at the RTL's own PI
+  code c. train_pi compares the RTL's PI code with the nearest of `pi_alternatives`, and
+  train_threshold its threshold codes with `eye_centre(lane, pi=<the RTL's PI code>)`. Raises
+  `model.slice.ClosedEye` (a ValueError) when no PI code opens every sub-eye.
 
 ## Settling that the sequencer waits for
 Stated in the RTL header with the bench that gave each: a PI step (pi bench: 2 WCK periods and

@@ -83,3 +83,16 @@ build/int/drvL_C`, the project as committed with that change):
 | tt | -0.96 dB | 6.13 dB | 0.281 / 0.314 V |
 | ss | -1.61 dB | 5.10 dB | 0.232 / 0.279 V |
 | ff | -0.23 dB | 6.95 dB | - |
+
+## Model runs (2026-12-19)
+On the synthetic test input (`tests/cases/model_params_synthetic.json`: a hand-made driver and
+clock on the channel's own RLGC equations, no corner), on this machine shared by several
+workers (load average 4 to 6 of 8 cores):
+| run | command | figures |
+|---|---|---|
+| M1 | `make bench-model` (twice) | Slice.run: 3.3e5 and 3.4e5 symbols a second a lane with noise and jitter, 5.7e5 and 6.2e5 noiseless; word(): 107 us a call (7.5e4 symbols a second a lane), 50,000 calls in 5.3 s. The same word() loop took 58 to 80 us a call in drafts at a load near 2 |
+| M2 | `python3 model/report.py tests/cases/model_params_synthetic.json` | margin_ui 0 (lane 0, slicer 2, early side), margin_linear_ui 0; linear ceiling 34.5 mV high and 0.124 UI wide at +-15 mV at de-emphasis 4 (levels 2/3); neighbour: the lane bench's alignment ranks 111 of 127 (34.4 mV; worst alignment 68, 32.3 mV; quiet 33.9 mV); the lane bench's own eye 35.6 mV, 0 UI; 9.9 CPU-seconds |
+| M3 | `python3 -m pytest -q tests` | 233 passed in 24 s; of them the model's statistical error rate against a Monte Carlo of Slice.run (240k random symbols a lane, 8 lanes, codes 5 PI codes off the eye centre): 965 errors against 1010 estimated (1.04e-3 and 1.09e-3 of the high sub-eye), 1655 against 1650, 23594 against 23820, 19575 against 19570 |
+On the synthetic file the margins are 0: several slicers err above 1e-12 at their own sampling
+instant (the eye is about 34 mV high with 11 mV offsets trimmed to the nearest 2.5 mV code and
+2 mV of noise). The speed's noise-on figure is bound by the five Gaussian draws a slot.

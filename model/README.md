@@ -1,0 +1,94 @@
+# The bit-by-bit model of ebb-quad
+
+Python (numpy, scipy): 8 DQ lanes and the forwarded WCK of the write-data slice, from one
+parameter file a corner that the characterisation writes from transistor runs
+(docs/logic_model.md, "The model"). The specification's sentence it follows: "The model is
+bit-by-bit. It keeps the compression of the current-mode driver's levels as the de-emphasis code
+moves, and the interpolator's real steps." Its error rates are estimates, with the noise and
+jitter the specification assumes: 1 ps rms random jitter on data and on WCK, 2 mV rms slicer
+noise, 11 mV raw offset sigma.
+
+## Files
+| file | what |
+|---|---|
+| `params.py` | `load(path, corner=None)`: the parameter file, checked; `ParamsError` names the file and the entry (and the line of a JSON syntax error) |
+| `tx.py` | `Driver` (the DC levels, straight from the table; `linear=True` the plane through its end points), `Step` (a sampled step), the neighbour's PRBS7 source, `periodic_response` |
+| `rx.py` | `RxStage` (between the pad and the slicers: identity now), `Clock` (the PI's 64 measured phases, or ideal steps), `Ladder` (threshold taps, settling time constant), `named_rng` |
+| `slice.py` | `Slice`: the 8-lane model the logic's bench calls (`set_codes`, `word`, `eye_centre`, `run`, `lag`, `set_skew`) |
+| `eye.py` | noiseless waveforms and sub-eyes (`waveform`, `lane_eye`), the eye centre search, `linear_ceiling`, `neighbour_alignment` |
+| `ser.py` | the statistical error rate against phase (`LevelDistribution`) and the timing margin (`margin`) |
+| `report.py` | `python3 model/report.py PARAMS [--corner C] [--codes CODES.json]`: the figures below |
+| `bench_speed.py` | `make bench-model`: the model's speed |
+
+## Equations, in words
+- **Levels.** The DC level at the DRAM pad of a symbol depends on the symbol and the one before
+  it (the post tap carries the previous symbol's inverted copy): V_k = table[msb][lsb][de][s_k][s_{k-1}],
+  taken as the transistor TX path gave it, so the compression that moves with the de-emphasis
+  code stays in. No level is scaled.
+- **Waveform.** v(t) = sum_k (V_k - V_{k-1}) g(t - k UI): each change of level rides the
+  transistor driver's normalised step g into the channel (0 before its first sample, 1 after its
+  last; linear between samples). The receiver stage between the pad and the slicers is identity
+  now (`RxStage.step`); the next step of the project puts a CTLE with its own characterised step
+  response there.
+- **Crosstalk.** The neighbour's PRBS7 (seed "neighbour"; symbol/3 * 0.6 V open circuit) through the
+  crosstalk step, its symbol at index k being neighbour[(k + alignment) % 127].
+- **Sampling.** Slot 2m at ck's rising crossing m*250 ps + ck_rise_s[pi] plus the slicer's aperture,
+  slot 2m+1 at the next ckb crossing; the measured phases of all 64 codes, so the interpolator's
+  real steps. Each lane has its own data skew against WCK (10 ps rms, seed "slice/skew").
+- **Slicers.** Slicer k decides v + n > threshold + offset: three on ck (low, middle, high), three on
+  ckb; threshold m at code j is ladder tap 32*m + j; n is 2 mV rms a decision; the offsets are
+  drawn once (11 mV sigma, seed "slice/offset"). Jitter: each symbol's edge moves by its own
+  data jitter (1 ps rms) and each sampling instant by its WCK jitter (1 ps rms), both to first
+  order in the step's slope.
+- **Settling.** A PI change holds after the pi bench's settling (2 WCK periods and an LSB; 6 at a
+  quadrant's first code); a threshold moves as 1 - exp(-t/tau) with tau the selector's (one update
+  a word clock); a level or de-emphasis change applies to symbols sent 0.7 ns after it.
+- **Error rate.** Over random symbols, the sample of the decided symbol is a sum over cursors of
+  V(s_{k-i}, s_{k-i-1}) p(x + i UI), p(y) = g(y) - g(y - UI). The symbols form a four-state chain
+  (the state: the previous symbol); the distribution is built cursor by cursor, oldest first, as
+  a forward recursion of the level distributions conditioned on the state, in characteristic
+  functions (exact for the discrete levels), through the precursors with the decided symbol kept.
+  The crosstalk (mean over the neighbour's 127 positions) and the Gaussian noise (2 mV) multiply
+  in; the tail probabilities come from the density's Fourier series. The data and WCK jitter
+  (1 ps each) are taken as one Gaussian error of the sampling instant of sqrt(2) ps rms: the error
+  rate against phase is convolved with it. A slicer's rate is
+  1/4 [sum over symbols above its sub-eye of P(v < threshold) + over the others of P(v > threshold)].
+- **Margin.** At the trained codes, for each slicer, the distance from its sampling instant (the
+  real phase of its PI code, plus the aperture, less the lane's skew) to where its estimated error
+  rate crosses 1e-12, early and late; margin_ui is the smallest over the sub-eyes, the six slicers
+  and the 8 lanes. margin_linear_ui: the same with linear levels (the plane through the table's
+  four end points) and ideal 3.906 ps PI steps, the assumptions of statistical-eye and linear AMI
+  flows.
+
+## Inputs and outputs
+- Input: the parameter file (docs/logic_model.md); its units are SI and are read as they are.
+- `Slice.word(symbols)`: (lanes, 8) ints 0..3 sent this word clock; returns (lanes, 8, 3) bool, the
+  slicers' decisions of the slots sampled in the word clock before the call (rx_q_i's order). A sent
+  symbol k is decided in slot k + `lag(lane)`.
+- `Slice.eye_centre(lane)`: an `EyeCentre` (pi, thresholds, pi_runs, pi_alternatives);
+  `ClosedEye` (a ValueError) when no PI code opens every sub-eye.
+- `eye.lane_eye(...)`: the noiseless waveform on a 0.25 ps grid and its sub-eyes measured as
+  benches/lane.py measures the transistor lane (ebbquad.measure.subeyes, +-15 mV), each clock's
+  slicers on their own symbols.
+- `ser.margin(slice, linear=False)`: margin_ui and where it is.
+- `report.py`: margin_ui, margin_linear_ui, the linear ceiling, the neighbour's alignment ranking
+  and the lane bench's own eye, as `name = value` lines.
+
+## What it assumes, and what it leaves out
+- Superposition: the pad's waveform is linear in the level changes; the driver's non-linearity is
+  in the table's levels (each pair of symbols), not in the edge shapes, which all follow one
+  full-scale step.
+- The slicer is an ideal sampler at its aperture instant with Gaussian input noise and a fixed
+  offset; no metastability, no kickback, no hysteresis.
+- Jitter is random and Gaussian (no deterministic jitter besides the PI's real steps); in the error
+  rate, data and WCK jitter act as one timing error.
+- Random data for the error rate; the PRBS7 that the training uses is deterministic, and its own
+  eye (eye_centre, lane_eye) is the noiseless one.
+- The crosstalk's slope is left out of the jitter (it is the neighbour's, a few mV).
+- Error rates are estimates from these assumptions; no error rate below what a run can count was
+  measured.
+
+## Speed
+`make bench-model` (one core, BLAS on one thread): see docs/runs.md ("Model runs") for the
+figures and the machine's load when they were taken. `word()` costs tens of numpy calls on 8 x 8
+arrays; `Slice.run()` gives the same decisions over many word clocks at fixed codes, vectorised.
