@@ -169,8 +169,12 @@ class Slice:
                             Vprev=b[:, 2, -WORD - 1:-1], base=b[:, 2, self._s0 - 1: self._s0 - 1 + WORD])
                        for b in self._bufs]
         self._cur = 0
-        self._M = np.zeros((L, H, 2 * WORD))               # banded cursors: g, then g'
-        self._R = np.zeros((L, 3, 2 * WORD))
+        # the cursors against the history read as one row [dV | dVd | V] a lane: columns 0..7
+        # the slots' samples (dV through g, dVd through -g', V at the slot's base), 8..15 their
+        # slopes (dV through g')
+        self._M = np.zeros((L, 3 * H, 2 * WORD))
+        self._R = np.zeros((L, 1, 2 * WORD))
+        self._rows = [b.reshape(L, 1, 3 * H) for b in self._bufs]
         self._X = np.zeros((L, 2 * tx.PRBS_PERIOD + WORD))  # crosstalk at slot r (r mod 254)
         self._tau = np.zeros((L, 2))
         self._phase_code = [c["pi"] for c in self.codes]
@@ -217,11 +221,13 @@ class Slice:
         tau, g, gd, X = self._phase_arrays(lane, code)
         self._tau[lane] = tau
         self._M[lane] = 0.0
-        w = self._w
+        w, H = self._w, self._H
         for j in range(WORD):
-            rows = slice(self._s0 + j, self._s0 + j + w)
+            rows = np.arange(self._s0 + j, self._s0 + j + w)
             self._M[lane, rows, j] = g[j % 2]
             self._M[lane, rows, WORD + j] = gd[j % 2]
+            self._M[lane, H + rows, j] = -gd[j % 2]
+            self._M[lane, 2 * H + self._s0 - 1 + j, j] = 1.0
         r = np.arange(self._X.shape[1])
         self._X[lane] = X[r % 2, r % tx.PRBS_PERIOD]
 
@@ -304,17 +310,13 @@ class Slice:
         if self.noise:
             jitter, noise = self._normals()
             np.multiply(dV, jitter[0], out=views["dVd"])
-            R = np.matmul(h, M, out=self._R)
-            v = R[:, 0, :WORD] + views["base"]
-            v += X8
-            slope = R[:, 0, WORD:] * jitter[1]
-            v += slope
-            v -= R[:, 1, WORD:]
+            R = np.matmul(self._rows[self._cur], M, out=self._R)
+            v = R[:, 0, :WORD] + X8
+            v += R[:, 0, WORD:] * jitter[1]
             decisions = np.add(v[:, :, None], noise) > self._thr8
         else:
-            R = np.matmul(h, M, out=self._R)
-            v = R[:, 0, :WORD] + views["base"]
-            v += X8
+            R = np.matmul(self._rows[self._cur], M, out=self._R)
+            v = R[:, 0, :WORD] + X8
             decisions = v[:, :, None] > self._thr8
         self.last_v = v
         if self._settling:
@@ -369,11 +371,12 @@ class Slice:
             windows = [np.lib.stride_tricks.as_strided(rows[r, WORD:], shape=(N, H),
                                                        strides=(WORD * stride, stride), writeable=False)
                        for r in (0, 1, 2)]
-            A = windows[0] @ self._M[lane]                                 # (N, 16)
+            M = self._M[lane]
+            A = windows[0] @ M[:H]                                        # (N, 16)
             vl = A[:, :WORD] + windows[2][:, self._s0 - 1:self._s0 - 1 + WORD]
             if self.noise:
                 vl += A[:, WORD:] * jitter[:, 1, lane]
-                vl -= windows[1] @ self._M[lane][:, WORD:]
+                vl += windows[1] @ M[H:2 * H, :WORD]
             v[:, lane] = vl
         r0 = self._k - WORD
         slots = (r0 + np.arange(WORD * N)) % (2 * tx.PRBS_PERIOD)
