@@ -287,7 +287,7 @@ class Slice:
         if s.shape != self._shape or s.dtype.kind not in "iu":
             raise ValueError(f"symbols must be whole numbers of shape ({self.lanes}, 8), not "
                              f"{s.dtype} of shape {s.shape}")
-        if np.count_nonzero(s & ~3):
+        if np.count_nonzero(s >> 2):                     # any symbol outside 0..3
             raise ValueError("symbols must be 0..3")
         k0 = self._k
         buf = self._sym
@@ -334,7 +334,7 @@ class Slice:
         if w.ndim != 3 or w.shape[1:] != self._shape or w.dtype.kind not in "iu":
             raise ValueError(f"words must be whole numbers of shape (N, {self.lanes}, 8), not "
                              f"{w.dtype} of shape {w.shape}")
-        if np.count_nonzero(w & ~3):
+        if np.count_nonzero(w >> 2):
             raise ValueError("symbols must be 0..3")
         out = np.empty(w.shape + (3,), dtype=bool)
         n = 0

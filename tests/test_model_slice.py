@@ -98,10 +98,18 @@ def test_set_codes_out_of_range_is_refused(p, kwargs):
 
 
 @pytest.mark.parametrize("symbols", [np.zeros((8, 7), int), np.zeros((7, 8), int),
-                                     np.full((8, 8), 4), np.full((8, 8), -1), np.zeros((8, 8))])
+                                     np.full((8, 8), 4), np.full((8, 8), -1), np.zeros((8, 8)),
+                                     np.full((8, 8), 4, dtype=np.uint8), np.full((8, 8), -1, dtype=np.int8)])
 def test_word_refuses_bad_symbols(p, symbols):
     with pytest.raises(ValueError):
         Slice(p).word(symbols)
+
+
+@pytest.mark.parametrize("dtype", [np.uint8, np.int8, np.int32, np.int64, np.uint64])
+def test_word_takes_any_integer_type(p, dtype):
+    words = np.random.default_rng(3).integers(0, 4, (5, 8, 8))
+    a, b = Slice(p), Slice(p)
+    assert all(np.array_equal(a.word(w), b.word(w.astype(dtype))) for w in words)
 
 
 # ---- settling of code changes ---------------------------------------------------------------
