@@ -29,12 +29,14 @@ symbols sent 0.7 ns or more after it (the driver's tail bias). A PI change acros
 between codes 63 and 0 moves the received stream by one ck period (two slots).
 """
 
+import os
 from dataclasses import dataclass
 
 import numpy as np
 
 from . import eye, rx, tx
 from .rx import Clock, Ladder, RxStage, named_rng
+from .params import load as load_params
 from .tx import Driver, check_code
 
 WORD = 8
@@ -70,7 +72,7 @@ class ClosedEye(ValueError):
 class Slice:
     """The bit-by-bit model of 8 DQ lanes and WCK (one word clock a word() call).
 
-    params: a model.params.Params. lanes: number of DQ lanes. seed: the name from which the
+    params: a model.params.Params (or the path of a parameter file). lanes: number of DQ lanes. seed: the name from which the
     offsets ("SEED/offset"), skews ("SEED/skew") and noise ("SEED/noise") are drawn.
     offset_sigma_v: slicer offset sigma (V, 11 mV: the specification's raw offset; 33 mV for the
     3 sigma case), one offset a slicer a lane; offsets_v: (lanes, 6) offsets (V) instead.
@@ -88,6 +90,8 @@ class Slice:
                  neighbour=True, alignment=0, offsets_v=None):
         if isinstance(lanes, bool) or not isinstance(lanes, (int, np.integer)) or lanes < 1:
             raise ValueError(f"lanes must be a whole number >= 1, not {lanes!r}")
+        if isinstance(params, (str, os.PathLike)):
+            params = load_params(params)
         self.params = params
         self.lanes = L = int(lanes)
         self.ui = float(params.ui_s)
