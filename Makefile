@@ -6,7 +6,7 @@ CONFIG := signoff/ebb_quad.toml
 CORNER ?= tt
 
 .PHONY: help setup kit lane sweep-codes test pytest signoff pending sim-channel sim-driver sim-pi sim-lane \
-        choose-codes plots clean bench-model
+        choose-codes plots clean bench-model model-report
 
 help:
 	@echo "make setup            install what the project uses (apt and pip) and check the tools"
@@ -18,6 +18,7 @@ help:
 	@echo "make choose-codes     the report of the last lane run: PI and threshold codes nearest its eye centres"
 	@echo "make plots            the committed plots (channel loss, eye at tt) from the last lane run"
 	@echo "make bench-model      the model's speed, symbols a second a lane on one core (a benchmark, no test)"
+	@echo "make model-report     the model's margins, linear ceiling and neighbour ranking (PARAMS=file, CODES=file)"
 
 setup:
 	bash tools/setup.sh
@@ -76,6 +77,11 @@ plots:
 # The model's speed (PARAMS=file for another parameter file than the synthetic test input).
 bench-model:
 	$(PYTHON) model/bench_speed.py $(PARAMS)
+
+# The model's figures from a parameter file (default: the corner's model/params/CORNER.json).
+PARAMS_FILE = $(if $(PARAMS),$(PARAMS),model/params/$(CORNER).json)
+model-report:
+	$(PYTHON) model/report.py $(PARAMS_FILE) $(if $(CODES),--codes $(CODES))
 
 clean:
 	rm -rf build
