@@ -276,6 +276,13 @@ class Slice:
         self.skew_s[lane] = float(skew_s)
         self._set_phase(lane, self._pi_now(lane))
 
+    def set_alignment(self, lane, alignment):
+        """Set the alignment (0..126) of one lane's neighbour PRBS7: its symbol at index k is
+        neighbour[(k + alignment) % 127]; it holds from the next call."""
+        lane = check_code("lane", lane, self.lanes - 1)
+        self.alignment[lane] = check_code("alignment", alignment, tx.PRBS_PERIOD - 1)
+        self._set_phase(lane, self._pi_now(lane))
+
     def _pi_now(self, lane):
         """The PI code whose phase the lane's slots use now (pending changes not yet in effect)."""
         return self._phase_code[lane]

@@ -204,3 +204,22 @@ def test_run_refuses_bad_words(p):
         Slice(p).run(np.zeros((4, 8, 7), int))
     with pytest.raises(ValueError):
         Slice(p).run(np.full((4, 8, 8), 5))
+
+
+def test_neighbour_alignment_moves_the_samples_by_the_crosstalk(p):
+    quiet = Slice(p, noise=False, neighbour=False)
+    a, b = Slice(p, noise=False), Slice(p, noise=False)
+    b.set_alignment(2, 40)
+    with pytest.raises(ValueError):
+        b.set_alignment(2, 127)
+    words = np.random.default_rng(4).integers(0, 4, (80, 8, 8))
+    diff_a, diff_b = [], []
+    for w in words:
+        quiet.word(w), a.word(w), b.word(w)
+        diff_a.append(a.last_v - quiet.last_v)
+        diff_b.append(b.last_v - quiet.last_v)
+    diff_a, diff_b = np.array(diff_a), np.array(diff_b)
+    peak = np.abs(diff_a).max()
+    assert 1e-4 < peak < 5e-3                       # the crosstalk: a few mV at most
+    assert np.allclose(diff_a[:, [0, 1, 3]], diff_b[:, [0, 1, 3]])       # other lanes alike
+    assert not np.allclose(diff_a[:, 2], diff_b[:, 2])
