@@ -96,3 +96,14 @@ workers (load average 4 to 6 of 8 cores):
 On the synthetic file the margins are 0: several slicers err above 1e-12 at their own sampling
 instant (the eye is about 34 mV high with 11 mV offsets trimmed to the nearest 2.5 mV code and
 2 mV of noise). The speed's noise-on figure is bound by the five Gaussian draws a slot.
+
+## Model on the characterisation's draft file at tt (2026-12-19)
+The characterisation's parameter file at tt is not in this branch yet. Its draft, written by
+`signoff sim benches/characterise.toml characterise --corner tt --out build/sim/char_tt` (run of
+2026-12-19 in the characterisation's worktree, from a model/characterise.py with uncommitted
+changes; its generator line says so), was copied out of that run folder and read, not committed:
+| run | command | figures |
+|---|---|---|
+| M4 | `python3 model/report.py PARAMS --corner tt` | margin_ui 0 (lane 0, slicer 3, early side), margin_linear_ui 0; linear ceiling 37.9 mV high and 0.170 UI wide at +-15 mV at de-emphasis 4 (levels 2/3); neighbour: the lane bench's alignment ranks 91 of 127 (36.7 mV; worst alignment 67, 34.8 mV; quiet 36.9 mV); the lane bench's own eye at its hand-set codes 37.3 mV, 0.096 UI (the transistor lane, L1: 35.2 mV, 0 UI); 14.4 CPU-seconds |
+| M5 | `python3 model/bench_speed.py PARAMS` (load average 1.9) | run 2.9e5 symbols a second a lane with noise, 5.0e5 noiseless; word() 106 us a call, 50,000 calls in 5.3 s (the file's step is 11.9 ns long: 96 cursors) |
+| M6 | `Slice(p, noise=False, offsets_v=0, skew=0).eye_centre(0)` (a Python line) | PI 28 (or 60: runs 21..36 and 53..4), thresholds 25 15 5; the lane's hand-set PI 0 is 4 codes after 60, which is what the aperture in the file (14.1 ps) and the lane bench's report (ck 1.7 ps after the eye centre, L1) put together say |
