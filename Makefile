@@ -6,7 +6,7 @@ CONFIG := signoff/ebb_quad.toml
 CORNER ?= tt
 
 .PHONY: help setup kit lane test pytest signoff pending sim-channel sim-driver sim-pi sim-lane \
-        choose-codes plots clean rtl-lint reset logic rtl-cells bench-model
+        sim-model choose-codes plots clean rtl-lint reset logic rtl-cells bench-model model-report
 
 help:
 	@echo "make setup            install what the project uses (apt and pip) and check the tools"
@@ -21,6 +21,7 @@ help:
 	@echo "make logic            the logic bench: cocotb with Verilator, the RTL against the model of 8 lanes"
 	@echo "make rtl-cells        a yosys synthesis of the top mapped to the ASAP7 cells (count only)"
 	@echo "make bench-model      the model's speed, symbols a second a lane on one core (a benchmark, no test)"
+	@echo "make model-report     the model's margins, linear ceiling and neighbour ranking (PARAMS=file, CODES=file)"
 
 setup:
 	bash tools/setup.sh
@@ -100,6 +101,11 @@ rtl-cells:
 # The model's speed (PARAMS=file for another parameter file than the synthetic test input).
 bench-model:
 	$(PYTHON) model/bench_speed.py $(PARAMS)
+
+# The model's figures from a parameter file (default: the corner's model/params/CORNER.json).
+PARAMS_FILE = $(if $(PARAMS),$(PARAMS),model/params/$(CORNER).json)
+model-report:
+	$(PYTHON) model/report.py $(PARAMS_FILE) $(if $(CODES),--codes $(CODES))
 
 clean:
 	rm -rf build

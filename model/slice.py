@@ -29,12 +29,14 @@ symbols sent 0.7 ns or more after it (the driver's tail bias). A PI change acros
 between codes 63 and 0 moves the received stream by one ck period (two slots).
 """
 
+import os
 from dataclasses import dataclass
 
 import numpy as np
 
 from . import eye, rx, tx
 from .rx import Clock, Ladder, RxStage, named_rng
+from .params import load as load_params
 from .tx import Driver, check_code
 
 WORD = 8
@@ -70,7 +72,7 @@ class ClosedEye(ValueError):
 class Slice:
     """The bit-by-bit model of 8 DQ lanes and WCK (one word clock a word() call).
 
-    params: a model.params.Params. lanes: number of DQ lanes. seed: the name from which the
+    params: a model.params.Params (or the path of a parameter file). lanes: number of DQ lanes. seed: the name from which the
     offsets ("SEED/offset"), skews ("SEED/skew") and noise ("SEED/noise") are drawn.
     offset_sigma_v: slicer offset sigma (V, 11 mV: the specification's raw offset; 33 mV for the
     3 sigma case), one offset a slicer a lane; offsets_v: (lanes, 6) offsets (V) instead.
@@ -88,6 +90,8 @@ class Slice:
                  neighbour=True, alignment=0, offsets_v=None):
         if isinstance(lanes, bool) or not isinstance(lanes, (int, np.integer)) or lanes < 1:
             raise ValueError(f"lanes must be a whole number >= 1, not {lanes!r}")
+        if isinstance(params, (str, os.PathLike)):
+            params = load_params(params)
         self.params = params
         self.lanes = L = int(lanes)
         self.ui = float(params.ui_s)
@@ -169,8 +173,12 @@ class Slice:
                             Vprev=b[:, 2, -WORD - 1:-1], base=b[:, 2, self._s0 - 1: self._s0 - 1 + WORD])
                        for b in self._bufs]
         self._cur = 0
-        self._M = np.zeros((L, H, 2 * WORD))               # banded cursors: g, then g'
-        self._R = np.zeros((L, 3, 2 * WORD))
+        # the cursors against the history read as one row [dV | dVd | V] a lane: columns 0..7
+        # the slots' samples (dV through g, dVd through -g', V at the slot's base), 8..15 their
+        # slopes (dV through g')
+        self._M = np.zeros((L, 3 * H, 2 * WORD))
+        self._R = np.zeros((L, 1, 2 * WORD))
+        self._rows = [b.reshape(L, 1, 3 * H) for b in self._bufs]
         self._X = np.zeros((L, 2 * tx.PRBS_PERIOD + WORD))  # crosstalk at slot r (r mod 254)
         self._tau = np.zeros((L, 2))
         self._phase_code = [c["pi"] for c in self.codes]
@@ -187,6 +195,8 @@ class Slice:
         self._any_pending_pi = False
         self._pending_levels = [[] for _ in range(L)]      # (symbol index, table), in order
         self._n_pending_levels = 0
+        self.last_v = None      # the slicer inputs (V) of the last word() call's slots, (lanes, 8),
+                                # with jitter, without slicer noise
 
     # ------------------------------------------------------------------ construction helpers
 
@@ -215,11 +225,13 @@ class Slice:
         tau, g, gd, X = self._phase_arrays(lane, code)
         self._tau[lane] = tau
         self._M[lane] = 0.0
-        w = self._w
+        w, H = self._w, self._H
         for j in range(WORD):
-            rows = slice(self._s0 + j, self._s0 + j + w)
+            rows = np.arange(self._s0 + j, self._s0 + j + w)
             self._M[lane, rows, j] = g[j % 2]
             self._M[lane, rows, WORD + j] = gd[j % 2]
+            self._M[lane, H + rows, j] = -gd[j % 2]
+            self._M[lane, 2 * H + self._s0 - 1 + j, j] = 1.0
         r = np.arange(self._X.shape[1])
         self._X[lane] = X[r % 2, r % tx.PRBS_PERIOD]
 
@@ -264,6 +276,13 @@ class Slice:
         self.skew_s[lane] = float(skew_s)
         self._set_phase(lane, self._pi_now(lane))
 
+    def set_alignment(self, lane, alignment):
+        """Set the alignment (0..126) of one lane's neighbour PRBS7: its symbol at index k is
+        neighbour[(k + alignment) % 127]; it holds from the next call."""
+        lane = check_code("lane", lane, self.lanes - 1)
+        self.alignment[lane] = check_code("alignment", alignment, tx.PRBS_PERIOD - 1)
+        self._set_phase(lane, self._pi_now(lane))
+
     def _pi_now(self, lane):
         """The PI code whose phase the lane's slots use now (pending changes not yet in effect)."""
         return self._phase_code[lane]
@@ -279,7 +298,7 @@ class Slice:
         if s.shape != self._shape or s.dtype.kind not in "iu":
             raise ValueError(f"symbols must be whole numbers of shape ({self.lanes}, 8), not "
                              f"{s.dtype} of shape {s.shape}")
-        if np.count_nonzero(s & ~3):
+        if np.count_nonzero(s >> 2):                     # any symbol outside 0..3
             raise ValueError("symbols must be 0..3")
         k0 = self._k
         buf = self._sym
@@ -302,18 +321,15 @@ class Slice:
         if self.noise:
             jitter, noise = self._normals()
             np.multiply(dV, jitter[0], out=views["dVd"])
-            R = np.matmul(h, M, out=self._R)
-            v = R[:, 0, :WORD] + views["base"]
-            v += X8
-            slope = R[:, 0, WORD:] * jitter[1]
-            v += slope
-            v -= R[:, 1, WORD:]
+            R = np.matmul(self._rows[self._cur], M, out=self._R)
+            v = R[:, 0, :WORD] + X8
+            v += R[:, 0, WORD:] * jitter[1]
             decisions = np.add(v[:, :, None], noise) > self._thr8
         else:
-            R = np.matmul(h, M, out=self._R)
-            v = R[:, 0, :WORD] + views["base"]
-            v += X8
+            R = np.matmul(self._rows[self._cur], M, out=self._R)
+            v = R[:, 0, :WORD] + X8
             decisions = v[:, :, None] > self._thr8
+        self.last_v = v
         if self._settling:
             self._settle_thresholds()
         return decisions
@@ -329,7 +345,7 @@ class Slice:
         if w.ndim != 3 or w.shape[1:] != self._shape or w.dtype.kind not in "iu":
             raise ValueError(f"words must be whole numbers of shape (N, {self.lanes}, 8), not "
                              f"{w.dtype} of shape {w.shape}")
-        if np.count_nonzero(w & ~3):
+        if np.count_nonzero(w >> 2):
             raise ValueError("symbols must be 0..3")
         out = np.empty(w.shape + (3,), dtype=bool)
         n = 0
@@ -366,11 +382,12 @@ class Slice:
             windows = [np.lib.stride_tricks.as_strided(rows[r, WORD:], shape=(N, H),
                                                        strides=(WORD * stride, stride), writeable=False)
                        for r in (0, 1, 2)]
-            A = windows[0] @ self._M[lane]                                 # (N, 16)
+            M = self._M[lane]
+            A = windows[0] @ M[:H]                                        # (N, 16)
             vl = A[:, :WORD] + windows[2][:, self._s0 - 1:self._s0 - 1 + WORD]
             if self.noise:
                 vl += A[:, WORD:] * jitter[:, 1, lane]
-                vl -= windows[1] @ self._M[lane][:, WORD:]
+                vl += windows[1] @ M[H:2 * H, :WORD]
             v[:, lane] = vl
         r0 = self._k - WORD
         slots = (r0 + np.arange(WORD * N)) % (2 * tx.PRBS_PERIOD)

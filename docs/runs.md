@@ -117,3 +117,26 @@ noise and 1 ps of jitter where the sub-eye's two edges have different slopes (wo
 model for s5, lane 2, slicer 3: noiseless run 17..31, middle 24; the trained code 22 is the
 middle of a run from 17 to 27 or 28, so the noisy windows found the codes above that shut; this
 is read from the codes, the run's ends are not registers).
+## Model runs (2026-12-19)
+On the synthetic test input (`tests/cases/model_params_synthetic.json`: a hand-made driver and
+clock on the channel's own RLGC equations, no corner), on this machine shared by several
+workers (load average 4 to 6 of 8 cores):
+| run | command | figures |
+|---|---|---|
+| M1 | `make bench-model` (twice) | Slice.run: 3.3e5 and 3.4e5 symbols a second a lane with noise and jitter, 5.7e5 and 6.2e5 noiseless; word(): 107 us a call (7.5e4 symbols a second a lane), 50,000 calls in 5.3 s. The same word() loop took 58 to 80 us a call in drafts at a load near 2 |
+| M2 | `python3 model/report.py tests/cases/model_params_synthetic.json` | margin_ui 0 (lane 0, slicer 2, early side), margin_linear_ui 0; linear ceiling 34.5 mV high and 0.124 UI wide at +-15 mV at de-emphasis 4 (levels 2/3); neighbour: the lane bench's alignment ranks 111 of 127 (34.4 mV; worst alignment 68, 32.3 mV; quiet 33.9 mV); the lane bench's own eye 35.6 mV, 0 UI; 9.9 CPU-seconds |
+| M3 | `python3 -m pytest -q tests` | 233 passed in 24 s; of them the model's statistical error rate against a Monte Carlo of Slice.run (240k random symbols a lane, 8 lanes, codes 5 PI codes off the eye centre): 965 errors against 1010 estimated (1.04e-3 and 1.09e-3 of the high sub-eye), 1655 against 1650, 23594 against 23820, 19575 against 19570 |
+On the synthetic file the margins are 0: several slicers err above 1e-12 at their own sampling
+instant (the eye is about 34 mV high with 11 mV offsets trimmed to the nearest 2.5 mV code and
+2 mV of noise). The speed's noise-on figure is bound by the five Gaussian draws a slot.
+
+## Model on the characterisation's draft file at tt (2026-12-19)
+The characterisation's parameter file at tt is not in this branch yet. Its draft, written by
+`signoff sim benches/characterise.toml characterise --corner tt --out build/sim/char_tt` (run of
+2026-12-19 in the characterisation's worktree, from a model/characterise.py with uncommitted
+changes; its generator line says so), was copied out of that run folder and read, not committed:
+| run | command | figures |
+|---|---|---|
+| M4 | `python3 model/report.py PARAMS --corner tt` | margin_ui 0 (lane 0, slicer 3, early side), margin_linear_ui 0; linear ceiling 37.9 mV high and 0.170 UI wide at +-15 mV at de-emphasis 4 (levels 2/3); neighbour: the lane bench's alignment ranks 91 of 127 (36.7 mV; worst alignment 67, 34.8 mV; quiet 36.9 mV); the lane bench's own eye at its hand-set codes 37.3 mV, 0.096 UI (the transistor lane, L1: 35.2 mV, 0 UI); 14.4 CPU-seconds |
+| M5 | `python3 model/bench_speed.py PARAMS` (load average 1.9) | run 2.9e5 symbols a second a lane with noise, 5.0e5 noiseless; word() 106 us a call, 50,000 calls in 5.3 s (the file's step is 11.9 ns long: 96 cursors) |
+| M6 | `Slice(p, noise=False, offsets_v=0, skew=0).eye_centre(0)` (a Python line) | PI 28 (or 60: runs 21..36 and 53..4), thresholds 25 15 5; the lane's hand-set PI 0 is 4 codes after 60, which is what the aperture in the file (14.1 ps) and the lane bench's report (ck 1.7 ps after the eye centre, L1) put together say |
