@@ -4,6 +4,9 @@ run_ngspice(deck_path, end_time_s, log_path)
     Runs `ngspice -b DECK` in the deck's folder and raises SpiceError when the run is worthless:
     a non-zero exit, any log line that ngspice writes for an error, or a transient that stopped
     before end_time_s (ASAP7 through OSDI can abort with exit code 0).
+run_ngspice_ops(deck_path, log_path, marker)
+    The same for a deck of operating points only: its control section ends with `echo MARKER`,
+    and the log must hold that line (the script reached its end).
 read_wrdata(path, names)
     Reads the columns t, v1, t, v2, ... that `wrdata` writes, with or without the header line of
     `set wr_vecnames`, and checks them before it returns them.
@@ -176,7 +179,20 @@ def run_ngspice(deck_path, end_time_s, log_path):
                          "stop time wherever the run stopped; write one vector with wrdata before "
                          "linearize so that the end time reached can be checked")
     before = {path: path.stat().st_mtime_ns if path.exists() else None for path, _ in outputs}
+    _launch(deck, log)
+    for path, _ in outputs:
+        if not path.exists() or path.stat().st_mtime_ns == before[path]:
+            raise SpiceError(f"{deck.name} did not write {path} in this run; see {log}")
+    for path in evidence:
+        reached = last_time(path)
+        if reached < end_time_s * (1 - END_TIME_RTOL):
+            raise SpiceError(f"{deck.name}: the transient stopped at {reached:.6g} s, before "
+                             f"{end_time_s:.6g} s ({path}); see {log}")
 
+
+def _launch(deck, log):
+    """Run `ngspice -b` on deck (a resolved Path) in its folder, output into log; returns the
+    log's text. Raises SpiceError on a non-zero exit or any error line of log_errors()."""
     command = ["ngspice", "-b", deck.name]
     if shutil.which("stdbuf"):  # line buffering keeps stderr from splitting a line of stdout
         command = ["stdbuf", "-oL", *command]
@@ -193,14 +209,38 @@ def run_ngspice(deck_path, end_time_s, log_path):
     if done.returncode != 0 or found:
         shown = "; ".join(found[:3]) or "no error line"
         raise SpiceError(f"ngspice failed on {deck.name} (exit code {done.returncode}): {shown}; see {log}")
-    for path, _ in outputs:
-        if not path.exists() or path.stat().st_mtime_ns == before[path]:
-            raise SpiceError(f"{deck.name} did not write {path} in this run; see {log}")
-    for path in evidence:
-        reached = last_time(path)
-        if reached < end_time_s * (1 - END_TIME_RTOL):
-            raise SpiceError(f"{deck.name}: the transient stopped at {reached:.6g} s, before "
-                             f"{end_time_s:.6g} s ({path}); see {log}")
+    return text
+
+
+def run_ngspice_ops(deck_path, log_path, marker):
+    """Run a deck of operating points only (no transient), checked; returns the log's text.
+
+    deck_path: the deck. log_path: the log to write. marker: a word that the deck's last
+    control line prints (`echo MARKER`), which shows in the log that the control script ran to
+    its end. The start-up file is checked as in run_ngspice. Raises SpiceError on: a missing
+    deck; a deck whose control section does not end with `echo MARKER`; a non-zero exit; any
+    error line of log_errors(); and a log without the marker on a line of its own (the script
+    stopped before its end, as ngspice does when an analysis fails in batch mode).
+    """
+    deck = Path(deck_path).resolve()
+    log = Path(log_path)
+    if not deck.is_file():
+        raise SpiceError(f"{deck}: no such deck")
+    if not re.fullmatch(r"\w+", str(marker)):
+        raise SpiceError(f"marker {marker!r} must be one word")
+    lines = [line.strip() for line in deck.read_text(errors="replace").splitlines() if line.strip()]
+    lowered = [line.lower() for line in lines]
+    if ".endc" not in lowered:
+        raise SpiceError(f"{deck}: no control section")
+    last = lines[lowered.index(".endc") - 1] if lowered.index(".endc") > 0 else ""
+    if last != f"echo {marker}":
+        raise SpiceError(f"{deck}: its control section must end with 'echo {marker}', not {last[:60]!r}")
+    _startup_file(deck.parent)
+    text = _launch(deck, log)
+    if not any(line.strip() == marker for line in text.splitlines()):
+        raise SpiceError(f"{deck.name}: the log has no line '{marker}', so the control script did not "
+                         f"reach its end; see {log}")
+    return text
 
 
 def _vector_key(name):

@@ -230,3 +230,43 @@ def test_file_written_again_after_linearize_is_not_evidence(tmp_path):
                     "wrdata b.dat v(x)\nwrdata c.dat v(x)\nwrdata $name v(x)\n.endc\n.end\n")
     assert spicerun._data_files(deck) == [(tmp_path / "a.dat", False), (tmp_path / "b.dat", True),
                                           (tmp_path / "c.dat", True)]
+
+
+# ---- run_ngspice_ops: decks of operating points only -------------------------------------
+
+def test_run_ops_passes_and_returns_the_log(tmp_path, no_userinit):
+    deck = _deck(tmp_path, "spice_ops_divider.sp")
+    text = spicerun.run_ngspice_ops(deck, tmp_path / "ops.log", "ops_done")
+    values = dict(line.split()[1:] for line in text.splitlines() if line.startswith("opval"))
+    # 0.7 V and then 0.35 V over two equal resistors: 350 000 uV and 175 000 uV
+    assert float(values["0"]) == pytest.approx(350000, abs=1)
+    assert float(values["1"]) == pytest.approx(175000, abs=1)
+
+
+def test_run_ops_needs_the_marker_last(tmp_path, no_userinit):
+    deck = _deck(tmp_path, "spice_ops_nomarker.sp")
+    with pytest.raises(SpiceError, match="must end with 'echo ops_done'"):
+        spicerun.run_ngspice_ops(deck, tmp_path / "ops.log", "ops_done")
+
+
+def test_run_ops_error_lines_fail(tmp_path, no_userinit):
+    # ngspice writes "Error: ..." for the unknown vector and goes on to the marker
+    deck = _deck(tmp_path, "spice_ops_stops.sp")
+    with pytest.raises(SpiceError, match="RHS"):
+        spicerun.run_ngspice_ops(deck, tmp_path / "ops.log", "ops_done")
+
+
+def test_run_ops_quitting_before_the_marker_fails(tmp_path, no_userinit):
+    # no error line at all: only the missing marker shows that the script did not reach its end
+    deck = _deck(tmp_path, "spice_ops_quits.sp")
+    with pytest.raises(SpiceError, match="did not reach its end"):
+        spicerun.run_ngspice_ops(deck, tmp_path / "ops.log", "ops_done")
+    assert log_errors((tmp_path / "ops.log").read_text()) == []
+
+
+def test_run_ops_missing_deck_and_bad_marker_fail(tmp_path, no_userinit):
+    with pytest.raises(SpiceError, match="no such deck"):
+        spicerun.run_ngspice_ops(tmp_path / "none.sp", tmp_path / "ops.log", "ops_done")
+    deck = _deck(tmp_path, "spice_ops_divider.sp")
+    with pytest.raises(SpiceError, match="one word"):
+        spicerun.run_ngspice_ops(deck, tmp_path / "ops.log", "ops done")
