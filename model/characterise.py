@@ -1,0 +1,1798 @@
+#!/usr/bin/env python3
+"""Characterisation of the blocks for the bit-by-bit model: the parameter file of one corner.
+
+What it measures, at the corner that signoff's header sets (transistors, the project's own
+blocks, real source impedances, each block loaded by its next stage), and where it goes in the
+parameter file of docs/logic_model.md ("The model"):
+
+  tx      DC levels at the driver pad and the DRAM pad for every level-code pair (msb, lsb 0..4),
+          de-emphasis code (0..7), symbol and previous symbol (5*5*8*4*4 = 3200 entries):
+          operating points of the pre-drivers and the driver, the s2d's static outputs behind
+          S2D_R, the channel at DC (its series resistance, from an operating point of
+          channel/channel.sp) and the DRAM end's 50 ohm; one copy of the path a deck, nodesets
+          predicted from a calibration op, the level codes stepped by `alter` (2048 ops and a
+          check deck of 25: a rail whose two taps are off does not move the pads).
+  step    the transmit path of analog/tx.sp (mux4, s2d, pre-drivers, driver, the stimulus of
+          benches/driver.sp) stepping full scale (symbol 0 to 3, de-emphasis 0, the level codes
+          of codes/handset.toml) into the channel, the 50 ohm end and six slicer inputs, from
+          the DC path's operating point (.ic), normalised 0 -> 1 at each pad by the DC table's
+          levels; after STEP_SPLICE the channel's own linear tail (channel/rlgc.py) to
+          STEP_LENGTH.
+  xtalk   the DRAM pad's response to a 1 V step of the neighbour's Thevenin source (50 ohm at na,
+          50 ohm at nb), the lane's ends as resistors of their values (the driver's 50 ohm
+          back-termination, the DRAM end's 50 ohm), on the channel's RLGC equations.
+  pi      the rising 50 % crossings of ck and ckb at the slicers for each PI code, after wi's 50 %
+          point at its source, from one transient that steps the code live through one quadrant
+          (wckbuf, pi and ckdrv loaded by six slicers as in benches/pi.sp); the other quadrants
+          are its rotations by a quarter period, checked at code 17 in each run.
+  ladder  the 96 taps of vladder at its operating point, loaded by the six selectors.
+  slicer  the aperture: the instant after its clock's 50 % crossing at which a threshold
+          crossing of the input flips the decision (six slicers clocked by ckdrv as in the lane),
+          and their decisions on inputs held 2 mV off the threshold as a check.
+  vsel    the settling time constant of a threshold after a code change of four codes (ladder,
+          selector and its 500 fF hold), fitted per window and direction; the largest is kept.
+
+Each part prints its CPU time (this process and its ngspice children) as cpu_PART_s.
+
+Use:
+  from model import characterise
+  params = characterise.characterise(folder, header, netlist, corner, vdd, wire_wck_scale, ...)
+or, as a signoff command bench (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER,
+SIGNOFF_VDD, SIGNOFF_TEMP, SIGNOFF_WIRE_WCK_SCALE, SIGNOFF_RES_SCALE set by signoff):
+  python3 model/characterise.py --out FILE [--config CONFIG] [--parts tx,pi,...] [--jobs 2]
+which writes the JSON with "generator" and "run" filled and prints figures as `name = value`
+(all of them also to figures.json in SIGNOFF_DIR), and
+  python3 model/characterise.py --compare-pi PARAMS PI_SUMMARY
+which prints the steps of a parameter file's PI phases against a pi bench's pi_summary.json.
+
+Units: s, V, A, ohm throughout. Every failure raises CharacteriseError (or spicerun.SpiceError
+from a run) with the file to look at; the command exits non-zero and prints no file then.
+"""
+
+import argparse
+import datetime
+import json
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from ebbquad import codes, pi_measure, spicerun, stimulus as st  # noqa: E402
+
+FORMAT = "ebb-quad model parameters 1"
+GENERATOR = "model/characterise.py"
+HANDSET = ROOT / "codes" / "handset.toml"
+PARTS = ("tx", "step", "xtalk", "pi", "ladder", "slicer", "vsel")
+
+UI = st.UI                    # 125 ps
+EDGE = st.EDGE                # 25 ps, 0-100 %, every bench trapezoid
+WCK_PERIOD = 250e-12          # 4 GHz
+CK_PERIOD = 500e-12           # quarter-rate serialiser clocks, 2 GHz
+CLOCK_R = 100.0               # ohm, source impedance of every bench clock and data source
+S2D_R = 1e3                   # ohm, the s2d's static output in the DC table: its 3-fin output
+                              # inverter's on-resistance, about 1 kohm at tt. The pre-drivers'
+                              # inputs are gates, so the value does not move a DC level.
+LEVEL_CODES = 5
+DEEMPH_CODES = 8
+SYMBOLS = 4
+
+
+class CharacteriseError(RuntimeError):
+    """The characterisation can't give a parameter: the message says why and where."""
+
+
+# ------------------------------------------------------------------------------ small helpers
+
+def _cpu():
+    """CPU seconds used so far by this process and its finished children (ngspice)."""
+    own = time.process_time()
+    kids = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own + kids.ru_utime + kids.ru_stime
+
+
+def tap_bits(symbol, previous):
+    """(mm, lm, mp, lp): the driver's four tap inputs for a symbol after a previous symbol.
+
+    Main taps carry the symbol's rails (MSB = symbol // 2, LSB = symbol % 2); the post taps the
+    previous symbol's rails inverted (docs/conventions.md, "Supplies and levels"; the logic's
+    post-cursor copies are the inverted rails one UI late).
+    """
+    for name, s in (("symbol", symbol), ("previous symbol", previous)):
+        if isinstance(s, bool) or not isinstance(s, (int, np.integer)) or not 0 <= s < SYMBOLS:
+            raise ValueError(f"{name} {s!r} is not 0..3")
+    return symbol >> 1, symbol & 1, 1 - (previous >> 1), 1 - (previous & 1)
+
+
+def read_handset(path=HANDSET):
+    """The hand-set level codes and bias currents of codes/handset.toml (the step's codes)."""
+    with open(path, "rb") as file:
+        data = tomllib.load(file)
+    try:
+        out = {"msb": int(data["level"]["msb"]), "lsb": int(data["level"]["lsb"]),
+               "deemph": int(data["deemph"]["code"]),
+               "thresholds": [int(c) for c in data["threshold"]["codes"]],
+               "iref_a": float(data["bias"]["iref_a"]), "ibias_a": float(data["bias"]["ibias_a"])}
+    except KeyError as missing:
+        raise CharacteriseError(f"{path}: no {missing} entry") from None
+    codes.level_bits(out["msb"]), codes.level_bits(out["lsb"]), codes.deemph_bits(out["deemph"])
+    for c in out["thresholds"]:
+        codes.threshold_bits(c)
+    return out
+
+
+_TAGGED = re.compile(r"^\s*(\w+)((?:\s+-?\d+)*)((?:\s+\S+)+)\s*$")
+
+
+def parse_tagged(text, tag, keys, width):
+    """Values that a deck's `echo TAG k1 k2 .. v1 v2 ..` lines printed, as {keys: [floats]}.
+
+    text: the ngspice log. keys: the key tuples (ints) that must each be printed exactly once;
+    width: the count of values on each line (None: one or more). A line that starts with TAG but does not hold
+    len(key) integers and `width` finite numbers, a key printed twice, a key not expected or a
+    key missing raises CharacteriseError.
+    """
+    keys = [tuple(k) for k in keys]
+    want = set(keys)
+    if not keys:
+        raise CharacteriseError(f"no {tag} values expected")
+    nkey = len(keys[0])
+    found = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or words[0] != tag:
+            continue
+        if (len(words) != 1 + nkey + width) if width is not None else len(words) < 2 + nkey:
+            raise CharacteriseError(f"log line {number}: {tag} line with {len(words) - 1} fields, not "
+                                    f"{nkey} keys and {width or 'some'} values: {line.strip()[:100]!r}")
+        try:
+            key = tuple(int(w) for w in words[1:1 + nkey])
+            values = [float(w) for w in words[1 + nkey:]]
+        except ValueError:
+            raise CharacteriseError(f"log line {number}: {tag} line that is not numbers: "
+                                    f"{line.strip()[:100]!r}") from None
+        if not all(math.isfinite(v) for v in values):
+            raise CharacteriseError(f"log line {number}: {tag} value that is not finite: {line.strip()[:100]!r}")
+        if key not in want:
+            raise CharacteriseError(f"log line {number}: {tag} {key} was not asked for")
+        if key in found:
+            raise CharacteriseError(f"log line {number}: {tag} {key} printed twice")
+        found[key] = values
+    missing = [k for k in keys if k not in found]
+    if missing:
+        raise CharacteriseError(f"{len(missing)} of {len(keys)} {tag} values missing from the log "
+                                f"(first {missing[0]}): the run stopped early or an analysis failed")
+    return found
+
+
+def _echo_values(tag, key, vectors):
+    """Control lines that print `TAG key.. value..` for the given vector expressions."""
+    lines = []
+    names = []
+    for i, vec in enumerate(vectors):
+        lines.append(f"let e_{i} = {vec}")
+        names.append(f"$&e_{i}")
+    lines.append(f"echo {tag} {' '.join(str(k) for k in key)} {' '.join(names)}")
+    return lines
+
+
+def _deck_head(title, header, netlist, extra_includes=()):
+    out = [f"* {title}: written by {GENERATOR} (corner {os.environ.get('SIGNOFF_CORNER', '?')}); do not edit",
+           f".include {header}", f".include {netlist}"]
+    out += [f".include {ROOT / f}" for f in extra_includes]
+    return out
+
+
+OPS_DONE = "ops_done"
+
+
+def _finish_ops(out):
+    """The end of a deck of operating points only: the marker that spicerun.run_ngspice_ops
+    looks for in the log (the control script ran to its end)."""
+    out += [f"echo {OPS_DONE}", ".endc", ".end"]
+    return None
+
+
+def _run(deck, tstop, folder, name):
+    """Run one deck through the project's runner (ebbquad/spicerun.py); returns the log's text.
+    tstop: the end time of the deck's transient, or None for a deck of operating points only."""
+    log = folder / f"{name}.log"
+    if tstop is None:
+        return spicerun.run_ngspice_ops(deck, log, OPS_DONE)
+    spicerun.run_ngspice(deck, tstop, log)
+    return log.read_text(errors="replace")
+
+
+# ------------------------------------------------------------------------- part 1: DC table
+#
+# Newton's method from ngspice's cold start (every `op` starts from its junction
+# initialisation, whatever the previous op left) takes about 160 iterations on the pre-drivers
+# and the driver (direct iteration fails, dynamic gmin stepping converges), and a DC sweep or a
+# pseudo-transient that changes a tap input or a code bit in one step does no better (docs/
+# failures.md, "Characterisation"). With a .nodeset near the answer an op takes 5 to 8
+# iterations. So each deck holds one copy of the path for one (symbol, previous symbol,
+# de-emphasis code), with nodesets predicted from a calibration op at this corner
+# (predict_levels), and its 25 ops step the level codes with `alter`. One copy a deck: with
+# sixteen copies in one deck ngspice's time a Newton iteration grew about fifty-fold.
+
+PREDRV_PORTS = {"mm": ("lm", 2), "lm": ("ll", 1), "mp": ("lm", 2), "lp": ("ll", 1)}
+TAPS = ("mm", "lm", "mp", "lp")
+
+
+def _tap_instances(tap):
+    """Pre-driver instance names of a tap as in analog/tx.sp (MSB taps have two in parallel)."""
+    code, count = PREDRV_PORTS[tap]
+    return [f"xpre_{tap}_a", f"xpre_{tap}_b"] if count == 2 else [f"xpre_{tap}"]
+
+
+def _path_copy(suffix, bits, deemph, vdd, iref_a, r_chan, level_nets):
+    """SPICE lines of one copy of the DC path: static s2d outputs behind S2D_R, the six
+    pre-drivers of analog/tx.sp, the driver (de-emphasis tied), the channel's DC resistance and
+    the DRAM end's 50 ohm. Nets end in _SUFFIX; the level-code nets are shared."""
+    s = suffix
+    out = [f"* copy {s}: taps mm lm mp lp = {' '.join(str(b) for b in bits)}, de-emphasis {deemph}"]
+    lm, ll = level_nets
+    for tap, bit in zip(TAPS, bits):
+        for side, value in (("p", bit), ("n", 1 - bit)):
+            out.append(f"Vs_{tap}{side}_{s} s_{tap}{side}_{s} 0 {vdd * value:.6g}")
+            out.append(f"Rs_{tap}{side}_{s} s_{tap}{side}_{s} {tap}{side}_{s} {S2D_R:g}")
+        code = lm if tap in ("mm", "mp") else ll
+        for inst in _tap_instances(tap):
+            out.append(f"{inst}_{s} {tap}p_{s} {tap}n_{s} {' '.join(code)} g{tap}_p_{s} g{tap}_n_{s} "
+                       f"vdd_dc 0 predrv")
+    dbits = codes.deemph_bits(deemph)
+    dnets = " ".join("vdd_dc" if b else "0" for b in dbits)
+    out.append(f"Iiref_{s} vdd_dc iref_{s} {{{iref_a:g}/res_scale}}")
+    out.append(f"xdrv_{s} gmm_p_{s} gmm_n_{s} glm_p_{s} glm_n_{s} gmp_p_{s} gmp_n_{s} glp_p_{s} glp_n_{s} "
+               f"{dnets} iref_{s} padtx_{s} vdd_dc 0 drv")
+    out.append(f"Rch_{s} padtx_{s} padrx_{s} {r_chan:.9g}")
+    out.append(f"Rfar_{s} padrx_{s} 0 {{50*res_scale}}")
+    return out
+
+
+def predict_levels(bits, deemph, msb, lsb, cal):
+    """{role: volts} near the operating point of the pre-drivers and the driver, from the
+    calibration `cal` of this corner (tx_calibration).
+
+    Roles: in_TAP_p/n (pre-driver inputs), g_TAP_p/n (pre-driver outputs), pre_TAP (their tail
+    node), iref, vbp, tail_TAP, pad, padrx, dump, db<k>, gm<k>, gp<k> (TAP in mm lm mp lp).
+    A biased tap's tail sits cal['tail_on'] above its switches' gate low level; an unbiased one
+    (a post tap at de-emphasis 0) where its conducting switch leaves it: the higher of that
+    switch's output and its gate level. The pad and dump voltages follow the rail currents
+    cal['i_rail'] shared as the de-emphasis code steers them (k of 19 units to the post tap).
+    """
+    vdd = cal["vdd"]
+    ns = {}
+    a = deemph / 19.0
+    i_m, i_l = cal["i_rail"]
+    cur = {"mm": i_m * (1 - a), "lm": i_l * (1 - a), "mp": i_m * a, "lp": i_l * a}
+    ipad = sum(cur[t] * b for t, b in zip(TAPS, bits))
+    idump = sum(cur.values()) - ipad
+    pad = ipad * cal["rl"]
+    dump = idump * 25.0 * cal["res_scale"]
+    ns["pad"] = pad
+    ns["padrx"] = pad * cal["rfar"] / (cal["rfar"] + cal["r_chan"])
+    ns["dump"] = dump
+    ns["iref"] = cal["iref"]
+    ns["vbp"] = cal["vbp"]
+    for tap, bit in zip(TAPS, bits):
+        code = msb if tap in ("mm", "mp") else lsb
+        vl = cal["vl"][code]
+        ns[f"in_{tap}_p"] = vdd * bit
+        ns[f"in_{tap}_n"] = vdd * (1 - bit)
+        ns[f"g_{tap}_p"] = vdd if bit else vl
+        ns[f"g_{tap}_n"] = vl if bit else vdd
+        ns[f"pre_{tap}"] = cal["ptail"][code]
+        biased = tap in ("mm", "lm") or deemph > 0
+        out_v = pad if bit else dump
+        ns[f"tail_{tap}"] = vl + cal["tail_on"] if biased else max(out_v, vl) + 0.002
+    for k, dk in enumerate(codes.deemph_bits(deemph)):
+        ns[f"db{k}"] = 0.0 if dk else vdd
+        ns[f"gm{k}"] = vdd if dk else cal["vbp"]
+        ns[f"gp{k}"] = cal["vbp"] if dk else vdd
+    return ns
+
+
+def dc_copy_nodes(levels, suffix):
+    """{node: volts} of predict_levels for the nets of _path_copy(suffix)."""
+    s = suffix
+    out = {}
+    for role, v in levels.items():
+        if role.startswith("in_"):
+            _, tap, side = role.split("_")
+            out[f"{tap}{side}_{s}"] = v
+        elif role.startswith("g_"):
+            _, tap, side = role.split("_")
+            out[f"g{tap}_{side}_{s}"] = v
+        elif role.startswith("pre_"):
+            for inst in _tap_instances(role[4:]):
+                out[f"{inst}_{s}.tail"] = v
+        elif role == "pad":
+            out[f"padtx_{s}"] = v
+        elif role == "padrx":
+            out[f"padrx_{s}"] = v
+        elif role == "iref":
+            out[f"iref_{s}"] = v
+        else:
+            out[f"xdrv_{s}.{role}"] = v
+    return out
+
+
+def tx_path_nodes(levels, prefix="xtx."):
+    """{node: volts} of predict_levels for the nets of analog/tx.sp instantiated as `prefix` (the
+    pads are the deck's own nets pad_tx and pad_rx; the s2d outputs are the pre-driver inputs)."""
+    names = {"mm": "sm", "lm": "sl", "mp": "tm", "lp": "tl"}
+    out = {}
+    for role, v in levels.items():
+        if role.startswith("in_"):
+            _, tap, side = role.split("_")
+            out[f"{prefix}{names[tap]}_{side}"] = v
+        elif role.startswith("g_"):
+            _, tap, side = role.split("_")
+            out[f"{prefix}g{tap}_{side}"] = v
+        elif role.startswith("pre_"):
+            for inst in _tap_instances(role[4:]):
+                out[f"{prefix}{inst}.tail"] = v
+        elif role == "pad":
+            out["pad_tx"] = v
+        elif role == "padrx":
+            out["pad_rx"] = v
+        elif role == "iref":
+            out["iref"] = v
+        else:
+            out[f"{prefix}xdrv.{role}"] = v
+    return out
+
+
+def _nodeset_lines(ns):
+    items = [f"v({n})={v:.6g}" for n, v in ns.items()]
+    return [".nodeset " + " ".join(items[i:i + 6]) for i in range(0, len(items), 6)]
+
+
+CAL_BITS = (1, 0, 0, 1)     # the calibration copy: symbol 2 after symbol 1 (MSB main, LSB post on)
+CAL_DEEMPH = 4
+CAL_LEVELS = (2, 3)
+
+
+def tx_calibration_deck(folder, header, netlist, vdd, iref_a):
+    """Deck of the calibration op: five pre-drivers at level codes 0..4 (input high, unloaded),
+    the channel alone between a 1 V source and a fixed 50 ohm (its DC resistance), and one copy
+    of the DC path (CAL_BITS, CAL_DEEMPH, CAL_LEVELS) with a 1 ohm stand-in of the channel's
+    resistance (it only calibrates the nodesets of the table's decks). Returns (deck, tstop,
+    count of values echoed)."""
+    name = "tx_cal"
+    out = _deck_head("tx DC table, calibration", header, netlist, ["channel/channel.sp"])
+    out.append("Vdd_dc vdd_dc 0 {vdd}")
+    for c in range(LEVEL_CODES):
+        bits = " ".join("vdd_dc" if b else "0" for b in codes.level_bits(c))
+        out.append(f"xpre_cal{c} vdd_dc 0 {bits} pc{c}_p pc{c}_n vdd_dc 0 predrv")
+    out += ["* the channel at DC: 1 V at its controller end, 50 ohm (fixed) at the DRAM end",
+            "Vch_a cha 0 1", "Xch_dc cha chb chna chnb 0 channel", "Rch_b chb 0 50",
+            "Rch_na chna 0 50", "Rch_nb chnb 0 50"]
+    level_nets = ([("vdd_dc" if b else "0") for b in codes.level_bits(CAL_LEVELS[0])],
+                  [("vdd_dc" if b else "0") for b in codes.level_bits(CAL_LEVELS[1])])
+    out += _path_copy("cal", CAL_BITS, CAL_DEEMPH, vdd, iref_a, 1.0, level_nets)
+    out.append(".nodeset v(iref_cal)=0.44 v(xdrv_cal.vbp)=0.30 v(xdrv_cal.tail_mm)=0.45 "
+               "v(xdrv_cal.tail_lm)=0.44 v(xdrv_cal.tail_mp)=0.45 v(xdrv_cal.tail_lp)=0.44")
+    out += [".control", "op"]
+    vec = [f"v(pc{c}_n)" for c in range(LEVEL_CODES)] + [f"v(xpre_cal{c}.tail)" for c in range(LEVEL_CODES)]
+    vec += ["i(vch_a)", "v(iref_cal)", "v(xdrv_cal.vbp)", "v(xdrv_cal.tail_mm)", "v(xdrv_cal.tail_lm)",
+            "v(padtx_cal)", "v(xdrv_cal.dump)"]
+    out += _echo_values("txcal", (0,), vec)
+    tstop = _finish_ops(out)
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join(out) + "\n")
+    return deck, tstop, len(vec)
+
+
+def header_param(header, name):
+    """The value of `.param NAME=VALUE` in signoff's header (the last one, as ngspice takes it)."""
+    found = re.findall(rf"(?im)^\s*\.param\s+{name}\s*=\s*([-+0-9.eE]+)\s*$", Path(header).read_text())
+    if not found:
+        raise CharacteriseError(f"{header}: no .param {name}")
+    return float(found[-1])
+
+
+def tx_calibration(folder, header, netlist, vdd, iref_a, res_scale):
+    deck, tstop, width = tx_calibration_deck(folder, header, netlist, vdd, iref_a)
+    text = _run(deck, tstop, folder, "tx_cal")
+    v = parse_tagged(text, "txcal", [(0,)], width)[(0,)]
+    vl, ptail = v[0:5], v[5:10]
+    i_ch, iref, vbp, tail_mm, tail_lm, pad, dump = v[10:17]
+    if not i_ch < 0:
+        raise CharacteriseError(f"tx calibration: the channel's DC current {i_ch} A has the wrong sign")
+    r_chan = 1.0 / -i_ch - 50.0
+    if not 0.0 < r_chan < 20.0:
+        raise CharacteriseError(f"tx calibration: the channel's DC resistance {r_chan:.4g} ohm is not "
+                                "0 .. 20 ohm")
+    if not all(0.02 < x < 0.5 * vdd for x in vl) or not all(np.diff(vl) < 0):
+        raise CharacteriseError(f"tx calibration: pre-driver low levels {vl} V do not fall with the code")
+    rfar = 50.0 * res_scale
+    rterm = 50.0 * res_scale
+    rl = 1.0 / (1.0 / rterm + 1.0 / (1.0 + rfar))     # the cal copy's stand-in channel: 1 ohm
+    # the calibration copy: MSB main (de-emphasis 4: 15/19 of the MSB rail) and LSB post (4/19)
+    # on the pad; its current gives the rail currents (the MSB rail twice the LSB)
+    ipad = pad / rl
+    i_l = ipad / (2 * 15 / 19 + 4 / 19)
+    cal = {"vdd": vdd, "vl": vl, "ptail": ptail, "vbp": vbp, "iref": iref,
+           "tail_on": 0.5 * ((tail_mm - vl[CAL_LEVELS[0]]) + (tail_lm - vl[CAL_LEVELS[1]])),
+           "i_rail": (2 * i_l, i_l), "rl": 1.0 / (1.0 / rterm + 1.0 / (r_chan + rfar)),
+           "rfar": rfar, "res_scale": res_scale, "r_chan": r_chan,
+           "cap_scale": header_param(header, "cap_scale")}
+    return r_chan, cal
+
+
+def level_ops(symbol, previous):
+    """The level-code pairs (msb, lsb) whose operating points a (symbol, previous symbol) needs,
+    and the map {(msb, lsb): the pair whose levels it takes}.
+
+    A rail whose two taps (main and post) are both off steers its whole tail current into the
+    dump: the pads then do not depend on that rail's level code, but through the leakage of
+    switches that are off (within 2 uV at tt: every entry of the full table of 3200 ops against
+    its copy). Such a rail's code is held at 2 and its entries copied."""
+    mm, lm, mp, lp = tap_bits(symbol, previous)
+    msbs = range(LEVEL_CODES) if (mm or mp) else [2]
+    lsbs = range(LEVEL_CODES) if (lm or lp) else [2]
+    ops = [(m, l) for m in msbs for l in lsbs]
+    source = {(m, l): (m if (mm or mp) else 2, l if (lm or lp) else 2)
+              for m in range(LEVEL_CODES) for l in range(LEVEL_CODES)}
+    return ops, source
+
+
+TX_CHECK = (2, 1, 4)          # (symbol, previous, de-emphasis): a deck run in full to check the copies
+
+
+def tx_table_deck(folder, header, netlist, vdd, symbol, previous, deemph, iref_a, r_chan, cal, ops, name=None):
+    """Deck of one (symbol, previous symbol, de-emphasis code): one copy of the DC path and an op
+    for each level-code pair of `ops` (changed by `alter`), from nodesets predicted at level
+    codes (2, 2). Returns (deck, keys, width): keys (msb, lsb), width 2 (pad_tx, pad_rx in uV).
+
+    One copy a deck: in a deck of sixteen copies ngspice's time a Newton iteration grew about
+    fifty-fold (matrix reordering and the nodesets' row clearing grow faster than the circuit).
+    """
+    name = name or f"tx_dc_s{symbol}p{previous}d{deemph}"
+    out = _deck_head(f"tx DC table, symbol {symbol} after {previous}, de-emphasis {deemph}", header, netlist)
+    out.append("Vdd_dc vdd_dc 0 {vdd}")
+    ref = (2, 2)
+    for k in range(codes.LEVEL_BITS):
+        out.append(f"Vlm{k} lm{k} 0 {vdd if codes.level_bits(ref[0])[k] else 0:.6g}")
+        out.append(f"Vll{k} ll{k} 0 {vdd if codes.level_bits(ref[1])[k] else 0:.6g}")
+    level_nets = ([f"lm{k}" for k in range(4)], [f"ll{k}" for k in range(4)])
+    bits = tap_bits(symbol, previous)
+    out += _path_copy("x", bits, deemph, vdd, iref_a, r_chan, level_nets)
+    out += _nodeset_lines(dc_copy_nodes(predict_levels(bits, deemph, *ref, cal), "x"))
+    out.append(".control")
+    for m, l in ops:
+        for k in range(codes.LEVEL_BITS):
+            out.append(f"alter vlm{k} dc = {vdd if codes.level_bits(m)[k] else 0:.6g}")
+            out.append(f"alter vll{k} dc = {vdd if codes.level_bits(l)[k] else 0:.6g}")
+        out.append("op")
+        # in uV: echo prints six significant digits, 1 uV below 1 V
+        out += _echo_values("txdc", (m, l), ["v(padtx_x)*1e6", "v(padrx_x)*1e6"])
+    _finish_ops(out)
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join(out) + "\n")
+    return deck, [tuple(k) for k in ops], 2
+
+
+COPY_TOL = 5e-6               # V: a copied entry against its own op (TX_CHECK's deck)
+
+
+def tx_table(folder, header, netlist, vdd, res_scale, iref_a, pool=None):
+    """The DC table: {'pad_tx_v', 'pad_rx_v'} as arrays [msb][lsb][de][symbol][previous], the
+    channel's DC resistance 'r_chan_ohm' that the table's decks use, the calibration 'cal' and
+    'figures'."""
+    r_chan, cal = tx_calibration(folder, header, netlist, vdd, iref_a, res_scale)
+    jobs = [(s, p, d, False) for d in range(DEEMPH_CODES) for s in range(SYMBOLS) for p in range(SYMBOLS)]
+    jobs.append(TX_CHECK + (True,))
+    full = [(m, l if m % 2 == 0 else LEVEL_CODES - 1 - l) for m in range(LEVEL_CODES) for l in range(LEVEL_CODES)]
+
+    def one(job):
+        s, p, d, check = job
+        ops, source = level_ops(s, p)
+        deck, keys, width = tx_table_deck(folder, header, netlist, vdd, s, p, d, iref_a, r_chan, cal,
+                                          full if check else ops,
+                                          name=f"tx_dc_s{s}p{p}d{d}_full" if check else None)
+        text = _run(deck, None, folder, deck.stem)
+        return job, source, parse_tagged(text, "txdc", keys, width)
+
+    results = list(pool.map(one, jobs)) if pool else [one(j) for j in jobs]
+    tx = np.full((LEVEL_CODES, LEVEL_CODES, DEEMPH_CODES, SYMBOLS, SYMBOLS), np.nan)
+    rx = np.full_like(tx, np.nan)
+    checked = None
+    for (s, p, d, check), source, found in results:
+        if check:
+            checked = found
+            continue
+        for key, (m0, l0) in source.items():
+            vt, vr = found[(m0, l0)]
+            tx[key[0], key[1], d, s, p] = vt * 1e-6
+            rx[key[0], key[1], d, s, p] = vr * 1e-6
+    s, p, d = TX_CHECK
+    worst = copy_deviation(tx[:, :, d, s, p], rx[:, :, d, s, p], checked)
+    if worst > COPY_TOL:
+        raise CharacteriseError(f"tx table: a copied entry of symbol {s} after {p}, de-emphasis {d} sits "
+                                f"{worst * 1e6:.1f} uV from its own op, more than {COPY_TOL * 1e6:g} uV")
+    check_tx_table(tx, rx)
+    ops = sum(len(level_ops(s, p)[0]) for s in range(SYMBOLS) for p in range(SYMBOLS)) * DEEMPH_CODES
+    return {"pad_tx_v": tx, "pad_rx_v": rx, "r_chan_ohm": r_chan, "cal": cal,
+            "figures": {"tx_ops": ops + len(full), "tx_copy_check_uv": worst * 1e6}}
+
+
+def copy_deviation(tx, rx, checked):
+    """The largest |difference| (V) between a (symbol, previous, de-emphasis) slice of the table,
+    tx and rx [msb][lsb], and its own ops `checked` {(msb, lsb): (pad_tx uV, pad_rx uV)}."""
+    if not checked:
+        raise CharacteriseError("tx table: no ops to check the copies against")
+    return max(max(abs(vt * 1e-6 - tx[m][l]), abs(vr * 1e-6 - rx[m][l])) for (m, l), (vt, vr) in checked.items())
+
+
+def check_tx_table(tx, rx):
+    """Refuse a table that can't be a driver's: a gap, a level below -10 mV or above 0.5 V, the
+    DRAM pad above the driver pad, or at de-emphasis 0 symbols out of order (level 3 above 2
+    above 1 above 0 after every previous symbol)."""
+    for name, a in (("pad_tx_v", tx), ("pad_rx_v", rx)):
+        if a.shape != (LEVEL_CODES, LEVEL_CODES, DEEMPH_CODES, SYMBOLS, SYMBOLS) or not np.all(np.isfinite(a)):
+            raise CharacteriseError(f"tx table {name}: not a full 5x5x8x4x4 table of numbers")
+        if np.min(a) < -0.01 or np.max(a) > 0.5:
+            raise CharacteriseError(f"tx table {name}: a level outside -0.01 .. 0.5 V "
+                                    f"({np.min(a):.4g} .. {np.max(a):.4g} V)")
+        if np.any(np.diff(a[:, :, 0, :, :], axis=2) <= 0):
+            raise CharacteriseError(f"tx table {name}: at de-emphasis 0 the levels do not rise with the symbol")
+    if np.any(rx > tx + 1e-6):
+        raise CharacteriseError("tx table: the DRAM pad above the driver pad at DC")
+
+
+# ------------------------------------------------------------------------ part 4: PI phases
+#
+# The circuit of benches/pi.sp (wckbuf, pi, ckdrv on one WCK supply; ck and ckb each on a
+# clock-net wire and three slicers deciding every cycle near 150 mV; WCK quadrature 0..vdd trapezoids of 25 ps edges behind 100 ohm; the code bits 0..vdd
+# trapezoids behind 100 ohm, stepped live) on a shorter schedule: code 0 from the start, then
+# codes 1 .. 15 each held PI_SHORT WCK periods and one LSB as in benches/pi.sp (the same lag
+# behind the moving code as there), read at the last rising edge of ck and ckb of each dwell;
+# then code 16 held PI_LONG periods and code 17 PI_SHORT, read the same way. The changes come
+# PI_CHANGE_PHASE after wi's 50 % point, the place against ck that benches/pi.sp uses. Code 0
+# is read from code 16 (below): after the start-up ckb was still 0.3 ps from settled at tt.
+#
+# Quadrant q of the interpolator is quadrant 0 with its four inputs turned by q quarter periods
+# (analog/pi.sp: every path from the four inputs to the pairs is the same; the bench's four
+# phases are 62.5 ps rotations of one trapezoid), so the phase of code 16q + k is the phase of
+# code k plus q*62.5 ps. Code 17 checks it in each run: it must sit within PI_SYMMETRY_TOL of
+# code 1 plus 62.5 ps, on ck and on ckb, or the run fails. Against benches/pi.sp,
+# which steps all 64 codes, the steps agree within 0.1 LSB (docs/runs.md, "Characterisation for
+# the model"), at about a third of its simulated time.
+
+PI_CODES = codes.PI_CODES
+PI_LSB = WCK_PERIOD / PI_CODES
+PI_QUARTER = WCK_PERIOD / 4
+PI_CHANGE_PHASE = 187.5e-12   # s after wi's 50 % point (benches/pi.sp: 3.8 ns less 112.5 ps)
+PI_START_PERIODS = 14         # WCK periods from t = 0 (ck held low, ckb high by .ic) to the first
+                              # change, as benches/pi.sp (its first change at 3.8 ns): at ss ckdrv
+                              # starts slowly, and 8 periods left code 1 1.9 ps from settled
+PI_SHORT = 2                  # whole WCK periods of a code's dwell (plus one LSB), as benches/pi.sp
+PI_LONG = 6                   # the same for code 16 (a change of quadrant), as benches/pi.sp; at ss
+                              # the fourth period after the change still moved by 0.46 ps
+PI_SEQUENCE = list(range(codes.PI_UNITS)) + [codes.PI_UNITS, codes.PI_UNITS + 1]
+PI_SYMMETRY_TOL = 0.15e-12    # s
+PI_SETTLE_TOL = 0.25 * WCK_PERIOD / 64   # s: 0.25 LSB, the bound of benches/pi.sp's post script
+PI_TSTEP = 2e-12              # largest transient step (benches/pi.sp's; 4 ps moved edges by 0.24 ps)
+
+
+def pi_schedule(start_periods=PI_START_PERIODS, short=PI_SHORT, long=PI_LONG, sequence=None):
+    """[(code, start s, stop s)] of the dwells: the first code from t = 0, then each change at
+    PI_CHANGE_PHASE after a wi edge; a quadrant's first code (16, 32, 48, and 0 after the
+    first dwell) holds `long` periods and one LSB, the others `short` periods and one LSB."""
+    seq = PI_SEQUENCE if sequence is None else list(sequence)
+    t = start_periods * WCK_PERIOD + PI_CHANGE_PHASE
+    out = [(seq[0], 0.0, t)]
+    for c in seq[1:]:
+        periods = long if c % codes.PI_UNITS == 0 else short
+        stop = t + periods * WCK_PERIOD + PI_LSB
+        out.append((c, t, stop))
+        t = stop
+    return out
+
+
+def _pwl_bit(schedule, bit_of, vdd):
+    """PWL text of a code bit over the schedule: 25 ps edges centred on each change."""
+    pts = [(0.0, vdd * bit_of(schedule[0][0]))]
+    last = pts[0][1]
+    for code, start, _ in schedule[1:]:
+        v = vdd * bit_of(code)
+        if v != last:
+            pts += [(start - EDGE / 2, last), (start + EDGE / 2, v)]
+            last = v
+    return st.pwl_text(pts)
+
+
+def _wck_pulse(phase, high):
+    """PULSE of a 0..vdd WCK trapezoid (25 ps edges) whose 50 % rising point is at phase mod 250 ps."""
+    delay = (phase - EDGE / 2) % WCK_PERIOD
+    v0, v1 = ("0", "{vdd}") if high else ("{vdd}", "0")
+    return (f"PULSE({v0} {v1} {delay * 1e12:.4f}p {EDGE * 1e12:g}p {EDGE * 1e12:g}p "
+            f"{(WCK_PERIOD / 2 - EDGE) * 1e12:.4f}p {WCK_PERIOD * 1e12:g}p)")
+
+
+def pi_deck(folder, header, netlist, vdd, ibias_a, schedule, tstep=PI_TSTEP, name="pi_char",
+            q_loads=False, ckb_ic="{vdd}"):
+    """The deck of the PI phases; returns (deck, data, vectors, tstop).
+
+    q_loads: the kit-cell inputs on the slicers' q and qb that benches/pi.sp has; left out by
+    default: at tt, with and without them, no edge of ck or ckb moved by more than 1 fs (their
+    cells cost a third of the run's time)."""
+    out = _deck_head("PI phases", header, netlist)
+    out += ["* WCK path on its own supply; wi's 50 % point at 0 mod 250 ps (the lane's WCK_PHASE = 0)",
+            "Vdd_wck vddw 0 {vdd}"]
+    for port, phase, high in (("wi", 0.0, True), ("wib", 0.0, False),
+                              ("wq", WCK_PERIOD / 4, True), ("wqb", WCK_PERIOD / 4, False)):
+        out.append(f"Vs_{port} s_{port} 0 {_wck_pulse(phase, high)}")
+        out.append(f"Rs_{port} s_{port} {port} {CLOCK_R:g}")
+    bits = {"s0": lambda c: codes.pi_bits(c)[0], "s1": lambda c: codes.pi_bits(c)[1]}
+    for j in range(codes.PI_UNITS):
+        bits[f"t{j}"] = (lambda j: lambda c: codes.pi_bits(c)[2][j])(j)
+    for port, fn in bits.items():
+        out.append(f"Vs_{port} s_{port} 0 {_pwl_bit(schedule, fn, vdd)}")
+        out.append(f"Rs_{port} s_{port} {port} {CLOCK_R:g}")
+    out += [f"Ib_pi vddw ibias {{{ibias_a:g}/res_scale}}",
+            "Xwck wi wib wq wqb oi oib oq oqb vddw 0 wckbuf",
+            "Xpi oi oib oq oqb s0 s1 " + " ".join(f"t{j}" for j in range(16)) + " ibias pio_p pio_n vddw 0 pi",
+            "Xckd pio_p pio_n ck ckb vddw 0 ckdrv"]
+    for n in ("oi", "oib", "oq", "oqb", "pio_p", "pio_n"):
+        out.append(f"Cw_{n} {n} 0 {{wire_clk*cap_scale*wire_wck_scale}}")
+    out += ["Cw_ck ck 0 {wire_clk*cap_scale}", "Cw_ckb ckb 0 {wire_clk*cap_scale}",
+            "* six slicers, three on ck and three on ckb, deciding every cycle near 150 mV",
+            "Vdd_rx vddr 0 {vdd}", "Vpad spad 0 0.16", "Rs_pad spad pad 25", "Vth sth 0 0.14",
+            "Rs_th sth vth 1k", "Cw_pad pad 0 {wire_local*cap_scale}", "Cw_vth vth 0 {wire_local*cap_scale}"]
+    for k in range(6):
+        out.append(f"Xsl{k} pad vth {'ck' if k < 3 else 'ckb'} q{k} qb{k} vddr 0 slicer")
+        if q_loads:
+            out.append(f"Xbq{k} 0 vddr q{k} yq{k} BUFx2_ASAP7_75t_R")
+            out.append(f"Xbqb{k} 0 vddr qb{k} yqb{k} BUFx2_ASAP7_75t_R")
+    out += ["* ckdrv's DC solution has ck and ckb at mid-rail, where the StrongARMs do not converge:",
+            "* the operating point is found with ck low and ckb high, released at t = 0",
+            f".ic v(ck)=0 v(ckb)={ckb_ic}", ".options klu"]
+    vectors = ["v(wi)", "v(ck)", "v(ckb)", "v(s0)", "v(t0)"]
+    out.append(".save " + " ".join(vectors))
+    tstop = schedule[-1][2]
+    out += [".control", f"tran 1p {tstop * 1e12:.4f}p 0 {tstep * 1e12:g}p", "rusage totiter",
+            "set wr_vecnames", f"wrdata {name}.txt " + " ".join(vectors), ".endc", ".end"]
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join(out) + "\n")
+    return deck, folder / f"{name}.txt", vectors, tstop
+
+
+def pi_phases_from_edges(ck_edges, ckb_edges, schedule, wck_phase=0.0, settle_tol=None):
+    """Per dwell of the schedule: the delays (s, in [0, 250 ps)) of the last rising edge of ck and
+    of ckb before the dwell's end, after the previous 50 % point of the wi source (at wck_phase
+    mod 250 ps). Returns (ck (dwells,), ckb (dwells,), moved (dwells,)): moved is the delay of the
+    last edge less that of the edge before it in the same dwell (nan where the dwell holds one).
+
+    Raises CharacteriseError when a dwell has no edge of ck or ckb in its last period, or (with
+    settle_tol) when a dwell of two or more periods moved more than settle_tol between its last
+    two edges.
+    """
+    out = {}
+    moved = np.full(len(schedule), np.nan)
+    for name, edges in (("ck", np.asarray(ck_edges, float)), ("ckb", np.asarray(ckb_edges, float))):
+        delays = np.empty(len(schedule))
+        for n, (code, start, stop) in enumerate(schedule):
+            sel = edges[(edges >= stop - WCK_PERIOD) & (edges < stop)]
+            if sel.size != 1:
+                raise CharacteriseError(f"PI dwell {n} (code {code}): {sel.size} rising edges of {name} in "
+                                        f"its last period [{(stop - WCK_PERIOD) * 1e9:.4f}, {stop * 1e9:.4f}) ns, not one")
+            d = (sel[0] - wck_phase) % WCK_PERIOD
+            delays[n] = d
+            if name == "ck":
+                prev = edges[(edges >= stop - 2 * WCK_PERIOD) & (edges < stop - WCK_PERIOD)]
+                if prev.size == 1 and stop - 2 * WCK_PERIOD >= start:
+                    moved[n] = float(pi_measure.wrap(d - (prev[0] - wck_phase) % WCK_PERIOD, WCK_PERIOD))
+        out[name] = delays
+    if settle_tol is not None:
+        big = np.flatnonzero(np.abs(np.nan_to_num(moved)) > settle_tol)
+        if big.size:
+            n = int(big[0])
+            raise CharacteriseError(f"PI dwell {n} (code {schedule[n][0]}) still moved {moved[n] * 1e12:.3f} ps "
+                                    f"between its last two edges, more than {settle_tol * 1e12:g} ps")
+    return out["ck"], out["ckb"], moved
+
+
+def check_pi_phases(ck, ckb, lsb=PI_LSB):
+    """Refuse phases that can't be the interpolator's: not 64 each, outside [0, 250 ps), or a step
+    (code c to c+1, and 63 to 0 across the wrap) that does not move the phase later (<= 0) or
+    moves it by more than half a period. ckb must sit half a period (within 10 %) from ck."""
+    for name, a in (("ck_rise_s", ck), ("ckb_rise_s", ckb)):
+        a = np.asarray(a, float)
+        if a.shape != (PI_CODES,) or not np.all(np.isfinite(a)):
+            raise CharacteriseError(f"PI {name}: not 64 finite phases")
+        if np.any(a < 0) or np.any(a >= WCK_PERIOD):
+            raise CharacteriseError(f"PI {name}: a phase outside 0 .. 250 ps")
+        steps = pi_measure.wrap(np.diff(np.concatenate((a, a[:1]))), WCK_PERIOD)
+        bad = np.flatnonzero(steps <= 0)
+        if bad.size:
+            k = int(bad[0])
+            raise CharacteriseError(f"PI {name}: non-monotonic, the step from code {k} to {(k + 1) % PI_CODES} "
+                                    f"is {steps[k] * 1e12:.3f} ps")
+        if abs(np.sum(steps) - WCK_PERIOD) > 1e-15:
+            raise CharacteriseError(f"PI {name}: the 64 steps wind {np.sum(steps) * 1e12:.3f} ps, not one period")
+    skew = pi_measure.wrap(np.asarray(ckb) - np.asarray(ck) - WCK_PERIOD / 2, WCK_PERIOD)
+    if np.max(np.abs(skew)) > 0.1 * WCK_PERIOD / 2:
+        raise CharacteriseError(f"PI: ckb is {np.max(np.abs(skew)) * 1e12:.2f} ps from half a period after ck")
+
+
+def rotate_quadrant(phases):
+    """The 64 phases (s) of a quadrant's 16: code 16q + k at phases[k] + q*62.5 ps, mod 250 ps."""
+    p = np.asarray(phases, float)
+    if p.shape != (codes.PI_UNITS,):
+        raise CharacteriseError(f"need 16 phases of one quadrant, got {p.size}")
+    return np.concatenate([(p + q * PI_QUARTER) % WCK_PERIOD for q in range(4)])
+
+
+def pi_phases(folder, header, netlist, vdd, ibias_a, schedule=None, tstep=PI_TSTEP, name="pi_char"):
+    """{'ck_rise_s', 'ckb_rise_s'} (64 each, s after wi's 50 % point) and the run's figures."""
+    schedule = pi_schedule() if schedule is None else schedule
+    deck, data, vectors, tstop = pi_deck(folder, header, netlist, vdd, ibias_a, schedule, tstep, name)
+    _run(deck, tstop, folder, name)
+    t, w = spicerun.read_wrdata(data, vectors)
+    ck = pi_measure.crossings(t, w["v(ck)"], vdd / 2, True, "ck")
+    ckb = pi_measure.crossings(t, w["v(ckb)"], vdd / 2, True, "ckb")
+    wi = pi_measure.crossings(t, w["v(wi)"], vdd / 2, True, "wi")
+    d_ck, d_ckb, moved = pi_phases_from_edges(ck, ckb, schedule)
+    seq = [c for c, _, _ in schedule]
+    at = {c: n for n, c in reversed(list(enumerate(seq)))}     # the first dwell of each code
+    for c in list(range(1, codes.PI_UNITS + 2)):
+        if c not in at:
+            raise CharacteriseError(f"PI: the schedule holds no dwell of code {c}")
+    # code 0 from code 16 (a quarter period earlier): its long dwell follows a change as the
+    # others do, where the start-up dwell had left ckb 0.3 ps from settled at tt
+    ck_q0 = np.array([d_ck[at[16]] - PI_QUARTER] + [d_ck[at[c]] for c in range(1, codes.PI_UNITS)]) % WCK_PERIOD
+    ckb_q0 = np.array([d_ckb[at[16]] - PI_QUARTER] + [d_ckb[at[c]] for c in range(1, codes.PI_UNITS)]) % WCK_PERIOD
+    figures = {"pi_wi_lag_ps": float(np.median(pi_measure.wrap(wi, WCK_PERIOD))) * 1e12,
+               "pi_tstop_ns": tstop * 1e9}
+    for clock, d in (("ck", d_ck), ("ckb", d_ckb)):
+        err = float(pi_measure.wrap(d[at[17]] - d[at[1]] - PI_QUARTER, WCK_PERIOD))
+        figures[f"pi_symmetry_{clock}_ps"] = err * 1e12
+        if abs(err) > PI_SYMMETRY_TOL:
+            raise CharacteriseError(f"PI: {clock} at code 17 sits {err * 1e12:.3f} ps from code 1 plus a quarter "
+                                    f"period, more than {PI_SYMMETRY_TOL * 1e12:g} ps: the quadrants are not "
+                                    "rotations of each other")
+        figures[f"pi_start_{clock}_ps"] = float(pi_measure.wrap(d[0] - d[at[16]] + PI_QUARTER, WCK_PERIOD)) * 1e12
+    ck_phase, ckb_phase = rotate_quadrant(ck_q0), rotate_quadrant(ckb_q0)
+    check_pi_phases(ck_phase, ckb_phase)
+    steps = pi_measure.wrap(np.diff(np.concatenate((ck_phase, ck_phase[:1]))), WCK_PERIOD) / PI_LSB
+    figures["pi_dnl_lsb"] = float(np.max(np.abs(steps - 1)))
+    figures["pi_step_min_lsb"] = float(np.min(steps))
+    figures["pi_step_max_lsb"] = float(np.max(steps))
+    figures["pi_ck_code0_ps"] = float(ck_phase[0]) * 1e12
+    # settling, as benches/pi.sp's post script checks it: each dwell after the start-up must
+    # have moved less than PI_SETTLE_TOL between the two edges before its last
+    later = np.abs(moved[1:])
+    if not np.all(np.isfinite(later)):
+        raise CharacteriseError("PI: a dwell after the start-up holds fewer than two edges to check its settling on")
+    n = int(np.argmax(later)) + 1
+    figures["pi_moved_max_ps"] = float(later.max()) * 1e12
+    figures["pi_moved_c16_ps"] = float(moved[at[16]]) * 1e12
+    if later.max() > PI_SETTLE_TOL:
+        raise CharacteriseError(f"PI: not settled: dwell {n} (code {seq[n]}) moved {later.max() * 1e12:.3f} ps "
+                                f"between its last two edges, more than {PI_SETTLE_TOL * 1e12:.3f} ps")
+    return {"ck_rise_s": ck_phase, "ckb_rise_s": ckb_phase, "steps_lsb": steps}, figures
+
+
+def compare_pi(ck_rise_s, summary):
+    """Steps (LSB) of a parameter file's ck phases against a pi bench's pi_summary.json (its
+    'steps_lsb', 64 steps: code c to c+1, the last 63 to 0): (differences, largest |difference|).
+    Raises CharacteriseError on a summary without 64 steps."""
+    ref = np.asarray(summary.get("steps_lsb", []), float)
+    if ref.shape != (PI_CODES,) or not np.all(np.isfinite(ref)):
+        raise CharacteriseError("the pi bench's summary holds no 64 steps_lsb")
+    ck = np.asarray(ck_rise_s, float)
+    if ck.shape != (PI_CODES,):
+        raise CharacteriseError("need 64 ck phases")
+    mine = pi_measure.wrap(np.diff(np.concatenate((ck, ck[:1]))), WCK_PERIOD) / PI_LSB
+    diff = mine - ref
+    return diff, float(np.max(np.abs(diff)))
+
+
+# ------------------------------------------------------------- part 2 and 3: step and crosstalk
+
+STEP_IDLE_UI = 8              # symbol 0 after the operating point before the step: the clocks
+                              # start and the serialiser's nodes settle; the tail bias is at DC
+                              # from the start (the driver bench's 36 UI were for a ramped start)
+STEP_SPLICE = 2.5e-9          # s after the stepped symbol's window: the transistor run's samples
+STEP_LENGTH = 12e-9           # s: the step's samples end here; from STEP_SPLICE on they follow
+                              # the channel's own linear tail (channel/rlgc.py), scaled to meet
+                              # the transistor run there and the DC table's level at the end
+STEP_DT = 2e-12               # s between samples of the step and the crosstalk
+STEP_TSTEP = 2e-12            # largest transient step (benches/driver.sp's)
+STEP_PRE = 0.002              # a step's samples start where it first leaves 0 by this share
+XTALK_START = 0.5e-9          # s: the neighbour's source starts its edge (held 0 V before)
+XTALK_RESPONSE = 3.5e-9       # s of crosstalk response recorded from its start
+SLICER_INN_V = 0.15           # V behind 1 kohm: a selector's output for the slicers held in reset
+POWER_UP = 200e-12            # s, supplies ramp from 0 V (uic start)
+
+
+STEP_T_OFFSET = 62.5e-12      # s: the step deck's t = 0 is this long before the lane frame's 0,
+                              # in the middle of window 3 (ck180 and ck270 high): every mux4 has
+                              # one branch driving its inner node at the operating point (with all
+                              # clocks low the post rails' muxes left theirs floating)
+
+
+def stream_sources(levels, vdd, t_offset=0.0):
+    """{port: PWL text} of the sixteen 2 GBd streams of analog/tx.sp for a symbol sequence
+    (symbol k leaves the serialiser in [k*UI, (k+1)*UI) of the lane frame, t_offset later in the
+    deck; post rails inverted and one UI late)."""
+    msb, lsb = st.rails(levels)
+    rails = {"dm": msb, "dl": lsb, "pm": st.post_copy(msb), "pl": st.post_copy(lsb)}
+    out = {}
+    for prefix, rail in rails.items():
+        for i, stream in enumerate(st.split_streams(rail)):
+            times, values = st.stream_changes(stream, i)
+            times = np.maximum(times + t_offset, 0.0)
+            keep = np.concatenate(([True], np.diff(times) > 0))
+            pts = st.pwl_points(times[keep], values[keep], lambda b: float(b) * vdd, t_start=0.0)
+            out[f"{prefix}{i}"] = st.pwl_text(pts)
+    return out
+
+
+def clock_source(phase, period, t_offset=0.0):
+    """PULSE text of a 0..vdd clock, 50 % duty, 25 ps edges, rising through 50 % at phase mod
+    period of the lane frame (t_offset later in the deck), whose value at t = 0 is the periodic
+    waveform's: it starts high when the clock is high at t = 0. Raises CharacteriseError when
+    t = 0 falls on an edge."""
+    x = (-(phase + t_offset)) % period              # time since the last rising 50 % point
+    if EDGE / 2 <= x <= period / 2 - EDGE / 2:      # high at t = 0
+        td = (period / 2 - EDGE / 2 - x) % period
+        return (f"PULSE({{vdd}} 0 {td * 1e12:.4f}p {EDGE * 1e12:g}p {EDGE * 1e12:g}p "
+                f"{(period / 2 - EDGE) * 1e12:.4f}p {period * 1e12:g}p)")
+    if period / 2 + EDGE / 2 <= x <= period - EDGE / 2:
+        td = (period - EDGE / 2 - x) % period
+        return (f"PULSE(0 {{vdd}} {td * 1e12:.4f}p {EDGE * 1e12:g}p {EDGE * 1e12:g}p "
+                f"{(period / 2 - EDGE) * 1e12:.4f}p {period * 1e12:g}p)")
+    raise CharacteriseError(f"clock of phase {phase * 1e12:g} ps: t = 0 falls on one of its edges")
+
+
+def _rx_end(out, pad="pad_rx"):
+    """The DRAM end as the lane has it: 50 ohm to vss, the pad's wire load and six slicer inputs,
+    the slicers held in reset (ck low behind 100 ohm), each inn at a selector's level."""
+    out += [f"Rterm {pad} 0 {{50*res_scale}}", f"Cw_{pad} {pad} 0 {{wire_local*cap_scale}}",
+            "Vdd_rx vdd_rx 0 {vdd}", "Vck_rst s_ck_rst 0 0", f"Rck_rst s_ck_rst ck_rst {CLOCK_R:g}",
+            "Cw_ck_rst ck_rst 0 {wire_clk*cap_scale}", f"Vinn s_inn 0 {SLICER_INN_V:g}", "Rinn s_inn inn 1k",
+            "Cw_inn inn 0 {wire_local*cap_scale}"]
+    for k in range(6):
+        out.append(f"Xsl{k} {pad} inn ck_rst q{k} qb{k} vdd_rx 0 slicer")
+
+
+def _rx_end_nodes(vdd):
+    """Nodesets of _rx_end's slicers in reset: the NOR latch holds (q low, qb high), the
+    StrongARM's inner nodes reset low, its tail off (ckn high)."""
+    out = {}
+    for k in range(6):
+        out[f"q{k}"], out[f"qb{k}"] = 0.0, vdd
+        for n in ("mp", "mm", "op", "om"):
+            out[f"xsl{k}.{n}"] = 0.0
+        out[f"xsl{k}.ckn"] = vdd
+        out[f"xsl{k}.xq"] = vdd
+        out[f"xsl{k}.xqb"] = vdd
+    return out
+
+
+def step_deck(folder, header, netlist, vdd, c, cal, start="ic", name="tx_step", levels_at_rest=None):
+    """The transmit path of analog/tx.sp stepping from symbol 0 to 3 at de-emphasis 0 and the
+    level codes c['msb'], c['lsb'] into the channel and the DRAM end (the neighbour quiet), the
+    stimulus of benches/driver.sp (clocks behind 100 ohm, streams through kit cells) in the lane's
+    time frame, STEP_T_OFFSET later. Returns (deck, data, vectors, tstop, t_step): t_step the
+    stepped symbol's window opening in the deck (s).
+
+    start 'ic' (the characterisation's): the transient starts (uic) from the node voltages that
+    predict_levels gives for symbol 0 after 0 with the supplies at vdd, the serialisers', s2d's
+    and slicers' nets at their static levels; the rest of the circuit (the channel, the devices'
+    inner nodes) from 0 V, which at symbol 0 is where it sits. STEP_IDLE_UI of symbol 0 follow,
+    and the pads must sit within 0.2 % of the swing of the DC table's levels before the step.
+    'op': the same values as nodesets for the operating point, which failed at tt (gmin stepping
+    and source stepping failed, or source stepping took a minute; docs/failures.md).
+    'uic': from 0 V with the supplies ramped over POWER_UP, as benches/driver.sp (its tail bias
+    then needs the driver bench's 36 UI to settle, which STEP_IDLE_UI does not give)."""
+    levels = np.concatenate((np.zeros(STEP_IDLE_UI, dtype=np.int8),
+                             np.full(int(np.ceil(STEP_SPLICE / UI)) + 4, 3, dtype=np.int8)))
+    levels = levels[: 4 * (len(levels) // 4)]
+    t_step = STEP_IDLE_UI * UI + STEP_T_OFFSET
+    tstop = t_step + STEP_SPLICE
+    out = _deck_head("transmit path step", header, netlist, ["analog/tx.sp", "channel/channel.sp"])
+    supplies = ["vdd_ser", "vdd_drv", "vdd_bench"]
+    for sup in supplies:
+        out.append(f"V{sup} {sup} 0 " + ("{vdd}" if start in ("op", "ic") else f"PWL(0 0 {POWER_UP * 1e12:g}p {{vdd}})"))
+    for p, text in stream_sources(levels, vdd, STEP_T_OFFSET).items():
+        out.append(f"Vs_{p} s_{p} 0 {text}")
+        out.append(f"Rs_{p} s_{p} a_{p} {CLOCK_R:g}")
+        out.append(f"Xbuf_{p} 0 vdd_bench a_{p} {p} BUFx4_ASAP7_75t_R")
+    for k, ck in enumerate(("ck0", "ck90", "ck180", "ck270")):
+        out.append(f"Vs_{ck} s_{ck} 0 {clock_source(k * UI, CK_PERIOD, STEP_T_OFFSET)}")
+        out.append(f"Rs_{ck} s_{ck} {ck} {CLOCK_R:g}")
+    lm = ["vdd_drv" if b else "0" for b in codes.level_bits(c["msb"])]
+    ll = ["vdd_drv" if b else "0" for b in codes.level_bits(c["lsb"])]
+    d = ["0"] * 7
+    out.append(f"Iiref vdd_drv iref {{{c['iref_a']:g}/res_scale}}")
+    streams = " ".join(f"{r}{i}" for r in ("dm", "dl", "pm", "pl") for i in range(4))
+    out.append(f"Xtx {streams} ck0 ck90 ck180 ck270 {' '.join(lm)} {' '.join(ll)} {' '.join(d)} iref "
+               "pad_tx vdd_ser vdd_drv 0 tx")
+    out += ["Xch pad_tx pad_rx na nb 0 channel",
+            "* the neighbour DQ quiet: its source at 0 V behind 50 ohm, its far end 50 ohm",
+            "Rna na 0 {50*res_scale}", "Rnb nb 0 {50*res_scale}"]
+    _rx_end(out)
+    if start in ("op", "ic"):
+        rest = levels_at_rest or predict_levels(tap_bits(0, 0), 0, c["msb"], c["lsb"], cal)
+        nodes = tx_path_nodes(rest)
+        # the serialisers' and s2d's nets at symbol 0 (main rails 0, post rails 1), kit cells too
+        for rail, bit in (("m", 0), ("l", 0)):
+            for prefix, b in (("d", bit), ("p", 1 - bit)):
+                for i in range(4):
+                    nodes[f"{prefix}{rail}{i}"] = vdd * b
+                    nodes[f"a_{prefix}{rail}{i}"] = vdd * b
+                    nodes[f"xbuf_{prefix}{rail}{i}.n1"] = vdd * (1 - b)   # the kit cell's inner node
+        for net, inst, bit in (("sm", "mm", 0), ("sl", "lm", 0), ("tm", "mp", 1), ("tl", "lp", 1)):
+            nodes[f"xtx.{net}"] = vdd * bit
+            nodes[f"xtx.xmux_{inst}.x"] = vdd * (1 - bit)
+            for i in range(4):          # the stacks' inner nodes at their rails (no charge to share)
+                for n in ("a", "b"):
+                    nodes[f"xtx.xmux_{inst}.xn{i}{n}"] = 0.0
+                    nodes[f"xtx.xmux_{inst}.xp{i}{n}"] = vdd
+            for s2d in ((f"xs2d_{inst}_a", f"xs2d_{inst}_b") if inst in ("mm", "mp") else (f"xs2d_{inst}",)):
+                nodes[f"xtx.{s2d}.a"] = vdd * (1 - bit)
+                nodes[f"xtx.{s2d}.b"] = vdd * bit
+        nodes.update(_rx_end_nodes(vdd))
+        for sup in ("vdd_ser", "vdd_drv", "vdd_bench", "vdd_rx"):
+            nodes[sup] = vdd
+        lines = _nodeset_lines(nodes)
+        out += lines if start == "op" else [line.replace(".nodeset", ".ic", 1) for line in lines]
+    out.append(".options klu")
+    vectors = ["v(pad_tx)", "v(pad_rx)"]
+    out.append(".save " + " ".join(vectors))
+    uic = " uic" if start in ("uic", "ic") else ""
+    out += [".control", f"tran 1p {tstop * 1e12:.4f}p 0 {STEP_TSTEP * 1e12:g}p{uic}", "rusage totiter",
+            "set wr_vecnames", f"wrdata {name}.txt " + " ".join(vectors), ".endc", ".end"]
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join(out) + "\n")
+    return deck, folder / f"{name}.txt", vectors, tstop, t_step
+
+
+def step_start(t, v, t_ref, v0, v1, dt=STEP_DT, pre=STEP_PRE):
+    """The last multiple of dt (s after t_ref) before the step (v0 -> v1) first leaves v0 by
+    `pre` of its swing after t_ref: where its samples start. Raises CharacteriseError when it
+    never does."""
+    t, v = _step_trace(t, v)
+    if v1 == v0:
+        raise CharacteriseError("step: equal levels before and after, nothing to normalise")
+    g = (v - v0) / (v1 - v0)
+    after = (t >= t_ref) & (np.abs(g) > pre)
+    if not np.any(after):
+        raise CharacteriseError("step: the response never leaves its first level")
+    return dt * math.floor((t[np.flatnonzero(after)[0]] - t_ref) / dt + 1e-9)
+
+
+def _step_trace(t, v):
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2 or np.any(np.diff(t) <= 0):
+        raise CharacteriseError("step: t must rise strictly and match v")
+    if not np.all(np.isfinite(v)):
+        raise CharacteriseError("step: a value that is not finite")
+    return t, v
+
+
+def normalised_step(t, v, t_ref, v0, v1, t0, stop, dt=STEP_DT):
+    """A step response normalised 0 -> 1, (v - v0)/(v1 - v0), sampled at t_ref + t0 + n*dt for
+    n = 0 .. while t0 + n*dt <= stop (s after t_ref). t, v: the waveform (s, V). Raises
+    CharacteriseError when the data do not cover the span or the levels are equal."""
+    t, v = _step_trace(t, v)
+    if v1 == v0:
+        raise CharacteriseError("step: equal levels before and after, nothing to normalise")
+    n = int(math.floor((stop - t0) / dt + 1e-9)) + 1
+    if n < 2:
+        raise CharacteriseError("step: fewer than two samples in the span")
+    grid = t_ref + t0 + dt * np.arange(n)
+    if grid[0] < t[0] or grid[-1] > t[-1] * (1 + 1e-12):
+        raise CharacteriseError(f"step: the samples {grid[0]:.6g} .. {grid[-1]:.6g} s lie outside the data "
+                                f"{t[0]:.6g} .. {t[-1]:.6g} s")
+    return (np.interp(grid, t, v) - v0) / (v1 - v0)
+
+
+def channel_tail(t, res_scale, cap_scale, pads=("a", "b"), period=160e-9, f_max=40e9):
+    """The channel's own step response at its two pads (channel/rlgc.py: the ladder's RLGC
+    equations), a 1 V source behind the driver's 50 ohm back-termination at a, the DRAM end's
+    50 ohm at b, the neighbour's ends in 50 ohm: {pad: response / its DC value} at times t (s)
+    after the source's 25 ps edge starts."""
+    sys.path.insert(0, str(ROOT / "channel"))
+    import rlgc
+    subckts, defaults = rlgc.read_channel()
+    params = {**defaults, "cap_scale": cap_scale}
+    r = 50.0 * res_scale
+    freq = np.arange(0, f_max + 0.5 / period, 1 / period)
+    v_left, v_right = rlgc.terminated(rlgc.abcd(subckts, "channel", freq, params), r, r)
+    spectrum = rlgc.trapezoid_spectrum(freq, 1.0, 0.0, EDGE, period / 2) / period
+    t = np.asarray(t, float)
+    out = {}
+    for pad, h in (("a", v_left[:, 0]), ("b", v_right[:, 0])):
+        if pad not in pads:
+            continue
+        spec = h * spectrum
+        v = np.full(t.shape, spec[0].real)
+        for start in range(1, len(freq), 512):
+            chunk = slice(start, start + 512)
+            v += 2 * (np.exp(2j * np.pi * np.outer(t, freq[chunk])) @ spec[chunk]).real
+        out[pad] = v / h[0].real                        # the DC value of the response to 1 V
+    return out
+
+
+def splice_tail(g, i_splice, tail):
+    """g (normalised step samples) up to index i_splice, then the tail's shape from there on,
+    scaled so that it meets g at i_splice and ends where the tail does relative to 1:
+    g[i] = g_s + (1 - g_s) * (tail[i] - tail_s) / (1 - tail_s) for i > i_splice (g_s = g[i_splice],
+    tail_s = tail[i_splice]). tail: the samples of the linear tail on the same grid as the
+    result (its length sets the result's). Raises CharacteriseError where 1 - tail_s is under 1e-6."""
+    g = np.asarray(g, float)
+    tail = np.asarray(tail, float)
+    if not 0 <= i_splice < min(len(g), len(tail)):
+        raise CharacteriseError("splice: the splice point lies outside the samples")
+    g_s, t_s = g[i_splice], tail[i_splice]
+    if abs(1 - t_s) < 1e-6:
+        raise CharacteriseError("splice: the tail has already settled at the splice point")
+    out = np.array(tail, dtype=float)
+    out[: i_splice + 1] = g[: i_splice + 1]
+    out[i_splice + 1:] = g_s + (1 - g_s) * (tail[i_splice + 1:] - t_s) / (1 - t_s)
+    return out
+
+
+def rest_levels(folder, header, netlist, vdd, c, cal):
+    """{role: volts} of predict_levels at the step's start (symbol 0 after 0, de-emphasis 0, the
+    hand-set level codes), from one op of the DC path: the exact values where the prediction
+    is rough, among them the post taps' tails, which only leakage holds at de-emphasis 0 (at ss
+    the predicted ones left the driver pad 1.2 mV off its level after the step deck's idle)."""
+    bits = tap_bits(0, 0)
+    levels = predict_levels(bits, 0, c["msb"], c["lsb"], cal)
+    nodes = dc_copy_nodes(levels, "x")
+    roles = list(levels)
+    deck, keys, width = tx_table_deck(folder, header, netlist, vdd, 0, 0, 0, c["iref_a"], cal["r_chan"], cal,
+                                      [(c["msb"], c["lsb"])], name="tx_rest")
+    text = deck.read_text()
+    names = [n for role in roles for n in [_role_node(role, "x")]]
+    extra = []
+    for i in range(0, len(names), 20):
+        extra += _echo_values("rest", (i // 20,), [f"v({n})*1e6" for n in names[i:i + 20]])
+    text = text.replace(f"echo {OPS_DONE}", "\n".join(extra) + f"\necho {OPS_DONE}")
+    deck.write_text(text)
+    log = _run(deck, None, folder, deck.stem)
+    rows = parse_tagged(log, "rest", [(i,) for i in range((len(names) + 19) // 20)],
+                        None)
+    values = [v for i in range(len(rows)) for v in rows[(i,)]]
+    if len(values) != len(roles):
+        raise CharacteriseError("rest levels: a value missing from the log")
+    return {role: v * 1e-6 for role, v in zip(roles, values)}
+
+
+def _role_node(role, suffix):
+    """The node of _path_copy(suffix) that carries a role of predict_levels (one node a role)."""
+    nodes = dc_copy_nodes({role: 0.0}, suffix)
+    return next(iter(nodes))
+
+
+def tx_step(folder, header, netlist, vdd, c, cal, dc, start="ic"):
+    """{'dt_s', 't0_s', 'rx', 'tx'} and figures: the normalised full-scale step at each pad.
+
+    dc: the DC table (tx_table): its levels at (msb, lsb, de-emphasis 0) for symbol 0 after 0 and
+    symbol 3 after 3 normalise the step, so that it settles to 1 where the table says. The
+    transistor run's samples reach STEP_SPLICE; the rest to STEP_LENGTH follows channel_tail,
+    timed by the DRAM pad's 50 % crossing (the linear network's against the run's).
+    """
+    rest = rest_levels(folder, header, netlist, vdd, c, cal)
+    deck, data, vectors, tstop, t_step = step_deck(folder, header, netlist, vdd, c, cal, start,
+                                                   levels_at_rest=rest)
+    _run(deck, tstop, folder, deck.stem)
+    t, w = spicerun.read_wrdata(data, vectors)
+    m, l = c["msb"], c["lsb"]
+    out, fig = {"dt_s": STEP_DT}, {}
+    pads = (("tx", "v(pad_tx)", dc["pad_tx_v"], "a"), ("rx", "v(pad_rx)", dc["pad_rx_v"], "b"))
+    starts = {}
+    for pad, key, table, _ in pads:
+        v0, v1 = float(table[m, l, 0, 0, 0]), float(table[m, l, 0, 3, 3])
+        before = float(np.interp(t_step - UI / 2, t, w[key]))
+        fig[f"step_{pad}_idle_error_mv"] = (before - v0) * 1e3
+        if abs(before - v0) > 0.002 * abs(v1 - v0):
+            raise CharacteriseError(f"step: {key} sits {(before - v0) * 1e3:.3f} mV from the DC table's "
+                                    "symbol-0 level before the step (more than 0.2 % of the swing): not at rest")
+        starts[pad] = step_start(t, w[key], t_step, v0, v1)
+    t0 = min(starts.values())                       # the driver pad's, the earlier
+    n_splice = int(math.floor((STEP_SPLICE - t0) / STEP_DT + 1e-9))
+    n_all = int(math.floor((STEP_LENGTH - t0) / STEP_DT + 1e-9)) + 1
+    grid = t0 + STEP_DT * np.arange(n_all)          # s after the window opens
+    # the linear network's time frame: its source edge starts at 0; align the DRAM pads' 50 % points
+    g_rx_run = normalised_step(t, w["v(pad_rx)"], t_step, float(dc["pad_rx_v"][m, l, 0, 0, 0]),
+                               float(dc["pad_rx_v"][m, l, 0, 3, 3]), t0, STEP_SPLICE)
+    t50_run = grid[np.flatnonzero(g_rx_run >= 0.5)[0]]
+    coarse = channel_tail(np.arange(0, 1.5e-9, 1e-12), cal["res_scale"], cal["cap_scale"], pads=("b",))["b"]
+    t50_lin = np.flatnonzero(coarse >= 0.5)[0] * 1e-12
+    shift = t50_run - t50_lin
+    coarse_t = np.arange(0.0, STEP_LENGTH + 0.1e-9, 20e-12)
+    lin = channel_tail(coarse_t, cal["res_scale"], cal["cap_scale"])
+    tails = {port: np.interp(grid - shift, coarse_t, v) for port, v in lin.items()}
+    for pad, key, table, port in pads:
+        v0, v1 = float(table[m, l, 0, 0, 0]), float(table[m, l, 0, 3, 3])
+        g = normalised_step(t, w[key], t_step, v0, v1, t0, STEP_SPLICE)
+        fig[f"step_{pad}_at_splice"] = float(g[n_splice])
+        fig[f"step_{pad}_linear_at_splice"] = float(tails[port][n_splice])
+        out[pad] = splice_tail(g, n_splice, tails[port])
+        fig[f"step_{pad}_end"] = float(out[pad][-1])
+        fig[f"step_{pad}_delay_ps"] = starts[pad] * 1e12
+    out["t0_s"] = t0
+    fig["step_linear_shift_ps"] = shift * 1e12
+    return out, fig
+
+
+def xtalk_deck(folder, header, netlist, vdd, c, cal, name="xtalk"):
+    """The DRAM pad's response to a 1 V step (25 ps edge from XTALK_START) of the neighbour's
+    Thevenin source behind 50 ohm at na, nb ended in 50 ohm; the lane's driver held at symbol 0
+    after 0 (pre-drivers on static s2d outputs, de-emphasis 0, the hand-set level codes) on
+    pad_tx, the DRAM end on pad_rx. From the operating point. Returns (deck, data, vectors, tstop)."""
+    tstop = XTALK_START + XTALK_RESPONSE
+    out = _deck_head("neighbour crosstalk", header, netlist, ["channel/channel.sp"])
+    out.append("Vdd_dc vdd_dc 0 {vdd}")
+    lm = ["vdd_dc" if b else "0" for b in codes.level_bits(c["msb"])]
+    ll = ["vdd_dc" if b else "0" for b in codes.level_bits(c["lsb"])]
+    bits = tap_bits(0, 0)
+    copy = _path_copy("x", bits, 0, vdd, c["iref_a"], 0.0, (lm, ll))
+    # the DC copy's channel resistor and far end make way for the channel itself
+    copy = [line for line in copy if not line.startswith(("Rch_x", "Rfar_x"))]
+    out += copy
+    out += ["Cw_padtx padtx_x 0 {wire_local*cap_scale}",
+            "Xch padtx_x pad_rx na nb 0 channel",
+            f"Vnb s_na 0 PWL(0 0 {XTALK_START * 1e12:.4f}p 0 {(XTALK_START + EDGE) * 1e12:.4f}p 1)",
+            "Rnb_src s_na na {50*res_scale}", "Rnb_term nb 0 {50*res_scale}"]
+    _rx_end(out)
+    levels = predict_levels(bits, 0, c["msb"], c["lsb"], cal)
+    out += _nodeset_lines(dc_copy_nodes(levels, "x"))
+    out.append(".options klu")
+    vectors = ["v(pad_rx)", "v(padtx_x)"]
+    out.append(".save " + " ".join(vectors))
+    out += [".control", f"tran 1p {tstop * 1e12:.4f}p 0 {STEP_TSTEP * 1e12:g}p", "rusage totiter",
+            "set wr_vecnames", f"wrdata {name}.txt " + " ".join(vectors), ".endc", ".end"]
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join(out) + "\n")
+    return deck, folder / f"{name}.txt", vectors, tstop
+
+
+def xtalk_linear(t, res_scale, cap_scale, period=40e-9, f_max=40e9):
+    """V(b) (V per V) at times t (s) after a 1 V step (25 ps edge from t = 0) of a source behind
+    50 ohm at the neighbour's near end na: the channel's own RLGC equations (channel/rlgc.py) with
+    every other end in 50 ohm (the driver's back-termination at a, the DRAM end at b, nb)."""
+    sys.path.insert(0, str(ROOT / "channel"))
+    import rlgc
+    subckts, defaults = rlgc.read_channel()
+    params = {**defaults, "cap_scale": cap_scale}
+    freq = np.arange(0, f_max + 0.5 / period, 1 / period)
+    tm = rlgc.abcd(subckts, "channel", freq, params)
+    # drive the neighbour: swap the two conductors on both sides (a <-> na, b <-> nb)
+    perm = np.array([1, 0, 3, 2])
+    tm = tm[:, perm][:, :, perm]
+    r = 50.0 * res_scale
+    _, v_right = rlgc.terminated(tm, r, r)
+    h = v_right[:, 1]                                   # the victim's far end b
+    spec = h * rlgc.trapezoid_spectrum(freq, 1.0, 0.0, EDGE, period / 2) / period
+    t = np.asarray(t, float)
+    v = np.full(t.shape, spec[0].real)
+    for start in range(1, len(freq), 512):
+        chunk = slice(start, start + 512)
+        v += 2 * (np.exp(2j * np.pi * np.outer(t, freq[chunk])) @ spec[chunk]).real
+    return v
+
+
+def xtalk(folder, header, netlist, vdd, c, cal, driver=False):
+    """{'dt_s', 'rx_v_per_v'}: the DRAM pad's change per volt of the neighbour's source step,
+    sample n at n*dt_s after the source's edge starts; and figures.
+
+    driver=False (the parameter file's): the lane's own ends as resistors of their values (the
+    driver's 50 ohm back-termination, the DRAM end's 50 ohm) on the channel's RLGC equations
+    (xtalk_linear), no ngspice run. driver=True: the transistor driver held at symbol 0 and the
+    six slicer inputs on the ends, in ngspice (xtalk_deck); at tt the two agreed within 0.17 mV
+    per V against a peak of 3.8 mV per V (docs/runs.md).
+    """
+    if not driver:
+        n = int(math.floor(XTALK_RESPONSE / STEP_DT + 1e-9)) + 1
+        g = xtalk_linear(STEP_DT * np.arange(n), cal["res_scale"], cal["cap_scale"])
+    else:
+        deck, data, vectors, tstop = xtalk_deck(folder, header, netlist, vdd, c, cal)
+        _run(deck, tstop, folder, deck.stem)
+        t, w = spicerun.read_wrdata(data, vectors)
+        v = w["v(pad_rx)"]
+        base = float(np.interp(XTALK_START, t, v))
+        drift = float(np.ptp(v[t <= XTALK_START]))
+        if drift > 1e-4:
+            raise CharacteriseError(f"xtalk: the DRAM pad moved {drift * 1e3:.3f} mV before the neighbour's step "
+                                    "(the lane's own end is not at rest)")
+        g = normalised_step(t, v, XTALK_START, base, base + 1.0, 0.0, XTALK_RESPONSE)
+    if not np.all(np.isfinite(g)) or np.max(np.abs(g)) > 0.2:
+        raise CharacteriseError("xtalk: a response that is not finite or above 0.2 V per V")
+    k = int(np.argmax(np.abs(g)))
+    fig = {"xtalk_peak_mv_per_v": float(g[k]) * 1e3, "xtalk_peak_ps": k * STEP_DT * 1e12,
+           "xtalk_end_mv_per_v": float(g[-1]) * 1e3}
+    return {"dt_s": STEP_DT, "rx_v_per_v": g}, fig
+
+
+# ------------------------------------------------------------------------------ part 5: ladder
+
+LADDER_TAPS = 96
+
+
+def _ladder_lines(supply="vdd_rx"):
+    taps = " ".join(f"vt{j}" for j in range(LADDER_TAPS))
+    return [f"Xlad {taps} {supply} 0 vladder"]
+
+
+def _window(k):
+    """The 32 ladder nets of threshold k's window (k = 0 low, 1 middle, 2 high)."""
+    return " ".join(f"vt{32 * k + j}" for j in range(32))
+
+
+def ladder_deck(folder, header, netlist, thresholds, name="ladder"):
+    """The ladder and the six selectors of analog/rx.sp at the given codes (each vth on a wire
+    load), one op; the taps echoed in uV. Returns (deck, keys, width)."""
+    out = _deck_head("ladder taps", header, netlist)
+    out.append("Vdd_rx vdd_rx 0 {vdd}")
+    out += _ladder_lines()
+    for k, code in enumerate(thresholds):
+        bits = " ".join("vdd_rx" if b else "0" for b in codes.threshold_bits(code))
+        out.append(f"Xsel{k} {bits} {_window(k % 3)} vth{k} vdd_rx 0 vsel")
+        out.append(f"Cw_vth{k} vth{k} 0 {{wire_local*cap_scale}}")
+    out += [".control", "op"]
+    keys = []
+    for row in range(4):
+        keys.append((row,))
+        out += _echo_values("ladder", (row,), [f"v(vt{24 * row + j})*1e6" for j in range(24)])
+    _finish_ops(out)
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join(out) + "\n")
+    return deck, keys, 24
+
+
+def check_ladder(taps, vdd):
+    """Refuse taps that can't be the ladder's: not 96 finite, a window that does not rise by
+    1.5 .. 4 mV a tap, or windows not in order of their centres (low < middle < high)."""
+    taps = np.asarray(taps, float)
+    if taps.shape != (LADDER_TAPS,) or not np.all(np.isfinite(taps)):
+        raise CharacteriseError("ladder: not 96 finite taps")
+    for w in range(3):
+        d = np.diff(taps[32 * w: 32 * w + 32])
+        if np.any(d < 1.5e-3) or np.any(d > 4e-3):
+            raise CharacteriseError(f"ladder: window {w} steps {d.min() * 1e3:.3f} .. {d.max() * 1e3:.3f} mV, "
+                                    "not 1.5 .. 4 mV a tap")
+    centres = [np.mean(taps[32 * w: 32 * w + 32]) for w in range(3)]
+    if not centres[0] < centres[1] < centres[2] < vdd:
+        raise CharacteriseError(f"ladder: window centres {centres} V out of order")
+
+
+def ladder(folder, header, netlist, vdd, thresholds):
+    deck, keys, width = ladder_deck(folder, header, netlist, thresholds)
+    text = _run(deck, None, folder, deck.stem)
+    found = parse_tagged(text, "ladder", keys, width)
+    taps = np.concatenate([found[(row,)] for row in range(4)]) * 1e-6
+    check_ladder(taps, vdd)
+    centre = [(taps[32 * w + 15] + taps[32 * w + 16]) / 2 for w in range(3)]
+    fig = {f"ladder_mid_{n}_mv": c * 1e3 for n, c in zip(("low", "mid", "high"), centre)}
+    fig["ladder_step_mv"] = float(np.mean([(taps[32 * w + 31] - taps[32 * w]) / 31 for w in range(3)])) * 1e3
+    return {"taps_v": taps}, fig
+
+
+# ----------------------------------------------------------------------- part 6: the aperture
+#
+# Slicers clocked as in the lane: ckdrv (its inputs driven by a 4 GHz triangle of the PI's output
+# level and swing behind the PI's 2 kohm loads), ck and ckb on their clock-net wires and three
+# slicers each, at the three nominal thresholds. Each slicer has its own input: a source behind
+# 25 ohm (the 50 ohm end and the line in parallel) into the pad's 200 fF and wire; its threshold
+# a source at the nominal level behind 20 kohm into the selector's 500 fF hold (the ladder's
+# Thevenin resistance and five pass devices). In cycle n each input crosses its threshold
+# (+-APERTURE_SWING, 25 ps source edges) at s_n after its clock's expected 50 % crossing, rising
+# for the slicers on ck and falling for those on ckb; the decision (q, read Q_READ after the
+# edge) flips where s_n passes the sampling instant. Crossing times are read from the input
+# nodes and the edges from ck and ckb at the slicers; a first short run finds the clocks' phase.
+# Two last cycles hold the inputs APERTURE_CHECK_V above and below their thresholds.
+
+APERTURE_SWING = 0.02         # V either side of the threshold
+APERTURE_CHECK_V = 2e-3       # V: the held inputs of the decision check (the slicer's own
+                              # kickback moves its threshold node by about 1 mV behind the
+                              # selector's 20 kohm and 500 fF, benches/slicer_tran.sp)
+APERTURE_OFFSETS = np.arange(-2, 28, 2.0) * 1e-12   # s after the clock's expected 50 % crossing
+                              # (the input node crosses about 3.5 ps after its source's 50 % point)
+APERTURE_STAGGER = 2e-12 / 3  # s: threshold k's offsets are moved by k times this (a finer mean)
+APERTURE_START = 3            # WCK periods before the first swept cycle (after the .ic release)
+APERTURE_PROBE = 6            # WCK periods of the run that finds the clocks' phase
+APERTURE_TSTEP = 2e-12        # largest transient step
+Q_READ = 200e-12              # s after the clock's edge: q is read (benches/slicer_tran.sp)
+PI_OUT_MEAN = 0.506           # V, the PI's output mean at tt (analog/pi.sp), scaled with vdd
+PI_OUT_SWING = 0.05           # V peak to peak a side (40 .. 65 mV over the codes)
+THRESHOLD_RATIOS = (75 / 700, 150 / 700, 225 / 700)   # of vdd: the ladder's nominal thresholds
+APERTURE_CLOCKS = (("ck", "rise"), ("ckb", "fall"))
+
+
+def aperture_plan(offsets=APERTURE_OFFSETS, check=APERTURE_CHECK_V, start=APERTURE_START):
+    """[(cycle, kind, value)]: kind 'cross' with the crossing's offset (s) from the expected clock
+    edge, then two cycles of kind 'hold' with the input `check` above, then below its threshold
+    (for a rising input; a falling one holds the opposite)."""
+    plan = [(start + i, "cross", float(s)) for i, s in enumerate(offsets)]
+    n = start + len(offsets)
+    return plan + [(n, "hold", check), (n + 1, "hold", -check)]
+
+
+def _aperture_input(plan, edge0, vth, swing, rising, stagger=0.0):
+    """PWL points of a slicer input: for each planned cycle n (its clock edge expected at
+    edge0 + n*250 ps) a crossing of vth at the planned offset (rising or falling), or a held
+    level vth + value (rising) or vth - value (falling)."""
+    lo, hi = (vth - swing, vth + swing) if rising else (vth + swing, vth - swing)
+    pts = [(0.0, lo)]
+    for n, kind, value in plan:
+        t_e = edge0 + n * WCK_PERIOD
+        level = pts[-1][1]
+        back = t_e - 110e-12                   # back to the start level, after the last decision
+        if kind == "hold":
+            target = vth + (value if rising else -value)
+            pts += [(back, level), (back + EDGE, target), (t_e + 100e-12, target)]
+            continue
+        if abs(level - lo) > 1e-12:
+            pts += [(back, level), (back + EDGE, lo)]
+        t_c = t_e + value + stagger - EDGE / 2   # the source's 50 % point at the planned offset
+        pts += [(t_c, lo), (t_c + EDGE, hi), (t_e + 100e-12, hi)]
+    return pts
+
+
+def aperture_deck(folder, header, netlist, vdd, plan, edges0, name="aperture", tstop=None, q_loads=False):
+    """edges0: {'ck': s, 'ckb': s}, the clocks' expected 50 % phase; tstop: the run's end (default
+    Q_READ after the last planned cycle's expected edge, and 10 ps); q_loads: kit-cell inputs on
+    q and qb as in the lane, left out by default: at tt, with and without them, the six apertures
+    agreed within 0.001 ps (the latch behind the StrongARM does not reach back to its sampling).
+    Returns (deck, data, vectors, tstop)."""
+    if tstop is None:
+        tstop = max(edges0.values()) + plan[-1][0] * WCK_PERIOD + Q_READ + 10e-12
+    out = _deck_head("slicer aperture", header, netlist)
+    out += ["Vdd_wck vdd_wck 0 {vdd}", "Vdd_rx vdd_rx 0 {vdd}", "Vdd_b vdd_b 0 {vdd}"]
+    mean = PI_OUT_MEAN * vdd / 0.7
+    for port, high in (("inp", True), ("inn", False)):
+        v0, v1 = mean - PI_OUT_SWING / 2, mean + PI_OUT_SWING / 2
+        if not high:
+            v0, v1 = v1, v0
+        out.append(f"Vs_{port} s_{port} 0 PULSE({v0:.6g} {v1:.6g} 0 {WCK_PERIOD / 2 * 1e12:g}p "
+                   f"{WCK_PERIOD / 2 * 1e12:g}p 0 {WCK_PERIOD * 1e12:g}p)")
+        out.append(f"Rs_{port} s_{port} pio_{port} {{2000*res_scale}}")
+        out.append(f"Cw_pio_{port} pio_{port} 0 {{wire_clk*cap_scale*wire_wck_scale}}")
+    out += ["Xckd pio_inp pio_inn ck ckb vdd_wck 0 ckdrv",
+            "Cw_ck ck 0 {wire_clk*cap_scale}", "Cw_ckb ckb 0 {wire_clk*cap_scale}"]
+    vectors = ["v(ck)", "v(ckb)"]
+    k = 0
+    for clock, direction in APERTURE_CLOCKS:
+        for j, ratio in enumerate(THRESHOLD_RATIOS):
+            vth = ratio * vdd
+            pts = _aperture_input(plan, edges0[clock], vth, APERTURE_SWING, direction == "rise",
+                                  j * APERTURE_STAGGER)
+            out.append(f"Vin{k} s_in{k} 0 {st.pwl_text(pts)}")
+            out += [f"Rin{k} s_in{k} in{k} 25", f"Cpad{k} in{k} 0 {{200f*cap_scale}}",
+                    f"Cw_in{k} in{k} 0 {{wire_local*cap_scale}}",
+                    f"Vth{k} s_th{k} 0 {vth:.6g}", f"Rth{k} s_th{k} th{k} {{20k*res_scale}}",
+                    f"Chold{k} th{k} 0 {{500f*cap_scale}}", f"Cw_th{k} th{k} 0 {{wire_local*cap_scale}}",
+                    f"Xsl{k} in{k} th{k} {clock} q{k} qb{k} vdd_rx 0 slicer"]
+            if q_loads:
+                out += [f"Xbq{k} 0 vdd_b q{k} yq{k} BUFx2_ASAP7_75t_R",
+                        f"Xbqb{k} 0 vdd_b qb{k} yqb{k} BUFx2_ASAP7_75t_R"]
+            vectors += [f"v(in{k})", f"v(th{k})", f"v(q{k})"]
+            k += 1
+    out += [".ic v(ck)=0 v(ckb)={vdd}", ".options klu", ".save " + " ".join(vectors), ".control",
+            f"tran 1p {tstop * 1e12:.4f}p 0 {APERTURE_TSTEP * 1e12:g}p", "rusage totiter",
+            "set wr_vecnames", f"wrdata {name}.txt " + " ".join(vectors), ".endc", ".end"]
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join(out) + "\n")
+    return deck, folder / f"{name}.txt", vectors, tstop
+
+
+def flip_time(offsets, decisions, first):
+    """The offset (s) at which a decision sequence flips from `first` to its opposite, halfway
+    between the last offset with `first` and the first without. offsets must rise strictly;
+    decisions are 0/1. Raises CharacteriseError when they never flip, flip back, or start
+    with the other value (the sweep does not bracket the sampling instant)."""
+    s = np.asarray(offsets, float)
+    q = np.asarray(decisions)
+    if s.ndim != 1 or s.shape != q.shape or s.size < 2 or np.any(np.diff(s) <= 0):
+        raise CharacteriseError("aperture: offsets must rise strictly and match the decisions")
+    if not np.all((q == 0) | (q == 1)):
+        raise CharacteriseError("aperture: decisions must be 0 or 1")
+    if q[0] != first or q[-1] == first:
+        raise CharacteriseError(f"aperture: the decisions run {q[0]} .. {q[-1]}, not {first} .. {1 - first}: "
+                                "the sweep does not bracket the sampling instant")
+    flips = np.flatnonzero(np.diff(q) != 0)
+    if flips.size != 1:
+        raise CharacteriseError(f"aperture: the decision flips {flips.size} times over the sweep, not once")
+    k = int(flips[0])
+    return 0.5 * (s[k] + s[k + 1])
+
+
+def clock_phase(t, v, vdd, after):
+    """The phase (s, in [0, 250 ps)) of a clock's rising 50 % crossings after `after` (their
+    median); CharacteriseError with fewer than two."""
+    e = pi_measure.crossings(t, v, vdd / 2, True, "clock")
+    e = e[e > after]
+    if e.size < 2:
+        raise CharacteriseError("aperture: fewer than two rising edges of the clock")
+    return float(np.median(e % WCK_PERIOD))
+
+
+def slicer_aperture(folder, header, netlist, vdd, q_loads=False):
+    """{'aperture_s'} and figures: the mean over the six slicers (three thresholds, ck rising and
+    ckb falling crossings) of the offset of the input's threshold crossing from its clock's 50 %
+    crossing at which the decision flips."""
+    probe = [(APERTURE_PROBE - 1, "hold", -APERTURE_SWING)]     # the inputs at rest, 20 mV off
+    deck, data, vectors, tstop = aperture_deck(folder, header, netlist, vdd, probe, {"ck": 0.0, "ckb": 0.0},
+                                               "aperture_probe", (APERTURE_PROBE + 1) * WCK_PERIOD, q_loads)
+    _run(deck, tstop, folder, deck.stem)
+    t, w = spicerun.read_wrdata(data, vectors)
+    edges0 = {clock: clock_phase(t, w[f"v({clock})"], vdd, (APERTURE_PROBE - 2.5) * WCK_PERIOD)
+              for clock, _ in APERTURE_CLOCKS}
+    plan = aperture_plan()
+    deck, data, vectors, tstop = aperture_deck(folder, header, netlist, vdd, plan, edges0, q_loads=q_loads)
+    _run(deck, tstop, folder, deck.stem)
+    t, w = spicerun.read_wrdata(data, vectors)
+    fig, apertures = {}, []
+    names = ("low", "mid", "high")
+    k = 0
+    for clock, direction in APERTURE_CLOCKS:
+        edges = pi_measure.crossings(t, w[f"v({clock})"], vdd / 2, True, clock)
+        for name in names:
+            vin, vth, q = w[f"v(in{k})"], w[f"v(th{k})"], w[f"v(q{k})"]
+            offs, dec = [], []
+            for n, kind, value in plan:
+                t_e = edges0[clock] + n * WCK_PERIOD
+                near = edges[np.abs(edges - t_e) < WCK_PERIOD / 4]
+                if near.size != 1:
+                    raise CharacteriseError(f"aperture: cycle {n} has {near.size} {clock} edges near {t_e * 1e9:.4f} ns")
+                edge = float(near[0])
+                decision = int(np.interp(edge + Q_READ, t, q) > vdd / 2)
+                if kind == "hold":
+                    held = value if direction == "rise" else -value
+                    if decision != int(held > 0):
+                        raise CharacteriseError(f"aperture: slicer {k} decided {decision} with its input held "
+                                                f"{held * 1e3:+.1f} mV from its threshold")
+                    continue
+                sel = (t > edge - 60e-12) & (t < edge + 60e-12)
+                tc = pi_measure.crossings(t[sel], (vin - vth)[sel], 0.0, direction == "rise", f"in{k}")
+                if tc.size != 1:
+                    raise CharacteriseError(f"aperture: slicer {k} cycle {n}: {tc.size} threshold crossings "
+                                            "within 60 ps of its clock edge, not one")
+                offs.append(float(tc[0] - edge))
+                dec.append(decision)
+            order = np.argsort(offs)
+            # crossing before the sampling instant: the input is past its threshold when sampled
+            first = 1 if direction == "rise" else 0
+            ap = flip_time(np.array(offs)[order], np.array(dec)[order], first)
+            fig[f"aperture_{clock}_{name}_ps"] = ap * 1e12
+            apertures.append(ap)
+            k += 1
+    fig["aperture_spread_ps"] = (max(apertures) - min(apertures)) * 1e12
+    fig["aperture_check_mv"] = APERTURE_CHECK_V * 1e3
+    return {"aperture_s": float(np.mean(apertures))}, fig
+
+
+# ------------------------------------------------------------------- part 7: selector settling
+#
+# The ladder and three selectors (one a window), each vth on its wire load (a slicer's input gate
+# adds under 1 fF to the 500 fF hold and is left out), their code bits from 0..vdd trapezoids of 25 ps edges behind 100 ohm: code
+# VSEL_FROM, then VSEL_TO at VSEL_T1, then back at VSEL_T2. Each change is fitted with
+# v(t) = v_end + a*exp(-(t - t_change)/tau) from where it has done VSEL_FIT_FROM of its move to
+# where it has VSEL_FIT_TO left; the largest tau of the six is kept.
+
+VSEL_FROM, VSEL_TO = 16, 20   # one bit (c2) changes: four codes, 10.3 mV
+VSEL_T1, VSEL_T2, VSEL_STOP = 1e-9, 76e-9, 151e-9
+VSEL_FIT_FROM, VSEL_FIT_TO = 0.2, 0.01
+VSEL_TSTEP = 0.5e-9
+
+
+def vsel_deck(folder, header, netlist, vdd, name="vsel_settle"):
+    out = _deck_head("selector settling", header, netlist)
+    out += ["Vdd_rx vdd_rx 0 {vdd}"]
+    out += _ladder_lines()
+    a, b = codes.threshold_bits(VSEL_FROM), codes.threshold_bits(VSEL_TO)
+    for j in range(codes.THRESHOLD_BITS):
+        pts = [(0.0, vdd * a[j])]
+        if a[j] != b[j]:
+            pts += [(VSEL_T1 - EDGE / 2, vdd * a[j]), (VSEL_T1 + EDGE / 2, vdd * b[j]),
+                    (VSEL_T2 - EDGE / 2, vdd * b[j]), (VSEL_T2 + EDGE / 2, vdd * a[j])]
+        out.append(f"Vc{j} s_c{j} 0 {st.pwl_text(pts)}")
+        out.append(f"Rc{j} s_c{j} c{j} {CLOCK_R:g}")
+    bits = " ".join(f"c{j}" for j in range(codes.THRESHOLD_BITS))
+    for k in range(3):
+        out += [f"Xsel{k} {bits} {_window(k)} vth{k} vdd_rx 0 vsel",
+                f"Cw_vth{k} vth{k} 0 {{wire_local*cap_scale}}"]
+    vectors = [f"v(vth{k})" for k in range(3)]
+    out += [".save " + " ".join(vectors), ".control",
+            f"tran 10p {VSEL_STOP * 1e12:.1f}p 0 {VSEL_TSTEP * 1e12:g}p", "rusage totiter",
+            "set wr_vecnames", f"wrdata {name}.txt " + " ".join(vectors), ".endc", ".end"]
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join(out) + "\n")
+    return deck, folder / f"{name}.txt", vectors, VSEL_STOP
+
+
+def fit_settling(t, v, t_change, t_end, fit_from=VSEL_FIT_FROM, fit_to=VSEL_FIT_TO):
+    """tau (s) of a first-order settling after a change at t_change, from data up to t_end.
+
+    The final value is the mean of the last tenth of [t_change, t_end]... corrected by the fit:
+    v(t) = v_end + a*exp(-(t - t_change)/tau) is fitted (scipy's curve_fit) over the span where
+    the move done exceeds fit_from of the whole and the part left exceeds fit_to. Raises
+    CharacteriseError on a change too small to fit (under 1 mV), a span of fewer than 10
+    points, or a fit that fails or gives a tau outside (0, t_end - t_change).
+    """
+    from scipy.optimize import curve_fit
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    if t.ndim != 1 or t.shape != v.shape or np.any(np.diff(t) <= 0) or not np.all(np.isfinite(v)):
+        raise CharacteriseError("settling: t must rise strictly and match finite v")
+    if t_change < t[0] or t_end > t[-1] * (1 + 1e-12) or t_end <= t_change:
+        raise CharacteriseError("settling: the span lies outside the data")
+    sel = (t >= t_change) & (t <= t_end)
+    ts, vs = t[sel], v[sel]
+    v_start = float(np.interp(t_change, t, v))
+    tail = ts >= t_change + 0.9 * (t_end - t_change)
+    v_end = float(np.mean(vs[tail]))
+    move = v_end - v_start
+    if abs(move) < 1e-3:
+        raise CharacteriseError(f"settling: the change moved {move * 1e3:.3f} mV, too little to fit")
+    done = (vs - v_start) / move
+    use = (done >= fit_from) & (1 - done >= fit_to)
+    if np.count_nonzero(use) < 10:
+        raise CharacteriseError("settling: fewer than 10 points to fit")
+    x = ts[use] - t_change
+    y = vs[use]
+    left = 1 - done[use]
+    # first guess from the log-linear slope
+    slope = np.polyfit(x, np.log(np.maximum(left, 1e-9)), 1)[0]
+    tau0 = -1.0 / slope if slope < 0 else (t_end - t_change) / 5
+    try:
+        popt, _ = curve_fit(lambda x, ve, a, tau: ve + a * np.exp(-x / tau), x, y,
+                            p0=(v_end, -move * np.exp(x[0] / tau0) * left[0] / max(left[0], 1e-9) * np.exp(-x[0] / tau0), tau0),
+                            maxfev=2000)
+    except (RuntimeError, ValueError) as error:
+        raise CharacteriseError(f"settling: the fit failed ({error})") from None
+    tau = float(popt[2])
+    if not 0 < tau < t_end - t_change:
+        raise CharacteriseError(f"settling: fitted tau {tau:.4g} s outside (0, {t_end - t_change:.4g}) s")
+    return tau
+
+
+def vsel_tau(folder, header, netlist, vdd):
+    deck, data, vectors, tstop = vsel_deck(folder, header, netlist, vdd)
+    _run(deck, tstop, folder, deck.stem)
+    t, w = spicerun.read_wrdata(data, vectors)
+    fig = {}
+    taus = {}
+    for k, name in enumerate(("low", "mid", "high")):
+        for label, t0, t1 in (("up", VSEL_T1, VSEL_T2), ("down", VSEL_T2, VSEL_STOP)):
+            tau = fit_settling(t, w[f"v(vth{k})"], t0, t1)
+            fig[f"vsel_tau_{name}_{label}_ns"] = tau * 1e9
+            taus[f"{name}_{label}"] = tau
+    _, tau = slowest(taus)
+    return {"tau_s": tau}, fig
+
+
+def slowest(taus):
+    """(name, tau) of the largest time constant of {name: tau (s)}; the first of equal ones."""
+    if not taus:
+        raise CharacteriseError("settling: no time constant to choose from")
+    name = max(taus, key=lambda k: taus[k])
+    return name, taus[name]
+
+
+# ---------------------------------------------------------------------------- the whole file
+
+def _git_commit():
+    try:
+        done = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=ROOT, capture_output=True,
+                              text=True, check=True)
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown commit"
+    return done.stdout.strip() + (" with uncommitted changes" if dirty else "")
+
+
+def _rounded(a, digits):
+    """A nested list of numbers rounded to `digits` decimals (an array or a scalar)."""
+    a = np.asarray(a, dtype=float)
+    if not np.all(np.isfinite(a)):
+        raise CharacteriseError("a parameter that is not finite")
+    r = np.round(a, digits)
+    return r.tolist() if r.ndim else float(r)
+
+
+def characterise(folder, header, netlist, corner, vdd, wire_wck_scale, temp_c=None, res_scale=None,
+                 parts=PARTS, jobs=1, run="", handset=HANDSET, report=None):
+    """Measure the blocks at one corner; returns the parameter dict of docs/logic_model.md.
+
+    folder: the run folder (decks, logs, data go there); header, netlist: signoff's
+    SIGNOFF_HEADER and SIGNOFF_NETLIST (the cells of the lane bench); corner, vdd (V),
+    wire_wck_scale, temp_c (degrees C), res_scale: the corner's (res_scale and temp_c read from
+    SIGNOFF_RES_SCALE and SIGNOFF_TEMP when None); parts: the parts to run (PARTS: all, which a
+    parameter file needs; a subset while designing leaves the others out); jobs: ngspice runs
+    side by side within a part (the DC table's decks); run: the text of the file's "run" entry;
+    report: a function called with (name, value) for each figure (CPU seconds a part among
+    them), e.g. the command bench's printer. The params dict also holds "figures".
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for f in (header, netlist):
+        if not Path(f).is_file():
+            raise CharacteriseError(f"{f}: missing")
+    unknown = set(parts) - set(PARTS)
+    if unknown:
+        raise CharacteriseError(f"unknown parts {sorted(unknown)}; the parts are {list(PARTS)}")
+    if res_scale is None:
+        res_scale = float(_env("SIGNOFF_RES_SCALE"))
+    if temp_c is None:
+        temp_c = float(_env("SIGNOFF_TEMP"))
+    c = read_handset(handset)
+    figures = {}
+
+    def note(name, value):
+        figures[name] = value
+        if report:
+            report(name, value)
+
+    from concurrent.futures import ThreadPoolExecutor
+    pool = ThreadPoolExecutor(jobs) if jobs > 1 else None
+    params = {"format": FORMAT,
+              "generator": f"{GENERATOR} at git commit {_git_commit()} (transistor benches of the blocks)",
+              "run": run, "corner": corner, "vdd_v": float(vdd), "temp_c": float(temp_c),
+              "wire_wck_scale": float(wire_wck_scale), "ui_s": UI}
+    need_dc = any(p in parts for p in ("tx", "step", "xtalk"))
+    try:
+        cpu0 = _cpu()
+        dc = cal = None
+        if need_dc:
+            dc = tx_table(folder, header, netlist, vdd, res_scale, c["iref_a"], pool)
+            cal = dc.pop("cal")
+            note("r_chan_ohm", dc.pop("r_chan_ohm"))
+            for n, v in dc.pop("figures").items():
+                note(n, v)
+            params["tx"] = {"pad_rx_v": _rounded(dc["pad_rx_v"], 6), "pad_tx_v": _rounded(dc["pad_tx_v"], 6)}
+            note("cpu_tx_s", _cpu() - cpu0)
+        steps = (("step", lambda: tx_step(folder, header, netlist, vdd, c, cal, dc)),
+                 ("xtalk", lambda: xtalk(folder, header, netlist, vdd, c, cal)),
+                 ("pi", lambda: pi_phases(folder, header, netlist, vdd, c["ibias_a"])),
+                 ("ladder", lambda: ladder(folder, header, netlist, vdd, c["thresholds"])),
+                 ("slicer", lambda: slicer_aperture(folder, header, netlist, vdd)),
+                 ("vsel", lambda: vsel_tau(folder, header, netlist, vdd)))
+        for name, fn in steps:
+            if name not in parts:
+                continue
+            cpu0 = _cpu()
+            value, figs = fn()
+            for n, v in figs.items():
+                note(n, v)
+            params[name] = _part_json(name, value)
+            note(f"cpu_{name}_s", _cpu() - cpu0)
+    finally:
+        if pool:
+            pool.shutdown()
+    if "tx" not in parts:
+        params.pop("tx", None)
+    params["figures"] = figures
+    return params
+
+
+def _part_json(name, value):
+    if name == "step":
+        return {"dt_s": value["dt_s"], "t0_s": _rounded(value["t0_s"], 15),
+                "rx": _rounded(value["rx"], 4), "tx": _rounded(value["tx"], 4)}
+    if name == "xtalk":
+        return {"dt_s": value["dt_s"], "rx_v_per_v": _rounded(value["rx_v_per_v"], 6)}
+    if name == "pi":
+        return {"ck_rise_s": _rounded(value["ck_rise_s"], 16), "ckb_rise_s": _rounded(value["ckb_rise_s"], 16)}
+    if name == "ladder":
+        return {"taps_v": _rounded(value["taps_v"], 6)}
+    if name == "slicer":
+        return {"aperture_s": _rounded(value["aperture_s"], 15)}
+    if name == "vsel":
+        return {"tau_s": _rounded(value["tau_s"], 12)}
+    raise CharacteriseError(f"no part {name}")
+
+
+KEY_ORDER = ("format", "generator", "run", "corner", "vdd_v", "temp_c", "wire_wck_scale", "ui_s",
+             "tx", "step", "xtalk", "pi", "ladder", "slicer", "vsel")
+
+
+def params_text(params):
+    """The JSON text of a parameter file: the keys of docs/logic_model.md in order, one a line,
+    generator and run first after the format (the figures are not part of it)."""
+    missing = [k for k in KEY_ORDER if k not in params]
+    if missing:
+        raise CharacteriseError(f"the parameter file would lack {missing}: run every part")
+    lines = [f"{json.dumps(k)}: {json.dumps(params[k], separators=(',', ':'))}" for k in KEY_ORDER]
+    return "{\n" + ",\n".join(lines) + "\n}\n"
+
+
+def _env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise CharacteriseError(f"{name} is not set: run this through signoff "
+                                "(signoff sim benches/characterise.toml characterise --corner tt --out build/sim/char_tt)")
+    return value
+
+
+def _run_text(config):
+    """The "run" entry: the signoff command that ran this bench, its corner and the date."""
+    folder = Path(_env("SIGNOFF_DIR")).resolve()
+    corner = _env("SIGNOFF_CORNER")
+    parts = folder.parts
+    try:
+        i = len(parts) - 1 - parts[::-1].index("spec")
+        out = Path(*parts[:i])
+        bench = parts[i + 1]
+    except (ValueError, IndexError):
+        out, bench = folder, "characterise"
+    try:
+        out = out.relative_to(ROOT)
+    except ValueError:
+        pass
+    return (f"signoff sim {config} {bench} --corner {corner} --out {out}, "
+            f"{datetime.date.today().isoformat()}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--out", help="the JSON file to write (needed unless --compare-pi)")
+    parser.add_argument("--config", default="benches/characterise.toml",
+                        help="the signoff configuration that runs this bench (for the file's run entry)")
+    parser.add_argument("--parts", default=",".join(PARTS),
+                        help="parts to run, comma-separated (a subset writes no parameter file)")
+    parser.add_argument("--jobs", type=int, default=1, help="ngspice runs side by side (at most 2)")
+    parser.add_argument("--compare-pi", nargs=2, metavar=("PARAMS", "PI_SUMMARY"),
+                        help="print the steps of a parameter file's PI phases against a pi bench's "
+                             "pi_summary.json and exit (no simulation)")
+    args = parser.parse_args(argv)
+    if args.compare_pi:
+        try:
+            params = json.loads(Path(args.compare_pi[0]).read_text())
+            diff, worst = compare_pi(params["pi"]["ck_rise_s"], json.loads(Path(args.compare_pi[1]).read_text()))
+        except (CharacteriseError, ValueError, OSError, KeyError) as error:
+            print(f"characterise: {error}", file=sys.stderr)
+            return 1
+        print("pi_step_diff_lsb = " + " ".join(f"{d:+.4f}" for d in diff))
+        print(f"pi_step_diff_max_lsb = {worst:.4f}")
+        print(f"pi_step_diff_worst_step = {int(np.argmax(np.abs(diff)))}")
+        return 0
+
+    def report(name, value):
+        print(f"{name} = {value:d}" if isinstance(value, int) else f"{name} = {value:.6g}", flush=True)
+
+    try:
+        if not args.out:
+            raise CharacteriseError("--out FILE is needed")
+        parts = [p for p in args.parts.split(",") if p]
+        if not 1 <= args.jobs <= 2:
+            raise CharacteriseError("--jobs must be 1 or 2")
+        params = characterise(_env("SIGNOFF_DIR"), _env("SIGNOFF_HEADER"), _env("SIGNOFF_NETLIST"),
+                              _env("SIGNOFF_CORNER"), float(_env("SIGNOFF_VDD")),
+                              float(_env("SIGNOFF_WIRE_WCK_SCALE")), parts=parts, jobs=args.jobs,
+                              run=_run_text(args.config), report=report)
+        figures = params.pop("figures")
+        (Path(_env("SIGNOFF_DIR")) / "figures.json").write_text(json.dumps(figures, indent=1))
+        if set(parts) == set(PARTS):
+            Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+            Path(args.out).write_text(params_text(params))
+    except (CharacteriseError, spicerun.SpiceError, ValueError, OSError, KeyError) as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
