@@ -5,8 +5,8 @@ PYTHON ?= python3
 CONFIG := signoff/ebb_quad.toml
 CORNER ?= tt
 
-.PHONY: help setup kit lane sweep-codes test pytest signoff pending sim-channel sim-driver sim-pi sim-lane \
-        choose-codes plots clean
+.PHONY: help setup kit lane sweep-codes characterise test pytest signoff pending sim-channel sim-driver sim-pi \
+        sim-lane choose-codes plots clean
 
 help:
 	@echo "make setup            install what the project uses (apt and pip) and check the tools"
@@ -15,6 +15,7 @@ help:
 	@echo "make test             the tests: pytest, signoff run (whole), then signoff/pending"
 	@echo "make sim-BENCH        one bench at one corner (CORNER=tt): channel driver pi lane"
 	@echo "make sweep-codes      short lanes over level and de-emphasis codes at CORNER (about 20 min, 5 cores)"
+	@echo "make characterise     the blocks' characterisation at CORNER into model/params/CORNER.json (about 4 min)"
 	@echo "make choose-codes     the report of the last lane run: PI and threshold codes nearest its eye centres"
 	@echo "make plots            the committed plots (channel loss, eye at tt) from the last lane run"
 
@@ -67,6 +68,15 @@ choose-codes:
 # includes the project's (the sweep is no row), run in build/sim/sweep_CORNER.
 sweep-codes: kit
 	signoff sim benches/lane_sweep.toml lane_sweep --corner $(CORNER) --out build/sim/sweep_$(CORNER)
+
+# The characterisation of the blocks for the model at one corner (a configuration of its own that
+# includes the project's; no row), its parameter file copied to model/params/CORNER.json.
+CHAR_RUN := build/sim/char_$(CORNER)/spec/characterise/$(CORNER)
+characterise: kit
+	signoff sim benches/characterise.toml characterise --corner $(CORNER) --out build/sim/char_$(CORNER)
+	test -s $(CHAR_RUN)/params.json
+	mkdir -p model/params
+	cp $(CHAR_RUN)/params.json model/params/$(CORNER).json
 
 plots:
 	$(PYTHON) channel/plot_loss.py

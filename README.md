@@ -129,6 +129,7 @@ datasheet: `docs/datasheet.md`.
 | `driver` | `benches/driver.sp`: serialiser, s2d, pre-drivers and driver into pad and channel, de-emphasis code 0..7 | `deemph_off_db`, `deemph_max_db` |
 | `pi` | `benches/pi.sp` + `benches/pi_post.py`: WCK buffer, interpolator, clock driver loaded by six slicers, all 64 codes in one transient | `dnl_lsb`, `nonmonotonic_steps` |
 | `lane` | `benches/lane.py`: the whole transistor lane, PRBS7 through pads and channel, the six slicers decoded and compared with the symbols sent | `symbol_errors`, `symbols`, `subeye_height_mv`, `subeye_width_ui`, `energy_pj_bit`, `rlm_trained`, `rlm_0db` |
+| `characterise` | `benches/characterise.toml` + `model/characterise.py`: the blocks measured at one corner for the bit-by-bit model (DC levels of the transmit path, its step into the channel, crosstalk, the PI's 64 phases, the ladder, the slicer's aperture, the selector's settling), written as the model's parameter file; no row (`make characterise CORNER=tt`; the model and lane benches call the same function) | `cpu_PART_s` and the parts' figures |
 
 Block benches that no row uses (run by hand, `signoff sim` with a private configuration):
 `benches/mux4_tran.sp`, `benches/s2d_tran.sp`, `benches/drv_dc.sp`, `benches/driver_rlm.sp`,
@@ -136,6 +137,9 @@ Block benches that no row uses (run by hand, `signoff sim` with a private config
 command that made them. `benches/behavioural/` holds a stand-in lane of B sources and ideal
 delays for developing `benches/lane.py` in seconds; no row uses it and it is no design.
 `make sweep-codes` runs the sweep of level and de-emphasis codes behind `codes/handset.toml`.
+`make characterise CORNER=C` runs the characterisation for the model and copies its parameter
+file to `model/params/C.json` (committed for tt, ss and ff: `docs/runs.md`, "Characterisation for
+the model"; the format is in `docs/logic_model.md`).
 `tools/kitcells.py` writes the C-only netlists of the benches' kit cells (`make kit`).
 
 ## Plots
