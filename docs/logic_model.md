@@ -51,14 +51,40 @@ non-monotonic (PI phases) or wrong-corner file.
          # DRAM pad's response to a unit step of the neighbour's source (0 -> 1 V open circuit)
  "pi":   {"ck_rise_s": [64], "ckb_rise_s": [64]},
          # 50 % rising crossings of ck and ckb at the slicers for each PI code, in 0 .. 250 ps
-         # after the rising 50 % crossing of the bench's wi (the lane bench's WCK_PHASE = 0)
+         # after the rising 50 % point of the bench's wi source (the lane bench's WCK_PHASE = 0)
  "ladder": {"taps_v": [96]},
  "slicer": {"aperture_s": ...},               # sampling instant after ck's 50 % crossing
  "vsel":   {"tau_s": ...}}                    # a threshold's settling time constant
 ```
 
 The lane bench's time frame: the serialiser's symbol k opens its window at k*UI (ck0 rises at
-0 mod 500 ps) and wi rises at 0 mod 250 ps.
+0 mod 500 ps) and wi rises at 0 mod 250 ps. "Rises" is the 50 % point of the bench's source (the
+trapezoid before its 100 ohm), as benches/lane.py places it; the wi node itself lags it by
+0.03 ps at tt.
+
+What the characterisation (model/characterise.py) puts in each entry, beyond the comments above:
+- `tx`: operating points of the pre-drivers and the driver, the s2d's static outputs behind
+  1 kohm, the channel's DC series resistance and the DRAM end's 50 ohm. A rail whose main and
+  post taps are both off does not move the pads (within 2 uV): its level code is held at 2 and
+  its entries copied. Rounded to 1 uV.
+- `step`: the transistor run's samples up to 2.5 ns after the window opens; from there to the
+  last sample (12 ns) the channel's own linear step (channel/rlgc.py), scaled to meet the run at
+  2.5 ns and the DC table's level at the end. Normalised by the DC table's levels at the hand-set
+  level codes and de-emphasis 0 (symbol 0 after 0, symbol 3 after 3), so 1 is the table's
+  settled level; the remainder beyond the last sample is under 0.7 % at tt. Take the step as 1
+  after its last sample and 0 before t0_s.
+- `xtalk`: sample n at n*dt_s after the neighbour's source starts its 25 ps edge (the lane's
+  neighbour starts the edge of its symbol k at k*UI); 3.5 ns of response, which has returned to
+  within 0.03 mV per V of 0 by then (no DC coupling).
+- `pi`: each code's phase read at the last edge of its dwell in a live-stepped run, as the pi
+  bench reads them (within 0.1 LSB of it on every step: docs/runs.md).
+- `slicer.aperture_s`: the instant after the slicer's own ck (or ckb) 50 % crossing at which an
+  input crossing its threshold flips the decision, the mean of six slicers (three thresholds on
+  ck with rising inputs, three on ckb with falling ones).
+- `vsel.tau_s`: the largest of six fitted time constants (three windows, a change of four codes
+  up and down).
+- A parameter file holds exactly these keys; the run's other figures (CPU time of each part,
+  checks) go to figures.json beside it in the run folder.
 
 API used by the logic's bench:
 - `model.slice.Slice(params, lanes=8, seed="slice", ...)`: 8 lanes and WCK; each lane has its
