@@ -119,3 +119,58 @@ Short notes, newest last within each block. Each names the run or check that sho
 - **The mux4 bench's clock power read about 0**: an ideal source behind 100 ohm takes back on the
   falling edge what it gave on the rising one. Fix: vdd times the clock's charge a period. Its
   power figures had been printed after `linearize`, where the vectors no longer exist; fixed.
+
+## Characterisation for the model (model/characterise.py)
+Decks written by model/characterise.py's functions at tt, run by hand with ngspice in
+build/dev/ (not committed) while designing, and then through `signoff sim
+benches/characterise.toml characterise`, 2026-12-19 (docs/runs.md, "Characterisation for the
+model").
+- **Every `op` started cold.** After `alter`, ngspice's `op` starts from its junction
+  initialisation, not from the last answer: about 160 Newton iterations on the pre-drivers and
+  the driver (direct iteration fails, dynamic gmin stepping converges), 0.6 s an op with the
+  channel, and the same count for an op run twice on the same circuit. A DC sweep that moves a
+  tap input or a code bit in one step failed its warm start (643 iterations for 2 points), and a
+  pseudo-transient of held states (1 us a state, LTE off) stopped with "Timestep too small" at
+  the first change of a code bit. Fix: nodesets near the answer, predicted for each (symbol,
+  previous, de-emphasis) from a calibration op at the corner: 5 to 8 iterations an op.
+- **Sixteen copies in one deck were fifty times slower a Newton iteration**, not sixteen (75 s
+  for the 400 ops of one de-emphasis code, against 0.57 s for 25 ops of one copy): ngspice's
+  matrix reordering and its clearing of the nodesets' rows grow faster than the circuit. Fix:
+  one copy a deck, 129 decks.
+- **A 2 fs transient from rest closed each DC deck** (the runner checks a transient's end time)
+  and cost 0.12 s of a deck's 0.7 s. Fix: the runner's `run_ngspice_ops`, which checks that the
+  control script printed its last line, a marker, and has no error line.
+- **`echo` prints six significant digits**: 0.19422 V. Fix: the pads are echoed in uV.
+- **The whole transmit path's operating point failed** (analog/tx.sp with kit cells, the
+  channel and six slicers in reset, clocks at their t = 0 levels): with all clocks low, gmin
+  stepping failed and source stepping converged after 59 s; with the clocks in window 3 (ck180 and
+  ck270 high, so that every mux4 drives its inner node), source stepping failed too after 315 s.
+  With all clocks low the post rails' muxes leave their inner node floating. Fix: the step's
+  transient starts (uic) from the node voltages of an op of the DC path at symbol 0 (.ic), the
+  serialisers', s2d's and slicers' nets at their static levels, the clocks in window 3; the pads
+  sit within 0.011 mV of the DC table's levels after 1 ns of symbol 0.
+- **Predicted initial voltages left the driver pad 1.2 mV off at ss** after that 1 ns: the post
+  taps' tails, which at de-emphasis 0 only leakage holds, had been guessed. Fix: their values (and
+  every other of the path) from an op of the DC path at the step's start state.
+- **The transistor step ended short of the DC table**: 0.975 at the DRAM pad and 1.018 at the
+  driver pad 4 ns after the step at tt. The channel's own equations give the same (0.978 and
+  1.020 at 4 ns, 0.994 at 12 ns, 0.998 at 20 ns): its skin and dielectric branches settle over
+  tens of ns. Fix: the run's samples to 2.5 ns, then the channel's linear tail to 12 ns, scaled
+  to meet the run and to end where the DC table's level is.
+- **One WCK period a code read the quadrant entries 0.11 LSB off the pi bench** (codes 0..63,
+  a period and one LSB a code, four at a quadrant's first code): the phase lags the stepped code
+  by up to 0.44 ps at codes 14 and 15 and catches up in the long dwell. Fix: two periods and one
+  LSB as the pi bench (its lag, within 0.035 ps of it at every code), over one quadrant only.
+- **The start-up left ckb 0.31 ps from settled** (code 0 held 10 periods from the .ic release;
+  ck within 0.03 ps). Fix: code 0's phases from code 16's long dwell, a quarter period earlier.
+- **At ss the PI's symmetry check failed**: code 17 sat 1.88 ps from code 1 plus a quarter
+  period with 8 periods of start-up (ckdrv's first edges come four periods after the release
+  at ss, and code 1 still moved 1.4 ps in its dwell), and code 16's fourth period after the
+  change of quadrant still moved 0.46 ps. Fix: the pi bench's 14 periods of start-up and 6 at
+  code 16.
+- **The first aperture sweep did not bracket the flip**: the slicer input crosses its threshold
+  3.5 ps after its source's 50 % point (25 ohm into 200 fF), and the decision flips 14 ps after
+  ck, at the sweep's end. Fix: offsets 0 to 28 ps after the clock's edge as the input sees it.
+- **A slicer decided 0 with its input held 1 mV above its threshold** in the first cycles after
+  the .ic release, and the threshold node behind 20 kohm and 500 fF moved by up to 0.85 mV with
+  the kickback. Fix: the check holds 2 mV, in two cycles after the sweep.
