@@ -6,7 +6,8 @@ CONFIG := signoff/ebb_quad.toml
 CORNER ?= tt
 
 .PHONY: help setup kit lane test pytest signoff pending sim-channel sim-driver sim-pi sim-lane \
-        sim-model choose-codes plots clean rtl-lint reset logic rtl-cells bench-model model-report
+        sim-model characterise choose-codes plots clean rtl-lint reset logic rtl-cells bench-model \
+        model-report
 
 help:
 	@echo "make setup            install what the project uses (apt and pip) and check the tools"
@@ -14,6 +15,7 @@ help:
 	@echo "make lane             the main job: the transistor lane at tt (errors, eye, energy, plots)"
 	@echo "make test             the tests: pytest, signoff run (whole), then signoff/pending"
 	@echo "make sim-BENCH        one bench at one corner (CORNER=tt): channel driver pi lane model"
+	@echo "make characterise     the blocks' characterisation at CORNER into model/params/CORNER.json (about 4 min)"
 	@echo "make choose-codes     the report of the last lane run: PI and threshold codes nearest its eye centres"
 	@echo "make plots            the committed plots (channel loss, eye at tt) from the last lane run"
 	@echo "make rtl-lint         the RTL through verilator --lint-only -Wall, iverilog -g2012 and yosys read_slang"
@@ -67,6 +69,15 @@ LANE_RUN := build/sim/lane_$(CORNER)/spec/lane/$(CORNER)
 # centres, with the PI and threshold codes nearest them (a check of the training's codes).
 choose-codes:
 	$(PYTHON) benches/lane.py --report $(LANE_RUN)
+
+# The characterisation of the blocks for the model at one corner (a configuration of its own that
+# includes the project's; no row), its parameter file copied to model/params/CORNER.json.
+CHAR_RUN := build/sim/char_$(CORNER)/spec/characterise/$(CORNER)
+characterise: kit
+	signoff sim benches/characterise.toml characterise --corner $(CORNER) --out build/sim/char_$(CORNER)
+	test -s $(CHAR_RUN)/params.json
+	mkdir -p model/params
+	cp $(CHAR_RUN)/params.json model/params/$(CORNER).json
 
 plots:
 	$(PYTHON) channel/plot_loss.py
