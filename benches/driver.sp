@@ -27,10 +27,16 @@
 * pad_low_v_code_k, pad_high_v_code_k, pad_first_v_code_k. A transient that stops short of its
 * end time prints an error line, which voids the run.
 *
-* Results (signoff sim signoff/ebb_quad.toml driver --corner C, 2026-12-19): de-emphasis at code 0
-* and code 7: tt -0.96 and 6.13 dB, ss -1.61 and 5.10 dB, ff -0.23 and 6.95 dB. After its 20 ps
-* edge the pad still creeps up by 10 % (tt) to 17 % (ss) over about a nanosecond, which is what
-* keeps code 0 off 0 dB (docs/failures.md, Driver).
+* Results (signoff sim signoff/ebb_quad.toml driver --corner C --out build/sim/driver_C,
+* 2026-12-19, the driver with 17 tail units a rail), de-emphasis per code 0..7:
+*   tt  -0.96 -0.29 +0.39 1.21 2.25 3.61 5.51 8.47 dB
+*   ss  -1.60 -0.93 -0.25 0.57 1.56 2.84 4.56 7.12 dB
+*   ff  -0.24 +0.38 +1.05 1.89 2.94 4.33 6.30 9.42 dB
+* Code 0 reads below 0 dB at tt and ss by the channel's near end: the controller package's 45 ohm
+* for the first UI, the line's DC resistance and the far end's 50 ohm {50*res_scale} once settled.
+* The same path into an ideal 25 ohm || 200 fF (benches/drv_step.sp) reads -0.09 dB (tt) and
+* -0.13 dB (ss) at code 0 ("Design failures met", Driver). 13 to 14 minutes of wall time a corner
+* on the shared machine (7.5 minutes alone).
 
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .include /opt/pdk/asap7/netlist/asap7sc7p5t_28_R.sp

@@ -5,7 +5,7 @@
 * (analog/tx.sp driven as the lane drives it; iref = 100 uA/res_scale; level codes lm = 2 for the
 * MSB pre-drivers, ll = 3 for the LSB pre-drivers). Pattern: symbol 0 for 16 UI, then each
 * level 0, 1, 2, 3 held for 8 UI, then symbol 0; on the clock grid the holds start at 2.5, 3.5,
-* 4.5 and 5.5 ns. One transient at de-emphasis code 0 and one at code 4 (4 of the 19 tail units
+* 4.5 and 5.5 ns. One transient at de-emphasis code 0 and one at code 4 (4 of the 17 tail units
 * of each rail on the post tap; the code hand-set in codes/handset.toml).
 * Measurement: va..vd, the mean of v(pad) from 600 ps to 975 ps after the start of each hold on
 * the clock grid (3.1-3.475 ns, 4.1-4.475, 5.1-5.475, 6.1-6.475 ns): with the path's delay
@@ -24,17 +24,21 @@
 * cells a singular operating point there).
 * The measures also print va, vb, vc, vd and tab (the crossing time, s) of each code.
 *
-* Results at tt (signoff sim build/txrev/txrev.toml tx_driver_rlm --corner tt, 2026-12-19; the
-* kit buffers as signoff's C-only netlists), 6.5 minutes:
-*   code 0: pad_level_a..d_v_code_0 0.0000, 0.1090, 0.2128, 0.3130 V; rlm_0db 0.960;
+* Results at tt (signoff sim CONFIG driver_rlm --corner tt --out build/sim/rlm_tt, 2026-12-19,
+* CONFIG a private configuration that includes signoff/ebb_quad.toml and adds this deck as bench
+* driver_rlm; the kit buffers as signoff's C-only netlists; the driver with 17 tail units a
+* rail), 6.6 minutes:
+*   code 0: pad_level_a..d_v_code_0 0.0000, 0.1075, 0.2100, 0.3091 V; rlm_0db 0.962;
 *           pad_delay_ps_code_0 86.5
-*   code 4: pad_level_a..d_v_code_4 0.0717, 0.1356, 0.1965, 0.2572 V; rlm_code_4 0.982;
-*           pad_delay_ps_code_4 84.6
-* At code 0 the steps are 109.0, 103.8 and 100.1 mV: the top step is the smallest (compression
-* of the top levels). The levels are above those of benches/drv_dc.sp (0.296 V at the top,
+*   code 4: pad_level_a..d_v_code_4 0.0784, 0.1362, 0.1914, 0.2467 V; rlm_code_4 0.985;
+*           pad_delay_ps_code_4 84.3
+* At code 0 the steps are 107.5, 102.5 and 99.1 mV: the top step is the smallest (compression
+* of the top levels). The levels are above those of benches/drv_dc.sp (0.292 V at the top,
 * into 25 ohm): here the pad's load is 50 ohm in parallel with the channel's series resistance
 * and the far end's 50 ohm. With the pad's delay
 * of 86.5 ps the windows lie 4.1 to 7.1 UI into each hold at the pad.
+* With 19 tail units (the same bench, 2026-12-19): RLM 0.960 at code 0 and 0.982 at code 4,
+* pad levels 0 to 0.313 V at code 0 and 0.0717 to 0.2572 V at code 4.
 
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .include /opt/pdk/asap7/netlist/asap7sc7p5t_28_R.sp

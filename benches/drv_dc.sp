@@ -33,23 +33,25 @@
 *                     tail node, and the supply current of one pre-driver (vdd_pre over six);
 *                     the outputs carry only the driver's switch gates, no DC load
 *
-* Results at tt (signoff sim build/txrev/txrev.toml tx_drv_dc --corner tt, 2026-12-18):
+* Results at tt (signoff sim CONFIG drv_dc --corner tt --out build/sim/drvdc_tt, 2026-12-19,
+* CONFIG a private configuration that includes signoff/ebb_quad.toml and adds this deck as bench
+* drv_dc; the driver with 17 tail units a rail), 13 s:
 *   code k          0      1      2      3      4      5      6      7
-*   i_mm_ma_code_k  7.982  7.621  7.252  6.877  6.496  6.107  5.713  5.312
-*   i_lm_ma_code_k  4.091  3.900  3.706  3.510  3.311  3.110  2.906  2.700
-*   i_mp_ma_code_k  0.000  0.480  0.937  1.379  1.807  2.222  2.624  3.013
-*   i_lp_ma_code_k  0.000  0.242  0.473  0.697  0.915  1.127  1.332  1.533
-*   i_drv_ma_code_k 12.296 12.459 12.579 12.667 12.725 12.754 12.755 12.727
-*   (i_mp, i_lp at code 0: 0.0004 and 0.0002 mA, leakage.)
-*   Symbols at code 0 (a..d): pad 0.0000, 0.1023, 0.1995, 0.2956 V; rlm_dc_0db 0.975;
-*   i_drv_ma_sym 12.047, 12.296, 12.296, 12.047; dump 0.2956, 0.1995, 0.1023, 0.0000 V;
-*   tail_mm 0.4749, 0.4638, 0.4638, 0.4749 V; tail_lm 0.4654, 0.4463, 0.4463, 0.4654 V;
-*   tail_mp 0.1266, 0.1357, 0.1357, 0.1266 V; tail_lp 0.1135, 0.2005, 0.2005, 0.1135 V;
+*   i_mm_ma_code_k  7.874  7.474  7.066  6.649  6.225  5.792  5.352  4.905
+*   i_lm_ma_code_k  4.034  3.823  3.609  3.391  3.171  2.947  2.720  2.490
+*   i_mp_ma_code_k  0.000  0.527  1.027  1.508  1.974  2.424  2.859  3.278
+*   i_lp_ma_code_k  0.000  0.266  0.519  0.763  1.000  1.230  1.453  1.669
+*   i_drv_ma_code_k 12.131 12.305 12.429 12.514 12.564 12.579 12.560 12.506
+*   (i_mp, i_lp at code 0: 0.0005 and 0.0002 mA, leakage.)
+*   Symbols at code 0 (a..d): pad 0.0000, 0.1009, 0.1969, 0.2919 V; rlm_dc_0db 0.977;
+*   i_drv_ma_sym 11.898, 12.131, 12.131, 11.898; dump 0.2919, 0.1969, 0.1009, 0.0000 V;
+*   tail_mm 0.4729, 0.4623, 0.4623, 0.4729 V; tail_lm 0.4633, 0.4449, 0.4449, 0.4633 V;
+*   tail_mp 0.1289, 0.1372, 0.1372, 0.1289 V; tail_lp 0.1159, 0.1980, 0.1980, 0.1159 V;
 *   iref_v 0.4415, vbp_v 0.3001; pre_supply_ma 6.926.
-*   Symbols at code 7 (s = 0..3): pad 0.1133, 0.1422, 0.1705, 0.1992 V; i_drv_ma 12.723,
-*   12.732, 12.732, 12.723; tail_mm 0.4275, 0.4257, 0.4257, 0.4275; tail_lm 0.4157, 0.4120,
-*   0.4120, 0.4157; tail_mp 0.4484, 0.4499, 0.4499, 0.4484; tail_lp 0.4366, 0.4400, 0.4400,
-*   0.4366 V.
+*   Symbols at code 7 (s = 0..3): pad 0.1232, 0.1436, 0.1637, 0.1841 V; i_drv_ma 12.515,
+*   12.517, 12.517, 12.515; tail_mm 0.4203, 0.4191, 0.4191, 0.4203; tail_lm 0.4082, 0.4058,
+*   0.4058, 0.4082; tail_mp 0.4567, 0.4578, 0.4578, 0.4567; tail_lp 0.4451, 0.4476, 0.4476,
+*   0.4451 V.
 *   Pre-driver per level code n = 0..4: pre_vl_v 0.1964, 0.1507, 0.1275, 0.1136, 0.1042;
 *   pre_high_v 0.7000, 0.7000, 0.7000, 0.7000, 0.7000; pre_tail_v 0.1468, 0.0995, 0.0754,
 *   0.0608, 0.0510; pre_inst_ma 1.007, 1.099, 1.145, 1.173, 1.192.
