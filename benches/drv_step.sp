@@ -28,7 +28,7 @@
 *
 * Run: signoff sim CONFIG drv_step --corner C, CONFIG a private configuration that includes
 * signoff/ebb_quad.toml and adds [[bench]] name = "drv_step", deck = "benches/drv_step.sp".
-* Results: docs/runs.md ("Driver attempts"). At tt, 5.5 min of one core in all (1.2 min a
+* Results: "Runs behind the figures", Driver attempts. At tt, 5.5 min of one core in all (1.2 min a
 * transient on the ideal load, 1.4 min on the channel).
 
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm

@@ -81,6 +81,7 @@ Short notes, newest last within each block. Each names the run or check that sho
   fixed yet: the rows stay on
   `signoff/pending`; the fix is in the driver's sizes (smaller pad switches with a lower tail
   node, or stronger pull-ups), after the lane carries data.
+  (Separated since by `benches/drv_step.sp`: neither; the channel's near end, below.)
 - **The interpolator's start-up was not settled at ss.** With the first code change at 2.8 ns,
   `signoff sim signoff/ebb_quad.toml pi --corner ss` read code 0 0.92 ps apart at the start and
   at the end, and with wire_wck_scale = 2 the post script refused the run (the period before the
@@ -95,7 +96,7 @@ Short notes, newest last within each block. Each names the run or check that sho
   used is printed (`tstep_ps`); any other failure fails the bench.
 - **The pad's slow step is not in the s2d or the pre-drivers' pull-ups** (three attempts at ss,
   each `signoff sim signoff/ebb_quad.toml driver --corner ss` in a copy of the project with one
-  change, 2026-12-19; `docs/runs.md`, "Driver attempts"): the s2d's devices doubled, the
+  change, 2026-12-19; "Runs behind the figures", Driver attempts): the s2d's devices doubled, the
   pull-ups at 300 ohm in place of 500, and both, moved de-emphasis at code 0 from -3.13 dB to
   -3.15, -2.97 and -2.98 dB and at code 7 from 1.15 dB to 1.13, 1.33 and 1.32 dB. None was kept.
 - **The driver bench measured its step before the tail bias had settled.** Waveforms of the
@@ -106,6 +107,29 @@ Short notes, newest last within each block. Each names the run or check that sho
   constant of about 0.7 ns (400 fF of decoupling and the tails' gates on the reference diode),
   and the bench stepped at 2 ns (12 UI of symbol 0, cut from 24 UI to save time). Fix: 36 UI
   (4.5 ns) of symbol 0 before the step, and the lane's settling prefix from 16 to 40 UI.
+
+- **The code-0 de-emphasis at the pad is the channel's near end, not the driver.** The bench
+  `drv_step` (`benches/drv_step.sp`: the driver bench's stimulus, the pad into an ideal
+  25 ohm || 200 fF or into the channel; "Runs behind the figures", Driver attempts) read code 0 at -0.09 dB
+  (tt) and -0.13 dB (ss) into the ideal load and -0.96 and -1.61 dB into the channel, with the
+  same driver and the same run; vbp moved by at most 2.7 mV at the step and the pad into the
+  ideal load held within 0.1 % from 250 ps to 1 ns after its edge. Cause: the pad sees the
+  controller package's 45 ohm for the first UI (50 || 45 ohm) and, settled, the line's DC
+  resistance and the far end's 50 ohm {50*res_scale} (50 || 53.5 ohm at tt; at ss the far end's
+  60 ohm, at ff its 40 ohm). An ideal current step through the channel's own equations
+  (`python3 channel/nearend.py`) reads -0.95 (tt), -1.65 (ss) and -0.21 dB (ff), the bench's
+  figures within 0.05 dB. Fix: none in the driver. A stiffer bias moved code 0 by 0.04 dB at ss
+  (attempt A), and a fixed post-tap current at code 0 can't hold all corners: one unit (the
+  17-unit driver's code 1) reads -0.29, -0.93 and +0.38 dB at tt, ss, ff, two units +0.39,
+  -0.25 and +1.05 dB: one code's figures span 1.3 dB between ss and ff (the channel's term
+  alone 1.44 dB), more than the row's 1 dB window. `deemph_off` stays on `signoff/pending` as out of the driver's reach while the row
+  is read at the pad with the channel attached.
+- **Code 7 read 5.10 dB at ss against at least 6 dB** (the same bench, 19 tail units a rail,
+  7/19 on the post tap at code 7: 6.60 dB into the ideal load). Cause: the channel's near end
+  takes 1.5 dB at ss from every code (above), and the top levels' compression 0.5 dB. Fix:
+  17 units a rail (10 main-only, 7 steerable, 44 and 22 fins a unit), 7/17 on the post tap at
+  code 7: 8.47, 7.12 and 9.42 dB at tt, ss, ff; the code's steps are coarser (code 4 puts 0.24
+  of the current on the post tap, against 0.21 before).
 
 ## Serialiser and s2d (block benches)
 - **The s2d's outputs rise in 43 to 45 ps and fall in 26 to 27 ps** into their real pre-driver

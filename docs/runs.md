@@ -60,11 +60,21 @@ build/sim/lane_C`): 16 UI of settling (40 UI in L1, L2, L3), the linearity patte
 | L1 | tt | 4 ps, 40 UI of settling | 0; 28 16 5 | 0 | 35.2 mV | 0.983 / 0.959 | 0.892 |
 | L2 | ss | 4 ps, 40 UI of settling | 58; 27 16 3 | 0 | 24.5 mV | 0.993 / 0.980 | 0.649 |
 | L3 | ff | 4 ps, 40 UI of settling | 0; 28 16 5 | 0 | 38.3 mV | 0.956 / 0.929 | 1.228 |
+| L4 | tt | 4 ps, 40 UI of settling, the driver with 17 tail units a rail (2026-12-19, `--out build/sim/lane_tt`) | 0; 28 16 5 | 0 | 33.5 mV | 0.985 / 0.961 | 0.886 |
 At tt (L1) ck rises 1.7 ps after the mean eye centre; at ss (L2) 4.7 ps before it, at ff (L3)
 4.7 ps before it. The first ff run lost its step at 5 ps (its retry at 4 ps gave the figures of
 its row, and the message of the lost step voided it as a signoff run). The settling prefix went
 from 16 to 40 UI after the driver's tail bias was seen to settle with a time constant of about
 0.7 ns (docs/failures.md, Driver): the RLM at tt and ss rose, the errors and heights stayed.
+In L4 (17 tail units a rail, the same codes: de-emphasis 4 now puts 0.24 of the current on the
+post tap, against 0.21 with 19 units) the levels moved: at the tx pad 78.2, 135.9, 191.1,
+246.3 mV (71.5, 135.3, 196.2, 256.9 mV in L1), at the DRAM pad 81.1, 128.8, 171.5, 214.7 mV
+(78.4, 129.0, 175.0, 220.4 mV); sub-eye heights 33.5, 34.8, 34.8 mV (ck and ckb alike), the
+mean eye centre 8.2 ps before ck (1.7 ps in L1), the sub-eye centres 104.8, 150.4, 193.0 mV
+against thresholds 107.5, 151.0, 196.8 mV (the report's nearest codes 27 16 3). Energy 0.886
+pJ/bit: 0.0016 serialisers, 0.856 driver path, 0.020 WCK path, 0.0085 receiver. 16.4 minutes
+of wall time on the shared machine. The codes were not set again: the training's job, or
+`make sweep-codes` on this driver.
 
 ## Driver attempts (2026-12-19, ss)
 `signoff sim signoff/ebb_quad.toml driver --corner ss --out build/drv_ss` in copies of the
@@ -83,3 +93,60 @@ build/int/drvL_C`, the project as committed with that change):
 | tt | -0.96 dB | 6.13 dB | 0.281 / 0.314 V |
 | ss | -1.61 dB | 5.10 dB | 0.232 / 0.279 V |
 | ff | -0.23 dB | 6.95 dB | - |
+
+### The causes separated (2026-12-19, tt and ss)
+`signoff sim build/drvstep/drvstep.toml drv_step --corner C --out build/sim/step1_C`, with
+build/drvstep/drvstep.toml a private configuration that includes `signoff/ebb_quad.toml` and adds
+`[[bench]] name = "drv_step", deck = "benches/drv_step.sp"` (not committed; two lines). The
+project as committed then (19 tail units a rail): the driver bench's stimulus, the pad into an
+ideal 25 ohm || 200 fF (the line's 50 ohm and the pad, beside the driver's own 50 ohm) or into
+the channel as the driver bench loads it, codes 0 and 7.
+| corner | load | code 0 (dB) | code 7 (dB) | pad at code 0: first UI / settled (V) | vbp before, kick, after the step (V) |
+|---|---|---|---|---|---|
+| tt | ideal 25 ohm, 200 fF | -0.09 | 6.99 | 0.2925 / 0.2956 | 0.3002, +1.7 mV (code 0) / +2.7 mV (code 7), 0.3001 |
+| tt | channel | -0.96 | 6.13 | 0.2813 / 0.3141 | the same within 0.1 mV |
+| ss | ideal 25 ohm, 200 fF | -0.13 | 6.60 | 0.2628 / 0.2668 | 0.2650, +1.2 mV / +1.9 mV, 0.2633 |
+| ss | channel | -1.61 | 5.10 | 0.2316 / 0.2786 | the same within 0.1 mV |
+Into the ideal load the pad moved from 0.2957 to 0.2956 V between 250 ps and 1 ns after its
+crossing at tt (0.2663 to 0.2667 V at ss): no creep. The figures into the channel equal those of
+the driver bench (D1, D2). So the code-0 figure is the channel's near end, and the bias is not its
+cause ("Design failures met", Driver).
+
+The same near end from the channel's own equations, `python3 channel/nearend.py` (an ideal
+current step with a 20 ps ramp into the back-termination || the channel, read as the driver
+bench reads the pad; each corner's res_scale on both 50 ohm ends and its cap_scale on the pads):
+| corner | back-termination, far end | first UI | settled | first/settled |
+|---|---|---|---|---|
+| tt | 50, 50 ohm | 23.95 ohm | 26.73 ohm | -0.95 dB |
+| ss | 60, 60 ohm | 26.03 ohm | 31.48 ohm | -1.65 dB |
+| ss | 60, 50 ohm (far end not scaled) | 26.03 ohm | 29.34 ohm | -1.04 dB |
+| ff | 40, 40 ohm | 21.39 ohm | 21.90 ohm | -0.21 dB |
+| ff | 40, 50 ohm (far end not scaled) | 21.39 ohm | 23.58 ohm | -0.84 dB |
+
+### Attempts on the driver (2026-12-19)
+`signoff sim signoff/ebb_quad.toml driver --corner C --out build/drv_C` in copies of the project
+(build/trialA, build/trialB) that differ from it by one change each:
+| attempt | change | corner | code 0 | code 1 | code 2 | code 4 | code 7 |
+|---|---|---|---|---|---|---|---|
+| - | none (D1, D2, D3) | tt / ss / ff | -0.96 / -1.61 / -0.23 dB | | | | 6.13 / 5.10 / 6.95 dB |
+| A | a bias ten times stiffer: Nmp_ref 100 fins, Nmn_mir 90 fins (1.28 mA into the reference) | ss | -1.57 dB | -0.96 dB | -0.35 dB | 1.17 dB | 5.22 dB |
+| B | 17 tail units a rail in place of 19 (10 main-only; 44 and 22 fins a unit), so 7/17 on the post tap at code 7 | tt | -0.96 dB | -0.29 dB | +0.39 dB | 2.25 dB | 8.47 dB |
+| B | the same | ss | -1.60 dB | -0.93 dB | -0.25 dB | 1.56 dB | 7.12 dB |
+| B | the same | ff | -0.24 dB | +0.38 dB | +1.05 dB | 2.94 dB | 9.42 dB |
+A moved code 0 by 0.04 dB and code 7 by 0.12 dB at ss for 0.8 mW more: not kept. B is kept: code
+7 holds 6 dB at every corner. A third attempt on code 0, a fixed post-tap current at code 0, is
+read off B's own codes: one unit (B's code 1) gives -0.29, -0.93, +0.38 dB and two units (code 2)
++0.39, -0.25, +1.05 dB at tt, ss, ff; no fixed post fraction keeps all three corners within
++-0.5 dB, since one code's figures span 1.3 dB between ss and ff. Not kept (code 0 would carry
+de-emphasis). deemph_off is out of the driver's reach while the row is read at the pad with the
+channel attached ("Design failures met", Driver).
+
+### Driver checks (2026-12-19)
+The project as committed with attempt B (17 tail units a rail):
+| run | command | corner | code 0 | code 7 | pad at code 0: low, first UI, settled (V) |
+|---|---|---|---|---|---|
+| D4 | `signoff sim signoff/ebb_quad.toml driver --corner tt --out build/sim/driver_tt` | tt | -0.96 dB | 8.47 dB | 0.0000, 0.2779, 0.3103 |
+| D5 | the same, `--corner ss --out build/sim/driver_ss` | ss | -1.60 dB | 7.12 dB | 0.0002, 0.2291, 0.2754 |
+| D6 | the same, `--corner ff --out build/sim/driver_ff` | ff | -0.24 dB | 9.42 dB | 0.0000, 0.3251, 0.3341 |
+Codes 1 to 6 as attempt B above. Each run took 13 to 14 minutes of wall time on the shared
+machine (one core each, two side by side).
