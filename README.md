@@ -45,20 +45,20 @@ the transistor netlists with estimated wire loads) and the run that made it (`do
 
 | row | figure | limit | corners | tt | ss | ff | source | run |
 |---|---|---|---|---|---|---|---|---|
-| prbs_tt_errors | PRBS7 symbols in error, through pads and channel | 0 | tt | **0** | | | schematic | L1 |
-| prbs_tt_symbols | symbols compared | >= 127 | tt | **144** | | | schematic | L1 |
-| prbs_errors | symbols in error | 0 | all | 0 | 0 | 0 | schematic | L1, L2, L3 |
-| prbs_symbols | symbols compared | >= 127 | all | 144 | 144 | 144 | schematic | L1, L2, L3 |
-| rlm_0db | RLM at the driver pad, de-emphasis off | >= 0.92 | all | 0.959 | 0.980 | 0.929 | schematic | L1, L2, L3 |
-| rlm_trained | RLM at the driver pad, hand-set de-emphasis | >= 0.92 | all | 0.983 | 0.993 | 0.956 | schematic | L1, L2, L3 |
-| rlm_0db_stretch, rlm_trained_stretch | the same, stretch | >= 0.95 | all | met | met | 0.929 missed, 0.956 met | schematic | L1, L2, L3 |
-| subeye_height | smallest sub-eye height (noiseless) | >= 40 mV | all | 35.2 mV | 24.5 mV | 38.3 mV | schematic | L1, L2, L3 |
-| subeye_width | smallest sub-eye width at +-15 mV | >= 0.30 UI | all | 0 | 0 | 0 | schematic | L1, L2, L3 |
-| energy | energy a bit, four domains | <= 2.2 pJ | tt | 0.892 pJ | (0.649) | (1.228) | schematic | L1 |
+| prbs_tt_errors | PRBS7 symbols in error, through pads and channel | 0 | tt | **0** | | | schematic | L4 |
+| prbs_tt_symbols | symbols compared | >= 127 | tt | **144** | | | schematic | L4 |
+| prbs_errors | symbols in error | 0 | all | 0 | 0 | 0 | schematic | L4, L2, L3 |
+| prbs_symbols | symbols compared | >= 127 | all | 144 | 144 | 144 | schematic | L4, L2, L3 |
+| rlm_0db | RLM at the driver pad, de-emphasis off | >= 0.92 | all | 0.961 | 0.980 | 0.929 | schematic | L4, L2, L3 |
+| rlm_trained | RLM at the driver pad, hand-set de-emphasis | >= 0.92 | all | 0.985 | 0.993 | 0.956 | schematic | L4, L2, L3 |
+| rlm_0db_stretch, rlm_trained_stretch | the same, stretch | >= 0.95 | all | met | met | 0.929 missed, 0.956 met | schematic | L4, L2, L3 |
+| subeye_height | smallest sub-eye height (noiseless) | >= 40 mV | all | 33.5 mV | 24.5 mV | 38.3 mV | schematic | L4, L2, L3 |
+| subeye_width | smallest sub-eye width at +-15 mV | >= 0.30 UI | all | 0 | 0 | 0 | schematic | L4, L2, L3 |
+| energy | energy a bit, four domains | <= 2.2 pJ | tt | 0.886 pJ | (0.649) | (1.228) | schematic | L4 (L2, L3) |
 | pi_dnl, pi_monotonic | PI DNL, non-monotonic steps | <= 1 LSB, 0 | all | 0.283, 0 | 0.561, 0 | 0.244, 0 | schematic | P1, P2, P3 |
 | pi_dnl_wire2x, pi_monotonic_wire2x | the same, WCK wire loads doubled | <= 1 LSB, 0 | all | 0.310, 0 | 0.555, 0 | 0.263, 0 | schematic | P1, P2, P3 |
-| deemph_max | de-emphasis at code 7 | >= 6 dB | all | 6.13 dB | 5.10 dB | 6.95 dB | schematic | D1, D2, D3 |
-| deemph_off | de-emphasis at code 0 | 0 +- 0.5 dB | all | -0.96 dB | -1.61 dB | -0.23 dB | schematic | D1, D2, D3 |
+| deemph_max | de-emphasis at code 7, at the driver pad | >= 6 dB | all | **8.47 dB** | **7.12 dB** | **9.42 dB** | schematic | D4, D5, D6 |
+| deemph_off | de-emphasis at code 0, at the driver pad | 0 +- 0.5 dB | all | -0.96 dB | -1.60 dB | -0.24 dB | schematic | D4, D5, D6 |
 | channel_loss | loss at 4 GHz between 50 ohm ports | 8.0 to 8.5 dB | tt | **8.234 dB** | | | channel model | C1 |
 | channel_pulse | pulse, ngspice against the FFT of the RLGC equations | <= 5 % | tt | **0.0925 %** | | | channel model | C1 |
 | agree_height, agree_width | model against transistors | <= 20 % | all | not built | | | model | - |
@@ -66,15 +66,23 @@ the transistor netlists with estimated wire loads) and the run that made it (`do
 | margin, train_time, train_pi, train_threshold | timing margin at 1e-12, training | see the table | all | not built | | | model | - |
 | logic_*, reset_*, flow_* | the logic's bench, reset test and layout | see the table | tt | not built | | | RTL, layout | - |
 
-Bold: the rows this first lane closes. Every row not met, and every part not built, is on
-`signoff/pending` with its reason; the stretch rows gate nothing. Runs (`docs/datasheet.md`,
-"Runs"; `docs/runs.md`): L = `make sim-lane CORNER=C`, P = `make sim-pi`, D = `make sim-driver`,
-C = `make sim-channel`, all of 2026-12-19. Codes: `codes/handset.toml` (level 2/3, de-emphasis
-4, PI 0 and thresholds 28 16 5; at ss PI 58 and thresholds 27 16 3), chosen by the runs that it
-names. The lane's energy splits at tt (L1) into 0.862 pJ/bit for the driver path (its constant
-supply current: the driver's 12.7 mA at de-emphasis 4 and six pre-drivers of about 1.1 mA, as
-their headers give them), 0.020 for the WCK path, 0.0085 for the receiver and 0.0016 for the
-serialisers, whose clocks come from the controller.
+Bold: the rows closed at every corner that they name. Every row not met, and every part not
+built, is on `signoff/pending` with its reason; the stretch rows gate nothing. Runs
+(`docs/datasheet.md`, "Runs"; `docs/runs.md`): L = `make sim-lane CORNER=C`, P = `make sim-pi`,
+D = `make sim-driver`, C = `make sim-channel`, all of 2026-12-19. The driver has 17 tail units a
+rail since D4..D6 and L4 (19 before): the tt figures of the lane are L4's, on that driver; the
+ss and ff lanes (L2, L3) ran on the 19-unit driver and were not run again. Codes:
+`codes/handset.toml` (level 2/3, de-emphasis 4, PI 0 and thresholds 28 16 5; at ss PI 58 and
+thresholds 27 16 3), chosen by the runs that it names on the 19-unit driver; with 17 units,
+de-emphasis 4 puts 0.24 of the current on the post tap (0.21 before), which moved the levels
+("Runs behind the figures", Lane runs, L4) and was not chosen again. The de-emphasis rows are read at the driver pad
+with the channel attached: code 0 reads the channel's near end (the same path into an ideal
+25 ohm || 200 fF reads -0.09 dB at tt and -0.13 dB at ss, `benches/drv_step.sp`), which keeps
+deemph_off out of the driver's reach ("Design failures met", Driver). The lane's energy splits at
+tt (L4) into 0.856 pJ/bit for the driver path (its constant supply current: the driver's
+12.6 mA at de-emphasis 4 and six pre-drivers of about 1.1 mA, as their headers give them),
+0.020 for the WCK path, 0.0085 for the receiver and 0.0016 for the serialisers, whose clocks
+come from the controller.
 
 ## Commands
 
@@ -132,8 +140,10 @@ datasheet: `docs/datasheet.md`.
 
 Block benches that no row uses (run by hand, `signoff sim` with a private configuration):
 `benches/mux4_tran.sp`, `benches/s2d_tran.sp`, `benches/drv_dc.sp`, `benches/driver_rlm.sp`,
+`benches/drv_step.sp` (the driver bench's path into an ideal load and into the channel),
 `benches/vsel_dc.sp`, `benches/slicer_tran.sp`. Each header gives its last results and the
-command that made them. `benches/behavioural/` holds a stand-in lane of B sources and ideal
+command that made them. `python3 channel/nearend.py` gives the channel's near-end step
+response to an ideal current step, read as the driver bench reads the pad. `benches/behavioural/` holds a stand-in lane of B sources and ideal
 delays for developing `benches/lane.py` in seconds; no row uses it and it is no design.
 `make sweep-codes` runs the sweep of level and de-emphasis codes behind `codes/handset.toml`.
 `tools/kitcells.py` writes the C-only netlists of the benches' kit cells (`make kit`).

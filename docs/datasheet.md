@@ -32,7 +32,7 @@ Supply domains: `vdd_ser` (four serialisers), `vdd_drv` (s2d, pre-drivers, drive
 | pm0..pm3, pl0..pl3 | in | MSB and LSB post-cursor streams: the inverted copy one UI late |
 | ck0 ck90 ck180 ck270 | in | quarter-rate clocks, 2 GHz |
 | lm0..lm3, ll0..ll3 | in | level trim of the MSB and LSB pre-drivers, thermometer 0..4 |
-| d0..d6 | in | de-emphasis, thermometer 0..7 (k of 19 tail units on the post tap) |
+| d0..d6 | in | de-emphasis, thermometer 0..7 (k of 17 tail units on the post tap) |
 | iref | in | driver reference current |
 | wi wib wq wqb | in | 4 GHz WCK quadrature |
 | s0 s1, t0..t15 | in | PI code: quadrant (binary), units (thermometer); 64 codes of 3.906 ps |
@@ -44,21 +44,24 @@ Supply domains: `vdd_ser` (four serialisers), `vdd_drv` (s2d, pre-drivers, drive
 
 ## Performance at the typical corner (tt, 0.70 V, 25 C)
 Codes: level 2 (MSB) / 3 (LSB), de-emphasis 4, PI 0, thresholds 28 16 5 (`codes/handset.toml`).
-Lane runs at a largest step of 4 ps, after 40 UI of settling.
+Lane runs at a largest step of 4 ps, after 40 UI of settling. The driver has 17 tail units a rail
+(L4, D4..D6, S1, S2); the lane runs at ss and ff (L2, L3) were made on the earlier driver with 19.
 
 | figure | value | limit | run |
 |---|---|---|---|
-| PRBS7 symbols in error, through pads and channel | 0 of 144 | 0 of at least 127 | L1 |
-| smallest sub-eye height at the slicer input (noiseless) | 35.2 mV | >= 40 mV | L1 |
-| smallest sub-eye width at +-15 mV about its threshold | 0 UI | >= 0.30 UI | L1 |
-| RLM at the driver pad, de-emphasis 4 | 0.983 | >= 0.92 | L1 |
-| RLM at the driver pad, de-emphasis off | 0.959 | >= 0.92 | L1 |
-| energy a bit, four domains | 0.892 pJ | <= 2.2 pJ | L1 |
-| of which: serialisers / driver path / WCK path / receiver | 0.0016 / 0.862 / 0.020 / 0.0085 pJ | | L1 |
-| levels at the driver pad (de-emphasis 4, held 8 UI) | 71.5, 135.3, 196.2, 256.9 mV | | L1 |
-| levels at the DRAM pad (means at the eye centre) | 78.4, 129.0, 175.0, 220.4 mV | | L1 |
-| delay serialiser to DRAM pad | 548 ps | | L1 |
-| de-emphasis at code 0 / code 7 (first UI over settled swing) | -0.96 / 6.13 dB | 0 +- 0.5 / >= 6 dB | D1 |
+| PRBS7 symbols in error, through pads and channel | 0 of 144 | 0 of at least 127 | L4 |
+| smallest sub-eye height at the slicer input (noiseless) | 33.5 mV | >= 40 mV | L4 |
+| smallest sub-eye width at +-15 mV about its threshold | 0 UI | >= 0.30 UI | L4 |
+| RLM at the driver pad, de-emphasis 4 | 0.985 | >= 0.92 | L4 |
+| RLM at the driver pad, de-emphasis off | 0.961 | >= 0.92 | L4 |
+| energy a bit, four domains | 0.886 pJ | <= 2.2 pJ | L4 |
+| of which: serialisers / driver path / WCK path / receiver | 0.0016 / 0.856 / 0.020 / 0.0085 pJ | | L4 |
+| levels at the driver pad (de-emphasis 4, held 8 UI) | 78.2, 135.9, 191.1, 246.3 mV | | L4 |
+| levels at the DRAM pad (means at the eye centre) | 81.1, 128.8, 171.5, 214.7 mV | | L4 |
+| delay serialiser to DRAM pad | 547 ps | | L4 |
+| de-emphasis at code 0 / code 7 at the driver pad, channel attached (first UI over settled swing) | -0.96 / 8.47 dB | 0 +- 0.5 / >= 6 dB | D4 |
+| the same path into an ideal 25 ohm and 200 fF (no channel) | -0.09 / 9.28 dB | | S1 |
+| de-emphasis codes 1..6 at the driver pad | -0.29, 0.39, 1.21, 2.25, 3.61, 5.51 dB | | D4 |
 | PI DNL / non-monotonic steps (64 codes) | 0.283 LSB / 0 | <= 1 LSB / 0 | P1 |
 | PI DNL / non-monotonic steps, WCK wire loads doubled | 0.310 LSB / 0 | <= 1 LSB / 0 | P1 |
 | PI INL; delay wi to ck at code 0 | 0.69 LSB; 115.2 ps | | P1 |
@@ -74,26 +77,31 @@ Lane runs at a largest step of 4 ps, after 40 UI of settling.
 ## Other corners
 | figure | ss (0.665 V, 105 C) | ff (0.735 V, 0 C) | run |
 |---|---|---|---|
-| PRBS7 symbols in error | 0 of 144 (PI 58, thresholds 27 16 3) | 0 of 144 (the tt codes) | L2, L3 |
-| smallest sub-eye height | 24.5 mV | 38.3 mV | L2, L3 |
-| RLM, trained / off | 0.993 / 0.980 | 0.956 / 0.929 | L2, L3 |
-| energy a bit | 0.649 pJ | 1.228 pJ | L2, L3 |
+| PRBS7 symbols in error (19-unit driver) | 0 of 144 (PI 58, thresholds 27 16 3) | 0 of 144 (the tt codes) | L2, L3 |
+| smallest sub-eye height (19-unit driver) | 24.5 mV | 38.3 mV | L2, L3 |
+| RLM, trained / off (19-unit driver) | 0.993 / 0.980 | 0.956 / 0.929 | L2, L3 |
+| energy a bit (19-unit driver) | 0.649 pJ | 1.228 pJ | L2, L3 |
 | PI DNL / non-monotonic (wire loads doubled) | 0.561 / 0 (0.555 / 0) | 0.244 / 0 (0.263 / 0) | P2, P3 |
-| de-emphasis code 0 / code 7 | -1.61 / 5.10 dB | -0.23 / 6.95 dB | D2, D3 |
+| de-emphasis code 0 / code 7 at the driver pad | -1.60 / 7.12 dB | -0.24 / 9.42 dB | D5, D6 |
+| the same into an ideal 25 ohm and 200 fF | -0.13 / 8.62 dB (S2) | not run | S2 |
 
 At ss, on the codes chosen at tt, the lane's eye centre sat 12 ps before ck and its high
 sub-eye 4 mV below its threshold: 14 errors of 144. Its receiver codes at ss (PI 58, thresholds
 27 16 3, `codes/handset.toml`) come from runs at ss (`docs/runs.md`, "Lane runs"); codes per
-corner are the training's job once it exists. The driver's de-emphasis moves most with the
-corner: its pad step is slowest at ss.
+corner are the training's job once it exists. The driver's de-emphasis at the pad moves with
+the corner mostly by the channel's near end: the pad sees the controller package's 45 ohm for
+the first UI and, settled, the line's DC resistance and the far end's termination, 60 ohm at ss
+and 40 ohm at ff; into an ideal load the driver's code 0 stays within 0.13 dB of 0 dB (S1, S2;
+"Design failures met", Driver).
 
 ## Runs
 | run | command (from the project root) | date |
 |---|---|---|
-| L1 | `signoff sim signoff/ebb_quad.toml lane --corner tt --out build/sim/lane_tt` (figures of the domains: `benches/lane.py --reuse` on that folder) | 2026-12-19 |
+| L4 | `signoff sim signoff/ebb_quad.toml lane --corner tt --out build/sim/lane_tt` (17 tail units a rail) | 2026-12-19 |
 | L2 | `signoff sim signoff/ebb_quad.toml lane --corner ss --out build/sim/lane_ss` (`make sim-lane CORNER=ss`) | 2026-12-19 |
 | L3 | `signoff sim signoff/ebb_quad.toml lane --corner ff --out build/sim/lane_ff` | 2026-12-19 |
-| D1, D2, D3 | `signoff sim signoff/ebb_quad.toml driver --corner tt --out build/int/drvL_tt` (ss, ff) | 2026-12-19 |
+| D4, D5, D6 | `signoff sim signoff/ebb_quad.toml driver --corner tt --out build/sim/driver_tt` (ss, ff) | 2026-12-19 |
+| S1, S2 | `signoff sim CONFIG drv_step --corner tt --out build/sim/step2_tt` (ss), CONFIG a private configuration that includes `signoff/ebb_quad.toml` and adds `[[bench]] name = "drv_step", deck = "benches/drv_step.sp"` | 2026-12-19 |
 | P1, P2, P3 | `signoff sim signoff/ebb_quad.toml pi --corner tt` (ss, ff) | 2026-12-19 |
 | C1 | `signoff sim signoff/ebb_quad.toml channel --corner tt` | 2026-12-19 |
 | R1 | `signoff sim CONFIG rx_vsel_dc --corner tt`, CONFIG a private configuration that includes `signoff/ebb_quad.toml` and adds `[[bench]] name = "rx_vsel_dc", deck = "benches/vsel_dc.sp"` | 2026-12-18 |
