@@ -136,6 +136,12 @@ Short notes, newest last within each block. Each names the run or check that sho
   (`benches/s2d_tran.sp` at tt), with the crossings up to 10 ps apart and a duty of 54.7 %
   from a 51 % input. The pre-driver restores 17 to 20 ps edges, so it costs delay and duty; not
   changed yet (doubling the s2d did not move the driver's de-emphasis, above).
+  Trials at tt (2026-12-19, "Runs behind the figures", s2d trials): a stronger output PMOS
+  alone (5 fins) gave 30/22 ps edges but 17.75 ps of skew and 57.6 % duty, since the first
+  stage's rising edges are the slow ones; larger devices throughout (output 4/5, first inverter
+  3/4, pass gate 3/4) gave 28/19 ps edges at the same skew and duty (10.75 ps, 54.8 %) but 1.75
+  times the load on the serialiser's output. Not changed: that needs the mux4's output stage
+  resized and the driver and lane runs again.
 - **The s2d and mux4 benches loaded the s2d with 1 fF** for the pre-driver's input, which draws
   about 6.6 fF. Fix: both benches load it with the real next stages (pre-driver and driver).
 - **A measurement window too short for the real load** cut every s2d edge. Fix: 120 ps, and a

@@ -150,3 +150,38 @@ The project as committed with attempt B (17 tail units a rail):
 | D6 | the same, `--corner ff --out build/sim/driver_ff` | ff | -0.24 dB | 9.42 dB | 0.0000, 0.3251, 0.3341 |
 Codes 1 to 6 as attempt B above. Each run took 13 to 14 minutes of wall time on the shared
 machine (one core each, two side by side).
+The same driver in the step bench (`signoff sim build/drvstep/drvstep.toml drv_step --corner C
+--out build/sim/step2_C`, the private configuration above):
+| run | corner | load | code 0 | code 7 | pad at code 0, 250 ps and 1 ns after the crossing (V) | vbp before, largest kick, after (V) |
+|---|---|---|---|---|---|---|
+| S1 | tt | ideal 25 ohm, 200 fF | -0.09 dB | 9.28 dB | 0.2920, 0.2919 | 0.3002, +2.5 mV (code 7), 0.3001 |
+| S1 | tt | channel | -0.96 dB | 8.47 dB | 0.2993, 0.3094 | the same within 0.1 mV |
+| S2 | ss | ideal 25 ohm, 200 fF | -0.13 dB | 8.62 dB | 0.2633, 0.2636 | 0.2649, +1.8 / -1.4 mV (code 7), 0.2633 |
+| S2 | ss | channel | -1.60 dB | 7.12 dB | 0.2480, 0.2654 | the same within 0.3 mV |
+Into the channel, the figures are D4's and D5's; into the ideal load the pad holds within 0.15 %
+after 250 ps. The bias is unchanged from the 19-unit driver, and so are its kicks.
+`signoff sim build/drvstep/drvstep.toml drv_dc --corner tt --out build/sim/drvdc_tt` and
+`... driver_rlm --corner tt --out build/sim/rlm_tt` (the same configuration with those decks
+added) gave the figures in the headers of `benches/drv_dc.sp` and `benches/driver_rlm.sp`
+(RLM at the pad 0.962 at code 0 and 0.985 at code 4).
+
+## s2d trials (2026-12-19, tt)
+`signoff sim build/drvstep/drvstep.toml s2d_tran --corner tt --out build/s2d_tt` (the private
+configuration of the driver attempts with `[[bench]] name = "s2d_tran", deck =
+"benches/s2d_tran.sp"` added) in copies of the project (build/trialSa .. Sd) that differ from it
+by the s2d's sizes; the s2d driven by a kit BUFx4_ASAP7_75t_R and loaded by its pre-driver and
+the driver (17 tail units a rail). 1 min 44 s a run.
+| trial | s2d sizes (fins) | outp rise / fall | outn rise / fall | crossing skew, worst (rise, fall) | outp duty (input 51 %) | s2d delay | pre-driver rise / fall |
+|---|---|---|---|---|---|---|---|
+| - | as committed: inverters 2/2 and 3/3 (NMOS/PMOS), pass gate 2/2, cross-coupled 1/1 | 43.0 / 26.0 ps | 45.0 / 27.25 ps | 10.0 ps (-7.25, +10.0) | 54.7 % | 30.4 ps | 19.8 / 16.9 ps |
+| Sa | output PMOS 5 | 30.0 / 22.0 ps | 31.75 / 24.0 ps | 17.75 ps (-14.75, +17.75) | 57.6 % | 26.5 ps | 18.1 / 13.5 ps |
+| Sb | Sa and cross-coupled PMOS 2 | 30.0 / 22.5 ps | 31.25 / 24.0 ps | 18.0 ps (-15.25, +18.0) | 57.7 % | 26.9 ps | 18.1 / 13.6 ps |
+| Sc | Sa, first inverter PMOS 4, pass-gate PMOS 4 | 29.75 / 23.0 ps | 31.0 / 24.75 ps | 15.25 ps (-13.25, +15.25) | 56.2 % | 25.9 ps | 18.5 / 13.3 ps |
+| Sd | output 4/5, first inverter 3/4, pass gate 3/4 | 28.25 / 18.5 ps | 29.5 / 20.0 ps | 10.75 ps (-8.75, +10.75) | 54.8 % | 22.5 ps | 18.4 / 12.5 ps |
+A stronger output PMOS alone speeds the rise and makes the skew and the duty worse: every
+output's rising crossing leads (the first stage's rising edges, the inverter's PMOS and the
+pass gate's PMOS, are its slow ones). Sd speeds all edges and keeps the skew and duty where
+they were, but puts 1.75 times the gate and pass-gate load on the serialiser's output, sized
+for the present s2d (`analog/mux4.sp`, output inverter of 4 fins for 17.8 ps edges into two s2d).
+None is kept: Sd needs the mux4's output inverter resized and the driver and lane benches run
+again, which was not done.
