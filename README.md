@@ -66,8 +66,8 @@ the transistor netlists with estimated wire loads) and the run that made it (`do
 | margin, train_time, train_pi, train_threshold | timing margin at 1e-12, training | see the table | all | not built | | | model | - |
 | logic_*, reset_*, flow_* | the logic's bench, reset test and layout | see the table | tt | not built | | | RTL, layout | - |
 
-Bold: the rows closed at every corner that they name. Every row not met, and every part not
-built, is on `signoff/pending` with its reason; the stretch rows gate nothing. Runs
+Bold: the rows this first lane closes, and deemph_max, which the driver with 17 tail units a
+rail closes (D4..D6). Every row not met, and every part not built, is on `signoff/pending` with its reason; the stretch rows gate nothing. Runs
 (`docs/datasheet.md`, "Runs"; `docs/runs.md`): L = `make sim-lane CORNER=C`, P = `make sim-pi`,
 D = `make sim-driver`, C = `make sim-channel`, all of 2026-12-19. The driver has 17 tail units a
 rail since D4..D6 and L4 (19 before): the tt figures of the lane are L4's, on that driver; the
