@@ -60,11 +60,21 @@ build/sim/lane_C`): 16 UI of settling (40 UI in L1, L2, L3), the linearity patte
 | L1 | tt | 4 ps, 40 UI of settling | 0; 28 16 5 | 0 | 35.2 mV | 0.983 / 0.959 | 0.892 |
 | L2 | ss | 4 ps, 40 UI of settling | 58; 27 16 3 | 0 | 24.5 mV | 0.993 / 0.980 | 0.649 |
 | L3 | ff | 4 ps, 40 UI of settling | 0; 28 16 5 | 0 | 38.3 mV | 0.956 / 0.929 | 1.228 |
+| L4 | tt | 4 ps, 40 UI of settling, the driver with 17 tail units a rail (2026-12-19, `--out build/sim/lane_tt`) | 0; 28 16 5 | 0 | 33.5 mV | 0.985 / 0.961 | 0.886 |
 At tt (L1) ck rises 1.7 ps after the mean eye centre; at ss (L2) 4.7 ps before it, at ff (L3)
 4.7 ps before it. The first ff run lost its step at 5 ps (its retry at 4 ps gave the figures of
 its row, and the message of the lost step voided it as a signoff run). The settling prefix went
 from 16 to 40 UI after the driver's tail bias was seen to settle with a time constant of about
 0.7 ns (docs/failures.md, Driver): the RLM at tt and ss rose, the errors and heights stayed.
+In L4 (17 tail units a rail, the same codes: de-emphasis 4 now puts 0.24 of the current on the
+post tap, against 0.21 with 19 units) the levels moved: at the tx pad 78.2, 135.9, 191.1,
+246.3 mV (71.5, 135.3, 196.2, 256.9 mV in L1), at the DRAM pad 81.1, 128.8, 171.5, 214.7 mV
+(78.4, 129.0, 175.0, 220.4 mV); sub-eye heights 33.5, 34.8, 34.8 mV (ck and ckb alike), the
+mean eye centre 8.2 ps before ck (1.7 ps in L1), the sub-eye centres 104.8, 150.4, 193.0 mV
+against thresholds 107.5, 151.0, 196.8 mV (the report's nearest codes 27 16 3). Energy 0.886
+pJ/bit: 0.0016 serialisers, 0.856 driver path, 0.020 WCK path, 0.0085 receiver. 16.4 minutes
+of wall time on the shared machine. The codes were not set again: the training's job, or
+`make sweep-codes` on this driver.
 
 ## Driver attempts (2026-12-19, ss)
 `signoff sim signoff/ebb_quad.toml driver --corner ss --out build/drv_ss` in copies of the
@@ -140,3 +150,94 @@ changes; its generator line says so), was copied out of that run folder and read
 | M4 | `python3 model/report.py PARAMS --corner tt` | margin_ui 0 (lane 0, slicer 3, early side), margin_linear_ui 0; linear ceiling 37.9 mV high and 0.170 UI wide at +-15 mV at de-emphasis 4 (levels 2/3); neighbour: the lane bench's alignment ranks 91 of 127 (36.7 mV; worst alignment 67, 34.8 mV; quiet 36.9 mV); the lane bench's own eye at its hand-set codes 37.3 mV, 0.096 UI (the transistor lane, L1: 35.2 mV, 0 UI); 14.4 CPU-seconds |
 | M5 | `python3 model/bench_speed.py PARAMS` (load average 1.9) | run 2.9e5 symbols a second a lane with noise, 5.0e5 noiseless; word() 106 us a call, 50,000 calls in 5.3 s (the file's step is 11.9 ns long: 96 cursors) |
 | M6 | `Slice(p, noise=False, offsets_v=0, skew=0).eye_centre(0)` (a Python line) | PI 28 (or 60: runs 21..36 and 53..4), thresholds 25 15 5; the lane's hand-set PI 0 is 4 codes after 60, which is what the aperture in the file (14.1 ps) and the lane bench's report (ck 1.7 ps after the eye centre, L1) put together say |
+### The causes separated (2026-12-19, tt and ss)
+`signoff sim build/drvstep/drvstep.toml drv_step --corner C --out build/sim/step1_C`, with
+build/drvstep/drvstep.toml a private configuration that includes `signoff/ebb_quad.toml` and adds
+`[[bench]] name = "drv_step", deck = "benches/drv_step.sp"` (not committed; two lines). The
+project as committed then (19 tail units a rail): the driver bench's stimulus, the pad into an
+ideal 25 ohm || 200 fF (the line's 50 ohm and the pad, beside the driver's own 50 ohm) or into
+the channel as the driver bench loads it, codes 0 and 7.
+| corner | load | code 0 (dB) | code 7 (dB) | pad at code 0: first UI / settled (V) | vbp before, kick, after the step (V) |
+|---|---|---|---|---|---|
+| tt | ideal 25 ohm, 200 fF | -0.09 | 6.99 | 0.2925 / 0.2956 | 0.3002, +1.7 mV (code 0) / +2.7 mV (code 7), 0.3001 |
+| tt | channel | -0.96 | 6.13 | 0.2813 / 0.3141 | the same within 0.1 mV |
+| ss | ideal 25 ohm, 200 fF | -0.13 | 6.60 | 0.2628 / 0.2668 | 0.2650, +1.2 mV / +1.9 mV, 0.2633 |
+| ss | channel | -1.61 | 5.10 | 0.2316 / 0.2786 | the same within 0.1 mV |
+Into the ideal load the pad moved from 0.2957 to 0.2956 V between 250 ps and 1 ns after its
+crossing at tt (0.2663 to 0.2667 V at ss): no creep. The figures into the channel equal those of
+the driver bench (D1, D2). So the code-0 figure is the channel's near end, and the bias is not its
+cause ("Design failures met", Driver).
+
+The same near end from the channel's own equations, `python3 channel/nearend.py` (an ideal
+current step with a 20 ps ramp into the back-termination || the channel, read as the driver
+bench reads the pad; each corner's res_scale on both 50 ohm ends and its cap_scale on the pads):
+| corner | back-termination, far end | first UI | settled | first/settled |
+|---|---|---|---|---|
+| tt | 50, 50 ohm | 23.95 ohm | 26.73 ohm | -0.95 dB |
+| ss | 60, 60 ohm | 26.03 ohm | 31.48 ohm | -1.65 dB |
+| ss | 60, 50 ohm (far end not scaled) | 26.03 ohm | 29.34 ohm | -1.04 dB |
+| ff | 40, 40 ohm | 21.39 ohm | 21.90 ohm | -0.21 dB |
+| ff | 40, 50 ohm (far end not scaled) | 21.39 ohm | 23.58 ohm | -0.84 dB |
+
+### Attempts on the driver (2026-12-19)
+`signoff sim signoff/ebb_quad.toml driver --corner C --out build/drv_C` in copies of the project
+(build/trialA, build/trialB) that differ from it by one change each:
+| attempt | change | corner | code 0 | code 1 | code 2 | code 4 | code 7 |
+|---|---|---|---|---|---|---|---|
+| - | none (D1, D2, D3) | tt / ss / ff | -0.96 / -1.61 / -0.23 dB | | | | 6.13 / 5.10 / 6.95 dB |
+| A | a bias ten times stiffer: Nmp_ref 100 fins, Nmn_mir 90 fins (1.28 mA into the reference) | ss | -1.57 dB | -0.96 dB | -0.35 dB | 1.17 dB | 5.22 dB |
+| B | 17 tail units a rail in place of 19 (10 main-only; 44 and 22 fins a unit), so 7/17 on the post tap at code 7 | tt | -0.96 dB | -0.29 dB | +0.39 dB | 2.25 dB | 8.47 dB |
+| B | the same | ss | -1.60 dB | -0.93 dB | -0.25 dB | 1.56 dB | 7.12 dB |
+| B | the same | ff | -0.24 dB | +0.38 dB | +1.05 dB | 2.94 dB | 9.42 dB |
+A moved code 0 by 0.04 dB and code 7 by 0.12 dB at ss for 0.8 mW more: not kept. B is kept: code
+7 holds 6 dB at every corner. A third attempt on code 0, a fixed post-tap current at code 0, is
+read off B's own codes: one unit (B's code 1) gives -0.29, -0.93, +0.38 dB and two units (code 2)
++0.39, -0.25, +1.05 dB at tt, ss, ff; no fixed post fraction keeps all three corners within
++-0.5 dB, since one code's figures span 1.3 dB between ss and ff. Not kept (code 0 would carry
+de-emphasis). deemph_off is out of the driver's reach while the row is read at the pad with the
+channel attached ("Design failures met", Driver).
+
+### Driver checks (2026-12-19)
+The project as committed with attempt B (17 tail units a rail):
+| run | command | corner | code 0 | code 7 | pad at code 0: low, first UI, settled (V) |
+|---|---|---|---|---|---|
+| D4 | `signoff sim signoff/ebb_quad.toml driver --corner tt --out build/sim/driver_tt` | tt | -0.96 dB | 8.47 dB | 0.0000, 0.2779, 0.3103 |
+| D5 | the same, `--corner ss --out build/sim/driver_ss` | ss | -1.60 dB | 7.12 dB | 0.0002, 0.2291, 0.2754 |
+| D6 | the same, `--corner ff --out build/sim/driver_ff` | ff | -0.24 dB | 9.42 dB | 0.0000, 0.3251, 0.3341 |
+Codes 1 to 6 as attempt B above. Each run took 13 to 14 minutes of wall time on the shared
+machine (one core each, two side by side).
+The same driver in the step bench (`signoff sim build/drvstep/drvstep.toml drv_step --corner C
+--out build/sim/step2_C`, the private configuration above):
+| run | corner | load | code 0 | code 7 | pad at code 0, 250 ps and 1 ns after the crossing (V) | vbp before, largest kick, after (V) |
+|---|---|---|---|---|---|---|
+| S1 | tt | ideal 25 ohm, 200 fF | -0.09 dB | 9.28 dB | 0.2920, 0.2919 | 0.3002, +2.5 mV (code 7), 0.3001 |
+| S1 | tt | channel | -0.96 dB | 8.47 dB | 0.2993, 0.3094 | the same within 0.1 mV |
+| S2 | ss | ideal 25 ohm, 200 fF | -0.13 dB | 8.62 dB | 0.2633, 0.2636 | 0.2649, +1.8 / -1.4 mV (code 7), 0.2633 |
+| S2 | ss | channel | -1.60 dB | 7.12 dB | 0.2480, 0.2654 | the same within 0.3 mV |
+Into the channel, the figures are D4's and D5's; into the ideal load the pad holds within 0.15 %
+after 250 ps. The bias is unchanged from the 19-unit driver, and so are its kicks.
+`signoff sim build/drvstep/drvstep.toml drv_dc --corner tt --out build/sim/drvdc_tt` and
+`... driver_rlm --corner tt --out build/sim/rlm_tt` (the same configuration with those decks
+added) gave the figures in the headers of `benches/drv_dc.sp` and `benches/driver_rlm.sp`
+(RLM at the pad 0.962 at code 0 and 0.985 at code 4).
+
+## s2d trials (2026-12-19, tt)
+`signoff sim build/drvstep/drvstep.toml s2d_tran --corner tt --out build/s2d_tt` (the private
+configuration of the driver attempts with `[[bench]] name = "s2d_tran", deck =
+"benches/s2d_tran.sp"` added) in copies of the project (build/trialSa .. Sd) that differ from it
+by the s2d's sizes; the s2d driven by a kit BUFx4_ASAP7_75t_R and loaded by its pre-driver and
+the driver (17 tail units a rail). 1 min 44 s a run.
+| trial | s2d sizes (fins) | outp rise / fall | outn rise / fall | crossing skew, worst (rise, fall) | outp duty (input 51 %) | s2d delay | pre-driver rise / fall |
+|---|---|---|---|---|---|---|---|
+| - | as committed: inverters 2/2 and 3/3 (NMOS/PMOS), pass gate 2/2, cross-coupled 1/1 | 43.0 / 26.0 ps | 45.0 / 27.25 ps | 10.0 ps (-7.25, +10.0) | 54.7 % | 30.4 ps | 19.8 / 16.9 ps |
+| Sa | output PMOS 5 | 30.0 / 22.0 ps | 31.75 / 24.0 ps | 17.75 ps (-14.75, +17.75) | 57.6 % | 26.5 ps | 18.1 / 13.5 ps |
+| Sb | Sa and cross-coupled PMOS 2 | 30.0 / 22.5 ps | 31.25 / 24.0 ps | 18.0 ps (-15.25, +18.0) | 57.7 % | 26.9 ps | 18.1 / 13.6 ps |
+| Sc | Sa, first inverter PMOS 4, pass-gate PMOS 4 | 29.75 / 23.0 ps | 31.0 / 24.75 ps | 15.25 ps (-13.25, +15.25) | 56.2 % | 25.9 ps | 18.5 / 13.3 ps |
+| Sd | output 4/5, first inverter 3/4, pass gate 3/4 | 28.25 / 18.5 ps | 29.5 / 20.0 ps | 10.75 ps (-8.75, +10.75) | 54.8 % | 22.5 ps | 18.4 / 12.5 ps |
+A stronger output PMOS alone speeds the rise and makes the skew and the duty worse: every
+output's rising crossing leads (the first stage's rising edges, the inverter's PMOS and the
+pass gate's PMOS, are its slow ones). Sd speeds all edges and keeps the skew and duty where
+they were, but puts 1.75 times the gate and pass-gate load on the serialiser's output, sized
+for the present s2d (`analog/mux4.sp`, output inverter of 4 fins for 17.8 ps edges into two s2d).
+None is kept: Sd needs the mux4's output inverter resized and the driver and lane benches run
+again, which was not done.
