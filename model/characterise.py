@@ -14,7 +14,7 @@ parameter file of docs/logic_model.md ("The model"):
           check deck of 25: a rail whose two taps are off does not move the pads).
   step    the transmit path of analog/tx.sp (mux4, s2d, pre-drivers, driver, the stimulus of
           benches/driver.sp) stepping full scale (symbol 0 to 3, de-emphasis 0, the level codes
-          of codes/handset.toml) into the channel, the 50 ohm end and six slicer inputs, from
+          of NOMINAL_CODES) into the channel, the 50 ohm end and six slicer inputs, from
           the DC path's operating point (.ic), normalised 0 -> 1 at each pad by the DC table's
           levels; after STEP_SPLICE the channel's own linear tail (channel/rlgc.py) to
           STEP_LENGTH.
@@ -72,7 +72,6 @@ from ebbquad import codes, pi_measure, spicerun, stimulus as st  # noqa: E402
 
 FORMAT = "ebb-quad model parameters 1"
 GENERATOR = "model/characterise.py"
-HANDSET = ROOT / "codes" / "handset.toml"
 PARTS = ("tx", "step", "xtalk", "pi", "ladder", "slicer", "vsel")
 
 UI = st.UI                    # 125 ps
@@ -114,17 +113,17 @@ def tap_bits(symbol, previous):
     return symbol >> 1, symbol & 1, 1 - (previous >> 1), 1 - (previous & 1)
 
 
-def read_handset(path=HANDSET):
-    """The hand-set level codes and bias currents of codes/handset.toml (the step's codes)."""
-    with open(path, "rb") as file:
-        data = tomllib.load(file)
-    try:
-        out = {"msb": int(data["level"]["msb"]), "lsb": int(data["level"]["lsb"]),
-               "deemph": int(data["deemph"]["code"]),
-               "thresholds": [int(c) for c in data["threshold"]["codes"]],
-               "iref_a": float(data["bias"]["iref_a"]), "ibias_a": float(data["bias"]["ibias_a"])}
-    except KeyError as missing:
-        raise CharacteriseError(f"{path}: no {missing} entry") from None
+# The codes at which the step and the ladder are characterised: the logic's reset codes (the
+# register block's, read back by the logic bench's registers case: level 2/3, de-emphasis 4,
+# thresholds 16), with the step taken at de-emphasis 0
+# (step_deck); the bias currents of the benches (ebbquad/stimulus.py).
+NOMINAL_CODES = {"msb": 2, "lsb": 3, "deemph": 4, "thresholds": [16] * 6,
+                 "iref_a": st.IREF_A, "ibias_a": st.IBIAS_A}
+
+
+def nominal_codes():
+    """A copy of NOMINAL_CODES, checked against the code ranges."""
+    out = dict(NOMINAL_CODES, thresholds=list(NOMINAL_CODES["thresholds"]))
     codes.level_bits(out["msb"]), codes.level_bits(out["lsb"]), codes.deemph_bits(out["deemph"])
     for c in out["thresholds"]:
         codes.threshold_bits(c)
@@ -1614,7 +1613,7 @@ def _rounded(a, digits):
 
 
 def characterise(folder, header, netlist, corner, vdd, wire_wck_scale, temp_c=None, res_scale=None,
-                 parts=PARTS, jobs=1, run="", handset=HANDSET, report=None):
+                 parts=PARTS, jobs=1, run="", report=None):
     """Measure the blocks at one corner; returns the parameter dict of docs/logic_model.md.
 
     folder: the run folder (decks, logs, data go there); header, netlist: signoff's
@@ -1638,7 +1637,7 @@ def characterise(folder, header, netlist, corner, vdd, wire_wck_scale, temp_c=No
         res_scale = float(_env("SIGNOFF_RES_SCALE"))
     if temp_c is None:
         temp_c = float(_env("SIGNOFF_TEMP"))
-    c = read_handset(handset)
+    c = nominal_codes()
     figures = {}
 
     def note(name, value):

@@ -16,13 +16,13 @@
   neighbour_bench_height_mv, neighbour_quiet_height_mv: the lane bench's alignment of the
   neighbour's PRBS7 among all 127 (model.eye.neighbour_alignment) at the level codes.
 - lane_subeye_height_mv, lane_subeye_width_ui: the model's noiseless sub-eyes of the lane bench's
-  own run (benches/lane.py's symbol sequence, neighbour and hand-set codes, as it measures them;
+  own run (benches/lane.py's symbol sequence, neighbour and lane 0's codes, as it measures them;
   model.eye.lane_eye), for the comparison with the transistor lane.
 - cpu_s: the CPU seconds of this report.
 
 Trained codes: CODES.json {"lanes": [{"msb", "lsb", "deemph", "pi", "thresholds": [6]}, ...]}
-(8 lanes, e.g. written from the logic's training); without it, every lane at the hand-set level
-and de-emphasis codes (codes/handset.toml) with the PI and threshold codes of the model's eye
+(8 lanes, e.g. written from the logic's training); without it, every lane at the logic's reset
+level and de-emphasis codes (NOMINAL: 2/3, 4) with the PI and threshold codes of the model's eye
 centre (Slice.eye_centre). The 8-lane Slice is the default one (seed "slice": 11 mV offsets,
 10 ps rms skews); noise 2 mV rms, jitter 1 ps rms on data and on WCK. Error rates are estimates.
 """
@@ -47,18 +47,10 @@ sys.path.insert(0, str(ROOT))
 from model import eye, params, ser, tx     # noqa: E402
 from model.slice import Slice              # noqa: E402
 
-HANDSET = ROOT / "codes" / "handset.toml"
 LANE_BENCH = ROOT / "benches" / "lane.py"
-
-
-def handset(corner=None):
-    """The hand-set codes of codes/handset.toml (its [corner.NAME] table at corner NAME)."""
-    data = tomllib.loads(HANDSET.read_text())
-    out = {"msb": data["level"]["msb"], "lsb": data["level"]["lsb"], "deemph": data["deemph"]["code"],
-           "pi": data["pi"]["code"], "thresholds": list(data["threshold"]["codes"])}
-    table = data.get("corner", {}).get(corner or "", {})
-    out.update({k: (list(v) if k == "thresholds" else v) for k, v in table.items() if k in ("pi", "thresholds")})
-    return out
+# The logic's reset codes (the register block's, which the logic bench's registers case reads
+# back): level 2/3, de-emphasis 4, PI 0, thresholds 16.
+NOMINAL = {"msb": 2, "lsb": 3, "deemph": 4, "pi": 0, "thresholds": [16] * 6}
 
 
 def read_codes(path, lanes):
@@ -85,14 +77,19 @@ def lane_bench_sequences():
 def figures(p, codes=None, corner=None):
     """{name: value} of the report (see the module's docstring)."""
     start = time.process_time()
-    hand = handset(corner)
+    hand = dict(NOMINAL)
     model = Slice(p)
     if codes is None:
         for lane in range(model.lanes):
             model.set_codes(lane, hand["msb"], hand["lsb"], hand["deemph"], 0, [16] * 6)
             c = model.eye_centre(lane)
             model.set_codes(lane, hand["msb"], hand["lsb"], hand["deemph"], c.pi, c.thresholds)
+        ideal = Slice(p, offset_sigma_v=0.0, skew=0.0, noise=False)
+        ideal.set_codes(0, hand["msb"], hand["lsb"], hand["deemph"], 0, [16] * 6)
+        c = ideal.eye_centre(0)
+        hand.update(pi=c.pi, thresholds=list(c.thresholds))
     else:
+        hand = dict(codes[0])
         for lane, c in enumerate(codes):
             model.set_codes(lane, c["msb"], c["lsb"], c["deemph"], c["pi"], c["thresholds"])
     out = {}
@@ -118,7 +115,7 @@ def figures(p, codes=None, corner=None):
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("params")
-    parser.add_argument("--corner", help="refuse a file of another corner; the hand-set codes of that corner")
+    parser.add_argument("--corner", help="refuse a file of another corner")
     parser.add_argument("--codes", help="trained codes (JSON), else the model's eye centres")
     args = parser.parse_args()
     try:
