@@ -83,3 +83,85 @@ build/int/drvL_C`, the project as committed with that change):
 | tt | -0.96 dB | 6.13 dB | 0.281 / 0.314 V |
 | ss | -1.61 dB | 5.10 dB | 0.232 / 0.279 V |
 | ff | -0.23 dB | 6.95 dB | - |
+
+## Characterisation for the model (2026-12-19)
+`make characterise CORNER=C` (`signoff sim benches/characterise.toml characterise --corner C
+--out build/sim/char_C`, then the run's params.json copied to `model/params/C.json`), the code
+of commit e6b5e65 (the files' generator line). K1 ran alone on the shared machine (load
+average 1.4 to 3), K2 and K3 side by side. CPU time of each part, this process and its ngspice
+children (cpu_PART_s):
+| run | corner | tx (DC table) | step | xtalk | pi | ladder | slicer | vsel | all | wall |
+|---|---|---|---|---|---|---|---|---|---|---|
+| K1 | tt | 49.9 s | 53.2 s | 0.5 s | 105.9 s | 0.8 s | 20.2 s | 2.3 s | 232.8 s | 3 min 56 s |
+| K2 | ss | 51.6 s | 53.7 s | 0.4 s | 116.9 s | 1.0 s | 18.8 s | 2.9 s | 245.6 s | 4 min 8 s |
+| K3 | ff | 51.2 s | 66.5 s | 0.3 s | 106.2 s | 0.6 s | 18.6 s | 2.5 s | 245.9 s | 4 min 9 s |
+The same PI deck cost 82.6 s of the 218 s of a K1-like run of the previous schedule (8 periods of
+start-up, 4 at code 16, a 3 ns step) when the machine was less busy: the PI's share moves with
+the machine's load. Per part, what ran:
+- tx: 2073 ops in 129 decks (128 of 1 to 25 ops, one check deck of 25) and a calibration op.
+- step: one op of the DC path (the step's start), then 3.6 ns of transient (1 ns of symbol 0,
+  2.5 ns of response) at a largest step of 2 ps, and the channel's linear tail in Python.
+- xtalk: the channel's RLGC equations in Python, no ngspice run.
+- pi: 13.25 ns of transient (14 periods of start-up, codes 1 .. 15 at two periods and one LSB,
+  code 16 at six, code 17 at two) at a largest step of 2 ps.
+- slicer: 1.75 ns (finding the clocks' phase) and 6.6 ns (the sweep of 15 offsets and two held
+  cycles) at 2 ps; vsel: 151 ns at 0.5 ps .. 0.5 ns; ladder: one op.
+
+Main figures (schematic, from the runs' figures.json and parameter files):
+| figure | K1 tt | K2 ss | K3 ff |
+|---|---|---|---|
+| channel's DC resistance | 3.510 ohm | 3.510 ohm | 3.510 ohm |
+| DRAM pad, symbols 0..3 held, level 2/3, de-emphasis 0 | 0.02, 98.79, 192.63, 284.77 mV | 0.21, 91.15, 175.81, 258.54 mV | 0.00, 102.51, 200.56, 297.20 mV |
+| DRAM pad, the same at de-emphasis 4 | 65.65, 123.23, 178.45, 234.23 mV | 62.24, 115.47, 165.67, 216.38 mV | 67.43, 127.07, 184.58, 242.70 mV |
+| driver pad, symbols 0..3 held, level 2/3, de-emphasis 0 | 0.02, 105.73, 206.15, 304.76 mV | 0.22, 96.49, 186.10, 273.66 mV | 0.00, 111.50, 218.16, 323.28 mV |
+| driver pad, the same at de-emphasis 4 | 70.26, 131.88, 190.97, 250.68 mV | 65.88, 122.23, 175.36, 229.04 mV | 73.35, 138.22, 200.77, 264.00 mV |
+| copied DC entries against their own ops (check deck) | 1 uV | 1 uV | 0 uV |
+| step: pads before it against the DC table (tx, rx) | -0.016, -0.015 mV | -0.133, -0.191 mV | -0.006, -0.005 mV |
+| step at 2.5 ns, run against the channel's linear step (tx, rx) | 1.0245 / 1.0272, 0.9595 / 0.9630 | 1.0160 / 1.0197, 0.9622 / 0.9669 | 1.0345 / 1.0373, 0.9503 / 0.9544 |
+| step at its last sample, 12 ns (tx, rx) | 1.0048, 0.9937 | 1.0036, 0.9946 | 1.0062, 0.9920 |
+| step's first sample after the window opens (t0_s) | 64 ps | 84 ps | 50 ps |
+| DRAM pad's step leaves 0 (0.2 %) | 492 ps | 520 ps | 474 ps |
+| crosstalk peak (per volt of the neighbour's source), at | 3.777 mV, 456 ps | 3.642 mV, 458 ps | 3.838 mV, 454 ps |
+| PI DNL (largest step less 1 LSB), steps | 0.2833 LSB, 0.717 .. 1.127 | 0.5611 LSB, 0.439 .. 1.297 | 0.2439 LSB, 0.756 .. 1.234 |
+| PI ck at code 0 after wi's 50 % point | 115.22 ps | 155.64 ps | 89.45 ps |
+| PI symmetry check, code 17 against 1 + 62.5 ps (ck, ckb) | -0.001, 0.009 ps | 0.074, 0.101 ps | 0.000, 0.001 ps |
+| ladder: mid-points of codes 15/16 | 75.000, 150.001, 225.000 mV | 71.249, 142.500, 213.750 mV | 78.750, 157.500, 236.250 mV |
+| aperture: ck low, mid, high; ckb low, mid, high | 13.18, 13.86, 14.56; 13.79, 14.36, 14.93 ps | 19.31, 20.01, 20.70; 19.64, 20.26, 20.86 ps | 9.74, 10.43, 11.14; 9.73, 10.27, 10.80 ps |
+| aperture_s (their mean) | 14.11 ps | 20.01 ps | 10.35 ps |
+| selector tau: low, mid, high window (up / down) | 11.05/10.62, 14.36/14.03, 17.49/17.26 ns | 16.19/15.61, 20.97/20.54, 25.77/25.50 ns | 7.86/7.55, 10.10/9.87, 12.11/11.94 ns |
+| tau_s (the largest) | 17.49 ns | 25.77 ns | 12.11 ns |
+The decisions on inputs held 2 mV above and below their thresholds were right on all six slicers
+at each corner. The PI DNL at ss and ff equals the pi bench's of P2 and P3 (0.561 and 0.244 LSB).
+
+### Against the pi bench (tt)
+`signoff sim signoff/ebb_quad.toml pi --corner tt --out build/sim/pi_tt` (2026-12-19; it ran
+wire_wck_scale 1 and 2 side by side, 6 min 11 s of wall time, 12 min 13 s of CPU): dnl_lsb
+0.28328 (2x: 0.31024), nonmonotonic_steps 0. `python3 model/characterise.py --compare-pi
+model/params/tt.json build/sim/pi_tt/spec/pi/tt/pi_summary.json`: every one of the 64 steps
+within 0.0025 LSB of the bench's (the largest at 63 -> 0), every phase within 0.044 ps. The
+characterisation simulates 13.25 ns against the bench's 40.05 ns.
+
+### Design runs behind the method (tt, build/dev/, not committed)
+Decks written by model/characterise.py's functions (or their drafts) and run by ngspice with
+signoff's tt header and cells, by hand:
+- DC: a cold `op` of the pre-drivers and the driver with the channel took 159 iterations
+  (0.6 s); with nodesets of the same state 4, of a state one level code away 5, of another
+  de-emphasis code or tap state gmin stepping again (158). With predicted nodesets 6 to 13. A
+  deck of 16 copies: 13 iterations in 4.1 s for 2 ops; one copy: 150 iterations in 0.5 s for 25
+  ops. The full table of 3200 ops: 73 s of CPU, 128 decks in turn; against it, every copied
+  entry of the rule of 2073 ops within 2 uV (the previous symbol at de-emphasis 0 moves the pads
+  by up to 215 uV, so it is not copied).
+- PI, the circuit of benches/pi.sp, codes 0 .. 63 and 0: a period and one LSB a code (four at a
+  quadrant's first code), 21.9 ns: steps within 0.109 LSB of the bench's (the quadrant entries);
+  the bench's own schedule with 1.1 ns less start-up, 38.9 ns: within 0.014 LSB. Codes 0 .. 18 at
+  one period: a largest step of 4 ps in place of 2 ps moved ck's edges by up to 0.24 ps. With and
+  without the kit cells on the slicers' q and qb: every ck and ckb edge within 1 fs.
+- step: the whole transmit path's op, with all clocks low: gmin stepping failed, source stepping
+  converged after 59 s; with the clocks in window 3: source stepping failed after 315 s. The
+  channel's linear step (channel/rlgc.py) against the transistor step at 4 ns: 1.0199 against
+  1.0183 at the driver pad, 0.9776 against 0.9751 at the DRAM pad.
+- xtalk: the transistor driver held at symbol 0 and six slicers in reset on the lane's ends, in
+  ngspice (30.7 s of CPU): peak 3.831 mV per V at 458 ps; the resistor ends on the RLGC
+  equations (1.6 s): 3.776 mV per V at 456 ps, every sample within 0.17 mV per V of ngspice's.
+- slicer: with and without the kit cells on q and qb, the six apertures within 0.001 ps
+  (29.6 s against 19.5 s of CPU).
