@@ -60,9 +60,10 @@ non-monotonic (PI phases) or wrong-corner file.
 The lane bench's time frame: the serialiser's symbol k opens its window at k*UI (ck0 rises at
 0 mod 500 ps) and wi rises at 0 mod 250 ps. "Rises" is the 50 % point of the bench's source (the
 trapezoid before its 100 ohm), as benches/lane.py places it; the wi node itself lags it by
-0.03 ps at tt.
+0.03 ps (run K1 at tt, docs/runs.md, "Characterisation for the model").
 
-What the characterisation (model/characterise.py) puts in each entry, beyond the comments above:
+What the characterisation (model/characterise.py) puts in each entry, beyond the comments above
+(the figures from runs K1 to K3 of docs/runs.md, "Characterisation for the model"):
 - `tx`: operating points of the pre-drivers and the driver, the s2d's static outputs behind
   1 kohm, the channel's DC series resistance and the DRAM end's 50 ohm. A rail whose main and
   post taps are both off does not move the pads (within 2 uV): its level code is held at 2 and
@@ -71,13 +72,16 @@ What the characterisation (model/characterise.py) puts in each entry, beyond the
   last sample (12 ns) the channel's own linear step (channel/rlgc.py), scaled to meet the run at
   2.5 ns and the DC table's level at the end. Normalised by the DC table's levels at the hand-set
   level codes and de-emphasis 0 (symbol 0 after 0, symbol 3 after 3), so 1 is the table's
-  settled level; the remainder beyond the last sample is under 0.7 % at tt. Take the step as 1
-  after its last sample and 0 before t0_s.
+  settled level; the remainder beyond the last sample is under 0.8 % at the three corners. Take
+  the step as 1 after its last sample and 0 before t0_s.
 - `xtalk`: sample n at n*dt_s after the neighbour's source starts its 25 ps edge (the lane's
   neighbour starts the edge of its symbol k at k*UI); 3.5 ns of response, which has returned to
-  within 0.03 mV per V of 0 by then (no DC coupling).
-- `pi`: each code's phase read at the last edge of its dwell in a live-stepped run, as the pi
-  bench reads them (within 0.1 LSB of it on every step: docs/runs.md).
+  within 0.07 mV per V of 0 by then (no DC coupling). The lane's own ends are resistors of their
+  values (the driver's 50 ohm back-termination, the DRAM end's 50 ohm) on the channel's RLGC
+  equations: within 0.17 mV per V of a run with the transistor driver and the slicers at tt.
+- `pi`: each code's phase read at the last edge of its dwell in a live-stepped run over one
+  quadrant, as the pi bench reads them; the other quadrants are its rotations by 62.5 ps (checked
+  in each run at code 17). Every step within 0.0025 LSB of the pi bench's at tt.
 - `slicer.aperture_s`: the instant after the slicer's own ck (or ckb) 50 % crossing at which an
   input crossing its threshold flips the decision, the mean of six slicers (three thresholds on
   ck with rising inputs, three on ckb with falling ones).

@@ -104,8 +104,9 @@ the machine's load. Per part, what ran:
 - xtalk: the channel's RLGC equations in Python, no ngspice run.
 - pi: 13.25 ns of transient (14 periods of start-up, codes 1 .. 15 at two periods and one LSB,
   code 16 at six, code 17 at two) at a largest step of 2 ps.
-- slicer: 1.75 ns (finding the clocks' phase) and 6.6 ns (the sweep of 15 offsets and two held
-  cycles) at 2 ps; vsel: 151 ns at 0.5 ps .. 0.5 ns; ladder: one op.
+- slicer: 1.75 ns (finding the clocks' phase) and 5.1 ns (3 periods, the sweep of 15 offsets
+  and two held cycles) at a largest step of 2 ps; vsel: 151 ns at a largest step of 0.5 ns;
+  ladder: one op.
 
 Main figures (schematic, from the runs' figures.json and parameter files):
 | figure | K1 tt | K2 ss | K3 ff |
