@@ -132,7 +132,7 @@ model").
   tap input or a code bit in one step failed its warm start (643 iterations for 2 points), and a
   pseudo-transient of held states (1 us a state, LTE off) stopped with "Timestep too small" at
   the first change of a code bit. Fix: nodesets near the answer, predicted for each (symbol,
-  previous, de-emphasis) from a calibration op at the corner: 5 to 8 iterations an op.
+  previous, de-emphasis) from a calibration op at the corner: 6 to 13 iterations an op.
 - **Sixteen copies in one deck were fifty times slower a Newton iteration**, not sixteen (75 s
   for the 400 ops of one de-emphasis code, against 0.57 s for 25 ops of one copy): ngspice's
   matrix reordering and its clearing of the nodesets' rows grow faster than the circuit. Fix:
@@ -147,11 +147,15 @@ model").
   ck270 high, so that every mux4 drives its inner node), source stepping failed too after 315 s.
   With all clocks low the post rails' muxes leave their inner node floating. Fix: the step's
   transient starts (uic) from the node voltages of an op of the DC path at symbol 0 (.ic), the
-  serialisers', s2d's and slicers' nets at their static levels, the clocks in window 3; the pads
-  sit within 0.011 mV of the DC table's levels after 1 ns of symbol 0.
-- **Predicted initial voltages left the driver pad 1.2 mV off at ss** after that 1 ns: the post
-  taps' tails, which at de-emphasis 0 only leakage holds, had been guessed. Fix: their values (and
-  every other of the path) from an op of the DC path at the step's start state.
+  serialisers', s2d's, kit cells' and slicers' nets at their static levels, the clocks in
+  window 3; after 1 ns of symbol 0 the pads sit within 0.02 mV (tt) and 0.19 mV (ss) of the DC
+  table's levels (runs K1, K2 of docs/runs.md).
+- **At ss the driver pad sat 1.2 mV off its level after that 1 ns** (the first cut of the .ic
+  start): the kit cells' inner nodes, which the .ic left at 0 V, pulsed the streams high at the
+  start, the open window passed them, the pad rose to 130 mV 100 ps after the start, and the
+  driver's tail bias had not recovered by the step. Fix: the kit cells' inner nodes and the mux4
+  stacks' nodes at their static levels, and the path's values from an op of the DC path at the
+  step's start state in place of predicted ones.
 - **The transistor step ended short of the DC table**: 0.975 at the DRAM pad and 1.018 at the
   driver pad 4 ns after the step at tt. The channel's own equations give the same (0.978 and
   1.020 at 4 ns, 0.994 at 12 ns, 0.998 at 20 ns): its skin and dielectric branches settle over

@@ -72,7 +72,7 @@ What the characterisation (model/characterise.py) puts in each entry, beyond the
   last sample (12 ns) the channel's own linear step (channel/rlgc.py), scaled to meet the run at
   2.5 ns and the DC table's level at the end. Normalised by the DC table's levels at the hand-set
   level codes and de-emphasis 0 (symbol 0 after 0, symbol 3 after 3), so 1 is the table's
-  settled level; the remainder beyond the last sample is under 0.8 % at the three corners. Take
+  settled level; the remainder beyond the last sample is at most 0.8 % at the three corners. Take
   the step as 1 after its last sample and 0 before t0_s.
 - `xtalk`: sample n at n*dt_s after the neighbour's source starts its 25 ps edge (the lane's
   neighbour starts the edge of its symbol k at k*UI); 3.5 ns of response, which has returned to
