@@ -1624,7 +1624,9 @@ def characterise(folder, header, netlist, corner, vdd, wire_wck_scale, temp_c=No
     parameter file needs; a subset while designing leaves the others out); jobs: ngspice runs
     side by side within a part (the DC table's decks); run: the text of the file's "run" entry;
     report: a function called with (name, value) for each figure (CPU seconds a part among
-    them), e.g. the command bench's printer. The params dict also holds "figures".
+    them), e.g. the command bench's printer; all of them also go to folder/figures.json.
+    Returns the parameter dict with the keys of docs/logic_model.md that the parts give (all of
+    them with every part: params_text writes the file).
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -1684,7 +1686,7 @@ def characterise(folder, header, netlist, corner, vdd, wire_wck_scale, temp_c=No
             pool.shutdown()
     if "tx" not in parts:
         params.pop("tx", None)
-    params["figures"] = figures
+    (folder / "figures.json").write_text(json.dumps(figures, indent=1))
     return params
 
 
@@ -1783,8 +1785,6 @@ def main(argv=None):
                               _env("SIGNOFF_CORNER"), float(_env("SIGNOFF_VDD")),
                               float(_env("SIGNOFF_WIRE_WCK_SCALE")), parts=parts, jobs=args.jobs,
                               run=_run_text(args.config), report=report)
-        figures = params.pop("figures")
-        (Path(_env("SIGNOFF_DIR")) / "figures.json").write_text(json.dumps(figures, indent=1))
         if set(parts) == set(PARTS):
             Path(args.out).parent.mkdir(parents=True, exist_ok=True)
             Path(args.out).write_text(params_text(params))

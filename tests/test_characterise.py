@@ -366,3 +366,26 @@ def test_compare_pi_against_a_summary():
     assert diff[63] == pytest.approx(0.0, abs=1e-9)  # 63 -> 0 across the wrap
     with pytest.raises(CharacteriseError, match="64 steps"):
         ch.compare_pi(ck, {"steps_lsb": [1.0] * 63})
+
+
+# ---- the committed parameter files ---------------------------------------------------------
+
+@pytest.mark.parametrize("corner, vdd", [("tt", 0.7), ("ss", 0.665), ("ff", 0.735)])
+def test_committed_parameter_files_hold_what_the_interface_says(corner, vdd):
+    path = Path(__file__).parent.parent / "model" / "params" / f"{corner}.json"
+    text = path.read_text()
+    data = json.loads(text)
+    assert list(data) == list(ch.KEY_ORDER)
+    # the generator and the run come first after the format: command, corner, date
+    assert text.splitlines()[2].startswith('"generator": "model/characterise.py at git commit ')
+    assert f"--corner {corner} " in data["run"] and "2026-" in data["run"]
+    assert data["format"] == ch.FORMAT and data["corner"] == corner and data["vdd_v"] == vdd
+    ch.check_tx_table(np.array(data["tx"]["pad_tx_v"]), np.array(data["tx"]["pad_rx_v"]))
+    ch.check_pi_phases(data["pi"]["ck_rise_s"], data["pi"]["ckb_rise_s"])
+    ch.check_ladder(data["ladder"]["taps_v"], vdd)
+    step = data["step"]
+    assert step["dt_s"] == ch.STEP_DT and 0 < step["t0_s"] < 200e-12
+    assert len(step["rx"]) == len(step["tx"]) > 5000
+    assert abs(step["rx"][0]) < 0.01 and abs(step["rx"][-1] - 1) < 0.01
+    assert len(data["xtalk"]["rx_v_per_v"]) > 1000
+    assert 0 < data["slicer"]["aperture_s"] < 50e-12 and 1e-9 < data["vsel"]["tau_s"] < 100e-9
