@@ -1485,9 +1485,10 @@ def slicer_aperture(folder, header, netlist, vdd, q_loads=False):
 
 # ------------------------------------------------------------------- part 7: selector settling
 #
-# The ladder and three selectors (one a window), each vth on its wire load (a slicer's input gate
-# adds under 1 fF to the 500 fF hold and is left out), their code bits from 0..vdd trapezoids of 25 ps edges behind 100 ohm: code
-# VSEL_FROM, then VSEL_TO at VSEL_T1, then back at VSEL_T2. Each change is fitted with
+# The ladder and three selectors (one a window), each vth on its wire load (a slicer's input
+# gate, 16 fins, adds about 1 fF to the 500 fF hold, and is left out), their code bits from
+# 0..vdd trapezoids of 25 ps edges behind 100 ohm: code VSEL_FROM, then VSEL_TO at VSEL_T1, then
+# back at VSEL_T2. Each change is fitted with
 # v(t) = v_end + a*exp(-(t - t_change)/tau) from where it has done VSEL_FIT_FROM of its move to
 # where it has VSEL_FIT_TO left; the largest tau of the six is kept.
 
@@ -1525,9 +1526,9 @@ def vsel_deck(folder, header, netlist, vdd, name="vsel_settle"):
 def fit_settling(t, v, t_change, t_end, fit_from=VSEL_FIT_FROM, fit_to=VSEL_FIT_TO):
     """tau (s) of a first-order settling after a change at t_change, from data up to t_end.
 
-    The final value is the mean of the last tenth of [t_change, t_end]... corrected by the fit:
-    v(t) = v_end + a*exp(-(t - t_change)/tau) is fitted (scipy's curve_fit) over the span where
-    the move done exceeds fit_from of the whole and the part left exceeds fit_to. Raises
+    v(t) = v_end + a*exp(-(t - t_change)/tau) is fitted (scipy's curve_fit, v_end free) over the
+    span where the move done exceeds fit_from of the whole and the part left exceeds fit_to, the
+    whole move taken to the mean of the span's last tenth (which sets only the span). Raises
     CharacteriseError on a change too small to fit (under 1 mV), a span of fewer than 10
     points, or a fit that fails or gives a tau outside (0, t_end - t_change).
     """
@@ -1558,7 +1559,7 @@ def fit_settling(t, v, t_change, t_end, fit_from=VSEL_FIT_FROM, fit_to=VSEL_FIT_
     tau0 = -1.0 / slope if slope < 0 else (t_end - t_change) / 5
     try:
         popt, _ = curve_fit(lambda x, ve, a, tau: ve + a * np.exp(-x / tau), x, y,
-                            p0=(v_end, -move * np.exp(x[0] / tau0) * left[0] / max(left[0], 1e-9) * np.exp(-x[0] / tau0), tau0),
+                            p0=(v_end, -move, tau0),
                             maxfev=2000)
     except (RuntimeError, ValueError) as error:
         raise CharacteriseError(f"settling: the fit failed ({error})") from None
