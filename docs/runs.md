@@ -190,3 +190,14 @@ changes; its generator line says so), was copied out of that run folder and read
 | M4 | `python3 model/report.py PARAMS --corner tt` | margin_ui 0 (lane 0, slicer 3, early side), margin_linear_ui 0; linear ceiling 37.9 mV high and 0.170 UI wide at +-15 mV at de-emphasis 4 (levels 2/3); neighbour: the lane bench's alignment ranks 91 of 127 (36.7 mV; worst alignment 67, 34.8 mV; quiet 36.9 mV); the lane bench's own eye at its hand-set codes 37.3 mV, 0.096 UI (the transistor lane, L1: 35.2 mV, 0 UI); 14.4 CPU-seconds |
 | M5 | `python3 model/bench_speed.py PARAMS` (load average 1.9) | run 2.9e5 symbols a second a lane with noise, 5.0e5 noiseless; word() 106 us a call, 50,000 calls in 5.3 s (the file's step is 11.9 ns long: 96 cursors) |
 | M6 | `Slice(p, noise=False, offsets_v=0, skew=0).eye_centre(0)` (a Python line) | PI 28 (or 60: runs 21..36 and 53..4), thresholds 25 15 5; the lane's hand-set PI 0 is 4 codes after 60, which is what the aperture in the file (14.1 ps) and the lane bench's report (ck 1.7 ps after the eye centre, L1) put together say |
+
+## Model on the characterisation's parameter files (2026-12-19)
+`model/params/{tt,ss,ff}.json` as committed by the characterisation (each file's `run` names its
+`signoff sim benches/characterise.toml characterise --corner C` run), after `git merge char`;
+machine load average 3 to 5:
+| run | command | figures |
+|---|---|---|
+| M7 | `python3 model/report.py model/params/C.json --corner C`, C = tt, ss, ff | margin_ui 0 / 0 / 0 and margin_linear_ui 0 / 0 / 0 (tt / ss / ff: the default 8-lane Slice at the hand-set level codes and its eye centres); linear ceiling 37.9 mV and 0.169 UI / 32.3 mV and 0.065 UI / 40.4 mV and 0.195 UI, all at de-emphasis 4; the lane bench's neighbour alignment ranks 91 / 58 / 68 of 127 (worst alignments 67 / 14 / 67, 2.0 / 1.5 / 1.6 mV lower); the lane bench's own eye at its hand-set codes 37.3 mV, 0.097 UI / 31.9 mV, 0 UI / 39.3 mV, 0 UI (the transistor lane: 35.2 / 24.5 / 38.3 mV, 0 UI, runs L1, L2, L3); 13.6 / 11.9 / 15.5 CPU-seconds |
+| M8 | `python3 model/bench_speed.py model/params/tt.json` | run 2.8e5 symbols a second a lane with noise, 4.8e5 noiseless; word() 108 us a call, 50,000 calls in 5.4 s |
+| M9 | the Monte Carlo of tests/test_model_ser.py on tt.json (a script of the same lines; 8 lanes without offsets or skew, 240k random symbols a lane, 4 PI codes after the eye centre and 5 before) | at 4 after: no error counted where 1e-12 to 6e-11 are estimated; at 5 before: low sub-eye 1256 errors against 1311 estimated (ck) and 1238 against 1173 (ckb), high 2274 against 2217 and 2040 against 2001 |
+| M10 | `ser.margin` of lane 0 on tt.json without offsets or skew, at its eye centre (PI 28, thresholds 25 15 5) | 0: the low and high sub-eyes err above 1e-12 at the eye centre's threshold codes. The middle sub-eye's slicers: 0.016 UI early and 0.074 UI late (ck), 0.019 and 0.071 (ckb); with linear levels and ideal PI steps 0.017 and 0.128, 0.018 and 0.127: the late side that the linear flow reports, 0.05 UI more than the model |
