@@ -84,12 +84,13 @@ plots:
 	$(PYTHON) channel/plot_loss.py
 	$(PYTHON) benches/lane.py --plot $(LANE_RUN)
 
-# The model's speed (PARAMS=file for another parameter file than the synthetic test input).
+PARAMS_FILE = $(if $(PARAMS),$(PARAMS),model/params/$(CORNER).json)
+
+# The model's speed on the corner's parameter file (PARAMS=file for another).
 bench-model:
-	$(PYTHON) model/bench_speed.py $(PARAMS)
+	$(PYTHON) model/bench_speed.py $(PARAMS_FILE)
 
 # The model's figures from a parameter file (default: the corner's model/params/CORNER.json).
-PARAMS_FILE = $(if $(PARAMS),$(PARAMS),model/params/$(CORNER).json)
 model-report:
 	$(PYTHON) model/report.py $(PARAMS_FILE) $(if $(CODES),--codes $(CODES))
 
