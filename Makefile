@@ -109,12 +109,14 @@ rtl-cells:
 	  abc -liberty build/rtl/lib/SIMPLE.lib -liberty build/rtl/lib/AO.lib -liberty build/rtl/lib/OA.lib -liberty build/rtl/lib/INVBUF.lib; \
 	  opt_clean; stat" > build/rtl/cells.log
 	grep -E "^ +[0-9]+ +(cells|DFF|HB1|INVx1)" build/rtl/cells.log | tail -4
-# The model's speed (PARAMS=file for another parameter file than the synthetic test input).
+
+PARAMS_FILE = $(if $(PARAMS),$(PARAMS),model/params/$(CORNER).json)
+
+# The model's speed on the corner's parameter file (PARAMS=file for another).
 bench-model:
-	$(PYTHON) model/bench_speed.py $(PARAMS)
+	$(PYTHON) model/bench_speed.py $(PARAMS_FILE)
 
 # The model's figures from a parameter file (default: the corner's model/params/CORNER.json).
-PARAMS_FILE = $(if $(PARAMS),$(PARAMS),model/params/$(CORNER).json)
 model-report:
 	$(PYTHON) model/report.py $(PARAMS_FILE) $(if $(CODES),--codes $(CODES))
 

@@ -260,3 +260,18 @@ model").
 - **A slicer decided 0 with its input held 1 mV above its threshold** in the first cycles after
   the .ic release, and the threshold node behind 20 kohm and 500 fF moved by up to 0.85 mV with
   the kickback. Fix: the check holds 2 mV, in two cycles after the sweep.
+
+## Model
+- **The margin search found crossings of 1e-12 that were not there.** The error rate against
+  phase, computed on a 0.5 ps grid, was put onto a finer grid for the jitter's convolution by a
+  cubic spline through log10(rate); where the rate fell to 0 or to the series' rounding (1e-16)
+  the spline rang between grid points, and on the two-tap known-answer case
+  (tests/test_model_ser.py, `python3 -m pytest tests/test_model_ser.py`, 2026-12-19) the left
+  crossing came out 4 ps from the enumerated one. Fix: the rate floored at 1e-20 and interpolated
+  as a Gaussian tail, sqrt(-2 ln rate), by a monotone cubic (PCHIP); the crossing then lies within
+  0.05 ps of the enumerated one (the test's bound). The first comparison also used scipy's
+  brentq with its default xtol of 2e-12, which in seconds is 2 ps; the test gives xtol in seconds.
+- **BLAS threads slowed the model's long runs** on this shared machine: a 8192 x 60 by 60 x 16
+  product took about 10 ms with OpenBLAS's threads and 1 ms on one (2026-12-19, `make
+  bench-model` drafts). Fix: bench_speed.py and report.py set OPENBLAS_NUM_THREADS=1 before numpy
+  is imported (one core, as the benchmark states).

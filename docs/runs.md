@@ -323,3 +323,38 @@ signoff's tt header and cells, by hand:
   equations (1.6 s): 3.776 mV per V at 456 ps, every sample within 0.17 mV per V of ngspice's.
 - slicer: with and without the kit cells on q and qb, the six apertures within 0.001 ps
   (29.6 s against 19.5 s of CPU).
+
+## Model runs (2026-12-19)
+On the synthetic test input (`tests/cases/model_params_synthetic.json`: a hand-made driver and
+clock on the channel's own RLGC equations, no corner), on this machine shared by several
+workers (load average 4 to 6 of 8 cores):
+| run | command | figures |
+|---|---|---|
+| M1 | `make bench-model` (twice) | Slice.run: 3.3e5 and 3.4e5 symbols a second a lane with noise and jitter, 5.7e5 and 6.2e5 noiseless; word(): 107 us a call (7.5e4 symbols a second a lane), 50,000 calls in 5.3 s. The same word() loop took 58 to 80 us a call in drafts at a load near 2 |
+| M2 | `python3 model/report.py tests/cases/model_params_synthetic.json` | margin_ui 0 (lane 0, slicer 2, early side), margin_linear_ui 0; linear ceiling 34.5 mV high and 0.124 UI wide at +-15 mV at de-emphasis 4 (levels 2/3); neighbour: the lane bench's alignment ranks 111 of 127 (34.4 mV; worst alignment 68, 32.3 mV; quiet 33.9 mV); the lane bench's own eye 35.6 mV, 0 UI; 9.9 CPU-seconds |
+| M3 | `python3 -m pytest -q tests` | 233 passed in 24 s; of them the model's statistical error rate against a Monte Carlo of Slice.run (240k random symbols a lane, 8 lanes, codes 5 PI codes off the eye centre): 965 errors against 1010 estimated (1.04e-3 and 1.09e-3 of the high sub-eye), 1655 against 1650, 23594 against 23820, 19575 against 19570 |
+On the synthetic file the margins are 0: several slicers err above 1e-12 at their own sampling
+instant (the eye is about 34 mV high with 11 mV offsets trimmed to the nearest 2.5 mV code and
+2 mV of noise). The speed's noise-on figure is bound by the five Gaussian draws a slot.
+
+## Model on the characterisation's draft file at tt (2026-12-19)
+The characterisation's parameter file at tt is not in this branch yet. Its draft, written by
+`signoff sim benches/characterise.toml characterise --corner tt --out build/sim/char_tt` (run of
+2026-12-19 in the characterisation's worktree, from a model/characterise.py with uncommitted
+changes; its generator line says so), was copied out of that run folder and read, not committed:
+| run | command | figures |
+|---|---|---|
+| M4 | `python3 model/report.py PARAMS --corner tt` | margin_ui 0 (lane 0, slicer 3, early side), margin_linear_ui 0; linear ceiling 37.9 mV high and 0.170 UI wide at +-15 mV at de-emphasis 4 (levels 2/3); neighbour: the lane bench's alignment ranks 91 of 127 (36.7 mV; worst alignment 67, 34.8 mV; quiet 36.9 mV); the lane bench's own eye at its hand-set codes 37.3 mV, 0.096 UI (the transistor lane, L1: 35.2 mV, 0 UI); 14.4 CPU-seconds |
+| M5 | `python3 model/bench_speed.py PARAMS` (load average 1.9) | run 2.9e5 symbols a second a lane with noise, 5.0e5 noiseless; word() 106 us a call, 50,000 calls in 5.3 s (the file's step is 11.9 ns long: 96 cursors) |
+| M6 | `Slice(p, noise=False, offsets_v=0, skew=0).eye_centre(0)` (a Python line) | PI 28 (or 60: runs 21..36 and 53..4), thresholds 25 15 5; the lane's hand-set PI 0 is 4 codes after 60, which is what the aperture in the file (14.1 ps) and the lane bench's report (ck 1.7 ps after the eye centre, L1) put together say |
+
+## Model on the characterisation's parameter files (2026-12-19)
+`model/params/{tt,ss,ff}.json` as committed by the characterisation (each file's `run` names its
+`signoff sim benches/characterise.toml characterise --corner C` run), after `git merge char`;
+machine load average 3 to 5:
+| run | command | figures |
+|---|---|---|
+| M7 | `python3 model/report.py model/params/C.json --corner C`, C = tt, ss, ff | margin_ui 0 / 0 / 0 and margin_linear_ui 0 / 0 / 0 (tt / ss / ff: the default 8-lane Slice at the hand-set level codes and its eye centres); linear ceiling 37.9 mV and 0.169 UI / 32.3 mV and 0.065 UI / 40.4 mV and 0.195 UI, all at de-emphasis 4; the lane bench's neighbour alignment ranks 91 / 58 / 68 of 127 (worst alignments 67 / 14 / 67, 2.0 / 1.5 / 1.6 mV lower); the lane bench's own eye at its hand-set codes 37.3 mV, 0.097 UI / 31.9 mV, 0 UI / 39.3 mV, 0 UI (the transistor lane: 35.2 / 24.5 / 38.3 mV, 0 UI, runs L1, L2, L3); 13.6 / 11.9 / 15.5 CPU-seconds |
+| M8 | `python3 model/bench_speed.py model/params/tt.json` | run 2.8e5 symbols a second a lane with noise, 4.8e5 noiseless; word() 108 us a call, 50,000 calls in 5.4 s |
+| M9 | the Monte Carlo of tests/test_model_ser.py on tt.json (a script of the same lines; 8 lanes without offsets or skew, 240k random symbols a lane, 4 PI codes after the eye centre and 5 before) | at 4 after: no error counted where 1e-12 to 6e-11 are estimated; at 5 before: low sub-eye 1256 errors against 1311 estimated (ck) and 1238 against 1173 (ckb), high 2274 against 2217 and 2040 against 2001 |
+| M10 | `ser.margin` of lane 0 on tt.json without offsets or skew, at its eye centre (PI 28, thresholds 25 15 5) | 0: the low and high sub-eyes err above 1e-12 at the eye centre's threshold codes. The middle sub-eye's slicers: 0.016 UI early and 0.074 UI late (ck), 0.019 and 0.071 (ckb); with linear levels and ideal PI steps 0.017 and 0.128, 0.018 and 0.127: the late side that the linear flow reports, 0.05 UI more than the model |
