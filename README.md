@@ -47,14 +47,14 @@ the transistor netlists with estimated wire loads) and the run that made it (`do
 |---|---|---|---|---|---|---|---|---|
 | prbs_tt_errors | PRBS7 symbols in error, through pads and channel | 0 | tt | **0** | | | schematic | L4 |
 | prbs_tt_symbols | symbols compared | >= 127 | tt | **144** | | | schematic | L4 |
-| prbs_errors | symbols in error | 0 | all | 0 | 0 | 0 | schematic | L4, L2, L3 |
-| prbs_symbols | symbols compared | >= 127 | all | 144 | 144 | 144 | schematic | L4, L2, L3 |
-| rlm_0db | RLM at the driver pad, de-emphasis off | >= 0.92 | all | 0.961 | 0.980 | 0.929 | schematic | L4, L2, L3 |
-| rlm_trained | RLM at the driver pad, hand-set de-emphasis | >= 0.92 | all | 0.985 | 0.993 | 0.956 | schematic | L4, L2, L3 |
-| rlm_0db_stretch, rlm_trained_stretch | the same, stretch | >= 0.95 | all | met | met | 0.929 missed, 0.956 met | schematic | L4, L2, L3 |
-| subeye_height | smallest sub-eye height (noiseless) | >= 40 mV | all | 33.5 mV | 24.5 mV | 38.3 mV | schematic | L4, L2, L3 |
-| subeye_width | smallest sub-eye width at +-15 mV | >= 0.30 UI | all | 0 | 0 | 0 | schematic | L4, L2, L3 |
-| energy | energy a bit, four domains | <= 2.2 pJ | tt | 0.886 pJ | (0.649) | (1.228) | schematic | L4 (L2, L3) |
+| prbs_errors | symbols in error | 0 | all | 0 | 0 | 0 | schematic | L4, L6, L7 |
+| prbs_symbols | symbols compared | >= 127 | all | 144 | 144 | 144 | schematic | L4, L6, L7 |
+| rlm_0db | RLM at the driver pad, de-emphasis off | >= 0.92 | all | 0.961 | 0.983 | 0.931 | schematic | L4, L6, L7 |
+| rlm_trained | RLM at the driver pad, hand-set de-emphasis | >= 0.92 | all | 0.985 | 0.989 | 0.959 | schematic | L4, L6, L7 |
+| rlm_0db_stretch, rlm_trained_stretch | the same, stretch | >= 0.95 | all | met | met | 0.931 missed, 0.959 met | schematic | L4, L6, L7 |
+| subeye_height | smallest sub-eye height (noiseless) | >= 40 mV | all | 33.5 mV | 25.3 mV | 35.9 mV | schematic | L4, L6, L7 |
+| subeye_width | smallest sub-eye width at +-15 mV | >= 0.30 UI | all | 0 | 0 | 0 | schematic | L4, L6, L7 |
+| energy | energy a bit, four domains | <= 2.2 pJ | tt | 0.886 pJ | (0.645) | (1.219) | schematic | L4 (L6, L7) |
 | pi_dnl, pi_monotonic | PI DNL, non-monotonic steps | <= 1 LSB, 0 | all | 0.283, 0 | 0.561, 0 | 0.244, 0 | schematic | P1, P2, P3 |
 | pi_dnl_wire2x, pi_monotonic_wire2x | the same, WCK wire loads doubled | <= 1 LSB, 0 | all | 0.310, 0 | 0.555, 0 | 0.263, 0 | schematic | P1, P2, P3 |
 | deemph_max | de-emphasis at code 7, at the driver pad | >= 6 dB | all | **8.47 dB** | **7.12 dB** | **9.42 dB** | schematic | D4, D5, D6 |
@@ -70,12 +70,13 @@ Bold: the rows this first lane closes, and deemph_max, which the driver with 17 
 rail closes (D4..D6). Every row not met, and every part not built, is on `signoff/pending` with its reason; the stretch rows gate nothing. Runs
 (`docs/datasheet.md`, "Runs"; `docs/runs.md`): L = `make sim-lane CORNER=C`, P = `make sim-pi`,
 D = `make sim-driver`, C = `make sim-channel`, all of 2026-12-19. The driver has 17 tail units a
-rail since D4..D6 and L4 (19 before): the tt figures of the lane are L4's, on that driver; the
-ss and ff lanes (L2, L3) ran on the 19-unit driver and were not run again. Codes:
-`codes/handset.toml` (level 2/3, de-emphasis 4, PI 0 and thresholds 28 16 5; at ss PI 58 and
-thresholds 27 16 3), chosen by the runs that it names on the 19-unit driver; with 17 units,
-de-emphasis 4 puts 0.24 of the current on the post tap (0.21 before), which moved the levels
-("Runs behind the figures", Lane runs, L4) and was not chosen again. The de-emphasis rows are read at the driver pad
+rail since D4..D6 and L4..L7 (19 before, in L1..L3). Codes: `codes/handset.toml` (level 2/3,
+de-emphasis 4, PI 0 and thresholds 28 16 5; at ss PI 58 and thresholds 27 15 2), chosen by the
+runs that it names, the level and de-emphasis codes on the 19-unit driver; with 17 units,
+de-emphasis 4 puts 0.24 of the current on the post tap (0.21 before), which moved the levels:
+at ss the thresholds 27 16 3 gave 2 errors of 144 (L5) and the taps nearest L5's sub-eye
+centres, 27 15 2, none (L6) ("Runs behind the figures", Lane runs). The level and de-emphasis
+codes were not chosen again. The de-emphasis rows are read at the driver pad
 with the channel attached: code 0 reads the channel's near end (the same path into an ideal
 25 ohm || 200 fF reads -0.09 dB at tt and -0.13 dB at ss, `benches/drv_step.sp`), which keeps
 deemph_off out of the driver's reach ("Design failures met", Driver). The lane's energy splits at

@@ -45,7 +45,7 @@ Supply domains: `vdd_ser` (four serialisers), `vdd_drv` (s2d, pre-drivers, drive
 ## Performance at the typical corner (tt, 0.70 V, 25 C)
 Codes: level 2 (MSB) / 3 (LSB), de-emphasis 4, PI 0, thresholds 28 16 5 (`codes/handset.toml`).
 Lane runs at a largest step of 4 ps, after 40 UI of settling. The driver has 17 tail units a rail
-(L4, D4..D6, S1, S2); the lane runs at ss and ff (L2, L3) were made on the earlier driver with 19.
+(L4, L6, L7, D4..D6, S1, S2).
 
 | figure | value | limit | run |
 |---|---|---|---|
@@ -77,18 +77,19 @@ Lane runs at a largest step of 4 ps, after 40 UI of settling. The driver has 17 
 ## Other corners
 | figure | ss (0.665 V, 105 C) | ff (0.735 V, 0 C) | run |
 |---|---|---|---|
-| PRBS7 symbols in error (19-unit driver) | 0 of 144 (PI 58, thresholds 27 16 3) | 0 of 144 (the tt codes) | L2, L3 |
-| smallest sub-eye height (19-unit driver) | 24.5 mV | 38.3 mV | L2, L3 |
-| RLM, trained / off (19-unit driver) | 0.993 / 0.980 | 0.956 / 0.929 | L2, L3 |
-| energy a bit (19-unit driver) | 0.649 pJ | 1.228 pJ | L2, L3 |
+| PRBS7 symbols in error | 0 of 144 (PI 58, thresholds 27 15 2) | 0 of 144 (the tt codes) | L6, L7 |
+| smallest sub-eye height | 25.3 mV | 35.9 mV | L6, L7 |
+| RLM, trained / off | 0.989 / 0.983 | 0.959 / 0.931 | L6, L7 |
+| energy a bit | 0.645 pJ | 1.219 pJ | L6, L7 |
 | PI DNL / non-monotonic (wire loads doubled) | 0.561 / 0 (0.555 / 0) | 0.244 / 0 (0.263 / 0) | P2, P3 |
 | de-emphasis code 0 / code 7 at the driver pad | -1.60 / 7.12 dB | -0.24 / 9.42 dB | D5, D6 |
-| the same into an ideal 25 ohm and 200 fF | -0.13 / 8.62 dB (S2) | not run | S2 |
+| the same into an ideal 25 ohm and 200 fF | -0.13 / 8.62 dB | not run | S2 |
 
 At ss, on the codes chosen at tt, the lane's eye centre sat 12 ps before ck and its high
-sub-eye 4 mV below its threshold: 14 errors of 144. Its receiver codes at ss (PI 58, thresholds
-27 16 3, `codes/handset.toml`) come from runs at ss (`docs/runs.md`, "Lane runs"); codes per
-corner are the training's job once it exists. The driver's de-emphasis at the pad moves with
+sub-eye 4 mV below its threshold: 14 errors of 144 (19-unit driver). Its receiver codes at ss
+(PI 58, thresholds 27 15 2, `codes/handset.toml`) come from runs at ss ("Runs behind the
+figures", Lane runs: 27 16 3 on the 19-unit driver, 27 15 2 after the 17-unit driver moved the
+levels); codes per corner are the training's job once it exists. The driver's de-emphasis at the pad moves with
 the corner mostly by the channel's near end: the pad sees the controller package's 45 ohm for
 the first UI and, settled, the line's DC resistance and the far end's termination, 60 ohm at ss
 and 40 ohm at ff; into an ideal load the driver's code 0 stays within 0.13 dB of 0 dB (S1, S2;
@@ -98,8 +99,8 @@ and 40 ohm at ff; into an ideal load the driver's code 0 stays within 0.13 dB of
 | run | command (from the project root) | date |
 |---|---|---|
 | L4 | `signoff sim signoff/ebb_quad.toml lane --corner tt --out build/sim/lane_tt` (17 tail units a rail) | 2026-12-19 |
-| L2 | `signoff sim signoff/ebb_quad.toml lane --corner ss --out build/sim/lane_ss` (`make sim-lane CORNER=ss`) | 2026-12-19 |
-| L3 | `signoff sim signoff/ebb_quad.toml lane --corner ff --out build/sim/lane_ff` | 2026-12-19 |
+| L6 | `signoff sim signoff/ebb_quad.toml lane --corner ss --out build/sim/lane_ss2` (17 tail units; ss thresholds 27 15 2) | 2026-12-19 |
+| L7 | `signoff sim signoff/ebb_quad.toml lane --corner ff --out build/sim/lane_ff` (17 tail units) | 2026-12-19 |
 | D4, D5, D6 | `signoff sim signoff/ebb_quad.toml driver --corner tt --out build/sim/driver_tt` (ss, ff) | 2026-12-19 |
 | S1, S2 | `signoff sim CONFIG drv_step --corner tt --out build/sim/step2_tt` (ss), CONFIG a private configuration that includes `signoff/ebb_quad.toml` and adds `[[bench]] name = "drv_step", deck = "benches/drv_step.sp"` | 2026-12-19 |
 | P1, P2, P3 | `signoff sim signoff/ebb_quad.toml pi --corner tt` (ss, ff) | 2026-12-19 |

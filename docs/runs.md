@@ -61,6 +61,9 @@ build/sim/lane_C`): 16 UI of settling (40 UI in L1, L2, L3), the linearity patte
 | L2 | ss | 4 ps, 40 UI of settling | 58; 27 16 3 | 0 | 24.5 mV | 0.993 / 0.980 | 0.649 |
 | L3 | ff | 4 ps, 40 UI of settling | 0; 28 16 5 | 0 | 38.3 mV | 0.956 / 0.929 | 1.228 |
 | L4 | tt | 4 ps, 40 UI of settling, the driver with 17 tail units a rail (2026-12-19, `--out build/sim/lane_tt`) | 0; 28 16 5 | 0 | 33.5 mV | 0.985 / 0.961 | 0.886 |
+| L5 | ss | 4 ps, 40 UI, 17 tail units (`--out build/sim/lane_ss`) | 58; 27 16 3 | 2 | 25.3 mV | 0.989 / 0.983 | 0.645 |
+| L6 | ss | 4 ps, 40 UI, 17 tail units (`--out build/sim/lane_ss2`) | 58; 27 15 2 (L5's nearest taps) | 0 | 25.3 mV | 0.989 / 0.983 | 0.645 |
+| L7 | ff | 4 ps, 40 UI, 17 tail units (`--out build/sim/lane_ff`) | 0; 28 16 5 | 0 | 35.9 mV | 0.959 / 0.931 | 1.219 |
 At tt (L1) ck rises 1.7 ps after the mean eye centre; at ss (L2) 4.7 ps before it, at ff (L3)
 4.7 ps before it. The first ff run lost its step at 5 ps (its retry at 4 ps gave the figures of
 its row, and the message of the lost step voided it as a signoff run). The settling prefix went
@@ -75,6 +78,13 @@ against thresholds 107.5, 151.0, 196.8 mV (the report's nearest codes 27 16 3). 
 pJ/bit: 0.0016 serialisers, 0.856 driver path, 0.020 WCK path, 0.0085 receiver. 16.4 minutes
 of wall time on the shared machine. The codes were not set again: the training's job, or
 `make sweep-codes` on this driver.
+At ss (L5) the same move put the sub-eye centres at 100.4, 142.1, 180.6 mV against thresholds
+99.6, 143.3, 181.8 mV (codes 27 16 3) with the eye centre at ck: 2 errors of 144; the report's
+nearest taps, 27 15 2, gave 0 errors in L6 (heights 27.2, 29.0, 25.3 mV; 24.5 mV smallest in L2
+with 19 units), and `codes/handset.toml` holds them for ss. At ff (L7), on the tt codes, 0
+errors, heights 35.9, 36.1, 36.4 mV (38.3 mV smallest in L3), the thresholds 5.8 to 8.2 mV above
+the sub-eye centres (nearest taps 26 14 2) and ck 2.3 ps after the eye centre. 15.5 (ss) and
+17.8 (ff) minutes of wall time, two side by side.
 
 ## Driver attempts (2026-12-19, ss)
 `signoff sim signoff/ebb_quad.toml driver --corner ss --out build/drv_ss` in copies of the
@@ -185,3 +195,19 @@ they were, but puts 1.75 times the gate and pass-gate load on the serialiser's o
 for the present s2d (`analog/mux4.sp`, output inverter of 4 fins for 17.8 ps edges into two s2d).
 None is kept: Sd needs the mux4's output inverter resized and the driver and lane benches run
 again, which was not done.
+
+## Replica bias trial (2026-12-19, tt, ss, ff)
+`signoff sim build/drvstep.toml drv_dc --corner C --out build/dc_C` in copies of the project
+(build/trialR_10_2, _4, _8) whose reference diode Nmp_ref (10 fins) has its drain at a node
+xrep and a PMOS Nmp_rsw (2, 4 or 8 fins, gate at vss) from xrep to vbp, so that the reference
+sits at about the tails' Vsd instead of its own Vsg. Sum of the main taps at code 0:
+| Nmp_rsw | tt | ss | ff | ss / tt | RLM at DC, tt |
+|---|---|---|---|---|---|
+| none (as committed, in the project: `--out build/sim/drvdc_C`) | 11.91 mA | 9.04 mA | 15.60 mA | 0.76 | 0.977 |
+| 8 fins | 13.73 mA | 10.70 mA | 17.62 mA | 0.78 | 0.947 |
+| 4 fins | 17.65 mA | 12.62 mA | 22.70 mA | 0.71 | 0.834 |
+| 2 fins | 20.68 mA | 13.71 mA | 29.07 mA | 0.66 | 0.723 |
+The replica raises every corner's current (the reference would need more fins to give 12 mA at
+tt again) but does not hold the current at ss against tt better (0.78 against 0.76; 0.83 would
+hold I*R): at ss the headroom of the tails and switches under the 0.665 V supply, not the
+reference's Vsd, takes the current. Not pursued.
