@@ -134,7 +134,10 @@
 * The code nets d0..d6 are static and carry none.
 *
 * What was run: benches/drv_dc.sp at tt (tail currents per code, pad levels and the inner nodes
-* above, DC); benches/driver_rlm.sp at tt (pad levels and RLM in a transient through the channel:
+* above, DC) and at ss and ff (the taps sum to 9.04 and 15.61 mA at code 0, against the 10 and
+* 15 mA that hold I*R with iref = 100 uA/res_scale: at ss the 0.665 V supply leaves the tails
+* and switches less headroom; pad levels 0 to 0.264 V and 0 to 0.307 V, RLM at DC 0.967 and
+* 0.982); benches/driver_rlm.sp at tt (pad levels and RLM in a transient through the channel:
 * RLM 0.962 at code 0 and 0.985 at code 4, pad levels 0 to 0.309 V at code 0); benches/driver.sp
 * (bench `driver`) at tt, ss, ff: de-emphasis at the pad through the channel, code 0 -0.96,
 * -1.60, -0.24 dB and code 7 8.47, 7.12, 9.42 dB; benches/drv_step.sp at tt and ss: the same path
@@ -143,8 +146,7 @@
 * failures met", Driver); all of 2026-12-19 ("Runs behind the figures", Driver attempts and
 * Driver checks), with their figures in their headers. Earlier, with 19 tail units, the driver
 * as the load of the serialiser in benches/mux4_tran.sp and of the s2d in benches/s2d_tran.sp
-* (their headers). Not run: benches/drv_dc.sp and benches/driver_rlm.sp at ss and ff, mismatch
-* of the tail units.
+* (their headers). Not run: benches/driver_rlm.sp at ss and ff, mismatch of the tail units.
 
 .subckt drv mmp mmn lmp lmn mpp mpn lpp lpn d0 d1 d2 d3 d4 d5 d6 iref pad vdd vss
 * bias: iref flows into the NMOS diode; its mirror draws the PMOS reference's current

@@ -55,6 +55,11 @@
 *   Pre-driver per level code n = 0..4: pre_vl_v 0.1964, 0.1507, 0.1275, 0.1136, 0.1042;
 *   pre_high_v 0.7000, 0.7000, 0.7000, 0.7000, 0.7000; pre_tail_v 0.1468, 0.0995, 0.0754,
 *   0.0608, 0.0510; pre_inst_ma 1.007, 1.099, 1.145, 1.173, 1.192.
+* At ss and ff (the same command, --corner ss / ff --out build/sim/drvdc_C, 2026-12-19):
+*   i_mm_ma_code_0 + i_lm_ma_code_0: 5.961 + 3.083 = 9.04 mA (ss), 10.330 + 5.275 = 15.61 mA
+*   (ff); at code 4: 9.58 mA (ss), 16.09 mA (ff) on the four taps; pad levels at code 0
+*   0.0002, 0.0926, 0.1789, 0.2638 V (ss) and 0.0000, 0.1055, 0.2066, 0.3071 V (ff); rlm_dc_0db
+*   0.967 (ss), 0.982 (ff); vbp_v 0.2632 (ss), 0.3357 (ff).
 
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .include analog/predrv.sp

@@ -203,7 +203,7 @@ xrep and a PMOS Nmp_rsw (2, 4 or 8 fins, gate at vss) from xrep to vbp, so that 
 sits at about the tails' Vsd instead of its own Vsg. Sum of the main taps at code 0:
 | Nmp_rsw | tt | ss | ff | ss / tt | RLM at DC, tt |
 |---|---|---|---|---|---|
-| none (as committed, in the project: `--out build/sim/drvdc_C`) | 11.91 mA | 9.04 mA | 15.60 mA | 0.76 | 0.977 |
+| none (as committed, in the project: `--out build/sim/drvdc_C`) | 11.91 mA | 9.04 mA | 15.61 mA | 0.76 | 0.977 |
 | 8 fins | 13.73 mA | 10.70 mA | 17.62 mA | 0.78 | 0.947 |
 | 4 fins | 17.65 mA | 12.62 mA | 22.70 mA | 0.71 | 0.834 |
 | 2 fins | 20.68 mA | 13.71 mA | 29.07 mA | 0.66 | 0.723 |
