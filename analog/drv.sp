@@ -144,9 +144,9 @@
 * into an ideal 25 ohm || 200 fF, code 0 -0.09 and -0.13 dB, code 7 9.28 and 8.62 dB, and into
 * the channel the driver bench's figures (the difference is the channel's near end, "Design
 * failures met", Driver); all of 2026-12-19 ("Runs behind the figures", Driver attempts and
-* Driver checks), with their figures in their headers. Earlier, with 19 tail units, the driver
-* as the load of the serialiser in benches/mux4_tran.sp and of the s2d in benches/s2d_tran.sp
-* (their headers). Not run: benches/driver_rlm.sp at ss and ff, mismatch of the tail units.
+* Driver checks), with their figures in their headers; the driver as the load of the s2d in
+* benches/s2d_tran.sp at tt (the s2d's figures of its header again, "Runs behind the figures",
+* s2d trials) and, with 19 tail units, of the serialiser in benches/mux4_tran.sp (its header). Not run: benches/driver_rlm.sp at ss and ff, mismatch of the tail units.
 
 .subckt drv mmp mmn lmp lmn mpp mpn lpp lpn d0 d1 d2 d3 d4 d5 d6 iref pad vdd vss
 * bias: iref flows into the NMOS diode; its mirror draws the PMOS reference's current
