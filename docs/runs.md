@@ -180,7 +180,8 @@ added) gave the figures in the headers of `benches/drv_dc.sp` and `benches/drive
 configuration of the driver attempts with `[[bench]] name = "s2d_tran", deck =
 "benches/s2d_tran.sp"` added) in copies of the project (build/trialSa .. Sd) that differ from it
 by the s2d's sizes; the s2d driven by a kit BUFx4_ASAP7_75t_R and loaded by its pre-driver and
-the driver (17 tail units a rail). 1 min 44 s a run.
+the driver (17 tail units a rail); the first row in the project itself (`--out
+build/sim/s2d0_tt`). 1 min 44 s a run.
 | trial | s2d sizes (fins) | outp rise / fall | outn rise / fall | crossing skew, worst (rise, fall) | outp duty (input 51 %) | s2d delay | pre-driver rise / fall |
 |---|---|---|---|---|---|---|---|
 | - | as committed: inverters 2/2 and 3/3 (NMOS/PMOS), pass gate 2/2, cross-coupled 1/1 | 43.0 / 26.0 ps | 45.0 / 27.25 ps | 10.0 ps (-7.25, +10.0) | 54.7 % | 30.4 ps | 19.8 / 16.9 ps |
