@@ -1,4 +1,4 @@
-* Test input of tests/test_channel.py: a lossless LC ladder of 40 cells of 125 pH and 50 fF,
+* Test input of tests/test_channel.py and tests/test_nearend.py: a lossless LC ladder of 40 cells of 125 pH and 50 fF,
 * Z0 = sqrt(L/C) = 50 ohm, 2.5 ps a cell, so 100 ps in all; nested in two levels as channel.sp is.
 .subckt lc_cell a b vss
 L1 a b 125p
