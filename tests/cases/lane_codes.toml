@@ -32,5 +32,5 @@ chosen_by = "make sweep-codes (tt, 2026-12-18): the ladder taps nearest the sub-
 # it exists, runs of the lane at that corner chose these, as chosen_by says).
 [corner.ss]
 pi = 58
-thresholds = [27, 16, 3, 27, 16, 3]
-chosen_by = "make sim-lane CORNER=ss (2026-12-19), four runs: on the tt codes 14 errors of 144 with ck 12.1 ps after the eye centre and thresholds 28 16 5; with the taps nearest its sub-eye centres (27 16 3) and PI 61, 5 errors (5 ps step); PI 59, 2 errors (in a copy of the project with that code); PI 58, 0 errors (4 ps step), ck 4.3 ps before the mean eye centre (docs/runs.md, Lane runs)"
+thresholds = [27, 15, 2, 27, 15, 2]
+chosen_by = "make sim-lane CORNER=ss (2026-12-19), four runs: on the tt codes 14 errors of 144 with ck 12.1 ps after the eye centre and thresholds 28 16 5; with the taps nearest its sub-eye centres (27 16 3) and PI 61, 5 errors (5 ps step); PI 59, 2 errors (in a copy of the project with that code); PI 58, 0 errors (4 ps step), ck 4.3 ps before the mean eye centre; with the driver of 17 tail units a rail (2026-12-19), on PI 58 and thresholds 27 16 3, 2 errors of 144, the eye centre at ck and the taps nearest the sub-eye centres 27 15 2 (docs/runs.md, Lane runs)"

@@ -61,6 +61,9 @@ build/sim/lane_C`): 16 UI of settling (40 UI in L1, L2, L3), the linearity patte
 | L2 | ss | 4 ps, 40 UI of settling | 58; 27 16 3 | 0 | 24.5 mV | 0.993 / 0.980 | 0.649 |
 | L3 | ff | 4 ps, 40 UI of settling | 0; 28 16 5 | 0 | 38.3 mV | 0.956 / 0.929 | 1.228 |
 | L4 | tt | 4 ps, 40 UI of settling, the driver with 17 tail units a rail (2026-12-19, `--out build/sim/lane_tt`) | 0; 28 16 5 | 0 | 33.5 mV | 0.985 / 0.961 | 0.886 |
+| L5 | ss | 4 ps, 40 UI, 17 tail units (`--out build/sim/lane_ss`) | 58; 27 16 3 | 2 | 25.3 mV | 0.989 / 0.983 | 0.645 |
+| L6 | ss | 4 ps, 40 UI, 17 tail units (`--out build/sim/lane_ss2`) | 58; 27 15 2 (L5's nearest taps) | 0 | 25.3 mV | 0.989 / 0.983 | 0.645 |
+| L7 | ff | 4 ps, 40 UI, 17 tail units (`--out build/sim/lane_ff`) | 0; 28 16 5 | 0 | 35.9 mV | 0.959 / 0.931 | 1.219 |
 At tt (L1) ck rises 1.7 ps after the mean eye centre; at ss (L2) 4.7 ps before it, at ff (L3)
 4.7 ps before it. The first ff run lost its step at 5 ps (its retry at 4 ps gave the figures of
 its row, and the message of the lost step voided it as a signoff run). The settling prefix went
@@ -75,6 +78,13 @@ against thresholds 107.5, 151.0, 196.8 mV (the report's nearest codes 27 16 3). 
 pJ/bit: 0.0016 serialisers, 0.856 driver path, 0.020 WCK path, 0.0085 receiver. 16.4 minutes
 of wall time on the shared machine. The codes were not set again: the training's job, or
 `make sweep-codes` on this driver.
+At ss (L5) the same move put the sub-eye centres at 100.4, 142.1, 180.6 mV against thresholds
+99.6, 143.3, 181.8 mV (codes 27 16 3) with the eye centre at ck: 2 errors of 144; the report's
+nearest taps, 27 15 2, gave 0 errors in L6 (heights 27.2, 29.0, 25.3 mV; 24.5 mV smallest in L2
+with 19 units), and `codes/handset.toml` holds them for ss. At ff (L7), on the tt codes, 0
+errors, heights 35.9, 36.1, 36.4 mV (38.3 mV smallest in L3), the thresholds 5.8 to 8.2 mV above
+the sub-eye centres (nearest taps 26 14 2) and ck 2.3 ps after the eye centre. 15.5 (ss) and
+17.8 (ff) minutes of wall time, two side by side.
 
 ## Driver attempts (2026-12-19, ss)
 `signoff sim signoff/ebb_quad.toml driver --corner ss --out build/drv_ss` in copies of the
@@ -226,7 +236,8 @@ added) gave the figures in the headers of `benches/drv_dc.sp` and `benches/drive
 configuration of the driver attempts with `[[bench]] name = "s2d_tran", deck =
 "benches/s2d_tran.sp"` added) in copies of the project (build/trialSa .. Sd) that differ from it
 by the s2d's sizes; the s2d driven by a kit BUFx4_ASAP7_75t_R and loaded by its pre-driver and
-the driver (17 tail units a rail). 1 min 44 s a run.
+the driver (17 tail units a rail); the first row in the project itself (`--out
+build/sim/s2d0_tt`). 1 min 44 s a run.
 | trial | s2d sizes (fins) | outp rise / fall | outn rise / fall | crossing skew, worst (rise, fall) | outp duty (input 51 %) | s2d delay | pre-driver rise / fall |
 |---|---|---|---|---|---|---|---|
 | - | as committed: inverters 2/2 and 3/3 (NMOS/PMOS), pass gate 2/2, cross-coupled 1/1 | 43.0 / 26.0 ps | 45.0 / 27.25 ps | 10.0 ps (-7.25, +10.0) | 54.7 % | 30.4 ps | 19.8 / 16.9 ps |
@@ -358,3 +369,19 @@ machine load average 3 to 5:
 | M8 | `python3 model/bench_speed.py model/params/tt.json` | run 2.8e5 symbols a second a lane with noise, 4.8e5 noiseless; word() 108 us a call, 50,000 calls in 5.4 s |
 | M9 | the Monte Carlo of tests/test_model_ser.py on tt.json (a script of the same lines; 8 lanes without offsets or skew, 240k random symbols a lane, 4 PI codes after the eye centre and 5 before) | at 4 after: no error counted where 1e-12 to 6e-11 are estimated; at 5 before: low sub-eye 1256 errors against 1311 estimated (ck) and 1238 against 1173 (ckb), high 2274 against 2217 and 2040 against 2001 |
 | M10 | `ser.margin` of lane 0 on tt.json without offsets or skew, at its eye centre (PI 28, thresholds 25 15 5) | 0: the low and high sub-eyes err above 1e-12 at the eye centre's threshold codes. The middle sub-eye's slicers: 0.016 UI early and 0.074 UI late (ck), 0.019 and 0.071 (ckb); with linear levels and ideal PI steps 0.017 and 0.128, 0.018 and 0.127: the late side that the linear flow reports, 0.05 UI more than the model |
+
+## Replica bias trial (2026-12-19, tt, ss, ff)
+`signoff sim build/drvstep.toml drv_dc --corner C --out build/dc_C` in copies of the project
+(build/trialR_10_2, _4, _8) whose reference diode Nmp_ref (10 fins) has its drain at a node
+xrep and a PMOS Nmp_rsw (2, 4 or 8 fins, gate at vss) from xrep to vbp, so that the reference
+sits at about the tails' Vsd instead of its own Vsg. Sum of the main taps at code 0:
+| Nmp_rsw | tt | ss | ff | ss / tt | RLM at DC, tt |
+|---|---|---|---|---|---|
+| none (as committed, in the project: `--out build/sim/drvdc_C`) | 11.91 mA | 9.04 mA | 15.61 mA | 0.76 | 0.977 |
+| 8 fins | 13.73 mA | 10.70 mA | 17.62 mA | 0.78 | 0.947 |
+| 4 fins | 17.65 mA | 12.62 mA | 22.70 mA | 0.71 | 0.834 |
+| 2 fins | 20.68 mA | 13.71 mA | 29.07 mA | 0.66 | 0.723 |
+The replica raises every corner's current (the reference would need more fins to give 12 mA at
+tt again) but does not hold the current at ss against tt better (0.78 against 0.76; 0.83 would
+hold I*R): at ss the headroom of the tails and switches under the 0.665 V supply, not the
+reference's Vsd, takes the current. Not pursued.
