@@ -21,6 +21,9 @@ into SIGNOFF_DIR, runs ngspice there (one thread), and prints its figures as `na
                       neighbour and codes); model_height_mv, lane_height_mv its two figures
     agree_width_pct   the same for that sub-eye's width at the slicer's threshold;
                       model_width_at_threshold_ui, lane_width_at_threshold_ui
+    neighbour_rank    where the neighbour's PRBS7 alignment of this run ranks among all 127 by the
+                      model's smallest sub-eye (1 = worst); neighbour_worst_alignment and
+                      _height_mv the worst one, neighbour_bench_height_mv this run's (model)
     trained_msb, _lsb, _deemph, _pi  the codes that the training found (thresholds: a line)
     char_*            the characterisation's own figures (model/characterise.py)
     tstep_ps, tstep_0db_ps  the largest transient step that each run used (RETRY_STEPS)
@@ -848,7 +851,9 @@ def run(args):
                             "energy_wck_pj_bit", "energy_rx_pj_bit", "rlm_trained", "rlm_0db",
                             "agree_height_pct", "agree_width_pct", "model_height_mv",
                             "model_width_at_threshold_ui", "lane_height_mv",
-                            "lane_width_at_threshold_ui", "tstep_ps", "tstep_0db_ps"))
+                            "lane_width_at_threshold_ui", "neighbour_rank",
+                            "neighbour_worst_alignment", "neighbour_worst_height_mv",
+                            "neighbour_bench_height_mv", "tstep_ps", "tstep_0db_ps"))
 
 
 def agreement(params, info, c, report):
@@ -877,10 +882,15 @@ def agreement(params, info, c, report):
     if not lane_h > 0 or not lane_w > 0:
         raise BenchError(f"the transistor lane's smallest sub-eye ({name}, {j}) is closed: "
                          "no agreement can be measured")
+    # where the neighbour's alignment of this run ranks among all 127 (model.eye; 1 = worst)
+    align = eye.neighbour_alignment(params, c["msb"], c["lsb"], c["deemph"])
     return {"agree_height_pct": 100 * abs(model_h - lane_h) / lane_h,
             "agree_width_pct": 100 * abs(model_w - lane_w) / lane_w,
             "model_height_mv": model_h * 1e3, "model_width_at_threshold_ui": model_w,
-            "lane_height_mv": lane_h * 1e3, "lane_width_at_threshold_ui": lane_w}
+            "lane_height_mv": lane_h * 1e3, "lane_width_at_threshold_ui": lane_w,
+            "neighbour_rank": int(align["rank"]), "neighbour_worst_alignment": int(align["worst"]),
+            "neighbour_worst_height_mv": align["worst_height_v"] * 1e3,
+            "neighbour_bench_height_mv": align["bench_height_v"] * 1e3}
 
 
 def main():

@@ -310,3 +310,53 @@ def test_analysis_folds_each_clocks_own_symbols():
     t, w, info, vdd = synthetic_run()
     _, rep = lane.analyse_main(t, w, info, vdd, CODES)
     assert rep["parity"] == {"ck": 0, "ckb": 1}
+
+
+def _agreement_with(monkeypatch, lane_heights, lane_widths, model_heights, model_widths):
+    """lane.agreement with the model's eye replaced by known sub-eyes: [clock][sub-eye]."""
+    from model import eye
+    fake = {"ck": {"height_v": np.array(model_heights[0]), "width_ui": np.array(model_widths[0])},
+            "ckb": {"height_v": np.array(model_heights[1]), "width_ui": np.array(model_widths[1])}}
+    monkeypatch.setattr(eye, "lane_eye", lambda *a, **k: fake)
+    monkeypatch.setattr(eye, "neighbour_alignment", lambda *a, **k: {
+        "rank": 5, "worst": 17, "worst_height_v": 0.030, "bench_height_v": 0.033})
+    levels, _, first, _ = lane.sequences(True)
+    info = {"lane": levels.tolist(), "first_prbs": first}
+    report = {"heights_v": lane_heights, "widths_at_threshold_ui": lane_widths}
+    return lane.agreement(None, info, CODES, report)
+
+
+@pytest.mark.parametrize("where", [(0, 1), (1, 2)])
+def test_agreement_compares_the_transistors_smallest_sub_eye(monkeypatch, where):
+    # the transistors' smallest sub-eye (40 mV, width 0.5 UI) sits at `where`; the model puts
+    # 30 mV and 0.6 UI there: 25 % and 20 %; the model's other sub-eyes differ and must not count
+    lane_h = [[0.06, 0.07, 0.08], [0.09, 0.065, 0.075]]
+    lane_w = [[0.7, 0.7, 0.7], [0.7, 0.7, 0.7]]
+    model_h = [[0.01, 0.01, 0.01], [0.01, 0.01, 0.01]]
+    model_w = [[0.1, 0.1, 0.1], [0.1, 0.1, 0.1]]
+    c, j = where
+    lane_h[c][j], lane_w[c][j] = 0.040, 0.5
+    model_h[c][j], model_w[c][j] = 0.030, 0.6
+    out = _agreement_with(monkeypatch, lane_h, lane_w, model_h, model_w)
+    assert out["agree_height_pct"] == pytest.approx(25.0)
+    assert out["agree_width_pct"] == pytest.approx(20.0)
+    assert out["lane_height_mv"] == pytest.approx(40.0) and out["model_height_mv"] == pytest.approx(30.0)
+    assert out["neighbour_rank"] == 5
+
+
+def test_agreement_refuses_a_closed_transistor_eye(monkeypatch):
+    h = [[0.05, -0.01, 0.05], [0.05, 0.05, 0.05]]
+    w = [[0.5, 0.0, 0.5], [0.5, 0.5, 0.5]]
+    with pytest.raises(lane.BenchError):
+        _agreement_with(monkeypatch, h, w, h, w)
+
+
+def test_trained_codes_are_read_and_checked():
+    row = {"lane": 0, "msb": 3, "lsb": 2, "deemph": 5, "pi": 33, "thresholds": [20, 16, 9, 21, 15, 8]}
+    assert lane.trained_codes({"lanes": [row]}) == {k: row[k] for k in ("msb", "lsb", "deemph", "pi", "thresholds")}
+    with pytest.raises(ValueError):
+        lane.trained_codes({"lanes": [dict(row, pi=64)]})
+    with pytest.raises(lane.BenchError):
+        lane.trained_codes({"lanes": [{k: v for k, v in row.items() if k != "deemph"}]})
+    with pytest.raises(lane.BenchError):
+        lane.trained_codes({"lanes": [dict(row, thresholds=[16] * 5)]})
