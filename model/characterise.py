@@ -537,17 +537,17 @@ def copy_deviation(tx, rx, checked):
 
 
 def check_tx_table(tx, rx):
-    """Refuse a table that can't be a driver's: a gap, a level below -10 mV or above 0.5 V, the
-    DRAM pad above the driver pad, or at de-emphasis 0 symbols out of order (level 3 above 2
-    above 1 above 0 after every previous symbol)."""
+    """Refuse a table that can't be a measurement of a driver: a gap, a level below -10 mV or
+    above 0.5 V, or the DRAM pad above the driver pad. The order of the levels is the design's,
+    not the measurement's: a driver whose levels fall together or out of order (a slip in its
+    legs' sizes) gives a table that the model takes as it is, and its eye and the training
+    judge it."""
     for name, a in (("pad_tx_v", tx), ("pad_rx_v", rx)):
         if a.shape != (LEVEL_CODES, LEVEL_CODES, DEEMPH_CODES, SYMBOLS, SYMBOLS) or not np.all(np.isfinite(a)):
             raise CharacteriseError(f"tx table {name}: not a full 5x5x8x4x4 table of numbers")
         if np.min(a) < -0.01 or np.max(a) > 0.5:
             raise CharacteriseError(f"tx table {name}: a level outside -0.01 .. 0.5 V "
                                     f"({np.min(a):.4g} .. {np.max(a):.4g} V)")
-        if np.any(np.diff(a[:, :, 0, :, :], axis=2) <= 0):
-            raise CharacteriseError(f"tx table {name}: at de-emphasis 0 the levels do not rise with the symbol")
     if np.any(rx > tx + 1e-6):
         raise CharacteriseError("tx table: the DRAM pad above the driver pad at DC")
 

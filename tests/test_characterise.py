@@ -88,9 +88,17 @@ def test_check_tx_table_passes_a_driver_like_table():
     ch.check_tx_table(tx, rx)
 
 
+def test_check_tx_table_passes_levels_out_of_order():
+    # symbols 1 and 2 at one level (MSB legs sized as the LSB legs): a design's result, which
+    # the model and the training judge, not a failed measurement
+    tx, rx = _table()
+    tx[:, :, :, 2, :] = tx[:, :, :, 1, :]
+    rx[:, :, :, 2, :] = rx[:, :, :, 1, :]
+    ch.check_tx_table(tx, rx)
+
+
 @pytest.mark.parametrize("spoil, words", [
     (lambda tx, rx: tx.__setitem__((1, 2, 3, 0, 0), np.nan), "full"),
-    (lambda tx, rx: tx.__setitem__((1, 2, 0, 2, 0), 0.05), "rise with the symbol"),
     (lambda tx, rx: rx.__setitem__((1, 2, 3, 1, 1), 0.31), "DRAM pad above"),
     (lambda tx, rx: tx.__setitem__((0, 0, 5, 3, 0), 0.7), "outside"),
 ])

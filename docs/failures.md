@@ -275,3 +275,13 @@ model").
   product took about 10 ms with OpenBLAS's threads and 1 ms on one (2026-12-19, `make
   bench-model` drafts). Fix: bench_speed.py and report.py set OPENBLAS_NUM_THREADS=1 before numpy
   is imported (one core, as the benchmark states).
+
+## Model bench and its fault
+- **The characterisation refused a driver whose levels fell together** (fault_circuit_model, the
+  MSB legs sized as the LSB legs: `signoff sim signoff/ebb_quad.toml model --corner tt` in a
+  copy of the project with the patch applied, 2026-12-19): the DC table's check stopped the bench
+  with "at de-emphasis 0 the levels do not rise with the symbol", an exit of 1, which signoff
+  counts as a crash and not as a caught fault. Cause: the check took the levels' order, a
+  property of the design, for a sign of a failed measurement. Fix: the check refuses only what
+  no measurement of a driver gives (a gap, a level out of range, the DRAM pad above the driver
+  pad); the model takes the table as it is, and its eye and the training judge it.
