@@ -759,9 +759,14 @@ def model_figures(params, result):
     linear = ser.margin(model, linear=True)
     figures = {"margin_ui": real["margin_ui"], "margin_linear_ui": linear["margin_ui"],
                "margin_lane": real["lane"], "margin_slicer": real["slicer"],
-               "train_word_clocks": int(result["train_word_clocks"]),
                "offset_before_mv": result["offset_before_mv"],
                "offset_after_mv": result["offset_after_mv"]}
+    # train_word_clocks is reset to done: a training that ended in a time-out has no such figure
+    if result.get("done") and all(row.get("done") for row in result["lanes"]):
+        figures["train_word_clocks"] = int(result["train_word_clocks"])
+    else:
+        print(f"lane: the training ended after {result.get('train_word_clocks')} word clocks "
+              "without done (time-out flags set): train_word_clocks not printed")
     if all("reference_pi" in row for row in result["lanes"]):
         figures["pi_code_error"] = int(result["pi_code_error"])
         figures["threshold_code_error"] = int(result["threshold_code_error"])

@@ -360,3 +360,43 @@ def test_trained_codes_are_read_and_checked():
         lane.trained_codes({"lanes": [{k: v for k, v in row.items() if k != "deemph"}]})
     with pytest.raises(lane.BenchError):
         lane.trained_codes({"lanes": [dict(row, thresholds=[16] * 5)]})
+
+
+def _model_figures_of(monkeypatch, result):
+    """lane.model_figures with the model's Slice and margin replaced by stand-ins."""
+    from model import ser, slice as mslice
+
+    class Quiet:
+        def __init__(self, *a, **k):
+            pass
+
+        def set_codes(self, *a):
+            pass
+
+    monkeypatch.setattr(mslice, "Slice", Quiet)
+    monkeypatch.setattr(ser, "margin", lambda model, linear=False: {
+        "margin_ui": 0.07 if linear else 0.05, "lane": 3, "slicer": 4})
+    return lane.model_figures(None, result)
+
+
+def _training(done, reference=True):
+    row = {"lane": 0, "msb": 2, "lsb": 3, "deemph": 4, "pi": 30, "thresholds": [25, 16, 5] * 2,
+           "done": done}
+    if reference:
+        row["reference_pi"] = 29
+    return {"lanes": [row] * 8, "done": done, "train_word_clocks": 3817, "pi_code_error": 1,
+            "threshold_code_error": 1, "offset_before_mv": 30.0, "offset_after_mv": 1.3}
+
+
+def test_model_figures_of_a_training_that_ended_in_done(monkeypatch):
+    f = _model_figures_of(monkeypatch, _training(1))
+    assert f["train_word_clocks"] == 3817 and f["pi_code_error"] == 1
+    assert f["margin_ui"] == 0.05 and f["margin_linear_ui"] == 0.07
+
+
+def test_model_figures_leave_out_what_a_timed_out_training_has_not(monkeypatch):
+    # a training that ended in its time-outs has no time to done, and lanes with no model eye
+    # centre have no code error: those rows must fail, not pass on a made-up figure
+    f = _model_figures_of(monkeypatch, _training(0, reference=False))
+    assert "train_word_clocks" not in f
+    assert "pi_code_error" not in f and "threshold_code_error" not in f
