@@ -923,8 +923,10 @@ def main():
             plot_eye(args.plot, args.png)
             return 0
         run(args)
-    except (BenchError, spicerun.SpiceError, ValueError, OSError, KeyError) as error:
-        print(f"lane: {error}", file=sys.stderr)
+    except (RuntimeError, ValueError, OSError, KeyError) as error:
+        # BenchError, spicerun.SpiceError, the characterisation's and the parameter loader's
+        # errors among them: a message and exit 1, never a figure
+        print(f"lane: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
     return 0
 

@@ -166,7 +166,7 @@ def plot_trace(trace_json, png):
     w = [c[0] for c in ch] + [end]
     pi = [c[1] for c in ch]
     th0 = [c[2][0] for c in ch]
-    fig, ax = plt.subplots(3, 1, figsize=(10, 9), sharex=True)
+    fig, ax = plt.subplots(3, 1, figsize=(8, 7), sharex=True)
     for lane in range(8):
         ax[0].step(w, [p[lane] for p in pi] + [pi[-1][lane]], where="post", lw=0.8,
                    label=f"lane {lane}")
@@ -190,7 +190,7 @@ def plot_trace(trace_json, png):
     fig.tight_layout(rect=(0, 0.02, 1, 0.97))
     png = pathlib.Path(png)
     png.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(png, dpi=110, metadata={"Software": "rtl/tb/logic/run.py --trace"})
+    fig.savefig(png, dpi=70, metadata={"Software": "rtl/tb/logic/run.py --trace"})
 
 
 def main(argv=None):

@@ -10,14 +10,15 @@ neighbour), and the DRAM's 50 ohm termination and six StrongARM slicers, clocked
 design on predictive models: every figure below comes from the transistor schematics with
 estimated wire loads, simulated in ngspice 45.
 
-This is the first lane: every block of the data path is transistors, and the lane carries PRBS7
-through pads and channel with no symbol in error at the typical, slow and fast corners, on
-hand-set codes (the receiver's PI and threshold codes set again at the slow corner). The
-logic (RTL: transmit word path, 8:4 stage, PRBS7 generator and checker, training sequencer,
-registers) passes its reset test in Icarus and its cocotb bench on the model (`rtl/`, "Logic"
-below); the mismatch bench and the layout of the logic are not built yet, and the lane does not
-yet take the codes that the logic finds. `signoff/pending` lists each row that is not met and
-each part not built, with its reason.
+The lane runs on codes that its own logic found: the blocks are characterised at each corner,
+the bit-by-bit model of 8 lanes and WCK is built from those figures, the RTL's training runs
+on that model under Verilator, and the transistor lane takes the codes of a lane of zero offset
+and skew (the transistor lane draws no mismatch) and carries PRBS7 through pads and channel. The
+model is then compared with the transistors on the smallest sub-eye. The logic (RTL: transmit
+word path, 8:4 stage, PRBS7 generator and checker, training sequencer, registers) passes its
+reset test in Icarus and its cocotb bench on the model. The mismatch bench, the receive
+front-end and the layout of the logic are not built yet. `signoff/pending` lists each row that
+is not met and each part not built, with its reason.
 
 ## Block diagram
 
@@ -43,51 +44,60 @@ each part not built, with its reason.
 ## Results
 
 Each figure with its limit from the specification's table, the corner, the source (schematic:
-the transistor netlists with estimated wire loads) and the run that made it (`docs/runs.md`).
+the transistor netlists with estimated wire loads; model: the bit-by-bit model built from block
+simulations at the same corner) and the run that made it (`docs/runs.md`). The lane's rows ran
+on the codes that the RTL's training found on the model for a lane with zero offset and zero
+skew (the transistor lane draws no mismatch), at each corner.
 
 | row | figure | limit | corners | tt | ss | ff | source | run |
 |---|---|---|---|---|---|---|---|---|
-| prbs_tt_errors | PRBS7 symbols in error, through pads and channel | 0 | tt | **0** | | | schematic | L4 |
-| prbs_tt_symbols | symbols compared | >= 127 | tt | **144** | | | schematic | L4 |
-| prbs_errors | symbols in error | 0 | all | 0 | 0 | 0 | schematic | L4, L6, L7 |
-| prbs_symbols | symbols compared | >= 127 | all | 144 | 144 | 144 | schematic | L4, L6, L7 |
-| rlm_0db | RLM at the driver pad, de-emphasis off | >= 0.92 | all | 0.961 | 0.983 | 0.931 | schematic | L4, L6, L7 |
-| rlm_trained | RLM at the driver pad, hand-set de-emphasis | >= 0.92 | all | 0.985 | 0.989 | 0.959 | schematic | L4, L6, L7 |
-| rlm_0db_stretch, rlm_trained_stretch | the same, stretch | >= 0.95 | all | met | met | 0.931 missed, 0.959 met | schematic | L4, L6, L7 |
-| subeye_height | smallest sub-eye height (noiseless) | >= 40 mV | all | 33.5 mV | 25.3 mV | 35.9 mV | schematic | L4, L6, L7 |
-| subeye_width | smallest sub-eye width at +-15 mV | >= 0.30 UI | all | 0 | 0 | 0 | schematic | L4, L6, L7 |
-| energy | energy a bit, four domains | <= 2.2 pJ | tt | 0.886 pJ | (0.645) | (1.219) | schematic | L4 (L6, L7) |
-| pi_dnl, pi_monotonic | PI DNL, non-monotonic steps | <= 1 LSB, 0 | all | 0.283, 0 | 0.561, 0 | 0.244, 0 | schematic | P1, P2, P3 |
-| pi_dnl_wire2x, pi_monotonic_wire2x | the same, WCK wire loads doubled | <= 1 LSB, 0 | all | 0.310, 0 | 0.555, 0 | 0.263, 0 | schematic | P1, P2, P3 |
+| prbs_tt_errors | PRBS7 symbols in error, through pads and channel | 0 | tt | **0** | | | schematic | L8 |
+| prbs_tt_symbols | symbols compared | >= 127 | tt | **144** | | | schematic | L8 |
+| prbs_errors | symbols in error, on the trained codes | 0 | all | **0** | **0** | **0** | schematic | L8, L9, L10 |
+| prbs_symbols | symbols compared | >= 127 | all | **144** | **144** | **144** | schematic | L8, L9, L10 |
+| rlm_0db | RLM at the driver pad, de-emphasis off | >= 0.92 | all | **0.938** | **0.967** | **RLM0_FF** | schematic | L8, L9, L10 |
+| rlm_trained | RLM at the driver pad, trained codes | >= 0.92 | all | **0.962** | **0.982** | **0.959** | schematic | L8, L9, L10 |
+| rlm_0db_stretch, rlm_trained_stretch | the same, stretch | >= 0.95 | all | 0.938 missed, 0.962 met | met | RLMS_FF | schematic | L8, L9, L10 |
+| subeye_height | smallest sub-eye height (noiseless) | >= 40 mV | all | 32.7 mV | 22.2 mV | 36.2 mV | schematic | L8, L9, L10 |
+| subeye_width | smallest sub-eye width at +-15 mV | >= 0.30 UI | all | 0 | 0 | 0.058 UI | schematic | L8, L9, L10 |
+| energy | energy a bit, four domains | <= 2.2 pJ | tt | **0.903 pJ** | (0.653) | (1.219) | schematic | L8 (L9, L10) |
+| agree_height | model against transistors, smallest sub-eye's height | <= 20 % | all | **4.38 %** | 26.4 % | AGH_FF | model and schematic | L8, L9, L10 |
+| agree_width | the same sub-eye's width at its threshold | <= 20 % | all | **4.54 %** | **10.3 %** | AGW_FF | model and schematic | L8, L9, L10 |
+| pi_dnl, pi_monotonic | PI DNL, non-monotonic steps | <= 1 LSB, 0 | all | **0.283, 0** | **0.561, 0** | **0.244, 0** | schematic | P1, P2, P3 |
+| pi_dnl_wire2x, pi_monotonic_wire2x | the same, WCK wire loads doubled | <= 1 LSB, 0 | all | **0.310, 0** | **0.555, 0** | **0.263, 0** | schematic | P1, P2, P3 |
 | deemph_max | de-emphasis at code 7, at the driver pad | >= 6 dB | all | **8.47 dB** | **7.12 dB** | **9.42 dB** | schematic | D4, D5, D6 |
-| deemph_off | de-emphasis at code 0, at the driver pad | 0 +- 0.5 dB | all | -0.96 dB | -1.60 dB | -0.24 dB | schematic | D4, D5, D6 |
+| deemph_off | de-emphasis at code 0, at the driver pad | 0 +- 0.5 dB | all | -0.96 dB | -1.60 dB | **-0.24 dB** | schematic | D4, D5, D6 |
 | channel_loss | loss at 4 GHz between 50 ohm ports | 8.0 to 8.5 dB | tt | **8.234 dB** | | | channel model | C1 |
 | channel_pulse | pulse, ngspice against the FFT of the RLGC equations | <= 5 % | tt | **0.0925 %** | | | channel model | C1 |
-| agree_height, agree_width | model against transistors | <= 20 % | all | not built | | | model | - |
+| margin | timing margin at an estimated 1e-12 SER, worst sub-eye | >= 0.10 UI | all | 0 | 0 | 0 | model | B1, B2, B3 |
+| margin_linear, margin_wire2x | the same with linear levels and ideal PI steps; with the WCK wire loads doubled (reported) | - | all | 0; 0 | 0; - | 0; - | model | B1, B2, B3 |
+| train_time | training of 8 lanes, reset to done | <= 50,000 word clocks | all | **46,402** | **46,408** | **46,507** | model | B1, B2, B3 |
+| train_pi | trained PI code against the model's eye centre, worst lane | <= 2 codes | all | **1** | **1** | **1** | model | B1, B2, B3 |
+| train_threshold | trained threshold code against the model's eye centre, worst slicer | <= 1 code | all | **1** | 2 | **1** | model | B1, B2, B3 |
+| offset_before, offset_after | largest slicer offset that the training measured (reported) | - | all | 36.1, 1.29 mV | 40.0, 1.29 mV | 37.4, 1.29 mV | model | B1, B2, B3 |
+| logic_failures, logic_cases | the logic's cocotb bench on the model | 0, >= 6 | tt | 1, **9** | | | RTL, model | G3 |
+| reset_unknown, reset_outputs | outputs unknown after reset, outputs checked | 0, >= 16 | tt | **0, 651** | | | RTL | T1 |
 | offset_sigma, mismatch_pi_dnl, mismatch_samples | mismatch over fixed seeds | <= 11 mV, <= 1 LSB, >= 20 | tt | not built | | | schematic | - |
-| margin, train_time, train_pi, train_threshold | timing margin at 1e-12, training | see the table | all | not built | | | model | - |
-| logic_failures, logic_cases | the logic's cocotb bench on the model | 0, >= 6 | tt | **0, 9** | | | RTL, model | G1 |
-| reset_unknown, reset_outputs | outputs unknown after reset, outputs checked | 0, >= 16 | tt | **0, 651** | | | RTL | R1 |
 | flow_* | the layout of the logic | see the table | tt | not built | | | layout | - |
 
-Bold: the rows this first lane closes, and deemph_max, which the driver with 17 tail units a
-rail closes (D4..D6). Every row not met, and every part not built, is on `signoff/pending` with its reason; the stretch rows gate nothing. Runs
-(`docs/datasheet.md`, "Runs"; `docs/runs.md`): L = `make sim-lane CORNER=C`, P = `make sim-pi`,
-D = `make sim-driver`, C = `make sim-channel`, all of 2026-12-19. The driver has 17 tail units a
-rail since D4..D6 and L4..L7 (19 before, in L1..L3). Codes: `codes/handset.toml` (level 2/3,
-de-emphasis 4, PI 0 and thresholds 28 16 5; at ss PI 58 and thresholds 27 15 2), chosen by the
-runs that it names, the level and de-emphasis codes on the 19-unit driver; with 17 units,
-de-emphasis 4 puts 0.24 of the current on the post tap (0.21 before), which moved the levels:
-at ss the thresholds 27 16 3 gave 2 errors of 144 (L5) and the taps nearest L5's sub-eye
-centres, 27 15 2, none (L6) ("Runs behind the figures", Lane runs). The level and de-emphasis
-codes were not chosen again. The de-emphasis rows are read at the driver pad
-with the channel attached: code 0 reads the channel's near end (the same path into an ideal
+Bold: the rows met. Every row not met, and every part not built, is on `signoff/pending` with
+its reason; the stretch rows gate nothing. Runs (`docs/runs.md`; `docs/datasheet.md`, "Runs"):
+L8, L9, L10 = `make sim-lane CORNER=C` (the lane bench: characterisation, model, training, then
+the transistor lane), B1, B2, B3 = `make sim-model CORNER=C`, P = `make sim-pi`, D = `make
+sim-driver`, C = `make sim-channel`, G3 = `signoff sim signoff/ebb_quad.toml logic --corner tt`,
+T1 = `signoff sim signoff/ebb_quad.toml reset --corner tt`, all of 2026-12-19. The trained codes
+of the transistor lanes: level 4/3, de-emphasis 3, PI 32, thresholds 24 16 5 / 24 15 5 at tt;
+level 3/3, de-emphasis 3, PI 25, thresholds 24 15 3 / 25 13 3 at ss; level 2/3, de-emphasis 4,
+PI 62, thresholds 25 14 3 / 25 14 3 at ff. The de-emphasis rows are read at the driver pad with
+the channel attached: code 0 reads the channel's near end (the same path into an ideal
 25 ohm || 200 fF reads -0.09 dB at tt and -0.13 dB at ss, `benches/drv_step.sp`), which keeps
-deemph_off out of the driver's reach ("Design failures met", Driver). The lane's energy splits at
-tt (L4) into 0.856 pJ/bit for the driver path (its constant supply current: the driver's
-12.6 mA at de-emphasis 4 and six pre-drivers of about 1.1 mA, as their headers give them),
-0.020 for the WCK path, 0.0085 for the receiver and 0.0016 for the serialisers, whose clocks
-come from the controller.
+deemph_off out of the driver's reach ("Design failures met", Driver). The lane's energy at tt
+(L8) splits into 0.873 pJ/bit for the driver path (its constant supply current: the driver's
+current and six pre-drivers of about 1.1 mA, as their headers give them), 0.020 for the WCK
+path, 0.0085 for the receiver and 0.0016 for the serialisers, whose clocks come from the
+controller. The model's linear eye ceiling of these blocks (PRBS7, no crosstalk, best
+de-emphasis) is 36.3 mV high and 0.143 UI wide at +-15 mV at tt (B5): below the sub-eye limits,
+which is why a receive front-end comes next.
 
 ## Commands
 
@@ -130,7 +140,8 @@ read_slang.
 | ckdrv | `analog/ckdrv.sp` | AC-coupled self-biased inverter chains to rail-to-rail ck and ckb |
 | tx, rx, lane | `analog/tx.sp`, `analog/rx.sp`, `analog/lane.sp` | the levels above the leaves (not cells) |
 | channel | `channel/channel.sp` | the RLGC ladder of the channel and its neighbour (not IP) |
-| logic | `rtl/*.sv` (`rtl/sources.f`), top `rtl/ebb_quad_top.sv` | SystemVerilog: 8 DQ lanes' word path (PRBS7 or mission words, Gray rails, post copies), the 8:4 stage at 2 GHz, a PRBS7 checker a lane, the training of PI, thresholds, levels and de-emphasis, the register block; the top's header gives every port, the register map, the waits and the training's worst case (44,620 word clocks) |
+| model | `model/` (`model/README.md`) | the bit-by-bit model of 8 lanes and WCK: the driver's DC levels for each symbol and previous symbol at every code, its step into the channel, crosstalk, the PI's 64 measured phases, ladder taps, slicer aperture, noise, offsets and jitter; the statistical symbol error rate over the four-state chain of the previous symbol; margins; parameter files `model/params/CORNER.json` written by `model/characterise.py` |
+| logic | `rtl/*.sv` (`rtl/sources.f`), top `rtl/ebb_quad_top.sv` | SystemVerilog: 8 DQ lanes' word path (PRBS7 or mission words, Gray rails, post copies), the 8:4 stage at 2 GHz, a PRBS7 checker a lane, the training of PI, thresholds, levels and de-emphasis, the register block; the top's header gives every port, the register map, the waits and the training's worst case (47,446 word clocks) |
 
 The conventions that every block, bench and script keeps to are in `docs/conventions.md`; each
 block's header gives its ports, topology, inner nodes and a table of its devices with the reason
@@ -144,7 +155,8 @@ datasheet: `docs/datasheet.md`.
 | `channel` | `benches/channel.sp` + `channel/pulse_check.py`: loss between 50 ohm ports at 4 GHz; the ngspice pulse against the pulse from the FFT of the ladder's own RLGC equations | `loss_4ghz_db`, `pulse_error_pct` |
 | `driver` | `benches/driver.sp`: serialiser, s2d, pre-drivers and driver into pad and channel, de-emphasis code 0..7 | `deemph_off_db`, `deemph_max_db` |
 | `pi` | `benches/pi.sp` + `benches/pi_post.py`: WCK buffer, interpolator, clock driver loaded by six slicers, all 64 codes in one transient | `dnl_lsb`, `nonmonotonic_steps` |
-| `lane` | `benches/lane.py`: the whole transistor lane, PRBS7 through pads and channel, the six slicers decoded and compared with the symbols sent | `symbol_errors`, `symbols`, `subeye_height_mv`, `subeye_width_ui`, `energy_pj_bit`, `rlm_trained`, `rlm_0db` |
+| `model` | `benches/lane.py --bench model`: the blocks characterised at the corner (`model/characterise.py`), the model's parameter file, the RTL's training on the model of 8 lanes under Verilator (`rtl/tb/logic/run.py --train`), the model's margins at the trained codes (`model/ser.py`) | `margin_ui`, `margin_linear_ui`, `train_word_clocks`, `pi_code_error`, `threshold_code_error`, `offset_before_mv`, `offset_after_mv` |
+| `lane` | `benches/lane.py`: the same characterisation and training (lanes of zero offset and skew), then the whole transistor lane on lane 0's codes, PRBS7 through pads and channel, the six slicers decoded and compared with the symbols sent, each clock's sub-eyes on its own symbols, and the model's noiseless eye of the same run | `symbol_errors`, `symbols`, `subeye_height_mv`, `subeye_width_ui`, `energy_pj_bit`, `rlm_trained`, `rlm_0db`, `agree_height_pct`, `agree_width_pct` |
 | `characterise` | `benches/characterise.toml` + `model/characterise.py`: the blocks measured at one corner for the bit-by-bit model (DC levels of the transmit path, its step into the channel, crosstalk, the PI's 64 phases, the ladder, the slicer's aperture, the selector's settling), written as the model's parameter file; no row (`make characterise CORNER=tt`; the model and lane benches call the same function) | `cpu_PART_s` and the parts' figures |
 
 Block benches that no row uses (run by hand, `signoff sim` with a private configuration):
@@ -154,7 +166,9 @@ Block benches that no row uses (run by hand, `signoff sim` with a private config
 command that made them. `python3 channel/nearend.py` gives the channel's near-end step
 response to an ideal current step, read as the driver bench reads the pad. `benches/behavioural/` holds a stand-in lane of B sources and ideal
 delays for developing `benches/lane.py` in seconds; no row uses it and it is no design.
-`make sweep-codes` runs the sweep of level and de-emphasis codes behind `codes/handset.toml`.
+`python3 benches/lane.py --codes FILE` (through signoff sim with a private configuration) runs
+the transistor lane on the codes of a file, with no training: `tests/cases/lane_codes.toml`
+holds the hand-set codes of the first lane, as an example.
 `make characterise CORNER=C` runs the characterisation for the model and copies its parameter
 file to `model/params/C.json` (committed for tt, ss and ff: `docs/runs.md`, "Characterisation for
 the model"; the format is in `docs/logic_model.md`).
@@ -172,13 +186,15 @@ the RTL; `make reset` and `make logic` run the two benches (`make logic` also wr
 `docs/img/training_trace.png`); `make rtl-cells` counts the cells of a yosys synthesis mapped
 to the ASAP7 cells. `python3 rtl/tb/logic/run.py --train PARAMS --json OUT` runs one training on
 a model parameter file and writes its results (word clocks, trained and model codes, offsets,
-time-outs) for the model bench. Until the characterisation commits `model/params/{tt,ss,ff}.json`
-the corner cases of the logic bench run on the model's synthetic test input
-(`tests/cases/model_params_synthetic.json`, no corner) and each says so in its result line.
+time-outs) for the model and lane benches (`--ideal`: lanes of zero offset and skew). The
+logic bench's corner cases train on the committed parameter files `model/params/{tt,ss,ff}.json`
+(each names its generator and run: K4, K5, K6 of docs/runs.md).
 
 ## Plots
 
 - `docs/img/channel_loss.png`: the channel's loss, crosstalk and pulse (`python3 channel/plot_loss.py`).
 - `docs/img/eye_tt.png`: the eye at the DRAM pad at tt (`python3 benches/lane.py --plot RUN`).
-- `docs/img/training_trace.png`: the training on the model, PI codes of the 8 lanes, lane 0's
-  threshold codes and slicer counts against word clocks (`make logic`).
+- `docs/img/training_trace.png`: the training on the model at tt (`model/params/tt.json`), PI
+  codes of the 8 lanes, lane 0's threshold codes and slicer counts against word clocks
+  (`python3 rtl/tb/logic/run.py --cases train_tt --trace docs/img/training_trace.png`, 2026-12-19;
+  `make logic` writes it too).

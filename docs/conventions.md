@@ -11,7 +11,8 @@ specification's block list; this page fixes what that list leaves to the design.
 | `channel/` | the channel: `channel.sp` (RLGC ladder), its equations and its checks; no IP, no cell |
 | `benches/` | plain ngspice decks (`BLOCK_ANALYSIS.sp` or a bench name of the table) and the command benches (`lane.py`) |
 | `ebbquad/` | Python: stimulus, measurements, ngspice runner; product code with tests in `tests/` |
-| `codes/handset.toml` | the hand-set codes the lane uses until the training exists |
+| `model/` | the bit-by-bit model (`model/README.md`), its characterisation of the blocks (`model/characterise.py`) and the parameter files it wrote (`model/params/CORNER.json`) |
+| `rtl/` | the logic (SystemVerilog, `rtl/sources.f`) and its benches (`rtl/tb/logic`, `rtl/tb/reset`) |
 | `build/` | every run folder and generated deck; never committed |
 
 ## Devices (ASAP7 through BSIM-CMG, OSDI)

@@ -285,3 +285,18 @@ model").
   property of the design, for a sign of a failed measurement. Fix: the check refuses only what
   no measurement of a driver gives (a gap, a level out of range, the DRAM pad above the driver
   pad); the model takes the table as it is, and its eye and the training judge it.
+- **The lane bench folded both clocks' symbols into one eye.** Each clock's three slicers see
+  only the symbols that its edges sample, but the bench folded every UI against each clock's
+  thresholds, so a sub-eye that only the other clock sees counted against both. Fix: the
+  bench folds, for each clock, the symbols of the parity that its edges fall in
+  (`measure.subeyes(..., parity=)`, `lane.clock_parity`), with tests of both parities.
+- **The training's threshold centring misses by 2 codes at ss** (the model bench at ss, B2, and
+  the logic bench's case train_ss on the committed parameter files, G3; docs/runs.md, "The loop
+  closed"): lane 0's slicer 4 lands at code 14 against the model's noiseless centre 16. Cause:
+  the RTL takes the middle of a slicer's run of error-free codes under 2 mV of noise and a
+  finite count window, and an edge with many samples near it closes earlier than a sparse one.
+  Not fixed in this lane: the rows train_threshold and logic_failures stay on the pending list.
+- **The model's sub-eye is 26 % above the transistors' at ss** (lane bench at ss, L9: 28.1 mV
+  against 22.2 mV; 4.4 % at tt). Not separated yet by a run: the model composes one normalised
+  step of the driver into the channel with its DC levels, and at ss the transistor path has
+  the least headroom. agree_height stays on the pending list.

@@ -16,6 +16,10 @@ The lane then ran at 5 ps, until ngspice lost its step at ff at 5 ps (and not at
 on the same deck cut to 5.5 ns; docs/failures.md); it runs at 4 ps since, at about the same cost.
 
 ## Sweep of level and de-emphasis codes (2026-12-18, tt)
+The hand-set codes that this sweep and the lane runs below chose were the file `codes/handset.toml`
+until the lane took its codes from the training; they are kept as `tests/cases/lane_codes.toml`
+(a test input and an example for `benches/lane.py --codes`), and the sweep's code was removed
+with them.
 `make sweep-codes` (`signoff sim build/sim/sweep.toml lane_sweep --corner tt --out
 build/sim/sweep_tt`, the configuration that the Makefile wrote then; the same bench is now
 `benches/lane_sweep.toml`): twelve short lanes of 124 UI
@@ -112,7 +116,7 @@ characterisation's `model/params/{tt,ss,ff}.json` were not committed yet, so the
 train_ss and train_ff ran on the same file and say so in their result lines).
 | run | command | figures |
 |---|---|---|
-| R1 | `signoff sim signoff/ebb_quad.toml reset --corner tt --out build/sim/reset` | unknown_outputs = 0, output_bits = 651; 1.4 s wall |
+| T1 | `signoff sim signoff/ebb_quad.toml reset --corner tt --out build/sim/reset` | unknown_outputs = 0, output_bits = 651; 1.4 s wall |
 | G1 | `signoff sim signoff/ebb_quad.toml logic --corner tt --out build/sim/logic` (the RTL of the commit "Threshold grid of 9 points") | failures = 0, cases = 9; 3 min 46 s wall (Verilator build 35 s, about 25 s a training); train_* 43,033 word clocks, PI error 1 code, threshold error 1 code; closed_eye 6,369 word clocks, every lane's lock time-out, done low; offsets_3sigma 43,179, 1 and 1; skew 43,119, 1 and 1; bit_error: 1 bit error counted on lane 0, slicer 1's count 1, all else 0 |
 | F1 | the project copied by `git archive` into `build/fault_logic`, `patch -p1 < tests/faults/fault_logic.patch`, `python3 rtl/tb/logic/run.py` there | failures = 6 of 9: tx_order and the five training cases (post rails wrong in every symbol); closed_eye, registers and bit_error pass |
 | S1 | `python3 rtl/tb/logic/run.py --train tests/cases/model_params_synthetic.json --json ... --seed NAME`, seeds s1..s4, same RTL as G1 | s1: 42,811 word clocks, PI error 2, threshold 1; s2: 42,682, 2, 1; s3: 43,003, 1, 2 (lane 0, slicer 1: 7 against 9); s4: lane 3 timed out in the trim, where the model has no eye centre at its codes |
@@ -385,3 +389,20 @@ The replica raises every corner's current (the reference would need more fins to
 tt again) but does not hold the current at ss against tt better (0.78 against 0.76; 0.83 would
 hold I*R): at ss the headroom of the tails and switches under the 0.665 V supply, not the
 reference's Vsd, takes the current. Not pursued.
+
+## The loop closed: characterisation, model, training, transistor lane (2026-12-19)
+Each bench through signoff at one corner, on the project with the 17-unit driver, the machine
+shared by up to nine runs (wall times are long for that reason):
+| run | command | what it gave |
+|---|---|---|
+| K4, K5, K6 | `make characterise CORNER=tt` (ss, ff) | `model/params/tt.json`, `ss.json`, `ff.json` as committed (the files of the 19-unit driver replaced) |
+| B1 | `signoff sim signoff/ebb_quad.toml model --corner tt --out build/sim/model_tt` | wire_wck_scale 1: margin_ui 0, margin_linear_ui 0, train_word_clocks 46,402, pi_code_error 1, threshold_code_error 1, offset_before 36.1 mV, offset_after 1.29 mV, 8 of 8 lanes done; wire_wck_scale 2: margin 0, 46,372 word clocks, pi_code_error 2, threshold_code_error 1 |
+| B2 | the same, `--corner ss --at wire_wck_scale=1.0 --out build/sim/model_ss` | margin_ui 0, margin_linear_ui 0, 46,408 word clocks, pi_code_error 1, threshold_code_error 2 (missed), offsets 40.0 / 1.29 mV |
+| B3 | the same, `--corner ff --at wire_wck_scale=1.0 --out build/sim/model_ff` | margin_ui 0, margin_linear_ui 0, 46,507 word clocks, pi_code_error 1, threshold_code_error 1, offsets 37.4 / 1.29 mV |
+| B4 | B1 at wire_wck_scale 1 in a copy of the project with `tests/faults/fault_circuit_model.patch` applied (`--out build/sim/model_tt` in that copy) | first: the characterisation refused the DC table (levels out of order) and the bench exited 1, a crash (docs/failures.md, "Model bench and its fault"); after the fix: every lane ends in its lock time-out after 3,817 word clocks, no model eye centre, pi_code_error and threshold_code_error not printed (train_pi and train_threshold not measured); train_word_clocks was then printed and met its row, so it is now printed only for a training that ends in done |
+| B5 | `make model-report CORNER=tt` | linear ceiling 36.3 mV high and 0.143 UI wide at +-15 mV at de-emphasis 4 (levels 2/3, 17 tail units); the lane bench's neighbour alignment ranks 91 of 127 (35.6 mV; the worst, alignment 67, 33.1 mV) |
+| L8 | `signoff sim signoff/ebb_quad.toml lane --corner tt --out build/sim/lane_tt` | trained codes (lane 0 of the training with zero offsets and skews) level 4/3, de-emphasis 3, PI 32, thresholds 24 16 5 24 15 5; 0 errors of 144; smallest sub-eye 32.7 mV (ckb, high), 0 UI at +-15 mV; RLM 0.962 trained, 0.938 at 0 dB; energy 0.903 pJ/bit; agree_height 4.38 % (model 34.1 mV), agree_width 4.54 % (model 0.396 UI, transistors 0.415 UI at the threshold); the lane report puts ck 6.7 ps before the mean eye centre (PI 34 nearest); 29 minutes of wall time |
+| G3 | `signoff sim signoff/ebb_quad.toml logic --corner tt --out build/sim/logic` | 1 failure of 9 cases: train_ss, lane 0's thresholds 22 6 4 26 14 1 against the model's 22 7 4 26 16 1; train_tt and train_ff pass (PI and threshold errors 1 and 1) |
+In the lane bench's training (L8) the 8 lanes are alike but for their noise draws; lane 0's PI
+landed 4 codes from the model's centre (28), another lane's 1 code from the other run's centre
+(60): the lane bench takes lane 0's codes as they are.
