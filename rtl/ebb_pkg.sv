@@ -92,6 +92,8 @@ package ebb_pkg;
   // A lane's counts as the shared datapath reads them.
   typedef struct packed {
     logic [5:0] open;          // slicer k: the lane locked and the slicer's count 0
+    logic [5:0] open1;         // slicer k: the lane locked and the slicer's count at most
+                               // FinalMaxErrs (the final threshold pass, T3)
   } res_t;
 
   // Widths of the records, for flat vectors of eight lanes (lane l at [W*l +: W]).
@@ -105,6 +107,15 @@ package ebb_pkg;
   localparam logic [4:0] ArgT3 = 5'd2;  // final pass: offsets after trim, time-out if not open
   localparam logic [4:0] ArgP0 = 5'd0;  // first PI pass
   localparam logic [4:0] ArgP1 = 5'd1;  // final PI pass: time-out if not open
+
+  // The final threshold pass (T3) takes a slicer as open at a code when its count of one
+  // window is at most FinalMaxErrs (every other pass: 0). Under the slicer's noise an edge
+  // with many samples near it shuts a window at 0 errors one to two codes before an edge with
+  // few, which moves the middle of the run; one error allowed moves both edges out toward
+  // their noiseless codes. The schedule marks T3's threshold operations with arg bit 4
+  // (ArgFinal); their other arguments are below 16.
+  localparam int unsigned FinalMaxErrs = 1;
+  localparam logic [4:0]  ArgFinal     = 5'd16;
 
   // The next 16 bits t[0..15] (bit k of the result is t[k]) from a state.
   function automatic logic [15:0] prbs7_bits(logic [6:0] state);

@@ -5,7 +5,8 @@
 // apply_i, and its counts are read at eval_i. A lane whose flags say it is not active (timed
 // out, or not started) passes through unchanged, except at OpStart. What each operation does
 // is written at its case below; the search as a whole is described in the header of
-// ebb_quad_top. A slicer is open when the lane is locked and the slicer's count is 0; a PI
+// ebb_quad_top. A slicer is open when the lane is locked and the slicer's count is 0 (at most
+// FinalMaxErrs in the final threshold pass T3, whose threshold probes carry ArgFinal); a PI
 // code is open when every slicer that had an open threshold code in the last threshold pass is
 // open (the final pass needs all six: the threshold pass after it times out otherwise).
 
@@ -31,7 +32,8 @@ module ebb_train_alu
   // index selects them in every simulator.
   logic [29:0]     lo, hi;   // the record's edges
   logic [5:0]      found;
-  logic [5:0]      open;     // res_i.open
+  logic [5:0]      open;     // a threshold probe's slicers open: res_i.open, or in the final
+                             // pass (arg_i bit 4, ArgFinal) res_i.open1
   logic [29:0]     th_n, lo_n, hi_n;   // next values
   logic [5:0]      found_n;
   logic [35:0]     offb_n;
@@ -67,7 +69,11 @@ module ebb_train_alu
   assign lo    = rec_i.lo;
   assign hi    = rec_i.hi;
   assign found = rec_i.found;
-  assign open  = res_i.open;
+  // arg_i bit 4 marks only threshold probes of T3 (ArgFinal); the PI probes use the same bit
+  // for their second window and take res_i.open in both (p_open, all_open below), so that a
+  // PI probe's test is unchanged
+  assign open  = (arg_i[4] && (op_i == OpTGrid || op_i == OpTLo1 || op_i == OpTLo2 ||
+                               op_i == OpTHi1 || op_i == OpTHi2)) ? res_i.open1 : res_i.open;
   assign agrid = rec_i.agrid;
 
   for (genvar k = 0; k < NumSlicers; k++) begin : gen_slc

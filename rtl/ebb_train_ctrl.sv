@@ -197,7 +197,8 @@ module ebb_train_ctrl
       PhT0, PhT2, PhT3: begin
         if (step_q < 5'd13) begin
           op  = t_op;
-          arg = tsub;
+          // the final pass's probes: a slicer open at up to FinalMaxErrs errors (ArgFinal)
+          arg = (ph_q == PhT3) ? (tsub | ArgFinal) : tsub;
           wt  = t_wt;
           win = 1'b1;
         end else begin
