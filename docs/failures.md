@@ -188,6 +188,22 @@ Short notes, newest last within each block. Each names the run or check that sho
   a run cut by the end of the code range shrinks at one end only, so its middle moves by half
   the shrink (seen once at 2 codes before the grid change: lane 7, slicer 2, trained 2 against
   the model's 4). The bench's cases met 1 code after it.
+- **train_ss trained a threshold 2 codes off the model's centre** (`python3 rtl/tb/logic/run.py
+  --cases train_ss`, ss, 2026-12-19: lane 0, slicer 4 at 14 against 16; runs H1 and H1t of "Runs
+  behind the figures", section "Logic on the characterised model: the final threshold pass").
+  Cause: the final threshold pass took a code as open only at 0 errors in its window. Under
+  2 mV of slicer noise (a code is 2.45 mV at ss) the edge with many samples near it shuts a code
+  or two early, and a grid point inside the run shut by a single error (code 20, where the
+  model's windows are error-free in 200 of 200) leaves only the 3 codes above the last open
+  point to the halving, so the run's top came out at 18 or 19 against the noiseless 22. Fix: the
+  final pass (T3) alone takes a slicer as open at up to 1 error in a window (`FinalMaxErrs`),
+  with the same probes and windows: train_ss, train_tt and train_ff pass with threshold error 1
+  (run H4), and the word clocks are unchanged (46,408, 46,402, 46,507; worst case 47,446).
+- Open: on the model alone (run H2, threshold settling left out) a training at tt would still
+  miss by 2 codes on some slicer about once in 10 seeds, mostly where a run is cut by the end of
+  the code range (lane 5, slicer 2). Also open, read from the files and not run: the threshold
+  waits are sized for an 18 ns selector (the RTL header), while `model/params/ss.json` has
+  `vsel.tau_s` = 25.8 ns, so at ss a 4-code step would have about 4 exp(-67/25.8) = 0.3 codes left when its window opens.
 ## Model
 - **The margin search found crossings of 1e-12 that were not there.** The error rate against
   phase, computed on a 0.5 ps grid, was put onto a finer grid for the jitter's convolution by a

@@ -385,3 +385,25 @@ The replica raises every corner's current (the reference would need more fins to
 tt again) but does not hold the current at ss against tt better (0.78 against 0.76; 0.83 would
 hold I*R): at ss the headroom of the tails and switches under the 0.665 V supply, not the
 reference's Vsd, takes the current. Not pursued.
+
+## Logic on the characterised model: the final threshold pass (2026-12-19)
+The logic bench's training cases on `model/params/{tt,ss,ff}.json` (each case names its file in
+its result line), Verilator 5.046, this machine shared by several workers. "Before" is the RTL
+of the commit "Characterisation: the levels' order is the design's, judged by the model and the
+training, not a refused measurement"; "after" is that RTL with the final threshold pass (T3)
+taking a slicer as open at a code at up to 1 error in its window (the commit "Final threshold
+pass: a slicer open at up to 1 error"). Threshold errors are each trained code against the
+bench's reference (the model's noiseless centre); 48 slicers a case.
+| run | command | figures |
+|---|---|---|
+| H1 | `python3 rtl/tb/logic/run.py --cases train_ss --workdir build/rtl2_base` (before), ss | FAIL: 46,408 word clocks, PI error 1 code, threshold error 2 codes: lane 0 trained [22, 6, 4, 26, 14, 1] against the model's [22, 7, 4, 26, 16, 1] (PI 23, reference PI 22); 30 slicers exact, 17 at 1 code, 1 at 2; 1 min 24 s wall, 1 min 52 s CPU (build included) |
+| H1t | the same with `LOGIC_TRACE_CASE=train_ss` (the bench's code and count trace) | the same result. Lane 0's T3 at PI 23, slicer 4 (middle, ckb): grid codes 12 and 16 error-free, 20 shut by 1 error in its window, 24 shut; lower edge: 10 error-free, 9 shut; upper edge searched only in 17..19 (the 3 codes above the last open grid point); centre 14 |
+| H2 | the model alone (scratch scripts under build/rtl2/, not committed): `Slice(ss.json)` at the H1 codes, PRBS7 words, errors a 32-word window at fixed threshold codes after 300 words of settling | lane 0, slicer 4, PI 23, 200 windows a code: error-free windows at code 10 6.5 %, 11 68.5 %, 19 and 20 100 %, 21 91.5 %, 22 17 % (noiseless run 11..22, middle 16). T3's grid and halvings emulated on 60 windows a code of every lane and slicer, 400 draws a slicer (threshold settling left out): the chance that a slicer's middle is more than 1 code off the reference, at ss 0.54 % with 0 errors allowed, 0.010 % with 1, 0.016 % with 2; at tt (the H4 codes) 0.46 %, 0.20 %, 0.11 % (with 1 error allowed mostly lane 5, slicer 2: 8 % of draws) |
+| H3 | the tree of the "before" commit copied by `git archive` into build/rtl2_head, `python3 rtl/tb/logic/run.py --cases train_tt,train_ff --workdir build/logic` there | train_tt PASS: 46,402 word clocks, PI error 1, threshold error 1 (27 exact, 21 at 1); train_ff PASS: 46,507, 1, 1 (33 exact, 15 at 1); 1 min 40 s wall |
+| H4 | `python3 rtl/tb/logic/run.py --cases train_ss,train_tt,train_ff --workdir build/rtl2_new` (after) | all PASS. train_ss: 46,408 word clocks, PI error 1, threshold error 1; lane 0 [22, 7, 4, 26, 16, 2] against [22, 7, 4, 26, 16, 1]; 37 exact, 11 at 1. train_tt: 46,402, 1, 1; 30 exact, 18 at 1. train_ff: 46,507, 1, 1; 33 exact, 15 at 1. 2 min 9 s wall, 2 min 34 s CPU |
+| H5 | `signoff sim signoff/ebb_quad.toml logic --corner tt --out build/sim/logic_rtl2` (after; comment lines of the ebb_quad_top and ebb_train_alu headers were edited after its build, and `verilator --lint-only -Wall` on the committed RTL gives no warning) | failures = 0, cases = 9; 4 min 9 s wall, 4 min 31 s CPU (build 34 s). train_tt 46,402, train_ss 46,408, train_ff 46,507 word clocks, each PI error 1 and threshold error 1; offsets_3sigma 46,456, 1, 1; skew 46,402, 1, 1; closed_eye 3,953 (every lane's lock time-out), done low; bit_error 1 bit counted, lane 0 slicer 1's count 1, all else 0; registers 141 checks; tx_order 4,096 PRBS7 symbols, no post error |
+| H6 | `python3 -m pytest -q tests/test_rtl_order.py tests/test_rtl_prbs.py tests/test_logic_bench.py` (after) | 19 passed in 4 s |
+The schedule is unchanged (the allowance adds no probe and no window), so the word clocks are
+the same before and after and the header's worst case stays 47,446 of the specification's
+50,000. H2's emulation says that at tt a training on another seed would still miss by 2 codes
+on some slicer in about 1 of 10 (48 slicers at 0.20 %); it was run on the model only.
