@@ -316,3 +316,8 @@ model").
   against 22.2 mV; 4.4 % at tt). Not separated yet by a run: the model composes one normalised
   step of the driver into the channel with its DC levels, and at ss the transistor path has
   the least headroom. agree_height stays on the pending list.
+- **Open: the threshold waits may be short at ss.** The RTL waits for a threshold selector of
+  18 ns (the top's header), while the characterisation at ss gives 25.8 ns (`model/params/ss.json`,
+  vsel.tau_s; K5): a 4-code step would be about 0.3 codes short of settled when its count
+  window opens. Read from the files, not tested by a run; the model bench at ss (B6) trains
+  with the model's own 25.8 ns settling and is the run that would show it.

@@ -122,7 +122,8 @@ API used by the logic's bench (`model/README.md` has the equations):
   open codes come in two runs about 32 codes apart, equally valid: `pi_alternatives` lists the
   middle of each run, and `eye_centre(lane, pi=c)` gives the threshold codes at the RTL's own PI
   code c. train_pi compares the RTL's PI code with the nearest of `pi_alternatives`, and
-  train_threshold its threshold codes with `eye_centre(lane, pi=<the RTL's PI code>)`. Raises
+  train_threshold its threshold codes with the model's centre there, `eye_centre(lane,
+  pi=<that nearest middle>)` (`rtl/tb/logic/bench.py`, reference and judge). Raises
   `model.slice.ClosedEye` (a ValueError) when no PI code opens every sub-eye.
 
 ## Settling that the sequencer waits for
