@@ -55,14 +55,14 @@ skew (the transistor lane draws no mismatch), at each corner.
 | prbs_tt_symbols | symbols compared | >= 127 | tt | **144** | | | schematic | L8 |
 | prbs_errors | symbols in error, on the trained codes | 0 | all | **0** | **0** | **0** | schematic | L8, L9, L10 |
 | prbs_symbols | symbols compared | >= 127 | all | **144** | **144** | **144** | schematic | L8, L9, L10 |
-| rlm_0db | RLM at the driver pad, de-emphasis off | >= 0.92 | all | **0.938** | **0.967** | **RLM0_FF** | schematic | L8, L9, L10 |
+| rlm_0db | RLM at the driver pad, de-emphasis off | >= 0.92 | all | **0.938** | **0.967** | **0.931** | schematic | L8, L9, L10 |
 | rlm_trained | RLM at the driver pad, trained codes | >= 0.92 | all | **0.962** | **0.982** | **0.959** | schematic | L8, L9, L10 |
-| rlm_0db_stretch, rlm_trained_stretch | the same, stretch | >= 0.95 | all | 0.938 missed, 0.962 met | met | RLMS_FF | schematic | L8, L9, L10 |
+| rlm_0db_stretch, rlm_trained_stretch | the same, stretch | >= 0.95 | all | 0.938 missed, 0.962 met | met | 0.931 missed, 0.959 met | schematic | L8, L9, L10 |
 | subeye_height | smallest sub-eye height (noiseless) | >= 40 mV | all | 32.7 mV | 22.2 mV | 36.2 mV | schematic | L8, L9, L10 |
 | subeye_width | smallest sub-eye width at +-15 mV | >= 0.30 UI | all | 0 | 0 | 0.058 UI | schematic | L8, L9, L10 |
 | energy | energy a bit, four domains | <= 2.2 pJ | tt | **0.903 pJ** | (0.653) | (1.219) | schematic | L8 (L9, L10) |
-| agree_height | model against transistors, smallest sub-eye's height | <= 20 % | all | **4.38 %** | 26.4 % | AGH_FF | model and schematic | L8, L9, L10 |
-| agree_width | the same sub-eye's width at its threshold | <= 20 % | all | **4.54 %** | **10.3 %** | AGW_FF | model and schematic | L8, L9, L10 |
+| agree_height | model against transistors, smallest sub-eye's height | <= 20 % | all | **4.38 %** | 26.4 % | **0.50 %** | model and schematic | L8, L9, L10 |
+| agree_width | the same sub-eye's width at its threshold | <= 20 % | all | **4.54 %** | **10.3 %** | **2.51 %** | model and schematic | L8, L9, L10 |
 | pi_dnl, pi_monotonic | PI DNL, non-monotonic steps | <= 1 LSB, 0 | all | **0.283, 0** | **0.561, 0** | **0.244, 0** | schematic | P1, P2, P3 |
 | pi_dnl_wire2x, pi_monotonic_wire2x | the same, WCK wire loads doubled | <= 1 LSB, 0 | all | **0.310, 0** | **0.555, 0** | **0.263, 0** | schematic | P1, P2, P3 |
 | deemph_max | de-emphasis at code 7, at the driver pad | >= 6 dB | all | **8.47 dB** | **7.12 dB** | **9.42 dB** | schematic | D4, D5, D6 |

@@ -111,9 +111,9 @@ thresholds 24 15 3 / 25 13 3; L10: level 2/3, de-emphasis 4, PI 62, thresholds 2
 | PRBS7 symbols in error | 0 of 144 | 0 of 144 | L9, L10 |
 | smallest sub-eye height | 22.2 mV | 36.2 mV | L9, L10 |
 | smallest sub-eye width at +-15 mV | 0 UI | 0.058 UI | L9, L10 |
-| RLM, trained / off | 0.982 / 0.967 | 0.959 / RLM0_FF | L9, L10 |
+| RLM, trained / off | 0.982 / 0.967 | 0.959 / 0.931 | L9, L10 |
 | energy a bit | 0.653 pJ | 1.219 pJ | L9, L10 |
-| model against transistors: height, width at threshold | 26.4 % (model 28.1 mV, transistors 22.2 mV), 10.3 % | AGREE_FF | L9, L10 |
+| model against transistors: height, width at threshold | 26.4 % (model 28.1 mV, transistors 22.2 mV), 10.3 % | 0.50 % (model 36.4 mV, transistors 36.2 mV), 2.51 % | L9, L10 |
 | ck against the transistor eye's mean centre (the lane report) | 13.9 ps early | 6.3 ps early | L9, L10 |
 | PI DNL / non-monotonic (wire loads doubled) | 0.561 / 0 (0.555 / 0) | 0.244 / 0 (0.263 / 0) | P2, P3 |
 | de-emphasis code 0 / code 7 at the driver pad | -1.60 / 7.12 dB | -0.24 / 9.42 dB | D5, D6 |

@@ -402,6 +402,8 @@ shared by up to nine runs (wall times are long for that reason):
 | B4 | B1 at wire_wck_scale 1 in a copy of the project with `tests/faults/fault_circuit_model.patch` applied (`--out build/sim/model_tt` in that copy) | first: the characterisation refused the DC table (levels out of order) and the bench exited 1, a crash (docs/failures.md, "Model bench and its fault"); after the fix: every lane ends in its lock time-out after 3,817 word clocks, no model eye centre, pi_code_error and threshold_code_error not printed (train_pi and train_threshold not measured); train_word_clocks was then printed and met its row, so it is now printed only for a training that ends in done |
 | B5 | `make model-report CORNER=tt` | linear ceiling 36.3 mV high and 0.143 UI wide at +-15 mV at de-emphasis 4 (levels 2/3, 17 tail units); the lane bench's neighbour alignment ranks 91 of 127 (35.6 mV; the worst, alignment 67, 33.1 mV) |
 | L8 | `signoff sim signoff/ebb_quad.toml lane --corner tt --out build/sim/lane_tt` | trained codes (lane 0 of the training with zero offsets and skews) level 4/3, de-emphasis 3, PI 32, thresholds 24 16 5 24 15 5; 0 errors of 144; smallest sub-eye 32.7 mV (ckb, high), 0 UI at +-15 mV; RLM 0.962 trained, 0.938 at 0 dB; energy 0.903 pJ/bit; agree_height 4.38 % (model 34.1 mV), agree_width 4.54 % (model 0.396 UI, transistors 0.415 UI at the threshold); the lane report puts ck 6.7 ps before the mean eye centre (PI 34 nearest); 29 minutes of wall time |
+| L9 | `signoff sim signoff/ebb_quad.toml lane --corner ss --out build/sim/lane_ss` | trained codes level 3/3, de-emphasis 3, PI 25, thresholds 24 15 3 25 13 3; 0 errors of 144; smallest sub-eye 22.2 mV (ckb, high), 0 UI at +-15 mV; RLM 0.982 trained, 0.967 at 0 dB; energy 0.653 pJ/bit; agree_height 26.4 % (model 28.1 mV, missed), agree_width 10.3 % (model 0.339 UI, transistors 0.377 UI); ck 13.9 ps before the mean eye centre (the lane report: PI 29 nearest) |
+| L10 | `signoff sim signoff/ebb_quad.toml lane --corner ff --out build/sim/lane_ff` | trained codes level 2/3, de-emphasis 4, PI 62, thresholds 25 14 3 25 14 3; 0 errors of 144; smallest sub-eye 36.2 mV, 0.058 UI at +-15 mV; RLM 0.959 trained, 0.931 at 0 dB; energy 1.219 pJ/bit; agree_height 0.50 % (model 36.4 mV), agree_width 2.51 % (model 0.509 UI, transistors 0.522 UI); ck 6.3 ps before the mean eye centre |
 | G3 | `signoff sim signoff/ebb_quad.toml logic --corner tt --out build/sim/logic` | 1 failure of 9 cases: train_ss, lane 0's thresholds 22 6 4 26 14 1 against the model's 22 7 4 26 16 1; train_tt and train_ff pass (PI and threshold errors 1 and 1) |
 In the lane bench's training (L8) the 8 lanes are alike but for their noise draws; lane 0's PI
 landed 4 codes from the model's centre (28), another lane's 1 code from the other run's centre
