@@ -71,11 +71,11 @@ skew (the transistor lane draws no mismatch), at each corner.
 | channel_pulse | pulse, ngspice against the FFT of the RLGC equations | <= 5 % | tt | **0.0925 %** | | | channel model | C1 |
 | margin | timing margin at an estimated 1e-12 SER, worst sub-eye | >= 0.10 UI | all | 0 | 0 | 0 | model | B1, B2, B3 |
 | margin_linear, margin_wire2x | the same with linear levels and ideal PI steps; with the WCK wire loads doubled (reported) | - | all | 0; 0 | 0; - | 0; - | model | B1, B2, B3 |
-| train_time | training of 8 lanes, reset to done | <= 50,000 word clocks | all | **46,402** | **46,408** | **46,507** | model | B1, B2, B3 |
-| train_pi | trained PI code against the model's eye centre, worst lane | <= 2 codes | all | **1** | **1** | **1** | model | B1, B2, B3 |
-| train_threshold | trained threshold code against the model's eye centre, worst slicer | <= 1 code | all | **1** | 2 | **1** | model | B1, B2, B3 |
+| train_time | training of 8 lanes, reset to done | <= 50,000 word clocks | all | **46,402** | **46,408** | **46,507** | model | B1, B6, B3 |
+| train_pi | trained PI code against the model's eye centre, worst lane | <= 2 codes | all | **1** | **1** | **1** | model | B1, B6, B3 |
+| train_threshold | trained threshold code against the model's eye centre, worst slicer | <= 1 code | all | **1** | **1** | **1** | model | B1, B6, B3 |
 | offset_before, offset_after | largest slicer offset that the training measured (reported) | - | all | 36.1, 1.29 mV | 40.0, 1.29 mV | 37.4, 1.29 mV | model | B1, B2, B3 |
-| logic_failures, logic_cases | the logic's cocotb bench on the model | 0, >= 6 | tt | 1, **9** | | | RTL, model | G3 |
+| logic_failures, logic_cases | the logic's cocotb bench on the model | 0, >= 6 | tt | **0, 9** | | | RTL, model | H5 |
 | reset_unknown, reset_outputs | outputs unknown after reset, outputs checked | 0, >= 16 | tt | **0, 651** | | | RTL | T1 |
 | offset_sigma, mismatch_pi_dnl, mismatch_samples | mismatch over fixed seeds | <= 11 mV, <= 1 LSB, >= 20 | tt | not built | | | schematic | - |
 | flow_* | the layout of the logic | see the table | tt | not built | | | layout | - |
@@ -84,7 +84,8 @@ Bold: the rows met. Every row not met, and every part not built, is on `signoff/
 its reason; the stretch rows gate nothing. Runs (`docs/runs.md`; `docs/datasheet.md`, "Runs"):
 L8, L9, L10 = `make sim-lane CORNER=C` (the lane bench: characterisation, model, training, then
 the transistor lane), B1, B2, B3 = `make sim-model CORNER=C`, P = `make sim-pi`, D = `make
-sim-driver`, C = `make sim-channel`, G3 = `signoff sim signoff/ebb_quad.toml logic --corner tt`,
+sim-driver`, C = `make sim-channel`, H5 = `signoff sim signoff/ebb_quad.toml logic --corner tt`, B6 = `make sim-model CORNER=ss`
+after the final threshold pass took one error as open,
 T1 = `signoff sim signoff/ebb_quad.toml reset --corner tt`, all of 2026-12-19. The trained codes
 of the transistor lanes: level 4/3, de-emphasis 3, PI 32, thresholds 24 16 5 / 24 15 5 at tt;
 level 3/3, de-emphasis 3, PI 25, thresholds 24 15 3 / 25 13 3 at ss; level 2/3, de-emphasis 4,

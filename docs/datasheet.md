@@ -90,7 +90,7 @@ slicer offsets (11 mV sigma) and skew (10 ps rms) from the seed "slice". Source:
 |---|---|---|---|---|---|
 | training, reset to done, 8 lanes | 46,402 | 46,408 | 46,507 word clocks | <= 50,000 | B1, B2, B3 |
 | trained PI code against the model's eye centre, worst lane | 1 | 1 | 1 code | <= 2 | B1, B2, B3 |
-| trained threshold codes against the model's eye centre, worst slicer | 1 | 2 (missed) | 1 code | <= 1 | B1, B2, B3 |
+| trained threshold codes against the model's eye centre, worst slicer | 1 | 1 (2 before the final pass took one error as open, B2) | 1 code | <= 1 | B1, B6, B3 |
 | largest slicer offset that the training measured before / after trim | 36.1 / 1.29 | 40.0 / 1.29 | 37.4 / 1.29 mV | | B1, B2, B3 |
 | timing margin at an estimated 1e-12 symbol error rate, worst sub-eye | 0 | 0 | 0 UI | >= 0.10 | B1, B2, B3 |
 | the same with linear levels and ideal 3.906 ps PI steps | 0 | 0 | 0 UI | | B1, B2, B3 |
@@ -100,8 +100,9 @@ The worst-case training takes 47,446 word clocks (the RTL top's header). The mar
 every corner: the smallest sub-eyes are 33 to 38 mV high at the DRAM pad, below the
 specification's 40 mV, and 11 mV offsets trimmed to 2.58 mV codes, 2 mV rms noise and 1.4 ps rms
 of jitter leave no opening at 1e-12; the receive front-end is the part that moves it. The
-logic's own bench on the committed parameter files (G3): 8 of 9 cases pass; train_ss misses by
-one threshold code, as B2 does.
+logic's own bench on the committed parameter files: 8 of 9 cases passed (G3), train_ss missing
+by one threshold code as B2 did, until the final threshold pass took a slicer with one error in
+its window as open: then 9 of 9 (H5) and 1 code at ss (B6).
 
 ## Other corners
 On the codes that the training found at each corner (L9: level 3/3, de-emphasis 3, PI 25,
@@ -137,7 +138,8 @@ and 40 ohm at ff; into an ideal load the driver's code 0 stays within 0.13 dB of
 | B2, B3 | the same at ss and ff with `--at wire_wck_scale=1.0` | 2026-12-19 |
 | B5 | `make model-report CORNER=tt` (the model's report on `model/params/tt.json`) | 2026-12-19 |
 | K4, K5, K6 | `make characterise CORNER=tt` (ss, ff): the committed `model/params/CORNER.json` | 2026-12-19 |
-| G3 | `signoff sim signoff/ebb_quad.toml logic --corner tt --out build/sim/logic` | 2026-12-19 |
+| G3, H5 | `signoff sim signoff/ebb_quad.toml logic --corner tt --out build/sim/logic` (H5: `--out build/sim/logic_rtl2`, after the change of the final threshold pass) | 2026-12-19 |
+| B6 | `signoff sim signoff/ebb_quad.toml model --corner ss --at wire_wck_scale=1.0 --out build/sim/model_ss2` (after that change) | 2026-12-19 |
 | T1 | `signoff sim signoff/ebb_quad.toml reset --corner tt` | 2026-12-19 |
 | L4 | `signoff sim signoff/ebb_quad.toml lane --corner tt --out build/sim/lane_tt` (17 tail units a rail, hand-set codes, before the training) | 2026-12-19 |
 | L6 | `signoff sim signoff/ebb_quad.toml lane --corner ss --out build/sim/lane_ss2` (17 tail units; hand-set codes, ss thresholds 27 15 2) | 2026-12-19 |

@@ -311,7 +311,8 @@ model").
   closed"): lane 0's slicer 4 lands at code 14 against the model's noiseless centre 16. Cause:
   the RTL takes the middle of a slicer's run of error-free codes under 2 mV of noise and a
   finite count window, and an edge with many samples near it closes earlier than a sparse one.
-  Not fixed in this lane: the rows train_threshold and logic_failures stay on the pending list.
+  Fix: the final threshold pass takes a slicer as open at one error or none in its window (the
+  RTL's FinalMaxErrs; "Logic" above and docs/runs.md H1..H5): 1 code at ss (B6), 9 of 9 cases.
 - **The model's sub-eye is 26 % above the transistors' at ss** (lane bench at ss, L9: 28.1 mV
   against 22.2 mV; 4.4 % at tt). Not separated yet by a run: the model composes one normalised
   step of the driver into the channel with its DC levels, and at ss the transistor path has

@@ -405,6 +405,7 @@ shared by up to nine runs (wall times are long for that reason):
 | L9 | `signoff sim signoff/ebb_quad.toml lane --corner ss --out build/sim/lane_ss` | trained codes level 3/3, de-emphasis 3, PI 25, thresholds 24 15 3 25 13 3; 0 errors of 144; smallest sub-eye 22.2 mV (ckb, high), 0 UI at +-15 mV; RLM 0.982 trained, 0.967 at 0 dB; energy 0.653 pJ/bit; agree_height 26.4 % (model 28.1 mV, missed), agree_width 10.3 % (model 0.339 UI, transistors 0.377 UI); ck 13.9 ps before the mean eye centre (the lane report: PI 29 nearest) |
 | L10 | `signoff sim signoff/ebb_quad.toml lane --corner ff --out build/sim/lane_ff` | trained codes level 2/3, de-emphasis 4, PI 62, thresholds 25 14 3 25 14 3; 0 errors of 144; smallest sub-eye 36.2 mV, 0.058 UI at +-15 mV; RLM 0.959 trained, 0.931 at 0 dB; energy 1.219 pJ/bit; agree_height 0.50 % (model 36.4 mV), agree_width 2.51 % (model 0.509 UI, transistors 0.522 UI); ck 6.3 ps before the mean eye centre |
 | G3 | `signoff sim signoff/ebb_quad.toml logic --corner tt --out build/sim/logic` | 1 failure of 9 cases: train_ss, lane 0's thresholds 22 6 4 26 14 1 against the model's 22 7 4 26 16 1; train_tt and train_ff pass (PI and threshold errors 1 and 1) |
+| B6 | `signoff sim signoff/ebb_quad.toml model --corner ss --at wire_wck_scale=1.0 --out build/sim/model_ss2`, after the final threshold pass took a slicer with one error in its window as open (H4, H5) | margin_ui 0, 46,408 word clocks, pi_code_error 1, threshold_code_error 1, offsets 40.0 / 1.29 mV |
 In the lane bench's training (L8) the 8 lanes are alike but for their noise draws; lane 0's PI
 landed 4 codes from the model's centre (28), another lane's 1 code from the other run's centre
 (60): the lane bench takes lane 0's codes as they are.
