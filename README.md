@@ -106,13 +106,13 @@ Two commands set up and run everything on a fresh machine (Debian with the machi
 ngspice 45, ASAP7 kit under `$PDK_ROOT` and `signoff`):
 
 ```
-make setup && make lane     # the main job: the transistor lane at tt (errors, eye, energy, plots)
+make setup && make lane     # the main job at tt: characterisation, model, training, transistor lane, plots
 make test                   # the tests, as CI runs them (.ci/run calls it after make setup)
 ```
 
 `make test` runs pytest, then `signoff run signoff/ebb_quad.toml` whole (every bench at every
 corner that its rows name), then prints `signoff/pending`. `make help` lists the other targets:
-one bench at one corner (`make sim-lane CORNER=tt`), the lane's report of the codes nearest its
+one bench at one corner (`make sim-lane CORNER=tt`, `make sim-model CORNER=ss`), the lane's report of the codes nearest its
 eye centres (`make choose-codes`), and the plots.
 
 The project needs `signoff`, the machine's sign-off command: it judges every figure against the
