@@ -61,7 +61,8 @@ Run 1 (main): symbols leave the serialiser at k*UI, k = 0, 1, ...:
     then 12 UI more of simulated time for the channel, the slicers and their latches.
 The neighbour DQ idles at level 0 over the prefix and the linearity pattern (so that RLM
 measures the driver, not crosstalk) and runs PRBS7 from the seed "neighbour" with the lane's PRBS.
-Run 2 (rlm_0db): the prefix and the linearity pattern only, de-emphasis code 0.
+Run 2 (rlm_0db): the prefix and the linearity pattern only, de-emphasis code 0, run beside run 1
+(two ngspice processes of one thread each).
 
 Options (not used by signoff):
     --report DIR   print, from a finished run folder, the eye centre, the sampling instants of
@@ -703,8 +704,9 @@ def characterise_and_train(folder, header, netlist, vdd, corner, bench, ideal):
         print(f"char_{name} = {value:d}" if isinstance(value, int) else f"char_{name} = {value:.6g}",
               flush=True)
 
+    # jobs=2: the DC table's decks two at a time, one ngspice thread each
     params = characterise.characterise(folder / "char", header, netlist, corner, vdd, wire,
-                                       run=run_text, report=report)
+                                       jobs=2, run=run_text, report=report)
     params.pop("figures", None)
     path = folder / "params.json"
     path.write_text(characterise.params_text(params))
@@ -820,9 +822,17 @@ def run(args):
             print(f"trained_{key} = {c[key]}")
 
     ic = None if args.behavioural else threshold_start(folder, c, header, netlist)
-    deck, data, vectors, tstop, info, step = simulate(
-        folder, "lane_main", args.reuse, c=c, prbs=True, header=header, netlist=netlist,
-        lane_files=files, probes_taps=True, vdd=vdd, ic=ic)
+    # the main run and the short run at de-emphasis 0 side by side, one ngspice thread each
+    from concurrent.futures import ThreadPoolExecutor
+    common = dict(header=header, netlist=netlist, lane_files=files, vdd=vdd, ic=ic)
+    with ThreadPoolExecutor(2) as pool:
+        main_run = pool.submit(simulate, folder, "lane_main", args.reuse, c=c, prbs=True,
+                               probes_taps=True, **common)
+        zero_run = None if args.no_0db else pool.submit(
+            simulate, folder, "lane_0db", args.reuse, c=dict(c, deemph=0), prbs=False,
+            probes_taps=False, **common)
+        deck, data, vectors, tstop, info, step = main_run.result()
+        zero = zero_run.result() if zero_run is not None else None
     t, w = spicerun.read_wrdata(data, vectors)
     figures, report = analyse_main(t, w, info, vdd, c)
     figures["tstep_ps"] = step * 1e12
@@ -836,11 +846,8 @@ def run(args):
     with open(folder / "lane_report.txt", "w") as file:
         print_report(report, file)
 
-    if not args.no_0db:
-        c0 = dict(c, deemph=0)
-        deck0, data0, vec0, tstop0, info0, step0 = simulate(
-            folder, "lane_0db", args.reuse, c=c0, prbs=False, header=header, netlist=netlist,
-            lane_files=files, probes_taps=False, vdd=vdd, ic=ic)
+    if zero is not None:
+        deck0, data0, vec0, tstop0, info0, step0 = zero
         figures["tstep_0db_ps"] = step0 * 1e12
         t0, w0 = spicerun.read_wrdata(data0, vec0)
         figures["rlm_0db"] = analyse_0db(t0, w0, info0)

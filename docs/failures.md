@@ -322,3 +322,9 @@ model").
   vsel.tau_s; K5): a 4-code step would be about 0.3 codes short of settled when its count
   window opens. Read from the files, not tested by a run; the model bench at ss (B6) trains
   with the model's own 25.8 ns settling and is the run that would show it.
+- **Open: the behavioural stand-in lane's 0 dB run fails its RLM** (`benches/lane.py
+  --behavioural --codes tests/cases/lane_codes.toml` through a private configuration at tt,
+  2026-12-19): the linearity pattern's levels come out one hold off (0.100, 0.207, 0.315,
+  0.022 V), so the RLM refuses them; the main run's analysis of the same stand-in passed. The
+  stand-in is no design and no row uses it; the transistor lanes' 0 dB runs (L8, L9, L10) read
+  their holds right. Not fixed.
