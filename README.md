@@ -89,7 +89,12 @@ after the final threshold pass took one error as open,
 T1 = `signoff sim signoff/ebb_quad.toml reset --corner tt`, all of 2026-12-19. The trained codes
 of the transistor lanes: level 4/3, de-emphasis 3, PI 32, thresholds 24 16 5 / 24 15 5 at tt;
 level 3/3, de-emphasis 3, PI 25, thresholds 24 15 3 / 25 13 3 at ss; level 2/3, de-emphasis 4,
-PI 62, thresholds 25 14 3 / 25 14 3 at ff. The de-emphasis rows are read at the driver pad with
+PI 62, thresholds 25 14 3 / 25 14 3 at ff. L8, L9 and L10 ran on the RTL before its final threshold pass took one error as open (H4,
+H5); on the RTL as submitted, the final `.ci/run` in a clean clone (2026-12-19) trained the same
+level, de-emphasis and PI codes with thresholds 24 16 6 / 24 16 5 at tt and 24 14 4 / 24 14 4
+at ss (ff unchanged), and gave 0 errors of 144 and the same smallest sub-eye heights at every
+corner, agree_height 4.38 %, 26.4 % and 0.50 %, agree_width 4.54 %, 11.9 % and 2.51 %.
+The de-emphasis rows are read at the driver pad with
 the channel attached: code 0 reads the channel's near end (the same path into an ideal
 25 ohm || 200 fF reads -0.09 dB at tt and -0.13 dB at ss, `benches/drv_step.sp`), which keeps
 deemph_off out of the driver's reach ("Design failures met", Driver). The lane's energy at tt

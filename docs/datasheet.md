@@ -120,6 +120,12 @@ thresholds 24 15 3 / 25 13 3; L10: level 2/3, de-emphasis 4, PI 62, thresholds 2
 | de-emphasis code 0 / code 7 at the driver pad | -1.60 / 7.12 dB | -0.24 / 9.42 dB | D5, D6 |
 | the same into an ideal 25 ohm and 200 fF | -0.13 / 8.62 dB | not run | S2 |
 
+L8, L9 and L10 ran on the RTL before its final threshold pass took one error as open (H4,
+H5); on the RTL as submitted, the final `.ci/run` in a clean clone (2026-12-19) trained the same
+level, de-emphasis and PI codes with thresholds 24 16 6 / 24 16 5 at tt and 24 14 4 / 24 14 4
+at ss (ff unchanged), and gave 0 errors of 144 and the same smallest sub-eye heights at every
+corner, agree_height 4.38 %, 26.4 % and 0.50 %, agree_width 4.54 %, 11.9 % and 2.51 %.
+
 At ss the model's sub-eye is 26 % higher than the transistors' (agree_height missed; its reason
 is on `signoff/pending`), and its eye centre puts ck 13.9 ps before the transistor eye's mean
 centre; the lane still decides all 144 symbols right. The first lane's runs on hand-set codes
