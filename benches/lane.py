@@ -222,18 +222,7 @@ def sequences(prbs=True, prbs_symbols=None):
 
 def stream_sources(levels):
     """{port: PWL corners (s, 0/1)} of the sixteen mux4 streams for the lane's symbol sequence."""
-    msb, lsb = st.rails(levels)
-    rails = {"dm": msb, "dl": lsb, "pm": st.post_copy(msb), "pl": st.post_copy(lsb)}
-    out = {}
-    for prefix, rail in rails.items():
-        for i, stream in enumerate(st.split_streams(rail)):
-            times, values = st.stream_changes(stream, i)
-            # the first value holds from t = 0 (times[0] is negative for streams 0 and 1)
-            times = np.maximum(times, 0.0)
-            keep = np.concatenate(([True], np.diff(times) > 0))
-            pts = st.pwl_points(times[keep], values[keep], lambda b: float(b), t_start=0.0)
-            out[f"{prefix}{i}"] = pts
-    return out
+    return st.mux_stream_points(levels)
 
 
 def pulse(phase, period, high):

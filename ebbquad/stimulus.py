@@ -191,6 +191,25 @@ def pwl_text(points):
     return "\n".join(lines)
 
 
+def mux_stream_points(levels, t_offset=0.0):
+    """{port: PWL corners (s, 0/1)} of the sixteen 2 GBd mux4 streams (dm0..dm3, dl0..dl3,
+    pm0..pm3, pl0..pl3: MSB and LSB main, MSB and LSB post) for a symbol sequence.
+
+    Symbol k leaves the serialiser in [k*UI, (k+1)*UI), t_offset later; the post rails are the
+    inverted copies one UI late. The first value of each stream holds from t = 0 (its first
+    change time is negative for streams 0 and 1 and is clipped to 0).
+    """
+    msb, lsb = rails(levels)
+    out = {}
+    for prefix, rail in {"dm": msb, "dl": lsb, "pm": post_copy(msb), "pl": post_copy(lsb)}.items():
+        for i, stream in enumerate(split_streams(rail)):
+            times, values = stream_changes(stream, i)
+            times = np.maximum(times + t_offset, 0.0)
+            keep = np.concatenate(([True], np.diff(times) > 0))
+            out[f"{prefix}{i}"] = pwl_points(times[keep], values[keep], lambda b: float(b), t_start=0.0)
+    return out
+
+
 def symbol_changes(levels, t0=0.0):
     """Change times of a one-symbol-a-UI waveform: symbol k from t0 + k*UI."""
     return t0 + np.arange(len(levels)) * UI, np.asarray(levels)

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Benchmark of the model's speed (make bench-model): symbols a second a lane on one core.
 
-Runs the 8-lane Slice on the parameter file given (default: the synthetic test input) at its
+Runs the 8-lane Slice on the parameter file given (default: the typical corner's, model/params/tt.json) at its
 eye-centre codes, PRBS7 on every lane: Slice.run() over RUN_WORDS word clocks with noise and
 jitter on and off, and word() one call at a time over CALL_WORDS word clocks (the logic bench's
 way). BLAS runs on one thread (OPENBLAS_NUM_THREADS=1, set before numpy is imported). Prints
@@ -26,7 +26,7 @@ sys.path.insert(0, str(ROOT))
 from ebbquad import stimulus      # noqa: E402
 from model import params, slice as model_slice   # noqa: E402
 
-DEFAULT_PARAMS = ROOT / "tests" / "cases" / "model_params_synthetic.json"
+DEFAULT_PARAMS = ROOT / "model" / "params" / "tt.json"
 RUN_WORDS = 16384        # 131072 symbols a lane
 CALL_WORDS = 5000
 

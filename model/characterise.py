@@ -828,18 +828,9 @@ STEP_T_OFFSET = 62.5e-12      # s: the step deck's t = 0 is this long before the
 def stream_sources(levels, vdd, t_offset=0.0):
     """{port: PWL text} of the sixteen 2 GBd streams of analog/tx.sp for a symbol sequence
     (symbol k leaves the serialiser in [k*UI, (k+1)*UI) of the lane frame, t_offset later in the
-    deck; post rails inverted and one UI late)."""
-    msb, lsb = st.rails(levels)
-    rails = {"dm": msb, "dl": lsb, "pm": st.post_copy(msb), "pl": st.post_copy(lsb)}
-    out = {}
-    for prefix, rail in rails.items():
-        for i, stream in enumerate(st.split_streams(rail)):
-            times, values = st.stream_changes(stream, i)
-            times = np.maximum(times + t_offset, 0.0)
-            keep = np.concatenate(([True], np.diff(times) > 0))
-            pts = st.pwl_points(times[keep], values[keep], lambda b: float(b) * vdd, t_start=0.0)
-            out[f"{prefix}{i}"] = st.pwl_text(pts)
-    return out
+    deck; post rails inverted and one UI late), 0 .. vdd."""
+    return {port: st.pwl_text([(t, b * vdd) for t, b in pts])
+            for port, pts in st.mux_stream_points(levels, t_offset).items()}
 
 
 def clock_source(phase, period, t_offset=0.0):
