@@ -7,7 +7,7 @@ CORNER ?= tt
 
 .PHONY: help setup kit lane test pytest signoff pending sim-channel sim-driver sim-pi sim-lane \
         sim-model characterise choose-codes plots clean rtl-lint reset logic rtl-cells bench-model \
-        model-report
+        model-report driver-sweep lane-wire2x lane-wire2x-tt lane-wire2x-ss
 
 help:
 	@echo "make setup            install what the project uses (apt and pip) and check the tools"
@@ -15,6 +15,8 @@ help:
 	@echo "make lane             the main job: the transistor lane at tt (errors, eye, energy, plots)"
 	@echo "make test             the tests: pytest, signoff run (whole), then signoff/pending"
 	@echo "make sim-BENCH        one bench at one corner (CORNER=tt): channel driver pi lane model"
+	@echo "make driver-sweep     the driver bench at every de-emphasis code 0..7 at CORNER (CI runs codes 0 and 7)"
+	@echo "make lane-wire2x      the lane bench with the WCK wire loads doubled, at tt and ss (not in CI)"
 	@echo "make characterise     the blocks' characterisation at CORNER into model/params/CORNER.json (about 4 min)"
 	@echo "make choose-codes     the report of the last lane run: PI and threshold codes nearest its eye centres"
 	@echo "make plots            the committed plots (channel loss, eye at tt) from the last lane run"
@@ -64,6 +66,20 @@ $(addprefix sim-,$(BENCHES)): sim-%: kit
 	signoff sim $(CONFIG) $* --corner $(CORNER) --out build/sim/$*_$(CORNER)
 
 LANE_RUN := build/sim/lane_$(CORNER)/spec/lane/$(CORNER)
+
+# The driver bench at every de-emphasis code (its rows read codes 0 and 7, which are all that
+# CI runs); the per-code figures go to docs/runs.md and the datasheet.
+driver-sweep: kit
+	signoff sim $(CONFIG) driver --corner $(CORNER) --at kd_all=1 --out build/sim/driver_sweep_$(CORNER)
+
+# The lane bench with the WCK path's wire loads doubled, at tt and ss, one run folder each
+# (build/sim/lane_wire2x_C); not in CI, its results are recorded in docs/runs.md. Each corner is
+# a target of its own, so `make -j2 lane-wire2x` runs the two side by side (two ngspice
+# processes each). signoff sim exits non-zero when a row is missed; the other corner still runs.
+WIRE2X_CORNERS := tt ss
+lane-wire2x: $(addprefix lane-wire2x-,$(WIRE2X_CORNERS))
+$(addprefix lane-wire2x-,$(WIRE2X_CORNERS)): lane-wire2x-%: kit
+	-signoff sim $(CONFIG) lane --corner $* --at wire_wck_scale=2.0 --out build/sim/lane_wire2x_$*
 
 # The lane's report: eye centre against the clock edges and the thresholds against the sub-eye
 # centres, with the PI and threshold codes nearest them (a check of the training's codes).

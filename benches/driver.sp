@@ -1,5 +1,7 @@
 * driver: bench `driver`, the transmit path (mux4, s2d, predrv, drv of analog/tx.sp) into the
-* pad and the channel, the de-emphasis code swept from 0 to 7.
+* pad and the channel, at de-emphasis codes 0 and 7 (the two that its rows read); with
+* kd_all = 1 (`make driver-sweep CORNER=C`: `signoff sim ... driver --at kd_all=1`) every code
+* 0 to 7, whose figures are recorded in docs/runs.md and the datasheet.
 *
 * What it runs: analog/tx.sp driven as the lane drives it: four 2 GHz quarter-rate clocks
 * (0..vdd trapezoids, 25 ps edges, behind 100 ohm), sixteen 2 GBd streams through kit cells
@@ -8,8 +10,10 @@
 * drives channel/channel.sp (packages, 50 mm board, 200 fF at each end); the DRAM end is
 * terminated by 50 ohm {50*res_scale} to vss, the quiet neighbour's two ends by 50 ohm each.
 * iref = 100 uA/res_scale into the driver. Level codes lm = 2, ll = 3 (the hand-set codes; see
-* benches/driver_rlm.sp); the de-emphasis code kd (DC sources of vdd*bit on d0..d6) is swept by
-* a .control loop of alterparam and reset, one transient per code.
+* benches/driver_rlm.sp); the de-emphasis code kd (DC sources of vdd*bit on d0..d6) is set by
+* a .control loop of alterparam and reset, one transient per code, each from the same start:
+* a code's figures do not depend on which codes ran before it (codes 0 and 7 alone gave the
+* figures of the sweep to the last digit printed, runs P2 and D4 of docs/runs.md).
 *
 * Pattern (symbol n leaves the serialiser at 500 ps + n*UI): symbol 0 for 36 UI, symbol 3 (both
 * rails) for 16 UI, then symbol 0; 7.1 ns of transient, steps of 2 ps at most. The 36 UI (4.5 ns)
@@ -27,16 +31,17 @@
 * pad_low_v_code_k, pad_high_v_code_k, pad_first_v_code_k. A transient that stops short of its
 * end time prints an error line, which voids the run.
 *
-* Results (signoff sim signoff/ebb_quad.toml driver --corner C --out build/sim/driver_C,
-* 2026-12-19, the driver with 17 tail units a rail), de-emphasis per code 0..7:
+* Results (the sweep of every code: signoff sim signoff/ebb_quad.toml driver --corner C --out
+* build/sim/driver_C, 2026-12-19, runs D4, D5, D6, the driver with 17 tail units a rail, when the
+* bench ran all eight codes), de-emphasis per code 0..7:
 *   tt  -0.96 -0.29 +0.39 1.21 2.25 3.61 5.51 8.47 dB
 *   ss  -1.60 -0.93 -0.25 0.57 1.56 2.84 4.56 7.12 dB
 *   ff  -0.24 +0.38 +1.05 1.89 2.94 4.33 6.30 9.42 dB
 * Code 0 reads below 0 dB at tt and ss by the channel's near end: the controller package's 45 ohm
 * for the first UI, the line's DC resistance and the far end's 50 ohm {50*res_scale} once settled.
 * The same path into an ideal 25 ohm || 200 fF (benches/drv_step.sp) reads -0.09 dB (tt) and
-* -0.13 dB (ss) at code 0 ("Design failures met", Driver). 13 to 14 minutes of wall time a corner
-* on the shared machine (7.5 minutes alone).
+* -0.13 dB (ss) at code 0 ("Design failures met", Driver). Cost: 74 CPU-seconds a code at tt
+* (run P1 of docs/runs.md, 593 s for the eight codes); the bench's two codes 153 s (P2).
 
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .include /opt/pdk/asap7/netlist/asap7sc7p5t_28_R.sp
@@ -49,6 +54,10 @@
 
 .param vdd=0.7 res_scale=1 cap_scale=1 wire_local=0.15f wire_clk=1f
 .param lmc=2 llc=3 kd=0 iref_a=100u
+* kd_all = 1 runs every de-emphasis code 0..7 (make driver-sweep); 0, the bench's default, runs
+* codes 0 and 7, the two that its rows read
+.param kd_all=0
+.csparam kd_all={kd_all}
 
 * supplies: the IP's two domains and the bench's own kit cells
 * the supplies and code bits rise from 0 V over 200 ps and the transient starts from all nodes
@@ -168,7 +177,12 @@ Rnb nb 0 {50*res_scale}
 .tran 1p 7.1n 0 2p uic
 .control
 set tstop = 7.1e-9
-foreach k 0 1 2 3 4 5 6 7
+if kd_all > 0
+  set codes = ( 0 1 2 3 4 5 6 7 )
+else
+  set codes = ( 0 7 )
+end
+foreach k $codes
   alterparam kd=$k
   reset
   run
