@@ -11,9 +11,14 @@ into SIGNOFF_DIR, runs ngspice there (one thread), and prints its figures as `na
     symbols           symbols compared with those sent (127 + margin sent)
     subeye_height_mv  smallest sub-eye at the slicer input (the rx pad), height at its centre
     subeye_width_ui   smallest sub-eye width at +-15 mV about its threshold (noiseless)
-    energy_pj_bit     energy of vdd_ser + vdd_drv + vdd_wck + vdd_rx over the compared window,
-                      per bit carried (2 bits a symbol); energy_ser_pj_bit, _drv_, _wck_, _rx_:
-                      the same for each supply alone
+    energy_pj_bit     energy of vdd_ser + vdd_drv + vdd_wck + vdd_rx and of the serialisers'
+                      clock pins over the compared window, per bit carried (2 bits a symbol);
+                      energy_drv_pj_bit, _wck_, _rx_: each of those supplies alone;
+                      energy_ser_pj_bit: the serialisers' share, vdd_ser
+                      (energy_ser_supply_pj_bit) and the charge that the bench's four 2 GHz
+                      phases push into the four mux4 clock inputs, times vdd
+                      (energy_ser_clock_pj_bit: what the controller's clock tree would pay for
+                      those gates; clock_energy)
     rlm_trained       RLM at the driver pad on the linearity pattern, at the trained codes
     rlm_0db           the same with de-emphasis code 0 (a second, short run: only the pattern)
     agree_height_pct  the model against the transistors: 100 |model - transistors| / transistors
@@ -27,6 +32,9 @@ into SIGNOFF_DIR, runs ngspice there (one thread), and prints its figures as `na
     trained_msb, _lsb, _deemph, _pi  the codes that the training found (thresholds: a line)
     char_*            the characterisation's own figures (model/characterise.py)
     tstep_ps, tstep_0db_ps  the largest transient step that each run used (RETRY_STEPS)
+    cpu_char_s, cpu_train_s, cpu_lane_main_s, cpu_lane_0db_s  CPU seconds of the
+                      characterisation, the training (this process and its children) and of
+                      runs 1 and 2 (ngspice's own analysis time)
 
 The codes: the specification's loop, block benches at this corner -> model -> the RTL's
 training on the model -> codes -> the transistor lane -> model against transistors. The blocks
@@ -62,7 +70,12 @@ Run 1 (main): symbols leave the serialiser at k*UI, k = 0, 1, ...:
 The neighbour DQ idles at level 0 over the prefix and the linearity pattern (so that RLM
 measures the driver, not crosstalk) and runs PRBS7 from the seed "neighbour" with the lane's PRBS.
 Run 2 (rlm_0db): the prefix and the linearity pattern only, de-emphasis code 0, run beside run 1
-(two ngspice processes of one thread each).
+(two ngspice processes of one thread each), on the transmit side alone (write_tx_deck): the same
+tx, stimulus, supplies and step into the channel and the DRAM end as the lane has it (50 ohm,
+the pad's wire, the six slicers' inputs, their clock held low), without the receiver's WCK
+path, ladder and selectors, which do not reach the driver pad (at tt: 82 CPU-seconds against
+240 for run 2 on the whole lane, and rlm_0db within 1e-5; docs/runs.md, "Cost of CI", P4 and
+P7). With --behavioural, run 2 is the stand-in lane's.
 
 Options (not used by signoff):
     --report DIR   print, from a finished run folder, the eye centre, the sampling instants of
@@ -123,6 +136,7 @@ PI_STEP = 250e-12 / 64       # s a PI code (docs/conventions.md); a higher code 
 THRESHOLD_STEP = 0.080 / 31  # V a threshold code (nominal; the taps themselves are read)
 
 SUPPLIES = ["vdd_ser", "vdd_drv", "vdd_wck", "vdd_rx"]
+CLOCK_PORTS = ("ck0", "ck90", "ck180", "ck270")   # the serialisers' quarter-rate clock inputs
 # Ground of the deck: node 0 itself. With a net "vss" tied to 0 by a 0 V source, the kit cells'
 # netlist that signoff gives (BUFx4/BUFx2 with their parasitic subcircuits) found no operating
 # point (NaN), alone too; with node 0 it does.
@@ -338,7 +352,7 @@ def write_deck(folder, name, c, prbs, header, netlist, lane_files, probes_taps, 
             out.append(f"Vs_{p} s_{p} {GND} " + st.pwl_text([(tp, b * vdd) for tp, b in streams[p]]))
             out.append(f"Rs_{p} s_{p} a_{p} {CLOCK_R:g}")
             out.append(f"Xbuf_{p} {GND} vdd_bench a_{p} {p} BUFx4_ASAP7_75t_R")
-        elif p in ("ck0", "ck90", "ck180", "ck270"):
+        elif p in CLOCK_PORTS:
             phase = int(p[2:]) / 90 * UI
             out.append(f"Vs_{p} s_{p} {GND} {pulse(phase, CK_PERIOD, CK_PERIOD / 2)}")
             out.append(f"Rs_{p} s_{p} {p} {CLOCK_R:g}")
@@ -383,6 +397,8 @@ def write_deck(folder, name, c, prbs, header, netlist, lane_files, probes_taps, 
         vectors += ["v(xlane.xrx.ck)", "v(xlane.xrx.ckb)"] + [f"v(q{k})" for k in range(6)]
         vectors += [f"v(xlane.xrx.vth{k})" for k in range(6)]
     taps = [f"v(xlane.xrx.vt{j})" for j in range(96)] if probes_taps else []
+    # the four serialiser clock sources' currents, on the raw time points (clock_energy)
+    clocks = [f"i(vs_{p})" for p in CLOCK_PORTS if p in ports] if prbs else []
     data = f"{name}.txt"
     # KLU: with the default sparse solver one 1 ps step of the whole lane took about 0.24 s (tt);
     # the operating point that failed under KLU is skipped (uic, supplies ramped from 0 V)
@@ -392,7 +408,7 @@ def write_deck(folder, name, c, prbs, header, netlist, lane_files, probes_taps, 
         for i in range(0, len(items), 6):
             out.append(".ic " + " ".join(items[i:i + 6]))
     out.append(".options klu")
-    out.append(".save " + " ".join(vectors + taps))
+    out.append(".save " + " ".join(vectors + taps + clocks))
     out.append(".control")
     out.append(f"tran {tstep * 1e12:g}p {tstop * 1e12:.3f}p 0 {tstep * 1e12:g}p uic")
     out.append("rusage all")
@@ -404,6 +420,9 @@ def write_deck(folder, name, c, prbs, header, netlist, lane_files, probes_taps, 
     # the raw time points of one vector: they show how far the transient got (linearize fills
     # its grid up to the stop time wherever the run stopped)
     out.append(f"wrdata {name}_end.txt v(pad_tx)")
+    if clocks:
+        # a clock edge's current lasts about its 25 ps ramp: its charge is read on the raw points
+        out.append(f"wrdata {name}_clocks.txt " + " ".join(clocks))
     out.append("linearize " + " ".join(vectors))
     out.append(f"wrdata {data} " + " ".join(vectors))
     out.append(".endc")
@@ -412,15 +431,108 @@ def write_deck(folder, name, c, prbs, header, netlist, lane_files, probes_taps, 
     deck.write_text("\n".join(out) + "\n")
     info = {"first_prbs": first_prbs, "first_hold": first_hold, "tstop": tstop,
             "lane": lane.tolist(), "prbs": prbs}
+    if clocks:
+        info["clocks"] = {"data": f"{name}_clocks.txt", "vectors": clocks}
     return deck, folder / data, vectors, tstop, info
 
 
-def simulate(folder, name, reuse, **deck_args):
-    """Write deck NAME and run it at TSTEP, then at each of RETRY_STEPS while ngspice stops with
-    "Timestep too small"; returns write_deck's tuple and the step used (s). Any other failure,
-    or the last step failing too, raises."""
+def write_tx_deck(folder, name, c, prbs, header, netlist, lane_files, probes_taps, vdd, ic=None,
+                  prbs_symbols=None, tstep=TSTEP):
+    """Write deck NAME.sp of the transmit side alone for the RLM at de-emphasis 0 (run 2): the
+    lane's analog/tx.sp with the lane's stimulus, codes, supplies and step (write_deck's), into
+    the channel (the neighbour quiet, 50 ohm at each of its ends) and the DRAM end as the lane
+    has it: 50 ohm {50*res_scale} to vss, the pad's wire load and the six slicers' inputs, the
+    slicers held in reset (their clock low behind 100 ohm), each inn at its threshold's level of
+    the threshold path's operating point (ic) behind 1 kohm, q and qb on kit-cell inputs. The
+    receiver's WCK path, ladder and selectors, which do not reach the driver pad, are left out.
+    Same arguments and return as write_deck (probes_taps is not used; prbs must be False).
+    """
+    if prbs:
+        raise BenchError("the transmit-side deck runs the prefix and the linearity pattern only")
+    lane, _, first_prbs, first_hold = sequences(False, prbs_symbols)
+    tstop = (len(lane) + TAIL_UI) * UI
+    tx_file = next(f for f in lane_files if f.endswith("tx.sp"))
+    ports = subckt_ports(ROOT / tx_file, "tx")
+    out = [f"* lane bench, run '{name}' (transmit side, de-emphasis {c['deemph']}): written by "
+           f"benches/lane.py (corner {os.environ.get('SIGNOFF_CORNER', '?')}); do not edit",
+           f".include {header}", f".include {netlist}"]
+    out += [f".include {ROOT / f}" for f in lane_files if f.endswith(("tx.sp", "channel.sp"))]
+    out.append("")
+    out.append(f"* supplies as in the lane: from 0 V over {POWER_UP * 1e12:g} ps, all nodes from 0 V (uic)")
+    for s in ("vdd_ser", "vdd_drv", "vdd_rx", "vdd_bench"):
+        out.append(f"V{s} {s} {GND} PWL(0 0 {POWER_UP * 1e12:g}p {{vdd}})")
+    conn = []
+    streams = stream_sources(lane)
+    for p in ports:
+        tied = tie_net(p, c)
+        if tied is not None:
+            conn.append(tied)
+            continue
+        conn.append(p)
+        if p in streams:
+            out.append(f"Vs_{p} s_{p} {GND} " + st.pwl_text([(tp, b * vdd) for tp, b in streams[p]]))
+            out.append(f"Rs_{p} s_{p} a_{p} {CLOCK_R:g}")
+            out.append(f"Xbuf_{p} {GND} vdd_bench a_{p} {p} BUFx4_ASAP7_75t_R")
+        elif p in CLOCK_PORTS:
+            phase = int(p[2:]) / 90 * UI
+            out.append(f"Vs_{p} s_{p} {GND} {pulse(phase, CK_PERIOD, CK_PERIOD / 2)}")
+            out.append(f"Rs_{p} s_{p} {p} {CLOCK_R:g}")
+        elif p == "iref":
+            out.append(f"Iiref vdd_drv iref {{{c['iref_a']:g}/res_scale}}")
+        elif p == "pad":
+            conn[-1] = "pad_tx"
+        elif p == "vss":
+            conn[-1] = GND
+        elif p in ("vdd_ser", "vdd_drv"):
+            pass
+        else:
+            raise BenchError(f"{tx_file}: port {p} of tx has no bench connection")
+    missing = {f"{r}{i}" for r in ("dm", "dl", "pm", "pl") for i in range(4)} - set(ports)
+    if missing or "pad" not in ports:
+        raise BenchError(f"{tx_file}: tx has no ports {sorted(missing | ({'pad'} - set(ports)))}")
+    line = "Xtx"
+    for n in conn + ["tx"]:
+        if len(line) + len(n) > 100:
+            out.append(line)
+            line = "+"
+        line += " " + n
+    out.append(line)
+    out += ["Xch pad_tx pad_rx na nb 0 channel",
+            "* the neighbour DQ quiet: 50 ohm at each of its ends",
+            "Rnb_src na 0 {50*res_scale}", "Rnb_term nb 0 {50*res_scale}",
+            "* the DRAM end: the lane's termination, the pad's wire load, six slicers in reset",
+            "Rterm pad_rx 0 {50*res_scale}", "Cw_pad pad_rx 0 {wire_local*cap_scale}",
+            f"Vck_rst s_ck_rst {GND} 0", f"Rck_rst s_ck_rst ck_rst {CLOCK_R:g}",
+            "Cw_ck_rst ck_rst 0 {wire_clk*cap_scale}"]
+    for k in range(6):
+        v_th = (ic or {}).get(f"xlane.xrx.vth{k}", 0.15)
+        out += [f"Vth{k} s_vth{k} {GND} {v_th:.6g}", f"Rth{k} s_vth{k} vth{k} 1k",
+                f"Cw_vth{k} vth{k} 0 {{wire_local*cap_scale}}",
+                f"Xsl{k} pad_rx vth{k} ck_rst q{k} qb{k} vdd_rx {GND} slicer",
+                f"Xld_q{k} {GND} vdd_bench q{k} ld_q{k} BUFx2_ASAP7_75t_R",
+                f"Xld_qb{k} {GND} vdd_bench qb{k} ld_qb{k} BUFx2_ASAP7_75t_R"]
+    vectors = ["v(pad_tx)", "v(pad_rx)"]
+    data = f"{name}.txt"
+    out.append(".options klu")
+    out.append(".save " + " ".join(vectors))
+    out += [".control", f"tran {tstep * 1e12:g}p {tstop * 1e12:.3f}p 0 {tstep * 1e12:g}p uic",
+            "rusage all", "set wr_vecnames", f"wrdata {name}_end.txt v(pad_tx)",
+            "linearize " + " ".join(vectors), f"wrdata {data} " + " ".join(vectors), ".endc", ".end"]
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join(out) + "\n")
+    info = {"first_prbs": first_prbs, "first_hold": first_hold, "tstop": tstop,
+            "lane": lane.tolist(), "prbs": prbs}
+    return deck, folder / data, vectors, tstop, info
+
+
+def simulate(folder, name, reuse, writer=None, **deck_args):
+    """Write deck NAME (by writer: write_deck, the default, or write_tx_deck) and run it at TSTEP,
+    then at each of RETRY_STEPS while ngspice stops with "Timestep too small"; returns the
+    writer's tuple and the step used (s). Any other failure, or the last step failing too,
+    raises."""
+    writer = writer or write_deck
     for i, step in enumerate((TSTEP,) + RETRY_STEPS):
-        deck, data, vectors, tstop, info = write_deck(folder, name, tstep=step, **deck_args)
+        deck, data, vectors, tstop, info = writer(folder, name, tstep=step, **deck_args)
         if reuse and data.is_file():
             return deck, data, vectors, tstop, info, step
         try:
@@ -667,6 +779,54 @@ def plot_eye(folder, png):
     fig.savefig(png)
 
 
+# ------------------------------------------------------------------ energy and CPU time
+
+def clock_energy(folder, info, vdd, figures):
+    """The serialisers' clock pins in the serialiser's share of the energy.
+
+    The bench's four 2 GHz phases reach the four mux4 clock inputs each through 100 ohm; in the
+    product the controller's clock tree drives those gates, and its CMOS buffers at vdd pay
+    vdd times the charge that they push into the pins (measure.clock_energy_pj_per_bit: C*vdd^2
+    a cycle; the energy drawn from the sources' voltages less what their resistors burn is what
+    the pins keep, about 0 over whole cycles, and is no cost of the tree). The charge is read on
+    run 1's raw time points (info['clocks']) over the window of energy_pj_bit: the compared
+    symbols as they leave the serialiser, 2 bits a symbol. Returns energy_ser_clock_pj_bit,
+    energy_ser_supply_pj_bit (vdd_ser alone) and energy_ser_pj_bit and energy_pj_bit with the
+    clocks added to figures' own.
+    """
+    clocks = info.get("clocks")
+    if not clocks:
+        raise BenchError("run 1 recorded no serialiser clock currents")
+    t, w = spicerun.read_wrdata(folder / clocks["data"], clocks["vectors"])
+    compared = figures["symbols"]
+    t0 = info["first_prbs"] * UI
+    t1 = t0 + compared * UI
+    # ngspice's sign: a source's current is negative while it pushes current into the pin
+    into = {name: -w[name] for name in clocks["vectors"]}
+    e = measure.clock_energy_pj_per_bit(t, into, vdd, t0, t1, 2 * compared)
+    return {"energy_ser_clock_pj_bit": e, "energy_ser_supply_pj_bit": figures["energy_ser_pj_bit"],
+            "energy_ser_pj_bit": figures["energy_ser_pj_bit"] + e,
+            "energy_pj_bit": figures["energy_pj_bit"] + e}
+
+
+def cpu_seconds():
+    """CPU seconds of this process and of its children that have ended (ngspice, Verilator)."""
+    import resource
+    import time
+    kids = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return time.process_time() + kids.ru_utime + kids.ru_stime
+
+
+def spice_cpu(log):
+    """The CPU seconds of a run's analysis, from the "Total analysis time" that ngspice's
+    `rusage all` writes into its log (its own CPU time; two runs side by side can't be told
+    apart by this process's counters)."""
+    found = re.findall(r"(?m)^\s*Total analysis time \(seconds\) = (\S+)", Path(log).read_text(errors="replace"))
+    if not found:
+        raise BenchError(f"{log}: no 'Total analysis time' line (rusage all)")
+    return float(found[-1])
+
+
 # ------------------------------------------------------------- the model and its training
 
 TRAIN_RUNNER = ROOT / "rtl" / "tb" / "logic" / "run.py"
@@ -681,8 +841,9 @@ def characterise_and_train(folder, header, netlist, vdd, corner, bench, ideal):
 
     ideal: the model's lanes have zero slicer offsets and zero skew (the lane that the
     transistor lane stands for, which draws no mismatch); else the offsets and skews of the
-    Slice's seed "slice". Returns (Params, training results dict). Raises BenchError when a step
-    fails; a training that times out is a result, not a failure.
+    Slice's seed "slice". Returns (Params, training results dict); the results' entry "cpu"
+    holds cpu_char_s and cpu_train_s, the CPU seconds of the two (this process and its children).
+    Raises BenchError when a step fails; a training that times out is a result, not a failure.
     """
     from model import characterise, params as mparams
     wire = float(env("SIGNOFF_WIRE_WCK_SCALE"))
@@ -693,9 +854,12 @@ def characterise_and_train(folder, header, netlist, vdd, corner, bench, ideal):
         print(f"char_{name} = {value:d}" if isinstance(value, int) else f"char_{name} = {value:.6g}",
               flush=True)
 
-    # jobs=2: the DC table's decks two at a time, one ngspice thread each
+    # jobs=2: two ngspice runs at a time (one thread each), the parts that need no DC table
+    # beside those that do
+    cpu0 = cpu_seconds()
     params = characterise.characterise(folder / "char", header, netlist, corner, vdd, wire,
                                        jobs=2, run=run_text, report=report)
+    cpu = {"cpu_char_s": cpu_seconds() - cpu0}
     params.pop("figures", None)
     path = folder / "params.json"
     path.write_text(characterise.params_text(params))
@@ -706,12 +870,16 @@ def characterise_and_train(folder, header, netlist, vdd, corner, bench, ideal):
     cmd = [sys.executable, str(TRAIN_RUNNER), "--train", str(path), "--json", str(out),
            "--workdir", str(folder / "logic")] + (["--ideal"] if ideal else [])
     import subprocess
+    cpu0 = cpu_seconds()
     done = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
+    cpu["cpu_train_s"] = cpu_seconds() - cpu0
     (folder / "train.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or not out.is_file():
         tail = (done.stdout + done.stderr).strip().splitlines()[-5:]
         raise BenchError(f"the training on the model failed (train.log): {' | '.join(tail)}")
-    return loaded, json.loads(out.read_text())
+    result = json.loads(out.read_text())
+    result["cpu"] = cpu
+    return loaded, result
 
 
 def trained_codes(result, lane=0):
@@ -791,6 +959,7 @@ def run(args):
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
     params = None
+    cpu = {}
     if args.codes:
         c = read_codes(Path(args.codes), corner=corner)
         print(f"lane: codes of {args.codes}, not trained")
@@ -798,12 +967,14 @@ def run(args):
         params, result = characterise_and_train(folder, header, netlist, vdd, corner, args.bench,
                                                 ideal=args.bench == "lane")
         if args.bench == "model":
-            print_figures(model_figures(params, result),
-                          MODEL_FIGURES + ("margin_lane", "margin_slicer", "lanes_done"))
+            print_figures(dict(model_figures(params, result), **result["cpu"]),
+                          MODEL_FIGURES + ("margin_lane", "margin_slicer", "lanes_done",
+                                           "cpu_char_s", "cpu_train_s"))
             return
         if not result["lanes"][0].get("done"):
             raise BenchError("the training did not end in done on the lane of zero offset and "
                              "skew: the transistor lane has no trained codes")
+        cpu = result["cpu"]
         c = dict(trained_codes(result, 0), iref_a=st.IREF_A, ibias_a=st.IBIAS_A)
         print(f"lane: trained codes: level {c['msb']}/{c['lsb']}, de-emphasis {c['deemph']}, "
               f"PI {c['pi']}, thresholds {c['thresholds']}")
@@ -811,20 +982,25 @@ def run(args):
             print(f"trained_{key} = {c[key]}")
 
     ic = None if args.behavioural else threshold_start(folder, c, header, netlist)
-    # the main run and the short run at de-emphasis 0 side by side, one ngspice thread each
+    # the main run and the short run at de-emphasis 0 side by side, one ngspice thread each; the
+    # short run is the transmit side alone (write_tx_deck), but for the stand-in lane
     from concurrent.futures import ThreadPoolExecutor
     common = dict(header=header, netlist=netlist, lane_files=files, vdd=vdd, ic=ic)
     with ThreadPoolExecutor(2) as pool:
         main_run = pool.submit(simulate, folder, "lane_main", args.reuse, c=c, prbs=True,
                                probes_taps=True, **common)
         zero_run = None if args.no_0db else pool.submit(
-            simulate, folder, "lane_0db", args.reuse, c=dict(c, deemph=0), prbs=False,
-            probes_taps=False, **common)
+            simulate, folder, "lane_0db", args.reuse,
+            writer=write_deck if args.behavioural else write_tx_deck, c=dict(c, deemph=0),
+            prbs=False, probes_taps=False, **common)
         deck, data, vectors, tstop, info, step = main_run.result()
         zero = zero_run.result() if zero_run is not None else None
     t, w = spicerun.read_wrdata(data, vectors)
     figures, report = analyse_main(t, w, info, vdd, c)
+    figures.update(clock_energy(folder, info, vdd, figures))
+    figures.update(cpu)
     figures["tstep_ps"] = step * 1e12
+    figures["cpu_lane_main_s"] = spice_cpu(folder / "lane_main.log")
     threshold_report(report, read_taps(folder / "lane_main.log"), c)
     report["corner"] = corner
     report["when"] = datetime.date.today().isoformat()
@@ -838,6 +1014,7 @@ def run(args):
     if zero is not None:
         deck0, data0, vec0, tstop0, info0, step0 = zero
         figures["tstep_0db_ps"] = step0 * 1e12
+        figures["cpu_lane_0db_s"] = spice_cpu(folder / "lane_0db.log")
         t0, w0 = spicerun.read_wrdata(data0, vec0)
         figures["rlm_0db"] = analyse_0db(t0, w0, info0)
         summary["figures"] = figures
@@ -848,13 +1025,15 @@ def run(args):
         summary["figures"] = figures
         (folder / "lane_summary.json").write_text(json.dumps(summary, indent=1))
     print_figures(figures, ("symbol_errors", "symbols", "subeye_height_mv", "subeye_width_ui",
-                            "energy_pj_bit", "energy_ser_pj_bit", "energy_drv_pj_bit",
+                            "energy_pj_bit", "energy_ser_pj_bit", "energy_ser_supply_pj_bit",
+                            "energy_ser_clock_pj_bit", "energy_drv_pj_bit",
                             "energy_wck_pj_bit", "energy_rx_pj_bit", "rlm_trained", "rlm_0db",
                             "agree_height_pct", "agree_width_pct", "model_height_mv",
                             "model_width_at_threshold_ui", "lane_height_mv",
                             "lane_width_at_threshold_ui", "neighbour_rank",
                             "neighbour_worst_alignment", "neighbour_worst_height_mv",
-                            "neighbour_bench_height_mv", "tstep_ps", "tstep_0db_ps"))
+                            "neighbour_bench_height_mv", "tstep_ps", "tstep_0db_ps",
+                            "cpu_char_s", "cpu_train_s", "cpu_lane_main_s", "cpu_lane_0db_s"))
 
 
 def agreement(params, info, c, report):

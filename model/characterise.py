@@ -32,7 +32,8 @@ parameter file of docs/logic_model.md ("The model"):
   vsel    the settling time constant of a threshold after a code change of four codes (ladder,
           selector and its 500 fF hold), fitted per window and direction; the largest is kept.
 
-Each part prints its CPU time (this process and its ngspice children) as cpu_PART_s.
+Each part prints its CPU time (the process that ran it, this one or the worker of SIDE_PARTS,
+and its ngspice children) as cpu_PART_s.
 
 Use:
   from model import characterise
@@ -1613,7 +1614,10 @@ def characterise(folder, header, netlist, corner, vdd, wire_wck_scale, temp_c=No
     wire_wck_scale, temp_c (degrees C), res_scale: the corner's (res_scale and temp_c read from
     SIGNOFF_RES_SCALE and SIGNOFF_TEMP when None); parts: the parts to run (PARTS: all, which a
     parameter file needs; a subset while designing leaves the others out); jobs: ngspice runs
-    side by side within a part (the DC table's decks); run: the text of the file's "run" entry;
+    side by side (at most 2 are meant): with jobs > 1 and a DC part among the parts, the parts of
+    SIDE_PARTS among them run in a worker process beside the DC table and the parts that use it,
+    each process one ngspice run at a time; with no such part, the DC table's decks run jobs at
+    a time; run: the text of the file's "run" entry;
     report: a function called with (name, value) for each figure (CPU seconds a part among
     them), e.g. the command bench's printer; all of them also go to folder/figures.json.
     Returns the parameter dict with the keys of docs/logic_model.md that the parts give (all of
@@ -1640,12 +1644,23 @@ def characterise(folder, header, netlist, corner, vdd, wire_wck_scale, temp_c=No
             report(name, value)
 
     from concurrent.futures import ThreadPoolExecutor
-    pool = ThreadPoolExecutor(jobs) if jobs > 1 else None
+    need_dc = any(p in parts for p in ("tx", "step", "xtalk"))
+    # with jobs > 1, the parts that need no DC table run in a worker process beside the DC table
+    # and the parts that use it (two ngspice runs at a time, one a process); the DC table's
+    # decks then run one at a time
+    side = [p for p in parts if p in SIDE_PARTS] if jobs > 1 and need_dc else []
+    side_pool = side_run = side_result = None
+    if side:
+        import multiprocessing
+        from concurrent.futures import ProcessPoolExecutor
+        side_pool = ProcessPoolExecutor(1, mp_context=multiprocessing.get_context("spawn"))
+        side_run = side_pool.submit(_characterise_side, str(folder), str(header), str(netlist), corner,
+                                    vdd, wire_wck_scale, temp_c, res_scale, side)
+    pool = ThreadPoolExecutor(jobs) if jobs > 1 and not side else None
     params = {"format": FORMAT,
               "generator": f"{GENERATOR} at git commit {_git_commit()} (transistor benches of the blocks)",
               "run": run, "corner": corner, "vdd_v": float(vdd), "temp_c": float(temp_c),
               "wire_wck_scale": float(wire_wck_scale), "ui_s": UI}
-    need_dc = any(p in parts for p in ("tx", "step", "xtalk"))
     try:
         cpu0 = _cpu()
         dc = cal = None
@@ -1666,6 +1681,14 @@ def characterise(folder, header, netlist, corner, vdd, wire_wck_scale, temp_c=No
         for name, fn in steps:
             if name not in parts:
                 continue
+            if name in side:
+                # the worker's figures in the order of the parts, its CPU seconds its own
+                side_result = side_result or side_run.result()
+                part_value, part_figures = side_result[name]
+                for n, v in part_figures:
+                    note(n, v)
+                params[name] = part_value
+                continue
             cpu0 = _cpu()
             value, figs = fn()
             for n, v in figs.items():
@@ -1675,10 +1698,31 @@ def characterise(folder, header, netlist, corner, vdd, wire_wck_scale, temp_c=No
     finally:
         if pool:
             pool.shutdown()
+        if side_pool:
+            side_pool.shutdown(cancel_futures=True)
     if "tx" not in parts:
         params.pop("tx", None)
     (folder / "figures.json").write_text(json.dumps(figures, indent=1))
     return params
+
+
+# Parts that need nothing from the DC table: with jobs > 1 characterise() runs them in a worker
+# process (_characterise_side) beside the DC table, the step and the crosstalk.
+SIDE_PARTS = ("pi", "ladder", "slicer", "vsel")
+
+
+def _characterise_side(folder, header, netlist, corner, vdd, wire_wck_scale, temp_c, res_scale, parts):
+    """The worker of characterise(): each of `parts` (of SIDE_PARTS) alone, in turn, in this
+    process. Returns {part: (its entry of the parameter file, [(figure, value), ...] in the
+    order noted, cpu_PART_s last)}; a failure raises as characterise() does."""
+    out = {}
+    for part in parts:
+        found = []
+        value = characterise(folder, header, netlist, corner, vdd, wire_wck_scale, temp_c=temp_c,
+                             res_scale=res_scale, parts=(part,), jobs=1,
+                             report=lambda name, v: found.append((name, v)))
+        out[part] = (value[part], found)
+    return out
 
 
 def _part_json(name, value):

@@ -400,3 +400,115 @@ def test_model_figures_leave_out_what_a_timed_out_training_has_not(monkeypatch):
     f = _model_figures_of(monkeypatch, _training(0, reference=False))
     assert "train_word_clocks" not in f
     assert "pi_code_error" not in f and "threshold_code_error" not in f
+
+
+def test_transmit_deck_for_the_0db_run(tmp_path):
+    args = _deck_args(tmp_path)
+    ic = {f"xlane.xrx.vth{k}": 0.07 + 0.01 * k for k in range(6)}
+    deck, data, vectors, tstop, info = lane.write_tx_deck(tmp_path, "lane_0db", dict(CODES, deemph=0),
+                                                          False, args["header"], args["netlist"],
+                                                          lane.LANE_FILES, False, 0.7, ic=ic)
+    text = deck.read_text()
+    lines = text.splitlines()
+    includes = [ln for ln in lines if ln.startswith(".include")]
+    assert f".include {ROOT / 'analog/tx.sp'}" in includes
+    assert f".include {ROOT / 'channel/channel.sp'}" in includes
+    assert not any(("rx.sp" in ln or "lane.sp" in ln) for ln in includes)
+    # one Xtx, its nodes in the order of the .subckt tx line: the codes tied, the pad named pad_tx
+    joined = re.sub(r"\n\+", " ", text)
+    xt = [ln for ln in joined.splitlines() if ln.startswith("Xtx")]
+    assert len(xt) == 1
+    nodes = xt[0].split()[1:-1]
+    ports = lane.subckt_ports(ROOT / "analog" / "tx.sp", "tx")
+    assert len(nodes) == len(ports)
+    by_port = dict(zip(ports, nodes))
+    assert by_port["pad"] == "pad_tx" and by_port["vss"] == "0" and by_port["dm0"] == "dm0"
+    assert [by_port[f"d{i}"] for i in range(7)] == ["0"] * 7                 # de-emphasis 0
+    assert [by_port[f"lm{i}"] for i in range(4)] == ["vdd_drv", "vdd_drv", "0", "0"]
+    assert [by_port[f"ll{i}"] for i in range(4)] == ["vdd_drv"] * 3 + ["0"]
+    # the lane's stimulus: sixteen BUFx4 streams, clocks behind 100 ohm, the same supplies' ramp
+    assert sum(ln.endswith("BUFx4_ASAP7_75t_R") for ln in lines) == 16
+    assert "Rs_ck90 s_ck90 ck90 100" in lines
+    for s in ("vdd_ser", "vdd_drv", "vdd_rx"):
+        assert f"V{s} {s} 0 PWL(0 0 200p {{vdd}})" in lines
+    assert not any(ln.startswith("Vvdd_wck") for ln in lines)
+    # the DRAM end: 50 ohm, six slicers in reset, each inn at its threshold, twelve BUFx2 loads
+    assert "Rterm pad_rx 0 {50*res_scale}" in lines
+    assert "Xch pad_tx pad_rx na nb 0 channel" in lines
+    assert sum(ln.startswith("Xsl") and " ck_rst " in ln for ln in lines) == 6
+    assert "Vth3 s_vth3 0 0.1" in lines
+    assert sum(ln.endswith("BUFx2_ASAP7_75t_R") for ln in lines) == 12
+    # the lane's step, uic, a raw wrdata before linearize; the same symbols as write_deck's run 2
+    tran = next(ln for ln in lines if ln.startswith("tran "))
+    assert tran.split()[1] == "4p" and tran.split()[4] == "4p" and tran.endswith("uic")
+    assert any(ln.startswith("wrdata lane_0db_end.txt") for ln in lines)
+    assert vectors == ["v(pad_tx)", "v(pad_rx)"]
+    _, _, _, tstop_lane, info_lane = lane.write_deck(tmp_path, "lane_0db_full", dict(CODES, deemph=0),
+                                                     False, args["header"], args["netlist"],
+                                                     lane.LANE_FILES, False, 0.7)
+    assert tstop == pytest.approx(tstop_lane) and info["lane"] == info_lane["lane"]
+    assert info["first_hold"] == info_lane["first_hold"]
+    with pytest.raises(lane.BenchError):
+        lane.write_tx_deck(tmp_path, "lane_x", CODES, True, args["header"], args["netlist"],
+                           lane.LANE_FILES, False, 0.7)
+
+
+def test_main_deck_records_the_clock_currents(tmp_path):
+    args = _deck_args(tmp_path)
+    deck, _, vectors, _, info = lane.write_deck(tmp_path, "lane_main", CODES, True, args["header"],
+                                                args["netlist"], lane.LANE_FILES, False, 0.7)
+    lines = deck.read_text().splitlines()
+    clocks = [f"i(vs_{p})" for p in ("ck0", "ck90", "ck180", "ck270")]
+    assert info["clocks"] == {"data": "lane_main_clocks.txt", "vectors": clocks}
+    save = next(ln for ln in lines if ln.startswith(".save"))
+    assert all(c in save.split() for c in clocks) and not set(clocks) & set(vectors)
+    # raw points: the clocks' wrdata comes before the linearize
+    at = {ln.split()[0] + " " + ln.split()[1]: i for i, ln in enumerate(lines)
+          if ln.startswith(("wrdata", "linearize"))}
+    assert at["wrdata lane_main_clocks.txt"] < min(i for k, i in at.items() if k.startswith("linearize"))
+
+
+def _clock_file(path, t, currents):
+    names = list(currents)
+    with open(path, "w") as f:
+        f.write(" ".join(w for n in names for w in ("time", n)) + "\n")
+        for k in range(t.size):
+            f.write(" ".join(f"{t[k]:.12e} {currents[n][k]:.12e}" for n in names) + "\n")
+
+
+def test_clock_energy_adds_the_clock_pins_to_the_serialiser(tmp_path):
+    # four pins of 4 fF, each charged once a 500 ps period by its source (ngspice's sign: the
+    # source's current is negative while it pushes charge in): 4 * 4 fF * 0.7 V^2 a period
+    t = np.arange(0, 30e-9, 0.5e-12)
+    phase = np.mod(t, 500e-12)
+    i_in = np.interp(phase, [0, 5e-12, 20e-12, 25e-12, 250e-12, 255e-12, 270e-12, 275e-12, 500e-12],
+                     [0, 1, 1, 0, 0, -1, -1, 0, 0]) * 4e-15 * 0.7 / 20e-12
+    names = [f"i(vs_{p})" for p in ("ck0", "ck90", "ck180", "ck270")]
+    _clock_file(tmp_path / "lane_main_clocks.txt", t, {n: -i_in for n in names})
+    info = {"clocks": {"data": "lane_main_clocks.txt", "vectors": names}, "first_prbs": 72}
+    figures = {"symbols": 144, "energy_ser_pj_bit": 0.0016, "energy_pj_bit": 0.9}
+    got = lane.clock_energy(tmp_path, info, 0.7, figures)
+    # 144 symbols = 18 ns = 36 periods, 288 bits
+    e = 36 * 4 * 4e-15 * 0.7 ** 2 / 288 * 1e12
+    assert got["energy_ser_clock_pj_bit"] == pytest.approx(e, rel=1e-6)
+    assert got["energy_ser_supply_pj_bit"] == 0.0016
+    assert got["energy_ser_pj_bit"] == pytest.approx(0.0016 + e)
+    assert got["energy_pj_bit"] == pytest.approx(0.9 + e)
+    # the window past the data, or no clock record, fails
+    with pytest.raises(ValueError):
+        lane.clock_energy(tmp_path, dict(info, first_prbs=200), 0.7, figures)
+    with pytest.raises(lane.BenchError):
+        lane.clock_energy(tmp_path, {"first_prbs": 72}, 0.7, figures)
+    (tmp_path / "lane_main_clocks.txt").write_text("time i(vs_ck0)\n0 1\n")
+    with pytest.raises(lane.spicerun.SpiceError):
+        lane.clock_energy(tmp_path, info, 0.7, figures)
+
+
+def test_spice_cpu_reads_the_analysis_time(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("No. of Data Rows : 9\nTotal elapsed time (seconds) = 250.5\n"
+                   "Total iterations = 10\nTotal analysis time (seconds) = 240.11\n")
+    assert lane.spice_cpu(log) == pytest.approx(240.11)
+    log.write_text("Total elapsed time (seconds) = 250.5\n")
+    with pytest.raises(lane.BenchError):
+        lane.spice_cpu(log)
