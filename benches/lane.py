@@ -786,11 +786,12 @@ def clock_energy(folder, info, vdd, figures):
 
     The bench's four 2 GHz phases reach the four mux4 clock inputs each through 100 ohm; in the
     product the controller's clock tree drives those gates, and its CMOS buffers at vdd pay
-    vdd times the charge that they push into the pins (measure.clock_energy_pj_per_bit: C*vdd^2
-    a cycle; the energy drawn from the sources' voltages less what their resistors burn is what
-    the pins keep, about 0 over whole cycles, and is no cost of the tree). The charge is read on
-    run 1's raw time points (info['clocks']) over the window of energy_pj_bit: the compared
-    symbols as they leave the serialiser, 2 bits a symbol. Returns energy_ser_clock_pj_bit,
+    vdd times the net charge that flows into the pins through their pull-ups, from each rising
+    edge's start to the next falling edge's (measure.clock_energy_pj_per_bit: C*vdd^2 a cycle;
+    the energy drawn from the sources' voltages less what their resistors burn is what the pins
+    keep, about 0 over whole cycles, and is no cost of the tree). The charge is read on run 1's
+    raw time points (info['clocks']) over the window of energy_pj_bit: the compared symbols as
+    they leave the serialiser, 2 bits a symbol. Returns energy_ser_clock_pj_bit,
     energy_ser_supply_pj_bit (vdd_ser alone) and energy_ser_pj_bit and energy_pj_bit with the
     clocks added to figures' own.
     """
@@ -801,12 +802,29 @@ def clock_energy(folder, info, vdd, figures):
     compared = figures["symbols"]
     t0 = info["first_prbs"] * UI
     t1 = t0 + compared * UI
-    # ngspice's sign: a source's current is negative while it pushes current into the pin
-    into = {name: -w[name] for name in clocks["vectors"]}
-    e = measure.clock_energy_pj_per_bit(t, into, vdd, t0, t1, 2 * compared)
+    into, pull_up = {}, {}
+    for name in clocks["vectors"]:
+        m = re.fullmatch(r"i\(vs_(ck\d+)\)", name)
+        if not m or m[1] not in CLOCK_PORTS:
+            raise BenchError(f"{name} is not the current of a serialiser clock source")
+        # ngspice's sign: a source's current is negative while it pushes current into the pin
+        into[name] = -w[name]
+        pull_up[name] = pull_up_intervals(int(m[1][2:]) / 90 * UI, CK_PERIOD, t0, t1)
+    e = measure.clock_energy_pj_per_bit(t, into, pull_up, vdd, t0, t1, 2 * compared)
     return {"energy_ser_clock_pj_bit": e, "energy_ser_supply_pj_bit": figures["energy_ser_pj_bit"],
             "energy_ser_pj_bit": figures["energy_ser_pj_bit"] + e,
             "energy_pj_bit": figures["energy_pj_bit"] + e}
+
+
+def pull_up_intervals(phase, period, t0, t1):
+    """[(start, stop), ...] (s) of a bench clock of pulse(phase, period, period/2) that meet
+    [t0, t1]: from the start of each rising edge (EDGE/2 before its 50 % point at phase mod
+    period) to the start of the next falling edge, half a period later."""
+    first = (phase - EDGE / 2) % period
+    n0 = int(np.floor((t0 - first) / period)) - 1
+    n1 = int(np.ceil((t1 - first) / period)) + 1
+    out = [(first + n * period, first + n * period + period / 2) for n in range(max(n0, 0), n1)]
+    return [(a, b) for a, b in out if b > t0 and a < t1]
 
 
 def cpu_seconds():

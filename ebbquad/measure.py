@@ -290,23 +290,31 @@ def energy_pj_per_bit(t, currents, volts, t0, t1, bits):
     return total / bits * 1e12
 
 
-def clock_energy_pj_per_bit(t, currents_in, vdd, t0, t1, bits):
+def clock_energy_pj_per_bit(t, currents_in, pull_up, vdd, t0, t1, bits):
     """Energy (pJ/bit) that a clock tree of CMOS buffers at vdd pays to drive clock pins, from t0
     to t1 (s), over `bits` bits.
 
     currents_in: {pin: array of the current (A) into the pin from its source, positive into the
-    pin} on t, the raw time points of the run (a current pulse of a fast edge lasts a few ps).
-    vdd: the buffers' supply (V), a number. A buffer's pull-up takes from vdd the charge that it
-    pushes into the pin and its pull-down returns that charge to ground, not to vdd; so the
-    energy is vdd times the charge that flows into the pins, the integral of max(i, 0) from t0 to
-    t1 summed over the pins (trapezoids on the samples, the ends interpolated). A pin of
-    capacitance C driven through N full cycles gives N*C*vdd**2, whatever the source's edge rate
-    and resistance (the energy drawn from a source that ramps, less what its resistor burns, is
-    the energy that the pin keeps: about 0 over whole cycles). Raises ValueError on a window
-    outside the data, t1 <= t0, bits <= 0, vdd <= 0, no pin, or a current that is not finite.
+    pin} on t, the raw time points of the run (a fast edge's current lasts a few ps).
+    pull_up: {pin: [(start, stop), ...]} the intervals (s) in which the pin's driver pulls it up,
+    from the start of each rising edge to the start of the next falling edge; the same pins as
+    currents_in. vdd: the buffers' supply (V), a number.
+    A buffer takes from vdd the charge that flows into the pin through its pull-up and gives
+    back to vdd what flows out through it; through its pull-down the charge goes to ground. So
+    the energy is vdd times the net charge into the pins within their pull-up intervals (the
+    signed integral of the current, trapezoids on the samples, the ends interpolated), clipped to
+    [t0, t1]: a pin of capacitance C through N whole cycles gives N*C*vdd**2, whatever the
+    source's edge rate and resistance, and a charge that another edge couples in and out while
+    the pin is held counts as its net. (The energy drawn from a ramping source less what its
+    resistor burns is what the pins keep, about 0 over whole cycles.) Raises ValueError on a
+    window outside the data, t1 <= t0, bits <= 0, vdd <= 0, no pin, pins that differ between
+    the two maps, an interval that does not rise, or a current that is not finite.
     """
     if not currents_in:
         raise ValueError("no clock pin's current")
+    if set(currents_in) != set(pull_up):
+        raise ValueError(f"currents_in and pull_up must name the same pins: {sorted(currents_in)} "
+                         f"and {sorted(pull_up)}")
     if not t1 > t0:
         raise ValueError("t1 must be after t0")
     if not bits > 0:
@@ -318,22 +326,10 @@ def clock_energy_pj_per_bit(t, currents_in, vdd, t0, t1, bits):
     for name, current in currents_in.items():
         t_checked, current = _trace(t, current, f"the current into {name}")
         _inside(t_checked, t0, t1, "the energy window")
-        charge += _positive_integral(t_checked, current, t0, t1)
+        for start, stop in pull_up[name]:
+            if not (np.isfinite(start) and np.isfinite(stop) and stop > start):
+                raise ValueError(f"pull-up interval ({start!r}, {stop!r}) of {name} does not rise")
+            a, b = max(start, t0), min(stop, t1)
+            if b > a:
+                charge += _mean(t_checked, current, a, b) * (b - a)
     return vdd * charge / bits * 1e12
-
-
-def _positive_integral(t, v, start, stop):
-    """Integral of max(v, 0) over [start, stop] (s) for v linear between samples, ends
-    interpolated: a segment that crosses 0 adds the area of its positive part only."""
-    inner = (t > start) & (t < stop)
-    times = np.concatenate(([start], t[inner], [stop]))
-    values = np.concatenate(([np.interp(start, t, v)], v[inner], [np.interp(stop, t, v)]))
-    a, b, dt = values[:-1], values[1:], np.diff(times)
-    both = (a >= 0) & (b >= 0)
-    area = np.where(both, 0.5 * (a + b) * dt, 0.0)
-    cross = (a > 0) != (b > 0)
-    cross &= ~both
-    high = np.maximum(a, b)
-    with np.errstate(divide="ignore", invalid="ignore"):
-        part = np.where(cross, 0.5 * high * high / (np.abs(a) + np.abs(b)) * dt, 0.0)
-    return float(np.sum(area) + np.sum(np.nan_to_num(part)))

@@ -477,14 +477,18 @@ def _clock_file(path, t, currents):
 
 
 def test_clock_energy_adds_the_clock_pins_to_the_serialiser(tmp_path):
-    # four pins of 4 fF, each charged once a 500 ps period by its source (ngspice's sign: the
-    # source's current is negative while it pushes charge in): 4 * 4 fF * 0.7 V^2 a period
+    # four pins of 4 fF, each charged by its source as its edge rises (12.5 ps before its 50 %
+    # point at k*125 ps) and discharged as it falls 250 ps later, in ngspice's sign (the source's
+    # current is negative while it pushes charge in): 4 * 4 fF * 0.7 V^2 a 500 ps period
     t = np.arange(0, 30e-9, 0.5e-12)
-    phase = np.mod(t, 500e-12)
-    i_in = np.interp(phase, [0, 5e-12, 20e-12, 25e-12, 250e-12, 255e-12, 270e-12, 275e-12, 500e-12],
-                     [0, 1, 1, 0, 0, -1, -1, 0, 0]) * 4e-15 * 0.7 / 20e-12
     names = [f"i(vs_{p})" for p in ("ck0", "ck90", "ck180", "ck270")]
-    _clock_file(tmp_path / "lane_main_clocks.txt", t, {n: -i_in for n in names})
+    currents = {}
+    for k, n in enumerate(names):
+        phase = np.mod(t - (k * UI - 12.5e-12), 500e-12)
+        i_in = np.interp(phase, [0, 5e-12, 20e-12, 25e-12, 250e-12, 255e-12, 270e-12, 275e-12, 500e-12],
+                         [0, 1, 1, 0, 0, -1, -1, 0, 0]) * 4e-15 * 0.7 / 20e-12
+        currents[n] = -i_in
+    _clock_file(tmp_path / "lane_main_clocks.txt", t, currents)
     info = {"clocks": {"data": "lane_main_clocks.txt", "vectors": names}, "first_prbs": 72}
     figures = {"symbols": 144, "energy_ser_pj_bit": 0.0016, "energy_pj_bit": 0.9}
     got = lane.clock_energy(tmp_path, info, 0.7, figures)
@@ -494,14 +498,37 @@ def test_clock_energy_adds_the_clock_pins_to_the_serialiser(tmp_path):
     assert got["energy_ser_supply_pj_bit"] == 0.0016
     assert got["energy_ser_pj_bit"] == pytest.approx(0.0016 + e)
     assert got["energy_pj_bit"] == pytest.approx(0.9 + e)
-    # the window past the data, or no clock record, fails
+    # ck90's and ck270's currents swapped (half a period apart): each name's pull-up intervals
+    # then hold the other pin's falling edges, -2 C*vdd a period against the other two pins'
+    # +2 C*vdd: 0
+    swapped = dict(currents)
+    swapped[names[1]], swapped[names[3]] = currents[names[3]], currents[names[1]]
+    _clock_file(tmp_path / "lane_main_clocks.txt", t, swapped)
+    got = lane.clock_energy(tmp_path, info, 0.7, figures)
+    assert got["energy_ser_clock_pj_bit"] == pytest.approx(0, abs=1e-6 * e)
+    _clock_file(tmp_path / "lane_main_clocks.txt", t, currents)
+    # the window past the data, no clock record, a current that is no clock's, or a garbled
+    # file fails
     with pytest.raises(ValueError):
         lane.clock_energy(tmp_path, dict(info, first_prbs=200), 0.7, figures)
     with pytest.raises(lane.BenchError):
         lane.clock_energy(tmp_path, {"first_prbs": 72}, 0.7, figures)
+    _clock_file(tmp_path / "other.txt", t, {"i(vvdd_ser)": currents[names[0]]})
+    with pytest.raises(lane.BenchError):
+        lane.clock_energy(tmp_path, {"clocks": {"data": "other.txt", "vectors": ["i(vvdd_ser)"]},
+                                     "first_prbs": 72}, 0.7, figures)
     (tmp_path / "lane_main_clocks.txt").write_text("time i(vs_ck0)\n0 1\n")
     with pytest.raises(lane.spicerun.SpiceError):
         lane.clock_energy(tmp_path, info, 0.7, figures)
+
+
+def test_pull_up_intervals_follow_the_bench_clock():
+    # ck90: its edge rises from 112.5 ps (50 % at 125 ps), falls from 362.5 ps, period 500 ps
+    # intervals that meet 1.0 .. 2.2 ns: not the one of 0.6125 .. 0.8625 ns
+    got = lane.pull_up_intervals(125e-12, 500e-12, 1e-9, 2.2e-9)
+    want = [(1.1125e-9, 1.3625e-9), (1.6125e-9, 1.8625e-9), (2.1125e-9, 2.3625e-9)]
+    assert len(got) == 3 and np.allclose(got, want, rtol=0, atol=1e-18)
+    assert lane.pulse(125e-12, 500e-12, 250e-12).startswith("PULSE(0 {vdd} 112.500p 25p 25p 225.000p")
 
 
 def test_spice_cpu_reads_the_analysis_time(tmp_path):

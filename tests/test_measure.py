@@ -331,46 +331,64 @@ def test_energy_bad_input_fails():
 
 # ---- clock_energy_pj_per_bit -----------------------------------------------------------------
 
-def _clock_pin_current(t, period, c_pin, vdd, r_load=None):
+def _clock_pin_current(t, period, c_pin, vdd, r_load=None, bump=0.0):
     """Current (A) into a clock pin of capacitance c_pin driven by a square wave of `period`
-    (s), high in its first half: each rising edge pushes c_pin*vdd in as a trapezoid of current
-    (5 ps up, 15 ps flat, 5 ps down: 20 ps times its height), each falling edge takes it out the
-    same way; with r_load, a resistor from the pin to ground also draws vdd/r_load from 25 ps
-    after the rise to the fall. Piecewise linear with corners on a 0.5 ps grid, so trapezoids
-    on that grid integrate it exactly."""
+    (s), pulled up in its first half: each rising edge pushes c_pin*vdd in as a trapezoid of
+    current (5 ps up, 15 ps flat, 5 ps down: 20 ps times its height), each falling edge takes it
+    out the same way. r_load: a resistor from the pin to ground draws vdd/r_load from 25.5 to
+    249.5 ps (0.5 ps ramps). bump: a charge (C) that another clock's edge couples in and, 50 ps
+    later, out again, once while the pin is high (at 100 ps) and once while it is low (at 350
+    ps), as 10 ps triangles. Piecewise linear with corners on a 0.5 ps grid, so trapezoids on
+    that grid integrate it exactly."""
     i_edge = c_pin * vdd / 20e-12
     i_load = 0.0 if r_load is None else vdd / r_load
+    i_bump = bump / 5e-12
     half = period / 2
-    # the load's steps after the rise and at the fall: ramps of 0.5 ps
     corners = [(0, 0), (5e-12, i_edge), (20e-12, i_edge), (25e-12, 0), (25.5e-12, i_load),
+               (95e-12, i_load), (100e-12, i_load + i_bump), (105e-12, i_load), (145e-12, i_load),
+               (150e-12, i_load - i_bump), (155e-12, i_load),
                (half - 0.5e-12, i_load), (half, 0), (half + 5e-12, -i_edge), (half + 20e-12, -i_edge),
-               (half + 25e-12, 0), (period, 0)]
+               (half + 25e-12, 0), (345e-12, 0), (350e-12, i_bump), (355e-12, 0), (395e-12, 0),
+               (400e-12, -i_bump), (405e-12, 0), (period, 0)]
     x, y = zip(*corners)
     return np.interp(np.mod(t, period), x, y)
+
+
+def _pull_up(period, t0, t1, shift=0.0):
+    """The pull-up intervals [n*period + shift, n*period + shift + period/2) that meet [t0, t1]."""
+    n = np.arange(int(np.floor((t0 - shift) / period)) - 1, int(np.ceil((t1 - shift) / period)) + 1)
+    return [(k * period + shift, k * period + shift + period / 2) for k in n]
 
 
 def test_clock_energy_known_answer():
     t = np.arange(0, 5e-9 + 1e-13, 0.5e-12)             # 0.5 ps samples, 10 periods of 500 ps
     a = _clock_pin_current(t, 500e-12, 4e-15, 0.7)
-    b = _clock_pin_current(t, 500e-12, 2e-15, 0.7, r_load=100e3)
+    b = _clock_pin_current(t, 500e-12, 2e-15, 0.7, r_load=100e3, bump=0.3e-15)
+    up = _pull_up(500e-12, 0, 5e-9)
+    e = measure.clock_energy_pj_per_bit
     # Pin a: 10 cycles of 4 fF charged to 0.7 V: 28 fC from vdd, 0.7 V*28 fC = 19.6 fJ (C*V^2 a
     # cycle, not C*V^2/2), over 80 bits.
-    assert measure.clock_energy_pj_per_bit(t, {"ck0": a}, 0.7, 0, 5e-9, 80) == pytest.approx(19.6e-3 / 80, rel=1e-6)
-    # Pin b: 1.4 fC a cycle into its 2 fF and 7 uA over an effective 224.5 ps (flat from 25.5 to
-    # 249.5 ps, 0.5 ps ramps), 1.5715 fC: 29.715 fC in 10 cycles; both pins 57.715 fC.
-    both = measure.clock_energy_pj_per_bit(t, {"ck0": a, "ck90": b}, 0.7, 0, 5e-9, 80)
-    assert both == pytest.approx(0.7 * 57.715e-15 / 80 * 1e12, rel=1e-6)
-    assert measure.clock_energy_pj_per_bit(t, {"ck90": b, "ck0": a}, 0.7, 0, 5e-9, 80) == pytest.approx(both)
+    assert e(t, {"ck0": a}, {"ck0": up}, 0.7, 0, 5e-9, 80) == pytest.approx(19.6e-3 / 80, rel=1e-9)
+    # Pin b: 1.4 fC a cycle into its 2 fF, and 7 uA over an effective 224.5 ps (flat from 25.5
+    # to 249.5 ps, 0.5 ps ramps) = 1.5715 fC; the coupled charge comes back out within the same
+    # half period, high or low, and adds nothing: 29.715 fC in 10 cycles; both pins 57.715 fC.
+    both = e(t, {"ck0": a, "ck90": b}, {"ck0": up, "ck90": up}, 0.7, 0, 5e-9, 80)
+    assert both == pytest.approx(0.7 * 57.715e-15 / 80 * 1e12, rel=1e-9)
+    assert e(t, {"ck90": b, "ck0": a}, {"ck90": up, "ck0": up}, 0.7, 0, 5e-9, 80) == pytest.approx(both)
     # The sign: the sources' currents in ngspice's sign (negative while they push current into
-    # the pin) count pin b's falling edges, 1.4 fC a cycle, and none of its load current.
-    assert measure.clock_energy_pj_per_bit(t, {"ck90": -b}, 0.7, 0, 5e-9, 80) == \
-        pytest.approx(0.7 * 14e-15 / 80 * 1e12, rel=1e-6)
-    # A window of half the cycles: half the energy over half the bits, the same a bit.
-    assert measure.clock_energy_pj_per_bit(t, {"ck0": a}, 0.7, 0, 2.5e-9, 40) == pytest.approx(19.6e-3 / 80, rel=1e-6)
+    # the pin) give a negative energy.
+    assert e(t, {"ck0": -a}, {"ck0": up}, 0.7, 0, 5e-9, 80) == pytest.approx(-19.6e-3 / 80, rel=1e-9)
+    # Pull-up intervals half a period off (the edges swapped): pin a's falling edges, -28 fC.
+    late = _pull_up(500e-12, 0, 5e-9, shift=250e-12)
+    assert e(t, {"ck0": a}, {"ck0": late}, 0.7, 0, 5e-9, 80) == pytest.approx(-19.6e-3 / 80, rel=1e-9)
+    # A window of half the cycles: half the energy over half the bits, the same a bit; a window
+    # that cuts a pull-up interval counts its part (1.25 ns: 2 rises and the third's 0 .. 250 ps).
+    assert e(t, {"ck0": a}, {"ck0": up}, 0.7, 0, 2.5e-9, 40) == pytest.approx(19.6e-3 / 80, rel=1e-9)
+    assert e(t, {"ck0": a}, {"ck0": up}, 0.7, 0, 1.25e-9, 1) == pytest.approx(3 * 4e-15 * 0.49 * 1e12, rel=1e-9)
 
 
 def test_clock_energy_rc_charging():
-    # A pin of 5 fF behind 100 ohm from an ideal 0.7 V square wave: i = (V/R) exp(-t/RC) on
+    # A pin of 5 fF behind 100 ohm from an ideal 0.7 V square wave: i = (V/R) exp(-t/RC) after
     # each rise; over 4 periods the charge is 4*C*V (1 - exp(-250 ps/0.5 ps)), C*V^2 a cycle.
     # The current jumps at each edge, between two samples 0.01 ps apart: the trapezoid there
     # adds up to half a sample of the peak, 1 % of tau, hence the tolerance (C*V^2/2 is 50 % off).
@@ -379,26 +397,33 @@ def test_clock_energy_rc_charging():
     tau = 100 * 5e-15
     i = np.where(phase < 250e-12, 0.7 / 100 * np.exp(-phase / tau),
                  -0.7 / 100 * np.exp(-(phase - 250e-12) / tau))
-    got = measure.clock_energy_pj_per_bit(t, {"ck0": i}, 0.7, 0, 2e-9 - 1e-13, 1)
+    got = measure.clock_energy_pj_per_bit(t, {"ck0": i}, {"ck0": _pull_up(500e-12, 0, 2e-9)}, 0.7,
+                                          0, 2e-9 - 1e-13, 1)
     assert got == pytest.approx(4 * 5e-15 * 0.7 ** 2 * 1e12, rel=1e-2)
 
 
 def test_clock_energy_bad_input_fails():
     t = np.linspace(0, 10e-9, 101)
     one = {"ck0": np.full(t.size, 1e-6)}
+    up = {"ck0": [(0, 5e-9)]}
+    e = measure.clock_energy_pj_per_bit
     with pytest.raises(ValueError, match="outside"):
-        measure.clock_energy_pj_per_bit(t, one, 0.7, 0, 11e-9, 10)
+        e(t, one, up, 0.7, 0, 11e-9, 10)
     with pytest.raises(ValueError, match="no clock pin"):
-        measure.clock_energy_pj_per_bit(t, {}, 0.7, 0, 10e-9, 10)
+        e(t, {}, {}, 0.7, 0, 10e-9, 10)
+    with pytest.raises(ValueError, match="same pins"):
+        e(t, one, {"ck90": [(0, 5e-9)]}, 0.7, 0, 10e-9, 10)
+    with pytest.raises(ValueError, match="does not rise"):
+        e(t, one, {"ck0": [(5e-9, 5e-9)]}, 0.7, 0, 10e-9, 10)
     with pytest.raises(ValueError):
-        measure.clock_energy_pj_per_bit(t, one, 0.7, 5e-9, 5e-9, 10)
+        e(t, one, up, 0.7, 5e-9, 5e-9, 10)
     with pytest.raises(ValueError):
-        measure.clock_energy_pj_per_bit(t, one, 0.7, 0, 10e-9, 0)
+        e(t, one, up, 0.7, 0, 10e-9, 0)
     with pytest.raises(ValueError):
-        measure.clock_energy_pj_per_bit(t, one, 0.0, 0, 10e-9, 10)
+        e(t, one, up, 0.0, 0, 10e-9, 10)
     with pytest.raises(ValueError):
-        measure.clock_energy_pj_per_bit(t, {"ck0": one["ck0"][:-1]}, 0.7, 0, 5e-9, 10)
+        e(t, {"ck0": one["ck0"][:-1]}, up, 0.7, 0, 5e-9, 10)
     bad = one["ck0"].copy()
     bad[50] = np.nan
     with pytest.raises(ValueError, match="finite"):
-        measure.clock_energy_pj_per_bit(t, {"ck0": bad}, 0.7, 0, 10e-9, 10)
+        e(t, {"ck0": bad}, up, 0.7, 0, 10e-9, 10)
