@@ -55,6 +55,7 @@ runs on the 8 lanes of the Slice of seed "slice" (11 mV offsets, 10 ps rms skews
     threshold_code_error  trained threshold codes against the model's eye centre, worst slicer
     offset_before_mv, offset_after_mv  the largest slicer offsets that the training measured
     margin_lane, margin_slicer, lanes_done
+    cpu_char_s, cpu_train_s  CPU seconds of the characterisation and of the training
 
 Before run 1, the threshold path alone (ladder and six selectors at the lane's codes) gives its
 operating point, from which both runs start on the ladder's taps and the thresholds (.ic); the

@@ -60,7 +60,7 @@ skew (the transistor lane draws no mismatch), at each corner.
 | rlm_0db_stretch, rlm_trained_stretch | the same, stretch | >= 0.95 | all | 0.938 missed, 0.962 met | met | 0.931 missed, 0.959 met | schematic | L8, L9, L10 |
 | subeye_height | smallest sub-eye height (noiseless) | >= 40 mV | all | 32.7 mV | 22.2 mV | 36.2 mV | schematic | L8, L9, L10 |
 | subeye_width | smallest sub-eye width at +-15 mV | >= 0.30 UI | all | 0 | 0 | 0.058 UI | schematic | L8, L9, L10 |
-| energy | energy a bit, four domains | <= 2.2 pJ | tt | **0.903 pJ** | (0.653) | (1.219) | schematic | L8 (L9, L10) |
+| energy | energy a bit, four domains and the serialisers' clock pins | <= 2.2 pJ | tt | **0.905 pJ** | (0.654) | (1.219) | schematic | P10 (P9, L10) |
 | agree_height | model against transistors, smallest sub-eye's height | <= 20 % | all | **4.38 %** | 26.4 % | **0.50 %** | model and schematic | L8, L9, L10 |
 | agree_width | the same sub-eye's width at its threshold | <= 20 % | all | **4.54 %** | **10.3 %** | **2.51 %** | model and schematic | L8, L9, L10 |
 | pi_dnl, pi_monotonic | PI DNL, non-monotonic steps | <= 1 LSB, 0 | all | **0.283, 0** | **0.561, 0** | **0.244, 0** | schematic | P1, P2, P3 |
@@ -82,7 +82,8 @@ skew (the transistor lane draws no mismatch), at each corner.
 
 Bold: the rows met. Every row not met, and every part not built, is on `signoff/pending` with
 its reason; the stretch rows gate nothing. Runs (`docs/runs.md`; `docs/datasheet.md`, "Runs"):
-L8, L9, L10 = `make sim-lane CORNER=C` (the lane bench: characterisation, model, training, then
+P9, P10 = the lane bench at ss and tt after its energy took in the clock pins (docs/runs.md,
+"Cost of CI"; every other figure as L8 and the final CI run); L8, L9, L10 = `make sim-lane CORNER=C` (the lane bench: characterisation, model, training, then
 the transistor lane), B1, B2, B3 = `make sim-model CORNER=C`, P = `make sim-pi`, D = `make
 sim-driver`, C = `make sim-channel`, H5 = `signoff sim signoff/ebb_quad.toml logic --corner tt`, B6 = `make sim-model CORNER=ss`
 after the final threshold pass took one error as open,
@@ -98,10 +99,12 @@ The de-emphasis rows are read at the driver pad with
 the channel attached: code 0 reads the channel's near end (the same path into an ideal
 25 ohm || 200 fF reads -0.09 dB at tt and -0.13 dB at ss, `benches/drv_step.sp`), which keeps
 deemph_off out of the driver's reach ("Design failures met", Driver). The lane's energy at tt
-(L8) splits into 0.873 pJ/bit for the driver path (its constant supply current: the driver's
+(P10) splits into 0.873 pJ/bit for the driver path (its constant supply current: the driver's
 current and six pre-drivers of about 1.1 mA, as their headers give them), 0.020 for the WCK
-path, 0.0085 for the receiver and 0.0016 for the serialisers, whose clocks come from the
-controller. The model's linear eye ceiling of these blocks (PRBS7, no crosstalk, best
+path, 0.0085 for the receiver and 0.0030 for the serialisers: 0.0016 from vdd_ser and 0.0014
+for their four clock inputs, vdd times the charge that the bench's 2 GHz phases push into them,
+which the controller's clock tree would pay (docs/runs.md, "Cost of CI"; at ss 0.654 pJ/bit,
+P9; the ff figure, L10, counts vdd_ser alone). The model's linear eye ceiling of these blocks (PRBS7, no crosstalk, best
 de-emphasis) is 36.3 mV high and 0.143 UI wide at +-15 mV at tt (B5): below the sub-eye limits,
 which is why a receive front-end comes next.
 
@@ -118,7 +121,11 @@ make test                   # the tests, as CI runs them (.ci/run calls it after
 `make test` runs pytest, then `signoff run signoff/ebb_quad.toml` whole (every bench at every
 corner that its rows name), then prints `signoff/pending`. `make help` lists the other targets:
 one bench at one corner (`make sim-lane CORNER=tt`, `make sim-model CORNER=ss`), the lane's report of the codes nearest its
-eye centres (`make choose-codes`), and the plots.
+eye centres (`make choose-codes`), the plots, and two sweeps that CI does not run: the driver
+bench at every de-emphasis code (`make driver-sweep CORNER=C`) and the lane bench with the WCK
+wire loads doubled at tt and ss (`make lane-wire2x`). A whole CI run takes about 165 CPU
+minutes (docs/runs.md, "Cost of CI"); its longest bench, the lane, runs 15 to 17 minutes of
+wall time on two cores.
 
 The project needs `signoff`, the machine's sign-off command: it judges every figure against the
 specification's table. Its last line is the verdict, and only SIGNOFF PASS is signed off.
@@ -159,10 +166,10 @@ datasheet: `docs/datasheet.md`.
 | bench | what | figures |
 |---|---|---|
 | `channel` | `benches/channel.sp` + `channel/pulse_check.py`: loss between 50 ohm ports at 4 GHz; the ngspice pulse against the pulse from the FFT of the ladder's own RLGC equations | `loss_4ghz_db`, `pulse_error_pct` |
-| `driver` | `benches/driver.sp`: serialiser, s2d, pre-drivers and driver into pad and channel, de-emphasis code 0..7 | `deemph_off_db`, `deemph_max_db` |
+| `driver` | `benches/driver.sp`: serialiser, s2d, pre-drivers and driver into pad and channel, de-emphasis codes 0 and 7 (`make driver-sweep CORNER=C`: every code 0..7, not in CI) | `deemph_off_db`, `deemph_max_db` |
 | `pi` | `benches/pi.sp` + `benches/pi_post.py`: WCK buffer, interpolator, clock driver loaded by six slicers, all 64 codes in one transient | `dnl_lsb`, `nonmonotonic_steps` |
 | `model` | `benches/lane.py --bench model`: the blocks characterised at the corner (`model/characterise.py`), the model's parameter file, the RTL's training on the model of 8 lanes under Verilator (`rtl/tb/logic/run.py --train`), the model's margins at the trained codes (`model/ser.py`) | `margin_ui`, `margin_linear_ui`, `train_word_clocks`, `pi_code_error`, `threshold_code_error`, `offset_before_mv`, `offset_after_mv` |
-| `lane` | `benches/lane.py`: the same characterisation and training (lanes of zero offset and skew), then the whole transistor lane on lane 0's codes, PRBS7 through pads and channel, the six slicers decoded and compared with the symbols sent, each clock's sub-eyes on its own symbols, and the model's noiseless eye of the same run | `symbol_errors`, `symbols`, `subeye_height_mv`, `subeye_width_ui`, `energy_pj_bit`, `rlm_trained`, `rlm_0db`, `agree_height_pct`, `agree_width_pct` |
+| `lane` | `benches/lane.py`: the same characterisation and training (lanes of zero offset and skew), then the whole transistor lane on lane 0's codes, PRBS7 through pads and channel, the six slicers decoded and compared with the symbols sent, each clock's sub-eyes on its own symbols, and the model's noiseless eye of the same run; RLM at de-emphasis 0 from a second, short run of the transmit side into the channel and the DRAM end; the energy of the four supplies and of the serialisers' clock pins | `symbol_errors`, `symbols`, `subeye_height_mv`, `subeye_width_ui`, `energy_pj_bit`, `rlm_trained`, `rlm_0db`, `agree_height_pct`, `agree_width_pct` |
 | `characterise` | `benches/characterise.toml` + `model/characterise.py`: the blocks measured at one corner for the bit-by-bit model (DC levels of the transmit path, its step into the channel, crosstalk, the PI's 64 phases, the ladder, the slicer's aperture, the selector's settling), written as the model's parameter file; no row (`make characterise CORNER=tt`; the model and lane benches call the same function) | `cpu_PART_s` and the parts' figures |
 
 Block benches that no row uses (run by hand, `signoff sim` with a private configuration):

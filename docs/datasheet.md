@@ -61,8 +61,8 @@ the hand-set codes of the first lane (level 2/3, de-emphasis 4, PI 0, thresholds
 | the same sub-eye's width at its threshold | 0.415 UI (model 0.396 UI) | | L8 |
 | RLM at the driver pad, trained de-emphasis (3) | 0.962 | >= 0.92 | L8 |
 | RLM at the driver pad, de-emphasis off | 0.938 | >= 0.92 | L8 |
-| energy a bit, four domains | 0.903 pJ | <= 2.2 pJ | L8 |
-| of which: serialisers / driver path / WCK path / receiver | 0.0016 / 0.873 / 0.020 / 0.0085 pJ | | L8 |
+| energy a bit, four domains and the serialisers' clock pins | 0.905 pJ | <= 2.2 pJ | P10 |
+| of which: serialisers (vdd_ser, clock pins) / driver path / WCK path / receiver | 0.0030 (0.0016, 0.0014) / 0.873 / 0.020 / 0.0085 pJ | | P10 |
 | model against transistors, smallest sub-eye: height, width at threshold | 4.38 %, 4.54 % | <= 20 % | L8 |
 | levels at the driver pad (level 4/3, de-emphasis 3, held 8 UI) | 60.5, 130.5, 200.6, 266.8 mV | | L8 |
 | levels at the DRAM pad (means at the eye centre) | 74.4, 126.6, 177.3, 223.3 mV | | L8 |
@@ -113,7 +113,7 @@ thresholds 24 15 3 / 25 13 3; L10: level 2/3, de-emphasis 4, PI 62, thresholds 2
 | smallest sub-eye height | 22.2 mV | 36.2 mV | L9, L10 |
 | smallest sub-eye width at +-15 mV | 0 UI | 0.058 UI | L9, L10 |
 | RLM, trained / off | 0.982 / 0.967 | 0.959 / 0.931 | L9, L10 |
-| energy a bit | 0.653 pJ | 1.219 pJ | L9, L10 |
+| energy a bit | 0.654 pJ (clock pins 0.0014 of it) | 1.219 pJ (vdd_ser alone, no clock pins) | P9, L10 |
 | model against transistors: height, width at threshold | 26.4 % (model 28.1 mV, transistors 22.2 mV), 10.3 % | 0.50 % (model 36.4 mV, transistors 36.2 mV), 2.51 % | L9, L10 |
 | ck against the transistor eye's mean centre (the lane report) | 13.9 ps early | 6.3 ps early | L9, L10 |
 | PI DNL / non-monotonic (wire loads doubled) | 0.561 / 0 (0.555 / 0) | 0.244 / 0 (0.263 / 0) | P2, P3 |
@@ -150,9 +150,10 @@ and 40 ohm at ff; into an ideal load the driver's code 0 stays within 0.13 dB of
 | L4 | `signoff sim signoff/ebb_quad.toml lane --corner tt --out build/sim/lane_tt` (17 tail units a rail, hand-set codes, before the training) | 2026-12-19 |
 | L6 | `signoff sim signoff/ebb_quad.toml lane --corner ss --out build/sim/lane_ss2` (17 tail units; hand-set codes, ss thresholds 27 15 2) | 2026-12-19 |
 | L7 | `signoff sim signoff/ebb_quad.toml lane --corner ff --out build/sim/lane_ff` (17 tail units, hand-set codes) | 2026-12-19 |
-| D4, D5, D6 | `signoff sim signoff/ebb_quad.toml driver --corner tt --out build/sim/driver_tt` (ss, ff) | 2026-12-19 |
+| D4, D5, D6 | `signoff sim signoff/ebb_quad.toml driver --corner tt --out build/sim/driver_tt` (ss, ff), when the bench ran every de-emphasis code; the bench now runs codes 0 and 7 (the same figures, P5 of docs/runs.md) and `make driver-sweep CORNER=C` (`... driver --at kd_all=1`) all eight | 2026-12-19 |
 | S1, S2 | `signoff sim CONFIG drv_step --corner tt --out build/sim/step2_tt` (ss), CONFIG a private configuration that includes `signoff/ebb_quad.toml` and adds `[[bench]] name = "drv_step", deck = "benches/drv_step.sp"` | 2026-12-19 |
 | P1, P2, P3 | `signoff sim signoff/ebb_quad.toml pi --corner tt` (ss, ff) | 2026-12-19 |
+| P9, P10 | `signoff sim signoff/ebb_quad.toml lane --corner ss --out build/p3/lane_ss` (tt: `--out build/p4/lane_tt`), the lane bench after its energy took in the serialisers' clock pins (docs/runs.md, "Cost of CI") | 2026-12-19 |
 | C1 | `signoff sim signoff/ebb_quad.toml channel --corner tt` | 2026-12-19 |
 | R1 | `signoff sim CONFIG rx_vsel_dc --corner tt`, CONFIG a private configuration that includes `signoff/ebb_quad.toml` and adds `[[bench]] name = "rx_vsel_dc", deck = "benches/vsel_dc.sp"` | 2026-12-18 |
 | R2 | the same with `rx_slicer_tran`, `benches/slicer_tran.sp` | 2026-12-18 |

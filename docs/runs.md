@@ -430,3 +430,92 @@ The schedule is unchanged (the allowance adds no probe and no window), so the wo
 the same before and after and the header's worst case stays 47,446 of the specification's
 50,000. H2's emulation says that at tt a training on another seed would still miss by 2 codes
 on some slicer in about 1 of 10 (48 slicers at 0.20 %); it was run on the model only.
+
+## Cost of CI (2026-12-19)
+CPU seconds of each bench (user and system time of `/usr/bin/time -v` around `signoff sim`,
+the bench's process and every child), and of its parts (`cpu_PART_s` of the characterisation,
+the lane bench's `cpu_*` figures, ngspice's own "Total analysis time" of `rusage all`). The
+machine's 8 cores were shared with other worktrees' runs (load average 2 to 11): the same
+deck's CPU time moved by up to a third with the load (a pi bench run with the same 24,115 time
+points took 301 s at a load of 3 and 410 s at 4 to 8), so time points and Newton iterations are
+given where ngspice printed them. P1 to P3 are the pi bench's runs of the datasheet; these
+runs start at P4.
+
+### P4: the project before these changes (commit 01f6f82), tt, and the pi bench at ss
+| bench | command (`signoff sim signoff/ebb_quad.toml BENCH ...`) | CPU | wall | parts |
+|---|---|---|---|---|
+| channel | `channel --corner tt --out build/p1/channel_tt` | 27.6 s | 0:27 | |
+| driver | `driver --corner tt --out build/p1/driver_tt` | 595 s | 9:55 | eight codes, 74 s a code (7.1 ns each at a largest step of 2 ps) |
+| pi | `pi --corner tt --at wire_wck_scale=1.0 --out build/p1/pi_tt` | 302 s | 5:01 | one transient of 40.05 ns, 24,115 time points, 73 % of them at the 2 ps limit |
+| pi | `pi --corner ss --at wire_wck_scale=1.0 --out build/p1/pi_ss` | 297 s | 4:57 | the same at ss (dnl_lsb 0.561117, as P2) |
+| characterise | `signoff sim benches/characterise.toml characterise --corner tt --out build/p1/char_tt` (one ngspice run at a time) | 210 s | 3:29 | tx 47.3 s (2073 ops in 129 decks: 6 Newton iterations and 21 ms an op, 2.4 ms of device loading an iteration; the start of an ngspice run 0.02 s), step 57.5 s, xtalk 0.3 s, pi 81.9 s (13.25 ns, 7947 time points, 25,987 iterations), ladder 0.5 s, slicer 16.1 s, vsel 3.2 s |
+| lane | `lane --corner tt --out build/p1/lane_tt` | 1285 s | 16:34 | characterisation 214.8 s (tx 49.8, step 51.7, pi 90.5, slicer 18.4, vsel 3.2 s; 3:12 of wall time with the DC decks two at a time); training about 100 s (1:23 wall: Verilator build 0:37, the training 0:46); run 1 714.3 s (28.5 ns, 11,046 time points, 40,949 iterations, 8907 equations); run 2 (0 dB, the whole lane) 240.1 s (11.5 ns, 4012 time points, 14,460 iterations); the rest (threshold op, analysis, the model's eye and neighbour ranking) about 16 s |
+The model bench was not run before the change; its parts are those of the lane bench up to the
+training, then 60 s of the model's margins (P8). The logic bench: 4 min 31 s of CPU (H5).
+
+### After: what changed and what each row's figure became
+| run | command | CPU | wall | figures |
+|---|---|---|---|---|
+| P5 | `signoff sim signoff/ebb_quad.toml driver --corner tt --out build/p2/driver_tt`, codes 0 and 7 | 153.6 s | 2:35 | deemph_off_db -0.958894, deemph_max_db 8.46805, pad levels at code 0 1.69e-05, 0.27787, 0.3103 V: the same digits as the sweep of P4 (and D4) |
+| P7 | `signoff sim signoff/ebb_quad.toml lane --corner tt --out build/p3/lane_tt`: the characterisation's parts beside each other, run 2 on the transmit side, the clock pins' energy | 1133 s | 15:09 | characterisation 228.9 s (1:58 wall), training 110.4 s, run 1 704.3 s, run 2 82.2 s (3547 time points, 10,486 iterations, 7178 equations); params.json equal to P4's but its generator line; trained codes level 4/3, de-emphasis 3, PI 32, thresholds 24 16 6 24 16 5 as P4; symbol_errors 0 of 144, subeye_height_mv 32.7046, subeye_width_ui 0, rlm_trained 0.961528, agree_height_pct 4.3781, agree_width_pct 4.54144, as P4; rlm_0db 0.93812 against 0.938127; energy_pj_bit 0.905037 against 0.903491 (the clock pins counted as every inflow, 0.00155 pJ/bit; the committed count gives 0.00136 on this run's data, P10) |
+| P8 | `signoff sim signoff/ebb_quad.toml model --corner tt --at wire_wck_scale=1.0 --out build/p3/model_tt` | 424 s | 4:38 | characterisation 253.2 s (2:19 wall), training 107.4 s, the margins about 60 s; margin_ui 0, margin_linear_ui 0, train_word_clocks 46,402, pi_code_error 1, threshold_code_error 1, offsets 36.129 / 1.29032 mV, 8 lanes done: B1's figures |
+| P9 | `signoff sim signoff/ebb_quad.toml lane --corner ss --out build/p3/lane_ss` | 1263 s | 17:17 | characterisation 258.2 s, training 121.3 s, run 1 772.3 s (10,665 time points, 37,427 iterations), run 2 115.3 s (3536, 10,146); trained codes level 3/3, de-emphasis 3, PI 25, thresholds 24 14 4 24 14 4 (those of the final CI run); 0 errors of 144, subeye_height_mv 22.2163, rlm_trained 0.981685, rlm_0db 0.966892, agree_height_pct 26.3514, agree_width_pct 11.8976, energy_pj_bit 0.654406 (vdd_ser 0.0014806, clock pins 0.00142188 by the first count) |
+| P9b | `python3 build/exp/full0db.py build/p3/lane_ss/spec/lane/ss 0.665` (a script of benches/lane.py's functions, not committed: the whole-lane run 2 of P4's bench on P9's codes and threshold start) | 316.9 s | - | rlm_0db 0.966900 against the transmit side's 0.966892 |
+| P10 | `signoff sim signoff/ebb_quad.toml lane --corner tt --out build/p4/lane_tt`, the committed count of the clock pins | 1410 s (load 3 to 6) | 19:34 | every figure as P7 (run 1 and 2 the same 40,949 and 10,486 iterations; their CPU 934 s and 143 s against P7's 704 s and 82 s was the machine's load), energy_pj_bit 0.904854: vdd_ser 0.0016339, clock pins 0.00136278 (3.9 fC a pin a period), driver path 0.87321, WCK path 0.0201226, receiver 0.00852467 pJ/bit |
+Run 2 at tt and ss reads the driver pad within 1e-5 of the whole lane's: what it leaves out
+(the WCK path and the six selectors, 660 of the lane's transistors, and the ladder's resistors) does not reach
+the driver pad through 8 dB of channel at these holds.
+
+### Tried and not kept (P6, tt)
+| change | command | CPU | figures |
+|---|---|---|---|
+| pi bench at a largest step of 3 ps | `signoff sim build/exp/exp.toml pi_q3 --corner tt` (build/exp/exp.toml: a private configuration that includes `signoff/ebb_quad.toml` and adds the trial decks, not committed) | 269 s against 302 | 17,136 time points; dnl_lsb 0.28313 against 0.28328, but single steps moved by up to 0.032 LSB and delays by up to 0.14 ps: more iterations a point ate most of the 29 % fewer points |
+| pi bench with reltol 2e-3 | `... pi_rel2 --corner tt` | 410 s (load 4 to 8) | the same 24,115 time points, steps within 0.0009 LSB: no fewer points, no gain seen |
+| the characterisation's PI part at 3 ps | `... pichar --corner tt` with PICHAR_TSTEP=3e-12 (build/exp/pichar.py calls characterise.pi_phases) | 60.6 s against 81.9 | 19,235 iterations against 25,987; the agreement with the pi bench (`--compare-pi`) 0.032 LSB at step 23 against 0.0025 LSB, phases moved by up to 0.14 ps |
+| run 2 on the transmit side at 8 ps | ngspice by hand on P7's deck with the step changed | 77.8 s against 82.2 | 2149 time points and 6798 iterations against 3547 and 10,486; rlm_0db 0.938126 against 0.938120 |
+Left as they were: the pi bench's step, tolerances and schedule (each short dwell is the two
+WCK periods that its settling check needs, `ebbquad/pi_measure.py`; the four long dwells and
+the 3.8 ns start are what ss with the wire loads doubled needs, the header of
+`benches/pi.sp`; the schedule's only return is the one step 63 -> 0), and the
+characterisation's PI part (its agreement with the pi bench stays 0.0025 LSB, since it runs as
+before) and DC decks (the ops are bound by the devices' loading, about 6 iterations each from
+their predicted nodesets; fewer ops would leave table entries out).
+
+### The clock pins in the serialiser's share
+The bench's four 2 GHz phases reach the mux4 clock inputs through 100 ohm; the controller's
+clock tree would drive those gates from its CMOS buffers at vdd, which pay vdd times the net
+charge that flows into the pins while they pull up (measure.clock_energy_pj_per_bit). The other
+reading offered, the energy that the sources' voltages deliver less what their resistors burn,
+is the energy that the pins keep: over whole cycles a capacitance gives it back, so it is about
+0 and no cost of the tree. On P7's raw time points at tt each pin took 3.89 fC on its rising
+edge, and the other phases' edges coupled about 0.3 fC in and the same out again in each half
+period (ck0: +0.298 / -0.243 fC while high, +0.238 / -0.316 fC while low); the net within the
+pull-up intervals is 3.9 fC a period, where counting every inflow gave 4.4 fC (P7's printed
+0.00155 pJ/bit; the mux4 header's 4.4 fC a period is that count). 3.9 fC times 0.7 V, four
+pins, 2 GHz, over 16 Gb/s: 0.00136 pJ/bit (P10), which nearly doubles the serialisers' share
+(0.0016 from vdd_ser) and moves the lane's total from 0.9035 to 0.9049 pJ/bit at tt.
+
+### Expected CPU of a whole CI run
+`.ci/run`'s `make test`: pytest, then `signoff run` (each bench at the corners and `at` values
+of its rows; each fault reruns its row at every corner), from the runs above; a bench not run
+here takes its last record. CPU minutes, before these changes and after:
+| bench | runs in CI | CPU a run | before | after |
+|---|---|---|---|---|
+| pytest | 1 | 57 s (352 tests; not timed before) | 1.0 | 1.0 |
+| channel | tt | 28 s (P4) | 0.5 | 0.5 |
+| driver | tt, ss, ff | 595 s, now 154 s (P4, P5; tt's for each corner) | 29.8 | 7.7 |
+| pi | tt, ss, ff, each at wire_wck_scale 1 and 2 | 302 s tt, 297 s ss (P4) | 30.0 | 30.0 |
+| model | tt, ss, ff, each at 1 and 2 | about 390 s: characterisation 210 to 250 s, training 100 to 110 s, margins 60 s (P4, P8) | 39 | 39 |
+| fault_circuit_model | the model bench at tt, ss, ff | about 360 s (its training ends in a time-out after 3,817 word clocks, B4) | 18 | 18 |
+| lane | tt, ss, ff | 1285 s before; 1133 s tt and 1263 s ss after (P4, P7, P9) | 67 | 60 |
+| logic | 1 | 271 s (H5) | 4.5 | 4.5 |
+| fault_logic | the logic bench once | 271 s | 4.5 | 4.5 |
+| reset | 1 | 1.4 s (T1) | 0 | 0 |
+| all | | | 194 | 165 |
+On 8 cores the lane bench, 15 to 17 minutes of wall time at tt and ss (its characterisation now
+2 minutes of it, the training 1.5, run 1 11 to 12), is the longest run; 165 CPU minutes are 21
+minutes of 8 cores when packed. On 2 cores the same work is at least 83 minutes. What is left
+is mostly what the rows measure: run 1 of the lane (36 CPU minutes in CI), the pi bench (30),
+and the characterisation and training that each of the 12 model and lane runs repeats (12
+times 5.5 minutes); a part that the receive front-end adds to the characterisation costs 12
+times its own time, one that it adds to the lane bench alone 3 times.
