@@ -123,8 +123,8 @@ corner that its rows name), then prints `signoff/pending`. `make help` lists the
 one bench at one corner (`make sim-lane CORNER=tt`, `make sim-model CORNER=ss`), the lane's report of the codes nearest its
 eye centres (`make choose-codes`), the plots, and two sweeps that CI does not run: the driver
 bench at every de-emphasis code (`make driver-sweep CORNER=C`) and the lane bench with the WCK
-wire loads doubled at tt and ss (`make lane-wire2x`). A whole CI run takes about 165 CPU
-minutes (docs/runs.md, "Cost of CI"); its longest bench, the lane, runs 15 to 17 minutes of
+wire loads doubled at tt and ss (`make lane-wire2x`). A whole CI run comes to about 165 CPU
+minutes by the estimate of docs/runs.md ("Cost of CI", from runs of each bench); its longest bench, the lane, runs 15 to 17 minutes of
 wall time on two cores.
 
 The project needs `signoff`, the machine's sign-off command: it judges every figure against the
