@@ -71,12 +71,10 @@ Run 1 (main): symbols leave the serialiser at k*UI, k = 0, 1, ...:
 The neighbour DQ idles at level 0 over the prefix and the linearity pattern (so that RLM
 measures the driver, not crosstalk) and runs PRBS7 from the seed "neighbour" with the lane's PRBS.
 Run 2 (rlm_0db): the prefix and the linearity pattern only, de-emphasis code 0, run beside run 1
-(two ngspice processes of one thread each), on the transmit side alone (write_tx_deck): the same
-tx, stimulus, supplies and step into the channel and the DRAM end as the lane has it (50 ohm,
-the pad's wire, the six slicers' inputs, their clock held low), without the receiver's WCK
-path, ladder and selectors, which do not reach the driver pad (at tt: 82 CPU-seconds against
-240 for run 2 on the whole lane, and rlm_0db within 1e-5; docs/runs.md, "Cost of CI", P4 and
-P7). With --behavioural, run 2 is the stand-in lane's.
+(two ngspice processes of one thread each), on the whole lane with its WCK sources held still
+(write_deck's wck_still): the same tx, channel and receiver, so the far end is loaded as in
+run 1, but the WCK path, interpolator and slicers do not switch, which the driver pad's RLM
+does not need. With --behavioural, run 2 is the stand-in lane's.
 
 Options (not used by signoff):
     --report DIR   print, from a finished run folder, the eye centre, the sampling instants of
@@ -317,14 +315,21 @@ def threshold_start(folder, c, header, netlist):
 
 
 def write_deck(folder, name, c, prbs, header, netlist, lane_files, probes_taps, vdd, ic=None,
-               prbs_symbols=None, tstep=TSTEP):
+               prbs_symbols=None, tstep=TSTEP, wck_still=False):
     """Write deck NAME.sp into folder; returns (deck path, data path, vector names, tstop, info).
 
     ic: {node: volts} of the lane's start (.ic, used by the transient's uic); the threshold
     path's operating point (threshold_start): its 500 fF hold capacitors charge through the
     selectors with time constants of tens of ns, longer than the run, so the run starts where
     a receiver powered up long before would be. No node is held after t = 0.
+
+    wck_still: the four WCK sources held still, in one of their states (wi, wq low; wib, wqb
+    high), behind their 100 ohm, for run 2: the whole receiver then loads the channel's far end
+    as in run 1, but its WCK path, interpolator and slicers do not switch, which the RLM at the
+    driver pad does not need (only the prefix and the linearity pattern: prbs must be False).
     """
+    if wck_still and prbs:
+        raise BenchError("a run with the WCK held still carries no PRBS: its slicers do not sample")
     lane, neighbour, first_prbs, first_hold = sequences(prbs, prbs_symbols)
     tstop = (len(lane) + TAIL_UI) * UI
     lane_file = next(f for f in lane_files if f.endswith("lane.sp"))
@@ -359,7 +364,10 @@ def write_deck(folder, name, c, prbs, header, netlist, lane_files, probes_taps, 
             out.append(f"Rs_{p} s_{p} {p} {CLOCK_R:g}")
         elif p in ("wi", "wq", "wib", "wqb"):
             phase = WCK_PHASE + {"wi": 0, "wq": 0.25, "wib": 0.5, "wqb": 0.75}[p] * WCK_PERIOD
-            out.append(f"Vs_{p} s_{p} {GND} {pulse(phase, WCK_PERIOD, WCK_PERIOD / 2)}")
+            if wck_still:
+                out.append(f"Vs_{p} s_{p} {GND} {'{vdd}' if p.endswith('b') else 0}")
+            else:
+                out.append(f"Vs_{p} s_{p} {GND} {pulse(phase, WCK_PERIOD, WCK_PERIOD / 2)}")
             out.append(f"Rs_{p} s_{p} {p} {CLOCK_R:g}")
         elif p == "iref":
             out.append(f"Iiref vdd_drv iref {{{c['iref_a']:g}/res_scale}}")
@@ -437,103 +445,12 @@ def write_deck(folder, name, c, prbs, header, netlist, lane_files, probes_taps, 
     return deck, folder / data, vectors, tstop, info
 
 
-def write_tx_deck(folder, name, c, prbs, header, netlist, lane_files, probes_taps, vdd, ic=None,
-                  prbs_symbols=None, tstep=TSTEP):
-    """Write deck NAME.sp of the transmit side alone for the RLM at de-emphasis 0 (run 2): the
-    lane's analog/tx.sp with the lane's stimulus, codes, supplies and step (write_deck's), into
-    the channel (the neighbour quiet, 50 ohm at each of its ends) and the DRAM end as the lane
-    has it: 50 ohm {50*res_scale} to vss, the pad's wire load and the six slicers' inputs, the
-    slicers held in reset (their clock low behind 100 ohm), each inn at its threshold's level of
-    the threshold path's operating point (ic) behind 1 kohm, q and qb on kit-cell inputs. The
-    receiver's WCK path, ladder and selectors, which do not reach the driver pad, are left out.
-    Same arguments and return as write_deck (probes_taps is not used; prbs must be False).
-    """
-    if prbs:
-        raise BenchError("the transmit-side deck runs the prefix and the linearity pattern only")
-    lane, _, first_prbs, first_hold = sequences(False, prbs_symbols)
-    tstop = (len(lane) + TAIL_UI) * UI
-    tx_file = next(f for f in lane_files if f.endswith("tx.sp"))
-    ports = subckt_ports(ROOT / tx_file, "tx")
-    out = [f"* lane bench, run '{name}' (transmit side, de-emphasis {c['deemph']}): written by "
-           f"benches/lane.py (corner {os.environ.get('SIGNOFF_CORNER', '?')}); do not edit",
-           f".include {header}", f".include {netlist}"]
-    out += [f".include {ROOT / f}" for f in lane_files if f.endswith(("tx.sp", "channel.sp"))]
-    out.append("")
-    out.append(f"* supplies as in the lane: from 0 V over {POWER_UP * 1e12:g} ps, all nodes from 0 V (uic)")
-    for s in ("vdd_ser", "vdd_drv", "vdd_rx", "vdd_bench"):
-        out.append(f"V{s} {s} {GND} PWL(0 0 {POWER_UP * 1e12:g}p {{vdd}})")
-    conn = []
-    streams = stream_sources(lane)
-    for p in ports:
-        tied = tie_net(p, c)
-        if tied is not None:
-            conn.append(tied)
-            continue
-        conn.append(p)
-        if p in streams:
-            out.append(f"Vs_{p} s_{p} {GND} " + st.pwl_text([(tp, b * vdd) for tp, b in streams[p]]))
-            out.append(f"Rs_{p} s_{p} a_{p} {CLOCK_R:g}")
-            out.append(f"Xbuf_{p} {GND} vdd_bench a_{p} {p} BUFx4_ASAP7_75t_R")
-        elif p in CLOCK_PORTS:
-            phase = int(p[2:]) / 90 * UI
-            out.append(f"Vs_{p} s_{p} {GND} {pulse(phase, CK_PERIOD, CK_PERIOD / 2)}")
-            out.append(f"Rs_{p} s_{p} {p} {CLOCK_R:g}")
-        elif p == "iref":
-            out.append(f"Iiref vdd_drv iref {{{c['iref_a']:g}/res_scale}}")
-        elif p == "pad":
-            conn[-1] = "pad_tx"
-        elif p == "vss":
-            conn[-1] = GND
-        elif p in ("vdd_ser", "vdd_drv"):
-            pass
-        else:
-            raise BenchError(f"{tx_file}: port {p} of tx has no bench connection")
-    missing = {f"{r}{i}" for r in ("dm", "dl", "pm", "pl") for i in range(4)} - set(ports)
-    if missing or "pad" not in ports:
-        raise BenchError(f"{tx_file}: tx has no ports {sorted(missing | ({'pad'} - set(ports)))}")
-    line = "Xtx"
-    for n in conn + ["tx"]:
-        if len(line) + len(n) > 100:
-            out.append(line)
-            line = "+"
-        line += " " + n
-    out.append(line)
-    out += ["Xch pad_tx pad_rx na nb 0 channel",
-            "* the neighbour DQ quiet: 50 ohm at each of its ends",
-            "Rnb_src na 0 {50*res_scale}", "Rnb_term nb 0 {50*res_scale}",
-            "* the DRAM end: the lane's termination, the pad's wire load, six slicers in reset",
-            "Rterm pad_rx 0 {50*res_scale}", "Cw_pad pad_rx 0 {wire_local*cap_scale}",
-            f"Vck_rst s_ck_rst {GND} 0", f"Rck_rst s_ck_rst ck_rst {CLOCK_R:g}",
-            "Cw_ck_rst ck_rst 0 {wire_clk*cap_scale}"]
-    for k in range(6):
-        v_th = (ic or {}).get(f"xlane.xrx.vth{k}", 0.15)
-        out += [f"Vth{k} s_vth{k} {GND} {v_th:.6g}", f"Rth{k} s_vth{k} vth{k} 1k",
-                f"Cw_vth{k} vth{k} 0 {{wire_local*cap_scale}}",
-                f"Xsl{k} pad_rx vth{k} ck_rst q{k} qb{k} vdd_rx {GND} slicer",
-                f"Xld_q{k} {GND} vdd_bench q{k} ld_q{k} BUFx2_ASAP7_75t_R",
-                f"Xld_qb{k} {GND} vdd_bench qb{k} ld_qb{k} BUFx2_ASAP7_75t_R"]
-    vectors = ["v(pad_tx)", "v(pad_rx)"]
-    data = f"{name}.txt"
-    out.append(".options klu")
-    out.append(".save " + " ".join(vectors))
-    out += [".control", f"tran {tstep * 1e12:g}p {tstop * 1e12:.3f}p 0 {tstep * 1e12:g}p uic",
-            "rusage all", "set wr_vecnames", f"wrdata {name}_end.txt v(pad_tx)",
-            "linearize " + " ".join(vectors), f"wrdata {data} " + " ".join(vectors), ".endc", ".end"]
-    deck = folder / f"{name}.sp"
-    deck.write_text("\n".join(out) + "\n")
-    info = {"first_prbs": first_prbs, "first_hold": first_hold, "tstop": tstop,
-            "lane": lane.tolist(), "prbs": prbs}
-    return deck, folder / data, vectors, tstop, info
-
-
-def simulate(folder, name, reuse, writer=None, **deck_args):
-    """Write deck NAME (by writer: write_deck, the default, or write_tx_deck) and run it at TSTEP,
-    then at each of RETRY_STEPS while ngspice stops with "Timestep too small"; returns the
-    writer's tuple and the step used (s). Any other failure, or the last step failing too,
+def simulate(folder, name, reuse, **deck_args):
+    """Write deck NAME (write_deck) and run it at TSTEP, then at each of RETRY_STEPS while
+    ngspice stops with "Timestep too small"; returns write_deck's tuple and the step used (s). Any other failure, or the last step failing too,
     raises."""
-    writer = writer or write_deck
     for i, step in enumerate((TSTEP,) + RETRY_STEPS):
-        deck, data, vectors, tstop, info = writer(folder, name, tstep=step, **deck_args)
+        deck, data, vectors, tstop, info = write_deck(folder, name, tstep=step, **deck_args)
         if reuse and data.is_file():
             return deck, data, vectors, tstop, info, step
         try:
@@ -1002,7 +919,7 @@ def run(args):
 
     ic = None if args.behavioural else threshold_start(folder, c, header, netlist)
     # the main run and the short run at de-emphasis 0 side by side, one ngspice thread each; the
-    # short run is the transmit side alone (write_tx_deck), but for the stand-in lane
+    # short run has the WCK held still (wck_still), but for the stand-in lane
     from concurrent.futures import ThreadPoolExecutor
     common = dict(header=header, netlist=netlist, lane_files=files, vdd=vdd, ic=ic)
     with ThreadPoolExecutor(2) as pool:
@@ -1010,7 +927,7 @@ def run(args):
                                probes_taps=True, **common)
         zero_run = None if args.no_0db else pool.submit(
             simulate, folder, "lane_0db", args.reuse,
-            writer=write_deck if args.behavioural else write_tx_deck, c=dict(c, deemph=0),
+            wck_still=not args.behavioural, c=dict(c, deemph=0),
             prbs=False, probes_taps=False, **common)
         deck, data, vectors, tstop, info, step = main_run.result()
         zero = zero_run.result() if zero_run is not None else None

@@ -402,55 +402,34 @@ def test_model_figures_leave_out_what_a_timed_out_training_has_not(monkeypatch):
     assert "pi_code_error" not in f and "threshold_code_error" not in f
 
 
-def test_transmit_deck_for_the_0db_run(tmp_path):
+def test_still_wck_deck_for_the_0db_run(tmp_path):
     args = _deck_args(tmp_path)
-    ic = {f"xlane.xrx.vth{k}": 0.07 + 0.01 * k for k in range(6)}
-    deck, data, vectors, tstop, info = lane.write_tx_deck(tmp_path, "lane_0db", dict(CODES, deemph=0),
-                                                          False, args["header"], args["netlist"],
-                                                          lane.LANE_FILES, False, 0.7, ic=ic)
-    text = deck.read_text()
-    lines = text.splitlines()
-    includes = [ln for ln in lines if ln.startswith(".include")]
-    assert f".include {ROOT / 'analog/tx.sp'}" in includes
-    assert f".include {ROOT / 'channel/channel.sp'}" in includes
-    assert not any(("rx.sp" in ln or "lane.sp" in ln) for ln in includes)
-    # one Xtx, its nodes in the order of the .subckt tx line: the codes tied, the pad named pad_tx
-    joined = re.sub(r"\n\+", " ", text)
-    xt = [ln for ln in joined.splitlines() if ln.startswith("Xtx")]
-    assert len(xt) == 1
-    nodes = xt[0].split()[1:-1]
-    ports = lane.subckt_ports(ROOT / "analog" / "tx.sp", "tx")
-    assert len(nodes) == len(ports)
-    by_port = dict(zip(ports, nodes))
-    assert by_port["pad"] == "pad_tx" and by_port["vss"] == "0" and by_port["dm0"] == "dm0"
-    assert [by_port[f"d{i}"] for i in range(7)] == ["0"] * 7                 # de-emphasis 0
-    assert [by_port[f"lm{i}"] for i in range(4)] == ["vdd_drv", "vdd_drv", "0", "0"]
-    assert [by_port[f"ll{i}"] for i in range(4)] == ["vdd_drv"] * 3 + ["0"]
-    # the lane's stimulus: sixteen BUFx4 streams, clocks behind 100 ohm, the same supplies' ramp
-    assert sum(ln.endswith("BUFx4_ASAP7_75t_R") for ln in lines) == 16
-    assert "Rs_ck90 s_ck90 ck90 100" in lines
-    for s in ("vdd_ser", "vdd_drv", "vdd_rx"):
-        assert f"V{s} {s} 0 PWL(0 0 200p {{vdd}})" in lines
-    assert not any(ln.startswith("Vvdd_wck") for ln in lines)
-    # the DRAM end: 50 ohm, six slicers in reset, each inn at its threshold, twelve BUFx2 loads
-    assert "Rterm pad_rx 0 {50*res_scale}" in lines
-    assert "Xch pad_tx pad_rx na nb 0 channel" in lines
-    assert sum(ln.startswith("Xsl") and " ck_rst " in ln for ln in lines) == 6
-    assert "Vth3 s_vth3 0 0.1" in lines
-    assert sum(ln.endswith("BUFx2_ASAP7_75t_R") for ln in lines) == 12
-    # the lane's step, uic, a raw wrdata before linearize; the same symbols as write_deck's run 2
+    deck, data, vectors, tstop, info = lane.write_deck(tmp_path, "lane_0db", dict(CODES, deemph=0),
+                                                       False, args["header"], args["netlist"],
+                                                       lane.LANE_FILES, False, 0.7, wck_still=True)
+    lines = deck.read_text().splitlines()
+    # the whole lane, de-emphasis 0, the WCK sources still (wi, wq low; wib, wqb high) behind 100 ohm
+    assert any(ln.startswith("Xlane") for ln in lines)
+    assert "Vs_wi s_wi 0 0" in lines and "Vs_wq s_wq 0 0" in lines
+    assert "Vs_wib s_wib 0 {vdd}" in lines and "Vs_wqb s_wqb 0 {vdd}" in lines
+    assert "Rs_wi s_wi wi 100" in lines
+    assert not any(ln.startswith("Vs_w") and "PULSE" in ln for ln in lines)
+    # the serialiser's clocks still run, the lane's step, uic
+    assert any(ln.startswith("Vs_ck90") and "PULSE" in ln for ln in lines)
     tran = next(ln for ln in lines if ln.startswith("tran "))
-    assert tran.split()[1] == "4p" and tran.split()[4] == "4p" and tran.endswith("uic")
-    assert any(ln.startswith("wrdata lane_0db_end.txt") for ln in lines)
-    assert vectors == ["v(pad_tx)", "v(pad_rx)"]
-    _, _, _, tstop_lane, info_lane = lane.write_deck(tmp_path, "lane_0db_full", dict(CODES, deemph=0),
-                                                     False, args["header"], args["netlist"],
-                                                     lane.LANE_FILES, False, 0.7)
-    assert tstop == pytest.approx(tstop_lane) and info["lane"] == info_lane["lane"]
-    assert info["first_hold"] == info_lane["first_hold"]
+    assert tran.split()[1] == "4p" and tran.endswith("uic")
+    # the same symbols and stop time as the same run with the WCK running
+    _, _, vec_run, tstop_run, info_run = lane.write_deck(tmp_path, "lane_0db_run", dict(CODES, deemph=0),
+                                                         False, args["header"], args["netlist"],
+                                                         lane.LANE_FILES, False, 0.7)
+    assert tstop == pytest.approx(tstop_run) and info["lane"] == info_run["lane"]
+    assert vectors == vec_run
+    assert any(ln.startswith("Vs_wi") and "PULSE" in ln for ln in
+               (tmp_path / "lane_0db_run.sp").read_text().splitlines())
+    # a still WCK carries no PRBS
     with pytest.raises(lane.BenchError):
-        lane.write_tx_deck(tmp_path, "lane_x", CODES, True, args["header"], args["netlist"],
-                           lane.LANE_FILES, False, 0.7)
+        lane.write_deck(tmp_path, "lane_x", CODES, True, args["header"], args["netlist"],
+                        lane.LANE_FILES, False, 0.7, wck_still=True)
 
 
 def test_main_deck_records_the_clock_currents(tmp_path):
