@@ -2,7 +2,9 @@
 *
 * What it runs: one vladder feeds twelve vsel, four a window (codes 0, 15, 16, 31), each vth
 * loaded by a slicer input as in rx; the slicers are held in reset (ck at vss) with their inp
-* at a 150 mV pad behind 25 ohm, and their q, qb drive kit cell inputs (BUFx2_ASAP7_75t_R).
+* at 222 mV behind 700 ohm into 30 fF (the receive equaliser's middle level at tt, its load
+* resistor and capacitor, analog/ctle.sp), and their q, qb drive kit cell inputs
+* (BUFx2_ASAP7_75t_R).
 * Code bits are static register outputs: tied to vdd (1) or vss (0). Supplies: vdd_lad feeds
 * the ladder and the twelve selectors, vdd the slicers and kit cells. An operating point.
 * Prints vth_W_cJ_mv for each window W (low, mid, high) and code J, step_W_mv (code 0 to 31
@@ -12,15 +14,16 @@
 * runs the kickback; no bench runs a code change), and any mismatch of the resistors (ideal,
 * one res_scale for all).
 *
-* Results at tt (signoff sim build/rxrev/rxrev.toml rx_vsel_dc --corner tt, 2026-12-18):
-* vth_low_c0_mv = 35.001, vth_low_c15_mv = 73.71, vth_low_c16_mv = 76.29,
-* vth_low_c31_mv = 115, step_low_mv = 2.5806, thr_low_mv = 75,
-* vth_mid_c0_mv = 110, vth_mid_c15_mv = 148.71, vth_mid_c16_mv = 151.29,
-* vth_mid_c31_mv = 190, step_mid_mv = 2.5806, thr_mid_mv = 150,
-* vth_high_c0_mv = 185, vth_high_c15_mv = 223.71, vth_high_c16_mv = 226.29,
-* vth_high_c31_mv = 265, step_high_mv = 2.5806, thr_high_mv = 225,
-* ladder_ua = 30.009, vdd_v = 0.7 (as signoff prints them, 5 digits; every vth within
-* 0.0013 mV of its ideal tap in the run's log). No Error line.
+* Results at tt (signoff sim build/rxrev/rxrev.toml rx_vsel_dc --corner tt --out
+* build/sim/vsel_dc_tt, 2026-12-19, run X4, the ladder re-centred on the ctle's output levels):
+* vth_low_c0_mv = 79.901, vth_low_c15_mv = 118.61, vth_low_c16_mv = 121.19,
+* vth_low_c31_mv = 159.9, step_low_mv = 2.5806, thr_low_mv = 119.9,
+* vth_mid_c0_mv = 182.4, vth_mid_c15_mv = 221.11, vth_mid_c16_mv = 223.69,
+* vth_mid_c31_mv = 262.4, step_mid_mv = 2.5806, thr_mid_mv = 222.4,
+* vth_high_c0_mv = 278.6, vth_high_c15_mv = 317.31, vth_high_c16_mv = 319.89,
+* vth_high_c31_mv = 358.6, step_high_mv = 2.5806, thr_high_mv = 318.6,
+* ladder_ua = 30.009, vdd_v = 0.7 (as signoff prints them, 5 digits). No Error line.
+* (The run of 2026-12-18 on the ladder about 75, 150, 225 mV gave the same steps and current.)
 
 * ---- parameters (defaults for a run by hand; signoff's header comes after and wins)
 .param vdd=0.7 res_scale=1 cap_scale=1 wire_local=0.15f wire_clk=1f
@@ -30,10 +33,10 @@ Vdd_lad vdd_lad 0 {vdd}
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
-* ---- pad for the slicer loads: 150 mV behind 25 ohm (termination and channel in parallel)
-Vpad pad_src vss 0.15
-Rpad pad_src pad 25
-Cpad pad vss {200f*cap_scale}
+* ---- the slicers' input, as the receive equaliser drives it: 222 mV behind its 700 ohm load
+Vpad pad_src vss 0.222
+Rpad pad_src pad {700*res_scale}
+Cpad pad vss {30f*cap_scale}
 
 * ---- ladder
 Xlad vt0 vt1 vt2 vt3 vt4 vt5 vt6 vt7 vt8 vt9 vt10 vt11 vt12 vt13 vt14 vt15 vt16 vt17 vt18 vt19

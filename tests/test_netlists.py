@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-LEAVES = ["mux4", "s2d", "predrv", "drv", "vladder", "vsel", "slicer", "wckbuf", "pi", "ckdrv"]
+LEAVES = ["mux4", "s2d", "predrv", "drv", "vladder", "vsel", "slicer", "wckbuf", "pi", "ckdrv", "ctle"]
 LEVELS = ["tx", "rx", "lane"]
 
 

@@ -1,0 +1,245 @@
+* ctle: receive continuous-time linear equaliser between the DRAM pad and the six slicers
+*
+* Function: a linear amplifier of the single-ended pad voltage with a shelf of high-frequency
+*   boost: DC gain +1.6 dB and gain at 4 GHz 4.8 dB above DC at tt (the pad at 150 mV), not
+*   inverting (a pad above a threshold gives slin above it, so q = 1 of a slicer still means the
+*   pad is above that threshold, and a higher threshold code is still a higher threshold in pad
+*   terms). Its output, slin in rx, is the slicer input of all six slicers. No clock; no bias
+*   from outside (a constant-gm reference inside); its output common mode is held by a loop on a
+*   replica at 0.31 of vdd for a pad at its reference level (0.207 of vdd), the same kind of
+*   ratio as the threshold ladder's taps (analog/vladder.sp), so that the ladder's windows follow
+*   it over res_scale, vdd, process and temperature.
+*
+* Ports (direction, domain, swing):
+*   in    in   -       0 .. 0.3 V    the DRAM pad after its 50 ohm termination (rx's Rterm); the
+*                                    gate of Nmp_in (64 fins, about 3 fF): no DC current
+*   out   out  vdd_rx  0.05 .. 0.39 V  slin: the six slicers' inp (16-fin PMOS gates, 0.34 fF
+*                                    each in reset, 1.0 fF evaluating) and the net's wire load
+*                                    (both in rx); 700 ohm with 30 fF of its own, so that the
+*                                    slicers' kickback stays a few mV (see Results)
+*   vdd vss                          supply (vdd_rx in the lane) and ground
+*
+* Topology (one signal path, a 1/16 replica of it for the common mode, a bias):
+*   input pair: Nmp_in, a PMOS follower on the pad (tail Nmp_t1), and Nmp_ref, a PMOS common-gate
+*     device whose gate is the reference vref (tail Nmp_t2), their sources s1 and s2 joined by
+*     the degeneration Rdeg || Cdeg. The current i = (s1 - s2)/Zdeg moves from the in side to the
+*     reference side: a higher pad gives more current in Nmp_ref. Nmp_in's drain goes to vss
+*     (its current is not used), so that its source can follow a pad down to 0 V; a pad at vref
+*     balances the pair (equal current densities, i = 0). Rdeg sets the DC gain with the loads,
+*     and Cdeg shorts it above its zero (1.35 GHz at tt): the boost. The boost's shelf is
+*     1 + Rdeg/(1/gm_in + 1/gm_ref), about 4.5 at tt (gm 2.35 and 2.14 mS), with its pole near
+*     6 GHz; the load's pole (Rload with about 40 fF at the output: Cload, the cascode's drain,
+*     the slicers and the wire, near 6 GHz) and the mirrors' poles shape the rest.
+*   current chain: Nmp_ref's drain d2 feeds an NMOS diode Nmn_dio in parallel with a sink
+*     Nmn_off (the offset current, set by the loop), mirrored 1:1 by Nmn_mir into the input of a
+*     low-voltage cascode PMOS mirror (Nmp_pd / Nmp_pcd, cascode gate vpc) whose output
+*     (Nmp_out / Nmp_pco) is 8 times larger and feeds Rload to vss: out = 8 x Rload x (Nmp_ref's
+*     current - Nmn_off's current). The sink lets Nmp_ref carry 135 uA at tt while the load
+*     needs only out/Rload: its current moves by +-25 % over the pad's 0 .. 0.3 V instead of
+*     7:1, which keeps 1/gm_ref (in series with Rdeg) nearly constant and the gain linear.
+*   why not simpler: the first cut had the reference device's drain straight into a 2.4 kohm
+*     load to vss (the same loop on its common mode): with a load current of out/RL the gain is
+*     RL/(Rdeg + 1/gm_in + 1/gm_ref), and it gave -1.0 dB at ss; worse, on 2.4 .. 2.7 kohm the
+*     six slicers' kickback moved their effective thresholds by -49, -25, +5 mV at 0.1, 0.2,
+*     0.3 V (tt). A load of 700 ohm needs a current gain between the pair and the load, which
+*     the mirrors give, and the sink keeps the pair's current, not the load's, nearly constant
+*     (docs/failures.md, "Receive equaliser").
+*   replica and loop: the replica copies tails, pair, Rdeg, d2 chain, mirrors and load at 1/16
+*     (Nmp_*_r, Nmn_*_r, Rdeg_r, Rload_r; no Cdeg), with its input at vref, so its output rep is
+*     the main output for a pad at vref. A 5-transistor OTA (PMOS pair Nmp_ota_a on rep,
+*     Nmp_ota_b on vt; NMOS mirror; tail Nmp_ota_t) sets vbn, the gates of Nmn_off and
+*     Nmn_off_r, so that rep = vt; Ccm on vbn is the loop's dominant pole (a step of 5 uA for
+*     0.3 ns into vbn settles in about 0.6 ns, no ringing at tt, ss, ff in the scratch runs).
+*   reference string: Rstr_top, Rstr_tc, Rstr_cr, Rstr_bot from vdd to vss: vt = 0.310, vpc =
+*     0.260, vref = 0.207 of vdd (217, 182, 145 mV at tt), each decoupled to vss.
+*   bias: a beta multiplier degenerated on the PMOS side (Nmp_bref diode, Nmp_bk of 4 times its
+*     fins with Rbeta, NMOS mirror Nmn_bd / Nmn_bm): a current with gm x Rbeta about constant, so
+*     that the pair's gm tracks the resistors over corners and the shelf 1 + Rdeg x gm / 2 holds;
+*     vbp feeds every PMOS tail. Start-up: Nmn_su (drain and gate at vbp, source at nb) conducts
+*     while vbp sits near vdd and nb near 0 V (no current) and pulls the loop into its working
+*     point; there vbp - nb is 0.18 V at tt and it carries 0.2 uA (0.1 .. 0.4 uA at ss, ff).
+*
+* Inner nodes at tt, the pad at 150 mV (operating point, scratch run of this file; ss and ff in
+*   brackets):
+*   vt, vpc, vref   217.0, 182.0, 144.9 mV (206.2, 172.9, 137.7; 227.9, 191.1, 152.1)
+*   vbp             407.6 mV (365.4; 436.5); nb 224.9 mV; rb 608.3 mV; the reference 16.9 uA
+*                   (18.2; 21.2) in Nmp_bref, 15.3 uA in Nmp_bk
+*   s1, s2          392.2, 395.8 mV (378.5, 380.2; 402.7, 411.6); tails 136.9, 136.6 uA (143.8,
+*                   143.6; 173.7, 172.7); Nmp_in 138.1 uA, Nmp_ref 135.4 uA
+*   d2              230.8 mV (215.1; 231.9): Nmn_dio 35.1 uA, Nmn_off 100.3 uA (115.3; 125.7)
+*   pp, x1, x2      443.7, 495.0, 440.5 mV (437.8, 488.0, 406.2; 469.9, 515.8, 458.3); Nmp_pd
+*                   38.5 uA, Nmp_out 321.4 uA (265.2; 405.3)
+*   out             225.0 mV (222.7; 227.0)
+*   rep, vbn        218.9, 228.6 mV (210.0, 234.6; 229.6, 230.2); ot 485.6 mV, oa 197.7 mV;
+*                   OTA tail 15.9 uA
+*   supply current  738 uA (684; 933), 517 uW (455; 686): run X1 (X2, X3)
+*
+* Devices (l = 21n all; junctions asej = adej = nfin*27n*27n, psej = pdej = 2*(nfin*27n + 27n)):
+* | name                 | role                    | size            | why this size                                   | rejected alternative                     |
+* |----------------------|-------------------------|-----------------|-------------------------------------------------|------------------------------------------|
+* | Nmp_in               | in-side follower        | slvt, 64 fins   | 2.2 uA a fin: Vsg 0.24 V, so that s1 = pad +    | lvt: about 0.1 V more Vsg (the kit's     |
+* |                      |                         |                 |   Vsg leaves its tail 0.17 V at ss with the pad |   I-V, reasoned), the tail near triode   |
+* |                      |                         |                 |   at 0.3 V; gm 2.35 mS; the density of Nmp_ref  |   at ss; drain to a diode (Vds matched   |
+* |                      |                         |                 |   (balance)                                     |   to Nmp_ref's): RLM 0.71, no headroom   |
+* |                      |                         |                 |                                                 |   at a pad of 0 V                        |
+* | Nmp_ref              | reference common gate   | slvt, 64 fins   | as Nmp_in: equal densities make a pad at vref   | half the fins: a larger 1/gm in series   |
+* |                      |                         |                 |   give i = 0 at every corner                    |   with Rdeg, more spread over corners    |
+* |                      |                         |                 |                                                 |   (reasoned)                             |
+* | Nmp_t1, Nmp_t2       | tails                   | slvt, 32 fins   | 8 times Nmp_bref: 137 uA each at tt; Vsd of     | 48 fins on the in side: 70 uA more,      |
+* |                      |                         |                 |   Nmp_t1 0.19 V (tt) and 0.17 V (ss) with the   |   for a smaller 1/gm_in only             |
+* |                      |                         |                 |   pad at 0.3 V                                  |                                          |
+* | Rdeg                 | degeneration            | 3100 ohm        | DC gain with the loads: 8 x 700 / (3100 + 1/gm  | 2500 ohm: about 1 dB more, the outer     |
+* |                      |                         |                 |   terms), less the mirrors' losses: +1.6 dB at  |   levels at 0.017 and 0.43 V at ff       |
+* |                      |                         |                 |   tt, +0.26 dB at ss                            |                                          |
+* | Cdeg                 | boost capacitor         | 38 fF           | zero at 1.35 GHz: 4.8 dB at 4 GHz at tt, 4.2 at | 45 fF: 5.4, 4.5, 5.7 dB at tt, ss, ff;   |
+* |                      |                         |                 |   ss, 5.0 at ff (X1..X3), the middle of the     |   30 fF: 3.2, 2.8, 3.5 dB (6 fF in place |
+* |                      |                         |                 |   3 .. 6 dB that the block list asks            |   of the slicers, scratch runs)          |
+* | Nmn_dio              | d2 diode                | slvt, 16 fins   | 35 uA at tt: d2 at 0.23 V, Nmp_ref's Vsd 0.17 V | 8 fins: d2 about 0.09 V higher at the    |
+* |                      |                         |                 |                                                 |   top level, Nmp_ref near triode         |
+* | Nmn_off              | offset sink             | slvt, 48 fins   | takes 100 uA of Nmp_ref's 135 uA; 48 fins keep  | 16 fins: vbn 0.33 V, the OTA's output    |
+* |                      |                         |                 |   vbn at 0.23 V, inside the OTA's output range  |   device in triode, 14 .. 25 mV of loop  |
+* |                      |                         |                 |                                                 |   error at ss                            |
+* | Nmn_mir              | NMOS mirror             | slvt, 16 fins   | 1:1 with Nmn_dio                                |                                          |
+* | Nmp_pd, Nmp_pcd      | PMOS mirror input and   | slvt, 16 + 16   | 10 .. 73 uA over the pad's range: Vsg 0.26 ..   | 8 fins: pp down to 0.15 V at the top,    |
+* |                      |   its cascode           |                 |   0.33 V                                        |   the cascode in triode                  |
+* | Nmp_out, Nmp_pco     | PMOS mirror output and  | slvt, 128 + 128 | 8 times the input: 70 .. 560 uA into Rload; the | no cascode: its Vsd moves 0.3 V with     |
+* |                      |   its cascode           |                 |   cascode keeps its Vsd from moving with out    |   out and DIBL bends the top (RLM 0.84   |
+* |                      |                         |                 |                                                 |   at tt in an earlier cut)               |
+* | Rload                | load                    | 700 ohm         | with about 40 fF at the output: 28 ps; the      | 2.7 kohm (the first cut): the kickback   |
+* |                      |                         |                 |   kickback offset -7 mV at 0.1 V, -5 mV at      |   offset -49 mV at 0.1 V; 600 ohm: 50 uA |
+* |                      |                         |                 |   0.2 V (tt)                                    |   more for about 1 mV less               |
+* | Cload                | output capacitance      | 30 fF           | takes the six slicers' kickback charge          | 10 fF (with 600 ohm): -14.5 mV at 0.1 V  |
+* | Nmp_*_r, Nmn_*_r     | replica                 | 1/16 of each    | the same densities; with its own in side at     | no in side: Nmp_in's Vsd differs from    |
+* |                      |                         |                 |   vref it copies the main pair's balance        |   Nmp_ref's, 7 .. 15 mV of CM error      |
+* | Rdeg_r, Rload_r      | replica resistors       | 49.6 k, 11.2 k  | 16 times Rdeg and Rload                         |                                          |
+* | Nmp_ota_a/b          | OTA pair                | lvt, 8 fins     | lvt lifts ot to 0.49 V: room above vbn          | slvt: ot 0.41 V, the output device in    |
+* |                      |                         |                 |                                                 |   triode                                 |
+* | Nmp_ota_t            | OTA tail                | slvt, 4 fins    | 16 uA: with Ccm the loop settles in about 1 ns  | 12 fins: 30 uA more for the same loop    |
+* | Nmn_ota_d/m          | OTA mirror              | slvt, 8 fins    |                                                 |                                          |
+* | Ccm                  | loop compensation       | 70 fF           | dominant pole on vbn; 30 fF rang at ff          |                                          |
+* | Nmp_bref, Nmp_bk     | beta multiplier         | slvt, 4 and 16  | K = 4; the tails mirror Nmp_bref 8:1            | a diode with a resistor to vss: the      |
+* |                      |                         |                 |                                                 |   current follows vdd - Vsg, the gain    |
+* |                      |                         |                 |                                                 |   spread over corners grows              |
+* | Rbeta                | its resistor            | 6000 ohm        | 17 uA at tt                                     |                                          |
+* | Nmn_bd, Nmn_bm       | its NMOS mirror         | slvt, 8 fins    |                                                 |                                          |
+* | Nmn_su               | start-up                | lvt, 2 fins     | on only while vbp - nb is large (no current)    | 1 Mohm from vdd to nb: 10 ns and more to |
+* |                      |                         |                 |                                                 |   start, the lane idles 5 ns             |
+* | Rstr_*               | reference string        | 40 kohm in all  | 17.5 uA; vt, vpc, vref settle in about 1 ns     | 60 kohm: slower start                    |
+* | Cdec_vt/vpc/vref/vbp | decoupling              | 20, 50, 50, 50 fF | hold the gates against the signal's coupling  | none on vref and vbp: the response fell  |
+* |                      |                         |                 |                                                 |   about 1.3 dB more at 4 GHz             |
+* | Cw_NET               | wire loads              | wire_local      | every inner net is a local net                  |                                          |
+* The alternatives in the last column were simulated in scratch runs of the prototype of this
+* block (under build/, not committed), except where a reason is given without a figure.
+*
+* Results (signoff sim signoff/ebb_quad.toml ctle --corner C --out build/sim/ctle_C, deck
+* benches/ctle.sp with its post script, 2026-12-19; runs X1 tt, X2 ss, X3 ff):
+*   | figure                         | tt       | ss       | ff       |
+*   |--------------------------------|----------|----------|----------|
+*   | dc_gain_db (pad 150 mV)        | 1.56     | 0.26     | 1.87     |
+*   | peaking_db (4 GHz against DC)  | 4.78     | 4.20     | 4.99     |
+*   | peak_db, peak_ghz              | 5.04, 3.32 | 4.50, 2.30 | 5.21, 4.59 |
+*   | bw_ghz (-3 dB against DC)      | 14.3     | 10.1     | 18.9     |
+*   | levels for pad 0/100/200/300 mV| 47.5, 164.8, 284.2, 390.9 | 74.9, 171.0, 273.1, 358.5 | 42.5, 164.7, 288.4, 402.8 |
+*   | rlm of those levels            | 0.933    | 0.903    | 0.952    |
+*   | span_gain_db (0 to 300 mV)     | 1.17     | -0.49    | 1.59     |
+*   | cm_mv (pad 150 mV)             | 225.0    | 222.7    | 227.0    |
+*   | current_ua, power_uw           | 738, 517 | 684, 455 | 933, 686 |
+*   | rise_ps (10-90 %, pad 100 -> 200 mV) | 19.5 | 27.3  | 15.2     |
+*   | overshoot_pct                  | 56.3     | 50.7     | 55.0     |
+*   | kick_pp_mv (six slicers clocked) | 6.6    | 5.1      | 8.6      |
+*   The overshoot is the shelf: a step reaches the boosted gain first and settles to the DC
+*   gain with the zero's time constant. Over skewed corners (res_scale 0.8 and 1.2 against
+*   cap_scale 0.9 and 1.1, vdd 0.665 and 0.735 V, 0 and 105 C, at each process; run X6): see
+*   docs/runs.md, X6.
+*   Kickback (a scratch deck: the pad ramped 0 .. 0.3 V over 38 ns through this block into six
+*   slicers clocked at 4 GHz, thresholds 0.1, 0.2, 0.3 V; the DC output at the ramp's value
+*   where each slicer's decisions turn from 0 to 1, less its threshold): -6.7, -4.8, +0.4 mV on
+*   ck and -7.9, -3.6, +1.5 mV on ckb at tt; -5.5 .. +0.5 mV at ss, -10.9 .. +0.6 mV at ff (the
+*   ramp moves 2 mV a clock period: that is the resolution). The slicers thus decide a few mV
+*   below the DC level at their input, most at the low threshold; the threshold training takes
+*   it with their offsets. Not a signoff bench.
+*   Start-up (a scratch deck: the supply ramped over 200 ps, all nodes from 0 V, as the lane
+*   bench starts): the output is within 3 mV of its final level by 4 ns at tt, ss and ff (the
+*   reference string's decoupling sets the tail of it).
+
+.subckt ctle in out vdd vss
+* ---- reference string: vt (output common-mode target), vpc (cascode gates), vref (reference
+* input), all fixed shares of vdd; 16.7 uA at tt
+Rstr_top vdd vt {27600*res_scale}
+Rstr_tc vt vpc {2000*res_scale}
+Rstr_cr vpc vref {2120*res_scale}
+Rstr_bot vref vss {8280*res_scale}
+Cdec_vt vt vss {20f*cap_scale}
+Cdec_vpc vpc vss {50f*cap_scale}
+Cdec_vref vref vss {50f*cap_scale}
+* ---- constant-gm bias (beta multiplier, degenerated on the PMOS side) and its start-up
+Nmp_bref vbp vbp vdd vdd pmos_slvt l=21n nfin=4 asej=2916e-18 adej=2916e-18 psej=270e-9 pdej=270e-9
+Nmp_bk nb vbp rb vdd pmos_slvt l=21n nfin=16 asej=11664e-18 adej=11664e-18 psej=918e-9 pdej=918e-9
+Rbeta vdd rb {6000*res_scale}
+Nmn_bd nb nb vss vss nmos_slvt l=21n nfin=8 asej=5832e-18 adej=5832e-18 psej=486e-9 pdej=486e-9
+Nmn_bm vbp nb vss vss nmos_slvt l=21n nfin=8 asej=5832e-18 adej=5832e-18 psej=486e-9 pdej=486e-9
+Nmn_su vbp vbp nb vss nmos_lvt l=21n nfin=2 asej=1458e-18 adej=1458e-18 psej=162e-9 pdej=162e-9
+Cdec_vbp vbp vdd {50f*cap_scale}
+* ---- input pair: in-side follower, RC degeneration, reference-side common gate
+Nmp_t1 s1 vbp vdd vdd pmos_slvt l=21n nfin=32 asej=23328e-18 adej=23328e-18 psej=1782e-9 pdej=1782e-9
+Nmp_in vss in s1 vdd pmos_slvt l=21n nfin=64 asej=46656e-18 adej=46656e-18 psej=3510e-9 pdej=3510e-9
+Rdeg s1 s2 {3100*res_scale}
+Cdeg s1 s2 {38f*cap_scale}
+Nmp_t2 s2 vbp vdd vdd pmos_slvt l=21n nfin=32 asej=23328e-18 adej=23328e-18 psej=1782e-9 pdej=1782e-9
+Nmp_ref d2 vref s2 vdd pmos_slvt l=21n nfin=64 asej=46656e-18 adej=46656e-18 psej=3510e-9 pdej=3510e-9
+* ---- d2: NMOS diode and the loop-set offset sink; NMOS mirror 1:1 to pp
+Nmn_dio d2 d2 vss vss nmos_slvt l=21n nfin=16 asej=11664e-18 adej=11664e-18 psej=918e-9 pdej=918e-9
+Nmn_off d2 vbn vss vss nmos_slvt l=21n nfin=48 asej=34992e-18 adej=34992e-18 psej=2646e-9 pdej=2646e-9
+Nmn_mir pp d2 vss vss nmos_slvt l=21n nfin=16 asej=11664e-18 adej=11664e-18 psej=918e-9 pdej=918e-9
+* ---- PMOS low-voltage cascode mirror 1:8 into the load
+Nmp_pd x1 pp vdd vdd pmos_slvt l=21n nfin=16 asej=11664e-18 adej=11664e-18 psej=918e-9 pdej=918e-9
+Nmp_pcd pp vpc x1 vdd pmos_slvt l=21n nfin=16 asej=11664e-18 adej=11664e-18 psej=918e-9 pdej=918e-9
+Nmp_out x2 pp vdd vdd pmos_slvt l=21n nfin=128 asej=93312e-18 adej=93312e-18 psej=6966e-9 pdej=6966e-9
+Nmp_pco out vpc x2 vdd pmos_slvt l=21n nfin=128 asej=93312e-18 adej=93312e-18 psej=6966e-9 pdej=6966e-9
+Rload out vss {700*res_scale}
+Cload out vss {30f*cap_scale}
+* ---- replica at 1/16 (input at vref, no degeneration capacitor), output rep
+Nmp_t1_r s1_r vbp vdd vdd pmos_slvt l=21n nfin=2 asej=1458e-18 adej=1458e-18 psej=162e-9 pdej=162e-9
+Nmp_in_r vss vref s1_r vdd pmos_slvt l=21n nfin=4 asej=2916e-18 adej=2916e-18 psej=270e-9 pdej=270e-9
+Rdeg_r s1_r s2_r {49600*res_scale}
+Nmp_t2_r s2_r vbp vdd vdd pmos_slvt l=21n nfin=2 asej=1458e-18 adej=1458e-18 psej=162e-9 pdej=162e-9
+Nmp_ref_r d2_r vref s2_r vdd pmos_slvt l=21n nfin=4 asej=2916e-18 adej=2916e-18 psej=270e-9 pdej=270e-9
+Nmn_dio_r d2_r d2_r vss vss nmos_slvt l=21n nfin=1 asej=729e-18 adej=729e-18 psej=108e-9 pdej=108e-9
+Nmn_off_r d2_r vbn vss vss nmos_slvt l=21n nfin=3 asej=2187e-18 adej=2187e-18 psej=216e-9 pdej=216e-9
+Nmn_mir_r pp_r d2_r vss vss nmos_slvt l=21n nfin=1 asej=729e-18 adej=729e-18 psej=108e-9 pdej=108e-9
+Nmp_pd_r x1_r pp_r vdd vdd pmos_slvt l=21n nfin=1 asej=729e-18 adej=729e-18 psej=108e-9 pdej=108e-9
+Nmp_pcd_r pp_r vpc x1_r vdd pmos_slvt l=21n nfin=1 asej=729e-18 adej=729e-18 psej=108e-9 pdej=108e-9
+Nmp_out_r x2_r pp_r vdd vdd pmos_slvt l=21n nfin=8 asej=5832e-18 adej=5832e-18 psej=486e-9 pdej=486e-9
+Nmp_pco_r rep vpc x2_r vdd pmos_slvt l=21n nfin=8 asej=5832e-18 adej=5832e-18 psej=486e-9 pdej=486e-9
+Rload_r rep vss {11200*res_scale}
+* ---- common-mode loop: OTA (rep against vt) driving the offset sinks' gates vbn
+Nmp_ota_t ot vbp vdd vdd pmos_slvt l=21n nfin=4 asej=2916e-18 adej=2916e-18 psej=270e-9 pdej=270e-9
+Nmp_ota_a oa rep ot vdd pmos_lvt l=21n nfin=8 asej=5832e-18 adej=5832e-18 psej=486e-9 pdej=486e-9
+Nmp_ota_b vbn vt ot vdd pmos_lvt l=21n nfin=8 asej=5832e-18 adej=5832e-18 psej=486e-9 pdej=486e-9
+Nmn_ota_d oa oa vss vss nmos_slvt l=21n nfin=8 asej=5832e-18 adej=5832e-18 psej=486e-9 pdej=486e-9
+Nmn_ota_m vbn oa vss vss nmos_slvt l=21n nfin=8 asej=5832e-18 adej=5832e-18 psej=486e-9 pdej=486e-9
+Ccm vbn vss {70f*cap_scale}
+* ---- wire loads: every inner net is a local net (in and out are ports: their nets are in rx)
+Cw_vt vt vss {wire_local*cap_scale}
+Cw_vpc vpc vss {wire_local*cap_scale}
+Cw_vref vref vss {wire_local*cap_scale}
+Cw_vbp vbp vss {wire_local*cap_scale}
+Cw_nb nb vss {wire_local*cap_scale}
+Cw_rb rb vss {wire_local*cap_scale}
+Cw_s1 s1 vss {wire_local*cap_scale}
+Cw_s2 s2 vss {wire_local*cap_scale}
+Cw_d2 d2 vss {wire_local*cap_scale}
+Cw_pp pp vss {wire_local*cap_scale}
+Cw_x1 x1 vss {wire_local*cap_scale}
+Cw_x2 x2 vss {wire_local*cap_scale}
+Cw_s1_r s1_r vss {wire_local*cap_scale}
+Cw_s2_r s2_r vss {wire_local*cap_scale}
+Cw_d2_r d2_r vss {wire_local*cap_scale}
+Cw_pp_r pp_r vss {wire_local*cap_scale}
+Cw_x1_r x1_r vss {wire_local*cap_scale}
+Cw_x2_r x2_r vss {wire_local*cap_scale}
+Cw_rep rep vss {wire_local*cap_scale}
+Cw_ot ot vss {wire_local*cap_scale}
+Cw_oa oa vss {wire_local*cap_scale}
+Cw_vbn vbn vss {wire_local*cap_scale}
+.ends ctle

@@ -1,0 +1,149 @@
+#!/usr/bin/env python3
+"""Post script of the bench `ctle`: the receive equaliser's figures from benches/ctle.sp's data.
+
+signoff runs it in the project root after benches/ctle.sp, with SIGNOFF_DIR set to the run
+folder and SIGNOFF_VDD to the corner's supply. It reads from that folder the deck as run (run.sp:
+its tran stop time, and the step and clock times that this script assumes, which it checks), the
+ngspice log (run.log: no error line) and the three data files, checks that the transient reached
+its stop time, and prints (ebbquad/ctle_measure.py does the measuring):
+
+    dc_gain_db        |v(slin)/v(pad)| at 10 MHz, the pad at 150 mV (slicers in reset)
+    peaking_db        the same at 4 GHz against DC
+    peak_db, peak_ghz the largest gain against DC and where it lies
+    bw_ghz            where the gain falls 3 dB below DC above the peak
+    level0_mv .. level3_mv  slin at the pad's 0, 100, 200, 300 mV (DC sweep)
+    rlm               6*Smin/(VD - VA) of those four levels
+    span_gain_db      20*log10((level3 - level0)/300 mV): the large-signal gain
+    cm_mv             slin at the pad's 150 mV
+    current_ua, power_uw   the ctle's supply current and power, the pad at 150 mV
+    rise_ps           10 to 90 % of slin's step for the pad's 100 -> 200 mV step with a 10 ps edge
+    overshoot_pct     slin's excursion beyond its settled level, share of the step
+    kick_pp_mv, kick_shift_mv  slin's peak to peak while the six slicers are clocked (the pad
+                      held at 200 mV), and its mean then less its mean with the slicers in reset
+
+A missing, empty, garbled or truncated input, a run that stopped short or a deck whose source or
+clock lines differ from what this script assumes gives a message on stderr and exit code 1,
+never a figure. Run by hand:
+    python3 benches/ctle_post.py --dir build/sim/ctle_tt/spec/ctle/tt --vdd 0.7
+"""
+
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from ebbquad import ctle_measure as cm, measure, spicerun  # noqa: E402
+
+DECK = "run.sp"
+LOG = "run.log"
+AC = "ctle_ac.txt"
+DC = "ctle_dc.txt"
+TRAN = "ctle_tran.txt"
+TRAN_VECTORS = ["v(pad)", "v(slin)", "v(ck)", "v(ckb)"]
+# what the deck does, as this script assumes it (checked against run.sp)
+SOURCE_LINE = ("PWL(0 {0.1*(1+1/res_scale)} 1n {0.1*(1+1/res_scale)} 1.01n {0.2*(1+1/res_scale)})")
+# the pad at 100 mV, then 200 mV from 1 ns (a 10 ps edge)
+CLOCK_LINE = "PULSE(0 {vdd} 6.1n"             # ck starts at 6.1 ns
+T_STEP = 1.0e-9
+BEFORE = (0.5e-9, 1.0e-9)     # slin settled before the step
+AFTER = (4.0e-9, 6.0e-9)      # slin settled after it, the slicers still in reset
+KICK = (6.5e-9, None)         # slicers clocked: to the transient's end
+PAD_MID_V = 0.15
+
+
+def tran_stop(deck_text):
+    """The stop time (s) of the one `tran` line of a deck's text; more or none is refused."""
+    found = re.findall(r"(?im)^\s*\.?tran\s+(\S+)\s+(\S+)", deck_text)
+    if len(found) != 1:
+        raise cm.CtleMeasureError(f"the deck holds {len(found)} tran lines, not one")
+    word = found[0][1].lower()
+    scale = {"p": 1e-12, "n": 1e-9, "u": 1e-6}
+    try:
+        return float(word[:-1]) * scale[word[-1]] if word[-1] in scale else float(word)
+    except ValueError:
+        raise cm.CtleMeasureError(f"the tran stop time {word!r} is not a number") from None
+
+
+def measure_run(folder, vdd):
+    """The figures (dict) of the run in folder; raises CtleMeasureError or SpiceError."""
+    folder = Path(folder)
+    deck = folder / DECK
+    if not deck.is_file():
+        raise cm.CtleMeasureError(f"no deck {deck}")
+    text = deck.read_text(errors="replace")
+    for line, what in ((SOURCE_LINE, "the pad source's step"), (CLOCK_LINE, "the clock's start")):
+        if line not in text:
+            raise cm.CtleMeasureError(f"{deck}: {what} is not {line!r}, which this script assumes")
+    stop = tran_stop(text)
+    log = folder / LOG
+    if not log.is_file():
+        raise cm.CtleMeasureError(f"no ngspice log {log}")
+    found = spicerun.log_errors(log.read_text(errors="replace"))
+    if found:
+        raise cm.CtleMeasureError(f"{log} holds an error line: {found[0]}")
+
+    f, ac = cm.read_table(folder / AC, ["v(slin)", "v(pad)"], "frequency", complex_values=True)
+    figures = cm.ac_figures(f, ac["v(slin)"] / ac["v(pad)"])
+
+    x, dc = cm.read_table(folder / DC, ["v(pad)", "v(slin)", "i(vdd_ctle)"], "v-sweep")
+    levels = cm.dc_levels(dc["v(pad)"], dc["v(slin)"])
+    for k, level in enumerate(levels):
+        figures[f"level{k}_mv"] = level * 1e3
+    figures["rlm"] = measure.rlm(levels)
+    figures["span_gain_db"] = 20 * np.log10((levels[-1] - levels[0]) / (cm.LEVELS_V[-1] - cm.LEVELS_V[0]))
+    figures["cm_mv"] = float(cm.dc_levels(dc["v(pad)"], dc["v(slin)"], [PAD_MID_V])[0]) * 1e3
+    current = -float(cm.dc_levels(dc["v(pad)"], dc["i(vdd_ctle)"], [PAD_MID_V])[0])
+    if not current > 0:
+        raise cm.CtleMeasureError(f"the ctle draws {current:.3g} A from its supply")
+    figures["current_ua"] = current * 1e6
+    figures["power_uw"] = current * vdd * 1e6
+
+    data = folder / TRAN
+    reached = spicerun.last_time(data)
+    if reached < stop * (1 - spicerun.END_TIME_RTOL):
+        raise cm.CtleMeasureError(f"the transient stopped at {reached:.6g} s, before its end {stop:.6g} s ({data})")
+    t, w = spicerun.read_wrdata(data, TRAN_VECTORS)
+    step = cm.step_figures(t, w["v(slin)"], T_STEP, BEFORE, AFTER)
+    figures["rise_ps"] = step["rise_s"] * 1e12
+    figures["overshoot_pct"] = step["overshoot_pct"]
+    pp, mean = cm.peak_to_peak(t, w["v(slin)"], KICK[0], stop)
+    figures["kick_pp_mv"] = pp * 1e3
+    figures["kick_shift_mv"] = (mean - step["final_v"]) * 1e3
+    return figures
+
+
+NAMES = ("dc_gain_db", "peaking_db", "peak_db", "peak_ghz", "bw_ghz", "level0_mv", "level1_mv",
+         "level2_mv", "level3_mv", "rlm", "span_gain_db", "cm_mv", "current_ua", "power_uw",
+         "rise_ps", "overshoot_pct", "kick_pp_mv", "kick_shift_mv")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--vdd", type=float, default=None, help="supply in V (default $SIGNOFF_VDD)")
+    args = parser.parse_args(argv)
+    try:
+        if not args.dir:
+            raise cm.CtleMeasureError("no run folder: set SIGNOFF_DIR or give --dir")
+        vdd = args.vdd
+        if vdd is None:
+            if not os.environ.get("SIGNOFF_VDD"):
+                raise cm.CtleMeasureError("no supply: set SIGNOFF_VDD or give --vdd")
+            vdd = float(os.environ["SIGNOFF_VDD"])
+        figures = measure_run(args.dir, vdd)
+    except (cm.CtleMeasureError, spicerun.SpiceError, ValueError, OSError) as problem:
+        print(f"ctle_post: can't measure the ctle: {problem}", file=sys.stderr)
+        return 1
+    for name in NAMES:
+        print(f"{name} = {figures[name]:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,206 @@
+"""Measurements of the receive equaliser (ctle) bench: AC response, DC levels, step, kickback.
+
+benches/ctle_post.py reads the data that benches/ctle.sp writes and calls these functions.
+Units: frequency in Hz, time in s, voltage in V, current in A; gains in dB; figures that the
+post script prints carry their unit in their name. Every function raises CtleMeasureError (a
+ValueError) on input that it can't measure (a missing or garbled file, a sweep that does not
+reach a point it needs, a value that is not finite, a step too small to time) and never returns
+a figure then. Nothing here prints or plots.
+"""
+
+from pathlib import Path
+
+import numpy as np
+
+F_EQ = 4e9                  # Hz: the frequency whose gain against DC is the peaking (Nyquist, 8 GBd)
+F_DC_MAX = 100e6            # Hz: the lowest point of the AC sweep must lie below this to count as DC
+LEVELS_V = (0.0, 0.1, 0.2, 0.3)   # V at the pad: the linearity pattern's four levels
+MIN_STEP_V = 5e-3           # V: a step smaller than this is not timed
+LEVEL_TOL_V = 1e-6          # V: a level this close outside the DC sweep counts as its end point (leakage
+                            # leaves the pad some nV above 0 V at a source of 0 V)
+
+
+class CtleMeasureError(ValueError):
+    """The ctle's data can't be measured: the message says what and where."""
+
+
+def _finite(x, name):
+    x = np.asarray(x)
+    if x.ndim != 1 or x.size < 2:
+        raise CtleMeasureError(f"{name} must be a 1-D array of two or more points")
+    if not np.all(np.isfinite(x)):
+        raise CtleMeasureError(f"{name} holds a value that is not finite")
+    return x
+
+
+def _rising(x, name):
+    x = _finite(np.asarray(x, dtype=float), name)
+    if np.any(np.diff(x) <= 0):
+        raise CtleMeasureError(f"{name} must rise strictly")
+    return x
+
+
+def read_table(path, names, sweep, complex_values=False):
+    """Read a wrdata file of a DC or AC sweep: returns (x, {name: array}).
+
+    path: the file that `set wr_vecnames` and `wrdata FILE NAME ...` wrote. names: the vectors in
+    the wrdata line's order. sweep: the heading of the sweep column ("v-sweep" for dc, "frequency"
+    for ac). complex_values: the vectors are complex (ac): each takes three columns (sweep, real,
+    imaginary), the heading naming the vector twice; else two (sweep, value).
+    The sweep columns must be equal and rise strictly. Raises CtleMeasureError on a missing or
+    empty file, a heading that does not match, a line with another count of columns, a value
+    that is not a number or not finite.
+    """
+    path = Path(path)
+    per = 3 if complex_values else 2
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as error:
+        raise CtleMeasureError(f"{path}: can't read: {error}") from None
+    lines = [(n, line.split()) for n, line in enumerate(text.splitlines(), 1) if line.strip()]
+    if len(lines) < 3:
+        raise CtleMeasureError(f"{path}: empty or nearly empty data file")
+    heading = [w.lower() for w in lines[0][1]]
+    expected = []
+    for name in names:
+        expected += [sweep] + [name.lower()] * (per - 1)
+    if heading != expected:
+        raise CtleMeasureError(f"{path}: heading {' '.join(lines[0][1])!r} is not {' '.join(expected)!r}")
+    width = per * len(names)
+    rows = []
+    for n, words in lines[1:]:
+        if len(words) != width:
+            raise CtleMeasureError(f"{path}, line {n}: {len(words)} columns where {width} are due")
+        try:
+            rows.append([float(w) for w in words])
+        except ValueError:
+            raise CtleMeasureError(f"{path}, line {n}: a value is not a number") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise CtleMeasureError(f"{path}: a value is not finite")
+    x = data[:, 0]
+    for k in range(len(names)):
+        if not np.array_equal(data[:, per * k], x):
+            raise CtleMeasureError(f"{path}: the sweep columns differ")
+    _rising(x, f"{path}: the sweep")
+    out = {}
+    for k, name in enumerate(names):
+        col = data[:, per * k + 1]
+        out[name] = col + 1j * data[:, per * k + 2] if complex_values else col
+    return x, out
+
+
+def ac_figures(f, h, f_eq=F_EQ):
+    """Figures of a transfer function h (complex, the ctle's output over its input) at f (Hz).
+
+    Returns {'dc_gain_db': |h| at the sweep's first point, which must lie below F_DC_MAX;
+    'peaking_db': |h(f_eq)| against that, in dB (h interpolated in dB over log f);
+    'peak_db': the largest |h| against DC; 'peak_ghz': where it lies (the first of equal ones);
+    'bw_ghz': the first frequency above the peak where |h| falls 3 dB below DC, or the sweep's
+    end if it never does (then 'bw_reached' is 0, else 1)}.
+    """
+    f = _rising(f, "f")
+    h = np.asarray(h, dtype=complex)
+    if h.shape != f.shape or not np.all(np.isfinite(h)):
+        raise CtleMeasureError("h must be finite and as long as f")
+    if f[0] > F_DC_MAX:
+        raise CtleMeasureError(f"the sweep starts at {f[0]:.3g} Hz, above {F_DC_MAX:.3g} Hz: no DC point")
+    if not f[0] <= f_eq <= f[-1]:
+        raise CtleMeasureError(f"the sweep {f[0]:.3g} .. {f[-1]:.3g} Hz does not hold {f_eq:.3g} Hz")
+    mag = np.abs(h)
+    if np.any(mag <= 0):
+        raise CtleMeasureError("h is zero at some frequency")
+    g = 20 * np.log10(mag)
+    dc = float(g[0])
+    at_eq = float(np.interp(np.log10(f_eq), np.log10(f), g))
+    k = int(np.argmax(g))
+    below = np.flatnonzero(g[k:] < dc - 3.0)
+    if below.size:
+        j = k + int(below[0])
+        # interpolate the -3 dB crossing in log f between points j-1 and j
+        x0, x1 = np.log10(f[j - 1]), np.log10(f[j])
+        y0, y1 = g[j - 1], g[j]
+        bw = 10 ** (x0 + (dc - 3.0 - y0) * (x1 - x0) / (y1 - y0))
+        reached = 1
+    else:
+        bw, reached = f[-1], 0
+    return {"dc_gain_db": dc, "peaking_db": at_eq - dc, "peak_db": float(g[k]) - dc,
+            "peak_ghz": float(f[k]) / 1e9, "bw_ghz": float(bw) / 1e9, "bw_reached": reached}
+
+
+def dc_levels(pad, out, levels=LEVELS_V):
+    """The output (V) at each pad level (V) of a DC sweep: a numpy array, interpolated.
+
+    pad must rise strictly and hold every level within its range.
+    """
+    pad = _rising(pad, "pad")
+    out = _finite(np.asarray(out, dtype=float), "out")
+    if out.shape != pad.shape:
+        raise CtleMeasureError("pad and out must have the same length")
+    levels = np.asarray(levels, dtype=float)
+    if levels.min() < pad[0] - LEVEL_TOL_V or levels.max() > pad[-1] + LEVEL_TOL_V:
+        raise CtleMeasureError(f"the sweep {pad[0]:.4g} .. {pad[-1]:.4g} V does not hold the levels "
+                               f"{levels.tolist()} V")
+    return np.interp(levels, pad, out)
+
+
+def step_figures(t, v, t_step, before=(None, None), after=(None, None)):
+    """Figures of a step in v (V) at t_step (s).
+
+    before, after: (start, stop) windows (s) whose means are the levels before and after the
+    step (the 'after' window ends the settled part). Returns {'initial_v', 'final_v', 'step_v'
+    (final - initial), 'rise_s' (10 to 90 % of the step, the first crossings after t_step,
+    interpolated), 'overshoot_pct' (100 * the largest excursion beyond the final level between
+    t_step and the 'after' window's start, over |step|; 0 when none)}. A falling step is timed
+    the same way, its excursion taken below the final level.
+    """
+    t = _rising(t, "t")
+    v = _finite(np.asarray(v, dtype=float), "v")
+    if v.shape != t.shape:
+        raise CtleMeasureError("t and v must have the same length")
+    (b0, b1), (a0, a1) = before, after
+    if None in (b0, b1, a0, a1) or not (t[0] <= b0 < b1 <= t_step < a0 < a1 <= t[-1]):
+        raise CtleMeasureError(f"windows {before} and {after} do not lie around the step at {t_step:.6g} s "
+                               f"inside the data [{t[0]:.6g}, {t[-1]:.6g}] s")
+
+    def mean(x0, x1):
+        sel = (t >= x0) & (t <= x1)
+        if np.count_nonzero(sel) < 2:
+            raise CtleMeasureError(f"window [{x0:.6g}, {x1:.6g}] s holds fewer than two points")
+        return float(np.trapezoid(v[sel], t[sel]) / (t[sel][-1] - t[sel][0]))
+
+    initial, final = mean(b0, b1), mean(a0, a1)
+    step = final - initial
+    if abs(step) < MIN_STEP_V:
+        raise CtleMeasureError(f"the step is {step * 1e3:.3g} mV, smaller than {MIN_STEP_V * 1e3:g} mV")
+    sign = 1.0 if step > 0 else -1.0
+    u = sign * (v - initial) / abs(step)          # 0 before, 1 after, rising
+    sel = (t >= t_step) & (t <= a0)
+    ts, us = t[sel], u[sel]
+
+    def first_crossing(level):
+        idx = np.flatnonzero((us[:-1] < level) & (us[1:] >= level))
+        if not idx.size:
+            raise CtleMeasureError(f"v does not cross {100 * level:g} % of the step before {a0:.6g} s")
+        i = int(idx[0])
+        return ts[i] + (level - us[i]) * (ts[i + 1] - ts[i]) / (us[i + 1] - us[i])
+
+    rise = first_crossing(0.9) - first_crossing(0.1)
+    overshoot = max(0.0, float(us.max()) - 1.0) * 100.0
+    return {"initial_v": initial, "final_v": final, "step_v": step, "rise_s": float(rise),
+            "overshoot_pct": overshoot}
+
+
+def peak_to_peak(t, v, start, stop):
+    """Largest minus smallest v (V) over [start, stop] (s), and the mean there: (pp, mean)."""
+    t = _rising(t, "t")
+    v = _finite(np.asarray(v, dtype=float), "v")
+    if v.shape != t.shape:
+        raise CtleMeasureError("t and v must have the same length")
+    if not t[0] <= start < stop <= t[-1]:
+        raise CtleMeasureError(f"window [{start:.6g}, {stop:.6g}] s lies outside the data")
+    sel = (t >= start) & (t <= stop)
+    if np.count_nonzero(sel) < 2:
+        raise CtleMeasureError("the window holds fewer than two points")
+    ts, vs = t[sel], v[sel]
+    return float(vs.max() - vs.min()), float(np.trapezoid(vs, ts) / (ts[-1] - ts[0]))

@@ -1,0 +1,272 @@
+"""The receive equaliser's measurements (ebbquad/ctle_measure.py) and its bench's post script
+(benches/ctle_post.py): signals with known answers, the worst picked in either order, and
+missing or garbled inputs, which must fail."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from ebbquad import ctle_measure as cm  # noqa: E402
+import ctle_post  # noqa: E402
+
+
+def write_run(folder, vdd=0.7):
+    """A run folder as benches/ctle.sp leaves it, from signals with known answers: the deck's
+    lines that the post script reads, a clean log, an AC sweep of 1.2 (1 + s/1.5G) /
+    ((1 + s/4G)(1 + s/12G)), a DC sweep of slin = 0.05 + 1.2 pad with 700 uA drawn, and a
+    transient whose slin steps from 0.17 to 0.29 V at 1 ns (first order, 10 ps) and then, from
+    6.5 ns, carries a 4 mV peak-to-peak ripple about a mean 1 mV higher."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(
+        "* ctle bench (a test's copy)\n"
+        "Vsrc src 0 DC {0.15*(1+1/res_scale)} AC 1\n"
+        "+ " + ctle_post.SOURCE_LINE + "\n"
+        "Vck ck_src 0 " + ctle_post.CLOCK_LINE + " 25p 25p 100p 250p)\n"
+        ".control\ntran 1p 8n 0 1p\n.endc\n.end\n")
+    (folder / "run.log").write_text("Note: Simulation executed from .control section\n")
+    f = np.logspace(7, np.log10(40e9), 501)
+    h = zero_pole(f, 1.2, 1.5e9, 4e9, 12e9)
+    pad = np.full_like(f, 0.5)
+    rows = [" frequency v(slin) v(slin) frequency v(pad) v(pad)"]
+    rows += [f" {x:.10e} {(0.5 * y).real:.10e} {(0.5 * y).imag:.10e} {x:.10e} {p:.10e} 0" for x, y, p in zip(f, h, pad)]
+    (folder / "ctle_ac.txt").write_text("\n".join(rows) + "\n")
+    sweep = np.linspace(0, 0.8, 201)
+    padv = sweep / 2
+    rows = [" v-sweep v(pad) v-sweep v(slin) v-sweep i(vdd_ctle)"]
+    rows += [f" {x:.10e} {p:.10e} {x:.10e} {0.05 + 1.2 * p:.10e} {x:.10e} {-700e-6:.10e}" for x, p in zip(sweep, padv)]
+    (folder / "ctle_dc.txt").write_text("\n".join(rows) + "\n")
+    t = np.arange(0, 8e-9 + 0.5e-12, 1e-12)
+    slin = first_order(t, 1e-9, 10e-12, 0.17, 0.29)
+    slin = slin + np.where(t >= 6.5e-9, 0.001 + 0.002 * np.sin(2 * np.pi * 4e9 * (t - 6.5e-9)), 0.0)
+    rows = [" time v(pad) time v(slin) time v(ck) time v(ckb)"]
+    rows += [f" {x:.10e} 0.1 {x:.10e} {y:.10e} {x:.10e} 0 {x:.10e} 0" for x, y in zip(t, slin)]
+    (folder / "ctle_tran.txt").write_text("\n".join(rows) + "\n")
+    return folder
+
+
+def zero_pole(f, a0, fz, fp1, fp2):
+    s = 1j * f
+    return a0 * (1 + s / fz) / ((1 + s / fp1) * (1 + s / fp2))
+
+
+# ---- AC ----------------------------------------------------------------------------------
+
+def test_ac_figures_of_a_zero_and_two_poles():
+    f = np.logspace(7, np.log10(40e9), 1201)
+    a0, fz, fp1, fp2 = 1.2, 1.5e9, 4e9, 6e9
+    fig = cm.ac_figures(f, zero_pole(f, a0, fz, fp1, fp2))
+    assert fig["dc_gain_db"] == pytest.approx(20 * np.log10(a0), abs=1e-3)   # at 10 MHz
+    expect = 20 * np.log10(abs(zero_pole(4e9, 1, fz, fp1, fp2)))       # 4.48 dB
+    assert fig["peaking_db"] == pytest.approx(expect, abs=0.01)
+    # the peak of |H|: from a grid 40 times finer than the sweep's
+    fine = np.logspace(8, np.log10(40e9), 50001)
+    g = 20 * np.log10(abs(zero_pole(fine, 1, fz, fp1, fp2)))
+    assert fig["peak_ghz"] == pytest.approx(fine[np.argmax(g)] / 1e9, rel=0.02)
+    assert fig["peak_db"] == pytest.approx(g.max(), abs=0.01)
+    # -3 dB against DC above the peak
+    above = fine[(fine > fine[np.argmax(g)]) & (g < -3)][0]
+    assert fig["bw_ghz"] == pytest.approx(above / 1e9, rel=0.01) and fig["bw_reached"] == 1
+
+
+def test_ac_figures_catch_a_swapped_ratio_and_a_factor_of_two():
+    f = np.logspace(7, np.log10(40e9), 801)
+    h = zero_pole(f, 1.2, 1.5e9, 4e9, 12e9)
+    right = cm.ac_figures(f, h)
+    swapped = cm.ac_figures(f, 1 / h)                # the input over the output
+    assert swapped["peaking_db"] == pytest.approx(-right["peaking_db"], abs=1e-6)
+    assert swapped["dc_gain_db"] == pytest.approx(-right["dc_gain_db"], abs=1e-6)
+    doubled = cm.ac_figures(f, 2 * h)
+    assert doubled["dc_gain_db"] - right["dc_gain_db"] == pytest.approx(6.0206, abs=1e-3)
+    assert doubled["peaking_db"] == pytest.approx(right["peaking_db"], abs=1e-9)
+    # the zero at twice the frequency: a different peaking, by more than 1.5 dB
+    assert right["peaking_db"] - cm.ac_figures(f, zero_pole(f, 1.2, 3e9, 4e9, 12e9))["peaking_db"] > 1.5
+
+
+@pytest.mark.parametrize("first_higher", [True, False])
+def test_ac_figures_pick_the_larger_of_two_peaks_in_either_order(first_higher):
+    f = np.logspace(7, np.log10(40e9), 2001)
+    bump = lambda f0, height: 1 + height * np.exp(-np.log(f / f0) ** 2 / 0.02)   # noqa: E731
+    a, b = (0.8, 0.5) if first_higher else (0.5, 0.8)
+    h = bump(2e9, a) * bump(8e9, b)
+    fig = cm.ac_figures(f, h)
+    assert fig["peak_ghz"] == pytest.approx(2.0 if first_higher else 8.0, rel=0.02)
+    assert fig["peak_db"] == pytest.approx(20 * np.log10(1.8), abs=0.02)
+    assert fig["bw_reached"] == 0 and fig["bw_ghz"] == pytest.approx(40.0, rel=1e-6)
+
+
+def test_ac_figures_refuse_what_they_cant_measure():
+    f = np.logspace(7, 10, 301)
+    h = zero_pole(f, 1, 1.5e9, 4e9, 12e9)
+    with pytest.raises(cm.CtleMeasureError, match="no DC point"):
+        cm.ac_figures(f[110:], h[110:])                    # starts at 126 MHz
+    with pytest.raises(cm.CtleMeasureError, match="does not hold"):
+        cm.ac_figures(f[:150], h[:150])                    # ends below 4 GHz
+    bad = h.copy()
+    bad[10] = np.nan
+    with pytest.raises(cm.CtleMeasureError, match="finite"):
+        cm.ac_figures(f, bad)
+    with pytest.raises(cm.CtleMeasureError, match="rise"):
+        cm.ac_figures(f[::-1], h)
+
+
+# ---- DC ----------------------------------------------------------------------------------
+
+def test_dc_levels_and_rlm_of_known_transfers():
+    from ebbquad import measure
+    pad = np.linspace(0, 0.4, 201)
+    lin = cm.dc_levels(pad, 0.05 + 1.2 * pad)
+    assert lin == pytest.approx([0.05, 0.17, 0.29, 0.41], abs=1e-12)
+    assert measure.rlm(lin) == pytest.approx(1.0, abs=1e-12)
+    # compressed at the top: steps 0.12, 0.12, 0.06 -> RLM = 3 * 0.06 / 0.30 = 0.6
+    bent = np.interp(pad, [0, 0.2, 0.3, 0.4], [0.05, 0.29, 0.35, 0.41])
+    assert measure.rlm(cm.dc_levels(pad, bent)) == pytest.approx(0.6, abs=1e-9)
+
+
+def test_dc_levels_refuse_a_short_or_garbled_sweep():
+    pad = np.linspace(0, 0.25, 126)
+    with pytest.raises(cm.CtleMeasureError, match="does not hold"):
+        cm.dc_levels(pad, pad)
+    pad = np.linspace(0, 0.4, 201)
+    with pytest.raises(cm.CtleMeasureError, match="same length"):
+        cm.dc_levels(pad, pad[:-1])
+    with pytest.raises(cm.CtleMeasureError, match="rise"):
+        cm.dc_levels(pad[::-1], pad)
+    # a pad a few nV above 0 V at the sweep's start still holds the 0 V level
+    assert cm.dc_levels(pad + 2e-9, pad)[0] == pytest.approx(0.0, abs=1e-8)
+
+
+# ---- step --------------------------------------------------------------------------------
+
+def first_order(t, t0, tau, v0, v1):
+    return np.where(t < t0, v0, v1 + (v0 - v1) * np.exp(-np.clip(t - t0, 0, None) / tau))
+
+
+def second_order(t, t0, fn, zeta, v0, v1):
+    w = 2 * np.pi * fn
+    wd = w * np.sqrt(1 - zeta ** 2)
+    x = np.clip(t - t0, 0, None)
+    u = 1 - np.exp(-zeta * w * x) * (np.cos(wd * x) + zeta / np.sqrt(1 - zeta ** 2) * np.sin(wd * x))
+    return v0 + (v1 - v0) * np.where(t < t0, 0, u)
+
+
+@pytest.mark.parametrize("v0, v1", [(0.16, 0.28), (0.28, 0.16)])
+def test_step_of_a_first_order_response(v0, v1):
+    t = np.arange(0, 4e-9, 0.2e-12)
+    tau = 10e-12
+    fig = cm.step_figures(t, first_order(t, 1e-9, tau, v0, v1), 1e-9, (0.5e-9, 1e-9), (3e-9, 4e-9 - 1e-12))
+    assert fig["rise_s"] == pytest.approx(tau * np.log(9), rel=0.01)     # 21.97 ps
+    assert fig["overshoot_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert fig["step_v"] == pytest.approx(v1 - v0, abs=1e-9)
+
+
+@pytest.mark.parametrize("v0, v1", [(0.16, 0.28), (0.28, 0.16)])
+def test_step_overshoot_of_a_second_order_response(v0, v1):
+    t = np.arange(0, 4e-9, 0.2e-12)
+    zeta = 0.3
+    fig = cm.step_figures(t, second_order(t, 1e-9, 10e9, zeta, v0, v1), 1e-9, (0.5e-9, 1e-9),
+                          (3e-9, 4e-9 - 1e-12))
+    expect = 100 * np.exp(-np.pi * zeta / np.sqrt(1 - zeta ** 2))       # 37.2 %
+    assert fig["overshoot_pct"] == pytest.approx(expect, abs=0.2)
+
+
+@pytest.mark.parametrize("first_larger", [True, False])
+def test_step_overshoot_takes_the_larger_excursion_in_either_order(first_larger):
+    t = np.arange(0, 4e-9, 0.5e-12)
+    v = first_order(t, 1e-9, 5e-12, 0.1, 0.2)
+    a, b = (0.04, 0.02) if first_larger else (0.02, 0.04)
+    v = v + a * np.exp(-((t - 1.2e-9) / 20e-12) ** 2) + b * np.exp(-((t - 1.8e-9) / 20e-12) ** 2)
+    fig = cm.step_figures(t, v, 1e-9, (0.5e-9, 1e-9), (3e-9, 4e-9 - 1e-12))
+    assert fig["overshoot_pct"] == pytest.approx(40.0, abs=0.5)
+
+
+def test_step_refuses_a_flat_trace_and_bad_windows():
+    t = np.arange(0, 4e-9, 1e-12)
+    with pytest.raises(cm.CtleMeasureError, match="smaller"):
+        cm.step_figures(t, np.full_like(t, 0.2), 1e-9, (0.5e-9, 1e-9), (3e-9, 3.9e-9))
+    v = first_order(t, 1e-9, 10e-12, 0.1, 0.2)
+    with pytest.raises(cm.CtleMeasureError, match="windows"):
+        cm.step_figures(t, v, 1e-9, (0.5e-9, 1.2e-9), (3e-9, 3.9e-9))
+    with pytest.raises(cm.CtleMeasureError, match="windows"):
+        cm.step_figures(t, v, 1e-9, (0.5e-9, 1e-9), (3e-9, 5e-9))
+
+
+def test_peak_to_peak():
+    t = np.arange(0, 2e-9, 1e-12)
+    v = 0.2 + 0.003 * np.sin(2 * np.pi * 4e9 * t)
+    pp, mean = cm.peak_to_peak(t, v, 0.5e-9, 1.5e-9)
+    assert pp == pytest.approx(0.006, rel=1e-3) and mean == pytest.approx(0.2, abs=1e-5)
+    with pytest.raises(cm.CtleMeasureError, match="outside"):
+        cm.peak_to_peak(t, v, 0.5e-9, 3e-9)
+
+
+# ---- files and the post script -------------------------------------------------------------
+
+def test_read_table_of_a_written_run(tmp_path):
+    folder = write_run(tmp_path / "run")
+    f, ac = cm.read_table(folder / "ctle_ac.txt", ["v(slin)", "v(pad)"], "frequency", complex_values=True)
+    assert f[0] == pytest.approx(1e7) and np.iscomplexobj(ac["v(slin)"])
+    assert abs(ac["v(slin)"][0] - 0.6) < 3e-3
+    x, dc = cm.read_table(folder / "ctle_dc.txt", ["v(pad)", "v(slin)", "i(vdd_ctle)"], "v-sweep")
+    assert dc["v(pad)"][-1] == pytest.approx(0.4) and dc["v(slin)"][0] == pytest.approx(0.05)
+
+
+@pytest.mark.parametrize("name, text, match", [
+    ("heading", " frequency v(out) v(out) frequency v(pad) v(pad)\n 1e7 1 0 1e7 1 0\n 2e7 1 0 2e7 1 0\n", "heading"),
+    ("columns", " frequency v(slin) v(slin) frequency v(pad) v(pad)\n 1e7 1 0 1e7 1 0\n 2e7 1 0 2e7 1\n", "columns"),
+    ("number", " frequency v(slin) v(slin) frequency v(pad) v(pad)\n 1e7 1 0 1e7 1 0\n 2e7 x 0 2e7 1 0\n", "not a number"),
+    ("nan", " frequency v(slin) v(slin) frequency v(pad) v(pad)\n 1e7 1 0 1e7 1 0\n 2e7 nan 0 2e7 1 0\n", "finite"),
+    ("sweep", " frequency v(slin) v(slin) frequency v(pad) v(pad)\n 1e7 1 0 1e7 1 0\n 2e7 1 0 3e7 1 0\n", "differ"),
+    ("empty", "", "empty"),
+])
+def test_read_table_refuses_garbled_files(tmp_path, name, text, match):
+    path = tmp_path / f"{name}.txt"
+    path.write_text(text)
+    with pytest.raises(cm.CtleMeasureError, match=match):
+        cm.read_table(path, ["v(slin)", "v(pad)"], "frequency", complex_values=True)
+    with pytest.raises(cm.CtleMeasureError, match="can't read"):
+        cm.read_table(tmp_path / "missing.txt", ["v(slin)"], "frequency")
+
+
+def run_folder(tmp_path):
+    return write_run(tmp_path / "run")
+
+
+def test_post_script_on_a_run_with_known_answers(tmp_path, capsys):
+    assert ctle_post.main(["--dir", str(run_folder(tmp_path)), "--vdd", "0.7"]) == 0
+    out = {k: float(v) for k, v in (line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())}
+    assert set(out) == set(ctle_post.NAMES)
+    assert out["dc_gain_db"] == pytest.approx(20 * np.log10(1.2), abs=1e-3)
+    assert out["peaking_db"] == pytest.approx(20 * np.log10(abs(zero_pole(4e9, 1, 1.5e9, 4e9, 12e9))), abs=0.01)
+    assert [out[f"level{k}_mv"] for k in range(4)] == pytest.approx([50, 170, 290, 410], abs=1e-3)
+    assert out["rlm"] == pytest.approx(1.0, abs=1e-5)
+    assert out["span_gain_db"] == pytest.approx(20 * np.log10(1.2), abs=1e-4)
+    assert out["cm_mv"] == pytest.approx(230, abs=1e-3)
+    assert out["current_ua"] == pytest.approx(700, abs=1e-3)
+    assert out["power_uw"] == pytest.approx(490, abs=1e-3)           # 700 uA at 0.7 V
+    assert out["rise_ps"] == pytest.approx(10 * np.log(9), rel=0.02)
+    assert out["overshoot_pct"] == pytest.approx(0, abs=1e-6)
+    assert out["kick_pp_mv"] == pytest.approx(4.0, rel=0.01)
+    assert out["kick_shift_mv"] == pytest.approx(1.0, abs=0.05)
+
+
+@pytest.mark.parametrize("spoil, match", [
+    (lambda d: (d / "ctle_ac.txt").unlink(), "can't read"),
+    (lambda d: (d / "ctle_dc.txt").write_text((d / "ctle_dc.txt").read_text()[:-200]), "columns"),
+    (lambda d: (d / "run.log").write_text("Error: no such vector slin\n"), "error line"),
+    (lambda d: (d / "run.log").unlink(), "no ngspice log"),
+    (lambda d: (d / "ctle_tran.txt").write_text("\n".join((d / "ctle_tran.txt").read_text().splitlines()[:4000]) + "\n"),
+     "stopped"),
+    (lambda d: (d / "run.sp").write_text((d / "run.sp").read_text().replace("6.1n", "5.1n")), "clock"),
+])
+def test_post_script_refuses_a_spoiled_run(tmp_path, capsys, spoil, match):
+    folder = run_folder(tmp_path)
+    spoil(folder)
+    assert ctle_post.main(["--dir", str(folder), "--vdd", "0.7"]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and match in captured.err
