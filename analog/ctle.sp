@@ -1,7 +1,7 @@
 * ctle: receive continuous-time linear equaliser between the DRAM pad and the six slicers
 *
 * Function: a linear amplifier of the single-ended pad voltage with a shelf of high-frequency
-*   boost: DC gain +1.6 dB and gain at 4 GHz 4.8 dB above DC at tt (the pad at 150 mV), not
+*   boost: DC gain +1.6 dB and gain at 4 GHz 5.6 dB above DC at tt (the pad at 150 mV), not
 *   inverting (a pad above a threshold gives slin above it, so q = 1 of a slicer still means the
 *   pad is above that threshold, and a higher threshold code is still a higher threshold in pad
 *   terms). Its output, slin in rx, is the slicer input of all six slicers. No clock; no bias
@@ -26,9 +26,9 @@
 *     reference side: a higher pad gives more current in Nmp_ref. Nmp_in's drain goes to vss
 *     (its current is not used), so that its source can follow a pad down to 0 V; a pad at vref
 *     balances the pair (equal current densities, i = 0). Rdeg sets the DC gain with the loads,
-*     and Cdeg shorts it above its zero (1.35 GHz at tt): the boost. The boost's shelf is
+*     and Cdeg shorts it above its zero (1.14 GHz at tt): the boost. The boost's shelf is
 *     1 + Rdeg/(1/gm_in + 1/gm_ref), about 4.5 at tt (gm 2.35 and 2.14 mS), with its pole near
-*     6 GHz; the load's pole (Rload with about 40 fF at the output: Cload, the cascode's drain,
+*     5 GHz; the load's pole (Rload with about 40 fF at the output: Cload, the cascode's drain,
 *     the slicers and the wire, near 6 GHz) and the mirrors' poles shape the rest.
 *   current chain: Nmp_ref's drain d2 feeds an NMOS diode Nmn_dio in parallel with a sink
 *     Nmn_off (the offset current, set by the loop), mirrored 1:1 by Nmn_mir into the input of a
@@ -72,7 +72,7 @@
 *   out             225.0 mV (222.7; 227.0)
 *   rep, vbn        218.9, 228.6 mV (210.0, 234.6; 229.6, 230.2); ot 485.6 mV, oa 197.7 mV;
 *                   OTA tail 15.9 uA
-*   supply current  738 uA (684; 933), 517 uW (455; 686): run X1 (X2, X3)
+*   supply current  738 uA (684; 933), 517 uW (455; 686): run X9 (X10, X11)
 *
 * Devices (l = 21n all; junctions asej = adej = nfin*27n*27n, psej = pdej = 2*(nfin*27n + 27n)):
 * | name                 | role                    | size            | why this size                                   | rejected alternative                     |
@@ -91,9 +91,11 @@
 * | Rdeg                 | degeneration            | 3100 ohm        | DC gain with the loads: 8 x 700 / (3100 + 1/gm  | 2500 ohm: about 1 dB more, the outer     |
 * |                      |                         |                 |   terms), less the mirrors' losses: +1.6 dB at  |   levels at 0.017 and 0.43 V at ff       |
 * |                      |                         |                 |   tt, +0.26 dB at ss                            |                                          |
-* | Cdeg                 | boost capacitor         | 38 fF           | zero at 1.35 GHz: 4.8 dB at 4 GHz at tt, 4.2 at | 45 fF: 5.4, 4.5, 5.7 dB at tt, ss, ff;   |
-* |                      |                         |                 |   ss, 5.0 at ff (X1..X3), the middle of the     |   30 fF: 3.2, 2.8, 3.5 dB (6 fF in place |
-* |                      |                         |                 |   3 .. 6 dB that the block list asks            |   of the slicers, scratch runs)          |
+* | Cdeg                 | boost capacitor         | 45 fF           | zero at 1.14 GHz: 5.6 dB at 4 GHz at tt, 4.8 at | 38 fF (ctle v1): 4.8, 4.2, 5.0 dB (X1 .. |
+* |                      |                         |                 |   ss, 5.9 at ff (X9 .. X11), inside the 3 .. 6  |   X3), and a linear estimate of the      |
+* |                      |                         |                 |   dB of the block list; the linear estimate of  |   lane's smallest sub-eye of 59.3 mV and |
+* |                      |                         |                 |   the lane's smallest sub-eye at tt (see        |   0.26 UI at tt; 52 fF: 0.20 UI; 30 fF:  |
+* |                      |                         |                 |   Results) 69.7 mV, 0.31 UI at de-emphasis 0    |   3.2 dB at tt (scratch runs)            |
 * | Nmn_dio              | d2 diode                | slvt, 16 fins   | 35 uA at tt: d2 at 0.23 V, Nmp_ref's Vsd 0.17 V | 8 fins: d2 about 0.09 V higher at the    |
 * |                      |                         |                 |                                                 |   top level, Nmp_ref near triode         |
 * | Nmn_off              | offset sink             | slvt, 48 fins   | takes 100 uA of Nmp_ref's 135 uA; 48 fins keep  | 16 fins: vbn 0.33 V, the OTA's output    |
@@ -132,26 +134,39 @@
 * block (under build/, not committed), except where a reason is given without a figure.
 *
 * Results (signoff sim signoff/ebb_quad.toml ctle --corner C --out build/sim/ctle_C, deck
-* benches/ctle.sp with its post script, 2026-12-19; runs X1 tt, X2 ss, X3 ff):
+* benches/ctle.sp with its post script, 2026-12-19; runs X9 tt, X10 ss, X11 ff):
 *   | figure                         | tt       | ss       | ff       |
 *   |--------------------------------|----------|----------|----------|
 *   | dc_gain_db (pad 150 mV)        | 1.56     | 0.26     | 1.87     |
-*   | peaking_db (4 GHz against DC)  | 4.78     | 4.20     | 4.99     |
-*   | peak_db, peak_ghz              | 5.04, 3.32 | 4.50, 2.30 | 5.21, 4.59 |
-*   | bw_ghz (-3 dB against DC)      | 14.3     | 10.1     | 18.9     |
+*   | peaking_db (4 GHz against DC)  | 5.62     | 4.83     | 5.91     |
+*   | peak_db, peak_ghz              | 5.93, 3.32 | 5.36, 2.30 | 6.13, 4.59 |
+*   | bw_ghz (-3 dB against DC)      | 14.6     | 10.2     | 19.3     |
 *   | levels for pad 0/100/200/300 mV| 47.5, 164.8, 284.2, 390.9 | 74.9, 171.0, 273.1, 358.5 | 42.5, 164.7, 288.4, 402.8 |
 *   | rlm of those levels            | 0.933    | 0.903    | 0.952    |
 *   | span_gain_db (0 to 300 mV)     | 1.17     | -0.49    | 1.59     |
 *   | cm_mv (pad 150 mV)             | 225.0    | 222.7    | 227.0    |
 *   | current_ua, power_uw           | 738, 517 | 684, 455 | 933, 686 |
-*   | rise_ps (10-90 %, pad 100 -> 200 mV) | 19.5 | 27.3  | 15.2     |
-*   | overshoot_pct                  | 56.3     | 50.7     | 55.0     |
+*   | rise_ps (10-90 %, pad 100 -> 200 mV) | 18.8 | 26.2  | 14.5     |
+*   | overshoot_pct                  | 67.5     | 60.7     | 67.1     |
 *   | kick_pp_mv (six slicers clocked) | 6.6    | 5.1      | 8.6      |
+*   ctle v1 had Cdeg 38 fF (runs X1, X2, X3): peaking 4.78, 4.20, 4.99 dB, the same DC figures.
 *   The overshoot is the shelf: a step reaches the boosted gain first and settles to the DC
 *   gain with the zero's time constant. Over skewed corners (res_scale 0.8 and 1.2 against
 *   cap_scale 0.9 and 1.1, vdd 0.665 and 0.735 V, 0 and 105 C, at each process; run X6): see
 *   docs/runs.md, X6.
-*   Kickback (a scratch deck: the pad ramped 0 .. 0.3 V over 38 ns through this block into six
+*   Linear estimate of the lane's eye at the slicer input (a scratch script, not a signoff
+*   figure: the model's normalised pad step of model/params/C.json through this block's AC
+*   response of X9 .. X11, pad to slin with its phase, the model's DC table through its DC
+*   transfer, the re-centred ladder, PRBS7 of 127 symbols, no neighbour; model/eye.py's eye
+*   centre and sub-eyes at +-15 mV), smallest sub-eye at level codes 4/3 and de-emphasis 0, 1, 2:
+*     tt  69.7 mV 0.309 UI,  56.2 mV 0.289 UI,  41.7 mV 0 UI
+*     ss  34.2 mV 0 UI,      39.9 mV 0.049 UI,  35.3 mV 0 UI
+*     ff  62.8 mV 0.330 UI,  57.5 mV 0.253 UI,  53.9 mV 0.114 UI
+*   At ss it stays below the specification's 40 mV and 0.30 UI: there the boost peaks at 2.3 GHz
+*   and the bandwidth is 10.2 GHz (X10), against 3.3 and 14.6 GHz at tt; the ss corner needs
+*   more boost than this fixed design gives it (docs/failures.md, "Receive equaliser").
+*   Kickback (ctle v1, Cdeg 38 fF, which does not touch the output node; a scratch deck: the pad
+*   ramped 0 .. 0.3 V over 38 ns through this block into six
 *   slicers clocked at 4 GHz, thresholds 0.1, 0.2, 0.3 V; the DC output at the ramp's value
 *   where each slicer's decisions turn from 0 to 1, less its threshold): -6.7, -4.8, +0.4 mV on
 *   ck and -7.9, -3.6, +1.5 mV on ckb at tt; -5.5 .. +0.5 mV at ss, -10.9 .. +0.6 mV at ff (the
@@ -184,7 +199,7 @@ Cdec_vbp vbp vdd {50f*cap_scale}
 Nmp_t1 s1 vbp vdd vdd pmos_slvt l=21n nfin=32 asej=23328e-18 adej=23328e-18 psej=1782e-9 pdej=1782e-9
 Nmp_in vss in s1 vdd pmos_slvt l=21n nfin=64 asej=46656e-18 adej=46656e-18 psej=3510e-9 pdej=3510e-9
 Rdeg s1 s2 {3100*res_scale}
-Cdeg s1 s2 {38f*cap_scale}
+Cdeg s1 s2 {45f*cap_scale}
 Nmp_t2 s2 vbp vdd vdd pmos_slvt l=21n nfin=32 asej=23328e-18 adej=23328e-18 psej=1782e-9 pdej=1782e-9
 Nmp_ref d2 vref s2 vdd pmos_slvt l=21n nfin=64 asej=46656e-18 adej=46656e-18 psej=3510e-9 pdej=3510e-9
 * ---- d2: NMOS diode and the loop-set offset sink; NMOS mirror 1:1 to pp

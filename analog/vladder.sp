@@ -8,7 +8,7 @@
 * equaliser's DC output levels (analog/ctle.sp, at slin, the slicer input) for the pad's four
 * PAM4 levels at tt. Those pad levels are the driver's settled DC levels at level codes 4/3 and
 * de-emphasis 1 at tt, 19.3, 105.1, 191.1, 271.8 mV (model/params/tt.json, the characterised DC
-* table); the ctle gives 68.8, 171.0, 273.8, 363.5 mV for them (its DC sweep, run X1). No clock:
+* table); the ctle gives 68.8, 171.0, 273.8, 363.5 mV for them (its DC sweep, run X9). No clock:
 * the taps are static.
 *
 * Ports (direction, domain, swing at tt, 0.7 V; every tap is vdd times a fixed ratio):
@@ -43,9 +43,9 @@
 * res_scale, vdd, process and temperature the middle window follows the ctle's middle level
 * within the loop's error and the replica's match. The outer windows follow its levels only as
 * far as the ctle's gain and the pad's levels hold: the ctle's DC gain is +1.56, +0.26 and
-* +1.87 dB at tt, ss and ff (runs X1, X2, X3), and the pad's levels are the driver's I*R, which
+* +1.87 dB at tt, ss and ff (runs X9, X10, X11), and the pad's levels are the driver's I*R, which
 * hold over res_scale but not over vdd and process. The ctle's midpoints for the driver's pad
-* levels at each corner (its DC sweeps of X1, X2, X3 at the pad levels of model/params/C.json,
+* levels at each corner (its DC sweeps of X9, X10, X11 at the pad levels of model/params/C.json,
 * level codes 4/3) less the nominals here:
 *   de-emphasis 0:  tt -15.3, -2.5, +9.0 mV;  ss +4.0, -4.5, -12.1 mV;  ff -21.7, -4.9, +11.0 mV
 *   de-emphasis 1:  tt  0.0, 0.0, 0.0 mV;     ss +16.1, -1.7, -18.2 mV; ff -5.6, -2.8, +0.6 mV
