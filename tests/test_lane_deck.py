@@ -83,6 +83,8 @@ def test_deck_holds_what_the_bench_needs(tmp_path):
     # before and after linearize
     tran = next(ln for ln in lines if ln.startswith("tran "))
     assert tran.split()[1] == "4p" and tran.split()[4] == "4p"
+    # the slicer input (slin in rx) is saved for the sub-eyes, the pads for RLM and reference
+    assert {"v(xlane.xrx.slin)", "v(pad_tx)", "v(pad_rx)"} <= set(vectors)
     assert any(ln.startswith("wrdata lane_main_end.txt") for ln in lines)
     assert any(ln.startswith("wrdata lane_main.txt") for ln in lines)
     assert tstop == pytest.approx((lane.IDLE_UI + 32 + lane.PRBS_SYMBOLS + lane.TAIL_UI) * UI)
@@ -131,8 +133,11 @@ def synthetic_run(d_rx=0.6e-9, d_tx=0.08e-9, flip=None, tx_levels=(0, 0.1, 0.2, 
         k = np.clip(np.floor((t - delay) / UI).astype(int), 0, len(levels) - 1)
         return np.convolve(np.asarray(volts)[levels[k]], ramp, mode="same")
 
-    w = {"v(pad_tx)": wave(d_tx, tx_levels), "v(pad_rx)": wave(d_rx, (0, 0.1, 0.2, 0.3))}
-    # ck rises in the middle of the symbols k = 0, 2, 4, ... at the rx pad, ckb of the odd ones
+    # the slicer input (the receive equaliser's output slin) carries levels 0 .. 0.3 V; the pad
+    # before it a smaller copy, which no sub-eye figure may read
+    w = {"v(pad_tx)": wave(d_tx, tx_levels), "v(xlane.xrx.slin)": wave(d_rx, (0, 0.1, 0.2, 0.3)),
+         "v(pad_rx)": wave(d_rx - 20e-12, (0.01, 0.07, 0.13, 0.19))}
+    # ck rises in the middle of the symbols k = 0, 2, 4, ... at the slicer input, ckb of the odd ones
     t_ck0 = d_rx + 0.5 * UI
     phase = (t - t_ck0) % (2 * UI)
     ck = np.where(phase < UI, vdd, 0.0)
@@ -140,7 +145,7 @@ def synthetic_run(d_rx=0.6e-9, d_tx=0.08e-9, flip=None, tx_levels=(0, 0.1, 0.2, 
     th = [0.05, 0.15, 0.25]
     for k in range(6):
         w[f"v(xlane.xrx.vth{k})"] = np.full(t.shape, th[k % 3])
-    v_rx = w["v(pad_rx)"]
+    v_rx = w["v(xlane.xrx.slin)"]
     for k in range(6):
         offset = 0 if k < 3 else UI
         edges = t_ck0 + offset + 2 * UI * np.arange(int(tstop / (2 * UI)) + 1)
@@ -184,6 +189,23 @@ def test_analysis_counts_one_wrong_decision_and_swapped_slicers():
     w["v(q1)"], w["v(q2)"] = w["v(q2)"], w["v(q1)"]
     fig, _ = lane.analyse_main(t, w, info, vdd, CODES)
     assert fig["symbol_errors"] > 20
+
+
+def test_sub_eyes_are_read_at_the_slicer_input_not_the_pad():
+    t, w, info, vdd = synthetic_run()
+    base, _ = lane.analyse_main(t, w, info, vdd, CODES)
+    # the pad before the equaliser changed: no sub-eye figure moves
+    w["v(pad_rx)"] = 0.5 * w["v(pad_rx)"]
+    same, _ = lane.analyse_main(t, w, info, vdd, CODES)
+    assert same["subeye_height_mv"] == base["subeye_height_mv"]
+    assert same["subeye_width_ui"] == base["subeye_width_ui"]
+    # the slicer input's upper levels 10 mV lower (levels 0, 0.1, 0.19, 0.29 V): the smallest
+    # sub-eye is 90 mV high (the decisions, made on the old waveform, stay right)
+    t, w, info, vdd = synthetic_run()
+    slin = w["v(xlane.xrx.slin)"]
+    w["v(xlane.xrx.slin)"] = np.where(slin > 0.15, slin - 0.01, slin)
+    moved, _ = lane.analyse_main(t, w, info, vdd, CODES)
+    assert moved["subeye_height_mv"] == pytest.approx(90, abs=1.5)
 
 
 def test_rlm_reads_the_holds_at_the_tx_pad():

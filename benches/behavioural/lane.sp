@@ -5,6 +5,7 @@
 + c02 c03 c04 c10 c11 c12 c13 c14 c20 c21 c22 c23 c24 c30 c31 c32 c33 c34 c40 c41 c42 c43 c44 c50 c51
 + c52 c53 c54 q0 q1 q2 q3 q4 q5 qb0 qb1 qb2 qb3 qb4 qb5 vdd_wck vdd_rx vss
 Rterm pad vss 50
+Vslin pad slin 0
 Rb0 vss vt0 3500
 Ru0_0 vt0 vt1 258.065
 Ru0_1 vt1 vt2 258.065

@@ -3,7 +3,8 @@
 
 The stand-in has the ports of the `.subckt lane` line of analog/lane.sp (read here) and the
 probe points that benches/lane.py reads (xlane.xrx.ck, xlane.xrx.ckb, xlane.xrx.vth0..5,
-xlane.xrx.vt0..95), built from B sources, ideal delay lines and ideal R and C. It stands for no
+xlane.xrx.vt0..95, and xlane.xrx.slin, the slicer input: here the pad itself, through a 0 V
+source, since the stand-in has no receive equaliser), built from B sources, ideal delay lines and ideal R and C. It stands for no
 block and no signoff row uses it: it only lets the script's stimulus, decoding, alignment and
 measurements run in seconds. Run: python3 benches/behavioural/make_lane.py
 """
@@ -46,6 +47,7 @@ def main():
                [f"q{k}" for k in range(6)] + [f"qb{k}" for k in range(6)] + ["vdd_wck", "vdd_rx", "vss"]
     out.append(wrap(".subckt rx_b " + " ".join(rx_ports)))
     out.append("Rterm pad vss 50")
+    out.append("Vslin pad slin 0")
     # ladder: three strings of 10 uA at 0.7 V, taps 2.58 mV apart from nominal - 40 mV
     for w, nominal in enumerate((0.075, 0.150, 0.225)):
         base = nominal - 0.040
