@@ -92,10 +92,10 @@
 * |                      |                         |                 |   terms), less the mirrors' losses: +1.6 dB at  |   levels at 0.017 and 0.43 V at ff       |
 * |                      |                         |                 |   tt, +0.26 dB at ss                            |                                          |
 * | Cdeg                 | boost capacitor         | 45 fF           | zero at 1.14 GHz: 5.6 dB at 4 GHz at tt, 4.8 at | 38 fF (ctle v1): 4.8, 4.2, 5.0 dB (X1 .. |
-* |                      |                         |                 |   ss, 5.9 at ff (X9 .. X11), inside the 3 .. 6  |   X3), and a linear estimate of the      |
-* |                      |                         |                 |   dB of the block list; the linear estimate of  |   lane's smallest sub-eye of 59.3 mV and |
-* |                      |                         |                 |   the lane's smallest sub-eye at tt (see        |   0.26 UI at tt; 52 fF: 0.20 UI; 30 fF:  |
-* |                      |                         |                 |   Results) 69.7 mV, 0.31 UI at de-emphasis 0    |   3.2 dB at tt (scratch runs)            |
+* |                      |                         |                 |   ss, 5.9 at ff (X9 .. X11), inside the 3 .. 6  |   X3), the estimate's smallest sub-eye   |
+* |                      |                         |                 |   dB of the block list; the linear estimate of  |   at tt 59.0 mV, 0.281 UI (X12); 52 fF:  |
+* |                      |                         |                 |   the lane's smallest sub-eye at tt (see        |   0.249 UI at best (scratch); 30 fF:     |
+* |                      |                         |                 |   Results) 69.7 mV, 0.309 UI at de-emphasis 0   |   3.2 dB at tt (scratch)                 |
 * | Nmn_dio              | d2 diode                | slvt, 16 fins   | 35 uA at tt: d2 at 0.23 V, Nmp_ref's Vsd 0.17 V | 8 fins: d2 about 0.09 V higher at the    |
 * |                      |                         |                 |                                                 |   top level, Nmp_ref near triode         |
 * | Nmn_off              | offset sink             | slvt, 48 fins   | takes 100 uA of Nmp_ref's 135 uA; 48 fins keep  | 16 fins: vbn 0.33 V, the OTA's output    |
@@ -165,6 +165,11 @@
 *   At ss it stays below the specification's 40 mV and 0.30 UI: there the boost peaks at 2.3 GHz
 *   and the bandwidth is 10.2 GHz (X10), against 3.3 and 14.6 GHz at tt; the ss corner needs
 *   more boost than this fixed design gives it (docs/failures.md, "Receive equaliser").
+*   In the transistor lane at tt on hand-set codes (docs/runs.md, X8 and X13; level 4/3,
+*   de-emphasis 0): 0 errors of 144, smallest sub-eye at slin 65.8 mV and 0.237 UI (thresholds
+*   raised for the kickback offset below) and 65.6 mV and 0.301 UI (thresholds at the sub-eye
+*   centres, PI 40: 2 errors, the high sub-eye's late side); the receiver's share of energy
+*   0.040 pJ/bit (it was 0.0085 without this block), the lane's 0.917 pJ/bit.
 *   Kickback (ctle v1, Cdeg 38 fF, which does not touch the output node; a scratch deck: the pad
 *   ramped 0 .. 0.3 V over 38 ns through this block into six
 *   slicers clocked at 4 GHz, thresholds 0.1, 0.2, 0.3 V; the DC output at the ramp's value

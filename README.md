@@ -16,9 +16,11 @@ on that model under Verilator, and the transistor lane takes the codes of a lane
 and skew (the transistor lane draws no mismatch) and carries PRBS7 through pads and channel. The
 model is then compared with the transistors on the smallest sub-eye. The logic (RTL: transmit
 word path, 8:4 stage, PRBS7 generator and checker, training sequencer, registers) passes its
-reset test in Icarus and its cocotb bench on the model. The mismatch bench, the receive
-front-end and the layout of the logic are not built yet. `signoff/pending` lists each row that
-is not met and each part not built, with its reason.
+reset test in Icarus and its cocotb bench on the model. A receive equaliser (`ctle`) now sits
+between the DRAM pad and the slicers; the model does not hold it yet, so the lane bench's
+characterisation and training still see the slicers on the pad (the model's side of the work).
+The mismatch bench and the layout of the logic are not built yet. `signoff/pending` lists each
+row that is not met and each part not built, with its reason.
 
 ## Block diagram
 
@@ -26,7 +28,7 @@ is not met and each part not built, with its reason.
  controller side (TX)                                                    DRAM side (RX)
                       vdd_ser          vdd_drv
  16 x 2 GBd  ->  4 x mux4 --8 GBd--> s2d -> predrv --+                  vdd_rx
- (MSB, LSB main;  (quarter rate,     (MSB rails: two  |   drv: PMOS current-mode,   +-> 6 x slicer -> q0..q5
+ (MSB, LSB main;  (quarter rate,     (MSB rails: two  |   drv: PMOS current-mode,   +-> ctle -slin-> 6 x slicer -> q0..q5
   MSB, LSB post)   ck0..ck270)        in parallel)    +-> main + post tap, one slice |   (StrongARM; 3 on ck,
                                       lm, ll level      de-emphasis d0..d6 steers    |    3 on ckb)
                                       codes             tail current, 50 ohm to VSS  |       ^ vth0..vth5
@@ -103,7 +105,12 @@ current and six pre-drivers of about 1.1 mA, as their headers give them), 0.020 
 path, 0.0085 for the receiver and 0.0016 for the serialisers, whose clocks come from the
 controller. The model's linear eye ceiling of these blocks (PRBS7, no crosstalk, best
 de-emphasis) is 36.3 mV high and 0.143 UI wide at +-15 mV at tt (B5): below the sub-eye limits,
-which is why a receive front-end comes next.
+which is why a receive front-end comes next. That front-end, the receive equaliser
+(`analog/ctle.sp`), is now in rx between the DRAM pad and the slicers; on hand-set codes at tt
+the transistor lane gave a smallest sub-eye at the slicer input of 65.8 mV and 0.237 UI with 0
+errors of 144 (X8), and 65.6 mV and 0.301 UI with the thresholds at the sub-eye centres and 2
+errors at a PI code late for the high sub-eye (X13); the lane bench's own figures wait for the
+model to hold the equaliser, and a linear estimate at ss stays under the sub-eye limits (X12).
 
 ## Commands
 
@@ -138,12 +145,13 @@ read_slang.
 | s2d | `analog/s2d.sp` | single-to-differential converter (inverters, pass gate, cross-coupled pair) |
 | predrv | `analog/predrv.sp` | resistively loaded pre-driver; 4-bit thermometer code sets the switches' low level |
 | drv | `analog/drv.sp` | one-slice PMOS current-mode driver, main and post taps, MSB legs twice the LSB legs, 7-bit de-emphasis by steering tail current, 50 ohm back-termination |
-| vladder | `analog/vladder.sp` | resistor ladder, 96 taps in three windows of 32 about 75, 150, 225 mV |
+| vladder | `analog/vladder.sp` | resistor ladder, 96 taps in three windows of 32 about 119.9, 222.4, 318.6 mV (the midpoints of the ctle's output levels at tt) |
 | vsel | `analog/vsel.sp` | 5-bit selector of one threshold from a 32-tap window, 500 fF hold |
 | slicer | `analog/slicer.sp` | PMOS-input StrongARM comparator with a NOR SR output latch |
 | wckbuf | `analog/wckbuf.sp` | CML buffers of the 4 GHz I and Q WCK, band-limited for linear mixing |
 | pi | `analog/pi.sp` | CML current-steering interpolator, 2 quadrant bits, 16 thermometer units |
 | ckdrv | `analog/ckdrv.sp` | AC-coupled self-biased inverter chains to rail-to-rail ck and ckb |
+| ctle | `analog/ctle.sp` | receive equaliser, pad to slin (the slicer input): PMOS pair with RC degeneration, current mirrors into a 700 ohm load, a replica loop on its output common mode, a constant-gm bias; +1.6 dB DC, 5.6 dB more at 4 GHz at tt |
 | tx, rx, lane | `analog/tx.sp`, `analog/rx.sp`, `analog/lane.sp` | the levels above the leaves (not cells) |
 | channel | `channel/channel.sp` | the RLGC ladder of the channel and its neighbour (not IP) |
 | model | `model/` (`model/README.md`) | the bit-by-bit model of 8 lanes and WCK: the driver's DC levels for each symbol and previous symbol at every code, its step into the channel, crosstalk, the PI's 64 measured phases, ladder taps, slicer aperture, noise, offsets and jitter; the statistical symbol error rate over the four-state chain of the previous symbol; margins; parameter files `model/params/CORNER.json` written by `model/characterise.py` |
@@ -161,6 +169,7 @@ datasheet: `docs/datasheet.md`.
 | `channel` | `benches/channel.sp` + `channel/pulse_check.py`: loss between 50 ohm ports at 4 GHz; the ngspice pulse against the pulse from the FFT of the ladder's own RLGC equations | `loss_4ghz_db`, `pulse_error_pct` |
 | `driver` | `benches/driver.sp`: serialiser, s2d, pre-drivers and driver into pad and channel, de-emphasis code 0..7 | `deemph_off_db`, `deemph_max_db` |
 | `pi` | `benches/pi.sp` + `benches/pi_post.py`: WCK buffer, interpolator, clock driver loaded by six slicers, all 64 codes in one transient | `dnl_lsb`, `nonmonotonic_steps` |
+| `ctle` | `benches/ctle.sp` + `benches/ctle_post.py`: the receive equaliser behind the line's end, the pad and the termination, loaded by six slicers: AC response, DC levels of the linearity pattern, a step, the slicers' kickback | `dc_gain_db`, `peaking_db`, `rlm`, `power_uw` (the project's own rows ctle_dc_gain, ctle_peaking, ctle_rlm, ctle_power) and more |
 | `model` | `benches/lane.py --bench model`: the blocks characterised at the corner (`model/characterise.py`), the model's parameter file, the RTL's training on the model of 8 lanes under Verilator (`rtl/tb/logic/run.py --train`), the model's margins at the trained codes (`model/ser.py`) | `margin_ui`, `margin_linear_ui`, `train_word_clocks`, `pi_code_error`, `threshold_code_error`, `offset_before_mv`, `offset_after_mv` |
 | `lane` | `benches/lane.py`: the same characterisation and training (lanes of zero offset and skew), then the whole transistor lane on lane 0's codes, PRBS7 through pads and channel, the six slicers decoded and compared with the symbols sent, each clock's sub-eyes on its own symbols, and the model's noiseless eye of the same run | `symbol_errors`, `symbols`, `subeye_height_mv`, `subeye_width_ui`, `energy_pj_bit`, `rlm_trained`, `rlm_0db`, `agree_height_pct`, `agree_width_pct` |
 | `characterise` | `benches/characterise.toml` + `model/characterise.py`: the blocks measured at one corner for the bit-by-bit model (DC levels of the transmit path, its step into the channel, crosstalk, the PI's 64 phases, the ladder, the slicer's aperture, the selector's settling), written as the model's parameter file; no row (`make characterise CORNER=tt`; the model and lane benches call the same function) | `cpu_PART_s` and the parts' figures |

@@ -98,9 +98,13 @@ parameter its rows set.
 - `drv`: `mmp mmn lmp lmn mpp mpn lpp lpn d0 d1 d2 d3 d4 d5 d6 iref pad vdd vss` (7-bit de-emphasis).
 - `vladder`: `vt0 .. vt95 vdd vss`: three windows of 32 taps, low `vt0..vt31`, middle
   `vt32..vt63`, high `vt64..vt95`, each rising by 2.58 mV over about +-40 mV about its nominal
-  threshold. Nominal thresholds 75, 150 and 225 mV at vdd = 0.7 V (0.107, 0.214 and 0.321 of vdd):
-  the centres between levels of a 300 mV swing with about 1/8 of the current on the post tap.
+  threshold. Nominal thresholds 119.9, 222.4 and 318.6 mV at vdd = 0.7 V (0.1713, 0.3177 and
+  0.4551 of vdd): the midpoints of the receive equaliser's DC output levels for the pad's levels
+  at tt (analog/vladder.sp says which); the slicers compare them with slin, the equaliser's
+  output.
 - `vsel`: `c0 c1 c2 c3 c4 v0 .. v31 vth vdd vss` (v0..v31 the 32 taps of its window).
+- `ctle`: `in out vdd vss`: `in` the DRAM pad after its termination, `out` the slicer input
+  (slin in `rx`); no bias port (a constant-gm reference inside), supply vdd_rx.
 - `channel` (in `channel/channel.sp`): `.subckt channel a b na nb vss`: `a` the controller pad,
   `b` the DRAM pad, `na`/`nb` the neighbour DQ's two ends; it holds 200 fF (`{200f*cap_scale}`) of
   pad and ESD capacitance at each of the four ends. `.subckt chan_line a b na nb vss` is the same

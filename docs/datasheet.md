@@ -158,7 +158,8 @@ and 40 ohm at ff; into an ideal load the driver's code 0 stays within 0.13 dB of
 | R2 | the same with `rx_slicer_tran`, `benches/slicer_tran.sp` | 2026-12-18 |
 
 ## Not yet characterised
-Mismatch (offset sigma, PI DNL under mismatch), the receive front-end, supply noise, and any
+Mismatch (offset sigma, PI DNL under mismatch), the receive equaliser in the model (its block
+bench is run: docs/runs.md, X9 .. X11), supply noise, and any
 extracted layout. The slicer's offset estimate in its header (6.9 mV sigma) comes from a
 design-time deck that the repository does not keep and that was not run again; it is no Monte
 Carlo result. The model's margins and error rates are estimates, not measurements.

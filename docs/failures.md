@@ -328,3 +328,57 @@ model").
   0.022 V), so the RLM refuses them; the main run's analysis of the same stand-in passed. The
   stand-in is no design and no row uses it; the transistor lanes' 0 dB runs (L8, L9, L10) read
   their holds right. Not fixed.
+
+## Receive equaliser (analog/ctle.sp, benches/ctle.sp)
+Met on the way to the equaliser between the DRAM pad and the slicers (2026-12-19). The scratch
+runs named here were decks and scripts of its prototype under build/ (not committed); the
+figures of the block as committed are in its header and in docs/runs.md (X1 ..).
+- **The slicers' kickback moved their thresholds on the equaliser's output.** With a first cut
+  whose output was a 2.4 .. 2.7 kohm load to vss (about 8 fF on the node), six slicers clocked
+  on it decided -49, -25 and +5 mV away from its DC level at 0.1, 0.2 and 0.3 V (tt; a ramp
+  through the block into the slicers), and slin carried spikes of 30 mV at every clock edge.
+  Cause: each StrongARM kicks its input when its tail rises, three at a time, and on the pad
+  those charges met 200 fF behind 25 ohm. Fix: a 700 ohm load with 30 fF of its own: -6.7,
+  -4.8, +0.4 mV at tt (-10.9 .. +0.6 mV at ff), 6.6 mV peak to peak on slin (X9). The rest is
+  left to the threshold training, as the slicers' offsets are.
+- **A load of 700 ohm left the simple pair no gain.** With the reference device's drain straight
+  into the load, the gain is RL/(Rdeg + 1/gm_in + 1/gm_ref), and the load's current is out/RL,
+  which swings about 7:1 between the outer levels, so 1/gm_ref swings with it. Fix: the current
+  chain (an NMOS diode with a loop-set sink at the reference device's drain, a 1:1 NMOS mirror, a
+  1:8 cascoded PMOS mirror into the load): the pair's current moves by about +-25 % and the
+  mirrors give the gain.
+- **The output mirror bent the top level.** Without a cascode, the output device's Vsd moved by
+  0.3 V with the output, and its drain-induced barrier lowering compressed the top (RLM 0.84 at
+  tt). Fix: a low-voltage cascode mirror; its first cut had an 8-fin input starved at the top
+  (the diode node down to 0.15 V) and a cascode gate too low at ss (the cascode in triode at the
+  top level); 16 fins and a gate at 0.26 of vdd.
+- **The common-mode loop missed its target by 14 .. 25 mV at ss.** Cause: the 16-fin sink needed
+  0.33 V on its gates, where the OTA's output device sat 0.08 V under its tail, in triode. Fix: a
+  48-fin sink (0.23 V) and an lvt OTA pair (the tail 0.49 V).
+- **The main path stood 7 .. 15 mV off the replica.** Cause: the replica had no in side, and the
+  main pair's in-side device, its drain at vss, sees another Vsd than the reference device, so a
+  pad at the reference did not balance the pair. Fix: the replica holds a 1/16 copy of the in
+  side with its input at the reference; the main output then sits within 4 mV of the replica's
+  at every corner.
+- **The bias did not start.** With a 1 Mohm start-up resistor the constant-gm reference took
+  10 ns and more from the lane bench's start (the supply ramped over 200 ps, all nodes at 0 V):
+  the decoupling of vbp to vdd lifts vbp with the supply into the state of no current. Fix: a
+  2-fin lvt device from vbp to nb, on only in that state (0.2 uA in the working state at tt); the
+  block is within 3 mV of its final output by 4 ns.
+- **The loop rang at ff** with 30 fF on its dominant node; 70 fF with a 4-fin OTA tail settles a
+  kick in about 0.6 ns at tt, ss and ff.
+- **The bench's post script refused ss and ff.** Its DC sweep drove the pad through the line's
+  50 ohm into the termination {50*res_scale}, so the pad reached only 267 mV at ff (and the AC's
+  operating point was not 150 mV off tt). Fix: the source's levels scaled by 1 + 1/res_scale and
+  the sweep to 0.8 V; the levels are read against v(pad) itself. A second slip in the same script:
+  the pad stood 1 nV above 0 V at a source of 0 V (leakage), outside its first tolerance of 1 nV;
+  1 uV now.
+- **The slicer bench erred on the equaliser's impedance.** benches/slicer_tran.sp with its input
+  behind 700 ohm into 30 fF gave 12 of 72 decisions wrong, each a -3 mV sample: that source
+  settles a 0.25 V swing too slowly for +-3 mV (by estimate). The bench went back to its stiff
+  source; the equaliser's bench measures the kickback (X5).
+- **Open: the ss corner's eye.** A linear estimate of the lane with this block (the model's ss
+  pad step through its AC response, docs/runs.md X12) gives at most 39.9 mV and 0.049 UI at
+  +-15 mV at ss, against 69.7 mV and 0.309 UI at tt: at ss the boost peaks at 2.3 GHz with
+  10.2 GHz of bandwidth (X10). A fixed design that meets 0.30 UI at ss needs more boost there, or
+  a boost code; not tried.

@@ -430,3 +430,29 @@ The schedule is unchanged (the allowance adds no probe and no window), so the wo
 the same before and after and the header's worst case stays 47,446 of the specification's
 50,000. H2's emulation says that at tt a training on another seed would still miss by 2 codes
 on some slicer in about 1 of 10 (48 slicers at 0.20 %); it was run on the model only.
+
+## Receive equaliser (2026-12-19)
+The equaliser (`analog/ctle.sp`) on its bench (`benches/ctle.sp` + `benches/ctle_post.py`), the
+re-centred ladder's block benches, the circuit fault, and the transistor lane on hand-set codes,
+all on 2026-12-19, the machine shared by up to nine runs. Run folders under `build/sim/`.
+| run | command | what it gave |
+|---|---|---|
+| X1 | `signoff sim signoff/ebb_quad.toml ctle --corner tt --out build/sim/ctle_tt` on ctle v1 (Cdeg 38 fF) | dc_gain 1.564 dB, peaking 4.78 dB at 4 GHz (peak 5.04 dB at 3.32 GHz), bw 14.3 GHz; levels 47.5, 164.8, 284.2, 390.9 mV for pad 0, 100, 200, 300 mV, RLM 0.933, span gain 1.17 dB; slin 225.0 mV at the pad's 150 mV; 738 uA, 517 uW; step 100 -> 200 mV: rise 19.5 ps, overshoot 56.3 %; slin 6.6 mV peak to peak with the six slicers clocked |
+| X2 | the same, `--corner ss --out build/sim/ctle_ss`, ctle v1 | the post script first refused the run (the pad 1 nV above its sweep's 0 V end, docs/failures.md); `python3 benches/ctle_post.py --dir build/sim/ctle_ss/spec/ctle/ss --vdd 0.665` after the fix: 0.255 dB, 4.20 dB (4.50 dB at 2.30 GHz), bw 10.1 GHz; 74.9, 171.0, 273.1, 358.5 mV, RLM 0.903, span -0.49 dB; 222.7 mV; 684 uA, 455 uW; 27.3 ps, 50.7 %; 5.1 mV |
+| X3 | the same, `--corner ff --out build/sim/ctle_ff`, ctle v1 | 1.868 dB, 4.99 dB (5.21 dB at 4.59 GHz), bw 18.9 GHz; 42.5, 164.7, 288.4, 402.8 mV, RLM 0.952, span 1.59 dB; 227.0 mV; 933 uA, 686 uW; 15.2 ps, 55.0 %; 8.6 mV |
+| X4 | `signoff sim build/rxrev/rxrev.toml rx_vsel_dc --corner tt --out build/sim/vsel_dc_tt` (a private configuration that includes `signoff/ebb_quad.toml` and adds the benches `rx_vsel_dc` = `benches/vsel_dc.sp` and `rx_slicer_tran` = `benches/slicer_tran.sp`), the re-centred ladder | step 2.5806 mV in each window; midpoints of codes 15 and 16 at 119.9, 222.4, 318.6 mV; codes 0 and 31 at 79.901 / 159.9, 182.4 / 262.4, 278.6 / 358.6 mV; 30.009 uA |
+| X5 | the same with `rx_slicer_tran --out build/sim/slicer_tran_tt` | first try, the input behind 700 ohm into 30 fF: 12 decision errors of 72 (4 a slice, each a -3 mV sample; docs/failures.md); with the stiff input of the bench as it was: 0 of 72, clock to q 63.2 ps at most, kickback on the thresholds 1.02 mV peak to peak at most, vth at the decision within 0.042 mV of its tap, 61.1 uW for the three slicers |
+| X7 | X9 in a copy of the project with `tests/faults/fault_circuit.patch` applied (`build/fault/tree`, `--out build/sim/fault_tt` there) | peaking -3.02 dB (ctle_peaking missed: 3 .. 8 dB), dc_gain 1.564 dB and the DC levels unchanged; the clean tree: X9 |
+| X8 | `signoff sim build/lanecodes/lanecodes.toml lane_codes --corner tt --out build/sim/lane_ctle_tt`, a private configuration that includes `signoff/ebb_quad.toml` and adds a command bench `python3 benches/lane.py --codes tests/cases/lane_codes_ctle.toml` with the lane bench's cells and ctle; codes level 4/3, de-emphasis 0, PI 34, thresholds 17 17 15 17 17 15 (the file says how each was chosen) | 0 symbol errors of 144; smallest sub-eye at the slicer input 65.8 mV high (ckb, low) and 0.237 UI wide at +-15 mV about its threshold (ckb, low); heights ck 72.1, 93.5, 68.6 mV, ckb 65.8, 81.2, 67.9 mV; widths ck 0.387, 0.433, 0.351 UI, ckb 0.237, 0.386, 0.328 UI; RLM at the driver pad 0.938 (trained = de-emphasis 0) and 0.938 at 0 dB; energy 0.917 pJ/bit (driver path 0.855, WCK path 0.020, receiver 0.040, serialisers 0.0016); the report puts ck 21.5 ps before the mean eye centre (PI 40 nearest) and the sub-eye centres at 117.7, 215.8, 319.5 mV (codes 15, 13, 16 nearest), the thresholds at 123.8, 225.1, 314.7 mV; levels at slin 70.3, 165.3, 273.2, 364.7 mV; about 21 minutes of wall time |
+| X9 | as X1 on ctle v2 (Cdeg 45 fF) | dc_gain 1.564 dB, peaking 5.62 dB (5.93 dB at 3.32 GHz), bw 14.6 GHz; the DC figures of X1; rise 18.8 ps, overshoot 67.5 %; 6.6 mV |
+| X10 | as X2 (ss) on ctle v2 | 0.255 dB, 4.83 dB (5.36 dB at 2.30 GHz), bw 10.2 GHz; the DC figures of X2; 26.2 ps, 60.7 %; 5.1 mV |
+| X11 | as X3 (ff) on ctle v2 | 1.868 dB, 5.91 dB (6.13 dB at 4.59 GHz), bw 19.3 GHz; the DC figures of X3; 14.5 ps, 67.1 %; 8.6 mV |
+| X12 | a scratch script (`build/dev/linest.py`, not committed): the model's normalised pad step of `model/params/C.json` through the equaliser's AC response of the run named (pad to slin, phase kept), the model's DC table through the equaliser's DC transfer, the re-centred ladder, PRBS7 of 127 symbols, no neighbour; `model/eye.py`'s eye centre and sub-eyes; level codes 4/3 | smallest sub-eye at de-emphasis 0 / 1 / 2: on X1 (v1, tt) 60.7 mV 0.227 UI / 59.0 mV 0.281 UI / 47.7 mV 0.220 UI; on X9 (v2, tt) 69.7 mV 0.309 UI / 56.2 mV 0.289 UI / 41.7 mV 0; X10 (ss) 34.2 mV 0 / 39.9 mV 0.049 UI / 35.3 mV 0; X11 (ff) 62.8 mV 0.330 UI / 57.5 mV 0.253 UI / 53.9 mV 0.114 UI; its eye centre at tt, PI 34, was 5 codes early against the transistor lane's (X8); on scratch AC and DC sweeps of variants of the block (6 fF in place of the slicers; Cdeg 42, 45, 48, 52 fF, Cload 10 .. 30 fF) at most 46.2 mV and 0.177 UI at ss (45 fF with 15 fF), 0.339 UI at tt for the same variant, whose peaking exceeds 6 dB at tt and ff |
+| X13 | as X8 with `tests/cases/lane_codes_ctle_centred.toml` (`--out build/sim/lane_ctle_tt2`): PI 40 and thresholds 15 13 16 15 13 16, the codes that X8's report put nearest the eye centre | 2 symbol errors of 144: symbols 10 (ckb) and 137 (ck), both a 3 followed by a 0, decided 2 by the high slicer with slin at 352 mV at the clock's edge, 35 mV above that threshold (read from the run's data after it): the high sub-eye's centre lies 15 ps before ck (its late side closes first on the 3 -> 0 steps); smallest sub-eye 65.6 mV high (ckb, low) and 0.301 UI wide (ckb, low); heights ck 71.4, 95.8, 69.1 mV, ckb 65.6, 81.5, 69.1 mV; widths ck 0.353, 0.420, 0.331 UI, ckb 0.301, 0.320, 0.328 UI; RLM 0.938 and 0.938; energy 0.917 pJ/bit (receiver 0.040); the report: ck 3.8 ps after the mean eye centre (PI 39 nearest), sub-eye centres 116.7, 217.6, 323.4 mV (codes 14, 14, 18 nearest), the sub-eyes' own centres in time 75.9, 64.5, 53.2 ps into the UI (low, middle, high) |
+In X8 the thresholds stood 6, 9 and -5 mV off the sub-eye centres (raised for the slicers'
+kickback offset), and the smallest width at +-15 mV about them was 0.237 UI; at the centres
+(X13) it is 0.301 UI. The width row is read about the threshold, while a training that centres
+the decisions puts the threshold a kickback offset above the eye's centre: the two differ by
+that offset (a few mV, docs/failures.md). The heights do not move with the thresholds.
+The ctle bench's rows (ctle_peaking 3 .. 8 dB, ctle_dc_gain >= -0.5 dB, ctle_rlm >= 0.85,
+ctle_power <= 1000 uW, the project's own bounds) were met at tt, ss and ff in X9 .. X11.
