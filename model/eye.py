@@ -2,6 +2,8 @@
 
 Units: seconds, volts, UI (125 ps) for widths. Nothing here draws noise, prints or plots.
 
+- slicer_input(): the receive stage and the steps at the slicer input (the CTLE's output, net
+  slin): the pad's step and crosstalk through the CTLE (model.rx.RxStage).
 - waveform(): v(t) at the slicer input for a symbol pattern sent from t = 0, on a fine grid.
 - lane_eye(): that waveform's sub-eyes measured as benches/lane.py measures the transistor
   lane (ebbquad.measure.subeyes, +-15 mV), each clock's slicers on their own symbols.
@@ -23,9 +25,20 @@ FOLD_PHASES = 250           # phases a UI of the periodic folds (0.5 ps)
 WINDOW_V = 0.015            # the sub-eye width's half window about the threshold (lane bench)
 
 
+def slicer_input(params, neighbour=True):
+    """(stage, step, xstep) at the slicers' input: the receive CTLE (rx.RxStage), the driver's
+    normalised step through the channel and the CTLE, and the neighbour's crosstalk step through
+    both (None with neighbour=False). A table of pad levels becomes the slicer input's by
+    stage.levels(table)."""
+    stage = rx.RxStage(params)
+    step = stage.step(tx.pad_step(params, "rx"))
+    xstep = stage.xtalk(tx.xtalk_step(params)) if neighbour else None
+    return stage, step, xstep
+
+
 def pad_delay(step):
     """The delay (s) from a symbol's serialiser window to its UI at the slicer input: the step's
-    50 % crossing. The symbol's UI there is [k*UI + delay, (k+1)*UI + delay)."""
+    50 % crossing (of the step at the slicer input, the pad's through the CTLE). The symbol's UI there is [k*UI + delay, (k+1)*UI + delay)."""
     return step.crossing(0.5)
 
 
@@ -107,7 +120,9 @@ def _own_symbol_trace(t, v, symbols, ks, ui, delay, grid):
 
 def lane_eye(params, symbols, msb, lsb, deemph, pi, thresholds, first=0, neighbour=None,
              offsets_v=None, skew_s=0.0, window_v=WINDOW_V):
-    """The noiseless waveform at the slicer input and its sub-eyes, measured as the lane bench does.
+    """The noiseless waveform at the slicer input (the receive CTLE's output, net slin: the
+    DRAM pad's levels through its static curve, the pad's step and crosstalk through its
+    normalised step, eye.slicer_input) and its sub-eyes, measured as the lane bench does.
 
     symbols: the lane's pattern sent from t = 0 (ints 0..3); its symbols first .. end are measured.
     neighbour: None (quiet) or the neighbour's source levels (V), one a symbol. thresholds: the
@@ -118,10 +133,9 @@ def lane_eye(params, symbols, msb, lsb, deemph, pi, thresholds, first=0, neighbo
     Returns {'t', 'v', 'height_v', 'width_ui' (the smallest over both clocks and sub-eyes),
     'ck', 'ckb' (measure.subeyes' results), 'delay_s', 'symbols_ck', 'symbols_ckb'}.
     """
-    step = rx.RxStage().step(tx.pad_step(params, "rx"))
-    table = tx.Driver(params).levels(msb, lsb, deemph)
+    stage, step, xstep = slicer_input(params, neighbour is not None)
+    table = stage.levels(tx.Driver(params).levels(msb, lsb, deemph))
     symbols = np.asarray(symbols, dtype=int)
-    xstep = tx.xtalk_step(params) if neighbour is not None else None
     t, v = waveform(step, table, symbols, params.ui_s, xstep, neighbour)
     ui = params.ui_s
     delay = pad_delay(step) + skew_s
@@ -266,20 +280,20 @@ def periodic_subeyes(traces, pattern, ui, window_v=WINDOW_V):
 def linear_ceiling(params, msb=2, lsb=3, seed="lane", window_v=WINDOW_V, neighbour=False):
     """The best smallest sub-eye over de-emphasis codes 0..7 with linear levels (no crosstalk).
 
-    Levels: the plane through the table's end points at level codes msb, lsb (tx.linear_levels);
+    Levels: the plane through the end points of the slicer input's levels at level codes msb,
+    lsb (the table through the receive stage, RxStage.levels(linear=True));
     pattern: PRBS7 from the named seed, steady state; each sub-eye's threshold at its middle.
     Returns {'deemph': the code of the largest smallest height, 'height_v', 'width_ui' (the
     smallest sub-eye's height at its centre and the smallest width at +-window_v, at that code),
     'per_code': [(code, height_v, width_ui)]}.
     """
-    step = rx.RxStage().step(tx.pad_step(params, "rx"))
+    stage, step, xstep = slicer_input(params, neighbour)
     driver = tx.Driver(params)
     pattern = stimulus.prbs7_levels(tx.PRBS_PERIOD, seed)
-    xstep = tx.xtalk_step(params) if neighbour else None
     xlevels = tx.neighbour_volts() if neighbour else None
     rows = []
     for de in range(8):
-        table = driver.levels(msb, lsb, de, linear=True)
+        table = stage.levels(driver.levels(msb, lsb, de), linear=True)
         traces = periodic_traces(step, table, pattern, params.ui_s, xstep=xstep, xlevels=xlevels)
         eyes = periodic_subeyes(traces, pattern, params.ui_s, window_v)
         rows.append((de, float(eyes["height_v"].min()), float(eyes["width_ui"].min())))
@@ -296,14 +310,14 @@ def neighbour_alignment(params, msb, lsb, deemph, seed="lane", neighbour_seed="n
     rank (1 = the worst of the 127), 'worst': the worst alignment, 'worst_height_v',
     'bench_height_v', 'quiet_height_v' (no neighbour)}.
     """
-    step = rx.RxStage().step(tx.pad_step(params, "rx"))
-    table = tx.Driver(params).levels(msb, lsb, deemph)
+    stage, step, xstep = slicer_input(params)
+    table = stage.levels(tx.Driver(params).levels(msb, lsb, deemph))
     pattern = stimulus.prbs7_levels(tx.PRBS_PERIOD, seed)
     ui = params.ui_s
     lane = periodic_traces(step, table, pattern, ui)
     theta = np.arange(FOLD_PHASES) / FOLD_PHASES * ui
     nb = tx.neighbour_volts(neighbour_seed)
-    x0 = tx.periodic_response(tx.xtalk_step(params), nb, ui, pad_delay(step) + theta).T   # (P, phases)
+    x0 = tx.periodic_response(xstep, nb, ui, pad_delay(step) + theta).T   # (P, phases)
     shifts = (np.arange(tx.PRBS_PERIOD)[:, None] + np.arange(tx.PRBS_PERIOD)[None, :]) % tx.PRBS_PERIOD
     traces = lane[None, :, :] + x0[shifts]                      # (a, P, phases)
     heights = fold_heights(traces, pattern).min(axis=-1)

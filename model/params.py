@@ -18,6 +18,13 @@ Checks, entry by entry:
 - ladder.taps_v: 96 finite volts, rising within each window of 32 (taps 32*m .. 32*m+31 for
   threshold m).
 - slicer.aperture_s: finite, |aperture| < 50 ps; vsel.tau_s: finite and > 0.
+- ctle (the receive stage between the DRAM pad and the slicers, model.rx.RxStage): in_v, a list
+  of at least CURVE_POINTS finite pad volts within -1 .. 2 V, strictly rising; out_v, the slicer
+  input at each (as many, finite, within -1 .. 2 V); every level of tx.pad_rx_v within in_v's
+  range (the curve is not extrapolated); dt_s > 0 (at most a UI), t0_s finite (|t0| <= 1 ns),
+  step a list of at least 8 finite numbers, the stage's normalised step 0 -> 1 (first sample
+  within STEP_TOLERANCE of 0, last within it of 1); step_from_v < step_to_v, the pad levels of
+  the step, inside in_v's range, between which the curve moves by at least CURVE_MIN_MOVE_V.
 """
 
 import json
@@ -27,7 +34,7 @@ from pathlib import Path
 
 import numpy as np
 
-FORMAT = "ebb-quad model parameters 1"
+FORMAT = "ebb-quad model parameters 2"
 WCK_PERIOD_S = 250e-12
 PI_CODES = 64
 LEVEL_CODES = 5
@@ -37,6 +44,8 @@ TAPS = 96
 WINDOW = 32
 STEP_TOLERANCE = 0.1       # a normalised step starts within this of 0 and ends within it of 1
 TABLE_SHAPE = (LEVEL_CODES, LEVEL_CODES, DEEMPH_CODES, LEVELS, LEVELS)
+CURVE_POINTS = 8           # the ctle's static curve: at least this many points
+CURVE_MIN_MOVE_V = 1e-3    # the curve must move by this between the step's two pad levels
 
 
 class ParamsError(ValueError):
@@ -52,6 +61,10 @@ class Params:
     after the stepped symbol's serialiser window opens. xtalk_rx: the DRAM pad's response (V/V)
     to a unit step of the neighbour's source, sample n at n*xtalk_dt_s (s) after the step.
     ck_rise_s, ckb_rise_s: (64,) s after wi's rising 50 % crossing. taps_v: (96,) V.
+    ctle_in_v, ctle_out_v: the receive stage's static curve, the slicer input (V) against the
+    DRAM pad (V); ctle_step: its normalised step, sample n at ctle_t0_s + n*ctle_dt_s (s) after
+    a step at its input node; ctle_from_v, ctle_to_v: the pad levels of that step (V);
+    ctle_gain_v_per_v: the curve's chord slope between them.
     raw: the file's JSON as read (params["vsel"]["tau_s"] reads it).
     """
     path: str
@@ -73,6 +86,14 @@ class Params:
     taps_v: np.ndarray
     aperture_s: float
     vsel_tau_s: float
+    ctle_in_v: np.ndarray
+    ctle_out_v: np.ndarray
+    ctle_dt_s: float
+    ctle_t0_s: float
+    ctle_step: np.ndarray
+    ctle_from_v: float
+    ctle_to_v: float
+    ctle_gain_v_per_v: float
     generator: str = ""
     run: str = ""
     raw: dict = field(default_factory=dict, repr=False)
@@ -144,6 +165,37 @@ def check_pi(path, entry, phases):
         _fail(path, entry, f"the 64 steps add up to {steps.sum() * 1e12:.3f} ps, not one 250 ps period")
 
 
+def check_ctle(path, data, ui, pad_rx_v):
+    """The checked "ctle" section as Params' ctle_* fields (a dict); ParamsError otherwise."""
+    section = _get(path, data, "ctle")
+    if not isinstance(section, dict):
+        _fail(path, "ctle", "not a JSON object")
+    in_v = _array(path, data, "ctle.in_v", min_length=CURVE_POINTS, low=-1.0, high=2.0)
+    if np.any(np.diff(in_v) <= 0):
+        j = int(np.flatnonzero(np.diff(in_v) <= 0)[0])
+        _fail(path, "ctle.in_v", f"does not rise at point {j + 1} ({in_v[j]!r} then {in_v[j + 1]!r} V)")
+    out_v = _array(path, data, "ctle.out_v", shape=in_v.shape, low=-1.0, high=2.0)
+    low, high = float(pad_rx_v.min()), float(pad_rx_v.max())
+    if low < in_v[0] or high > in_v[-1]:
+        _fail(path, "ctle.in_v", f"spans {in_v[0]:.4g} .. {in_v[-1]:.4g} V, but the DRAM pad's levels "
+                                 f"(tx.pad_rx_v) reach {low:.4g} .. {high:.4g} V")
+    step = _array(path, data, "ctle.step", min_length=8)
+    if abs(step[0]) > STEP_TOLERANCE or abs(step[-1] - 1) > STEP_TOLERANCE:
+        _fail(path, "ctle.step", f"not a normalised 0 -> 1 step: starts at {step[0]:.4g}, ends at {step[-1]:.4g}")
+    a = _number(path, data, "ctle.step_from_v", low=float(in_v[0]), high=float(in_v[-1]))
+    b = _number(path, data, "ctle.step_to_v", low=float(in_v[0]), high=float(in_v[-1]))
+    if not a < b:
+        _fail(path, "ctle.step_to_v", f"{b!r} V is not above step_from_v ({a!r} V)")
+    move = float(np.interp(b, in_v, out_v) - np.interp(a, in_v, out_v))
+    if abs(move) < CURVE_MIN_MOVE_V:
+        _fail(path, "ctle.out_v", f"moves {move * 1e3:.3g} mV between the step's pad levels {a:.4g} and "
+                                  f"{b:.4g} V: less than {CURVE_MIN_MOVE_V * 1e3:g} mV, no stage to normalise")
+    return dict(ctle_in_v=in_v, ctle_out_v=out_v,
+                ctle_dt_s=_number(path, data, "ctle.dt_s", positive=True, high=ui),
+                ctle_t0_s=_number(path, data, "ctle.t0_s", low=-1e-9, high=1e-9),
+                ctle_step=step, ctle_from_v=a, ctle_to_v=b, ctle_gain_v_per_v=move / (b - a))
+
+
 def load(path, corner=None):
     """The checked Params of the JSON file at path; corner: the corner it must be (e.g. "ss")."""
     path = str(path)
@@ -185,6 +237,7 @@ def load(path, corner=None):
         if np.any(np.diff(window) <= 0):
             j = int(np.flatnonzero(np.diff(window) <= 0)[0])
             _fail(path, "ladder.taps_v", f"window {m} does not rise at code {j + 1} (tap {WINDOW * m + j + 1})")
+    ctle = check_ctle(path, data, ui, tables["pad_rx_v"])
     return Params(
         path=path, corner=got_corner,
         vdd_v=_number(path, data, "vdd_v", positive=True),
@@ -201,6 +254,7 @@ def load(path, corner=None):
         taps_v=taps,
         aperture_s=_number(path, data, "slicer.aperture_s", low=-50e-12, high=50e-12),
         vsel_tau_s=_number(path, data, "vsel.tau_s", positive=True),
+        **ctle,
         generator=str(data.get("generator", "")), run=str(data.get("run", "")),
         raw=data,
     )

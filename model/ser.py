@@ -7,8 +7,9 @@ The sample of the decided symbol k at x seconds after its serialiser window open
 
     v = sum_i V(s_{k-i}, s_{k-i-1}) p(x + i*UI) + X + n,    p(y) = g(y) - g(y - UI),
 
-V the driver's level table (compressed, as characterised), g the step at the slicer input,
-X the neighbour's crosstalk and n the slicer's Gaussian noise. Since a level depends on a symbol
+V the driver's level table through the receive CTLE's static curve (compressed, as
+characterised), g the step at the slicer input (the pad's through the CTLE's), X the
+neighbour's crosstalk there and n the slicer's Gaussian noise. Since a level depends on a symbol
 and its predecessor, the symbols form a four-state chain (the state: the previous symbol), and
 the distribution of the sum is built cursor by cursor, oldest first, as a forward recursion of
 the level distributions conditioned on the state (in characteristic functions, exact for the
@@ -247,7 +248,7 @@ def lane_margin(model, lane, linear=False, ideal_pi=False, noise_v=NOISE_V, rj_d
     """
     codes = model.codes[lane]
     ui = model.ui
-    table = model.driver.levels(codes["msb"], codes["lsb"], codes["deemph"], linear=linear)
+    table = model.slicer_levels(lane, linear=linear)
     clock = rx.Clock(model.params, ideal=ideal_pi)
     tau = np.array(clock.instants(codes["pi"])) - model.skew_s[lane]
     delay = eye.pad_delay(model.step)

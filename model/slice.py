@@ -9,12 +9,14 @@ Time frame: the first call's symbol 0 opens its serialiser window at t = 0; call
 0 mod 250 ps, as in the lane bench.
 
 What a call computes, lane by lane (model/README.md has the equations):
-- the DC level V_k = table[msb][lsb][de][s_k][s_{k-1}] of each new symbol at the lane's codes
-  (model.tx.Driver), and the pad's waveform v(t) = sum_k (V_k - V_{k-1}) g(t - k*UI - skew - d_k):
-  g the driver's step through the channel and the receiver stage (model.rx.RxStage, identity
-  now), skew the lane's own data delay against WCK, d_k the symbol's data jitter (1 ps rms);
+- the DC level V_k = f(table[msb][lsb][de][s_k][s_{k-1}]) of each new symbol at the lane's codes:
+  the DRAM pad's level (model.tx.Driver) through the receive CTLE's static curve f
+  (model.rx.RxStage), and the slicer input's waveform v(t) = sum_k (V_k - V_{k-1}) g(t - k*UI -
+  skew - d_k): g the driver's step through the channel and the CTLE's own normalised step,
+  skew the lane's own data delay against WCK, d_k the symbol's data jitter (1 ps rms);
 - the neighbour DQ's crosstalk: its PRBS7 (seed "neighbour", symbol/3*0.6 V) through the
-  crosstalk step, its symbol at index k being neighbour[(k + alignment) % 127];
+  crosstalk step at the pad and the CTLE (RxStage.xtalk), its symbol at index k being
+  neighbour[(k + alignment) % 127];
 - the sampling instants: received slot r = 2m (even) at ck's rising crossing m*250 ps +
   ck_rise_s[pi] plus the slicer's aperture, slot 2m+1 at the ckb crossing after it, each plus
   WCK jitter (1 ps rms, one draw a slot); v is taken there to first order in both jitters;
@@ -97,9 +99,9 @@ class Slice:
         self.ui = float(params.ui_s)
         self.seed = str(seed)
         self.driver = Driver(params, "rx", closed=closed)
-        self.rx_stage = RxStage()
+        self.rx_stage = RxStage(params)
         self.step = self.rx_stage.step(tx.pad_step(params, "rx"))
-        self.xstep = tx.xtalk_step(params)
+        self.xstep = self.rx_stage.xtalk(tx.xtalk_step(params))
         self.clock = Clock(params)
         self.ladder = Ladder(params)
         self.neighbour = bool(neighbour)
@@ -200,9 +202,16 @@ class Slice:
 
     # ------------------------------------------------------------------ construction helpers
 
-    def _levels(self, lane, codes=None):
+    def _levels(self, lane, codes=None, linear=False):
         c = self.codes[lane] if codes is None else codes
-        return self.driver.levels(c["msb"], c["lsb"], c["deemph"])
+        return self.rx_stage.levels(self.driver.levels(c["msb"], c["lsb"], c["deemph"]), linear=linear)
+
+    def slicer_levels(self, lane, linear=False):
+        """V[s, previous s] (4 x 4, V) at the slicers' input of a lane at its codes now: the
+        driver's DC levels at the DRAM pad through the receive stage's static curve (linear:
+        the plane through their end points, RxStage.levels)."""
+        lane = check_code("lane", lane, self.lanes - 1)
+        return self._levels(lane, linear=linear)
 
     def _phase_arrays(self, lane, code):
         """(tau (2,), G (2, w), Gd (2, w), X (2, 127)) of a lane at a PI code: the even and odd

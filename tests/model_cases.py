@@ -5,7 +5,8 @@ two_tap(): a linear channel whose pulse has two flat cursors, a (the symbol's ow
 linearly to a over [delay, delay + edge], holds a to delay + UI, rises linearly to 1 over
 [delay + UI, delay + UI + edge] and holds 1. Levels V(s, s') = level_v*s + post_v*s' (V) at every
 code; no crosstalk; ideal PI (code c: ck at c*250/64 ps, ckb 125 ps later); aperture 0; ladder
-windows centred on `centres` (V), 2.5 mV a code, code 16 at the centre.
+windows centred on `centres` (V), 2.5 mV a code, code 16 at the centre; the receive stage a wire
+(its static curve f(V) = V over -1 .. 2 V, its step ideal at 0 s: the slicer input is the pad).
 """
 
 from dataclasses import replace
@@ -38,4 +39,9 @@ def two_tap(a=0.9, edge=30e-12, delay=300e-12, level_v=0.1, post_v=0.0, centres=
     return replace(base, corner="two-tap", pad_rx_v=tables, pad_tx_v=tables, step_dt_s=dt, step_t0_s=0.0,
                    step_rx=g, step_tx=g, xtalk_dt_s=dt, xtalk_rx=np.zeros(8),
                    ck_rise_s=codes * 250e-12 / 64, ckb_rise_s=(codes * 250e-12 / 64 + 125e-12) % 250e-12,
-                   taps_v=taps, aperture_s=aperture_s, vsel_tau_s=20e-9)
+                   taps_v=taps, aperture_s=aperture_s, vsel_tau_s=20e-9, **WIRE)
+
+
+# the receive stage as a wire: Params' ctle_* fields of f(V) = V and an ideal step at 0 s
+WIRE = dict(ctle_in_v=np.array([-1.0, 2.0]), ctle_out_v=np.array([-1.0, 2.0]), ctle_dt_s=1e-12,
+            ctle_t0_s=0.0, ctle_step=np.ones(8), ctle_from_v=0.0, ctle_to_v=1.0, ctle_gain_v_per_v=1.0)

@@ -111,3 +111,69 @@ def test_ladder_not_rising_is_refused(tmp_path):
     taps[40], taps[41] = taps[41], taps[40]
     with pytest.raises(ParamsError, match=r"ladder\.taps_v: window 1"):
         params.load(_write(tmp_path, data))
+
+
+# ---- the receive stage's section (ctle) -------------------------------------------------------
+
+def test_ctle_section_loads_with_its_chord_gain():
+    p = params.load(SYNTHETIC)
+    assert p.ctle_in_v.shape == p.ctle_out_v.shape and p.ctle_in_v.size >= params.CURVE_POINTS
+    # the synthetic curve 0.30 + 0.25 tanh((V - 0.15)/0.25) between 75 and 225 mV: 0.9710 V/V
+    assert p.ctle_gain_v_per_v == pytest.approx(0.5 * np.tanh(0.3) / 0.15, abs=2e-4)
+    assert (p.ctle_from_v, p.ctle_to_v) == (0.075, 0.225)
+
+
+def test_a_file_without_the_ctle_section_is_refused(tmp_path):
+    data = _data()
+    data.pop("ctle")
+    with pytest.raises(ParamsError, match=r"p\.json: ctle: missing"):
+        params.load(_write(tmp_path, data))
+
+
+def test_a_file_of_the_format_before_the_ctle_is_refused(tmp_path):
+    data = _data()
+    data["format"] = "ebb-quad model parameters 1"
+    with pytest.raises(ParamsError, match=r"format: 'ebb-quad model parameters 1', not 'ebb-quad model parameters 2'"):
+        params.load(_write(tmp_path, data))
+
+
+@pytest.mark.parametrize("entry, change, message", [
+    ("ctle", lambda c: c.clear() or None, "ctle.in_v: missing"),
+    ("ctle", "a list", "ctle: not a JSON object"),
+    ("in_v", lambda c: c.__setitem__("in_v", c["in_v"][:5]), "ctle.in_v: must be a list of at least 8"),
+    ("in_v", lambda c: c["in_v"].__setitem__(3, c["in_v"][2]), "ctle.in_v: does not rise at point 3"),
+    ("in_v", lambda c: c["in_v"].__setitem__(4, "x"), r"ctle.in_v: not a \(nested\) list"),
+    ("out_v", lambda c: c.__setitem__("out_v", c["out_v"][:-1]), r"ctle.out_v: shape \[90\], not \[91\]"),
+    ("out_v", lambda c: c["out_v"].__setitem__(0, 5.0), r"ctle.out_v: value .*5\.0.* lies outside"),
+    ("step", lambda c: c.__setitem__("step", [2 * x for x in c["step"]]), "ctle.step: not a normalised 0 -> 1 step"),
+    ("step", lambda c: c.pop("step"), "ctle.step: missing"),
+    ("dt_s", lambda c: c.__setitem__("dt_s", 0.0), "ctle.dt_s: 0.0 must be > 0"),
+    ("t0_s", lambda c: c.__setitem__("t0_s", None), "ctle.t0_s: None is not a finite number"),
+    ("step_to_v", lambda c: c.__setitem__("step_to_v", 0.05), r"ctle.step_to_v: 0.05 V is not above step_from_v"),
+    ("step_from_v", lambda c: c.__setitem__("step_from_v", 0.9), "ctle.step_from_v: 0.9 lies outside"),
+])
+def test_a_garbled_ctle_section_names_its_entry(tmp_path, entry, change, message):
+    data = _data()
+    if callable(change):
+        change(data["ctle"])
+    else:
+        data["ctle"] = change
+    with pytest.raises(ParamsError, match=r"p\.json: " + message):
+        params.load(_write(tmp_path, data))
+
+
+def test_a_curve_that_does_not_cover_the_pads_levels_is_refused(tmp_path):
+    data = _data()
+    keep = [i for i, v in enumerate(data["ctle"]["in_v"]) if v <= 0.25]     # the pad reaches 291 mV
+    for key in ("in_v", "out_v"):
+        data["ctle"][key] = [data["ctle"][key][i] for i in keep]
+    with pytest.raises(ParamsError, match=r"ctle\.in_v: spans -0\.05 \.\. 0\.25 V, but the DRAM pad's "
+                                          r"levels \(tx\.pad_rx_v\) reach 0 \.\. 0\.2913 V"):
+        params.load(_write(tmp_path, data))
+
+
+def test_a_flat_curve_between_the_steps_levels_is_refused(tmp_path):
+    data = _data()
+    data["ctle"]["out_v"] = [0.3] * len(data["ctle"]["out_v"])
+    with pytest.raises(ParamsError, match=r"ctle\.out_v: moves 0 mV between the step's pad levels"):
+        params.load(_write(tmp_path, data))

@@ -125,10 +125,11 @@ def test_linear_margin_uses_ideal_steps_and_linear_levels(post):
     assert linear["margin_ui"] == pytest.approx(real["margin_ui"], abs=1e-5)
 
 
-@pytest.mark.parametrize("pi_shift", [5, -5])
+@pytest.mark.parametrize("pi_shift", [5, -7])
 def test_estimate_against_monte_carlo_of_the_bit_by_bit_model(pi_shift):
-    """Synthetic parameter file, 8 lanes alike, random symbols: 240k a lane, codes 5 PI codes off
-    the eye centre so that the high sub-eye errs at about 1e-3 .. 3e-2."""
+    """Synthetic parameter file (its CTLE included), 8 lanes alike, random symbols: 240k a lane,
+    codes 5 PI codes after or 7 before the eye centre, where the sub-eyes err at about 1e-3 ..
+    1e-2 (5 codes before it, every estimate lay below 300 errors, too few to compare)."""
     p = params.load(model_cases.SYNTHETIC)
     model = Slice(p, offsets_v=np.zeros((8, 6)), skew=np.zeros(8), neighbour=False)
     c = model.eye_centre(0)
@@ -142,7 +143,7 @@ def test_estimate_against_monte_carlo_of_the_bit_by_bit_model(pi_shift):
     r = np.arange(dec.shape[1]) - 8
     k = r - model.lag(0)
     ok = (k >= 8000) & (k < sent.shape[1])
-    table = model.driver.levels(2, 3, 4)
+    table = model.slicer_levels(0)                       # the pad's levels through the CTLE
     checked = 0
     for parity in (0, 1):
         sel = ok & (r % 2 == parity)

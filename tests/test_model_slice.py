@@ -174,7 +174,7 @@ def test_level_change_applies_to_symbols_sent_0p7_ns_on(p):
     model.set_codes(0, 2, 3, 7, 0, [16] * 6)          # de-emphasis 4 -> 7 at t = 3 ns
     model.word(w)
     levels = model._bufs[model._cur][0, 2, -8:]
-    old, new = model.driver.levels(2, 3, 4)[3, 3], model.driver.levels(2, 3, 7)[3, 3]
+    old, new = (model.rx_stage.levels(model.driver.levels(2, 3, d))[3, 3] for d in (4, 7))
     assert np.allclose(levels[:6], old) and np.allclose(levels[6:], new)    # 6 UI = 0.75 ns >= 0.7 ns
     assert not np.isclose(old, new)
     model.word(w)

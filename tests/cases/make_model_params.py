@@ -14,7 +14,13 @@ channel's own RLGC equations (channel/rlgc.py), not transistor runs:
   previous bit was 0), the current compressed by 1/(1 + 0.05*V/0.3 V) at the driver pad, the DRAM
   pad's level the driver pad's times the channel's DC ratio;
 - PI: 115.2 ps + 3.906 ps a code + a 0.45 LSB sine over each quadrant; ckb 125.8 ps after ck;
-- ladder: 75, 150, 225 mV +- 40 mV in 31 steps; aperture 6 ps; threshold time constant 20 ns.
+- ctle (the receive stage): a static curve of 0.30 V + 0.25 V tanh((V - 0.15 V)/0.25 V) from
+  -50 to 400 mV in 5 mV steps (gain 1 at 150 mV, 10 % compression 150 mV either side), and the
+  step of (1 + s/wz)/((1 + s/wp1)(1 + s/wp2)), fz = 2 GHz, fp1 = 5 GHz, fp2 = 15 GHz (4.5 dB of
+  peaking at 4 GHz), on a 1 ps grid for 2 ns after its input's step, taken between pad levels
+  of 75 and 225 mV;
+- ladder: the curve's values at 75, 150, 225 mV +- 40 mV in 31 steps (the windows where a ladder
+  re-centred on the stage's output levels puts them); aperture 6 ps; threshold time constant 20 ns.
 
 Run: python3 tests/cases/make_model_params.py (a few seconds).
 """
@@ -41,6 +47,24 @@ PERIOD_S = 16e-9
 F_MAX = 100e9
 COMPRESSION = 0.05
 LSB_PS = 250 / 64
+CTLE_CM_V, CTLE_SPAN_V, CTLE_CENTRE_V = 0.30, 0.25, 0.15
+CTLE_FZ, CTLE_FP1, CTLE_FP2 = 2e9, 5e9, 15e9
+CTLE_DT, CTLE_LENGTH_S = 1e-12, 2e-9
+CTLE_FROM_V, CTLE_TO_V = 0.075, 0.225
+
+
+def ctle_curve(v):
+    """The synthetic stage's static curve: slicer input (V) against the pad (V)."""
+    return CTLE_CM_V + CTLE_SPAN_V * np.tanh((np.asarray(v) - CTLE_CENTRE_V) / CTLE_SPAN_V)
+
+
+def ctle_step():
+    """The normalised step of (1 + s/wz)/((1 + s/wp1)(1 + s/wp2)) on CTLE_DT from t = 0."""
+    from scipy import signal
+    wz, w1, w2 = (2 * np.pi * f for f in (CTLE_FZ, CTLE_FP1, CTLE_FP2))
+    system = signal.lti([1 / wz, 1], np.polymul([1 / w1, 1], [1 / w2, 1]))
+    t = CTLE_DT * np.arange(int(round(CTLE_LENGTH_S / CTLE_DT)) + 1)
+    return t, signal.step(system, T=t)[1]
 
 
 def responses():
@@ -90,11 +114,14 @@ def main():
     codes = np.arange(64)
     ck = (115.2 + codes * LSB_PS + 0.45 * LSB_PS * np.sin(2 * np.pi * codes / 16)) % 250 * 1e-12
     ckb = (ck * 1e12 + 125.8) % 250 * 1e-12
-    taps = [centre + (-40 + j * 80 / 31) * 1e-3 for centre in (0.075, 0.150, 0.225) for j in range(32)]
+    taps = [float(ctle_curve(centre)) + (-40 + j * 80 / 31) * 1e-3 for centre in (0.075, 0.150, 0.225)
+            for j in range(32)]
+    curve_in = np.round(np.arange(-0.050, 0.4001, 0.005), 6)
+    t_ctle, h_ctle = ctle_step()
     data = {
         "note": "A test input made by hand, not a corner: tests/cases/make_model_params.py wrote it "
                 "from channel/rlgc.py's equations and a hand-made driver and clock.",
-        "format": "ebb-quad model parameters 1",
+        "format": "ebb-quad model parameters 2",
         "generator": "tests/cases/make_model_params.py",
         "run": "python3 tests/cases/make_model_params.py",
         "corner": "synthetic", "vdd_v": 0.7, "temp_c": 25, "wire_wck_scale": 1.0,
@@ -103,6 +130,9 @@ def main():
         "step": {"dt_s": DT, "t0_s": 0.0, "rx": np.round(steps["rx"], 6).tolist(),
                  "tx": np.round(steps["tx"], 6).tolist()},
         "xtalk": {"dt_s": DT, "rx_v_per_v": np.round(xtalk, 7).tolist()},
+        "ctle": {"in_v": curve_in.tolist(), "out_v": np.round(ctle_curve(curve_in), 6).tolist(),
+                 "dt_s": CTLE_DT, "t0_s": 0.0, "step": np.round(h_ctle, 6).tolist(),
+                 "step_from_v": CTLE_FROM_V, "step_to_v": CTLE_TO_V},
         "pi": {"ck_rise_s": [round(x, 16) for x in ck.tolist()],
                "ckb_rise_s": [round(x, 16) for x in ckb.tolist()]},
         "ladder": {"taps_v": [round(x, 6) for x in taps]},
@@ -112,7 +142,8 @@ def main():
     OUT.write_text(json.dumps(data, indent=None, separators=(",", ":")).replace('],"', '],\n"') + "\n")
     print(f"wrote {OUT}: rx step at 1 ns {np.interp(1e-9, t, steps['rx']):.3f}, last {steps['rx'][-1]:.4f}; "
           f"tx last {steps['tx'][-1]:.4f}; xtalk peak {np.abs(xtalk).max() * 1e3:.2f} mV/V; "
-          f"DC rx/tx {h['rx'][0].real / h['tx'][0].real:.4f}")
+          f"DC rx/tx {h['rx'][0].real / h['tx'][0].real:.4f}; ctle step peak {h_ctle.max():.3f} at "
+          f"{t_ctle[np.argmax(h_ctle)] * 1e12:.0f} ps, last {h_ctle[-1]:.4f}")
 
 
 if __name__ == "__main__":
