@@ -31,6 +31,12 @@ parameter file of docs/logic_model.md ("The model"):
           and their decisions on inputs held 2 mV off the threshold as a check.
   vsel    the settling time constant of a threshold after a code change of four codes (ladder,
           selector and its 500 fF hold), fitted per window and direction; the largest is kept.
+  ctle    the receive CTLE between the DRAM pad and the slicers (the ctle cell driven through
+          the line's 50 ohm into the pad's 200 fF and rx's 50 ohm, loaded by its wire and six
+          slicer inputs): its static transfer (a DC sweep of the pad from below -20 mV to above
+          350 mV) and its normalised step, fitted from the pad's and the output's waveforms of
+          a step between two pad levels, so that the source's edge drops out; the step back
+          down, predicted from the fit and the curve, is compared with the run as a check.
 
 Each part prints its CPU time (this process and its ngspice children) as cpu_PART_s.
 
@@ -70,9 +76,9 @@ if str(ROOT) not in sys.path:
 
 from ebbquad import codes, pi_measure, spicerun, stimulus as st  # noqa: E402
 
-FORMAT = "ebb-quad model parameters 1"
+FORMAT = "ebb-quad model parameters 2"
 GENERATOR = "model/characterise.py"
-PARTS = ("tx", "step", "xtalk", "pi", "ladder", "slicer", "vsel")
+PARTS = ("tx", "step", "xtalk", "pi", "ladder", "slicer", "vsel", "ctle")
 
 UI = st.UI                    # 125 ps
 EDGE = st.EDGE                # 25 ps, 0-100 %, every bench trapezoid
@@ -1582,6 +1588,225 @@ def slowest(taus):
     return name, taus[name]
 
 
+# ------------------------------------------------------------------------ part 8: the CTLE
+#
+# The receive CTLE (the ctle cell, between the DRAM pad and the net slin of analog/rx.sp) at the
+# corner, driven as in the lane: a source behind the line's 50 ohm into the pad node, which
+# carries the pad's 200 fF, its wire load and rx's 50 ohm termination to vss; its output on the
+# slin wire load and the six slicer inputs (held in reset, ck low behind 100 ohm, each inn at
+# SLICER_INN_V behind 1 kohm, as _rx_end holds the slicers of the step deck). One deck:
+# - the static transfer: a DC sweep of the source over CTLE_SWEEP_V (the pad from below -20 mV
+#   to above 350 mV at any res_scale), v(pad) and v(slin) at each point;
+# - the step: a transient from the operating point at CTLE_LOW_V, a 25 ps edge to CTLE_HIGH_V
+#   (source EMF, twice the pad's level at res_scale 1) at CTLE_T_RISE and back at CTLE_T_FALL.
+# The stage's normalised step s (its output per unit step at its input node) is fitted from the
+# pad's and slin's waveforms over the rise (fit_stage_step), so the source edge and the pad's own
+# RC drop out; the fall is then predicted from the rise's s and the static curve (the model's
+# form) and compared with the run (ctle_fall_error_mv).
+
+CTLE_SWEEP_V = (-0.05, 0.80, 0.01)   # V: the source's DC sweep (start, stop, step), 86 points
+CTLE_LOW_V, CTLE_HIGH_V = 0.15, 0.45  # V, source EMF: the pad at 75 and 225 mV (res_scale 1)
+CTLE_T_RISE = 0.2e-9          # s: the rising edge starts
+CTLE_T_FALL = 2.2e-9          # s: the falling edge starts
+CTLE_STOP = 4.2e-9            # s
+CTLE_TSTEP = 2e-12            # largest transient step (1 ps moved the stage's step, cascaded with the pad's, by 2e-4 at tt)
+CTLE_DT = 1e-12               # s between samples of the fitted step
+CTLE_PRE = 50e-12             # s of the fit's window before the edge starts
+CTLE_HOLD = 0.3e-9            # s at the window's end over which s is held at its last value
+CTLE_REST_TOL = 1e-4          # V: the pad's and slin's movement allowed before the edge
+CTLE_END_TOL = 0.02           # the fitted step must end within this of 1
+CTLE_SMOOTH = 0.25            # the fit's second-difference weight, per max |input increment|
+CTLE_CURVE_SPAN_V = (-0.02, 0.35)    # V: the pad range that the static curve must cover
+
+
+def netlist_ports(netlist, name):
+    """The ports of `.subckt NAME` in a netlist file (continuation lines joined, parameters
+    left out); CharacteriseError when the file holds no such subcircuit."""
+    lines = Path(netlist).read_text(errors="replace").splitlines()
+    for i, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name:
+            ports = words[2:]
+            for more in lines[i + 1:]:
+                if not more.startswith("+"):
+                    break
+                ports += more[1:].split()
+            return [p for p in ports if "=" not in p]
+    raise CharacteriseError(f"{netlist}: no .subckt {name} (the ctle cell is not in the bench's cells)")
+
+
+def ctle_connections(ports):
+    """{port: net} of the ctle instance: in -> pad, out -> slin, vdd -> vdd_rx, vss -> 0, ibias
+    -> ibias_ctle (fed by a current source, ctle_deck). Any other port raises CharacteriseError."""
+    nets = {"in": "pad", "out": "slin", "vdd": "vdd_rx", "vss": "0", "ibias": "ibias_ctle"}
+    unknown = [p for p in ports if p.lower() not in nets]
+    if unknown:
+        raise CharacteriseError(f"ctle: ports {unknown} have no connection in the characterisation's deck")
+    for needed in ("in", "out", "vdd", "vss"):
+        if needed not in [p.lower() for p in ports]:
+            raise CharacteriseError(f"ctle: no port {needed}")
+    return {p: nets[p.lower()] for p in ports}
+
+
+def ctle_ibias_a():
+    """The ctle's bias current (A) from ebbquad/stimulus.py (CTLE_IBIAS_A), for a ctle with an
+    ibias port; CharacteriseError when the stimulus module holds none."""
+    value = getattr(st, "CTLE_IBIAS_A", None)
+    if not isinstance(value, (int, float)) or not value > 0:
+        raise CharacteriseError("ctle: the cell has an ibias port but ebbquad/stimulus.py gives no CTLE_IBIAS_A")
+    return float(value)
+
+
+def ctle_sweep_points():
+    start, stop, step = CTLE_SWEEP_V
+    return int(round((stop - start) / step)) + 1
+
+
+def ctle_deck(folder, header, netlist, vdd, name="ctle_char"):
+    """The CTLE's deck (see the part's comment); returns (deck, data, vectors, tstop, points)."""
+    ports = netlist_ports(netlist, "ctle")
+    conn = ctle_connections(ports)
+    out = _deck_head("receive CTLE: static transfer and step", header, netlist)
+    out += ["Vdd_rx vdd_rx 0 {vdd}",
+            "* the line's 50 ohm into the DRAM pad: its 200 fF, its wire load, rx's 50 ohm termination",
+            f"Vs_pad s_pad 0 DC {CTLE_LOW_V:g} PWL(0 {CTLE_LOW_V:g} {CTLE_T_RISE * 1e12:g}p {CTLE_LOW_V:g} "
+            f"{(CTLE_T_RISE + EDGE) * 1e12:g}p {CTLE_HIGH_V:g} {CTLE_T_FALL * 1e12:g}p {CTLE_HIGH_V:g} "
+            f"{(CTLE_T_FALL + EDGE) * 1e12:g}p {CTLE_LOW_V:g})",
+            "Rs_pad s_pad pad 50", "Cpad pad 0 {200f*cap_scale}", "Rterm pad 0 {50*res_scale}",
+            "Cw_pad pad 0 {wire_local*cap_scale}"]
+    if "ibias_ctle" in conn.values():
+        out.append(f"Ib_ctle vdd_rx ibias_ctle {{{ctle_ibias_a():g}/res_scale}}")
+    out.append(f"Xctle {' '.join(conn[p] for p in ports)} ctle")
+    out += ["* slin: its wire load and six slicer inputs, the slicers held in reset",
+            "Cw_slin slin 0 {wire_local*cap_scale}",
+            "Vck_rst s_ck_rst 0 0", f"Rck_rst s_ck_rst ck_rst {CLOCK_R:g}",
+            "Cw_ck_rst ck_rst 0 {wire_clk*cap_scale}", f"Vinn s_inn 0 {SLICER_INN_V:g}", "Rinn s_inn inn 1k",
+            "Cw_inn inn 0 {wire_local*cap_scale}"]
+    for k in range(6):
+        out.append(f"Xsl{k} slin inn ck_rst q{k} qb{k} vdd_rx 0 slicer")
+    out += _nodeset_lines(_rx_end_nodes(vdd))
+    points = ctle_sweep_points()
+    start, stop, step = CTLE_SWEEP_V
+    out += [".control", f"dc vs_pad {start:g} {stop:g} {step:g}"]
+    for i in range(points):
+        # in uV: echo prints six significant digits
+        out += _echo_values("ctledc", (i,), [f"v(pad)[{i}]*1e6", f"v(slin)[{i}]*1e6"])
+    vectors = ["v(pad)", "v(slin)"]
+    out += [f"tran 1p {CTLE_STOP * 1e12:g}p 0 {CTLE_TSTEP * 1e12:g}p", "rusage totiter",
+            "set wr_vecnames", f"wrdata {name}.txt " + " ".join(vectors), ".endc", ".end"]
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join(out) + "\n")
+    return deck, folder / f"{name}.txt", vectors, CTLE_STOP, points
+
+
+def ctle_curve(found, points):
+    """(in_v, out_v): the static curve from the deck's echoed sweep {(i,): [pad uV, slin uV]}.
+    Raises CharacteriseError when the pad does not rise with the source or the curve does not
+    cover CTLE_CURVE_SPAN_V."""
+    v = np.array([found[(i,)] for i in range(points)]) * 1e-6
+    in_v, out_v = v[:, 0], v[:, 1]
+    if np.any(np.diff(in_v) <= 0):
+        raise CharacteriseError("ctle: the pad does not rise with the source over the DC sweep")
+    low, high = CTLE_CURVE_SPAN_V
+    if in_v[0] > low or in_v[-1] < high:
+        raise CharacteriseError(f"ctle: the sweep spans the pad over {in_v[0] * 1e3:.1f} .. {in_v[-1] * 1e3:.1f} mV, "
+                                f"not {low * 1e3:g} .. {high * 1e3:g} mV")
+    return in_v, out_v
+
+
+def stage_matrix(x, n):
+    """The matrix A (len(x) x n) of y = A s: the response y[m] on a uniform grid to the input x
+    (normalised, sampled on the same grid, 0 before its first sample) of a stage whose step is
+    s[k] at k samples after an input step, held at s[n-1] from there on. Each increment of x
+    over a sample interval is spread over that interval (s linear between samples):
+    y[m] = sum_j dx_j (s[m - j] + s[m - j + 1]) / 2. A scipy.sparse matrix."""
+    from scipy import sparse
+    x = np.asarray(x, float)
+    m = x.size
+    if not 2 <= n <= m:
+        raise CharacteriseError("stage fit: the step needs 2 .. len(x) samples")
+    dx = np.diff(np.concatenate(([0.0], x)))
+    keep = np.flatnonzero(np.abs(dx) > 1e-9 * np.max(np.abs(dx)))
+    band = int(keep[-1]) + 1 if keep.size else 1
+    c = 0.5 * (dx[:band] + np.append(dx[1:band + 1], 0.0)[:band])    # c[i] = (dx_i + dx_{i+1})/2
+    diags = [np.full(m, c[i]) for i in range(band)] + [np.full(m, 0.5 * dx[0])]
+    full = sparse.diags(diags, [-i for i in range(band)] + [1], shape=(m, m + 1), format="csc")
+    fold = sparse.lil_matrix((m + 1, n))
+    fold[np.arange(n - 1), np.arange(n - 1)] = 1.0
+    fold[np.arange(n - 1, m + 1), n - 1] = 1.0
+    return full @ fold.tocsc()
+
+
+def fit_stage_step(x, y, n, smooth=CTLE_SMOOTH):
+    """The step s (n samples) of a stage from its input x and output y, both normalised and on
+    one uniform grid: least squares of y = stage_matrix(x, n) s plus (smooth * max |dx|)^2 times
+    the sum of s's squared second differences (the deconvolution of the input's finite edge
+    needs it: without it, noise above the edge's bandwidth grows without bound)."""
+    from scipy import sparse
+    from scipy.sparse.linalg import spsolve
+    a = stage_matrix(x, n)
+    y = np.asarray(y, float)
+    if y.shape != (a.shape[0],) or not np.all(np.isfinite(y)) or not np.all(np.isfinite(x)):
+        raise CharacteriseError("stage fit: x and y must be finite and of one length")
+    weight = smooth * float(np.max(np.abs(np.diff(np.concatenate(([0.0], x))))))
+    d2 = sparse.diags([np.ones(n - 2), -2 * np.ones(n - 2), np.ones(n - 2)], [0, 1, 2], shape=(n - 2, n))
+    lhs = (a.T @ a + weight ** 2 * (d2.T @ d2)).tocsc()
+    return spsolve(lhs, a.T @ y)
+
+
+def ctle_stage(folder, header, netlist, vdd):
+    """{'in_v', 'out_v', 'dt_s', 't0_s', 'step', 'step_from_v', 'step_to_v'} and figures: the
+    CTLE's static curve and normalised step (the parameter file's ctle section)."""
+    deck, data, vectors, tstop, points = ctle_deck(folder, header, netlist, vdd)
+    log = _run(deck, tstop, folder, deck.stem)
+    in_v, out_v = ctle_curve(parse_tagged(log, "ctledc", [(i,) for i in range(points)], 2), points)
+    t, w = spicerun.read_wrdata(data, vectors)
+    pad, slin = w["v(pad)"], w["v(slin)"]
+    fig = {}
+    before = t < CTLE_T_RISE
+    for name, v in (("pad", pad), ("slin", slin)):
+        drift = float(np.ptp(v[before]))
+        fig[f"ctle_rest_{name}_mv"] = drift * 1e3
+        if drift > CTLE_REST_TOL:
+            raise CharacteriseError(f"ctle: {name} moved {drift * 1e3:.3f} mV before the step: not at rest")
+    in0 = float(np.interp(CTLE_T_RISE, t, pad))
+    in1 = float(np.interp(CTLE_T_FALL, t, pad))
+    out0 = float(np.interp(CTLE_T_RISE, t, slin))
+    f0, f1 = (float(np.interp(v, in_v, out_v)) for v in (in0, in1))
+    if abs(f1 - f0) < 1e-3:
+        raise CharacteriseError(f"ctle: the static curve moves {(f1 - f0) * 1e3:.3f} mV between the step's levels")
+    fig["ctle_step_from_mv"], fig["ctle_step_to_mv"] = in0 * 1e3, in1 * 1e3
+    fig["ctle_dc_offset_mv"] = (out0 - f0) * 1e3       # the transient's start against the sweep
+    grid = CTLE_T_RISE - CTLE_PRE + CTLE_DT * np.arange(int(round((CTLE_T_FALL - CTLE_T_RISE) / CTLE_DT)))
+    x = (np.interp(grid, t, pad) - in0) / (in1 - in0)
+    y = (np.interp(grid, t, slin) - out0) / (f1 - f0)
+    n = grid.size - int(round(CTLE_HOLD / CTLE_DT))
+    s = fit_stage_step(x, y, n)
+    residual = float(np.max(np.abs(stage_matrix(x, n) @ s - y))) * abs(f1 - f0)
+    fig["ctle_fit_residual_mv"] = residual * 1e3
+    fig["ctle_step_end"] = float(s[-1])
+    if abs(s[-1] - 1) > CTLE_END_TOL:
+        raise CharacteriseError(f"ctle: the fitted step ends at {s[-1]:.4f}, more than {CTLE_END_TOL:g} from 1: "
+                                "the stage has not settled in the run, or its step disagrees with its DC sweep")
+    k = int(np.argmax(s))
+    fig["ctle_step_peak"] = float(s[k])
+    fig["ctle_step_peak_ps"] = k * CTLE_DT * 1e12
+    fig["ctle_step_t50_ps"] = float(np.interp(0.5, s[: k + 1], np.arange(k + 1))) * CTLE_DT * 1e12 \
+        if s[0] < 0.5 <= s[k] else float("nan")
+    fig["ctle_gain_v_per_v"] = (f1 - f0) / (in1 - in0)
+    # the fall, predicted from the rise's step and the static curve (the model's form)
+    fall = CTLE_T_FALL - CTLE_PRE + CTLE_DT * np.arange(grid.size)
+    in2 = float(np.interp(CTLE_STOP, t, pad))
+    f2 = float(np.interp(in2, in_v, out_v))
+    xf = (np.interp(fall, t, pad) - in1) / (in2 - in1)
+    out1 = float(np.interp(CTLE_T_FALL, t, slin))
+    predicted = out1 + (f2 - f1) * (stage_matrix(xf, n) @ s)
+    fig["ctle_fall_error_mv"] = float(np.max(np.abs(predicted - np.interp(fall, t, slin)))) * 1e3
+    fig["ctle_out_low_mv"], fig["ctle_out_high_mv"] = f0 * 1e3, f1 * 1e3
+    return {"in_v": in_v, "out_v": out_v, "dt_s": CTLE_DT, "t0_s": 0.0, "step": s,
+            "step_from_v": in0, "step_to_v": in1}, fig
+
+
 # ---------------------------------------------------------------------------- the whole file
 
 def _git_commit():
@@ -1662,7 +1887,8 @@ def characterise(folder, header, netlist, corner, vdd, wire_wck_scale, temp_c=No
                  ("pi", lambda: pi_phases(folder, header, netlist, vdd, c["ibias_a"])),
                  ("ladder", lambda: ladder(folder, header, netlist, vdd, c["thresholds"])),
                  ("slicer", lambda: slicer_aperture(folder, header, netlist, vdd)),
-                 ("vsel", lambda: vsel_tau(folder, header, netlist, vdd)))
+                 ("vsel", lambda: vsel_tau(folder, header, netlist, vdd)),
+                 ("ctle", lambda: ctle_stage(folder, header, netlist, vdd)))
         for name, fn in steps:
             if name not in parts:
                 continue
@@ -1695,11 +1921,15 @@ def _part_json(name, value):
         return {"aperture_s": _rounded(value["aperture_s"], 15)}
     if name == "vsel":
         return {"tau_s": _rounded(value["tau_s"], 12)}
+    if name == "ctle":
+        return {"in_v": _rounded(value["in_v"], 6), "out_v": _rounded(value["out_v"], 6),
+                "dt_s": value["dt_s"], "t0_s": value["t0_s"], "step": _rounded(value["step"], 5),
+                "step_from_v": _rounded(value["step_from_v"], 6), "step_to_v": _rounded(value["step_to_v"], 6)}
     raise CharacteriseError(f"no part {name}")
 
 
 KEY_ORDER = ("format", "generator", "run", "corner", "vdd_v", "temp_c", "wire_wck_scale", "ui_s",
-             "tx", "step", "xtalk", "pi", "ladder", "slicer", "vsel")
+             "tx", "step", "xtalk", "ctle", "pi", "ladder", "slicer", "vsel")
 
 
 def params_text(params):

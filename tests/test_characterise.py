@@ -397,3 +397,9 @@ def test_committed_parameter_files_hold_what_the_interface_says(corner, vdd):
     assert abs(step["rx"][0]) < 0.01 and abs(step["rx"][-1] - 1) < 0.01
     assert len(data["xtalk"]["rx_v_per_v"]) > 1000
     assert 0 < data["slicer"]["aperture_s"] < 50e-12 and 1e-9 < data["vsel"]["tau_s"] < 100e-9
+    ctle = data["ctle"]
+    assert len(ctle["in_v"]) == len(ctle["out_v"]) == ch.ctle_sweep_points()
+    assert ctle["in_v"][0] <= ch.CTLE_CURVE_SPAN_V[0] and ctle["in_v"][-1] >= ch.CTLE_CURVE_SPAN_V[1]
+    assert ctle["dt_s"] == ch.CTLE_DT and ctle["t0_s"] == 0.0
+    assert abs(ctle["step"][-1] - 1) <= ch.CTLE_END_TOL
+    assert 0.05 < ctle["step_from_v"] < ctle["step_to_v"] < 0.3

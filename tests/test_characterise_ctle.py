@@ -1,0 +1,206 @@
+"""Tests of the characterisation's CTLE part (model/characterise.py, part 8) on runs made here.
+
+A stage of known static curve and known step is simulated in Python: the pad's waveform from
+the deck's own source schedule through the pad's RC, the output the curve's levels through the
+stage's step (the model's form); the ngspice run is replaced by these data (a log with the DC
+sweep's lines and a wrdata file), and the part must give back the curve, the step, the levels
+and the gain. Garbled and missing inputs must fail."""
+
+import numpy as np
+import pytest
+from scipy import signal
+
+from ebbquad import spicerun
+from model import characterise as ch
+from model.characterise import CharacteriseError
+from model.rx import cascade
+from model.tx import Step
+
+PAD_TAU = 5e-12              # the pad's RC behind the source: 25 ohm and 200 fF
+
+
+def curve(v):
+    """A compressive static curve: slicer input (V) against the pad (V)."""
+    return 0.30 + 0.25 * np.tanh((np.asarray(v) - 0.15) / 0.25)
+
+
+def ctle_lti(fz=2e9, fp1=5e9, fp2=15e9):
+    wz, w1, w2 = (2 * np.pi * f for f in (fz, fp1, fp2))
+    return signal.lti([1 / wz, 1], np.polymul([1 / w1, 1], [1 / w2, 1]))
+
+
+def source(t):
+    """The deck's source EMF against time (its PWL: low, 25 ps up at T_RISE, down at T_FALL)."""
+    lo, hi, e = ch.CTLE_LOW_V, ch.CTLE_HIGH_V, ch.EDGE
+    return np.interp(t, [0, ch.CTLE_T_RISE, ch.CTLE_T_RISE + e, ch.CTLE_T_FALL, ch.CTLE_T_FALL + e],
+                     [lo, lo, hi, hi, lo])
+
+
+def fake_run(tmp_path, stage=None, gain_scale=1.0, drift_v=0.0, points=None, truncate=False):
+    """(log text, data path) of a run of the CTLE deck on a stage of `curve` and `stage` (an lti
+    of DC gain 1): the pad = the source halved through PAD_TAU; slin = curve(pad) for the sweep,
+    f(in0) + (f(pad) changes) through the stage in the transient (gain_scale times it)."""
+    stage = stage or ctle_lti()
+    start, stop, step = ch.CTLE_SWEEP_V
+    n = points or ch.ctle_sweep_points()
+    emf = start + step * np.arange(n)
+    lines = [f"ctledc {i} {0.5 * e * 1e6:.6g} {curve(0.5 * e) * 1e6:.6g}" for i, e in enumerate(emf)]
+    t = np.arange(0, ch.CTLE_STOP + 0.5e-12, 0.5e-12)
+    low = 0.5 * ch.CTLE_LOW_V
+    pad = low + signal.lsim(signal.lti([1], [PAD_TAU, 1]), 0.5 * source(t) - low, t)[1]
+    pad = pad + drift_v * (t < ch.CTLE_T_RISE) * np.sin(2 * np.pi * t / 50e-12)
+    lin = signal.lsim(stage, curve(pad) - curve(pad[0]), t)[1]
+    slin = curve(pad[0]) + gain_scale * lin
+    data = tmp_path / "ctle_char.txt"
+    rows = [f"{a:.12e} {b:.12e} {a:.12e} {c:.12e}" for a, b, c in zip(t, pad, slin)]
+    if truncate:
+        rows[-1] = rows[-1][:20]
+    data.write_text(" time v(pad) time v(slin)\n" + "\n".join(rows) + "\n")
+    return "\n".join(lines) + "\n", data
+
+
+def run_part(tmp_path, monkeypatch, ports="in out vdd vss", **kw):
+    log, data = fake_run(tmp_path, **kw)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(f"* cells\n.subckt ctle {ports}\nR1 in out 1k\n.ends ctle\n")
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=0.7\n")
+    monkeypatch.setattr(ch, "_run", lambda deck, tstop, folder, name: log)
+    return ch.ctle_stage(tmp_path, header, netlist, 0.7)
+
+
+# ------------------------------------------------------------------------ the whole part
+
+def test_the_part_gives_back_a_known_stage(tmp_path, monkeypatch):
+    value, fig = run_part(tmp_path, monkeypatch)
+    # the curve: the pad's sweep points and their outputs
+    assert np.allclose(value["out_v"], curve(value["in_v"]), atol=2e-6)
+    assert value["in_v"][0] == pytest.approx(-0.025) and value["in_v"][-1] == pytest.approx(0.40)
+    # the step's levels: the pad at 75 and 225 mV, the chord gain of the curve between them
+    assert value["step_from_v"] == pytest.approx(0.075, abs=1e-6)
+    assert value["step_to_v"] == pytest.approx(0.225, abs=1e-6)
+    assert fig["ctle_gain_v_per_v"] == pytest.approx((curve(0.225) - curve(0.075)) / 0.15, rel=1e-4)
+    # the step: the stage's own, whatever the source's edge and the pad's RC
+    s = np.asarray(value["step"])
+    truth = signal.step(ctle_lti(), T=ch.CTLE_DT * np.arange(s.size))[1]
+    g = Step(2e-12, 0.0, np.clip(np.arange(0, 3e-9, 2e-12) / 100e-12, 0, 1))    # a 100 ps pad edge
+    got, want = cascade(g, Step(ch.CTLE_DT, 0.0, s)), cascade(g, Step(ch.CTLE_DT, 0.0, truth))
+    # within 0.5 %: the fake stage curves the pad's edge itself (f of the instantaneous pad),
+    # which the model's form (f on the settled levels, the pad's normalised edge through h)
+    # leaves out; it moved the cascade by 0.24 % here
+    assert np.max(np.abs(got.samples - want.samples)) < 5e-3
+    assert s.max() == pytest.approx(truth.max(), abs=0.05) and fig["ctle_step_end"] == pytest.approx(1, abs=1e-3)
+    # the fall, predicted in the model's form, matches a stage that has that form
+    assert fig["ctle_fall_error_mv"] < 0.1
+
+
+def test_a_stage_twice_as_slow_gives_a_step_twice_as_long(tmp_path, monkeypatch):
+    """The same stage with its zero and poles at half the frequency: its step is the first one
+    stretched twice in time, so its peak comes twice as late at the same height (a mis-scaled
+    time axis would show here)."""
+    fast, _ = run_part(tmp_path, monkeypatch)
+    slow, _ = run_part(tmp_path, monkeypatch, stage=ctle_lti(1e9, 2.5e9, 7.5e9))
+    a, b = np.asarray(fast["step"]), np.asarray(slow["step"])
+    assert int(np.argmax(b)) == pytest.approx(2 * int(np.argmax(a)), rel=0.15)
+    assert b.max() == pytest.approx(a.max(), abs=0.05)
+    assert Step(1e-12, 0, b).crossing(1.2) == pytest.approx(2 * Step(1e-12, 0, a).crossing(1.2), rel=0.1)
+
+
+def test_an_output_that_does_not_reach_the_curves_level_is_refused(tmp_path, monkeypatch):
+    """The transient's output moves half as far as the DC sweep says: the fitted step ends near
+    0.5, not 1."""
+    with pytest.raises(CharacteriseError, match=r"fitted step ends at 0\.5"):
+        run_part(tmp_path, monkeypatch, gain_scale=0.5)
+
+
+def test_a_pad_not_at_rest_before_the_step_is_refused(tmp_path, monkeypatch):
+    with pytest.raises(CharacteriseError, match="pad moved .* before the step: not at rest"):
+        run_part(tmp_path, monkeypatch, drift_v=1e-3)
+
+
+def test_a_sweep_with_a_point_missing_is_refused(tmp_path, monkeypatch):
+    with pytest.raises(CharacteriseError, match="ctledc values missing"):
+        run_part(tmp_path, monkeypatch, points=ch.ctle_sweep_points() - 1)
+
+
+def test_a_truncated_waveform_is_refused(tmp_path, monkeypatch):
+    with pytest.raises(spicerun.SpiceError, match="columns"):
+        run_part(tmp_path, monkeypatch, truncate=True)
+
+
+def test_a_ctle_with_an_ibias_port_needs_its_current(tmp_path, monkeypatch):
+    monkeypatch.delattr(ch.st, "CTLE_IBIAS_A", raising=False)
+    with pytest.raises(CharacteriseError, match="ibias port but ebbquad/stimulus.py gives no CTLE_IBIAS_A"):
+        run_part(tmp_path, monkeypatch, ports="in out ibias vdd vss")
+
+
+# ------------------------------------------------------------------------ its pieces
+
+def test_netlist_ports_joins_continuations_and_refuses_a_missing_cell(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt slicer inp inn ck q qb vdd vss\n.ends\n.SUBCKT ctle in out\n+ ibias vdd vss w=1\n")
+    assert ch.netlist_ports(netlist, "ctle") == ["in", "out", "ibias", "vdd", "vss"]
+    with pytest.raises(CharacteriseError, match="no .subckt vsel"):
+        ch.netlist_ports(netlist, "vsel")
+
+
+def test_ctle_connections_map_each_port_and_refuse_the_unknown():
+    assert ch.ctle_connections(["in", "out", "vdd", "vss"]) == {"in": "pad", "out": "slin", "vdd": "vdd_rx", "vss": "0"}
+    assert ch.ctle_connections(["in", "out", "ibias", "vdd", "vss"])["ibias"] == "ibias_ctle"
+    with pytest.raises(CharacteriseError, match=r"ports \['pk0'\] have no connection"):
+        ch.ctle_connections(["in", "out", "pk0", "vdd", "vss"])
+    with pytest.raises(CharacteriseError, match="no port out"):
+        ch.ctle_connections(["in", "vdd", "vss"])
+
+
+def test_the_deck_wires_the_pad_the_stage_and_six_slicers(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt ctle in out vdd vss\n.ends\n")
+    deck, data, vectors, tstop, points = ch.ctle_deck(tmp_path, tmp_path / "h.spice", netlist, 0.7)
+    text = deck.read_text()
+    assert "Xctle pad slin vdd_rx 0 ctle" in text
+    assert sum(1 for line in text.splitlines() if line.startswith("Xsl") and " slin " in line) == 6
+    assert "Rs_pad s_pad pad 50" in text and "Rterm pad 0 {50*res_scale}" in text
+    assert "Cpad pad 0 {200f*cap_scale}" in text
+    assert text.count("echo ctledc ") == points == ch.ctle_sweep_points()
+    assert tstop == ch.CTLE_STOP and vectors == ["v(pad)", "v(slin)"]
+
+
+def test_ctle_curve_refuses_a_pad_that_falls_or_a_short_sweep():
+    n = 5
+    rising = {(i,): [1e6 * (-0.03 + 0.1 * i), 1e6 * 0.3] for i in range(n)}
+    in_v, out_v = ch.ctle_curve(rising, n)
+    assert in_v[0] == pytest.approx(-0.03) and out_v[2] == pytest.approx(0.3)
+    falling = dict(rising)
+    falling[(2,)], falling[(3,)] = rising[(3,)], rising[(2,)]
+    with pytest.raises(CharacteriseError, match="does not rise"):
+        ch.ctle_curve(falling, n)
+    with pytest.raises(CharacteriseError, match="not -20 .. 350 mV"):
+        ch.ctle_curve(rising, 4)                       # the pad only reaches 270 mV
+
+
+def test_fit_stage_step_recovers_an_ideal_delay_and_a_gain():
+    """x a 20 ps ramp; y the same ramp 30 ps later and twice as high (a delay and a gain): s is
+    2 after about 30 ps. The ramp carries nothing at multiples of 50 GHz, so s's jump is only
+    known smoothed (ripples of +-0.12 within 20 ps of it); through a 60 ps edge the fitted s and
+    the true one agree within 1 %."""
+    dt = 1e-12
+    t = dt * np.arange(600)
+    x = np.clip((t - 50e-12) / 20e-12, 0, 1)
+    y = 2 * np.clip((t - 80e-12) / 20e-12, 0, 1)
+    s = ch.fit_stage_step(x, y, 500)
+    assert np.max(np.abs(s[:5])) < 0.01 and np.max(np.abs(s[70:] - 2)) < 0.05
+    assert np.interp(1.0, s[25:35], np.arange(25, 35)) == pytest.approx(30, abs=1.0)
+    g = Step(dt, 0.0, np.clip(t / 60e-12, 0, 1))
+    got = cascade(g, Step(dt, 0.0, s / 2))
+    assert np.max(np.abs(got.samples - g.at(got.t - 30e-12))) < 0.01
+
+
+def test_fit_stage_step_refuses_garbled_input():
+    x = np.linspace(0, 1, 100)
+    with pytest.raises(CharacteriseError, match="finite and of one length"):
+        ch.fit_stage_step(x, np.append(x[:-1], np.nan), 50)
+    with pytest.raises(CharacteriseError, match="finite and of one length"):
+        ch.fit_stage_step(x, x[:-1], 50)
+    with pytest.raises(CharacteriseError, match="2 .. len"):
+        ch.fit_stage_step(x, x, 200)
