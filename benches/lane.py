@@ -860,10 +860,14 @@ def run(args):
 def agreement(params, info, c, report):
     """The model against the transistors on the smallest sub-eye of the lane's run.
 
-    The model's noiseless waveform of the same symbols, neighbour and codes (model.eye.lane_eye,
-    no offsets, no skew, as the transistor lane), folded the same way: for the transistors'
-    smallest sub-eye (its clock and its level), the height at its centre and the width at the
-    slicer's threshold itself. agree_*_pct = 100 * |model - transistors| / transistors.
+    Both eyes are at the slicer input, the receive CTLE's output (net slin): the transistors'
+    from the run (report, analyse_main), the model's noiseless waveform of the same symbols,
+    neighbour and codes (model.eye.lane_eye: the DRAM pad's levels through the CTLE's static
+    curve, the pad's step and crosstalk through its normalised step; no offsets, no skew, as the
+    transistor lane), folded the same way: for the transistors' smallest sub-eye (its clock and
+    its level), the height at its centre and the width at the slicer's threshold itself.
+    agree_*_pct = 100 * |model - transistors| / transistors. The neighbour's alignment is
+    ranked on the model's slicer input too (model.eye.neighbour_alignment).
     """
     from model import eye
     lane_levels = np.array(info["lane"])

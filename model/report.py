@@ -7,11 +7,13 @@
   (the real phase of the trained PI code, plus the aperture, less the lane's skew) to where the
   estimated symbol error rate crosses 1e-12, worst over sub-eyes, slicers and lanes
   (model.ser.margin); margin_lane, margin_slicer, margin_side say where.
-- margin_linear_ui: the same with linear levels (the plane through the table's end points) and
-  ideal 3.906 ps PI steps, at the same codes: the statistical-eye flow's assumptions.
+- margin_linear_ui: the same with linear levels (the plane through the end points of the slicer
+  input's levels, the table through the receive CTLE's static curve) and ideal 3.906 ps PI
+  steps, at the same codes: the statistical-eye flow's assumptions.
 - linear_ceiling_height_mv, linear_ceiling_width_ui, linear_ceiling_deemph: the best smallest
-  sub-eye over de-emphasis codes with linear levels (model.eye.linear_ceiling), PRBS7, no
-  crosstalk, thresholds at each sub-eye's middle, width at +-15 mV.
+  sub-eye at the slicer input over de-emphasis codes with linear levels
+  (model.eye.linear_ceiling), PRBS7, no crosstalk, thresholds at each sub-eye's middle, width
+  at +-15 mV.
 - neighbour_rank (1 = worst of 127), neighbour_worst_alignment, neighbour_worst_height_mv,
   neighbour_bench_height_mv, neighbour_quiet_height_mv: the lane bench's alignment of the
   neighbour's PRBS7 among all 127 (model.eye.neighbour_alignment) at the level codes.

@@ -37,7 +37,7 @@ naming the file and the entry (and, for a JSON syntax error, the line) for a mis
 non-monotonic (PI phases) or wrong-corner file.
 
 ```
-{"format": "ebb-quad model parameters 1",
+{"format": "ebb-quad model parameters 2",
  "generator": "...", "run": "...",            # the script and the run that made it
  "corner": "tt", "vdd_v": 0.7, "temp_c": 25, "wire_wck_scale": 1.0,
  "ui_s": 125e-12,
@@ -49,6 +49,12 @@ non-monotonic (PI phases) or wrong-corner file.
          # pad; sample n is at t0_s + n*dt_s after the stepped symbol's serialiser window opens
  "xtalk": {"dt_s": ..., "rx_v_per_v": [...]},
          # DRAM pad's response to a unit step of the neighbour's source (0 -> 1 V open circuit)
+ "ctle": {"in_v": [...], "out_v": [...], "dt_s": ..., "t0_s": ..., "step": [...],
+          "step_from_v": ..., "step_to_v": ...},
+         # the receive CTLE between the DRAM pad and the slicers (net slin): its static curve,
+         # out_v (slicer input) against in_v (pad), and its normalised step, sample n at
+         # t0_s + n*dt_s after a step at its input node between the pad levels step_from_v and
+         # step_to_v
  "pi":   {"ck_rise_s": [64], "ckb_rise_s": [64]},
          # 50 % rising crossings of ck and ckb at the slicers for each PI code, in 0 .. 250 ps
          # after the rising 50 % point of the bench's wi source (the lane bench's WCK_PHASE = 0)
@@ -87,6 +93,19 @@ What the characterisation (model/characterise.py) puts in each entry, beyond the
   ck with rising inputs, three on ckb with falling ones).
 - `vsel.tau_s`: the largest of six fitted time constants (three windows, a change of four codes
   up and down).
+- `ctle`: the ctle cell at the corner driven through the line's 50 ohm into the pad's 200 fF, its
+  wire load and rx's 50 ohm termination, its output loaded by slin's wire and six slicer inputs
+  (held in reset). The curve: a DC sweep of the source, the pad from below -20 mV to above
+  350 mV (86 points), so that every level of `tx.pad_rx_v` lies inside it (the loader refuses a
+  file where one does not). The step: one transient from the pad at step_from_v to step_to_v
+  (a 25 ps source edge; 75 and 225 mV at res_scale 1) and back, 2 ns each; the step is fitted
+  from the pad's and the output's waveforms over the rise (least squares on a 1 ps grid, its
+  second differences weighted in, so that the source's edge and the pad's RC drop out), held at
+  its last value over its last 0.3 ns, and normalised by the curve's change between the two
+  levels; it must end within 2 % of 1. The model (model/README.md) applies the curve to the
+  table's levels and cascades the step with `step.rx`; the fall, predicted that way from the
+  rise, is compared with the run (the figure ctle_fall_error_mv). Format 2 is the first with
+  this section; the loader refuses format 1.
 - A parameter file holds exactly these keys; the run's other figures (CPU time of each part,
   checks) go to figures.json beside it in the run folder.
 

@@ -13,7 +13,7 @@ noise, 11 mV raw offset sigma.
 |---|---|
 | `params.py` | `load(path, corner=None)`: the parameter file, checked; `ParamsError` names the file and the entry (and the line of a JSON syntax error) |
 | `tx.py` | `Driver` (the DC levels, straight from the table; `linear=True` the plane through its end points), `Step` (a sampled step), the neighbour's PRBS7 source, `periodic_response` |
-| `rx.py` | `RxStage` (between the pad and the slicers: identity now), `Clock` (the PI's 64 measured phases, or ideal steps), `Ladder` (threshold taps, settling time constant), `named_rng` |
+| `rx.py` | `RxStage` (the receive CTLE between the DRAM pad and the slicers: its static curve and its normalised step, as characterised; `cascade` of two steps), `Clock` (the PI's 64 measured phases, or ideal steps), `Ladder` (threshold taps, settling time constant), `named_rng` |
 | `slice.py` | `Slice`: the 8-lane model the logic's bench calls (`set_codes`, `word`, `eye_centre`, `run`, `lag`, `set_skew`) |
 | `eye.py` | noiseless waveforms and sub-eyes (`waveform`, `lane_eye`), the eye centre search, `linear_ceiling`, `neighbour_alignment` |
 | `ser.py` | the statistical error rate against phase (`LevelDistribution`) and the timing margin (`margin`) |
@@ -24,14 +24,20 @@ noise, 11 mV raw offset sigma.
 - **Levels.** The DC level at the DRAM pad of a symbol depends on the symbol and the one before
   it (the post tap carries the previous symbol's inverted copy): V_k = table[msb][lsb][de][s_k][s_{k-1}],
   taken as the transistor TX path gave it, so the compression that moves with the de-emphasis
-  code stays in. No level is scaled.
-- **Waveform.** v(t) = sum_k (V_k - V_{k-1}) g(t - k UI): each change of level rides the
-  transistor driver's normalised step g into the channel (0 before its first sample, 1 after its
-  last; linear between samples). The receiver stage between the pad and the slicers is identity
-  now (`RxStage.step`); the next step of the project puts a CTLE with its own characterised step
-  response there.
+  code stays in. No level is scaled. At the slicer input (the receive CTLE's output, net slin)
+  the level is f(V_k), f the CTLE's static curve (out against in, characterised over the pad's
+  range, linear between its points, not extrapolated): the CTLE's own compression applies to
+  each (symbol, previous symbol) level.
+- **Waveform.** v(t) = sum_k (f(V_k) - f(V_{k-1})) g_s(t - k UI), g_s = g * dh: each change of level
+  rides the transistor driver's normalised step g at the pad (0 before its first sample, 1 after
+  its last; linear between samples) through the CTLE's normalised step h (its output per unit
+  step at its input node: 0 before its first sample, 1 after its last), g_s(t) = integral of
+  g(t - tau) dh(tau) (`RxStage.step`, `rx.cascade`). This is a static curve followed by a linear
+  stage (a Hammerstein form): a slicer input that superposes, as the pad's does.
 - **Crosstalk.** The neighbour's PRBS7 (seed "neighbour"; symbol/3 * 0.6 V open circuit) through the
-  crosstalk step, its symbol at index k being neighbour[(k + alignment) % 127].
+  crosstalk step at the pad and then through h, scaled by the CTLE's small-signal gain (the
+  curve's chord slope between the two pad levels of its characterised step; `RxStage.xtalk`),
+  its symbol at index k being neighbour[(k + alignment) % 127].
 - **Sampling.** Slot 2m at ck's rising crossing m*250 ps + ck_rise_s[pi] plus the slicer's aperture,
   slot 2m+1 at the next ckb crossing; the measured phases of all 64 codes, so the interpolator's
   real steps. Each lane has its own data skew against WCK (10 ps rms, seed "slice/skew").
@@ -44,7 +50,7 @@ noise, 11 mV raw offset sigma.
   quadrant's first code); a threshold moves as 1 - exp(-t/tau) with tau the selector's (one update
   a word clock); a level or de-emphasis change applies to symbols sent 0.7 ns after it.
 - **Error rate.** Over random symbols, the sample of the decided symbol is a sum over cursors of
-  V(s_{k-i}, s_{k-i-1}) p(x + i UI), p(y) = g(y) - g(y - UI). The symbols form a four-state chain
+  f(V(s_{k-i}, s_{k-i-1})) p(x + i UI), p(y) = g_s(y) - g_s(y - UI) (at the slicer input). The symbols form a four-state chain
   (the state: the previous symbol); the distribution is built cursor by cursor, oldest first, as
   a forward recursion of the level distributions conditioned on the state, in characteristic
   functions (exact for the discrete levels), through the precursors with the decided symbol kept.
@@ -56,8 +62,8 @@ noise, 11 mV raw offset sigma.
 - **Margin.** At the trained codes, for each slicer, the distance from its sampling instant (the
   real phase of its PI code, plus the aperture, less the lane's skew) to where its estimated error
   rate crosses 1e-12, early and late; margin_ui is the smallest over the sub-eyes, the six slicers
-  and the 8 lanes. margin_linear_ui: the same with linear levels (the plane through the table's
-  four end points) and ideal 3.906 ps PI steps, the assumptions of statistical-eye and linear AMI
+  and the 8 lanes. margin_linear_ui: the same with linear levels (the plane through the four end
+  points of the slicer input's levels, so neither the driver's nor the CTLE's compression) and ideal 3.906 ps PI steps, the assumptions of statistical-eye and linear AMI
   flows.
 
 ## Inputs and outputs
@@ -67,7 +73,7 @@ noise, 11 mV raw offset sigma.
   symbol k is decided in slot k + `lag(lane)`.
 - `Slice.eye_centre(lane)`: an `EyeCentre` (pi, thresholds, pi_runs, pi_alternatives);
   `ClosedEye` (a ValueError) when no PI code opens every sub-eye.
-- `eye.lane_eye(...)`: the noiseless waveform on a 0.25 ps grid and its sub-eyes measured as
+- `eye.lane_eye(...)`: the noiseless waveform at the slicer input (the CTLE's output) on a 0.25 ps grid and its sub-eyes measured as
   benches/lane.py measures the transistor lane (ebbquad.measure.subeyes, +-15 mV), each clock's
   slicers on their own symbols.
 - `ser.margin(slice, linear=False)`: margin_ui and where it is.
@@ -78,6 +84,12 @@ noise, 11 mV raw offset sigma.
 - Superposition: the pad's waveform is linear in the level changes; the driver's non-linearity is
   in the table's levels (each pair of symbols), not in the edge shapes, which all follow one
   full-scale step.
+- The CTLE as a static curve then a linear stage: its compression acts on the settled levels,
+  not on its own overshoot or on the pad's edge as it passes; its step is the one between two
+  pad levels in the middle of the range (75 and 225 mV at res_scale 1), and the crosstalk sees
+  that step's chord gain wherever the lane's level sits. The characterisation checks the form
+  on the step back down (ctle_fall_error_mv: the run against the form's prediction). Its slicers
+  were held in reset there: their kickback onto slin is left out, as the slicer's own is.
 - The slicer is an ideal sampler at its aperture instant with Gaussian input noise and a fixed
   offset; no metastability, no kickback, no hysteresis.
 - Jitter is random and Gaussian (no deterministic jitter besides the PI's real steps); in the error
