@@ -1791,8 +1791,11 @@ def ctle_stage(folder, header, netlist, vdd):
     k = int(np.argmax(s))
     fig["ctle_step_peak"] = float(s[k])
     fig["ctle_step_peak_ps"] = k * CTLE_DT * 1e12
-    fig["ctle_step_t50_ps"] = float(np.interp(0.5, s[: k + 1], np.arange(k + 1))) * CTLE_DT * 1e12 \
-        if s[0] < 0.5 <= s[k] else float("nan")
+    above = np.flatnonzero(s >= 0.5)
+    if above.size == 0 or above[0] == 0:
+        raise CharacteriseError("ctle: the fitted step does not rise through 0.5 from below")
+    j = int(above[0])
+    fig["ctle_step_t50_ps"] = (j - 1 + (0.5 - s[j - 1]) / (s[j] - s[j - 1])) * CTLE_DT * 1e12
     fig["ctle_gain_v_per_v"] = (f1 - f0) / (in1 - in0)
     # the fall, predicted from the rise's step and the static curve (the model's form)
     fall = CTLE_T_FALL - CTLE_PRE + CTLE_DT * np.arange(grid.size)

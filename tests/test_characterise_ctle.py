@@ -90,6 +90,8 @@ def test_the_part_gives_back_a_known_stage(tmp_path, monkeypatch):
     # leaves out; it moved the cascade by 0.24 % here
     assert np.max(np.abs(got.samples - want.samples)) < 5e-3
     assert s.max() == pytest.approx(truth.max(), abs=0.05) and fig["ctle_step_end"] == pytest.approx(1, abs=1e-3)
+    assert fig["ctle_step_t50_ps"] == pytest.approx(Step(ch.CTLE_DT, 0.0, truth).crossing(0.5) * 1e12, abs=1.0)
+    assert fig["ctle_step_peak_ps"] == pytest.approx(np.argmax(truth) * ch.CTLE_DT * 1e12, abs=3.0)
     # the fall, predicted in the model's form, matches a stage that has that form
     assert fig["ctle_fall_error_mv"] < 0.1
 
