@@ -35,8 +35,8 @@ parameter file of docs/logic_model.md ("The model"):
           the line's 50 ohm into the pad's 200 fF and rx's 50 ohm, loaded by its wire and six
           slicer inputs): its static transfer (a DC sweep of the pad from below -20 mV to above
           350 mV) and its normalised step, fitted from the pad's and the output's waveforms of
-          a step between two pad levels, so that the source's edge drops out; the step back
-          down, predicted from the fit and the curve, is compared with the run as a check.
+          a 60 mV step up and back down in the middle of the pad's range (both edges at once),
+          so that the source's edge drops out.
 
 Each part prints its CPU time (this process and its ngspice children) as cpu_PART_s.
 
@@ -856,15 +856,22 @@ def clock_source(phase, period, t_offset=0.0):
     raise CharacteriseError(f"clock of phase {phase * 1e12:g} ps: t = 0 falls on one of its edges")
 
 
-def _rx_end(out, pad="pad_rx"):
-    """The DRAM end as the lane has it: 50 ohm to vss, the pad's wire load and six slicer inputs,
-    the slicers held in reset (ck low behind 100 ohm), each inn at a selector's level."""
+def _rx_end(out, netlist, pad="pad_rx"):
+    """The DRAM end as the lane has it (analog/rx.sp): 50 ohm to vss and its wire load on the
+    pad; the receive CTLE from the pad to slin (the ctle cell, its ports as the netlist's
+    .subckt line gives them, ctle_connections); slin's wire load and six slicer inputs, the
+    slicers held in reset (ck low behind 100 ohm), each inn at a selector's level."""
+    conn = ctle_connections(netlist_ports(netlist, "ctle"), pad)
     out += [f"Rterm {pad} 0 {{50*res_scale}}", f"Cw_{pad} {pad} 0 {{wire_local*cap_scale}}",
-            "Vdd_rx vdd_rx 0 {vdd}", "Vck_rst s_ck_rst 0 0", f"Rck_rst s_ck_rst ck_rst {CLOCK_R:g}",
+            "Vdd_rx vdd_rx 0 {vdd}"]
+    if "ibias_ctle" in conn.values():
+        out.append(f"Ib_ctle vdd_rx ibias_ctle {{{ctle_ibias_a():g}/res_scale}}")
+    out += [f"Xctle {' '.join(conn[p] for p in conn)} ctle", "Cw_slin slin 0 {wire_local*cap_scale}",
+            "Vck_rst s_ck_rst 0 0", f"Rck_rst s_ck_rst ck_rst {CLOCK_R:g}",
             "Cw_ck_rst ck_rst 0 {wire_clk*cap_scale}", f"Vinn s_inn 0 {SLICER_INN_V:g}", "Rinn s_inn inn 1k",
             "Cw_inn inn 0 {wire_local*cap_scale}"]
     for k in range(6):
-        out.append(f"Xsl{k} {pad} inn ck_rst q{k} qb{k} vdd_rx 0 slicer")
+        out.append(f"Xsl{k} slin inn ck_rst q{k} qb{k} vdd_rx 0 slicer")
 
 
 def _rx_end_nodes(vdd):
@@ -923,7 +930,7 @@ def step_deck(folder, header, netlist, vdd, c, cal, start="ic", name="tx_step", 
     out += ["Xch pad_tx pad_rx na nb 0 channel",
             "* the neighbour DQ quiet: its source at 0 V behind 50 ohm, its far end 50 ohm",
             "Rna na 0 {50*res_scale}", "Rnb nb 0 {50*res_scale}"]
-    _rx_end(out)
+    _rx_end(out, netlist)
     if start in ("op", "ic"):
         rest = levels_at_rest or predict_levels(tap_bits(0, 0), 0, c["msb"], c["lsb"], cal)
         nodes = tx_path_nodes(rest)
@@ -1151,7 +1158,7 @@ def xtalk_deck(folder, header, netlist, vdd, c, cal, name="xtalk"):
             "Xch padtx_x pad_rx na nb 0 channel",
             f"Vnb s_na 0 PWL(0 0 {XTALK_START * 1e12:.4f}p 0 {(XTALK_START + EDGE) * 1e12:.4f}p 1)",
             "Rnb_src s_na na {50*res_scale}", "Rnb_term nb 0 {50*res_scale}"]
-    _rx_end(out)
+    _rx_end(out, netlist)
     levels = predict_levels(bits, 0, c["msb"], c["lsb"], cal)
     out += _nodeset_lines(dc_copy_nodes(levels, "x"))
     out.append(".options klu")
@@ -1591,28 +1598,37 @@ def slowest(taus):
 # ------------------------------------------------------------------------ part 8: the CTLE
 #
 # The receive CTLE (the ctle cell, between the DRAM pad and the net slin of analog/rx.sp) at the
-# corner, driven as in the lane: a source behind the line's 50 ohm into the pad node, which
-# carries the pad's 200 fF, its wire load and rx's 50 ohm termination to vss; its output on the
-# slin wire load and the six slicer inputs (held in reset, ck low behind 100 ohm, each inn at
-# SLICER_INN_V behind 1 kohm, as _rx_end holds the slicers of the step deck). One deck:
+# corner, driven as in the lane: a source behind the line's 50 ohm into the pad node with the
+# pad's 200 fF, then the DRAM end as the step deck has it (_rx_end: its wire load and rx's 50 ohm
+# termination to vss, the ctle, slin's wire load and the six slicer inputs, held in reset, ck
+# low behind 100 ohm, each inn at SLICER_INN_V behind 1 kohm). One deck:
 # - the static transfer: a DC sweep of the source over CTLE_SWEEP_V (the pad from below -20 mV
 #   to above 350 mV at any res_scale), v(pad) and v(slin) at each point;
 # - the step: a transient from the operating point at CTLE_LOW_V, a 25 ps edge to CTLE_HIGH_V
 #   (source EMF, twice the pad's level at res_scale 1) at CTLE_T_RISE and back at CTLE_T_FALL.
 # The stage's normalised step s (its output per unit step at its input node) is fitted from the
-# pad's and slin's waveforms over the rise (fit_stage_step), so the source edge and the pad's own
-# RC drop out; the fall is then predicted from the rise's s and the static curve (the model's
-# form) and compared with the run (ctle_fall_error_mv).
+# pad's and slin's waveforms over both edges at once (fit_stage_step), so that the source's edge
+# and the pad's own RC drop out and one linear stage stands for the rise and the fall alike; the
+# fit's residual on each edge is printed (ctle_fit_rise_max_mv, ctle_fit_fall_max_mv).
+#
+# Why a 60 mV step with both edges: on a PRBS7 pad waveform of this lane (the model's at tt,
+# de-emphasis 0, 2 and 4, and ss, ff at 2) through the transistor ctle, the model's form with the
+# step of a 150 mV rise (75 .. 225 mV) erred by 7.1 .. 9.3 mV rms at slin, with that of a 60 mV
+# step fitted on both edges by 5.3 .. 7.8 mV rms (docs/runs.md, "Receive stage of the model",
+# K7): the ctle is not linear in large fast steps (its overshoot on a 150 mV rise is cut, its
+# fall slower), and a small step in the middle of the pad's range is its small-signal response.
 
 CTLE_SWEEP_V = (-0.05, 0.80, 0.01)   # V: the source's DC sweep (start, stop, step), 86 points
-CTLE_LOW_V, CTLE_HIGH_V = 0.15, 0.45  # V, source EMF: the pad at 75 and 225 mV (res_scale 1)
+CTLE_LOW_V, CTLE_HIGH_V = 0.24, 0.36  # V, source EMF: the pad at 120 and 180 mV (res_scale 1)
 CTLE_T_RISE = 0.2e-9          # s: the rising edge starts
-CTLE_T_FALL = 2.2e-9          # s: the falling edge starts
-CTLE_STOP = 4.2e-9            # s
-CTLE_TSTEP = 2e-12            # largest transient step (1 ps moved the stage's step, cascaded with the pad's, by 2e-4 at tt)
+CTLE_T_FALL = 1.7e-9          # s: the falling edge starts
+CTLE_STOP = 3.2e-9            # s
+CTLE_TSTEP = 2e-12            # largest transient step (1 ps moved the stage's step, cascaded with
+                              # the pad's, by 2e-4 at tt)
 CTLE_DT = 1e-12               # s between samples of the fitted step
-CTLE_PRE = 50e-12             # s of the fit's window before the edge starts
-CTLE_HOLD = 0.3e-9            # s at the window's end over which s is held at its last value
+CTLE_PRE = 50e-12             # s of each fit window before its edge starts
+CTLE_HOLD = 0.3e-9            # s at a window's end over which s is held at its last value (after
+                              # 1.2 ns a 150 mV step had settled within 0.26 % at tt, ss and ff)
 CTLE_REST_TOL = 1e-4          # V: the pad's and slin's movement allowed before the edge
 CTLE_END_TOL = 0.02           # the fitted step must end within this of 1
 CTLE_SMOOTH = 0.25            # the fit's second-difference weight, per max |input increment|
@@ -1635,10 +1651,11 @@ def netlist_ports(netlist, name):
     raise CharacteriseError(f"{netlist}: no .subckt {name} (the ctle cell is not in the bench's cells)")
 
 
-def ctle_connections(ports):
-    """{port: net} of the ctle instance: in -> pad, out -> slin, vdd -> vdd_rx, vss -> 0, ibias
-    -> ibias_ctle (fed by a current source, ctle_deck). Any other port raises CharacteriseError."""
-    nets = {"in": "pad", "out": "slin", "vdd": "vdd_rx", "vss": "0", "ibias": "ibias_ctle"}
+def ctle_connections(ports, pad="pad"):
+    """{port: net} of the ctle instance, in the ports' order: in -> pad (the net named), out ->
+    slin, vdd -> vdd_rx, vss -> 0, ibias -> ibias_ctle (fed by a current source, _rx_end). Any
+    other port raises CharacteriseError."""
+    nets = {"in": pad, "out": "slin", "vdd": "vdd_rx", "vss": "0", "ibias": "ibias_ctle"}
     unknown = [p for p in ports if p.lower() not in nets]
     if unknown:
         raise CharacteriseError(f"ctle: ports {unknown} have no connection in the characterisation's deck")
@@ -1664,26 +1681,13 @@ def ctle_sweep_points():
 
 def ctle_deck(folder, header, netlist, vdd, name="ctle_char"):
     """The CTLE's deck (see the part's comment); returns (deck, data, vectors, tstop, points)."""
-    ports = netlist_ports(netlist, "ctle")
-    conn = ctle_connections(ports)
     out = _deck_head("receive CTLE: static transfer and step", header, netlist)
-    out += ["Vdd_rx vdd_rx 0 {vdd}",
-            "* the line's 50 ohm into the DRAM pad: its 200 fF, its wire load, rx's 50 ohm termination",
+    out += ["* the line's 50 ohm into the DRAM pad and its 200 fF; then the DRAM end as rx has it",
             f"Vs_pad s_pad 0 DC {CTLE_LOW_V:g} PWL(0 {CTLE_LOW_V:g} {CTLE_T_RISE * 1e12:g}p {CTLE_LOW_V:g} "
             f"{(CTLE_T_RISE + EDGE) * 1e12:g}p {CTLE_HIGH_V:g} {CTLE_T_FALL * 1e12:g}p {CTLE_HIGH_V:g} "
             f"{(CTLE_T_FALL + EDGE) * 1e12:g}p {CTLE_LOW_V:g})",
-            "Rs_pad s_pad pad 50", "Cpad pad 0 {200f*cap_scale}", "Rterm pad 0 {50*res_scale}",
-            "Cw_pad pad 0 {wire_local*cap_scale}"]
-    if "ibias_ctle" in conn.values():
-        out.append(f"Ib_ctle vdd_rx ibias_ctle {{{ctle_ibias_a():g}/res_scale}}")
-    out.append(f"Xctle {' '.join(conn[p] for p in ports)} ctle")
-    out += ["* slin: its wire load and six slicer inputs, the slicers held in reset",
-            "Cw_slin slin 0 {wire_local*cap_scale}",
-            "Vck_rst s_ck_rst 0 0", f"Rck_rst s_ck_rst ck_rst {CLOCK_R:g}",
-            "Cw_ck_rst ck_rst 0 {wire_clk*cap_scale}", f"Vinn s_inn 0 {SLICER_INN_V:g}", "Rinn s_inn inn 1k",
-            "Cw_inn inn 0 {wire_local*cap_scale}"]
-    for k in range(6):
-        out.append(f"Xsl{k} slin inn ck_rst q{k} qb{k} vdd_rx 0 slicer")
+            "Rs_pad s_pad pad 50", "Cpad pad 0 {200f*cap_scale}"]
+    _rx_end(out, netlist, pad="pad")
     out += _nodeset_lines(_rx_end_nodes(vdd))
     points = ctle_sweep_points()
     start, stop, step = CTLE_SWEEP_V
@@ -1737,21 +1741,29 @@ def stage_matrix(x, n):
     return full @ fold.tocsc()
 
 
-def fit_stage_step(x, y, n, smooth=CTLE_SMOOTH):
-    """The step s (n samples) of a stage from its input x and output y, both normalised and on
-    one uniform grid: least squares of y = stage_matrix(x, n) s plus (smooth * max |dx|)^2 times
-    the sum of s's squared second differences (the deconvolution of the input's finite edge
-    needs it: without it, noise above the edge's bandwidth grows without bound)."""
+def fit_stage_step(windows, n, smooth=CTLE_SMOOTH):
+    """The step s (n samples) of one linear stage from its input and output over one or more
+    windows [(x, y)], each normalised 0 -> 1 and on one uniform grid: least squares of every
+    window's y = stage_matrix(x, n) s together, plus (smooth * max |dx|)^2 times the sum of s's
+    squared second differences (the deconvolution of the input's finite edge needs it: without
+    it, noise above the edge's bandwidth grows without bound)."""
     from scipy import sparse
     from scipy.sparse.linalg import spsolve
-    a = stage_matrix(x, n)
-    y = np.asarray(y, float)
-    if y.shape != (a.shape[0],) or not np.all(np.isfinite(y)) or not np.all(np.isfinite(x)):
-        raise CharacteriseError("stage fit: x and y must be finite and of one length")
-    weight = smooth * float(np.max(np.abs(np.diff(np.concatenate(([0.0], x))))))
+    if not windows:
+        raise CharacteriseError("stage fit: no window to fit")
+    blocks, ys, step = [], [], 0.0
+    for x, y in windows:
+        x, y = np.asarray(x, float), np.asarray(y, float)
+        if x.ndim != 1 or y.shape != x.shape or not np.all(np.isfinite(x)) or not np.all(np.isfinite(y)):
+            raise CharacteriseError("stage fit: x and y must be finite and of one length")
+        blocks.append(stage_matrix(x, n))
+        ys.append(y)
+        step = max(step, float(np.max(np.abs(np.diff(np.concatenate(([0.0], x)))))))
+    a = sparse.vstack(blocks).tocsc()
+    weight = smooth * step
     d2 = sparse.diags([np.ones(n - 2), -2 * np.ones(n - 2), np.ones(n - 2)], [0, 1, 2], shape=(n - 2, n))
     lhs = (a.T @ a + weight ** 2 * (d2.T @ d2)).tocsc()
-    return spsolve(lhs, a.T @ y)
+    return spsolve(lhs, a.T @ np.concatenate(ys))
 
 
 def ctle_stage(folder, header, netlist, vdd):
@@ -1769,21 +1781,31 @@ def ctle_stage(folder, header, netlist, vdd):
         fig[f"ctle_rest_{name}_mv"] = drift * 1e3
         if drift > CTLE_REST_TOL:
             raise CharacteriseError(f"ctle: {name} moved {drift * 1e3:.3f} mV before the step: not at rest")
-    in0 = float(np.interp(CTLE_T_RISE, t, pad))
-    in1 = float(np.interp(CTLE_T_FALL, t, pad))
-    out0 = float(np.interp(CTLE_T_RISE, t, slin))
-    f0, f1 = (float(np.interp(v, in_v, out_v)) for v in (in0, in1))
-    if abs(f1 - f0) < 1e-3:
-        raise CharacteriseError(f"ctle: the static curve moves {(f1 - f0) * 1e3:.3f} mV between the step's levels")
-    fig["ctle_step_from_mv"], fig["ctle_step_to_mv"] = in0 * 1e3, in1 * 1e3
-    fig["ctle_dc_offset_mv"] = (out0 - f0) * 1e3       # the transient's start against the sweep
-    grid = CTLE_T_RISE - CTLE_PRE + CTLE_DT * np.arange(int(round((CTLE_T_FALL - CTLE_T_RISE) / CTLE_DT)))
-    x = (np.interp(grid, t, pad) - in0) / (in1 - in0)
-    y = (np.interp(grid, t, slin) - out0) / (f1 - f0)
-    n = grid.size - int(round(CTLE_HOLD / CTLE_DT))
-    s = fit_stage_step(x, y, n)
-    residual = float(np.max(np.abs(stage_matrix(x, n) @ s - y))) * abs(f1 - f0)
-    fig["ctle_fit_residual_mv"] = residual * 1e3
+    low, high = (float(np.interp(x, t, pad)) for x in (CTLE_T_RISE, CTLE_T_FALL))
+    f_low, f_high = (float(np.interp(v, in_v, out_v)) for v in (low, high))
+    if abs(f_high - f_low) < 1e-3:
+        raise CharacteriseError(f"ctle: the static curve moves {(f_high - f_low) * 1e3:.3f} mV between the "
+                                "step's levels")
+    fig["ctle_step_from_mv"], fig["ctle_step_to_mv"] = low * 1e3, high * 1e3
+    fig["ctle_dc_offset_mv"] = (float(np.interp(CTLE_T_RISE, t, slin)) - f_low) * 1e3   # the run against the sweep
+    count = int(round((CTLE_T_FALL - CTLE_T_RISE) / CTLE_DT))
+    n = count - int(round(CTLE_HOLD / CTLE_DT))
+    windows, scales = [], []
+    for edge, t_edge, a, b in (("rise", CTLE_T_RISE, low, high), ("fall", CTLE_T_FALL, high, low)):
+        grid = t_edge - CTLE_PRE + CTLE_DT * np.arange(count)
+        if grid[-1] > t[-1]:
+            raise CharacteriseError(f"ctle: the run ends before the {edge}'s window")
+        start = float(np.interp(t_edge, t, slin))
+        fa, fb = (float(np.interp(v, in_v, out_v)) for v in (a, b))
+        windows.append(((np.interp(grid, t, pad) - a) / (b - a), (np.interp(grid, t, slin) - start) / (fb - fa)))
+        scales.append(abs(fb - fa))
+    s = fit_stage_step(windows, n)
+    residuals = []
+    for edge, (x, y), scale in zip(("rise", "fall"), windows, scales):
+        r = (stage_matrix(x, n) @ s - y) * scale
+        fig[f"ctle_fit_{edge}_max_mv"] = float(np.max(np.abs(r))) * 1e3
+        residuals.append(r)
+    fig["ctle_fit_rms_mv"] = float(np.sqrt(np.mean(np.concatenate(residuals) ** 2))) * 1e3
     fig["ctle_step_end"] = float(s[-1])
     if abs(s[-1] - 1) > CTLE_END_TOL:
         raise CharacteriseError(f"ctle: the fitted step ends at {s[-1]:.4f}, more than {CTLE_END_TOL:g} from 1: "
@@ -1796,18 +1818,11 @@ def ctle_stage(folder, header, netlist, vdd):
         raise CharacteriseError("ctle: the fitted step does not rise through 0.5 from below")
     j = int(above[0])
     fig["ctle_step_t50_ps"] = (j - 1 + (0.5 - s[j - 1]) / (s[j] - s[j - 1])) * CTLE_DT * 1e12
-    fig["ctle_gain_v_per_v"] = (f1 - f0) / (in1 - in0)
-    # the fall, predicted from the rise's step and the static curve (the model's form)
-    fall = CTLE_T_FALL - CTLE_PRE + CTLE_DT * np.arange(grid.size)
-    in2 = float(np.interp(CTLE_STOP, t, pad))
-    f2 = float(np.interp(in2, in_v, out_v))
-    xf = (np.interp(fall, t, pad) - in1) / (in2 - in1)
-    out1 = float(np.interp(CTLE_T_FALL, t, slin))
-    predicted = out1 + (f2 - f1) * (stage_matrix(xf, n) @ s)
-    fig["ctle_fall_error_mv"] = float(np.max(np.abs(predicted - np.interp(fall, t, slin)))) * 1e3
-    fig["ctle_out_low_mv"], fig["ctle_out_high_mv"] = f0 * 1e3, f1 * 1e3
+    fig["ctle_gain_v_per_v"] = (f_high - f_low) / (high - low)
+    for name, v in (("0", 0.0), ("300", 0.3)):
+        fig[f"ctle_out_at_pad_{name}mv_mv"] = float(np.interp(v, in_v, out_v)) * 1e3
     return {"in_v": in_v, "out_v": out_v, "dt_s": CTLE_DT, "t0_s": 0.0, "step": s,
-            "step_from_v": in0, "step_to_v": in1}, fig
+            "step_from_v": low, "step_to_v": high}, fig
 
 
 # ---------------------------------------------------------------------------- the whole file

@@ -76,24 +76,25 @@ def test_the_part_gives_back_a_known_stage(tmp_path, monkeypatch):
     # the curve: the pad's sweep points and their outputs
     assert np.allclose(value["out_v"], curve(value["in_v"]), atol=2e-6)
     assert value["in_v"][0] == pytest.approx(-0.025) and value["in_v"][-1] == pytest.approx(0.40)
-    # the step's levels: the pad at 75 and 225 mV, the chord gain of the curve between them
-    assert value["step_from_v"] == pytest.approx(0.075, abs=1e-6)
-    assert value["step_to_v"] == pytest.approx(0.225, abs=1e-6)
-    assert fig["ctle_gain_v_per_v"] == pytest.approx((curve(0.225) - curve(0.075)) / 0.15, rel=1e-4)
+    # the step's levels: the pad at 120 and 180 mV, the chord gain of the curve between them
+    assert value["step_from_v"] == pytest.approx(0.120, abs=1e-6)
+    assert value["step_to_v"] == pytest.approx(0.180, abs=1e-6)
+    assert fig["ctle_gain_v_per_v"] == pytest.approx((curve(0.180) - curve(0.120)) / 0.06, rel=1e-4)
     # the step: the stage's own, whatever the source's edge and the pad's RC
     s = np.asarray(value["step"])
     truth = signal.step(ctle_lti(), T=ch.CTLE_DT * np.arange(s.size))[1]
     g = Step(2e-12, 0.0, np.clip(np.arange(0, 3e-9, 2e-12) / 100e-12, 0, 1))    # a 100 ps pad edge
     got, want = cascade(g, Step(ch.CTLE_DT, 0.0, s)), cascade(g, Step(ch.CTLE_DT, 0.0, truth))
-    # within 0.5 %: the fake stage curves the pad's edge itself (f of the instantaneous pad),
+    # within 0.2 %: the fake stage curves the pad's edge itself (f of the instantaneous pad),
     # which the model's form (f on the settled levels, the pad's normalised edge through h)
-    # leaves out; it moved the cascade by 0.24 % here
-    assert np.max(np.abs(got.samples - want.samples)) < 5e-3
+    # leaves out
+    assert np.max(np.abs(got.samples - want.samples)) < 2e-3
     assert s.max() == pytest.approx(truth.max(), abs=0.05) and fig["ctle_step_end"] == pytest.approx(1, abs=1e-3)
     assert fig["ctle_step_t50_ps"] == pytest.approx(Step(ch.CTLE_DT, 0.0, truth).crossing(0.5) * 1e12, abs=1.0)
     assert fig["ctle_step_peak_ps"] == pytest.approx(np.argmax(truth) * ch.CTLE_DT * 1e12, abs=3.0)
-    # the fall, predicted in the model's form, matches a stage that has that form
-    assert fig["ctle_fall_error_mv"] < 0.1
+    # one linear stage explains both edges of a stage that is one
+    assert fig["ctle_fit_rise_max_mv"] < 0.1 and fig["ctle_fit_fall_max_mv"] < 0.1
+    assert fig["ctle_fit_rms_mv"] < 0.02
 
 
 def test_a_stage_twice_as_slow_gives_a_step_twice_as_long(tmp_path, monkeypatch):
@@ -190,7 +191,7 @@ def test_fit_stage_step_recovers_an_ideal_delay_and_a_gain():
     t = dt * np.arange(600)
     x = np.clip((t - 50e-12) / 20e-12, 0, 1)
     y = 2 * np.clip((t - 80e-12) / 20e-12, 0, 1)
-    s = ch.fit_stage_step(x, y, 500)
+    s = ch.fit_stage_step([(x, y)], 500)
     assert np.max(np.abs(s[:5])) < 0.01 and np.max(np.abs(s[70:] - 2)) < 0.05
     assert np.interp(1.0, s[25:35], np.arange(25, 35)) == pytest.approx(30, abs=1.0)
     g = Step(dt, 0.0, np.clip(t / 60e-12, 0, 1))
@@ -201,8 +202,24 @@ def test_fit_stage_step_recovers_an_ideal_delay_and_a_gain():
 def test_fit_stage_step_refuses_garbled_input():
     x = np.linspace(0, 1, 100)
     with pytest.raises(CharacteriseError, match="finite and of one length"):
-        ch.fit_stage_step(x, np.append(x[:-1], np.nan), 50)
+        ch.fit_stage_step([(x, np.append(x[:-1], np.nan))], 50)
     with pytest.raises(CharacteriseError, match="finite and of one length"):
-        ch.fit_stage_step(x, x[:-1], 50)
+        ch.fit_stage_step([(x, x), (x, x[:-1])], 50)
     with pytest.raises(CharacteriseError, match="2 .. len"):
-        ch.fit_stage_step(x, x, 200)
+        ch.fit_stage_step([(x, x)], 200)
+    with pytest.raises(CharacteriseError, match="no window"):
+        ch.fit_stage_step([], 50)
+
+
+def test_fit_stage_step_takes_both_edges_as_one_stage():
+    """A rise through a stage of gain 1 and a fall through one of gain 0.8 (not one linear
+    stage): the joint fit lands between them, nearer neither, and each window's own fit gives
+    its own gain."""
+    dt = 1e-12
+    t = dt * np.arange(600)
+    x = np.clip((t - 50e-12) / 20e-12, 0, 1)
+    rise, fall = (x, x), (x, 0.8 * x)
+    assert ch.fit_stage_step([rise], 500)[-1] == pytest.approx(1.0, abs=1e-3)
+    assert ch.fit_stage_step([fall], 500)[-1] == pytest.approx(0.8, abs=1e-3)
+    assert ch.fit_stage_step([rise, fall], 500)[-1] == pytest.approx(0.9, abs=1e-3)
+    assert ch.fit_stage_step([fall, rise], 500)[-1] == pytest.approx(0.9, abs=1e-3)

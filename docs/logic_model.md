@@ -98,14 +98,14 @@ What the characterisation (model/characterise.py) puts in each entry, beyond the
   (held in reset). The curve: a DC sweep of the source, the pad from below -20 mV to above
   350 mV (86 points), so that every level of `tx.pad_rx_v` lies inside it (the loader refuses a
   file where one does not). The step: one transient from the pad at step_from_v to step_to_v
-  (a 25 ps source edge; 75 and 225 mV at res_scale 1) and back, 2 ns each; the step is fitted
-  from the pad's and the output's waveforms over the rise (least squares on a 1 ps grid, its
-  second differences weighted in, so that the source's edge and the pad's RC drop out), held at
-  its last value over its last 0.3 ns, and normalised by the curve's change between the two
-  levels; it must end within 2 % of 1. The model (model/README.md) applies the curve to the
-  table's levels and cascades the step with `step.rx`; the fall, predicted that way from the
-  rise, is compared with the run (the figure ctle_fall_error_mv). Format 2 is the first with
-  this section; the loader refuses format 1.
+  (a 25 ps source edge; 120 and 180 mV at res_scale 1) and back, 1.5 ns each; the step is
+  fitted from the pad's and the output's waveforms over both edges at once (least squares on a
+  1 ps grid, its second differences weighted in, so that the source's edge and the pad's RC
+  drop out), held at its last value over its last 0.3 ns, each edge normalised by the curve's
+  change between the two levels; it must end within 2 % of 1. The fit's residual on each edge
+  is a figure of the run (ctle_fit_rise_max_mv, ctle_fit_fall_max_mv, ctle_fit_rms_mv). The
+  model (model/README.md) applies the curve to the table's levels and cascades the step with
+  `step.rx`. Format 2 is the first with this section; the loader refuses format 1.
 - A parameter file holds exactly these keys; the run's other figures (CPU time of each part,
   checks) go to figures.json beside it in the run folder.
 

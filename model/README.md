@@ -85,11 +85,15 @@ noise, 11 mV raw offset sigma.
   in the table's levels (each pair of symbols), not in the edge shapes, which all follow one
   full-scale step.
 - The CTLE as a static curve then a linear stage: its compression acts on the settled levels,
-  not on its own overshoot or on the pad's edge as it passes; its step is the one between two
-  pad levels in the middle of the range (75 and 225 mV at res_scale 1), and the crosstalk sees
-  that step's chord gain wherever the lane's level sits. The characterisation checks the form
-  on the step back down (ctle_fall_error_mv: the run against the form's prediction). Its slicers
-  were held in reset there: their kickback onto slin is left out, as the slicer's own is.
+  not on its own overshoot or on the pad's edge as it passes; its step is its small-signal one,
+  fitted on a 60 mV step up and down in the middle of the pad's range (120 and 180 mV at
+  res_scale 1), and the crosstalk sees that step's chord gain wherever the lane's level sits.
+  The transistor ctle is not linear in large fast steps: on a 150 mV step of 25 ps its rise's
+  overshoot is cut and its fall is slower, and on a PRBS7 pad waveform of the lane the form
+  erred by 5.3 .. 7.8 mV rms at slin, up to about 12 mV at the UI's middle after a jump of three
+  levels (docs/runs.md, "Receive stage of the model"). The lane bench's agreement rows judge it
+  against the transistor lane. The ctle's slicers were held in reset in its characterisation:
+  their kickback onto slin is left out, as the slicer's own is.
 - The slicer is an ideal sampler at its aperture instant with Gaussian input noise and a fixed
   offset; no metastability, no kickback, no hysteresis.
 - Jitter is random and Gaussian (no deterministic jitter besides the PI's real steps); in the error
