@@ -152,8 +152,11 @@
 *   ctle v1 had Cdeg 38 fF (runs X1, X2, X3): peaking 4.78, 4.20, 4.99 dB, the same DC figures.
 *   The overshoot is the shelf: a step reaches the boosted gain first and settles to the DC
 *   gain with the zero's time constant. Over skewed corners (res_scale 0.8 and 1.2 against
-*   cap_scale 0.9 and 1.1, vdd 0.665 and 0.735 V, 0 and 105 C, at each process; run X6): see
-*   docs/runs.md, X6.
+*   cap_scale 0.9 and 1.1, vdd 0.665 and 0.735 V, 0 and 105 C, at each process; 48 runs, X6):
+*   peaking 3.55 .. 8.81 dB (12 above 6 dB, the largest at ff with res_scale 1.2 and 0.735 V),
+*   DC gain -1.87 .. +2.53 dB (6 below 0 dB: ss and tt with res_scale 0.8 at 105 C), RLM 0.837
+*   .. 0.967, 371 .. 871 uW (docs/runs.md, X6). The fixed design holds 3 .. 6 dB at the three
+*   corners of the specification's table, not over every skew of them.
 *   Linear estimate of the lane's eye at the slicer input (a scratch script, not a signoff
 *   figure: the model's normalised pad step of model/params/C.json through this block's AC
 *   response of X9 .. X11, pad to slin with its phase, the model's DC table through its DC

@@ -382,3 +382,11 @@ figures of the block as committed are in its header and in docs/runs.md (X1 ..).
   +-15 mV at ss, against 69.7 mV and 0.309 UI at tt: at ss the boost peaks at 2.3 GHz with
   10.2 GHz of bandwidth (X10). A fixed design that meets 0.30 UI at ss needs more boost there, or
   a boost code; not tried.
+- **Open: peaking and gain over skewed corners.** Over res_scale 0.8/1.2 against cap_scale
+  0.9/1.1, 0.665/0.735 V and 0/105 C at each process (X6), the peaking spans 3.55 .. 8.81 dB and
+  the DC gain -1.87 .. +2.53 dB: the zero moves with R x C by -28 .. +32 %, and at low
+  res_scale the constant-gm bias raises the currents into the 0.665 V stack. At the three corners
+  of the specification's table the block holds 4.8 .. 5.9 dB and +0.26 .. +1.87 dB (X9 .. X11).
+  Not fixed; a peaking code (switched degeneration capacitors) would need a register and a
+  training step in the logic, and was not started.
+

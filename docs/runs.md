@@ -442,7 +442,7 @@ all on 2026-12-19, the machine shared by up to nine runs. Run folders under `bui
 | X3 | the same, `--corner ff --out build/sim/ctle_ff`, ctle v1 | 1.868 dB, 4.99 dB (5.21 dB at 4.59 GHz), bw 18.9 GHz; 42.5, 164.7, 288.4, 402.8 mV, RLM 0.952, span 1.59 dB; 227.0 mV; 933 uA, 686 uW; 15.2 ps, 55.0 %; 8.6 mV |
 | X4 | `signoff sim build/rxrev/rxrev.toml rx_vsel_dc --corner tt --out build/sim/vsel_dc_tt` (a private configuration that includes `signoff/ebb_quad.toml` and adds the benches `rx_vsel_dc` = `benches/vsel_dc.sp` and `rx_slicer_tran` = `benches/slicer_tran.sp`), the re-centred ladder | step 2.5806 mV in each window; midpoints of codes 15 and 16 at 119.9, 222.4, 318.6 mV; codes 0 and 31 at 79.901 / 159.9, 182.4 / 262.4, 278.6 / 358.6 mV; 30.009 uA |
 | X5 | the same with `rx_slicer_tran --out build/sim/slicer_tran_tt` | first try, the input behind 700 ohm into 30 fF: 12 decision errors of 72 (4 a slice, each a -3 mV sample; docs/failures.md); with the stiff input of the bench as it was: 0 of 72, clock to q 63.2 ps at most, kickback on the thresholds 1.02 mV peak to peak at most, vth at the decision within 0.042 mV of its tap, 61.1 uW for the three slicers |
-| X7 | X9 in a copy of the project with `tests/faults/fault_circuit.patch` applied (`build/fault/tree`, `--out build/sim/fault_tt` there) | peaking -3.02 dB (ctle_peaking missed: 3 .. 8 dB), dc_gain 1.564 dB and the DC levels unchanged; the clean tree: X9 |
+| X7 | X9 in a copy of the project with `tests/faults/fault_circuit.patch` applied (`build/fault/tree`, `--out build/sim/fault_tt` there) | peaking -3.02 dB (ctle_peaking missed: 3 .. 8 dB), dc_gain 1.564 dB and the DC levels unchanged; the clean tree: X9; the same copy at ss and ff (`--corner ss,ff -j 2 --out build/sim/fault_ssff`): -4.34 and -0.95 dB, missed at both |
 | X8 | `signoff sim build/lanecodes/lanecodes.toml lane_codes --corner tt --out build/sim/lane_ctle_tt`, a private configuration that includes `signoff/ebb_quad.toml` and adds a command bench `python3 benches/lane.py --codes tests/cases/lane_codes_ctle.toml` with the lane bench's cells and ctle; codes level 4/3, de-emphasis 0, PI 34, thresholds 17 17 15 17 17 15 (the file says how each was chosen) | 0 symbol errors of 144; smallest sub-eye at the slicer input 65.8 mV high (ckb, low) and 0.237 UI wide at +-15 mV about its threshold (ckb, low); heights ck 72.1, 93.5, 68.6 mV, ckb 65.8, 81.2, 67.9 mV; widths ck 0.387, 0.433, 0.351 UI, ckb 0.237, 0.386, 0.328 UI; RLM at the driver pad 0.938 (trained = de-emphasis 0) and 0.938 at 0 dB; energy 0.917 pJ/bit (driver path 0.855, WCK path 0.020, receiver 0.040, serialisers 0.0016); the report puts ck 21.5 ps before the mean eye centre (PI 40 nearest) and the sub-eye centres at 117.7, 215.8, 319.5 mV (codes 15, 13, 16 nearest), the thresholds at 123.8, 225.1, 314.7 mV; levels at slin 70.3, 165.3, 273.2, 364.7 mV; about 21 minutes of wall time |
 | X9 | as X1 on ctle v2 (Cdeg 45 fF) | dc_gain 1.564 dB, peaking 5.62 dB (5.93 dB at 3.32 GHz), bw 14.6 GHz; the DC figures of X1; rise 18.8 ps, overshoot 67.5 %; 6.6 mV |
 | X10 | as X2 (ss) on ctle v2 | 0.255 dB, 4.83 dB (5.36 dB at 2.30 GHz), bw 10.2 GHz; the DC figures of X2; 26.2 ps, 60.7 %; 5.1 mV |
@@ -456,3 +456,28 @@ the decisions puts the threshold a kickback offset above the eye's centre: the t
 that offset (a few mV, docs/failures.md). The heights do not move with the thresholds.
 The ctle bench's rows (ctle_peaking 3 .. 8 dB, ctle_dc_gain >= -0.5 dB, ctle_rlm >= 0.85,
 ctle_power <= 1000 uW, the project's own bounds) were met at tt, ss and ff in X9 .. X11.
+
+X6, the equaliser over skewed corners (ctle v2): `signoff sim signoff/ebb_quad.toml ctle --corner
+tt,ss,ff --at res_scale=0.8,1.2 --at cap_scale=0.9,1.1 --at vdd=0.665,0.735 --at temp=0,105 -j 3
+--out build/sim/ctle_skew`, 48 runs (each process with every combination; the three corners of
+the specification's table are not among them). Each cell: peaking at 4 GHz (dB) / DC gain (dB) /
+RLM of the four DC levels:
+| process | res_scale | cap_scale | 0 C, 0.665 V | 0 C, 0.735 V | 105 C, 0.665 V | 105 C, 0.735 V |
+|---|---|---|---|---|---|---|
+| tt | 0.8 | 0.9 | 5.01 / 1.09 / 0.891 | 5.43 / 1.51 / 0.940 | 3.81 / -0.57 / 0.886 | 4.59 / 0.02 / 0.953 |
+| tt | 0.8 | 1.1 | 5.61 / 1.09 / 0.891 | 5.96 / 1.51 / 0.940 | 4.57 / -0.57 / 0.886 | 4.88 / 0.02 / 0.953 |
+| tt | 1.2 | 0.9 | 5.51 / 1.85 / 0.923 | 6.56 / 2.26 / 0.955 | 3.61 / 0.76 / 0.947 | 5.34 / 0.91 / 0.902 |
+| tt | 1.2 | 1.1 | 6.11 / 1.85 / 0.923 | 6.44 / 2.26 / 0.955 | 5.01 / 0.76 / 0.947 | 4.31 / 0.91 / 0.902 |
+| ss | 0.8 | 0.9 | 4.62 / 0.46 / 0.850 | 5.00 / 1.01 / 0.919 | 3.55 / -1.87 / 0.837 | 3.75 / -0.97 / 0.907 |
+| ss | 0.8 | 1.1 | 5.29 / 0.46 / 0.850 | 5.56 / 1.01 / 0.919 | 4.48 / -1.87 / 0.837 | 4.57 / -0.97 / 0.907 |
+| ss | 1.2 | 0.9 | 5.33 / 1.52 / 0.908 | 5.47 / 1.93 / 0.946 | 4.14 / 0.25 / 0.903 | 3.81 / 0.74 / 0.961 |
+| ss | 1.2 | 1.1 | 5.88 / 1.52 / 0.908 | 6.00 / 1.93 / 0.946 | 4.83 / 0.26 / 0.903 | 4.96 / 0.74 / 0.961 |
+| ff | 0.8 | 0.9 | 5.36 / 1.49 / 0.917 | 5.91 / 1.87 / 0.952 | 4.75 / 0.17 / 0.932 | 5.73 / 0.43 / 0.924 |
+| ff | 0.8 | 1.1 | 5.92 / 1.49 / 0.917 | 6.51 / 1.87 / 0.952 | 4.92 / 0.17 / 0.932 | 6.02 / 0.43 / 0.924 |
+| ff | 1.2 | 0.9 | 6.00 / 2.12 / 0.933 | 7.82 / 2.53 / 0.967 | 5.31 / 0.87 / 0.903 | 8.15 / 0.64 / 0.844 |
+| ff | 1.2 | 1.1 | 6.32 / 2.12 / 0.933 | 8.16 / 2.53 / 0.967 | 4.03 / 0.87 / 0.903 | 8.81 / 0.64 / 0.844 |
+Peaking 3.55 .. 8.81 dB: 12 of 48 above 6 dB (3 above the row's 8 dB, all ff with res_scale 1.2
+and 0.735 V), none below 3 dB; DC gain -1.87 .. +2.53 dB, below 0 dB in 6 (the worst ss with
+res_scale 0.8 at 105 C and 0.665 V, where the constant-gm bias raises the current as the
+resistors fall and the stack runs out of headroom), below the row's -0.5 dB in 6; RLM 0.837 ..
+0.967, below 0.85 in 4; power 371 .. 871 uW.
