@@ -3,26 +3,18 @@
 * Function: three resistor strings from vdd to vss, one a window, give 96 static taps. Window w
 * (w = 0 low, 1 middle, 2 high) holds taps vt(32w) .. vt(32w+31), rising by 80/31 mV = 2.58 mV a
 * tap from its nominal threshold - 40 mV to its nominal + 40 mV; taps 15 and 16 of a window
-* straddle the nominal (-1.29 mV, +1.29 mV). Nominal thresholds 146.0, 220.0, 292.0 mV at
-* vdd = 0.7 V, that is 0.20857, 0.31429, 0.41714 of vdd: the receive equaliser's (analog/ctle.sp)
-* sub-eye centres at the slicer input (slin) as the model places them at its eye centre, taken
-* over the three corners. The model's noiseless eye centres at the logic's reset codes (level
-* 2/3, de-emphasis 4; the training on model/params/C.json of the equaliser, `python3
-* rtl/tb/logic/run.py --train model/params/C.json --ideal`, 2026-12-19, ladder of 119.9, 222.4,
-* 318.6 mV then), in mV and in mV scaled to 0.7 V (x 0.7/vdd): low 152.2 / 152.2 (tt),
-* 149.4 / 157.3 (ss), 151.6 / 144.4 (ff); middle 221.1 / 221.1, 207.6 / 218.5, 229.4 / 218.5;
-* high 286.3 / 286.3, 267.2 / 281.3, 308.8 / 294.1. The outer centres move by about 8 to 10 mV a
-* de-emphasis code at the slicer input (ctle runs X9 .. X11), so the nominals sit a little inside
-* the reset codes' centres (146 and 292 mV), between de-emphasis 3 and 4, where the level trim
-* ends with this equaliser. The first centring of this ladder on the equaliser (119.9, 222.4,
-* 318.6 mV, the midpoints of its DC output levels at de-emphasis 1) left the outer centres 13
-* codes from the window's middle, and the trim timed out at tt and ss (docs/failures.md).
-* No clock: the taps are static.
+* straddle the nominal (-1.29 mV, +1.29 mV). Nominal thresholds 119.9, 222.4, 318.6 mV at
+* vdd = 0.7 V, that is 0.17129, 0.31771, 0.45514 of vdd: the midpoints between the receive
+* equaliser's DC output levels (analog/ctle.sp, at slin, the slicer input) for the pad's four
+* PAM4 levels at tt. Those pad levels are the driver's settled DC levels at level codes 4/3 and
+* de-emphasis 1 at tt, 19.3, 105.1, 191.1, 271.8 mV (model/params/tt.json, the characterised DC
+* table); the ctle gives 68.8, 171.0, 273.8, 363.5 mV for them (its DC sweep, run X9). No clock:
+* the taps are static.
 *
 * Ports (direction, domain, swing at tt, 0.7 V; every tap is vdd times a fixed ratio):
-*   vt0 .. vt31   out  vdd_rx   106.0 .. 186.0 mV   low window    (code j of its vsel selects its tap j)
-*   vt32 .. vt63  out  vdd_rx  180.0 .. 260.0 mV   middle window
-*   vt64 .. vt95  out  vdd_rx  252.0 .. 332.0 mV   high window
+*   vt0 .. vt31   out  vdd_rx   79.9 .. 159.9 mV   low window    (code j of its vsel selects its tap j)
+*   vt32 .. vt63  out  vdd_rx  182.4 .. 262.4 mV   middle window
+*   vt64 .. vt95  out  vdd_rx  278.6 .. 358.6 mV   high window
 *   vdd vss       supply (vdd_rx in the lane) and ground
 * Each tap feeds one level-0 pass device in each of the two vsel of its window (rx has six
 * vsel, two a window); no DC load but leakage.
@@ -30,59 +22,58 @@
 * Topology: per window W, Rbot_wW (vss to the window's first tap), 31 unit resistors Ru_wW_k
 * (k = 0 .. 30, from the window's tap k to its tap k+1), and Rtop_wW (the last tap to vdd): three
 * strings in parallel across the supply. One string a window keeps each window's steps equal and
-* its nominal exact; the windows overlap (the low one ends at 186.0 mV, the middle one starts at
-* 180.0 mV; the middle ends at 260.0 mV, the high one starts at 252.0 mV), which one string can't hold.
+* its nominal exact; the windows no longer overlap (the low one ends at 159.9 mV, the middle one
+* starts at 182.4 mV; the middle ends at 262.4 mV, the high one starts at 278.6 mV).
 * Inner nodes: none; every net of the block is a port, and each tap carries its wire load
 * Cw_vtN (wire_local).
 *
 * Current: 10 uA a string at tt (70 kohm from vdd to vss), 30 uA in all: 21 uW from vdd_rx at
 * 0.7 V, 1.3 fJ/bit at 16 Gb/s. It scales as vdd/res_scale: 23.8 uA in all at ss (0.665 V,
 * res x1.2), 39.4 uA at ff (0.735 V, res x0.8) by arithmetic. Thevenin resistance at a tap at
-* tt (R below the tap in parallel with R above it): 9.0 .. 13.7 kohm in the low window,
-* 13.4 .. 16.3 kohm in the middle one, 16.1 .. 17.5 kohm in the high one (arithmetic). It sets only how fast
+* tt (R below the tap in parallel with R above it): 7.1 .. 12.3 kohm in the low window,
+* 13.5 .. 16.4 kohm in the middle one, 16.8 .. 17.5 kohm in the high one. It sets only how fast
 * a selector's hold capacitor settles after a code change (the codes are static), not the
 * kickback, which the hold capacitor in vsel takes.
 *
 * Tracking over corners: every tap is a ratio of resistors times vdd, so res_scale cancels: at ss
-* and ff the steps are vdd x 258.065/70000 = 2.4516 and 2.7097 mV and the nominals 138.7, 209.0,
-* 277.4 mV (ss) and 153.3, 231.0, 306.6 mV (ff) by arithmetic. The ctle's output common mode is
+* and ff the steps are vdd x 258.065/70000 = 2.4516 and 2.7097 mV and the nominals 113.9, 211.3,
+* 302.7 mV (ss) and 125.9, 233.5, 334.5 mV (ff) by arithmetic. The ctle's output common mode is
 * held to the same kind of ratio: its loop sets its output for a pad at its reference input
 * (0.207 of vdd) to 0.31 of vdd, and it draws its bias from a constant-gm reference, so over
 * res_scale, vdd, process and temperature the middle window follows the ctle's middle level
 * within the loop's error and the replica's match. The outer windows follow its levels only as
 * far as the ctle's gain and the pad's levels hold: the ctle's DC gain is +1.56, +0.26 and
 * +1.87 dB at tt, ss and ff (runs X9, X10, X11), and the pad's levels are the driver's I*R, which
-* hold over res_scale but not over vdd and process. The model's centres above, scaled to 0.7 V,
-* less these nominals: low +6.2, +11.3, -1.6 mV; middle +1.1, -1.5, -1.5 mV; high -5.7, -10.7,
-* +2.1 mV (tt, ss, ff), in the corner's own mV about 0.95 and 1.05 times that at ss and ff:
-* inside the +-40 mV window that the threshold training searches, with at least 28 mV of it
-* left for the slicers' offsets at the reset codes; each de-emphasis code away from 3 .. 4 takes
-* about 8 to 10 mV more of the outer windows. The slicers also decide a few mV below the
-* ctle's DC level at their input, since their kickback lifts slin while they integrate
-* (analog/ctle.sp: -6.7, -4.8, +0.4 mV at 0.1, 0.2, 0.3 V at tt, a ramp through six clocked
-* slicers, not a signoff bench); the training takes that with the offsets.
+* hold over res_scale but not over vdd and process. The ctle's midpoints for the driver's pad
+* levels at each corner (its DC sweeps of X9, X10, X11 at the pad levels of model/params/C.json,
+* level codes 4/3) less the nominals here:
+*   de-emphasis 0:  tt -15.3, -2.5, +9.0 mV;  ss +4.0, -4.5, -12.1 mV;  ff -21.7, -4.9, +11.0 mV
+*   de-emphasis 1:  tt  0.0, 0.0, 0.0 mV;     ss +16.1, -1.7, -18.2 mV; ff -5.6, -2.8, +0.6 mV
+*   de-emphasis 2:  tt +14.9, +1.8, -9.8 mV;  ss +27.9, +0.3, -25.0 mV; ff +10.3, -1.2, -10.6 mV
+* all inside the +-40 mV window that the threshold training searches; at ss with de-emphasis 2
+* the outer ones leave 12 and 15 mV of it for the slicers' offsets. The slicers also decide a
+* few mV below the ctle's DC level at their input, since their kickback lifts slin while they
+* integrate (analog/ctle.sp: -6.7, -4.8, +0.4 mV at 0.1, 0.2, 0.3 V at tt, a ramp through six
+* clocked slicers, not a signoff bench); the training takes that with the offsets.
 *
-* Results at tt of the first centring (nominals 119.9, 222.4, 318.6 mV; signoff sim
-* build/rxrev/rxrev.toml rx_vsel_dc --corner tt, 2026-12-19, run X4, deck benches/vsel_dc.sp;
-* taps read through a vsel loaded by a slicer in reset): step 2.5806 mV in each window, each
-* tap within 0.0013 mV of its ideal value; 30.009 uA from the supply of the ladder and the twelve
-* selectors of that bench; the slicer bench on those taps (benches/slicer_tran.sp, run X5): 0
-* decision errors of 72 at +-3 mV about codes 16, 15, 16. The present values change only Rbot and
-* Rtop of each string (the same 70 kohm and 10 uA): their taps are the arithmetic's above, and
-* the lane bench reads all 96 at the end of its run (lane_report.txt); vsel_dc and slicer_tran
-* were not rerun on them.
+* Results at tt (signoff sim build/rxrev/rxrev.toml rx_vsel_dc --corner tt, 2026-12-19, run X4,
+* deck benches/vsel_dc.sp; taps read through a vsel loaded by a slicer in reset): step 2.5806 mV
+* in each window, midpoints of codes 15 and 16 at 119.9, 222.4, 318.6 mV, codes 0 and 31 at
+* 79.901 / 159.9, 182.4 / 262.4, 278.6 / 358.6 mV; 30.009 uA from the supply of the ladder and
+* the twelve selectors of that bench. The slicer bench on these taps (benches/slicer_tran.sp,
+* run X5): 0 decision errors of 72 at +-3 mV about codes 16, 15, 16 of the three windows.
 *
 * Devices (all ideal resistors, {R*res_scale}: the kit has no resistor device; no transistor):
 *   name      role         value (x res_scale)  reason                               alternative rejected
 *   Ru_wW_k   unit step    258.065 ohm, x31 a   2.58 mV a tap at 10 uA (80 mV/31)    one shared string: the
 *                          window                                                     windows' nominals and
 *                                                                                     equal steps need three
-*   Rbot_w0   low base     10600 ohm            tap 0 = 146.0 - 40 = 106.0 mV at 10 uA
-*   Rtop_w0   low head     51400 ohm            vdd - 186.0 mV at 10 uA
-*   Rbot_w1   mid base     18000 ohm            tap 32 = 220.0 - 40 = 180.0 mV
-*   Rtop_w1   mid head     44000 ohm            vdd - 260.0 mV at 10 uA
-*   Rbot_w2   high base    25200 ohm            tap 64 = 292.0 - 40 = 252.0 mV
-*   Rtop_w2   high head    36800 ohm            vdd - 332.0 mV at 10 uA
+*   Rbot_w0   low base     7990 ohm             tap 0 = 119.9 - 40 = 79.9 mV at 10 uA
+*   Rtop_w0   low head     54010 ohm            vdd - 159.9 mV at 10 uA
+*   Rbot_w1   mid base     18240 ohm            tap 32 = 222.4 - 40 = 182.4 mV
+*   Rtop_w1   mid head     43760 ohm            vdd - 262.4 mV at 10 uA
+*   Rbot_w2   high base    27860 ohm            tap 64 = 318.6 - 40 = 278.6 mV
+*   Rtop_w2   high head    34140 ohm            vdd - 358.6 mV at 10 uA
 *   Cw_vtN    wire load    wire_local x cap_scale  every tap is a local net
 * String current 10 uA (Rbot + 31 Ru + Rtop = 70 kohm in each window): 1 uA would give taps of
 * up to 175 kohm and, with the pass devices, time constants up to about 90 ns on the 500 fF
@@ -96,8 +87,8 @@
 + vt56 vt57 vt58 vt59 vt60 vt61 vt62 vt63 vt64 vt65 vt66 vt67 vt68 vt69 vt70 vt71 vt72 vt73 vt74
 + vt75 vt76 vt77 vt78 vt79 vt80 vt81 vt82 vt83 vt84 vt85 vt86 vt87 vt88 vt89 vt90 vt91 vt92 vt93
 + vt94 vt95 vdd vss
-* window 0: nominal 146.0 mV at 0.7 V; taps 106.0 .. 186.0 mV; 10 uA
-Rbot_w0 vss vt0 {10600*res_scale}
+* window 0: nominal 119.9 mV at 0.7 V; taps 79.9 .. 159.9 mV; 10 uA
+Rbot_w0 vss vt0 {7990*res_scale}
 Ru_w0_0 vt0 vt1 {258.065*res_scale}
 Ru_w0_1 vt1 vt2 {258.065*res_scale}
 Ru_w0_2 vt2 vt3 {258.065*res_scale}
@@ -129,9 +120,9 @@ Ru_w0_27 vt27 vt28 {258.065*res_scale}
 Ru_w0_28 vt28 vt29 {258.065*res_scale}
 Ru_w0_29 vt29 vt30 {258.065*res_scale}
 Ru_w0_30 vt30 vt31 {258.065*res_scale}
-Rtop_w0 vt31 vdd {51400*res_scale}
-* window 1: nominal 220.0 mV at 0.7 V; taps 180.0 .. 260.0 mV; 10 uA
-Rbot_w1 vss vt32 {18000*res_scale}
+Rtop_w0 vt31 vdd {54010*res_scale}
+* window 1: nominal 222.4 mV at 0.7 V; taps 182.4 .. 262.4 mV; 10 uA
+Rbot_w1 vss vt32 {18240*res_scale}
 Ru_w1_0 vt32 vt33 {258.065*res_scale}
 Ru_w1_1 vt33 vt34 {258.065*res_scale}
 Ru_w1_2 vt34 vt35 {258.065*res_scale}
@@ -163,9 +154,9 @@ Ru_w1_27 vt59 vt60 {258.065*res_scale}
 Ru_w1_28 vt60 vt61 {258.065*res_scale}
 Ru_w1_29 vt61 vt62 {258.065*res_scale}
 Ru_w1_30 vt62 vt63 {258.065*res_scale}
-Rtop_w1 vt63 vdd {44000*res_scale}
-* window 2: nominal 292.0 mV at 0.7 V; taps 252.0 .. 332.0 mV; 10 uA
-Rbot_w2 vss vt64 {25200*res_scale}
+Rtop_w1 vt63 vdd {43760*res_scale}
+* window 2: nominal 318.6 mV at 0.7 V; taps 278.6 .. 358.6 mV; 10 uA
+Rbot_w2 vss vt64 {27860*res_scale}
 Ru_w2_0 vt64 vt65 {258.065*res_scale}
 Ru_w2_1 vt65 vt66 {258.065*res_scale}
 Ru_w2_2 vt66 vt67 {258.065*res_scale}
@@ -197,7 +188,7 @@ Ru_w2_27 vt91 vt92 {258.065*res_scale}
 Ru_w2_28 vt92 vt93 {258.065*res_scale}
 Ru_w2_29 vt93 vt94 {258.065*res_scale}
 Ru_w2_30 vt94 vt95 {258.065*res_scale}
-Rtop_w2 vt95 vdd {36800*res_scale}
+Rtop_w2 vt95 vdd {34140*res_scale}
 * wire loads: every tap is a local net
 Cw_vt0 vt0 vss {wire_local*cap_scale}
 Cw_vt1 vt1 vss {wire_local*cap_scale}

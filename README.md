@@ -152,7 +152,7 @@ read_slang.
 | s2d | `analog/s2d.sp` | single-to-differential converter (inverters, pass gate, cross-coupled pair) |
 | predrv | `analog/predrv.sp` | resistively loaded pre-driver; 4-bit thermometer code sets the switches' low level |
 | drv | `analog/drv.sp` | one-slice PMOS current-mode driver, main and post taps, MSB legs twice the LSB legs, 7-bit de-emphasis by steering tail current, 50 ohm back-termination |
-| vladder | `analog/vladder.sp` | resistor ladder, 96 taps in three windows of 32 about 146, 220, 292 mV (the model's sub-eye centres at the ctle's output over the corners) |
+| vladder | `analog/vladder.sp` | resistor ladder, 96 taps in three windows of 32 about 119.9, 222.4, 318.6 mV (the midpoints of the ctle's output levels at tt) |
 | vsel | `analog/vsel.sp` | 5-bit selector of one threshold from a 32-tap window, 500 fF hold |
 | slicer | `analog/slicer.sp` | PMOS-input StrongARM comparator with a NOR SR output latch |
 | wckbuf | `analog/wckbuf.sp` | CML buffers of the 4 GHz I and Q WCK, band-limited for linear mixing |

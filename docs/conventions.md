@@ -98,9 +98,9 @@ parameter its rows set.
 - `drv`: `mmp mmn lmp lmn mpp mpn lpp lpn d0 d1 d2 d3 d4 d5 d6 iref pad vdd vss` (7-bit de-emphasis).
 - `vladder`: `vt0 .. vt95 vdd vss`: three windows of 32 taps, low `vt0..vt31`, middle
   `vt32..vt63`, high `vt64..vt95`, each rising by 2.58 mV over about +-40 mV about its nominal
-  threshold. Nominal thresholds 146.0, 220.0 and 292.0 mV at vdd = 0.7 V (0.2086, 0.3143 and
-  0.4171 of vdd): the model's sub-eye centres at the receive equaliser's output over the three
-  corners (analog/vladder.sp says which); the slicers compare them with slin, the equaliser's
+  threshold. Nominal thresholds 119.9, 222.4 and 318.6 mV at vdd = 0.7 V (0.1713, 0.3177 and
+  0.4551 of vdd): the midpoints of the receive equaliser's DC output levels for the pad's levels
+  at tt (analog/vladder.sp says which); the slicers compare them with slin, the equaliser's
   output.
 - `vsel`: `c0 c1 c2 c3 c4 v0 .. v31 vth vdd vss` (v0..v31 the 32 taps of its window).
 - `ctle`: `in out vdd vss`: `in` the DRAM pad after its termination, `out` the slicer input
