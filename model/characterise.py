@@ -120,9 +120,9 @@ def tap_bits(symbol, previous):
     return symbol >> 1, symbol & 1, 1 - (previous >> 1), 1 - (previous & 1)
 
 
-# The codes at which the step and the ladder are characterised: the logic's reset codes (the
-# register block's, read back by the logic bench's registers case: level 2/3, de-emphasis 4,
-# thresholds 16), with the step taken at de-emphasis 0
+# The codes at which the step and the ladder are characterised: the logic's first reset codes
+# (level 2/3, de-emphasis 4, thresholds 16; the reset de-emphasis is 1 since the receive
+# equaliser, and the parameter files were characterised at these codes), with the step taken at de-emphasis 0
 # (step_deck); the bias currents of the benches (ebbquad/stimulus.py).
 NOMINAL_CODES = {"msb": 2, "lsb": 3, "deemph": 4, "thresholds": [16] * 6,
                  "iref_a": st.IREF_A, "ibias_a": st.IBIAS_A}

@@ -24,7 +24,7 @@
 
 Trained codes: CODES.json {"lanes": [{"msb", "lsb", "deemph", "pi", "thresholds": [6]}, ...]}
 (8 lanes, e.g. written from the logic's training); without it, every lane at the logic's reset
-level and de-emphasis codes (NOMINAL: 2/3, 4) with the PI and threshold codes of the model's eye
+level and de-emphasis codes (NOMINAL: 2/3, 1) with the PI and threshold codes of the model's eye
 centre (Slice.eye_centre). The 8-lane Slice is the default one (seed "slice": 11 mV offsets,
 10 ps rms skews); noise 2 mV rms, jitter 1 ps rms on data and on WCK. Error rates are estimates.
 """
@@ -51,8 +51,8 @@ from model.slice import Slice              # noqa: E402
 
 LANE_BENCH = ROOT / "benches" / "lane.py"
 # The logic's reset codes (the register block's, which the logic bench's registers case reads
-# back): level 2/3, de-emphasis 4, PI 0, thresholds 16.
-NOMINAL = {"msb": 2, "lsb": 3, "deemph": 4, "pi": 0, "thresholds": [16] * 6}
+# back): level 2/3, de-emphasis 1, PI 0, thresholds 16.
+NOMINAL = {"msb": 2, "lsb": 3, "deemph": 1, "pi": 0, "thresholds": [16] * 6}
 
 
 def read_codes(path, lanes):

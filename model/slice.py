@@ -47,7 +47,7 @@ SKEW_MAX_S = 250e-12            # |skew| a lane may be given (2 UI)
 JITTER_ROOM_S = 20e-12          # room for jitter when the cursors' span is fixed
 NOISE_BLOCK = 1024              # word clocks of random numbers drawn at a time
 RUN_CHUNK = 4096                # word clocks computed together by run()
-DEFAULT_CODES = dict(msb=2, lsb=3, deemph=4, pi=0, thresholds=(16, 16, 16, 16, 16, 16))
+DEFAULT_CODES = dict(msb=2, lsb=3, deemph=1, pi=0, thresholds=(16, 16, 16, 16, 16, 16))
 SLOT_SLICERS = np.array([[0, 1, 2] if j % 2 == 0 else [3, 4, 5] for j in range(WORD)])
 SLOT_PARITY = np.arange(WORD) % 2
 

@@ -45,7 +45,7 @@
 // codes and search registers, one datapath time-shared by the lanes in bursts of 8 word
 // clocks). Every lane trains in parallel from a rising train_start_i and takes its own
 // decisions from its own counts; the codes in place are the start codes (reset: level 2/3,
-// de-emphasis 4, PI 0, thresholds 16). A probe sets codes, waits,
+// de-emphasis 1, PI 0, thresholds 16). A probe sets codes, waits,
 // relocks after a PI change, counts 32 words (256 symbols: each slicer sees all 127 PRBS7
 // positions) and calls a slicer open if its count is 0 while locked (in the final threshold pass
 // T3, at most 1: step 5).

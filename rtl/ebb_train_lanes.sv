@@ -42,11 +42,12 @@ module ebb_train_lanes
   output logic [5:0]               rd_height_o
 );
 
-  // Reset codes: the hand-set codes of the lane's first runs (level 2/3, de-emphasis 4, PI 0,
-  // thresholds at nominal).
+  // Reset codes: level 2/3 and thresholds at nominal as the lane's first runs, de-emphasis 1 (it
+  // was 4: through the receive equaliser's peaking de-emphasis 4 equalises twice and the model's
+  // eye of a lane opened over 3 PI codes at tt, and the trim timed out; docs/failures.md), PI 0.
   localparam logic [2:0] MsbReset = 3'd2;
   localparam logic [2:0] LsbReset = 3'd3;
-  localparam logic [2:0] DeReset  = 3'd4;
+  localparam logic [2:0] DeReset  = 3'd1;
   localparam codes_t CodesReset = {MsbReset, LsbReset, DeReset, 6'd0, {NumSlicers{ThNomCode}}};
   // every search register 0 but the offsets before trim, 63 (none measured)
   localparam rec_t RecReset = rec_t'(RecBits'({NumSlicers{6'd63}}) << NumSlicers);

@@ -48,10 +48,10 @@ def test_codes_are_read_in_lane_order(tmp_path):
 
 def test_nominal_codes_are_the_logic_reset_codes():
     # the register block's reset values, which the logic bench's `registers` case reads back
-    # (LEVEL 0x0432: msb 2, lsb 3, de-emphasis 4; PI 0; thresholds 16)
+    # (LEVEL 0x0132: msb 2, lsb 3, de-emphasis 1; PI 0; thresholds 16)
     bench = (ROOT / "rtl" / "tb" / "logic" / "test_logic.py").read_text()
-    assert "0x0432" in bench and "16 | 16 << 5 | 16 << 10" in bench
-    assert report.NOMINAL == {"msb": 2, "lsb": 3, "deemph": 4, "pi": 0, "thresholds": [16] * 6}
+    assert "0x0132" in bench and "16 | 16 << 5 | 16 << 10" in bench
+    assert report.NOMINAL == {"msb": 2, "lsb": 3, "deemph": 1, "pi": 0, "thresholds": [16] * 6}
 
 
 def test_lane_bench_sequence_is_the_bench_s():

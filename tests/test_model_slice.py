@@ -40,7 +40,10 @@ def _errors(model, sent, received, lane, first):
 
 
 def _train(model):
+    # level 2/3 and de-emphasis 4, at which the synthetic input's channel is equalised; the eye
+    # centre is found at those codes
     for lane in range(model.lanes):
+        model.set_codes(lane, 2, 3, 4, 0, [16] * 6)
         c = model.eye_centre(lane)
         model.set_codes(lane, 2, 3, 4, c.pi, c.thresholds)
 
@@ -171,10 +174,10 @@ def test_level_change_applies_to_symbols_sent_0p7_ns_on(p):
     w = np.full((8, 8), 3)
     for _ in range(3):
         model.word(w)
-    model.set_codes(0, 2, 3, 7, 0, [16] * 6)          # de-emphasis 4 -> 7 at t = 3 ns
+    model.set_codes(0, 2, 3, 7, 0, [16] * 6)          # de-emphasis 1 (reset) -> 7 at t = 3 ns
     model.word(w)
     levels = model._bufs[model._cur][0, 2, -8:]
-    old, new = (model.rx_stage.levels(model.driver.levels(2, 3, d))[3, 3] for d in (4, 7))
+    old, new = (model.rx_stage.levels(model.driver.levels(2, 3, d))[3, 3] for d in (1, 7))
     assert np.allclose(levels[:6], old) and np.allclose(levels[6:], new)    # 6 UI = 0.75 ns >= 0.7 ns
     assert not np.isclose(old, new)
     model.word(w)

@@ -155,7 +155,7 @@ def test_held_symbols_reach_the_slicers_at_the_curves_levels():
     f(pad level) for every symbol (the pad step and the stage's step have settled to within
     the pad step's own remainder past its last sample)."""
     p = _synthetic()
-    pad = tx.Driver(p).levels(2, 3, 4)
+    pad = tx.Driver(p).levels(2, 3, 1)       # the reset codes: level 2/3, de-emphasis 1
     for symbol in range(4):
         model = Slice(p, noise=False, neighbour=False, offsets_v=np.zeros((8, 6)), skew=np.zeros(8))
         for _ in range(40):

@@ -94,7 +94,7 @@ async def registers(dut):
     await expect(bench.CYCLES, 0, "CYCLES reset")
     await expect(bench.SUMMARY, 0, "SUMMARY reset")
     for lane in range(LANES):
-        await expect(lane_addr(lane, bench.LEVEL), 0x0432, f"lane {lane} LEVEL reset 2/3/4")
+        await expect(lane_addr(lane, bench.LEVEL), 0x0132, f"lane {lane} LEVEL reset 2/3/1")
         await expect(lane_addr(lane, bench.PI), 0, f"lane {lane} PI reset")
         await expect(lane_addr(lane, bench.TH_A), 16 | 16 << 5 | 16 << 10, f"lane {lane} TH_A reset")
         await expect(lane_addr(lane, bench.TH_B), 16 | 16 << 5 | 16 << 10, f"lane {lane} TH_B reset")
