@@ -1611,12 +1611,13 @@ def slowest(taus):
 # and the pad's own RC drop out and one linear stage stands for the rise and the fall alike; the
 # fit's residual on each edge is printed (ctle_fit_rise_max_mv, ctle_fit_fall_max_mv).
 #
-# Why a 60 mV step with both edges: on a PRBS7 pad waveform of this lane (the model's at tt,
-# de-emphasis 0, 2 and 4, and ss, ff at 2) through the transistor ctle, the model's form with the
-# step of a 150 mV rise (75 .. 225 mV) erred by 7.1 .. 9.3 mV rms at slin, with that of a 60 mV
+# Why a 60 mV step with both edges: on a PRBS7 pad waveform of this lane through the transistor
+# ctle (its first version; tt at de-emphasis 0, 2 and 4, ss at 2), the model's form with the
+# step of a 150 mV rise (75 .. 225 mV) erred by 6.8 .. 9.3 mV rms at slin, with that of a 60 mV
 # step fitted on both edges by 5.3 .. 7.8 mV rms (docs/runs.md, "Receive stage of the model",
-# K7): the ctle is not linear in large fast steps (its overshoot on a 150 mV rise is cut, its
-# fall slower), and a small step in the middle of the pad's range is its small-signal response.
+# the design runs behind the method): the ctle is not linear in large fast steps (its overshoot
+# on a 150 mV rise is cut, its fall slower), and a small step in the middle of the pad's range
+# is its small-signal response. What the form leaves out is K10's there.
 
 CTLE_SWEEP_V = (-0.05, 0.80, 0.01)   # V: the source's DC sweep (start, stop, step), 86 points
 CTLE_LOW_V, CTLE_HIGH_V = 0.24, 0.36  # V, source EMF: the pad at 120 and 180 mV (res_scale 1)

@@ -328,3 +328,25 @@ model").
   0.022 V), so the RLM refuses them; the main run's analysis of the same stand-in passed. The
   stand-in is no design and no row uses it; the transistor lanes' 0 dB runs (L8, L9, L10) read
   their holds right. Not fixed.
+
+## Receive stage of the model (the CTLE)
+- **The training through the receive equaliser ends in time-outs** (model bench, docs/runs.md,
+  "Receive stage of the model", B7 .. B11): at tt 3 of 8 lanes end in done, at ss none, at ff 7;
+  the others end in the lock or the trim time-out at the reset codes (level 2/3, de-emphasis 4)
+  with their thresholds at code 31. Cause: through the ctle's peaking (5.6, 4.8, 5.9 dB at 4 GHz
+  at tt, ss, ff) de-emphasis 4 equalises twice: the model's noiseless eye of a lane without
+  offset opens over 3 PI codes at tt, 4 at ss and 8 at ff at de-emphasis 4 (15, 12 and 20 at
+  de-emphasis 0), and its low and high thresholds sit at ladder codes 28 and 3 at tt, 30 and 1
+  at ss, the ends of the +-40 mV windows, which the ladder centres on the ctle's levels for a
+  pad at 0, 100, 200 and 300 mV (de-emphasis 0 and 1 give levels near those). A lane whose
+  slicer offsets push a threshold past its window's end finds no open code at the reset codes
+  and times out there. Open: the reset de-emphasis code and the search of the training are the
+  RTL's, the windows the ladder's; the rows train_time, train_pi and train_threshold are on the
+  pending list.
+- **The model's form of the ctle misses its large falls** (K10): after a fall of three levels
+  the model's slin sits 14 .. 24 mV below the transistor ctle's in the middle of the next UI.
+  Cause: the model takes the ctle as its static curve and one linear step (its small-signal
+  step, a 60 mV step fitted on both edges), and the ctle's fall through its current mirrors is
+  slower for a large step than for a small one. A step of its own for rises and for falls did
+  not help (the error grows with the step's size). Open: the smallest sub-eye came within 2 .. 7 %
+  of the transistors' in K10 at de-emphasis 0 and 2; the lane bench's agreement rows judge it.

@@ -430,3 +430,100 @@ The schedule is unchanged (the allowance adds no probe and no window), so the wo
 the same before and after and the header's worst case stays 47,446 of the specification's
 50,000. H2's emulation says that at tt a training on another seed would still miss by 2 codes
 on some slicer in about 1 of 10 (48 slicers at 0.20 %); it was run on the model only.
+## Receive stage of the model: the CTLE characterised, the model bench through it (2026-12-19)
+The model's receive stage (model/README.md, `model.rx.RxStage`) is the ctle cell between the
+DRAM pad and slin, characterised by model/characterise.py's part ctle (docs/logic_model.md,
+"ctle"), on the ctle of the commit "ctle v2: the degeneration capacitor 45 fF" (merged), the
+machine shared with two other workers' lane runs (load average 4 to 5; CPU times run high).
+
+### Characterisation (K7, K8, K9)
+`make characterise CORNER=C` (`signoff sim benches/characterise.toml characterise --corner C
+--out build/sim/char_C`, its params.json copied to `model/params/C.json`), the three side by
+side, code of commit f423ca3 (the files' generator line). CPU seconds a part (cpu_PART_s):
+| run | corner | tx | step | xtalk | pi | ladder | slicer | vsel | ctle | all |
+|---|---|---|---|---|---|---|---|---|---|---|
+| K7 | tt | 50.9 | 66.5 | 0.4 | 124.6 | 0.8 | 22.9 | 2.7 | 17.8 | 286.6 |
+| K8 | ss | 50.7 | 65.6 | 0.4 | 114.2 | 0.6 | 18.4 | 3.3 | 18.3 | 271.5 |
+| K9 | ff | 48.6 | 69.3 | 0.4 | 119.4 | 0.5 | 23.2 | 2.6 | 17.4 | 281.4 |
+The ctle part is 6 to 7 % of each run (8 % of K1's 233 s): one deck, an 86-point DC sweep and
+3.2 ns of transient at a largest step of 2 ps, and a sparse least-squares fit (under 1 s). The
+step deck's DRAM end is now rx's (the pad into the ctle, slin into the six slicers): at tt the
+pads' step moved by at most 0.05 mV (pad_rx) and 0.14 mV (pad_tx) against six slicers on the
+pad (a scratch run of the tx and step parts, build/sim/steppart_tt).
+
+The ctle's figures (the runs' figures.json):
+| figure | K7 tt | K8 ss | K9 ff |
+|---|---|---|---|
+| pad levels of the step (source 0.24 -> 0.36 V) | 120.0 -> 180.0 mV | 130.9 -> 196.4 mV | 106.7 -> 160.0 mV |
+| chord gain between them | 1.196 V/V | 1.017 V/V | 1.244 V/V |
+| slin at a pad of 0 and 300 mV (DC sweep) | 47.5, 390.9 mV | 74.8, 358.5 mV | 42.5, 402.8 mV |
+| fitted step: peak, at; 50 % point | 1.712 at 77 ps; 22.9 ps | 1.644 at 102 ps; 31.0 ps | 1.683 at 57 ps; 18.1 ps |
+| fitted step at its end (1.2 ns, then held) | 1.0005 | 1.0021 | 1.0000 |
+| the fit's residual on the rise, the fall (max), both (rms) | 7.14, 7.12, 1.16 mV | 5.16, 5.16, 0.98 mV | 6.83, 6.82, 0.97 mV |
+| pad and slin before the step (peak to peak) | 0, 0.4 uV | 0, 0.8 uV | 0, 1.5 uV |
+The equal and opposite residuals of the rise and the fall say the ctle is not one linear stage
+even for 60 mV: its rise and fall differ by about 10 % of the step near their peaks.
+
+### The model's form against the transistor ctle (K10; scratch script, not committed)
+`build/proto/form_check.py C D` (under build/, not committed): for the K run's parameter file
+of corner C, the model's noiseless DRAM-pad waveform (levels 2/3, de-emphasis D; 8 symbols 0,
+PRBS7 "lane", its first 24 again; 20.9 ns) drives the K run's own ctle deck (pad, ctle, slin,
+six slicers in reset) through the source behind 50 ohm; slin of that run against the model's
+slin (the file's ctle curve on the levels, the pad's step through the pad's own 25 ohm x 200 fF
+of this deck and the file's ctle step). Errors after symbol 20; heights folded on each
+waveform's own symbols (eye.fold_heights, 100 phases a UI, no crosstalk, no noise):
+| corner, de-emphasis | error rms, max | sub-eye heights, model | transistors | smallest, model against transistors | error at mid-UI after a jump of +3, -3 levels |
+|---|---|---|---|---|---|
+| tt, 0 | 9.7, 36.1 mV | 79.0, 73.3, 67.2 mV | 70.0, 73.7, 69.8 mV | -3.7 % | -2.7, -23.8 mV |
+| tt, 2 | 7.8, 31.6 mV | 54.4, 43.3, 40.2 mV | 48.0, 40.9, 41.8 mV | -1.7 % | -3.8, -22.7 mV |
+| tt, 4 | 6.9, 28.1 mV | 20.6, 12.0, 10.0 mV | 15.0, 7.0, 8.0 mV | +44 % | -4.2, -21.5 mV |
+| ss, 2 | 5.4, 20.8 mV | 35.4, 36.0, 30.0 mV | 31.8, 33.9, 33.8 mV | -5.7 % | -6.3, -14.2 mV |
+| ff, 2 | 6.2, 25.3 mV | 68.4, 59.5, 61.5 mV | 58.2, 55.8, 63.8 mV | +6.5 % | -4.5, -14.8 mV |
+The model's slin falls further than the transistors' after a large fall (about 22 mV at tt in
+the middle of the next UI): the ctle's fall through its mirrors is slower for large steps than
+its small-signal step. A form with its own step for rises and for falls (each fitted on its
+own edge of the same run, `build/proto/split_check.py`, not committed) did no better at tt (rms
+10.0, 7.8, 6.8 mV at de-emphasis 0, 2, 4; the fall's error 27.1, 26.0, 24.8 mV): the error grows
+with the step's size, not with its sign, and no linear form of the stage removes it.
+
+Design runs behind the method, on ctle v1 (38 fF; build/proto, not committed; the same kind of
+comparison on a PRBS7 pad waveform of the chardev tt file, errors rms at slin):
+| step characterised | fitted on | tt de-emphasis 0, 2, 4 | ss 2 |
+|---|---|---|---|
+| 75 -> 225 mV, 25 ps edge | the rise | 9.3, 7.8, 7.1 mV | 9.0 mV |
+| 75 -> 225 mV, 25 ps edge | rise and fall | 9.5, 9.4, 9.4 mV | 8.5 mV |
+| 120 -> 180 mV, 25 ps edge | the rise | 9.4, 7.6, 6.8 mV | 6.8 mV |
+| 120 -> 180 mV, 25 ps edge | rise and fall (kept) | 7.8, 6.2, 5.5 mV | 5.3 mV |
+| 75 -> 225 mV or 100 -> 200 mV, the pad step's own edge | either | 8.7 .. 44.5 mV (de-emphasis 2) | - |
+The slow edge leaves the fit unfounded above a few GHz (its deconvolution has too little to
+work on). On v1, a 150 mV rise also gave a fall predicted from it 74 mV off at tt (the rise's
+overshoot cut, the fall slower); that check is why the small step on both edges was kept.
+
+### The model bench through the CTLE (B7 .. B11)
+`signoff sim -j 1 signoff/ebb_quad.toml model --corner C --at wire_wck_scale=W --out
+build/sim/OUT`, one after another (each characterises the blocks again: the ctle part
+15.5 .. 24.1 s of 265 .. 288 s, its figures as K7..K9's):
+| run | corner, wire_wck_scale | wall, CPU | margin_ui | train_word_clocks | pi_code_error | threshold_code_error | lanes done | what the training did |
+|---|---|---|---|---|---|---|---|---|
+| B7 | tt, 1 (`model_tt`) | 7 min 3 s, 8 min 3 s | 0 | not printed (no done after 46,247) | 4 | 31 | 3 of 8 | lanes 1, 3, 5, 6 ended in the lock time-out and lane 7 in the trim time-out, all at the reset codes (2/3, de-emphasis 4), thresholds at 31; lanes 0, 2, 4 done (2/4 de 4, 2/3 de 2, 1/3 de 4), PI errors 0, 4, 0, threshold errors 2, 4, 1 |
+| B8 | ss, 1 (`model_ss`) | 6 min 19 s, 7 min 16 s | 0 | not printed (39,277) | not printed | not printed | 0 of 8 | every lane at 2/3, de-emphasis 4: lanes 3, 5, 6 lock time-out, the others trim time-out; the model has no eye centre at those codes for lanes 0, 1, 3, 6, 7 |
+| B9 | ff, 1 (`model_ff`) | 8 min 9 s, 9 min 14 s | 0 | not printed (46,206) | 3 | 30 | 7 of 8 | lane 1 lock time-out at 2/3, de-emphasis 4; the others done at de-emphasis 1 .. 4, PI errors 1 .. 3, threshold errors 1 .. 4 |
+| B10 | tt, 2 (`model_tt_wire2`) | 7 min 4 s, 8 min 1 s | 0 | not printed (46,270) | 5 | 31 | 5 of 8 | lanes 1, 2 lock and lane 3 trim time-outs at 2/3, de-emphasis 4; lanes 0, 4, 5, 6, 7 done (de-emphasis 2, 2, 4, 3, 3) with PI errors 2, 5, 1, 4, 4 and threshold errors 2 .. 5 |
+| B11 | ss, 2 (`model_ss_wire2`) | 5 min 49 s, 6 min 44 s | 0 | not printed (46,483) | not printed | not printed | 1 of 8 | lane 2 done (4/3, de-emphasis 3); lane 4 the eye time-out at 4/3, de-emphasis 2 (PI error 5); the others lock or trim time-outs at 2/3, de-emphasis 4, where the model has no eye centre for lanes 0, 1, 3, 6, 7 |
+In every run the lanes that time out stay at the reset codes (2/3, de-emphasis 4), and those
+PI codes (23 .. 25, mostly 24) are where the training's acquisition left them; lanes that ended
+in done at a narrow eye (3 .. 14 open PI codes) sit up to 5 PI codes from the model's centre
+(docs/failures.md, "Receive stage of the model").
+
+### The model on the committed files (B12 .. B14)
+| run | command | figures |
+|---|---|---|
+| B12 | `make bench-model CORNER=tt` (load average 4.9) | Slice.run 2.67e5 symbols a second a lane with noise and jitter, 4.59e5 noiseless; word() 130 us a call, 50,000 calls in 6.5 s. The tree of commit 01f6f82 (before the stage) on its own tt.json in the same session (`git archive` into build/proto/old, load 4.2 .. 4.4): word() 122.5 and 164.5 us a call in two runs: no change that the load lets one see (the stage's step has as many samples as the pad's) |
+| B13 | `make model-report CORNER=tt` (ss, ff): the logic's reset codes (2/3, de-emphasis 4) with each lane's eye centre | tt: margin_ui 0, linear ceiling 73.4 mV and 0.342 UI at de-emphasis 0, the lane bench's own eye at those codes 12.5 mV and 0 UI, neighbour rank 84 of 127 (11.1 mV; worst alignment 7, 5.6 mV); ss: refused, lane 0 has no eye centre at de-emphasis 4 (exit 1); ff: margin_ui 0, linear ceiling 82.0 mV and 0.460 UI at de-emphasis 0, the lane bench's own eye 32.5 mV, 0 UI |
+| B14 | `python3 model/report.py model/params/C.json --codes build/proto/codes_C_de0.json` (the codes: level 2/3, de-emphasis 0, each lane of the Slice of seed "slice" at its model eye centre; written by a scratch line, under build/) | margin_ui 0.0420 UI at tt (lane 0, slicer 5, early side), 0 at ss, 0.0451 UI at ff (lane 0, slicer 1, late side); margin_linear_ui 0 at all three; the lane bench's own eye at lane 0's codes 68.4 mV and 0.291 UI at tt, 35.0 mV and 0 UI at ss, 75.3 mV and 0.359 UI at ff |
+A lane of zero offset and skew at its eye centre (level 2/3; a scratch line on the committed
+files, `ser.margin` of a one-lane Slice): tt 0.076 UI at de-emphasis 0, 0.034 at 1, 0 at 2; ss 0
+at 0, 1 and 2; ff 0.090 UI at 0, 0.027 at 1, 0 at 2. The model's noiseless sub-eyes (PRBS7,
+steady state, each threshold at its sub-eye's middle, no crosstalk) at de-emphasis 0: tt 80.5,
+75.5, 69.2 mV and 0.372, 0.416, 0.313 UI at +-15 mV; ss 46.2, 45.3, 32.7 mV and 0.187, 0.170,
+0.075 UI; ff 86.7, 86.2, 77.9 mV and 0.508, 0.501, 0.438 UI.

@@ -89,10 +89,14 @@ noise, 11 mV raw offset sigma.
   fitted on a 60 mV step up and down in the middle of the pad's range (120 and 180 mV at
   res_scale 1), and the crosstalk sees that step's chord gain wherever the lane's level sits.
   The transistor ctle is not linear in large fast steps: on a 150 mV step of 25 ps its rise's
-  overshoot is cut and its fall is slower, and on a PRBS7 pad waveform of the lane the form
-  erred by 5.3 .. 7.8 mV rms at slin, up to about 12 mV at the UI's middle after a jump of three
-  levels (docs/runs.md, "Receive stage of the model"). The lane bench's agreement rows judge it
-  against the transistor lane. The ctle's slicers were held in reset in its characterisation:
+  overshoot is cut and its fall is slower. On a PRBS7 pad waveform of the lane the form erred by
+  5.4 .. 9.7 mV rms at slin, and after a fall of three levels the model's slin sits 14 .. 24 mV
+  below the transistors' in the middle of the next UI (after a rise of three, 3 .. 6 mV); the
+  smallest sub-eye came within 2 .. 7 % of the transistors' at de-emphasis 0 and 2, and 44 %
+  above it at de-emphasis 4 at tt, where both are 7 .. 10 mV high (docs/runs.md, "Receive stage
+  of the model", K10). A step of its own for rises and for falls did no better: the error grows
+  with the step's size. The lane bench's agreement rows judge the form against the transistor
+  lane. The ctle's slicers were held in reset in its characterisation:
   their kickback onto slin is left out, as the slicer's own is.
 - The slicer is an ideal sampler at its aperture instant with Gaussian input noise and a fixed
   offset; no metastability, no kickback, no hysteresis.
