@@ -402,9 +402,16 @@ figures of the block as committed are in its header and in docs/runs.md (X1 ..).
   at ss, the ends of the +-40 mV windows, which the ladder centres on the ctle's levels for a
   pad at 0, 100, 200 and 300 mV (de-emphasis 0 and 1 give levels near those). A lane whose
   slicer offsets push a threshold past its window's end finds no open code at the reset codes
-  and times out there. Open: the reset de-emphasis code and the search of the training are the
-  RTL's, the windows the ladder's; the rows train_time, train_pi and train_threshold are on the
-  pending list.
+  and times out there. Fix: the logic's reset de-emphasis is 1 (LEVEL 0x0132, rtl/ebb_train_lanes.sv
+  DeReset), near the de-emphasis at which the ladder's windows are centred; with it the training on
+  the three parameter files of the equaliser (`python3 rtl/tb/logic/run.py --train
+  model/params/C.json --ideal`, lanes of zero offset and skew) ends in done at tt, ss and ff in
+  45,991, 46,009 and 45,931 word clocks, PI within 1 code and thresholds within 2 codes of the
+  model's centre (runs R1 .. R3 of "Reset de-emphasis through the equaliser", docs/runs.md);
+  de-emphasis 0 at reset gave the same (R4 .. R6). A re-centring of the ladder on the model's
+  centres at de-emphasis 4 (146, 220, 292 mV) was tried first and left the trim's time-out at tt
+  and ss (the lanes' thresholds at code 31 in the windows, the PI run too short at de-emphasis
+  4): reverted, since the ladder is right for the de-emphasis that the trim ends at.
 - **The model's form of the ctle misses its large falls** (K10): after a fall of three levels
   the model's slin sits 14 .. 24 mV below the transistor ctle's in the middle of the next UI.
   Cause: the model takes the ctle as its static curve and one linear step (its small-signal

@@ -668,3 +668,24 @@ at 0, 1 and 2; ff 0.090 UI at 0, 0.027 at 1, 0 at 2. The model's noiseless sub-e
 steady state, each threshold at its sub-eye's middle, no crosstalk) at de-emphasis 0: tt 80.5,
 75.5, 69.2 mV and 0.372, 0.416, 0.313 UI at +-15 mV; ss 46.2, 45.3, 32.7 mV and 0.187, 0.170,
 0.075 UI; ff 86.7, 86.2, 77.9 mV and 0.508, 0.501, 0.438 UI.
+
+## Reset de-emphasis through the equaliser (2026-12-19)
+The RTL's training on the committed parameter files of the equaliser (K7 .. K9), lanes of zero
+offset and skew: `python3 rtl/tb/logic/run.py --train model/params/C.json --json OUT --ideal
+--workdir DIR`, with the reset de-emphasis (rtl/ebb_train_lanes.sv DeReset) as given. Before the
+change, at reset de-emphasis 4, the same command ended without done at tt and ss (lanes in the
+trim's time-out, thresholds at code 31) and in done at ff.
+
+| run | corner | reset de-emphasis | word clocks | done | PI error | threshold error | lane 0: level, de-emphasis, PI, thresholds (model's centre) |
+|---|---|---|---|---|---|---|---|
+| R1 | tt | 1 | 45,991 | yes | 1 | 2 | 1/4, 0, 2, 14 13 12 / 14 13 12 (2; 14 12 12 / 14 12 12) |
+| R2 | ss | 1 | 46,009 | yes | 1 | 2 | 2/3, 1, 1, 22 13 5 / 22 13 6 (1; 23 13 5 / 23 12 5) |
+| R3 | ff | 1 | 45,931 | yes | 1 | 2 | 4/3, 0, 2, 14 14 12 / 14 14 13 (2; 16 15 13 / 16 15 13) |
+| R4 | tt | 0 | 46,009 | yes | 1 | 2 | 2/3, 0, 3, 14 14 13 / 13 13 14 (3; 13 13 14 / 13 13 14) |
+| R5 | ss | 0 | 46,045 | yes | 1 | 2 | 3/3, 1, 1, 22 14 6 / 22 14 6 (1; 23 13 5 / 23 13 5) |
+| R6 | ff | 0 | 45,973 | yes | 1 | 2 | 2/3, 0, 3, 14 13 11 / 14 13 12 (2; 15 14 12 / 15 14 12) |
+
+Reset de-emphasis 1 is kept (R1 .. R3). The ladder re-centred on the model's centres at the
+old reset codes (146, 220, 292 mV; not kept) gave, at reset de-emphasis 4, the trim's time-out
+at tt and ss again (the same command on parameter files characterised with that ladder,
+`make characterise CORNER=C` into a scratch tree, not committed).
