@@ -527,3 +527,8 @@ at 0, 1 and 2; ff 0.090 UI at 0, 0.027 at 1, 0 at 2. The model's noiseless sub-e
 steady state, each threshold at its sub-eye's middle, no crosstalk) at de-emphasis 0: tt 80.5,
 75.5, 69.2 mV and 0.372, 0.416, 0.313 UI at +-15 mV; ss 46.2, 45.3, 32.7 mV and 0.187, 0.170,
 0.075 UI; ff 86.7, 86.2, 77.9 mV and 0.508, 0.501, 0.438 UI.
+
+### The logic bench on the committed files (B15)
+| run | command | figures |
+|---|---|---|
+| B15 | `signoff sim -j 1 signoff/ebb_quad.toml logic --corner tt --out build/sim/logic`, on `model/params/{tt,ss,ff}.json` of K7..K9 | failures = 6 of 9 cases (3 min 49 s wall, 4 min 19 s CPU, build 37 s): train_tt, train_ss and train_ff end without done as B7, B8, B9 (46,247, 39,277 and 46,206 word clocks; 3, 0 and 7 lanes of 8 done); offsets_3sigma (2 of 8 done) and skew (3 of 8) the same way at tt; bit_error: at each lane's model eye centre at the reset codes (level 2/3, de-emphasis 4), noiseless, the checkers counted 2, 7, 7, 11, 0, 10, 12, 5 bit errors before the planted one; registers, tx_order and closed_eye pass |
