@@ -584,3 +584,18 @@ steady state, each threshold at its sub-eye's middle, no crosstalk) at de-emphas
 | run | command | figures |
 |---|---|---|
 | B15 | `signoff sim -j 1 signoff/ebb_quad.toml logic --corner tt --out build/sim/logic`, on `model/params/{tt,ss,ff}.json` of K7..K9 | failures = 6 of 9 cases (3 min 49 s wall, 4 min 19 s CPU, build 37 s): train_tt, train_ss and train_ff end without done as B7, B8, B9 (46,247, 39,277 and 46,206 word clocks; 3, 0 and 7 lanes of 8 done); offsets_3sigma (2 of 8 done) and skew (3 of 8) the same way at tt; bit_error: at each lane's model eye centre at the reset codes (level 2/3, de-emphasis 4), noiseless, the checkers counted 2, 7, 7, 11, 0, 10, 12, 5 bit errors before the planted one; registers, tx_order and closed_eye pass |
+
+### The model's eye at the transistor lane's hand-set codes (B16)
+`model.eye.lane_eye` on `model/params/tt.json` (K7) with the lane bench's own symbols and
+neighbour (benches/lane.py `sequences`), no offsets and no skew, at the codes of X8 and X13
+above (a Python line; the transistor figures are those runs'):
+| codes | model's sub-eye heights ck; ckb | transistors' (X8, X13) | smallest: the transistors' ckb low against the model's | width at +-15 mV, ckb low: model, transistors |
+|---|---|---|---|---|
+| X8: 4/3, de-emphasis 0, PI 34, thresholds 17 17 15 17 17 15 | 81.7, 92.7, 70.9; 76.9, 81.3, 66.6 mV | 72.1, 93.5, 68.6; 65.8, 81.2, 67.9 mV | 76.9 against 65.8 mV: 16.9 % | 0.365, 0.237 UI |
+| X13: PI 40, thresholds 15 13 16 15 13 16 | the same heights | 71.4, 95.8, 69.1; 65.6, 81.5, 69.1 mV | 76.9 against 65.6 mV: 17.2 % | 0.377, 0.301 UI |
+The model's low sub-eyes stand 10 to 11 mV above the transistors' (the model's slin falls
+deeper after a large fall, K10, and the transistor lane's slicers kick slin by 6.6 mV peak to
+peak, which the model leaves out); the middle and high sub-eyes agree within 4 mV. This is the
+figure that the lane bench's agree_height would print at these codes, estimated, not run: the
+lane bench itself was not run on the model's trained codes (its training through the CTLE
+times out, B7).
