@@ -187,3 +187,30 @@ def test_lane_eye_measures_the_stage_output():
     held = np.interp(175 * UI, m["t"], m["v"])
     assert held == pytest.approx(tanh_curve(pad[3, 3]), abs=3e-4)
     assert not held == pytest.approx(pad[3, 3], abs=0.05)
+
+
+def test_the_lane_benchs_agreement_takes_the_models_eye_at_the_slicer_input(monkeypatch):
+    """benches/lane.py agreement() on the synthetic file: against a 'transistor' report equal to
+    the model's own eye at the slicer input it agrees to 0 %; the same report against the model
+    with its stage made a wire (the eye at the pad) does not."""
+    import importlib.util
+    from pathlib import Path
+    spec = importlib.util.spec_from_file_location("lane_bench", Path(__file__).resolve().parents[1] / "benches" / "lane.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    monkeypatch.setattr(eye, "neighbour_alignment", lambda *a, **k: {
+        "rank": 1, "worst": 0, "worst_height_v": 0.0, "bench_height_v": 0.0})
+    p = _synthetic()
+    codes = {"msb": 2, "lsb": 3, "deemph": 2, "pi": 27, "thresholds": [20, 13, 4, 20, 13, 4]}
+    levels, neighbour, first, _ = bench.sequences(True)
+    m = eye.lane_eye(p, levels, 2, 3, 2, 27, codes["thresholds"], first=first,
+                     neighbour=neighbour / 3.0 * bench.NEIGHBOUR_EMF, window_v=0.0)
+    report = {"heights_v": [list(m["ck"]["height_v"]), list(m["ckb"]["height_v"])],
+              "widths_at_threshold_ui": [list(m["ck"]["width_ui"]), list(m["ckb"]["width_ui"])]}
+    info = {"lane": levels.tolist(), "first_prbs": first}
+    same = bench.agreement(p, info, codes, report)
+    assert same["agree_height_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert same["agree_width_pct"] == pytest.approx(0.0, abs=1e-9)
+    wire = replace(p, **model_cases.WIRE)
+    at_pad = bench.agreement(wire, info, codes, report)
+    assert at_pad["agree_height_pct"] > 20.0          # 40.7 % on this file
