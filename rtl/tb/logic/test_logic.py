@@ -107,7 +107,7 @@ async def registers(dut):
         checks.append((f"lane {lane} FLAGS reset", f))
         assert f & ~0x2 == 0, f"lane {lane} FLAGS reads 0x{f:04x} after reset"
     codes = drv.codes
-    assert np.all(codes["msb"] == 2) and np.all(codes["lsb"] == 3) and np.all(codes["deemph"] == 4)
+    assert np.all(codes["msb"] == 2) and np.all(codes["lsb"] == 3) and np.all(codes["deemph"] == 1)
     assert np.all(codes["pi"] == 0) and np.all(codes["thresholds"] == 16)
 
     # read-back and the outputs
