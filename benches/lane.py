@@ -202,17 +202,10 @@ def read_codes(path, corner=None):
 
 def subckt_ports(path, name):
     """The ports of `.subckt NAME` in a netlist file, continuation lines joined."""
-    lines = Path(path).read_text().splitlines()
-    for i, line in enumerate(lines):
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name:
-            ports = words[2:]
-            for more in lines[i + 1:]:
-                if not more.startswith("+"):
-                    break
-                ports += more[1:].split()
-            return [p for p in ports if "=" not in p]
-    raise BenchError(f"{path}: no .subckt {name}")
+    ports = spicerun.subckt_ports(path, name)
+    if ports is None:
+        raise BenchError(f"{path}: no .subckt {name}")
+    return ports
 
 
 # ------------------------------------------------------------------------------- stimulus

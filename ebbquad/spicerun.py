@@ -56,6 +56,23 @@ _ONE_THREAD = re.compile(r"^\s*set\s+num_threads\s*=\s*1\s*$", re.MULTILINE)
 END_TIME_RTOL = 1e-6
 
 
+def subckt_ports(path, name):
+    """The ports of `.subckt NAME` in a netlist file (continuation lines joined, parameters left
+    out), or None when the file holds no such subcircuit; the caller says what that means."""
+    from pathlib import Path
+    lines = Path(path).read_text(errors="replace").splitlines()
+    for i, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name:
+            ports = words[2:]
+            for more in lines[i + 1:]:
+                if not more.startswith("+"):
+                    break
+                ports += more[1:].split()
+            return [p for p in ports if "=" not in p]
+    return None
+
+
 def log_errors(text):
     """The lines of an ngspice log (str) that void its run, stripped, in order; [] when none.
 

@@ -1640,16 +1640,9 @@ CTLE_CURVE_SPAN_V = (-0.02, 0.35)    # V: the pad range that the static curve mu
 def netlist_ports(netlist, name):
     """The ports of `.subckt NAME` in a netlist file (continuation lines joined, parameters
     left out); CharacteriseError when the file holds no such subcircuit."""
-    lines = Path(netlist).read_text(errors="replace").splitlines()
-    for i, line in enumerate(lines):
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name:
-            ports = words[2:]
-            for more in lines[i + 1:]:
-                if not more.startswith("+"):
-                    break
-                ports += more[1:].split()
-            return [p for p in ports if "=" not in p]
+    ports = spicerun.subckt_ports(netlist, name)
+    if ports is not None:
+        return ports
     raise CharacteriseError(f"{netlist}: no .subckt {name} (the ctle cell is not in the bench's cells)")
 
 

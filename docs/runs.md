@@ -708,3 +708,16 @@ peak, which the model leaves out); the middle and high sub-eyes agree within 4 m
 figure that the lane bench's agree_height would print at these codes, estimated, not run: the
 lane bench itself was not run on the model's trained codes (its training through the CTLE
 times out, B7).
+
+## The model bench on the reset de-emphasis 1 (2026-12-19)
+`signoff sim signoff/ebb_quad.toml model --corner C --at wire_wck_scale=1.0 --out build/sim/model_C`
+on the tree with the receive equaliser, its parameter files (K7 .. K9), the ladder of 119.9, 222.4,
+318.6 mV and the logic's reset de-emphasis 1 (commit "Reset de-emphasis 1"):
+
+| run | corner | margin_ui | margin_linear_ui | train_word_clocks | lanes done | pi_code_error | threshold_code_error | offset before / after (mV) | worst lane, slicer |
+|---|---|---|---|---|---|---|---|---|---|
+| B17 | tt | 0.0347 | 0 | 46,069 | 8 | 1 | 1 | 25.8 / 1.29 | 0, 5 |
+| B18 | ss | 0 | 0 | 46,072 | 8 | 1 | 1 | 34.8 / 1.29 | 0, 2 |
+| B19 | ff | 0.0745 | 0 | 46,069 | 8 | 1 | 2 | 21.9 / 1.29 | 7, 2 |
+
+Before the reset change (B7 .. B9) the training ended without done at every corner.
