@@ -203,6 +203,8 @@ def main(argv=None):
                     help="with --train: lanes with zero slicer offsets and zero skew")
     ap.add_argument("--cases", help="comma-separated cases (default: all)")
     ap.add_argument("--workdir", help="run folder (default: $SIGNOFF_DIR/logic, else build/logic)")
+    ap.add_argument("--strict", action="store_true",
+                    help="exit 1 when a case fails (a test of its own; the bench prints failures)")
     args = ap.parse_args(argv)
     base = args.workdir or (os.path.join(os.environ["SIGNOFF_DIR"], "logic")
                             if os.environ.get("SIGNOFF_DIR") else str(ROOT / "build" / "logic"))
@@ -265,7 +267,7 @@ def main(argv=None):
         print(f"trace: {args.trace}")
     print(f"failures = {failures}")
     print(f"cases = {len(cases)}")
-    return 0
+    return 1 if args.strict and failures else 0
 
 
 if __name__ == "__main__":

@@ -721,3 +721,12 @@ on the tree with the receive equaliser, its parameter files (K7 .. K9), the ladd
 | B19 | ff | 0.0745 | 0 | 46,069 | 8 | 1 | 2 | 21.9 / 1.29 | 7, 2 |
 
 Before the reset change (B7 .. B9) the training ended without done at every corner.
+
+## The logic bench on the reset de-emphasis 1 (2026-12-19)
+H7: `signoff sim signoff/ebb_quad.toml logic --out build/sim/logic` on the parameter files of the
+receive equaliser (K7 .. K9) with the reset de-emphasis 1 and the registers case reading it back:
+failures 1 of 9 cases. registers PASS (141 checks), tx_order PASS, train_tt PASS (46,069 word
+clocks, PI error 1, threshold error 1), train_ss PASS (46,072; 1; 1), train_ff FAIL (46,069; PI
+error 1; threshold error 2 codes against the case's 1), closed_eye PASS (lock time-out on 8 of 8
+lanes), offsets_3sigma PASS, skew PASS, bit_error PASS. A first run of the same (before the
+registers case was changed) failed registers too, as it still read de-emphasis 4.
