@@ -730,3 +730,13 @@ clocks, PI error 1, threshold error 1), train_ss PASS (46,072; 1; 1), train_ff F
 error 1; threshold error 2 codes against the case's 1), closed_eye PASS (lock time-out on 8 of 8
 lanes), offsets_3sigma PASS, skew PASS, bit_error PASS. A first run of the same (before the
 registers case was changed) failed registers too, as it still read de-emphasis 4.
+
+B20 .. B22: the same model bench with the WCK wire loads doubled, `signoff sim
+signoff/ebb_quad.toml model --corner C --at wire_wck_scale=2.0 --out build/sim/model2x_C`
+(the specification's row margin_wire2x):
+
+| run | corner | margin_ui | train_word_clocks | lanes done | pi_code_error | threshold_code_error | worst lane, slicer |
+|---|---|---|---|---|---|---|---|
+| B20 | tt | 0.0234 | 46,069 | 8 | 1 | 1 | 3, 2 |
+| B21 | ss | 0 | 46,195 | 8 | 1 | 2 | 0, 2 |
+| B22 | ff | 0.0623 | 46,102 | 8 | 1 | 2 | 7, 2 |
