@@ -53,67 +53,81 @@ skew (the transistor lane draws no mismatch), at each corner.
 
 | row | figure | limit | corners | tt | ss | ff | source | run |
 |---|---|---|---|---|---|---|---|---|
-| prbs_tt_errors | PRBS7 symbols in error, through pads and channel | 0 | tt | **0** | | | schematic | L8 |
-| prbs_tt_symbols | symbols compared | >= 127 | tt | **144** | | | schematic | L8 |
-| prbs_errors | symbols in error, on the trained codes | 0 | all | **0** | **0** | **0** | schematic | L8, L9, L10 |
-| prbs_symbols | symbols compared | >= 127 | all | **144** | **144** | **144** | schematic | L8, L9, L10 |
-| rlm_0db | RLM at the driver pad, de-emphasis off | >= 0.92 | all | **0.938** | **0.967** | **0.931** | schematic | L8, L9, L10 |
-| rlm_trained | RLM at the driver pad, trained codes | >= 0.92 | all | **0.962** | **0.982** | **0.959** | schematic | L8, L9, L10 |
-| rlm_0db_stretch, rlm_trained_stretch | the same, stretch | >= 0.95 | all | 0.938 missed, 0.962 met | met | 0.931 missed, 0.959 met | schematic | L8, L9, L10 |
-| subeye_height | smallest sub-eye height (noiseless) | >= 40 mV | all | 32.7 mV | 22.2 mV | 36.2 mV | schematic | L8, L9, L10 |
-| subeye_width | smallest sub-eye width at +-15 mV | >= 0.30 UI | all | 0 | 0 | 0.058 UI | schematic | L8, L9, L10 |
-| energy | energy a bit, four domains and the serialisers' clock pins | <= 2.2 pJ | tt | **0.905 pJ** | (0.654) | (1.219) | schematic | P10 (P9, L10) |
-| agree_height | model against transistors, smallest sub-eye's height | <= 20 % | all | **4.38 %** | 26.4 % | **0.50 %** | model and schematic | L8, L9, L10 |
-| agree_width | the same sub-eye's width at its threshold | <= 20 % | all | **4.54 %** | **10.3 %** | **2.51 %** | model and schematic | L8, L9, L10 |
+| prbs_tt_errors | PRBS7 symbols in error, through pads, channel and the receive equaliser | 0 | tt | **0** | | | schematic | L11 |
+| prbs_tt_symbols | symbols compared | >= 127 | tt | **144** | | | schematic | L11 |
+| prbs_errors | symbols in error, on the trained codes | 0 | all | **0** | **0** | **0** | schematic | L11, L12, L13 |
+| prbs_symbols | symbols compared | >= 127 | all | **144** | **144** | **144** | schematic | L11, L12, L13 |
+| rlm_0db | RLM at the driver pad, de-emphasis off | >= 0.92 | all | **0.937** | **0.983** | 0.907 | schematic | L11, L12, L13 |
+| rlm_trained | RLM at the driver pad, trained codes | >= 0.92 | all | **0.937** | **0.989** | 0.907 | schematic | L11, L12, L13 |
+| rlm_0db_stretch, rlm_trained_stretch | the same, stretch | >= 0.95 | all | 0.937 missed | met | 0.907 missed | schematic | L11, L12, L13 |
+| subeye_height | smallest sub-eye height at the slicer input (the equaliser's output), noiseless | >= 40 mV | all | **68.8 mV** | 37.2 mV | **77.7 mV** | schematic | L11, L12, L13 |
+| subeye_width | smallest sub-eye width at +-15 mV | >= 0.30 UI | all | **0.319 UI** | 0 | **0.391 UI** | schematic | L11, L12, L13 |
+| energy | energy a bit, four domains and the serialisers' clock pins | <= 2.2 pJ | tt | **0.880 pJ** | (0.660) | (1.266) | schematic | L11 (L12, L13) |
+| agree_height | model against transistors, smallest sub-eye's height | <= 20 % | all | **1.60 %** | 26.9 % | **14.7 %** | model and schematic | L11, L12, L13 |
+| agree_width | the same sub-eye's width at its threshold | <= 20 % | all | **14.8 %** | **17.3 %** | **11.7 %** | model and schematic | L11, L12, L13 |
 | pi_dnl, pi_monotonic | PI DNL, non-monotonic steps | <= 1 LSB, 0 | all | **0.283, 0** | **0.561, 0** | **0.244, 0** | schematic | P1, P2, P3 |
 | pi_dnl_wire2x, pi_monotonic_wire2x | the same, WCK wire loads doubled | <= 1 LSB, 0 | all | **0.310, 0** | **0.555, 0** | **0.263, 0** | schematic | P1, P2, P3 |
 | deemph_max | de-emphasis at code 7, at the driver pad | >= 6 dB | all | **8.47 dB** | **7.12 dB** | **9.42 dB** | schematic | D4, D5, D6 |
 | deemph_off | de-emphasis at code 0, at the driver pad | 0 +- 0.5 dB | all | -0.96 dB | -1.60 dB | **-0.24 dB** | schematic | D4, D5, D6 |
 | channel_loss | loss at 4 GHz between 50 ohm ports | 8.0 to 8.5 dB | tt | **8.234 dB** | | | channel model | C1 |
 | channel_pulse | pulse, ngspice against the FFT of the RLGC equations | <= 5 % | tt | **0.0925 %** | | | channel model | C1 |
-| margin | timing margin at an estimated 1e-12 SER, worst sub-eye | >= 0.10 UI | all | 0 | 0 | 0 | model | B1, B2, B3 |
-| margin_linear, margin_wire2x | the same with linear levels and ideal PI steps; with the WCK wire loads doubled (reported) | - | all | 0; 0 | 0; - | 0; - | model | B1, B2, B3 |
-| train_time | training of 8 lanes, reset to done | <= 50,000 word clocks | all | **46,402** | **46,408** | **46,507** | model | B1, B6, B3 |
-| train_pi | trained PI code against the model's eye centre, worst lane | <= 2 codes | all | **1** | **1** | **1** | model | B1, B6, B3 |
-| train_threshold | trained threshold code against the model's eye centre, worst slicer | <= 1 code | all | **1** | **1** | **1** | model | B1, B6, B3 |
-| offset_before, offset_after | largest slicer offset that the training measured (reported) | - | all | 36.1, 1.29 mV | 40.0, 1.29 mV | 37.4, 1.29 mV | model | B1, B2, B3 |
-| logic_failures, logic_cases | the logic's cocotb bench on the model | 0, >= 6 | tt | **0, 9** | | | RTL, model | H5 |
+| margin | timing margin at an estimated 1e-12 SER, worst sub-eye | >= 0.10 UI | all | 0.035 UI | 0 | 0.074 UI | model | B17, B18, B19 |
+| margin_linear, margin_wire2x | the same with linear levels and ideal PI steps; with the WCK wire loads doubled (reported) | - | all | 0; 0.023 | 0; 0 | 0; 0.062 | model | B17 .. B22 |
+| train_time | training of 8 lanes, reset to done | <= 50,000 word clocks | all | **46,069** | **46,072** | **46,069** | model | B17, B18, B19 |
+| train_pi | trained PI code against the model's eye centre, worst lane | <= 2 codes | all | **1** | **1** | **1** | model | B17, B18, B19 |
+| train_threshold | trained threshold code against the model's eye centre, worst slicer | <= 1 code | all | **1** | **1** | 2 | model | B17, B18, B19 |
+| offset_before, offset_after | largest slicer offset that the training measured (reported) | - | all | 25.8, 1.29 mV | 34.8, 1.29 mV | 21.9, 1.29 mV | model | B17, B18, B19 |
+| logic_failures, logic_cases | the logic's cocotb bench on the model | 0, >= 6 | tt | 1 (train_ff), **9** | | | RTL, model | H7 |
 | reset_unknown, reset_outputs | outputs unknown after reset, outputs checked | 0, >= 16 | tt | **0, 651** | | | RTL | T1 |
 | offset_sigma, mismatch_pi_dnl, mismatch_samples | mismatch over fixed seeds | <= 11 mV, <= 1 LSB, >= 20 | tt | not built | | | schematic | - |
 | flow_* | the layout of the logic | see the table | tt | not built | | | layout | - |
 
 Bold: the rows met. Every row not met, and every part not built, is on `signoff/pending` with
-its reason; the stretch rows gate nothing. Runs (`docs/runs.md`; `docs/datasheet.md`, "Runs"):
-P9, P10 = the lane bench at ss and tt after its energy took in the clock pins (docs/runs.md,
-"Cost of CI"; every other figure as L8 and the final CI run); L8, L9, L10 = `make sim-lane CORNER=C` (the lane bench: characterisation, model, training, then
-the transistor lane), B1, B2, B3 = `make sim-model CORNER=C`, P = `make sim-pi`, D = `make
-sim-driver`, C = `make sim-channel`, H5 = `signoff sim signoff/ebb_quad.toml logic --corner tt`, B6 = `make sim-model CORNER=ss`
-after the final threshold pass took one error as open,
-T1 = `signoff sim signoff/ebb_quad.toml reset --corner tt`, all of 2026-12-19. The trained codes
-of the transistor lanes: level 4/3, de-emphasis 3, PI 32, thresholds 24 16 5 / 24 15 5 at tt;
-level 3/3, de-emphasis 3, PI 25, thresholds 24 15 3 / 25 13 3 at ss; level 2/3, de-emphasis 4,
-PI 62, thresholds 25 14 3 / 25 14 3 at ff. L8, L9 and L10 ran on the RTL before its final threshold pass took one error as open (H4,
-H5); on the RTL as submitted, the final `.ci/run` in a clean clone (2026-12-19) trained the same
-level, de-emphasis and PI codes with thresholds 24 16 6 / 24 16 5 at tt and 24 14 4 / 24 14 4
-at ss (ff unchanged), and gave 0 errors of 144 and the same smallest sub-eye heights at every
-corner, agree_height 4.38 %, 26.4 % and 0.50 %, agree_width 4.54 %, 11.9 % and 2.51 %.
+its reason; the stretch rows gate nothing. Runs (`docs/runs.md`), all of 2026-12-19: L11, L12,
+L13 = `signoff sim signoff/ebb_quad.toml lane --corner C` through the receive equaliser (the
+characterisation, the model, the training, then the transistor lane); B17, B18, B19 = the `model`
+bench at wire_wck_scale 1, B20, B21, B22 at 2; H7 = the `logic` bench; P = `make sim-pi`, D =
+`make sim-driver`, C = `make sim-channel`, T1 = `signoff sim signoff/ebb_quad.toml reset`. The
+trained codes of the transistor lanes: level 1/4, de-emphasis 0, PI 2, thresholds 14 13 12 /
+14 13 12 at tt; level 2/3, de-emphasis 1, PI 1, thresholds 22 13 5 / 22 13 6 at ss; level 4/3,
+de-emphasis 0, PI 2, thresholds 14 14 12 / 14 14 13 at ff. Against the lane before the equaliser
+(L8 .. L10: 32.7, 22.2, 36.2 mV and 0, 0, 0.058 UI) the smallest sub-eye doubled at tt and ff and
+met both sub-eye rows there; at ss it is 37.2 mV and 0 UI at +-15 mV. Three rows met before
+the equaliser miss now and stand on the pending list with their reasons: the RLM rows at ff
+(0.907: the trim's level codes 4/3 through the equaliser), train_threshold at ff (2 codes) and
+logic_failures (its train_ff case, the same 2 codes).
 The de-emphasis rows are read at the driver pad with
 the channel attached: code 0 reads the channel's near end (the same path into an ideal
 25 ohm || 200 fF reads -0.09 dB at tt and -0.13 dB at ss, `benches/drv_step.sp`), which keeps
 deemph_off out of the driver's reach ("Design failures met", Driver). The lane's energy at tt
-(P10) splits into 0.873 pJ/bit for the driver path (its constant supply current: the driver's
-current and six pre-drivers of about 1.1 mA, as their headers give them), 0.020 for the WCK
-path, 0.0085 for the receiver and 0.0030 for the serialisers: 0.0016 from vdd_ser and 0.0014
-for their four clock inputs, vdd times the charge that the bench's 2 GHz phases push into them,
-which the controller's clock tree would pay (docs/runs.md, "Cost of CI"; at ss 0.654 pJ/bit,
-P9; the ff figure, L10, counts vdd_ser alone). The model's linear eye ceiling of these blocks (PRBS7, no crosstalk, best
-de-emphasis) is 36.3 mV high and 0.143 UI wide at +-15 mV at tt (B5): below the sub-eye limits,
-which is why a receive front-end comes next. That front-end, the receive equaliser
-(`analog/ctle.sp`), is now in rx between the DRAM pad and the slicers; on hand-set codes at tt
-the transistor lane gave a smallest sub-eye at the slicer input of 65.8 mV and 0.237 UI with 0
-errors of 144 (X8), and 65.6 mV and 0.301 UI with the thresholds at the sub-eye centres and 2
-errors at a PI code late for the high sub-eye (X13); the lane bench's own figures wait for the
-model to hold the equaliser, and a linear estimate at ss stays under the sub-eye limits (X12).
+(L11) splits into 0.817 pJ/bit for the driver path (its constant supply current: the driver's
+current and six pre-drivers), 0.020 for the WCK path, 0.040 for the receiver (the equaliser's
+0.52 mW among it) and 0.0030 for the serialisers: 0.0016 from vdd_ser and 0.0014 for their four
+clock inputs, vdd times the charge that the bench's 2 GHz phases push into them, which the
+controller's clock tree would pay. Before the receive equaliser the model's linear eye ceiling
+of these blocks was 36.3 mV and 0.143 UI at +-15 mV at tt (B5), below the sub-eye limits; the
+equaliser (`analog/ctle.sp`: 5.6, 4.8, 5.9 dB of peaking at 4 GHz at tt, ss, ff, ctle bench
+X9 .. X11) sits in rx between the DRAM pad and the slicers, and the model holds it as its static
+curve and one normalised step (K7 .. K9).
+
+### The WCK wire loads doubled
+
+The specification asks how eye width and PI DNL move when the wire loads of the interpolator and
+the WCK buffer double (`wire_wck_scale = 2`). Each cell: at 1x; at 2x. Eye widths are the
+transistor lane's smallest sub-eye at the slicer input, on the codes that the RTL found at that
+wire load; margin is the model's at an estimated 1e-12 (its noise and jitter as in the row).
+
+| figure | tt | ss | ff | source | runs (1x; 2x) |
+|---|---|---|---|---|---|
+| smallest sub-eye width at its threshold | 0.455; 0.440 UI | 0.262; 0.253 UI | 0.496; not run | schematic | L11, L12, L13; L14, L15 |
+| smallest sub-eye width at +-15 mV | 0.319; 0.308 UI | 0; 0 UI | 0.391; not run | schematic | L11, L12, L13; L14, L15 |
+| smallest sub-eye height | 68.8; 67.5 mV | 37.2; 36.8 mV | 77.7; not run | schematic | L11, L12, L13; L14, L15 |
+| PI DNL (block bench) | 0.283; 0.310 LSB | 0.561; 0.555 LSB | 0.244; 0.263 LSB | schematic | P1, P2, P3 (both) |
+| timing margin | 0.035; 0.023 UI | 0; 0 UI | 0.074; 0.062 UI | model | B17, B18, B19; B20, B21, B22 |
+
+Doubling the WCK path's wire loads takes about 0.01 UI of eye width at tt and ss and 0.012 UI
+of margin at tt and ff; the PI's DNL moves by at most 0.027 LSB. The lane at 2x at ff was not
+run (`make lane-wire2x` runs tt and ss).
 
 ## Commands
 

@@ -48,25 +48,25 @@ Supply domains: `vdd_ser` (four serialisers), `vdd_drv` (s2d, pre-drivers, drive
 | na, nb | - | the coupled neighbour DQ's two ends |
 
 ## Performance at the typical corner (tt, 0.70 V, 25 C)
-Codes: those that the training found on the model at tt (L8): level 4 (MSB) / 3 (LSB),
-de-emphasis 3, PI 32, thresholds 24 16 5 (ck) and 24 15 5 (ckb). Lane runs at a largest step of
-4 ps, after 40 UI of settling. The driver has 17 tail units a rail. The rows marked L4 ran on
-the hand-set codes of the first lane (level 2/3, de-emphasis 4, PI 0, thresholds 28 16 5).
+Codes: those that the training found on the model at tt (L11): level 1 (MSB) / 4 (LSB),
+de-emphasis 0, PI 2, thresholds 14 13 12 (ck) and 14 13 12 (ckb). The receive equaliser
+(`analog/ctle.sp`) sits between the DRAM pad and the slicers; the sub-eyes are read at its
+output (slin), the RLM at the driver pad. Lane runs at a largest step of 4 ps, after 40 UI of
+settling. The driver has 17 tail units a rail.
 
 | figure | value | limit | run |
 |---|---|---|---|
-| PRBS7 symbols in error, through pads and channel | 0 of 144 | 0 of at least 127 | L8 |
-| smallest sub-eye height at the slicer input (noiseless) | 32.7 mV (ckb, high) | >= 40 mV | L8 |
-| smallest sub-eye width at +-15 mV about its threshold | 0 UI | >= 0.30 UI | L8 |
-| the same sub-eye's width at its threshold | 0.415 UI (model 0.396 UI) | | L8 |
-| RLM at the driver pad, trained de-emphasis (3) | 0.962 | >= 0.92 | L8 |
-| RLM at the driver pad, de-emphasis off | 0.938 | >= 0.92 | L8 |
-| energy a bit, four domains and the serialisers' clock pins | 0.905 pJ | <= 2.2 pJ | P10 |
-| of which: serialisers (vdd_ser, clock pins) / driver path / WCK path / receiver | 0.0030 (0.0016, 0.0014) / 0.873 / 0.020 / 0.0085 pJ | | P10 |
-| model against transistors, smallest sub-eye: height, width at threshold | 4.38 %, 4.54 % | <= 20 % | L8 |
-| levels at the driver pad (level 4/3, de-emphasis 3, held 8 UI) | 60.5, 130.5, 200.6, 266.8 mV | | L8 |
-| levels at the DRAM pad (means at the eye centre) | 74.4, 126.6, 177.3, 223.3 mV | | L8 |
-| delay serialiser to DRAM pad | 550 ps | | L8 |
+| PRBS7 symbols in error, through pads, channel and equaliser | 0 of 144 | 0 of at least 127 | L11 |
+| smallest sub-eye height at the slicer input (noiseless) | 68.8 mV (32.7 mV before the equaliser, L8) | >= 40 mV | L11 |
+| smallest sub-eye width at +-15 mV about its threshold | 0.319 UI (0 before, L8) | >= 0.30 UI | L11 |
+| the same sub-eye's width at its threshold | 0.455 UI (model 0.522 UI) | | L11 |
+| RLM at the driver pad, trained de-emphasis (0) | 0.937 | >= 0.92 | L11 |
+| RLM at the driver pad, de-emphasis off | 0.937 | >= 0.92 | L11 |
+| energy a bit, four domains and the serialisers' clock pins | 0.880 pJ | <= 2.2 pJ | L11 |
+| of which: serialisers (vdd_ser, clock pins) / driver path / WCK path / receiver | 0.0030 (0.0016, 0.0014) / 0.817 / 0.020 / 0.040 pJ | | L11 |
+| model against transistors, smallest sub-eye: height, width at threshold | 1.60 %, 14.8 % | <= 20 % | L11 |
+| receive equaliser: DC gain, peaking at 4 GHz, power | +1.56 dB, 5.62 dB, 517 uW | | X9 |
+| receive equaliser: DC output levels for the pad at 0, 100, 200, 300 mV (their RLM) | 47.5, 164.8, 284.2, 390.9 mV (0.933) | | X9 |
 | de-emphasis at code 0 / code 7 at the driver pad, channel attached (first UI over settled swing) | -0.96 / 8.47 dB | 0 +- 0.5 / >= 6 dB | D4 |
 | the same path into an ideal 25 ohm and 200 fF (no channel) | -0.09 / 9.28 dB | | S1 |
 | de-emphasis codes 1..6 at the driver pad | -0.29, 0.39, 1.21, 2.25, 3.61, 5.51 dB | | D4 |
@@ -84,61 +84,64 @@ the hand-set codes of the first lane (level 2/3, de-emphasis 4, PI 0, thresholds
 
 ## Training and model (all three corners)
 The RTL's training on the bit-by-bit model of 8 lanes and WCK (`model/`), whose parameters come
-from the block characterisation at the same corner in the same run; every lane has its own
-slicer offsets (11 mV sigma) and skew (10 ps rms) from the seed "slice". Source: model.
+from the block characterisation at the same corner in the same run, the receive equaliser among
+them (its static curve and one normalised step); every lane has its own slicer offsets (11 mV
+sigma) and skew (10 ps rms) from the seed "slice". The logic's reset codes are level 2/3,
+de-emphasis 1 (de-emphasis 4 before the equaliser). Source: model.
 | figure | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
-| training, reset to done, 8 lanes | 46,402 | 46,408 | 46,507 word clocks | <= 50,000 | B1, B2, B3 |
-| trained PI code against the model's eye centre, worst lane | 1 | 1 | 1 code | <= 2 | B1, B2, B3 |
-| trained threshold codes against the model's eye centre, worst slicer | 1 | 1 (2 before the final pass took one error as open, B2) | 1 code | <= 1 | B1, B6, B3 |
-| largest slicer offset that the training measured before / after trim | 36.1 / 1.29 | 40.0 / 1.29 | 37.4 / 1.29 mV | | B1, B2, B3 |
-| timing margin at an estimated 1e-12 symbol error rate, worst sub-eye | 0 | 0 | 0 UI | >= 0.10 | B1, B2, B3 |
-| the same with linear levels and ideal 3.906 ps PI steps | 0 | 0 | 0 UI | | B1, B2, B3 |
-| margin, PI code error with the WCK path's wire loads doubled | 0 UI, 2 codes | | | | B1 |
-| linear eye ceiling of these blocks (PRBS7, no crosstalk, best de-emphasis) | 36.3 mV, 0.143 UI at +-15 mV (de-emphasis 4) | | | | B5 |
-The worst-case training takes 47,446 word clocks (the RTL top's header). The margin is 0 at
-every corner: the smallest sub-eyes are 33 to 38 mV high at the DRAM pad, below the
-specification's 40 mV, and 11 mV offsets trimmed to 2.58 mV codes, 2 mV rms noise and 1.4 ps rms
-of jitter leave no opening at 1e-12; the receive front-end is the part that moves it. The
-logic's own bench on the committed parameter files: 8 of 9 cases passed (G3), train_ss missing
-by one threshold code as B2 did, until the final threshold pass took a slicer with one error in
-its window as open: then 9 of 9 (H5) and 1 code at ss (B6).
+| training, reset to done, 8 lanes | 46,069 | 46,072 | 46,069 word clocks | <= 50,000 | B17, B18, B19 |
+| trained PI code against the model's eye centre, worst lane | 1 | 1 | 1 code | <= 2 | B17, B18, B19 |
+| trained threshold codes against the model's eye centre, worst slicer | 1 | 1 | 2 codes (missed) | <= 1 | B17, B18, B19 |
+| largest slicer offset that the training measured before / after trim | 25.8 / 1.29 | 34.8 / 1.29 | 21.9 / 1.29 mV | | B17, B18, B19 |
+| timing margin at an estimated 1e-12 symbol error rate, worst sub-eye | 0.035 | 0 | 0.074 UI | >= 0.10 | B17, B18, B19 |
+| the same with linear levels and ideal 3.906 ps PI steps | 0 | 0 | 0 UI | | B17, B18, B19 |
+| margin with the WCK path's wire loads doubled | 0.023 | 0 | 0.062 UI | | B20, B21, B22 |
+The worst-case training takes 47,446 word clocks (the RTL top's header). The margin stays under
+0.10 UI: with 2 mV rms noise, 1 ps rms jitter on data and WCK and 1.29 mV threshold steps after
+trim, the worst sub-eye opens 0.035 UI at tt and 0.074 UI at ff at 1e-12, and none at ss, where
+the equaliser's boost is weakest (signoff/pending). The logic's own bench on the committed
+parameter files: 8 of 9 cases pass (H7); train_ff misses by one threshold code as B19 does.
 
 ## Other corners
-On the codes that the training found at each corner (L9: level 3/3, de-emphasis 3, PI 25,
-thresholds 24 15 3 / 25 13 3; L10: level 2/3, de-emphasis 4, PI 62, thresholds 25 14 3 / 25 14 3).
+On the codes that the training found at each corner (L12: level 2/3, de-emphasis 1, PI 1,
+thresholds 22 13 5 / 22 13 6; L13: level 4/3, de-emphasis 0, PI 2, thresholds 14 14 12 / 14 14 13).
 | figure | ss (0.665 V, 105 C) | ff (0.735 V, 0 C) | run |
 |---|---|---|---|
-| PRBS7 symbols in error | 0 of 144 | 0 of 144 | L9, L10 |
-| smallest sub-eye height | 22.2 mV | 36.2 mV | L9, L10 |
-| smallest sub-eye width at +-15 mV | 0 UI | 0.058 UI | L9, L10 |
-| RLM, trained / off | 0.982 / 0.967 | 0.959 / 0.931 | L9, L10 |
-| energy a bit | 0.654 pJ (clock pins 0.0014 of it) | 1.219 pJ (vdd_ser alone, no clock pins) | P9, L10 |
-| model against transistors: height, width at threshold | 26.4 % (model 28.1 mV, transistors 22.2 mV), 10.3 % | 0.50 % (model 36.4 mV, transistors 36.2 mV), 2.51 % | L9, L10 |
-| ck against the transistor eye's mean centre (the lane report) | 13.9 ps early | 6.3 ps early | L9, L10 |
+| PRBS7 symbols in error | 0 of 144 | 0 of 144 | L12, L13 |
+| smallest sub-eye height at the slicer input | 37.2 mV (missed) | 77.7 mV | L12, L13 |
+| smallest sub-eye width at +-15 mV | 0 UI (missed) | 0.391 UI | L12, L13 |
+| RLM, trained / off | 0.989 / 0.983 | 0.907 / 0.907 (missed) | L12, L13 |
+| energy a bit | 0.660 pJ | 1.266 pJ | L12, L13 |
+| model against transistors: height, width at threshold | 26.9 % (missed; model 47.2 mV, transistors 37.2 mV), 17.3 % | 14.7 % (model 89.1 mV, transistors 77.7 mV), 11.7 % | L12, L13 |
+| receive equaliser: DC gain, peaking at 4 GHz, power | +0.26 dB, 4.83 dB, 455 uW | +1.87 dB, 5.91 dB, 686 uW | X10, X11 |
 | PI DNL / non-monotonic (wire loads doubled) | 0.561 / 0 (0.555 / 0) | 0.244 / 0 (0.263 / 0) | P2, P3 |
 | de-emphasis code 0 / code 7 at the driver pad | -1.60 / 7.12 dB | -0.24 / 9.42 dB | D5, D6 |
 | the same into an ideal 25 ohm and 200 fF | -0.13 / 8.62 dB | not run | S2 |
 
-L8, L9 and L10 ran on the RTL before its final threshold pass took one error as open (H4,
-H5); on the RTL as submitted, the final `.ci/run` in a clean clone (2026-12-19) trained the same
-level, de-emphasis and PI codes with thresholds 24 16 6 / 24 16 5 at tt and 24 14 4 / 24 14 4
-at ss (ff unchanged), and gave 0 errors of 144 and the same smallest sub-eye heights at every
-corner, agree_height 4.38 %, 26.4 % and 0.50 %, agree_width 4.54 %, 11.9 % and 2.51 %.
+### The WCK wire loads doubled (1x; 2x)
+| figure | tt | ss | ff | source | runs |
+|---|---|---|---|---|---|
+| smallest sub-eye width at its threshold | 0.455; 0.440 UI | 0.262; 0.253 UI | 0.496; not run | schematic | L11 .. L13; L14, L15 |
+| smallest sub-eye width at +-15 mV | 0.319; 0.308 UI | 0; 0 UI | 0.391; not run | schematic | L11 .. L13; L14, L15 |
+| PI DNL (block bench) | 0.283; 0.310 LSB | 0.561; 0.555 LSB | 0.244; 0.263 LSB | schematic | P1 .. P3 |
+| timing margin | 0.035; 0.023 UI | 0; 0 UI | 0.074; 0.062 UI | model | B17 .. B19; B20 .. B22 |
 
-At ss the model's sub-eye is 26 % higher than the transistors' (agree_height missed; its reason
-is on `signoff/pending`), and its eye centre puts ck 13.9 ps before the transistor eye's mean
-centre; the lane still decides all 144 symbols right. The first lane's runs on hand-set codes
-(L4, L6, L7, with the codes of `tests/cases/lane_codes.toml`) are kept in "Runs behind the
-figures", Lane runs. The driver's de-emphasis at the pad moves with
-the corner mostly by the channel's near end: the pad sees the controller package's 45 ohm for
-the first UI and, settled, the line's DC resistance and the far end's termination, 60 ohm at ss
-and 40 ohm at ff; into an ideal load the driver's code 0 stays within 0.13 dB of 0 dB (S1, S2;
-"Design failures met", Driver).
+The driver's de-emphasis at the pad moves with the corner mostly by the channel's near end: the
+pad sees the controller package's 45 ohm for the first UI and, settled, the line's DC
+resistance and the far end's termination, 60 ohm at ss and 40 ohm at ff; into an ideal load the
+driver's code 0 stays within 0.13 dB of 0 dB (S1, S2; "Design failures met", Driver).
 
 ## Runs
 | run | command (from the project root) | date |
 |---|---|---|
+| L11, L12, L13 | `signoff sim signoff/ebb_quad.toml lane --corner tt --out build/sim/lane_tt` (ss, ff), through the receive equaliser: characterisation, model, training, then the transistor lane on the trained codes | 2026-12-19 |
+| L14, L15 | the same at tt and ss with `--at wire_wck_scale=2.0` (`make lane-wire2x`) | 2026-12-19 |
+| B17, B18, B19 | `signoff sim signoff/ebb_quad.toml model --corner tt --at wire_wck_scale=1.0 --out build/sim/model_tt` (ss, ff) | 2026-12-19 |
+| B20, B21, B22 | the same with `--at wire_wck_scale=2.0` | 2026-12-19 |
+| H7 | `signoff sim signoff/ebb_quad.toml logic --out build/sim/logic`, on the reset de-emphasis 1 | 2026-12-19 |
+| K7, K8, K9 | `make characterise CORNER=tt` (ss, ff): the committed `model/params/CORNER.json`, with the equaliser | 2026-12-19 |
+| X9, X10, X11 | `signoff sim signoff/ebb_quad.toml ctle --corner tt` (ss, ff): the receive equaliser's bench | 2026-12-19 |
 | L8, L9, L10 | `signoff sim signoff/ebb_quad.toml lane --corner tt --out build/sim/lane_tt` (ss, ff): characterisation, model, training, then the transistor lane on the trained codes | 2026-12-19 |
 | B1 | `signoff sim signoff/ebb_quad.toml model --corner tt --out build/sim/model_tt` (wire_wck_scale 1 and 2) | 2026-12-19 |
 | B2, B3 | the same at ss and ff with `--at wire_wck_scale=1.0` | 2026-12-19 |

@@ -407,8 +407,8 @@ figures of the block as committed are in its header and in docs/runs.md (X1 ..).
   the three parameter files of the equaliser (`python3 rtl/tb/logic/run.py --train
   model/params/C.json --ideal`, lanes of zero offset and skew) ends in done at tt, ss and ff in
   45,991, 46,009 and 45,931 word clocks, PI within 1 code and thresholds within 2 codes of the
-  model's centre (runs R1 .. R3 of "Reset de-emphasis through the equaliser", docs/runs.md);
-  de-emphasis 0 at reset gave the same (R4 .. R6). A re-centring of the ladder on the model's
+  model's centre (runs E1 .. E3 of "Reset de-emphasis through the equaliser", docs/runs.md);
+  de-emphasis 0 at reset gave the same (E4 .. E6). A re-centring of the ladder on the model's
   centres at de-emphasis 4 (146, 220, 292 mV) was tried first and left the trim's time-out at tt
   and ss (the lanes' thresholds at code 31 in the windows, the PI run too short at de-emphasis
   4): reverted, since the ladder is right for the de-emphasis that the trim ends at.
@@ -419,3 +419,17 @@ figures of the block as committed are in its header and in docs/runs.md (X1 ..).
   slower for a large step than for a small one. A step of its own for rises and for falls did
   not help (the error grows with the step's size). Open: the smallest sub-eye came within 2 .. 7 %
   of the transistors' in K10 at de-emphasis 0 and 2; the lane bench's agreement rows judge it.
+- **Open: the RLM at the driver pad misses at ff through the equaliser** (lane run L13: 0.907,
+  trained and at de-emphasis 0, against 0.92; 0.959 and 0.931 before the equaliser, L10). The
+  level trim maximises the smallest sub-eye at the slicer input, now the equaliser's output, and
+  at ff picks level codes 4/3 (2/3 before), which suit the equaliser's own curve and space the
+  driver pad's levels less evenly. The trim does not bound its levels by the pad's RLM; a bound,
+  or an equaliser more linear at ff, is the next step. No attempt yet.
+- **Open: the final threshold pass lands 2 codes from the model's centre at ff** (model bench
+  B19, the logic bench's train_ff case, H7): on the low slicers of 3 of 8 lanes and one high
+  slicer the trained code sits 2 below the model's centre. With the final pass taking no error
+  as open (FinalMaxErrs 0, a trial on a scratch copy) the miss was 2 codes at tt, ss and ff
+  alike, so the one error kept. The cause, the pass's edge search against the model's centre on
+  the equaliser's sub-eyes, is not separated. The fault of the logic is judged on its own
+  tx_order case meanwhile (signoff/ebb_quad.toml).
+

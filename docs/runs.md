@@ -678,14 +678,14 @@ trim's time-out, thresholds at code 31) and in done at ff.
 
 | run | corner | reset de-emphasis | word clocks | done | PI error | threshold error | lane 0: level, de-emphasis, PI, thresholds (model's centre) |
 |---|---|---|---|---|---|---|---|
-| R1 | tt | 1 | 45,991 | yes | 1 | 2 | 1/4, 0, 2, 14 13 12 / 14 13 12 (2; 14 12 12 / 14 12 12) |
-| R2 | ss | 1 | 46,009 | yes | 1 | 2 | 2/3, 1, 1, 22 13 5 / 22 13 6 (1; 23 13 5 / 23 12 5) |
-| R3 | ff | 1 | 45,931 | yes | 1 | 2 | 4/3, 0, 2, 14 14 12 / 14 14 13 (2; 16 15 13 / 16 15 13) |
-| R4 | tt | 0 | 46,009 | yes | 1 | 2 | 2/3, 0, 3, 14 14 13 / 13 13 14 (3; 13 13 14 / 13 13 14) |
-| R5 | ss | 0 | 46,045 | yes | 1 | 2 | 3/3, 1, 1, 22 14 6 / 22 14 6 (1; 23 13 5 / 23 13 5) |
-| R6 | ff | 0 | 45,973 | yes | 1 | 2 | 2/3, 0, 3, 14 13 11 / 14 13 12 (2; 15 14 12 / 15 14 12) |
+| E1 | tt | 1 | 45,991 | yes | 1 | 2 | 1/4, 0, 2, 14 13 12 / 14 13 12 (2; 14 12 12 / 14 12 12) |
+| E2 | ss | 1 | 46,009 | yes | 1 | 2 | 2/3, 1, 1, 22 13 5 / 22 13 6 (1; 23 13 5 / 23 12 5) |
+| E3 | ff | 1 | 45,931 | yes | 1 | 2 | 4/3, 0, 2, 14 14 12 / 14 14 13 (2; 16 15 13 / 16 15 13) |
+| E4 | tt | 0 | 46,009 | yes | 1 | 2 | 2/3, 0, 3, 14 14 13 / 13 13 14 (3; 13 13 14 / 13 13 14) |
+| E5 | ss | 0 | 46,045 | yes | 1 | 2 | 3/3, 1, 1, 22 14 6 / 22 14 6 (1; 23 13 5 / 23 13 5) |
+| E6 | ff | 0 | 45,973 | yes | 1 | 2 | 2/3, 0, 3, 14 13 11 / 14 13 12 (2; 15 14 12 / 15 14 12) |
 
-Reset de-emphasis 1 is kept (R1 .. R3). The ladder re-centred on the model's centres at the
+Reset de-emphasis 1 is kept (E1 .. E3). The ladder re-centred on the model's centres at the
 old reset codes (146, 220, 292 mV; not kept) gave, at reset de-emphasis 4, the trim's time-out
 at tt and ss again (the same command on parameter files characterised with that ladder,
 `make characterise CORNER=C` into a scratch tree, not committed).
@@ -740,3 +740,27 @@ signoff/ebb_quad.toml model --corner C --at wire_wck_scale=2.0 --out build/sim/m
 | B20 | tt | 0.0234 | 46,069 | 8 | 1 | 1 | 3, 2 |
 | B21 | ss | 0 | 46,195 | 8 | 1 | 2 | 0, 2 |
 | B22 | ff | 0.0623 | 46,102 | 8 | 1 | 2 | 7, 2 |
+
+## The transistor lane through the receive equaliser (2026-12-19)
+`signoff sim signoff/ebb_quad.toml lane --corner C --out build/sim/lane_C` (L11 .. L13), and with
+`--at wire_wck_scale=2.0 --out build/sim/lane2x_C` (L14, L15; `make lane-wire2x` runs the same),
+on the tree with the receive equaliser (ctle v2), the ladder of 119.9, 222.4, 318.6 mV and the
+reset de-emphasis 1: each bench characterised the blocks at its corner, trained 8 lanes of zero
+offset and skew on the model under Verilator, and ran the transistor lane on lane 0's codes
+(144 PRBS7 symbols compared; sub-eyes at slin, the equaliser's output; RLM at the driver pad).
+Five benches and the model benches ran side by side on the 8 cores (load 8 to 17), so the CPU
+figures are high: run 1 took 1361 s at tt (714 s unloaded in P4), run 2, now the whole lane
+with its WCK held still, 335 s (240 s for the whole lane running, 82 s for the transmit side
+alone, both unloaded, P4 and P7).
+
+| run | corner, wire loads | trained level, de-emphasis, PI, thresholds | errors of 144 | smallest sub-eye (mV) | width at +-15 mV (UI) | width at its threshold (UI) | rlm_trained / rlm_0db | energy (pJ/bit) | agree height / width (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| L11 | tt, 1x | 1/4, 0, 2, 14 13 12 / 14 13 12 | 0 | 68.8 | 0.319 | 0.455 | 0.937 / 0.937 | 0.880 | 1.60 / 14.8 |
+| L12 | ss, 1x | 2/3, 1, 1, 22 13 5 / 22 13 6 | 0 | 37.2 | 0 | 0.262 | 0.989 / 0.983 | 0.660 | 26.9 / 17.3 |
+| L13 | ff, 1x | 4/3, 0, 2, 14 14 12 / 14 14 13 | 0 | 77.7 | 0.391 | 0.496 | 0.907 / 0.907 | 1.266 | 14.7 / 11.7 |
+| L14 | tt, 2x | 1/3, 0, 1, 14 13 13 / 14 13 12 | 0 | 67.5 | 0.308 | 0.440 | 0.950 / 0.951 | 0.875 | 15.1 / 7.73 |
+| L15 | ss, 2x | 3/3, 1, 63, 22 14 7 / 22 14 7 | 0 | 36.8 | 0 | 0.253 | 0.974 / 0.967 | 0.671 | 28.1 / 19.5 |
+
+Energy at tt (L11): driver path 0.817, WCK path 0.020, receiver 0.040 (the equaliser's 0.52 mW
+among it), serialiser 0.0030 pJ/bit (vdd_ser 0.0016, its four clock pins 0.0014). The lane at 2x
+at ff was not run.
