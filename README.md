@@ -229,7 +229,8 @@ logic bench's corner cases train on the committed parameter files `model/params/
 ## Plots
 
 - `docs/img/channel_loss.png`: the channel's loss, crosstalk and pulse (`python3 channel/plot_loss.py`).
-- `docs/img/eye_tt.png`: the eye at the DRAM pad at tt (`python3 benches/lane.py --plot RUN`).
+- `docs/img/eye_tt.png`: the eye at the slicer input (the receive equaliser's output) at tt, lane
+  run L11 (`make plots`, which runs `python3 benches/lane.py --plot RUN`).
 - `docs/img/training_trace.png`: the training on the model at tt (`model/params/tt.json`), PI
   codes of the 8 lanes, lane 0's threshold codes and slicer counts against word clocks
   (`python3 rtl/tb/logic/run.py --cases train_tt --trace docs/img/training_trace.png`, 2026-12-19;
