@@ -764,3 +764,13 @@ alone, both unloaded, P4 and P7).
 Energy at tt (L11): driver path 0.817, WCK path 0.020, receiver 0.040 (the equaliser's 0.52 mW
 among it), serialiser 0.0030 pJ/bit (vdd_ser 0.0016, its four clock pins 0.0014). The lane at 2x
 at ff was not run.
+
+## The final CI run of this change (2026-12-19)
+`d=$(mktemp -d) && git clone . $d/c && cd $d/c && env -u HOME CI=true bash .ci/run` on commit
+85fa55c, 8 cores, nothing else running but one training trace (`rtl/tb/logic/run.py --cases
+train_tt --trace`, about 3 minutes of one core): exit 0; pytest 433 passed in 61 s; `signoff run`
+SIGNOFF OPEN, spec 22 of 39 items passed in 1,748 s (18 of the specification's 35 rows, the 4
+rows of the equaliser's bench), faults 3 of 3 caught in 445 s (fault_logic on the tx_order case,
+fault_circuit_model on train_pi, fault_circuit on ctle_peaking); wall time 37 min 42 s. The lane,
+model and logic figures equal L11 .. L13, B17 .. B22 and H7.
+
