@@ -27,8 +27,6 @@ never a figure. Run by hand:
     python3 benches/ctle_post.py --dir build/sim/ctle_tt/spec/ctle/tt --vdd 0.7
 """
 
-import argparse
-import os
 import re
 import sys
 from pathlib import Path
@@ -124,19 +122,9 @@ NAMES = ("dc_gain_db", "peaking_db", "peak_db", "peak_ghz", "bw_ghz", "level0_mv
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
-    parser.add_argument("--vdd", type=float, default=None, help="supply in V (default $SIGNOFF_VDD)")
-    args = parser.parse_args(argv)
     try:
-        if not args.dir:
-            raise cm.CtleMeasureError("no run folder: set SIGNOFF_DIR or give --dir")
-        vdd = args.vdd
-        if vdd is None:
-            if not os.environ.get("SIGNOFF_VDD"):
-                raise cm.CtleMeasureError("no supply: set SIGNOFF_VDD or give --vdd")
-            vdd = float(os.environ["SIGNOFF_VDD"])
-        figures = measure_run(args.dir, vdd)
+        run_dir, vdd = spicerun.post_args(argv, __doc__.split("\n")[0], cm.CtleMeasureError)
+        figures = measure_run(run_dir, vdd)
     except (cm.CtleMeasureError, spicerun.SpiceError, ValueError, OSError) as problem:
         print(f"ctle_post: can't measure the ctle: {problem}", file=sys.stderr)
         return 1

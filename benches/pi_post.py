@@ -19,9 +19,7 @@ exit code 1, never a figure. Run by hand:
     python3 benches/pi_post.py --dir build/pibench/run_tt/spec/pi_dev/tt --vdd 0.7
 """
 
-import argparse
 import json
-import os
 import re
 import sys
 from pathlib import Path
@@ -81,22 +79,12 @@ def measure(folder, vdd):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
-    parser.add_argument("--vdd", type=float, default=None, help="supply in V (default $SIGNOFF_VDD)")
-    args = parser.parse_args(argv)
     try:
-        if not args.dir:
-            raise pi_measure.PiMeasureError("no run folder: set SIGNOFF_DIR or give --dir")
-        vdd = args.vdd
-        if vdd is None:
-            if not os.environ.get("SIGNOFF_VDD"):
-                raise pi_measure.PiMeasureError("no supply: set SIGNOFF_VDD or give --vdd")
-            vdd = float(os.environ["SIGNOFF_VDD"])
-        figures = measure(args.dir, vdd)
+        run_dir, vdd = spicerun.post_args(argv, __doc__.split("\n")[0], pi_measure.PiMeasureError)
+        figures = measure(run_dir, vdd)
         summary = {"delays_ps": figures.pop("_delays_ps"), "steps_lsb": figures.pop("_steps_lsb"),
                    "codes": pi_measure.SEQUENCE, "figures": figures}
-        (Path(args.dir) / "pi_summary.json").write_text(json.dumps(summary, indent=1))
+        (Path(run_dir) / "pi_summary.json").write_text(json.dumps(summary, indent=1))
     except (pi_measure.PiMeasureError, spicerun.SpiceError, ValueError, OSError) as problem:
         print(f"pi_post: can't measure the interpolator: {problem}", file=sys.stderr)
         return 1

@@ -56,6 +56,24 @@ _ONE_THREAD = re.compile(r"^\s*set\s+num_threads\s*=\s*1\s*$", re.MULTILINE)
 END_TIME_RTOL = 1e-6
 
 
+def post_args(argv, description, error):
+    """(run folder, vdd) of a bench's post script: --dir (default $SIGNOFF_DIR) and --vdd (default
+    $SIGNOFF_VDD); `error` (the script's own error class) is raised when either is missing."""
+    import argparse
+    import os
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--vdd", type=float, default=None, help="supply in V (default $SIGNOFF_VDD)")
+    args = parser.parse_args(argv)
+    if not args.dir:
+        raise error("no run folder: set SIGNOFF_DIR or give --dir")
+    if args.vdd is not None:
+        return args.dir, args.vdd
+    if not os.environ.get("SIGNOFF_VDD"):
+        raise error("no supply: set SIGNOFF_VDD or give --vdd")
+    return args.dir, float(os.environ["SIGNOFF_VDD"])
+
+
 def subckt_ports(path, name):
     """The ports of `.subckt NAME` in a netlist file (continuation lines joined, parameters left
     out), or None when the file holds no such subcircuit; the caller says what that means."""
