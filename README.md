@@ -96,10 +96,10 @@ met both sub-eye rows there; at ss it is 37.2 mV and 0 UI at +-15 mV. Three rows
 the equaliser miss now and stand on the pending list with their reasons: the RLM rows at ff
 (0.907: the trim's level codes 4/3 through the equaliser), train_threshold at ff (2 codes) and
 logic_failures (its train_ff case, the same 2 codes). The final `.ci/run` in a clean clone with
-HOME unset (commit 85fa55c; the commits after it change only docs and plots) exited 0 with
+HOME unset (commit d5cc028, after a second run on 85fa55c gave the same) exited 0 with
 SIGNOFF OPEN: 22 of 39 spec items passed (18 of the specification's 35 rows and the equaliser's
-4 own rows), every miss on `signoff/pending`, faults 3 of 3 caught, in 37 min 42 s of wall time on
-8 cores (spec 1,748 s, faults 445 s), over the 30 minutes that CI aims at; its figures are those
+4 own rows), every miss on `signoff/pending`, faults 3 of 3 caught, in 34 min 35 s of wall time on
+8 cores (spec 1,510 s, faults 516 s), over the 30 minutes that CI aims at; its figures are those
 of L11 .. L13, B17 .. B22 and H7, digit for digit.
 The de-emphasis rows are read at the driver pad with
 the channel attached: code 0 reads the channel's near end (the same path into an ideal

@@ -774,3 +774,6 @@ rows of the equaliser's bench), faults 3 of 3 caught in 445 s (fault_logic on th
 fault_circuit_model on train_pi, fault_circuit on ctle_peaking); wall time 37 min 42 s. The lane,
 model and logic figures equal L11 .. L13, B17 .. B22 and H7.
 
+
+A second CI run on commit d5cc028 (the post scripts sharing one argument reader): exit 0, SIGNOFF OPEN,
+spec 22 of 39 items in 1,510 s, faults 3 of 3 in 516 s, 433 tests passed, wall time 34 min 35 s.
