@@ -817,13 +817,19 @@ def characterise_and_train(folder, header, netlist, vdd, corner, bench, ideal):
 
 
 def trained_codes(result, lane=0):
-    """{'msb', 'lsb', 'deemph', 'pi', 'thresholds'} that the training left in one lane."""
+    """{'msb', 'lsb', 'deemph', 'pi', 'thresholds', 'peaking'} that the training left in one
+    lane (peaking: the receive equaliser's code 0..3, which the training trains with the levels;
+    a lane without it is refused)."""
+    from model.params import PEAKING_CODES
     row = result["lanes"][lane]
     try:
-        c = {k: row[k] for k in ("msb", "lsb", "deemph", "pi")}
+        c = {k: row[k] for k in ("msb", "lsb", "deemph", "pi", "peaking")}
         c["thresholds"] = [int(x) for x in row["thresholds"]]
     except KeyError as missing:
         raise BenchError(f"training results: lane {lane} has no {missing}") from None
+    if isinstance(c["peaking"], bool) or not isinstance(c["peaking"], int) or not 0 <= c["peaking"] < PEAKING_CODES:
+        raise BenchError(f"training results: lane {lane}: peaking {c['peaking']!r} is not a code "
+                         f"0 .. {PEAKING_CODES - 1}")
     codes.level_bits(c["msb"]), codes.level_bits(c["lsb"]), codes.deemph_bits(c["deemph"])
     codes.pi_bits(c["pi"])
     for code in c["thresholds"]:
@@ -837,7 +843,8 @@ def model_figures(params, result):
     """The model bench's figures from the parameter file and the training's results.
 
     margin_ui and margin_linear_ui: model.ser.margin at the trained codes of the 8 lanes, on the
-    Slice of the same seed as the training (its offsets and skews). pi_code_error and
+    Slice of the same seed as the training (its offsets and skews), each lane at its trained
+    peaking code too. pi_code_error and
     threshold_code_error: the training's codes against the model's eye centre (the logic
     bench's judge); they are left out, so that their rows fail, when some lane has no
     model eye centre to compare with. Error rates are estimates (model/README.md).
@@ -847,7 +854,7 @@ def model_figures(params, result):
     model = Slice(params, seed=result.get("seed", "slice"))
     for lane, row in enumerate(result["lanes"]):
         c = trained_codes(result, lane)
-        model.set_codes(lane, c["msb"], c["lsb"], c["deemph"], c["pi"], c["thresholds"])
+        model.set_codes(lane, c["msb"], c["lsb"], c["deemph"], c["pi"], c["thresholds"], peaking=c["peaking"])
     real = ser.margin(model)
     linear = ser.margin(model, linear=True)
     figures = {"margin_ui": real["margin_ui"], "margin_linear_ui": linear["margin_ui"],
@@ -978,7 +985,9 @@ def agreement(params, info, c, report):
     neighbour and codes (model.eye.lane_eye: the DRAM pad's levels through the CTLE's static
     curve, the pad's step and crosstalk through its normalised step; no offsets, no skew, as the
     transistor lane), folded the same way: for the transistors' smallest sub-eye (its clock and
-    its level), the height at its centre and the width at the slicer's threshold itself.
+    its level), the height at its centre and the width at the slicer's threshold itself. The
+    model's receive stage is at the lane's peaking code (c["peaking"]); a run whose report
+    holds other PI or threshold codes than c is refused (a reused run of other codes).
     agree_*_pct = 100 * |model - transistors| / transistors. The neighbour's alignment is
     ranked on the model's slicer input too (model.eye.neighbour_alignment).
     """
@@ -987,9 +996,15 @@ def agreement(params, info, c, report):
     _, neighbour, first, _ = sequences(True)
     if len(neighbour) != len(lane_levels) or first != info["first_prbs"]:
         raise BenchError("the model's run and the lane's disagree in their symbols")
+    if "peaking" not in c:
+        raise BenchError("the lane's codes give no peaking code: the model's receive stage has no code to take")
+    if report.get("pi_code") != c["pi"] or list(report.get("threshold_codes", [])) != list(c["thresholds"]):
+        raise BenchError(f"the lane's run was at PI {report.get('pi_code')}, thresholds "
+                         f"{report.get('threshold_codes')}, not at the codes given to the model "
+                         f"(PI {c['pi']}, thresholds {c['thresholds']})")
     m = eye.lane_eye(params, lane_levels, c["msb"], c["lsb"], c["deemph"], c["pi"],
                      c["thresholds"], first=first, neighbour=neighbour / 3.0 * NEIGHBOUR_EMF,
-                     window_v=0.0)
+                     window_v=0.0, peaking=c["peaking"])
     heights = np.array(report["heights_v"])                  # [clock][sub-eye]
     clock, j = np.unravel_index(int(np.argmin(heights)), heights.shape)
     name = ("ck", "ckb")[clock]
@@ -1001,7 +1016,7 @@ def agreement(params, info, c, report):
         raise BenchError(f"the transistor lane's smallest sub-eye ({name}, {j}) is closed: "
                          "no agreement can be measured")
     # where the neighbour's alignment of this run ranks among all 127 (model.eye; 1 = worst)
-    align = eye.neighbour_alignment(params, c["msb"], c["lsb"], c["deemph"])
+    align = eye.neighbour_alignment(params, c["msb"], c["lsb"], c["deemph"], peaking=c["peaking"])
     return {"agree_height_pct": 100 * abs(model_h - lane_h) / lane_h,
             "agree_width_pct": 100 * abs(model_w - lane_w) / lane_w,
             "model_height_mv": model_h * 1e3, "model_width_at_threshold_ui": model_w,

@@ -2,7 +2,7 @@
 """Benchmark of the model's speed (make bench-model): symbols a second a lane on one core.
 
 Runs the 8-lane Slice on the parameter file given (default: the typical corner's, model/params/tt.json) at its
-eye-centre codes, PRBS7 on every lane: Slice.run() over RUN_WORDS word clocks with noise and
+eye-centre codes (the reset peaking code), PRBS7 on every lane: Slice.run() over RUN_WORDS word clocks with noise and
 jitter on and off, and word() one call at a time over CALL_WORDS word clocks (the logic bench's
 way). BLAS runs on one thread (OPENBLAS_NUM_THREADS=1, set before numpy is imported). Prints
 `name = value` lines; a benchmark, not a test: nothing is judged.
@@ -36,7 +36,7 @@ def trained(p, noise):
     for lane in range(s.lanes):
         c = s.eye_centre(lane)
         code = s.codes[lane]
-        s.set_codes(lane, code["msb"], code["lsb"], code["deemph"], c.pi, c.thresholds)
+        s.set_codes(lane, code["msb"], code["lsb"], code["deemph"], c.pi, c.thresholds, code["peaking"])
     return s
 
 

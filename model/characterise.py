@@ -77,7 +77,7 @@ if str(ROOT) not in sys.path:
 
 from ebbquad import codes, pi_measure, spicerun, stimulus as st  # noqa: E402
 
-FORMAT = "ebb-quad model parameters 2"
+FORMAT = "ebb-quad model parameters 3"
 GENERATOR = "model/characterise.py"
 PARTS = ("tx", "step", "xtalk", "pi", "ladder", "slicer", "vsel", "ctle")
 
@@ -1761,9 +1761,30 @@ def fit_stage_step(windows, n, smooth=CTLE_SMOOTH):
     return spsolve(lhs, a.T @ np.concatenate(ys))
 
 
+CTLE_PEAKING_CODES = 4        # the parameter file's entries: peaking codes 0..3
+CTLE_PEAKING_RESET = 1
+CTLE_INTERIM_NOTE = ("AN INTERIM SECTION: the ctle cell has no peaking pins; its one response is code 1's "
+                     "entry, and codes 0, 2 and 3 are copies of it")
+
+
 def ctle_stage(folder, header, netlist, vdd):
+    """{'codes': [one entry a peaking code]} and figures: the parameter file's ctle section.
+
+    A ctle cell without peaking pins (pk0, pk1) is characterised once (ctle_code_stage): its
+    entry is the reset code's and is copied to the other codes, and the section holds a note
+    that says so (an interim section) and the figure ctle_codes_measured is 1."""
+    ports = [p.lower() for p in netlist_ports(netlist, "ctle")]
+    if "pk0" in ports or "pk1" in ports:
+        raise CharacteriseError("ctle: the cell has peaking pins, which this characterisation does not drive yet")
+    entry, fig = ctle_code_stage(folder, header, netlist, vdd)
+    fig["ctle_codes_measured"] = 1
+    return {"note": CTLE_INTERIM_NOTE,
+            "codes": [dict(entry, code=k) for k in range(CTLE_PEAKING_CODES)]}, fig
+
+
+def ctle_code_stage(folder, header, netlist, vdd):
     """{'in_v', 'out_v', 'dt_s', 't0_s', 'step', 'step_from_v', 'step_to_v'} and figures: the
-    CTLE's static curve and normalised step (the parameter file's ctle section)."""
+    CTLE's static curve and normalised step (one entry of the parameter file's ctle section)."""
     deck, data, vectors, tstop, points = ctle_deck(folder, header, netlist, vdd)
     log = _run(deck, tstop, folder, deck.stem)
     in_v, out_v = ctle_curve(parse_tagged(log, "ctledc", [(i,) for i in range(points)], 2), points)
@@ -1978,9 +1999,13 @@ def _part_json(name, value):
     if name == "vsel":
         return {"tau_s": _rounded(value["tau_s"], 12)}
     if name == "ctle":
-        return {"in_v": _rounded(value["in_v"], 6), "out_v": _rounded(value["out_v"], 6),
-                "dt_s": value["dt_s"], "t0_s": value["t0_s"], "step": _rounded(value["step"], 5),
-                "step_from_v": _rounded(value["step_from_v"], 6), "step_to_v": _rounded(value["step_to_v"], 6)}
+        out = {"codes": [{"code": int(e["code"]), "in_v": _rounded(e["in_v"], 6), "out_v": _rounded(e["out_v"], 6),
+                          "dt_s": e["dt_s"], "t0_s": e["t0_s"], "step": _rounded(e["step"], 5),
+                          "step_from_v": _rounded(e["step_from_v"], 6), "step_to_v": _rounded(e["step_to_v"], 6)}
+                         for e in value["codes"]]}
+        if "note" in value:
+            out = {"note": value["note"], **out}
+        return out
     raise CharacteriseError(f"no part {name}")
 
 

@@ -25,12 +25,12 @@ FOLD_PHASES = 250           # phases a UI of the periodic folds (0.5 ps)
 WINDOW_V = 0.015            # the sub-eye width's half window about the threshold (lane bench)
 
 
-def slicer_input(params, neighbour=True):
-    """(stage, step, xstep) at the slicers' input: the receive CTLE (rx.RxStage), the driver's
-    normalised step through the channel and the CTLE, and the neighbour's crosstalk step through
-    both (None with neighbour=False). A table of pad levels becomes the slicer input's by
-    stage.levels(table)."""
-    stage = rx.RxStage(params)
+def slicer_input(params, neighbour=True, peaking=rx.PEAKING_RESET):
+    """(stage, step, xstep) at the slicers' input: the receive CTLE (rx.RxStage) at a peaking
+    code (0..3, default the reset code 1), the driver's normalised step through the channel and
+    the CTLE, and the neighbour's crosstalk step through both (None with neighbour=False). A
+    table of pad levels becomes the slicer input's by stage.levels(table)."""
+    stage = rx.RxStage(params, peaking)
     step = stage.step(tx.pad_step(params, "rx"))
     xstep = stage.xtalk(tx.xtalk_step(params)) if neighbour else None
     return stage, step, xstep
@@ -119,7 +119,7 @@ def _own_symbol_trace(t, v, symbols, ks, ui, delay, grid):
 
 
 def lane_eye(params, symbols, msb, lsb, deemph, pi, thresholds, first=0, neighbour=None,
-             offsets_v=None, skew_s=0.0, window_v=WINDOW_V):
+             offsets_v=None, skew_s=0.0, window_v=WINDOW_V, peaking=rx.PEAKING_RESET):
     """The noiseless waveform at the slicer input (the receive CTLE's output, net slin: the
     DRAM pad's levels through its static curve, the pad's step and crosstalk through its
     normalised step, eye.slicer_input) and its sub-eyes, measured as the lane bench does.
@@ -129,11 +129,12 @@ def lane_eye(params, symbols, msb, lsb, deemph, pi, thresholds, first=0, neighbo
     six threshold codes (slicers 0..2 on ck, 3..5 on ckb), at the ladder's taps, plus offsets_v
     (six volts) if given (the transistor lane has none). The symbols that ck decides at this PI
     code (and skew, s) are folded with ck's thresholds, the others with ckb's, each by
-    ebbquad.measure.subeyes with the +-window_v (V) width window.
+    ebbquad.measure.subeyes with the +-window_v (V) width window. peaking: the receive stage's
+    code (0..3, default the reset code 1).
     Returns {'t', 'v', 'height_v', 'width_ui' (the smallest over both clocks and sub-eyes),
     'ck', 'ckb' (measure.subeyes' results), 'delay_s', 'symbols_ck', 'symbols_ckb'}.
     """
-    stage, step, xstep = slicer_input(params, neighbour is not None)
+    stage, step, xstep = slicer_input(params, neighbour is not None, peaking)
     table = stage.levels(tx.Driver(params).levels(msb, lsb, deemph))
     symbols = np.asarray(symbols, dtype=int)
     t, v = waveform(step, table, symbols, params.ui_s, xstep, neighbour)
@@ -277,8 +278,10 @@ def periodic_subeyes(traces, pattern, ui, window_v=WINDOW_V):
     return eyes
 
 
-def linear_ceiling(params, msb=2, lsb=3, seed="lane", window_v=WINDOW_V, neighbour=False):
-    """The best smallest sub-eye over de-emphasis codes 0..7 with linear levels (no crosstalk).
+def linear_ceiling(params, msb=2, lsb=3, seed="lane", window_v=WINDOW_V, neighbour=False,
+                   peaking=rx.PEAKING_RESET):
+    """The best smallest sub-eye over de-emphasis codes 0..7 with linear levels (no crosstalk),
+    the receive stage at a peaking code (default the reset code 1).
 
     Levels: the plane through the end points of the slicer input's levels at level codes msb,
     lsb (the table through the receive stage, RxStage.levels(linear=True));
@@ -287,7 +290,7 @@ def linear_ceiling(params, msb=2, lsb=3, seed="lane", window_v=WINDOW_V, neighbo
     smallest sub-eye's height at its centre and the smallest width at +-window_v, at that code),
     'per_code': [(code, height_v, width_ui)]}.
     """
-    stage, step, xstep = slicer_input(params, neighbour)
+    stage, step, xstep = slicer_input(params, neighbour, peaking)
     driver = tx.Driver(params)
     pattern = stimulus.prbs7_levels(tx.PRBS_PERIOD, seed)
     xlevels = tx.neighbour_volts() if neighbour else None
@@ -301,8 +304,10 @@ def linear_ceiling(params, msb=2, lsb=3, seed="lane", window_v=WINDOW_V, neighbo
     return {"deemph": best[0], "height_v": best[1], "width_ui": best[2], "per_code": rows}
 
 
-def neighbour_alignment(params, msb, lsb, deemph, seed="lane", neighbour_seed="neighbour", bench=0):
-    """Rank the lane bench's alignment of the neighbour's PRBS7 among all 127 by smallest sub-eye.
+def neighbour_alignment(params, msb, lsb, deemph, seed="lane", neighbour_seed="neighbour", bench=0,
+                        peaking=rx.PEAKING_RESET):
+    """Rank the lane bench's alignment of the neighbour's PRBS7 among all 127 by smallest sub-eye
+    (the receive stage at a peaking code, default the reset code 1).
 
     Alignment a: the neighbour's symbol at index k is neighbour[(k + a) % 127], the lane's
     lane[k % 127] (steady-state PRBS7s; the bench starts both from their first symbol: a = 0).
@@ -310,7 +315,7 @@ def neighbour_alignment(params, msb, lsb, deemph, seed="lane", neighbour_seed="n
     rank (1 = the worst of the 127), 'worst': the worst alignment, 'worst_height_v',
     'bench_height_v', 'quiet_height_v' (no neighbour)}.
     """
-    stage, step, xstep = slicer_input(params)
+    stage, step, xstep = slicer_input(params, peaking=peaking)
     table = stage.levels(tx.Driver(params).levels(msb, lsb, deemph))
     pattern = stimulus.prbs7_levels(tx.PRBS_PERIOD, seed)
     ui = params.ui_s

@@ -18,13 +18,17 @@ Checks, entry by entry:
 - ladder.taps_v: 96 finite volts, rising within each window of 32 (taps 32*m .. 32*m+31 for
   threshold m).
 - slicer.aperture_s: finite, |aperture| < 50 ps; vsel.tau_s: finite and > 0.
-- ctle (the receive stage between the DRAM pad and the slicers, model.rx.RxStage): in_v, a list
-  of at least CURVE_POINTS finite pad volts within -1 .. 2 V, strictly rising; out_v, the slicer
-  input at each (as many, finite, within -1 .. 2 V); every level of tx.pad_rx_v within in_v's
-  range (the curve is not extrapolated); dt_s > 0 (at most a UI), t0_s finite (|t0| <= 1 ns),
-  step a list of at least 8 finite numbers, the stage's normalised step 0 -> 1 (first sample
-  within STEP_TOLERANCE of 0, last within it of 1); step_from_v < step_to_v, the pad levels of
-  the step, inside in_v's range, between which the curve moves by at least CURVE_MIN_MOVE_V.
+- ctle (the receive stage between the DRAM pad and the slicers, model.rx.RxStage): an object
+  whose "codes" is a list of PEAKING_CODES entries, one for each peaking code 0..3 (each
+  entry's "code", a whole number, once each, in any order; a code missing, out of range or
+  given twice is refused). Each entry: in_v, a list of at least CURVE_POINTS finite pad volts
+  within -1 .. 2 V, strictly rising; out_v, the slicer input at each (as many, finite, within
+  -1 .. 2 V); every level of tx.pad_rx_v within in_v's range (the curve is not extrapolated);
+  dt_s > 0 (at most a UI), t0_s finite (|t0| <= 1 ns), step a list of at least 8 finite
+  numbers, the stage's normalised step 0 -> 1 (first sample within STEP_TOLERANCE of 0, last
+  within it of 1); step_from_v < step_to_v, the pad levels of the step, inside in_v's range,
+  between which the curve moves by at least CURVE_MIN_MOVE_V. Errors name the entry as
+  ctle.codes[i] (code k): its index in the list and its code.
 """
 
 import json
@@ -34,7 +38,8 @@ from pathlib import Path
 
 import numpy as np
 
-FORMAT = "ebb-quad model parameters 2"
+FORMAT = "ebb-quad model parameters 3"
+FORMATS_REFUSED = ("ebb-quad model parameters 1", "ebb-quad model parameters 2")
 WCK_PERIOD_S = 250e-12
 PI_CODES = 64
 LEVEL_CODES = 5
@@ -46,10 +51,31 @@ STEP_TOLERANCE = 0.1       # a normalised step starts within this of 0 and ends 
 TABLE_SHAPE = (LEVEL_CODES, LEVEL_CODES, DEEMPH_CODES, LEVELS, LEVELS)
 CURVE_POINTS = 8           # the ctle's static curve: at least this many points
 CURVE_MIN_MOVE_V = 1e-3    # the curve must move by this between the step's two pad levels
+PEAKING_CODES = 4          # the receive equaliser's peaking code k = pk0 + 2*pk1, 0..3
+PEAKING_RESET = 1          # the logic's reset code (the equaliser's response before the code)
 
 
 class ParamsError(ValueError):
     """A parameter file that can't be used: the message names the file and the entry."""
+
+
+@dataclass(frozen=True)
+class CtleCode:
+    """The receive stage at one peaking code (the file's ctle.codes entry of that code).
+
+    in_v, out_v: its static curve, the slicer input (V) against the DRAM pad (V); step: its
+    normalised step, sample n at t0_s + n*dt_s (s) after a step at its input node; from_v,
+    to_v: the pad levels of that step (V); gain_v_per_v: the curve's chord slope between them.
+    """
+    code: int
+    in_v: np.ndarray
+    out_v: np.ndarray
+    dt_s: float
+    t0_s: float
+    step: np.ndarray
+    from_v: float
+    to_v: float
+    gain_v_per_v: float
 
 
 @dataclass
@@ -61,10 +87,8 @@ class Params:
     after the stepped symbol's serialiser window opens. xtalk_rx: the DRAM pad's response (V/V)
     to a unit step of the neighbour's source, sample n at n*xtalk_dt_s (s) after the step.
     ck_rise_s, ckb_rise_s: (64,) s after wi's rising 50 % crossing. taps_v: (96,) V.
-    ctle_in_v, ctle_out_v: the receive stage's static curve, the slicer input (V) against the
-    DRAM pad (V); ctle_step: its normalised step, sample n at ctle_t0_s + n*ctle_dt_s (s) after
-    a step at its input node; ctle_from_v, ctle_to_v: the pad levels of that step (V);
-    ctle_gain_v_per_v: the curve's chord slope between them.
+    ctle: the receive stage at each peaking code, a tuple of PEAKING_CODES CtleCode, ctle[k]
+    that of code k.
     raw: the file's JSON as read (params["vsel"]["tau_s"] reads it).
     """
     path: str
@@ -86,14 +110,7 @@ class Params:
     taps_v: np.ndarray
     aperture_s: float
     vsel_tau_s: float
-    ctle_in_v: np.ndarray
-    ctle_out_v: np.ndarray
-    ctle_dt_s: float
-    ctle_t0_s: float
-    ctle_step: np.ndarray
-    ctle_from_v: float
-    ctle_to_v: float
-    ctle_gain_v_per_v: float
+    ctle: tuple
     generator: str = ""
     run: str = ""
     raw: dict = field(default_factory=dict, repr=False)
@@ -165,35 +182,64 @@ def check_pi(path, entry, phases):
         _fail(path, entry, f"the 64 steps add up to {steps.sum() * 1e12:.3f} ps, not one 250 ps period")
 
 
+def check_ctle_code(path, data, name, ui, pad_rx_v):
+    """The checked entry `name` of the ctle section (e.g. "ctle.codes[0] (code 1)", reached in
+    data by that dotted name, its parts holding no dot), without its code: a dict of CtleCode's
+    other fields; ParamsError otherwise."""
+    in_v = _array(path, data, f"{name}.in_v", min_length=CURVE_POINTS, low=-1.0, high=2.0)
+    if np.any(np.diff(in_v) <= 0):
+        j = int(np.flatnonzero(np.diff(in_v) <= 0)[0])
+        _fail(path, f"{name}.in_v", f"does not rise at point {j + 1} ({in_v[j]!r} then {in_v[j + 1]!r} V)")
+    out_v = _array(path, data, f"{name}.out_v", shape=in_v.shape, low=-1.0, high=2.0)
+    low, high = float(pad_rx_v.min()), float(pad_rx_v.max())
+    if low < in_v[0] or high > in_v[-1]:
+        _fail(path, f"{name}.in_v", f"spans {in_v[0]:.4g} .. {in_v[-1]:.4g} V, but the DRAM pad's levels "
+                                    f"(tx.pad_rx_v) reach {low:.4g} .. {high:.4g} V")
+    step = _array(path, data, f"{name}.step", min_length=8)
+    if abs(step[0]) > STEP_TOLERANCE or abs(step[-1] - 1) > STEP_TOLERANCE:
+        _fail(path, f"{name}.step", f"not a normalised 0 -> 1 step: starts at {step[0]:.4g}, ends at {step[-1]:.4g}")
+    a = _number(path, data, f"{name}.step_from_v", low=float(in_v[0]), high=float(in_v[-1]))
+    b = _number(path, data, f"{name}.step_to_v", low=float(in_v[0]), high=float(in_v[-1]))
+    if not a < b:
+        _fail(path, f"{name}.step_to_v", f"{b!r} V is not above step_from_v ({a!r} V)")
+    move = float(np.interp(b, in_v, out_v) - np.interp(a, in_v, out_v))
+    if abs(move) < CURVE_MIN_MOVE_V:
+        _fail(path, f"{name}.out_v", f"moves {move * 1e3:.3g} mV between the step's pad levels {a:.4g} and "
+                                     f"{b:.4g} V: less than {CURVE_MIN_MOVE_V * 1e3:g} mV, no stage to normalise")
+    return dict(in_v=in_v, out_v=out_v,
+                dt_s=_number(path, data, f"{name}.dt_s", positive=True, high=ui),
+                t0_s=_number(path, data, f"{name}.t0_s", low=-1e-9, high=1e-9),
+                step=step, from_v=a, to_v=b, gain_v_per_v=move / (b - a))
+
+
 def check_ctle(path, data, ui, pad_rx_v):
-    """The checked "ctle" section as Params' ctle_* fields (a dict); ParamsError otherwise."""
+    """The checked "ctle" section: a tuple of PEAKING_CODES CtleCode, index k the entry of peaking
+    code k; ParamsError otherwise (a code missing, out of range or given twice among them)."""
     section = _get(path, data, "ctle")
     if not isinstance(section, dict):
         _fail(path, "ctle", "not a JSON object")
-    in_v = _array(path, data, "ctle.in_v", min_length=CURVE_POINTS, low=-1.0, high=2.0)
-    if np.any(np.diff(in_v) <= 0):
-        j = int(np.flatnonzero(np.diff(in_v) <= 0)[0])
-        _fail(path, "ctle.in_v", f"does not rise at point {j + 1} ({in_v[j]!r} then {in_v[j + 1]!r} V)")
-    out_v = _array(path, data, "ctle.out_v", shape=in_v.shape, low=-1.0, high=2.0)
-    low, high = float(pad_rx_v.min()), float(pad_rx_v.max())
-    if low < in_v[0] or high > in_v[-1]:
-        _fail(path, "ctle.in_v", f"spans {in_v[0]:.4g} .. {in_v[-1]:.4g} V, but the DRAM pad's levels "
-                                 f"(tx.pad_rx_v) reach {low:.4g} .. {high:.4g} V")
-    step = _array(path, data, "ctle.step", min_length=8)
-    if abs(step[0]) > STEP_TOLERANCE or abs(step[-1] - 1) > STEP_TOLERANCE:
-        _fail(path, "ctle.step", f"not a normalised 0 -> 1 step: starts at {step[0]:.4g}, ends at {step[-1]:.4g}")
-    a = _number(path, data, "ctle.step_from_v", low=float(in_v[0]), high=float(in_v[-1]))
-    b = _number(path, data, "ctle.step_to_v", low=float(in_v[0]), high=float(in_v[-1]))
-    if not a < b:
-        _fail(path, "ctle.step_to_v", f"{b!r} V is not above step_from_v ({a!r} V)")
-    move = float(np.interp(b, in_v, out_v) - np.interp(a, in_v, out_v))
-    if abs(move) < CURVE_MIN_MOVE_V:
-        _fail(path, "ctle.out_v", f"moves {move * 1e3:.3g} mV between the step's pad levels {a:.4g} and "
-                                  f"{b:.4g} V: less than {CURVE_MIN_MOVE_V * 1e3:g} mV, no stage to normalise")
-    return dict(ctle_in_v=in_v, ctle_out_v=out_v,
-                ctle_dt_s=_number(path, data, "ctle.dt_s", positive=True, high=ui),
-                ctle_t0_s=_number(path, data, "ctle.t0_s", low=-1e-9, high=1e-9),
-                ctle_step=step, ctle_from_v=a, ctle_to_v=b, ctle_gain_v_per_v=move / (b - a))
+    entries = _get(path, data, "ctle.codes")
+    if not isinstance(entries, list):
+        _fail(path, "ctle.codes", f"not a list of the {PEAKING_CODES} peaking codes' entries")
+    found = {}
+    for i, entry in enumerate(entries):
+        name = f"ctle.codes[{i}]"
+        if not isinstance(entry, dict):
+            _fail(path, name, "not a JSON object")
+        if "code" not in entry:
+            _fail(path, f"{name}.code", "missing")
+        code = entry["code"]
+        if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < PEAKING_CODES:
+            _fail(path, f"{name}.code", f"{code!r} is not a peaking code (a whole number 0 .. {PEAKING_CODES - 1})")
+        if code in found:
+            _fail(path, f"{name}.code", f"peaking code {code} given twice (also ctle.codes[{found[code][0]}])")
+        label = f"codes[{i}] (code {code})"
+        found[code] = (i, check_ctle_code(path, {"ctle": {label: entry}}, f"ctle.{label}", ui, pad_rx_v))
+    missing = [k for k in range(PEAKING_CODES) if k not in found]
+    if missing:
+        _fail(path, "ctle.codes", f"no entry for peaking code{'s' if len(missing) > 1 else ''} "
+                                  f"{', '.join(str(k) for k in missing)} (one entry a code 0 .. {PEAKING_CODES - 1})")
+    return tuple(CtleCode(code=k, **found[k][1]) for k in range(PEAKING_CODES))
 
 
 def load(path, corner=None):
@@ -210,7 +256,8 @@ def load(path, corner=None):
     if not isinstance(data, dict):
         raise ParamsError(f"{path}: (top level): not a JSON object")
     if data.get("format") != FORMAT:
-        _fail(path, "format", f"{data.get('format')!r}, not {FORMAT!r}")
+        why = " (a format without one curve and step a peaking code)" if data.get("format") in FORMATS_REFUSED else ""
+        _fail(path, "format", f"{data.get('format')!r}, not {FORMAT!r}{why}")
     got_corner = _get(path, data, "corner")
     if not isinstance(got_corner, str) or not got_corner:
         _fail(path, "corner", f"{got_corner!r} is not a corner name")
@@ -254,7 +301,7 @@ def load(path, corner=None):
         taps_v=taps,
         aperture_s=_number(path, data, "slicer.aperture_s", low=-50e-12, high=50e-12),
         vsel_tau_s=_number(path, data, "vsel.tau_s", positive=True),
-        **ctle,
+        ctle=ctle,
         generator=str(data.get("generator", "")), run=str(data.get("run", "")),
         raw=data,
     )

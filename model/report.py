@@ -22,10 +22,11 @@
   model.eye.lane_eye), for the comparison with the transistor lane.
 - cpu_s: the CPU seconds of this report.
 
-Trained codes: CODES.json {"lanes": [{"msb", "lsb", "deemph", "pi", "thresholds": [6]}, ...]}
-(8 lanes, e.g. written from the logic's training); without it, every lane at the logic's reset
-level and de-emphasis codes (NOMINAL: 2/3, 1) with the PI and threshold codes of the model's eye
-centre (Slice.eye_centre). The 8-lane Slice is the default one (seed "slice": 11 mV offsets,
+Trained codes: CODES.json {"lanes": [{"msb", "lsb", "deemph", "pi", "thresholds": [6], "peaking"},
+...]} (8 lanes, e.g. written from the logic's training; every key needed); without it, every
+lane at the logic's reset level, de-emphasis and peaking codes (NOMINAL: 2/3, 1, 1) with the PI
+and threshold codes of the model's eye centre (Slice.eye_centre). The linear ceiling, the
+neighbour's ranking and the lane bench's eye are at lane 0's codes. The 8-lane Slice is the default one (seed "slice": 11 mV offsets,
 10 ps rms skews); noise 2 mV rms, jitter 1 ps rms on data and on WCK. Error rates are estimates.
 """
 
@@ -51,18 +52,22 @@ from model.slice import Slice              # noqa: E402
 
 LANE_BENCH = ROOT / "benches" / "lane.py"
 # The logic's reset codes (the register block's, which the logic bench's registers case reads
-# back): level 2/3, de-emphasis 1, PI 0, thresholds 16.
-NOMINAL = {"msb": 2, "lsb": 3, "deemph": 1, "pi": 0, "thresholds": [16] * 6}
+# back): level 2/3, de-emphasis 1, PI 0, thresholds 16, the receive equaliser's peaking 1.
+NOMINAL = {"msb": 2, "lsb": 3, "deemph": 1, "pi": 0, "thresholds": [16] * 6, "peaking": 1}
+
+
+CODE_KEYS = ("msb", "lsb", "deemph", "pi", "thresholds", "peaking")
 
 
 def read_codes(path, lanes):
-    """Trained codes from a JSON file: a list of `lanes` dicts (msb, lsb, deemph, pi, thresholds)."""
+    """Trained codes from a JSON file: a list of `lanes` dicts (msb, lsb, deemph, pi, thresholds,
+    peaking); a lane without one of them is refused."""
     try:
         data = json.loads(Path(path).read_text())
         rows = data["lanes"]
         if len(rows) != lanes:
             raise ValueError(f"{len(rows)} lanes, not {lanes}")
-        return [{k: row[k] for k in ("msb", "lsb", "deemph", "pi", "thresholds")} for row in rows]
+        return [{k: row[k] for k in CODE_KEYS} for row in rows]
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise ValueError(f"{path}: can't read the trained codes: {error}") from None
 
@@ -83,32 +88,32 @@ def figures(p, codes=None, corner=None):
     model = Slice(p)
     if codes is None:
         for lane in range(model.lanes):
-            model.set_codes(lane, hand["msb"], hand["lsb"], hand["deemph"], 0, [16] * 6)
+            model.set_codes(lane, hand["msb"], hand["lsb"], hand["deemph"], 0, [16] * 6, hand["peaking"])
             c = model.eye_centre(lane)
-            model.set_codes(lane, hand["msb"], hand["lsb"], hand["deemph"], c.pi, c.thresholds)
+            model.set_codes(lane, hand["msb"], hand["lsb"], hand["deemph"], c.pi, c.thresholds, hand["peaking"])
         ideal = Slice(p, offset_sigma_v=0.0, skew=0.0, noise=False)
-        ideal.set_codes(0, hand["msb"], hand["lsb"], hand["deemph"], 0, [16] * 6)
+        ideal.set_codes(0, hand["msb"], hand["lsb"], hand["deemph"], 0, [16] * 6, hand["peaking"])
         c = ideal.eye_centre(0)
         hand.update(pi=c.pi, thresholds=list(c.thresholds))
     else:
         hand = dict(codes[0])
         for lane, c in enumerate(codes):
-            model.set_codes(lane, c["msb"], c["lsb"], c["deemph"], c["pi"], c["thresholds"])
+            model.set_codes(lane, c["msb"], c["lsb"], c["deemph"], c["pi"], c["thresholds"], c["peaking"])
     out = {}
     real, linear = ser.margin(model), ser.margin(model, linear=True)
     out.update(margin_ui=real["margin_ui"], margin_lane=real["lane"], margin_slicer=real["slicer"],
                margin_side=real["side"], margin_linear_ui=linear["margin_ui"])
-    ceiling = eye.linear_ceiling(p, hand["msb"], hand["lsb"])
+    ceiling = eye.linear_ceiling(p, hand["msb"], hand["lsb"], peaking=hand["peaking"])
     out.update(linear_ceiling_height_mv=ceiling["height_v"] * 1e3, linear_ceiling_width_ui=ceiling["width_ui"],
                linear_ceiling_deemph=ceiling["deemph"])
-    align = eye.neighbour_alignment(p, hand["msb"], hand["lsb"], hand["deemph"])
+    align = eye.neighbour_alignment(p, hand["msb"], hand["lsb"], hand["deemph"], peaking=hand["peaking"])
     out.update(neighbour_rank=align["rank"], neighbour_worst_alignment=align["worst"],
                neighbour_worst_height_mv=align["worst_height_v"] * 1e3,
                neighbour_bench_height_mv=align["bench_height_v"] * 1e3,
                neighbour_quiet_height_mv=align["quiet_height_v"] * 1e3)
     lane, neighbour, first = lane_bench_sequences()
     bench_eye = eye.lane_eye(p, lane, hand["msb"], hand["lsb"], hand["deemph"], hand["pi"], hand["thresholds"],
-                             first=first, neighbour=neighbour / 3.0 * tx.NEIGHBOUR_EMF_V)
+                             first=first, neighbour=neighbour / 3.0 * tx.NEIGHBOUR_EMF_V, peaking=hand["peaking"])
     out.update(lane_subeye_height_mv=bench_eye["height_v"] * 1e3, lane_subeye_width_ui=bench_eye["width_ui"])
     out["cpu_s"] = time.process_time() - start
     return out

@@ -6,6 +6,7 @@ Units: seconds, volts. Code numbers as in docs/conventions.md ("Codes").
 import numpy as np
 from scipy.signal import fftconvolve
 
+from .params import PEAKING_CODES, PEAKING_RESET  # noqa: F401 (PEAKING_RESET: eye's default)
 from .tx import Step, check_code, linear_levels
 
 WCK_PERIOD_S = 250e-12
@@ -35,16 +36,21 @@ class RxStage:
     overshoot of the stage's own peaking (h is the response to a step between the two levels
     of its characterisation, the middle of the pad's range).
 
-    RxStage(params) reads the file's section; RxStage.identity() is a wire (f(V) = V, h an
-    ideal step), the lane without a receive stage, for tests and comparisons.
+    RxStage(params, peaking) reads the file's entry of that peaking code (0..3, default the
+    reset code 1: the equaliser's boost rises with the code); RxStage.identity() is a wire
+    (f(V) = V, h an ideal step), the lane without a receive stage, for tests and comparisons.
     Units: volts, seconds, V/V.
     """
 
-    def __init__(self, params=None, *, in_v=None, out_v=None, step=None, gain_v_per_v=None):
+    def __init__(self, params=None, peaking=PEAKING_RESET, *, in_v=None, out_v=None, step=None,
+                 gain_v_per_v=None):
+        self.peaking = None
         if params is not None:
-            in_v, out_v = params.ctle_in_v, params.ctle_out_v
-            step = Step(params.ctle_dt_s, params.ctle_t0_s, params.ctle_step)
-            gain_v_per_v = params.ctle_gain_v_per_v
+            self.peaking = check_code("peaking", peaking, PEAKING_CODES - 1)
+            entry = params.ctle[self.peaking]
+            in_v, out_v = entry.in_v, entry.out_v
+            step = Step(entry.dt_s, entry.t0_s, entry.step)
+            gain_v_per_v = entry.gain_v_per_v
         if in_v is None or out_v is None or step is None or gain_v_per_v is None:
             raise ValueError("RxStage needs a parameter file, or in_v, out_v, step and gain_v_per_v")
         self.in_v = np.asarray(in_v, dtype=float)

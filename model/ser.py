@@ -251,19 +251,20 @@ def lane_margin(model, lane, linear=False, ideal_pi=False, noise_v=NOISE_V, rj_d
     table = model.slicer_levels(lane, linear=linear)
     clock = rx.Clock(model.params, ideal=ideal_pi)
     tau = np.array(clock.instants(codes["pi"])) - model.skew_s[lane]
-    delay = eye.pad_delay(model.step)
-    lags = eye.lag(model.step, tau, ui)
+    _, step, xstep = model.stage(lane)                          # at the lane's peaking code
+    delay = eye.pad_delay(step)
+    lags = eye.lag(step, tau, ui)
     x_star = tau + lags * ui                                    # in [delay, delay + UI)
     sigma_t = float(np.hypot(rj_data_s, rj_wck_s))
     reach = SCAN_UI * ui + JITTER_SPAN * sigma_t + 2 * GRID_S
     x_grid = np.arange(delay - reach, delay + ui + reach + GRID_S / 2, GRID_S)
     xlevels = model._xlevels(lane)
-    key = (table.tobytes(), None if xlevels is None else xlevels.tobytes(), noise_v)
+    key = (table.tobytes(), None if xlevels is None else xlevels.tobytes(), noise_v, codes["peaking"])
     if cache is not None and key in cache:
         dist = cache[key]
     else:
-        dist = LevelDistribution(model.step, table, ui, x_grid, noise_v,
-                                 model.xstep if xlevels is not None else None, xlevels)
+        dist = LevelDistribution(step, table, ui, x_grid, noise_v,
+                                 xstep if xlevels is not None else None, xlevels)
         if cache is not None:
             cache[key] = dist
     per_slicer = []

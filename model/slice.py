@@ -9,10 +9,11 @@ Time frame: the first call's symbol 0 opens its serialiser window at t = 0; call
 0 mod 250 ps, as in the lane bench.
 
 What a call computes, lane by lane (model/README.md has the equations):
-- the DC level V_k = f(table[msb][lsb][de][s_k][s_{k-1}]) of each new symbol at the lane's codes:
-  the DRAM pad's level (model.tx.Driver) through the receive CTLE's static curve f
-  (model.rx.RxStage), and the slicer input's waveform v(t) = sum_k (V_k - V_{k-1}) g(t - k*UI -
-  skew - d_k): g the driver's step through the channel and the CTLE's own normalised step,
+- the DC level V_k = f_p(table[msb][lsb][de][s_k][s_{k-1}]) of each new symbol at the lane's codes:
+  the DRAM pad's level (model.tx.Driver) through the receive CTLE's static curve f_p at the
+  lane's peaking code p (model.rx.RxStage), and the slicer input's waveform v(t) = sum_k (V_k -
+  V_{k-1}) g_p(t - k*UI - skew - d_k): g_p the driver's step through the channel and the CTLE's
+  own normalised step at code p,
   skew the lane's own data delay against WCK, d_k the symbol's data jitter (1 ps rms);
 - the neighbour DQ's crosstalk: its PRBS7 (seed "neighbour", symbol/3*0.6 V) through the
   crosstalk step at the pad and the CTLE (RxStage.xtalk), its symbol at index k being
@@ -27,8 +28,12 @@ What a call computes, lane by lane (model/README.md has the equations):
 Settling: a PI change holds after Clock.settle_s (2 WCK periods and an LSB, 6 periods at a
 quadrant's first code) for the slots sampled from then on; a threshold moves towards its new tap
 as 1 - exp(-t/tau_s), one update a word clock; a level or de-emphasis change applies to the
-symbols sent 0.7 ns or more after it (the driver's tail bias). A PI change across the wrap
-between codes 63 and 0 moves the received stream by one ck period (two slots).
+symbols sent 0.7 ns or more after it (the driver's tail bias). A peaking change re-levels the
+lane as a level change does: the symbols sent 0.7 ns or more after it take the new code's
+levels, and the slots that sample them (from the first such symbol's 50 % crossing at the slicer
+input, with the new code's step) take the new code's step for every cursor: the transient of the
+equaliser's own switch is left out. A PI change across the wrap between codes 63 and 0 moves the
+received stream by one ck period (two slots).
 """
 
 import os
@@ -38,7 +43,7 @@ import numpy as np
 
 from . import eye, rx, tx
 from .rx import Clock, Ladder, RxStage, named_rng
-from .params import load as load_params
+from .params import PEAKING_CODES, PEAKING_RESET, load as load_params
 from .tx import Driver, check_code
 
 WORD = 8
@@ -47,7 +52,7 @@ SKEW_MAX_S = 250e-12            # |skew| a lane may be given (2 UI)
 JITTER_ROOM_S = 20e-12          # room for jitter when the cursors' span is fixed
 NOISE_BLOCK = 1024              # word clocks of random numbers drawn at a time
 RUN_CHUNK = 4096                # word clocks computed together by run()
-DEFAULT_CODES = dict(msb=2, lsb=3, deemph=1, pi=0, thresholds=(16, 16, 16, 16, 16, 16))
+DEFAULT_CODES = dict(msb=2, lsb=3, deemph=1, pi=0, thresholds=(16, 16, 16, 16, 16, 16), peaking=PEAKING_RESET)
 SLOT_SLICERS = np.array([[0, 1, 2] if j % 2 == 0 else [3, 4, 5] for j in range(WORD)])
 SLOT_PARITY = np.arange(WORD) % 2
 
@@ -99,9 +104,11 @@ class Slice:
         self.ui = float(params.ui_s)
         self.seed = str(seed)
         self.driver = Driver(params, "rx", closed=closed)
-        self.rx_stage = RxStage(params)
-        self.step = self.rx_stage.step(tx.pad_step(params, "rx"))
-        self.xstep = self.rx_stage.xtalk(tx.xtalk_step(params))
+        # the receive stage at each peaking code, and the steps at the slicer input through it
+        self.rx_stages = [RxStage(params, k) for k in range(PEAKING_CODES)]
+        pad, xpad = tx.pad_step(params, "rx"), tx.xtalk_step(params)
+        self.steps = [stage.step(pad) for stage in self.rx_stages]
+        self.xsteps = [stage.xtalk(xpad) for stage in self.rx_stages]
         self.clock = Clock(params)
         self.ladder = Ladder(params)
         self.neighbour = bool(neighbour)
@@ -142,8 +149,8 @@ class Slice:
         te, to = self.clock.instants(np.arange(rx.PI_CODES))
         tau_max = max(te.max(), to.max()) + SKEW_MAX_S + JITTER_ROOM_S
         tau_min = min(te.min(), to.min()) - SKEW_MAX_S - JITTER_ROOM_S
-        self._i_lo = int(np.floor((self.step.t0_s - tau_max) / self.ui))
-        self._i_hi = int(np.ceil((self.step.t_end - tau_min) / self.ui))
+        self._i_lo = int(np.floor((min(g.t0_s for g in self.steps) - tau_max) / self.ui))
+        self._i_hi = int(np.ceil((max(g.t_end for g in self.steps) - tau_min) / self.ui))
         if self._i_lo < -WORD:
             raise ValueError("the step starts more than a word before the sampling instants: "
                              "the model's one-word latency can't hold it")
@@ -152,6 +159,7 @@ class Slice:
         self._s0 = self._H - 2 * WORD - self._i_hi       # first window's start in the history
         # codes and state
         self.codes = [dict(DEFAULT_CODES, thresholds=tuple(DEFAULT_CODES["thresholds"])) for _ in range(L)]
+        self._stage_code = [c["peaking"] for c in self.codes]  # the peaking code of the lane's cursors
         self._k = 0                                        # next symbol's index
         self._table = np.zeros((L, 16))                    # V[s*4 + previous] of each lane
         for lane in range(L):
@@ -194,6 +202,7 @@ class Slice:
         self._thr8 = None
         self._update_thresholds()
         self._pending_pi = [[] for _ in range(L)]          # (time, code), in order
+        self._pending_stage = [[] for _ in range(L)]       # (time, peaking code), in order
         self._any_pending_pi = False
         self._pending_levels = [[] for _ in range(L)]      # (symbol index, table), in order
         self._n_pending_levels = 0
@@ -204,14 +213,22 @@ class Slice:
 
     def _levels(self, lane, codes=None, linear=False):
         c = self.codes[lane] if codes is None else codes
-        return self.rx_stage.levels(self.driver.levels(c["msb"], c["lsb"], c["deemph"]), linear=linear)
+        return self.rx_stages[c["peaking"]].levels(self.driver.levels(c["msb"], c["lsb"], c["deemph"]),
+                                                   linear=linear)
 
     def slicer_levels(self, lane, linear=False):
         """V[s, previous s] (4 x 4, V) at the slicers' input of a lane at its codes now: the
-        driver's DC levels at the DRAM pad through the receive stage's static curve (linear:
-        the plane through their end points, RxStage.levels)."""
+        driver's DC levels at the DRAM pad through the receive stage's static curve at the lane's
+        peaking code (linear: the plane through their end points, RxStage.levels)."""
         lane = check_code("lane", lane, self.lanes - 1)
         return self._levels(lane, linear=linear)
+
+    def stage(self, lane):
+        """(RxStage, step, xstep) of a lane at its peaking code now (set_codes' last): the
+        receive stage, the driver's step and the neighbour's crosstalk step at the slicer input."""
+        lane = check_code("lane", lane, self.lanes - 1)
+        k = self.codes[lane]["peaking"]
+        return self.rx_stages[k], self.steps[k], self.xsteps[k]
 
     def _phase_arrays(self, lane, code):
         """(tau (2,), G (2, w), Gd (2, w), X (2, 127)) of a lane at a PI code: the even and odd
@@ -221,10 +238,11 @@ class Slice:
         tau = np.array([te, to]) - self.skew_s[lane]
         i = self._i_hi - np.arange(self._w)              # window element q is cursor i_hi - q
         x = i[None, :] * self.ui + tau[:, None]
-        g, gd = self.step.at(x), self.step.slope(x)
+        step, xstep = self.steps[self._stage_code[lane]], self.xsteps[self._stage_code[lane]]
+        g, gd = step.at(x), step.slope(x)
         if self.neighbour:
             levels = np.roll(tx.neighbour_volts(), -int(self.alignment[lane]))
-            X = tx.periodic_response(self.xstep, levels, self.ui, tau)
+            X = tx.periodic_response(xstep, levels, self.ui, tau)
         else:
             X = np.zeros((2, tx.PRBS_PERIOD))
         return tau, g, gd, X
@@ -249,12 +267,15 @@ class Slice:
 
     # ------------------------------------------------------------------------------ API
 
-    def set_codes(self, lane, msb, lsb, deemph, pi, thresholds):
-        """Set a lane's codes: level msb, lsb 0..4, de-emphasis 0..7, PI 0..63, six thresholds 0..31.
+    def set_codes(self, lane, msb, lsb, deemph, pi, thresholds, peaking=None):
+        """Set a lane's codes: level msb, lsb 0..4, de-emphasis 0..7, PI 0..63, six thresholds
+        0..31, the receive equaliser's peaking code 0..3 (None, the default: the lane keeps its
+        peaking code; a Slice starts at the reset code 1).
 
         Raises ValueError on a lane or code out of range (and changes nothing then). The codes
         are set at the start of the next word() call's word clock; each takes effect as the
-        module's docstring says (PI after its settling, thresholds with tau_s, levels 0.7 ns on).
+        module's docstring says (PI after its settling, thresholds with tau_s, levels and the
+        peaking code 0.7 ns on).
         """
         lane = check_code("lane", lane, self.lanes - 1)
         new = dict(msb=check_code("level (msb)", msb, 4), lsb=check_code("level (lsb)", lsb, 4),
@@ -264,11 +285,18 @@ class Slice:
         new["thresholds"] = tuple(check_code(f"threshold {k}", c, rx.THRESHOLD_CODES - 1)
                                   for k, c in enumerate(thresholds))
         old = self.codes[lane]
+        new["peaking"] = old["peaking"] if peaking is None else check_code("peaking", peaking, PEAKING_CODES - 1)
         now = self._k * self.ui
-        if (new["msb"], new["lsb"], new["deemph"]) != (old["msb"], old["lsb"], old["deemph"]):
-            k_eff = self._k + int(np.ceil(LEVEL_SETTLE_S / self.ui - 1e-9))
+        level_keys = ("msb", "lsb", "deemph", "peaking")
+        k_eff = self._k + int(np.ceil(LEVEL_SETTLE_S / self.ui - 1e-9))
+        if any(new[key] != old[key] for key in level_keys):
             self._pending_levels[lane].append((k_eff, self._levels(lane, new).ravel()))
             self._n_pending_levels += 1
+        if new["peaking"] != old["peaking"]:
+            # the new step from the first slot that samples a symbol of the new levels
+            t_eff = k_eff * self.ui + eye.pad_delay(self.steps[new["peaking"]])
+            self._pending_stage[lane].append((t_eff, new["peaking"]))
+            self._any_pending_pi = True
         if new["pi"] != old["pi"]:
             self._pending_pi[lane].append((now + Clock.settle_s(old["pi"], new["pi"]), new["pi"]))
             self._any_pending_pi = True
@@ -464,24 +492,30 @@ class Slice:
                 self._table[lane] = table
 
     def _phase_this_word(self, r0, a):
-        """M and X8 for this call's slots, with the PI changes that take effect in them."""
+        """M and X8 for this call's slots, with the PI and peaking changes that take effect in
+        them (the earlier of the two lanes' pending changes first)."""
         M = self._M.copy()
         X8 = self._X[:, a:a + WORD].copy()
         for lane in range(self.lanes):
-            pending = self._pending_pi[lane]
-            while pending:
+            pis, stages = self._pending_pi[lane], self._pending_stage[lane]
+            while pis or stages:
+                use_pi = bool(pis) and (not stages or pis[0][0] <= stages[0][0])
+                pending = pis if use_pi else stages
                 t_eff, code = pending[0]
                 times = (r0 + np.arange(WORD)) * self.ui + self._tau[lane][SLOT_PARITY]
                 hit = times >= t_eff
                 if not hit.any():
                     break
                 pending.pop(0)
-                self._set_phase(lane, code)
-                self._phase_code[lane] = code
+                if use_pi:
+                    self._phase_code[lane] = code
+                else:
+                    self._stage_code[lane] = code
+                self._set_phase(lane, self._phase_code[lane])
                 cols = np.concatenate((hit, hit))
                 M[lane][:, cols] = self._M[lane][:, cols]
                 X8[lane, hit] = self._X[lane, a:a + WORD][hit]
-        self._any_pending_pi = any(self._pending_pi)
+        self._any_pending_pi = any(self._pending_pi) or any(self._pending_stage)
         return M, X8
 
     # ------------------------------------------------------------------ eye centre, lag
@@ -496,7 +530,8 @@ class Slice:
         return np.roll(tx.neighbour_volts(), -int(self.alignment[lane]))
 
     def eye_centre(self, lane, pi=None, seed="lane"):
-        """The model's eye centre of a lane at its current level and de-emphasis codes (EyeCentre).
+        """The model's eye centre of a lane at its current level, de-emphasis and peaking codes
+        (EyeCentre).
 
         Noiseless, with the lane's slicer offsets, skew and neighbour: over all 64 PI codes, the
         lane's PRBS7 (from the named seed, steady state) is sampled at ck's and ckb's instants;
@@ -509,9 +544,10 @@ class Slice:
         lane = check_code("lane", lane, self.lanes - 1)
         if pi is not None:
             pi = check_code("PI", pi, rx.PI_CODES - 1)
+        _, step, xstep = self.stage(lane)
         found, thresholds, runs, _ = eye.centre(
-            self.step, self._levels(lane), self.clock, self.ladder, self.offsets_v[lane],
-            self.skew_s[lane], self._pattern(seed), self.xstep if self.neighbour else None,
+            step, self._levels(lane), self.clock, self.ladder, self.offsets_v[lane],
+            self.skew_s[lane], self._pattern(seed), xstep if self.neighbour else None,
             self._xlevels(lane), pi=pi)
         if found is None or thresholds is None or None in thresholds:
             raise ClosedEye(f"lane {lane}: no PI code opens every sub-eye at levels "
@@ -524,4 +560,4 @@ class Slice:
         """Slots after which a sent symbol is decided: symbol k is decided in slot k + lag (even
         slots, the PI phase now in effect; received word n of word() holds slots 8(n-1) ..)."""
         lane = check_code("lane", lane, self.lanes - 1)
-        return int(eye.lag(self.step, self._tau[lane][0], self.ui))
+        return int(eye.lag(self.steps[self._stage_code[lane]], self._tau[lane][0], self.ui))

@@ -6,7 +6,8 @@ linearly to a over [delay, delay + edge], holds a to delay + UI, rises linearly 
 [delay + UI, delay + UI + edge] and holds 1. Levels V(s, s') = level_v*s + post_v*s' (V) at every
 code; no crosstalk; ideal PI (code c: ck at c*250/64 ps, ckb 125 ps later); aperture 0; ladder
 windows centred on `centres` (V), 2.5 mV a code, code 16 at the centre; the receive stage a wire
-(its static curve f(V) = V over -1 .. 2 V, its step ideal at 0 s: the slicer input is the pad).
+at every peaking code (its static curve f(V) = V over -1 .. 2 V, its step ideal at 0 s: the
+slicer input is the pad).
 """
 
 from dataclasses import replace
@@ -42,6 +43,9 @@ def two_tap(a=0.9, edge=30e-12, delay=300e-12, level_v=0.1, post_v=0.0, centres=
                    taps_v=taps, aperture_s=aperture_s, vsel_tau_s=20e-9, **WIRE)
 
 
-# the receive stage as a wire: Params' ctle_* fields of f(V) = V and an ideal step at 0 s
-WIRE = dict(ctle_in_v=np.array([-1.0, 2.0]), ctle_out_v=np.array([-1.0, 2.0]), ctle_dt_s=1e-12,
-            ctle_t0_s=0.0, ctle_step=np.ones(8), ctle_from_v=0.0, ctle_to_v=1.0, ctle_gain_v_per_v=1.0)
+# the receive stage as a wire at every peaking code: Params' ctle entries of f(V) = V and an
+# ideal step at 0 s
+WIRE = dict(ctle=tuple(params.CtleCode(code=k, in_v=np.array([-1.0, 2.0]), out_v=np.array([-1.0, 2.0]),
+                                       dt_s=1e-12, t0_s=0.0, step=np.ones(8), from_v=0.0, to_v=1.0,
+                                       gain_v_per_v=1.0)
+                       for k in range(params.PEAKING_CODES)))

@@ -66,7 +66,7 @@ def run_part(tmp_path, monkeypatch, ports="in out vdd vss", **kw):
     header = tmp_path / "header.spice"
     header.write_text(".param vdd=0.7\n")
     monkeypatch.setattr(ch, "_run", lambda deck, tstop, folder, name: log)
-    return ch.ctle_stage(tmp_path, header, netlist, 0.7)
+    return ch.ctle_code_stage(tmp_path, header, netlist, 0.7)
 
 
 # ------------------------------------------------------------------------ the whole part

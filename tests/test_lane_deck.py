@@ -344,8 +344,9 @@ def _agreement_with(monkeypatch, lane_heights, lane_widths, model_heights, model
         "rank": 5, "worst": 17, "worst_height_v": 0.030, "bench_height_v": 0.033})
     levels, _, first, _ = lane.sequences(True)
     info = {"lane": levels.tolist(), "first_prbs": first}
-    report = {"heights_v": lane_heights, "widths_at_threshold_ui": lane_widths}
-    return lane.agreement(None, info, CODES, report)
+    report = {"heights_v": lane_heights, "widths_at_threshold_ui": lane_widths,
+              "pi_code": CODES["pi"], "threshold_codes": CODES["thresholds"]}
+    return lane.agreement(None, info, dict(CODES, peaking=1), report)
 
 
 @pytest.mark.parametrize("where", [(0, 1), (1, 2)])
@@ -374,14 +375,24 @@ def test_agreement_refuses_a_closed_transistor_eye(monkeypatch):
 
 
 def test_trained_codes_are_read_and_checked():
-    row = {"lane": 0, "msb": 3, "lsb": 2, "deemph": 5, "pi": 33, "thresholds": [20, 16, 9, 21, 15, 8]}
-    assert lane.trained_codes({"lanes": [row]}) == {k: row[k] for k in ("msb", "lsb", "deemph", "pi", "thresholds")}
+    row = {"lane": 0, "msb": 3, "lsb": 2, "deemph": 5, "pi": 33, "thresholds": [20, 16, 9, 21, 15, 8],
+           "peaking": 2}
+    assert lane.trained_codes({"lanes": [row]}) == {k: row[k] for k in ("msb", "lsb", "deemph", "pi", "thresholds",
+                                                                        "peaking")}
+    for bad in (4, -1, True, 1.0):
+        with pytest.raises(lane.BenchError, match="peaking"):
+            lane.trained_codes({"lanes": [dict(row, peaking=bad)]})
+    with pytest.raises(lane.BenchError, match="has no 'peaking'"):
+        lane.trained_codes({"lanes": [{k: v for k, v in row.items() if k != "peaking"}]})
     with pytest.raises(ValueError):
         lane.trained_codes({"lanes": [dict(row, pi=64)]})
     with pytest.raises(lane.BenchError):
         lane.trained_codes({"lanes": [{k: v for k, v in row.items() if k != "deemph"}]})
     with pytest.raises(lane.BenchError):
         lane.trained_codes({"lanes": [dict(row, thresholds=[16] * 5)]})
+
+
+SET_PEAKING = {}       # lane: the peaking code that model_figures set in the Slice
 
 
 def _model_figures_of(monkeypatch, result):
@@ -392,8 +403,8 @@ def _model_figures_of(monkeypatch, result):
         def __init__(self, *a, **k):
             pass
 
-        def set_codes(self, *a):
-            pass
+        def set_codes(self, lane, *a, peaking=None):
+            SET_PEAKING[lane] = peaking
 
     monkeypatch.setattr(mslice, "Slice", Quiet)
     monkeypatch.setattr(ser, "margin", lambda model, linear=False: {
@@ -403,7 +414,7 @@ def _model_figures_of(monkeypatch, result):
 
 def _training(done, reference=True):
     row = {"lane": 0, "msb": 2, "lsb": 3, "deemph": 4, "pi": 30, "thresholds": [25, 16, 5] * 2,
-           "done": done}
+           "peaking": 1, "done": done}
     if reference:
         row["reference_pi"] = 29
     return {"lanes": [row] * 8, "done": done, "train_word_clocks": 3817, "pi_code_error": 1,
@@ -411,7 +422,11 @@ def _training(done, reference=True):
 
 
 def test_model_figures_of_a_training_that_ended_in_done(monkeypatch):
-    f = _model_figures_of(monkeypatch, _training(1))
+    result = _training(1)
+    result["lanes"] = [dict(row, lane=k, peaking=(k * 3) % 4) for k, row in enumerate(result["lanes"])]
+    SET_PEAKING.clear()
+    f = _model_figures_of(monkeypatch, result)
+    assert SET_PEAKING == {k: (k * 3) % 4 for k in range(8)}        # each lane's trained peaking code
     assert f["train_word_clocks"] == 3817 and f["pi_code_error"] == 1
     assert f["margin_ui"] == 0.05 and f["margin_linear_ui"] == 0.07
 

@@ -76,7 +76,7 @@ def test_eye_centre_on_the_plateau(p):
     # the plateau of the decided symbol runs from delay + edge to delay + UI: 330 .. 425 ps after
     # its window opens; ck's slot instants are code*3.906 ps, symbol = slot - lag
     tau = c.pi * 250e-12 / 64
-    x = tau + eye.lag(model.step, tau, 125e-12) * 125e-12
+    x = tau + eye.lag(model.stage(0)[1], tau, 125e-12) * 125e-12
     assert 330e-12 - 4e-12 < x < 425e-12 + 4e-12
     # the run of open codes: the sub-eyes open at +-0 mV (error-free) over the plateau and into
     # the edges; centre within a code of the middle of the opening of sub-eye 1 (errors-free span)

@@ -113,14 +113,27 @@ def test_ladder_not_rising_is_refused(tmp_path):
         params.load(_write(tmp_path, data))
 
 
-# ---- the receive stage's section (ctle) -------------------------------------------------------
+# ---- the receive stage's section (ctle): one entry a peaking code --------------------------
 
-def test_ctle_section_loads_with_its_chord_gain():
+def _entry(data, code):
+    """The synthetic file's ctle entry of a peaking code (listed in the order 2, 0, 3, 1)."""
+    return next(e for e in data["ctle"]["codes"] if e["code"] == code)
+
+
+def test_ctle_section_loads_each_code_with_its_chord_gain():
     p = params.load(SYNTHETIC)
-    assert p.ctle_in_v.shape == p.ctle_out_v.shape and p.ctle_in_v.size >= params.CURVE_POINTS
-    # the synthetic curve 0.30 + 0.25 tanh((V - 0.15)/0.25) between 75 and 225 mV: 0.9710 V/V
-    assert p.ctle_gain_v_per_v == pytest.approx(0.5 * np.tanh(0.3) / 0.15, abs=2e-4)
-    assert (p.ctle_from_v, p.ctle_to_v) == (0.075, 0.225)
+    assert [e.code for e in p.ctle] == [0, 1, 2, 3]
+    for e in p.ctle:
+        assert e.in_v.shape == e.out_v.shape and e.in_v.size >= params.CURVE_POINTS
+        # the synthetic curve 0.30 + (k - 1)*3 mV + 0.25 tanh((V - 0.15)/0.25) between 75 and
+        # 225 mV: 0.9710 V/V at every code (the shift does not move the chord)
+        assert e.gain_v_per_v == pytest.approx(0.5 * np.tanh(0.3) / 0.15, abs=2e-4)
+        assert (e.from_v, e.to_v) == (0.075, 0.225)
+    # listed 2, 0, 3, 1 in the file: each entry lands at its own code, not at its place
+    assert [float(np.interp(0.15, e.in_v, e.out_v)) for e in p.ctle] == pytest.approx([0.297, 0.300, 0.303, 0.306],
+                                                                                       abs=1e-6)
+    peaks = [float(e.step.max()) for e in p.ctle]
+    assert peaks == sorted(peaks) and peaks[0] < peaks[3] - 0.3        # the boost rises with the code
 
 
 def test_a_file_without_the_ctle_section_is_refused(tmp_path):
@@ -130,50 +143,92 @@ def test_a_file_without_the_ctle_section_is_refused(tmp_path):
         params.load(_write(tmp_path, data))
 
 
-def test_a_file_of_the_format_before_the_ctle_is_refused(tmp_path):
+@pytest.mark.parametrize("old", ["ebb-quad model parameters 1", "ebb-quad model parameters 2"])
+def test_a_file_of_a_format_before_the_peaking_codes_is_refused(tmp_path, old):
     data = _data()
-    data["format"] = "ebb-quad model parameters 1"
-    with pytest.raises(ParamsError, match=r"format: 'ebb-quad model parameters 1', not 'ebb-quad model parameters 2'"):
+    data["format"] = old
+    with pytest.raises(ParamsError, match=rf"format: '{old}', not 'ebb-quad model parameters 3' "
+                                          r"\(a format without one curve and step a peaking code\)"):
         params.load(_write(tmp_path, data))
 
 
-@pytest.mark.parametrize("entry, change, message", [
-    ("ctle", lambda c: c.clear() or None, "ctle.in_v: missing"),
-    ("ctle", "a list", "ctle: not a JSON object"),
-    ("in_v", lambda c: c.__setitem__("in_v", c["in_v"][:5]), "ctle.in_v: must be a list of at least 8"),
-    ("in_v", lambda c: c["in_v"].__setitem__(3, c["in_v"][2]), "ctle.in_v: does not rise at point 3"),
-    ("in_v", lambda c: c["in_v"].__setitem__(4, "x"), r"ctle.in_v: not a \(nested\) list"),
-    ("out_v", lambda c: c.__setitem__("out_v", c["out_v"][:-1]), r"ctle.out_v: shape \[90\], not \[91\]"),
-    ("out_v", lambda c: c["out_v"].__setitem__(0, 5.0), r"ctle.out_v: value .*5\.0.* lies outside"),
-    ("step", lambda c: c.__setitem__("step", [2 * x for x in c["step"]]), "ctle.step: not a normalised 0 -> 1 step"),
-    ("step", lambda c: c.pop("step"), "ctle.step: missing"),
-    ("dt_s", lambda c: c.__setitem__("dt_s", 0.0), "ctle.dt_s: 0.0 must be > 0"),
-    ("t0_s", lambda c: c.__setitem__("t0_s", None), "ctle.t0_s: None is not a finite number"),
-    ("step_to_v", lambda c: c.__setitem__("step_to_v", 0.05), r"ctle.step_to_v: 0.05 V is not above step_from_v"),
-    ("step_from_v", lambda c: c.__setitem__("step_from_v", 0.9), "ctle.step_from_v: 0.9 lies outside"),
-])
-def test_a_garbled_ctle_section_names_its_entry(tmp_path, entry, change, message):
+def test_a_format_2_section_under_format_3_is_refused(tmp_path):
     data = _data()
-    if callable(change):
-        change(data["ctle"])
-    else:
-        data["ctle"] = change
+    data["ctle"] = {k: v for k, v in _entry(data, 1).items() if k != "code"}
+    with pytest.raises(ParamsError, match=r"p\.json: ctle\.codes: missing"):
+        params.load(_write(tmp_path, data))
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda c: c.__setitem__("codes", {"0": {}}), r"ctle\.codes: not a list of the 4 peaking codes' entries"),
+    (lambda c: c["codes"].pop(3), r"ctle\.codes: no entry for peaking code 1 \(one entry a code 0 \.\. 3\)"),
+    (lambda c: c.__setitem__("codes", c["codes"][:1]), r"ctle\.codes: no entry for peaking codes 0, 1, 3"),
+    (lambda c: c.__setitem__("codes", []), r"ctle\.codes: no entry for peaking codes 0, 1, 2, 3"),
+    (lambda c: c["codes"][3].__setitem__("code", 2), r"ctle\.codes\[3\]\.code: peaking code 2 given twice "
+                                                      r"\(also ctle\.codes\[0\]\)"),
+    (lambda c: c["codes"].append(dict(c["codes"][0])), r"ctle\.codes\[4\]\.code: peaking code 2 given twice"),
+    (lambda c: c["codes"][1].__setitem__("code", 4), r"ctle\.codes\[1\]\.code: 4 is not a peaking code"),
+    (lambda c: c["codes"][1].__setitem__("code", -1), r"ctle\.codes\[1\]\.code: -1 is not a peaking code"),
+    (lambda c: c["codes"][1].__setitem__("code", 1.0), r"ctle\.codes\[1\]\.code: 1\.0 is not a peaking code"),
+    (lambda c: c["codes"][1].__setitem__("code", True), r"ctle\.codes\[1\]\.code: True is not a peaking code"),
+    (lambda c: c["codes"][1].__setitem__("code", "0"), r"ctle\.codes\[1\]\.code: '0' is not a peaking code"),
+    (lambda c: c["codes"][2].pop("code"), r"ctle\.codes\[2\]\.code: missing"),
+    (lambda c: c["codes"].__setitem__(2, [1, 2]), r"ctle\.codes\[2\]: not a JSON object"),
+])
+def test_a_code_missing_out_of_range_or_twice_is_refused(tmp_path, change, message):
+    data = _data()
+    change(data["ctle"])
     with pytest.raises(ParamsError, match=r"p\.json: " + message):
+        params.load(_write(tmp_path, data))
+
+
+# entry codes[1] of the synthetic file is code 0's
+E = r"ctle\.codes\[1\] \(code 0\)"
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda c: [c.pop(k) for k in list(c) if k != "code"], E + r"\.in_v: missing"),
+    (lambda c: c.__setitem__("in_v", c["in_v"][:5]), E + r"\.in_v: must be a list of at least 8"),
+    (lambda c: c["in_v"].__setitem__(3, c["in_v"][2]), E + r"\.in_v: does not rise at point 3"),
+    (lambda c: c["in_v"].__setitem__(4, "x"), E + r"\.in_v: not a \(nested\) list"),
+    (lambda c: c.__setitem__("out_v", c["out_v"][:-1]), E + r"\.out_v: shape \[90\], not \[91\]"),
+    (lambda c: c["out_v"].__setitem__(0, 5.0), E + r"\.out_v: value .*5\.0.* lies outside"),
+    (lambda c: c.__setitem__("step", [2 * x for x in c["step"]]), E + r"\.step: not a normalised 0 -> 1 step"),
+    (lambda c: c.pop("step"), E + r"\.step: missing"),
+    (lambda c: c.__setitem__("dt_s", 0.0), E + r"\.dt_s: 0\.0 must be > 0"),
+    (lambda c: c.__setitem__("t0_s", None), E + r"\.t0_s: None is not a finite number"),
+    (lambda c: c.__setitem__("step_to_v", 0.05), E + r"\.step_to_v: 0\.05 V is not above step_from_v"),
+    (lambda c: c.__setitem__("step_from_v", 0.9), E + r"\.step_from_v: 0\.9 lies outside"),
+])
+def test_a_garbled_entry_names_its_place_and_its_code(tmp_path, change, message):
+    data = _data()
+    assert data["ctle"]["codes"][1]["code"] == 0
+    change(data["ctle"]["codes"][1])
+    with pytest.raises(ParamsError, match=r"p\.json: " + message):
+        params.load(_write(tmp_path, data))
+
+
+def test_a_garbled_section_is_refused(tmp_path):
+    data = _data()
+    data["ctle"] = "a list"
+    with pytest.raises(ParamsError, match=r"p\.json: ctle: not a JSON object"):
         params.load(_write(tmp_path, data))
 
 
 def test_a_curve_that_does_not_cover_the_pads_levels_is_refused(tmp_path):
     data = _data()
-    keep = [i for i, v in enumerate(data["ctle"]["in_v"]) if v <= 0.25]     # the pad reaches 291 mV
+    entry = _entry(data, 3)
+    keep = [i for i, v in enumerate(entry["in_v"]) if v <= 0.25]     # the pad reaches 291 mV
     for key in ("in_v", "out_v"):
-        data["ctle"][key] = [data["ctle"][key][i] for i in keep]
-    with pytest.raises(ParamsError, match=r"ctle\.in_v: spans -0\.05 \.\. 0\.25 V, but the DRAM pad's "
-                                          r"levels \(tx\.pad_rx_v\) reach 0 \.\. 0\.2913 V"):
+        entry[key] = [entry[key][i] for i in keep]
+    with pytest.raises(ParamsError, match=r"ctle\.codes\[2\] \(code 3\)\.in_v: spans -0\.05 \.\. 0\.25 V, but the "
+                                          r"DRAM pad's levels \(tx\.pad_rx_v\) reach 0 \.\. 0\.2913 V"):
         params.load(_write(tmp_path, data))
 
 
 def test_a_flat_curve_between_the_steps_levels_is_refused(tmp_path):
     data = _data()
-    data["ctle"]["out_v"] = [0.3] * len(data["ctle"]["out_v"])
-    with pytest.raises(ParamsError, match=r"ctle\.out_v: moves 0 mV between the step's pad levels"):
+    entry = _entry(data, 2)
+    entry["out_v"] = [0.3] * len(entry["out_v"])
+    with pytest.raises(ParamsError, match=r"ctle\.codes\[0\] \(code 2\)\.out_v: moves 0 mV between the step's pad levels"):
         params.load(_write(tmp_path, data))

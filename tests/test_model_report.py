@@ -40,10 +40,16 @@ def test_garbled_codes_are_refused(tmp_path, text, problem):
 
 
 def test_codes_are_read_in_lane_order(tmp_path):
-    rows = [{"msb": 2, "lsb": 3, "deemph": 4, "pi": lane, "thresholds": [16] * 6} for lane in range(8)]
+    rows = [{"msb": 2, "lsb": 3, "deemph": 4, "pi": lane, "thresholds": [16] * 6, "peaking": lane % 4}
+            for lane in range(8)]
     path = tmp_path / "codes.json"
     path.write_text(json.dumps({"lanes": rows}))
-    assert [c["pi"] for c in report.read_codes(path, 8)] == list(range(8))
+    codes = report.read_codes(path, 8)
+    assert [c["pi"] for c in codes] == list(range(8)) and [c["peaking"] for c in codes] == [0, 1, 2, 3] * 2
+    rows[5].pop("peaking")
+    path.write_text(json.dumps({"lanes": rows}))
+    with pytest.raises(ValueError, match="can't read the trained codes: 'peaking'"):
+        report.read_codes(path, 8)
 
 
 def test_nominal_codes_are_the_logic_reset_codes():
@@ -51,7 +57,7 @@ def test_nominal_codes_are_the_logic_reset_codes():
     # (LEVEL 0x0132: msb 2, lsb 3, de-emphasis 1; PI 0; thresholds 16)
     bench = (ROOT / "rtl" / "tb" / "logic" / "test_logic.py").read_text()
     assert "0x0132" in bench and "16 | 16 << 5 | 16 << 10" in bench
-    assert report.NOMINAL == {"msb": 2, "lsb": 3, "deemph": 1, "pi": 0, "thresholds": [16] * 6}
+    assert report.NOMINAL == {"msb": 2, "lsb": 3, "deemph": 1, "pi": 0, "thresholds": [16] * 6, "peaking": 1}
 
 
 def test_lane_bench_sequence_is_the_bench_s():

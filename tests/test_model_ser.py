@@ -148,9 +148,9 @@ def test_estimate_against_monte_carlo_of_the_bit_by_bit_model(pi_shift):
     for parity in (0, 1):
         sel = ok & (r % 2 == parity)
         tau = np.array(model.clock.instants(pi))[parity]
-        x0 = tau + eye.lag(model.step, tau, UI) * UI
+        x0 = tau + eye.lag(model.stage(0)[1], tau, UI) * UI
         grid = np.arange(x0 - 15e-12, x0 + 15e-12, ser.GRID_S)
-        dist = ser.LevelDistribution(model.step, table, UI, grid, SIGMA)
+        dist = ser.LevelDistribution(model.stage(0)[1], table, UI, grid, SIGMA)
         for m in range(3):
             truth = sent[:, k[sel]] > m
             errors = int(np.count_nonzero(dec[:, sel, m] != truth))

@@ -177,7 +177,7 @@ def test_level_change_applies_to_symbols_sent_0p7_ns_on(p):
     model.set_codes(0, 2, 3, 7, 0, [16] * 6)          # de-emphasis 1 (reset) -> 7 at t = 3 ns
     model.word(w)
     levels = model._bufs[model._cur][0, 2, -8:]
-    old, new = (model.rx_stage.levels(model.driver.levels(2, 3, d))[3, 3] for d in (1, 7))
+    old, new = (model.stage(0)[0].levels(model.driver.levels(2, 3, d))[3, 3] for d in (1, 7))
     assert np.allclose(levels[:6], old) and np.allclose(levels[6:], new)    # 6 UI = 0.75 ns >= 0.7 ns
     assert not np.isclose(old, new)
     model.word(w)
@@ -226,3 +226,93 @@ def test_neighbour_alignment_moves_the_samples_by_the_crosstalk(p):
     assert 1e-4 < peak < 5e-3                       # the crosstalk: a few mV at most
     assert np.allclose(diff_a[:, [0, 1, 3]], diff_b[:, [0, 1, 3]])       # other lanes alike
     assert not np.allclose(diff_a[:, 2], diff_b[:, 2])
+
+
+# ---- the receive equaliser's peaking code ----------------------------------------------------
+
+@pytest.mark.parametrize("bad", [4, -1, 1.5, True, "2"])
+def test_a_peaking_code_out_of_range_is_refused(p, bad):
+    model = Slice(p)
+    with pytest.raises(ValueError, match="peaking"):
+        model.set_codes(0, 2, 3, 4, 10, [16] * 6, peaking=bad)
+    assert model.codes[0]["pi"] == 0 and model.codes[0]["peaking"] == 1     # nothing changed
+
+
+def test_the_peaking_code_starts_at_reset_and_is_kept_when_not_given(p):
+    model = Slice(p)
+    assert [c["peaking"] for c in model.codes] == [1] * 8
+    model.set_codes(2, 2, 3, 4, 0, [16] * 6, peaking=3)
+    model.set_codes(2, 2, 3, 4, 5, [16] * 6)                    # the six-code call of the logic's bench
+    assert model.codes[2]["peaking"] == 3 and model.codes[2]["pi"] == 5
+    model.set_codes(2, 2, 3, 4, 5, [16] * 6, 0)                 # positional
+    assert model.codes[2]["peaking"] == 0 and model.codes[1]["peaking"] == 1
+
+
+def _held(model, symbol, words):
+    for _ in range(words):
+        model.word(np.full((model.lanes, 8), symbol))
+
+
+def test_a_peaking_change_relevels_the_lane_0p7_ns_on(p):
+    """At symbol 3 held, peaking 1 -> 3 at t = 40 ns: the symbols sent 6 UI (0.75 ns >= 0.7 ns)
+    on take code 3's level (the synthetic curve 6 mV higher), the lane's slicer input settles
+    there, the other lanes keep code 1's."""
+    model = Slice(p, noise=False, neighbour=False)
+    _held(model, 3, 40)
+    model.set_codes(0, 2, 3, 1, 0, [16] * 6, peaking=3)
+    model.word(np.full((8, 8), 3))
+    pad = model.driver.levels(2, 3, 1)[3, 3]
+    old, new = (float(np.interp(pad, e.in_v, e.out_v)) for e in (p.ctle[1], p.ctle[3]))
+    assert new - old == pytest.approx(6e-3, abs=1e-6)
+    levels = model._bufs[model._cur][0, 2, -8:]
+    assert np.allclose(levels[:6], old) and np.allclose(levels[6:], new)
+    _held(model, 3, 20)
+    assert np.allclose(model.last_v[0], new, atol=1e-5) and np.allclose(model.last_v[1:], old, atol=1e-5)
+    assert model.slicer_levels(0)[3, 3] == pytest.approx(new) and model.slicer_levels(1)[3, 3] == pytest.approx(old)
+
+
+def test_after_a_peaking_change_the_lane_is_the_lane_of_that_code(p):
+    """PRBS7 on every lane; lane 0 goes from code 0 to code 3 at word 30: within a word of the
+    change it still gives the code 0 Slice's slicer inputs, and from 10 words on those of a Slice
+    that was at code 3 all along (the new step for every cursor, the new levels); a code whose
+    step differs gives other inputs."""
+    pattern = stimulus.prbs7_levels(127, "lane")
+    words = np.resize(pattern, 60 * 8).reshape(60, 8)
+    a, was0, was3 = (Slice(p, noise=False, neighbour=False) for _ in range(3))
+    for m, k in ((a, 0), (was0, 0), (was3, 3)):
+        for lane in range(8):
+            m.set_codes(lane, 2, 3, 1, 20, [16] * 6, peaking=k)
+    va, v0, v3 = [], [], []
+    for n, w in enumerate(words):
+        if n == 30:
+            a.set_codes(0, 2, 3, 1, 20, [16] * 6, peaking=3)
+        for m, out in ((a, va), (was0, v0), (was3, v3)):
+            m.word(np.repeat(w[None, :], 8, axis=0))
+            out.append(m.last_v[0].copy())
+    va, v0, v3 = map(np.array, (va, v0, v3))
+    assert np.allclose(va[:31], v0[:31], atol=1e-9)
+    assert np.allclose(va[40:], v3[40:], atol=1e-9)
+    assert np.max(np.abs(v3[40:] - v0[40:])) > 0.02
+
+
+def test_run_equals_word_calls_across_a_peaking_change(p):
+    words = np.random.default_rng(11).integers(0, 4, (40, 8, 8))
+    a, b = Slice(p), Slice(p)
+    for m in (a, b):
+        m.word(words[0])
+        m.set_codes(3, 2, 3, 4, 7, [16] * 6, peaking=2)
+    ra = a.run(words[1:])
+    rb = np.array([b.word(w) for w in words[1:]])
+    assert np.array_equal(ra, rb)
+
+
+def test_the_eye_centre_takes_the_lanes_peaking_code(p):
+    """The synthetic curve moves 3 mV a code: the middle threshold of code 3's eye centre lies
+    9 mV (about 3.5 ladder codes of 2.58 mV) above code 0's."""
+    model = Slice(p, offsets_v=np.zeros((8, 6)), skew=np.zeros(8), neighbour=False)
+    at = {}
+    for k in (0, 3):
+        model.set_codes(0, 2, 3, 1, 0, [16] * 6, peaking=k)
+        at[k] = model.eye_centre(0)
+    assert 2 <= at[3].thresholds[1] - at[0].thresholds[1] <= 5
+    assert model.stage(0)[1] is model.steps[3] and model.stage(1)[1] is model.steps[1]

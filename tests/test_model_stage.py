@@ -169,9 +169,9 @@ def test_a_stage_delay_of_20_ps_moves_the_models_symbol_grid_by_20_ps():
     slicer input's 50 % point (eye.pad_delay) and the eye centre's sampling move by 20 ps, about
     5 PI codes of 3.906 ps."""
     wire = model_cases.two_tap()
-    late = replace(wire, ctle_t0_s=20e-12)
+    late = replace(wire, ctle=tuple(replace(e, t0_s=20e-12) for e in wire.ctle))
     a, b = Slice(wire, noise=False, neighbour=False), Slice(late, noise=False, neighbour=False)
-    assert eye.pad_delay(b.step) - eye.pad_delay(a.step) == pytest.approx(20e-12, abs=1e-15)
+    assert eye.pad_delay(b.stage(0)[1]) - eye.pad_delay(a.stage(0)[1]) == pytest.approx(20e-12, abs=1e-15)
     shift = (b.eye_centre(0, seed="lane").pi - a.eye_centre(0, seed="lane").pi) % 32
     assert shift in (5, 6)
 
@@ -201,12 +201,13 @@ def test_the_lane_benchs_agreement_takes_the_models_eye_at_the_slicer_input(monk
     monkeypatch.setattr(eye, "neighbour_alignment", lambda *a, **k: {
         "rank": 1, "worst": 0, "worst_height_v": 0.0, "bench_height_v": 0.0})
     p = _synthetic()
-    codes = {"msb": 2, "lsb": 3, "deemph": 2, "pi": 27, "thresholds": [20, 13, 4, 20, 13, 4]}
+    codes = {"msb": 2, "lsb": 3, "deemph": 2, "pi": 27, "thresholds": [20, 13, 4, 20, 13, 4], "peaking": 1}
     levels, neighbour, first, _ = bench.sequences(True)
     m = eye.lane_eye(p, levels, 2, 3, 2, 27, codes["thresholds"], first=first,
                      neighbour=neighbour / 3.0 * bench.NEIGHBOUR_EMF, window_v=0.0)
     report = {"heights_v": [list(m["ck"]["height_v"]), list(m["ckb"]["height_v"])],
-              "widths_at_threshold_ui": [list(m["ck"]["width_ui"]), list(m["ckb"]["width_ui"])]}
+              "widths_at_threshold_ui": [list(m["ck"]["width_ui"]), list(m["ckb"]["width_ui"])],
+              "pi_code": 27, "threshold_codes": codes["thresholds"]}
     info = {"lane": levels.tolist(), "first_prbs": first}
     same = bench.agreement(p, info, codes, report)
     assert same["agree_height_pct"] == pytest.approx(0.0, abs=1e-9)

@@ -14,11 +14,13 @@ channel's own RLGC equations (channel/rlgc.py), not transistor runs:
   previous bit was 0), the current compressed by 1/(1 + 0.05*V/0.3 V) at the driver pad, the DRAM
   pad's level the driver pad's times the channel's DC ratio;
 - PI: 115.2 ps + 3.906 ps a code + a 0.45 LSB sine over each quadrant; ckb 125.8 ps after ck;
-- ctle (the receive stage): a static curve of 0.30 V + 0.25 V tanh((V - 0.15 V)/0.25 V) from
-  -50 to 400 mV in 5 mV steps (gain 1 at 150 mV, 10 % compression 150 mV either side), and the
-  step of (1 + s/wz)/((1 + s/wp1)(1 + s/wp2)), fz = 2 GHz, fp1 = 5 GHz, fp2 = 15 GHz (4.5 dB of
-  peaking at 4 GHz), on a 1 ps grid for 2 ns after its input's step, taken between pad levels
-  of 75 and 225 mV;
+- ctle (the receive stage), one entry a peaking code k = 0..3: a static curve of 0.30 V +
+  (k - 1)*3 mV + 0.25 V tanh((V - 0.15 V)/0.25 V) from -50 to 400 mV in 5 mV steps (gain 1 at
+  150 mV, 10 % compression 150 mV either side), and the step of (1 + s/wz)/((1 + s/wp1)(1 +
+  s/wp2)), fp1 = 5 GHz, fp2 = 15 GHz, fz = 3, 2, 1.5, 1.2 GHz at codes 0..3 (the boost rising
+  with the code; code 1's 4.5 dB of peaking at 4 GHz), on a 1 ps grid for 2 ns after its input's
+  step, taken between pad levels of 75 and 225 mV; the entries listed in the order 2, 0, 3, 1
+  (the loader takes them by their code);
 - ladder: the curve's values at 75, 150, 225 mV +- 40 mV in 31 steps (the windows where a ladder
   re-centred on the stage's output levels puts them); aperture 6 ps; threshold time constant 20 ns.
 
@@ -48,20 +50,23 @@ F_MAX = 100e9
 COMPRESSION = 0.05
 LSB_PS = 250 / 64
 CTLE_CM_V, CTLE_SPAN_V, CTLE_CENTRE_V = 0.30, 0.25, 0.15
-CTLE_FZ, CTLE_FP1, CTLE_FP2 = 2e9, 5e9, 15e9
+CTLE_FZ, CTLE_FP1, CTLE_FP2 = (3e9, 2e9, 1.5e9, 1.2e9), 5e9, 15e9   # fz at peaking codes 0..3
+CTLE_CODE_SHIFT_V = 3e-3      # the curve's shift a code from code 1
+CTLE_LISTED = (2, 0, 3, 1)    # the entries' order in the file
 CTLE_DT, CTLE_LENGTH_S = 1e-12, 2e-9
 CTLE_FROM_V, CTLE_TO_V = 0.075, 0.225
 
 
-def ctle_curve(v):
-    """The synthetic stage's static curve: slicer input (V) against the pad (V)."""
-    return CTLE_CM_V + CTLE_SPAN_V * np.tanh((np.asarray(v) - CTLE_CENTRE_V) / CTLE_SPAN_V)
+def ctle_curve(v, code=1):
+    """The synthetic stage's static curve at a peaking code: slicer input (V) against the pad (V)."""
+    return (CTLE_CM_V + (code - 1) * CTLE_CODE_SHIFT_V
+            + CTLE_SPAN_V * np.tanh((np.asarray(v) - CTLE_CENTRE_V) / CTLE_SPAN_V))
 
 
-def ctle_step():
-    """The normalised step of (1 + s/wz)/((1 + s/wp1)(1 + s/wp2)) on CTLE_DT from t = 0."""
+def ctle_step(code=1):
+    """The normalised step of (1 + s/wz)/((1 + s/wp1)(1 + s/wp2)) at a peaking code on CTLE_DT from t = 0."""
     from scipy import signal
-    wz, w1, w2 = (2 * np.pi * f for f in (CTLE_FZ, CTLE_FP1, CTLE_FP2))
+    wz, w1, w2 = (2 * np.pi * f for f in (CTLE_FZ[code], CTLE_FP1, CTLE_FP2))
     system = signal.lti([1 / wz, 1], np.polymul([1 / w1, 1], [1 / w2, 1]))
     t = CTLE_DT * np.arange(int(round(CTLE_LENGTH_S / CTLE_DT)) + 1)
     return t, signal.step(system, T=t)[1]
@@ -118,10 +123,13 @@ def main():
             for j in range(32)]
     curve_in = np.round(np.arange(-0.050, 0.4001, 0.005), 6)
     t_ctle, h_ctle = ctle_step()
+    ctle_codes = [{"code": k, "in_v": curve_in.tolist(), "out_v": np.round(ctle_curve(curve_in, k), 6).tolist(),
+                   "dt_s": CTLE_DT, "t0_s": 0.0, "step": np.round(ctle_step(k)[1], 6).tolist(),
+                   "step_from_v": CTLE_FROM_V, "step_to_v": CTLE_TO_V} for k in CTLE_LISTED]
     data = {
         "note": "A test input made by hand, not a corner: tests/cases/make_model_params.py wrote it "
                 "from channel/rlgc.py's equations and a hand-made driver and clock.",
-        "format": "ebb-quad model parameters 2",
+        "format": "ebb-quad model parameters 3",
         "generator": "tests/cases/make_model_params.py",
         "run": "python3 tests/cases/make_model_params.py",
         "corner": "synthetic", "vdd_v": 0.7, "temp_c": 25, "wire_wck_scale": 1.0,
@@ -130,9 +138,7 @@ def main():
         "step": {"dt_s": DT, "t0_s": 0.0, "rx": np.round(steps["rx"], 6).tolist(),
                  "tx": np.round(steps["tx"], 6).tolist()},
         "xtalk": {"dt_s": DT, "rx_v_per_v": np.round(xtalk, 7).tolist()},
-        "ctle": {"in_v": curve_in.tolist(), "out_v": np.round(ctle_curve(curve_in), 6).tolist(),
-                 "dt_s": CTLE_DT, "t0_s": 0.0, "step": np.round(h_ctle, 6).tolist(),
-                 "step_from_v": CTLE_FROM_V, "step_to_v": CTLE_TO_V},
+        "ctle": {"codes": ctle_codes},
         "pi": {"ck_rise_s": [round(x, 16) for x in ck.tolist()],
                "ckb_rise_s": [round(x, 16) for x in ckb.tolist()]},
         "ladder": {"taps_v": [round(x, 6) for x in taps]},

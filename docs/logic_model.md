@@ -37,7 +37,7 @@ naming the file and the entry (and, for a JSON syntax error, the line) for a mis
 non-monotonic (PI phases) or wrong-corner file.
 
 ```
-{"format": "ebb-quad model parameters 2",
+{"format": "ebb-quad model parameters 3",
  "generator": "...", "run": "...",            # the script and the run that made it
  "corner": "tt", "vdd_v": 0.7, "temp_c": 25, "wire_wck_scale": 1.0,
  "ui_s": 125e-12,
@@ -49,10 +49,11 @@ non-monotonic (PI phases) or wrong-corner file.
          # pad; sample n is at t0_s + n*dt_s after the stepped symbol's serialiser window opens
  "xtalk": {"dt_s": ..., "rx_v_per_v": [...]},
          # DRAM pad's response to a unit step of the neighbour's source (0 -> 1 V open circuit)
- "ctle": {"in_v": [...], "out_v": [...], "dt_s": ..., "t0_s": ..., "step": [...],
-          "step_from_v": ..., "step_to_v": ...},
-         # the receive CTLE between the DRAM pad and the slicers (net slin): its static curve,
-         # out_v (slicer input) against in_v (pad), and its normalised step, sample n at
+ "ctle": {"codes": [{"code": 0, "in_v": [...], "out_v": [...], "dt_s": ..., "t0_s": ...,
+                    "step": [...], "step_from_v": ..., "step_to_v": ...}, ... codes 1, 2, 3]},
+         # the receive CTLE between the DRAM pad and the slicers (net slin) at each peaking
+         # code k = pk0 + 2*pk1 (0..3, one entry each, in any order): its static curve, out_v
+         # (slicer input) against in_v (pad), and its normalised step, sample n at
          # t0_s + n*dt_s after a step at its input node between the pad levels step_from_v and
          # step_to_v
  "pi":   {"ck_rise_s": [64], "ckb_rise_s": [64]},
@@ -105,7 +106,12 @@ What the characterisation (model/characterise.py) puts in each entry, beyond the
   change between the two levels; it must end within 2 % of 1. The fit's residual on each edge
   is a figure of the run (ctle_fit_rise_max_mv, ctle_fit_fall_max_mv, ctle_fit_rms_mv). The
   model (model/README.md) applies the curve to the table's levels and cascades the step with
-  `step.rx`. Format 2 is the first with this section; the loader refuses format 1.
+  `step.rx`. Format 2 was the first with this section (one entry, the equaliser before its
+  peaking code); format 3 holds one entry a peaking code, each with its code, and the loader
+  refuses formats 1 and 2, a section without "codes", a code missing, out of range or given
+  twice, naming the entry as `ctle.codes[i] (code k)`. While the equaliser's codes are not yet
+  characterised, a file may be an interim one: its first entry "note" says that codes 0, 2 and
+  3 are copies of code 1 (model/params/interim.py wrote the committed ones so).
 - A parameter file holds exactly these keys; the run's other figures (CPU time of each part,
   checks) go to figures.json beside it in the run folder.
 
@@ -119,12 +125,19 @@ API used by the logic's bench (`model/README.md` has the equations):
   levels (every level of a code set their mean, so no code opens an eye); `noise=False` turns the
   slicer noise and both jitters off (for `eye_centre` and the comparison with the noiseless
   transistor lane).
-- `Slice.set_codes(lane, msb, lsb, deemph, pi, thresholds)`: raises ValueError out of range (and
-  changes nothing); the codes are set at the start of the next `word()` call's word clock. A PI
+- `Slice.set_codes(lane, msb, lsb, deemph, pi, thresholds, peaking=None)`: raises ValueError out
+  of range (and changes nothing); peaking is the receive equaliser's code 0..3, and a call
+  without it (or with None) keeps the lane's code (a Slice starts at the reset code 1), so the
+  six-code calls keep working. The codes are set at the start of the next `word()` call's word
+  clock. A PI
   change holds after the WCK periods that the pi bench shows (2 and an LSB, 6 and an LSB at a
   quadrant's first code), from the first slot sampled after that; a threshold moves with the
   selector's time constant (`vsel.tau_s`, one update a word clock); a level or de-emphasis change
-  applies to the symbols sent 0.7 ns or more after it. A PI change across the wrap between codes 63
+  applies to the symbols sent 0.7 ns or more after it. A peaking change re-levels the lane as a
+  level change does: the symbols sent 0.7 ns or more after it take the code's levels (the pad's
+  through that code's static curve), and the slots from that first symbol's 50 % crossing at the
+  slicer input on take the code's step for every cursor (the equaliser's own switching
+  transient is left out). A PI change across the wrap between codes 63
   and 0 moves the received stream by one ck period (two slots).
 - `Slice.word(symbols)`: symbols sent this word clock, int array (lanes, 8); returns the
   decisions received in this word clock, bool array (lanes, 8, 3) in the order of `rx_q_i`: the
@@ -132,8 +145,8 @@ API used by the logic's bench (`model/README.md` has the equations):
   k + `Slice.lag(lane)` (a few UI: the channel's delay less the sampling phase), the first call
   returning slots -8 .. -1.
   `Slice.run(words)` does the same for (N, lanes, 8) words at once (long runs at fixed codes).
-- `Slice.eye_centre(lane, pi=None)`: the model's eye centre at the lane's current level and
-  de-emphasis codes, an `EyeCentre(pi, thresholds, pi_runs, pi_alternatives)`: the PI code at the
+- `Slice.eye_centre(lane, pi=None)`: the model's eye centre at the lane's current level,
+  de-emphasis and peaking codes, an `EyeCentre(pi, thresholds, pi_runs, pi_alternatives)`: the PI code at the
   middle of the longest circular run of PI codes where every slicer has an open sub-eye (on a tie,
   the run that starts at the lower code), and at that code each slicer's threshold code at the
   middle of its run of error-free codes (noiseless, with the slicer's offset, on the lane's PRBS7

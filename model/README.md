@@ -11,13 +11,14 @@ noise, 11 mV raw offset sigma.
 ## Files
 | file | what |
 |---|---|
-| `params.py` | `load(path, corner=None)`: the parameter file, checked; `ParamsError` names the file and the entry (and the line of a JSON syntax error) |
+| `params.py` | `load(path, corner=None)`: the parameter file (format 3: the receive stage at each peaking code 0..3), checked; `ParamsError` names the file and the entry (and the line of a JSON syntax error) |
+| `params/interim.py` | writes the interim `params/{tt,ss,ff}.json` of format 3 from the format 2 files (codes 0, 2, 3 copies of code 1; the files say so) |
 | `tx.py` | `Driver` (the DC levels, straight from the table; `linear=True` the plane through its end points), `Step` (a sampled step), the neighbour's PRBS7 source, `periodic_response` |
-| `rx.py` | `RxStage` (the receive CTLE between the DRAM pad and the slicers: its static curve and its normalised step, as characterised; `cascade` of two steps), `Clock` (the PI's 64 measured phases, or ideal steps), `Ladder` (threshold taps, settling time constant), `named_rng` |
-| `slice.py` | `Slice`: the 8-lane model the logic's bench calls (`set_codes`, `word`, `eye_centre`, `run`, `lag`, `set_skew`) |
+| `rx.py` | `RxStage(params, peaking)` (the receive CTLE between the DRAM pad and the slicers at a peaking code: its static curve and its normalised step, as characterised; `cascade` of two steps), `Clock` (the PI's 64 measured phases, or ideal steps), `Ladder` (threshold taps, settling time constant), `named_rng` |
+| `slice.py` | `Slice`: the 8-lane model the logic's bench calls (`set_codes` with the peaking code, `word`, `eye_centre`, `run`, `lag`, `set_skew`, `stage`) |
 | `eye.py` | noiseless waveforms and sub-eyes (`waveform`, `lane_eye`), the eye centre search, `linear_ceiling`, `neighbour_alignment` |
 | `ser.py` | the statistical error rate against phase (`LevelDistribution`) and the timing margin (`margin`) |
-| `report.py` | `python3 model/report.py PARAMS [--corner C] [--codes CODES.json]`: the figures below |
+| `report.py` | `python3 model/report.py PARAMS [--corner C] [--codes CODES.json]`: the figures below (CODES.json's lanes each with their peaking code) |
 | `bench_speed.py` | `make bench-model`: the model's speed |
 
 ## Equations, in words
@@ -25,12 +26,14 @@ noise, 11 mV raw offset sigma.
   it (the post tap carries the previous symbol's inverted copy): V_k = table[msb][lsb][de][s_k][s_{k-1}],
   taken as the transistor TX path gave it, so the compression that moves with the de-emphasis
   code stays in. No level is scaled. At the slicer input (the receive CTLE's output, net slin)
-  the level is f(V_k), f the CTLE's static curve (out against in, characterised over the pad's
-  range, linear between its points, not extrapolated): the CTLE's own compression applies to
-  each (symbol, previous symbol) level.
+  the level is f_p(V_k), f_p the CTLE's static curve at the lane's peaking code p (out against
+  in, characterised over the pad's range, linear between its points, not extrapolated): the
+  CTLE's own compression applies to each (symbol, previous symbol) level. Every lane has its
+  own code p (0..3, reset 1); the parameter file holds the curve and the step of each code.
 - **Waveform.** v(t) = sum_k (f(V_k) - f(V_{k-1})) g_s(t - k UI), g_s = g * dh: each change of level
   rides the transistor driver's normalised step g at the pad (0 before its first sample, 1 after
-  its last; linear between samples) through the CTLE's normalised step h (its output per unit
+  its last; linear between samples) through the CTLE's normalised step h = h_p at the lane's
+  code (its output per unit
   step at its input node: 0 before its first sample, 1 after its last), g_s(t) = integral of
   g(t - tau) dh(tau) (`RxStage.step`, `rx.cascade`). This is a static curve followed by a linear
   stage (a Hammerstein form): a slicer input that superposes, as the pad's does.
@@ -48,7 +51,10 @@ noise, 11 mV raw offset sigma.
   order in the step's slope.
 - **Settling.** A PI change holds after the pi bench's settling (2 WCK periods and an LSB; 6 at a
   quadrant's first code); a threshold moves as 1 - exp(-t/tau) with tau the selector's (one update
-  a word clock); a level or de-emphasis change applies to symbols sent 0.7 ns after it.
+  a word clock); a level or de-emphasis change applies to symbols sent 0.7 ns after it; a peaking
+  change re-levels the lane the same way (f_p of the symbols sent 0.7 ns after it) and switches
+  h_p for every cursor from the slot that samples the first of them (from its 50 % crossing at
+  the slicer input): the equaliser's own switching transient is left out.
 - **Error rate.** Over random symbols, the sample of the decided symbol is a sum over cursors of
   f(V(s_{k-i}, s_{k-i-1})) p(x + i UI), p(y) = g_s(y) - g_s(y - UI) (at the slicer input). The symbols form a four-state chain
   (the state: the previous symbol); the distribution is built cursor by cursor, oldest first, as
