@@ -185,7 +185,7 @@
 *   bench starts): the output is within 3 mV of its final level by 4 ns at tt, ss and ff (the
 *   reference string's decoupling sets the tail of it).
 
-.subckt ctle in out vdd vss
+.subckt ctle in out pk0 pk1 vdd vss
 * ---- reference string: vt (output common-mode target), vpc (cascode gates), vref (reference
 * input), all fixed shares of vdd; 16.7 uA at tt
 Rstr_top vdd vt {27600*res_scale}
@@ -207,7 +207,23 @@ Cdec_vbp vbp vdd {50f*cap_scale}
 Nmp_t1 s1 vbp vdd vdd pmos_slvt l=21n nfin=32 asej=23328e-18 adej=23328e-18 psej=1782e-9 pdej=1782e-9
 Nmp_in vss in s1 vdd pmos_slvt l=21n nfin=64 asej=46656e-18 adej=46656e-18 psej=3510e-9 pdej=3510e-9
 Rdeg s1 s2 {3100*res_scale}
-Cdeg s1 s2 {45f*cap_scale}
+Cdeg s1 s2 {26f*cap_scale}
+* ---- peaking code: two switched degeneration capacitors, each in series with a transmission gate
+Cdeg_a s1 na_sw {23f*cap_scale}
+Nmn_swa na_sw pk0i s2 vss nmos_slvt l=21n nfin=12 asej=8748e-18 adej=8748e-18 psej=702e-9 pdej=702e-9
+Nmp_swa na_sw pk0b s2 vdd pmos_slvt l=21n nfin=12 asej=8748e-18 adej=8748e-18 psej=702e-9 pdej=702e-9
+Cdeg_b s1 nb_sw {30f*cap_scale}
+Nmn_swb nb_sw pk1i s2 vss nmos_slvt l=21n nfin=12 asej=8748e-18 adej=8748e-18 psej=702e-9 pdej=702e-9
+Nmp_swb nb_sw pk1b s2 vdd pmos_slvt l=21n nfin=12 asej=8748e-18 adej=8748e-18 psej=702e-9 pdej=702e-9
+* ---- code pins: each buffered by two inverters (the true gate for the NMOS, the inverse for the PMOS)
+Nmp_i0a pk0b pk0 vdd vdd pmos_slvt l=21n nfin=1 asej=729e-18 adej=729e-18 psej=108e-9 pdej=108e-9
+Nmn_i0a pk0b pk0 vss vss nmos_slvt l=21n nfin=1 asej=729e-18 adej=729e-18 psej=108e-9 pdej=108e-9
+Nmp_i0b pk0i pk0b vdd vdd pmos_slvt l=21n nfin=1 asej=729e-18 adej=729e-18 psej=108e-9 pdej=108e-9
+Nmn_i0b pk0i pk0b vss vss nmos_slvt l=21n nfin=1 asej=729e-18 adej=729e-18 psej=108e-9 pdej=108e-9
+Nmp_i1a pk1b pk1 vdd vdd pmos_slvt l=21n nfin=1 asej=729e-18 adej=729e-18 psej=108e-9 pdej=108e-9
+Nmn_i1a pk1b pk1 vss vss nmos_slvt l=21n nfin=1 asej=729e-18 adej=729e-18 psej=108e-9 pdej=108e-9
+Nmp_i1b pk1i pk1b vdd vdd pmos_slvt l=21n nfin=1 asej=729e-18 adej=729e-18 psej=108e-9 pdej=108e-9
+Nmn_i1b pk1i pk1b vss vss nmos_slvt l=21n nfin=1 asej=729e-18 adej=729e-18 psej=108e-9 pdej=108e-9
 Nmp_t2 s2 vbp vdd vdd pmos_slvt l=21n nfin=32 asej=23328e-18 adej=23328e-18 psej=1782e-9 pdej=1782e-9
 Nmp_ref d2 vref s2 vdd pmos_slvt l=21n nfin=64 asej=46656e-18 adej=46656e-18 psej=3510e-9 pdej=3510e-9
 * ---- d2: NMOS diode and the loop-set offset sink; NMOS mirror 1:1 to pp
@@ -265,4 +281,10 @@ Cw_rep rep vss {wire_local*cap_scale}
 Cw_ot ot vss {wire_local*cap_scale}
 Cw_oa oa vss {wire_local*cap_scale}
 Cw_vbn vbn vss {wire_local*cap_scale}
+Cw_na na_sw vss {wire_local*cap_scale}
+Cw_nb_sw nb_sw vss {wire_local*cap_scale}
+Cw_pk0b pk0b vss {wire_local*cap_scale}
+Cw_pk0i pk0i vss {wire_local*cap_scale}
+Cw_pk1b pk1b vss {wire_local*cap_scale}
+Cw_pk1i pk1i vss {wire_local*cap_scale}
 .ends ctle

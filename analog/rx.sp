@@ -13,6 +13,8 @@
 *   s0 s1 t0..t15 in  vdd_wck  static     PI code: quadrant (binary) and units (thermometer)
 *   ibias        in   -        DC         interpolator bias current from outside the IP
 *   cK0..cK4     in   vdd_rx   static     threshold code of slicer K (binary, cK0 the LSB)
+*   pk0 pk1      in   vdd_rx   static     peaking code of the receive equaliser (binary, code =
+*                                         pk0 + 2*pk1, 0..3, reset code 1; analog/ctle.sp)
 *   qK qbK       out  vdd_rx   CMOS       decision of slicer K and its complement
 *   vdd_wck vdd_rx vss         supplies: WCK path, receiver (equaliser, ladder, selectors,
 *                              slicers), ground
@@ -36,11 +38,11 @@
 
 .subckt rx pad wi wib wq wqb s0 s1 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 ibias c00 c01
 + c02 c03 c04 c10 c11 c12 c13 c14 c20 c21 c22 c23 c24 c30 c31 c32 c33 c34 c40 c41 c42 c43 c44
-+ c50 c51 c52 c53 c54 q0 qb0 q1 qb1 q2 qb2 q3 qb3 q4 qb4 q5 qb5 vdd_wck vdd_rx vss
++ c50 c51 c52 c53 c54 pk0 pk1 q0 qb0 q1 qb1 q2 qb2 q3 qb3 q4 qb4 q5 qb5 vdd_wck vdd_rx vss
 * termination at the DRAM end
 Rterm pad vss {50*res_scale}
 * receive equaliser: the pad to the slicer input slin
-Xctle pad slin vdd_rx vss ctle
+Xctle pad slin pk0 pk1 vdd_rx vss ctle
 * threshold ladder and selectors
 Xlad vt0 vt1 vt2 vt3 vt4 vt5 vt6 vt7 vt8 vt9 vt10 vt11 vt12 vt13 vt14 vt15 vt16 vt17 vt18 vt19 vt20 vt21 vt22 vt23 vt24 vt25 vt26 vt27 vt28 vt29 vt30 vt31 vt32 vt33 vt34 vt35 vt36 vt37 vt38 vt39 vt40 vt41 vt42 vt43 vt44 vt45 vt46 vt47 vt48 vt49 vt50 vt51 vt52 vt53 vt54 vt55 vt56 vt57 vt58 vt59 vt60 vt61 vt62 vt63 vt64 vt65 vt66 vt67 vt68 vt69 vt70 vt71 vt72 vt73 vt74 vt75 vt76 vt77 vt78 vt79 vt80 vt81 vt82 vt83 vt84 vt85 vt86 vt87 vt88 vt89 vt90 vt91 vt92 vt93 vt94 vt95 vdd_rx vss vladder
 Xsel0 c00 c01 c02 c03 c04 vt0 vt1 vt2 vt3 vt4 vt5 vt6 vt7 vt8 vt9 vt10 vt11 vt12 vt13 vt14 vt15 vt16 vt17 vt18 vt19 vt20 vt21 vt22 vt23 vt24 vt25 vt26 vt27 vt28 vt29 vt30 vt31 vth0 vdd_rx vss vsel

@@ -45,8 +45,21 @@ Cpad pad 0 {200f*cap_scale}
 Rterm pad 0 {50*res_scale}
 Cw_pad pad 0 {wire_local*cap_scale}
 
+* ---- the peaking code: the code of the project's rows (dc, tran and the first ac), the reset
+* code 1 unless a run sets peaking_code; the code pins are static levels behind 100 ohm. The
+* control section refuses a code that is not a whole number from 0 to 3.
+.param peaking_code=1
+.csparam peaking_code={peaking_code}
+.csparam vdd_code={vdd}
+Vpk0 pk0_src 0 {vdd*(peaking_code-2*floor(peaking_code/2))}
+Vpk1 pk1_src 0 {vdd*floor(peaking_code/2)}
+Rpk0 pk0_src pk0 100
+Rpk1 pk1_src pk1 100
+Cw_pk0 pk0 0 {wire_local*cap_scale}
+Cw_pk1 pk1 0 {wire_local*cap_scale}
+
 * ---- the device under test
-Xctle pad slin vdd_ctle 0 ctle
+Xctle pad slin pk0 pk1 vdd_ctle 0 ctle
 Cw_slin slin 0 {wire_local*cap_scale}
 
 * ---- clocks: low until 6 ns, then 4 GHz, ckb the complement, behind 100 ohm
@@ -99,6 +112,10 @@ Xbqb5 0 vdd qb5 yqb5 BUFx2_ASAP7_75t_R
 .control
 set noaskquit
 set wr_vecnames
+if peaking_code < 0 | peaking_code > 3 | peaking_code <> floor(peaking_code)
+  echo "Error: peaking_code is not a whole number from 0 to 3"
+  quit
+end
 * small signal about the mid-level: the source's DC value puts the pad at 150 mV
 op
 ac dec 50 10meg 40g
@@ -109,5 +126,17 @@ wrdata ctle_dc.txt v(pad) v(slin) i(vdd_ctle)
 * the step between two pad levels, then the slicers clocked
 tran 1p 8n 0 1p
 wrdata ctle_tran.txt v(pad) v(slin) v(ck) v(ckb)
+* each peaking code in turn: its small signal and its DC transfer
+foreach code 0 1 2 3
+  let pk1_bit = floor($code/2)
+  let pk0_bit = $code - 2*pk1_bit
+  alter Vpk0 dc = pk0_bit*vdd_code
+  alter Vpk1 dc = pk1_bit*vdd_code
+  op
+  ac dec 50 10meg 40g
+  wrdata ctle_ac_k{$code}.txt v(slin) v(pad)
+  dc Vsrc 0 0.8 0.004
+  wrdata ctle_dc_k{$code}.txt v(pad) v(slin) i(vdd_ctle)
+end
 .endc
 .end

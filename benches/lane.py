@@ -29,7 +29,7 @@ into SIGNOFF_DIR, runs ngspice there (one thread), and prints its figures as `na
     neighbour_rank    where the neighbour's PRBS7 alignment of this run ranks among all 127 by the
                       model's smallest sub-eye (1 = worst); neighbour_worst_alignment and
                       _height_mv the worst one, neighbour_bench_height_mv this run's (model)
-    trained_msb, _lsb, _deemph, _pi  the codes that the training found (thresholds: a line)
+    trained_msb, _lsb, _deemph, _pi, _peaking  the codes that the training found (thresholds: a line)
     char_*            the characterisation's own figures (model/characterise.py)
     tstep_ps, tstep_0db_ps  the largest transient step that each run used (RETRY_STEPS)
     cpu_char_s, cpu_train_s, cpu_lane_main_s, cpu_lane_0db_s  CPU seconds of the
@@ -159,13 +159,15 @@ def env(name):
 
 
 CORNER_KEYS = ("pi", "thresholds")   # what a [corner.NAME] table may set
+PEAKING_PORTS = ("pk0", "pk1")       # the receive equaliser's peaking code (codes.peaking_bits)
 
 
 def read_codes(path, corner=None):
     """Codes of a file for a run by hand (--codes): {'msb', 'lsb', 'deemph', 'pi', 'thresholds',
-    'iref_a', 'ibias_a'}, the bias currents those of ebbquad/stimulus.py.
+    'peaking', 'iref_a', 'ibias_a'}, the bias currents those of ebbquad/stimulus.py.
 
-    Tables [level] msb, lsb; [deemph] code; [pi] code; [threshold] codes (six). A table
+    Tables [level] msb, lsb; [deemph] code; [pi] code; [threshold] codes (six); [peaking] code
+    (the receive equaliser's, 0..3). A table
     [corner.NAME] may set pi and thresholds for corner NAME (the receiver's codes); its other
     entries are refused, and so is a corner table without chosen_by.
     """
@@ -175,7 +177,7 @@ def read_codes(path, corner=None):
         out = {
             "msb": data["level"]["msb"], "lsb": data["level"]["lsb"],
             "deemph": data["deemph"]["code"], "pi": data["pi"]["code"],
-            "thresholds": list(data["threshold"]["codes"]),
+            "thresholds": list(data["threshold"]["codes"]), "peaking": data["peaking"]["code"],
             "iref_a": st.IREF_A, "ibias_a": st.IBIAS_A,
         }
     except KeyError as missing:
@@ -197,6 +199,10 @@ def read_codes(path, corner=None):
     codes.pi_bits(out["pi"])
     for c in out["thresholds"]:
         codes.threshold_bits(c)
+    try:
+        codes.peaking_bits(out["peaking"])
+    except ValueError as problem:
+        raise BenchError(f"{path}: [peaking] {problem}") from None
     return out
 
 
@@ -366,6 +372,13 @@ def write_deck(folder, name, c, prbs, header, netlist, lane_files, probes_taps, 
             out.append(f"Iiref vdd_drv iref {{{c['iref_a']:g}/res_scale}}")
         elif p == "ibias":
             out.append(f"Iibias vdd_wck ibias {{{c['ibias_a']:g}/res_scale}}")
+        elif p in PEAKING_PORTS:
+            # the equaliser's peaking code: a static level behind CLOCK_R that rises with the
+            # supplies (a real edge), as a register output would
+            bit = codes.peaking_bits(c["peaking"])[PEAKING_PORTS.index(p)]
+            level = f"PWL(0 0 {POWER_UP * 1e12:g}p {{vdd}})" if bit else "0"
+            out.append(f"Vs_{p} s_{p} {GND} {level}")
+            out.append(f"Rs_{p} s_{p} {p} {CLOCK_R:g}")
         elif re.fullmatch(r"qb?[0-5]", p):
             out.append(f"Xld_{p} {GND} vdd_bench {p} ld_{p} BUFx2_ASAP7_75t_R")
         elif p == "na":
@@ -833,6 +846,28 @@ def trained_codes(result, lane=0):
     return c
 
 
+def trained_peaking(result, lane=0):
+    """The peaking code that the training left in one lane: from the results' per-lane list
+    "peaking" (or a "peaking" entry of the lane's own row; both present and different is
+    refused). There is no default: results without it are refused (BenchError)."""
+    row = result["lanes"][lane]
+    listed = result.get("peaking")
+    if listed is not None and (not isinstance(listed, (list, tuple)) or len(listed) <= lane):
+        raise BenchError(f"training results: 'peaking' is not a list with an entry for lane {lane}: {listed!r}")
+    found = [x for x in (listed[lane] if listed is not None else None, row.get("peaking")) if x is not None]
+    if not found:
+        raise BenchError(f"training results: no peaking code for lane {lane} (the training's "
+                         "per-lane list 'peaking' is missing)")
+    if len(found) == 2 and found[0] != found[1]:
+        raise BenchError(f"training results: lane {lane}'s peaking code is {found[0]!r} in the list "
+                         f"'peaking' and {found[1]!r} in its row")
+    try:
+        codes.peaking_bits(found[0])
+    except ValueError as problem:
+        raise BenchError(f"training results: lane {lane}: {problem}") from None
+    return found[0]
+
+
 def model_figures(params, result):
     """The model bench's figures from the parameter file and the training's results.
 
@@ -909,10 +944,11 @@ def run(args):
             raise BenchError("the training did not end in done on the lane of zero offset and "
                              "skew: the transistor lane has no trained codes")
         cpu = result["cpu"]
-        c = dict(trained_codes(result, 0), iref_a=st.IREF_A, ibias_a=st.IBIAS_A)
+        c = dict(trained_codes(result, 0), peaking=trained_peaking(result, 0), iref_a=st.IREF_A,
+                 ibias_a=st.IBIAS_A)
         print(f"lane: trained codes: level {c['msb']}/{c['lsb']}, de-emphasis {c['deemph']}, "
-              f"PI {c['pi']}, thresholds {c['thresholds']}")
-        for key in ("msb", "lsb", "deemph", "pi"):
+              f"PI {c['pi']}, thresholds {c['thresholds']}, peaking {c['peaking']}")
+        for key in ("msb", "lsb", "deemph", "pi", "peaking"):
             print(f"trained_{key} = {c[key]}")
 
     ic = None if args.behavioural else threshold_start(folder, c, header, netlist)

@@ -43,3 +43,13 @@ def threshold_bits(code):
     """c0..c4 (c0 the least significant) of one threshold selector for code 0..31."""
     _check("threshold", code, 0, THRESHOLD_CODES - 1)
     return [(code >> bit) & 1 for bit in range(THRESHOLD_BITS)]
+
+
+PEAKING_CODES = 4     # receive equaliser's peaking code, 2 bits (pk0 + 2*pk1)
+PEAKING_RESET = 1     # the code out of reset: the equaliser's response of its calibration
+
+
+def peaking_bits(code):
+    """(pk0, pk1) of the receive equaliser for peaking code 0..3 (code = pk0 + 2*pk1)."""
+    _check("peaking", code, 0, PEAKING_CODES - 1)
+    return code & 1, code >> 1

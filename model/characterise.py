@@ -867,6 +867,10 @@ def _rx_end(out, netlist, pad="pad_rx"):
             "Vdd_rx vdd_rx 0 {vdd}"]
     if "ibias_ctle" in conn.values():
         out.append(f"Ib_ctle vdd_rx ibias_ctle {{{ctle_ibias_a():g}/res_scale}}")
+    # the peaking code pins at the reset code: static levels behind CLOCK_R, as the clock pins
+    for port, bit in zip(("pk0", "pk1"), codes.peaking_bits(codes.PEAKING_RESET)):
+        if port in conn.values():
+            out += [f"V{port} s_{port} 0 {'{vdd}' if bit else 0}", f"R{port} s_{port} {port} {CLOCK_R:g}"]
     out += [f"Xctle {' '.join(conn[p] for p in conn)} ctle", "Cw_slin slin 0 {wire_local*cap_scale}",
             "Vck_rst s_ck_rst 0 0", f"Rck_rst s_ck_rst ck_rst {CLOCK_R:g}",
             "Cw_ck_rst ck_rst 0 {wire_clk*cap_scale}", f"Vinn s_inn 0 {SLICER_INN_V:g}", "Rinn s_inn inn 1k",
@@ -1648,9 +1652,11 @@ def netlist_ports(netlist, name):
 
 def ctle_connections(ports, pad="pad"):
     """{port: net} of the ctle instance, in the ports' order: in -> pad (the net named), out ->
-    slin, vdd -> vdd_rx, vss -> 0, ibias -> ibias_ctle (fed by a current source, _rx_end). Any
-    other port raises CharacteriseError."""
-    nets = {"in": pad, "out": "slin", "vdd": "vdd_rx", "vss": "0", "ibias": "ibias_ctle"}
+    slin, vdd -> vdd_rx, vss -> 0, ibias -> ibias_ctle (fed by a current source, _rx_end), pk0,
+    pk1 -> pk0, pk1 (the peaking code pins, held at the reset code by _rx_end). Any other port
+    raises CharacteriseError."""
+    nets = {"in": pad, "out": "slin", "vdd": "vdd_rx", "vss": "0", "ibias": "ibias_ctle",
+            "pk0": "pk0", "pk1": "pk1"}
     unknown = [p for p in ports if p.lower() not in nets]
     if unknown:
         raise CharacteriseError(f"ctle: ports {unknown} have no connection in the characterisation's deck")

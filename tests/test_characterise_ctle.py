@@ -150,8 +150,10 @@ def test_netlist_ports_joins_continuations_and_refuses_a_missing_cell(tmp_path):
 def test_ctle_connections_map_each_port_and_refuse_the_unknown():
     assert ch.ctle_connections(["in", "out", "vdd", "vss"]) == {"in": "pad", "out": "slin", "vdd": "vdd_rx", "vss": "0"}
     assert ch.ctle_connections(["in", "out", "ibias", "vdd", "vss"])["ibias"] == "ibias_ctle"
-    with pytest.raises(CharacteriseError, match=r"ports \['pk0'\] have no connection"):
-        ch.ctle_connections(["in", "out", "pk0", "vdd", "vss"])
+    assert ch.ctle_connections(["in", "out", "pk0", "pk1", "vdd", "vss"]) == {
+        "in": "pad", "out": "slin", "pk0": "pk0", "pk1": "pk1", "vdd": "vdd_rx", "vss": "0"}
+    with pytest.raises(CharacteriseError, match=r"ports \['pk2'\] have no connection"):
+        ch.ctle_connections(["in", "out", "pk0", "pk1", "pk2", "vdd", "vss"])
     with pytest.raises(CharacteriseError, match="no port out"):
         ch.ctle_connections(["in", "vdd", "vss"])
 
@@ -167,6 +169,17 @@ def test_the_deck_wires_the_pad_the_stage_and_six_slicers(tmp_path):
     assert "Cpad pad 0 {200f*cap_scale}" in text
     assert text.count("echo ctledc ") == points == ch.ctle_sweep_points()
     assert tstop == ch.CTLE_STOP and vectors == ["v(pad)", "v(slin)"]
+
+
+def test_the_deck_holds_the_peaking_pins_at_the_reset_code(tmp_path):
+    # reset code 1: pk0 high (the supply behind 100 ohm), pk1 low
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt ctle in out pk0 pk1 vdd vss\n.ends\n")
+    deck = ch.ctle_deck(tmp_path, tmp_path / "h.spice", netlist, 0.7)[0]
+    lines = deck.read_text().splitlines()
+    assert "Xctle pad slin pk0 pk1 vdd_rx 0 ctle" in lines
+    assert "Vpk0 s_pk0 0 {vdd}" in lines and "Vpk1 s_pk1 0 0" in lines
+    assert "Rpk0 s_pk0 pk0 100" in lines and "Rpk1 s_pk1 pk1 100" in lines
 
 
 def test_ctle_curve_refuses_a_pad_that_falls_or_a_short_sweep():

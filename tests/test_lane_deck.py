@@ -16,7 +16,7 @@ spec.loader.exec_module(lane)
 
 UI = lane.UI
 CODES = {"msb": 2, "lsb": 3, "deemph": 2, "pi": 5, "thresholds": [16, 3, 31, 0, 17, 8],
-         "iref_a": 100e-6, "ibias_a": 25e-6}
+         "peaking": 2, "iref_a": 100e-6, "ibias_a": 25e-6}
 
 
 def test_subckt_ports_joins_continuation_lines():
@@ -73,6 +73,13 @@ def test_deck_holds_what_the_bench_needs(tmp_path):
     assert sum(ln.endswith("BUFx2_ASAP7_75t_R") for ln in lines) == 12
     assert "Iiref vdd_drv iref {0.0001/res_scale}" in lines
     assert "Iibias vdd_wck ibias {2.5e-05/res_scale}" in lines
+    # peaking code 2: pk0 low, pk1 high (rising with the supplies), each behind 100 ohm
+    assert by_port["pk0"] == "pk0" and by_port["pk1"] == "pk1"
+    assert "Vs_pk0 s_pk0 0 0" in lines and "Vs_pk1 s_pk1 0 PWL(0 0 200p {vdd})" in lines
+    assert "Rs_pk0 s_pk0 pk0 100" in lines and "Rs_pk1 s_pk1 pk1 100" in lines
+    one = lane.write_deck(tmp_path, "lane_k1", dict(CODES, peaking=1), True, str(header), str(netlist),
+                          lane.LANE_FILES, True, 0.7)[0].read_text().splitlines()
+    assert "Vs_pk0 s_pk0 0 PWL(0 0 200p {vdd})" in one and "Vs_pk1 s_pk1 0 0" in one
     # clocks: 2 GHz phases 125 ps apart with 25 ps edges behind 100 ohm
     ck90 = next(ln for ln in lines if ln.startswith("Vs_ck90"))
     assert "PULSE(0 {vdd} 112.500p 25p 25p 225.000p 500p)" in ck90
@@ -235,6 +242,39 @@ def test_missing_codes_fail(tmp_path):
     bad.write_text(text)
     with pytest.raises(ValueError):
         lane.read_codes(bad)
+
+
+def test_the_peaking_code_is_read_and_checked(tmp_path):
+    assert lane.read_codes(CASES / "lane_codes.toml")["peaking"] == 1
+    text = open(CASES / "lane_codes.toml").read()
+    bad = tmp_path / "handset.toml"
+    without = re.sub(r"(?ms)^\[peaking\]\n.*?(?=^\[|\Z)", "", text)
+    assert "[peaking]" not in without and "[pi]" in without
+    bad.write_text(without)
+    with pytest.raises(lane.BenchError, match="no 'peaking' entry"):
+        lane.read_codes(bad)
+    for wrong in ("4", "-1", "1.0", "true"):
+        bad.write_text(re.sub(r"(?ms)(^\[peaking\]\n.*?^code = )1$", rf"\g<1>{wrong}", text))
+        assert bad.read_text() != text
+        with pytest.raises(lane.BenchError, match=r"\[peaking\] peaking code"):
+            lane.read_codes(bad)
+
+
+def test_the_trained_peaking_code_is_lane_0s_and_never_a_default():
+    rows = [{"msb": 4, "lsb": 3, "deemph": 0, "pi": 9, "thresholds": [15] * 6} for _ in range(8)]
+    assert lane.trained_peaking({"lanes": rows, "peaking": [3, 0, 1, 1, 1, 1, 1, 1]}) == 3
+    assert lane.trained_peaking({"lanes": rows, "peaking": [0, 3, 1, 1, 1, 1, 1, 1]}) == 0
+    assert lane.trained_peaking({"lanes": [dict(rows[0], peaking=2)] + rows[1:]}) == 2
+    with pytest.raises(lane.BenchError, match="no peaking code for lane 0"):
+        lane.trained_peaking({"lanes": rows})
+    with pytest.raises(lane.BenchError, match="not a list"):
+        lane.trained_peaking({"lanes": rows, "peaking": 2})
+    with pytest.raises(lane.BenchError, match="peaking code 4"):
+        lane.trained_peaking({"lanes": rows, "peaking": [4] * 8})
+    with pytest.raises(lane.BenchError, match="in its row"):
+        lane.trained_peaking({"lanes": [dict(rows[0], peaking=2)] + rows[1:], "peaking": [1] * 8})
+    # the model's figures do not need it: trained_codes reads a lane without a peaking code
+    assert "peaking" not in lane.trained_codes({"lanes": rows})
 
 
 def test_taps_are_read_from_the_log(tmp_path):

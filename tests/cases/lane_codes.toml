@@ -28,6 +28,11 @@ chosen_by = "make sweep-codes (tt, 2026-12-18): the report of its best point put
 codes = [28, 16, 5, 28, 16, 5]
 chosen_by = "make sweep-codes (tt, 2026-12-18): the ladder taps nearest the sub-eye centres of its best point (106.1, 151.6, 196.8 mV)"
 
+[peaking]
+# the receive equaliser's peaking code 0..3 (code = pk0 + 2*pk1; analog/ctle.sp)
+code = 1
+chosen_by = "the reset code 1, the equaliser's response before the code existed (the response that these codes were chosen on)"
+
 # Receiver codes at other corners (the training sets PI and thresholds at each corner; until
 # it exists, runs of the lane at that corner chose these, as chosen_by says).
 [corner.ss]

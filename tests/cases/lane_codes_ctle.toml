@@ -23,3 +23,8 @@ chosen_by = "the same estimate's eye centre at de-emphasis 0 (the middle of the 
 # slicers 0..5 (0, 1, 2 on ck: low, middle, high; 3, 4, 5 on ckb), 5-bit codes 0..31
 codes = [17, 17, 15, 17, 17, 15]
 chosen_by = "the same estimate's centre codes 14, 15, 15, raised by the slicers' decision offset under their kickback at the equaliser's output (about -7, -5, 0 mV at 0.1, 0.2, 0.3 V at tt, analog/ctle.sp): 3, 2 and 0 codes of 2.58 mV"
+
+[peaking]
+# the receive equaliser's peaking code 0..3 (code = pk0 + 2*pk1; analog/ctle.sp)
+code = 1
+chosen_by = "the reset code 1, the equaliser's response before the code existed (the response that these codes were chosen on)"

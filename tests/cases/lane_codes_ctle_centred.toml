@@ -19,3 +19,8 @@ chosen_by = "the report of run X8: ck 21.5 ps before the mean eye centre at the 
 [threshold]
 codes = [15, 13, 16, 15, 13, 16]
 chosen_by = "the report of run X8: the ladder taps nearest the sub-eye centres at the slicer input (117.7, 215.8, 319.5 mV)"
+
+[peaking]
+# the receive equaliser's peaking code 0..3 (code = pk0 + 2*pk1; analog/ctle.sp)
+code = 1
+chosen_by = "the reset code 1, the equaliser's response before the code existed (the response that these codes were chosen on)"
