@@ -831,18 +831,15 @@ def characterise_and_train(folder, header, netlist, vdd, corner, bench, ideal):
 
 def trained_codes(result, lane=0):
     """{'msb', 'lsb', 'deemph', 'pi', 'thresholds', 'peaking'} that the training left in one
-    lane (peaking: the receive equaliser's code 0..3, which the training trains with the levels;
-    a lane without it is refused)."""
-    from model.params import PEAKING_CODES
+    lane (peaking: the receive equaliser's code 0..3, trained_peaking; results without it are
+    refused)."""
     row = result["lanes"][lane]
     try:
-        c = {k: row[k] for k in ("msb", "lsb", "deemph", "pi", "peaking")}
+        c = {k: row[k] for k in ("msb", "lsb", "deemph", "pi")}
         c["thresholds"] = [int(x) for x in row["thresholds"]]
     except KeyError as missing:
         raise BenchError(f"training results: lane {lane} has no {missing}") from None
-    if isinstance(c["peaking"], bool) or not isinstance(c["peaking"], int) or not 0 <= c["peaking"] < PEAKING_CODES:
-        raise BenchError(f"training results: lane {lane}: peaking {c['peaking']!r} is not a code "
-                         f"0 .. {PEAKING_CODES - 1}")
+    c["peaking"] = trained_peaking(result, lane)
     codes.level_bits(c["msb"]), codes.level_bits(c["lsb"]), codes.deemph_bits(c["deemph"])
     codes.pi_bits(c["pi"])
     for code in c["thresholds"]:

@@ -273,8 +273,10 @@ def test_the_trained_peaking_code_is_lane_0s_and_never_a_default():
         lane.trained_peaking({"lanes": rows, "peaking": [4] * 8})
     with pytest.raises(lane.BenchError, match="in its row"):
         lane.trained_peaking({"lanes": [dict(rows[0], peaking=2)] + rows[1:], "peaking": [1] * 8})
-    # the model's figures do not need it: trained_codes reads a lane without a peaking code
-    assert "peaking" not in lane.trained_codes({"lanes": rows})
+    # the model's figures set each lane's code in the Slice: trained_codes takes it the same way
+    assert lane.trained_codes({"lanes": rows, "peaking": [3, 0, 1, 1, 1, 1, 1, 1]}, 1)["peaking"] == 0
+    with pytest.raises(lane.BenchError, match="no peaking code for lane 0"):
+        lane.trained_codes({"lanes": rows})
 
 
 def test_taps_are_read_from_the_log(tmp_path):
@@ -422,8 +424,13 @@ def test_trained_codes_are_read_and_checked():
     for bad in (4, -1, True, 1.0):
         with pytest.raises(lane.BenchError, match="peaking"):
             lane.trained_codes({"lanes": [dict(row, peaking=bad)]})
-    with pytest.raises(lane.BenchError, match="has no 'peaking'"):
+    with pytest.raises(lane.BenchError, match="no peaking code for lane 0"):
         lane.trained_codes({"lanes": [{k: v for k, v in row.items() if k != "peaking"}]})
+    # the training's per-lane list "peaking" gives it too
+    rows = [dict(row, lane=k) for k in range(3)]
+    for r in rows:
+        r.pop("peaking")
+    assert [lane.trained_codes({"lanes": rows, "peaking": [3, 0, 2]}, k)["peaking"] for k in range(3)] == [3, 0, 2]
     with pytest.raises(ValueError):
         lane.trained_codes({"lanes": [dict(row, pi=64)]})
     with pytest.raises(lane.BenchError):
