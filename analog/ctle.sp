@@ -9,14 +9,26 @@
 *   replica at 0.31 of vdd for a pad at its reference level (0.207 of vdd), the same kind of
 *   ratio as the threshold ladder's taps (analog/vladder.sp), so that the ladder's windows follow
 *   it over res_scale, vdd, process and temperature.
+*   A 2-bit peaking code k = pk0 + 2*pk1 (0 .. 3) sets the boost at 4 GHz, rising with k, by
+*   switching shares of the output's load capacitance: code 1, the reset code, is the response
+*   of the fixed design before the code (within 0.1 dB at tt, ss, ff; see Results); code 0 adds
+*   load capacitance (less boost, for the corners where code 1 peaks above 6 dB); codes 2 and 3
+*   take load capacitance away (more boost at 4 GHz and the peak moved up, for the slow corner).
+*   The DC transfer, and so the ladder's centring, is the same at every code.
 *
 * Ports (direction, domain, swing):
 *   in    in   -       0 .. 0.3 V    the DRAM pad after its 50 ohm termination (rx's Rterm); the
 *                                    gate of Nmp_in (64 fins, about 3 fF): no DC current
 *   out   out  vdd_rx  0.05 .. 0.39 V  slin: the six slicers' inp (16-fin PMOS gates, 0.34 fF
 *                                    each in reset, 1.0 fF evaluating) and the net's wire load
-*                                    (both in rx); 700 ohm with 30 fF of its own, so that the
-*                                    slicers' kickback stays a few mV (see Results)
+*                                    (both in rx); 700 ohm with 30 fF of its own at codes 0
+*                                    and 1 (60 and 30 fF), 17 fF at code 2, 5 fF at code 3, so
+*                                    that the slicers' kickback stays a few mV at the reset code
+*                                    (see Results)
+*   pk0 pk1 in vdd_rx static CMOS    the peaking code (0 or vdd), code = pk0 + 2*pk1, reset code 1:
+*                                    register outputs; each drives the gates of the decode
+*                                    (1-fin inverter, NAND and NOR inputs, about 0.2 fF); no DC
+*                                    current
 *   vdd vss                          supply (vdd_rx in the lane) and ground
 *
 * Topology (one signal path, a 1/16 replica of it for the common mode, a bias):
@@ -52,6 +64,28 @@
 *     0.3 ns into vbn settles in about 0.6 ns, no ringing at tt, ss, ff in the scratch runs).
 *   reference string: Rstr_top, Rstr_tc, Rstr_cr, Rstr_bot from vdd to vss: vt = 0.310, vpc =
 *     0.260, vref = 0.207 of vdd (217, 182, 145 mV at tt), each decoupled to vss.
+*   peaking code: the load capacitance at out is Cload (5 fF) and three capacitors each in
+*     series with an NMOS switch to vss: Cld_b (12 fF, on while pk1 = 0: codes 0, 1), Cld_c
+*     (12 fF, on at every code but 3), Cld_x (30 fF, on at code 0 only), so 59, 29, 17 and 5 fF
+*     at codes 0 .. 3 (plus the switches' and the slicers' own). The decode is three gates on
+*     vdd: pk1b = not pk1 (an inverter), nd3 = not (pk0 and pk1), nr0 = not (pk0 or pk1). Each
+*     switch has its source at vss and its gate at 0 or vdd: the full vdd of drive whatever the
+*     signal, and the capacitor's lower plate sits at 0 V, so an off switch leaves that capacitor
+*     in series with its own drain junction (about 1 fF). At ss the load's pole (840 ohm with
+*     about 44 fF there, near 4.3 GHz) is what turns the boost down at 2.3 GHz, so taking load
+*     capacitance away raises the boost at 4 GHz and moves the peak up (to 4.4 GHz at ss, code
+*     3), which the linear estimate of the lane's eye asks for (see Results).
+*   why the load and not the degeneration: the first cut of the code switched shares of Cdeg,
+*     each in series with a transmission gate between s1 and s2 (22 + 23 + 30 fF, 12 + 12 or
+*     24 + 24 fins). At code 1 the gate that is on puts its resistance in series with its
+*     capacitor and the one that is off hangs its junctions on s1 and s2: ss lost 0.5 dB at
+*     4 GHz and 0.8 GHz of bandwidth while ff gained 0.2 dB; 48-fin gates lost more (their
+*     junctions), 12-fin ones too (their resistance); more Cdeg (codes 2, 3) moved
+*     the peak down at ss (2.0 GHz) and closed the estimate's eye there (docs/failures.md,
+*     "Receive equaliser"). A series resistance on the load capacitance costs boost too (300
+*     ohm on 24 fF: 0.44 dB at ss, a scratch run), hence 48-fin switches on Cld_b and Cld_c,
+*     which are on at code 1 (0.07 dB); Cld_x's switch is on only at code 0, where the pole is
+*     low anyway: 8 fins.
 *   bias: a beta multiplier degenerated on the PMOS side (Nmp_bref diode, Nmp_bk of 4 times its
 *     fins with Rbeta, NMOS mirror Nmn_bd / Nmn_bm): a current with gm x Rbeta about constant, so
 *     that the pair's gm tracks the resistors over corners and the shelf 1 + Rdeg x gm / 2 holds;
@@ -110,7 +144,21 @@
 * | Rload                | load                    | 700 ohm         | with about 40 fF at the output: 28 ps; the      | 2.7 kohm (the first cut): the kickback   |
 * |                      |                         |                 |   kickback offset -7 mV at 0.1 V, -5 mV at      |   offset -49 mV at 0.1 V; 600 ohm: 50 uA |
 * |                      |                         |                 |   0.2 V (tt)                                    |   more for about 1 mV less               |
-* | Cload                | output capacitance      | 30 fF           | takes the six slicers' kickback charge          | 10 fF (with 600 ohm): -14.5 mV at 0.1 V  |
+* | Cload                | output capacitance      | 5 fF            | what stays at code 3, the least the code leaves | 6 fF: 0.06 dB less at code 3 at ss and   |
+* |                      |   (fixed share)         |                 |   for the kickback; with Cld_b and Cld_c 29 fF, |   0.09 dB less at code 1 (scratch)       |
+* |                      |                         |                 |   the fixed design's 30 less about 1 fF for the |                                          |
+* |                      |                         |                 |   off switch of Cld_x and the on switches       |                                          |
+* | Cld_b, Cld_c         | switched load shares    | 12 fF, 12 fF    | 29 fF at code 1 (the 30 fF that takes the six   | 10 fF (with 600 ohm), the fixed design's |
+* |                      |                         |                 |   slicers' kickback), 17 fF at code 2, 5 fF at  |   study: -14.5 mV kickback at 0.1 V      |
+* |                      |                         |                 |   code 3                                        |                                          |
+* | Cld_x                | code 0's extra load     | 30 fF           | 3.1 dB at tt, 4.0 at ff, and 6 dB or less over  | 16 fins on its switch: 0.02 dB less at   |
+* |                      |                         |                 |   the skewed corners where code 1 exceeds it    |   code 1 (its junction; scratch)         |
+* | Nmn_slb, Nmn_slc     | switches of Cld_b/c     | slvt, 48 fins   | on at code 1: their resistance in series with   | 12 fins: 0.47 dB of ss's 4 GHz gain; 96: |
+* |                      |                         |                 |   12 fF costs 0.16 dB of ss's 4 GHz gain (6 fF  |   0.10 dB, twice the junction at code 3  |
+* |                      |                         |                 |   of Cload; scratch)                            |   (scratch)                              |
+* | Nmn_slx              | switch of Cld_x         | slvt, 8 fins    | on only at code 0                               |                                          |
+* | Nmp_ik1 .. Nmn_nr1   | decode (inverter, NAND, | slvt, 1 fin     | static gates; they drive the switches' gates    |                                          |
+* |                      |   NOR)                  |                 |   only                                          |                                          |
 * | Nmp_*_r, Nmn_*_r     | replica                 | 1/16 of each    | the same densities; with its own in side at     | no in side: Nmp_in's Vsd differs from    |
 * |                      |                         |                 |   vref it copies the main pair's balance        |   Nmp_ref's, 7 .. 15 mV of CM error      |
 * | Rdeg_r, Rload_r      | replica resistors       | 49.6 k, 11.2 k  | 16 times Rdeg and Rload                         |                                          |
@@ -133,8 +181,60 @@
 * The alternatives in the last column were simulated in scratch runs of the prototype of this
 * block (under build/, not committed), except where a reason is given without a figure.
 *
-* Results (signoff sim signoff/ebb_quad.toml ctle --corner C --out build/sim/ctle_C, deck
-* benches/ctle.sp with its post script, 2026-12-19; runs X9 tt, X10 ss, X11 ff):
+* Results of ctle v3, the peaking code (signoff sim signoff/ebb_quad.toml ctle --corner
+* tt,ss,ff -j 1 --out build/sim/X14, deck benches/ctle.sp with its post script, 2026-12-19; run
+* X14; the fixed design ctle v2 of runs X9 tt, X10 ss, X11 ff in brackets), at the reset code 1:
+*   | figure                         | tt       | ss       | ff       |
+*   |--------------------------------|----------|----------|----------|
+*   | dc_gain_db (pad 150 mV)        | 1.56 (1.56) | 0.25 (0.26) | 1.87 (1.87) |
+*   | peaking_db (4 GHz against DC)  | 5.58 (5.62) | 4.76 (4.83) | 5.88 (5.91) |
+*   | peak_db, peak_ghz              | 5.90, 3.32 | 5.33, 2.30 | 6.09, 4.59 |
+*   | bw_ghz (-3 dB against DC)      | 14.5     | 10.2     | 19.2     |
+*   | levels for pad 0/100/200/300 mV| 47.5, 164.8, 284.2, 390.9 | 74.9, 171.0, 273.1, 358.5 | 42.5, 164.7, 288.4, 402.8 |
+*   | rlm of those levels            | 0.933 (0.933) | 0.903 (0.903) | 0.952 (0.952) |
+*   | span_gain_db (0 to 300 mV)     | 1.17     | -0.49    | 1.59     |
+*   | cm_mv (pad 150 mV)             | 225.0    | 222.7    | 227.0    |
+*   | current_ua, power_uw           | 738, 517 (517) | 684, 455 (455) | 933, 686 (686) |
+*   | rise_ps (10-90 %, pad 100 -> 200 mV) | 18.8 | 26.4  | 14.6     |
+*   | overshoot_pct                  | 66.9     | 60.0     | 66.4     |
+*   | kick_pp_mv (six slicers clocked) | 7.0    | 5.5      | 9.0      |
+*   Each peaking code (the same run; the bench's op, ac and dc sweep at each code in turn):
+*   peaking at 4 GHz against DC / peak's frequency / DC gain, dB, GHz, dB:
+*   | code | tt                 | ss                 | ff                 |
+*   |------|--------------------|--------------------|--------------------|
+*   | 0    | 3.07 / 2.89 / 1.56 | 1.87 / 1.91 / 0.26 | 4.00 / 4.18 / 1.87 |
+*   | 1    | 5.58 / 3.32 / 1.56 | 4.76 / 2.30 / 0.25 | 5.88 / 4.59 / 1.87 |
+*   | 2    | 6.27 / 3.48 / 1.56 | 5.71 / 2.41 / 0.25 | 6.30 / 4.80 / 1.87 |
+*   | 3    | 6.82 / 6.33 / 1.56 | 6.50 / 4.38 / 0.25 | 6.63 / 5.03 / 1.86 |
+*   The DC levels, RLM (0.933, 0.903, 0.952) and power (517, 455, 686 uW) are those of code 1
+*   at every code (the switched capacitors carry no DC). At code 3 at tt (X19, the bench with
+*   peaking_code 3): rise 13.6 ps, overshoot 90.6 %, slin 13.2 mV peak to peak with the six
+*   slicers clocked (7.0 mV at code 1): the kickback grows as the load capacitance goes.
+*   Over the skewed corners of X6 at each code (X17): SKEW_SUMMARY
+*   Linear estimate of the lane's eye at the slicer input at each code (X18: the estimate of X12
+*   on this run's AC and DC sweeps of each code, the model's parameter files of the corner, level
+*   codes 4/3, 2/3, 1/4, 3/3 and de-emphasis 0 .. 3 searched, the best kept): smallest sub-eye
+*   at +-15 mV
+*   | code | tt               | ss               | ff               |
+*   |------|------------------|------------------|------------------|
+*   | 0    | 53.4 mV 0.197 UI | 30.6 mV 0 UI     | 51.7 mV 0.133 UI |
+*   | 1    | 56.6 mV 0.302 UI | 41.6 mV 0.106 UI | 62.3 mV 0.306 UI |
+*   | 2    | 64.3 mV 0.364 UI | 47.2 mV 0.164 UI | 64.7 mV 0.356 UI |
+*   | 3    | 62.5 mV 0.400 UI | 50.7 mV 0.158 UI | 64.2 mV 0.397 UI |
+*   (the model's own equaliser section in place of this run's gives 70.6 mV 0.302 UI, 41.1 mV
+*   0.102 UI, 63.3 mV 0.310 UI at tt, ss, ff). At ss no code reaches the specification's 0.30 UI
+*   in this estimate: more boost at 4 GHz with the peak moved up opens ss from 0.106 to 0.16 UI,
+*   and the estimate's width stays near there with more bandwidth still (a further zero and
+*   pole multiplied into the response of the fixed design with a 15 fF load, scratch: 0.21 UI
+*   at most). On L12's trained codes (2/3, de-emphasis 1, PI
+*   1, thresholds 22 13 5 / 22 13 6) the estimate gives 41.6, 44.1, 44.0 mV and 0.045, 0.110, 0
+*   UI at codes 1, 2, 3: code 2 is the estimate's pick at ss; on L11's codes at tt 66.7, 64.3,
+*   62.5 mV and 0.300, 0.364, 0.420 UI: code 3 at tt. The estimate has no kickback.
+*   LANE_RESULTS
+*
+* Results of the fixed design before the code, ctle v2 (signoff sim signoff/ebb_quad.toml ctle
+* --corner C --out build/sim/ctle_C, the bench before its per-code sweeps, 2026-12-19; runs X9
+* tt, X10 ss, X11 ff):
 *   | figure                         | tt       | ss       | ff       |
 *   |--------------------------------|----------|----------|----------|
 *   | dc_gain_db (pad 150 mV)        | 1.56     | 0.26     | 1.87     |
@@ -207,23 +307,7 @@ Cdec_vbp vbp vdd {50f*cap_scale}
 Nmp_t1 s1 vbp vdd vdd pmos_slvt l=21n nfin=32 asej=23328e-18 adej=23328e-18 psej=1782e-9 pdej=1782e-9
 Nmp_in vss in s1 vdd pmos_slvt l=21n nfin=64 asej=46656e-18 adej=46656e-18 psej=3510e-9 pdej=3510e-9
 Rdeg s1 s2 {3100*res_scale}
-Cdeg s1 s2 {26f*cap_scale}
-* ---- peaking code: two switched degeneration capacitors, each in series with a transmission gate
-Cdeg_a s1 na_sw {23f*cap_scale}
-Nmn_swa na_sw pk0i s2 vss nmos_slvt l=21n nfin=12 asej=8748e-18 adej=8748e-18 psej=702e-9 pdej=702e-9
-Nmp_swa na_sw pk0b s2 vdd pmos_slvt l=21n nfin=12 asej=8748e-18 adej=8748e-18 psej=702e-9 pdej=702e-9
-Cdeg_b s1 nb_sw {30f*cap_scale}
-Nmn_swb nb_sw pk1i s2 vss nmos_slvt l=21n nfin=12 asej=8748e-18 adej=8748e-18 psej=702e-9 pdej=702e-9
-Nmp_swb nb_sw pk1b s2 vdd pmos_slvt l=21n nfin=12 asej=8748e-18 adej=8748e-18 psej=702e-9 pdej=702e-9
-* ---- code pins: each buffered by two inverters (the true gate for the NMOS, the inverse for the PMOS)
-Nmp_i0a pk0b pk0 vdd vdd pmos_slvt l=21n nfin=1 asej=729e-18 adej=729e-18 psej=108e-9 pdej=108e-9
-Nmn_i0a pk0b pk0 vss vss nmos_slvt l=21n nfin=1 asej=729e-18 adej=729e-18 psej=108e-9 pdej=108e-9
-Nmp_i0b pk0i pk0b vdd vdd pmos_slvt l=21n nfin=1 asej=729e-18 adej=729e-18 psej=108e-9 pdej=108e-9
-Nmn_i0b pk0i pk0b vss vss nmos_slvt l=21n nfin=1 asej=729e-18 adej=729e-18 psej=108e-9 pdej=108e-9
-Nmp_i1a pk1b pk1 vdd vdd pmos_slvt l=21n nfin=1 asej=729e-18 adej=729e-18 psej=108e-9 pdej=108e-9
-Nmn_i1a pk1b pk1 vss vss nmos_slvt l=21n nfin=1 asej=729e-18 adej=729e-18 psej=108e-9 pdej=108e-9
-Nmp_i1b pk1i pk1b vdd vdd pmos_slvt l=21n nfin=1 asej=729e-18 adej=729e-18 psej=108e-9 pdej=108e-9
-Nmn_i1b pk1i pk1b vss vss nmos_slvt l=21n nfin=1 asej=729e-18 adej=729e-18 psej=108e-9 pdej=108e-9
+Cdeg s1 s2 {45f*cap_scale}
 Nmp_t2 s2 vbp vdd vdd pmos_slvt l=21n nfin=32 asej=23328e-18 adej=23328e-18 psej=1782e-9 pdej=1782e-9
 Nmp_ref d2 vref s2 vdd pmos_slvt l=21n nfin=64 asej=46656e-18 adej=46656e-18 psej=3510e-9 pdej=3510e-9
 * ---- d2: NMOS diode and the loop-set offset sink; NMOS mirror 1:1 to pp
@@ -236,7 +320,25 @@ Nmp_pcd pp vpc x1 vdd pmos_slvt l=21n nfin=16 asej=11664e-18 adej=11664e-18 psej
 Nmp_out x2 pp vdd vdd pmos_slvt l=21n nfin=128 asej=93312e-18 adej=93312e-18 psej=6966e-9 pdej=6966e-9
 Nmp_pco out vpc x2 vdd pmos_slvt l=21n nfin=128 asej=93312e-18 adej=93312e-18 psej=6966e-9 pdej=6966e-9
 Rload out vss {700*res_scale}
-Cload out vss {30f*cap_scale}
+Cload out vss {5f*cap_scale}
+* ---- peaking code: switched shares of the load capacitance, each in series with an NMOS switch to vss
+Cld_b out nlb {12f*cap_scale}
+Nmn_slb nlb pk1b vss vss nmos_slvt l=21n nfin=48 asej=34992e-18 adej=34992e-18 psej=2646e-9 pdej=2646e-9
+Cld_c out nlc {12f*cap_scale}
+Nmn_slc nlc nd3 vss vss nmos_slvt l=21n nfin=48 asej=34992e-18 adej=34992e-18 psej=2646e-9 pdej=2646e-9
+Cld_x out nlx {30f*cap_scale}
+Nmn_slx nlx nr0 vss vss nmos_slvt l=21n nfin=8 asej=5832e-18 adej=5832e-18 psej=486e-9 pdej=486e-9
+* ---- code decode: pk1b = not pk1; nd3 = not (pk0 and pk1); nr0 = not (pk0 or pk1)
+Nmp_ik1 pk1b pk1 vdd vdd pmos_slvt l=21n nfin=1 asej=729e-18 adej=729e-18 psej=108e-9 pdej=108e-9
+Nmn_ik1 pk1b pk1 vss vss nmos_slvt l=21n nfin=1 asej=729e-18 adej=729e-18 psej=108e-9 pdej=108e-9
+Nmp_nd0 nd3 pk0 vdd vdd pmos_slvt l=21n nfin=1 asej=729e-18 adej=729e-18 psej=108e-9 pdej=108e-9
+Nmp_nd1 nd3 pk1 vdd vdd pmos_slvt l=21n nfin=1 asej=729e-18 adej=729e-18 psej=108e-9 pdej=108e-9
+Nmn_nd0 nd3 pk0 ndm vss nmos_slvt l=21n nfin=1 asej=729e-18 adej=729e-18 psej=108e-9 pdej=108e-9
+Nmn_nd1 ndm pk1 vss vss nmos_slvt l=21n nfin=1 asej=729e-18 adej=729e-18 psej=108e-9 pdej=108e-9
+Nmp_nr0 nrm pk0 vdd vdd pmos_slvt l=21n nfin=1 asej=729e-18 adej=729e-18 psej=108e-9 pdej=108e-9
+Nmp_nr1 nr0 pk1 nrm vdd pmos_slvt l=21n nfin=1 asej=729e-18 adej=729e-18 psej=108e-9 pdej=108e-9
+Nmn_nr0 nr0 pk0 vss vss nmos_slvt l=21n nfin=1 asej=729e-18 adej=729e-18 psej=108e-9 pdej=108e-9
+Nmn_nr1 nr0 pk1 vss vss nmos_slvt l=21n nfin=1 asej=729e-18 adej=729e-18 psej=108e-9 pdej=108e-9
 * ---- replica at 1/16 (input at vref, no degeneration capacitor), output rep
 Nmp_t1_r s1_r vbp vdd vdd pmos_slvt l=21n nfin=2 asej=1458e-18 adej=1458e-18 psej=162e-9 pdej=162e-9
 Nmp_in_r vss vref s1_r vdd pmos_slvt l=21n nfin=4 asej=2916e-18 adej=2916e-18 psej=270e-9 pdej=270e-9
@@ -281,10 +383,12 @@ Cw_rep rep vss {wire_local*cap_scale}
 Cw_ot ot vss {wire_local*cap_scale}
 Cw_oa oa vss {wire_local*cap_scale}
 Cw_vbn vbn vss {wire_local*cap_scale}
-Cw_na na_sw vss {wire_local*cap_scale}
-Cw_nb_sw nb_sw vss {wire_local*cap_scale}
-Cw_pk0b pk0b vss {wire_local*cap_scale}
-Cw_pk0i pk0i vss {wire_local*cap_scale}
+Cw_nlb nlb vss {wire_local*cap_scale}
+Cw_nlc nlc vss {wire_local*cap_scale}
+Cw_nlx nlx vss {wire_local*cap_scale}
 Cw_pk1b pk1b vss {wire_local*cap_scale}
-Cw_pk1i pk1i vss {wire_local*cap_scale}
+Cw_nd3 nd3 vss {wire_local*cap_scale}
+Cw_ndm ndm vss {wire_local*cap_scale}
+Cw_nrm nrm vss {wire_local*cap_scale}
+Cw_nr0 nr0 vss {wire_local*cap_scale}
 .ends ctle

@@ -116,6 +116,7 @@ if peaking_code < 0 | peaking_code > 3 | peaking_code <> floor(peaking_code)
   echo "Error: peaking_code is not a whole number from 0 to 3"
   quit
 end
+echo "peaking_code = $&peaking_code"
 * small signal about the mid-level: the source's DC value puts the pad at 150 mV
 op
 ac dec 50 10meg 40g

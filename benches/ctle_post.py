@@ -20,11 +20,23 @@ its stop time, and prints (ebbquad/ctle_measure.py does the measuring):
     overshoot_pct     slin's excursion beyond its settled level, share of the step
     kick_pp_mv, kick_shift_mv  slin's peak to peak while the six slicers are clocked (the pad
                       held at 200 mV), and its mean then less its mean with the slicers in reset
+    peaking_code      the peaking code of the figures above (the deck's peaking_code, which its
+                      log echoes; the reset code 1 unless the run set another)
+    and for each peaking code K = 0 .. 3 (the deck's op, ac and dc sweep at each code in turn):
+    dc_gain_kK_db, peaking_kK_db, gain_4g_kK_db  DC gain, peaking at 4 GHz against DC, and the
+                      gain at 4 GHz itself (the sum of the two)
+    peak_ghz_kK, rlm_kK, power_kK_uw  where the gain peaks, the RLM of the four DC levels, the
+                      power at the pad's 150 mV
+
+The figures under the project's rows' names (dc_gain_db, peaking_db, rlm, power_uw, ...) are those
+of the code given by --code (default the reset code, ebbquad/codes.py PEAKING_RESET), which must
+be the code that the deck ran at; a code that is not a whole number from 0 to 3, or another code
+than the deck's, is refused.
 
 A missing, empty, garbled or truncated input, a run that stopped short or a deck whose source or
 clock lines differ from what this script assumes gives a message on stderr and exit code 1,
 never a figure. Run by hand:
-    python3 benches/ctle_post.py --dir build/sim/ctle_tt/spec/ctle/tt --vdd 0.7
+    python3 benches/ctle_post.py --dir build/sim/ctle_tt/spec/ctle/tt --vdd 0.7 [--code 1]
 """
 
 import re
@@ -36,7 +48,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from ebbquad import ctle_measure as cm, measure, spicerun  # noqa: E402
+from ebbquad import codes, ctle_measure as cm, measure, spicerun  # noqa: E402
 
 DECK = "run.sp"
 LOG = "run.log"
@@ -44,6 +56,9 @@ AC = "ctle_ac.txt"
 DC = "ctle_dc.txt"
 TRAN = "ctle_tran.txt"
 TRAN_VECTORS = ["v(pad)", "v(slin)", "v(ck)", "v(ckb)"]
+AC_CODE = "ctle_ac_k{}.txt"   # the op, ac and dc sweep of each peaking code in turn
+DC_CODE = "ctle_dc_k{}.txt"
+CODE_FIGURES = ("dc_gain_db", "peaking_db", "gain_4g_db", "peak_ghz", "rlm", "power_uw")
 # what the deck does, as this script assumes it (checked against run.sp)
 SOURCE_LINE = ("PWL(0 {0.1*(1+1/res_scale)} 1n {0.1*(1+1/res_scale)} 1.01n {0.2*(1+1/res_scale)})")
 # the pad at 100 mV, then 200 mV from 1 ns (a 10 ps edge)
@@ -68,9 +83,19 @@ def tran_stop(deck_text):
         raise cm.CtleMeasureError(f"the tran stop time {word!r} is not a number") from None
 
 
-def measure_run(folder, vdd):
-    """The figures (dict) of the run in folder; raises CtleMeasureError or SpiceError."""
+def code_name(figure, k):
+    """The printed name of a figure of peaking code k: dc_gain_db -> dc_gain_k0_db, rlm -> rlm_k0."""
+    stem, _, unit = figure.rpartition("_")
+    if unit in ("db", "uw", "ghz"):
+        return f"{stem}_k{k}_{unit}"
+    return f"{figure}_k{k}"
+
+
+def measure_run(folder, vdd, code=None):
+    """The figures (dict) of the run in folder; raises CtleMeasureError or SpiceError. code: the
+    peaking code that the run must have been made at (default the reset code)."""
     folder = Path(folder)
+    code = cm.peaking_code(codes.PEAKING_RESET if code is None else code, codes.PEAKING_CODES)
     deck = folder / DECK
     if not deck.is_file():
         raise cm.CtleMeasureError(f"no deck {deck}")
@@ -82,9 +107,13 @@ def measure_run(folder, vdd):
     log = folder / LOG
     if not log.is_file():
         raise cm.CtleMeasureError(f"no ngspice log {log}")
-    found = spicerun.log_errors(log.read_text(errors="replace"))
+    log_text = log.read_text(errors="replace")
+    found = spicerun.log_errors(log_text)
     if found:
         raise cm.CtleMeasureError(f"{log} holds an error line: {found[0]}")
+    ran = cm.logged_code(log_text)
+    if ran != code:
+        raise cm.CtleMeasureError(f"{log}: the deck ran at peaking code {ran}, not at code {code}")
 
     f, ac = cm.read_table(folder / AC, ["v(slin)", "v(pad)"], "frequency", complex_values=True)
     figures = cm.ac_figures(f, ac["v(slin)"] / ac["v(pad)"])
@@ -113,18 +142,39 @@ def measure_run(folder, vdd):
     pp, mean = cm.peak_to_peak(t, w["v(slin)"], KICK[0], stop)
     figures["kick_pp_mv"] = pp * 1e3
     figures["kick_shift_mv"] = (mean - step["final_v"]) * 1e3
+    figures["peaking_code"] = code
+    for k in range(codes.PEAKING_CODES):
+        f, ac = cm.read_table(folder / AC_CODE.format(k), ["v(slin)", "v(pad)"], "frequency", complex_values=True)
+        x, dc = cm.read_table(folder / DC_CODE.format(k), ["v(pad)", "v(slin)", "i(vdd_ctle)"], "v-sweep")
+        per = cm.code_figures(f, ac["v(slin)"] / ac["v(pad)"], dc["v(pad)"], dc["v(slin)"], -dc["i(vdd_ctle)"], vdd)
+        for name in CODE_FIGURES:
+            figures[code_name(name, k)] = per[name]
     return figures
 
 
 NAMES = ("dc_gain_db", "peaking_db", "peak_db", "peak_ghz", "bw_ghz", "level0_mv", "level1_mv",
          "level2_mv", "level3_mv", "rlm", "span_gain_db", "cm_mv", "current_ua", "power_uw",
-         "rise_ps", "overshoot_pct", "kick_pp_mv", "kick_shift_mv")
+         "rise_ps", "overshoot_pct", "kick_pp_mv", "kick_shift_mv", "peaking_code") + tuple(
+    code_name(name, k) for k in range(codes.PEAKING_CODES) for name in CODE_FIGURES)
+
+
+def split_code(argv):
+    """(argv less a '--code N' pair, N or None): the one option that this script adds to
+    spicerun.post_args's --dir and --vdd."""
+    argv = list(sys.argv[1:] if argv is None else argv)
+    if "--code" not in argv:
+        return argv, None
+    i = argv.index("--code")
+    if i + 1 >= len(argv) or argv.count("--code") > 1:
+        raise cm.CtleMeasureError("--code needs one value, once")
+    return argv[:i] + argv[i + 2:], argv[i + 1]
 
 
 def main(argv=None):
     try:
+        argv, code = split_code(argv)
         run_dir, vdd = spicerun.post_args(argv, __doc__.split("\n")[0], cm.CtleMeasureError)
-        figures = measure_run(run_dir, vdd)
+        figures = measure_run(run_dir, vdd, code)
     except (cm.CtleMeasureError, spicerun.SpiceError, ValueError, OSError) as problem:
         print(f"ctle_post: can't measure the ctle: {problem}", file=sys.stderr)
         return 1

@@ -8,9 +8,12 @@ reach a point it needs, a value that is not finite, a step too small to time) an
 a figure then. Nothing here prints or plots.
 """
 
+import re
 from pathlib import Path
 
 import numpy as np
+
+from ebbquad import measure
 
 F_EQ = 4e9                  # Hz: the frequency whose gain against DC is the peaking (Nyquist, 8 GBd)
 F_DC_MAX = 100e6            # Hz: the lowest point of the AC sweep must lie below this to count as DC
@@ -204,3 +207,42 @@ def peak_to_peak(t, v, start, stop):
         raise CtleMeasureError("the window holds fewer than two points")
     ts, vs = t[sel], v[sel]
     return float(vs.max() - vs.min()), float(np.trapezoid(vs, ts) / (ts[-1] - ts[0]))
+
+
+def peaking_code(value, codes=4):
+    """A peaking code (int 0 .. codes-1) from an int or the text of one ("2", "2.000000e+00"):
+    CtleMeasureError for anything else (not a whole number, out of range, not a number)."""
+    if isinstance(value, bool):
+        raise CtleMeasureError(f"peaking code {value!r} is not a whole number from 0 to {codes - 1}")
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise CtleMeasureError(f"peaking code {value!r} is not a whole number from 0 to {codes - 1}") from None
+    if not np.isfinite(number) or number != round(number) or not 0 <= number <= codes - 1:
+        raise CtleMeasureError(f"peaking code {value!r} is not a whole number from 0 to {codes - 1}")
+    return int(round(number))
+
+
+def logged_code(text, name="peaking_code"):
+    """The code that a deck echoed into its log as `NAME = VALUE` (exactly one such line):
+    peaking_code(VALUE); CtleMeasureError when there is none, more than one, or a bad value."""
+    found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text)
+    if len(found) != 1:
+        raise CtleMeasureError(f"the log holds {len(found)} lines '{name} = N', not one")
+    return peaking_code(found[0])
+
+
+def code_figures(f, h, pad, out, current, vdd, levels=LEVELS_V, f_eq=F_EQ):
+    """One peaking code's figures from its AC sweep (f, h = slin / pad) and its DC sweep (pad,
+    out, the supply current drawn, A): {'dc_gain_db', 'peaking_db', 'gain_4g_db' (the gain at
+    f_eq itself, dc_gain_db + peaking_db), 'peak_ghz', 'rlm' (of the output at the pad's
+    levels), 'power_uw' (the current at the pad's mid-level, 150 mV, times vdd)}."""
+    ac = ac_figures(f, h, f_eq)
+    lv = dc_levels(pad, out, levels)
+    drawn = float(dc_levels(pad, current, [0.15])[0])
+    if not drawn > 0:
+        raise CtleMeasureError(f"the supply current at the pad's 150 mV is {drawn:.3g} A, not positive")
+    return {"dc_gain_db": ac["dc_gain_db"], "peaking_db": ac["peaking_db"],
+            "gain_4g_db": ac["dc_gain_db"] + ac["peaking_db"], "peak_ghz": ac["peak_ghz"],
+            "rlm": measure.rlm(lv), "power_uw": drawn * vdd * 1e6}
+

@@ -29,7 +29,7 @@ def write_run(folder, vdd=0.7):
         "+ " + ctle_post.SOURCE_LINE + "\n"
         "Vck ck_src 0 " + ctle_post.CLOCK_LINE + " 25p 25p 100p 250p)\n"
         ".control\ntran 1p 8n 0 1p\n.endc\n.end\n")
-    (folder / "run.log").write_text("Note: Simulation executed from .control section\n")
+    (folder / "run.log").write_text("peaking_code = 1.000000e+00\nNote: Simulation executed from .control section\n")
     f = np.logspace(7, np.log10(40e9), 501)
     h = zero_pole(f, 1.2, 1.5e9, 4e9, 12e9)
     pad = np.full_like(f, 0.5)
@@ -47,7 +47,32 @@ def write_run(folder, vdd=0.7):
     rows = [" time v(pad) time v(slin) time v(ck) time v(ckb)"]
     rows += [f" {x:.10e} 0.1 {x:.10e} {y:.10e} {x:.10e} 0 {x:.10e} 0" for x, y in zip(t, slin)]
     (folder / "ctle_tran.txt").write_text("\n".join(rows) + "\n")
+    for k in range(4):
+        write_code(folder, k)
     return folder
+
+
+# each peaking code's known answers: a DC gain, a zero, a compression of the top level and a current
+CODE_GAIN = (1.1, 1.2, 1.3, 1.4)
+CODE_ZERO_HZ = (3e9, 1.5e9, 1.2e9, 1e9)
+CODE_TOP_MV = (0.0, 0.0, 20.0, 0.0)      # slin lowered above the pad's 200 mV, at code 2 only
+CODE_CURRENT_UA = (700, 710, 720, 730)
+
+
+def write_code(folder, k):
+    """ctle_ac_kK.txt and ctle_dc_kK.txt of peaking code k, as the deck's loop writes them."""
+    f = np.logspace(7, np.log10(40e9), 501)
+    h = zero_pole(f, CODE_GAIN[k], CODE_ZERO_HZ[k], 4e9, 12e9)
+    rows = [" frequency v(slin) v(slin) frequency v(pad) v(pad)"]
+    rows += [f" {x:.10e} {(0.5 * y).real:.10e} {(0.5 * y).imag:.10e} {x:.10e} 0.5 0" for x, y in zip(f, h)]
+    (folder / f"ctle_ac_k{k}.txt").write_text("\n".join(rows) + "\n")
+    sweep = np.linspace(0, 0.8, 201)
+    rows = [" v-sweep v(pad) v-sweep v(slin) v-sweep i(vdd_ctle)"]
+    for x in sweep:
+        p = x / 2
+        out = 0.05 + CODE_GAIN[k] * p - CODE_TOP_MV[k] * 1e-3 * max(0.0, p - 0.2) / 0.1
+        rows.append(f" {x:.10e} {p:.10e} {x:.10e} {out:.10e} {x:.10e} {-CODE_CURRENT_UA[k] * 1e-6:.10e}")
+    (folder / f"ctle_dc_k{k}.txt").write_text("\n".join(rows) + "\n")
 
 
 def zero_pole(f, a0, fz, fp1, fp2):
@@ -253,6 +278,62 @@ def test_post_script_on_a_run_with_known_answers(tmp_path, capsys):
     assert out["overshoot_pct"] == pytest.approx(0, abs=1e-6)
     assert out["kick_pp_mv"] == pytest.approx(4.0, rel=0.01)
     assert out["kick_shift_mv"] == pytest.approx(1.0, abs=0.05)
+    assert out["peaking_code"] == 1
+    for k in range(4):
+        peaking = 20 * np.log10(abs(zero_pole(4e9, 1, CODE_ZERO_HZ[k], 4e9, 12e9)))
+        assert out[f"dc_gain_k{k}_db"] == pytest.approx(20 * np.log10(CODE_GAIN[k]), abs=1e-3)
+        assert out[f"peaking_k{k}_db"] == pytest.approx(peaking, abs=0.01)
+        assert out[f"gain_4g_k{k}_db"] == pytest.approx(20 * np.log10(CODE_GAIN[k]) + peaking, abs=0.01)
+        assert out[f"power_k{k}_uw"] == pytest.approx(CODE_CURRENT_UA[k] * 0.7, abs=1e-3)
+    # the codes' peaking differs by more than 1 dB between neighbours: a swapped file would show
+    assert out["peaking_k3_db"] - out["peaking_k2_db"] > 1 and out["peaking_k1_db"] - out["peaking_k0_db"] > 1
+    # levels 50, 50+g*100, 50+g*200, 50+g*300 mV less 20 mV at the top for code 2
+    assert out["rlm_k1"] == pytest.approx(1.0, abs=1e-5)
+    assert out["rlm_k2"] == pytest.approx(3 * (130 - 20) / (390 - 20), abs=1e-4)
+
+
+def test_code_figures_and_the_code_checks():
+    f = np.logspace(7, np.log10(40e9), 401)
+    pad = np.linspace(0, 0.4, 101)
+    fig = cm.code_figures(f, zero_pole(f, 2.0, 1e9, 4e9, 12e9), pad, 0.1 + 0.5 * pad, np.full_like(pad, 1e-3), 0.7)
+    assert fig["dc_gain_db"] == pytest.approx(20 * np.log10(2.0), abs=1e-3)
+    assert fig["gain_4g_db"] == pytest.approx(20 * np.log10(abs(zero_pole(4e9, 2.0, 1e9, 4e9, 12e9))), abs=0.01)
+    assert fig["rlm"] == pytest.approx(1.0) and fig["power_uw"] == pytest.approx(700)
+    with pytest.raises(cm.CtleMeasureError, match="not positive"):
+        cm.code_figures(f, zero_pole(f, 2.0, 1e9, 4e9, 12e9), pad, 0.1 + 0.5 * pad, -np.full_like(pad, 1e-3), 0.7)
+    assert [cm.peaking_code(x) for x in (0, 3, "2", "1.000000e+00")] == [0, 3, 2, 1]
+    for bad in (4, -1, 1.5, "x", None, True, float("nan")):
+        with pytest.raises(cm.CtleMeasureError, match="whole number from 0 to 3"):
+            cm.peaking_code(bad)
+    assert cm.logged_code("a\npeaking_code = 2.000000e+00\nb\n") == 2
+    for text in ("no code here\n", "peaking_code = 1\npeaking_code = 1\n"):
+        with pytest.raises(cm.CtleMeasureError, match="not one"):
+            cm.logged_code(text)
+    with pytest.raises(cm.CtleMeasureError, match="whole number"):
+        cm.logged_code("peaking_code = 7\n")
+
+
+@pytest.mark.parametrize("args, match", [
+    (["--code", "4"], "whole number from 0 to 3"),
+    (["--code", "1.5"], "whole number from 0 to 3"),
+    (["--code", "-1"], "whole number from 0 to 3"),
+    (["--code", "2"], "ran at peaking code 1, not at code 2"),
+    (["--code"], "needs one value"),
+])
+def test_post_script_refuses_a_code_out_of_range_or_not_the_decks(tmp_path, capsys, args, match):
+    folder = run_folder(tmp_path)
+    assert ctle_post.main(["--dir", str(folder), "--vdd", "0.7"] + args) == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and match in captured.err
+
+
+def test_post_script_reads_the_code_that_the_deck_ran_at(tmp_path, capsys):
+    folder = run_folder(tmp_path)
+    (folder / "run.log").write_text("peaking_code = 3.000000e+00\n")
+    assert ctle_post.main(["--dir", str(folder), "--vdd", "0.7", "--code", "3"]) == 0
+    assert "peaking_code = 3" in capsys.readouterr().out.splitlines()
+    assert ctle_post.main(["--dir", str(folder), "--vdd", "0.7"]) == 1
+    assert "ran at peaking code 3, not at code 1" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("spoil, match", [
@@ -260,6 +341,10 @@ def test_post_script_on_a_run_with_known_answers(tmp_path, capsys):
     (lambda d: (d / "ctle_dc.txt").write_text((d / "ctle_dc.txt").read_text()[:-200]), "columns"),
     (lambda d: (d / "run.log").write_text("Error: no such vector slin\n"), "error line"),
     (lambda d: (d / "run.log").unlink(), "no ngspice log"),
+    (lambda d: (d / "run.log").write_text("Note: no code echoed\n"), "'peaking_code = N', not one"),
+    (lambda d: (d / "run.log").write_text("Error: peaking_code is not a whole number from 0 to 3\n"), "error line"),
+    (lambda d: (d / "ctle_ac_k3.txt").unlink(), "ctle_ac_k3.txt: can't read"),
+    (lambda d: (d / "ctle_dc_k0.txt").write_text((d / "ctle_dc_k0.txt").read_text()[:-300]), "columns"),
     (lambda d: (d / "ctle_tran.txt").write_text("\n".join((d / "ctle_tran.txt").read_text().splitlines()[:4000]) + "\n"),
      "stopped"),
     (lambda d: (d / "run.sp").write_text((d / "run.sp").read_text().replace("6.1n", "5.1n")), "clock"),

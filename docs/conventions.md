@@ -60,7 +60,10 @@ parameter its rows set.
 - Thresholds: six `vsel` of 5 binary bits `c0..c4` (c0 the LSB); code j selects ladder tap j of
   its window, taps rising by 80/31 mV (2.58 mV) from about -40 mV to +40 mV around the nominal
   threshold; codes 15 and 16 straddle it.
-- A code bit is a static register output: in decks it is tied to its domain's supply or `vss`.
+- Peaking: the receive equaliser's `pk0 pk1`, binary; code k = pk0 + 2*pk1 (0..3) raises the
+  boost at 4 GHz with k; code 1 is the reset code (analog/ctle.sp).
+- A code bit is a static register output: in decks it is tied to its domain's supply or `vss`;
+  the lane bench drives `pk0 pk1` from a source behind 100 ohm that rises with the supplies.
 
 ## Timing of the serialiser
 - UI = 125 ps (8 GBd). Quarter-rate clocks `ck0 ck90 ck180 ck270` at 2 GHz, 50 % duty, rising at

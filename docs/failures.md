@@ -390,6 +390,46 @@ figures of the block as committed are in its header and in docs/runs.md (X1 ..).
   Not fixed; a peaking code (switched degeneration capacitors) would need a register and a
   training step in the logic, and was not started.
 
+### The peaking code (ctle v3, pk0 pk1)
+Met while the equaliser got its 2-bit peaking code (2026-12-19). Scratch runs: the bench's deck
+without its transient under build/ (not committed), the same operating point, AC and DC sweeps as
+benches/ctle.sp; the committed block's figures are in its header and docs/runs.md (X14 ..).
+- **Switched degeneration capacitors moved the reset code at ss.** The first cut (commit "ctle:
+  peaking code pins (first cut)") split Cdeg into 26 fF fixed and 23 + 30 fF, each in series with
+  a transmission gate between s1 and s2 (12 + 12 fins). At code 1 the gate that is on puts its
+  resistance in series with its capacitor, and the one that is off hangs its junctions on s1 and
+  s2: ss gave 4.31 dB at 4 GHz against the fixed design's 4.83, with 9.4 GHz of bandwidth
+  against 10.2, while ff gained 0.2 dB; 24 and 48 fins (more junction) and 12 fins at other
+  fixed shares did not bring all three corners within 0.3 dB. Fix: the code switches the load
+  capacitance instead, with NMOS switches to vss (full gate drive, no junction on the signal
+  path's inner nodes): code 1 within 0.1 dB at tt, ss, ff.
+- **More boost from the degeneration closed the slow corner's eye.** With the switched Cdeg, codes
+  2 and 3 (54 and 77 fF, on a fixed 24 fF) raised the peaking at 4 GHz at ss to 4.3 and 5.2 dB but moved the peak
+  from 2.2 to 2.0 GHz, and the linear estimate's smallest sub-eye at ss fell from 37.4 mV to
+  33.1 and 21.8 mV, 0 UI wide. Cause: at ss the load's pole (Rload 840 ohm with about 44 fF,
+  near 4.3 GHz) turns the boost down, and a larger Cdeg only lowers the zero. Fix: codes 2 and 3
+  take load capacitance away (17 and 5 fF): the peak moves to 2.4 and 4.4 GHz at ss and the
+  estimate's sub-eye opens to 47.2 and 50.7 mV, 0.164 and 0.158 UI (X18).
+- **A resistance in series with the load capacitance costs boost.** 300 ohm in series with 24 of
+  the 30 fF lowered the gain at 4 GHz at ss by 0.44 dB (1 kohm: 0.72 dB), not raised it as a
+  lone RC load would: the output node's phase reaches the inner loop below (vpc, the replica).
+  Fix: 48-fin switches on the two shares that are on at code 1.
+- **Open: the common-mode loop resonates at ff, 105 C with res_scale 1.2 and 0.735 V.** The AC
+  from the pad to slin there has a peak of PEAK09 (cap_scale 0.9) and 9.1 dB at 4.2 GHz (1.1) on
+  the fixed design, and PEAKL9 (scratch runs; the fixed design's 8.15 and 8.81 dB at 4 GHz in X6
+  are this peak's flank). Cause: the replica and its OTA form a loop that crosses unity near
+  2 GHz by estimate (the OTA's gm over Ccm times the replica's gain from vbn to rep) with the replica's own
+  poles at 5 .. 10 GHz; the signal reaches it through vref, vpc and vt (the main pair's and the
+  cascodes' gate capacitance), rep swings up to 6 dB above the pad near 5 GHz, and vbn carries it
+  back into the main sink Nmn_off. A 2 kohm zero in series with Ccm moved the peak to 11 GHz at
+  tt. What fixes it: Ccm 140 fF (the peak there 6.3 dB at 2.9 GHz, no resonance), or an RC
+  (10 kohm, 50 fF) between vbn and Nmn_off's gate (at cap_scale 1.1: 6.8 dB at 3.6 GHz); either also takes away the share of the
+  loop's coupling in the nominal response: at code 1 the peaking at 4 GHz moves by +0.2, +0.3 and
+  -0.74 dB at tt, ss, ff (Ccm 140 fF), outside the reset code's 0.3 dB of the fixed design, and a
+  retune of Cdeg and Cload (45 .. 60 fF, 30 .. 42 fF with the RC) found no point within 0.3 dB at
+  all three. Not taken: it changes the reset code's response that the calibrated figures (the
+  model's characterisation, the trained codes) were made on.
+
 
 ## Receive stage of the model (the CTLE)
 - **The training through the receive equaliser ends in time-outs** (model bench, docs/runs.md,
