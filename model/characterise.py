@@ -1606,7 +1606,10 @@ def slowest(taus):
 # corner, driven as in the lane: a source behind the line's 50 ohm into the pad node with the
 # pad's 200 fF, then the DRAM end as the step deck has it (_rx_end: its wire load and rx's 50 ohm
 # termination to vss, the ctle, slin's wire load and the six slicer inputs, held in reset, ck
-# low behind 100 ohm, each inn at SLICER_INN_V behind 1 kohm). One deck:
+# low behind 100 ohm, each inn at SLICER_INN_V behind 1 kohm). One deck, which runs the two
+# analyses below at each peaking code 0..3 in turn, the code pins' sources (behind CLOCK_R, as
+# _rx_end has them) set to the code's bits between them (ngspice's alter), so that each code's
+# transient starts from its own operating point; the fit below is made for each code alone:
 # - the static transfer: a DC sweep of the source over CTLE_SWEEP_V (the pad from below -20 mV
 #   to above 350 mV at any res_scale), v(pad) and v(slin) at each point;
 # - the step: a transient from the operating point at CTLE_LOW_V, a 25 ps edge to CTLE_HIGH_V
@@ -1624,21 +1627,28 @@ def slowest(taus):
 # on a 150 mV rise is cut, its fall slower), and a small step in the middle of the pad's range
 # is its small-signal response. What the form leaves out is K10's there.
 
-CTLE_SWEEP_V = (-0.05, 0.80, 0.01)   # V: the source's DC sweep (start, stop, step), 86 points
+CTLE_SWEEP_V = (-0.05, 0.79, 0.02)   # V: the source's DC sweep at the reset code (start, stop,
+                                     # step), 43 points: the pad every 10 mV from -25 to 395 mV
 CTLE_LOW_V, CTLE_HIGH_V = 0.24, 0.36  # V, source EMF: the pad at 120 and 180 mV (res_scale 1)
 CTLE_T_RISE = 0.2e-9          # s: the rising edge starts
-CTLE_T_FALL = 1.7e-9          # s: the falling edge starts
-CTLE_STOP = 3.2e-9            # s
+CTLE_T_FALL = 1.3e-9          # s: the falling edge starts
+CTLE_STOP = 2.4e-9            # s
 CTLE_TSTEP = 2e-12            # largest transient step (1 ps moved the stage's step, cascaded with
                               # the pad's, by 2e-4 at tt)
 CTLE_DT = 1e-12               # s between samples of the fitted step
 CTLE_PRE = 50e-12             # s of each fit window before its edge starts
-CTLE_HOLD = 0.3e-9            # s at a window's end over which s is held at its last value (after
-                              # 1.2 ns a 150 mV step had settled within 0.26 % at tt, ss and ff)
+CTLE_HOLD = 0.2e-9            # s at a window's end over which s is held at its last value (after
+                              # 1.2 ns a 150 mV step had settled within 0.26 % at tt, ss and ff;
+                              # with the peaking codes, the fitted step at 0.85 ns lay within
+                              # 0.25 % of 1 at every code at tt)
 CTLE_REST_TOL = 1e-4          # V: the pad's and slin's movement allowed before the edge
 CTLE_END_TOL = 0.02           # the fitted step must end within this of 1
 CTLE_SMOOTH = 0.25            # the fit's second-difference weight, per max |input increment|
 CTLE_CURVE_SPAN_V = (-0.02, 0.35)    # V: the pad range that the static curve must cover
+CTLE_DC_ITERATIONS = 400      # ngspice's itl2 for the DC sweeps (see ctle_deck)
+CTLE_CHECK_V = (0.0, 0.64, 0.16)     # V: the check sweep at the codes other than the reset code,
+                                     # 5 points (the pad from 0 to about 320 mV)
+CTLE_CODE_DC_TOL = 0.5e-3     # V: a code's check sweep against the reset code's curve
 
 
 def netlist_ports(netlist, name):
@@ -1675,14 +1685,22 @@ def ctle_ibias_a():
     return float(value)
 
 
-def ctle_sweep_points():
-    start, stop, step = CTLE_SWEEP_V
+def ctle_sweep_points(sweep=CTLE_SWEEP_V):
+    start, stop, step = sweep
     return int(round((stop - start) / step)) + 1
 
 
 def ctle_deck(folder, header, netlist, vdd, name="ctle_char"):
-    """The CTLE's deck (see the part's comment); returns (deck, data, vectors, tstop, points)."""
-    out = _deck_head("receive CTLE: static transfer and step", header, netlist)
+    """The CTLE's deck (see the part's comment): at each peaking code in turn, its pins' sources
+    (_rx_end's, behind CLOCK_R) set to the code's bits, the DC sweep (the full one at the reset
+    code, the check sweep at the others) and the transient. Returns (deck, {code: data file},
+    vectors, tstop, points, check points). CharacteriseError when the cell has no peaking pins
+    pk0, pk1."""
+    ports = [p.lower() for p in netlist_ports(netlist, "ctle")]
+    if not all(p in ports for p in ("pk0", "pk1")):
+        raise CharacteriseError("ctle: the cell has no peaking pins pk0, pk1: the parameter file needs the "
+                                "stage at each peaking code")
+    out = _deck_head("receive CTLE: static transfer and step at each peaking code", header, netlist)
     out += ["* the line's 50 ohm into the DRAM pad and its 200 fF; then the DRAM end as rx has it",
             f"Vs_pad s_pad 0 DC {CTLE_LOW_V:g} PWL(0 {CTLE_LOW_V:g} {CTLE_T_RISE * 1e12:g}p {CTLE_LOW_V:g} "
             f"{(CTLE_T_RISE + EDGE) * 1e12:g}p {CTLE_HIGH_V:g} {CTLE_T_FALL * 1e12:g}p {CTLE_HIGH_V:g} "
@@ -1690,31 +1708,45 @@ def ctle_deck(folder, header, netlist, vdd, name="ctle_char"):
             "Rs_pad s_pad pad 50", "Cpad pad 0 {200f*cap_scale}"]
     _rx_end(out, netlist, pad="pad")
     out += _nodeset_lines(_rx_end_nodes(vdd))
-    points = ctle_sweep_points()
-    start, stop, step = CTLE_SWEEP_V
-    out += [".control", f"dc vs_pad {start:g} {stop:g} {step:g}"]
-    for i in range(points):
-        # in uV: echo prints six significant digits
-        out += _echo_values("ctledc", (i,), [f"v(pad)[{i}]*1e6", f"v(slin)[{i}]*1e6"])
+    points, checks = ctle_sweep_points(), ctle_sweep_points(CTLE_CHECK_V)
     vectors = ["v(pad)", "v(slin)"]
-    out += [f"tran 1p {CTLE_STOP * 1e12:g}p 0 {CTLE_TSTEP * 1e12:g}p", "rusage totiter",
-            "set wr_vecnames", f"wrdata {name}.txt " + " ".join(vectors), ".endc", ".end"]
+    # the DC sweeps' iteration limit a point (ngspice's default 50): at code 0 the sweep's
+    # continuation from a pad of 45 to 50 mV failed to converge and fell back to a transient
+    # operating point with the pad at 120 mV (tt); with 400 every point converges directly
+    out += [f".options itl2={CTLE_DC_ITERATIONS}", ".control"]
+    data = {}
+    for code in range(CTLE_PEAKING_CODES):
+        bits = codes.peaking_bits(code)
+        full = code == CTLE_PEAKING_RESET
+        start, stop, step = CTLE_SWEEP_V if full else CTLE_CHECK_V
+        out += [f"* peaking code {code}: pk0 {bits[0]}, pk1 {bits[1]}",
+                f"alter vpk0 dc = {vdd * bits[0]:g}", f"alter vpk1 dc = {vdd * bits[1]:g}",
+                f"dc vs_pad {start:g} {stop:g} {step:g}"]
+        for i in range(points if full else checks):
+            # in uV: echo prints six significant digits
+            out += _echo_values("ctledc" if full else "ctlechk", (code, i),
+                                [f"v(pad)[{i}]*1e6", f"v(slin)[{i}]*1e6"])
+        data[code] = folder / f"{name}_k{code}.txt"
+        out += [f"tran 1p {CTLE_STOP * 1e12:g}p 0 {CTLE_TSTEP * 1e12:g}p", "rusage totiter",
+                "set wr_vecnames", f"wrdata {data[code].name} " + " ".join(vectors)]
+    out += [".endc", ".end"]
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(out) + "\n")
-    return deck, folder / f"{name}.txt", vectors, CTLE_STOP, points
+    return deck, data, vectors, CTLE_STOP, points, checks
 
 
-def ctle_curve(found, points):
-    """(in_v, out_v): the static curve from the deck's echoed sweep {(i,): [pad uV, slin uV]}.
-    Raises CharacteriseError when the pad does not rise with the source or the curve does not
-    cover CTLE_CURVE_SPAN_V."""
-    v = np.array([found[(i,)] for i in range(points)]) * 1e-6
+def ctle_curve(found, points, code=None):
+    """(in_v, out_v): the static curve from the deck's echoed sweep {(i,): [pad uV, slin uV]}
+    (keys (code, i) with a code). Raises CharacteriseError when the pad does not rise with the
+    source or the curve does not cover CTLE_CURVE_SPAN_V."""
+    v = np.array([found[(i,) if code is None else (code, i)] for i in range(points)]) * 1e-6
     in_v, out_v = v[:, 0], v[:, 1]
+    what = "ctle" if code is None else f"ctle: code {code}"
     if np.any(np.diff(in_v) <= 0):
-        raise CharacteriseError("ctle: the pad does not rise with the source over the DC sweep")
+        raise CharacteriseError(f"{what}: the pad does not rise with the source over the DC sweep")
     low, high = CTLE_CURVE_SPAN_V
     if in_v[0] > low or in_v[-1] < high:
-        raise CharacteriseError(f"ctle: the sweep spans the pad over {in_v[0] * 1e3:.1f} .. {in_v[-1] * 1e3:.1f} mV, "
+        raise CharacteriseError(f"{what}: the sweep spans the pad over {in_v[0] * 1e3:.1f} .. {in_v[-1] * 1e3:.1f} mV, "
                                 f"not {low * 1e3:g} .. {high * 1e3:g} mV")
     return in_v, out_v
 
@@ -1767,46 +1799,63 @@ def fit_stage_step(windows, n, smooth=CTLE_SMOOTH):
     return spsolve(lhs, a.T @ np.concatenate(ys))
 
 
-CTLE_PEAKING_CODES = 4        # the parameter file's entries: peaking codes 0..3
-CTLE_PEAKING_RESET = 1
-CTLE_INTERIM_NOTE = ("AN INTERIM SECTION: the ctle cell has no peaking pins; its one response is code 1's "
-                     "entry, and codes 0, 2 and 3 are copies of it")
+CTLE_PEAKING_CODES = codes.PEAKING_CODES   # the parameter file's entries: peaking codes 0..3
+CTLE_PEAKING_RESET = codes.PEAKING_RESET
 
 
 def ctle_stage(folder, header, netlist, vdd):
-    """{'codes': [one entry a peaking code]} and figures: the parameter file's ctle section.
+    """{'codes': [one entry a peaking code 0..3]} and figures: the parameter file's ctle section.
 
-    A ctle cell without peaking pins (pk0, pk1) is characterised once (ctle_code_stage): its
-    entry is the reset code's and is copied to the other codes, and the section holds a note
-    that says so (an interim section) and the figure ctle_codes_measured is 1."""
-    ports = [p.lower() for p in netlist_ports(netlist, "ctle")]
-    if "pk0" in ports or "pk1" in ports:
-        raise CharacteriseError("ctle: the cell has peaking pins, which this characterisation does not drive yet")
-    entry, fig = ctle_code_stage(folder, header, netlist, vdd)
-    fig["ctle_codes_measured"] = 1
-    return {"note": CTLE_INTERIM_NOTE,
-            "codes": [dict(entry, code=k) for k in range(CTLE_PEAKING_CODES)]}, fig
-
-
-def ctle_code_stage(folder, header, netlist, vdd):
-    """{'in_v', 'out_v', 'dt_s', 't0_s', 'step', 'step_from_v', 'step_to_v'} and figures: the
-    CTLE's static curve and normalised step (one entry of the parameter file's ctle section)."""
-    deck, data, vectors, tstop, points = ctle_deck(folder, header, netlist, vdd)
+    One deck (ctle_deck) holds each code's DC sweep and transient. The code switches only the
+    degeneration's capacitors, which carry no DC current: the static curve is measured in full
+    at the reset code, and each other code's check sweep (CTLE_CHECK_V) must lie on it within
+    CTLE_CODE_DC_TOL (ctle_kK_dc_vs_reset_mv, the largest difference; CharacteriseError beyond),
+    so every entry holds the reset code's curve. Each code's step is fitted from its own
+    transient (ctle_code_stage); its figures are named ctle_kK_* for code K."""
+    deck, data, vectors, tstop, points, checks = ctle_deck(folder, header, netlist, vdd)
     log = _run(deck, tstop, folder, deck.stem)
-    in_v, out_v = ctle_curve(parse_tagged(log, "ctledc", [(i,) for i in range(points)], 2), points)
-    t, w = spicerun.read_wrdata(data, vectors)
-    pad, slin = w["v(pad)"], w["v(slin)"]
+    reset = CTLE_PEAKING_RESET
+    others = [k for k in range(CTLE_PEAKING_CODES) if k != reset]
+    curve = ctle_curve(parse_tagged(log, "ctledc", [(reset, i) for i in range(points)], 2), points, reset)
+    found = parse_tagged(log, "ctlechk", [(k, i) for k in others for i in range(checks)], 2)
+    fig = {}
+    for k in others:
+        v = np.array([found[(k, i)] for i in range(checks)]) * 1e-6
+        inside = (v[:, 0] >= curve[0][0]) & (v[:, 0] <= curve[0][-1])
+        if not inside.all():
+            raise CharacteriseError(f"ctle: code {k}: the check sweep's pad leaves the reset code's curve")
+        worst = float(np.max(np.abs(v[:, 1] - np.interp(v[:, 0], *curve))))
+        fig[f"ctle_k{k}_dc_vs_reset_mv"] = worst * 1e3
+        if worst > CTLE_CODE_DC_TOL:
+            raise CharacteriseError(f"ctle: code {k}: its static curve lies {worst * 1e3:.3f} mV from the reset "
+                                    f"code's, more than {CTLE_CODE_DC_TOL * 1e3:g} mV: a code that moves the DC "
+                                    "transfer needs its own full sweep")
+    entries = []
+    for code in range(CTLE_PEAKING_CODES):
+        t, w = spicerun.read_wrdata(data[code], vectors)
+        entry, figs = ctle_code_stage(curve, t, w["v(pad)"], w["v(slin)"], f"ctle: code {code}")
+        entries.append(dict(entry, code=code))
+        fig.update({f"ctle_k{code}_{name[5:]}": value for name, value in figs.items()})
+    return {"codes": entries}, fig
+
+
+def ctle_code_stage(curve, t, pad, slin, what="ctle"):
+    """{'in_v', 'out_v', 'dt_s', 't0_s', 'step', 'step_from_v', 'step_to_v'} and figures (named
+    ctle_*): one code's static curve (in_v, out_v: ctle_curve) and normalised step, fitted from
+    its transient (t, v(pad), v(slin)); one entry of the parameter file's ctle section. what:
+    the name that its errors start with."""
+    in_v, out_v = curve
     fig = {}
     before = t < CTLE_T_RISE
     for name, v in (("pad", pad), ("slin", slin)):
         drift = float(np.ptp(v[before]))
         fig[f"ctle_rest_{name}_mv"] = drift * 1e3
         if drift > CTLE_REST_TOL:
-            raise CharacteriseError(f"ctle: {name} moved {drift * 1e3:.3f} mV before the step: not at rest")
+            raise CharacteriseError(f"{what}: {name} moved {drift * 1e3:.3f} mV before the step: not at rest")
     low, high = (float(np.interp(x, t, pad)) for x in (CTLE_T_RISE, CTLE_T_FALL))
     f_low, f_high = (float(np.interp(v, in_v, out_v)) for v in (low, high))
     if abs(f_high - f_low) < 1e-3:
-        raise CharacteriseError(f"ctle: the static curve moves {(f_high - f_low) * 1e3:.3f} mV between the "
+        raise CharacteriseError(f"{what}: the static curve moves {(f_high - f_low) * 1e3:.3f} mV between the "
                                 "step's levels")
     fig["ctle_step_from_mv"], fig["ctle_step_to_mv"] = low * 1e3, high * 1e3
     fig["ctle_dc_offset_mv"] = (float(np.interp(CTLE_T_RISE, t, slin)) - f_low) * 1e3   # the run against the sweep
@@ -1816,7 +1865,7 @@ def ctle_code_stage(folder, header, netlist, vdd):
     for edge, t_edge, a, b in (("rise", CTLE_T_RISE, low, high), ("fall", CTLE_T_FALL, high, low)):
         grid = t_edge - CTLE_PRE + CTLE_DT * np.arange(count)
         if grid[-1] > t[-1]:
-            raise CharacteriseError(f"ctle: the run ends before the {edge}'s window")
+            raise CharacteriseError(f"{what}: the run ends before the {edge}'s window")
         start = float(np.interp(t_edge, t, slin))
         fa, fb = (float(np.interp(v, in_v, out_v)) for v in (a, b))
         windows.append(((np.interp(grid, t, pad) - a) / (b - a), (np.interp(grid, t, slin) - start) / (fb - fa)))
@@ -1830,14 +1879,14 @@ def ctle_code_stage(folder, header, netlist, vdd):
     fig["ctle_fit_rms_mv"] = float(np.sqrt(np.mean(np.concatenate(residuals) ** 2))) * 1e3
     fig["ctle_step_end"] = float(s[-1])
     if abs(s[-1] - 1) > CTLE_END_TOL:
-        raise CharacteriseError(f"ctle: the fitted step ends at {s[-1]:.4f}, more than {CTLE_END_TOL:g} from 1: "
+        raise CharacteriseError(f"{what}: the fitted step ends at {s[-1]:.4f}, more than {CTLE_END_TOL:g} from 1: "
                                 "the stage has not settled in the run, or its step disagrees with its DC sweep")
     k = int(np.argmax(s))
     fig["ctle_step_peak"] = float(s[k])
     fig["ctle_step_peak_ps"] = k * CTLE_DT * 1e12
     above = np.flatnonzero(s >= 0.5)
     if above.size == 0 or above[0] == 0:
-        raise CharacteriseError("ctle: the fitted step does not rise through 0.5 from below")
+        raise CharacteriseError(f"{what}: the fitted step does not rise through 0.5 from below")
     j = int(above[0])
     fig["ctle_step_t50_ps"] = (j - 1 + (0.5 - s[j - 1]) / (s[j] - s[j - 1])) * CTLE_DT * 1e12
     fig["ctle_gain_v_per_v"] = (f_high - f_low) / (high - low)

@@ -36,53 +36,68 @@ def source(t):
                      [lo, lo, hi, hi, lo])
 
 
-def fake_run(tmp_path, stage=None, gain_scale=1.0, drift_v=0.0, points=None, truncate=False):
-    """(log text, data path) of a run of the CTLE deck on a stage of `curve` and `stage` (an lti
-    of DC gain 1): the pad = the source halved through PAD_TAU; slin = curve(pad) for the sweep,
-    f(in0) + (f(pad) changes) through the stage in the transient (gain_scale times it)."""
-    stage = stage or ctle_lti()
-    start, stop, step = ch.CTLE_SWEEP_V
-    n = points or ch.ctle_sweep_points()
-    emf = start + step * np.arange(n)
-    lines = [f"ctledc {i} {0.5 * e * 1e6:.6g} {curve(0.5 * e) * 1e6:.6g}" for i, e in enumerate(emf)]
+FZ = (3e9, 2e9, 1.5e9, 1.2e9)     # the fake stage's zero at peaking codes 0..3 (boost rising)
+
+
+def fake_run(tmp_path, stage=None, gain_scale=1.0, drift_v=0.0, points=None, truncate=False, check_shift_v=0.0):
+    """(log text, data paths) of a run of the CTLE deck on a stage of `curve` and, at each code
+    k, ctle_lti(FZ[k]) (or `stage` at the reset code; lti of DC gain 1): the pad = the source
+    halved through PAD_TAU; slin = curve(pad) for the sweeps (the check sweeps' outputs moved by
+    check_shift_v), f(in0) + (f(pad) changes) through the stage in each transient (gain_scale
+    times it)."""
+    lines = []
+    for code in range(ch.CTLE_PEAKING_CODES):
+        full = code == ch.CTLE_PEAKING_RESET
+        start, stop, step = ch.CTLE_SWEEP_V if full else ch.CTLE_CHECK_V
+        n = (points or ch.ctle_sweep_points()) if full else ch.ctle_sweep_points(ch.CTLE_CHECK_V)
+        emf = start + step * np.arange(n)
+        tag, shift = ("ctledc", 0.0) if full else ("ctlechk", check_shift_v)
+        lines += [f"{tag} {code} {i} {0.5 * e * 1e6:.6g} {(curve(0.5 * e) + shift) * 1e6:.6g}" for i, e in enumerate(emf)]
     t = np.arange(0, ch.CTLE_STOP + 0.5e-12, 0.5e-12)
     low = 0.5 * ch.CTLE_LOW_V
     pad = low + signal.lsim(signal.lti([1], [PAD_TAU, 1]), 0.5 * source(t) - low, t)[1]
     pad = pad + drift_v * (t < ch.CTLE_T_RISE) * np.sin(2 * np.pi * t / 50e-12)
-    lin = signal.lsim(stage, curve(pad) - curve(pad[0]), t)[1]
-    slin = curve(pad[0]) + gain_scale * lin
-    data = tmp_path / "ctle_char.txt"
-    rows = [f"{a:.12e} {b:.12e} {a:.12e} {c:.12e}" for a, b, c in zip(t, pad, slin)]
-    if truncate:
-        rows[-1] = rows[-1][:20]
-    data.write_text(" time v(pad) time v(slin)\n" + "\n".join(rows) + "\n")
+    data = {}
+    for code in range(ch.CTLE_PEAKING_CODES):
+        lti = stage if (stage is not None and code == ch.CTLE_PEAKING_RESET) else ctle_lti(FZ[code])
+        lin = signal.lsim(lti, curve(pad) - curve(pad[0]), t)[1]
+        slin = curve(pad[0]) + gain_scale * lin
+        data[code] = tmp_path / f"ctle_char_k{code}.txt"
+        rows = [f"{a:.12e} {b:.12e} {a:.12e} {c:.12e}" for a, b, c in zip(t, pad, slin)]
+        if truncate:
+            rows[-1] = rows[-1][:20]
+        data[code].write_text(" time v(pad) time v(slin)\n" + "\n".join(rows) + "\n")
     return "\n".join(lines) + "\n", data
 
 
-def run_part(tmp_path, monkeypatch, ports="in out vdd vss", **kw):
+def run_part(tmp_path, monkeypatch, ports="in out pk0 pk1 vdd vss", **kw):
+    """ctle_stage on the fake run: (the reset code's entry, figures, the whole section)."""
     log, data = fake_run(tmp_path, **kw)
     netlist = tmp_path / "cells.spice"
     netlist.write_text(f"* cells\n.subckt ctle {ports}\nR1 in out 1k\n.ends ctle\n")
     header = tmp_path / "header.spice"
     header.write_text(".param vdd=0.7\n")
     monkeypatch.setattr(ch, "_run", lambda deck, tstop, folder, name: log)
-    return ch.ctle_code_stage(tmp_path, header, netlist, 0.7)
+    value, fig = ch.ctle_stage(tmp_path, header, netlist, 0.7)
+    reset = next(e for e in value["codes"] if e["code"] == ch.CTLE_PEAKING_RESET)
+    return reset, {k.replace(f"ctle_k{ch.CTLE_PEAKING_RESET}_", "ctle_"): v for k, v in fig.items()}, value
 
 
 # ------------------------------------------------------------------------ the whole part
 
 def test_the_part_gives_back_a_known_stage(tmp_path, monkeypatch):
-    value, fig = run_part(tmp_path, monkeypatch)
+    value, fig, _ = run_part(tmp_path, monkeypatch)
     # the curve: the pad's sweep points and their outputs
     assert np.allclose(value["out_v"], curve(value["in_v"]), atol=2e-6)
-    assert value["in_v"][0] == pytest.approx(-0.025) and value["in_v"][-1] == pytest.approx(0.40)
+    assert value["in_v"][0] == pytest.approx(-0.025) and value["in_v"][-1] == pytest.approx(0.395)
     # the step's levels: the pad at 120 and 180 mV, the chord gain of the curve between them
     assert value["step_from_v"] == pytest.approx(0.120, abs=1e-6)
     assert value["step_to_v"] == pytest.approx(0.180, abs=1e-6)
-    assert fig["ctle_gain_v_per_v"] == pytest.approx((curve(0.180) - curve(0.120)) / 0.06, rel=1e-4)
+    # (the curve is linear between its points 10 mV apart, 115 .. 125 and 175 .. 185 mV here)
+    assert fig["ctle_gain_v_per_v"] == pytest.approx((curve(0.180) - curve(0.120)) / 0.06, rel=1e-3)
     # the step: the stage's own, whatever the source's edge and the pad's RC
     s = np.asarray(value["step"])
-    truth = signal.step(ctle_lti(), T=ch.CTLE_DT * np.arange(s.size))[1]
+    truth = signal.step(ctle_lti(FZ[1]), T=ch.CTLE_DT * np.arange(s.size))[1]
     g = Step(2e-12, 0.0, np.clip(np.arange(0, 3e-9, 2e-12) / 100e-12, 0, 1))    # a 100 ps pad edge
     got, want = cascade(g, Step(ch.CTLE_DT, 0.0, s)), cascade(g, Step(ch.CTLE_DT, 0.0, truth))
     # within 0.2 %: the fake stage curves the pad's edge itself (f of the instantaneous pad),
@@ -101,8 +116,8 @@ def test_a_stage_twice_as_slow_gives_a_step_twice_as_long(tmp_path, monkeypatch)
     """The same stage with its zero and poles at half the frequency: its step is the first one
     stretched twice in time, so its peak comes twice as late at the same height (a mis-scaled
     time axis would show here)."""
-    fast, _ = run_part(tmp_path, monkeypatch)
-    slow, _ = run_part(tmp_path, monkeypatch, stage=ctle_lti(1e9, 2.5e9, 7.5e9))
+    fast = run_part(tmp_path, monkeypatch)[0]
+    slow = run_part(tmp_path, monkeypatch, stage=ctle_lti(1e9, 2.5e9, 7.5e9))[0]
     a, b = np.asarray(fast["step"]), np.asarray(slow["step"])
     assert int(np.argmax(b)) == pytest.approx(2 * int(np.argmax(a)), rel=0.15)
     assert b.max() == pytest.approx(a.max(), abs=0.05)
@@ -112,7 +127,7 @@ def test_a_stage_twice_as_slow_gives_a_step_twice_as_long(tmp_path, monkeypatch)
 def test_an_output_that_does_not_reach_the_curves_level_is_refused(tmp_path, monkeypatch):
     """The transient's output moves half as far as the DC sweep says: the fitted step ends near
     0.5, not 1."""
-    with pytest.raises(CharacteriseError, match=r"fitted step ends at 0\.5"):
+    with pytest.raises(CharacteriseError, match=r"ctle: code 0: the fitted step ends at 0\.5"):
         run_part(tmp_path, monkeypatch, gain_scale=0.5)
 
 
@@ -134,7 +149,7 @@ def test_a_truncated_waveform_is_refused(tmp_path, monkeypatch):
 def test_a_ctle_with_an_ibias_port_needs_its_current(tmp_path, monkeypatch):
     monkeypatch.delattr(ch.st, "CTLE_IBIAS_A", raising=False)
     with pytest.raises(CharacteriseError, match="ibias port but ebbquad/stimulus.py gives no CTLE_IBIAS_A"):
-        run_part(tmp_path, monkeypatch, ports="in out ibias vdd vss")
+        run_part(tmp_path, monkeypatch, ports="in out ibias pk0 pk1 vdd vss")
 
 
 # ------------------------------------------------------------------------ its pieces
@@ -160,26 +175,66 @@ def test_ctle_connections_map_each_port_and_refuse_the_unknown():
 
 def test_the_deck_wires_the_pad_the_stage_and_six_slicers(tmp_path):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt ctle in out vdd vss\n.ends\n")
-    deck, data, vectors, tstop, points = ch.ctle_deck(tmp_path, tmp_path / "h.spice", netlist, 0.7)
+    netlist.write_text(".subckt ctle in out pk0 pk1 vdd vss\n.ends\n")
+    deck, data, vectors, tstop, points, checks = ch.ctle_deck(tmp_path, tmp_path / "h.spice", netlist, 0.7)
     text = deck.read_text()
-    assert "Xctle pad slin vdd_rx 0 ctle" in text
+    assert "Xctle pad slin pk0 pk1 vdd_rx 0 ctle" in text
     assert sum(1 for line in text.splitlines() if line.startswith("Xsl") and " slin " in line) == 6
     assert "Rs_pad s_pad pad 50" in text and "Rterm pad 0 {50*res_scale}" in text
     assert "Cpad pad 0 {200f*cap_scale}" in text
-    assert text.count("echo ctledc ") == points == ch.ctle_sweep_points()
+    # the full sweep at the reset code, the check sweeps at the three others, a transient each
+    assert text.count("echo ctledc 1 ") == points == ch.ctle_sweep_points() == 43
+    assert all(text.count(f"echo ctlechk {k} ") == checks == 5 for k in (0, 2, 3))
+    assert "echo ctledc 0 " not in text and "echo ctlechk 1 " not in text
+    assert text.count("\ntran ") == 4 and sorted(data) == [0, 1, 2, 3]
+    assert all(f"wrdata {data[k].name} v(pad) v(slin)" in text for k in range(4))
     assert tstop == ch.CTLE_STOP and vectors == ["v(pad)", "v(slin)"]
 
 
-def test_the_deck_holds_the_peaking_pins_at_the_reset_code(tmp_path):
-    # reset code 1: pk0 high (the supply behind 100 ohm), pk1 low
+def test_the_deck_sets_each_codes_pins_before_its_analyses(tmp_path):
+    # code k = pk0 + 2*pk1; the pins' sources start at the reset code 1 (pk0 high, pk1 low)
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt ctle in out pk0 pk1 vdd vss\n.ends\n")
     deck = ch.ctle_deck(tmp_path, tmp_path / "h.spice", netlist, 0.7)[0]
     lines = deck.read_text().splitlines()
-    assert "Xctle pad slin pk0 pk1 vdd_rx 0 ctle" in lines
     assert "Vpk0 s_pk0 0 {vdd}" in lines and "Vpk1 s_pk1 0 0" in lines
     assert "Rpk0 s_pk0 pk0 100" in lines and "Rpk1 s_pk1 pk1 100" in lines
+    alters = [line for line in lines if line.startswith("alter ")]
+    assert alters == ["alter vpk0 dc = 0", "alter vpk1 dc = 0", "alter vpk0 dc = 0.7", "alter vpk1 dc = 0",
+                      "alter vpk0 dc = 0", "alter vpk1 dc = 0.7", "alter vpk0 dc = 0.7", "alter vpk1 dc = 0.7"]
+    # each code's alter comes before its sweep and its transient
+    first_dc = [i for i, line in enumerate(lines) if line.startswith("dc ")]
+    first_tran = [i for i, line in enumerate(lines) if line.startswith("tran ")]
+    at = [i for i, line in enumerate(lines) if line.startswith("alter vpk1")]
+    assert all(a < d < t for a, d, t in zip(at, first_dc, first_tran)) and len(at) == len(first_dc) == 4
+
+
+def test_a_cell_without_peaking_pins_is_refused(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt ctle in out vdd vss\n.ends\n")
+    with pytest.raises(CharacteriseError, match="no peaking pins pk0, pk1"):
+        ch.ctle_deck(tmp_path, tmp_path / "h.spice", netlist, 0.7)
+
+
+def test_each_code_gets_its_own_step_and_the_reset_codes_curve(tmp_path, monkeypatch):
+    """Four codes of zeros 3, 2, 1.5, 1.2 GHz: four entries in code order, the same curve, the
+    boost rising with the code, each step the code's own (against the lti's)."""
+    _, fig, value = run_part(tmp_path, monkeypatch)
+    entries = value["codes"]
+    assert [e["code"] for e in entries] == [0, 1, 2, 3]
+    peaks = [float(np.max(e["step"])) for e in entries]
+    assert peaks == sorted(peaks) and peaks[3] - peaks[0] > 0.5
+    for e in entries:
+        assert np.array_equal(e["in_v"], entries[1]["in_v"]) and np.array_equal(e["out_v"], entries[1]["out_v"])
+        truth = signal.step(ctle_lti(FZ[e["code"]]), T=ch.CTLE_DT * np.arange(len(e["step"])))[1]
+        assert float(np.max(e["step"])) == pytest.approx(truth.max(), abs=0.05)
+    assert all(fig[f"ctle_k{k}_dc_vs_reset_mv"] < 0.05 for k in (0, 2, 3))     # 10 mV between the points
+
+
+def test_a_code_whose_dc_curve_moves_is_refused(tmp_path, monkeypatch):
+    run_part(tmp_path, monkeypatch, check_shift_v=0.4e-3)               # within 0.5 mV
+    with pytest.raises(CharacteriseError, match=r"code 0: its static curve lies 0\.6\d* mV from the reset code's"):
+        run_part(tmp_path, monkeypatch, check_shift_v=0.6e-3)
 
 
 def test_ctle_curve_refuses_a_pad_that_falls_or_a_short_sweep():
