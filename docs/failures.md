@@ -459,6 +459,22 @@ benches/ctle.sp; the committed block's figures are in its header and docs/runs.m
   slower for a large step than for a small one. A step of its own for rises and for falls did
   not help (the error grows with the step's size). Open: the smallest sub-eye came within 2 .. 7 %
   of the transistors' in K10 at de-emphasis 0 and 2; the lane bench's agreement rows judge it.
+- **The characterisation's DC sweep of the ctle at peaking code 0 took a wrong point** (a scratch
+  run at tt on ctle v2 with the first cut of the code pins, build/ctle_dev, not committed): at the
+  sweep's step from a pad of 45 to 50 mV ngspice's DC iterations (limit itl2 = 50) did not
+  converge, gmin and source stepping failed, and its fall-back, a transient operating point,
+  gave a pad of 120 mV for a source that puts it at 50 mV; the curve then did not rise and the
+  part stopped (a check that can't pass fails). Cause: the point needs more than 50 iterations
+  from the one before. Fix: the ctle deck sets itl2 = 400 (model/characterise.py, ctle_deck);
+  every point converged directly after it, at every code.
+- **Open: the model's form still misses the ctle's large falls into the lowest level** (the lane
+  runs L11 .. L13 against the model at code 1, docs/runs.md, "The receive stage at each peaking
+  code", K11, K12): agree_height 26.9 % at ss (the specification's 20 %). On the transistor
+  lane's own pad waveform at tt, the model's slin at the sampling instants errs by 11.7 mV rms,
+  and mostly after a fall into level 0 (by -11.6, -20.4, -27.9 mV on average after a fall of
+  one, two, three levels; under 4 mV after any fall into levels 1 and 2). No new form was fitted
+  in this change: a term of each transition of the kind D(previous, symbol) r(t) fitted from a
+  staircase of all twelve transitions in the characterisation's transient is the next step.
 - **Open: the RLM at the driver pad misses at ff through the equaliser** (lane run L13: 0.907,
   trained and at de-emphasis 0, against 0.92; 0.959 and 0.931 before the equaliser, L10). The
   level trim maximises the smallest sub-eye at the slicer input, now the equaliser's output, and

@@ -96,22 +96,26 @@ What the characterisation (model/characterise.py) puts in each entry, beyond the
   up and down).
 - `ctle`: the ctle cell at the corner driven through the line's 50 ohm into the pad's 200 fF, its
   wire load and rx's 50 ohm termination, its output loaded by slin's wire and six slicer inputs
-  (held in reset). The curve: a DC sweep of the source, the pad from below -20 mV to above
-  350 mV (86 points), so that every level of `tx.pad_rx_v` lies inside it (the loader refuses a
-  file where one does not). The step: one transient from the pad at step_from_v to step_to_v
-  (a 25 ps source edge; 120 and 180 mV at res_scale 1) and back, 1.5 ns each; the step is
-  fitted from the pad's and the output's waveforms over both edges at once (least squares on a
-  1 ps grid, its second differences weighted in, so that the source's edge and the pad's RC
-  drop out), held at its last value over its last 0.3 ns, each edge normalised by the curve's
-  change between the two levels; it must end within 2 % of 1. The fit's residual on each edge
-  is a figure of the run (ctle_fit_rise_max_mv, ctle_fit_fall_max_mv, ctle_fit_rms_mv). The
-  model (model/README.md) applies the curve to the table's levels and cascades the step with
-  `step.rx`. Format 2 was the first with this section (one entry, the equaliser before its
-  peaking code); format 3 holds one entry a peaking code, each with its code, and the loader
-  refuses formats 1 and 2, a section without "codes", a code missing, out of range or given
-  twice, naming the entry as `ctle.codes[i] (code k)`. While the equaliser's codes are not yet
-  characterised, a file may be an interim one: its first entry "note" says that codes 0, 2 and
-  3 are copies of code 1 (model/params/interim.py wrote the committed ones so).
+  (held in reset), at each peaking code 0..3 in turn in one deck (the code pins' sources,
+  behind 100 ohm, altered between codes; each code's transient starts from its own operating
+  point). The curve: a DC sweep of the source at the reset code 1, the pad every 10 mV from
+  -25 to 395 mV (43 points), so that every level of `tx.pad_rx_v` lies inside it (the loader
+  refuses a file where one does not); the code switches only shares of the output's load
+  capacitance, which carry no DC current, so each other code gets a check sweep of 5 points
+  (pad 0 .. 320 mV) that must lie within 0.5 mV of the reset code's curve (figures
+  ctle_kK_dc_vs_reset_mv), and every entry holds the reset code's curve. The step: at each
+  code, one transient from the pad at step_from_v to step_to_v (a 25 ps source edge; 120 and
+  180 mV at res_scale 1) and back, 1.1 ns each; the step is fitted from the pad's and the
+  output's waveforms over both edges at once (least squares on a 1 ps grid, its second
+  differences weighted in, so that the source's edge and the pad's RC drop out), held at its
+  last value over its last 0.2 ns, each edge normalised by the curve's change between the two
+  levels; it must end within 2 % of 1. The fit's residual on each edge is a figure of the run
+  (ctle_kK_fit_rise_max_mv, ctle_kK_fit_fall_max_mv, ctle_kK_fit_rms_mv for code K). The
+  model (model/README.md) applies the lane's code's curve to the table's levels and cascades
+  that code's step with `step.rx`. Format 2 was the first with this section (one entry, the
+  equaliser before its peaking code); format 3 holds one entry a peaking code, each with its
+  code, and the loader refuses formats 1 and 2, a section without "codes", a code missing, out
+  of range or given twice, naming the entry as `ctle.codes[i] (code k)`.
 - A parameter file holds exactly these keys; the run's other figures (CPU time of each part,
   checks) go to figures.json beside it in the run folder.
 

@@ -777,3 +777,78 @@ model and logic figures equal L11 .. L13, B17 .. B22 and H7.
 
 A second CI run on commit d5cc028 (the post scripts sharing one argument reader): exit 0, SIGNOFF OPEN,
 spec 22 of 39 items in 1,510 s, faults 3 of 3 in 516 s, 433 tests passed, wall time 34 min 35 s.
+
+## The receive stage at each peaking code (2026-12-19)
+The model's receive stage takes the equaliser's peaking code (model/README.md; docs/logic_model.md,
+"ctle"): parameter format 3, one ctle entry a code. Runs on the ctle of the commit "ctle v3: the
+peaking code switches the load capacitance" (merged), the machine shared with two other workers
+(load average 8 to 18 over these runs; CPU times run high, more so for runs side by side).
+
+### Characterisation at each code (K13, K14, K15)
+`make characterise CORNER=C` (`signoff sim benches/characterise.toml characterise --corner C
+--out build/sim/char_C`, its params.json copied to `model/params/C.json`), tt and ss side by
+side, then ff beside a scratch run; code of commit ba16fa1 (the files' generator line). CPU
+seconds a part (cpu_PART_s):
+| run | corner | tx | step | xtalk | pi | ladder | slicer | vsel | ctle | all |
+|---|---|---|---|---|---|---|---|---|---|---|
+| K13 | tt | 46.8 | 65.5 | 0.3 | 92.1 | 1.0 | 18.2 | 3.1 | 84.1 | 311.1 |
+| K14 | ss | 46.5 | 61.9 | 0.3 | 91.3 | 0.9 | 20.0 | 3.2 | 65.9 | 290.0 |
+| K15 | ff | 52.5 | 92.2 | 0.4 | 166.8 | 1.3 | 32.0 | 5.0 | 92.3 | 442.6 |
+The ctle part: one deck, the reset code's 43-point DC sweep, a 5-point check sweep at each other
+code and a transient of 2.4 ns at each code (ngspice's alter sets the code pins' sources between
+them), and a sparse least-squares fit a code. Its CPU is 66 .. 92 s against 17.4 .. 18.3 s in
+K7 .. K9 (one code, 86 points, 3.2 ns): 48 .. 75 s more, above the 40 s meant for it (K15 ran
+beside a scratch run: its pi part took 167 s against 92 s in K13). A scratch
+run at tt under a load of 8 (build/ctle_dev, not committed) took 41.4 s for the part (ngspice
+35.5 s, the fits 5.9 s). Tried: a full DC sweep at each code (155 s at tt in the scratch run,
+the sweeps about 11 s a code) gave way to the check sweeps, since the code switches only load
+capacitance (every code's check within 0.08 mV of the reset code's curve at tt, 0.23 mV at ss,
+0.08 mV at ff); the fit windows shortened from 1.5 to 1.1 ns (the step at 0.85 ns within 0.25 % of 1
+at every code at tt); a largest step of 4 ps instead of 2 ps moved the fitted steps by up to
+0.09 (code 3, tt): not kept; a dense solve of the fit ran 8 s a code on a multi-threaded BLAS
+under load: the sparse one kept.
+
+The ctle's figures a code (figures.json; the curve is the reset code's at every code):
+| figure | code 0 | code 1 | code 2 | code 3 |
+|---|---|---|---|---|
+| fitted step: peak (tt, ss, ff) | 1.402, 1.359, 1.386 | 1.706, 1.636, 1.677 | 1.818, 1.736, 1.792 | 1.961, 1.838, 1.884 |
+| peak at (tt, ss, ff) | 84 ps, 115 ps, 76 ps | 77 ps, 102 ps, 53 ps | 63 ps, 87 ps, 52 ps | 57 ps, 77 ps, 50 ps |
+| 50 % point (tt, ss, ff) | 24.4 ps, 33.0 ps, 19.4 ps | 22.2 ps, 30.0 ps, 17.7 ps | 19.9 ps, 26.6 ps, 16.0 ps | 17.4 ps, 23.4 ps, 14.1 ps |
+| step at its end (0.9 ns, then held) (tt, ss, ff) | 1.0008, 1.0032, 1.0000 | 1.0007, 1.0028, 1.0000 | 1.0004, 1.0007, 0.9999 | 1.0001, 0.9985, 0.9998 |
+| fit residual rise max, fall max, rms (tt, ss, ff) | 5.68/5.67/1.06 mV, 4.26/4.25/0.91 mV, 5.35/5.34/0.88 mV | 7.04/7.04/1.34 mV, 5.02/5.01/1.12 mV, 6.75/6.76/1.13 mV | 8.01/8.01/1.47 mV, 5.53/5.52/1.15 mV, 7.72/7.70/1.25 mV | 9.26/9.21/1.61 mV, 6.07/6.05/1.15 mV, 9.00/8.96/1.38 mV |
+| check sweep against code 1's curve (tt, ss, ff) | 0.079 mV, 0.233 mV, 0.080 mV | -, -, - | 0.079 mV, 0.233 mV, 0.080 mV | 0.079 mV, 0.233 mV, 0.080 mV |
+
+### The model against the transistor lanes at code 1 (K11, K16)
+The lane runs of the last CI (L11 .. L13, their folders read-only under /tmp; each lane's
+lane_summary.json, train.json and params.json copied to build/lanecopy/C) ran the equaliser
+before its peaking code, whose response code 1 keeps. benches/lane.py's agreement() was run on
+them by a scratch script (build/k/agree.py, not committed: the lane bench's `--reuse` would run
+the characterisation and the training again, on this branch's logic, whose training results
+hold no peaking code, which the bench refuses), with the lane's trained codes of train.json at
+peaking code 1:
+| run | parameter file | tt height, width | ss height, width | ff height, width |
+|---|---|---|---|---|
+| K11 | the lane run's own params.json, made format 3 with its one ctle entry at every code | 1.60 %, 14.8 % | 26.86 %, 17.28 % | 14.71 %, 11.66 % |
+| K16 | K13 .. K15's files (ctle v3 at code 1) | 1.77 %, 14.37 % | 26.14 %, 15.04 % | 14.59 %, 11.11 % |
+K11 gives the CI's own figures (L11 .. L13): the model at format 3 and code 1 is the model
+before it. K16 mixes the new cell's characterisation with lanes of the old cell; the form of the
+model is unchanged. The corners looked at: tt, ss, ff, each lane only against its own corner's
+file; nothing was tuned on a lane.
+
+### Where the form errs (K12; scratch scripts, not committed)
+`build/k/forms.py C`, `build/k/atsample.py C` (not committed): the transistor lane's own v(pad_rx)
+of L11 (tt) and L12 (ss), on a 1 ps grid, through the model's form (the lane run's params.json:
+the curve, then the fitted step; and, for comparison, the step first and the curve after it),
+against the lane's slin, at each symbol's sampling instant (the lane's eye centre) after the
+first PRBS symbol:
+| corner | error rms at the instants, curve then step (the model) | step then curve | mean error after a fall into level 0 from 1, 2, 3 | into level 1 from 2, 3 |
+|---|---|---|---|---|
+| tt | 11.75 mV | 9.95 mV | -11.6, -20.4, -27.9 mV | +0.3, -0.0 mV |
+| ss | 9.27 mV | 7.74 mV | -11.5, -18.4, -23.8 mV | -2.1, -2.5 mV |
+At ss the transistor lane's level 0 reaches 123.0 mV at its highest sample, the model's
+107.6 mV, while level 1's lowest are 158.7 and 154.7 mV: the smallest sub-eye (between levels 0
+and 1) is the one that the slow falls into level 0 close, 35.7 mV against the model's 47.1 mV on
+these instants. Putting the curve after the step helped the rms a little and left the falls
+into level 0 (-9.7 .. -25.1 mV at tt). No form was changed in this work (docs/failures.md,
+"Receive stage of the model").
+

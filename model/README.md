@@ -12,7 +12,6 @@ noise, 11 mV raw offset sigma.
 | file | what |
 |---|---|
 | `params.py` | `load(path, corner=None)`: the parameter file (format 3: the receive stage at each peaking code 0..3), checked; `ParamsError` names the file and the entry (and the line of a JSON syntax error) |
-| `params/interim.py` | writes the interim `params/{tt,ss,ff}.json` of format 3 from the format 2 files (codes 0, 2, 3 copies of code 1; the files say so) |
 | `tx.py` | `Driver` (the DC levels, straight from the table; `linear=True` the plane through its end points), `Step` (a sampled step), the neighbour's PRBS7 source, `periodic_response` |
 | `rx.py` | `RxStage(params, peaking)` (the receive CTLE between the DRAM pad and the slicers at a peaking code: its static curve and its normalised step, as characterised; `cascade` of two steps), `Clock` (the PI's 64 measured phases, or ideal steps), `Ladder` (threshold taps, settling time constant), `named_rng` |
 | `slice.py` | `Slice`: the 8-lane model the logic's bench calls (`set_codes` with the peaking code, `word`, `eye_centre`, `run`, `lag`, `set_skew`, `stage`) |
@@ -90,7 +89,9 @@ noise, 11 mV raw offset sigma.
 - Superposition: the pad's waveform is linear in the level changes; the driver's non-linearity is
   in the table's levels (each pair of symbols), not in the edge shapes, which all follow one
   full-scale step.
-- The CTLE as a static curve then a linear stage: its compression acts on the settled levels,
+- The CTLE as a static curve then a linear stage at each peaking code (each code its own step;
+  the curve the reset code's, which the characterisation checks at the other codes, since the
+  code switches only load capacitance): its compression acts on the settled levels,
   not on its own overshoot or on the pad's edge as it passes; its step is its small-signal one,
   fitted on a 60 mV step up and down in the middle of the pad's range (120 and 180 mV at
   res_scale 1), and the crosstalk sees that step's chord gain wherever the lane's level sits.
