@@ -230,7 +230,13 @@
 *   1, thresholds 22 13 5 / 22 13 6) the estimate gives 41.6, 44.1, 44.0 mV and 0.045, 0.110, 0
 *   UI at codes 1, 2, 3: code 2 is the estimate's pick at ss; on L11's codes at tt 66.7, 64.3,
 *   62.5 mV and 0.300, 0.364, 0.420 UI: code 3 at tt. The estimate has no kickback.
-*   LANE_RESULTS
+*   In the transistor lane at ss on L12's trained codes (level 2/3, de-emphasis 1, PI 1,
+*   thresholds 22 13 5 / 22 13 6) at peaking code 2 (docs/runs.md, L16): 1 symbol error of 144,
+*   smallest sub-eye at slin 38.8 mV and 0 UI wide at +-15 mV about its threshold (L12 at the
+*   fixed design: 0 errors, 37.2 mV, 0 UI), heights 38.8 .. 52.3 mV, widths at the thresholds
+*   themselves 0.340 UI at least (L12: 0.262); its report puts the thresholds 2.5 to 10.5 mV under
+*   code 2's sub-eye centres and ck 11.3 ps early: the codes were trained at code 1.
+*   LANE_MORE
 *
 * Results of the fixed design before the code, ctle v2 (signoff sim signoff/ebb_quad.toml ctle
 * --corner C --out build/sim/ctle_C, the bench before its per-code sweeps, 2026-12-19; runs X9

@@ -20,8 +20,9 @@
 *                              slicers), ground
 *
 * Inner net slin: the equaliser's output, the slicer input of all six slicers (their inp): the
-* pad's PAM4 levels not inverted, at a DC gain of about +1.6 dB and with about 4.5 dB of peaking
-* at 4 GHz at tt (analog/ctle.sp gives its figures and runs); about 0.05 .. 0.39 V for pad levels
+* pad's PAM4 levels not inverted, at a DC gain of about +1.6 dB and with about 5.6 dB of peaking
+* at 4 GHz at tt at the reset peaking code 1 (3.1 .. 6.8 dB over the codes 0 .. 3; analog/ctle.sp
+* gives its figures and runs); about 0.05 .. 0.39 V for pad levels
 * 0 .. 0.3 V at tt. The ctle needs no bias from outside (it holds its own constant-gm reference).
 * Slicer K: K = 0, 1, 2 sample on ck against the low, middle and high threshold; K = 3, 4, 5 on
 * ckb against the same three. A slicer's q is 1 when slin, and so the pad, is above its

@@ -65,8 +65,9 @@ settling. The driver has 17 tail units a rail.
 | energy a bit, four domains and the serialisers' clock pins | 0.880 pJ | <= 2.2 pJ | L11 |
 | of which: serialisers (vdd_ser, clock pins) / driver path / WCK path / receiver | 0.0030 (0.0016, 0.0014) / 0.817 / 0.020 / 0.040 pJ | | L11 |
 | model against transistors, smallest sub-eye: height, width at threshold | 1.60 %, 14.8 % | <= 20 % | L11 |
-| receive equaliser: DC gain, peaking at 4 GHz, power | +1.56 dB, 5.62 dB, 517 uW | | X9 |
-| receive equaliser: DC output levels for the pad at 0, 100, 200, 300 mV (their RLM) | 47.5, 164.8, 284.2, 390.9 mV (0.933) | | X9 |
+| receive equaliser at the reset peaking code 1: DC gain, peaking at 4 GHz, power | +1.56 dB, 5.58 dB, 517 uW | | X14 |
+| receive equaliser: peaking at 4 GHz at peaking codes 0, 1, 2, 3 | 3.07, 5.58, 6.27, 6.82 dB | | X14 |
+| receive equaliser: DC output levels for the pad at 0, 100, 200, 300 mV (their RLM), every code | 47.5, 164.8, 284.2, 390.9 mV (0.933) | | X14 |
 | de-emphasis at code 0 / code 7 at the driver pad, channel attached (first UI over settled swing) | -0.96 / 8.47 dB | 0 +- 0.5 / >= 6 dB | D4 |
 | the same path into an ideal 25 ohm and 200 fF (no channel) | -0.09 / 9.28 dB | | S1 |
 | de-emphasis codes 1..6 at the driver pad | -0.29, 0.39, 1.21, 2.25, 3.61, 5.51 dB | | D4 |
@@ -114,7 +115,8 @@ thresholds 22 13 5 / 22 13 6; L13: level 4/3, de-emphasis 0, PI 2, thresholds 14
 | RLM, trained / off | 0.989 / 0.983 | 0.907 / 0.907 (missed) | L12, L13 |
 | energy a bit | 0.660 pJ | 1.266 pJ | L12, L13 |
 | model against transistors: height, width at threshold | 26.9 % (missed; model 47.2 mV, transistors 37.2 mV), 17.3 % | 14.7 % (model 89.1 mV, transistors 77.7 mV), 11.7 % | L12, L13 |
-| receive equaliser: DC gain, peaking at 4 GHz, power | +0.26 dB, 4.83 dB, 455 uW | +1.87 dB, 5.91 dB, 686 uW | X10, X11 |
+| receive equaliser at the reset peaking code 1: DC gain, peaking at 4 GHz, power | +0.25 dB, 4.76 dB, 455 uW | +1.87 dB, 5.88 dB, 686 uW | X14 |
+| receive equaliser: peaking at 4 GHz at peaking codes 0, 1, 2, 3 | 1.87, 4.76, 5.71, 6.50 dB | 4.00, 5.88, 6.30, 6.63 dB | X14 |
 | PI DNL / non-monotonic (wire loads doubled) | 0.561 / 0 (0.555 / 0) | 0.244 / 0 (0.263 / 0) | P2, P3 |
 | de-emphasis code 0 / code 7 at the driver pad | -1.60 / 7.12 dB | -0.24 / 9.42 dB | D5, D6 |
 | the same into an ideal 25 ohm and 200 fF | -0.13 / 8.62 dB | not run | S2 |
@@ -141,7 +143,8 @@ driver's code 0 stays within 0.13 dB of 0 dB (S1, S2; "Design failures met", Dri
 | B20, B21, B22 | the same with `--at wire_wck_scale=2.0` | 2026-12-19 |
 | H7 | `signoff sim signoff/ebb_quad.toml logic --out build/sim/logic`, on the reset de-emphasis 1 | 2026-12-19 |
 | K7, K8, K9 | `make characterise CORNER=tt` (ss, ff): the committed `model/params/CORNER.json`, with the equaliser | 2026-12-19 |
-| X9, X10, X11 | `signoff sim signoff/ebb_quad.toml ctle --corner tt` (ss, ff): the receive equaliser's bench | 2026-12-19 |
+| X9, X10, X11 | `signoff sim signoff/ebb_quad.toml ctle --corner tt` (ss, ff): the receive equaliser's bench (the fixed design, before the peaking code) | 2026-12-19 |
+| X14 | `signoff sim signoff/ebb_quad.toml ctle --corner tt,ss,ff -j 1`: the receive equaliser's bench with the peaking code (its rows at the reset code 1, each code's figures beside them) | 2026-12-19 |
 | L8, L9, L10 | `signoff sim signoff/ebb_quad.toml lane --corner tt --out build/sim/lane_tt` (ss, ff): characterisation, model, training, then the transistor lane on the trained codes | 2026-12-19 |
 | B1 | `signoff sim signoff/ebb_quad.toml model --corner tt --out build/sim/model_tt` (wire_wck_scale 1 and 2) | 2026-12-19 |
 | B2, B3 | the same at ss and ff with `--at wire_wck_scale=1.0` | 2026-12-19 |

@@ -415,9 +415,10 @@ benches/ctle.sp; the committed block's figures are in its header and docs/runs.m
   lone RC load would: the output node's phase reaches the inner loop below (vpc, the replica).
   Fix: 48-fin switches on the two shares that are on at code 1.
 - **Open: the common-mode loop resonates at ff, 105 C with res_scale 1.2 and 0.735 V.** The AC
-  from the pad to slin there has a peak of PEAK09 (cap_scale 0.9) and 9.1 dB at 4.2 GHz (1.1) on
-  the fixed design, and PEAKL9 (scratch runs; the fixed design's 8.15 and 8.81 dB at 4 GHz in X6
-  are this peak's flank). Cause: the replica and its OTA form a loop that crosses unity near
+  from the pad to slin there has a peak of 19.8 dB at 4.8 GHz (cap_scale 0.9) and 9.1 dB at
+  4.2 GHz (1.1) on the fixed design, and on this one 19.6 dB at code 1 and 16.0 dB at code 0
+  (cap_scale 0.9; scratch runs; the fixed design's 8.15 and 8.81 dB at 4 GHz in X6 are this
+  peak's flank). Cause: the replica and its OTA form a loop that crosses unity near
   2 GHz by estimate (the OTA's gm over Ccm times the replica's gain from vbn to rep) with the replica's own
   poles at 5 .. 10 GHz; the signal reaches it through vref, vpc and vt (the main pair's and the
   cascodes' gate capacitance), rep swings up to 6 dB above the pad near 5 GHz, and vbn carries it
