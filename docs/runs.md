@@ -805,8 +805,11 @@ peaking code switches the load capacitance" (merged), the machine shared with tw
 ### Characterisation at each code (K13, K14, K15)
 `make characterise CORNER=C` (`signoff sim benches/characterise.toml characterise --corner C
 --out build/sim/char_C`, its params.json copied to `model/params/C.json`), tt and ss side by
-side, then ff beside a scratch run; code of commit ba16fa1 (the files' generator line). CPU
-seconds a part (cpu_PART_s):
+side, then ff beside a scratch run; code of commit ba16fa1 (the files' generator line; ff's
+says "with uncommitted changes": at its start only docs/ and model/README.md differed from that
+commit). The ctle cell's later commit on its branch ("Peaking code: the behavioural lane's
+ports", merged) changed the cell's comments only, so the files stand for it. CPU seconds a part
+(cpu_PART_s):
 | run | corner | tx | step | xtalk | pi | ladder | slicer | vsel | ctle | all |
 |---|---|---|---|---|---|---|---|---|---|---|
 | K13 | tt | 46.8 | 65.5 | 0.3 | 92.1 | 1.0 | 18.2 | 3.1 | 84.1 | 311.1 |
