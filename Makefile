@@ -7,13 +7,13 @@ CORNER ?= tt
 
 .PHONY: help setup kit lane test pytest signoff pending sim-channel sim-driver sim-pi sim-lane \
         sim-model characterise choose-codes plots clean rtl-lint reset logic rtl-cells bench-model \
-        model-report driver-sweep lane-wire2x lane-wire2x-tt lane-wire2x-ss
+        model-report driver-sweep lane-wire2x lane-wire2x-tt lane-wire2x-ss logic-bin
 
 help:
 	@echo "make setup            install what the project uses (apt and pip) and check the tools"
 	@echo "make kit              C-only netlists of the benches' kit cells into build/kit/ (every run needs them)"
 	@echo "make lane             the main job: the transistor lane at tt (errors, eye, energy, plots)"
-	@echo "make test             the tests: pytest, signoff run (whole), then signoff/pending"
+	@echo "make test             the tests: pytest, the shared logic binary, signoff run (whole), then signoff/pending"
 	@echo "make sim-BENCH        one bench at one corner (CORNER=tt): channel driver pi lane model"
 	@echo "make driver-sweep     the driver bench at every de-emphasis code 0..7 at CORNER (CI runs codes 0 and 7)"
 	@echo "make lane-wire2x      the lane bench with the WCK wire loads doubled, at tt and ss (not in CI)"
@@ -23,6 +23,7 @@ help:
 	@echo "make rtl-lint         the RTL through verilator --lint-only -Wall, iverilog -g2012 and yosys read_slang"
 	@echo "make reset            the reset bench: the top in Icarus, every output bit after reset"
 	@echo "make logic            the logic bench: cocotb with Verilator, the RTL against the model of 8 lanes"
+	@echo "make logic-bin        the logic bench's binary, built once into build/logic_bin for every run to share"
 	@echo "make rtl-cells        a yosys synthesis of the top mapped to the ASAP7 cells (count only)"
 	@echo "make bench-model      the model's speed, symbols a second a lane on one core (a benchmark, no test)"
 	@echo "make model-report     the model's margins, linear ceiling and neighbour ranking (PARAMS=file, CODES=file)"
@@ -44,7 +45,7 @@ lane: kit
 	$(MAKE) plots
 
 # The tests, as CI runs them.
-test: pytest kit signoff pending
+test: pytest kit logic-bin signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -113,6 +114,13 @@ reset:
 
 logic:
 	$(PYTHON) rtl/tb/logic/run.py --trace docs/img/training_trace.png
+
+# The logic bench's binary, built once before signoff runs the benches: the logic bench and the
+# trainings of the model and lane benches take it while the stamp beside it matches their tree's
+# RTL sources, wrapper, flags and tools (rtl/tb/logic/run.py checks it on every run; a copy
+# with patched RTL builds its own).
+logic-bin:
+	$(PYTHON) rtl/tb/logic/run.py --build-shared
 
 # Cell count on ASAP7 (slow corner libraries of the stock flow's platform), for sizing only.
 ASAP7_LIB := /opt/orfs/flow/platforms/asap7/lib/NLDM

@@ -19,6 +19,14 @@ is a figure, not an exit code).
                                                  to OUT (for the model and lane benches;
                                                  --ideal: zero offsets and skews)
 
+  python3 rtl/tb/logic/run.py --build-shared    the binary that every run may share, built
+                                                 once into build/logic_bin (make logic-bin)
+
+A run takes the shared binary only when the stamp beside it names the SHA-256 of this tree's
+RTL sources, wrapper, flags and tools (build_key) and the binary's own SHA-256 as it is now;
+it checks that on every run (a copy of the project with patched RTL has another key), and
+otherwise builds its own in its run folder.
+
 Verilator must be 5.036 or newer (cocotb 2.x): /usr/local/bin/verilator is taken before PATH.
 """
 
@@ -69,27 +77,121 @@ def sources():
     return files
 
 
-def build(work):
+# The build that every bench may share: `make logic-bin` (a step of `make test`, before signoff)
+# builds it once under build/; each run uses it only when its stamp matches (shared_build).
+SHARED_DIR = ROOT / "build" / "logic_bin"
+STAMP = "stamp.json"
+TOPLEVEL = "tb_logic"
+BUILD_ARGS = ["--timing", "-Wno-fatal", "-O3"]
+TIMESCALE = ("1ps", "1ps")
+
+
+def build_key(vl=None):
+    """The SHA-256 (hex) of what a build of the bench's binary is made from: the content of every
+    RTL source (rtl/sources.f in its order, and that list itself) and of the bench's wrapper
+    tb_logic.sv, the top level, the flags, the time scale, the parallel jobs of make, the
+    Verilator (its path and --version) and cocotb (its version and library folder, which the
+    binary links)."""
+    import hashlib
+    import cocotb_tools.config as cc
+    from importlib import metadata
+    vl = vl or verilator()
+    h = hashlib.sha256()
+
+    def add(label, data):
+        data = data if isinstance(data, bytes) else str(data).encode()
+        h.update(f"{label} {len(data)}\n".encode())
+        h.update(data)
+
+    add("sources.f", (ROOT / "rtl" / "sources.f").read_bytes())
+    for f in sources():
+        add(f"source {f.relative_to(ROOT)}", f.read_bytes())
+    add("toplevel", TOPLEVEL)
+    add("build_args", " ".join(BUILD_ARGS))
+    add("timescale", "/".join(TIMESCALE))
+    add("verilator", vl + " " + subprocess.run([vl, "--version"], capture_output=True,
+                                                text=True).stdout.strip())
+    add("cocotb", metadata.version("cocotb") + " " + str(cc.libs_dir))
+    return h.hexdigest()
+
+
+def file_sha256(path):
+    import hashlib
+    h = hashlib.sha256()
+    with open(path, "rb") as f:
+        for chunk in iter(lambda: f.read(1 << 20), b""):
+            h.update(chunk)
+    return h.hexdigest()
+
+
+def shared_build(key, folder=None):
+    """The build folder of the shared binary if its stamp (folder/stamp.json) names `key` and the
+    binary's own SHA-256 as it is now; None otherwise (no stamp, another key: a changed RTL
+    source, wrapper, flag or tool; a binary missing or changed since its build). Checked on
+    every call: a copy of the project whose RTL was patched has another key."""
+    folder = pathlib.Path(folder or SHARED_DIR)
+    binary = folder / "sim_build" / TOPLEVEL
+    try:
+        stamp = json.loads((folder / STAMP).read_text())
+    except (OSError, ValueError):
+        return None
+    if not isinstance(stamp, dict) or stamp.get("key") != key or not binary.is_file():
+        return None
+    if stamp.get("binary_sha256") != file_sha256(binary):
+        return None
+    return folder / "sim_build"
+
+
+def build(work, share=True):
+    """(runner, build folder): the shared binary of SHARED_DIR when its stamp matches this tree
+    (shared_build; share=False never takes it), else a build of its own in work/sim_build."""
     from cocotb_tools import runner as cr
     vl = verilator()
     os.environ["PATH"] = str(pathlib.Path(vl).parent) + os.pathsep + os.environ["PATH"]
     cr.MAX_PARALLEL_BUILD_JOBS = BUILD_JOBS
     r = cr.get_runner("verilator")
-    r.build(sources=sources(), hdl_toplevel="tb_logic", build_dir=str(work / "sim_build"),
-            build_args=["--timing", "-Wno-fatal", "-O3"], timescale=("1ps", "1ps"),
+    if share:
+        found = shared_build(build_key(vl))
+        if found is not None:
+            print(f"build: the shared binary of {found} (its stamp matches the sources and flags)")
+            return r, found
+    r.build(sources=sources(), hdl_toplevel=TOPLEVEL, build_dir=str(work / "sim_build"),
+            build_args=BUILD_ARGS, timescale=TIMESCALE,
             always=False, log_file=str(work / "build.log"))
-    return r
+    return r, work / "sim_build"
 
 
-def run_tests(r, work, testcases, env):
+def build_shared(folder=None):
+    """Build the shared binary into folder/sim_build and write its stamp (the key of this tree
+    and the binary's SHA-256) after the build; the old stamp goes first, so a failed build
+    leaves none."""
+    folder = pathlib.Path(folder or SHARED_DIR)
+    folder.mkdir(parents=True, exist_ok=True)
+    stamp = folder / STAMP
+    if stamp.exists():
+        stamp.unlink()
+    key = build_key()
+    r, built = build(folder, share=False)
+    binary = built / TOPLEVEL
+    if not binary.is_file():
+        raise LogicBenchError(f"the build wrote no {binary}")
+    stamp.write_text(json.dumps({"key": key, "binary_sha256": file_sha256(binary)}, indent=1) + "\n")
+    return binary
+
+
+def run_tests(r, work, testcases, env, build_dir=None):
     from cocotb_tools import runner as cr  # noqa: F401
+    build_dir = build_dir or work / "sim_build"
     results = work / "results.xml"
     if results.exists():
         results.unlink()
     extra = {"PYTHONPATH": os.pathsep.join([str(HERE), str(ROOT)] + sys.path)}
     extra.update(env)
-    r.test(test_module="test_logic", hdl_toplevel="tb_logic", testcase=testcases,
-           build_dir=str(work / "sim_build"), test_dir=str(HERE), results_xml=str(results),
+    # the language given, as the build step (which a run on the shared binary skips) would
+    # have derived it from the sources
+    r.test(test_module="test_logic", hdl_toplevel=TOPLEVEL, hdl_toplevel_lang="verilog",
+           testcase=testcases,
+           build_dir=str(build_dir), test_dir=str(HERE), results_xml=str(results),
            extra_env=extra, log_file=str(work / "sim.log"))
     if not results.is_file():
         raise LogicBenchError(f"the run wrote no {results}")
@@ -203,6 +305,8 @@ def main(argv=None):
                     help="with --train: lanes with zero slicer offsets and zero skew")
     ap.add_argument("--cases", help="comma-separated cases (default: all)")
     ap.add_argument("--workdir", help="run folder (default: $SIGNOFF_DIR/logic, else build/logic)")
+    ap.add_argument("--build-shared", action="store_true",
+                    help="build the binary that the benches share into build/logic_bin (make logic-bin)")
     ap.add_argument("--strict", action="store_true",
                     help="exit 1 when a case fails (a test of its own; the bench prints failures)")
     args = ap.parse_args(argv)
@@ -212,8 +316,12 @@ def main(argv=None):
     work.mkdir(parents=True, exist_ok=True)
     cases_dir = work / "cases"
     try:
+        if args.build_shared:
+            binary = build_shared()
+            print(f"shared binary: {binary} (stamp {SHARED_DIR / STAMP})")
+            return 0
         t0 = time.time()
-        r = build(work)
+        r, built = build(work)
         t_build = time.time() - t0
         if args.train:
             if not args.json:
@@ -227,7 +335,7 @@ def main(argv=None):
             res = run_tests(r, work, ["train_params"],
                             {"LOGIC_TRAIN_PARAMS": str(params), "LOGIC_TRAIN_JSON": str(out),
                              "LOGIC_TRAIN_SEED": args.seed, "LOGIC_OUT": str(cases_dir),
-                             "LOGIC_TRAIN_IDEAL": "1" if args.ideal else "0"})
+                             "LOGIC_TRAIN_IDEAL": "1" if args.ideal else "0"}, built)
             ok, msg = res.get("train_params", (False, "not run"))
             if not ok or not out.is_file():
                 raise LogicBenchError(f"the training run failed: {msg}")
@@ -240,7 +348,7 @@ def main(argv=None):
         if args.trace:
             env["LOGIC_TRACE"] = "1"
         t1 = time.time()
-        res = run_tests(r, work, cases, env)
+        res = run_tests(r, work, cases, env, built)
         t_run = time.time() - t1
     except LogicBenchError as err:
         print(f"logic bench failed: {err}", file=sys.stderr)
