@@ -764,6 +764,7 @@ def spice_cpu(log):
 # ------------------------------------------------------------- the model and its training
 
 TRAIN_RUNNER = ROOT / "rtl" / "tb" / "logic" / "run.py"
+CHAR_JOBS = 3                # ngspice runs of the characterisation at a time
 MODEL_FIGURES = ("margin_ui", "margin_linear_ui", "train_word_clocks", "pi_code_error",
                  "threshold_code_error", "offset_before_mv", "offset_after_mv")
 
@@ -788,11 +789,12 @@ def characterise_and_train(folder, header, netlist, vdd, corner, bench, ideal):
         print(f"char_{name} = {value:d}" if isinstance(value, int) else f"char_{name} = {value:.6g}",
               flush=True)
 
-    # jobs=2: two ngspice runs at a time (one thread each), the parts that need no DC table
-    # beside those that do
+    # jobs=3: three ngspice runs at a time (one thread each): the PI part in a worker of its
+    # own, the DC table two decks at a time, then the other parts that need no DC table in a
+    # second worker beside the step (characterise.layout)
     cpu0 = cpu_seconds()
     params = characterise.characterise(folder / "char", header, netlist, corner, vdd, wire,
-                                       jobs=2, run=run_text, report=report)
+                                       jobs=CHAR_JOBS, run=run_text, report=report)
     cpu = {"cpu_char_s": cpu_seconds() - cpu0}
     params.pop("figures", None)
     path = folder / "params.json"

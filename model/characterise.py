@@ -38,15 +38,16 @@ parameter file of docs/logic_model.md ("The model"):
           a 60 mV step up and back down in the middle of the pad's range (both edges at once),
           so that the source's edge drops out.
 
-Each part prints its CPU time (the process that ran it, this one or the worker of SIDE_PARTS,
-and its ngspice children) as cpu_PART_s.
+Each part prints its CPU time (the process that ran it, this one or a worker of SIDE_PARTS,
+and its ngspice children) as cpu_PART_s. The parts print their figures in the order above
+whichever process ran them; with jobs = 3 (layout) the PI part runs in a worker of its own.
 
 Use:
   from model import characterise
   params = characterise.characterise(folder, header, netlist, corner, vdd, wire_wck_scale, ...)
 or, as a signoff command bench (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER,
 SIGNOFF_VDD, SIGNOFF_TEMP, SIGNOFF_WIRE_WCK_SCALE, SIGNOFF_RES_SCALE set by signoff):
-  python3 model/characterise.py --out FILE [--config CONFIG] [--parts tx,pi,...] [--jobs 2]
+  python3 model/characterise.py --out FILE [--config CONFIG] [--parts tx,pi,...] [--jobs 3]
 which writes the JSON with "generator" and "run" filled and prints figures as `name = value`
 (all of them also to figures.json in SIGNOFF_DIR), and
   python3 model/characterise.py --compare-pi PARAMS PI_SUMMARY
@@ -1851,10 +1852,8 @@ def characterise(folder, header, netlist, corner, vdd, wire_wck_scale, temp_c=No
     wire_wck_scale, temp_c (degrees C), res_scale: the corner's (res_scale and temp_c read from
     SIGNOFF_RES_SCALE and SIGNOFF_TEMP when None); parts: the parts to run (PARTS: all, which a
     parameter file needs; a subset while designing leaves the others out); jobs: ngspice runs
-    side by side (at most 2 are meant): with jobs > 1 and a DC part among the parts, the parts of
-    SIDE_PARTS among them run in a worker process beside the DC table and the parts that use it,
-    each process one ngspice run at a time; with no such part, the DC table's decks run jobs at
-    a time; run: the text of the file's "run" entry;
+    side by side (1 to MAX_JOBS), laid out by layout(): worker processes run the parts that
+    need no DC table beside the DC table and the parts that use it; run: the text of the file's "run" entry;
     report: a function called with (name, value) for each figure (CPU seconds a part among
     them), e.g. the command bench's printer; all of them also go to folder/figures.json.
     Returns the parameter dict with the keys of docs/logic_model.md that the parts give (all of
@@ -1882,23 +1881,29 @@ def characterise(folder, header, netlist, corner, vdd, wire_wck_scale, temp_c=No
 
     from concurrent.futures import ThreadPoolExecutor
     need_dc = any(p in parts for p in ("tx", "step", "xtalk"))
-    # with jobs > 1, the parts that need no DC table run in a worker process beside the DC table
-    # and the parts that use it (two ngspice runs at a time, one a process); the DC table's
-    # decks then run one at a time
-    side = [p for p in parts if p in SIDE_PARTS] if jobs > 1 and need_dc else []
-    side_pool = side_run = side_result = None
-    if side:
-        import multiprocessing
-        from concurrent.futures import ProcessPoolExecutor
-        side_pool = ProcessPoolExecutor(1, mp_context=multiprocessing.get_context("spawn"))
-        side_run = side_pool.submit(_characterise_side, str(folder), str(header), str(netlist), corner,
-                                    vdd, wire_wck_scale, temp_c, res_scale, side)
-    pool = ThreadPoolExecutor(jobs) if jobs > 1 and not side else None
+    plan = layout(parts, jobs)
+    groups = [[], []]   # [(part names, ProcessPoolExecutor, future)] started at once / after tx
+    side = {}           # part -> its group's entry
+    pool = ThreadPoolExecutor(plan["tx_threads"]) if plan["tx_threads"] > 1 else None
     params = {"format": FORMAT,
               "generator": f"{GENERATOR} at git commit {_git_commit()} (transistor benches of the blocks)",
               "run": run, "corner": corner, "vdd_v": float(vdd), "temp_c": float(temp_c),
               "wire_wck_scale": float(wire_wck_scale), "ui_s": UI}
+
+    def start(when):
+        import multiprocessing
+        from concurrent.futures import ProcessPoolExecutor
+        for names in plan[when]:
+            worker = ProcessPoolExecutor(1, mp_context=multiprocessing.get_context("spawn"))
+            entry = [names, worker, worker.submit(_characterise_side, str(folder), str(header),
+                                                  str(netlist), corner, vdd, wire_wck_scale,
+                                                  temp_c, res_scale, names), None]
+            groups[0 if when == "first" else 1].append(entry)
+            for name in names:
+                side[name] = entry
+
     try:
+        start("first")
         cpu0 = _cpu()
         dc = cal = None
         if need_dc:
@@ -1909,6 +1914,10 @@ def characterise(folder, header, netlist, corner, vdd, wire_wck_scale, temp_c=No
                 note(n, v)
             params["tx"] = {"pad_rx_v": _rounded(dc["pad_rx_v"], 6), "pad_tx_v": _rounded(dc["pad_tx_v"], 6)}
             note("cpu_tx_s", _cpu() - cpu0)
+        if pool:
+            pool.shutdown()
+            pool = None
+        start("after_tx")
         steps = (("step", lambda: tx_step(folder, header, netlist, vdd, c, cal, dc)),
                  ("xtalk", lambda: xtalk(folder, header, netlist, vdd, c, cal)),
                  ("pi", lambda: pi_phases(folder, header, netlist, vdd, c["ibias_a"])),
@@ -1920,9 +1929,11 @@ def characterise(folder, header, netlist, corner, vdd, wire_wck_scale, temp_c=No
             if name not in parts:
                 continue
             if name in side:
-                # the worker's figures in the order of the parts, its CPU seconds its own
-                side_result = side_result or side_run.result()
-                part_value, part_figures = side_result[name]
+                # a worker's figures in the order of the parts, its CPU seconds its own
+                entry = side[name]
+                if entry[3] is None:
+                    entry[3] = entry[2].result()
+                part_value, part_figures = entry[3][name]
                 for n, v in part_figures:
                     note(n, v)
                 params[name] = part_value
@@ -1936,17 +1947,56 @@ def characterise(folder, header, netlist, corner, vdd, wire_wck_scale, temp_c=No
     finally:
         if pool:
             pool.shutdown()
-        if side_pool:
-            side_pool.shutdown(cancel_futures=True)
+        for entry in groups[0] + groups[1]:
+            entry[1].shutdown(cancel_futures=True)
     if "tx" not in parts:
         params.pop("tx", None)
     (folder / "figures.json").write_text(json.dumps(figures, indent=1))
     return params
 
 
-# Parts that need nothing from the DC table: with jobs > 1 characterise() runs them in a worker
-# process (_characterise_side) beside the DC table, the step and the crosstalk.
-SIDE_PARTS = ("pi", "ladder", "slicer", "vsel")
+# Parts that need nothing from the DC table: with jobs > 1 characterise() runs them in worker
+# processes (_characterise_side) beside the DC table, the step and the crosstalk (layout).
+SIDE_PARTS = ("pi", "ladder", "slicer", "vsel", "ctle")
+# jobs = 2: the parts that the worker runs (the ctle part stays with the DC table's process).
+SIDE_PARTS_2 = ("pi", "ladder", "slicer", "vsel")
+MAX_JOBS = 3
+
+
+def layout(parts, jobs):
+    """Where characterise() runs each part with `jobs` ngspice runs at a time (one a process or
+    thread). Returns {'first': [groups], 'after_tx': [groups], 'tx_threads': n}: each group a
+    tuple of parts (in the order of PARTS) that one worker process runs in turn, 'first' started
+    at once, 'after_tx' when the DC table is done; tx_threads the DC table's decks at a time in
+    this process; the parts of no group run in this process in the order of PARTS.
+
+    jobs 1: everything here, one run at a time. Without a DC part (tx, step, xtalk) among the
+    parts: everything here, the DC table's decks (none) jobs at a time. jobs 2: the parts of
+    SIDE_PARTS_2 in one worker beside the DC table, the step, the crosstalk and the ctle part.
+    jobs 3: the PI part (the longest, about 82 s of 230 at tt) in a worker of its own from the
+    start, the DC table two decks at a time beside it, then the ladder, slicer, vsel and ctle
+    parts in a second worker beside the step and the crosstalk: three runs at a time at most.
+    """
+    if not 1 <= jobs <= MAX_JOBS:
+        raise CharacteriseError(f"jobs must be 1 to {MAX_JOBS}, not {jobs}")
+    need_dc = any(p in parts for p in ("tx", "step", "xtalk"))
+    plan = {"first": [], "after_tx": [], "tx_threads": 1}
+    if jobs == 1:
+        return plan
+    if not need_dc:
+        plan["tx_threads"] = jobs
+        return plan
+    if jobs == 2:
+        group = tuple(p for p in PARTS if p in parts and p in SIDE_PARTS_2)
+        plan["first"] = [group] if group else []
+        plan["tx_threads"] = jobs - len(plan["first"])
+        return plan
+    first = tuple(p for p in PARTS if p in parts and p == "pi")
+    later = tuple(p for p in PARTS if p in parts and p in SIDE_PARTS and p != "pi")
+    plan["first"] = [first] if first else []
+    plan["after_tx"] = [later] if later else []
+    plan["tx_threads"] = jobs - len(plan["first"])
+    return plan
 
 
 def _characterise_side(folder, header, netlist, corner, vdd, wire_wck_scale, temp_c, res_scale, parts):
@@ -2032,7 +2082,7 @@ def main(argv=None):
                         help="the signoff configuration that runs this bench (for the file's run entry)")
     parser.add_argument("--parts", default=",".join(PARTS),
                         help="parts to run, comma-separated (a subset writes no parameter file)")
-    parser.add_argument("--jobs", type=int, default=1, help="ngspice runs side by side (at most 2)")
+    parser.add_argument("--jobs", type=int, default=1, help=f"ngspice runs side by side (at most {MAX_JOBS})")
     parser.add_argument("--compare-pi", nargs=2, metavar=("PARAMS", "PI_SUMMARY"),
                         help="print the steps of a parameter file's PI phases against a pi bench's "
                              "pi_summary.json and exit (no simulation)")
@@ -2056,8 +2106,8 @@ def main(argv=None):
         if not args.out:
             raise CharacteriseError("--out FILE is needed")
         parts = [p for p in args.parts.split(",") if p]
-        if not 1 <= args.jobs <= 2:
-            raise CharacteriseError("--jobs must be 1 or 2")
+        if not 1 <= args.jobs <= MAX_JOBS:
+            raise CharacteriseError(f"--jobs must be 1 to {MAX_JOBS}")
         params = characterise(_env("SIGNOFF_DIR"), _env("SIGNOFF_HEADER"), _env("SIGNOFF_NETLIST"),
                               _env("SIGNOFF_CORNER"), float(_env("SIGNOFF_VDD")),
                               float(_env("SIGNOFF_WIRE_WCK_SCALE")), parts=parts, jobs=args.jobs,
