@@ -141,7 +141,11 @@ def test_build_shared_writes_its_stamp_after_the_build(tree, fake_runner):
     run, _ = tree
     (run.SHARED_DIR).mkdir(parents=True)
     (run.SHARED_DIR / run.STAMP).write_text(json.dumps({"key": "old", "binary_sha256": "old"}))
+    old = run.SHARED_DIR / "sim_build" / "stale.o"
+    old.parent.mkdir()
+    old.write_bytes(b"an object of an older build")
     binary = run.build_shared()
+    assert not old.exists()      # built from an empty folder
     stamp = json.loads((run.SHARED_DIR / run.STAMP).read_text())
     assert stamp == {"key": run.build_key(), "binary_sha256": run.file_sha256(binary)}
     assert run.shared_build(run.build_key()) == binary.parent

@@ -162,14 +162,17 @@ def build(work, share=True):
 
 
 def build_shared(folder=None):
-    """Build the shared binary into folder/sim_build and write its stamp (the key of this tree
-    and the binary's SHA-256) after the build; the old stamp goes first, so a failed build
-    leaves none."""
+    """Build the shared binary into folder/sim_build, from an empty folder, and write its stamp
+    (the key of this tree and the binary's SHA-256) after the build; the old stamp goes first,
+    so a failed build leaves none."""
     folder = pathlib.Path(folder or SHARED_DIR)
     folder.mkdir(parents=True, exist_ok=True)
     stamp = folder / STAMP
     if stamp.exists():
         stamp.unlink()
+    # from an empty folder: make would keep a binary newer than its objects as it is
+    if (folder / "sim_build").exists():
+        shutil.rmtree(folder / "sim_build")
     key = build_key()
     r, built = build(folder, share=False)
     binary = built / TOPLEVEL
