@@ -20,7 +20,8 @@ into SIGNOFF_DIR, runs ngspice there (one thread), and prints its figures as `na
                       (energy_ser_clock_pj_bit: what the controller's clock tree would pay for
                       those gates; clock_energy)
     rlm_trained       RLM at the driver pad on the linearity pattern, at the trained codes
-    rlm_0db           the same with de-emphasis code 0 (a second, short run: only the pattern)
+    rlm_0db           the same with de-emphasis code 0 (segment A after a register write, or
+                      the same pattern when the training left code 0)
     agree_height_pct  the model against the transistors: 100 |model - transistors| / transistors
                       for the smallest sub-eye's height at its centre (noiseless, same symbols,
                       neighbour and codes); model_height_mv, lane_height_mv its two figures
@@ -31,10 +32,11 @@ into SIGNOFF_DIR, runs ngspice there (one thread), and prints its figures as `na
                       _height_mv the worst one, neighbour_bench_height_mv this run's (model)
     trained_msb, _lsb, _deemph, _pi  the codes that the training found (thresholds: a line)
     char_*            the characterisation's own figures (model/characterise.py)
-    tstep_ps, tstep_0db_ps  the largest transient step that each run used (RETRY_STEPS)
-    cpu_char_s, cpu_train_s, cpu_lane_main_s, cpu_lane_0db_s  CPU seconds of the
+    tstep_a_ps, tstep_b_ps  the largest transient step that each segment used (RETRY_STEPS)
+    cpu_char_s, cpu_train_s, cpu_lane_a_s, cpu_lane_b_s  CPU seconds of the
                       characterisation, the training (this process and its children) and of
-                      runs 1 and 2 (ngspice's own analysis time)
+                      segments A and B (ngspice's own analysis time, its operating point
+                      among it)
 
 The codes: the specification's loop, block benches at this corner -> model -> the RTL's
 training on the model -> codes -> the transistor lane -> model against transistors. The blocks
@@ -57,24 +59,49 @@ runs on the 8 lanes of the Slice of seed "slice" (11 mV offsets, 10 ps rms skews
     margin_lane, margin_slicer, lanes_done
     cpu_char_s, cpu_train_s  CPU seconds of the characterisation and of the training
 
-Before run 1, the threshold path alone (ladder and six selectors at the lane's codes) gives its
-operating point, from which both runs start on the ladder's taps and the thresholds (.ic); the
-rest of the lane starts at 0 V with its supplies ramped (uic).
-
 It exits non-zero, printing no figure, when a simulation fails or a figure can't be measured.
 
-Run 1 (main): symbols leave the serialiser at k*UI, k = 0, 1, ...:
-    0  .. 39    settling prefix: level 0 (clocks, bias and PI start up)
+The frame: the symbols are numbered as if one run carried them all, symbol k leaving the
+serialiser at k*UI (sequences):
+    0  .. 39    level 0
     40 .. 71    linearity pattern: levels 0, 1, 2, 3, each held 8 UI (RLM at the driver pad)
     72 .. 215   PRBS7 from the seed named "lane", 144 symbols (127 + 17 for the lag search)
-    then 12 UI more of simulated time for the channel, the slicers and their latches.
-The neighbour DQ idles at level 0 over the prefix and the linearity pattern (so that RLM
-measures the driver, not crosstalk) and runs PRBS7 from the seed "neighbour" with the lane's PRBS.
-Run 2 (rlm_0db): the prefix and the linearity pattern only, de-emphasis code 0, run beside run 1
-(two ngspice processes of one thread each), on the whole lane with its WCK sources held still
-(write_deck's wck_still): the same tx, channel and receiver, so the far end is loaded as in
-run 1, but the WCK path, interpolator and slicers do not switch, which the driver pad's RLM
-does not need. With --behavioural, run 2 is the stand-in lane's.
+    then 12 UI more for the channel, the slicers and their latches (TAIL_UI).
+The neighbour DQ idles at level 0 up to symbol 71 (so that RLM measures the driver, not
+crosstalk) and runs PRBS7 from the seed "neighbour" with the lane's PRBS. The model's comparison
+(agreement) runs on the frame's symbols.
+
+The transistor lane runs as two segments of the frame side by side (segment_plan; two ngspice
+processes of one thread each), each from an operating point: the supplies at vdd from t = 0,
+every source at its t = 0 value (the clocks in their steady state, the streams at the
+segment's first level), ngspice's transient operating point (OPTRAN: the circuit with its
+sources held, 5 ns in steps of 10 ps; the Newton operating point of the whole lane fails), the
+ladder's taps and the thresholds started there from the threshold path's own operating point
+(lane_vth, .ic: their hold capacitors settle over tens of ns). Each segment starts at a frame
+symbol that is a multiple of 4, so that the quarter-rate clocks, WCK and the mux streams keep
+the frame's phases, and holds its first level PREFIX_UI (8 UI) before its frame symbols begin:
+    A  level 0, then the frame from symbol 40: the linearity pattern at the trained codes,
+       the PRBS symbols it owns (72 .. split-1), RUNOUT_UI (8) more whose precursor its last
+       own symbol sees, and TAIL_UI; when the training left a de-emphasis code other than 0,
+       then TAIL_UI at level 0, the code set to 0 through the code pins' 100 ohm sources with
+       25 ps edges (a register write), SETTLE_UI (16) at level 0 and the linearity pattern
+       again for rlm_0db (the same pattern gives rlm_0db when the trained code is 0), 8 UI at
+       level 0 and TAIL_UI.
+    B  the level nearest the mean of the 64 frame symbols before its warm-up (the channel's
+       slow tail carries that mean), then WARMUP_UI (48) frame symbols that are not analysed:
+       the channel's step is within 3 % of its end 6 ns after an edge and the equaliser's
+       within 0.5 % after 0.7 ns (the characterised steps at tt), so the history that the
+       prefix stands for leaves about 1 mV at the slicer input; then its own PRBS symbols
+       (split .. 215) and TAIL_UI, to the frame's end.
+split balances the two lengths (136 UI each at de-emphasis 0 against the single run's 228).
+The analysis joins them (joined_run): the receiver's vectors at the time B's first own symbol
+reaches the slicer input, v(pad_tx) when it reaches the driver pad (the arrivals measured in A)
+and the supply currents as it leaves the serialiser; each segment's slicer decisions from the
+clock edges in its own window (A's from the frame's first PRBS symbol, as the single run did),
+joined into one list that must hold one decision a UI (join_decisions: a symbol missing or
+decided twice fails); the lag search, the errors, the sub-eyes, the RLM and the energy then
+run over the joined run as over a single one. The energy is counted over the compared symbols
+as they leave the serialiser (the frame's 72 .. 72 + symbols), A's share and B's from each.
 
 Options (not used by signoff):
     --report DIR   print, from a finished run folder, the eye centre, the sampling instants of
@@ -82,7 +109,7 @@ Options (not used by signoff):
     --plot DIR     write docs/img/eye_tt.png, the eye at the rx pad of that run
     --behavioural  use the stand-in lane of benches/behavioural/ (for developing this script;
                    no signoff row uses it)
-    --no-0db       skip run 2 (prints no rlm_0db)
+    --no-0db       no linearity pattern at de-emphasis 0 (prints no rlm_0db)
     --reuse        analyse the data already in SIGNOFF_DIR (a run of this script there) again
     --codes TOML   the transistor lane on the codes of a file (read_codes), no characterisation
                    and no training, for runs by hand
@@ -106,8 +133,9 @@ from ebbquad import codes, measure, spicerun, stimulus as st  # noqa: E402
 
 UI = st.UI
 EDGE = st.EDGE
-IDLE_UI = 40                 # settling prefix at level 0 (5 ns): the driver's tail bias settles
-                             # from the ramped start with a time constant of about 0.7 ns
+IDLE_UI = 40                 # the symbol frame's prefix at level 0 (5 ns): symbol k of the frame
+                             # leaves the serialiser at k*UI; the segments, and the model's
+                             # comparison, are read in this frame (sequences)
 HOLD_UI = 8                  # linearity pattern: each level held 8 UI
 PRBS_SYMBOLS = 144           # 127 + 17: at least 128 compared for any lag up to MAX_LAG
 TAIL_UI = 12                 # simulated after the last symbol leaves the serialiser
@@ -130,7 +158,27 @@ TSTEP = 4e-12                # transient step and largest internal step; ngspice
 RETRY_STEPS = (2e-12,)       # a run that ngspice stops for a lost step is run again at these,
                              # in turn; the step used is printed (tstep_ps), and the first run's
                              # failure goes to stderr, which voids a signoff run
-POWER_UP = 200e-12           # supplies ramp from 0 V to vdd over this, from t = 0
+PREFIX_UI = 8                # each segment: its first level held this long after the operating
+                             # point, before its symbols of the frame begin
+WARMUP_UI = 48               # segment B: symbols of the frame before its own, not analysed: the
+                             # channel's step is within 3 % of its end 6 ns after an edge
+                             # (the characterised step at tt), the equaliser's within 0.5 % after
+                             # 0.7 ns, the clock driver's AC coupling (20 kohm, 40 fF) settles
+                             # with 0.8 ns; at 48 UI the channel's tail of the history that the
+                             # segment replaces by its prefix level is about 1 mV at slin
+HISTORY_UI = 64              # segment B's prefix level: the level nearest the mean of the frame's
+                             # lane symbols over the 64 UI before its warm-up (the channel's
+                             # tail carries that mean)
+RUNOUT_UI = 8                # segment A: symbols of the frame after its own, not analysed (their
+                             # precursor reaches the last own symbol's UI at the slicer input)
+SETTLE_UI = 16               # after a de-emphasis code change (a register write through the code
+                             # pins' 100 ohm sources, 25 ps edges): 2 ns at level 0 before the pattern
+MIN_OWN = 40                 # symbols a segment owns at least (segment A's arrival needs 34)
+OPTRAN = (10e-12, 5e-9)      # step and length of ngspice's transient operating point: every
+                             # source held at its t = 0 value, from which the transient starts;
+                             # at 20 ps it failed ("Transient op failed, timestep too small") for
+                             # segment B at level 1 (tt) and not for A at level 0
+OPTRAN_RETRY = (5e-12,)      # an operating point that fails is tried again at these steps, in turn
 PI_STEP = 250e-12 / 64       # s a PI code (docs/conventions.md); a higher code delays ck
 THRESHOLD_STEP = 0.080 / 31  # V a threshold code (nominal; the taps themselves are read)
 
@@ -227,15 +275,112 @@ def sequences(prbs=True, prbs_symbols=None):
 
 
 def stream_sources(levels):
-    """{port: PWL corners (s, 0/1)} of the sixteen mux4 streams for the lane's symbol sequence."""
-    return st.mux_stream_points(levels)
+    """{port: PWL corners (s, 0/1)} of the sixteen mux4 streams for the lane's symbol sequence.
+
+    As st.mux_stream_points, but the post rails' bit before symbol 0 is taken as that of
+    symbol 0 (st.post_copy's previous): the sources at t = 0, from which the operating point is
+    found, then hold a constant level's steady state (the main rails at the level, the post
+    rails at their inverse), which a segment that starts at a level other than 0 needs.
+    """
+    msb, lsb = st.rails(levels)
+    out = {}
+    for prefix, rail in {"dm": msb, "dl": lsb, "pm": st.post_copy(msb, previous=msb[0]),
+                         "pl": st.post_copy(lsb, previous=lsb[0])}.items():
+        for i, stream in enumerate(st.split_streams(rail)):
+            times, values = st.stream_changes(stream, i)
+            times = np.maximum(times, 0.0)
+            keep = np.concatenate(([True], np.diff(times) > 0))
+            out[f"{prefix}{i}"] = st.pwl_points(times[keep], values[keep], lambda b: float(b), t_start=0.0)
+    return out
 
 
-def pulse(phase, period, high):
-    """PULSE text of a 0..vdd clock with 25 ps edges whose 50 % rising point is at phase mod period."""
-    delay = (phase - EDGE / 2) % period
-    return (f"PULSE(0 {{vdd}} {delay * 1e12:.3f}p {EDGE * 1e12:g}p {EDGE * 1e12:g}p "
-            f"{(high - EDGE) * 1e12:.3f}p {period * 1e12:g}p)")
+def clock_pwl(phase, period, high, vdd="{vdd}"):
+    """PWL text of a 0..vdd clock with 25 ps edges whose 50 % rising point is at phase mod period,
+    in its steady state from t = 0 (one period, repeated: r=0): at t = 0 each clock is where a
+    clock that has always run would be, so the operating point at t = 0 has the serialisers'
+    windows and the WCK inputs in a state they pass through (an edge may sit at t = 0)."""
+    rise = (phase - EDGE / 2) % period
+    corners = []
+    for k in (-1, 0, 1):
+        a = rise + k * period
+        corners += [(a, 0.0), (a + EDGE, 1.0), (a + high, 1.0), (a + high + EDGE, 0.0)]
+
+    def level(t):
+        for (t1, v1), (t2, v2) in zip(corners, corners[1:]):
+            if t1 <= t <= t2:
+                return v1 if t2 == t1 else v1 + (v2 - v1) * (t - t1) / (t2 - t1)
+        raise AssertionError("outside the corners")
+
+    times = sorted({0.0, period} | {t for t, _ in corners if 0.0 < t < period})
+    text = " ".join(f"{t * 1e12:.3f}p {{{level(t):.6g}*vdd}}" if 0 < level(t) < 1
+                    else f"{t * 1e12:.3f}p {'{vdd}' if level(t) >= 1 else 0}" for t in times)
+    return f"PWL({text}) r=0"
+
+
+def segment_plan(deemph, prbs_symbols=None, zero_db=True):
+    """The transistor lane's two segments, windows of the symbol frame (sequences) that run side
+    by side; returns (frame info, [segment A, segment B]).
+
+    A: PREFIX_UI at level 0, the frame from the linearity pattern (trained de-emphasis) through
+       its own PRBS symbols [0, n1) and RUNOUT_UI more; with zero_db and a trained de-emphasis
+       other than 0, then TAIL_UI + SETTLE_UI at level 0 with the de-emphasis code set to 0
+       after TAIL_UI (a register write, code_changes), the linearity pattern again (rlm_0db)
+       and 8 UI at level 0; with de-emphasis 0 the one pattern serves both RLM figures.
+    B: PREFIX_UI at the level nearest the mean of the frame's HISTORY_UI symbols before its
+       warm-up, WARMUP_UI symbols of the frame, then its own PRBS symbols [n1, end) to the
+       frame's end.
+    Each ends TAIL_UI after its last symbol. n1 balances the two lengths, with each segment's
+    start in the frame (g0, in symbols) a multiple of 4 UI, so that the quarter-rate clocks,
+    WCK and the mux streams keep their phases in the frame. Each segment dict: name, g0, lane
+    and neighbour (its own levels from its t = 0), own (the frame's indices of its own PRBS
+    symbols), changes ([(t in the segment, de-emphasis code)]), holds ({'trained': frame index
+    of the pattern's first hold, 'zero_db': the same or None}), tstop (s), taps.
+    """
+    lane, neighbour, first, first_hold = sequences(True, prbs_symbols)
+    n = len(lane) - first
+    pattern = first - first_hold
+    extra = TAIL_UI + SETTLE_UI + pattern + 8 if (zero_db and deemph != 0) else 0
+
+    def lengths(n1):
+        return (PREFIX_UI + pattern + n1 + RUNOUT_UI + extra, PREFIX_UI + WARMUP_UI + n - n1)
+
+    fits = [n1 for n1 in range(MIN_OWN, n - MIN_OWN + 1)
+            if (first + n1 - WARMUP_UI - PREFIX_UI) % 4 == 0 and (PREFIX_UI + pattern + n1 + RUNOUT_UI) % 4 == 0]
+    if not fits or (first_hold - PREFIX_UI) % 4:
+        raise BenchError("no split of the PRBS symbols keeps both segments on the clocks' phases")
+    n1 = min(fits, key=lambda k: (abs(lengths(k)[0] - lengths(k)[1]), k))
+
+    a_end = first + n1 + RUNOUT_UI
+    a_lane = np.concatenate((np.zeros(PREFIX_UI, np.int8), lane[first_hold:a_end]))
+    a_nb = np.concatenate((np.zeros(PREFIX_UI, np.int8), neighbour[first_hold:a_end]))
+    g0_a = first_hold - PREFIX_UI
+    changes, zero_hold = [], first_hold if zero_db else None
+    if extra:
+        t_change = (len(a_lane) + TAIL_UI) * UI
+        quiet = np.zeros(TAIL_UI + SETTLE_UI, np.int8)
+        zero_hold = g0_a + len(a_lane) + len(quiet)
+        a_lane = np.concatenate((a_lane, quiet, st.linearity_pattern(HOLD_UI), np.zeros(8, np.int8)))
+        a_nb = np.concatenate((a_nb, np.zeros(len(a_lane) - len(a_nb), np.int8)))
+        changes = [(t_change, 0)]
+    warm = first + n1 - WARMUP_UI
+    history = lane[max(0, warm - HISTORY_UI):warm]
+    level = int(np.clip(np.round(np.mean(history)), 0, 3)) if history.size else 0
+    b_lane = np.concatenate((np.full(PREFIX_UI, level, np.int8), lane[warm:]))
+    b_nb = np.concatenate((np.zeros(PREFIX_UI, np.int8), neighbour[warm:]))
+    segments = [
+        {"name": "lane_a", "g0": g0_a, "lane": a_lane, "neighbour": a_nb, "own": (first, first + n1),
+         "changes": changes, "holds": {"trained": first_hold, "zero_db": zero_hold},
+         "tstop": (len(a_lane) + TAIL_UI) * UI, "taps": True, "prefix_level": 0},
+        {"name": "lane_b", "g0": warm - PREFIX_UI, "lane": b_lane, "neighbour": b_nb,
+         "own": (first + n1, len(lane)), "changes": [], "holds": {"trained": None, "zero_db": None},
+         "tstop": (len(b_lane) + TAIL_UI) * UI, "taps": False, "prefix_level": level},
+    ]
+    for seg in segments:
+        if seg["g0"] % 4 or len(seg["lane"]) % 4:
+            raise BenchError(f"segment {seg['name']} is off the clocks' phases")
+    frame = {"first_prbs": first, "first_hold": first_hold, "lane": lane.tolist(),
+             "tstop": (len(lane) + TAIL_UI) * UI, "prbs": True, "split": first + n1}
+    return frame, segments
 
 
 # ----------------------------------------------------------------------------------- deck
@@ -307,41 +452,63 @@ def threshold_start(folder, c, header, netlist):
     return ic
 
 
-def write_deck(folder, name, c, prbs, header, netlist, lane_files, probes_taps, vdd, ic=None,
-               prbs_symbols=None, tstep=TSTEP, wck_still=False):
-    """Write deck NAME.sp into folder; returns (deck path, data path, vector names, tstop, info).
+def code_pin_source(port, c, changes, vdd):
+    """Deck lines of a de-emphasis pin driven through CLOCK_R by a PWL of 25 ps edges that
+    follows the segment's code changes ([(t, code)], a register write mid-run), or None when
+    the pin is not a de-emphasis pin or the segment changes no code."""
+    m = re.fullmatch(r"d([0-6])", port)
+    if not m or not changes:
+        return None
+    bit = int(m[1])
+    points = [(0.0, codes.deemph_bits(c["deemph"])[bit] * vdd)]
+    for t, code in changes:
+        v = codes.deemph_bits(code)[bit] * vdd
+        if v != points[-1][1]:
+            points += [(t, points[-1][1]), (t + EDGE, v)]
+    return [f"Vs_{port} s_{port} {GND} " + st.pwl_text(points),
+            f"Rs_{port} s_{port} {port} {CLOCK_R:g}"]
 
-    ic: {node: volts} of the lane's start (.ic, used by the transient's uic); the threshold
-    path's operating point (threshold_start): its 500 fF hold capacitors charge through the
-    selectors with time constants of tens of ns, longer than the run, so the run starts where
-    a receiver powered up long before would be. No node is held after t = 0.
 
-    wck_still: the four WCK sources held still, in one of their states (wi, wq low; wib, wqb
-    high), behind their 100 ohm, for run 2: the whole receiver then loads the channel's far end
-    as in run 1, but its WCK path, interpolator and slicers do not switch, which the RLM at the
-    driver pad does not need (only the prefix and the linearity pattern: prbs must be False).
+def write_deck(folder, name, c, segment, header, netlist, lane_files, probes_taps, vdd, ic=None,
+               tstep=TSTEP, optran_step=OPTRAN[0]):
+    """Write deck NAME.sp of one segment (segment_plan) into folder; returns (deck path, data
+    path, vector names, tstop, info), times in the segment's own time (its t = 0 is the frame's
+    segment['g0']*UI).
+
+    The supplies are at vdd from t = 0 and the transient starts from the lane's operating point
+    with every source at its t = 0 value (the clocks in their steady state, clock_pwl; the
+    streams at the segment's first level): ngspice's transient operating point (optran,
+    OPTRAN), since the Newton operating point of the whole lane fails (KLU and the sparse
+    solver, gmin and source stepping, with and without a shunt to ground; docs/failures.md).
+    ic: {node: volts} of the threshold path's operating point (threshold_start), the start of
+    the ladder taps and thresholds (.ic): their 500 fF hold capacitors charge through the
+    selectors with time constants of tens of ns, longer than the operating point's run.
     """
-    if wck_still and prbs:
-        raise BenchError("a run with the WCK held still carries no PRBS: its slicers do not sample")
-    lane, neighbour, first_prbs, first_hold = sequences(prbs, prbs_symbols)
-    tstop = (len(lane) + TAIL_UI) * UI
+    lane, neighbour = segment["lane"], segment["neighbour"]
+    tstop = segment["tstop"]
     lane_file = next(f for f in lane_files if f.endswith("lane.sp"))
     ports = subckt_ports(ROOT / lane_file, "lane")
 
-    out = [f"* lane bench, run '{name}': written by benches/lane.py (corner "
+    out = [f"* lane bench, segment '{name}': written by benches/lane.py (corner "
            f"{os.environ.get('SIGNOFF_CORNER', '?')}); do not edit",
+           f"* the frame's symbols from {segment['g0']} on (its t = 0 is the frame's "
+           f"{segment['g0'] * UI * 1e12:g} ps)",
            f".include {header}", f".include {netlist}"]
     out += [f".include {ROOT / f}" for f in lane_files]
     out.append("")
-    out.append("* supplies of the IP, each recorded; the bench's own cells have vdd_bench. They power")
-    out.append(f"* up from 0 V over {POWER_UP * 1e12:g} ps and the transient starts from all nodes at 0 V (uic):")
-    out.append("* the lane's operating point failed (gmin and source stepping, with and without KLU).")
+    out.append("* supplies of the IP, each recorded; the bench's own cells have vdd_bench. They are at vdd")
+    out.append("* from t = 0: the transient starts from the operating point (optran in the control section).")
     for s in SUPPLIES + ["vdd_bench"]:
-        out.append(f"V{s} {s} {GND} PWL(0 0 {POWER_UP * 1e12:g}p {{vdd}})")
+        out.append(f"V{s} {s} {GND} {{vdd}}")
 
     conn = []
     streams = stream_sources(lane)
     for p in ports:
+        driven = code_pin_source(p, c, segment["changes"], vdd)
+        if driven:
+            conn.append(p)
+            out += driven
+            continue
         tied = tie_net(p, c)
         if tied is not None:
             conn.append(tied)
@@ -353,14 +520,11 @@ def write_deck(folder, name, c, prbs, header, netlist, lane_files, probes_taps, 
             out.append(f"Xbuf_{p} {GND} vdd_bench a_{p} {p} BUFx4_ASAP7_75t_R")
         elif p in CLOCK_PORTS:
             phase = int(p[2:]) / 90 * UI
-            out.append(f"Vs_{p} s_{p} {GND} {pulse(phase, CK_PERIOD, CK_PERIOD / 2)}")
+            out.append(f"Vs_{p} s_{p} {GND} {clock_pwl(phase, CK_PERIOD, CK_PERIOD / 2)}")
             out.append(f"Rs_{p} s_{p} {p} {CLOCK_R:g}")
         elif p in ("wi", "wq", "wib", "wqb"):
             phase = WCK_PHASE + {"wi": 0, "wq": 0.25, "wib": 0.5, "wqb": 0.75}[p] * WCK_PERIOD
-            if wck_still:
-                out.append(f"Vs_{p} s_{p} {GND} {'{vdd}' if p.endswith('b') else 0}")
-            else:
-                out.append(f"Vs_{p} s_{p} {GND} {pulse(phase, WCK_PERIOD, WCK_PERIOD / 2)}")
+            out.append(f"Vs_{p} s_{p} {GND} {clock_pwl(phase, WCK_PERIOD, WCK_PERIOD / 2)}")
             out.append(f"Rs_{p} s_{p} {p} {CLOCK_R:g}")
         elif p == "iref":
             out.append(f"Iiref vdd_drv iref {{{c['iref_a']:g}/res_scale}}")
@@ -396,15 +560,13 @@ def write_deck(folder, name, c, prbs, header, netlist, lane_files, probes_taps, 
 
     # v(xlane.xrx.slin): the slicer input, the receive equaliser's output in rx (the sub-eyes)
     vectors = ["v(pad_tx)", "v(pad_rx)", "v(xlane.xrx.slin)"] + [f"i(v{s})" for s in SUPPLIES]
-    if prbs:
-        vectors += ["v(xlane.xrx.ck)", "v(xlane.xrx.ckb)"] + [f"v(q{k})" for k in range(6)]
-        vectors += [f"v(xlane.xrx.vth{k})" for k in range(6)]
+    vectors += ["v(xlane.xrx.ck)", "v(xlane.xrx.ckb)"] + [f"v(q{k})" for k in range(6)]
+    vectors += [f"v(xlane.xrx.vth{k})" for k in range(6)]
     taps = [f"v(xlane.xrx.vt{j})" for j in range(96)] if probes_taps else []
     # the four serialiser clock sources' currents, on the raw time points (clock_energy)
-    clocks = [f"i(vs_{p})" for p in CLOCK_PORTS if p in ports] if prbs else []
+    clocks = [f"i(vs_{p})" for p in CLOCK_PORTS if p in ports]
     data = f"{name}.txt"
-    # KLU: with the default sparse solver one 1 ps step of the whole lane took about 0.24 s (tt);
-    # the operating point that failed under KLU is skipped (uic, supplies ramped from 0 V)
+    # KLU: with the default sparse solver one 1 ps step of the whole lane took about 0.24 s (tt)
     if ic:
         out.append("* start of the threshold path: its operating point (threshold_start)")
         items = [f"v({n})={v:.6g}" for n, v in ic.items()]
@@ -413,7 +575,9 @@ def write_deck(folder, name, c, prbs, header, netlist, lane_files, probes_taps, 
     out.append(".options klu")
     out.append(".save " + " ".join(vectors + taps + clocks))
     out.append(".control")
-    out.append(f"tran {tstep * 1e12:g}p {tstop * 1e12:.3f}p 0 {tstep * 1e12:g}p uic")
+    out.append("* the operating point: a transient of the circuit with its sources at their t = 0 values")
+    out.append(f"optran 0 0 0 {optran_step * 1e12:g}p {OPTRAN[1] * 1e9:g}n 0")
+    out.append(f"tran {tstep * 1e12:g}p {tstop * 1e12:.3f}p 0 {tstep * 1e12:g}p")
     out.append("rusage all")
     # ladder taps at the end of the run (static, long settled)
     for j in range(len(taps)):
@@ -432,8 +596,10 @@ def write_deck(folder, name, c, prbs, header, netlist, lane_files, probes_taps, 
     out.append(".end")
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(out) + "\n")
-    info = {"first_prbs": first_prbs, "first_hold": first_hold, "tstop": tstop,
-            "lane": lane.tolist(), "prbs": prbs}
+    info = {"name": name, "g0": int(segment["g0"]), "tstop": tstop, "own": list(segment["own"]),
+            "lane": [int(x) for x in lane], "changes": [list(x) for x in segment["changes"]],
+            "holds": dict(segment["holds"]), "prefix_level": int(segment["prefix_level"]),
+            "data": data, "vectors": vectors, "tstep": tstep, "optran_step": optran_step}
     if clocks:
         info["clocks"] = {"data": f"{name}_clocks.txt", "vectors": clocks}
     return deck, folder / data, vectors, tstop, info
@@ -441,23 +607,36 @@ def write_deck(folder, name, c, prbs, header, netlist, lane_files, probes_taps, 
 
 def simulate(folder, name, reuse, **deck_args):
     """Write deck NAME (write_deck) and run it at TSTEP, then at each of RETRY_STEPS while
-    ngspice stops with "Timestep too small"; returns write_deck's tuple and the step used (s). Any other failure, or the last step failing too,
-    raises."""
-    for i, step in enumerate((TSTEP,) + RETRY_STEPS):
-        deck, data, vectors, tstop, info = write_deck(folder, name, tstep=step, **deck_args)
+    ngspice stops with "Timestep too small" in the transient, and with the operating point's step
+    at each of OPTRAN_RETRY while the transient operating point fails ("Transient op failed"),
+    the transient's step kept; returns write_deck's tuple and the transient's step used (s).
+    Any other failure, or the last try failing too, raises. Each failed try's log is kept."""
+    steps = list((TSTEP,) + RETRY_STEPS)
+    op_steps = list((OPTRAN[0],) + OPTRAN_RETRY)
+    while True:
+        step, op_step = steps[0], op_steps[0]
+        deck, data, vectors, tstop, info = write_deck(folder, name, tstep=step, optran_step=op_step,
+                                                      **deck_args)
         if reuse and data.is_file():
             return deck, data, vectors, tstop, info, step
         try:
             spicerun.run_ngspice(deck, tstop, folder / f"{name}.log")
             return deck, data, vectors, tstop, info, step
         except spicerun.SpiceError as error:
-            if "timestep too small" not in str(error).lower() or i == len(RETRY_STEPS):
+            text = str(error).lower()
+            if "transient op failed" in text and len(op_steps) > 1:
+                op_steps.pop(0)
+                again = f"its operating point at a step of {op_steps[0] * 1e12:g} ps"
+            elif "transient op failed" not in text and "timestep too small" in text and len(steps) > 1:
+                steps.pop(0)
+                again = f"at {steps[0] * 1e12:g} ps"
+            else:
                 raise
-            kept = folder / f"{name}_step{step * 1e12:g}ps.log"
+            kept = folder / f"{name}_step{step * 1e12:g}ps_op{op_step * 1e12:g}ps.log"
             (folder / f"{name}.log").replace(kept)
-            print(f"lane: {name} at a step of {step * 1e12:g} ps: {error} (log kept as "
-                  f"{kept.name}); run again at {(RETRY_STEPS[i]) * 1e12:g} ps", file=sys.stderr)
-    raise AssertionError("unreachable")
+            print(f"lane: {name} at a step of {step * 1e12:g} ps, operating point at "
+                  f"{op_step * 1e12:g} ps: {error} (log kept as {kept.name}); run again {again}",
+                  file=sys.stderr)
 
 
 def spiceinit(folder):
@@ -511,26 +690,26 @@ def clock_parity(edges, t_first):
     return int(2 * odd > index.size)
 
 
-def analyse_main(t, w, info, vdd, c):
-    """Figures and report of run 1."""
+def analyse_main(t, w, info, vdd, c, decided=None):
+    """Figures and report of the lane's PRBS run, on one waveform over the frame (a whole run,
+    or the segments joined by joined_run).
+
+    decided: the slicers' decisions [(edge time, clock, symbol)] in time order (joined_run's);
+    None reads them from w itself, from the frame's first PRBS symbol on. Each is compared once:
+    the lag search (measure.align_and_count) runs over all of them."""
     lane = np.array(info["lane"])
     first = info["first_prbs"]
     sent = lane[first:]
     # slicer decisions: slicers 0,1,2 on ck, 3,4,5 on ckb; q read Q_SAMPLE of a period after
+    if decided is None:
+        decided = decisions(t, w, vdd, first * UI, np.inf)
     edges = {}
     for clock in ("ck", "ckb"):
-        e = rising_edges(t, w[f"v(xlane.xrx.{clock})"], vdd / 2)
-        e = e[(e >= first * UI) & (e + Q_SAMPLE * WCK_PERIOD <= t[-1])]
+        e = np.array([d[0] for d in decided if d[1] == clock])
         if e.size < 10:
             raise BenchError(f"{clock} has only {e.size} rising edges in the PRBS window")
         edges[clock] = e
-    got = []
-    for clock, ks in (("ck", (0, 1, 2)), ("ckb", (3, 4, 5))):
-        at = edges[clock] + Q_SAMPLE * WCK_PERIOD
-        q = [measure.sample(t, w[f"v(q{k})"], at, 0.5, vdd) for k in ks]
-        got += list(zip(edges[clock], measure.decode(*q)))
-    got.sort()
-    received = np.array([s for _, s in got])
+    received = np.array([d[2] for d in decided])
     lag, errors, compared = measure.align_and_count(sent, received, MAX_LAG)
 
     # the slicer input (the receive equaliser's output slin in rx; the specification's sub-eye is
@@ -603,13 +782,153 @@ def analyse_main(t, w, info, vdd, c):
     return figures, report
 
 
-def analyse_0db(t, w, info):
-    lane = np.array(info["lane"])
+def decisions(t, w, vdd, lo, hi):
+    """The slicers' decisions of one run whose clock edges fall in [lo, hi) (s): a list of
+    (edge time, clock, symbol), the symbol decoded from the three slicers of that clock (0, 1, 2
+    on ck; 3, 4, 5 on ckb) read Q_SAMPLE of a WCK period after the edge. An edge whose reading
+    falls after the data's end is left out (the joining then finds its symbol missing)."""
+    out = []
+    for clock, ks in (("ck", (0, 1, 2)), ("ckb", (3, 4, 5))):
+        e = rising_edges(t, w[f"v(xlane.xrx.{clock})"], vdd / 2)
+        e = e[(e >= lo) & (e < hi) & (e + Q_SAMPLE * WCK_PERIOD <= t[-1])]
+        if e.size == 0:
+            continue
+        at = e + Q_SAMPLE * WCK_PERIOD
+        q = [measure.sample(t, w[f"v(q{k})"], at, 0.5, vdd) for k in ks]
+        out += [(float(te), clock, int(sym)) for te, sym in zip(e, measure.decode(*q))]
+    out.sort()
+    return out
+
+
+def join_decisions(parts, ui=UI):
+    """One list of decisions from the segments' own ones (each a list of decisions, in the
+    order of the segments, each restricted to its own window): raises BenchError unless every
+    part holds decisions, the parts follow each other in time and consecutive decisions are
+    between 0.5 and 1.5 UI apart (one symbol a UI: closer is a symbol decided twice, farther a
+    symbol missing)."""
+    joined = []
+    for n, part in enumerate(parts):
+        if not part:
+            raise BenchError(f"segment {n} has no decision in its window")
+        if joined and part[0][0] <= joined[-1][0]:
+            raise BenchError(f"segment {n}'s decisions start before segment {n - 1}'s end: "
+                             "a symbol decided twice")
+        joined += sorted(part)
+    times = np.array([d[0] for d in joined])
+    gaps = np.diff(times)
+    if gaps.size and gaps.min() < 0.5 * ui:
+        at = times[int(np.argmin(gaps))]
+        raise BenchError(f"two decisions {gaps.min() * 1e12:.1f} ps apart at {at * 1e9:.4f} ns: "
+                         "a symbol decided twice")
+    if gaps.size and gaps.max() > 1.5 * ui:
+        at = times[int(np.argmax(gaps))]
+        raise BenchError(f"no decision for {gaps.max() * 1e12:.1f} ps after {at * 1e9:.4f} ns: "
+                         "a symbol missing")
+    return joined
+
+
+def join_traces(pieces, joins):
+    """The segments' waveforms joined into one on the frame's time: returns (t, {name: v}).
+
+    pieces: [(t, w)] of the segments in order, t in the frame's time (s), each with the same
+    vector names. joins: {name: [time of each join]} (s), one time fewer than pieces, rising:
+    piece n gives vector `name` from its join n-1 up to (not including) join n. The time grid is
+    the union of the pieces' points (equal where their steps are, as the frame's 4 UI multiples
+    keep them); a piece that does not cover its share of a vector raises BenchError."""
+    names = list(pieces[0][1])
+    for n, (_, w) in enumerate(pieces):
+        if list(w) != names:
+            raise BenchError(f"segment {n} holds other vectors than segment 0")
+    if set(joins) != set(names):
+        raise BenchError(f"joins name {sorted(joins)}, the vectors are {sorted(names)}")
+    t = np.unique(np.round(np.concatenate([tp for tp, _ in pieces]), 15))
+    lo, hi = pieces[0][0][0], pieces[-1][0][-1]
+    t = t[(t >= lo - 1e-15) & (t <= hi + 1e-15)]
+    out = {}
+    for name in names:
+        cuts = list(joins[name])
+        if len(cuts) != len(pieces) - 1 or np.any(np.diff(cuts) <= 0):
+            raise BenchError(f"{name}: {len(cuts)} join times for {len(pieces)} segments, or not rising")
+        edges = [lo] + cuts + [hi]
+        v = np.empty(t.shape)
+        for n, (tp, wp) in enumerate(pieces):
+            a, b = edges[n], edges[n + 1]
+            if tp[0] > a + 1e-15 or tp[-1] < b - 1e-15:
+                raise BenchError(f"segment {n} covers {tp[0] * 1e9:.4f} .. {tp[-1] * 1e9:.4f} ns, "
+                                 f"not its share {a * 1e9:.4f} .. {b * 1e9:.4f} ns of {name}")
+            sel = (t >= a) & ((t < b) if n < len(pieces) - 1 else (t <= b + 1e-15))
+            v[sel] = np.interp(t[sel], tp, wp[name])
+        out[name] = v
+    return t, out
+
+
+def read_segment(folder, seg):
+    """(t in the frame's time, {vector: values}) of a segment's data file, checked
+    (spicerun.read_wrdata), and covering the segment from its start to its stop time."""
+    t, w = spicerun.read_wrdata(Path(folder) / seg["data"], seg["vectors"])
+    if t[0] > 1e-15 or t[-1] < seg["tstop"] * (1 - 1e-9):
+        raise BenchError(f"{seg['data']}: covers {t[0] * 1e9:.4f} .. {t[-1] * 1e9:.4f} ns of "
+                         f"0 .. {seg['tstop'] * 1e9:.4f} ns")
+    return t + seg["g0"] * UI, w
+
+
+RX_VECTORS = re.compile(r"v\((pad_rx|xlane\.xrx\..*|q\d)\)")
+EDGE_GUARD = 10e-12          # s: no clock edge may lie this near a join of the decisions
+
+
+def joined_run(folder, frame, segments, vdd):
+    """The segments of a run read and joined: returns (t, w, decided, joins).
+
+    The joins sit at the first own symbol of each segment after the first, in the frame's
+    time: for the currents as the symbol leaves the serialiser (split*UI), for v(pad_tx) when
+    it reaches the driver pad and for the receiver's vectors when it reaches the slicer input
+    (the arrival of the frame's symbols in the first segment, over its own PRBS symbols).
+    decided: the joined decisions (join_decisions), each segment's from the clock edges in its
+    window at the slicer input, the first's from the frame's first PRBS symbol on.
+    """
+    lane = np.array(frame["lane"])
+    first = frame["first_prbs"]
+    pieces = [read_segment(folder, seg) for seg in segments]
+    t_a, w_a = pieces[0]
+    own = segments[0]["own"]
+    d_tx = arrival(t_a, w_a["v(pad_tx)"], lane, own[0], own[1] - own[0])
+    d_rx = arrival(t_a, w_a["v(xlane.xrx.slin)"], lane, own[0], own[1] - own[0])
+    starts = [seg["own"][0] * UI for seg in segments[1:]]
+    joins = {}
+    for name in pieces[0][1]:
+        if name == "v(pad_tx)":
+            joins[name] = [s + d_tx for s in starts]
+        elif RX_VECTORS.fullmatch(name):
+            joins[name] = [s + d_rx for s in starts]
+        else:
+            joins[name] = list(starts)
+    cuts = [first * UI] + [s + d_rx for s in starts] + [np.inf]
+    parts = []
+    for n, (tp, wp) in enumerate(pieces):
+        part = decisions(tp, wp, vdd, cuts[n], cuts[n + 1])
+        near = [d for d in part for c in cuts[1:-1] if abs(d[0] - c) < EDGE_GUARD]
+        if near:
+            raise BenchError(f"segment {n}: a clock edge {near[0][0] * 1e9:.4f} ns lies within "
+                             f"{EDGE_GUARD * 1e12:g} ps of a join")
+        parts.append(part)
+    decided = join_decisions(parts)
+    t, w = join_traces(pieces, joins)
+    return t, w, decided, joins
+
+
+def analyse_0db(t, w, levels, first):
+    """RLM at the driver pad of a linearity pattern whose first hold is symbol `first` of
+    `levels` (symbol k over [k*UI, (k+1)*UI) of t): the arrival over the pattern itself, then
+    the four holds' levels."""
     v_tx = w["v(pad_tx)"]
-    first = info["first_hold"]
-    d_tx = arrival(t, v_tx, lane, first, 4 * HOLD_UI, d_max=1e-9)
+    d_tx = arrival(t, v_tx, levels, first, 4 * HOLD_UI, d_max=1e-9)
     starts = [(first + j * HOLD_UI) * UI + d_tx for j in range(4)]
     return measure.rlm(measure.levels_from_holds(t, v_tx, starts, UI, HOLD_UI))
+
+
+def segment_levels(seg):
+    """The lane's levels of a segment in the frame's indices (zeros before its start)."""
+    return np.concatenate((np.zeros(seg["g0"], dtype=np.int8), np.array(seg["lane"], dtype=np.int8)))
 
 
 def threshold_report(report, taps, c):
@@ -668,14 +987,14 @@ def plot_eye(folder, png):
     import matplotlib.pyplot as plt
     folder = Path(folder)
     summary = json.loads((folder / "lane_summary.json").read_text())
-    t, w = spicerun.read_wrdata(folder / "lane_main.txt", summary["vectors"])
+    if "segments" not in summary or "vdd" not in summary:
+        raise BenchError(f"{folder}: a run from before the segmented lane (no segments in "
+                         "lane_summary.json): run the bench again")
+    t, w, _, _ = joined_run(folder, summary["frame"], summary["segments"], summary["vdd"])
     r = summary["report"]
-    if "v(xlane.xrx.slin)" not in w:
-        raise BenchError(f"{folder}: the run saved no v(xlane.xrx.slin) (a run from before the "
-                         "receive equaliser): no eye at the slicer input to plot")
     v = w["v(xlane.xrx.slin)"]
     t0 = r["t_first_rx_s"]
-    n = len(summary["info"]["lane"]) - summary["info"]["first_prbs"]
+    n = len(summary["frame"]["lane"]) - summary["frame"]["first_prbs"]
     fig, ax = plt.subplots(figsize=(4.8, 3.2), dpi=80)
     span = 2 * UI
     for k in range(0, n - 2, 2):
@@ -697,7 +1016,7 @@ def plot_eye(folder, png):
 
 # ------------------------------------------------------------------ energy and CPU time
 
-def clock_energy(folder, info, vdd, figures):
+def clock_energy(folder, frame, segments, vdd, figures):
     """The serialisers' clock pins in the serialiser's share of the energy.
 
     The bench's four 2 GHz phases reach the four mux4 clock inputs each through 100 ohm; in the
@@ -705,35 +1024,43 @@ def clock_energy(folder, info, vdd, figures):
     vdd times the net charge that flows into the pins through their pull-ups, from each rising
     edge's start to the next falling edge's (measure.clock_energy_pj_per_bit: C*vdd^2 a cycle;
     the energy drawn from the sources' voltages less what their resistors burn is what the pins
-    keep, about 0 over whole cycles, and is no cost of the tree). The charge is read on run 1's
-    raw time points (info['clocks']) over the window of energy_pj_bit: the compared symbols as
-    they leave the serialiser, 2 bits a symbol. Returns energy_ser_clock_pj_bit,
-    energy_ser_supply_pj_bit (vdd_ser alone) and energy_ser_pj_bit and energy_pj_bit with the
-    clocks added to figures' own.
+    keep, about 0 over whole cycles, and is no cost of the tree). The charge is read on each
+    segment's raw time points (its info['clocks'], in the frame's time) over its share of the
+    window of energy_pj_bit: the compared symbols as they leave the serialiser, 2 bits a
+    symbol, split where the next segment's own symbols begin (as the supplies' energy is).
+    Returns energy_ser_clock_pj_bit, energy_ser_supply_pj_bit (vdd_ser alone) and
+    energy_ser_pj_bit and energy_pj_bit with the clocks added to figures' own.
     """
-    clocks = info.get("clocks")
-    if not clocks:
-        raise BenchError("run 1 recorded no serialiser clock currents")
-    t, w = spicerun.read_wrdata(folder / clocks["data"], clocks["vectors"])
     compared = figures["symbols"]
-    t0 = info["first_prbs"] * UI
+    t0 = frame["first_prbs"] * UI
     t1 = t0 + compared * UI
-    into, pull_up = {}, {}
-    for name in clocks["vectors"]:
-        m = re.fullmatch(r"i\(vs_(ck\d+)\)", name)
-        if not m or m[1] not in CLOCK_PORTS:
-            raise BenchError(f"{name} is not the current of a serialiser clock source")
-        # ngspice's sign: a source's current is negative while it pushes current into the pin
-        into[name] = -w[name]
-        pull_up[name] = pull_up_intervals(int(m[1][2:]) / 90 * UI, CK_PERIOD, t0, t1)
-    e = measure.clock_energy_pj_per_bit(t, into, pull_up, vdd, t0, t1, 2 * compared)
+    cuts = [t0] + [min(max(seg["own"][0] * UI, t0), t1) for seg in segments[1:]] + [t1]
+    e = 0.0
+    for n, seg in enumerate(segments):
+        a, b = cuts[n], cuts[n + 1]
+        if not b > a:
+            continue
+        clocks = seg.get("clocks")
+        if not clocks:
+            raise BenchError(f"segment {seg['name']} recorded no serialiser clock currents")
+        t, w = spicerun.read_wrdata(folder / clocks["data"], clocks["vectors"])
+        t = t + seg["g0"] * UI
+        into, pull_up = {}, {}
+        for name in clocks["vectors"]:
+            m = re.fullmatch(r"i\(vs_(ck\d+)\)", name)
+            if not m or m[1] not in CLOCK_PORTS:
+                raise BenchError(f"{name} is not the current of a serialiser clock source")
+            # ngspice's sign: a source's current is negative while it pushes current into the pin
+            into[name] = -w[name]
+            pull_up[name] = pull_up_intervals(int(m[1][2:]) / 90 * UI, CK_PERIOD, a, b)
+        e += measure.clock_energy_pj_per_bit(t, into, pull_up, vdd, a, b, 2 * compared)
     return {"energy_ser_clock_pj_bit": e, "energy_ser_supply_pj_bit": figures["energy_ser_pj_bit"],
             "energy_ser_pj_bit": figures["energy_ser_pj_bit"] + e,
             "energy_pj_bit": figures["energy_pj_bit"] + e}
 
 
 def pull_up_intervals(phase, period, t0, t1):
-    """[(start, stop), ...] (s) of a bench clock of pulse(phase, period, period/2) that meet
+    """[(start, stop), ...] (s) of a bench clock of clock_pwl(phase, period, period/2) that meet
     [t0, t1]: from the start of each rising edge (EDGE/2 before its 50 % point at phase mod
     period) to the start of the next falling edge, half a period later."""
     first = (phase - EDGE / 2) % period
@@ -918,46 +1245,45 @@ def run(args):
             print(f"trained_{key} = {c[key]}")
 
     ic = None if args.behavioural else threshold_start(folder, c, header, netlist)
-    # the main run and the short run at de-emphasis 0 side by side, one ngspice thread each; the
-    # short run has the WCK held still (wck_still), but for the stand-in lane
+    # the two segments side by side, one ngspice thread each
     from concurrent.futures import ThreadPoolExecutor
-    common = dict(header=header, netlist=netlist, lane_files=files, vdd=vdd, ic=ic)
-    with ThreadPoolExecutor(2) as pool:
-        main_run = pool.submit(simulate, folder, "lane_main", args.reuse, c=c, prbs=True,
-                               probes_taps=True, **common)
-        zero_run = None if args.no_0db else pool.submit(
-            simulate, folder, "lane_0db", args.reuse,
-            wck_still=not args.behavioural, c=dict(c, deemph=0),
-            prbs=False, probes_taps=False, **common)
-        deck, data, vectors, tstop, info, step = main_run.result()
-        zero = zero_run.result() if zero_run is not None else None
-    t, w = spicerun.read_wrdata(data, vectors)
-    figures, report = analyse_main(t, w, info, vdd, c)
-    figures.update(clock_energy(folder, info, vdd, figures))
+    frame, segments = segment_plan(c["deemph"], zero_db=not args.no_0db)
+    common = dict(c=c, header=header, netlist=netlist, lane_files=files, vdd=vdd, ic=ic)
+    with ThreadPoolExecutor(len(segments)) as pool:
+        runs = [pool.submit(simulate, folder, seg["name"], args.reuse, segment=seg,
+                            probes_taps=seg["taps"], **common) for seg in segments]
+        done = [r.result() for r in runs]
+    infos = [d[4] for d in done]
+    for seg_info, d in zip(infos, done):
+        seg_info["tstep"] = d[5]
+    t, w, decided, joins = joined_run(folder, frame, infos, vdd)
+    figures, report = analyse_main(t, w, frame, vdd, c, decided=decided)
+    figures.update(clock_energy(folder, frame, infos, vdd, figures))
     figures.update(cpu)
-    figures["tstep_ps"] = step * 1e12
-    figures["cpu_lane_main_s"] = spice_cpu(folder / "lane_main.log")
-    threshold_report(report, read_taps(folder / "lane_main.log"), c)
+    # the RLM at de-emphasis 0: the pattern of segment A at code 0 (the trained one when the
+    # training left code 0)
+    seg_a = infos[0]
+    if seg_a["holds"]["zero_db"] is not None:
+        t_a, w_a = read_segment(folder, seg_a)
+        figures["rlm_0db"] = analyse_0db(t_a, w_a, segment_levels(seg_a), seg_a["holds"]["zero_db"])
+    for seg_info in infos:
+        key = seg_info["name"][len("lane_"):]
+        figures[f"tstep_{key}_ps"] = seg_info["tstep"] * 1e12
+        figures[f"cpu_lane_{key}_s"] = spice_cpu(folder / f"{seg_info['name']}.log")
+    threshold_report(report, read_taps(folder / f"{infos[0]['name']}.log"), c)
     report["corner"] = corner
     report["when"] = datetime.date.today().isoformat()
+    report["joins_s"] = joins_summary(joins)
     summary = {"corner": corner, "folder": str(folder.relative_to(ROOT) if folder.is_relative_to(ROOT)
                                                    else folder),
-               "vectors": vectors, "info": info, "report": report, "figures": figures}
+               "vdd": vdd, "frame": frame, "segments": infos, "report": report,
+               "figures": figures}
     (folder / "lane_summary.json").write_text(json.dumps(summary, indent=1))
     with open(folder / "lane_report.txt", "w") as file:
         print_report(report, file)
 
-    if zero is not None:
-        deck0, data0, vec0, tstop0, info0, step0 = zero
-        figures["tstep_0db_ps"] = step0 * 1e12
-        figures["cpu_lane_0db_s"] = spice_cpu(folder / "lane_0db.log")
-        t0, w0 = spicerun.read_wrdata(data0, vec0)
-        figures["rlm_0db"] = analyse_0db(t0, w0, info0)
-        summary["figures"] = figures
-        (folder / "lane_summary.json").write_text(json.dumps(summary, indent=1))
-
     if params is not None:
-        figures.update(agreement(params, info, c, report))
+        figures.update(agreement(params, frame, c, report))
         summary["figures"] = figures
         (folder / "lane_summary.json").write_text(json.dumps(summary, indent=1))
     print_figures(figures, ("symbol_errors", "symbols", "subeye_height_mv", "subeye_width_ui",
@@ -968,8 +1294,14 @@ def run(args):
                             "model_width_at_threshold_ui", "lane_height_mv",
                             "lane_width_at_threshold_ui", "neighbour_rank",
                             "neighbour_worst_alignment", "neighbour_worst_height_mv",
-                            "neighbour_bench_height_mv", "tstep_ps", "tstep_0db_ps",
-                            "cpu_char_s", "cpu_train_s", "cpu_lane_main_s", "cpu_lane_0db_s"))
+                            "neighbour_bench_height_mv", "tstep_a_ps", "tstep_b_ps",
+                            "cpu_char_s", "cpu_train_s", "cpu_lane_a_s", "cpu_lane_b_s"))
+
+
+def joins_summary(joins):
+    """{'currents', 'pad_tx', 'receiver'}: the join times (s) of joined_run, for the report."""
+    return {"currents": joins["i(vvdd_drv)"], "pad_tx": joins["v(pad_tx)"],
+            "receiver": joins["v(xlane.xrx.slin)"]}
 
 
 def agreement(params, info, c, report):

@@ -48,8 +48,10 @@ def test_deck_holds_what_the_bench_needs(tmp_path):
     header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
     header.write_text("* header\n")
     netlist.write_text("* cells\n")
+    frame, segments = lane.segment_plan(CODES["deemph"])
+    seg = segments[0]
     deck, data, vectors, tstop, info = lane.write_deck(
-        tmp_path, "lane_main", CODES, True, str(header), str(netlist), lane.LANE_FILES, True, 0.7)
+        tmp_path, "lane_a", CODES, seg, str(header), str(netlist), lane.LANE_FILES, True, 0.7)
     text = deck.read_text()
     lines = text.splitlines()
     assert f".include {header}" in lines and f".include {netlist}" in lines
@@ -65,30 +67,64 @@ def test_deck_holds_what_the_bench_needs(tmp_path):
     by_port = dict(zip(ports, nodes))
     assert by_port["dm0"] == "dm0" and by_port["pad_rx"] == "pad_rx" and by_port["vss"] == "0"
     assert by_port["c04"] == "vdd_rx" and by_port["t4"] == "vdd_wck" and by_port["t5"] == "0"
-    # four recorded supplies of {vdd}, sixteen BUFx4 streams, twelve BUFx2 loads
+    # de-emphasis 2 changes to 0 mid-run in segment A: its pins are driven through 100 ohm
+    assert all(by_port[f"d{i}"] == f"d{i}" for i in range(7))
+    assert "Rs_d0 s_d0 d0 100" in lines
+    # four recorded supplies at {vdd} from t = 0, sixteen BUFx4 streams, twelve BUFx2 loads
     for s in lane.SUPPLIES:
-        assert f"V{s} {s} 0 PWL(0 0 200p {{vdd}})" in lines
+        assert f"V{s} {s} 0 {{vdd}}" in lines
         assert f"i(v{s})" in vectors
     assert sum(ln.endswith("BUFx4_ASAP7_75t_R") for ln in lines) == 16
     assert sum(ln.endswith("BUFx2_ASAP7_75t_R") for ln in lines) == 12
     assert "Iiref vdd_drv iref {0.0001/res_scale}" in lines
     assert "Iibias vdd_wck ibias {2.5e-05/res_scale}" in lines
-    # clocks: 2 GHz phases 125 ps apart with 25 ps edges behind 100 ohm
+    # clocks: 2 GHz phases 125 ps apart with 25 ps edges behind 100 ohm, in their steady state
+    # from t = 0 (ck90 rises through 50 % at 125 ps)
     ck90 = next(ln for ln in lines if ln.startswith("Vs_ck90"))
-    assert "PULSE(0 {vdd} 112.500p 25p 25p 225.000p 500p)" in ck90
+    assert "PWL(0.000p 0 112.500p 0 137.500p {vdd} 362.500p {vdd} 387.500p 0 500.000p 0) r=0" in ck90
     assert "Rs_ck90 s_ck90 ck90 100" in lines
     wq = next(ln for ln in lines if ln.startswith("Vs_wq "))
-    assert "50.000p 25p 25p 100.000p 250p" in wq
-    # transient step and largest step of 4 ps (docs/runs.md, docs/failures.md), uic, a wrdata
-    # before and after linearize
+    assert "50.000p 0 75.000p {vdd} 175.000p {vdd} 200.000p 0 250.000p 0) r=0" in wq
+    # the operating point by ngspice's transient op, then the transient from it (no uic) at a
+    # step and largest step of 4 ps (docs/runs.md, docs/failures.md); a wrdata before and after
+    # linearize
+    assert any(ln.startswith("optran 0 0 0 10p 5n 0") for ln in lines)
     tran = next(ln for ln in lines if ln.startswith("tran "))
-    assert tran.split()[1] == "4p" and tran.split()[4] == "4p"
+    assert tran.split()[1] == "4p" and tran.split()[4] == "4p" and "uic" not in tran
     # the slicer input (slin in rx) is saved for the sub-eyes, the pads for RLM and reference
     assert {"v(xlane.xrx.slin)", "v(pad_tx)", "v(pad_rx)"} <= set(vectors)
-    assert any(ln.startswith("wrdata lane_main_end.txt") for ln in lines)
-    assert any(ln.startswith("wrdata lane_main.txt") for ln in lines)
-    assert tstop == pytest.approx((lane.IDLE_UI + 32 + lane.PRBS_SYMBOLS + lane.TAIL_UI) * UI)
-    assert info["first_prbs"] - info["first_hold"] == 32
+    assert any(ln.startswith("wrdata lane_a_end.txt") for ln in lines)
+    assert any(ln.startswith("wrdata lane_a.txt") for ln in lines)
+    assert tstop == pytest.approx((len(seg["lane"]) + lane.TAIL_UI) * UI)
+    assert info["g0"] == seg["g0"] and info["own"] == list(seg["own"])
+
+
+def _pwl_value(text, t, vdd=0.7):
+    """The value (V) at time t of a 'PWL(...) r=0' text of clock_pwl, repeated from t = 0."""
+    body = re.search(r"PWL\((.*)\) r=0", text)[1].replace("{vdd}", str(vdd))
+    body = re.sub(r"\{([0-9.e-]+)\*vdd\}", lambda m: str(float(m[1]) * vdd), body)
+    words = body.split()
+    ts = np.array([float(x.rstrip("p")) * 1e-12 for x in words[0::2]])
+    vs = np.array([float(x) for x in words[1::2]])
+    return float(np.interp(t % ts[-1], ts, vs))
+
+
+@pytest.mark.parametrize("phase,period", [(0.0, 500e-12), (62.5e-12, 250e-12), (375e-12, 500e-12)])
+def test_clock_pwl_is_a_steady_clock_from_t0(phase, period):
+    text = lane.clock_pwl(phase, period, period / 2)
+    edge = lane.EDGE
+    for n in range(3):
+        rise = phase + n * period
+        assert _pwl_value(text, rise) == pytest.approx(0.35, abs=1e-6)          # 50 % at the phase
+        assert _pwl_value(text, rise + edge / 2) == pytest.approx(0.7, abs=1e-6)
+        assert _pwl_value(text, rise + period / 2 - edge / 2 - 1e-12) == pytest.approx(0.7, abs=1e-6)
+        assert _pwl_value(text, rise + period / 2) == pytest.approx(0.35, abs=1e-6)   # 50 % duty
+        assert _pwl_value(text, rise + period / 2 + edge / 2) == pytest.approx(0.0, abs=1e-6)
+        assert _pwl_value(text, rise - edge / 2 - 1e-12) == pytest.approx(0.0, abs=1e-6)
+    # at t = 0 it is where a clock that has always run would be: high when its last rise is
+    # less than half a period back (ck270 of the serialiser rose at -125 ps)
+    if phase == 375e-12:
+        assert _pwl_value(text, 0.0) == pytest.approx(0.7, abs=1e-6)
 
 
 def test_stream_pwl_reassembles_the_rails():
@@ -250,8 +286,8 @@ def _deck_args(tmp_path):
     header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
     header.write_text("* header\n")
     netlist.write_text("* cells\n")
-    return dict(c=CODES, prbs=False, header=str(header), netlist=str(netlist),
-                lane_files=lane.LANE_FILES, probes_taps=False, vdd=0.7)
+    return dict(c=CODES, segment=lane.segment_plan(CODES["deemph"])[1][1], header=str(header),
+                netlist=str(netlist), lane_files=lane.LANE_FILES, probes_taps=False, vdd=0.7)
 
 
 def test_simulate_runs_again_at_a_smaller_step_only_on_a_lost_step(tmp_path, monkeypatch):
@@ -265,16 +301,44 @@ def test_simulate_runs_again_at_a_smaller_step_only_on_a_lost_step(tmp_path, mon
             raise lane.spicerun.SpiceError("ngspice failed: doAnalyses: TRAN:  Timestep too small")
 
     monkeypatch.setattr(lane.spicerun, "run_ngspice", fake_run)
-    *_, step = lane.simulate(tmp_path, "lane_0db", False, **_deck_args(tmp_path))
+    *_, step = lane.simulate(tmp_path, "lane_b", False, **_deck_args(tmp_path))
     assert steps == ["4p", "2p"] and step == pytest.approx(2e-12)
-    assert (tmp_path / "lane_0db_step4ps.log").is_file()
+    assert (tmp_path / "lane_b_step4ps_op10ps.log").is_file()
 
     def other_error(deck, tstop, log):
         raise lane.spicerun.SpiceError("ngspice failed: the transient stopped at 1 ns of 7 ns")
 
     monkeypatch.setattr(lane.spicerun, "run_ngspice", other_error)
     with pytest.raises(lane.spicerun.SpiceError, match="stopped at"):
-        lane.simulate(tmp_path, "lane_0db", False, **_deck_args(tmp_path))
+        lane.simulate(tmp_path, "lane_b", False, **_deck_args(tmp_path))
+
+
+def test_simulate_tries_the_operating_point_at_a_smaller_step_with_the_same_transient(tmp_path, monkeypatch):
+    tried = []
+
+    def fake_run(deck, tstop, log):
+        lines = Path(deck).read_text().splitlines()
+        tran = next(ln for ln in lines if ln.startswith("tran ")).split()[1]
+        op = next(ln for ln in lines if ln.startswith("optran ")).split()[4]
+        tried.append((tran, op))
+        Path(log).write_text("log\n")
+        if len(tried) == 1:
+            raise lane.spicerun.SpiceError("ngspice failed: Error: Transient op failed, timestep too "
+                                           "small; doAnalyses: TRAN:  Timestep too small")
+
+    monkeypatch.setattr(lane.spicerun, "run_ngspice", fake_run)
+    *_, info, step = lane.simulate(tmp_path, "lane_b", False, **_deck_args(tmp_path))
+    assert tried == [("4p", "10p"), ("4p", "5p")] and step == pytest.approx(4e-12)
+    assert info["optran_step"] == pytest.approx(5e-12)
+    assert (tmp_path / "lane_b_step4ps_op10ps.log").is_file()
+
+    def op_always(deck, tstop, log):
+        Path(log).write_text("log\n")
+        raise lane.spicerun.SpiceError("Error: Transient op failed, timestep too small")
+
+    monkeypatch.setattr(lane.spicerun, "run_ngspice", op_always)
+    with pytest.raises(lane.spicerun.SpiceError, match="Transient op failed"):
+        lane.simulate(tmp_path, "lane_b", False, **_deck_args(tmp_path))
 
 
 def test_simulate_fails_when_every_step_is_lost(tmp_path, monkeypatch):
@@ -287,7 +351,7 @@ def test_simulate_fails_when_every_step_is_lost(tmp_path, monkeypatch):
 
     monkeypatch.setattr(lane.spicerun, "run_ngspice", always)
     with pytest.raises(lane.spicerun.SpiceError, match="Timestep too small"):
-        lane.simulate(tmp_path, "lane_0db", False, **_deck_args(tmp_path))
+        lane.simulate(tmp_path, "lane_b", False, **_deck_args(tmp_path))
     assert len(tried) == 1 + len(lane.RETRY_STEPS)
 
 
@@ -424,40 +488,11 @@ def test_model_figures_leave_out_what_a_timed_out_training_has_not(monkeypatch):
     assert "pi_code_error" not in f and "threshold_code_error" not in f
 
 
-def test_still_wck_deck_for_the_0db_run(tmp_path):
+def test_segment_deck_records_the_clock_currents(tmp_path):
     args = _deck_args(tmp_path)
-    deck, data, vectors, tstop, info = lane.write_deck(tmp_path, "lane_0db", dict(CODES, deemph=0),
-                                                       False, args["header"], args["netlist"],
-                                                       lane.LANE_FILES, False, 0.7, wck_still=True)
-    lines = deck.read_text().splitlines()
-    # the whole lane, de-emphasis 0, the WCK sources still (wi, wq low; wib, wqb high) behind 100 ohm
-    assert any(ln.startswith("Xlane") for ln in lines)
-    assert "Vs_wi s_wi 0 0" in lines and "Vs_wq s_wq 0 0" in lines
-    assert "Vs_wib s_wib 0 {vdd}" in lines and "Vs_wqb s_wqb 0 {vdd}" in lines
-    assert "Rs_wi s_wi wi 100" in lines
-    assert not any(ln.startswith("Vs_w") and "PULSE" in ln for ln in lines)
-    # the serialiser's clocks still run, the lane's step, uic
-    assert any(ln.startswith("Vs_ck90") and "PULSE" in ln for ln in lines)
-    tran = next(ln for ln in lines if ln.startswith("tran "))
-    assert tran.split()[1] == "4p" and tran.endswith("uic")
-    # the same symbols and stop time as the same run with the WCK running
-    _, _, vec_run, tstop_run, info_run = lane.write_deck(tmp_path, "lane_0db_run", dict(CODES, deemph=0),
-                                                         False, args["header"], args["netlist"],
-                                                         lane.LANE_FILES, False, 0.7)
-    assert tstop == pytest.approx(tstop_run) and info["lane"] == info_run["lane"]
-    assert vectors == vec_run
-    assert any(ln.startswith("Vs_wi") and "PULSE" in ln for ln in
-               (tmp_path / "lane_0db_run.sp").read_text().splitlines())
-    # a still WCK carries no PRBS
-    with pytest.raises(lane.BenchError):
-        lane.write_deck(tmp_path, "lane_x", CODES, True, args["header"], args["netlist"],
-                        lane.LANE_FILES, False, 0.7, wck_still=True)
-
-
-def test_main_deck_records_the_clock_currents(tmp_path):
-    args = _deck_args(tmp_path)
-    deck, _, vectors, _, info = lane.write_deck(tmp_path, "lane_main", CODES, True, args["header"],
-                                                args["netlist"], lane.LANE_FILES, False, 0.7)
+    deck, _, vectors, _, info = lane.write_deck(tmp_path, "lane_main", CODES, args["segment"],
+                                                args["header"], args["netlist"], lane.LANE_FILES,
+                                                False, 0.7)
     lines = deck.read_text().splitlines()
     clocks = [f"i(vs_{p})" for p in ("ck0", "ck90", "ck180", "ck270")]
     assert info["clocks"] == {"data": "lane_main_clocks.txt", "vectors": clocks}
@@ -489,38 +524,66 @@ def test_clock_energy_adds_the_clock_pins_to_the_serialiser(tmp_path):
         i_in = np.interp(phase, [0, 5e-12, 20e-12, 25e-12, 250e-12, 255e-12, 270e-12, 275e-12, 500e-12],
                          [0, 1, 1, 0, 0, -1, -1, 0, 0]) * 4e-15 * 0.7 / 20e-12
         currents[n] = -i_in
-    _clock_file(tmp_path / "lane_main_clocks.txt", t, currents)
-    info = {"clocks": {"data": "lane_main_clocks.txt", "vectors": names}, "first_prbs": 72}
+    # two segments: A from the frame's 4 ns (its own time 0 there), B from 9 ns; the window of
+    # the 144 compared symbols (9 .. 27 ns) split at 15 ns, where B's own symbols begin
+    frame = {"first_prbs": 72}
+    segs = [{"name": "lane_a", "g0": 32, "own": [72, 120],
+             "clocks": {"data": "a_clocks.txt", "vectors": names}},
+            {"name": "lane_b", "g0": 72, "own": [120, 216],
+             "clocks": {"data": "b_clocks.txt", "vectors": names}}]
+
+    def write(which):
+        for seg in segs:
+            local = t - seg["g0"] * UI
+            keep = local >= 0
+            _clock_file(tmp_path / seg["clocks"]["data"], local[keep],
+                        {n: v[keep] for n, v in which.items()})
+
+    write(currents)
     figures = {"symbols": 144, "energy_ser_pj_bit": 0.0016, "energy_pj_bit": 0.9}
-    got = lane.clock_energy(tmp_path, info, 0.7, figures)
+    got = lane.clock_energy(tmp_path, frame, segs, 0.7, figures)
     # 144 symbols = 18 ns = 36 periods, 288 bits
     e = 36 * 4 * 4e-15 * 0.7 ** 2 / 288 * 1e12
     assert got["energy_ser_clock_pj_bit"] == pytest.approx(e, rel=1e-6)
     assert got["energy_ser_supply_pj_bit"] == 0.0016
     assert got["energy_ser_pj_bit"] == pytest.approx(0.0016 + e)
     assert got["energy_pj_bit"] == pytest.approx(0.9 + e)
+    # segment B's file only: the same (its share read from it, A's from A's)
+    one = [dict(segs[0], own=[72, 72]), segs[1]]
+    assert lane.clock_energy(tmp_path, frame, one, 0.7, figures)["energy_ser_clock_pj_bit"] == \
+        pytest.approx(e, rel=1e-6)
+    # B's pins doubled: its share (12 of 18 ns) counts twice
+    write({n: 2 * v for n, v in currents.items()})
+    for seg in segs[:1]:
+        local = t - seg["g0"] * UI
+        keep = local >= 0
+        _clock_file(tmp_path / seg["clocks"]["data"], local[keep], {n: v[keep] for n, v in currents.items()})
+    got = lane.clock_energy(tmp_path, frame, segs, 0.7, figures)
+    assert got["energy_ser_clock_pj_bit"] == pytest.approx(e * (6 + 2 * 12) / 18, rel=1e-6)
     # ck90's and ck270's currents swapped (half a period apart): each name's pull-up intervals
     # then hold the other pin's falling edges, -2 C*vdd a period against the other two pins'
     # +2 C*vdd: 0
     swapped = dict(currents)
     swapped[names[1]], swapped[names[3]] = currents[names[3]], currents[names[1]]
-    _clock_file(tmp_path / "lane_main_clocks.txt", t, swapped)
-    got = lane.clock_energy(tmp_path, info, 0.7, figures)
+    write(swapped)
+    got = lane.clock_energy(tmp_path, frame, segs, 0.7, figures)
     assert got["energy_ser_clock_pj_bit"] == pytest.approx(0, abs=1e-6 * e)
-    _clock_file(tmp_path / "lane_main_clocks.txt", t, currents)
+    write(currents)
     # the window past the data, no clock record, a current that is no clock's, or a garbled
     # file fails
     with pytest.raises(ValueError):
-        lane.clock_energy(tmp_path, dict(info, first_prbs=200), 0.7, figures)
+        lane.clock_energy(tmp_path, {"first_prbs": 200}, segs, 0.7, figures)
     with pytest.raises(lane.BenchError):
-        lane.clock_energy(tmp_path, {"first_prbs": 72}, 0.7, figures)
+        lane.clock_energy(tmp_path, frame, [segs[0], {"name": "lane_b", "g0": 72, "own": [120, 216]}],
+                          0.7, figures)
     _clock_file(tmp_path / "other.txt", t, {"i(vvdd_ser)": currents[names[0]]})
     with pytest.raises(lane.BenchError):
-        lane.clock_energy(tmp_path, {"clocks": {"data": "other.txt", "vectors": ["i(vvdd_ser)"]},
-                                     "first_prbs": 72}, 0.7, figures)
-    (tmp_path / "lane_main_clocks.txt").write_text("time i(vs_ck0)\n0 1\n")
+        lane.clock_energy(tmp_path, frame, [dict(segs[0], clocks={"data": "other.txt",
+                                                                  "vectors": ["i(vvdd_ser)"]}), segs[1]],
+                          0.7, figures)
+    (tmp_path / "b_clocks.txt").write_text("time i(vs_ck0)\n0 1\n")
     with pytest.raises(lane.spicerun.SpiceError):
-        lane.clock_energy(tmp_path, info, 0.7, figures)
+        lane.clock_energy(tmp_path, frame, segs, 0.7, figures)
 
 
 def test_pull_up_intervals_follow_the_bench_clock():
@@ -529,7 +592,9 @@ def test_pull_up_intervals_follow_the_bench_clock():
     got = lane.pull_up_intervals(125e-12, 500e-12, 1e-9, 2.2e-9)
     want = [(1.1125e-9, 1.3625e-9), (1.6125e-9, 1.8625e-9), (2.1125e-9, 2.3625e-9)]
     assert len(got) == 3 and np.allclose(got, want, rtol=0, atol=1e-18)
-    assert lane.pulse(125e-12, 500e-12, 250e-12).startswith("PULSE(0 {vdd} 112.500p 25p 25p 225.000p")
+    # the bench's ck90 rises from 112.5 ps and falls from 362.5 ps
+    assert lane.clock_pwl(125e-12, 500e-12, 250e-12).startswith(
+        "PWL(0.000p 0 112.500p 0 137.500p {vdd} 362.500p {vdd} 387.500p 0")
 
 
 def test_spice_cpu_reads_the_analysis_time(tmp_path):
