@@ -1162,23 +1162,39 @@ def trained_codes(result, lane=0):
     return c
 
 
-def model_figures(params, result):
-    """The model bench's figures from the parameter file and the training's results.
-
-    margin_ui and margin_linear_ui: model.ser.margin at the trained codes of the 8 lanes, on the
-    Slice of the same seed as the training (its offsets and skews). pi_code_error and
-    threshold_code_error: the training's codes against the model's eye centre (the logic
-    bench's judge); they are left out, so that their rows fail, when some lane has no
-    model eye centre to compare with. Error rates are estimates (model/README.md).
-    """
-    from model import ser
+def trained_margin(params, result, linear):
+    """model.ser.margin at the trained codes of the 8 lanes, on the Slice of the training's seed.
+    params: a Params, or the path of a parameter file (a worker process loads it)."""
+    from model import params as mparams, ser
     from model.slice import Slice
+    if isinstance(params, (str, Path)):
+        params = mparams.load(Path(params))
     model = Slice(params, seed=result.get("seed", "slice"))
     for lane, row in enumerate(result["lanes"]):
         c = trained_codes(result, lane)
         model.set_codes(lane, c["msb"], c["lsb"], c["deemph"], c["pi"], c["thresholds"])
-    real = ser.margin(model)
-    linear = ser.margin(model, linear=True)
+    return ser.margin(model, linear=linear)
+
+
+def model_figures(params, result, path=None):
+    """The model bench's figures from the parameter file and the training's results.
+
+    margin_ui and margin_linear_ui: model.ser.margin at the trained codes of the 8 lanes, on the
+    Slice of the same seed as the training (its offsets and skews); with path (the parameter
+    file of params) the two run side by side in two worker processes, else in turn here.
+    pi_code_error and threshold_code_error: the training's codes against the model's eye centre
+    (the logic bench's judge); they are left out, so that their rows fail, when some lane has
+    no model eye centre to compare with. Error rates are estimates (model/README.md).
+    """
+    if path is None:
+        real = trained_margin(params, result, False)
+        linear = trained_margin(params, result, True)
+    else:
+        import multiprocessing
+        from concurrent.futures import ProcessPoolExecutor
+        with ProcessPoolExecutor(2, mp_context=multiprocessing.get_context("spawn")) as pool:
+            jobs = [pool.submit(trained_margin, str(path), result, linear) for linear in (False, True)]
+            real, linear = (job.result() for job in jobs)
     figures = {"margin_ui": real["margin_ui"], "margin_linear_ui": linear["margin_ui"],
                "margin_lane": real["lane"], "margin_slicer": real["slicer"],
                "offset_before_mv": result["offset_before_mv"],
@@ -1230,7 +1246,7 @@ def run(args):
         params, result = characterise_and_train(folder, header, netlist, vdd, corner, args.bench,
                                                 ideal=args.bench == "lane")
         if args.bench == "model":
-            print_figures(dict(model_figures(params, result), **result["cpu"]),
+            print_figures(dict(model_figures(params, result, folder / "params.json"), **result["cpu"]),
                           MODEL_FIGURES + ("margin_lane", "margin_slicer", "lanes_done",
                                            "cpu_char_s", "cpu_train_s"))
             return
@@ -1351,7 +1367,8 @@ def main():
     parser.add_argument("--plot", metavar="DIR", help="write docs/img/eye_tt.png from a run folder")
     parser.add_argument("--png", default=str(ROOT / "docs" / "img" / "eye_tt.png"))
     parser.add_argument("--behavioural", action="store_true", help="the stand-in lane (no signoff row)")
-    parser.add_argument("--no-0db", action="store_true", help="skip the rlm_0db run")
+    parser.add_argument("--no-0db", action="store_true",
+                        help="no linearity pattern at de-emphasis 0 (no rlm_0db)")
     parser.add_argument("--bench", choices=("lane", "model"), default="lane",
                         help="model: the characterisation, the model and the training only")
     parser.add_argument("--codes", metavar="TOML",

@@ -71,6 +71,21 @@ Short notes, newest last within each block. Each names the run or check that sho
   wire_wck_scale. Fix: those nets are clock nets of the WCK path in both, `{wire_clk*cap_scale*
   wire_wck_scale}`; ck and ckb carry `{wire_clk*cap_scale}` as in rx.
 
+- **The lane's DC operating point failed, and its transient operating point at 20 ps for one
+  start.** To start the lane's segments from an operating point instead of a ramped 40 UI
+  prefix, `op` on the whole lane at tt (its codes, supplies at vdd) failed under KLU and under
+  the sparse solver, through gmin and source stepping, with `rshunt` 1e12 and 1e9 ohm and gmin
+  1e-10 added, and with the bench's clocks at t = 0 in their steady state (at 0 V all four
+  serialiser phases left the mux4's shared node undriven): singular matrices at the s2d's inner
+  nodes, a StrongARM's tail, the ctle's off device and NaN in the kit cells. Fix: ngspice's
+  transient operating point (`optran 0 0 0 STEP 5n 0`: the circuit with every source at its
+  t = 0 value, run 5 ns) finds it; the clocks' sources are written in their steady state from
+  t = 0 (one period repeated) so that the operating point has the serialisers' windows driven.
+  At a step of 20 ps it failed ("Transient op failed, timestep too small", NaN in the kit
+  cells) for the segment that starts at level 1 and not for the one at level 0; at 10 ps and
+  at 5 ps both pass (runs Q1 and Q5 of docs/runs.md, tt). The bench runs it at 10 ps and tries 5 ps when
+  it fails.
+
 ## Driver
 - **The first UI after a full-scale step is low at de-emphasis code 0** (`signoff sim
   signoff/ebb_quad.toml driver --corner tt`, 2026-12-18: -1.55 dB against 0 +- 0.5 dB; code 7
