@@ -219,6 +219,14 @@ Short notes, newest last within each block. Each names the run or check that sho
   the code range (lane 5, slicer 2). Also open, read from the files and not run: the threshold
   waits are sized for an 18 ns selector (the RTL header), while `model/params/ss.json` has
   `vsel.tau_s` = 25.8 ns, so at ss a 4-code step would have about 4 exp(-67/25.8) = 0.3 codes left when its window opens.
+- **A shared logic binary that was no Verilator build** (`signoff sim ... model --corner tt`,
+  2026-12-19, before Q3 of "Runs behind the figures"): the training stopped at "Exec format
+  error". Cause: a first draft of the shared build's tests took the real build/logic_bin as
+  their default folder (a default argument bound when run.py was loaded, before the tests
+  pointed it elsewhere) and wrote a stand-in binary with a matching stamp; `make logic-bin` then
+  kept that file, since make relinks only a binary older than its objects. Fix: the folder is
+  read when a function is called, and `--build-shared` builds from an empty folder; a test
+  checks that an older build's files are gone.
 ## Model
 - **The margin search found crossings of 1e-12 that were not there.** The error rate against
   phase, computed on a 0.5 ps grid, was put onto a finer grid for the jitter's convolution by a

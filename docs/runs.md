@@ -777,3 +777,97 @@ model and logic figures equal L11 .. L13, B17 .. B22 and H7.
 
 A second CI run on commit d5cc028 (the post scripts sharing one argument reader): exit 0, SIGNOFF OPEN,
 spec 22 of 39 items in 1,510 s, faults 3 of 3 in 516 s, 433 tests passed, wall time 34 min 35 s.
+
+## Cost of CI, second cut (2026-12-19)
+The reference is the last `.ci/run` on a clean clone of commit d5cc028 (8 cores, 34 min 35 s:
+pytest and setup about 1 min, spec 1,510 s, faults 516 s), read from its run folders (logs and
+file times): its lane at ff took 1,506 s of wall (characterisation 3.4 min, Verilator build and
+training 1.8 min, run 1 20 min beside run 2), tt 1,426 s and ss 1,334 s; its model benches 362 to
+463 s. The runs below shared the 8 cores with other runs (load average 11 to
+15), so their CPU seconds are inflated about as the reference's were; the iterations and
+time points that ngspice printed are the load-free measure. IDs Q1 .. ; all at tt unless named.
+
+### What changed
+- **The lane from an operating point, in two segments side by side** (`benches/lane.py`,
+  its docstring). The Newton operating point of the whole lane fails (Q1), so each segment
+  starts from ngspice's transient operating point (`optran`: every source held at its t = 0
+  value, 5 ns in steps of 10 ps; the clocks' sources written in their steady state from t = 0)
+  and holds its first level 8 UI. Segment A: the linearity pattern and PRBS symbols 0 .. 75 of
+  the 144, 8 more as run-out; when the trained de-emphasis is not 0, a register write to code 0
+  through the code pins' 100 ohm sources, 16 UI of settling and the pattern again (rlm_0db;
+  with code 0 trained, the one pattern gives both). Segment B: a level near the history's
+  mean, 48 UI of warm-up (the channel's step is within 3 % of its end 6 ns after an edge, the
+  equaliser's within 0.5 % after 0.7 ns, the clock driver's coupling settles with 0.8 ns), then
+  symbols 76 .. 143 to the frame's end. 136 UI each at tt and ff, 156 and 160 at ss, against
+  the single run's 228 and run 2's 92 (run 2 is gone). The analysis joins the decisions (one a
+  UI, none missing or twice) and the waveforms; the energy is counted, as before, over the 144
+  compared symbols as they leave the serialiser, A's share and B's from each.
+- **The characterisation in three processes** (`model/characterise.py`, layout): the PI part
+  in a worker of its own from the start, the DC table two decks at a time beside it, then the
+  ladder, slicer, vsel and ctle parts in a second worker beside the step and the crosstalk. The
+  PI part (82 s unloaded, 99 to 111 s here) is now the characterisation's wall.
+- **One Verilator build** (`make logic-bin`, a step of `make test` before signoff;
+  `rtl/tb/logic/run.py`): the logic bench and the trainings of the model and lane benches take
+  build/logic_bin's binary while its stamp names the SHA-256 of their tree's RTL sources
+  (rtl/sources.f and each file), the wrapper tb_logic.sv, the top, the flags, the time scale and
+  the tools, and the binary's own SHA-256; checked on every run, so a fault's copy with patched
+  RTL (fault_logic) builds its own and one with unpatched RTL (fault_circuit_model) shares it.
+  A build costs 71 CPU-s (Q2); 16 runs of a CI share it (12 model and lane runs, 3 in
+  fault_circuit_model, the logic bench): about 17 CPU-minutes less, and 40 s less on the lane's
+  path.
+- **The model bench's two margins side by side** (`benches/lane.py`, model_figures): the real
+  and the linear margin in two worker processes, 35.7 s of wall against 78 s in turn (Q9).
+
+### Runs
+| run | command | CPU | wall | figures |
+|---|---|---|---|---|
+| Q1 | ngspice by hand on the reference's tt deck of run 1 (build/exp/op_*): `op` with KLU, with the sparse solver, with `rshunt` 1e12, with the clocks at t = 0 in their steady state, with `rshunt=1e9 gmin=1e-10`; then `optran 0 0 0 10p 5n 0` before a 2 ns transient | - | 1 to 15 min each | every `op` failed (singular matrices at the s2d's inner nodes, a slicer's tail, the ctle's off device; NaN in the kit cells; gmin, source stepping and ngspice's default transient op failed); the transient op passed: 1,976 iterations, thresholds within 0.3 mV of the threshold path's operating point, the clocks switching from the first period |
+| Q2 | `make logic-bin`, then `python3 rtl/tb/logic/run.py --train PARAMS --json OUT --workdir build/exp/train_tt --ideal` on the reference's tt params.json | 71.0 s (build), 48.6 s (training) | 0:40, 0:49 | the training on the shared binary: train.json equal to the reference's |
+| Q3 | `signoff sim signoff/ebb_quad.toml model --corner tt --at wire_wck_scale=1.0 --out build/q/model_tt` (margins still in turn) | 366 s (reference: char 236.6 + training 118.7 + margins) | 4:07 (reference 6:02) | params.json equal to the reference's but for its generator line; margin_ui 0.0347365, margin_linear_ui 0, train_word_clocks 46,069, pi_code_error 1, threshold_code_error 1, offsets 25.8065 / 1.29032 mV, 8 lanes done: the reference's (B17); cpu_char_s 240.4, cpu_train_s 50.8 (118.7) |
+| Q4 | `signoff sim signoff/ebb_quad.toml lane --corner tt --out build/q/lane_tt`, the operating point at a step of 20 ps | - | stopped | segment B (level 1) "Transient op failed, timestep too small", at 4 and 2 ps of transient step; A passed (docs/failures.md) |
+| Q5 | ngspice by hand on Q4's lane_b.sp with `optran` at 10 ps and at 5 ps, 200 ps of transient | - | 0:50 | both pass |
+| Q6 | `signoff sim signoff/ebb_quad.toml lane --corner tt --out build/q/lane_tt` | 1,343 s (reference: char 258.8, training 133.1, run 1 1,124.5, run 2 335.0, 1,851 s of parts) | 12:29 (reference 23:46) | see the table below; characterisation 2:44 of wall (cpu 276.7 s), training 0:46 (44.8 s), segments 8:50 side by side: A 499.7 s (26,705 iterations, 6,873 time points, its operating point 40 s), B 530.1 s (28,192, 7,296); the reference's runs 1 and 2 took 41,790 and 10,828 iterations |
+| Q7 | `signoff sim signoff/ebb_quad.toml lane --corner ss --out build/q/lane_ss` | 1,361 s (reference: char 261.0, training 131.9, run 1 1,020.2, run 2 326.5, 1,740 s of parts) | 12:40 (reference 22:14) | see the table below; characterisation 2:33 (258.7 s), training 0:52 (47.3 s), segments 9:11: A 504.3 s (28,779 iterations, 7,766 time points; the de-emphasis written from 1 to 0 at 12.5 ns of its time), B 549.0 s (31,030, 8,368); the reference's runs 1 and 2 took 37,118 and 10,300 iterations; params.json equal to the reference's but for its generator line |
+| Q9 | `model_figures` of benches/lane.py on Q3's params.json and train.json, the two margins in two processes (build/patch/margins2.py, not committed) | 78 s | 0:35.7 | margin_ui 0.0347365, margin_linear_ui 0: Q3's |
+
+Figures against the reference (L11 at tt, L12 at ss; held to the same errors,
+sub-eye heights within 1.5 mV, widths within 0.01 UI, RLM within 0.002, energy within 1 %):
+| figure | tt reference | tt Q6 | ss reference | ss Q7 |
+|---|---|---|---|---|
+| trained codes | 1/4, 0, 2, 14 13 12 / 14 13 12 | the same | 2/3, 1, 1, 22 13 5 / 22 13 6 | the same |
+| symbol_errors / symbols | 0 / 144 | 0 / 144 | 0 / 144 | 0 / 144 |
+| subeye_height_mv | 68.7916 | 68.3516 (-0.44) | 37.2444 | 37.0729 (-0.17) |
+| subeye_width_ui | 0.318583 | 0.311843 (-0.0067) | 0 | 0 (the widths of the other sub-eyes within 0.003 UI) |
+| sub-eye heights ck; ckb (mV) | 69.1 68.8 72.5; 73.9 81.5 73.2 | 68.4 69.1 72.2; 74.2 81.1 73.2 | | 37.1 46.0 46.4; 39.2 50.4 46.3 (reference 37.2 46.1 46.5; 39.5 50.6 46.2) |
+| rlm_trained / rlm_0db | 0.936924 / 0.937369 | 0.936921 / 0.937365 | 0.989115 / 0.982512 | 0.98914 / 0.982531 |
+| energy_pj_bit | 0.879614 | 0.879592 (-0.003 %) | 0.659709 | 0.659696 (-0.002 %) |
+| agree_height_pct / agree_width_pct | 1.59676 / 14.7982 | 15.1853 / 8.05467 | 26.856 / 17.2821 | 27.4428 / 17.0269 |
+The energy is counted over the same kind of interval as before: the 144 compared symbols as
+they leave the serialiser (frame symbols 72 .. 215), 288 bits, the supplies and the clock pins.
+At tt segment A reproduces the single run (v(slin) within 0.036 mV of it over A's own window);
+in segment B v(slin) is 0.63 mV lower just after the join, 0.24 mV at the end: the channel's
+slow tail of the history that B's prefix level (1) stands for (a linear estimate from the
+characterised step gave 0.56 mV). That moved ck's low sub-eye from 69.1 to 68.4 mV, below ck's
+middle one (68.8 to 69.1), so the smallest sub-eye is now ck's low one: the model's height for
+it is 78.7 mV against 69.9 for the middle one, and agree_height went from 1.6 % to 15.2 %
+(its row, at most 20 %, still met), agree_width from 14.8 to 8.1 %.
+
+### Expected wall of a whole CI on 8 cores
+From the reference's run folders and the runs above; the machine is shared in CI as here.
+| part | reference | expected | how |
+|---|---|---|---|
+| setup and pytest | about 1 min | about 1.3 min | 462 tests, 122 s here under load |
+| make logic-bin | - | 0.7 min | Q2 |
+| lane ff (the spec phase's critical path) | 25.1 min | about 16 min | characterisation 2.7, training 0.8, segments about 12.5 (B's iterations against run 1's: 0.67) |
+| lane tt, ss | 23.8, 22.2 min | 12.5 (Q6), about 12 | |
+| model, 6 runs | 6.0 to 7.7 min | 3.5 to 4 min each | Q3 less the margins' 40 s (Q9) |
+| pi, 6 runs | about 9.5 min each | the same | not changed |
+| driver 3, ctle 3, logic, channel, reset | 4, 1.2, 4.3 min ... | the same, the logic bench 0.6 min less | its build shared |
+| spec phase | 25.2 min | about 23 min | bound by CPU, not by the lane: about 188 CPU-minutes against 203 (the builds 15 less, the lanes' segments about 4 % more iterations than runs 1 and 2), 23.5 minutes of 8 cores packed |
+| faults | 8.6 min | about 6 min | fault_circuit_model's two rounds of a model run of about 3 min (the characterisation 1.5 and training 0.8 on a quieter machine, margins 0.6) |
+| all | 34.6 min | about 31 min | |
+The critical path is now the machine's CPU in the spec phase, not the lane: the lane at ff
+ends after about 16 minutes, and the spec phase's 188 CPU-minutes need 23.5 minutes of 8
+cores. Under 25 minutes needs about 50 CPU-minutes less in the spec phase: the transistor
+lanes' segments (about 75 CPU-minutes), the pi bench (6 runs, about 45) and the twelve
+characterisations (about 52) are what is left.
