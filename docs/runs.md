@@ -853,21 +853,31 @@ it is 78.7 mV against 69.9 for the middle one, and agree_height went from 1.6 % 
 (its row, at most 20 %, still met), agree_width from 14.8 to 8.1 %.
 
 ### Expected wall of a whole CI on 8 cores
-From the reference's run folders and the runs above; the machine is shared in CI as here.
+The reference's run folders give each bench's start and end: signoff ran eight benches at a
+time, the three lanes from the start to the end of the spec phase (1,334 to 1,506 s), the five
+other places through the six pi runs (552 to 594 s each), the drivers (224 to 245 s), the
+channel, the six model runs (362 to 463 s), the logic bench (260 s), reset and ctle (64 to 74 s).
+With two processes in each lane and in each model bench's characterisation, more than eight
+processes ran at once, so the spec phase was bound by the machine's CPU as much as by the lane:
+the benches' CPU, counted as above (the pi, driver, ctle and logic benches at their wall times
+the load's share, about 0.73), adds up to about 192 CPU-minutes, 24.0 minutes of 8 cores,
+against the 25.2 minutes measured.
 | part | reference | expected | how |
 |---|---|---|---|
 | setup and pytest | about 1 min | about 1.3 min | 462 tests, 122 s here under load |
 | make logic-bin | - | 0.7 min | Q2 |
-| lane ff (the spec phase's critical path) | 25.1 min | about 16 min | characterisation 2.7, training 0.8, segments about 12.5 (B's iterations against run 1's: 0.67) |
-| lane tt, ss | 23.8, 22.2 min | 12.5 (Q6), about 12 | |
-| model, 6 runs | 6.0 to 7.7 min | 3.5 to 4 min each | Q3 less the margins' 40 s (Q9) |
-| pi, 6 runs | about 9.5 min each | the same | not changed |
-| driver 3, ctle 3, logic, channel, reset | 4, 1.2, 4.3 min ... | the same, the logic bench 0.6 min less | its build shared |
-| spec phase | 25.2 min | about 23 min | bound by CPU, not by the lane: about 188 CPU-minutes against 203 (the builds 15 less, the lanes' segments about 4 % more iterations than runs 1 and 2), 23.5 minutes of 8 cores packed |
-| faults | 8.6 min | about 6 min | fault_circuit_model's two rounds of a model run of about 3 min (the characterisation 1.5 and training 0.8 on a quieter machine, margins 0.6) |
-| all | 34.6 min | about 31 min | |
-The critical path is now the machine's CPU in the spec phase, not the lane: the lane at ff
-ends after about 16 minutes, and the spec phase's 188 CPU-minutes need 23.5 minutes of 8
-cores. Under 25 minutes needs about 50 CPU-minutes less in the spec phase: the transistor
-lanes' segments (about 75 CPU-minutes), the pi bench (6 runs, about 45) and the twelve
-characterisations (about 52) are what is left.
+| lane ff | 25.1 min | about 16 min | Q8 |
+| lane tt, ss | 23.8, 22.2 min | 12.5, 12.7 min | Q6, Q7 |
+| model, 6 runs | 6.0 to 7.7 min | about 3.5 min each | Q3 less the margins' 40 s (Q9) |
+| pi, 6 runs; driver 3; ctle 3; channel; reset | 9.2 to 9.9; 3.7 to 4.1; 1.1 to 1.2; 1.1; 0 min | the same | not changed |
+| logic | 4.3 min | about 3.7 min | its build shared |
+| spec phase | 25.2 min | about 20 to 23 min | bound by CPU: about 161 to 184 CPU-minutes against 192; the low figure counts the lanes' CPU seconds of Q6 and Q7, the high one their iterations (segments A and B together 4 % more than runs 1 and 2 at tt), since a second of CPU bought less under the reference's load |
+| faults | 8.6 min | about 6 min | fault_circuit_model's two rounds of a model run of about 3 min (characterisation 1.5, training 0.8 and margins 0.6 on the quieter machine of the fault phase); fault_logic and fault_circuit beside it, as before |
+| all | 34.6 min | about 28 to 31 min | |
+The critical path of the spec phase is no longer the lane at ff (about 16 minutes now) but the
+machine's CPU: under 25 minutes needs about 25 to 50 CPU-minutes less in the spec phase. What
+is left is what the rows measure: the lanes' segments (about 70 to 75 CPU-minutes in all), the
+six pi runs (about 42) and the twelve characterisations of the model and lane benches (about
+50). The segments cost as much CPU as runs 1 and 2 did: the two operating points (about 2,000
+iterations each), B's 48 UI of warm-up, A's run-out and the two tails are what the split costs
+against the single run's prefix and run 2.
