@@ -828,7 +828,9 @@ time points that ngspice printed are the load-free measure. IDs Q1 .. ; all at t
 | Q5 | ngspice by hand on Q4's lane_b.sp with `optran` at 10 ps and at 5 ps, 200 ps of transient | - | 0:50 | both pass |
 | Q6 | `signoff sim signoff/ebb_quad.toml lane --corner tt --out build/q/lane_tt` | 1,343 s (reference: char 258.8, training 133.1, run 1 1,124.5, run 2 335.0, 1,851 s of parts) | 12:29 (reference 23:46) | see the table below; characterisation 2:44 of wall (cpu 276.7 s), training 0:46 (44.8 s), segments 8:50 side by side: A 499.7 s (26,705 iterations, 6,873 time points, its operating point 40 s), B 530.1 s (28,192, 7,296); the reference's runs 1 and 2 took 41,790 and 10,828 iterations |
 | Q7 | `signoff sim signoff/ebb_quad.toml lane --corner ss --out build/q/lane_ss` | 1,361 s (reference: char 261.0, training 131.9, run 1 1,020.2, run 2 326.5, 1,740 s of parts) | 12:40 (reference 22:14) | see the table below; characterisation 2:33 (258.7 s), training 0:52 (47.3 s), segments 9:11: A 504.3 s (28,779 iterations, 7,766 time points; the de-emphasis written from 1 to 0 at 12.5 ns of its time), B 549.0 s (31,030, 8,368); the reference's runs 1 and 2 took 37,118 and 10,300 iterations; params.json equal to the reference's but for its generator line |
+| Q8 | `signoff sim signoff/ebb_quad.toml lane --corner ff --out build/q/lane_ff` | 1,646 s (reference: char 267.3, training 133.8, run 1 1,193.6, run 2 351.9, 1,947 s of parts) | 14:54 (reference 25:06) | characterisation 1:58 (246.3 s), training 0:49 (50.1 s), segments 12:01: A 663.2 s (28,511 iterations, 7,015 time points), B 717.8 s (30,507, 7,583); the reference's runs 1 and 2 took 44,921 and 11,251 iterations; trained codes 4/3, 0, 2, 14 14 12 / 14 14 13 as L13; 0 errors of 144; subeye_height_mv 76.5899 (L13 77.6689, -1.08), subeye_width_ui 0.392415 (0.391328), heights ck 76.6 85.3 83.0, ckb 79.3 84.4 78.6 mV (77.7 84.8 83.0, 80.3 84.4 78.8); rlm_trained 0.907166 (0.907159), rlm_0db 0.907452 (0.907409); energy_pj_bit 1.26558 (1.26562); agree_height_pct 16.3213 (14.7052: the same sub-eye, the model's 89.09 mV), agree_width_pct 11.4751 (11.6588); params.json equal to L13's but for its generator line |
 | Q9 | `model_figures` of benches/lane.py on Q3's params.json and train.json, the two margins in two processes (build/patch/margins2.py, not committed) | 78 s | 0:35.7 | margin_ui 0.0347365, margin_linear_ui 0: Q3's |
+| Q10 | a clone of the tree in /tmp with build/logic_bin copied in (as signoff's copy of the project holds the build folder), `patch -p1 -i tests/faults/fault_logic.patch`, then fault_logic's command `python3 rtl/tb/logic/run.py --cases tx_order --strict --workdir build/fault_logic`; the patch taken back and the same case again | 91 s (with its own build) | 1:03 | with the patch: the stamp did not match, the run built its own binary and `case tx_order: FAIL` (post rails wrong), exit 1; without it: the shared binary taken, `case tx_order: PASS` |
 
 Figures against the reference (L11 at tt, L12 at ss; held to the same errors,
 sub-eye heights within 1.5 mV, widths within 0.01 UI, RLM within 0.002, energy within 1 %):
@@ -850,7 +852,8 @@ slow tail of the history that B's prefix level (1) stands for (a linear estimate
 characterised step gave 0.56 mV). That moved ck's low sub-eye from 69.1 to 68.4 mV, below ck's
 middle one (68.8 to 69.1), so the smallest sub-eye is now ck's low one: the model's height for
 it is 78.7 mV against 69.9 for the middle one, and agree_height went from 1.6 % to 15.2 %
-(its row, at most 20 %, still met), agree_width from 14.8 to 8.1 %.
+(its row, at most 20 %, still met), agree_width from 14.8 to 8.1 %. At ff (Q8) the same
+sub-eye, ck's low one, is the smallest before and after, 1.08 mV lower in the segments.
 
 ### Expected wall of a whole CI on 8 cores
 The reference's run folders give each bench's start and end: signoff ran eight benches at a
@@ -866,7 +869,7 @@ against the 25.2 minutes measured.
 |---|---|---|---|
 | setup and pytest | about 1 min | about 1.3 min | 462 tests, 122 s here under load |
 | make logic-bin | - | 0.7 min | Q2 |
-| lane ff | 25.1 min | about 16 min | Q8 |
+| lane ff | 25.1 min | 14.9 min | Q8 |
 | lane tt, ss | 23.8, 22.2 min | 12.5, 12.7 min | Q6, Q7 |
 | model, 6 runs | 6.0 to 7.7 min | about 3.5 min each | Q3 less the margins' 40 s (Q9) |
 | pi, 6 runs; driver 3; ctle 3; channel; reset | 9.2 to 9.9; 3.7 to 4.1; 1.1 to 1.2; 1.1; 0 min | the same | not changed |
@@ -874,7 +877,7 @@ against the 25.2 minutes measured.
 | spec phase | 25.2 min | about 20 to 23 min | bound by CPU: about 161 to 184 CPU-minutes against 192; the low figure counts the lanes' CPU seconds of Q6 and Q7, the high one their iterations (segments A and B together 4 % more than runs 1 and 2 at tt), since a second of CPU bought less under the reference's load |
 | faults | 8.6 min | about 6 min | fault_circuit_model's two rounds of a model run of about 3 min (characterisation 1.5, training 0.8 and margins 0.6 on the quieter machine of the fault phase); fault_logic and fault_circuit beside it, as before |
 | all | 34.6 min | about 28 to 31 min | |
-The critical path of the spec phase is no longer the lane at ff (about 16 minutes now) but the
+The critical path of the spec phase is no longer the lane at ff (14.9 minutes in Q8) but the
 machine's CPU: under 25 minutes needs about 25 to 50 CPU-minutes less in the spec phase. What
 is left is what the rows measure: the lanes' segments (about 70 to 75 CPU-minutes in all), the
 six pi runs (about 42) and the twelve characterisations of the model and lane benches (about
