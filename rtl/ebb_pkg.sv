@@ -45,7 +45,9 @@ package ebb_pkg;
     OpTrimEval = 5'd17,  // level trim: smallest sub-eye of this combination against the best
     OpLvlBest  = 5'd18,  // level trim: the best combination
     OpFinish   = 5'd19,  // lane done unless timed out
-    OpAcqEval  = 5'd20   // acquisition: this PI point's open sub-eyes against the best
+    OpAcqEval  = 5'd20,  // acquisition: this PI point's open sub-eyes against the best
+    OpTLadLo   = 5'd21,  // final pass T3: lower edge ladder, probe arg (0..6) one code up
+    OpTLadHi   = 5'd22   // final pass T3: upper edge ladder, probe arg (0..6) one code down
   } op_e;
 
   // One lane's codes: the outputs of the training, in fixed registers a lane.
@@ -79,7 +81,8 @@ package ebb_pkg;
     logic [5:0]      plo;      // PI run's lower edge, offset from pbase (two's complement)
     logic [5:0]      phi;      // PI run's upper edge, offset from pbase
     logic            popen;    // pbase open
-    logic [5:0]      popa;     // a PI probe's first window: slicers open at their lower quarter
+    logic [5:0]      popa;     // a PI probe's first window: slicers open at their lower quarter;
+                               // in T3's ladders: slicers with an open probe in this ladder
     logic            pup;      // the scan up still in the run
     logic            pdn;      // the scan down still in the run
     logic [5:0][4:0] lo;       // lowest open threshold code (during the grid: first open point)
@@ -92,8 +95,6 @@ package ebb_pkg;
   // A lane's counts as the shared datapath reads them.
   typedef struct packed {
     logic [5:0] open;          // slicer k: the lane locked and the slicer's count 0
-    logic [5:0] open1;         // slicer k: the lane locked and the slicer's count at most
-                               // FinalMaxErrs (the final threshold pass, T3)
   } res_t;
 
   // Widths of the records, for flat vectors of eight lanes (lane l at [W*l +: W]).
@@ -108,14 +109,15 @@ package ebb_pkg;
   localparam logic [4:0] ArgP0 = 5'd0;  // first PI pass
   localparam logic [4:0] ArgP1 = 5'd1;  // final PI pass: time-out if not open
 
-  // The final threshold pass (T3) takes a slicer as open at a code when its count of one
-  // window is at most FinalMaxErrs (every other pass: 0). Under the slicer's noise an edge
-  // with many samples near it shuts a window at 0 errors one to two codes before an edge with
-  // few, which moves the middle of the run; one error allowed moves both edges out toward
-  // their noiseless codes. The schedule marks T3's threshold operations with arg bit 4
-  // (ArgFinal); their other arguments are below 16.
-  localparam int unsigned FinalMaxErrs = 1;
-  localparam logic [4:0]  ArgFinal     = 5'd16;
+  // The final threshold pass (T3) finds each edge of a slicer's run by a ladder of LadderSteps
+  // probes one code apart across the edge that the threshold pass before it (T2) found, from
+  // outside the run inward: the edge is the ladder's outer code plus the number of its probes
+  // that were shut (a window with an error). Under the slicer noise each probe near the edge is
+  // open by chance, and the count is the sum of those chances, which puts the edge where a probe
+  // is open half the time, whether one pattern or many set the edge; a halving stops at the
+  // first chance outcome. The ladders start LadderReach codes outside T2's edges.
+  localparam int unsigned LadderSteps = 7;
+  localparam logic [4:0]  LadderReach = 5'd3;
 
   // The next 16 bits t[0..15] (bit k of the result is t[k]) from a state.
   function automatic logic [15:0] prbs7_bits(logic [6:0] state);

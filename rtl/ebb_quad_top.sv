@@ -47,8 +47,7 @@
 // decisions from its own counts; the codes in place are the start codes (reset: level 2/3,
 // de-emphasis 1, PI 0, thresholds 16). A probe sets codes, waits,
 // relocks after a PI change, counts 32 words (256 symbols: each slicer sees all 127 PRBS7
-// positions) and calls a slicer open if its count is 0 while locked (in the final threshold pass
-// T3, at most 1: step 5).
+// positions) and calls a slicer open if its count is 0 while locked.
 //   1. Acquisition: 4 PI points over one UI (0, 8, 16, 24: the eye repeats a UI later);
 //      at each, after a relock, every threshold at once at codes 0, 8, 16, 24, 31 (every other
 //      point of the threshold passes' grid), each point
@@ -79,21 +78,21 @@
 //      measured by a threshold pass (as T0, without the centre), its smallest sub-eye the
 //      smallest run of error-free codes of the six slicers; the largest is kept (the first
 //      of equals). None open: trim time-out, the lane stops.
-//   5. T2, P1 and T3 as T0 and P0 at the best combination: the PI code at the middle of the
-//      run of PI codes where every slicer is open, then each threshold code at the middle of
-//      its run of error-free codes. T3's (lo + hi) mod 2 is the offset left after trim
-//      (half-codes). The base PI code shut in P1, or a slicer with no open code in T3: eye
-//      time-out, the lane stops.
-//      T3 alone takes a slicer as open at a code when its window counts at most FinalMaxErrs
-//      = 1 error (ebb_pkg), with the same probes and windows as T0. Under the slicer noise
-//      (2 mV rms against a code of 2.45 mV at ss) a window at 0 errors shuts an edge with
-//      many samples near it a code or two before a sparse one, and a grid point inside the
-//      run shut by a single error cuts the run to the 3 codes that the halving looks at
-//      beyond the last open point; on train_ss both moved a middle 2 codes off the noiseless
-//      one (lane 0, slicer 4: 14 against 16; "Runs behind the figures", section "Logic on
-//      the characterised model: the final threshold pass", runs H1 and H2). The other
-//      passes keep 0 errors: the change is confined to the pass whose codes are the result
-//      (T0, the trim and T2 were not tried with it).
+//   5. T2 and P1 as T0 and P0 at the best combination: the PI code at the middle of the run
+//      of PI codes where every slicer is open; the base PI code shut in P1 is the eye time-out.
+//   6. Final threshold pass T3 at that PI code, each edge by a ladder of LadderSteps = 7
+//      probes one code apart (ebb_pkg), from LadderReach = 3 codes outside T2's edge inward
+//      (the lower edge's ladder up from lo - 3, held at T2's hi; the upper edge's down from
+//      hi + 3, held at the new lo): the edge is the ladder's outer code plus the number of its
+//      probes that were shut, and each threshold goes to the middle (lo + hi) / 2. Under the
+//      slicer noise (2 mV rms against a code of 2.45 .. 2.71 mV) a probe near an edge is open by
+//      chance, and the count adds those chances: it puts the edge where a probe is open half
+//      the time, whether one pattern or many set it. A halving (T0, T2) stops at the first
+//      chance outcome, and a window that allows one error (the first form of T3) passes codes
+//      beyond an edge that a single pattern sets, 2 .. 3 codes at ff on runs cut by the code
+//      range, whose other end can't move to match ("Runs behind the figures", section "The
+//      final threshold pass at ff"). T3's (lo + hi) mod 2 is the offset left after trim
+//      (half-codes). A slicer with no open probe in either ladder: eye time-out, the lane stops.
 //   A lane that stops keeps its codes, and is not done; train_done_o needs every lane done.
 //   When every lane has stopped the schedule ends.
 //
@@ -116,10 +115,10 @@
 // an acquisition point 18 (PI) + 200 + 4 x 175 (grid) + 8 (score) = 926, 4 of them, and the
 // end 8 + 112 + 40 = 160, so acquisition 3864; a threshold pass 160 + 8 x 123 + 160 + 98 +
 // 160 + 98 + 120 = 1780; a PI pass 12 x (175 + 135) + 135 = 3855; a trim combination
-// 20 + 1660 + 8 = 1688, 18 of them, and 20 for the best; the end 8. From the rising start to
-// the end: 120 + 3864 + 1780 + 3855 + 30384 + 20 + 1780 + 3855 + 1780 + 8 = 47446 word clocks,
-// against the specification's 50,000 (T3's error allowance adds no probe or window: the worst
-// case stays 47446). A full 64 x 32 scan at one level combination would take
+// 20 + 1660 + 8 = 1688, 18 of them, and 20 for the best; the final threshold pass
+// 2 x (160 + 6 x 98) + 120 = 1616; the end 8. From the rising start to the end:
+// 120 + 3864 + 1780 + 3855 + 30384 + 20 + 1780 + 3855 + 1616 + 8 = 47282 word clocks, against
+// the specification's 50,000. A full 64 x 32 scan at one level combination would take
 // 64 x 32 x 74 = 151552. The watchdog (TrainMaxCycles = 50000) ends a training that runs
 // longer, with STATUS bit 3.
 //

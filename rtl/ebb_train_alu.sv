@@ -5,10 +5,10 @@
 // apply_i, and its counts are read at eval_i. A lane whose flags say it is not active (timed
 // out, or not started) passes through unchanged, except at OpStart. What each operation does
 // is written at its case below; the search as a whole is described in the header of
-// ebb_quad_top. A slicer is open when the lane is locked and the slicer's count is 0 (at most
-// FinalMaxErrs in the final threshold pass T3, whose threshold probes carry ArgFinal); a PI
+// ebb_quad_top. A slicer is open when the lane is locked and the slicer's count is 0; a PI
 // code is open when every slicer that had an open threshold code in the last threshold pass is
-// open (the final pass needs all six: the threshold pass after it times out otherwise).
+// open (the final pass needs all six: the threshold pass after it times out otherwise). The
+// final threshold pass T3 measures each edge by a ladder of probes (OpTLadLo, OpTLadHi).
 
 `default_nettype none
 
@@ -31,9 +31,9 @@ module ebb_train_alu
   // Per-slicer fields as flat vectors, slicer k at [5*k +: 5] (or [6*k +: 6]), so that a loop
   // index selects them in every simulator.
   logic [29:0]     lo, hi;   // the record's edges
+  logic [29:0]     th_i;     // the thresholds in place
   logic [5:0]      found;
-  logic [5:0]      open;     // a threshold probe's slicers open: res_i.open, or in the final
-                             // pass (arg_i bit 4, ArgFinal) res_i.open1
+  logic [5:0]      open;     // the probe's slicers open (res_i.open)
   logic [29:0]     th_n, lo_n, hi_n;   // next values
   logic [5:0]      found_n;
   logic [35:0]     offb_n;
@@ -49,6 +49,14 @@ module ebb_train_alu
   logic [29:0]     hi_p1;    // hi + 1, held at 31
   logic [5:0]      hi_max;   // hi is 31
   logic [29:0]     mid;      // (lo + hi) / 2
+  logic [29:0]     lo_out;   // LadderReach codes below lo (0 at the least): T3's lower ladder start
+  logic [29:0]     hi_out;   // LadderReach codes above hi (31 at the most): its upper ladder start
+  logic [5:0]      lad_up;   // the threshold below hi: the lower ladder may step up
+  logic [5:0]      lad_dn;   // the threshold above lo: the upper ladder may step down
+  logic [5:0]      lo_top;   // lo is 31
+  logic [5:0]      hi_bot;   // hi is 0
+  logic [5:0]      t3_found; // T3's centre: slicers found before T3 with an open probe in both
+                             // ladders
   logic [29:0]     qlo;      // (3 lo + hi) / 4, the run's lower quarter point
   logic [29:0]     qhi;      // (lo + 3 hi) / 4, its upper quarter point
   logic [5:0]      p_open;   // a PI probe's slicers open at either quarter point
@@ -67,13 +75,10 @@ module ebb_train_alu
   logic            act;
 
   assign lo    = rec_i.lo;
+  assign th_i  = codes_i.th;
   assign hi    = rec_i.hi;
   assign found = rec_i.found;
-  // arg_i bit 4 marks only threshold probes of T3 (ArgFinal); the PI probes use the same bit
-  // for their second window and take res_i.open in both (p_open, all_open below), so that a
-  // PI probe's test is unchanged
-  assign open  = (arg_i[4] && (op_i == OpTGrid || op_i == OpTLo1 || op_i == OpTLo2 ||
-                               op_i == OpTHi1 || op_i == OpTHi2)) ? res_i.open1 : res_i.open;
+  assign open  = res_i.open;
   assign agrid = rec_i.agrid;
 
   for (genvar k = 0; k < NumSlicers; k++) begin : gen_slc
@@ -92,6 +97,13 @@ module ebb_train_alu
     assign qhi[5*k +: 5]    = 5'(({2'b00, hi[5*k +: 5]} + {1'b0, hi[5*k +: 5], 1'b0} +
                                  {2'b00, lo[5*k +: 5]}) >> 2);
     assign sum_odd[k]       = sum[6*k];
+    assign lo_out[5*k +: 5] = (lo[5*k +: 5] < LadderReach) ? 5'd0 : lo[5*k +: 5] - LadderReach;
+    assign hi_out[5*k +: 5] = (hi[5*k +: 5] > 5'd31 - LadderReach) ? 5'd31
+                                                                  : hi[5*k +: 5] + LadderReach;
+    assign lad_up[k]        = (th_i[5*k +: 5] < hi[5*k +: 5]);
+    assign lad_dn[k]        = (th_i[5*k +: 5] > lo[5*k +: 5]);
+    assign lo_top[k]        = (lo[5*k +: 5] == 5'd31);
+    assign hi_bot[k]        = (hi[5*k +: 5] == 5'd0);
     assign height[6*k +: 6] = found[k] ? ({1'b0, hi[5*k +: 5]} - {1'b0, lo[5*k +: 5]} + 6'd1)
                                        : 6'd0;
   end
@@ -108,6 +120,7 @@ module ebb_train_alu
   assign act      = flags_i.active;
   assign psum     = rec_i.plo + rec_i.phi;
   assign pmid     = {psum[5], psum[5:1]};
+  assign t3_found = found & rec_i.popa;
 
   logic unused_psum;
   assign unused_psum = psum[0];
@@ -236,19 +249,61 @@ module ebb_train_alu
             end
           end
         end
-        // OpTCentre: each threshold to the middle of its run (nominal if none); offsets
+        // OpTCentre: each threshold to the middle of its run (nominal if none); offsets. After
+        // T3's ladders a slicer counts as found if its upper ladder also had an open probe
         OpTCentre: begin
+          if (arg_i == ArgT3) begin
+            found_n = t3_found;
+          end
           for (int k = 0; k < NumSlicers; k++) begin
-            th_n[5*k +: 5] = found[k] ? mid[5*k +: 5] : ThNomCode;
+            th_n[5*k +: 5] = found_n[k] ? mid[5*k +: 5] : ThNomCode;
             if (arg_i == ArgT0) begin
               offb_n[6*k +: 6] = found[k] ? sum[6*k +: 6] : 6'd63;
             end
           end
           if (arg_i == ArgT3) begin
             rec_o.offa = sum_odd;
-            if (!(&found)) begin
+            if (!(&t3_found)) begin
               flags_o.to_eye = 1'b1;
               flags_o.active = 1'b0;
+            end
+          end
+        end
+        // OpTLadLo: T3's lower edge. Probe 0: each found slicer to LadderReach codes below the
+        // lowest open code of T2 (lo), and lo to that code: from here lo counts the ladder's
+        // shut probes up. Probes 1..6: one code up, held at T2's highest open code (hi), so that
+        // a narrow run does not put a probe above it
+        OpTLadLo: begin
+          if (arg_i == 5'd0) begin
+            rec_o.popa = '0;
+          end
+          for (int k = 0; k < NumSlicers; k++) begin
+            if (found[k]) begin
+              if (arg_i == 5'd0) begin
+                th_n[5*k +: 5] = lo_out[5*k +: 5];
+                lo_n[5*k +: 5] = lo_out[5*k +: 5];
+              end else if (lad_up[k]) begin
+                th_n[5*k +: 5] = th_i[5*k +: 5] + 5'd1;
+              end
+            end
+          end
+        end
+        // OpTLadHi: T3's upper edge, as OpTLadLo from LadderReach codes above T2's hi down, held
+        // at the lower ladder's edge (lo). Probe 0 also drops the slicers whose lower ladder had
+        // no open probe
+        OpTLadHi: begin
+          if (arg_i == 5'd0) begin
+            found_n    = t3_found;
+            rec_o.popa = '0;
+          end
+          for (int k = 0; k < NumSlicers; k++) begin
+            if (found_n[k]) begin
+              if (arg_i == 5'd0) begin
+                th_n[5*k +: 5] = hi_out[5*k +: 5];
+                hi_n[5*k +: 5] = hi_out[5*k +: 5];
+              end else if (lad_dn[k]) begin
+                th_n[5*k +: 5] = th_i[5*k +: 5] - 5'd1;
+              end
             end
           end
         end
@@ -386,6 +441,24 @@ module ebb_train_alu
           for (int k = 0; k < NumSlicers; k++) begin
             if (found[k] && open[k] && !hi_max[k]) begin
               hi_n[5*k +: 5] = hi_p1[5*k +: 5];
+            end
+          end
+        end
+        // OpTLadLo: a shut probe moves the lower edge up one code; an open one marks the slicer
+        OpTLadLo: begin
+          rec_o.popa = rec_i.popa | (open & found);
+          for (int k = 0; k < NumSlicers; k++) begin
+            if (found[k] && !open[k] && !lo_top[k]) begin
+              lo_n[5*k +: 5] = lo[5*k +: 5] + 5'd1;
+            end
+          end
+        end
+        // OpTLadHi: a shut probe moves the upper edge down one code
+        OpTLadHi: begin
+          rec_o.popa = rec_i.popa | (open & found);
+          for (int k = 0; k < NumSlicers; k++) begin
+            if (found[k] && !open[k] && !hi_bot[k]) begin
+              hi_n[5*k +: 5] = hi[5*k +: 5] - 5'd1;
             end
           end
         end

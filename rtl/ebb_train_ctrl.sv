@@ -193,17 +193,40 @@ module ebb_train_ctrl
           sub_last = 1'b1;
         end
       end
-      // PhT0, PhT2, PhT3: threshold grid, edge halving, centre
-      PhT0, PhT2, PhT3: begin
+      // PhT0, PhT2: threshold grid, edge halving, centre
+      PhT0, PhT2: begin
         if (step_q < 5'd13) begin
           op  = t_op;
-          // the final pass's probes: a slicer open at up to FinalMaxErrs errors (ArgFinal)
-          arg = (ph_q == PhT3) ? (tsub | ArgFinal) : tsub;
+          arg = tsub;
           wt  = t_wt;
           win = 1'b1;
         end else begin
           op   = OpTCentre;
-          arg  = (ph_q == PhT0) ? ArgT0 : (ph_q == PhT2) ? ArgT2 : ArgT3;
+          arg  = (ph_q == PhT0) ? ArgT0 : ArgT2;
+          wt   = WtThFar;
+          last = 1'b1;
+        end
+      end
+      // PhT3: the lower edge's ladder (steps 0..6), the upper edge's (7..13), each a far jump to
+      // its outer code and then one code a probe; the centre
+      PhT3: begin
+        if (step_q < 5'(2 * LadderSteps)) begin
+          if (step_q < 5'(LadderSteps)) begin
+            op  = OpTLadLo;
+            arg = step_q;
+          end else begin
+            op  = OpTLadHi;
+            arg = step_q - 5'(LadderSteps);
+          end
+          if (arg == 5'd0) begin
+            wt = WtThFar;
+          end else begin
+            wt = WtTh1;
+          end
+          win = 1'b1;
+        end else begin
+          op   = OpTCentre;
+          arg  = ArgT3;
           wt   = WtThFar;
           last = 1'b1;
         end

@@ -58,7 +58,6 @@ module ebb_train_lanes
   logic [NumLanes*RecBits-1:0]   ring_q, ring_d;
   logic [2:0]                    head_q;
   logic [5:0]                    open_h;
-  logic [5:0]                    open1_h;   // count at most FinalMaxErrs (final pass T3)
 
   codes_t     codes_h, codes_alu;
   flags_t     flags_h, flags_alu;
@@ -83,11 +82,9 @@ module ebb_train_lanes
       end
     end
     for (int k = 0; k < NumSlicers; k++) begin
-      open_h[k]  = lock_h && (serr_h[8*k +: 8] == 8'd0);
-      open1_h[k] = lock_h && (serr_h[8*k +: 8] <= 8'(FinalMaxErrs));
+      open_h[k] = lock_h && (serr_h[8*k +: 8] == 8'd0);
     end
-    res_h.open  = open_h;
-    res_h.open1 = open1_h;
+    res_h.open = open_h;
   end
 
   ebb_train_alu u_alu (

@@ -162,3 +162,62 @@ def test_results_file():
     for name in ("logic_results_garbled.xml", "logic_results_empty.xml", "no_such_results.xml"):
         with pytest.raises((logic_run.LogicBenchError, OSError)):
             logic_run.read_results(CASES / name)
+
+
+def words_of(stream, lanes=8):
+    """Words (lanes, 8) of one symbol stream sent on every lane."""
+    return [np.tile(stream[8 * w: 8 * w + 8], (lanes, 1)) for w in range(len(stream) // 8)]
+
+
+def test_sent_states_known_answers():
+    from ebbquad import stimulus
+    pat = stimulus.prbs7_levels(127, "lane")
+    idx = np.arange(bench.FIRST_WORDS * 8)
+    # the model's own pattern: the seed "lane" (0b1111111); one word later: the state 57
+    assert bench.sent_states(words_of(pat[idx % 127])) == [0b1111111] * 8
+    assert bench.sent_states(words_of(pat[(idx - 8) % 127])) == [57] * 8
+    assert np.array_equal(stimulus.prbs7_levels(127, 57), np.roll(pat, 8))
+    # the first words (the lines' registers filling) do not count
+    w = words_of(pat[(idx - 8) % 127])
+    w[0][:] = 0
+    assert bench.sent_states(w) == [57] * 8
+    # lanes are found one by one
+    w = words_of(pat[(idx - 8) % 127])
+    w2 = words_of(pat[idx % 127])
+    mixed = [np.vstack((a[:3], b[3:])) for a, b in zip(w, w2)]
+    assert bench.sent_states(mixed) == [57] * 3 + [127] * 5
+
+
+def test_sent_states_garbled_or_short_fails():
+    from ebbquad import stimulus
+    pat = stimulus.prbs7_levels(127, "lane")
+    idx = np.arange(bench.FIRST_WORDS * 8)
+    w = words_of(pat[idx % 127])
+    w[10][2, 3] = (w[10][2, 3] + 1) % 4                  # one symbol of lane 2 wrong
+    with pytest.raises(bench.BenchError, match="lane 2"):
+        bench.sent_states(w)
+    with pytest.raises(bench.BenchError):
+        bench.sent_states(words_of(pat[idx % 127])[:bench.FIRST_WORDS - 1])
+    with pytest.raises(bench.BenchError):
+        bench.sent_states(words_of(np.zeros(idx.size, dtype=int)))
+
+
+def test_judge_sent_stream_figures_are_not_judged():
+    th = {3: (20, 10, 5, 20, 10, 5)}
+    sent = {3: (22, 10, 5, 20, 10, 5)}
+
+    class SeedModel(FakeModel):
+        def eye_centre(self, lane, pi=None, seed=None):
+            table = sent if seed == 57 else self.th
+            p = self.pi if pi is None else pi
+            return SimpleNamespace(pi=p, pi_alternatives=self.alt, pi_runs=[], thresholds=table[p])
+
+    m = SeedModel(3, [3], th)
+    r = result([3, 3], [th[3], th[3]])
+    r["sent_prbs_states"] = [57, 57]
+    assert bench.judge(m, r) == []
+    assert r["threshold_code_error"] == 0 and r["sent_stream_threshold_code_error"] == 2
+    r = result([3, 3], [sent[3], th[3]])
+    r["sent_prbs_states"] = [57, 57]
+    assert bench.judge(m, r) and r["threshold_code_error"] == 2
+    assert r["sent_stream_threshold_code_error"] == 2

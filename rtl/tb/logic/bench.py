@@ -36,6 +36,9 @@ FIELDS = {"lvl_msb": (0, 32), "lvl_lsb": (32, 32), "deemph": (64, 56), "pi_s": (
           "pi_t": (136, 128), "th_c": (264, 240)}
 CODES_BITS = 504
 
+FIRST_WORDS = 24                   # words kept from the start for the sent stream's PRBS7 state
+SKIP_WORDS = 4                     # of them left out (the lines' registers fill after reset)
+
 # register map (header of rtl/ebb_quad_top.sv)
 CTRL, STATUS, CYCLES, SUMMARY = 0x00, 0x01, 0x02, 0x03
 LEVEL, PI, TH_A, TH_B, FLAGS, BITERR = 0, 1, 2, 3, 4, 5
@@ -137,6 +140,7 @@ class Driver:
         self.reg_inflight = None
         self.symbols_log = []              # the last `pattern_log` words of symbols, kept
         self.pattern_log = pattern_log
+        self.first_symbols = []            # the first FIRST_WORDS words handed to the model
         self.error = None
 
     def start(self):
@@ -173,6 +177,8 @@ class Driver:
             self.post_errors += np.count_nonzero(post != 1 - prev, axis=(1, 2))
         self.last_main = main[:, :, -1].copy()
         symbols = (2 * main[:, 0, :] + main[:, 1, :]).astype(np.int64)
+        if len(self.first_symbols) < FIRST_WORDS:
+            self.first_symbols.append(symbols.copy())
         if self.pattern_log:
             self.symbols_log.append(symbols.copy())
             if len(self.symbols_log) > self.pattern_log:
@@ -267,22 +273,46 @@ async def reset(dut, cycles=8):
     dut.rst_ni.value = 1
 
 
+def sent_states(first_symbols):
+    """The PRBS7 state of each lane's sent stream at the model's symbol index 0: the 7-bit seed S
+    whose steady-state pattern ebbquad.stimulus.prbs7_levels(127, S), taken as periodic, is the
+    lane's stream from symbol 8*SKIP_WORDS on (127 symbols of the first words handed to the
+    model); (lanes,). Raises BenchError if a lane's symbols are no PRBS7 of the reference."""
+    from ebbquad import stimulus
+    n = stimulus.PRBS7_PERIOD
+    if len(first_symbols) < FIRST_WORDS:
+        raise BenchError(f"only {len(first_symbols)} words recorded, {FIRST_WORDS} needed")
+    k0 = 8 * SKIP_WORDS
+    sent = np.concatenate(first_symbols, axis=1)[:, k0:k0 + n]
+    table = {tuple(np.roll(stimulus.prbs7_levels(n, s), -k0)): s for s in range(1, 128)}
+    states = []
+    for lane in range(sent.shape[0]):
+        s = table.get(tuple(int(v) for v in sent[lane]))
+        if s is None:
+            raise BenchError(f"lane {lane} sent no PRBS7 of the reference in its first words")
+        states.append(s)
+    return states
+
+
 def cyclic(a, b, n=64):
     d = abs(int(a) - int(b)) % n
     return min(d, n - d)
 
 
-def reference(model, lane, pi):
+def reference(model, lane, pi, seed=None):
     """The model's eye centre of a lane that a trained PI code is judged against.
 
     Slice.eye_centre gives the middle of the longest run of open PI codes and, as equally valid
     centres, the middle of every run (the runs one UI apart). The reference is the middle of the
     run nearest the trained code, and the thresholds at that code (Slice.eye_centre with pi).
+    seed: None for the model's own pattern (the seed "lane": the judged reference); a 7-bit
+    PRBS7 state for the centre of that stream (the sent stream's, a figure that is not judged).
     Returns (eye centre, reference PI, reference thresholds) or raises model's ClosedEye.
     """
-    ec = model.eye_centre(lane)
+    kw = {} if seed is None else {"seed": seed}
+    ec = model.eye_centre(lane, **kw)
     ref_pi = min(ec.pi_alternatives, key=lambda c: (cyclic(c, pi), c != ec.pi))
-    ref = model.eye_centre(lane, pi=ref_pi)
+    ref = model.eye_centre(lane, pi=ref_pi, **kw)
     return ec, ref_pi, ref.thresholds
 
 
@@ -318,7 +348,8 @@ async def train(drv, limit=60000, trace=None):
     words = drv.busy_fall - start
     dut.train_start_i.value = 0
     await drv.words(2)
-    res = {"word_clocks": words, "done": int(drv.done)}
+    res = {"word_clocks": words, "done": int(drv.done),
+           "sent_prbs_states": sent_states(drv.first_symbols)}
     res["cycles_register"] = await drv.read(CYCLES)
     status = await drv.read(STATUS)
     res["watchdog"] = (status >> 3) & 1
@@ -374,6 +405,8 @@ def judge(model, res):
     if res["watchdog"]:
         misses.append("the watchdog ended the training")
     pi_err = th_err = 0
+    sent_pi_err = sent_th_err = 0
+    states = res.get("sent_prbs_states")
     before, after = [], []
     for out in res["lanes"]:
         lane = out["lane"]
@@ -395,6 +428,20 @@ def judge(model, res):
         out["threshold_code_error"] = max(abs(a - b) for a, b in zip(out["thresholds"], ref_th))
         pi_err = max(pi_err, out["pi_code_error"])
         th_err = max(th_err, out["threshold_code_error"])
+        if states is not None:
+            # not judged: the same comparison on the stream that the lane was sent (its PRBS7
+            # phase against the model's neighbour differs from the model's own pattern's)
+            try:
+                _, s_pi, s_th = reference(model, lane, out["pi"], seed=states[lane])
+                out["sent_stream_pi"] = s_pi
+                out["sent_stream_thresholds"] = list(s_th)
+                out["sent_stream_pi_code_error"] = cyclic(out["pi"], s_pi)
+                out["sent_stream_threshold_code_error"] = max(
+                    abs(a - b) for a, b in zip(out["thresholds"], s_th))
+                sent_pi_err = max(sent_pi_err, out["sent_stream_pi_code_error"])
+                sent_th_err = max(sent_th_err, out["sent_stream_threshold_code_error"])
+            except ClosedEye:
+                out["sent_stream_pi"] = None
         before += [abs(v) for v in out["offset_before_mv"] if v is not None]
         after += [abs(v) for v in out["offset_after_mv"]]
         if out["pi_code_error"] > PI_TOLERANCE:
@@ -407,6 +454,9 @@ def judge(model, res):
         misses.append(f"post rails wrong in {res['post_errors']} symbols")
     res["pi_code_error"] = pi_err
     res["threshold_code_error"] = th_err
+    if states is not None:
+        res["sent_stream_pi_code_error"] = sent_pi_err
+        res["sent_stream_threshold_code_error"] = sent_th_err
     res["offset_before_mv"] = max(before) if before else float("nan")
     res["offset_after_mv"] = max(after) if after else float("nan")
     res["misses"] = misses

@@ -132,6 +132,11 @@ def figures(case, cases_dir):
              f"{d.get('pi_code_error')} codes, threshold error {d.get('threshold_code_error')} "
              f"codes, offsets before {fmt(d.get('offset_before_mv'))} mV, after "
              f"{fmt(d.get('offset_after_mv'))} mV, lanes done {sum(o['done'] for o in lanes)}/8")
+        if d.get("sent_stream_threshold_code_error") is not None:
+            s += (f"; not judged, against the centre of the stream sent (PRBS7 state "
+                  f"{d['sent_prbs_states'][0]} at the model's symbol 0): PI error "
+                  f"{d.get('sent_stream_pi_code_error')}, threshold error "
+                  f"{d.get('sent_stream_threshold_code_error')} codes")
     elif case == "closed_eye":
         lanes = d.get("lanes", [])
         s = (f"word clocks {d.get('word_clocks')}, done {d.get('done')}, lanes with a lock "

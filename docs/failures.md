@@ -425,11 +425,32 @@ figures of the block as committed are in its header and in docs/runs.md (X1 ..).
   at ff picks level codes 4/3 (2/3 before), which suit the equaliser's own curve and space the
   driver pad's levels less evenly. The trim does not bound its levels by the pad's RLM; a bound,
   or an equaliser more linear at ff, is the next step. No attempt yet.
-- **Open: the final threshold pass lands 2 codes from the model's centre at ff** (model bench
-  B19, the logic bench's train_ff case, H7): on the low slicers of 3 of 8 lanes and one high
-  slicer the trained code sits 2 below the model's centre. With the final pass taking no error
-  as open (FinalMaxErrs 0, a trial on a scratch copy) the miss was 2 codes at tt, ss and ff
-  alike, so the one error kept. The cause, the pass's edge search against the model's centre on
-  the equaliser's sub-eyes, is not separated. The fault of the logic is judged on its own
-  tx_order case meanwhile (signoff/ebb_quad.toml).
+- **The final threshold pass lands 2 codes from the model's centre at ff** (model bench B19, the
+  logic bench's train_ff case, H7, H8; "Runs behind the figures", section "The final threshold
+  pass at ff"). Two causes, separated slicer by slicer against the model's noiseless sub-eye at
+  the trained PI code:
+  1. The stream that the bench sends is not the pattern of the model's centre. The bench's lane
+     sends the RTL's PRBS7 one word (8 symbols) later than the model's pattern of the seed
+     "lane" that the centre is taken on (PRBS7 state 57 at the model's symbol 0, H11), so the
+     neighbour's crosstalk falls on other symbols. At ff the low slicers' runs are cut by code 31
+     and their lower edges move with it: lane 1, slicer 0 is open at 2 .. 30 on the stream sent
+     and at 4 .. 31 on the model's pattern (centres 16 and 17), lane 0, slicer 3 at 1 .. 30 and
+     3 .. 31 (15 and 17). Against the centre of the stream sent, every trained code of H8, H9,
+     H10 and H13 is within 1 code at tt, ss and ff but one slicer of H10 at ss (FinalMaxErrs 0);
+     against the model's centre, train_ff misses by 2 with every form of the final pass tried.
+     Open: the logic bench judges against the model's pattern; which of the two the judge should
+     take is not settled here. The bench prints the comparison with the stream sent as a figure
+     that it does not judge.
+  2. The final pass's one error allowed (FinalMaxErrs 1) passed codes beyond an edge that a
+     single pattern sets. On a run cut by the code range the other end can't move to match, so
+     the middle moves by half: lane 1, slicer 0 trained lo 0 against 2 on the stream sent (H8);
+     at the model's pattern, slicer 0 of lane 1 is shut at code 0 in 57 % of the windows at 1
+     error allowed against 100 % at none (H15). Fix: T3 finds each edge by a ladder of 7 probes
+     one code apart from 3 codes outside T2's edge inward, the edge the ladder's outer code
+     plus its shut probes, so that the chance outcomes near an edge add up rather than one of
+     them ending a halving (the RTL header, step 6). Replicated on the model word by word with
+     the RTL's waits (H16: 30 noise draws a corner), the share of slicers more than 1 code from
+     the noiseless centre of the stream they are sent, at the trained PI, fell from 0.76 %, 2.01 % and 0.49 %
+     (tt, ss, ff) to 0.00 %, 0.49 % and 0.00 %; the logic bench: 8 of 9 cases, train_ff the miss
+     of cause 1 (H12, H13). T3 takes 1,616 word clocks for 1,780 (worst case 47,282).
 

@@ -777,3 +777,29 @@ model and logic figures equal L11 .. L13, B17 .. B22 and H7.
 
 A second CI run on commit d5cc028 (the post scripts sharing one argument reader): exit 0, SIGNOFF OPEN,
 spec 22 of 39 items in 1,510 s, faults 3 of 3 in 516 s, 433 tests passed, wall time 34 min 35 s.
+
+## The final threshold pass at ff (2026-12-19)
+The logic bench's training cases on the committed parameter files of the receive equaliser
+(K7 .. K9), Verilator 5.046. "Before" is the RTL of commit 2b53103 (the final pass T3 taking a
+slicer as open at up to 1 error in a window); "ladder" is T3 with an edge ladder of 7 probes
+(the RTL header, step 6). Threshold errors are each trained code against the bench's reference,
+the model's noiseless centre on its own pattern (seed "lane"); "sent" is the same comparison on
+the stream that the bench's lanes were sent (PRBS7 state 57 at the model's symbol 0), a figure
+that the bench prints and does not judge. 48 slicers a case.
+
+| run | command | figures |
+|---|---|---|
+| H8 | `LOGIC_TRACE_CASE=train_ff python3 rtl/tb/logic/run.py --cases train_ff --workdir build/h8` (before) | FAIL: 46,069 word clocks, PI error 1, threshold error 2 (lanes 0, 1, 3, 5, 7: lane 1 [15, 12, 17, 14, 16, 11] against [17, 12, 17, 16, 16, 11]); 27 exact, 15 at 1, 6 at 2; sent: 27 exact, 21 at 1, none at 2. Trace: lane 1's T3 at PI 29 took grid code 0 as open for slicer 0 (lo 0) |
+| H9 | `python3 rtl/tb/logic/run.py --cases train_tt,train_ss --workdir build/h9` (before) | both PASS: 46,069 and 46,072 word clocks, PI error 1, threshold error 1; tt 18 exact, sent 28; ss 26 exact, sent 31 |
+| H10 | the tree of 2b53103 with FinalMaxErrs 0 (`git archive` into build/scr0), `python3 rtl/tb/logic/run.py --cases train_tt,train_ss,train_ff --workdir build/h10` there, and train_ff again with `LOGIC_TRACE_CASE=train_ff` | all three FAIL with threshold error 2 (tt lane 7, slicer 1: 18 against 16; ss lane 7; ff lanes 1, 5, 7); sent: within 1 code at tt and ff, 1 slicer at 2 at ss. Trace: lane 1, slicer 0's lower halving probed codes 2 and 1 and kept one (lo 1 or 2), as the stream sent is open from 2 |
+| H11 | that tree with the tx_order case printing the phase of the symbols handed to the model (scratch, build/scr1) | the lanes' symbol k is the model's pattern's symbol k - 8: PRBS7 state 57 at the model's symbol 0 |
+| H12 | `LOGIC_TRACE_CASE=train_ff python3 rtl/tb/logic/run.py --workdir build/h11` (ladder) | failures 1 of 9: train_ff FAIL (45,905 word clocks, PI error 1, threshold error 2: lanes 0, 1, 5, 7, e.g. lane 0 slicer 3 at 15 against 17); train_tt 45,905, train_ss 45,908, offsets_3sigma 46,061, skew 45,905 word clocks, each PI error 1 and threshold error 1; closed_eye 3,953 (8 lock time-outs), registers 141 checks, tx_order and bit_error PASS; 4 min wall |
+| H13 | `python3 rtl/tb/logic/run.py --cases train_ff,train_tt,train_ss --workdir build/h12` (ladder, the bench printing the sent figures) | train_ff FAIL as H12 (20 exact, 24 at 1, 4 at 2), sent: PI error 1, threshold error 1 (30 exact); train_tt PASS (20 exact), sent 1 (34 exact); train_ss PASS (38 exact), sent 1 (29 exact) |
+| H15 | the model alone (scratch scripts under build/diag/, not committed): `Slice(ff.json)` at H8's trained codes, every slicer at each code 0..31 after 300 settling words, 100 windows of 32 words, the model's pattern | lane 1, slicer 0 at PI 29: code 0 shut in 100 % of windows at 0 errors and in 57 % at 1 error allowed (noiseless run 4 .. 31); at code 2 exactly one sample in error in 97 % of windows: one pattern sets the edge |
+| H16 | T3 replicated word by word on the model with the RTL's waits and probe order (scratch, build/diag/rep.py), 30 noise draws a corner at H8's and H9's trained codes, on the stream sent | slicers more than 1 code from the noiseless centre of the stream sent, at the trained PI: before 0.76 %, 2.01 %, 0.49 % (tt, ss, ff); no error allowed 0.14 %, 0.97 %, 0.14 %; ladder 0.00 %, 0.49 %, 0.00 %. Against the model's centre (the judged one) at ff every form missed in 30 of 30 draws; at the model's own pattern (the stream of the reference) before 7.85 % at ff, ladder 0.00 % |
+
+The ladder is kept: on the stream sent it is within 1 code more often than the allowance or
+none at every corner (H16), and it needs 164 word clocks fewer. train_ff stays a listed miss:
+the codes it trains are within 1 code of the centre of the stream they see (H13), and 2 from the
+model's centre on the pattern that the bench does not send.
+
