@@ -29,7 +29,7 @@ into SIGNOFF_DIR, runs ngspice there (one thread), and prints its figures as `na
     neighbour_rank    where the neighbour's PRBS7 alignment of this run ranks among all 127 by the
                       model's smallest sub-eye (1 = worst); neighbour_worst_alignment and
                       _height_mv the worst one, neighbour_bench_height_mv this run's (model)
-    trained_msb, _lsb, _deemph, _pi  the codes that the training found (thresholds: a line)
+    trained_msb, _lsb, _deemph, _pi, _peaking  the codes that the training found (thresholds: a line)
     char_*            the characterisation's own figures (model/characterise.py)
     tstep_ps, tstep_0db_ps  the largest transient step that each run used (RETRY_STEPS)
     cpu_char_s, cpu_train_s, cpu_lane_main_s, cpu_lane_0db_s  CPU seconds of the
@@ -159,13 +159,15 @@ def env(name):
 
 
 CORNER_KEYS = ("pi", "thresholds")   # what a [corner.NAME] table may set
+PEAKING_PORTS = ("pk0", "pk1")       # the receive equaliser's peaking code (codes.peaking_bits)
 
 
 def read_codes(path, corner=None):
     """Codes of a file for a run by hand (--codes): {'msb', 'lsb', 'deemph', 'pi', 'thresholds',
-    'iref_a', 'ibias_a'}, the bias currents those of ebbquad/stimulus.py.
+    'peaking', 'iref_a', 'ibias_a'}, the bias currents those of ebbquad/stimulus.py.
 
-    Tables [level] msb, lsb; [deemph] code; [pi] code; [threshold] codes (six). A table
+    Tables [level] msb, lsb; [deemph] code; [pi] code; [threshold] codes (six); [peaking] code
+    (the receive equaliser's, 0..3). A table
     [corner.NAME] may set pi and thresholds for corner NAME (the receiver's codes); its other
     entries are refused, and so is a corner table without chosen_by.
     """
@@ -175,7 +177,7 @@ def read_codes(path, corner=None):
         out = {
             "msb": data["level"]["msb"], "lsb": data["level"]["lsb"],
             "deemph": data["deemph"]["code"], "pi": data["pi"]["code"],
-            "thresholds": list(data["threshold"]["codes"]),
+            "thresholds": list(data["threshold"]["codes"]), "peaking": data["peaking"]["code"],
             "iref_a": st.IREF_A, "ibias_a": st.IBIAS_A,
         }
     except KeyError as missing:
@@ -197,6 +199,10 @@ def read_codes(path, corner=None):
     codes.pi_bits(out["pi"])
     for c in out["thresholds"]:
         codes.threshold_bits(c)
+    try:
+        codes.peaking_bits(out["peaking"])
+    except ValueError as problem:
+        raise BenchError(f"{path}: [peaking] {problem}") from None
     return out
 
 
@@ -366,6 +372,13 @@ def write_deck(folder, name, c, prbs, header, netlist, lane_files, probes_taps, 
             out.append(f"Iiref vdd_drv iref {{{c['iref_a']:g}/res_scale}}")
         elif p == "ibias":
             out.append(f"Iibias vdd_wck ibias {{{c['ibias_a']:g}/res_scale}}")
+        elif p in PEAKING_PORTS:
+            # the equaliser's peaking code: a static level behind CLOCK_R that rises with the
+            # supplies (a real edge), as a register output would
+            bit = codes.peaking_bits(c["peaking"])[PEAKING_PORTS.index(p)]
+            level = f"PWL(0 0 {POWER_UP * 1e12:g}p {{vdd}})" if bit else "0"
+            out.append(f"Vs_{p} s_{p} {GND} {level}")
+            out.append(f"Rs_{p} s_{p} {p} {CLOCK_R:g}")
         elif re.fullmatch(r"qb?[0-5]", p):
             out.append(f"Xld_{p} {GND} vdd_bench {p} ld_{p} BUFx2_ASAP7_75t_R")
         elif p == "na":
@@ -817,13 +830,16 @@ def characterise_and_train(folder, header, netlist, vdd, corner, bench, ideal):
 
 
 def trained_codes(result, lane=0):
-    """{'msb', 'lsb', 'deemph', 'pi', 'thresholds'} that the training left in one lane."""
+    """{'msb', 'lsb', 'deemph', 'pi', 'thresholds', 'peaking'} that the training left in one
+    lane (peaking: the receive equaliser's code 0..3, trained_peaking; results without it are
+    refused)."""
     row = result["lanes"][lane]
     try:
         c = {k: row[k] for k in ("msb", "lsb", "deemph", "pi")}
         c["thresholds"] = [int(x) for x in row["thresholds"]]
     except KeyError as missing:
         raise BenchError(f"training results: lane {lane} has no {missing}") from None
+    c["peaking"] = trained_peaking(result, lane)
     codes.level_bits(c["msb"]), codes.level_bits(c["lsb"]), codes.deemph_bits(c["deemph"])
     codes.pi_bits(c["pi"])
     for code in c["thresholds"]:
@@ -833,11 +849,34 @@ def trained_codes(result, lane=0):
     return c
 
 
+def trained_peaking(result, lane=0):
+    """The peaking code that the training left in one lane: from the results' per-lane list
+    "peaking" (or a "peaking" entry of the lane's own row; both present and different is
+    refused). There is no default: results without it are refused (BenchError)."""
+    row = result["lanes"][lane]
+    listed = result.get("peaking")
+    if listed is not None and (not isinstance(listed, (list, tuple)) or len(listed) <= lane):
+        raise BenchError(f"training results: 'peaking' is not a list with an entry for lane {lane}: {listed!r}")
+    found = [x for x in (listed[lane] if listed is not None else None, row.get("peaking")) if x is not None]
+    if not found:
+        raise BenchError(f"training results: no peaking code for lane {lane} (the training's "
+                         "per-lane list 'peaking' is missing)")
+    if len(found) == 2 and found[0] != found[1]:
+        raise BenchError(f"training results: lane {lane}'s peaking code is {found[0]!r} in the list "
+                         f"'peaking' and {found[1]!r} in its row")
+    try:
+        codes.peaking_bits(found[0])
+    except ValueError as problem:
+        raise BenchError(f"training results: lane {lane}: {problem}") from None
+    return found[0]
+
+
 def model_figures(params, result):
     """The model bench's figures from the parameter file and the training's results.
 
     margin_ui and margin_linear_ui: model.ser.margin at the trained codes of the 8 lanes, on the
-    Slice of the same seed as the training (its offsets and skews). pi_code_error and
+    Slice of the same seed as the training (its offsets and skews), each lane at its trained
+    peaking code too. pi_code_error and
     threshold_code_error: the training's codes against the model's eye centre (the logic
     bench's judge); they are left out, so that their rows fail, when some lane has no
     model eye centre to compare with. Error rates are estimates (model/README.md).
@@ -847,7 +886,7 @@ def model_figures(params, result):
     model = Slice(params, seed=result.get("seed", "slice"))
     for lane, row in enumerate(result["lanes"]):
         c = trained_codes(result, lane)
-        model.set_codes(lane, c["msb"], c["lsb"], c["deemph"], c["pi"], c["thresholds"])
+        model.set_codes(lane, c["msb"], c["lsb"], c["deemph"], c["pi"], c["thresholds"], peaking=c["peaking"])
     real = ser.margin(model)
     linear = ser.margin(model, linear=True)
     figures = {"margin_ui": real["margin_ui"], "margin_linear_ui": linear["margin_ui"],
@@ -909,10 +948,11 @@ def run(args):
             raise BenchError("the training did not end in done on the lane of zero offset and "
                              "skew: the transistor lane has no trained codes")
         cpu = result["cpu"]
-        c = dict(trained_codes(result, 0), iref_a=st.IREF_A, ibias_a=st.IBIAS_A)
+        c = dict(trained_codes(result, 0), peaking=trained_peaking(result, 0), iref_a=st.IREF_A,
+                 ibias_a=st.IBIAS_A)
         print(f"lane: trained codes: level {c['msb']}/{c['lsb']}, de-emphasis {c['deemph']}, "
-              f"PI {c['pi']}, thresholds {c['thresholds']}")
-        for key in ("msb", "lsb", "deemph", "pi"):
+              f"PI {c['pi']}, thresholds {c['thresholds']}, peaking {c['peaking']}")
+        for key in ("msb", "lsb", "deemph", "pi", "peaking"):
             print(f"trained_{key} = {c[key]}")
 
     ic = None if args.behavioural else threshold_start(folder, c, header, netlist)
@@ -978,7 +1018,9 @@ def agreement(params, info, c, report):
     neighbour and codes (model.eye.lane_eye: the DRAM pad's levels through the CTLE's static
     curve, the pad's step and crosstalk through its normalised step; no offsets, no skew, as the
     transistor lane), folded the same way: for the transistors' smallest sub-eye (its clock and
-    its level), the height at its centre and the width at the slicer's threshold itself.
+    its level), the height at its centre and the width at the slicer's threshold itself. The
+    model's receive stage is at the lane's peaking code (c["peaking"]); a run whose report
+    holds other PI or threshold codes than c is refused (a reused run of other codes).
     agree_*_pct = 100 * |model - transistors| / transistors. The neighbour's alignment is
     ranked on the model's slicer input too (model.eye.neighbour_alignment).
     """
@@ -987,9 +1029,15 @@ def agreement(params, info, c, report):
     _, neighbour, first, _ = sequences(True)
     if len(neighbour) != len(lane_levels) or first != info["first_prbs"]:
         raise BenchError("the model's run and the lane's disagree in their symbols")
+    if "peaking" not in c:
+        raise BenchError("the lane's codes give no peaking code: the model's receive stage has no code to take")
+    if report.get("pi_code") != c["pi"] or list(report.get("threshold_codes", [])) != list(c["thresholds"]):
+        raise BenchError(f"the lane's run was at PI {report.get('pi_code')}, thresholds "
+                         f"{report.get('threshold_codes')}, not at the codes given to the model "
+                         f"(PI {c['pi']}, thresholds {c['thresholds']})")
     m = eye.lane_eye(params, lane_levels, c["msb"], c["lsb"], c["deemph"], c["pi"],
                      c["thresholds"], first=first, neighbour=neighbour / 3.0 * NEIGHBOUR_EMF,
-                     window_v=0.0)
+                     window_v=0.0, peaking=c["peaking"])
     heights = np.array(report["heights_v"])                  # [clock][sub-eye]
     clock, j = np.unravel_index(int(np.argmin(heights)), heights.shape)
     name = ("ck", "ckb")[clock]
@@ -1001,7 +1049,7 @@ def agreement(params, info, c, report):
         raise BenchError(f"the transistor lane's smallest sub-eye ({name}, {j}) is closed: "
                          "no agreement can be measured")
     # where the neighbour's alignment of this run ranks among all 127 (model.eye; 1 = worst)
-    align = eye.neighbour_alignment(params, c["msb"], c["lsb"], c["deemph"])
+    align = eye.neighbour_alignment(params, c["msb"], c["lsb"], c["deemph"], peaking=c["peaking"])
     return {"agree_height_pct": 100 * abs(model_h - lane_h) / lane_h,
             "agree_width_pct": 100 * abs(model_w - lane_w) / lane_w,
             "model_height_mv": model_h * 1e3, "model_width_at_threshold_ui": model_w,

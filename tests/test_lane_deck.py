@@ -16,7 +16,7 @@ spec.loader.exec_module(lane)
 
 UI = lane.UI
 CODES = {"msb": 2, "lsb": 3, "deemph": 2, "pi": 5, "thresholds": [16, 3, 31, 0, 17, 8],
-         "iref_a": 100e-6, "ibias_a": 25e-6}
+         "peaking": 2, "iref_a": 100e-6, "ibias_a": 25e-6}
 
 
 def test_subckt_ports_joins_continuation_lines():
@@ -73,6 +73,13 @@ def test_deck_holds_what_the_bench_needs(tmp_path):
     assert sum(ln.endswith("BUFx2_ASAP7_75t_R") for ln in lines) == 12
     assert "Iiref vdd_drv iref {0.0001/res_scale}" in lines
     assert "Iibias vdd_wck ibias {2.5e-05/res_scale}" in lines
+    # peaking code 2: pk0 low, pk1 high (rising with the supplies), each behind 100 ohm
+    assert by_port["pk0"] == "pk0" and by_port["pk1"] == "pk1"
+    assert "Vs_pk0 s_pk0 0 0" in lines and "Vs_pk1 s_pk1 0 PWL(0 0 200p {vdd})" in lines
+    assert "Rs_pk0 s_pk0 pk0 100" in lines and "Rs_pk1 s_pk1 pk1 100" in lines
+    one = lane.write_deck(tmp_path, "lane_k1", dict(CODES, peaking=1), True, str(header), str(netlist),
+                          lane.LANE_FILES, True, 0.7)[0].read_text().splitlines()
+    assert "Vs_pk0 s_pk0 0 PWL(0 0 200p {vdd})" in one and "Vs_pk1 s_pk1 0 0" in one
     # clocks: 2 GHz phases 125 ps apart with 25 ps edges behind 100 ohm
     ck90 = next(ln for ln in lines if ln.startswith("Vs_ck90"))
     assert "PULSE(0 {vdd} 112.500p 25p 25p 225.000p 500p)" in ck90
@@ -237,6 +244,41 @@ def test_missing_codes_fail(tmp_path):
         lane.read_codes(bad)
 
 
+def test_the_peaking_code_is_read_and_checked(tmp_path):
+    assert lane.read_codes(CASES / "lane_codes.toml")["peaking"] == 1
+    text = open(CASES / "lane_codes.toml").read()
+    bad = tmp_path / "handset.toml"
+    without = re.sub(r"(?ms)^\[peaking\]\n.*?(?=^\[|\Z)", "", text)
+    assert "[peaking]" not in without and "[pi]" in without
+    bad.write_text(without)
+    with pytest.raises(lane.BenchError, match="no 'peaking' entry"):
+        lane.read_codes(bad)
+    for wrong in ("4", "-1", "1.0", "true"):
+        bad.write_text(re.sub(r"(?ms)(^\[peaking\]\n.*?^code = )1$", rf"\g<1>{wrong}", text))
+        assert bad.read_text() != text
+        with pytest.raises(lane.BenchError, match=r"\[peaking\] peaking code"):
+            lane.read_codes(bad)
+
+
+def test_the_trained_peaking_code_is_lane_0s_and_never_a_default():
+    rows = [{"msb": 4, "lsb": 3, "deemph": 0, "pi": 9, "thresholds": [15] * 6} for _ in range(8)]
+    assert lane.trained_peaking({"lanes": rows, "peaking": [3, 0, 1, 1, 1, 1, 1, 1]}) == 3
+    assert lane.trained_peaking({"lanes": rows, "peaking": [0, 3, 1, 1, 1, 1, 1, 1]}) == 0
+    assert lane.trained_peaking({"lanes": [dict(rows[0], peaking=2)] + rows[1:]}) == 2
+    with pytest.raises(lane.BenchError, match="no peaking code for lane 0"):
+        lane.trained_peaking({"lanes": rows})
+    with pytest.raises(lane.BenchError, match="not a list"):
+        lane.trained_peaking({"lanes": rows, "peaking": 2})
+    with pytest.raises(lane.BenchError, match="peaking code 4"):
+        lane.trained_peaking({"lanes": rows, "peaking": [4] * 8})
+    with pytest.raises(lane.BenchError, match="in its row"):
+        lane.trained_peaking({"lanes": [dict(rows[0], peaking=2)] + rows[1:], "peaking": [1] * 8})
+    # the model's figures set each lane's code in the Slice: trained_codes takes it the same way
+    assert lane.trained_codes({"lanes": rows, "peaking": [3, 0, 1, 1, 1, 1, 1, 1]}, 1)["peaking"] == 0
+    with pytest.raises(lane.BenchError, match="no peaking code for lane 0"):
+        lane.trained_codes({"lanes": rows})
+
+
 def test_taps_are_read_from_the_log(tmp_path):
     log = tmp_path / "x.log"
     log.write_text("".join(f"ladder_tap {j} {0.035 + j * 0.001:.4f}\n" for j in range(96)))
@@ -344,8 +386,9 @@ def _agreement_with(monkeypatch, lane_heights, lane_widths, model_heights, model
         "rank": 5, "worst": 17, "worst_height_v": 0.030, "bench_height_v": 0.033})
     levels, _, first, _ = lane.sequences(True)
     info = {"lane": levels.tolist(), "first_prbs": first}
-    report = {"heights_v": lane_heights, "widths_at_threshold_ui": lane_widths}
-    return lane.agreement(None, info, CODES, report)
+    report = {"heights_v": lane_heights, "widths_at_threshold_ui": lane_widths,
+              "pi_code": CODES["pi"], "threshold_codes": CODES["thresholds"]}
+    return lane.agreement(None, info, dict(CODES, peaking=1), report)
 
 
 @pytest.mark.parametrize("where", [(0, 1), (1, 2)])
@@ -374,14 +417,29 @@ def test_agreement_refuses_a_closed_transistor_eye(monkeypatch):
 
 
 def test_trained_codes_are_read_and_checked():
-    row = {"lane": 0, "msb": 3, "lsb": 2, "deemph": 5, "pi": 33, "thresholds": [20, 16, 9, 21, 15, 8]}
-    assert lane.trained_codes({"lanes": [row]}) == {k: row[k] for k in ("msb", "lsb", "deemph", "pi", "thresholds")}
+    row = {"lane": 0, "msb": 3, "lsb": 2, "deemph": 5, "pi": 33, "thresholds": [20, 16, 9, 21, 15, 8],
+           "peaking": 2}
+    assert lane.trained_codes({"lanes": [row]}) == {k: row[k] for k in ("msb", "lsb", "deemph", "pi", "thresholds",
+                                                                        "peaking")}
+    for bad in (4, -1, True, 1.0):
+        with pytest.raises(lane.BenchError, match="peaking"):
+            lane.trained_codes({"lanes": [dict(row, peaking=bad)]})
+    with pytest.raises(lane.BenchError, match="no peaking code for lane 0"):
+        lane.trained_codes({"lanes": [{k: v for k, v in row.items() if k != "peaking"}]})
+    # the training's per-lane list "peaking" gives it too
+    rows = [dict(row, lane=k) for k in range(3)]
+    for r in rows:
+        r.pop("peaking")
+    assert [lane.trained_codes({"lanes": rows, "peaking": [3, 0, 2]}, k)["peaking"] for k in range(3)] == [3, 0, 2]
     with pytest.raises(ValueError):
         lane.trained_codes({"lanes": [dict(row, pi=64)]})
     with pytest.raises(lane.BenchError):
         lane.trained_codes({"lanes": [{k: v for k, v in row.items() if k != "deemph"}]})
     with pytest.raises(lane.BenchError):
         lane.trained_codes({"lanes": [dict(row, thresholds=[16] * 5)]})
+
+
+SET_PEAKING = {}       # lane: the peaking code that model_figures set in the Slice
 
 
 def _model_figures_of(monkeypatch, result):
@@ -392,8 +450,8 @@ def _model_figures_of(monkeypatch, result):
         def __init__(self, *a, **k):
             pass
 
-        def set_codes(self, *a):
-            pass
+        def set_codes(self, lane, *a, peaking=None):
+            SET_PEAKING[lane] = peaking
 
     monkeypatch.setattr(mslice, "Slice", Quiet)
     monkeypatch.setattr(ser, "margin", lambda model, linear=False: {
@@ -403,7 +461,7 @@ def _model_figures_of(monkeypatch, result):
 
 def _training(done, reference=True):
     row = {"lane": 0, "msb": 2, "lsb": 3, "deemph": 4, "pi": 30, "thresholds": [25, 16, 5] * 2,
-           "done": done}
+           "peaking": 1, "done": done}
     if reference:
         row["reference_pi"] = 29
     return {"lanes": [row] * 8, "done": done, "train_word_clocks": 3817, "pi_code_error": 1,
@@ -411,7 +469,11 @@ def _training(done, reference=True):
 
 
 def test_model_figures_of_a_training_that_ended_in_done(monkeypatch):
-    f = _model_figures_of(monkeypatch, _training(1))
+    result = _training(1)
+    result["lanes"] = [dict(row, lane=k, peaking=(k * 3) % 4) for k, row in enumerate(result["lanes"])]
+    SET_PEAKING.clear()
+    f = _model_figures_of(monkeypatch, result)
+    assert SET_PEAKING == {k: (k * 3) % 4 for k in range(8)}        # each lane's trained peaking code
     assert f["train_word_clocks"] == 3817 and f["pi_code_error"] == 1
     assert f["margin_ui"] == 0.05 and f["margin_linear_ui"] == 0.07
 
