@@ -17,6 +17,7 @@ package ebb_pkg;
 
   // Code ranges ("ebb-quad: conventions of the circuits, benches and scripts", "Codes").
   localparam logic [2:0] LvlCodeMax = 3'd4;   // level trim 0..4 a rail
+  localparam logic [1:0] PkReset    = 2'd1;   // the receive equaliser's peaking code out of reset
   localparam logic [4:0] ThNomCode  = 5'd16;  // codes 15 and 16 straddle the nominal threshold
 
   localparam logic [6:0] Prbs7Seed = 7'h7F;   // the stimulus reference's seed "lane"
@@ -41,7 +42,7 @@ package ebb_pkg;
     OpPLo1     = 5'd13,  // PI run's lower edge, -2
     OpPLo2     = 5'd14,  // PI run's lower edge, -1
     OpPCentre  = 5'd15,  // PI to the middle of the run where every slicer is open
-    OpLvl      = 5'd16,  // level trim: combination arg (de-emphasis, then MSB, then LSB axis)
+    OpLvl      = 5'd16,  // level trim: combination arg (peaking, de-emphasis, MSB, LSB axis)
     OpTrimEval = 5'd17,  // level trim: smallest sub-eye of this combination against the best
     OpLvlBest  = 5'd18,  // level trim: the best combination
     OpFinish   = 5'd19,  // lane done unless timed out
@@ -52,6 +53,7 @@ package ebb_pkg;
 
   // One lane's codes: the outputs of the training, in fixed registers a lane.
   typedef struct packed {
+    logic [1:0]      pk;       // the receive equaliser's peaking code 0..3 (pk_o, binary)
     logic [2:0]      msb;      // level trim, MSB rail, 0..4
     logic [2:0]      lsb;      // level trim, LSB rail, 0..4
     logic [2:0]      de;       // de-emphasis 0..7
@@ -76,6 +78,7 @@ package ebb_pkg;
     logic [2:0]      bmsb;     // best level combination so far
     logic [2:0]      blsb;
     logic [2:0]      bde;
+    logic [1:0]      bpk;
     logic [5:0]      bh;       // its smallest sub-eye, codes
     logic [5:0]      pbase;    // PI code that the PI search runs about
     logic [5:0]      plo;      // PI run's lower edge, offset from pbase (two's complement)
@@ -98,9 +101,19 @@ package ebb_pkg;
   } res_t;
 
   // Widths of the records, for flat vectors of eight lanes (lane l at [W*l +: W]).
-  localparam int unsigned CodesBits = 45;
+  localparam int unsigned CodesBits = 47;
   localparam int unsigned FlagsBits = 5;
-  localparam int unsigned RecBits   = 184;
+  localparam int unsigned RecBits   = 186;
+
+  // The level trim's combinations (OpLvl arg): TrimPkN peaking codes from the reset code up
+  // (1, 2, 3, 0: equals keep the reset code), then de-emphasis 0 .. TrimDeN - 1, then the MSB
+  // level 0..4, then the LSB level 0..4.
+  localparam logic [4:0] TrimPkN    = 5'd4;
+  localparam logic [4:0] TrimDeN    = 5'd4;
+  localparam logic [4:0] TrimDe0    = TrimPkN;                  // first de-emphasis combination
+  localparam logic [4:0] TrimMsb0   = TrimDe0 + TrimDeN;        // first MSB combination
+  localparam logic [4:0] TrimLsb0   = TrimMsb0 + 5'd5;          // first LSB combination
+  localparam logic [4:0] TrimCombos = TrimLsb0 + 5'd5;          // 18
 
   // Arguments of OpTCentre and OpPCentre: which pass of the search this is.
   localparam logic [4:0] ArgT0 = 5'd0;  // first threshold pass: offsets before trim

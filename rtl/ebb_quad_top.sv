@@ -23,6 +23,8 @@
 //   pi_s_o           out  8*2      PI quadrant s0 s1 of lane l at bits 2*l ..
 //   pi_t_o           out  8*16     PI units t0..t15 of lane l at bits 16*l .., thermometer
 //   th_c_o           out  8*30     threshold selector k of lane l, c0..c4 at bits 30*l + 5*k ..
+//   pk_o             out  8*2      the receive equaliser's peaking code of lane l, binary:
+//                                  pk0 at bit 2*l, pk1 at 2*l + 1 (code = pk0 + 2*pk1); reset 1
 //   wdata_i          in   8*16     mission words, lane l at bits 16*l .., sent when PRBS is off
 //   train_start_i    in   1        a rising level starts the training of every lane
 //   train_done_o     out  1        the training has ended with every lane done (none timed out)
@@ -45,7 +47,7 @@
 // codes and search registers, one datapath time-shared by the lanes in bursts of 8 word
 // clocks). Every lane trains in parallel from a rising train_start_i and takes its own
 // decisions from its own counts; the codes in place are the start codes (reset: level 2/3,
-// de-emphasis 1, PI 0, thresholds 16). A probe sets codes, waits,
+// de-emphasis 1, PI 0, thresholds 16, peaking 1). A probe sets codes, waits,
 // relocks after a PI change, counts 32 words (256 symbols: each slicer sees all 127 PRBS7
 // positions) and calls a slicer open if its count is 0 while locked.
 //   1. Acquisition: 4 PI points over one UI (0, 8, 16, 24: the eye repeats a UI later);
@@ -73,11 +75,20 @@
 //      a run cut by the code range), which one fixed threshold would miss on one side. A probe
 //      needs every slicer that the threshold pass before it found open (in P0, one that the
 //      coarse acquisition left off its sub-eye does not keep the others from being centred).
-//   4. Level trim, a coordinate search: de-emphasis 0..7, then the MSB level 0..4, then the
-//      LSB level 0..4 (18 combinations), the other codes at the best so far; each combination
-//      measured by a threshold pass (as T0, without the centre), its smallest sub-eye the
-//      smallest run of error-free codes of the six slicers; the largest is kept (the first
-//      of equals). None open: trim time-out, the lane stops.
+//   4. Level trim, a coordinate search: the receive equaliser's peaking code 1, 2, 3, 0 (from
+//      the reset code up, then 0), then de-emphasis 0..3, then the MSB level 0..4, then the
+//      LSB level 0..4 (18 combinations, ebb_pkg TrimPkN ..), the other codes at the best so
+//      far; each combination measured by a threshold pass (as T0, without the centre), its
+//      smallest sub-eye the smallest run of error-free codes of the six slicers; the largest
+//      is kept (the first of equals: an equal peaking code keeps the reset code). None open:
+//      trim time-out, the lane stops. The peaking code comes first as the coarser of the two
+//      equalisers, and de-emphasis stops at 3: through the equaliser de-emphasis above 3
+//      equalises twice (at the former reset de-emphasis 4 a lane's eye opened over 3 PI codes
+//      and the trim timed out; design failures, "Receive stage of the model"), and the trainings
+//      through it chose 0 .. 2 ("Runs behind the figures", section "The peaking code in the
+//      level trim"). A peaking change is applied as a level code (LvlWaitCycles), and the
+//      combination's first threshold probe waits ThFarCycles more: 124 word clocks before its
+//      window (the equaliser's own switching transient is not measured; the model leaves it out).
 //   5. T2 and P1 as T0 and P0 at the best combination: the PI code at the middle of the run
 //      of PI codes where every slicer is open; the base PI code shut in P1 is the eye time-out.
 //   6. Final threshold pass T3 at that PI code, each edge by a ladder of LadderSteps = 7
@@ -131,7 +142,9 @@
 //   0x02 CYCLES   ro  word clocks of the running or last training, saturating
 //   0x03 SUMMARY  ro  [7:0] lanes done, [15:8] lanes timed out
 //   0x8L.. lane L (address 0x80 + 16*L + register):
-//   +0x0 LEVEL    rw  [2:0] MSB level 0..4, [6:4] LSB level 0..4, [10:8] de-emphasis 0..7
+//   +0x0 LEVEL    rw  [2:0] MSB level 0..4, [6:4] LSB level 0..4, [10:8] de-emphasis 0..7,
+//                     [13:12] the receive equaliser's peaking code 0..3 (reset 0x1132:
+//                     level 2/3, de-emphasis 1, peaking 1)
 //   +0x1 PI       rw  [5:0] PI code 0..63
 //   +0x2 TH_A     rw  threshold codes of slicers 0, 1, 2 at [4:0], [9:5], [14:10]
 //   +0x3 TH_B     rw  slicers 3, 4, 5, likewise
@@ -165,6 +178,7 @@ module ebb_quad_top
   output logic [NumLanes*2-1:0]   pi_s_o,
   output logic [NumLanes*16-1:0]  pi_t_o,
   output logic [NumLanes*30-1:0]  th_c_o,
+  output logic [NumLanes*2-1:0]   pk_o,
   input  logic [NumLanes*16-1:0]  wdata_i,
   input  logic                    train_start_i,
   output logic                    train_done_o,
@@ -303,6 +317,7 @@ module ebb_quad_top
     );
 
     assign th_c_o[30*l +: 30] = c.th;
+    assign pk_o[2*l +: 2]     = c.pk;
   end
 
   ebb_regs u_regs (

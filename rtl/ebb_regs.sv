@@ -151,12 +151,13 @@ module ebb_regs
       endcase
     end else begin
       unique case (lreg)
-        // LEVEL: [2:0] MSB level 0..4, [6:4] LSB level 0..4, [10:8] de-emphasis 0..7
+        // LEVEL: [2:0] MSB level 0..4, [6:4] LSB level 0..4, [10:8] de-emphasis 0..7,
+        // [13:12] the receive equaliser's peaking code 0..3
         LaneLevel: begin
           mapped   = 1'b1;
           writable = !busy_i && (w[2:0] <= LvlCodeMax) && (w[6:4] <= LvlCodeMax) &&
-                     !w[3] && !w[7] && (w[15:11] == '0);
-          rval     = {5'd0, l_codes.de, 1'b0, l_codes.lsb, 1'b0, l_codes.msb};
+                     !w[3] && !w[7] && !w[11] && (w[15:14] == '0);
+          rval     = {2'd0, l_codes.pk, 1'b0, l_codes.de, 1'b0, l_codes.lsb, 1'b0, l_codes.msb};
         end
         // PI: [5:0] PI code 0..63
         LanePi: begin

@@ -175,6 +175,7 @@ module ebb_train_alu
           rec_o.bmsb     = codes_i.msb;
           rec_o.blsb     = codes_i.lsb;
           rec_o.bde      = codes_i.de;
+          rec_o.bpk      = codes_i.pk;
           rec_o.bh       = '0;
           found_n        = '0;
           rec_o.offa     = '0;
@@ -354,18 +355,22 @@ module ebb_train_alu
             flags_o.active = 1'b0;
           end
         end
-        // OpLvl: combination arg: 0..7 de-emphasis, 8..12 MSB level, 13..17 LSB level, the
-        // other codes at the best so far
+        // OpLvl: combination arg: 0..3 peaking codes 1, 2, 3, 0, 4..7 de-emphasis 0..3, 8..12
+        // MSB level 0..4, 13..17 LSB level 0..4 (ebb_pkg, TrimPkN ..), the other codes at the
+        // best so far
         OpLvl: begin
           codes_o.msb = rec_i.bmsb;
           codes_o.lsb = rec_i.blsb;
           codes_o.de  = rec_i.bde;
-          if (arg_i < 5'd8) begin
-            codes_o.de = arg_i[2:0];
-          end else if (arg_i < 5'd13) begin
-            codes_o.msb = 3'(arg_i - 5'd8);
+          codes_o.pk  = rec_i.bpk;
+          if (arg_i < TrimDe0) begin
+            codes_o.pk = arg_i[1:0] + PkReset;
+          end else if (arg_i < TrimMsb0) begin
+            codes_o.de = 3'(arg_i - TrimDe0);
+          end else if (arg_i < TrimLsb0) begin
+            codes_o.msb = 3'(arg_i - TrimMsb0);
           end else begin
-            codes_o.lsb = 3'(arg_i - 5'd13);
+            codes_o.lsb = 3'(arg_i - TrimLsb0);
           end
         end
         // OpTrimEval: keep this combination if its smallest sub-eye beats the best
@@ -375,6 +380,7 @@ module ebb_train_alu
             rec_o.bmsb = codes_i.msb;
             rec_o.blsb = codes_i.lsb;
             rec_o.bde  = codes_i.de;
+            rec_o.bpk  = codes_i.pk;
           end
         end
         // OpLvlBest: the best combination; none open is the trim's time-out
@@ -382,6 +388,7 @@ module ebb_train_alu
           codes_o.msb = rec_i.bmsb;
           codes_o.lsb = rec_i.blsb;
           codes_o.de  = rec_i.bde;
+          codes_o.pk  = rec_i.bpk;
           if (rec_i.bh == 6'd0) begin
             flags_o.to_trim = 1'b1;
             flags_o.active  = 1'b0;

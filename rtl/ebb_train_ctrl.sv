@@ -257,9 +257,10 @@ module ebb_train_ctrl
           default: op = OpPGrid;
         endcase
       end
-      // PhTrim: 18 combinations, each: set, threshold grid and halving, compare; then the best
+      // PhTrim: TrimCombos (18) combinations, each: set, threshold grid and halving, compare;
+      // then the best
       PhTrim: begin
-        if (combo_q == 5'd18) begin
+        if (combo_q == TrimCombos) begin
           op   = OpLvlBest;
           wt   = WtLvl;
           last = 1'b1;

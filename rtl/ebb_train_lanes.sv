@@ -48,7 +48,9 @@ module ebb_train_lanes
   localparam logic [2:0] MsbReset = 3'd2;
   localparam logic [2:0] LsbReset = 3'd3;
   localparam logic [2:0] DeReset  = 3'd1;
-  localparam codes_t CodesReset = {MsbReset, LsbReset, DeReset, 6'd0, {NumSlicers{ThNomCode}}};
+  // the receive equaliser's peaking code 1 (PkReset, ebb_pkg): its response before the code
+  localparam codes_t CodesReset = {PkReset, MsbReset, LsbReset, DeReset, 6'd0,
+                                   {NumSlicers{ThNomCode}}};
   // every search register 0 but the offsets before trim, 63 (none measured)
   localparam rec_t RecReset = rec_t'(RecBits'({NumSlicers{6'd63}}) << NumSlicers);
 
@@ -123,6 +125,7 @@ module ebb_train_lanes
         c.msb = wdata_i[2:0];
         c.lsb = wdata_i[6:4];
         c.de  = wdata_i[10:8];
+        c.pk  = wdata_i[13:12];
       end
       if (we_pi_i[l]) begin
         c.pi = wdata_i[5:0];

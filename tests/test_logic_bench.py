@@ -36,11 +36,13 @@ def codes_all(lanes):
         for k, th in enumerate(c["thresholds"]):
             base = o["th_c"][0] + 30 * l + 5 * k
             bits[base: base + 5] = ecodes.threshold_bits(th)
+        bits[o["pk"][0] + 2 * l: o["pk"][0] + 2 * l + 2] = ecodes.peaking_bits(c["peaking"])
     return bench.int_of(bits)
 
 
 LANES = [dict(msb=l % 5, lsb=(l + 2) % 5, deemph=7 - l, pi=(9 * l + 5) % 64,
-              thresholds=[(l + 5 * k) % 32 for k in range(6)]) for l in range(8)]
+              thresholds=[(l + 5 * k) % 32 for k in range(6)], peaking=(3 * l + 1) % 4)
+         for l in range(8)]
 
 
 def test_thermometer_known_answers():
@@ -59,6 +61,18 @@ def test_decode_codes_round_trip():
         assert d["msb"][l] == c["msb"] and d["lsb"][l] == c["lsb"] and d["deemph"][l] == c["deemph"]
         assert d["pi"][l] == c["pi"]
         assert list(d["thresholds"][l]) == c["thresholds"]
+        assert d["peaking"][l] == c["peaking"]
+
+
+def test_decode_peaking_bit_order():
+    # pk_o: lane l's pk0 at bit 2*l, pk1 at 2*l + 1, code pk0 + 2*pk1
+    assert sorted({c["peaking"] for c in LANES}) == [0, 1, 2, 3]
+    base = bench.FIELDS["pk"][0]
+    d = bench.decode_codes(codes_all(LANES) & ~(3 << (base + 2 * 4)) | (1 << (base + 2 * 4 + 1)))
+    assert d["peaking"][4] == 2 and d["peaking"][3] == LANES[3]["peaking"]
+    d = bench.decode_codes(codes_all(LANES) & ~(3 << (base + 2 * 4)) | (1 << (base + 2 * 4)))
+    assert d["peaking"][4] == 1
+    assert bench.FIELDS["pk"] == (504, 16) and bench.CODES_BITS == 520
 
 
 def test_decode_codes_garbled_fails():

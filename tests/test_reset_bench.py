@@ -46,10 +46,10 @@ def test_clean_module_has_no_unknown_output(tmp_path):
 
 def test_project_top_every_output_known(tmp_path):
     # the top's outputs: 8 lanes x (16 tx lines, 4 + 4 level bits, 7 de-emphasis, 2 + 16 PI,
-    # 30 threshold bits), train_done_o, train_busy_o, reg_rdata_o (16), reg_err_o
+    # 30 threshold bits, 2 peaking bits), train_done_o, train_busy_o, reg_rdata_o (16), reg_err_o
     res = run_script([], tmp_path)
     assert res.returncode == 0, res.stderr
-    assert figures(res.stdout) == (0, 8 * (16 + 4 + 4 + 7 + 2 + 16 + 30) + 1 + 1 + 16 + 1)
+    assert figures(res.stdout) == (0, 8 * (16 + 4 + 4 + 7 + 2 + 16 + 30 + 2) + 1 + 1 + 16 + 1)
 
 
 def test_missing_source_fails(tmp_path):

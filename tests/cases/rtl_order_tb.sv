@@ -31,6 +31,7 @@ module rtl_order_tb;
     .pi_s_o        (),
     .pi_t_o        (),
     .th_c_o        (),
+    .pk_o          (),
     .wdata_i       (wdata),
     .train_start_i (1'b0),
     .train_done_o  (),

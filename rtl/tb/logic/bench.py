@@ -31,10 +31,11 @@ TRAIN_LIMIT = 50000                # the specification's training limit, word cl
 PI_TOLERANCE = 2                   # the specification's: within 2 PI codes
 TH_TOLERANCE = 1                   # and 1 threshold code of the model's eye centre
 
-# codes_all of tb_logic.sv, from bit 0: lvl_msb_o, lvl_lsb_o, deemph_o, pi_s_o, pi_t_o, th_c_o
+# codes_all of tb_logic.sv, from bit 0: lvl_msb_o, lvl_lsb_o, deemph_o, pi_s_o, pi_t_o, th_c_o,
+# pk_o
 FIELDS = {"lvl_msb": (0, 32), "lvl_lsb": (32, 32), "deemph": (64, 56), "pi_s": (120, 16),
-          "pi_t": (136, 128), "th_c": (264, 240)}
-CODES_BITS = 504
+          "pi_t": (136, 128), "th_c": (264, 240), "pk": (504, 16)}
+CODES_BITS = 520
 
 FIRST_WORDS = 24                   # words kept from the start for the sent stream's PRBS7 state
 SKIP_WORDS = 4                     # of them left out (the lines' registers fill after reset)
@@ -78,7 +79,8 @@ def thermometer(bits, name):
 
 
 def decode_codes(value):
-    """The codes of every lane from codes_all: dict of arrays (lanes,) and thresholds (lanes, 6)."""
+    """The codes of every lane from codes_all: dict of arrays (lanes,) and thresholds (lanes, 6);
+    peaking: the receive equaliser's code pk0 + 2*pk1 of pk_o (binary)."""
     b = bits_of(value, CODES_BITS)
     f = {k: b[o:o + w] for k, (o, w) in FIELDS.items()}
     msb = thermometer(f["lvl_msb"].reshape(LANES, 4), "lvl_msb_o")
@@ -90,8 +92,9 @@ def decode_codes(value):
     if np.any(units == 16):
         raise BenchError("pi_t_o has all 16 units on, which no PI code gives")
     th = f["th_c"].reshape(LANES, SLICERS, 5).astype(int) @ (1 << np.arange(5))
+    pk = f["pk"].reshape(LANES, 2).astype(int) @ np.array([1, 2])
     return {"msb": msb.astype(int), "lsb": lsb.astype(int), "deemph": de.astype(int),
-            "pi": pi.astype(int), "thresholds": th.astype(int)}
+            "pi": pi.astype(int), "thresholds": th.astype(int), "peaking": pk.astype(int)}
 
 
 def rebuild(lines):
@@ -192,7 +195,8 @@ class Driver:
                         np.any(codes[k][lane] != self.codes[k][lane]) for k in codes):
                     self.model.set_codes(lane, int(codes["msb"][lane]), int(codes["lsb"][lane]),
                                          int(codes["deemph"][lane]), int(codes["pi"][lane]),
-                                         [int(c) for c in codes["thresholds"][lane]])
+                                         [int(c) for c in codes["thresholds"][lane]],
+                                         peaking=int(codes["peaking"][lane]))
             self.codes_raw, self.codes = raw, codes
             self.code_changes.append((self.word, codes))
         decisions = self.model.word(symbols)
@@ -371,7 +375,8 @@ async def train(drv, limit=60000, trace=None):
         out = {"lane": lane, "done": f & 1, "locked": (f >> 1) & 1,
                "timeout_lock": (f >> 2) & 1, "timeout_trim": (f >> 3) & 1,
                "timeout_eye": (f >> 4) & 1,
-               "msb": lv & 7, "lsb": (lv >> 4) & 7, "deemph": (lv >> 8) & 7, "pi": pi,
+               "msb": lv & 7, "lsb": (lv >> 4) & 7, "deemph": (lv >> 8) & 7,
+               "peaking": (lv >> 12) & 3, "pi": pi,
                "thresholds": th, "height_codes": height,
                "offset_before_half_codes": [None if v == 63 else v - 31 for v in offb],
                "offset_after_half_codes": [(offa >> k) & 1 for k in range(SLICERS)]}
@@ -379,12 +384,14 @@ async def train(drv, limit=60000, trace=None):
         out["outputs_agree"] = bool(
             codes["pi"][lane] == pi and list(codes["thresholds"][lane]) == th and
             codes["msb"][lane] == out["msb"] and codes["lsb"][lane] == out["lsb"] and
-            codes["deemph"][lane] == out["deemph"])
+            codes["deemph"][lane] == out["deemph"] and codes["peaking"][lane] == out["peaking"])
         out["offset_before_mv"] = [None if v is None else v * HALF_CODE_MV
                                    for v in out["offset_before_half_codes"]]
         out["offset_after_mv"] = [v * HALF_CODE_MV for v in out["offset_after_half_codes"]]
         lanes.append(out)
     res["lanes"] = lanes
+    # the lane bench reads lane 0's entry (benches/lane.py, trained_peaking)
+    res["peaking"] = [o["peaking"] for o in lanes]
     res["post_errors"] = drv.post_errors.tolist()
     if trace is not None:
         trace["changes"] = [(w - start, c["pi"].tolist(), c["thresholds"].tolist())

@@ -13,7 +13,7 @@ module tb_logic (
   input  logic          rst_ni,
   output logic [127:0]  tx_lines_o,
   input  logic [191:0]  rx_q_i,
-  output logic [503:0]  codes_all,   // th_c_o, pi_t_o, pi_s_o, deemph_o, lvl_lsb_o, lvl_msb_o (LSB)
+  output logic [519:0]  codes_all,   // pk_o, th_c_o, pi_t_o, pi_s_o, deemph_o, lvl_lsb_o, lvl_msb_o (LSB)
   input  logic [127:0]  wdata_i,
   input  logic          train_start_i,
   output logic          train_done_o,
@@ -31,6 +31,7 @@ module tb_logic (
   logic [15:0]  pi_s;
   logic [127:0] pi_t;
   logic [239:0] th_c;
+  logic [15:0]  pk;
 
   initial begin
     clk_word = 1'b1;
@@ -57,6 +58,7 @@ module tb_logic (
     .pi_s_o        (pi_s),
     .pi_t_o        (pi_t),
     .th_c_o        (th_c),
+    .pk_o          (pk),
     .wdata_i       (wdata_i),
     .train_start_i (train_start_i),
     .train_done_o  (train_done_o),
@@ -69,6 +71,6 @@ module tb_logic (
     .reg_err_o     (reg_err_o)
   );
 
-  assign codes_all = {th_c, pi_t, pi_s, deemph, lvl_lsb, lvl_msb};
+  assign codes_all = {pk, th_c, pi_t, pi_s, deemph, lvl_lsb, lvl_msb};
 
 endmodule

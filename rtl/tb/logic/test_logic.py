@@ -94,7 +94,7 @@ async def registers(dut):
     await expect(bench.CYCLES, 0, "CYCLES reset")
     await expect(bench.SUMMARY, 0, "SUMMARY reset")
     for lane in range(LANES):
-        await expect(lane_addr(lane, bench.LEVEL), 0x0132, f"lane {lane} LEVEL reset 2/3/1")
+        await expect(lane_addr(lane, bench.LEVEL), 0x1132, f"lane {lane} LEVEL reset 2/3/1, peaking 1")
         await expect(lane_addr(lane, bench.PI), 0, f"lane {lane} PI reset")
         await expect(lane_addr(lane, bench.TH_A), 16 | 16 << 5 | 16 << 10, f"lane {lane} TH_A reset")
         await expect(lane_addr(lane, bench.TH_B), 16 | 16 << 5 | 16 << 10, f"lane {lane} TH_B reset")
@@ -109,18 +109,33 @@ async def registers(dut):
     codes = drv.codes
     assert np.all(codes["msb"] == 2) and np.all(codes["lsb"] == 3) and np.all(codes["deemph"] == 1)
     assert np.all(codes["pi"] == 0) and np.all(codes["thresholds"] == 16)
+    assert np.all(codes["peaking"] == 1), f"pk_o after reset: {codes['peaking'].tolist()}"
+    assert all(model.codes[l]["peaking"] == 1 for l in range(LANES))
+
+    # the peaking field alone, each code, on one lane and its pk_o bits (pk0 + 2*pk1)
+    for pk in (3, 0, 2, 1):
+        _, err = await drv.write(lane_addr(6, bench.LEVEL), 0x0132 | pk << 12)
+        await expect_err(err, 0, f"LEVEL write, peaking {pk}")
+        await drv.words(2)
+        await expect(lane_addr(6, bench.LEVEL), 0x0132 | pk << 12, f"LEVEL read-back, peaking {pk}")
+        assert drv.codes["peaking"][6] == pk, f"pk_o of lane 6 gives {drv.codes['peaking'][6]}, not {pk}"
+        assert model.codes[6]["peaking"] == pk, "the model did not take the lane's peaking code"
+        assert list(drv.codes["peaking"][:6]) == [1] * 6 and drv.codes["peaking"][7] == 1, \
+            "another lane's peaking code moved"
+        assert (drv.codes["msb"][6], drv.codes["lsb"][6], drv.codes["deemph"][6]) == (2, 3, 1)
 
     # read-back and the outputs
-    _, err = await drv.write(lane_addr(5, bench.LEVEL), 0x0714)      # msb 4, lsb 1, de 7
+    _, err = await drv.write(lane_addr(5, bench.LEVEL), 0x2714)      # msb 4, lsb 1, de 7, pk 2
     await expect_err(err, 0, "LEVEL write in range")
     _, err = await drv.write(lane_addr(5, bench.PI), 45)
     _, err = await drv.write(lane_addr(5, bench.TH_B), 3 | 30 << 5 | 17 << 10)
     await drv.words(2)
-    await expect(lane_addr(5, bench.LEVEL), 0x0714, "LEVEL read-back")
+    await expect(lane_addr(5, bench.LEVEL), 0x2714, "LEVEL read-back")
     await expect(lane_addr(5, bench.PI), 45, "PI read-back")
     await expect(lane_addr(5, bench.TH_B), 3 | 30 << 5 | 17 << 10, "TH_B read-back")
     codes = drv.codes
     assert (codes["msb"][5], codes["lsb"][5], codes["deemph"][5], codes["pi"][5]) == (4, 1, 7, 45)
+    assert codes["peaking"][5] == 2
     assert list(codes["thresholds"][5]) == [16, 16, 16, 3, 30, 17]
     assert codes["pi"][4] == 0 and codes["msb"][4] == 2, "another lane moved"
     assert model.codes[5]["pi"] == 45, "the model did not take the lane's new PI"
@@ -128,7 +143,9 @@ async def registers(dut):
     # refused writes: the error flag rises, nothing changes
     for addr, data, what in ((lane_addr(5, bench.LEVEL), 0x0005, "MSB level 5"),
                              (lane_addr(5, bench.LEVEL), 0x0050, "LSB level 5"),
-                             (lane_addr(5, bench.LEVEL), 0x0814, "reserved LEVEL bit"),
+                             (lane_addr(5, bench.LEVEL), 0x0814, "reserved LEVEL bit 11"),
+                             (lane_addr(5, bench.LEVEL), 0x4714, "reserved LEVEL bit 14"),
+                             (lane_addr(5, bench.LEVEL), 0x8714, "reserved LEVEL bit 15"),
                              (lane_addr(5, bench.PI), 64, "PI 64"),
                              (lane_addr(5, bench.TH_A), 0x8000, "reserved TH_A bit"),
                              (lane_addr(5, bench.FLAGS), 1, "write to FLAGS (read only)"),
@@ -141,7 +158,7 @@ async def registers(dut):
         _, err = await drv.write(addr, data)
         _, err = await drv.reg(0, bench.CTRL)
         await expect_err(err, 1, what)
-        await expect(lane_addr(5, bench.LEVEL), 0x0714, f"LEVEL unchanged after {what}")
+        await expect(lane_addr(5, bench.LEVEL), 0x2714, f"LEVEL unchanged after {what}")
         await expect(lane_addr(5, bench.PI), 45, f"PI unchanged after {what}")
         await expect(lane_addr(5, bench.TH_A), 16 | 16 << 5 | 16 << 10, f"TH_A unchanged after {what}")
     # unmapped reads: sticky flag

@@ -22,13 +22,14 @@ benches keep to. The conventions of the circuits are in `docs/conventions.md`.
 | `deemph_o` | out | 8*7 | de-emphasis, thermometer `d0..d6` |
 | `pi_s_o`, `pi_t_o` | out | 8*2, 8*16 | PI quadrant `s0 s1` and thermometer `t0..t15` |
 | `th_c_o` | out | 8*30 | threshold selector k of lane l: `c0..c4` at bits `30*l + 5*k ..` |
+| `pk_o` | out | 8*2 | the receive equaliser's peaking code of lane l, binary: `pk0` at bit `2*l`, `pk1` at `2*l + 1` (code = pk0 + 2*pk1, 0..3; reset 1); the level trim trains it, register LEVEL [13:12] holds it |
 | `wdata_i` | in | 8*16 | mission words, sent when PRBS is off |
 | `train_start_i` | in | 1 | a rising level starts the training of every lane |
 | `train_done_o`, `train_busy_o` | out | 1 | all lanes done (none timed out); training running |
 | `reg_*` | | | the register interface (the RTL header gives the map); an unmapped address sets the sticky error flag `reg_err_o` and changes nothing |
 
 Code numbers are those of `docs/conventions.md` ("Codes"): level 0..4 per rail, de-emphasis
-0..7, PI 0..63, thresholds 0..31 (c0 the LSB).
+0..7, PI 0..63, thresholds 0..31 (c0 the LSB); peaking 0..3 (`ebbquad/codes.py`, peaking_bits).
 
 ## The model (`model/`)
 Parameters: one JSON file a corner, written by the characterisation from block simulations at
