@@ -12,6 +12,15 @@ gathered by the wrapper tb_logic.sv), decodes the thermometers itself and calls
 Slice.set_codes() for each lane whose codes changed. Register accesses are queued and driven
 one a word clock by the same loop, so the model keeps running while they happen.
 
+The model's time starts at the first word in which every lane sends the PRBS7's first word
+(symbols 0..7 of the seed "lane", a word or two after reset): the lanes are then sent the model's
+own pattern from the model's symbol 0, the stream on which Slice.eye_centre takes the centre that
+the training is judged against, with the neighbour's crosstalk on the same symbols. (Handing the
+model the word before it, as the bench first did, sent the lanes that pattern 8 symbols late, and
+at ff the centre of that stream stood up to 2 codes from the model's.) The training's results
+give each lane's PRBS7 state at the model's symbol 0 (sent_states) and the errors against the
+centre of that stream; with the bench aligned they are the judged ones.
+
 Everything is vectorised over the 8 lanes; what is per word is a few handle accesses and one
 Slice.word() call.
 """
@@ -38,6 +47,7 @@ FIELDS = {"lvl_msb": (0, 32), "lvl_lsb": (32, 32), "deemph": (64, 56), "pi_s": (
 CODES_BITS = 520
 
 FIRST_WORDS = 24                   # words kept from the start for the sent stream's PRBS7 state
+ALIGN_MAX_WORDS = 2 * 127          # words after reset within which the PRBS7's first word must come
 SKIP_WORDS = 4                     # of them left out (the lines' registers fill after reset)
 
 # register map (header of rtl/ebb_quad_top.sv)
@@ -46,6 +56,14 @@ LEVEL, PI, TH_A, TH_B, FLAGS, BITERR = 0, 1, 2, 3, 4, 5
 SERR = (6, 7, 8)
 OFFB = (9, 10, 11)
 OFFA, HEIGHT = 12, 13
+
+
+def _first_word():
+    from ebbquad import stimulus
+    return stimulus.prbs7_levels(8, "lane").astype(np.int64)
+
+
+PRBS7_FIRST_WORD = _first_word()   # the model's pattern's symbols 0..7 (seed "lane")
 
 
 def lane_addr(lane, reg):
@@ -144,6 +162,8 @@ class Driver:
         self.symbols_log = []              # the last `pattern_log` words of symbols, kept
         self.pattern_log = pattern_log
         self.first_symbols = []            # the first FIRST_WORDS words handed to the model
+        self.aligned = False               # the model runs from the PRBS7's first word on
+        self.skipped = 0                   # words before it (after reset), not handed
         self.error = None
 
     def start(self):
@@ -180,6 +200,18 @@ class Driver:
             self.post_errors += np.count_nonzero(post != 1 - prev, axis=(1, 2))
         self.last_main = main[:, :, -1].copy()
         symbols = (2 * main[:, 0, :] + main[:, 1, :]).astype(np.int64)
+        if not self.aligned:
+            # the model's time starts with the PRBS7's first word on every lane, so that the
+            # lanes are sent the model's own pattern (the seed "lane" from symbol 0), on which
+            # Slice.eye_centre takes the model's centre; rx_q_i stays 0 until then
+            if np.array_equal(symbols, np.broadcast_to(PRBS7_FIRST_WORD, symbols.shape)):
+                self.aligned = True
+            else:
+                self.skipped += 1
+                if self.skipped > ALIGN_MAX_WORDS:
+                    raise BenchError(f"the lanes did not send the PRBS7's first word in the "
+                                     f"{ALIGN_MAX_WORDS} words after reset")
+                return
         if len(self.first_symbols) < FIRST_WORDS:
             self.first_symbols.append(symbols.copy())
         if self.pattern_log:

@@ -438,9 +438,10 @@ figures of the block as committed are in its header and in docs/runs.md (X1 ..).
      3 .. 31 (15 and 17). Against the centre of the stream sent, every trained code of H8, H9,
      H10 and H13 is within 1 code at tt, ss and ff but one slicer of H10 at ss (FinalMaxErrs 0);
      against the model's centre, train_ff misses by 2 with every form of the final pass tried.
-     Open: the logic bench judges against the model's pattern; which of the two the judge should
-     take is not settled here. The bench prints the comparison with the stream sent as a figure
-     that it does not judge.
+     Fix: the bench hands the model its first word in the word in which every lane sends the
+     PRBS7's first word, so that the lanes are sent the model's own pattern from its symbol 0
+     (rtl/tb/logic/bench.py, the Driver); it still prints the comparison with the stream sent
+     (now the same). train_ff then passes with threshold error 1 (H17).
   2. The final pass's one error allowed (FinalMaxErrs 1) passed codes beyond an edge that a
      single pattern sets. On a run cut by the code range the other end can't move to match, so
      the middle moves by half: lane 1, slicer 0 trained lo 0 against 2 on the stream sent (H8);
@@ -452,5 +453,6 @@ figures of the block as committed are in its header and in docs/runs.md (X1 ..).
      the RTL's waits (H16: 30 noise draws a corner), the share of slicers more than 1 code from
      the noiseless centre of the stream they are sent, at the trained PI, fell from 0.76 %, 2.01 % and 0.49 %
      (tt, ss, ff) to 0.00 %, 0.49 % and 0.00 %; the logic bench: 8 of 9 cases, train_ff the miss
-     of cause 1 (H12, H13). T3 takes 1,616 word clocks for 1,780 (worst case 47,282).
+     of cause 1 (H12, H13, before the bench's fix). T3 takes 1,616 word clocks for 1,780 (worst
+     case 47,282).
 
