@@ -85,7 +85,7 @@ package ebb_pkg;
     logic [5:0]      phi;      // PI run's upper edge, offset from pbase
     logic            popen;    // pbase open
     logic [5:0]      popa;     // a PI probe's first window: slicers open at their lower quarter;
-                               // in T3's ladders: slicers with an open probe in this ladder
+                               // in T3: slicers with an open probe in either ladder
     logic            pup;      // the scan up still in the run
     logic            pdn;      // the scan down still in the run
     logic [5:0][4:0] lo;       // lowest open threshold code (during the grid: first open point)
@@ -128,9 +128,11 @@ package ebb_pkg;
   // that were shut (a window with an error). Under the slicer noise each probe near the edge is
   // open by chance, and the count is the sum of those chances, which puts the edge where a probe
   // is open half the time, whether one pattern or many set the edge; a halving stops at the
-  // first chance outcome. The ladders start LadderReach codes outside T2's edges.
+  // first chance outcome. A ladder starts LadderReach codes outside T2's edge and reaches
+  // LadderSteps - 1 - LadderReach = 4 codes inside it: T2 ran at the PI code before the final PI
+  // pass, and at the final code an edge may lie further in (4 codes at ss, E11).
   localparam int unsigned LadderSteps = 7;
-  localparam logic [4:0]  LadderReach = 5'd3;
+  localparam logic [4:0]  LadderReach = 5'd2;
 
   // The next 16 bits t[0..15] (bit k of the result is t[k]) from a state.
   function automatic logic [15:0] prbs7_bits(logic [6:0] state);

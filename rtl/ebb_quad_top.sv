@@ -92,17 +92,20 @@
 //   5. T2 and P1 as T0 and P0 at the best combination: the PI code at the middle of the run
 //      of PI codes where every slicer is open; the base PI code shut in P1 is the eye time-out.
 //   6. Final threshold pass T3 at that PI code, each edge by a ladder of LadderSteps = 7
-//      probes one code apart (ebb_pkg), from LadderReach = 3 codes outside T2's edge inward
-//      (the lower edge's ladder up from lo - 3, held at T2's hi; the upper edge's down from
-//      hi + 3, held at the new lo): the edge is the ladder's outer code plus the number of its
-//      probes that were shut, and each threshold goes to the middle (lo + hi) / 2. Under the
-//      slicer noise (2 mV rms against a code of 2.45 .. 2.71 mV) a probe near an edge is open by
-//      chance, and the count adds those chances: it puts the edge where a probe is open half
-//      the time, whether one pattern or many set it. A halving (T0, T2) stops at the first
+//      probes one code apart (ebb_pkg), from LadderReach = 2 codes outside T2's edge to 4
+//      inside it (the lower edge's ladder up from lo - 2, held at T2's hi; the upper edge's down
+//      from hi + 2, held at the new lo): the edge is the ladder's outer code plus the number of
+//      its probes that were shut, and each threshold goes to the middle (lo + hi) / 2. Under
+//      the slicer noise (2 mV rms against a code of 2.45 .. 2.71 mV) a probe near an edge is
+//      open by chance, and the count adds those chances: it puts the edge where a probe is open
+//      half the time, whether one pattern or many set it. A halving (T0, T2) stops at the first
 //      chance outcome, and a window that allows one error (the first form of T3) passes codes
 //      beyond an edge that a single pattern sets, 2 .. 3 codes at ff on runs cut by the code
 //      range, whose other end can't move to match ("Runs behind the figures", section "The
-//      final threshold pass at ff"). T3's (lo + hi) mod 2 is the offset left after trim
+//      final threshold pass at ff"). The ladders reach further in than out: T2 ran at the PI
+//      code before P1, and at P1's code an edge lay up to 4 codes further in at ss (section
+//      "The peaking code in the level trim"). A ladder with no open probe leaves its edge one
+//      code past its inner end. T3's (lo + hi) mod 2 is the offset left after trim
 //      (half-codes). A slicer with no open probe in either ladder: eye time-out, the lane stops.
 //   A lane that stops keeps its codes, and is not done; train_done_o needs every lane done.
 //   When every lane has stopped the schedule ends.

@@ -55,8 +55,8 @@ module ebb_train_alu
   logic [5:0]      lad_dn;   // the threshold above lo: the upper ladder may step down
   logic [5:0]      lo_top;   // lo is 31
   logic [5:0]      hi_bot;   // hi is 0
-  logic [5:0]      t3_found; // T3's centre: slicers found before T3 with an open probe in both
-                             // ladders
+  logic [5:0]      t3_found; // T3's centre: slicers found before T3 with an open probe in
+                             // either ladder
   logic [29:0]     qlo;      // (3 lo + hi) / 4, the run's lower quarter point
   logic [29:0]     qhi;      // (lo + 3 hi) / 4, its upper quarter point
   logic [5:0]      p_open;   // a PI probe's slicers open at either quarter point
@@ -251,7 +251,8 @@ module ebb_train_alu
           end
         end
         // OpTCentre: each threshold to the middle of its run (nominal if none); offsets. After
-        // T3's ladders a slicer counts as found if its upper ladder also had an open probe
+        // T3's ladders a slicer counts as found if either ladder had an open probe (a ladder
+        // with none leaves its edge one code past its inner end)
         OpTCentre: begin
           if (arg_i == ArgT3) begin
             found_n = t3_found;
@@ -290,15 +291,10 @@ module ebb_train_alu
           end
         end
         // OpTLadHi: T3's upper edge, as OpTLadLo from LadderReach codes above T2's hi down, held
-        // at the lower ladder's edge (lo). Probe 0 also drops the slicers whose lower ladder had
-        // no open probe
+        // at the lower ladder's edge (lo)
         OpTLadHi: begin
-          if (arg_i == 5'd0) begin
-            found_n    = t3_found;
-            rec_o.popa = '0;
-          end
           for (int k = 0; k < NumSlicers; k++) begin
-            if (found_n[k]) begin
+            if (found[k]) begin
               if (arg_i == 5'd0) begin
                 th_n[5*k +: 5] = hi_out[5*k +: 5];
                 hi_n[5*k +: 5] = hi_out[5*k +: 5];
