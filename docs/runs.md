@@ -803,3 +803,46 @@ none at every corner (H16), and it needs 164 word clocks fewer. train_ff stays a
 the codes it trains are within 1 code of the centre of the stream they see (H13), and 2 from the
 model's centre on the pattern that the bench does not send.
 
+## The peaking code in the level trim (2026-12-19)
+The RTL with the receive equaliser's peaking code in the level trim (peaking 1, 2, 3, 0, then
+de-emphasis 0..3, then the MSB and the LSB level 0..4: 18 combinations), `python3
+rtl/tb/logic/run.py --train model/params/C.json --json OUT --workdir DIR` (the seed "slice": its
+slicer offsets and skews), on the model with the peaking code (format 3). The parameter files
+are the interim ones (model/params/interim.py): codes 0, 2 and 3 are copies of code 1, so the
+four peaking codes are one response and which of them a lane keeps is the noise's choice; these
+runs check the schedule, the ranges and the bench, not the order of the axes. "Aligned": the
+bench's model starts with the PRBS7's first word (the lanes are sent the model's pattern);
+E7 and E8 ran before that (state 57). "Reach 3/3": the final pass's ladders from 3 codes outside
+T2's edges to 3 inside; "2/4": 2 outside to 4 inside, a slicer kept if either ladder had an open
+probe. Order A is the RTL's, the peaking code first; order B (E12 .. E14, a scratch copy,
+build/scrB): de-emphasis 0..3 first, then the peaking code.
+
+| run | corner | bench, ladders, order | word clocks | lanes done | PI error | threshold error | peaking kept, lanes 0..7 | de-emphasis kept | smallest trim height (codes) |
+|---|---|---|---|---|---|---|---|---|---|
+| E7 | tt | not aligned, 3/3, A | 45,905 | 8 | 1 | 2 (1 on the stream sent) | 1 1 0 2 1 1 0 2 | 0, 1 | 20 |
+| E8 | ss | not aligned, 3/3, A | 45,890 | 8 | 1 | 1 | 0 2 1 3 0 1 1 3 | 1 | 9 |
+| E9 | ff | aligned, 3/3, A | 45,830 | 8 | 1 | 1 | 2 0 0 3 1 2 1 1 | 0 | 21 |
+| E10 | tt | aligned, 3/3, A | 45,887 | 8 | 1 | 1 | 1 1 2 1 1 2 1 0 | 0 | 22 |
+| E11 | ss | aligned, 3/3, A | 45,848 | 6 (lanes 0, 4: eye time-out) | 1 | 11 | 1 1 1 1 3 1 1 2 | 1 | 9 |
+| E12 | tt | aligned, 3/3, B | 45,887 | 8 | 1 | 1 | 1 2 1 3 3 1 3 1 | 0 | 21 |
+| E13 | ss | aligned, 3/3, B | 45,869 | 7 (lane 4: eye time-out) | 1 | 11 | 1 2 0 3 1 1 1 1 | 0, 1 | 8 |
+| E14 | ff | aligned, 3/3, B | 45,830 | 8 | 1 | 1 | 1 1 1 1 1 1 3 1 | 0 | 20 |
+| E15 | ss | aligned, 2/4, A | 45,848 | 8 | 1 | 1 | 1 1 1 1 3 1 1 2 | 1 | 9 |
+| E16 | tt | aligned, 2/4, A | 45,887 | 8 | 1 | 1 | 1 1 2 1 1 2 1 0 | 0 | 22 |
+| E17 | ff | aligned, 2/4, A | 45,830 | 8 | 1 | 1 | 2 0 0 3 1 2 1 1 | 0 | 21 |
+
+E11 again with `LOGIC_TRAIN_TRACE` (the codes against word clocks) gave the same result: lane 4's
+T2 ran at PI 1 and found slicer 2's highest open code at 14 (the model's noiseless run 0 .. 13
+there), P1 moved the lane to PI 63 (noiseless run 1 .. 10), and the upper ladder from 17 to 11
+had no open probe; lane 0's slicer 4 the same way (T2's 26 at PI 0, noiseless 24 at PI 63, the
+ladder from 29 to 23). With the ladders reaching 4 codes in (E15) both lanes end in done.
+Every de-emphasis code kept is 0 or 1, inside 0..3. The order is kept as A, the peaking code
+first, as the coarser of the two equalisers, tried at the reset de-emphasis: on these files
+orders A and B train alike (E10, E12; E9, E14), and the characterised codes will decide it.
+
+| run | command | figures |
+|---|---|---|
+| H17 | `python3 rtl/tb/logic/run.py --cases tx_order,registers,bit_error,train_ff --workdir build/h17` (peaking, aligned, ladders 3/3) | 4 of 4 PASS: train_ff 45,830 word clocks, PI error 1, threshold error 1 (state 127: the stream sent is the model's pattern); registers 159 checks (the peaking field: reset 1, each code's read-back and pk_o, reserved bits 11, 14, 15 refused) |
+| H18 | `signoff sim signoff/ebb_quad.toml logic --corner tt --out build/sim/logic_h18` (commit e3f1e32: peaking, aligned, ladders 2/4) | failures = 0, cases = 9 (build 58 s, cases 226 s wall): train_tt 45,887, train_ss 45,848, train_ff 45,830, offsets_3sigma 46,031, skew 45,887 word clocks, each PI error 1 and threshold error 1, and the same against the stream sent; closed_eye 3,953 (8 lock time-outs, done low); registers 159 checks; tx_order 4,096 symbols, no post error; bit_error 1 bit, lane 0 slicer 1's count 1 |
+| H14 | `signoff sim signoff/ebb_quad.toml logic --corner tt --out build/sim/logic_h14` in a copy of commit e7d5064 (the ladders 3/3, before the peaking code and the bench's alignment) | failures = 1 of 9: train_ff (45,905 word clocks, threshold error 2; 1 on the stream sent), the others as H12 |
+
