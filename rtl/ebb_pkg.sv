@@ -44,7 +44,7 @@ package ebb_pkg;
     OpPCentre  = 5'd15,  // PI to the middle of the run where every slicer is open
     OpLvl      = 5'd16,  // level trim: combination arg (peaking, de-emphasis, MSB, LSB axis)
     OpTrimEval = 5'd17,  // level trim: smallest sub-eye of this combination against the best
-    OpLvlBest  = 5'd18,  // level trim: the best combination, its runs and their middles
+    OpLvlBest  = 5'd18,  // level trim: the best combination
     OpFinish   = 5'd19,  // lane done unless timed out
     OpAcqEval  = 5'd20,  // acquisition: this PI point's open sub-eyes against the best
     OpTLadLo   = 5'd21,  // final pass T3: lower edge ladder, probe arg (0..6) one code up
@@ -80,9 +80,6 @@ package ebb_pkg;
     logic [2:0]      bde;
     logic [1:0]      bpk;
     logic [5:0]      bh;       // its smallest sub-eye, codes
-    logic [5:0][4:0] blo;      // its threshold pass's edges and open slicers, for the final PI
-    logic [5:0][4:0] bhi;      // pass (P1) at the best combination
-    logic [5:0]      bfound;
     logic [5:0]      pbase;    // PI code that the PI search runs about
     logic [5:0]      plo;      // PI run's lower edge, offset from pbase (two's complement)
     logic [5:0]      phi;      // PI run's upper edge, offset from pbase
@@ -106,7 +103,7 @@ package ebb_pkg;
   // Widths of the records, for flat vectors of eight lanes (lane l at [W*l +: W]).
   localparam int unsigned CodesBits = 47;
   localparam int unsigned FlagsBits = 5;
-  localparam int unsigned RecBits   = 252;
+  localparam int unsigned RecBits   = 186;
 
   // The level trim's combinations (OpLvl arg): TrimPkN peaking codes from the reset code up
   // (1, 2, 3, 0: equals keep the reset code), then de-emphasis 0 .. TrimDeN - 1, then the MSB
@@ -120,7 +117,7 @@ package ebb_pkg;
 
   // Arguments of OpTCentre and OpPCentre: which pass of the search this is.
   localparam logic [4:0] ArgT0 = 5'd0;  // first threshold pass: offsets before trim
-  localparam logic [4:0] ArgT2 = 5'd1;  // after the level trim and the final PI pass
+  localparam logic [4:0] ArgT2 = 5'd1;  // after the level trim
   localparam logic [4:0] ArgT3 = 5'd2;  // final pass: offsets after trim, time-out if not open
   localparam logic [4:0] ArgP0 = 5'd0;  // first PI pass
   localparam logic [4:0] ArgP1 = 5'd1;  // final PI pass: time-out if not open
@@ -132,8 +129,8 @@ package ebb_pkg;
   // open by chance, and the count is the sum of those chances, which puts the edge where a probe
   // is open half the time, whether one pattern or many set the edge; a halving stops at the
   // first chance outcome. A ladder starts LadderReach codes outside T2's edge and reaches
-  // LadderSteps - 1 - LadderReach = 4 codes inside it (set while T2 ran before the final PI pass,
-  // whose PI code moved an edge 4 codes in at ss, E11; T2 now runs at that code).
+  // LadderSteps - 1 - LadderReach = 4 codes inside it: T2 ran at the PI code before the final PI
+  // pass, and at the final code an edge may lie further in (4 codes at ss, E11).
   localparam int unsigned LadderSteps = 7;
   localparam logic [4:0]  LadderReach = 5'd2;
 

@@ -89,13 +89,9 @@
 //      level trim"). A peaking change is applied as a level code (LvlWaitCycles), and the
 //      combination's first threshold probe waits ThFarCycles more: 124 word clocks before its
 //      window (the equaliser's own switching transient is not measured; the model leaves it out).
-//   5. P1 as P0 at the best combination, on the runs that the trim measured for it (kept with
-//      the combination, each threshold at their middle): the PI code at the middle of the run of
-//      PI codes where every slicer is open; the base PI code shut in P1 is the eye time-out.
-//      Then T2 as T0 at P1's code, so that the final pass's ladders start from edges measured at
-//      the PI code they work at (T2 ran before P1 at first, and P1 moved edges by 4 codes, E11,
-//      and a sub-eye grew by 3 codes below the ladder's reach, B31).
-//   6. Final threshold pass T3 at the same PI code, each edge by a ladder of LadderSteps = 7
+//   5. T2 and P1 as T0 and P0 at the best combination: the PI code at the middle of the run
+//      of PI codes where every slicer is open; the base PI code shut in P1 is the eye time-out.
+//   6. Final threshold pass T3 at that PI code, each edge by a ladder of LadderSteps = 7
 //      probes one code apart (ebb_pkg), from LadderReach = 2 codes outside T2's edge to 4
 //      inside it (the lower edge's ladder up from lo - 2, held at T2's hi; the upper edge's down
 //      from hi + 2, held at the new lo): the edge is the ladder's outer code plus the number of
@@ -106,11 +102,11 @@
 //      chance outcome, and a window that allows one error (the first form of T3) passes codes
 //      beyond an edge that a single pattern sets, 2 .. 3 codes at ff on runs cut by the code
 //      range, whose other end can't move to match ("Runs behind the figures", section "The
-//      final threshold pass at ff"). The reach, 2 codes out and 4 in, was set while T2 still ran
-//      before P1 (an edge 4 codes further in, E11); replicated on the model with T2 at the same
-//      code, 3 and 3 gave alike (H16). A ladder with no open probe leaves its edge one code past
-//      its inner end. T3's (lo + hi) mod 2 is the offset left after trim (half-codes). A slicer
-//      with no open probe in either ladder: eye time-out, the lane stops.
+//      final threshold pass at ff"). The ladders reach further in than out: T2 ran at the PI
+//      code before P1, and at P1's code an edge lay up to 4 codes further in at ss (section
+//      "The peaking code in the level trim"). A ladder with no open probe leaves its edge one
+//      code past its inner end. T3's (lo + hi) mod 2 is the offset left after trim
+//      (half-codes). A slicer with no open probe in either ladder: eye time-out, the lane stops.
 //   A lane that stops keeps its codes, and is not done; train_done_o needs every lane done.
 //   When every lane has stopped the schedule ends.
 //
@@ -133,11 +129,10 @@
 // an acquisition point 18 (PI) + 200 + 4 x 175 (grid) + 8 (score) = 926, 4 of them, and the
 // end 8 + 112 + 40 = 160, so acquisition 3864; a threshold pass 160 + 8 x 123 + 160 + 98 +
 // 160 + 98 + 120 = 1780; a PI pass 12 x (175 + 135) + 135 = 3855; a trim combination
-// 20 + 1660 + 8 = 1688, 18 of them, and 8 + 112 = 120 for the best (its thresholds jump to the
-// middles of its runs); the final threshold pass 2 x (160 + 6 x 98) + 120 = 1616; the end 8.
-// From the rising start to the end: 120 + 3864 + 1780 + 3855 + 30384 + 120 + 3855 + 1780 +
-// 1616 + 8 = 47382 word clocks (start, acquisition, T0, P0, trim, best, P1, T2, T3, end),
-// against the specification's 50,000. A full 64 x 32 scan at one level combination would take
+// 20 + 1660 + 8 = 1688, 18 of them, and 20 for the best; the final threshold pass
+// 2 x (160 + 6 x 98) + 120 = 1616; the end 8. From the rising start to the end:
+// 120 + 3864 + 1780 + 3855 + 30384 + 20 + 1780 + 3855 + 1616 + 8 = 47282 word clocks, against
+// the specification's 50,000. A full 64 x 32 scan at one level combination would take
 // 64 x 32 x 74 = 151552. The watchdog (TrainMaxCycles = 50000) ends a training that runs
 // longer, with STATUS bit 3.
 //

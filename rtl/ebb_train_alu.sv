@@ -49,9 +49,6 @@ module ebb_train_alu
   logic [29:0]     hi_p1;    // hi + 1, held at 31
   logic [5:0]      hi_max;   // hi is 31
   logic [29:0]     mid;      // (lo + hi) / 2
-  logic [29:0]     blo, bhi; // the best trim combination's edges
-  logic [5:0]      bfound;   // and its slicers with an open code
-  logic [29:0]     bmid;     // (blo + bhi) / 2
   logic [29:0]     lo_out;   // LadderReach codes below lo (0 at the least): T3's lower ladder start
   logic [29:0]     hi_out;   // LadderReach codes above hi (31 at the most): its upper ladder start
   logic [5:0]      lad_up;   // the threshold below hi: the lower ladder may step up
@@ -79,9 +76,6 @@ module ebb_train_alu
 
   assign lo    = rec_i.lo;
   assign th_i  = codes_i.th;
-  assign blo   = rec_i.blo;
-  assign bhi   = rec_i.bhi;
-  assign bfound = rec_i.bfound;
   assign hi    = rec_i.hi;
   assign found = rec_i.found;
   assign open  = res_i.open;
@@ -98,7 +92,6 @@ module ebb_train_alu
     assign hi_p1[5*k +: 5]  = hi_max[k] ? 5'd31 : hi[5*k +: 5] + 5'd1;
     assign sum[6*k +: 6]    = {1'b0, lo[5*k +: 5]} + {1'b0, hi[5*k +: 5]};
     assign mid[5*k +: 5]    = sum[6*k+1 +: 5];
-    assign bmid[5*k +: 5]   = 5'(({1'b0, blo[5*k +: 5]} + {1'b0, bhi[5*k +: 5]}) >> 1);
     assign qlo[5*k +: 5]    = 5'(({2'b00, lo[5*k +: 5]} + {1'b0, lo[5*k +: 5], 1'b0} +
                                  {2'b00, hi[5*k +: 5]}) >> 2);
     assign qhi[5*k +: 5]    = 5'(({2'b00, hi[5*k +: 5]} + {1'b0, hi[5*k +: 5], 1'b0} +
@@ -184,7 +177,6 @@ module ebb_train_alu
           rec_o.bde      = codes_i.de;
           rec_o.bpk      = codes_i.pk;
           rec_o.bh       = '0;
-          rec_o.bfound   = '0;
           found_n        = '0;
           rec_o.offa     = '0;
           offb_n         = {NumSlicers{6'd63}};
@@ -377,32 +369,22 @@ module ebb_train_alu
             codes_o.lsb = 3'(arg_i - TrimLsb0);
           end
         end
-        // OpTrimEval: keep this combination, and its runs, if its smallest sub-eye beats the best
+        // OpTrimEval: keep this combination if its smallest sub-eye beats the best
         OpTrimEval: begin
           if (hmin > rec_i.bh) begin
-            rec_o.bh     = hmin;
-            rec_o.bmsb   = codes_i.msb;
-            rec_o.blsb   = codes_i.lsb;
-            rec_o.bde    = codes_i.de;
-            rec_o.bpk    = codes_i.pk;
-            rec_o.blo    = lo;
-            rec_o.bhi    = hi;
-            rec_o.bfound = found;
+            rec_o.bh   = hmin;
+            rec_o.bmsb = codes_i.msb;
+            rec_o.blsb = codes_i.lsb;
+            rec_o.bde  = codes_i.de;
+            rec_o.bpk  = codes_i.pk;
           end
         end
-        // OpLvlBest: the best combination, its runs (for the final PI pass) and each threshold
-        // at the middle of its run (nominal if none); none open is the trim's time-out
+        // OpLvlBest: the best combination; none open is the trim's time-out
         OpLvlBest: begin
           codes_o.msb = rec_i.bmsb;
           codes_o.lsb = rec_i.blsb;
           codes_o.de  = rec_i.bde;
           codes_o.pk  = rec_i.bpk;
-          lo_n        = blo;
-          hi_n        = bhi;
-          found_n     = bfound;
-          for (int k = 0; k < NumSlicers; k++) begin
-            th_n[5*k +: 5] = bfound[k] ? bmid[5*k +: 5] : ThNomCode;
-          end
           if (rec_i.bh == 6'd0) begin
             flags_o.to_trim = 1'b1;
             flags_o.active  = 1'b0;

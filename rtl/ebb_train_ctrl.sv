@@ -61,8 +61,8 @@ module ebb_train_ctrl
     PhT0    = 4'd2,
     PhP0    = 4'd3,
     PhTrim  = 4'd4,
-    PhP1    = 4'd5,
-    PhT2    = 4'd6,
+    PhT2    = 4'd5,
+    PhP1    = 4'd6,
     PhT3    = 4'd7,
     PhFin   = 4'd8
   } phase_e;
@@ -261,9 +261,8 @@ module ebb_train_ctrl
       // then the best
       PhTrim: begin
         if (combo_q == TrimCombos) begin
-          // the best combination, its thresholds to the middles of its runs: a far jump
           op   = OpLvlBest;
-          wt   = WtThFar;
+          wt   = WtLvl;
           last = 1'b1;
         end else if (step_q == 5'd0) begin
           op  = OpLvl;
