@@ -490,9 +490,30 @@ benches/ctle.sp; the committed block's figures are in its header and docs/runs.m
      one code apart from 3 codes outside T2's edge inward, the edge the ladder's outer code
      plus its shut probes, so that the chance outcomes near an edge add up rather than one of
      them ending a halving (the RTL header, step 6). Replicated on the model word by word with
-     the RTL's waits (H16: 30 noise draws a corner), the share of slicers more than 1 code from
+     the RTL's waits (H15: 30 noise draws a corner), the share of slicers more than 1 code from
      the noiseless centre of the stream they are sent, at the trained PI, fell from 0.76 %, 2.01 % and 0.49 %
      (tt, ss, ff) to 0.00 %, 0.49 % and 0.00 %; the logic bench: 8 of 9 cases, train_ff the miss
      of cause 1 (H12, H13, before the bench's fix). T3 takes 1,616 word clocks for 1,780 (worst
      case 47,282).
+- **The final pass's ladders missed an edge that the final PI pass had moved** (E11, ss, the
+  peaking code in the trim; "Runs behind the figures", section "The peaking code in the level
+  trim"): lanes 0 and 4 ended in the eye time-out. T2 measured at the PI code before P1, and P1
+  moved lane 4 from PI 1 to 63, where slicer 2's upper edge lies at 10 against T2's 14: the
+  ladder from 3 codes outside T2's edge to 3 inside had no open probe. A first fix, the ladders
+  from 2 codes outside to 4 inside and a slicer kept if one ladder had an open probe, ended E15
+  in done on 8 of 8 lanes, but the model bench at ss (B31, the equaliser characterised at each
+  peaking code) trained lane 2's slicer 1 at 13 against 11: at P1's code (6) its noiseless run is
+  3 .. 20 and 7 .. 20 three codes later, so a lower ladder from 2 below T2's edge at an earlier
+  code would be open at every probe and end 3 codes high (read from the model's runs, not
+  traced; the run's trace was not kept).
+  Tried and not kept: the trim keeping its best combination's runs, P1 on them and T2 after P1
+  at P1's code, so that the ladders start from edges at their own PI code (commit 79698f1,
+  reverted; 100 word clocks more). E18 (ss) then ended in done with threshold error 1, but the
+  logic bench missed 3 of 9 cases (H19): train_tt and skew on lane 1, slicer 2 (17 against 19;
+  noiseless run 6 .. 30 at the trained PI 28, 7 .. 31 at the model's 29) and train_ff on lane 5,
+  slicer 5 (11 against 13; noiseless 1 .. 25). Both are the ladder placing a dense edge where a
+  probe is open half the time, about a code inside the noiseless edge, plus a PI code one off
+  the model's; in the replica of the pass at E19's codes (H15) lane 5's slicer 5 came out 12 in
+  16 of 20 draws, 13 in 2 and 11 in 2. Open: B31's miss (the PI shift between T2 and T3) and
+  the ladder's lean inward on dense edges; the schedule with T2 before P1 is kept (H18: 9 of 9).
 

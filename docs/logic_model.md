@@ -157,7 +157,11 @@ API used by the logic's bench (`model/README.md` has the equations):
   code c. train_pi compares the RTL's PI code with the nearest of `pi_alternatives`, and
   train_threshold its threshold codes with the model's centre there, `eye_centre(lane,
   pi=<that nearest middle>)` (`rtl/tb/logic/bench.py`, reference and judge). Raises
-  `model.slice.ClosedEye` (a ValueError) when no PI code opens every sub-eye.
+  `model.slice.ClosedEye` (a ValueError) when no PI code opens every sub-eye. The logic bench
+  hands the model its first word in the word in which every lane sends the PRBS7's first word
+  (the seed "lane"), so that the stream the lanes are sent is the pattern the centre is taken on,
+  with the neighbour's crosstalk on the same symbols; it prints the PRBS7 state of the stream
+  sent at the model's symbol 0 (127, the seed "lane") and the errors against that stream's centre.
 
 ## Settling that the sequencer waits for
 Stated in the RTL header with the bench that gave each: a PI step (pi bench: 2 WCK periods and

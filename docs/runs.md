@@ -795,11 +795,10 @@ that the bench prints and does not judge. 48 slicers a case.
 | H11 | that tree with the tx_order case printing the phase of the symbols handed to the model (scratch, build/scr1) | the lanes' symbol k is the model's pattern's symbol k - 8: PRBS7 state 57 at the model's symbol 0 |
 | H12 | `LOGIC_TRACE_CASE=train_ff python3 rtl/tb/logic/run.py --workdir build/h11` (ladder) | failures 1 of 9: train_ff FAIL (45,905 word clocks, PI error 1, threshold error 2: lanes 0, 1, 5, 7, e.g. lane 0 slicer 3 at 15 against 17); train_tt 45,905, train_ss 45,908, offsets_3sigma 46,061, skew 45,905 word clocks, each PI error 1 and threshold error 1; closed_eye 3,953 (8 lock time-outs), registers 141 checks, tx_order and bit_error PASS; 4 min wall |
 | H13 | `python3 rtl/tb/logic/run.py --cases train_ff,train_tt,train_ss --workdir build/h12` (ladder, the bench printing the sent figures) | train_ff FAIL as H12 (20 exact, 24 at 1, 4 at 2), sent: PI error 1, threshold error 1 (30 exact); train_tt PASS (20 exact), sent 1 (34 exact); train_ss PASS (38 exact), sent 1 (29 exact) |
-| H15 | the model alone (scratch scripts under build/diag/, not committed): `Slice(ff.json)` at H8's trained codes, every slicer at each code 0..31 after 300 settling words, 100 windows of 32 words, the model's pattern | lane 1, slicer 0 at PI 29: code 0 shut in 100 % of windows at 0 errors and in 57 % at 1 error allowed (noiseless run 4 .. 31); at code 2 exactly one sample in error in 97 % of windows: one pattern sets the edge |
-| H16 | T3 replicated word by word on the model with the RTL's waits and probe order (scratch, build/diag/rep.py), 30 noise draws a corner at H8's and H9's trained codes, on the stream sent | slicers more than 1 code from the noiseless centre of the stream sent, at the trained PI: before 0.76 %, 2.01 %, 0.49 % (tt, ss, ff); no error allowed 0.14 %, 0.97 %, 0.14 %; ladder 0.00 %, 0.49 %, 0.00 %. Against the model's centre (the judged one) at ff every form missed in 30 of 30 draws; at the model's own pattern (the stream of the reference) before 7.85 % at ff, ladder 0.00 % |
+| H15 | the model alone (scratch scripts under build/diag/, not committed): (a) `Slice(ff.json)` at H8's trained codes, every slicer at each code 0..31 after 300 settling words, 100 windows of 32 words, the model's pattern; (b) T3 replicated word by word on the model with the RTL's waits and probe order (build/diag/rep.py), 30 noise draws a corner at H8's and H9's trained codes, on the stream sent | (a) lane 1, slicer 0 at PI 29: code 0 shut in 100 % of windows at 0 errors and in 57 % at 1 error allowed (noiseless run 4 .. 31); at code 2 exactly one sample in error in 97 % of windows: one pattern sets the edge; (b) slicers more than 1 code from the noiseless centre of the stream sent, at the trained PI: before 0.76 %, 2.01 %, 0.49 % (tt, ss, ff); no error allowed 0.14 %, 0.97 %, 0.14 %; ladder 0.00 %, 0.49 %, 0.00 %. Against the model's centre (the judged one) at ff every form missed in 30 of 30 draws; at the model's own pattern (the stream of the reference) before 7.85 % at ff, ladder 0.00 % |
 
 The ladder is kept: on the stream sent it is within 1 code more often than the allowance or
-none at every corner (H16), and it needs 164 word clocks fewer. train_ff stays a listed miss:
+none at every corner (H15), and it needs 164 word clocks fewer. train_ff stays a listed miss:
 the codes it trains are within 1 code of the centre of the stream they see (H13), and 2 from the
 model's centre on the pattern that the bench does not send.
 
@@ -845,4 +844,36 @@ orders A and B train alike (E10, E12; E9, E14), and the characterised codes will
 | H17 | `python3 rtl/tb/logic/run.py --cases tx_order,registers,bit_error,train_ff --workdir build/h17` (peaking, aligned, ladders 3/3) | 4 of 4 PASS: train_ff 45,830 word clocks, PI error 1, threshold error 1 (state 127: the stream sent is the model's pattern); registers 159 checks (the peaking field: reset 1, each code's read-back and pk_o, reserved bits 11, 14, 15 refused) |
 | H18 | `signoff sim signoff/ebb_quad.toml logic --corner tt --out build/sim/logic_h18` (commit e3f1e32: peaking, aligned, ladders 2/4) | failures = 0, cases = 9 (build 58 s, cases 226 s wall): train_tt 45,887, train_ss 45,848, train_ff 45,830, offsets_3sigma 46,031, skew 45,887 word clocks, each PI error 1 and threshold error 1, and the same against the stream sent; closed_eye 3,953 (8 lock time-outs, done low); registers 159 checks; tx_order 4,096 symbols, no post error; bit_error 1 bit, lane 0 slicer 1's count 1 |
 | H14 | `signoff sim signoff/ebb_quad.toml logic --corner tt --out build/sim/logic_h14` in a copy of commit e7d5064 (the ladders 3/3, before the peaking code and the bench's alignment) | failures = 1 of 9: train_ff (45,905 word clocks, threshold error 2; 1 on the stream sent), the others as H12 |
+
+### After the bench's alignment, the ladders' reach and the equaliser characterised at each code
+| run | command | figures |
+|---|---|---|
+| E18 | `python3 rtl/tb/logic/run.py --train model/params/ss.json --json build/e/e18_ss.json --workdir build/e/w18` on commit 79698f1 (P1 on the trim's kept runs, T2 after P1; reverted) | 45,969 word clocks, 8 of 8 lanes done, PI error 0, threshold error 1 |
+| E19 | the same at ff | 45,963 word clocks, 8 done, PI error 1, threshold error 2: lane 5, slicer 5 at 11 against 13 (noiseless run 1 .. 25 at PI 3, the model's PI) |
+| H19 | `signoff sim signoff/ebb_quad.toml logic --corner tt --out build/sim/logic_h19` on commit 79698f1 | failures = 3 of 9 (build 81 s, cases 284 s wall): train_tt and skew (lane 1 [14, 11, 17, 14, 15, 11] against [14, 12, 19, 13, 15, 12]; trained PI 28, the model's 29), train_ff (as E19); the other six pass. The commit was reverted (20a30ce): the RTL is again that of H18 |
+| H16 | on the RTL of H18 (commit e3f1e32 merged with the model's second change, c27722f): `python3 rtl/tb/logic/run.py --cases tx_order --strict --workdir build/h19f` in a copy with `tests/faults/fault_logic.patch` applied, and `signoff sim signoff/ebb_quad.toml reset --corner tt --out build/sim/reset_h19` | the fault caught: tx_order FAIL, post rails wrong in 544 symbols a lane, exit 1; the reset bench: unknown_outputs = 0 of output_bits = 667 (16 more: pk_o) |
+
+H15 also replicated the final pass at the trained codes of E9 .. E11 (the model's pattern) and of
+E19, 20 draws each: slicers more than 1 code from the model's centre, ladders 3/3 then 2/4 with one
+open ladder keeping a slicer: tt 0.42 % and 0.62 %, ss 2.29 % and 2.29 %, ff 0.31 % and 0.52 %;
+from the noiseless centre at the trained PI 0.10/0.10 %, 0.62/0.21 %, 0.21/0.31 %. At ss most of
+the gap between the two comparisons is lanes whose trained PI is a code from the model's. At E19's
+codes (2/4, T2 at P1's code) lane 5's slicer 5 came out 12 in 16 of 20 draws (the model's 13).
+
+The model bench on the committed RTL of H18 after the model's change that characterises the
+receive equaliser at each peaking code (commit c27722f: each code's step from its own transient,
+the transistor ctle with its peaking pins), `signoff sim signoff/ebb_quad.toml model --corner C
+--at wire_wck_scale=1.0 --out build/sim/model_C`, one at a time (two ngspice runs each):
+
+| run | corner | margin_ui | margin_linear_ui | train_word_clocks | lanes done | pi_code_error | threshold_code_error | offset before / after (mV) | peaking kept, lanes 0..7 | de-emphasis kept | CPU: characterisation, training (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| B30 | tt | 0.0455 | 0 | 45,887 | 8 | 1 | 1 | 23.2 / 1.29 | 1 1 1 1 1 1 1 1 | 0 | 296, 113 |
+| B31 | ss | 0 | 0 | 45,998 | 8 | 1 | 2 (lane 2, slicer 1: 13 against 11) | 40.0 / 1.29 | 2 1 1 1 2 1 1 2 | 0, 1 | 290, 135 |
+| B32 | ff | 0.0635 | 0 | 45,803 | 8 | 1 | 1 | 29.7 / 1.29 | 1 1 0 1 1 1 1 1 | 0, 1 | 455, 151 |
+
+A first start of B30 ran both wire loads at once (four ngspice runs) and was stopped; a second
+ended in the characterisation's refusal of the ctle's peaking pins (before the model's second
+change was merged); a first start of B32 on commit 79698f1 was stopped within seconds. Against B17 .. B19 (the equaliser before its peaking code, the RTL of
+2b53103): margin 0.0347, 0 and 0.0745 UI, threshold error 1, 1 and 2. The model bench at
+wire_wck_scale 2.0 was not run.
 
