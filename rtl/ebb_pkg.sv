@@ -17,6 +17,7 @@ package ebb_pkg;
 
   // Code ranges ("ebb-quad: conventions of the circuits, benches and scripts", "Codes").
   localparam logic [2:0] LvlCodeMax = 3'd4;   // level trim 0..4 a rail
+  localparam logic [1:0] PkReset    = 2'd1;   // the receive equaliser's peaking code out of reset
   localparam logic [4:0] ThNomCode  = 5'd16;  // codes 15 and 16 straddle the nominal threshold
 
   localparam logic [6:0] Prbs7Seed = 7'h7F;   // the stimulus reference's seed "lane"
@@ -41,15 +42,18 @@ package ebb_pkg;
     OpPLo1     = 5'd13,  // PI run's lower edge, -2
     OpPLo2     = 5'd14,  // PI run's lower edge, -1
     OpPCentre  = 5'd15,  // PI to the middle of the run where every slicer is open
-    OpLvl      = 5'd16,  // level trim: combination arg (de-emphasis, then MSB, then LSB axis)
+    OpLvl      = 5'd16,  // level trim: combination arg (peaking, de-emphasis, MSB, LSB axis)
     OpTrimEval = 5'd17,  // level trim: smallest sub-eye of this combination against the best
     OpLvlBest  = 5'd18,  // level trim: the best combination
     OpFinish   = 5'd19,  // lane done unless timed out
-    OpAcqEval  = 5'd20   // acquisition: this PI point's open sub-eyes against the best
+    OpAcqEval  = 5'd20,  // acquisition: this PI point's open sub-eyes against the best
+    OpTLadLo   = 5'd21,  // final pass T3: lower edge ladder, probe arg (0..6) one code up
+    OpTLadHi   = 5'd22   // final pass T3: upper edge ladder, probe arg (0..6) one code down
   } op_e;
 
   // One lane's codes: the outputs of the training, in fixed registers a lane.
   typedef struct packed {
+    logic [1:0]      pk;       // the receive equaliser's peaking code 0..3 (pk_o, binary)
     logic [2:0]      msb;      // level trim, MSB rail, 0..4
     logic [2:0]      lsb;      // level trim, LSB rail, 0..4
     logic [2:0]      de;       // de-emphasis 0..7
@@ -74,12 +78,14 @@ package ebb_pkg;
     logic [2:0]      bmsb;     // best level combination so far
     logic [2:0]      blsb;
     logic [2:0]      bde;
+    logic [1:0]      bpk;
     logic [5:0]      bh;       // its smallest sub-eye, codes
     logic [5:0]      pbase;    // PI code that the PI search runs about
     logic [5:0]      plo;      // PI run's lower edge, offset from pbase (two's complement)
     logic [5:0]      phi;      // PI run's upper edge, offset from pbase
     logic            popen;    // pbase open
-    logic [5:0]      popa;     // a PI probe's first window: slicers open at their lower quarter
+    logic [5:0]      popa;     // a PI probe's first window: slicers open at their lower quarter;
+                               // in T3: slicers with an open probe in either ladder
     logic            pup;      // the scan up still in the run
     logic            pdn;      // the scan down still in the run
     logic [5:0][4:0] lo;       // lowest open threshold code (during the grid: first open point)
@@ -92,14 +98,22 @@ package ebb_pkg;
   // A lane's counts as the shared datapath reads them.
   typedef struct packed {
     logic [5:0] open;          // slicer k: the lane locked and the slicer's count 0
-    logic [5:0] open1;         // slicer k: the lane locked and the slicer's count at most
-                               // FinalMaxErrs (the final threshold pass, T3)
   } res_t;
 
   // Widths of the records, for flat vectors of eight lanes (lane l at [W*l +: W]).
-  localparam int unsigned CodesBits = 45;
+  localparam int unsigned CodesBits = 47;
   localparam int unsigned FlagsBits = 5;
-  localparam int unsigned RecBits   = 184;
+  localparam int unsigned RecBits   = 186;
+
+  // The level trim's combinations (OpLvl arg): TrimPkN peaking codes from the reset code up
+  // (1, 2, 3, 0: equals keep the reset code), then de-emphasis 0 .. TrimDeN - 1, then the MSB
+  // level 0..4, then the LSB level 0..4.
+  localparam logic [4:0] TrimPkN    = 5'd4;
+  localparam logic [4:0] TrimDeN    = 5'd4;
+  localparam logic [4:0] TrimDe0    = TrimPkN;                  // first de-emphasis combination
+  localparam logic [4:0] TrimMsb0   = TrimDe0 + TrimDeN;        // first MSB combination
+  localparam logic [4:0] TrimLsb0   = TrimMsb0 + 5'd5;          // first LSB combination
+  localparam logic [4:0] TrimCombos = TrimLsb0 + 5'd5;          // 18
 
   // Arguments of OpTCentre and OpPCentre: which pass of the search this is.
   localparam logic [4:0] ArgT0 = 5'd0;  // first threshold pass: offsets before trim
@@ -108,14 +122,17 @@ package ebb_pkg;
   localparam logic [4:0] ArgP0 = 5'd0;  // first PI pass
   localparam logic [4:0] ArgP1 = 5'd1;  // final PI pass: time-out if not open
 
-  // The final threshold pass (T3) takes a slicer as open at a code when its count of one
-  // window is at most FinalMaxErrs (every other pass: 0). Under the slicer's noise an edge
-  // with many samples near it shuts a window at 0 errors one to two codes before an edge with
-  // few, which moves the middle of the run; one error allowed moves both edges out toward
-  // their noiseless codes. The schedule marks T3's threshold operations with arg bit 4
-  // (ArgFinal); their other arguments are below 16.
-  localparam int unsigned FinalMaxErrs = 1;
-  localparam logic [4:0]  ArgFinal     = 5'd16;
+  // The final threshold pass (T3) finds each edge of a slicer's run by a ladder of LadderSteps
+  // probes one code apart across the edge that the threshold pass before it (T2) found, from
+  // outside the run inward: the edge is the ladder's outer code plus the number of its probes
+  // that were shut (a window with an error). Under the slicer noise each probe near the edge is
+  // open by chance, and the count is the sum of those chances, which puts the edge where a probe
+  // is open half the time, whether one pattern or many set the edge; a halving stops at the
+  // first chance outcome. A ladder starts LadderReach codes outside T2's edge and reaches
+  // LadderSteps - 1 - LadderReach = 4 codes inside it: T2 ran at the PI code before the final PI
+  // pass, and at the final code an edge may lie further in (4 codes at ss, E11).
+  localparam int unsigned LadderSteps = 7;
+  localparam logic [4:0]  LadderReach = 5'd2;
 
   // The next 16 bits t[0..15] (bit k of the result is t[k]) from a state.
   function automatic logic [15:0] prbs7_bits(logic [6:0] state);

@@ -12,6 +12,15 @@ gathered by the wrapper tb_logic.sv), decodes the thermometers itself and calls
 Slice.set_codes() for each lane whose codes changed. Register accesses are queued and driven
 one a word clock by the same loop, so the model keeps running while they happen.
 
+The model's time starts at the first word in which every lane sends the PRBS7's first word
+(symbols 0..7 of the seed "lane", a word or two after reset): the lanes are then sent the model's
+own pattern from the model's symbol 0, the stream on which Slice.eye_centre takes the centre that
+the training is judged against, with the neighbour's crosstalk on the same symbols. (Handing the
+model the word before it, as the bench first did, sent the lanes that pattern 8 symbols late, and
+at ff the centre of that stream stood up to 2 codes from the model's.) The training's results
+give each lane's PRBS7 state at the model's symbol 0 (sent_states) and the errors against the
+centre of that stream; with the bench aligned they are the judged ones.
+
 Everything is vectorised over the 8 lanes; what is per word is a few handle accesses and one
 Slice.word() call.
 """
@@ -31,10 +40,15 @@ TRAIN_LIMIT = 50000                # the specification's training limit, word cl
 PI_TOLERANCE = 2                   # the specification's: within 2 PI codes
 TH_TOLERANCE = 1                   # and 1 threshold code of the model's eye centre
 
-# codes_all of tb_logic.sv, from bit 0: lvl_msb_o, lvl_lsb_o, deemph_o, pi_s_o, pi_t_o, th_c_o
+# codes_all of tb_logic.sv, from bit 0: lvl_msb_o, lvl_lsb_o, deemph_o, pi_s_o, pi_t_o, th_c_o,
+# pk_o
 FIELDS = {"lvl_msb": (0, 32), "lvl_lsb": (32, 32), "deemph": (64, 56), "pi_s": (120, 16),
-          "pi_t": (136, 128), "th_c": (264, 240)}
-CODES_BITS = 504
+          "pi_t": (136, 128), "th_c": (264, 240), "pk": (504, 16)}
+CODES_BITS = 520
+
+FIRST_WORDS = 24                   # words kept from the start for the sent stream's PRBS7 state
+ALIGN_MAX_WORDS = 2 * 127          # words after reset within which the PRBS7's first word must come
+SKIP_WORDS = 4                     # of them left out (the lines' registers fill after reset)
 
 # register map (header of rtl/ebb_quad_top.sv)
 CTRL, STATUS, CYCLES, SUMMARY = 0x00, 0x01, 0x02, 0x03
@@ -42,6 +56,14 @@ LEVEL, PI, TH_A, TH_B, FLAGS, BITERR = 0, 1, 2, 3, 4, 5
 SERR = (6, 7, 8)
 OFFB = (9, 10, 11)
 OFFA, HEIGHT = 12, 13
+
+
+def _first_word():
+    from ebbquad import stimulus
+    return stimulus.prbs7_levels(8, "lane").astype(np.int64)
+
+
+PRBS7_FIRST_WORD = _first_word()   # the model's pattern's symbols 0..7 (seed "lane")
 
 
 def lane_addr(lane, reg):
@@ -75,7 +97,8 @@ def thermometer(bits, name):
 
 
 def decode_codes(value):
-    """The codes of every lane from codes_all: dict of arrays (lanes,) and thresholds (lanes, 6)."""
+    """The codes of every lane from codes_all: dict of arrays (lanes,) and thresholds (lanes, 6);
+    peaking: the receive equaliser's code pk0 + 2*pk1 of pk_o (binary)."""
     b = bits_of(value, CODES_BITS)
     f = {k: b[o:o + w] for k, (o, w) in FIELDS.items()}
     msb = thermometer(f["lvl_msb"].reshape(LANES, 4), "lvl_msb_o")
@@ -87,8 +110,9 @@ def decode_codes(value):
     if np.any(units == 16):
         raise BenchError("pi_t_o has all 16 units on, which no PI code gives")
     th = f["th_c"].reshape(LANES, SLICERS, 5).astype(int) @ (1 << np.arange(5))
+    pk = f["pk"].reshape(LANES, 2).astype(int) @ np.array([1, 2])
     return {"msb": msb.astype(int), "lsb": lsb.astype(int), "deemph": de.astype(int),
-            "pi": pi.astype(int), "thresholds": th.astype(int)}
+            "pi": pi.astype(int), "thresholds": th.astype(int), "peaking": pk.astype(int)}
 
 
 def rebuild(lines):
@@ -137,6 +161,9 @@ class Driver:
         self.reg_inflight = None
         self.symbols_log = []              # the last `pattern_log` words of symbols, kept
         self.pattern_log = pattern_log
+        self.first_symbols = []            # the first FIRST_WORDS words handed to the model
+        self.aligned = False               # the model runs from the PRBS7's first word on
+        self.skipped = 0                   # words before it (after reset), not handed
         self.error = None
 
     def start(self):
@@ -173,6 +200,20 @@ class Driver:
             self.post_errors += np.count_nonzero(post != 1 - prev, axis=(1, 2))
         self.last_main = main[:, :, -1].copy()
         symbols = (2 * main[:, 0, :] + main[:, 1, :]).astype(np.int64)
+        if not self.aligned:
+            # the model's time starts with the PRBS7's first word on every lane, so that the
+            # lanes are sent the model's own pattern (the seed "lane" from symbol 0), on which
+            # Slice.eye_centre takes the model's centre; rx_q_i stays 0 until then
+            if np.array_equal(symbols, np.broadcast_to(PRBS7_FIRST_WORD, symbols.shape)):
+                self.aligned = True
+            else:
+                self.skipped += 1
+                if self.skipped > ALIGN_MAX_WORDS:
+                    raise BenchError(f"the lanes did not send the PRBS7's first word in the "
+                                     f"{ALIGN_MAX_WORDS} words after reset")
+                return
+        if len(self.first_symbols) < FIRST_WORDS:
+            self.first_symbols.append(symbols.copy())
         if self.pattern_log:
             self.symbols_log.append(symbols.copy())
             if len(self.symbols_log) > self.pattern_log:
@@ -186,7 +227,8 @@ class Driver:
                         np.any(codes[k][lane] != self.codes[k][lane]) for k in codes):
                     self.model.set_codes(lane, int(codes["msb"][lane]), int(codes["lsb"][lane]),
                                          int(codes["deemph"][lane]), int(codes["pi"][lane]),
-                                         [int(c) for c in codes["thresholds"][lane]])
+                                         [int(c) for c in codes["thresholds"][lane]],
+                                         peaking=int(codes["peaking"][lane]))
             self.codes_raw, self.codes = raw, codes
             self.code_changes.append((self.word, codes))
         decisions = self.model.word(symbols)
@@ -267,22 +309,46 @@ async def reset(dut, cycles=8):
     dut.rst_ni.value = 1
 
 
+def sent_states(first_symbols):
+    """The PRBS7 state of each lane's sent stream at the model's symbol index 0: the 7-bit seed S
+    whose steady-state pattern ebbquad.stimulus.prbs7_levels(127, S), taken as periodic, is the
+    lane's stream from symbol 8*SKIP_WORDS on (127 symbols of the first words handed to the
+    model); (lanes,). Raises BenchError if a lane's symbols are no PRBS7 of the reference."""
+    from ebbquad import stimulus
+    n = stimulus.PRBS7_PERIOD
+    if len(first_symbols) < FIRST_WORDS:
+        raise BenchError(f"only {len(first_symbols)} words recorded, {FIRST_WORDS} needed")
+    k0 = 8 * SKIP_WORDS
+    sent = np.concatenate(first_symbols, axis=1)[:, k0:k0 + n]
+    table = {tuple(np.roll(stimulus.prbs7_levels(n, s), -k0)): s for s in range(1, 128)}
+    states = []
+    for lane in range(sent.shape[0]):
+        s = table.get(tuple(int(v) for v in sent[lane]))
+        if s is None:
+            raise BenchError(f"lane {lane} sent no PRBS7 of the reference in its first words")
+        states.append(s)
+    return states
+
+
 def cyclic(a, b, n=64):
     d = abs(int(a) - int(b)) % n
     return min(d, n - d)
 
 
-def reference(model, lane, pi):
+def reference(model, lane, pi, seed=None):
     """The model's eye centre of a lane that a trained PI code is judged against.
 
     Slice.eye_centre gives the middle of the longest run of open PI codes and, as equally valid
     centres, the middle of every run (the runs one UI apart). The reference is the middle of the
     run nearest the trained code, and the thresholds at that code (Slice.eye_centre with pi).
+    seed: None for the model's own pattern (the seed "lane": the judged reference); a 7-bit
+    PRBS7 state for the centre of that stream (the sent stream's, a figure that is not judged).
     Returns (eye centre, reference PI, reference thresholds) or raises model's ClosedEye.
     """
-    ec = model.eye_centre(lane)
+    kw = {} if seed is None else {"seed": seed}
+    ec = model.eye_centre(lane, **kw)
     ref_pi = min(ec.pi_alternatives, key=lambda c: (cyclic(c, pi), c != ec.pi))
-    ref = model.eye_centre(lane, pi=ref_pi)
+    ref = model.eye_centre(lane, pi=ref_pi, **kw)
     return ec, ref_pi, ref.thresholds
 
 
@@ -318,7 +384,8 @@ async def train(drv, limit=60000, trace=None):
     words = drv.busy_fall - start
     dut.train_start_i.value = 0
     await drv.words(2)
-    res = {"word_clocks": words, "done": int(drv.done)}
+    res = {"word_clocks": words, "done": int(drv.done),
+           "sent_prbs_states": sent_states(drv.first_symbols)}
     res["cycles_register"] = await drv.read(CYCLES)
     status = await drv.read(STATUS)
     res["watchdog"] = (status >> 3) & 1
@@ -340,7 +407,8 @@ async def train(drv, limit=60000, trace=None):
         out = {"lane": lane, "done": f & 1, "locked": (f >> 1) & 1,
                "timeout_lock": (f >> 2) & 1, "timeout_trim": (f >> 3) & 1,
                "timeout_eye": (f >> 4) & 1,
-               "msb": lv & 7, "lsb": (lv >> 4) & 7, "deemph": (lv >> 8) & 7, "pi": pi,
+               "msb": lv & 7, "lsb": (lv >> 4) & 7, "deemph": (lv >> 8) & 7,
+               "peaking": (lv >> 12) & 3, "pi": pi,
                "thresholds": th, "height_codes": height,
                "offset_before_half_codes": [None if v == 63 else v - 31 for v in offb],
                "offset_after_half_codes": [(offa >> k) & 1 for k in range(SLICERS)]}
@@ -348,12 +416,14 @@ async def train(drv, limit=60000, trace=None):
         out["outputs_agree"] = bool(
             codes["pi"][lane] == pi and list(codes["thresholds"][lane]) == th and
             codes["msb"][lane] == out["msb"] and codes["lsb"][lane] == out["lsb"] and
-            codes["deemph"][lane] == out["deemph"])
+            codes["deemph"][lane] == out["deemph"] and codes["peaking"][lane] == out["peaking"])
         out["offset_before_mv"] = [None if v is None else v * HALF_CODE_MV
                                    for v in out["offset_before_half_codes"]]
         out["offset_after_mv"] = [v * HALF_CODE_MV for v in out["offset_after_half_codes"]]
         lanes.append(out)
     res["lanes"] = lanes
+    # the lane bench reads lane 0's entry (benches/lane.py, trained_peaking)
+    res["peaking"] = [o["peaking"] for o in lanes]
     res["post_errors"] = drv.post_errors.tolist()
     if trace is not None:
         trace["changes"] = [(w - start, c["pi"].tolist(), c["thresholds"].tolist())
@@ -374,6 +444,8 @@ def judge(model, res):
     if res["watchdog"]:
         misses.append("the watchdog ended the training")
     pi_err = th_err = 0
+    sent_pi_err = sent_th_err = 0
+    states = res.get("sent_prbs_states")
     before, after = [], []
     for out in res["lanes"]:
         lane = out["lane"]
@@ -395,6 +467,20 @@ def judge(model, res):
         out["threshold_code_error"] = max(abs(a - b) for a, b in zip(out["thresholds"], ref_th))
         pi_err = max(pi_err, out["pi_code_error"])
         th_err = max(th_err, out["threshold_code_error"])
+        if states is not None:
+            # not judged: the same comparison on the stream that the lane was sent (its PRBS7
+            # phase against the model's neighbour differs from the model's own pattern's)
+            try:
+                _, s_pi, s_th = reference(model, lane, out["pi"], seed=states[lane])
+                out["sent_stream_pi"] = s_pi
+                out["sent_stream_thresholds"] = list(s_th)
+                out["sent_stream_pi_code_error"] = cyclic(out["pi"], s_pi)
+                out["sent_stream_threshold_code_error"] = max(
+                    abs(a - b) for a, b in zip(out["thresholds"], s_th))
+                sent_pi_err = max(sent_pi_err, out["sent_stream_pi_code_error"])
+                sent_th_err = max(sent_th_err, out["sent_stream_threshold_code_error"])
+            except ClosedEye:
+                out["sent_stream_pi"] = None
         before += [abs(v) for v in out["offset_before_mv"] if v is not None]
         after += [abs(v) for v in out["offset_after_mv"]]
         if out["pi_code_error"] > PI_TOLERANCE:
@@ -407,6 +493,9 @@ def judge(model, res):
         misses.append(f"post rails wrong in {res['post_errors']} symbols")
     res["pi_code_error"] = pi_err
     res["threshold_code_error"] = th_err
+    if states is not None:
+        res["sent_stream_pi_code_error"] = sent_pi_err
+        res["sent_stream_threshold_code_error"] = sent_th_err
     res["offset_before_mv"] = max(before) if before else float("nan")
     res["offset_after_mv"] = max(after) if after else float("nan")
     res["misses"] = misses

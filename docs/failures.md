@@ -505,11 +505,55 @@ benches/ctle.sp; the committed block's figures are in its header and docs/runs.m
   at ff picks level codes 4/3 (2/3 before), which suit the equaliser's own curve and space the
   driver pad's levels less evenly. The trim does not bound its levels by the pad's RLM; a bound,
   or an equaliser more linear at ff, is the next step. No attempt yet.
-- **Open: the final threshold pass lands 2 codes from the model's centre at ff** (model bench
-  B19, the logic bench's train_ff case, H7): on the low slicers of 3 of 8 lanes and one high
-  slicer the trained code sits 2 below the model's centre. With the final pass taking no error
-  as open (FinalMaxErrs 0, a trial on a scratch copy) the miss was 2 codes at tt, ss and ff
-  alike, so the one error kept. The cause, the pass's edge search against the model's centre on
-  the equaliser's sub-eyes, is not separated. The fault of the logic is judged on its own
-  tx_order case meanwhile (signoff/ebb_quad.toml).
+- **The final threshold pass lands 2 codes from the model's centre at ff** (model bench B19, the
+  logic bench's train_ff case, H7, H8; "Runs behind the figures", section "The final threshold
+  pass at ff"). Two causes, separated slicer by slicer against the model's noiseless sub-eye at
+  the trained PI code:
+  1. The stream that the bench sends is not the pattern of the model's centre. The bench's lane
+     sends the RTL's PRBS7 one word (8 symbols) later than the model's pattern of the seed
+     "lane" that the centre is taken on (PRBS7 state 57 at the model's symbol 0, H11), so the
+     neighbour's crosstalk falls on other symbols. At ff the low slicers' runs are cut by code 31
+     and their lower edges move with it: lane 1, slicer 0 is open at 2 .. 30 on the stream sent
+     and at 4 .. 31 on the model's pattern (centres 16 and 17), lane 0, slicer 3 at 1 .. 30 and
+     3 .. 31 (15 and 17). Against the centre of the stream sent, every trained code of H8, H9,
+     H10 and H13 is within 1 code at tt, ss and ff but one slicer of H10 at ss (FinalMaxErrs 0);
+     against the model's centre, train_ff misses by 2 with every form of the final pass tried.
+     Fix: the bench hands the model its first word in the word in which every lane sends the
+     PRBS7's first word, so that the lanes are sent the model's own pattern from its symbol 0
+     (rtl/tb/logic/bench.py, the Driver); it still prints the comparison with the stream sent
+     (now the same). train_ff then passes with threshold error 1 (H17).
+  2. The final pass's one error allowed (FinalMaxErrs 1) passed codes beyond an edge that a
+     single pattern sets. On a run cut by the code range the other end can't move to match, so
+     the middle moves by half: lane 1, slicer 0 trained lo 0 against 2 on the stream sent (H8);
+     at the model's pattern, slicer 0 of lane 1 is shut at code 0 in 57 % of the windows at 1
+     error allowed against 100 % at none (H15). Fix: T3 finds each edge by a ladder of 7 probes
+     one code apart from 3 codes outside T2's edge inward, the edge the ladder's outer code
+     plus its shut probes, so that the chance outcomes near an edge add up rather than one of
+     them ending a halving (the RTL header, step 6). Replicated on the model word by word with
+     the RTL's waits (H15: 30 noise draws a corner), the share of slicers more than 1 code from
+     the noiseless centre of the stream they are sent, at the trained PI, fell from 0.76 %, 2.01 % and 0.49 %
+     (tt, ss, ff) to 0.00 %, 0.49 % and 0.00 %; the logic bench: 8 of 9 cases, train_ff the miss
+     of cause 1 (H12, H13, before the bench's fix). T3 takes 1,616 word clocks for 1,780 (worst
+     case 47,282).
+- **The final pass's ladders missed an edge that the final PI pass had moved** (E11, ss, the
+  peaking code in the trim; "Runs behind the figures", section "The peaking code in the level
+  trim"): lanes 0 and 4 ended in the eye time-out. T2 measured at the PI code before P1, and P1
+  moved lane 4 from PI 1 to 63, where slicer 2's upper edge lies at 10 against T2's 14: the
+  ladder from 3 codes outside T2's edge to 3 inside had no open probe. A first fix, the ladders
+  from 2 codes outside to 4 inside and a slicer kept if one ladder had an open probe, ended E15
+  in done on 8 of 8 lanes, but the model bench at ss (B31, the equaliser characterised at each
+  peaking code) trained lane 2's slicer 1 at 13 against 11: at P1's code (6) its noiseless run is
+  3 .. 20 and 7 .. 20 three codes later, so a lower ladder from 2 below T2's edge at an earlier
+  code would be open at every probe and end 3 codes high (read from the model's runs, not
+  traced; the run's trace was not kept).
+  Tried and not kept: the trim keeping its best combination's runs, P1 on them and T2 after P1
+  at P1's code, so that the ladders start from edges at their own PI code (commit 79698f1,
+  reverted; 100 word clocks more). E18 (ss) then ended in done with threshold error 1, but the
+  logic bench missed 3 of 9 cases (H19): train_tt and skew on lane 1, slicer 2 (17 against 19;
+  noiseless run 6 .. 30 at the trained PI 28, 7 .. 31 at the model's 29) and train_ff on lane 5,
+  slicer 5 (11 against 13; noiseless 1 .. 25). Both are the ladder placing a dense edge where a
+  probe is open half the time, about a code inside the noiseless edge, plus a PI code one off
+  the model's; in the replica of the pass at E19's codes (H15) lane 5's slicer 5 came out 12 in
+  16 of 20 draws, 13 in 2 and 11 in 2. Open: B31's miss (the PI shift between T2 and T3) and
+  the ladder's lean inward on dense edges; the schedule with T2 before P1 is kept (H18: 9 of 9).
 
