@@ -210,7 +210,13 @@
 *   at every code (the switched capacitors carry no DC). At code 3 at tt (X19, the bench with
 *   peaking_code 3): rise 13.6 ps, overshoot 90.6 %, slin 13.2 mV peak to peak with the six
 *   slicers clocked (7.0 mV at code 1): the kickback grows as the load capacitance goes.
-*   Over the skewed corners of X6 at each code (X17): SKEW_SUMMARY
+*   Over the skewed corners of X6 at each code (X17; 44 of the 48 runs measured, 4 voided by a
+*   failed operating point, docs/failures.md): at every one of the 44 some code gives 3 .. 6 dB
+*   at 4 GHz (code 0 where code 1 exceeds 6 dB: 5.57 dB at most); peaking over the 44 at codes
+*   0 / 1 / 2 / 3: 1.05 .. 5.57, 3.50 .. 8.78, 3.88 .. 9.86, 4.18 .. 10.80 dB; DC gain -1.88 ..
+*   +2.26 dB (below 0 dB at the 6 corners of X6, the same at every code), RLM 0.837 .. 0.961,
+*   371 .. 871 uW. At ff with res_scale 1.2, 105 C, 0.735 V the common-mode loop resonates
+*   (a peak of 19.6 dB at 4.8 GHz at code 1 with cap_scale 0.9, scratch; docs/failures.md): open.
 *   Linear estimate of the lane's eye at the slicer input at each code (X18: the estimate of X12
 *   on this run's AC and DC sweeps of each code, the model's parameter files of the corner, level
 *   codes 4/3, 2/3, 1/4, 3/3 and de-emphasis 0 .. 3 searched, the best kept): smallest sub-eye

@@ -4,8 +4,9 @@
 * the line (fixed, as the channel's board and package elements are), the pad's 200 fF of pad and
 * ESD capacitance ({200f*cap_scale}, on-die), the 50 ohm termination to vss ({50*res_scale}, as
 * in analog/rx.sp), the pad's wire load, the ctle (analog/ctle.sp) from its own supply vdd_ctle,
-* its output slin with its wire load and the inp of six slicers (analog/slicer.sp), three on ck
-* and three on ckb, as in rx; each slicer's inn sits at a ladder window's nominal threshold
+* its code pins pk0 pk1 at static levels behind 100 ohm, its output slin with its wire load and the
+* inp of six slicers (analog/slicer.sp), three on ck and three on ckb, as in rx; each slicer's inn
+* sits at a ladder window's nominal threshold
 * (analog/vladder.sp: 0.1713, 0.3177, 0.4551 of vdd) behind 1 kohm with 500 fF, as a selector's
 * output with its hold capacitor (analog/vsel.sp); q and qb drive kit cell inputs
 * (BUFx2_ASAP7_75t_R). The clocks are 0..vdd trapezoids of 25 ps edges behind 100 ohm; ck stays
@@ -24,11 +25,16 @@
 *             10 ps edge (0..100 %), held to the end; ck and ckb start at 6 ns, the pad held at
 *             200 mV: ctle_tran.txt holds the raw time points of v(pad), v(slin), v(ck), v(ckb),
 *             before any linearize; step 1 ps, to 8 ns
+*   per code  then, for each peaking code 0 .. 3 in turn (the code pins' sources altered): op,
+*             the same ac (ctle_ac_kK.txt) and the same dc sweep (ctle_dc_kK.txt); the analyses
+*             above run at the deck's peaking_code (the reset code 1 unless a run sets it), which
+*             the log echoes as `peaking_code = N`
 * The source of the step stands for the line's end: the pad's own pole (25 ohm || 200 fF, 5 ps)
 * shapes the edge that the ctle sees, as in the lane.
 * What it does not prove: the eye (the lane bench carries PRBS7 through the channel); offset
 * under mismatch (no mismatch is drawn); noise (ngspice's devices are silent in transient); the
-* slicers' decisions (no figure reads q); corners other than the run's.
+* slicers' decisions (no figure reads q); corners other than the run's; the step and the
+* kickback at codes other than the deck's peaking_code (a run with peaking_code set gives them).
 
 * ---- parameters (defaults for a run by hand; signoff's header comes after and wins)
 .param vdd=0.7 res_scale=1 cap_scale=1 wire_local=0.15f wire_clk=1f

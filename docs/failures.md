@@ -430,6 +430,13 @@ benches/ctle.sp; the committed block's figures are in its header and docs/runs.m
   retune of Cdeg and Cload (45 .. 60 fF, 30 .. 42 fF with the RC) found no point within 0.3 dB at
   all three. Not taken: it changes the reset code's response that the calibrated figures (the
   model's characterisation, the trained codes) were made on.
+- **Open: the bench's operating point failed at 4 of the 48 skewed corners** (X17: ss and ff
+  with res_scale 1.2 at 0 C and 0.735 V, both cap_scales), where the fixed design's bench (X6) converged: ngspice reports a singular matrix
+  at a slicer's NOR-latch node (the slicers are held in reset during the op), gmin and source
+  stepping fail, and the run voids (the post script refuses it, so those corners carry no
+  figure). The analyses after it converged in the same runs; without the deck's first op the ac's
+  own operating point failed the same way (a scratch run). Not fixed; a nodeset of the decode's
+  nodes was tried and not finished.
 
 
 ## Receive stage of the model (the CTLE)
