@@ -21,14 +21,14 @@
 *                                    gate of Nmp_in (64 fins, about 3 fF): no DC current
 *   out   out  vdd_rx  0.05 .. 0.39 V  slin: the six slicers' inp (16-fin PMOS gates, 0.34 fF
 *                                    each in reset, 1.0 fF evaluating) and the net's wire load
-*                                    (both in rx); 700 ohm with 30 fF of its own at codes 0
-*                                    and 1 (60 and 30 fF), 17 fF at code 2, 5 fF at code 3, so
-*                                    that the slicers' kickback stays a few mV at the reset code
-*                                    (see Results)
+*                                    (both in rx); 700 ohm with 29 fF of its own at the reset
+*                                    code 1 (59, 29, 17, 5 fF at codes 0 .. 3), so that the
+*                                    slicers' kickback stays a few mV at the reset code (see
+*                                    Results)
 *   pk0 pk1 in vdd_rx static CMOS    the peaking code (0 or vdd), code = pk0 + 2*pk1, reset code 1:
 *                                    register outputs; each drives the gates of the decode
-*                                    (1-fin inverter, NAND and NOR inputs, about 0.2 fF); no DC
-*                                    current
+*                                    (1-fin NAND and NOR inputs, pk1 also an inverter's: 0.2 ..
+*                                    0.3 fF by estimate); no DC current
 *   vdd vss                          supply (vdd_rx in the lane) and ground
 *
 * Topology (one signal path, a 1/16 replica of it for the common mode, a bias):
@@ -242,7 +242,11 @@
 *   fixed design: 0 errors, 37.2 mV, 0 UI), heights 38.8 .. 52.3 mV, widths at the thresholds
 *   themselves 0.340 UI at least (L12: 0.262); its report puts the thresholds 2.5 to 10.5 mV under
 *   code 2's sub-eye centres and ck 11.3 ps early: the codes were trained at code 1.
-*   LANE_MORE
+*   With the PI and thresholds that L16's report put nearest the centres (PI 4, 24 14 9 /
+*   24 14 9; L18): 3 errors of 144, smallest sub-eye 39.9 mV and 0 UI wide at +-15 mV (ckb's low
+*   sub-eye), the others 0.10 .. 0.25 UI, at least 0.361 UI at the thresholds themselves. The
+*   specification's 40 mV and 0.30 UI at ss stay unmet at code 2 on hand-set codes; code 3 in
+*   the lane, the lane at tt on code 3 and a training of the code were not run here.
 *
 * Results of the fixed design before the code, ctle v2 (signoff sim signoff/ebb_quad.toml ctle
 * --corner C --out build/sim/ctle_C, the bench before its per-code sweeps, 2026-12-19; runs X9

@@ -776,12 +776,12 @@ folders under `build/sim/`.
 |---|---|---|
 | X14 | `signoff sim signoff/ebb_quad.toml ctle --corner tt,ss,ff -j 1 --out build/sim/X14` | at the reset code 1, tt / ss / ff: dc_gain 1.563 / 0.249 / 1.868 dB, peaking 5.58 / 4.76 / 5.88 dB (peak 5.90 dB at 3.32 GHz / 5.33 at 2.30 / 6.09 at 4.59), bw 14.5 / 10.2 / 19.2 GHz; levels 47.5, 164.8, 284.2, 390.9 / 74.9, 171.0, 273.1, 358.5 / 42.5, 164.7, 288.4, 402.8 mV, RLM 0.933 / 0.903 / 0.952; 738 / 684 / 933 uA, 517 / 455 / 686 uW; rise 18.8 / 26.4 / 14.6 ps, overshoot 66.9 / 60.0 / 66.4 %; kick 7.0 / 5.5 / 9.0 mV peak to peak. Per code 0 / 1 / 2 / 3, peaking at 4 GHz (dB): tt 3.07 / 5.58 / 6.27 / 6.82, ss 1.87 / 4.76 / 5.71 / 6.50, ff 4.00 / 5.88 / 6.30 / 6.63; the peak at tt 2.89 / 3.32 / 3.48 / 6.33 GHz, ss 1.91 / 2.30 / 2.41 / 4.38, ff 4.18 / 4.59 / 4.80 / 5.03; gain at 4 GHz tt 4.64 / 7.15 / 7.83 / 8.38 dB, ss 2.13 / 5.01 / 5.96 / 6.75, ff 5.87 / 7.75 / 8.17 / 8.49; DC gain, RLM and power those of code 1 at every code (within 0.004 dB, 0.00003, 0.03 uW) |
 | X17 | `signoff sim signoff/ebb_quad.toml ctle --corner tt,ss,ff --at res_scale=0.8,1.2 --at cap_scale=0.9,1.1 --at vdd=0.665,0.735 --at temp=0,105 -j 2 --out build/sim/X17`, 48 runs (X6's), each with its per-code sweeps | 44 of 48 runs measured; 4 voided by a failed operating point (ss and ff with res_scale 1.2 at 0 C and 0.735 V, both cap_scales; docs/failures.md), which X6 had measured. At every one of the 44 some code gives 3 .. 6 dB at 4 GHz. Peaking at 4 GHz over the 44: code 0 1.05 .. 5.57 dB, code 1 3.50 .. 8.78, code 2 3.88 .. 9.86, code 3 4.18 .. 10.80; DC gain (every code within 0.01 dB of code 1's) -1.88 .. +2.26 dB, below 0 dB at 6 corners (the 6 of X6); RLM 0.837 .. 0.961; power 371 .. 871 uW. The table below |
-| X18 | a scratch script (`build/dev/est.py`, not committed; X12's estimate, adapted): the model's parameter file of the corner (`model/params/C.json`) with its equaliser section replaced by X14's AC (pad to slin, phase kept) and DC sweeps of each code; level codes 4/3, 2/3, 1/4, 3/3 and de-emphasis 0 .. 3 searched, `model/eye.py`'s eye centre and sub-eyes, PRBS7 of 127 symbols, no neighbour | smallest sub-eye at +-15 mV at codes 0 / 1 / 2 / 3: tt 53.4 mV 0.197 UI / 56.6 mV 0.302 UI / 64.3 mV 0.364 UI / 62.5 mV 0.400 UI; ss 30.6 mV 0 / 41.6 mV 0.106 UI / 47.2 mV 0.164 UI / 50.7 mV 0.158 UI; ff 51.7 mV 0.133 UI / 62.3 mV 0.306 UI / 64.7 mV 0.356 UI / 64.2 mV 0.397 UI; with the model's own equaliser section 70.6 mV 0.302 UI, 41.1 mV 0.102 UI, 63.3 mV 0.310 UI at tt, ss, ff. At L12's codes (2/3, de-emphasis 1, PI 1, thresholds 22 13 5 / 22 13 6) at ss: 41.6, 44.1, 44.0 mV and 0.045, 0.110, 0 UI at codes 1, 2, 3 (code 2 chosen for L16); at L11's codes (1/4, 0, 2, 14 13 12 / 14 13 12) at tt: 66.7, 64.3, 62.5 mV and 0.300, 0.364, 0.420 UI (code 3 chosen for L17) |
+| X18 | a scratch script (`build/dev/est.py`, not committed; X12's estimate, adapted): the model's parameter file of the corner (`model/params/C.json`) with its equaliser section replaced by X14's AC (pad to slin, phase kept) and DC sweeps of each code; level codes 4/3, 2/3, 1/4, 3/3 and de-emphasis 0 .. 3 searched, `model/eye.py`'s eye centre and sub-eyes, PRBS7 of 127 symbols, no neighbour | smallest sub-eye at +-15 mV at codes 0 / 1 / 2 / 3: tt 53.4 mV 0.197 UI / 56.6 mV 0.302 UI / 64.3 mV 0.364 UI / 62.5 mV 0.400 UI; ss 30.6 mV 0 / 41.6 mV 0.106 UI / 47.2 mV 0.164 UI / 50.7 mV 0.158 UI; ff 51.7 mV 0.133 UI / 62.3 mV 0.306 UI / 64.7 mV 0.356 UI / 64.2 mV 0.397 UI; with the model's own equaliser section 70.6 mV 0.302 UI, 41.1 mV 0.102 UI, 63.3 mV 0.310 UI at tt, ss, ff. At L12's codes (2/3, de-emphasis 1, PI 1, thresholds 22 13 5 / 22 13 6) at ss: 41.6, 44.1, 44.0 mV and 0.045, 0.110, 0 UI at codes 1, 2, 3 (code 2 chosen for L16); at L11's codes (1/4, 0, 2, 14 13 12 / 14 13 12) at tt: 66.7, 64.3, 62.5 mV and 0.300, 0.364, 0.420 UI (code 3, the estimate's pick at tt; a lane run at tt on it was not made) |
 | X19 | `signoff sim signoff/ebb_quad.toml ctle --corner tt --at peaking_code=3 --out build/sim/X19`; its post script refused the run, as it must (the deck ran at code 3, the rows read code 1); then `python3 benches/ctle_post.py --dir build/sim/X19/spec/ctle/tt_peaking_code_3.0 --vdd 0.7 --code 3` | at code 3, tt: peaking 6.82 dB (peak 7.14 dB at 6.33 GHz), bw 20.7 GHz; rise 13.6 ps, overshoot 90.6 %; kick 13.2 mV peak to peak (7.0 at code 1, X14), kick shift -0.003 mV; the DC figures of X14 |
 | X20 | the same at ss, `--at peaking_code=2 --out build/sim/X20`, post script with `--vdd 0.665 --code 2` | at code 2, ss: peaking 5.71 dB (peak 5.76 dB at 2.41 GHz), bw 11.9 GHz; rise 22.6 ps, overshoot 69.6 %; kick 7.3 mV peak to peak (5.5 at code 1) |
 | X21 | X14 at tt in a copy of the project with `tests/faults/fault_circuit.patch` applied (`build/fault/tree`, `--out build/sim/fault_tt` there) | peaking -3.06 dB at the reset code (ctle_peaking missed: 3 .. 8 dB), per code 0 .. 3 -5.59, -3.06, -2.36, -1.78 dB; dc_gain 1.563 dB, the DC levels, RLM and power unchanged (X14); the other rows met |
 | L16 | `signoff sim build/peaklane/peaklane.toml lane_codes_ss --corner ss --out build/sim/L16_ss`, a private configuration that includes `signoff/ebb_quad.toml` and adds a command bench `python3 benches/lane.py --codes build/peaklane/codes_ss.toml` (as X8's); codes: L12's trained codes (level 2/3, de-emphasis 1, PI 1, thresholds 22 13 5 / 22 13 6) and peaking code 2 (X18's pick at ss) | 1 symbol error of 144; smallest sub-eye at slin 38.8 mV high (ckb, low) and 0 UI wide at +-15 mV about its threshold (ck, low); heights ck 41.0, 46.0, 48.7 mV, ckb 38.8, 52.3, 46.3 mV; widths ck 0, 0.224, 0.006 UI, ckb 0.095, 0.196, 0.166 UI; widths at the thresholds themselves 0.340, 0.389, 0.350 / 0.372, 0.468, 0.466 UI (smallest 0.340, L12's 0.262); RLM at the driver pad 0.989 trained, 0.983 at 0 dB; energy 0.660 pJ/bit (receiver 0.035); the report: ck 11.3 ps before the mean eye centre (PI 4 nearest), sub-eye centres 135.5, 206.3, 284.9 mV against thresholds 129.7, 203.8, 274.4 / 276.8 mV (codes 24 14 9 nearest): the thresholds and PI of code 1's training stand off the centres of code 2's eye; 736 CPU s for the main run, about 15 minutes of wall time |
-| L17 | the same at tt, bench `lane_codes_tt` (`--codes build/peaklane/codes_tt.toml`): L11's trained codes (level 1/4, de-emphasis 0, PI 2, thresholds 14 13 12 / 14 13 12) and peaking code 3 (X18's pick at tt) | L17_ROW |
+| L18 | as L16 with the bench `lane_codes_ss2` of the same private configuration (`--codes build/peaklane/codes_ss2.toml`, `--out build/sim/L18_ss`): L16's codes with PI 4 and thresholds 24 14 9 / 24 14 9, the codes that L16's report put nearest the eye centre and the sub-eye centres, peaking code 2 | 3 symbol errors of 144; smallest sub-eye at slin 39.9 mV high (ckb, low) and 0 UI wide at +-15 mV (ckb, low); heights ck 41.6, 47.2, 48.7 mV, ckb 39.9, 53.4, 46.4 mV; widths ck 0.102, 0.245, 0.161 UI, ckb 0, 0.228, 0.210 UI; widths at the thresholds themselves 0.361, 0.414, 0.414 / 0.420, 0.485, 0.388 UI; RLM 0.989 and 0.983; energy 0.660 pJ/bit; the report: ck 1.3 ps before the mean eye centre (PI 4 nearest), sub-eye centres 133.0, 205.3, 286.1 mV against thresholds 134.6, 206.2, 284.2 mV (codes 23 13 9 nearest); 912 CPU s for the main run, about 15 minutes of wall time |
 
 X17, the skewed corners of X6 at each peaking code. Each cell: peaking at 4 GHz at codes 0 / 1 / 2 / 3 (dB); DC gain (dB); RLM of the four DC levels (both at code 1, the same at every code); - a run voided by its operating point:
 | process | res_scale | cap_scale | 0 C, 0.665 V | 0 C, 0.735 V | 105 C, 0.665 V | 105 C, 0.735 V |
