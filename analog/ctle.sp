@@ -21,14 +21,14 @@
 *                                    gate of Nmp_in (64 fins, about 3 fF): no DC current
 *   out   out  vdd_rx  0.05 .. 0.39 V  slin: the six slicers' inp (16-fin PMOS gates, 0.34 fF
 *                                    each in reset, 1.0 fF evaluating) and the net's wire load
-*                                    (both in rx); 700 ohm with 30 fF of its own at codes 0
-*                                    and 1 (60 and 30 fF), 17 fF at code 2, 5 fF at code 3, so
-*                                    that the slicers' kickback stays a few mV at the reset code
-*                                    (see Results)
+*                                    (both in rx); 700 ohm with 29 fF of its own at the reset
+*                                    code 1 (59, 29, 17, 5 fF at codes 0 .. 3), so that the
+*                                    slicers' kickback stays a few mV at the reset code (see
+*                                    Results)
 *   pk0 pk1 in vdd_rx static CMOS    the peaking code (0 or vdd), code = pk0 + 2*pk1, reset code 1:
 *                                    register outputs; each drives the gates of the decode
-*                                    (1-fin inverter, NAND and NOR inputs, about 0.2 fF); no DC
-*                                    current
+*                                    (1-fin NAND and NOR inputs, pk1 also an inverter's: 0.2 ..
+*                                    0.3 fF by estimate); no DC current
 *   vdd vss                          supply (vdd_rx in the lane) and ground
 *
 * Topology (one signal path, a 1/16 replica of it for the common mode, a bias):
@@ -210,7 +210,13 @@
 *   at every code (the switched capacitors carry no DC). At code 3 at tt (X19, the bench with
 *   peaking_code 3): rise 13.6 ps, overshoot 90.6 %, slin 13.2 mV peak to peak with the six
 *   slicers clocked (7.0 mV at code 1): the kickback grows as the load capacitance goes.
-*   Over the skewed corners of X6 at each code (X17): SKEW_SUMMARY
+*   Over the skewed corners of X6 at each code (X17; 44 of the 48 runs measured, 4 voided by a
+*   failed operating point, docs/failures.md): at every one of the 44 some code gives 3 .. 6 dB
+*   at 4 GHz (code 0 where code 1 exceeds 6 dB: 5.57 dB at most); peaking over the 44 at codes
+*   0 / 1 / 2 / 3: 1.05 .. 5.57, 3.50 .. 8.78, 3.88 .. 9.86, 4.18 .. 10.80 dB; DC gain -1.88 ..
+*   +2.26 dB (below 0 dB at the 6 corners of X6, the same at every code), RLM 0.837 .. 0.961,
+*   371 .. 871 uW. At ff with res_scale 1.2, 105 C, 0.735 V the common-mode loop resonates
+*   (a peak of 19.6 dB at 4.8 GHz at code 1 with cap_scale 0.9, scratch; docs/failures.md): open.
 *   Linear estimate of the lane's eye at the slicer input at each code (X18: the estimate of X12
 *   on this run's AC and DC sweeps of each code, the model's parameter files of the corner, level
 *   codes 4/3, 2/3, 1/4, 3/3 and de-emphasis 0 .. 3 searched, the best kept): smallest sub-eye
@@ -236,7 +242,11 @@
 *   fixed design: 0 errors, 37.2 mV, 0 UI), heights 38.8 .. 52.3 mV, widths at the thresholds
 *   themselves 0.340 UI at least (L12: 0.262); its report puts the thresholds 2.5 to 10.5 mV under
 *   code 2's sub-eye centres and ck 11.3 ps early: the codes were trained at code 1.
-*   LANE_MORE
+*   With the PI and thresholds that L16's report put nearest the centres (PI 4, 24 14 9 /
+*   24 14 9; L18): 3 errors of 144, smallest sub-eye 39.9 mV and 0 UI wide at +-15 mV (ckb's low
+*   sub-eye), the others 0.10 .. 0.25 UI, at least 0.361 UI at the thresholds themselves. The
+*   specification's 40 mV and 0.30 UI at ss stay unmet at code 2 on hand-set codes; code 3 in
+*   the lane, the lane at tt on code 3 and a training of the code were not run here.
 *
 * Results of the fixed design before the code, ctle v2 (signoff sim signoff/ebb_quad.toml ctle
 * --corner C --out build/sim/ctle_C, the bench before its per-code sweeps, 2026-12-19; runs X9
