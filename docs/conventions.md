@@ -62,8 +62,10 @@ parameter its rows set.
   threshold; codes 15 and 16 straddle it.
 - Peaking: the receive equaliser's `pk0 pk1`, binary; code k = pk0 + 2*pk1 (0..3) raises the
   boost at 4 GHz with k; code 1 is the reset code (analog/ctle.sp).
-- A code bit is a static register output: in decks it is tied to its domain's supply or `vss`;
-  the lane bench drives `pk0 pk1` from a source behind 100 ohm that rises with the supplies.
+- A code bit is a static register output: in decks it is tied to its domain's supply or `vss`
+  (`pk0 pk1` to vdd_rx or vss, as the threshold codes); a code that changes in a run (the
+  de-emphasis written to 0 mid-run in the lane bench's segment A) is driven from a source
+  behind 100 ohm with 25 ps edges.
 
 ## Timing of the serialiser
 - UI = 125 ps (8 GBd). Quarter-rate clocks `ck0 ck90 ck180 ck270` at 2 GHz, 50 % duty, rising at
