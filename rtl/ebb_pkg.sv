@@ -105,13 +105,14 @@ package ebb_pkg;
   localparam int unsigned FlagsBits = 5;
   localparam int unsigned RecBits   = 186;
 
-  // The level trim's combinations (OpLvl arg): TrimPkN peaking codes from the reset code up
-  // (1, 2, 3, 0: equals keep the reset code), then de-emphasis 0 .. TrimDeN - 1, then the MSB
+  // The level trim's combinations (OpLvl arg): de-emphasis 0 .. TrimDeN - 1, then TrimPkN
+  // peaking codes from the reset code up (1, 2, 3, 0: equals keep the reset code), then the MSB
   // level 0..4, then the LSB level 0..4.
   localparam logic [4:0] TrimPkN    = 5'd4;
   localparam logic [4:0] TrimDeN    = 5'd4;
-  localparam logic [4:0] TrimDe0    = TrimPkN;                  // first de-emphasis combination
-  localparam logic [4:0] TrimMsb0   = TrimDe0 + TrimDeN;        // first MSB combination
+  localparam logic [4:0] TrimDe0    = 5'd0;                     // first de-emphasis combination
+  localparam logic [4:0] TrimPk0    = TrimDeN;                  // first peaking combination
+  localparam logic [4:0] TrimMsb0   = TrimPk0 + TrimPkN;        // first MSB combination
   localparam logic [4:0] TrimLsb0   = TrimMsb0 + 5'd5;          // first LSB combination
   localparam logic [4:0] TrimCombos = TrimLsb0 + 5'd5;          // 18
 

@@ -75,17 +75,22 @@
 //      a run cut by the code range), which one fixed threshold would miss on one side. A probe
 //      needs every slicer that the threshold pass before it found open (in P0, one that the
 //      coarse acquisition left off its sub-eye does not keep the others from being centred).
-//   4. Level trim, a coordinate search: the receive equaliser's peaking code 1, 2, 3, 0 (from
-//      the reset code up, then 0), then de-emphasis 0..3, then the MSB level 0..4, then the
-//      LSB level 0..4 (18 combinations, ebb_pkg TrimPkN ..), the other codes at the best so
-//      far; each combination measured by a threshold pass (as T0, without the centre), its
-//      smallest sub-eye the smallest run of error-free codes of the six slicers; the largest
-//      is kept (the first of equals: an equal peaking code keeps the reset code). None open:
-//      trim time-out, the lane stops. The peaking code comes first as the coarser of the two
-//      equalisers, and de-emphasis stops at 3: through the equaliser de-emphasis above 3
-//      equalises twice (at the former reset de-emphasis 4 a lane's eye opened over 3 PI codes
-//      and the trim timed out; design failures, "Receive stage of the model"), and the trainings
-//      through it chose 0 .. 2 ("Runs behind the figures", section "The peaking code in the
+//   4. Level trim, a coordinate search: de-emphasis 0..3, then the receive equaliser's
+//      peaking code 1, 2, 3, 0 (from the reset code up, then 0), then the MSB level 0..4,
+//      then the LSB level 0..4 (18 combinations, ebb_pkg TrimDeN ..), the other codes at the
+//      best so far; each combination measured by a threshold pass (as T0, without the
+//      centre), its smallest sub-eye the smallest run of error-free codes of the six slicers;
+//      the largest is kept (the first of equals: an equal peaking code keeps the reset code).
+//      None open: trim time-out, the lane stops. De-emphasis comes first, so that the peaking
+//      code is chosen at the de-emphasis that goes with it: with the peaking code first, at
+//      the reset de-emphasis 1, a stronger code equalises twice and the search stays at the
+//      reset code, where the model ranks de-emphasis 0 with peaking 2 above (at tt on the
+//      model, at PI 1: 25 threshold codes against 21 for the reset peaking code with
+//      de-emphasis 1; "Runs behind the figures", E21); de-emphasis stops at 3: through the
+//      equaliser de-emphasis above 3 equalises twice (at the former reset de-emphasis 4 a
+//      lane's eye opened over 3 PI codes and the trim timed out; design failures, "Receive
+//      stage of the model"), and the trainings through it chose 0 .. 2 ("Runs behind the
+//      figures", section "The peaking code in the
 //      level trim"). A peaking change is applied as a level code (LvlWaitCycles), and the
 //      combination's first threshold probe waits ThFarCycles more: 124 word clocks before its
 //      window (the equaliser's own switching transient is not measured; the model leaves it out).

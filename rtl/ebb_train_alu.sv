@@ -351,18 +351,18 @@ module ebb_train_alu
             flags_o.active = 1'b0;
           end
         end
-        // OpLvl: combination arg: 0..3 peaking codes 1, 2, 3, 0, 4..7 de-emphasis 0..3, 8..12
-        // MSB level 0..4, 13..17 LSB level 0..4 (ebb_pkg, TrimPkN ..), the other codes at the
+        // OpLvl: combination arg: 0..3 de-emphasis 0..3, 4..7 peaking codes 1, 2, 3, 0, 8..12
+        // MSB level 0..4, 13..17 LSB level 0..4 (ebb_pkg, TrimDeN ..), the other codes at the
         // best so far
         OpLvl: begin
           codes_o.msb = rec_i.bmsb;
           codes_o.lsb = rec_i.blsb;
           codes_o.de  = rec_i.bde;
           codes_o.pk  = rec_i.bpk;
-          if (arg_i < TrimDe0) begin
-            codes_o.pk = arg_i[1:0] + PkReset;
-          end else if (arg_i < TrimMsb0) begin
+          if (arg_i < TrimPk0) begin
             codes_o.de = 3'(arg_i - TrimDe0);
+          end else if (arg_i < TrimMsb0) begin
+            codes_o.pk = 2'(arg_i - TrimPk0) + PkReset;
           end else if (arg_i < TrimLsb0) begin
             codes_o.msb = 3'(arg_i - TrimMsb0);
           end else begin
