@@ -16,10 +16,10 @@ on that model under Verilator, and the transistor lane takes the codes of a lane
 and skew (the transistor lane draws no mismatch) and carries PRBS7 through pads and channel. The
 model is then compared with the transistors on the smallest sub-eye. The logic (RTL: transmit
 word path, 8:4 stage, PRBS7 generator and checker, training sequencer, registers) passes its
-reset test in Icarus and its cocotb bench on the model. A receive equaliser (`ctle`) now sits
-between the DRAM pad and the slicers; the model does not hold it yet, so the lane bench's
-characterisation and training still see the slicers on the pad (the model's side of the work).
-The mismatch bench and the layout of the logic are not built yet. `signoff/pending` lists each
+reset test in Icarus and its cocotb bench on the model. A receive equaliser (`ctle`) sits
+between the DRAM pad and the slicers, with a 2-bit peaking code that the logic's level trim
+trains and its register block holds; the model holds the equaliser at each code. The mismatch
+bench and the layout of the logic are not built yet. `signoff/pending` lists each
 row that is not met and each part not built, with its reason.
 
 ## Block diagram
@@ -53,67 +53,64 @@ skew (the transistor lane draws no mismatch), at each corner.
 
 | row | figure | limit | corners | tt | ss | ff | source | run |
 |---|---|---|---|---|---|---|---|---|
-| prbs_tt_errors | PRBS7 symbols in error, through pads, channel and the receive equaliser | 0 | tt | **0** | | | schematic | L11 |
-| prbs_tt_symbols | symbols compared | >= 127 | tt | **144** | | | schematic | L11 |
-| prbs_errors | symbols in error, on the trained codes | 0 | all | **0** | **0** | **0** | schematic | L11, L12, L13 |
-| prbs_symbols | symbols compared | >= 127 | all | **144** | **144** | **144** | schematic | L11, L12, L13 |
-| rlm_0db | RLM at the driver pad, de-emphasis off | >= 0.92 | all | **0.937** | **0.983** | 0.907 | schematic | L11, L12, L13 |
-| rlm_trained | RLM at the driver pad, trained codes | >= 0.92 | all | **0.937** | **0.989** | 0.907 | schematic | L11, L12, L13 |
-| rlm_0db_stretch, rlm_trained_stretch | the same, stretch | >= 0.95 | all | 0.937 missed | met | 0.907 missed | schematic | L11, L12, L13 |
-| subeye_height | smallest sub-eye height at the slicer input (the equaliser's output), noiseless | >= 40 mV | all | **68.8 mV** | 37.2 mV | **77.7 mV** | schematic | L11, L12, L13 |
-| subeye_width | smallest sub-eye width at +-15 mV | >= 0.30 UI | all | **0.319 UI** | 0 | **0.391 UI** | schematic | L11, L12, L13 |
-| energy | energy a bit, four domains and the serialisers' clock pins | <= 2.2 pJ | tt | **0.880 pJ** | (0.660) | (1.266) | schematic | L11 (L12, L13) |
-| agree_height | model against transistors, smallest sub-eye's height | <= 20 % | all | **1.60 %** | 26.9 % | **14.7 %** | model and schematic | L11, L12, L13 |
-| agree_width | the same sub-eye's width at its threshold | <= 20 % | all | **14.8 %** | **17.3 %** | **11.7 %** | model and schematic | L11, L12, L13 |
+| prbs_tt_errors | PRBS7 symbols in error, through pads, channel and the receive equaliser | 0 | tt | **0** | | | schematic | L21 |
+| prbs_tt_symbols | symbols compared | >= 127 | tt | **144** | | | schematic | L21 |
+| prbs_errors | symbols in error, on the trained codes | 0 | all | **0** | **0** | **0** | schematic | L21 |
+| prbs_symbols | symbols compared | >= 127 | all | **144** | **144** | **144** | schematic | L21 |
+| rlm_0db | RLM at the driver pad, de-emphasis off | >= 0.92 | all | **0.951** | **0.983** | **0.931** | schematic | L21 |
+| rlm_trained | RLM at the driver pad, trained codes | >= 0.92 | all | **0.948** | **0.989** | **0.931** | schematic | L21 |
+| rlm_0db_stretch, rlm_trained_stretch | the same, stretch | >= 0.95 | all | 0.951 met, 0.948 missed | met | 0.931 missed | schematic | L21 |
+| subeye_height | smallest sub-eye height at the slicer input (the equaliser's output), noiseless | >= 40 mV | all | **54.5 mV** | 39.5 mV | **78.4 mV** | schematic | L21 |
+| subeye_width | smallest sub-eye width at +-15 mV | >= 0.30 UI | all | 0.244 UI | 0 | **0.423 UI** | schematic | L21 |
+| energy | energy a bit, four domains and the serialisers' clock pins | <= 2.2 pJ | tt | **0.884 pJ** | (0.660) | (1.238) | schematic | L21 |
+| agree_height | model against transistors, smallest sub-eye's height | <= 20 % | all | **7.05 %** | **12.5 %** | **14.1 %** | model and schematic | L21 |
+| agree_width | the same sub-eye's width at its threshold | <= 20 % | all | **17.6 %** | **4.93 %** | **7.18 %** | model and schematic | L21 |
 | pi_dnl, pi_monotonic | PI DNL, non-monotonic steps | <= 1 LSB, 0 | all | **0.283, 0** | **0.561, 0** | **0.244, 0** | schematic | P1, P2, P3 |
 | pi_dnl_wire2x, pi_monotonic_wire2x | the same, WCK wire loads doubled | <= 1 LSB, 0 | all | **0.310, 0** | **0.555, 0** | **0.263, 0** | schematic | P1, P2, P3 |
 | deemph_max | de-emphasis at code 7, at the driver pad | >= 6 dB | all | **8.47 dB** | **7.12 dB** | **9.42 dB** | schematic | D4, D5, D6 |
 | deemph_off | de-emphasis at code 0, at the driver pad | 0 +- 0.5 dB | all | -0.96 dB | -1.60 dB | **-0.24 dB** | schematic | D4, D5, D6 |
 | channel_loss | loss at 4 GHz between 50 ohm ports | 8.0 to 8.5 dB | tt | **8.234 dB** | | | channel model | C1 |
 | channel_pulse | pulse, ngspice against the FFT of the RLGC equations | <= 5 % | tt | **0.0925 %** | | | channel model | C1 |
-| margin | timing margin at an estimated 1e-12 SER, worst sub-eye | >= 0.10 UI | all | 0.035 UI | 0 | 0.074 UI | model | B17, B18, B19 |
-| margin_linear, margin_wire2x | the same with linear levels and ideal PI steps; with the WCK wire loads doubled (reported) | - | all | 0; 0.023 | 0; 0 | 0; 0.062 | model | B17 .. B22 |
-| train_time | training of 8 lanes, reset to done | <= 50,000 word clocks | all | **46,069** | **46,072** | **46,069** | model | B17, B18, B19 |
-| train_pi | trained PI code against the model's eye centre, worst lane | <= 2 codes | all | **1** | **1** | **1** | model | B17, B18, B19 |
-| train_threshold | trained threshold code against the model's eye centre, worst slicer | <= 1 code | all | **1** | **1** | 2 | model | B17, B18, B19 |
-| offset_before, offset_after | largest slicer offset that the training measured (reported) | - | all | 25.8, 1.29 mV | 34.8, 1.29 mV | 21.9, 1.29 mV | model | B17, B18, B19 |
-| logic_failures, logic_cases | the logic's cocotb bench on the model | 0, >= 6 | tt | 1 (train_ff), **9** | | | RTL, model | H7 |
-| reset_unknown, reset_outputs | outputs unknown after reset, outputs checked | 0, >= 16 | tt | **0, 651** | | | RTL | T1 |
+| margin | timing margin at an estimated 1e-12 SER, worst sub-eye | >= 0.10 UI | all | 0.051 UI | 0 | 0.058 UI | model | B42 |
+| margin_linear | the same with linear levels and ideal PI steps (reported) | - | all | 0 | 0 | 0 | model | B42 |
+| train_time | training of 8 lanes, reset to done | <= 50,000 word clocks | all | **45,887** | **45,998** | **45,824** | model | B42 |
+| train_pi | trained PI code against the model's eye centre, worst lane | <= 2 codes | all | **1** | **1** | **1** | model | B42 |
+| train_threshold | trained threshold code against the model's eye centre, worst slicer | <= 1 code | all | **1** | 2 | **1** | model | B42 |
+| offset_before, offset_after | largest slicer offset that the training measured (reported) | - | all | 23.2, 1.29 mV | 40.0, 1.29 mV | 29.7, 1.29 mV | model | B42 |
+| logic_failures, logic_cases | the logic's cocotb bench on the model | 0, >= 6 | tt | 1 (train_ss), **9** | | | RTL, model | H21 |
+| reset_unknown, reset_outputs | outputs unknown after reset, outputs checked | 0, >= 16 | tt | **0, 667** | | | RTL | T3 |
 | offset_sigma, mismatch_pi_dnl, mismatch_samples | mismatch over fixed seeds | <= 11 mV, <= 1 LSB, >= 20 | tt | not built | | | schematic | - |
 | flow_* | the layout of the logic | see the table | tt | not built | | | layout | - |
 
 Bold: the rows met. Every row not met, and every part not built, is on `signoff/pending` with
-its reason; the stretch rows gate nothing. Runs (`docs/runs.md`), all of 2026-12-19: L11, L12,
-L13 = `signoff sim signoff/ebb_quad.toml lane --corner C` through the receive equaliser (the
-characterisation, the model, the training, then the transistor lane); B17, B18, B19 = the `model`
-bench at wire_wck_scale 1, B20, B21, B22 at 2; H7 = the `logic` bench; P = `make sim-pi`, D =
-`make sim-driver`, C = `make sim-channel`, T1 = `signoff sim signoff/ebb_quad.toml reset`. The
-trained codes of the transistor lanes: level 1/4, de-emphasis 0, PI 2, thresholds 14 13 12 /
-14 13 12 at tt; level 2/3, de-emphasis 1, PI 1, thresholds 22 13 5 / 22 13 6 at ss; level 4/3,
-de-emphasis 0, PI 2, thresholds 14 14 12 / 14 14 13 at ff. Against the lane before the equaliser
-(L8 .. L10: 32.7, 22.2, 36.2 mV and 0, 0, 0.058 UI) the smallest sub-eye doubled at tt and ff and
-met both sub-eye rows there; at ss it is 37.2 mV and 0 UI at +-15 mV. Three rows met before
-the equaliser miss now and stand on the pending list with their reasons: the RLM rows at ff
-(0.907: the trim's level codes 4/3 through the equaliser), train_threshold at ff (2 codes) and
-logic_failures (its train_ff case, the same 2 codes). The final `.ci/run` in a clean clone with
-HOME unset (commit d5cc028, after a second run on 85fa55c gave the same) exited 0 with
-SIGNOFF OPEN: 22 of 39 spec items passed (18 of the specification's 35 rows and the equaliser's
-4 own rows), every miss on `signoff/pending`, faults 3 of 3 caught, in 34 min 35 s of wall time on
-8 cores (spec 1,510 s, faults 516 s), over the 30 minutes that CI aims at; its figures are those
-of L11 .. L13, B17 .. B22 and H7, digit for digit.
-The de-emphasis rows are read at the driver pad with
-the channel attached: code 0 reads the channel's near end (the same path into an ideal
-25 ohm || 200 fF reads -0.09 dB at tt and -0.13 dB at ss, `benches/drv_step.sp`), which keeps
-deemph_off out of the driver's reach ("Design failures met", Driver). The lane's energy at tt
-(L11) splits into 0.817 pJ/bit for the driver path (its constant supply current: the driver's
-current and six pre-drivers), 0.020 for the WCK path, 0.040 for the receiver (the equaliser's
-0.52 mW among it) and 0.0030 for the serialisers: 0.0016 from vdd_ser and 0.0014 for their four
-clock inputs, vdd times the charge that the bench's 2 GHz phases push into them, which the
-controller's clock tree would pay. Before the receive equaliser the model's linear eye ceiling
-of these blocks was 36.3 mV and 0.143 UI at +-15 mV at tt (B5), below the sub-eye limits; the
-equaliser (`analog/ctle.sp`: 5.6, 4.8, 5.9 dB of peaking at 4 GHz at tt, ss, ff, ctle bench
-X9 .. X11) sits in rx between the DRAM pad and the slicers, and the model holds it as its static
-curve and one normalised step (K7 .. K9).
+its reason; the stretch rows gate nothing. Runs (`docs/runs.md`), all of 2026-12-19: L21 =
+`signoff sim signoff/ebb_quad.toml lane --corner C` through the receive equaliser with its
+peaking code (the characterisation, the model, the training, then the transistor lane in two
+segments); B42 = the `model` bench at wire_wck_scale 1; H21 = the `logic` bench; T3 =
+`signoff sim signoff/ebb_quad.toml reset`; P = `make sim-pi`, D = `make sim-driver`, C = `make
+sim-channel`. The trained codes of the transistor lanes (lane 0 of a training with zero offsets
+and skews): level 1/3, de-emphasis 1, peaking 1, PI 1, thresholds 16 12 10 / 16 13 10 at tt;
+level 2/3, de-emphasis 1, peaking 2, PI 62, thresholds 22 12 5 / 22 13 7 at ss; level 2/3,
+de-emphasis 0, peaking 2, PI 0, thresholds 15 13 11 / 16 13 12 at ff.
+
+The equaliser's peaking code (`analog/ctle.sp`: 3.1, 5.6, 6.3, 6.8 dB at 4 GHz at codes 0 .. 3
+at tt, the reset code 1 the fixed design's response; ctle bench X14) is trained by the level
+trim: de-emphasis 0..3, then the peaking code, then the two level codes. Against the fixed
+equaliser (L11 .. L13) it meets the RLM rows at ff (0.931 against 0.907) and agree_height at ss
+(12.5 % against 26.9 %), and moves the smallest sub-eye at ss from 37.2 to 39.5 mV; but at tt the
+trim keeps level 1/3, de-emphasis 1, and the sub-eye's width at +-15 mV falls from 0.319 to 0.244
+UI (design failures, "The trim's choice at tt narrows the sub-eye"). At ss no code opens the width:
+the linear estimate of the lane gives at most 0.164 UI there (X18). The logic's training of the
+code, in its worst case 47,282 word clocks, and the final threshold pass's edge ladders leave one
+slicer of one lane at ss 2 codes from the model's centre (train_threshold, logic_failures). The
+de-emphasis rows are read at the driver pad with the channel attached: code 0 reads the channel's
+near end (the same path into an ideal 25 ohm || 200 fF reads -0.09 dB at tt and -0.13 dB at ss,
+`benches/drv_step.sp`), which keeps deemph_off out of the driver's reach ("Design failures met",
+Driver). The lane's energy at tt (L21) splits into 0.821 pJ/bit for the driver path (its constant
+supply current: the driver's current and six pre-drivers), 0.020 for the WCK path, 0.040 for the
+receiver (the equaliser's 0.52 mW among it) and 0.0030 for the serialisers: 0.0016 from vdd_ser
+and 0.0014 for their four clock inputs, vdd times the charge that the bench's 2 GHz phases push
+into them, which the controller's clock tree would pay.
 
 ### The WCK wire loads doubled
 
@@ -121,6 +118,8 @@ The specification asks how eye width and PI DNL move when the wire loads of the 
 the WCK buffer double (`wire_wck_scale = 2`). Each cell: at 1x; at 2x. Eye widths are the
 transistor lane's smallest sub-eye at the slicer input, on the codes that the RTL found at that
 wire load; margin is the model's at an estimated 1e-12 (its noise and jitter as in the row).
+This table is of the equaliser before its peaking code (ctle v2, the RTL before it trained the
+code): the lane at 2x was not run again on the design above (`make lane-wire2x`).
 
 | figure | tt | ss | ff | source | runs (1x; 2x) |
 |---|---|---|---|---|---|
@@ -177,11 +176,11 @@ read_slang.
 | wckbuf | `analog/wckbuf.sp` | CML buffers of the 4 GHz I and Q WCK, band-limited for linear mixing |
 | pi | `analog/pi.sp` | CML current-steering interpolator, 2 quadrant bits, 16 thermometer units |
 | ckdrv | `analog/ckdrv.sp` | AC-coupled self-biased inverter chains to rail-to-rail ck and ckb |
-| ctle | `analog/ctle.sp` | receive equaliser, pad to slin (the slicer input): PMOS pair with RC degeneration, current mirrors into a 700 ohm load, a replica loop on its output common mode, a constant-gm bias; +1.6 dB DC, 5.6 dB more at 4 GHz at tt |
+| ctle | `analog/ctle.sp` | receive equaliser, pad to slin (the slicer input): PMOS pair with RC degeneration, current mirrors into a 700 ohm load, a replica loop on its output common mode, a constant-gm bias; a 2-bit peaking code (pk0, pk1) switches shares of the load capacitance; +1.6 dB DC at tt, 3.1, 5.6, 6.3, 6.8 dB more at 4 GHz at codes 0 .. 3 (reset code 1) |
 | tx, rx, lane | `analog/tx.sp`, `analog/rx.sp`, `analog/lane.sp` | the levels above the leaves (not cells) |
 | channel | `channel/channel.sp` | the RLGC ladder of the channel and its neighbour (not IP) |
 | model | `model/` (`model/README.md`) | the bit-by-bit model of 8 lanes and WCK: the driver's DC levels for each symbol and previous symbol at every code, its step into the channel, crosstalk, the PI's 64 measured phases, ladder taps, slicer aperture, noise, offsets and jitter; the statistical symbol error rate over the four-state chain of the previous symbol; margins; parameter files `model/params/CORNER.json` written by `model/characterise.py` |
-| logic | `rtl/*.sv` (`rtl/sources.f`), top `rtl/ebb_quad_top.sv` | SystemVerilog: 8 DQ lanes' word path (PRBS7 or mission words, Gray rails, post copies), the 8:4 stage at 2 GHz, a PRBS7 checker a lane, the training of PI, thresholds, levels and de-emphasis, the register block; the top's header gives every port, the register map, the waits and the training's worst case (47,446 word clocks) |
+| logic | `rtl/*.sv` (`rtl/sources.f`), top `rtl/ebb_quad_top.sv` | SystemVerilog: 8 DQ lanes' word path (PRBS7 or mission words, Gray rails, post copies), the 8:4 stage at 2 GHz, a PRBS7 checker a lane, the training of PI, thresholds, levels, de-emphasis and the receive equaliser's peaking code, the register block; the top's header gives every port, the register map, the waits and the training's worst case (47,282 word clocks) |
 
 The conventions that every block, bench and script keeps to are in `docs/conventions.md`; each
 block's header gives its ports, topology, inner nodes and a table of its devices with the reason
@@ -195,9 +194,9 @@ datasheet: `docs/datasheet.md`.
 | `channel` | `benches/channel.sp` + `channel/pulse_check.py`: loss between 50 ohm ports at 4 GHz; the ngspice pulse against the pulse from the FFT of the ladder's own RLGC equations | `loss_4ghz_db`, `pulse_error_pct` |
 | `driver` | `benches/driver.sp`: serialiser, s2d, pre-drivers and driver into pad and channel, de-emphasis codes 0 and 7 (`make driver-sweep CORNER=C`: every code 0..7, not in CI) | `deemph_off_db`, `deemph_max_db` |
 | `pi` | `benches/pi.sp` + `benches/pi_post.py`: WCK buffer, interpolator, clock driver loaded by six slicers, all 64 codes in one transient | `dnl_lsb`, `nonmonotonic_steps` |
-| `ctle` | `benches/ctle.sp` + `benches/ctle_post.py`: the receive equaliser behind the line's end, the pad and the termination, loaded by six slicers: AC response, DC levels of the linearity pattern, a step, the slicers' kickback | `dc_gain_db`, `peaking_db`, `rlm`, `power_uw` (the project's own rows ctle_dc_gain, ctle_peaking, ctle_rlm, ctle_power) and more |
+| `ctle` | `benches/ctle.sp` + `benches/ctle_post.py`: the receive equaliser behind the line's end, the pad and the termination, loaded by six slicers: AC response, DC levels of the linearity pattern, a step, the slicers' kickback, at the reset peaking code, and the AC and DC response at each code | `dc_gain_db`, `peaking_db`, `rlm`, `power_uw` (the project's own rows ctle_dc_gain, ctle_peaking, ctle_rlm, ctle_power, at the reset code), `peaking_kK_db` and more for each code K |
 | `model` | `benches/lane.py --bench model`: the blocks characterised at the corner (`model/characterise.py`), the model's parameter file, the RTL's training on the model of 8 lanes under Verilator (`rtl/tb/logic/run.py --train`), the model's margins at the trained codes (`model/ser.py`) | `margin_ui`, `margin_linear_ui`, `train_word_clocks`, `pi_code_error`, `threshold_code_error`, `offset_before_mv`, `offset_after_mv` |
-| `lane` | `benches/lane.py`: the same characterisation and training (lanes of zero offset and skew), then the whole transistor lane on lane 0's codes, PRBS7 through pads and channel, the six slicers decoded and compared with the symbols sent, each clock's sub-eyes on its own symbols, and the model's noiseless eye of the same run; RLM at de-emphasis 0 from a second, short run of the whole lane with its WCK held still; the energy of the four supplies and of the serialisers' clock pins | `symbol_errors`, `symbols`, `subeye_height_mv`, `subeye_width_ui`, `energy_pj_bit`, `rlm_trained`, `rlm_0db`, `agree_height_pct`, `agree_width_pct` |
+| `lane` | `benches/lane.py`: the same characterisation and training (lanes of zero offset and skew), then the whole transistor lane on lane 0's codes (peaking code included), in two segments run side by side, each from an operating point (ngspice's transient op) with warm-up symbols of its own, joined in the analysis: PRBS7 through pads and channel, the six slicers decoded and compared with the symbols sent, each clock's sub-eyes on its own symbols, and the model's noiseless eye of the same run; the linearity pattern at the trained de-emphasis and, where that is not 0, again after a register write to 0 (rlm_0db); the energy of the four supplies and of the serialisers' clock pins | `symbol_errors`, `symbols`, `subeye_height_mv`, `subeye_width_ui`, `energy_pj_bit`, `rlm_trained`, `rlm_0db`, `agree_height_pct`, `agree_width_pct` |
 | `characterise` | `benches/characterise.toml` + `model/characterise.py`: the blocks measured at one corner for the bit-by-bit model (DC levels of the transmit path, its step into the channel, crosstalk, the PI's 64 phases, the ladder, the slicer's aperture, the selector's settling), written as the model's parameter file; no row (`make characterise CORNER=tt`; the model and lane benches call the same function) | `cpu_PART_s` and the parts' figures |
 
 Block benches that no row uses (run by hand, `signoff sim` with a private configuration):

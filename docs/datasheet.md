@@ -48,23 +48,23 @@ Supply domains: `vdd_ser` (four serialisers), `vdd_drv` (s2d, pre-drivers, drive
 | na, nb | - | the coupled neighbour DQ's two ends |
 
 ## Performance at the typical corner (tt, 0.70 V, 25 C)
-Codes: those that the training found on the model at tt (L11): level 1 (MSB) / 4 (LSB),
-de-emphasis 0, PI 2, thresholds 14 13 12 (ck) and 14 13 12 (ckb). The receive equaliser
-(`analog/ctle.sp`) sits between the DRAM pad and the slicers; the sub-eyes are read at its
-output (slin), the RLM at the driver pad. Lane runs at a largest step of 4 ps, after 40 UI of
-settling. The driver has 17 tail units a rail.
+Codes: those that the training found on the model at tt (L21): level 1 (MSB) / 3 (LSB),
+de-emphasis 1, peaking 1, PI 1, thresholds 16 12 10 (ck) and 16 13 10 (ckb). The receive
+equaliser (`analog/ctle.sp`) sits between the DRAM pad and the slicers; the sub-eyes are read
+at its output (slin), the RLM at the driver pad. Lane runs at a largest step of 4 ps, in two
+segments from an operating point. The driver has 17 tail units a rail.
 
 | figure | value | limit | run |
 |---|---|---|---|
-| PRBS7 symbols in error, through pads, channel and equaliser | 0 of 144 | 0 of at least 127 | L11 |
-| smallest sub-eye height at the slicer input (noiseless) | 68.8 mV (32.7 mV before the equaliser, L8) | >= 40 mV | L11 |
-| smallest sub-eye width at +-15 mV about its threshold | 0.319 UI (0 before, L8) | >= 0.30 UI | L11 |
-| the same sub-eye's width at its threshold | 0.455 UI (model 0.522 UI) | | L11 |
-| RLM at the driver pad, trained de-emphasis (0) | 0.937 | >= 0.92 | L11 |
-| RLM at the driver pad, de-emphasis off | 0.937 | >= 0.92 | L11 |
-| energy a bit, four domains and the serialisers' clock pins | 0.880 pJ | <= 2.2 pJ | L11 |
-| of which: serialisers (vdd_ser, clock pins) / driver path / WCK path / receiver | 0.0030 (0.0016, 0.0014) / 0.817 / 0.020 / 0.040 pJ | | L11 |
-| model against transistors, smallest sub-eye: height, width at threshold | 1.60 %, 14.8 % | <= 20 % | L11 |
+| PRBS7 symbols in error, through pads, channel and equaliser | 0 of 144 | 0 of at least 127 | L21 |
+| smallest sub-eye height at the slicer input (noiseless) | 54.5 mV (68.8 mV on the fixed equaliser's codes, L11; 32.7 mV before the equaliser, L8) | >= 40 mV | L21 |
+| smallest sub-eye width at +-15 mV about its threshold | 0.244 UI (missed; 0.319 UI in L11, 0 before the equaliser, L8) | >= 0.30 UI | L21 |
+| the same sub-eye's width at its threshold | 0.435 UI (model 0.511 UI) | | L21 |
+| RLM at the driver pad, trained de-emphasis (1) | 0.948 | >= 0.92 | L21 |
+| RLM at the driver pad, de-emphasis off | 0.951 | >= 0.92 | L21 |
+| energy a bit, four domains and the serialisers' clock pins | 0.884 pJ | <= 2.2 pJ | L21 |
+| of which: serialisers (vdd_ser, clock pins) / driver path / WCK path / receiver | 0.0030 / 0.821 / 0.020 / 0.040 pJ | | L21 |
+| model against transistors, smallest sub-eye: height, width at threshold | 7.05 %, 17.6 % | <= 20 % | L21 |
 | receive equaliser at the reset peaking code 1: DC gain, peaking at 4 GHz, power | +1.56 dB, 5.58 dB, 517 uW | | X14 |
 | receive equaliser: peaking at 4 GHz at peaking codes 0, 1, 2, 3 | 3.07, 5.58, 6.27, 6.82 dB | | X14 |
 | receive equaliser: DC output levels for the pad at 0, 100, 200, 300 mV (their RLM), every code | 47.5, 164.8, 284.2, 390.9 mV (0.933) | | X14 |
@@ -86,35 +86,37 @@ settling. The driver has 17 tail units a rail.
 ## Training and model (all three corners)
 The RTL's training on the bit-by-bit model of 8 lanes and WCK (`model/`), whose parameters come
 from the block characterisation at the same corner in the same run, the receive equaliser among
-them (its static curve and one normalised step); every lane has its own slicer offsets (11 mV
-sigma) and skew (10 ps rms) from the seed "slice". The logic's reset codes are level 2/3,
-de-emphasis 1 (de-emphasis 4 before the equaliser). Source: model.
+them (its static curve and one normalised step at each peaking code); every lane has its own
+slicer offsets (11 mV sigma) and skew (10 ps rms) from the seed "slice". The logic's reset codes
+are level 2/3, de-emphasis 1, peaking 1; its level trim searches de-emphasis 0..3, then the
+peaking code, then the two level codes. Source: model.
 | figure | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
-| training, reset to done, 8 lanes | 46,069 | 46,072 | 46,069 word clocks | <= 50,000 | B17, B18, B19 |
-| trained PI code against the model's eye centre, worst lane | 1 | 1 | 1 code | <= 2 | B17, B18, B19 |
-| trained threshold codes against the model's eye centre, worst slicer | 1 | 1 | 2 codes (missed) | <= 1 | B17, B18, B19 |
-| largest slicer offset that the training measured before / after trim | 25.8 / 1.29 | 34.8 / 1.29 | 21.9 / 1.29 mV | | B17, B18, B19 |
-| timing margin at an estimated 1e-12 symbol error rate, worst sub-eye | 0.035 | 0 | 0.074 UI | >= 0.10 | B17, B18, B19 |
-| the same with linear levels and ideal 3.906 ps PI steps | 0 | 0 | 0 UI | | B17, B18, B19 |
-| margin with the WCK path's wire loads doubled | 0.023 | 0 | 0.062 UI | | B20, B21, B22 |
-The worst-case training takes 47,446 word clocks (the RTL top's header). The margin stays under
+| training, reset to done, 8 lanes | 45,887 | 45,998 | 45,824 word clocks | <= 50,000 | B42 |
+| trained PI code against the model's eye centre, worst lane | 1 | 1 | 1 code | <= 2 | B42 |
+| trained threshold codes against the model's eye centre, worst slicer | 1 | 2 codes (missed) | 1 | <= 1 | B42 |
+| largest slicer offset that the training measured before / after trim | 23.2 / 1.29 | 40.0 / 1.29 | 29.7 / 1.29 mV | | B42 |
+| timing margin at an estimated 1e-12 symbol error rate, worst sub-eye | 0.051 | 0 | 0.058 UI | >= 0.10 | B42 |
+| the same with linear levels and ideal 3.906 ps PI steps | 0 | 0 | 0 UI | | B42 |
+The worst-case training takes 47,282 word clocks (the RTL top's header). The margin stays under
 0.10 UI: with 2 mV rms noise, 1 ps rms jitter on data and WCK and 1.29 mV threshold steps after
-trim, the worst sub-eye opens 0.035 UI at tt and 0.074 UI at ff at 1e-12, and none at ss, where
-the equaliser's boost is weakest (signoff/pending). The logic's own bench on the committed
-parameter files: 8 of 9 cases pass (H7); train_ff misses by one threshold code as B19 does.
+trim, the worst sub-eye opens 0.051 UI at tt and 0.058 UI at ff at 1e-12, and none at ss; at tt
+the worst slicers' windows at 1e-12 are 0.17 .. 0.19 UI wide in all (E20). The logic's own bench
+on the committed parameter files: 8 of 9 cases pass (H21); train_ss misses by one threshold code
+as B42 does.
 
 ## Other corners
-On the codes that the training found at each corner (L12: level 2/3, de-emphasis 1, PI 1,
-thresholds 22 13 5 / 22 13 6; L13: level 4/3, de-emphasis 0, PI 2, thresholds 14 14 12 / 14 14 13).
+On the codes that the training found at each corner (L21 at ss: level 2/3, de-emphasis 1,
+peaking 2, PI 62, thresholds 22 12 5 / 22 13 7; at ff: level 2/3, de-emphasis 0, peaking 2, PI 0,
+thresholds 15 13 11 / 16 13 12).
 | figure | ss (0.665 V, 105 C) | ff (0.735 V, 0 C) | run |
 |---|---|---|---|
-| PRBS7 symbols in error | 0 of 144 | 0 of 144 | L12, L13 |
-| smallest sub-eye height at the slicer input | 37.2 mV (missed) | 77.7 mV | L12, L13 |
-| smallest sub-eye width at +-15 mV | 0 UI (missed) | 0.391 UI | L12, L13 |
-| RLM, trained / off | 0.989 / 0.983 | 0.907 / 0.907 (missed) | L12, L13 |
-| energy a bit | 0.660 pJ | 1.266 pJ | L12, L13 |
-| model against transistors: height, width at threshold | 26.9 % (missed; model 47.2 mV, transistors 37.2 mV), 17.3 % | 14.7 % (model 89.1 mV, transistors 77.7 mV), 11.7 % | L12, L13 |
+| PRBS7 symbols in error | 0 of 144 | 0 of 144 | L21 |
+| smallest sub-eye height at the slicer input | 39.5 mV (missed) | 78.4 mV | L21 |
+| smallest sub-eye width at +-15 mV | 0 UI (missed) | 0.423 UI | L21 |
+| RLM, trained / off | 0.989 / 0.983 | 0.931 / 0.931 | L21 |
+| energy a bit | 0.660 pJ | 1.238 pJ | L21 |
+| model against transistors: height, width at threshold | 12.5 % (model 44.4 mV, transistors 39.5 mV), 4.93 % | 14.1 % (model 89.5 mV, transistors 78.4 mV), 7.18 % | L21 |
 | receive equaliser at the reset peaking code 1: DC gain, peaking at 4 GHz, power | +0.25 dB, 4.76 dB, 455 uW | +1.87 dB, 5.88 dB, 686 uW | X14 |
 | receive equaliser: peaking at 4 GHz at peaking codes 0, 1, 2, 3 | 1.87, 4.76, 5.71, 6.50 dB | 4.00, 5.88, 6.30, 6.63 dB | X14 |
 | PI DNL / non-monotonic (wire loads doubled) | 0.561 / 0 (0.555 / 0) | 0.244 / 0 (0.263 / 0) | P2, P3 |
@@ -122,6 +124,8 @@ thresholds 22 13 5 / 22 13 6; L13: level 4/3, de-emphasis 0, PI 2, thresholds 14
 | the same into an ideal 25 ohm and 200 fF | -0.13 / 8.62 dB | not run | S2 |
 
 ### The WCK wire loads doubled (1x; 2x)
+Of the equaliser before its peaking code (ctle v2, the RTL before it trained the code); the lane
+at 2x was not run again on the design above.
 | figure | tt | ss | ff | source | runs |
 |---|---|---|---|---|---|
 | smallest sub-eye width at its threshold | 0.455; 0.440 UI | 0.262; 0.253 UI | 0.496; not run | schematic | L11 .. L13; L14, L15 |
@@ -137,7 +141,11 @@ driver's code 0 stays within 0.13 dB of 0 dB (S1, S2; "Design failures met", Dri
 ## Runs
 | run | command (from the project root) | date |
 |---|---|---|
-| L11, L12, L13 | `signoff sim signoff/ebb_quad.toml lane --corner tt --out build/sim/lane_tt` (ss, ff), through the receive equaliser: characterisation, model, training, then the transistor lane on the trained codes | 2026-12-19 |
+| L21 | `signoff sim signoff/ebb_quad.toml lane --corner tt --out build/sim/L21_tt` (ss, ff), through the receive equaliser with its peaking code: characterisation, model, training, then the transistor lane in two segments on the trained codes | 2026-12-19 |
+| B42 | `signoff sim signoff/ebb_quad.toml model --corner tt --out build/sim/B42_tt` (ss, ff) | 2026-12-19 |
+| H21, T3 | `signoff sim signoff/ebb_quad.toml logic --corner tt --out build/sim/H21`; `... reset --corner tt --out build/sim/T3` | 2026-12-19 |
+| E20 | the model's per-slicer margins at 1e-12 on a model bench run at tt (a scratch script; docs/runs.md) | 2026-12-19 |
+| L11, L12, L13 | `signoff sim signoff/ebb_quad.toml lane --corner tt --out build/sim/lane_tt` (ss, ff), through the receive equaliser before its peaking code: characterisation, model, training, then the transistor lane on the trained codes | 2026-12-19 |
 | L14, L15 | the same at tt and ss with `--at wire_wck_scale=2.0` (`make lane-wire2x`) | 2026-12-19 |
 | B17, B18, B19 | `signoff sim signoff/ebb_quad.toml model --corner tt --at wire_wck_scale=1.0 --out build/sim/model_tt` (ss, ff) | 2026-12-19 |
 | B20, B21, B22 | the same with `--at wire_wck_scale=2.0` | 2026-12-19 |
@@ -165,8 +173,8 @@ driver's code 0 stays within 0.13 dB of 0 dB (S1, S2; "Design failures met", Dri
 | R2 | the same with `rx_slicer_tran`, `benches/slicer_tran.sp` | 2026-12-18 |
 
 ## Not yet characterised
-Mismatch (offset sigma, PI DNL under mismatch), the receive equaliser in the model (its block
-bench is run: docs/runs.md, X9 .. X11), supply noise, and any
+Mismatch (offset sigma, PI DNL under mismatch), the receive equaliser's own switching transient
+when its peaking code changes (the model leaves it out), supply noise, and any
 extracted layout. The slicer's offset estimate in its header (6.9 mV sigma) comes from a
 design-time deck that the repository does not keep and that was not run again; it is no Monte
 Carlo result. The model's margins and error rates are estimates, not measurements.

@@ -510,8 +510,29 @@ benches/ctle.sp; the committed block's figures are in its header and docs/runs.m
   trained and at de-emphasis 0, against 0.92; 0.959 and 0.931 before the equaliser, L10). The
   level trim maximises the smallest sub-eye at the slicer input, now the equaliser's output, and
   at ff picks level codes 4/3 (2/3 before), which suit the equaliser's own curve and space the
-  driver pad's levels less evenly. The trim does not bound its levels by the pad's RLM; a bound,
-  or an equaliser more linear at ff, is the next step. No attempt yet.
+  driver pad's levels less evenly. Fixed with the peaking code's training in the order below:
+  at ff the trim now keeps level 2/3 and peaking code 2, and the pad's RLM is 0.931 (L21).
+- **The level trim with the peaking code first kept the reset code's neighbourhood** (lane runs
+  L20, model runs E21 .. E25, 2026-12-19). With the peaking code searched before de-emphasis, at
+  the reset de-emphasis 1, a stronger peaking code equalises twice and loses to the reset code;
+  de-emphasis is then searched at peaking 1. At ff the trim kept level 4/3 at peaking 1 and the
+  pad's RLM stayed at 0.907 (L20), and the model ranks de-emphasis 0 with peaking 2 above what
+  was kept (E21, at tt). Fix: de-emphasis 0..3 first, then the peaking code (rtl/ebb_quad_top.sv,
+  step 4): L21 meets the RLM rows at ff (0.931) and agree_height at ss (12.5 %), and misses
+  subeye_height at ss by 0.5 mV (39.5 mV; 42.9 mV in L20).
+- **Open: the trim's choice at tt narrows the sub-eye.** In either order, lane 0 of tt (zero
+  offset and skew) keeps level 1/3, de-emphasis 1, peaking 1 (E24, E25), whose smallest sub-eye
+  the model puts at 21 threshold codes at PI 1 against 25 for its best (peaking 2, de-emphasis 0,
+  E21); the transistor lane's smallest sub-eye is 0.244 UI wide at +-15 mV (L21), against 0.319
+  UI on level 4/3, de-emphasis 0 at the fixed equaliser (L11). The eight lanes of one circuit,
+  apart only in the noise of their counts, keep different combinations (E24, E25): the trim's
+  measure, a run of 2.6 mV threshold codes in 32-word windows under 2 mV rms of noise, ties many
+  of them. A finer measure (longer windows in the trim, or the width in PI codes) costs training
+  time, of which 2,718 word clocks are left in the worst case. Open.
+- **The logic bench passed on the model's interim files only** (H18: 9 of 9 on parameter files
+  whose peaking codes 0, 2, 3 were copies of code 1). On the files characterised at each code
+  (K13 .. K15) its train_ss case misses by one threshold code (H20, H21), as the model bench at
+  ss does (B31, B40, B42): logic_failures stands on the pending list with train_threshold.
 - **The final threshold pass lands 2 codes from the model's centre at ff** (model bench B19, the
   logic bench's train_ff case, H7, H8; "Runs behind the figures", section "The final threshold
   pass at ff"). Two causes, separated slicer by slicer against the model's noiseless sub-eye at

@@ -1097,3 +1097,40 @@ change was merged); a first start of B32 on commit 79698f1 was stopped within se
 2b53103): margin 0.0347, 0 and 0.0745 UI, threshold error 1, 1 and 2. The model bench at
 wire_wck_scale 2.0 was not run.
 
+
+## The peaking code through the lane: the integrated runs (2026-12-19)
+The transistor lane, the model bench and the logic bench on the merged work of this change: the
+equaliser with its peaking code (ctle v3), the model at each code (K13 .. K15's parameter
+files), the logic's training of the code, the final threshold pass's edge ladders, the lane in
+two segments from an operating point and one Verilator build. Run folders under build/sim/ of
+the integration worktree; the machine shared by up to 20 ngspice and Verilator processes (load
+6 to 29), so CPU figures run high.
+
+Peaking code first in the level trim (commit 879307b, the order of the logic's change):
+| run | command | figures |
+|---|---|---|
+| L20 | `signoff sim signoff/ebb_quad.toml lane --corner tt --out build/sim/L20_tt` (ss, ff) | trained codes of lane 0 (a lane of zero offset and skew): tt level 1/3, de-emphasis 1, peaking 1, PI 1, thresholds 16 12 10 / 16 13 10; ss 2/3, 0, 2, PI 0, 19 11 6 / 20 11 6; ff 4/3, 0, 1, PI 2, 16 14 12 / 16 14 13. tt / ss / ff: 0 / 0 / 0 symbol errors of 144; smallest sub-eye 54.5 / 42.9 / 76.4 mV, 0.244 / 0 / 0.373 UI at +-15 mV (at its threshold 0.435 / 0.331 / 0.526 UI); rlm_trained 0.948 / 0.982 / 0.907, rlm_0db 0.951 / 0.982 / 0.907; energy 0.884 / 0.651 / 1.266 pJ/bit (receiver 0.040 / 0.035 / 0.053); agree_height 7.05 / 24.9 / 16.4 %, agree_width 17.6 / 4.11 / 10.4 % (the model's 58.3 / 53.5 / 89.0 mV); CPU characterisation 430 / 399 / 432 s (ctle part 99 / 74 / 97 s), training 70 / 66 / 72 s, segments 885 + 993 / 737 + 746 / 798 + 824 s |
+| B40 | `signoff sim signoff/ebb_quad.toml model --corner tt --out build/sim/B40_tt` (ss, ff) | margin_ui 0.0455 / 0 / 0.0635; margin_linear_ui 0 / 0 / 0; train_word_clocks 45,887 / 45,998 / 45,803; pi_code_error 1 / 1 / 1; threshold_code_error 1 / 2 / 1; offsets 23.2, 40.0, 29.7 mV before, 1.29 after; 8 lanes done at each: B30 .. B32's figures |
+| H20 | `signoff sim signoff/ebb_quad.toml logic --corner tt --out build/sim/H20`, on the committed parameter files of K13 .. K15 | failures = 1 of 9: train_ss (45,998 word clocks, threshold error 2: lane 2, thresholds 23 13 6 / 17 11 4 against the model's 23 11 6 / 17 11 4, as B40 at ss); train_tt 45,887, train_ff 45,803, offsets_3sigma 46,031, skew 45,887, each PI error 1 and threshold error 1; closed_eye 3,953 (8 lock time-outs); registers 159 checks; tx_order 4,096 symbols; bit_error 1 bit. H18's 9 of 9 ran on the model's interim files (codes 0, 2, 3 copies of code 1) |
+| T3 | `signoff sim signoff/ebb_quad.toml reset --corner tt --out build/sim/T3` | reset_unknown 0, reset_outputs 667 bits |
+| E20 | a scratch script (build/, not committed): `model.ser.lane_margin` on B40 at tt, each slicer's distances to where the estimated SER crosses 1e-12 | the worst: lane 4, slicer 5, 0.045 UI early and 0.145 late; the high slicers' windows at 1e-12 are 0.17 .. 0.19 UI in all (lane 1 slicer 5: 0.063 + 0.109, lane 3 slicer 2: 0.050 + 0.141), so each sampled at its own window's centre would give 0.086 .. 0.096 UI; at ss no window opens |
+| E21 | a scratch script: the model of tt (K13) for one lane of zero offset and skew, noiseless, every combination of peaking 0..3, de-emphasis 0..3, MSB and LSB 0..4: the smallest run of error-free threshold codes of the six slicers at PI 1 (the trim's measure) | best: peaking 2, de-emphasis 0, level 1/2 .. 1/4, 25 codes; peaking 1, de-emphasis 0, level 2/3: 23; the codes L20 kept at tt (peaking 1, de-emphasis 1, level 1/3): 21; peaking 3, de-emphasis 0: 21 .. 23 codes, but the most PI codes open (36 of 64) |
+| E22 | `python3 rtl/tb/logic/run.py --train model/params/C.json --json build/ord/C.json --workdir build/ord/w_C` (the model bench's Slice: 11 mV offsets, 10 ps skews), C = tt, ss, ff, the committed RTL | lane 0 tt level 4/4, de-emphasis 0, peaking 1; ss 2/3, 0, 2; ff 3/3, 0, 1; peaking kept, lanes 0 .. 7: tt 1 1 1 1 1 1 1 1, ss 2 1 1 1 2 1 1 2, ff 1 1 0 1 1 1 1 1; threshold error 1 / 2 / 1 |
+| E23 | E22 on the trim with de-emphasis first (commit ae04d2c) | lane 0 tt 2/3, 0, 2; ss 2/3, 2, 1; ff 3/3, 0, 1; peaking kept: tt 2 1 1 2 2 1 1 2, ss 1 1 1 2 2 1 1 2, ff 1 1 1 1 1 1 1 1; threshold error 1 / 2 / 1 |
+| E24 | E22 with `--ideal` (every lane of zero offset and skew, as the lane bench trains) | lane 0 tt 1/3, 1, 1; ss 2/3, 0, 2; ff 4/3, 0, 1 (L20's codes); peaking kept: tt all 1, ss 2 1 2 2 2 2 2 2, ff all 1 |
+| E25 | E23 with `--ideal` | lane 0 tt 1/3, 1, 1 (as E24); ss 2/3, 1, 2; ff 2/3, 0, 2; peaking kept: tt 1 2 2 2 1 2 2 2, ss 2 1 2 2 1 2 2 2, ff 2 2 1 1 1 1 1 1 |
+With every lane the same circuit and only the noise of its counts apart (E24, E25), the eight
+lanes keep different level, de-emphasis and peaking codes: the trim's measure (a run of
+threshold codes of 2.6 mV, 32-word windows under 2 mV rms of noise) ties many combinations,
+and lane 0 of tt keeps one that the model ranks 4 codes below its best (E21) in either order.
+
+De-emphasis first in the level trim (commit ae04d2c, then the peaking code, then the levels; the
+committed order, chosen on these runs: it meets the RLM rows at ff and agree_height at ss, which
+the other order misses, and misses subeye_height at ss by 0.5 mV, which the other meets):
+| run | command | figures |
+|---|---|---|
+| L21 | `signoff sim signoff/ebb_quad.toml lane --corner tt --out build/sim/L21_tt` (ss, ff) | trained codes of lane 0: tt level 1/3, de-emphasis 1, peaking 1, PI 1, thresholds 16 12 10 / 16 13 10 (L20's); ss 2/3, 1, 2, PI 62, 22 12 5 / 22 13 7; ff 2/3, 0, 2, PI 0, 15 13 11 / 16 13 12. tt / ss / ff: 0 / 0 / 0 symbol errors of 144; smallest sub-eye 54.5 / 39.5 / 78.4 mV, 0.244 / 0 / 0.423 UI at +-15 mV (at its threshold 0.435 / 0.370 / 0.564 UI); rlm_trained 0.948 / 0.989 / 0.931, rlm_0db 0.951 / 0.983 / 0.931; energy 0.884 / 0.660 / 1.238 pJ/bit (tt: serialisers 0.0030, driver path 0.821, WCK path 0.020, receiver 0.040); agree_height 7.05 / 12.5 / 14.1 %, agree_width 17.6 / 4.93 / 7.18 % (the model's 58.3 / 44.4 / 89.5 mV); CPU characterisation 421 / 385 / 428 s, training 157 / 159 / 159 s, segments 844 + 936 / 817 + 867 / 760 + 817 s |
+| B42 | `signoff sim signoff/ebb_quad.toml model --corner tt --out build/sim/B42_tt` (ss, ff) | margin_ui 0.0513 / 0 / 0.0581 (lane 4 slicer 2; lane 0 slicer 0; lane 0 slicer 5); margin_linear_ui 0 / 0 / 0; train_word_clocks 45,887 / 45,998 / 45,824; pi_code_error 1 / 1 / 1; threshold_code_error 1 / 2 / 1; offsets 23.2, 40.0, 29.7 mV before, 1.29 after; 8 lanes done at each |
+| H21 | `signoff sim signoff/ebb_quad.toml logic --corner tt --out build/sim/H21` | failures = 1 of 9: train_ss (45,998 word clocks, threshold error 2, as H20); train_tt 45,887, train_ff 45,824, offsets_3sigma 46,031, skew 45,887, each PI error 1 and threshold error 1; closed_eye 3,953; registers 159 checks; tx_order 4,096 symbols; bit_error 1 bit |
+The model bench at wire_wck_scale 2.0 and the lane at 2x were not run on this design before the
+final CI run (its figures at 2x are those of that run, below).
