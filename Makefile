@@ -44,8 +44,17 @@ lane: kit
 	$(PYTHON) benches/lane.py --report $(LANE_RUN)
 	$(MAKE) plots
 
-# The tests, as CI runs them.
-test: pytest kit logic-bin signoff pending
+# The tests, as CI runs them. pytest (about 90 s, one process) runs beside the shared logic
+# build and `signoff run`, whose benches it does not touch (its tests write only to their own
+# temporary folders); its output is printed when it ends, and make test fails if either fails.
+test: kit
+	@mkdir -p build
+	@$(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & pytest_pid=$$!; \
+	  $(MAKE) --no-print-directory logic-bin signoff; signoff_status=$$?; \
+	  wait $$pytest_pid; pytest_status=$$?; \
+	  echo "== pytest (run beside signoff; exit $$pytest_status)"; cat build/pytest.log; \
+	  $(MAKE) --no-print-directory pending; \
+	  test $$pytest_status -eq 0 && test $$signoff_status -eq 0
 
 pytest:
 	$(PYTHON) -m pytest -q tests

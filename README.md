@@ -92,6 +92,11 @@ sim-channel`. The trained codes of the transistor lanes (lane 0 of a training wi
 and skews): level 1/3, de-emphasis 1, peaking 1, PI 1, thresholds 16 12 10 / 16 13 10 at tt;
 level 2/3, de-emphasis 1, peaking 2, PI 62, thresholds 22 12 5 / 22 13 7 at ss; level 2/3,
 de-emphasis 0, peaking 2, PI 0, thresholds 15 13 11 / 16 13 12 at ff.
+The final `.ci/run` in a clean clone with HOME unset (Z1, commit 23acb0a) exited 0 with SIGNOFF
+OPEN: 25 of 39 spec items passed (21 of the specification's 35 rows and the equaliser's 4 own
+rows), every miss on `signoff/pending`, faults 3 of 3 caught, 531 tests passed, in 30 min 27 s
+of wall time on 8 cores (spec 1,445 s, faults 253 s), 27 s over the 30 minutes that CI aims at;
+its figures are those of L21, B42 and H21, digit for digit.
 
 The equaliser's peaking code (`analog/ctle.sp`: 3.1, 5.6, 6.3, 6.8 dB at 4 GHz at codes 0 .. 3
 at tt, the reset code 1 the fixed design's response; ctle bench X14) is trained by the level
@@ -119,7 +124,8 @@ the WCK buffer double (`wire_wck_scale = 2`). Each cell: at 1x; at 2x. Eye width
 transistor lane's smallest sub-eye at the slicer input, on the codes that the RTL found at that
 wire load; margin is the model's at an estimated 1e-12 (its noise and jitter as in the row).
 This table is of the equaliser before its peaking code (ctle v2, the RTL before it trained the
-code): the lane at 2x was not run again on the design above (`make lane-wire2x`).
+code) but for its last row: the lane at 2x was not run again on the design above (`make
+lane-wire2x`); the model's margin at 2x comes from the final CI run (Z1).
 
 | figure | tt | ss | ff | source | runs (1x; 2x) |
 |---|---|---|---|---|---|
@@ -128,6 +134,7 @@ code): the lane at 2x was not run again on the design above (`make lane-wire2x`)
 | smallest sub-eye height | 68.8; 67.5 mV | 37.2; 36.8 mV | 77.7; not run | schematic | L11, L12, L13; L14, L15 |
 | PI DNL (block bench) | 0.283; 0.310 LSB | 0.561; 0.555 LSB | 0.244; 0.263 LSB | schematic | P1, P2, P3 (both) |
 | timing margin | 0.035; 0.023 UI | 0; 0 UI | 0.074; 0.062 UI | model | B17, B18, B19; B20, B21, B22 |
+| timing margin, the design above (the peaking code trained) | 0.051; 0.043 UI | 0; 0 UI | 0.058; 0.063 UI | model | B42; Z1 |
 
 Doubling the WCK path's wire loads takes about 0.01 UI of eye width at tt and ss and 0.012 UI
 of margin at tt and ff; the PI's DNL moves by at most 0.027 LSB. The lane at 2x at ff was not
@@ -143,14 +150,16 @@ make setup && make lane     # the main job at tt: characterisation, model, train
 make test                   # the tests, as CI runs them (.ci/run calls it after make setup)
 ```
 
-`make test` runs pytest, then `signoff run signoff/ebb_quad.toml` whole (every bench at every
-corner that its rows name), then prints `signoff/pending`. `make help` lists the other targets:
-one bench at one corner (`make sim-lane CORNER=tt`, `make sim-model CORNER=ss`), the lane's report of the codes nearest its
-eye centres (`make choose-codes`), the plots, and two sweeps that CI does not run: the driver
-bench at every de-emphasis code (`make driver-sweep CORNER=C`) and the lane bench with the WCK
-wire loads doubled at tt and ss (`make lane-wire2x`). A whole CI run comes to about 165 CPU
-minutes by the estimate of docs/runs.md ("Cost of CI", from runs of each bench); its longest bench, the lane, runs 15 to 17 minutes of
-wall time on two cores.
+`make test` runs pytest beside the shared Verilator build of the logic's bench and `signoff run
+signoff/ebb_quad.toml` whole (every bench at every corner that its rows name), then prints
+pytest's output and `signoff/pending`; it fails if either fails. `make help` lists the other
+targets: one bench at one corner (`make sim-lane CORNER=tt`, `make sim-model CORNER=ss`), the
+lane's report of the codes nearest its eye centres (`make choose-codes`), the plots, and two
+sweeps that CI does not run: the driver bench at every de-emphasis code (`make driver-sweep
+CORNER=C`) and the lane bench with the WCK wire loads doubled at tt and ss (`make
+lane-wire2x`). A whole CI run took 206 CPU minutes (the run of docs/runs.md, "The final CI run
+of the peaking code"); its longest bench, the lane, runs about 21 minutes of wall time among
+the others on 8 cores.
 
 The project needs `signoff`, the machine's sign-off command: it judges every figure against the
 specification's table. Its last line is the verdict, and only SIGNOFF PASS is signed off.

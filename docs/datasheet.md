@@ -124,14 +124,16 @@ thresholds 15 13 11 / 16 13 12).
 | the same into an ideal 25 ohm and 200 fF | -0.13 / 8.62 dB | not run | S2 |
 
 ### The WCK wire loads doubled (1x; 2x)
-Of the equaliser before its peaking code (ctle v2, the RTL before it trained the code); the lane
-at 2x was not run again on the design above.
+Of the equaliser before its peaking code (ctle v2, the RTL before it trained the code) but for
+the last row; the lane at 2x was not run again on the design above; the model's margin at 2x of
+the design above comes from the final CI run (Z1, docs/runs.md).
 | figure | tt | ss | ff | source | runs |
 |---|---|---|---|---|---|
 | smallest sub-eye width at its threshold | 0.455; 0.440 UI | 0.262; 0.253 UI | 0.496; not run | schematic | L11 .. L13; L14, L15 |
 | smallest sub-eye width at +-15 mV | 0.319; 0.308 UI | 0; 0 UI | 0.391; not run | schematic | L11 .. L13; L14, L15 |
 | PI DNL (block bench) | 0.283; 0.310 LSB | 0.561; 0.555 LSB | 0.244; 0.263 LSB | schematic | P1 .. P3 |
 | timing margin | 0.035; 0.023 UI | 0; 0 UI | 0.074; 0.062 UI | model | B17 .. B19; B20 .. B22 |
+| timing margin, the design above (the peaking code trained) | 0.051; 0.043 UI | 0; 0 UI | 0.058; 0.063 UI | model | B42; Z1 |
 
 The driver's de-emphasis at the pad moves with the corner mostly by the channel's near end: the
 pad sees the controller package's 45 ohm for the first UI and, settled, the line's DC

@@ -1134,3 +1134,8 @@ the other order misses, and misses subeye_height at ss by 0.5 mV, which the othe
 | H21 | `signoff sim signoff/ebb_quad.toml logic --corner tt --out build/sim/H21` | failures = 1 of 9: train_ss (45,998 word clocks, threshold error 2, as H20); train_tt 45,887, train_ff 45,824, offsets_3sigma 46,031, skew 45,887, each PI error 1 and threshold error 1; closed_eye 3,953; registers 159 checks; tx_order 4,096 symbols; bit_error 1 bit |
 The model bench at wire_wck_scale 2.0 and the lane at 2x were not run on this design before the
 final CI run (its figures at 2x are those of that run, below).
+
+## The final CI run of the peaking code (2026-12-19)
+| run | command | figures |
+|---|---|---|
+| Z1 | `d=$(mktemp -d) && git clone . $d/c && cd $d/c && env -u HOME CI=true bash .ci/run` under `/usr/bin/time -v`, on commit 23acb0a, the machine otherwise idle | exit 0, SIGNOFF OPEN: spec 25 of 39 items passed in 1,445 s (21 of the specification's 35 rows, the equaliser's 4 own rows), every miss on `signoff/pending`; faults 3 of 3 caught in 253 s (fault_logic on the tx_order case, fault_circuit on ctle_peaking, fault_circuit_model on train_pi); 531 tests passed in 88 s; wall time 30 min 27 s, 12,355 CPU-s (206 CPU minutes, 676 % of one core). The lane, model, logic and ctle figures equal L21, B42, H21 and X14 digit for digit. The model bench at wire_wck_scale 2.0 (the row margin_wire2x): margin_ui 0.0431 / 0 / 0.0628 UI at tt / ss / ff, train_word_clocks 46,079 / 46,070 / 45,887, pi_code_error 2 / 1 / 1, threshold_code_error 1 / 2 / 1. The pi bench: the DNL figures of P1 .. P3. Its timeline: the three lanes 18:02 to 18:24 (characterisation and training to 18:07, the segments after), the six pi runs 10 minutes each from the start, the ctle and logic benches only from 18:23 (the logic bench's 196 s the spec phase's last), the faults 18:26 to 18:30 (fault_circuit_model's three model runs two at a time, 251 s) |
