@@ -96,7 +96,10 @@ The final `.ci/run` in a clean clone with HOME unset (Z1, commit 23acb0a) exited
 OPEN: 25 of 39 spec items passed (21 of the specification's 35 rows and the equaliser's 4 own
 rows), every miss on `signoff/pending`, faults 3 of 3 caught, 531 tests passed, in 30 min 27 s
 of wall time on 8 cores (spec 1,445 s, faults 253 s), 27 s over the 30 minutes that CI aims at;
-its figures are those of L21, B42 and H21, digit for digit.
+its figures are those of L21, B42 and H21, digit for digit. A second run on the last code
+commit (Z2, c39ffed, pytest beside signoff) gave the same figures in 37 min 27 s: the same work
+took 26 % more CPU seconds on the host that time, so CI's wall time here spans 30.5 to 37.5
+minutes, over the 30 that it aims at and the 25 it should keep under (about 206 CPU minutes).
 
 The equaliser's peaking code (`analog/ctle.sp`: 3.1, 5.6, 6.3, 6.8 dB at 4 GHz at codes 0 .. 3
 at tt, the reset code 1 the fixed design's response; ctle bench X14) is trained by the level

@@ -1139,3 +1139,4 @@ final CI run (its figures at 2x are those of that run, below).
 | run | command | figures |
 |---|---|---|
 | Z1 | `d=$(mktemp -d) && git clone . $d/c && cd $d/c && env -u HOME CI=true bash .ci/run` under `/usr/bin/time -v`, on commit 23acb0a, the machine otherwise idle | exit 0, SIGNOFF OPEN: spec 25 of 39 items passed in 1,445 s (21 of the specification's 35 rows, the equaliser's 4 own rows), every miss on `signoff/pending`; faults 3 of 3 caught in 253 s (fault_logic on the tx_order case, fault_circuit on ctle_peaking, fault_circuit_model on train_pi); 531 tests passed in 88 s; wall time 30 min 27 s, 12,355 CPU-s (206 CPU minutes, 676 % of one core). The lane, model, logic and ctle figures equal L21, B42, H21 and X14 digit for digit. The model bench at wire_wck_scale 2.0 (the row margin_wire2x): margin_ui 0.0431 / 0 / 0.0628 UI at tt / ss / ff, train_word_clocks 46,079 / 46,070 / 45,887, pi_code_error 2 / 1 / 1, threshold_code_error 1 / 2 / 1. The pi bench: the DNL figures of P1 .. P3. Its timeline: the three lanes 18:02 to 18:24 (characterisation and training to 18:07, the segments after), the six pi runs 10 minutes each from the start, the ctle and logic benches only from 18:23 (the logic bench's 196 s the spec phase's last), the faults 18:26 to 18:30 (fault_circuit_model's three model runs two at a time, 251 s) |
+| Z2 | the same on commit c39ffed (pytest beside the logic build and `signoff run`) | exit 0, SIGNOFF OPEN: the same 25 of 39 spec items in 1,828 s, faults 3 of 3 in 367 s, 531 tests passed (178 s beside signoff); every figure of the report equal to Z1's; wall time 37 min 27 s, 15,552 CPU-s (259 CPU minutes, 692 %): the same work took 26 % more CPU seconds than in Z1 (the lane's characterisation, segments and the pi runs alike), the host's speed, not the change, so the wall time of a CI run on this machine spans at least 30.5 to 37.5 minutes, over the 30 minutes that CI aims at and the 25 it should keep under |
