@@ -1807,8 +1807,8 @@ CTLE_PEAKING_RESET = codes.PEAKING_RESET
 def ctle_stage(folder, header, netlist, vdd):
     """{'codes': [one entry a peaking code 0..3]} and figures: the parameter file's ctle section.
 
-    One deck (ctle_deck) holds each code's DC sweep and transient. The code switches only the
-    degeneration's capacitors, which carry no DC current: the static curve is measured in full
+    One deck (ctle_deck) holds each code's DC sweep and transient. The code switches only shares
+    of the output's load capacitance, which carry no DC current: the static curve is measured in full
     at the reset code, and each other code's check sweep (CTLE_CHECK_V) must lie on it within
     CTLE_CODE_DC_TOL (ctle_kK_dc_vs_reset_mv, the largest difference; CharacteriseError beyond),
     so every entry holds the reset code's curve. Each code's step is fitted from its own
