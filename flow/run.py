@@ -40,6 +40,13 @@ has reached its end.
 
 Usage:
   python3 flow/run.py [--threads N] [--through grt|final] [--workdir DIR] [--sources rtl/sources.f]
+  python3 flow/run.py --check-clocks [--workdir DIR]
+--check-clocks: the own test of the layout's constraints that the fault fault_layout runs (a
+fault on a short bench): the flow's synthesis step only, then one OpenSTA session on its netlist
+at the slow corner with flow/constraint.sdc, no parasitics; each clock's period as the timer
+holds it is compared with the clock plan (CLOCK_PLAN_UI: clk_fast 4 UI, clk_word 8 UI of 125
+ps). It prints a line per clock that differs and exits 1, or one line and exits 0 when all
+agree; 2 when it can't tell (a step, the timer or its report fails). It prints no figure.
 --through grt: the steps to the global route, then the two corners' timing of its layout with
 placement parasitics (flow/sta_corner.tcl without a SPEF); the slacks are then printed as grt_setup_slack_ns,
 grt_hold_slack_ns and per corner, never as the final layout's setup_slack_ns and hold_slack_ns,
@@ -80,6 +87,11 @@ STEPS = [
 # The platform's Liberty lists of each corner: (corner, make variable)
 CORNER_LIBS = [("slow", "WC_NLDM_LIB_FILES"), ("fast", "BC_NLDM_LIB_FILES")]
 CLOCKS = {"fast": "clk_fast", "word": "clk_word"}
+# The clock plan of the logic (rtl/ebb_quad_top.sv, header): 8 GBd PAM4 symbols, UI 125 ps
+# (ebbquad/stimulus.py); clk_fast_i carries four symbols a cycle into the 4:1 multiplexers (the
+# 8:4 stage's streams at 2 GBd) and clk_word_i one 16-bit word, eight symbols, a lane a cycle.
+UI_NS = 0.125
+CLOCK_PLAN_UI = {"clk_fast": 4, "clk_word": 8}
 
 
 class FlowError(Exception):
@@ -338,6 +350,8 @@ def time_corner(corner, libs, results, work, env, timeout, stage=None):
     senv.update({"EBB_LIBS": " ".join(libs), "EBB_PATHS": str(log.with_suffix("")) + "_paths.txt"})
     if stage is None:
         senv.update({"EBB_ODB": str(results / "6_final.odb"), "EBB_SPEF": str(results / "6_final.spef")})
+    elif stage[0] == "synth":
+        senv.update({"EBB_ODB": str(results / stage[1]), "EBB_SYNTH": "1"})
     else:
         setrc = pathlib.Path(env["FLOW_HOME"]) / "platforms" / PLATFORM / "setRC.tcl"
         if not setrc.is_file():
@@ -468,6 +482,55 @@ def run(workdir, threads, timeout, sources_list=SOURCES, through="final"):
     return figures
 
 
+def plan_mismatches(periods, plan_ui=CLOCK_PLAN_UI, ui_ns=UI_NS, tol_ns=1e-6):
+    """Lines naming each clock whose period as the timer holds it (periods: {name: ns}) differs
+    from the clock plan (plan_ui: {name: UI a cycle}, ui_ns); empty when all agree. Raises on a
+    clock of the plan that the timer does not report."""
+    out = []
+    for name, cycles in plan_ui.items():
+        if name not in periods:
+            raise FlowError(f"the timer reports no clock {name}")
+        want = cycles * ui_ns
+        if abs(periods[name] - want) > tol_ns:
+            out.append(f"clock {name}: {periods[name]:g} ns as constrained, against the clock "
+                       f"plan's {want:g} ns ({cycles} UI of {ui_ns * 1e3:g} ps)")
+    return out
+
+
+def check_clocks(workdir, timeout, sources_list=SOURCES):
+    """The own test of the layout's constraints (the fault fault_layout): the flow's synthesis
+    step on the top, then one OpenSTA session on its netlist with flow/constraint.sdc at the slow
+    corner, and each clock's period as the timer holds it against the clock plan (CLOCK_PLAN_UI).
+    Returns (periods {name: ns}, mismatch lines); raises FlowError when it can't tell."""
+    sources = read_sources(sources_list)
+    for path in (CONFIG, SDC, STA_TCL):
+        if not path.is_file():
+            raise FlowError(f"flow file {path} is missing")
+    workdir = pathlib.Path(workdir).resolve()
+    work = workdir / "orfs"
+    if work.exists():
+        shutil.rmtree(work)
+    work.mkdir(parents=True)
+    steplogs = workdir / "steps"
+    steplogs.mkdir(exist_ok=True)
+    env = flow_env(work, sources, 1)
+    libs = {corner: make_var(env, var) for corner, var in CORNER_LIBS}
+    for corner, kit in libs.items():
+        folder = workdir / "lib" / corner
+        folder.mkdir(parents=True, exist_ok=True)
+        copies = [power_free_copy(lib, folder / pathlib.Path(lib).name.removesuffix(".gz"))
+                  for lib in kit]
+        env[f"EBB_{corner.upper()}_LIBS"] = " ".join(str(c) for c in copies)
+    results = work / "results" / PLATFORM / NICKNAME / VARIANT
+    name, target, odb = STEPS[0]
+    run_step(name, target, env, steplogs, timeout)
+    if not (results / odb).is_file():
+        raise FlowError(f"flow step {name} left no {odb}")
+    _, periods, _, _ = time_corner("slow", libs["slow"], results, workdir, env, timeout,
+                                   (name, odb))
+    return periods, plan_mismatches(periods)
+
+
 def format_figure(value):
     if isinstance(value, int):
         return str(value)
@@ -484,8 +547,25 @@ def main(argv=None):
     ap.add_argument("--through", default="final",
                     help="the last step: final (the whole flow, default) or grt (to the global "
                          "route, timed with placement parasitics; what CI runs)")
+    ap.add_argument("--check-clocks", action="store_true",
+                    help="only the own test of the constraints: synthesis, then each clock's "
+                         "period as the timer holds it against the clock plan; exit 1 on a "
+                         "mismatch (the fault fault_layout's command)")
     args = ap.parse_args(argv)
     workdir = args.workdir or os.environ.get("SIGNOFF_DIR") or str(ROOT / "build" / "flow")
+    if args.check_clocks:
+        try:
+            periods, bad = check_clocks(workdir, args.timeout, args.sources)
+        except (FlowError, OSError, subprocess.TimeoutExpired) as err:
+            print(f"clock check failed: {err}", file=sys.stderr)
+            return 2
+        for line in bad:
+            print(line)
+        if bad:
+            return 1
+        print("clock check: " + ", ".join(f"{n} {p:g} ns" for n, p in periods.items())
+              + ": as the clock plan")
+        return 0
     try:
         if args.threads < 1:
             raise FlowError(f"--threads {args.threads} is not a thread count")

@@ -9,6 +9,8 @@
 #   no SPEF, so the parasitics are estimated from the placement with the platform's layer RC
 #   (setRC.tcl). On F6's global route (2026-12-20) this gave setup +10.9 ps at the slow corner
 #   and hold +7.9 ps at the fast one (docs/runs.md, "The logic's layout (2026-12-20)", F6G, G1).
+# - the synthesised netlist (EBB_SYNTH set, flow/run.py --check-clocks, the own test of the
+#   fault fault_layout): no parasitics and no clock tree; only its clocks are read.
 # Prints the time unit, the clocks as timed and the worst setup and hold slack; the paths go to
 # EBB_PATHS; EBB_DEF, where set, receives the layout's DEF for its picture (flow/plot_layout.py).
 foreach lib $::env(EBB_LIBS) {
@@ -19,11 +21,13 @@ set final [info exists ::env(EBB_SPEF)]
 if {$final} {
   read_spef $::env(EBB_SPEF)
 }
-set ::clock_tree_built 1
+# the synthesised netlist (EBB_SYNTH set, flow/run.py --check-clocks): no tree and no wires yet
+set synth [info exists ::env(EBB_SYNTH)]
+set ::clock_tree_built [expr {$synth ? 0 : 1}]
 read_sdc $::env(EBB_SDC)
 if {$final} {
   read_spef $::env(EBB_SPEF)
-} else {
+} elseif {!$synth} {
   source $::env(EBB_SETRC)
   estimate_parasitics -placement
 }

@@ -219,3 +219,46 @@ def test_through_another_step_is_refused(tmp_path):
     assert_failed(res, "grt or final")
     res = run_script(tmp_path, ["--through", "nostep"])
     assert_failed(res, "no such step")
+
+
+# ---- the clock check (--check-clocks, the own test of the fault fault_layout) ----
+
+def test_plan_agrees():
+    assert flow_run.plan_mismatches({"clk_fast": 0.5, "clk_word": 1.0}) == []
+
+
+def test_plan_catches_the_fast_clock_at_the_word_period():
+    bad = flow_run.plan_mismatches({"clk_fast": 1.0, "clk_word": 1.0})
+    assert len(bad) == 1 and "clk_fast: 1 ns" in bad[0] and "plan's 0.5 ns" in bad[0]
+
+
+def test_plan_catches_a_factor_of_two_either_way_and_each_clock():
+    # twice and half the plan, on either clock, in both orders of the two clocks
+    assert len(flow_run.plan_mismatches({"clk_fast": 0.25, "clk_word": 1.0})) == 1
+    assert len(flow_run.plan_mismatches({"clk_word": 2.0, "clk_fast": 0.5})) == 1
+    both = flow_run.plan_mismatches({"clk_word": 0.5, "clk_fast": 1.0})
+    assert [line.split(":")[0] for line in both] == ["clock clk_fast", "clock clk_word"]
+
+
+def test_plan_is_four_and_eight_ui_of_125_ps():
+    assert flow_run.UI_NS == 0.125
+    assert {n: c * flow_run.UI_NS for n, c in flow_run.CLOCK_PLAN_UI.items()} == \
+        {"clk_fast": 0.5, "clk_word": 1.0}
+
+
+def test_plan_without_a_clock_fails():
+    with pytest.raises(FlowError, match="no clock clk_word"):
+        flow_run.plan_mismatches({"clk_fast": 0.5})
+
+
+def test_check_clocks_step_that_stops_fails(tmp_path):
+    res = run_script(tmp_path, ["--check-clocks"], FAKE_FAIL="synth")
+    assert res.returncode == 2 and res.stdout == ""
+    assert res.stderr.strip().splitlines()[-1].startswith("clock check failed:")
+    assert "synth" in res.stderr
+
+
+def test_check_clocks_without_odb_fails(tmp_path):
+    res = run_script(tmp_path, ["--check-clocks"], FAKE_NOODB="synth")
+    assert res.returncode == 2 and res.stdout == ""
+    assert "left no 1_synth.odb" in res.stderr

@@ -1614,3 +1614,20 @@ took 188.7 and 209.7, and on 2 cores that is 95 to 105 minutes at the least, nea
 120. The mismatch bench (51 .. 57 CPU-minutes) and the flow bench with its fault (21 .. 22) are
 what came in; the attempts at the mismatch bench's cost are in "Mismatch (2026-12-20)", Cost,
 and a catch of fault_layout that does not rerun the flow to its global route is not built.
+
+## Cost of CI, fourth cut (2026-12-20)
+
+### fault_layout on a short own test
+The fault fault_layout (the fast clock constrained at the word period, tests/faults/
+fault_layout.patch) reran the flow bench to its global route: 10.6 CPU-minutes and about 10
+minutes of the faults phase's wall in Z7 and Z8. It is now judged on a short own test of the
+layout's constraints, `python3 flow/run.py --check-clocks` (the fault's `command`, with `says`):
+the flow's synthesis step, then one OpenSTA session on its netlist at the slow corner with
+flow/constraint.sdc (no parasitics, no tree; flow/sta_corner.tcl with EBB_SYNTH), and each
+clock's period as the timer holds it against the clock plan (CLOCK_PLAN_UI: clk_fast 4 UI and
+clk_word 8 UI of 125 ps). It passes on a clean copy and exits 1 on the slip. The flow bench and
+its rows are unchanged.
+| run | command | CPU, wall, load | result |
+|---|---|---|---|
+| FC1 | `/usr/bin/time python3 flow/run.py --check-clocks --workdir build/clockcheck` (the clean tree, 2026-12-20 07:5x, load about 14) | 145.1 CPU-s (user 140.7 + system 4.4), 151 s | "clock check: clk_fast 0.5 ns, clk_word 1 ns: as the clock plan", exit 0 |
+| FC2 | the same in a copy of the tree (`git ls-files` into /tmp/flf) with tests/faults/fault_layout.patch applied | 136.3 CPU-s, 141 s | "clock clk_fast: 1 ns as constrained, against the clock plan's 0.5 ns (4 UI of 125 ps)", exit 1 |
