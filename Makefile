@@ -84,8 +84,10 @@ $(addprefix sim-,$(BENCHES)): sim-%: kit
 
 LANE_RUN := build/sim/lane_$(CORNER)/spec/lane/$(CORNER)
 
-# The driver bench at every de-emphasis code (its rows read codes 0 and 7, which are all that
-# CI runs); the per-code figures go to docs/runs.md and the datasheet.
+# The driver bench at every de-emphasis code, each on both of its loads: into the reference load
+# (50 ohm and the pad's 200 fF beside the driver's back-termination), as its rows read codes 0
+# and 7, which are all that CI runs, and into the channel (the reported *_channel_* figures); the
+# per-code figures go to docs/runs.md and the datasheet.
 driver-sweep: kit
 	signoff sim $(CONFIG) driver --corner $(CORNER) --at kd_all=1 --out build/sim/driver_sweep_$(CORNER)
 

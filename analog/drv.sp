@@ -7,12 +7,22 @@
 * at the pad. The de-emphasis code d0..d6 is a 7-bit thermometer: code k moves k of the 17 equal
 * tail units of each rail from the main tap to the post tap, so the post fraction is a = k/17 and
 * the de-emphasis 20*log10((1-a)/(1-2a)) is 0 dB at code 0 and 10.5 dB (ideal, no compression)
-* at code 7, against the specification's "adjustable from 0 to >= 6 dB". The range is wider
-* than 6 dB because the row is read at the pad with the channel attached, whose near end takes
-* 0.95 dB (tt) to 1.65 dB (ss) from the first UI of any clean current step ("Design failures
-* met", Driver): with 19 units (7.6 dB ideal) code 7 gave 5.10 dB at ss, with 17 it gives
-* 7.12 dB. For the same reason code 0 reads -0.96 dB (tt) and -1.60 dB (ss) at the pad, and
-* -0.09 and -0.13 dB into an ideal 25 ohm || 200 fF (benches/drv_step.sp). This follows "Design of
+* at code 7, against the specification's "adjustable from 0 to >= 6 dB".
+* How the rows read it: as the field defines a transmitter's de-emphasis, the ratio of the
+* transition to the non-transition swing at its pins into its reference load, not into a
+* particular channel, whose near end reshapes the first UI (the project's notes, "Known on this
+* machine", "Definitions the field uses"). The driver bench (benches/driver.sp) reads deemph_off
+* and deemph_max at the pad into 50 ohm to vss and the pad's 200 fF, beside this block's Rterm
+* (25 ohm in all at tt): code 0 -0.09, -0.10, -0.03 dB and code 7 9.27, 8.78, 9.37 dB at tt, ss,
+* ff (runs DE8 .. DE10, "Runs behind the figures", "De-emphasis into the reference load
+* (2026-12-20)"). Into the channel, printed beside them as reported figures, the same codes read
+* -0.96, -1.60, -0.24 dB and 8.46, 7.14, 9.40 dB: the channel's near end (the controller
+* package's 45 ohm for the first UI, the line and the far end's 50 ohm {50*res_scale} once
+* settled, "Design failures met", Driver) takes 0.87 dB (tt) and 1.50 dB (ss) from code 0 and
+* 0.20 dB at ff. The range is wider than 6 dB because the tail units were sized while the rows
+* were read into the channel: with 19 units (7.6 dB ideal) code 7 gave 5.10 dB into the channel
+* at ss (6.60 dB into the ideal load of benches/drv_step.sp), with 17 it gives 7.14 dB there and
+* 8.78 dB into the reference load. This follows "Design of
 * a PAM4 transmitter for a PAM4-binary bridge", Sections 3.1 and 3.3.5: the FFE coefficient is
 * set by the tap currents of one slice (no multi-slice FFE, so no skew between slices), the
 * MSB legs are twice the LSB legs, and the output is PMOS into a VSS-terminated line.
@@ -100,11 +110,13 @@
 *   |                             |                              |               | a low overdrive keeps the 21 nm source saturated at    | the tail would need 0.3 V of Vds; |
 *   |                             |                              |               | 0.25 V of Vds                                          | 100 fins on a 90-fin mirror (1.28 mA, a bias ten times |
 *   |                             |                              |               |                                                        | stiffer): de-emphasis at ss moved by +0.04 dB (code 0) |
-*   |                             |                              |               |                                                        | and +0.12 dB (code 7), benches/driver.sp ("Runs behind |
-*   |                             |                              |               |                                                        | the figures", Driver attempts, A); not worth 0.8 mW |
+*   |                             |                              |               |                                                        | and +0.12 dB (code 7), benches/driver.sp into the |
+*   |                             |                              |               |                                                        | channel ("Runs behind the figures", Driver attempts, |
+*   |                             |                              |               |                                                        | A); not worth 0.8 mW |
 *   | Nmp_src_mm_base             | MSB main-only tail, 10 units | nfin=440      | 44 fins an MSB unit: 8 mA/17 = 0.47 mA at ~10.7 uA a fin; | fewer, denser fins: more compression at the top level; |
 *   |                             |                              |               | 17 units a rail, so that code 7 (7/17 on the post tap) | 19 units (12 main-only, 40 and 20 fins a unit): code 7 |
-*   |                             |                              |               | reads >= 6 dB at the pad at ss (7.12 dB)               | read 5.10 dB at ss ("Runs behind the figures", B) |
+*   |                             |                              |               | reads >= 6 dB at ss into the channel (7.14 dB; 8.78 dB | read 5.10 dB at ss into the channel ("Runs behind |
+*   |                             |                              |               | into the reference load, which the rows read)          | the figures", B) |
 *   | Nmp_src_lm_base             | LSB main-only tail, 10 units | nfin=220      | 22 fins an LSB unit, half the MSB unit                 |  |
 *   | Nmp_src_mm<k>, Nmp_src_mp<k>| MSB segment k, main/post copy| nfin=44 each  | one MSB unit; only one copy is biased                  | one source and series code switches: headroom |
 *   | Nmp_src_lm<k>, Nmp_src_lp<k>| LSB segment k, main/post copy| nfin=22 each  | one LSB unit                                           |  |
@@ -139,12 +151,15 @@
 * and switches less headroom; pad levels 0 to 0.264 V and 0 to 0.307 V, RLM at DC 0.967 and
 * 0.982); benches/driver_rlm.sp at tt (pad levels and RLM in a transient through the channel:
 * RLM 0.962 at code 0 and 0.985 at code 4, pad levels 0 to 0.309 V at code 0); benches/driver.sp
-* (bench `driver`) at tt, ss, ff: de-emphasis at the pad through the channel, code 0 -0.96,
-* -1.60, -0.24 dB and code 7 8.47, 7.12, 9.42 dB; benches/drv_step.sp at tt and ss: the same path
-* into an ideal 25 ohm || 200 fF, code 0 -0.09 and -0.13 dB, code 7 9.28 and 8.62 dB, and into
-* the channel the driver bench's figures (the difference is the channel's near end, "Design
-* failures met", Driver); all of 2026-12-19 ("Runs behind the figures", Driver attempts and
-* Driver checks), with their figures in their headers; the driver as the load of the s2d in
+* (bench `driver`) at tt, ss, ff on 2026-12-20 (runs DE8 .. DE10): de-emphasis at the pad into
+* the reference load (the rows), code 0 -0.09, -0.10, -0.03 dB and code 7 9.27, 8.78, 9.37 dB,
+* and into the channel, code 0 -0.96, -1.60, -0.24 dB and code 7 8.46, 7.14, 9.40 dB (the rows'
+* figures until then: 8.47, 7.12, 9.42 dB at code 7); benches/drv_step.sp at tt and ss: the same
+* path into an ideal 25 ohm || 200 fF (50 ohm {50*res_scale}, so 60 ohm at ss, where the driver
+* bench's reference load keeps 50), code 0 -0.09 and -0.13 dB, code 7 9.28 and 8.62 dB, and into
+* the channel the driver bench's figures of then (the difference is the channel's near end,
+* "Design failures met", Driver); the others of 2026-12-19 ("Runs behind the figures", Driver
+* attempts and Driver checks), with their figures in their headers; the driver as the load of the s2d in
 * benches/s2d_tran.sp at tt (the s2d's figures of its header again, "Runs behind the figures",
 * s2d trials) and, with 19 tail units, of the serialiser in benches/mux4_tran.sp (its header). Not run: benches/driver_rlm.sp at ss and ff, mismatch of the tail units.
 

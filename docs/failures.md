@@ -677,3 +677,20 @@ benches/ctle.sp; the committed block's figures are in its header and docs/runs.m
   ff and q = 1 at ss (Q30), where the slicer's header says q = 1 when inp > inn; kickback onto
   the unheld inn is the likely cause, not checked. The decks that read decisions hold inn on the
   selector's 500 fF.
+
+## De-emphasis into the reference load (docs/runs.md, "De-emphasis into the reference load (2026-12-20)")
+- **deemph_off missed because the bench read the channel, not the transmitter.** The driver
+  bench read both de-emphasis rows at the pad with the channel attached, whose near end takes
+  0.87 dB (tt) and 1.50 dB (ss) from the first UI of code 0 (-0.96 and -1.60 dB against
+  0 +- 0.5 dB). The field defines a transmitter's de-emphasis into its reference load, not into a
+  particular channel. Fix: the bench reads the rows at the pad into 50 ohm to vss with the pad's
+  200 fF, beside the driver's back-termination (25 ohm in all): code 0 -0.091, -0.098,
+  -0.033 dB and code 7 9.27, 8.78, 9.37 dB at tt, ss, ff (DE8 .. DE10). The channel's figures
+  are printed beside them under names of their own. The driver itself is unchanged.
+- **The channel's hold can't be cut.** Read 8 to 12 UI after the edge (a 12 UI hold) the
+  channel's figures moved by up to 0.19 dB (DE6, DE7): the pad still rings from the line's round
+  trip. The channel's run keeps 16 UI; only the reference load's run is short (8 UI).
+- **A header line without its `*` voids the run.** A placeholder line in the bench's header,
+  without its comment mark, was read by ngspice as an element ("'results' is not a valid
+  resistor instance line") and signoff gave both rows no value (DE8a, DE9a), as it should. Fix:
+  the line made a comment and the runs repeated (DE8, DE9).

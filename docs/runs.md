@@ -1614,3 +1614,59 @@ took 188.7 and 209.7, and on 2 cores that is 95 to 105 minutes at the least, nea
 120. The mismatch bench (51 .. 57 CPU-minutes) and the flow bench with its fault (21 .. 22) are
 what came in; the attempts at the mismatch bench's cost are in "Mismatch (2026-12-20)", Cost,
 and a catch of fault_layout that does not rerun the flow to its global route is not built.
+
+## De-emphasis into the reference load (2026-12-20)
+The driver bench (`benches/driver.sp`) reads deemph_off and deemph_max at the driver pad into the
+reference load, as the field defines a transmitter's de-emphasis (at its pins into its reference
+load, not into a particular channel): 50 ohm to vss (fixed) and the pad's 200 fF
+{200f*cap_scale}, beside the driver's own 50 ohm {50*res_scale} back-termination, 25 ohm in all
+at tt. The same codes into the channel are printed beside them as reported figures
+(deemph_off_channel_db, deemph_max_channel_db, deemph_channel_db_code_k and the pad levels
+pad_*_channel_v_code_k). Each code runs twice, one transient a load (`.if` on the parameter ld
+builds only the chosen load): the reference load's 1.375 ns (8 UI of symbol 3 at the pad), the
+channel's 2.375 ns (16 UI), both at steps of 4 ps at most, each from a 4.7 ns transient
+operating point; symbol 3's first window at 312.5 ps (one clock period earlier than before), so
+that 5.0 ns stand before the step as before. CPU is user + system of `/usr/bin/time -v` around
+`signoff sim`; the machine was shared with other helpers, load average 5 to 21 as noted; each run
+on one core, at most two side by side.
+
+| run | command | CPU | figures |
+|---|---|---|---|
+| DE1 | `signoff sim build/de/de.toml de_ref --corner tt --out build/sim/DE1_tt`, a private configuration that includes `signoff/ebb_quad.toml` and adds trial decks under build/de/; de_ref: the deck of commit eff9647 with the channel replaced by Rref 50 ohm and Cref 200 fF {200f*cap_scale} (its timing, 2.875 ns at 2 ps) | 64.7 s (load 5 to 15) | deemph -0.0908063 dB at code 0, 9.28052 dB at code 7; pad low / high / first 2.03e-05 / 0.291876 / 0.288841 V (code 0), 0.123188 / 0.184084 / 0.30045 V (code 7); 4,866 and 4,888 iterations, 1,214 equations |
+| DE2 | `signoff sim signoff/ebb_quad.toml driver --corner tt --out build/sim/DE2_tt` on commit eff9647 (the deck before, into the channel), beside DE1 | 107.8 s | -0.958947 and 8.46744 dB (C3D17's to the digit); 5,959 and 5,723 iterations, 6,705 equations |
+| DE3 | as DE2, the deck at steps of 4 ps at most (build/de/ch4.sp, bench de_ch4) | 77.3 s (load about 10) | -0.95845 and 8.467 dB (DE2: -0.958947, 8.46744) |
+| DE4 | as DE1 at steps of 4 ps at most (de_ref4), beside DE3 | 42.6 s | -0.089982 and 9.2805 dB (DE1: -0.0908063, 9.28052) |
+| DE5 | the new deck's circuit and control section with a placeholder header (build/de/both.sp, de_both), tt | 90.9 s (load 16 to 21) | reference load -0.091108 / 9.274 dB, channel -0.95851 / 8.4582 dB (DE8's) |
+| DE6, DE7 | DE5's deck with the channel's vhi also read over UI 8 to 12 and 6 to 10 after the edge (build/de/trial.sp, de_trial), tt and ss | 93.3 s, 91.8 s (load about 21) | channel, code 0 / 7 over UI 12 to 16 (the deck's window): tt -0.95851 / 8.4582, ss -1.6013 / 7.144 dB; over UI 8 to 12: tt -0.9992 / 8.2852, ss -1.5071 / 6.9514 dB; over UI 6 to 10: tt -0.94961 / 8.3756, ss -1.2192 / 7.3061 dB: the channel's pad rings on the line's round trip, so its hold stays 16 UI |
+| DE8a, DE9a | `signoff sim signoff/ebb_quad.toml driver --corner tt` (ss) `--out build/sim/DE_tt` (DE_ss), the committed deck with a placeholder line in its header that lacked its `*` | 82.9 s, 80.3 s | voided: ngspice read the line as an element ("'results' is not a valid resistor instance line") and signoff gave both rows no value ("not measured"); the line made a comment, the runs repeated as DE8, DE9 |
+| DE8 | `signoff sim signoff/ebb_quad.toml driver --corner tt --out build/sim/DE_tt` | 90.5 s (load 13 to 15) | deemph_off_db -0.0911083, deemph_max_db 9.27402 (both rows met); pad low / high / first 1.9765e-05 / 0.29191 / 0.28886 V (code 0), 0.12321 / 0.18415 / 0.30045 V (code 7); channel: deemph_off_channel_db -0.95851, deemph_max_channel_db 8.4582, pad 9.6522e-06 / 0.31029 / 0.27787 V and 0.13001 / 0.19406 / 0.2996 V; analysis time 11.5 + 34.6 s (code 0, reference load and channel), 10.4 + 32.1 s (code 7); 1,695 + 3,533 and 1,703 + 3,438 iterations (the channel's operating point about 1,290 of its 3,533) |
+| DE9 | the same at ss, `--out build/sim/DE_ss`, beside DE8 | 87.5 s | deemph_off_db -0.0975775, deemph_max_db 8.77719 (met); pad 0.00021766 / 0.24156 / 0.23887 V and 0.10201 / 0.15659 / 0.25195 V; channel -1.6013 and 7.144 dB, pad 0.00023952 / 0.27545 / 0.22912 V and 0.11704 / 0.1796 / 0.25944 V; analysis time 11.5 + 31.7, 10.7 + 30.7 s |
+| DE10 | the same at ff, `--out build/sim/DE_ff` | 87.7 s (load 13 to 21) | deemph_off_db -0.0327117, deemph_max_db 9.36562 (met); pad 1.6793e-05 / 0.33835 / 0.33708 V and 0.1433 / 0.21219 / 0.3458 V; channel -0.23578 and 9.4004 dB, pad 4.3384e-06 / 0.33408 / 0.32513 V and 0.13783 / 0.20422 / 0.33378 V; analysis time 13.0 + 41.7, 13.3 + 37.1 s |
+| DE11 | `make driver-sweep CORNER=tt` (`signoff sim signoff/ebb_quad.toml driver --corner tt --at kd_all=1 --out build/sim/driver_sweep_tt`), beside DE10 | 331.4 s (C3D22: 368.3) | reference load, codes 0 .. 7: -0.0911083 0.591407 1.27561 2.10346 3.13933 4.49222 6.37292 9.27402 dB; channel: -0.958508 -0.29317 0.386333 1.21227 2.24994 3.6106 5.51026 8.45824 dB (C3D22: -0.958947 -0.293343 0.386305 1.21247 2.25064 3.61231 5.51404 8.46744); codes 0 and 7 DE8's to the digit |
+| DE12, DE13 | side by side at tt, load 19 to 22: the deck of commit eff9647 (build/de/old.sp, de_old) and the committed deck (build/de/new.sp, de_new), each `signoff sim build/de/de.toml BENCH --corner tt --out build/sim/DE12_tt` (DE13_tt) | 114.8 s and 91.5 s: 20 % less | DE2's and DE8's figures to the digit |
+
+Pad levels of the sweep (DE11), codes 0 .. 7, V:
+| load | low | high | first UI |
+|---|---|---|---|
+| reference | 1.98e-05 0.0198 0.0386 0.0567 0.0742 0.0912 0.1075 0.1232 | 0.2919 0.2779 0.2634 0.2484 0.2329 0.2170 0.2008 0.1842 | 0.2889 0.2961 0.2990 0.3009 0.3020 0.3023 0.3018 0.3005 |
+| channel | 9.65e-06 0.0209 0.0408 0.0599 0.0784 0.0962 0.1134 0.1300 | 0.3103 0.2954 0.2798 0.2636 0.2469 0.2297 0.2121 0.1941 | 0.2779 0.2863 0.2907 0.2942 0.2968 0.2985 0.2995 0.2996 |
+
+What the rows read, and what changed:
+- deemph_off is met at every corner: -0.091, -0.098 and -0.033 dB (tt, ss, ff) against 0 +- 0.5
+  dB; its row is off `signoff/pending`. deemph_max holds at every corner: 9.27, 8.78, 9.37 dB
+  against at least 6 dB.
+- Into the channel (reported) the near end takes 0.87 dB (tt), 1.50 dB (ss) and 0.20 dB (ff) from
+  code 0, and 0.82, 1.63 and -0.03 dB from code 7. The channel's figures of the new form are the
+  former rows' within 0.02 dB (code 7 at ss: 7.144 against 7.12455 of C3D18; at tt 8.4582 against
+  8.46744; at ff 9.4004 against 9.4159): the 4 ps step (DE3: at most 0.0005 dB) and 0.5 ns of the
+  5.0 ns before the step spent in the operating point rather than the transient, over which the
+  channel's code-7 low level still creeps (0.1 mV at tt, 0.25 mV at ss).
+- At ss the reference load is 50 ohm, not 60 ohm {50*res_scale} as in benches/drv_step.sp: code 0
+  -0.098 dB here against that bench's -0.13 dB.
+- Cost: 90.5 / 87.5 / 87.7 CPU-s at tt / ss / ff (DE8 .. DE10), against 107.8 (DE2) and 114.8
+  (DE12) for the deck before at tt at the same loads, and Z7's 70 .. 78 s of analysis time a code
+  (about 150 s a corner): about 20 % less, although each code now runs on two loads. Of the new
+  deck's time the channel's runs take three quarters (about 33 s a code, a third of it in their
+  operating point), the reference load's about 11 s a code.
+- Not run: the new deck at ss and ff with every code (`make driver-sweep CORNER=ss`, ff); the
+  whole `signoff run` (the lead runs CI).
