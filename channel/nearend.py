@@ -10,7 +10,9 @@ What it computes
 - The source current is a step with a linear ramp of `edge` seconds (the driver's pad edge is
   about 20 ps). Its derivative is a unit-area rectangle, whose spectrum is sinc(f*edge) times a
   delay; the pad's step response is the running sum of the inverse FFT of H times that spectrum.
-- The figure that benches/driver.sp reads on the pad at de-emphasis code 0 is
+- The figure that benches/driver.sp reads on the pad at de-emphasis code 0 with the channel
+  attached (deemph_off_channel_db, a reported figure since the row deemph_off is read into the
+  reference load) is
   20*log10(first/settled): first, the pad's value half a UI after its rising crossing of half the
   settled value; settled, its mean over a window after the crossing (1.51 to 1.96 ns, where the
   bench's window 6.6 to 7.05 ns lies against its crossing at about 5.09 ns). For an ideal current
