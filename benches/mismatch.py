@@ -161,7 +161,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from ebbquad import codes, mismatch as mm, pi_measure as pm, spicerun  # noqa: E402
+from ebbquad import benchenv, codes, mismatch as mm, pi_measure as pm, spicerun  # noqa: E402
 import pi_post  # noqa: E402
 
 # ---- the draw: every device of these instances, in this order (ebbquad.mismatch.draw) ----
@@ -212,11 +212,8 @@ class BenchError(RuntimeError):
 
 
 def env(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set: run this bench through signoff "
-                         "(signoff sim signoff/ebb_quad.toml mismatch --corner tt)")
-    return value
+    return benchenv.env(name, BenchError, "run this bench through signoff "
+                                          "(signoff sim signoff/ebb_quad.toml mismatch --corner tt)")
 
 
 # ------------------------------------------------------------------------------ netlists

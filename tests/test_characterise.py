@@ -15,7 +15,7 @@ import pytest
 
 from ebbquad import spicerun
 from model import characterise as ch
-from model.characterise import CharacteriseError
+from model.characterise import CharacteriseError, slicer as ch_slicer
 
 CASES = Path(__file__).parent / "cases"
 
@@ -263,7 +263,7 @@ def test_flip_time_refuses_what_does_not_bracket_once(decisions, first, words):
 
 def test_aperture_input_crosses_at_the_planned_offset():
     plan = [(2, "cross", 5e-12), (3, "hold", 2e-3)]
-    pts = ch._aperture_input(plan, 100e-12, 0.15, 0.02, True)
+    pts = ch_slicer._aperture_input(plan, 100e-12, 0.15, 0.02, True)
     t = np.array([p[0] for p in pts])
     v = np.array([p[1] for p in pts])
     # the source crosses 0.15 V at 100 + 2*250 + 5 ps, rising
@@ -271,7 +271,7 @@ def test_aperture_input_crosses_at_the_planned_offset():
     tc = t[up] + (0.15 - v[up]) / (v[up + 1] - v[up]) * (t[up + 1] - t[up])
     assert tc[0] == pytest.approx(605e-12)
     assert np.interp(850e-12, t, v) == pytest.approx(0.152)      # held 2 mV above in cycle 3
-    falling = ch._aperture_input(plan, 100e-12, 0.15, 0.02, False)
+    falling = ch_slicer._aperture_input(plan, 100e-12, 0.15, 0.02, False)
     assert falling[0][1] == pytest.approx(0.17)
 
 

@@ -10,9 +10,9 @@ import numpy as np
 import pytest
 from scipy import signal
 
-from ebbquad import spicerun
+from ebbquad import spicerun, stimulus as st
 from model import characterise as ch
-from model.characterise import CharacteriseError
+from model.characterise import CharacteriseError, ctle as ch_ctle
 from model.rx import cascade
 from model.tx import Step
 
@@ -79,18 +79,18 @@ def run_part(tmp_path, monkeypatch, ports="in out pk0 pk1 vdd vss", one_deck=Fal
     header.write_text(".param vdd=0.7\n")
     if one_deck:
         # all codes in one deck, every op from ngspice's cold start
-        monkeypatch.setattr(ch, "CTLE_NODESETS", False)
-        monkeypatch.setattr(ch, "_run", lambda deck, tstop, folder, name: log)
+        monkeypatch.setattr(ch_ctle, "CTLE_NODESETS", False)
+        monkeypatch.setattr(ch_ctle, "_run", lambda deck, tstop, folder, name: log)
     else:
         # each code's deck (ctle_char_kK) prints its own lines; the homotopy run is replaced
-        monkeypatch.setattr(ch, "ctle_code_nodes", lambda *a, **k: {c: {"slin": 0.19} for c in range(4)})
+        monkeypatch.setattr(ch_ctle, "ctle_code_nodes", lambda *a, **k: {c: {"slin": 0.19} for c in range(4)})
 
         def run(deck, tstop, folder, name):
             code = int(name.rsplit("_k", 1)[1])
             assert 'v(slin)=0.19' in deck.read_text()        # the code's nodesets are in its deck
             return "\n".join(line for line in log.splitlines() if line.split()[1] == str(code)) + "\n"
 
-        monkeypatch.setattr(ch, "_run", run)
+        monkeypatch.setattr(ch_ctle, "_run", run)
     value, fig = ch.ctle_stage(tmp_path, header, netlist, 0.7)
     reset = next(e for e in value["codes"] if e["code"] == ch.CTLE_PEAKING_RESET)
     return reset, {k.replace(f"ctle_k{ch.CTLE_PEAKING_RESET}_", "ctle_"): v for k, v in fig.items()}, value
@@ -160,7 +160,7 @@ def test_a_truncated_waveform_is_refused(tmp_path, monkeypatch):
 
 
 def test_a_ctle_with_an_ibias_port_needs_its_current(tmp_path, monkeypatch):
-    monkeypatch.delattr(ch.st, "CTLE_IBIAS_A", raising=False)
+    monkeypatch.delattr(st, "CTLE_IBIAS_A", raising=False)
     with pytest.raises(CharacteriseError, match="ibias port but ebbquad/stimulus.py gives no CTLE_IBIAS_A"):
         run_part(tmp_path, monkeypatch, ports="in out ibias pk0 pk1 vdd vss")
 

@@ -10,6 +10,7 @@ import pytest
 
 from ebbquad import spicerun
 from model import characterise as ch
+from model.characterise import ctle as ch_ctle, run as ch_run
 
 
 def _inputs(tmp_path):
@@ -21,13 +22,13 @@ def _inputs(tmp_path):
 
 def _sleeping_sides(monkeypatch, made, target=time.sleep, args=(60,)):
     """characterise()'s workers replaced by processes that run target(*args) (a 60 s sleep)."""
-    real = ch._Side
+    real = ch_run._Side
 
     def side(names, _target, _args):
         made.append(real(names, target, args))
         return made[-1]
 
-    monkeypatch.setattr(ch, "_Side", side)
+    monkeypatch.setattr(ch_run, "_Side", side)
 
 
 def test_a_failure_here_kills_the_workers_at_once(tmp_path, monkeypatch):
@@ -40,7 +41,7 @@ def test_a_failure_here_kills_the_workers_at_once(tmp_path, monkeypatch):
         time.sleep(0.5)
         raise ch.CharacteriseError("tx table: levels out of order")
 
-    monkeypatch.setattr(ch, "tx_table", table)
+    monkeypatch.setattr(ch_run, "tx_table", table)
     t0 = time.monotonic()
     with pytest.raises(ch.CharacteriseError, match="out of order"):
         ch.characterise(tmp_path / "run", header, netlist, "tt", 0.7, 1.0, temp_c=25, res_scale=1.0,
@@ -63,7 +64,7 @@ def test_a_workers_failure_stops_the_run_here_and_is_the_one_reported(tmp_path, 
         code = spicerun.wait_child(child)
         raise spicerun.SpiceError(f"ngspice was killed (signal {-code})")
 
-    monkeypatch.setattr(ch, "tx_table", table)
+    monkeypatch.setattr(ch_run, "tx_table", table)
     t0 = time.monotonic()
     with pytest.raises(ValueError, match="invalid literal"):
         ch.characterise(tmp_path / "run", header, netlist, "tt", 0.7, 1.0, temp_c=25, res_scale=1.0,
@@ -74,10 +75,10 @@ def test_a_workers_failure_stops_the_run_here_and_is_the_one_reported(tmp_path, 
 
 
 def test_watch_kills_the_other_workers_when_one_fails():
-    watch = ch._Watch()
-    sleeper = ch._Side(("pi",), time.sleep, (60,))
+    watch = ch_run._Watch()
+    sleeper = ch_run._Side(("pi",), time.sleep, (60,))
     watch.add(sleeper)
-    failing = ch._Side(("ctle",), int, ("x",))
+    failing = ch_run._Side(("ctle",), int, ("x",))
     watch.add(failing)
     t0 = time.monotonic()
     try:
@@ -94,8 +95,8 @@ def test_watch_kills_the_other_workers_when_one_fails():
 
 
 def test_a_worker_that_ends_well_gives_its_value():
-    watch = ch._Watch()
-    side = ch._Side(("ladder",), abs, (-3,))
+    watch = ch_run._Watch()
+    side = ch_run._Side(("ladder",), abs, (-3,))
     watch.add(side)
     try:
         assert side.result() == 3
@@ -114,15 +115,15 @@ def test_one_blas_thread_inside_and_the_count_restored_after():
     getters = []
     for lib in libs:
         handle = ctypes.CDLL(lib)
-        for get, _ in ch._BLAS_SYMBOLS:
+        for get, _ in ch_ctle._BLAS_SYMBOLS:
             if hasattr(handle, get):
                 getters.append(getattr(handle, get))
                 break
     assert getters, "numpy's OpenBLAS was not found: the context would change nothing"
     before = [g() for g in getters]
-    with ch._OneBlasThread():
+    with ch_ctle._OneBlasThread():
         assert [g() for g in getters] == [1] * len(getters)
-        with ch._OneBlasThread():                     # nested: still one, and back to one
+        with ch_ctle._OneBlasThread():                     # nested: still one, and back to one
             pass
         assert [g() for g in getters] == [1] * len(getters)
     assert [g() for g in getters] == before
@@ -136,8 +137,8 @@ def test_a_worker_dies_with_the_process_that_started_it(tmp_path):
     import subprocess
     import sys
     root = Path(__file__).resolve().parents[1]
-    script = ("import sys, time; sys.path.insert(0, %r); from model import characterise as ch; "
-              "s = ch._Side(('pi',), time.sleep, (60,)); print(s.process.pid, flush=True); time.sleep(60)"
+    script = ("import sys, time; sys.path.insert(0, %r); from model.characterise import run as ch_run; "
+              "s = ch_run._Side(('pi',), time.sleep, (60,)); print(s.process.pid, flush=True); time.sleep(60)"
               % str(root))
     parent = subprocess.Popen([sys.executable, "-c", script], stdout=subprocess.PIPE, text=True, cwd=tmp_path)
     try:

@@ -1,0 +1,451 @@
+"""Part 8 of the characterisation for the model (model/characterise/): the receive CTLE, the
+parameter file's "ctle" entry; and _OneBlasThread, under which the whole characterisation
+runs (run.characterise).
+
+  ctle    the receive CTLE between the DRAM pad and the slicers (the ctle cell driven through
+          the line's 50 ohm into the pad's 200 fF and rx's 50 ohm, loaded by its wire and six
+          slicer inputs): its static transfer (a DC sweep of the pad from below -20 mV to above
+          350 mV) and its normalised step, fitted from the pad's and the output's waveforms of
+          a 60 mV step up and back down in the middle of the pad's range (both edges at once),
+          so that the source's edge drops out.
+"""
+
+import re
+from pathlib import Path
+
+import numpy as np
+
+from ebbquad import codes, spicerun, stimulus as st
+
+from .common import CharacteriseError, EDGE, _deck_head, _echo_values, _nodeset_lines, _run, parse_tagged
+from .rx_end import _rx_end, _rx_end_nodes, netlist_ports
+
+
+# ------------------------------------------------------------------------ part 8: the CTLE
+#
+# The receive CTLE (the ctle cell, between the DRAM pad and the net slin of analog/rx.sp) at the
+# corner, driven as in the lane: a source behind the line's 50 ohm into the pad node with the
+# pad's 200 fF, then the DRAM end as the step deck has it (_rx_end: its wire load and rx's 50 ohm
+# termination to vss, the ctle, slin's wire load and the six slicer inputs, held in reset, ck
+# low behind 100 ohm, each inn at SLICER_INN_V behind 1 kohm). One deck, which runs the two
+# analyses below at each peaking code 0..3 in turn, the code pins' sources (behind CLOCK_R, as
+# _rx_end has them) set to the code's bits between them (ngspice's alter), so that each code's
+# transient starts from its own operating point; the fit below is made for each code alone:
+# - the static transfer: a DC sweep of the source over CTLE_SWEEP_V (the pad from below -20 mV
+#   to above 350 mV at any res_scale), v(pad) and v(slin) at each point;
+# - the step: a transient from the operating point at CTLE_LOW_V, a 25 ps edge to CTLE_HIGH_V
+#   (source EMF, twice the pad's level at res_scale 1) at CTLE_T_RISE and back at CTLE_T_FALL.
+# The stage's normalised step s (its output per unit step at its input node) is fitted from the
+# pad's and slin's waveforms over both edges at once (fit_stage_step), so that the source's edge
+# and the pad's own RC drop out and one linear stage stands for the rise and the fall alike; the
+# fit's residual on each edge is printed (ctle_fit_rise_max_mv, ctle_fit_fall_max_mv).
+#
+# Why a 60 mV step with both edges: on a PRBS7 pad waveform of this lane through the transistor
+# ctle (its first version; tt at de-emphasis 0, 2 and 4, ss at 2), the model's form with the
+# step of a 150 mV rise (75 .. 225 mV) erred by 6.8 .. 9.3 mV rms at slin, with that of a 60 mV
+# step fitted on both edges by 5.3 .. 7.8 mV rms (docs/runs.md, "Receive stage of the model",
+# the design runs behind the method): the ctle is not linear in large fast steps (its overshoot
+# on a 150 mV rise is cut, its fall slower), and a small step in the middle of the pad's range
+# is its small-signal response. What the form leaves out is K10's there.
+#
+# Operating points: from ngspice's cold start each op of this circuit takes dynamic gmin
+# stepping, about 2600 iterations (the six slicers' latches, the code decode), and the one deck
+# of all codes made eight of them (each code's first DC point and its transient's op): about
+# 21,000 of the part's 33,600 iterations at tt (run C3K1). With a .nodeset at the code's own
+# operating point an op takes 4 iterations, but one deck holds one set of nodesets, and at a
+# code other than the set's the decode's nodes start wrong and the op falls back to gmin
+# stepping (a DC sweep of the pins from one code to another did too). So the part runs one
+# coarse transient first (ctle_code_nodes: from the reset code's op, the only cold one, the pins
+# stepped one bit at a time through the four codes, every node read at the end of each hold),
+# then each code's own deck with nodesets at its own operating point: 12,300 iterations at tt
+# and 12,500 at ss, the parameter file's ctle section the same within 3e-5 of the steps and
+# 0 mV of the curves (runs C3K11, C3K14 against C3K1, C3K2). The fit (fit_stage_step) solves
+# its normal equations dense, on one BLAS thread: 0.5 s a code where the sparse products took
+# 5 s. The part: 28.1 CPU-s at ss (C3K14) against 59.2 (C3K2), at a load average of about 8.
+
+CTLE_SWEEP_V = (-0.05, 0.79, 0.02)   # V: the source's DC sweep at the reset code (start, stop,
+                                     # step), 43 points: the pad every 10 mV from -25 to 395 mV
+CTLE_LOW_V, CTLE_HIGH_V = 0.24, 0.36  # V, source EMF: the pad at 120 and 180 mV (res_scale 1)
+CTLE_T_RISE = 0.2e-9          # s: the rising edge starts
+CTLE_T_FALL = 1.3e-9          # s: the falling edge starts
+CTLE_STOP = 2.4e-9            # s
+CTLE_TSTEP = 2e-12            # largest transient step (1 ps moved the stage's step, cascaded with
+                              # the pad's, by 2e-4 at tt)
+CTLE_DT = 1e-12               # s between samples of the fitted step
+CTLE_PRE = 50e-12             # s of each fit window before its edge starts
+CTLE_HOLD = 0.2e-9            # s at a window's end over which s is held at its last value (after
+                              # 1.2 ns a 150 mV step had settled within 0.26 % at tt, ss and ff;
+                              # with the peaking codes, the fitted step at 0.85 ns lay within
+                              # 0.25 % of 1 at every code at tt)
+CTLE_REST_TOL = 1e-4          # V: the pad's and slin's movement allowed before the edge
+CTLE_END_TOL = 0.02           # the fitted step must end within this of 1
+CTLE_SMOOTH = 0.25            # the fit's second-difference weight, per max |input increment|
+CTLE_CURVE_SPAN_V = (-0.02, 0.35)    # V: the pad range that the static curve must cover
+CTLE_DC_ITERATIONS = 400      # ngspice's itl2 for the DC sweeps (see ctle_deck)
+CTLE_CHECK_V = (0.0, 0.64, 0.16)     # V: the check sweep at the codes other than the reset code,
+                                     # 5 points (the pad from 0 to about 320 mV)
+CTLE_CODE_DC_TOL = 0.5e-3     # V: a code's check sweep against the reset code's curve
+CTLE_NODESETS = True          # each code's deck with nodesets at its own operating point
+                              # (ctle_code_nodes); False: the one deck of all codes, every op
+                              # from ngspice's cold start
+CTLE_HOMOTOPY = ((codes.PEAKING_RESET, 0.0), (0, 0.3e-9), (2, 0.6e-9), (3, 0.9e-9))
+                              # (code, s when it starts) of the homotopy run: one pin a change
+CTLE_HOMOTOPY_STOP = 1.2e-9   # s
+CTLE_HOMOTOPY_TSTEP = 10e-12  # s, largest step: the run only carries the solution code to code
+CTLE_HOMOTOPY_READ = 20e-12   # s before a hold's end at which its node voltages are read
+
+
+def ctle_sweep_points(sweep=CTLE_SWEEP_V):
+    start, stop, step = sweep
+    return int(round((stop - start) / step)) + 1
+
+
+def ctle_deck(folder, header, netlist, vdd, name="ctle_char", code=None, nodes=None, homotopy=False):
+    """The CTLE's deck (see the part's comment): at each peaking code in turn, its pins' sources
+    (_rx_end's, behind CLOCK_R) set to the code's bits, the DC sweep (the full one at the reset
+    code, the check sweep at the others) and the transient. Returns (deck, {code: data file},
+    vectors, tstop, points, check points). CharacteriseError when the cell has no peaking pins
+    pk0, pk1.
+
+    code: that code alone (deck NAME_kCODE.sp, data NAME_kCODE.txt), with `nodes` ({node: V},
+    the code's operating point from ctle_code_nodes) as nodesets over _rx_end_nodes' own.
+    homotopy: the deck of ctle_code_nodes instead (name NAME): the pins' sources step through
+    CTLE_HOMOTOPY in one coarse transient from the reset code's operating point, every vector
+    written to NAME.raw (ASCII) and v(slin) to NAME.txt (the end time reached); returns (deck,
+    raw file, data file, tstop, None, None)."""
+    ports = [p.lower() for p in netlist_ports(netlist, "ctle")]
+    if not all(p in ports for p in ("pk0", "pk1")):
+        raise CharacteriseError("ctle: the cell has no peaking pins pk0, pk1: the parameter file needs the "
+                                "stage at each peaking code")
+    out = _deck_head("receive CTLE: static transfer and step at each peaking code", header, netlist)
+    out += ["* the line's 50 ohm into the DRAM pad and its 200 fF; then the DRAM end as rx has it",
+            f"Vs_pad s_pad 0 DC {CTLE_LOW_V:g} PWL(0 {CTLE_LOW_V:g} {CTLE_T_RISE * 1e12:g}p {CTLE_LOW_V:g} "
+            f"{(CTLE_T_RISE + EDGE) * 1e12:g}p {CTLE_HIGH_V:g} {CTLE_T_FALL * 1e12:g}p {CTLE_HIGH_V:g} "
+            f"{(CTLE_T_FALL + EDGE) * 1e12:g}p {CTLE_LOW_V:g})",
+            "Rs_pad s_pad pad 50", "Cpad pad 0 {200f*cap_scale}"]
+    _rx_end(out, netlist, pad="pad")
+    out += _nodeset_lines({**_rx_end_nodes(vdd), **(nodes or {})})
+    if homotopy:
+        # the source held at CTLE_LOW_V; the pins' sources step code to code, one bit at a time
+        for k, port in enumerate(("pk0", "pk1")):
+            pts = [(0.0, vdd * codes.peaking_bits(CTLE_HOMOTOPY[0][0])[k])]
+            for c, t in CTLE_HOMOTOPY[1:]:
+                pts += [(t - EDGE / 2, pts[-1][1]), (t + EDGE / 2, vdd * codes.peaking_bits(c)[k])]
+            line = f"V{port} s_{port} 0 "
+            out = [(line + st.pwl_text(pts)) if o.startswith(line) else o for o in out]
+        out = [f"Vs_pad s_pad 0 DC {CTLE_LOW_V:g}" if o.startswith("Vs_pad ") else o for o in out]
+        tstop = CTLE_HOMOTOPY_STOP
+        raw, data = folder / f"{name}.raw", folder / f"{name}.txt"
+        out += [".control", f"tran 1p {tstop * 1e12:g}p 0 {CTLE_HOMOTOPY_TSTEP * 1e12:g}p",
+                "rusage tranpoints traniter totiter trantime", "set filetype=ascii", f"write {raw.name}",
+                f"wrdata {data.name} v(slin)", ".endc", ".end"]
+        deck = folder / f"{name}.sp"
+        deck.write_text("\n".join(out) + "\n")
+        return deck, raw, data, tstop, None, None
+    points, checks = ctle_sweep_points(), ctle_sweep_points(CTLE_CHECK_V)
+    vectors = ["v(pad)", "v(slin)"]
+    # the DC sweeps' iteration limit a point (ngspice's default 50): at code 0 the sweep's
+    # continuation from a pad of 45 to 50 mV failed to converge and fell back to a transient
+    # operating point with the pad at 120 mV (tt); with 400 every point converges directly
+    out += [f".options itl2={CTLE_DC_ITERATIONS}", ".control"]
+    data = {}
+    for k in (range(CTLE_PEAKING_CODES) if code is None else [code]):
+        bits = codes.peaking_bits(k)
+        full = k == CTLE_PEAKING_RESET
+        start, stop, step = CTLE_SWEEP_V if full else CTLE_CHECK_V
+        out += [f"* peaking code {k}: pk0 {bits[0]}, pk1 {bits[1]}",
+                f"alter vpk0 dc = {vdd * bits[0]:g}", f"alter vpk1 dc = {vdd * bits[1]:g}",
+                f"dc vs_pad {start:g} {stop:g} {step:g}"]
+        for i in range(points if full else checks):
+            # in uV: echo prints six significant digits
+            out += _echo_values("ctledc" if full else "ctlechk", (k, i),
+                                [f"v(pad)[{i}]*1e6", f"v(slin)[{i}]*1e6"])
+        data[k] = folder / f"{name}_k{k}.txt"
+        out += [f"tran 1p {CTLE_STOP * 1e12:g}p 0 {CTLE_TSTEP * 1e12:g}p", "rusage tranpoints traniter totiter trantime",
+                "set wr_vecnames", f"wrdata {data[k].name} " + " ".join(vectors)]
+    out += [".endc", ".end"]
+    deck = folder / (f"{name}.sp" if code is None else f"{name}_k{code}.sp")
+    deck.write_text("\n".join(out) + "\n")
+    return deck, data, vectors, CTLE_STOP, points, checks
+
+
+def read_ascii_raw(path):
+    """(names, values[point, vector]) of an ngspice ASCII raw file (`set filetype=ascii`,
+    `write`): names as written (v(x), i(v1)). Raises CharacteriseError on a file that is missing,
+    has no Variables or Values section, or whose values are not its points times its vectors."""
+    path = Path(path)
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as error:
+        raise CharacteriseError(f"{path}: can't read: {error}") from None
+    head, sep, body = text.partition("\nValues:\n")
+    m_vars = re.search(r"^No\. Variables:\s*(\d+)", head, re.MULTILINE)
+    m_pts = re.search(r"^No\. Points:\s*(\d+)", head, re.MULTILINE)
+    if not sep or not m_vars or not m_pts or "\nVariables:\n" not in head:
+        raise CharacteriseError(f"{path}: not an ASCII raw file (no Variables, Points or Values)")
+    nvar, npts = int(m_vars.group(1)), int(m_pts.group(1))
+    names = [line.split()[1] for line in head.split("\nVariables:\n", 1)[1].splitlines() if line.strip()]
+    if len(names) != nvar:
+        raise CharacteriseError(f"{path}: {len(names)} variables listed, not {nvar}")
+    words = body.split()
+    if len(words) != npts * (nvar + 1):
+        raise CharacteriseError(f"{path}: {len(words)} values where {npts} points of {nvar} vectors need "
+                                f"{npts * (nvar + 1)}")
+    try:
+        values = np.array(words, dtype=float).reshape(npts, nvar + 1)
+    except ValueError:
+        raise CharacteriseError(f"{path}: a value is not a number") from None
+    if not np.array_equal(values[:, 0], np.arange(npts)) or not np.all(np.isfinite(values)):
+        raise CharacteriseError(f"{path}: garbled points")
+    return names, values[:, 1:]
+
+
+def homotopy_nodes(names, values, vdd):
+    """{code: {node: V}} from the homotopy run's raw data (read_ascii_raw; the first vector the
+    time): each node voltage (v(NODE), NODE without '#': no inner device nodes) at the end of
+    each code's hold of CTLE_HOMOTOPY (CTLE_HOMOTOPY_READ before the next change, or the stop).
+    Raises CharacteriseError without a time vector or a value outside -0.1 .. vdd + 0.1 V."""
+    if not names or names[0].lower() != "time":
+        raise CharacteriseError("ctle: the homotopy run's raw file has no time vector first")
+    t = values[:, 0]
+    ends = [t_next for _, t_next in CTLE_HOMOTOPY[1:]] + [CTLE_HOMOTOPY_STOP + CTLE_HOMOTOPY_READ]
+    out = {}
+    for (code, _), end in zip(CTLE_HOMOTOPY, ends):
+        at = end - CTLE_HOMOTOPY_READ
+        if at > t[-1] * (1 + 1e-9):
+            raise CharacteriseError(f"ctle: the homotopy run ends before the hold of code {code}")
+        nodes = {}
+        for j, name in enumerate(names[1:], 1):
+            m = re.fullmatch(r"v\(([^)#]+)\)", name.lower())
+            if m:
+                nodes[m.group(1)] = float(np.interp(at, t, values[:, j]))
+        bad = [n for n, v in nodes.items() if not -0.1 <= v <= vdd + 0.1]
+        if bad:
+            raise CharacteriseError(f"ctle: the homotopy run puts {bad[0]} at {nodes[bad[0]]:.4g} V (code {code}), "
+                                    "outside the supplies")
+        out[code] = nodes
+    if sorted(out) != list(range(CTLE_PEAKING_CODES)):
+        raise CharacteriseError("ctle: the homotopy does not visit every peaking code")
+    return out
+
+
+def ctle_code_nodes(folder, header, netlist, vdd, name="ctle_codes"):
+    """{code: {node: V}}: each peaking code's operating point (to within a few mV), for the
+    nodesets of its own deck (ctle_deck(code=...)): one transient that starts from the reset
+    code's operating point (the one op from ngspice's cold start of the part) and steps the code
+    pins through CTLE_HOMOTOPY (homotopy_nodes)."""
+    deck, raw, data, tstop, _, _ = ctle_deck(folder, header, netlist, vdd, name=name, homotopy=True)
+    _run(deck, tstop, folder, name)
+    return homotopy_nodes(*read_ascii_raw(raw), vdd)
+
+
+def ctle_curve(found, points, code=None):
+    """(in_v, out_v): the static curve from the deck's echoed sweep {(i,): [pad uV, slin uV]}
+    (keys (code, i) with a code). Raises CharacteriseError when the pad does not rise with the
+    source or the curve does not cover CTLE_CURVE_SPAN_V."""
+    v = np.array([found[(i,) if code is None else (code, i)] for i in range(points)]) * 1e-6
+    in_v, out_v = v[:, 0], v[:, 1]
+    what = "ctle" if code is None else f"ctle: code {code}"
+    if np.any(np.diff(in_v) <= 0):
+        raise CharacteriseError(f"{what}: the pad does not rise with the source over the DC sweep")
+    low, high = CTLE_CURVE_SPAN_V
+    if in_v[0] > low or in_v[-1] < high:
+        raise CharacteriseError(f"{what}: the sweep spans the pad over {in_v[0] * 1e3:.1f} .. {in_v[-1] * 1e3:.1f} mV, "
+                                f"not {low * 1e3:g} .. {high * 1e3:g} mV")
+    return in_v, out_v
+
+
+def stage_matrix(x, n):
+    """The matrix A (len(x) x n) of y = A s: the response y[m] on a uniform grid to the input x
+    (normalised, sampled on the same grid, 0 before its first sample) of a stage whose step is
+    s[k] at k samples after an input step, held at s[n-1] from there on. Each increment of x
+    over a sample interval is spread over that interval (s linear between samples):
+    y[m] = sum_j dx_j (s[m - j] + s[m - j + 1]) / 2. A scipy.sparse matrix."""
+    from scipy import sparse
+    x = np.asarray(x, float)
+    m = x.size
+    if not 2 <= n <= m:
+        raise CharacteriseError("stage fit: the step needs 2 .. len(x) samples")
+    dx = np.diff(np.concatenate(([0.0], x)))
+    keep = np.flatnonzero(np.abs(dx) > 1e-9 * np.max(np.abs(dx)))
+    band = int(keep[-1]) + 1 if keep.size else 1
+    c = 0.5 * (dx[:band] + np.append(dx[1:band + 1], 0.0)[:band])    # c[i] = (dx_i + dx_{i+1})/2
+    diags = [np.full(m, c[i]) for i in range(band)] + [np.full(m, 0.5 * dx[0])]
+    full = sparse.diags(diags, [-i for i in range(band)] + [1], shape=(m, m + 1), format="csc")
+    fold = sparse.lil_matrix((m + 1, n))
+    fold[np.arange(n - 1), np.arange(n - 1)] = 1.0
+    fold[np.arange(n - 1, m + 1), n - 1] = 1.0
+    return full @ fold.tocsc()
+
+
+_BLAS_SYMBOLS = (("scipy_openblas_get_num_threads64_", "scipy_openblas_set_num_threads64_"),
+                 ("scipy_openblas_get_num_threads", "scipy_openblas_set_num_threads"),
+                 ("openblas_get_num_threads64_", "openblas_set_num_threads64_"),
+                 ("openblas_get_num_threads", "openblas_set_num_threads"))
+
+
+class _OneBlasThread:
+    """A context in which the OpenBLAS libraries loaded in this process (numpy's) run one
+    thread, their counts restored after (found through /proc/self/maps, Linux; elsewhere, or
+    with another BLAS, nothing changes). numpy's dense products otherwise spread over every
+    core: the CTLE tests took 365 CPU-s for 113 s of wall, against 16 CPU-s on one thread."""
+
+    def __enter__(self):
+        import ctypes
+        self.saved = []
+        try:
+            maps = Path("/proc/self/maps").read_text()
+        except OSError:
+            return self
+        for lib in sorted(set(re.findall(r"(/\S*openblas\S*\.so\S*)", maps))):
+            try:
+                handle = ctypes.CDLL(lib)
+            except OSError:
+                continue
+            for get, put in _BLAS_SYMBOLS:
+                if hasattr(handle, get) and hasattr(handle, put):
+                    self.saved.append((getattr(handle, put), int(getattr(handle, get)())))
+                    getattr(handle, put)(1)
+                    break
+        return self
+
+    def __exit__(self, *exc):
+        for put, count in self.saved:
+            put(count)
+        return False
+
+
+def fit_stage_step(windows, n, smooth=CTLE_SMOOTH):
+    """The step s (n samples) of one linear stage from its input and output over one or more
+    windows [(x, y)], each normalised 0 -> 1 and on one uniform grid: least squares of every
+    window's y = stage_matrix(x, n) s together, plus (smooth * max |dx|)^2 times the sum of s's
+    squared second differences (the deconvolution of the input's finite edge needs it: without
+    it, noise above the edge's bandwidth grows without bound)."""
+    from scipy import sparse
+    if not windows:
+        raise CharacteriseError("stage fit: no window to fit")
+    blocks, ys, step = [], [], 0.0
+    for x, y in windows:
+        x, y = np.asarray(x, float), np.asarray(y, float)
+        if x.ndim != 1 or y.shape != x.shape or not np.all(np.isfinite(x)) or not np.all(np.isfinite(y)):
+            raise CharacteriseError("stage fit: x and y must be finite and of one length")
+        blocks.append(stage_matrix(x, n))
+        ys.append(y)
+        step = max(step, float(np.max(np.abs(np.diff(np.concatenate(([0.0], x)))))))
+    # the normal equations in dense arithmetic: the stage matrices are banded over most of
+    # their width (the input's edge spreads over the whole window), where sparse products cost
+    # about 5 s a code at tt against a few hundredths of a second dense (the same solution
+    # within rounding)
+    a = np.vstack([b.toarray() for b in blocks])
+    weight = smooth * step
+    d2 = sparse.diags([np.ones(n - 2), -2 * np.ones(n - 2), np.ones(n - 2)], [0, 1, 2], shape=(n - 2, n)).toarray()
+    with _OneBlasThread():
+        lhs = a.T @ a + weight ** 2 * (d2.T @ d2)
+        return np.linalg.solve(lhs, a.T @ np.concatenate(ys))
+
+
+CTLE_PEAKING_CODES = codes.PEAKING_CODES   # the parameter file's entries: peaking codes 0..3
+CTLE_PEAKING_RESET = codes.PEAKING_RESET
+
+
+def ctle_stage(folder, header, netlist, vdd):
+    """{'codes': [one entry a peaking code 0..3]} and figures: the parameter file's ctle section.
+
+    One deck (ctle_deck) holds each code's DC sweep and transient. The code switches only shares
+    of the output's load capacitance, which carry no DC current: the static curve is measured in full
+    at the reset code, and each other code's check sweep (CTLE_CHECK_V) must lie on it within
+    CTLE_CODE_DC_TOL (ctle_kK_dc_vs_reset_mv, the largest difference; CharacteriseError beyond),
+    so every entry holds the reset code's curve. Each code's step is fitted from its own
+    transient (ctle_code_stage); its figures are named ctle_kK_* for code K."""
+    if CTLE_NODESETS:
+        nodes = ctle_code_nodes(folder, header, netlist, vdd)
+        data, logs = {}, []
+        for code in range(CTLE_PEAKING_CODES):
+            deck, d, vectors, tstop, points, checks = ctle_deck(folder, header, netlist, vdd, code=code,
+                                                                nodes=nodes[code])
+            logs.append(_run(deck, tstop, folder, deck.stem))
+            data.update(d)
+        log = "\n".join(logs)
+    else:
+        deck, data, vectors, tstop, points, checks = ctle_deck(folder, header, netlist, vdd)
+        log = _run(deck, tstop, folder, deck.stem)
+    reset = CTLE_PEAKING_RESET
+    others = [k for k in range(CTLE_PEAKING_CODES) if k != reset]
+    curve = ctle_curve(parse_tagged(log, "ctledc", [(reset, i) for i in range(points)], 2), points, reset)
+    found = parse_tagged(log, "ctlechk", [(k, i) for k in others for i in range(checks)], 2)
+    fig = {}
+    for k in others:
+        v = np.array([found[(k, i)] for i in range(checks)]) * 1e-6
+        inside = (v[:, 0] >= curve[0][0]) & (v[:, 0] <= curve[0][-1])
+        if not inside.all():
+            raise CharacteriseError(f"ctle: code {k}: the check sweep's pad leaves the reset code's curve")
+        worst = float(np.max(np.abs(v[:, 1] - np.interp(v[:, 0], *curve))))
+        fig[f"ctle_k{k}_dc_vs_reset_mv"] = worst * 1e3
+        if worst > CTLE_CODE_DC_TOL:
+            raise CharacteriseError(f"ctle: code {k}: its static curve lies {worst * 1e3:.3f} mV from the reset "
+                                    f"code's, more than {CTLE_CODE_DC_TOL * 1e3:g} mV: a code that moves the DC "
+                                    "transfer needs its own full sweep")
+    entries = []
+    for code in range(CTLE_PEAKING_CODES):
+        t, w = spicerun.read_wrdata(data[code], vectors)
+        entry, figs = ctle_code_stage(curve, t, w["v(pad)"], w["v(slin)"], f"ctle: code {code}")
+        entries.append(dict(entry, code=code))
+        fig.update({f"ctle_k{code}_{name[5:]}": value for name, value in figs.items()})
+    return {"codes": entries}, fig
+
+
+def ctle_code_stage(curve, t, pad, slin, what="ctle"):
+    """{'in_v', 'out_v', 'dt_s', 't0_s', 'step', 'step_from_v', 'step_to_v'} and figures (named
+    ctle_*): one code's static curve (in_v, out_v: ctle_curve) and normalised step, fitted from
+    its transient (t, v(pad), v(slin)); one entry of the parameter file's ctle section. what:
+    the name that its errors start with."""
+    in_v, out_v = curve
+    fig = {}
+    before = t < CTLE_T_RISE
+    for name, v in (("pad", pad), ("slin", slin)):
+        drift = float(np.ptp(v[before]))
+        fig[f"ctle_rest_{name}_mv"] = drift * 1e3
+        if drift > CTLE_REST_TOL:
+            raise CharacteriseError(f"{what}: {name} moved {drift * 1e3:.3f} mV before the step: not at rest")
+    low, high = (float(np.interp(x, t, pad)) for x in (CTLE_T_RISE, CTLE_T_FALL))
+    f_low, f_high = (float(np.interp(v, in_v, out_v)) for v in (low, high))
+    if abs(f_high - f_low) < 1e-3:
+        raise CharacteriseError(f"{what}: the static curve moves {(f_high - f_low) * 1e3:.3f} mV between the "
+                                "step's levels")
+    fig["ctle_step_from_mv"], fig["ctle_step_to_mv"] = low * 1e3, high * 1e3
+    fig["ctle_dc_offset_mv"] = (float(np.interp(CTLE_T_RISE, t, slin)) - f_low) * 1e3   # the run against the sweep
+    count = int(round((CTLE_T_FALL - CTLE_T_RISE) / CTLE_DT))
+    n = count - int(round(CTLE_HOLD / CTLE_DT))
+    windows, scales = [], []
+    for edge, t_edge, a, b in (("rise", CTLE_T_RISE, low, high), ("fall", CTLE_T_FALL, high, low)):
+        grid = t_edge - CTLE_PRE + CTLE_DT * np.arange(count)
+        if grid[-1] > t[-1]:
+            raise CharacteriseError(f"{what}: the run ends before the {edge}'s window")
+        start = float(np.interp(t_edge, t, slin))
+        fa, fb = (float(np.interp(v, in_v, out_v)) for v in (a, b))
+        windows.append(((np.interp(grid, t, pad) - a) / (b - a), (np.interp(grid, t, slin) - start) / (fb - fa)))
+        scales.append(abs(fb - fa))
+    s = fit_stage_step(windows, n)
+    residuals = []
+    for edge, (x, y), scale in zip(("rise", "fall"), windows, scales):
+        r = (stage_matrix(x, n) @ s - y) * scale
+        fig[f"ctle_fit_{edge}_max_mv"] = float(np.max(np.abs(r))) * 1e3
+        residuals.append(r)
+    fig["ctle_fit_rms_mv"] = float(np.sqrt(np.mean(np.concatenate(residuals) ** 2))) * 1e3
+    fig["ctle_step_end"] = float(s[-1])
+    if abs(s[-1] - 1) > CTLE_END_TOL:
+        raise CharacteriseError(f"{what}: the fitted step ends at {s[-1]:.4f}, more than {CTLE_END_TOL:g} from 1: "
+                                "the stage has not settled in the run, or its step disagrees with its DC sweep")
+    k = int(np.argmax(s))
+    fig["ctle_step_peak"] = float(s[k])
+    fig["ctle_step_peak_ps"] = k * CTLE_DT * 1e12
+    above = np.flatnonzero(s >= 0.5)
+    if above.size == 0 or above[0] == 0:
+        raise CharacteriseError(f"{what}: the fitted step does not rise through 0.5 from below")
+    j = int(above[0])
+    fig["ctle_step_t50_ps"] = (j - 1 + (0.5 - s[j - 1]) / (s[j] - s[j - 1])) * CTLE_DT * 1e12
+    fig["ctle_gain_v_per_v"] = (f_high - f_low) / (high - low)
+    for name, v in (("0", 0.0), ("300", 0.3)):
+        fig[f"ctle_out_at_pad_{name}mv_mv"] = float(np.interp(v, in_v, out_v)) * 1e3
+    return {"in_v": in_v, "out_v": out_v, "dt_s": CTLE_DT, "t0_s": 0.0, "step": s,
+            "step_from_v": low, "step_to_v": high}, fig

@@ -216,7 +216,7 @@ read_slang.
 | ctle | `analog/ctle.sp` | receive equaliser, pad to slin (the slicer input): PMOS pair with RC degeneration, current mirrors into a 700 ohm load, a replica loop on its output common mode, a constant-gm bias; a 2-bit peaking code (pk0, pk1) switches shares of the load capacitance; +1.6 dB DC at tt, 3.1, 5.6, 6.3, 6.8 dB more at 4 GHz at codes 0 .. 3 (reset code 1) |
 | tx, rx, lane | `analog/tx.sp`, `analog/rx.sp`, `analog/lane.sp` | the levels above the leaves (not cells) |
 | channel | `channel/channel.sp` | the RLGC ladder of the channel and its neighbour (not IP) |
-| model | `model/` (`model/README.md`) | the bit-by-bit model of 8 lanes and WCK: the driver's DC levels for each symbol and previous symbol at every code, its step into the channel, crosstalk, the PI's 64 measured phases, ladder taps, slicer aperture, noise, offsets and jitter; the statistical symbol error rate over the four-state chain of the previous symbol; margins; parameter files `model/params/CORNER.json` written by `model/characterise.py` |
+| model | `model/` (`model/README.md`) | the bit-by-bit model of 8 lanes and WCK: the driver's DC levels for each symbol and previous symbol at every code, its step into the channel, crosstalk, the PI's 64 measured phases, ladder taps, slicer aperture, noise, offsets and jitter; the statistical symbol error rate over the four-state chain of the previous symbol; margins; parameter files `model/params/CORNER.json` written by `model/characterise/` |
 | logic | `rtl/*.sv` (`rtl/sources.f`), top `rtl/ebb_quad_top.sv` | SystemVerilog: 8 DQ lanes' word path (PRBS7 or mission words, Gray rails, post copies), the 8:4 stage at 2 GHz, a PRBS7 checker a lane, the training of PI, thresholds, levels, de-emphasis and the receive equaliser's peaking code, the register block; the top's header gives every port, the register map, the waits and the training's worst case (47,282 word clocks) |
 
 The conventions that every block, bench and script keeps to are in `docs/conventions.md`; each
@@ -232,10 +232,10 @@ datasheet: `docs/datasheet.md`.
 | `driver` | `benches/driver.sp`: serialiser, s2d, pre-drivers and driver into pad and channel, de-emphasis codes 0 and 7 (`make driver-sweep CORNER=C`: every code 0..7, not in CI) | `deemph_off_db`, `deemph_max_db` |
 | `pi` | `benches/pi.sp` + `benches/pi_post.py`: WCK buffer, interpolator, clock driver loaded by the six slicers' clock inputs (each its clock inverter, ckn on its measured load), all 64 codes in one transient | `dnl_lsb`, `nonmonotonic_steps` |
 | `ctle` | `benches/ctle.sp` + `benches/ctle_post.py`: the receive equaliser behind the line's end, the pad and the termination, loaded by six slicers: AC response, DC levels of the linearity pattern, a step, the slicers' kickback, at the reset peaking code, and the AC and DC response at each code | `dc_gain_db`, `peaking_db`, `rlm`, `power_uw` (the project's own rows ctle_dc_gain, ctle_peaking, ctle_rlm, ctle_power, at the reset code), `peaking_kK_db` and more for each code K |
-| `model` | `benches/lane.py --bench model`: the blocks characterised at the corner (`model/characterise.py`), the model's parameter file, the RTL's training on the model of 8 lanes under Verilator (`rtl/tb/logic/run.py --train`), the model's margins at the trained codes (`model/ser.py`) | `margin_ui`, `margin_linear_ui`, `train_word_clocks`, `pi_code_error`, `threshold_code_error`, `offset_before_mv`, `offset_after_mv` |
+| `model` | `benches/lane.py --bench model`: the blocks characterised at the corner (`model/characterise/`), the model's parameter file, the RTL's training on the model of 8 lanes under Verilator (`rtl/tb/logic/run.py --train`), the model's margins at the trained codes (`model/ser.py`) | `margin_ui`, `margin_linear_ui`, `train_word_clocks`, `pi_code_error`, `threshold_code_error`, `offset_before_mv`, `offset_after_mv` |
 | `lane` | `benches/lane.py`: the same characterisation and training (lanes of zero offset and skew), then the whole transistor lane on lane 0's codes (peaking code included), in two segments run side by side, each from an operating point (ngspice's transient op) with warm-up symbols of its own, joined in the analysis: PRBS7 through pads and channel, the six slicers decoded and compared with the symbols sent, each clock's sub-eyes on its own symbols, and the model's noiseless eye of the same run; the linearity pattern at the trained de-emphasis and, where that is not 0, again after a register write to 0 (rlm_0db); the energy of the four supplies and of the serialisers' clock pins | `symbol_errors`, `symbols`, `subeye_height_mv`, `subeye_width_ui`, `energy_pj_bit`, `rlm_trained`, `rlm_0db`, `agree_height_pct`, `agree_width_pct` |
 | `mismatch` | `benches/mismatch.py`: 20 fixed, named seeds, each drawing delvtrand at vt_sigma_1fin/sqrt(nfin) on every device of the six slicers and their threshold selectors and of the WCK buffer, PI and clock driver (per-seed copies of the blocks); each seed's six slicer offsets by an 8-step bisection of a DC input behind the equaliser's output impedance, and its PI DNL from one short run of the WCK path (the slicers' clock inputs as their measured capacitance, 4-period dwells, 4 ps), measured by `benches/pi_post.py`; two ngspice runs side by side | `offset_sigma_mv`, `offset_mean_mv`, `pi_dnl_lsb`, `pi_dnl_worst_seed`, `samples`, `vt_sigma_1fin_mv`, `cpu_s` |
-| `characterise` | `benches/characterise.toml` + `model/characterise.py`: the blocks measured at one corner for the bit-by-bit model (DC levels of the transmit path, its step into the channel, crosstalk, the PI's 64 phases, the ladder, the slicer's aperture, the selector's settling), written as the model's parameter file; no row (`make characterise CORNER=tt`; the model and lane benches call the same function) | `cpu_PART_s` and the parts' figures |
+| `characterise` | `benches/characterise.toml` + `model/characterise/` (`python3 -m model.characterise`): the blocks measured at one corner for the bit-by-bit model (DC levels of the transmit path, its step into the channel, crosstalk, the PI's 64 phases, the ladder, the slicer's aperture, the selector's settling), written as the model's parameter file; no row (`make characterise CORNER=tt`; the model and lane benches call the same function) | `cpu_PART_s` and the parts' figures |
 
 The mismatch bench draws each of its 20 seeds once and measures both parts from the same die:
 offsets against the ladder's tap (the selector, the hold capacitor and the kickback included;

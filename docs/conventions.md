@@ -9,9 +9,9 @@ specification's block list; this page fixes what that list leaves to the design.
 | `analog/NAME.sp` | one leaf block a file, one `.subckt NAME` with the ports of the block list (supplies last); a `[[cell]]` of `signoff/ebb_quad.toml` |
 | `analog/tx.sp`, `analog/rx.sp`, `analog/lane.sp` | the levels above the leaves; `.include`d by the decks, never cells |
 | `channel/` | the channel: `channel.sp` (RLGC ladder), its equations and its checks; no IP, no cell |
-| `benches/` | plain ngspice decks (`BLOCK_ANALYSIS.sp` or a bench name of the table) and the command benches (`lane.py`) |
+| `benches/` | plain ngspice decks (`BLOCK_ANALYSIS.sp` or a bench name of the table) and the command benches (`lane.py` and its modules `lane_*.py`) |
 | `ebbquad/` | Python: stimulus, measurements, ngspice runner; product code with tests in `tests/` |
-| `model/` | the bit-by-bit model (`model/README.md`), its characterisation of the blocks (`model/characterise.py`) and the parameter files it wrote (`model/params/CORNER.json`) |
+| `model/` | the bit-by-bit model (`model/README.md`), its characterisation of the blocks (`model/characterise/`, one module a part) and the parameter files it wrote (`model/params/CORNER.json`) |
 | `rtl/` | the logic (SystemVerilog, `rtl/sources.f`) and its benches (`rtl/tb/logic`, `rtl/tb/reset`) |
 | `build/` | every run folder and generated deck; never committed |
 

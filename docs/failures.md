@@ -252,8 +252,8 @@ Short notes, newest last within each block. Each names the run or check that sho
   product took about 10 ms with OpenBLAS's threads and 1 ms on one (2026-12-19, `make
   bench-model` drafts). Fix: bench_speed.py and report.py set OPENBLAS_NUM_THREADS=1 before numpy
   is imported (one core, as the benchmark states).
-## Characterisation for the model (model/characterise.py)
-Decks written by model/characterise.py's functions at tt, run by hand with ngspice in
+## Characterisation for the model (model/characterise/)
+Decks written by model/characterise/'s functions at tt, run by hand with ngspice in
 build/dev/ (not committed) while designing, and then through `signoff sim
 benches/characterise.toml characterise`, 2026-12-19 (docs/runs.md, "Characterisation for the
 model").
@@ -507,7 +507,7 @@ benches/ctle.sp; the committed block's figures are in its header and docs/runs.m
   converge, gmin and source stepping failed, and its fall-back, a transient operating point,
   gave a pad of 120 mV for a source that puts it at 50 mV; the curve then did not rise and the
   part stopped (a check that can't pass fails). Cause: the point needs more than 50 iterations
-  from the one before. Fix: the ctle deck sets itl2 = 400 (model/characterise.py, ctle_deck);
+  from the one before. Fix: the ctle deck sets itl2 = 400 (model/characterise/ctle.py, ctle_deck);
   every point converged directly after it, at every code.
 - **Open: the model's form still misses the ctle's large falls into the lowest level** (the lane
   runs L11 .. L13 against the model at code 1, docs/runs.md, "The receive stage at each peaking
@@ -616,7 +616,7 @@ benches/ctle.sp; the committed block's figures are in its header and docs/runs.m
   time (no breakpoints) first ran with each waveform ending at its last corner: ngspice's pwl()
   carried the last slope on, the streams rose without end after their last change, and
   segment B decided 11 symbols wrong at its end (C3L5, re-analysed). Fix: every B source held
-  flat for 1 us before its first and after its last corner (benches/lane.py, source_lines).
+  flat for 1 us before its first and after its last corner (benches/lane_deck.py, source_lines).
 - **A stop time off the 4 ps grid.** The same run's segment B ended at 153 UI, off linearize's
   4 ps grid, and its data stopped one grid point short of the stop time, which the analysis
   refused. Fix: each segment's length a multiple of 4 UI, checked (segment_plan).

@@ -70,7 +70,7 @@ The lane bench's time frame: the serialiser's symbol k opens its window at k*UI 
 trapezoid before its 100 ohm), as benches/lane.py places it; the wi node itself lags it by
 0.03 ps (run K1 at tt, docs/runs.md, "Characterisation for the model").
 
-What the characterisation (model/characterise.py) puts in each entry, beyond the comments above
+What the characterisation (model/characterise/) puts in each entry, beyond the comments above
 (the figures from runs K1 to K3 of docs/runs.md, "Characterisation for the model"):
 - `tx`: operating points of the pre-drivers and the driver, the s2d's static outputs behind
   1 kohm, the channel's DC series resistance and the DRAM end's 50 ohm. A rail whose main and

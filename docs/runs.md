@@ -1614,3 +1614,8 @@ took 188.7 and 209.7, and on 2 cores that is 95 to 105 minutes at the least, nea
 120. The mismatch bench (51 .. 57 CPU-minutes) and the flow bench with its fault (21 .. 22) are
 what came in; the attempts at the mismatch bench's cost are in "Mismatch (2026-12-20)", Cost,
 and a catch of fault_layout that does not rerun the flow to its global route is not built.
+
+Paths moved since these runs (commands above stay as run): model/characterise.py is now the package
+model/characterise/ (run as `python3 -m model.characterise`), and benches/lane.py keeps the bench's
+entry with its code in benches/lane_deck.py, lane_segments.py, lane_analysis.py, lane_report.py and
+lane_model.py.
