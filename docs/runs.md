@@ -1687,3 +1687,8 @@ What the rows read, and what changed:
   operating point), the reference load's about 11 s a code.
 - Not run: the new deck at ss and ff with every code (`make driver-sweep CORNER=ss`, ff); the
   whole `signoff run` (the lead runs CI).
+
+Paths moved since these runs (commands above stay as run): model/characterise.py is now the package
+model/characterise/ (run as `python3 -m model.characterise`), and benches/lane.py keeps the bench's
+entry with its code in benches/lane_deck.py, lane_segments.py, lane_analysis.py, lane_report.py and
+lane_model.py.
