@@ -1,4 +1,4 @@
-"""Tests of the characterisation's parsing and measuring functions (model/characterise.py) on
+"""Tests of the characterisation's parsing and measuring functions (model/characterise) on
 signals with known answers and on the project's own test inputs in tests/cases/ (char_*).
 
 No ngspice run here: the decks' runs are the bench's (benches/characterise.toml); the runner

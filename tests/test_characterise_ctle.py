@@ -1,4 +1,4 @@
-"""Tests of the characterisation's CTLE part (model/characterise.py, part 8) on runs made here.
+"""Tests of the characterisation's CTLE part (model/characterise/ctle.py, part 8) on runs made here.
 
 A stage of known static curve and known step is simulated in Python: the pad's waveform from
 the deck's own source schedule through the pad's RC, the output the curve's levels through the

@@ -1,4 +1,4 @@
-"""Tests of the characterisation's process layout (model/characterise.py, layout): every part runs
+"""Tests of the characterisation's process layout (model/characterise/run.py, layout): every part runs
 once, the PI part from the start in a worker of its own at 3 jobs, and never more ngspice runs
 at once than the jobs given."""
 

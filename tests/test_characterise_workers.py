@@ -1,4 +1,4 @@
-"""Tests of the characterisation's workers (model/characterise.py: _Side, _Watch, characterise):
+"""Tests of the characterisation's workers (model/characterise/run.py: _Side, _Watch, characterise):
 a failure anywhere stops every worker process and every ngspice run at once, instead of
 waiting for them. No ngspice: the workers sleep (time.sleep) or fail (int('x')), and the runs
 here are `sleep` children started through ebbquad.spicerun."""
@@ -143,7 +143,14 @@ def test_a_worker_dies_with_the_process_that_started_it(tmp_path):
     parent = subprocess.Popen([sys.executable, "-c", script], stdout=subprocess.PIPE, text=True, cwd=tmp_path)
     try:
         pid = int(parent.stdout.readline())
-        time.sleep(1.0)                             # the worker is up and has set its signal
+        # the worker is up and has set its signal once it sleeps in its target (_side_main sets
+        # the signal before it calls the target): a spawned process's start-up took over 1 s
+        # at a load average of 16, so a fixed wait raced it
+        ready = time.monotonic() + 60
+        while "nanosleep" not in Path(f"/proc/{pid}/wchan").read_text():
+            if time.monotonic() > ready:
+                pytest.fail(f"worker {pid} did not reach its target's sleep in 60 s")
+            time.sleep(0.05)
         os.kill(parent.pid, signal.SIGKILL)
         parent.wait()
         end = time.monotonic() + 5

@@ -37,7 +37,7 @@ STEP_LENGTH = 12e-9           # s: the step's samples end here; from STEP_SPLICE
                               # the channel's own linear tail (channel/rlgc.py), scaled to meet
                               # the transistor run there and the DC table's level at the end
 STEP_DT = 2e-12               # s between samples of the step and the crosstalk
-STEP_TSTEP = 2e-12            # largest transient step (benches/driver.sp's)
+STEP_TSTEP = 2e-12            # largest transient step (benches/driver.sp stepped at 2 ps when this part was written; it now steps at 4 ps)
 STEP_PRE = 0.002              # a step's samples start where it first leaves 0 by this share
 POWER_UP = 200e-12            # s, supplies ramp from 0 V (uic start)
 
