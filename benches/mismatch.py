@@ -202,6 +202,8 @@ PI_PERIOD = 250e-12                      # WCK period
 PI_SHORT = 4 * PI_PERIOD + PI_PERIOD / 64
 PI_LONG = 5 * PI_PERIOD + PI_PERIOD / 64
 PI_STEP = 4e-12                          # largest transient step: the header's Step
+PI_SETTLE = "last"                       # how a dwell is read (ebbquad.pi_measure.analyse)
+PI_CROSSING = "linear"                   # how a crossing is read between points
 PI_EDGE = 25e-12                         # 0-100 % edge of the bench's WCK and code trapezoids
 HOLD_S = 1e-6                            # flat pieces of a pwl() source before / after its corners
 PI_VECTORS = pi_post.VECTORS
@@ -338,7 +340,7 @@ def pi_deck(header, cells_file, seed, vdd, step=PI_STEP, t1=PI_T1, short=PI_SHOR
             ".options klu",
             ".save " + " ".join(PI_VECTORS),
             ".control", "set noaskquit",
-            f"tran {step:.4g} {tstop:.10g} 0 {step:.4g}",
+            f"tran {step:.10g} {tstop:.10g} 0 {step:.10g}",
             "rusage all", "set wr_vecnames",
             "wrdata pi_wave.txt " + " ".join(PI_VECTORS),
             ".endc", ".end"]
@@ -502,8 +504,9 @@ def measure_offsets(folder, header, cells_file, seed, vdd, slicers=OFFSET_SLICER
     return offsets, cpu, (points, iters)
 
 
-def measure_pi(folder, header, cells_file, seed, vdd, **deck_args):
-    """One seed's PI figures (benches/pi_post.py's measure on its short run), its CPU seconds."""
+def measure_pi(folder, header, cells_file, seed, vdd, crossing=None, settle=None, **deck_args):
+    """One seed's PI figures (benches/pi_post.py's measure on its short run, read with
+    crossing and settle: PI_CROSSING and PI_SETTLE unless given), its CPU seconds."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     text, tstop = pi_deck(header, cells_file, seed, vdd, **deck_args)
@@ -511,7 +514,7 @@ def measure_pi(folder, header, cells_file, seed, vdd, **deck_args):
     deck.write_text(text)
     log = folder / pi_post.LOG
     spicerun.run_ngspice(deck, tstop, log)
-    figures = pi_post.measure(folder, vdd)
+    figures = pi_post.measure(folder, vdd, crossing=crossing or PI_CROSSING, settle=settle or PI_SETTLE)
     (folder / "pi_summary.json").write_text(json.dumps(
         {"seed": seed, "delays_ps": figures["_delays_ps"], "steps_lsb": figures["_steps_lsb"],
          "figures": {k: v for k, v in figures.items() if not k.startswith("_")}}, indent=1))
@@ -619,6 +622,12 @@ def run(args):
     pi_args = {"step": args.pi_step * 1e-12} if args.pi_step else {}
     if args.pi_short:
         pi_args["short"] = args.pi_short * PI_PERIOD + PI_PERIOD / 64
+    if args.pi_long:
+        pi_args["long"] = args.pi_long * PI_PERIOD + PI_PERIOD / 64
+    if args.pi_settle:
+        pi_args["settle"] = args.pi_settle
+    if args.pi_crossing:
+        pi_args["crossing"] = args.pi_crossing
     offsets, pis, cpu = {}, {}, {"offset": {}, "pi": {}}
     counts = {"offset": [0, 0], "pi": [0, 0]}
     start = time.time()
@@ -699,7 +708,14 @@ def main(argv=None):
     parser.add_argument("--pi-step", type=float, metavar="PS",
                         help="the PI run's largest step in ps (by hand; default PI_STEP)")
     parser.add_argument("--pi-short", type=int, metavar="N",
-                        help="the PI run's short dwell in WCK periods, + 1 LSB (by hand; default 2)")
+                        help="the PI run's short dwell in WCK periods, + 1 LSB (by hand; default 4)")
+    parser.add_argument("--pi-long", type=int, metavar="N",
+                        help="the PI run's dwell at a quadrant's entry in WCK periods, + 1 LSB "
+                             "(by hand; default 5)")
+    parser.add_argument("--pi-settle", choices=pm.SETTLE_METHODS,
+                        help="how the PI run's dwells are read (by hand; default PI_SETTLE)")
+    parser.add_argument("--pi-crossing", choices=pm.CROSSING_METHODS,
+                        help="how the PI run's crossings are read (by hand; default PI_CROSSING)")
     parser.add_argument("--pi-ref", metavar="JSON",
                         help="a pi bench's pi_summary.json: print each seed's largest step "
                              "difference from it (the agreement check by hand, with --nominal)")

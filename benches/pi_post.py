@@ -44,6 +44,8 @@ VECTORS = ["v(wi)", "v(ck)", "v(ckb)", "v(s0)", "v(s1)", "v(t0)", "v(t7)", "v(t1
 NAMES = ["wi", "ck", "ckb", "s0", "s1", "t0", "t7", "t14", "i_wck"]
 # the counts of ngspice's `rusage all` that are printed as figures, and the label of each line
 COUNTS = {"tran_points": "Transient timepoints", "tran_iterations": "Transient iterations"}
+# how the pi bench reads ck's and wi's crossings between time points (ebbquad.pi_measure.crossings)
+CROSSING = "linear"
 
 def spice_number(word):
     """A SPICE number with its scale suffix (1p, 50n, 2.5meg, 1e-9) as a float: the channel's
@@ -84,8 +86,9 @@ def solver_counts(log_text, deck_text):
     return counts
 
 
-def measure(folder, vdd):
-    """The figures (dict) of the run in folder; raises PiMeasureError or SpiceError."""
+def measure(folder, vdd, crossing=CROSSING, settle="last"):
+    """The figures (dict) of the run in folder; raises PiMeasureError or SpiceError. crossing and
+    settle: ebbquad.pi_measure.analyse's readings (the pi bench: CROSSING and "last")."""
     folder = Path(folder)
     deck = folder / DECK
     if not deck.is_file():
@@ -105,7 +108,7 @@ def measure(folder, vdd):
                                         f"{stop:.6g} s ({data})")
     t, w = spicerun.read_wrdata(data, VECTORS)
     waves = {name: w[vector] for name, vector in zip(NAMES, VECTORS)}
-    figures = pi_measure.analyse(t, waves, vdd)
+    figures = pi_measure.analyse(t, waves, vdd, crossing=crossing, settle=settle)
     figures.update(counts)
     return figures
 

@@ -34,10 +34,18 @@ SEQUENCE = list(range(CODES)) + [0]      # the code of dwell n, n = 0 .. 64
 DWELLS = len(SEQUENCE)
 LONG = [n >= 1 and SEQUENCE[n] % codes.PI_UNITS == 0 for n in range(DWELLS)]  # dwells 16 32 48 64
 MIN_SETTLE_S = 250e-12                   # a settled edge comes at least this long after its change
+FIRST_EDGE_S = 100e-12                   # geometric: the first edge read comes this long after the change
+RATIO_KICK_LSB = 0.1                     # geometric: dwells that move this much give the ratio
+RATIO_BOUNDS = (0.1, 0.6)                # geometric: a settling ratio a period outside is refused
+RATIO_LEAST = 8                          # geometric: the fewest dwells to measure the ratio on
+GEOMETRIC_PERIODS = 3                    # geometric: the last periods of a dwell read
+RESIDUAL_CHECK_LSB = 0.1                 # geometric: largest residual of a dwell's extrapolation
+SETTLE_METHODS = ("last", "geometric")   # analyse(): how a dwell's delay is read
 SCHEDULE_TOL_S = 3e-12                   # a code bit's edge must lie this close to its place
 PERIOD_TOL_S = 0.05e-12                  # wi's periods must agree to this
 SETTLE_CHECK_LSB = 0.25                  # largest move allowed from the period before the settled one
 BITS = ("s0", "s1", "t0", "t7", "t14")  # the code bits that benches/pi.sp writes
+CROSSING_METHODS = ("linear", "cubic")  # crossings(): how a crossing is read between points
 
 
 class PiMeasureError(ValueError):
@@ -52,12 +60,49 @@ def _trace(t, v, name):
         raise PiMeasureError(str(error)) from None
 
 
-def crossings(t, v, level, rising=True, name="v"):
-    """Times (s) at which v crosses level upward (rising) or downward, linearly interpolated."""
+def crossings(t, v, level, rising=True, name="v", method="linear"):
+    """Times (s) at which v crosses level upward (rising) or downward.
+
+    method "linear" (the default, which model/characterise.py uses): the straight line between
+    the two points about the crossing. "cubic": the cubic through the four points about it
+    (cubic_crossing), the straight line where the crossing lies in the first or last interval
+    of the data."""
+    if method not in CROSSING_METHODS:
+        raise PiMeasureError(f"no crossing method {method!r} (one of {', '.join(CROSSING_METHODS)})")
     t, v = _trace(t, v, name)
     above = v > level
     idx = np.flatnonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))
-    return t[idx] + (level - v[idx]) / (v[idx + 1] - v[idx]) * (t[idx + 1] - t[idx])
+    lin = t[idx] + (level - v[idx]) / (v[idx + 1] - v[idx]) * (t[idx + 1] - t[idx])
+    if method == "linear":
+        return lin
+    out = lin.copy()
+    for k, i in enumerate(idx):
+        if 1 <= i and i + 2 < t.size:
+            out[k] = cubic_crossing(t[i - 1:i + 3], v[i - 1:i + 3], level)
+    return out
+
+
+def cubic_crossing(t4, v4, level):
+    """The time (s) at which the cubic through four points (t4, v4) crosses level between the
+    middle two, where the data cross it (v4[1] and v4[2] on either side of level, or one of
+    them on it). Of several such roots the one nearest the straight line's crossing; PiMeasureError on
+    points that do not cross there or are not four with rising times."""
+    t4, v4 = np.asarray(t4, dtype=float), np.asarray(v4, dtype=float) - level
+    if t4.shape != (4,) or v4.shape != (4,) or not (np.all(np.isfinite(t4)) and np.all(np.isfinite(v4))):
+        raise PiMeasureError("a cubic crossing needs four finite points")
+    if np.any(np.diff(t4) <= 0):
+        raise PiMeasureError("a cubic crossing needs rising times")
+    if not (v4[1] * v4[2] <= 0 and v4[1] != v4[2]):
+        raise PiMeasureError("the middle two points of a cubic crossing do not cross the level")
+    h = t4[2] - t4[1]
+    x = (t4 - t4[1]) / h                 # the middle interval is [0, 1]
+    lin = v4[1] / (v4[1] - v4[2])
+    coef = np.polyfit(x, v4, 3)          # exact through four points
+    roots = np.roots(coef) if np.any(coef[:3]) else np.roots(coef[3:])
+    real = roots.real[(np.abs(roots.imag) < 1e-9) & (roots.real >= -1e-12) & (roots.real <= 1 + 1e-12)]
+    if real.size == 0:                   # rounding at an end of the interval: the line's answer
+        return float(t4[1] + lin * h)
+    return float(t4[1] + real[np.argmin(np.abs(real - lin))] * h)
 
 
 def wrap(x, period):
@@ -219,6 +264,84 @@ def dwell_delays(ck_edges, wi_edges, times, period, min_settle=MIN_SETTLE_S):
     return out, counts, before
 
 
+def period_delays(ck_edges, wi_edges, times, period, periods, first_after=FIRST_EDGE_S):
+    """Per dwell n = 0 .. 64, the delay (s) of ck in each of its last `periods` WCK periods: an
+    array (DWELLS, periods) whose column j is the period [T_(n+1) - (periods - j)*period,
+    T_(n+1) - (periods - j - 1)*period), the last column the last period (dwell_delays' settled
+    one). Each such period must lie within the dwell (from T_n on; dwell 0 from the start) and
+    hold a rising edge of ck, and the dwell's first edge read must come first_after or more
+    after its change (the code taken), else PiMeasureError."""
+    ck = np.asarray(ck_edges, dtype=float)
+    times = np.asarray(times, dtype=float)
+    if times.shape != (DWELLS + 1,):
+        raise PiMeasureError(f"need {DWELLS + 1} change times, got {times.size}")
+    if not (isinstance(periods, (int, np.integer)) and periods >= 2):
+        raise PiMeasureError(f"periods must be a whole number of 2 or more, not {periods!r}")
+    out = np.empty((DWELLS, periods))
+    for n in range(DWELLS):
+        stop = times[n + 1]
+        if n > 0 and stop - periods * period < times[n] - 1e-15:
+            raise PiMeasureError(f"dwell {n} (code {SEQUENCE[n]}) lasts {(stop - times[n]) * 1e12:.1f} ps, "
+                                 f"less than the {periods} periods to read")
+        for j in range(periods):
+            start = stop - (periods - j) * period
+            sel = ck[(ck >= start) & (ck < start + period)]
+            if sel.size == 0:
+                raise PiMeasureError(f"dwell {n} (code {SEQUENCE[n]}) has no rising edge of ck in its "
+                                     f"{periods - j}. period from the end")
+            if j == 0 and n > 0 and sel[0] - times[n] < first_after:
+                raise PiMeasureError(f"dwell {n} (code {SEQUENCE[n]}): its first edge read comes "
+                                     f"{(sel[0] - times[n]) * 1e12:.1f} ps after the change, less than "
+                                     f"{first_after * 1e12:g} ps")
+            out[n, j] = circular_mean(edge_delays(sel, wi_edges, period), period)
+    return out
+
+
+def decay_ratio(delays, period, lsb, kick=RATIO_KICK_LSB, bounds=RATIO_BOUNDS, least=RATIO_LEAST):
+    """(ratio, dwells): the run's settling ratio a WCK period from period_delays' array, the
+    median over the dwells whose delay moved kick LSB or more between their last-but-two and
+    last-but-one periods of (the move between their last two) / (that move). PiMeasureError
+    when fewer than `least` dwells move that much (nothing to measure the settling on) or when
+    the ratio lies outside bounds (no geometric settling: the extrapolation does not apply)."""
+    e = np.asarray(delays, dtype=float)
+    if e.ndim != 2 or e.shape[1] < 3 or not np.all(np.isfinite(e)):
+        raise PiMeasureError("the decay ratio needs three or more finite delays a dwell")
+    first = wrap(e[:, -2] - e[:, -3], period)
+    second = wrap(e[:, -1] - e[:, -2], period)
+    big = np.abs(first) >= kick * lsb
+    if np.count_nonzero(big) < least:
+        raise PiMeasureError(f"only {np.count_nonzero(big)} dwells moved {kick:g} LSB or more between "
+                             f"their last-but-two and last-but-one periods, fewer than {least}: no "
+                             "settling ratio to measure")
+    ratio = float(np.median(second[big] / first[big]))
+    if not bounds[0] <= ratio <= bounds[1]:
+        raise PiMeasureError(f"the settling ratio a period is {ratio:.3f}, outside {bounds[0]:g} .. "
+                             f"{bounds[1]:g}: the kicks do not decay geometrically")
+    return ratio, int(np.count_nonzero(big))
+
+
+def extrapolate(delays, period, ratio):
+    """(settled (s), residual (s), correction (s)) of each dwell from period_delays' array and a
+    settling ratio r a period: the delay decays geometrically towards its settled value, so
+    settled = e_K + (e_K - e_(K-1)) * r / (1 - r) from the last two periods' e_(K-1), e_K; the
+    residual is settled less the same extrapolation one period earlier (from e_(K-2), e_(K-1)),
+    zero on a geometric decay of ratio r (nan with only two periods a dwell); the correction is
+    settled - e_K. Wrapped into [0, period) (settled) and (-period/2, period/2] (the others)."""
+    e = np.asarray(delays, dtype=float)
+    if e.ndim != 2 or e.shape[1] < 2 or not np.all(np.isfinite(e)):
+        raise PiMeasureError("the extrapolation needs two or more finite delays a dwell")
+    if not 0 <= ratio < 1:
+        raise PiMeasureError(f"a settling ratio must lie in [0, 1), not {ratio!r}")
+    gain = ratio / (1 - ratio)
+    correction = wrap(e[:, -1] - e[:, -2], period) * gain
+    if e.shape[1] >= 3:
+        earlier = wrap(e[:, -2] + wrap(e[:, -2] - e[:, -3], period) * gain - e[:, -1], period)  # against e_K
+        residual = correction - earlier
+    else:
+        residual = np.full(e.shape[0], np.nan)
+    return np.mod(e[:, -1] + correction, period), residual, correction
+
+
 def steps(delays, period):
     """The 64 steps (s) between successive dwells, each wrapped into (-period/2, period/2]."""
     d = np.asarray(delays, dtype=float)
@@ -249,8 +372,21 @@ def inl(step, lsb):
     return float(np.max(np.abs(walk)))
 
 
-def analyse(t, waves, vdd, settle_check=SETTLE_CHECK_LSB):
+def analyse(t, waves, vdd, settle_check=SETTLE_CHECK_LSB, crossing="linear", settle="last",
+            residual_check=RESIDUAL_CHECK_LSB):
     """All the figures of the bench from its waveforms: a dict of name -> number.
+
+    crossing: how every crossing is read between time points (crossings: "linear", the
+    default, or "cubic"). settle: how each dwell's delay is read. "last" (the default): the
+    mean of its edges in its last WCK period, with the settling check below. "geometric": the
+    delays of its last three periods (period_delays) extrapolated to their settled value on a
+    geometric decay (extrapolate) whose ratio a period is measured on the same run
+    (decay_ratio, each of ck and ckb its own); the run is refused when a dwell's residual (the
+    extrapolation against the same one a period earlier) exceeds residual_check LSB, and the
+    settle_check on the move of the period before is not applied (the move is the settling that
+    the extrapolation reads). Its figures: settle_ratio (ck's ratio), settle_ratio_dwells (the
+    dwells it was measured on), settle_residual_lsb (the largest |residual|, ck), and
+    settle_correction_lsb (the largest |settled - last period|, ck).
 
     waves: {'wi', 'ck', 'ckb', the code bits of BITS, and optionally 'i_wck' (the WCK supply's
     current, A, ngspice's sign)}. Raises PiMeasureError when the data can't be measured, and
@@ -268,26 +404,41 @@ def analyse(t, waves, vdd, settle_check=SETTLE_CHECK_LSB):
             raise PiMeasureError(f"no waveform {name}")
     if not vdd > 0:
         raise PiMeasureError(f"vdd must be positive, not {vdd!r}")
+    if crossing not in CROSSING_METHODS:
+        raise PiMeasureError(f"no crossing method {crossing!r} (one of {', '.join(CROSSING_METHODS)})")
+    if settle not in SETTLE_METHODS:
+        raise PiMeasureError(f"no settling method {settle!r} (one of {', '.join(SETTLE_METHODS)})")
     t1, short, long = schedule_from_bits(t, {b: waves[b] for b in BITS}, vdd)
     times = change_times(t1, short, long)
     end = times[-1]
-    wi = crossings(t, waves["wi"], vdd / 2, True, "wi")
+    wi = crossings(t, waves["wi"], vdd / 2, True, "wi", crossing)
     period = wck_period(wi, t1 - period_guess(wi), end)
     lsb = period / CODES
-    results = {}
+    results, geometric = {}, {}
     for clock in ("ck", "ckb"):
-        edges = crossings(t, waves[clock], vdd / 2, True, clock)
-        delays, _, before = dwell_delays(edges, wi, times, period)
-        results[clock] = (delays, steps(delays, period), before)
-    delays, step, before = results["ck"]
+        edges = crossings(t, waves[clock], vdd / 2, True, clock, crossing)
+        if settle == "last":
+            delays, _, before = dwell_delays(edges, wi, times, period)
+            last = delays
+        else:
+            # ckb rises half a period from ck, its first edge of a dwell too soon after the change
+            # to lie on the decay: it is read on its last two periods with ck's ratio, unchecked
+            per = period_delays(edges, wi, times, period, GEOMETRIC_PERIODS if clock == "ck" else 2)
+            if clock == "ck":
+                ratio, used = decay_ratio(per, period, lsb)
+            delays, residual, correction = extrapolate(per, period, ratio)
+            last, before = per[:, -1], per[:, -2]
+            geometric[clock] = (ratio, used, residual / lsb, correction / lsb)
+        results[clock] = (delays, steps(delays, period), before, last)
+    delays, step, before, last = results["ck"]
     worst, k = dnl(step, lsb)
-    moved = wrap(delays - before, period) / lsb          # signed, LSB; nan without a period before
+    moved = wrap(last - before, period) / lsb            # signed, LSB; nan without a period before
     if not np.all(np.isfinite(moved)):
         n = int(np.flatnonzero(~np.isfinite(moved))[0])
         raise PiMeasureError(f"dwell {n} (code {SEQUENCE[n]}) has no edge in the period before its last "
                              "to check the settling on")
     n_moved = int(np.argmax(np.abs(moved)))
-    d_b, step_b, _ = results["ckb"]
+    d_b, step_b, _, _ = results["ckb"]
     figures = {
         "dnl_lsb": worst,
         "nonmonotonic_steps": nonmonotonic(step),
@@ -311,7 +462,17 @@ def analyse(t, waves, vdd, settle_check=SETTLE_CHECK_LSB):
         "dwell_long_ps": long * 1e12,
         "first_change_ns": t1 * 1e9,
     }
-    if figures["settle_check_lsb"] > settle_check:
+    if settle == "geometric":
+        ratio, used, residual, correction = geometric["ck"]
+        n_res = int(np.argmax(np.abs(residual)))
+        figures.update({"settle_ratio": ratio, "settle_ratio_dwells": used,
+                        "settle_residual_lsb": float(abs(residual[n_res])),
+                        "settle_correction_lsb": float(np.max(np.abs(correction)))})
+        if abs(residual[n_res]) > residual_check:
+            raise PiMeasureError(f"not settled geometrically: at dwell {n_res} (code {SEQUENCE[n_res]}) the "
+                                 f"extrapolation differs from the one a period earlier by "
+                                 f"{abs(residual[n_res]):.3f} LSB, more than {residual_check:g} LSB")
+    elif figures["settle_check_lsb"] > settle_check:
         raise PiMeasureError(f"not settled: at dwell {n_moved} (code {SEQUENCE[n_moved]}) the period before the "
                              f"measured one differs from it by {figures['settle_check_lsb']:.3f} LSB, more "
                              f"than {settle_check:g} LSB; lengthen the dwell")
