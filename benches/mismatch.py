@@ -199,11 +199,12 @@ C_CKIN = 0.7115e-15                      # one slicer's clock input: charge of a
                                          # three clocked slicers over vdd, /3 (header, M-runs)
 PI_T1 = 2.3e-9                           # first change (s): the header's Start
 PI_PERIOD = 250e-12                      # WCK period
-PI_SHORT = 4 * PI_PERIOD + PI_PERIOD / 64
+PI_SHORT = 3 * PI_PERIOD + PI_PERIOD / 64   # dwell: the header's Dwell
 PI_LONG = 5 * PI_PERIOD + PI_PERIOD / 64
-PI_STEP = 4e-12                          # largest transient step: the header's Step
-PI_SETTLE = "last"                       # how a dwell is read (ebbquad.pi_measure.analyse)
-PI_CROSSING = "linear"                   # how a crossing is read between points
+PI_STEP = PI_PERIOD / 64                 # largest transient step, 3.90625 ps: the header's Step
+PI_SETTLE = "geometric"                  # each dwell's settled delay extrapolated from its last
+                                         # three periods (ebbquad.pi_measure.analyse): the header's Reading
+PI_CROSSING = "cubic"                    # crossings read on the cubic through four points
 PI_EDGE = 25e-12                         # 0-100 % edge of the bench's WCK and code trapezoids
 HOLD_S = 1e-6                            # flat pieces of a pwl() source before / after its corners
 PI_VECTORS = pi_post.VECTORS

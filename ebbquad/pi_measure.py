@@ -52,6 +52,14 @@ class PiMeasureError(ValueError):
     """Data that can't be measured: the message says what."""
 
 
+class TooFewKicks(PiMeasureError):
+    """decay_ratio: too few dwells move enough to measure the settling ratio on."""
+
+    def __init__(self, dwells, message):
+        super().__init__(message)
+        self.dwells = dwells
+
+
 def _trace(t, v, name):
     """The checks of ebbquad.measure on a waveform, raising PiMeasureError."""
     try:
@@ -310,7 +318,7 @@ def decay_ratio(delays, period, lsb, kick=RATIO_KICK_LSB, bounds=RATIO_BOUNDS, l
     second = wrap(e[:, -1] - e[:, -2], period)
     big = np.abs(first) >= kick * lsb
     if np.count_nonzero(big) < least:
-        raise PiMeasureError(f"only {np.count_nonzero(big)} dwells moved {kick:g} LSB or more between "
+        raise TooFewKicks(int(np.count_nonzero(big)), f"only {np.count_nonzero(big)} dwells moved {kick:g} LSB or more between "
                              f"their last-but-two and last-but-one periods, fewer than {least}: no "
                              "settling ratio to measure")
     ratio = float(np.median(second[big] / first[big]))
@@ -381,12 +389,16 @@ def analyse(t, waves, vdd, settle_check=SETTLE_CHECK_LSB, crossing="linear", set
     mean of its edges in its last WCK period, with the settling check below. "geometric": the
     delays of its last three periods (period_delays) extrapolated to their settled value on a
     geometric decay (extrapolate) whose ratio a period is measured on the same run
-    (decay_ratio, each of ck and ckb its own); the run is refused when a dwell's residual (the
-    extrapolation against the same one a period earlier) exceeds residual_check LSB, and the
-    settle_check on the move of the period before is not applied (the move is the settling that
-    the extrapolation reads). Its figures: settle_ratio (ck's ratio), settle_ratio_dwells (the
-    dwells it was measured on), settle_residual_lsb (the largest |residual|, ck), and
-    settle_correction_lsb (the largest |settled - last period|, ck).
+    (decay_ratio on ck's edges; ckb, whose first edge of a dwell comes too soon after the
+    change to lie on the decay, is read on its last two periods with ck's ratio). The run is
+    refused when a dwell's residual (ck's extrapolation against the same one a period earlier)
+    exceeds residual_check LSB; the settle_check on the move of the period before is not
+    applied (that move is the settling that the extrapolation reads). Where fewer than
+    RATIO_LEAST dwells move RATIO_KICK_LSB or more to measure the ratio on, the ratio is 0: each
+    dwell is read on its last period and the residual is that period's move, so a dwell that
+    moved more than residual_check still refuses the run. Its figures: settle_ratio (ck's),
+    settle_ratio_dwells (the dwells that moved enough), settle_residual_lsb (the largest
+    |residual|, ck) and settle_correction_lsb (the largest |settled - last period|, ck).
 
     waves: {'wi', 'ck', 'ckb', the code bits of BITS, and optionally 'i_wck' (the WCK supply's
     current, A, ngspice's sign)}. Raises PiMeasureError when the data can't be measured, and
@@ -425,7 +437,10 @@ def analyse(t, waves, vdd, settle_check=SETTLE_CHECK_LSB, crossing="linear", set
             # to lie on the decay: it is read on its last two periods with ck's ratio, unchecked
             per = period_delays(edges, wi, times, period, GEOMETRIC_PERIODS if clock == "ck" else 2)
             if clock == "ck":
-                ratio, used = decay_ratio(per, period, lsb)
+                try:
+                    ratio, used = decay_ratio(per, period, lsb)
+                except TooFewKicks as few:
+                    ratio, used = 0.0, few.dwells      # the last period, its move checked
             delays, residual, correction = extrapolate(per, period, ratio)
             last, before = per[:, -1], per[:, -2]
             geometric[clock] = (ratio, used, residual / lsb, correction / lsb)

@@ -11,6 +11,7 @@ or the kit is missing) to check the sign of delvtrand that the bench's header st
 import importlib.util
 import math
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -323,9 +324,37 @@ def test_pi_deck_writes_what_the_measurement_reads():
     assert rq[1] - rises[1] == pytest.approx(62.5e-12, abs=1e-15)
     # the slicers' clock inputs as their capacitance; one largest step; the data the post reads
     assert "Cl_ck ck 0 {3*c_ckin}" in deck and "Cl_ckb ckb 0 {3*c_ckin}" in deck
-    assert f"tran {bench.PI_STEP:.4g} " in deck
+    assert f"tran {bench.PI_STEP:.10g} " in deck
     assert "wrdata pi_wave.txt " + " ".join(bench.pi_post.VECTORS) in deck
     assert "wckbuf_s01_wck" in deck and "pi_s01_pi" in deck and "ckdrv_s01_ckd" in deck
+
+
+def test_pi_run_steps_on_a_grid_that_every_period_shares():
+    # the largest step is the WCK period / 64 written to ten digits: every time point then sits
+    # at the same place in each period (and a dwell of whole periods + 1 LSB is a whole number
+    # of steps), so that no period is read on other points than the one before it
+    assert bench.PI_STEP * 64 == pytest.approx(bench.PI_PERIOD, rel=1e-12)
+    deck, _ = bench.pi_deck("h.sp", "c.sp", "s01", VDD)
+    step = float(re.search(r"(?m)^tran (\S+) ", deck)[1])
+    assert step == pytest.approx(3.90625e-12, rel=1e-9)
+    assert (bench.PI_SHORT / step) == pytest.approx(3 * 64 + 1, abs=1e-6)
+    assert (bench.PI_LONG / step) == pytest.approx(5 * 64 + 1, abs=1e-6)
+
+
+def test_pi_part_reads_geometric_settling_on_cubic_crossings(tmp_path, monkeypatch):
+    seen = {}
+
+    def measure(folder, vdd, crossing="linear", settle="last"):
+        seen.update(crossing=crossing, settle=settle)
+        return {"dnl_lsb": 0.3, "_delays_ps": [0.0] * 65, "_steps_lsb": [1.0] * 64}
+
+    monkeypatch.setattr(bench.spicerun, "run_ngspice", lambda deck, tstop, log: None)
+    monkeypatch.setattr(bench.pi_post, "measure", measure)
+    monkeypatch.setattr(bench, "run_cpu", lambda log: 100.0)
+    bench.measure_pi(tmp_path / "pi", "h.sp", "c.sp", "s01", VDD)
+    assert seen == {"crossing": "cubic", "settle": "geometric"}
+    bench.measure_pi(tmp_path / "pi", "h.sp", "c.sp", "s01", VDD, crossing="linear", settle="last")
+    assert seen == {"crossing": "linear", "settle": "last"}
 
 
 def test_offset_deck_drives_each_slicer_through_the_equaliser_impedance():

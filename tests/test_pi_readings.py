@@ -216,8 +216,25 @@ def test_a_dwell_that_settles_otherwise_is_refused():
 
 
 def test_the_ratio_needs_kicks_and_a_sane_ratio():
-    with pytest.raises(pm.PiMeasureError, match="no settling ratio"):
-        pm.analyse(*settling_run(lambda n: 0.0), VDD, settle="geometric")
+    # no kicks: the ratio is 0, each dwell read on its last period (a small move checked)
+    g = pm.analyse(*settling_run(lambda n: 0.0, perturb_lsb={21: 0.3}), VDD, settle="geometric")
+    assert g["settle_ratio"] == 0.0 and g["settle_ratio_dwells"] == 0
+    assert g["dnl_lsb"] == pytest.approx(0.3, abs=1e-6)
+    # kicks of 0.12 LSB (0.078 LSB between the first two edges) give no ratio either: the last
+    # period is read, 0.12 * 0.35**2 = 0.0147 LSB off, and its move 0.0273 LSB passes the check
+    g = pm.analyse(*settling_run(lambda n: 0.12), VDD, settle="geometric")
+    assert g["settle_ratio"] == 0.0 and g["settle_residual_lsb"] == pytest.approx(0.0273, abs=1e-6)
+    assert g["delay_code0_ps"] == pytest.approx(D0 * 1e12, abs=1e-6)
+    assert g["phase_ps_c32"] == pytest.approx((D0 + 32 * LSB + 0.12 * 0.35 ** 4 * LSB) * 1e12, abs=1e-6)
+    # seven dwells kicked 1 LSB: too few for a ratio, and their move of 0.2275 LSB is refused
+    few = {n: (1.0, 0.35) for n in (3, 9, 20, 33, 41, 50, 60)}
+    with pytest.raises(pm.PiMeasureError, match="not settled geometrically"):
+        pm.analyse(*settling_run(lambda n: 0.0, odd=few), VDD, settle="geometric")
+    with pytest.raises(pm.TooFewKicks, match="no settling ratio"):
+        times = pm.change_times(T1, SHORT, LONG)
+        t, w = settling_run(lambda n: 0.0, odd=few)
+        pm.decay_ratio(pm.period_delays(pm.crossings(t, w["ck"], VDD / 2), pm.crossings(t, w["wi"], VDD / 2),
+                                        times, P, 3), P, LSB)
     with pytest.raises(pm.PiMeasureError, match="outside"):
         pm.analyse(*settling_run(_kick, ratio=0.8), VDD, settle="geometric")
     with pytest.raises(pm.PiMeasureError, match="outside"):
