@@ -74,10 +74,12 @@ and its data ended at the first stop (M8).
 
 PI DNL (measure_pi): each seed's wckbuf, pi and ckdrv in one transient that steps the code live
 0, 1, ..., 63 and back to 0, as benches/pi.sp, measured by benches/pi_post.py's measure (and so
-ebbquad/pi_measure.py: the schedule fitted to the code bits, the settled edges of each dwell's
-last period, the settling check of 0.25 LSB against the period before). Against benches/pi.sp,
-five things differ, each held against the pi bench at tt without mismatch (M1: dnl_lsb 0.28328,
-the reference steps; runs M5 .. M19 were scratch decks of the same circuit, build/scratch/):
+ebbquad/pi_measure.py: the schedule fitted to the code bits, each dwell's settled delay, the
+steps and the DNL) with two readings that the pi bench does not use (Reading, below). Against
+benches/pi.sp, six things differ; the first four were each held against the pi bench at tt
+without mismatch (M1: dnl_lsb 0.28328, the reference steps; runs M5 .. M19 were scratch decks
+of the same circuit, build/scratch/). Runs PC1 .. PC18 are those of docs/runs.md, "Cheaper PI
+runs (2026-12-20)".
   Loads: the six slicers on ck and ckb stand as their measured clock-input capacitance, 0.7115 fF
     a slicer (C_CKIN: the charge of a 0 -> vdd swing of ck into three clocked slicers, deciding
     each cycle as in the pi bench, over vdd, /3; 1.494 fC rising and falling, M7). With the
@@ -91,27 +93,52 @@ the reference steps; runs M5 .. M19 were scratch decks of the same circuit, buil
     2.3 ns instead of 3.8: code 0's delay moved 4.1, 1.9, 0.8, 0.4, 0.14, 0.05 ps from a period to
     the next and was within 0.05 ps by the eighth period (M6); at 1.3 ns the settling check
     refused dwell 0 (0.554 LSB, M11).
-  Dwell: 4 WCK periods + 1 LSB a code (the pi bench: 2 + 1 LSB), 5 + 1 LSB for a code that enters
-    a quadrant (16, 32, 48 and the final 0; the pi bench: 6 + 1 LSB); end 67.55 ns. Under
-    mismatch a unit's switching kicks ck's phase much further than at the nominal devices (0.12
-    LSB at the first edge, benches/pi.sp): seed s02's kicks reached 0.98, 0.315 and 0.106 LSB at
-    the first, second and third edge after a change against the fourth, falling about 3 times a
-    period (M31). On the pi bench's 2-period dwells the settling check refused s02 (0.630 LSB at
-    dwell 25 at 5 ps, M28; 0.666 at 4 ps, M30; 0.652 at 2 ps, M29) and s01 (0.402 LSB at dwell
-    42, M32), and s02's dnl_lsb read 0.58 there against 0.31 on 4-period dwells (M31): the
-    second period measured the settling, not the step. 5 + 1 LSB for the quadrant entries held
-    the check (s02's largest move 0.106 LSB, M31).
-  Step: a largest step of 4 ps. At ngspice's largest step every time point of these runs lies
-    on it (the OSDI devices' truncation error never cut it), so ck's edges of about 12 ps are
-    read between points that far apart. On 2-period dwells: 4 ps, 32,209 iterations, every step
-    within 0.0207 LSB of M1 (M14); 5 ps, 27,016, within 0.0524 (M15); 6 ps, 0.112 LSB at step 45
+  Step: a largest step of a WCK period / 64 (PI_STEP, 3.90625 ps, one LSB). At ngspice's largest
+    step every time point of these runs lies on it (the OSDI devices' truncation error never cut
+    it; no source has breakpoints), so ck's edges of about 12 ps are read between points that
+    far apart, and a step that divides the period puts every period of the run on the same
+    points. At 4 ps (62.5 steps a period, the step until PC) successive periods sat on points 2
+    ps apart and their readings alternated: on dwells of 8 periods the last four moved by up to
+    +-0.03 LSB from a period to the next, long after the settling (PC2), which the shorter
+    dwells' checks read as settling (M36, PC3). Trials on 2-period dwells without mismatch: 4 ps,
+    every step within 0.0207 LSB of M1 (M14); 5 ps, 0.0524 (M15); 6 ps, 0.112 LSB at step 45
     (M13), with method=gear 0.115 (M18); 8 ps, with trtol=1 or gear, refused by the settling
-    check (M12, M16, M17).
-  The bench's own PI run without mismatch (M33: signoff sim build/mism.toml mism_nom_agree2, this
-  script with --nominal --part pi --seeds s01 --pi-ref): every step within 0.0653 LSB of M1 (at
-  step 15, the entry into quadrant 1, which the pi bench reads 0.047 .. 0.050 LSB high after its
-  shorter dwell, benches/pi.sp), dnl_lsb 0.2972 at step 62 against M1's 0.28328 at step 62;
-  133.3 CPU-s at a load of about 6.
+    check (M12, M16, M17). Under mismatch on this bench's dwells, a period / 48 (5.21 ps, 18 %
+    fewer iterations) read s03's steps up to 0.031 LSB and its delays up to 0.086 LSB off the
+    reference below (PC13): not kept.
+  Dwell: 3 WCK periods + 1 LSB a code (PI_SHORT; the pi bench: 2 + 1 LSB), 5 + 1 LSB for a code
+    that enters a quadrant (16, 32, 48 and the final 0; the pi bench: 6 + 1 LSB); end 52.55 ns.
+    Under mismatch a unit's switching kicks ck's phase much further than at the nominal devices
+    (0.12 LSB at the first edge, benches/pi.sp): at s03, up to 1.064, 0.384, 0.137, 0.049, 0.017
+    LSB from settled at the first to fifth edge after a change (PC6), falling about 2.8 times a
+    period (the settling ratio below, 0.35 .. 0.37 a period at s01 .. s03, PC5, PC8, PC9). Read on
+    their last period, 2-period dwells misread the settling (s02's dnl_lsb 0.58 against 0.31,
+    M30, M31) and 4-period ones (M31 .. M35, the bench until PC) still held up to 0.05 LSB of it:
+    against the
+    reference below, s03's steps read up to 0.100 LSB off and its dnl_lsb 0.5415 against 0.4848
+    (PC1). 2-period dwells read geometrically (two edges a dwell, the ratio not measurable on
+    them) needed the ratio to 0.01: at 0.33, s03's steps read 0.10 LSB off, at 0.364 0.023 (PC7).
+  Reading: each crossing on the cubic through the four points about it (PI_CROSSING), and each
+    dwell's settled delay extrapolated from its last three periods' delays (PI_SETTLE,
+    "geometric": ebbquad.pi_measure.analyse): settled = e3 + (e3 - e2) r / (1 - r), r the run's
+    own settling ratio a period (the median of (e3 - e2) / (e2 - e1) over the dwells whose e1 ..
+    e2 moved 0.1 LSB or more; 41 .. 46 dwells at s01 .. s03), refused outside 0.1 .. 0.6; the
+    settling check is the extrapolation's residual (the same extrapolation from e1, e2 against
+    it), refused beyond 0.1 LSB (0.011 .. 0.025 LSB at s01 .. s03). References (PC6): s02 and s03
+    on dwells of 8 and 9 periods + 1 LSB at the same step, read on their last period, where the
+    7th and 8th periods after a change agree within 0.0015 LSB. Against them the bench's reading (PC8, PC5)
+    puts every step within 0.0084 LSB (s02) and 0.0115 LSB (s03), every delay within 0.0094 LSB,
+    dnl_lsb 0.3034 against 0.3037 and 0.4807 against 0.4848. On straight-line crossings the same
+    runs read within 0.0104 and 0.0163 LSB (residuals up to 0.043 LSB); at s01 (no reference run)
+    the cubic reading of PC9 puts every step within 0.045 LSB of the 4-period reading of PC1, its
+    dnl_lsb 0.2847 against 0.3247 (the same 4-period edge read on cubic crossings). PC12 (s02
+    on 8-period dwells at 2 ps): REF2PS.
+  The bench's own PI run without mismatch (M33, on the 4-period dwells at 4 ps: signoff sim
+    build/mism.toml mism_nom_agree2, this script with --nominal --part pi --seeds s01 --pi-ref
+    M1): every step within 0.0653 LSB of M1 (at step 15, the entry into quadrant 1, which the pi
+    bench reads 0.047 .. 0.050 LSB high after its shorter dwell, benches/pi.sp), dnl_lsb 0.2972
+    at step 62 against M1's 0.28328 at step 62; 133.3 CPU-s at a load of about 6. Not rerun on
+    this bench's present settings.
 
 Cost: the draw is the specification's and cannot shrink; the PI part is most of it. Each seed's
 PI run, at the cheapest settings above that read settled steps under mismatch, costs 16,896 time
