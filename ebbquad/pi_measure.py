@@ -21,6 +21,13 @@ block list give the DNL in LSB of 3.906 ps, and when the 64 steps wind the phase
 is exactly period/64, so the two readings agree; when they don't wind once (period_sum != period)
 the mean step is no LSB at all, and period/64 still is.
 
+Readings (analyse's options; the defaults are the pi bench's, and model/characterise.py reads
+its crossings with crossings' default): a crossing between two time points on the straight line
+between them ("linear") or on the cubic through the four points about it ("cubic"); a dwell's
+delay on its last period ("last") or extrapolated from its last three periods to their settled
+value on a geometric decay whose ratio a period the same run gives ("geometric": period_delays,
+decay_ratio, extrapolate; the mismatch bench's reading, benches/mismatch.py, Reading).
+
 Units: time in s, voltage in V, current in A. Every function raises PiMeasureError (a ValueError)
 on input it can't measure and never returns a figure then. Nothing here prints.
 """

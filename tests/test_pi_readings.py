@@ -281,3 +281,13 @@ def test_unknown_readings_are_refused():
         pm.analyse(t, w, VDD, settle="aitken")
     with pytest.raises(pm.PiMeasureError, match="crossing method"):
         pm.analyse(t, w, VDD, crossing="quadratic")
+
+
+def test_the_worst_residual_is_named_in_either_order():
+    # residuals -0.1538 (kick 1 LSB, ratio 0.6) and -0.1615 LSB (ratio 0.7): the larger is named
+    for first, second, worst in ((0.6, 0.7, 40), (0.7, 0.6, 10)):
+        t, w = settling_run(_kick, odd={10: (1.0, first), 40: (1.0, second)})
+        with pytest.raises(pm.PiMeasureError, match=f"at dwell {worst} .* by 0.162 LSB"):
+            pm.analyse(t, w, VDD, settle="geometric")
+        g = pm.analyse(t, w, VDD, settle="geometric", residual_check=0.2)
+        assert g["settle_residual_lsb"] == pytest.approx(0.16154, abs=1e-4)

@@ -677,3 +677,17 @@ benches/ctle.sp; the committed block's figures are in its header and docs/runs.m
   ff and q = 1 at ss (Q30), where the slicer's header says q = 1 when inp > inn; kickback onto
   the unheld inn is the likely cause, not checked. The decks that read decisions hold inn on the
   selector's 500 fF.
+
+## Cheaper PI runs (docs/runs.md, "Cheaper PI runs (2026-12-20)")
+- **A step that does not divide the period reads alternate periods on other points.** At 4 ps
+  (62.5 steps a WCK period) the mismatch bench's successive periods sat on points 2 ps apart and
+  their delays alternated by up to +-0.03 LSB long after a kick had settled (PC2), which the
+  3-period check read as settling (M36, PC3). Fix: a step of the period / 64, one LSB (PC6: the
+  7th and 8th periods within 0.0015 LSB).
+- **The 4-period reading still held the kick.** Its fourth edge was up to 0.05 LSB from settled,
+  s03's steps up to 0.108 LSB and its dnl_lsb 0.062 LSB high (PC1 against the 8-period
+  reference PC6). Fix: 3-period dwells whose delay is extrapolated on the geometric decay with
+  the run's own ratio, checked on its residual (every step within 0.0084 .. 0.0115 LSB of the
+  references at s02 and s03, PC5, PC8); 20 % fewer iterations.
+- **Open: the pi bench is no cheaper.** The cubic crossing at 3 and 4 ps and B sources at 2 ps
+  moved its steps by 0.007 .. 0.018 LSB, beyond the 0.005 kept (PC11, PC14, PC16, PC19).

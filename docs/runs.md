@@ -1614,3 +1614,87 @@ took 188.7 and 209.7, and on 2 cores that is 95 to 105 minutes at the least, nea
 120. The mismatch bench (51 .. 57 CPU-minutes) and the flow bench with its fault (21 .. 22) are
 what came in; the attempts at the mismatch bench's cost are in "Mismatch (2026-12-20)", Cost,
 and a catch of fault_layout that does not rerun the flow to its global route is not built.
+
+## Cheaper PI runs (2026-12-20)
+
+Runs PC1 .. PC20. The aim: the PI runs of the `mismatch` bench (88 % of its 51 CPU-minutes) and
+of the `pi` bench (six runs, about 25 CPU-minutes of analysis) cheaper, with the same seeds,
+codes and figures within a stated bound. Two readings were added to `ebbquad/pi_measure.py`
+as options (tests/test_pi_readings.py): crossings on the cubic through the four points about
+each one (`crossings(..., method="cubic")`, the straight line the default, which
+model/characterise.py uses), and a dwell's delay extrapolated from its last three periods on a
+geometric decay whose ratio the same run gives (`analyse(..., settle="geometric")`). Scratch
+configuration `build/pc/pc.toml` (not committed: it includes signoff/ebb_quad.toml and adds
+command benches of `python3 benches/mismatch.py --part pi --seeds ... --workers N` with the
+options shown, and pi decks `build/pc/pi_3ps.sp`, `pi_4ps.sp` (benches/pi.sp with its tran step
+changed) and `pi_bsrc_2p.sp` (its PULSE sources as B sources of pwl(time), written by
+`build/pc/mk_bsrc.py`)); the readings of the waveforms against each other by scratch scripts
+(`build/pc/an*.py`, `pib.py`, not committed). CPU is user + system of `/usr/bin/time -v`
+around `signoff sim`, children included; the machine was shared, load average 5 to 22 over the
+runs (mostly 11 to 21), which moves CPU seconds by a third: the iterations are the load-free
+measure. `signoff sim` of the pi bench runs both its rows' points (wire_wck_scale 1 and 2), two
+ngspice runs.
+
+### The mismatch bench's PI run
+What the data showed: (1) at the former 4 ps step (62.5 steps a WCK period) successive periods
+sit on points 2 ps apart, and their readings alternate: on 8-period dwells the last four periods
+moved by up to +-0.03 LSB from one to the next long after the kick had gone (PC2); at a step of
+the period / 64 (3.90625 ps, one LSB) the 7th and 8th periods after a change agree within
+0.0015 LSB (PC6) and the kicks fall geometrically, at s03 1.064, 0.384, 0.137, 0.049, 0.017 LSB
+from settled at the first to fifth edge (ratio about 0.35 a period). (2) The former 4-period
+reading still held up to 0.05 LSB of the kick. References: 8-period dwells (9 at quadrant
+entries), read on the last period, at the period/64 step for s02 and s03 (PC6) and at 2 ps for
+s02 (PC12).
+
+| run | command (build/pc/pc.toml bench: options) | CPU, wall | points, iterations a seed | figures |
+|---|---|---|---|---|
+| PC1 | `mref4`: `--seeds s01 s02 s03 --workers 3` on the former settings (4-period dwells, 4 ps, last period, straight line) | 500.9 + 1.9 s, 3:45 (163.6 / 168.0 / 167.3 CPU-s a seed) | 16,896; 55,920 / 56,412 / 56,548 | dnl_lsb 0.3179 / 0.3128 / 0.5473: M35's to the digit |
+| PC2 | `mtruth`: `--seeds s02 s03 --pi-short 8 --pi-long 9` (4 ps) | 670.2 + 2.5 s, 9:10 | 32,896; 108,863 / 109,229 | last period 0.3223 / 0.5143; periods 5 .. 8 alternate by up to +-0.03 LSB |
+| PC3 | `m3`: `--seeds s03 --pi-short 3` (4 ps, last period) | 128.8 + 0.6 s, 3:06 | 13,146; 44,233 | refused, dwell 23 0.254 LSB (M36's) |
+| PC4 | `m3b`: s02, 3-period, 4 ps | stopped by hand after 30 s | - | - |
+| PC5 | `m3c`: `--seeds s03 --pi-short 3 --pi-step 3.90625` (last period) | 142.0 + 0.8 s, 4:21 (139.6 of ngspice) | 13,461; 45,080 | last period 0.5829 (check passed); read afterwards, below |
+| PC6 | `mtruthL`: `--seeds s02 s03 --pi-short 8 --pi-long 9 --pi-step 3.90625` | 668.0 + 2.1 s, 8:10 | 33,685; 111,329 / 111,244 | the references: last period 0.3191 / 0.4857 (straight line), 0.3037 / 0.4848 (cubic) |
+| PC7 | `m2L`: `--seeds s03 --pi-short 2 --pi-step 3.90625` | 98.0 + 0.6 s, 2:29 | 9,621; 32,511 | refused on its last period (dwell 55, 0.693 LSB); read geometrically from two edges with a ratio of 0.33 / 0.35 / 0.364 / 0.38: steps up to 0.096 / 0.043 / 0.023 / 0.070 LSB off PC6 (cubic) |
+| PC8 | `m3L`: `--seeds s02 --pi-short 3 --pi-step 3.90625` | 132.3 + 0.7 s, 3:50 | 13,461; 45,092 | read afterwards, below |
+| PC9 | `m3L1`: `--seeds s01 --pi-short 3 --pi-step 3.90625` | 126.0 + 0.7 s, 5:03 | 13,461; 44,599 | read afterwards, below |
+| PC12 | `mtruth2`: `--seeds s02 --pi-short 8 --pi-long 9 --pi-step 2` | 625.3 + 15.6 s, 17:25 | 65,783; 203,649 | the 2 ps reference: last period 0.3061 (straight line), 0.3068 (cubic); the two readings within 0.0049 LSB a step (the bench's own run failed on the geometric reading's ratio, no dwell kicking in its last three periods; read afterwards) |
+| PC13 | `m3s48`: `--seeds s03 --pi-short 3 --pi-step 5.208333333333 --pi-settle geometric --pi-crossing cubic` | 122.1 + 0.7 s, 3:43 | 10,098; 36,945 | dnl 0.4858; steps up to 0.031 LSB and delays up to 0.086 LSB off PC6: not kept |
+
+Readings of 3-period dwells at the period/64 step against the references (largest step and
+delay difference in LSB; dnl_lsb against the reference's own):
+| seed, runs | reading | against PC6 (period/64, 8 periods) | against PC12 (2 ps, 8 periods) |
+|---|---|---|---|
+| s02, PC8 | geometric, cubic (the bench now) | steps 0.0084, delays 0.0086; 0.3034 against 0.3037; ratio 0.350, residual 0.025 | steps 0.0129, delays 0.0446; 0.3034 against 0.3068 |
+| s02, PC8 | geometric, straight line | steps 0.0104, delays 0.0091; 0.3200 against 0.3191; residual 0.043 | steps 0.0182 |
+| s02, PC8 | last period, cubic | steps 0.1404; 0.3525 | - |
+| s02, PC1 | former (4 periods, 4 ps, last, straight line) | steps 0.0547, delays 0.0433; 0.3128 against 0.3191 | steps 0.0571, delays 0.0960; 0.3128 against 0.3061 |
+| s03, PC5 | geometric, cubic (the bench now) | steps 0.0115, delays 0.0094; 0.4807 against 0.4848; ratio 0.367, residual 0.024 | - |
+| s03, PC5 | geometric, straight line | steps 0.0163, delays 0.0156; 0.4817 against 0.4857; residual 0.037 | - |
+| s03, PC1 | former | steps 0.1080, delays 0.0656; 0.5473 against 0.4857 | - |
+| s03, PC3 | geometric on the 4 ps 3-period run | steps 0.0550 (cubic), residual 0.059 | - |
+| s01, PC9 | geometric, cubic (no reference run) | against PC1 read on cubic crossings: steps 0.0448; 0.2847 against 0.3247; ratio 0.355, residual 0.011 | - |
+The 2 ps reference and the period/64 one differ by up to 0.0107 LSB a step and 0.043 LSB a delay
+(cubic, a common shift of about 0.17 ps), 0.0172 LSB a step on the straight line: the cubic is
+kept, being nearer the 2 ps reading at the coarse step. Against the bound asked for (every step
+within about 0.03 LSB, dnl within about 0.02 LSB of the 4-period reading): the new reading holds
+it against the settled references (PC6, PC12), not against the 4-period reading itself, which at
+s03 is 0.108 LSB a step and 0.062 in dnl_lsb off its settled value (PC1 against PC6); so the
+bench's figures move (below), towards the settled DNL.
+
+### The pi bench
+Bound: every step within 0.005 LSB of the committed deck at 2 ps read on the straight line (the
+post script as it is). The references PC15 and PC10 read Z7's figures to the digit.
+
+| run | command | CPU, wall | iterations | figures |
+|---|---|---|---|---|
+| PC15 | `signoff sim signoff/ebb_quad.toml pi --corner tt --out build/sim/PC15_pi2_tt` (both rows' points) | 490.8 + 19.3 s, 7:51 (analysis 460.1 and 464.8 s) | 74,163 / 73,757 | dnl_lsb 0.283336 / 0.310385 (Z7's); read on the cubic: 0.284275, every step within 0.0051 LSB of the straight line |
+| PC10 | the same at ss (`--out build/sim/PC10_pi2_ss`) | 458.5 + 2.0 s, 9:19 (analysis 550.1 and 537.3 s) | 72,640 / 72,386 | 0.560981 / 0.5554 (Z7's); cubic 0.558895, within 0.0040 LSB a step |
+| PC16 | `signoff sim build/pc/pc.toml pi3 --corner tt --out build/sim/PC16_pi3_tt` (3 ps) | 180.8 + 10.5 s, 6:24 | 54,450 | straight line: 0.283201, a step 0.0315 LSB off (step 23); cubic: 0.287608, 0.0176 LSB off |
+| PC11 | `... pi3 --corner ss --out build/sim/PC11_pi3_ss` | 159.1 + 0.9 s, 6:25 | 52,995 | straight line 0.545574, 0.0154 LSB off; cubic 0.554031, 0.0070 LSB off (0.0049 against PC10 read on the cubic) |
+| PC14 | `... pi4 --corner ss --out build/sim/PC14_pi4_ss` (4 ps) | 145.9 + 0.7 s, 3:06 | 43,903 | straight line 0.540880, 0.0201 LSB off; cubic 0.549184, 0.0147 LSB off |
+| PC19 | `... pibs2 --corner tt --out build/sim/PC19_pibs2_tt` (B sources, 2 ps) | 204.8 + 0.8 s, 3:30 | 62,305 (20,034 points) | straight line 0.289877, 0.0099 LSB off; cubic 0.286357, 0.0090 LSB off |
+| PC17, PC18 | the 2 ps reference and 3 ps at ff | stopped by hand after 2 minutes (tt and ss had settled it) | - | - |
+
+None holds the bound, so the pi bench is unchanged (2 ps, straight-line crossings, the last
+period of each dwell); its cost stays about 74,000 iterations a run. Not run: ff, and
+wire_wck_scale 2 but for the references.
