@@ -78,7 +78,7 @@ ebbquad/pi_measure.py: the schedule fitted to the code bits, each dwell's settle
 steps and the DNL) with two readings that the pi bench does not use (Reading, below). Against
 benches/pi.sp, six things differ; the first four were each held against the pi bench at tt
 without mismatch (M1: dnl_lsb 0.28328, the reference steps; runs M5 .. M19 were scratch decks
-of the same circuit, build/scratch/). Runs PC1 .. PC18 are those of docs/runs.md, "Cheaper PI
+of the same circuit, build/scratch/). Runs PC1 .. PC22 are those of docs/runs.md, "Cheaper PI
 runs (2026-12-20)".
   Loads: the six slicers on ck and ckb stand as their measured clock-input capacitance, 0.7115 fF
     a slicer (C_CKIN: the charge of a 0 -> vdd swing of ck into three clocked slicers, deciding
@@ -126,13 +126,16 @@ runs (2026-12-20)".
     settling check is the extrapolation's residual (the same extrapolation from e1, e2 against
     it), refused beyond 0.1 LSB (0.011 .. 0.025 LSB at s01 .. s03). References (PC6): s02 and s03
     on dwells of 8 and 9 periods + 1 LSB at the same step, read on their last period, where the
-    7th and 8th periods after a change agree within 0.0015 LSB. Against them the bench's reading (PC8, PC5)
-    puts every step within 0.0084 LSB (s02) and 0.0115 LSB (s03), every delay within 0.0094 LSB,
-    dnl_lsb 0.3034 against 0.3037 and 0.4807 against 0.4848. On straight-line crossings the same
-    runs read within 0.0104 and 0.0163 LSB (residuals up to 0.043 LSB); at s01 (no reference run)
-    the cubic reading of PC9 puts every step within 0.045 LSB of the 4-period reading of PC1, its
-    dnl_lsb 0.2847 against 0.3247 (the same 4-period edge read on cubic crossings). PC12 (s02
-    on 8-period dwells at 2 ps): REF2PS.
+    7th and 8th periods after a change agree within 0.0015 LSB, and s02 on the same dwells at 2
+    ps (PC12). Against PC6 the bench's reading (PC8, PC5) puts every step within 0.0084 LSB (s02)
+    and 0.0115 LSB (s03), every delay within 0.0094 LSB, dnl_lsb 0.3034 against 0.3037 and
+    0.4807 against 0.4848; against PC12, s02's steps within 0.0129 LSB, dnl_lsb 0.3034 against
+    0.3068 (PC6 itself is within 0.0107 LSB a step of PC12; its delays 0.17 ps earlier, a shift
+    that every code shares). On straight-line crossings the same runs read within 0.0104 and
+    0.0163 LSB of PC6 (residuals up to 0.043 LSB), and PC6 within 0.0172 of PC12. The former
+    reading (PC1) was up to 0.0547 (s02) and 0.108 LSB (s03) a step off PC6, 0.0571 off PC12. At
+    s01 (no reference run) the bench's reading of PC9 puts every step within 0.045 LSB of PC1's
+    4-period edge read on cubic crossings, dnl_lsb 0.2847 against 0.3247. S08REF
   The bench's own PI run without mismatch (M33, on the 4-period dwells at 4 ps: signoff sim
     build/mism.toml mism_nom_agree2, this script with --nominal --part pi --seeds s01 --pi-ref
     M1): every step within 0.0653 LSB of M1 (at step 15, the entry into quadrant 1, which the pi
@@ -141,35 +144,43 @@ runs (2026-12-20)".
     this bench's present settings.
 
 Cost: the draw is the specification's and cannot shrink; the PI part is most of it. Each seed's
-PI run, at the cheapest settings above that read settled steps under mismatch, costs 16,896 time
-points and about 56,000 iterations (123 .. 137 CPU-s at a load of 4 to 6, M31, M33, M34; 139.6
-a seed in M35), its offsets eight runs of about 340 iterations (18.5 CPU-s a seed, M35); 20
-seeds: 52.7 CPU-minutes (M35), against the project's aim of 8 for this bench. The aim is out of
-reach with this measurement: the PI run on the pi bench's own 2-period dwells at 5 ps was 68
-CPU-s a seed (M15) and misread the settling under mismatch (M28 .. M32); on 3-period dwells
-(44,233 iterations) the check refused s03 at 0.254 LSB, whose steps read up to 0.168 LSB off
-the 4-period run (M36).
+PI run costs 13,461 time points and about 44,400 iterations (PC20: 43,996 .. 44,691), a fifth
+fewer than the 16,896 points and about 55,600 iterations of the 4-period dwells at 4 ps (M35,
+PC1); its offsets eight runs of about 340 iterations. CPU seconds follow the machine's load
+more than the iterations: 126 .. 140 CPU-s a seed's PI run at a load of 9 to 14 with four
+workers (PC20; 3.0 ms an iteration) against 106 .. 172 (139.6 a seed) at 5.5 to 6.8 with two
+(M35; 2.5 ms) and 163.6 .. 168.0 at 11 to 14 with three (PC1, the former settings; 2.9 ms).
+20 seeds: 51.5 CPU-minutes of ngspice in PC20 (cpu_s 3091.31) against 52.7 in M35, on 20 % fewer
+iterations. Against the project's aim of 8 CPU-minutes for this bench the aim stays out of reach:
+2-period dwells need the settling ratio to 0.01, which they do not give (Dwell, PC7); a step of
+a period / 48 missed the references by 0.031 LSB a step (PC13); the pi bench's 2-period dwells at
+5 ps (68 CPU-s a seed, M15) misread the settling under mismatch (M28 .. M32).
 
-Last results (M35: signoff sim signoff/ebb_quad.toml mismatch --corner tt --out build/M_full2,
-2026-12-20, commit ca07250; M37 repeated seeds s01 and s03 on commit 9ca1895, whose only change
-is the failure path, to the digit and to the iteration): offset_sigma_mv 5.58152 over 120 offsets (6.46, 4.99, 5.05
-mV for the low, middle and high window's 40 each), offset_mean_mv -3.60972 (window means -4.84,
--3.55, -2.44 mV; the nominal devices read -4.22, -3.91, -2.97, M27), offset_max_abs_mv 20.7786,
-against the specification's 11 mV and the slicer header's linear estimate of 6.9 mV (one device
-at a time, +-1 sigma, root sum of squares; the draw of all devices at once reads 19 % lower);
-pi_dnl_lsb 0.54733 (seed s03, step 30), median over the seeds 0.339423 (the nominal devices
-0.2972, M33), pi_nonmonotonic_steps 0, samples 20, vt_sigma_1fin_mv 15; PI runs 106 .. 172 CPU-s
-(139.6 a seed), offsets 14.1 .. 21.5 CPU-s (18.5 a seed), cpu_s 3161.25 (52.7 CPU-minutes;
-3,163.6 + 13.1 s of the whole command by /usr/bin/time), 26 min 37 s of wall with two workers, at
-a load of 5.5 to 6.8; 337,920 PI time points and 1,112,342 iterations, 14,720 and 54,089 for the
-offsets.
+Last results (PC20: signoff sim signoff/ebb_quad.toml mismatch --corner tt --out build/sim/PC_mism,
+2026-12-20, commit COMMIT, four workers): offset_sigma_mv 5.58152 over 120 offsets (6.46, 4.99,
+5.05 mV for the low, middle and high window's 40 each), offset_mean_mv -3.60972 (window means
+-4.84, -3.55, -2.44 mV; the nominal devices read -4.22, -3.91, -2.97, M27), offset_max_abs_mv
+20.7786, M35's to the digit (the offset part is unchanged), against the specification's 11 mV and
+the slicer header's linear estimate of 6.9 mV (one device at a time, +-1 sigma, root sum of
+squares; the draw of all devices at once reads 19 % lower); pi_dnl_lsb 0.532656 (seed s08, step
+14), median over the seeds 0.322702, pi_nonmonotonic_steps 0, samples 20, vt_sigma_1fin_mv 15;
+settling ratios 0.332 .. 0.394 a period (31 .. 56 dwells a seed), residuals up to 0.051 LSB
+(s20), corrections up to 0.210 LSB (s05); PI runs 126.0 .. 139.8 CPU-s (134.4 a seed), offsets
+17.1 .. 22.2 CPU-s (20.2 a seed), cpu_s 3091.31 (51.5 CPU-minutes; 3,098.3 + 13.4 s of the whole
+command by /usr/bin/time), 18 min 2 s of wall at a load of 9 to 14; 269,220 PI time points and
+886,664 iterations, 14,720 and 54,089 for the offsets. On the former reading (M35, commit
+ca07250: 4-period dwells at 4 ps, each read on its last period, straight-line crossings),
+pi_dnl_lsb 0.54733 (seed s03, step 30) and the median 0.339423; that reading was up to 0.108
+LSB a step off the settled references at s03 (Reading). S08DATA
 
 Options (by hand; signoff passes none): --seeds NAME.. (a few seeds), --part offset|pi (one part,
-no figure), --nominal (no delvtrand), --pi-ref JSON (each seed's largest step difference from a
-pi bench's pi_summary.json), --pi-step PS and --pi-short N (the PI run's largest step and short
-dwell in periods, for trials), --workers N (ngspice runs side by side, 2; signoff/ebb_quad.toml
-gives 4, so that on 8 cores the bench's wall time, 26 min 37 s with two workers in M35, is about
-halved; its CPU is the same).
+no figure), --nominal (no delvtrand; its kicks are small, so the geometric reading finds no
+ratio and reads each dwell's last period, its move checked), --pi-ref JSON (each seed's largest
+step difference from a pi bench's pi_summary.json), --pi-step PS, --pi-short N and --pi-long N
+(the PI run's largest step and its dwells in periods + 1 LSB), --pi-settle last|geometric and
+--pi-crossing linear|cubic (its readings; for trials), --workers N (ngspice runs side by side,
+2; signoff/ebb_quad.toml gives 4, so that on 8 cores the bench's wall time, 26 min 37 s with two
+workers in M35, is about halved; its CPU is about the same).
 """
 
 import argparse
