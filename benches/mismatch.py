@@ -122,20 +122,23 @@ runs (2026-12-20)".
     dwell's settled delay extrapolated from its last three periods' delays (PI_SETTLE,
     "geometric": ebbquad.pi_measure.analyse): settled = e3 + (e3 - e2) r / (1 - r), r the run's
     own settling ratio a period (the median of (e3 - e2) / (e2 - e1) over the dwells whose e1 ..
-    e2 moved 0.1 LSB or more; 41 .. 46 dwells at s01 .. s03), refused outside 0.1 .. 0.6; the
+    e2 moved 0.1 LSB or more; 31 .. 56 dwells a seed, PC20), refused outside 0.1 .. 0.6; the
     settling check is the extrapolation's residual (the same extrapolation from e1, e2 against
-    it), refused beyond 0.1 LSB (0.011 .. 0.025 LSB at s01 .. s03). References (PC6): s02 and s03
+    it), refused beyond 0.1 LSB (at most 0.011 .. 0.051 LSB a seed, PC20). References (PC6): s02 and s03
     on dwells of 8 and 9 periods + 1 LSB at the same step, read on their last period, where the
     7th and 8th periods after a change agree within 0.0015 LSB, and s02 on the same dwells at 2
     ps (PC12). Against PC6 the bench's reading (PC8, PC5) puts every step within 0.0084 LSB (s02)
     and 0.0115 LSB (s03), every delay within 0.0094 LSB, dnl_lsb 0.3034 against 0.3037 and
     0.4807 against 0.4848; against PC12, s02's steps within 0.0129 LSB, dnl_lsb 0.3034 against
-    0.3068 (PC6 itself is within 0.0107 LSB a step of PC12; its delays 0.17 ps earlier, a shift
-    that every code shares). On straight-line crossings the same runs read within 0.0104 and
+    0.3068 (PC6 itself is within 0.0107 LSB a step of PC12, its delays 0.08 .. 0.17 ps later). On straight-line crossings the same runs read within 0.0104 and
     0.0163 LSB of PC6 (residuals up to 0.043 LSB), and PC6 within 0.0172 of PC12. The former
     reading (PC1) was up to 0.0547 (s02) and 0.108 LSB (s03) a step off PC6, 0.0571 off PC12. At
     s01 (no reference run) the bench's reading of PC9 puts every step within 0.045 LSB of PC1's
-    4-period edge read on cubic crossings, dnl_lsb 0.2847 against 0.3247. S08REF
+    4-period edge read on cubic crossings, dnl_lsb 0.2847 against 0.3247.
+    s08, the worst seed on this reading (PC20), against its own reference at the same step (PC22):
+    every step within 0.0177 LSB (step 0: dwell 0, the start-up, which the reference reads on
+    its last period), dnl_lsb 0.5327 against 0.5342; its former reading (PC21) 0.0557 LSB a
+    step off, dnl_lsb 0.5464.
   The bench's own PI run without mismatch (M33, on the 4-period dwells at 4 ps: signoff sim
     build/mism.toml mism_nom_agree2, this script with --nominal --part pi --seeds s01 --pi-ref
     M1): every step within 0.0653 LSB of M1 (at step 15, the entry into quadrant 1, which the pi
@@ -157,7 +160,7 @@ a period / 48 missed the references by 0.031 LSB a step (PC13); the pi bench's 2
 5 ps (68 CPU-s a seed, M15) misread the settling under mismatch (M28 .. M32).
 
 Last results (PC20: signoff sim signoff/ebb_quad.toml mismatch --corner tt --out build/sim/PC_mism,
-2026-12-20, commit COMMIT, four workers): offset_sigma_mv 5.58152 over 120 offsets (6.46, 4.99,
+2026-12-20, commit 8346e09, four workers): offset_sigma_mv 5.58152 over 120 offsets (6.46, 4.99,
 5.05 mV for the low, middle and high window's 40 each), offset_mean_mv -3.60972 (window means
 -4.84, -3.55, -2.44 mV; the nominal devices read -4.22, -3.91, -2.97, M27), offset_max_abs_mv
 20.7786, M35's to the digit (the offset part is unchanged), against the specification's 11 mV and
@@ -171,7 +174,8 @@ command by /usr/bin/time), 18 min 2 s of wall at a load of 9 to 14; 269,220 PI t
 886,664 iterations, 14,720 and 54,089 for the offsets. On the former reading (M35, commit
 ca07250: 4-period dwells at 4 ps, each read on its last period, straight-line crossings),
 pi_dnl_lsb 0.54733 (seed s03, step 30) and the median 0.339423; that reading was up to 0.108
-LSB a step off the settled references at s03 (Reading). S08DATA
+LSB a step off the settled references at s03 (Reading). On the former reading s08 read
+0.5464 (step 46, PC21), second to s03 in M35; its settled reference 0.5342 (PC22).
 
 Options (by hand; signoff passes none): --seeds NAME.. (a few seeds), --part offset|pi (one part,
 no figure), --nominal (no delvtrand; its kicks are small, so the geometric reading finds no

@@ -1617,7 +1617,7 @@ and a catch of fault_layout that does not rerun the flow to its global route is 
 
 ## Cheaper PI runs (2026-12-20)
 
-Runs PC1 .. PC20. The aim: the PI runs of the `mismatch` bench (88 % of its 51 CPU-minutes) and
+Runs PC1 .. PC22. The aim: the PI runs of the `mismatch` bench (88 % of its 51 CPU-minutes) and
 of the `pi` bench (six runs, about 25 CPU-minutes of analysis) cheaper, with the same seeds,
 codes and figures within a stated bound. Two readings were added to `ebbquad/pi_measure.py`
 as options (tests/test_pi_readings.py): crossings on the cubic through the four points about
@@ -1633,7 +1633,10 @@ changed) and `pi_bsrc_2p.sp` (its PULSE sources as B sources of pwl(time), writt
 around `signoff sim`, children included; the machine was shared, load average 5 to 22 over the
 runs (mostly 11 to 21), which moves CPU seconds by a third: the iterations are the load-free
 measure. `signoff sim` of the pi bench runs both its rows' points (wire_wck_scale 1 and 2), two
-ngspice runs.
+ngspice runs (so while PC10, PC15 or PC17 ran, four ngspice runs of this work ran at once).
+model/characterise.py is not edited and reads its PI crossings with crossings' default, the
+straight line, which tests/test_pi_readings.py holds equal to the bit to the formula written
+out; the characterisation was not rerun here.
 
 ### The mismatch bench's PI run
 What the data showed: (1) at the former 4 ps step (62.5 steps a WCK period) successive periods
@@ -1673,13 +1676,33 @@ delay difference in LSB; dnl_lsb against the reference's own):
 | s03, PC1 | former | steps 0.1080, delays 0.0656; 0.5473 against 0.4857 | - |
 | s03, PC3 | geometric on the 4 ps 3-period run | steps 0.0550 (cubic), residual 0.059 | - |
 | s01, PC9 | geometric, cubic (no reference run) | against PC1 read on cubic crossings: steps 0.0448; 0.2847 against 0.3247; ratio 0.355, residual 0.011 | - |
-The 2 ps reference and the period/64 one differ by up to 0.0107 LSB a step and 0.043 LSB a delay
-(cubic, a common shift of about 0.17 ps), 0.0172 LSB a step on the straight line: the cubic is
+The 2 ps reference and the period/64 one differ by up to 0.0107 LSB a step (cubic; the period/64
+run's delays 0.08 .. 0.17 ps later), 0.0172 LSB a step on the straight line: the cubic is
 kept, being nearer the 2 ps reading at the coarse step. Against the bound asked for (every step
 within about 0.03 LSB, dnl within about 0.02 LSB of the 4-period reading): the new reading holds
 it against the settled references (PC6, PC12), not against the 4-period reading itself, which at
 s03 is 0.108 LSB a step and 0.062 in dnl_lsb off its settled value (PC1 against PC6); so the
 bench's figures move (below), towards the settled DNL.
+
+### The whole mismatch bench on the new reading
+| run | command | CPU, wall, load | figures |
+|---|---|---|---|
+| PC20 | `signoff sim signoff/ebb_quad.toml mismatch --corner tt --out build/sim/PC_mism` (commit 8346e09: 3-period dwells, a step of the period / 64, geometric reading on cubic crossings; `--workers 4` from the configuration) | 3,098.3 + 13.4 s (51.9 CPU-minutes; cpu_s 3,091.31 of ngspice), 18:02, 7 .. 14 | offset_sigma_mv **5.58152**, offset_mean_mv -3.60972, offset_max_abs_mv 20.7786 (M35's to the digit); pi_dnl_lsb **0.532656** (s08, step 14), median 0.322702, pi_nonmonotonic_steps 0; samples **20**; PI 126.0 .. 139.8 CPU-s a seed (134.4), 269,220 points and 886,664 iterations in all (43,996 .. 44,691 a seed); offsets 17.1 .. 22.2 CPU-s (20.2); settling ratios 0.332 .. 0.394 (31 .. 56 dwells a seed), residuals at most 0.011 .. 0.051 LSB, corrections up to 0.210 LSB (s05) |
+| PC21 | `signoff sim build/pc/pc.toml mold8 --corner tt --out build/sim/PC21_mold_s08` (`--seeds s08 --pi-short 4 --pi-step 4 --pi-settle last --pi-crossing linear`: the former reading) | 180.3 + 0.7 s, 3:47, 12 .. 19 | dnl_lsb 0.5464 (step 46), second to s03's 0.5473 in M35 (55,870 iterations) |
+| PC22 | `signoff sim build/pc/pc.toml mtruth8 --corner tt --out build/sim/PC22_mtruthL_s08` (`--seeds s08 --pi-short 8 --pi-long 9 --pi-settle last`, the period/64 step, cubic) | 317.8 + 1.2 s, 6:09, 6 .. 19 | s08's reference: 0.5342 (step 14); PC20's s08 within 0.0177 LSB a step (step 0, the start-up's dwell, which the reference reads on its last period), dnl 0.5327; PC21 0.0557 LSB off (cubic; 0.0653 on the straight line against the reference read so) |
+
+Per seed, by the iterations: 44,400 against 55,600 (-20 %). By CPU seconds the saving hides under
+the load: PC20's PI runs took 134.4 CPU-s a seed (3.0 ms an iteration at a load of 7 to 14,
+four workers), M35's 139.6 (2.5 ms at 5.5 to 6.8, two workers), PC1's former settings 166 (2.9
+ms at 11 to 14, three): at an equal load the bench's PI part costs a fifth less, about 9 of its
+45 CPU-minutes at Z7's rate. No ground was found for another worker count (the load of the other
+work on the machine sets the cost of an iteration more than the bench's own workers).
+The figures move: pi_dnl_lsb 0.54733 (s03) to 0.532656 (s08), the median 0.339423 to 0.322702;
+s03 reads 0.4807 against its settled 0.4848 (PC6), where the former reading gave 0.5473; s08 reads
+0.5327 against 0.5342 (PC22), formerly 0.5464. Both within the row's 0 .. 1 LSB, as before.
+
+Not done: a reference run of s01 or of the other 16 seeds (each 315 .. 335 CPU-s); the nominal
+run M33 again on the new settings; a step other than a period / 64 and / 48.
 
 ### The pi bench
 Bound: every step within 0.005 LSB of the committed deck at 2 ps read on the straight line (the
