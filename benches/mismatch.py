@@ -78,7 +78,7 @@ ebbquad/pi_measure.py: the schedule fitted to the code bits, each dwell's settle
 steps and the DNL) with two readings that the pi bench does not use (Reading, below). Against
 benches/pi.sp, six things differ; the first four were each held against the pi bench at tt
 without mismatch (M1: dnl_lsb 0.28328, the reference steps; runs M5 .. M19 were scratch decks
-of the same circuit, build/scratch/). Runs PC1 .. PC22 are those of docs/runs.md, "Cheaper PI
+of the same circuit, build/scratch/). Runs PC1 .. PC24 are those of docs/runs.md, "Cheaper PI
 runs (2026-12-20)".
   Loads: the six slicers on ck and ckb stand as their measured clock-input capacitance, 0.7115 fF
     a slicer (C_CKIN: the charge of a 0 -> vdd swing of ck into three clocked slicers, deciding
@@ -97,7 +97,7 @@ runs (2026-12-20)".
     step every time point of these runs lies on it (the OSDI devices' truncation error never cut
     it; no source has breakpoints), so ck's edges of about 12 ps are read between points that
     far apart, and a step that divides the period puts every period of the run on the same
-    points. At 4 ps (62.5 steps a period, the step until PC) successive periods sat on points 2
+    points. At 4 ps (62.5 steps a period, the step before PC20) successive periods sat on points 2
     ps apart and their readings alternated: on dwells of 8 periods the last four moved by up to
     +-0.03 LSB from a period to the next, long after the settling (PC2), which the shorter
     dwells' checks read as settling (M36, PC3). Trials on 2-period dwells without mismatch: 4 ps,
@@ -111,12 +111,11 @@ runs (2026-12-20)".
     Under mismatch a unit's switching kicks ck's phase much further than at the nominal devices
     (0.12 LSB at the first edge, benches/pi.sp): at s03, up to 1.064, 0.384, 0.137, 0.049, 0.017
     LSB from settled at the first to fifth edge after a change (PC6), falling about 2.8 times a
-    period (the settling ratio below, 0.35 .. 0.37 a period at s01 .. s03, PC5, PC8, PC9). Read on
+    period (the settling ratio below, 0.33 .. 0.39 a period over the seeds, PC20). Read on
     their last period, 2-period dwells misread the settling (s02's dnl_lsb 0.58 against 0.31,
-    M30, M31) and 4-period ones (M31 .. M35, the bench until PC) still held up to 0.05 LSB of it:
-    against the
-    reference below, s03's steps read up to 0.100 LSB off and its dnl_lsb 0.5415 against 0.4848
-    (PC1). 2-period dwells read geometrically (two edges a dwell, the ratio not measurable on
+    M30, M31) and 4-period ones (M31 .. M35, the bench before PC20) still held up to 0.05 LSB of
+    it: against the reference below, s03's steps read up to 0.100 LSB off and its dnl_lsb 0.5415
+    against 0.4848 (PC1, both read on cubic crossings). 2-period dwells read geometrically (two edges a dwell, the ratio not measurable on
     them) needed the ratio to 0.01: at 0.33, s03's steps read 0.10 LSB off, at 0.364 0.023 (PC7).
   Reading: each crossing on the cubic through the four points about it (PI_CROSSING), and each
     dwell's settled delay extrapolated from its last three periods' delays (PI_SETTLE,

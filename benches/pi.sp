@@ -110,14 +110,15 @@
 * C3P4). About half of such a move is the post script's linear reading of ck's crossing between
 * points 3 ps apart (a cubic reading of the same points moved dnl_lsb at ss by 0.007, not 0.016).
 * reltol 2e-3 at 2 ps saved 2 % of the iterations (C3P7) and is not used.
-* Tried for a cheaper run and not kept (runs PC10 .. PC19 of docs/runs.md, "Cheaper PI runs
+* Tried for a cheaper run and not kept (runs PC10 .. PC24 of docs/runs.md, "Cheaper PI runs
 * (2026-12-20)", each held against this deck at 2 ps, PC15 at tt and PC10 at ss, which read
 * Z7's figures to the digit; bound: every step within 0.005 LSB): ck's crossings read on the
 * cubic through four points (ebbquad/pi_measure.py, crossings, method "cubic"; the post script
 * keeps the straight line, CROSSING) at 3 ps: every step within 0.0070 LSB at ss (the straight
 * line 0.0154), 0.0176 LSB at tt (step 23; the straight line 0.0315), 52,995 and 54,450
 * iterations against 72,640 and 74,163 (PC11, PC16); at 4 ps, 0.0147 LSB at ss (43,903
-* iterations, PC14). The sources as B sources of the time alone (pwl, no breakpoints, as the
+* iterations, PC14); at 2.5 ps, 0.0139 LSB at tt and 0.0050 at ss (the straight line 0.0107 and
+* 0.0082; 63,878 iterations at tt, PC23, PC24). The sources as B sources of the time alone (pwl, no breakpoints, as the
 * mismatch bench's) at 2 ps: 20,034 time points and 62,305 iterations at tt, but every step
 * within 0.0099 LSB only and dnl_lsb 0.289877 against 0.283336 (PC19). At 2 ps the cubic and
 * the straight line read every step within 0.0051 LSB of each other (PC15, PC10). Not run at ff

@@ -18,8 +18,8 @@ code bits follow the schedule, and prints (ebbquad/pi_measure.py does the measur
                          run's cost free of the machine's load (CPU seconds are not)
 
 and writes pi_summary.json (every dwell's delay and every step) beside the data. Crossings are
-read on the straight line between points (CROSSING; the cubic reading at 3 or 4 ps held the
-steps within 0.007 .. 0.018 LSB of the 2 ps run only, benches/pi.sp, Step) and each dwell on its
+read on the straight line between points (CROSSING; the cubic reading at 2.5, 3 or 4 ps held
+the steps within 0.007 .. 0.018 LSB of the 2 ps run only, benches/pi.sp, Step) and each dwell on its
 last period; the mismatch bench calls measure with its own readings. A missing,
 empty, garbled or truncated input, or a run that stopped short, gives a message on stderr and
 exit code 1, never a figure. Run by hand:

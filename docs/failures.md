@@ -689,5 +689,6 @@ benches/ctle.sp; the committed block's figures are in its header and docs/runs.m
   reference PC6). Fix: 3-period dwells whose delay is extrapolated on the geometric decay with
   the run's own ratio, checked on its residual (every step within 0.0084 .. 0.0115 LSB of the
   references at s02 and s03, PC5, PC8); 20 % fewer iterations.
-- **Open: the pi bench is no cheaper.** The cubic crossing at 3 and 4 ps and B sources at 2 ps
-  moved its steps by 0.007 .. 0.018 LSB, beyond the 0.005 kept (PC11, PC14, PC16, PC19).
+- **Open: the pi bench is no cheaper.** The cubic crossing at 2.5, 3 and 4 ps and B sources at
+  2 ps moved its steps by 0.007 .. 0.018 LSB, beyond the 0.005 kept (PC11, PC14, PC16, PC19,
+  PC23, PC24).

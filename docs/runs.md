@@ -1617,7 +1617,7 @@ and a catch of fault_layout that does not rerun the flow to its global route is 
 
 ## Cheaper PI runs (2026-12-20)
 
-Runs PC1 .. PC22. The aim: the PI runs of the `mismatch` bench (88 % of its 51 CPU-minutes) and
+Runs PC1 .. PC24. The aim: the PI runs of the `mismatch` bench (88 % of its 51 CPU-minutes) and
 of the `pi` bench (six runs, about 25 CPU-minutes of analysis) cheaper, with the same seeds,
 codes and figures within a stated bound. Two readings were added to `ebbquad/pi_measure.py`
 as options (tests/test_pi_readings.py): crossings on the cubic through the four points about
@@ -1716,8 +1716,12 @@ post script as it is). The references PC15 and PC10 read Z7's figures to the dig
 | PC11 | `... pi3 --corner ss --out build/sim/PC11_pi3_ss` | 159.1 + 0.9 s, 6:25 | 52,995 | straight line 0.545574, 0.0154 LSB off; cubic 0.554031, 0.0070 LSB off (0.0049 against PC10 read on the cubic) |
 | PC14 | `... pi4 --corner ss --out build/sim/PC14_pi4_ss` (4 ps) | 145.9 + 0.7 s, 3:06 | 43,903 | straight line 0.540880, 0.0201 LSB off; cubic 0.549184, 0.0147 LSB off |
 | PC19 | `... pibs2 --corner tt --out build/sim/PC19_pibs2_tt` (B sources, 2 ps) | 204.8 + 0.8 s, 3:30 | 62,305 (20,034 points) | straight line 0.289877, 0.0099 LSB off; cubic 0.286357, 0.0090 LSB off |
+| PC23 | `... pi25 --corner tt --out build/sim/PC23_pi25_tt` (2.5 ps, `build/pc/pi_2p5ps.sp`) | 202.8 + 0.8 s, 3:28 | 63,878 (20,230 points) | straight line 0.288190, 0.0107 LSB off (step 4); cubic 0.286241, 0.0139 LSB off (step 33) |
+| PC24 | `... pi25 --corner ss --out build/sim/PC24_pi25_ss` | 197.6 + 0.7 s, 3:22 | 62,054 | straight line 0.552817, 0.0082 LSB off; cubic 0.556597, 0.0050 LSB off |
 | PC17, PC18 | the 2 ps reference and 3 ps at ff | stopped by hand after 2 minutes (tt and ss had settled it) | - | - |
 
-None holds the bound, so the pi bench is unchanged (2 ps, straight-line crossings, the last
+At 3 ps the steps' errors repeat every 16 codes (code 7 of each quadrant read 0.035 ps early
+against its neighbours, PC16 against PC15, both on the cubic): the transient's own points about
+the code changes, not the reading of the crossing. None holds the bound, so the pi bench is unchanged (2 ps, straight-line crossings, the last
 period of each dwell); its cost stays about 74,000 iterations a run. Not run: ff, and
 wire_wck_scale 2 but for the references.
