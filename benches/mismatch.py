@@ -177,8 +177,9 @@ LSB a step off the settled references at s03 (Reading). On the former reading s0
 0.5464 (step 46, PC21), second to s03 in M35; its settled reference 0.5342 (PC22).
 
 Options (by hand; signoff passes none): --seeds NAME.. (a few seeds), --part offset|pi (one part,
-no figure), --nominal (no delvtrand; its kicks are small, so the geometric reading finds no
-ratio and reads each dwell's last period, its move checked), --pi-ref JSON (each seed's largest
+no figure), --nominal (no delvtrand; with kicks of about 0.12 LSB the geometric reading likely
+finds too few dwells for a ratio and reads each dwell's last period, its move checked: reasoned,
+not run on these settings), --pi-ref JSON (each seed's largest
 step difference from a pi bench's pi_summary.json), --pi-step PS, --pi-short N and --pi-long N
 (the PI run's largest step and its dwells in periods + 1 LSB), --pi-settle last|geometric and
 --pi-crossing linear|cubic (its readings; for trials), --workers N (ngspice runs side by side,

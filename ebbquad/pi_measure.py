@@ -315,9 +315,10 @@ def period_delays(ck_edges, wi_edges, times, period, periods, first_after=FIRST_
 def decay_ratio(delays, period, lsb, kick=RATIO_KICK_LSB, bounds=RATIO_BOUNDS, least=RATIO_LEAST):
     """(ratio, dwells): the run's settling ratio a WCK period from period_delays' array, the
     median over the dwells whose delay moved kick LSB or more between their last-but-two and
-    last-but-one periods of (the move between their last two) / (that move). PiMeasureError
-    when fewer than `least` dwells move that much (nothing to measure the settling on) or when
-    the ratio lies outside bounds (no geometric settling: the extrapolation does not apply)."""
+    last-but-one periods of (the move between their last two) / (that move). TooFewKicks (a
+    PiMeasureError) when fewer than `least` dwells move that much (nothing to measure the
+    settling on), PiMeasureError when the ratio lies outside bounds (no geometric settling: the
+    extrapolation does not apply)."""
     e = np.asarray(delays, dtype=float)
     if e.ndim != 2 or e.shape[1] < 3 or not np.all(np.isfinite(e)):
         raise PiMeasureError("the decay ratio needs three or more finite delays a dwell")
@@ -325,9 +326,10 @@ def decay_ratio(delays, period, lsb, kick=RATIO_KICK_LSB, bounds=RATIO_BOUNDS, l
     second = wrap(e[:, -1] - e[:, -2], period)
     big = np.abs(first) >= kick * lsb
     if np.count_nonzero(big) < least:
-        raise TooFewKicks(int(np.count_nonzero(big)), f"only {np.count_nonzero(big)} dwells moved {kick:g} LSB or more between "
-                             f"their last-but-two and last-but-one periods, fewer than {least}: no "
-                             "settling ratio to measure")
+        raise TooFewKicks(int(np.count_nonzero(big)),
+                          f"only {np.count_nonzero(big)} dwells moved {kick:g} LSB or more between "
+                          f"their last-but-two and last-but-one periods, fewer than {least}: no "
+                          "settling ratio to measure")
     ratio = float(np.median(second[big] / first[big]))
     if not bounds[0] <= ratio <= bounds[1]:
         raise PiMeasureError(f"the settling ratio a period is {ratio:.3f}, outside {bounds[0]:g} .. "
