@@ -78,7 +78,7 @@ ebbquad/pi_measure.py: the schedule fitted to the code bits, each dwell's settle
 steps and the DNL) with two readings that the pi bench does not use (Reading, below). Against
 benches/pi.sp, six things differ; the first four were each held against the pi bench at tt
 without mismatch (M1: dnl_lsb 0.28328, the reference steps; runs M5 .. M19 were scratch decks
-of the same circuit, build/scratch/). Runs PC1 .. PC24 are those of docs/runs.md, "Cheaper PI
+of the same circuit, build/scratch/). Runs PC1 .. PC25 are those of docs/runs.md, "Cheaper PI
 runs (2026-12-20)".
   Loads: the six slicers on ck and ckb stand as their measured clock-input capacitance, 0.7115 fF
     a slicer (C_CKIN: the charge of a 0 -> vdd swing of ck into three clocked slicers, deciding
@@ -138,12 +138,16 @@ runs (2026-12-20)".
     every step within 0.0177 LSB (step 0: dwell 0, the start-up, which the reference reads on
     its last period), dnl_lsb 0.5327 against 0.5342; its former reading (PC21) 0.0557 LSB a
     step off, dnl_lsb 0.5464.
-  The bench's own PI run without mismatch (M33, on the 4-period dwells at 4 ps: signoff sim
-    build/mism.toml mism_nom_agree2, this script with --nominal --part pi --seeds s01 --pi-ref
-    M1): every step within 0.0653 LSB of M1 (at step 15, the entry into quadrant 1, which the pi
-    bench reads 0.047 .. 0.050 LSB high after its shorter dwell, benches/pi.sp), dnl_lsb 0.2972
-    at step 62 against M1's 0.28328 at step 62; 133.3 CPU-s at a load of about 6. Not rerun on
-    this bench's present settings.
+  The bench's own PI run without mismatch (PC25: signoff sim build/pc/pc.toml mnom, this script
+    with --nominal --part pi --seeds s01 --pi-ref, the pi bench's run PC15 at tt, equal to Z7's):
+    no dwell moved 0.1 LSB between its first two periods, so the ratio is 0 and each dwell is read
+    on its last period (its move at most 0.030 LSB); every step within 0.0368 LSB of the pi bench
+    (steps 15, 31, 47, 63, the entries into a quadrant, which the pi bench reads 0.047 .. 0.050
+    LSB high after its shorter dwell, benches/pi.sp), dnl_lsb 0.2969 at step 30 against 0.283336,
+    every delay 0.88 .. 1.08 ps later (the slicers here as a capacitance, which put them 0.81 ..
+    0.83 ps later in the pi bench, its header's Loads); 44,611 iterations, 120.1 CPU-s at a load
+    of 6 to 10. On the 4-period dwells at 4 ps (M33, against M1, the pi bench with whole slicers):
+    every step within 0.0653 LSB, dnl_lsb 0.2972.
 
 Cost: the draw is the specification's and cannot shrink; the PI part is most of it. Each seed's
 PI run costs 13,461 time points and about 44,400 iterations (PC20: 43,996 .. 44,691), a fifth
@@ -177,9 +181,8 @@ LSB a step off the settled references at s03 (Reading). On the former reading s0
 0.5464 (step 46, PC21), second to s03 in M35; its settled reference 0.5342 (PC22).
 
 Options (by hand; signoff passes none): --seeds NAME.. (a few seeds), --part offset|pi (one part,
-no figure), --nominal (no delvtrand; with kicks of about 0.12 LSB the geometric reading likely
-finds too few dwells for a ratio and reads each dwell's last period, its move checked: reasoned,
-not run on these settings), --pi-ref JSON (each seed's largest
+no figure), --nominal (no delvtrand; its kicks too small for a ratio, each dwell is read on its
+last period, its move checked, PC25), --pi-ref JSON (each seed's largest
 step difference from a pi bench's pi_summary.json), --pi-step PS, --pi-short N and --pi-long N
 (the PI run's largest step and its dwells in periods + 1 LSB), --pi-settle last|geometric and
 --pi-crossing linear|cubic (its readings; for trials), --workers N (ngspice runs side by side,

@@ -1617,7 +1617,7 @@ and a catch of fault_layout that does not rerun the flow to its global route is 
 
 ## Cheaper PI runs (2026-12-20)
 
-Runs PC1 .. PC24. The aim: the PI runs of the `mismatch` bench (88 % of its 51 CPU-minutes) and
+Runs PC1 .. PC25. The aim: the PI runs of the `mismatch` bench (88 % of its 51 CPU-minutes) and
 of the `pi` bench (six runs, about 25 CPU-minutes of analysis) cheaper, with the same seeds,
 codes and figures within a stated bound. Two readings were added to `ebbquad/pi_measure.py`
 as options (tests/test_pi_readings.py): crossings on the cubic through the four points about
@@ -1690,6 +1690,7 @@ bench's figures move (below), towards the settled DNL.
 | PC20 | `signoff sim signoff/ebb_quad.toml mismatch --corner tt --out build/sim/PC_mism` (commit 8346e09: 3-period dwells, a step of the period / 64, geometric reading on cubic crossings; `--workers 4` from the configuration) | 3,098.3 + 13.4 s (51.9 CPU-minutes; cpu_s 3,091.31 of ngspice), 18:02, 7 .. 14 | offset_sigma_mv **5.58152**, offset_mean_mv -3.60972, offset_max_abs_mv 20.7786 (M35's to the digit); pi_dnl_lsb **0.532656** (s08, step 14), median 0.322702, pi_nonmonotonic_steps 0; samples **20**; PI 126.0 .. 139.8 CPU-s a seed (134.4), 269,220 points and 886,664 iterations in all (43,996 .. 44,691 a seed); offsets 17.1 .. 22.2 CPU-s (20.2); settling ratios 0.332 .. 0.394 (31 .. 56 dwells a seed), residuals at most 0.011 .. 0.051 LSB, corrections up to 0.210 LSB (s05) |
 | PC21 | `signoff sim build/pc/pc.toml mold8 --corner tt --out build/sim/PC21_mold_s08` (`--seeds s08 --pi-short 4 --pi-step 4 --pi-settle last --pi-crossing linear`: the former reading) | 180.3 + 0.7 s, 3:47, 12 .. 19 | dnl_lsb 0.5464 (step 46), second to s03's 0.5473 in M35 (55,870 iterations) |
 | PC22 | `signoff sim build/pc/pc.toml mtruth8 --corner tt --out build/sim/PC22_mtruthL_s08` (`--seeds s08 --pi-short 8 --pi-long 9 --pi-settle last`, the period/64 step, cubic) | 317.8 + 1.2 s, 6:09, 6 .. 19 | s08's reference: 0.5342 (step 14); PC20's s08 within 0.0177 LSB a step (step 0, the start-up's dwell, which the reference reads on its last period), dnl 0.5327; PC21 0.0557 LSB off (cubic; 0.0653 on the straight line against the reference read so) |
+| PC25 | `signoff sim build/pc/pc.toml mnom --corner tt --out build/sim/PC25_mnom` (`--nominal --part pi --seeds s01 --pi-ref build/sim/PC15_pi2_tt/spec/pi/tt/pi_summary.json`, the new settings) | 120.1 + 0.5 s, 2:01, 6 .. 10 | no dwell kicked 0.1 LSB: ratio 0, last periods read (moves up to 0.030 LSB); every step within 0.0368 LSB of PC15 (step 63; the quadrant entries, which the pi bench reads high), dnl_lsb 0.2969 against 0.283336, delays 0.88 .. 1.08 ps later; 44,611 iterations |
 
 Per seed, by the iterations: 44,400 against 55,600 (-20 %). By CPU seconds the saving hides under
 the load: PC20's PI runs took 134.4 CPU-s a seed (3.0 ms an iteration at a load of 7 to 14,
@@ -1701,8 +1702,8 @@ The figures move: pi_dnl_lsb 0.54733 (s03) to 0.532656 (s08), the median 0.33942
 s03 reads 0.4807 against its settled 0.4848 (PC6), where the former reading gave 0.5473; s08 reads
 0.5327 against 0.5342 (PC22), formerly 0.5464. Both within the row's 0 .. 1 LSB, as before.
 
-Not done: a reference run of s01 or of the other 16 seeds (each 315 .. 335 CPU-s); the nominal
-run M33 again on the new settings; a step other than a period / 64 and / 48.
+Not done: a reference run of s01 or of the other 16 seeds (each 315 .. 335 CPU-s);
+a step other than a period / 64 and / 48.
 
 ### The pi bench
 Bound: every step within 0.005 LSB of the committed deck at 2 ps read on the straight line (the
