@@ -74,10 +74,12 @@ and its data ended at the first stop (M8).
 
 PI DNL (measure_pi): each seed's wckbuf, pi and ckdrv in one transient that steps the code live
 0, 1, ..., 63 and back to 0, as benches/pi.sp, measured by benches/pi_post.py's measure (and so
-ebbquad/pi_measure.py: the schedule fitted to the code bits, the settled edges of each dwell's
-last period, the settling check of 0.25 LSB against the period before). Against benches/pi.sp,
-five things differ, each held against the pi bench at tt without mismatch (M1: dnl_lsb 0.28328,
-the reference steps; runs M5 .. M19 were scratch decks of the same circuit, build/scratch/):
+ebbquad/pi_measure.py: the schedule fitted to the code bits, each dwell's settled delay, the
+steps and the DNL) with two readings that the pi bench does not use (Reading, below). Against
+benches/pi.sp, six things differ; the first four were each held against the pi bench at tt
+without mismatch (M1: dnl_lsb 0.28328, the reference steps; runs M5 .. M19 were scratch decks
+of the same circuit, build/scratch/). Runs PC1 .. PC25 are those of docs/runs.md, "Cheaper PI
+runs (2026-12-20)".
   Loads: the six slicers on ck and ckb stand as their measured clock-input capacitance, 0.7115 fF
     a slicer (C_CKIN: the charge of a 0 -> vdd swing of ck into three clocked slicers, deciding
     each cycle as in the pi bench, over vdd, /3; 1.494 fC rising and falling, M7). With the
@@ -91,58 +93,101 @@ the reference steps; runs M5 .. M19 were scratch decks of the same circuit, buil
     2.3 ns instead of 3.8: code 0's delay moved 4.1, 1.9, 0.8, 0.4, 0.14, 0.05 ps from a period to
     the next and was within 0.05 ps by the eighth period (M6); at 1.3 ns the settling check
     refused dwell 0 (0.554 LSB, M11).
-  Dwell: 4 WCK periods + 1 LSB a code (the pi bench: 2 + 1 LSB), 5 + 1 LSB for a code that enters
-    a quadrant (16, 32, 48 and the final 0; the pi bench: 6 + 1 LSB); end 67.55 ns. Under
-    mismatch a unit's switching kicks ck's phase much further than at the nominal devices (0.12
-    LSB at the first edge, benches/pi.sp): seed s02's kicks reached 0.98, 0.315 and 0.106 LSB at
-    the first, second and third edge after a change against the fourth, falling about 3 times a
-    period (M31). On the pi bench's 2-period dwells the settling check refused s02 (0.630 LSB at
-    dwell 25 at 5 ps, M28; 0.666 at 4 ps, M30; 0.652 at 2 ps, M29) and s01 (0.402 LSB at dwell
-    42, M32), and s02's dnl_lsb read 0.58 there against 0.31 on 4-period dwells (M31): the
-    second period measured the settling, not the step. 5 + 1 LSB for the quadrant entries held
-    the check (s02's largest move 0.106 LSB, M31).
-  Step: a largest step of 4 ps. At ngspice's largest step every time point of these runs lies
-    on it (the OSDI devices' truncation error never cut it), so ck's edges of about 12 ps are
-    read between points that far apart. On 2-period dwells: 4 ps, 32,209 iterations, every step
-    within 0.0207 LSB of M1 (M14); 5 ps, 27,016, within 0.0524 (M15); 6 ps, 0.112 LSB at step 45
+  Step: a largest step of a WCK period / 64 (PI_STEP, 3.90625 ps, one LSB). At ngspice's largest
+    step every time point of these runs lies on it (the OSDI devices' truncation error never cut
+    it; no source has breakpoints), so ck's edges of about 12 ps are read between points that
+    far apart, and a step that divides the period puts every period of the run on the same
+    points. At 4 ps (62.5 steps a period, the step before PC20) successive periods sat on points 2
+    ps apart and their readings alternated: on dwells of 8 periods the last four moved by up to
+    +-0.03 LSB from a period to the next, long after the settling (PC2), which the shorter
+    dwells' checks read as settling (M36, PC3). Trials on 2-period dwells without mismatch: 4 ps,
+    every step within 0.0207 LSB of M1 (M14); 5 ps, 0.0524 (M15); 6 ps, 0.112 LSB at step 45
     (M13), with method=gear 0.115 (M18); 8 ps, with trtol=1 or gear, refused by the settling
-    check (M12, M16, M17).
-  The bench's own PI run without mismatch (M33: signoff sim build/mism.toml mism_nom_agree2, this
-  script with --nominal --part pi --seeds s01 --pi-ref): every step within 0.0653 LSB of M1 (at
-  step 15, the entry into quadrant 1, which the pi bench reads 0.047 .. 0.050 LSB high after its
-  shorter dwell, benches/pi.sp), dnl_lsb 0.2972 at step 62 against M1's 0.28328 at step 62;
-  133.3 CPU-s at a load of about 6.
+    check (M12, M16, M17). Under mismatch on this bench's dwells, a period / 48 (5.21 ps, 18 %
+    fewer iterations) read s03's steps up to 0.031 LSB and its delays up to 0.086 LSB off the
+    reference below (PC13): not kept.
+  Dwell: 3 WCK periods + 1 LSB a code (PI_SHORT; the pi bench: 2 + 1 LSB), 5 + 1 LSB for a code
+    that enters a quadrant (16, 32, 48 and the final 0; the pi bench: 6 + 1 LSB); end 52.55 ns.
+    Under mismatch a unit's switching kicks ck's phase much further than at the nominal devices
+    (0.12 LSB at the first edge, benches/pi.sp): at s03, up to 1.064, 0.384, 0.137, 0.049, 0.017
+    LSB from settled at the first to fifth edge after a change (PC6), falling about 2.8 times a
+    period (the settling ratio below, 0.33 .. 0.39 a period over the seeds, PC20). Read on
+    their last period, 2-period dwells misread the settling (s02's dnl_lsb 0.58 against 0.31,
+    M30, M31) and 4-period ones (M31 .. M35, the bench before PC20) still held up to 0.05 LSB of
+    it: against the reference below, s03's steps read up to 0.100 LSB off and its dnl_lsb 0.5415
+    against 0.4848 (PC1, both read on cubic crossings). 2-period dwells read geometrically (two edges a dwell, the ratio not measurable on
+    them) needed the ratio to 0.01: at 0.33, s03's steps read 0.10 LSB off, at 0.364 0.023 (PC7).
+  Reading: each crossing on the cubic through the four points about it (PI_CROSSING), and each
+    dwell's settled delay extrapolated from its last three periods' delays (PI_SETTLE,
+    "geometric": ebbquad.pi_measure.analyse): settled = e3 + (e3 - e2) r / (1 - r), r the run's
+    own settling ratio a period (the median of (e3 - e2) / (e2 - e1) over the dwells whose e1 ..
+    e2 moved 0.1 LSB or more; 31 .. 56 dwells a seed, PC20), refused outside 0.1 .. 0.6; the
+    settling check is the extrapolation's residual (the same extrapolation from e1, e2 against
+    it), refused beyond 0.1 LSB (at most 0.011 .. 0.051 LSB a seed, PC20). References (PC6): s02 and s03
+    on dwells of 8 and 9 periods + 1 LSB at the same step, read on their last period, where the
+    7th and 8th periods after a change agree within 0.0015 LSB, and s02 on the same dwells at 2
+    ps (PC12). Against PC6 the bench's reading (PC8, PC5) puts every step within 0.0084 LSB (s02)
+    and 0.0115 LSB (s03), every delay within 0.0094 LSB, dnl_lsb 0.3034 against 0.3037 and
+    0.4807 against 0.4848; against PC12, s02's steps within 0.0129 LSB, dnl_lsb 0.3034 against
+    0.3068 (PC6 itself is within 0.0107 LSB a step of PC12, its delays 0.08 .. 0.17 ps later). On straight-line crossings the same runs read within 0.0104 and
+    0.0163 LSB of PC6 (residuals up to 0.043 LSB), and PC6 within 0.0172 of PC12. The former
+    reading (PC1) was up to 0.0547 (s02) and 0.108 LSB (s03) a step off PC6, 0.0571 off PC12. At
+    s01 (no reference run) the bench's reading of PC9 puts every step within 0.045 LSB of PC1's
+    4-period edge read on cubic crossings, dnl_lsb 0.2847 against 0.3247.
+    s08, the worst seed on this reading (PC20), against its own reference at the same step (PC22):
+    every step within 0.0177 LSB (step 0: dwell 0, the start-up, which the reference reads on
+    its last period), dnl_lsb 0.5327 against 0.5342; its former reading (PC21) 0.0557 LSB a
+    step off, dnl_lsb 0.5464.
+  The bench's own PI run without mismatch (PC25: signoff sim build/pc/pc.toml mnom, this script
+    with --nominal --part pi --seeds s01 --pi-ref, the pi bench's run PC15 at tt, equal to Z7's):
+    no dwell moved 0.1 LSB between its first two periods, so the ratio is 0 and each dwell is read
+    on its last period (its move at most 0.030 LSB); every step within 0.0368 LSB of the pi bench
+    (steps 15, 31, 47, 63, the entries into a quadrant, which the pi bench reads 0.047 .. 0.050
+    LSB high after its shorter dwell, benches/pi.sp), dnl_lsb 0.2969 at step 30 against 0.283336,
+    every delay 0.88 .. 1.08 ps later (the slicers here as a capacitance, which put them 0.81 ..
+    0.83 ps later in the pi bench, its header's Loads); 44,611 iterations, 120.1 CPU-s at a load
+    of 6 to 10. On the 4-period dwells at 4 ps (M33, against M1, the pi bench with whole slicers):
+    every step within 0.0653 LSB, dnl_lsb 0.2972.
 
 Cost: the draw is the specification's and cannot shrink; the PI part is most of it. Each seed's
-PI run, at the cheapest settings above that read settled steps under mismatch, costs 16,896 time
-points and about 56,000 iterations (123 .. 137 CPU-s at a load of 4 to 6, M31, M33, M34; 139.6
-a seed in M35), its offsets eight runs of about 340 iterations (18.5 CPU-s a seed, M35); 20
-seeds: 52.7 CPU-minutes (M35), against the project's aim of 8 for this bench. The aim is out of
-reach with this measurement: the PI run on the pi bench's own 2-period dwells at 5 ps was 68
-CPU-s a seed (M15) and misread the settling under mismatch (M28 .. M32); on 3-period dwells
-(44,233 iterations) the check refused s03 at 0.254 LSB, whose steps read up to 0.168 LSB off
-the 4-period run (M36).
+PI run costs 13,461 time points and about 44,400 iterations (PC20: 43,996 .. 44,691), a fifth
+fewer than the 16,896 points and about 55,600 iterations of the 4-period dwells at 4 ps (M35,
+PC1); its offsets eight runs of about 340 iterations. CPU seconds follow the machine's load
+more than the iterations: 126 .. 140 CPU-s a seed's PI run at a load of 9 to 14 with four
+workers (PC20; 3.0 ms an iteration) against 106 .. 172 (139.6 a seed) at 5.5 to 6.8 with two
+(M35; 2.5 ms) and 163.6 .. 168.0 at 11 to 14 with three (PC1, the former settings; 2.9 ms).
+20 seeds: 51.5 CPU-minutes of ngspice in PC20 (cpu_s 3091.31) against 52.7 in M35, on 20 % fewer
+iterations. Against the project's aim of 8 CPU-minutes for this bench the aim stays out of reach:
+2-period dwells need the settling ratio to 0.01, which they do not give (Dwell, PC7); a step of
+a period / 48 missed the references by 0.031 LSB a step (PC13); the pi bench's 2-period dwells at
+5 ps (68 CPU-s a seed, M15) misread the settling under mismatch (M28 .. M32).
 
-Last results (M35: signoff sim signoff/ebb_quad.toml mismatch --corner tt --out build/M_full2,
-2026-12-20, commit ca07250; M37 repeated seeds s01 and s03 on commit 9ca1895, whose only change
-is the failure path, to the digit and to the iteration): offset_sigma_mv 5.58152 over 120 offsets (6.46, 4.99, 5.05
-mV for the low, middle and high window's 40 each), offset_mean_mv -3.60972 (window means -4.84,
--3.55, -2.44 mV; the nominal devices read -4.22, -3.91, -2.97, M27), offset_max_abs_mv 20.7786,
-against the specification's 11 mV and the slicer header's linear estimate of 6.9 mV (one device
-at a time, +-1 sigma, root sum of squares; the draw of all devices at once reads 19 % lower);
-pi_dnl_lsb 0.54733 (seed s03, step 30), median over the seeds 0.339423 (the nominal devices
-0.2972, M33), pi_nonmonotonic_steps 0, samples 20, vt_sigma_1fin_mv 15; PI runs 106 .. 172 CPU-s
-(139.6 a seed), offsets 14.1 .. 21.5 CPU-s (18.5 a seed), cpu_s 3161.25 (52.7 CPU-minutes;
-3,163.6 + 13.1 s of the whole command by /usr/bin/time), 26 min 37 s of wall with two workers, at
-a load of 5.5 to 6.8; 337,920 PI time points and 1,112,342 iterations, 14,720 and 54,089 for the
-offsets.
+Last results (PC20: signoff sim signoff/ebb_quad.toml mismatch --corner tt --out build/sim/PC_mism,
+2026-12-20, commit 8346e09, four workers): offset_sigma_mv 5.58152 over 120 offsets (6.46, 4.99,
+5.05 mV for the low, middle and high window's 40 each), offset_mean_mv -3.60972 (window means
+-4.84, -3.55, -2.44 mV; the nominal devices read -4.22, -3.91, -2.97, M27), offset_max_abs_mv
+20.7786, M35's to the digit (the offset part is unchanged), against the specification's 11 mV and
+the slicer header's linear estimate of 6.9 mV (one device at a time, +-1 sigma, root sum of
+squares; the draw of all devices at once reads 19 % lower); pi_dnl_lsb 0.532656 (seed s08, step
+14), median over the seeds 0.322702, pi_nonmonotonic_steps 0, samples 20, vt_sigma_1fin_mv 15;
+settling ratios 0.332 .. 0.394 a period (31 .. 56 dwells a seed), residuals up to 0.051 LSB
+(s20), corrections up to 0.210 LSB (s05); PI runs 126.0 .. 139.8 CPU-s (134.4 a seed), offsets
+17.1 .. 22.2 CPU-s (20.2 a seed), cpu_s 3091.31 (51.5 CPU-minutes; 3,098.3 + 13.4 s of the whole
+command by /usr/bin/time), 18 min 2 s of wall at a load of 9 to 14; 269,220 PI time points and
+886,664 iterations, 14,720 and 54,089 for the offsets. On the former reading (M35, commit
+ca07250: 4-period dwells at 4 ps, each read on its last period, straight-line crossings),
+pi_dnl_lsb 0.54733 (seed s03, step 30) and the median 0.339423; that reading was up to 0.108
+LSB a step off the settled references at s03 (Reading). On the former reading s08 read
+0.5464 (step 46, PC21), second to s03 in M35; its settled reference 0.5342 (PC22).
 
 Options (by hand; signoff passes none): --seeds NAME.. (a few seeds), --part offset|pi (one part,
-no figure), --nominal (no delvtrand), --pi-ref JSON (each seed's largest step difference from a
-pi bench's pi_summary.json), --pi-step PS and --pi-short N (the PI run's largest step and short
-dwell in periods, for trials), --workers N (ngspice runs side by side, 2; signoff/ebb_quad.toml
-gives 4, so that on 8 cores the bench's wall time, 26 min 37 s with two workers in M35, is about
-halved; its CPU is the same).
+no figure), --nominal (no delvtrand; its kicks too small for a ratio, each dwell is read on its
+last period, its move checked, PC25), --pi-ref JSON (each seed's largest
+step difference from a pi bench's pi_summary.json), --pi-step PS, --pi-short N and --pi-long N
+(the PI run's largest step and its dwells in periods + 1 LSB), --pi-settle last|geometric and
+--pi-crossing linear|cubic (its readings; for trials), --workers N (ngspice runs side by side,
+2; signoff/ebb_quad.toml gives 4, so that on 8 cores the bench's wall time, 26 min 37 s with two
+workers in M35, is about halved; its CPU is about the same).
 """
 
 import argparse
@@ -199,9 +244,12 @@ C_CKIN = 0.7115e-15                      # one slicer's clock input: charge of a
                                          # three clocked slicers over vdd, /3 (header, M-runs)
 PI_T1 = 2.3e-9                           # first change (s): the header's Start
 PI_PERIOD = 250e-12                      # WCK period
-PI_SHORT = 4 * PI_PERIOD + PI_PERIOD / 64
+PI_SHORT = 3 * PI_PERIOD + PI_PERIOD / 64   # dwell: the header's Dwell
 PI_LONG = 5 * PI_PERIOD + PI_PERIOD / 64
-PI_STEP = 4e-12                          # largest transient step: the header's Step
+PI_STEP = PI_PERIOD / 64                 # largest transient step, 3.90625 ps: the header's Step
+PI_SETTLE = "geometric"                  # each dwell's settled delay extrapolated from its last
+                                         # three periods (ebbquad.pi_measure.analyse): the header's Reading
+PI_CROSSING = "cubic"                    # crossings read on the cubic through four points
 PI_EDGE = 25e-12                         # 0-100 % edge of the bench's WCK and code trapezoids
 HOLD_S = 1e-6                            # flat pieces of a pwl() source before / after its corners
 PI_VECTORS = pi_post.VECTORS
@@ -335,7 +383,7 @@ def pi_deck(header, cells_file, seed, vdd, step=PI_STEP, t1=PI_T1, short=PI_SHOR
             ".options klu",
             ".save " + " ".join(PI_VECTORS),
             ".control", "set noaskquit",
-            f"tran {step:.4g} {tstop:.10g} 0 {step:.4g}",
+            f"tran {step:.10g} {tstop:.10g} 0 {step:.10g}",
             "rusage all", "set wr_vecnames",
             "wrdata pi_wave.txt " + " ".join(PI_VECTORS),
             ".endc", ".end"]
@@ -499,8 +547,9 @@ def measure_offsets(folder, header, cells_file, seed, vdd, slicers=OFFSET_SLICER
     return offsets, cpu, (points, iters)
 
 
-def measure_pi(folder, header, cells_file, seed, vdd, **deck_args):
-    """One seed's PI figures (benches/pi_post.py's measure on its short run), its CPU seconds."""
+def measure_pi(folder, header, cells_file, seed, vdd, crossing=None, settle=None, **deck_args):
+    """One seed's PI figures (benches/pi_post.py's measure on its short run, read with
+    crossing and settle: PI_CROSSING and PI_SETTLE unless given), its CPU seconds."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     text, tstop = pi_deck(header, cells_file, seed, vdd, **deck_args)
@@ -508,7 +557,7 @@ def measure_pi(folder, header, cells_file, seed, vdd, **deck_args):
     deck.write_text(text)
     log = folder / pi_post.LOG
     spicerun.run_ngspice(deck, tstop, log)
-    figures = pi_post.measure(folder, vdd)
+    figures = pi_post.measure(folder, vdd, crossing=crossing or PI_CROSSING, settle=settle or PI_SETTLE)
     (folder / "pi_summary.json").write_text(json.dumps(
         {"seed": seed, "delays_ps": figures["_delays_ps"], "steps_lsb": figures["_steps_lsb"],
          "figures": {k: v for k, v in figures.items() if not k.startswith("_")}}, indent=1))
@@ -616,6 +665,12 @@ def run(args):
     pi_args = {"step": args.pi_step * 1e-12} if args.pi_step else {}
     if args.pi_short:
         pi_args["short"] = args.pi_short * PI_PERIOD + PI_PERIOD / 64
+    if args.pi_long:
+        pi_args["long"] = args.pi_long * PI_PERIOD + PI_PERIOD / 64
+    if args.pi_settle:
+        pi_args["settle"] = args.pi_settle
+    if args.pi_crossing:
+        pi_args["crossing"] = args.pi_crossing
     offsets, pis, cpu = {}, {}, {"offset": {}, "pi": {}}
     counts = {"offset": [0, 0], "pi": [0, 0]}
     start = time.time()
@@ -696,7 +751,14 @@ def main(argv=None):
     parser.add_argument("--pi-step", type=float, metavar="PS",
                         help="the PI run's largest step in ps (by hand; default PI_STEP)")
     parser.add_argument("--pi-short", type=int, metavar="N",
-                        help="the PI run's short dwell in WCK periods, + 1 LSB (by hand; default 2)")
+                        help="the PI run's short dwell in WCK periods, + 1 LSB (by hand; default 4)")
+    parser.add_argument("--pi-long", type=int, metavar="N",
+                        help="the PI run's dwell at a quadrant's entry in WCK periods, + 1 LSB "
+                             "(by hand; default 5)")
+    parser.add_argument("--pi-settle", choices=pm.SETTLE_METHODS,
+                        help="how the PI run's dwells are read (by hand; default PI_SETTLE)")
+    parser.add_argument("--pi-crossing", choices=pm.CROSSING_METHODS,
+                        help="how the PI run's crossings are read (by hand; default PI_CROSSING)")
     parser.add_argument("--pi-ref", metavar="JSON",
                         help="a pi bench's pi_summary.json: print each seed's largest step "
                              "difference from it (the agreement check by hand, with --nominal)")
