@@ -92,14 +92,26 @@
 * a step, 0.05 ps a delay): the clock input takes its charge unevenly over ck's edge (its
 * gate-drain part as ckn switches), which a linear capacitance of the same charge does not
 * (reasoned, not measured).
-* Run: one transient to 40.05 ns, steps of at most 2 ps, KLU; the operating point is found with
+* Run: one transient to 40.05 ns, steps of at most a WCK period / 64 (3.90625 ps), KLU; the operating point is found with
 * ck low and ckb high (.ic), released at t = 0, as with the whole slicers (whose StrongARMs did
 * not converge with ck at mid-rail), so that the start-up and the reading of code 0 are theirs.
 * The deck writes the raw time points (no linearize) of wi, ck, ckb, the code bits s0 s1 t0 t7
 * t14 and the WCK supply current into pi_wave.txt, and `rusage all` writes ngspice's counts into
 * the log (the post script prints the time points and iterations); the deck prints no figure of
 * its own.
-* Step: 2 ps, as before the capacitors. The points are bound by the largest step (73 % of them
+* Step (2026-12-20, runs PT1, PT2 of docs/runs.md, "Cost of CI, fourth cut (2026-12-20)"): a WCK
+*   period / 64 = 3.90625 ps, so that every period's time points fall on the same phases (a step
+*   that does not divide the period reads alternate periods on other points, runs PC2 of "Cheaper
+*   PI runs (2026-12-20)"), with ck's and wi's crossings read on the cubic through the four
+*   points about each (the post script's CROSSING). Against this deck at 2 ps read on the
+*   straight line (PC15 at tt, PC10 at ss): every step within 0.036 LSB (0.14 ps, step 23, the
+*   entry into code 7 of quadrant 1) at tt and 0.013 LSB at ss, dnl_lsb 0.2793 against 0.2833
+*   and 0.5482 against 0.5610, every code's delay within 0.10 +- 0.07 ps and 0.05 +- 0.03 ps;
+*   14,516 time points and 46,838 / 45,318 iterations against about 24,000 and 74,163 / 72,640,
+*   119 CPU-s a run against about 245. The 0.005 LSB bound that the runs below were held to is
+*   given up for this cost (six runs a CI run, about 12 CPU-minutes less); the row's limit is 1 LSB.
+*   Not run against a 2 ps reference: ff and wire_wck_scale = 2.
+* Step before 2026-12-20: 2 ps, as before the capacitors. The points are bound by the largest step (73 % of them
 * at 2 ps) and by the four WCK sources' 8 corners a period, after each of which ngspice cuts the
 * step to a tenth. Larger steps, run with the capacitors and held against the 2 ps runs (dnl_lsb
 * within 0.01 LSB, every step within 0.05 LSB): 3 ps took 17,136 time points against 24,115 and
@@ -245,7 +257,7 @@ Cl_ckn ckn vss {c_ckn}
 .control
 set noaskquit
 * end = pi_t1 + 60*pi_short + 4*pi_long: code 0, 63 one-code steps up, the step 63 -> 0, one dwell of code 0
-tran 1p 40.05n 0 2p
+tran 1p 40.05n 0 3.90625p
 * ngspice's time points, iterations and CPU time into the log
 rusage all
 set wr_vecnames

@@ -18,9 +18,9 @@ code bits follow the schedule, and prints (ebbquad/pi_measure.py does the measur
                          run's cost free of the machine's load (CPU seconds are not)
 
 and writes pi_summary.json (every dwell's delay and every step) beside the data. Crossings are
-read on the straight line between points (CROSSING; the cubic reading at 2.5, 3 or 4 ps held
-the steps within 0.007 .. 0.018 LSB of the 2 ps run only, benches/pi.sp, Step) and each dwell on its
-last period; the mismatch bench calls measure with its own readings. A missing,
+read on the cubic through the four points about each (CROSSING; the deck steps at a WCK period
+/ 64, every step within 0.036 LSB of the 2 ps run read on the straight line, benches/pi.sp, Step)
+and each dwell on its last period; the mismatch bench calls measure with its own readings. A missing,
 empty, garbled or truncated input, or a run that stopped short, gives a message on stderr and
 exit code 1, never a figure. Run by hand:
     python3 benches/pi_post.py --dir build/pibench/run_tt/spec/pi_dev/tt --vdd 0.7
@@ -48,7 +48,7 @@ NAMES = ["wi", "ck", "ckb", "s0", "s1", "t0", "t7", "t14", "i_wck"]
 # the counts of ngspice's `rusage all` that are printed as figures, and the label of each line
 COUNTS = {"tran_points": "Transient timepoints", "tran_iterations": "Transient iterations"}
 # how the pi bench reads ck's and wi's crossings between time points (ebbquad.pi_measure.crossings)
-CROSSING = "linear"
+CROSSING = "cubic"
 
 def spice_number(word):
     """A SPICE number with its scale suffix (1p, 50n, 2.5meg, 1e-9) as a float: the channel's

@@ -65,8 +65,10 @@ def _bit_level(bit, code):
 
 
 def synthetic(phase=None, t1=T1, short=SHORT, long=LONG, early_error_lsb=None, first_error_lsb=3.0,
-              bit_shift=None, end_cut=None):
-    """(t, waves) of a synthetic run. phase: unwrapped ck delay (s) for each dwell 0..64.
+              bit_shift=None, end_cut=None, dense=None):
+    """(t, waves) of a synthetic run (dense: a time step in s added to the corners' grid, so that
+    every ramp holds several points and the post script's cubic reading of a crossing, which
+    needs four points on the ramp, is exact too). phase: unwrapped ck delay (s) for each dwell 0..64.
 
     ck rises at wi's rise + the phase of the dwell that the rise falls in; before the last two
     periods of each dwell the edge is off by first_error_lsb (unsettled, must be left out); in
@@ -109,6 +111,8 @@ def synthetic(phase=None, t1=T1, short=SHORT, long=LONG, early_error_lsb=None, f
             changes[n] += shift
         waves_pts[bit] = _ramp_points(changes, levels, 0.0, VDD)
     grid = np.unique(np.round(np.concatenate([[0.0, end]] + [np.array(p)[:, 0] for p in waves_pts.values()]), 18))
+    if dense:
+        grid = np.unique(np.concatenate([grid, np.round(np.arange(0.0, end, dense), 18)]))
     grid = grid[(grid >= 0) & (grid <= (end if end_cut is None else end_cut))]
     waves = {}
     for name, pts in waves_pts.items():
@@ -291,7 +295,7 @@ def test_a_run_cut_short_fails():
 
 def test_post_prints_the_figures(tmp_path, capsys):
     phase = ideal_phase({62: -0.6, 63: -0.7, 10: 0.45})
-    folder = write_run(tmp_path / "run", *synthetic(phase))
+    folder = write_run(tmp_path / "run", *synthetic(phase, dense=2e-12))
     code, figures, out = run_post(folder, capsys)
     assert code == 0, out.err
     assert figures["dnl_lsb"] == pytest.approx(0.7, abs=1e-5)
@@ -363,7 +367,8 @@ def test_deck_writes_what_the_post_reads():
     for dwell in (short, long):
         assert (dwell - LSB) / P == pytest.approx(round((dwell - LSB) / P), abs=1e-9)
         assert dwell - P >= pm.MIN_SETTLE_S
-    assert re.search(r"(?im)^\s*tran\s+\S+\s+\S+\s+0\s+2p\s*$", deck)    # steps of at most 2 ps
+    assert re.search(r"(?im)^\s*tran\s+\S+\s+\S+\s+0\s+3\.90625p\s*$", deck)  # steps of at most P/64
+    assert 64 * 3.90625e-12 == pytest.approx(P, abs=1e-18)
     assert re.search(r"(?im)^\s*rusage\s+all\s*$", deck)                # the counts that the post prints
 
 
@@ -473,7 +478,7 @@ def test_solver_counts_missing_or_garbled_fail(log):
 
 
 def test_post_prints_the_counts_and_fails_without_them(tmp_path, capsys):
-    folder = write_run(tmp_path / "run", *synthetic(), log="ngspice run\n" + RUSAGE_LOG)
+    folder = write_run(tmp_path / "run", *synthetic(dense=2e-12), log="ngspice run\n" + RUSAGE_LOG)
     deck = folder / "run.sp"
     deck.write_text(deck.read_text().replace("wrdata", "rusage all\nwrdata"))
     code, figures, out = run_post(folder, capsys)

@@ -1632,6 +1632,22 @@ its rows are unchanged.
 | FC1 | `/usr/bin/time python3 flow/run.py --check-clocks --workdir build/clockcheck` (the clean tree, 2026-12-20 07:5x, load about 14) | 145.1 CPU-s (user 140.7 + system 4.4), 151 s | "clock check: clk_fast 0.5 ns, clk_word 1 ns: as the clock plan", exit 0 |
 | FC2 | the same in a copy of the tree (`git ls-files` into /tmp/flf) with tests/faults/fault_layout.patch applied | 136.3 CPU-s, 141 s | "clock clk_fast: 1 ns as constrained, against the clock plan's 0.5 ns (4 UI of 125 ps)", exit 1 |
 
+### The pi bench at a WCK period / 64
+The pi bench stepped at 2 ps and read crossings on the straight line (about 245 CPU-s a run, six
+runs a CI run). The cheaper PI runs of the mismatch bench ("Cheaper PI runs (2026-12-20)") showed
+that a step that divides the WCK period keeps every period's points on the same phases; the pi
+bench now steps at a period / 64 (3.90625 ps) and reads ck's and wi's crossings on the cubic
+through four points (benches/pi_post.py, CROSSING). Held against the 2 ps runs PC15 (tt) and
+PC10 (ss), read on the straight line; the 0.005 LSB bound of the runs before is given up for the
+cost, and the steps hold within 0.036 LSB (the row's limit is 1 LSB). Trial deck
+build/pt/pi_p64.sp (benches/pi.sp with the step changed) and a copy of the post script's main
+with the cubic reading, not committed; load about 12 .. 16.
+| run | command | CPU, wall | iterations | figures |
+|---|---|---|---|---|
+| PT1 | `signoff sim build/pt/pt.toml pip64 --corner tt --out build/sim/PT_tt` | 118.9 CPU-s, 2:01 | 46,838 (14,516 points) | dnl_lsb 0.27934 (PC15: 0.283336), every step within 0.0360 LSB (step 23), delays 0.098 +- 0.073 ps later; nonmonotonic 0 |
+| PT2 | the same at ss (`--out build/sim/PT_ss`) | 119.6 CPU-s, 2:02 | 45,318 | dnl_lsb 0.54824 (PC10: 0.560981), every step within 0.0131 LSB (step 5), delays 0.049 +- 0.025 ps later; nonmonotonic 0 |
+Not run against a 2 ps reference: ff and wire_wck_scale = 2; the CI run at the end reads them.
+
 ## De-emphasis into the reference load (2026-12-20)
 The driver bench (`benches/driver.sp`) reads deemph_off and deemph_max at the driver pad into the
 reference load, as the field defines a transmitter's de-emphasis (at its pins into its reference
