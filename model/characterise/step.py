@@ -29,15 +29,22 @@ from .rx_end import _rx_end, _rx_end_nodes
 STEP_IDLE_UI = 8              # symbol 0 after the operating point before the step: the clocks
                               # start and the serialiser's nodes settle; the tail bias is at DC
                               # from the start (the driver bench's 36 UI were for a ramped start)
-STEP_SPLICE = 2.5e-9          # s after the stepped symbol's window: the transistor run's samples;
-                              # a splice at 1.75 ns moved the normalised steps by at most 0.0006
+STEP_SPLICE = 2.0e-9          # s after the stepped symbol's window: the transistor run's samples;
+                              # against the splice at 2.5 ns (till 2026-12-20) the normalised steps
+                              # moved by at most 0.0003 at tt, 0.0010 at ss and 0.0002 at ff, the
+                              # deck 0.5 ns shorter (runs CC1 of docs/runs.md, "Cheaper
+                              # characterisation"); a splice at 1.75 ns moved them by at most 0.0006
                               # at tt and 0.0020 at ss (C3K16), 1.5 ns by 0.0039 at ss, 1.25 ns by
-                              # 0.019, but 1.75 ns is not kept, for the training's sake (PI_TSTEP)
+                              # 0.019; 1.75 ns was not kept together with a PI part at 3 ps (Z4)
 STEP_LENGTH = 12e-9           # s: the step's samples end here; from STEP_SPLICE on they follow
                               # the channel's own linear tail (channel/rlgc.py), scaled to meet
                               # the transistor run there and the DC table's level at the end
 STEP_DT = 2e-12               # s between samples of the step and the crosstalk
-STEP_TSTEP = 2e-12            # largest transient step (benches/driver.sp stepped at 2 ps when this part was written; it now steps at 4 ps)
+STEP_TSTEP = 2e-12            # largest transient step (benches/driver.sp stepped at 2 ps when this part
+                              # was written; it now steps at 4 ps, where its figures, levels after a
+                              # UI or more, hold within 0.001 dB). The step's edge does not: at 3 ps
+                              # the normalised step moved by up to 0.011 at tt, at 4 ps by 0.018,
+                              # the DRAM pad's start 4 and 6 ps earlier (run CC1)
 STEP_PRE = 0.002              # a step's samples start where it first leaves 0 by this share
 POWER_UP = 200e-12            # s, supplies ramp from 0 V (uic start)
 
@@ -212,13 +219,39 @@ def channel_tail(t, res_scale, cap_scale, pads=("a", "b"), period=160e-9, f_max=
     for pad, h in (("a", v_left[:, 0]), ("b", v_right[:, 0])):
         if pad not in pads:
             continue
-        spec = h * spectrum
-        v = np.full(t.shape, spec[0].real)
-        for start in range(1, len(freq), 512):
-            chunk = slice(start, start + 512)
-            v += 2 * (np.exp(2j * np.pi * np.outer(t, freq[chunk])) @ spec[chunk]).real
-        out[pad] = v / h[0].real                        # the DC value of the response to 1 V
+        out[pad] = fourier_series(h * spectrum, period, t) / h[0].real   # the DC value of the response to 1 V
     return out
+
+
+TAIL_GRID = 1e-12             # s: fourier_series takes an inverse FFT for times on this grid
+
+
+def fourier_series(spec, period, t, grid=TAIL_GRID):
+    """spec[0].real + 2 Re sum_k spec[k] exp(2j pi k t / period) (k = 1 .. len(spec) - 1) at times
+    t (s): the real periodic signal whose one-sided Fourier coefficients spec are. Times that
+    all lie on a grid of `grid` within [0, period), period a whole number of grid steps
+    holding 2*len(spec) of them or more, take one inverse FFT of period/grid points (equal
+    to the direct sum within about 1e-15 of the signal's scale, tests/test_characterise.py);
+    others the direct sum in blocks of 512 coefficients. Raises CharacteriseError on a
+    spectrum or times that are not finite."""
+    spec = np.asarray(spec, complex)
+    t = np.asarray(t, float)
+    if spec.ndim != 1 or spec.size < 1 or not np.all(np.isfinite(spec)) or not np.all(np.isfinite(t)):
+        raise CharacteriseError("fourier series: a spectrum or times that are not finite")
+    points = int(round(period / grid))
+    index = np.rint(t / grid)
+    if (points >= 2 * spec.size and abs(points * grid - period) <= 1e-9 * period
+            and t.size and np.all(np.abs(index * grid - t) <= 1e-6 * grid)
+            and index.min() >= 0 and index.max() < points):
+        full = np.zeros(points // 2 + 1, complex)
+        full[: spec.size] = spec
+        return points * np.fft.irfft(full, n=points)[index.astype(np.int64)]
+    freq = np.arange(spec.size) * (1.0 / period)     # as channel_tail spaces them
+    v = np.full(t.shape, spec[0].real)
+    for start in range(1, spec.size, 512):
+        chunk = slice(start, start + 512)
+        v += 2 * (np.exp(2j * np.pi * np.outer(t, freq[chunk])) @ spec[chunk]).real
+    return v
 
 
 def splice_tail(g, i_splice, tail):
@@ -286,6 +319,14 @@ def tx_step(folder, header, netlist, vdd, c, cal, dc, start="ic"):
                                                    levels_at_rest=rest)
     _run(deck, tstop, folder, deck.stem)
     t, w = spicerun.read_wrdata(data, vectors)
+    return step_from_run(t, w, t_step, c, cal, dc)
+
+
+def step_from_run(t, w, t_step, c, cal, dc, splice=STEP_SPLICE):
+    """tx_step's result from the step deck's waveforms: t (s), w {'v(pad_tx)', 'v(pad_rx)': V},
+    t_step the stepped symbol's window opening (s), c the codes, cal the calibration (its
+    res_scale and cap_scale), dc the DC table; splice: where the run's samples end (s after
+    t_step; the deck ran to it at least)."""
     m, l = c["msb"], c["lsb"]
     out, fig = {"dt_s": STEP_DT}, {}
     pads = (("tx", "v(pad_tx)", dc["pad_tx_v"], "a"), ("rx", "v(pad_rx)", dc["pad_rx_v"], "b"))
@@ -299,22 +340,26 @@ def tx_step(folder, header, netlist, vdd, c, cal, dc, start="ic"):
                                     "symbol-0 level before the step (more than 0.2 % of the swing): not at rest")
         starts[pad] = step_start(t, w[key], t_step, v0, v1)
     t0 = min(starts.values())                       # the driver pad's, the earlier
-    n_splice = int(math.floor((STEP_SPLICE - t0) / STEP_DT + 1e-9))
+    n_splice = int(math.floor((splice - t0) / STEP_DT + 1e-9))
     n_all = int(math.floor((STEP_LENGTH - t0) / STEP_DT + 1e-9)) + 1
     grid = t0 + STEP_DT * np.arange(n_all)          # s after the window opens
     # the linear network's time frame: its source edge starts at 0; align the DRAM pads' 50 % points
     g_rx_run = normalised_step(t, w["v(pad_rx)"], t_step, float(dc["pad_rx_v"][m, l, 0, 0, 0]),
-                               float(dc["pad_rx_v"][m, l, 0, 3, 3]), t0, STEP_SPLICE)
+                               float(dc["pad_rx_v"][m, l, 0, 3, 3]), t0, splice)
     t50_run = grid[np.flatnonzero(g_rx_run >= 0.5)[0]]
-    coarse = channel_tail(np.arange(0, 1.5e-9, 1e-12), cal["res_scale"], cal["cap_scale"], pads=("b",))["b"]
-    t50_lin = np.flatnonzero(coarse >= 0.5)[0] * 1e-12
-    shift = t50_run - t50_lin
+    # the linear network's step at both pads on a 1 ps grid (one channel solution and one
+    # inverse FFT a pad, fourier_series): its 50 % point from the first 1.5 ns, the tails from
+    # its samples every 20 ps
     coarse_t = np.arange(0.0, STEP_LENGTH + 0.1e-9, 20e-12)
-    lin = channel_tail(coarse_t, cal["res_scale"], cal["cap_scale"])
+    fine = channel_tail(1e-12 * np.arange(int(round(coarse_t[-1] / 1e-12)) + 1), cal["res_scale"],
+                        cal["cap_scale"])
+    t50_lin = np.flatnonzero(fine["b"][:1500] >= 0.5)[0] * 1e-12
+    shift = t50_run - t50_lin
+    lin = {port: v[np.rint(coarse_t / 1e-12).astype(np.int64)] for port, v in fine.items()}
     tails = {port: np.interp(grid - shift, coarse_t, v) for port, v in lin.items()}
     for pad, key, table, port in pads:
         v0, v1 = float(table[m, l, 0, 0, 0]), float(table[m, l, 0, 3, 3])
-        g = normalised_step(t, w[key], t_step, v0, v1, t0, STEP_SPLICE)
+        g = normalised_step(t, w[key], t_step, v0, v1, t0, splice)
         fig[f"step_{pad}_at_splice"] = float(g[n_splice])
         fig[f"step_{pad}_linear_at_splice"] = float(tails[port][n_splice])
         out[pad] = splice_tail(g, n_splice, tails[port])

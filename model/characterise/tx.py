@@ -260,37 +260,100 @@ def level_ops(symbol, previous):
 TX_CHECK = (2, 1, 4)          # (symbol, previous, de-emphasis): a deck run in full to check the copies
 
 
+# The level codes of a deck: one DC sweep along a path of the deck's code pairs (sweep_order)
+# instead of one `op` a pair. The code-bit nets follow a swept index through B sources (static
+# values at each point: the pins see the same ideal DC levels as the sources of an op would
+# give them), and every point after the first starts from its neighbour's solution: about 4
+# Newton iterations a point against an op's 7 from the nodesets, and no analysis set-up a point
+# (ngspice's op redoes the devices' temperature set-up each time). With the default reltol
+# (1e-3) the sweep's points and the ops both stop up to 60 uV from the converged answer (at tt,
+# code 0 of symbol 2 after 1, de-emphasis 4, the op sat 60 uV off and the sweep 17 uV off at
+# another pair); at TX_RELTOL every point of that deck sits within 1 uV of the one at reltol
+# 1e-6, whether reached by a sweep or an op (runs CC2 .. CC4 of docs/runs.md, "Cheaper
+# characterisation").
+TX_RELTOL = 1e-6
+
+
+def sweep_order(ops):
+    """The code pairs `ops` (msb, lsb) in the order of the deck's sweep: msb rising, lsb rising
+    at even msb and falling at odd (a snake), so that a full grid, a row or a column steps one
+    code of one rail (one thermometer bit) from a pair to the next. Raises ValueError on a
+    pair out of range or given twice."""
+    pairs = [tuple(int(x) for x in op) for op in ops]
+    for m, l in pairs:
+        if not (0 <= m < LEVEL_CODES and 0 <= l < LEVEL_CODES):
+            raise ValueError(f"level-code pair {(m, l)} is not in 0..{LEVEL_CODES - 1}")
+    if len(set(pairs)) != len(pairs):
+        raise ValueError(f"a level-code pair given twice in {pairs}")
+    return sorted(pairs, key=lambda ml: (ml[0], ml[1] if ml[0] % 2 == 0 else -ml[1]))
+
+
+def _code_source(name, net, values):
+    """A code-bit net's source: a DC source at one value, or a B source that follows the swept
+    index idx through the points' values (0, values[0]), (1, values[1]), ..."""
+    if len(set(values)) == 1:
+        return f"V{name} {net} 0 {values[0]:.6g}"
+    pts = ", ".join(f"{i}, {v:.6g}" for i, v in enumerate(values))
+    return f"B{name} {net} 0 V = pwl(v(idx), {pts})"
+
+
 def tx_table_deck(folder, header, netlist, vdd, symbol, previous, deemph, iref_a, r_chan, cal, ops, name=None):
-    """Deck of one (symbol, previous symbol, de-emphasis code): one copy of the DC path and an op
-    for each level-code pair of `ops` (changed by `alter`), from nodesets predicted at level
-    codes (2, 2). Returns (deck, keys, width): keys (msb, lsb), width 2 (pad_tx, pad_rx in uV).
+    """Deck of one (symbol, previous symbol, de-emphasis code): one copy of the DC path, its
+    level codes swept over the pairs of `ops` in sweep_order (one DC sweep of the index idx, its
+    first point from nodesets predicted at level codes (2, 2); one pair: one op), reltol
+    TX_RELTOL. Returns (deck, keys, width): keys (msb, lsb) in sweep order, width 3 (pad_tx,
+    pad_rx in uV, the sweep index of the point: check_sweep_index).
 
     One copy a deck: in a deck of sixteen copies ngspice's time a Newton iteration grew about
     fifty-fold (matrix reordering and the nodesets' row clearing grow faster than the circuit).
     """
     name = name or f"tx_dc_s{symbol}p{previous}d{deemph}"
+    order = sweep_order(ops)
+    if not order:
+        raise ValueError("no level-code pairs to sweep")
     out = _deck_head(f"tx DC table, symbol {symbol} after {previous}, de-emphasis {deemph}", header, netlist)
     out.append("Vdd_dc vdd_dc 0 {vdd}")
     ref = (2, 2)
     for k in range(codes.LEVEL_BITS):
-        out.append(f"Vlm{k} lm{k} 0 {vdd if codes.level_bits(ref[0])[k] else 0:.6g}")
-        out.append(f"Vll{k} ll{k} 0 {vdd if codes.level_bits(ref[1])[k] else 0:.6g}")
+        out.append(_code_source(f"lm{k}", f"lm{k}", [vdd if codes.level_bits(m)[k] else 0.0 for m, _ in order]))
+        out.append(_code_source(f"ll{k}", f"ll{k}", [vdd if codes.level_bits(l)[k] else 0.0 for _, l in order]))
+    out += ["* the sweep's index: the code pairs' points 0, 1, .. of the B sources above", "Vidx idx 0 0",
+            "Ridx idx 0 1k"]
     level_nets = ([f"lm{k}" for k in range(4)], [f"ll{k}" for k in range(4)])
     bits = tap_bits(symbol, previous)
     out += _path_copy("x", bits, deemph, vdd, iref_a, r_chan, level_nets)
     out += _nodeset_lines(dc_copy_nodes(predict_levels(bits, deemph, *ref, cal), "x"))
+    out.append(f".options reltol={TX_RELTOL:g}")
     out.append(".control")
-    for m, l in ops:
-        for k in range(codes.LEVEL_BITS):
-            out.append(f"alter vlm{k} dc = {vdd if codes.level_bits(m)[k] else 0:.6g}")
-            out.append(f"alter vll{k} dc = {vdd if codes.level_bits(l)[k] else 0:.6g}")
+    if len(order) == 1:
         out.append("op")
+        index = [None]
+    else:
+        out.append(f"dc Vidx 0 {len(order) - 1} 1")
+        index = list(range(len(order)))
+    for (m, l), i in zip(order, index):
         # in uV: echo prints six significant digits, 1 uV below 1 V
-        out += _echo_values("txdc", (m, l), ["v(padtx_x)*1e6", "v(padrx_x)*1e6"])
+        at = "" if i is None else f"[{i}]"
+        out += _echo_values("txdc", (m, l), [f"v(padtx_x){at}*1e6", f"v(padrx_x){at}*1e6",
+                                             f"v(idx){at}"])
     _finish_ops(out)
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(out) + "\n")
-    return deck, [tuple(k) for k in ops], 2
+    return deck, order, 3
+
+
+def check_sweep_index(found, keys):
+    """{(msb, lsb): (pad_tx uV, pad_rx uV)} from parse_tagged's values of tx_table_deck's log,
+    after checking that each pair's third value is its point of the sweep (keys: the pairs in
+    sweep order): a sweep of another length or order raises CharacteriseError."""
+    out = {}
+    for i, key in enumerate(keys):
+        values = found[key]
+        if len(values) != 3 or abs(values[2] - (i if len(keys) > 1 else 0)) > 1e-9:
+            raise CharacteriseError(f"tx table: the value of {key} was read at sweep point {values[2:]}, "
+                                    f"not {i}: the sweep did not step as written")
+        out[key] = values[:2]
+    return out
 
 
 COPY_TOL = 5e-6               # V: a copied entry against its own op (TX_CHECK's deck)
@@ -318,7 +381,7 @@ def tx_table(folder, header, netlist, vdd, res_scale, iref_a, pool=None, levels_
                                           full if check else ops,
                                           name=f"tx_dc_s{s}p{p}d{d}_full" if check else None)
         text = _run(deck, None, folder, deck.stem)
-        return job, source, parse_tagged(text, "txdc", keys, width)
+        return job, source, check_sweep_index(parse_tagged(text, "txdc", keys, width), keys)
 
     def run(batch):
         return list(pool.map(one, batch)) if pool else [one(j) for j in batch]
