@@ -15,7 +15,7 @@ import pytest
 
 from ebbquad import spicerun
 from model import characterise as ch
-from model.characterise import CharacteriseError, slicer as ch_slicer
+from model.characterise import CharacteriseError, slicer as ch_slicer, step as ch_step, tx as ch_tx
 
 CASES = Path(__file__).parent / "cases"
 
@@ -43,6 +43,68 @@ def test_level_ops_copy_only_a_rail_whose_taps_are_both_off():
     assert source[(4, 1)] == (2, 1)
     ops, source = ch.level_ops(0, 3)                # every tap off
     assert ops == [(2, 2)] and set(source.values()) == {(2, 2)}
+
+
+def test_sweep_order_steps_one_code_of_one_rail_at_a_time():
+    grid = [(m, l) for m in range(5) for l in range(5)]
+    order = ch_tx.sweep_order(reversed(grid))
+    assert order[:6] == [(0, 0), (0, 1), (0, 2), (0, 3), (0, 4), (1, 4)]
+    assert order[-1] == (4, 4) and sorted(order) == grid
+    assert all(abs(a[0] - b[0]) + abs(a[1] - b[1]) == 1 for a, b in zip(order, order[1:]))
+    assert ch_tx.sweep_order([(3, 2), (1, 2), (0, 2)]) == [(0, 2), (1, 2), (3, 2)]   # a column
+    assert ch_tx.sweep_order([(2, 2)]) == [(2, 2)]
+    for bad in ([(5, 0)], [(0, -1)], [(1, 1), (1, 1)]):
+        with pytest.raises(ValueError):
+            ch_tx.sweep_order(bad)
+
+
+def _cal():
+    return {"vdd": 0.7, "vl": [0.30, 0.25, 0.20, 0.15, 0.10], "ptail": [0.1] * 5, "vbp": 0.3, "iref": 0.44,
+            "tail_on": 0.3, "i_rail": (4e-3, 2e-3), "rl": 25.0, "rfar": 50.0, "res_scale": 1.0, "r_chan": 3.5}
+
+
+def test_tx_table_deck_sweeps_the_level_codes_through_b_sources(tmp_path):
+    ops, _ = ch.level_ops(2, 1)                      # the LSB rail off: msb 0..4 at lsb 2
+    deck, keys, width = ch_tx.tx_table_deck(tmp_path, "h.sp", "n.sp", 0.7, 2, 1, 4, 1e-4, 3.5, _cal(), ops[::-1])
+    text = deck.read_text()
+    lines = text.splitlines()
+    assert keys == [(m, 2) for m in range(5)] and width == 3
+    # lm0 is on from msb 1: its B source follows the index; the LSB bits stay DC sources at code 2
+    assert "Blm0 lm0 0 V = pwl(v(idx), 0, 0, 1, 0.7, 2, 0.7, 3, 0.7, 4, 0.7)" in lines
+    assert "Blm3 lm3 0 V = pwl(v(idx), 0, 0, 1, 0, 2, 0, 3, 0, 4, 0.7)" in lines
+    assert "Vll0 ll0 0 0.7" in lines and "Vll1 ll1 0 0.7" in lines and "Vll2 ll2 0 0" in lines
+    assert f".options reltol={ch_tx.TX_RELTOL:g}" in lines and "dc Vidx 0 4 1" in lines
+    assert "op" not in lines and "alter" not in text
+    echoes = [l for l in lines if l.startswith("echo txdc")]
+    assert echoes[0] == "echo txdc 0 2 $&e_0 $&e_1 $&e_2" and echoes[4].startswith("echo txdc 4 2 ")
+    assert "let e_0 = v(padtx_x)[3]*1e6" in lines and "let e_2 = v(idx)[3]" in lines
+    assert lines[-3:] == [f"echo {ch.OPS_DONE}", ".endc", ".end"]
+    # one pair: one op, every code bit a DC source
+    deck, keys, width = ch_tx.tx_table_deck(tmp_path, "h.sp", "n.sp", 0.7, 0, 3, 0, 1e-4, 3.5, _cal(), [(2, 2)])
+    lines = deck.read_text().splitlines()
+    assert keys == [(2, 2)] and "op" in lines and not any(l.startswith(("B", "dc ")) for l in lines)
+    assert "let e_0 = v(padtx_x)*1e6" in lines
+
+
+def test_check_sweep_index_reads_the_points_and_refuses_a_shifted_sweep():
+    keys = [(0, 2), (1, 2), (2, 2)]
+    found = {(0, 2): [10.0, 9.0, 0.0], (1, 2): [20.0, 19.0, 1.0], (2, 2): [30.0, 29.0, 2.0]}
+    assert ch_tx.check_sweep_index(found, keys) == {(0, 2): [10.0, 9.0], (1, 2): [20.0, 19.0],
+                                                    (2, 2): [30.0, 29.0]}
+    shifted = {**found, (1, 2): [20.0, 19.0, 2.0]}
+    with pytest.raises(CharacteriseError, match="sweep point"):
+        ch_tx.check_sweep_index(shifted, keys)
+    with pytest.raises(CharacteriseError, match="sweep point"):
+        ch_tx.check_sweep_index({(0, 2): [10.0, 9.0]}, [(0, 2)])
+    assert ch_tx.check_sweep_index({(2, 2): [5.0, 4.0, 0.0]}, [(2, 2)]) == {(2, 2): [5.0, 4.0]}
+
+
+def test_a_table_deck_that_fell_back_is_refused():
+    ch_tx.check_no_fallback("Note: Simulation executed from .control section\ntxdc 0 2 1 2 0\n", "d.sp")
+    for note in ("Note: Starting dynamic gmin stepping", "Warning: source stepping failed",
+                 "Note: Transient op started"):
+        with pytest.raises(CharacteriseError, match="fell back"):
+            ch_tx.check_no_fallback(f"txdc 0 2 1 2 0\n{note}\n", "d.sp")
 
 
 def test_parse_tagged_reads_known_lines():
@@ -215,6 +277,42 @@ def test_channel_tail_is_causal_and_settles_to_one():
     assert out["b"][2] == pytest.approx(1.0, abs=0.01)
     assert out["a"][2] == pytest.approx(1.0, abs=0.01)
     assert 0.4 < out["a"][1] < 1.1                                  # the driver pad moves at once
+
+
+def test_fourier_series_by_fft_equals_the_direct_sum():
+    period = 4e-9
+    spec = np.zeros(40, complex)
+    spec[0] = 0.5
+    spec[3] = 0.25 * np.exp(0.4j)                # 0.5 cos(2 pi 3 t / T + 0.4) at 750 MHz
+    spec[17] = -0.1j                             # 0.2 sin(2 pi 17 t / T)
+    t = 1e-12 * np.arange(0, 4000, 7)            # on the 1 ps grid: one inverse FFT
+    want = 0.5 + 0.5 * np.cos(2 * np.pi * 3 * t / period + 0.4) + 0.2 * np.sin(2 * np.pi * 17 * t / period)
+    got = ch_step.fourier_series(spec, period, t)
+    assert np.max(np.abs(got - want)) < 1e-12
+    off = t + 0.3e-12                            # off the grid: the direct sum
+    want_off = (0.5 + 0.5 * np.cos(2 * np.pi * 3 * off / period + 0.4)
+                + 0.2 * np.sin(2 * np.pi * 17 * off / period))
+    assert np.max(np.abs(ch_step.fourier_series(spec, period, off) - want_off)) < 1e-12
+    late = np.array([period + 1e-12])            # past the period: the direct sum, periodic
+    assert ch_step.fourier_series(spec, period, late)[0] == pytest.approx(
+        ch_step.fourier_series(spec, period, np.array([1e-12]))[0], abs=1e-12)
+    for bad in (np.array([np.nan, 0]), np.array([])):
+        with pytest.raises(CharacteriseError):
+            ch_step.fourier_series(bad, period, t)
+    with pytest.raises(CharacteriseError):
+        ch_step.fourier_series(spec, period, np.array([0.0, np.inf]))
+
+
+def test_channel_tail_by_fft_equals_the_direct_sum(monkeypatch):
+    t = 1e-12 * np.arange(0, 3000, 50)
+    fft = ch.channel_tail(t, 1.2, 1.1, period=80e-9, f_max=20e9)
+    series = ch_step.fourier_series
+    monkeypatch.setattr(ch_step, "fourier_series",      # a grid no time lies on: the direct sum
+                        lambda spec, period, times: series(spec, period, times, grid=period))
+    direct = ch.channel_tail(t, 1.2, 1.1, period=80e-9, f_max=20e9)
+    for pad in ("a", "b"):
+        assert np.max(np.abs(fft[pad] - direct[pad])) < 1e-12
+    assert abs(fft["b"][0]) < 0.01 and fft["b"][-1] == pytest.approx(1.0, abs=0.05)
 
 
 # ---- clocks and the aperture -------------------------------------------------------------

@@ -29,13 +29,12 @@ from .rx_end import _rx_end, _rx_end_nodes
 STEP_IDLE_UI = 8              # symbol 0 after the operating point before the step: the clocks
                               # start and the serialiser's nodes settle; the tail bias is at DC
                               # from the start (the driver bench's 36 UI were for a ramped start)
-STEP_SPLICE = 2.0e-9          # s after the stepped symbol's window: the transistor run's samples;
-                              # against the splice at 2.5 ns (till 2026-12-20) the normalised steps
-                              # moved by at most 0.0003 at tt, 0.0010 at ss and 0.0002 at ff, the
-                              # deck 0.5 ns shorter (runs CC1 of docs/runs.md, "Cheaper
-                              # characterisation"); a splice at 1.75 ns moved them by at most 0.0006
-                              # at tt and 0.0020 at ss (C3K16), 1.5 ns by 0.0039 at ss, 1.25 ns by
-                              # 0.019; 1.75 ns was not kept together with a PI part at 3 ps (Z4)
+STEP_SPLICE = 2.5e-9          # s after the stepped symbol's window: the transistor run's samples;
+                              # a splice at 2.0 ns moved the normalised steps by at most 0.0003 at
+                              # tt, 0.0010 at ss and 0.0002 at ff, and that alone turned lane 6's
+                              # trained codes at tt (run CC7 of docs/runs.md, "Cheaper
+                              # characterisation"); at 1.75 ns by at most 0.0006 at tt and 0.0020
+                              # at ss (C3K16), 1.5 ns by 0.0039 at ss, 1.25 ns by 0.019
 STEP_LENGTH = 12e-9           # s: the step's samples end here; from STEP_SPLICE on they follow
                               # the channel's own linear tail (channel/rlgc.py), scaled to meet
                               # the transistor run there and the DC table's level at the end

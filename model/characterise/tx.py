@@ -342,6 +342,23 @@ def tx_table_deck(folder, header, netlist, vdd, symbol, previous, deemph, iref_a
     return deck, order, 3
 
 
+# ngspice's notes when a point of a DC sweep (or an op) did not converge by Newton from where it
+# started and fell back to gmin stepping, source stepping or a transient operating point: a
+# fall-back of a DC sweep can land on a wrong point (docs/failures.md, the ctle's DC sweep at
+# peaking code 0), so a table deck that shows one is refused. None of the table decks of runs
+# CC13 .. CC15 showed one (the calibration op, a cold start, does, and is not a table deck).
+TX_FALLBACK = re.compile(r"gmin stepping|source stepping|transient op", re.IGNORECASE)
+
+
+def check_no_fallback(text, name):
+    """Refuse (CharacteriseError) a table deck's log `text` that shows one of ngspice's
+    fall-backs (TX_FALLBACK); name: the deck, for the message."""
+    found = TX_FALLBACK.search(text)
+    if found:
+        raise CharacteriseError(f"tx table: {name} fell back to {found.group(0)} (a point that Newton did not reach "
+                                "from its start; its answer is not trusted): see its log")
+
+
 def check_sweep_index(found, keys):
     """{(msb, lsb): (pad_tx uV, pad_rx uV)} from parse_tagged's values of tx_table_deck's log,
     after checking that each pair's third value is its point of the sweep (keys: the pairs in
@@ -381,6 +398,7 @@ def tx_table(folder, header, netlist, vdd, res_scale, iref_a, pool=None, levels_
                                           full if check else ops,
                                           name=f"tx_dc_s{s}p{p}d{d}_full" if check else None)
         text = _run(deck, None, folder, deck.stem)
+        check_no_fallback(text, deck.name)
         return job, source, check_sweep_index(parse_tagged(text, "txdc", keys, width), keys)
 
     def run(batch):
