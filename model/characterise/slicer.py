@@ -167,6 +167,13 @@ def slicer_aperture(folder, header, netlist, vdd, q_loads=False):
     deck, data, vectors, tstop = aperture_deck(folder, header, netlist, vdd, plan, edges0, q_loads=q_loads)
     _run(deck, tstop, folder, deck.stem)
     t, w = spicerun.read_wrdata(data, vectors)
+    return aperture_from_run(t, w, vdd, plan, edges0)
+
+
+def aperture_from_run(t, w, vdd, plan, edges0):
+    """slicer_aperture's result from the aperture deck's waveforms: t (s), w {vector: V} (ck, ckb
+    and each slicer's in, th and q), the plan and the clocks' expected phases edges0 that the
+    deck was written with."""
     fig, apertures = {}, []
     names = ("low", "mid", "high")
     k = 0
