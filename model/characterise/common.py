@@ -157,6 +157,18 @@ def _deck_head(title, header, netlist, extra_includes=()):
     return out
 
 
+# The option line of the decks whose operating point starts cold, without nodesets (the DC
+# table's calibration, the ladder, the selector's settling, the aperture and its probe): ngspice's
+# op first tries Newton from its junction initialisation for up to itl1 = 100 iterations, which
+# never converged on these decks, and then steps gmin from that start anew. `noopiter` skips the
+# failed attempt: 161 against 60 iterations for the calibration op at tt, 134 against 33 for the
+# ladder's, 338 against 272 for the aperture's, with the same printed values (calibration,
+# ladder), the same waveforms to the last digit (aperture, probe) or within 9 nV (the selector's
+# settling, its time constants within 2e-5 ns; runs CC19, CC20 of docs/runs.md, "Cheaper
+# characterisation"). Not for a deck with nodesets near its answer, whose direct Newton converges.
+OP_COLD = ".options noopiter"
+
+
 OPS_DONE = "ops_done"
 
 

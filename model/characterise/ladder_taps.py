@@ -9,7 +9,7 @@ import numpy as np
 
 from ebbquad import codes
 
-from .common import CharacteriseError, _deck_head, _echo_values, _finish_ops, _run, parse_tagged
+from .common import CharacteriseError, OP_COLD, _deck_head, _echo_values, _finish_ops, _run, parse_tagged
 
 
 # ------------------------------------------------------------------------------ part 5: ladder
@@ -37,7 +37,7 @@ def ladder_deck(folder, header, netlist, thresholds, name="ladder"):
         bits = " ".join("vdd_rx" if b else "0" for b in codes.threshold_bits(code))
         out.append(f"Xsel{k} {bits} {_window(k % 3)} vth{k} vdd_rx 0 vsel")
         out.append(f"Cw_vth{k} vth{k} 0 {{wire_local*cap_scale}}")
-    out += [".control", "op"]
+    out += [OP_COLD, ".control", "op"]
     keys = []
     for row in range(4):
         keys.append((row,))

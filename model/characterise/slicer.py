@@ -10,7 +10,7 @@ import numpy as np
 
 from ebbquad import pi_measure, spicerun, stimulus as st
 
-from .common import CharacteriseError, EDGE, WCK_PERIOD, _deck_head, _run
+from .common import CharacteriseError, EDGE, OP_COLD, WCK_PERIOD, _deck_head, _run
 
 
 # ----------------------------------------------------------------------- part 6: the aperture
@@ -113,7 +113,7 @@ def aperture_deck(folder, header, netlist, vdd, plan, edges0, name="aperture", t
                         f"Xbqb{k} 0 vdd_b qb{k} yqb{k} BUFx2_ASAP7_75t_R"]
             vectors += [f"v(in{k})", f"v(th{k})", f"v(q{k})"]
             k += 1
-    out += [".ic v(ck)=0 v(ckb)={vdd}", ".options klu", ".save " + " ".join(vectors), ".control",
+    out += [".ic v(ck)=0 v(ckb)={vdd}", ".options klu", OP_COLD, ".save " + " ".join(vectors), ".control",
             f"tran 1p {tstop * 1e12:.4f}p 0 {APERTURE_TSTEP * 1e12:g}p", "rusage tranpoints traniter totiter trantime",
             "set wr_vecnames", f"wrdata {name}.txt " + " ".join(vectors), ".endc", ".end"]
     deck = folder / f"{name}.sp"

@@ -8,6 +8,13 @@ STEP_TSTEP) and normalised_step.
           the DC path's operating point (.ic), normalised 0 -> 1 at each pad by the DC table's
           levels; after STEP_SPLICE the channel's own linear tail (channel/rlgc.py) to
           STEP_LENGTH.
+
+Cost: 67.4 CPU-s at tt in the model bench (run CC16 of docs/runs.md, "Cheaper
+characterisation"; 73.2 in CC1), nearly all of it the transient (62 to 70 CPU-s, 1,997 time
+points at 2 ps). The channel's linear step now takes one inverse FFT a pad on a 1 ps grid
+(fourier_series; 1.1 CPU-s against 3.3 for the direct sums, equal within 3e-15). A larger step,
+a shorter idle or an earlier splice each moved the samples by more than the training bears
+(STEP_TSTEP, STEP_IDLE_UI, STEP_SPLICE).
 """
 
 import math
@@ -28,11 +35,15 @@ from .rx_end import _rx_end, _rx_end_nodes
 
 STEP_IDLE_UI = 8              # symbol 0 after the operating point before the step: the clocks
                               # start and the serialiser's nodes settle; the tail bias is at DC
-                              # from the start (the driver bench's 36 UI were for a ramped start)
+                              # from the start (the driver bench's 36 UI were for a ramped start).
+                              # With 6 or 4 UI the driver pad after the step sat 3.3 or 9.0 mV
+                              # lower (up to 0.011 and 0.030 of the step), the gap decaying over
+                              # the next 0.5 ns (run CC5): the start is not settled after 4 UI,
+                              # and 8 UI may still hold a part of that (not measured)
 STEP_SPLICE = 2.5e-9          # s after the stepped symbol's window: the transistor run's samples;
                               # a splice at 2.0 ns moved the normalised steps by at most 0.0003 at
                               # tt, 0.0010 at ss and 0.0002 at ff, and that alone turned lane 6's
-                              # trained codes at tt (run CC7 of docs/runs.md, "Cheaper
+                              # trained codes at tt (runs CC6 to CC8 of docs/runs.md, "Cheaper
                               # characterisation"); at 1.75 ns by at most 0.0006 at tt and 0.0020
                               # at ss (C3K16), 1.5 ns by 0.0039 at ss, 1.25 ns by 0.019
 STEP_LENGTH = 12e-9           # s: the step's samples end here; from STEP_SPLICE on they follow
@@ -43,7 +54,7 @@ STEP_TSTEP = 2e-12            # largest transient step (benches/driver.sp steppe
                               # was written; it now steps at 4 ps, where its figures, levels after a
                               # UI or more, hold within 0.001 dB). The step's edge does not: at 3 ps
                               # the normalised step moved by up to 0.011 at tt, at 4 ps by 0.018,
-                              # the DRAM pad's start 4 and 6 ps earlier (run CC1)
+                              # the DRAM pad's start 4 and 6 ps earlier (run CC4)
 STEP_PRE = 0.002              # a step's samples start where it first leaves 0 by this share
 POWER_UP = 200e-12            # s, supplies ramp from 0 V (uic start)
 

@@ -6,11 +6,18 @@ parameter file's "tx" entry.
           operating points of the pre-drivers and the driver, the s2d's static outputs behind
           S2D_R, the channel at DC (its series resistance, from an operating point of
           channel/channel.sp) and the DRAM end's 50 ohm; one copy of the path a deck, nodesets
-          predicted from a calibration op, the level codes stepped by `alter` (2048 ops and a
-          check deck of 25: a rail whose two taps are off does not move the pads). The four
-          decks of the symbols held at de-emphasis 0 run first: a DRAM pad whose four levels at
-          the nominal codes are out of order or have an RLM under RLM_MIN (no working PAM4
-          driver) fails the characterisation there, seconds in (check_pam4_levels).
+          predicted from a calibration op, the level codes swept by one DC sweep a deck at
+          reltol TX_RELTOL (2048 points in 128 decks and a check deck of 25: a rail whose two
+          taps are off does not move the pads). The four decks of the symbols held at
+          de-emphasis 0 run first: a DRAM pad whose four levels at the nominal codes are out of
+          order or have an RLM under RLM_MIN (no working PAM4 driver) fails the
+          characterisation there, seconds in (check_pam4_levels).
+
+Cost: 27.2 CPU-s at tt in the model bench (run CC16 of docs/runs.md, "Cheaper
+characterisation"), against 58.3 with one `op` a code pair at ngspice's default reltol
+(CC1); side by side at one load, REPLACE_TX_SIDE. The table moved by up to 0.21 mV where those
+ops had stopped short of the converged answer; every entry now lies within 1 uV of ops at
+reltol 1e-6 (CC11).
 """
 
 import math
@@ -22,7 +29,7 @@ import numpy as np
 from ebbquad import codes
 
 from .common import (
-    CharacteriseError, DEEMPH_CODES, LEVEL_CODES, NOMINAL_CODES, NotPam4Error, S2D_R, SYMBOLS,
+    CharacteriseError, DEEMPH_CODES, LEVEL_CODES, NOMINAL_CODES, NotPam4Error, OP_COLD, S2D_R, SYMBOLS,
     _deck_head, _echo_values, _finish_ops, _nodeset_lines, _run, parse_tagged, tap_bits)
 
 
@@ -35,8 +42,11 @@ from .common import (
 # failures.md, "Characterisation"). With a .nodeset near the answer an op takes 5 to 8
 # iterations. So each deck holds one copy of the path for one (symbol, previous symbol,
 # de-emphasis code), with nodesets predicted from a calibration op at this corner
-# (predict_levels), and its 25 ops step the level codes with `alter`. One copy a deck: with
-# sixteen copies in one deck ngspice's time a Newton iteration grew about fifty-fold.
+# (predict_levels), and one DC sweep steps its level codes from there (tx_table_deck; till
+# 2026-12-20 an `alter` and an `op` a pair). One copy a deck: with sixteen copies in one deck
+# ngspice's time a Newton iteration grew about fifty-fold. A sweep that also steps the
+# de-emphasis code (200 points a deck) took 42,180 iterations for one deck and left its points
+# up to 124 mV off (run CC12): a de-emphasis bit moves a whole unit of the tail current.
 
 PREDRV_PORTS = {"mm": ("lm", 2), "lm": ("ll", 1), "mp": ("lm", 2), "lp": ("ll", 1)}
 TAPS = ("mm", "lm", "mp", "lp")
@@ -192,7 +202,7 @@ def tx_calibration_deck(folder, header, netlist, vdd, iref_a):
     out += _path_copy("cal", CAL_BITS, CAL_DEEMPH, vdd, iref_a, 1.0, level_nets)
     out.append(".nodeset v(iref_cal)=0.44 v(xdrv_cal.vbp)=0.30 v(xdrv_cal.tail_mm)=0.45 "
                "v(xdrv_cal.tail_lm)=0.44 v(xdrv_cal.tail_mp)=0.45 v(xdrv_cal.tail_lp)=0.44")
-    out += [".control", "op"]
+    out += [OP_COLD, ".control", "op"]
     vec = [f"v(pc{c}_n)" for c in range(LEVEL_CODES)] + [f"v(xpre_cal{c}.tail)" for c in range(LEVEL_CODES)]
     vec += ["i(vch_a)", "v(iref_cal)", "v(xdrv_cal.vbp)", "v(xdrv_cal.tail_mm)", "v(xdrv_cal.tail_lm)",
             "v(padtx_cal)", "v(xdrv_cal.dump)"]
@@ -266,11 +276,11 @@ TX_CHECK = (2, 1, 4)          # (symbol, previous, de-emphasis): a deck run in f
 # give them), and every point after the first starts from its neighbour's solution: about 4
 # Newton iterations a point against an op's 7 from the nodesets, and no analysis set-up a point
 # (ngspice's op redoes the devices' temperature set-up each time). With the default reltol
-# (1e-3) the sweep's points and the ops both stop up to 60 uV from the converged answer (at tt,
-# code 0 of symbol 2 after 1, de-emphasis 4, the op sat 60 uV off and the sweep 17 uV off at
-# another pair); at TX_RELTOL every point of that deck sits within 1 uV of the one at reltol
-# 1e-6, whether reached by a sweep or an op (runs CC2 .. CC4 of docs/runs.md, "Cheaper
-# characterisation").
+# (1e-3) the sweep's points and the ops both stop short of the converged answer (at tt, code 0
+# of symbol 2 after 1, de-emphasis 4, the op sat 60 uV off and the sweep 17 uV off at another
+# pair; over the whole table the ops up to 208 uV); at TX_RELTOL every point sits within 1 uV
+# of an op at reltol 1e-6 (runs CC9 .. CC11 of docs/runs.md, "Cheaper characterisation"), at
+# about 4.4 iterations a point.
 TX_RELTOL = 1e-6
 
 
@@ -346,7 +356,7 @@ def tx_table_deck(folder, header, netlist, vdd, symbol, previous, deemph, iref_a
 # started and fell back to gmin stepping, source stepping or a transient operating point: a
 # fall-back of a DC sweep can land on a wrong point (docs/failures.md, the ctle's DC sweep at
 # peaking code 0), so a table deck that shows one is refused. None of the table decks of runs
-# CC13 .. CC15 showed one (the calibration op, a cold start, does, and is not a table deck).
+# CC16 .. CC18 showed one (the calibration op, a cold start, does, and is not a table deck).
 TX_FALLBACK = re.compile(r"gmin stepping|source stepping|transient op", re.IGNORECASE)
 
 

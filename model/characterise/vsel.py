@@ -9,7 +9,7 @@ import numpy as np
 
 from ebbquad import codes, spicerun, stimulus as st
 
-from .common import CLOCK_R, CharacteriseError, EDGE, _deck_head, _run
+from .common import CLOCK_R, CharacteriseError, EDGE, OP_COLD, _deck_head, _run
 from .ladder_taps import _ladder_lines, _window
 
 
@@ -45,7 +45,7 @@ def vsel_deck(folder, header, netlist, vdd, name="vsel_settle"):
         out += [f"Xsel{k} {bits} {_window(k)} vth{k} vdd_rx 0 vsel",
                 f"Cw_vth{k} vth{k} 0 {{wire_local*cap_scale}}"]
     vectors = [f"v(vth{k})" for k in range(3)]
-    out += [".save " + " ".join(vectors), ".control",
+    out += [".save " + " ".join(vectors), OP_COLD, ".control",
             f"tran 10p {VSEL_STOP * 1e12:.1f}p 0 {VSEL_TSTEP * 1e12:g}p", "rusage tranpoints traniter totiter trantime",
             "set wr_vecnames", f"wrdata {name}.txt " + " ".join(vectors), ".endc", ".end"]
     deck = folder / f"{name}.sp"
