@@ -15,7 +15,7 @@ import pytest
 
 from ebbquad import spicerun
 from model import characterise as ch
-from model.characterise import CharacteriseError, slicer as ch_slicer, step as ch_step, tx as ch_tx
+from model.characterise import CharacteriseError, common as ch_common, slicer as ch_slicer, step as ch_step, tx as ch_tx
 
 CASES = Path(__file__).parent / "cases"
 
@@ -84,6 +84,9 @@ def test_tx_table_deck_sweeps_the_level_codes_through_b_sources(tmp_path):
     lines = deck.read_text().splitlines()
     assert keys == [(2, 2)] and "op" in lines and not any(l.startswith(("B", "dc ")) for l in lines)
     assert "let e_0 = v(padtx_x)*1e6" in lines
+    for bad in ([], [(2, 2), (2, 2)], [(2, 5)]):
+        with pytest.raises(ValueError):
+            ch_tx.tx_table_deck(tmp_path, "h.sp", "n.sp", 0.7, 0, 3, 0, 1e-4, 3.5, _cal(), bad)
 
 
 def test_check_sweep_index_reads_the_points_and_refuses_a_shifted_sweep():
@@ -105,6 +108,23 @@ def test_a_table_deck_that_fell_back_is_refused():
                  "Note: Transient op started"):
         with pytest.raises(CharacteriseError, match="fell back"):
             ch_tx.check_no_fallback(f"txdc 0 2 1 2 0\n{note}\n", "d.sp")
+
+
+def test_cold_operating_points_skip_the_direct_newton_attempt_and_warm_ones_keep_it(tmp_path):
+    def control_head(lines):
+        i = lines.index(".control")
+        return lines[:i]
+    decks = [ch.tx_calibration_deck(tmp_path, "h.sp", "n.sp", 0.7, 1e-4)[0],
+             ch.ladder_deck(tmp_path, "h.sp", "n.sp", [16] * 6)[0],
+             ch.vsel_deck(tmp_path, "h.sp", "n.sp", 0.7)[0],
+             ch.aperture_deck(tmp_path, "h.sp", "n.sp", 0.7, ch.aperture_plan(), {"ck": 0.0, "ckb": 0.0})[0]]
+    for deck in decks:
+        head = control_head(deck.read_text().splitlines())
+        assert head.count(ch_common.OP_COLD) == 1, deck.name
+    assert ch_common.OP_COLD == ".options noopiter"
+    # the DC table's decks start from nodesets near their answer: their direct Newton converges
+    warm = ch_tx.tx_table_deck(tmp_path, "h.sp", "n.sp", 0.7, 3, 0, 2, 1e-4, 3.5, _cal(), [(2, 2), (2, 3)])[0]
+    assert "noopiter" not in warm.read_text() and ".nodeset" in warm.read_text()
 
 
 def test_parse_tagged_reads_known_lines():
