@@ -164,7 +164,7 @@ def _deck_head(title, header, netlist, extra_includes=()):
 # failed attempt: 161 against 60 iterations for the calibration op at tt, 134 against 33 for the
 # ladder's, 338 against 272 for the aperture's, with the same printed values (calibration,
 # ladder), the same waveforms to the last digit (aperture, probe) or within 9 nV (the selector's
-# settling, its time constants within 2e-5 ns; runs CC19, CC20 of docs/runs.md, "Cheaper
+# settling, its time constants within 2e-5 ns; run CC19 of docs/runs.md, "Cheaper
 # characterisation"). Not for a deck with nodesets near its answer, whose direct Newton converges.
 OP_COLD = ".options noopiter"
 

@@ -356,7 +356,7 @@ def tx_table_deck(folder, header, netlist, vdd, symbol, previous, deemph, iref_a
 # started and fell back to gmin stepping, source stepping or a transient operating point: a
 # fall-back of a DC sweep can land on a wrong point (docs/failures.md, the ctle's DC sweep at
 # peaking code 0), so a table deck that shows one is refused. None of the table decks of runs
-# CC16 .. CC18 showed one (the calibration op, a cold start, does, and is not a table deck).
+# CC16 .. CC18 and CC20 showed one (the calibration op, a cold start, does, and is not a table deck).
 TX_FALLBACK = re.compile(r"gmin stepping|source stepping|transient op", re.IGNORECASE)
 
 

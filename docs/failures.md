@@ -694,3 +694,30 @@ benches/ctle.sp; the committed block's figures are in its header and docs/runs.m
   without its comment mark, was read by ngspice as an element ("'results' is not a valid
   resistor instance line") and signoff gave both rows no value (DE8a, DE9a), as it should. Fix:
   the line made a comment and the runs repeated (DE8, DE9).
+
+## Cheaper characterisation (docs/runs.md, "Cheaper characterisation (2026-12-20)")
+- **The DC table's operating points stopped short of their answer.** At ngspice's default
+  reltol (1e-3) an `op` ends when a Newton step moves a node by less than 0.1 % of its voltage,
+  about 0.2 mV at a 0.2 V pad: 574 of the 3,200 entries of the table at tt sat more than 5 uV,
+  and up to 208 uV, from the same decks' ops at reltol 1e-6 (CC11); the copies of an entry
+  agreed with each other only because each op started from the same nodesets. Fix: each deck's
+  level codes in one DC sweep at reltol 1e-6 (model/characterise/tx.py, tx_table_deck), every
+  entry within 1 uV of the tight ops, at about half the CPU (CC10, CC16). The trained codes at
+  tt, ss and ff did not move with the corrected table (CC16 .. CC18).
+- **A DC sweep that also stepped the de-emphasis code lost its points** (CC12): 42,180
+  iterations for the 200 points of one deck and points up to 124 mV off; a de-emphasis bit moves
+  a whole unit of tail current between the taps. The sweep steps the level codes only, one
+  thermometer bit from a point to the next, and a deck whose log shows a fall-back (gmin or
+  source stepping, a transient op: a fall-back of the ctle's sweep once landed on a wrong point)
+  is refused (check_no_fallback).
+- **The training turned on 0.0003 of the step.** The step spliced to the channel's linear tail
+  at 2.0 ns instead of 2.5 ns moved no sample by more than 0.0003 at tt, and lane 6's trained
+  codes at tt then changed (peaking 1 to 2, PI 3 to 1, two thresholds; CC7, CC8: the corrected
+  DC table alone left every lane's codes as they were). The splice stays at 2.5 ns. The
+  training's sensitivity to the model's parameters is the open point noted under "Cost of CI,
+  third cut"; with it, no part whose samples move by more than their rounding can be made
+  cheaper without its trained codes checked at every corner.
+- **Found and not fixed: the step's start may not be settled.** With 6 or 4 idle UI instead of
+  8 the driver pad after the step sat 3.3 or 9.0 mV lower, the gap decaying over 0.5 ns (CC5):
+  something in the path (not found) starts away from its operating point, and 8 UI may still
+  leave a part of a millivolt. Not measured with more idle UI, since every sample would move.
