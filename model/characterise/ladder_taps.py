@@ -3,6 +3,10 @@ parameter file's "ladder" entry (the module is named for its taps: ladder() is t
 function).
 
   ladder  the 96 taps of vladder at its operating point, loaded by the six selectors.
+
+Cost at tt: 0.33 CPU-s against 0.51 before, side by side at one load (run CC21 of docs/runs.md,
+"Cheaper characterisation"): the operating point skips its failed direct Newton attempt
+(OP_COLD: 33 against 134 iterations), every tap the same to the printed uV.
 """
 
 import numpy as np

@@ -4,6 +4,13 @@ the parameter file's "slicer" entry.
   slicer  the aperture: the instant after its clock's 50 % crossing at which a threshold
           crossing of the input flips the decision (six slicers clocked by ckdrv as in the lane),
           and their decisions on inputs held 2 mV off the threshold as a check.
+
+Cost at tt: 17.2 CPU-s (the main run 13.9, the probe 3.2) against 18.1 before, side by side at
+one load (run CC21 of docs/runs.md, "Cheaper characterisation"): only the two cold operating
+points are cheaper (OP_COLD, 272 against 338 iterations each), the waveforms the same to the
+last digit. Not kept: the inputs as B sources of the time, without the PWL's breakpoints (2,570
+time points against 3,612, but the aperture 0.18 ps later, CC14); a probe of 4 periods or a
+step of 3 ps moved it 0.3 to 0.4 ps (C3K19, C3K22).
 """
 
 import numpy as np

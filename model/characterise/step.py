@@ -9,12 +9,12 @@ STEP_TSTEP) and normalised_step.
           levels; after STEP_SPLICE the channel's own linear tail (channel/rlgc.py) to
           STEP_LENGTH.
 
-Cost: 67.4 CPU-s at tt in the model bench (run CC16 of docs/runs.md, "Cheaper
-characterisation"; 73.2 in CC1), nearly all of it the transient (62 to 70 CPU-s, 1,997 time
-points at 2 ps). The channel's linear step now takes one inverse FFT a pad on a 1 ps grid
-(fourier_series; 1.1 CPU-s against 3.3 for the direct sums, equal within 3e-15). A larger step,
-a shorter idle or an earlier splice each moved the samples by more than the training bears
-(STEP_TSTEP, STEP_IDLE_UI, STEP_SPLICE).
+Cost at tt: 56.5 CPU-s, of which the transient 55.9 (1,997 time points at 2 ps), against 53.6
+and 51.8 for the code before, side by side at one load (run CC21 of docs/runs.md, "Cheaper
+characterisation": the transient is the same deck, its CPU the load's). The channel's linear
+step now takes one inverse FFT a pad on a 1 ps grid (fourier_series: 0.6 CPU-s of Python
+against 1.8, equal within 3e-15). A larger step, a shorter idle or an earlier splice each moved
+the samples by more than the training bears (STEP_TSTEP, STEP_IDLE_UI, STEP_SPLICE).
 """
 
 import math

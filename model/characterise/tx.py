@@ -13,11 +13,12 @@ parameter file's "tx" entry.
           order or have an RLM under RLM_MIN (no working PAM4 driver) fails the
           characterisation there, seconds in (check_pam4_levels).
 
-Cost: 27.2 CPU-s at tt in the model bench (run CC16 of docs/runs.md, "Cheaper
-characterisation"), against 58.3 with one `op` a code pair at ngspice's default reltol
-(CC1); side by side at one load, REPLACE_TX_SIDE. The table moved by up to 0.21 mV where those
-ops had stopped short of the converged answer; every entry now lies within 1 uV of ops at
-reltol 1e-6 (CC11).
+Cost at tt: 25.9 CPU-s against 55.8 with one `op` a code pair at ngspice's default reltol,
+the two run side by side at one load (run CC21 of docs/runs.md, "Cheaper characterisation");
+at ff 24.9 against 28.3 (CC3, CC18: there the ops took fewer iterations). The table moved by up
+to 0.21 mV at tt and 0.23 mV at ss, where those ops had stopped short of the converged answer,
+and not at all at ff; every entry now lies within 1 uV of ops at reltol 1e-6 (CC11), and the
+trained codes did not move (CC16 .. CC18, CC20).
 """
 
 import math

@@ -3,6 +3,12 @@ settling, the parameter file's "vsel" entry.
 
   vsel    the settling time constant of a threshold after a code change of four codes (ladder,
           selector and its 500 fF hold), fitted per window and direction; the largest is kept.
+
+Cost at tt: 2.8 CPU-s against 3.5 before, side by side at one load (run CC21 of docs/runs.md,
+"Cheaper characterisation"): the cold operating point skips its failed direct Newton attempt
+(OP_COLD: 33 against 134 iterations); the six time constants moved by at most 2e-5 ns, the
+kept one (22.859 ns) not at the parameter file's digits. Not kept: a largest step of 1 ns
+(0.75 ns), 0.5 to 0.6 CPU-s less, the kept time constant 0.005 ns lower (CC13).
 """
 
 import numpy as np
