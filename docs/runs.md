@@ -1692,3 +1692,67 @@ Paths moved since these runs (commands above stay as run): model/characterise.py
 model/characterise/ (run as `python3 -m model.characterise`), and benches/lane.py keeps the bench's
 entry with its code in benches/lane_deck.py, lane_segments.py, lane_analysis.py, lane_report.py and
 lane_model.py.
+
+## Cheaper characterisation (2026-12-20)
+The characterisation's parts tx, step, slicer, vsel and ladder (model/characterise/) made
+cheaper without moving a trained code; the pi and ctle parts untouched. Baseline: commit ff2c057
+in this branch's untouched worktree. Acceptance: the model bench at tt, ss and ff (each run
+characterises at wire_wck_scale 1 and 2 side by side and trains the RTL's 8 lanes on each),
+the trained codes of all 8 lanes equal to the baseline's, margin_ui, margin_linear_ui, train_*
+and offset_* within 0.002 UI or equal, and the parameter file's entries within a stated
+tolerance: the DC table within 0.25 mV of the baseline (a correction, below) and within 1 uV of
+converged operating points; the step's samples within their rounding (1e-4 of full scale); the
+ladder's taps, the aperture, vsel's time constant, the PI phases, the ctle's entries and the
+crosstalk equal to their printed digits. CPU is user + system of `/usr/bin/time -v` around the
+command, children included; the parts' own cpu_PART_s where named. The machine was shared with
+other helpers (load average 3 to 16, as noted): a CPU second bought up to half as much under
+load (the unchanged pi part took 53 to 84 CPU-s at tt across these runs), so the cost of the
+change is read from CC21, old and new code side by side at one load. Scratch scripts lived in
+build/cc/ and /tmp (not committed).
+
+### What changed
+| part | change | cost at tt, side by side (CC21) | parameter file against the baseline |
+|---|---|---|---|
+| tx | each deck's level-code pairs in one DC sweep of an index source (the eight code-bit nets as B sources of the index, one thermometer bit from a point to the next: tx.sweep_order), its first point from the nodesets as before, reltol 1e-6 (tx.TX_RELTOL); a deck whose log shows a fall-back (gmin or source stepping, a transient op) is refused (tx.check_no_fallback); the calibration op skips its failed direct Newton attempt (common.OP_COLD) | 25.9 against 55.8 CPU-s | tt: up to 208 uV at the driver pad and 194 uV at the DRAM pad, 574 entries more than 5 uV; ss: up to 232 and 218 uV; ff: equal. The baseline's ops had stopped short of the answer: every new entry lies within 1 uV of the baseline's own decks rerun at reltol 1e-6 (CC11) |
+| step | the channel's linear step by one inverse FFT a pad on a 1 ps grid (step.fourier_series) instead of direct sums, computed once for both uses; the transient unchanged | 56.5 against 53.6 CPU-s (the same deck: the load's; Python 0.6 against 1.8 CPU-s) | samples within 1e-4 (their rounding: 838 and 596 samples at tt, through the DC table's levels that normalise them) |
+| ladder, vsel, slicer | their cold operating points skip the failed direct Newton attempt (`.options noopiter`, common.OP_COLD) | ladder 0.33 against 0.51, vsel 2.83 against 3.47, slicer 17.2 against 18.1 CPU-s | equal; vsel's six time constants within 2e-5 ns, the kept one equal at the file's digits |
+| all five | | **104.4 against 133.0 CPU-s (-21.5 %)** | |
+
+### Runs
+| run | command | CPU, wall, load | figures |
+|---|---|---|---|
+| CC1 | `signoff sim signoff/ebb_quad.toml model --corner tt --out build/sim/CC0_tt` (commit ff2c057) | 645.0 s (user 631.2 + system 13.8), 3:34, load about 10 | cpu_char_s 271.9 / 272.1 (1x / 2x; at 1x: tx 58.3, step 73.2, xtalk 0.4, pi 79.0, ladder 0.8, slicer 25.7, vsel 3.9, ctle 29.1); margin_ui 0.051227, margin_wire2x 0.0430549, margin_linear_ui 0 / 0.00504859, train_word_clocks 45,887 / 46,079, offset_before 23.2258 / 19.3548 mV, offset_after 1.29032 mV |
+| CC2 | the same at ss (`--out build/sim/CC0_ss`) | 660.4 s, 5:17, load about 12 | cpu_char_s 270.9 / 272.0 (tx 57.5, step 69.9); margin_ui 0 / 0, margin_linear_ui 0 / 0, 45,998 / 46,070 word clocks, offsets 40 / 32.2581 and 1.29032 mV |
+| CC3 | the same at ff (`--out build/sim/CC0_ff`) | 592.1 s, 4:35 | cpu_char_s 236.0 / 233.1 (tx 28.3: at ff an op of the table takes fewer iterations); margin_ui 0.0581063 / 0.0627706, margin_linear_ui 0 / 0, 45,830 / 45,887 word clocks, offsets 20.6452 / 23.2258 and 1.29032 mV |
+| CC4 | ngspice by hand on CC1's step deck at a largest step of 3 ps and of 4 ps (tt) | 48.5 and 41.7 CPU-s, load about 14 | 1,407 and 1,138 time points (CC1: 1,997), 4,127 and 3,612 iterations (5,856); the normalised step moved by up to 0.011 and 0.018 at the driver pad's edge, 0.0034 and 0.0076 at the DRAM pad's; the DRAM pad's start 4 and 6 ps earlier. Not kept |
+| CC5 | step decks with 6 and 4 idle UI instead of 8 (build/cc/mkstep.py), by hand, tt | 62.3 and 56.1 CPU-s | the driver pad after the step 3.3 and 9.0 mV lower than in CC1 (up to 0.011 and 0.030 of the step), the gap decaying over 0.5 ns. Not kept |
+| CC6 | CC1 .. CC3's step waveforms spliced at 2.25, 2.0 and 1.75 ns instead of 2.5 ns (step.step_from_run, no simulation) | - | largest change of a sample: tt 0.0002 / 0.0003 / 0.0006, ss 0.0005 / 0.0010 / 0.0020, ff 0.0001 / 0.0002 / - |
+| CC7 | CC1's command on commit 304ea3a (the DC sweep, the splice at 2.0 ns, the FFT), `--out build/sim/CC1_tt` | 575.8 s, 5:00, load about 16 | rejected: lane 6's codes at tt from 2/3, de-emphasis 0, peaking 1, PI 3, thresholds 12 12 15 16 11 18 to peaking 2, PI 1, 11 12 16 16 11 18; at 2x lane 4's sixth threshold 13 to 12; margin_ui 0.05127 |
+| CC8 | `rtl/tb/logic/run.py --train` (the model bench's training) on parameter files mixing CC1's and CC7's parts (build/cc/hybrid.py, train.py), tt | about 30 CPU-s each | CC1's file again: CC1's codes (the training repeats); with CC7's DC table: CC1's codes; with CC7's step (spliced at 2.0 ns): lane 6 as in CC7; with CC7's table and the step taken again from CC1's waveform at 2.5 ns through that table (1,434 samples moved by 1e-4): CC1's codes. So the splice turned the codes, not the table |
+| CC9 | ngspice by hand on CC1's check deck (symbol 2 after 1, de-emphasis 4, all 25 pairs): the 25 ops; a DC sweep of the pairs with 1, 2 and 4 points a pair; the ops and the sweep at reltol 1e-5 and 1e-6 | 0.73 to 0.76 CPU-s for the ops, 0.25 to 0.26 for a sweep of 1 point a pair | ops 175 iterations, sweeps 100 / 176 / 306 (1, 2, 4 points a pair), 109 and 113 at reltol 1e-5 and 1e-6; at code 0 the default ops gave 193,282 uV, every other variant 193,222; at reltol 1e-5 and 1e-6 every pair within 1 uV of the ops at 1e-6 |
+| CC10 | the tx part alone with the sweep on CC1's header and cells (build/cc/runpart.py, jobs 1) | 27.0 CPU-s, 61 s of wall, load about 14 | decks of 1, 5 and 25 points: 0.063, 0.102, 0.262 CPU-s each; tx_copy_check_uv 0 |
+| CC11 | CC1's 128 table decks (ops) rerun with reltol 1e-6 (build/cc/reftx.py) | 54.0 CPU-s | against them: CC1's table up to 208 uV (574 entries over 5 uV), CC10's within 1 uV everywhere |
+| CC12 | one deck of symbol 3 after 0 with the de-emphasis code swept too (200 points) | 56.4 CPU-s | 42,180 iterations, points up to 124 mV off. Not kept |
+| CC13 | CC1's selector-settling deck by hand at a largest step of 1 ns and 0.75 ns | 2.32 and 2.50 CPU-s (CC1's run 3.06 at a higher load) | the six time constants within 0.006 ns, the kept one 22.8592 to 22.8540 and 22.8536 ns. Not kept |
+| CC14 | CC1's aperture deck by hand with its six inputs as B sources `pwl(time, ...)` of the same corners (no breakpoints) | 14.7 CPU-s | 2,570 time points against 3,612; aperture 14.293 ps against 14.114 (every slicer 0.05 to 0.30 ps later). Not kept. This run was ended with `pkill -f` on the pattern "ngspice -b aperture.sp", which matches any run of a deck of that name on the machine |
+| CC16 | CC1's command on commit 41f7419 (the sweep and the FFT, the splice at 2.5 ns, the fall-back check), `--out build/sim/CC2_tt` | 568.2 s, 2:16 | trained codes of all 8 lanes equal at 1x and 2x; margin_ui 0.0512017 (CC1: 0.051227), margin_wire2x 0.0430388 (0.0430549), margin_linear_ui 0 / 0.00502743 (0 / 0.00504859), word clocks and offsets equal; cpu_char_s 232.3 / 235.0 |
+| CC17 | CC2's command on commit c8b3949 (with OP_COLD), `--out build/sim/CC3_ss` | 537.4 s, 2:54 | codes equal at 1x and 2x; every figure equal to CC2's; aperture 20.131 / 19.977 ps and time constant 34.433 ns equal; cpu_char_s 216.7 / 211.5 (tx 25.0, step 61.8, slicer 21.5) |
+| CC18 | CC3's command on commit c8b3949, `--out build/sim/CC3_ff` | 547.6 s, 3:18 | codes equal; the whole parameter file and every figure equal to CC3's; cpu_char_s 216.5 / 217.3 (tx 24.9) |
+| CC19 | ngspice by hand on CC1's calibration, ladder, selector-settling, aperture and probe decks with `.options noopiter` | calibration 0.49 against 1.36 CPU-s, ladder 0.31 against 0.90 | operating-point iterations 60 / 33 / 33 / 272 / 272 against 161 / 134 / 134 / 338 / 338; the same printed values (calibration, ladder), the aperture's and the probe's waveform files equal byte for byte, the selector's within 8.7 nV |
+| CC20 | CC1's command on commit 85a8a67 (the code as committed, but for docstrings), `--out build/sim/CC4_tt` | 406.7 s, 1:42, load about 4 | codes equal at 1x and 2x; figures as CC16; no table deck's log with a fall-back note; cpu_char_s 163.1 / 153.5 (tx 19.9, step 52.2, pi 53.0, slicer 13.6, ctle 20.0: the machine near idle) |
+| CC21 | side by side, one process each, jobs 1: the parts tx, step, ladder, slicer, vsel of commit ff2c057 (an export in /tmp) and of this branch, on CC1's header and cells (build/cc/runpart.py) | 133.0 s (2:14) against 104.4 s (1:45), load about 4 | the parts' CPU in the table above; apertures equal to CC1's |
+| CC22 | `rtl/tb/logic/run.py --train PARAMS --ideal` (the lane bench's training) on CC1 .. CC3's files and on CC20's, CC17's and CC18's | about 30 CPU-s each | lane 0 equal at each corner: tt 1/3, de-emphasis 1, peaking 1, PI 1, thresholds 16 12 10 / 16 13 10; ss 2/3, 1, 2, 62, 22 12 5 / 22 13 7; ff 2/3, 0, 2, 0, 15 13 11 / 16 13 12 |
+
+### What it is worth to CI, and what is left
+- A characterisation at tt is about 29 CPU-s cheaper at CC21's load, one at ss about as much (the DC table's
+  ops there took 7 iterations and stopped short of their answer), one at ff about 5 CPU-s (its
+  ops converged in fewer iterations): about 190 CPU-s, some 3 CPU-minutes, over the 9
+  characterisations of a CI run, against about 31 CPU-minutes: about 10 %, not the 25 % aimed
+  at. What remains of the five parts is the step's transient (about 52 to 56 CPU-s at tt, half
+  the five parts' cost) and the aperture's two transients (about 17): every cheaper setting of
+  either tried here or before moved samples that the training turns on (CC4 .. CC8, CC14; the
+  aperture 0.3 to 0.4 ps in C3K19, C3K22), and a splice that moved no sample by more than
+  0.0003 turned lane 6's codes (CC7, CC8).
+- Not run: the lane bench on this code (its training's codes are equal at every corner, CC22,
+  but its agreement figures compare the model, whose DC table moved by up to 0.23 mV at tt and
+  ss); `.ci/run` (the lead's).
