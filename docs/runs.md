@@ -1742,6 +1742,7 @@ build/cc/ and /tmp (not committed).
 | CC20 | CC1's command on commit 85a8a67 (the code as committed, but for docstrings), `--out build/sim/CC4_tt` | 406.7 s, 1:42, load about 4 | codes equal at 1x and 2x; figures as CC16; no table deck's log with a fall-back note; cpu_char_s 163.1 / 153.5 (tx 19.9, step 52.2, pi 53.0, slicer 13.6, ctle 20.0: the machine near idle) |
 | CC21 | side by side, one process each, jobs 1: the parts tx, step, ladder, slicer, vsel of commit ff2c057 (an export in /tmp) and of this branch, on CC1's header and cells (build/cc/runpart.py) | 133.0 s (2:14) against 104.4 s (1:45), load about 4 | the parts' CPU in the table above; apertures equal to CC1's |
 | CC22 | `rtl/tb/logic/run.py --train PARAMS --ideal` (the lane bench's training) on CC1 .. CC3's files and on CC20's, CC17's and CC18's | about 30 CPU-s each | lane 0 equal at each corner: tt 1/3, de-emphasis 1, peaking 1, PI 1, thresholds 16 12 10 / 16 13 10; ss 2/3, 1, 2, 62, 22 12 5 / 22 13 7; ff 2/3, 0, 2, 0, 15 13 11 / 16 13 12 |
+| CC23 | in a copy of the tree (`git ls-files`) with tests/faults/fault_circuit_model.patch applied: `signoff sim signoff/ebb_quad.toml model --corner tt --out build/f` | 6.1 CPU-s, 3.2 s of wall | the refusal as before, both wire loads: levels 0.011188, 97.414, 101.92, 197.78 mV, RLM 0.068345; no figure of the model, so train_pi has none |
 
 ### What it is worth to CI, and what is left
 - A characterisation at tt is about 29 CPU-s cheaper at CC21's load, one at ss about as much (the DC table's
