@@ -1743,9 +1743,9 @@ build/cc/ and /tmp (not committed).
 | CC21 | side by side, one process each, jobs 1: the parts tx, step, ladder, slicer, vsel of commit ff2c057 (an export in /tmp) and of this branch, on CC1's header and cells (build/cc/runpart.py) | 133.0 s (2:14) against 104.4 s (1:45), load about 4 | the parts' CPU in the table above; apertures equal to CC1's |
 | CC22 | `rtl/tb/logic/run.py --train PARAMS --ideal` (the lane bench's training) on CC1 .. CC3's files and on CC20's, CC17's and CC18's | about 30 CPU-s each | lane 0 equal at each corner: tt 1/3, de-emphasis 1, peaking 1, PI 1, thresholds 16 12 10 / 16 13 10; ss 2/3, 1, 2, 62, 22 12 5 / 22 13 7; ff 2/3, 0, 2, 0, 15 13 11 / 16 13 12 |
 | CC23 | in a copy of the tree (`git ls-files`) with tests/faults/fault_circuit_model.patch applied: `signoff sim signoff/ebb_quad.toml model --corner tt --out build/f` | 6.1 CPU-s, 3.2 s of wall | the refusal as before, both wire loads: levels 0.011188, 97.414, 101.92, 197.78 mV, RLM 0.068345; no figure of the model, so train_pi has none |
-
 | CC24 | `signoff sim signoff/ebb_quad.toml lane --corner tt --out build/sim/CC24_tt` in an export of commit ff2c057 (/tmp, with build/kit and build/logic_bin) | 1,289.6 s (user 1,282.4 + system 7.3), 11:14, load 6 to 8 | trained codes 1/3, de-emphasis 1, PI 1, peaking 1; 0 errors of 144, subeye_height 55.2825 mV, subeye_width 0.241987 UI, rlm_trained 0.947737, rlm_0db 0.950364, energy 0.884345 pJ/bit, agree_height 5.5043 %, agree_width 18.3122 % (model 58.3254 mV, 0.511388 UI), neighbour_rank 92; cpu_char_s 238.5 |
 | CC25 | this branch's lane bench on CC24's run folder copied (`python3 benches/lane.py --reuse`, signoff's variables set by hand to CC24's corner): its own characterisation and training, CC24's two segments analysed again (the bench refuses data of other codes) | 221.1 s, 1:39 | the same trained codes, so the same transistor figures; agree_height 5.43105 % (model 58.2849 mV), agree_width 18.3048 % (0.511356 UI), neighbour_rank 93 (worst alignment 4 as before, 49.3839 against 49.4087 mV); cpu_char_s 189.3 |
+
 ### What it is worth to CI, and what is left
 - A characterisation at tt is about 29 CPU-s cheaper at CC21's load, one at ss about as much (the DC table's
   ops there took 7 iterations and stopped short of their answer), one at ff about 5 CPU-s (its
