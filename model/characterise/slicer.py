@@ -4,13 +4,20 @@ the parameter file's "slicer" entry.
   slicer  the aperture: the instant after its clock's 50 % crossing at which a threshold
           crossing of the input flips the decision (six slicers clocked by ckdrv as in the lane),
           and their decisions on inputs held 2 mV off the threshold as a check.
+
+Cost at tt: 17.2 CPU-s (the main run 13.9, the probe 3.2) against 18.1 before, side by side at
+one load (run CC21 of docs/runs.md, "Cheaper characterisation"): only the two cold operating
+points are cheaper (OP_COLD, 272 against 338 iterations each), the waveforms the same to the
+last digit. Not kept: the inputs as B sources of the time, without the PWL's breakpoints (2,570
+time points against 3,612, but the aperture 0.18 ps later, CC14); a probe of 4 periods or a
+step of 3 ps moved it 0.3 to 0.4 ps (C3K19, C3K22).
 """
 
 import numpy as np
 
 from ebbquad import pi_measure, spicerun, stimulus as st
 
-from .common import CharacteriseError, EDGE, WCK_PERIOD, _deck_head, _run
+from .common import CharacteriseError, EDGE, OP_COLD, WCK_PERIOD, _deck_head, _run
 
 
 # ----------------------------------------------------------------------- part 6: the aperture
@@ -113,7 +120,7 @@ def aperture_deck(folder, header, netlist, vdd, plan, edges0, name="aperture", t
                         f"Xbqb{k} 0 vdd_b qb{k} yqb{k} BUFx2_ASAP7_75t_R"]
             vectors += [f"v(in{k})", f"v(th{k})", f"v(q{k})"]
             k += 1
-    out += [".ic v(ck)=0 v(ckb)={vdd}", ".options klu", ".save " + " ".join(vectors), ".control",
+    out += [".ic v(ck)=0 v(ckb)={vdd}", ".options klu", OP_COLD, ".save " + " ".join(vectors), ".control",
             f"tran 1p {tstop * 1e12:.4f}p 0 {APERTURE_TSTEP * 1e12:g}p", "rusage tranpoints traniter totiter trantime",
             "set wr_vecnames", f"wrdata {name}.txt " + " ".join(vectors), ".endc", ".end"]
     deck = folder / f"{name}.sp"
@@ -167,6 +174,13 @@ def slicer_aperture(folder, header, netlist, vdd, q_loads=False):
     deck, data, vectors, tstop = aperture_deck(folder, header, netlist, vdd, plan, edges0, q_loads=q_loads)
     _run(deck, tstop, folder, deck.stem)
     t, w = spicerun.read_wrdata(data, vectors)
+    return aperture_from_run(t, w, vdd, plan, edges0)
+
+
+def aperture_from_run(t, w, vdd, plan, edges0):
+    """slicer_aperture's result from the aperture deck's waveforms: t (s), w {vector: V} (ck, ckb
+    and each slicer's in, th and q), the plan and the clocks' expected phases edges0 that the
+    deck was written with."""
     fig, apertures = {}, []
     names = ("low", "mid", "high")
     k = 0

@@ -6,11 +6,19 @@ parameter file's "tx" entry.
           operating points of the pre-drivers and the driver, the s2d's static outputs behind
           S2D_R, the channel at DC (its series resistance, from an operating point of
           channel/channel.sp) and the DRAM end's 50 ohm; one copy of the path a deck, nodesets
-          predicted from a calibration op, the level codes stepped by `alter` (2048 ops and a
-          check deck of 25: a rail whose two taps are off does not move the pads). The four
-          decks of the symbols held at de-emphasis 0 run first: a DRAM pad whose four levels at
-          the nominal codes are out of order or have an RLM under RLM_MIN (no working PAM4
-          driver) fails the characterisation there, seconds in (check_pam4_levels).
+          predicted from a calibration op, the level codes swept by one DC sweep a deck at
+          reltol TX_RELTOL (2048 points in 128 decks and a check deck of 25: a rail whose two
+          taps are off does not move the pads). The four decks of the symbols held at
+          de-emphasis 0 run first: a DRAM pad whose four levels at the nominal codes are out of
+          order or have an RLM under RLM_MIN (no working PAM4 driver) fails the
+          characterisation there, seconds in (check_pam4_levels).
+
+Cost at tt: 25.9 CPU-s against 55.8 with one `op` a code pair at ngspice's default reltol,
+the two run side by side at one load (run CC21 of docs/runs.md, "Cheaper characterisation");
+at ff 24.9 against 28.3 (CC3, CC18: there the ops took fewer iterations). The table moved by up
+to 0.21 mV at tt and 0.23 mV at ss, where those ops had stopped short of the converged answer,
+and not at all at ff; every entry now lies within 1 uV of ops at reltol 1e-6 (CC11), and the
+trained codes did not move (CC16 .. CC18, CC20).
 """
 
 import math
@@ -22,7 +30,7 @@ import numpy as np
 from ebbquad import codes
 
 from .common import (
-    CharacteriseError, DEEMPH_CODES, LEVEL_CODES, NOMINAL_CODES, NotPam4Error, S2D_R, SYMBOLS,
+    CharacteriseError, DEEMPH_CODES, LEVEL_CODES, NOMINAL_CODES, NotPam4Error, OP_COLD, S2D_R, SYMBOLS,
     _deck_head, _echo_values, _finish_ops, _nodeset_lines, _run, parse_tagged, tap_bits)
 
 
@@ -35,8 +43,11 @@ from .common import (
 # failures.md, "Characterisation"). With a .nodeset near the answer an op takes 5 to 8
 # iterations. So each deck holds one copy of the path for one (symbol, previous symbol,
 # de-emphasis code), with nodesets predicted from a calibration op at this corner
-# (predict_levels), and its 25 ops step the level codes with `alter`. One copy a deck: with
-# sixteen copies in one deck ngspice's time a Newton iteration grew about fifty-fold.
+# (predict_levels), and one DC sweep steps its level codes from there (tx_table_deck; till
+# 2026-12-20 an `alter` and an `op` a pair). One copy a deck: with sixteen copies in one deck
+# ngspice's time a Newton iteration grew about fifty-fold. A sweep that also steps the
+# de-emphasis code (200 points a deck) took 42,180 iterations for one deck and left its points
+# up to 124 mV off (run CC12): a de-emphasis bit moves a whole unit of the tail current.
 
 PREDRV_PORTS = {"mm": ("lm", 2), "lm": ("ll", 1), "mp": ("lm", 2), "lp": ("ll", 1)}
 TAPS = ("mm", "lm", "mp", "lp")
@@ -192,7 +203,7 @@ def tx_calibration_deck(folder, header, netlist, vdd, iref_a):
     out += _path_copy("cal", CAL_BITS, CAL_DEEMPH, vdd, iref_a, 1.0, level_nets)
     out.append(".nodeset v(iref_cal)=0.44 v(xdrv_cal.vbp)=0.30 v(xdrv_cal.tail_mm)=0.45 "
                "v(xdrv_cal.tail_lm)=0.44 v(xdrv_cal.tail_mp)=0.45 v(xdrv_cal.tail_lp)=0.44")
-    out += [".control", "op"]
+    out += [OP_COLD, ".control", "op"]
     vec = [f"v(pc{c}_n)" for c in range(LEVEL_CODES)] + [f"v(xpre_cal{c}.tail)" for c in range(LEVEL_CODES)]
     vec += ["i(vch_a)", "v(iref_cal)", "v(xdrv_cal.vbp)", "v(xdrv_cal.tail_mm)", "v(xdrv_cal.tail_lm)",
             "v(padtx_cal)", "v(xdrv_cal.dump)"]
@@ -260,37 +271,117 @@ def level_ops(symbol, previous):
 TX_CHECK = (2, 1, 4)          # (symbol, previous, de-emphasis): a deck run in full to check the copies
 
 
+# The level codes of a deck: one DC sweep along a path of the deck's code pairs (sweep_order)
+# instead of one `op` a pair. The code-bit nets follow a swept index through B sources (static
+# values at each point: the pins see the same ideal DC levels as the sources of an op would
+# give them), and every point after the first starts from its neighbour's solution: about 4
+# Newton iterations a point against an op's 7 from the nodesets, and no analysis set-up a point
+# (ngspice's op redoes the devices' temperature set-up each time). With the default reltol
+# (1e-3) the sweep's points and the ops both stop short of the converged answer (at tt, code 0
+# of symbol 2 after 1, de-emphasis 4, the op sat 60 uV off and the sweep 17 uV off at another
+# pair; over the whole table the ops up to 208 uV); at TX_RELTOL every point sits within 1 uV
+# of an op at reltol 1e-6 (runs CC9 .. CC11 of docs/runs.md, "Cheaper characterisation"), at
+# about 4.4 iterations a point.
+TX_RELTOL = 1e-6
+
+
+def sweep_order(ops):
+    """The code pairs `ops` (msb, lsb) in the order of the deck's sweep: msb rising, lsb rising
+    at even msb and falling at odd (a snake), so that a full grid, a row or a column steps one
+    code of one rail (one thermometer bit) from a pair to the next. Raises ValueError on a
+    pair out of range or given twice."""
+    pairs = [tuple(int(x) for x in op) for op in ops]
+    for m, l in pairs:
+        if not (0 <= m < LEVEL_CODES and 0 <= l < LEVEL_CODES):
+            raise ValueError(f"level-code pair {(m, l)} is not in 0..{LEVEL_CODES - 1}")
+    if len(set(pairs)) != len(pairs):
+        raise ValueError(f"a level-code pair given twice in {pairs}")
+    return sorted(pairs, key=lambda ml: (ml[0], ml[1] if ml[0] % 2 == 0 else -ml[1]))
+
+
+def _code_source(name, net, values):
+    """A code-bit net's source: a DC source at one value, or a B source that follows the swept
+    index idx through the points' values (0, values[0]), (1, values[1]), ..."""
+    if len(set(values)) == 1:
+        return f"V{name} {net} 0 {values[0]:.6g}"
+    pts = ", ".join(f"{i}, {v:.6g}" for i, v in enumerate(values))
+    return f"B{name} {net} 0 V = pwl(v(idx), {pts})"
+
+
 def tx_table_deck(folder, header, netlist, vdd, symbol, previous, deemph, iref_a, r_chan, cal, ops, name=None):
-    """Deck of one (symbol, previous symbol, de-emphasis code): one copy of the DC path and an op
-    for each level-code pair of `ops` (changed by `alter`), from nodesets predicted at level
-    codes (2, 2). Returns (deck, keys, width): keys (msb, lsb), width 2 (pad_tx, pad_rx in uV).
+    """Deck of one (symbol, previous symbol, de-emphasis code): one copy of the DC path, its
+    level codes swept over the pairs of `ops` in sweep_order (one DC sweep of the index idx, its
+    first point from nodesets predicted at level codes (2, 2); one pair: one op), reltol
+    TX_RELTOL. Returns (deck, keys, width): keys (msb, lsb) in sweep order, width 3 (pad_tx,
+    pad_rx in uV, the sweep index of the point: check_sweep_index).
 
     One copy a deck: in a deck of sixteen copies ngspice's time a Newton iteration grew about
     fifty-fold (matrix reordering and the nodesets' row clearing grow faster than the circuit).
     """
     name = name or f"tx_dc_s{symbol}p{previous}d{deemph}"
+    order = sweep_order(ops)
+    if not order:
+        raise ValueError("no level-code pairs to sweep")
     out = _deck_head(f"tx DC table, symbol {symbol} after {previous}, de-emphasis {deemph}", header, netlist)
     out.append("Vdd_dc vdd_dc 0 {vdd}")
     ref = (2, 2)
     for k in range(codes.LEVEL_BITS):
-        out.append(f"Vlm{k} lm{k} 0 {vdd if codes.level_bits(ref[0])[k] else 0:.6g}")
-        out.append(f"Vll{k} ll{k} 0 {vdd if codes.level_bits(ref[1])[k] else 0:.6g}")
+        out.append(_code_source(f"lm{k}", f"lm{k}", [vdd if codes.level_bits(m)[k] else 0.0 for m, _ in order]))
+        out.append(_code_source(f"ll{k}", f"ll{k}", [vdd if codes.level_bits(l)[k] else 0.0 for _, l in order]))
+    out += ["* the sweep's index: the code pairs' points 0, 1, .. of the B sources above", "Vidx idx 0 0",
+            "Ridx idx 0 1k"]
     level_nets = ([f"lm{k}" for k in range(4)], [f"ll{k}" for k in range(4)])
     bits = tap_bits(symbol, previous)
     out += _path_copy("x", bits, deemph, vdd, iref_a, r_chan, level_nets)
     out += _nodeset_lines(dc_copy_nodes(predict_levels(bits, deemph, *ref, cal), "x"))
+    out.append(f".options reltol={TX_RELTOL:g}")
     out.append(".control")
-    for m, l in ops:
-        for k in range(codes.LEVEL_BITS):
-            out.append(f"alter vlm{k} dc = {vdd if codes.level_bits(m)[k] else 0:.6g}")
-            out.append(f"alter vll{k} dc = {vdd if codes.level_bits(l)[k] else 0:.6g}")
+    if len(order) == 1:
         out.append("op")
+        index = [None]
+    else:
+        out.append(f"dc Vidx 0 {len(order) - 1} 1")
+        index = list(range(len(order)))
+    for (m, l), i in zip(order, index):
         # in uV: echo prints six significant digits, 1 uV below 1 V
-        out += _echo_values("txdc", (m, l), ["v(padtx_x)*1e6", "v(padrx_x)*1e6"])
+        at = "" if i is None else f"[{i}]"
+        out += _echo_values("txdc", (m, l), [f"v(padtx_x){at}*1e6", f"v(padrx_x){at}*1e6",
+                                             f"v(idx){at}"])
     _finish_ops(out)
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(out) + "\n")
-    return deck, [tuple(k) for k in ops], 2
+    return deck, order, 3
+
+
+# ngspice's notes when a point of a DC sweep (or an op) did not converge by Newton from where it
+# started and fell back to gmin stepping, source stepping or a transient operating point: a
+# fall-back of a DC sweep can land on a wrong point (docs/failures.md, the ctle's DC sweep at
+# peaking code 0), so a table deck that shows one is refused. None of the table decks of runs
+# CC16 .. CC18 and CC20 showed one (the calibration op, a cold start, does, and is not a table deck).
+TX_FALLBACK = re.compile(r"gmin stepping|source stepping|transient op", re.IGNORECASE)
+
+
+def check_no_fallback(text, name):
+    """Refuse (CharacteriseError) a table deck's log `text` that shows one of ngspice's
+    fall-backs (TX_FALLBACK); name: the deck, for the message."""
+    found = TX_FALLBACK.search(text)
+    if found:
+        raise CharacteriseError(f"tx table: {name} fell back to {found.group(0)} (a point that Newton did not reach "
+                                "from its start; its answer is not trusted): see its log")
+
+
+def check_sweep_index(found, keys):
+    """{(msb, lsb): (pad_tx uV, pad_rx uV)} from parse_tagged's values of tx_table_deck's log,
+    after checking that each pair's third value is its point of the sweep (keys: the pairs in
+    sweep order): a sweep of another length or order raises CharacteriseError."""
+    out = {}
+    for i, key in enumerate(keys):
+        values = found[key]
+        if len(values) != 3 or abs(values[2] - (i if len(keys) > 1 else 0)) > 1e-9:
+            raise CharacteriseError(f"tx table: the value of {key} was read at sweep point {values[2:]}, "
+                                    f"not {i}: the sweep did not step as written")
+        out[key] = values[:2]
+    return out
 
 
 COPY_TOL = 5e-6               # V: a copied entry against its own op (TX_CHECK's deck)
@@ -318,7 +409,8 @@ def tx_table(folder, header, netlist, vdd, res_scale, iref_a, pool=None, levels_
                                           full if check else ops,
                                           name=f"tx_dc_s{s}p{p}d{d}_full" if check else None)
         text = _run(deck, None, folder, deck.stem)
-        return job, source, parse_tagged(text, "txdc", keys, width)
+        check_no_fallback(text, deck.name)
+        return job, source, check_sweep_index(parse_tagged(text, "txdc", keys, width), keys)
 
     def run(batch):
         return list(pool.map(one, batch)) if pool else [one(j) for j in batch]

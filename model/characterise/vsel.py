@@ -3,13 +3,19 @@ settling, the parameter file's "vsel" entry.
 
   vsel    the settling time constant of a threshold after a code change of four codes (ladder,
           selector and its 500 fF hold), fitted per window and direction; the largest is kept.
+
+Cost at tt: 2.8 CPU-s against 3.5 before, side by side at one load (run CC21 of docs/runs.md,
+"Cheaper characterisation"): the cold operating point skips its failed direct Newton attempt
+(OP_COLD: 33 against 134 iterations); the six time constants moved by at most 2e-5 ns, the
+kept one (22.859 ns) not at the parameter file's digits. Not kept: a largest step of 1 ns
+(0.75 ns), 0.5 to 0.6 CPU-s less, the kept time constant 0.005 ns lower (CC13).
 """
 
 import numpy as np
 
 from ebbquad import codes, spicerun, stimulus as st
 
-from .common import CLOCK_R, CharacteriseError, EDGE, _deck_head, _run
+from .common import CLOCK_R, CharacteriseError, EDGE, OP_COLD, _deck_head, _run
 from .ladder_taps import _ladder_lines, _window
 
 
@@ -45,7 +51,7 @@ def vsel_deck(folder, header, netlist, vdd, name="vsel_settle"):
         out += [f"Xsel{k} {bits} {_window(k)} vth{k} vdd_rx 0 vsel",
                 f"Cw_vth{k} vth{k} 0 {{wire_local*cap_scale}}"]
     vectors = [f"v(vth{k})" for k in range(3)]
-    out += [".save " + " ".join(vectors), ".control",
+    out += [".save " + " ".join(vectors), OP_COLD, ".control",
             f"tran 10p {VSEL_STOP * 1e12:.1f}p 0 {VSEL_TSTEP * 1e12:g}p", "rusage tranpoints traniter totiter trantime",
             "set wr_vecnames", f"wrdata {name}.txt " + " ".join(vectors), ".endc", ".end"]
     deck = folder / f"{name}.sp"
