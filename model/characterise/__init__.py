@@ -50,16 +50,16 @@ from a run) with the file to look at; the command exits non-zero and prints no f
 from .common import (  # noqa: F401
     ROOT, FORMAT, GENERATOR, PARTS, UI, EDGE, WCK_PERIOD, CK_PERIOD, CLOCK_R, S2D_R, LEVEL_CODES,
     DEEMPH_CODES, SYMBOLS, CharacteriseError, NotPam4Error, tap_bits, NOMINAL_CODES, nominal_codes,
-    parse_tagged, OPS_DONE)
+    parse_tagged, OPS_DONE, OP_COLD)
 from .tx import (  # noqa: F401
     PREDRV_PORTS, TAPS, predict_levels, dc_copy_nodes, tx_path_nodes, CAL_BITS, CAL_DEEMPH,
     CAL_LEVELS, tx_calibration_deck, header_param, tx_calibration, level_ops, TX_CHECK,
     tx_table_deck, COPY_TOL, tx_table, copy_deviation, RLM_MIN, level_ratio, check_pam4_levels,
-    check_tx_table)
+    check_tx_table, sweep_order, TX_RELTOL, check_sweep_index, TX_FALLBACK, check_no_fallback)
 from .step import (  # noqa: F401
     STEP_IDLE_UI, STEP_SPLICE, STEP_LENGTH, STEP_DT, STEP_TSTEP, STEP_PRE, POWER_UP, STEP_T_OFFSET,
     stream_sources, clock_source, step_deck, step_start, normalised_step, channel_tail, splice_tail,
-    rest_levels, tx_step)
+    rest_levels, tx_step, fourier_series, TAIL_GRID, step_from_run)
 from .crosstalk import (  # noqa: F401
     XTALK_START, XTALK_RESPONSE, xtalk_deck, xtalk_linear, xtalk)
 from .pi import (  # noqa: F401
@@ -72,7 +72,8 @@ from .ladder_taps import (  # noqa: F401
 from .slicer import (  # noqa: F401
     APERTURE_SWING, APERTURE_CHECK_V, APERTURE_OFFSETS, APERTURE_STAGGER, APERTURE_START,
     APERTURE_PROBE, APERTURE_TSTEP, Q_READ, PI_OUT_MEAN, PI_OUT_SWING, THRESHOLD_RATIOS,
-    APERTURE_CLOCKS, aperture_plan, aperture_deck, flip_time, clock_phase, slicer_aperture)
+    APERTURE_CLOCKS, aperture_plan, aperture_deck, flip_time, clock_phase, slicer_aperture,
+    aperture_from_run)
 from .vsel import (  # noqa: F401
     VSEL_FROM, VSEL_TO, VSEL_T1, VSEL_T2, VSEL_STOP, VSEL_FIT_FROM, VSEL_FIT_TO, VSEL_TSTEP,
     vsel_deck, fit_settling, vsel_tau, slowest)
