@@ -18,8 +18,9 @@
 *             start at 3.2 ns, the pad held at 200 mV: ctle_tran.txt holds the raw time points
 *             of v(pad), v(slin), v(ck), v(ckb), before any linearize; step 1 ps, to 4.1 ns
 *   per code  then, for each peaking code K = 0 .. 3 in turn (the code pins' sources altered):
-*     ac      the pad at 150 mV (mid-level: the source's DC value is 150 mV times
-*             1 + 1/res_scale, the line's 50 ohm against the termination's {50*res_scale}),
+*     ac      the pad at pad_level (150 mV, the mid-level, unless a run sets it; the log echoes
+*             it as `pad_level = V`; the source's DC value is pad_level times 1 + 1/res_scale,
+*             the line's 50 ohm against the termination's {50*res_scale}),
 *             the slicers in reset, from ac's own operating point: ctle_ac_kK.txt holds
 *             v(slin) and v(pad), complex, 10 MHz .. 40 GHz, 50 points a decade; the response
 *             is taken from the pad node to slin (the ctle's own, without the pad's pole)
@@ -29,6 +30,15 @@
 *             the pad is at 0, 100, 200, 300 mV
 *             The rows' figures (dc_gain_db, peaking_db, rlm, power_uw, ...) are those of the
 *             deck's peaking_code's files.
+*   levels    at the deck's peaking_code, an ac about each of the pad's levels 0, 150 and 300 mV
+*             (ctle_lv_0.txt, ctle_lv_0.15.txt, ctle_lv_0.3.txt: v(slin), v(pad), 10 MHz .. 100
+*             GHz, 50 points a decade, to the first null of the 10 ps edge whose small-signal
+*             step the post script integrates from them)
+*   noise     at the deck's peaking_code and pad_level, the slicers in reset, no KLU (KLU breaks
+*             .noise): ctle_noise.txt holds onoise_spectrum of v(slin) (V/sqrt(Hz)), 10 MHz ..
+*             40 GHz, 20 points a decade, from every noise source of the deck
+* Bad input: the control section refuses a peaking_code that is not a whole number from 0 to 3
+* and a pad_level outside 0 .. 0.3 V (an `Error:` line, no analysis; tests/test_ctle_bench_refuses.py).
 * Why these times (runs C3X1 .. C3X3, the previous deck: step at 1 ns, settled level over 4..6 ns,
 * clocks from 6.1 ns, kickback over 6.5..8 ns, 8 ns of transient): the transient starts from its
 * operating point, so slin is flat before the step (its means over 0..0.2 ns and 0.5..1 ns 5 nV
@@ -62,10 +72,22 @@
 *   for the previous deck (C3X13): 55 % less.
 * The source of the step stands for the line's end: the pad's own pole (25 ohm || 200 fF, 5 ps)
 * shapes the edge that the ctle sees, as in the lane.
+* Results and cost of this deck with its level ACs and noise: analog/ctle.sp's header and
+* docs/runs.md, "The receive equaliser for the slow corner (2026-12-20)" (CE3, CE8: 57 .. 62
+* CPU-s a corner at a load of 14 to 21 of 8 cores; 40.6 at tt at about 15, CE1).
 * What it does not prove: the eye (the lane bench carries PRBS7 through the channel); offset
-* under mismatch (no mismatch is drawn); noise (ngspice's devices are silent in transient); the
+* under mismatch (no mismatch is drawn); noise in transient (ngspice's devices are silent there;
+* the .noise is small-signal about one level, the slicers in reset); the
 * slicers' decisions (no figure reads q); corners other than the run's; the step and the
 * kickback at codes other than the deck's peaking_code (a run with peaking_code set gives them).
+
+* ---- 1 pS from every node to ground (ngspice's rshunt): the operating points of this deck go
+* through a singular matrix at a slicer's NOR-latch node (the slicers in reset hold a bistable
+* latch), and with ctle v4 at ff the ac of code 2 after the code 1 dc sweep failed its gmin and
+* source stepping and its transient op (run CE10 of docs/runs.md); with the shunts every analysis
+* converges at tt, ss, ff, and every figure stays within 1 in its sixth digit at tt (0.4 pA at
+* 0.4 V against the block's microamperes; their noise 1e-16 A/rtHz).
+.option rshunt=1e12
 
 * ---- parameters (defaults for a run by hand; signoff's header comes after and wins)
 .param vdd=0.7 res_scale=1 cap_scale=1 wire_local=0.15f wire_clk=1f
@@ -75,7 +97,7 @@ Vdd_ctle vdd_ctle 0 {vdd}
 Vdd vdd 0 {vdd}
 
 * ---- the line's end: 50 ohm source, pad capacitance, termination, wire load
-Vsrc src 0 DC {0.15*(1+1/res_scale)} AC 1
+Vsrc src 0 DC {pad_level*(1+1/res_scale)} AC 1
 + PWL(0 {0.1*(1+1/res_scale)} 0.1n {0.1*(1+1/res_scale)} 0.11n {0.2*(1+1/res_scale)})
 Rline src pad 50
 Cpad pad 0 {200f*cap_scale}
@@ -88,6 +110,11 @@ Cw_pad pad 0 {wire_local*cap_scale}
 .param peaking_code=1
 .csparam peaking_code={peaking_code}
 .csparam vdd_code={vdd}
+* ---- the pad's DC level of each code's ac and of the noise (V; 150 mV, the mid-level, unless a
+* run sets pad_level): the control section refuses a level outside the pad's 0 .. 0.3 V
+.param pad_level=0.15
+.csparam pad_level={pad_level}
+.csparam src_per_pad={1+1/res_scale}
 Vpk0 pk0_src 0 {vdd*(peaking_code-2*floor(peaking_code/2))}
 Vpk1 pk1_src 0 {vdd*floor(peaking_code/2)}
 Rpk0 pk0_src pk0 100
@@ -155,12 +182,17 @@ if peaking_code < 0 | peaking_code > 3 | peaking_code <> floor(peaking_code)
   echo "Error: peaking_code is not a whole number from 0 to 3"
   quit
 end
+if pad_level < 0 | pad_level > 0.3
+  echo "Error: pad_level is not a level from 0 to 0.3 V"
+  quit
+end
 echo "peaking_code = $&peaking_code"
+echo "pad_level = $&pad_level"
 * the step between two pad levels, then the slicers clocked, at the deck's peaking_code
 tran 1p 4.1n 0 1p
 wrdata ctle_tran.txt v(pad) v(slin) v(ck) v(ckb)
-* each peaking code in turn: its small signal about the mid-level (ac computes its own operating
-* point; the source's DC value puts the pad at 150 mV) and its DC transfer
+* each peaking code in turn: its small signal about the pad's pad_level (ac computes its own
+* operating point; the source's DC value puts the pad there) and its DC transfer
 foreach code 0 1 2 3
   let pk1_bit = floor($code/2)
   let pk0_bit = $code - 2*pk1_bit
@@ -171,6 +203,28 @@ foreach code 0 1 2 3
   dc Vsrc 0 0.8 0.004
   wrdata ctle_dc_k{$code}.txt v(pad) v(slin) i(vdd_ctle)
 end
+* the deck's peaking_code again: its small signal about the pad's three levels 0, 150, 300 mV, to
+* 100 GHz (the post script's small-signal step of a 10 ps edge integrates to the edge's null there)
+let pk1_bit = floor(peaking_code/2)
+let pk0_bit = peaking_code - 2*pk1_bit
+alter Vpk0 dc = pk0_bit*vdd_code
+alter Vpk1 dc = pk1_bit*vdd_code
+foreach level 0 0.15 0.3
+  let src_dc = $level*src_per_pad
+  alter Vsrc dc = src_dc
+  ac dec 50 10meg 100g
+  wrdata ctle_lv_{$level}.txt v(slin) v(pad)
+end
+* the output noise at the deck's code and pad_level, the slicers in reset (no KLU: KLU breaks
+* .noise); the spectral density of v(slin), V/sqrt(Hz), from every source of the deck
+let src_dc = pad_level*src_per_pad
+alter Vsrc dc = src_dc
+* (the deck's .save lines would leave the noise analysis nothing to write: save all first)
+save all
+noise v(slin) Vsrc dec 20 10meg 40g
+* noise leaves its integrated totals current; the plot before them holds the spectrum
+setplot previous
+wrdata ctle_noise.txt onoise_spectrum
 rusage all
 .endc
 .end

@@ -27,6 +27,17 @@ ac and dc sweep), checks that the transient reached its stop time, and prints (e
                       gain at 4 GHz itself (the sum of the two)
     peak_ghz_kK, rlm_kK, power_kK_uw  where the gain peaks, the RLM of the four DC levels, the
                       power at the pad's 150 mV
+    pad_level_mv      the pad's DC level of the AC figures above and of the noise (the deck's
+                      pad_level, which its log echoes; 150 mV unless the run set another)
+    and at the deck's peaking code, for the pad at L = 0, 150 and 300 mV (ctle_lv_*.txt):
+    dc_gain_lL_db, peaking_lL_db, bw_lL_ghz  DC gain, peaking at 4 GHz against DC, -3 dB bandwidth
+    rise_lL_ps        10 to 90 % of the small-signal step from pad to slin (from the AC sweep, a
+                      10 ps linear edge; ebbquad/ctle_measure.py ac_rise)
+    level_peaking_spread_db, level_dc_gain_spread_db  the largest less the smallest over the three
+    level_bw_ratio    the smallest bandwidth over the largest
+    noise_rms_mv      slin's noise from the deck's .noise (every source, the slicers in reset),
+                      integrated over 10 MHz .. NOISE_BAND_HZ (the slicers' noise bandwidth)
+    noise_model_mv    the slicer-input noise that the model assumes (model/ser.py NOISE_V), beside it
 
 The figures under the project's rows' names (dc_gain_db, peaking_db, rlm, power_uw, ...) are those
 of the code given by --code (default the reset code, ebbquad/codes.py PEAKING_RESET), read from
@@ -34,6 +45,7 @@ that code's own sweeps (ctle_ac_kK.txt, ctle_dc_kK.txt) and the transient; the c
 one that the deck ran at; a code that is not a whole number from 0 to 3, or another code
 than the deck's, is refused.
 
+A pad level outside 0 .. 0.3 V in the log is refused as a code outside 0 .. 3 is.
 A missing, empty, garbled or truncated input, a run that stopped short or a deck whose source or
 clock lines differ from what this script assumes gives a message on stderr and exit code 1,
 never a figure. Run by hand:
@@ -67,6 +79,13 @@ BEFORE = (0.02e-9, 0.1e-9)    # slin before the step (the transient starts from 
 AFTER = (2.6e-9, 3.1e-9)      # slin settled after it (2.5 to 3 ns after the step), the slicers in reset
 KICK = (3.6e-9, None)         # slicers clocked (from 0.4 ns after ck starts): to the transient's end
 PAD_MID_V = 0.15
+LEVEL_FILE = "ctle_lv_{}.txt"  # the deck's code's ac at each pad level (its foreach word: 0, 0.15, 0.3)
+LEVEL_WORDS = {0.0: "0", 0.15: "0.15", 0.3: "0.3"}
+NOISE = "ctle_noise.txt"
+NOISE_LO_HZ = 10e6            # the noise sweep's start
+NOISE_BAND_HZ = 35e9          # the slicers' noise bandwidth: 1/(2 x 14.1 ps), the aperture of the
+                              # slicers at tt in the model's parameter file (slicer.aperture_s)
+NOISE_MODEL_V = 2e-3          # V rms: the slicer-input noise that the model assumes (model/ser.py NOISE_V)
 
 
 def tran_stop(deck_text):
@@ -142,6 +161,23 @@ def measure_run(folder, vdd, code=None):
     figures["kick_pp_mv"] = pp * 1e3
     figures["kick_shift_mv"] = (mean - step["final_v"]) * 1e3
     figures["peaking_code"] = code
+    figures["pad_level_mv"] = cm.logged_pad_level(log_text) * 1e3
+    responses = {}
+    for level in cm.PAD_LEVELS_V:
+        f, ac = cm.read_table(folder / LEVEL_FILE.format(LEVEL_WORDS[level]), ["v(slin)", "v(pad)"], "frequency",
+                              complex_values=True)
+        responses[level] = (f, ac["v(slin)"] / ac["v(pad)"])
+    per, spread = cm.level_figures(responses)
+    for level, fig in per.items():
+        mv = round(level * 1e3)
+        for name, key in (("dc_gain", "dc_gain_db"), ("peaking", "peaking_db"), ("bw", "bw_ghz"), ("rise", "rise_ps")):
+            figures[f"{name}_l{mv}_{key.rpartition('_')[2]}"] = fig[key]
+    figures["level_peaking_spread_db"] = spread["peaking_spread_db"]
+    figures["level_dc_gain_spread_db"] = spread["dc_gain_spread_db"]
+    figures["level_bw_ratio"] = spread["bw_ratio"]
+    fn, nz = cm.read_table(folder / NOISE, ["onoise_spectrum"], "frequency")
+    figures["noise_rms_mv"] = cm.noise_rms(fn, nz["onoise_spectrum"], NOISE_LO_HZ, NOISE_BAND_HZ) * 1e3
+    figures["noise_model_mv"] = NOISE_MODEL_V * 1e3
     for k in range(codes.PEAKING_CODES):
         f, ac = cm.read_table(folder / AC_CODE.format(k), ["v(slin)", "v(pad)"], "frequency", complex_values=True)
         x, dc = cm.read_table(folder / DC_CODE.format(k), ["v(pad)", "v(slin)", "i(vdd_ctle)"], "v-sweep")
@@ -154,7 +190,10 @@ def measure_run(folder, vdd, code=None):
 NAMES = ("dc_gain_db", "peaking_db", "peak_db", "peak_ghz", "bw_ghz", "level0_mv", "level1_mv",
          "level2_mv", "level3_mv", "rlm", "span_gain_db", "cm_mv", "current_ua", "power_uw",
          "rise_ps", "overshoot_pct", "kick_pp_mv", "kick_shift_mv", "peaking_code") + tuple(
-    code_name(name, k) for k in range(codes.PEAKING_CODES) for name in CODE_FIGURES)
+    code_name(name, k) for k in range(codes.PEAKING_CODES) for name in CODE_FIGURES) + ("pad_level_mv",) + tuple(
+    f"{name}_l{round(level * 1e3)}_{unit}" for level in cm.PAD_LEVELS_V
+    for name, unit in (("dc_gain", "db"), ("peaking", "db"), ("bw", "ghz"), ("rise", "ps"))) + (
+    "level_peaking_spread_db", "level_dc_gain_spread_db", "level_bw_ratio", "noise_rms_mv", "noise_model_mv")
 
 
 def split_code(argv):

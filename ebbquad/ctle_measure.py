@@ -246,3 +246,133 @@ def code_figures(f, h, pad, out, current, vdd, levels=LEVELS_V, f_eq=F_EQ):
             "gain_4g_db": ac["dc_gain_db"] + ac["peaking_db"], "peak_ghz": ac["peak_ghz"],
             "rlm": measure.rlm(lv), "power_uw": drawn * vdd * 1e6}
 
+
+
+# ---- the response at three pad levels, its small-signal step, the output noise --------------
+
+PAD_LEVELS_V = (0.0, 0.15, 0.3)   # V at the pad: the bench's three AC levels (bottom, middle, top)
+PAD_LEVEL_MIN_V, PAD_LEVEL_MAX_V = 0.0, 0.3   # the pad's range (the DRAM pad after its termination)
+EDGE_S = 10e-12             # s: the 0..100 % linear edge of the small-signal step (the bench's transient step's)
+STEP_TAPER = 0.8            # the response is tapered (raised cosine) from this share of 1/edge to 1/edge,
+                            # the first null of the edge's spectrum, where the sweep must reach
+
+
+def pad_level(value):
+    """A pad level (V, float in PAD_LEVEL_MIN_V .. PAD_LEVEL_MAX_V) from a number or its text:
+    CtleMeasureError for anything else (out of range, not a number, not finite, a bool)."""
+    span = f"{PAD_LEVEL_MIN_V:g} to {PAD_LEVEL_MAX_V:g} V"
+    if isinstance(value, bool):
+        raise CtleMeasureError(f"pad level {value!r} is not a level from {span}")
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise CtleMeasureError(f"pad level {value!r} is not a level from {span}") from None
+    # a level printed by ngspice (%e) may sit a few ulp outside the range's ends
+    if not np.isfinite(number) or not PAD_LEVEL_MIN_V - 1e-12 <= number <= PAD_LEVEL_MAX_V + 1e-12:
+        raise CtleMeasureError(f"pad level {value!r} is not a level from {span}")
+    return min(max(number, PAD_LEVEL_MIN_V), PAD_LEVEL_MAX_V)
+
+
+def logged_pad_level(text, name="pad_level"):
+    """The pad level (V) that a deck echoed into its log as `NAME = VALUE` (exactly one line):
+    pad_level(VALUE); CtleMeasureError when there is none, more than one, or a bad value."""
+    found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text)
+    if len(found) != 1:
+        raise CtleMeasureError(f"the log holds {len(found)} lines '{name} = V', not one")
+    return pad_level(found[0])
+
+
+def ac_step(f, h, t, edge_s=EDGE_S):
+    """The small-signal step response (V per V of step) at times t (s, from the step's start) of
+    a transfer function h (complex) swept at f (Hz, from its DC point up), for a linear 0..100 %
+    edge of edge_s: s(t) = (2/pi) * integral over f of Re(H(f) E(f)) sin(2 pi f t) / f df, with
+    E the edge's spectrum (a sinc whose first null is at 1/edge_s), H interpolated on a
+    grid of 20 MHz (real and imaginary parts over log f, its first point's value below it), tapered by a
+    raised cosine from STEP_TAPER/edge_s to 1/edge_s, where the integral ends. The sweep must
+    start below F_DC_MAX and reach 1/edge_s (within 1 %)."""
+    f = _rising(f, "f")
+    h = np.asarray(h, dtype=complex)
+    if h.shape != f.shape or not np.all(np.isfinite(h)):
+        raise CtleMeasureError("h must be finite and as long as f")
+    if f[0] > F_DC_MAX:
+        raise CtleMeasureError(f"the sweep starts at {f[0]:.3g} Hz, above {F_DC_MAX:.3g} Hz: no DC point")
+    f_end = 1.0 / edge_s
+    if f[-1] < 0.99 * f_end:
+        raise CtleMeasureError(f"the sweep ends at {f[-1]:.3g} Hz, below the edge's null {f_end:.3g} Hz: "
+                               "too short for a step")
+    taper_hz = STEP_TAPER * f_end
+    t = _finite(np.asarray(t, dtype=float), "t")
+    df = 20e6
+    grid = np.arange(df / 2, min(f[-1], f_end), df)     # midpoints: no point at f = 0
+    lg = np.log10(np.clip(grid, f[0], None))
+    hg = np.interp(lg, np.log10(f), h.real) + 1j * np.interp(lg, np.log10(f), h.imag)
+    edge = np.sinc(grid * edge_s) * np.exp(-1j * np.pi * grid * edge_s)
+    taper = np.where(grid <= taper_hz, 1.0,
+                     0.5 * (1 + np.cos(np.pi * np.clip((grid - taper_hz) / (f_end - taper_hz), 0, 1))))
+    weight = (hg * edge).real * taper / grid * df * 2 / np.pi
+    return np.sin(2 * np.pi * np.outer(t, grid)) @ weight
+
+
+def ac_rise(f, h, edge_s=EDGE_S):
+    """The 10 to 90 % rise (s) of ac_step against its final value Re h at the DC point: the
+    first crossings, interpolated, on a 0.25 ps grid over 0 .. 300 ps. CtleMeasureError when the
+    step does not reach 90 % there or the DC gain is not positive."""
+    final = float(np.real(np.asarray(h, dtype=complex)[0]))
+    if not final > 0:
+        raise CtleMeasureError(f"the DC gain {final:.3g} is not positive: no step to time")
+    t = np.arange(0.0, 300e-12, 0.25e-12)
+    u = ac_step(f, h, t, edge_s) / final
+
+    def first(level):
+        idx = np.flatnonzero((u[:-1] < level) & (u[1:] >= level))
+        if not idx.size:
+            raise CtleMeasureError(f"the small-signal step does not reach {100 * level:g} % within 300 ps")
+        i = int(idx[0])
+        return t[i] + (level - u[i]) * (t[i + 1] - t[i]) / (u[i + 1] - u[i])
+
+    return float(first(0.9) - first(0.1))
+
+
+def level_figures(responses, f_eq=F_EQ):
+    """The response at each pad level and its spread. responses: {level (V): (f, h)}, two or
+    more levels. Returns {level: {'dc_gain_db', 'peaking_db', 'bw_ghz', 'bw_reached', 'rise_ps',
+    'peak_db', 'peak_ghz'}} and the spread over the levels: {'peaking_spread_db' (largest less
+    smallest peaking), 'dc_gain_spread_db' (the same of the DC gain), 'bw_ratio' (smallest over
+    largest bandwidth), 'worst_peaking_level', 'worst_bw_level' (the level (V) of the smallest
+    peaking and of the smallest bandwidth; the first of equal ones)}."""
+    if len(responses) < 2:
+        raise CtleMeasureError("the spread needs two or more levels")
+    per = {}
+    for level in sorted(responses):
+        f, h = responses[level]
+        fig = ac_figures(f, h, f_eq)
+        fig["rise_ps"] = ac_rise(f, h) * 1e12
+        per[level] = fig
+    levels = sorted(per)
+    pk = [per[x]["peaking_db"] for x in levels]
+    dc = [per[x]["dc_gain_db"] for x in levels]
+    bw = [per[x]["bw_ghz"] for x in levels]
+    spread = {"peaking_spread_db": max(pk) - min(pk), "dc_gain_spread_db": max(dc) - min(dc),
+              "bw_ratio": min(bw) / max(bw), "worst_peaking_level": levels[int(np.argmin(pk))],
+              "worst_bw_level": levels[int(np.argmin(bw))]}
+    return per, spread
+
+
+def noise_rms(f, density, f_lo, f_hi):
+    """The rms (V) of a noise density (V/sqrt(Hz), at f in Hz, e.g. ngspice's onoise_spectrum)
+    over f_lo .. f_hi: the trapezoid of density^2 over f (the density interpolated in log f at
+    the band's ends). The sweep must hold the band; the density must be finite and not negative."""
+    f = _rising(f, "f")
+    d = _finite(np.asarray(density, dtype=float), "density")
+    if d.shape != f.shape:
+        raise CtleMeasureError("f and density must have the same length")
+    if np.any(d < 0):
+        raise CtleMeasureError("a noise density is negative")
+    if not (f[0] <= f_lo < f_hi <= f[-1]):
+        raise CtleMeasureError(f"the sweep {f[0]:.3g} .. {f[-1]:.3g} Hz does not hold the band "
+                               f"{f_lo:.3g} .. {f_hi:.3g} Hz")
+    inside = (f > f_lo) & (f < f_hi)
+    ends = np.interp(np.log10([f_lo, f_hi]), np.log10(f), d)
+    x = np.concatenate([[f_lo], f[inside], [f_hi]])
+    y = np.concatenate([[ends[0]], d[inside], [ends[1]]]) ** 2
+    return float(np.sqrt(np.trapezoid(y, x)))

@@ -29,7 +29,8 @@ def write_run(folder, vdd=0.7, code=1):
         "+ " + ctle_post.SOURCE_LINE + "\n"
         "Vck ck_src 0 " + ctle_post.CLOCK_LINE + " 25p 25p 100p 250p)\n"
         f".control\ntran 1p {TSTOP * 1e9:g}n 0 1p\n.endc\n.end\n")
-    (folder / "run.log").write_text(f"peaking_code = {code:e}\nNote: Simulation executed from .control section\n")
+    (folder / "run.log").write_text(f"peaking_code = {code:e}\npad_level = {0.15:e}\n"
+                                    "Note: Simulation executed from .control section\n")
     t = np.arange(0, TSTOP + 0.5e-12, 1e-12)
     kick = ctle_post.KICK[0]
     slin = first_order(t, ctle_post.T_STEP, 10e-12, 0.17, 0.29)
@@ -39,7 +40,32 @@ def write_run(folder, vdd=0.7, code=1):
     (folder / "ctle_tran.txt").write_text("\n".join(rows) + "\n")
     for k in range(4):
         write_code(folder, k)
+    write_levels(folder)
+    write_noise(folder)
     return folder
+
+
+# the three pad levels' known answers at the deck's code: a DC gain and a zero at each level
+LEVEL_GAIN = {0.0: 1.0, 0.15: 1.2, 0.3: 1.1}
+LEVEL_ZERO_HZ = {0.0: 2e9, 0.15: 1.5e9, 0.3: 1.4e9}
+NOISE_DENSITY = 20e-9     # V/sqrt(Hz): a flat output noise
+
+
+def write_levels(folder):
+    """ctle_lv_0.txt, ctle_lv_0.15.txt, ctle_lv_0.3.txt as the deck writes them (to 100 GHz)."""
+    f = np.logspace(7, 11, 201)
+    for level, word in ctle_post.LEVEL_WORDS.items():
+        h = zero_pole(f, LEVEL_GAIN[level], LEVEL_ZERO_HZ[level], 4e9, 12e9)
+        rows = [" frequency v(slin) v(slin) frequency v(pad) v(pad)"]
+        rows += [f" {x:.10e} {(0.5 * y).real:.10e} {(0.5 * y).imag:.10e} {x:.10e} 0.5 0" for x, y in zip(f, h)]
+        (folder / ctle_post.LEVEL_FILE.format(word)).write_text("\n".join(rows) + "\n")
+
+
+def write_noise(folder):
+    """ctle_noise.txt: a flat density NOISE_DENSITY from 10 MHz to 40 GHz, 20 points a decade."""
+    f = np.logspace(7, np.log10(40e9), 73)
+    rows = [" frequency onoise_spectrum"] + [f" {x:.10e} {NOISE_DENSITY:.10e}" for x in f]
+    (folder / ctle_post.NOISE).write_text("\n".join(rows) + "\n")
 
 
 TSTOP = 4.1e-9   # s: the test run's tran stop time (benches/ctle.sp's)
@@ -322,7 +348,7 @@ def test_post_script_refuses_a_code_out_of_range_or_not_the_decks(tmp_path, caps
 
 def test_post_script_reads_the_code_that_the_deck_ran_at(tmp_path, capsys):
     folder = run_folder(tmp_path)
-    (folder / "run.log").write_text("peaking_code = 3.000000e+00\n")
+    (folder / "run.log").write_text("peaking_code = 3.000000e+00\npad_level = 1.500000e-01\n")
     assert ctle_post.main(["--dir", str(folder), "--vdd", "0.7", "--code", "3"]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert "peaking_code = 3" in lines
@@ -352,6 +378,133 @@ def test_post_script_reads_the_code_that_the_deck_ran_at(tmp_path, capsys):
      "source"),
 ])
 def test_post_script_refuses_a_spoiled_run(tmp_path, capsys, spoil, match):
+    folder = run_folder(tmp_path)
+    spoil(folder)
+    assert ctle_post.main(["--dir", str(folder), "--vdd", "0.7"]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and match in captured.err
+
+
+# ---- the three pad levels, the small-signal step, the noise -------------------------------
+
+def first_order_ramp_rise(tau, edge):
+    """10-90 % rise of a first-order low-pass (time constant tau) driven by a linear edge."""
+    t = np.arange(0, 20 * tau + edge, tau / 2000)
+    y = np.where(t < edge, (t - tau * (1 - np.exp(-t / tau))) / edge,
+                 1 - tau / edge * (np.exp(-(t - edge) / tau) - np.exp(-t / tau)))
+    return t[np.argmax(y >= 0.9)] - t[np.argmax(y >= 0.1)]
+
+
+@pytest.mark.parametrize("fc", [3e9, 8e9])
+def test_ac_rise_of_a_first_order_low_pass(fc):
+    f = np.logspace(7, 11, 201)                     # 10 MHz .. 100 GHz, as the bench's level sweeps
+    h = 0.8 / (1 + 1j * f / fc)
+    tau = 1 / (2 * np.pi * fc)
+    # a near-step edge: the sweep's end at its spectrum's null, 100 GHz, is reached with a 10 ps edge
+    assert cm.ac_rise(f, h) == pytest.approx(first_order_ramp_rise(tau, cm.EDGE_S), rel=0.01)
+    # a bandwidth twice as wide rises faster; the gain does not change the rise
+    wide = cm.ac_rise(f, 0.8 / (1 + 1j * f / (2 * fc)))
+    assert wide == pytest.approx(first_order_ramp_rise(tau / 2, cm.EDGE_S), rel=0.01) and wide < 0.75 * cm.ac_rise(f, h)
+    assert cm.ac_rise(f, 3 * h) == pytest.approx(cm.ac_rise(f, h), rel=1e-9)
+    # with a shorter edge the sweep must reach further: refused
+    with pytest.raises(cm.CtleMeasureError, match="too short"):
+        cm.ac_rise(f, h, edge_s=1e-12)
+
+
+def test_ac_step_settles_at_the_dc_gain_and_refuses_bad_sweeps():
+    f = np.logspace(7, 11, 201)
+    h = zero_pole(f, 1.2, 1.5e9, 4e9, 12e9)
+    s = cm.ac_step(f, h, np.array([1e-9, 2e-9]))
+    assert s == pytest.approx([1.2, 1.2], abs=0.02)
+    with pytest.raises(cm.CtleMeasureError, match="no DC point"):
+        cm.ac_step(f[60:], h[60:], [1e-9, 2e-9])              # from 158 MHz
+    with pytest.raises(cm.CtleMeasureError, match="too short"):
+        cm.ac_step(f[:185], h[:185], [1e-9, 2e-9])            # to 40 GHz
+    with pytest.raises(cm.CtleMeasureError, match="not positive"):
+        cm.ac_rise(f, -h)
+
+
+@pytest.mark.parametrize("worst_first", [True, False])
+def test_level_figures_pick_the_spread_in_either_order(worst_first):
+    f = np.logspace(7, 11, 321)
+    low = (f, zero_pole(f, 1.0, 2.5e9, 3e9, 12e9))      # less peaking, less bandwidth
+    high = (f, zero_pole(f, 1.2, 1.2e9, 5e9, 15e9))
+    levels = {0.0: low, 0.3: high} if worst_first else {0.0: high, 0.3: low}
+    per, spread = cm.level_figures(levels)
+    worst = 0.0 if worst_first else 0.3
+    other = 0.3 if worst_first else 0.0
+    expect_pk = [cm.ac_figures(*x)["peaking_db"] for x in (low, high)]
+    assert spread["peaking_spread_db"] == pytest.approx(expect_pk[1] - expect_pk[0], abs=1e-9)
+    assert spread["peaking_spread_db"] > 2.0
+    assert spread["dc_gain_spread_db"] == pytest.approx(20 * np.log10(1.2), abs=1e-3)
+    assert spread["worst_peaking_level"] == worst and spread["worst_bw_level"] == worst
+    assert spread["bw_ratio"] == pytest.approx(per[worst]["bw_ghz"] / per[other]["bw_ghz"], rel=1e-9)
+    assert 0 < spread["bw_ratio"] < 0.8
+    assert per[worst]["rise_ps"] > per[other]["rise_ps"]
+    with pytest.raises(cm.CtleMeasureError, match="two or more"):
+        cm.level_figures({0.0: low})
+
+
+def test_noise_rms_of_a_flat_and_a_stepped_density():
+    f = np.logspace(7, np.log10(40e9), 73)
+    assert cm.noise_rms(f, np.full_like(f, 10e-9), 10e6, 35e9) == pytest.approx(10e-9 * np.sqrt(35e9 - 10e6), rel=1e-6)
+    # a density 4 times larger only above 1 GHz: 16 times the power there
+    d = np.where(f > 1e9, 40e-9, 10e-9)
+    fine = np.logspace(7, np.log10(35e9), 200001)
+    expect = np.sqrt(np.trapezoid(np.interp(np.log10(fine), np.log10(f), d) ** 2, fine))
+    assert cm.noise_rms(f, d, 10e6, 35e9) == pytest.approx(expect, rel=0.02)
+    assert cm.noise_rms(f, 2 * d, 10e6, 35e9) == pytest.approx(2 * cm.noise_rms(f, d, 10e6, 35e9), rel=1e-9)
+    with pytest.raises(cm.CtleMeasureError, match="does not hold"):
+        cm.noise_rms(f, d, 10e6, 50e9)
+    with pytest.raises(cm.CtleMeasureError, match="negative"):
+        cm.noise_rms(f, -d, 10e6, 35e9)
+    bad = d.copy()
+    bad[5] = np.inf
+    with pytest.raises(cm.CtleMeasureError, match="finite"):
+        cm.noise_rms(f, bad, 10e6, 35e9)
+
+
+def test_pad_level_checks():
+    assert [cm.pad_level(x) for x in (0, 0.3, "0.15", "1.500000e-01", "3.000000e-01")] == [0, 0.3, 0.15, 0.15, 0.3]
+    for bad in (-0.01, 0.31, "x", None, True, float("nan"), float("inf")):
+        with pytest.raises(cm.CtleMeasureError, match="not a level from 0 to 0.3 V"):
+            cm.pad_level(bad)
+    assert cm.logged_pad_level("a\npad_level = 3.000000e-01\n") == pytest.approx(0.3)
+    for text in ("none\n", "pad_level = 0.1\npad_level = 0.1\n"):
+        with pytest.raises(cm.CtleMeasureError, match="not one"):
+            cm.logged_pad_level(text)
+    with pytest.raises(cm.CtleMeasureError, match="not a level"):
+        cm.logged_pad_level("pad_level = 0.4\n")
+
+
+def test_post_script_prints_the_levels_and_the_noise(tmp_path, capsys):
+    assert ctle_post.main(["--dir", str(run_folder(tmp_path)), "--vdd", "0.7"]) == 0
+    out = {k: float(v) for k, v in (line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())}
+    f = np.logspace(7, 11, 201)
+    for level in cm.PAD_LEVELS_V:
+        mv = round(level * 1e3)
+        fig = cm.ac_figures(f, zero_pole(f, LEVEL_GAIN[level], LEVEL_ZERO_HZ[level], 4e9, 12e9))
+        assert out[f"dc_gain_l{mv}_db"] == pytest.approx(20 * np.log10(LEVEL_GAIN[level]), abs=1e-3)
+        assert out[f"peaking_l{mv}_db"] == pytest.approx(fig["peaking_db"], abs=1e-4)
+        assert out[f"bw_l{mv}_ghz"] == pytest.approx(fig["bw_ghz"], rel=1e-4)
+        assert 5 < out[f"rise_l{mv}_ps"] < 60
+    pk = [out[f"peaking_l{round(x * 1e3)}_db"] for x in cm.PAD_LEVELS_V]
+    assert out["level_peaking_spread_db"] == pytest.approx(max(pk) - min(pk), abs=1e-4) and max(pk) - min(pk) > 1
+    assert out["level_dc_gain_spread_db"] == pytest.approx(20 * np.log10(1.2), abs=1e-3)
+    assert out["noise_rms_mv"] == pytest.approx(NOISE_DENSITY * np.sqrt(ctle_post.NOISE_BAND_HZ - 10e6) * 1e3, rel=1e-4)
+    assert out["noise_model_mv"] == 2.0 and out["pad_level_mv"] == pytest.approx(150)
+
+
+@pytest.mark.parametrize("spoil, match", [
+    (lambda d: (d / "ctle_lv_0.3.txt").unlink(), "ctle_lv_0.3.txt: can't read"),
+    (lambda d: (d / "ctle_noise.txt").unlink(), "ctle_noise.txt: can't read"),
+    (lambda d: (d / "ctle_noise.txt").write_text("\n".join((d / "ctle_noise.txt").read_text().splitlines()[:40]) + "\n"),
+     "does not hold the band"),
+    (lambda d: (d / "run.log").write_text("peaking_code = 1\n"), "'pad_level = V', not one"),
+    (lambda d: (d / "run.log").write_text("peaking_code = 1\npad_level = 4.000000e-01\n"), "not a level from 0 to 0.3 V"),
+    (lambda d: (d / "run.log").write_text("Error: pad_level is not a level from 0 to 0.3 V\n"), "error line"),
+])
+def test_post_script_refuses_a_bad_level_or_noise_file(tmp_path, capsys, spoil, match):
     folder = run_folder(tmp_path)
     spoil(folder)
     assert ctle_post.main(["--dir", str(folder), "--vdd", "0.7"]) == 1

@@ -677,3 +677,65 @@ benches/ctle.sp; the committed block's figures are in its header and docs/runs.m
   ff and q = 1 at ss (Q30), where the slicer's header says q = 1 when inp > inn; kickback onto
   the unheld inn is the likely cause, not checked. The decks that read decisions hold inn on the
   selector's 500 fF.
+
+## The receive equaliser for the slow corner (ctle v4, 2026-12-20)
+Met while the equaliser was redesigned for the slow corner and for every pad level (analog/ctle.sp,
+benches/ctle.sp; runs CE0 .. of docs/runs.md, "The receive equaliser for the slow corner
+(2026-12-20)"). Scratch runs: decks and scripts under build/ (not committed): the bench's source,
+the block, a 2.5 fF load for the slicers in reset, AC at the three pad levels, and a peak-distortion
+estimate of the PAM4 sub-eye from the model's pad step through each AC response.
+- **The mirror chain starved the bottom level** (ctle v3). The load's current is out/Rload, about
+  8:1 between the outer levels, and v3's 1:8 PMOS mirror carried an eighth of it in a 16-fin
+  diode with 144 fins of gate: at ss, code 1, the bandwidth 6.7 GHz at the bottom level against
+  10.1 at the middle (CE0), and the top level's small-signal gain -3.2 dB (its output stack out of
+  headroom). Fix: the current gain of 8 split 1:4 (NMOS) x 1:2 (PMOS), a standing sink at the
+  output mirror's cascode node (class A for the mirrors), larger output devices (192 fins) and
+  the cascode gate at 0.36 of vdd: 11.3, 17.6, 19.3 GHz at ss (CE3).
+- **The zero moved with R x C, and the load's code could not move it.** v3's code switched the
+  load capacitance; the zero sat at 0.84 GHz at ss (R x C 1.32 times tt's) at every code. Fix: the
+  code switches shares of Cdeg (46, 38, 34, 30 fF at codes 0 .. 3), each behind its own two
+  capacitors with its switch's channel at 0 V, so that no switch junction sits on s1 or s2.
+- **The shares' bias resistors put a doublet in the step.** With 100 kohm from each switch node to
+  vss, the share's capacitors and those resistors left the step 3.5 % short 0.2 .. 0.4 ns after
+  its edge at ss and 5.5 % at tt, and the model's characterisation refused the block (CE2: "the
+  fitted step ends at 0.9794" at code 0, ss). A first fix, an off 1-fin NMOS keeper on each node
+  and 300 fF on the cascode gate vpc, passed the characterisation (CE4) and failed the lane:
+  see the next entry. Fix: each inner node at the DC level of its own side through 1 Mohm to s1
+  or s2, across the share's capacitor and not to a fixed node, with a transmission gate between
+  the two (its channel at about 0.39 V): the step 4 % over its end 0.2 ns after its edge and
+  within 1.6 % from 0.4 ns at ss (scratch).
+- **The lane started with the equaliser at the rail** (CE6, ss, on the model's codes of CE4: 8
+  symbol errors of 144, the smallest sub-eye -131 mV). Each lane segment starts from ngspice's
+  transient operating point (5 ns of transient with the sources held, from 0 V), and with Ccm
+  500 fF the OTA's 11 uA slewed vbn for about 8 ns: slin sat near 0.51 V for the first 6 ns of
+  the segment (the keepers' nodes, kicked up with s1 and s2 and held by leakage, were a second
+  risk of the same kind). Fix: Ccm 140 fF, the OTA's tail 6 fins (16 uA), the shares' nodes on
+  1 Mohm: slin within 3 mV of its end 4 ns after a 200 ps supply ramp at tt, ss, ff (scratch, as
+  ctle v3's header states for v3). Cost: the noise, 10.4 mV rms at tt against 6.8 with 500 fF
+  (CE10, CE3).
+- **A slip in the scratch template.** The first scratch netlists kept ctle v3's junction
+  parameters on the devices whose fins they changed; the larger devices then showed about 2 GHz
+  more bandwidth than they have. Caught by comparing two netlists line by line; every figure
+  kept here was made again with the junctions of the fins (the header's rule).
+- **Open: the top level at ss.** Its small-signal gain is -2.05 dB at ss (CE3), against the aim
+  of 0 dB at every level: the output stack (mirror and cascode, 192 fins each, about 510 uA)
+  has vdd - out = 0.29 V at the top level at 0.665 V, two devices in weak inversion at 105 C
+  needing about 0.13 V each. 256-fin output devices gave -1.61 dB and cost the bottom level
+  1.6 GHz of bandwidth (scratch); 128 fins -3.24 dB. Not fixed.
+- **Open: the output noise.** The bench's new .noise gives NOISE_TEXT mV rms at slin over
+  10 MHz .. 35 GHz at tt, ss, ff (CE10), against the 2 mV rms at the slicer input that the model
+  assumes (model/ser.py); ctle v3 gave 13.1 mV at ss on the same bench (CE0). About 160 nV/rtHz
+  flat from 10 MHz to 1 GHz: the replica, 1/16 of the main path, has 4 times its relative current
+  noise, and the common-mode loop imprints it on the output below its crossover; above it the
+  chain's current sources (the tails, the sink, the mirrors) at a current gain of 8. A slower
+  loop lowers it (Ccm 500 fF: 6.8 mV at tt, CE3; 5 pF: 5.8 mV, scratch) but starts too slowly for
+  the lane (the entry above); a larger replica, a start-up aid that lets the loop be slow, or
+  degenerated current sources would be the next step. Not fixed.
+- **The bench's noise wrote nothing.** Its `.save` lines (five vectors, for the transient's
+  size) left ngspice's noise analysis no data ("no data saved for Noise analysis"), and after
+  the ac and dc plots `setplot noise1` named no plot. Fix: `save all` right before the noise
+  (the last analysis) and `setplot previous` from the integrated totals to the spectrum.
+- **The small-signal step needs the sweep past 40 GHz.** The rise from an AC sweep to 40 GHz
+  came out 3.5 % long for a first-order 8 GHz pole with a 10 ps edge (the response cut where it
+  was not small). Fix: the level ACs to 100 GHz, the first null of the 10 ps edge's spectrum,
+  and the integral ends there (ebbquad/ctle_measure.py ac_step; its tests hold 1 %).

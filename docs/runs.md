@@ -1614,3 +1614,33 @@ took 188.7 and 209.7, and on 2 cores that is 95 to 105 minutes at the least, nea
 120. The mismatch bench (51 .. 57 CPU-minutes) and the flow bench with its fault (21 .. 22) are
 what came in; the attempts at the mismatch bench's cost are in "Mismatch (2026-12-20)", Cost,
 and a catch of fault_layout that does not rerun the flow to its global route is not built.
+
+## The receive equaliser for the slow corner (2026-12-20)
+ctle v4 (analog/ctle.sp): the current gain split 1:4 (NMOS) x 1:2 (PMOS) with a standing sink at
+the output mirror's cascode node, the peaking code on shares of the degeneration capacitance
+(46, 38, 34, 30 fF at codes 0 .. 3, transmission gates between each share's two capacitors,
+its nodes on 1 Mohm to s1 and s2), Ccm 140 fF with a 16 uA OTA; the ctle bench (benches/ctle.sp,
+benches/ctle_post.py) with the AC at the pad's 0, 150 and 300 mV, the small-signal step at each,
+their spread, slin's noise, and the refusal of a pad level outside 0 .. 0.3 V. Runs with
+`/usr/bin/time -v` on the shared machine (load average 13 to 21 of 8 cores); CPU is user +
+system, children included. The design's scratch runs (a harness deck of the block with the
+bench's source and AC at three levels, a peak-distortion estimate from the model's pad step) are
+under build/ and not committed; docs/failures.md names the ones that decided a size.
+| run | command | figures |
+|---|---|---|
+| CE0 | `signoff sim signoff/ebb_quad.toml ctle --corner ss --out build/sim/CE0_ss` in a copy of the worktree with ctle v3 (analog/ctle.sp of commit eff9647) and this section's bench | ctle v3 at ss, code 1: DC gain / peaking / bandwidth / rise at pad 0, 150, 300 mV: -1.74 dB, 1.89 dB, 6.70 GHz, 43.2 ps / +0.25, 4.76, 10.16, 27.1 / -3.17, 5.22, 11.69, 23.3; spread 3.33 dB, bandwidth ratio 0.57; noise 13.1 mV rms; 63.7 CPU-s |
+| CE1 | `signoff sim signoff/ebb_quad.toml ctle --corner tt` (ss) `--out build/sim/CE1_C`, ctle v4 before its last change (100 kohm bias resistors on the shares' switch nodes, 50 fF on vpc) | tt: peaking 6.69 dB, DC 1.71 dB, spread 1.84 dB, noise 6.69 mV; ss: 6.79, 0.75, 1.67, 6.40 mV; 40.6 CPU-s at tt |
+| CE2 | `signoff sim signoff/ebb_quad.toml model --corner ss --out build/sim/CE2_model_ss` on CE1's block | refused by the characterisation: "ctle: code 0: the fitted step ends at 0.9794, more than 0.02 from 1" (the shares' bias resistors, docs/failures.md); 5 min 20 s |
+| CE3 | `signoff sim signoff/ebb_quad.toml ctle --corner tt` (ss) `--out build/sim/CE3_C`, ctle v4 with keepers on the shares' nodes, 300 fF on vpc and Ccm 500 fF | tt, ss: peaking 6.84 / 6.95 dB, DC gain 1.72 / 0.75 dB, RLM 0.959 / 0.919, 666 / 579 uW; levels at tt +1.26, 5.02, 12.9, 22.7 / +1.72, 6.84, 24.9, 11.8 / +0.18, 6.74, 26.7, 11.1 and at ss -0.14, 5.34, 11.3, 25.4 / +0.75, 6.95, 17.6, 16.1 / -2.05, 6.96, 19.3, 14.6 (dB, dB, GHz, ps at pad 0, 150, 300 mV); spread 1.81 / 1.62 dB; kick 13.7 / 11.2 mV; noise 6.79 / 6.48 mV; each code's peaking 7.68 / 6.84 / 6.32 / 5.71 (tt), 7.56 / 6.95 / 6.56 / 6.09 (ss); 60.4 / 56.9 CPU-s |
+| CE8 | the same at ff, `--out build/sim/CE8_ff` (CE3's block) | peaking 5.56 dB, DC gain 1.96 dB, RLM 0.974, 901 uW; levels +1.53, 4.36, 16.3, 18.4 / +1.96, 5.56, 32.9, 9.5 / +0.98, 5.54, 35.8, 8.9; spread 1.21 dB; kick 16.9 mV; noise 7.56 mV; each code's peaking 6.59 / 5.56 / 4.97 / 4.30 dB; 61.7 CPU-s |
+| CE4 | `signoff sim signoff/ebb_quad.toml model --corner ss --out build/sim/CE4_model_ss`, CE3's block | the characterisation fits the block at every code (step ends 1.0086 .. 1.0100); 8 lanes trained, done; peaking code 0 on lanes 1, 2, 3, 7 and 1 on 0, 4, 5, 6, de-emphasis 0 on all; margin 0.0089 UI, pi_code_error 1, threshold_code_error 2; 716 CPU-s, 5 min 20 s |
+| CE9 | the same at tt, `--out build/sim/CE9_model_tt` (CE3's block) | peaking code 1 on 6 lanes and 2 on lanes 2 and 5, de-emphasis 0; margin 0.115 UI, pi_code_error 2, threshold_code_error 1 |
+| CE4i | `python3 rtl/tb/logic/run.py --train build/sim/CE4_model_ss/spec/model/ss/params.json --ideal --json build/ce/train_ss/ideal.json --workdir build/ce/train_ss` | lanes of zero offset and skew at ss: peaking 1, de-emphasis 0, level 2/3 (5 of 8 lanes), PI 28 or 29, the model's reference PI 29 and thresholds 16 12 10 / 16 12 10; 31.3 CPU-s |
+| CE6 | `signoff sim build/ce/lane/lane_ce.toml lane_codes_ss --corner ss --out build/sim/CE6_lane_ss`, a private configuration (build/, not committed) that includes `signoff/ebb_quad.toml` and adds a command bench `python3 benches/lane.py --codes build/ce/lane/codes_ss.toml`; codes of CE4i: level 2/3, de-emphasis 0, peaking 1, PI 29, thresholds 16 12 10 / 16 12 10; CE3's block | 8 symbol errors of 144, smallest sub-eye -131.4 mV, 0 UI: slin at about 0.51 V for the segments' first 6 ns (the block's start-up within the lane's 5 ns transient operating point, docs/failures.md); RLM 0.982; 770 CPU-s, 6 min 51 s |
+| CE10 | `signoff sim signoff/ebb_quad.toml ctle --corner tt` (ss, ff) `--out build/sim/CE10_C`, ctle v4 (transmission gates with 1 Mohm, Ccm 140 fF, 16 uA OTA) | tt, ss as CE15 to the digits printed; ff voided: "Transient op failed" at the ac of code 2, after the dc sweep of code 1 (gmin and source stepping failed at a slicer's NOR-latch node) |
+| CE14 | the fault's block (Cdeg 3 fF on CE10's block) in a copy of the worktree: `signoff sim signoff/ebb_quad.toml ctle --corner tt --out build/sim/CE14_fault_tt` | ctle_peaking missed: 0.639 dB at tt (3 .. 8), so fault_circuit is caught; 55.1 CPU-s |
+| CE11 | `signoff sim signoff/ebb_quad.toml model --corner ss --out build/sim/CE11_model_ss`, ctle v4 | the characterisation fits every code (step ends 1.0043 .. 1.0081); 8 lanes done; peaking code 0 on lanes 1, 2, 3, 4, 7 and 1 on 0, 5, 6, de-emphasis 0 on all; margin 0.0329 UI (CE4: 0.0089), pi_code_error 1, threshold_code_error 2; 675 CPU-s, 5 min 22 s |
+| CE11i | `python3 rtl/tb/logic/run.py --train build/sim/CE11_model_ss/spec/model/ss/params.json --ideal --json build/ce/train_ss2/ideal.json --workdir build/ce/train_ss2` | lanes of zero offset and skew: peaking 0 on lanes 0, 1, 3, 4, 5 (thresholds about 12 12 12) and 1 on 2, 6, 7 (16 13 10), de-emphasis 0, level 2/3 or 3/3, PI 28 or 29, reference PI 29 on every lane; 27.4 CPU-s |
+| CE15 | `signoff sim signoff/ebb_quad.toml ctle --corner tt` (ss) `--out build/sim/CE15_C`, ctle v4 and the bench with `.option rshunt=1e12` (every figure of a copy of CE10_tt's deck with the option within 1 in its sixth digit, and CE10_ff's deck with it converged at every analysis: scratch) | the header's Results: tt / ss peaking 6.60 / 6.67 dB, DC gain 1.74 / 0.77 dB, RLM 0.959 / 0.920, 668 / 582 uW; levels (DC gain, peaking, bandwidth, rise at pad 0, 150, 300 mV) tt +1.26, 4.68, 12.4, 23.7 / +1.74, 6.60, 24.1, 12.2 / +0.21, 6.54, 25.7, 11.5; ss -0.14, 4.95, 10.9, 26.4 / +0.77, 6.67, 17.0, 16.7 / -2.01, 6.68, 18.6, 15.2; spread 1.93 / 1.73 dB; kick 13.5 / 11.1 mV; noise 10.4 / 9.7 mV; each code's peaking tt 7.43 / 6.60 / 6.10 / 5.51, ss 7.24 / 6.67 / 6.31 / 5.88 dB; 64.2 / 66.8 CPU-s |
+| CE12 | as CE6 with the codes of CE11i (`build/ce/lane/codes_ss.toml` rewritten: level 2/3, de-emphasis 0, peaking 0, PI 29, thresholds 12 12 12 / 12 12 12), `--out build/sim/CE12_lane_ss`, ctle v4 | LANE_ROW |
+| CE13 | `signoff sim signoff/ebb_quad.toml ctle --corner tt,ss,ff --at res_scale=0.8,1.2 --at cap_scale=0.9,1.1 --at vdd=0.665,0.735 --at temp=0,105 -j 2 --out build/sim/CE13` (X17's sweep, docs/runs.md, on ctle v4 and this bench) | SWEEP_ROW |
