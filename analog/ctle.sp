@@ -14,8 +14,8 @@
 *   zero 1/(2 pi Rdeg Cdeg) moves up with the code. Rdeg x Cdeg spreads by 0.72 .. 1.32 over the
 *   corners (res_scale 0.8 .. 1.2 with cap_scale 0.9 .. 1.1), so the codes span the zero 0.85 ..
 *   1.30 GHz at ss, 1.12 .. 1.71 GHz at tt (1.35 at the reset code 1) and 1.55 .. 2.38 GHz at ff;
-*   the model's training picks code 1 at tt and at ss (1.02 GHz there) and code 0 for half of
-*   ss's lanes with slicer offsets (see Results). The DC transfer, and so the ladder's
+*   the model's training picks codes 1 and 2 at tt and codes 0 and 1 at ss (0.85 and 1.02 GHz
+*   there by that formula, 0.91 and 1.12 GHz by a fit; see Results). The DC transfer, and so the ladder's
 *   centring, is the same at every code (the switched capacitors carry no DC).
 *   ctle v4 (2026-12-20); ctle v3 (the peaking code on the load capacitance, a 1:1 x 1:8 mirror
 *   chain) is described in docs/failures.md, "Receive equaliser", and docs/runs.md (X14 ..).
@@ -57,13 +57,13 @@
 *     current - Nmn_off's current), less the standing sink below. The sink lets Nmp_ref carry
 *     133 uA at tt while the load needs only out/Rload.
 *   class A for the mirrors: the load's current is out/Rload, 60 .. 570 uA over the pad's range,
-*     which starved ctle v3's mirror diodes at the bottom level (8 uA in its 16-fin PMOS diode:
+*     which starved ctle v3's mirror diodes at the bottom level (about 10 uA in its 16-fin PMOS diode:
 *     bandwidth 6.7 GHz at ss against 10.1 GHz at the middle level). Here a standing sink Nmn_ks
 *     (32 fins on the bias nb, 64 uA at tt) draws from x2, the output mirror's cascode node, so
 *     that the output device carries out/Rload + 64 uA and the whole chain a standing share
-*     (the PMOS diode 75 uA and more at the bottom level at tt), and the PMOS ratio is 2 (ctle
+*     (the PMOS diode about 63 uA at the bottom level at tt), and the PMOS ratio is 2 (ctle
 *     v3: 8), so that the diode node pp has 96 + 192 fins of gate for its current, not 16 + 128
-*     for an eighth of it: the bottom level's bandwidth at ss 11.1 GHz at code 1 (v3: 6.7).
+*     for an eighth of it: the bottom level's bandwidth at ss 10.9 GHz at code 1 (v3: 6.7).
 *   replica and loop: the replica copies tails, pair, Rdeg, d2 chain, mirrors, sink and load at
 *     1/16 (Nmp_*_r, Nmn_*_r, Rdeg_r, Rload_r; no Cdeg), with its input at vref, so its output rep
 *     is the main output for a pad at vref. A 5-transistor OTA (PMOS pair Nmp_ota_a on rep,
@@ -84,8 +84,8 @@
 *     model's pad step through the block's AC, peak distortion) picked the smallest load at
 *     every corner once the chain was class A; the first
 *     cut of a switched Cdeg (ctle v3's, docs/failures.md) put transmission gates on s1 and s2
-*     and lost 0.5 dB at 4 GHz at ss at the reset code: here the switches hang behind the
-*     shares' own capacitors and have their channel at 0 V. A larger Cdeg only lowers the zero
+*     and lost 0.5 dB at 4 GHz at ss at the reset code: here the gates hang behind the shares'
+*     own capacitors, off s1 and s2. A larger Cdeg only lowers the zero
 *     (the slow corner's post-cursor 2 over-equalised, the issue's step at 1.43 one UI after its
 *     edge at ss); the load is left at its smallest for the kickback (6 fF, see Results).
 *   bias: a beta multiplier degenerated on the PMOS side (Nmp_bref diode, Nmp_bk of 4 times its
@@ -101,14 +101,15 @@
 *   vbp             438.6 mV (410.2; 462.2); the reference 16.3 uA (17.1; 21.5) in Nmp_bref
 *   s1, s2          391.2, 395.5 mV (376.7, 380.0; 404.3, 413.7); tail Nmp_t1 134.5 uA (140.2;
 *                   178.8); Nmp_ref 132.8 uA (139.0; 173.9)
-*   d2              240.5 mV (228.6; 241.5): Nmn_dio 42.6 uA (35.3; 53.4), Nmn_off 90.2 uA
-*                   (103.7; 120.6)
-*   pp, x1, x2      455.3, 522.0, 484.5 mV (449.4, 507.6, 439.5; 480.2, 543.9, 507.5); Nmp_pd
-*                   186.4 uA (154.0; 236.6), Nmp_out 386.4 uA (333.8; 489.0), of which Nmn_ks
-*                   64.2 uA (67.2; 82.8)
-*   out, rep, vbn   225.5, 219.3, 223.3 mV (224.0, 210.5, 227.4; 227.5, 230.2, 228.1); OTA tail
-*                   10.6 uA (11.2; 14.0)
-*   supply current  951 uA (871; 1225), 666 uW (579; 900): runs CE1 (the bench)
+*   d2              240.3 mV (228.4; 241.4): Nmn_dio 42.5 uA (35.1; 53.2), Nmn_off 90.3 uA
+*                   (103.9; 120.7)
+*   pp, x1, x2      455.5, 522.0, 484.3 mV (449.7, 507.6, 439.1; 480.4, 543.8, 507.3); Nmp_pd
+*                   185.9 uA (153.3; 235.9), Nmp_out 385.3 uA (332.5; 487.6), of which Nmn_ks
+*                   64.2 uA (67.1; 82.8)
+*   out, rep, vbn   224.8, 218.6, 223.4 mV (222.9, 209.4, 227.5; 226.7, 229.5, 228.2); OTA tail
+*                   15.7 uA (16.5; 20.7)
+*   supply current  955 uA (875; 1230) in this scratch run; the bench: 668 uW at tt, 582 at ss
+*                   (CE15), 904 at ff (CE13)
 *
 * Devices (l = 21n all; junctions asej = adej = nfin*27n*27n, psej = pdej = 2*(nfin*27n + 27n)):
 * | name                 | role                    | size            | why this size                                   | rejected alternative                     |
@@ -203,23 +204,23 @@
 * ff with res_scale 0.8, cap_scale 0.9, 0.735 V, 0 C, which is the ff corner), at the reset code 1:
 *   | figure                         | tt       | ss       | ff       |
 *   |--------------------------------|----------|----------|----------|
-*   | dc_gain_db (pad 150 mV)        | 1.74     | 0.77     | FF_DC    |
-*   | peaking_db (4 GHz against DC)  | 6.60     | 6.67     | FF_PK    |
-*   | levels for pad 0/100/200/300 mV| 43.2, 163.6, 285.5, 399.3 | 62.2, 168.0, 276.8, 371.7 | FF_LV |
-*   | rlm of those levels            | 0.959    | 0.920    | FF_RLM   |
-*   | power_uw                       | 668      | 582      | FF_PW    |
-*   | rise_ps (10-90 %, pad 100 -> 200 mV) | 12.5 | 16.9  | FF_RS    |
-*   | kick_pp_mv (six slicers clocked) | 13.5   | 11.1     | FF_KK    |
-*   | noise_rms_mv (10 MHz .. 35 GHz) | 10.4    | 9.7      | FF_NZ    |
+*   | dc_gain_db (pad 150 mV)        | 1.74     | 0.77     | 1.98     |
+*   | peaking_db (4 GHz against DC)  | 6.60     | 6.67     | 5.52     |
+*   | levels for pad 0/100/200/300 mV| 43.2, 163.6, 285.5, 399.3 | 62.2, 168.0, 276.8, 371.7 | 39.9, 163.9, 289.3, 409.2 |
+*   | rlm of those levels            | 0.959    | 0.920    | 0.975    |
+*   | power_uw                       | 668      | 582      | 904      |
+*   | rise_ps (10-90 %, pad 100 -> 200 mV) | 12.5 | 16.9  | 9.9      |
+*   | kick_pp_mv (six slicers clocked) | 13.5   | 11.1     | 16.6     |
+*   | noise_rms_mv (10 MHz .. 35 GHz) | 10.4    | 9.7      | 12.6     |
 *   The level table (the bench's AC at the deck's code about the pad's 0, 150 and 300 mV): DC
 *   gain (dB), peaking at 4 GHz against DC (dB), -3 dB bandwidth (GHz), 10-90 % rise of the
 *   small-signal step of a 10 ps edge (ps), at code 1:
 *   | pad    | tt                        | ss                        | ff                        |
 *   |--------|---------------------------|---------------------------|---------------------------|
-*   | 0 mV   | +1.26, 4.68, 12.4, 23.7   | -0.14, 4.95, 10.9, 26.4   | FF_L0                     |
-*   | 150 mV | +1.74, 6.60, 24.1, 12.2   | +0.77, 6.67, 17.0, 16.7   | FF_L1                     |
-*   | 300 mV | +0.21, 6.54, 25.7, 11.5   | -2.01, 6.68, 18.6, 15.2   | FF_L2                     |
-*   | spread | peaking 1.93 dB, bandwidth 0.48 of the largest | 1.73 dB, 0.59 | FF_SP             |
+*   | 0 mV   | +1.26, 4.68, 12.4, 23.7   | -0.14, 4.95, 10.9, 26.4   | +1.54, 4.30, 15.6, 19.3   |
+*   | 150 mV | +1.74, 6.60, 24.1, 12.2   | +0.77, 6.67, 17.0, 16.7   | +1.98, 5.52, 31.6, 9.8    |
+*   | 300 mV | +0.21, 6.54, 25.7, 11.5   | -2.01, 6.68, 18.6, 15.2   | +1.00, 5.55, 34.4, 9.2    |
+*   | spread | peaking 1.93 dB, bandwidth 0.48 of the largest | 1.73 dB, 0.59 | 1.24 dB, 0.45     |
 *   ctle v3 on the same bench at ss, code 1 (run CE0): -1.74, 1.89, 6.7, 43.2 / +0.25, 4.76, 10.2,
 *   27.1 / -3.17, 5.22, 11.7, 23.3; spread 3.33 dB, 0.57; noise 13.1 mV. The bottom level now
 *   peaks within 1.9 dB of the others (v3: 3.3 dB) and its bandwidth at ss is 10.9 GHz (v3: 6.7).
@@ -232,7 +233,8 @@
 *   and at the bottom (-0.14 dB): the output stack's headroom (docs/failures.md); the bandwidth
 *   at the bottom level is still about half the top level's (its diode at the least current).
 *   Each peaking code (the bench's per-code AC about 150 mV; peaking at 4 GHz against DC, dB):
-*   code 0 / 1 / 2 / 3 at tt 7.43 / 6.60 / 6.10 / 5.51, ss 7.24 / 6.67 / 6.31 / 5.88, ff FF_CODES
+*   code 0 / 1 / 2 / 3 at tt 7.43 / 6.60 / 6.10 / 5.51, ss 7.24 / 6.67 / 6.31 / 5.88, ff 6.51 /
+*   5.52 / 4.94 / 4.30
 *   (CE15, CE13). The DC figures are those of code 1 at every code (within 0.03 dB: the shares'
 *   1 Mohm bias).
 *   The codes that the model's training picks on this block (the model bench, CE11 at ss; 8 lanes
@@ -247,14 +249,35 @@
 *   gave 13.2 mV at its code 3 at tt (X19) and 7.0 at its code 1 (29 fF of load).
 *   Noise: slin's noise from the bench's .noise (every source of the bench: the line's 50 ohm,
 *   the termination, this block, the slicers in reset) over 10 MHz .. 35 GHz (the slicers' noise
-*   bandwidth 1/(2 x 14.1 ps)): 10.4, 9.7, FF_NZ mV rms at tt, ss, ff, beside the 2 mV rms that
+*   bandwidth 1/(2 x 14.1 ps)): 10.4, 9.7, 12.6 mV rms at tt, ss, ff, beside the 2 mV rms that
 *   the model assumes at the slicer input (noise_model_mv). Not met: docs/failures.md.
 *   The step: the model's characterisation fits it at every code (CE11: the fitted step ends at
 *   1.0043 .. 1.0081 at ss; the part refuses more than 0.02 from 1).
 *   Start-up (scratch: all nodes at 0 V, the supply ramped over 200 ps): slin within 3.0, 1.1,
 *   0.2 mV of its end 4 ns after at ss, tt, ff.
-*   Common-mode loop over the 48 skewed corners (CE13): SWEEP_TEXT
-*   The transistor lane at ss on the codes of the model's ideal lanes (CE12): LANE_TEXT
+*   Common-mode loop over the 48 skewed corners (CE13): all 48 runs measured (X17 on ctle v3:
+*   44, 4 voided by an operating point). The largest AC gain over DC at any code or level is
+*   10.05 dB at 4.8 GHz (ff, res_scale 1.2, cap_scale 1.1, 0 C, 0.735 V), a broad peak on the
+*   shelf (ctle v3's resonance at ff, res_scale 1.2, 105 C, 0.735 V: 19.6 dB at 4.8 GHz). Not
+*   settled: at that corner (cap_scale 0.9) slin's noise peaks at 4.5 GHz at 515 nV/rtHz, twice
+*   its low-frequency plateau (28.4 mV rms), and code 1's response ripples there (8.18 dB at 4
+*   GHz, 7.1 at 5, 7.4 at 8): the loop is stable but lightly damped there (docs/failures.md).
+*   Over the 48: peaking at codes 0 / 1 / 2 / 3 5.03 .. 9.95 / 4.27 .. 8.99 / 3.82 .. 8.41 /
+*   3.30 .. 7.72 dB (at every run some code within 3 .. 8 dB, within 3 .. 6 dB at 34); DC gain
+*   -0.60 .. +2.51 dB (below -0.5 at ss with res_scale 0.8, 105 C, 0.665 V), some level's DC
+*   gain below 0 dB at 34 runs (the top level down to -4.23 dB); RLM 0.865 .. 0.985; power 469
+*   .. 1167 uW (above 1000 at the 6 runs with res_scale 0.8, 105 C, 0.735 V); the level spread
+*   0.61 .. 3.49 dB (above 2.5 at 12); kick 10.2 .. 17.5 mV; noise 6.5 .. 28.4 mV.
+*   The transistor lane at ss on the codes of the model's ideal lanes (CE12): 0 symbol errors of 144;
+*   the smallest sub-eye height at slin 57.0 mV (ck's low) and the smallest width 0.223 UI at
+*   +-15 mV about its threshold (ckb's high; L21 at ss on ctle v3 and trained codes: 39.5 mV,
+*   0 UI); heights ck
+*   57.0, 67.2, 63.3 mV, ckb 59.4, 62.0, 60.6 mV; widths ck 0.303, 0.398, 0.345 UI, ckb 0.262,
+*   0.327, 0.223 UI; RLM at the driver pad 0.982; the receiver's energy 0.042 pJ/bit. Its report
+*   puts ck 7.9 ps before the mean eye centre (PI 31 nearest, 29 run) and the thresholds nearest
+*   the sub-eye centres at codes 17 13 13 (12 12 12 run: the low one 12.5 mV under its centre):
+*   the width at ss is held by the model's placement of the codes, which another run on the
+*   report's codes would test (not made: two lane runs were the budget, CE6 and CE12).
 * Cost of the bench: 63.5, 66.2 CPU-s at tt, ss (CE15, load average about 14 of 8 cores; 40.6 at
 *   tt at about 15 before the shunts and the last change, CE1), against 46 .. 61 for the bench
 *   before the level ACs and the noise (C3X9 .. C3X11).

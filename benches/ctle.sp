@@ -73,8 +73,8 @@
 * The source of the step stands for the line's end: the pad's own pole (25 ohm || 200 fF, 5 ps)
 * shapes the edge that the ctle sees, as in the lane.
 * Results and cost of this deck with its level ACs and noise: analog/ctle.sp's header and
-* docs/runs.md, "The receive equaliser for the slow corner (2026-12-20)" (CE3, CE8: 57 .. 62
-* CPU-s a corner at a load of 14 to 21 of 8 cores; 40.6 at tt at about 15, CE1).
+* docs/runs.md, "The receive equaliser for the slow corner (2026-12-20)" (CE15: 64.2 and 66.8
+* CPU-s at tt and ss at a load of about 14 of 8 cores; CE1, before the shunts: 40.6 at tt).
 * What it does not prove: the eye (the lane bench carries PRBS7 through the channel); offset
 * under mismatch (no mismatch is drawn); noise in transient (ngspice's devices are silent there;
 * the .noise is small-signal about one level, the slicers in reset); the

@@ -722,8 +722,8 @@ estimate of the PAM4 sub-eye from the model's pad step through each AC response.
   has vdd - out = 0.29 V at the top level at 0.665 V, two devices in weak inversion at 105 C
   needing about 0.13 V each. 256-fin output devices gave -1.61 dB and cost the bottom level
   1.6 GHz of bandwidth (scratch); 128 fins -3.24 dB. Not fixed.
-- **Open: the output noise.** The bench's new .noise gives NOISE_TEXT mV rms at slin over
-  10 MHz .. 35 GHz at tt, ss, ff (CE10), against the 2 mV rms at the slicer input that the model
+- **Open: the output noise.** The bench's new .noise gives 10.4, 9.7, 12.6 mV rms at slin over
+  10 MHz .. 35 GHz at tt, ss, ff (CE15, CE13), against the 2 mV rms at the slicer input that the model
   assumes (model/ser.py); ctle v3 gave 13.1 mV at ss on the same bench (CE0). About 160 nV/rtHz
   flat from 10 MHz to 1 GHz: the replica, 1/16 of the main path, has 4 times its relative current
   noise, and the common-mode loop imprints it on the output below its crossover; above it the
@@ -731,6 +731,22 @@ estimate of the PAM4 sub-eye from the model's pad step through each AC response.
   loop lowers it (Ccm 500 fF: 6.8 mV at tt, CE3; 5 pF: 5.8 mV, scratch) but starts too slowly for
   the lane (the entry above); a larger replica, a start-up aid that lets the loop be slow, or
   degenerated current sources would be the next step. Not fixed.
+- **Open: the slow corner's width on the model's codes.** The transistor lane at ss on the codes
+  of the model's ideal lanes (CE12: level 2/3, de-emphasis 0, peaking 0, PI 29, thresholds 12)
+  has 0 errors and its smallest sub-eye 57.0 mV high (the specification's 40 mV met there) but
+  0.223 UI wide at +-15 mV about its threshold (0.30 UI): its report puts ck 7.9 ps early (PI 31
+  nearest) and the low threshold 12.5 mV under its sub-eye's centre (codes 17 13 13 nearest).
+  What holds the width is the codes' placement as the model has the block (the model's stage is
+  its mid-level step, issue 12's item 3), not a run of the lane on the report's codes, which was
+  not made (two lane runs, CE6 and CE12, were this change's budget).
+- **Open: the common-mode loop lightly damped at ff with res_scale 1.2, 105 C, 0.735 V** (CE13,
+  cap_scale 0.9): no resonance in the pad-to-slin response (its largest gain over DC at any
+  code or level over the 48 skewed runs is 10.05 dB, a broad peak; ctle v3's 19.6 dB at 4.8
+  GHz), but slin's noise peaks at 4.5 GHz at 515 nV/rtHz (28.4 mV rms, against 9.7 .. 12.6 at
+  the three corners) and code 1's gain ripples there: the loop's pole pair is lightly damped.
+  Cause, by the same reasoning as v3's entry: the OTA's 16 uA (for the start-up) puts the loop's
+  crossover near the replica's own poles at that corner. Not fixed: a larger Ccm costs the
+  start-up (see above); an RC between vbn and Nmn_off's gate (v3's entry) was not tried here.
 - **The bench's noise wrote nothing.** Its `.save` lines (five vectors, for the transient's
   size) left ngspice's noise analysis no data ("no data saved for Noise analysis"), and after
   the ac and dc plots `setplot noise1` named no plot. Fix: `save all` right before the noise

@@ -1634,7 +1634,7 @@ under build/ and not committed; docs/failures.md names the ones that decided a s
 | CE3 | `signoff sim signoff/ebb_quad.toml ctle --corner tt` (ss) `--out build/sim/CE3_C`, ctle v4 with keepers on the shares' nodes, 300 fF on vpc and Ccm 500 fF | tt, ss: peaking 6.84 / 6.95 dB, DC gain 1.72 / 0.75 dB, RLM 0.959 / 0.919, 666 / 579 uW; levels at tt +1.26, 5.02, 12.9, 22.7 / +1.72, 6.84, 24.9, 11.8 / +0.18, 6.74, 26.7, 11.1 and at ss -0.14, 5.34, 11.3, 25.4 / +0.75, 6.95, 17.6, 16.1 / -2.05, 6.96, 19.3, 14.6 (dB, dB, GHz, ps at pad 0, 150, 300 mV); spread 1.81 / 1.62 dB; kick 13.7 / 11.2 mV; noise 6.79 / 6.48 mV; each code's peaking 7.68 / 6.84 / 6.32 / 5.71 (tt), 7.56 / 6.95 / 6.56 / 6.09 (ss); 60.4 / 56.9 CPU-s |
 | CE8 | the same at ff, `--out build/sim/CE8_ff` (CE3's block) | peaking 5.56 dB, DC gain 1.96 dB, RLM 0.974, 901 uW; levels +1.53, 4.36, 16.3, 18.4 / +1.96, 5.56, 32.9, 9.5 / +0.98, 5.54, 35.8, 8.9; spread 1.21 dB; kick 16.9 mV; noise 7.56 mV; each code's peaking 6.59 / 5.56 / 4.97 / 4.30 dB; 61.7 CPU-s |
 | CE4 | `signoff sim signoff/ebb_quad.toml model --corner ss --out build/sim/CE4_model_ss`, CE3's block | the characterisation fits the block at every code (step ends 1.0086 .. 1.0100); 8 lanes trained, done; peaking code 0 on lanes 1, 2, 3, 7 and 1 on 0, 4, 5, 6, de-emphasis 0 on all; margin 0.0089 UI, pi_code_error 1, threshold_code_error 2; 716 CPU-s, 5 min 20 s |
-| CE9 | the same at tt, `--out build/sim/CE9_model_tt` (CE3's block) | peaking code 1 on 6 lanes and 2 on lanes 2 and 5, de-emphasis 0; margin 0.115 UI, pi_code_error 2, threshold_code_error 1 |
+| CE9 | the same at tt, `--out build/sim/CE9_model_tt` (CE3's block) | peaking code 1 on 6 lanes and 2 on lanes 2 and 5, de-emphasis 0; margin 0.115 UI, pi_code_error 2, threshold_code_error 1; 672 CPU-s, 2 min 58 s |
 | CE4i | `python3 rtl/tb/logic/run.py --train build/sim/CE4_model_ss/spec/model/ss/params.json --ideal --json build/ce/train_ss/ideal.json --workdir build/ce/train_ss` | lanes of zero offset and skew at ss: peaking 1, de-emphasis 0, level 2/3 (5 of 8 lanes), PI 28 or 29, the model's reference PI 29 and thresholds 16 12 10 / 16 12 10; 31.3 CPU-s |
 | CE6 | `signoff sim build/ce/lane/lane_ce.toml lane_codes_ss --corner ss --out build/sim/CE6_lane_ss`, a private configuration (build/, not committed) that includes `signoff/ebb_quad.toml` and adds a command bench `python3 benches/lane.py --codes build/ce/lane/codes_ss.toml`; codes of CE4i: level 2/3, de-emphasis 0, peaking 1, PI 29, thresholds 16 12 10 / 16 12 10; CE3's block | 8 symbol errors of 144, smallest sub-eye -131.4 mV, 0 UI: slin at about 0.51 V for the segments' first 6 ns (the block's start-up within the lane's 5 ns transient operating point, docs/failures.md); RLM 0.982; 770 CPU-s, 6 min 51 s |
 | CE10 | `signoff sim signoff/ebb_quad.toml ctle --corner tt` (ss, ff) `--out build/sim/CE10_C`, ctle v4 (transmission gates with 1 Mohm, Ccm 140 fF, 16 uA OTA) | tt, ss as CE15 to the digits printed; ff voided: "Transient op failed" at the ac of code 2, after the dc sweep of code 1 (gmin and source stepping failed at a slicer's NOR-latch node) |
@@ -1642,5 +1642,14 @@ under build/ and not committed; docs/failures.md names the ones that decided a s
 | CE11 | `signoff sim signoff/ebb_quad.toml model --corner ss --out build/sim/CE11_model_ss`, ctle v4 | the characterisation fits every code (step ends 1.0043 .. 1.0081); 8 lanes done; peaking code 0 on lanes 1, 2, 3, 4, 7 and 1 on 0, 5, 6, de-emphasis 0 on all; margin 0.0329 UI (CE4: 0.0089), pi_code_error 1, threshold_code_error 2; 675 CPU-s, 5 min 22 s |
 | CE11i | `python3 rtl/tb/logic/run.py --train build/sim/CE11_model_ss/spec/model/ss/params.json --ideal --json build/ce/train_ss2/ideal.json --workdir build/ce/train_ss2` | lanes of zero offset and skew: peaking 0 on lanes 0, 1, 3, 4, 5 (thresholds about 12 12 12) and 1 on 2, 6, 7 (16 13 10), de-emphasis 0, level 2/3 or 3/3, PI 28 or 29, reference PI 29 on every lane; 27.4 CPU-s |
 | CE15 | `signoff sim signoff/ebb_quad.toml ctle --corner tt` (ss) `--out build/sim/CE15_C`, ctle v4 and the bench with `.option rshunt=1e12` (every figure of a copy of CE10_tt's deck with the option within 1 in its sixth digit, and CE10_ff's deck with it converged at every analysis: scratch) | the header's Results: tt / ss peaking 6.60 / 6.67 dB, DC gain 1.74 / 0.77 dB, RLM 0.959 / 0.920, 668 / 582 uW; levels (DC gain, peaking, bandwidth, rise at pad 0, 150, 300 mV) tt +1.26, 4.68, 12.4, 23.7 / +1.74, 6.60, 24.1, 12.2 / +0.21, 6.54, 25.7, 11.5; ss -0.14, 4.95, 10.9, 26.4 / +0.77, 6.67, 17.0, 16.7 / -2.01, 6.68, 18.6, 15.2; spread 1.93 / 1.73 dB; kick 13.5 / 11.1 mV; noise 10.4 / 9.7 mV; each code's peaking tt 7.43 / 6.60 / 6.10 / 5.51, ss 7.24 / 6.67 / 6.31 / 5.88 dB; 64.2 / 66.8 CPU-s |
-| CE12 | as CE6 with the codes of CE11i (`build/ce/lane/codes_ss.toml` rewritten: level 2/3, de-emphasis 0, peaking 0, PI 29, thresholds 12 12 12 / 12 12 12), `--out build/sim/CE12_lane_ss`, ctle v4 | LANE_ROW |
-| CE13 | `signoff sim signoff/ebb_quad.toml ctle --corner tt,ss,ff --at res_scale=0.8,1.2 --at cap_scale=0.9,1.1 --at vdd=0.665,0.735 --at temp=0,105 -j 2 --out build/sim/CE13` (X17's sweep, docs/runs.md, on ctle v4 and this bench) | SWEEP_ROW |
+| CE12 | as CE6 with the codes of CE11i (`build/ce/lane/codes_ss.toml` rewritten: level 2/3, de-emphasis 0, peaking 0, PI 29, thresholds 12 12 12 / 12 12 12), `--out build/sim/CE12_lane_ss`, ctle v4 | 0 symbol errors of 144; smallest sub-eye 57.0 mV (ck, low) and 0.223 UI (ckb, high) at +-15 mV about its threshold; heights ck 57.0, 67.2, 63.3 mV, ckb 59.4, 62.0, 60.6 mV; widths ck 0.303, 0.398, 0.345 UI, ckb 0.262, 0.327, 0.223 UI; RLM 0.982 trained and at 0 dB; energy 0.658 pJ/bit (receiver 0.042); the report: ck 7.9 ps before the mean eye centre (PI 31 nearest), sub-eye centres 117.8, 204.0, 296.2 mV against thresholds 105.3, 201.4, 291.4 mV (codes 17 13 13 nearest); 690 CPU-s, 6 min 5 s |
+| CE13 | `signoff sim signoff/ebb_quad.toml ctle --corner tt,ss,ff --at res_scale=0.8,1.2 --at cap_scale=0.9,1.1 --at vdd=0.665,0.735 --at temp=0,105 -j 2 --out build/sim/CE13` (X17's sweep, docs/runs.md, on ctle v4 and this bench) | 48 of 48 runs measured (X17: 44); largest AC gain over DC at any code or level 10.05 dB at 4.80 GHz (ff, res_scale 1.2, cap_scale 1.1, 0 C, 0.735 V); at ff, res_scale 1.2, cap_scale 0.9, 105 C, 0.735 V slin's noise peaks at 4.47 GHz at 515 nV/rtHz (28.4 mV rms) and code 1's gain ripples there (8.18 dB at 4 GHz, 7.11 at 5, 7.43 at 8): lightly damped, not resonant as v3's 19.6 dB; peaking codes 0 / 1 / 2 / 3: 5.03 .. 9.95 / 4.27 .. 8.99 / 3.82 .. 8.41 / 3.30 .. 7.72 dB, some code within 3 .. 8 dB at all 48 (3 .. 6 dB at 34); code 1 above 8 dB at 6 (ff with res_scale 1.2 at 5 of them, tt at 1.1 / 1.2 / 0 C / 0.735 V); DC gain -0.60 .. +2.51 dB (below -0.5 dB at ss with res_scale 0.8, 105 C, 0.665 V, both cap_scales); a level's DC gain below 0 dB at 34 (levels -1.36 .. +1.80 / -0.60 .. +2.51 / -4.23 .. +1.68 dB at pad 0 / 150 / 300 mV); RLM 0.865 .. 0.985; power 469 .. 1167 uW (above 1000 at res_scale 0.8, 105 C, 0.735 V at each process); level spread 0.61 .. 3.49 dB (12 above 2.5); kick 10.2 .. 17.5 mV; noise 6.5 .. 28.4 mV; the ff corner's own run (res_scale 0.8, cap_scale 0.9, 0 C, 0.735 V): the header's ff column (peaking 5.52 dB, DC 1.98 dB, RLM 0.975, 904 uW, spread 1.24 dB, noise 12.6 mV; levels +1.54, 4.30, 15.6, 19.3 / +1.98, 5.52, 31.6, 9.8 / +1.00, 5.55, 34.4, 9.2; codes 6.51 / 5.52 / 4.94 / 4.30 dB); 2,681 CPU-s, 22 min 54 s |
+| CE16 | `patch -p1 --dry-run < tests/faults/fault_circuit.patch` on the worktree (the patch's context made again for ctle v4), then the patch applied in a copy of the worktree and `signoff sim signoff/ebb_quad.toml ctle --corner tt --out build/sim/CE16_fault_tt` there | the patch applies; ctle_peaking missed: 0.639 dB at tt (3 .. 8): fault_circuit is caught on the final block and bench; 63.6 CPU-s |
+| CE17 | `python3 -m pytest -q tests` | 696 passed in 120 s |
+
+Not met, with the runs above (docs/failures.md, "The receive equaliser for the slow corner"):
+the 0 dB of DC gain at every level (ss's top level -2.01 dB, CE15), the 2 mV of noise that the
+model assumes (10.4, 9.7, 12.6 mV at tt, ss, ff), the loop's damping at ff with res_scale 1.2,
+105 C, 0.735 V (CE13), and the lane's 0.30 UI at ss on the model's codes (0.223 UI, CE12; its
+40 mV is met there at 57.0 mV). The lane bench's own training on this block (`signoff sim ...
+lane --corner ss`) was not run here.
