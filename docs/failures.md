@@ -690,7 +690,7 @@ estimate of the PAM4 sub-eye from the model's pad step through each AC response.
   10.1 at the middle (CE0), and the top level's small-signal gain -3.2 dB (its output stack out of
   headroom). Fix: the current gain of 8 split 1:4 (NMOS) x 1:2 (PMOS), a standing sink at the
   output mirror's cascode node (class A for the mirrors), larger output devices (192 fins) and
-  the cascode gate at 0.36 of vdd: 11.3, 17.6, 19.3 GHz at ss (CE3).
+  the cascode gate at 0.36 of vdd: 10.9, 17.0, 18.6 GHz at ss (CE15).
 - **The zero moved with R x C, and the load's code could not move it.** v3's code switched the
   load capacitance; the zero sat at 0.84 GHz at ss (R x C 1.32 times tt's) at every code. Fix: the
   code switches shares of Cdeg (46, 38, 34, 30 fF at codes 0 .. 3), each behind its own two
@@ -717,7 +717,7 @@ estimate of the PAM4 sub-eye from the model's pad step through each AC response.
   parameters on the devices whose fins they changed; the larger devices then showed about 2 GHz
   more bandwidth than they have. Caught by comparing two netlists line by line; every figure
   kept here was made again with the junctions of the fins (the header's rule).
-- **Open: the top level at ss.** Its small-signal gain is -2.05 dB at ss (CE3), against the aim
+- **Open: the top level at ss.** Its small-signal gain is -2.01 dB at ss (CE15), against the aim
   of 0 dB at every level: the output stack (mirror and cascode, 192 fins each, about 510 uA)
   has vdd - out = 0.29 V at the top level at 0.665 V, two devices in weak inversion at 105 C
   needing about 0.13 V each. 256-fin output devices gave -1.61 dB and cost the bottom level
