@@ -29,6 +29,12 @@ Checks, entry by entry:
   within it of 1); step_from_v < step_to_v, the pad levels of the step, inside in_v's range,
   between which the curve moves by at least CURVE_MIN_MOVE_V. Errors name the entry as
   ctle.codes[i] (code k): its index in the list and its code.
+- ctle.codes[i].levels (the receive stage at each pad level, model/ctle_levels.py; a file
+  without it is refused, naming the entry): a list of at least LEVELS_MIN entries, each with
+  pad_v (the level's pad voltage, the lower of its step's two pad levels step_from_v <
+  step_to_v), inside in_v's range and strictly rising from entry to entry; dt_s, t0_s as the
+  code's step; rise and fall, the stage's normalised steps out of that level and back into it
+  (each at least 8 finite numbers, 0 -> 1 within STEP_TOLERANCE).
 """
 
 import json
@@ -53,10 +59,27 @@ CURVE_POINTS = 8           # the ctle's static curve: at least this many points
 CURVE_MIN_MOVE_V = 1e-3    # the curve must move by this between the step's two pad levels
 PEAKING_CODES = 4          # the receive equaliser's peaking code k = pk0 + 2*pk1, 0..3
 PEAKING_RESET = 1          # the logic's reset code (the equaliser's response before the code)
+LEVELS_MIN = 2             # ctle.codes[i].levels: at least this many pad levels (the file: 3)
 
 
 class ParamsError(ValueError):
     """A parameter file that can't be used: the message names the file and the entry."""
+
+
+@dataclass(frozen=True)
+class CtleLevel:
+    """The receive stage's steps at one pad level (an entry of ctle.codes[i].levels).
+
+    pad_v: the level (V at the DRAM pad); rise, fall: the stage's normalised steps (0 -> 1) out
+    of that level and back into it, sample n at t0_s + n*dt_s (s) after the step at its input;
+    from_v, to_v: the pad levels of the steps that they were fitted from (V)."""
+    pad_v: float
+    dt_s: float
+    t0_s: float
+    rise: np.ndarray
+    fall: np.ndarray
+    from_v: float
+    to_v: float
 
 
 @dataclass(frozen=True)
@@ -66,6 +89,8 @@ class CtleCode:
     in_v, out_v: its static curve, the slicer input (V) against the DRAM pad (V); step: its
     normalised step, sample n at t0_s + n*dt_s (s) after a step at its input node; from_v,
     to_v: the pad levels of that step (V); gain_v_per_v: the curve's chord slope between them.
+    levels: the stage at each pad level (CtleLevel, rising pad_v), the file's ctle.codes[i].levels;
+    () (the default, for stages made in code) leaves the stage level-independent.
     """
     code: int
     in_v: np.ndarray
@@ -76,6 +101,7 @@ class CtleCode:
     from_v: float
     to_v: float
     gain_v_per_v: float
+    levels: tuple = ()
 
 
 @dataclass
@@ -209,7 +235,53 @@ def check_ctle_code(path, data, name, ui, pad_rx_v):
     return dict(in_v=in_v, out_v=out_v,
                 dt_s=_number(path, data, f"{name}.dt_s", positive=True, high=ui),
                 t0_s=_number(path, data, f"{name}.t0_s", low=-1e-9, high=1e-9),
-                step=step, from_v=a, to_v=b, gain_v_per_v=move / (b - a))
+                step=step, from_v=a, to_v=b, gain_v_per_v=move / (b - a),
+                levels=check_ctle_levels(path, data, name, ui, in_v))
+
+
+def check_ctle_levels(path, data, name, ui, in_v):
+    """The checked levels of the ctle entry `name` (its dotted name, as check_ctle_code's): a
+    tuple of CtleLevel; ParamsError (naming the entry) otherwise, a missing list among them."""
+    entries = _get(path, data, f"{name}.levels")
+    if not isinstance(entries, list) or len(entries) < LEVELS_MIN:
+        _fail(path, f"{name}.levels", f"not a list of at least {LEVELS_MIN} pad levels' entries")
+    out = []
+    for j, entry in enumerate(entries):
+        where = f"{name}.levels[{j}]"
+        if not isinstance(entry, dict):
+            _fail(path, where, "not a JSON object")
+        holder = {"ctle": {"levels": {str(j): entry}}}
+        dotted = f"ctle.levels.{j}"
+
+        def number(key, **kw):
+            try:
+                return _number(path, holder, f"{dotted}.{key}", **kw)
+            except ParamsError as error:
+                raise ParamsError(str(error).replace(dotted, where)) from None
+
+        def array(key, **kw):
+            try:
+                return _array(path, holder, f"{dotted}.{key}", **kw)
+            except ParamsError as error:
+                raise ParamsError(str(error).replace(dotted, where)) from None
+
+        pad = number("pad_v", low=float(in_v[0]), high=float(in_v[-1]))
+        a = number("step_from_v", low=float(in_v[0]), high=float(in_v[-1]))
+        b = number("step_to_v", low=float(in_v[0]), high=float(in_v[-1]))
+        if not a < b:
+            _fail(path, f"{where}.step_to_v", f"{b!r} V is not above step_from_v ({a!r} V)")
+        steps = {}
+        for key in ("rise", "fall"):
+            s = array(key, min_length=8)
+            if abs(s[0]) > STEP_TOLERANCE or abs(s[-1] - 1) > STEP_TOLERANCE:
+                _fail(path, f"{where}.{key}", f"not a normalised 0 -> 1 step: starts at {s[0]:.4g}, ends at {s[-1]:.4g}")
+            steps[key] = s
+        if out and not pad > out[-1].pad_v:
+            _fail(path, f"{where}.pad_v", f"{pad!r} V does not rise from the level before ({out[-1].pad_v!r} V)")
+        out.append(CtleLevel(pad_v=pad, dt_s=number("dt_s", positive=True, high=ui),
+                             t0_s=number("t0_s", low=-1e-9, high=1e-9), rise=steps["rise"],
+                             fall=steps["fall"], from_v=a, to_v=b))
+    return tuple(out)
 
 
 def check_ctle(path, data, ui, pad_rx_v):

@@ -1,0 +1,280 @@
+"""The receive equaliser's step at each pad level: the ctle part's level steps (model.rx.RxStage).
+
+The ctle part of the characterisation (model/characterise.py, "part 8: the CTLE") fits one
+normalised step a peaking code from a 60 mV step up and back down in the middle of the pad's
+range. The transistor ctle's response depends on the pad's level (at ss, code 3, before the
+ctle's redesign: -3 dB bandwidth 9.2 / 15.2 / 16.7 GHz and 10-90 % rise 31 / 18 / 17 ps at a
+pad of 0 / 150 / 300 mV, AC about the pad's DC level), so this module adds the step at a low and
+a high pad level, fitted the same way, and the parameter file holds three level steps a code:
+the low one, the ctle part's own (the middle) and the high one (docs/logic_model.md, "The model").
+
+The deck (level_deck), one a peaking code: the ctle cell driven as the ctle part drives it (a
+source behind the line's 50 ohm into the DRAM pad and its 200 fF, then the DRAM end of
+characterise._rx_end: rx's 50 ohm, the wire loads, six slicer inputs held in reset), the code
+pins' sources set to the code's bits, nodesets at the code's own operating point (the ctle
+part's ctle_code_nodes, which this module does not run again); two transients, one a level:
+the source held at the level's EMF, a 25 ps edge up by LEVEL_STEP_EMF_V at LEVEL_T_RISE and
+back at LEVEL_T_FALL, each from its own operating point (the level's source, a DC source in
+series with the edges' PWL, set between them by ngspice's alter). The level EMFs are fixed, as
+the ctle part's are: the pad at 0 .. 40 mV and 250 .. 290 mV at res_scale 1 (0 .. 44 and
+273 .. 316 mV at ss's 1.2, 0 .. 36 and 222 .. 258 mV at ff's 0.8).
+
+The fit (level_step) is the ctle part's (characterise.fit_stage_step, normalised by the static
+curve's chord between the step's two pad levels), over one window that holds both edges (the
+fall 350 ps after the rise, before the rise has settled: the fit's superposition takes both),
+the step fitted over its first LEVEL_FIT_S. Past LEVEL_FIT_S the level's step is the middle step's (the ctle part's, fitted over
+0.9 ns) plus their difference at LEVEL_FIT_S, tapered linearly to 0 over LEVEL_TAPER_S: the
+slow tail of the stage (its zero and shelf) is taken as the middle level's, so that one short
+window a level suffices (the cost below).
+
+Cost: two transients of 0.85 ns a code (four codes: 6.8 ns of the ctle cell, against the ctle
+part's 9.6 ns), its operating points from the code's nodesets; measured in docs/runs.md, "The
+receive stage at each level (2026-12-20)".
+
+Units: s, V. Failures raise characterise.CharacteriseError naming the code and the level.
+"""
+
+from pathlib import Path
+
+import numpy as np
+
+# The levels below and above the ctle part's middle step: (name, EMF held (V), the falling
+# edge's start (s), the transient's end (s, one for all: spicerun checks every data file
+# against one end time), directional). Directional: a rise step and a fall
+# step of their own (the rise out of the level and the fall back into it), each fitted over
+# its own edge (fit_directional: the edges 450 ps apart, the fall's 450 ps to the end); else one step for both edges, fitted over one
+# window that holds them both with the middle step's tail past LEVEL_FIT_S (fit_with_tail).
+# The low level is directional: at ss, code 0, its 40 mV rise out of a pad at 0 V reached
+# 27 % of its step 25 ps after the pad's edge, where its fall back had undershot by 11 %; the
+# high level's response is near the middle's (its step at 400 ps within 0.3 % of the
+# middle's at ss, every code).
+LEVELS = (("low", 0.0, 0.50e-9, 0.95e-9), ("high", 0.50, 0.50e-9, 0.95e-9))
+LEVEL_STEP_EMF_V = 0.08       # V of EMF: the pad moves by 40 mV at res_scale 1
+LEVEL_T_RISE = 0.05e-9        # s: the rising edge starts
+LEVEL_PRE = 0.04e-9           # s of the fit window before the first edge starts
+LEVEL_FIT_S = 0.4e-9          # s of a symmetric level's fitted step (then the middle step's tail)
+LEVEL_TAPER_S = 0.2e-9        # s over which a level's difference from the middle step goes to 0
+LEVEL_TSTEP = 2e-12           # largest transient step (the ctle part's CTLE_TSTEP)
+LEVEL_REST_TOL = 2e-4         # V: the pad's and slin's movement allowed before the first edge
+LEVEL_TAIL_TOL = 0.05         # a level's step where its fit ends against the middle step's there
+LEVEL_NAMES = tuple(level[0] for level in LEVELS)
+
+
+def _char():
+    # model/characterise.py's helpers (imported when needed: that module calls this one)
+    from model import characterise
+    return characterise
+
+
+def level_deck(folder, header, netlist, vdd, code, nodes, name="ctle_levels"):
+    """The deck of one peaking code's level steps: (deck, {level: data file}, vectors, {level:
+    its transient's end (s)}, the last end).
+
+    nodes: {node: V}, the code's operating point (characterise.ctle_code_nodes), set as
+    nodesets over the slicers' own (characterise._rx_end_nodes)."""
+    ch = _char()
+    from ebbquad import codes, stimulus as st
+    folder = Path(folder)
+    ports = [p.lower() for p in ch.netlist_ports(netlist, "ctle")]
+    if not all(p in ports for p in ("pk0", "pk1")):
+        raise ch.CharacteriseError("ctle levels: the cell has no peaking pins pk0, pk1")
+    edge = st.EDGE * 1e12
+    a = LEVEL_STEP_EMF_V
+    out = ch._deck_head(f"receive CTLE: the step at each pad level, peaking code {code}", header, netlist)
+    out += ["* the line's 50 ohm into the DRAM pad and its 200 fF; the level's source in series with",
+            "* the edges' source (its PWL set by alter for each level); then the DRAM end as rx has it",
+            f"Vs_lvl s_lvl 0 DC {LEVELS[0][1]:g}"]
+    t_r = LEVEL_T_RISE * 1e12
+    # the edges' PWL is set for each level's transient by alter (each its own fall time)
+    out += [f"Vs_pad s_pad s_lvl DC 0 PWL(0 0 {t_r:g}p 0 {t_r + edge:g}p {a:g} "
+            f"{LEVELS[0][2] * 1e12:g}p {a:g} {LEVELS[0][2] * 1e12 + edge:g}p 0)",
+            "Rs_pad s_pad pad 50", "Cpad pad 0 {200f*cap_scale}"]
+    ch._rx_end(out, netlist, pad="pad")
+    out += ch._nodeset_lines({**ch._rx_end_nodes(vdd), **(nodes or {})})
+    bits = codes.peaking_bits(code)
+    vectors = ["v(pad)", "v(slin)"]
+    out += [".control", f"* peaking code {code}: pk0 {bits[0]}, pk1 {bits[1]}",
+            f"alter vpk0 dc = {vdd * bits[0]:g}", f"alter vpk1 dc = {vdd * bits[1]:g}"]
+    data, stops = {}, {}
+    for level, emf, t_fall, stop in LEVELS:
+        data[level], stops[level] = folder / f"{name}_k{code}_{level}.txt", stop
+        pwl = f"[ 0 0 {t_r:g}p 0 {t_r + edge:g}p {a:g} {t_fall * 1e12:g}p {a:g} {t_fall * 1e12 + edge:g}p 0 ]"
+        out += [f"* level {level}: the source at {emf:g} V, then {emf + a:g} V and back",
+                f"alter vs_lvl dc = {emf:g}", f"alter @vs_pad[pwl] = {pwl}",
+                f"tran 1p {stop * 1e12:g}p 0 {LEVEL_TSTEP * 1e12:g}p",
+                "rusage tranpoints traniter totiter trantime",
+                "set wr_vecnames", f"wrdata {data[level].name} " + " ".join(vectors)]
+    out += [".endc", ".end"]
+    deck = folder / f"{name}_k{code}.sp"
+    deck.write_text("\n".join(out) + "\n")
+    return deck, data, vectors, stops, max(stops.values())
+
+
+def splice(fitted, middle, dt, fit_s=LEVEL_FIT_S, taper_s=LEVEL_TAPER_S):
+    """The level's whole step on the middle step's grid (dt, as many samples as `middle`): the
+    fitted samples up to fit_s, then the middle step plus their difference at fit_s, tapered
+    linearly to 0 over taper_s. Raises ValueError when the fit is shorter than fit_s or the
+    middle step no longer than fit_s + taper_s."""
+    fitted, middle = np.asarray(fitted, float), np.asarray(middle, float)
+    k = int(round(fit_s / dt))
+    taper = int(round(taper_s / dt))
+    if fitted.size <= k or middle.size <= k + taper:
+        raise ValueError("splice: the fitted step must reach fit_s and the middle one fit_s + taper_s")
+    out = middle.copy()
+    out[:k + 1] = fitted[:k + 1]
+    gap = fitted[k] - middle[k]
+    j = np.arange(1, taper + 1)
+    out[k + 1:k + 1 + taper] += gap * (1.0 - j / taper)
+    return out
+
+
+def fit_directional(x_rise, x_fall, y, n_rise, n_fall):
+    """The rise step (n_rise samples) and the fall step (n_fall) of one stage from one window:
+    y = A(x_rise) r - A(x_fall) f (characterise.stage_matrix's form, each step held at its last
+    sample beyond it), x_rise the pad's rise normalised 0 -> 1 (held at 1 after it), x_fall its
+    fall back normalised 0 -> 1 (0 before it), y the output normalised by the same chord; least
+    squares plus the ctle part's smoothing of each step's second differences. Returns (r, f,
+    the fit's y)."""
+    ch = _char()
+    x_rise, x_fall, y = (np.asarray(v, float) for v in (x_rise, x_fall, y))
+    a = np.hstack((ch.stage_matrix(x_rise, n_rise).toarray(), -ch.stage_matrix(x_fall, n_fall).toarray()))
+    blocks = []
+    for x, n in ((x_rise, n_rise), (x_fall, n_fall)):
+        weight = ch.CTLE_SMOOTH * float(np.max(np.abs(np.diff(np.concatenate(([0.0], x))))))
+        d2 = np.zeros((n - 2, n))
+        i = np.arange(n - 2)
+        d2[i, i], d2[i, i + 1], d2[i, i + 2] = 1.0, -2.0, 1.0
+        blocks.append(weight * d2)
+    reg = np.zeros((sum(b.shape[0] for b in blocks), n_rise + n_fall))
+    reg[:blocks[0].shape[0], :n_rise] = blocks[0]
+    reg[blocks[0].shape[0]:, n_rise:] = blocks[1]
+    with ch._OneBlasThread():
+        sol = np.linalg.solve(a.T @ a + reg.T @ reg, a.T @ y)
+    return sol[:n_rise], sol[n_rise:], a @ sol
+
+
+def _step_figures(fig, prefix, whole, dt):
+    fig[f"{prefix}peak"] = float(whole.max())
+    above = np.flatnonzero(whole >= 0.5)
+    if above.size == 0 or above[0] == 0:
+        return False
+    j = int(above[0])
+    fig[f"{prefix}t50_ps"] = (j - 1 + (0.5 - whole[j - 1]) / (whole[j] - whole[j - 1])) * dt * 1e12
+    return True
+
+
+def level_step(curve, t, pad, slin, middle, t_fall, stop, what="ctle levels"):
+    """One level's entry and figures from its transient (t, v(pad), v(slin)) whose edge up
+    starts at LEVEL_T_RISE and whose edge back starts at t_fall, to its end `stop`; curve: the
+    static curve (in_v, out_v) of the ctle part; middle: the ctle part's entry of the code (its
+    step, dt_s, t0_s). Returns ({'pad_v', 'step_from_v', 'step_to_v', 'dt_s', 't0_s',
+    'rise', 'fall'}, figures): pad_v the level's own pad voltage (the lower of the step's two,
+    the level that the rise leaves and the fall comes back to); rise, fall its normalised
+    steps on the middle step's grid, as many samples (equal unless directional)."""
+    ch = _char()
+    in_v, out_v = (np.asarray(x, float) for x in curve)
+    t, pad, slin = (np.asarray(x, float) for x in (t, pad, slin))
+    dt = float(middle["dt_s"])
+    mid = np.asarray(middle["step"], float)
+    fig = {}
+    before = t < LEVEL_T_RISE
+    if np.count_nonzero(before) < 2:
+        raise ch.CharacteriseError(f"{what}: the run holds no time before its first edge")
+    for name, v in (("pad", pad), ("slin", slin)):
+        drift = float(np.ptp(v[before]))
+        fig[f"rest_{name}_mv"] = drift * 1e3
+        if drift > LEVEL_REST_TOL:
+            raise ch.CharacteriseError(f"{what}: {name} moved {drift * 1e3:.3f} mV before the step: not at rest")
+    low, high = (float(np.interp(x, t, pad)) for x in (LEVEL_T_RISE, t_fall))
+    if low < in_v[0] or high > in_v[-1] or not high > low:
+        raise ch.CharacteriseError(f"{what}: the step's pad levels {low * 1e3:.1f} .. {high * 1e3:.1f} mV do not "
+                                   f"rise inside the static curve's {in_v[0] * 1e3:.1f} .. {in_v[-1] * 1e3:.1f} mV")
+    f_low, f_high = (float(np.interp(v, in_v, out_v)) for v in (low, high))
+    if abs(f_high - f_low) < 1e-3:
+        raise ch.CharacteriseError(f"{what}: the static curve moves {(f_high - f_low) * 1e3:.3f} mV between the "
+                                   "step's levels")
+    fig["from_mv"], fig["to_mv"] = low * 1e3, high * 1e3
+    fig["gain_v_per_v"] = (f_high - f_low) / (high - low)
+    count = int(round((stop - LEVEL_T_RISE + LEVEL_PRE) / dt))
+    grid = LEVEL_T_RISE - LEVEL_PRE + dt * np.arange(count)
+    if grid[-1] > t[-1] * (1 + 1e-9):
+        raise ch.CharacteriseError(f"{what}: the run ends before the fit's window")
+    start = float(np.interp(LEVEL_T_RISE, t, slin))
+    x = (np.interp(grid, t, pad) - low) / (high - low)
+    y = (np.interp(grid, t, slin) - start) / (f_high - f_low)
+    # the rise's step over its edge's share of the window, the fall's over the rest
+    fall_at = int(round((t_fall - grid[0]) / dt))
+    x_rise = np.where(np.arange(count) < fall_at, x, 1.0)
+    x_fall = np.where(np.arange(count) < fall_at, 0.0, 1.0 - x)
+    n_rise = fall_at - int(round(LEVEL_PRE / dt))
+    n_fall = count - fall_at
+    r, f, fitted = fit_directional(x_rise, x_fall, y, n_rise, n_fall)
+    steps = {}
+    for edge, s in (("rise", r), ("fall", f)):
+        k = s.size - 1
+        fig[f"{edge}_tail_vs_middle"] = float(s[k] - mid[k])
+        if abs(s[k] - mid[k]) > LEVEL_TAIL_TOL:
+            raise ch.CharacteriseError(f"{what}: the fitted {edge} step at {k * dt * 1e12:g} ps is {s[k]:.4f}, "
+                                       f"{s[k] - mid[k]:+.4f} from the middle step's: not settled in the run")
+        steps[edge] = splice(s, mid, dt, fit_s=k * dt)
+    r = (fitted - y) * abs(f_high - f_low)
+    residuals = []
+    for edge, part in (("rise", grid < t_fall), ("fall", grid >= t_fall)):
+        fig[f"fit_{edge}_max_mv"] = float(np.max(np.abs(r[part]))) * 1e3
+        residuals.append(r[part])
+    fig["fit_rms_mv"] = float(np.sqrt(np.mean(np.concatenate(residuals) ** 2))) * 1e3
+    for edge in ("rise", "fall"):
+        if not _step_figures(fig, f"{edge}_", steps[edge], dt):
+            raise ch.CharacteriseError(f"{what}: the fitted {edge} step does not rise through 0.5 from below")
+    entry = {"pad_v": low, "step_from_v": low, "step_to_v": high,
+             "dt_s": dt, "t0_s": float(middle.get("t0_s", 0.0)), "rise": steps["rise"], "fall": steps["fall"]}
+    return entry, fig
+
+
+def middle_level(entry):
+    """The ctle part's own step of a code as its middle level's entry (one step both ways, the
+    level its lower pad voltage)."""
+    low, high = float(entry["step_from_v"]), float(entry["step_to_v"])
+    step = np.asarray(entry["step"], float)
+    return {"pad_v": low, "step_from_v": low, "step_to_v": high, "dt_s": float(entry["dt_s"]),
+            "t0_s": float(entry["t0_s"]), "rise": step, "fall": step.copy()}
+
+
+def level_stage(folder, header, netlist, vdd, nodes, curve, entries):
+    """The level steps of every peaking code: ({code: [low, middle, high] entries}, figures).
+
+    nodes: {code: {node: V}} (characterise.ctle_code_nodes); curve: the static curve (in_v,
+    out_v); entries: the ctle part's entries, one a code ('code', 'step', 'dt_s', 't0_s',
+    'step_from_v', 'step_to_v'). One deck a code (level_deck), run through the ctle part's
+    runner (ebbquad.spicerun); its figures are named ctle_kK_level_LEVEL_* for code K."""
+    ch = _char()
+    from ebbquad import spicerun
+    folder = Path(folder)
+    out, fig = {}, {}
+    for entry in entries:
+        code = int(entry["code"])
+        deck, data, vectors, stops, tstop = level_deck(folder, header, netlist, vdd, code, nodes.get(code))
+        ch._run(deck, tstop, folder, deck.stem)
+        found = {}
+        for level, _, t_fall, stop in LEVELS:
+            t, w = spicerun.read_wrdata(data[level], vectors)
+            if t[-1] < stop * (1 - 1e-6):
+                raise ch.CharacteriseError(f"ctle levels: code {code}, level {level}: the transient ends at "
+                                           f"{t[-1] * 1e12:.1f} ps, before {stop * 1e12:g} ps")
+            found[level], figs = level_step(curve, t, w["v(pad)"], w["v(slin)"], entry, t_fall, stop,
+                                            f"ctle levels: code {code}, level {level}")
+            fig.update({f"ctle_k{code}_level_{level}_{n}": v for n, v in figs.items()})
+        levels = [found["low"], middle_level(entry), found["high"]]
+        pads = [e["pad_v"] for e in levels]
+        if not pads[0] < pads[1] < pads[2]:
+            raise ch.CharacteriseError(f"ctle levels: code {code}: the levels' pads {[round(p * 1e3, 1) for p in pads]} "
+                                       "mV do not rise low, middle, high")
+        out[code] = levels
+    return out, fig
+
+
+def levels_json(levels, rounded):
+    """The parameter file's 'levels' list of one code (rounded: characterise._rounded)."""
+    return [{"pad_v": rounded(e["pad_v"], 6), "step_from_v": rounded(e["step_from_v"], 6),
+             "step_to_v": rounded(e["step_to_v"], 6), "dt_s": e["dt_s"], "t0_s": e["t0_s"],
+             "rise": rounded(e["rise"], 5), "fall": rounded(e["fall"], 5)} for e in levels]
