@@ -3,7 +3,10 @@
 Units: seconds, volts, UI (125 ps) for widths. Nothing here draws noise, prints or plots.
 
 - slicer_input(): the receive stage and the steps at the slicer input (the CTLE's output, net
-  slin): the pad's step and crosstalk through the CTLE (model.rx.RxStage).
+  slin): the pad's step and crosstalk through the CTLE (model.rx.RxStage); slicer_steps(): the
+  pad's step through each of the stage's level steps (rx.SlicerSteps), with which every
+  waveform and eye below follows the pad's level (a transition's step the weighted sum of them,
+  the weights from the pad's levels: the functions take the pad's table beside the slicer's).
 - waveform(): v(t) at the slicer input for a symbol pattern sent from t = 0, on a fine grid.
 - lane_eye(): that waveform's sub-eyes measured as benches/lane.py measures the transistor
   lane (ebbquad.measure.subeyes, +-15 mV), each clock's slicers on their own symbols.
@@ -36,15 +39,68 @@ def slicer_input(params, neighbour=True, peaking=rx.PEAKING_RESET):
     return stage, step, xstep
 
 
+def slicer_steps(params, peaking=rx.PEAKING_RESET):
+    """(stage, steps): the receive CTLE at a peaking code and the driver's normalised step
+    through each of its level steps (rx.SlicerSteps)."""
+    stage = rx.RxStage(params, peaking)
+    return stage, stage.steps(tx.pad_step(params, "rx"))
+
+
+def _ref(step):
+    return step.ref if isinstance(step, rx.SlicerSteps) else step
+
+
 def pad_delay(step):
     """The delay (s) from a symbol's serialiser window to its UI at the slicer input: the step's
-    50 % crossing (of the step at the slicer input, the pad's through the CTLE). The symbol's UI there is [k*UI + delay, (k+1)*UI + delay)."""
-    return step.crossing(0.5)
+    50 % crossing (of the step at the slicer input, the pad's through the CTLE; of a SlicerSteps'
+    reference, the middle level's). The symbol's UI there is [k*UI + delay, (k+1)*UI + delay)."""
+    return _ref(step).crossing(0.5)
 
 
 def lag(step, tau, ui):
     """Slot r sampled at r*UI + tau (s) decides the symbol sent at index r - lag (ints)."""
     return -np.floor((np.asarray(tau) - pad_delay(step)) / ui).astype(int)
+
+
+def transition_weights(steps, pad_table, pattern, previous=None):
+    """(P, B) the bases' weights of each symbol's transition (rx.SlicerSteps.weights), from the
+    pad's level of the symbol before, P_{k-1} = pad_table[s_{k-1}][s_{k-2}], to its own; the
+    pattern periodic (previous None), else after `previous` (held before it: P_{-1} and the
+    level before it are pad_table[previous][previous])."""
+    pattern = np.asarray(pattern, dtype=int)
+    pads = symbol_levels(pad_table, pattern, previous)
+    if previous is None:
+        before = np.roll(pads, 1)
+    else:
+        before = np.concatenate(([np.asarray(pad_table)[previous, previous]], pads[:-1]))
+    return steps.weights(before, pads)
+
+
+def periodic_weighted(steps, levels, weights, ui, taus):
+    """Samples of sum_k (L_k - L_{k-1}) sum_b weights[k, b] bases[b](t - k*UI) for a periodic
+    level sequence L (P,), weights (P, B) summing to 1 on every row (each basis settles at 1),
+    at t = q*UI + tau: (T, P) as tx.periodic_response (cursors past every basis's end telescope
+    to L_{q - i_hi - 1})."""
+    levels = np.asarray(levels, dtype=float)
+    weights = np.asarray(weights, dtype=float)
+    taus = np.atleast_1d(np.asarray(taus, dtype=float))
+    period = levels.shape[-1]
+    if weights.shape != (period, len(steps.bases)):
+        raise ValueError("weights must give one row a symbol and one column a basis")
+    i_lo = int(np.floor((steps.t0_s - taus.max()) / ui))
+    i_hi = int(np.ceil((steps.t_end - taus.min()) / ui))
+    i = np.arange(i_lo, i_hi + 1)
+    delta = levels - np.roll(levels, 1)
+    q = np.arange(period)
+    index = (q[:, None] - i[None, :]) % period                     # (P, I)
+    out = np.zeros((taus.size, period))
+    for b, base in enumerate(steps.bases):
+        if base.after != 1.0:
+            raise ValueError("every basis must settle at 1")
+        g = base.at(i[None, :] * ui + taus[:, None])               # (T, I)
+        out += np.einsum("pi,ti->tp", (delta * weights[:, b])[index], g)
+    out += levels[(q - i_hi - 1) % period][None, :]
+    return out
 
 
 def symbol_levels(table, pattern, previous=None):
@@ -55,25 +111,34 @@ def symbol_levels(table, pattern, previous=None):
     return np.asarray(table)[pattern, before]
 
 
-def slot_samples(step, table, pattern, taus, ui, xstep=None, xlevels=None):
+def slot_samples(step, table, pattern, taus, ui, xstep=None, xlevels=None, pad_table=None):
     """(T, P) steady-state samples of the periodic pattern (P symbols) at slot q + tau (s).
 
-    The lane's levels V_k = table[s_k][s_{k-1}] through `step`, plus, if given, the neighbour's
-    source levels xlevels (V, one a symbol index, periodic in P) through `xstep`.
+    The lane's levels V_k = table[s_k][s_{k-1}] through `step` (a tx.Step, or rx.SlicerSteps
+    with the pad's table pad_table, whose transitions then follow the pad's level), plus, if
+    given, the neighbour's source levels xlevels (V, one a symbol index, periodic in P) through
+    `xstep`.
     """
-    v = tx.periodic_response(step, symbol_levels(table, pattern), ui, taus)
+    if isinstance(step, rx.SlicerSteps):
+        if pad_table is None:
+            raise ValueError("the steps of a level-following stage need the pad's table")
+        v = periodic_weighted(step, symbol_levels(table, pattern),
+                              transition_weights(step, pad_table, pattern), ui, taus)
+    else:
+        v = tx.periodic_response(step, symbol_levels(table, pattern), ui, taus)
     if xstep is not None:
         v = v + tx.periodic_response(xstep, xlevels, ui, taus)
     return v
 
 
-def waveform(step, table, symbols, ui, xstep=None, xlevels=None, tail_ui=None, dt=GRID_S):
+def waveform(step, table, symbols, ui, xstep=None, xlevels=None, tail_ui=None, dt=GRID_S, pad_table=None):
     """(t, v): v(t) (V) at the slicer input for `symbols` sent from t = 0, on a grid of dt (s).
 
     Before the pattern the lane idles at symbol 0 (level table[0][0]); after it the last symbol
     holds. The neighbour's source levels xlevels (V, one a symbol, 0 V before them, the last one
     holding after) go through xstep. The grid ends tail_ui UI after the last symbol (default:
-    the step's delay plus 2 UI).
+    the step's delay plus 2 UI). step: a tx.Step, or rx.SlicerSteps with the pad's table
+    pad_table (each transition through its weighted bases, transition_weights).
     """
     symbols = np.asarray(symbols, dtype=int)
     n = symbols.size
@@ -86,7 +151,14 @@ def waveform(step, table, symbols, ui, xstep=None, xlevels=None, tail_ui=None, d
     t = np.arange(count) * dt
     levels = symbol_levels(table, symbols, previous=0)
     idle = float(np.asarray(table)[0, 0])
-    v = idle + _superpose(step, np.diff(np.concatenate(([idle], levels))), per_ui, dt, count)
+    deltas = np.diff(np.concatenate(([idle], levels)))
+    if isinstance(step, rx.SlicerSteps):
+        if pad_table is None:
+            raise ValueError("the steps of a level-following stage need the pad's table")
+        w = transition_weights(step, pad_table, symbols, previous=0)
+        v = idle + sum(_superpose(base, deltas * w[:, b], per_ui, dt, count) for b, base in enumerate(step.bases))
+    else:
+        v = idle + _superpose(step, deltas, per_ui, dt, count)
     if xstep is not None:
         xlevels = np.asarray(xlevels, dtype=float)
         if xlevels.shape != (n,):
@@ -122,7 +194,7 @@ def lane_eye(params, symbols, msb, lsb, deemph, pi, thresholds, first=0, neighbo
              offsets_v=None, skew_s=0.0, window_v=WINDOW_V, peaking=rx.PEAKING_RESET):
     """The noiseless waveform at the slicer input (the receive CTLE's output, net slin: the
     DRAM pad's levels through its static curve, the pad's step and crosstalk through its
-    normalised step, eye.slicer_input) and its sub-eyes, measured as the lane bench does.
+    level steps, eye.slicer_steps) and its sub-eyes, measured as the lane bench does.
 
     symbols: the lane's pattern sent from t = 0 (ints 0..3); its symbols first .. end are measured.
     neighbour: None (quiet) or the neighbour's source levels (V), one a symbol. thresholds: the
@@ -135,9 +207,11 @@ def lane_eye(params, symbols, msb, lsb, deemph, pi, thresholds, first=0, neighbo
     'ck', 'ckb' (measure.subeyes' results), 'delay_s', 'symbols_ck', 'symbols_ckb'}.
     """
     stage, step, xstep = slicer_input(params, neighbour is not None, peaking)
-    table = stage.levels(tx.Driver(params).levels(msb, lsb, deemph))
+    steps = stage.steps(tx.pad_step(params, "rx"))
+    pads = tx.Driver(params).levels(msb, lsb, deemph)
+    table = stage.levels(pads)
     symbols = np.asarray(symbols, dtype=int)
-    t, v = waveform(step, table, symbols, params.ui_s, xstep, neighbour)
+    t, v = waveform(steps, table, symbols, params.ui_s, xstep, neighbour, pad_table=pads)
     ui = params.ui_s
     delay = pad_delay(step) + skew_s
     clock, ladder = rx.Clock(params), rx.Ladder(params)
@@ -201,9 +275,11 @@ def open_codes(v, decided, m, thresholds_v):
     return (th > lower[..., None]) & (th < upper[..., None])
 
 
-def centre(step, table, clock, ladder, offsets_v, skew_s, pattern, xstep=None, xlevels=None, pi=None):
+def centre(step, table, clock, ladder, offsets_v, skew_s, pattern, xstep=None, xlevels=None, pi=None,
+           pad_table=None):
     """The eye centre of one lane: (pi, thresholds, runs) for docs/logic_model.md's definition.
 
+    step: a tx.Step, or rx.SlicerSteps with the pad's table pad_table (slot_samples).
     For each PI code the noiseless samples of the periodic pattern (and neighbour) at ck's and
     ckb's instants (less the lane's skew) are decided by each slicer (its threshold plus its
     offset, offsets_v six volts); slicer k's sub-eye is open at a code when some threshold code
@@ -216,7 +292,7 @@ def centre(step, table, clock, ladder, offsets_v, skew_s, pattern, xstep=None, x
     codes = np.arange(rx.PI_CODES)
     te, to = clock.instants(codes)
     taus = np.concatenate((te, to)) - skew_s
-    v = slot_samples(step, table, pattern, taus, ui, xstep, xlevels).reshape(2, rx.PI_CODES, -1)
+    v = slot_samples(step, table, pattern, taus, ui, xstep, xlevels, pad_table).reshape(2, rx.PI_CODES, -1)
     period = len(pattern)
     q = np.arange(period)
     lags = lag(step, taus, ui).reshape(2, rx.PI_CODES)
@@ -241,11 +317,12 @@ def centre(step, table, clock, ladder, offsets_v, skew_s, pattern, xstep=None, x
 
 # --------------------------------------------------------------------------- folded eyes
 
-def periodic_traces(step, table, pattern, ui, phases=FOLD_PHASES, xstep=None, xlevels=None):
+def periodic_traces(step, table, pattern, ui, phases=FOLD_PHASES, xstep=None, xlevels=None, pad_table=None):
     """(P, phases) traces of the steady-state periodic pattern, symbol k's UI at the slicer input
-    [k*UI + delay, (k+1)*UI + delay) sampled at phases 0, 1/phases, .. of a UI."""
+    [k*UI + delay, (k+1)*UI + delay) sampled at phases 0, 1/phases, .. of a UI (step, pad_table:
+    as slot_samples')."""
     theta = np.arange(phases) / phases * ui
-    v = slot_samples(step, table, pattern, pad_delay(step) + theta, ui, xstep, xlevels)
+    v = slot_samples(step, table, pattern, pad_delay(step) + theta, ui, xstep, xlevels, pad_table)
     return v.T
 
 
@@ -284,20 +361,23 @@ def linear_ceiling(params, msb=2, lsb=3, seed="lane", window_v=WINDOW_V, neighbo
     the receive stage at a peaking code (default the reset code 1).
 
     Levels: the plane through the end points of the slicer input's levels at level codes msb,
-    lsb (the table through the receive stage, RxStage.levels(linear=True));
+    lsb (the table through the receive stage, RxStage.levels(linear=True)), the level steps'
+    weights from the pad's linear levels (tx.Driver.levels(linear=True));
     pattern: PRBS7 from the named seed, steady state; each sub-eye's threshold at its middle.
     Returns {'deemph': the code of the largest smallest height, 'height_v', 'width_ui' (the
     smallest sub-eye's height at its centre and the smallest width at +-window_v, at that code),
     'per_code': [(code, height_v, width_ui)]}.
     """
     stage, step, xstep = slicer_input(params, neighbour, peaking)
+    steps = stage.steps(tx.pad_step(params, "rx"))
     driver = tx.Driver(params)
     pattern = stimulus.prbs7_levels(tx.PRBS_PERIOD, seed)
     xlevels = tx.neighbour_volts() if neighbour else None
     rows = []
     for de in range(8):
         table = stage.levels(driver.levels(msb, lsb, de), linear=True)
-        traces = periodic_traces(step, table, pattern, params.ui_s, xstep=xstep, xlevels=xlevels)
+        pads = driver.levels(msb, lsb, de, linear=True)
+        traces = periodic_traces(steps, table, pattern, params.ui_s, xstep=xstep, xlevels=xlevels, pad_table=pads)
         eyes = periodic_subeyes(traces, pattern, params.ui_s, window_v)
         rows.append((de, float(eyes["height_v"].min()), float(eyes["width_ui"].min())))
     best = max(rows, key=lambda r: r[1])
@@ -316,10 +396,12 @@ def neighbour_alignment(params, msb, lsb, deemph, seed="lane", neighbour_seed="n
     'bench_height_v', 'quiet_height_v' (no neighbour)}.
     """
     stage, step, xstep = slicer_input(params, peaking=peaking)
-    table = stage.levels(tx.Driver(params).levels(msb, lsb, deemph))
+    steps = stage.steps(tx.pad_step(params, "rx"))
+    pads = tx.Driver(params).levels(msb, lsb, deemph)
+    table = stage.levels(pads)
     pattern = stimulus.prbs7_levels(tx.PRBS_PERIOD, seed)
     ui = params.ui_s
-    lane = periodic_traces(step, table, pattern, ui)
+    lane = periodic_traces(steps, table, pattern, ui, pad_table=pads)
     theta = np.arange(FOLD_PHASES) / FOLD_PHASES * ui
     nb = tx.neighbour_volts(neighbour_seed)
     x0 = tx.periodic_response(xstep, nb, ui, pad_delay(step) + theta).T   # (P, phases)

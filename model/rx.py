@@ -21,29 +21,47 @@ SLICERS = 6                                  # 0..2 on ck (low, middle, high), 3
 class RxStage:
     """The receive CTLE between the DRAM pad and the slicers' inputs (net slin), as characterised.
 
-    A static curve then a linear stage (a Hammerstein form), both from the parameter file's
-    "ctle" section (model/characterise.py, the ctle cell at the corner loaded by six slicers):
+    A static curve then a linear stage whose step follows the pad's level, both from the
+    parameter file's "ctle" section (model/characterise.py, the ctle cell at the corner loaded
+    by six slicers; the level steps of model/ctle_levels.py):
     - levels(): a DC level V at the pad becomes f(V) at the slicer input, f the stage's static
       transfer (out against in, linear between its points): the stage's compression applies to
       every (symbol, previous symbol) level of the table, in that direction (pad -> slicer);
-    - step(): the pad's normalised step g becomes g convolved with the stage's own normalised
-      step h (its output per unit step at its input node, 0 before its first sample, 1 after
-      its last): g_out(t) = integral of g(t - tau) dh(tau). Superposition then gives the slicer
-      input as sum_k (f(V_k) - f(V_{k-1})) g_out(t - k UI);
+    - the steps: at each characterised pad level L_j (the entry's levels, rising), a rise step
+      r_j (out of L_j) and a fall step f_j (back into it), normalised 0 -> 1. A transition of the
+      pad from level a to level b (V) goes through the step
+          h_ab = sum_j w_j(a, b) r_j  (b > a),   sum_j w_j(a, b) f_j  (b < a),
+      w_j(a, b) the mean over the pad's path [min(a, b), max(a, b)] of u_j, the hat function of
+      L_j (linear interpolation between the levels, 1 at the end levels beyond them): each
+      part of the path takes the step of the level it passes, in the transition's direction,
+      so that a rise out of a slow bottom level is slowed by the share of its path there and a
+      fall is not slowed by that level's rise step (w_j(a, a) = u_j(a): a small step takes
+      the level's own). Superposition then gives the slicer input as
+          sum_k (f(P_k) - f(P_{k-1})) (g * h_{P_{k-1} P_k})(t - k UI),
+      P_k the pad's DC level of symbol k, g the pad's normalised step, * the cascade (cascade()).
+      Since the weights sum to 1, a stage whose level steps are all one step h is the
+      Hammerstein form f then h, to rounding;
+    - step(): the pad's normalised step through the middle step h (the entry's own step, fitted
+      in the middle of the pad's range): the reference for a symbol's delay (eye.pad_delay);
+      steps(): the pad's step through every level step (SlicerSteps: the 2J cascades and the
+      weights), the slicer input's transitions;
     - xtalk(): the neighbour's crosstalk at the pad, a small signal about the lane's level,
       through h times the curve's chord slope between the step's two pad levels (gain_v_per_v).
     What the form leaves out: the curve's compression acts on the settled levels, not on the
-    overshoot of the stage's own peaking (h is the response to a step between the two levels
-    of its characterisation, the middle of the pad's range).
+    overshoot of the stage's own peaking; a level's steps are those of a 40 mV step (the
+    middle's of 60 mV), not of the full-scale transitions, whose large-signal response the
+    path's mean of them stands for.
 
     RxStage(params, peaking) reads the file's entry of that peaking code (0..3, default the
     reset code 1: the equaliser's boost rises with the code); RxStage.identity() is a wire
     (f(V) = V, h an ideal step), the lane without a receive stage, for tests and comparisons.
-    Units: volts, seconds, V/V.
+    An entry without levels (CtleCode.levels == (), stages made in code), or in_v, out_v, step
+    and gain_v_per_v given without levels_pad_v, rises and falls, is level-independent: one level
+    whose rise and fall are h. Units: volts, seconds, V/V.
     """
 
     def __init__(self, params=None, peaking=PEAKING_RESET, *, in_v=None, out_v=None, step=None,
-                 gain_v_per_v=None):
+                 gain_v_per_v=None, levels_pad_v=None, rises=None, falls=None):
         self.peaking = None
         if params is not None:
             self.peaking = check_code("peaking", peaking, PEAKING_CODES - 1)
@@ -51,6 +69,10 @@ class RxStage:
             in_v, out_v = entry.in_v, entry.out_v
             step = Step(entry.dt_s, entry.t0_s, entry.step)
             gain_v_per_v = entry.gain_v_per_v
+            if entry.levels:
+                levels_pad_v = [lv.pad_v for lv in entry.levels]
+                rises = [Step(lv.dt_s, lv.t0_s, lv.rise) for lv in entry.levels]
+                falls = [Step(lv.dt_s, lv.t0_s, lv.fall) for lv in entry.levels]
         if in_v is None or out_v is None or step is None or gain_v_per_v is None:
             raise ValueError("RxStage needs a parameter file, or in_v, out_v, step and gain_v_per_v")
         self.in_v = np.asarray(in_v, dtype=float)
@@ -61,6 +83,30 @@ class RxStage:
         self.h = step
         self.gain_v_per_v = float(gain_v_per_v)
         self.wire = False
+        if levels_pad_v is None and rises is None and falls is None:
+            levels_pad_v, rises, falls = [0.5 * (self.in_v[0] + self.in_v[-1])], [step], [step]
+        if levels_pad_v is None or rises is None or falls is None:
+            raise ValueError("level steps need levels_pad_v, rises and falls together")
+        self.levels_pad_v = np.asarray(levels_pad_v, dtype=float)
+        self.rises, self.falls = list(rises), list(falls)
+        if (self.levels_pad_v.ndim != 1 or self.levels_pad_v.size < 1
+                or len(self.rises) != self.levels_pad_v.size or len(self.falls) != self.levels_pad_v.size
+                or np.any(np.diff(self.levels_pad_v) <= 0)):
+            raise ValueError("level steps: one rise and one fall step at each of one or more rising pad levels")
+
+    @property
+    def bases(self):
+        """The stage's 2J normalised steps: the rises at levels 0..J-1, then the falls."""
+        return self.rises + self.falls
+
+    def weights(self, pad_from, pad_to):
+        """(..., 2J) weights of the bases for transitions of the pad from pad_from to pad_to (V,
+        arrays of one shape): path_weights on the rises for a rise (pad_to > pad_from), on the
+        falls otherwise; each row sums to 1."""
+        a, b = np.broadcast_arrays(np.asarray(pad_from, float), np.asarray(pad_to, float))
+        w = path_weights(self.levels_pad_v, a, b)
+        rise = (b > a)[..., None]
+        return np.concatenate((np.where(rise, w, 0.0), np.where(rise, 0.0, w)), axis=-1)
 
     @classmethod
     def identity(cls):
@@ -86,8 +132,15 @@ class RxStage:
         return linear_levels(out) if linear else out
 
     def step(self, pad_step):
-        """The normalised step at the slicers' inputs (a tx.Step) for the pad's (a tx.Step)."""
+        """The normalised step at the slicers' inputs through the middle step h (a tx.Step) for
+        the pad's (a tx.Step): the reference of a symbol's delay."""
         return pad_step if self.wire else cascade(pad_step, self.h)
+
+    def steps(self, pad_step):
+        """SlicerSteps: the pad's step (a tx.Step) through each basis of the stage."""
+        if self.wire:
+            return SlicerSteps(self, [pad_step], pad_step)
+        return SlicerSteps(self, [cascade(pad_step, h) for h in self.bases], cascade(pad_step, self.h))
 
     def xtalk(self, xstep):
         """The crosstalk step at the slicers' inputs (V per V of the neighbour's source) for the
@@ -96,6 +149,70 @@ class RxStage:
             return xstep
         out = cascade(xstep, self.h, after=None)
         return Step(out.dt_s, out.t0_s, out.samples * self.gain_v_per_v, after=None)
+
+
+def path_weights(levels_v, a, b):
+    """(..., J) the mean of each hat function u_j over the path between pad levels a and b (V,
+    arrays of one shape), levels_v (J,) rising: u_j is 1 at levels_v[j], 0 at its neighbours,
+    linear between them, and the end levels' hats are 1 beyond them (so the u_j sum to 1
+    everywhere). Where |b - a| < 1 uV the hats at their midpoint. One level: all ones."""
+    g = np.asarray(levels_v, dtype=float)
+    a, b = np.broadcast_arrays(np.asarray(a, float), np.asarray(b, float))
+    J = g.size
+    if J == 1:
+        return np.ones(a.shape + (1,))
+    lo, hi = np.minimum(a, b), np.maximum(a, b)
+
+    def hats(v):
+        return np.stack([np.interp(v, g, np.eye(J)[j]) for j in range(J)], axis=-1)
+
+    def integral(v):
+        # the integral of each hat from levels_v[0] to v (negative below it)
+        seg = np.clip(np.searchsorted(g, v, side="right") - 1, 0, J - 2)
+        x0, x1 = g[seg], g[seg + 1]
+        tau = np.clip((v - x0) / (x1 - x0), 0.0, 1.0)
+        width = x1 - x0
+        eye = np.eye(J)
+        u0, u1 = eye[seg], eye[seg + 1]                         # (..., J) the hats at the ends
+        cum = np.concatenate((np.zeros((1, J)), np.cumsum(0.5 * np.diff(g)[:, None] * (eye[:-1] + eye[1:]),
+                                                         axis=0)), axis=0)         # (J, J) at each level
+        inside = cum[seg] + (width * (tau - 0.5 * tau ** 2))[..., None] * u0 + (width * 0.5 * tau ** 2)[..., None] * u1
+        below = (np.minimum(v, g[0]) - g[0])[..., None] * eye[0]
+        above = (np.maximum(v, g[-1]) - g[-1])[..., None] * eye[-1]
+        return inside + below + above
+
+    span = hi - lo
+    small = span < 1e-6
+    safe = np.where(small, 1.0, span)
+    out = (integral(hi) - integral(lo)) / safe[..., None]
+    return np.where(small[..., None], hats(0.5 * (lo + hi)), out)
+
+
+class SlicerSteps:
+    """The steps at the slicers' inputs of one receive stage (RxStage.steps): bases, the pad's
+    step through each of the stage's 2J level steps (tx.Step, each 0 -> 1); ref, the pad's step
+    through the middle step (the reference of a symbol's delay, eye.pad_delay); weights(a, b),
+    the stage's (RxStage.weights). A wire: one basis, the pad's step, weight 1.
+
+    The slicer input's transition of symbol k, from pad level P_{k-1} to P_k (V), with a
+    slicer-side change dV: dV * sum_b weights(P_{k-1}, P_k)[b] * bases[b](t - k UI)."""
+
+    def __init__(self, stage, bases, ref):
+        self.stage, self.bases, self.ref = stage, list(bases), ref
+
+    def weights(self, pad_from, pad_to):
+        a = np.asarray(pad_from, float)
+        if self.stage.wire:
+            return np.ones(np.broadcast(a, np.asarray(pad_to, float)).shape + (1,))
+        return self.stage.weights(pad_from, pad_to)
+
+    @property
+    def t0_s(self):
+        return min(g.t0_s for g in self.bases)
+
+    @property
+    def t_end(self):
+        return max(g.t_end for g in self.bases)
 
 
 def cascade(g, h, after=1.0):

@@ -113,8 +113,14 @@ class Slice:
         # the receive stage at each peaking code, and the steps at the slicer input through it
         self.rx_stages = [RxStage(params, k) for k in range(PEAKING_CODES)]
         pad, xpad = tx.pad_step(params, "rx"), tx.xtalk_step(params)
-        self.steps = [stage.step(pad) for stage in self.rx_stages]
+        # each code's level steps at the slicer input (rx.SlicerSteps: B bases a code, one count
+        # for all codes) and their reference, the middle level's (a symbol's delay, the lag)
+        self.slicer_steps = [stage.steps(pad) for stage in self.rx_stages]
+        self.steps = [ts.ref for ts in self.slicer_steps]
         self.xsteps = [stage.xtalk(xpad) for stage in self.rx_stages]
+        self._B = B = len(self.slicer_steps[0].bases)
+        if any(len(ts.bases) != B for ts in self.slicer_steps):
+            raise ValueError("the receive stage's codes have different counts of level steps")
         self.clock = Clock(params)
         self.ladder = Ladder(params)
         self.neighbour = bool(neighbour)
@@ -155,8 +161,8 @@ class Slice:
         te, to = self.clock.instants(np.arange(rx.PI_CODES))
         tau_max = max(te.max(), to.max()) + SKEW_MAX_S + JITTER_ROOM_S
         tau_min = min(te.min(), to.min()) - SKEW_MAX_S - JITTER_ROOM_S
-        self._i_lo = int(np.floor((min(g.t0_s for g in self.steps) - tau_max) / self.ui))
-        self._i_hi = int(np.ceil((max(g.t_end for g in self.steps) - tau_min) / self.ui))
+        self._i_lo = int(np.floor((min(g.t0_s for g in self.slicer_steps) - tau_max) / self.ui))
+        self._i_hi = int(np.ceil((max(g.t_end for g in self.slicer_steps) - tau_min) / self.ui))
         if self._i_lo < -WORD:
             raise ValueError("the step starts more than a word before the sampling instants: "
                              "the model's one-word latency can't hold it")
@@ -168,28 +174,39 @@ class Slice:
         self._stage_code = [c["peaking"] for c in self.codes]  # the peaking code of the lane's cursors
         self._k = 0                                        # next symbol's index
         self._table = np.zeros((L, 16))                    # V[s*4 + previous] of each lane
+        # the level steps' weights of a transition from table entry i to entry j (the pad's
+        # levels of the two): _wtab[lane, 16*i + j] (B,)
+        self._wtab = np.zeros((L, 256, B))
         for lane in range(L):
             self._table[lane] = self._levels(lane).ravel()
+            self._wtab[lane] = self._weights_table(lane)
         self._tflat = self._table.ravel()                  # a view: the lookup of word()
+        self._wflat = self._wtab.reshape(L * 256, B)       # a view
+        self._lane256 = 256 * np.arange(L, dtype=np.intp)[:, None]
+        self._last_idx = np.zeros(L, dtype=np.intp)        # the table entry of the last symbol sent
         self._shape = (L, WORD)
         self._sym = np.zeros((L, WORD + 1), dtype=np.intp)  # last symbol, this word's
         self._lane16 = 16 * np.arange(L, dtype=np.intp)[:, None]   # the lane's rows of the table
         H = self._H
         # history, two buffers used in turn: symbol k at column k - (next symbol's k) + H; rows
-        # V_k - V_{k-1}, (V_k - V_{k-1})*d_k (d_k its data jitter), V_k
-        self._bufs = [np.zeros((L, 3, H)), np.zeros((L, 3, H))]
+        # w_b (V_k - V_{k-1}) for each basis b (w_b its weight, the transition's), the same times
+        # d_k (its data jitter) for each b, and V_k: 2B + 1 rows
+        R = 2 * B + 1
+        self._bufs = [np.zeros((L, R, H)), np.zeros((L, R, H))]
         for b in self._bufs:
-            b[:, 2, :] = self._table[:, :1]                # idle: symbol 0 after symbol 0
-        self._views = [dict(dV=b[:, 0, -WORD:], dVd=b[:, 1, -WORD:], V=b[:, 2, -WORD:],
-                            Vprev=b[:, 2, -WORD - 1:-1], base=b[:, 2, self._s0 - 1: self._s0 - 1 + WORD])
+            b[:, 2 * B, :] = self._table[:, :1]            # idle: symbol 0 after symbol 0
+        self._views = [dict(dV=b[:, :B, -WORD:], dVd=b[:, B:2 * B, -WORD:], V=b[:, 2 * B, -WORD:],
+                            Vprev=b[:, 2 * B, -WORD - 1:-1],
+                            base=b[:, 2 * B, self._s0 - 1: self._s0 - 1 + WORD])
                        for b in self._bufs]
         self._cur = 0
-        # the cursors against the history read as one row [dV | dVd | V] a lane: columns 0..7
-        # the slots' samples (dV through g, dVd through -g', V at the slot's base), 8..15 their
-        # slopes (dV through g')
-        self._M = np.zeros((L, 3 * H, 2 * WORD))
+        self._dV = np.zeros((L, WORD))
+        # the cursors against the history read as one row [dV_0 .. dV_B-1 | dVd_0 .. | V] a lane:
+        # columns 0..7 the slots' samples (dV_b through basis b's g, dVd_b through -g', V at the
+        # slot's base), 8..15 their slopes (dV_b through g')
+        self._M = np.zeros((L, R * H, 2 * WORD))
         self._R = np.zeros((L, 1, 2 * WORD))
-        self._rows = [b.reshape(L, 1, 3 * H) for b in self._bufs]
+        self._rows = [b.reshape(L, 1, R * H) for b in self._bufs]
         self._X = np.zeros((L, 2 * tx.PRBS_PERIOD + WORD))  # crosstalk at slot r (r mod 254)
         self._tau = np.zeros((L, 2))
         self._phase_code = [c["pi"] for c in self.codes]
@@ -218,6 +235,20 @@ class Slice:
         return self.rx_stages[c["peaking"]].levels(self.driver.levels(c["msb"], c["lsb"], c["deemph"]),
                                                    linear=linear)
 
+    def _pad_levels(self, lane, codes=None, linear=False):
+        """The pad's DC levels V[s, previous] (4 x 4, V) of a lane at its codes (or `codes`)."""
+        c = self.codes[lane] if codes is None else codes
+        return self.driver.levels(c["msb"], c["lsb"], c["deemph"], linear=linear)
+
+    def _weights_table(self, lane, codes=None):
+        """(256, B): the level steps' weights of a transition from table entry i (4*s + previous)
+        to entry j at row 16*i + j, from the pad's levels of the two at the lane's codes (or
+        `codes`), the stage of their peaking code."""
+        c = self.codes[lane] if codes is None else codes
+        pads = self._pad_levels(lane, c).ravel()
+        w = self.slicer_steps[c["peaking"]].weights(pads[:, None], pads[None, :])
+        return np.ascontiguousarray(w.reshape(256, self._B))
+
     def slicer_levels(self, lane, linear=False):
         """V[s, previous s] (4 x 4, V) at the slicers' input of a lane at its codes now: the
         driver's DC levels at the DRAM pad through the receive stage's static curve at the lane's
@@ -227,21 +258,30 @@ class Slice:
 
     def stage(self, lane):
         """(RxStage, step, xstep) of a lane at its peaking code now (set_codes' last): the
-        receive stage, the driver's step and the neighbour's crosstalk step at the slicer input."""
+        receive stage, the driver's step at the slicer input through the stage's middle level
+        (the reference of a symbol's delay) and the neighbour's crosstalk step there."""
         lane = check_code("lane", lane, self.lanes - 1)
         k = self.codes[lane]["peaking"]
         return self.rx_stages[k], self.steps[k], self.xsteps[k]
 
+    def steps_of(self, lane):
+        """(rx.SlicerSteps, pad table) of a lane at its codes now: the driver's step through each
+        level step of the stage at its peaking code, and the pad's levels V[s, previous] (V)
+        from which a transition's weights come."""
+        lane = check_code("lane", lane, self.lanes - 1)
+        return self.slicer_steps[self.codes[lane]["peaking"]], self._pad_levels(lane)
+
     def _phase_arrays(self, lane, code):
-        """(tau (2,), G (2, w), Gd (2, w), X (2, 127)) of a lane at a PI code: the even and odd
-        slots' instants (s), the step and its slope (1/s) at their cursors (window element q is
-        cursor i_hi - q) and the crosstalk (V) at slot q of the neighbour's period."""
+        """(tau (2,), G (B, 2, w), Gd (B, 2, w), X (2, 127)) of a lane at a PI code: the even and
+        odd slots' instants (s), each basis's step and its slope (1/s) at their cursors (window
+        element q is cursor i_hi - q) and the crosstalk (V) at slot q of the neighbour's period."""
         te, to = self.clock.instants(code)
         tau = np.array([te, to]) - self.skew_s[lane]
         i = self._i_hi - np.arange(self._w)              # window element q is cursor i_hi - q
         x = i[None, :] * self.ui + tau[:, None]
-        step, xstep = self.steps[self._stage_code[lane]], self.xsteps[self._stage_code[lane]]
-        g, gd = step.at(x), step.slope(x)
+        bases, xstep = self.slicer_steps[self._stage_code[lane]].bases, self.xsteps[self._stage_code[lane]]
+        g = np.stack([b.at(x) for b in bases])
+        gd = np.stack([b.slope(x) for b in bases])
         if self.neighbour:
             levels = np.roll(tx.neighbour_volts(), -int(self.alignment[lane]))
             X = tx.periodic_response(xstep, levels, self.ui, tau)
@@ -254,13 +294,14 @@ class Slice:
         tau, g, gd, X = self._phase_arrays(lane, code)
         self._tau[lane] = tau
         self._M[lane] = 0.0
-        w, H = self._w, self._H
+        w, H, B = self._w, self._H, self._B
         for j in range(WORD):
             rows = np.arange(self._s0 + j, self._s0 + j + w)
-            self._M[lane, rows, j] = g[j % 2]
-            self._M[lane, rows, WORD + j] = gd[j % 2]
-            self._M[lane, H + rows, j] = -gd[j % 2]
-            self._M[lane, 2 * H + self._s0 - 1 + j, j] = 1.0
+            for b in range(B):
+                self._M[lane, b * H + rows, j] = g[b, j % 2]
+                self._M[lane, b * H + rows, WORD + j] = gd[b, j % 2]
+                self._M[lane, (B + b) * H + rows, j] = -gd[b, j % 2]
+            self._M[lane, 2 * B * H + self._s0 - 1 + j, j] = 1.0
         r = np.arange(self._X.shape[1])
         self._X[lane] = X[r % 2, r % tx.PRBS_PERIOD]
 
@@ -293,7 +334,8 @@ class Slice:
         level_keys = ("msb", "lsb", "deemph", "peaking")
         k_eff = self._k + int(np.ceil(LEVEL_SETTLE_S / self.ui - 1e-9))
         if any(new[key] != old[key] for key in level_keys):
-            self._pending_levels[lane].append((k_eff, self._levels(lane, new).ravel()))
+            self._pending_levels[lane].append((k_eff, self._levels(lane, new).ravel(),
+                                               self._weights_table(lane, new)))
             self._n_pending_levels += 1
         if new["peaking"] != old["peaking"]:
             # the new step from the first slot that samples a symbol of the new levels
@@ -343,18 +385,27 @@ class Slice:
         k0 = self._k
         buf = self._sym
         buf[:, 1:WORD + 1] = s
-        idx = np.multiply(buf[:, 1:WORD + 1], 4)          # 4*s_k + s_{k-1} + 16*lane
-        idx += buf[:, :WORD]
-        idx += self._lane16
+        e = np.multiply(buf[:, 1:WORD + 1], 4)            # table entry 4*s_k + s_{k-1}
+        e += buf[:, :WORD]
+        idx = e + self._lane16                            # + 16*lane
         V = self._tflat[idx]
+        pair = np.empty_like(e)                           # 16 * (the entry before) + entry
+        pair[:, 0] = self._last_idx
+        pair[:, 1:] = e[:, :-1]
+        pair *= 16
+        pair += e
+        pair += self._lane256
+        W = self._wflat[pair]                             # (L, 8, B)
+        self._last_idx = e[:, -1].copy()
         buf[:, 0] = buf[:, WORD]
         if self._n_pending_levels:
-            self._apply_levels(idx, V, k0)
+            self._apply_levels(idx, V, k0, pair, W)
         old, self._cur = self._bufs[self._cur], 1 - self._cur
         h, views = self._bufs[self._cur], self._views[self._cur]
         h[:, :, :-WORD] = old[:, :, WORD:]
         views["V"][...] = V
-        dV = np.subtract(V, views["Vprev"], out=views["dV"])
+        dV = np.subtract(V, views["Vprev"], out=self._dV)
+        np.multiply(dV[:, None, :], W.transpose(0, 2, 1), out=views["dV"])
         self._k = k0 + WORD
 
         r0 = k0 - WORD                                    # first slot returned
@@ -362,7 +413,7 @@ class Slice:
         M, X8 = self._phase_this_word(r0, a) if self._any_pending_pi else (self._M, self._X[:, a:a + WORD])
         if self.noise:
             jitter, noise = self._normals()
-            np.multiply(dV, jitter[0], out=views["dVd"])
+            np.multiply(views["dV"], jitter[0][:, None, :], out=views["dVd"])
             R = np.matmul(self._rows[self._cur], M, out=self._R)
             v = R[:, 0, :WORD] + X8
             v += R[:, 0, WORD:] * jitter[1]
@@ -402,34 +453,42 @@ class Slice:
 
     def _bulk(self, w):
         """run() for words at fixed, settled codes: the word() equations over all of them."""
-        N, L, H = len(w), self.lanes, self._H
-        s = w.transpose(1, 0, 2).reshape(L, WORD * N).astype(np.intp)
+        N, L, H, B = len(w), self.lanes, self._H, self._B
+        WN = WORD * N
+        s = w.transpose(1, 0, 2).reshape(L, WN).astype(np.intp)
         prev = np.concatenate((self._sym[:, :1], s[:, :-1]), axis=1)
-        V = self._tflat[s * 4 + prev + 16 * np.arange(L)[:, None]]
+        e = s * 4 + prev                                              # table entries
+        V = self._tflat[e + 16 * np.arange(L)[:, None]]
+        before = np.concatenate((self._last_idx[:, None], e[:, :-1]), axis=1)
+        W = self._wflat[16 * before + e + self._lane256]             # (L, WN, B)
         old = self._bufs[self._cur]
-        ext = np.empty((L, 3, H + WORD * N))
+        ext = np.empty((L, 2 * B + 1, H + WN))
         ext[:, :, :H] = old
-        ext[:, 2, H:] = V
-        np.subtract(V, ext[:, 2, H - 1:H - 1 + WORD * N], out=ext[:, 0, H:])
+        ext[:, 2 * B, H:] = V
+        dV = V - ext[:, 2 * B, H - 1:H - 1 + WN]
+        np.multiply(dV[:, None, :], W.transpose(0, 2, 1), out=ext[:, :B, H:])
         if self.noise:
             jitter, noise = self._normals_bulk(N)                     # (N, 2, L, 8), (N, L, 8, 3)
-            np.multiply(ext[:, 0, H:].reshape(L, N, WORD), jitter[:, 0].transpose(1, 0, 2),
-                        out=ext[:, 1, H:].reshape(L, N, WORD))
+            jd = jitter[:, 0].transpose(1, 0, 2).reshape(L, 1, WN)
+            np.multiply(ext[:, :B, H:], jd, out=ext[:, B:2 * B, H:])
         else:
-            ext[:, 1, H:] = 0.0
+            ext[:, B:2 * B, H:] = 0.0
         stride = ext.strides[2]
         v = np.empty((N, L, WORD))
         for lane in range(L):
             rows = ext[lane]
             windows = [np.lib.stride_tricks.as_strided(rows[r, WORD:], shape=(N, H),
                                                        strides=(WORD * stride, stride), writeable=False)
-                       for r in (0, 1, 2)]
+                       for r in range(2 * B + 1)]
             M = self._M[lane]
             A = windows[0] @ M[:H]                                        # (N, 16)
-            vl = A[:, :WORD] + windows[2][:, self._s0 - 1:self._s0 - 1 + WORD]
+            for b in range(1, B):
+                A += windows[b] @ M[b * H:(b + 1) * H]
+            vl = A[:, :WORD] + windows[2 * B][:, self._s0 - 1:self._s0 - 1 + WORD]
             if self.noise:
                 vl += A[:, WORD:] * jitter[:, 1, lane]
-                vl += windows[1] @ M[H:2 * H, :WORD]
+                for b in range(B):
+                    vl += windows[B + b] @ M[(B + b) * H:(B + b + 1) * H, :WORD]
             v[:, lane] = vl
         r0 = self._k - WORD
         slots = (r0 + np.arange(WORD * N)) % (2 * tx.PRBS_PERIOD)
@@ -438,8 +497,9 @@ class Slice:
             decisions = np.add(v[..., None], noise) > self._thr8
         else:
             decisions = v[..., None] > self._thr8
-        self._bufs[self._cur][...] = ext[:, :, WORD * N:]
+        self._bufs[self._cur][...] = ext[:, :, WN:]
         self._sym[:, 0] = s[:, -1]
+        self._last_idx = e[:, -1].copy()
         self._k += WORD * N
         return decisions
 
@@ -490,17 +550,22 @@ class Slice:
             left -= take
         return np.concatenate(parts_j), np.concatenate(parts_n)
 
-    def _apply_levels(self, idx, V, k0):
-        """Levels of the symbols sent at or after a pending level change's symbol (in place)."""
+    def _apply_levels(self, idx, V, k0, pair, W):
+        """Levels and the level steps' weights of the symbols sent at or after a pending level
+        change's symbol (in place). The first such symbol's weights come from the new codes'
+        pad levels at both ends (the symbol before it was sent at the old ones)."""
         idx = idx - 16 * np.arange(self.lanes)[:, None]
+        pair = pair - 256 * np.arange(self.lanes)[:, None]
         for lane in range(self.lanes):
             pending = self._pending_levels[lane]
             while pending and pending[0][0] <= k0 + WORD - 1:
-                k_eff, table = pending.pop(0)
+                k_eff, table, wtab = pending.pop(0)
                 self._n_pending_levels -= 1
                 j = max(0, k_eff - k0)
                 V[lane, j:] = table[idx[lane, j:]]
+                W[lane, j:] = wtab[pair[lane, j:]]
                 self._table[lane] = table
+                self._wtab[lane] = wtab
 
     def _phase_this_word(self, r0, a):
         """M and X8 for this call's slots, with the PI and peaking changes that take effect in
@@ -556,10 +621,11 @@ class Slice:
         if pi is not None:
             pi = check_code("PI", pi, rx.PI_CODES - 1)
         _, step, xstep = self.stage(lane)
+        steps, pads = self.steps_of(lane)
         found, thresholds, runs, _ = eye.centre(
-            step, self._levels(lane), self.clock, self.ladder, self.offsets_v[lane],
+            steps, self._levels(lane), self.clock, self.ladder, self.offsets_v[lane],
             self.skew_s[lane], self._pattern(seed), xstep if self.neighbour else None,
-            self._xlevels(lane), pi=pi)
+            self._xlevels(lane), pi=pi, pad_table=pads)
         if found is None or thresholds is None or None in thresholds:
             raise ClosedEye(f"lane {lane}: no PI code opens every sub-eye at levels "
                             f"{self.codes[lane]['msb']}/{self.codes[lane]['lsb']}, de-emphasis "

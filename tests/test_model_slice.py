@@ -176,13 +176,13 @@ def test_level_change_applies_to_symbols_sent_0p7_ns_on(p):
         model.word(w)
     model.set_codes(0, 2, 3, 7, 0, [16] * 6)          # de-emphasis 1 (reset) -> 7 at t = 3 ns
     model.word(w)
-    levels = model._bufs[model._cur][0, 2, -8:]
+    levels = model._bufs[model._cur][0, -1, -8:]             # the history's last row: V_k
     old, new = (model.stage(0)[0].levels(model.driver.levels(2, 3, d))[3, 3] for d in (1, 7))
     assert np.allclose(levels[:6], old) and np.allclose(levels[6:], new)    # 6 UI = 0.75 ns >= 0.7 ns
     assert not np.isclose(old, new)
     model.word(w)
-    assert np.allclose(model._bufs[model._cur][0, 2, -8:], new)
-    assert np.allclose(model._bufs[model._cur][1, 2, -8:], old)           # the other lanes keep theirs
+    assert np.allclose(model._bufs[model._cur][0, -1, -8:], new)
+    assert np.allclose(model._bufs[model._cur][1, -1, -8:], old)           # the other lanes keep theirs
 
 
 def test_run_gives_the_decisions_of_word_calls(p):
@@ -264,7 +264,7 @@ def test_a_peaking_change_relevels_the_lane_0p7_ns_on(p):
     pad = model.driver.levels(2, 3, 1)[3, 3]
     old, new = (float(np.interp(pad, e.in_v, e.out_v)) for e in (p.ctle[1], p.ctle[3]))
     assert new - old == pytest.approx(6e-3, abs=1e-6)
-    levels = model._bufs[model._cur][0, 2, -8:]
+    levels = model._bufs[model._cur][0, -1, -8:]             # the history's last row: V_k
     assert np.allclose(levels[:6], old) and np.allclose(levels[6:], new)
     _held(model, 3, 20)
     assert np.allclose(model.last_v[0], new, atol=1e-5) and np.allclose(model.last_v[1:], old, atol=1e-5)

@@ -72,6 +72,18 @@ def ctle_step(code=1):
     return t, signal.step(system, T=t)[1]
 
 
+CTLE_LEVELS_V = (0.0, CTLE_FROM_V, 0.28)   # the level steps' pad levels (V): each level's rise
+                                           # and fall the code's one step (level-independent)
+
+
+def ctle_levels(code):
+    """The parameter file's level steps of a code: the code's step, rising and falling, at each
+    of CTLE_LEVELS_V, so that the synthetic stage does not follow the level."""
+    step = np.round(ctle_step(code)[1], 6).tolist()
+    return [{"pad_v": v, "step_from_v": v, "step_to_v": round(v + 0.04, 6), "dt_s": CTLE_DT, "t0_s": 0.0,
+             "rise": step, "fall": step} for v in CTLE_LEVELS_V]
+
+
 def responses():
     subckts, defaults = rlgc.read_channel()
     freq = np.arange(0, F_MAX + 0.5 / PERIOD_S, 1 / PERIOD_S)
@@ -125,7 +137,8 @@ def main():
     t_ctle, h_ctle = ctle_step()
     ctle_codes = [{"code": k, "in_v": curve_in.tolist(), "out_v": np.round(ctle_curve(curve_in, k), 6).tolist(),
                    "dt_s": CTLE_DT, "t0_s": 0.0, "step": np.round(ctle_step(k)[1], 6).tolist(),
-                   "step_from_v": CTLE_FROM_V, "step_to_v": CTLE_TO_V} for k in CTLE_LISTED]
+                   "step_from_v": CTLE_FROM_V, "step_to_v": CTLE_TO_V,
+                   "levels": ctle_levels(k)} for k in CTLE_LISTED]
     data = {
         "note": "A test input made by hand, not a corner: tests/cases/make_model_params.py wrote it "
                 "from channel/rlgc.py's equations and a hand-made driver and clock.",
