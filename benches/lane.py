@@ -865,7 +865,11 @@ def analyse_main(t, w, info, vdd, c, decided=None):
     mids = [0.5 * (np.max(samples[symbols == j]) + np.min(samples[symbols == j + 1])) for j in range(3)]
     shift = (centre - phases["ck"] + UI / 2) % UI - UI / 2   # ck must move this much later
     pi_new = int(round(c["pi"] + shift / PI_STEP)) % 64
+    # ---- the landing figures' sub-eye centres (benches/lane_landing.py) ----
+    centres_v = _landing().vertical_centres(t, v_rx, symbols, UI, t_first, [e["centre_t"] for e in eyes],
+                                            [parity["ck"], parity["ckb"]])
     report = {
+        "subeye_centres_v": centres_v.tolist(),
         "t_first_rx_s": t_first, "delay_tx_s": d_tx, "delay_rx_s": d_rx,
         "eye_centre_in_ui_s": centre, "eye_centres_s": [e["centre_t"].tolist() for e in eyes],
         "ck_rise_in_ui_s": phases["ck"], "ckb_rise_in_ui_s": phases["ckb"],
@@ -1462,7 +1466,11 @@ def run(args):
         key = seg_info["name"][len("lane_"):]
         figures[f"tstep_{key}_ps"] = seg_info["tstep"] * 1e12
         figures[f"cpu_lane_{key}_s"] = spice_cpu(folder / f"{seg_info['name']}.log")
-    threshold_report(report, read_taps(folder / f"{infos[0]['name']}.log"), c)
+    taps = read_taps(folder / f"{infos[0]['name']}.log")
+    threshold_report(report, taps, c)
+    # ---- the trained codes against the transistor eye's centres (benches/lane_landing.py) ----
+    if params is not None:
+        figures.update(_landing().figures(report, taps, params.aperture_s))
     report["corner"] = corner
     report["when"] = datetime.date.today().isoformat()
     report["joins_s"] = joins_summary(joins)
@@ -1486,8 +1494,16 @@ def run(args):
                             "model_width_at_threshold_ui", "lane_height_mv",
                             "lane_width_at_threshold_ui", "neighbour_rank",
                             "neighbour_worst_alignment", "neighbour_worst_height_mv",
-                            "neighbour_bench_height_mv", "tstep_a_ps", "tstep_b_ps",
+                            "neighbour_bench_height_mv", "landing_pi_ps", "landing_pi_codes",
+                            "landing_threshold_mv", "landing_threshold_codes", "tstep_a_ps", "tstep_b_ps",
                             "cpu_char_s", "cpu_train_s", "cpu_lane_a_s", "cpu_lane_b_s"))
+
+
+def _landing():
+    """benches/lane_landing.py, the landing figures (loaded beside this file)."""
+    sys.path.insert(0, str(Path(__file__).resolve().parent))
+    import lane_landing
+    return lane_landing
 
 
 def joins_summary(joins):

@@ -2184,6 +2184,15 @@ def ctle_stage(folder, header, netlist, vdd):
         entry, figs = ctle_code_stage(curve, t, w["v(pad)"], w["v(slin)"], f"ctle: code {code}")
         entries.append(dict(entry, code=code))
         fig.update({f"ctle_k{code}_{name[5:]}": value for name, value in figs.items()})
+    # ---- the level steps (model/ctle_levels.py): each code's steps at a low and a high pad
+    # level beside this part's own, in the parameter file's ctle.codes[i].levels ----
+    from model import ctle_levels
+    levels, level_figs = ctle_levels.level_stage(folder, header, netlist, vdd, nodes if CTLE_NODESETS else {},
+                                                 curve, entries, char=sys.modules[__name__])
+    for entry in entries:
+        entry["levels"] = levels[entry["code"]]
+    fig.update(level_figs)
+    # ---- end of the level steps ----
     return {"codes": entries}, fig
 
 
@@ -2602,12 +2611,20 @@ def _part_json(name, value):
     if name == "ctle":
         out = {"codes": [{"code": int(e["code"]), "in_v": _rounded(e["in_v"], 6), "out_v": _rounded(e["out_v"], 6),
                           "dt_s": e["dt_s"], "t0_s": e["t0_s"], "step": _rounded(e["step"], 5),
-                          "step_from_v": _rounded(e["step_from_v"], 6), "step_to_v": _rounded(e["step_to_v"], 6)}
+                          "step_from_v": _rounded(e["step_from_v"], 6), "step_to_v": _rounded(e["step_to_v"], 6),
+                          # the level steps (model/ctle_levels.py)
+                          "levels": ctle_levels_json(e["levels"])}
                          for e in value["codes"]]}
         if "note" in value:
             out = {"note": value["note"], **out}
         return out
     raise CharacteriseError(f"no part {name}")
+
+
+def ctle_levels_json(levels):
+    """The ctle entry's level steps as the parameter file holds them (model/ctle_levels.py)."""
+    from model import ctle_levels
+    return ctle_levels.levels_json(levels, _rounded)
 
 
 KEY_ORDER = ("format", "generator", "run", "corner", "vdd_v", "temp_c", "wire_wck_scale", "ui_s",

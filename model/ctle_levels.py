@@ -48,8 +48,8 @@ import numpy as np
 # 27 % of its step 25 ps after the pad's edge, where its fall back had undershot by 11 %; the
 # high level's response is near the middle's (its step at 400 ps within 0.3 % of the
 # middle's at ss, every code).
-LEVELS = (("low", 0.0, 0.50e-9, 0.95e-9), ("high", 0.50, 0.50e-9, 0.95e-9))
-LEVEL_STEP_EMF_V = 0.08       # V of EMF: the pad moves by 40 mV at res_scale 1
+LEVELS = (("low", 0.0, 0.04, 0.50e-9, 0.95e-9), ("high", 0.50, 0.54, 0.50e-9, 0.95e-9))
+LEVEL_EDGE_S = 80e-12         # s, 0-100 %: the source's edges
 LEVEL_T_RISE = 0.05e-9        # s: the rising edge starts
 LEVEL_PRE = 0.04e-9           # s of the fit window before the first edge starts
 LEVEL_FIT_S = 0.4e-9          # s of a symmetric level's fitted step (then the middle step's tail)
@@ -60,8 +60,14 @@ LEVEL_TAIL_TOL = 0.05         # a level's step where its fit ends against the mi
 LEVEL_NAMES = tuple(level[0] for level in LEVELS)
 
 
+_CHAR = []
+
+
 def _char():
-    # model/characterise.py's helpers (imported when needed: that module calls this one)
+    """model/characterise.py's module: the one that called level_stage (as a script it is
+    __main__, whose CharacteriseError is the one its command catches), else imported."""
+    if _CHAR:
+        return _CHAR[-1]
     from model import characterise
     return characterise
 
@@ -78,8 +84,8 @@ def level_deck(folder, header, netlist, vdd, code, nodes, name="ctle_levels"):
     ports = [p.lower() for p in ch.netlist_ports(netlist, "ctle")]
     if not all(p in ports for p in ("pk0", "pk1")):
         raise ch.CharacteriseError("ctle levels: the cell has no peaking pins pk0, pk1")
-    edge = st.EDGE * 1e12
-    a = LEVEL_STEP_EMF_V
+    edge = LEVEL_EDGE_S * 1e12
+    a = LEVELS[0][2] - LEVELS[0][1]
     out = ch._deck_head(f"receive CTLE: the step at each pad level, peaking code {code}", header, netlist)
     out += ["* the line's 50 ohm into the DRAM pad and its 200 fF; the level's source in series with",
             "* the edges' source (its PWL set by alter for each level); then the DRAM end as rx has it",
@@ -87,7 +93,7 @@ def level_deck(folder, header, netlist, vdd, code, nodes, name="ctle_levels"):
     t_r = LEVEL_T_RISE * 1e12
     # the edges' PWL is set for each level's transient by alter (each its own fall time)
     out += [f"Vs_pad s_pad s_lvl DC 0 PWL(0 0 {t_r:g}p 0 {t_r + edge:g}p {a:g} "
-            f"{LEVELS[0][2] * 1e12:g}p {a:g} {LEVELS[0][2] * 1e12 + edge:g}p 0)",
+            f"{LEVELS[0][3] * 1e12:g}p {a:g} {LEVELS[0][3] * 1e12 + edge:g}p 0)",
             "Rs_pad s_pad pad 50", "Cpad pad 0 {200f*cap_scale}"]
     ch._rx_end(out, netlist, pad="pad")
     out += ch._nodeset_lines({**ch._rx_end_nodes(vdd), **(nodes or {})})
@@ -96,10 +102,11 @@ def level_deck(folder, header, netlist, vdd, code, nodes, name="ctle_levels"):
     out += [".control", f"* peaking code {code}: pk0 {bits[0]}, pk1 {bits[1]}",
             f"alter vpk0 dc = {vdd * bits[0]:g}", f"alter vpk1 dc = {vdd * bits[1]:g}"]
     data, stops = {}, {}
-    for level, emf, t_fall, stop in LEVELS:
+    for level, emf, emf_top, t_fall, stop in LEVELS:
         data[level], stops[level] = folder / f"{name}_k{code}_{level}.txt", stop
+        a = emf_top - emf
         pwl = f"[ 0 0 {t_r:g}p 0 {t_r + edge:g}p {a:g} {t_fall * 1e12:g}p {a:g} {t_fall * 1e12 + edge:g}p 0 ]"
-        out += [f"* level {level}: the source at {emf:g} V, then {emf + a:g} V and back",
+        out += [f"* level {level}: the source at {emf:g} V, then {emf_top:g} V and back",
                 f"alter vs_lvl dc = {emf:g}", f"alter @vs_pad[pwl] = {pwl}",
                 f"tran 1p {stop * 1e12:g}p 0 {LEVEL_TSTEP * 1e12:g}p",
                 "rusage tranpoints traniter totiter trantime",
@@ -128,7 +135,11 @@ def splice(fitted, middle, dt, fit_s=LEVEL_FIT_S, taper_s=LEVEL_TAPER_S):
     return out
 
 
-def fit_directional(x_rise, x_fall, y, n_rise, n_fall):
+EDGE_REF_S = 25e-12            # s: the ctle part's source edge (stimulus.EDGE), for the smoothing
+START_WEIGHT = 1e3             # the weight of each step's first sample held at 0 in the fit
+
+
+def fit_directional(x_rise, x_fall, y, n_rise, n_fall, smooth_weight):
     """The rise step (n_rise samples) and the fall step (n_fall) of one stage from one window:
     y = A(x_rise) r - A(x_fall) f (characterise.stage_matrix's form, each step held at its last
     sample beyond it), x_rise the pad's rise normalised 0 -> 1 (held at 1 after it), x_fall its
@@ -140,14 +151,17 @@ def fit_directional(x_rise, x_fall, y, n_rise, n_fall):
     a = np.hstack((ch.stage_matrix(x_rise, n_rise).toarray(), -ch.stage_matrix(x_fall, n_fall).toarray()))
     blocks = []
     for x, n in ((x_rise, n_rise), (x_fall, n_fall)):
-        weight = ch.CTLE_SMOOTH * float(np.max(np.abs(np.diff(np.concatenate(([0.0], x))))))
+        weight = smooth_weight
         d2 = np.zeros((n - 2, n))
         i = np.arange(n - 2)
         d2[i, i], d2[i, i + 1], d2[i, i + 2] = 1.0, -2.0, 1.0
         blocks.append(weight * d2)
-    reg = np.zeros((sum(b.shape[0] for b in blocks), n_rise + n_fall))
+    reg = np.zeros((sum(b.shape[0] for b in blocks) + 2, n_rise + n_fall))
     reg[:blocks[0].shape[0], :n_rise] = blocks[0]
-    reg[blocks[0].shape[0]:, n_rise:] = blocks[1]
+    reg[blocks[0].shape[0]:-2, n_rise:] = blocks[1]
+    # each step starts at 0 (no response at the instant of its input's increment): without it
+    # the first sample of a step under a slow edge is left to the noise (0.35 and -0.62 at ss)
+    reg[-2, 0] = reg[-1, n_rise] = START_WEIGHT
     with ch._OneBlasThread():
         sol = np.linalg.solve(a.T @ a + reg.T @ reg, a.T @ y)
     return sol[:n_rise], sol[n_rise:], a @ sol
@@ -206,9 +220,15 @@ def level_step(curve, t, pad, slin, middle, t_fall, stop, what="ctle levels"):
     fall_at = int(round((t_fall - grid[0]) / dt))
     x_rise = np.where(np.arange(count) < fall_at, x, 1.0)
     x_fall = np.where(np.arange(count) < fall_at, 0.0, 1.0 - x)
-    n_rise = fall_at - int(round(LEVEL_PRE / dt))
-    n_fall = count - fall_at
-    r, f, fitted = fit_directional(x_rise, x_fall, y, n_rise, n_fall)
+    # each step as long as its edge's data reach past the edge's end (the rest is the middle's)
+    ramp = int(round(LEVEL_EDGE_S / dt))
+    n_rise = fall_at - int(round(LEVEL_PRE / dt)) - ramp
+    n_fall = count - fall_at - ramp
+    # the smoothing of the ctle part's fit under its 25 ps edges (CTLE_SMOOTH times the largest
+    # input increment a sample, 1/25 of the step), held for these slower edges: scaled by their
+    # own increments it fell 3.2-fold and left the steps' first 20 ps to the noise (a fall step
+    # through 0.5 at 0.8 ps, ss, code 3)
+    r, f, fitted = fit_directional(x_rise, x_fall, y, n_rise, n_fall, ch.CTLE_SMOOTH * dt / EDGE_REF_S)
     steps = {}
     for edge, s in (("rise", r), ("fall", f)):
         k = s.size - 1
@@ -226,7 +246,7 @@ def level_step(curve, t, pad, slin, middle, t_fall, stop, what="ctle levels"):
     for edge in ("rise", "fall"):
         if not _step_figures(fig, f"{edge}_", steps[edge], dt):
             raise ch.CharacteriseError(f"{what}: the fitted {edge} step does not rise through 0.5 from below")
-    entry = {"pad_v": low, "step_from_v": low, "step_to_v": high,
+    entry = {"pad_v": 0.5 * (low + high), "step_from_v": low, "step_to_v": high,
              "dt_s": dt, "t0_s": float(middle.get("t0_s", 0.0)), "rise": steps["rise"], "fall": steps["fall"]}
     return entry, fig
 
@@ -236,17 +256,28 @@ def middle_level(entry):
     level its lower pad voltage)."""
     low, high = float(entry["step_from_v"]), float(entry["step_to_v"])
     step = np.asarray(entry["step"], float)
-    return {"pad_v": low, "step_from_v": low, "step_to_v": high, "dt_s": float(entry["dt_s"]),
+    return {"pad_v": 0.5 * (low + high), "step_from_v": low, "step_to_v": high, "dt_s": float(entry["dt_s"]),
             "t0_s": float(entry["t0_s"]), "rise": step, "fall": step.copy()}
 
 
-def level_stage(folder, header, netlist, vdd, nodes, curve, entries):
+def level_stage(folder, header, netlist, vdd, nodes, curve, entries, char=None):
     """The level steps of every peaking code: ({code: [low, middle, high] entries}, figures).
 
     nodes: {code: {node: V}} (characterise.ctle_code_nodes); curve: the static curve (in_v,
     out_v); entries: the ctle part's entries, one a code ('code', 'step', 'dt_s', 't0_s',
     'step_from_v', 'step_to_v'). One deck a code (level_deck), run through the ctle part's
-    runner (ebbquad.spicerun); its figures are named ctle_kK_level_LEVEL_* for code K."""
+    runner (ebbquad.spicerun); its figures are named ctle_kK_level_LEVEL_* for code K. char:
+    the characterisation's module (model/characterise.py as the caller runs it), or None."""
+    if char is not None:
+        _CHAR.append(char)
+    try:
+        return _level_stage(folder, header, netlist, vdd, nodes, curve, entries)
+    finally:
+        if char is not None:
+            _CHAR.pop()
+
+
+def _level_stage(folder, header, netlist, vdd, nodes, curve, entries):
     ch = _char()
     from ebbquad import spicerun
     folder = Path(folder)
@@ -256,7 +287,7 @@ def level_stage(folder, header, netlist, vdd, nodes, curve, entries):
         deck, data, vectors, stops, tstop = level_deck(folder, header, netlist, vdd, code, nodes.get(code))
         ch._run(deck, tstop, folder, deck.stem)
         found = {}
-        for level, _, t_fall, stop in LEVELS:
+        for level, _, _, t_fall, stop in LEVELS:
             t, w = spicerun.read_wrdata(data[level], vectors)
             if t[-1] < stop * (1 - 1e-6):
                 raise ch.CharacteriseError(f"ctle levels: code {code}, level {level}: the transient ends at "

@@ -11,7 +11,7 @@ import pytest
 from scipy import signal
 
 from ebbquad import spicerun
-from model import characterise as ch
+from model import characterise as ch, ctle_levels as cl
 from model.characterise import CharacteriseError
 from model.rx import cascade
 from model.tx import Step
@@ -70,7 +70,30 @@ def fake_run(tmp_path, stage=None, gain_scale=1.0, drift_v=0.0, points=None, tru
     return "\n".join(lines) + "\n", data
 
 
-def run_part(tmp_path, monkeypatch, ports="in out pk0 pk1 vdd vss", one_deck=False, **kw):
+def level_source(t, emf, emf_top, t_fall):
+    """A level deck's source EMF against time (model/ctle_levels.py: the level's EMF, an edge of
+    LEVEL_EDGE_S up at LEVEL_T_RISE and back at t_fall)."""
+    e = cl.LEVEL_EDGE_S
+    return np.interp(t, [0, cl.LEVEL_T_RISE, cl.LEVEL_T_RISE + e, t_fall, t_fall + e],
+                     [emf, emf, emf_top, emf_top, emf])
+
+
+def fake_level_data(deck, stages, gain=None):
+    """Write the data files of a level deck (ctle_levels.level_deck) as a stage of `curve` and
+    step stages[level] (an lti of DC gain 1) would give them: the pad, the source halved through
+    PAD_TAU; slin, curve(pad) through the stage (times `gain` if given)."""
+    code = int(deck.stem.rsplit("_k", 1)[1])
+    for level, emf, emf_top, t_fall, stop in cl.LEVELS:
+        t = np.arange(0, stop + 0.5e-12, 0.5e-12)
+        low = 0.5 * emf
+        pad = low + signal.lsim(signal.lti([1], [PAD_TAU, 1]), 0.5 * level_source(t, emf, emf_top, t_fall) - low, t)[1]
+        lti = stages(level, code)
+        slin = curve(pad[0]) + (gain or 1.0) * signal.lsim(lti, curve(pad) - curve(pad[0]), t)[1]
+        rows = [f"{a:.12e} {b:.12e} {a:.12e} {c:.12e}" for a, b, c in zip(t, pad, slin)]
+        (deck.parent / f"{deck.stem}_{level}.txt").write_text(" time v(pad) time v(slin)\n" + "\n".join(rows) + "\n")
+
+
+def run_part(tmp_path, monkeypatch, ports="in out pk0 pk1 vdd vss", one_deck=False, level_stages=None, **kw):
     """ctle_stage on the fake run: (the reset code's entry, figures, the whole section)."""
     log, data = fake_run(tmp_path, **kw)
     netlist = tmp_path / "cells.spice"
@@ -88,6 +111,10 @@ def run_part(tmp_path, monkeypatch, ports="in out pk0 pk1 vdd vss", one_deck=Fal
         def run(deck, tstop, folder, name):
             code = int(name.rsplit("_k", 1)[1])
             assert 'v(slin)=0.19' in deck.read_text()        # the code's nodesets are in its deck
+            if name.startswith("ctle_levels"):
+                # the level steps' deck (model/ctle_levels.py): the code's own stage at every level
+                fake_level_data(deck, level_stages or (lambda level, k: ctle_lti(FZ[k])))
+                return ""
             return "\n".join(line for line in log.splitlines() if line.split()[1] == str(code)) + "\n"
 
         monkeypatch.setattr(ch, "_run", run)

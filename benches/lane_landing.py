@@ -1,0 +1,157 @@
+"""Where the trained codes land on the transistor lane's eye: the lane bench's landing figures.
+
+The lane bench (benches/lane.py) runs the transistor lane on the codes that the RTL's training
+found on the model, and its report gives the eye centre and the codes nearest it. This module
+turns that into four printed figures (reported figures, no row of the specification):
+
+    landing_pi_ps        the trained PI phase's distance from the transistor eye's horizontal
+                         centre, the worst of the two clocks (the larger magnitude, signed):
+                         each clock's eye centre (the mean of its three sub-eyes' centres,
+                         measure.subeyes' centre_t, as the lane report's "eye centre") less its
+                         sampling instant, its rising 50 % crossing at the slicers plus the
+                         slicer's aperture (the characterisation's slicer part: the instant
+                         after the crossing at which a slicer decides; the model's training
+                         centres these instants), both within the UI from the symbol grid at
+                         the slicer input, wrapped into -UI/2 .. UI/2; positive: the trained
+                         phase is early (the clock must move later). The lane report's "ck to
+                         move" leaves the aperture out (20.1 ps at ss).
+    landing_pi_codes     the same in PI codes (250/64 ps a code)
+    landing_threshold_mv each trained threshold's distance from the vertical centre of its
+                         transistor sub-eye (its clock's fold, at that sub-eye's centre phase:
+                         the middle between the lowest trace above it and the highest below
+                         it), the worst of the six slicers (the larger magnitude, signed):
+                         positive, the threshold lies below the centre. The sub-eye's centre
+                         phase, not its clock's instant: the vertical centre where the sub-eye
+                         is open most
+    landing_threshold_codes  the worst slicer's distance in threshold codes: the same distance
+                         over its window's mean tap step (the ladder's 32 taps of that threshold,
+                         read from the lane run's log)
+
+Every input is checked: a missing or non-finite value, a report of the wrong shape, a window
+of taps that does not rise raise LandingError (the bench then prints no landing figure and
+fails as for any unmeasured figure). Units: s, V in; ps, mV and codes out.
+"""
+
+import math
+
+import numpy as np
+
+UI_S = 125e-12
+PI_STEP_S = 250e-12 / 64
+TAPS = 96
+WINDOW = 32
+
+
+class LandingError(ValueError):
+    """The landing figures can't be measured from the given inputs."""
+
+
+def _finite(name, value, shape):
+    try:
+        a = np.array(value, dtype=float)
+    except (TypeError, ValueError):
+        raise LandingError(f"{name}: not numbers") from None
+    if a.shape != shape:
+        raise LandingError(f"{name}: shape {list(a.shape)}, not {list(shape)}")
+    if not np.all(np.isfinite(a)):
+        raise LandingError(f"{name}: a value is not finite")
+    return a
+
+
+def vertical_centres(t, v, symbols, ui, t_first, centres_t, parities):
+    """(2, 3) V: each clock's sub-eyes' vertical centres at their own centre phases.
+
+    t, v: the waveform at the slicer input; symbols: the symbol of each UI, symbol k on
+    [t_first + k*ui, t_first + (k+1)*ui); centres_t: (2, 3) s, each clock's sub-eyes' centre
+    phases within the UI (measure.subeyes' centre_t); parities: the two clocks' symbol parities
+    (the UIs of symbols k with k % 2 == parity, as measure.subeyes folds them). Sub-eye j's
+    centre: the middle between the lowest sample of the symbols above j and the highest of
+    those at or below j, at its centre phase."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    symbols = np.asarray(symbols)
+    centres = _finite("centres_t", centres_t, (2, 3))
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2 or not np.all(np.isfinite(v)) or np.any(np.diff(t) <= 0):
+        raise LandingError("the waveform must be finite samples at rising times")
+    if symbols.ndim != 1 or symbols.size == 0 or not np.all(np.isin(symbols, (0, 1, 2, 3))):
+        raise LandingError("symbols must be a list of 0..3")
+    if t_first < t[0] or t_first + symbols.size * ui > t[-1]:
+        raise LandingError("the symbols' UIs do not lie inside the waveform")
+    out = np.zeros((2, 3))
+    for c, parity in enumerate(parities):
+        if parity not in (0, 1):
+            raise LandingError(f"parity {parity!r} is not 0 or 1")
+        k = np.arange(symbols.size)
+        k = k[k % 2 == parity]
+        for j in range(3):
+            samples = np.interp(t_first + k * ui + centres[c, j], t, v)
+            above, below = symbols[k] > j, symbols[k] <= j
+            if not above.any() or not below.any():
+                raise LandingError(f"sub-eye {j} of clock {c} has no symbol on one of its sides")
+            out[c, j] = 0.5 * (samples[above].min() + samples[below].max())
+    return out
+
+
+def _worst(values):
+    """(index, value) of the largest magnitude (the first of equal ones)."""
+    values = np.asarray(values, float)
+    i = int(np.argmax(np.abs(values)))
+    return i, float(values[i])
+
+
+def pi_landing(centres_t, instants_s, ui=UI_S):
+    """(distances (2,) s, worst clock, its distance s): each clock's mean sub-eye centre less its
+    instant, wrapped into [-ui/2, ui/2)."""
+    centres = _finite("the eye centres", centres_t, (2, 3))
+    instants = _finite("the clocks' instants", instants_s, (2,))
+    d = (centres.mean(axis=1) - instants + ui / 2) % ui - ui / 2
+    c, worst = _worst(d)
+    return d, c, worst
+
+
+def threshold_landing(centres_v, thresholds_v, codes, taps):
+    """(distances (6,) V, in codes (6,), worst slicer, its V, its codes) for slicers 0..5 (0..2 on
+    ck, 3..5 on ckb; slicer k's sub-eye k % 3 of its clock): the sub-eye's vertical centre less
+    the threshold, and that over the mean tap step of the threshold's window of taps."""
+    centres = _finite("the sub-eyes' vertical centres", centres_v, (2, 3))
+    th = _finite("the thresholds", thresholds_v, (6,))
+    taps = _finite("the ladder's taps", taps, (TAPS,))
+    if len(codes) != 6 or any(isinstance(c, bool) or not isinstance(c, (int, np.integer)) or not 0 <= c < WINDOW
+                              for c in codes):
+        raise LandingError(f"the threshold codes must be six codes 0..31, not {codes!r}")
+    mv, cd = np.zeros(6), np.zeros(6)
+    for k in range(6):
+        window = taps[WINDOW * (k % 3): WINDOW * (k % 3 + 1)]
+        steps = np.diff(window)
+        if np.any(steps <= 0):
+            raise LandingError(f"the taps of threshold {k % 3} do not rise")
+        mv[k] = centres[k // 3, k % 3] - th[k]
+        cd[k] = mv[k] / float(steps.mean())
+    k, worst = _worst(mv)
+    return mv, cd, k, worst, float(cd[k])
+
+
+def figures(report, taps, aperture_s):
+    """The landing figures (see the module's docstring) from the lane bench's report (its
+    eye_centres_s, ck_rise_in_ui_s, ckb_rise_in_ui_s, subeye_centres_v, thresholds_even_v,
+    thresholds_odd_v, threshold_codes), the lane's 96 ladder taps (V) and the slicers'
+    aperture (s, the parameter file's slicer.aperture_s)."""
+    for key in ("eye_centres_s", "ck_rise_in_ui_s", "ckb_rise_in_ui_s", "subeye_centres_v",
+                "thresholds_even_v", "thresholds_odd_v", "threshold_codes"):
+        if key not in report:
+            raise LandingError(f"the lane's report has no {key}")
+    if taps is None:
+        raise LandingError("the lane's log gives no ladder taps")
+    ap = _finite("the aperture", aperture_s, ())
+    instants = _finite("the clocks' crossings", [report["ck_rise_in_ui_s"], report["ckb_rise_in_ui_s"]], (2,)) + ap
+    _, _, pi_s = pi_landing(report["eye_centres_s"], instants)
+    thresholds = list(report["thresholds_even_v"]) + list(report["thresholds_odd_v"])
+    _, _, _, th_v, th_codes = threshold_landing(report["subeye_centres_v"], thresholds,
+                                                list(report["threshold_codes"]), taps)
+    out = {"landing_pi_ps": pi_s * 1e12, "landing_pi_codes": pi_s / PI_STEP_S,
+           "landing_threshold_mv": th_v * 1e3, "landing_threshold_codes": th_codes}
+    if not all(math.isfinite(x) for x in out.values()):
+        raise LandingError("a landing figure is not finite")
+    return out
+
+
+NAMES = ("landing_pi_ps", "landing_pi_codes", "landing_threshold_mv", "landing_threshold_codes")

@@ -1,0 +1,121 @@
+"""Tests of benches/lane_landing.py: the trained codes' distances from the transistor eye's centres."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import lane_landing as ll  # noqa: E402
+
+UI = 125e-12
+
+
+def _taps(step_v=2.5e-3, centres=(0.13, 0.20, 0.28)):
+    return np.concatenate([c + (np.arange(32) - 16) * step_v for c in centres])
+
+
+def _report(**over):
+    r = {"eye_centres_s": [[60e-12, 62e-12, 64e-12], [61e-12, 61e-12, 61e-12]],
+         "ck_rise_in_ui_s": 40e-12, "ckb_rise_in_ui_s": 50e-12,
+         "subeye_centres_v": [[0.130, 0.200, 0.280], [0.131, 0.201, 0.279]],
+         "thresholds_even_v": [0.130, 0.200, 0.270], "thresholds_odd_v": [0.131, 0.203, 0.279],
+         "threshold_codes": [16, 16, 12, 16, 17, 16]}
+    r.update(over)
+    return r
+
+
+def test_known_answer():
+    f = ll.figures(_report(), _taps(), 0.0)
+    # ck: mean centre 62 ps, instant 40 ps: 22 ps early; ckb: 61 - 50 = 11 ps
+    assert f["landing_pi_ps"] == pytest.approx(22.0, abs=1e-9)
+    assert f["landing_pi_codes"] == pytest.approx(22.0 / (250 / 64), abs=1e-9)
+    # slicer 2 (ck, high): centre 280 mV, threshold 270 mV: 10 mV below, 4 codes of 2.5 mV
+    assert f["landing_threshold_mv"] == pytest.approx(10.0, abs=1e-9)
+    assert f["landing_threshold_codes"] == pytest.approx(4.0, abs=1e-9)
+
+
+def test_worst_in_both_orders():
+    # the worst clock first, then second
+    a = ll.figures(_report(ck_rise_in_ui_s=55e-12, ckb_rise_in_ui_s=30e-12), _taps(), 0.0)
+    assert a["landing_pi_ps"] == pytest.approx(31.0, abs=1e-9)          # ckb: 61 - 30
+    b = ll.figures(_report(ck_rise_in_ui_s=30e-12, ckb_rise_in_ui_s=55e-12), _taps(), 0.0)
+    assert b["landing_pi_ps"] == pytest.approx(32.0, abs=1e-9)          # ck: 62 - 30
+    # a late phase is negative, and the larger magnitude wins over a smaller positive one
+    c = ll.figures(_report(ck_rise_in_ui_s=90e-12, ckb_rise_in_ui_s=50e-12), _taps(), 0.0)
+    assert c["landing_pi_ps"] == pytest.approx(-28.0, abs=1e-9)
+    # the worst slicer on ckb, then on ck
+    d = ll.figures(_report(thresholds_even_v=[0.130, 0.200, 0.281], thresholds_odd_v=[0.131, 0.215, 0.279]), _taps(), 0.0)
+    assert d["landing_threshold_mv"] == pytest.approx(-14.0, abs=1e-9)
+    assert d["landing_threshold_codes"] == pytest.approx(-5.6, abs=1e-9)
+    e = ll.figures(_report(thresholds_even_v=[0.110, 0.200, 0.281], thresholds_odd_v=[0.131, 0.205, 0.279]), _taps(), 0.0)
+    assert e["landing_threshold_mv"] == pytest.approx(20.0, abs=1e-9)
+
+
+def test_aperture_moves_the_instant():
+    # a 20 ps aperture: ck samples at 60 ps, 2 ps before its eye's centre (62 ps); ckb at 70 ps,
+    # 9 ps after its centre (61 ps): the worst is ckb's, late
+    f = ll.figures(_report(), _taps(), 20e-12)
+    assert f["landing_pi_ps"] == pytest.approx(-9.0, abs=1e-9)
+    g = ll.figures(_report(), _taps(), -10e-12)                      # ck at 30 ps: 32 ps early
+    assert g["landing_pi_ps"] == pytest.approx(32.0, abs=1e-9)
+    with pytest.raises(ll.LandingError, match="aperture"):
+        ll.figures(_report(), _taps(), float("nan"))
+
+
+def test_wrap_across_the_ui():
+    # a centre at 5 ps and an instant at 120 ps: 10 ps early across the UI's edge, not 115 late
+    d, c, worst = ll.pi_landing([[5e-12] * 3, [5e-12] * 3], [120e-12, 118e-12])
+    assert worst == pytest.approx(12e-12, abs=1e-18) and c == 1
+
+
+def test_codes_follow_the_tap_step():
+    f = ll.figures(_report(), _taps(step_v=5e-3), 0.0)
+    assert f["landing_threshold_codes"] == pytest.approx(2.0, abs=1e-9)
+
+
+def test_vertical_centres_known_answer():
+    # a square wave of levels 0, 0.1, 0.2, 0.3 V, one symbol a UI: each sub-eye's centre at the
+    # middle of its two levels, whatever the phase inside the UI
+    symbols = np.array([0, 1, 2, 3, 1, 0, 3, 2] * 4)
+    t = np.arange(0, (symbols.size + 1) * UI, 1e-12)
+    k = np.minimum((t // UI).astype(int), symbols.size - 1)
+    v = symbols[k] * 0.1
+    out = ll.vertical_centres(t, v, symbols, UI, 0.0, [[60e-12] * 3, [30e-12] * 3], [0, 1])
+    assert np.allclose(out, [[0.05, 0.15, 0.25]] * 2)
+    # a slower level 0 on odd symbols moves only ckb's low sub-eye
+    v2 = v + np.where((symbols[k] == 0) & (k % 2 == 1), 0.02, 0.0)
+    out2 = ll.vertical_centres(t, v2, symbols, UI, 0.0, [[60e-12] * 3, [30e-12] * 3], [0, 1])
+    assert out2[0, 0] == pytest.approx(0.05) and out2[1, 0] == pytest.approx(0.06)
+
+
+@pytest.mark.parametrize("change", [
+    {"eye_centres_s": [[60e-12, 62e-12], [61e-12, 61e-12, 61e-12]]},
+    {"ck_rise_in_ui_s": float("nan")},
+    {"ckb_rise_in_ui_s": "early"},
+    {"subeye_centres_v": [[0.13, 0.2, 0.28]]},
+    {"thresholds_odd_v": [0.131, 0.203]},
+    {"threshold_codes": [16, 16, 12, 16, 17, 32]},
+    {"threshold_codes": [16, 16, 12, 16, 17]},
+])
+def test_garbled_report_fails(change):
+    with pytest.raises(ll.LandingError):
+        ll.figures(_report(**change), _taps(), 0.0)
+
+
+def test_missing_inputs_fail():
+    r = _report()
+    del r["subeye_centres_v"]
+    with pytest.raises(ll.LandingError, match="subeye_centres_v"):
+        ll.figures(r, _taps(), 0.0)
+    with pytest.raises(ll.LandingError, match="taps"):
+        ll.figures(_report(), None, 0.0)
+    with pytest.raises(ll.LandingError):
+        ll.figures(_report(), _taps()[:95], 0.0)
+    bad = _taps()
+    bad[40] = bad[39]
+    with pytest.raises(ll.LandingError, match="do not rise"):
+        ll.figures(_report(), bad, 0.0)
+    with pytest.raises(ll.LandingError):
+        ll.vertical_centres([0, 1e-9], [0, 0], [0, 1, 2, 3] * 10, UI, 0.0, [[60e-12] * 3] * 2, [0, 1])
