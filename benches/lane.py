@@ -865,11 +865,7 @@ def analyse_main(t, w, info, vdd, c, decided=None):
     mids = [0.5 * (np.max(samples[symbols == j]) + np.min(samples[symbols == j + 1])) for j in range(3)]
     shift = (centre - phases["ck"] + UI / 2) % UI - UI / 2   # ck must move this much later
     pi_new = int(round(c["pi"] + shift / PI_STEP)) % 64
-    # ---- the landing figures' sub-eye centres (benches/lane_landing.py) ----
-    centres_v = _landing().vertical_centres(t, v_rx, symbols, UI, t_first, [e["centre_t"] for e in eyes],
-                                            [parity["ck"], parity["ckb"]])
     report = {
-        "subeye_centres_v": centres_v.tolist(),
         "t_first_rx_s": t_first, "delay_tx_s": d_tx, "delay_rx_s": d_rx,
         "eye_centre_in_ui_s": centre, "eye_centres_s": [e["centre_t"].tolist() for e in eyes],
         "ck_rise_in_ui_s": phases["ck"], "ckb_rise_in_ui_s": phases["ckb"],
@@ -1470,7 +1466,7 @@ def run(args):
     threshold_report(report, taps, c)
     # ---- the trained codes against the transistor eye's centres (benches/lane_landing.py) ----
     if params is not None:
-        figures.update(_landing().figures(report, taps, params.aperture_s))
+        figures.update(_landing().run_figures(t, w["v(xlane.xrx.slin)"], frame, report, taps, params.aperture_s))
     report["corner"] = corner
     report["when"] = datetime.date.today().isoformat()
     report["joins_s"] = joins_summary(joins)

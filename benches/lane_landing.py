@@ -17,12 +17,14 @@ turns that into four printed figures (reported figures, no row of the specificat
                          move" leaves the aperture out (20.1 ps at ss).
     landing_pi_codes     the same in PI codes (250/64 ps a code)
     landing_threshold_mv each trained threshold's distance from the vertical centre of its
-                         transistor sub-eye (its clock's fold, at that sub-eye's centre phase:
-                         the middle between the lowest trace above it and the highest below
-                         it), the worst of the six slicers (the larger magnitude, signed):
-                         positive, the threshold lies below the centre. The sub-eye's centre
-                         phase, not its clock's instant: the vertical centre where the sub-eye
-                         is open most
+                         transistor sub-eye at the slicer's sampling instant (its clock's fold
+                         there: the middle between the lowest sample of the symbols above it and
+                         the highest of those at or below it), the worst of the six slicers (the
+                         larger magnitude, signed): positive, the threshold lies below the
+                         centre. At the instant, not at the sub-eye's own centre phase: the
+                         threshold decides there, and a sub-eye that slants moves its centre
+                         with the phase (at ss, run ML2, ckb's low sub-eye: 124.5 mV at its own
+                         centre, 73 ps, against 137 mV at its slicers' instant, 61 ps)
     landing_threshold_codes  the worst slicer's distance in threshold codes: the same distance
                          over its window's mean tap step (the ladder's 32 taps of that threshold,
                          read from the lane run's log)
@@ -59,11 +61,11 @@ def _finite(name, value, shape):
 
 
 def vertical_centres(t, v, symbols, ui, t_first, centres_t, parities):
-    """(2, 3) V: each clock's sub-eyes' vertical centres at their own centre phases.
+    """(2, 3) V: each clock's sub-eyes' vertical centres at the given phases.
 
     t, v: the waveform at the slicer input; symbols: the symbol of each UI, symbol k on
-    [t_first + k*ui, t_first + (k+1)*ui); centres_t: (2, 3) s, each clock's sub-eyes' centre
-    phases within the UI (measure.subeyes' centre_t); parities: the two clocks' symbol parities
+    [t_first + k*ui, t_first + (k+1)*ui); centres_t: (2, 3) s, the phase within the UI at which
+    each clock's sub-eyes are read (its sampling instant, run_figures); parities: the two clocks' symbol parities
     (the UIs of symbols k with k % 2 == parity, as measure.subeyes folds them). Sub-eye j's
     centre: the middle between the lowest sample of the symbols above j and the highest of
     those at or below j, at its centre phase."""
@@ -128,6 +130,28 @@ def threshold_landing(centres_v, thresholds_v, codes, taps):
         cd[k] = mv[k] / float(steps.mean())
     k, worst = _worst(mv)
     return mv, cd, k, worst, float(cd[k])
+
+
+def run_figures(t, v, frame, report, taps, aperture_s, ui=UI_S):
+    """figures() from the lane bench's joined run: t, v the slicer input's waveform; frame the
+    bench's frame (its lane symbols, first_prbs); report its analysis (t_first_rx_s, parity,
+    the clocks' crossings, the eye centres, thresholds and codes); the sub-eyes' vertical
+    centres are taken at each clock's sampling instant (vertical_centres) into the report as
+    subeye_centres_v."""
+    for key in ("t_first_rx_s", "parity", "ck_rise_in_ui_s", "ckb_rise_in_ui_s"):
+        if key not in report:
+            raise LandingError(f"the lane's report has no {key}")
+    t = np.asarray(t, float)
+    sent = np.asarray(frame["lane"])[int(frame["first_prbs"]):]
+    t_first = float(report["t_first_rx_s"])
+    n = min(int(np.floor((t[-1] - t_first) / ui)) - 1, sent.size)
+    ap = float(_finite("the aperture", aperture_s, ()))
+    instants = [float(report["ck_rise_in_ui_s"]) + ap, float(report["ckb_rise_in_ui_s"]) + ap]
+    parity = report["parity"]
+    centres = vertical_centres(t, v, sent[:n], ui, t_first, [[instants[0]] * 3, [instants[1]] * 3],
+                               [parity["ck"], parity["ckb"]])
+    report["subeye_centres_v"] = centres.tolist()
+    return figures(report, taps, aperture_s)
 
 
 def figures(report, taps, aperture_s):

@@ -39,7 +39,9 @@ parameter file of docs/logic_model.md ("The model"):
           slicer inputs): its static transfer (a DC sweep of the pad from below -20 mV to above
           350 mV) and its normalised step, fitted from the pad's and the output's waveforms of
           a 60 mV step up and back down in the middle of the pad's range (both edges at once),
-          so that the source's edge drops out.
+          so that the source's edge drops out; and (model/ctle_levels.py, called at the part's
+          end) its rise and fall steps at a low and a high pad level, the parameter file's
+          ctle.codes[i].levels.
 
 Each part prints its CPU time (the process that ran it, this one or a worker of SIDE_PARTS,
 and its ngspice children) as cpu_PART_s. The parts print their figures in the order above

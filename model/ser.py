@@ -77,23 +77,38 @@ class LevelDistribution:
     P(v > theta | s), (phases, 4) arrays, s the decided symbol.
     """
 
-    def __init__(self, step, table, ui, x_s, noise_v=NOISE_V, xstep=None, xlevels=None):
+    def __init__(self, step, table, ui, x_s, noise_v=NOISE_V, xstep=None, xlevels=None, pad_table=None):
         if not noise_v > 0:
             raise ValueError("the statistical error rate needs noise_v > 0")
         self.x = np.asarray(x_s, dtype=float)
         self.ui, self.noise_v = float(ui), float(noise_v)
         table = np.asarray(table, dtype=float)
+        self._levelled = isinstance(step, rx.SlicerSteps)
+        if self._levelled and pad_table is None:
+            raise ValueError("the steps of a level-following stage need the pad's table")
         i_lo = int(np.ceil((step.t0_s - self.x.max()) / ui)) - 1
         i_hi = int(np.floor((step.t_end + ui - self.x.min()) / ui)) + 1
         self.cursors = np.arange(i_lo, i_hi + 1)
         y = self.x[:, None] + self.cursors[None, :] * ui
-        pulse = step.at(y) - step.at(y - ui)                              # (T, I)
         x_values = None
         if xstep is not None:
             x_values = tx.periodic_response(xstep, xlevels, ui, self.x)     # (T, 127)
-        # the window: every value the sum can take, and WINDOW_SIGMAS noise sigmas beyond
-        low = np.minimum(pulse[:, :, None, None] * table, 0).min(axis=(2, 3)).sum(axis=1)
-        high = np.maximum(pulse[:, :, None, None] * table, 0).max(axis=(2, 3)).sum(axis=1)
+        if self._levelled:
+            # the transitions' terms: cursor i's transition from (s', s'') to (s, s'), its level
+            # change through its weighted bases, (T, I, 4, 4, 4) [.., s, s', s'']; and the base
+            # level past the window (every basis settles at 1), V[s, s'] of the oldest pair
+            pads = np.asarray(pad_table, dtype=float)
+            dV = table[:, :, None] - table[None, :, :]                          # V(s, s') - V(s', s'')
+            w = step.weights(pads[None, :, :], pads[:, :, None])                # (4, 4, 4, B)
+            g = np.stack([b.at(y) for b in step.bases], axis=-1)                # (T, I, B)
+            pulse = np.einsum("tib,spqb->tispq", g, w) * dV
+            low = np.minimum(pulse, 0).min(axis=(2, 3, 4)).sum(axis=1) + table.min()
+            high = np.maximum(pulse, 0).max(axis=(2, 3, 4)).sum(axis=1) + table.max()
+        else:
+            pulse = step.at(y) - step.at(y - ui)                              # (T, I)
+            # the window: every value the sum can take, and WINDOW_SIGMAS noise sigmas beyond
+            low = np.minimum(pulse[:, :, None, None] * table, 0).min(axis=(2, 3)).sum(axis=1)
+            high = np.maximum(pulse[:, :, None, None] * table, 0).max(axis=(2, 3)).sum(axis=1)
         if x_values is not None:
             low, high = low + x_values.min(axis=1), high + x_values.max(axis=1)
         span = WINDOW_SIGMAS * self.noise_v
@@ -124,7 +139,8 @@ class LevelDistribution:
             if self._built[b]:
                 continue
             part = slice(b * CHUNK, (b + 1) * CHUNK)
-            self._F[part] = self._chain(self._pulse[part], self._table)
+            chain = self._chain_levelled if self._levelled else self._chain
+            self._F[part] = chain(self._pulse[part], self._table)
             if self._x_values is not None:
                 self._F[part] *= self._powers(self._x_values[part]).mean(axis=2)[:, :, None]
             self._F[part] *= self._gauss
@@ -174,6 +190,45 @@ class LevelDistribution:
         if G is not None:      # the sum over the last symbol, as numpy sums 4 in a row
             F = G[:, 0] + ((G[:, 1] + G[:, 2]) + G[:, 3])
         return np.ascontiguousarray(F.transpose(1, 2, 0))
+
+    def _chain_levelled(self, terms, table):
+        """F(w) of the sum, conditioned on the decided symbol, for a level-following stage:
+        (T, K, 4). terms: (T, I, 4, 4, 4), cursor i's transition [s, s', s''] (the symbol, the
+        one before, the one before that: its level change and weights depend on all three), so
+        the chain's state is the newest two symbols (sixteen states):
+
+            F_i(s, s') = 1/4 sum_{s''} F_{i+1}(s', s'') exp(-j w term_i(s, s', s'')),
+
+        from the base level V(s, s') of the oldest pair (past the window every basis has settled
+        at 1, and the changes there add up to it) to the decided symbol d (cursor 0), then over
+        the precursors with d kept in the state; the symbols left at the end averaged."""
+        T, K = terms.shape[0], self.omega.size
+        i0 = int(np.flatnonzero(self.cursors == 0)[0])
+        dw = self.omega[0]
+
+        def powers(c):       # exp(-j w_k c) for the grid's w_k, (..., T, K) for c (..., T)
+            z = np.exp(-1j * (dw * c))
+            return np.cumprod(np.broadcast_to(z[..., None], z.shape + (K,)), axis=-1)
+
+        def factors(n):      # (s, s', s'', T, K)
+            return powers(np.moveaxis(terms[:, n], 0, -1))
+
+        F = np.broadcast_to(powers(np.broadcast_to(table[:, :, None], (4, 4, T))), (4, 4, T, K))
+        for n in range(len(self.cursors) - 1, i0 - 1, -1):
+            F = _quarter(np.einsum("pqtk,spqtk->sptk", F, factors(n)))
+        pre = list(range(i0 - 1, -1, -1))
+        if not pre:
+            return np.ascontiguousarray((_quarter(F.sum(axis=1))).transpose(1, 2, 0))
+        # the first precursor: its transition (s1, d, s'); s' averaged
+        E = factors(pre[0])
+        H = _quarter(np.einsum("dqtk,sdqtk->dstk", F, E))               # (d, s1, T, K)
+        if len(pre) == 1:
+            return np.ascontiguousarray(_quarter(H.sum(axis=1)).transpose(1, 2, 0))
+        E = factors(pre[1])
+        H = np.einsum("dptk,spdtk->dsptk", H, E)                           # (d, s2, s1, T, K)
+        for n in pre[2:]:
+            H = _quarter(np.einsum("dpqtk,spqtk->dsptk", H, factors(n)))
+        return np.ascontiguousarray(_quarter(_quarter(H.sum(axis=(1, 2)))).transpose(1, 2, 0))
 
     def _integral(self, lo, hi, rows):
         """P(lo < v < hi | s), (T, 4), for lo, hi (V) within the window, from the Fourier series;
@@ -471,6 +526,8 @@ def _lane_setup(model, lane, linear, ideal_pi, noise_v, rj_data_s, rj_wck_s, cac
     clock = rx.Clock(model.params, ideal=ideal_pi)
     tau = np.array(clock.instants(codes["pi"])) - model.skew_s[lane]
     _, step, xstep = model.stage(lane)                          # at the lane's peaking code
+    steps, _ = model.steps_of(lane)                             # its level steps
+    pads = model._pad_levels(lane, linear=linear)
     delay = eye.pad_delay(step)
     lags = eye.lag(step, tau, ui)
     x_star = tau + lags * ui                                    # in [delay, delay + UI)
@@ -478,12 +535,12 @@ def _lane_setup(model, lane, linear, ideal_pi, noise_v, rj_data_s, rj_wck_s, cac
     reach = SCAN_UI * ui + JITTER_SPAN * sigma_t + 2 * GRID_S
     x_grid = np.arange(delay - reach, delay + ui + reach + GRID_S / 2, GRID_S)
     xlevels = model._xlevels(lane)
-    key = (table.tobytes(), None if xlevels is None else xlevels.tobytes(), noise_v, codes["peaking"])
+    key = (table.tobytes(), pads.tobytes(), None if xlevels is None else xlevels.tobytes(), noise_v, codes["peaking"])
     if cache is not None and key in cache:
         dist = cache[key]
     else:
-        dist = LevelDistribution(step, table, ui, x_grid, noise_v,
-                                 xstep if xlevels is not None else None, xlevels)
+        dist = LevelDistribution(steps, table, ui, x_grid, noise_v,
+                                 xstep if xlevels is not None else None, xlevels, pad_table=pads)
         if cache is not None:
             cache[key] = dist
     thresholds = {parity: [model.ladder.volts(k, codes["thresholds"][k]) + model.offsets_v[lane, k]

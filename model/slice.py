@@ -12,9 +12,12 @@ What a call computes, lane by lane (model/README.md has the equations):
 - the DC level V_k = f_p(table[msb][lsb][de][s_k][s_{k-1}]) of each new symbol at the lane's codes:
   the DRAM pad's level (model.tx.Driver) through the receive CTLE's static curve f_p at the
   lane's peaking code p (model.rx.RxStage), and the slicer input's waveform v(t) = sum_k (V_k -
-  V_{k-1}) g_p(t - k*UI - skew - d_k): g_p the driver's step through the channel and the CTLE's
-  own normalised step at code p,
-  skew the lane's own data delay against WCK, d_k the symbol's data jitter (1 ps rms);
+  V_{k-1}) sum_b w_b(P_{k-1}, P_k) g_pb(t - k*UI - skew - d_k): g_pb the driver's step through
+  the channel and the CTLE's level step b at code p (its rise and fall steps at each
+  characterised pad level, rx.SlicerSteps), w_b the transition's weights from the pad's DC
+  levels P_{k-1}, P_k of the symbol before and of the symbol (RxStage.weights: the level steps
+  that the pad's path passes, in its direction; they sum to 1), skew the lane's own data delay
+  against WCK, d_k the symbol's data jitter (1 ps rms);
 - the neighbour DQ's crosstalk: its PRBS7 (seed "neighbour", symbol/3*0.6 V) through the
   crosstalk step at the pad and the CTLE (RxStage.xtalk), its symbol at index k being
   neighbour[(k + alignment) % 127];
@@ -33,7 +36,8 @@ lane as a level change does: the symbols sent 0.7 ns or more after it take the n
 levels, and the slots that sample them (from the first such symbol's 50 % crossing at the slicer
 input, with the new code's step) take the new code's step for every cursor: the transient of the
 equaliser's own switch is left out. A PI change across the wrap between codes 63 and 0 moves the
-received stream by one ck period (two slots).
+received stream by one ck period (two slots). The first symbol after a level or peaking change
+takes its level steps' weights from the new codes' pad levels at both ends.
 
 Cost: word() is about twenty numpy calls on 8 x 8 arrays (the history's shift, one batched
 matrix product for the slots' samples and slopes, the decisions), about 0.1 to 0.2 ms a call

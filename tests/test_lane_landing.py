@@ -119,3 +119,27 @@ def test_missing_inputs_fail():
         ll.figures(_report(), bad, 0.0)
     with pytest.raises(ll.LandingError):
         ll.vertical_centres([0, 1e-9], [0, 0], [0, 1, 2, 3] * 10, UI, 0.0, [[60e-12] * 3] * 2, [0, 1])
+
+
+def test_run_figures_read_the_centres_at_the_sampling_instants():
+    """A waveform whose level 3 rises late within the UI on ck's symbols (0.30 V before 60 ps,
+    0.32 V after): ck's high sub-eye centre is 0.25 V at an instant before 60 ps and 0.26 V
+    after it; the aperture moves the instant across."""
+    symbols = np.array([0, 1, 2, 3, 1, 0, 3, 2] * 6)
+    dt = 0.5e-12
+    t = np.arange(0, (symbols.size + 2) * UI, dt)
+    k = np.minimum((t // UI).astype(int), symbols.size - 1)
+    phase = t - k * UI
+    v = symbols[k] * 0.1 + np.where((symbols[k] == 3) & (k % 2 == 0) & (phase >= 60e-12), 0.02, 0.0)
+    frame = {"lane": [0, 0] + symbols.tolist(), "first_prbs": 2}
+    report = dict(_report(), t_first_rx_s=0.0, parity={"ck": 0, "ckb": 1},
+                  ck_rise_in_ui_s=50e-12, ckb_rise_in_ui_s=50e-12,
+                  thresholds_even_v=[0.05, 0.15, 0.25], thresholds_odd_v=[0.05, 0.15, 0.25])
+    early = ll.run_figures(t, v, frame, dict(report), _taps(), 0.0)
+    assert early["landing_threshold_mv"] == pytest.approx(0.0, abs=1e-9)
+    late = dict(report)
+    f = ll.run_figures(t, v, frame, late, _taps(), 20e-12)
+    assert f["landing_threshold_mv"] == pytest.approx(10.0, abs=1e-9)       # ck's high: 0.26 - 0.25
+    assert late["subeye_centres_v"][1] == pytest.approx([0.05, 0.15, 0.25])
+    with pytest.raises(ll.LandingError, match="parity"):
+        ll.run_figures(t, v, frame, {k: x for k, x in report.items() if k != "parity"}, _taps(), 0.0)

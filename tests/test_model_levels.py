@@ -261,3 +261,70 @@ def test_the_file_gives_the_stage_its_levels():
     assert np.allclose(s.levels_pad_v, [e.pad_v for e in p.ctle[2].levels])
     assert len(s.bases) == 2 * len(p.ctle[2].levels)
     assert np.array_equal(s.rises[0].samples, p.ctle[2].levels[0].rise)
+
+
+# ------------------------------------------------------------------- the error rate (ser)
+
+def _short_steps():
+    """A level-dependent stage on a short channel: f(V) = V, levels 0, 0.15, 0.3 V, each basis
+    a two-tap step (about 60 % in its own UI, the rest in the next) with its own delay."""
+    def tap(delay, a=0.6):
+        t = 0.25e-12 * np.arange(int(0.5e-9 / 0.25e-12))          # short: few cursors to enumerate
+        return tx.Step(0.25e-12, 0.0, np.interp(t, [0, delay, delay + 30e-12, delay + UI, delay + UI + 30e-12, 0.5e-9],
+                                                [0, 0, a, a, 1, 1]))
+    h = tx.Step(1e-12, 0.0, [1.0, 1.0])
+    s = linear_stage([h] * 3, [h] * 3, h=h)
+    bases = [tap(300e-12), tap(290e-12, 0.7), tap(285e-12, 0.75), tap(310e-12, 0.5), tap(295e-12), tap(288e-12, 0.8)]
+    return rx.SlicerSteps(s, bases, bases[1])
+
+
+def _enumerated(steps, table, pads, xs, thetas, cursors, sigma=2e-3):
+    """P(v < theta | s_k) [x][theta] (4,) by enumerating the symbols of every cursor (ascending:
+    the newest first), the two before the oldest (its transition's) and the base pair past it."""
+    from scipy.stats import norm
+    n = len(cursors)
+    seq = np.array(list(np.ndindex(*([4] * (n + 2)))), dtype=np.int8)
+    k = list(cursors).index(0)
+    base = table[seq[:, n], seq[:, n + 1]].astype(float)           # the base pair past the window
+    dv, wts = [], []
+    for j in range(n):
+        s, p, q = seq[:, j], seq[:, j + 1], seq[:, j + 2]
+        dv.append(table[s, p] - table[p, q])
+        wts.append(steps.weights(pads[p, q], pads[s, p]))
+    out = []
+    for x in xs:
+        g = np.array([[b.at(x + i * UI) for b in steps.bases] for i in cursors])      # (n, B)
+        v = base + sum(dv[j] * (wts[j] @ g[j]) for j in range(n))
+        out.append([np.bincount(seq[:, k], weights=norm.cdf((theta - v) / sigma), minlength=4) / 4 ** (n + 1)
+                    for theta in thetas])
+    return out
+
+
+def test_the_error_rates_chain_follows_the_level_steps():
+    """model.ser.LevelDistribution with a level-dependent stage against enumeration of every
+    symbol sequence (the three-symbol terms of the transitions), and a level-independent stage
+    against the one-step chain."""
+    from model import ser
+    steps = _short_steps()
+    pads = _pads() + 0.004 * np.arange(4)[None, :]
+    table = pads * 0.9 + 0.02
+    xs = np.array([330e-12, 360e-12, 400e-12, 428e-12])
+    dist = ser.LevelDistribution(steps, table, UI, xs, 2e-3, pad_table=pads)
+    cursors = list(dist.cursors)
+    assert len(cursors) <= 8
+    thetas = (0.05, 0.14, 0.24)
+    want = _enumerated(steps, table, pads, xs, thetas, cursors)
+    for m, theta in enumerate(thetas):
+        below = dist.cdf_below(theta)
+        for n, x in enumerate(xs):
+            big = want[n][m] > 1e-12
+            assert np.allclose(below[n][big], want[n][m][big], rtol=1e-6, atol=0), (theta, x)
+    # one step for every basis: the one-step chain's figures
+    one = steps.bases[0]
+    flat = rx.SlicerSteps(steps.stage, [one] * 6, one)
+    a = ser.LevelDistribution(flat, table, UI, xs, 2e-3, pad_table=pads)
+    b = ser.LevelDistribution(one, table, UI, xs, 2e-3)
+    for theta in (0.05, 0.14, 0.24):
+        assert np.allclose(a.cdf_below(theta), b.cdf_below(theta), atol=1e-10)
+    with pytest.raises(ValueError, match="pad's table"):
+        ser.LevelDistribution(steps, table, UI, xs, 2e-3)

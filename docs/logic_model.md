@@ -51,12 +51,16 @@ non-monotonic (PI phases) or wrong-corner file.
  "xtalk": {"dt_s": ..., "rx_v_per_v": [...]},
          # DRAM pad's response to a unit step of the neighbour's source (0 -> 1 V open circuit)
  "ctle": {"codes": [{"code": 0, "in_v": [...], "out_v": [...], "dt_s": ..., "t0_s": ...,
-                    "step": [...], "step_from_v": ..., "step_to_v": ...}, ... codes 1, 2, 3]},
+                    "step": [...], "step_from_v": ..., "step_to_v": ...,
+                    "levels": [{"pad_v": ..., "step_from_v": ..., "step_to_v": ..., "dt_s": ...,
+                                "t0_s": ..., "rise": [...], "fall": [...]}, ... 3 levels]},
+                   ... codes 1, 2, 3]},
          # the receive CTLE between the DRAM pad and the slicers (net slin) at each peaking
          # code k = pk0 + 2*pk1 (0..3, one entry each, in any order): its static curve, out_v
          # (slicer input) against in_v (pad), and its normalised step, sample n at
          # t0_s + n*dt_s after a step at its input node between the pad levels step_from_v and
-         # step_to_v
+         # step_to_v (the middle step); levels: its normalised rise and fall steps at pad
+         # levels pad_v (rising: low, middle, high), the middle level's the step above
  "pi":   {"ck_rise_s": [64], "ckb_rise_s": [64]},
          # 50 % rising crossings of ck and ckb at the slicers for each PI code, in 0 .. 250 ps
          # after the rising 50 % point of the bench's wi source (the lane bench's WCK_PHASE = 0)
@@ -117,6 +121,38 @@ What the characterisation (model/characterise.py) puts in each entry, beyond the
   equaliser before its peaking code); format 3 holds one entry a peaking code, each with its
   code, and the loader refuses formats 1 and 2, a section without "codes", a code missing, out
   of range or given twice, naming the entry as `ctle.codes[i] (code k)`.
+- `ctle.codes[i].levels` (model/ctle_levels.py, called from the ctle part): at each code, the
+  stage's steps at a low and a high pad level beside the middle step above. One deck a code
+  (nodesets at the code's own operating point, the ctle part's), two transients: the source
+  held at 0 V (the pad at 0 V) and at 0.50 V (the pad at 250 mV at res_scale 1, 273 mV at ss,
+  222 mV at ff), each from its own operating point, then an 80 ps edge up by 40 mV of EMF
+  (20 mV at the pad at res_scale 1) and back 450 ps later, to 0.95 ns. A rise step (out of the
+  level) and a fall step (back into it) are fitted together over the one window (least squares
+  on the ctle part's grid, its smoothing of the second differences, each step held at 0 at its
+  start), each over the 370 ps of its edge's data past the edge, held at its last value in the
+  fit, then in the file the middle step's tail plus their difference there tapered to 0 over
+  200 ps (its value there must lie within 0.05 of the middle step's: a level whose step has not
+  settled in the run fails). pad_v is the middle of the step's two pad levels; the middle
+  level's entry is the ctle part's step, rise and fall alike. Figures ctle_kK_level_L_* (t50,
+  peak, the fit's residual, the tails against the middle step). The loader refuses a file
+  without `levels` in any code's entry, naming it (`ctle.codes[i] (code k).levels: missing`),
+  fewer than 2 levels, pad_v not rising or outside in_v's range, and rise or fall steps that are
+  not normalised 0 -> 1.
+- The receive stage in the model (model.rx.RxStage, model/README.md): a static curve f, then a
+  stage whose step follows the pad's level. A transition of the pad from its DC level a to b
+  (the table's levels of the symbol before and of the symbol) moves the slicer input by
+  f(b) - f(a) through the step sum_j w_j r_j for a rise (b > a), sum_j w_j f_j for a fall, r_j
+  and f_j the rise and fall steps of level j, w_j the mean over the path from a to b of level
+  j's hat function (1 at its pad_v, 0 at its neighbours', linear between, 1 beyond the end
+  levels): each part of the path takes the step of the level it passes, in the transition's
+  direction, and a small step (de-emphasis) the step of its own level. The weights sum to 1, so
+  a stage whose levels all hold one step is the former form (the curve, then that step) to
+  rounding. The bit-by-bit model (Slice), the eye centre, the lane eye and the folds carry one
+  cursor set a level step (6 a code); the crosstalk goes through the middle step (a small
+  signal about the lane's level), and a symbol's delay (the slicer input's symbol grid, the lag)
+  is the middle step's. The statistical error rate (model/ser.py: margin_ui, margin_linear_ui)
+  still takes the middle step alone: its four-state chain would need sixteen states (a
+  transition's step depends on three symbols).
 - A parameter file holds exactly these keys; the run's other figures (CPU time of each part,
   checks) go to figures.json beside it in the run folder.
 
