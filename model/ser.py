@@ -65,6 +65,9 @@ RJ_WCK_S = 1e-12
 JITTER_SPAN = 8.0             # the jitter kernel reaches +-8 sigma
 SCAN_UI = 0.5                 # the margin is searched within +-SCAN_UI of the sampling instant
 CHUNK = 32                    # phases a block of the recursion (built when first needed)
+BASES_TOL = 2e-3              # a level-following stage's bases taken as their mean where they agree this
+                              # well (on the 12 ns pad step they differ by 1e-4 .. 1e-3 for ns after
+                              # the transition, a few tens of uV a cursor: their mean is used there)
 
 
 class LevelDistribution:
@@ -101,9 +104,40 @@ class LevelDistribution:
             dV = table[:, :, None] - table[None, :, :]                          # V(s, s') - V(s', s'')
             w = step.weights(pads[None, :, :], pads[:, :, None])                # (4, 4, 4, B)
             g = np.stack([b.at(y) for b in step.bases], axis=-1)                # (T, I, B)
-            pulse = np.einsum("tib,spqb->tispq", g, w) * dV
-            low = np.minimum(pulse, 0).min(axis=(2, 3, 4)).sum(axis=1) + table.min()
-            high = np.maximum(pulse, 0).max(axis=(2, 3, 4)).sum(axis=1) + table.max()
+            # from cursor m on (older), every basis's step lies within BASES_TOL of their mean
+            # at every phase: there the mean stands for them all, the transitions' terms
+            # telescope into the one-step chain's pulses (V(s, s') (g(y) - g(y - UI)), g the
+            # mean), with V(s_m, s_m+1) g(y_m) at the boundary, and only the newer cursors need
+            # the three-symbol terms (the sixteen-state chain). The error a cursor is below
+            # BASES_TOL times the level's change (0.5 mV for 0.25 V)
+            i0 = int(np.flatnonzero(self.cursors == 0)[0])
+            mean = g.mean(axis=2)
+            same = np.max(np.abs(g - mean[:, :, None]), axis=(0, 2)) < BASES_TOL    # (I,)
+            tail = np.flatnonzero(np.logical_and.accumulate(same[::-1])[::-1])
+            m = max(int(tail[0]) if tail.size else g.shape[1], i0 + 1)
+            m = min(m, g.shape[1])
+            ref = mean
+            near = np.einsum("tib,spqb->tispq", g[:, :m], w) * dV                 # (T, m, 4, 4, 4)
+            old = ref[:, m + 1:] - ref[:, m:-1] if m + 1 < g.shape[1] else np.zeros((g.shape[0], 0))
+            edge = ref[:, m] if m < g.shape[1] else None
+            pulse = (near, old, edge)
+            # the window, by v = V(cursor h's symbols) + V_m (g(y_m) - 1) + the old pulses' sum
+            # + the terms of the cursors newer than h + for h .. m-1 each transition's deviation
+            # from its settled change, dV (sum_b w_b g_b - 1): h the newest cursor from which
+            # every basis has passed half its step (bounding those cursors' terms by themselves
+            # grows the window by a level swing each, and its cost with it)
+            half = np.logical_and.accumulate((g[:, :m].min(axis=(0, 2)) >= 0.5)[::-1])[::-1]
+            h = int(np.flatnonzero(half)[0]) if half.any() else m
+            dev = near[:, h:] - dV[None, None]
+            low = (np.minimum(near[:, :h], 0).min(axis=(2, 3, 4)).sum(axis=1)
+                   + np.minimum(dev, 0).min(axis=(2, 3, 4)).sum(axis=1) + table.min())
+            high = (np.maximum(near[:, :h], 0).max(axis=(2, 3, 4)).sum(axis=1)
+                    + np.maximum(dev, 0).max(axis=(2, 3, 4)).sum(axis=1) + table.max())
+            low = low + np.minimum(old[:, :, None, None] * table, 0).min(axis=(2, 3)).sum(axis=1)
+            high = high + np.maximum(old[:, :, None, None] * table, 0).max(axis=(2, 3)).sum(axis=1)
+            if edge is not None:
+                low = low + np.minimum((edge - 1.0)[:, None, None] * table, 0).min(axis=(1, 2))
+                high = high + np.maximum((edge - 1.0)[:, None, None] * table, 0).max(axis=(1, 2))
         else:
             pulse = step.at(y) - step.at(y - ui)                              # (T, I)
             # the window: every value the sum can take, and WINDOW_SIGMAS noise sigmas beyond
@@ -139,8 +173,12 @@ class LevelDistribution:
             if self._built[b]:
                 continue
             part = slice(b * CHUNK, (b + 1) * CHUNK)
-            chain = self._chain_levelled if self._levelled else self._chain
-            self._F[part] = chain(self._pulse[part], self._table)
+            if self._levelled:
+                near, old, edge = self._pulse
+                self._F[part] = self._chain_levelled(near[part], old[part], None if edge is None else edge[part],
+                                                     self._table)
+            else:
+                self._F[part] = self._chain(self._pulse[part], self._table)
             if self._x_values is not None:
                 self._F[part] *= self._powers(self._x_values[part]).mean(axis=2)[:, :, None]
             self._F[part] *= self._gauss
@@ -191,7 +229,7 @@ class LevelDistribution:
             F = G[:, 0] + ((G[:, 1] + G[:, 2]) + G[:, 3])
         return np.ascontiguousarray(F.transpose(1, 2, 0))
 
-    def _chain_levelled(self, terms, table):
+    def _chain_levelled(self, terms, old, edge, table):
         """F(w) of the sum, conditioned on the decided symbol, for a level-following stage:
         (T, K, 4). terms: (T, I, 4, 4, 4), cursor i's transition [s, s', s''] (the symbol, the
         one before, the one before that: its level change and weights depend on all three), so
@@ -201,10 +239,15 @@ class LevelDistribution:
 
         from the base level V(s, s') of the oldest pair (past the window every basis has settled
         at 1, and the changes there add up to it) to the decided symbol d (cursor 0), then over
-        the precursors with d kept in the state; the symbols left at the end averaged."""
+        the precursors with d kept in the state; the symbols left at the end averaged. terms
+        holds the cursors newer than m (the first one whose bases agree, __init__); old, the
+        one-step pulses of the cursors older than m (T, n), whose four-state chain (as _chain's)
+        runs first; edge, g(y_m) (T,) of the boundary term V(s_m, s_m+1) g(y_m), or None when no
+        cursor's bases agree (then the sixteen states start from the oldest pair's level)."""
         T, K = terms.shape[0], self.omega.size
         i0 = int(np.flatnonzero(self.cursors == 0)[0])
         dw = self.omega[0]
+        levels = table.ravel()
 
         def powers(c):       # exp(-j w_k c) for the grid's w_k, (..., T, K) for c (..., T)
             z = np.exp(-1j * (dw * c))
@@ -213,21 +256,35 @@ class LevelDistribution:
         def factors(n):      # (s, s', s'', T, K)
             return powers(np.moveaxis(terms[:, n], 0, -1))
 
-        F = np.broadcast_to(powers(np.broadcast_to(table[:, :, None], (4, 4, T))), (4, 4, T, K))
-        for n in range(len(self.cursors) - 1, i0 - 1, -1):
-            F = _quarter(np.einsum("pqtk,spqtk->sptk", F, factors(n)))
+        if edge is None:
+            F = np.broadcast_to(powers(np.broadcast_to(table[:, :, None], (4, 4, T))), (4, 4, T, K))
+        else:
+            # the old cursors' four-state chain (oldest first, the state the symbol just taken)
+            F4 = None
+            for n in range(old.shape[1] - 1, -1, -1):
+                z = np.exp(-1j * (dw * (old[:, n, None] * levels[None, :])))          # (T, 16)
+                E = np.cumprod(np.broadcast_to(z.T[:, :, None], (16, T, K)), axis=-1).reshape(4, 4, T, K)
+                if F4 is None:
+                    F4 = np.true_divide(E[:, 0] + ((E[:, 1] + E[:, 2]) + E[:, 3]), 4)
+                else:
+                    F4 = _quarter(np.einsum("ptk,sptk->stk", F4, E))
+            E = powers(edge[None, None, :] * table[:, :, None])                        # (a, b, T, K)
+            F = E if F4 is None else E * F4[None]
+        # (numpy's einsum over these five axes ran 40 times slower than the products and sums)
+        for n in range(terms.shape[1] - 1, i0 - 1, -1):
+            F = _quarter((factors(n) * F[None]).sum(axis=2))
         pre = list(range(i0 - 1, -1, -1))
         if not pre:
             return np.ascontiguousarray((_quarter(F.sum(axis=1))).transpose(1, 2, 0))
         # the first precursor: its transition (s1, d, s'); s' averaged
         E = factors(pre[0])
-        H = _quarter(np.einsum("dqtk,sdqtk->dstk", F, E))               # (d, s1, T, K)
+        H = _quarter((E.transpose(1, 0, 2, 3, 4) * F[:, None]).sum(axis=2))   # (d, s1, T, K)
         if len(pre) == 1:
             return np.ascontiguousarray(_quarter(H.sum(axis=1)).transpose(1, 2, 0))
         E = factors(pre[1])
-        H = np.einsum("dptk,spdtk->dsptk", H, E)                           # (d, s2, s1, T, K)
+        H = E.transpose(2, 0, 1, 3, 4) * H[:, None]                        # (d, s2, s1, T, K)
         for n in pre[2:]:
-            H = _quarter(np.einsum("dpqtk,spqtk->dsptk", H, factors(n)))
+            H = _quarter((factors(n)[None] * H[:, None]).sum(axis=3))
         return np.ascontiguousarray(_quarter(_quarter(H.sum(axis=(1, 2)))).transpose(1, 2, 0))
 
     def _integral(self, lo, hi, rows):
