@@ -677,3 +677,26 @@ benches/ctle.sp; the committed block's figures are in its header and docs/runs.m
   ff and q = 1 at ss (Q30), where the slicer's header says q = 1 when inp > inn; kickback onto
   the unheld inn is the likely cause, not checked. The decks that read decisions hold inn on the
   selector's 500 fF.
+
+## The receive stage at each level (docs/runs.md, "The receive stage at each level (2026-12-20)")
+- **A level's step from a fast, large step is no small signal at the bottom.** A 40 mV step out
+  of a pad at 0 V under a 25 ps edge rose 8 ps later than it fell back (ss, code 0), and steps
+  between neighbouring PAM4 levels cut the fall into 0 V: through the model the lane's level 0
+  after falls came out 13 to 18 mV too high and the smallest sub-eye closed. The lane's pad moves
+  slowly (its step 255 ps from 20 to 80 %). Fix: 20 mV steps under 80 ps edges, the fit's
+  smoothing held at the ctle part's and each step held at 0 at its start.
+- **Bounding each transition's term by itself blew up the error rate's window.** With the level
+  steps the terms of settled cursors each spanned a level swing: a 4.1 V window for a 0.47 V one,
+  23 s a block of phases against 0.45. Fix: bound their deviation from the settled change, and
+  the one-step chain over the cursors where the bases agree (1.2 s a block).
+- **Open: the level steps' cost.** About 22 to 26 CPU-s a corner more in the ctle part (ML2,
+  ML4), over the 15 meant; windows of 350 ps left the low level's fall unsettled at ss.
+- **Open: the form leaves the large-signal rise into the top level out.** Level 3 after a rise
+  from level 0 stays 13 mV below the transistor lane's at ss in the model, with or without the
+  level steps; a time-domain form of the same steps (each increment of the pad's waveform
+  through the step of its level then) holds it within 2.3 mV but is no superposition of steps,
+  which the bit-by-bit model is built on (not built). The trained high threshold lands 15 to
+  17 mV below the transistor sub-eye's centre (ML2, ML4).
+- **Found: a bench run from the worktree reads the code as it is edited.** ML1's lane ran 13
+  minutes and then failed in its agreement on a half-edited rx.py. Runs since from a copy of a
+  commit.

@@ -1614,3 +1614,65 @@ took 188.7 and 209.7, and on 2 cores that is 95 to 105 minutes at the least, nea
 120. The mismatch bench (51 .. 57 CPU-minutes) and the flow bench with its fault (21 .. 22) are
 what came in; the attempts at the mismatch bench's cost are in "Mismatch (2026-12-20)", Cost,
 and a catch of fault_layout that does not rerun the flow to its global route is not built.
+
+## The receive stage at each level (2026-12-20)
+The model's receive stage follows the pad's level (model/rx.py, model/ctle_levels.py; docs/logic_model.md,
+"The model"), on the ctle of main at commit eff9647 (before the equaliser's redesign). Runs of the
+helper "model" (IDs ML*), from the branch model; each `signoff sim` ran in a copy of the branch's
+commit named (`git archive` into /tmp with build/kit and build/logic_bin beside it), so that edits
+in the worktree did not reach a running bench (ML1 ran in the worktree itself, see below). The
+machine was shared with five other helpers: load average 10 to 21 throughout, so CPU seconds run
+high. Commands from the copy's root.
+
+### Runs
+| run | command | code | figures | CPU, wall |
+|---|---|---|---|---|
+| ML1 | `signoff sim signoff/ebb_quad.toml lane --corner ss --out build/sim/ML1_lane_ss` | eff9647 with rx.py edited during the run | the transistor lane at the training's codes of the model before this work (level 2/3, de-emphasis 1, PI 62, thresholds 22 12 5 / 22 13 7, peaking 2; C3L14's and L21's): 0 errors, subeye 39.7555 mV, 0 UI; the bench then failed (exit 1: `CtleCode` has no `levels`: rx.py had been edited under it). Its agreement, run again afterwards by benches/lane.py's agreement() of commit eff9647 on its params.json and lane_summary.json (build/ml/agree.py, not committed): agree_height_pct 11.7374, agree_width_pct 4.4066 (C3L14's to the digit) | 1,196.6 CPU-s (user 1,188.6 + system 8.0), 12:49; cpu_char_s 253.2 (ctle part 26.6), cpu_train_s 28.9 |
+| ML2 | `signoff sim signoff/ebb_quad.toml lane --corner ss --out build/sim/ML2_lane_ss` | ff88232 | trained: level 2/4, de-emphasis 1, PI 0, thresholds 25 13 5 / 25 12 6, peaking 2; 0 errors of 144; subeye_height_mv 40.2456, subeye_width_ui 0; agree_height_pct 15.3333 (model 34.07 mV, lane 40.25), agree_width_pct 8.94295 (0.3947 / 0.4335 UI); rlm_trained 0.991719, rlm_0db 0.989111, energy_pj_bit 0.663369; landing (the definition of the bench as it stands, from its data by build/ml/landing.py, not committed: the bench's own printed lines were of an earlier definition, the thresholds read at each sub-eye's own centre phase, -12.59 mV / -5.14 codes): landing_pi_ps -4.50, landing_pi_codes -1.15, landing_threshold_mv 17.02, landing_threshold_codes 6.93 (ck's high slicer: 274.4 mV against 291.4 mV) | 1,292.7 CPU-s (1,262.6 + 30.1), 16:47; cpu_char_s 293.1 (ctle part 52.6), cpu_train_s 46.4, segments 456.6 + 479.0 |
+| ML4 | `signoff sim signoff/ebb_quad.toml lane --corner tt --out build/sim/ML4_lane_tt` | 841be6a | trained: level 2/4, de-emphasis 0, PI 3, thresholds 14 13 12 / 14 13 13, peaking 2; 0 errors; subeye_height_mv 66.8199, subeye_width_ui 0.241001; agree_height_pct 0.574375 (67.20 / 66.82 mV), agree_width_pct 5.13611 (0.4521 / 0.4765 UI); rlm_trained 0.966119; landing_pi_ps -10.79, landing_pi_codes -2.76, landing_threshold_mv 15.02, landing_threshold_codes 5.82 (the high slicer, 306.9 mV against its centre at the instant) | 1,133.8 CPU-s (1,125.6 + 8.2), 10:49; cpu_char_s 283.1 (ctle part 49.0), cpu_train_s 45.7 |
+
+### The level steps: the design runs behind the method (on ML1's ss lane)
+`build/ml/levels_run.py` (not committed): the level part alone (`ctle_levels.level_stage` after
+`ctle_code_nodes`) on ML1's header and cells at ss, each variant's steps put into ML1's
+params.json beside its middle steps; then benches/lane.py's agreement() on ML1's transistor lane
+at ML1's codes (build/ml/agree.py), and the slicer input at every PRBS symbol's own eye centre,
+model against transistors (build/ml/samples.py; neither committed). What was compared is the
+form's fit to one transistor lane; the variant kept is the one whose steps are small-signal
+steps (20 mV at the pad) under edges like the lane's pad (slow: the DRAM pad's step runs 723 ps
+from 10 to 90 %, 255 ps from 20 to 80 % at ss), and its cost:
+| variant | levels (pad, ss) | agree height / width on ML1 | rms at the eye centres | mean error, level 0 after a fall from 3 / level 3 after a rise from 0 | level part, CPU-s (4 codes) |
+|---|---|---|---|---|---|
+| the middle step alone (ML1's model) | 131 .. 196 mV | 11.74 / 4.41 % | 9.36 mV | -15.9 / -14.2 mV | - |
+| 40 mV steps, 25 ps edges, levels at the step's lower pad level | 0, 131, 273 mV | 27.52 / 21.51 % | 6.30 mV | -6.4 / -11.3 mV | 24.1 |
+| steps between neighbouring PAM4 levels, 25 ps edges | 0 .. 98, 180 .. 273 mV | 37.71 / 100 % (closed) | 8.82 mV | +12.6 / -6.8 mV | 21.7 |
+| 20 mV, 25 ps edges | 0 .. 22, 273 .. 295 mV | 19.00 / 23.19 % | 6.20 mV | -6.8 / -11.9 mV | not run alone (the next row's run without its 55 mV level) |
+| 20 mV, 25 ps edges, a fourth level | the same and 55 .. 76 mV | 16.13 / 16.68 % | 6.33 mV | -8.1 / -11.1 mV | 32.8 |
+| **20 mV, 80 ps edges (kept)** | 0 .. 22, 273 .. 295 mV | **16.29 / 14.91 %** | 7.19 mV | -10.2 / -13.4 mV | 19.9 |
+| the kept steps in a time-domain form (not built) | | 4.24 / 8.53 % | 7.45 mV | -15.1 / -2.3 mV | |
+At ss, code 2, the small-signal steps' 50 % points (the kept variant): 41.5 ps rising out of the
+pad at 0 V, 39.2 ps falling back, 26.6 ps for the middle step, 23.0 and 23.9 ps at 273 mV (the
+issue's AC table: 31 / 18 / 17 ps 10-90 % at code 3). The 40 mV steps at the bottom were not
+small signals (their rise and fall there differed by 8 ps in their 50 % points), the steps
+between PAM4 levels under 25 ps edges still less so (the fall into 0 V cut, a model level 0
+17 mV above the lane's after falls); under 80 ps edges the fit needed the smoothing held at the
+ctle part's (scaled by the slower edge's increments it fell 3.2-fold and a fall step crossed
+0.5 at 0.8 ps, code 3) and each step held at 0 at its start. The time-domain form (each
+increment of the model's own pad waveform through the step of the pad's level at that instant,
+the curve applied to the waveform: build/ml/ltv.py, not committed) agreed best, but it is not a
+superposition of steps a symbol, which the bit-by-bit model, the eye centre and the error rate
+are built on; the same form with the middle step alone gave 19.05 / 9.44 % (10.37 mV rms).
+
+### Cost
+The level part: one deck a code (an operating point from the code's nodesets and two 0.95 ns
+transients at a 2 ps largest step), the fits dense on one BLAS thread. 19.9 to 24.1 CPU-s for
+the four codes at ss in the scratch runs (load 16 to 21); in the lane benches the ctle part took
+52.6 (ML2, ss) and 49.0 CPU-s (ML4, tt) against ML1's 26.6: about 22 to 26 CPU-s more a corner,
+above the 15 CPU-s meant for it. Tried for it: windows of 350 ps (0.75 ns transients): the low
+level's fall at code 0 had not settled (its step 0.11 from the middle step's at 349 ps) and was
+refused; one window for both edges of a level with the middle step's tail past 400 ps: the fit
+was not determined (a step at 400 ps 0.25 from the middle's). The training (the RTL on the
+Slice) took 46.4 and 45.7 CPU-s against 28.9: the Slice's word() ran 0.263 ms a call against
+0.119 and run() 0.065 ms a word against 0.027 (3000 and 20000 words on the synthetic file, one
+BLAS thread, build/ml/speed.py, not committed): its cursors are six sets a code. The error
+rate's chain (model/ser.py) on a level-following stage: 1.2 s a block of 32 phases against
+0.39 s (the one-step chain's) on ML1's ss file at code 2.
