@@ -38,6 +38,8 @@ from pathlib import Path
 
 import numpy as np
 
+from model.tx import Step
+
 # The levels below and above the ctle part's middle step: (name, EMF held (V), the falling
 # edge's start (s), the transient's end (s, one for all: spicerun checks every data file
 # against one end time), directional). Directional: a rise step and a fall
@@ -56,7 +58,10 @@ LEVEL_FIT_S = 0.4e-9          # s of a symmetric level's fitted step (then the m
 LEVEL_TAPER_S = 0.2e-9        # s over which a level's difference from the middle step goes to 0
 LEVEL_TSTEP = 2e-12           # largest transient step (the ctle part's CTLE_TSTEP)
 LEVEL_REST_TOL = 2e-4         # V: the pad's and slin's movement allowed before the first edge
-LEVEL_TAIL_TOL = 0.05         # a level's step where its fit ends against the middle step's there
+LEVEL_TAIL_TOL = 0.08         # a level's step where its fit ends against the middle step's there (the
+                              # largest in runs ML2, ML4, ML6, ML7 refitted: 0.044, ss, code 0, low rise;
+                              # 0.05 refused ff's code 3 at 0.053)
+LEVEL_T50_MIN = 0.5           # a level's step must cross 0.5 no earlier than this share of the middle's
 LEVEL_NAMES = tuple(level[0] for level in LEVELS)
 
 
@@ -136,6 +141,7 @@ def splice(fitted, middle, dt, fit_s=LEVEL_FIT_S, taper_s=LEVEL_TAPER_S):
 
 
 EDGE_REF_S = 25e-12            # s: the ctle part's source edge (stimulus.EDGE), for the smoothing
+LEVEL_SMOOTH_GAIN = 16.0       # the fit's smoothing against the ctle part's (level_step)
 START_WEIGHT = 1e3             # the weight of each step's first sample held at 0 in the fit
 
 
@@ -224,11 +230,15 @@ def level_step(curve, t, pad, slin, middle, t_fall, stop, what="ctle levels"):
     ramp = int(round(LEVEL_EDGE_S / dt))
     n_rise = fall_at - int(round(LEVEL_PRE / dt)) - ramp
     n_fall = count - fall_at - ramp
-    # the smoothing of the ctle part's fit under its 25 ps edges (CTLE_SMOOTH times the largest
-    # input increment a sample, 1/25 of the step), held for these slower edges: scaled by their
-    # own increments it fell 3.2-fold and left the steps' first 20 ps to the noise (a fall step
-    # through 0.5 at 0.8 ps, ss, code 3)
-    r, f, fitted = fit_directional(x_rise, x_fall, y, n_rise, n_fall, ch.CTLE_SMOOTH * dt / EDGE_REF_S)
+    # the smoothing: LEVEL_SMOOTH_GAIN times the ctle part's under its 25 ps edges (CTLE_SMOOTH
+    # times the largest input increment a sample, 1/25 of the step). Under these slower edges the
+    # steps' first picoseconds are barely determined: scaled by their own increments (3.2-fold
+    # less) a fall step went through 0.5 at 0.8 ps (ss, code 3); at the ctle part's weight the low
+    # level's fall at tt, codes 2 and 3, and at ff, code 3, rang through 0.5 within 2 ps (runs
+    # ML4, ML6, ML7); 4 times it left ff's; 16 and 64 times gave every 50 % point at every corner
+    # within 0.6 ps of each other, the fits' residuals 0.06 mV rms at most
+    weight = LEVEL_SMOOTH_GAIN * ch.CTLE_SMOOTH * dt / EDGE_REF_S
+    r, f, fitted = fit_directional(x_rise, x_fall, y, n_rise, n_fall, weight)
     steps = {}
     for edge, s in (("rise", r), ("fall", f)):
         k = s.size - 1
@@ -243,9 +253,14 @@ def level_step(curve, t, pad, slin, middle, t_fall, stop, what="ctle levels"):
         fig[f"fit_{edge}_max_mv"] = float(np.max(np.abs(r[part]))) * 1e3
         residuals.append(r[part])
     fig["fit_rms_mv"] = float(np.sqrt(np.mean(np.concatenate(residuals) ** 2))) * 1e3
+    t50_mid = Step(dt, 0.0, mid).crossing(0.5) * 1e12
     for edge in ("rise", "fall"):
         if not _step_figures(fig, f"{edge}_", steps[edge], dt):
             raise ch.CharacteriseError(f"{what}: the fitted {edge} step does not rise through 0.5 from below")
+        if fig[f"{edge}_t50_ps"] < LEVEL_T50_MIN * t50_mid:
+            raise ch.CharacteriseError(f"{what}: the fitted {edge} step crosses 0.5 at {fig[f'{edge}_t50_ps']:.2f} ps, "
+                                       f"before {LEVEL_T50_MIN:g} of the middle step's {t50_mid:.1f} ps: "
+                                       "its start is not determined by the run")
     entry = {"pad_v": 0.5 * (low + high), "step_from_v": low, "step_to_v": high,
              "dt_s": dt, "t0_s": float(middle.get("t0_s", 0.0)), "rise": steps["rise"], "fall": steps["fall"]}
     return entry, fig

@@ -179,3 +179,11 @@ def test_the_whole_part_writes_three_levels_a_code(tmp_path, monkeypatch):
     out = ch._part_json("ctle", value)
     assert all(set(lv) == {"pad_v", "step_from_v", "step_to_v", "dt_s", "t0_s", "rise", "fall"}
                for e in out["codes"] for lv in e["levels"])
+
+
+def test_a_step_whose_start_is_not_determined_is_refused(tmp_path, monkeypatch):
+    """A fitted step that crosses 0.5 before half the middle step's 50 % point is refused (the
+    fit's start left to the noise): here by asking for more than the fake stage's own."""
+    monkeypatch.setattr(cl, "LEVEL_T50_MIN", 1.5)
+    with pytest.raises(CharacteriseError, match="its start is not determined"):
+        fit_level(tmp_path, lambda lv, k: tc.ctle_lti(tc.FZ[CODE]), "low")
