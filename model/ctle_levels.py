@@ -12,24 +12,32 @@ The deck (level_deck), one a peaking code: the ctle cell driven as the ctle part
 source behind the line's 50 ohm into the DRAM pad and its 200 fF, then the DRAM end of
 characterise._rx_end: rx's 50 ohm, the wire loads, six slicer inputs held in reset), the code
 pins' sources set to the code's bits, nodesets at the code's own operating point (the ctle
-part's ctle_code_nodes, which this module does not run again); two transients, one a level:
-the source held at the level's EMF, a 25 ps edge up by LEVEL_STEP_EMF_V at LEVEL_T_RISE and
-back at LEVEL_T_FALL, each from its own operating point (the level's source, a DC source in
-series with the edges' PWL, set between them by ngspice's alter). The level EMFs are fixed, as
-the ctle part's are: the pad at 0 .. 40 mV and 250 .. 290 mV at res_scale 1 (0 .. 44 and
-273 .. 316 mV at ss's 1.2, 0 .. 36 and 222 .. 258 mV at ff's 0.8).
+part's ctle_code_nodes, which this module does not run again); two transients, one a level
+(LEVELS), each from its own operating point: the source held at the level's EMF (a DC source in
+series with the edges' PWL, both set between the transients by ngspice's alter), an edge of
+LEVEL_EDGE_S up by 40 mV of EMF at LEVEL_T_RISE and back 450 ps later, to 0.95 ns. The EMFs are
+fixed, as the ctle part's are: the pad at 0 .. 20 mV and 250 .. 270 mV at res_scale 1 (0 .. 22
+and 273 .. 295 mV at ss's 1.2, 0 .. 18 and 222 .. 240 mV at ff's 0.8). Small steps under slow
+edges: the level's small-signal response, under edges near the lane's (the DRAM pad's step
+takes 255 ps from 20 to 80 % at ss); 40 mV steps under 25 ps edges were not small signals at
+the bottom (docs/runs.md, "The receive stage at each level (2026-12-20)").
 
-The fit (level_step) is the ctle part's (characterise.fit_stage_step, normalised by the static
-curve's chord between the step's two pad levels), over one window that holds both edges (the
-fall 350 ps after the rise, before the rise has settled: the fit's superposition takes both),
-the step fitted over its first LEVEL_FIT_S. Past LEVEL_FIT_S the level's step is the middle step's (the ctle part's, fitted over
-0.9 ns) plus their difference at LEVEL_FIT_S, tapered linearly to 0 over LEVEL_TAPER_S: the
-slow tail of the stage (its zero and shelf) is taken as the middle level's, so that one short
-window a level suffices (the cost below).
+The fit (level_step, fit_directional): the stage's rise step (out of the level) and its fall
+step (back into it) together, from the one window (characterise.stage_matrix's form of each
+edge, normalised by the static curve's chord between the step's two pad levels, least squares
+with each step's second differences weighted and its first sample held at 0), each over the
+370 ps of its edge's data past the edge's end and held at its last value in the fit. Past that
+the level's step is the middle step's (the ctle part's, fitted over 0.9 ns) plus their
+difference there, tapered linearly to 0 over LEVEL_TAPER_S (splice): the slow tail of the stage
+(its zero and shelf) is taken as the middle level's, so that short windows suffice (the cost
+below). A level's step that has not settled (its last fitted value more than LEVEL_TAIL_TOL
+from the middle step's) or that crosses 0.5 before LEVEL_T50_MIN of the middle step's 50 %
+point (its start left undetermined by the run) fails.
 
-Cost: two transients of 0.85 ns a code (four codes: 6.8 ns of the ctle cell, against the ctle
-part's 9.6 ns), its operating points from the code's nodesets; measured in docs/runs.md, "The
-receive stage at each level (2026-12-20)".
+Cost: two transients of 0.95 ns a code (four codes: 7.6 ns of the ctle cell, against the ctle
+part's 9.6 ns): 19.9 .. 24.1 CPU-s for the four codes at ss at a load of 16 to 21, about 14 to
+26 CPU-s more a corner in the ctle part (docs/runs.md, "The receive stage at each level
+(2026-12-20)").
 
 Units: s, V. Failures raise characterise.CharacteriseError naming the code and the level.
 """
@@ -40,21 +48,14 @@ import numpy as np
 
 from model.tx import Step
 
-# The levels below and above the ctle part's middle step: (name, EMF held (V), the falling
-# edge's start (s), the transient's end (s, one for all: spicerun checks every data file
-# against one end time), directional). Directional: a rise step and a fall
-# step of their own (the rise out of the level and the fall back into it), each fitted over
-# its own edge (fit_directional: the edges 450 ps apart, the fall's 450 ps to the end); else one step for both edges, fitted over one
-# window that holds them both with the middle step's tail past LEVEL_FIT_S (fit_with_tail).
-# The low level is directional: at ss, code 0, its 40 mV rise out of a pad at 0 V reached
-# 27 % of its step 25 ps after the pad's edge, where its fall back had undershot by 11 %; the
-# high level's response is near the middle's (its step at 400 ps within 0.3 % of the
-# middle's at ss, every code).
+# The levels below and above the ctle part's middle step: (name, EMF held (V), EMF of the step's
+# top (V), the falling edge's start (s), the transient's end (s, one for all: spicerun checks
+# every data file against one end time)). Each gets a rise step and a fall step of its own.
 LEVELS = (("low", 0.0, 0.04, 0.50e-9, 0.95e-9), ("high", 0.50, 0.54, 0.50e-9, 0.95e-9))
 LEVEL_EDGE_S = 80e-12         # s, 0-100 %: the source's edges
 LEVEL_T_RISE = 0.05e-9        # s: the rising edge starts
 LEVEL_PRE = 0.04e-9           # s of the fit window before the first edge starts
-LEVEL_FIT_S = 0.4e-9          # s of a symmetric level's fitted step (then the middle step's tail)
+LEVEL_FIT_S = 0.4e-9          # s: splice's default length of the fitted part
 LEVEL_TAPER_S = 0.2e-9        # s over which a level's difference from the middle step goes to 0
 LEVEL_TSTEP = 2e-12           # largest transient step (the ctle part's CTLE_TSTEP)
 LEVEL_REST_TOL = 2e-4         # V: the pad's and slin's movement allowed before the first edge

@@ -128,11 +128,12 @@ What the characterisation (model/characterise.py) puts in each entry, beyond the
   222 mV at ff), each from its own operating point, then an 80 ps edge up by 40 mV of EMF
   (20 mV at the pad at res_scale 1) and back 450 ps later, to 0.95 ns. A rise step (out of the
   level) and a fall step (back into it) are fitted together over the one window (least squares
-  on the ctle part's grid, its smoothing of the second differences, each step held at 0 at its
-  start), each over the 370 ps of its edge's data past the edge, held at its last value in the
-  fit, then in the file the middle step's tail plus their difference there tapered to 0 over
-  200 ps (its value there must lie within 0.05 of the middle step's: a level whose step has not
-  settled in the run fails). pad_v is the middle of the step's two pad levels; the middle
+  on the ctle part's grid, its second differences weighted 16 times the ctle part's, each step
+  held at 0 at its start), each over the 370 ps of its edge's data past the edge, held at its
+  last value in the fit, then in the file the middle step's tail plus their difference there
+  tapered to 0 over 200 ps (its value there must lie within 0.08 of the middle step's, and it
+  must cross 0.5 no earlier than half the middle step's 50 % point: a level whose step has not
+  settled in the run, or whose start the fit leaves undetermined, fails). pad_v is the middle of the step's two pad levels; the middle
   level's entry is the ctle part's step, rise and fall alike. Figures ctle_kK_level_L_* (t50,
   peak, the fit's residual, the tails against the middle step). The loader refuses a file
   without `levels` in any code's entry, naming it (`ctle.codes[i] (code k).levels: missing`),

@@ -1647,7 +1647,7 @@ from 10 to 90 %, 255 ps from 20 to 80 % at ss), and its cost:
 | steps between neighbouring PAM4 levels, 25 ps edges | 0 .. 98, 180 .. 273 mV | 37.71 / 100 % (closed) | 8.82 mV | +12.6 / -6.8 mV | 21.7 |
 | 20 mV, 25 ps edges | 0 .. 22, 273 .. 295 mV | 19.00 / 23.19 % | 6.20 mV | -6.8 / -11.9 mV | not run alone (the next row's run without its 55 mV level) |
 | 20 mV, 25 ps edges, a fourth level | the same and 55 .. 76 mV | 16.13 / 16.68 % | 6.33 mV | -8.1 / -11.1 mV | 32.8 |
-| **20 mV, 80 ps edges (kept)** | 0 .. 22, 273 .. 295 mV | **16.29 / 14.91 %** | 7.19 mV | -10.2 / -13.4 mV | 19.9 |
+| **20 mV, 80 ps edges (kept)** | 0 .. 22, 273 .. 295 mV | **16.29 / 14.91 %** (the fit's smoothing as committed at the end, 16 times the ctle part's: 16.83 / 15.66 %) | 7.19 mV (7.10) | -10.2 / -13.4 mV (-9.9 / -13.3) | 19.9 |
 | the kept steps in a time-domain form (not built) | | 4.24 / 8.53 % | 7.45 mV | -15.1 / -2.3 mV | |
 At ss, code 2, the small-signal steps' 50 % points (the kept variant): 41.5 ps rising out of the
 pad at 0 V, 39.2 ps falling back, 26.6 ps for the middle step, 23.0 and 23.9 ps at 273 mV (the
@@ -1656,7 +1656,10 @@ small signals (their rise and fall there differed by 8 ps in their 50 % points),
 between PAM4 levels under 25 ps edges still less so (the fall into 0 V cut, a model level 0
 17 mV above the lane's after falls); under 80 ps edges the fit needed the smoothing held at the
 ctle part's (scaled by the slower edge's increments it fell 3.2-fold and a fall step crossed
-0.5 at 0.8 ps, code 3) and each step held at 0 at its start. The time-domain form (each
+0.5 at 0.8 ps, code 3) and each step held at 0 at its start; at the ctle part's smoothing the
+low level's fall still rang through 0.5 within 2 ps at tt (codes 2, 3: ML4, ML6) and at ff
+(code 3: ML7), and the smoothing went to 16 times it (ML9 on; the refitted steps of ML2, ML6 and
+ML7's data at 16 and 64 times within 0.6 ps of each other in every 50 % point). The time-domain form (each
 increment of the model's own pad waveform through the step of the pad's level at that instant,
 the curve applied to the waveform: build/ml/ltv.py, not committed) agreed best, but it is not a
 superposition of steps a symbol, which the bit-by-bit model, the eye centre and the error rate
