@@ -1630,6 +1630,10 @@ high. Commands from the copy's root.
 | ML1 | `signoff sim signoff/ebb_quad.toml lane --corner ss --out build/sim/ML1_lane_ss` | eff9647 with rx.py edited during the run | the transistor lane at the training's codes of the model before this work (level 2/3, de-emphasis 1, PI 62, thresholds 22 12 5 / 22 13 7, peaking 2; C3L14's and L21's): 0 errors, subeye 39.7555 mV, 0 UI; the bench then failed (exit 1: `CtleCode` has no `levels`: rx.py had been edited under it). Its agreement, run again afterwards by benches/lane.py's agreement() of commit eff9647 on its params.json and lane_summary.json (build/ml/agree.py, not committed): agree_height_pct 11.7374, agree_width_pct 4.4066 (C3L14's to the digit) | 1,196.6 CPU-s (user 1,188.6 + system 8.0), 12:49; cpu_char_s 253.2 (ctle part 26.6), cpu_train_s 28.9 |
 | ML2 | `signoff sim signoff/ebb_quad.toml lane --corner ss --out build/sim/ML2_lane_ss` | ff88232 | trained: level 2/4, de-emphasis 1, PI 0, thresholds 25 13 5 / 25 12 6, peaking 2; 0 errors of 144; subeye_height_mv 40.2456, subeye_width_ui 0; agree_height_pct 15.3333 (model 34.07 mV, lane 40.25), agree_width_pct 8.94295 (0.3947 / 0.4335 UI); rlm_trained 0.991719, rlm_0db 0.989111, energy_pj_bit 0.663369; landing (the definition of the bench as it stands, from its data by build/ml/landing.py, not committed: the bench's own printed lines were of an earlier definition, the thresholds read at each sub-eye's own centre phase, -12.59 mV / -5.14 codes): landing_pi_ps -4.50, landing_pi_codes -1.15, landing_threshold_mv 17.02, landing_threshold_codes 6.93 (ck's high slicer: 274.4 mV against 291.4 mV) | 1,292.7 CPU-s (1,262.6 + 30.1), 16:47; cpu_char_s 293.1 (ctle part 52.6), cpu_train_s 46.4, segments 456.6 + 479.0 |
 | ML4 | `signoff sim signoff/ebb_quad.toml lane --corner tt --out build/sim/ML4_lane_tt` | 841be6a | trained: level 2/4, de-emphasis 0, PI 3, thresholds 14 13 12 / 14 13 13, peaking 2; 0 errors; subeye_height_mv 66.8199, subeye_width_ui 0.241001; agree_height_pct 0.574375 (67.20 / 66.82 mV), agree_width_pct 5.13611 (0.4521 / 0.4765 UI); rlm_trained 0.966119; landing_pi_ps -10.79, landing_pi_codes -2.76, landing_threshold_mv 15.02, landing_threshold_codes 5.82 (the high slicer, 306.9 mV against its centre at the instant) | 1,133.8 CPU-s (1,125.6 + 8.2), 10:49; cpu_char_s 283.1 (ctle part 49.0), cpu_train_s 45.7 |
+| ML3 | `signoff sim signoff/ebb_quad.toml model --corner ss --out build/sim/ML3_model_ss` | 841be6a | stopped by hand in its margins (about 5 minutes in them): the error rate's first level-following chain bounded each transition's term by itself, a 4.1 V window for 0.47 V, 23 s a block of phases (docs/failures.md); no figure | - |
+| ML5 | `signoff sim signoff/ebb_quad.toml model --corner ss --out build/sim/ML5_model_ss` | cae200b | margin_ui 0, margin_linear_ui 0; train_word_clocks 45,974; pi_code_error 1, threshold_code_error 2; offsets 37.42 mV before, 1.29 after; 8 lanes done. At wire_wck_scale 2.0: margin_ui 0, margin_linear_ui 0, 46,094 word clocks, errors 0 / 1 | 677.6 CPU-s (619.4 + 58.1), 3:21 (load about 9); cpu_char_s 213.4 (ctle part 36.6), cpu_train_s 35.4 |
+| ML6 | `signoff sim signoff/ebb_quad.toml model --corner tt --out build/sim/ML6_model_tt` | cae200b | margin_ui 0.0143782 (lane 5, slicer 3), margin_linear_ui 0; train_word_clocks 46,070; pi_code_error 1, threshold_code_error 1; offsets 23.23 / 1.29 mV; 8 lanes done. At 2.0: margin_ui 0.0205175, 45,956 word clocks, errors 1 / 1. Its low level's fall steps at codes 2 and 3 rang through 0.5 within 1 ps (0.99 and 0.60 ps: the fit's start not determined; also in ML4's), so its figures stand for that fit | 885.2 CPU-s (792.1 + 93.1), 4:15; cpu_char_s 239.1 (ctle part 35.9), cpu_train_s 35.1 |
+| ML7, ML8 | the model bench and the lane bench at ff (`--out build/sim/ML7_model_ff`, `ML8_lane_ff`) | cae200b | both refused by the characterisation: the low level's rise step at code 3 lay 0.053 from the middle step's at 369 ps (the tolerance then 0.05); no figure | 536.8 CPU-s, 2:18 and 275.1 CPU-s, 1:46 |
 
 ### The level steps: the design runs behind the method (on ML1's ss lane)
 `build/ml/levels_run.py` (not committed): the level part alone (`ctle_levels.level_stage` after
