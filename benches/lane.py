@@ -31,6 +31,8 @@ into SIGNOFF_DIR, runs ngspice there (one thread), and prints its figures as `na
                       model's smallest sub-eye (1 = worst); neighbour_worst_alignment and
                       _height_mv the worst one, neighbour_bench_height_mv this run's (model)
     trained_msb, _lsb, _deemph, _pi, _peaking  the codes that the training found (thresholds: a line)
+    landing_pi_ps, _pi_codes, _threshold_mv, _threshold_codes  the trained codes against the
+                      transistor eye's centres, the worst clock and slicer (benches/lane_landing.py)
     char_*            the characterisation's own figures (model/characterise.py)
     tstep_a_ps, tstep_b_ps  the largest transient step that each segment used (RETRY_STEPS)
     cpu_char_s, cpu_train_s, cpu_lane_a_s, cpu_lane_b_s  CPU seconds of the
