@@ -113,7 +113,10 @@ def run_part(tmp_path, monkeypatch, ports="in out pk0 pk1 vdd vss", one_deck=Fal
             assert 'v(slin)=0.19' in deck.read_text()        # the code's nodesets are in its deck
             if name.startswith("ctle_levels"):
                 # the level steps' deck (model/ctle_levels.py): the code's own stage at every level
-                fake_level_data(deck, level_stages or (lambda level, k: ctle_lti(FZ[k])))
+                # (the stage given for the reset code at its levels too, as fake_run has it)
+                own = kw.get("stage")
+                fake_level_data(deck, level_stages or (lambda level, k: own if (own is not None and
+                                                       k == ch.CTLE_PEAKING_RESET) else ctle_lti(FZ[k])))
                 return ""
             return "\n".join(line for line in log.splitlines() if line.split()[1] == str(code)) + "\n"
 
