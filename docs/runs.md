@@ -1636,6 +1636,7 @@ high. Commands from the copy's root.
 | ML7, ML8 | the model bench and the lane bench at ff (`--out build/sim/ML7_model_ff`, `ML8_lane_ff`) | cae200b | both refused by the characterisation: the low level's rise step at code 3 lay 0.053 from the middle step's at 369 ps (the tolerance then 0.05); no figure | 536.8 CPU-s, 2:18 and 275.1 CPU-s, 1:46 |
 | ML9 | `signoff sim signoff/ebb_quad.toml lane --corner ff --out build/sim/ML9_lane_ff` | 667e893 (the fit's smoothing 16 times) | trained: level 2/3, de-emphasis 1, PI 1, thresholds 20 13 10 / 19 12 10, peaking 1 (L21's at ff: de-emphasis 0, PI 0, thresholds 15 13 11 / 16 13 12, peaking 2); 0 errors; subeye_height_mv 63.0009, **subeye_width_ui 0.191141** (78.28 mV, 0.4244 UI at L21's codes: the codes that this model trains leave the ff lane below the 0.30 UI that it met); agree_height_pct 3.37816 (60.87 / 63.00 mV), agree_width_pct 3.49219 (0.5524 / 0.5338 UI); rlm_trained 0.939992; landing_pi_ps -12.57 (-3.22 codes, ckb; without the 10.35 ps aperture, as the lane report reads it, -2.2 ps, and ck +0.6 ps), landing_threshold_mv -8.52 (-3.14 codes) | 1,440.6 CPU-s (1,431.5 + 9.1), 12:58; cpu_char_s 307.5 (ctle part 53.3), cpu_train_s 44.5 |
 | ML10 | `signoff sim signoff/ebb_quad.toml model --corner ff --out build/sim/ML10_model_ff` | 667e893 | **margin_ui 0** (lane 7, slicer 0; 0.0580488 in Z7), margin_linear_ui 0; train_word_clocks 45,839; pi_code_error 1, threshold_code_error 1; offsets 24.52 / 1.29 mV; 8 lanes done. At 2.0: margin_ui 0 (0.0627028 in Z7), 45,944 word clocks, errors 1 / 2 | 1,033.9 CPU-s (905.7 + 128.2), 4:34; cpu_char_s 244.6 (ctle part 43.9), cpu_train_s 35.4 |
+| ML11 | `signoff sim signoff/ebb_quad.toml model --corner tt --out build/sim/ML11_model_tt` | 667e893 | margin_ui 0.015298 (lane 7, slicer 0; 0.051227 in Z7), margin_linear_ui 0; train_word_clocks 46,127; pi_code_error 1, threshold_code_error 1; offsets 23.23 / 1.29 mV; 8 lanes done. At 2.0: margin_ui 0.0270533 (0.0430549), 45,944 word clocks, errors 1 / 1 | 940.3 CPU-s (841.0 + 99.4), 4:27.98; cpu_char_s 243.8, cpu_train_s 41.6 |
 
 ### The level steps: the design runs behind the method (on ML1's ss lane)
 `build/ml/levels_run.py` (not committed): the level part alone (`ctle_levels.level_stage` after
