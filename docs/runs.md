@@ -1686,3 +1686,26 @@ Slice) took 46.4 and 45.7 CPU-s against 28.9: the Slice's word() ran 0.263 ms a 
 BLAS thread, build/ml/speed.py, not committed): its cursors are six sets a code. The error
 rate's chain (model/ser.py) on a level-following stage: 1.2 s a block of 32 phases against
 0.39 s (the one-step chain's) on ML1's ss file at code 2.
+
+### Before and after
+The model before: CI run Z7 (Z8 the same figures) for the model bench, C3L12 .. C3L14 (L21's
+trained codes) for the lanes, ML1 for ss's landing. After: the runs above (tt's lane ML12 and
+ss's model bench ML13 on the fit as committed at the end; ML2, ML4, ML5, ML6 on the fit before
+its smoothing went to 16 times, whose ss steps lie within 0.6 ps of the final ones' in every
+50 % point and whose tt low-level falls at codes 2 and 3 did not).
+| figure | before tt / ss / ff | after tt / ss / ff |
+|---|---|---|
+| agree_height_pct | 5.50 / 11.74 / 14.27 | see ML12 / 15.33 (ML2) / 3.38 (ML9) |
+| agree_width_pct | 18.31 / 4.41 / 6.86 | see ML12 / 8.94 / 3.49 |
+| lane trained codes (level, de-emphasis, PI, thresholds, peaking) | L21's: 2/3, 1, -, -, 2 / 2/3, 1, 62, 22 12 5 / 22 13 7, 2 / 2/3, 0, 0, 15 13 11 / 16 13 12, 2 | see ML12 / 2/4, 1, 0, 25 13 5 / 25 12 6, 2 / 2/3, 1, 1, 20 13 10 / 19 12 10, 1 |
+| subeye_height_mv, subeye_width_ui | 55.28, 0.242 / 39.76, 0 / 78.28, 0.424 | see ML12 / 40.25, 0 / 63.00, **0.191** |
+| landing_pi_ps (codes) | - / +2.97 (0.76) (ML1) / - | see ML12 / -4.50 (-1.15) / -12.57 (-3.22) |
+| landing_threshold_mv (codes) | - / 15.80 (6.43) (ML1) / - | see ML12 / 17.02 (6.93) / -8.52 (-3.14) |
+| margin_ui | 0.0512 / 0 / 0.0580 | 0.0153 (ML11) / see ML13 / 0 (ML10) |
+| margin_wire2x | 0.0431 / 0 / 0.0627 | 0.0271 / see ML13 / 0 |
+| pi_code_error, threshold_code_error | 1, 1 / 1, 2 / 1, 1 | 1, 1 / see ML13 / 1, 1 |
+The margins fall with the codes that the training now chooses, not with the error rate's new
+chain: at ML11's and ML10's trained codes (peaking 1 on the worst lanes) the same Slice with
+every level step replaced by the middle step gives 0 UI on lanes 7 and 0 at tt and at ff,
+where the level-following model gives 0.0153 and 0.0412 UI at tt, 0 and 0.0689 at ff
+(build/ml/margin_check.py, not committed).
