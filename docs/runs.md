@@ -1697,7 +1697,7 @@ its smoothing went to 16 times, whose ss steps lie within 0.6 ps of the final on
 |---|---|---|
 | agree_height_pct | 5.50 / 11.74 / 14.27 | see ML12 / 15.33 (ML2) / 3.38 (ML9) |
 | agree_width_pct | 18.31 / 4.41 / 6.86 | see ML12 / 8.94 / 3.49 |
-| lane trained codes (level, de-emphasis, PI, thresholds, peaking) | L21's: 2/3, 1, -, -, 2 / 2/3, 1, 62, 22 12 5 / 22 13 7, 2 / 2/3, 0, 0, 15 13 11 / 16 13 12, 2 | see ML12 / 2/4, 1, 0, 25 13 5 / 25 12 6, 2 / 2/3, 1, 1, 20 13 10 / 19 12 10, 1 |
+| lane trained codes (level, de-emphasis, PI, thresholds, peaking) | L21's: 1/3, 1, 1, 16 12 10 / 16 13 10, 1 / 2/3, 1, 62, 22 12 5 / 22 13 7, 2 / 2/3, 0, 0, 15 13 11 / 16 13 12, 2 | see ML12 / 2/4, 1, 0, 25 13 5 / 25 12 6, 2 / 2/3, 1, 1, 20 13 10 / 19 12 10, 1 |
 | subeye_height_mv, subeye_width_ui | 55.28, 0.242 / 39.76, 0 / 78.28, 0.424 | see ML12 / 40.25, 0 / 63.00, **0.191** |
 | landing_pi_ps (codes) | - / +2.97 (0.76) (ML1) / - | see ML12 / -4.50 (-1.15) / -12.57 (-3.22) |
 | landing_threshold_mv (codes) | - / 15.80 (6.43) (ML1) / - | see ML12 / 17.02 (6.93) / -8.52 (-3.14) |
