@@ -1637,6 +1637,7 @@ high. Commands from the copy's root.
 | ML9 | `signoff sim signoff/ebb_quad.toml lane --corner ff --out build/sim/ML9_lane_ff` | 667e893 (the fit's smoothing 16 times) | trained: level 2/3, de-emphasis 1, PI 1, thresholds 20 13 10 / 19 12 10, peaking 1 (L21's at ff: de-emphasis 0, PI 0, thresholds 15 13 11 / 16 13 12, peaking 2); 0 errors; subeye_height_mv 63.0009, **subeye_width_ui 0.191141** (78.28 mV, 0.4244 UI at L21's codes: the codes that this model trains leave the ff lane below the 0.30 UI that it met); agree_height_pct 3.37816 (60.87 / 63.00 mV), agree_width_pct 3.49219 (0.5524 / 0.5338 UI); rlm_trained 0.939992; landing_pi_ps -12.57 (-3.22 codes, ckb; without the 10.35 ps aperture, as the lane report reads it, -2.2 ps, and ck +0.6 ps), landing_threshold_mv -8.52 (-3.14 codes) | 1,440.6 CPU-s (1,431.5 + 9.1), 12:58; cpu_char_s 307.5 (ctle part 53.3), cpu_train_s 44.5 |
 | ML10 | `signoff sim signoff/ebb_quad.toml model --corner ff --out build/sim/ML10_model_ff` | 667e893 | **margin_ui 0** (lane 7, slicer 0; 0.0580488 in Z7), margin_linear_ui 0; train_word_clocks 45,839; pi_code_error 1, threshold_code_error 1; offsets 24.52 / 1.29 mV; 8 lanes done. At 2.0: margin_ui 0 (0.0627028 in Z7), 45,944 word clocks, errors 1 / 2 | 1,033.9 CPU-s (905.7 + 128.2), 4:34; cpu_char_s 244.6 (ctle part 43.9), cpu_train_s 35.4 |
 | ML11 | `signoff sim signoff/ebb_quad.toml model --corner tt --out build/sim/ML11_model_tt` | 667e893 | margin_ui 0.015298 (lane 7, slicer 0; 0.051227 in Z7), margin_linear_ui 0; train_word_clocks 46,127; pi_code_error 1, threshold_code_error 1; offsets 23.23 / 1.29 mV; 8 lanes done. At 2.0: margin_ui 0.0270533 (0.0430549), 45,944 word clocks, errors 1 / 1 | 940.3 CPU-s (841.0 + 99.4), 4:27.98; cpu_char_s 243.8, cpu_train_s 41.6 |
+| ML12 | `signoff sim signoff/ebb_quad.toml lane --corner tt --out build/sim/ML12_lane_tt` | 667e893 | trained: level 2/3, de-emphasis 0, PI 3, thresholds 14 13 12 / 14 12 13, peaking 2; 0 errors; subeye_height_mv 66.0078, subeye_width_ui 0.245017; agree_height_pct 1.65062 (64.92 / 66.01 mV), agree_width_pct 6.19011 (0.4485 / 0.4780 UI); rlm_trained 0.960642; landing_pi_ps -8.89 (-2.28 codes; without the 14.1 ps aperture +5.2 ps, ck), landing_threshold_mv 14.53 (5.63 codes: the high slicer, 306.9 mV) | 1,056.7 CPU-s (1,049.8 + 6.9), 9:09; cpu_char_s 209.7 (ctle part 40.1), cpu_train_s 39.7 |
 
 ### The level steps: the design runs behind the method (on ML1's ss lane)
 `build/ml/levels_run.py` (not committed): the level part alone (`ctle_levels.level_stage` after
@@ -1695,12 +1696,12 @@ its smoothing went to 16 times, whose ss steps lie within 0.6 ps of the final on
 50 % point and whose tt low-level falls at codes 2 and 3 did not).
 | figure | before tt / ss / ff | after tt / ss / ff |
 |---|---|---|
-| agree_height_pct | 5.50 / 11.74 / 14.27 | see ML12 / 15.33 (ML2) / 3.38 (ML9) |
-| agree_width_pct | 18.31 / 4.41 / 6.86 | see ML12 / 8.94 / 3.49 |
-| lane trained codes (level, de-emphasis, PI, thresholds, peaking) | L21's: 1/3, 1, 1, 16 12 10 / 16 13 10, 1 / 2/3, 1, 62, 22 12 5 / 22 13 7, 2 / 2/3, 0, 0, 15 13 11 / 16 13 12, 2 | see ML12 / 2/4, 1, 0, 25 13 5 / 25 12 6, 2 / 2/3, 1, 1, 20 13 10 / 19 12 10, 1 |
-| subeye_height_mv, subeye_width_ui | 55.28, 0.242 / 39.76, 0 / 78.28, 0.424 | see ML12 / 40.25, 0 / 63.00, **0.191** |
-| landing_pi_ps (codes) | - / +2.97 (0.76) (ML1) / - | see ML12 / -4.50 (-1.15) / -12.57 (-3.22) |
-| landing_threshold_mv (codes) | - / 15.80 (6.43) (ML1) / - | see ML12 / 17.02 (6.93) / -8.52 (-3.14) |
+| agree_height_pct | 5.50 / 11.74 / 14.27 | 1.65 (ML12) / 15.33 (ML2) / 3.38 (ML9) |
+| agree_width_pct | 18.31 / 4.41 / 6.86 | 6.19 / 8.94 / 3.49 |
+| lane trained codes (level, de-emphasis, PI, thresholds, peaking) | L21's: 1/3, 1, 1, 16 12 10 / 16 13 10, 1 / 2/3, 1, 62, 22 12 5 / 22 13 7, 2 / 2/3, 0, 0, 15 13 11 / 16 13 12, 2 | 2/3, 0, 3, 14 13 12 / 14 12 13, 2 / 2/4, 1, 0, 25 13 5 / 25 12 6, 2 / 2/3, 1, 1, 20 13 10 / 19 12 10, 1 |
+| subeye_height_mv, subeye_width_ui | 55.28, 0.242 / 39.76, 0 / 78.28, 0.424 | 66.01, 0.245 / 40.25, 0 / 63.00, **0.191** |
+| landing_pi_ps (codes) | - / +2.97 (0.76) (ML1) / - | -8.89 (-2.28) / -4.50 (-1.15) / -12.57 (-3.22) |
+| landing_threshold_mv (codes) | - / 15.80 (6.43) (ML1) / - | 14.53 (5.63) / 17.02 (6.93) / -8.52 (-3.14) |
 | margin_ui | 0.0512 / 0 / 0.0580 | 0.0153 (ML11) / see ML13 / 0 (ML10) |
 | margin_wire2x | 0.0431 / 0 / 0.0627 | 0.0271 / see ML13 / 0 |
 | pi_code_error, threshold_code_error | 1, 1 / 1, 2 / 1, 1 | 1, 1 / see ML13 / 1, 1 |
