@@ -700,3 +700,15 @@ benches/ctle.sp; the committed block's figures are in its header and docs/runs.m
 - **Found: a bench run from the worktree reads the code as it is edited.** ML1's lane ran 13
   minutes and then failed in its agreement on a half-edited rx.py. Runs since from a copy of a
   commit.
+- **Open: the training on the level-following model picks codes that the transistors do worse
+  on at ff.** At ff it trained de-emphasis 1 and peaking 1 (before: 0 and 2) and the lane's
+  smallest sub-eye fell from 78.3 mV, 0.424 UI to 63.0 mV, **0.191 UI** (ML9; the row's 0.30 UI
+  was met), and the model bench's worst lanes at tt and ff trained peaking 1, where margin_ui
+  fell to 0.0153 and 0 UI (ML11, ML10; 0.0512 and 0.0580 before). At those codes the model with
+  the middle step alone gives 0 UI too: the codes, not the error rate's chain, cost the margin.
+  Not analysed further here: what in the training's choice of the peaking and de-emphasis codes
+  the level steps move.
+- **Found: the lane report's "ck to move" leaves the slicer's aperture out.** The slicers decide
+  an aperture after their clock's crossing (20.1 ps at ss, 14.1 at tt, 10.4 at ff in the
+  characterisation), so the report's 23.1 ps "early" at ss (ML1) is 3.0 ps with it; the landing
+  figures (benches/lane_landing.py) take it in.
