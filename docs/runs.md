@@ -1638,6 +1638,7 @@ high. Commands from the copy's root.
 | ML10 | `signoff sim signoff/ebb_quad.toml model --corner ff --out build/sim/ML10_model_ff` | 667e893 | **margin_ui 0** (lane 7, slicer 0; 0.0580488 in Z7), margin_linear_ui 0; train_word_clocks 45,839; pi_code_error 1, threshold_code_error 1; offsets 24.52 / 1.29 mV; 8 lanes done. At 2.0: margin_ui 0 (0.0627028 in Z7), 45,944 word clocks, errors 1 / 2 | 1,033.9 CPU-s (905.7 + 128.2), 4:34; cpu_char_s 244.6 (ctle part 43.9), cpu_train_s 35.4 |
 | ML11 | `signoff sim signoff/ebb_quad.toml model --corner tt --out build/sim/ML11_model_tt` | 667e893 | margin_ui 0.015298 (lane 7, slicer 0; 0.051227 in Z7), margin_linear_ui 0; train_word_clocks 46,127; pi_code_error 1, threshold_code_error 1; offsets 23.23 / 1.29 mV; 8 lanes done. At 2.0: margin_ui 0.0270533 (0.0430549), 45,944 word clocks, errors 1 / 1 | 940.3 CPU-s (841.0 + 99.4), 4:27.98; cpu_char_s 243.8, cpu_train_s 41.6 |
 | ML12 | `signoff sim signoff/ebb_quad.toml lane --corner tt --out build/sim/ML12_lane_tt` | 667e893 | trained: level 2/3, de-emphasis 0, PI 3, thresholds 14 13 12 / 14 12 13, peaking 2; 0 errors; subeye_height_mv 66.0078, subeye_width_ui 0.245017; agree_height_pct 1.65062 (64.92 / 66.01 mV), agree_width_pct 6.19011 (0.4485 / 0.4780 UI); rlm_trained 0.960642; landing_pi_ps -8.89 (-2.28 codes; without the 14.1 ps aperture +5.2 ps, ck), landing_threshold_mv 14.53 (5.63 codes: the high slicer, 306.9 mV) | 1,056.7 CPU-s (1,049.8 + 6.9), 9:09; cpu_char_s 209.7 (ctle part 40.1), cpu_train_s 39.7 |
+| ML13 | `signoff sim signoff/ebb_quad.toml model --corner ss --out build/sim/ML13_model_ss` | 667e893 | margin_ui 0, margin_linear_ui 0; train_word_clocks 45,974; pi_code_error 1, threshold_code_error 2; offsets 37.42 / 1.29 mV; 8 lanes done. At 2.0: margin_ui 0, 46,070 word clocks, errors 0 / 2 (ML5's but for the 2.0 run's word clocks and threshold error) | 832.6 CPU-s (765.2 + 67.4), 3:36; cpu_char_s 265.5, cpu_train_s 36.0 |
 
 ### The level steps: the design runs behind the method (on ML1's ss lane)
 `build/ml/levels_run.py` (not committed): the level part alone (`ctle_levels.level_stage` after
@@ -1702,11 +1703,18 @@ its smoothing went to 16 times, whose ss steps lie within 0.6 ps of the final on
 | subeye_height_mv, subeye_width_ui | 55.28, 0.242 / 39.76, 0 / 78.28, 0.424 | 66.01, 0.245 / 40.25, 0 / 63.00, **0.191** |
 | landing_pi_ps (codes) | - / +2.97 (0.76) (ML1) / - | -8.89 (-2.28) / -4.50 (-1.15) / -12.57 (-3.22) |
 | landing_threshold_mv (codes) | - / 15.80 (6.43) (ML1) / - | 14.53 (5.63) / 17.02 (6.93) / -8.52 (-3.14) |
-| margin_ui | 0.0512 / 0 / 0.0580 | 0.0153 (ML11) / see ML13 / 0 (ML10) |
-| margin_wire2x | 0.0431 / 0 / 0.0627 | 0.0271 / see ML13 / 0 |
-| pi_code_error, threshold_code_error | 1, 1 / 1, 2 / 1, 1 | 1, 1 / see ML13 / 1, 1 |
+| margin_ui | 0.0512 / 0 / 0.0580 | 0.0153 (ML11) / 0 (ML13) / 0 (ML10) |
+| margin_wire2x | 0.0431 / 0 / 0.0627 | 0.0271 / 0 / 0 |
+| pi_code_error, threshold_code_error | 1, 1 / 1, 2 / 1, 1 | 1, 1 / 1, 2 / 1, 1 |
 The margins fall with the codes that the training now chooses, not with the error rate's new
 chain: at ML11's and ML10's trained codes (peaking 1 on the worst lanes) the same Slice with
 every level step replaced by the middle step gives 0 UI on lanes 7 and 0 at tt and at ff,
 where the level-following model gives 0.0153 and 0.0412 UI at tt, 0 and 0.0689 at ff
 (build/ml/margin_check.py, not committed).
+
+Not met: the landing figures within 2 PI codes and 1 threshold code at every corner (PI -2.28 /
+-1.15 / -3.22 codes, thresholds 5.63 / 6.93 / -3.14 codes at tt / ss / ff); the level part's
+cost of 15 CPU-s a corner (about 11 to 26 more); the ff lane's subeye_width on the codes that
+this model trains (0.191 UI); the model bench's margins at tt and ff (their codes). Held: the
+agreement rows at every corner (1.65 / 15.33 / 3.38 % on height, 6.19 / 8.94 / 3.49 % on width),
+with less margin at ss than the middle step alone gave there (11.74 / 4.41 %).
