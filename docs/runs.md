@@ -1677,9 +1677,11 @@ are built on; the same form with the middle step alone gave 19.05 / 9.44 % (10.3
 ### Cost
 The level part: one deck a code (an operating point from the code's nodesets and two 0.95 ns
 transients at a 2 ps largest step), the fits dense on one BLAS thread. 19.9 to 24.1 CPU-s for
-the four codes at ss in the scratch runs (load 16 to 21); in the lane benches the ctle part took
-52.6 (ML2, ss) and 49.0 CPU-s (ML4, tt) against ML1's 26.6: about 22 to 26 CPU-s more a corner,
-above the 15 CPU-s meant for it. Tried for it: windows of 350 ps (0.75 ns transients): the low
+the four codes at ss in the scratch runs (load 16 to 21); in the benches the ctle part took
+52.6 (ML2, ss), 49.0 (ML4, tt), 53.3 (ML9, ff) at loads of 16 to 21 against ML1's 26.6 at 12,
+and 36.6 (ML5, ss), 43.9 (ML10, ff), 40.5 (ML11, tt), 40.1 (ML12, tt), 42.1 CPU-s (ML13, ss) at
+loads of 7 to 14 against 25.0 (C3K32, ff) and 29.6 (C3K26, tt) before this work at 4 and 8:
+about 11 to 26 CPU-s more a corner, above the 15 CPU-s meant for it. Tried for it: windows of 350 ps (0.75 ns transients): the low
 level's fall at code 0 had not settled (its step 0.11 from the middle step's at 349 ps) and was
 refused; one window for both edges of a level with the middle step's tail past 400 ps: the fit
 was not determined (a step at 400 ps 0.25 from the middle's). The training (the RTL on the
