@@ -814,3 +814,38 @@ estimate of the PAM4 sub-eye from the model's pad step through each AC response.
   came out 3.5 % long for a first-order 8 GHz pole with a 10 ps edge (the response cut where it
   was not small). Fix: the level ACs to 100 GHz, the first null of the 10 ps edge's spectrum,
   and the integral ends there (ebbquad/ctle_measure.py ac_step; its tests hold 1 %).
+
+## The receive stage at each level (docs/runs.md, "The receive stage at each level (2026-12-20)")
+- **A level's step from a fast, large step is no small signal at the bottom.** A 40 mV step out
+  of a pad at 0 V under a 25 ps edge rose 8 ps later than it fell back (ss, code 0), and steps
+  between neighbouring PAM4 levels cut the fall into 0 V: through the model the lane's level 0
+  after falls came out 13 to 18 mV too high and the smallest sub-eye closed. The lane's pad moves
+  slowly (its step 255 ps from 20 to 80 %). Fix: 20 mV steps under 80 ps edges, the fit's
+  smoothing held at the ctle part's and each step held at 0 at its start.
+- **Bounding each transition's term by itself blew up the error rate's window.** With the level
+  steps the terms of settled cursors each spanned a level swing: a 4.1 V window for a 0.47 V one,
+  23 s a block of phases against 0.45. Fix: bound their deviation from the settled change, and
+  the one-step chain over the cursors where the bases agree (1.2 s a block).
+- **Open: the level steps' cost.** About 22 to 26 CPU-s a corner more in the ctle part (ML2,
+  ML4), over the 15 meant; windows of 350 ps left the low level's fall unsettled at ss.
+- **Open: the form leaves the large-signal rise into the top level out.** Level 3 after a rise
+  from level 0 stays 13 mV below the transistor lane's at ss in the model, with or without the
+  level steps; a time-domain form of the same steps (each increment of the pad's waveform
+  through the step of its level then) holds it within 2.3 mV but is no superposition of steps,
+  which the bit-by-bit model is built on (not built). The trained high threshold lands 15 to
+  17 mV below the transistor sub-eye's centre (ML2, ML4).
+- **Found: a bench run from the worktree reads the code as it is edited.** ML1's lane ran 13
+  minutes and then failed in its agreement on a half-edited rx.py. Runs since from a copy of a
+  commit.
+- **Open: the training on the level-following model picks codes that the transistors do worse
+  on at ff.** At ff it trained de-emphasis 1 and peaking 1 (before: 0 and 2) and the lane's
+  smallest sub-eye fell from 78.3 mV, 0.424 UI to 63.0 mV, **0.191 UI** (ML9; the row's 0.30 UI
+  was met), and the model bench's worst lanes at tt and ff trained peaking 1, where margin_ui
+  fell to 0.0153 and 0 UI (ML11, ML10; 0.0512 and 0.0580 before). At those codes the model with
+  the middle step alone gives 0 UI too: the codes, not the error rate's chain, cost the margin.
+  Not analysed further here: what in the training's choice of the peaking and de-emphasis codes
+  the level steps move.
+- **Found: the lane report's "ck to move" leaves the slicer's aperture out.** The slicers decide
+  an aperture after their clock's crossing (20.1 ps at ss, 14.1 at tt, 10.4 at ff in the
+  characterisation), so the report's 23.1 ps "early" at ss (ML1) is 3.0 ps with it; the landing
+  figures (benches/lane_landing.py) take it in.
