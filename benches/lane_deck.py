@@ -417,7 +417,11 @@ def write_deck(folder, name, c, segment, header, netlist, lane_files, probes_tap
         items = [f"v({n})={v:.6g}" for n, v in ic.items()]
         for i in range(0, len(items), 6):
             out.append(".ic " + " ".join(items[i:i + 6]))
-    out.append(".options klu")
+    # rshunt: 1e12 ohm from every node to ground (0.7 pA at vdd), without which the transient
+    # operating point of segment B at ff failed with the equaliser of 2026-12-20 ("timestep too
+    # small; trouble with node q0", at 10 and 5 ps, run LV_ff of docs/runs.md, "Integration of
+    # the slow corner's equaliser (2026-12-20)"); with it that deck's operating point converged
+    out.append(".options klu rshunt=1e12")
     out.append(".save " + " ".join(vectors + taps + clocks))
     out.append(".control")
     out.append("* the operating point: a transient of the circuit with its sources at their t = 0 values")
