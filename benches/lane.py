@@ -31,6 +31,8 @@ into SIGNOFF_DIR, runs ngspice there (one thread), and prints its figures as `na
                       model's smallest sub-eye (1 = worst); neighbour_worst_alignment and
                       _height_mv the worst one, neighbour_bench_height_mv this run's (model)
     trained_msb, _lsb, _deemph, _pi, _peaking  the codes that the training found (thresholds: a line)
+    landing_pi_ps, _pi_codes, _threshold_mv, _threshold_codes  the trained codes against the
+                      transistor eye's centres, the worst clock and slicer (benches/lane_landing.py)
     char_*            the characterisation's own figures (model/characterise/)
     tstep_a_ps, tstep_b_ps  the largest transient step that each segment used (RETRY_STEPS)
     cpu_char_s, cpu_train_s, cpu_lane_a_s, cpu_lane_b_s  CPU seconds of the
@@ -271,7 +273,12 @@ def run(args):
         key = seg_info["name"][len("lane_"):]
         figures[f"tstep_{key}_ps"] = seg_info["tstep"] * 1e12
         figures[f"cpu_lane_{key}_s"] = spice_cpu(folder / f"{seg_info['name']}.log")
-    threshold_report(report, read_taps(folder / f"{infos[0]['name']}.log"), c)
+    taps = read_taps(folder / f"{infos[0]['name']}.log")
+    threshold_report(report, taps, c)
+    # ---- the trained codes against the transistor eye's centres (benches/lane_landing.py) ----
+    if params is not None:
+        import lane_landing
+        figures.update(lane_landing.run_figures(t, w["v(xlane.xrx.slin)"], frame, report, taps, params.aperture_s))
     report["corner"] = corner
     report["when"] = datetime.date.today().isoformat()
     report["joins_s"] = joins_summary(joins)
@@ -295,7 +302,8 @@ def run(args):
                             "model_width_at_threshold_ui", "lane_height_mv",
                             "lane_width_at_threshold_ui", "neighbour_rank",
                             "neighbour_worst_alignment", "neighbour_worst_height_mv",
-                            "neighbour_bench_height_mv", "tstep_a_ps", "tstep_b_ps",
+                            "neighbour_bench_height_mv", "landing_pi_ps", "landing_pi_codes",
+                            "landing_threshold_mv", "landing_threshold_codes", "tstep_a_ps", "tstep_b_ps",
                             "cpu_char_s", "cpu_train_s", "cpu_lane_a_s", "cpu_lane_b_s"))
 
 

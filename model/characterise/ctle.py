@@ -7,7 +7,9 @@ runs (run.characterise).
           slicer inputs): its static transfer (a DC sweep of the pad from below -20 mV to above
           350 mV) and its normalised step, fitted from the pad's and the output's waveforms of
           a 60 mV step up and back down in the middle of the pad's range (both edges at once),
-          so that the source's edge drops out.
+          so that the source's edge drops out; and (model/ctle_levels.py, called at the part's
+          end) its rise and fall steps at a low and a high pad level, the parameter file's
+          ctle.codes[i].levels.
 """
 
 import re
@@ -391,6 +393,16 @@ def ctle_stage(folder, header, netlist, vdd):
         entry, figs = ctle_code_stage(curve, t, w["v(pad)"], w["v(slin)"], f"ctle: code {code}")
         entries.append(dict(entry, code=code))
         fig.update({f"ctle_k{code}_{name[5:]}": value for name, value in figs.items()})
+    # ---- the level steps (model/ctle_levels.py): each code's steps at a low and a high pad
+    # level beside this part's own, in the parameter file's ctle.codes[i].levels ----
+    import sys
+    from model import ctle_levels
+    levels, level_figs = ctle_levels.level_stage(folder, header, netlist, vdd, nodes if CTLE_NODESETS else {},
+                                                 curve, entries, char=sys.modules[__name__])
+    for entry in entries:
+        entry["levels"] = levels[entry["code"]]
+    fig.update(level_figs)
+    # ---- end of the level steps ----
     return {"codes": entries}, fig
 
 

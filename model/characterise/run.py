@@ -392,12 +392,20 @@ def _part_json(name, value):
     if name == "ctle":
         out = {"codes": [{"code": int(e["code"]), "in_v": _rounded(e["in_v"], 6), "out_v": _rounded(e["out_v"], 6),
                           "dt_s": e["dt_s"], "t0_s": e["t0_s"], "step": _rounded(e["step"], 5),
-                          "step_from_v": _rounded(e["step_from_v"], 6), "step_to_v": _rounded(e["step_to_v"], 6)}
+                          "step_from_v": _rounded(e["step_from_v"], 6), "step_to_v": _rounded(e["step_to_v"], 6),
+                          # the level steps (model/ctle_levels.py)
+                          "levels": ctle_levels_json(e["levels"])}
                          for e in value["codes"]]}
         if "note" in value:
             out = {"note": value["note"], **out}
         return out
     raise CharacteriseError(f"no part {name}")
+
+
+def ctle_levels_json(levels):
+    """The ctle entry's level steps as the parameter file holds them (model/ctle_levels.py)."""
+    from model import ctle_levels
+    return ctle_levels.levels_json(levels, _rounded)
 
 
 KEY_ORDER = ("format", "generator", "run", "corner", "vdd_v", "temp_c", "wire_wck_scale", "ui_s",

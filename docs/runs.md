@@ -1928,3 +1928,109 @@ model assumes (10.4, 9.7, 12.6 mV at tt, ss, ff), the loop's damping at ff with 
 105 C, 0.735 V (CE13), and the lane's 0.30 UI at ss on the model's codes (0.223 UI, CE12; its
 40 mV is met there at 57.0 mV). The lane bench's own training on this block (`signoff sim ...
 lane --corner ss`) was not run here.
+
+## The receive stage at each level (2026-12-20)
+The model's receive stage follows the pad's level (model/rx.py, model/ctle_levels.py; docs/logic_model.md,
+"The model"), on the ctle of main at commit eff9647 (before the equaliser's redesign). Runs of the
+helper "model" (IDs ML*), from the branch model; each `signoff sim` ran in a copy of the branch's
+commit named (`git archive` into /tmp with build/kit and build/logic_bin beside it), so that edits
+in the worktree did not reach a running bench (ML1 ran in the worktree itself, see below). The
+machine was shared with five other helpers: load average 10 to 21 throughout, so CPU seconds run
+high. Commands from the copy's root.
+
+### Runs
+| run | command | code | figures | CPU, wall |
+|---|---|---|---|---|
+| ML1 | `signoff sim signoff/ebb_quad.toml lane --corner ss --out build/sim/ML1_lane_ss` | eff9647 with rx.py edited during the run | the transistor lane at the training's codes of the model before this work (level 2/3, de-emphasis 1, PI 62, thresholds 22 12 5 / 22 13 7, peaking 2; C3L14's and L21's): 0 errors, subeye 39.7555 mV, 0 UI; the bench then failed (exit 1: `CtleCode` has no `levels`: rx.py had been edited under it). Its agreement, run again afterwards by benches/lane.py's agreement() of commit eff9647 on its params.json and lane_summary.json (build/ml/agree.py, not committed): agree_height_pct 11.7374, agree_width_pct 4.4066 (C3L14's to the digit) | 1,196.6 CPU-s (user 1,188.6 + system 8.0), 12:49; cpu_char_s 253.2 (ctle part 26.6), cpu_train_s 28.9 |
+| ML2 | `signoff sim signoff/ebb_quad.toml lane --corner ss --out build/sim/ML2_lane_ss` | ff88232 | trained: level 2/4, de-emphasis 1, PI 0, thresholds 25 13 5 / 25 12 6, peaking 2; 0 errors of 144; subeye_height_mv 40.2456, subeye_width_ui 0; agree_height_pct 15.3333 (model 34.07 mV, lane 40.25), agree_width_pct 8.94295 (0.3947 / 0.4335 UI); rlm_trained 0.991719, rlm_0db 0.989111, energy_pj_bit 0.663369; landing (the definition of the bench as it stands, from its data by build/ml/landing.py, not committed: the bench's own printed lines were of an earlier definition, the thresholds read at each sub-eye's own centre phase, -12.59 mV / -5.14 codes): landing_pi_ps -4.50, landing_pi_codes -1.15, landing_threshold_mv 17.02, landing_threshold_codes 6.93 (ck's high slicer: 274.4 mV against 291.4 mV) | 1,292.7 CPU-s (1,262.6 + 30.1), 16:47; cpu_char_s 293.1 (ctle part 52.6), cpu_train_s 46.4, segments 456.6 + 479.0 |
+| ML4 | `signoff sim signoff/ebb_quad.toml lane --corner tt --out build/sim/ML4_lane_tt` | 841be6a | trained: level 2/4, de-emphasis 0, PI 3, thresholds 14 13 12 / 14 13 13, peaking 2; 0 errors; subeye_height_mv 66.8199, subeye_width_ui 0.241001; agree_height_pct 0.574375 (67.20 / 66.82 mV), agree_width_pct 5.13611 (0.4521 / 0.4765 UI); rlm_trained 0.966119; landing_pi_ps -10.79, landing_pi_codes -2.76, landing_threshold_mv 15.02, landing_threshold_codes 5.82 (the high slicer, 306.9 mV against its centre at the instant) | 1,133.8 CPU-s (1,125.6 + 8.2), 10:49; cpu_char_s 283.1 (ctle part 49.0), cpu_train_s 45.7 |
+| ML3 | `signoff sim signoff/ebb_quad.toml model --corner ss --out build/sim/ML3_model_ss` | 841be6a | stopped by hand in its margins (about 5 minutes in them): the error rate's first level-following chain bounded each transition's term by itself, a 4.1 V window for 0.47 V, 23 s a block of phases (docs/failures.md); no figure | - |
+| ML5 | `signoff sim signoff/ebb_quad.toml model --corner ss --out build/sim/ML5_model_ss` | cae200b | margin_ui 0, margin_linear_ui 0; train_word_clocks 45,974; pi_code_error 1, threshold_code_error 2; offsets 37.42 mV before, 1.29 after; 8 lanes done. At wire_wck_scale 2.0: margin_ui 0, margin_linear_ui 0, 46,094 word clocks, errors 0 / 1 | 677.6 CPU-s (619.4 + 58.1), 3:21 (load about 9); cpu_char_s 213.4 (ctle part 36.6), cpu_train_s 35.4 |
+| ML6 | `signoff sim signoff/ebb_quad.toml model --corner tt --out build/sim/ML6_model_tt` | cae200b | margin_ui 0.0143782 (lane 5, slicer 3), margin_linear_ui 0; train_word_clocks 46,070; pi_code_error 1, threshold_code_error 1; offsets 23.23 / 1.29 mV; 8 lanes done. At 2.0: margin_ui 0.0205175, 45,956 word clocks, errors 1 / 1. Its low level's fall steps at codes 2 and 3 rang through 0.5 within 1 ps (0.99 and 0.60 ps: the fit's start not determined; also in ML4's), so its figures stand for that fit | 885.2 CPU-s (792.1 + 93.1), 4:15; cpu_char_s 239.1 (ctle part 35.9), cpu_train_s 35.1 |
+| ML7, ML8 | the model bench and the lane bench at ff (`--out build/sim/ML7_model_ff`, `ML8_lane_ff`) | cae200b | both refused by the characterisation: the low level's rise step at code 3 lay 0.053 from the middle step's at 369 ps (the tolerance then 0.05); no figure | 536.8 CPU-s, 2:18 and 275.1 CPU-s, 1:46 |
+| ML9 | `signoff sim signoff/ebb_quad.toml lane --corner ff --out build/sim/ML9_lane_ff` | 667e893 (the fit's smoothing 16 times) | trained: level 2/3, de-emphasis 1, PI 1, thresholds 20 13 10 / 19 12 10, peaking 1 (L21's at ff: de-emphasis 0, PI 0, thresholds 15 13 11 / 16 13 12, peaking 2); 0 errors; subeye_height_mv 63.0009, **subeye_width_ui 0.191141** (78.28 mV, 0.4244 UI at L21's codes: the codes that this model trains leave the ff lane below the 0.30 UI that it met); agree_height_pct 3.37816 (60.87 / 63.00 mV), agree_width_pct 3.49219 (0.5524 / 0.5338 UI); rlm_trained 0.939992; landing_pi_ps -12.57 (-3.22 codes, ckb; without the 10.35 ps aperture, as the lane report reads it, -2.2 ps, and ck +0.6 ps), landing_threshold_mv -8.52 (-3.14 codes) | 1,440.6 CPU-s (1,431.5 + 9.1), 12:58; cpu_char_s 307.5 (ctle part 53.3), cpu_train_s 44.5 |
+| ML10 | `signoff sim signoff/ebb_quad.toml model --corner ff --out build/sim/ML10_model_ff` | 667e893 | **margin_ui 0** (lane 7, slicer 0; 0.0580488 in Z7), margin_linear_ui 0; train_word_clocks 45,839; pi_code_error 1, threshold_code_error 1; offsets 24.52 / 1.29 mV; 8 lanes done. At 2.0: margin_ui 0 (0.0627028 in Z7), 45,944 word clocks, errors 1 / 2 | 1,033.9 CPU-s (905.7 + 128.2), 4:34; cpu_char_s 244.6 (ctle part 43.9), cpu_train_s 35.4 |
+| ML11 | `signoff sim signoff/ebb_quad.toml model --corner tt --out build/sim/ML11_model_tt` | 667e893 | margin_ui 0.015298 (lane 7, slicer 0; 0.051227 in Z7), margin_linear_ui 0; train_word_clocks 46,127; pi_code_error 1, threshold_code_error 1; offsets 23.23 / 1.29 mV; 8 lanes done. At 2.0: margin_ui 0.0270533 (0.0430549), 45,944 word clocks, errors 1 / 1 | 940.3 CPU-s (841.0 + 99.4), 4:27.98; cpu_char_s 243.8, cpu_train_s 41.6 |
+| ML12 | `signoff sim signoff/ebb_quad.toml lane --corner tt --out build/sim/ML12_lane_tt` | 667e893 | trained: level 2/3, de-emphasis 0, PI 3, thresholds 14 13 12 / 14 12 13, peaking 2; 0 errors; subeye_height_mv 66.0078, subeye_width_ui 0.245017; agree_height_pct 1.65062 (64.92 / 66.01 mV), agree_width_pct 6.19011 (0.4485 / 0.4780 UI); rlm_trained 0.960642; landing_pi_ps -8.89 (-2.28 codes; without the 14.1 ps aperture +5.2 ps, ck), landing_threshold_mv 14.53 (5.63 codes: the high slicer, 306.9 mV) | 1,056.7 CPU-s (1,049.8 + 6.9), 9:09; cpu_char_s 209.7 (ctle part 40.1), cpu_train_s 39.7 |
+| ML13 | `signoff sim signoff/ebb_quad.toml model --corner ss --out build/sim/ML13_model_ss` | 667e893 | margin_ui 0, margin_linear_ui 0; train_word_clocks 45,974; pi_code_error 1, threshold_code_error 2; offsets 37.42 / 1.29 mV; 8 lanes done. At 2.0: margin_ui 0, 46,070 word clocks, errors 0 / 2 (ML5's but for the 2.0 run's word clocks and threshold error) | 832.6 CPU-s (765.2 + 67.4), 3:36; cpu_char_s 265.5, cpu_train_s 36.0 |
+
+### The level steps: the design runs behind the method (on ML1's ss lane)
+`build/ml/levels_run.py` (not committed): the level part alone (`ctle_levels.level_stage` after
+`ctle_code_nodes`) on ML1's header and cells at ss, each variant's steps put into ML1's
+params.json beside its middle steps; then benches/lane.py's agreement() on ML1's transistor lane
+at ML1's codes (build/ml/agree.py), and the slicer input at every PRBS symbol's own eye centre,
+model against transistors (build/ml/samples.py; neither committed). What was compared is the
+form's fit to one transistor lane; the variant kept is the one whose steps are small-signal
+steps (20 mV at the pad) under edges like the lane's pad (slow: the DRAM pad's step runs 723 ps
+from 10 to 90 %, 255 ps from 20 to 80 % at ss), and its cost:
+| variant | levels (pad, ss) | agree height / width on ML1 | rms at the eye centres | mean error, level 0 after a fall from 3 / level 3 after a rise from 0 | level part, CPU-s (4 codes) |
+|---|---|---|---|---|---|
+| the middle step alone (ML1's model) | 131 .. 196 mV | 11.74 / 4.41 % | 9.36 mV | -15.9 / -14.2 mV | - |
+| 40 mV steps, 25 ps edges, levels at the step's lower pad level | 0, 131, 273 mV | 27.52 / 21.51 % | 6.30 mV | -6.4 / -11.3 mV | 24.1 |
+| steps between neighbouring PAM4 levels, 25 ps edges | 0 .. 98, 180 .. 273 mV | 37.71 / 100 % (closed) | 8.82 mV | +12.6 / -6.8 mV | 21.7 |
+| 20 mV, 25 ps edges | 0 .. 22, 273 .. 295 mV | 19.00 / 23.19 % | 6.20 mV | -6.8 / -11.9 mV | not run alone (the next row's run without its 55 mV level) |
+| 20 mV, 25 ps edges, a fourth level | the same and 55 .. 76 mV | 16.13 / 16.68 % | 6.33 mV | -8.1 / -11.1 mV | 32.8 |
+| **20 mV, 80 ps edges (kept)** | 0 .. 22, 273 .. 295 mV | **16.29 / 14.91 %** (the fit's smoothing as committed at the end, 16 times the ctle part's: 16.83 / 15.66 %) | 7.19 mV (7.10) | -10.2 / -13.4 mV (-9.9 / -13.3) | 19.9 |
+| the kept steps in a time-domain form (not built) | | 4.24 / 8.53 % | 7.45 mV | -15.1 / -2.3 mV | |
+At ss, code 2, the small-signal steps' 50 % points (the kept variant): 41.5 ps rising out of the
+pad at 0 V, 39.2 ps falling back, 26.6 ps for the middle step, 23.0 and 23.9 ps at 273 mV (the
+issue's AC table: 31 / 18 / 17 ps 10-90 % at code 3). The 40 mV steps at the bottom were not
+small signals (their rise and fall there differed by 8 ps in their 50 % points), the steps
+between PAM4 levels under 25 ps edges still less so (the fall into 0 V cut, a model level 0
+17 mV above the lane's after falls); under 80 ps edges the fit needed the smoothing held at the
+ctle part's (scaled by the slower edge's increments it fell 3.2-fold and a fall step crossed
+0.5 at 0.8 ps, code 3) and each step held at 0 at its start; at the ctle part's smoothing the
+low level's fall still rang through 0.5 within 2 ps at tt (codes 2, 3: ML4, ML6) and at ff
+(code 3: ML7), and the smoothing went to 16 times it (ML9 on; the refitted steps of ML2, ML6 and
+ML7's data at 16 and 64 times within 0.6 ps of each other in every 50 % point). The time-domain form (each
+increment of the model's own pad waveform through the step of the pad's level at that instant,
+the curve applied to the waveform: build/ml/ltv.py, not committed) agreed best, but it is not a
+superposition of steps a symbol, which the bit-by-bit model, the eye centre and the error rate
+are built on; the same form with the middle step alone gave 19.05 / 9.44 % (10.37 mV rms).
+
+### Cost
+The level part: one deck a code (an operating point from the code's nodesets and two 0.95 ns
+transients at a 2 ps largest step), the fits dense on one BLAS thread. 19.9 to 24.1 CPU-s for
+the four codes at ss in the scratch runs (load 16 to 21); in the benches the ctle part took
+52.6 (ML2, ss), 49.0 (ML4, tt), 53.3 (ML9, ff) at loads of 16 to 21 against ML1's 26.6 at 12,
+and 36.6 (ML5, ss), 43.9 (ML10, ff), 40.5 (ML11, tt), 40.1 (ML12, tt), 42.1 CPU-s (ML13, ss) at
+loads of 7 to 14 against 25.0 (C3K32, ff) and 29.6 (C3K26, tt) before this work at 4 and 8:
+about 11 to 26 CPU-s more a corner, above the 15 CPU-s meant for it. Tried for it: windows of 350 ps (0.75 ns transients): the low
+level's fall at code 0 had not settled (its step 0.11 from the middle step's at 349 ps) and was
+refused; one window for both edges of a level with the middle step's tail past 400 ps: the fit
+was not determined (a step at 400 ps 0.25 from the middle's). The training (the RTL on the
+Slice) took 46.4 and 45.7 CPU-s against 28.9: the Slice's word() ran 0.263 ms a call against
+0.119 and run() 0.065 ms a word against 0.027 (3000 and 20000 words on the synthetic file, one
+BLAS thread, build/ml/speed.py, not committed): its cursors are six sets a code. The error
+rate's chain (model/ser.py) on a level-following stage: 1.2 s a block of 32 phases against
+0.39 s (the one-step chain's) on ML1's ss file at code 2.
+
+### Before and after
+The model before: CI run Z7 (Z8 the same figures) for the model bench, C3L12 .. C3L14 (L21's
+trained codes) for the lanes, ML1 for ss's landing. After: the runs above (tt's lane ML12 and
+ss's model bench ML13 on the fit as committed at the end; ML2, ML4, ML5, ML6 on the fit before
+its smoothing went to 16 times, whose ss steps lie within 0.6 ps of the final ones' in every
+50 % point and whose tt low-level falls at codes 2 and 3 did not).
+| figure | before tt / ss / ff | after tt / ss / ff |
+|---|---|---|
+| agree_height_pct | 5.50 / 11.74 / 14.27 | 1.65 (ML12) / 15.33 (ML2) / 3.38 (ML9) |
+| agree_width_pct | 18.31 / 4.41 / 6.86 | 6.19 / 8.94 / 3.49 |
+| lane trained codes (level, de-emphasis, PI, thresholds, peaking) | L21's: 1/3, 1, 1, 16 12 10 / 16 13 10, 1 / 2/3, 1, 62, 22 12 5 / 22 13 7, 2 / 2/3, 0, 0, 15 13 11 / 16 13 12, 2 | 2/3, 0, 3, 14 13 12 / 14 12 13, 2 / 2/4, 1, 0, 25 13 5 / 25 12 6, 2 / 2/3, 1, 1, 20 13 10 / 19 12 10, 1 |
+| subeye_height_mv, subeye_width_ui | 55.28, 0.242 / 39.76, 0 / 78.28, 0.424 | 66.01, 0.245 / 40.25, 0 / 63.00, **0.191** |
+| landing_pi_ps (codes) | - / +2.97 (0.76) (ML1) / - | -8.89 (-2.28) / -4.50 (-1.15) / -12.57 (-3.22) |
+| landing_threshold_mv (codes) | - / 15.80 (6.43) (ML1) / - | 14.53 (5.63) / 17.02 (6.93) / -8.52 (-3.14) |
+| margin_ui | 0.0512 / 0 / 0.0580 | 0.0153 (ML11) / 0 (ML13) / 0 (ML10) |
+| margin_wire2x | 0.0431 / 0 / 0.0627 | 0.0271 / 0 / 0 |
+| pi_code_error, threshold_code_error | 1, 1 / 1, 2 / 1, 1 | 1, 1 / 1, 2 / 1, 1 |
+The margins fall with the codes that the training now chooses, not with the error rate's new
+chain: at ML11's and ML10's trained codes (peaking 1 on the worst lanes) the same Slice with
+every level step replaced by the middle step gives 0 UI on lanes 7 and 0 at tt and at ff,
+where the level-following model gives 0.0153 and 0.0412 UI at tt, 0 and 0.0689 at ff
+(build/ml/margin_check.py, not committed).
+
+Not met: the landing figures within 2 PI codes and 1 threshold code at every corner (PI -2.28 /
+-1.15 / -3.22 codes, thresholds 5.63 / 6.93 / -3.14 codes at tt / ss / ff); the level part's
+cost of 15 CPU-s a corner (about 11 to 26 more); the ff lane's subeye_width on the codes that
+this model trains (0.191 UI); the model bench's margins at tt and ff (their codes). Held: the
+agreement rows at every corner (1.65 / 15.33 / 3.38 % on height, 6.19 / 8.94 / 3.49 % on width),
+with less margin at ss than the middle step alone gave there (11.74 / 4.41 %).
