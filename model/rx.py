@@ -53,7 +53,7 @@ class RxStage:
     path's mean of them stands for.
 
     RxStage(params, peaking) reads the file's entry of that peaking code (0..3, default the
-    reset code 1: the equaliser's boost rises with the code); RxStage.identity() is a wire
+    reset code 1; with ctle v4 the equaliser's boost falls with the code); RxStage.identity() is a wire
     (f(V) = V, h an ideal step), the lane without a receive stage, for tests and comparisons.
     An entry without levels (CtleCode.levels == (), stages made in code), or in_v, out_v, step
     and gain_v_per_v given without levels_pad_v, rises and falls, is level-independent: one level

@@ -601,7 +601,7 @@ def test_committed_parameter_files_hold_what_the_interface_says(corner, vdd):
     data = json.loads(text)
     assert list(data) == list(ch.KEY_ORDER)
     # the generator and the run come first after the format: command, corner, date
-    assert text.splitlines()[2].startswith('"generator": "model/characterise.py at git commit ')
+    assert text.splitlines()[2].startswith('"generator": "model/characterise at git commit ')
     assert f"--corner {corner} " in data["run"] and "2026-" in data["run"]
     assert data["format"] == ch.FORMAT and data["corner"] == corner and data["vdd_v"] == vdd
     ch.check_tx_table(np.array(data["tx"]["pad_tx_v"]), np.array(data["tx"]["pad_rx_v"]))
@@ -616,9 +616,10 @@ def test_committed_parameter_files_hold_what_the_interface_says(corner, vdd):
     assert len(data["xtalk"]["rx_v_per_v"]) > 1000
     assert 0 < data["slicer"]["aperture_s"] < 50e-12 and 1e-9 < data["vsel"]["tau_s"] < 100e-9
     assert sorted(e["code"] for e in data["ctle"]["codes"]) == list(range(ch.CTLE_PEAKING_CODES))
-    # each code its own step (the boost rises with the code), all of them the reset code's curve
+    # each code its own step (ctle v4: the boost falls as the code moves the zero up,
+    # docs/conventions.md, "Codes"), all of them the reset code's curve
     peaks = [max(e["step"]) for e in sorted(data["ctle"]["codes"], key=lambda e: e["code"])]
-    assert peaks == sorted(peaks) and len(set(peaks)) == 4
+    assert peaks == sorted(peaks, reverse=True) and len(set(peaks)) == 4
     for ctle in data["ctle"]["codes"]:
         assert len(ctle["in_v"]) == len(ctle["out_v"]) == ch.ctle_sweep_points()
         assert ctle["in_v"][0] <= ch.CTLE_CURVE_SPAN_V[0] and ctle["in_v"][-1] >= ch.CTLE_CURVE_SPAN_V[1]

@@ -332,10 +332,6 @@ def test_the_error_rates_chain_follows_the_level_steps():
 
 # ------------------------------------------------------------- the committed parameter files
 
-@pytest.mark.xfail(strict=True, reason="model/params/{tt,ss,ff}.json predate the level steps: the model "
-                                       "refuses them until the characterisation writes them again "
-                                       "(after the receive equaliser's redesign); then this passes and "
-                                       "the mark goes")
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
 def test_the_committed_parameter_files_load_with_their_level_steps(corner):
     p = params.load(Path(__file__).resolve().parents[1] / "model" / "params" / f"{corner}.json", corner)

@@ -2034,3 +2034,26 @@ cost of 15 CPU-s a corner (about 11 to 26 more); the ff lane's subeye_width on t
 this model trains (0.191 UI); the model bench's margins at tt and ff (their codes). Held: the
 agreement rows at every corner (1.65 / 15.33 / 3.38 % on height, 6.19 / 8.94 / 3.49 % on width),
 with less margin at ss than the middle step alone gave there (11.74 / 4.41 %).
+
+## Integration of the slow corner's equaliser (2026-12-20)
+The receive equaliser ctle v4 ("The receive equaliser for the slow corner (2026-12-20)"), the
+model's level-following receive stage ("The receive stage at each level (2026-12-20)"), the
+split characterisation and the cheaper parts, merged. Each run is `signoff sim
+signoff/ebb_quad.toml BENCH --corner C --out build/sim/ID` in a worktree of the merge (LV_*: main
+with ctle v4 and the one-step model, commit 878426c; IL_*, IM_*: the merge with the
+level-following stage, commit afac51d), six benches side by side on the 8 cores (load 13 .. 19).
+| run | bench, corner | figures |
+|---|---|---|
+| LV_tt | lane tt, ctle v4, the one-step model | trained level 2/3, de-emphasis 0, peaking 1, PI 30; 0 errors of 144; subeye 75.2 mV, 0.434 UI; rlm_trained 0.961, rlm_0db 0.961; energy 0.906 pJ/bit; agree_height **20.25 %** (missed), agree_width 14.2 %; 983.7 CPU-s |
+| LV_ff | lane ff, the same | no figure: segment B's transient operating point failed at 10 and at 5 ps ("timestep too small; trouble with node q0"); the same deck with `.options rshunt=1e12` converged (by hand, /tmp/optest), so the lane deck now carries it (benches/lane_deck.py) |
+| IL_tt | lane tt, ctle v4, level-following model | trained 2/3, de-emphasis 0, peaking 1, PI 63; 0 errors; subeye **73.2 mV, 0.453 UI**; rlm 0.961 / 0.961; energy 0.906; agree 13.5 / 7.29 %; landing: PI 2.16 codes (8.4 ps) early, a threshold 3.86 codes (9.96 mV) off; cpu_char_s 245.9, cpu_train_s 38.6, segments 369.4 + 402.1 s |
+| IL_ss | lane ss | trained 2/4, de-emphasis 0, peaking 0, PI 29; 0 errors; subeye **58.2 mV**, 0.217 UI (missed); rlm 0.988 / 0.989; energy 0.662; agree 1.40 / 6.11 %; landing 3.27 codes (12.8 ps) early, 5.58 codes (13.7 mV); segments 335.7 + 344.9 s |
+| IL_ff | lane ff (with rshunt) | trained 2/3, de-emphasis 0, peaking 0, PI 63; 0 errors; subeye **82.5 mV, 0.534 UI**; rlm 0.931 / 0.931; energy 1.252; agree 4.98 / 3.01 %; landing 4.03 codes (15.8 ps) early, 2.94 codes (7.97 mV); segments 402.0 + 426.6 s |
+| IM_tt | model tt (at wire_wck_scale 1 and 2) | margin_ui 0.0901 (2x 0.0990), margin_linear_ui 0.0476; 46,040 word clocks; pi_code_error 1, threshold_code_error 1; offset_before 16.8 mV; cpu_char_s 247.6, cpu_train_s 34.5 |
+| IM_ss | model ss | margin_ui 0.0269 (2x 0.0281), linear 0.0024; 45,839; errors 1 / 1; 25.8 mV |
+| IM_ff | model ff | margin_ui **0.1297** (2x 0.1181), linear 0; 45,983; errors 1 / 1; 19.4 mV |
+The committed model/params/{tt,ss,ff}.json are written again by `make characterise CORNER=C`
+(the characterisation bench, runs CH_tt, CH_ss, CH_ff of this date) on this merge; they hold the
+level steps.
+| CH_tt, CH_ss, CH_ff | `make characterise CORNER=C` (C = tt, ss, ff, side by side), on commit 7a5eb5b with the uncommitted edits of tests, signoff/pending and docs/runs.md only (the generator line says "with uncommitted changes") | model/params/C.json: equal to IM_C's parameter files past their generator and run lines |
+| ILG | `signoff sim signoff/ebb_quad.toml logic --corner tt --out build/sim/ILG` in the merge's worktree, on IM_*'s parameter files (equal to CH_*'s) | failures 0, cases 9 (train_ss passes: its threshold error within its case's 1 code) |
