@@ -849,3 +849,36 @@ estimate of the PAM4 sub-eye from the model's pad step through each AC response.
   an aperture after their clock's crossing (20.1 ps at ss, 14.1 at tt, 10.4 at ff in the
   characterisation), so the report's 23.1 ps "early" at ss (ML1) is 3.0 ps with it; the landing
   figures (benches/lane_landing.py) take it in.
+
+## Found while closing the slow corner's equaliser (2026-12-20), not fixed
+Each was found by a run or a read named here; none is mended in this change.
+- **The model's noise at the slicer input is not the equaliser's.** The model assumes 2 mV rms
+  of noise at the slicer input; the ctle bench's `.noise` integrates 10.4 / 9.7 / 12.6 mV rms at
+  the equaliser's output over 10 MHz .. 35 GHz at tt / ss / ff (ctle v4, CE15 and CE13; ctle v3
+  13.1 mV, CE0). Which band the slicer's decision integrates, and so how much of it counts, is
+  not worked out; until it is, the margins of the model bench (margin, margin_wire2x) rest on the
+  2 mV assumption. The main source is the 1/16 replica's noise, which the common-mode loop
+  copies onto the output below its crossover.
+- **ctle v4's own aims left open** (its header and "The receive equaliser for the slow corner"):
+  DC gain below 0 dB at ss at the pad's top and bottom levels (-2.01 and -0.14 dB); the bottom
+  level's bandwidth about half the top's; the common-mode loop lightly damped at ff with
+  res_scale 1.2, 105 C, 0.735 V (slin's noise peaks at 4.5 GHz, 28 mV rms); over the 48 skewed
+  runs code 1 peaks above 8 dB at 6, the DC gain falls below -0.5 dB at 2 and the power passes
+  1000 uW at 6 (up to 1167 uW): none of them a corner of the specification's table.
+- **The trained codes land off the transistor eye's centres** (the lane bench's new landing
+  figures, IL_tt, IL_ss, IL_ff): the PI code 2.2 / 3.3 / 4.0 codes early and a threshold 3.9 /
+  5.6 / 2.9 codes from its sub-eye's centre at tt / ss / ff, against the aim of 2 and 1 codes.
+  The model's level-following stage brought the agreement rows to 13.5 / 1.4 / 5.0 % (height)
+  and 7.3 / 6.1 / 3.0 % (width), so the model's eye is close to the transistors'; what moves the
+  codes is the training's aim (its score, its pattern, the centre it judges), the next issue's
+  subject. The lane report's "ck to move" leaves the slicer's aperture out (14.1 / 20.1 / 10.4 ps
+  at tt / ss / ff); the landing figures count it.
+- **The peaking code's direction changed.** ctle v4 moves the boost's zero up with the code, so
+  the boost at 4 GHz falls with the code (docs/conventions.md, "Codes"); ctle v3's rose. The
+  training searches every combination, so it is unaffected; the characterisation's test of the
+  committed parameter files now holds the v4 direction.
+- **A helper's `pkill -f "ngspice -b aperture.sp"`** during the characterisation's cost work
+  could have ended another run of a deck of that name on the machine (CC14 of "Cheaper
+  characterisation"); no later run depends on one that was cut.
+- **The shared block list's driver bench row** still reads "into pad and channel"; the bench now
+  reads its rows into the reference load (a file of the specification's owner, not changed here).

@@ -13,7 +13,7 @@ noise, 11 mV raw offset sigma.
 |---|---|
 | `params.py` | `load(path, corner=None)`: the parameter file (format 3: the receive stage at each peaking code 0..3), checked; `ParamsError` names the file and the entry (and the line of a JSON syntax error) |
 | `tx.py` | `Driver` (the DC levels, straight from the table; `linear=True` the plane through its end points), `Step` (a sampled step), the neighbour's PRBS7 source, `periodic_response` |
-| `rx.py` | `RxStage(params, peaking)` (the receive CTLE between the DRAM pad and the slicers at a peaking code: its static curve and its normalised step, as characterised; `cascade` of two steps), `Clock` (the PI's 64 measured phases, or ideal steps), `Ladder` (threshold taps, settling time constant), `named_rng` |
+| `rx.py` | `RxStage(params, peaking)` (the receive CTLE between the DRAM pad and the slicers at a peaking code: its static curve and its rise and fall steps at three pad levels, as characterised; `cascade` of two steps), `Clock` (the PI's 64 measured phases, or ideal steps), `Ladder` (threshold taps, settling time constant), `named_rng` |
 | `slice.py` | `Slice`: the 8-lane model the logic's bench calls (`set_codes` with the peaking code, `word`, `eye_centre`, `run`, `lag`, `set_skew`, `stage`) |
 | `eye.py` | noiseless waveforms and sub-eyes (`waveform`, `lane_eye`), the eye centre search, `linear_ceiling`, `neighbour_alignment` |
 | `ser.py` | the statistical error rate against phase (`LevelDistribution`, built a block of phases at a time when first needed) and the timing margin (`margin`); `pchip`, scipy's PCHIP interpolant to the last bit |
@@ -36,7 +36,13 @@ noise, 11 mV raw offset sigma.
   code (its output per unit
   step at its input node: 0 before its first sample, 1 after its last), g_s(t) = integral of
   g(t - tau) dh(tau) (`RxStage.step`, `rx.cascade`). This is a static curve followed by a linear
-  stage (a Hammerstein form): a slicer input that superposes, as the pad's does.
+  stage (a Hammerstein form): a slicer input that superposes, as the pad's does. The stage
+  follows the pad's level (2026-12-20): h is not one step but, for a change from level a to b,
+  sum_j w_j r_j for a rise and sum_j w_j f_j for a fall, r_j and f_j the rise and fall steps
+  characterised at the pad's low, middle and high levels (the parameter file's
+  ctle.codes[i].levels, model/ctle_levels.py) and w_j the mean of level j's hat function over
+  the path from a to b (weights that sum to 1, so a stage whose steps do not depend on the
+  level gives the one-step form); docs/logic_model.md gives the definition.
 - **Crosstalk.** The neighbour's PRBS7 (seed "neighbour"; symbol/3 * 0.6 V open circuit) through the
   crosstalk step at the pad and then through h, scaled by the CTLE's small-signal gain (the
   curve's chord slope between the two pad levels of its characterised step; `RxStage.xtalk`),
