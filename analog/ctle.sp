@@ -1,7 +1,7 @@
 * ctle: receive continuous-time linear equaliser between the DRAM pad and the six slicers
 *
 * Function: a linear amplifier of the single-ended pad voltage with a shelf of high-frequency
-*   boost: DC gain +1.7 dB and gain at 4 GHz 6.8 dB above DC at tt (the pad at 150 mV, reset
+*   boost: DC gain +1.74 dB and gain at 4 GHz 6.60 dB above DC at tt (the pad at 150 mV, reset
 *   code 1), not inverting (a pad above a threshold gives slin above it, so q = 1 of a slicer
 *   still means the pad is above that threshold, and a higher threshold code is still a higher
 *   threshold in pad terms). Its output, slin in rx, is the slicer input of all six slicers. No
