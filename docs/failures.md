@@ -852,13 +852,13 @@ estimate of the PAM4 sub-eye from the model's pad step through each AC response.
 
 ## Found while closing the slow corner's equaliser (2026-12-20), not fixed
 Each was found by a run or a read named here; none is mended in this change.
-- **The model's noise at the slicer input is not the equaliser's.** The model assumes 2 mV rms
-  of noise at the slicer input; the ctle bench's `.noise` integrates 10.4 / 9.7 / 12.6 mV rms at
-  the equaliser's output over 10 MHz .. 35 GHz at tt / ss / ff (ctle v4, CE15 and CE13; ctle v3
-  13.1 mV, CE0). Which band the slicer's decision integrates, and so how much of it counts, is
-  not worked out; until it is, the margins of the model bench (margin, margin_wire2x) rest on the
-  2 mV assumption. The main source is the 1/16 replica's noise, which the common-mode loop
-  copies onto the output below its crossover.
+- **The equaliser's output noise is not in the margin.** The margin row is read at 2 mV rms of
+  slicer noise, as the specification's table gives it, and the model holds that; the ctle
+  bench's `.noise` integrates 10.4 / 9.7 / 12.6 mV rms at the equaliser's output over 10 MHz ..
+  35 GHz at tt / ss / ff (ctle v4, CE15 and CE13; ctle v3 13.1 mV, CE0). Which band the slicer's
+  decision integrates, and so how much of it a real lane would see, is not worked out here. The
+  main source is the 1/16 replica's noise, which the common-mode loop copies onto the output
+  below its crossover.
 - **ctle v4's own aims left open** (its header and "The receive equaliser for the slow corner"):
   DC gain below 0 dB at ss at the pad's top and bottom levels (-2.01 and -0.14 dB); the bottom
   level's bandwidth about half the top's; the common-mode loop lightly damped at ff with
@@ -882,3 +882,11 @@ Each was found by a run or a read named here; none is mended in this change.
   characterisation"); no later run depends on one that was cut.
 - **The shared block list's driver bench row** still reads "into pad and channel"; the bench now
   reads its rows into the reference load (a file of the specification's owner, not changed here).
+- **The landing figure's PI reading points the wrong way at ss.** landing_pi_ps counts the
+  slicer's aperture into the sampling instant and read Z9's ss lane 12.8 ps late (3.3 codes);
+  the lane report, without the aperture, asks for ck 7.3 ps later (PI 29 -> 31). The lane run on
+  PI 26 (A3, the landing's reading, thresholds at the taps nearest the sub-eye centres) closed
+  ck's low sub-eye at +-15 mV (0 UI; 0.217 UI on PI 29). Which instant the transistor slicer
+  decides at, against the aperture that the characterisation measures, is not settled; the
+  landing figures stand as printed, and their definition is to be checked against a PI sweep of
+  the transistor lane before the training aims at them.

@@ -2057,3 +2057,34 @@ The committed model/params/{tt,ss,ff}.json are written again by `make characteri
 level steps.
 | CH_tt, CH_ss, CH_ff | `make characterise CORNER=C` (C = tt, ss, ff, side by side), on commit 7a5eb5b with the uncommitted edits of tests, signoff/pending and docs/runs.md only (the generator line says "with uncommitted changes") | model/params/C.json: equal to IM_C's parameter files past their generator and run lines |
 | ILG | `signoff sim signoff/ebb_quad.toml logic --corner tt --out build/sim/ILG` in the merge's worktree, on IM_*'s parameter files (equal to CH_*'s) | failures 0, cases 9 (train_ss passes: its threshold error within its case's 1 code) |
+
+## The CI run at the end of the slow corner's equaliser (2026-12-20)
+| run | command | figures |
+|---|---|---|
+| Z9 | `d=$(mktemp -d) && git clone . $d/c && cd $d/c && /usr/bin/time -v bash .ci/run` on commit 2a1c99c (ctle v4, the level-following receive stage, the driver into the reference load, the cheaper PI readings and characterisation, fault_layout on its own test; the machine otherwise idle at the start) | exit 0, SIGNOFF OPEN: spec 35 of 40 items passed in 1,741 s (the specification's 35 rows less subeye_width at ss, margin at tt and ss and the three routed-layout rows, plus the equaliser's 5 own bounds), every miss on `signoff/pending`; faults 4 of 4 caught in 280 s (596 in Z7); 794 tests passed in 385 s beside signoff; **wall 34:28, 11,972.9 CPU-s (user 11,529.2 + system 443.7): 199.5 CPU-minutes**, against the budget of 150. Every lane and model figure equal to IL_* and IM_* of "Integration of the slow corner's equaliser"; pi dnl_lsb 0.2793 / 0.5482 / 0.2550, at 2x 0.2865 / 0.5535 / 0.2533; mismatch pi_dnl_lsb 0.532656 (PC20's), offset_sigma_mv 5.58152; deemph_off -0.0911 / -0.0976 / -0.0327 dB, deemph_max 9.274 / 8.777 / 9.366 dB (DE8 .. DE10's); logic failures 0 of 9 |
+Each bench's CPU in Z9 (the benches' own counts: the lanes' and model runs' cpu_char_s,
+cpu_train_s, cpu_lane_a_s, cpu_lane_b_s; the mismatch bench's cpu_s; the flow's cpu_flow_s; the
+deck benches' ngspice elapsed time, above their CPU at CI's load of 11 to 19):
+| bench | runs | CPU a run | in all | against Z7 |
+|---|---|---|---|---|
+| lane | tt, ss, ff | characterisation 239 .. 246 s, training 41 .. 42 s, segments 695 .. 840 s | 3,163 s (52.7 min) | about as Z7 (53): the characterisation's cheaper parts against its level steps, the training 12 s slower (the level-following Slice) |
+| model | tt, ss, ff at 1x and 2x | characterisation 225 .. 240 s, training 40 .. 51 s, the margins not counted by the bench | 1,647 s without the margins | about 5 minutes above Z7 (the level steps, the slower Slice, the margins' 16-state chain) |
+| mismatch | tt | 2,754 s of its ngspice runs | 45.9 min | 5 below Z7 (51) |
+| flow | once | 645.8 s | 10.8 min | as Z7 |
+| pi | 6 | 216 .. 293 s elapsed | at most 23.9 min | at most 27 in Z7 (elapsed, not CPU: 119 CPU-s a run on an idle core, PT1) |
+| driver, ctle | 3 each | at most 89 .. 99 s; 57 .. 73 s | about 8.5 min | driver about 40 % below Z7, ctle about 20 % above |
+| faults | 4 (fault_layout's own test on the slip and on a clean copy) | - | 280 s of wall | 596 s of wall in Z7 (the flow bench rerun) |
+| pytest | 794 tests | 391 CPU-s alone (355.4 + 35.6, 3:53, after Z9) | 6.5 min | about 4 minutes above Z5's (the level-following model's margin tests, 43 s the bathtub's) |
+Not met: the CPU budget of 150 CPU-minutes: 199.5, against 188.7 and 209.7 in Z7 and Z8. The
+cuts of this change (fault_layout on its own test, the driver's reference load, the mismatch
+bench's geometric reading, the pi bench's step, the characterisation's DC sweep) are about 25
+CPU-minutes at equal load; the level-following model and the new tests took back about 10, and
+CI's load (11 to 19 on 8 cores, system time 444 s against Z7's 126) the rest. What remains
+above the budget is what the specification's benches cost: three transistor lanes (53), the
+20-seed mismatch bench (46), nine characterisations (about 36, six of them in the model bench),
+six PI runs (at most 24), and the flow (11).
+
+### A third attempt at the slow corner's width
+| run | command | figures |
+|---|---|---|
+| A3 | `signoff sim build/att/att.toml lane_codes --corner ss --out build/sim/A3_ss` (a private configuration: `benches/lane.py --codes build/att/ss_codes.toml`, not committed: Z9's trained level 2/4, de-emphasis 0, peaking 0, with PI 26 as Z9's landing_pi_ps of -12.79 ps reads, and thresholds 18 13 13 / 18 13 13, the taps nearest the sub-eye centres by Z9's lane report) | 0 errors of 144; subeye_height_mv 58.11, **subeye_width_ui 0** (ck's low sub-eye 0 UI at +-15 mV; 0.387, 0.383 / 0.178, 0.321, 0.283 the others); rlm_trained 0.988; its report asks for ck 21.4 ps later (PI 31); 679.4 CPU-s, 5:47 |
