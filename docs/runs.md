@@ -2072,7 +2072,7 @@ deck benches' ngspice elapsed time, above their CPU at CI's load of 11 to 19):
 | mismatch | tt | 2,754 s of its ngspice runs | 45.9 min | 5 below Z7 (51) |
 | flow | once | 645.8 s | 10.8 min | as Z7 |
 | pi | 6 | 216 .. 293 s elapsed | at most 23.9 min | at most 27 in Z7 (elapsed, not CPU: 119 CPU-s a run on an idle core, PT1) |
-| driver, ctle | 3 each | at most 89 .. 99 s; 57 .. 73 s | about 8.5 min | driver about 40 % below Z7, ctle about 20 % above |
+| driver, ctle | 3 each | the driver four ngspice runs a corner (two codes into two loads); the ctle 57 .. 73 s elapsed | a few minutes | the driver about 20 % below Z7 (DE12 against DE13, side by side), the ctle about 5 % above (its three levels' AC and the noise) |
 | faults | 4 (fault_layout's own test on the slip and on a clean copy) | - | 280 s of wall | 596 s of wall in Z7 (the flow bench rerun) |
 | pytest | 794 tests | 391 CPU-s alone (355.4 + 35.6, 3:53, after Z9) | 6.5 min | about 4 minutes above Z5's (the level-following model's margin tests, 43 s the bathtub's) |
 Not met: the CPU budget of 150 CPU-minutes: 199.5, against 188.7 and 209.7 in Z7 and Z8. The
