@@ -57,77 +57,75 @@ skew (the transistor lane draws no mismatch), at each corner.
 
 | row | figure | limit | corners | tt | ss | ff | source | run |
 |---|---|---|---|---|---|---|---|---|
-| prbs_tt_errors | PRBS7 symbols in error, through pads, channel and the receive equaliser | 0 | tt | **0** | | | schematic | Z7 |
-| prbs_tt_symbols | symbols compared | >= 127 | tt | **144** | | | schematic | Z7 |
-| prbs_errors | symbols in error, on the trained codes | 0 | all | **0** | **0** | **0** | schematic | Z7 |
-| prbs_symbols | symbols compared | >= 127 | all | **144** | **144** | **144** | schematic | Z7 |
-| rlm_0db | RLM at the driver pad, de-emphasis off | >= 0.92 | all | **0.950** | **0.983** | **0.931** | schematic | Z7 |
-| rlm_trained | RLM at the driver pad, trained codes | >= 0.92 | all | **0.948** | **0.989** | **0.931** | schematic | Z7 |
-| rlm_0db_stretch, rlm_trained_stretch | the same, stretch | >= 0.95 | all | 0.950 met, 0.948 missed | met | 0.931 missed | schematic | Z7 |
-| subeye_height | smallest sub-eye height at the slicer input (the equaliser's output), noiseless | >= 40 mV | all | **55.3 mV** | 39.8 mV | **78.3 mV** | schematic | Z7 |
-| subeye_width | smallest sub-eye width at +-15 mV | >= 0.30 UI | all | 0.242 UI | 0 | **0.424 UI** | schematic | Z7 |
-| energy | energy a bit, four domains and the serialisers' clock pins | <= 2.2 pJ | tt | **0.884 pJ** | (0.660) | (1.238) | schematic | Z7 |
-| agree_height | model against transistors, smallest sub-eye's height | <= 20 % | all | **5.50 %** | **11.7 %** | **14.3 %** | model and schematic | Z7 |
-| agree_width | the same sub-eye's width at its threshold | <= 20 % | all | **18.3 %** | **4.41 %** | **6.86 %** | model and schematic | Z7 |
-| pi_dnl, pi_monotonic | PI DNL, non-monotonic steps | <= 1 LSB, 0 | all | **0.283, 0** | **0.561, 0** | **0.244, 0** | schematic | Z7 |
-| pi_dnl_wire2x, pi_monotonic_wire2x | the same, WCK wire loads doubled | <= 1 LSB, 0 | all | **0.310, 0** | **0.555, 0** | **0.262, 0** | schematic | Z7 |
-| deemph_max | de-emphasis at code 7, at the driver pad | >= 6 dB | all | **8.47 dB** | **7.12 dB** | **9.42 dB** | schematic | Z7 |
-| deemph_off | de-emphasis at code 0, at the driver pad | 0 +- 0.5 dB | all | -0.96 dB | -1.60 dB | **-0.24 dB** | schematic | Z7 |
-| channel_loss | loss at 4 GHz between 50 ohm ports | 8.0 to 8.5 dB | tt | **8.234 dB** | | | channel model | Z7 |
-| channel_pulse | pulse, ngspice against the FFT of the RLGC equations | <= 5 % | tt | **0.0925 %** | | | channel model | Z7 |
-| margin | timing margin at an estimated 1e-12 SER, worst sub-eye | >= 0.10 UI | all | 0.051 UI | 0 | 0.058 UI | model | Z7 |
-| margin_linear | the same with linear levels and ideal PI steps (reported) | - | all | 0 | 0 | 0 | model | Z7 |
-| train_time | training of 8 lanes, reset to done | <= 50,000 word clocks | all | **45,887** | **45,998** | **45,824** | model | Z7 |
-| train_pi | trained PI code against the model's eye centre, worst lane | <= 2 codes | all | **1** | **1** | **1** | model | Z7 |
-| train_threshold | trained threshold code against the model's eye centre, worst slicer | <= 1 code | all | **1** | 2 | **1** | model | Z7 |
-| offset_before, offset_after | largest slicer offset that the training measured (reported) | - | all | 23.2, 1.29 mV | 40.0, 1.29 mV | 29.7, 1.29 mV | model | Z7 |
-| logic_failures, logic_cases | the logic's cocotb bench on the model | 0, >= 6 | tt | 1 (train_ss), **9** | | | RTL, model | Z7 |
-| reset_unknown, reset_outputs | outputs unknown after reset, outputs checked | 0, >= 16 | tt | **0, 667** | | | RTL | Z7 |
-| offset_sigma, mismatch_pi_dnl, mismatch_samples | mismatch over fixed seeds: slicer offset sigma before trim, the PI's worst \|DNL\|, seeds | <= 11 mV, <= 1 LSB, >= 20 | tt | **5.58 mV, 0.547 LSB, 20** | | | schematic | Z7 |
-| flow_fast_clock, flow_word_clock | the two clocks' periods as the flow timed them | 0.05 .. 0.5 ns, 0.05 .. 1.0 ns | tt | **0.5 ns, 1.0 ns** | | | layout (global route) | Z7 |
-| flow_violations, flow_setup, flow_hold | routing violations, worst setup and hold slack over the kit's slow and fast corners, after the detailed route | 0, >= 0, >= 0 | tt | not run in CI (the detailed route); at the global route setup +10.9 ps (slow), hold +7.9 ps (fast), placement parasitics | | | layout | Z7, F6 |
+| prbs_tt_errors | PRBS7 symbols in error, through pads, channel and the receive equaliser | 0 | tt | **0** | | | schematic | Z9 |
+| prbs_tt_symbols | symbols compared | >= 127 | tt | **144** | | | schematic | Z9 |
+| prbs_errors | symbols in error, on the trained codes | 0 | all | **0** | **0** | **0** | schematic | Z9 |
+| prbs_symbols | symbols compared | >= 127 | all | **144** | **144** | **144** | schematic | Z9 |
+| rlm_0db | RLM at the driver pad, de-emphasis off | >= 0.92 | all | **0.961** | **0.989** | **0.931** | schematic | Z9 |
+| rlm_trained | RLM at the driver pad, trained codes | >= 0.92 | all | **0.961** | **0.988** | **0.931** | schematic | Z9 |
+| rlm_0db_stretch, rlm_trained_stretch | the same, stretch | >= 0.95 | all | met, met | met, met | 0.931 missed, 0.931 missed | schematic | Z9 |
+| subeye_height | smallest sub-eye height at the slicer input (the equaliser's output), noiseless | >= 40 mV | all | **73.2 mV** | **58.2 mV** | **82.5 mV** | schematic | Z9 |
+| subeye_width | smallest sub-eye width at +-15 mV | >= 0.30 UI | all | **0.453 UI** | 0.217 UI | **0.534 UI** | schematic | Z9 |
+| energy | energy a bit, four domains and the serialisers' clock pins | <= 2.2 pJ | tt | **0.906 pJ** | (0.662) | (1.252) | schematic | Z9 |
+| agree_height | model against transistors, smallest sub-eye's height | <= 20 % | all | **13.5 %** | **1.40 %** | **4.98 %** | model and schematic | Z9 |
+| agree_width | the same sub-eye's width at its threshold | <= 20 % | all | **7.29 %** | **6.11 %** | **3.01 %** | model and schematic | Z9 |
+| pi_dnl, pi_monotonic | PI DNL, non-monotonic steps | <= 1 LSB, 0 | all | **0.279, 0** | **0.548, 0** | **0.255, 0** | schematic | Z9 |
+| pi_dnl_wire2x, pi_monotonic_wire2x | the same, WCK wire loads doubled | <= 1 LSB, 0 | all | **0.313, 0** | **0.554, 0** | **0.253, 0** | schematic | Z9 |
+| deemph_max | de-emphasis at code 7, at the driver pad into the reference load | >= 6 dB | all | **9.27 dB** | **8.78 dB** | **9.37 dB** | schematic | Z9 |
+| deemph_off | de-emphasis at code 0, at the driver pad into the reference load | 0 +- 0.5 dB | all | **-0.091 dB** | **-0.098 dB** | **-0.033 dB** | schematic | Z9 |
+| channel_loss | loss at 4 GHz between 50 ohm ports | 8.0 to 8.5 dB | tt | **8.234 dB** | | | channel model | Z9 |
+| channel_pulse | pulse, ngspice against the FFT of the RLGC equations | <= 5 % | tt | **0.0925 %** | | | channel model | Z9 |
+| margin | timing margin at an estimated 1e-12 SER, worst sub-eye | >= 0.10 UI | all | 0.090 UI | 0.027 UI | **0.130 UI** | model | Z9 |
+| margin_linear | the same with linear levels and ideal PI steps (reported) | - | all | 0.048 | 0.0024 | 0 | model | Z9 |
+| train_time | training of 8 lanes, reset to done | <= 50,000 word clocks | all | **46,040** | **45,839** | **45,983** | model | Z9 |
+| train_pi | trained PI code against the model's eye centre, worst lane | <= 2 codes | all | **1** | **1** | **1** | model | Z9 |
+| train_threshold | trained threshold code against the model's eye centre, worst slicer | <= 1 code | all | **1** | **1** | **1** | model | Z9 |
+| offset_before, offset_after | largest slicer offset that the training measured (reported) | - | all | 16.8, 1.29 mV | 25.8, 1.29 mV | 19.4, 1.29 mV | model | Z9 |
+| logic_failures, logic_cases | the logic's cocotb bench on the model | 0, >= 6 | tt | **0, 9** | | | RTL, model | Z9 |
+| reset_unknown, reset_outputs | outputs unknown after reset, outputs checked | 0, >= 16 | tt | **0, 667** | | | RTL | Z9 |
+| offset_sigma, mismatch_pi_dnl, mismatch_samples | mismatch over fixed seeds: slicer offset sigma before trim, the PI's worst \|DNL\|, seeds | <= 11 mV, <= 1 LSB, >= 20 | tt | **5.58 mV, 0.533 LSB, 20** | | | schematic | Z9 |
+| flow_fast_clock, flow_word_clock | the two clocks' periods as the flow timed them | 0.05 .. 0.5 ns, 0.05 .. 1.0 ns | tt | **0.5 ns, 1.0 ns** | | | layout (global route) | Z9 |
+| flow_violations, flow_setup, flow_hold | routing violations, worst setup and hold slack over the kit's slow and fast corners, after the detailed route | 0, >= 0, >= 0 | tt | not run in CI (the detailed route); at the global route setup +10.9 ps (slow), hold +7.9 ps (fast), placement parasitics | | | layout | Z9, F6 |
 
 Bold: the rows met. Every row not met is on `signoff/pending` with its reason and attempts; the
-stretch rows gate nothing. Z7 (`docs/runs.md`, "The CI run of the layout and mismatch benches")
-is the `.ci/run` at the end of this work on a clean clone: its `signoff run` ran the `lane`
-bench (the characterisation, the model, the training, then the transistor lane in two
+stretch rows gate nothing. Z9 (`docs/runs.md`, "The CI run at the end of the slow corner's
+equaliser") is the `.ci/run` at the end of this work on a clean clone: its `signoff run` ran the
+`lane` bench (the characterisation, the model, the training, then the transistor lane in two
 segments), the `model` bench at wire_wck_scale 1 and 2, the `mismatch`, `flow` (through the
 global route), `pi`, `driver`, `ctle`, `channel`, `logic` and `reset` benches, and the four
 faults. The trained codes of the transistor lanes (lane 0 of a training with zero offsets and
-skews): level 1/3, de-emphasis 1, peaking 1, PI 1, thresholds 16 12 10 / 16 13 10 at tt; level
-2/3, de-emphasis 1, peaking 2, PI 62, thresholds 22 12 5 / 22 13 7 at ss; level 2/3, de-emphasis
-0, peaking 2, PI 0, thresholds 15 13 11 / 16 13 12 at ff (L21's).
+skews): level 2/3, de-emphasis 0, peaking 1, PI 63 at tt; level 2/4, de-emphasis 0, peaking 0,
+PI 29 at ss; level 2/3, de-emphasis 0, peaking 0, PI 63 at ff.
 
-Z7 (commit 201f45a, 2026-12-20) exited 0 with SIGNOFF OPEN: 30 of 39 spec items passed (26 of
-the specification's 35 rows and the equaliser's 4 own rows; 25 in Z5 before the mismatch and
-flow benches), every miss on `signoff/pending`, faults 4 of 4 caught (fault_layout on
-flow_fast_clock), 675 tests passed, in **37 min 25 s of wall on 8 cores** (spec 1,613 s, faults
-596 s) and **11,322 CPU-s (188.7 CPU-minutes)**: over the budget of 150 CPU-minutes and over 30
-minutes of wall. The mismatch bench costs 51 CPU-minutes (its 20 seeds' PI runs, 140 CPU-s each)
-and the flow bench 10.6 to its global route, twice with the fault that reruns it; the cheaper
-load of the WCK path's decks saved about 20 (docs/runs.md, "A cheaper load for the WCK path's
-decks"). A 2-core machine would need about 95 minutes for it. The lane's figures equal Z5's to
-the digit; the model's margins moved in the fourth digit (0.051227 at tt against 0.0512862) with
-the PI phases of that load (within 0.013 ps).
+Z9 (commit 2a1c99c, 2026-12-20) exited 0 with SIGNOFF OPEN: 35 of 40 spec items passed (the
+specification's 35 rows but subeye_width at ss, margin at tt and ss and the three rows of the
+routed layout, and the equaliser's 5 own bounds; 30 of 39 in Z7), every miss on
+`signoff/pending`, faults 4 of 4 caught in 280 s, 794 tests passed, in **34 min 28 s of wall on
+8 cores** and **11,972.9 CPU-s (199.5 CPU-minutes)**: over the budget of 150 CPU-minutes and of
+25 minutes of wall. What costs it is the specification's own benches: three transistor lanes
+(53 CPU-minutes), the 20-seed mismatch bench (46), nine characterisations (about 36), six PI runs
+(at most 24) and the flow (11) (docs/runs.md, each bench's CPU in Z9). A 2-core machine would
+need about 100 minutes for it.
 
-The equaliser's peaking code (`analog/ctle.sp`: 3.1, 5.6, 6.3, 6.8 dB at 4 GHz at codes 0 .. 3
-at tt, the reset code 1 the fixed design's response; ctle bench X14) is trained by the level
-trim: de-emphasis 0..3, then the peaking code, then the two level codes. Against the fixed
-equaliser (L11 .. L13) it meets the RLM rows at ff (0.931 against 0.907) and agree_height at ss
-(12.5 % against 26.9 %), and moves the smallest sub-eye at ss from 37.2 to 39.5 mV (L21; 39.8 mV
-in Z7); but at tt the trim keeps level 1/3, de-emphasis 1, and the sub-eye's width at +-15 mV
-falls from 0.319 to 0.244 UI (0.242 in Z7; design failures, "The trim's choice at tt narrows the sub-eye"). At ss no code opens the width:
-the linear estimate of the lane gives at most 0.164 UI there (X18). The logic's training of the
-code, in its worst case 47,282 word clocks, and the final threshold pass's edge ladders leave one
-slicer of one lane at ss 2 codes from the model's centre (train_threshold, logic_failures). The
-de-emphasis rows are read at the driver pad with the channel attached: code 0 reads the channel's
-near end (the same path into an ideal 25 ohm || 200 fF reads -0.09 dB at tt and -0.13 dB at ss,
-`benches/drv_step.sp`), which keeps deemph_off out of the driver's reach ("Design failures met",
-Driver). The lane's energy at tt (Z7) splits into 0.821 pJ/bit for the driver path (its constant
-supply current: the driver's current and six pre-drivers), 0.020 for the WCK path, 0.040 for the
-receiver (the equaliser's 0.52 mW among it) and 0.0030 for the serialisers: 0.0016 from vdd_ser
-and 0.0014 for their four clock inputs, vdd times the charge that the bench's 2 GHz phases push
-into them, which the controller's clock tree would pay.
+The receive equaliser is ctle v4 (`analog/ctle.sp`): a class-A current chain so that no pad
+level starves it, and a peaking code that switches shares of the degeneration capacitance (46,
+38, 34, 30 fF) instead of the load's, so that the zero holds over corners (1.12 GHz at ss at the
+reset code, upper poles near 17 GHz). At the reset code its 4 GHz peaking is 6.60 / 6.67 / 5.52
+dB at tt / ss / ff, and over the pad's 0, 150 and 300 mV it spreads by 1.93 / 1.73 / 1.24 dB
+(ctle v3: 3.33 dB at ss); its header holds the level table at each corner. The model's receive
+stage now follows the pad's level (its rise and fall steps at a low, the middle and a high
+level; docs/logic_model.md), which brought the agreement rows to 13.5 / 1.4 / 5.0 % on height
+and 7.3 / 6.1 / 3.0 % on width. On them the lane meets its height at every corner (58.2 mV at
+ss, 39.8 before) and its width at tt and ff (0.453 and 0.534 UI); at ss the width is 0.217 UI
+(0 before), and three attempts on ctle v4 (CE12, IL_ss as Z9, A3) leave it pending: the trained
+codes land off the transistor eye's centres (the lane bench's landing figures), which is the
+training's aim, the next issue's subject. The margin is met at ff (0.130 UI) and not at tt
+(0.090) or ss (0.027). The de-emphasis rows are read into the reference load, as the field
+defines a transmitter's de-emphasis (50 ohm to VSS with the pad's 200 fF, the back-termination
+beside it): -0.091 / -0.098 / -0.033 dB at code 0; the same codes into the channel are printed
+beside them (deemph_off_channel_db: -0.96 / -1.60 / -0.24 dB, the channel's near end). The lane's
+energy at tt (Z9) splits into 0.834 pJ/bit for the driver path, 0.020 for the WCK path, 0.049
+for the receiver (the equaliser's 0.67 mW among it) and 0.0030 for the serialisers.
 
 ### The WCK wire loads doubled
 
@@ -137,16 +135,16 @@ transistor lane's smallest sub-eye at the slicer input, on the codes that the RT
 wire load; margin is the model's at an estimated 1e-12 (its noise and jitter as in the row).
 This table is of the equaliser before its peaking code (ctle v2, the RTL before it trained the
 code) but for its last row: the lane at 2x was not run again on the design above (`make
-lane-wire2x`); the model's margin at 2x comes from the final CI run (Z7: 0.0431, 0 and 0.0627 UI).
+lane-wire2x`); the model's margin at 2x and the PI's DNL come from the final CI run (Z9, on ctle v4).
 
 | figure | tt | ss | ff | source | runs (1x; 2x) |
 |---|---|---|---|---|---|
 | smallest sub-eye width at its threshold | 0.455; 0.440 UI | 0.262; 0.253 UI | 0.496; not run | schematic | L11, L12, L13; L14, L15 |
 | smallest sub-eye width at +-15 mV | 0.319; 0.308 UI | 0; 0 UI | 0.391; not run | schematic | L11, L12, L13; L14, L15 |
 | smallest sub-eye height | 68.8; 67.5 mV | 37.2; 36.8 mV | 77.7; not run | schematic | L11, L12, L13; L14, L15 |
-| PI DNL (block bench) | 0.283; 0.310 LSB | 0.561; 0.555 LSB | 0.244; 0.262 LSB | schematic | Z7 (both) |
+| PI DNL (block bench) | 0.279; 0.313 LSB | 0.548; 0.554 LSB | 0.255; 0.253 LSB | schematic | Z9 (both) |
 | timing margin | 0.035; 0.023 UI | 0; 0 UI | 0.074; 0.062 UI | model | B17, B18, B19; B20, B21, B22 |
-| timing margin, the design above (the peaking code trained) | 0.051; 0.043 UI | 0; 0 UI | 0.058; 0.063 UI | model | Z7 (both) |
+| timing margin, the design above (ctle v4, the peaking code trained) | 0.090; 0.099 UI | 0.027; 0.028 UI | 0.130; 0.118 UI | model | Z9 (both) |
 
 Doubling the WCK path's wire loads takes about 0.01 UI of eye width at tt and ss and 0.012 UI
 of margin at tt and ff; the PI's DNL moves by at most 0.027 LSB. The lane at 2x at ff was not
@@ -181,13 +179,11 @@ lane's report of the codes nearest its eye centres (`make choose-codes`), the pl
 sweeps that CI does not run: the driver bench at every de-emphasis code (`make driver-sweep
 CORNER=C`) and the lane bench with the WCK wire loads doubled at tt and ss (`make
 lane-wire2x`), and the logic's layout through the kit's stock OpenROAD flow (`make flow`, the
-flow bench; `make flow-plot` draws its picture). A whole CI run took 188.7 CPU-minutes and 37 min
-25 s of wall on 8 cores (Z7 of docs/runs.md, "The CI run of the layout and mismatch benches",
-with each bench's CPU), and 209.7 CPU-minutes and 40 min 3 s on the code at the end (Z8, every
-figure Z7's): over the budget of 150 CPU-minutes, since the mismatch bench (51) and the
-flow bench with its fault (21) came in; before them 126.5 to 150.4 (Z5, Z6). Its longest parts
-are the flow bench's rerun in the faults phase (about 10 minutes on one thread) after a spec
-phase of 27 minutes.
+flow bench; `make flow-plot` draws its picture). A whole CI run took 199.5 CPU-minutes and 34 min
+28 s of wall on 8 cores (Z9 of docs/runs.md, "The CI run at the end of the slow corner's
+equaliser", with each bench's CPU): over the budget of 150 CPU-minutes (188.7 and 209.7 in Z7
+and Z8). The faults phase now takes 280 s (fault_layout judged on a short own test of the
+layout's constraints, `flow/run.py --check-clocks`, not on the flow bench again).
 
 The project needs `signoff`, the machine's sign-off command: it judges every figure against the
 specification's table. Its last line is the verdict, and only SIGNOFF PASS is signed off.
@@ -233,7 +229,7 @@ datasheet: `docs/datasheet.md`.
 | `pi` | `benches/pi.sp` + `benches/pi_post.py`: WCK buffer, interpolator, clock driver loaded by the six slicers' clock inputs (each its clock inverter, ckn on its measured load), all 64 codes in one transient at steps of a WCK period / 64, crossings read on the cubic through four points | `dnl_lsb`, `nonmonotonic_steps` |
 | `ctle` | `benches/ctle.sp` + `benches/ctle_post.py`: the receive equaliser behind the line's end, the pad and the termination, loaded by six slicers: AC response, DC levels of the linearity pattern, a step, the slicers' kickback, at the reset peaking code, the AC and DC response at each code, the AC at pad levels 0, 150 and 300 mV with their spread, and the output noise (`.noise`) | `dc_gain_db`, `peaking_db`, `rlm`, `power_uw`, `level_peaking_spread_db` (the project's own rows ctle_dc_gain, ctle_peaking, ctle_rlm, ctle_power, ctle_level_spread, at the reset code), `peaking_kK_db` and more for each code K, `noise_rms_mv` beside the model's `noise_model_mv` |
 | `model` | `benches/lane.py --bench model`: the blocks characterised at the corner (`model/characterise/`), the model's parameter file, the RTL's training on the model of 8 lanes under Verilator (`rtl/tb/logic/run.py --train`), the model's margins at the trained codes (`model/ser.py`) | `margin_ui`, `margin_linear_ui`, `train_word_clocks`, `pi_code_error`, `threshold_code_error`, `offset_before_mv`, `offset_after_mv` |
-| `lane` | `benches/lane.py`: the same characterisation and training (lanes of zero offset and skew), then the whole transistor lane on lane 0's codes (peaking code included), in two segments run side by side, each from an operating point (ngspice's transient op) with warm-up symbols of its own, joined in the analysis: PRBS7 through pads and channel, the six slicers decoded and compared with the symbols sent, each clock's sub-eyes on its own symbols, and the model's noiseless eye of the same run; the linearity pattern at the trained de-emphasis and, where that is not 0, again after a register write to 0 (rlm_0db); the energy of the four supplies and of the serialisers' clock pins | `symbol_errors`, `symbols`, `subeye_height_mv`, `subeye_width_ui`, `energy_pj_bit`, `rlm_trained`, `rlm_0db`, `agree_height_pct`, `agree_width_pct` |
+| `lane` | `benches/lane.py`: the same characterisation and training (lanes of zero offset and skew), then the whole transistor lane on lane 0's codes (peaking code included), in two segments run side by side, each from an operating point (ngspice's transient op) with warm-up symbols of its own, joined in the analysis: PRBS7 through pads and channel, the six slicers decoded and compared with the symbols sent, each clock's sub-eyes on its own symbols, and the model's noiseless eye of the same run; the linearity pattern at the trained de-emphasis and, where that is not 0, again after a register write to 0 (rlm_0db); the energy of the four supplies and of the serialisers' clock pins | `symbol_errors`, `symbols`, `subeye_height_mv`, `subeye_width_ui`, `energy_pj_bit`, `rlm_trained`, `rlm_0db`, `agree_height_pct`, `agree_width_pct`; reported: `landing_pi_ps`, `landing_pi_codes`, `landing_threshold_mv`, `landing_threshold_codes` (the trained codes against the transistor eye's centres, `benches/lane_landing.py`) |
 | `mismatch` | `benches/mismatch.py`: 20 fixed, named seeds, each drawing delvtrand at vt_sigma_1fin/sqrt(nfin) on every device of the six slicers and their threshold selectors and of the WCK buffer, PI and clock driver (per-seed copies of the blocks); each seed's six slicer offsets by an 8-step bisection of a DC input behind the equaliser's output impedance, and its PI DNL from one short run of the WCK path (the slicers' clock inputs as their measured capacitance, 3-period dwells at steps of a WCK period / 64, each dwell's settled phase extrapolated from its last three periods on cubic crossings), measured by `benches/pi_post.py`'s measure; four ngspice runs side by side | `offset_sigma_mv`, `offset_mean_mv`, `pi_dnl_lsb`, `pi_dnl_worst_seed`, `samples`, `vt_sigma_1fin_mv`, `cpu_s` |
 | `characterise` | `benches/characterise.toml` + `model/characterise/` (`python3 -m model.characterise`): the blocks measured at one corner for the bit-by-bit model (DC levels of the transmit path, its step into the channel, crosstalk, the PI's 64 phases, the ladder, the slicer's aperture, the selector's settling), written as the model's parameter file; no row (`make characterise CORNER=tt`; the model and lane benches call the same function) | `cpu_PART_s` and the parts' figures |
 
@@ -296,7 +292,7 @@ logic bench's corner cases train on the committed parameter files `model/params/
 Every committed plot is remade by `make plots` (`SIGNOFF_RUN=DIR` names a `signoff run` folder
 for the lane and flow runs when `build/sim/lane_C` and `build/flow` don't exist); each PNG's
 footer or the datasheet names its generator and its input. Those committed now are from CI run
-Z7's folders (the eyes and the layout) and from the committed `model/params/tt.json` (the
+Z9's folders (the eyes and the layout) and from the committed `model/params/tt.json` (the
 bathtub and the training trace), made on 2026-12-20.
 - `docs/img/channel_loss.png`: the channel's loss, crosstalk and pulse (`channel/plot_loss.py`).
 - `docs/img/eye_tt.png`, `eye_ss.png`, `eye_ff.png`: the eye at the slicer input (the receive

@@ -2061,7 +2061,7 @@ level steps.
 ## The CI run at the end of the slow corner's equaliser (2026-12-20)
 | run | command | figures |
 |---|---|---|
-| Z9 | `d=$(mktemp -d) && git clone . $d/c && cd $d/c && /usr/bin/time -v bash .ci/run` on commit 2a1c99c (ctle v4, the level-following receive stage, the driver into the reference load, the cheaper PI readings and characterisation, fault_layout on its own test; the machine otherwise idle at the start) | exit 0, SIGNOFF OPEN: spec 35 of 40 items passed in 1,741 s (the specification's 35 rows less subeye_width at ss, margin at tt and ss and the three routed-layout rows, plus the equaliser's 5 own bounds), every miss on `signoff/pending`; faults 4 of 4 caught in 280 s (596 in Z7); 794 tests passed in 385 s beside signoff; **wall 34:28, 11,972.9 CPU-s (user 11,529.2 + system 443.7): 199.5 CPU-minutes**, against the budget of 150. Every lane and model figure equal to IL_* and IM_* of "Integration of the slow corner's equaliser"; pi dnl_lsb 0.2793 / 0.5482 / 0.2550, at 2x 0.2865 / 0.5535 / 0.2533; mismatch pi_dnl_lsb 0.532656 (PC20's), offset_sigma_mv 5.58152; deemph_off -0.0911 / -0.0976 / -0.0327 dB, deemph_max 9.274 / 8.777 / 9.366 dB (DE8 .. DE10's); logic failures 0 of 9 |
+| Z9 | `d=$(mktemp -d) && git clone . $d/c && cd $d/c && /usr/bin/time -v bash .ci/run` on commit 2a1c99c (ctle v4, the level-following receive stage, the driver into the reference load, the cheaper PI readings and characterisation, fault_layout on its own test; the machine otherwise idle at the start) | exit 0, SIGNOFF OPEN: spec 35 of 40 items passed in 1,741 s (the specification's 35 rows less subeye_width at ss, margin at tt and ss and the three routed-layout rows, plus the equaliser's 5 own bounds), every miss on `signoff/pending`; faults 4 of 4 caught in 280 s (596 in Z7); 794 tests passed in 385 s beside signoff; **wall 34:28, 11,972.9 CPU-s (user 11,529.2 + system 443.7): 199.5 CPU-minutes**, against the budget of 150. Every lane and model figure equal to IL_* and IM_* of "Integration of the slow corner's equaliser"; pi dnl_lsb 0.2793 / 0.5482 / 0.2550, at 2x 0.3129 / 0.5535 / 0.2533; mismatch pi_dnl_lsb 0.532656 (PC20's), offset_sigma_mv 5.58152; deemph_off -0.0911 / -0.0976 / -0.0327 dB, deemph_max 9.274 / 8.777 / 9.366 dB (DE8 .. DE10's); logic failures 0 of 9 |
 Each bench's CPU in Z9 (the benches' own counts: the lanes' and model runs' cpu_char_s,
 cpu_train_s, cpu_lane_a_s, cpu_lane_b_s; the mismatch bench's cpu_s; the flow's cpu_flow_s; the
 deck benches' ngspice elapsed time, above their CPU at CI's load of 11 to 19):
