@@ -2088,3 +2088,13 @@ six PI runs (at most 24), and the flow (11).
 | run | command | figures |
 |---|---|---|
 | A3 | `signoff sim build/att/att.toml lane_codes --corner ss --out build/sim/A3_ss` (a private configuration: `benches/lane.py --codes build/att/ss_codes.toml`, not committed: Z9's trained level 2/4, de-emphasis 0, peaking 0, with PI 26 as Z9's landing_pi_ps of -12.79 ps reads, and thresholds 18 13 13 / 18 13 13, the taps nearest the sub-eye centres by Z9's lane report) | 0 errors of 144; subeye_height_mv 58.11, **subeye_width_ui 0** (ck's low sub-eye 0 UI at +-15 mV; 0.387, 0.383 / 0.178, 0.321, 0.283 the others); rlm_trained 0.988; its report asks for ck 21.4 ps later (PI 31); 679.4 CPU-s, 5:47 |
+
+### Where the model bench's CPU went (after Z9)
+| run | command | CPU, wall | figures |
+|---|---|---|---|
+| MC_tt | `/usr/bin/time -v signoff sim signoff/ebb_quad.toml model --corner tt --out build/sim/MC_tt` (commit of the datasheet after Z9; both wire scales side by side; the machine otherwise idle) | 886.9 CPU-s (user 798.8 + system 88.1), 3:44 | margin_ui 0.0901364 / 0.098968 at 1x / 2x (Z9's); cpu_char_s 226.7 / 226.3, cpu_train_s 41.4 / 38.7: the rest, about 354 CPU-s for the two runs, is the margins and the bench's own start-up, against about 15 CPU-s for the two margins in Z7 |
+The level-following error-rate chain (model/ser.py: sixteen states where a transition's step
+depends on three symbols) costs about 170 CPU-s a model run where the four-state chain cost
+about 8: about 16 CPU-minutes over the six model runs of a CI run, more than this change's cost
+cuts gained. It is the first place to look for CI's budget (the chain's states, or the phases
+it is evaluated at); not changed here.
