@@ -383,13 +383,13 @@ def steps_through(last):
     return STEPS[:names.index(last) + 1]
 
 
-def run(workdir, threads, timeout, sources_list=SOURCES, through="final"):
-    sources = read_sources(sources_list)
-    steps = steps_through(through)
-    if through not in ("grt", "final"):
-        raise FlowError(f"--through {through}: the bench times the global route or the final "
-                        "layout (grt or final)")
-    for path in (CONFIG, SDC, STA_TCL, HERE / "post_cts.tcl"):
+def prepare(workdir, sources, threads, files):
+    """The run folder and environment of a flow run: each of files checked to exist, WORK_HOME
+    (workdir/orfs) emptied, the steps' log folder, the flow's environment, and the kit's Liberty
+    of each corner (the bench's own timing reads these; the flow's steps read run-time copies
+    without power groups: flow/config.mk, EBB_SLOW_LIBS, EBB_FAST_LIBS). Returns (workdir, work,
+    steplogs, env, {corner: kit Liberty files}, (cpu s, wall s) of the copies)."""
+    for path in files:
         if not path.is_file():
             raise FlowError(f"flow file {path} is missing")
     workdir = pathlib.Path(workdir).resolve()
@@ -400,8 +400,6 @@ def run(workdir, threads, timeout, sources_list=SOURCES, through="final"):
     steplogs = workdir / "steps"
     steplogs.mkdir(exist_ok=True)
     env = flow_env(work, sources, threads)
-    # the kit's Liberty of each corner: the bench's own timing reads these; the flow's steps
-    # read run-time copies without power groups (flow/config.mk, EBB_SLOW_LIBS, EBB_FAST_LIBS)
     kit_libs = {corner: make_var(env, var) for corner, var in CORNER_LIBS}
     cpu0, wall0 = children_cpu(), time.monotonic()
     pcpu0 = time.process_time()
@@ -412,6 +410,17 @@ def run(workdir, threads, timeout, sources_list=SOURCES, through="final"):
                   for lib in libs]
         env[f"EBB_{corner.upper()}_LIBS"] = " ".join(str(c) for c in copies)
     lib_cost = (children_cpu() - cpu0 + time.process_time() - pcpu0, time.monotonic() - wall0)
+    return workdir, work, steplogs, env, kit_libs, lib_cost
+
+
+def run(workdir, threads, timeout, sources_list=SOURCES, through="final"):
+    sources = read_sources(sources_list)
+    steps = steps_through(through)
+    if through not in ("grt", "final"):
+        raise FlowError(f"--through {through}: the bench times the global route or the final "
+                        "layout (grt or final)")
+    workdir, work, steplogs, env, kit_libs, lib_cost = prepare(
+        workdir, sources, threads, (CONFIG, SDC, STA_TCL, HERE / "post_cts.tcl"))
     results = work / "results" / PLATFORM / NICKNAME / VARIANT
     logs = work / "logs" / PLATFORM / NICKNAME / VARIANT
     reports = work / "reports" / PLATFORM / NICKNAME / VARIANT
@@ -503,24 +512,7 @@ def check_clocks(workdir, timeout, sources_list=SOURCES):
     corner, and each clock's period as the timer holds it against the clock plan (CLOCK_PLAN_UI).
     Returns (periods {name: ns}, mismatch lines); raises FlowError when it can't tell."""
     sources = read_sources(sources_list)
-    for path in (CONFIG, SDC, STA_TCL):
-        if not path.is_file():
-            raise FlowError(f"flow file {path} is missing")
-    workdir = pathlib.Path(workdir).resolve()
-    work = workdir / "orfs"
-    if work.exists():
-        shutil.rmtree(work)
-    work.mkdir(parents=True)
-    steplogs = workdir / "steps"
-    steplogs.mkdir(exist_ok=True)
-    env = flow_env(work, sources, 1)
-    libs = {corner: make_var(env, var) for corner, var in CORNER_LIBS}
-    for corner, kit in libs.items():
-        folder = workdir / "lib" / corner
-        folder.mkdir(parents=True, exist_ok=True)
-        copies = [power_free_copy(lib, folder / pathlib.Path(lib).name.removesuffix(".gz"))
-                  for lib in kit]
-        env[f"EBB_{corner.upper()}_LIBS"] = " ".join(str(c) for c in copies)
+    workdir, work, steplogs, env, libs, _ = prepare(workdir, sources, 1, (CONFIG, SDC, STA_TCL))
     results = work / "results" / PLATFORM / NICKNAME / VARIANT
     name, target, odb = STEPS[0]
     run_step(name, target, env, steplogs, timeout)
