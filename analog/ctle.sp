@@ -86,7 +86,7 @@
 *     cut of a switched Cdeg (ctle v3's, docs/failures.md) put transmission gates on s1 and s2
 *     and lost 0.5 dB at 4 GHz at ss at the reset code: here the gates hang behind the shares'
 *     own capacitors, off s1 and s2. A larger Cdeg only lowers the zero
-*     (the slow corner's post-cursor 2 over-equalised, the issue's step at 1.43 one UI after its
+*     (the slow corner's post-cursor 2 over-equalised, v3's step at 1.43 one UI after its
 *     edge at ss); the load is left at its smallest for the kickback (6 fF, see Results).
 *   bias: a beta multiplier degenerated on the PMOS side (Nmp_bref diode, Nmp_bk of 4 times its
 *     fins with Rbeta, NMOS mirror Nmn_bd / Nmn_bm): a current with gm x Rbeta about constant, so

@@ -119,7 +119,7 @@ and 7.3 / 6.1 / 3.0 % on width. On them the lane meets its height at every corne
 ss, 39.8 before) and its width at tt and ff (0.453 and 0.534 UI); at ss the width is 0.217 UI
 (0 before), and three attempts on ctle v4 (CE12, IL_ss as Z9, A3) leave it pending: the trained
 codes land off the transistor eye's centres (the lane bench's landing figures), which is the
-training's aim, the next issue's subject. The margin is met at ff (0.130 UI) and not at tt
+training's aim, a later change's subject. The margin is met at ff (0.130 UI) and not at tt
 (0.090) or ss (0.027). The de-emphasis rows are read into the reference load, as the field
 defines a transmitter's de-emphasis (50 ohm to VSS with the pad's 200 fF, the back-termination
 beside it): -0.091 / -0.098 / -0.033 dB at code 0; the same codes into the channel are printed

@@ -796,7 +796,7 @@ estimate of the PAM4 sub-eye from the model's pad step through each AC response.
   0.223 UI wide at +-15 mV about its threshold (0.30 UI): its report puts ck 7.9 ps early (PI 31
   nearest) and the low threshold 12.5 mV under its sub-eye's centre (codes 17 13 13 nearest).
   What holds the width is the codes' placement as the model has the block (the model's stage is
-  its mid-level step, issue 12's item 3), not a run of the lane on the report's codes, which was
+  its mid-level step, before the level-following stage), not a run of the lane on the report's codes, which was
   not made (two lane runs, CE6 and CE12, were this change's budget).
 - **Open: the common-mode loop lightly damped at ff with res_scale 1.2, 105 C, 0.735 V** (CE13,
   cap_scale 0.9): no resonance in the pad-to-slin response (its largest gain over DC at any
@@ -870,14 +870,14 @@ Each was found by a run or a read named here; none is mended in this change.
   5.6 / 2.9 codes from its sub-eye's centre at tt / ss / ff, against the aim of 2 and 1 codes.
   The model's level-following stage brought the agreement rows to 13.5 / 1.4 / 5.0 % (height)
   and 7.3 / 6.1 / 3.0 % (width), so the model's eye is close to the transistors'; what moves the
-  codes is the training's aim (its score, its pattern, the centre it judges), the next issue's
+  codes is the training's aim (its score, its pattern, the centre it judges), a later change's
   subject. The lane report's "ck to move" leaves the slicer's aperture out (14.1 / 20.1 / 10.4 ps
   at tt / ss / ff); the landing figures count it.
 - **The peaking code's direction changed.** ctle v4 moves the boost's zero up with the code, so
   the boost at 4 GHz falls with the code (docs/conventions.md, "Codes"); ctle v3's rose. The
   training searches every combination, so it is unaffected; the characterisation's test of the
   committed parameter files now holds the v4 direction.
-- **A helper's `pkill -f "ngspice -b aperture.sp"`** during the characterisation's cost work
+- **A `pkill -f "ngspice -b aperture.sp"`** during the characterisation's cost work
   could have ended another run of a deck of that name on the machine (CC14 of "Cheaper
   characterisation"); no later run depends on one that was cut.
 - **The shared block list's driver bench row** still reads "into pad and channel"; the bench now

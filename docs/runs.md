@@ -1660,7 +1660,7 @@ builds only the chosen load): the reference load's 1.375 ns (8 UI of symbol 3 at
 channel's 2.375 ns (16 UI), both at steps of 4 ps at most, each from a 4.7 ns transient
 operating point; symbol 3's first window at 312.5 ps (one clock period earlier than before), so
 that 5.0 ns stand before the step as before. CPU is user + system of `/usr/bin/time -v` around
-`signoff sim`; the machine was shared with other helpers, load average 5 to 21 as noted; each run
+`signoff sim`; the machine was shared with other runs, load average 5 to 21 as noted; each run
 on one core, at most two side by side.
 
 | run | command | CPU | figures |
@@ -1702,7 +1702,7 @@ What the rows read, and what changed:
   deck's time the channel's runs take three quarters (about 33 s a code, a third of it in their
   operating point), the reference load's about 11 s a code.
 - Not run: the new deck at ss and ff with every code (`make driver-sweep CORNER=ss`, ff); the
-  whole `signoff run` (the lead runs CI).
+  whole `signoff run` (CI run Z9 ran it).
 
 Paths moved since these runs (commands above stay as run): model/characterise.py is now the package
 model/characterise/ (run as `python3 -m model.characterise`), and benches/lane.py keeps the bench's
@@ -1833,7 +1833,7 @@ converged operating points; the step's samples within their rounding (1e-4 of fu
 ladder's taps, the aperture, vsel's time constant, the PI phases, the ctle's entries and the
 crosstalk equal to their printed digits. CPU is user + system of `/usr/bin/time -v` around the
 command, children included; the parts' own cpu_PART_s where named. The machine was shared with
-other helpers (load average 3 to 16, as noted): a CPU second bought up to half as much under
+other runs (load average 3 to 16, as noted): a CPU second bought up to half as much under
 load (the unchanged pi part took 53 to 84 CPU-s at tt across these runs), so the cost of the
 change is read from CC21, old and new code side by side at one load. Scratch scripts lived in
 build/cc/ and /tmp (not committed).
@@ -1887,8 +1887,8 @@ build/cc/ and /tmp (not committed).
 - The lane bench at tt (CC24, CC25): the same codes and transistor figures; the agreement rows
   moved by 0.07 and 0.01 points with the model's corrected DC table.
 - Not run: the lane bench at ss and ff on this code (its training's codes are equal there too,
-  CC22; the DC table at ff is unchanged, at ss it moved by up to 0.23 mV); `.ci/run` (the
-  lead's).
+  CC22; the DC table at ff is unchanged, at ss it moved by up to 0.23 mV); `.ci/run` (CI run Z9
+  ran it).
 
 ## The receive equaliser for the slow corner (2026-12-20)
 ctle v4 (analog/ctle.sp): the current gain split 1:4 (NMOS) x 1:2 (PMOS) with a standing sink at
@@ -1931,11 +1931,11 @@ lane --corner ss`) was not run here.
 
 ## The receive stage at each level (2026-12-20)
 The model's receive stage follows the pad's level (model/rx.py, model/ctle_levels.py; docs/logic_model.md,
-"The model"), on the ctle of main at commit eff9647 (before the equaliser's redesign). Runs of the
-helper "model" (IDs ML*), from the branch model; each `signoff sim` ran in a copy of the branch's
+"The model"), on the ctle of main at commit eff9647 (before the equaliser's redesign). Runs ML*, from a
+branch of the change; each `signoff sim` ran in a copy of the branch's
 commit named (`git archive` into /tmp with build/kit and build/logic_bin beside it), so that edits
 in the worktree did not reach a running bench (ML1 ran in the worktree itself, see below). The
-machine was shared with five other helpers: load average 10 to 21 throughout, so CPU seconds run
+machine was shared with other runs: load average 10 to 21 throughout, so CPU seconds run
 high. Commands from the copy's root.
 
 ### Runs
@@ -1973,8 +1973,8 @@ from 10 to 90 %, 255 ps from 20 to 80 % at ss), and its cost:
 | **20 mV, 80 ps edges (kept)** | 0 .. 22, 273 .. 295 mV | **16.29 / 14.91 %** (the fit's smoothing as committed at the end, 16 times the ctle part's: 16.83 / 15.66 %) | 7.19 mV (7.10) | -10.2 / -13.4 mV (-9.9 / -13.3) | 19.9 |
 | the kept steps in a time-domain form (not built) | | 4.24 / 8.53 % | 7.45 mV | -15.1 / -2.3 mV | |
 At ss, code 2, the small-signal steps' 50 % points (the kept variant): 41.5 ps rising out of the
-pad at 0 V, 39.2 ps falling back, 26.6 ps for the middle step, 23.0 and 23.9 ps at 273 mV (the
-issue's AC table: 31 / 18 / 17 ps 10-90 % at code 3). The 40 mV steps at the bottom were not
+pad at 0 V, 39.2 ps falling back, 26.6 ps for the middle step, 23.0 and 23.9 ps at 273 mV (the AC
+table of ctle v3 at ss: 31 / 18 / 17 ps 10-90 % at code 3). The 40 mV steps at the bottom were not
 small signals (their rise and fall there differed by 8 ps in their 50 % points), the steps
 between PAM4 levels under 25 ps edges still less so (the fall into 0 V cut, a model level 0
 17 mV above the lane's after falls); under 80 ps edges the fit needed the smoothing held at the
