@@ -2098,3 +2098,8 @@ depends on three symbols) costs about 170 CPU-s a model run where the four-state
 about 8: about 16 CPU-minutes over the six model runs of a CI run, more than this change's cost
 cuts gained. It is the first place to look for CI's budget (the chain's states, or the phases
 it is evaluated at); not changed here.
+
+### The CI run at the end (Z10)
+| run | command | figures |
+|---|---|---|
+| Z10 | `d=$(mktemp -d) && git clone . $d/c && cd $d/c && /usr/bin/time -v bash .ci/run` on commit ca03777 (Z9's code with flow/run.py's shared set-up, docs and the wording of signoff/pending) | exit 0, SIGNOFF OPEN: spec 35 of 40 items in 1,892 s, faults 4 of 4 in 284 s, 794 tests passed in 381 s; **wall 36:55, 12,617.5 CPU-s (user 12,155.1 + system 462.4): 210.3 CPU-minutes**, against the budget of 150: not met (docs/runs.md above, each bench's CPU in Z9 and MC_tt) |
