@@ -35,7 +35,7 @@ from the middle step's) or that crosses 0.5 before LEVEL_T50_MIN of the middle s
 point (its start left undetermined by the run) fails.
 
 Cost: two transients of 0.95 ns a code (four codes: 7.6 ns of the ctle cell, against the ctle
-part's 9.6 ns): 19.9 .. 24.1 CPU-s for the four codes at ss at a load of 16 to 21, about 14 to
+part's 8.8 ns): 19.9 .. 24.1 CPU-s for the four codes at ss at a load of 16 to 21, about 14 to
 26 CPU-s more a corner in the ctle part (docs/runs.md, "The receive stage at each level
 (2026-12-20)").
 
@@ -155,7 +155,7 @@ def fit_directional(x_rise, x_fall, y, n_rise, n_fall, smooth_weight):
     the fit's y)."""
     ch = _char()
     x_rise, x_fall, y = (np.asarray(v, float) for v in (x_rise, x_fall, y))
-    a = np.hstack((ch.stage_matrix(x_rise, n_rise).toarray(), -ch.stage_matrix(x_fall, n_fall).toarray()))
+    a = np.hstack((ch.stage_matrix_dense(x_rise, n_rise), -ch.stage_matrix_dense(x_fall, n_fall)))
     blocks = []
     for x, n in ((x_rise, n_rise), (x_fall, n_fall)):
         weight = smooth_weight

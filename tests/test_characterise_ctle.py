@@ -451,3 +451,71 @@ def test_read_ascii_raw_reads_what_ngspice_writes(tmp_path, monkeypatch):
     # 0.7 V over 1k into 2k || 2k: mid = 0.35 V, out (x1's inner divider) = 0.175 V
     assert values[-1, col["v(mid)"]] == pytest.approx(0.35, abs=1e-6)
     assert values[-1, col["v(out)"]] == pytest.approx(0.175, abs=1e-6)
+
+
+# ---- the stage matrix built dense; the run's length; the worker's BLAS threads -------------
+
+def _stage_response(x, s):
+    """y[m] = sum_j dx_j (S(m - j) + S(m - j + 1)) / 2, S(k) 0 below 0, s[k], then s[-1]: the
+    stage matrix's definition summed term by term."""
+    dx = np.diff(np.concatenate(([0.0], x)))
+    S = lambda k: 0.0 if k < 0 else s[min(k, len(s) - 1)]
+    return np.array([sum(dx[j] * (S(m - j) + S(m - j + 1)) / 2 for j in range(len(x))) for m in range(len(x))])
+
+
+def test_the_dense_stage_matrix_is_its_definition_and_the_sparse_one():
+    s = np.array([0.0, 0.2, 0.7, 1.3, 1.0])            # unequal samples: a shift or a swap shows
+    for x in (np.r_[np.zeros(3), np.ones(9)],           # a step at sample 3
+              np.clip(np.arange(12) / 4.0 - 0.5, 0, 1),   # a ramp over 4 samples
+              np.r_[np.ones(5), -np.ones(7)] * np.linspace(0.1, 1, 12)):   # a fall through zero
+        a = ch_ctle.stage_matrix_dense(x, s.size)
+        assert a.shape == (x.size, s.size)
+        assert np.allclose(a @ s, _stage_response(x, s), atol=1e-12)
+        assert np.array_equal(ch.stage_matrix(x, s.size).toarray(), a)
+    # a unit step at sample 3: the output is the step's own samples, half a sample late
+    y = ch_ctle.stage_matrix_dense(np.r_[np.zeros(3), np.ones(9)], s.size) @ s
+    assert y[:3].tolist() == [0, 0, 0] and y[3] == pytest.approx(0.1) and y[4] == pytest.approx(0.45)
+    assert y[-1] == pytest.approx(1.0)
+    with pytest.raises(CharacteriseError, match="2 .. len"):
+        ch_ctle.stage_matrix_dense(np.ones(4), 5)
+    with pytest.raises(CharacteriseError, match="2 .. len"):
+        ch_ctle.stage_matrix_dense(np.ones(4), 1)
+
+
+def test_the_run_ends_with_the_fall_window_and_starts_with_the_rise_window():
+    """The transient runs no time that neither window reads (beyond a sample's margin): the rise's
+    window starts at the run's start, the fall's ends within 1 ps of its stop."""
+    count = int(round((ch.CTLE_T_FALL - ch.CTLE_T_RISE) / ch.CTLE_DT))
+    assert ch.CTLE_T_RISE - ch_ctle.CTLE_PRE == pytest.approx(0.0, abs=1e-15)
+    end = ch.CTLE_T_FALL - ch_ctle.CTLE_PRE + ch.CTLE_DT * (count - 1)
+    assert 0 <= ch.CTLE_STOP - end <= ch.CTLE_DT * 1.001
+    # the rest before the rise is what the rest check reads: a few samples at least
+    assert ch.CTLE_T_RISE >= 20 * ch.CTLE_DT
+
+
+def _blas_env():
+    import os
+    return os.environ.get("OPENBLAS_NUM_THREADS")
+
+
+def test_a_worker_starts_with_one_blas_thread_and_the_parent_keeps_its_own(monkeypatch):
+    """The ctle part runs in a worker of the characterisation (model/characterise/run.py, _Side):
+    its OpenBLAS libraries start one thread (run.WORKER_ENV), this process's environment is as
+    it was."""
+    import os
+    from model.characterise import run as ch_run
+    monkeypatch.setenv("OPENBLAS_NUM_THREADS", "8")
+    side = ch_run._Side(("ctle",), _blas_env, ())
+    try:
+        kind, value = side.pipe.recv()
+    finally:
+        side.stop(grace=5.0)
+    assert (kind, value) == ("ok", "1")
+    assert os.environ["OPENBLAS_NUM_THREADS"] == "8"
+    monkeypatch.delenv("OPENBLAS_NUM_THREADS")
+    side = ch_run._Side(("ctle",), _blas_env, ())
+    try:
+        assert side.pipe.recv() == ("ok", "1")
+    finally:
+        side.stop(grace=5.0)
+    assert "OPENBLAS_NUM_THREADS" not in os.environ

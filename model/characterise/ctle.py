@@ -68,9 +68,14 @@ from .rx_end import _rx_end, _rx_end_nodes, netlist_ports
 CTLE_SWEEP_V = (-0.05, 0.79, 0.02)   # V: the source's DC sweep at the reset code (start, stop,
                                      # step), 43 points: the pad every 10 mV from -25 to 395 mV
 CTLE_LOW_V, CTLE_HIGH_V = 0.24, 0.36  # V, source EMF: the pad at 120 and 180 mV (res_scale 1)
-CTLE_T_RISE = 0.2e-9          # s: the rising edge starts
-CTLE_T_FALL = 1.3e-9          # s: the falling edge starts
-CTLE_STOP = 2.4e-9            # s
+CTLE_T_RISE = 0.05e-9         # s: the rising edge starts (CTLE_PRE after the run's start: the
+                              # rise's window starts at 0, and the rest before it is checked)
+CTLE_T_FALL = 1.15e-9         # s: the falling edge starts (the rise's window's end)
+CTLE_STOP = 2.2e-9            # s: the fall's window's end (its last sample at 2.199 ns). Edges
+                              # at 0.2 and 1.3 ns and a stop at 2.4 ns ran 200 ps more at the
+                              # 2 ps step that no window reads; the same steps and curves to
+                              # their printed digits (docs/runs.md, "Cheaper characterisation,
+                              # second cut (2026-12-20)")
 CTLE_TSTEP = 2e-12            # largest transient step (1 ps moved the stage's step, cascaded with
                               # the pad's, by 2e-4 at tt)
 CTLE_DT = 1e-12               # s between samples of the fitted step
@@ -257,13 +262,17 @@ def ctle_curve(found, points, code=None):
     return in_v, out_v
 
 
-def stage_matrix(x, n):
-    """The matrix A (len(x) x n) of y = A s: the response y[m] on a uniform grid to the input x
-    (normalised, sampled on the same grid, 0 before its first sample) of a stage whose step is
-    s[k] at k samples after an input step, held at s[n-1] from there on. Each increment of x
-    over a sample interval is spread over that interval (s linear between samples):
-    y[m] = sum_j dx_j (s[m - j] + s[m - j + 1]) / 2. A scipy.sparse matrix."""
-    from scipy import sparse
+def stage_matrix_dense(x, n):
+    """The matrix A (len(x) x n, a dense ndarray) of y = A s: the response y[m] on a uniform
+    grid to the input x (normalised, sampled on the same grid, 0 before its first sample) of a
+    stage whose step is s[k] at k samples after an input step, held at s[n-1] from there on.
+    Each increment of x over a sample interval is spread over that interval (s linear between
+    samples): y[m] = sum_j dx_j (s[m - j] + s[m - j + 1]) / 2. Built dense (a Toeplitz matrix
+    whose columns past n - 1 are summed into the last), as the fits use it: the input's edge
+    and the pad's settling spread the band over the whole window, where building the sparse
+    form (one diagonal a sample) took about 0.03 s a window against 0.01 (the ctle part's 32
+    windows at tt); the same matrix within 4e-16."""
+    from scipy.linalg import toeplitz
     x = np.asarray(x, float)
     m = x.size
     if not 2 <= n <= m:
@@ -271,13 +280,21 @@ def stage_matrix(x, n):
     dx = np.diff(np.concatenate(([0.0], x)))
     keep = np.flatnonzero(np.abs(dx) > 1e-9 * np.max(np.abs(dx)))
     band = int(keep[-1]) + 1 if keep.size else 1
-    c = 0.5 * (dx[:band] + np.append(dx[1:band + 1], 0.0)[:band])    # c[i] = (dx_i + dx_{i+1})/2
-    diags = [np.full(m, c[i]) for i in range(band)] + [np.full(m, 0.5 * dx[0])]
-    full = sparse.diags(diags, [-i for i in range(band)] + [1], shape=(m, m + 1), format="csc")
-    fold = sparse.lil_matrix((m + 1, n))
-    fold[np.arange(n - 1), np.arange(n - 1)] = 1.0
-    fold[np.arange(n - 1, m + 1), n - 1] = 1.0
-    return full @ fold.tocsc()
+    col = np.zeros(m)
+    col[:band] = 0.5 * (dx[:band] + np.append(dx[1:band + 1], 0.0)[:band])   # (dx_i + dx_{i+1})/2
+    row = np.zeros(m + 1)
+    row[0], row[1] = col[0], 0.5 * dx[0]
+    full = toeplitz(col, row)                  # full[r, j] = col[r - j]; full[r, r + 1] = dx_0 / 2
+    out = np.empty((m, n))
+    out[:, :n - 1] = full[:, :n - 1]
+    out[:, n - 1] = full[:, n - 1:].sum(axis=1)
+    return out
+
+
+def stage_matrix(x, n):
+    """stage_matrix_dense(x, n) as a scipy.sparse matrix (CSC)."""
+    from scipy import sparse
+    return sparse.csc_matrix(stage_matrix_dense(x, n))
 
 
 _BLAS_SYMBOLS = (("scipy_openblas_get_num_threads64_", "scipy_openblas_set_num_threads64_"),
@@ -331,14 +348,14 @@ def fit_stage_step(windows, n, smooth=CTLE_SMOOTH):
         x, y = np.asarray(x, float), np.asarray(y, float)
         if x.ndim != 1 or y.shape != x.shape or not np.all(np.isfinite(x)) or not np.all(np.isfinite(y)):
             raise CharacteriseError("stage fit: x and y must be finite and of one length")
-        blocks.append(stage_matrix(x, n))
+        blocks.append(stage_matrix_dense(x, n))
         ys.append(y)
         step = max(step, float(np.max(np.abs(np.diff(np.concatenate(([0.0], x)))))))
     # the normal equations in dense arithmetic: the stage matrices are banded over most of
     # their width (the input's edge spreads over the whole window), where sparse products cost
     # about 5 s a code at tt against a few hundredths of a second dense (the same solution
     # within rounding)
-    a = np.vstack([b.toarray() for b in blocks])
+    a = np.vstack(blocks)
     weight = smooth * step
     d2 = sparse.diags([np.ones(n - 2), -2 * np.ones(n - 2), np.ones(n - 2)], [0, 1, 2], shape=(n - 2, n)).toarray()
     with _OneBlasThread():
@@ -440,7 +457,7 @@ def ctle_code_stage(curve, t, pad, slin, what="ctle"):
     s = fit_stage_step(windows, n)
     residuals = []
     for edge, (x, y), scale in zip(("rise", "fall"), windows, scales):
-        r = (stage_matrix(x, n) @ s - y) * scale
+        r = (stage_matrix_dense(x, n) @ s - y) * scale
         fig[f"ctle_fit_{edge}_max_mv"] = float(np.max(np.abs(r))) * 1e3
         residuals.append(r)
     fig["ctle_fit_rms_mv"] = float(np.sqrt(np.mean(np.concatenate(residuals) ** 2))) * 1e3

@@ -14,6 +14,7 @@ characterisation and a training to its time-outs (about 400 CPU-s a run).
 """
 
 import json
+import os
 import subprocess
 import sys
 import threading
@@ -233,10 +234,20 @@ def layout(parts, jobs):
     return plan
 
 
+# The environment that a worker (_Side) starts with, over this process's: its OpenBLAS
+# libraries (numpy's and scipy's) start one thread. With the machine's default (one a core) each
+# library starts a pool at import whose threads spin while idle: a worker's imports took 2.0 to
+# 2.1 CPU-s against 0.6 to 0.8 with one thread (8 cores; docs/runs.md, "Cheaper
+# characterisation, second cut (2026-12-20)"). The parts run on one BLAS thread anyway
+# (_OneBlasThread), so nothing that they compute changes.
+WORKER_ENV = {"OPENBLAS_NUM_THREADS": "1"}
+_SPAWN_LOCK = threading.Lock()
+
+
 class _Side:
-    """One worker process (spawned) that runs target(*args) and sends back its value or its
-    exception through a pipe; _Watch reads it. stop() kills it at once (SIGKILL): its ngspice
-    runs die with it (spicerun.start_child)."""
+    """One worker process (spawned, with WORKER_ENV) that runs target(*args) and sends back its
+    value or its exception through a pipe; _Watch reads it. stop() kills it at once (SIGKILL):
+    its ngspice runs die with it (spicerun.start_child)."""
 
     def __init__(self, names, target, args):
         import multiprocessing
@@ -245,7 +256,19 @@ class _Side:
         self.pipe, send = ctx.Pipe(duplex=False)
         self.process = ctx.Process(target=_side_main, args=(send, target, args), daemon=True,
                                    name="characterise:" + ",".join(self.names))
-        self.process.start()
+        # a spawned process takes this process's environment when it starts: WORKER_ENV set
+        # around the start only (this process's own libraries are loaded already)
+        with _SPAWN_LOCK:
+            saved = {k: os.environ.get(k) for k in WORKER_ENV}
+            os.environ.update(WORKER_ENV)
+            try:
+                self.process.start()
+            finally:
+                for k, v in saved.items():
+                    if v is None:
+                        os.environ.pop(k, None)
+                    else:
+                        os.environ[k] = v
         send.close()
         self.done = threading.Event()
         self.value = self.failure = None
