@@ -236,10 +236,10 @@ def layout(parts, jobs):
 
 # The environment that a worker (_Side) starts with, over this process's: its OpenBLAS
 # libraries (numpy's and scipy's) start one thread. With the machine's default (one a core) each
-# library starts a pool at import whose threads spin while idle: a worker's imports took 2.0 to
-# 2.1 CPU-s against 0.6 to 0.8 with one thread (8 cores; docs/runs.md, "Cheaper
-# characterisation, second cut (2026-12-20)"). The parts run on one BLAS thread anyway
-# (_OneBlasThread), so nothing that they compute changes.
+# library starts a pool at import whose threads spin while idle: a worker that ran the ladder
+# part took 1.7 to 1.8 CPU-s, against 0.5 to 0.7 with one thread (8 cores; run CK5 of
+# docs/runs.md, "Cheaper characterisation, second cut (2026-12-20)"). The parts run on one BLAS
+# thread anyway (_OneBlasThread), so nothing that they compute changes.
 WORKER_ENV = {"OPENBLAS_NUM_THREADS": "1"}
 _SPAWN_LOCK = threading.Lock()
 

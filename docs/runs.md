@@ -2103,3 +2103,91 @@ it is evaluated at); not changed here.
 | run | command | figures |
 |---|---|---|
 | Z10 | `d=$(mktemp -d) && git clone . $d/c && cd $d/c && /usr/bin/time -v bash .ci/run` on commit ca03777 (Z9's code with flow/run.py's shared set-up, docs and the wording of signoff/pending) | exit 0, SIGNOFF OPEN: spec 35 of 40 items in 1,892 s, faults 4 of 4 in 284 s, 794 tests passed in 381 s; **wall 36:55, 12,617.5 CPU-s (user 12,155.1 + system 462.4): 210.3 CPU-minutes**, against the budget of 150: not met (docs/runs.md above, each bench's CPU in Z9 and MC_tt) |
+
+## Cheaper characterisation, second cut (2026-12-20)
+The characterisation for the model (model/characterise/) at tt, ss and ff, made cheaper in the
+ctle part (its level steps included) and in the layout of its worker processes; the other parts
+untouched. Baseline: commit de760c0 (Z10's code, which made model/params/{tt,ss,ff}.json): an
+export of it (`git archive`, with build/kit) beside this branch's worktree. CPU is user + system
+of `/usr/bin/time -v` around the command, children included; the parts' own cpu_PART_s where
+named; before and after were run side by side at one load (two runs at a time, each one ngspice
+run at a time). Scratch scripts lived in build/ck/ (not committed): runpart.py (one part alone
+on a run folder's header and cells), cmpparams.py and cmpctle.py (entry by entry), unrounded.py
+(the ctle steps refitted unrounded from two runs' data files), spawncost.py (one worker's CPU),
+train.py (the trainings and the model bench's figures of a parameter file).
+
+### Where the CPU went (CK1, tt)
+Parts: tx 18.5, step 53.7, xtalk 0.2, pi 58.3, ladder 0.3, slicer 17.9, vsel 2.5, ctle 35.2 CPU-s
+(188.9 for the run). The ctle part: 33.3 CPU-s of ngspice and about 2 of Python (the fits: 1.27 s
+in fit_stage_step, 0.84 s in ctle_levels.fit_directional, cProfile of CK2). Its decks: the
+homotopy run (ctle_codes: 147 time points, 422 iterations of transient, 623 of its operating
+point from ngspice's cold start, the only cold one; 1.6 CPU-s); four step decks (ctle_char_kK:
+the DC sweep, 2,540 .. 2,559 iterations of a 2.4 ns transient at 1,219 time points, 3.3 .. 5.1
+CPU-s each); four level decks (ctle_levels_kK: two 0.95 ns transients of 496 points each, 2,100 ..
+2,147 iterations, 3.2 .. 4.3 CPU-s). Every transient runs at its largest step (2 ps) throughout,
+about 1.4 ms an iteration (180 BSIM-CMG devices: the ctle's 54 and the six slicers' 126); a deck's
+own cost besides (reading, set-up, the operating point from its nodesets, 18 iterations) is about
+0.05 CPU-s (CK4). So what is not a transient at 2 ps is some
+4 CPU-s of the 35, and the time that a transient runs is what costs: the step decks ran 150 ps of
+rest before the rise's window and 50 ps after the fall's, which nothing reads.
+
+### What changed
+| change | cost | parameter file |
+|---|---|---|
+| the ctle part's step transient (ctle.CTLE_T_RISE, CTLE_T_FALL, CTLE_STOP): edges at 0.05 and 1.15 ns, stop at 2.2 ns, where they were at 0.2 and 1.3 ns and 2.4 ns; the windows (each 1.1 ns from 50 ps before its edge) unchanged, the rest check over the 50 ps before the rise | 1,119 against 1,219 time points and 200 fewer iterations a code: 19,248 against 20,048 iterations of the part at tt, 19,032 against 19,831 at ss, 19,098 against 19,898 at ff (-4.0 %) | the time grid after each edge is the same to 0.1 fs (CK3 against CK2), but ngspice's Newton iterations land on other answers within their tolerance: slin up to 15 nV apart at tt (code 0), at ss up to 16 nV at codes 0, 1, 3 and 0.30 uV at code 2 (150 ps after the rise, one iteration more); the fitted steps unrounded within 1.0e-6 of full scale at tt and ff and 2.6e-5 at ss (code 2), so at the file's 5 decimals: tt 39 of 3,600 middle-step samples by 1e-5 (and the level steps' rise and fall, spliced onto the middle step past their fits, 90 and 85 of 10,800), ss 222 by up to 3e-5 (479 and 477), ff 16 by 1e-5 (38 and 37); every other entry of the file equal (the curves, the level steps' pads and levels, every other part) |
+| the fits' stage matrix (ctle.stage_matrix_dense, a Toeplitz matrix, for fit_stage_step, the residuals and ctle_levels.fit_directional) instead of a sparse one of a diagonal a sample turned dense | the fits 1.70 against 2.11 CPU-s a part at tt (CK3 against CK2) | the same matrix within 4e-16; the steps refitted on the baseline's own data within 2.5e-10, equal at the file's digits (tt and ss, every code) |
+| the characterisation's workers (run._Side, in the lane and model benches at jobs 3: two a characterisation) start with OPENBLAS_NUM_THREADS=1 (run.WORKER_ENV), and the characterise bench's command too (benches/characterise.toml) | a worker running the ladder part: 0.46 .. 0.67 CPU-s against 1.70 .. 1.82 (CK5): numpy's and scipy's OpenBLAS each start a pool of one thread a core at import, whose threads spin while idle; `python3 -c "import model.characterise.run, scipy.sparse, scipy.linalg, model.ctle_levels"` 0.69 .. 0.76 against 2.14 .. 2.27 CPU-s (CK5) | nothing: every part runs on one BLAS thread anyway (ctle._OneBlasThread); which part runs where is unchanged (run.layout) |
+
+### Runs
+| run | command | CPU, wall, load | figures |
+|---|---|---|---|
+| CK1 | `signoff sim benches/characterise.toml characterise --corner tt --out build/sim/CK1` (commit de760c0) | 188.9 s (user 184.8 + system 4.1), 3:10, load 2 to 10 | the parameter file equal to model/params/tt.json past its generator and run lines; the parts and decks above |
+| CK2 | `python3 -m cProfile build/ck/runpart.py build/sim/CK1/spec/characterise/tt build/ck/CK2 ctle` (the ctle part alone on CK1's header and cells, commit de760c0) | cpu_ctle_s 33.2 | the ctle entry equal to model/params/tt.json's |
+| CK3 | CK2's command on this change (`build/ck/CK3`) | cpu_ctle_s 33.2 (another load: not a comparison) | ctle entry: 39 / 90 / 85 samples by 1e-5 as in the table; the unrounded middle steps against CK2's data: 2.4e-7, 2.8e-7, 9.7e-7, 9.1e-7 (codes 0 .. 3) |
+| CK4 | ngspice by hand on CK1's ctle_char_k0.sp and a copy with `.options klu`, four pairs side by side | KLU 2.89 / 3.87 / 4.25 / 4.54 CPU-s, the default solver (Sparse 1.3) 2.59 / 3.42 / 4.00 / 4.42 | 2,560 against 2,559 iterations, slin within 0.46 uV. Not kept (no gain). Also by hand: CK1's ctle_levels_k0.sp cut to its code's alters and one op, 0.04 .. 0.06 CPU-s for the whole run (18 iterations): a deck's own cost |
+| CK5 | `python3 build/ck/spawncost.py build/sim/CK1/spec/characterise/tt build/ck/spawn` (a _Side worker running the ladder part, three times each way, in turn) | 1.82 / 1.80 / 1.70 CPU-s with the machine's BLAS threads, 0.55 / 0.46 / 0.67 with WORKER_ENV | the part's own cpu_ladder_s 0.19 .. 0.29 either way; the import line of the table, twice each way: 2.27 / 2.14 CPU-s with the machine's threads, 0.76 / 0.69 with OPENBLAS_NUM_THREADS=1 |
+| CK6, CK7 | `signoff sim benches/characterise.toml characterise --corner tt --out build/sim/ID`, in the baseline's export (CK6) and in this branch's worktree (CK7, the code of commit 230338d but for two comments; the characterise bench runs at jobs 1, no worker), side by side | CK6 192.5 s (187.9 + 4.6), 3:24; CK7 191.8 s (187.2 + 4.6), 3:25; load 3.3 to 6.7 | parts CK6 / CK7: tx 20.40 / 20.54, step 58.30 / 59.91, xtalk 0.24 / 0.16, pi 55.36 / 54.53, ladder 0.27 / 0.28, slicer 18.15 / 18.64, vsel 2.86 / 2.52, **ctle 34.65 / 32.85**; CK6's file equal to model/params/tt.json, CK7's as in the table |
+| CK8, CK9 | the same at ss | CK8 152.5 s (148.2 + 4.2), 2:33; CK9 153.0 s (148.9 + 4.1), 2:33; load 4.9 to 5.7 | tx 17.23 / 17.71, step 41.73 / 41.80, xtalk 0.16 / 0.17, pi 39.92 / 41.68, ladder 0.27 / 0.27, slicer 15.53 / 16.29, vsel 2.14 / 2.64, **ctle 33.23 / 30.26**; CK8's file equal to model/params/ss.json |
+| CK10, CK11 | the same at ff | CK10 205.4 s (200.7 + 4.7), 3:28; CK11 196.4 s (191.7 + 4.7), 3:20; load 4.3 to 9.0 | tx 19.47 / 19.48, step 60.02 / 57.98, xtalk 0.27 / 0.29, pi 63.96 / 59.95, ladder 0.24 / 0.28, slicer 18.67 / 18.36, vsel 2.24 / 2.52, **ctle 37.98 / 35.19**; CK10's file equal to model/params/ff.json |
+| CK12 | ngspice by hand on CK3's ctle_codes.sp with `.options noopiter` (common.OP_COLD) | 1.73 against 1.85 CPU-s | 1,011 against 1,045 iterations (its cold op 522 against 623, the transient 489 against 422), other nodesets for the code decks. Not kept |
+| CK16, CK17, CK18 | `OPENBLAS_NUM_THREADS=1 python3 build/ck/train.py PARAMS build/ck/train/K_C` (`rtl/tb/logic/run.py --train PARAMS --ideal`, the lane bench's training; the same without --ideal, the model bench's; then benches/lane_model.py's model_figures at the 8 lanes' codes) on model/params/C.json (K old) and on CK7, CK9, CK11's files (K new), C = tt, ss, ff (CK16, CK17, CK18), two at a time after `make logic-bin` | 196 .. 208 CPU-s each | **the trained codes of all 8 lanes equal in both trainings at every corner**, and the word clocks. Ideal lane 0: tt 2/3, de-emphasis 0, PI 63, thresholds 14 14 13 / 13 14 13, peaking 1; ss 2/4, 0, 29, 15 12 10 / 14 11 11, 0; ff 2/3, 0, 63, 13 13 13 / 13 13 13, 0. The model's training: margin_ui old / new tt 0.0901364 / 0.0901369, ss 0.0268545 / 0.0268550, ff 0.1297468 / 0.1297459 (within 9.2e-7); margin_linear_ui tt 0.0475898 / 0.0475913, ss 0.00236253 equal, ff 0 equal; margin lane and slicer, offsets, word clocks (tt 46,040, ss 45,839, ff 45,983), pi_code_error and threshold_code_error equal |
+
+### The parameter files written again
+| run | command | CPU, wall, load | figures |
+|---|---|---|---|
+| CK13, CK14 | `make characterise CORNER=tt` and `CORNER=ss`, side by side, on commit 230338d | CK13 197.9 s (user 193.0 + system 4.8), 3:24; CK14 194.0 s (189.0 + 5.0), 3:20; load 6.1 to 8.3 (cpu_ctle_s 37.4 and 37.7 at that load) | model/params/tt.json and ss.json: equal to CK7's and CK9's files past their generator and run lines |
+| CK15 | `make characterise CORNER=ff` on commit bb81dad (230338d's code and the files of CK13, CK14; a first run, started after CK14 with those two files not yet committed, was stopped: its generator line would have said "with uncommitted changes") | 185.5 s (180.5 + 5.1), 3:06, load 6.3 to 6.7 (cpu_ctle_s 31.5) | model/params/ff.json: equal to CK11's file past its generator and run lines |
+| CK19 | `signoff sim signoff/ebb_quad.toml logic --corner tt --out build/sim/CK19` on the three files | 102.7 s (102.1 + 0.7), 1:42, load about 6 | logic_failures 0, logic_cases 9 (both rows met) |
+| CK20 | `OPENBLAS_NUM_THREADS=1 python3 -m pytest -q -p no:cacheprovider tests/` on commit 5f040fd (with this section and a comment of run.py uncommitted) | 158.9 s (131.6 + 27.4), 2:42, load about 6 | 797 passed (794 in Z10 and this change's 3) |
+
+### What it is worth, and what is left
+- The ctle part: 800 of about 19,900 ngspice iterations a characterisation (4.0 %) and 0.4 CPU-s
+  of its Python's 2.1; side by side 1.8, 3.0 and 2.8 CPU-s less at tt, ss and ff (the pairs'
+  noise is of that size: the untouched parts moved by up to 4 CPU-s between a pair's two runs).
+  In the lane and model benches (jobs 3, two workers a characterisation) the workers' start
+  costs about 2.4 CPU-s less on top (CK5): some 4 to 5 CPU-s of about 240 a characterisation,
+  about 40 CPU-s (0.7 CPU-minutes) over the nine of a CI run, against the 50 CPU-minutes by
+  which CI misses its budget (Z10).
+- What the ctle part costs now is its transients at the 2 ps largest step (1,119 + 2 x 496 time
+  points a code; about 30 CPU-s). Each way to run less of them moves the file beyond its digits
+  or was refused before: a larger step (1 ps against 2 ps moved the stage's step by 2e-4: the
+  part's own note), shorter windows or holds (the level part's 350 ps windows were refused:
+  "The receive stage at each level (2026-12-20)", Cost), one transient for several levels (each
+  level starts from its own operating point; settling from one to the next costs more than an
+  op), fewer slicer loads (126 of the deck's 180 devices, but they are the stage's load).
+- Not run: the lane and model benches on this change (the characterisation there at jobs 3,
+  with the workers); the parameter files compared here are the characterise bench's (jobs 1),
+  and CK16 .. CK18 are the two benches' trainings and the model bench's figures on them;
+  `.ci/run`.
+- Seen on the way, outside this change's files, for CI's budget: every Python process that
+  imports numpy and scipy under the machine's default OpenBLAS threads spends about 1.4 CPU-s
+  of spinning threads at import (CK5's import line), and a BLAS call outside
+  ctle._OneBlasThread starts the pool again: the benches' own processes (benches/lane.py), the
+  trainings (rtl/tb/logic/run.py), the model bench's margin workers (benches/lane_model.py,
+  model/ser.py) and pytest run so. OPENBLAS_NUM_THREADS=1 in their commands (or in .ci/run)
+  would stop it; what it is worth there was not measured.
+- The model bench's two wire loads characterise the same blocks twice: only the pi and slicer
+  parts' decks use wire_wck_scale (the PI cell's and the WCK buffer's wire loads, the aperture's
+  clock wires); the tx, step, xtalk, ladder, vsel and ctle parts give the same entries at 1x and
+  2x. Sharing them between the two runs would share results between runs, which the project's
+  rules do not allow; left as it is.
