@@ -2159,6 +2159,7 @@ rest before the rise's window and 50 ps after the fall's, which nothing reads.
 | CK15 | `make characterise CORNER=ff` on commit bb81dad (230338d's code and the files of CK13, CK14; a first run, started after CK14 with those two files not yet committed, was stopped: its generator line would have said "with uncommitted changes") | 185.5 s (180.5 + 5.1), 3:06, load 6.3 to 6.7 (cpu_ctle_s 31.5) | model/params/ff.json: equal to CK11's file past its generator and run lines |
 | CK19 | `signoff sim signoff/ebb_quad.toml logic --corner tt --out build/sim/CK19` on the three files | 102.7 s (102.1 + 0.7), 1:42, load about 6 | logic_failures 0, logic_cases 9 (both rows met) |
 | CK20 | `OPENBLAS_NUM_THREADS=1 python3 -m pytest -q -p no:cacheprovider tests/` on commit 5f040fd (with this section and a comment of run.py uncommitted) | 158.9 s (131.6 + 27.4), 2:42, load about 6 | 797 passed (794 in Z10 and this change's 3) |
+| CK21 | `python3 build/ck/runall.py build/sim/CK1/spec/characterise/tt build/ck/CK21 2` (the whole characterisation at jobs 2 on CK1's header and cells: the pi, ladder, slicer and vsel parts in one worker started with WORKER_ENV, the rest in the main process), commit 0c8b4dc | 168.1 s (163.4 + 4.7), 1:37, load about 5 | the parameter file equal to model/params/tt.json (CK13's) past its generator and run lines; cpu_ctle_s 31.4 |
 
 ### What it is worth, and what is left
 - The ctle part: 800 of about 19,900 ngspice iterations a characterisation (4.0 %) and 0.4 CPU-s
