@@ -28,6 +28,17 @@ turns that into four printed figures (reported figures, no row of the specificat
     landing_threshold_codes  the worst slicer's distance in threshold codes: the same distance
                          over its window's mean tap step (the ladder's 32 taps of that threshold,
                          read from the lane run's log)
+    landing_pi_open_ps   the trained PI phase's distance from the transistor eye's centre as
+                         the training defines the centre on the model (open_run): the middle of
+                         the run of clock shifts (both clocks moved together) about the trained
+                         phase at which all six sub-eyes are open (some tap of the window
+                         between the two sides); signed as landing_pi_ps. In the report and
+                         lane_summary.json (the lane bench prints its four figures above). The mean of the sub-eyes' centres
+                         (landing_pi_ps) is where each sub-eye opens most; a sub-eye that
+                         slants has that phase away from the middle of its open run (at ss, run
+                         AL1 of docs/runs.md, "The trained codes against the transistor eye
+                         (2026-12-20)": -12.8 ps against -6.0 ps by this definition)
+    landing_pi_open_codes  the same in PI codes
 
 Every input is checked: a missing or non-finite value, a report of the wrong shape, a window
 of taps that does not rise raise LandingError (the bench then prints no landing figure and
@@ -93,6 +104,73 @@ def vertical_centres(t, v, symbols, ui, t_first, centres_t, parities):
     return out
 
 
+def open_run(t, v, symbols, ui, t_first, parities, instants_s, taps, step_s=0.25e-12):
+    """(shift s, run (first, last) s): the PI landing against the training's eye centre.
+
+    The model's training centres the PI code on the middle of the longest run of codes at which
+    all six sub-eyes are open, a sub-eye open when some threshold code of its window decides
+    every symbol right (docs/logic_model.md, "The model"; model.eye.centre). This takes the same
+    definition on the transistor eye: both clocks' sampling instants (instants_s, s within the
+    UI from the symbol grid at the slicer input) moved together by a shift over -UI .. UI on a
+    grid of step_s; at each shift a clock's sub-eye j is open when some tap of threshold j's
+    window (taps, the lane's 96) lies strictly between the highest sample of its symbols at or
+    below j and the lowest of those above (the symbols of the UI that holds the moved instant:
+    an instant moved across the UI's edge samples the next symbol, of the other parity). Returns
+    the middle of the run of shifts at which all six are open that holds shift 0 (else the run
+    whose middle lies nearest 0; positive: the trained phase is early, as landing_pi_ps) and
+    that run's ends. LandingError when no shift opens all
+    six, or on garbled inputs."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    symbols = np.asarray(symbols)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2 or not np.all(np.isfinite(v)) or np.any(np.diff(t) <= 0):
+        raise LandingError("the waveform must be finite samples at rising times")
+    if symbols.ndim != 1 or symbols.size < 4 or not np.all(np.isin(symbols, (0, 1, 2, 3))):
+        raise LandingError("symbols must be a list of 0..3")
+    instants = _finite("the clocks' instants", instants_s, (2,))
+    taps = _finite("the ladder's taps", taps, (TAPS,))
+    if not step_s > 0:
+        raise LandingError("the shift's step must be > 0")
+    if t_first < t[0] or t_first + symbols.size * ui > t[-1]:
+        raise LandingError("the symbols' UIs do not lie inside the waveform")
+    shifts = np.arange(-ui, ui, step_s)                    # a run is shorter than a UI: no wrap
+    is_open = np.ones(shifts.size, dtype=bool)
+    k_all = np.arange(1, symbols.size - 1)                 # a moved instant may reach either neighbour
+    for c, parity in enumerate(parities):
+        if parity not in (0, 1):
+            raise LandingError(f"parity {parity!r} is not 0 or 1")
+        phase = instants[c] + shifts
+        m = np.floor(phase / ui).astype(int)               # the UI after the grid's that the instant lies in
+        for i in np.unique(m):
+            sel = m == i
+            k = k_all[(k_all - i) % 2 == parity]            # the symbols that the clock decides there
+            k = k[(k + i >= 0) & (k + i < symbols.size)]
+            at = t_first + k[:, None] * ui + phase[None, sel]
+            samples = np.interp(at, t, v)
+            decided = symbols[k + i][:, None]
+            for j in range(3):
+                if not (decided > j).any() or not (decided <= j).any():
+                    raise LandingError(f"sub-eye {j} of clock {c} has no symbol on one of its sides")
+                upper = np.where(decided > j, samples, np.inf).min(axis=0)
+                lower = np.where(decided <= j, samples, -np.inf).max(axis=0)
+                window = taps[WINDOW * j: WINDOW * (j + 1)]
+                ok = ((window[None, :] > lower[:, None]) & (window[None, :] < upper[:, None])).any(axis=1)
+                is_open[sel] &= ok
+    runs, start = [], None
+    for n, flag in enumerate(np.append(is_open, False)):
+        if flag and start is None:
+            start = n
+        elif not flag and start is not None:
+            runs.append((start, n - 1))
+            start = None
+    if not runs:
+        raise LandingError("no shift of the clocks opens all six sub-eyes")
+    # the run that holds the trained phase (shift 0), else the one whose middle lies nearest it
+    # (the runs a UI apart are the same eye with the clocks' symbols swapped)
+    first, last = min(runs, key=lambda r: (not shifts[r[0]] <= 0 <= shifts[r[1]],
+                                           abs(shifts[r[0]] + shifts[r[1]])))
+    return float(0.5 * (shifts[first] + shifts[last])), (float(shifts[first]), float(shifts[last]))
+
+
 def _worst(values):
     """(index, value) of the largest magnitude (the first of equal ones)."""
     values = np.asarray(values, float)
@@ -151,7 +229,15 @@ def run_figures(t, v, frame, report, taps, aperture_s, ui=UI_S):
     centres = vertical_centres(t, v, sent[:n], ui, t_first, [[instants[0]] * 3, [instants[1]] * 3],
                                [parity["ck"], parity["ckb"]])
     report["subeye_centres_v"] = centres.tolist()
-    return figures(report, taps, aperture_s)
+    out = figures(report, taps, aperture_s)
+    if taps is not None:
+        shift, run = open_run(t, v, sent[:n], ui, t_first, [parity["ck"], parity["ckb"]], instants, taps)
+        report["open_run_shift_s"] = [run[0], run[1]]
+        out["landing_pi_open_ps"] = shift * 1e12
+        out["landing_pi_open_codes"] = shift / PI_STEP_S
+        report["landing_pi_open_ps"] = out["landing_pi_open_ps"]
+        report["landing_pi_open_codes"] = out["landing_pi_open_codes"]
+    return out
 
 
 def figures(report, taps, aperture_s):
@@ -178,4 +264,5 @@ def figures(report, taps, aperture_s):
     return out
 
 
-NAMES = ("landing_pi_ps", "landing_pi_codes", "landing_threshold_mv", "landing_threshold_codes")
+NAMES = ("landing_pi_ps", "landing_pi_codes", "landing_threshold_mv", "landing_threshold_codes",
+         "landing_pi_open_ps", "landing_pi_open_codes")

@@ -143,3 +143,97 @@ def test_run_figures_read_the_centres_at_the_sampling_instants():
     assert late["subeye_centres_v"][1] == pytest.approx([0.05, 0.15, 0.25])
     with pytest.raises(ll.LandingError, match="parity"):
         ll.run_figures(t, v, frame, {k: x for k, x in report.items() if k != "parity"}, _taps(), 0.0)
+
+
+def _ramped(symbols, ramp=20e-12, dt=0.25e-12, late=None):
+    """Levels 0, 0.1, 0.2, 0.3 V, each symbol's UI [k UI, (k+1) UI), the change between two
+    symbols a linear ramp of `ramp` centred on their boundary; late: (parity, delay) moves the
+    ramps into the symbols of that parity later by delay."""
+    symbols = np.asarray(symbols)
+    pts_t, pts_v = [0.0], [symbols[0] * 0.1]
+    for k in range(1, symbols.size):
+        d = late[1] if late and k % 2 == late[0] else 0.0
+        pts_t += [k * UI - ramp / 2 + d, k * UI + ramp / 2 + d]
+        pts_v += [symbols[k - 1] * 0.1, symbols[k] * 0.1]
+    pts_t.append(symbols.size * UI)
+    pts_v.append(symbols[-1] * 0.1)
+    t = np.linspace(0.0, symbols.size * UI, int(round(symbols.size * UI / dt)) + 1)
+    return t, np.interp(t, pts_t, pts_v)
+
+
+SYMBOLS = np.array([0, 1, 2, 3, 1, 0, 3, 2, 2, 0, 1, 3, 3, 1, 0, 2] * 3)
+
+
+def test_open_run_known_answer():
+    # each sub-eye open between the ramps (5 .. 120 ps, symmetric about 62.5 ps: a quarter into
+    # a ramp from 3 down to level j meets one three quarters up from 0 to j + 1): ck at 40 ps is
+    # open for shifts (5 - 40 .. 120 - 40), ckb at 50 ps for (5 - 50 .. 120 - 50); the common
+    # run's middle: 62.5 - 45 = 17.5 ps (both clocks move together)
+    t, v = _ramped(SYMBOLS)
+    shift, run = ll.open_run(t, v, SYMBOLS, UI, 0.0, [0, 1], [40e-12, 50e-12], _taps(step_v=1e-3, centres=(0.05, 0.15, 0.25)))
+    assert shift == pytest.approx(17.5e-12, abs=0.3e-12)
+    assert run[1] - run[0] == pytest.approx(105e-12, abs=2e-12)      # 115 ps open less the 10 ps between the clocks
+    # the clocks in the other order: the same run about the mean of the two instants
+    shift2, _ = ll.open_run(t, v, SYMBOLS, UI, 0.0, [0, 1], [50e-12, 40e-12], _taps(step_v=1e-3, centres=(0.05, 0.15, 0.25)))
+    assert shift2 == pytest.approx(17.5e-12, abs=0.3e-12)
+    # a late instant is negative: ck and ckb at 100 ps, 37.5 ps after the middle
+    shift3, _ = ll.open_run(t, v, SYMBOLS, UI, 0.0, [0, 1], [100e-12, 100e-12], _taps(step_v=1e-3, centres=(0.05, 0.15, 0.25)))
+    assert shift3 == pytest.approx(-37.5e-12, abs=0.3e-12)
+
+
+def test_open_run_follows_each_clocks_own_symbols():
+    # the ramps into odd symbols 16 ps late (ckb's, parity 1): ckb's sub-eyes open from 21 ps
+    # (5 + 16) to 120 ps (the next, even symbol's ramp), ck's from 5 to 136 ps (the next, odd
+    # symbol's ramp 16 ps late). Both at 40 ps: (-19, 80) ps in common, its middle 30.5 ps
+    t, v = _ramped(SYMBOLS, late=(1, 16e-12))
+    shift, run = ll.open_run(t, v, SYMBOLS, UI, 0.0, [0, 1], [40e-12, 40e-12], _taps(step_v=1e-3, centres=(0.05, 0.15, 0.25)))
+    assert run[0] == pytest.approx(-19e-12, abs=1e-12)             # within the taps' 1 mV
+    assert run[1] == pytest.approx(80e-12, abs=1e-12)
+    assert shift == pytest.approx(30.5e-12, abs=1e-12)
+    # the late ramps on the even symbols instead: ck's run moves, the same numbers
+    t, v = _ramped(SYMBOLS, late=(0, 16e-12))
+    shift0, run0 = ll.open_run(t, v, SYMBOLS, UI, 0.0, [0, 1], [40e-12, 40e-12], _taps(step_v=1e-3, centres=(0.05, 0.15, 0.25)))
+    assert shift0 == pytest.approx(30.5e-12, abs=1e-12)
+
+
+def test_open_run_needs_a_tap_in_the_opening():
+    # the taps of the middle window all above its sub-eye (0.1 .. 0.2 V): no shift opens it
+    t, v = _ramped(SYMBOLS)
+    with pytest.raises(ll.LandingError, match="no shift"):
+        ll.open_run(t, v, SYMBOLS, UI, 0.0, [0, 1], [40e-12, 50e-12], _taps(step_v=1e-3, centres=(0.05, 0.3, 0.25)))
+
+
+@pytest.mark.parametrize("change", [
+    {"parities": [0, 2]},
+    {"instants": [40e-12, float("nan")]},
+    {"instants": [40e-12]},
+    {"taps": "short"},
+    {"symbols": "bad"},
+    {"t_first": 1e-9},
+])
+def test_open_run_garbled_inputs_fail(change):
+    t, v = _ramped(SYMBOLS)
+    args = dict(parities=[0, 1], instants=[40e-12, 50e-12], taps=_taps(), symbols=SYMBOLS, t_first=0.0)
+    args.update(change)
+    if isinstance(args["taps"], str):
+        args["taps"] = _taps()[:90]
+    if isinstance(args["symbols"], str):
+        args["symbols"] = np.where(SYMBOLS == 3, 4, SYMBOLS)
+    with pytest.raises(ll.LandingError):
+        ll.open_run(t, v, args["symbols"], UI, args["t_first"], args["parities"], args["instants"], args["taps"])
+
+
+def test_run_figures_give_the_open_run():
+    t, v = _ramped(SYMBOLS)
+    frame = {"lane": [0, 0] + SYMBOLS.tolist(), "first_prbs": 2}
+    t = t + 2 * UI
+    t = np.concatenate(([0.0], t))
+    v = np.concatenate(([0.0], v))
+    report = dict(_report(), t_first_rx_s=2 * UI, parity={"ck": 0, "ckb": 1},
+                  ck_rise_in_ui_s=30e-12, ckb_rise_in_ui_s=40e-12,
+                  thresholds_even_v=[0.05, 0.15, 0.25], thresholds_odd_v=[0.05, 0.15, 0.25])
+    f = ll.run_figures(t, v, frame, report, _taps(step_v=1e-3, centres=(0.05, 0.15, 0.25)), 10e-12)
+    # the instants at 40 and 50 ps (crossings plus the aperture)
+    assert f["landing_pi_open_ps"] == pytest.approx(17.5, abs=0.3)
+    assert f["landing_pi_open_codes"] == pytest.approx(17.5 / (250 / 64), abs=0.1)
+    assert report["landing_pi_open_ps"] == f["landing_pi_open_ps"]
