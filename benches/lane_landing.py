@@ -33,7 +33,9 @@ turns that into four printed figures (reported figures, no row of the specificat
                          the run of clock shifts (both clocks moved together) about the trained
                          phase at which all six sub-eyes are open (some tap of the window
                          between the two sides); signed as landing_pi_ps. In the report and
-                         lane_summary.json (the lane bench prints its four figures above). The mean of the sub-eyes' centres
+                         lane_summary.json (the lane bench prints its four figures above);
+                         when no shift opens all six, the report says so and the four printed
+                         figures stand (run_figures) The mean of the sub-eyes' centres
                          (landing_pi_ps) is where each sub-eye opens most; a sub-eye that
                          slants has that phase away from the middle of its open run (at ss, run
                          AL1 of docs/runs.md, "The trained codes against the transistor eye
@@ -57,6 +59,11 @@ WINDOW = 32
 
 class LandingError(ValueError):
     """The landing figures can't be measured from the given inputs."""
+
+
+class ClosedRun(LandingError):
+    """No shift of the clocks opens all six sub-eyes (open_run): the eye has no centre by the
+    training's definition."""
 
 
 def _finite(name, value, shape):
@@ -118,8 +125,8 @@ def open_run(t, v, symbols, ui, t_first, parities, instants_s, taps, step_s=0.25
     an instant moved across the UI's edge samples the next symbol, of the other parity). Returns
     the middle of the run of shifts at which all six are open that holds shift 0 (else the run
     whose middle lies nearest 0; positive: the trained phase is early, as landing_pi_ps) and
-    that run's ends. LandingError when no shift opens all
-    six, or on garbled inputs."""
+    that run's ends. ClosedRun (a LandingError) when no shift opens all six; LandingError on
+    garbled inputs."""
     t, v = np.asarray(t, float), np.asarray(v, float)
     symbols = np.asarray(symbols)
     if t.ndim != 1 or t.shape != v.shape or t.size < 2 or not np.all(np.isfinite(v)) or np.any(np.diff(t) <= 0):
@@ -163,7 +170,7 @@ def open_run(t, v, symbols, ui, t_first, parities, instants_s, taps, step_s=0.25
             runs.append((start, n - 1))
             start = None
     if not runs:
-        raise LandingError("no shift of the clocks opens all six sub-eyes")
+        raise ClosedRun("no shift of the clocks opens all six sub-eyes")
     # the run that holds the trained phase (shift 0), else the one whose middle lies nearest it
     # (the runs a UI apart are the same eye with the clocks' symbols swapped)
     first, last = min(runs, key=lambda r: (not shifts[r[0]] <= 0 <= shifts[r[1]],
@@ -231,7 +238,14 @@ def run_figures(t, v, frame, report, taps, aperture_s, ui=UI_S):
     report["subeye_centres_v"] = centres.tolist()
     out = figures(report, taps, aperture_s)
     if taps is not None:
-        shift, run = open_run(t, v, sent[:n], ui, t_first, [parity["ck"], parity["ckb"]], instants, taps)
+        try:
+            shift, run = open_run(t, v, sent[:n], ui, t_first, [parity["ck"], parity["ckb"]], instants, taps)
+        except ClosedRun as closed:
+            # a result about the eye (no shift opens all six sub-eyes, as in a closed eye), not a
+            # failed measurement: the report says so, and the bench's printed figures stand
+            report["open_run_shift_s"] = None
+            report["open_run_note"] = str(closed)
+            return out
         report["open_run_shift_s"] = [run[0], run[1]]
         out["landing_pi_open_ps"] = shift * 1e12
         out["landing_pi_open_codes"] = shift / PI_STEP_S

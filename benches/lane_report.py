@@ -35,6 +35,8 @@ def print_report(report, out=sys.stdout):
     if "threshold_codes_nearest_centre" in r:
         lines.append(f"  threshold codes {r['threshold_codes']} -> nearest the sub-eye centres "
                      f"{r['threshold_codes_nearest_centre']}")
+    if r.get("open_run_note"):
+        lines.append(f"  the training's eye centre on the transistor eye: {r['open_run_note']}")
     if "landing_pi_open_ps" in r:
         a, b = r["open_run_shift_s"]
         lines.append(f"  all six sub-eyes open for clock shifts {a * ps:+.1f} .. {b * ps:+.1f} ps: the trained "

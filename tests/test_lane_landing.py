@@ -237,3 +237,40 @@ def test_run_figures_give_the_open_run():
     assert f["landing_pi_open_ps"] == pytest.approx(17.5, abs=0.3)
     assert f["landing_pi_open_codes"] == pytest.approx(17.5 / (250 / 64), abs=0.1)
     assert report["landing_pi_open_ps"] == f["landing_pi_open_ps"]
+
+
+def test_report_prints_the_open_run_line():
+    import io
+    import lane_report
+    r = {"corner": "ss", "when": "2026-12-20", "delay_tx_s": 115e-12, "delay_rx_s": 606e-12,
+         "eye_centres_s": [[59e-12, 53e-12, 39e-12], [60e-12, 55e-12, 47e-12]], "eye_centre_in_ui_s": 50.5e-12,
+         "ck_rise_in_ui_s": 43.2e-12, "ckb_rise_in_ui_s": 43.2e-12, "ck_shift_s": 7.3e-12, "pi_code": 29,
+         "pi_code_nearest_centre": 31, "levels_rx_v": [0.07, 0.16, 0.25, 0.34], "subeye_mid_v": [0.12, 0.2, 0.3],
+         "thresholds_even_v": [0.11, 0.2, 0.29], "thresholds_odd_v": [0.11, 0.2, 0.29],
+         "heights_v": [[0.058] * 3, [0.06] * 3], "widths_ui": [[0.3] * 3, [0.2] * 3],
+         "levels_tx_v": [0.0, 0.09, 0.18, 0.27], "lag": 5}
+    out = io.StringIO()
+    lane_report.print_report(dict(r), out)
+    assert "training's eye centre" not in out.getvalue()
+    r.update(landing_pi_open_ps=-6.0, landing_pi_open_codes=-1.536, open_run_shift_s=[-32.25e-12, 20.25e-12])
+    out = io.StringIO()
+    lane_report.print_report(r, out)
+    line = [x for x in out.getvalue().splitlines() if "training's eye centre" in x]
+    assert len(line) == 1 and "-32.2 .. +20.2 ps" in line[0] and "-6.0 ps (-1.54 codes)" in line[0]
+
+
+def test_run_figures_with_no_open_run_keep_the_printed_figures():
+    # the middle window's taps all above its sub-eye: no shift opens all six; the four printed
+    # figures stand, the report says why the fifth is missing, garbled inputs still fail
+    t, v = _ramped(SYMBOLS)
+    frame = {"lane": [0, 0] + SYMBOLS.tolist(), "first_prbs": 2}
+    t = np.concatenate(([0.0], t + 2 * UI))
+    v = np.concatenate(([0.0], v))
+    report = dict(_report(), t_first_rx_s=2 * UI, parity={"ck": 0, "ckb": 1},
+                  ck_rise_in_ui_s=30e-12, ckb_rise_in_ui_s=40e-12,
+                  thresholds_even_v=[0.05, 0.15, 0.25], thresholds_odd_v=[0.05, 0.15, 0.25])
+    f = ll.run_figures(t, v, frame, report, _taps(step_v=1e-3, centres=(0.05, 0.3, 0.25)), 10e-12)
+    assert set(f) == {"landing_pi_ps", "landing_pi_codes", "landing_threshold_mv", "landing_threshold_codes"}
+    assert report["open_run_shift_s"] is None and "no shift" in report["open_run_note"]
+    with pytest.raises(ll.LandingError):
+        ll.run_figures(t, v[:-5], frame, dict(report), _taps(), 10e-12)

@@ -871,7 +871,14 @@ Each was found by a run or a read named here; none is mended in this change.
   The model's level-following stage brought the agreement rows to 13.5 / 1.4 / 5.0 % (height)
   and 7.3 / 6.1 / 3.0 % (width), so the model's eye is close to the transistors'; what moves the
   codes is the training's aim (its score, its pattern, the centre it judges), a later change's
-  subject. The lane report's "ck to move" leaves the slicer's aperture out (14.1 / 20.1 / 10.4 ps
+  subject. Cause since found (docs/runs.md, "The trained codes against the transistor eye
+  (2026-12-20)"): the PI figure's own definition of the centre (1.2 / 1.7 / 4.6 codes of it at
+  tt / ss / ff) and the model's eye against the transistors': the transistor eye opens and
+  closes 4.5 .. 10.5 ps earlier (the transmit rails' own delays, the receive stage's faster rises
+  out of its low level); the thresholds 2.4 .. 2.7 mV from the lane's
+  thresholds starting below their taps after its transient operating point, and 6 .. 11 mV from
+  the transistor sub-eyes' centres standing above the model's at the instant (the slicers'
+  kickback onto slin and the same waveform terms). The threshold aim is not met. The lane report's "ck to move" leaves the slicer's aperture out (14.1 / 20.1 / 10.4 ps
   at tt / ss / ff); the landing figures count it.
 - **The peaking code's direction changed.** ctle v4 moves the boost's zero up with the code, so
   the boost at 4 GHz falls with the code (docs/conventions.md, "Codes"); ctle v3's rose. The
@@ -890,3 +897,15 @@ Each was found by a run or a read named here; none is mended in this change.
   decides at, against the aperture that the characterisation measures, is not settled; the
   landing figures stand as printed, and their definition is to be checked against a PI sweep of
   the transistor lane before the training aims at them.
+  Since (docs/runs.md, "The trained codes against the transistor eye (2026-12-20)"): A3's width
+  of 0 was its thresholds' (code 18 for ck's low sub-eye, 4 codes above that sub-eye's widest),
+  not its PI; and landing_pi_ps measures against the mean of the sub-eyes' peak phases, not
+  against the centre that the training aims at (the middle of the run at which all six sub-eyes
+  are open). Against that centre (landing_pi_open_ps) the trained PI is -0.96 / -1.54 / +0.58
+  codes from the transistor eye's at tt / ss / ff (AL3, AL1, AL4): within 2 codes.
+- **The slow corner's sub-eye width is not in the codes** (run AL2, "The trained codes against
+  the transistor eye (2026-12-20)"). With Z9's level, de-emphasis and peaking codes, the PI at the
+  middle of the transistor eye's open run (28) and each sub-eye's widest threshold code, the lane
+  at ss gave 0.274 UI at +-15 mV (ckb's low sub-eye), and on AL1's and AL2's waveforms no
+  threshold code gives that sub-eye more than 0.263 / 0.274 UI: the row's miss at ss lies in the
+  receive path's eye (ckb's low sub-eye at ss), not in the training's placement. Not fixed.

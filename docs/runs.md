@@ -2103,3 +2103,147 @@ it is evaluated at); not changed here.
 | run | command | figures |
 |---|---|---|
 | Z10 | `d=$(mktemp -d) && git clone . $d/c && cd $d/c && /usr/bin/time -v bash .ci/run` on commit ca03777 (Z9's code with flow/run.py's shared set-up, docs and the wording of signoff/pending) | exit 0, SIGNOFF OPEN: spec 35 of 40 items in 1,892 s, faults 4 of 4 in 284 s, 794 tests passed in 381 s; **wall 36:55, 12,617.5 CPU-s (user 12,155.1 + system 462.4): 210.3 CPU-minutes**, against the budget of 150: not met (docs/runs.md above, each bench's CPU in Z9 and MC_tt) |
+
+## The trained codes against the transistor eye (2026-12-20)
+Where the codes that the training finds on the model land on the transistor lane's eye, why,
+and whether the slow corner's eye holds 0.30 UI of width at its centre at all. Lane runs are
+`/usr/bin/time -v signoff sim CONFIG BENCH --corner C --out build/sim/ID` in the worktree of
+branch `align` (commit de760c0, Z10's code, until cff7084), at most three cores of the 8 in use
+by this work, the machine shared with other work (load 2.9 .. 8.1). CPU is user + system of the
+whole command, children included. The hand-set runs use a private configuration,
+build/att/att.toml (not committed): signoff/ebb_quad.toml plus a bench `lane_codes`,
+`python3 benches/lane.py --codes build/att/ss_codes.toml`, and a bench `lane_2ps`,
+`build/att/lane_2ps.py --codes build/att/ss_codes_al1.toml`, which runs benches/lane.py with
+lane_deck.TSTEP set to 2 ps (RETRY_STEPS 1 ps).
+
+### Runs
+| run | command | CPU, wall, load | figures |
+|---|---|---|---|
+| AL1 | `signoff/ebb_quad.toml lane --corner ss` | 770.4 CPU-s, 6:40, 5.3 .. 5.0 | equal to IL_ss and CI run Z9 to the printed digit: trained 2/4, de-emphasis 0, peaking 0, PI 29, thresholds 15 12 10 / 14 11 11; 0 errors of 144; subeye_height 58.22 mV, **subeye_width 0.2173 UI** (ckb's high sub-eye; ck 0.368 0.376 0.411, ckb 0.247 0.289 0.217); agree 1.40 / 6.11 %; landing_pi_ps -12.79 (-3.27 codes), landing_threshold 13.68 mV (5.58 codes); cpu_char_s 186.6, cpu_train_s 20.8, segments 271.6 + 285.8 s |
+| AL2 | `build/att/att.toml lane_codes --corner ss`: AL1's level 2/4, de-emphasis 0, peaking 0 with PI 28 (the middle of AL1's run of clock shifts at which all six transistor sub-eyes are open, 57.5 ps into the UI against AL1's instant of 63.3 ps) and each sub-eye's widest threshold code at +-15 mV on AL1's waveform (15 15 9 / 13 13 13) | 603.3 CPU-s, 5:15, 2.9 .. 6.1 | a fourth attempt at the slow corner's width on ctle v4: 0 errors; subeye_height 59.15 mV, **subeye_width 0.2738 UI** (ckb's low sub-eye; ck 0.365 0.434 0.385, ckb 0.274 0.332 0.301); rlm 0.988 / 0.989. On AL2's own waveform ckb's low sub-eye is at most 0.274 UI wide at any of its 32 threshold codes (0.263 on AL1's, PI 29): at PI 28 .. 29 no threshold gives that sub-eye 0.30 UI |
+| AL3 | `signoff/ebb_quad.toml lane --corner tt` | 968.9 CPU-s, 8:17, 4.3 .. 7.4 | equal to IL_tt: trained 2/3, de-emphasis 0, peaking 1, PI 63; 0 errors; 73.24 mV, 0.4528 UI; agree 13.55 / 7.29 %; landing -8.44 ps (-2.16 codes), 9.96 mV (3.86 codes) |
+| AL4 | `signoff/ebb_quad.toml lane --corner ff` | 935.5 CPU-s, 8:07, 6.0 .. 7.2 | equal to IL_ff: trained 2/3, de-emphasis 0, peaking 0, PI 63; 0 errors; 82.51 mV, 0.5336 UI; agree 4.98 / 3.01 %; landing -15.75 ps (-4.03 codes), 7.97 mV (2.94 codes) |
+| AL5 | `build/att/att.toml lane_2ps --corner ss`: AL1's trained codes, the lane at a largest step of 2 ps | 1,041.6 CPU-s, 8:53, 6.9 .. 5.9 | 0 errors; 58.99 mV, 0.2246 UI; landing (benches/lane_landing.py on its data, AL1's aperture) -9.78 ps, 13.48 mV; the driver pad's edges within 0.4 ps of AL1's: the lane's step is not what moves its eye |
+| AL6 | `signoff/ebb_quad.toml lane --corner ss` on commit cff7084 (the landing figure against the training's eye centre) | 754.4 CPU-s, 6:16, 3.0 .. 4.7 | every printed figure equal to AL1's to the printed digit (trained codes, 0 errors, 58.2189 mV, 0.217268 UI, agree 1.40442 / 6.11351 %, landing -12.7864 ps, 13.684 mV); its report and lane_summary.json: all six sub-eyes open for clock shifts -32.25 .. +20.25 ps, landing_pi_open_ps -6.00 (-1.536 codes) |
+
+The landing figures' sign: landing_pi_ps is the eye centre less the sampling instant, so the
+negative figures of IL_* and AL1, AL3, AL4 mean that the trained phase is **late** of the
+transistor eye's centre by that figure's definition at every corner, not early; A3 moved the PI
+3 codes earlier as that reading asked.
+
+### What the PI landing measures, and the cause of its figure
+benches/lane_landing.py takes each clock's eye centre as the mean of its three sub-eyes' peak
+phases (measure.subeyes' centre_t: where each sub-eye opens most). The training centres the PI
+on something else: the middle of the longest run of codes at which all six sub-eyes of the model
+are open (docs/logic_model.md, "The model"; model.eye.centre). On the transistor eyes the two
+differ by more than the aim: the sub-eyes slant, so their peaks lie early of the middle of
+their open runs (AL1 at ss: ck's sub-eyes peak at 59, 53 and 39 ps into the UI, while all six
+are open from 31 to 84 ps). landing_pi_open_ps (new, benches/lane_landing.py open_run; in the
+lane report and lane_summary.json) measures the trained phase against the training's own
+definition on the transistor eye: both clocks' instants moved together, a sub-eye open at a
+shift when some tap of its window lies between its two sides.
+| corner (run) | landing_pi_ps (mean of peaks) | landing_pi_open_ps (training's centre) | the six sub-eyes open, shifts |
+|---|---|---|---|
+| tt (AL3) | -8.44 ps, -2.16 codes | **-3.75 ps, -0.96 codes** | -39.75 .. +32.25 ps |
+| ss (AL1) | -12.79 ps, -3.27 codes | **-6.00 ps, -1.54 codes** | -32.25 .. +20.25 ps |
+| ff (AL4) | -15.75 ps, -4.03 codes | **+2.25 ps, +0.58 codes** | -37.5 .. +42.0 ps |
+| ss (AL2, PI 28 by hand) | -6.72 ps, -1.72 codes | -2.88 ps, -0.74 codes | -29.5 .. +23.75 ps |
+By the training's definition the trained PI is within 2 codes of the transistor eye's centre at
+every corner (the figures at tt, ss and ff come from open_run on AL3's, AL1's and AL4's data;
+AL6 is the bench itself printing it at ss). The rest, -6.0 / -3.75 / +2.25 ps, is the model's
+eye against the transistors': by the same definition on the same symbols, codes and neighbour
+(the model's noiseless slicer input from model.eye.lane_eye, folded as the lane), all six of the
+model's sub-eyes are open over 38 .. 98 ps at ss (centre 68.0 ps) against the transistors' 31 ..
+84 ps (57.5 ps), 27 .. 105 (66.0) against 25 .. 94 (59.5) at tt and 23 .. 106 (64.5) against
+21 .. 99 (60.0) at ff: the transistor eye lies 4.5 to 10.5 ps earlier and closes earlier on its
+right. The clocks are not it: ck's and ckb's crossings at the slicers agree with the PI part's
+phases within 0.6 ps at every corner. What moves the model's eye (diagnostics on AL1's data and on
+the characterisation's step deck at ss, scripts in build/align/, not committed):
+- **The transmit path's rails have their own delays; the model has one full-scale step.** The
+  characterisation's step deck (model/characterise/step.py at ss, codes 2/4) stepping 0 -> 1 (the
+  LSB rail alone), 0 -> 2 (the MSB rail) and 0 -> 3 crosses 50 % at the driver pad 113.8, 123.0 and
+  121.0 ps after the symbol's window (172 CPU-s for the three with the DC table). The lane agrees
+  with the deck on the same transition (its linearity pattern's 0 -> 1 at 114.6 ps, 114.2 at
+  2 ps), so the model, which gives every transition the full-scale step's 121 ps, puts the LSB
+  rail's edges 6.4 .. 7.0 ps late and a 1 -> 2 (MSB up, LSB down) 2.0 .. 2.4 ps early at ss (3.9 ..
+  4.6 and 3.4 ps at tt, 2.8 .. 3.3 and 3.1 ps at ff, AL3, AL4). Each rail through its own step (a
+  prototype of the model's slicer input, the transition's change split between the rails by the
+  pad's levels) moves the model's open run's centre at ss from 68.0 to 66.0 ps.
+- **The receive stage's level-following form.** Each symbol's transition takes one step, the
+  level steps weighted by the path's hat functions (model.rx.path_weights), whatever the time at
+  which the pad passes each level; at ss the low level's step is 33 ps to 50 % against 22 ps in
+  the middle. A time-varying form (each part of the pad's step through the level step where the
+  pad is when it happens; a prototype, not the model) moves the centre from 68.0 to 64.0 ps at
+  ss, 66.0 to 63.5 at tt and 64.5 to 62.0 at ff. The transistor stage rises faster still out of
+  the low level: at ss a 2 after 0 0 stands 18 mV above the model's at the instant (ckb's high
+  sub-eye's lower side).
+- Not it: the lane's step (AL5 at 2 ps: the driver pad's edges within 0.4 ps, the landing
+  -9.8 ps against -12.8, the open-run landing -6.1 against -6.0 ps); the step part's codes
+  (the step at level code lsb 4 within 0.07 ps of lsb 3's at 50 %) or its idle (32 UI against 8:
+  0.5 ps later at 50 %, though the DRAM pad's 80 % point came 32 ps earlier, 789 against 821 ps)
+  or its step (4 ps against 2: within 0.14 ps at 50 %). Diagnostic decks of the step part: 139,
+  116, 55 CPU-s.
+
+### The threshold landing
+The worst threshold at each corner, split (AL3, AL1, AL4; mV; positive: the threshold lies below
+its transistor sub-eye's vertical centre at the slicer's instant):
+| corner, slicer | landing | the lane's vth below the tap that the model gives its code | the transistors' sub-eye centre above the model's at the instant | the model's centre there above the tap |
+|---|---|---|---|---|
+| tt, 2 (ck high) | 9.96 | 2.72 | 6.56 | 0.67 |
+| ss, 5 (ckb high) | 13.68 | 2.69 | 10.81 | 0.19 |
+| ff, 5 (ckb high) | 7.97 | 2.39 | 6.28 | -0.70 |
+- **The lane's thresholds are not where their codes put them.** The threshold path's operating
+  point (lane_vth) gives each vth its tap (289.19 mV for code 10 of the high window at ss, the
+  model's tap within 0.01 mV), but at the transient's t = 0, after the lane's OPTRAN, vth2 reads
+  285.45 mV (3.7 mV low), and it rises back with the selector's time constant (34 ns at ss, 19 ..
+  25 ns for the low and middle windows) by about 1 mV over the segment: the mean over the window
+  is 2.4 .. 2.7 mV below the tap for the high windows, 0.9 .. 1.4 mV for the middle, -0.3 .. +0.1
+  mV for the low ones, at every corner; at ss the ladder's own taps read 0.7 .. 1.3 mV low at the
+  run's end.
+  This is the lane bench's start (benches/lane_deck.py), not the design's steady state.
+- **The transistors' sub-eye centres sit above the model's at the instant**, at every slicer of
+  every corner (+2.0 .. +10.8 mV, mean +7.1 / +7.0 / +5.5 mV at ss / tt / ff). Part of it: the
+  slicers' kickback onto slin, which the model leaves out (its slicers are ideal samplers, the
+  ctle part holds them in reset): a prototype deck (ctle from the pad behind 50 ohm, slin with
+  its six slicers clocked by ckdrv at AL1's thresholds, the pad held at AL1's four levels; a
+  second run with the slicers in reset for the reference; 40 CPU-s at ss) reads slin at the
+  instant +7.2 / +3.1 / -0.9 / -3.4 mV off its reset value on ck and +12.2 / +6.8 / +2.5 / -0.7 mV
+  on ckb at levels 0 .. 3, a pulse of 10 .. 15 ps that peaks at the aperture, then a dip; on AL1's held
+  symbols the same pulse, +4 .. +7 mV. Its pattern (largest at the low sub-eyes) is not the
+  misses' (largest at the high ones): the rest is the waveform's, the stage's rises out of the
+  low level and the rails' delays above.
+- The model's centre at the lane's instant on the lane's own symbols lies within 0.7 mV of the
+  tap for these three slicers (the training's judge, on the periodic PRBS7, puts every threshold
+  within 1 code of the model's centre: threshold_code_error 1).
+
+### Whether the slow corner's eye holds 0.30 UI at its centre
+No code tried does. On AL1's waveform (PI 29) ckb's low sub-eye is at most 0.263 UI wide at
++-15 mV at any of its 32 threshold codes; AL2 (PI 28, each sub-eye's widest code) measured
+0.274 UI, the best figure at ss on ctle v4 (the others: CE12 0.223, IL_ss and Z9 0.217, A3 0,
+AL5 0.225). On AL2's waveform ck's sub-eyes reach 0.385 .. 0.437 UI at their widest codes, ckb's 0.274 .. 0.349:
+what holds the row is ckb's low sub-eye at ss, on whatever code, not the training's placement.
+
+### What would move the rest, and where it belongs
+Prototypes on AL1's data (build/align/, not committed; each the model's noiseless slicer input on
+AL1's symbols, codes and neighbour, folded as the lane; the transistors' open run 31 .. 84 ps,
+centre 57.5 ps; ckb's high sub-eye's centre at the instant 302.6 mV):
+| the model's slicer input | six sub-eyes open | centre | ckb high's centre at the instant |
+|---|---|---|---|
+| as it is (path-weighted level steps, one full-scale pad step) | 38 .. 98 ps | 68.0 ps | 291.8 mV |
+| each rail through its own pad step | 37 .. 95 | 66.0 | 290.4 |
+| the time-varying level-following form | 33 .. 95 | 64.0 | 294.1 |
+| both | 34 .. 93 | 63.5 | 291.9 |
+| every transition through the middle level's step | 30 .. 95 | 62.5 | 296.6 |
+| every transition through the high level's step | 26 .. 92 | 59.0 | 292.5 |
+No form of the receive stage that the level steps allow brings both the eye's timing and its
+high sub-eyes' centres to the transistors': the transistor stage's large rises out of its low
+level are faster than its small-signal steps at any level say. The changes, each outside this
+work's files:
+- the receive stage's step for large transitions (model/characterise/ctle.py, model/ctle_levels.py
+  and the error-rate chain model/ser.py, which all take the level steps' form);
+- each transmit rail through its own step (the step part, model/tx.py, model/eye.py,
+  model/slice.py and model/ser.py: the rails' delays differ by 9.2 ps at ss);
+- the lane's thresholds from their steady state (benches/lane_deck.py: the thresholds start 3.7 mV
+  low after the transient operating point and recover over tens of ns);
+- the slicers' kickback onto slin (a part of its own at the corner: the ctle with six clocked
+  slicers, the prototype above), for the threshold at each level.
