@@ -907,5 +907,10 @@ Each was found by a run or a read named here; none is mended in this change.
   the transistor eye (2026-12-20)"). With Z9's level, de-emphasis and peaking codes, the PI at the
   middle of the transistor eye's open run (28) and each sub-eye's widest threshold code, the lane
   at ss gave 0.274 UI at +-15 mV (ckb's low sub-eye), and on AL1's and AL2's waveforms no
-  threshold code gives that sub-eye more than 0.263 / 0.274 UI: the row's miss at ss lies in the
-  receive path's eye (ckb's low sub-eye at ss), not in the training's placement. Not fixed.
+  threshold code gives that sub-eye more than 0.263 / 0.274 UI; at peaking 2 (AL7) the other five
+  sub-eyes widen to 0.382 .. 0.470 UI and that one stays at 0.258 UI (the model: 0.395). The
+  row's miss at ss lies in the receive path's eye, not in the training's placement: ckb's low
+  sub-eye's lower side (the highest level-0 sample) clears its best threshold by at most 28 mV,
+  held down over ckb's evaluation by the receive stage's slow fall into its low level and by
+  ckb's slicers' kickback there (+12 mV at level 0 on a prototype deck at ss, +7 mV on ck). The
+  model has neither. Not fixed.

@@ -2124,6 +2124,7 @@ lane_deck.TSTEP set to 2 ps (RETRY_STEPS 1 ps).
 | AL3 | `signoff/ebb_quad.toml lane --corner tt` | 968.9 CPU-s, 8:17, 4.3 .. 7.4 | equal to IL_tt: trained 2/3, de-emphasis 0, peaking 1, PI 63; 0 errors; 73.24 mV, 0.4528 UI; agree 13.55 / 7.29 %; landing -8.44 ps (-2.16 codes), 9.96 mV (3.86 codes) |
 | AL4 | `signoff/ebb_quad.toml lane --corner ff` | 935.5 CPU-s, 8:07, 6.0 .. 7.2 | equal to IL_ff: trained 2/3, de-emphasis 0, peaking 0, PI 63; 0 errors; 82.51 mV, 0.5336 UI; agree 4.98 / 3.01 %; landing -15.75 ps (-4.03 codes), 7.97 mV (2.94 codes) |
 | AL5 | `build/att/att.toml lane_2ps --corner ss`: AL1's trained codes, the lane at a largest step of 2 ps | 1,041.6 CPU-s, 8:53, 6.9 .. 5.9 | 0 errors; 58.99 mV, 0.2246 UI; landing (benches/lane_landing.py on its data, AL1's aperture) -9.78 ps, 13.48 mV; the driver pad's edges within 0.4 ps of AL1's: the lane's step is not what moves its eye |
+| AL7 | `build/att/att.toml lane_codes --corner ss`: level 2/4, de-emphasis 0, **peaking 2** (the model's widest sub-eyes at ss among peaking 0 .. 3: each sub-eye's widest threshold code on the model's slicer input of AL1's symbols, build/align/scan.py, 0.386 UI at the worst against 0.318 at peaking 0), PI 28 (the model's eye centre at peaking 2, PI 30, less the 2 codes by which AL1's transistor eye lay earlier), thresholds at the model's eye centre 18 12 9 / 18 12 9 | 566.3 CPU-s, 4:51, 2.4 .. 6.0 | a fifth attempt: 0 errors; subeye_height 55.74 mV, **subeye_width 0.2583 UI** (ckb's low sub-eye; ck 0.382 0.412 0.330, ckb 0.258 0.305 0.318); on AL7's own waveform ckb's low sub-eye is at most 0.258 UI at any code (the model: 0.395), its other five 0.382 .. 0.470 at their widest |
 | AL6 | `signoff/ebb_quad.toml lane --corner ss` on commit cff7084 (the landing figure against the training's eye centre) | 754.4 CPU-s, 6:16, 3.0 .. 4.7 | every printed figure equal to AL1's to the printed digit (trained codes, 0 errors, 58.2189 mV, 0.217268 UI, agree 1.40442 / 6.11351 %, landing -12.7864 ps, 13.684 mV); its report and lane_summary.json: all six sub-eyes open for clock shifts -32.25 .. +20.25 ps, landing_pi_open_ps -6.00 (-1.536 codes) |
 
 The landing figures' sign: landing_pi_ps is the eye centre less the sampling instant, so the
@@ -2222,6 +2223,16 @@ No code tried does. On AL1's waveform (PI 29) ckb's low sub-eye is at most 0.263
 0.274 UI, the best figure at ss on ctle v4 (the others: CE12 0.223, IL_ss and Z9 0.217, A3 0,
 AL5 0.225). On AL2's waveform ck's sub-eyes reach 0.385 .. 0.437 UI at their widest codes, ckb's 0.274 .. 0.349:
 what holds the row is ckb's low sub-eye at ss, on whatever code, not the training's placement.
+At peaking 2 (AL7) the other five sub-eyes widen (0.382 .. 0.470 UI at their widest codes) and
+ckb's low one does not (0.258 UI), where the model gives it 0.395 UI. On AL2's waveform at ckb's
+widest code (13, 107.8 mV) the sub-eye's upper side (the lowest sample of the symbols above
+level 0) clears the threshold by up to 40 mV, its lower side (the highest sample of level 0) by
+at most 27.7 mV, flat at 19 .. 25 mV over 55 .. 65 ps, where ckb's slicers evaluate (crossing
+40.4 ps plus 15 .. 25 ps): level 0 is reached late (the receive stage's fall into its low level,
+30.6 ps to 50 % at ss against 19.9 ps at the high level) and is lifted at the instant by the
+kickback, which the prototype deck reads largest on ckb at level 0 (+12.2 mV against ck's
++7.2 mV). The miss at ss is the receive path's low sub-eye on ckb, the receive stage's low-level
+settling and ckb's slicers' kickback, which the model has neither of.
 
 ### What would move the rest, and where it belongs
 Prototypes on AL1's data (build/align/, not committed; each the model's noiseless slicer input on
