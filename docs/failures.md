@@ -898,8 +898,9 @@ Each was found by a run or a read named here; none is mended in this change.
   landing figures stand as printed, and their definition is to be checked against a PI sweep of
   the transistor lane before the training aims at them.
   Since (docs/runs.md, "The trained codes against the transistor eye (2026-12-20)"): A3's width
-  of 0 was its thresholds' (code 18 for ck's low sub-eye, 4 codes above that sub-eye's widest),
-  not its PI; and landing_pi_ps measures against the mean of the sub-eyes' peak phases, not
+  of 0 came with code 18 on ck's low sub-eye, 2 .. 3 codes above that sub-eye's widest on AL1's
+  and AL2's waveforms (15, 16; AL2 at PI 28 with the widest codes gave 0.274 UI); and
+  landing_pi_ps measures against the mean of the sub-eyes' peak phases, not
   against the centre that the training aims at (the middle of the run at which all six sub-eyes
   are open). Against that centre (landing_pi_open_ps) the trained PI is -0.96 / -1.54 / +0.58
   codes from the transistor eye's at tt / ss / ff (AL3, AL1, AL4): within 2 codes.
