@@ -2137,17 +2137,6 @@ rest before the rise's window and 50 ps after the fall's, which nothing reads.
 | the ctle part's step transient (ctle.CTLE_T_RISE, CTLE_T_FALL, CTLE_STOP): edges at 0.05 and 1.15 ns, stop at 2.2 ns, where they were at 0.2 and 1.3 ns and 2.4 ns; the windows (each 1.1 ns from 50 ps before its edge) unchanged, the rest check over the 50 ps before the rise | 1,119 against 1,219 time points and 200 fewer iterations a code: 19,248 against 20,048 iterations of the part at tt, 19,032 against 19,831 at ss, 19,098 against 19,898 at ff (-4.0 %) | the time grid after each edge is the same to 0.1 fs (CK3 against CK2), but ngspice's Newton iterations land on other answers within their tolerance: slin up to 15 nV apart at tt (code 0), at ss up to 16 nV at codes 0, 1, 3 and 0.30 uV at code 2 (150 ps after the rise, one iteration more); the fitted steps unrounded within 1.0e-6 of full scale at tt and ff and 2.6e-5 at ss (code 2), so at the file's 5 decimals: tt 39 of 3,600 middle-step samples by 1e-5 (and the level steps' rise and fall, spliced onto the middle step past their fits, 90 and 85 of 10,800), ss 222 by up to 3e-5 (479 and 477), ff 16 by 1e-5 (38 and 37); every other entry of the file equal (the curves, the level steps' pads and levels, every other part) |
 | the fits' stage matrix (ctle.stage_matrix_dense, a Toeplitz matrix, for fit_stage_step, the residuals and ctle_levels.fit_directional) instead of a sparse one of a diagonal a sample turned dense | the fits 1.70 against 2.11 CPU-s a part at tt (CK3 against CK2) | the same matrix within 4e-16; the steps refitted on the baseline's own data within 2.5e-10, equal at the file's digits (tt and ss, every code) |
 | the characterisation's workers (run._Side, in the lane and model benches at jobs 3: two a characterisation) start with OPENBLAS_NUM_THREADS=1 (run.WORKER_ENV), and the characterise bench's command too (benches/characterise.toml) | a worker running the ladder part: 0.46 .. 0.67 CPU-s against 1.70 .. 1.82 (CK5): numpy's and scipy's OpenBLAS each start a pool of one thread a core at import, whose threads spin while idle; `python3 -c "import model.characterise.run, scipy.sparse, scipy.linalg, model.ctle_levels"` 0.69 .. 0.76 against 2.14 .. 2.27 CPU-s (CK5) | nothing: every part runs on one BLAS thread anyway (ctle._OneBlasThread); which part runs where is unchanged (run.layout) |
-## The trained codes against the transistor eye (2026-12-20)
-Where the codes that the training finds on the model land on the transistor lane's eye, why,
-and whether the slow corner's eye holds 0.30 UI of width at its centre at all. Lane runs are
-`/usr/bin/time -v signoff sim CONFIG BENCH --corner C --out build/sim/ID` in the worktree of
-branch `align` (commit de760c0, Z10's code, until cff7084), at most three cores of the 8 in use
-by this work, the machine shared with other work (load 2.9 .. 8.1). CPU is user + system of the
-whole command, children included. The hand-set runs use a private configuration,
-build/att/att.toml (not committed): signoff/ebb_quad.toml plus a bench `lane_codes`,
-`python3 benches/lane.py --codes build/att/ss_codes.toml`, and a bench `lane_2ps`,
-`build/att/lane_2ps.py --codes build/att/ss_codes_al1.toml`, which runs benches/lane.py with
-lane_deck.TSTEP set to 2 ps (RETRY_STEPS 1 ps).
 
 ### Runs
 | run | command | CPU, wall, load | figures |
@@ -2203,6 +2192,22 @@ lane_deck.TSTEP set to 2 ps (RETRY_STEPS 1 ps).
   clock wires); the tx, step, xtalk, ladder, vsel and ctle parts give the same entries at 1x and
   2x. Sharing them between the two runs would share results between runs, which the project's
   rules do not allow; left as it is.
+
+## The trained codes against the transistor eye (2026-12-20)
+Where the codes that the training finds on the model land on the transistor lane's eye, why,
+and whether the slow corner's eye holds 0.30 UI of width at its centre at all. Lane runs are
+`/usr/bin/time -v signoff sim CONFIG BENCH --corner C --out build/sim/ID` in the worktree of
+branch `align` (commit de760c0, Z10's code, until cff7084), at most three cores of the 8 in use
+by this work, the machine shared with other work (load 2.9 .. 8.1). CPU is user + system of the
+whole command, children included. The hand-set runs use a private configuration,
+build/att/att.toml (not committed): signoff/ebb_quad.toml plus a bench `lane_codes`,
+`python3 benches/lane.py --codes build/att/ss_codes.toml`, and a bench `lane_2ps`,
+`build/att/lane_2ps.py --codes build/att/ss_codes_al1.toml`, which runs benches/lane.py with
+lane_deck.TSTEP set to 2 ps (RETRY_STEPS 1 ps).
+
+### Runs
+| run | command | CPU, wall, load | figures |
+|---|---|---|---|
 | AL1 | `signoff/ebb_quad.toml lane --corner ss` | 770.4 CPU-s, 6:40, 5.3 .. 5.0 | equal to IL_ss and CI run Z9 to the printed digit: trained 2/4, de-emphasis 0, peaking 0, PI 29, thresholds 15 12 10 / 14 11 11; 0 errors of 144; subeye_height 58.22 mV, **subeye_width 0.2173 UI** (ckb's high sub-eye; ck 0.368 0.376 0.411, ckb 0.247 0.289 0.217); agree 1.40 / 6.11 %; landing_pi_ps -12.79 (-3.27 codes), landing_threshold 13.68 mV (5.58 codes); cpu_char_s 186.6, cpu_train_s 20.8, segments 271.6 + 285.8 s |
 | AL2 | `build/att/att.toml lane_codes --corner ss`: AL1's level 2/4, de-emphasis 0, peaking 0 with PI 28 (the middle of AL1's run of clock shifts at which all six transistor sub-eyes are open, 57.5 ps into the UI against AL1's instant of 63.3 ps) and each sub-eye's widest threshold code at +-15 mV on AL1's waveform (15 15 9 / 13 13 13) | 603.3 CPU-s, 5:15, 2.9 .. 6.1 | a fourth attempt at the slow corner's width on ctle v4: 0 errors; subeye_height 59.15 mV, **subeye_width 0.2738 UI** (ckb's low sub-eye; ck 0.365 0.434 0.385, ckb 0.274 0.332 0.301); rlm 0.988 / 0.989. On AL2's own waveform ckb's low sub-eye is at most 0.274 UI wide at any of its 32 threshold codes (0.263 on AL1's, PI 29): at PI 28 .. 29 no threshold gives that sub-eye 0.30 UI |
 | AL3 | `signoff/ebb_quad.toml lane --corner tt` | 968.9 CPU-s, 8:17, 4.3 .. 7.4 | equal to IL_tt: trained 2/3, de-emphasis 0, peaking 1, PI 63; 0 errors; 73.24 mV, 0.4528 UI; agree 13.55 / 7.29 %; landing -8.44 ps (-2.16 codes), 9.96 mV (3.86 codes) |
