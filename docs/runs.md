@@ -2347,3 +2347,22 @@ work's files:
   low after the transient operating point and recover over tens of ns);
 - the slicers' kickback onto slin (a part of its own at the corner: the ctle with six clocked
   slicers, the prototype above), for the threshold at each level.
+
+## Cost of CI, fifth cut (2026-12-20)
+The aim: `.ci/run` within 150 CPU-minutes and 25 minutes of wall on 8 cores (Z9 199.5 and Z10
+210.3 CPU-minutes, 34 to 37 minutes). The cuts are listed here with the runs that show them; the
+sections "Cheaper characterisation, second cut", "Cheaper margins and tests", "Cheaper lane
+segments" hold the blocks' own runs. CPU is user + system of `/usr/bin/time`, children included.
+
+### What a busy machine costs a run (LD1)
+| run | command | CPU a run | figures |
+|---|---|---|---|
+| LD1 | the ctle bench's deck of `signoff sim signoff/ebb_quad.toml ctle --corner tt` (run folder copied 16 times into /tmp/lt), `ngspice -b run.sp` under `/usr/bin/time`, 1, 4, 8 and 16 copies at once on the otherwise idle machine | 29.1 s alone; 35.2 (4 at once), 35.8 (8), 35.7 (16) user a run | elapsed 29.2, 35.3, 35.9 and 69.6 s a run: a CPU second costs about 1.2 times more once four or more runs share the machine, and no more when they are more than the cores (time-sharing adds nothing measurable); so the load of CI's benches on 8 cores is no lever, and a run measured alone reads about a fifth under its cost in CI |
+
+### pytest on one BLAS thread (PY1, PY2)
+| run | command | CPU, wall | figures |
+|---|---|---|---|
+| PY1 | `python3 -m pytest -q -x tests -p no:cacheprovider` on commit de760c0, beside PY2 (the machine shared with four helpers' runs, load about 5 to 8) | 254.4 CPU-s (user 231.1 + system 23.3), 181 s | 794 passed |
+| PY2 | the same with `OPENBLAS_NUM_THREADS=1` | 144.6 CPU-s (user 119.0 + system 25.5), 177 s | 794 passed |
+The Makefile now exports OPENBLAS_NUM_THREADS=1 (unless it is set) to every process that make
+starts: pytest, and the benches through signoff (which sets the same for them).
