@@ -33,18 +33,22 @@ slicer decides wrong, 1/4 [sum_{s > m} P(v < theta | s) + sum_{s <= m} P(v > the
 
 Cost: the distribution is built in blocks of CHUNK phases, each when a figure first needs it
 (LevelDistribution._build). The margin's search (slicer_margins) walks from each slicer's
-instant to its two crossings over a window of phases that grows only on the side that needs it,
-so only the blocks that the walks reach are built: at tt 6 of the grid's 18 blocks for each of
-the two tables of the 8 lanes. Each phase's figures come from elementwise or phase-by-phase
-steps (the recursion, the Fourier sums, the PCHIP pieces, the jitter's convolution), so the
-margins are those of the whole grid to the last bit (tests/test_model_ser.py compares them).
-The recursion runs over (s, s', T, K) with the same operations in the same order; pchip is
-scipy's PCHIP to the last bit, so that the margin imports no scipy. The figures need that: the
-powers taken by exp instead of the cumulative product moved margin_ui at tt by 1.9e-6 of itself.
-Last results (2026-12-19, a model run's tt inputs, each margin a process of its own, load
-average about 6; runs C3M5, C3M6): margin_ui 0.0512857 in 6.5 CPU-s (22.4 before),
-margin_linear_ui 0 in 5.9 (22.3); at wire_wck_scale 2.0 0.0431152 in 9.8 (46.0) and 0.00509933
-in 10.7 (45.5); every figure of the results the same as before.
+instant to its two crossings over a window of phases that grows only on the side that needs it
+(by REACH_STEP_UI), so only the blocks that the walks reach are built: at tt 104 of the 345
+blocks of 8 phases of the 5 tables of the 8 lanes (832 phases, where the crossings and the
+jitter kernel's reach need about 780; blocks of 32 phases and steps of 0.1 UI built 992). Each
+phase's figures come from elementwise or phase-by-phase steps (the recursion, the Fourier sums,
+the PCHIP pieces, the jitter's convolution), so the margins are those of the whole grid to the
+last bit (tests/test_model_ser.py compares them), whatever the block sizes. The recursion runs
+over (s, s', T, K) with the same operations in the same order, and the level-following one over
+blocks of KCHUNK frequencies (_chain_levelled); pchip is scipy's PCHIP to the last bit, so that
+the margin imports no scipy. The figures need that: the powers taken by exp instead of the
+cumulative product moved margin_ui at tt by 1.9e-6 of itself, and the powers by numpy's vector
+product (fused multiply-adds) instead of cumprod's moved it by 8.4e-7 UI (run MG4 of "Runs behind the figures",
+"Cheaper margins and tests (2026-12-20)"): a cut of the margins' cost has to keep every rounding.
+Most of the level-following margin's CPU is the powers z^k (a cumulative product, K about 1,500
+long for each of about 2,200 factors a phase: 6 to 7 ns a step, the latency of one complex
+product) and the old cursors' four-state sums (einsum); the runs are in that section.
 
 Units: seconds, volts; margins in UI.
 """
@@ -64,7 +68,8 @@ RJ_DATA_S = 1e-12
 RJ_WCK_S = 1e-12
 JITTER_SPAN = 8.0             # the jitter kernel reaches +-8 sigma
 SCAN_UI = 0.5                 # the margin is searched within +-SCAN_UI of the sampling instant
-CHUNK = 32                    # phases a block of the recursion (built when first needed)
+CHUNK = 8                     # phases a block of the recursion (built when first needed)
+KCHUNK = 256                  # frequencies a block of the level-following recursion (_chain_levelled)
 BASES_TOL = 2e-3              # a level-following stage's bases taken as their mean where they agree this
                               # well (on the 12 ns pad step they differ by 1e-4 .. 1e-3 for ns after
                               # the transition, a few tens of uV a cursor: their mean is used there)
@@ -243,49 +248,88 @@ class LevelDistribution:
         holds the cursors newer than m (the first one whose bases agree, __init__); old, the
         one-step pulses of the cursors older than m (T, n), whose four-state chain (as _chain's)
         runs first; edge, g(y_m) (T,) of the boundary term V(s_m, s_m+1) g(y_m), or None when no
-        cursor's bases agree (then the sixteen states start from the oldest pair's level)."""
+        cursor's bases agree (then the sixteen states start from the oldest pair's level).
+
+        Every (phase, frequency) is independent of the others, so the recursion runs over
+        blocks of KCHUNK frequencies, each block's arrays small enough to stay in the cache
+        (the whole K at once wrote and read arrays of up to 200 MB a step). The powers z^k of
+        each cursor's factors are the same cumulative products, continued from one block to
+        the next (the last power of a block times z is the next block's first, as in one
+        cumprod along all K); the products, sums and scalings are the same operations in the
+        same order on each element, so F is the whole-K recursion's to the last bit
+        (tests/test_model_ser.py compares the two). A cursor whose terms are all exactly 0 (a
+        precursor before the step's start) has the factor exp(0) = 1 at every power, so its
+        powers are not accumulated (the products by 1 stay, as they were)."""
         T, K = terms.shape[0], self.omega.size
         i0 = int(np.flatnonzero(self.cursors == 0)[0])
         dw = self.omega[0]
         levels = table.ravel()
-
-        def powers(c):       # exp(-j w_k c) for the grid's w_k, (..., T, K) for c (..., T)
-            z = np.exp(-1j * (dw * c))
-            return np.cumprod(np.broadcast_to(z[..., None], z.shape + (K,)), axis=-1)
-
-        def factors(n):      # (s, s', s'', T, K)
-            return powers(np.moveaxis(terms[:, n], 0, -1))
-
+        # the factors' z = exp(-j dw c) of every cursor, the arrays of the whole-K recursion
         if edge is None:
-            F = np.broadcast_to(powers(np.broadcast_to(table[:, :, None], (4, 4, T))), (4, 4, T, K))
+            zs = [np.exp(-1j * (dw * np.broadcast_to(table[:, :, None], (4, 4, T))))]       # (a, b, T)
+            n_old = 0
         else:
-            # the old cursors' four-state chain (oldest first, the state the symbol just taken)
-            F4 = None
-            for n in range(old.shape[1] - 1, -1, -1):
-                z = np.exp(-1j * (dw * (old[:, n, None] * levels[None, :])))          # (T, 16)
-                E = np.cumprod(np.broadcast_to(z.T[:, :, None], (16, T, K)), axis=-1).reshape(4, 4, T, K)
-                if F4 is None:
-                    F4 = np.true_divide(E[:, 0] + ((E[:, 1] + E[:, 2]) + E[:, 3]), 4)
-                else:
-                    F4 = _quarter(np.einsum("ptk,sptk->stk", F4, E))
-            E = powers(edge[None, None, :] * table[:, :, None])                        # (a, b, T, K)
-            F = E if F4 is None else E * F4[None]
-        # (numpy's einsum over these five axes ran 40 times slower than the products and sums)
-        for n in range(terms.shape[1] - 1, i0 - 1, -1):
-            F = _quarter((factors(n) * F[None]).sum(axis=2))
+            zs = [np.exp(-1j * (dw * (edge[None, None, :] * table[:, :, None])))]           # (a, b, T)
+            n_old = old.shape[1]
+            zs += [np.exp(-1j * (dw * (old[:, n, None] * levels[None, :]))).T.reshape(4, 4, T)
+                   for n in range(n_old)]                                                    # (s, p, T)
+        zs += [np.exp(-1j * (dw * np.moveaxis(terms[:, n], 0, -1))) for n in range(terms.shape[1])]  # (s, s', s'', T)
+        ones = [bool(np.all(z == 1)) for z in zs]      # exp(0): its every power is z itself
+        last = [None] * len(zs)                        # each cursor's last power so far
+        buffers = {}
+
+        def factors(i, n):   # the block's powers of cursor i: (..., T, n)
+            z = zs[i]
+            if ones[i]:
+                return np.broadcast_to(z[..., None], z.shape + (n,))
+            key = (z.shape, n)
+            if key not in buffers:
+                buffers[key] = np.empty(z.shape + (n + 1,), dtype=complex)
+            b = buffers[key]
+            if last[i] is None:
+                b = b[..., 1:]
+            else:
+                b[..., 0] = last[i]
+            b[..., -n:] = z[..., None]
+            np.cumprod(b, axis=-1, out=b)
+            last[i] = b[..., -1].copy()
+            return b[..., -n:]
+
+        base = 1 + n_old
         pre = list(range(i0 - 1, -1, -1))
-        if not pre:
-            return np.ascontiguousarray((_quarter(F.sum(axis=1))).transpose(1, 2, 0))
-        # the first precursor: its transition (s1, d, s'); s' averaged
-        E = factors(pre[0])
-        H = _quarter((E.transpose(1, 0, 2, 3, 4) * F[:, None]).sum(axis=2))   # (d, s1, T, K)
-        if len(pre) == 1:
-            return np.ascontiguousarray(_quarter(H.sum(axis=1)).transpose(1, 2, 0))
-        E = factors(pre[1])
-        H = E.transpose(2, 0, 1, 3, 4) * H[:, None]                        # (d, s2, s1, T, K)
-        for n in pre[2:]:
-            H = _quarter((factors(n)[None] * H[:, None]).sum(axis=3))
-        return np.ascontiguousarray(_quarter(_quarter(H.sum(axis=(1, 2)))).transpose(1, 2, 0))
+        out = np.empty((T, K, 4), dtype=complex)
+        for k0 in range(0, K, KCHUNK):
+            n = min(KCHUNK, K - k0)
+            if not n_old:
+                F = factors(0, n).copy()
+            else:
+                # the old cursors' four-state chain (oldest first, the state the symbol just taken)
+                F4 = None
+                for c in range(n_old, 0, -1):
+                    E = factors(c, n)
+                    if F4 is None:
+                        F4 = np.true_divide(E[:, 0] + ((E[:, 1] + E[:, 2]) + E[:, 3]), 4)
+                    else:
+                        F4 = _quarter(np.einsum("ptk,sptk->stk", F4, E))
+                F = factors(0, n) * F4[None]
+            # (numpy's einsum over these five axes ran 40 times slower than the products and sums)
+            for c in range(terms.shape[1] - 1, i0 - 1, -1):
+                F = _quarter((factors(base + c, n) * F[None]).sum(axis=2))
+            if not pre:
+                out[:, k0:k0 + n] = _quarter(F.sum(axis=1)).transpose(1, 2, 0)
+                continue
+            # the first precursor: its transition (s1, d, s'); s' averaged
+            E = factors(base + pre[0], n)
+            H = _quarter((E.transpose(1, 0, 2, 3, 4) * F[:, None]).sum(axis=2))   # (d, s1, T, n)
+            if len(pre) == 1:
+                out[:, k0:k0 + n] = _quarter(H.sum(axis=1)).transpose(1, 2, 0)
+                continue
+            E = factors(base + pre[1], n)
+            H = E.transpose(2, 0, 1, 3, 4) * H[:, None]                        # (d, s2, s1, T, n)
+            for c in pre[2:]:
+                H = _quarter((factors(base + c, n)[None] * H[:, None]).sum(axis=3))
+            out[:, k0:k0 + n] = _quarter(_quarter(H.sum(axis=(1, 2)))).transpose(1, 2, 0)
+        return out
 
     def _integral(self, lo, hi, rows):
         """P(lo < v < hi | s), (T, 4), for lo, hi (V) within the window, from the Fourier series;
@@ -350,20 +394,31 @@ def _start(x, log, x0):
 
 def _walk(x, log, x0, i0, f0, level, direction):
     """The distance (s) from x0 to where log first reaches level, walking left (direction -1)
-    or right (+1) from i0; None when the walk meets the grid's end or a NaN first."""
-    i = i0
-    previous_x, previous_f = x0, f0
-    while True:
-        if (direction < 0 and x[i] > x0) or (direction > 0 and x[i] < x0):
-            i += direction
-            continue
-        if i < 0 or i >= x.size or not np.isfinite(log[i]):
-            return None
-        if log[i] >= level:
-            fraction = (level - previous_f) / (log[i] - previous_f)
-            return abs(previous_x + fraction * (x[i] - previous_x) - x0)
-        previous_x, previous_f = x[i], log[i]
-        i += direction
+    or right (+1) from i0; None when the walk meets the grid's end or a NaN first.
+
+    The points from i0 on that side of x0 (x rises, so those on the other side come first and
+    are passed over) are taken in turn: the first that is not finite ends the walk (None), the
+    first at or above level gives the crossing, interpolated linearly from the point before it
+    (or from (x0, f0)). The same figures as the walk point by point, with numpy's searches
+    (and None, not an index error, where a walk to the right runs off the grid's end)."""
+    if not 0 <= i0 < x.size:
+        return None
+    idx = np.arange(i0, x.size) if direction > 0 else np.arange(i0, -1, -1)
+    wrong = x[idx] < x0 if direction > 0 else x[idx] > x0
+    idx = idx[int(np.argmin(wrong)) if not wrong.all() else idx.size:]
+    if idx.size == 0:
+        return None
+    values = log[idx]
+    stop = ~np.isfinite(values) | (values >= level)
+    if not stop.any():
+        return None
+    j = int(np.argmax(stop))
+    if not np.isfinite(values[j]):
+        return None
+    i = idx[j]
+    previous_x, previous_f = (x0, f0) if j == 0 else (x[idx[j - 1]], values[j - 1])
+    fraction = (level - previous_f) / (log[i] - previous_f)
+    return abs(previous_x + fraction * (x[i] - previous_x) - x0)
 
 
 def _no_crossing(target, direction):
@@ -489,16 +544,33 @@ def pchip(x, y, x_new):
     return out + c0[i] * z
 
 
-def _window_curve(dist, x_grid, x_fine, m, theta, sigma_t_s, lo, hi):
+def _known_ser(dist, m, theta, lo, hi, known):
+    """dist.ser(m, theta, slice(lo, hi)), each phase's figure taken from known (the figures
+    of the grid's phases found so far, NaN where not yet: an error rate is never NaN) or found
+    now and kept there; the same figures, as a phase's figure is the same whichever rows are
+    asked for (LevelDistribution.ser). known None: all found now."""
+    if known is None:
+        return dist.ser(m, theta, slice(lo, hi))
+    missing = np.flatnonzero(np.isnan(known[lo:hi])) + lo
+    if missing.size:
+        cut = np.flatnonzero(np.diff(missing) > 1)
+        for a, b in zip(np.concatenate([[missing[0]], missing[cut + 1]]),
+                        np.concatenate([missing[cut] + 1, [missing[-1] + 1]])):
+            known[a:b] = dist.ser(m, theta, slice(int(a), int(b)))
+    return known[lo:hi].copy()
+
+
+def _window_curve(dist, x_grid, x_fine, m, theta, sigma_t_s, lo, hi, known=None):
     """fine_jittered's curve on x_fine from the grid's phases lo..hi-1 alone, NaN where they
     don't give it: the same figures as fine_jittered on the whole grid wherever they are given.
 
     A fine point is taken where its PCHIP piece is the whole grid's (its grid interval's end
     slopes are the window's interior ones, or the grid's own end slopes) and the jitter kernel
-    reaches only such points; every step is elementwise or phase by phase."""
+    reaches only such points; every step is elementwise or phase by phase. known: the error
+    rates found so far on the grid (_known_ser), or None."""
     n = x_grid.size
     if lo <= 0 and hi >= n:
-        return fine_jittered(x_grid, dist.ser(m, theta), sigma_t_s)[1]
+        return fine_jittered(x_grid, _known_ser(dist, m, theta, 0, n, known), sigma_t_s)[1]
     lo, hi = max(lo, 0), min(hi, n)
     curve = np.full(x_fine.size, np.nan)
     if hi - lo < 4:
@@ -507,21 +579,23 @@ def _window_curve(dist, x_grid, x_fine, m, theta, sigma_t_s, lo, hi):
     fb = x_fine.size if hi == n else int(np.searchsorted(x_fine, x_grid[hi - 2], side="left"))
     if fb <= fa:
         return curve
-    ser = dist.ser(m, theta, slice(lo, hi))
+    ser = _known_ser(dist, m, theta, lo, hi, known)
     curve[fa:fb] = jittered(_gauss_interpolated(x_grid[lo:hi], ser, x_fine[fa:fb]), FINE_S, sigma_t_s)
     return curve
 
 
 FIRST_REACH_UI = 0.1          # the lazy search's first window: this far either side of the instant
-REACH_STEP_UI = 0.1           # and this much further on a side each time that side needs it
+REACH_STEP_UI = 0.02          # and this much further on a side each time that side needs it
 
 
 def _lazy_crossings(dist, x_grid, x_fine, x_star, m, theta, sigma_t_s, target):
     """crossing_distances(x_fine, fine_jittered(x_grid, dist.ser(m, theta), sigma_t_s)[1],
     x_star, target), the same figures and errors, from only the phases that the search reaches
     (the rest of the distribution is never built): a window about x_star that grows on a side
-    while that side's walk meets the window's end before its crossing."""
+    while that side's walk meets the window's end before its crossing. Each phase's error rate
+    is found once for the search (_known_ser), however often its window grows."""
     n = x_grid.size
+    known = np.full(n, np.nan)
     pad = (int(np.ceil(JITTER_SPAN * sigma_t_s / GRID_S)) if sigma_t_s > 0 else 0) + 3
     centre = int(np.searchsorted(x_grid, x_star))
     reach = [int(np.ceil(FIRST_REACH_UI * dist.ui / GRID_S))] * 2
@@ -530,7 +604,7 @@ def _lazy_crossings(dist, x_grid, x_fine, x_star, m, theta, sigma_t_s, target):
     left = None
     while True:
         lo, hi = centre - reach[0] - pad, centre + reach[1] + pad + 1
-        curve = _window_curve(dist, x_grid, x_fine, m, theta, sigma_t_s, lo, hi)
+        curve = _window_curve(dist, x_grid, x_fine, m, theta, sigma_t_s, lo, hi, known)
         log = np.log10(np.maximum(curve, 1e-300))
         i0, f0 = _start(x_fine, log, x_star)
         if not np.isfinite(f0):
@@ -627,18 +701,19 @@ def lane_margin(model, lane, linear=False, ideal_pi=False, noise_v=NOISE_V, rj_d
 
 
 def lane_bathtub(model, lane, linear=False, ideal_pi=False, noise_v=NOISE_V, rj_data_s=RJ_DATA_S,
-                 rj_wck_s=RJ_WCK_S):
+                 rj_wck_s=RJ_WCK_S, cache=None):
     """The bathtub curves of one lane at its codes now: each slicer's estimated error rate
     against its sampling phase, the curve whose 1e-12 crossings lane_margin measures.
 
     Returns {'phase_ui': the phases (UI) relative to each clock's own sampling instant, one
     array for all six slicers; 'ser': a (6, n) array, slicers 0..5 (0..2 on ck, 3..5 on ckb);
     'instant_ui': the two instants (UI, from the grid's zero)}. Each curve is fine_jittered on
-    the whole phase grid (the figures of _lazy_crossings' windows, built in full).
+    the whole phase grid (the figures of _lazy_crossings' windows, built in full). cache: as
+    lane_margin's (a dict shared by calls on the same Slice, whose distributions it keeps).
     """
     ui = model.ui
     dist, x_grid, x_star, sigma_t, thresholds = _lane_setup(model, lane, linear, ideal_pi, noise_v,
-                                                            rj_data_s, rj_wck_s, None)
+                                                            rj_data_s, rj_wck_s, cache)
     curves, phases = [], None
     for parity in (0, 1):
         for m, theta in enumerate(thresholds[parity]):
@@ -651,14 +726,16 @@ def lane_bathtub(model, lane, linear=False, ideal_pi=False, noise_v=NOISE_V, rj_
     return {"phase_ui": phases, "ser": np.array(curves), "instant_ui": [float(x / ui) for x in x_star]}
 
 
-def margin(model, linear=False, lanes=None, **kwargs):
+def margin(model, linear=False, lanes=None, cache=None, **kwargs):
     """The timing margin (UI) of a Slice at its codes now: the worst over sub-eyes, slicers, lanes.
 
     linear=True: linear levels and ideal PI steps (the statistical-eye flow's assumptions).
-    Returns {'margin_ui', 'lane', 'slicer', 'side', 'per_lane': [lane_margin results]}.
+    Returns {'margin_ui', 'lane', 'slicer', 'side', 'per_lane': [lane_margin results]}. cache:
+    a dict for the lanes' distributions (lane_margin), new for each call unless given (calls
+    on the same parameters may share one: a distribution depends on its key alone).
     """
     lanes = range(model.lanes) if lanes is None else lanes
-    cache = {}
+    cache = {} if cache is None else cache
     per_lane = [lane_margin(model, lane, linear=linear, ideal_pi=linear, cache=cache, **kwargs) for lane in lanes]
     worst = min(range(len(per_lane)), key=lambda i: per_lane[i]["margin_ui"])
     w = per_lane[worst]

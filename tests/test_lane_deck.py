@@ -584,10 +584,12 @@ def test_segment_deck_records_the_clock_currents(tmp_path):
 
 def _clock_file(path, t, currents):
     names = list(currents)
+    # each row "t i t i ...", every value as f"{x:.12e}" ("%.12e" % x, one format a row)
+    columns = np.stack([c for n in names for c in (t, currents[n])], axis=1)
+    line = " ".join(["%.12e"] * columns.shape[1]) + "\n"
     with open(path, "w") as f:
         f.write(" ".join(w for n in names for w in ("time", n)) + "\n")
-        for k in range(t.size):
-            f.write(" ".join(f"{t[k]:.12e} {currents[n][k]:.12e}" for n in names) + "\n")
+        f.write("".join(line % tuple(r) for r in columns.tolist()))
 
 
 def test_clock_energy_adds_the_clock_pins_to_the_serialiser(tmp_path):

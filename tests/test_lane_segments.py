@@ -163,7 +163,10 @@ def write_segments(folder, deemph=0, cut=None, garble=None):
             keep &= t <= start + cut[1]
         data = f"{seg['name']}.txt"
         rows = [" ".join(x for name in names for x in ("time", name))]
-        rows += [" ".join(f"{t[k] - start:.12e} {w[name][k]:.12e}" for name in names) for k in np.flatnonzero(keep)]
+        # each row "t w t w ...", every value as f"{x:.12e}" ("%.12e" % x, one format a row)
+        columns = np.stack([c for name in names for c in (t[keep] - start, w[name][keep])], axis=1)
+        line = " ".join(["%.12e"] * columns.shape[1])
+        rows += [line % tuple(r) for r in columns.tolist()]
         if garble is not None and n == garble:
             rows[len(rows) // 2] = rows[len(rows) // 2].replace("e-", "x-", 1)
         (folder / data).write_text("\n".join(rows) + "\n")

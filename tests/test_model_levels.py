@@ -283,18 +283,22 @@ def _enumerated(steps, table, pads, xs, thetas, cursors, sigma=2e-3):
     the newest first), the two before the oldest (its transition's) and the base pair past it."""
     from scipy.stats import norm
     n = len(cursors)
-    seq = np.array(list(np.ndindex(*([4] * (n + 2)))), dtype=np.int8)
+    seq = np.indices([4] * (n + 2), dtype=np.int8).reshape(n + 2, -1).T      # every sequence, in order
     k = list(cursors).index(0)
     base = table[seq[:, n], seq[:, n + 1]].astype(float)           # the base pair past the window
-    dv, wts = [], []
+    # a transition's weights depend on its three symbols alone: taken for the 64 of them once
+    # (weights(pads[p, q], pads[s, p]) of every sequence's transition is its triple's row)
+    triples = np.indices((4, 4, 4)).reshape(3, -1)
+    w = steps.weights(pads[triples[1], triples[2]], pads[triples[0], triples[1]])     # (64, B)
+    dv, idx = [], []
     for j in range(n):
         s, p, q = seq[:, j], seq[:, j + 1], seq[:, j + 2]
         dv.append(table[s, p] - table[p, q])
-        wts.append(steps.weights(pads[p, q], pads[s, p]))
+        idx.append((s.astype(np.intp) * 4 + p) * 4 + q)
     out = []
     for x in xs:
         g = np.array([[b.at(x + i * UI) for b in steps.bases] for i in cursors])      # (n, B)
-        v = base + sum(dv[j] * (wts[j] @ g[j]) for j in range(n))
+        v = base + sum(dv[j] * (w @ g[j])[idx[j]] for j in range(n))
         out.append([np.bincount(seq[:, k], weights=norm.cdf((theta - v) / sigma), minlength=4) / 4 ** (n + 1)
                     for theta in thetas])
     return out

@@ -106,12 +106,13 @@ def _trained(p, lanes, skews):
 
 def test_margin_picks_the_worst_lane_in_both_orders():
     p = model_cases.two_tap()
+    cache = {}          # the lanes' distribution, the same in both orders (a skew moves the instant only)
     for worse in (0, 1):
         skews = np.zeros(2)
         model = _trained(p, 2, skews)
         # move the worse lane's data 12 ps late after its training: its late side shrinks
         model.set_skew(worse, 12e-12)
-        out = ser.margin(model)
+        out = ser.margin(model, cache=cache)
         assert out["lane"] == worse
         assert out["side"] == "left"
         other_left = min(left for left, _ in out["per_lane"][1 - worse]["per_slicer"])
@@ -120,7 +121,8 @@ def test_margin_picks_the_worst_lane_in_both_orders():
 
 def test_linear_margin_uses_ideal_steps_and_linear_levels(post):
     model = _trained(post, 1, np.zeros(1))
-    real, linear = ser.margin(model), ser.margin(model, linear=True)
+    cache = {}          # a table equal to the bit shares its distribution; any other is built anew
+    real, linear = ser.margin(model, cache=cache), ser.margin(model, linear=True, cache=cache)
     # the two-tap case's levels are already a plane and its PI already ideal: the same margin
     assert linear["margin_ui"] == pytest.approx(real["margin_ui"], abs=1e-5)
 
@@ -181,7 +183,7 @@ def test_lazy_search_gives_the_whole_grids_figures_from_fewer_phases(post):
     for sigma in (0.0, np.hypot(1e-12, 1e-12)):
         lazy = ser.LevelDistribution(step, table, UI, grid, 4e-3)
         got = ser.slicer_margins(lazy, grid, x0, thresholds, sigma)
-        assert 0 < lazy.blocks_built < lazy._built.size          # 400 phases: 7 blocks
+        assert 0 < lazy.blocks_built < lazy._built.size          # 400 phases: 50 blocks of 8
         want = [_whole_grid_crossings(whole, grid, x0, theta, m, sigma) for m, theta in enumerate(thresholds)]
         assert got == want
         assert all(15e-12 < d < 70e-12 for d in got[1])
@@ -271,8 +273,10 @@ def test_bathtub_crosses_1e12_where_the_margin_says(post):
     the bathtub lie at the margin's (left, right) distances, on the right side of the instant;
     skewing the lane late moves both crossings earlier by the skew."""
     model = _trained(post, 1, np.zeros(1))
-    tub = ser.lane_bathtub(model, 0)
-    out = ser.lane_margin(model, 0)
+    cache = {}          # one distribution for the three calls (a skew moves the instants only)
+    tub = ser.lane_bathtub(model, 0, cache=cache)
+    out = ser.lane_margin(model, 0, cache=cache)
+    assert len(cache) == 1
     assert tub["ser"].shape == (6, tub["phase_ui"].size)
     for k, (left, right) in enumerate(out["per_slicer"]):
         curve = tub["ser"][k]
@@ -283,5 +287,83 @@ def test_bathtub_crosses_1e12_where_the_margin_says(post):
         assert d_right == pytest.approx(right, abs=0.002)
         assert curve[np.argmin(np.abs(tub["phase_ui"]))] < 1e-12
     model.set_skew(0, 6e-12)
-    late = ser.lane_bathtub(model, 0)
+    late = ser.lane_bathtub(model, 0, cache=cache)
+    assert len(cache) == 1
     assert late["instant_ui"][0] == pytest.approx(tub["instant_ui"][0] - 6e-12 / UI, abs=1e-9)
+
+
+def _whole_k_chain_levelled(dist, terms, old, edge, table):
+    """LevelDistribution._chain_levelled as it was before its frequencies were taken in blocks:
+    the recursion over the whole K at once (the reference of the test below)."""
+    _quarter = ser._quarter
+    T, K = terms.shape[0], dist.omega.size
+    i0 = int(np.flatnonzero(dist.cursors == 0)[0])
+    dw = dist.omega[0]
+    levels = table.ravel()
+
+    def powers(c):
+        z = np.exp(-1j * (dw * c))
+        return np.cumprod(np.broadcast_to(z[..., None], z.shape + (K,)), axis=-1)
+
+    def factors(n):
+        return powers(np.moveaxis(terms[:, n], 0, -1))
+
+    if edge is None:
+        F = np.broadcast_to(powers(np.broadcast_to(table[:, :, None], (4, 4, T))), (4, 4, T, K))
+    else:
+        F4 = None
+        for n in range(old.shape[1] - 1, -1, -1):
+            z = np.exp(-1j * (dw * (old[:, n, None] * levels[None, :])))
+            E = np.cumprod(np.broadcast_to(z.T[:, :, None], (16, T, K)), axis=-1).reshape(4, 4, T, K)
+            if F4 is None:
+                F4 = np.true_divide(E[:, 0] + ((E[:, 1] + E[:, 2]) + E[:, 3]), 4)
+            else:
+                F4 = _quarter(np.einsum("ptk,sptk->stk", F4, E))
+        E = powers(edge[None, None, :] * table[:, :, None])
+        F = E if F4 is None else E * F4[None]
+    for n in range(terms.shape[1] - 1, i0 - 1, -1):
+        F = _quarter((factors(n) * F[None]).sum(axis=2))
+    pre = list(range(i0 - 1, -1, -1))
+    if not pre:
+        return np.ascontiguousarray((_quarter(F.sum(axis=1))).transpose(1, 2, 0))
+    E = factors(pre[0])
+    H = _quarter((E.transpose(1, 0, 2, 3, 4) * F[:, None]).sum(axis=2))
+    if len(pre) == 1:
+        return np.ascontiguousarray(_quarter(H.sum(axis=1)).transpose(1, 2, 0))
+    E = factors(pre[1])
+    H = E.transpose(2, 0, 1, 3, 4) * H[:, None]
+    for n in pre[2:]:
+        H = _quarter((factors(n)[None] * H[:, None]).sum(axis=3))
+    return np.ascontiguousarray(_quarter(_quarter(H.sum(axis=(1, 2)))).transpose(1, 2, 0))
+
+
+def test_level_following_chain_in_blocks_of_frequencies_is_the_whole_recursion_to_the_last_bit():
+    """_chain_levelled (the frequencies in blocks of KCHUNK, the powers continued from block
+    to block, a cursor of all-zero terms not accumulated) against the whole-K recursion, on the
+    committed tt parameter file's level steps at the grid's first phases (old cursors, an
+    edge term, precursors before the step's start); and each phase's figures the same in a
+    block of 8 phases and in a block of 3 (the blocks of phases are independent)."""
+    p = params.load(Path(__file__).resolve().parents[1] / "model" / "params" / "tt.json", "tt")
+    model = Slice(p, neighbour=False)
+    dist = ser._lane_setup(model, 0, False, False, ser.NOISE_V, ser.RJ_DATA_S, ser.RJ_WCK_S, None)[0]
+    near, old, edge = dist._pulse
+    rows = slice(0, 8)
+    terms = near[rows]
+    assert dist.omega.size > 2 * ser.KCHUNK and dist.omega.size % ser.KCHUNK
+    assert old.shape[1] > 0 and edge is not None
+    assert any(not terms[:, n].any() for n in range(terms.shape[1]))     # a zero cursor
+    assert all(terms[:, n].any() for n in range(terms.shape[1]) if n >= list(dist.cursors).index(0))
+    got = dist._chain_levelled(terms, old[rows], edge[rows], dist._table)
+    want = _whole_k_chain_levelled(dist, terms, old[rows], edge[rows], dist._table)
+    assert got.shape == want.shape == (8, dist.omega.size, 4)
+    assert np.array_equal(got.view(np.float64), want.view(np.float64))
+    part = dist._chain_levelled(near[5:8], old[5:8], edge[5:8], dist._table)
+    assert np.array_equal(part.view(np.float64), got[5:].view(np.float64))
+    # one block of all K (no power carried over): the same figures
+    saved = ser.KCHUNK
+    try:
+        ser.KCHUNK = dist.omega.size + 1
+        whole = dist._chain_levelled(terms, old[rows], edge[rows], dist._table)
+    finally:
+        ser.KCHUNK = saved
+    assert np.array_equal(whole.view(np.float64), want.view(np.float64))

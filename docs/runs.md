@@ -2103,3 +2103,54 @@ it is evaluated at); not changed here.
 | run | command | figures |
 |---|---|---|
 | Z10 | `d=$(mktemp -d) && git clone . $d/c && cd $d/c && /usr/bin/time -v bash .ci/run` on commit ca03777 (Z9's code with flow/run.py's shared set-up, docs and the wording of signoff/pending) | exit 0, SIGNOFF OPEN: spec 35 of 40 items in 1,892 s, faults 4 of 4 in 284 s, 794 tests passed in 381 s; **wall 36:55, 12,617.5 CPU-s (user 12,155.1 + system 462.4): 210.3 CPU-minutes**, against the budget of 150: not met (docs/runs.md above, each bench's CPU in Z9 and MC_tt) |
+
+## Cheaper margins and tests (2026-12-20)
+The model bench's margins (model/ser.py, the level-following chain of sixteen states) and the
+pytest suite, made cheaper with the same figures. Runs in the worktree of this change (branch
+margins, from commit de760c0), one core (two while a model bench ran), the machine shared with
+other runs (load averages as given; a CPU second costs more under load, so every before/after
+pair below ran side by side or right after each other). "Before" is commit de760c0 (the margins:
+a copy of its model/ in the run folder; the tests: a copy of its tree); "all fields equal" means
+every field of ser.margin's result (margin_ui, lane, slicer, side and each lane's margin_ui,
+slicer, side and all 12 per-slicer distances), compared as the floats' hex strings.
+
+### What changed
+| part | change | figures |
+|---|---|---|
+| the level-following chain (`LevelDistribution._chain_levelled`) | the frequencies in blocks of 256 (KCHUNK), the powers z^k of each cursor's factors carried from block to block (the same cumulative products, in the same order, as one cumprod along all K), each block's arrays a few MB where the whole K wrote and read arrays of up to 200 MB a step (their page faults were a quarter of the margins' CPU, system time); a cursor whose terms are all exactly 0 (precursors before the step's start) has the factor exp(0) at every power, so its powers are not accumulated | F equal to the whole-K recursion to the last bit (a new test on the tt parameter file's first phases; blocks of 3 and 8 phases, KCHUNK larger than K) |
+| the blocks of phases and the search's windows | blocks of 8 phases (CHUNK, 32 before) and windows that grow by 0.02 UI (REACH_STEP_UI, 0.1 before): at tt 832 phases built (992 before), where the crossings and the jitter kernel's reach need about 780; each phase's error rate found once a search, however often its window grows (it was found again for the whole window at each step); the crossing walk with numpy's searches (the same arithmetic; None rather than an index error where a walk to the right runs off the grid's end) | the whole grid's figures, as before (the lazy-search tests to the last bit) |
+| not kept | the powers by real arithmetic over many rows at once (the same figures to the last bit, slower on this machine: 1.2 .. 1.4 s against 0.86 for a block's old cursors); the crosstalk's powers along a last axis (equal, 0.16 s against 0.13); blocks of 64 .. 1,500 frequencies (the same figures, 0.36 .. 0.45 s a block of 8 phases, 256 the cheapest) | - |
+| tests | `lane_bathtub` and `margin` take a cache (as `lane_margin` did): the bathtub test shares one distribution between its three calls (a skew moves the instants only), the worst-lane test between its two orders, the linear test between its two margins where the tables are equal to the bit; the level tests' enumeration takes a transition's weights for its 64 symbol triples once (the same reference to the bit); the lane segment and clock-energy tests write their files with one format a row (the same files, byte for byte); tests/conftest.py sets numpy's BLAS to one thread | every assertion as it was; one test more (795) |
+
+Where the CPU of the level-following margin goes now (a profile of lane 5 at tt): the powers
+z^k, 46 % (a cumulative product about 1,500 long for each of about 2,200 factors a phase: 6 to 7
+ns a step, the latency of one complex product; numpy has no faster way to the same roundings),
+the old cursors' four-state sums, 22 % (einsum), the products and sums of the sixteen states,
+the rest. Any change of those roundings moves the margins by about 1e-6 UI (MG4), so the aim of
+about 20 CPU-s for the two margins of a run is not met: 81 CPU-s at tt (MG11), 58 .. 98 at the
+three corners (MG10). What would cut it further changes figures: the Fourier window (its width
+L about 2 V, from bounds that add each cursor's worst case, sets K about 1,500; the levels' support
+is a few hundred mV), or the powers' arithmetic; neither is done here.
+
+### Runs
+| run | command | CPU, wall, load | figures |
+|---|---|---|---|
+| MG1 | `/usr/bin/time -v signoff sim signoff/ebb_quad.toml model --corner tt --out build/sim/MG1` on commit de760c0 (both wire scales side by side) | 685.6 CPU-s (619.3 + 66.3), 3:51; load 5.9 .. 6.9 | margin_ui 0.0901364 (2x 0.098968), margin_linear_ui 0.0475898 (2x 0.0376409), 46,040 (2x 45,911) word clocks, pi_code_error 1, threshold_code_error 1, offset 16.7742 / 1.29032 mV, lanes_done 8; cpu_char_s 189.1 / 191.7, cpu_train_s 21.9 / 21.4: the margins and start-up about 262 CPU-s for the two |
+| MG2 | `python3 build/mg/margin_time.py build/sim/MG1/spec/model/tt OUT` (a scratch script, not committed: loads the run's params.json and train.json, builds lane_model.trained_slice and times ser.margin real and linear in one process) on commit de760c0 | 126.5 CPU-s (92.5 + 34.0): margin_ui 64.6, margin_linear_ui 61.0; load 6.7 .. 5.3 | 0.09013643720545397, 0.047589846542894366 (lane 5, slicer 4) |
+| MG3 | `/usr/bin/time -v python3 -m pytest -q tests --durations=60` on commit de760c0, beside this change's first trials | 296.1 CPU-s (266.1 + 30.0), 3:17; load 6 .. 8 | 794 passed; slowest: the bathtub test 31.0 s, the worst lane 14.4, the linear margin 13.5, the two Monte Carlo tests 12.4 and 9.5, the level-following chain against enumeration 9.2, the clock energy 7.8, a garbled segment 7.3 |
+| MG4 | lane 5's `ser.lane_margin` on MG1's tt inputs with numpy.cumprod replaced (in a scratch script) by the product of each power with z as numpy's vector multiply (fused multiply-adds) | - | margin_ui 0.0901364372 -> 0.0901372736 (+8.36e-7 UI); each of the 12 distances 1.8e-7 .. 8.4e-7 UI shorter: the margins keep a rounding of the powers to about 1e-6 UI, 6 significant digits |
+| MG5 | MG2's command on the change before its last step (no error rates kept across a search's windows) | 86.5 CPU-s (86.1 + 0.3): 44.8 and 41.0; load 6.3 .. 6.9 | all fields equal to MG2's |
+| MG6 | the margins (real and linear) on commit de760c0's model and on the change, one after the other, on the committed model/params/tt.json, ss.json, ff.json with the codes of a training on each (`python3 rtl/tb/logic/run.py --train PARAMS --json ...`, the model bench's), and on MG1's wire_wck_scale 2.0 inputs (the change before its last step) | before / after: tt 144.0 / 97.9, ss 117.7 / 64.0, ff 171.6 / 112.5, tt 2x 127.3 / 76.5 CPU-s; load 7.8 .. 2.5 | all fields equal at each; margin_ui / margin_linear_ui: tt 0.09013643720545397 / 0.047589846542894366, ss 0.02685446622488047 / 0.002362525295130555, ff 0.12974680614449746 / 0, tt 2x 0.09896798635846604 / 0.03764094805345933 |
+| MG10 | the change (final) on MG6's four inputs | tt 82.7, ss 57.7, ff 97.7, tt 2x 67.3 CPU-s; load 2.5 .. 4.5 | all fields equal to MG6's before |
+| MG11 | MG6's tt pair again, the final change, side by side | before 129.6 (96.8 + 32.8), after 80.9 (80.3 + 0.5) CPU-s (-38 %); load 8.6 .. 2.9 | all fields equal |
+| MG7 | MG1's command on the change (final margins) | 499.8 CPU-s (489.5 + 10.3), 2:37; load 2.9 .. 9.0 | every printed figure MG1's; params.json the same but its generator line, train.json but the parameter file's path; cpu_char_s 149.6 / 151.7 (189.1 / 191.7 in MG1 with nothing changed there: the machine's load), cpu_train_s 19.2 / 19.5: the margins and start-up about 160 CPU-s for the two (about 262 in MG1) |
+| MG14 | `python3 -m pytest -q tests/test_model_ser.py tests/test_model_levels.py` on the change before tests/conftest.py, as it was and with OPENBLAS_NUM_THREADS=1 | 99.7 CPU-s (97.0 + 2.8) in 55.7 s of wall, against 39.2 (36.7 + 2.5) in 39.3 s; load 3 .. 6 | 35 passed each; the Monte Carlo tests 7.7 and 7.1 s against 1.5 and 1.4 |
+| MG8 | `python3 -m pytest -q tests/test_model_*.py` on a copy of commit de760c0, then on the change | 132.1 CPU-s (116.6 + 15.5), 1:20, against 30.8 (29.6 + 1.2), 0:31; load 1.8 .. 4.6 | 165 passed, 166 passed (the new test) |
+| MG12 | `/usr/bin/time -v python3 -m pytest -q tests` on a copy of commit de760c0 | 231.9 CPU-s (210.2 + 21.6), 2:17; load 4.5 .. 3.3 | 794 passed |
+| MG9 | the same on the change before the lane tests' file writing | 102.7 CPU-s (94.2 + 8.5), 1:44; load 4.6 .. 4.3 | 795 passed |
+| MG13 | MG12's command on the change (final) | 87.0 CPU-s (79.7 + 7.3), 1:29; load 5.6 .. 3.5 | 795 passed; slowest the clock energy 5.7 s, the bathtub 4.4, a ctle stage twice as slow 4.0, the linear margin 3.3, a garbled segment 3.2 |
+Summary, at equal load: the two margins of a model run at tt 129.6 -> 80.9 CPU-s (MG11; 58 .. 98
+at the three corners and at 2x, MG10), about 100 CPU-s less for the model bench's run at tt (both
+wire scales; MG1 against MG7, the margins' share 262 -> 160) and so about 5 CPU-minutes over
+CI's six model runs; pytest 231.9 -> 87.0 CPU-s (MG12, MG13), about 2.4 CPU-minutes; every
+margin field equal to the last bit at tt, ss, ff and tt 2x, every model bench figure MG1's.

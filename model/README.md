@@ -131,17 +131,17 @@ At run time the model imports numpy alone (`conv.fftconvolve` and `ser.pchip` st
 with the same figures to the last bit): an import of scipy.signal cost about 3 to 4.5 CPU-seconds
 a process here. The margin (`ser.margin`) builds its level distribution only on the blocks of
 phases that its crossing searches reach, from each slicer's instant out to its crossings (at tt
-6 of the grid's 18 blocks of 32 phases for each of the two tables of the 8 lanes, 5 to 7 at
-wire_wck_scale 2.0), with every figure the whole grid's to the last bit. Measured on 2026-12-19 (8 cores shared, load average
-about 6), the model bench's inputs of a tt run, each margin a process of its own as the lane
-bench's workers run it (C3M5, C3M6; CPU-seconds, user + system):
-
-| margin | before | now | figures |
-|---|---|---|---|
-| tt, margin_ui 0.0512857 | 22.4 | 6.5 | all 124 figures of the result the same |
-| tt, margin_linear_ui 0 | 22.3 | 5.9 | the same |
-| tt at wire_wck_scale 2.0, margin_ui 0.0431152 | 46.0 | 9.8 | the same |
-| tt at wire_wck_scale 2.0, margin_linear_ui 0.00509933 | 45.5 | 10.7 | the same |
+104 of the 345 blocks of 8 phases of the 5 tables of the 8 lanes; each phase's error rate found
+once a search), with every figure the whole grid's to the last bit. The level-following chain
+(`_chain_levelled`, sixteen states) runs over blocks of 256 frequencies, its powers carried from
+block to block, with the same roundings as over the whole K at once: its figures are those of the
+whole recursion to the last bit. Most of its CPU is the powers z^k (K about 1,500 for each of
+about 2,200 factors a phase, 6 to 7 ns a step: the latency of one complex product in numpy's
+cumulative product) and the old cursors' four-state sums; any change of those roundings (the
+powers by numpy's vector product, with fused multiply-adds) moves the margins by about 1e-6 UI.
+The runs, the CPU before and after and the figures compared field by field are in docs/runs.md
+("Cheaper margins and tests (2026-12-20)"); the older one-step margins' runs (2026-12-19,
+C3M5, C3M6) there too ("Cost of CI, third cut").
 
 The figures are this sensitive to rounding: the powers z^k taken by exp instead of by the
 cumulative product moved margin_ui by 1.9e-6 of itself (0.05128567 to 0.05128576), since a
