@@ -34,12 +34,13 @@ into SIGNOFF_DIR, runs ngspice there (one thread), and prints its figures as `na
     landing_pi_ps, _pi_codes, _threshold_mv, _threshold_codes  the trained codes against the
                       transistor eye's centres, the worst clock and slicer (benches/lane_landing.py)
     char_*            the characterisation's own figures (model/characterise/)
-    tstep_a_ps, tstep_b_ps  the largest transient step that each segment used (RETRY_STEPS)
-    cpu_char_s, cpu_train_s, cpu_lane_a_s, cpu_lane_b_s  CPU seconds of the
-                      characterisation, the training (this process and its children) and of
-                      segments A and B (each ngspice run's user + system time, os.wait4,
-                      its operating point among it; not ngspice's "Total analysis time",
-                      which is elapsed time)
+    tstep_run_ps      the largest transient step that the run used (RETRY_STEPS); with --split
+                      tstep_a_ps, tstep_b_ps, one a segment
+    cpu_char_s, cpu_train_s, cpu_lane_run_s  CPU seconds of the characterisation, the
+                      training (this process and its children) and of the transistor lane's
+                      ngspice run (its user + system time, os.wait4, its operating point among
+                      it; not ngspice's "Total analysis time", which is elapsed time); with
+                      --split cpu_lane_a_s, cpu_lane_b_s, one a segment
 
 The codes: the specification's loop, block benches at this corner -> model -> the RTL's
 training on the model -> codes -> the transistor lane -> model against transistors. The blocks
@@ -79,33 +80,31 @@ The neighbour DQ idles at level 0 up to symbol 71 (so that RLM measures the driv
 crosstalk) and runs PRBS7 from the seed "neighbour" with the lane's PRBS. The model's comparison
 (agreement) runs on the frame's symbols.
 
-The transistor lane runs as two segments of the frame side by side (segment_plan; two ngspice
-processes of one thread each), each from an operating point: the supplies at vdd from t = 0,
-every source at its t = 0 value (the clocks in their steady state, the streams at the
-segment's first level), ngspice's transient operating point (OPTRAN: the circuit with its
-sources held, 5 ns in steps of 10 ps; the Newton operating point of the whole lane fails), the
-ladder's taps and the thresholds started there from the threshold path's own operating point
-(lane_vth, .ic: their hold capacitors settle over tens of ns). Each segment starts at a frame
-symbol that is a multiple of 4, so that the quarter-rate clocks, WCK and the mux streams keep
-the frame's phases, and holds its first level PREFIX_UI (8 UI) before its frame symbols begin:
-    A  level 0, then the frame from symbol 40: the linearity pattern at the trained codes,
-       the PRBS symbols it owns (72 .. split-1), RUNOUT_UI (8) more whose precursor its last
-       own symbol sees; when the training left a de-emphasis code other than 0, then the code
-       set to 0 as the run-out ends, through the code pins' 100 ohm sources with 25 ps edges
-       (a register write; its first effect reaches the slicer input about 12 UI after A's
-       last own symbol, whose decision is read by then), SETTLE_UI (16) at level 0, the
-       linearity pattern again for rlm_0db and ZERO_DB_TAIL_UI (4) at level 0, A's end; else
-       A_TAIL_UI (4) after the run-out (the same pattern gives rlm_0db when the trained code
-       is 0).
-    B  the level nearest the mean of the 64 frame symbols before its warm-up (the channel's
-       slow tail carries that mean), then WARMUP_UI (48) frame symbols that are not analysed:
-       the channel's step is within 3 % of its end 6 ns after an edge and the equaliser's
-       within 0.5 % after 0.7 ns (the characterised steps at tt), so the history that the
-       prefix stands for leaves about 1 mV at the slicer input; then its own PRBS symbols
-       (split .. 215) and TAIL_UI, to the frame's end.
-split balances the two stop times: at de-emphasis 1 (tt, ss) A 152 UI and B 156 (split 124),
-at de-emphasis 0 (ff) 128 and 132 (split 148), against 168 and 172 UI, and 136 and 136, before the
-0 dB write moved to the run-out's end and the tails were cut (the single run: 228 UI).
+The transistor lane runs as one ngspice run (single_plan; one thread) from an operating point:
+the supplies at vdd from t = 0, every source at its t = 0 value (the clocks in their steady
+state, the streams at level 0), ngspice's transient operating point (OPTRAN: the circuit with
+its sources held, 5 ns in steps of 10 ps; the Newton operating point of the whole lane fails),
+the ladder's taps and the thresholds started there from the threshold path's own operating
+point (lane_vth, .ic: their hold capacitors settle over tens of ns). The run starts at the
+frame's symbol 32 (a multiple of 4, so that the quarter-rate clocks, WCK and the mux streams
+keep the frame's phases) and holds level 0 PREFIX_UI (8 UI) before the frame's symbol 40: the
+linearity pattern at the trained codes, the 144 PRBS symbols and TAIL_UI (8) more, its end:
+192 UI. When the training left a de-emphasis code other than 0, the tail sends the last four
+symbols again (what the serialiser's streams send when they stop), the code is set to 0 at its
+end through the code pins' 100 ohm sources with 25 ps edges (a register write; its first
+effect reaches the slicer input about 12 UI after the last symbol, whose decision is read by
+then), then SETTLE_UI (16) at level 0, the linearity pattern again for rlm_0db and
+ZERO_DB_TAIL_UI (4) at level 0: 244 UI. With code 0 trained the one pattern gives both RLM
+figures.
+Up to CI run Z10 the lane ran as two segments side by side (segment_plan, --split): A from the
+same start through PRBS symbol split - 1 and 8 UI of run-out, B from a prefix level and 48 UI
+of warm-up before its own symbols split .. 215 (128 + 132 UI at de-emphasis 0, split 148). The
+split repeats the prefix, the warm-up, the run-out and an operating point: 40,628 ngspice
+iterations at tt against the single run's 29,115 (-28 %), for about 70 % of its wall; and B's
+prefix level stands for a history whose channel tail it does not carry, so that B's symbols sat
+about 1 mV low at the slicer input: at tt the single run's smallest sub-eye is 1.09 mV higher
+(74.33 against 73.24 mV, runs LC2 and LC1 on the same codes, docs/runs.md, "Cheaper lane
+segments (2026-12-20)").
 The bench's clock, WCK, stream and neighbour sources are B sources of the time alone
 (V = pwl(time, ...), source_lines) behind their 100 ohm, each with the same trapezoids as a
 PWL source would give, and a 0 V source that names its current: a PWL source sets a
@@ -114,29 +113,25 @@ it back over four steps, and the bench's corners fall at 0, 12.5, 25, 50, 75 and
 every UI; without breakpoints the step follows the truncation error alone. On segment B's
 first 4 ns at tt (C3L1, C3L4): 1,088 time points against 1,593 and 4,378 transient
 iterations against 5,818; v(slin) within 1.0 mV (0.24 mV rms), ck's edges within 0.3 ps.
-Last results, the whole bench (signoff sim signoff/ebb_quad.toml lane, C3L13 / C3L14 / C3L12
-at tt / ss / ff, ff's on 2026-12-19, tt's and ss's just after midnight on 2026-12-20 (UTC), the codes of L21 at each; splits 124 / 124 / 148): 0 / 0 / 0
-symbol errors of 144; subeye_height_mv 55.2825 / 39.7555 / 78.2839; subeye_width_ui
-0.241987 / 0 / 0.424435; rlm_trained 0.947737 / 0.989142 / 0.931089; rlm_0db 0.950364 /
-0.982922 / 0.931336; energy_pj_bit 0.884345 / 0.659684 / 1.23837; agree_height_pct 5.50448 /
-11.7374 / 14.267; agree_width_pct 18.3122 / 4.40657 / 6.85597. Segments A + B: 22,086 + 24,045
-/ 20,306 + 21,448 / 21,131 + 23,339 iterations (tt before this change: 30,920 + 34,565), 770 /
-781 / 796 s of ngspice's analysis time, its elapsed time, at a load of 2 to 4; in CI run Z5 of
-2026-12-20 (the same figures to the digit) 853 / 774 / 823 CPU-s by os.wait4 under CI's load. At tt the smallest sub-eye is 0.80 mV higher than L21's:
-ck's middle one; segment A now runs symbols 112 .. 123 from the frame's true history, where
-segment B ran them from its prefix level before (on C3L8, split 128, the baseline's v(slin)
-was 0.46 mV lower over those symbols on average).
-The analysis joins them (joined_run): the receiver's vectors at the time B's first own symbol
-reaches the slicer input, v(pad_tx) when it reaches the driver pad (the arrivals measured in A)
-and the supply currents as it leaves the serialiser; each segment's slicer decisions from the
-clock edges in its own window (A's from the frame's first PRBS symbol, as the single run did),
-joined into one list that must hold one decision a UI (join_decisions: a symbol missing or
-decided twice fails); the lag search, the errors, the sub-eyes, the RLM and the energy then
-run over the joined run as over a single one. The energy is counted over the compared symbols
-as they leave the serialiser (the frame's 72 .. 72 + symbols), A's share and B's from each.
+Where the run's CPU goes (LC1, LC2 at tt): about 93 % of the accepted time points at the 4 ps
+largest step (the steps shrink by truncation error at the edges, spread over the UI), 3.9
+Newton iterations a time point, 88 % of ngspice's time in the devices' load; the transient
+operating point about 1,970 iterations (35 CPU-s) of a run, about 205 of them a ns of its 5 ns
+once the circuit has settled (10 ps steps, 2 iterations each).
+Last results: see docs/runs.md, "Cheaper lane segments (2026-12-20)" (runs LC1 .. LC8).
+The analysis (joined_run) reads the run's receiver vectors, driver pad and supply currents and
+its slicer decisions from the clock edges from the frame's first PRBS symbol to the frame's end
+(TAIL_UI after its last symbol; the 0 dB pattern after it is not decided), which must hold one
+decision a UI (join_decisions: a symbol missing or decided twice fails); the lag search, the
+errors, the sub-eyes, the RLM and the energy then run over it. With --split it joins the two
+segments: the receiver's vectors at the time B's first own symbol reaches the slicer input,
+v(pad_tx) when it reaches the driver pad (the arrivals measured in A) and the supply currents
+as it leaves the serialiser, and each segment's decisions from the clock edges in its own
+window. The energy is counted over the compared symbols as they leave the serialiser (the
+frame's 72 .. 72 + symbols).
 
 The bench's code: this file runs it (run, main); lane_deck.py holds the inputs, the stimulus
-and the decks, lane_segments.py the two segments' plan and their join, lane_analysis.py the
+and the decks, lane_segments.py the segments' plans and their join, lane_analysis.py the
 analysis of the joined run and the energy, lane_report.py the report and the plot, and
 lane_model.py the characterisation, the model and its training and the model's agreement with
 the transistors. Their names are this file's too (imported below).
@@ -148,6 +143,8 @@ Options (not used by signoff):
                    writes build/plots/eye_C.png, make plots docs/img/eye_C.png)
     --behavioural  use the stand-in lane of benches/behavioural/ (for developing this script;
                    no signoff row uses it)
+    --split        the two segments side by side (segment_plan, the plan up to CI run Z10):
+                   about 70 % of the single run's wall for about 40 % more ngspice iterations
     --no-0db       no linearity pattern at de-emphasis 0 (prints no rlm_0db)
     --reuse        analyse the data already in SIGNOFF_DIR (a run of this script there) again
     --codes TOML   the transistor lane on the codes of a file (read_codes), no characterisation
@@ -174,7 +171,7 @@ from lane_deck import (  # noqa: E402, F401
     threshold_start, code_pin_source, write_deck, simulate, spiceinit, progress)
 from lane_segments import (  # noqa: E402, F401
     TAIL_UI, A_TAIL_UI, ZERO_DB_TAIL_UI, PREFIX_UI, WARMUP_UI, HISTORY_UI, RUNOUT_UI, SETTLE_UI,
-    MIN_OWN, segment_plan, join_decisions, join_traces, read_segment, RX_VECTORS, EDGE_GUARD,
+    MIN_OWN, segment_plan, single_plan, join_decisions, join_traces, read_segment, RX_VECTORS, EDGE_GUARD,
     joined_run, segment_levels, joins_summary)
 from lane_analysis import (  # noqa: E402, F401
     MAX_LAG, Q_SAMPLE, PI_STEP, THRESHOLD_STEP, arrival, rising_edges, clock_parity, analyse_main,
@@ -245,11 +242,13 @@ def run(args):
         progress(folder, f"trained codes: level {c['msb']}/{c['lsb']}, de-emphasis {c['deemph']}, "
                          f"PI {c['pi']}, peaking {c['peaking']}")
     ic = None if args.behavioural else threshold_start(folder, c, header, netlist)
-    # the two segments side by side, one ngspice thread each
+    # the single segment (single_plan), or with --split the two segments side by side, one
+    # ngspice thread each
     from concurrent.futures import ThreadPoolExecutor
-    frame, segments = segment_plan(c["deemph"], zero_db=not args.no_0db)
+    plan = segment_plan if args.split else single_plan
+    frame, segments = plan(c["deemph"], zero_db=not args.no_0db)
     common = dict(c=c, header=header, netlist=netlist, lane_files=files, vdd=vdd, ic=ic)
-    progress(folder, f"the transistor lane: {len(segments)} segments in ngspice side by side "
+    progress(folder, f"the transistor lane: {len(segments)} ngspice run{'s side by side' if len(segments) > 1 else ''} "
                      "(most of the run)")
     with ThreadPoolExecutor(len(segments)) as pool:
         runs = [pool.submit(simulate, folder, seg["name"], args.reuse, segment=seg,
@@ -263,7 +262,7 @@ def run(args):
     figures, report = analyse_main(t, w, frame, vdd, c, decided=decided)
     figures.update(clock_energy(folder, frame, infos, vdd, figures))
     figures.update(cpu)
-    # the RLM at de-emphasis 0: the pattern of segment A at code 0 (the trained one when the
+    # the RLM at de-emphasis 0: the pattern of the run (or segment A) at code 0 (the trained one when the
     # training left code 0)
     seg_a = infos[0]
     if seg_a["holds"]["zero_db"] is not None:
@@ -303,8 +302,9 @@ def run(args):
                             "lane_width_at_threshold_ui", "neighbour_rank",
                             "neighbour_worst_alignment", "neighbour_worst_height_mv",
                             "neighbour_bench_height_mv", "landing_pi_ps", "landing_pi_codes",
-                            "landing_threshold_mv", "landing_threshold_codes", "tstep_a_ps", "tstep_b_ps",
-                            "cpu_char_s", "cpu_train_s", "cpu_lane_a_s", "cpu_lane_b_s"))
+                            "landing_threshold_mv", "landing_threshold_codes", "tstep_run_ps",
+                            "tstep_a_ps", "tstep_b_ps", "cpu_char_s", "cpu_train_s", "cpu_lane_run_s",
+                            "cpu_lane_a_s", "cpu_lane_b_s"))
 
 
 def main():
@@ -313,6 +313,10 @@ def main():
     parser.add_argument("--plot", metavar="DIR", help="write the eye plot (--png) from a run folder")
     parser.add_argument("--png", default=str(ROOT / "docs" / "img" / "eye_tt.png"))
     parser.add_argument("--behavioural", action="store_true", help="the stand-in lane (no signoff row)")
+    parser.add_argument("--split", action="store_true",
+                        help="the two segments side by side (segment_plan; about 70 %% of the "
+                             "single run's wall for about 40 %% more ngspice iterations; no signoff "
+                             "row uses it)")
     parser.add_argument("--no-0db", action="store_true",
                         help="no linearity pattern at de-emphasis 0 (no rlm_0db)")
     parser.add_argument("--bench", choices=("lane", "model"), default="lane",

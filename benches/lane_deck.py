@@ -48,7 +48,14 @@ RETRY_STEPS = (2e-12,)       # a run that ngspice stops for a lost step is run a
 OPTRAN = (10e-12, 5e-9)      # step and length of ngspice's transient operating point: every
                              # source held at its t = 0 value, from which the transient starts;
                              # at 20 ps it failed ("Transient op failed, timestep too small") for
-                             # segment B at level 1 (tt) and not for A at level 0
+                             # segment B at level 1 (tt) and not for A at level 0, and failed again
+                             # for B in run LC1's deck ("trouble with node wi"). It costs about
+                             # 1,970 ngspice iterations (35 CPU-s at tt), about 205 a ns once the
+                             # circuit has settled; its end is no steady state: the clock driver
+                             # and the slicers' clock nodes still drift (ck 0.001 V after 3 ns,
+                             # 0.245 after 5, 0.335 after 8) and the thresholds by about 0.1 mV
+                             # a ns, so its length is part of the figures (docs/runs.md,
+                             # "Cheaper lane segments (2026-12-20)")
 OPTRAN_RETRY = (5e-12,)      # an operating point that fails is tried again at these steps, in turn
 
 SUPPLIES = ["vdd_ser", "vdd_drv", "vdd_wck", "vdd_rx"]
@@ -316,7 +323,7 @@ def code_pin_source(port, c, changes, vdd):
 
 def write_deck(folder, name, c, segment, header, netlist, lane_files, probes_taps, vdd, ic=None,
                tstep=TSTEP, optran_step=OPTRAN[0]):
-    """Write deck NAME.sp of one segment (segment_plan) into folder; returns (deck path, data
+    """Write deck NAME.sp of one segment (single_plan, segment_plan) into folder; returns (deck path, data
     path, vector names, tstop, info), times in the segment's own time (its t = 0 is the frame's
     segment['g0']*UI).
 

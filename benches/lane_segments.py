@@ -1,7 +1,15 @@
-"""The lane bench's two segments (benches/lane.py): their plan in the symbol frame
-(segment_plan: segment A and segment B, run side by side) and their join into one run
-(joined_run: the receiver's vectors, the driver pad's and the supply currents, each from the
-segment that owns the time; the slicer decisions of each segment's own window, join_decisions).
+"""The lane bench's segments (benches/lane.py): their plan in the symbol frame and their join
+into one run (joined_run: the receiver's vectors, the driver pad's and the supply currents, each
+from the segment that owns the time; the slicer decisions of each segment's own window,
+join_decisions).
+
+The bench's plan is one segment over the whole frame (single_plan): one ngspice run of 192 UI
+at de-emphasis 0. segment_plan is the plan of two segments side by side (A and B, 128 + 132 UI
+at de-emphasis 0, lane.py --split), which the bench ran up to CI run Z10: B's prefix level and
+48-UI warm-up stand in for the frame's history before it, and that leaves B's symbols about
+1 mV low at the slicer input (run LC2 against LC1 at tt, docs/runs.md, "Cheaper lane segments
+(2026-12-20)"); the two segments cost 40,628 ngspice iterations at tt where the single run costs
+29,115, for about 70 % of its wall.
 """
 
 import re
@@ -14,7 +22,7 @@ from lane_analysis import arrival, decisions
 from ebbquad import spicerun, stimulus as st  # noqa: E402 (lane_deck puts the root on sys.path)
 
 
-TAIL_UI = 8                  # segment B: simulated after the frame's last symbol leaves the
+TAIL_UI = 8                  # the single segment and segment B: simulated after the frame's last symbol leaves the
                              # serialiser: that symbol reaches the slicer input about 4.6 UI
                              # later (0.58 ns at tt) and its decision is read 1.7 UI after its
                              # clock edge (Q_SAMPLE), so the lag search finds 144 symbols to
@@ -122,6 +130,54 @@ def segment_plan(deemph, prbs_symbols=None, zero_db=True):
     return frame, segments
 
 
+def single_plan(deemph, prbs_symbols=None, zero_db=True):
+    """The transistor lane as one segment over the whole frame (sequences); returns (frame info,
+    [segment]) in the form of segment_plan's.
+
+    PREFIX_UI at level 0 from the frame's symbol first_hold - PREFIX_UI (a multiple of 4, so
+    that the quarter-rate clocks, WCK and the mux streams keep the frame's phases), the frame
+    from the linearity pattern (trained de-emphasis) through its last PRBS symbol, then TAIL_UI,
+    its end. With zero_db and a trained de-emphasis other than 0, the tail holds what the
+    serialiser sends after the frame's last symbol when its streams stop (the last four symbols
+    again, twice), the de-emphasis code is set to 0 at the tail's end (a register write,
+    code_changes; its first effect reaches the slicer input about TAIL_UI + 4 UI after the last
+    symbol, whose decision is read by then), then SETTLE_UI at level 0, the linearity pattern
+    again (rlm_0db) and ZERO_DB_TAIL_UI at level 0, its end. With de-emphasis 0 the one
+    pattern serves both RLM figures. The segment dict as segment_plan's; its own symbols are
+    every PRBS symbol of the frame.
+    """
+    lane, neighbour, first, first_hold = sequences(True, prbs_symbols)
+    g0 = first_hold - PREFIX_UI
+    if g0 % 4 or (len(lane) - first_hold) % 4:
+        raise BenchError("the single segment is off the clocks' phases")
+    seg_lane = np.concatenate((np.zeros(PREFIX_UI, np.int8), lane[first_hold:]))
+    seg_nb = np.concatenate((np.zeros(PREFIX_UI, np.int8), neighbour[first_hold:]))
+    changes, zero_hold, tail = [], first_hold if zero_db else None, TAIL_UI
+    if zero_db and deemph != 0:
+        # the streams held at their last bits send the last four symbols again: written out
+        # for TAIL_UI, then the write, the quiet level 0 and the pattern at code 0
+        again = np.tile(lane[-4:], TAIL_UI // 4)
+        t_change = (len(seg_lane) + len(again)) * UI
+        quiet = np.zeros(SETTLE_UI, np.int8)
+        zero_hold = g0 + len(seg_lane) + len(again) + len(quiet)
+        seg_lane = np.concatenate((seg_lane, again, quiet, st.linearity_pattern(HOLD_UI),
+                                   np.zeros(ZERO_DB_TAIL_UI, np.int8)))
+        seg_nb = np.concatenate((seg_nb, np.full(len(again), neighbour[-1], np.int8),
+                                 np.zeros(len(seg_lane) - len(seg_nb) - len(again), np.int8)))
+        changes = [(t_change, 0)]
+        tail = 0
+    tstop_ui = len(seg_lane) + tail
+    if tstop_ui % 4:
+        raise BenchError("the segment's stop time is off the 4 UI grid")
+    segment = {"name": "lane_run", "g0": g0, "lane": seg_lane, "neighbour": seg_nb,
+               "own": (first, len(lane)), "changes": changes,
+               "holds": {"trained": first_hold, "zero_db": zero_hold},
+               "tstop": tstop_ui * UI, "taps": True, "prefix_level": 0}
+    frame = {"first_prbs": first, "first_hold": first_hold, "lane": lane.tolist(),
+             "tstop": (len(lane) + TAIL_UI) * UI, "prbs": True, "split": len(lane)}
+    return frame, [segment]
+
+
 def join_decisions(parts, ui=UI):
     """One list of decisions from the segments' own ones (each a list of decisions, in the
     order of the segments, each restricted to its own window): raises BenchError unless every
@@ -224,7 +280,9 @@ def joined_run(folder, frame, segments, vdd):
             joins[name] = [s + d_rx for s in starts]
         else:
             joins[name] = list(starts)
-    cuts = [first * UI] + [s + d_rx for s in starts] + [np.inf]
+    # the last window ends with the frame (TAIL_UI after its last symbol): what a single
+    # segment runs after it (the 0 dB pattern) is not decided
+    cuts = [first * UI] + [s + d_rx for s in starts] + [frame["tstop"]]
     parts = []
     for n, (tp, wp) in enumerate(pieces):
         part = decisions(tp, wp, vdd, cuts[n], cuts[n + 1])

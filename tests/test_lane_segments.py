@@ -1,6 +1,7 @@
-"""Tests of the lane bench's segments (benches/lane.py): the plan of the two segments, their
-stimulus at t = 0, the register write of the de-emphasis code, and the joining of their
-decisions and waveforms, on signals with known answers."""
+"""Tests of the lane bench's segments (benches/lane.py): the single segment's plan (the bench's)
+and the plan of two segments (--split), their stimulus at t = 0, the register write of the
+de-emphasis code, and the joining of their decisions and waveforms, on signals with known
+answers."""
 
 import importlib.util
 from pathlib import Path
@@ -47,6 +48,72 @@ def test_plan_owns_each_prbs_symbol_once_from_the_frame(deemph):
     # the neighbour: the frame's, quiet over the prefixes
     nb = np.array(lane.sequences(True)[1])
     assert np.array_equal(b["neighbour"][p:], nb[warm:]) and np.all(b["neighbour"][:p] == 0)
+
+
+@pytest.mark.parametrize("deemph", [0, 1, 5])
+def test_single_plan_runs_the_whole_frame_from_the_first_hold(deemph):
+    frame, (run,) = lane.single_plan(deemph)
+    levels = np.array(frame["lane"])
+    first, hold, p = frame["first_prbs"], frame["first_hold"], lane.PREFIX_UI
+    # level 0 over the prefix, then the frame from its first hold to its last symbol; every
+    # PRBS symbol its own
+    assert run["g0"] == hold - p == 32 and np.all(run["lane"][:p] == 0)
+    n = len(levels) - hold
+    assert np.array_equal(run["lane"][p:p + n], levels[hold:])
+    assert run["own"] == (first, len(levels)) and run["own"][1] - run["own"][0] == lane.PRBS_SYMBOLS
+    nb = np.array(lane.sequences(True)[1])
+    assert np.array_equal(run["neighbour"][p:p + n], nb[hold:]) and np.all(run["neighbour"][:p] == 0)
+    assert run["g0"] % 4 == 0 and round(run["tstop"] / UI) % 4 == 0
+    assert run["taps"] and run["prefix_level"] == 0 and run["holds"]["trained"] == hold
+    assert frame["tstop"] == pytest.approx((len(levels) + lane.TAIL_UI) * UI)
+    if deemph == 0:
+        # 192 UI: the frame's symbols from 32 and TAIL_UI; one pattern for both RLM figures
+        assert run["changes"] == [] and run["holds"]["zero_db"] == hold
+        assert len(run["lane"]) == p + n and run["tstop"] == pytest.approx(192 * UI)
+        assert run["g0"] * UI + run["tstop"] == pytest.approx(frame["tstop"])
+    else:
+        # the tail sends the last four symbols twice, the write at its end, SETTLE_UI at 0, the
+        # pattern at code 0 and ZERO_DB_TAIL_UI at 0: 244 UI, no tail after them
+        end = p + n
+        tail = lane.TAIL_UI
+        assert np.array_equal(run["lane"][end:end + tail], np.tile(levels[-4:], 2))
+        (t_change, code), = run["changes"]
+        assert code == 0 and t_change == pytest.approx((end + tail) * UI)
+        local = run["holds"]["zero_db"] - run["g0"]
+        assert local == end + tail + lane.SETTLE_UI
+        assert np.all(run["lane"][end + tail:local] == 0)
+        assert np.array_equal(run["lane"][local:local + 32], lane.st.linearity_pattern(lane.HOLD_UI))
+        assert np.all(run["lane"][local + 32:] == 0) and len(run["lane"]) == local + 32 + lane.ZERO_DB_TAIL_UI
+        assert run["tstop"] == pytest.approx(len(run["lane"]) * UI) == pytest.approx(244 * UI)
+        # the neighbour holds its last level over the tail, then is quiet (RLM measures the driver)
+        assert np.all(run["neighbour"][end:end + tail] == nb[-1]) and np.all(run["neighbour"][end + tail:] == 0)
+        assert len(run["neighbour"]) == len(run["lane"])
+    _, (run,) = lane.single_plan(deemph, zero_db=False)
+    assert run["changes"] == [] and run["holds"]["zero_db"] is None and run["tstop"] == pytest.approx(192 * UI)
+
+
+def test_the_bench_runs_the_single_plan_unless_split(monkeypatch, tmp_path):
+    # run() takes single_plan, and segment_plan with --split: the plan it asks for, by the
+    # segments it hands to simulate
+    asked = []
+
+    def stop(folder, name, reuse, **kw):
+        asked.append(name)
+        raise lane.BenchError("stop")
+
+    monkeypatch.setattr(lane, "simulate", stop)
+    monkeypatch.setattr(lane, "threshold_start", lambda *a: None)
+    monkeypatch.setattr(lane, "read_codes", lambda *a, **k: dict(deck_tests.CODES, deemph=0))
+    for name, value in {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": "analog/tx.sp",
+                        "SIGNOFF_NETLIST": "analog/rx.sp", "SIGNOFF_VDD": "0.7",
+                        "SIGNOFF_CORNER": "tt"}.items():
+        monkeypatch.setenv(name, value)
+    for argv, want in ((["--codes", "x.toml"], ["lane_run"]),
+                       (["--codes", "x.toml", "--split"], ["lane_a", "lane_b"])):
+        asked.clear()
+        monkeypatch.setattr(lane.sys, "argv", ["lane.py"] + argv)
+        assert lane.main() == 1
+        assert sorted(asked) == want
 
 
 def test_plan_puts_the_0db_pattern_after_a_register_write_only_when_needed():
@@ -149,11 +216,25 @@ def test_join_traces_takes_each_vector_from_its_owner():
         lane.join_traces([a, b], {"x": [4e-9]})
 
 
-def write_segments(folder, deemph=0, cut=None, garble=None):
+def write_segments(folder, deemph=0, cut=None, garble=None, plan=None, flip=None):
     """Segment files cut from the ideal lane of the deck tests (its waveforms on the frame's time),
-    as the bench's runs would write them; returns (frame, segment infos, whole run)."""
-    t, w, info, vdd = deck_tests.synthetic_run()
-    frame, segs = lane.segment_plan(deemph, zero_db=False)
+    as the bench's runs would write them; returns (frame, segment infos, whole run). plan:
+    segment_plan (two segments, without the 0 dB pattern) unless given; single_plan's run
+    with the 0 dB pattern past the frame gets the ideal lane's waveforms held at their ends
+    there. flip: (slicer, edge) of a decision made wrong (synthetic_run)."""
+    t, w, info, vdd = deck_tests.synthetic_run(flip=flip)
+    if plan is None:
+        frame, segs = lane.segment_plan(deemph, zero_db=False)
+    else:
+        frame, segs = plan(deemph)
+        end = max(seg["g0"] * UI + seg["tstop"] for seg in segs)
+        if end > t[-1] + 1e-15:
+            extra = np.arange(t[-1] + 1e-12, end + 0.5e-12, 1e-12)
+            w = {name: np.concatenate((v, np.full(extra.size, v[-1]))) for name, v in w.items()}
+            # the clocks go on (synthetic_run's: ck rises 0.5 UI after d_rx = 0.6 ns, every 2 UI)
+            ck = np.where((extra - (0.6e-9 + 0.5 * UI)) % (2 * UI) < UI, vdd, 0.0)
+            w["v(xlane.xrx.ck)"][-extra.size:], w["v(xlane.xrx.ckb)"][-extra.size:] = ck, vdd - ck
+            t = np.concatenate((t, extra))
     names = list(w)
     infos = []
     for n, seg in enumerate(segs):
@@ -189,6 +270,30 @@ def test_joined_run_gives_the_whole_runs_figures(tmp_path):
     # one decision each UI from the first PRBS symbol at the serialiser to the end
     times = np.array([d[0] for d in decided])
     assert np.all(np.abs(np.diff(times) - UI) < 2e-12)
+
+
+@pytest.mark.parametrize("deemph", [0, 2])
+def test_joined_run_of_the_single_segment_gives_the_whole_runs_figures(tmp_path, deemph):
+    # one segment over the frame: the same figures as the ideal whole run; with de-emphasis 2
+    # its data goes on past the frame (the 0 dB pattern), which is not decided or compared
+    frame, infos, (t, w, info, vdd) = write_segments(tmp_path, plan=lane.single_plan, deemph=deemph)
+    assert len(infos) == 1
+    tj, wj, decided, joins = lane.joined_run(tmp_path, frame, infos, vdd)
+    whole, whole_report = lane.analyse_main(t, w, info, vdd, deck_tests.CODES)
+    got, report = lane.analyse_main(tj, wj, frame, vdd, deck_tests.CODES, decided=decided)
+    assert got["symbol_errors"] == 0 and got["symbols"] == lane.PRBS_SYMBOLS == whole["symbols"]
+    for key in ("subeye_height_mv", "subeye_width_ui", "energy_pj_bit", "rlm_trained"):
+        assert got[key] == pytest.approx(whole[key], rel=1e-9, abs=1e-9)
+    assert report["lag"] == whole_report["lag"]
+    assert joins == {name: [] for name in w}
+    times = np.array([d[0] for d in decided])
+    assert times[0] >= frame["first_prbs"] * UI and times[-1] < frame["tstop"]
+    assert np.all(np.abs(np.diff(times) - UI) < 2e-12)
+    # an error in the run is counted
+    frame, infos, (t, w, info, vdd) = write_segments(tmp_path, plan=lane.single_plan, deemph=deemph, flip=(1, 40))
+    tj, wj, decided, _ = lane.joined_run(tmp_path, frame, infos, vdd)
+    got, _ = lane.analyse_main(tj, wj, frame, vdd, deck_tests.CODES, decided=decided)
+    assert got["symbol_errors"] == 1 and got["symbols"] == lane.PRBS_SYMBOLS
 
 
 def test_joined_run_counts_an_error_in_either_segment(tmp_path):
