@@ -34,13 +34,13 @@ into SIGNOFF_DIR, runs ngspice there (one thread), and prints its figures as `na
     landing_pi_ps, _pi_codes, _threshold_mv, _threshold_codes  the trained codes against the
                       transistor eye's centres, the worst clock and slicer (benches/lane_landing.py)
     char_*            the characterisation's own figures (model/characterise/)
-    tstep_run_ps      the largest transient step that the run used (RETRY_STEPS); with --split
-                      tstep_a_ps, tstep_b_ps, one a segment
+    tstep_run_ps      the largest transient step that the run used (RETRY_STEPS); on the plan
+                      split tstep_a_ps, tstep_b_ps, one a segment
     cpu_char_s, cpu_train_s, cpu_lane_run_s  CPU seconds of the characterisation, the
                       training (this process and its children) and of the transistor lane's
                       ngspice run (its user + system time, os.wait4, its operating point among
-                      it; not ngspice's "Total analysis time", which is elapsed time); with
-                      --split cpu_lane_a_s, cpu_lane_b_s, one a segment
+                      it; not ngspice's "Total analysis time", which is elapsed time); on the
+                      plan split cpu_lane_a_s, cpu_lane_b_s, one a segment
 
 The codes: the specification's loop, block benches at this corner -> model -> the RTL's
 training on the model -> codes -> the transistor lane -> model against transistors. The blocks
@@ -80,30 +80,36 @@ The neighbour DQ idles at level 0 up to symbol 71 (so that RLM measures the driv
 crosstalk) and runs PRBS7 from the seed "neighbour" with the lane's PRBS. The model's comparison
 (agreement) runs on the frame's symbols.
 
-The transistor lane runs as one ngspice run (single_plan; one thread) from an operating point:
-the supplies at vdd from t = 0, every source at its t = 0 value (the clocks in their steady
-state, the streams at level 0), ngspice's transient operating point (OPTRAN: the circuit with
-its sources held, 5 ns in steps of 10 ps; the Newton operating point of the whole lane fails),
-the ladder's taps and the thresholds started there from the threshold path's own operating
-point (lane_vth, .ic: their hold capacitors settle over tens of ns). The run starts at the
-frame's symbol 32 (a multiple of 4, so that the quarter-rate clocks, WCK and the mux streams
-keep the frame's phases) and holds level 0 PREFIX_UI (8 UI) before the frame's symbol 40: the
-linearity pattern at the trained codes, the 144 PRBS symbols and TAIL_UI (8) more, its end:
-192 UI. When the training left a de-emphasis code other than 0, the tail sends the last four
-symbols again (what the serialiser's streams send when they stop), the code is set to 0 at its
-end through the code pins' 100 ohm sources with 25 ps edges (a register write; its first
-effect reaches the slicer input about 12 UI after the last symbol, whose decision is read by
-then), then SETTLE_UI (16) at level 0, the linearity pattern again for rlm_0db and
-ZERO_DB_TAIL_UI (4) at level 0: 244 UI. With code 0 trained the one pattern gives both RLM
-figures.
-Up to CI run Z10 the lane ran as two segments side by side (segment_plan, --split): A from the
-same start through PRBS symbol split - 1 and 8 UI of run-out, B from a prefix level and 48 UI
-of warm-up before its own symbols split .. 215 (128 + 132 UI at de-emphasis 0, split 148). The
-split repeats the prefix, the warm-up, the run-out and an operating point: 40,628 ngspice
+The transistor lane runs on one of two plans, PLAN below (--plan): single, one ngspice run over
+the whole frame, or split, two segments of it side by side. Each ngspice run (one thread)
+starts from an operating point: the supplies at vdd from t = 0, every source at its t = 0 value
+(the clocks in their steady state, the streams at the run's first level), ngspice's transient
+operating point (OPTRAN: the circuit with its sources held, 5 ns in steps of 10 ps; the Newton
+operating point of the whole lane fails), the ladder's taps and the thresholds started there
+from the threshold path's own operating point (lane_vth, .ic: their hold capacitors settle
+over tens of ns). Each run starts at a frame symbol that is a multiple of 4, so that the
+quarter-rate clocks, WCK and the mux streams keep the frame's phases, and holds its first level
+PREFIX_UI (8 UI) before its frame symbols begin.
+    single (single_plan): level 0, then the frame from symbol 40: the linearity pattern at the
+       trained codes, the 144 PRBS symbols and TAIL_UI (8) more, its end: 192 UI. When the
+       training left a de-emphasis code other than 0, the tail sends the last four symbols
+       again (what the serialiser's streams send when they stop), the code is set to 0 at its
+       end through the code pins' 100 ohm sources with 25 ps edges (a register write; its first
+       effect reaches the slicer input about 12 UI after the last symbol, whose decision is
+       read by then), then SETTLE_UI (16) at level 0, the linearity pattern again for rlm_0db
+       and ZERO_DB_TAIL_UI (4) at level 0: 244 UI. With code 0 trained the one pattern gives
+       both RLM figures.
+    split (segment_plan, the only plan up to CI run Z10): segment A from the same start through
+       PRBS symbol split - 1 and RUNOUT_UI (8) more (then the 0 dB write and pattern, or
+       A_TAIL_UI), B from the level nearest the mean of the 64 frame symbols before its
+       warm-up, WARMUP_UI (48) frame symbols and its own symbols split .. 215 with TAIL_UI;
+       split balances the two: 128 + 132 UI at de-emphasis 0 (split 148), 152 + 156 at other
+       codes (split 124).
+The split repeats the prefix, the warm-up, the run-out and an operating point: 40,628 ngspice
 iterations at tt against the single run's 29,115 (-28 %), for about 70 % of its wall; and B's
-prefix level stands for a history whose channel tail it does not carry, so that B's symbols sat
-about 1 mV low at the slicer input: at tt the single run's smallest sub-eye is 1.09 mV higher
-(74.33 against 73.24 mV, runs LC2 and LC1 on the same codes, docs/runs.md, "Cheaper lane
+prefix level stands for a history whose channel tail it does not carry, so that B's symbols sit
+about 1 mV low at the slicer input: the single run's smallest sub-eye is 1.09 / 0 / 1.03 mV
+higher at tt / ss / ff on the same codes (runs LC1 .. LC8 of docs/runs.md, "Cheaper lane
 segments (2026-12-20)").
 The bench's clock, WCK, stream and neighbour sources are B sources of the time alone
 (V = pwl(time, ...), source_lines) behind their 100 ohm, each with the same trapezoids as a
@@ -113,22 +119,23 @@ it back over four steps, and the bench's corners fall at 0, 12.5, 25, 50, 75 and
 every UI; without breakpoints the step follows the truncation error alone. On segment B's
 first 4 ns at tt (C3L1, C3L4): 1,088 time points against 1,593 and 4,378 transient
 iterations against 5,818; v(slin) within 1.0 mV (0.24 mV rms), ck's edges within 0.3 ps.
-Where the run's CPU goes (LC1, LC2 at tt): about 93 % of the accepted time points at the 4 ps
-largest step (the steps shrink by truncation error at the edges, spread over the UI), 3.9
-Newton iterations a time point, 88 % of ngspice's time in the devices' load; the transient
-operating point about 1,970 iterations (35 CPU-s) of a run, about 205 of them a ns of its 5 ns
-once the circuit has settled (10 ps steps, 2 iterations each).
+Where the single run's CPU goes (runs LC6 .. LC8): 25,420 .. 31,695 Newton iterations (tt
+29,115, 463 CPU-s), about 4 a time point; 67 % (tt, ff) and 92 % (ss) of the 6,076 .. 6,833
+accepted time points at the 4 ps largest step, the others shortened by the truncation error
+at the edges; 88 % of ngspice's time in the devices' load; the transient operating point
+about 1,970 iterations (36 CPU-s at tt), about 205 of them a ns of its 5 ns once the circuit
+has settled (10 ps steps, 2 iterations each).
 Last results: see docs/runs.md, "Cheaper lane segments (2026-12-20)" (runs LC1 .. LC8).
-The analysis (joined_run) reads the run's receiver vectors, driver pad and supply currents and
-its slicer decisions from the clock edges from the frame's first PRBS symbol to the frame's end
-(TAIL_UI after its last symbol; the 0 dB pattern after it is not decided), which must hold one
-decision a UI (join_decisions: a symbol missing or decided twice fails); the lag search, the
-errors, the sub-eyes, the RLM and the energy then run over it. With --split it joins the two
-segments: the receiver's vectors at the time B's first own symbol reaches the slicer input,
-v(pad_tx) when it reaches the driver pad (the arrivals measured in A) and the supply currents
-as it leaves the serialiser, and each segment's decisions from the clock edges in its own
-window. The energy is counted over the compared symbols as they leave the serialiser (the
-frame's 72 .. 72 + symbols).
+The analysis (joined_run) reads the receiver's vectors, the driver pad and the supply currents
+and the slicer decisions from the clock edges from the frame's first PRBS symbol to the frame's
+end (TAIL_UI after its last symbol; the single run's 0 dB pattern after it is not decided),
+which must hold one decision a UI (join_decisions: a symbol missing or decided twice fails);
+the lag search, the errors, the sub-eyes, the RLM and the energy then run over it. On the plan
+split it joins the two segments: the receiver's vectors at the time B's first own symbol
+reaches the slicer input, v(pad_tx) when it reaches the driver pad (the arrivals measured in A)
+and the supply currents as it leaves the serialiser, and each segment's decisions from the
+clock edges in its own window. The energy is counted over the compared symbols as they leave
+the serialiser (the frame's 72 .. 72 + symbols).
 
 The bench's code: this file runs it (run, main); lane_deck.py holds the inputs, the stimulus
 and the decks, lane_segments.py the segments' plans and their join, lane_analysis.py the
@@ -143,8 +150,8 @@ Options (not used by signoff):
                    writes build/plots/eye_C.png, make plots docs/img/eye_C.png)
     --behavioural  use the stand-in lane of benches/behavioural/ (for developing this script;
                    no signoff row uses it)
-    --split        the two segments side by side (segment_plan, the plan up to CI run Z10):
-                   about 70 % of the single run's wall for about 40 % more ngspice iterations
+    --plan P       single or split (PLAN, the bench's, unless given): split costs about 40 %
+                   more ngspice iterations for about 70 % of the single run's wall
     --no-0db       no linearity pattern at de-emphasis 0 (prints no rlm_0db)
     --reuse        analyse the data already in SIGNOFF_DIR (a run of this script there) again
     --codes TOML   the transistor lane on the codes of a file (read_codes), no characterisation
@@ -184,6 +191,13 @@ from lane_model import (  # noqa: E402, F401
     agreement)
 from ebbquad import codes, measure, spicerun, stimulus as st  # noqa: E402, F401
 
+
+# The transistor lane's plans (lane_segments.py) and the bench's: "split", the two segments side
+# by side, was the only plan up to CI run Z10; "single", one run over the frame, costs 28 % fewer
+# ngspice iterations and moves the smallest sub-eye by what the split got wrong (+1.09 / 0 /
+# +1.03 mV at tt / ss / ff, runs LC1 .. LC8 of docs/runs.md, "Cheaper lane segments (2026-12-20)")
+PLANS = {"single": single_plan, "split": segment_plan}
+PLAN = "split"
 
 # ------------------------------------------------------------------------------------ main
 
@@ -242,11 +256,10 @@ def run(args):
         progress(folder, f"trained codes: level {c['msb']}/{c['lsb']}, de-emphasis {c['deemph']}, "
                          f"PI {c['pi']}, peaking {c['peaking']}")
     ic = None if args.behavioural else threshold_start(folder, c, header, netlist)
-    # the single segment (single_plan), or with --split the two segments side by side, one
+    # the plan's runs (PLANS): the single segment, or the two segments side by side, one
     # ngspice thread each
     from concurrent.futures import ThreadPoolExecutor
-    plan = segment_plan if args.split else single_plan
-    frame, segments = plan(c["deemph"], zero_db=not args.no_0db)
+    frame, segments = PLANS[args.plan](c["deemph"], zero_db=not args.no_0db)
     common = dict(c=c, header=header, netlist=netlist, lane_files=files, vdd=vdd, ic=ic)
     progress(folder, f"the transistor lane: {len(segments)} ngspice run{'s side by side' if len(segments) > 1 else ''} "
                      "(most of the run)")
@@ -313,10 +326,10 @@ def main():
     parser.add_argument("--plot", metavar="DIR", help="write the eye plot (--png) from a run folder")
     parser.add_argument("--png", default=str(ROOT / "docs" / "img" / "eye_tt.png"))
     parser.add_argument("--behavioural", action="store_true", help="the stand-in lane (no signoff row)")
-    parser.add_argument("--split", action="store_true",
-                        help="the two segments side by side (segment_plan; about 70 %% of the "
-                             "single run's wall for about 40 %% more ngspice iterations; no signoff "
-                             "row uses it)")
+    parser.add_argument("--plan", choices=sorted(PLANS), default=PLAN,
+                        help=f"the transistor lane's plan (default {PLAN}): single, one ngspice run "
+                             "over the frame; split, two segments side by side (about 40 %% more "
+                             "ngspice iterations for about 70 %% of the wall)")
     parser.add_argument("--no-0db", action="store_true",
                         help="no linearity pattern at de-emphasis 0 (no rlm_0db)")
     parser.add_argument("--bench", choices=("lane", "model"), default="lane",

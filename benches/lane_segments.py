@@ -1,15 +1,14 @@
-"""The lane bench's segments (benches/lane.py): their plan in the symbol frame and their join
+"""The lane bench's segments (benches/lane.py): their plans in the symbol frame and their join
 into one run (joined_run: the receiver's vectors, the driver pad's and the supply currents, each
 from the segment that owns the time; the slicer decisions of each segment's own window,
 join_decisions).
 
-The bench's plan is one segment over the whole frame (single_plan): one ngspice run of 192 UI
-at de-emphasis 0. segment_plan is the plan of two segments side by side (A and B, 128 + 132 UI
-at de-emphasis 0, lane.py --split), which the bench ran up to CI run Z10: B's prefix level and
-48-UI warm-up stand in for the frame's history before it, and that leaves B's symbols about
-1 mV low at the slicer input (run LC2 against LC1 at tt, docs/runs.md, "Cheaper lane segments
-(2026-12-20)"); the two segments cost 40,628 ngspice iterations at tt where the single run costs
-29,115, for about 70 % of its wall.
+Two plans (lane.py's PLANS, --plan): single_plan, one segment over the whole frame (192 UI at
+de-emphasis 0), and segment_plan, two segments side by side (A and B, 128 + 132 UI at
+de-emphasis 0), the only plan up to CI run Z10. B's prefix level and 48-UI warm-up stand in for
+the frame's history before it, and that leaves B's symbols about 1 mV low at the slicer input
+(runs LC1 .. LC8 of docs/runs.md, "Cheaper lane segments (2026-12-20)"); the two segments cost
+40,628 ngspice iterations at tt where the single run costs 29,115, for about 70 % of its wall.
 """
 
 import re

@@ -1,5 +1,5 @@
-"""Tests of the lane bench's segments (benches/lane.py): the single segment's plan (the bench's)
-and the plan of two segments (--split), their stimulus at t = 0, the register write of the
+"""Tests of the lane bench's segments (benches/lane.py): the plans of one segment over the frame
+and of two segments side by side, their stimulus at t = 0, the register write of the
 de-emphasis code, and the joining of their decisions and waveforms, on signals with known
 answers."""
 
@@ -92,9 +92,9 @@ def test_single_plan_runs_the_whole_frame_from_the_first_hold(deemph):
     assert run["changes"] == [] and run["holds"]["zero_db"] is None and run["tstop"] == pytest.approx(192 * UI)
 
 
-def test_the_bench_runs_the_single_plan_unless_split(monkeypatch, tmp_path):
-    # run() takes single_plan, and segment_plan with --split: the plan it asks for, by the
-    # segments it hands to simulate
+def test_the_bench_runs_the_plan_it_is_given(monkeypatch, tmp_path):
+    # run() takes PLANS[--plan], PLAN unless given: the plan it asks for, by the segments it
+    # hands to simulate
     asked = []
 
     def stop(folder, name, reuse, **kw):
@@ -108,10 +108,12 @@ def test_the_bench_runs_the_single_plan_unless_split(monkeypatch, tmp_path):
                         "SIGNOFF_NETLIST": "analog/rx.sp", "SIGNOFF_VDD": "0.7",
                         "SIGNOFF_CORNER": "tt"}.items():
         monkeypatch.setenv(name, value)
-    for argv, want in ((["--codes", "x.toml"], ["lane_run"]),
-                       (["--codes", "x.toml", "--split"], ["lane_a", "lane_b"])):
+    runs = {"single": ["lane_run"], "split": ["lane_a", "lane_b"]}
+    assert lane.PLANS == {"single": lane.single_plan, "split": lane.segment_plan} and lane.PLAN in runs
+    for argv, want in (([], runs[lane.PLAN]), (["--plan", "single"], runs["single"]),
+                       (["--plan", "split"], runs["split"])):
         asked.clear()
-        monkeypatch.setattr(lane.sys, "argv", ["lane.py"] + argv)
+        monkeypatch.setattr(lane.sys, "argv", ["lane.py", "--codes", "x.toml"] + argv)
         assert lane.main() == 1
         assert sorted(asked) == want
 
