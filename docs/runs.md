@@ -2103,3 +2103,142 @@ it is evaluated at); not changed here.
 | run | command | figures |
 |---|---|---|
 | Z10 | `d=$(mktemp -d) && git clone . $d/c && cd $d/c && /usr/bin/time -v bash .ci/run` on commit ca03777 (Z9's code with flow/run.py's shared set-up, docs and the wording of signoff/pending) | exit 0, SIGNOFF OPEN: spec 35 of 40 items in 1,892 s, faults 4 of 4 in 284 s, 794 tests passed in 381 s; **wall 36:55, 12,617.5 CPU-s (user 12,155.1 + system 462.4): 210.3 CPU-minutes**, against the budget of 150: not met (docs/runs.md above, each bench's CPU in Z9 and MC_tt) |
+
+## Cheaper lane segments (2026-12-20)
+Where the transistor lane's CPU goes and what it costs to run it as two segments. The
+reference is the lane bench on commit de760c0 (CI run Z10's code): its two segments took 695 ..
+840 CPU-s a corner in CI run Z9. Each run below is `/usr/bin/time -v signoff sim
+signoff/ebb_quad.toml lane --corner C --out build/sim/ID` in this change's worktree unless
+named, LC1 and LC4 on commit de760c0, LC5 .. LC8 on this change's code (commit 5c6d3c5,
+comments changed since); the runs by hand are ngspice on a run folder's decks (written by the bench's own
+write_deck from scratch scripts in build/lc/, not committed), analysed again by the bench's code
+(`benches/lane.py --reuse` with the characterisation and the training read from the folder's
+params.json and train.json instead of run again). CPU is user + system time of
+`/usr/bin/time -v` (children included) or, for one ngspice run, its own user + system time
+(os.wait4); the machine was shared with other runs (load averages as given), so ngspice's
+Newton iterations and time points are the load-free measure. Every run trained the same codes
+at its corner (tt: level 2/3, de-emphasis 0, PI 63, peaking 1; ss: 2/4, 0, 29, 0; ff: 2/3, 0,
+63, 0), those of IL_* and Z9.
+
+### Where the two segments' CPU goes (LC1 at tt, ngspice's `rusage all`)
+| | segment A (128 UI, 16 ns) | segment B (132 UI, 16.5 ns) |
+|---|---|---|
+| CPU (os.wait4) | 317.7 s | 325.1 s |
+| Newton iterations: all / transient | 19,457 / 17,475 | 21,171 / 19,201 |
+| the transient operating point (optran, 5 ns at 10 ps) | 1,982 iterations, about 35 s | 1,970, about 35 s |
+| accepted / rejected time points | 4,313 / 226 | 4,621 / 349 |
+| of them at the 4 ps largest step | 3,225 (75 %); 4,000 is the floor that the step sets | 2,878 (62 %) |
+| iterations a time point | 3.9 | 3.9 |
+| ngspice's time (elapsed): load / factor / solve / truncation | 282.4 / 14.6 / 4.1 / 9.4 s of 320.5 | about the same shares |
+| circuit equations | 9,101 (61,256 non-zeroes with KLU's fill-in) | the same |
+The steps are held at the 4 ps largest step (TSTEP) but where the truncation error shrinks
+them at the edges, which are spread over the UI (slightly more within 15 ps of a UI's start);
+the devices' load is 88 % of the time; the linear solver, the truncation and the output are
+the rest. So a segment's cost is its length times about 1,100 to 1,200 iterations a ns, and
+the transient operating point about 10 % of it. The split into two segments side by side
+repeats what both need: B's prefix (8 UI) and warm-up (48 UI), A's run-out (8 UI) and tail
+(4 UI), and one operating point: 68 of the 260 UI that the two run at de-emphasis 0, for the
+frame's 192 UI of one run.
+
+### Runs
+| run | command | CPU, wall, load | ngspice | figures |
+|---|---|---|---|---|
+| LC1 | `... lane --corner tt --out build/sim/LC1_tt` (two segments) | 908.8 CPU-s (user 897.3 + system 11.5; the training 75.7 of it, with a Verilator build of its own: the shared binary was built during its characterisation), 7:35; load 1.7 to 10.5 | A 317.7 + B 325.1 CPU-s, 19,457 + 21,171 = 40,628 iterations | 0 errors of 144; subeye 73.2376 mV, 0.452837 UI; rlm 0.960642 / 0.960876; energy 0.906378 pJ/bit; agree 13.5466 / 7.29115 %; landing -8.43637 ps (-2.15971 codes), 9.95812 mV (3.8581 codes): IL_tt's and Z9's |
+| LC4 | `... lane --corner ss --out build/sim/LC4_ss` (two segments) | 808.1 CPU-s (802.0 + 6.0), 6:54; load 6 to 7 | A 310.6 + B 320.7 CPU-s, 17,418 + 18,203 = 35,621 iterations | 0 of 144; subeye 58.2189 mV, 0.217268 UI; rlm 0.988413 / 0.988557; energy 0.661922; agree 1.40442 / 6.11351; landing -12.7864 ps (-3.27332), 13.684 mV (5.57746): Z9's |
+| LC5 | `signoff sim build/lc/split.toml lane --corner ff --out build/sim/LC5_ff`, a private configuration equal to signoff/ebb_quad.toml but for the lane's command, `python3 benches/lane.py --split` (commit 5c6d3c5's option for the two segments, now `--plan split`) | 1,026.0 CPU-s (1,019.3 + 6.7), 8:33; load 4.4 to 6.8 | A 380.2 + B 412.0 CPU-s, 20,997 + 23,212 = 44,209 iterations | 0 of 144; subeye 82.5056 mV, 0.533647 UI; rlm 0.931089 / 0.931336; energy 1.25206; agree 4.98346 / 3.01316; landing -15.7522 ps (-4.03256), 7.96736 mV (2.93988): IL_ff's and Z9's |
+| LC2 | by hand: one run over the whole frame (the frame's symbols 32 .. 215, 8 UI of prefix at level 0 and TAIL_UI: 192 UI, 24 ns) on LC1's codes and threshold start, then LC1's analysis on it | 499.4 CPU-s, 8:22; load 1.4 to 6.4 | 29,115 iterations (27,133 transient), 6,623 accepted and 388 rejected time points | the figures of LC6 to the digit; its deck equal to the one that this change's bench writes (`lane_run.sp`) |
+| LC16 | this change's analysis on the two segments (`benches/lane.py --reuse --split` on commit 5c6d3c5 and `--reuse --plan split` on the last commit, the characterisation and training read from the folder) on a copy of LC1's run folder, and on the single run (`--reuse --plan single`) on LC2's | a few CPU-s each | - | every figure LC1's and LC2's to the digit (the decisions' window now ends with the frame: the same decisions) |
+| LC3 | by hand: LC1's two decks with `.options reltol=2e-3` side by side, LC1's analysis on them | 313.7 + 339.8 CPU-s, 5:42; load 5.6 to 7.9 | 17,686 + 18,725 = 36,411 iterations (-10.4 %), 4,081 + 4,244 accepted, 79 + 118 rejected | subeye 73.4501 mV (+0.21), 0.453682 UI (+0.0008); agree 13.2181 / 7.10297; rlm 0.960641 / 0.960871; energy 0.906437; landing_pi **-14.9635 ps** (-6.5: ckb's low sub-eye centre moved from 74.95 to 55.66 ps), landing threshold 9.67303 mV (-0.29), 3.74764 codes (-0.11) |
+| LC6 | `... lane --corner tt --out build/sim/LC6_tt` (this change: one run) | 697.5 CPU-s (691.3 + 6.2), 9:25; load 3.9 to 6.1 | 463.0 CPU-s, 29,115 iterations (LC2's: the same deck) | LC2's to the digit; see the table below |
+| LC7 | `... lane --corner ss --out build/sim/LC7_ss` | 578.4 CPU-s (572.9 + 5.5), 8:03; load 3.9 to 6.1 | 403.6 CPU-s, 25,420 iterations (23,459 transient), 6,076 accepted and 116 rejected time points | see the table below |
+| LC8 | `... lane --corner ff --out build/sim/LC8_ff` | 611.0 CPU-s (605.6 + 5.4), 8:43; load 4.7 to 6.1 | 445.1 CPU-s, 31,695 iterations (29,563 transient), 6,833 accepted and 566 rejected time points | see the table below |
+| LC17 | `... lane --corner tt --out build/sim/LC17_tt` on the last commit (PLAN split) | 752.5 CPU-s (747.5 + 5.0), 6:17; load 3.0 to 6.5 | A 299.2 + B 311.8 CPU-s, 19,457 + 21,171 iterations (LC1's) | every printed figure LC1's to the digit, the characterisation's among them |
+| LC9 .. LC12 | by hand: LC1's deck of segment B (level 1) to 500 ps of transient, its operating point (optran) at 10 ps for 5 ns (as the bench), 3 ns and 8 ns, and at 20 ps for 5 ns | 43.2, 37.5, 60.2 and 41.8 CPU-s | 2,444, 2,041, 3,099 iterations (the optran 1,970, 1,561, 2,619 of them; the transient's 474 to 480); at 20 ps "Transient op failed, timestep too small ... trouble with node wi" after 2,406 iterations | the operating point at 5 ns is no steady state: against 8 ns the slicers' clock nodes (ckn) 0.690 against 0.407 V, ck 0.245 against 0.335 V (0.001 V at 3 ns), the thresholds 0.36 .. 0.47 mV apart (0.19 .. 0.27 mV at 3 ns), the equaliser's nodes up to 4.4 mV |
+| LC13 .. LC15 | by hand: the first 6 ns of LC1's deck of segment B as it is, with `reltol=2e-3`, and with `vntol=1e-5 abstol=1e-10` | 149.3, 129.9, 159.1 CPU-s (one after the other, load 5 to 8) | 6,770, 6,060 and 6,564 transient iterations; 1,644, 1,539 and 1,643 accepted and 149, 60 and 133 rejected time points | against the first: v(slin) within 1.46 mV (0.22 mV rms) and 0.91 mV (0.09 rms) after 1 ns, v(pad_tx) within 6.0 and 1.9 mV, ck within 11.6 and 11.1 mV, the thresholds within 25 and 16 uV |
+
+### The figures: two segments (LC1, LC4, LC5) against one run (LC6, LC7, LC8)
+| figure | tt: two segments, one run (difference) | ss: two segments, one run (difference) | ff: two segments, one run (difference) | tolerance |
+|---|---|---|---|---|
+| errors of 144 | 0, 0 (+0) | 0, 0 (+0) | 0, 0 (+0) | the same |
+| subeye_height_mv | **73.2376, 74.3263 (+1.089)** | 58.2189, 58.2189 (+0) | **82.5056, 83.5312 (+1.026)** | 0.3 |
+| subeye_width_ui | 0.452837, 0.452733 (-0.000104) | 0.217268, 0.220051 (+0.002783) | 0.533647, 0.533347 (-0.0003) | 0.005 |
+| rlm_trained | 0.960642, 0.960642 (+0) | 0.988413, 0.988413 (+0) | 0.931089, 0.931089 (+0) | 0.002 |
+| rlm_0db | 0.960876, 0.960876 (+0) | 0.988557, 0.988557 (+0) | 0.931336, 0.931336 (+0) | 0.002 |
+| energy_pj_bit | 0.906378, 0.906491 (+0.012 %) | 0.661922, 0.661938 (+0.002 %) | 1.252060, 1.252020 (-0.003 %) | 0.5 % |
+| agree_height_pct | **13.5466, 11.8834 (-1.663)** | 1.4044, 1.4044 (+0) | **4.9835, 3.6945 (-1.289)** | 0.5 |
+| agree_width_pct | 7.2912, 7.3060 (+0.0148) | 6.1135, 5.7991 (-0.3145) | 3.0132, 3.0518 (+0.03864) | 0.5 |
+| landing_pi_ps | -8.4364, -8.5229 (-0.08648) | **-12.7864, -12.4628 (+0.3236)** | -15.7522, -15.8209 (-0.0687) | 0.3 |
+| landing_pi_codes | -2.1597, -2.1818 (-0.02214) | -3.2733, -3.1905 (+0.08284) | -4.0326, -4.0502 (-0.0176) | 0.1 |
+| landing_threshold_mv | 9.9581, 10.1318 (+0.1737) | 13.6840, 13.4905 (-0.1935) | 7.9674, 8.0442 (+0.07686) | 0.3 |
+| landing_threshold_codes | 3.8581, 3.9255 (+0.06744) | 5.5775, 5.4993 (-0.07814) | 2.9399, 2.9684 (+0.02847) | 0.1 |
+In bold, a difference beyond the brief's tolerance. Only the sub-eyes that the split ran in
+segment B move: at tt and ff the smallest sub-eye (ck's low one at tt) rises by 1.09 and 1.03
+mV and agree_height falls by 1.7 and 1.3 points with it (the model's eye, 83.16 and 86.62 mV,
+is the same); at ss the smallest sub-eye lies in segment A's symbols and keeps its height to
+the digit, and its width, the agreement and landing move by the segments' other sub-eyes
+(landing_pi by 0.32 ps, 0.08 code). The RLM figures, from the linearity pattern that both plans
+run from the same start, are equal to the digit; the energy within 0.012 %.
+
+### Cost, two segments against one run
+| corner | runs | the lane's ngspice iterations | its ngspice CPU | the bench's CPU | the bench's wall |
+|---|---|---|---|---|---|
+| tt | LC1, LC6 | 40,628 to 29,115 (-28.3 %) | 642.8 to 463.0 s (-28.0 %) | 908.8 to 697.5 s (LC1's training built its own Verilator binary, about 55 s) | 7:35 to 9:25 |
+| ss | LC4, LC7 | 35,621 to 25,420 (-28.6 %) | 631.3 to 403.6 s (-36.1 %) | 808.1 to 578.4 s | 6:54 to 8:03 |
+| ff | LC5, LC8 | 44,209 to 31,695 (-28.3 %) | 792.3 to 445.1 s (-43.8 %) | 1,026.0 to 611.0 s | 8:33 to 8:43 |
+The iterations are the load-free measure: -28 % at each corner, the 68 UI and the operating
+point that the split repeated. The CPU fell by 24 to 44 %: 15.0 to 17.9 ms an iteration with
+two runs side by side (LC1, LC4, LC5 and LC17, whose segments took 611.0 CPU-s at tt at a load
+of 3 to 6.5), 14.0 to 15.9 with one, at loads of 3 to 7 either way. So CI's three lanes on the
+plan single should save at least the iterations' share of Z9's 2,300 CPU-s of segments, about
+11 CPU-minutes. The wall is that of one run instead of the longer of two: 8 to 9.5 minutes a
+lane bench on this machine at loads of 4 to 6 (at least 2 free cores), under the 13 minutes
+allowed with 3 free cores; the lane stays CI's longest chain (its part in a whole CI's 25
+minutes not measured here).
+
+### What changed
+The lane bench can run the transistor lane as one ngspice run over the whole frame
+(benches/lane_segments.py, single_plan): from the frame's symbol 32, 8 UI at level 0 after the
+transient operating point, the linearity pattern, the 144 PRBS symbols and TAIL_UI, 192 UI at
+de-emphasis 0; with another trained de-emphasis code the register write to code 0, the settling
+and the pattern again follow the frame's tail in the same run (244 UI), where segment A had them
+after its run-out. The analysis decides the slicers from the frame's first PRBS symbol to the
+frame's end (TAIL_UI after its last symbol), where segment B's data ended before, so that the
+0 dB pattern after the frame is not decided (joined_run; on the two segments the same decisions,
+LC16). The plan is benches/lane.py's PLAN, or `--plan single|split` for a run by hand; PLAN is
+"split", the two segments of CI run Z10, so that the bench prints Z10's figures, since the single
+run moves two of them beyond this change's acceptance (below). Setting PLAN to "single" is the
+whole of the switch: runs LC6 .. LC8 are what the bench then gives (commit 5c6d3c5, where the
+single run was the default and `--split` chose the two segments; the plans and the analysis are
+the same code as now). On the plan single the bench prints tstep_run_ps and cpu_lane_run_s in
+place of tstep_a_ps, tstep_b_ps, cpu_lane_a_s and cpu_lane_b_s.
+
+### Not met, and why
+The acceptance set for this change, the two segments' figures within 0.3 mV of sub-eye height,
+0.5 points of agreement and 0.3 ps of landing, is not met by the single run: at tt and ff the
+smallest sub-eye rises by 1.09 and 1.03 mV and agree_height falls by 1.66 and 1.29 points, at
+ss landing_pi moves by 0.32 ps (0.08 code, within its 0.1). The figures move by what the split
+got wrong. Segment B starts from a prefix level (1 at tt) held 8 UI and 48 UI of the frame's
+symbols; the channel's tail of the history before them, which the prefix level stands for, is
+about 1 mV at the slicer input (the segment plan's own estimate, benches/lane_segments.py), and
+B's own symbols carry it: the split's smallest sub-eye was 1.09 mV too low at tt and 1.03 mV
+at ff (run Q6 of "Cost of CI, second cut" found v(slin) 0.63 mV low just after the join and
+0.24 mV at the end, on the equaliser of that date). The single run is the frame as one run
+from one operating point; the split was an approximation bought for wall. A change of the plan
+can hold the split's figures only to the split's own error, about 1 mV of height: whether the
+single run's figures replace the split's is the project's decision, not this change's.
+
+### Tried and not kept
+- `.options reltol=2e-3` (LC3, LC14): 10.4 % fewer iterations on the two segments, the
+  sub-eyes within 0.21 mV and 0.0008 UI, but landing_pi moved by 6.5 ps: ckb's low sub-eye is
+  flat enough that its centre (measure.subeyes' centre_t) jumps 19 ps with a change of the
+  waveform well under a mV. So every change of the numerics (tolerances, the step, the
+  operating point) moves landing_pi by chance; the single run moved it by 0.09 ps at tt.
+- `vntol=1e-5 abstol=1e-10` (LC15): 3 % fewer iterations; not worth a run of the whole lane.
+- The transient operating point: at 20 ps it fails (LC12, as in Q4); shorter (3 ns, LC10)
+  saves about 410 iterations of a run's 29,115 (1.4 %) but moves the thresholds by about
+  0.27 mV (0.1 code, the landing_threshold tolerance), since the operating point at 5 ns is a
+  moment of a slow drift of the clock driver and the slicers' clock nodes (LC9 against LC11),
+  not a steady state. Its step and length stay.
+- Not tried, for the record's reasons: a largest step above 4 ps (the step bounds 75 % of the
+  time points, and 5 ps moved the sub-eyes by up to 1.5 mV in "Step of the lane"), a shorter
+  warm-up or another split (they move the figures as the split's error does, C3L10).
