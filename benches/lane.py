@@ -195,9 +195,13 @@ from ebbquad import codes, measure, spicerun, stimulus as st  # noqa: E402, F401
 # The transistor lane's plans (lane_segments.py) and the bench's: "split", the two segments side
 # by side, was the only plan up to CI run Z10; "single", one run over the frame, costs 28 % fewer
 # ngspice iterations and moves the smallest sub-eye by what the split got wrong (+1.09 / 0 /
-# +1.03 mV at tt / ss / ff, runs LC1 .. LC8 of docs/runs.md, "Cheaper lane segments (2026-12-20)")
+# +1.03 mV at tt / ss / ff, runs LC1 .. LC8 of docs/runs.md, "Cheaper lane segments (2026-12-20)":
+# segment B's prefix level and 48-UI warm-up stand in for history whose channel tail they do
+# not carry). The bench runs single: the more faithful reading, 208 .. 415 CPU-s cheaper a
+# corner (LC6 .. LC8 against LC1, LC4, LC5), its wall 8 .. 9.5 minutes against 7 .. 8.5 at a
+# load of 3 to 7; split stays as --plan split for a run that wants the wall back.
 PLANS = {"single": single_plan, "split": segment_plan}
-PLAN = "split"
+PLAN = "single"
 
 # ------------------------------------------------------------------------------------ main
 

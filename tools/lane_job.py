@@ -8,7 +8,7 @@ What it does:
    its output goes to OUT.log (beside the run folder, which signoff empties first), and this
    script only reads files that the run writes (the bench's progress.txt and command.log).
 2. While the run goes on it prints a line when the bench reports a new phase (progress.txt:
-   the characterisation, the training, the two ngspice segments, the analysis), a line when a
+   the characterisation, the training, the ngspice run of the lane (or its two segments), the analysis), a line when a
    part of the characterisation ends (its char_cpu_PART_s figure in command.log), and every
    --every seconds a line with the elapsed time and the phase.
 3. When signoff ends it reads the run's row lines ("row NAME, met on the schematic: ..."), and
