@@ -33,6 +33,10 @@ into SIGNOFF_DIR, runs ngspice there (one thread), and prints its figures as `na
     trained_msb, _lsb, _deemph, _pi, _peaking  the codes that the training found (thresholds: a line)
     landing_pi_ps, _pi_codes, _threshold_mv, _threshold_codes  the trained codes against the
                       transistor eye's centres, the worst clock and slicer (benches/lane_landing.py)
+    landing_pi_open_ps, _open_codes  the trained PI phase against the middle of the run of
+                      clock shifts at which all six transistor sub-eyes are open, the centre
+                      that the training aims at (benches/lane_landing.py); not printed when no
+                      shift opens all six
     char_*            the characterisation's own figures (model/characterise/)
     tstep_run_ps      the largest transient step that the run used (RETRY_STEPS); on the plan
                       split tstep_a_ps, tstep_b_ps, one a segment
@@ -319,6 +323,7 @@ def run(args):
                             "lane_width_at_threshold_ui", "neighbour_rank",
                             "neighbour_worst_alignment", "neighbour_worst_height_mv",
                             "neighbour_bench_height_mv", "landing_pi_ps", "landing_pi_codes",
+                            "landing_pi_open_ps", "landing_pi_open_codes",
                             "landing_threshold_mv", "landing_threshold_codes", "tstep_run_ps",
                             "tstep_a_ps", "tstep_b_ps", "cpu_char_s", "cpu_train_s", "cpu_lane_run_s",
                             "cpu_lane_a_s", "cpu_lane_b_s"))
