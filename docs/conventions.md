@@ -66,7 +66,7 @@ parameter its rows set.
   (analog/ctle.sp). The training searches every code, in no assumed direction.
 - A code bit is a static register output: in decks it is tied to its domain's supply or `vss`
   (`pk0 pk1` to vdd_rx or vss, as the threshold codes); a code that changes in a run (the
-  de-emphasis written to 0 mid-run in the lane bench's segment A) is driven from a source
+  de-emphasis written to 0 mid-run in the lane bench's run, after its PRBS) is driven from a source
   behind 100 ohm with 25 ps edges.
 
 ## Timing of the serialiser
