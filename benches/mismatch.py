@@ -160,7 +160,14 @@ workers (PC20; 3.0 ms an iteration) against 106 .. 172 (139.6 a seed) at 5.5 to 
 iterations. Against the project's aim of 8 CPU-minutes for this bench the aim stays out of reach:
 2-period dwells need the settling ratio to 0.01, which they do not give (Dwell, PC7); a step of
 a period / 48 missed the references by 0.031 LSB a step (PC13); the pi bench's 2-period dwells at
-5 ps (68 CPU-s a seed, M15) misread the settling under mismatch (M28 .. M32).
+5 ps (68 CPU-s a seed, M15) misread the settling under mismatch (M28 .. M32). Nor does the same
+run give that ratio on its longer dwells (runs MM1 .. MM13 of docs/runs.md, "Cheaper mismatch PI
+runs (2026-12-20)"): read with one ratio, 2-period dwells (31,700 iterations a seed) meet the
+8-period references only for ratios 0.327 .. 0.353 (s02), 0.356 .. 0.366 (s03), 0.371 .. 0.376
+(s08); the quadrant entries settle at 0.02 .. 0.31 a period, and each dwell's own ratio of its
+first two edges scatters about its seed's median by a standard deviation of 0.009 .. 0.014,
+with the kick's sign (MM6 .. MM8); a step of a period / 56 moved s08's dnl_lsb by 0.018 LSB
+(MM9); quadrant entries of 4 periods save 1.9 % and double the largest residual (MM11 .. MM13).
 
 Last results (PC20: signoff sim signoff/ebb_quad.toml mismatch --corner tt --out build/sim/PC_mism,
 2026-12-20, commit 8346e09, four workers): offset_sigma_mv 5.58152 over 120 offsets (6.46, 4.99,

@@ -2417,3 +2417,94 @@ at the three corners and at 2x, MG10), about 100 CPU-s less for the model bench'
 wire scales; MG1 against MG7, the margins' share 262 -> 160) and so about 5 CPU-minutes over
 CI's six model runs; pytest 231.9 -> 87.0 CPU-s (MG12, MG13), about 2.4 CPU-minutes; every
 margin field equal to the last bit at tt, ss, ff and tt 2x, every model bench figure MG1's.
+
+## Cheaper mismatch PI runs (2026-12-20)
+Runs MM1 .. MM13. The aim: the `mismatch` bench's PI part (88 % of its 46 CPU-minutes in Z9)
+about a third cheaper at the same accuracy: against 8-period references at the same step (s02,
+s03, s08, the seeds of the largest DNL) every step and every dwell's delay within 0.03 LSB and
+dnl_lsb within 0.01 LSB, the whole bench's pi_dnl_lsb and median within 0.01 LSB of Z9's
+(0.532656, 0.322702). The idea tried first: 2-period dwells (2 + 1/64 periods a code) read
+geometrically, `settled = e2 + (e2 - e1) r / (1 - r)`, with the ratio r measured not on those
+dwells but on longer ones of the same run (the quadrant entries' 5-period dwells, or extra long
+dwells). Result: **not kept; the bench is unchanged** (below: no ratio that such a run can
+measure lands in the narrow band of ratios that reads a seed right, and the ratio is not one
+property of a seed's circuit). Neither were the other trials (a step of a period / 56, reltol,
+4-period quadrant entries). Worktree of branch mism (from main, commit 2b5d7f8). Scratch
+configuration `build/mm/mm.toml` (not committed: it includes signoff/ebb_quad.toml and adds
+command benches of `python3 benches/mismatch.py --part pi --seeds S --workers N` with the
+options given below); the waveforms read afterwards by scratch scripts (`build/mm/an.py`,
+`sim2.py`, `sim3.py`, `real2.py`, `reff.py`, `cmp.py`, not committed; all crossings on the
+cubic, as the bench). CPU is user + system of `/usr/bin/time -v` around `signoff sim`, children
+included, and ngspice's own count; at most two ngspice runs of this work at once, load average
+3.7 .. 6.1 over all runs (other helpers' runs included), so CPU seconds here are about 0.6 of
+CI's (Z9: 126 .. 140 CPU-s a seed's PI run at a load of 9 to 14); the iterations are the
+load-free measure.
+
+| run | command (build/mm/mm.toml bench: options) | CPU, wall | points, iterations a seed; ngspice CPU-s | figures |
+|---|---|---|---|---|
+| MM1 | `mmref23`: `--seeds s02 s03 --pi-short 8 --pi-long 9 --workers 2` (the period/64 step, cubic crossings) | 403.2 + 1.2 s, 3:30 | 33,685; 110,501 / 110,421; 192.7 / 207.8 | the references of s02 and s03: dnl_lsb 0.3037 / 0.4848 (PC6's), each dwell read on its last period (no dwell moved 0.1 LSB in its last three periods, so the bench's ratio is 0) |
+| MM2 | `mmref8`: `--seeds s08 --pi-short 8 --pi-long 9` | 209.3 + 0.9 s, 3:30 | 33,685; 110,964; 206.9 | s08's reference: dnl_lsb 0.5342 at step 14 (PC22's) |
+| MM3 | `mmbase3`: `--seeds s03` (the bench as it is: 3-period dwells) | 80.5 + 0.5 s, 1:21 | 13,461; 44,257; 78.6 | dnl_lsb 0.4807 (PC5's); against MM1: steps within 0.0115 LSB, delays 0.0094; ratio 0.367, residual 0.024 |
+| MM4 | `mmrel2`: MM3 with `.options klu reltol=2e-3` (a by-hand flag of a working copy, not committed) | 72.4 + 0.4 s, 1:14 | 13,461; 43,204 (-2.4 %); 70.6 | dnl_lsb 0.4807 |
+| MM5 | `mmrel5`: MM3 with `reltol=5e-3` | 71.8 + 0.4 s, 1:13 | 13,461; 42,722 (-3.5 %); 70.3 | dnl_lsb 0.4802: not kept (3.5 % fewer iterations at a looser tolerance) |
+| MM6 | `mm2p02`: `--seeds s02 --pi-short 2 --pi-settle last` | 52.6 + 0.4 s, 0:53 | 9,621; 31,690 (-28 % against 44,257); 51.0 | refused on its last period (dwell 41, 0.661 LSB), as intended: the waveforms read afterwards (below) |
+| MM7 | `mm2p08`: the same for s08 | 48.2 + 0.4 s, 0:48 | 9,621; 31,771; 46.4 | refused (dwell 42, 0.554 LSB); read afterwards |
+| MM8 | `mm2p03`: the same for s03 | 82.0 + 0.6 s, 1:31 | 9,621; 31,688; 80.3 | refused (dwell 39, 0.684 LSB); read afterwards |
+| MM9 | `mm5608`: `--seeds s08 --pi-step 4.464285714285714` (a period / 56, 3-period dwells) | 100.8 + 0.8 s, 1:55 | 11,779; 39,840 (-10 %); 98.8 | dnl_lsb 0.5526 against MM2's 0.5342 (+0.018), steps 0.0333, delays 0.0398 LSB off: not kept |
+| MM10 | `mm5603`: the same for s03 | 102.9 + 0.7 s, 1:51 | 11,779; 39,441; 101.0 | dnl_lsb 0.4757 against 0.4848, steps 0.0317, delays 0.0444 LSB off MM1: not kept |
+| MM11 | `mml408`: `--seeds s08 --pi-long 4` (quadrant entries 4 + 1/64 periods, the rest as the bench) | 111.3 + 0.7 s, 1:56 | 13,205; 43,593; 109.4 | against MM2: steps 0.0177 (step 63), delays 0.0157, dnl_lsb 0.5328 (-0.0014); ratio 0.381, residual 0.043 |
+| MM12 | `mml403`: the same for s03 | 107.8 + 0.7 s, 1:49 | 13,205; 43,405 (-1.9 % against MM3); 106.0 | against MM1: steps 0.0171 (step 16, a quadrant entry; 0.0115 on 5-period entries), delays 0.0117, dnl_lsb 0.4807; residual 0.050 (0.024) |
+| MM13 | `mml402`: the same for s02 | 92.1 + 0.6 s, 1:32 | 13,205; 43,418; 90.2 | against MM1: steps 0.0084, delays 0.0086, dnl_lsb 0.3034 (PC8's figures); residual 0.025 |
+
+### Why 2-period dwells fail
+- The band of ratios that reads a 2-period run right is narrow and differs from seed to seed.
+  MM6 .. MM8 read with one ratio r for all dwells (short dwells from their two edges, the
+  quadrant entries from their last three of five periods, dwell 0 on its last period),
+  r swept by 0.001, against MM1 and MM2: every step and delay within 0.03 LSB and dnl_lsb
+  within 0.01 only for r in 0.327 .. 0.353 (s02), 0.356 .. 0.366 (s03), 0.371 .. 0.376 (s08).
+  No one ratio serves the three; each seed's must be known to +-0.003 (s08) .. +-0.013 (s02).
+  Outside its band a step's error grows by about 0.03 LSB for 0.01 of ratio (s03: 0.33
+  reads steps 0.096 LSB off, dnl_lsb +0.037; 0.39 reads 0.10 LSB off, dnl_lsb -0.031).
+- The quadrant entries can't give it: their kicks (a change of quadrant) settle at another
+  ratio. Moves m1 .. m4 between the five periods of the entries in MM6 .. MM8, ratios m2/m1,
+  m3/m2, m4/m3: s03 0.30 .. 0.31, 0.31 .. 0.33, 0.33 .. 0.34; s08 0.21 .. 0.25, 0.26 .. 0.31,
+  0.26 .. 0.33; s02 0.02 .. 0.15, then of either sign (moves of 0.3 .. 0.4 LSB that stop after
+  the first period: no geometric decay at all). Each far below its seed's band. The same
+  holds on the references' 8-period dwells (MM1, MM2: s03's entries 0.30 .. 0.31 for m2/m1,
+  s08's 0.21 .. 0.25).
+- Nor can a few extra long dwells give it: the ratio is not one property of a seed's circuit.
+  On the references (MM1, MM2), each short dwell's own first ratio (e2 - S)/(e1 - S), S its 8th
+  period, over the dwells whose first edge lies 0.3 LSB or more from settled: s02 median 0.350,
+  0.332 .. 0.361 (sd 0.0085, 22 dwells); s03 0.371, 0.346 .. 0.384 (sd 0.011, 28); s08 0.376,
+  0.353 .. 0.394 (sd 0.014, 32). It depends on the kick's sign: a first edge early against
+  settled decays at 0.3503 / 0.3733 / 0.3818 (s02 / s03 / s08 medians), a late one at 0.3471 /
+  0.3589 / 0.3586; and hardly on its size (the dwells of 0.6 .. 1.06 LSB scatter about as much). It falls
+  from the first period to the next (the medians of the next ratio, (e3 - S)/(e2 - S): 0.351,
+  0.362, 0.369), as a faster part of the other sign in the first edge would make it. The 3-period bench's own
+  measured ratio, the median move ratio (e3 - e2)/(e2 - e1), is 0.350 (s02, PC8 and MM13), 0.367 (s03,
+  MM3), 0.381 (s08, MM11, with 4-period entries): near or beyond the upper end of each band, so even a ratio measured on
+  as many 3-period dwells as the bench has would not serve. The median of a handful of extra
+  dwells (sd 0.009 .. 0.014 a dwell) would scatter by more than the bands allow, and which codes
+  kick most differs from seed to seed (s02 codes 9, 25, 41, 57; s03 1, 7, 8, 15 and their
+  repeats; s08 10, 26, 42, 58), so no fixed place for them suits every seed.
+- ckb can't stand in for a third edge: its kick is of the other sign and about 0.62 times ck's
+  (a duty-cycle disturbance of the clock driver), and its first edge in a dwell (54 .. 60 ps
+  after the change) comes before the kick has arrived (MM1, s03).
+What the 2-period runs would have saved: 31,700 against 44,257 iterations a seed (-28 %).
+
+### Other trials, not kept
+- A step of a period / 56 (4.46 ps, 3-period dwells; MM9, MM10): 10 % fewer iterations; s08's
+  dnl_lsb 0.018 LSB above its reference, s03's steps 0.032 LSB off: the bench's figures would
+  move by more than 0.01 LSB.
+- reltol 2e-3 and 5e-3 (MM4, MM5): 2.4 % and 3.5 % fewer iterations (the step is the largest
+  step at every point, so the tolerance moves only the Newton iterations a point, 3.29 at the
+  default); not worth a looser solution.
+- Quadrant entries of 4 + 1/64 periods (MM11 .. MM13): within the bound at the three seeds
+  (steps 0.0177 / 0.0171 / 0.0084 LSB, delays 0.0157 / 0.0117 / 0.0086, dnl_lsb within 0.0041)
+  for 1.9 % fewer iterations (13,205 points against 13,461), but the entries are then read on
+  their second to fourth periods with the short dwells' ratio, which they do not share (above),
+  and the largest residual doubles (s03 0.050 against 0.024; PC20's worst seed already 0.051 of
+  the 0.1 LSB bound). Not kept for 2 %; the whole bench was not run on it.
+The bench, its tests and its cost stay as they were (PC20, Z9: about 44,400 iterations a seed's
+PI run, 126 .. 140 CPU-s at CI's load; 78.6 CPU-s for s03 at a load of about 5, MM3). Not done:
+the whole bench (nothing of it changed); references of seeds other than s02, s03, s08.
