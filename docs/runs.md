@@ -2437,7 +2437,7 @@ options given below); the waveforms read afterwards by scratch scripts (`build/m
 cubic, as the bench). CPU is user + system of `/usr/bin/time -v` around `signoff sim`, children
 included, and ngspice's own count; at most two ngspice runs of this work at once, load average
 3.7 .. 6.1 over all runs (other helpers' runs included), so CPU seconds here are about 0.6 of
-CI's (Z9: 126 .. 140 CPU-s a seed's PI run at a load of 9 to 14); the iterations are the
+the whole bench's under CI's load (PC20: 126 .. 140 CPU-s a seed's PI run at a load of 9 to 14); the iterations are the
 load-free measure.
 
 | run | command (build/mm/mm.toml bench: options) | CPU, wall | points, iterations a seed; ngspice CPU-s | figures |
@@ -2505,6 +2505,6 @@ What the 2-period runs would have saved: 31,700 against 44,257 iterations a seed
   their second to fourth periods with the short dwells' ratio, which they do not share (above),
   and the largest residual doubles (s03 0.050 against 0.024; PC20's worst seed already 0.051 of
   the 0.1 LSB bound). Not kept for 2 %; the whole bench was not run on it.
-The bench, its tests and its cost stay as they were (PC20, Z9: about 44,400 iterations a seed's
-PI run, 126 .. 140 CPU-s at CI's load; 78.6 CPU-s for s03 at a load of about 5, MM3). Not done:
+The bench, its tests and its cost stay as they were (PC20: about 44,400 iterations a seed's
+PI run, 126 .. 140 CPU-s at a load of 9 to 14; the bench's 46 CPU-minutes in Z9; 78.6 CPU-s for s03 at a load of about 5, MM3). Not done:
 the whole bench (nothing of it changed); references of seeds other than s02, s03, s08.
