@@ -2556,3 +2556,408 @@ single run's figures replace the split's is the project's decision, not this cha
 - Not tried, for the record's reasons: a largest step above 4 ps (the step bounds 75 % of the
   time points, and 5 ps moved the sub-eyes by up to 1.5 mV in "Step of the lane"), a shorter
   warm-up or another split (they move the figures as the split's error does, C3L10).
+
+## Cheaper characterisation, second cut (2026-12-20)
+The characterisation for the model (model/characterise/) at tt, ss and ff, made cheaper in the
+ctle part (its level steps included) and in the layout of its worker processes; the other parts
+untouched. Baseline: commit de760c0 (Z10's code, which made model/params/{tt,ss,ff}.json): an
+export of it (`git archive`, with build/kit) beside this branch's worktree. CPU is user + system
+of `/usr/bin/time -v` around the command, children included; the parts' own cpu_PART_s where
+named; before and after were run side by side at one load (two runs at a time, each one ngspice
+run at a time). Scratch scripts lived in build/ck/ (not committed): runpart.py (one part alone
+on a run folder's header and cells), cmpparams.py and cmpctle.py (entry by entry), unrounded.py
+(the ctle steps refitted unrounded from two runs' data files), spawncost.py (one worker's CPU),
+train.py (the trainings and the model bench's figures of a parameter file).
+
+### Where the CPU went (CK1, tt)
+Parts: tx 18.5, step 53.7, xtalk 0.2, pi 58.3, ladder 0.3, slicer 17.9, vsel 2.5, ctle 35.2 CPU-s
+(188.9 for the run). The ctle part: 33.3 CPU-s of ngspice and about 2 of Python (the fits: 1.27 s
+in fit_stage_step, 0.84 s in ctle_levels.fit_directional, cProfile of CK2). Its decks: the
+homotopy run (ctle_codes: 147 time points, 422 iterations of transient, 623 of its operating
+point from ngspice's cold start, the only cold one; 1.6 CPU-s); four step decks (ctle_char_kK:
+the DC sweep, 2,540 .. 2,559 iterations of a 2.4 ns transient at 1,219 time points, 3.3 .. 5.1
+CPU-s each); four level decks (ctle_levels_kK: two 0.95 ns transients of 496 points each, 2,100 ..
+2,147 iterations, 3.2 .. 4.3 CPU-s). Every transient runs at its largest step (2 ps) throughout,
+about 1.4 ms an iteration (180 BSIM-CMG devices: the ctle's 54 and the six slicers' 126); a deck's
+own cost besides (reading, set-up, the operating point from its nodesets, 18 iterations) is about
+0.05 CPU-s (CK4). So what is not a transient at 2 ps is some
+4 CPU-s of the 35, and the time that a transient runs is what costs: the step decks ran 150 ps of
+rest before the rise's window and 50 ps after the fall's, which nothing reads.
+
+### What changed
+| change | cost | parameter file |
+|---|---|---|
+| the ctle part's step transient (ctle.CTLE_T_RISE, CTLE_T_FALL, CTLE_STOP): edges at 0.05 and 1.15 ns, stop at 2.2 ns, where they were at 0.2 and 1.3 ns and 2.4 ns; the windows (each 1.1 ns from 50 ps before its edge) unchanged, the rest check over the 50 ps before the rise | 1,119 against 1,219 time points and 200 fewer iterations a code: 19,248 against 20,048 iterations of the part at tt, 19,032 against 19,831 at ss, 19,098 against 19,898 at ff (-4.0 %) | the time grid after each edge is the same to 0.1 fs (CK3 against CK2), but ngspice's Newton iterations land on other answers within their tolerance: slin up to 15 nV apart at tt (code 0), at ss up to 16 nV at codes 0, 1, 3 and 0.30 uV at code 2 (150 ps after the rise, one iteration more); the fitted steps unrounded within 1.0e-6 of full scale at tt and ff and 2.6e-5 at ss (code 2), so at the file's 5 decimals: tt 39 of 3,600 middle-step samples by 1e-5 (and the level steps' rise and fall, spliced onto the middle step past their fits, 90 and 85 of 10,800), ss 222 by up to 3e-5 (479 and 477), ff 16 by 1e-5 (38 and 37); every other entry of the file equal (the curves, the level steps' pads and levels, every other part) |
+| the fits' stage matrix (ctle.stage_matrix_dense, a Toeplitz matrix, for fit_stage_step, the residuals and ctle_levels.fit_directional) instead of a sparse one of a diagonal a sample turned dense | the fits 1.70 against 2.11 CPU-s a part at tt (CK3 against CK2) | the same matrix within 4e-16; the steps refitted on the baseline's own data within 2.5e-10, equal at the file's digits (tt and ss, every code) |
+| the characterisation's workers (run._Side, in the lane and model benches at jobs 3: two a characterisation) start with OPENBLAS_NUM_THREADS=1 (run.WORKER_ENV), and the characterise bench's command too (benches/characterise.toml) | a worker running the ladder part: 0.46 .. 0.67 CPU-s against 1.70 .. 1.82 (CK5): numpy's and scipy's OpenBLAS each start a pool of one thread a core at import, whose threads spin while idle; `python3 -c "import model.characterise.run, scipy.sparse, scipy.linalg, model.ctle_levels"` 0.69 .. 0.76 against 2.14 .. 2.27 CPU-s (CK5) | nothing: every part runs on one BLAS thread anyway (ctle._OneBlasThread); which part runs where is unchanged (run.layout) |
+
+### Runs
+| run | command | CPU, wall, load | figures |
+|---|---|---|---|
+| CK1 | `signoff sim benches/characterise.toml characterise --corner tt --out build/sim/CK1` (commit de760c0) | 188.9 s (user 184.8 + system 4.1), 3:10, load 2 to 10 | the parameter file equal to model/params/tt.json past its generator and run lines; the parts and decks above |
+| CK2 | `python3 -m cProfile build/ck/runpart.py build/sim/CK1/spec/characterise/tt build/ck/CK2 ctle` (the ctle part alone on CK1's header and cells, commit de760c0) | cpu_ctle_s 33.2 | the ctle entry equal to model/params/tt.json's |
+| CK3 | CK2's command on this change (`build/ck/CK3`) | cpu_ctle_s 33.2 (another load: not a comparison) | ctle entry: 39 / 90 / 85 samples by 1e-5 as in the table; the unrounded middle steps against CK2's data: 2.4e-7, 2.8e-7, 9.7e-7, 9.1e-7 (codes 0 .. 3) |
+| CK4 | ngspice by hand on CK1's ctle_char_k0.sp and a copy with `.options klu`, four pairs side by side | KLU 2.89 / 3.87 / 4.25 / 4.54 CPU-s, the default solver (Sparse 1.3) 2.59 / 3.42 / 4.00 / 4.42 | 2,560 against 2,559 iterations, slin within 0.46 uV. Not kept (no gain). Also by hand: CK1's ctle_levels_k0.sp cut to its code's alters and one op, 0.04 .. 0.06 CPU-s for the whole run (18 iterations): a deck's own cost |
+| CK5 | `python3 build/ck/spawncost.py build/sim/CK1/spec/characterise/tt build/ck/spawn` (a _Side worker running the ladder part, three times each way, in turn) | 1.82 / 1.80 / 1.70 CPU-s with the machine's BLAS threads, 0.55 / 0.46 / 0.67 with WORKER_ENV | the part's own cpu_ladder_s 0.19 .. 0.29 either way; the import line of the table, twice each way: 2.27 / 2.14 CPU-s with the machine's threads, 0.76 / 0.69 with OPENBLAS_NUM_THREADS=1 |
+| CK6, CK7 | `signoff sim benches/characterise.toml characterise --corner tt --out build/sim/ID`, in the baseline's export (CK6) and in this branch's worktree (CK7, the code of commit 230338d but for two comments; the characterise bench runs at jobs 1, no worker), side by side | CK6 192.5 s (187.9 + 4.6), 3:24; CK7 191.8 s (187.2 + 4.6), 3:25; load 3.3 to 6.7 | parts CK6 / CK7: tx 20.40 / 20.54, step 58.30 / 59.91, xtalk 0.24 / 0.16, pi 55.36 / 54.53, ladder 0.27 / 0.28, slicer 18.15 / 18.64, vsel 2.86 / 2.52, **ctle 34.65 / 32.85**; CK6's file equal to model/params/tt.json, CK7's as in the table |
+| CK8, CK9 | the same at ss | CK8 152.5 s (148.2 + 4.2), 2:33; CK9 153.0 s (148.9 + 4.1), 2:33; load 4.9 to 5.7 | tx 17.23 / 17.71, step 41.73 / 41.80, xtalk 0.16 / 0.17, pi 39.92 / 41.68, ladder 0.27 / 0.27, slicer 15.53 / 16.29, vsel 2.14 / 2.64, **ctle 33.23 / 30.26**; CK8's file equal to model/params/ss.json |
+| CK10, CK11 | the same at ff | CK10 205.4 s (200.7 + 4.7), 3:28; CK11 196.4 s (191.7 + 4.7), 3:20; load 4.3 to 9.0 | tx 19.47 / 19.48, step 60.02 / 57.98, xtalk 0.27 / 0.29, pi 63.96 / 59.95, ladder 0.24 / 0.28, slicer 18.67 / 18.36, vsel 2.24 / 2.52, **ctle 37.98 / 35.19**; CK10's file equal to model/params/ff.json |
+| CK12 | ngspice by hand on CK3's ctle_codes.sp with `.options noopiter` (common.OP_COLD) | 1.73 against 1.85 CPU-s | 1,011 against 1,045 iterations (its cold op 522 against 623, the transient 489 against 422), other nodesets for the code decks. Not kept |
+| CK16, CK17, CK18 | `OPENBLAS_NUM_THREADS=1 python3 build/ck/train.py PARAMS build/ck/train/K_C` (`rtl/tb/logic/run.py --train PARAMS --ideal`, the lane bench's training; the same without --ideal, the model bench's; then benches/lane_model.py's model_figures at the 8 lanes' codes) on model/params/C.json (K old) and on CK7, CK9, CK11's files (K new), C = tt, ss, ff (CK16, CK17, CK18), two at a time after `make logic-bin` | 196 .. 208 CPU-s each | **the trained codes of all 8 lanes equal in both trainings at every corner**, and the word clocks. Ideal lane 0: tt 2/3, de-emphasis 0, PI 63, thresholds 14 14 13 / 13 14 13, peaking 1; ss 2/4, 0, 29, 15 12 10 / 14 11 11, 0; ff 2/3, 0, 63, 13 13 13 / 13 13 13, 0. The model's training: margin_ui old / new tt 0.0901364 / 0.0901369, ss 0.0268545 / 0.0268550, ff 0.1297468 / 0.1297459 (within 9.2e-7); margin_linear_ui tt 0.0475898 / 0.0475913, ss 0.00236253 equal, ff 0 equal; margin lane and slicer, offsets, word clocks (tt 46,040, ss 45,839, ff 45,983), pi_code_error and threshold_code_error equal |
+
+### The parameter files written again
+| run | command | CPU, wall, load | figures |
+|---|---|---|---|
+| CK13, CK14 | `make characterise CORNER=tt` and `CORNER=ss`, side by side, on commit 230338d | CK13 197.9 s (user 193.0 + system 4.8), 3:24; CK14 194.0 s (189.0 + 5.0), 3:20; load 6.1 to 8.3 (cpu_ctle_s 37.4 and 37.7 at that load) | model/params/tt.json and ss.json: equal to CK7's and CK9's files past their generator and run lines |
+| CK15 | `make characterise CORNER=ff` on commit bb81dad (230338d's code and the files of CK13, CK14; a first run, started after CK14 with those two files not yet committed, was stopped: its generator line would have said "with uncommitted changes") | 185.5 s (180.5 + 5.1), 3:06, load 6.3 to 6.7 (cpu_ctle_s 31.5) | model/params/ff.json: equal to CK11's file past its generator and run lines |
+| CK19 | `signoff sim signoff/ebb_quad.toml logic --corner tt --out build/sim/CK19` on the three files | 102.7 s (102.1 + 0.7), 1:42, load about 6 | logic_failures 0, logic_cases 9 (both rows met) |
+| CK20 | `OPENBLAS_NUM_THREADS=1 python3 -m pytest -q -p no:cacheprovider tests/` on commit 5f040fd (with this section and a comment of run.py uncommitted) | 158.9 s (131.6 + 27.4), 2:42, load about 6 | 797 passed (794 in Z10 and this change's 3) |
+| CK21 | `python3 build/ck/runall.py build/sim/CK1/spec/characterise/tt build/ck/CK21 2` (the whole characterisation at jobs 2 on CK1's header and cells: the pi, ladder, slicer and vsel parts in one worker started with WORKER_ENV, the rest in the main process), commit 0c8b4dc | 168.1 s (163.4 + 4.7), 1:37, load about 5 | the parameter file equal to model/params/tt.json (CK13's) past its generator and run lines; cpu_ctle_s 31.4 |
+
+### What it is worth, and what is left
+- The ctle part: 800 of about 19,900 ngspice iterations a characterisation (4.0 %) and 0.4 CPU-s
+  of its Python's 2.1; side by side 1.8, 3.0 and 2.8 CPU-s less at tt, ss and ff (the pairs'
+  noise is of that size: the untouched parts moved by up to 4 CPU-s between a pair's two runs).
+  In the lane and model benches (jobs 3, two workers a characterisation) the workers' start
+  costs about 2.4 CPU-s less on top (CK5): some 4 to 5 CPU-s of about 240 a characterisation,
+  about 40 CPU-s (0.7 CPU-minutes) over the nine of a CI run, against the 50 CPU-minutes by
+  which CI misses its budget (Z10).
+- What the ctle part costs now is its transients at the 2 ps largest step (1,119 + 2 x 496 time
+  points a code; about 30 CPU-s). Each way to run less of them moves the file beyond its digits
+  or was refused before: a larger step (1 ps against 2 ps moved the stage's step by 2e-4: the
+  part's own note), shorter windows or holds (the level part's 350 ps windows were refused:
+  "The receive stage at each level (2026-12-20)", Cost), one transient for several levels (each
+  level starts from its own operating point; settling from one to the next costs more than an
+  op), fewer slicer loads (126 of the deck's 180 devices, but they are the stage's load).
+- Not run: the lane and model benches on this change (the characterisation there at jobs 3,
+  with the workers); the parameter files compared here are the characterise bench's (jobs 1),
+  and CK16 .. CK18 are the two benches' trainings and the model bench's figures on them;
+  `.ci/run`.
+- Seen on the way, outside this change's files, for CI's budget: every Python process that
+  imports numpy and scipy under the machine's default OpenBLAS threads spends about 1.4 CPU-s
+  of spinning threads at import (CK5's import line), and a BLAS call outside
+  ctle._OneBlasThread starts the pool again: the benches' own processes (benches/lane.py), the
+  trainings (rtl/tb/logic/run.py), the model bench's margin workers (benches/lane_model.py,
+  model/ser.py) and pytest run so. OPENBLAS_NUM_THREADS=1 in their commands (or in .ci/run)
+  would stop it; what it is worth there was not measured.
+- The model bench's two wire loads characterise the same blocks twice: only the pi and slicer
+  parts' decks use wire_wck_scale (the PI cell's and the WCK buffer's wire loads, the aperture's
+  clock wires); the tx, step, xtalk, ladder, vsel and ctle parts give the same entries at 1x and
+  2x. Sharing them between the two runs would share results between runs, which the project's
+  rules do not allow; left as it is.
+
+## The trained codes against the transistor eye (2026-12-20)
+Where the codes that the training finds on the model land on the transistor lane's eye, why,
+and whether the slow corner's eye holds 0.30 UI of width at its centre at all. Lane runs are
+`/usr/bin/time -v signoff sim CONFIG BENCH --corner C --out build/sim/ID` in the worktree of
+branch `align` (commit de760c0, Z10's code, until cff7084), at most three cores of the 8 in use
+by this work, the machine shared with other work (load 2.9 .. 8.1). CPU is user + system of the
+whole command, children included. The hand-set runs use a private configuration,
+build/att/att.toml (not committed): signoff/ebb_quad.toml plus a bench `lane_codes`,
+`python3 benches/lane.py --codes build/att/ss_codes.toml`, and a bench `lane_2ps`,
+`build/att/lane_2ps.py --codes build/att/ss_codes_al1.toml`, which runs benches/lane.py with
+lane_deck.TSTEP set to 2 ps (RETRY_STEPS 1 ps).
+
+### Runs
+| run | command | CPU, wall, load | figures |
+|---|---|---|---|
+| AL1 | `signoff/ebb_quad.toml lane --corner ss` | 770.4 CPU-s, 6:40, 5.3 .. 5.0 | equal to IL_ss and CI run Z9 to the printed digit: trained 2/4, de-emphasis 0, peaking 0, PI 29, thresholds 15 12 10 / 14 11 11; 0 errors of 144; subeye_height 58.22 mV, **subeye_width 0.2173 UI** (ckb's high sub-eye; ck 0.368 0.376 0.411, ckb 0.247 0.289 0.217); agree 1.40 / 6.11 %; landing_pi_ps -12.79 (-3.27 codes), landing_threshold 13.68 mV (5.58 codes); cpu_char_s 186.6, cpu_train_s 20.8, segments 271.6 + 285.8 s |
+| AL2 | `build/att/att.toml lane_codes --corner ss`: AL1's level 2/4, de-emphasis 0, peaking 0 with PI 28 (the middle of AL1's run of clock shifts at which all six transistor sub-eyes are open, 57.5 ps into the UI against AL1's instant of 63.3 ps) and each sub-eye's widest threshold code at +-15 mV on AL1's waveform (15 15 9 / 13 13 13) | 603.3 CPU-s, 5:15, 2.9 .. 6.1 | a fourth attempt at the slow corner's width on ctle v4: 0 errors; subeye_height 59.15 mV, **subeye_width 0.2738 UI** (ckb's low sub-eye; ck 0.365 0.434 0.385, ckb 0.274 0.332 0.301); rlm 0.988 / 0.989. On AL2's own waveform ckb's low sub-eye is at most 0.274 UI wide at any of its 32 threshold codes (0.263 on AL1's, PI 29): at PI 28 .. 29 no threshold gives that sub-eye 0.30 UI |
+| AL3 | `signoff/ebb_quad.toml lane --corner tt` | 968.9 CPU-s, 8:17, 4.3 .. 7.4 | equal to IL_tt: trained 2/3, de-emphasis 0, peaking 1, PI 63; 0 errors; 73.24 mV, 0.4528 UI; agree 13.55 / 7.29 %; landing -8.44 ps (-2.16 codes), 9.96 mV (3.86 codes) |
+| AL4 | `signoff/ebb_quad.toml lane --corner ff` | 935.5 CPU-s, 8:07, 6.0 .. 7.2 | equal to IL_ff: trained 2/3, de-emphasis 0, peaking 0, PI 63; 0 errors; 82.51 mV, 0.5336 UI; agree 4.98 / 3.01 %; landing -15.75 ps (-4.03 codes), 7.97 mV (2.94 codes) |
+| AL5 | `build/att/att.toml lane_2ps --corner ss`: AL1's trained codes, the lane at a largest step of 2 ps | 1,041.6 CPU-s, 8:53, 6.9 .. 5.9 | 0 errors; 58.99 mV, 0.2246 UI; landing (benches/lane_landing.py on its data, AL1's aperture) -9.78 ps, 13.48 mV; the driver pad's edges within 0.4 ps of AL1's: the lane's step is not what moves its eye |
+| AL7 | `build/att/att.toml lane_codes --corner ss`: level 2/4, de-emphasis 0, **peaking 2** (the model's widest sub-eyes at ss among peaking 0 .. 3: each sub-eye's widest threshold code on the model's slicer input of AL1's symbols, build/align/scan.py, 0.386 UI at the worst against 0.318 at peaking 0), PI 28 (the model's eye centre at peaking 2, PI 30, less the 2 codes by which AL1's transistor eye lay earlier), thresholds at the model's eye centre 18 12 9 / 18 12 9 | 566.3 CPU-s, 4:51, 2.4 .. 6.0 | a fifth attempt: 0 errors; subeye_height 55.74 mV, **subeye_width 0.2583 UI** (ckb's low sub-eye; ck 0.382 0.412 0.330, ckb 0.258 0.305 0.318); on AL7's own waveform ckb's low sub-eye is at most 0.258 UI at any code (the model: 0.395), its other five 0.382 .. 0.470 at their widest |
+| AL6 | `signoff/ebb_quad.toml lane --corner ss` on commit cff7084 (the landing figure against the training's eye centre) | 754.4 CPU-s, 6:16, 3.0 .. 4.7 | every printed figure equal to AL1's to the printed digit (trained codes, 0 errors, 58.2189 mV, 0.217268 UI, agree 1.40442 / 6.11351 %, landing -12.7864 ps, 13.684 mV); its report and lane_summary.json: all six sub-eyes open for clock shifts -32.25 .. +20.25 ps, landing_pi_open_ps -6.00 (-1.536 codes) |
+
+The landing figures' sign: landing_pi_ps is the eye centre less the sampling instant, so the
+negative figures of IL_* and AL1, AL3, AL4 mean that the trained phase is **late** of the
+transistor eye's centre by that figure's definition at every corner, not early; A3 moved the PI
+3 codes earlier as that reading asked.
+
+### What the PI landing measures, and the cause of its figure
+benches/lane_landing.py takes each clock's eye centre as the mean of its three sub-eyes' peak
+phases (measure.subeyes' centre_t: where each sub-eye opens most). The training centres the PI
+on something else: the middle of the longest run of codes at which all six sub-eyes of the model
+are open (docs/logic_model.md, "The model"; model.eye.centre). On the transistor eyes the two
+differ by more than the aim: the sub-eyes slant, so their peaks lie early of the middle of
+their open runs (AL1 at ss: ck's sub-eyes peak at 59, 53 and 39 ps into the UI, while all six
+are open from 31 to 84 ps). landing_pi_open_ps (new, benches/lane_landing.py open_run; in the
+lane report and lane_summary.json) measures the trained phase against the training's own
+definition on the transistor eye: both clocks' instants moved together, a sub-eye open at a
+shift when some tap of its window lies between its two sides.
+| corner (run) | landing_pi_ps (mean of peaks) | landing_pi_open_ps (training's centre) | the six sub-eyes open, shifts |
+|---|---|---|---|
+| tt (AL3) | -8.44 ps, -2.16 codes | **-3.75 ps, -0.96 codes** | -39.75 .. +32.25 ps |
+| ss (AL1) | -12.79 ps, -3.27 codes | **-6.00 ps, -1.54 codes** | -32.25 .. +20.25 ps |
+| ff (AL4) | -15.75 ps, -4.03 codes | **+2.25 ps, +0.58 codes** | -37.5 .. +42.0 ps |
+| ss (AL2, PI 28 by hand) | -6.72 ps, -1.72 codes | -2.88 ps, -0.74 codes | -29.5 .. +23.75 ps |
+By the training's definition the trained PI is within 2 codes of the transistor eye's centre at
+every corner (the figures at tt, ss and ff come from open_run on AL3's, AL1's and AL4's data;
+AL6 is the bench itself printing it at ss). The rest, -6.0 / -3.75 / +2.25 ps, is the model's
+eye against the transistors': by the same definition on the same symbols, codes and neighbour
+(the model's noiseless slicer input from model.eye.lane_eye, folded as the lane), all six of the
+model's sub-eyes are open over 38 .. 98 ps at ss (centre 68.0 ps) against the transistors' 31 ..
+84 ps (57.5 ps), 27 .. 105 (66.0) against 25 .. 94 (59.5) at tt and 23 .. 106 (64.5) against
+21 .. 99 (60.0) at ff: the transistor eye lies 4.5 to 10.5 ps earlier and closes earlier on its
+right. The clocks are not it: ck's and ckb's crossings at the slicers agree with the PI part's
+phases within 0.6 ps at every corner. What moves the model's eye (diagnostics on AL1's data and on
+the characterisation's step deck at ss, scripts in build/align/, not committed):
+- **The transmit path's rails have their own delays; the model has one full-scale step.** The
+  characterisation's step deck (model/characterise/step.py at ss, codes 2/4) stepping 0 -> 1 (the
+  LSB rail alone), 0 -> 2 (the MSB rail) and 0 -> 3 crosses 50 % at the driver pad 113.8, 123.0 and
+  121.0 ps after the symbol's window (172 CPU-s for the three with the DC table). The lane agrees
+  with the deck on the same transition (its linearity pattern's 0 -> 1 at 114.6 ps, 114.2 at
+  2 ps), so the model, which gives every transition the full-scale step's 121 ps, puts the LSB
+  rail's edges 6.4 .. 7.0 ps late and a 1 -> 2 (MSB up, LSB down) 2.0 .. 2.4 ps early at ss (3.9 ..
+  4.6 and 3.4 ps at tt, 2.8 .. 3.3 and 3.1 ps at ff, AL3, AL4). Each rail through its own step (a
+  prototype of the model's slicer input, the transition's change split between the rails by the
+  pad's levels) moves the model's open run's centre at ss from 68.0 to 66.0 ps.
+- **The receive stage's level-following form.** Each symbol's transition takes one step, the
+  level steps weighted by the path's hat functions (model.rx.path_weights), whatever the time at
+  which the pad passes each level; at ss the low level's step is 33 ps to 50 % against 22 ps in
+  the middle. A time-varying form (each part of the pad's step through the level step where the
+  pad is when it happens; a prototype, not the model) moves the centre from 68.0 to 64.0 ps at
+  ss, 66.0 to 63.5 at tt and 64.5 to 62.0 at ff. The transistor stage rises faster still out of
+  the low level: at ss a 2 after 0 0 stands 18 mV above the model's at the instant (ckb's high
+  sub-eye's lower side).
+- Not it: the lane's step (AL5 at 2 ps: the driver pad's edges within 0.4 ps, the landing
+  -9.8 ps against -12.8, the open-run landing -6.1 against -6.0 ps); the step part's codes
+  (the step at level code lsb 4 within 0.07 ps of lsb 3's at 50 %) or its idle (32 UI against 8:
+  0.5 ps later at 50 %, though the DRAM pad's 80 % point came 32 ps earlier, 789 against 821 ps)
+  or its step (4 ps against 2: within 0.14 ps at 50 %). Diagnostic decks of the step part: 139,
+  116, 55 CPU-s.
+
+### The threshold landing
+The worst threshold at each corner, split (AL3, AL1, AL4; mV; positive: the threshold lies below
+its transistor sub-eye's vertical centre at the slicer's instant):
+| corner, slicer | landing | the lane's vth below the tap that the model gives its code | the transistors' sub-eye centre above the model's at the instant | the model's centre there above the tap |
+|---|---|---|---|---|
+| tt, 2 (ck high) | 9.96 | 2.72 | 6.56 | 0.67 |
+| ss, 5 (ckb high) | 13.68 | 2.69 | 10.81 | 0.19 |
+| ff, 5 (ckb high) | 7.97 | 2.39 | 6.28 | -0.70 |
+- **The lane's thresholds are not where their codes put them.** The threshold path's operating
+  point (lane_vth) gives each vth its tap (289.19 mV for code 10 of the high window at ss, the
+  model's tap within 0.01 mV), but at the transient's t = 0, after the lane's OPTRAN, vth2 reads
+  285.45 mV (3.7 mV low), and it rises back with the selector's time constant (34 ns at ss, 19 ..
+  25 ns for the low and middle windows) by about 1 mV over the segment: the mean over the window
+  is 2.4 .. 2.7 mV below the tap for the high windows, 0.9 .. 1.4 mV for the middle, -0.3 .. +0.1
+  mV for the low ones, at every corner; at ss the ladder's own taps read 0.7 .. 1.3 mV low at the
+  run's end.
+  This is the lane bench's start (benches/lane_deck.py), not the design's steady state.
+- **The transistors' sub-eye centres sit above the model's at the instant**, at every slicer of
+  every corner (+2.0 .. +10.8 mV, mean +7.1 / +7.0 / +5.5 mV at ss / tt / ff). Part of it: the
+  slicers' kickback onto slin, which the model leaves out (its slicers are ideal samplers, the
+  ctle part holds them in reset): a prototype deck (ctle from the pad behind 50 ohm, slin with
+  its six slicers clocked by ckdrv at AL1's thresholds, the pad held at AL1's four levels; a
+  second run with the slicers in reset for the reference; 40 CPU-s at ss) reads slin at the
+  instant +7.2 / +3.1 / -0.9 / -3.4 mV off its reset value on ck and +12.2 / +6.8 / +2.5 / -0.7 mV
+  on ckb at levels 0 .. 3, a pulse of 10 .. 15 ps that peaks at the aperture, then a dip; on AL1's held
+  symbols the same pulse, +4 .. +7 mV. Its pattern (largest at the low sub-eyes) is not the
+  misses' (largest at the high ones): the rest is the waveform's, the stage's rises out of the
+  low level and the rails' delays above.
+- The model's centre at the lane's instant on the lane's own symbols lies within 0.7 mV of the
+  tap for these three slicers (the training's judge, on the periodic PRBS7, puts every threshold
+  within 1 code of the model's centre: threshold_code_error 1).
+
+### Whether the slow corner's eye holds 0.30 UI at its centre
+No code tried does. On AL1's waveform (PI 29) ckb's low sub-eye is at most 0.263 UI wide at
++-15 mV at any of its 32 threshold codes; AL2 (PI 28, each sub-eye's widest code) measured
+0.274 UI, the best figure at ss on ctle v4 (the others: CE12 0.223, IL_ss and Z9 0.217, A3 0,
+AL5 0.225). On AL2's waveform ck's sub-eyes reach 0.385 .. 0.437 UI at their widest codes, ckb's 0.274 .. 0.349:
+what holds the row is ckb's low sub-eye at ss, on whatever code, not the training's placement.
+At peaking 2 (AL7) the other five sub-eyes widen (0.382 .. 0.470 UI at their widest codes) and
+ckb's low one does not (0.258 UI), where the model gives it 0.395 UI. On AL2's waveform at ckb's
+widest code (13, 107.8 mV) the sub-eye's upper side (the lowest sample of the symbols above
+level 0) clears the threshold by up to 40 mV, its lower side (the highest sample of level 0) by
+at most 27.7 mV, flat at 19 .. 25 mV over 55 .. 65 ps, where ckb's slicers evaluate (crossing
+40.4 ps plus 15 .. 25 ps): level 0 is reached late (the receive stage's fall into its low level,
+30.6 ps to 50 % at ss against 19.9 ps at the high level) and is lifted at the instant by the
+kickback, which the prototype deck reads largest on ckb at level 0 (+12.2 mV against ck's
++7.2 mV). The miss at ss is the receive path's low sub-eye on ckb, the receive stage's low-level
+settling and ckb's slicers' kickback, which the model has neither of.
+
+### What would move the rest, and where it belongs
+Prototypes on AL1's data (build/align/, not committed; each the model's noiseless slicer input on
+AL1's symbols, codes and neighbour, folded as the lane; the transistors' open run 31 .. 84 ps,
+centre 57.5 ps; ckb's high sub-eye's centre at the instant 302.6 mV):
+| the model's slicer input | six sub-eyes open | centre | ckb high's centre at the instant |
+|---|---|---|---|
+| as it is (path-weighted level steps, one full-scale pad step) | 38 .. 98 ps | 68.0 ps | 291.8 mV |
+| each rail through its own pad step | 37 .. 95 | 66.0 | 290.4 |
+| the time-varying level-following form | 33 .. 95 | 64.0 | 294.1 |
+| both | 34 .. 93 | 63.5 | 291.9 |
+| every transition through the middle level's step | 30 .. 95 | 62.5 | 296.6 |
+| every transition through the high level's step | 26 .. 92 | 59.0 | 292.5 |
+No form of the receive stage that the level steps allow brings both the eye's timing and its
+high sub-eyes' centres to the transistors': the transistor stage's large rises out of its low
+level are faster than its small-signal steps at any level say. The changes, each outside this
+work's files:
+- the receive stage's step for large transitions (model/characterise/ctle.py, model/ctle_levels.py
+  and the error-rate chain model/ser.py, which all take the level steps' form);
+- each transmit rail through its own step (the step part, model/tx.py, model/eye.py,
+  model/slice.py and model/ser.py: the rails' delays differ by 9.2 ps at ss);
+- the lane's thresholds from their steady state (benches/lane_deck.py: the thresholds start 3.7 mV
+  low after the transient operating point and recover over tens of ns);
+- the slicers' kickback onto slin (a part of its own at the corner: the ctle with six clocked
+  slicers, the prototype above), for the threshold at each level.
+
+## Cost of CI, fifth cut (2026-12-20)
+The aim: `.ci/run` within 150 CPU-minutes and 25 minutes of wall on 8 cores (Z9 199.5 and Z10
+210.3 CPU-minutes, 34 to 37 minutes). The cuts are listed here with the runs that show them; the
+sections "Cheaper characterisation, second cut", "Cheaper margins and tests", "Cheaper lane
+segments" hold the blocks' own runs. CPU is user + system of `/usr/bin/time`, children included.
+
+### What a busy machine costs a run (LD1)
+| run | command | CPU a run | figures |
+|---|---|---|---|
+| LD1 | the ctle bench's deck of `signoff sim signoff/ebb_quad.toml ctle --corner tt` (run folder copied 16 times into /tmp/lt), `ngspice -b run.sp` under `/usr/bin/time`, 1, 4, 8 and 16 copies at once on the otherwise idle machine | 29.1 s alone; 35.2 (4 at once), 35.8 (8), 35.7 (16) user a run | elapsed 29.2, 35.3, 35.9 and 69.6 s a run: a CPU second costs about 1.2 times more once four or more runs share the machine, and no more when they are more than the cores (time-sharing adds nothing measurable); so the load of CI's benches on 8 cores is no lever, and a run measured alone reads about a fifth under its cost in CI |
+
+### pytest on one BLAS thread (PY1, PY2)
+| run | command | CPU, wall | figures |
+|---|---|---|---|
+| PY1 | `python3 -m pytest -q -x tests -p no:cacheprovider` on commit de760c0, beside PY2 (the machine shared with four helpers' runs, load about 5 to 8) | 254.4 CPU-s (user 231.1 + system 23.3), 181 s | 794 passed |
+| PY2 | the same with `OPENBLAS_NUM_THREADS=1` | 144.6 CPU-s (user 119.0 + system 25.5), 177 s | 794 passed |
+The Makefile now exports OPENBLAS_NUM_THREADS=1 (unless it is set) to every process that make
+starts: pytest, and the benches through signoff (which sets the same for them).
+
+## Cheaper margins and tests (2026-12-20)
+The model bench's margins (model/ser.py, the level-following chain of sixteen states) and the
+pytest suite, made cheaper with the same figures. Runs in the worktree of this change (branch
+margins, from commit de760c0), one core (two while a model bench ran), the machine shared with
+other runs (load averages as given; a CPU second costs more under load, so every before/after
+pair below ran side by side or right after each other). "Before" is commit de760c0 (the margins:
+a copy of its model/ in the run folder; the tests: a copy of its tree); "all fields equal" means
+every field of ser.margin's result (margin_ui, lane, slicer, side and each lane's margin_ui,
+slicer, side and all 12 per-slicer distances), compared as the floats' hex strings.
+
+### What changed
+| part | change | figures |
+|---|---|---|
+| the level-following chain (`LevelDistribution._chain_levelled`) | the frequencies in blocks of 256 (KCHUNK), the powers z^k of each cursor's factors carried from block to block (the same cumulative products, in the same order, as one cumprod along all K), each block's arrays a few MB where the whole K wrote and read arrays of up to 200 MB a step (their page faults were a quarter of the margins' CPU, system time); a cursor whose terms are all exactly 0 (precursors before the step's start) has the factor exp(0) at every power, so its powers are not accumulated | F equal to the whole-K recursion to the last bit (a new test on the tt parameter file's first phases; blocks of 3 and 8 phases, KCHUNK larger than K) |
+| the blocks of phases and the search's windows | blocks of 8 phases (CHUNK, 32 before) and windows that grow by 0.02 UI (REACH_STEP_UI, 0.1 before): at tt 832 phases built (992 before), where the crossings and the jitter kernel's reach need about 780; each phase's error rate found once a search, however often its window grows (it was found again for the whole window at each step); the crossing walk with numpy's searches (the same arithmetic; None rather than an index error where a walk to the right runs off the grid's end) | the whole grid's figures, as before (the lazy-search tests to the last bit) |
+| not kept | the powers by real arithmetic over many rows at once (the same figures to the last bit, slower on this machine: 1.2 .. 1.4 s against 0.86 for a block's old cursors); the crosstalk's powers along a last axis (equal, 0.16 s against 0.13); blocks of 64 .. 1,500 frequencies (the same figures, 0.36 .. 0.45 s a block of 8 phases, 256 the cheapest) | - |
+| tests | `lane_bathtub` and `margin` take a cache (as `lane_margin` did): the bathtub test shares one distribution between its three calls (a skew moves the instants only), the worst-lane test between its two orders, the linear test between its two margins where the tables are equal to the bit; the level tests' enumeration takes a transition's weights for its 64 symbol triples once (the same reference to the bit); the lane segment and clock-energy tests write their files with one format a row (the same files, byte for byte); tests/conftest.py sets numpy's BLAS to one thread | every assertion as it was; one test more (795) |
+
+Where the CPU of the level-following margin goes now (a profile of lane 5 at tt): the powers
+z^k, 46 % (a cumulative product about 1,500 long for each of about 2,200 factors a phase: 6 to 7
+ns a step, the latency of one complex product; numpy has no faster way to the same roundings),
+the old cursors' four-state sums, 22 % (einsum), the products and sums of the sixteen states,
+the rest. Any change of those roundings moves the margins by about 1e-6 UI (MG4), so the aim of
+about 20 CPU-s for the two margins of a run is not met: 81 CPU-s at tt (MG11), 58 .. 98 at the
+three corners (MG10). What would cut it further changes figures: the Fourier window (its width
+L about 2 V, from bounds that add each cursor's worst case, sets K about 1,500; the levels' support
+is a few hundred mV), or the powers' arithmetic; neither is done here.
+
+### Runs
+| run | command | CPU, wall, load | figures |
+|---|---|---|---|
+| MG1 | `/usr/bin/time -v signoff sim signoff/ebb_quad.toml model --corner tt --out build/sim/MG1` on commit de760c0 (both wire scales side by side) | 685.6 CPU-s (619.3 + 66.3), 3:51; load 5.9 .. 6.9 | margin_ui 0.0901364 (2x 0.098968), margin_linear_ui 0.0475898 (2x 0.0376409), 46,040 (2x 45,911) word clocks, pi_code_error 1, threshold_code_error 1, offset 16.7742 / 1.29032 mV, lanes_done 8; cpu_char_s 189.1 / 191.7, cpu_train_s 21.9 / 21.4: the margins and start-up about 262 CPU-s for the two |
+| MG2 | `python3 build/mg/margin_time.py build/sim/MG1/spec/model/tt OUT` (a scratch script, not committed: loads the run's params.json and train.json, builds lane_model.trained_slice and times ser.margin real and linear in one process) on commit de760c0 | 126.5 CPU-s (92.5 + 34.0): margin_ui 64.6, margin_linear_ui 61.0; load 6.7 .. 5.3 | 0.09013643720545397, 0.047589846542894366 (lane 5, slicer 4) |
+| MG3 | `/usr/bin/time -v python3 -m pytest -q tests --durations=60` on commit de760c0, beside this change's first trials | 296.1 CPU-s (266.1 + 30.0), 3:17; load 6 .. 8 | 794 passed; slowest: the bathtub test 31.0 s, the worst lane 14.4, the linear margin 13.5, the two Monte Carlo tests 12.4 and 9.5, the level-following chain against enumeration 9.2, the clock energy 7.8, a garbled segment 7.3 |
+| MG4 | lane 5's `ser.lane_margin` on MG1's tt inputs with numpy.cumprod replaced (in a scratch script) by the product of each power with z as numpy's vector multiply (fused multiply-adds) | - | margin_ui 0.0901364372 -> 0.0901372736 (+8.36e-7 UI); each of the 12 distances 1.8e-7 .. 8.4e-7 UI shorter: the margins keep a rounding of the powers to about 1e-6 UI, 6 significant digits |
+| MG5 | MG2's command on the change before its last step (no error rates kept across a search's windows) | 86.5 CPU-s (86.1 + 0.3): 44.8 and 41.0; load 6.3 .. 6.9 | all fields equal to MG2's |
+| MG6 | the margins (real and linear) on commit de760c0's model and on the change, one after the other, on the committed model/params/tt.json, ss.json, ff.json with the codes of a training on each (`python3 rtl/tb/logic/run.py --train PARAMS --json ...`, the model bench's), and on MG1's wire_wck_scale 2.0 inputs (the change before its last step) | before / after: tt 144.0 / 97.9, ss 117.7 / 64.0, ff 171.6 / 112.5, tt 2x 127.3 / 76.5 CPU-s; load 7.8 .. 2.5 | all fields equal at each; margin_ui / margin_linear_ui: tt 0.09013643720545397 / 0.047589846542894366, ss 0.02685446622488047 / 0.002362525295130555, ff 0.12974680614449746 / 0, tt 2x 0.09896798635846604 / 0.03764094805345933 |
+| MG10 | the change (final) on MG6's four inputs | tt 82.7, ss 57.7, ff 97.7, tt 2x 67.3 CPU-s; load 2.5 .. 4.5 | all fields equal to MG6's before |
+| MG11 | MG6's tt pair again, the final change, side by side | before 129.6 (96.8 + 32.8), after 80.9 (80.3 + 0.5) CPU-s (-38 %); load 8.6 .. 2.9 | all fields equal |
+| MG7 | MG1's command on the change (final margins) | 499.8 CPU-s (489.5 + 10.3), 2:37; load 2.9 .. 9.0 | every printed figure MG1's; params.json the same but its generator line, train.json but the parameter file's path; cpu_char_s 149.6 / 151.7 (189.1 / 191.7 in MG1 with nothing changed there: the machine's load), cpu_train_s 19.2 / 19.5: the margins and start-up about 160 CPU-s for the two (about 262 in MG1) |
+| MG14 | `python3 -m pytest -q tests/test_model_ser.py tests/test_model_levels.py` on the change before tests/conftest.py, as it was and with OPENBLAS_NUM_THREADS=1 | 99.7 CPU-s (97.0 + 2.8) in 55.7 s of wall, against 39.2 (36.7 + 2.5) in 39.3 s; load 3 .. 6 | 35 passed each; the Monte Carlo tests 7.7 and 7.1 s against 1.5 and 1.4 |
+| MG8 | `python3 -m pytest -q tests/test_model_*.py` on a copy of commit de760c0, then on the change | 132.1 CPU-s (116.6 + 15.5), 1:20, against 30.8 (29.6 + 1.2), 0:31; load 1.8 .. 4.6 | 165 passed, 166 passed (the new test) |
+| MG12 | `/usr/bin/time -v python3 -m pytest -q tests` on a copy of commit de760c0 | 231.9 CPU-s (210.2 + 21.6), 2:17; load 4.5 .. 3.3 | 794 passed |
+| MG9 | the same on the change before the lane tests' file writing | 102.7 CPU-s (94.2 + 8.5), 1:44; load 4.6 .. 4.3 | 795 passed |
+| MG13 | MG12's command on the change (final) | 87.0 CPU-s (79.7 + 7.3), 1:29; load 5.6 .. 3.5 | 795 passed; slowest the clock energy 5.7 s, the bathtub 4.4, a ctle stage twice as slow 4.0, the linear margin 3.3, a garbled segment 3.2 |
+Summary, at equal load: the two margins of a model run at tt 129.6 -> 80.9 CPU-s (MG11; 58 .. 98
+at the three corners and at 2x, MG10), about 100 CPU-s less for the model bench's run at tt (both
+wire scales; MG1 against MG7, the margins' share 262 -> 160) and so about 5 CPU-minutes over
+CI's six model runs; pytest 231.9 -> 87.0 CPU-s (MG12, MG13), about 2.4 CPU-minutes; every
+margin field equal to the last bit at tt, ss, ff and tt 2x, every model bench figure MG1's.
+
+## Cheaper mismatch PI runs (2026-12-20)
+Runs MM1 .. MM13. The aim: the `mismatch` bench's PI part (88 % of its 46 CPU-minutes in Z9)
+about a third cheaper at the same accuracy: against 8-period references at the same step (s02,
+s03, s08, the seeds of the largest DNL) every step and every dwell's delay within 0.03 LSB and
+dnl_lsb within 0.01 LSB, the whole bench's pi_dnl_lsb and median within 0.01 LSB of Z9's
+(0.532656, 0.322702). The idea tried first: 2-period dwells (2 + 1/64 periods a code) read
+geometrically, `settled = e2 + (e2 - e1) r / (1 - r)`, with the ratio r measured not on those
+dwells but on longer ones of the same run (the quadrant entries' 5-period dwells, or extra long
+dwells). Result: **not kept; the bench is unchanged** (below: no ratio that such a run can
+measure lands in the narrow band of ratios that reads a seed right, and the ratio is not one
+property of a seed's circuit). Neither were the other trials (a step of a period / 56, reltol,
+4-period quadrant entries). Worktree of branch mism (from main, commit 2b5d7f8). Scratch
+configuration `build/mm/mm.toml` (not committed: it includes signoff/ebb_quad.toml and adds
+command benches of `python3 benches/mismatch.py --part pi --seeds S --workers N` with the
+options given below); the waveforms read afterwards by scratch scripts (`build/mm/an.py`,
+`sim2.py`, `sim3.py`, `real2.py`, `reff.py`, `cmp.py`, not committed; all crossings on the
+cubic, as the bench). CPU is user + system of `/usr/bin/time -v` around `signoff sim`, children
+included, and ngspice's own count; at most two ngspice runs of this work at once, load average
+3.7 .. 6.1 over all runs (other helpers' runs included), so CPU seconds here are about 0.6 of
+the whole bench's under CI's load (PC20: 126 .. 140 CPU-s a seed's PI run at a load of 9 to 14); the iterations are the
+load-free measure.
+
+| run | command (build/mm/mm.toml bench: options) | CPU, wall | points, iterations a seed; ngspice CPU-s | figures |
+|---|---|---|---|---|
+| MM1 | `mmref23`: `--seeds s02 s03 --pi-short 8 --pi-long 9 --workers 2` (the period/64 step, cubic crossings) | 403.2 + 1.2 s, 3:30 | 33,685; 110,501 / 110,421; 192.7 / 207.8 | the references of s02 and s03: dnl_lsb 0.3037 / 0.4848 (PC6's), each dwell read on its last period (no dwell moved 0.1 LSB in its last three periods, so the bench's ratio is 0) |
+| MM2 | `mmref8`: `--seeds s08 --pi-short 8 --pi-long 9` | 209.3 + 0.9 s, 3:30 | 33,685; 110,964; 206.9 | s08's reference: dnl_lsb 0.5342 at step 14 (PC22's) |
+| MM3 | `mmbase3`: `--seeds s03` (the bench as it is: 3-period dwells) | 80.5 + 0.5 s, 1:21 | 13,461; 44,257; 78.6 | dnl_lsb 0.4807 (PC5's); against MM1: steps within 0.0115 LSB, delays 0.0094; ratio 0.367, residual 0.024 |
+| MM4 | `mmrel2`: MM3 with `.options klu reltol=2e-3` (a by-hand flag of a working copy, not committed) | 72.4 + 0.4 s, 1:14 | 13,461; 43,204 (-2.4 %); 70.6 | dnl_lsb 0.4807 |
+| MM5 | `mmrel5`: MM3 with `reltol=5e-3` | 71.8 + 0.4 s, 1:13 | 13,461; 42,722 (-3.5 %); 70.3 | dnl_lsb 0.4802: not kept (3.5 % fewer iterations at a looser tolerance) |
+| MM6 | `mm2p02`: `--seeds s02 --pi-short 2 --pi-settle last` | 52.6 + 0.4 s, 0:53 | 9,621; 31,690 (-28 % against 44,257); 51.0 | refused on its last period (dwell 41, 0.661 LSB), as intended: the waveforms read afterwards (below) |
+| MM7 | `mm2p08`: the same for s08 | 48.2 + 0.4 s, 0:48 | 9,621; 31,771; 46.4 | refused (dwell 42, 0.554 LSB); read afterwards |
+| MM8 | `mm2p03`: the same for s03 | 82.0 + 0.6 s, 1:31 | 9,621; 31,688; 80.3 | refused (dwell 39, 0.684 LSB); read afterwards |
+| MM9 | `mm5608`: `--seeds s08 --pi-step 4.464285714285714` (a period / 56, 3-period dwells) | 100.8 + 0.8 s, 1:55 | 11,779; 39,840 (-10 %); 98.8 | dnl_lsb 0.5526 against MM2's 0.5342 (+0.018), steps 0.0333, delays 0.0398 LSB off: not kept |
+| MM10 | `mm5603`: the same for s03 | 102.9 + 0.7 s, 1:51 | 11,779; 39,441; 101.0 | dnl_lsb 0.4757 against 0.4848, steps 0.0317, delays 0.0444 LSB off MM1: not kept |
+| MM11 | `mml408`: `--seeds s08 --pi-long 4` (quadrant entries 4 + 1/64 periods, the rest as the bench) | 111.3 + 0.7 s, 1:56 | 13,205; 43,593; 109.4 | against MM2: steps 0.0177 (step 63), delays 0.0157, dnl_lsb 0.5328 (-0.0014); ratio 0.381, residual 0.043 |
+| MM12 | `mml403`: the same for s03 | 107.8 + 0.7 s, 1:49 | 13,205; 43,405 (-1.9 % against MM3); 106.0 | against MM1: steps 0.0171 (step 16, a quadrant entry; 0.0115 on 5-period entries), delays 0.0117, dnl_lsb 0.4807; residual 0.050 (0.024) |
+| MM13 | `mml402`: the same for s02 | 92.1 + 0.6 s, 1:32 | 13,205; 43,418; 90.2 | against MM1: steps 0.0084, delays 0.0086, dnl_lsb 0.3034 (PC8's figures); residual 0.025 |
+
+### Why 2-period dwells fail
+- The band of ratios that reads a 2-period run right is narrow and differs from seed to seed.
+  MM6 .. MM8 read with one ratio r for all dwells (short dwells from their two edges, the
+  quadrant entries from their last three of five periods, dwell 0 on its last period),
+  r swept by 0.001, against MM1 and MM2: every step and delay within 0.03 LSB and dnl_lsb
+  within 0.01 only for r in 0.327 .. 0.353 (s02), 0.356 .. 0.366 (s03), 0.371 .. 0.376 (s08).
+  No one ratio serves the three; each seed's must be known to +-0.003 (s08) .. +-0.013 (s02).
+  Outside its band a step's error grows by about 0.03 LSB for 0.01 of ratio (s03: 0.33
+  reads steps 0.096 LSB off, dnl_lsb +0.037; 0.39 reads 0.10 LSB off, dnl_lsb -0.031).
+- The quadrant entries can't give it: their kicks (a change of quadrant) settle at another
+  ratio. Moves m1 .. m4 between the five periods of the entries in MM6 .. MM8, ratios m2/m1,
+  m3/m2, m4/m3: s03 0.30 .. 0.31, 0.31 .. 0.33, 0.33 .. 0.34; s08 0.21 .. 0.25, 0.26 .. 0.31,
+  0.26 .. 0.33; s02 0.02 .. 0.15, then of either sign (moves of 0.3 .. 0.4 LSB that stop after
+  the first period: no geometric decay at all). Each far below its seed's band. The same
+  holds on the references' 8-period dwells (MM1, MM2: s03's entries 0.30 .. 0.31 for m2/m1,
+  s08's 0.21 .. 0.25).
+- Nor can a few extra long dwells give it: the ratio is not one property of a seed's circuit.
+  On the references (MM1, MM2), each short dwell's own first ratio (e2 - S)/(e1 - S), S its 8th
+  period, over the dwells whose first edge lies 0.3 LSB or more from settled: s02 median 0.350,
+  0.332 .. 0.361 (sd 0.0085, 22 dwells); s03 0.371, 0.346 .. 0.384 (sd 0.011, 28); s08 0.376,
+  0.353 .. 0.394 (sd 0.014, 32). It depends on the kick's sign: a first edge early against
+  settled decays at 0.3503 / 0.3733 / 0.3818 (s02 / s03 / s08 medians), a late one at 0.3471 /
+  0.3589 / 0.3586; and hardly on its size (the dwells of 0.6 .. 1.06 LSB scatter about as much). It falls
+  from the first period to the next (the medians of the next ratio, (e3 - S)/(e2 - S): 0.351,
+  0.362, 0.369), as a faster part of the other sign in the first edge would make it. The 3-period bench's own
+  measured ratio, the median move ratio (e3 - e2)/(e2 - e1), is 0.350 (s02, PC8 and MM13), 0.367 (s03,
+  MM3), 0.381 (s08, MM11, with 4-period entries): near or beyond the upper end of each band, so even a ratio measured on
+  as many 3-period dwells as the bench has would not serve. The median of a handful of extra
+  dwells (sd 0.009 .. 0.014 a dwell) would scatter by more than the bands allow, and which codes
+  kick most differs from seed to seed (s02 codes 9, 25, 41, 57; s03 1, 7, 8, 15 and their
+  repeats; s08 10, 26, 42, 58), so no fixed place for them suits every seed.
+- ckb can't stand in for a third edge: its kick is of the other sign and about 0.62 times ck's
+  (a duty-cycle disturbance of the clock driver), and its first edge in a dwell (54 .. 60 ps
+  after the change) comes before the kick has arrived (MM1, s03).
+What the 2-period runs would have saved: 31,700 against 44,257 iterations a seed (-28 %).
+
+### Other trials, not kept
+- A step of a period / 56 (4.46 ps, 3-period dwells; MM9, MM10): 10 % fewer iterations; s08's
+  dnl_lsb 0.018 LSB above its reference, s03's steps 0.032 LSB off: the bench's figures would
+  move by more than 0.01 LSB.
+- reltol 2e-3 and 5e-3 (MM4, MM5): 2.4 % and 3.5 % fewer iterations (the step is the largest
+  step at every point, so the tolerance moves only the Newton iterations a point, 3.29 at the
+  default); not worth a looser solution.
+- Quadrant entries of 4 + 1/64 periods (MM11 .. MM13): within the bound at the three seeds
+  (steps 0.0177 / 0.0171 / 0.0084 LSB, delays 0.0157 / 0.0117 / 0.0086, dnl_lsb within 0.0041)
+  for 1.9 % fewer iterations (13,205 points against 13,461), but the entries are then read on
+  their second to fourth periods with the short dwells' ratio, which they do not share (above),
+  and the largest residual doubles (s03 0.050 against 0.024; PC20's worst seed already 0.051 of
+  the 0.1 LSB bound). Not kept for 2 %; the whole bench was not run on it.
+The bench, its tests and its cost stay as they were (PC20: about 44,400 iterations a seed's
+PI run, 126 .. 140 CPU-s at a load of 9 to 14; the bench's 46 CPU-minutes in Z9; 78.6 CPU-s for s03 at a load of about 5, MM3). Not done:
+the whole bench (nothing of it changed); references of seeds other than s02, s03, s08.
