@@ -257,8 +257,9 @@ def write_segments(folder, deemph=0, cut=None, garble=None, plan=None, flip=None
     return frame, infos, (t, w, info, vdd)
 
 
-def test_joined_run_gives_the_whole_runs_figures(tmp_path):
-    frame, infos, (t, w, info, vdd) = write_segments(tmp_path)
+def _joined_as_whole(tmp_path, frame, infos, t, w, info, vdd):
+    """The joined run's analysis against the ideal whole run's: no error, the same count, the
+    same figures and lag; returns (decided, joins) of the joined run."""
     tj, wj, decided, joins = lane.joined_run(tmp_path, frame, infos, vdd)
     whole, whole_report = lane.analyse_main(t, w, info, vdd, deck_tests.CODES)
     got, report = lane.analyse_main(tj, wj, frame, vdd, deck_tests.CODES, decided=decided)
@@ -266,6 +267,12 @@ def test_joined_run_gives_the_whole_runs_figures(tmp_path):
     for key in ("subeye_height_mv", "subeye_width_ui", "energy_pj_bit", "rlm_trained"):
         assert got[key] == pytest.approx(whole[key], rel=1e-9, abs=1e-9)
     assert report["lag"] == whole_report["lag"]
+    return decided, joins
+
+
+def test_joined_run_gives_the_whole_runs_figures(tmp_path):
+    frame, infos, (t, w, info, vdd) = write_segments(tmp_path)
+    decided, joins = _joined_as_whole(tmp_path, frame, infos, t, w, info, vdd)
     # the receiver's join where B's first own symbol reaches the slicer input (0.6 ns), the
     # driver pad's where it reaches the pad (0.08 ns), the currents' as it leaves the serialiser
     split = frame["split"] * UI
@@ -283,13 +290,7 @@ def test_joined_run_of_the_single_segment_gives_the_whole_runs_figures(tmp_path,
     # its data goes on past the frame (the 0 dB pattern), which is not decided or compared
     frame, infos, (t, w, info, vdd) = write_segments(tmp_path, plan=lane.single_plan, deemph=deemph)
     assert len(infos) == 1
-    tj, wj, decided, joins = lane.joined_run(tmp_path, frame, infos, vdd)
-    whole, whole_report = lane.analyse_main(t, w, info, vdd, deck_tests.CODES)
-    got, report = lane.analyse_main(tj, wj, frame, vdd, deck_tests.CODES, decided=decided)
-    assert got["symbol_errors"] == 0 and got["symbols"] == lane.PRBS_SYMBOLS == whole["symbols"]
-    for key in ("subeye_height_mv", "subeye_width_ui", "energy_pj_bit", "rlm_trained"):
-        assert got[key] == pytest.approx(whole[key], rel=1e-9, abs=1e-9)
-    assert report["lag"] == whole_report["lag"]
+    decided, joins = _joined_as_whole(tmp_path, frame, infos, t, w, info, vdd)
     assert joins == {name: [] for name in w}
     times = np.array([d[0] for d in decided])
     assert times[0] >= frame["first_prbs"] * UI and times[-1] < frame["tstop"]
