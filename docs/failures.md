@@ -890,3 +890,60 @@ Each was found by a run or a read named here; none is mended in this change.
   decides at, against the aperture that the characterisation measures, is not settled; the
   landing figures stand as printed, and their definition is to be checked against a PI sweep of
   the transistor lane before the training aims at them.
+
+## The receive equaliser v5 (docs/runs.md, "The receive equaliser v5 for the slow corner's width (2026-12-20)")
+Met while the equaliser got an active pull-down for the slow corner's low sub-eye (analog/ctle.sp,
+ctle v5). Scratch decks and scripts under build/cv/ (not committed).
+- **ctle v4's bottom level had no pull-down but Rload.** A large fall into level 0 asks the
+  boosted output to undershoot below that level; the chain's current can't go below zero and
+  the output fell on Rload x Cout, with the bottom level's gain at 4 GHz 2.6 dB under the middle
+  level's at ss: ckb's low sub-eye at most 0.274 UI (AL2; the lane's receiver replayed, CVR0,
+  0.276). More standing current at x2 (CVR2, 0.258 UI), more mirror gain (CVR3, 0.226), more
+  load (CVR4, 0.225), a lower zero (CVR5, CVR6) and a sink on out at a fixed gate (CVR9: the
+  bottom level 1.9 dB under at DC, its Vds in weak-inversion triode) each made it narrower. Fix:
+  the output's sink with its gate coupled to the PMOS mirror's gate (Nmn_pdn, Cgk, Rgk), the
+  PMOS mirrors denser, 1 fF of load: 0.320 UI on the trained codes (CV8, ctle v5 of commit
+  916d51f), but see the next entries: the lane at ff then missed its driver RLM.
+- **The first cut of the pull-down boosted too much and cost too much** (CV2: 32 fins, Cgk 8 fF,
+  with the pair's tails 64 fins, Rload 600 ohm and v4's Cdeg): ctle_peaking 8.07 dB at tt and
+  8.76 at ss (at most 8), ctle_power 1160 uW at ff (at most 1000). Fix: v4's pair and loads, the
+  degeneration capacitors x 0.8, Cgk 4 fF, the sink in place of v4's standing sink (the same DC).
+- **The pull-down added noise** (CV3, Rgk 200 kohm: 11.6, 11.1, 13.8 mV rms at tt, ss, ff against
+  v4's 10.4, 9.7, 12.6): pp's noise reaches the output through Cgk and the sink, besides the
+  signal. Fix: Rgk 30 kohm (the coupling from about 1 GHz) and Ccm 170 fF (v4 140) on the loop's
+  low-frequency plateau: 9.95, 9.41, 11.74 mV (CV12); the start-up 1.6 mV from its end 5 ns
+  after the supply's ramp at ss (v4 1.3).
+- **The ctle bench's operating point failed at ff** (CV4, Rgk 50 kohm: gmin and source stepping
+  failed on the slicers' latch nodes, then the transient operating point: "timestep too small");
+  45 and 56 kohm converged (CVW1, CVW2). A convergence accident of the bench's cold operating
+  point, not a design figure; the committed cut converges at tt, ss, ff in the ctle bench (CV7),
+  the characterisation and the lane.
+- **The characterisation refused the coupled sink's tail** (CV6, Rgk 56 kohm on nb: "the fitted
+  step ends at 1.0358"; CVC1 .. CVC3: 1.036, 1.023, 1.025 with 56, 20 and 30 kohm on nb). The
+  charge that Cgk pushes through Rgk moved nb, the bias of the replica's sink, and the loop
+  carried it to the output for about a nanosecond. Fix: gk's own bias diode ng (Nmp_gs, Nmn_gd,
+  Cdec_ng), the replica's sink on ng too (on nb it left the output 11 mV low, scratch), Rgk 30
+  kohm: the fitted step ends within 0.012 of 1 at every code and corner (CVC4).
+- **The first cut's sink compressed the bottom level, and the training answered at ff with the
+  driver's RLM** (CV10: trained level 3/3, rlm_trained 0.9166 and rlm_0db 0.9169 against 0.92).
+  With all 87 uA of standing current in Nmn_pdn, whose Vds at the bottom level (50 .. 77 mV) is
+  in weak inversion's triode, the bottom level's DC gain fell to -2.13 dB at ss and -0.89 at ff
+  and the levels' RLM at ff to 0.958 (v4 0.975, CV7); the level trim, which maximises the
+  smallest sub-eye at the slicer input, then pre-distorted the driver. Fix: the sink at 38 uA
+  (its bias diode Nmn_gd 8 fins) and v4's Nmn_ks back at x2 with 16 fins (32 uA): the levels'
+  RLM at ff 0.981 (CV12), the lane at ff trained 2/3 with 0.940 / 0.930 (CV13). **Not a fix**:
+  that cut's lane at ss trained level 2/3, PI 28, peaking 0 and its smallest sub-eye was 0.199
+  UI wide (CV14; at the widest thresholds 0.306 UI, against 0.321 on commit 916d51f's lane
+  CV8, whose trained codes gave 0.320). Open: no cut run here meets both the slow corner's width
+  and the fast corner's driver RLM on trained codes; ctle v4 stays the product (the branch's
+  last commit restores it). What is left to try: the sink's DC share between the two cuts (38
+  and 87 uA), or the level trim's aim at ff (the training, model/), which picks the driver's
+  codes by the slicer input's sub-eyes alone.
+- **Open: the outer levels' DC gain at ss**: -1.22 dB at the bottom level (v4 -0.14) and -2.72 at
+  the top (v4 -2.01) against the aim of 0 dB at every level (CV12): the sink's conductance as
+  its Vds falls to 70 mV, and the output stack's headroom. The levels' RLM at ss 0.911 (v4
+  0.920; ctle_rlm asks 0.85).
+- **Open: the kickback** is larger with 1 fF of load: 14.5, 17.1, 20.5 mV peak to peak at ss,
+  tt, ff (v4 11.1, 13.5, 16.6, CV12); on the lane's waveform the output's speed outweighs it
+  (CVR1).
+- **Not run: the 48 skewed corners** of the common-mode loop (v4's sweep CE13) on v5.

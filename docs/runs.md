@@ -2103,3 +2103,101 @@ it is evaluated at); not changed here.
 | run | command | figures |
 |---|---|---|
 | Z10 | `d=$(mktemp -d) && git clone . $d/c && cd $d/c && /usr/bin/time -v bash .ci/run` on commit ca03777 (Z9's code with flow/run.py's shared set-up, docs and the wording of signoff/pending) | exit 0, SIGNOFF OPEN: spec 35 of 40 items in 1,892 s, faults 4 of 4 in 284 s, 794 tests passed in 381 s; **wall 36:55, 12,617.5 CPU-s (user 12,155.1 + system 462.4): 210.3 CPU-minutes**, against the budget of 150: not met (docs/runs.md above, each bench's CPU in Z9 and MC_tt) |
+
+## The receive equaliser v5 for the slow corner's width (2026-12-20)
+The equaliser (analog/ctle.sp) redesigned for the specification's subeye_width at ss, which
+ctle v4 missed on every code (the smallest sub-eye, ckb's low one, at most 0.274 UI at +-15 mV:
+run AL2 of "The trained codes against the transistor eye (2026-12-20)"). Runs in the worktree of
+branch `ctle5` (from commit de760c0), at most four cores of the 8, the machine shared (load 1.3
+.. 6.4); CPU is user + system of the whole command, children included (`/usr/bin/time -v`).
+
+### How the candidates were judged before a lane run (scratch, build/cv/, not committed)
+- **CVR (replay)**: the lane run AL2's own waveforms at ss (v(pad_rx), ck, ckb and vth0..5 of
+  both segments, 4 ps data) drive, as PWL sources, a candidate ctle with its six slicers (q
+  loaded as in the lane); its slin and q replace the lane's in copies of the segments' data and
+  the lane bench's own analysis (benches/lane_segments.py joined_run, benches/lane_analysis.py
+  analyse_main) measures the sub-eyes; also each sub-eye's widest width over thresholds in 0.5
+  mV steps (the training picks the codes; the figure is what a code could give). On ctle v4
+  (CVR0) the replay gives 0 errors, 59.33 mV, 0.2762 UI against AL2's 59.15 mV, 0.2738 UI, each
+  sub-eye within 0.003 UI, each level within 0.4 mV. About 180 CPU-s (two ngspice side by side
+  and the threshold scan). The pad waveform is the lane's on ctle v4 (the ctle's input is a gate
+  on the 200 fF pad), and the PI and level codes are AL2's.
+- **CVL (linear estimate)**: AL2's pad waveform through a candidate's AC (pad to slin about
+  the middle level, 1 ps FFT), the same widths at each sub-eye's widest threshold; no kickback,
+  no level dependence. On ctle v4 at code 0 / 1 / 2 / 3: smallest 0.293 / 0.314 / 0.311 / 0.311
+  UI (the replay at code 0: 0.276). A scan of ideal shapes (a zero, a pole and a double pole)
+  put the widest smallest sub-eye (0.43 UI) at a zero near 1.3 GHz with poles at 5 .. 6.5 and
+  17 .. 25 GHz: ctle v4 at ss falls 7 dB between 4 and 16 GHz where that shape rises, so the
+  chain's bandwidth above 4 GHz, not the zero, was what to move.
+- **CVN, CVS, CVT**: the block alone at ss behind the bench's source: .noise over 10 MHz .. 35
+  GHz (v4 9.61 mV rms against the bench's 9.72), start-up (all nodes at 0 V, the supply ramped
+  over 200 ps, slin against its end), a 120 -> 180 mV pad step (slin against its DC end 0.3 ..
+  2.8 ns after the edge, as the characterisation's fit reads it).
+- **CVC**: the model's characterisation of the ctle part alone (`python3 -m model.characterise
+  --parts ctle` through a private configuration, build/att/char.toml), about 17 CPU-s.
+
+### What holds ckb's low sub-eye on ctle v4 (CVR0, scratch)
+At its widest threshold (107.6 mV) the sub-eye is open from 50.8 to 84.0 ps of the UI. The left
+side is the lower trace: level 0 after a fall from 3 (the first PRBS symbol after the linearity
+pattern's 8 UI at 3, and a 0 between two 3s, "3 0 3"), 92 mV at 50 ps where level 0 is 45 ..
+73 mV; the right side, the next symbol's edges (0 -> 3 and 1 -> 0) starting. The slicers'
+kickback is a small part: slin buffered from the slicers (an ideal buffer, scratch) gave 0.283
+UI (CVR1). The rest is the block at the bottom level: its gain at 4 GHz is 2.6 dB below the
+middle level's at ss (5.21 against 7.85 dB, the d2 and pp nodes at the least current), and a
+large fall asks the output to undershoot below level 0, which its only pull-down, Rload, can't
+give: with the shape of the middle level everywhere (CVL) the sub-eye would be 0.322 UI.
+
+### Runs
+Bench runs are `signoff sim signoff/ebb_quad.toml BENCH --corner C --out build/sim/ID`.
+| run | what | CPU, wall, load | figures |
+|---|---|---|---|
+| CV1 | ctle bench at ss on ctle v4 (commit de760c0) | 32.6 CPU-s, 0:32, 6.2 | every figure of CE15 at ss: 0.771 dB, 6.673 dB, levels 62.2 .. 371.7 mV, 581.6 uW, kick 11.13 mV, noise 9.72 mV |
+| CVR0 .. CVR9 | replays on ctle v4 and one change each (scratch; code 0 as AL2) | about 180 CPU-s each | ckb's low sub-eye at its widest threshold: v4 0.276 (AL2 0.274); slin buffered from the slicers 0.283; Nmn_ks 64 fins 0.258; PMOS output 224 fins 0.226; Rload 800 ohm 0.225; code 0 at 54 / 62 fF 0.238 / 0.212; tails 64 fins (pair 80) 0.272 (the other five up to 0.455); PMOS mirrors 80 / 160 fins 0.281; v4's sink moved to out 0.226 |
+| CVL | linear estimates (scratch) | about 15 CPU-s each | smallest of the six widest sub-eyes: v4 codes 0 .. 3 0.293 / 0.314 / 0.311 / 0.311; Cload 1 fF 0.330 (code 1); with the PMOS 80 / 160 and the pair 64 fins 0.353; the pull-down (32 fins, Cgk 8 fF) 0.369; the committed cut 0.376 (code 1), 0.344 (code 0) |
+| CVR10 .. CVR13 | replays, code 1: Cload 1 fF + PMOS 80 / 160 + tails 64 (N2), + Rload 600 / Rdeg 2600 (N3), + the pull-down 16 or 32 fins with Cgk 8 fF (P1, P2) | about 180 CPU-s each | ckb low 0.283, 0.301, 0.313, 0.328; the other five 0.36 .. 0.57 |
+| CV2 | ctle bench tt, ss, ff on P2 | 26.6, 23.8, 26.7 CPU-s, side by side, 4.6 | ctle_peaking 8.07 (tt) and 8.76 dB (ss) missed; ctle_power 1160 uW at ff missed; noise 10.5 .. 13.4 mV |
+| CVR14, CVR15 | replays of Q3 (v4's pair and loads, PMOS 80 / 160, Cload 1 fF, caps x 0.8, the sink 32 fins with Cgk 8 fF and Rgk 200 kohm in place of Nmn_ks) at codes 1, 0 | about 180 CPU-s each | ckb low 0.332, 0.328; the others 0.42 .. 0.55 |
+| CV3 | ctle bench tt, ss, ff on Q3 | 55.9, 54.7, 51.8 CPU-s, 5.1 | every row met; noise 11.62, 11.08, 13.80 mV (v4 10.4, 9.7, 12.6): refused |
+| CVN | noise deck at ss (scratch), mV rms | a few CPU-s each | v4 9.61; Q3 10.95; Cgk 4 fF 10.51; Rgk 50 / 20 kohm (Cgk 4 fF) 10.09 / 9.58; with Ccm 170 fF and Rgk 50 k 9.34; the committed cut 9.23 |
+| CVR16, CVR17 | replays, code 1: Cgk 4 fF with Rgk 200 k (Tb) and 50 k (U5) | about 180 CPU-s each | ckb low 0.370, 0.359; the smallest of the six 0.370, 0.359 |
+| CV4 | ctle bench tt, ss, ff on U5 with Ccm 170 fF | 51.0, 49.4, 29.7 CPU-s, 3.9 | tt, ss every row met (noise 10.02, 9.46 mV); ff: the operating point failed (docs/failures.md) |
+| CVW1, CVW2 | ctle bench at ff with Rgk 56 and 45 kohm (copies of the tree) | about 45 CPU-s each | both converge, every row met at ff (56 k: 4.54 dB, 894 uW, noise 11.82 mV) |
+| CV5 | ctle bench tt, ss, ff with Rgk 56 kohm on nb | 47.0, 48.1, 46.6 CPU-s, 1.5 | every row met; noise 10.06, 9.51, 11.82 mV |
+| CV6 | lane bench at ss on CV5's cut | 89.6 CPU-s, 0:46, 1.7 | no figure: the characterisation refused the ctle ("code 0: the fitted step ends at 1.0358") |
+| CVC1 .. CVC3 | the characterisation's ctle part at ss: Rgk 56, 20, 30 kohm on nb | about 17 CPU-s each | refused: 1.0363, 1.0230, 1.0247 |
+| CVC4 | the same on the committed cut (gk's own bias ng, Rgk 30 kohm), tt, ss, ff | about 17 CPU-s each | fitted step ends 1.0068 .. 1.0031 (tt), 1.0119 .. 1.0090 (ss), 1.0036 .. 0.9998 (ff) over codes 0 .. 3 |
+| CV7 | ctle bench tt, ss, ff on the committed cut (ctle v5) | 36.1, 33.7, 38.8 CPU-s, side by side, 1.3 | every row met: dc_gain 1.451 / 0.260 / 1.704 dB, peaking 6.402 / 7.444 / 4.678 dB, rlm 0.969 / 0.921 / 0.958, power 685.4 / 597.3 / 932.7 uW, level spread 0.873 / 1.270 / 0.458 dB; rise 11.09 / 14.28 / 9.02 ps; kick 17.01 / 14.37 / 20.37 mV; noise 9.93 / 9.35 / 11.63 mV (v4 10.4 / 9.7 / 12.6) |
+| CV8 | lane bench at ss on commit 916d51f (ctle v5) | 671.7 CPU-s, 5:39, 1.3 | **subeye_width 0.3203 UI** (ckb's low sub-eye; ck 0.408 0.471 0.398, ckb 0.320 0.391 0.374), subeye_height 57.05 mV (ckb low), 0 errors of 144; trained level 3/3, de-emphasis 0, PI 27, peaking 1, thresholds 17 12 9 / 17 13 9; rlm_trained 0.9666, rlm_0db 0.9668; agree 5.56 / 13.13 %; energy 0.671 pJ/bit; landing -24.2 ps (-6.19 codes), 7.61 mV (3.11 codes); cpu_char 126.1, train 17.7, segments 256.1 + 266.0 s |
+| CVF1 | ctle bench at tt in a copy of the tree (the first cut of v5) with tests/faults/fault_circuit.patch regenerated for Cdeg 24 fF (2.4 fF) | 37.1 CPU-s, 0:37 | caught: ctle_peaking 0.923 dB (3 .. 8) at tt; the other rows met |
+| CV9 | lane bench at tt on commit 916d51f (the first cut of v5) | 761.3 CPU-s, 6:25, 1.7 | 0 errors; subeye_height 74.14 mV, subeye_width 0.4916 UI (ck 0.558 0.618 0.542, ckb 0.492 0.514 0.533); trained 2/3, 0, PI 29, peaking 0, thresholds 13 13 15 / 13 13 15; rlm_trained 0.9606, rlm_0db 0.9609; agree 5.13 / 2.79 %; energy 0.907 pJ/bit; landing -25.6 ps, 10.1 mV |
+| CVP_tt, _ss, _ff | `make characterise CORNER=C` on commit 916d51f (the parameter files of commit 2b675ba, since superseded) | 179.2, 136.3, 159.2 CPU-s; 2:58, 2:15, 2:38 | written; the ctle part's fit passes at every code |
+| CV10 | lane bench at ff on commit 916d51f | 828.5 CPU-s, 7:00, 1.4 | 0 errors; 79.69 mV, 0.5572 UI; trained **level 3/3**, 0, PI 62, peaking 0; **rlm_trained 0.9166, rlm_0db 0.9169: missed** (0.92); agree 1.64 / 2.75 %; energy 1.270 pJ/bit. The first cut's levels at ff are less even (the bench's RLM 0.958 against v4's 0.975: its bottom level compressed by the sink's Vds), and the training's level trim, which maximises the smallest sub-eye at the slicer input, answered with 3/3 |
+| CV11 (H1) | the cut committed as ctle v5: Nmn_gd 8 fins (the sink 38 uA), Nmn_ks 16 fins restored at x2; scratch checks | CVL 0.358 UI (code 1); the levels' RLM (DC op, scratch) 0.958 / 0.911 / 0.980 at tt / ss / ff; CVT 1.0089 at 0.9 ns |
+| CV12 | ctle bench tt, ss, ff on CV11's cut | 36.7, 36.0, 27.8 CPU-s, beside a lane run, 0.6 .. 1.4 | every row met: dc_gain 1.596 / 0.510 / 1.838 dB, peaking 6.178 / 7.020 / 4.574 dB, rlm 0.960 / 0.911 / 0.981, power 681.7 / 594.6 / 925.4 uW, level spread 1.070 / 1.293 / 0.593 dB; rise 11.39 / 14.92 / 9.26 ps; kick 17.15 / 14.48 / 20.53 mV; noise 9.95 / 9.41 / 11.74 mV (v4 10.4 / 9.7 / 12.6) |
+| CVC5 | the characterisation's ctle part on CV11's cut, tt, ss, ff | about 17 CPU-s each | fitted step ends 1.0059 .. 1.0022 (tt), 1.0101 .. 1.0069 (ss), 1.0032 .. 0.9993 (ff) |
+| CV13 | lane bench at ff on CV11's cut (working tree, before its commit) | 797.6 CPU-s, 6:52, 0.6 | 0 errors; 70.24 mV, 0.5460 UI (ck 0.566 0.566 0.546, ckb 0.606 0.633 0.549); trained 2/3, de-emphasis 1, PI 62, peaking 0, thresholds 20 13 10 / 18 12 10; **rlm_trained 0.9400, rlm_0db 0.9303** (the stretch rows, 0.95, missed as on v4: 0.931 in Z9); agree 3.16 / 2.62 %; energy 1.263 pJ/bit; landing -25.2 ps, 9.9 mV |
+| CVF2 | the same on the committed cut (the patch's line numbers moved with the header) | 49.3 CPU-s, 0:49 | caught: ctle_peaking 0.701 dB at tt |
+| CV14 | lane bench at ss on CV11's cut (working tree) | 791.2 CPU-s, 6:36, 1.3 | 0 errors; subeye_height 58.42 mV; **subeye_width 0.1993 UI: missed** (ckb's low sub-eye; ck 0.405 0.447 0.394, ckb 0.199 0.364 0.218); trained level 2/3, de-emphasis 0, PI 28, peaking 0, thresholds 14 11 10 / 14 12 9 (nearest the sub-eye centres 17 12 11 / 17 12 11); rlm 0.9822 / 0.9824; agree 1.84 / 6.15 %; energy 0.659 pJ/bit; landing -23.1 ps, 9.7 mV |
+| CV15 | model bench at ss, `--at wire_wck_scale=1.0`, on commit 916d51f (ctle v5) | 303.5 CPU-s, 2:24, 1.1 | train_pi 1, train_threshold 1, train_time 45,904 word clocks (all met); margin_ui 0.0326 (0.1: missed, as on ctle v4, 0.033 in CE11), margin_linear 0.0491; offset before / after 27.10 / 1.29 mV |
+| CV16 | logic bench at tt on commit 2b675ba (the parameter files of ctle v5) | 93.9 CPU-s, 1:34 | failures 0 of 9 cases |
+| CVW (scratch) | each sub-eye's widest threshold on the lanes' own slin at ss (build/cv/ac/widest.py on the lane data) | about 60 CPU-s | CV8 (commit 916d51f): ck 0.464 0.567 0.453, ckb **0.321** 0.463 0.377 UI (the trained codes gave 0.320); CV14 (CV11's cut): ck 0.455 0.548 0.435, ckb **0.306** 0.406 0.331 (trained: 0.199) |
+
+### What holds, what doesn't
+- ctle v5 (commit 916d51f; its parameter files in commit 2b675ba): an active pull-down at the
+  output (Nmn_pdn, 32 fins, its gate on its own bias diode through 30 kohm and on the PMOS
+  mirror's gate through 4 fF) in place of v4's standing sink, PMOS mirrors of 80 + 80 and 160
+  + 160 fins, 1 fF of load, the degeneration capacitors x 0.8 (codes 36.8, 30.4, 27.2, 24 fF),
+  Ccm 170 fF. Every row of the ctle bench met at tt, ss, ff with less noise than v4 (CV7); the
+  slow corner's lane on its trained codes **0.320 UI** (CV8: the specification's 0.30 met, v4
+  0.217); tt 0.492 UI and every row met (CV9); the model bench at ss: train_pi 1,
+  train_threshold 1, train_time 45,904 within their rows, margin 0.033 UI missed as on v4
+  (CV15); the logic bench 0 failures (CV16); fault_circuit regenerated and caught (CVF1).
+- **Not met: the fast corner's driver RLM** on v5's trained codes (CV10: level 3/3, rlm_trained
+  0.9166, rlm_0db 0.9169 against 0.92; v4 trained 2/3 there). The cut that restores it (CV11:
+  the sink's DC 38 uA beside v4's sink at 16 fins; ff 0.940 / 0.930, CV13) loses the slow
+  corner (0.199 UI on its trained codes, CV14). No cut run here meets both; ctle v4 stays in
+  analog/ctle.sp (the branch's last commit restores it with its parameter files and the fault
+  patch), and v5 is in commit 916d51f for a next step: the sink's DC between the two cuts, or
+  the training's level trim at ff (it picks the driver's codes by the slicer input's sub-eyes
+  alone).
+- Not run on v5: the sweep of the 48 skewed corners (v4's CE13), the mismatch bench.
