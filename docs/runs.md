@@ -2181,6 +2181,8 @@ Bench runs are `signoff sim signoff/ebb_quad.toml BENCH --corner C --out build/s
 | CV15 | model bench at ss, `--at wire_wck_scale=1.0`, on commit 916d51f (ctle v5) | 303.5 CPU-s, 2:24, 1.1 | train_pi 1, train_threshold 1, train_time 45,904 word clocks (all met); margin_ui 0.0326 (0.1: missed, as on ctle v4, 0.033 in CE11), margin_linear 0.0491; offset before / after 27.10 / 1.29 mV |
 | CV16 | logic bench at tt on commit 2b675ba (the parameter files of ctle v5) | 93.9 CPU-s, 1:34 | failures 0 of 9 cases |
 | CVW (scratch) | each sub-eye's widest threshold on the lanes' own slin at ss (build/cv/ac/widest.py on the lane data) | about 60 CPU-s | CV8 (commit 916d51f): ck 0.464 0.567 0.453, ckb **0.321** 0.463 0.377 UI (the trained codes gave 0.320); CV14 (CV11's cut): ck 0.455 0.548 0.435, ckb **0.306** 0.406 0.331 (trained: 0.199) |
+| CV18 | ctle bench ss, ff on a third cut (C6: commit 916d51f with Nmn_gd 6 fins, the sink's DC between the two cuts; working tree) | 73.7, 45.2 CPU-s, beside a lane run | every row met: ss 0.369 dB, 7.160 dB, rlm 0.921, 572.8 uW, spread 1.333 dB, noise 9.35 mV; ff 1.774 dB, 4.552 dB, rlm 0.974, 896.4 uW, noise 11.72 mV |
+| CV17 | lane bench at ss on C6 | 664.5 CPU-s, 5:30, 0.7 | 0 errors; 56.24 mV; **subeye_width 0.1646 UI: missed** (ck 0.401 0.436 0.397, ckb 0.165 0.362 0.210); trained level 2/3, de-emphasis 0, PI 27, peaking 0, thresholds 15 11 10 / 14 12 9 (nearest the sub-eye centres 18 13 11 / 18 13 11); agree 2.08 / 6.41 %; at each sub-eye's widest threshold (CVW) ck 0.439 0.549 0.446, ckb **0.303** 0.413 0.340. Not run further (no lane at ff or tt) |
 
 ### What holds, what doesn't
 - ctle v5 (commit 916d51f; its parameter files in commit 2b675ba): an active pull-down at the
@@ -2195,7 +2197,12 @@ Bench runs are `signoff sim signoff/ebb_quad.toml BENCH --corner C --out build/s
 - **Not met: the fast corner's driver RLM** on v5's trained codes (CV10: level 3/3, rlm_trained
   0.9166, rlm_0db 0.9169 against 0.92; v4 trained 2/3 there). The cut that restores it (CV11:
   the sink's DC 38 uA beside v4's sink at 16 fins; ff 0.940 / 0.930, CV13) loses the slow
-  corner (0.199 UI on its trained codes, CV14). No cut run here meets both; ctle v4 stays in
+  corner (0.199 UI on its trained codes, CV14), and so does a cut between the two (C6: 0.165,
+  CV17). At the widest thresholds the three cuts' slow-corner eyes are 0.321, 0.306 and 0.303
+  UI (CVW): the slow corner's width on trained codes sits within 0.02 UI of what the
+  equaliser's eye holds, and what the training gives of it swings with its codes (level 3/3
+  and peaking 1 on commit 916d51f; 2/3 and peaking 0, the low threshold 3 .. 4 codes under its
+  sub-eye's centre, on the other two). No cut run here meets both; ctle v4 stays in
   analog/ctle.sp (the branch's last commit restores it with its parameter files and the fault
   patch), and v5 is in commit 916d51f for a next step: the sink's DC between the two cuts, or
   the training's level trim at ff (it picks the driver's codes by the slicer input's sub-eyes
