@@ -936,9 +936,12 @@ ctle v5). Scratch decks and scripts under build/cv/ (not committed).
   UI wide (CV14; at the widest thresholds 0.306 UI, against 0.321 on commit 916d51f's lane
   CV8, whose trained codes gave 0.320). Open: no cut run here meets both the slow corner's width
   and the fast corner's driver RLM on trained codes; ctle v4 stays the product (the branch's
-  last commit restores it). What is left to try: the sink's DC share between the two cuts (38
-  and 87 uA), or the level trim's aim at ff (the training, model/), which picks the driver's
-  codes by the slicer input's sub-eyes alone.
+  last commit restores it). A cut between the two (Nmn_gd 6 fins, no Nmn_ks: the levels' RLM at
+  ff 0.974) lost the slow corner too: 0.165 UI on its trained codes (CV17), 0.303 at the widest
+  thresholds. What holds the slow corner on trained codes is now as much the training's codes
+  (level 2/3 and peaking 0 with the low threshold 3 .. 4 codes under its sub-eye's centre on the
+  two later cuts) as the eye; what is left to try: the level trim's aim at ff and the
+  thresholds' placement at ss (the training, model/), or more eye at ss than 0.32 UI.
 - **Open: the outer levels' DC gain at ss**: -1.22 dB at the bottom level (v4 -0.14) and -2.72 at
   the top (v4 -2.01) against the aim of 0 dB at every level (CV12): the sink's conductance as
   its Vds falls to 70 mV, and the output stack's headroom. The levels' RLM at ss 0.911 (v4

@@ -2172,7 +2172,7 @@ Bench runs are `signoff sim signoff/ebb_quad.toml BENCH --corner C --out build/s
 | CV9 | lane bench at tt on commit 916d51f (the first cut of v5) | 761.3 CPU-s, 6:25, 1.7 | 0 errors; subeye_height 74.14 mV, subeye_width 0.4916 UI (ck 0.558 0.618 0.542, ckb 0.492 0.514 0.533); trained 2/3, 0, PI 29, peaking 0, thresholds 13 13 15 / 13 13 15; rlm_trained 0.9606, rlm_0db 0.9609; agree 5.13 / 2.79 %; energy 0.907 pJ/bit; landing -25.6 ps, 10.1 mV |
 | CVP_tt, _ss, _ff | `make characterise CORNER=C` on commit 916d51f (the parameter files of commit 2b675ba, since superseded) | 179.2, 136.3, 159.2 CPU-s; 2:58, 2:15, 2:38 | written; the ctle part's fit passes at every code |
 | CV10 | lane bench at ff on commit 916d51f | 828.5 CPU-s, 7:00, 1.4 | 0 errors; 79.69 mV, 0.5572 UI; trained **level 3/3**, 0, PI 62, peaking 0; **rlm_trained 0.9166, rlm_0db 0.9169: missed** (0.92); agree 1.64 / 2.75 %; energy 1.270 pJ/bit. The first cut's levels at ff are less even (the bench's RLM 0.958 against v4's 0.975: its bottom level compressed by the sink's Vds), and the training's level trim, which maximises the smallest sub-eye at the slicer input, answered with 3/3 |
-| CV11 (H1) | the cut committed as ctle v5: Nmn_gd 8 fins (the sink 38 uA), Nmn_ks 16 fins restored at x2; scratch checks | CVL 0.358 UI (code 1); the levels' RLM (DC op, scratch) 0.958 / 0.911 / 0.980 at tt / ss / ff; CVT 1.0089 at 0.9 ns |
+| CV11 (H1) | a second cut for the fast corner's RLM: commit 916d51f with Nmn_gd 8 fins (the sink 38 uA) and Nmn_ks 16 fins restored at x2 (Nmn_ks_r 1 fin); scratch checks | a few CPU-s each | CVL 0.358 UI (code 1); the levels' RLM (DC operating points) 0.958 / 0.911 / 0.980 at tt / ss / ff; CVT 1.0089 at 0.9 ns |
 | CV12 | ctle bench tt, ss, ff on CV11's cut | 36.7, 36.0, 27.8 CPU-s, beside a lane run, 0.6 .. 1.4 | every row met: dc_gain 1.596 / 0.510 / 1.838 dB, peaking 6.178 / 7.020 / 4.574 dB, rlm 0.960 / 0.911 / 0.981, power 681.7 / 594.6 / 925.4 uW, level spread 1.070 / 1.293 / 0.593 dB; rise 11.39 / 14.92 / 9.26 ps; kick 17.15 / 14.48 / 20.53 mV; noise 9.95 / 9.41 / 11.74 mV (v4 10.4 / 9.7 / 12.6) |
 | CVC5 | the characterisation's ctle part on CV11's cut, tt, ss, ff | about 17 CPU-s each | fitted step ends 1.0059 .. 1.0022 (tt), 1.0101 .. 1.0069 (ss), 1.0032 .. 0.9993 (ff) |
 | CV13 | lane bench at ff on CV11's cut (working tree, before its commit) | 797.6 CPU-s, 6:52, 0.6 | 0 errors; 70.24 mV, 0.5460 UI (ck 0.566 0.566 0.546, ckb 0.606 0.633 0.549); trained 2/3, de-emphasis 1, PI 62, peaking 0, thresholds 20 13 10 / 18 12 10; **rlm_trained 0.9400, rlm_0db 0.9303** (the stretch rows, 0.95, missed as on v4: 0.931 in Z9); agree 3.16 / 2.62 %; energy 1.263 pJ/bit; landing -25.2 ps, 9.9 mV |
