@@ -2348,25 +2348,6 @@ work's files:
 - the slicers' kickback onto slin (a part of its own at the corner: the ctle with six clocked
   slicers, the prototype above), for the threshold at each level.
 
-## Cost of CI, fifth cut (2026-12-20)
-The aim: `.ci/run` within 150 CPU-minutes and 25 minutes of wall on 8 cores (Z9 199.5 and Z10
-210.3 CPU-minutes, 34 to 37 minutes). The cuts are listed here with the runs that show them; the
-sections "Cheaper characterisation, second cut", "Cheaper margins and tests", "Cheaper lane
-segments" hold the blocks' own runs. CPU is user + system of `/usr/bin/time`, children included.
-
-### What a busy machine costs a run (LD1)
-| run | command | CPU a run | figures |
-|---|---|---|---|
-| LD1 | the ctle bench's deck of `signoff sim signoff/ebb_quad.toml ctle --corner tt` (run folder copied 16 times into /tmp/lt), `ngspice -b run.sp` under `/usr/bin/time`, 1, 4, 8 and 16 copies at once on the otherwise idle machine | 29.1 s alone; 35.2 (4 at once), 35.8 (8), 35.7 (16) user a run | elapsed 29.2, 35.3, 35.9 and 69.6 s a run: a CPU second costs about 1.2 times more once four or more runs share the machine, and no more when they are more than the cores (time-sharing adds nothing measurable); so the load of CI's benches on 8 cores is no lever, and a run measured alone reads about a fifth under its cost in CI |
-
-### pytest on one BLAS thread (PY1, PY2)
-| run | command | CPU, wall | figures |
-|---|---|---|---|
-| PY1 | `python3 -m pytest -q -x tests -p no:cacheprovider` on commit de760c0, beside PY2 (the machine shared with four helpers' runs, load about 5 to 8) | 254.4 CPU-s (user 231.1 + system 23.3), 181 s | 794 passed |
-| PY2 | the same with `OPENBLAS_NUM_THREADS=1` | 144.6 CPU-s (user 119.0 + system 25.5), 177 s | 794 passed |
-The Makefile now exports OPENBLAS_NUM_THREADS=1 (unless it is set) to every process that make
-starts: pytest, and the benches through signoff (which sets the same for them).
-
 ## Cheaper margins and tests (2026-12-20)
 The model bench's margins (model/ser.py, the level-following chain of sixteen states) and the
 pytest suite, made cheaper with the same figures. Runs in the worktree of this change (branch
@@ -2752,3 +2733,41 @@ Bench runs are `signoff sim signoff/ebb_quad.toml BENCH --corner C --out build/s
   the training's level trim at ff (it picks the driver's codes by the slicer input's sub-eyes
   alone).
 - Not run on v5: the sweep of the 48 skewed corners (v4's CE13), the mismatch bench.
+
+## Cost of CI, fifth cut (2026-12-20)
+The aim: `.ci/run` within 150 CPU-minutes and 25 minutes of wall on 8 cores (Z9 199.5 and Z10
+210.3 CPU-minutes, 34 to 37 minutes). The cuts are listed here with the runs that show them; the
+sections "Cheaper characterisation, second cut", "Cheaper margins and tests", "Cheaper lane
+segments" hold the blocks' own runs. CPU is user + system of `/usr/bin/time`, children included.
+
+### What a busy machine costs a run (LD1)
+| run | command | CPU a run | figures |
+|---|---|---|---|
+| LD1 | the ctle bench's deck of `signoff sim signoff/ebb_quad.toml ctle --corner tt` (run folder copied 16 times into /tmp/lt), `ngspice -b run.sp` under `/usr/bin/time`, 1, 4, 8 and 16 copies at once on the otherwise idle machine | 29.1 s alone; 35.2 (4 at once), 35.8 (8), 35.7 (16) user a run | elapsed 29.2, 35.3, 35.9 and 69.6 s a run: a CPU second costs about 1.2 times more once four or more runs share the machine, and no more when they are more than the cores (time-sharing adds nothing measurable); so the load of CI's benches on 8 cores is no lever, and a run measured alone reads about a fifth under its cost in CI |
+
+### pytest on one BLAS thread (PY1, PY2)
+| run | command | CPU, wall | figures |
+|---|---|---|---|
+| PY1 | `python3 -m pytest -q -x tests -p no:cacheprovider` on commit de760c0, beside PY2 (the machine shared with four helpers' runs, load about 5 to 8) | 254.4 CPU-s (user 231.1 + system 23.3), 181 s | 794 passed |
+| PY2 | the same with `OPENBLAS_NUM_THREADS=1` | 144.6 CPU-s (user 119.0 + system 25.5), 177 s | 794 passed |
+The Makefile now exports OPENBLAS_NUM_THREADS=1 (unless it is set) to every process that make
+starts: pytest, and the benches through signoff (which sets the same for them).
+
+### The merged change before the CI run (IV1, IV2)
+Each `/usr/bin/time -v signoff sim signoff/ebb_quad.toml BENCH --corner C --out build/sim/ID` in
+/work/main after the merges of the cheaper characterisation, the margins and tests, the lane's
+single plan and the landing figure (commit 4198e51's code, the machine shared with two other
+runs, load about 5 to 7).
+| run | bench, corner | CPU, wall | figures |
+|---|---|---|---|
+| IV1 | lane tt | 678.1 CPU-s (user 672.2 + system 6.0), 10:04 | trained 2/3, de-emphasis 0, peaking 1, PI 63 (Z9's); 0 errors of 144; subeye 74.33 mV, 0.4527 UI (Z9 on the split: 73.24 mV, 0.4528); rlm_trained 0.9606, rlm_0db 0.9609; energy 0.9065 pJ/bit; agree_height 11.88 %, agree_width 7.31 %; landing_pi -8.52 ps (-2.18 codes), landing_pi_open -3.75 ps (-0.96 codes), landing_threshold 10.13 mV (3.93 codes); cpu_char_s 149.8, cpu_train_s 18.8, cpu_lane_run_s 502.8 |
+| IV2 | model ss at wire_wck_scale 1 (`--at wire_wck_scale=1.0`) | 289.3 CPU-s (user 283.3 + system 6.0), 2:13 | margin_ui 0.026855, margin_linear_ui 0.00236253 (Z9's), 45,839 word clocks, errors 1 / 1, offsets 25.8 / 1.29 mV (Z9's); cpu_char_s 198.1, cpu_train_s 24.3; signoff sim's exit 1 is the margin row's miss |
+
+### What the cuts are
+| block | change | section, runs | CPU a run before -> after | figures |
+|---|---|---|---|---|
+| lane bench | one ngspice run over the frame (single plan) instead of two segments side by side | "Cheaper lane segments", LC1 .. LC17 | 809 .. 1,026 -> 578 .. 698 CPU-s (bench, tt / ss / ff) | the smallest sub-eye +1.09 / 0 / +1.03 mV (the split's own error: segment B's warm-up), every other figure within the block's record |
+| model bench | the level-following error-rate chain in blocks of 256 frequencies, each error rate once a search | "Cheaper margins and tests", MG1 .. MG14 | the two margins at tt 129.6 -> 80.9 CPU-s | every field of the margins equal to the last bit at tt, ss, ff and at 2x |
+| characterisation | the ctle part's step transient 200 ps shorter, its fits on a dense matrix, its workers on one BLAS thread | "Cheaper characterisation, second cut", CK1 .. CK21 | 4 to 5 CPU-s of about 240 | the ctle steps within 3e-5, trained codes and word clocks equal, margin_ui within 1e-6 |
+| pytest | one BLAS thread (tests/conftest.py, the Makefile), shared distributions in the model's tests | PY1, PY2; MG12, MG13 | 231.9 -> 87.0 CPU-s | the same tests and more (816) |
+| mismatch bench | none kept: 2-period dwells read with one ratio a seed failed the accuracy bound | "Cheaper mismatch PI runs", MM1 .. MM13 | - | - |
