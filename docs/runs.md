@@ -2771,3 +2771,35 @@ runs, load about 5 to 7).
 | characterisation | the ctle part's step transient 200 ps shorter, its fits on a dense matrix, its workers on one BLAS thread | "Cheaper characterisation, second cut", CK1 .. CK21 | 4 to 5 CPU-s of about 240 | the ctle steps within 3e-5, trained codes and word clocks equal, margin_ui within 1e-6 |
 | pytest | one BLAS thread (tests/conftest.py, the Makefile), shared distributions in the model's tests | PY1, PY2; MG12, MG13 | 231.9 -> 87.0 CPU-s | the same tests and more (816) |
 | mismatch bench | none kept: 2-period dwells read with one ratio a seed failed the accuracy bound | "Cheaper mismatch PI runs", MM1 .. MM13 | - | - |
+
+### The CI run at the end (Z11)
+| run | command | figures |
+|---|---|---|
+| Z11 | `d=$(mktemp -d) && git clone . $d/c && cd $d/c && /usr/bin/time -v bash .ci/run` on commit 06185ef (the cuts above; ctle v4 as in Z9; the machine otherwise idle at the start), 2026-12-20 16:50 .. 17:12 | exit 0, SIGNOFF OPEN: spec 35 of 40 items passed in 1,123 s (Z9's 35: the same rows missed, subeye_width at ss, margin at tt and ss and the three rows of the routed layout), every miss on `signoff/pending`; faults 4 of 4 caught in 172 s (280 in Z9); 816 tests passed in 154.9 s beside signoff; **wall 22:04, 8,057.6 CPU-s (user 7,942.7 + system 114.9): 134.3 CPU-minutes**, within the budget of 150 CPU-minutes and 25 minutes of wall |
+Figures against Z9: every model figure equal to its printed digits but margin_ui at tt 0.0901369
+(Z9 0.0901364) and ff 0.129746 (0.1297468), margin_linear_ui at tt 0.0475913 (0.0475898): the
+ctle steps of the parameter files within 3e-5 ("Cheaper characterisation, second cut"); train
+figures, offsets, PI, driver, ctle, channel, mismatch, logic and reset figures equal. The lane on
+the single plan, on Z9's trained codes at every corner: 0 errors of 144; subeye_height 74.33 /
+58.22 / 83.53 mV (Z9 73.24 / 58.22 / 82.52), subeye_width 0.4527 / 0.2201 / 0.5333 UI (0.4528 /
+0.2173 / 0.5337); rlm_trained 0.9606 / 0.9884 / 0.9311, rlm_0db 0.9609 / 0.9886 / 0.9313 (Z9's);
+energy 0.9065 pJ/bit at tt (0.9065); agree_height 11.88 / 1.40 / 3.69 %, agree_width 7.31 / 5.80
+/ 3.05 %; landing_pi_open -0.96 / -1.54 / +0.54 codes, landing_threshold 3.93 / 5.50 / 2.97 codes.
+
+Each bench's CPU in Z11 (the benches' own counts, as for Z9):
+| bench | runs | CPU a run | in all | against Z9 |
+|---|---|---|---|---|
+| lane | tt, ss, ff | characterisation 180 .. 187 s, training 18 .. 21 s, the lane's one run 420 .. 535 s | 2,057 s (34.3 min) | 52.7 min: the single plan, the characterisation's cuts, this host |
+| model | tt, ss, ff at 1x and 2x | characterisation 174 .. 197 s, training 21 .. 23 s, the margins not counted by the bench | 1,243 s without the margins | 1,647 s without the margins; the margins about 40 % cheaper ("Cheaper margins and tests") |
+| mismatch | tt | 2,167 s of its ngspice runs (PI 93.8 CPU-s a seed, offsets 14.6), 820 s of wall | 36.1 min | 45.9 min: no change of the bench; this host |
+| flow | once | 464.9 s | 7.7 min | 10.8 min: no change; this host |
+| pi | 6 | 154 .. 179 s of analysis time (elapsed) | at most 16.1 min | at most 23.9 |
+| driver, ctle | 3 each | the driver 38 .. 48 s, the ctle 46 .. 53 s of analysis time | about 4.6 min | as Z9 |
+| faults | 4 | - | 172 s of wall | 280 s |
+| pytest | 816 tests | one BLAS thread | 154.9 s of wall beside signoff | 794 tests, 385 s |
+The host ran faster than Z9's: parts that did not change cost less here (the mismatch bench
+2,167 against 2,754 CPU-s, the flow 465 against 646, the characterisation's unchanged pi and
+step parts likewise), by 21 to 28 %. On Z9's host the same work would come to roughly 165 to 175
+CPU-minutes (Z11 scaled by those ratios: an estimate, no run), over the budget; the cuts of this
+change come to about 30 CPU-minutes at equal speed (the lanes about 11, the margins about 5,
+pytest about 4, the characterisation under 1, and the rest of the drop the host).
