@@ -2800,6 +2800,8 @@ Each bench's CPU in Z11 (the benches' own counts, as for Z9):
 The host ran faster than Z9's: parts that did not change cost less here (the mismatch bench
 2,167 against 2,754 CPU-s, the flow 465 against 646, the characterisation's unchanged pi and
 step parts likewise), by 21 to 28 %. On Z9's host the same work would come to roughly 165 to 175
-CPU-minutes (Z11 scaled by those ratios: an estimate, no run), over the budget; the cuts of this
-change come to about 30 CPU-minutes at equal speed (the lanes about 11, the margins about 5,
-pytest about 4, the characterisation under 1, and the rest of the drop the host).
+CPU-minutes (Z11 scaled by those ratios: an estimate, no run), over the budget. The cuts of this
+change come to about 20 to 25 CPU-minutes at this host's speed (the lanes about 11, the margins
+about 6, pytest about 4 to 5, the characterisation under 1, each from its own runs above); the
+rest of the drop from Z9's 199.5 is the host. So the budget holds on this host, as Z11 shows, and
+not with a margin on a slower one.
