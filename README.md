@@ -57,55 +57,62 @@ skew (the transistor lane draws no mismatch), at each corner.
 
 | row | figure | limit | corners | tt | ss | ff | source | run |
 |---|---|---|---|---|---|---|---|---|
-| prbs_tt_errors | PRBS7 symbols in error, through pads, channel and the receive equaliser | 0 | tt | **0** | | | schematic | Z9 |
-| prbs_tt_symbols | symbols compared | >= 127 | tt | **144** | | | schematic | Z9 |
-| prbs_errors | symbols in error, on the trained codes | 0 | all | **0** | **0** | **0** | schematic | Z9 |
-| prbs_symbols | symbols compared | >= 127 | all | **144** | **144** | **144** | schematic | Z9 |
-| rlm_0db | RLM at the driver pad, de-emphasis off | >= 0.92 | all | **0.961** | **0.989** | **0.931** | schematic | Z9 |
-| rlm_trained | RLM at the driver pad, trained codes | >= 0.92 | all | **0.961** | **0.988** | **0.931** | schematic | Z9 |
-| rlm_0db_stretch, rlm_trained_stretch | the same, stretch | >= 0.95 | all | met, met | met, met | 0.931 missed, 0.931 missed | schematic | Z9 |
-| subeye_height | smallest sub-eye height at the slicer input (the equaliser's output), noiseless | >= 40 mV | all | **73.2 mV** | **58.2 mV** | **82.5 mV** | schematic | Z9 |
-| subeye_width | smallest sub-eye width at +-15 mV | >= 0.30 UI | all | **0.453 UI** | 0.217 UI | **0.534 UI** | schematic | Z9 |
-| energy | energy a bit, four domains and the serialisers' clock pins | <= 2.2 pJ | tt | **0.906 pJ** | (0.662) | (1.252) | schematic | Z9 |
-| agree_height | model against transistors, smallest sub-eye's height | <= 20 % | all | **13.5 %** | **1.40 %** | **4.98 %** | model and schematic | Z9 |
-| agree_width | the same sub-eye's width at its threshold | <= 20 % | all | **7.29 %** | **6.11 %** | **3.01 %** | model and schematic | Z9 |
-| pi_dnl, pi_monotonic | PI DNL, non-monotonic steps | <= 1 LSB, 0 | all | **0.279, 0** | **0.548, 0** | **0.255, 0** | schematic | Z9 |
-| pi_dnl_wire2x, pi_monotonic_wire2x | the same, WCK wire loads doubled | <= 1 LSB, 0 | all | **0.313, 0** | **0.554, 0** | **0.253, 0** | schematic | Z9 |
-| deemph_max | de-emphasis at code 7, at the driver pad into the reference load | >= 6 dB | all | **9.27 dB** | **8.78 dB** | **9.37 dB** | schematic | Z9 |
-| deemph_off | de-emphasis at code 0, at the driver pad into the reference load | 0 +- 0.5 dB | all | **-0.091 dB** | **-0.098 dB** | **-0.033 dB** | schematic | Z9 |
-| channel_loss | loss at 4 GHz between 50 ohm ports | 8.0 to 8.5 dB | tt | **8.234 dB** | | | channel model | Z9 |
-| channel_pulse | pulse, ngspice against the FFT of the RLGC equations | <= 5 % | tt | **0.0925 %** | | | channel model | Z9 |
-| margin | timing margin at an estimated 1e-12 SER, worst sub-eye | >= 0.10 UI | all | 0.090 UI | 0.027 UI | **0.130 UI** | model | Z9 |
-| margin_linear | the same with linear levels and ideal PI steps (reported) | - | all | 0.048 | 0.0024 | 0 | model | Z9 |
-| train_time | training of 8 lanes, reset to done | <= 50,000 word clocks | all | **46,040** | **45,839** | **45,983** | model | Z9 |
-| train_pi | trained PI code against the model's eye centre, worst lane | <= 2 codes | all | **1** | **1** | **1** | model | Z9 |
-| train_threshold | trained threshold code against the model's eye centre, worst slicer | <= 1 code | all | **1** | **1** | **1** | model | Z9 |
-| offset_before, offset_after | largest slicer offset that the training measured (reported) | - | all | 16.8, 1.29 mV | 25.8, 1.29 mV | 19.4, 1.29 mV | model | Z9 |
-| logic_failures, logic_cases | the logic's cocotb bench on the model | 0, >= 6 | tt | **0, 9** | | | RTL, model | Z9 |
-| reset_unknown, reset_outputs | outputs unknown after reset, outputs checked | 0, >= 16 | tt | **0, 667** | | | RTL | Z9 |
-| offset_sigma, mismatch_pi_dnl, mismatch_samples | mismatch over fixed seeds: slicer offset sigma before trim, the PI's worst \|DNL\|, seeds | <= 11 mV, <= 1 LSB, >= 20 | tt | **5.58 mV, 0.533 LSB, 20** | | | schematic | Z9 |
-| flow_fast_clock, flow_word_clock | the two clocks' periods as the flow timed them | 0.05 .. 0.5 ns, 0.05 .. 1.0 ns | tt | **0.5 ns, 1.0 ns** | | | layout (global route) | Z9 |
-| flow_violations, flow_setup, flow_hold | routing violations, worst setup and hold slack over the kit's slow and fast corners, after the detailed route | 0, >= 0, >= 0 | tt | not run in CI (the detailed route); at the global route setup +10.9 ps (slow), hold +7.9 ps (fast), placement parasitics | | | layout | Z9, F6 |
+| prbs_tt_errors | PRBS7 symbols in error, through pads, channel and the receive equaliser | 0 | tt | **0** | | | schematic | Z11 |
+| prbs_tt_symbols | symbols compared | >= 127 | tt | **144** | | | schematic | Z11 |
+| prbs_errors | symbols in error, on the trained codes | 0 | all | **0** | **0** | **0** | schematic | Z11 |
+| prbs_symbols | symbols compared | >= 127 | all | **144** | **144** | **144** | schematic | Z11 |
+| rlm_0db | RLM at the driver pad, de-emphasis off | >= 0.92 | all | **0.961** | **0.989** | **0.931** | schematic | Z11 |
+| rlm_trained | RLM at the driver pad, trained codes | >= 0.92 | all | **0.961** | **0.988** | **0.931** | schematic | Z11 |
+| rlm_0db_stretch, rlm_trained_stretch | the same, stretch | >= 0.95 | all | met, met | met, met | 0.931 missed, 0.931 missed | schematic | Z11 |
+| subeye_height | smallest sub-eye height at the slicer input (the equaliser's output), noiseless | >= 40 mV | all | **74.3 mV** | **58.2 mV** | **83.5 mV** | schematic | Z11 |
+| subeye_width | smallest sub-eye width at +-15 mV | >= 0.30 UI | all | **0.453 UI** | 0.220 UI | **0.533 UI** | schematic | Z11 |
+| energy | energy a bit, four domains and the serialisers' clock pins | <= 2.2 pJ | tt | **0.906 pJ** | (0.662) | (1.252) | schematic | Z11 |
+| agree_height | model against transistors, smallest sub-eye's height | <= 20 % | all | **11.9 %** | **1.40 %** | **3.69 %** | model and schematic | Z11 |
+| agree_width | the same sub-eye's width at its threshold | <= 20 % | all | **7.31 %** | **5.80 %** | **3.05 %** | model and schematic | Z11 |
+| pi_dnl, pi_monotonic | PI DNL, non-monotonic steps | <= 1 LSB, 0 | all | **0.279, 0** | **0.548, 0** | **0.255, 0** | schematic | Z11 |
+| pi_dnl_wire2x, pi_monotonic_wire2x | the same, WCK wire loads doubled | <= 1 LSB, 0 | all | **0.313, 0** | **0.554, 0** | **0.253, 0** | schematic | Z11 |
+| deemph_max | de-emphasis at code 7, at the driver pad into the reference load | >= 6 dB | all | **9.27 dB** | **8.78 dB** | **9.37 dB** | schematic | Z11 |
+| deemph_off | de-emphasis at code 0, at the driver pad into the reference load | 0 +- 0.5 dB | all | **-0.091 dB** | **-0.098 dB** | **-0.033 dB** | schematic | Z11 |
+| channel_loss | loss at 4 GHz between 50 ohm ports | 8.0 to 8.5 dB | tt | **8.234 dB** | | | channel model | Z11 |
+| channel_pulse | pulse, ngspice against the FFT of the RLGC equations | <= 5 % | tt | **0.0925 %** | | | channel model | Z11 |
+| margin | timing margin at an estimated 1e-12 SER, worst sub-eye | >= 0.10 UI | all | 0.090 UI | 0.027 UI | **0.130 UI** | model | Z11 |
+| margin_linear | the same with linear levels and ideal PI steps (reported) | - | all | 0.048 | 0.0024 | 0 | model | Z11 |
+| train_time | training of 8 lanes, reset to done | <= 50,000 word clocks | all | **46,040** | **45,839** | **45,983** | model | Z11 |
+| train_pi | trained PI code against the model's eye centre, worst lane | <= 2 codes | all | **1** | **1** | **1** | model | Z11 |
+| train_threshold | trained threshold code against the model's eye centre, worst slicer | <= 1 code | all | **1** | **1** | **1** | model | Z11 |
+| offset_before, offset_after | largest slicer offset that the training measured (reported) | - | all | 16.8, 1.29 mV | 25.8, 1.29 mV | 19.4, 1.29 mV | model | Z11 |
+| logic_failures, logic_cases | the logic's cocotb bench on the model | 0, >= 6 | tt | **0, 9** | | | RTL, model | Z11 |
+| reset_unknown, reset_outputs | outputs unknown after reset, outputs checked | 0, >= 16 | tt | **0, 667** | | | RTL | Z11 |
+| offset_sigma, mismatch_pi_dnl, mismatch_samples | mismatch over fixed seeds: slicer offset sigma before trim, the PI's worst \|DNL\|, seeds | <= 11 mV, <= 1 LSB, >= 20 | tt | **5.58 mV, 0.533 LSB, 20** | | | schematic | Z11 |
+| flow_fast_clock, flow_word_clock | the two clocks' periods as the flow timed them | 0.05 .. 0.5 ns, 0.05 .. 1.0 ns | tt | **0.5 ns, 1.0 ns** | | | layout (global route) | Z11 |
+| flow_violations, flow_setup, flow_hold | routing violations, worst setup and hold slack over the kit's slow and fast corners, after the detailed route | 0, >= 0, >= 0 | tt | not run in CI (the detailed route); at the global route setup +10.9 ps (slow), hold +7.9 ps (fast), placement parasitics | | | layout | Z11, F6 |
 
 Bold: the rows met. Every row not met is on `signoff/pending` with its reason and attempts; the
-stretch rows gate nothing. Z9 (`docs/runs.md`, "The CI run at the end of the slow corner's
-equaliser") is the `.ci/run` at the end of this work on a clean clone: its `signoff run` ran the
-`lane` bench (the characterisation, the model, the training, then the transistor lane in two
-segments), the `model` bench at wire_wck_scale 1 and 2, the `mismatch`, `flow` (through the
+stretch rows gate nothing. Z11 (`docs/runs.md`, "Cost of CI, fifth cut (2026-12-20)") is the
+`.ci/run` at the end of this work on a clean clone: its `signoff run` ran the `lane` bench (the
+characterisation, the model, the training, then the transistor lane in one ngspice run over its
+frame), the `model` bench at wire_wck_scale 1 and 2, the `mismatch`, `flow` (through the
 global route), `pi`, `driver`, `ctle`, `channel`, `logic` and `reset` benches, and the four
 faults. The trained codes of the transistor lanes (lane 0 of a training with zero offsets and
 skews): level 2/3, de-emphasis 0, peaking 1, PI 63 at tt; level 2/4, de-emphasis 0, peaking 0,
 PI 29 at ss; level 2/3, de-emphasis 0, peaking 0, PI 63 at ff.
 
-Z9 (commit 2a1c99c, 2026-12-20) exited 0 with SIGNOFF OPEN: 35 of 40 spec items passed (the
+Z11 (commit 06185ef, 2026-12-20) exited 0 with SIGNOFF OPEN: 35 of 40 spec items passed (the
 specification's 35 rows but subeye_width at ss, margin at tt and ss and the three rows of the
-routed layout, and the equaliser's 5 own bounds; 30 of 39 in Z7), every miss on
-`signoff/pending`, faults 4 of 4 caught in 280 s, 794 tests passed, in **34 min 28 s of wall on
-8 cores** and **11,972.9 CPU-s (199.5 CPU-minutes)**: over the budget of 150 CPU-minutes and of
-25 minutes of wall. What costs it is the specification's own benches: three transistor lanes
-(53 CPU-minutes), the 20-seed mismatch bench (46), nine characterisations (about 36), six PI runs
-(at most 24) and the flow (11) (docs/runs.md, each bench's CPU in Z9). A 2-core machine would
-need about 100 minutes for it.
+routed layout, and the equaliser's 5 own bounds), every miss on `signoff/pending`, faults 4 of 4
+caught in 172 s, 816 tests passed, in **22 min 4 s of wall on 8 cores** and **8,057.6 CPU-s
+(134.3 CPU-minutes)**: within the budget of 150 CPU-minutes and 25 minutes of wall (Z9: 199.5
+and 34 min 28 s). The cuts: the transistor lane in one ngspice run over its frame instead of two
+segments side by side (28 % fewer iterations; the smallest sub-eye moved by what the split got
+wrong, +1.1 mV at tt and ff), the model's level-following error-rate chain in blocks (its
+margins 38 % cheaper, equal to the bit), pytest on one BLAS thread, a shorter step transient in
+the characterisation's equaliser part. About 20 to 25 CPU-minutes of the drop are those cuts;
+the rest is the host, faster than Z9's by a fifth (the unchanged mismatch bench 36 CPU-minutes
+against 46), so on a host as slow as Z9's the same run would come to about 165 to 175 (an
+estimate). What costs it is the specification's own benches: the 20-seed mismatch bench (36
+CPU-minutes), three transistor lanes (34), nine characterisations (about 28), six PI runs (at
+most 16) and the flow (8) (docs/runs.md, each bench's CPU in Z11). A 2-core machine would need
+about 70 minutes for it.
 
 The receive equaliser is ctle v4 (`analog/ctle.sp`): a class-A current chain so that no pad
 level starves it, and a peaking code that switches shares of the degeneration capacitance (46,
@@ -115,11 +122,18 @@ dB at tt / ss / ff, and over the pad's 0, 150 and 300 mV it spreads by 1.93 / 1.
 (ctle v3: 3.33 dB at ss); its header holds the level table at each corner. The model's receive
 stage now follows the pad's level (its rise and fall steps at a low, the middle and a high
 level; docs/logic_model.md), which brought the agreement rows to 13.5 / 1.4 / 5.0 % on height
-and 7.3 / 6.1 / 3.0 % on width. On them the lane meets its height at every corner (58.2 mV at
-ss, 39.8 before) and its width at tt and ff (0.453 and 0.534 UI); at ss the width is 0.217 UI
-(0 before), and three attempts on ctle v4 (CE12, IL_ss as Z9, A3) leave it pending: the trained
-codes land off the transistor eye's centres (the lane bench's landing figures), which is the
-training's aim, a later change's subject. The margin is met at ff (0.130 UI) and not at tt
+and 7.3 / 6.1 / 3.0 % on width (11.9 / 1.4 / 3.7 % and 7.3 / 5.8 / 3.1 % in Z11, on the lane's
+single run). On them the lane meets its height at every corner (58.2 mV at ss, 39.8 before) and
+its width at tt and ff (0.453 and 0.533 UI); at ss the width is 0.220 UI (0 before) and stays
+pending: on ctle v4 no code reaches 0.30 UI there (0.274 UI at the best codes, AL2: ckb's low
+sub-eye, held by the receive stage's slow fall into its low level), and the trained PI lies
+within 1.54 codes of the transistor eye's centre as the training defines it (landing_pi_open,
+printed since this change; the older landing_pi measures from the sub-eyes' mean peak phase). A
+fifth version of the equaliser with an active pull-down at its output (ctle v5, CV1 .. CV18 of
+docs/runs.md, not the product) reached 0.320 UI at ss on its own trained codes, but its bottom
+level compressed at ff, the training there took level 3/3 and the driver's RLM fell to 0.917
+against 0.92; the cuts that gave ff its RLM back lost ss. So ctle v4 stays, and what is left is
+the training's level trim at ff and threshold placement at ss, or more eye at ss. The margin is met at ff (0.130 UI) and not at tt
 (0.090) or ss (0.027). The de-emphasis rows are read into the reference load, as the field
 defines a transmitter's de-emphasis (50 ohm to VSS with the pad's 200 fF, the back-termination
 beside it): -0.091 / -0.098 / -0.033 dB at code 0; the same codes into the channel are printed
@@ -135,7 +149,7 @@ transistor lane's smallest sub-eye at the slicer input, on the codes that the RT
 wire load; margin is the model's at an estimated 1e-12 (its noise and jitter as in the row).
 This table is of the equaliser before its peaking code (ctle v2, the RTL before it trained the
 code) but for its last row: the lane at 2x was not run again on the design above (`make
-lane-wire2x`); the model's margin at 2x and the PI's DNL come from the final CI run (Z9, on ctle v4).
+lane-wire2x`); the model's margin at 2x and the PI's DNL come from the final CI runs (Z9, and Z11 with the same figures, on ctle v4).
 
 | figure | tt | ss | ff | source | runs (1x; 2x) |
 |---|---|---|---|---|---|
@@ -179,11 +193,11 @@ lane's report of the codes nearest its eye centres (`make choose-codes`), the pl
 sweeps that CI does not run: the driver bench at every de-emphasis code (`make driver-sweep
 CORNER=C`) and the lane bench with the WCK wire loads doubled at tt and ss (`make
 lane-wire2x`), and the logic's layout through the kit's stock OpenROAD flow (`make flow`, the
-flow bench; `make flow-plot` draws its picture). A whole CI run took 199.5 CPU-minutes and 34 min
-28 s of wall on 8 cores (Z9 of docs/runs.md, "The CI run at the end of the slow corner's
-equaliser", with each bench's CPU): over the budget of 150 CPU-minutes (188.7 and 209.7 in Z7
-and Z8). The faults phase now takes 280 s (fault_layout judged on a short own test of the
-layout's constraints, `flow/run.py --check-clocks`, not on the flow bench again).
+flow bench; `make flow-plot` draws its picture). A whole CI run took 134.3 CPU-minutes and 22 min
+4 s of wall on 8 cores (Z11 of docs/runs.md, "Cost of CI, fifth cut (2026-12-20)", with each
+bench's CPU): within the budget of 150 CPU-minutes on this host (199.5 in Z9 on a slower one).
+The faults phase takes 172 s (fault_layout judged on a short own test of the layout's
+constraints, `flow/run.py --check-clocks`, not on the flow bench again).
 
 The project needs `signoff`, the machine's sign-off command: it judges every figure against the
 specification's table. Its last line is the verdict, and only SIGNOFF PASS is signed off.
