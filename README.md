@@ -306,7 +306,7 @@ logic bench's corner cases train on the committed parameter files `model/params/
 Every committed plot is remade by `make plots` (`SIGNOFF_RUN=DIR` names a `signoff run` folder
 for the lane and flow runs when `build/sim/lane_C` and `build/flow` don't exist); each PNG's
 footer or the datasheet names its generator and its input. Those committed now are from CI run
-Z9's folders (the eyes and the layout) and from the committed `model/params/tt.json` (the
+Z11's folders (the eyes and the layout) and from the committed `model/params/tt.json` (the
 bathtub and the training trace), made on 2026-12-20.
 - `docs/img/channel_loss.png`: the channel's loss, crosstalk and pulse (`channel/plot_loss.py`).
 - `docs/img/eye_tt.png`, `eye_ss.png`, `eye_ff.png`: the eye at the slicer input (the receive

@@ -319,12 +319,12 @@ CI runs the flow to its global route and the three rows of the routed layout sta
 | plot | what | made by |
 |---|---|---|
 | ![channel loss](img/channel_loss.png) | the channel's loss, crosstalk and one-UI pulse | `python3 channel/plot_loss.py` (the channel's RLGC equations) |
-| ![eye tt](img/eye_tt.png) | the eye at the slicer input at tt, trained codes, 144 PRBS7 symbols (Z9's lane bench) | `make plots` from the lane bench's run (footer) |
+| ![eye tt](img/eye_tt.png) | the eye at the slicer input at tt, trained codes, 144 PRBS7 symbols (Z11's lane bench, one ngspice run over the frame) | `make plots` from the lane bench's run (footer) |
 | ![eye ss](img/eye_ss.png) | the same at ss | `make plots` |
 | ![eye ff](img/eye_ff.png) | the same at ff | `make plots` |
-| ![bathtub](img/bathtub_tt.png) | the model's bathtub at tt: each slicer's error rate against its phase, the worst lane of 8 (lane 5) at its trained codes, on the committed parameter file `model/params/tt.json` (margin 0.0901 UI, as Z9's own characterisation gave) | `make plots` (`model/plot_bathtub.py`) |
+| ![bathtub](img/bathtub_tt.png) | the model's bathtub at tt: each slicer's error rate against its phase, the worst lane of 8 (lane 5) at its trained codes, on the committed parameter file `model/params/tt.json` (margin 0.0901 UI, as Z9's and Z11's own characterisations gave) | `make plots` (`model/plot_bathtub.py`) |
 | ![training trace](img/training_trace.png) | the training on the model at tt: PI codes of 8 lanes, lane 0's thresholds and counts | `make plots` (the logic bench's case train_tt) |
-| ![layout](img/layout.png) | the logic's layout at its global route (Z9's flow bench): placed cells, power grid and pins, 84.7 um square; no detailed route | `make plots` (`flow/plot_layout.py`) |
+| ![layout](img/layout.png) | the logic's layout at its global route (Z11's flow bench): placed cells, power grid and pins, 84.7 um square; no detailed route | `make plots` (`flow/plot_layout.py`) |
 
 ## Not met, with the reason
 Each row below stands on `signoff/pending` with its best figure, its analysis and its attempts;
