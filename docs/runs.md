@@ -2466,7 +2466,7 @@ frame's 192 UI of one run.
 | landing_pi_codes | -2.1597, -2.1818 (-0.02214) | -3.2733, -3.1905 (+0.08284) | -4.0326, -4.0502 (-0.0176) | 0.1 |
 | landing_threshold_mv | 9.9581, 10.1318 (+0.1737) | 13.6840, 13.4905 (-0.1935) | 7.9674, 8.0442 (+0.07686) | 0.3 |
 | landing_threshold_codes | 3.8581, 3.9255 (+0.06744) | 5.5775, 5.4993 (-0.07814) | 2.9399, 2.9684 (+0.02847) | 0.1 |
-In bold, a difference beyond the brief's tolerance. Only the sub-eyes that the split ran in
+In bold, a difference beyond the acceptance tolerance set for this cut (the table's last column). Only the sub-eyes that the split ran in
 segment B move: at tt and ff the smallest sub-eye (ck's low one at tt) rises by 1.09 and 1.03
 mV and agree_height falls by 1.7 and 1.3 points with it (the model's eye, 83.16 and 86.62 mV,
 is the same); at ss the smallest sub-eye lies in segment A's symbols and keeps its height to
@@ -2556,7 +2556,7 @@ options given below); the waveforms read afterwards by scratch scripts (`build/m
 `sim2.py`, `sim3.py`, `real2.py`, `reff.py`, `cmp.py`, not committed; all crossings on the
 cubic, as the bench). CPU is user + system of `/usr/bin/time -v` around `signoff sim`, children
 included, and ngspice's own count; at most two ngspice runs of this work at once, load average
-3.7 .. 6.1 over all runs (other helpers' runs included), so CPU seconds here are about 0.6 of
+3.7 .. 6.1 over all runs (other work's runs on the machine included), so CPU seconds here are about 0.6 of
 the whole bench's under CI's load (PC20: 126 .. 140 CPU-s a seed's PI run at a load of 9 to 14); the iterations are the
 load-free measure.
 
@@ -2748,7 +2748,7 @@ segments" hold the blocks' own runs. CPU is user + system of `/usr/bin/time`, ch
 ### pytest on one BLAS thread (PY1, PY2)
 | run | command | CPU, wall | figures |
 |---|---|---|---|
-| PY1 | `python3 -m pytest -q -x tests -p no:cacheprovider` on commit de760c0, beside PY2 (the machine shared with four helpers' runs, load about 5 to 8) | 254.4 CPU-s (user 231.1 + system 23.3), 181 s | 794 passed |
+| PY1 | `python3 -m pytest -q -x tests -p no:cacheprovider` on commit de760c0, beside PY2 (the machine shared with four other runs, load about 5 to 8) | 254.4 CPU-s (user 231.1 + system 23.3), 181 s | 794 passed |
 | PY2 | the same with `OPENBLAS_NUM_THREADS=1` | 144.6 CPU-s (user 119.0 + system 25.5), 177 s | 794 passed |
 The Makefile now exports OPENBLAS_NUM_THREADS=1 (unless it is set) to every process that make
 starts: pytest, and the benches through signoff (which sets the same for them).
