@@ -4,11 +4,6 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/ebb_quad.toml
 CORNER ?= tt
-# OpenBLAS on one thread in every Python process that make starts (pytest among them; signoff
-# sets the same for its benches): with the machine's default, a thread a core, numpy's pool spins
-# at import and between calls. pytest took 254.4 CPU-s so against 144.6 with one thread, the same
-# 794 tests passing side by side (runs PY1, PY2 of docs/runs.md, "Cost of CI, fifth cut").
-export OPENBLAS_NUM_THREADS ?= 1
 
 .PHONY: help setup kit lane test pytest signoff pending sim-channel sim-driver sim-pi sim-lane \
         sim-model characterise choose-codes plots clean rtl-lint reset logic rtl-cells bench-model \

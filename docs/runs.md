@@ -2750,8 +2750,10 @@ segments" hold the blocks' own runs. CPU is user + system of `/usr/bin/time`, ch
 |---|---|---|---|
 | PY1 | `python3 -m pytest -q -x tests -p no:cacheprovider` on commit de760c0, beside PY2 (the machine shared with four other runs, load about 5 to 8) | 254.4 CPU-s (user 231.1 + system 23.3), 181 s | 794 passed |
 | PY2 | the same with `OPENBLAS_NUM_THREADS=1` | 144.6 CPU-s (user 119.0 + system 25.5), 177 s | 794 passed |
-The Makefile now exports OPENBLAS_NUM_THREADS=1 (unless it is set) to every process that make
-starts: pytest, and the benches through signoff (which sets the same for them).
+tests/conftest.py sets OPENBLAS_NUM_THREADS=1 (unless it is set) before numpy is imported, for
+every pytest run ("Cheaper margins and tests"); signoff sets the same for its command benches,
+the characterisation's among them. (An export of it in the Makefile and in the characterise
+bench's command, made beside those two, repeated them and was taken out again.)
 
 ### The merged change before the CI run (IV1, IV2)
 Each `/usr/bin/time -v signoff sim signoff/ebb_quad.toml BENCH --corner C --out build/sim/ID` in
@@ -2769,7 +2771,7 @@ runs, load about 5 to 7).
 | lane bench | one ngspice run over the frame (single plan) instead of two segments side by side | "Cheaper lane segments", LC1 .. LC17 | 809 .. 1,026 -> 578 .. 698 CPU-s (bench, tt / ss / ff) | the smallest sub-eye +1.09 / 0 / +1.03 mV (the split's own error: segment B's warm-up), every other figure within the block's record |
 | model bench | the level-following error-rate chain in blocks of 256 frequencies, each error rate once a search | "Cheaper margins and tests", MG1 .. MG14 | the two margins at tt 129.6 -> 80.9 CPU-s | every field of the margins equal to the last bit at tt, ss, ff and at 2x |
 | characterisation | the ctle part's step transient 200 ps shorter, its fits on a dense matrix, its workers on one BLAS thread | "Cheaper characterisation, second cut", CK1 .. CK21 | 4 to 5 CPU-s of about 240 | the ctle steps within 3e-5, trained codes and word clocks equal, margin_ui within 1e-6 |
-| pytest | one BLAS thread (tests/conftest.py, the Makefile), shared distributions in the model's tests | PY1, PY2; MG12, MG13 | 231.9 -> 87.0 CPU-s | the same tests and more (816) |
+| pytest | one BLAS thread (tests/conftest.py), shared distributions in the model's tests | PY1, PY2; MG12, MG13 | 231.9 -> 87.0 CPU-s | the same tests and more (816) |
 | mismatch bench | none kept: 2-period dwells read with one ratio a seed failed the accuracy bound | "Cheaper mismatch PI runs", MM1 .. MM13 | - | - |
 
 ### The CI run at the end (Z11)
