@@ -32,10 +32,10 @@ turns that into four printed figures (reported figures, no row of the specificat
                          the training defines the centre on the model (open_run): the middle of
                          the run of clock shifts (both clocks moved together) about the trained
                          phase at which all six sub-eyes are open (some tap of the window
-                         between the two sides); signed as landing_pi_ps. In the report and
-                         lane_summary.json (the lane bench prints its four figures above);
-                         when no shift opens all six, the report says so and the four printed
-                         figures stand (run_figures) The mean of the sub-eyes' centres
+                         between the two sides); signed as landing_pi_ps. In the report, in
+                         lane_summary.json and among the lane bench's printed figures; when no
+                         shift opens all six, the report says so and the four figures above
+                         stand alone (run_figures). The mean of the sub-eyes' centres
                          (landing_pi_ps) is where each sub-eye opens most; a sub-eye that
                          slants has that phase away from the middle of its open run (at ss, run
                          AL1 of docs/runs.md, "The trained codes against the transistor eye

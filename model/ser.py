@@ -276,7 +276,8 @@ class LevelDistribution:
         zs += [np.exp(-1j * (dw * np.moveaxis(terms[:, n], 0, -1))) for n in range(terms.shape[1])]  # (s, s', s'', T)
         ones = [bool(np.all(z == 1)) for z in zs]      # exp(0): its every power is z itself
         last = [None] * len(zs)                        # each cursor's last power so far
-        buffers = {}
+        buffers = {}                                   # one scratch array a shape: a block's powers
+                                                       # are a view of it, used before the next call
 
         def factors(i, n):   # the block's powers of cursor i: (..., T, n)
             z = zs[i]
