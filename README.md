@@ -102,7 +102,8 @@ specification's 35 rows but subeye_width at ss, margin at tt and ss and the thre
 routed layout, and the equaliser's 5 own bounds), every miss on `signoff/pending`, faults 4 of 4
 caught in 172 s, 816 tests passed, in **22 min 4 s of wall on 8 cores** and **8,057.6 CPU-s
 (134.3 CPU-minutes)**: within the budget of 150 CPU-minutes and 25 minutes of wall (Z9: 199.5
-and 34 min 28 s). The cuts: the transistor lane in one ngspice run over its frame instead of two
+and 34 min 28 s; Z12, the last run, an hour later on the same code but comments: the same figures, 102.8
+CPU-minutes and 17 min 49 s, the host faster again). The cuts: the transistor lane in one ngspice run over its frame instead of two
 segments side by side (28 % fewer iterations; the smallest sub-eye moved by what the split got
 wrong, +1.1 mV at tt and ff), the model's level-following error-rate chain in blocks (its
 margins 38 % cheaper, equal to the bit), pytest on one BLAS thread, a shorter step transient in

@@ -22,8 +22,8 @@ Sources of the figures, as each row names them:
 
 Each figure names the run that made it (`docs/runs.md` records every run's command). The limits
 are the specification's. What is not met is listed at the end, with its reason, as in
-`signoff/pending`. Only `signoff run`'s SIGNOFF PASS is a sign-off; the project's last run (Z11)
-ended SIGNOFF OPEN: 35 of 40 items passed, every failing item on the pending list.
+`signoff/pending`. Only `signoff run`'s SIGNOFF PASS is a sign-off; the project's runs Z11 and Z12 (the
+same figures) ended SIGNOFF OPEN: 35 of 40 items passed, every failing item on the pending list.
 
 ## Pins
 

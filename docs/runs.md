@@ -2807,3 +2807,12 @@ change come to about 20 to 25 CPU-minutes at this host's speed (the lanes about 
 about 6, pytest about 4 to 5, the characterisation under 1, each from its own runs above); the
 rest of the drop from Z9's 199.5 is the host. So the budget holds on this host, as Z11 shows, and
 not with a margin on a slower one.
+
+### The CI run at the very end (Z12)
+| run | command | figures |
+|---|---|---|
+| Z12 | `d=$(mktemp -d) && git clone . $d/c && cd $d/c && /usr/bin/time -v bash .ci/run` on commit 0ab907f (Z11's code, with the OpenBLAS setting left to tests/conftest.py and signoff, and comments), 2026-12-20 17:23 .. 17:41, the machine otherwise idle | exit 0, SIGNOFF OPEN: spec 35 of 40 items in 873 s, faults 4 of 4 in 168 s, 816 tests passed; **wall 17:49, 6,168.5 CPU-s (user 6,072.2 + system 96.4): 102.8 CPU-minutes**; every figure of values.csv equal to Z11's |
+The same work cost 134.3 CPU-minutes in Z11 an hour before: the unchanged mismatch bench's
+ngspice 1,520 against 2,167 CPU-s, the flow 379 against 465, the lanes' characterisations 162 ..
+167 against 180 .. 187. A CPU-minute here moves by a third from hour to hour with the host, so
+the budget's margin is read on the slower of the two runs (Z11, 134.3).
