@@ -7,7 +7,7 @@ CORNER ?= tt
 
 .PHONY: help setup kit lane test pytest signoff pending sim-channel sim-driver sim-pi sim-lane \
         sim-model characterise choose-codes plots clean rtl-lint reset logic rtl-cells bench-model \
-        model-report driver-sweep lane-wire2x lane-wire2x-tt lane-wire2x-ss logic-bin flow \
+        model-report driver-sweep lane-pi-scan lane-wire2x lane-wire2x-tt lane-wire2x-ss logic-bin flow \
         flow-plot
 
 help:
@@ -17,6 +17,7 @@ help:
 	@echo "make test             the tests: pytest, the shared logic binary, signoff run (whole), then signoff/pending"
 	@echo "make sim-BENCH        one bench at one corner (CORNER=tt): channel driver pi lane model"
 	@echo "make driver-sweep     the driver bench at every de-emphasis code 0..7 at CORNER (CI runs codes 0 and 7)"
+	@echo "make lane-pi-scan     the lane at ss (CORNER) on PI codes trained -2, 0, +2 (PI_STEPS), thresholds at the sub-eye centres (not in CI)"
 	@echo "make lane-wire2x      the lane bench with the WCK wire loads doubled, at tt and ss (not in CI)"
 	@echo "make characterise     the blocks' characterisation at CORNER into model/params/CORNER.json (about 4 min)"
 	@echo "make choose-codes     the report of the last lane run: PI and threshold codes nearest its eye centres"
@@ -104,6 +105,22 @@ $(addprefix lane-wire2x-,$(WIRE2X_CORNERS)): lane-wire2x-%: kit
 # centres, with the PI and threshold codes nearest them (a check of the training's codes).
 choose-codes:
 	$(PYTHON) benches/lane.py --report $(LANE_RUN)
+
+# The landing figures' direction: the transistor lane on PI codes about the trained one (PI_STEPS,
+# default -2 0 2: two codes, 7.8 ps, beyond the PI's own steps' unevenness), the other codes the
+# training's and the thresholds those nearest the sub-eye centres by the lane report of
+# PI_SCAN_FROM (a lane bench run folder at the corner: make sim-lane CORNER=ss, or CI's), each run
+# in a folder of its own under build/sim/lane_pi_scan_C; prints each run's PI code, errors,
+# sub-eyes, landing figures and the phase's own readings (tools/lane_pi_scan.py). CORNER is ss
+# unless given. Not in CI: its results are recorded in docs/runs.md. PI_SCAN_JOBS runs at once
+# (each one ngspice thread and its Python; no characterisation).
+SCAN_CORNER = $(if $(filter file,$(origin CORNER)),ss,$(CORNER))
+PI_SCAN_FROM ?= build/sim/lane_$(SCAN_CORNER)/spec/lane/$(SCAN_CORNER)
+PI_STEPS ?= -2 0 2
+PI_SCAN_JOBS ?= 1
+lane-pi-scan: kit
+	$(PYTHON) tools/lane_pi_scan.py --from $(PI_SCAN_FROM) --corner $(SCAN_CORNER) --steps $(PI_STEPS) \
+	  --jobs $(PI_SCAN_JOBS)
 
 # The characterisation of the blocks for the model at one corner (a configuration of its own that
 # includes the project's; no row), its parameter file copied to model/params/CORNER.json.

@@ -32,7 +32,9 @@ into SIGNOFF_DIR, runs ngspice there (one thread), and prints its figures as `na
                       _height_mv the worst one, neighbour_bench_height_mv this run's (model)
     trained_msb, _lsb, _deemph, _pi, _peaking  the codes that the training found (thresholds: a line)
     landing_pi_ps, _pi_codes, _threshold_mv, _threshold_codes  the trained codes against the
-                      transistor eye's centres, the worst clock and slicer (benches/lane_landing.py)
+                      transistor eye's centres, the worst clock and slicer (benches/lane_landing.py;
+                      PI: the centre less ck's crossing + the slicers' aperture, positive the
+                      trained instant earlier than the centre: move the code up by that many)
     landing_pi_open_ps, _open_codes  the trained PI phase against the middle of the run of
                       clock shifts at which all six transistor sub-eyes are open, the centre
                       that the training aims at (benches/lane_landing.py); not printed when no
@@ -159,7 +161,11 @@ Options (not used by signoff):
     --no-0db       no linearity pattern at de-emphasis 0 (prints no rlm_0db)
     --reuse        analyse the data already in SIGNOFF_DIR (a run of this script there) again
     --codes TOML   the transistor lane on the codes of a file (read_codes), no characterisation
-                   and no training, for runs by hand
+                   and no training, for runs by hand; it prints no landing figure unless
+    --params JSON  (with --codes) gives a parameter file of the corner (model/params/C.json, as
+                   `make characterise` writes it) whose slicer aperture the landing figures
+                   take: a run by hand of the landing (make lane-pi-scan), not the bench's own
+                   characterisation
 """
 
 import argparse
@@ -222,9 +228,15 @@ def run(args):
     spiceinit(folder)
     params = None
     cpu = {}
+    aperture_s = None       # the slicers' aperture for the landing figures (lane_landing.py)
     if args.codes:
         c = read_codes(Path(args.codes), corner=corner)
         print(f"lane: codes of {args.codes}, not trained")
+        if args.params:
+            from model import params as model_params
+            aperture_s = model_params.load(args.params, corner=corner or None).aperture_s
+            print(f"lane: the landing figures on the slicer aperture of {args.params} "
+                  f"({aperture_s * 1e12:.3f} ps)")
     else:
         from model.characterise import NotPam4Error
         progress(folder, f"characterising the blocks at {corner} for the model "
@@ -253,6 +265,7 @@ def run(args):
             raise BenchError("the training did not end in done on the lane of zero offset and "
                              "skew: the transistor lane has no trained codes")
         cpu = result["cpu"]
+        aperture_s = params.aperture_s
         c = dict(trained_codes(result, 0), peaking=trained_peaking(result, 0), iref_a=st.IREF_A,
                  ibias_a=st.IBIAS_A)
         print(f"lane: trained codes: level {c['msb']}/{c['lsb']}, de-emphasis {c['deemph']}, "
@@ -296,9 +309,10 @@ def run(args):
     taps = read_taps(folder / f"{infos[0]['name']}.log")
     threshold_report(report, taps, c)
     # ---- the trained codes against the transistor eye's centres (benches/lane_landing.py) ----
-    if params is not None:
+    if aperture_s is not None:
         import lane_landing
-        figures.update(lane_landing.run_figures(t, w["v(xlane.xrx.slin)"], frame, report, taps, params.aperture_s))
+        figures.update(lane_landing.run_figures(t, w["v(xlane.xrx.slin)"], frame, report, taps, aperture_s))
+        report["aperture_s"] = float(aperture_s)
     report["corner"] = corner
     report["when"] = datetime.date.today().isoformat()
     report["joins_s"] = joins_summary(joins)
@@ -346,10 +360,15 @@ def main():
     parser.add_argument("--codes", metavar="TOML",
                         help="run the transistor lane on the codes of this file instead of the "
                              "training's (by hand; no signoff row uses it)")
+    parser.add_argument("--params", metavar="JSON",
+                        help="with --codes: the parameter file whose slicer aperture the landing "
+                             "figures take (else a --codes run prints none)")
     parser.add_argument("--reuse", action="store_true",
                         help="analyse the data already in SIGNOFF_DIR instead of simulating again "
                              "(for developing the analysis; signoff never passes it)")
     args = parser.parse_args()
+    if args.params and not args.codes:
+        parser.error("--params goes with --codes (the bench's own run takes its characterisation's aperture)")
     try:
         if args.report:
             summary = json.loads((Path(args.report) / "lane_summary.json").read_text())

@@ -2,7 +2,27 @@
 
 The lane bench (benches/lane.py) runs the transistor lane on the codes that the RTL's training
 found on the model, and its report gives the eye centre and the codes nearest it. This module
-turns that into four printed figures (reported figures, no row of the specification):
+turns that into the printed landing figures (reported figures, no row of the specification).
+
+The sign of the PI figures (landing_pi_ps, _codes, landing_pi_open_ps, _codes): the centre less
+the trained sampling instant. **Positive: the trained instant is earlier than the centre; move the
+PI code up by that many codes. Negative: the trained instant is later than the centre; move the
+code down by that many codes.** (A higher PI code delays ck: 250/64 ps a code nominally.) The
+instant is the slicers' decision instant: ck's (ckb's) rising 50 % crossing at the slicers plus
+the slicer's aperture (the characterisation's slicer part, model/params/C.json slicer.aperture_s:
+20.1 ps at ss), the instant that the model's training centres (model/rx.py). The lane report's
+crossing-to-centre line leaves the aperture out and so reads about 5 codes more positive at ss:
+it is not where the slicers decide. Runs LP1 .. LP4 of docs/runs.md, "The landing figures'
+direction (2026-12-20)", the transistor lane at ss on PI 25, 27, 29 and 31 (the other codes
+fixed): ck's crossing moved 8.7, 6.3 and 3.9 ps later a step of two codes, and landing_pi_open_ps
+fell by the same within 0.4 ps (+2.37, +0.19, -1.50, -2.56 codes); the smallest distance of a
+threshold from its sub-eye's sides at crossing + aperture was largest at PI 27 (18.5, 21.3, 16.2,
+13.0 mV), where that figure read +0.19; at the crossing alone a threshold lay 18.9 mV outside its
+sub-eye on PI 25 with 0 errors, and the lane's decisions agree with v(slin) against its
+thresholds only from 7 .. 8 ps to 35 ps after the crossing in all four runs (the aperture
+inside, the crossing not). landing_pi_ps's centre (the mean of the sub-eyes' peak phases) jumps
+where a sub-eye is flat (ck's low sub-eye's peak at 59 ps on PI 29, 71 ps on PI 25 and 27): it
+fell by 10.2 ps for the crossing's 6.3; landing_pi_open is the figure to aim at.
 
     landing_pi_ps        the trained PI phase's distance from the transistor eye's horizontal
                          centre, the worst of the two clocks (the larger magnitude, signed):
@@ -13,8 +33,9 @@ turns that into four printed figures (reported figures, no row of the specificat
                          after the crossing at which a slicer decides; the model's training
                          centres these instants), both within the UI from the symbol grid at
                          the slicer input, wrapped into -UI/2 .. UI/2; positive: the trained
-                         phase is early (the clock must move later). The lane report's "ck to
-                         move" leaves the aperture out (20.1 ps at ss).
+                         instant is earlier than the centre (move the PI code up by
+                         landing_pi_codes), negative: later (move it down). The lane report's
+                         crossing-to-centre line leaves the aperture out (20.1 ps at ss).
     landing_pi_codes     the same in PI codes (250/64 ps a code)
     landing_threshold_mv each trained threshold's distance from the vertical centre of its
                          transistor sub-eye at the slicer's sampling instant (its clock's fold
@@ -32,7 +53,8 @@ turns that into four printed figures (reported figures, no row of the specificat
                          the training defines the centre on the model (open_run): the middle of
                          the run of clock shifts (both clocks moved together) about the trained
                          phase at which all six sub-eyes are open (some tap of the window
-                         between the two sides); signed as landing_pi_ps. In the report, in
+                         between the two sides); signed as landing_pi_ps (positive: the trained
+                         instant is earlier than that middle; move the code up). In the report, in
                          lane_summary.json and among the lane bench's printed figures; when no
                          shift opens all six, the report says so and the four figures above
                          stand alone (run_figures). The mean of the sub-eyes' centres
@@ -124,7 +146,8 @@ def open_run(t, v, symbols, ui, t_first, parities, instants_s, taps, step_s=0.25
     below j and the lowest of those above (the symbols of the UI that holds the moved instant:
     an instant moved across the UI's edge samples the next symbol, of the other parity). Returns
     the middle of the run of shifts at which all six are open that holds shift 0 (else the run
-    whose middle lies nearest 0; positive: the trained phase is early, as landing_pi_ps) and
+    whose middle lies nearest 0; positive: the trained instant is earlier than the middle, as
+    landing_pi_ps) and
     that run's ends. ClosedRun (a LandingError) when no shift opens all six; LandingError on
     garbled inputs."""
     t, v = np.asarray(t, float), np.asarray(v, float)
@@ -187,7 +210,7 @@ def _worst(values):
 
 def pi_landing(centres_t, instants_s, ui=UI_S):
     """(distances (2,) s, worst clock, its distance s): each clock's mean sub-eye centre less its
-    instant, wrapped into [-ui/2, ui/2)."""
+    instant, wrapped into [-ui/2, ui/2): positive, the instant is earlier than the centre."""
     centres = _finite("the eye centres", centres_t, (2, 3))
     instants = _finite("the clocks' instants", instants_s, (2,))
     d = (centres.mean(axis=1) - instants + ui / 2) % ui - ui / 2

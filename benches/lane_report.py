@@ -21,8 +21,9 @@ def print_report(report, out=sys.stdout):
         f"  eye centre (ck's sub-eyes low/mid/high) {[round(x * ps, 1) for x in r['eye_centres_s'][0]]} ps,"
         f" mean {r['eye_centre_in_ui_s'] * ps:.1f} ps",
         f"  ck rises at {r['ck_rise_in_ui_s'] * ps:.1f} ps, ckb at {r['ckb_rise_in_ui_s'] * ps:.1f} ps",
-        f"  ck to move {r['ck_shift_s'] * ps:+.1f} ps: PI code {r['pi_code']} -> {r['pi_code_nearest_centre']}"
-        " (a code delays ck by 3.906 ps)",
+        f"  ck's crossing to the mean sub-eye centre {r['ck_shift_s'] * ps:+.1f} ps: PI code {r['pi_code']} -> "
+        f"{r['pi_code_nearest_centre']} (a code delays ck by 3.906 ps; the crossing, without the slicers' "
+        "aperture: not the instant at which they decide, see the landing line)",
         f"  levels at the rx pad {[round(x * 1e3, 1) for x in r['levels_rx_v']]} mV,"
         f" sub-eye centres {[round(x * 1e3, 1) for x in r['subeye_mid_v']]} mV",
         f"  thresholds ck {[round(x * 1e3, 1) for x in r['thresholds_even_v']]} mV,"
@@ -39,9 +40,12 @@ def print_report(report, out=sys.stdout):
         lines.append(f"  the training's eye centre on the transistor eye: {r['open_run_note']}")
     if "landing_pi_open_ps" in r:
         a, b = r["open_run_shift_s"]
+        codes = r["landing_pi_open_codes"]
         lines.append(f"  all six sub-eyes open for clock shifts {a * ps:+.1f} .. {b * ps:+.1f} ps: the trained "
-                     f"phase {r['landing_pi_open_ps']:+.1f} ps ({r['landing_pi_open_codes']:+.2f} codes) from "
-                     "their middle, the training's eye centre (positive: early)")
+                     f"instant (crossing + aperture) {r['landing_pi_open_ps']:+.1f} ps ({codes:+.2f} codes) from "
+                     "their middle, the training's eye centre (positive: earlier than it); move the PI code "
+                     f"{'up' if codes > 0 else 'down'} by {abs(codes):.2f}: {r['pi_code']} -> "
+                     f"{int(round(r['pi_code'] + codes)) % 64}")
     print("\n".join(lines), file=out)
 
 

@@ -257,6 +257,13 @@ def test_report_prints_the_open_run_line():
     lane_report.print_report(r, out)
     line = [x for x in out.getvalue().splitlines() if "training's eye centre" in x]
     assert len(line) == 1 and "-32.2 .. +20.2 ps" in line[0] and "-6.0 ps (-1.54 codes)" in line[0]
+    # the way to move: a negative figure, the trained instant late, the code down
+    assert "move the PI code down by 1.54: 29 -> 27" in line[0]
+    r.update(landing_pi_open_ps=4.0, landing_pi_open_codes=1.024)
+    out = io.StringIO()
+    lane_report.print_report(r, out)
+    assert "move the PI code up by 1.02: 29 -> 30" in out.getvalue()
+    assert "without the slicers' aperture" in out.getvalue()
 
 
 def test_run_figures_with_no_open_run_keep_the_printed_figures():
@@ -274,3 +281,64 @@ def test_run_figures_with_no_open_run_keep_the_printed_figures():
     assert report["open_run_shift_s"] is None and "no shift" in report["open_run_note"]
     with pytest.raises(ll.LandingError):
         ll.run_figures(t, v[:-5], frame, dict(report), _taps(), 10e-12)
+
+
+def _shifted_run(delay, rise, aperture):
+    """run_figures on _ramped's eye (40 ps ramps: each sub-eye open 10 .. 115 ps, flat 20 .. 105
+    ps, its centre at 62.5 ps) delayed by `delay` (s, within +-10 ps, so that the open part stays
+    inside its symbol's UI of the grid, as the bench's arrival puts it), both clocks rising at
+    `rise` (s within the UI), the report's eye centres from measure.subeyes on that waveform, as
+    the lane bench's."""
+    from ebbquad import measure
+    t, v = _ramped(SYMBOLS, ramp=40e-12)
+    lead = 2 * UI + delay
+    t = np.concatenate(([0.0], t + lead, [t[-1] + lead + UI]))       # the last level held a UI more
+    v = np.concatenate(([0.0], v, [v[-1]]))
+    taps = _taps(step_v=1e-3, centres=(0.05, 0.15, 0.25))
+    th = [0.05, 0.15, 0.25]
+    # the bench's t_first is the arrival of the symbol grid, here 2 UI: the eye's delay shows in
+    # its centres' phase within the UI
+    centres = [measure.subeyes(t, v, SYMBOLS, UI, 2 * UI, th, parity=p)["centre_t"].tolist() for p in (0, 1)]
+    report = dict(_report(), t_first_rx_s=2 * UI, parity={"ck": 0, "ckb": 1}, eye_centres_s=centres,
+                  ck_rise_in_ui_s=rise, ckb_rise_in_ui_s=rise, thresholds_even_v=th, thresholds_odd_v=th)
+    frame = {"lane": [0, 0] + SYMBOLS.tolist(), "first_prbs": 2}
+    return ll.run_figures(t, v, frame, report, taps, aperture)
+
+
+def test_a_shifted_eye_gives_the_sign_and_size():
+    """The sign convention of the module's header, end to end: positive, the trained instant
+    (crossing + aperture) lies earlier than the eye's centre, and raising the PI code by the
+    figure's codes (a code delays the clock by 250/64 ps) puts it there."""
+    step = 250e-12 / 64
+    # the eye centred at 62.5 ps, both clocks rising at 30 ps, a 10 ps aperture: the instant at
+    # 40 ps, 22.5 ps early by both definitions (the mean of the sub-eyes' peaks, the open run)
+    f = _shifted_run(0.0, 30e-12, 10e-12)
+    for name in ("landing_pi_ps", "landing_pi_open_ps"):
+        assert f[name] == pytest.approx(22.5, abs=0.3), name
+    assert f["landing_pi_codes"] == pytest.approx(22.5e-12 / step, abs=0.08)
+    assert f["landing_pi_open_codes"] == pytest.approx(22.5e-12 / step, abs=0.08)
+    # the eye 2 codes later (7.81 ps), the clocks where they were: 2 codes more early; 2 codes
+    # earlier: 2 codes less
+    for codes in (2, -2):
+        g = _shifted_run(codes * step, 30e-12, 10e-12)
+        for name in ("landing_pi_codes", "landing_pi_open_codes"):
+            assert g[name] - f[name] == pytest.approx(codes, abs=0.08), (name, codes)
+    # the clocks 8 ps after the eye's centre: late, negative
+    h = _shifted_run(0.0, 60.5e-12, 10e-12)
+    for name in ("landing_pi_ps", "landing_pi_open_ps"):
+        assert h[name] == pytest.approx(-8.0, abs=0.3), name
+    # the code moved up by the figure's codes (rounded) lands the instant within half a code
+    codes = round(f["landing_pi_codes"])
+    k = _shifted_run(0.0, 30e-12 + codes * step, 10e-12)
+    assert abs(k["landing_pi_codes"]) <= 0.5 and abs(k["landing_pi_open_codes"]) <= 0.5
+    # the aperture is inside both figures: 10 ps more of it, 10 ps less early
+    m = _shifted_run(0.0, 30e-12, 20e-12)
+    for name in ("landing_pi_ps", "landing_pi_open_ps"):
+        assert f[name] - m[name] == pytest.approx(10.0, abs=0.3), name
+
+
+def test_a_shifted_eye_with_garbled_inputs_fails():
+    with pytest.raises(ll.LandingError, match="aperture"):
+        _shifted_run(0.0, 30e-12, float("nan"))
+    with pytest.raises(ll.LandingError, match="not finite"):
+        _shifted_run(0.0, float("inf"), 10e-12)

@@ -904,6 +904,16 @@ Each was found by a run or a read named here; none is mended in this change.
   against the centre that the training aims at (the middle of the run at which all six sub-eyes
   are open). Against that centre (landing_pi_open_ps) the trained PI is -0.96 / -1.54 / +0.58
   codes from the transistor eye's at tt / ss / ff (AL3, AL1, AL4): within 2 codes.
+  Settled (docs/runs.md, "The landing figures' direction (2026-12-20)", LP1 .. LP5): the lane at
+  ss on PI 25, 27, 29, 31 with the thresholds fixed: the figures' sign is right (positive: the
+  trained instant earlier than the centre, move the code up; PI 29 is late), landing_pi_open
+  followed ck's crossing within 0.4 ps a step and read +0.19 codes at PI 27, where the
+  thresholds' distance from the sub-eyes' sides at the decision instant was largest; the lane's
+  decisions agree with its waveform only 7 .. 35 ps after the crossing (the aperture, 20.1 ps,
+  belongs in the instant). The width at fixed thresholds grew with the code (0, 0, 0.225, 0.243
+  UI) because the bench reads each sub-eye's width about its own peak phase and the codes were
+  chosen on PI 29's waveform; at each sub-eye's widest code the smallest is 0.262 .. 0.269 UI at
+  all four. The report's crossing line now says that it leaves the aperture out.
 - **The slow corner's sub-eye width is not in the codes** (run AL2, "The trained codes against
   the transistor eye (2026-12-20)"). With Z9's level, de-emphasis and peaking codes, the PI at the
   middle of the transistor eye's open run (28) and each sub-eye's widest threshold code, the lane

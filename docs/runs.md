@@ -2816,3 +2816,109 @@ The same work cost 134.3 CPU-minutes in Z11 an hour before: the unchanged mismat
 ngspice 1,520 against 2,167 CPU-s, the flow 379 against 465, the lanes' characterisations 162 ..
 167 against 180 .. 187. A CPU-minute here moves by a third from hour to hour with the host, so
 the budget's margin is read on the slower of the two runs (Z11, 134.3).
+
+## The landing figures' direction (2026-12-20)
+Which way the transistor lane's sub-eyes grow with the PI code at ss, and whether the landing
+figures (benches/lane_landing.py) point that way, with their sign and whether the slicers'
+aperture belongs in them. Runs in the worktree of branch `landing` (from commit 938230e, ctle
+v4). The source of the codes: the lane bench's run at ss of CI run Z12 (commit 0ab907f: trained
+level 2/4, de-emphasis 0, peaking 0, PI 29, thresholds 15 12 10 / 14 11 11; its report's codes
+nearest the sub-eye centres 18 13 13 / 18 13 13), its folder copied to build/sim/Z12_lane_ss.
+Each run is `benches/lane.py --codes FILE --params model/params/ss.json` through `signoff sim`
+(the new `--params`: a --codes run's landing figures on that parameter file's slicer aperture,
+20.131 ps at ss, the same as Z12's own characterisation's), the thresholds 18 13 13 / 18 13 13
+in every run, so the PI code is the only code that moves. PI steps of 2 codes: one code is
+3.9 ps nominally, and the PI's DNL at ss (0.55 LSB, the pi bench) would blur 1-code steps; 2
+codes span both readings at PI 29 (the landing's -3.2 / -1.5 codes, the report's +2). CPU is
+user + system of `/usr/bin/time -v` around `signoff sim` (children included).
+| run | command | CPU, wall, load |
+|---|---|---|
+| LP1, LP2, LP3 | `make lane-pi-scan PI_SCAN_FROM=build/sim/Z12_lane_ss PI_SCAN_JOBS=3`: PI 27, 29, 31, side by side (one ngspice thread each; no characterisation), run folders build/sim/lane_pi_scan_ss/piNN | 361.0 / 357.7 / 365.5 CPU-s (cpu_lane_run_s 356.4 / 353.5 / 360.5), 6:07 / 6:04 / 6:11; load 2.7 .. 6.5 (another helper's model bench beside them) |
+| LP4 | `python3 tools/lane_pi_scan.py --from build/sim/Z12_lane_ss --corner ss --steps -4 --out build/sim/lane_pi_scan_ss_pi25`: PI 25, after LP1 .. LP3 had put the open-run centre at PI 27 | 366.6 CPU-s (cpu_lane_run_s 361.5), 6:08; load 2.5 .. 4.7 |
+| LP5 | `benches/lane.py --reuse --codes build/sim/z12_codes.toml --params model/params/ss.json` on a copy of Z12's ss folder (Z12's trained codes; analysis only) | a few CPU-s |
+
+### Figures
+Bench figures and, from each run's own waveform, the scan's readings (tools/lane_pi_scan.py):
+"widest" each sub-eye's widest width at +-15 mV over its window's 32 taps; "margin" the
+smallest distance of a threshold from the nearer side of its sub-eye (all symbols of its clock)
+at the slicers' decision instant, crossing + aperture, and at the crossing alone; "agree" the
+offsets after the clocks' crossings at which every decision of the six slicers equals v(slin)
+against its threshold.
+| figure | LP4, PI 25 | LP1, PI 27 | LP2, PI 29 | LP3, PI 31 |
+|---|---|---|---|---|
+| errors of 144 | 0 | 0 | 0 | 0 |
+| subeye_height_mv | 57.95 | 59.17 | 58.23 | 59.48 |
+| subeye_width_ui | **0** (ck low) | **0** (ck low) | 0.2254 (ckb low) | 0.2432 (ckb high) |
+| widths ck low, mid, high | 0, 0.386, 0.388 | 0, 0.397, 0.369 | 0.241, 0.413, 0.332 | 0.269, 0.422, 0.338 |
+| widths ckb low, mid, high | 0.159, 0.316, 0.270 | 0.195, 0.327, 0.297 | 0.225, 0.337, 0.302 | 0.247, 0.340, 0.243 |
+| widest ck / ckb (UI) | 0.372 0.438 0.413 / **0.262** 0.356 0.286 | 0.382 0.438 0.410 / **0.267** 0.355 0.303 | 0.368 0.441 0.417 / **0.269** 0.344 0.315 | 0.373 0.448 0.409 / **0.268** 0.340 0.298 |
+| ck's crossing in the UI (ps) | 28.22 | 36.91 | 43.19 | 47.11 |
+| landing_pi_ps (codes) | +10.24 (+2.62) | -2.28 (-0.58) | -12.46 (-3.19) | -16.46 (-4.21) |
+| landing_pi_open_ps (codes) | **+9.25 (+2.37)** | **+0.75 (+0.19)** | **-5.88 (-1.50)** | **-10.00 (-2.56)** |
+| the six sub-eyes open, instants (ps in the UI) | 31.1 .. 84.1 | 31.0 .. 84.5 | 31.1 .. 83.8 | 31.0 .. 83.5 |
+| ck's mean sub-eye peaks (low, mid, high, ps) | 71.0, 64.9, 39.8 | 71.0, 53.2, 40.0 | 59.3, 53.2, 40.0 | 59.1, 53.2, 40.0 |
+| the report's crossing to the mean centre | +30.4 ps | +17.9 ps | +7.7 ps | +3.7 ps |
+| landing_threshold_mv (codes) | 6.26 (2.55) | 6.17 (2.52) | 8.67 (3.54) | 8.53 (3.48) |
+| margin at crossing + aperture, worst (mV) | 18.5 (ckb low) | **21.3** (ckb high) | 16.2 (ckb high) | 13.0 (ckb high) |
+| margin at the crossing, worst (mV) | **-18.9** (ckb low) | 2.0 | 15.0 | 22.3 |
+| agree, ck / ckb (ps after the crossing) | 7.0 .. 57.3 / 8.3 .. 54.0 | -2.0 .. 48.5 / -0.8 .. 46.3 | -8.3 .. 40.8 / -7.0 .. 41.0 | -12.0 .. 35.3 / -11.0 .. 35.3 |
+LP2 against Z12 (the same PI, Z12 on the trained thresholds): the crossings, the open run and
+landing_pi_open -5.88 against -6.00 ps agree within 0.25 ps on other thresholds; LP5 gave Z12's printed landing figures to the digit (-12.4628 ps, -3.19048, -6, -1.536,
+13.4905 mV, 5.49932): the --codes path takes them as the bench does.
+
+### What the runs say
+- **The sign.** A higher PI code moves ck later (8.7, 6.3, 3.9 ps for the steps 25 -> 27 ->
+  29 -> 31: the PI's own unevenness, 2 codes nominally 7.8 ps). Both PI figures are the centre
+  less the trained decision instant: **positive, the trained instant is earlier than the
+  centre (move the code up by that many codes); negative, later (move it down)**. At PI 29 both
+  are negative: the trained code is late. landing_pi_open_ps fell by 8.50, 6.63 and 4.12 ps over
+  the three steps against the crossing's 8.69, 6.28, 3.92 (within 0.4 ps), and the transistor
+  eye's open run stayed at 31 .. 84 ps of the UI at every code: the figure follows the code by the
+  right amount and sign, and reads +0.19 codes at PI 27, where PI 29's -1.50 put it. The sign in
+  the code was right; nothing was changed in the figures, and the lane bench's CI figures are
+  unchanged (LP5).
+- **landing_pi_ps is the unstable one.** Its centre, the mean of each clock's sub-eyes' peak
+  phases, jumps where a sub-eye is flat: ck's low sub-eye's peak at 59 ps on PI 29 and 31, 71 ps
+  on PI 25 and 27; so the figure fell by 10.2 ps for the crossing's 6.3 from PI 27 to 29. It
+  points the same way as landing_pi_open here but 1.7 codes farther at PI 29. The figure to aim
+  at is landing_pi_open.
+- **The aperture is inside, and belongs there.** Both figures take the instant as the slicers'
+  crossing plus the characterisation's aperture (20.1 ps at ss). The lane itself agrees: its
+  decisions match v(slin) against the thresholds only from 7.0 .. 8.3 ps to 35.3 ps after the
+  crossing in all four runs (the intersection of the table's rows), which holds 20.1 ps and not
+  0; on PI 25 a threshold lies 18.9 mV outside its sub-eye at the crossing and the lane made no
+  error. The lane report's "ck to move" (now "ck's crossing to the mean sub-eye centre") leaves
+  the aperture out: +7.7 ps at PI 29 and still +3.7 ps at PI 31, where the trained instant is
+  2.6 codes late; that line asked for later in A3.
+- **Which way the width grows.** At the fixed thresholds 18 13 13 / 18 13 13 the bench's
+  subeye_width grows with the code: 0, 0, 0.225, 0.243 UI at PI 25 .. 31, the other way from the
+  landing figures. But the bench measures each sub-eye's width about its own peak phase,
+  whatever the clock's phase (ebbquad/measure.py subeyes); the PI moves it only through the
+  slicers' kickback on slin and the sub-eyes' place against fixed codes. At each sub-eye's widest
+  code the smallest sub-eye (ckb's low one) is 0.262, 0.267, 0.269, 0.268 UI: flat within 0.007
+  UI over 8 codes. The 0 of PI 25 and 27 (and of A3, PI 26) is ck's low sub-eye at code 18, a
+  code that PI 29's waveform chose; its widest code gives it 0.372 .. 0.382 UI there. What the
+  PI code does set, the thresholds' distance from the sub-eyes' sides at the decision instant,
+  is largest at PI 27 (18.5, **21.3**, 16.2, 13.0 mV), where landing_pi_open reads +0.19 codes.
+  So the landing figures point the way of the margin at the instant; the width row at ss does
+  not move with the PI by more than 0.007 UI at the best thresholds (0.30 UI is not reached at
+  any of the four codes), and a PI moved without its thresholds chosen again can lose a sub-eye
+  at a fixed code.
+- Not run: tt and ff (the sign and definition are the same code at every corner; the aperture
+  there is 14.1 and 10.4 ps); PI codes between the even ones; thresholds chosen again at each PI.
+
+### What changed
+- benches/lane_landing.py: the header states the sign (positive: the trained instant is earlier
+  than the centre, move the code up by that many codes) and the instant (crossing + aperture),
+  with these runs; no figure's arithmetic changed.
+- benches/lane_report.py: the report's crossing line says it leaves the aperture out; the open
+  run's line says which way to move and to which code.
+- benches/lane.py: `--params JSON` with `--codes` (the landing figures on that file's aperture;
+  refused without --codes); the report (lane_summary.json) holds the aperture used.
+- tools/lane_pi_scan.py and `make lane-pi-scan` (CORNER ss unless given, PI_STEPS -2 0 2,
+  PI_SCAN_FROM a lane run folder at the corner, PI_SCAN_JOBS); not in CI.
+- Tests: tests/test_lane_landing.py (a known eye shifted by +-2 codes and clocks moved: sign,
+  size in ps and codes, the code moved by the figure lands within half a code, the aperture
+  inside both figures, garbled inputs fail; the report's direction line), tests/test_lane_pi_scan.py
+  (the scan's margins and agreement bracket on known eyes, its source codes refused when missing
+  or garbled, its codes file read back).
