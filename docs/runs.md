@@ -2922,3 +2922,4 @@ landing_pi_open -5.88 against -6.00 ps agree within 0.25 ps on other thresholds;
   inside both figures, garbled inputs fail; the report's direction line), tests/test_lane_pi_scan.py
   (the scan's margins and agreement bracket on known eyes, its source codes refused when missing
   or garbled, its codes file read back).
+  `python3 -m pytest -q tests` on the change: 823 passed in 73.9 s.
