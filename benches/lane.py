@@ -58,13 +58,18 @@ runs on the 8 lanes of the Slice of seed "slice" (11 mV offsets, 10 ps rms skews
 
     margin_ui             at the trained codes, the worst distance (UI) from a slicer's sampling
                           instant to where the estimated SER crosses 1e-12 (model.ser.margin;
-                          1 ps rms jitter on data and WCK, 2 mV rms slicer noise: an estimate)
+                          1 ps rms jitter on data and WCK; noise at the decision point the
+                          root sum of squares of the slicers' 2 mV rms and the equaliser's
+                          output noise at the lane's peaking code: an estimate)
     margin_linear_ui      the same with linear levels and ideal 3.906 ps PI steps
     train_word_clocks     reset to done of the 8 lanes' training (the RTL in Verilator)
     pi_code_error         trained PI code against the model's eye centre, worst lane
     threshold_code_error  trained threshold codes against the model's eye centre, worst slicer
     offset_before_mv, offset_after_mv  the largest slicer offsets that the training measured
     margin_lane, margin_slicer, lanes_done
+    noise_peaking, noise_ctle_mv, noise_total_mv  the margin lane's trained peaking code, the
+                          equaliser's output noise there (the parameter file's, as characterised)
+                          and the decision point's noise that the margin used (mV rms)
     cpu_char_s, cpu_train_s  CPU seconds of the characterisation and of the training
 
 It exits non-zero, printing no figure, when a simulation fails or a figure can't be measured.
@@ -246,8 +251,8 @@ def run(args):
             return
         if args.bench == "model":
             print_figures(dict(model_figures(params, result, folder / "params.json"), **result["cpu"]),
-                          MODEL_FIGURES + ("margin_lane", "margin_slicer", "lanes_done",
-                                           "cpu_char_s", "cpu_train_s"))
+                          MODEL_FIGURES + ("margin_lane", "margin_slicer", "lanes_done", "noise_peaking",
+                                           "noise_ctle_mv", "noise_total_mv", "cpu_char_s", "cpu_train_s"))
             return
         if not result["lanes"][0].get("done"):
             raise BenchError("the training did not end in done on the lane of zero offset and "

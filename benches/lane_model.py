@@ -158,7 +158,11 @@ def model_figures(params, result, path=None):
     file of params) the two run side by side in two worker processes, else in turn here.
     pi_code_error and threshold_code_error: the training's codes against the model's eye centre
     (the logic bench's judge); they are left out, so that their rows fail, when some lane has
-    no model eye centre to compare with. Error rates are estimates (model/README.md).
+    no model eye centre to compare with. noise_ctle_mv and noise_total_mv: the noise that the
+    margin used at the trained peaking code (noise_peaking) of the margin's lane (margin_lane):
+    the equaliser's output noise from the parameter file and the decision point's, the root sum
+    of squares of it and the slicers' 2 mV (model.rx.decision_noise_v). Error rates are
+    estimates (model/README.md).
     """
     if path is None:
         real = trained_margin(params, result, False)
@@ -173,6 +177,16 @@ def model_figures(params, result, path=None):
                "margin_lane": real["lane"], "margin_slicer": real["slicer"],
                "offset_before_mv": result["offset_before_mv"],
                "offset_after_mv": result["offset_after_mv"]}
+    # the noise that the margin counted at the margin lane's trained peaking code
+    from model import rx
+    k = trained_peaking(result, real["lane"])
+    figures["noise_peaking"] = int(k)
+    figures["noise_ctle_mv"] = params.ctle[k].noise_v * 1e3
+    figures["noise_total_mv"] = rx.decision_noise_v(params.ctle[k].noise_v) * 1e3
+    used = real["per_lane"][real["lane"]]["noise_v"]
+    if abs(used * 1e3 - figures["noise_total_mv"]) > 1e-9:
+        raise BenchError(f"the margin used {used * 1e3:.6g} mV rms of noise, not the parameter file's "
+                         f"{figures['noise_total_mv']:.6g} mV at peaking code {k}")
     # train_word_clocks is reset to done: a training that ended in a time-out has no such figure
     if result.get("done") and all(row.get("done") for row in result["lanes"]):
         figures["train_word_clocks"] = int(result["train_word_clocks"])

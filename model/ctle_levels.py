@@ -46,6 +46,11 @@ from pathlib import Path
 
 import numpy as np
 
+from model.characterise.common import CharacteriseError, _deck_head, _nodeset_lines, _run
+from model.characterise.rx_end import _rx_end, _rx_end_nodes, netlist_ports
+# what the ctle part (model/characterise/ctle.py) and this module share: the stage fit's
+# matrix, its smoothing weight, one BLAS thread (this module does not import ctle.py)
+from model.characterise.stage_fit import CTLE_SMOOTH, _OneBlasThread, stage_matrix_dense
 from model.tx import Step
 
 # The levels below and above the ctle part's middle step: (name, EMF held (V), EMF of the step's
@@ -66,33 +71,20 @@ LEVEL_T50_MIN = 0.5           # a level's step must cross 0.5 no earlier than th
 LEVEL_NAMES = tuple(level[0] for level in LEVELS)
 
 
-_CHAR = []
-
-
-def _char():
-    """The characterisation's ctle module (model/characterise/ctle.py): the one that called
-    level_stage, else imported; it holds the deck helpers, the fit and CharacteriseError."""
-    if _CHAR:
-        return _CHAR[-1]
-    from model.characterise import ctle
-    return ctle
-
-
 def level_deck(folder, header, netlist, vdd, code, nodes, name="ctle_levels"):
     """The deck of one peaking code's level steps: (deck, {level: data file}, vectors, {level:
     its transient's end (s)}, the last end).
 
     nodes: {node: V}, the code's operating point (characterise.ctle_code_nodes), set as
     nodesets over the slicers' own (characterise._rx_end_nodes)."""
-    ch = _char()
     from ebbquad import codes, stimulus as st
     folder = Path(folder)
-    ports = [p.lower() for p in ch.netlist_ports(netlist, "ctle")]
+    ports = [p.lower() for p in netlist_ports(netlist, "ctle")]
     if not all(p in ports for p in ("pk0", "pk1")):
-        raise ch.CharacteriseError("ctle levels: the cell has no peaking pins pk0, pk1")
+        raise CharacteriseError("ctle levels: the cell has no peaking pins pk0, pk1")
     edge = LEVEL_EDGE_S * 1e12
     a = LEVELS[0][2] - LEVELS[0][1]
-    out = ch._deck_head(f"receive CTLE: the step at each pad level, peaking code {code}", header, netlist)
+    out = _deck_head(f"receive CTLE: the step at each pad level, peaking code {code}", header, netlist)
     out += ["* the line's 50 ohm into the DRAM pad and its 200 fF; the level's source in series with",
             "* the edges' source (its PWL set by alter for each level); then the DRAM end as rx has it",
             f"Vs_lvl s_lvl 0 DC {LEVELS[0][1]:g}"]
@@ -101,8 +93,8 @@ def level_deck(folder, header, netlist, vdd, code, nodes, name="ctle_levels"):
     out += [f"Vs_pad s_pad s_lvl DC 0 PWL(0 0 {t_r:g}p 0 {t_r + edge:g}p {a:g} "
             f"{LEVELS[0][3] * 1e12:g}p {a:g} {LEVELS[0][3] * 1e12 + edge:g}p 0)",
             "Rs_pad s_pad pad 50", "Cpad pad 0 {200f*cap_scale}"]
-    ch._rx_end(out, netlist, pad="pad")
-    out += ch._nodeset_lines({**ch._rx_end_nodes(vdd), **(nodes or {})})
+    _rx_end(out, netlist, pad="pad")
+    out += _nodeset_lines({**_rx_end_nodes(vdd), **(nodes or {})})
     bits = codes.peaking_bits(code)
     vectors = ["v(pad)", "v(slin)"]
     out += [".control", f"* peaking code {code}: pk0 {bits[0]}, pk1 {bits[1]}",
@@ -153,9 +145,8 @@ def fit_directional(x_rise, x_fall, y, n_rise, n_fall, smooth_weight):
     fall back normalised 0 -> 1 (0 before it), y the output normalised by the same chord; least
     squares plus the ctle part's smoothing of each step's second differences. Returns (r, f,
     the fit's y)."""
-    ch = _char()
     x_rise, x_fall, y = (np.asarray(v, float) for v in (x_rise, x_fall, y))
-    a = np.hstack((ch.stage_matrix_dense(x_rise, n_rise), -ch.stage_matrix_dense(x_fall, n_fall)))
+    a = np.hstack((stage_matrix_dense(x_rise, n_rise), -stage_matrix_dense(x_fall, n_fall)))
     blocks = []
     for x, n in ((x_rise, n_rise), (x_fall, n_fall)):
         weight = smooth_weight
@@ -169,7 +160,7 @@ def fit_directional(x_rise, x_fall, y, n_rise, n_fall, smooth_weight):
     # each step starts at 0 (no response at the instant of its input's increment): without it
     # the first sample of a step under a slow edge is left to the noise (0.35 and -0.62 at ss)
     reg[-2, 0] = reg[-1, n_rise] = START_WEIGHT
-    with ch._OneBlasThread():
+    with _OneBlasThread():
         sol = np.linalg.solve(a.T @ a + reg.T @ reg, a.T @ y)
     return sol[:n_rise], sol[n_rise:], a @ sol
 
@@ -192,7 +183,6 @@ def level_step(curve, t, pad, slin, middle, t_fall, stop, what="ctle levels"):
     'rise', 'fall'}, figures): pad_v the level's own pad voltage (the lower of the step's two,
     the level that the rise leaves and the fall comes back to); rise, fall its normalised
     steps on the middle step's grid, as many samples (equal unless directional)."""
-    ch = _char()
     in_v, out_v = (np.asarray(x, float) for x in curve)
     t, pad, slin = (np.asarray(x, float) for x in (t, pad, slin))
     dt = float(middle["dt_s"])
@@ -200,26 +190,26 @@ def level_step(curve, t, pad, slin, middle, t_fall, stop, what="ctle levels"):
     fig = {}
     before = t < LEVEL_T_RISE
     if np.count_nonzero(before) < 2:
-        raise ch.CharacteriseError(f"{what}: the run holds no time before its first edge")
+        raise CharacteriseError(f"{what}: the run holds no time before its first edge")
     for name, v in (("pad", pad), ("slin", slin)):
         drift = float(np.ptp(v[before]))
         fig[f"rest_{name}_mv"] = drift * 1e3
         if drift > LEVEL_REST_TOL:
-            raise ch.CharacteriseError(f"{what}: {name} moved {drift * 1e3:.3f} mV before the step: not at rest")
+            raise CharacteriseError(f"{what}: {name} moved {drift * 1e3:.3f} mV before the step: not at rest")
     low, high = (float(np.interp(x, t, pad)) for x in (LEVEL_T_RISE, t_fall))
     if low < in_v[0] or high > in_v[-1] or not high > low:
-        raise ch.CharacteriseError(f"{what}: the step's pad levels {low * 1e3:.1f} .. {high * 1e3:.1f} mV do not "
-                                   f"rise inside the static curve's {in_v[0] * 1e3:.1f} .. {in_v[-1] * 1e3:.1f} mV")
+        raise CharacteriseError(f"{what}: the step's pad levels {low * 1e3:.1f} .. {high * 1e3:.1f} mV do not "
+                                f"rise inside the static curve's {in_v[0] * 1e3:.1f} .. {in_v[-1] * 1e3:.1f} mV")
     f_low, f_high = (float(np.interp(v, in_v, out_v)) for v in (low, high))
     if abs(f_high - f_low) < 1e-3:
-        raise ch.CharacteriseError(f"{what}: the static curve moves {(f_high - f_low) * 1e3:.3f} mV between the "
-                                   "step's levels")
+        raise CharacteriseError(f"{what}: the static curve moves {(f_high - f_low) * 1e3:.3f} mV between the "
+                                "step's levels")
     fig["from_mv"], fig["to_mv"] = low * 1e3, high * 1e3
     fig["gain_v_per_v"] = (f_high - f_low) / (high - low)
     count = int(round((stop - LEVEL_T_RISE + LEVEL_PRE) / dt))
     grid = LEVEL_T_RISE - LEVEL_PRE + dt * np.arange(count)
     if grid[-1] > t[-1] * (1 + 1e-9):
-        raise ch.CharacteriseError(f"{what}: the run ends before the fit's window")
+        raise CharacteriseError(f"{what}: the run ends before the fit's window")
     start = float(np.interp(LEVEL_T_RISE, t, slin))
     x = (np.interp(grid, t, pad) - low) / (high - low)
     y = (np.interp(grid, t, slin) - start) / (f_high - f_low)
@@ -238,15 +228,15 @@ def level_step(curve, t, pad, slin, middle, t_fall, stop, what="ctle levels"):
     # level's fall at tt, codes 2 and 3, and at ff, code 3, rang through 0.5 within 2 ps (runs
     # ML4, ML6, ML7); 4 times it left ff's; 16 and 64 times gave every 50 % point at every corner
     # within 0.6 ps of each other, the fits' residuals 0.06 mV rms at most
-    weight = LEVEL_SMOOTH_GAIN * ch.CTLE_SMOOTH * dt / EDGE_REF_S
+    weight = LEVEL_SMOOTH_GAIN * CTLE_SMOOTH * dt / EDGE_REF_S
     r, f, fitted = fit_directional(x_rise, x_fall, y, n_rise, n_fall, weight)
     steps = {}
     for edge, s in (("rise", r), ("fall", f)):
         k = s.size - 1
         fig[f"{edge}_tail_vs_middle"] = float(s[k] - mid[k])
         if abs(s[k] - mid[k]) > LEVEL_TAIL_TOL:
-            raise ch.CharacteriseError(f"{what}: the fitted {edge} step at {k * dt * 1e12:g} ps is {s[k]:.4f}, "
-                                       f"{s[k] - mid[k]:+.4f} from the middle step's: not settled in the run")
+            raise CharacteriseError(f"{what}: the fitted {edge} step at {k * dt * 1e12:g} ps is {s[k]:.4f}, "
+                                    f"{s[k] - mid[k]:+.4f} from the middle step's: not settled in the run")
         steps[edge] = splice(s, mid, dt, fit_s=k * dt)
     r = (fitted - y) * abs(f_high - f_low)
     residuals = []
@@ -257,10 +247,10 @@ def level_step(curve, t, pad, slin, middle, t_fall, stop, what="ctle levels"):
     t50_mid = Step(dt, 0.0, mid).crossing(0.5) * 1e12
     for edge in ("rise", "fall"):
         if not _step_figures(fig, f"{edge}_", steps[edge], dt):
-            raise ch.CharacteriseError(f"{what}: the fitted {edge} step does not rise through 0.5 from below")
+            raise CharacteriseError(f"{what}: the fitted {edge} step does not rise through 0.5 from below")
         if fig[f"{edge}_t50_ps"] < LEVEL_T50_MIN * t50_mid:
-            raise ch.CharacteriseError(f"{what}: the fitted {edge} step crosses 0.5 at {fig[f'{edge}_t50_ps']:.2f} ps, "
-                                       f"before {LEVEL_T50_MIN:g} of the middle step's {t50_mid:.1f} ps: "
+            raise CharacteriseError(f"{what}: the fitted {edge} step crosses 0.5 at {fig[f'{edge}_t50_ps']:.2f} ps, "
+                                    f"before {LEVEL_T50_MIN:g} of the middle step's {t50_mid:.1f} ps: "
                                        "its start is not determined by the run")
     entry = {"pad_v": 0.5 * (low + high), "step_from_v": low, "step_to_v": high,
              "dt_s": dt, "t0_s": float(middle.get("t0_s", 0.0)), "rise": steps["rise"], "fall": steps["fall"]}
@@ -276,46 +266,36 @@ def middle_level(entry):
             "t0_s": float(entry["t0_s"]), "rise": step, "fall": step.copy()}
 
 
-def level_stage(folder, header, netlist, vdd, nodes, curve, entries, char=None):
+def level_stage(folder, header, netlist, vdd, nodes, curve, entries, run=None):
     """The level steps of every peaking code: ({code: [low, middle, high] entries}, figures).
 
     nodes: {code: {node: V}} (characterise.ctle_code_nodes); curve: the static curve (in_v,
     out_v); entries: the ctle part's entries, one a code ('code', 'step', 'dt_s', 't0_s',
-    'step_from_v', 'step_to_v'). One deck a code (level_deck), run through the ctle part's
-    runner (ebbquad.spicerun); its figures are named ctle_kK_level_LEVEL_* for code K. char:
-    the characterisation's module (model/characterise as the caller runs it), or None."""
-    if char is not None:
-        _CHAR.append(char)
-    try:
-        return _level_stage(folder, header, netlist, vdd, nodes, curve, entries)
-    finally:
-        if char is not None:
-            _CHAR.pop()
-
-
-def _level_stage(folder, header, netlist, vdd, nodes, curve, entries):
-    ch = _char()
+    'step_from_v', 'step_to_v'). One deck a code (level_deck), run through `run` (deck, tstop,
+    folder, name), the ctle part's runner (characterise's _run, ebbquad.spicerun; the default);
+    its figures are named ctle_kK_level_LEVEL_* for code K."""
+    run = _run if run is None else run
     from ebbquad import spicerun
     folder = Path(folder)
     out, fig = {}, {}
     for entry in entries:
         code = int(entry["code"])
         deck, data, vectors, stops, tstop = level_deck(folder, header, netlist, vdd, code, nodes.get(code))
-        ch._run(deck, tstop, folder, deck.stem)
+        run(deck, tstop, folder, deck.stem)
         found = {}
         for level, _, _, t_fall, stop in LEVELS:
             t, w = spicerun.read_wrdata(data[level], vectors)
             if t[-1] < stop * (1 - 1e-6):
-                raise ch.CharacteriseError(f"ctle levels: code {code}, level {level}: the transient ends at "
-                                           f"{t[-1] * 1e12:.1f} ps, before {stop * 1e12:g} ps")
+                raise CharacteriseError(f"ctle levels: code {code}, level {level}: the transient ends at "
+                                        f"{t[-1] * 1e12:.1f} ps, before {stop * 1e12:g} ps")
             found[level], figs = level_step(curve, t, w["v(pad)"], w["v(slin)"], entry, t_fall, stop,
                                             f"ctle levels: code {code}, level {level}")
             fig.update({f"ctle_k{code}_level_{level}_{n}": v for n, v in figs.items()})
         levels = [found["low"], middle_level(entry), found["high"]]
         pads = [e["pad_v"] for e in levels]
         if not pads[0] < pads[1] < pads[2]:
-            raise ch.CharacteriseError(f"ctle levels: code {code}: the levels' pads {[round(p * 1e3, 1) for p in pads]} "
-                                       "mV do not rise low, middle, high")
+            raise CharacteriseError(f"ctle levels: code {code}: the levels' pads {[round(p * 1e3, 1) for p in pads]} "
+                                    "mV do not rise low, middle, high")
         out[code] = levels
     return out, fig
 

@@ -35,6 +35,11 @@ Checks, entry by entry:
   step_to_v), inside in_v's range and strictly rising from entry to entry; dt_s, t0_s as the
   code's step; rise and fall, the stage's normalised steps out of that level and back into it
   (each at least 8 finite numbers, 0 -> 1 within STEP_TOLERANCE).
+- ctle.codes[i].noise (the equaliser's output noise at slin at that peaking code, as the
+  characterisation measures it, model/characterise/ctle.py ctle_noise; a file without it is
+  refused, naming the entry): an object with v_rms (V rms, finite, 0 .. NOISE_MAX_V), band_hz
+  (the band it was integrated over, [low, high] Hz, 0 < low < high) and pad_v (the pad's DC
+  level of the noise's operating point, V, finite).
 """
 
 import json
@@ -60,6 +65,7 @@ CURVE_MIN_MOVE_V = 1e-3    # the curve must move by this between the step's two 
 PEAKING_CODES = 4          # the receive equaliser's peaking code k = pk0 + 2*pk1, 0..3
 PEAKING_RESET = 1          # the logic's reset code (the equaliser's response before the code)
 LEVELS_MIN = 2             # ctle.codes[i].levels: at least this many pad levels (the file: 3)
+NOISE_MAX_V = 0.1          # ctle.codes[i].noise.v_rms: at most this (V rms)
 
 
 class ParamsError(ValueError):
@@ -91,6 +97,8 @@ class CtleCode:
     to_v: the pad levels of that step (V); gain_v_per_v: the curve's chord slope between them.
     levels: the stage at each pad level (CtleLevel, rising pad_v), the file's ctle.codes[i].levels;
     () (the default, for stages made in code) leaves the stage level-independent.
+    noise_v: its output noise at slin (V rms over noise_band_hz, Hz), the file's
+    ctle.codes[i].noise; 0.0 and () (the defaults, for stages made in code): a noiseless stage.
     """
     code: int
     in_v: np.ndarray
@@ -102,6 +110,8 @@ class CtleCode:
     to_v: float
     gain_v_per_v: float
     levels: tuple = ()
+    noise_v: float = 0.0
+    noise_band_hz: tuple = ()
 
 
 @dataclass
@@ -236,7 +246,23 @@ def check_ctle_code(path, data, name, ui, pad_rx_v):
                 dt_s=_number(path, data, f"{name}.dt_s", positive=True, high=ui),
                 t0_s=_number(path, data, f"{name}.t0_s", low=-1e-9, high=1e-9),
                 step=step, from_v=a, to_v=b, gain_v_per_v=move / (b - a),
-                levels=check_ctle_levels(path, data, name, ui, in_v))
+                levels=check_ctle_levels(path, data, name, ui, in_v),
+                **check_ctle_noise(path, data, name))
+
+
+def check_ctle_noise(path, data, name):
+    """The checked noise of the ctle entry `name` (its dotted name, as check_ctle_code's):
+    {'noise_v': V rms, 'noise_band_hz': (low, high)}; ParamsError naming the entry otherwise
+    (the entry or one of its numbers missing among them)."""
+    entry = _get(path, data, f"{name}.noise")
+    if not isinstance(entry, dict):
+        _fail(path, f"{name}.noise", "not a JSON object (v_rms, band_hz, pad_v)")
+    v = _number(path, data, f"{name}.noise.v_rms", low=0.0, high=NOISE_MAX_V)
+    band = _array(path, data, f"{name}.noise.band_hz", shape=(2,))
+    if not 0 < band[0] < band[1]:
+        _fail(path, f"{name}.noise.band_hz", f"{band.tolist()} is not a band 0 < low < high (Hz)")
+    _number(path, data, f"{name}.noise.pad_v", low=-1.0, high=2.0)
+    return dict(noise_v=v, noise_band_hz=(float(band[0]), float(band[1])))
 
 
 def check_ctle_levels(path, data, name, ui, in_v):

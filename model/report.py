@@ -10,6 +10,9 @@
 - margin_linear_ui: the same with linear levels (the plane through the end points of the slicer
   input's levels, the table through the receive CTLE's static curve) and ideal 3.906 ps PI
   steps, at the same codes: the statistical-eye flow's assumptions.
+- noise_ctle_mv, noise_total_mv: at the margin lane's peaking code, the receive equaliser's
+  output noise (the parameter file's ctle.codes[i].noise) and the noise at the decision point
+  that the margin used (the root sum of squares of it and the slicers' 2 mV, rx.decision_noise_v).
 - linear_ceiling_height_mv, linear_ceiling_width_ui, linear_ceiling_deemph: the best smallest
   sub-eye at the slicer input over de-emphasis codes with linear levels
   (model.eye.linear_ceiling), PRBS7, no crosstalk, thresholds at each sub-eye's middle, width
@@ -27,7 +30,9 @@ Trained codes: CODES.json {"lanes": [{"msb", "lsb", "deemph", "pi", "thresholds"
 lane at the logic's reset level, de-emphasis and peaking codes (NOMINAL: 2/3, 1, 1) with the PI
 and threshold codes of the model's eye centre (Slice.eye_centre). The linear ceiling, the
 neighbour's ranking and the lane bench's eye are at lane 0's codes. The 8-lane Slice is the default one (seed "slice": 11 mV offsets,
-10 ps rms skews); noise 2 mV rms, jitter 1 ps rms on data and on WCK. Error rates are estimates.
+10 ps rms skews); noise at each decision the front end's at the lane's peaking code (the
+slicers' 2 mV rms and the equaliser's, root sum of squares), jitter 1 ps rms on data and on WCK.
+Error rates are estimates.
 """
 
 import os
@@ -103,6 +108,9 @@ def figures(p, codes=None, corner=None):
     real, linear = ser.margin(model), ser.margin(model, linear=True)
     out.update(margin_ui=real["margin_ui"], margin_lane=real["lane"], margin_slicer=real["slicer"],
                margin_side=real["side"], margin_linear_ui=linear["margin_ui"])
+    k = model.codes[real["lane"]]["peaking"]
+    out.update(noise_ctle_mv=p.ctle[k].noise_v * 1e3,
+               noise_total_mv=real["per_lane"][real["lane"]]["noise_v"] * 1e3)
     ceiling = eye.linear_ceiling(p, hand["msb"], hand["lsb"], peaking=hand["peaking"])
     out.update(linear_ceiling_height_mv=ceiling["height_v"] * 1e3, linear_ceiling_width_ui=ceiling["width_ui"],
                linear_ceiling_deemph=ceiling["deemph"])

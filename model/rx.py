@@ -16,6 +16,20 @@ PI_SETTLE_PERIODS = 2                        # pi bench: a step inside a quadran
 PI_SETTLE_QUADRANT_PERIODS = 6               # pi bench: a code that enters a quadrant
 THRESHOLD_CODES = 32
 SLICERS = 6                                  # 0..2 on ck (low, middle, high), 3..5 on ckb
+SLICER_NOISE_V = 2e-3                        # V rms a decision: the slicers' own input noise, the
+                                             # specification's figure
+
+
+def decision_noise_v(ctle_noise_v, slicer_noise_v=SLICER_NOISE_V):
+    """The noise (V rms) at the decision point of a slicer behind the receive equaliser: the root
+    sum of squares of the slicers' own (SLICER_NOISE_V) and the equaliser's output noise at slin
+    (ctle_noise_v, V rms, the parameter file's ctle.codes[i].noise at the lane's peaking code),
+    two independent sources (math.hypot: a noiseless equaliser gives the slicers' figure exactly).
+    Both taken over the slicers' noise bandwidth (the file's band_hz, 10 MHz .. 35 GHz)."""
+    import math
+    if not (math.isfinite(ctle_noise_v) and ctle_noise_v >= 0):
+        raise ValueError(f"the equaliser's noise must be finite and >= 0 V rms, not {ctle_noise_v!r}")
+    return math.hypot(float(slicer_noise_v), float(ctle_noise_v))
 
 
 class RxStage:

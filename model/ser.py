@@ -1,7 +1,12 @@
 """The model's estimate of the symbol error rate against sampling phase, and the timing margin.
 
-An estimate, with the noise and jitter the specification assumes: 2 mV rms slicer noise and 1 ps
-rms random jitter on data and on WCK, over random (independent, equiprobable) PAM4 symbols.
+An estimate, with the noise and jitter of the front end: the noise at the decision point, the
+root sum of squares of the slicers' 2 mV rms (the specification's) and the receive equaliser's
+output noise at the lane's peaking code (the parameter file's, as characterised;
+Slice.decision_noise_v), and 1 ps rms random jitter on data and on WCK, over random
+(independent, equiprobable) PAM4 symbols. The equaliser's noise is mostly below the symbol rate
+(correlated from symbol to symbol); the error rate is a marginal average over symbols, which a
+Gaussian of the same sigma at each decision estimates alike (model/README.md, "Noise").
 
 The sample of the decided symbol k at x seconds after its serialiser window opens is
 
@@ -9,7 +14,7 @@ The sample of the decided symbol k at x seconds after its serialiser window open
 
 V the driver's level table through the receive CTLE's static curve (compressed, as
 characterised), g the step at the slicer input (the pad's through the CTLE's), X the
-neighbour's crosstalk there and n the slicer's Gaussian noise. Since a level depends on a symbol
+neighbour's crosstalk there and n the Gaussian noise at the decision point. Since a level depends on a symbol
 and its predecessor, the symbols form a four-state chain (the state: the previous symbol), and
 the distribution of the sum is built cursor by cursor, oldest first, as a forward recursion of
 the level distributions conditioned on the state (in characteristic functions, exact for the
@@ -63,7 +68,8 @@ WINDOW_SIGMAS = 15.0          # the density's window: its support and this many 
 OMEGA_SIGMAS = 9.5            # frequencies up to w*sigma = 9.5: the Gaussian factor below 3e-20
 TARGET_SER = 1e-12
 SER_FLOOR = 1e-20             # error rates below this are taken as this (the series' rounding is ~1e-16)
-NOISE_V = 2e-3
+NOISE_V = rx.SLICER_NOISE_V   # V rms: the slicers' own (the specification's 2 mV); the product's
+                              # path counts the equaliser's too (noise_v=None: Slice.decision_noise_v)
 RJ_DATA_S = 1e-12
 RJ_WCK_S = 1e-12
 JITTER_SPAN = 8.0             # the jitter kernel reaches +-8 sigma
@@ -681,15 +687,24 @@ def _lane_setup(model, lane, linear, ideal_pi, noise_v, rj_data_s, rj_wck_s, cac
     return dist, x_grid, x_star, sigma_t, thresholds
 
 
-def lane_margin(model, lane, linear=False, ideal_pi=False, noise_v=NOISE_V, rj_data_s=RJ_DATA_S,
+def _noise(model, lane, noise_v):
+    """The noise (V rms) of a lane's decisions: noise_v if given (a number), else the Slice's
+    (Slice.decision_noise_v at the lane's peaking code: the front end's, counted)."""
+    return model.decision_noise_v(lane) if noise_v is None else float(noise_v)
+
+
+def lane_margin(model, lane, linear=False, ideal_pi=False, noise_v=None, rj_data_s=RJ_DATA_S,
                 rj_wck_s=RJ_WCK_S, target=TARGET_SER, cache=None):
     """The timing margin of one lane of a Slice at its codes now: the worst of its six slicers.
 
-    Sampling instants, thresholds and levels as _lane_setup gives them. Returns {'margin_ui',
-    'slicer', 'side' ('left' early, 'right' late), 'per_slicer': [(left_ui, right_ui)] for
-    slicers 0..5}.
+    Sampling instants, thresholds and levels as _lane_setup gives them; noise_v: None (the
+    product's path) the Slice's noise at the lane's peaking code (Slice.decision_noise_v: the
+    slicers' and the equaliser's), a number (V rms) that noise instead (NOISE_V: the slicers'
+    alone, the former figure). Returns {'margin_ui', 'slicer', 'side' ('left' early, 'right'
+    late), 'per_slicer': [(left_ui, right_ui)] for slicers 0..5, 'noise_v'}.
     """
     ui = model.ui
+    noise_v = _noise(model, lane, noise_v)
     dist, x_grid, x_star, sigma_t, thresholds = _lane_setup(model, lane, linear, ideal_pi, noise_v,
                                                             rj_data_s, rj_wck_s, cache)
     per_slicer = []
@@ -698,10 +713,11 @@ def lane_margin(model, lane, linear=False, ideal_pi=False, noise_v=NOISE_V, rj_d
             per_slicer.append((left / ui, right / ui))
     flat = [(d, k, side) for k, pair in enumerate(per_slicer) for side, d in zip(("left", "right"), pair)]
     worst = min(flat)
-    return {"margin_ui": float(worst[0]), "slicer": worst[1], "side": worst[2], "per_slicer": per_slicer}
+    return {"margin_ui": float(worst[0]), "slicer": worst[1], "side": worst[2], "per_slicer": per_slicer,
+            "noise_v": noise_v}
 
 
-def lane_bathtub(model, lane, linear=False, ideal_pi=False, noise_v=NOISE_V, rj_data_s=RJ_DATA_S,
+def lane_bathtub(model, lane, linear=False, ideal_pi=False, noise_v=None, rj_data_s=RJ_DATA_S,
                  rj_wck_s=RJ_WCK_S, cache=None):
     """The bathtub curves of one lane at its codes now: each slicer's estimated error rate
     against its sampling phase, the curve whose 1e-12 crossings lane_margin measures.
@@ -710,9 +726,11 @@ def lane_bathtub(model, lane, linear=False, ideal_pi=False, noise_v=NOISE_V, rj_
     array for all six slicers; 'ser': a (6, n) array, slicers 0..5 (0..2 on ck, 3..5 on ckb);
     'instant_ui': the two instants (UI, from the grid's zero)}. Each curve is fine_jittered on
     the whole phase grid (the figures of _lazy_crossings' windows, built in full). cache: as
-    lane_margin's (a dict shared by calls on the same Slice, whose distributions it keeps).
+    lane_margin's (a dict shared by calls on the same Slice, whose distributions it keeps);
+    noise_v as lane_margin's.
     """
     ui = model.ui
+    noise_v = _noise(model, lane, noise_v)
     dist, x_grid, x_star, sigma_t, thresholds = _lane_setup(model, lane, linear, ideal_pi, noise_v,
                                                             rj_data_s, rj_wck_s, cache)
     curves, phases = [], None
@@ -731,6 +749,7 @@ def margin(model, linear=False, lanes=None, cache=None, **kwargs):
     """The timing margin (UI) of a Slice at its codes now: the worst over sub-eyes, slicers, lanes.
 
     linear=True: linear levels and ideal PI steps (the statistical-eye flow's assumptions).
+    kwargs: lane_margin's (noise_v None, the default: each lane's counted noise).
     Returns {'margin_ui', 'lane', 'slicer', 'side', 'per_lane': [lane_margin results]}. cache:
     a dict for the lanes' distributions (lane_margin), new for each call unless given (calls
     on the same parameters may share one: a distribution depends on its key alone).

@@ -25,7 +25,10 @@ What a call computes, lane by lane (model/README.md has the equations):
   ck_rise_s[pi] plus the slicer's aperture, slot 2m+1 at the ckb crossing after it, each plus
   WCK jitter (1 ps rms, one draw a slot); v is taken there to first order in both jitters;
 - slicer k of a slot (0..2 on even slots, 3..5 on odd: low, middle, high) decides
-  v + noise > threshold + offset, noise 2 mV rms a decision, offset fixed a slicer;
+  v + noise > threshold + offset, offset fixed a slicer, noise a Gaussian draw a decision of the
+  front end's rms at the lane's peaking code in effect: the root sum of squares of the slicers'
+  2 mV (rx.SLICER_NOISE_V) and the equaliser's output noise at that code (the parameter file's
+  ctle.codes[i].noise; rx.decision_noise_v), or one rms given (noise_v) at every code;
 - call n returns slots 8(n-1) .. 8(n-1)+7: the samples taken in the word clock before the call.
   A sent symbol k appears in slot k + lag(lane), lag about 5 UI here (the channel's delay).
 Settling: a PI change holds after Clock.settle_s (2 WCK periods and an LSB, 6 periods at a
@@ -41,7 +44,8 @@ takes its level steps' weights from the new codes' pad levels at both ends.
 
 Cost: word() is about twenty numpy calls on 8 x 8 arrays (the history's shift, one batched
 matrix product for the slots' samples and slopes, the decisions), about 0.1 to 0.2 ms a call
-here; the noise block is drawn in float32 and kept as float64 (the same values), so that the
+here; the noise block is drawn in float32, scaled in float32 by each lane's rms when a word
+takes it and kept as float64 (the same values as a block scaled at once by one rms), so that the
 sums of a call need no cast. Measured 2026-12-19 against the former code on 3000 words with code
 changes and a run(): the same decisions, slicer inputs and thresholds to the last bit.
 """
@@ -95,15 +99,19 @@ class Slice:
     3 sigma case), one offset a slicer a lane; offsets_v: (lanes, 6) offsets (V) instead.
     skew: the lanes' data skew against WCK (s): a number draws each lane's from a normal of that
     rms, a sequence of `lanes` numbers gives them (|skew| <= 250 ps); set_skew() sets one lane's.
-    noise: False turns slicer noise and both jitters off (noiseless), else noise_v (V rms, a
-    decision), rj_data_s and rj_wck_s (s rms: a symbol's edge, a sampling instant) apply.
+    noise: False turns slicer noise and both jitters off (noiseless), else the decisions' noise,
+    rj_data_s and rj_wck_s (s rms: a symbol's edge, a sampling instant) apply. noise_v: None (the
+    default, the product's path) counts the front end's noise at each lane's peaking code
+    (decision_noise_v: the slicers' 2 mV and the equaliser's own, root sum of squares); a number
+    (V rms a decision) sets that one rms at every code (the former 2 mV, for tests of a known
+    answer). The margin (model.ser) takes the same figure unless given its own.
     closed: the levels shorted (every level of a code set their mean), so that no code opens the
     eye. neighbour: False leaves the neighbour DQ quiet; alignment: its PRBS7 offset (0..126),
     one for all lanes or one a lane.
     """
 
     def __init__(self, params, lanes=8, seed="slice", offset_sigma_v=11e-3, skew=10e-12,
-                 noise=True, noise_v=2e-3, rj_data_s=1e-12, rj_wck_s=1e-12, closed=False,
+                 noise=True, noise_v=None, rj_data_s=1e-12, rj_wck_s=1e-12, closed=False,
                  neighbour=True, alignment=0, offsets_v=None):
         if isinstance(lanes, bool) or not isinstance(lanes, (int, np.integer)) or lanes < 1:
             raise ValueError(f"lanes must be a whole number >= 1, not {lanes!r}")
@@ -129,10 +137,20 @@ class Slice:
         self.ladder = Ladder(params)
         self.neighbour = bool(neighbour)
         self.noise = bool(noise)
-        self.noise_v = float(noise_v) if noise else 0.0
+        # the decisions' noise (V rms) at each peaking code: the front end's, counted
+        # (rx.decision_noise_v of the file's ctle noise), or the one rms given at every code
+        if noise_v is None:
+            self._code_noise_v = [rx.decision_noise_v(params.ctle[k].noise_v) for k in range(PEAKING_CODES)]
+        else:
+            if not float(noise_v) >= 0:
+                raise ValueError("noise and jitter must not be negative")
+            self._code_noise_v = [float(noise_v)] * PEAKING_CODES
+        self._code_noise32 = np.array(self._code_noise_v, dtype=np.float32)
+        # noise_v: the number given (None: counted at each code; 0.0 when noiseless)
+        self.noise_v = (None if noise_v is None else float(noise_v)) if noise else 0.0
         self.rj_data_s = float(rj_data_s) if noise else 0.0
         self.rj_wck_s = float(rj_wck_s) if noise else 0.0
-        if min(self.noise_v, self.rj_data_s, self.rj_wck_s) < 0:
+        if min(self.rj_data_s, self.rj_wck_s) < 0:
             raise ValueError("noise and jitter must not be negative")
 
         if offsets_v is not None:
@@ -252,6 +270,16 @@ class Slice:
         pads = self._pad_levels(lane, c).ravel()
         w = self.slicer_steps[c["peaking"]].weights(pads[:, None], pads[None, :])
         return np.ascontiguousarray(w.reshape(256, self._B))
+
+    def decision_noise_v(self, lane, peaking=None):
+        """The noise (V rms) of a lane's decisions at a peaking code (None: the lane's code now,
+        set_codes' last): the front end's, rx.decision_noise_v of the slicers' 2 mV and the
+        equaliser's noise at that code, or the one rms that the Slice was given (noise_v). The
+        statistical margin and bathtub (model.ser) read it; it holds whether or not the Slice
+        draws noise (noise=False)."""
+        lane = check_code("lane", lane, self.lanes - 1)
+        k = self.codes[lane]["peaking"] if peaking is None else check_code("peaking", peaking, PEAKING_CODES - 1)
+        return self._code_noise_v[k]
 
     def slicer_levels(self, lane, linear=False):
         """V[s, previous s] (4 x 4, V) at the slicers' input of a lane at its codes now: the
@@ -520,25 +548,32 @@ class Slice:
         self._update_thresholds()
 
     def _refill(self):
-        """Draw the next NOISE_BLOCK word clocks of random numbers, scaled: jitter (words, 2,
-        lanes, 8) in s (data, then WCK), slicer noise (words, lanes, 8, 3) in V."""
+        """Draw the next NOISE_BLOCK word clocks of random numbers: jitter (words, 2, lanes, 8)
+        in s (data, then WCK), scaled; the decisions' noise (words, lanes, 8, 3) unit normals in
+        float32, which _normals and _normals_bulk scale by each lane's rms (_lane_noise32)."""
         L = self.lanes
         z = self._rng.standard_normal(NOISE_BLOCK * L * WORD * 5, dtype=np.float32)
         jitter = z[:NOISE_BLOCK * L * WORD * 2].reshape(NOISE_BLOCK, 2, L, WORD)
         jitter[:, 0] *= np.float32(self.rj_data_s)
         jitter[:, 1] *= np.float32(self.rj_wck_s)
         noise = z[NOISE_BLOCK * L * WORD * 2:].reshape(NOISE_BLOCK, L, WORD, 3)
-        noise *= np.float32(self.noise_v)
-        # kept as float64 (exactly the float32 values): each word's sums then run without a cast
-        self._block, self._block_i = (jitter.astype(np.float64), noise.astype(np.float64)), 0
+        # jitter kept as float64 (exactly the float32 values): each word's sums run without a cast
+        self._block, self._block_i = (jitter.astype(np.float64), noise), 0
+
+    def _lane_noise32(self):
+        """(lanes,) float32: each lane's decision noise (V rms) at its peaking code in effect."""
+        return self._code_noise32.take(self._stage_code)
 
     def _normals(self):
-        """This word clock's draws: jitter (2, lanes, 8) s and slicer noise (lanes, 8, 3) V."""
+        """This word clock's draws: jitter (2, lanes, 8) s and slicer noise (lanes, 8, 3) V (the
+        unit normals times each lane's rms in float32, then as float64: the values of a block
+        scaled at once by one rms)."""
         if self._block_i >= NOISE_BLOCK:
             self._refill()
         i = self._block_i
         self._block_i = i + 1
-        return self._block[0][i], self._block[1][i]
+        noise = np.multiply(self._block[1][i], self._lane_noise32()[:, None, None])
+        return self._block[0][i], noise.astype(np.float64)
 
     def _normals_bulk(self, words):
         """The draws of the next `words` word clocks, as _normals() would give them in turn."""
@@ -552,7 +587,8 @@ class Slice:
             parts_n.append(self._block[1][i:i + take])
             self._block_i += take
             left -= take
-        return np.concatenate(parts_j), np.concatenate(parts_n)
+        noise = np.multiply(np.concatenate(parts_n), self._lane_noise32()[None, :, None, None])
+        return np.concatenate(parts_j), noise.astype(np.float64)
 
     def _apply_levels(self, idx, V, k0, pair, W):
         """Levels and the level steps' weights of the symbols sent at or after a pending level

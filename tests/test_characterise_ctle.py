@@ -6,13 +6,15 @@ stage's step (the model's form); the ngspice run is replaced by these data (a lo
 sweep's lines and a wrdata file), and the part must give back the curve, the step, the levels
 and the gain. Garbled and missing inputs must fail."""
 
+import sys
+
 import numpy as np
 import pytest
 from scipy import signal
 
 from ebbquad import spicerun, stimulus as st
 from model import characterise as ch, ctle_levels as cl
-from model.characterise import CharacteriseError, ctle as ch_ctle
+from model.characterise import CharacteriseError, ctle as ch_ctle, run as ch_run
 from model.rx import cascade
 from model.tx import Step
 
@@ -37,6 +39,17 @@ def source(t):
 
 
 FZ = (3e9, 2e9, 1.5e9, 1.2e9)     # the fake stage's zero at peaking codes 0..3 (boost rising)
+NOISE_DENSITY = (40e-9, 50e-9, 60e-9, 70e-9)   # V/sqrt(Hz): the fake stage's flat output noise at
+                                               # codes 0..3 (about 7.5 .. 13 mV over the band)
+
+
+def noise_file(path, density, points=73, heading=" frequency onoise_spectrum"):
+    """A noise spectrum as the deck's wrdata writes it: a flat density over the deck's sweep
+    (10 MHz .. 40 GHz, 20 points a decade)."""
+    f = np.logspace(np.log10(ch.CTLE_NOISE_SWEEP[2]), np.log10(ch.CTLE_NOISE_SWEEP[3]), points)
+    d = np.broadcast_to(np.asarray(density, float), f.shape)
+    path.write_text(heading + "\n" + "\n".join(f"{a:.10e} {b:.10e}" for a, b in zip(f, d)) + "\n")
+    return path
 
 
 def fake_run(tmp_path, stage=None, gain_scale=1.0, drift_v=0.0, points=None, truncate=False, check_shift_v=0.0):
@@ -67,6 +80,7 @@ def fake_run(tmp_path, stage=None, gain_scale=1.0, drift_v=0.0, points=None, tru
         if truncate:
             rows[-1] = rows[-1][:20]
         data[code].write_text(" time v(pad) time v(slin)\n" + "\n".join(rows) + "\n")
+        noise_file(tmp_path / ch.noise_name("ctle_char", code), NOISE_DENSITY[code])
     return "\n".join(lines) + "\n", data
 
 
@@ -242,7 +256,7 @@ def test_the_deck_sets_each_codes_pins_before_its_analyses(tmp_path):
     lines = deck.read_text().splitlines()
     assert "Vpk0 s_pk0 0 {vdd}" in lines and "Vpk1 s_pk1 0 0" in lines
     assert "Rpk0 s_pk0 pk0 100" in lines and "Rpk1 s_pk1 pk1 100" in lines
-    alters = [line for line in lines if line.startswith("alter ")]
+    alters = [line for line in lines if line.startswith("alter vpk")]
     assert alters == ["alter vpk0 dc = 0", "alter vpk1 dc = 0", "alter vpk0 dc = 0.7", "alter vpk1 dc = 0",
                       "alter vpk0 dc = 0", "alter vpk1 dc = 0.7", "alter vpk0 dc = 0.7", "alter vpk1 dc = 0.7"]
     # each code's alter comes before its sweep and its transient
@@ -350,8 +364,17 @@ def test_a_codes_own_deck_holds_its_nodesets_and_its_analyses_alone(tmp_path):
     text = deck.read_text()
     assert deck.name == "ctle_char_k0.sp" and sorted(data) == [0] and data[0].name == "ctle_char_k0.txt"
     assert "v(xctle.vt)=0.217" in text and "v(q0)=0.35" in text and "v(q0)=0 " not in text
-    assert [l for l in text.splitlines() if l.startswith("alter ")] == ["alter vpk0 dc = 0", "alter vpk1 dc = 0"]
+    assert [l for l in text.splitlines() if l.startswith("alter vpk")] == ["alter vpk0 dc = 0", "alter vpk1 dc = 0"]
     assert text.count("\ndc vs_pad 0 0.64 0.16") == 1 and text.count("\ntran ") == 1
+    # its output noise after its transient: the source at the pad's 150 mV, then back
+    lines = text.splitlines()
+    i = lines.index("noise v(slin) vs_pad dec 20 1e+07 4e+10")
+    assert lines.index("wrdata ctle_char_k0.txt v(pad) v(slin)") < i
+    assert lines[i - 2:i] == ["let ctle_src_dc = 0.15*ctle_src_per_pad", "alter vs_pad dc = ctle_src_dc"]
+    assert lines[i + 1:i + 6] == ["* the noise leaves its integrated totals current; the plot before them holds the spectrum",
+                                  "setplot previous", "set wr_vecnames", "wrdata ctle_char_noise_k0.txt onoise_spectrum",
+                                  "alter vs_pad dc = 0.24"]
+    assert ".csparam ctle_src_per_pad={1+1/res_scale}" in lines and " AC 1 PWL(" in text
     assert text.count("echo ctlechk 0 ") == checks == 5 and "echo ctledc" not in text
     reset = ch.ctle_deck(tmp_path, tmp_path / "h.spice", _cells(tmp_path), 0.7, code=1, nodes={})[0].read_text()
     assert reset.count("echo ctledc 1 ") == 43 and "echo ctlechk" not in reset
@@ -519,3 +542,86 @@ def test_a_worker_starts_with_one_blas_thread_and_the_parent_keeps_its_own(monke
     finally:
         side.stop(grace=5.0)
     assert "OPENBLAS_NUM_THREADS" not in os.environ
+
+
+# ---- the equaliser's output noise at each code (ctle_noise) ----------------------------------
+
+BAND = ch.CTLE_NOISE_BAND_HZ
+
+
+def test_the_noise_of_a_flat_density_is_its_density_times_the_root_of_the_band(tmp_path):
+    """A known answer: 50 nV/rtHz flat over 10 MHz .. 35 GHz is 50e-9 * sqrt(35e9 - 10e6) V rms
+    (9.3528 mV); a density sqrt(2) times larger (twice the power) or twice larger must not pass."""
+    path = noise_file(tmp_path / "n.txt", 50e-9)
+    rms, points = ch.ctle_noise(path)
+    expect = 50e-9 * np.sqrt(BAND[1] - BAND[0])
+    assert rms == pytest.approx(expect, rel=1e-9) and points == 73
+    assert expect * 1e3 == pytest.approx(9.3528, abs=1e-4)
+    for factor in (np.sqrt(2), 2.0):
+        other, _ = ch.ctle_noise(noise_file(tmp_path / "m.txt", 50e-9 * factor))
+        assert other == pytest.approx(factor * expect, rel=1e-9)
+        assert other != pytest.approx(expect, rel=0.05)
+    # only the band counts: a density 10 times larger above 35 GHz changes nothing
+    f = np.logspace(7, np.log10(40e9), 73)
+    raised = tmp_path / "r.txt"
+    raised.write_text(" frequency onoise_spectrum\n" + "\n".join(
+        f"{a:.10e} {(50e-9 if a <= 35e9 * (1 - 1e-9) else 500e-9):.10e}" for a in f) + "\n")
+    # the sweep's last point below 35 GHz and the first above it: the end is interpolated in log f
+    below, above = f[f < 35e9][-1], f[f > 35e9][0]
+    end = np.interp(np.log10(35e9), np.log10([below, above]), [50e-9, 500e-9])
+    expect_raised = np.sqrt(50e-9 ** 2 * (below - BAND[0]) + 0.5 * (50e-9 ** 2 + end ** 2) * (35e9 - below))
+    assert ch.ctle_noise(raised)[0] == pytest.approx(expect_raised, rel=1e-9)
+
+
+@pytest.mark.parametrize("spoil, match", [
+    (lambda p: p.unlink(), "wrote no usable spectrum.*can't read"),
+    (lambda p: p.write_text(""), "wrote no usable spectrum.*empty"),
+    (lambda p: p.write_text(" frequency onoise_spectrum\n"), "wrote no usable spectrum.*empty"),
+    (lambda p: p.write_text(p.read_text().replace("onoise_spectrum", "inoise_spectrum")), "wrote no usable spectrum.*heading"),
+    (lambda p: noise_file(p, -50e-9), "wrote no usable spectrum.*negative"),
+    (lambda p: p.write_text(p.read_text().replace("5.0000000000e-08", "nan", 1)), "wrote no usable spectrum"),
+    (lambda p: p.write_text("\n".join(p.read_text().splitlines()[:-4]) + "\n"), "does not hold the band"),
+    (lambda p: noise_file(p, 0.0), "is 0.0 V rms, not a finite positive total"),
+    (lambda p: noise_file(p, 1e160), "is inf V rms, not a finite positive total"),
+])
+@pytest.mark.filterwarnings("ignore:overflow encountered")      # 1e160 squared: the inf refused
+def test_a_noise_run_without_a_usable_spectrum_or_total_is_refused(tmp_path, spoil, match):
+    path = noise_file(tmp_path / "n.txt", 50e-9)
+    spoil(path)
+    with pytest.raises(CharacteriseError, match="^code 2: .*" + match):
+        ch.ctle_noise(path, "code 2")
+
+
+def test_the_part_stores_each_codes_noise_in_volts_with_its_band(tmp_path, monkeypatch):
+    _, fig, value = run_part(tmp_path, monkeypatch)
+    for e in value["codes"]:
+        expect = NOISE_DENSITY[e["code"]] * np.sqrt(BAND[1] - BAND[0])
+        assert e["noise"]["v_rms"] == pytest.approx(expect, rel=1e-9)
+        assert e["noise"]["band_hz"] == [10e6, 35e9] and e["noise"]["pad_v"] == 0.15
+    assert fig["ctle_noise_mv"] == pytest.approx(NOISE_DENSITY[ch.CTLE_PEAKING_RESET] * np.sqrt(BAND[1] - BAND[0]) * 1e3,
+                                                 rel=1e-9)
+    out = ch_run._part_json("ctle", value)
+    assert [e["noise"] for e in out["codes"]] == [
+        {"v_rms": round(NOISE_DENSITY[k] * np.sqrt(BAND[1] - BAND[0]), 9), "band_hz": [1e7, 3.5e10], "pad_v": 0.15}
+        for k in range(4)]
+
+
+def test_the_part_refuses_a_code_whose_noise_wrote_no_spectrum(tmp_path, monkeypatch):
+    real = fake_run
+
+    def without_noise(tmp, **kw):
+        log, data = real(tmp, **kw)
+        (tmp / ch.noise_name("ctle_char", 3)).unlink()
+        return log, data
+    monkeypatch.setattr(sys.modules[__name__], "fake_run", without_noise)
+    with pytest.raises(CharacteriseError, match="code 3: the .noise wrote no usable spectrum"):
+        run_part(tmp_path, monkeypatch)
+
+
+def test_the_part_refuses_a_header_that_sets_klu(tmp_path, monkeypatch):
+    header = tmp_path / "klu.spice"
+    header.write_text(".param vdd=0.7\n.options klu\n")
+    with pytest.raises(CharacteriseError, match="sets KLU"):
+        ch.ctle_stage(tmp_path, header, tmp_path / "cells.spice", 0.7)
+    header.write_text(".param vdd=0.7\n* no .options klu here: a comment\n")
+    ch_ctle._refuse_klu(header)

@@ -11,18 +11,11 @@ from scipy import signal
 import test_characterise_ctle as tc
 from ebbquad import spicerun
 from model import characterise as ch, ctle_levels as cl
-from model.characterise import CharacteriseError, ctle as ch_ctle, run as ch_run
+from model.characterise import CharacteriseError, run as ch_run
 from model.rx import cascade
 from model.tx import Step
 
 CODE = 2
-
-
-@pytest.fixture(autouse=True)
-def _char_module():
-    cl._CHAR.append(ch_ctle)
-    yield
-    cl._CHAR.pop()
 
 
 def t_cross(s, level=1.2):

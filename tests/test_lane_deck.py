@@ -522,8 +522,13 @@ def test_trained_codes_are_read_and_checked():
 SET_PEAKING = {}       # lane: the peaking code that model_figures set in the Slice
 
 
-def _model_figures_of(monkeypatch, result):
-    """lane.model_figures with the model's Slice and margin replaced by stand-ins."""
+CTLE_NOISE_V = (9e-3, 10e-3, 11e-3, 12e-3)   # the stand-in file's equaliser noise at codes 0..3
+
+
+def _model_figures_of(monkeypatch, result, used_v=None):
+    """lane.model_figures with the model's Slice, margin and parameter file replaced by
+    stand-ins; the margin's noise at its lane 3 the file's at that lane's code (or used_v)."""
+    from types import SimpleNamespace
     from model import ser, slice as mslice
 
     class Quiet:
@@ -533,10 +538,15 @@ def _model_figures_of(monkeypatch, result):
         def set_codes(self, lane, *a, peaking=None):
             SET_PEAKING[lane] = peaking
 
+    noise = [float(np.hypot(2e-3, CTLE_NOISE_V[lane.trained_peaking(result, k)])) for k in range(8)]
+    if used_v is not None:
+        noise[3] = used_v
     monkeypatch.setattr(mslice, "Slice", Quiet)
     monkeypatch.setattr(ser, "margin", lambda model, linear=False: {
-        "margin_ui": 0.07 if linear else 0.05, "lane": 3, "slicer": 4})
-    return lane.model_figures(None, result)
+        "margin_ui": 0.07 if linear else 0.05, "lane": 3, "slicer": 4,
+        "per_lane": [{"noise_v": v} for v in noise]})
+    params = SimpleNamespace(ctle=[SimpleNamespace(noise_v=v) for v in CTLE_NOISE_V])
+    return lane.model_figures(params, result)
 
 
 def _training(done, reference=True):
@@ -556,6 +566,16 @@ def test_model_figures_of_a_training_that_ended_in_done(monkeypatch):
     assert SET_PEAKING == {k: (k * 3) % 4 for k in range(8)}        # each lane's trained peaking code
     assert f["train_word_clocks"] == 3817 and f["pi_code_error"] == 1
     assert f["margin_ui"] == 0.05 and f["margin_linear_ui"] == 0.07
+    # the noise that the margin used, at the margin lane's (3) trained code 1: 10 mV and 2 mV
+    assert f["noise_peaking"] == 1
+    assert f["noise_ctle_mv"] == pytest.approx(10.0, rel=1e-12)
+    assert f["noise_total_mv"] == pytest.approx(np.hypot(2.0, 10.0), rel=1e-12)
+
+
+def test_model_figures_refuse_a_margin_that_used_another_noise(monkeypatch):
+    """A margin whose noise is not the file's at its lane's code (e.g. the former 2 mV) fails."""
+    with pytest.raises(lane.BenchError, match="the margin used 2 mV rms of noise"):
+        _model_figures_of(monkeypatch, _training(1), used_v=2e-3)
 
 
 def test_model_figures_leave_out_what_a_timed_out_training_has_not(monkeypatch):

@@ -232,3 +232,48 @@ def test_a_flat_curve_between_the_steps_levels_is_refused(tmp_path):
     entry["out_v"] = [0.3] * len(entry["out_v"])
     with pytest.raises(ParamsError, match=r"ctle\.codes\[0\] \(code 2\)\.out_v: moves 0 mV between the step's pad levels"):
         params.load(_write(tmp_path, data))
+
+
+# ---- the equaliser's output noise (ctle.codes[i].noise) ---------------------------------------
+
+def test_each_codes_noise_is_read_in_volts_with_its_band(tmp_path):
+    data = _data()
+    for e in data["ctle"]["codes"]:
+        e["noise"]["v_rms"] = [0.010, 0.011, 0.012, 0.013][e["code"]]     # V rms at codes 0..3
+    p = params.load(_write(tmp_path, data))
+    assert [c.noise_v for c in p.ctle] == [0.010, 0.011, 0.012, 0.013]
+    assert all(c.noise_band_hz == (1e7, 3.5e10) for c in p.ctle)
+
+
+@pytest.mark.parametrize("drop, entry", [
+    (lambda e: e.pop("noise"), r"ctle\.codes\[0\] \(code 2\)\.noise: missing"),
+    (lambda e: e["noise"].pop("v_rms"), r"ctle\.codes\[0\] \(code 2\)\.noise\.v_rms: missing"),
+    (lambda e: e["noise"].pop("band_hz"), r"ctle\.codes\[0\] \(code 2\)\.noise\.band_hz: missing"),
+    (lambda e: e["noise"].pop("pad_v"), r"ctle\.codes\[0\] \(code 2\)\.noise\.pad_v: missing"),
+])
+def test_a_file_without_the_equalisers_noise_is_refused_naming_the_entry(tmp_path, drop, entry):
+    data = _data()
+    drop(data["ctle"]["codes"][0])
+    with pytest.raises(ParamsError, match=r"p\.json: " + entry):
+        params.load(_write(tmp_path, data))
+
+
+@pytest.mark.parametrize("value, match", [
+    (-1e-3, r"noise\.v_rms: -0\.001 lies outside 0\.0 \.\. 0\.1"),
+    (0.5, r"noise\.v_rms: 0\.5 lies outside"),
+    ("10 mV", r"noise\.v_rms: '10 mV' is not a finite number"),
+    (None, r"noise\.v_rms: None is not a finite number"),
+])
+def test_a_bad_noise_figure_is_refused(tmp_path, value, match):
+    data = _data()
+    data["ctle"]["codes"][1]["noise"]["v_rms"] = value
+    with pytest.raises(ParamsError, match=r"ctle\.codes\[1\] \(code 0\)\." + match):
+        params.load(_write(tmp_path, data))
+
+
+@pytest.mark.parametrize("band", [[3.5e10, 1e7], [0.0, 3.5e10], [1e7], "10 MHz .. 35 GHz"])
+def test_a_bad_noise_band_is_refused(tmp_path, band):
+    data = _data()
+    data["ctle"]["codes"][2]["noise"]["band_hz"] = band
+    with pytest.raises(ParamsError, match=r"ctle\.codes\[2\] \(code 3\)\.noise(\.band_hz)?: "):
+        params.load(_write(tmp_path, data))

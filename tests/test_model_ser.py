@@ -367,3 +367,39 @@ def test_level_following_chain_in_blocks_of_frequencies_is_the_whole_recursion_t
     finally:
         ser.KCHUNK = saved
     assert np.array_equal(whole.view(np.float64), want.view(np.float64))
+
+
+# ---- the front end's noise: the slicers' 2 mV and the equaliser's, root sum of squares -------
+
+def _noisy(p, volts):
+    """p with the equaliser's output noise volts[k] (V rms) at peaking code k."""
+    return replace(p, ctle=tuple(replace(c, noise_v=v) for c, v in zip(p.ctle, volts)))
+
+
+def test_the_margin_counts_the_equalisers_noise_at_the_lanes_peaking_code(post):
+    """margin and bathtub read the Slice's noise at the lane's code, sqrt(2 mV^2 + n_p^2): equal
+    to the explicit figure given, smaller than the slicers' 2 mV alone; a noiseless equaliser
+    gives the former 2 mV figure to the last bit."""
+    noisy = _noisy(post, (9e-3, 3e-3, 6e-3, 12e-3))
+    quiet = _trained(post, 1, np.zeros(1))
+    assert quiet.decision_noise_v(0) == ser.NOISE_V == 2e-3        # WIRE's stage: noiseless
+    base = ser.margin(quiet)
+    assert base["margin_ui"] == ser.margin(quiet, noise_v=ser.NOISE_V)["margin_ui"]
+    model = _trained(noisy, 1, np.zeros(1))                         # at the reset code 1: 3 mV
+    total = np.hypot(2e-3, 3e-3)
+    assert model.decision_noise_v(0) == pytest.approx(total, rel=1e-15)
+    counted = ser.margin(model)
+    assert counted["per_lane"][0]["noise_v"] == pytest.approx(total, rel=1e-15)
+    assert counted["margin_ui"] == ser.margin(model, noise_v=total)["margin_ui"]
+    assert counted["margin_ui"] < base["margin_ui"]
+    # at code 3 (12 mV): the total follows the code (the stage is a wire at every code)
+    c = model.codes[0]
+    model.set_codes(0, c["msb"], c["lsb"], c["deemph"], c["pi"], c["thresholds"], peaking=3)
+    assert model.decision_noise_v(0) == pytest.approx(np.hypot(2e-3, 12e-3), rel=1e-15)
+    assert ser.margin(model)["margin_ui"] < counted["margin_ui"]
+    tub = ser.lane_bathtub(model, 0)
+    tub_given = ser.lane_bathtub(model, 0, noise_v=np.hypot(2e-3, 12e-3))
+    assert np.array_equal(tub["ser"], tub_given["ser"], equal_nan=True)
+    # a Slice given one rms keeps it at every code
+    fixed = Slice(noisy, lanes=1, noise_v=2e-3)
+    assert [fixed.decision_noise_v(0, k) for k in range(4)] == [2e-3] * 4

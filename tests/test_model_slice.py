@@ -316,3 +316,50 @@ def test_the_eye_centre_takes_the_lanes_peaking_code(p):
         at[k] = model.eye_centre(0)
     assert 2 <= at[3].thresholds[1] - at[0].thresholds[1] <= 5
     assert model.stage(0)[1] is model.steps[3] and model.stage(1)[1] is model.steps[1]
+
+
+# ---- the decisions' noise: the front end's at the lane's peaking code -------------------------
+
+def test_the_noise_draws_carry_the_front_ends_rms_at_each_lanes_code():
+    """Slice(p) draws each decision's noise at sqrt(2 mV^2 + n_p^2), n_p the file's equaliser
+    noise at the lane's peaking code; the same unit normals scaled, so a noiseless equaliser
+    or noise_v=2e-3 gives the former draws to the last bit; the rms follows a peaking change."""
+    from dataclasses import replace
+    from model import params as mparams
+    base = mparams.load(SYNTHETIC)
+    volts = (9e-3, 3e-3, 6e-3, 12e-3)
+    noisy = replace(base, ctle=tuple(replace(c, noise_v=v) for c, v in zip(base.ctle, volts)))
+    old, counted, given = Slice(base), Slice(noisy), Slice(noisy, noise_v=2e-3)
+    assert old.decision_noise_v(0) == 2e-3 and given.decision_noise_v(0) == 2e-3
+    for k, v in enumerate(volts):
+        assert counted.decision_noise_v(0, k) == pytest.approx(np.hypot(2e-3, v), rel=1e-15)
+    j_old, n_old = old._normals()
+    j_new, n_new = counted._normals()
+    j_given, n_given = given._normals()
+    assert np.array_equal(j_old, j_new) and np.array_equal(n_old, n_given)
+    # each lane's draws at its code 1 (the reset code): the unit normals times its rms in float32
+    ratio = np.float32(np.hypot(2e-3, 3e-3)) / np.float32(2e-3)
+    assert np.allclose(n_new, n_old * ratio, rtol=1e-6, atol=0)
+    assert np.std(n_new) == pytest.approx(np.hypot(2e-3, 3e-3), rel=0.1)
+    # lane 2 at code 3 from the slots that sample its new levels: its draws at 12 mV, the others' kept
+    counted.set_codes(2, 2, 3, 1, 0, (16,) * 6, peaking=3)
+    for _ in range(4):
+        counted.word(np.zeros((8, 8), dtype=int))
+    assert counted._stage_code[2] == 3 and counted._stage_code[0] == 1
+    draws = np.array([counted._normals()[1] for _ in range(200)])
+    assert np.std(draws[:, 2]) == pytest.approx(np.hypot(2e-3, 12e-3), rel=0.05)
+    assert np.std(draws[:, 0]) == pytest.approx(np.hypot(2e-3, 3e-3), rel=0.05)
+
+
+def test_bulk_runs_draw_the_same_noise_as_word_calls():
+    from dataclasses import replace
+    from model import params as mparams
+    base = mparams.load(SYNTHETIC)
+    noisy = replace(base, ctle=tuple(replace(c, noise_v=v) for c, v in zip(base.ctle, (9e-3, 3e-3, 6e-3, 12e-3))))
+    rng = np.random.default_rng(5)
+    words = rng.integers(0, 4, size=(40, 8, 8))
+    a, b = Slice(noisy), Slice(noisy)
+    for m in (a, b):
+        m.set_codes(1, 2, 3, 1, 0, (16,) * 6, peaking=3)
+    one = np.array([a.word(w) for w in words])
+    assert np.array_equal(b.run(words), one)

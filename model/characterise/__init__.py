@@ -12,10 +12,12 @@ says what its part measures):
   ladder  ladder_taps.py, part 5: the 96 taps of vladder
   slicer  slicer.py, part 6: the aperture
   vsel    vsel.py, part 7: the settling time constant of a threshold
-  ctle    ctle.py, part 8: the receive CTLE's static transfer and normalised step
+  ctle    ctle.py, part 8: the receive CTLE's static transfer, normalised step and output
+          noise at each peaking code
 
 beside common.py (what the parts share: constants, errors, the log parser, the deck and run
-helpers, _env), rx_end.py (the DRAM end of the step, crosstalk and ctle decks), run.py
+helpers, _env), rx_end.py (the DRAM end of the step, crosstalk and ctle decks), stage_fit.py
+(the stage fit's matrix and one BLAS thread, which ctle.py and model/ctle_levels.py share), run.py
 (characterise(): the parts, their worker processes, the parameter file's text) and cli.py (the
 command line; __main__.py runs it). The public names of every module are the package's own
 (imported below), so that `from model import characterise` and `characterise.NAME` reach them.
@@ -83,7 +85,8 @@ from .ctle import (  # noqa: F401
     CTLE_DC_ITERATIONS, CTLE_CHECK_V, CTLE_CODE_DC_TOL, CTLE_NODESETS, CTLE_HOMOTOPY,
     CTLE_HOMOTOPY_STOP, CTLE_HOMOTOPY_TSTEP, CTLE_HOMOTOPY_READ, ctle_sweep_points, ctle_deck,
     read_ascii_raw, homotopy_nodes, ctle_code_nodes, ctle_curve, stage_matrix, fit_stage_step,
-    CTLE_PEAKING_CODES, CTLE_PEAKING_RESET, ctle_stage, ctle_code_stage)
+    CTLE_PEAKING_CODES, CTLE_PEAKING_RESET, ctle_stage, ctle_code_stage, CTLE_NOISE_PAD_V,
+    CTLE_NOISE_SWEEP, CTLE_NOISE_BAND_HZ, CTLE_NOISE_VECTOR, noise_name, noise_lines, ctle_noise)
 from .rx_end import (  # noqa: F401
     SLICER_INN_V, netlist_ports, ctle_connections, ctle_ibias_a)
 from .run import (  # noqa: F401

@@ -1,6 +1,6 @@
 """Part 8 of the characterisation for the model (model/characterise/): the receive CTLE, the
-parameter file's "ctle" entry; and _OneBlasThread, under which the whole characterisation
-runs (run.characterise).
+parameter file's "ctle" entry; and (from stage_fit.py) _OneBlasThread, under which the whole
+characterisation runs (run.characterise).
 
   ctle    the receive CTLE between the DRAM pad and the slicers (the ctle cell driven through
           the line's 50 ohm into the pad's 200 fF and rx's 50 ohm, loaded by its wire and six
@@ -9,7 +9,9 @@ runs (run.characterise).
           a 60 mV step up and back down in the middle of the pad's range (both edges at once),
           so that the source's edge drops out; and (model/ctle_levels.py, called at the part's
           end) its rise and fall steps at a low and a high pad level, the parameter file's
-          ctle.codes[i].levels.
+          ctle.codes[i].levels; and its output noise at slin at each code (a .noise in each
+          code's deck, integrated over 10 MHz .. 35 GHz as the ctle bench integrates its own),
+          the parameter file's ctle.codes[i].noise (CTLE_NOISE_PAD_V says which sources are in).
 """
 
 import re
@@ -21,6 +23,8 @@ from ebbquad import codes, spicerun, stimulus as st
 
 from .common import CharacteriseError, EDGE, _deck_head, _echo_values, _nodeset_lines, _run, parse_tagged
 from .rx_end import _rx_end, _rx_end_nodes, netlist_ports
+# what this part shares with model/ctle_levels.py (the level steps), which imports it from there
+from .stage_fit import CTLE_SMOOTH, _BLAS_SYMBOLS, _OneBlasThread, stage_matrix, stage_matrix_dense  # noqa: F401
 
 
 # ------------------------------------------------------------------------ part 8: the CTLE
@@ -86,7 +90,6 @@ CTLE_HOLD = 0.2e-9            # s at a window's end over which s is held at its 
                               # 0.25 % of 1 at every code at tt)
 CTLE_REST_TOL = 1e-4          # V: the pad's and slin's movement allowed before the edge
 CTLE_END_TOL = 0.02           # the fitted step must end within this of 1
-CTLE_SMOOTH = 0.25            # the fit's second-difference weight, per max |input increment|
 CTLE_CURVE_SPAN_V = (-0.02, 0.35)    # V: the pad range that the static curve must cover
 CTLE_DC_ITERATIONS = 400      # ngspice's itl2 for the DC sweeps (see ctle_deck)
 CTLE_CHECK_V = (0.0, 0.64, 0.16)     # V: the check sweep at the codes other than the reset code,
@@ -100,6 +103,26 @@ CTLE_HOMOTOPY = ((codes.PEAKING_RESET, 0.0), (0, 0.3e-9), (2, 0.6e-9), (3, 0.9e-
 CTLE_HOMOTOPY_STOP = 1.2e-9   # s
 CTLE_HOMOTOPY_TSTEP = 10e-12  # s, largest step: the run only carries the solution code to code
 CTLE_HOMOTOPY_READ = 20e-12   # s before a hold's end at which its node voltages are read
+
+# The equaliser's output noise at each peaking code (ctle_noise): a .noise of v(slin) in each
+# code's deck after its transient, about the pad's DC level CTLE_NOISE_PAD_V (the source's DC
+# set to put the pad there at the corner's res_scale, then set back to CTLE_LOW_V), from every
+# noise source of the deck, which are: the line's 50 ohm (Rs_pad) and rx's termination (Rterm),
+# the ctle cell's devices and resistors, the code pins' CLOCK_R resistors, and the six slicers
+# held in reset (their devices, ck_rst's 100 ohm and inn's 1 kohm); the supplies are ideal
+# sources (no noise), as the ctle bench's (benches/ctle.sp) are. The spectrum (onoise_spectrum,
+# V/sqrt(Hz)) is integrated over CTLE_NOISE_BAND_HZ with ebbquad.ctle_measure.noise_rms, as the
+# ctle bench's post script (benches/ctle_post.py, noise_rms_mv) integrates its own. Without
+# KLU: KLU breaks .noise in this ngspice (benches/ctle.sp); the part refuses a header that
+# sets it (ctle_stage). The ctle bench's deck differs in the slicers' inn (the ladder's three thresholds
+# behind 1 kohm and 500 fF there, one 0.15 V here) and its clocks (low behind 100 ohm in both
+# at the .noise's operating point) and its 1 pS shunts (1e-16 A/rtHz); at tt, code 1, a
+# prototype of this deck gave 10.357 mV rms against the bench's 10.36.
+CTLE_NOISE_PAD_V = 0.15       # V at the pad: the ctle bench's pad_level (the pad's mid-level)
+CTLE_NOISE_SWEEP = ("dec", 20, 10e6, 40e9)   # the .noise sweep (the ctle bench's): 73 points
+CTLE_NOISE_BAND_HZ = (10e6, 35e9)            # the band integrated: 10 MHz .. the slicers' noise
+                              # bandwidth, 1/(2 x 14.1 ps) (benches/ctle_post.py NOISE_BAND_HZ)
+CTLE_NOISE_VECTOR = "onoise_spectrum"
 
 
 def ctle_sweep_points(sweep=CTLE_SWEEP_V):
@@ -126,7 +149,7 @@ def ctle_deck(folder, header, netlist, vdd, name="ctle_char", code=None, nodes=N
                                 "stage at each peaking code")
     out = _deck_head("receive CTLE: static transfer and step at each peaking code", header, netlist)
     out += ["* the line's 50 ohm into the DRAM pad and its 200 fF; then the DRAM end as rx has it",
-            f"Vs_pad s_pad 0 DC {CTLE_LOW_V:g} PWL(0 {CTLE_LOW_V:g} {CTLE_T_RISE * 1e12:g}p {CTLE_LOW_V:g} "
+            f"Vs_pad s_pad 0 DC {CTLE_LOW_V:g} AC 1 PWL(0 {CTLE_LOW_V:g} {CTLE_T_RISE * 1e12:g}p {CTLE_LOW_V:g} "
             f"{(CTLE_T_RISE + EDGE) * 1e12:g}p {CTLE_HIGH_V:g} {CTLE_T_FALL * 1e12:g}p {CTLE_HIGH_V:g} "
             f"{(CTLE_T_FALL + EDGE) * 1e12:g}p {CTLE_LOW_V:g})",
             "Rs_pad s_pad pad 50", "Cpad pad 0 {200f*cap_scale}"]
@@ -154,7 +177,8 @@ def ctle_deck(folder, header, netlist, vdd, name="ctle_char", code=None, nodes=N
     # the DC sweeps' iteration limit a point (ngspice's default 50): at code 0 the sweep's
     # continuation from a pad of 45 to 50 mV failed to converge and fell back to a transient
     # operating point with the pad at 120 mV (tt); with 400 every point converges directly
-    out += [f".options itl2={CTLE_DC_ITERATIONS}", ".control"]
+    # the source's EMF a volt at the pad, for the noise's operating point (the corner's res_scale)
+    out += [f".options itl2={CTLE_DC_ITERATIONS}", ".csparam ctle_src_per_pad={1+1/res_scale}", ".control"]
     data = {}
     for k in (range(CTLE_PEAKING_CODES) if code is None else [code]):
         bits = codes.peaking_bits(k)
@@ -170,10 +194,59 @@ def ctle_deck(folder, header, netlist, vdd, name="ctle_char", code=None, nodes=N
         data[k] = folder / f"{name}_k{k}.txt"
         out += [f"tran 1p {CTLE_STOP * 1e12:g}p 0 {CTLE_TSTEP * 1e12:g}p", "rusage tranpoints traniter totiter trantime",
                 "set wr_vecnames", f"wrdata {data[k].name} " + " ".join(vectors)]
+        out += noise_lines(folder / noise_name(name, k))
     out += [".endc", ".end"]
     deck = folder / (f"{name}.sp" if code is None else f"{name}_k{code}.sp")
     deck.write_text("\n".join(out) + "\n")
     return deck, data, vectors, CTLE_STOP, points, checks
+
+
+def noise_name(name, code):
+    """The data file of a code's output noise in the deck NAME (NAME_noise_kCODE.txt)."""
+    return f"{name}_noise_k{code}.txt"
+
+
+def noise_lines(data):
+    """The control lines of one code's output noise (see CTLE_NOISE_PAD_V): the source's DC at
+    the pad's CTLE_NOISE_PAD_V, a .noise of v(slin) against Vs_pad over CTLE_NOISE_SWEEP, its
+    spectrum written to `data` (onoise_spectrum, of the plot before the integrated totals), the
+    source's DC back at CTLE_LOW_V for whatever follows."""
+    kind, per, start, stop = CTLE_NOISE_SWEEP
+    return [f"* the output noise about the pad at {CTLE_NOISE_PAD_V * 1e3:g} mV, every source of the deck (no KLU)",
+            f"let ctle_src_dc = {CTLE_NOISE_PAD_V:g}*ctle_src_per_pad", "alter vs_pad dc = ctle_src_dc",
+            f"noise v(slin) vs_pad {kind} {per} {start:g} {stop:g}",
+            "* the noise leaves its integrated totals current; the plot before them holds the spectrum",
+            "setplot previous", "set wr_vecnames", f"wrdata {Path(data).name} {CTLE_NOISE_VECTOR}",
+            f"alter vs_pad dc = {CTLE_LOW_V:g}"]
+
+
+def _refuse_klu(header):
+    """CharacteriseError when the header sets KLU (`.options klu`): KLU breaks .noise here."""
+    try:
+        text = Path(header).read_text(errors="replace")
+    except OSError as error:
+        raise CharacteriseError(f"ctle: can't read the header {header}: {error}") from None
+    if re.search(r"^\s*\.options?\b[^\n]*\bklu\b", text, re.IGNORECASE | re.MULTILINE):
+        raise CharacteriseError(f"ctle: the header {header} sets KLU, which breaks the ctle's .noise")
+
+
+def ctle_noise(path, what="ctle", band=CTLE_NOISE_BAND_HZ):
+    """(the output noise's rms (V) over `band` (Hz), the sweep's points) from a code's noise file
+    (noise_lines; frequency and onoise_spectrum, V/sqrt(Hz)), integrated as the ctle bench's
+    post script does (ebbquad.ctle_measure.noise_rms: the trapezoid of the density squared
+    over frequency). Raises CharacteriseError on a file missing, empty or garbled (no spectrum
+    written), a density that is negative or not finite, a sweep that does not hold the band, or
+    a total that is not finite and positive. what: the name that its errors start with."""
+    from ebbquad import ctle_measure as cm
+    try:
+        f, found = cm.read_table(path, [CTLE_NOISE_VECTOR], "frequency")
+        total = cm.noise_rms(f, found[CTLE_NOISE_VECTOR], *band)
+    except cm.CtleMeasureError as error:
+        raise CharacteriseError(f"{what}: the .noise wrote no usable spectrum: {error}") from None
+    if not (np.isfinite(total) and total > 0):
+        raise CharacteriseError(f"{what}: the output noise over {band[0]:g} .. {band[1]:g} Hz is {total!r} V rms, "
+                                "not a finite positive total")
+    return float(total), int(f.size)
 
 
 def read_ascii_raw(path):
@@ -262,78 +335,6 @@ def ctle_curve(found, points, code=None):
     return in_v, out_v
 
 
-def stage_matrix_dense(x, n):
-    """The matrix A (len(x) x n, a dense ndarray) of y = A s: the response y[m] on a uniform
-    grid to the input x (normalised, sampled on the same grid, 0 before its first sample) of a
-    stage whose step is s[k] at k samples after an input step, held at s[n-1] from there on.
-    Each increment of x over a sample interval is spread over that interval (s linear between
-    samples): y[m] = sum_j dx_j (s[m - j] + s[m - j + 1]) / 2. Built dense (a Toeplitz matrix
-    whose columns past n - 1 are summed into the last), as the fits use it: the input's edge
-    and the pad's settling spread the band over the whole window, where building the sparse
-    form (one diagonal a sample) took about 0.03 s a window against 0.01 (the ctle part's 32
-    windows at tt); the same matrix within 4e-16."""
-    from scipy.linalg import toeplitz
-    x = np.asarray(x, float)
-    m = x.size
-    if not 2 <= n <= m:
-        raise CharacteriseError("stage fit: the step needs 2 .. len(x) samples")
-    dx = np.diff(np.concatenate(([0.0], x)))
-    keep = np.flatnonzero(np.abs(dx) > 1e-9 * np.max(np.abs(dx)))
-    band = int(keep[-1]) + 1 if keep.size else 1
-    col = np.zeros(m)
-    col[:band] = 0.5 * (dx[:band] + np.append(dx[1:band + 1], 0.0)[:band])   # (dx_i + dx_{i+1})/2
-    row = np.zeros(m + 1)
-    row[0], row[1] = col[0], 0.5 * dx[0]
-    full = toeplitz(col, row)                  # full[r, j] = col[r - j]; full[r, r + 1] = dx_0 / 2
-    out = np.empty((m, n))
-    out[:, :n - 1] = full[:, :n - 1]
-    out[:, n - 1] = full[:, n - 1:].sum(axis=1)
-    return out
-
-
-def stage_matrix(x, n):
-    """stage_matrix_dense(x, n) as a scipy.sparse matrix (CSC)."""
-    from scipy import sparse
-    return sparse.csc_matrix(stage_matrix_dense(x, n))
-
-
-_BLAS_SYMBOLS = (("scipy_openblas_get_num_threads64_", "scipy_openblas_set_num_threads64_"),
-                 ("scipy_openblas_get_num_threads", "scipy_openblas_set_num_threads"),
-                 ("openblas_get_num_threads64_", "openblas_set_num_threads64_"),
-                 ("openblas_get_num_threads", "openblas_set_num_threads"))
-
-
-class _OneBlasThread:
-    """A context in which the OpenBLAS libraries loaded in this process (numpy's) run one
-    thread, their counts restored after (found through /proc/self/maps, Linux; elsewhere, or
-    with another BLAS, nothing changes). numpy's dense products otherwise spread over every
-    core: the CTLE tests took 365 CPU-s for 113 s of wall, against 16 CPU-s on one thread."""
-
-    def __enter__(self):
-        import ctypes
-        self.saved = []
-        try:
-            maps = Path("/proc/self/maps").read_text()
-        except OSError:
-            return self
-        for lib in sorted(set(re.findall(r"(/\S*openblas\S*\.so\S*)", maps))):
-            try:
-                handle = ctypes.CDLL(lib)
-            except OSError:
-                continue
-            for get, put in _BLAS_SYMBOLS:
-                if hasattr(handle, get) and hasattr(handle, put):
-                    self.saved.append((getattr(handle, put), int(getattr(handle, get)())))
-                    getattr(handle, put)(1)
-                    break
-        return self
-
-    def __exit__(self, *exc):
-        for put, count in self.saved:
-            put(count)
-        return False
-
-
 def fit_stage_step(windows, n, smooth=CTLE_SMOOTH):
     """The step s (n samples) of one linear stage from its input and output over one or more
     windows [(x, y)], each normalised 0 -> 1 and on one uniform grid: least squares of every
@@ -375,7 +376,10 @@ def ctle_stage(folder, header, netlist, vdd):
     at the reset code, and each other code's check sweep (CTLE_CHECK_V) must lie on it within
     CTLE_CODE_DC_TOL (ctle_kK_dc_vs_reset_mv, the largest difference; CharacteriseError beyond),
     so every entry holds the reset code's curve. Each code's step is fitted from its own
-    transient (ctle_code_stage); its figures are named ctle_kK_* for code K."""
+    transient (ctle_code_stage); its figures are named ctle_kK_* for code K. Each code's output
+    noise (ctle_noise, ctle_kK_noise_mv) comes from a .noise in its own deck (noise_lines), so
+    a header that sets KLU is refused first (_refuse_klu)."""
+    _refuse_klu(header)
     if CTLE_NODESETS:
         nodes = ctle_code_nodes(folder, header, netlist, vdd)
         data, logs = {}, []
@@ -408,14 +412,18 @@ def ctle_stage(folder, header, netlist, vdd):
     for code in range(CTLE_PEAKING_CODES):
         t, w = spicerun.read_wrdata(data[code], vectors)
         entry, figs = ctle_code_stage(curve, t, w["v(pad)"], w["v(slin)"], f"ctle: code {code}")
+        # the output noise at this code (noise_lines, in the code's deck after its transient)
+        rms, _ = ctle_noise(data[code].parent / noise_name(data[code].stem.rsplit("_k", 1)[0], code),
+                            f"ctle: code {code}")
+        entry["noise"] = {"v_rms": rms, "band_hz": list(CTLE_NOISE_BAND_HZ), "pad_v": CTLE_NOISE_PAD_V}
+        figs["ctle_noise_mv"] = rms * 1e3
         entries.append(dict(entry, code=code))
         fig.update({f"ctle_k{code}_{name[5:]}": value for name, value in figs.items()})
     # ---- the level steps (model/ctle_levels.py): each code's steps at a low and a high pad
     # level beside this part's own, in the parameter file's ctle.codes[i].levels ----
-    import sys
     from model import ctle_levels
     levels, level_figs = ctle_levels.level_stage(folder, header, netlist, vdd, nodes if CTLE_NODESETS else {},
-                                                 curve, entries, char=sys.modules[__name__])
+                                                 curve, entries, run=_run)
     for entry in entries:
         entry["levels"] = levels[entry["code"]]
     fig.update(level_figs)

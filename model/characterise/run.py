@@ -417,12 +417,22 @@ def _part_json(name, value):
                           "dt_s": e["dt_s"], "t0_s": e["t0_s"], "step": _rounded(e["step"], 5),
                           "step_from_v": _rounded(e["step_from_v"], 6), "step_to_v": _rounded(e["step_to_v"], 6),
                           # the level steps (model/ctle_levels.py)
-                          "levels": ctle_levels_json(e["levels"])}
+                          "levels": ctle_levels_json(e["levels"]),
+                          # the output noise at slin (ctle.ctle_noise): V rms over band_hz, about
+                          # the pad at pad_v
+                          "noise": ctle_noise_json(e["noise"])}
                          for e in value["codes"]]}
         if "note" in value:
             out = {"note": value["note"], **out}
         return out
     raise CharacteriseError(f"no part {name}")
+
+
+def ctle_noise_json(noise):
+    """The ctle entry's output noise as the parameter file holds it: v_rms (V, to 1 nV), band_hz
+    (the band integrated, Hz), pad_v (the pad's DC level of the .noise, V)."""
+    return {"v_rms": _rounded(noise["v_rms"], 9), "band_hz": [float(f) for f in noise["band_hz"]],
+            "pad_v": _rounded(noise["pad_v"], 6)}
 
 
 def ctle_levels_json(levels):

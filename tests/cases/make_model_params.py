@@ -21,6 +21,8 @@ channel's own RLGC equations (channel/rlgc.py), not transistor runs:
   with the code; code 1's 4.5 dB of peaking at 4 GHz), on a 1 ps grid for 2 ns after its input's
   step, taken between pad levels of 75 and 225 mV; the entries listed in the order 2, 0, 3, 1
   (the loader takes them by their code);
+- the stage's output noise (ctle.codes[i].noise): 0 V rms at every code (a noiseless stage: the
+  model's decision noise is then the slicers' 2 mV alone), over 10 MHz .. 35 GHz at 150 mV;
 - ladder: the curve's values at 75, 150, 225 mV +- 40 mV in 31 steps (the windows where a ladder
   re-centred on the stage's output levels puts them); aperture 6 ps; threshold time constant 20 ns.
 
@@ -138,7 +140,8 @@ def main():
     ctle_codes = [{"code": k, "in_v": curve_in.tolist(), "out_v": np.round(ctle_curve(curve_in, k), 6).tolist(),
                    "dt_s": CTLE_DT, "t0_s": 0.0, "step": np.round(ctle_step(k)[1], 6).tolist(),
                    "step_from_v": CTLE_FROM_V, "step_to_v": CTLE_TO_V,
-                   "levels": ctle_levels(k)} for k in CTLE_LISTED]
+                   "levels": ctle_levels(k), "noise": {"v_rms": 0.0, "band_hz": [1e7, 3.5e10], "pad_v": 0.15}}
+                  for k in CTLE_LISTED]
     data = {
         "note": "A test input made by hand, not a corner: tests/cases/make_model_params.py wrote it "
                 "from channel/rlgc.py's equations and a hand-made driver and clock.",

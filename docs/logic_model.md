@@ -53,14 +53,17 @@ non-monotonic (PI phases) or wrong-corner file.
  "ctle": {"codes": [{"code": 0, "in_v": [...], "out_v": [...], "dt_s": ..., "t0_s": ...,
                     "step": [...], "step_from_v": ..., "step_to_v": ...,
                     "levels": [{"pad_v": ..., "step_from_v": ..., "step_to_v": ..., "dt_s": ...,
-                                "t0_s": ..., "rise": [...], "fall": [...]}, ... 3 levels]},
+                                "t0_s": ..., "rise": [...], "fall": [...]}, ... 3 levels],
+                    "noise": {"v_rms": ..., "band_hz": [1e7, 3.5e10], "pad_v": 0.15}},
                    ... codes 1, 2, 3]},
          # the receive CTLE between the DRAM pad and the slicers (net slin) at each peaking
          # code k = pk0 + 2*pk1 (0..3, one entry each, in any order): its static curve, out_v
          # (slicer input) against in_v (pad), and its normalised step, sample n at
          # t0_s + n*dt_s after a step at its input node between the pad levels step_from_v and
          # step_to_v (the middle step); levels: its normalised rise and fall steps at pad
-         # levels pad_v (rising: low, middle, high), the middle level's the step above
+         # levels pad_v (rising: low, middle, high), the middle level's the step above;
+         # noise: its output noise at slin (V rms over band_hz, Hz; the .noise about the pad
+         # at pad_v, V), which the model adds to the slicers' 2 mV in root sum of squares
  "pi":   {"ck_rise_s": [64], "ckb_rise_s": [64]},
          # 50 % rising crossings of ck and ckb at the slicers for each PI code, in 0 .. 250 ps
          # after the rising 50 % point of the bench's wi source (the lane bench's WCK_PHASE = 0)
@@ -139,6 +142,17 @@ What the characterisation (model/characterise/) puts in each entry, beyond the c
   without `levels` in any code's entry, naming it (`ctle.codes[i] (code k).levels: missing`),
   fewer than 2 levels, pad_v not rising or outside in_v's range, and rise or fall steps that are
   not normalised 0 -> 1.
+- `ctle.codes[i].noise` (the ctle part, ctle.ctle_noise): at each code, a `.noise` of v(slin)
+  in the code's own deck after its transient (no KLU), about the pad at 150 mV (the ctle
+  bench's pad_level), from every noise source of the deck (the line's 50 ohm, rx's
+  termination, the ctle's devices, the pins' resistors, the six slicers in reset and their
+  inputs' resistors; ideal supplies); its onoise_spectrum integrated over 10 MHz .. 35 GHz (the
+  slicers' noise bandwidth) as the ctle bench's post script does. Figures ctle_kK_noise_mv. The
+  part refuses a spectrum missing, empty or garbled, a negative or non-finite density, and a
+  total that is not finite and positive; the loader refuses a file without `noise` in any
+  code's entry, naming it (`ctle.codes[i] (code k).noise: missing`), and v_rms outside 0 ..
+  0.1 V, band_hz not [low, high] with 0 < low < high. The model's noise at a decision is
+  sqrt((2 mV)^2 + v_rms^2) at the lane's peaking code (model/README.md, "Noise").
 - The receive stage in the model (model.rx.RxStage, model/README.md): a static curve f, then a
   stage whose step follows the pad's level. A transition of the pad from its DC level a to b
   (the table's levels of the symbol before and of the symbol) moves the slicer input by
@@ -159,14 +173,16 @@ What the characterisation (model/characterise/) puts in each entry, beyond the c
 
 API used by the logic's bench (`model/README.md` has the equations):
 - `model.slice.Slice(params, lanes=8, seed="slice", offset_sigma_v=11e-3, skew=10e-12, noise=True,
-  closed=False, neighbour=True, alignment=0, offsets_v=None)`: 8 lanes and WCK; each lane has its
+  noise_v=None, closed=False, neighbour=True, alignment=0, offsets_v=None)`: 8 lanes and WCK; each lane has its
   own slicer offsets (11 mV sigma, seed "slice/offset") and data skew against WCK (10 ps rms, seed
   "slice/skew"). Options of the bench: `offset_sigma_v=33e-3` (the 3 sigma case: the same draws
   three times larger) or `offsets_v` (lanes x 6 volts); `skew` a sequence of the lanes' skews (s,
   within +-250 ps) or `set_skew(lane, s)` (one lane's, most of a UI); `closed=True` shorts the
   levels (every level of a code set their mean, so no code opens an eye); `noise=False` turns the
   slicer noise and both jitters off (for `eye_centre` and the comparison with the noiseless
-  transistor lane).
+  transistor lane); the decisions' noise is the front end's at each lane's peaking code
+  (`Slice.decision_noise_v(lane)`: the slicers' 2 mV and the equaliser's, root sum of
+  squares), or `noise_v` (V rms) at every code when given (tests of a known answer).
 - `Slice.set_codes(lane, msb, lsb, deemph, pi, thresholds, peaking=None)`: raises ValueError out
   of range (and changes nothing); peaking is the receive equaliser's code 0..3, and a call
   without it (or with None) keeps the lane's code (a Slice starts at the reset code 1), so the

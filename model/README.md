@@ -5,13 +5,15 @@ parameter file a corner that the characterisation writes from transistor runs
 (docs/logic_model.md, "The model"). The specification's sentence it follows: "The model is
 bit-by-bit. It keeps the compression of the current-mode driver's levels as the de-emphasis code
 moves, and the interpolator's real steps." Its error rates are estimates, with the noise and
-jitter the specification assumes: 1 ps rms random jitter on data and on WCK, 2 mV rms slicer
-noise, 11 mV raw offset sigma.
+jitter the specification assumes (1 ps rms random jitter on data and on WCK, 2 mV rms slicer
+noise, 11 mV raw offset sigma) and the receive equaliser's own output noise as characterised: the
+noise at each decision is the root sum of squares of the slicers' 2 mV and the equaliser's at
+the lane's peaking code ("Noise", below).
 
 ## Files
 | file | what |
 |---|---|
-| `params.py` | `load(path, corner=None)`: the parameter file (format 3: the receive stage at each peaking code 0..3), checked; `ParamsError` names the file and the entry (and the line of a JSON syntax error) |
+| `params.py` | `load(path, corner=None)`: the parameter file (format 3: the receive stage at each peaking code 0..3, its output noise among it), checked; `ParamsError` names the file and the entry (and the line of a JSON syntax error) |
 | `tx.py` | `Driver` (the DC levels, straight from the table; `linear=True` the plane through its end points), `Step` (a sampled step), the neighbour's PRBS7 source, `periodic_response` |
 | `rx.py` | `RxStage(params, peaking)` (the receive CTLE between the DRAM pad and the slicers at a peaking code: its static curve and its rise and fall steps at three pad levels, as characterised; `cascade` of two steps), `Clock` (the PI's 64 measured phases, or ideal steps), `Ladder` (threshold taps, settling time constant), `named_rng` |
 | `slice.py` | `Slice`: the 8-lane model the logic's bench calls (`set_codes` with the peaking code, `word`, `eye_centre`, `run`, `lag`, `set_skew`, `stage`) |
@@ -51,7 +53,9 @@ noise, 11 mV raw offset sigma.
   slot 2m+1 at the next ckb crossing; the measured phases of all 64 codes, so the interpolator's
   real steps. Each lane has its own data skew against WCK (10 ps rms, seed "slice/skew").
 - **Slicers.** Slicer k decides v + n > threshold + offset: three on ck (low, middle, high), three on
-  ckb; threshold m at code j is ladder tap 32*m + j; n is 2 mV rms a decision; the offsets are
+  ckb; threshold m at code j is ladder tap 32*m + j; n is Gaussian, one draw a decision, of rms
+  sigma_n(p) = sqrt(2 mV^2 + n_p^2), n_p the equaliser's output noise at the lane's peaking code
+  p (`rx.decision_noise_v`, `Slice.decision_noise_v`; "Noise", below); the offsets are
   drawn once (11 mV sigma, seed "slice/offset"). Jitter: each symbol's edge moves by its own
   data jitter (1 ps rms) and each sampling instant by its WCK jitter (1 ps rms), both to first
   order in the step's slope.
@@ -66,7 +70,8 @@ noise, 11 mV raw offset sigma.
   (the state: the previous symbol); the distribution is built cursor by cursor, oldest first, as
   a forward recursion of the level distributions conditioned on the state, in characteristic
   functions (exact for the discrete levels), through the precursors with the decided symbol kept.
-  The crosstalk (mean over the neighbour's 127 positions) and the Gaussian noise (2 mV) multiply
+  The crosstalk (mean over the neighbour's 127 positions) and the Gaussian noise (sigma_n(p) at
+  the lane's peaking code) multiply
   in; the tail probabilities come from the density's Fourier series. The data and WCK jitter
   (1 ps each) are taken as one Gaussian error of the sampling instant of sqrt(2) ps rms: the error
   rate against phase is convolved with it. A slicer's rate is
@@ -114,6 +119,34 @@ noise, 11 mV raw offset sigma.
   their kickback onto slin is left out, as the slicer's own is.
 - The slicer is an ideal sampler at its aperture instant with Gaussian input noise and a fixed
   offset; no metastability, no kickback, no hysteresis.
+
+## Noise
+- What is counted: the whole front end's noise at the decision point, the root sum of squares
+  of two independent sources: the slicers' own 2 mV rms (the specification's figure,
+  `rx.SLICER_NOISE_V`) and the receive equaliser's output noise at slin at the lane's peaking
+  code, n_p. n_p is measured by the characterisation (model/characterise/ctle.py, `ctle_noise`):
+  a `.noise` of v(slin) in each code's own ctle deck (no KLU), about the pad at 150 mV, from
+  every noise source of that deck (the line's 50 ohm, rx's termination, the ctle's devices, the
+  code pins' resistors, the six slicers held in reset with their inputs' resistors; the
+  supplies are ideal), integrated over 10 MHz .. 35 GHz (the slicers' noise bandwidth) as the
+  ctle bench integrates its own; the parameter file holds it as ctle.codes[i].noise
+  ({"v_rms": V, "band_hz": [10e6, 35e9], "pad_v": 0.15}). Read with it: `ser.margin`
+  (margin_ui, margin_linear_ui), `ser.lane_bathtub` and the Slice's noise draws, which the
+  logic bench and the training use. `noise_v=` (a number, V rms) sets one figure at every code
+  instead (`ser.NOISE_V`, 2 mV: the former figure), for tests of a known answer.
+- How it is treated: as a Gaussian of rms sigma_n(p), drawn independently at each decision.
+  The equaliser's noise is mostly below the symbol rate (its density is shaped by the stage's
+  response; most of its power lies below 4 GHz), so it is correlated from symbol to symbol. The
+  symbol error rate is a marginal average over symbols: each decision's error probability
+  depends on the noise's distribution at that instant alone, a Gaussian of sigma_n(p) whatever
+  its spectrum, so a Gaussian of the same sigma at each decision gives the same estimate of the
+  rate.
+- What it does not capture: the correlation itself (none is modelled: the draws are independent
+  from decision to decision and from slicer to slicer), so error bursts (errors that come in
+  runs of neighbouring symbols while a slow excursion of the noise lasts) and the statistics of
+  error-free intervals are not the transistors'; the noise's dependence on the pad's level
+  (measured at 150 mV only) and its non-Gaussian tails, if any; noise in large-signal
+  operation (ngspice's .noise is small-signal about one operating point).
 - Jitter is random and Gaussian (no deterministic jitter besides the PI's real steps); in the error
   rate, data and WCK jitter act as one timing error.
 - Random data for the error rate; the PRBS7 that the training uses is deterministic, and its own
