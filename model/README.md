@@ -135,8 +135,10 @@ the lane's peaking code ("Noise", below).
   logic bench and the training use. `noise_v=` (a number, V rms) sets one figure at every code
   instead (`ser.NOISE_V`, 2 mV: the former figure), for tests of a known answer.
 - How it is treated: as a Gaussian of rms sigma_n(p), drawn independently at each decision.
-  The equaliser's noise is mostly below the symbol rate (its density is shaped by the stage's
-  response; most of its power lies below 4 GHz), so it is correlated from symbol to symbol. The
+  The equaliser's noise is mostly below the symbol rate (its density is flat to about 1 GHz and
+  falls past the stage's poles: 79 % of its power lies below 4 GHz, half the symbol rate, and
+  94 % below 8 GHz at tt; 88 % and 96 % at ss; runs NM10, NM11 of docs/runs.md), so it is
+  correlated from symbol to symbol. The
   symbol error rate is a marginal average over symbols: each decision's error probability
   depends on the noise's distribution at that instant alone, a Gaussian of sigma_n(p) whatever
   its spectrum, so a Gaussian of the same sigma at each decision gives the same estimate of the
