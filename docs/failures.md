@@ -858,7 +858,10 @@ Each was found by a run or a read named here; none is mended in this change.
   35 GHz at tt / ss / ff (ctle v4, CE15 and CE13; ctle v3 13.1 mV, CE0). Which band the slicer's
   decision integrates, and so how much of it a real lane would see, is not worked out here. The
   main source is the 1/16 replica's noise, which the common-mode loop copies onto the output
-  below its crossover.
+  below its crossover. Since counted (docs/runs.md, "The model with the equaliser's noise
+  (2026-12-20)"): the characterisation measures it at each peaking code and the model adds it
+  to the slicers' 2 mV in root sum of squares over 10 MHz .. 35 GHz; the margin then falls to
+  0 at every corner (below, "The margin with the equaliser's noise").
 - **ctle v4's own aims left open** (its header and "The receive equaliser for the slow corner"):
   DC gain below 0 dB at ss at the pad's top and bottom levels (-2.01 and -0.14 dB); the bottom
   level's bandwidth about half the top's; the common-mode loop lightly damped at ff with
@@ -975,3 +978,19 @@ ctle v5). Scratch decks and scripts under build/cv/ (not committed).
   tt, ff (v4 11.1, 13.5, 16.6, CV12); on the lane's waveform the output's speed outweighs it
   (CVR1).
 - **Not run: the 48 skewed corners** of the common-mode loop (v4's sweep CE13) on v5.
+
+## The margin with the equaliser's noise (docs/runs.md, "The model with the equaliser's noise (2026-12-20)")
+- **The margin is 0 UI at tt, ss and ff once the equaliser's noise is counted** (model bench
+  runs NM13 .. NM15, against 0.0901 / 0.0269 / 0.1297 UI at the slicers' 2 mV alone, NM1 ..
+  NM3). Cause: ctle v4's output noise, 10.32 .. 10.40 / 9.66 .. 9.78 / 12.52 .. 12.62 mV rms at
+  slin over 10 MHz .. 35 GHz over its four peaking codes at tt / ss / ff, makes the noise at the
+  decision point 10.5 / 9.9 / 12.7 mV rms, five to six times the 2 mV that the margins were read
+  at. A 1e-12 rate needs a sample about 7 sigma from its threshold, 74 / 70 / 90 mV at those
+  figures, where the lane's smallest sub-eyes are 74 / 58 / 84 mV high at their centres (Z11's
+  subeye_height), about half of that each side of the threshold: some slicer's estimated error
+  rate at its own instant lies at or above 1e-12. With it the training's thresholds land 3 / 3 / 4 codes
+  from the model's noiseless eye centre (train_threshold missed at every corner) and one lane's
+  eye search times out at ss and at ff; the logic bench's five training cases miss likewise
+  (logic_failures 5, run NM16). Fix: a quieter equaliser (its noise is mostly the
+  replica's below the common-mode loop's crossover, above); not fixed in this change, which
+  only counts it.

@@ -2816,3 +2816,121 @@ The same work cost 134.3 CPU-minutes in Z11 an hour before: the unchanged mismat
 ngspice 1,520 against 2,167 CPU-s, the flow 379 against 465, the lanes' characterisations 162 ..
 167 against 180 .. 187. A CPU-minute here moves by a third from hour to hour with the host, so
 the budget's margin is read on the slower of the two runs (Z11, 134.3).
+
+## The model with the equaliser's noise (2026-12-20)
+
+The model read its margins at 2 mV rms of noise at the slicer input, the slicers' own. The
+receive equaliser in front of them has output noise of its own (the ctle bench's noise_rms_mv:
+10.36 / 9.72 / 12.57 mV rms at tt / ss / ff over 10 MHz .. 35 GHz). The model now counts the
+front end's noise at the decision point: the root sum of squares of the slicers' 2 mV (the
+specification's figure, model.rx.SLICER_NOISE_V) and the equaliser's output noise at the lane's
+peaking code, which the characterisation measures (model/README.md, "Noise"):
+- the ctle part (model/characterise/ctle.py) runs a `.noise` of v(slin) in each code's own deck
+  after its transient (no KLU; the part refuses a header that sets it), about the pad at 150 mV
+  (the ctle bench's pad_level), from every noise source of the deck: the line's 50 ohm, rx's
+  termination, the ctle cell, the code pins' 100 ohm, the six slicers held in reset and their
+  inputs' 100 ohm and 1 kohm (ideal supplies, as the ctle bench's); the spectrum is integrated
+  over 10 MHz .. 35 GHz with ebbquad.ctle_measure.noise_rms, the ctle bench's own integration;
+- the parameter file holds it at each code as ctle.codes[i].noise = {"v_rms": V, "band_hz":
+  [1e7, 3.5e10], "pad_v": 0.15}; model/params.py refuses a file without it, naming the entry;
+- ser.margin, ser.lane_bathtub and the Slice's noise draws (the logic bench's and the
+  training's model) take sqrt((2 mV)^2 + v_rms^2) at each lane's peaking code; `noise_v=` (a
+  number) keeps one figure at every code, for tests of a known answer;
+- the model bench prints noise_peaking, noise_ctle_mv and noise_total_mv: the margin lane's
+  trained peaking code, the equaliser's noise there and the noise that the margin used.
+
+The noise at each code (V rms over 10 MHz .. 35 GHz, the committed model/params, runs NM10 ..
+NM12; every run of the change, NM4 .. NM15, gave the same figures to the last digit):
+| corner | code 0 | code 1 | code 2 | code 3 | with the slicers' 2 mV, code 1 | ctle bench (code 1) |
+|---|---|---|---|---|---|---|
+| tt | 10.3162 mV | 10.3568 mV | 10.3782 mV | 10.4008 mV | 10.5481 mV | 10.36 mV |
+| ss | 9.6577 mV | 9.7168 mV | 9.7480 mV | 9.7807 mV | 9.9205 mV | 9.72 mV |
+| ff | 12.5201 mV | 12.5701 mV | 12.5967 mV | 12.6246 mV | 12.7280 mV | 12.57 mV |
+
+The four codes lie within 0.8 % of each other at each corner (each measured: the code switches
+only degeneration capacitance, which shapes the density above a GHz). At code 1 the
+characterisation's deck gives the ctle bench's figure to its printed digits, though the two
+decks differ in the slicers' inputs (one 0.15 V behind 1 kohm here, the ladder's three
+thresholds behind 1 kohm and 500 fF there) and the bench's 1 pS shunts. Most of the power lies
+below the symbol rate: 79 / 88 / 61 % below 4 GHz and 94 / 96 / 91 % below 8 GHz at tt / ss / ff
+(code 1; the other codes within 0.2 %).
+
+### Runs
+| run | command | CPU, wall, load | figures |
+|---|---|---|---|
+| NM1 .. NM3 | before: `signoff sim signoff/ebb_quad.toml model --corner C --at wire_wck_scale=1.0 --out build/sim/NMx` at tt, ss, ff in turn, in a copy of commit 938230e (`git archive`, build/base/, its own `make kit` and `make logic-bin`) | 245.5 / 208.4 / 283.3 CPU-s (user + system), 1:52 / 1:43 / 2:15; load 1.0 .. 6.9 | the table below; Z11's and Z12's figures (docs/runs.md, "Cost of CI, fifth cut") |
+| NM4 .. NM6 | `make characterise CORNER=C` on the change before its commit (tt and ss side by side, then ff) | 134.2 / 120.7 / 190.5 CPU-s, 2:15 / 2:01 / 3:11; load 6.2 .. 2.5 | the noise above; every other entry of each parameter file equal to the committed file's before (model/params at 938230e) to the last digit |
+| NM7 .. NM9 | the same on commit 358358a (its tree dirty in model/params only) | 137.4 / 128.9 / 135.9 CPU-s, 2:17 / 2:08 / 2:15; load 3.3 .. 4.7 | the same files as NM4 .. NM6 but the generator entry |
+| NM10 .. NM12 | the same on commits ba2c1a9 (tt, ss side by side) and d2716fc (ff), clean trees: the committed model/params/tt.json, ss.json, ff.json | 109.0 / 102.9 / 136.9 CPU-s, 1:49 / 1:43 / 2:16; load 2.7 .. 4.3 | the same; against the files before: only ctle.codes[0..3].noise added and the generator entry (the commit) changed, every other entry equal |
+| NM13 .. NM15 | after: the model bench as NM1 .. NM3, on commit be735bc (NM14, NM15 with model/README.md edited) | 223.8 / 178.3 / 133.3 CPU-s, 1:37 / 1:17 / 1:01; load 2.7 .. 4.2 | the table below; each run's own parameter file equal to the committed one of its corner but the generator and run entries |
+| NM16 | `signoff sim signoff/ebb_quad.toml logic --out build/sim/NM16` on commit be735bc (the committed parameter files with the noise; model/README.md and docs edited) | 88.1 CPU-s (87.6 + 0.5), 1:27; load 3.0 .. 3.6 | logic_failures 5 of 9 (missed; 0 before, CK19): train_tt, train_ss, train_ff, offsets_3sigma and skew each with thresholds 3 to 4 codes from the model's eye centre (PI within 2, 3 codes at one lane of skew), train_ss and train_ff with one lane's eye search timed out; registers, tx_order, closed_eye, bit_error pass |
+| PT1 | `python3 -m pytest -q tests` at the end, beside NM16 | 105.0 CPU-s (97.1 + 7.9), 1:46; load 3.0 .. 3.8 | 846 passed |
+
+Cost of the noise: the .noise and its operating point cost about 0.05 CPU-s a code, 0.2 CPU-s a
+corner: the code-1 deck of NM7 with its transient replaced by an op, run with and without its
+noise lines (build/nmproto/cpu, scratch), gave 0.307 and 0.252 s of ngspice's analysis time
+and 122 and 116 iterations (the noise's op converges from the transient's solution in 6); five
+runs each of the two took 0.17 .. 0.30 and 0.17 .. 0.28 CPU-s, within their spread. The ctle
+part's own CPU figure (cpu_ctle_s) ran from 18.6 to 33.9 s over NM4 .. NM15 (26.7 / 28.6 / 34.0 s
+in NM1 .. NM3) with the machine's load: the 0.2 s is below that spread, and no before/after pair
+at one load resolves it.
+
+### The model bench before (2 mV) and after (the counted noise)
+| corner | run | margin_ui | margin_linear_ui | train_word_clocks | pi_code_error | threshold_code_error | offset_before / after | lanes_done | noise used at margin_lane's code |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | NM1 | 0.0901369 | 0.0475913 | 46,040 | 1 | 1 | 16.77 / 1.29 mV | 8 | 2 mV |
+| tt | NM13 | 0 | 0 | 46,019 | 2 | 3 | 25.81 / 1.29 mV | 8 | 10.548 mV (code 1: 10.357 mV of the equaliser's) |
+| ss | NM2 | 0.026855 | 0.00236253 | 45,839 | 1 | 1 | 25.81 / 1.29 mV | 8 | 2 mV |
+| ss | NM14 | 0 | 0 | not printed (lane 2's eye search timed out) | 2 | 3 | 29.68 / 1.29 mV | 7 | 9.920 mV (code 1: 9.717 mV) |
+| ff | NM3 | 0.129746 | 0 | 45,983 | 1 | 1 | 19.35 / 1.29 mV | 8 | 2 mV |
+| ff | NM15 | 0 | 0 | not printed (lane 4's eye search timed out) | 2 | 4 | 30.97 / 1.29 mV | 7 | 12.754 mV (code 2: 12.597 mV) |
+
+With today's equaliser the margin is 0 at every corner: at 10 to 13 mV rms at the decision
+point some slicer's estimated error rate at its own sampling instant is at or above 1e-12 (the
+first such, lane 0's slicer 0, at each corner; ser.margin gives 0 then). The rows margin, margin_stretch
+(0.1, 0.14 UI) are missed at every corner (tt's and ss's were missed before too; ff's margin row
+met at 0.1297 before), and train_threshold is missed at every corner (3 / 3 / 4 codes against at
+most 1): the training decides under the counted noise while its judge, the model's eye
+centre, is noiseless (the cause of each code's move is not separated by a run);
+train_pi stays within its 2 codes (2 at each corner). At ss and ff one lane's eye search ended in
+its time-out (timeout_eye; no train_word_clocks, so train_time gives no value). offset_before
+is the largest offset that the training measured before its trim: it moves with the noise on
+its measurement (the same drawn offsets, seed "slice"); offset_after stays 1.29 mV. The trained
+codes change at every corner (the training's model sees more noise):
+| corner | lane | before (NM1 .. NM3): level msb/lsb, de-emphasis, PI, thresholds, peaking | after (NM13 .. NM15) |
+|---|---|---|---|
+| tt | 0 | 4/3, 0, 63, 11 11 17 13 15 12, 1 | 2/3, 1, 29, 13 7 14 17 15 9, 1 |
+| tt | 1 | 4/3, 0, 26, 15 12 18 14 16 13, 1 | 2/4, 0, 26, 13 9 18 13 16 9, 1 |
+| tt | 2 | 2/3, 0, 5, 14 13 16 10 13 13, 1 | 2/3, 0, 4, 15 11 14 8 11 12, 1 |
+| tt | 3 | 2/3, 0, 1, 14 15 11 14 12 14, 0 | 2/3, 0, 1, 15 17 12 12 12 15, 0 |
+| tt | 4 | 2/3, 0, 31, 11 18 13 14 13 12, 1 | 3/2, 0, 62, 9 17 14 14 11 14, 1 |
+| tt | 5 | 2/3, 0, 0, 13 12 19 13 12 13, 2 | 2/3, 0, 1, 10 9 22 10 9 14, 1 |
+| tt | 6 | 2/3, 0, 0, 12 12 14 17 12 17, 1 | 2/3, 0, 32, 12 10 14 19 10 17, 1 |
+| tt | 7 | 2/4, 0, 63, 14 16 12 12 15 14, 1 | 2/3, 0, 1, 13 14 10 9 14 14, 1 |
+| ss | 0 | 4/4, 0, 29, 12 9 11 18 14 8, 1 | 4/3, 0, 28, 13 7 12 18 14 7, 1 |
+| ss | 1 | 4/3, 0, 25, 15 9 18 15 14 9, 0 | 2/3, 1, 22, 21 6 11 20 13 4, 1 |
+| ss | 2 | 3/3, 1, 1, 21 10 10 14 11 7, 1 | 2/4, 1, 63, 22 12 7 15 13 5, 1 (not done: eye time-out) |
+| ss | 3 | 3/3, 0, 0, 19 14 8 19 12 10, 0 | 4/4, 0, 1, 20 17 5 20 12 9, 1 |
+| ss | 4 | 4/3, 0, 29, 10 18 12 14 11 11, 0 | 2/3, 0, 30, 9 17 10 16 9 8, 0 |
+| ss | 5 | 4/3, 0, 62, 14 11 19 14 10 11, 1 | 1/3, 0, 62, 13 5 13 13 6 6, 1 |
+| ss | 6 | 4/4, 0, 62, 15 11 10 20 11 14, 1 | 1/3, 1, 27, 17 8 5 24 7 8, 1 |
+| ss | 7 | 4/3, 0, 30, 17 15 9 12 14 11, 1 | 2/3, 1, 29, 19 14 6 16 15 7, 1 |
+| ff | 0 | 3/3, 0, 63, 11 11 15 14 15 12, 0 | 2/3, 1, 62, 15 8 10 21 14 5, 2 |
+| ff | 1 | 3/3, 0, 27, 13 11 18 13 15 12, 0 | 3/3, 1, 25, 18 9 17 18 13 7, 1 |
+| ff | 2 | 3/3, 0, 6, 16 13 13 11 13 11, 1 | 2/3, 0, 5, 12 11 15 7 11 11, 0 |
+| ff | 3 | 4/4, 0, 2, 17 17 12 15 14 13, 0 | 1/3, 0, 5, 18 16 4 17 11 7, 1 |
+| ff | 4 | 4/4, 0, 62, 11 17 15 13 13 14, 0 | 2/3, 1, 0, 13 19 12 19 10 7, 1 (not done: eye time-out) |
+| ff | 5 | 3/3, 1, 0, 16 11 20 16 11 11, 1 | 1/2, 0, 1, 8 7 20 9 8 11, 0 |
+| ff | 6 | 3/3, 0, 0, 12 13 15 16 12 18, 0 | 3/3, 0, 2, 13 11 11 18 11 17, 1 |
+| ff | 7 | 4/3, 0, 0, 13 15 13 11 15 16, 0 | 3/3, 0, 63, 12 18 11 9 14 15, 0 |
+
+The logic bench (NM16) judges the training on the same counted noise against the same noiseless
+eye centre with the same tolerances (1 threshold code, 2 PI codes): its five training cases miss
+as the model bench's train_threshold does. Its judge and its cases are the logic's known
+answers; whether they should be read at the slicers' 2 mV (noise_v=2e-3 in rtl/tb/logic's
+Slice) is left open here: no run of that was made, and rtl/tb/ was not changed.
+
+What the runs do not show: the figures of a quieter equaliser (another helper's redesign); the
+lane bench (not run: its training sees the counted noise too); the model bench at
+wire_wck_scale 2.0 (not run); correlation of the noise from symbol to symbol (not modelled:
+model/README.md, "Noise").

@@ -137,7 +137,8 @@ the lane's peaking code ("Noise", below).
 - How it is treated: as a Gaussian of rms sigma_n(p), drawn independently at each decision.
   The equaliser's noise is mostly below the symbol rate (its density is flat to about 1 GHz and
   falls past the stage's poles: 79 % of its power lies below 4 GHz, half the symbol rate, and
-  94 % below 8 GHz at tt; 88 % and 96 % at ss; runs NM10, NM11 of docs/runs.md), so it is
+  94 % below 8 GHz at tt; 88 % and 96 % at ss, 61 % and 91 % at ff; runs NM10 .. NM12 of
+  docs/runs.md, "The model with the equaliser's noise (2026-12-20)"), so it is
   correlated from symbol to symbol. The
   symbol error rate is a marginal average over symbols: each decision's error probability
   depends on the noise's distribution at that instant alone, a Gaussian of sigma_n(p) whatever
