@@ -114,10 +114,13 @@ CTLE_HOMOTOPY_READ = 20e-12   # s before a hold's end at which its node voltages
 # V/sqrt(Hz)) is integrated over CTLE_NOISE_BAND_HZ with ebbquad.ctle_measure.noise_rms, as the
 # ctle bench's post script (benches/ctle_post.py, noise_rms_mv) integrates its own. Without
 # KLU: KLU breaks .noise in this ngspice (benches/ctle.sp); the part refuses a header that
-# sets it (ctle_stage). The ctle bench's deck differs in the slicers' inn (the ladder's three thresholds
-# behind 1 kohm and 500 fF there, one 0.15 V here) and its clocks (low behind 100 ohm in both
-# at the .noise's operating point) and its 1 pS shunts (1e-16 A/rtHz); at tt, code 1, a
-# prototype of this deck gave 10.357 mV rms against the bench's 10.36.
+# sets it (ctle_stage). The ctle bench's deck differs in the slicers' inn (the ladder's three
+# thresholds behind 1 kohm and 500 fF there, one 0.15 V here), its clocks (low behind 100 ohm in
+# both at the .noise's operating point) and its 1 pS shunts (1e-16 A/rtHz); at code 1 this part
+# gave 10.357 / 9.717 / 12.570 mV rms at tt / ss / ff against the bench's 10.36 / 9.72 / 12.57
+# (runs NM10 .. NM12 of docs/runs.md, "The model with the equaliser's noise (2026-12-20)").
+# Cost: the .noise and its operating point (6 iterations from the transient's solution) about
+# 0.05 CPU-s a code (that section: run NM7's code-1 deck with and without its noise lines).
 CTLE_NOISE_PAD_V = 0.15       # V at the pad: the ctle bench's pad_level (the pad's mid-level)
 CTLE_NOISE_SWEEP = ("dec", 20, 10e6, 40e9)   # the .noise sweep (the ctle bench's): 73 points
 CTLE_NOISE_BAND_HZ = (10e6, 35e9)            # the band integrated: 10 MHz .. the slicers' noise

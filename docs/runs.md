@@ -2864,6 +2864,7 @@ below the symbol rate: 79 / 88 / 61 % below 4 GHz and 94 / 96 / 91 % below 8 GHz
 | NM10 .. NM12 | the same on commits ba2c1a9 (tt, ss side by side) and d2716fc (ff), clean trees: the committed model/params/tt.json, ss.json, ff.json | 109.0 / 102.9 / 136.9 CPU-s, 1:49 / 1:43 / 2:16; load 2.7 .. 4.3 | the same; against the files before: only ctle.codes[0..3].noise added and the generator entry (the commit) changed, every other entry equal |
 | NM13 .. NM15 | after: the model bench as NM1 .. NM3, on commit be735bc (NM14, NM15 with model/README.md edited) | 223.8 / 178.3 / 133.3 CPU-s, 1:37 / 1:17 / 1:01; load 2.7 .. 4.2 | the table below; each run's own parameter file equal to the committed one of its corner but the generator and run entries |
 | NM16 | `signoff sim signoff/ebb_quad.toml logic --out build/sim/NM16` on commit be735bc (the committed parameter files with the noise; model/README.md and docs edited) | 88.1 CPU-s (87.6 + 0.5), 1:27; load 3.0 .. 3.6 | logic_failures 5 of 9 (missed; 0 before, CK19): train_tt, train_ss, train_ff, offsets_3sigma and skew each with thresholds 3 to 4 codes from the model's eye centre (PI within 2, 3 codes at one lane of skew), train_ss and train_ff with one lane's eye search timed out; registers, tx_order, closed_eye, bit_error pass |
+| NM17 | `python3 build/nm17_check.py` (scratch): ser.margin on the committed model/params/tt.json at NM1's trained codes (the 2 mV training, benches/lane_model.py trained_slice), with noise_v=2e-3 and with the counted noise | 49.7 CPU-s (49.2 + 0.5), 0:49; load 3.2 .. 3.3 | noise_v=2e-3: 0.09013691630209464 UI (lane 5, slicer 4: NM1's 0.0901369, the old path kept); counted: 0 (lane 0, slicer 0; 10.508 .. 10.569 mV at the lanes' codes 0, 1, 2): the margin's 0 comes from the noise, not from the codes that the noisier training left |
 | PT1 | `python3 -m pytest -q tests` at the end, beside NM16 | 105.0 CPU-s (97.1 + 7.9), 1:46; load 3.0 .. 3.8 | 846 passed |
 
 Cost of the noise: the .noise and its operating point cost about 0.05 CPU-s a code, 0.2 CPU-s a
