@@ -2816,3 +2816,73 @@ The same work cost 134.3 CPU-minutes in Z11 an hour before: the unchanged mismat
 ngspice 1,520 against 2,167 CPU-s, the flow 379 against 465, the lanes' characterisations 162 ..
 167 against 180 .. 187. A CPU-minute here moves by a third from hour to hour with the host, so
 the budget's margin is read on the slower of the two runs (Z11, 134.3).
+
+## The quiet receive equaliser (2026-12-20)
+ctle v6 (analog/ctle.sp): ctle v4's topology with the current gain 4 (NMOS 1:2, PMOS 1:2; v4 8)
+and Rdeg 1500 ohm on a pair of 96 + 96 fins with 64-fin tails, the main offset sink degenerated
+(Rs_off 450 ohm), the main sink's gate and the reference-side tail's gate behind 2 Mohm RC
+filters (0.8 and 1.6 MHz), a replica of 1/32, the string at half its resistance, and a
+start-up timer (an RC from vdd and inverters) that shorts the filters and runs a copy of the OTA
+five times its size for about 3.7 / 5.1 / 2.6 ns at tt / ss / ff. The cause, ctle v4's noise
+(10.36 / 9.72 / 12.57 mV rms at tt / ss / ff), is in docs/failures.md, "The noise of ctle v4".
+Runs with `/usr/bin/time -v` in the worktree (QN9 in a copy of it, build/wt5); CPU is user +
+system, children included; the machine's load average 1.2 to 3.8 throughout (this section's
+runs and one other helper's).
+
+### Scratch runs (QNS, build/qn, not committed)
+`build/qn/harness.py CAND CORNER MODE OUT` writes the ctle bench's circuit (benches/ctle.sp up to
+its control section: the source, pad, termination, six slicers, thresholds, clocks) with a
+candidate block and its own analyses, under the corner's model card, temperature and parameters
+as signoff writes them, and runs ngspice (one thread, the project's start-up file): `noise`
+(`noise v(slin) Vsrc dec 20 10meg 35g 1`, no KLU, the integrated plot written as an ASCII raw
+file; build/qn/budget.py sums each device's `onoise_total_<device>` in quadrature and groups
+them), `ac` (the bench's AC at the pad's 0, 150 and 300 mV, each code's AC at 150 mV, the DC
+sweep at code 1; build/qn/acfig.py measures them with ebbquad/ctle_measure.py as the post script
+does), `op`, `start` (the pad at 150 mV DC, the clocks held low, `tran 10p 12n 0 10p uic`: every
+node at 0 V and every source at its value from t = 0, as the lane's transient operating point)
+and `ramp` (the same with both supplies ramped over 200 ps); build/qn/st.py reads slin against
+the operating point's slin (its end). Candidates are edits of ctle v4 by build/qn/mk.py, each a
+tag (QNS-c1 .. QNS-final6). On ctle v4 the harness gave the bench's figures again to the digits
+printed (noise 10.33 mV against 10.36 over a sweep ending at 35 GHz; DC gain, peaking, levels,
+codes, spread, bandwidths, RLM and power as QN1), and v4's start-up 0.90 / 2.71 mV from its end
+at 4 ns at tt / ss (within 3 mV from 2.87 / 3.88 ns), as its header states. Each harness run
+took 2 s (noise), 8 .. 15 s (ac), 10 .. 25 s (start) of CPU.
+| tag | what changed (from v4 unless said) | figures (tt unless said) |
+|---|---|---|
+| QNS-v4 | ctle v4, noise-only | 10.33 mV rms; the 1/16 replica 79 % of the power (Nmn_off_r 29.1 %, Nmp_t2_r 21.6, Nmn_dio_r 12.6, Rdeg_r 4.4, Nmn_mir_r 3.6, Nmp_pd_r 3.0), the bias 6.8 %, Nmn_off 4.8 %, the mirrors 4.2, the tails 2.8, the pair 1.8: the review's list to its digits |
+| QNS-c1 | RC filters (1 Mohm with 200 / 200 / 100 fF) on the main sink's gate, both main tails' gate and Nmn_ks's gate | 3.91 mV: the replica 0.02 %, the bias 0 %; left Nmn_off 2.27 mV, Nmp_t2 1.62, Nmn_dio 1.50, Nmp_ref 1.04, Nmn_mir 0.92, Nmp_pd 0.84: the main path alone 3.9 mV (the lead's 4.9 mV counted the bias with it) |
+| QNS-c2 | c1 with NMOS 1:2 (Nmn_dio 32 fins), Rdeg 1400, Cdeg x 2.21 | 2.59 mV; DC gain 0.91 dB, peaking 5.24 dB (the shelf lower: the pair's 1/gm against a smaller Rdeg) |
+| QNS-c3 | c2 with Rs_off 1500 ohm and 370 ohm on Nmp_t2's source | 2.34 mV at tt, 2.35 ss, 2.35 ff; peaking 4.72 / 4.38 / 4.28 dB, the bottom level 9.0 GHz at ss |
+| QNS-c4 | c3, pair 128 fins, Cdeg x 2.8 | 2.33 mV; the bottom level 2.63 dB, 9.4 GHz, spread 3.08 dB |
+| QNS-c8 | 56-fin tails, pair 128, Rdeg 1700, Rs_off 900 on 64 fins | 2.41 mV; slin at 150 mV 244.7 mV: the replica's tails rounded to 3 fins for 3.5 (s2 - d2 0.10 V with 128 fins) |
+| QNS-c15 | 64-fin tails (Rbeta 6600), pair 128, Rdeg 1500, Cdeg x 2.6 | 2.63 mV; DC 1.66 dB, peaking 7.10 dB, codes 7.55 / 7.10 / 6.81 / 6.45 |
+| QNS-d1, d4 | pair 96, Rdeg 1500, Cdeg 62 fF and shares x 3.6; d1 with 200 ohm on Nmp_t2's source | d1 2.48 mV, bottom level 11.4 GHz, DC 1.25 dB; d4 2.62 mV, 12.6 GHz, DC 1.35 dB, 1027 uA, 719 uW |
+| QNS-d5 | d4 with the replica at 1/32 | 998 uA, 699 uW; at ss rep 220.4 mV against vt 206.2 (vbn 0.33 V: the OTA's output device near triode), the top level -2.51 dB; ff 955 uW |
+| QNS-d7 | d5 with Nmn_off 128 fins, Rs_off 600 | the bottom level 11.4 GHz against 12.6; ss rep - vt 5.8 mV |
+| QNS-e2 | the bias unfiltered on both tails | 3.90 mV: the bias 2.90 mV (Nmn_bm 1.62, Nmn_bd 1.46, Nmp_bref 1.44, Rbeta 0.90, Nmn_su 0.76) |
+| QNS-e1 .. h1, i1, j1 | first start-up timers: switches across the filters, an OTA tail boost, Nmn_su 8 fins, the string's decoupling halved (j1) | e1 .. h1 misread: the harness's source still stepped the pad to 200 mV at 0.1 ns (fixed from QNS-g1 on; their figures are not used); i1: within 3 mV only from 4.55 ns at ss, the bias (vbp) loaded through the switch by Cf_bp settling to 5 ns; j1: vref settled by 3 ns at ss (v4's string: 4.6 mV short at 4 ns) |
+| QNS-k1, k3 | the nb filter removed (k1) or kept (k3) | 2.68 / 2.64 mV |
+| QNS-l3 | a larger OTA tail while the timer runs | the loop's end moved by the boosted OTA's own offset: slin 8 mV from its end at ss after the timer |
+| QNS-m3, m5 | switches of 2 (m3) and 4 fins (m5) with half-size dummies, an OTA copy x 3 | m3 +11.5 mV at 4 ns at tt (vbnf 7 mV behind vbn); m5 within 3 mV from 2.94 / 3.93 ns at tt / ss, -3.5 mV left at ff |
+| QNS-n1, n3 | Nmp_t1 on vbp, Nmp_t2 alone on vbpf | DC gain 1.38 dB (s1-type doublet gone); the decoupling of vref / vpc / vt halved: peaking 0.24 dB lower (n1 against n3) |
+| QNS-q1, q2 | both tails on vbpf with 400 / 200 fF | ss -96 / +10 mV at 4 ns |
+| QNS-r1, r2 | Cdec_vref 25 / 50 fF (v4's string) | peaking 6.21 / 6.40 dB, the bottom level 11.9 / 12.3 GHz |
+| QNS-s1, s2, s3 | both tails on vbpf with 50 fF (s1), Cdec_vref 100 fF (s2), Nmp_t1 behind its own 5 kohm / 200 fF (s3) | s1 DC gain 0.88 dB at 10 MHz against the DC levels' 1.4 (Nmp_t1's Miller coupling from s1 into vbpf: a doublet below 1 MHz); s2 +0.11 dB, +0.2 GHz; s3 1.41 dB, peaking 6.22, codes 6.86 / 6.22 / 5.77 / 5.18 |
+| QNS-t1, t3, t4 | Rdeg 1400 / 1500 / 1350 with Cdeg 70 / 68 / 76 fF | t3 DC 1.41, peaking 6.48, codes 7.04 / 6.48 / 6.09 / 5.57, bottom 11.9 GHz; t1 bottom 10.6 GHz, spread 2.01; t4 10.0 GHz, 2.27; t3's own RC on Nmp_t1: +43 mV at 4 ns at ss |
+| QNS-u1, u2, v1, w1 .. w5, x1, x2, y1 .. y4, z1 .. z4 | Nmp_t1 on vbp with 50 / 20 fF, Nmn_off 64 / 96 fins, the timer 150 .. 270 kohm, no copy (w3), no dummies (w5), the copy off early (w4, z2, z4), 1 Mohm / 200 fF on vbn (x1, x2), a long timer (y*) | w5 -8 mV left at ff; x2 +31 mV at 4 ns at ss; y1 (dummies half the switches, long timer): the switches' own step -0.5 mV at tt; y3 (the copy off with the switches) -2.0 mV; w4 (the copy off early) +15 mV at 4 ns at ss; z2 within 3 mV from 5.6 .. 5.8 ns |
+| QNS-A1 .. A4 | the string at half its resistance, Cdec 100 / 50 / 20 fF, Cdec_nb 50 fF, Rs_off 450 | A4: peaking 6.54, bottom 12.4 GHz at tt; ss bottom 10.7 GHz, top -2.35 dB; ff 967 uW; within 3 mV from 5.0 .. 6.0 ns |
+| QNS-B1, C1, C2 | the copy turned off by stbd (after the switches), the PMOS dummy 3 fins, Cf_bp 50 / 75 fF | C1 within 3 mV from 3.44 / 3.95 / 2.64 ns at tt / ss / ff; C2 (75 fF) +7.6 mV left at tt |
+| QNS-C4, D1 .. D4, E1, E2, F1, F2, G1, G2, H1, H2 | the OTA mirror 2 fins (C4: rep - vt 3.6 mV at ss, slin 222.9 mV, top level -2.13 dB), PMOS switch 5 / 6 fins with dummy 3 / 4, the copy x 5, the timer's edge sharpened, the copy's tail gate behind 20 kohm / 10 fF, the timer 160 .. 240 kohm | E1: the copy's turn-off kicked vbp +3 mV and slin -6 mV for 0.15 ns at ss; F1 (160 kohm) +4.3 mV left at tt; G1 (200 kohm) ss beyond 3 mV at 5.05 .. 5.25 ns; G2 (240 kohm) to 6.4 ns |
+| QNS-final2 .. final6 | the committed block's netlist: dummies' sources through 1 Mohm (final2), the copy's mirror node clamped (final3), the NMOS dummy 3 fins (final4), the dummies through 100 kohm (final5), Ro_otc (final6 = analog/ctle.sp) | final6: noise 2.78 / 2.69 / 2.88 mV at tt / ss / ff; start (all nodes at 0 V): within 3 mV from 2.88 / 4.00 / 1.80 ns, 2.45 / 2.95 / 2.00 mV from its end at 4 ns; ramp: 3.04 / 4.16 / 1.96 ns, 2.37 / 3.89 / 2.03 mV at 4 ns |
+
+### Bench runs
+| run | command | block | figures | CPU, wall |
+|---|---|---|---|---|
+| QN1 | `signoff sim signoff/ebb_quad.toml ctle --corner tt --out build/sim/QN1` | ctle v4 (commit 938230e) | CE15's tt figures to the digits printed: noise 10.3569 mV, DC gain 1.7359 dB, peaking 6.6039 dB, RLM 0.95915, 668.35 uW, kick 13.541 mV, rise 12.459 ps | 37.3 s, 0:37 (load 1.2) |
+| QN2 | the same at tt, ss, ff, `--out build/sim/QN2_C` | a cut before the start-up's last form (QNS-h1: both tails on vbpf with 400 fF, Nmn_off 128 fins, Nmn_su 8 fins) | noise 2.71 / 2.60 / 2.79 mV; peaking 6.60 / 6.17 / 6.02 dB; DC gain 1.52 / 0.62 / 1.84 dB; ctle_power 1046 uW at ff (failed: Nmn_su's 82 uA) | 37.5 / 42.1 / 37.1 s |
+| QN3 | the same, `QN3_C` | dummies with source and drain on the filtered node | tt, ss measured (noise 2.80 / 2.70 mV; at ss rlm at code 3 0.840 against 0.909 at the other codes, its DC sweep off by 26 mV at pad 50 mV: singular matrices at the dummies' internal nodes); ff voided: "Transient op failed" | 86.7 / 51.3 / 52.5 s |
+| QN4, QN4b | the same (QN4b ff only, with Ro_otc) | the dummies' sources through 1 Mohm (QNS-final2) | tt, ss as QN10 within 0.01 dB; ff voided (the tran's operating point; killed after the first failures in QN4) | 49.6 / 54.6 s; QN4b 109.9 s |
+| QN6 | the same, `QN6_C` | the copy's mirror node clamped, 2-fin NMOS dummy (QNS-final3) | all three measured: noise 2.80 / 2.69 / 2.90 mV | 88.5 / 47.0 / 59.2 s |
+| QN7 | the same, `QN7_C` | the NMOS dummy 3 fins (QNS-final4) | tt, ss measured; ff voided: "Transient op failed" at the ac of code 2 and a level ac | 70.2 / 62.4 / 153.9 s |
+| QN9 | ff in a copy of the worktree (build/wt5), `--out build/sim/QN9_ff` | the dummies' sources through 100 kohm (QNS-final5) | voided as QN7 | 157.7 s |
+| QN10 | `signoff sim signoff/ebb_quad.toml ctle --corner tt` (ss, ff) `--out build/sim/QN10_C` | ctle v6 as committed (QNS-final6) | the header's Results: tt / ss / ff DC gain 1.395 / 0.654 / 1.724 dB, peaking 6.545 / 6.093 / 6.069 dB, levels 42.67, 162.51, 281.38, 391.27 / 59.12, 166.70, 275.52, 370.19 / 37.46, 162.56, 286.34, 403.14 mV, RLM 0.9457 / 0.9131 / 0.9582, 702.3 / 616.7 / 959.2 uW, rise 12.85 / 17.60 / 10.04 ps, kick 13.53 / 11.15 / 16.66 mV, spread 1.689 / 1.585 / 1.236 dB, bottom level 11.92 / 10.25 / 14.93 GHz, codes 7.114 / 6.545 / 6.146 / 5.625, 6.384 / 6.093 / 5.919 / 5.728, 6.998 / 6.069 / 5.424 / 4.591 dB, **noise 2.799 / 2.691 / 2.904 mV**; every ctle row met | 50.7 / 41.9 / 46.2 s, 0:51 / 0:42 / 0:46 (load 1.7 to 2.5, three at once) |
