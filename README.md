@@ -224,7 +224,7 @@ read_slang.
 | wckbuf | `analog/wckbuf.sp` | CML buffers of the 4 GHz I and Q WCK, band-limited for linear mixing |
 | pi | `analog/pi.sp` | CML current-steering interpolator, 2 quadrant bits, 16 thermometer units |
 | ckdrv | `analog/ckdrv.sp` | AC-coupled self-biased inverter chains to rail-to-rail ck and ckb |
-| ctle | `analog/ctle.sp` | receive equaliser (ctle v4), pad to slin (the slicer input): PMOS pair with RC degeneration, a class-A current chain (NMOS 1:4 then PMOS 1:2, a standing sink under the output cascode) into a 700 ohm load, a replica loop on its output common mode, a constant-gm bias; a 2-bit peaking code (pk0, pk1) switches shares of the degeneration capacitance (46, 38, 34, 30 fF), moving the zero up with the code: +1.74 dB DC at tt and 7.43, 6.60, 6.10, 5.51 dB more at 4 GHz at codes 0 .. 3 (reset code 1); its header holds the level table (pad 0, 150, 300 mV) at each corner |
+| ctle | `analog/ctle.sp` | receive equaliser (ctle v6; the lane's and the model's runs named in this README were made on ctle v4), pad to slin (the slicer input): PMOS pair with RC degeneration, a class-A current chain (NMOS 1:2 then PMOS 1:2, a standing sink under the output cascode) into a 700 ohm load, a 1/32 replica loop on its output common mode whose control reaches the main sink through a 2 Mohm RC filter, the reference tail's bias filtered likewise, a start-up timer that shorts the filters for a few ns, a constant-gm bias; a 2-bit peaking code (pk0, pk1) switches shares of the degeneration capacitance (130.4, 99.2, 83.6, 68 fF), moving the zero up with the code: +1.40 dB DC at tt and 7.11, 6.54, 6.15, 5.62 dB more at 4 GHz at codes 0 .. 3 (reset code 1); output noise 2.80 mV rms at tt; its header holds the level table (pad 0, 150, 300 mV) at each corner and the noise budget |
 | tx, rx, lane | `analog/tx.sp`, `analog/rx.sp`, `analog/lane.sp` | the levels above the leaves (not cells) |
 | channel | `channel/channel.sp` | the RLGC ladder of the channel and its neighbour (not IP) |
 | model | `model/` (`model/README.md`) | the bit-by-bit model of 8 lanes and WCK: the driver's DC levels for each symbol and previous symbol at every code, its step into the channel, crosstalk, the PI's 64 measured phases, ladder taps, slicer aperture, noise, offsets and jitter; the statistical symbol error rate over the four-state chain of the previous symbol; margins; parameter files `model/params/CORNER.json` written by `model/characterise/` |

@@ -1009,8 +1009,12 @@ ctle v5). Scratch decks and scripts under build/cv/ (not committed).
   "Transient op failed" after gmin and source stepping, each a void run): dummies with source and
   drain on the same node (singular internal nodes), then the off OTA copy's floating nodes. Fix:
   the dummies' sources through 100 kohm, the copy's mirror node clamped by Nmn_otc_z and its
-  common source by Ro_otc (1 Mohm): every analysis converged at tt, ss, ff (QN10) and at the 48
-  skewed runs (QN11). The margin is not known: two neighbouring cuts failed.
+  common source by Ro_otc (1 Mohm): every analysis converged at tt, ss, ff (QN10). **Not fixed**
+  at the skewed points: the sweep of 48 (QN11, stopped unfinished) voided 8 of its first 30
+  runs, all at 0 C (tt at 6 of 8 points, ss at 0.735 V at 2), where ctle v4 converged at all 48
+  (CE13). A scratch copy of one voided deck converged in 34 CPU-s without the timer and the
+  OTA's copy, and ran past 370 CPU-s with them (QNS-dbg3): the start-up aid's nodes make the
+  bench's cold operating points hard; nodesets on them did not help (scratch).
 - **Open:** the noise's 2 mV aim (2.69 .. 2.90 mV: the mirrors 1.87 mV, the sink 1.05, the tails
   1.02, the pair 0.98 at tt); the bottom level's bandwidth and the ss top level's DC gain (-2.10
   dB against v4's -2.01, 0 dB the aim) just short of v4's; the bench's CPU at tt 50.7 s against

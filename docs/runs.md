@@ -2873,6 +2873,7 @@ took 2 s (noise), 8 .. 15 s (ac), 10 .. 25 s (start) of CPU.
 | QNS-A1 .. A4 | the string at half its resistance, Cdec 100 / 50 / 20 fF, Cdec_nb 50 fF, Rs_off 450 | A4: peaking 6.54, bottom 12.4 GHz at tt; ss bottom 10.7 GHz, top -2.35 dB; ff 967 uW; within 3 mV from 5.0 .. 6.0 ns |
 | QNS-B1, C1, C2 | the copy turned off by stbd (after the switches), the PMOS dummy 3 fins, Cf_bp 50 / 75 fF | C1 within 3 mV from 3.44 / 3.95 / 2.64 ns at tt / ss / ff; C2 (75 fF) +7.6 mV left at tt |
 | QNS-C4, D1 .. D4, E1, E2, F1, F2, G1, G2, H1, H2 | the OTA mirror 2 fins (C4: rep - vt 3.6 mV at ss, slin 222.9 mV, top level -2.13 dB), PMOS switch 5 / 6 fins with dummy 3 / 4, the copy x 5, the timer's edge sharpened, the copy's tail gate behind 20 kohm / 10 fF, the timer 160 .. 240 kohm | E1: the copy's turn-off kicked vbp +3 mV and slin -6 mV for 0.15 ns at ss; F1 (160 kohm) +4.3 mV left at tt; G1 (200 kohm) ss beyond 3 mV at 5.05 .. 5.25 ns; G2 (240 kohm) to 6.4 ns |
+| QNS-dbg3 | one voided skewed run's deck (QN11, tt, res_scale 0.8, cap_scale 0.9, 0 C, 0.735 V) run by hand with the block as is, without the timer (its signals tied), without the OTA's copy, without both, and with nodesets on the timer's and the copy's nodes | as is: past 370 CPU-s with 7 of 14 plots (stopped at 400 s); without the timer 80 CPU-s, 13 plots; without the copy 159 CPU-s, 12 plots; without both 34 CPU-s, all 14; nodesets: 2 plots in 300 s |
 | QNS-final2 .. final6 | the committed block's netlist: dummies' sources through 1 Mohm (final2), the copy's mirror node clamped (final3), the NMOS dummy 3 fins (final4), the dummies through 100 kohm (final5), Ro_otc (final6 = analog/ctle.sp) | final6: noise 2.78 / 2.69 / 2.88 mV at tt / ss / ff; start (all nodes at 0 V): within 3 mV from 2.88 / 4.00 / 1.80 ns, 2.45 / 2.95 / 2.00 mV from its end at 4 ns; ramp: 3.04 / 4.16 / 1.96 ns, 2.37 / 3.89 / 2.03 mV at 4 ns |
 
 ### Bench runs
@@ -2886,3 +2887,12 @@ took 2 s (noise), 8 .. 15 s (ac), 10 .. 25 s (start) of CPU.
 | QN7 | the same, `QN7_C` | the NMOS dummy 3 fins (QNS-final4) | tt, ss measured; ff voided: "Transient op failed" at the ac of code 2 and a level ac | 70.2 / 62.4 / 153.9 s |
 | QN9 | ff in a copy of the worktree (build/wt5), `--out build/sim/QN9_ff` | the dummies' sources through 100 kohm (QNS-final5) | voided as QN7 | 157.7 s |
 | QN10 | `signoff sim signoff/ebb_quad.toml ctle --corner tt` (ss, ff) `--out build/sim/QN10_C` | ctle v6 as committed (QNS-final6) | the header's Results: tt / ss / ff DC gain 1.395 / 0.654 / 1.724 dB, peaking 6.545 / 6.093 / 6.069 dB, levels 42.67, 162.51, 281.38, 391.27 / 59.12, 166.70, 275.52, 370.19 / 37.46, 162.56, 286.34, 403.14 mV, RLM 0.9457 / 0.9131 / 0.9582, 702.3 / 616.7 / 959.2 uW, rise 12.85 / 17.60 / 10.04 ps, kick 13.53 / 11.15 / 16.66 mV, spread 1.689 / 1.585 / 1.236 dB, bottom level 11.92 / 10.25 / 14.93 GHz, codes 7.114 / 6.545 / 6.146 / 5.625, 6.384 / 6.093 / 5.919 / 5.728, 6.998 / 6.069 / 5.424 / 4.591 dB, **noise 2.799 / 2.691 / 2.904 mV**; every ctle row met | 50.7 / 41.9 / 46.2 s, 0:51 / 0:42 / 0:46 (load 1.7 to 2.5, three at once) |
+| QN11 | `signoff sim signoff/ebb_quad.toml ctle --corner tt,ss,ff --at res_scale=0.8,1.2 --at cap_scale=0.9,1.1 --at vdd=0.665,0.735 --at temp=0,105 -j 4 --out build/sim/QN11` (CE13's sweep) | ctle v6 | **not finished**: stopped by hand after 26 min 23 s of wall (the deadline); 22 runs measured (tt 10 of 16, ss 12 of 16), 8 voided by "Transient op failed" (tt at 0 C: res_scale 0.8 with 0.735 V at both cap_scales, res_scale 1.2 at all four; ss at 0 C, 0.735 V, cap_scale 0.9, both res_scales), 4 cut off while running (2 at ss, 0 C, 0.735 V, cap_scale 1.1, with failed operating points already; ff's first 2), ff's other 14 not started. Over the 22: largest AC gain over DC at any code or level 8.50 dB at 3.81 GHz (tt, res_scale 1.2, cap_scale 1.1, 105 C, 0.735 V); slin's noise density nowhere above its 200 MHz value (no peak); noise 2.29 .. 3.08 mV (3.08 / 3.01 at tt, res_scale 1.2, 105 C, 0.735 V); peaking codes 0 / 1 / 2 / 3 4.91 .. 8.49 / 4.39 .. 7.95 / 4.04 .. 7.59 / 3.61 .. 7.12 dB; DC gain -0.64 .. +1.07 dB (below -0.5 at ss, res_scale 0.8, 105 C, 0.665 V); the levels' DC gain down to -4.01 dB (top) and -1.69 (bottom); RLM 0.873 .. 0.965; power 480 .. 1162 uW (above 1000 at res_scale 0.8, 105 C, 0.735 V at tt and ss); level spread 0.58 .. 1.97 dB; kick 10.2 .. 14.3 mV; the bottom level's bandwidth 10.2 .. 16.5 GHz; slin at 150 mV 216.8 .. 241.7 mV | 5,332 s of ngspice analysis time over the 30 runs that ended (the voided ones 5 to 10 min each), 4 at once, load about 4 |
+| QN12 | `patch -p1 --dry-run < tests/faults/fault_circuit.patch` on the worktree (the patch's context made again for ctle v6: Cdeg 6.8 fF for 68 fF), then the patch applied in a copy of the worktree (build/wt12) and `signoff sim signoff/ebb_quad.toml ctle --corner tt --out build/sim/QN12_fault_tt` there | the fault's block | the patch applies; ctle_peaking missed: 2.88 dB at tt (3 .. 8), so fault_circuit is caught (the scratch AC of the same block: 2.62 dB at ss, 2.28 at ff); the new row ctle_noise met, 2.76 mV | 73.1 s, 1:13 |
+
+Not met, with the runs above (docs/failures.md, "The noise of ctle v4"): the noise's 2 mV aim
+(2.80 / 2.69 / 2.90 mV at tt / ss / ff; the 3 mV bound met, and added to signoff/ebb_quad.toml as
+ctle_noise); the bottom level's bandwidth 4 .. 6 % below ctle v4's and the top level's DC gain
+at ss -2.10 dB against -2.01; the sweep of the 48 skewed runs, stopped unfinished with 8 voided
+operating points at 0 C (ctle v4: 48 of 48); the bench's CPU up by about a third at tt. Not
+run: the model bench and the lane on ctle v6 (the model's parameter files are ctle v4's).
