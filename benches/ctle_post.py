@@ -37,7 +37,8 @@ ac and dc sweep), checks that the transient reached its stop time, and prints (e
     level_bw_ratio    the smallest bandwidth over the largest
     noise_rms_mv      slin's noise from the deck's .noise (every source, the slicers in reset),
                       integrated over 10 MHz .. NOISE_BAND_HZ (the slicers' noise bandwidth)
-    noise_model_mv    the slicer-input noise that the model assumes (model/ser.py NOISE_V), beside it
+    noise_model_mv    the slicers' own input noise (model/rx.py SLICER_NOISE_V), beside it; the model
+                      counts the root sum of squares of it and the equaliser's noise
 
 The figures under the project's rows' names (dc_gain_db, peaking_db, rlm, power_uw, ...) are those
 of the code given by --code (default the reset code, ebbquad/codes.py PEAKING_RESET), read from
@@ -85,7 +86,8 @@ NOISE = "ctle_noise.txt"
 NOISE_LO_HZ = 10e6            # the noise sweep's start
 NOISE_BAND_HZ = 35e9          # the slicers' noise bandwidth: 1/(2 x 14.1 ps), the aperture of the
                               # slicers at tt in the model's parameter file (slicer.aperture_s)
-NOISE_MODEL_V = 2e-3          # V rms: the slicer-input noise that the model assumes (model/ser.py NOISE_V)
+NOISE_MODEL_V = 2e-3          # V rms: the slicers' own input noise (model/rx.py SLICER_NOISE_V), to which
+                              # the model adds the equaliser's in quadrature
 
 
 def tran_stop(deck_text):

@@ -341,3 +341,10 @@ def test_driver_word_sets_only_the_changed_lanes_and_counts_post_errors():
     assert model.calls[1][-1] == changed[6]["peaking"]
     assert drv.post_errors.tolist() == [0, 0, 0, 0, 0, 1, 0, 0]
     assert len(dut.rx_q_i.driven) == 3 and drv.word == 3
+
+
+def test_the_training_runs_on_the_slicers_own_noise():
+    """The training's model carries the slicers' 2 mV rms alone (bench.TRAIN_NOISE_V, see its
+    comment), the model's SLICER_NOISE_V; the margins count the equaliser's noise on top."""
+    from model import rx
+    assert bench.TRAIN_NOISE_V == rx.SLICER_NOISE_V == 2e-3

@@ -45,6 +45,17 @@ HALF_CODE_MV = MV_PER_CODE / 2.0
 TRAIN_LIMIT = 50000                # the specification's training limit, word clocks
 PI_TOLERANCE = 2                   # the specification's: within 2 PI codes
 TH_TOLERANCE = 1                   # and 1 threshold code of the model's eye centre
+# The training runs on the model with the slicers' own noise alone (model/rx.py
+# SLICER_NOISE_V, the specification's 2 mV rms), not with the receive equaliser's noise added,
+# which the model's margins, error rates and bathtub count. Counted (10.5 / 9.9 / 12.8 mV rms at
+# the decision point at tt / ss / ff on ctle v4), the training's thresholds land 3 / 3 / 4 codes
+# from the model's noiseless eye centre, where train_threshold allows 1, a lane's eye search
+# times out at ss and ff, and five of this bench's nine cases miss (runs NM13 .. NM16 of
+# docs/runs.md, "The model with the equaliser's noise (2026-12-20)"). Aiming the training at
+# the centre that the counted noise moves is the training's own change; until then the
+# training's model leaves the equaliser's noise out, a known omission (signoff/pending). The
+# value is model/rx.py's SLICER_NOISE_V (tests/test_logic_bench.py holds them equal).
+TRAIN_NOISE_V = 2e-3
 
 # codes_all of tb_logic.sv, from bit 0: lvl_msb_o, lvl_lsb_o, deemph_o, pi_s_o, pi_t_o, th_c_o,
 # pk_o

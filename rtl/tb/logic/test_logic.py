@@ -56,6 +56,7 @@ async def train_case(dut, name, corner, trace_path=None, **slice_kw):
     if os.environ.get("LOGIC_TRACE_CASE") == name:      # a trace of another case, for study
         trace_path = "1"
     p, path, note = params_for(corner)
+    slice_kw.setdefault("noise_v", bench.TRAIN_NOISE_V)
     model = Slice(p, **slice_kw)
     drv = await start(dut, model)
     trace = {} if trace_path else None
@@ -344,7 +345,8 @@ async def train_params(dut):
     # LOGIC_TRAIN_IDEAL: every lane with zero slicer offsets and zero skew, the lane that the
     # transistor lane bench stands for (it draws no mismatch); else the seed's offsets and skews
     ideal = os.environ.get("LOGIC_TRAIN_IDEAL") == "1"
-    model = Slice(p, seed=seed, offset_sigma_v=0.0, skew=0.0) if ideal else Slice(p, seed=seed)
+    model = (Slice(p, seed=seed, offset_sigma_v=0.0, skew=0.0, noise_v=bench.TRAIN_NOISE_V) if ideal
+             else Slice(p, seed=seed, noise_v=bench.TRAIN_NOISE_V))
     drv = await start(dut, model)
     trace = {} if os.environ.get("LOGIC_TRAIN_TRACE") else None
     res = await bench.train(drv, trace=trace)

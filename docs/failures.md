@@ -1007,6 +1007,8 @@ ctle v5). Scratch decks and scripts under build/cv/ (not committed).
   only counts it.
 
 ## The noise of ctle v4 (docs/runs.md, "The quiet receive equaliser (2026-12-20)")
+- **Not the product.** The fixes below are ctle v6's (branch `quiet`); ctle v6 was not kept
+  ("ctle v6 in the lane", below): `analog/ctle.sp` is ctle v4, whose noise stands.
 - **The replica's noise reached the output through the common-mode loop.** ctle v4 integrated
   10.36 / 9.72 / 12.57 mV rms at slin over 10 MHz .. 35 GHz at tt / ss / ff against the 3 mV
   (2 mV the aim) that the model's margin needs; 79 % of the power at tt came from the 1/16
@@ -1049,3 +1051,23 @@ ctle v5). Scratch decks and scripts under build/cv/ (not committed).
   dB against v4's -2.01, 0 dB the aim) just short of v4's; the bench's CPU at tt 50.7 s against
   37.3 for v4 (QN10, QN1; the operating points' gmin stepping); the model's parameter files and
   the lane on ctle v6 (not run here).
+
+## ctle v6 in the lane (docs/runs.md, "The quiet equaliser in the lane (2026-12-20)")
+- **The characterisation refused ctle v6's first cut.** Its ctle step ended at 0.979 of the DC
+  sweep's at tt, ss and ff (I0), outside the part's 0.02. Cause: the filtered gates vbnf (2 Mohm,
+  100 fF) and vbpf (2 Mohm, 50 fF) took charge from the drains of Nmn_off and Nmp_t2 through their
+  drain-gate capacitance and held it for microseconds: the gain 1.5 % below DC from 1 to 100 MHz.
+  Larger filter capacitors (1 pF, 500 fF) were not charged within the start-up timer (slin 71 mV
+  off at 12 ns, I0s). Fix: a cascode on the reference tail (gate vt; on vpc the bench's operating
+  point failed at ff, I1): steps 0.980 .. 0.989 (I2c).
+- **ctle v6's eye is smaller than ctle v4's, and the training misses on it.** Cause: the current
+  gain of 4 with Rdeg 1500 ohm gives less shelf at the same DC gain; the model's linear ceiling at
+  tt 66.5 mV, 0.371 UI against 77.3 mV, 0.442 UI (I4b); the lane's width at ss 0 UI (I3), and
+  the training's thresholds 2 codes from the model's centre at tt and ss even at 2 mV (I7), where
+  train_threshold allows 1. Re-tuned with Rdeg 1800 ohm, the width came back and the height went
+  (VA .. VC2). **Not fixed:** ctle v4 stays the product; ctle v6 is kept on branch `ctle6c`, the
+  3 mV noise bound is pending, and the margin with the noise counted is 0 at every corner.
+- **The training on the counted noise.** On ctle v4 (10.5 mV at the decision point) the
+  training's thresholds land 3 to 4 codes off and five logic cases miss (NM13 .. NM16). Not fixed:
+  the training's model runs on the slicers' 2 mV alone (TRAIN_NOISE_V, signoff/pending,
+  train_noise) until the training is aimed at the centre that the noise moves.

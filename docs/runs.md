@@ -3118,7 +3118,48 @@ took 2 s (noise), 8 .. 15 s (ac), 10 .. 25 s (start) of CPU.
 
 Not met, with the runs above (docs/failures.md, "The noise of ctle v4"): the noise's 2 mV aim
 (2.80 / 2.69 / 2.90 mV at tt / ss / ff; the 3 mV bound met, and added to signoff/ebb_quad.toml as
-ctle_noise); the bottom level's bandwidth 4 .. 6 % below ctle v4's and the top level's DC gain
+ctle_noise on branch `quiet`; not in main, where ctle v4 stays: the next section); the bottom level's bandwidth 4 .. 6 % below ctle v4's and the top level's DC gain
 at ss -2.10 dB against -2.01; the sweep of the 48 skewed runs, stopped unfinished with 8 voided
 operating points at 0 C (ctle v4: 48 of 48); the bench's CPU up by about a third at tt. Not
 run: the model bench and the lane on ctle v6 (the model's parameter files are ctle v4's).
+
+## The quiet equaliser in the lane (2026-12-20)
+ctle v6 (the section above, branch `quiet`, commit 2b15683) taken through the model's
+characterisation, the model bench, the logic bench and the lane bench, in a worktree of main at
+commit d139eac with the block's file replaced (`build/` of worktree `integ`; every run a folder
+of its own under `build/sim/`). **Outcome: ctle v6 is not the product.** Its noise meets the 3 mV
+bound, but its eye is smaller than ctle v4's, the model's margin is 0 with its noise counted as
+with v4's, and on it the training's thresholds land 2 codes from the model's centre at tt and ss
+even at 2 mV of noise (train_threshold and the logic bench's training cases, rows met on ctle v4,
+miss). ctle v4 stays in `analog/ctle.sp`; ctle v6's second cut is kept on branch `ctle6c`
+(commit 31f4f9b). Load: two to three runs of this list at once and the sweep I6, about 4 to 9 of
+8 cores.
+
+| run | command | block | figures | CPU, wall |
+|---|---|---|---|---|
+| I0 | `make characterise CORNER=tt` (ss, ff), three at once | ctle v6, first cut (commit e90955e, the netlist of 2b15683) | refused at every corner: "ctle: code 1: the fitted step ends at 0.9790, more than 0.02 from 1" at tt (ss 0.9786 at code 1, ff 0.9793 at code 0). A scratch AC of the characterisation's own deck at tt: 0.5992 at 1 kHz, 0.5902 at 12.6 MHz, 0.5901 at 40 MHz (1.5 % below DC from 1 to 100 MHz); Cf_bn 1 pF lifts 0.4 % of it, Cf_bp 500 fF 0.9 %, both 1.3 % (the couplings into the filtered gates vbnf and vbpf through Nmn_off's and Nmp_t2's drain-gate capacitance, held by 2 Mohm for microseconds) | 3 runs, about 4 min of wall each |
+| I0s | scratch start-up (the bench's circuit from 0 V, the supplies at their values, as the lane's transient operating point) with Cf_bn 1 pF and Cf_bp 500 fF | first cut with the larger filters | slin 153 mV at 12 ns at tt against its 224 mV (the filters not charged while the timer's switches are on; vbnf at 2 mV at 12 ns); rejected | about 60 s each |
+| I1 | `signoff sim signoff/ebb_quad.toml ctle --corner tt` (ss, ff) `--out build/sim/I1_ctle_C` | a cascode on the reference tail, gate vpc | tt, ss measured (tt: DC 1.62 dB, peaking 6.23 dB, RLM 0.944, 690 uW, spread 1.95 dB); ff: every per-code AC after the first voided ("Transient op failed, timestep too small"), 455 s of ngspice analysis, no figures; rejected | tt 75 s |
+| I2 | the same, `--out build/sim/I2_ctle_C` | the cascode's gate on vt (ctle v6, second cut; branch `ctle6c`) | tt / ss / ff: DC gain 1.604 / 0.842 / 1.969 dB, peaking 6.315 / 5.811 / 5.852 dB, levels 38.9, 161.0, 281.8, 393.1 / 53.3, 163.7, 274.2, 369.8 / 32.8, 160.7, 286.8, 405.4 mV, RLM 0.9425 / 0.9063 / 0.9549, 693 / 603 / 945 uW, rise 13.3 / 18.4 / 10.3 ps, kick 13.5 / 11.2 / 16.7 mV, **noise 2.758 / 2.643 / 2.854 mV**, peaking codes 0..3 6.87 / 6.32 / 5.93 / 5.42, 6.10 / 5.81 / 5.64 / 5.45, 6.76 / 5.85 / 5.22 / 4.41 dB, the level spread 1.96 / 1.90 / 1.48 dB, the bottom level's bandwidth 11.0 / 9.4 / 13.6 GHz; every ctle bound met | 75.6 / 54.4 / 61.2 CPU-s |
+| I2c | `make characterise CORNER=C` on I2's block | ctle v6, second cut | accepted at tt, ss, ff: the ctle steps end at 0.9845 .. 0.9881 (tt), 0.9803 .. 0.9848 (ss), 0.9855 .. 0.9885 (ff) of DC over codes 3 .. 0; noise 2.72 .. 2.75 mV at tt over the codes | about 4 min each |
+| I2s | scratch start-up on I2's block, the same harness as QN's | ctle v6, second cut | slin 2.3 / 2.9 / 1.8 mV from its operating point at 4 ns at tt / ss / ff (the first cut 2.45 / 2.95 / 2.00) | about 60 s each |
+| I3 | `signoff sim signoff/ebb_quad.toml lane --corner tt` (ss, ff) `--out build/sim/I3_lane_C`, three at once | ctle v6, second cut; the training on the counted noise | 0 errors of 144 at each corner; subeye_height 72.92 / 57.91 / 78.41 mV; **subeye_width 0.4026 / 0 / 0.4829 UI** (ctle v4, Z11: 0.4527 / 0.2201 / 0.5333); rlm_trained 0.9606 / 0.9625 / 0.9311; energy 0.908 pJ/bit at tt; agree_height 5.71 / 2.40 / 3.42 %, agree_width 12.29 / 7.46 / 9.03 %; trained codes tt 2/3, de-emphasis 0, peaking 1, PI 0; ss 4/4, 0, 1, PI 63; ff 2/3, 0, 1, PI 0; the lane's training threshold_code_error 2 / 2 / 1 | about 10 min of wall each |
+| I4 | `signoff sim signoff/ebb_quad.toml model --corner tt` (ss, ff) `--at wire_wck_scale=1.0 --out build/sim/I4_model_C` | ctle v6, second cut; the training on the counted noise | margin_ui 0 / 0 / 0, margin_linear_ui 0 / 0 / 0; train_word_clocks 46,019 / 46,070 / 46,061; train_pi 1 / 1 / 1; **train_threshold 2 / 2 / 1** (the row allows 1); noise at the decision point 3.41 mV at tt (equaliser 2.76) | about 5 min of wall each |
+| I4a | scratch: `ser.margin` on I4's tt file (build/scr/marg.py, not committed) at I4's trained codes and at each lane's model eye centre (Slice.eye_centre, level 2/3, de-emphasis 0, peaking 1) | ctle v6, second cut | trained codes: 0 counted, 0.0483 UI at 2 mV; eye centres: 0 counted, 0.0105 at 2 mV (lanes 0.011 .. 0.082); ctle v4's tt file (NM13) at its eye centres: 0.0952 UI at 2 mV (lanes 0.095 .. 0.149), 0 at 3.4 mV (lane 0; the other lanes 0.067 .. 0.124); every peaking code and de-emphasis 0 / 1 at the eye centres on I4's file with the counted noise: 0 .. 0.013 UI on the best lane, 0 on the worst | about 40 s a margin |
+| I4b | scratch: `model/report.py` on I4's tt file and on NM13's (ctle v4) | v6 second cut against v4 | linear ceiling 66.5 mV, 0.371 UI against 77.3 mV, 0.442 UI; the lane bench's model eye 59.0 mV, 0.352 UI against 63.7 mV, 0.409 UI: the smaller eye is the block's, not the noise's | 7.4 / 3.4 CPU-s |
+| I5 | `signoff sim signoff/ebb_quad.toml logic --corner tt --out build/sim/I5_logic` on I2c's parameter files | ctle v6, second cut; the training on the counted noise | logic_failures 4 of 9: train_tt, train_ss, offsets_3sigma, skew (thresholds 2 codes from the model's centre; train_ss lane 2 slicer 2 at 9 against 16) | about 3 min |
+| I7 | the same, `--out build/sim/I7_logic`, the training on the slicers' 2 mV alone (rtl/tb/logic/bench.py TRAIN_NOISE_V) | ctle v6, second cut | logic_failures 2 of 9: train_tt and train_ss, threshold error 2 codes; offsets_3sigma, skew, train_ff pass (1 code) | about 3 min |
+| VA, VB, VC | `signoff sim benches/characterise.toml characterise --corner tt --out build/sim/ch_tt` in three detached worktrees of main with I2's block and: VA Rdeg 1800 ohm (Rdeg_r 57.6 kohm); VB every degeneration capacitor x 0.8; VC both; then the model's linear ceiling (eye.linear_ceiling, level 2/3) at each peaking code | ctle v6, second cut, re-tuned | smallest sub-eye h / w at codes 0 / 1 / 2 / 3: I2 63.8 / 0.330, 66.5 / 0.371, 69.6 / 0.382, 68.4 / 0.388; VA 47.0 / 0.205, 56.1 / 0.328, 58.0 / 0.374, 60.3 / 0.442; VB 65.6 / 0.357, 70.7 / 0.375, 65.7 / 0.364, 55.0 / 0.373; VC 54.8 / 0.304, 59.8 / 0.387, 62.6 / 0.426, 60.5 / 0.422 mV / UI (ctle v4 69.0 / 0.409, 77.3 / 0.442, 79.1 / 0.445, 71.1 / 0.422): a larger Rdeg buys the width back and loses the height | about 4 min each, three at once |
+| VC2 | VC's block: the ctle bench at tt, ss, ff, the characterisation at ss and ff, the model's margin at the eye centres | VC | noise 2.74 / 2.63 / 2.84 mV; DC gain 0.49 / -0.23 / 0.81 dB; peaking 6.81 / 6.45 / 6.11 dB; RLM 0.954 / 0.923 / 0.963; the bottom level's bandwidth 14.2 / 11.1 / 18.2 GHz; the top level's DC gain at ss -2.44 dB; steps 0.9806 .. 0.9890; linear ceilings ss 49.9 / 0.318 (code 3), ff 62.6 / 0.517 (code 1); the margin at the eye centres with the counted noise 0 at tt (codes 1, 2), ss (code 3), ff (code 1); at 2 mV 0.054 at tt (code 1), 0 at ss and ff | about 1 min a ctle run, 4 min a characterisation |
+| I6 | `signoff sim signoff/ebb_quad.toml ctle --corner tt,ss,ff --at res_scale=0.8,1.2 --at cap_scale=0.9,1.1 --at vdd=0.665,0.735 --at temp=0,105 -j 3 --out build/sim/I6_sweep` (CE13's sweep) | ctle v6, second cut | **not finished**: stopped after 10 minutes of wall once ctle v6 was set aside, 23 of 48 runs started: the 10 at 105 C that ended measured (tt's 8, ss at res_scale 0.8 with both supplies and at res_scale 1.2, 0.665 V, 0 C: 3), every run at 0 C with failed operating points (tt's 8, ss's 3) and no figures, ff not started; over the 11 measured: noise 2.27 .. 3.09 mV (above 3 at tt, res_scale 1.2, 105 C, 0.735 V: 3.09 and 3.02), peaking at the reset code 4.09 .. 7.65 dB, DC gain -0.53 .. +1.37 dB (below -0.5 at ss, res_scale 0.8, 105 C, 0.665 V), power 475 .. 1127 uW (above 1000 at res_scale 0.8, 105 C, 0.735 V) | 3 at once, about 10 min |
+
+What holds the margin with the noise counted: a 1e-12 decision needs its sample about 7.0 sigma
+from the threshold, 24 mV at ctle v6's 3.4 mV rms at the decision point (74 mV at ctle v4's 10.5
+mV), while the model's smallest sub-eyes at the slicer input are 59 mV high on ctle v6 and 64 mV on
+ctle v4 at tt (the lane bench's own sequence, I4b): half of either is at most a few mV beyond that
+distance, so the 1e-12 contour closes to a sliver in time on the worst lane, with the 1.29 mV of
+offset left after trim and the 2.58 mV threshold step on top. ctle v4's eye with ctle v6's noise
+gives 0.067 .. 0.124 UI on seven of eight lanes and 0 on one (I4a): the quiet block would need ctle
+v4's eye, or more. Every way tried to cut the noise here cut the eye: ctle v6's current gain of 4
+(ctle v4: 8) with Rdeg 1500 ohm gives less shelf at the same DC gain; Rdeg 1800 ohm gives the shelf
+back and loses the height (VA .. VC).

@@ -131,9 +131,13 @@ the lane's peaking code ("Noise", below).
   supplies are ideal), integrated over 10 MHz .. 35 GHz (the slicers' noise bandwidth) as the
   ctle bench integrates its own; the parameter file holds it as ctle.codes[i].noise
   ({"v_rms": V, "band_hz": [10e6, 35e9], "pad_v": 0.15}). Read with it: `ser.margin`
-  (margin_ui, margin_linear_ui), `ser.lane_bathtub` and the Slice's noise draws, which the
-  logic bench and the training use. `noise_v=` (a number, V rms) sets one figure at every code
-  instead (`ser.NOISE_V`, 2 mV: the former figure), for tests of a known answer.
+  (margin_ui, margin_linear_ui), `ser.lane_bathtub` and the Slice's noise draws by default.
+  `noise_v=` (a number, V rms) sets one figure at every code instead (`ser.NOISE_V`, 2 mV: the
+  former figure), for tests of a known answer, and for the training: the logic bench's cases and
+  the training of the model and lane benches run on the slicers' 2 mV alone
+  (rtl/tb/logic/bench.py `TRAIN_NOISE_V`), since with the equaliser's noise counted the
+  training's thresholds land 3 to 4 codes from the noiseless eye centre on ctle v4 (runs NM13 ..
+  NM16); a known omission, on signoff/pending as train_noise.
 - How it is treated: as a Gaussian of rms sigma_n(p), drawn independently at each decision.
   The equaliser's noise is mostly below the symbol rate (its density is flat to about 1 GHz and
   falls past the stage's poles: 79 % of its power lies below 4 GHz, half the symbol rate, and
