@@ -57,39 +57,40 @@ skew (the transistor lane draws no mismatch), at each corner.
 
 | row | figure | limit | corners | tt | ss | ff | source | run |
 |---|---|---|---|---|---|---|---|---|
-| prbs_tt_errors | PRBS7 symbols in error, through pads, channel and the receive equaliser | 0 | tt | **0** | | | schematic | Z11 |
-| prbs_tt_symbols | symbols compared | >= 127 | tt | **144** | | | schematic | Z11 |
-| prbs_errors | symbols in error, on the trained codes | 0 | all | **0** | **0** | **0** | schematic | Z11 |
-| prbs_symbols | symbols compared | >= 127 | all | **144** | **144** | **144** | schematic | Z11 |
-| rlm_0db | RLM at the driver pad, de-emphasis off | >= 0.92 | all | **0.961** | **0.989** | **0.931** | schematic | Z11 |
-| rlm_trained | RLM at the driver pad, trained codes | >= 0.92 | all | **0.961** | **0.988** | **0.931** | schematic | Z11 |
-| rlm_0db_stretch, rlm_trained_stretch | the same, stretch | >= 0.95 | all | met, met | met, met | 0.931 missed, 0.931 missed | schematic | Z11 |
-| subeye_height | smallest sub-eye height at the slicer input (the equaliser's output), noiseless | >= 40 mV | all | **74.3 mV** | **58.2 mV** | **83.5 mV** | schematic | Z11 |
-| subeye_width | smallest sub-eye width at +-15 mV | >= 0.30 UI | all | **0.453 UI** | 0.220 UI | **0.533 UI** | schematic | Z11 |
-| energy | energy a bit, four domains and the serialisers' clock pins | <= 2.2 pJ | tt | **0.906 pJ** | (0.662) | (1.252) | schematic | Z11 |
-| agree_height | model against transistors, smallest sub-eye's height | <= 20 % | all | **11.9 %** | **1.40 %** | **3.69 %** | model and schematic | Z11 |
-| agree_width | the same sub-eye's width at its threshold | <= 20 % | all | **7.31 %** | **5.80 %** | **3.05 %** | model and schematic | Z11 |
-| pi_dnl, pi_monotonic | PI DNL, non-monotonic steps | <= 1 LSB, 0 | all | **0.279, 0** | **0.548, 0** | **0.255, 0** | schematic | Z11 |
-| pi_dnl_wire2x, pi_monotonic_wire2x | the same, WCK wire loads doubled | <= 1 LSB, 0 | all | **0.313, 0** | **0.554, 0** | **0.253, 0** | schematic | Z11 |
-| deemph_max | de-emphasis at code 7, at the driver pad into the reference load | >= 6 dB | all | **9.27 dB** | **8.78 dB** | **9.37 dB** | schematic | Z11 |
-| deemph_off | de-emphasis at code 0, at the driver pad into the reference load | 0 +- 0.5 dB | all | **-0.091 dB** | **-0.098 dB** | **-0.033 dB** | schematic | Z11 |
-| channel_loss | loss at 4 GHz between 50 ohm ports | 8.0 to 8.5 dB | tt | **8.234 dB** | | | channel model | Z11 |
-| channel_pulse | pulse, ngspice against the FFT of the RLGC equations | <= 5 % | tt | **0.0925 %** | | | channel model | Z11 |
-| margin | timing margin at an estimated 1e-12 SER, worst sub-eye | >= 0.10 UI | all | 0.090 UI | 0.027 UI | **0.130 UI** | model | Z11 |
-| margin_linear | the same with linear levels and ideal PI steps (reported) | - | all | 0.048 | 0.0024 | 0 | model | Z11 |
-| train_time | training of 8 lanes, reset to done | <= 50,000 word clocks | all | **46,040** | **45,839** | **45,983** | model | Z11 |
-| train_pi | trained PI code against the model's eye centre, worst lane | <= 2 codes | all | **1** | **1** | **1** | model | Z11 |
-| train_threshold | trained threshold code against the model's eye centre, worst slicer | <= 1 code | all | **1** | **1** | **1** | model | Z11 |
-| offset_before, offset_after | largest slicer offset that the training measured (reported) | - | all | 16.8, 1.29 mV | 25.8, 1.29 mV | 19.4, 1.29 mV | model | Z11 |
-| logic_failures, logic_cases | the logic's cocotb bench on the model | 0, >= 6 | tt | **0, 9** | | | RTL, model | Z11 |
-| reset_unknown, reset_outputs | outputs unknown after reset, outputs checked | 0, >= 16 | tt | **0, 667** | | | RTL | Z11 |
-| offset_sigma, mismatch_pi_dnl, mismatch_samples | mismatch over fixed seeds: slicer offset sigma before trim, the PI's worst \|DNL\|, seeds | <= 11 mV, <= 1 LSB, >= 20 | tt | **5.58 mV, 0.533 LSB, 20** | | | schematic | Z11 |
-| flow_fast_clock, flow_word_clock | the two clocks' periods as the flow timed them | 0.05 .. 0.5 ns, 0.05 .. 1.0 ns | tt | **0.5 ns, 1.0 ns** | | | layout (global route) | Z11 |
-| flow_violations, flow_setup, flow_hold | routing violations, worst setup and hold slack over the kit's slow and fast corners, after the detailed route | 0, >= 0, >= 0 | tt | not run in CI (the detailed route); at the global route setup +10.9 ps (slow), hold +7.9 ps (fast), placement parasitics | | | layout | Z11, F6 |
+| prbs_tt_errors | PRBS7 symbols in error, through pads, channel and the receive equaliser | 0 | tt | **0** | | | schematic | Z13 |
+| prbs_tt_symbols | symbols compared | >= 127 | tt | **144** | | | schematic | Z13 |
+| prbs_errors | symbols in error, on the trained codes | 0 | all | **0** | **0** | **0** | schematic | Z13 |
+| prbs_symbols | symbols compared | >= 127 | all | **144** | **144** | **144** | schematic | Z13 |
+| rlm_0db | RLM at the driver pad, de-emphasis off | >= 0.92 | all | **0.961** | **0.989** | **0.931** | schematic | Z13 |
+| rlm_trained | RLM at the driver pad, trained codes | >= 0.92 | all | **0.961** | **0.988** | **0.931** | schematic | Z13 |
+| rlm_0db_stretch, rlm_trained_stretch | the same, stretch | >= 0.95 | all | met, met | met, met | 0.931 missed, 0.931 missed | schematic | Z13 |
+| subeye_height | smallest sub-eye height at the slicer input (the equaliser's output), noiseless | >= 40 mV | all | **74.3 mV** | **58.2 mV** | **83.5 mV** | schematic | Z13 |
+| subeye_width | smallest sub-eye width at +-15 mV | >= 0.30 UI | all | **0.453 UI** | 0.220 UI | **0.533 UI** | schematic | Z13 |
+| energy | energy a bit, four domains and the serialisers' clock pins | <= 2.2 pJ | tt | **0.906 pJ** | (0.662) | (1.252) | schematic | Z13 |
+| agree_height | model against transistors, smallest sub-eye's height | <= 20 % | all | **11.9 %** | **1.40 %** | **3.69 %** | model and schematic | Z13 |
+| agree_width | the same sub-eye's width at its threshold | <= 20 % | all | **7.31 %** | **5.80 %** | **3.05 %** | model and schematic | Z13 |
+| pi_dnl, pi_monotonic | PI DNL, non-monotonic steps | <= 1 LSB, 0 | all | **0.279, 0** | **0.548, 0** | **0.255, 0** | schematic | Z13 |
+| pi_dnl_wire2x, pi_monotonic_wire2x | the same, WCK wire loads doubled | <= 1 LSB, 0 | all | **0.313, 0** | **0.554, 0** | **0.253, 0** | schematic | Z13 |
+| deemph_max | de-emphasis at code 7, at the driver pad into the reference load | >= 6 dB | all | **9.27 dB** | **8.78 dB** | **9.37 dB** | schematic | Z13 |
+| deemph_off | de-emphasis at code 0, at the driver pad into the reference load | 0 +- 0.5 dB | all | **-0.091 dB** | **-0.098 dB** | **-0.033 dB** | schematic | Z13 |
+| channel_loss | loss at 4 GHz between 50 ohm ports | 8.0 to 8.5 dB | tt | **8.234 dB** | | | channel model | Z13 |
+| channel_pulse | pulse, ngspice against the FFT of the RLGC equations | <= 5 % | tt | **0.0925 %** | | | channel model | Z13 |
+| margin | timing margin at an estimated 1e-12 SER, worst sub-eye, with the front end's noise at the decision point (below) | >= 0.10 UI | all | 0 UI | 0 UI | 0 UI | model | Z13 |
+| (noise at the decision point) | the root sum of squares of the slicers' 2 mV rms and the receive equaliser's own output noise at the lane's peaking code (10 MHz .. 35 GHz, the characterisation's `.noise`) | - | all | 2 and 10.36: 10.55 mV | 2 and 9.72: 9.92 mV | 2 and 12.52: 12.68 mV | model, schematic | Z13 |
+| margin_linear | the same with linear levels and ideal PI steps (reported) | - | all | 0 | 0 | 0 | model | Z13 |
+| train_time | training of 8 lanes, reset to done | <= 50,000 word clocks | all | **46,040** | **45,839** | **45,983** | model | Z13 |
+| train_pi | trained PI code against the model's eye centre, worst lane | <= 2 codes | all | **1** | **1** | **1** | model | Z13 |
+| train_threshold | trained threshold code against the model's eye centre, worst slicer | <= 1 code | all | **1** | **1** | **1** | model | Z13 |
+| offset_before, offset_after | largest slicer offset that the training measured (reported) | - | all | 16.8, 1.29 mV | 25.8, 1.29 mV | 19.4, 1.29 mV | model | Z13 |
+| logic_failures, logic_cases | the logic's cocotb bench on the model | 0, >= 6 | tt | **0, 9** | | | RTL, model | Z13 |
+| reset_unknown, reset_outputs | outputs unknown after reset, outputs checked | 0, >= 16 | tt | **0, 667** | | | RTL | Z13 |
+| offset_sigma, mismatch_pi_dnl, mismatch_samples | mismatch over fixed seeds: slicer offset sigma before trim, the PI's worst \|DNL\|, seeds | <= 11 mV, <= 1 LSB, >= 20 | tt | **5.58 mV, 0.533 LSB, 20** | | | schematic | Z13 |
+| flow_fast_clock, flow_word_clock | the two clocks' periods as the flow timed them | 0.05 .. 0.5 ns, 0.05 .. 1.0 ns | tt | **0.5 ns, 1.0 ns** | | | layout (global route) | Z13 |
+| flow_violations, flow_setup, flow_hold | routing violations, worst setup and hold slack over the kit's slow and fast corners, after the detailed route | 0, >= 0, >= 0 | tt | not run in CI (the detailed route); at the global route setup +10.9 ps (slow), hold +7.9 ps (fast), placement parasitics | | | layout | Z13, F6 |
 
 Bold: the rows met. Every row not met is on `signoff/pending` with its reason and attempts; the
-stretch rows gate nothing. Z11 (`docs/runs.md`, "Cost of CI, fifth cut (2026-12-20)") is the
-`.ci/run` at the end of this work on a clean clone: its `signoff run` ran the `lane` bench (the
+stretch rows gate nothing. Z13 (`docs/runs.md`, "The CI run at the end of the quiet front end's
+change (Z13)") is the `.ci/run` at the end of this work on a clean clone: its `signoff run` ran the `lane` bench (the
 characterisation, the model, the training, then the transistor lane in one ngspice run over its
 frame), the `model` bench at wire_wck_scale 1 and 2, the `mismatch`, `flow` (through the
 global route), `pi`, `driver`, `ctle`, `channel`, `logic` and `reset` benches, and the four
@@ -97,23 +98,18 @@ faults. The trained codes of the transistor lanes (lane 0 of a training with zer
 skews): level 2/3, de-emphasis 0, peaking 1, PI 63 at tt; level 2/4, de-emphasis 0, peaking 0,
 PI 29 at ss; level 2/3, de-emphasis 0, peaking 0, PI 63 at ff.
 
-Z11 (commit 06185ef, 2026-12-20) exited 0 with SIGNOFF OPEN: 35 of 40 spec items passed (the
-specification's 35 rows but subeye_width at ss, margin at tt and ss and the three rows of the
-routed layout, and the equaliser's 5 own bounds), every miss on `signoff/pending`, faults 4 of 4
-caught in 172 s, 816 tests passed, in **22 min 4 s of wall on 8 cores** and **8,057.6 CPU-s
-(134.3 CPU-minutes)**: within the budget of 150 CPU-minutes and 25 minutes of wall (Z9: 199.5
-and 34 min 28 s; Z12, the last run, an hour later on the same code but comments: the same figures, 102.8
-CPU-minutes and 17 min 49 s, the host faster again). The cuts: the transistor lane in one ngspice run over its frame instead of two
-segments side by side (28 % fewer iterations; the smallest sub-eye moved by what the split got
-wrong, +1.1 mV at tt and ff), the model's level-following error-rate chain in blocks (its
-margins 38 % cheaper, equal to the bit), pytest on one BLAS thread, a shorter step transient in
-the characterisation's equaliser part. About 20 to 25 CPU-minutes of the drop are those cuts;
-the rest is the host, faster than Z9's by a fifth (the unchanged mismatch bench 36 CPU-minutes
-against 46), so on a host as slow as Z9's the same run would come to about 165 to 175 (an
-estimate). What costs it is the specification's own benches: the 20-seed mismatch bench (36
-CPU-minutes), three transistor lanes (34), nine characterisations (about 28), six PI runs (at
-most 16) and the flow (8) (docs/runs.md, each bench's CPU in Z11). A 2-core machine would need
-about 70 minutes for it.
+Z13 (commit afc3dff, 2026-12-20) exited 0 with SIGNOFF OPEN: 35 of 40 spec items passed (the
+specification's 35 rows but subeye_width at ss, margin at tt, ss and ff and the three rows of
+the routed layout, and the equaliser's 5 own bounds), every miss on `signoff/pending`, faults 4
+of 4 caught in 156 s, 854 tests passed, in **16 min 28 s of wall on 8 cores** and **5,654.3
+CPU-s (94.2 CPU-minutes)**: within the budget of 150 CPU-minutes and 25 minutes of wall. The
+host's speed moves that count by about a third from run to run: the same code cost 134.3
+CPU-minutes in Z11 and 102.8 in Z12 (docs/runs.md, "Cost of CI, fifth cut (2026-12-20)"), and
+the unchanged mismatch bench 1,504 CPU-s in Z13 against 2,167 in Z11; on a host as slow as Z9's
+the run would come to about 165 to 175 (an estimate). What costs it is the specification's own
+benches: the 20-seed mismatch bench (25 CPU-minutes in Z13), three transistor lanes (25), nine
+characterisations (about 20), six PI runs (at most 12) and the flow (6) (docs/runs.md, each
+bench's CPU in Z13). A 2-core machine would need about 50 to 70 minutes for it.
 
 The receive equaliser is ctle v4 (`analog/ctle.sp`): a class-A current chain so that no pad
 level starves it, and a peaking code that switches shares of the degeneration capacitance (46,
@@ -138,8 +134,21 @@ fifth version of the equaliser with an active pull-down at its output (ctle v5, 
 docs/runs.md, not the product) reached 0.320 UI at ss on its own trained codes, but its bottom
 level compressed at ff, the training there took level 3/3 and the driver's RLM fell to 0.917
 against 0.92; the cuts that gave ff its RLM back lost ss. So ctle v4 stays, and what is left is
-the training's level trim at ff and threshold placement at ss, or more eye at ss. The margin is met at ff (0.130 UI) and not at tt
-(0.090) or ss (0.027). The de-emphasis rows are read into the reference load, as the field
+the training's level trim at ff and threshold placement at ss, or more eye at ss.
+
+The margin is read with the whole front end's noise at the decision point: the root sum of
+squares of the slicers' 2 mV rms (the specification's figure) and the receive equaliser's own
+output noise at the lane's peaking code, which the characterisation measures by a `.noise` of
+each code's deck over 10 MHz .. 35 GHz: 10.36 / 9.72 / 12.52 mV on ctle v4 at the margin lane's
+codes at tt / ss / ff, 10.55 / 9.92 / 12.68 mV in all (model/README.md, "Noise"). With it the
+margin is 0 at every corner (at 2 mV alone it read 0.090 / 0.027 / 0.130 UI, Z11): a 1e-12
+decision needs its sample about 7 sigma, 74 mV, from the threshold, where the sub-eyes are 58
+to 84 mV high. A quiet equaliser, ctle v6 (2.8 mV: its replica's and bias's noise filtered off
+the main path, half the current gain; branches `quiet` and `ctle6c`), met its own 3 mV bound but
+had a smaller eye: the margin stayed 0, the lane's width at ss fell to 0 and the training's
+thresholds missed by 2 codes, so ctle v4 stays (docs/runs.md, "The quiet equaliser in the lane
+(2026-12-20)"). The training's model runs on the slicers' 2 mV alone until the training is
+aimed at the centre that the noise moves (`signoff/pending`, train_noise). The de-emphasis rows are read into the reference load, as the field
 defines a transmitter's de-emphasis (50 ohm to VSS with the pad's 200 fF, the back-termination
 beside it): -0.091 / -0.098 / -0.033 dB at code 0; the same codes into the channel are printed
 beside them (deemph_off_channel_db: -0.96 / -1.60 / -0.24 dB, the channel's near end). The lane's
@@ -154,7 +163,7 @@ transistor lane's smallest sub-eye at the slicer input, on the codes that the RT
 wire load; margin is the model's at an estimated 1e-12 (its noise and jitter as in the row).
 This table is of the equaliser before its peaking code (ctle v2, the RTL before it trained the
 code) but for its last row: the lane at 2x was not run again on the design above (`make
-lane-wire2x`); the model's margin at 2x and the PI's DNL come from the final CI runs (Z9, and Z11 with the same figures, on ctle v4).
+lane-wire2x`); the model's margin at 2x and the PI's DNL come from the final CI runs (Z9, and Z11 with the same figures, on ctle v4; the margin read at the slicers' 2 mV alone: with the equaliser's noise counted it is 0 at 1x and 2x at every corner, Z13).
 
 | figure | tt | ss | ff | source | runs (1x; 2x) |
 |---|---|---|---|---|---|
@@ -198,10 +207,10 @@ lane's report of the codes nearest its eye centres (`make choose-codes`), the pl
 sweeps that CI does not run: the driver bench at every de-emphasis code (`make driver-sweep
 CORNER=C`) and the lane bench with the WCK wire loads doubled at tt and ss (`make
 lane-wire2x`), and the logic's layout through the kit's stock OpenROAD flow (`make flow`, the
-flow bench; `make flow-plot` draws its picture). A whole CI run took 134.3 CPU-minutes and 22 min
-4 s of wall on 8 cores (Z11 of docs/runs.md, "Cost of CI, fifth cut (2026-12-20)", with each
-bench's CPU): within the budget of 150 CPU-minutes on this host (199.5 in Z9 on a slower one).
-The faults phase takes 172 s (fault_layout judged on a short own test of the layout's
+flow bench; `make flow-plot` draws its picture). A whole CI run took 94.2 CPU-minutes and 16 min
+28 s of wall on 8 cores (Z13 of docs/runs.md, with each bench's CPU; 134.3 in Z11 on the same
+work on a slower hour of the host, 199.5 in Z9 on a slower host): within the budget of 150
+CPU-minutes. The faults phase takes 156 s (fault_layout judged on a short own test of the layout's
 constraints, `flow/run.py --check-clocks`, not on the flow bench again).
 
 The project needs `signoff`, the machine's sign-off command: it judges every figure against the
@@ -311,13 +320,14 @@ logic bench's corner cases train on the committed parameter files `model/params/
 Every committed plot is remade by `make plots` (`SIGNOFF_RUN=DIR` names a `signoff run` folder
 for the lane and flow runs when `build/sim/lane_C` and `build/flow` don't exist); each PNG's
 footer or the datasheet names its generator and its input. Those committed now are from CI run
-Z11's folders (the eyes and the layout) and from the committed `model/params/tt.json` (the
+Z13's folders (the eyes and the layout) and from the committed `model/params/tt.json` (the
 bathtub and the training trace), made on 2026-12-20.
 - `docs/img/channel_loss.png`: the channel's loss, crosstalk and pulse (`channel/plot_loss.py`).
 - `docs/img/eye_tt.png`, `eye_ss.png`, `eye_ff.png`: the eye at the slicer input (the receive
   equaliser's output) at each corner on its trained codes (`benches/lane.py --plot RUN`).
 - `docs/img/bathtub_tt.png`: the model's bathtub at tt, each slicer of the worst lane against
-  its sampling phase at its trained codes, with the margin at 1e-12 (`model/plot_bathtub.py`).
+  its sampling phase at its trained codes, with the margin at 1e-12 (`model/plot_bathtub.py`);
+  with the equaliser's noise counted its floor lies near 1e-5 and the margin is 0.
 - `docs/img/training_trace.png`: the training on the model at tt, PI codes of the 8 lanes, lane
   0's threshold codes and slicer counts against word clocks (the logic bench's case train_tt
   with `--trace`).

@@ -3163,3 +3163,35 @@ gives 0.067 .. 0.124 UI on seven of eight lanes and 0 on one (I4a): the quiet bl
 v4's eye, or more. Every way tried to cut the noise here cut the eye: ctle v6's current gain of 4
 (ctle v4: 8) with Rdeg 1500 ohm gives less shelf at the same DC gain; Rdeg 1800 ohm gives the shelf
 back and loses the height (VA .. VC).
+
+## The CI run at the end of the quiet front end's change (Z13)
+| run | command | figures |
+|---|---|---|
+| Z13 | `d=$(mktemp -d) && git clone . $d/c && cd $d/c && /usr/bin/time -v bash .ci/run` (with an empty HOME) on commit afc3dff (the model's margins counting the equaliser's noise, the training on the slicers' 2 mV, the landing scan's tools, ctle v4), 2026-12-20 20:45 .. 21:02, the machine otherwise idle | exit 0, SIGNOFF OPEN: spec 35 of 40 items passed in 810 s (the misses: subeye_width at ss, margin at tt, ss and ff, the three rows of the routed layout), every miss on `signoff/pending`; faults 4 of 4 caught in 156 s; 854 tests passed in 126.1 s beside signoff; **wall 16:28, 5,654.3 CPU-s (user 5,560.0 + system 94.3): 94.2 CPU-minutes**, within the budget of 150 CPU-minutes and 25 minutes of wall |
+
+Figures against Z11: every lane figure equal to its printed digits (0 errors of 144; subeye_height
+74.33 / 58.22 / 83.53 mV, subeye_width 0.4527 / 0.2201 / 0.5333 UI, rlm_trained 0.9606 / 0.9884 /
+0.9311, energy 0.9065 pJ/bit, agree_height 11.88 / 1.40 / 3.69 %, agree_width 7.31 / 5.80 / 3.05
+%, landing_pi_open -0.96 / -1.54 / +0.54 codes, landing_threshold 3.93 / 5.50 / 2.97 codes; the
+same trained codes); the training's figures equal (train_word_clocks 46,040 / 45,839 / 45,983,
+train_pi 1, train_threshold 1 at every corner; at wire_wck_scale 2 the training's threshold
+error 1 / 2 / 1, a stretch point's, no row); logic 9 of 9; the ctle bench equal (noise 10.357 /
+9.718 / 12.570 mV). Changed, as this change means: **margin_ui 0 / 0 / 0 UI** (Z11: 0.0901 /
+0.0269 / 0.1297), margin_wire2x 0 / 0 / 0, margin_linear_ui 0 / 0 / 0, read with the noise at the
+decision point of 10.548 / 9.920 / 12.679 mV rms at the margin lane's peaking code (the
+equaliser's 10.357 / 9.717 / 12.520 mV; the slicers' 2 mV).
+
+Each bench's CPU in Z13 (the benches' own counts, as for Z11):
+| bench | runs | CPU a run | in all |
+|---|---|---|---|
+| lane | tt, ss, ff | characterisation 122 .. 133 s, training 18 .. 19 s, the lane's one run 318 .. 383 s | 1,503 s (25.1 min) |
+| model | tt, ss, ff at 1x and 2x | characterisation 110 .. 160 s, training 14 .. 21 s, the margins not counted by the bench | 879 s without the margins |
+| mismatch | tt | 1,504 s (PI 67.0 CPU-s a seed, offsets 8.2) | 25.1 min |
+| flow | once | 386.5 s | 6.4 min |
+| pi | 6 | 113 .. 119 s of analysis time | at most 11.6 min |
+| driver, ctle | 3 each | the driver 62 .. 75 s, the ctle 36 .. 50 s of analysis time | about 5.5 min |
+| faults | 4 | - | 156 s of wall |
+| pytest | 854 tests | one BLAS thread | 126.1 s of wall beside signoff |
+The host ran faster than Z11's (the unchanged mismatch bench 1,504 against 2,167 CPU-s, as
+Z12's 1,520): on Z11's host this run would come to about 130 to 135 CPU-minutes (an estimate).
+The characterisation's new `.noise` at each code adds about 0.2 CPU-s a corner (NM runs).
