@@ -251,6 +251,20 @@
 *   the termination, this block, the slicers in reset) over 10 MHz .. 35 GHz (the slicers' noise
 *   bandwidth 1/(2 x 14.1 ps)): 10.4, 9.7, 12.6 mV rms at tt, ss, ff, beside the 2 mV rms that
 *   the model assumes at the slicer input (noise_model_mv). Not met: docs/failures.md.
+*   Noise budget at tt, device by device (a noise-only copy of the bench's deck, ngspice .noise
+*   over 10 MHz .. 35 GHz, each device's integrated output noise, the terms in quadrature: run
+*   QNS-v4 of docs/runs.md, "The quiet receive equaliser (2026-12-20)"; 10.33 mV in all):
+*   share of the output noise power:
+*   - the 1/16 replica, through the common-mode loop (vbn drives Nmn_off as well as Nmn_off_r):
+*     79 %: Nmn_off_r 29.1, Nmp_t2_r 21.6, Nmn_dio_r 12.6, Rdeg_r 4.4, Nmn_mir_r 3.6, Nmp_pd_r 3.0
+*   - the bias (Nmn_bd, Nmn_bm, Nmp_bref, Rbeta): 6.8 %
+*   - the main path: Nmn_off 4.8 %, the mirrors 4.2 %, the tails 2.8 %, the pair 1.8 %
+*   The model counts it: its noise at each decision is the root sum of squares of the slicers'
+*   2 mV and this noise at the lane's peaking code, as the characterisation measures it
+*   (model/README.md, "Noise"); with it the margin is 0 at every corner. A quieter cut (ctle
+*   v6: the loop's control and the reference tail's bias behind RC filters, half the current
+*   gain; 2.76 / 2.64 / 2.85 mV) had a smaller eye and was not kept (branches quiet and ctle6c;
+*   docs/runs.md, "The quiet equaliser in the lane (2026-12-20)").
 *   The step: the model's characterisation fits it at every code (CE11: the fitted step ends at
 *   1.0043 .. 1.0081 at ss; the part refuses more than 0.02 from 1).
 *   Start-up (scratch: all nodes at 0 V, the supply ramped over 200 ps): slin within 3.0, 1.1,
