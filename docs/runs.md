@@ -3195,3 +3195,9 @@ Each bench's CPU in Z13 (the benches' own counts, as for Z11):
 The host ran faster than Z11's (the unchanged mismatch bench 1,504 against 2,167 CPU-s, as
 Z12's 1,520): on Z11's host this run would come to about 130 to 135 CPU-minutes (an estimate).
 The characterisation's new `.noise` at each code adds about 0.2 CPU-s a corner (NM runs).
+
+### The CI run at the very end (Z14)
+| run | command | figures |
+|---|---|---|
+| Z14 | `d=$(mktemp -d) && git clone . $d/c && cd $d/c && /usr/bin/time -v bash .ci/run` (with an empty HOME) on commit 4597acf (Z13's code with ctle v4's header holding its noise budget and the circuit fault's patch at the block's new line numbers), 2026-12-20 21:09 .. 21:27, the machine otherwise idle | exit 0, SIGNOFF OPEN: spec 35 of 40 items passed in 905 s (Z13's misses); faults 4 of 4 caught in 154 s; 854 tests passed in 157.8 s beside signoff; every figure of `values.csv` equal to Z13's; **wall 18:07, 6,419.6 CPU-s (user 6,320.1 + system 99.4): 107.0 CPU-minutes** (the mismatch bench 1,776 CPU-s against Z13's 1,504, the flow 427 against 387: the host slower than at Z13), within the budget |
+The only commit after Z14 is its record here and the README's naming of it.
