@@ -1608,7 +1608,7 @@ release of this design is refused until then, or until the rows are met.
 ### The CI run at the end (Z8)
 | run | command | figures |
 |---|---|---|
-| Z8 | `d=$(mktemp -d) && git clone . $d/c && cd $d/c && /usr/bin/time -v bash .ci/run` on commit 7796e8a (Z7's code but the review's two refactors: one timing script for the flow's layouts, the trained Slice built once; 2026-12-20, the machine otherwise idle) | exit 0, SIGNOFF OPEN: spec 30 of 39 items in 1,760 s, faults 4 of 4 in 597 s, 676 tests passed in 169 s; every figure of values.csv equal to Z7's; **wall 40:03, 12,581.7 CPU-s (user 12,442.2 + system 139.5): 209.7 CPU-minutes**, against the budget of 150. The same work cost 11 % more than in Z7 on the host that time (the tt lane's characterisation 266 against 193 CPU-s, its segments 946 against 874, the mismatch bench 3,395 against 3,057, the flow 664 against 637) |
+| Z8 | `d=$(mktemp -d) && git clone . $d/c && cd $d/c && /usr/bin/time -v bash .ci/run` on commit 7796e8a (Z7's code but two refactors: one timing script for the flow's layouts, the trained Slice built once; 2026-12-20, the machine otherwise idle) | exit 0, SIGNOFF OPEN: spec 30 of 39 items in 1,760 s, faults 4 of 4 in 597 s, 676 tests passed in 169 s; every figure of values.csv equal to Z7's; **wall 40:03, 12,581.7 CPU-s (user 12,442.2 + system 139.5): 209.7 CPU-minutes**, against the budget of 150. The same work cost 11 % more than in Z7 on the host that time (the tt lane's characterisation 266 against 193 CPU-s, its segments 946 against 874, the mismatch bench 3,395 against 3,057, the flow 664 against 637) |
 Not met: the CPU budget of 150 CPU-minutes (so that a 2-core machine passes too): Z7 and Z8
 took 188.7 and 209.7, and on 2 cores that is 95 to 105 minutes at the least, near CI's limit of
 120. The mismatch bench (51 .. 57 CPU-minutes) and the flow bench with its fault (21 .. 22) are
@@ -2833,7 +2833,7 @@ codes span both readings at PI 29 (the landing's -3.2 / -1.5 codes, the report's
 user + system of `/usr/bin/time -v` around `signoff sim` (children included).
 | run | command | CPU, wall, load |
 |---|---|---|
-| LP1, LP2, LP3 | `make lane-pi-scan PI_SCAN_FROM=build/sim/Z12_lane_ss PI_SCAN_JOBS=3`: PI 27, 29, 31, side by side (one ngspice thread each; no characterisation), run folders build/sim/lane_pi_scan_ss/piNN | 361.0 / 357.7 / 365.5 CPU-s (cpu_lane_run_s 356.4 / 353.5 / 360.5), 6:07 / 6:04 / 6:11; load 2.7 .. 6.5 (another helper's model bench beside them) |
+| LP1, LP2, LP3 | `make lane-pi-scan PI_SCAN_FROM=build/sim/Z12_lane_ss PI_SCAN_JOBS=3`: PI 27, 29, 31, side by side (one ngspice thread each; no characterisation), run folders build/sim/lane_pi_scan_ss/piNN | 361.0 / 357.7 / 365.5 CPU-s (cpu_lane_run_s 356.4 / 353.5 / 360.5), 6:07 / 6:04 / 6:11; load 2.7 .. 6.5 (a model bench run of another worktree beside them) |
 | LP4 | `python3 tools/lane_pi_scan.py --from build/sim/Z12_lane_ss --corner ss --steps -4 --out build/sim/lane_pi_scan_ss_pi25`: PI 25, after LP1 .. LP3 had put the open-run centre at PI 27 | 366.6 CPU-s (cpu_lane_run_s 361.5), 6:08; load 2.5 .. 4.7 |
 | LP5 | `benches/lane.py --reuse --codes build/sim/z12_codes.toml --params model/params/ss.json` on a copy of Z12's ss folder (Z12's trained codes; analysis only) | a few CPU-s |
 
@@ -3038,7 +3038,7 @@ as the model bench's train_threshold does. Its judge and its cases are the logic
 answers; whether they should be read at the slicers' 2 mV (noise_v=2e-3 in rtl/tb/logic's
 Slice) is left open here: no run of that was made, and rtl/tb/ was not changed.
 
-What the runs do not show: the figures of a quieter equaliser (another helper's redesign); the
+What the runs do not show: the figures of a quieter equaliser (a redesign made in another worktree at the same time: the next sections); the
 lane bench (not run: its training sees the counted noise too); the model bench at
 wire_wck_scale 2.0 (not run); correlation of the noise from symbol to symbol (not modelled:
 model/README.md, "Noise").
@@ -3053,7 +3053,7 @@ five times its size for about 3.7 / 5.1 / 2.6 ns at tt / ss / ff. The cause, ctl
 (10.36 / 9.72 / 12.57 mV rms at tt / ss / ff), is in docs/failures.md, "The noise of ctle v4".
 Runs with `/usr/bin/time -v` in the worktree (QN9 in a copy of it, build/wt5); CPU is user +
 system, children included; the machine's load average 1.2 to 3.8 throughout (this section's
-runs and one other helper's).
+runs and those of another worktree).
 
 ### Scratch runs (QNS, build/qn, not committed)
 `build/qn/harness.py CAND CORNER MODE OUT` writes the ctle bench's circuit (benches/ctle.sp up to
@@ -3075,8 +3075,8 @@ at 4 ns at tt / ss (within 3 mV from 2.87 / 3.88 ns), as its header states. Each
 took 2 s (noise), 8 .. 15 s (ac), 10 .. 25 s (start) of CPU.
 | tag | what changed (from v4 unless said) | figures (tt unless said) |
 |---|---|---|
-| QNS-v4 | ctle v4, noise-only | 10.33 mV rms; the 1/16 replica 79 % of the power (Nmn_off_r 29.1 %, Nmp_t2_r 21.6, Nmn_dio_r 12.6, Rdeg_r 4.4, Nmn_mir_r 3.6, Nmp_pd_r 3.0), the bias 6.8 %, Nmn_off 4.8 %, the mirrors 4.2, the tails 2.8, the pair 1.8: the review's list to its digits |
-| QNS-c1 | RC filters (1 Mohm with 200 / 200 / 100 fF) on the main sink's gate, both main tails' gate and Nmn_ks's gate | 3.91 mV: the replica 0.02 %, the bias 0 %; left Nmn_off 2.27 mV, Nmp_t2 1.62, Nmn_dio 1.50, Nmp_ref 1.04, Nmn_mir 0.92, Nmp_pd 0.84: the main path alone 3.9 mV (the lead's 4.9 mV counted the bias with it) |
+| QNS-v4 | ctle v4, noise-only | 10.33 mV rms; the 1/16 replica 79 % of the power (Nmn_off_r 29.1 %, Nmp_t2_r 21.6, Nmn_dio_r 12.6, Rdeg_r 4.4, Nmn_mir_r 3.6, Nmp_pd_r 3.0), the bias 6.8 %, Nmn_off 4.8 %, the mirrors 4.2, the tails 2.8, the pair 1.8: the earlier device-by-device reading of ctle v4's noise (docs/failures.md, "The margin with the equaliser's noise") to its digits |
+| QNS-c1 | RC filters (1 Mohm with 200 / 200 / 100 fF) on the main sink's gate, both main tails' gate and Nmn_ks's gate | 3.91 mV: the replica 0.02 %, the bias 0 %; left Nmn_off 2.27 mV, Nmp_t2 1.62, Nmn_dio 1.50, Nmp_ref 1.04, Nmn_mir 0.92, Nmp_pd 0.84: the main path alone 3.9 mV (an estimate of 4.9 mV had counted the bias with it) |
 | QNS-c2 | c1 with NMOS 1:2 (Nmn_dio 32 fins), Rdeg 1400, Cdeg x 2.21 | 2.59 mV; DC gain 0.91 dB, peaking 5.24 dB (the shelf lower: the pair's 1/gm against a smaller Rdeg) |
 | QNS-c3 | c2 with Rs_off 1500 ohm and 370 ohm on Nmp_t2's source | 2.34 mV at tt, 2.35 ss, 2.35 ff; peaking 4.72 / 4.38 / 4.28 dB, the bottom level 9.0 GHz at ss |
 | QNS-c4 | c3, pair 128 fins, Cdeg x 2.8 | 2.33 mV; the bottom level 2.63 dB, 9.4 GHz, spread 3.08 dB |
