@@ -52,7 +52,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
 import lane_landing  # noqa: E402
-from lane_analysis import rising_edges, Q_SAMPLE, PI_STEP  # noqa: E402
+from lane_analysis import rising_edges, read_taps, Q_SAMPLE  # noqa: E402
 from lane_deck import UI, WCK_PERIOD  # noqa: E402
 from lane_model import trained_codes  # noqa: E402
 from lane_segments import joined_run  # noqa: E402
@@ -201,10 +201,7 @@ def analyse(folder):
         ap = float(json.loads((folder / "params.json").read_text())["slicer"]["aperture_s"])
     rises = [float(r["ck_rise_in_ui_s"]), float(r["ckb_rise_in_ui_s"])]
     th = list(r["thresholds_even_v"]) + list(r["thresholds_odd_v"])
-    taps = None
-    log = folder / "lane_run.log"
-    from lane_analysis import read_taps
-    taps = read_taps(log)
+    taps = read_taps(folder / "lane_run.log")
     widest = np.zeros((2, 3))
     for c in range(2):
         for j in range(3):

@@ -38,6 +38,8 @@ import numpy as np
 
 from cocotb.triggers import Event, FallingEdge
 
+from model.rx import SLICER_NOISE_V
+
 LANES = 8
 SLICERS = 6
 MV_PER_CODE = 80.0 / 31.0          # threshold code step ("Codes": 80/31 mV)
@@ -53,9 +55,8 @@ TH_TOLERANCE = 1                   # and 1 threshold code of the model's eye cen
 # times out at ss and ff, and five of this bench's nine cases miss (runs NM13 .. NM16 of
 # docs/runs.md, "The model with the equaliser's noise (2026-12-20)"). Aiming the training at
 # the centre that the counted noise moves is the training's own change; until then the
-# training's model leaves the equaliser's noise out, a known omission (signoff/pending). The
-# value is model/rx.py's SLICER_NOISE_V (tests/test_logic_bench.py holds them equal).
-TRAIN_NOISE_V = 2e-3
+# training's model leaves the equaliser's noise out, a known omission (signoff/pending).
+TRAIN_NOISE_V = SLICER_NOISE_V
 
 # codes_all of tb_logic.sv, from bit 0: lvl_msb_o, lvl_lsb_o, deemph_o, pi_s_o, pi_t_o, th_c_o,
 # pk_o
