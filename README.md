@@ -110,9 +110,10 @@ the run would come to about 165 to 175 (an estimate). What costs it is the speci
 benches: the 20-seed mismatch bench (25 CPU-minutes in Z13), three transistor lanes (25), nine
 characterisations (about 20), six PI runs (at most 12) and the flow (6) (docs/runs.md, each
 bench's CPU in Z13). A 2-core machine would need about 50 to 70 minutes for it.
-Z14 (commit 4597acf), the last run, on Z13's code with header comments and the circuit fault's
-patch renumbered: every figure equal to Z13's, faults 4 of 4, 854 tests, 107.0 CPU-minutes and
-18 min 7 s of wall.
+Z14 (commit 4597acf) on Z13's code with header comments and the circuit fault's patch
+renumbered, and Z15 (commit ad4d762), the last run, with a constant taken from its source and
+two cleanups: every figure equal to Z13's, faults 4 of 4, 854 tests; 107.0 and 121.6
+CPU-minutes, 18 min 7 s and 19 min 50 s of wall.
 
 The receive equaliser is ctle v4 (`analog/ctle.sp`): a class-A current chain so that no pad
 level starves it, and a peaking code that switches shares of the degeneration capacitance (46,

@@ -3200,4 +3200,12 @@ The characterisation's new `.noise` at each code adds about 0.2 CPU-s a corner (
 | run | command | figures |
 |---|---|---|
 | Z14 | `d=$(mktemp -d) && git clone . $d/c && cd $d/c && /usr/bin/time -v bash .ci/run` (with an empty HOME) on commit 4597acf (Z13's code with ctle v4's header holding its noise budget and the circuit fault's patch at the block's new line numbers), 2026-12-20 21:09 .. 21:27, the machine otherwise idle | exit 0, SIGNOFF OPEN: spec 35 of 40 items passed in 905 s (Z13's misses); faults 4 of 4 caught in 154 s; 854 tests passed in 157.8 s beside signoff; every figure of `values.csv` equal to Z13's; **wall 18:07, 6,419.6 CPU-s (user 6,320.1 + system 99.4): 107.0 CPU-minutes** (the mismatch bench 1,776 CPU-s against Z13's 1,504, the flow 427 against 387: the host slower than at Z13), within the budget |
-The only commit after Z14 is its record here and the README's naming of it.
+After Z14: its record, and two commits: the project's own terms in this file, and the logic
+bench's TRAIN_NOISE_V taken from model/rx.py's SLICER_NOISE_V instead of a copy of its value, with
+an unused import and a dead assignment out of tools/lane_pi_scan.py (no figure moves).
+
+### The CI run at the very end (Z15)
+| run | command | figures |
+|---|---|---|
+| Z15 | `d=$(mktemp -d) && git clone . $d/c && cd $d/c && /usr/bin/time -v bash .ci/run` (with an empty HOME) on commit ad4d762, 2026-12-20 21:34 .. 21:54, the machine otherwise idle | exit 0, SIGNOFF OPEN: spec 35 of 40 items passed in 1,006 s (Z13's misses), faults 4 of 4 caught in 151 s, 854 tests passed in 173.0 s beside signoff; every figure of `values.csv` equal to Z13's; **wall 19:50, 7,295.3 CPU-s (user 7,186.0 + system 109.3): 121.6 CPU-minutes**, within the budget of 150 (the host slower again than at Z13: see the mismatch and flow benches' own counts in its folders) |
+The only commit after Z15 is its record here and the README's naming of it.
