@@ -144,7 +144,11 @@
 // Register map (16-bit registers; reg_addr_i[7] = 0 global, 1 a lane: lane reg_addr_i[6:4],
 // register reg_addr_i[3:0]). rw: read and write; ro: read only (a write is an error).
 //   0x00 CTRL     rw  [0] PRBS on (reset 1); [1] write 1: clear the counts of every lane;
-//                     [2] write 1: every checker hunts again; [15:3] must be 0
+//                     [2] write 1: every checker hunts again; [15:3] must be 0. While the
+//                     training is busy a write with bit 1 or 2 set is refused (the training
+//                     reads the counts and the lock); one with both 0 sets bit 0, which the
+//                     training does not read (it sends PRBS7 while busy) and which holds
+//                     once it has ended
 //   0x01 STATUS   ro  [0] done, [1] busy, [2] error flag, [3] watchdog time-out, [15:8] lane
 //                     locked; a write of 0x0004 clears the error flag (other bits must be 0)
 //   0x02 CYCLES   ro  word clocks of the running or last training, saturating
@@ -157,7 +161,8 @@
 //   +0x2 TH_A     rw  threshold codes of slicers 0, 1, 2 at [4:0], [9:5], [14:10]
 //   +0x3 TH_B     rw  slicers 3, 4, 5, likewise
 //   +0x4 FLAGS    ro  [0] done, [1] locked, [2] lock time-out, [3] trim time-out, [4] eye
-//                     time-out, [5] active (training, not timed out)
+//                     time-out, [5] active: started by the last training and not timed out
+//                     (it stays 1 after a training that ended done; 0 before any training)
 //   +0x5 BITERR   ro  received bits in error while locked, saturating at 0xFFFF
 //   +0x6 SERR01   ro  slicer 0 count [7:0], slicer 1 [15:8], saturating at 63
 //   +0x7 SERR23   ro  slicers 2, 3;  +0x8 SERR45: slicers 4, 5
@@ -168,7 +173,8 @@
 //   +0xC OFFA     ro  bit k: slicer k's offset after trim, (lo + hi) mod 2 of T3, half-codes
 //   +0xD HEIGHT   ro  [5:0] the trim's best smallest sub-eye, codes
 //   Every other address is unmapped. Code writes (LEVEL, PI, TH_A, TH_B) out of range, with
-//   reserved bits set or while busy are refused: they set the error flag and change nothing.
+//   reserved bits set or while busy, and CTRL writes with bit 1 or 2 set while busy, are
+//   refused: they set the error flag and change nothing (CTRL's bit 0 included).
 
 `default_nettype none
 

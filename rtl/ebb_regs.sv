@@ -3,9 +3,20 @@
 // Interface: a request (reg_req_i) of one word clock, a write when reg_we_i is 1, at
 // reg_addr_i with reg_wdata_i. A read's data is on reg_rdata_o from the next word clock on
 // and held until the next read. An access to an unmapped address, a write to a read-only
-// register, a write of a code out of range (or with reserved bits set) and a write of a code
-// while the training is busy set the sticky error flag reg_err_o and change nothing; writing
-// 1 to STATUS bit 2 clears it. The map is in the header of ebb_quad_top.
+// register, a write of a code out of range (or with reserved bits set), a write of a code
+// while the training is busy and a CTRL write that would clear the counts or resync the
+// checkers (bit 1 or 2 set) while the training is busy set the sticky error flag reg_err_o
+// and change nothing (a refused CTRL write leaves the PRBS bit as it was too); writing 1 to
+// STATUS bit 2 clears it. The map is in the header of ebb_quad_top.
+//
+// While the training is busy a CTRL write with bits 1 and 2 at 0 is taken: it sets the PRBS
+// bit alone, which the training does not read (the lanes send PRBS7 whenever the training is
+// busy, ebb_quad_top: prbs_sel = prbs_en | busy), so it sets what the lanes send once the
+// training has ended. The clear (bit 1) and the resync (bit 2) are refused then: the training
+// takes its decisions from the slicer counts and the checkers' lock, and a clear in a counting
+// window would zero counts that it reads as open slicers, a resync would drop the lock that a
+// probe waits for. The STATUS write that clears the error flag is taken while busy too (the
+// training does not read the flag).
 
 `default_nettype none
 
@@ -124,10 +135,11 @@ module ebb_regs
     rval     = '0;
     if (!is_lane) begin
       unique case (greg)
-        // CTRL: [0] PRBS on, [1] clear counts (pulse), [2] resync checkers (pulse)
+        // CTRL: [0] PRBS on, [1] clear counts (pulse), [2] resync checkers (pulse); bits 1
+        // and 2 only while the training is not busy
         AddrCtrl: begin
           mapped   = 1'b1;
-          writable = (w[15:3] == '0);
+          writable = (w[15:3] == '0) && !(busy_i && (w[1] || w[2]));
           rval     = {15'd0, prbs_en_q};
         end
         // STATUS: [0] done, [1] busy, [2] error flag (write 1 clears), [3] watchdog, [15:8] lock
@@ -177,7 +189,7 @@ module ebb_regs
           rval     = {1'b0, l_codes.th[5:3]};
         end
         // FLAGS: [0] done, [1] locked, [2] lock time-out, [3] trim time-out, [4] eye time-out,
-        // [5] active (training and not timed out)
+        // [5] active (started by the last training and not timed out; 1 after it ends done)
         LaneFlags: begin
           mapped = 1'b1;
           rval   = {10'd0, l_flags.active, l_flags.to_eye, l_flags.to_trim, l_flags.to_lock, l_lock,

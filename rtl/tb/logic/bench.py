@@ -439,6 +439,7 @@ async def train(drv, limit=60000, trace=None):
     dut = drv.dut
     start = drv.word
     drv.busy_rise = drv.busy_fall = None
+    start_codes = {k: np.array(v, copy=True) for k, v in drv.codes.items()}
     dut.train_start_i.value = 1
     n = 0
     if trace is not None:
@@ -464,15 +465,19 @@ async def train(drv, limit=60000, trace=None):
     await drv.words(2)
     res = {"word_clocks": words, "done": int(drv.done),
            "sent_prbs_states": sent_states(drv.first_symbols)}
+    res["busy_rise_word_clocks"] = drv.busy_rise - start
     res["cycles_register"] = await drv.read(CYCLES)
     status = await drv.read(STATUS)
+    res["status_register"] = status
+    res["summary_register"] = await drv.read(SUMMARY)
     res["watchdog"] = (status >> 3) & 1
     lanes = []
     for lane in range(LANES):
         f = await drv.read(lane_addr(lane, FLAGS))
-        offb = []
+        offb, offb_raw = [], []
         for reg in OFFB:
             v = await drv.read(lane_addr(lane, reg))
+            offb_raw.append(v)
             offb += [v & 0x3F, (v >> 8) & 0x3F]
         offa = await drv.read(lane_addr(lane, OFFA))
         height = await drv.read(lane_addr(lane, HEIGHT))
@@ -489,7 +494,13 @@ async def train(drv, limit=60000, trace=None):
                "peaking": (lv >> 12) & 3, "pi": pi,
                "thresholds": th, "height_codes": height,
                "offset_before_half_codes": [None if v == 63 else v - 31 for v in offb],
-               "offset_after_half_codes": [(offa >> k) & 1 for k in range(SLICERS)]}
+               "offset_after_half_codes": [(offa >> k) & 1 for k in range(SLICERS)],
+               "flags_register": f, "offb_registers": offb_raw, "offb": offb,
+               "offa_register": offa, "active": (f >> 5) & 1,
+               "start_codes": [int(start_codes[k][lane]) for k in ("msb", "lsb", "deemph",
+                                                                     "peaking")]}
+        # where the lane's trim and first threshold pass ran, from its outputs (check_registers)
+        out.update(trace_points(drv.code_changes, lane, start, out["start_codes"], offb))
         # the registers and the outputs (bench's own decode) must agree
         out["outputs_agree"] = bool(
             codes["pi"][lane] == pi and list(codes["thresholds"][lane]) == th and
@@ -578,6 +589,185 @@ def judge(model, res):
     res["offset_after_mv"] = max(after) if after else float("nan")
     res["misses"] = misses
     return misses
+
+
+# The checks of the registers read after a training (check_registers), each against what it
+# holds by the RTL's definition (header of rtl/ebb_quad_top.sv, register map and training;
+# ebb_train_alu.sv). The runs that OFFB, OFFA and HEIGHT hold are measured by the RTL under the
+# slicers' noise (2 mV rms against a code of 2.45 .. 2.71 mV) and compared with the model's
+# noiseless runs (trim_score.trim_score) at the codes of that pass:
+# - T0 (OFFB) and the trim (HEIGHT) find each end of a run by halvings: an end may lie one code
+#   outside the noiseless end (a code just past it open in a window by chance) or two inside it
+#   (the probe one code inside the end shut by chance, so that the halving takes the grid
+#   point's code and then the code below it); so T0's lo + hi (the centre in half-codes) may
+#   lie HALVING_SUM_TOLERANCE = 3 half-codes from the model's (one end 2 in, the other 1 out),
+#   and the trim's smallest run HEIGHT_TOLERANCE = 3 codes from the model's score.
+# - T3 (OFFA with the final thresholds) finds each end by a ladder, where a probe is open half
+#   the time: within a code of the noiseless end each, so lo + hi within LADDER_SUM_TOLERANCE =
+#   2 half-codes of the model's.
+# Seen on the clean tree (runs RG1, RG2 of docs/runs.md, "The register block while busy and the
+# logic bench's checks of the training (2026-12-20)", 48 lanes, 288 slicers): T0's lo + hi -3 ..
+# +3 half-codes from the model's, T3's -2 .. +2, HEIGHT -1 .. +1 codes.
+HALVING_SUM_TOLERANCE = 3
+LADDER_SUM_TOLERANCE = 2
+HEIGHT_TOLERANCE = 3
+# A slicer with no open code in T0 (OFFB 63) is a miss only where the model's run there is long
+# enough that T0's grid (codes 0, 4, .., 28, 31: at most 4 apart) finds it with each end one code
+# in: 4 + 2 codes.
+OFFB_NONE_MAX_RUN = 6
+# CYCLES: the RTL counts one in every word clock in which the schedule runs, which is busy
+# (ebb_train_ctrl: cycles_q and busy_o both of st_q); the bench reads train_busy_o once a word
+# clock and counts its word clocks high as busy's fall less its rise (the rise comes in the word
+# clock in which the bench drove train_start_i, so that this is also word_clocks, the figure of
+# train_time: start latency 0 in runs RG1, RG2). The two counts must agree exactly.
+CYCLES_TOLERANCE = 0
+
+
+def trace_points(code_changes, lane, start, start_combo, offb):
+    """From the driver's code changes: the PI code of the lane's trim (trim_score.trim_pi) and
+    of its first threshold pass T0 (the PI at the first change from the start on at which the
+    lane's thresholds are T0's centre as OFFB gives it: (lo + hi) // 2 of each slicer, 16 where
+    OFFB is 63; ebb_train_alu OpTCentre). Fields trim_pi, t0_pi (None where not seen) and the
+    reasons, trim_pi_error and t0_pi_error."""
+    import trim_score
+    out = {"trim_pi": None, "trim_pi_error": None, "t0_pi": None, "t0_pi_error": None}
+    try:
+        out["trim_pi"] = trim_score.trim_pi(code_changes, lane, start, start_combo)
+    except trim_score.TrimScoreError as err:
+        out["trim_pi_error"] = str(err)
+    want = [16 if v == 63 else v // 2 for v in offb]
+    for word, codes in code_changes:
+        if word >= start and [int(c) for c in codes["thresholds"][lane]] == want:
+            out["t0_pi"] = int(codes["pi"][lane])
+            break
+    else:
+        out["t0_pi_error"] = (f"lane {lane}: the thresholds {want} that OFFB gives as T0's "
+                              f"centre never stood on the outputs")
+    return out
+
+
+def _reserved(value, mask, name, lane, misses):
+    if value & ~mask & 0xFFFF:
+        misses.append(f"lane {lane}: {name} 0x{value:04x} has reserved bits set")
+
+
+def check_registers(model, res):
+    """The registers read after a training (train's results) against the RTL's definitions and
+    the model: CYCLES, STATUS, SUMMARY, FLAGS, OFFB, OFFA and HEIGHT. Adds the figures (res
+    'registers', each lane's 'register_checks') and returns the list of misses."""
+    import trim_score
+    misses = []
+    lanes = res["lanes"]
+    # CYCLES: the word clocks with busy high, as the bench counted them
+    busy_words = res["word_clocks"] - res["busy_rise_word_clocks"]
+    cyc = res["cycles_register"]
+    reg = {"cycles": cyc, "busy_word_clocks": busy_words,
+           "start_latency": res["busy_rise_word_clocks"], "tolerance_cycles": CYCLES_TOLERANCE}
+    if abs(cyc - busy_words) > CYCLES_TOLERANCE:
+        misses.append(f"CYCLES reads {cyc}, the bench counted {busy_words} word clocks with busy "
+                      f"high ({res['word_clocks']} from the start)")
+    # STATUS: done, busy, watchdog, each lane's lock as its FLAGS give it
+    st = res["status_register"]
+    if st & 0x00F0:
+        misses.append(f"STATUS 0x{st:04x} has reserved bits set")
+    if (st >> 1) & 1:
+        misses.append("STATUS says busy after the training")
+    if (st & 1) != int(bool(res["done"])):
+        misses.append(f"STATUS done {st & 1} against train_done_o {res['done']}")
+    if (st & 1) and ((st >> 3) & 1):
+        misses.append("STATUS says done and watchdog at once")
+    # SUMMARY: the lanes' done and time-out flags
+    want_done = sum(o["done"] << o["lane"] for o in lanes)
+    want_to = sum(int(bool(o["timeout_lock"] or o["timeout_trim"] or o["timeout_eye"])) << o["lane"]
+                  for o in lanes)
+    summ = res["summary_register"]
+    reg.update(summary=summ, summary_from_flags=want_done | want_to << 8)
+    if summ != want_done | want_to << 8:
+        misses.append(f"SUMMARY 0x{summ:04x} against the lanes' flags 0x{want_done | want_to << 8:04x}")
+    res["registers"] = reg
+    for o in lanes:
+        lane = o["lane"]
+        f = o["flags_register"]
+        chk = {}
+        _reserved(f, 0x3F, "FLAGS", lane, misses)
+        if ((st >> (8 + lane)) & 1) != o["locked"]:
+            misses.append(f"lane {lane}: FLAGS locked {o['locked']} against STATUS's lock bit")
+        tos = o["timeout_lock"] + o["timeout_trim"] + o["timeout_eye"]
+        if o["done"] and tos:
+            misses.append(f"lane {lane}: FLAGS say done and timed out")
+        if not o["done"] and tos != 1:
+            misses.append(f"lane {lane}: FLAGS say not done with {tos} time-out flags (one expected)")
+        if o["active"] != int(tos == 0):
+            misses.append(f"lane {lane}: FLAGS active {o['active']} with {tos} time-out flags")
+        for v in o["offb_registers"]:
+            _reserved(v, 0x3F3F, "OFFB", lane, misses)
+        _reserved(o["offa_register"], 0x3F, "OFFA", lane, misses)
+        _reserved(o["height_codes"], 0x3F, "HEIGHT", lane, misses)
+        o["register_checks"] = chk
+        if not o["done"]:
+            continue                      # a lane that stopped: its later passes did not run
+        # OFFB: T0's lo + hi, a centre in half-codes inside the code window (0..62), 63 for none,
+        # against the model's run at T0's PI code and the start codes
+        if o["t0_pi"] is None:
+            misses.append(o["t0_pi_error"])
+        else:
+            runs = trim_score.trim_score(model, lane, o["t0_pi"], o["start_codes"])
+            chk["t0_pi"] = o["t0_pi"]
+            chk["offb_model"] = [None if lo is None else lo + hi for lo, hi in zip(runs["lo"], runs["hi"])]
+            for k, v in enumerate(o["offb"]):
+                mv = chk["offb_model"][k]
+                if v == 63:
+                    if runs["runs"][k] >= OFFB_NONE_MAX_RUN:
+                        misses.append(f"lane {lane}: OFFB says slicer {k} had no open code in T0 "
+                                      f"(PI {o['t0_pi']}), the model's run there is "
+                                      f"{runs['runs'][k]} codes")
+                elif v > 62:
+                    misses.append(f"lane {lane}: OFFB of slicer {k} is {v}, outside 0..62")
+                elif mv is None:
+                    misses.append(f"lane {lane}: OFFB of slicer {k} is {v}, the model has no "
+                                  f"error-free code there (T0, PI {o['t0_pi']})")
+                elif abs(v - mv) > HALVING_SUM_TOLERANCE:
+                    misses.append(f"lane {lane}: OFFB of slicer {k} is {v} half-codes, the "
+                                  f"model's lo + hi at T0 (PI {o['t0_pi']}) {mv}")
+        # OFFA: (lo + hi) mod 2 of T3, which with the final thresholds (lo + hi) // 2 gives T3's
+        # lo + hi = 2 * threshold + OFFA bit, against the model's run at the final codes
+        final = (o["msb"], o["lsb"], o["deemph"], o["peaking"])
+        runs = trim_score.trim_score(model, lane, o["pi"], final)
+        chk["t3_sum"] = [2 * t + b for t, b in zip(o["thresholds"], o["offset_after_half_codes"])]
+        chk["t3_sum_model"] = [None if lo is None else lo + hi for lo, hi in zip(runs["lo"], runs["hi"])]
+        for k in range(SLICERS):
+            got, mv = chk["t3_sum"][k], chk["t3_sum_model"][k]
+            if mv is None or abs(got - mv) > LADDER_SUM_TOLERANCE:
+                misses.append(f"lane {lane}: slicer {k}'s final run (threshold "
+                              f"{o['thresholds'][k]}, OFFA bit {o['offset_after_half_codes'][k]}: "
+                              f"lo + hi {got}) against the model's lo + hi {mv} at the final codes")
+        # HEIGHT: the trim's best smallest sub-eye, against the model's score of the chosen
+        # combination at the trim's PI code
+        h = o["height_codes"]
+        if not 1 <= h <= 32:
+            misses.append(f"lane {lane}: HEIGHT {h} outside 1..32 on a done lane")
+        if o["trim_pi"] is None:
+            misses.append(o["trim_pi_error"])
+        else:
+            sc = trim_score.trim_score(model, lane, o["trim_pi"], final)
+            chk["height_model"] = sc["score"]
+            if abs(h - sc["score"]) > HEIGHT_TOLERANCE:
+                misses.append(f"lane {lane}: HEIGHT {h} codes, the model's score of the chosen "
+                              f"{trim_score.fmt_combo(final)} at the trim's PI {o['trim_pi']} is "
+                              f"{sc['score']}")
+    return misses
+
+
+def judge_trim(model, res):
+    """The trim's choice of every done lane against the model's best on its coordinate path
+    (trim_score.judge_lanes); adds res 'trim' (per lane) and returns the list of misses."""
+    import trim_score
+    entries = [(o["lane"], o["trim_pi"], (o["msb"], o["lsb"], o["deemph"], o["peaking"]),
+                o["start_codes"]) for o in res["lanes"] if o["done"] and o["trim_pi"] is not None]
+    judged = trim_score.judge_lanes(model, entries)
+    res["trim"] = judged
+    res["trim_tolerance"] = trim_score.TRIM_TOLERANCE
+    return [j["miss"] for j in judged if j["miss"]]
 
 
 def write_json(path, data):

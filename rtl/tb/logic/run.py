@@ -44,7 +44,7 @@ import xml.etree.ElementTree as ET
 HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parents[2]
 CASES = ["registers", "tx_order", "train_tt", "train_ss", "train_ff", "closed_eye",
-         "offsets_3sigma", "skew", "bit_error"]
+         "offsets_3sigma", "skew", "bit_error", "writes_busy", "offsets_3sigma_neg"]
 MIN_VERILATOR = (5, 36)
 BUILD_JOBS = 2
 
@@ -231,12 +231,17 @@ def figures(case, cases_dir):
     if not f.is_file():
         return "no figures written"
     d = json.loads(f.read_text())
-    if case.startswith("train") or case in ("offsets_3sigma", "skew"):
+    if case.startswith("train") or case in ("offsets_3sigma", "skew", "offsets_3sigma_neg"):
         lanes = d.get("lanes", [])
         s = (f"word clocks {d.get('word_clocks')}, done {d.get('done')}, PI error "
              f"{d.get('pi_code_error')} codes, threshold error {d.get('threshold_code_error')} "
              f"codes, offsets before {fmt(d.get('offset_before_mv'))} mV, after "
              f"{fmt(d.get('offset_after_mv'))} mV, lanes done {sum(o['done'] for o in lanes)}/8")
+        if d.get("trim"):
+            gaps = [j["choice_score"] - j["path_best_score"] for j in d["trim"]]
+            s += (f"; trim's choice against the model's best on its path {min(gaps)} .. "
+                  f"{max(gaps)} codes (tolerance {d.get('trim_tolerance')}), registers "
+                  f"checked (CYCLES {d.get('registers', {}).get('cycles')})")
         if d.get("sent_stream_threshold_code_error") is not None:
             s += (f"; not judged, against the centre of the stream sent (PRBS7 state "
                   f"{d['sent_prbs_states'][0]} at the model's symbol 0): PI error "
@@ -253,6 +258,12 @@ def figures(case, cases_dir):
         s = f"PRBS7 symbols compared {d.get('prbs_symbols_compared')}, post errors {d.get('post_errors')}"
     elif case == "registers":
         s = f"register checks {d.get('checks')}"
+    elif case == "writes_busy":
+        acc = d.get("accesses", [])
+        s = (f"CTRL writes while busy {len(acc)} (refused with the flag "
+             f"{sum(1 for a in acc if a.get('value') is not None and a.get('err') == 1)}), word "
+             f"clocks {d.get('word_clocks')} with them and {d.get('reference_word_clocks')} "
+             f"without, done {d.get('done')}")
     else:
         s = ""
     if d.get("note"):

@@ -62,6 +62,9 @@ async def train_case(dut, name, corner, trace_path=None, **slice_kw):
     trace = {} if trace_path else None
     res = await bench.train(drv, trace=trace)
     misses = bench.judge(model, res)
+    # the registers read after the training, and the trim's choice, each a miss of the case
+    misses += bench.check_registers(model, res)
+    misses += bench.judge_trim(model, res)
     res.update(case=name, params=path, note=note, slice=dict(
         (k, v) for k, v in slice_kw.items() if k != "offsets_v"))
     record(name, res)
@@ -149,6 +152,8 @@ async def registers(dut):
                              (lane_addr(5, bench.LEVEL), 0x8714, "reserved LEVEL bit 15"),
                              (lane_addr(5, bench.PI), 64, "PI 64"),
                              (lane_addr(5, bench.TH_A), 0x8000, "reserved TH_A bit"),
+                             (bench.CTRL, 0x0008, "reserved CTRL bit 3"),
+                             (bench.CTRL, 0x8000, "reserved CTRL bit 15 (PRBS bit 0)"),
                              (lane_addr(5, bench.FLAGS), 1, "write to FLAGS (read only)"),
                              (bench.CYCLES, 1, "write to CYCLES (read only)"),
                              (0x05, 0, "write to unmapped 0x05"),
@@ -162,6 +167,7 @@ async def registers(dut):
         await expect(lane_addr(5, bench.LEVEL), 0x2714, f"LEVEL unchanged after {what}")
         await expect(lane_addr(5, bench.PI), 45, f"PI unchanged after {what}")
         await expect(lane_addr(5, bench.TH_A), 16 | 16 << 5 | 16 << 10, f"TH_A unchanged after {what}")
+        await expect(bench.CTRL, 0x0001, f"CTRL unchanged after {what}")
     # unmapped reads: sticky flag
     await drv.write(bench.STATUS, 0x0004)
     for addr in (0x04, 0x7F, lane_addr(0, 0xE), lane_addr(7, 0xF)):
@@ -241,8 +247,11 @@ async def closed_eye(dut):
     drv = await start(dut, model)
     res = await bench.train(drv)
     flags = [(o["timeout_lock"], o["timeout_trim"], o["timeout_eye"]) for o in res["lanes"]]
-    res.update(case="closed_eye", params=path, note=note)
+    # CYCLES, STATUS, SUMMARY and FLAGS of lanes that stopped (no model run is read for them)
+    reg_misses = bench.check_registers(model, res)
+    res.update(case="closed_eye", params=path, note=note, register_misses=reg_misses)
     record("closed_eye", res)
+    assert not reg_misses, "; ".join(reg_misses)
     assert not res["done"] and value_of(dut.train_done_o) == 0, "done with a closed eye"
     assert all(not o["done"] for o in res["lanes"]), "a lane is done with a closed eye"
     assert all(any(f) for f in flags), f"a lane ended with no time-out flag: {flags}"
@@ -358,3 +367,133 @@ async def train_params(dut):
                timeouts=[{k: o[k] for k in ("timeout_lock", "timeout_trim", "timeout_eye")}
                          for o in res["lanes"]])
     bench.write_json(os.environ["LOGIC_TRAIN_JSON"], res)
+
+
+# CTRL writes while the training is busy (the register map, header of rtl/ebb_quad_top.sv): at
+# each word offset from the rising start, the value written; None: the PRBS bit written 0 and
+# then 1 (taken while busy). The offsets fall in the acquisition, T0, P0, the level trim (twice),
+# P1 and T3 of the schedule's word clocks (46,040 at tt on the model).
+BUSY_WRITES = ((1000, 0x0002), (4500, 0x0004), (7000, 0x0006), (15000, 0x0003),
+               (30000, 0x0005), (42000, 0x0007), (43000, 0x0009), (44500, None))
+
+
+async def _busy_accesses(drv, start, writes):
+    """The accesses of writes_busy at BUSY_WRITES's offsets. writes=False: the reference run, a
+    read of CTRL in place of each CTRL write, so that every other access falls in the same word
+    clock. Returns one record a moment: the value written, STATUS (and its error flag) after it,
+    CTRL after it, and every lane's BITERR and slicer counts read after it."""
+    out = []
+    for offset, value in BUSY_WRITES:
+        await drv.words(start + offset - drv.word)
+        rec = {"offset": offset, "value": value}
+
+        async def ctrl(v):
+            if writes:
+                await drv.write(bench.CTRL, v)
+            else:
+                await drv.reg(0, bench.CTRL)
+
+        if value is None:                              # the PRBS bit, 0 then 1
+            await ctrl(0x0000)
+            rec["status"], rec["err"] = await drv.reg(0, bench.STATUS)
+            rec["ctrl_prbs_off"] = await drv.read(bench.CTRL)
+            await ctrl(0x0001)
+        else:
+            await ctrl(value)
+            rec["status"], rec["err"] = await drv.reg(0, bench.STATUS)
+        rec["ctrl"], _ = await drv.reg(0, bench.CTRL)
+        rec["biterr"] = [await drv.read(lane_addr(l, bench.BITERR)) for l in range(LANES)]
+        rec["serr"] = [[await drv.read(lane_addr(l, r)) for r in bench.SERR] for l in range(LANES)]
+        rec["status_after"], rec["err_after"] = await drv.reg(0, bench.STATUS)
+        await drv.write(bench.STATUS, 0x0004)          # clear the flag (taken while busy)
+        _, rec["err_cleared"] = await drv.reg(0, bench.CTRL)
+        out.append(rec)
+    return out
+
+
+async def _busy_training(dut, model, writes):
+    import cocotb as _c
+    drv = await start(dut, model)
+    first = drv.word
+    poke = _c.start_soon(_busy_accesses(drv, first, writes))
+    res = await bench.train(drv)
+    if not poke.done():
+        raise AssertionError("the training ended before the accesses of writes_busy did")
+    accesses = poke.result()
+    drv.task.cancel()
+    return drv, res, accesses
+
+
+@cocotb.test()
+async def writes_busy(dut):
+    """CTRL writes while the training is busy: those with bit 1 (clear the counts) or 2 (resync)
+    set are refused with the error flag and change nothing (the counts, the lock and the PRBS
+    bit as in a run without them); the PRBS bit alone is taken. The training runs twice from
+    reset on the same model (tt, as train_tt): once with the writes, once with reads in their
+    place; every register read at the same word clock must agree, and the training ends done
+    with the same codes."""
+    p, path, note = params_for("tt")
+    runs = {}
+    for writes in (False, True):
+        model = Slice(p, noise_v=bench.TRAIN_NOISE_V)
+        _, res, acc = await _busy_training(dut, model, writes)
+        runs[writes] = (model, res, acc)
+    ref_model, ref, ref_acc = runs[False]
+    model, res, acc = runs[True]
+    misses = []
+    for a, b in zip(acc, ref_acc):
+        what = f"CTRL 0x{a['value']:04x}" if a["value"] is not None else "CTRL PRBS bit 0, then 1"
+        where = f"at word clock {a['offset']} of the training"
+        if not (a["status"] >> 1) & 1:
+            misses.append(f"{what} {where}: the training was not busy")
+        if a["value"] is None:
+            if a["err"] or a["err_after"]:
+                misses.append(f"{what} {where}: the error flag rose on a write that is taken")
+            if a["ctrl_prbs_off"] != 0x0000:
+                misses.append(f"{what} {where}: CTRL reads 0x{a['ctrl_prbs_off']:04x} after 0")
+        else:
+            if a["err"] != 1 or a["err_after"] != 1:
+                misses.append(f"{what} {where}: error flag {a['err']} (then {a['err_after']}), not 1")
+        if a["err_cleared"] != 0:
+            misses.append(f"{what} {where}: the STATUS write did not clear the error flag")
+        if a["ctrl"] != 0x0001:
+            misses.append(f"{what} {where}: CTRL reads 0x{a['ctrl']:04x}, not 0x0001")
+        for key, name in (("biterr", "BITERR"), ("serr", "slicer counts")):
+            if a[key] != b[key]:
+                misses.append(f"{what} {where}: {name} {a[key]} against {b[key]} without the write")
+        if a["status"] >> 8 != b["status"] >> 8 or a["status_after"] >> 8 != b["status_after"] >> 8:
+            misses.append(f"{what} {where}: lock bits 0x{a['status'] >> 8:02x}, "
+                          f"0x{a['status_after'] >> 8:02x} against 0x{b['status'] >> 8:02x}, "
+                          f"0x{b['status_after'] >> 8:02x} without the write")
+    keys = ("done", "msb", "lsb", "deemph", "peaking", "pi", "thresholds", "height_codes", "offb",
+            "offa_register", "flags_register")
+    for o, r in zip(res["lanes"], ref["lanes"]):
+        for k in keys:
+            if o[k] != r[k]:
+                misses.append(f"lane {o['lane']}: {k} {o[k]} with the writes, {r[k]} without")
+    for k in ("word_clocks", "done", "cycles_register", "summary_register"):
+        if res[k] != ref[k]:
+            misses.append(f"{k} {res[k]} with the writes, {ref[k]} without")
+    misses += bench.judge(model, res)
+    record("writes_busy", {"case": "writes_busy", "params": path, "note": note,
+                           "accesses": acc, "reference_accesses": ref_acc,
+                           "word_clocks": res["word_clocks"], "done": res["done"],
+                           "reference_word_clocks": ref["word_clocks"],
+                           "codes": [{k: o[k] for k in keys} for o in res["lanes"]],
+                           "misses": misses})
+    assert not misses, "; ".join(misses)
+
+
+@cocotb.test()
+async def offsets_3sigma_neg(dut):
+    """The draws of offsets_3sigma negated: every slicer offset at 3 sigma (33 mV) in the sign
+    that moves its centre code away from 15.5, which may cut a sub-eye by the code range (0..31);
+    a miss here stays a miss of the bench."""
+    p, path, note = params_for("tt")
+    probe = Slice(p, offset_sigma_v=0.0)
+    offsets = np.zeros((LANES, SLICERS))
+    for lane in range(LANES):
+        centre = probe.eye_centre(lane)
+        for k, code in enumerate(centre.thresholds):
+            offsets[lane, k] = -(33e-3 if code > 15.5 else -33e-3)
+    await train_case(dut, "offsets_3sigma_neg", "tt", offsets_v=offsets)
