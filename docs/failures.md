@@ -1071,3 +1071,18 @@ ctle v5). Scratch decks and scripts under build/cv/ (not committed).
   training's thresholds land 3 to 4 codes off and five logic cases miss (NM13 .. NM16). Not fixed:
   the training's model runs on the slicers' 2 mV alone (TRAIN_NOISE_V, signoff/pending,
   train_noise) until the training is aimed at the centre that the noise moves.
+
+## The register block and the bench's checks of the training (docs/runs.md, "The register block while busy and the logic bench's checks of the training (2026-12-20)")
+- **A CTRL write during a training was taken.** Cause: CTRL's write check tested its reserved bits
+  alone, the busy check stood on the code writes; a clear zeroed the counts that the training
+  reads in its windows, a resync dropped the lock that a probe waits for, and the error flag
+  stayed 0 (RG7: BITERR cleared, the lock bits low, T0's OFFB moved on two lanes). Fix: a CTRL
+  write with bit 1 or 2 set is refused while busy (error flag, nothing changed); the PRBS bit
+  alone is taken (writes_busy, RG3).
+- **A trim that threw its result away passed every training case.** Cause: the bench judged the
+  final PI and thresholds, which the training reaches at the reset combination too (RG6: PI error
+  1, threshold error 1), and read no register of the trim. Fix: the trim's choice judged against
+  the model's best on its path, HEIGHT, OFFB and T3's runs against the model (fault_trim, RG6,
+  RG18).
+- **FLAGS bit 5 was described as "training, not timed out".** It stays 1 after a training that
+  ended done (the RTL clears it at a time-out alone). Fix: the register map says so.

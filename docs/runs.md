@@ -3209,3 +3209,67 @@ an unused import and a dead assignment out of tools/lane_pi_scan.py (no figure m
 |---|---|---|
 | Z15 | `d=$(mktemp -d) && git clone . $d/c && cd $d/c && /usr/bin/time -v bash .ci/run` (with an empty HOME) on commit ad4d762, 2026-12-20 21:34 .. 21:54, the machine otherwise idle | exit 0, SIGNOFF OPEN: spec 35 of 40 items passed in 1,006 s (Z13's misses), faults 4 of 4 caught in 151 s, 854 tests passed in 173.0 s beside signoff; every figure of `values.csv` equal to Z13's; **wall 19:50, 7,295.3 CPU-s (user 7,186.0 + system 109.3): 121.6 CPU-minutes**, within the budget of 150 (the host slower again than at Z13: see the mismatch and flow benches' own counts in its folders) |
 The only commit after Z15 is its record here and the README's naming of it.
+
+## The register block while busy and the logic bench's checks of the training (2026-12-20)
+Branch `regs`. Four changes: (1) the register block refuses a CTRL write with bit 1 (clear the
+counts) or bit 2 (resync the checkers) set while the training is busy: the sticky error flag
+rises and nothing changes, the PRBS bit included; a CTRL write with both at 0 is taken while busy
+(it sets the PRBS bit alone, which the training does not read: the lanes send PRBS7 whenever it
+is busy), as is the STATUS write that clears the flag (the register map in the header of
+rtl/ebb_quad_top.sv, rtl/ebb_regs.sv's header). (2) Each training case (train_tt, train_ss,
+train_ff, offsets_3sigma, skew, offsets_3sigma_neg) checks the registers read after the training
+against their definitions and the model (rtl/tb/logic/bench.py check_registers): CYCLES equal to
+the word clocks with busy high as the bench counts them (exactly; busy rises in the word clock in
+which the bench drives the start, so this is also word_clocks); STATUS's done, busy, watchdog and
+lock bits against train_done_o and the lanes' FLAGS; SUMMARY against the lanes' done and
+time-out flags; FLAGS (done or exactly one time-out, active = no time-out, reserved bits 0);
+OFFB (T0's lo + hi, 0..62 or 63) against the model's noiseless lo + hi at T0's PI code and the
+start codes within 3 half-codes; T3's lo + hi (2 x the final threshold + the OFFA bit) against the
+model's at the final codes within 2 half-codes; HEIGHT against the model's trim score of the
+chosen combination at the trim's PI code within 3 codes (the reasons of each tolerance are at the
+constants in bench.py). T0's and the trim's PI codes are read from the outputs (the codes as the
+bench decodes them). closed_eye checks CYCLES, STATUS, SUMMARY and FLAGS of its stopped lanes.
+(3) The trim's choice is judged (rtl/tb/logic/trim_score.py, whose docstring states the score
+mirrored): the model's trim score (the smallest of the six slicers' runs of error-free threshold
+codes, noiseless, with the lane's offsets and skew, the window 0..31 cutting a run) of the choice
+against the best of the 18 combinations on the coordinate path that the choice implies, a miss
+beyond 2 codes; the best over the 400 combinations that the trim can reach is reported. (4) New
+cases at the end: writes_busy (CTRL writes while busy, two trainings from reset on train_tt's
+model, one with the writes and one with reads in their place at the same word clocks) and
+offsets_3sigma_neg (offsets_3sigma's draws negated). A second logic fault, fault_trim
+(tests/faults/fault_trim.patch: at the trim's end every lane takes the reset combination).
+
+| run | command | figures | CPU (user + system), wall, load |
+|---|---|---|---|
+| RG1 | `/usr/bin/time -v python3 rtl/tb/logic/run.py --cases train_tt --workdir build/logic/RG1` (the first form of the checks: every run tolerance 2) | PASS; CYCLES 46,040 = word_clocks 46,040 (busy rose in the start's word clock); SUMMARY 0x00FF as the flags; T0's lo + hi -2 .. +2 half-codes from the model's, T3's -2 .. +2, HEIGHT 0 .. +1 codes, the choice 0 .. 1 codes below its path's best | 21.1 s, 20 s, 2.9 |
+| RG2 | the same, `--cases train_ss,train_ff,offsets_3sigma,skew --workdir build/logic/RG2` | train_ss and train_ff FAIL on the first form's OFFB tolerance of 2 half-codes: OFFB 20 against the model's 23 (ss lane 3, slicer 4), 20 against 17 (ss lane 6), 26 against 29 (ff lane 2, slicer 3); offsets_3sigma and skew PASS. T0 finds each end by halvings, one of whose probes one code inside the end, shut by chance, moves the end 2 codes in: the OFFB tolerance became 3 half-codes and HEIGHT's 3 codes (T3's ladders keep 2) | 87.5 s, 87 s, 4.2 |
+| RG3 | `--cases registers,writes_busy --workdir build/logic/RG3` (RG3 and RG4 side by side) | PASS, PASS: 8 CTRL writes while busy (0x0002 at word clock 1000 of the training, 0x0004 at 4500, 0x0006 at 7000, 0x0003 at 15000, 0x0005 at 30000, 0x0007 at 42000, 0x0009 at 43000, the PRBS bit 0 then 1 at 44500), 7 refused with the flag, the counts (BITERR 802 .. 30080, not saturated), the lock bits and CTRL (0x0001) as in the run without them; 46,040 word clocks in both, the same codes, OFFB, HEIGHT and FLAGS | 41.1 s, 41 s, 3.8 |
+| RG4 | `--cases offsets_3sigma_neg,train_ss,train_ff --workdir build/logic/RG4` | all PASS: offsets_3sigma_neg 45,884 word clocks, 8/8 done, PI error 1, threshold error 1, offsets before 30.97 mV; train_ss, train_ff as RG2 with the tolerances of 3 | 59.5 s, 60 s, 3.8 |
+| RG5 | fault_trim's command on this tree (commit 4c6dce0's bench): `python3 rtl/tb/logic/run.py --cases train_tt --strict --workdir build/fault_trim` | PASS, exit 0 | 20.2 s, 20 s, 3.8 |
+| RG6 | the same in a copy of the tree (`rsync` into build/copy_trim, `patch -p1 < tests/faults/fault_trim.patch`), side by side with RG5 | "case train_tt: FAIL", exit 1: the choice 2/3 de1 pk1 1 .. 5 codes below its path's best (7 lanes beyond 2: e.g. lane 3 19 against 24 codes for 2/3 de0 pk1), HEIGHT 25 .. 27 against the model's 19 .. 22 on 5 lanes; the PI and threshold errors 1 and 1 (the former judge passes it) | 55.0 s (build of its own included), 36 s |
+| RG7 | writes_busy on the former register block (a copy of this tree with rtl/ebb_regs.sv of commit 996d02f), `--cases writes_busy --workdir build/logic_old` | FAIL, 29 misses: the error flag 0 after each write, CTRL's PRBS bit cleared by 0x0002, BITERR 15 .. 46 against 702 .. 1092 without the write (cleared), the lock bits low after each resync, T0's OFFB one half-code off on lanes 3 and 4; the training still ended done | 67.0 s (build included), 49 s, 3.1 |
+| RG8 | `python3 -m pytest -q tests/test_logic_build.py tests/test_logic_bench.py tests/test_trim_score.py` | 52 passed | 8.4 s, 8.5 s |
+| RG9 | `--cases closed_eye,registers --workdir build/logic/RG9` (closed_eye with its register checks) | PASS, PASS: 8/8 lanes with a lock time-out, SUMMARY 0xFF00 | 4.3 s, 4 s, 9.4 |
+| RG10 | `/usr/bin/time -v python3 rtl/tb/logic/run.py --workdir build/logic/RG10` (commit 4c6dce0 and the closed_eye check; the flow's check beside it) | failures = 0, cases = 11; the training cases' figures as before (train_tt 46,040, ss 45,839, ff 45,983 word clocks, PI error 1, threshold error 1 at every corner), the choice 0 .. 1 codes below its path's best on every lane | 168.8 s, 171 s, 9.5 |
+| RG11 | `/usr/bin/time -v python3 flow/run.py --check-clocks --workdir build/clockcheck_RG11` (the flow's synthesis and one OpenSTA session on the changed RTL) | "clock check: clk_fast 0.5 ns, clk_word 1 ns: as the clock plan", exit 0; 17,499 cells after synthesis | 92.1 s, 94 s, 9.5 |
+| RG12, RG13 | the whole bench on a copy of commit 996d02f (`git archive`, its own build) and on this tree, side by side | 9 of 9 and 11 of 11 pass | 143.6 s (build included), 121 s; 160.4 s, 160 s |
+| RG14, RG15 | the same again, both on built binaries, side by side (the cost of this change) | before: 9 cases, 92.2 CPU-s; after: 11 cases, 141.9 CPU-s (cocotb's times a case: the training cases 16.4 .. 20.7 s against 16.2 .. 19.1 before, writes_busy 30.1 s, offsets_3sigma_neg 18.0 s) | 92.2 s, 92 s; 141.9 s, 142 s; 2.5 .. 4 |
+| RG16, RG17 | fault_trim's command on this tree and in a patched copy (`git archive HEAD`, `patch -p1`), side by side | clean: failures = 0, exit 0; patched: "case train_tt: FAIL", exit 1 (the first try of the patched copy stopped after 0.5 s with "logic bench failed: FileNotFoundError(2, 'No such file or directory')", not seen again in RG17 or RG18) | 19.6 s, 19 s; 66.4 s (build included), 44 s; 5.3 |
+| RG18 | the patched copy made again from `git archive HEAD` and run alone | "case train_tt: FAIL", exit 1 | 60.4 s (build included), 40 s |
+| RG19 | RG8's pytest on the final tree | 52 passed | 8.4 s, 8.4 s |
+
+The model against the registers on the 48 lanes (288 slicers) of RG10's six training cases: T0's
+lo + hi minus the model's -3 (2 slicers), -2 (14), -1 (70), 0 (132), +1 (57), +2 (12), +3 (1); T3's
+-2 (8), -1 (87), 0 (128), +1 (58), +2 (7); HEIGHT minus the model's score of the choice -1 (1
+lane), 0 (37), +1 (10); the choice's model score minus its path's best -1 (16 lanes), 0 (32), and
+minus the whole grid's best -2 .. 0; no OFFB of 63. The judge's cost (check_registers and
+judge_trim on a case's results, timed by a Python snippet with time.process_time on RG1's and
+RG4's JSON): 0.03 .. 0.06 CPU-s and 1.25 .. 1.30 CPU-s a case, the 400 grid combinations nearly
+all of it (the 18 of the path alone about 0.07 s); one slot_samples call a combination for the
+eight lanes, the error-free codes of the 48 slicers in one step (the same figures as one call a
+lane and slicer, compared on three cases' JSON).
+
+offsets_3sigma_neg passes: no sub-eye was cut so far by the code range that the training missed
+(RG4, RG10, RG13, RG15), so no pending row is needed for it. Not done: the 3-sigma offsets of the
+other sign on ss and ff; the fault's catch by `signoff run` (the command was run by hand in a
+patched copy; the signoff tool has no command for one fault).
