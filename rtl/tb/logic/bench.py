@@ -605,9 +605,10 @@ def judge(model, res):
 # - T3 (OFFA with the final thresholds) finds each end by a ladder, where a probe is open half
 #   the time: within a code of the noiseless end each, so lo + hi within LADDER_SUM_TOLERANCE =
 #   2 half-codes of the model's.
-# Seen on the clean tree (runs RG1, RG2 of docs/runs.md, "The register block while busy and the
-# logic bench's checks of the training (2026-12-20)", 48 lanes, 288 slicers): T0's lo + hi -3 ..
-# +3 half-codes from the model's, T3's -2 .. +2, HEIGHT -1 .. +1 codes.
+# Seen on the clean tree (runs RG2, RG4 and RG10 of "Runs behind the figures", section "The
+# register block while busy and the logic bench's checks of the training (2026-12-20)"; RG10:
+# 48 lanes, 288 slicers): T0's lo + hi -3 .. +3 half-codes from the model's, T3's -2 .. +2,
+# HEIGHT -1 .. +1 codes.
 HALVING_SUM_TOLERANCE = 3
 LADDER_SUM_TOLERANCE = 2
 HEIGHT_TOLERANCE = 3

@@ -46,12 +46,13 @@ TRIM_LEVELS = (0, 1, 2, 3, 4)   # its MSB and LSB axes
 # score under the slicers' noise (2 mV rms against a code of 2.45 .. 2.71 mV) in 32-word
 # windows, and a run's end comes out a code inside or outside the noiseless end by chance: on
 # the clean tree the trim's best (HEIGHT) lay -1 .. +1 codes from the model's score of the
-# choice on every lane (runs RG1, RG2 of docs/runs.md, "The register block while busy and the
-# logic bench's checks of the training (2026-12-20)", 48 lanes). Two scores each a code off in
-# opposite directions let the trim honestly pick a combination whose model score is 2 codes
-# below the best on its path; a choice 3 or more codes below is a wrong pick. This is no bound
-# on every chance: a halving's end can come out two codes in (the bench's HEIGHT_TOLERANCE),
-# rarely; a lane that misses by 3 is read with its path's scores, which the case's JSON holds.
+# choice on every lane (run RG10 of "Runs behind the figures", section "The register block
+# while busy and the logic bench's checks of the training (2026-12-20)", 48 lanes). Two scores
+# each a code off in opposite directions let the trim honestly pick a combination whose model
+# score is 2 codes below the best on its path; a choice 3 or more codes below is a wrong pick.
+# This is no bound on every chance: a halving's end can come out two codes in (the bench's
+# HEIGHT_TOLERANCE), rarely; a lane that misses by 3 is read with its path's scores, which the
+# case's JSON holds.
 TRIM_TOLERANCE = 2
 
 

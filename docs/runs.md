@@ -3245,12 +3245,12 @@ offsets_3sigma_neg (offsets_3sigma's draws negated). A second logic fault, fault
 | RG2 | the same, `--cases train_ss,train_ff,offsets_3sigma,skew --workdir build/logic/RG2` | train_ss and train_ff FAIL on the first form's OFFB tolerance of 2 half-codes: OFFB 20 against the model's 23 (ss lane 3, slicer 4), 20 against 17 (ss lane 6), 26 against 29 (ff lane 2, slicer 3); offsets_3sigma and skew PASS. T0 finds each end by halvings, one of whose probes one code inside the end, shut by chance, moves the end 2 codes in: the OFFB tolerance became 3 half-codes and HEIGHT's 3 codes (T3's ladders keep 2) | 87.5 s, 87 s, 4.2 |
 | RG3 | `--cases registers,writes_busy --workdir build/logic/RG3` (RG3 and RG4 side by side) | PASS, PASS: 8 CTRL writes while busy (0x0002 at word clock 1000 of the training, 0x0004 at 4500, 0x0006 at 7000, 0x0003 at 15000, 0x0005 at 30000, 0x0007 at 42000, 0x0009 at 43000, the PRBS bit 0 then 1 at 44500), 7 refused with the flag, the counts (BITERR 802 .. 30080, not saturated), the lock bits and CTRL (0x0001) as in the run without them; 46,040 word clocks in both, the same codes, OFFB, HEIGHT and FLAGS | 41.1 s, 41 s, 3.8 |
 | RG4 | `--cases offsets_3sigma_neg,train_ss,train_ff --workdir build/logic/RG4` | all PASS: offsets_3sigma_neg 45,884 word clocks, 8/8 done, PI error 1, threshold error 1, offsets before 30.97 mV; train_ss, train_ff as RG2 with the tolerances of 3 | 59.5 s, 60 s, 3.8 |
-| RG5 | fault_trim's command on this tree (commit 4c6dce0's bench): `python3 rtl/tb/logic/run.py --cases train_tt --strict --workdir build/fault_trim` | PASS, exit 0 | 20.2 s, 20 s, 3.8 |
+| RG5 | fault_trim's command on this tree (the bench before commit 4c6dce0: the same judges, the grid's error-free codes then found one call a slicer): `python3 rtl/tb/logic/run.py --cases train_tt --strict --workdir build/fault_trim` | PASS, exit 0 | 20.2 s, 20 s, 3.8 |
 | RG6 | the same in a copy of the tree (`rsync` into build/copy_trim, `patch -p1 < tests/faults/fault_trim.patch`), side by side with RG5 | "case train_tt: FAIL", exit 1: the choice 2/3 de1 pk1 1 .. 5 codes below its path's best (7 lanes beyond 2: e.g. lane 3 19 against 24 codes for 2/3 de0 pk1), HEIGHT 25 .. 27 against the model's 19 .. 22 on 5 lanes; the PI and threshold errors 1 and 1 (the former judge passes it) | 55.0 s (build of its own included), 36 s |
 | RG7 | writes_busy on the former register block (a copy of this tree with rtl/ebb_regs.sv of commit 996d02f), `--cases writes_busy --workdir build/logic_old` | FAIL, 29 misses: the error flag 0 after each write, CTRL's PRBS bit cleared by 0x0002, BITERR 15 .. 46 against 702 .. 1092 without the write (cleared), the lock bits low after each resync, T0's OFFB one half-code off on lanes 3 and 4; the training still ended done | 67.0 s (build included), 49 s, 3.1 |
 | RG8 | `python3 -m pytest -q tests/test_logic_build.py tests/test_logic_bench.py tests/test_trim_score.py` | 52 passed | 8.4 s, 8.5 s |
 | RG9 | `--cases closed_eye,registers --workdir build/logic/RG9` (closed_eye with its register checks) | PASS, PASS: 8/8 lanes with a lock time-out, SUMMARY 0xFF00 | 4.3 s, 4 s, 9.4 |
-| RG10 | `/usr/bin/time -v python3 rtl/tb/logic/run.py --workdir build/logic/RG10` (commit 4c6dce0 and the closed_eye check; the flow's check beside it) | failures = 0, cases = 11; the training cases' figures as before (train_tt 46,040, ss 45,839, ff 45,983 word clocks, PI error 1, threshold error 1 at every corner), the choice 0 .. 1 codes below its path's best on every lane | 168.8 s, 171 s, 9.5 |
+| RG10 | `/usr/bin/time -v python3 rtl/tb/logic/run.py --workdir build/logic/RG10` (commit 4c6dce0; the flow's check beside it) | failures = 0, cases = 11; the training cases' figures as before (train_tt 46,040, ss 45,839, ff 45,983 word clocks, PI error 1, threshold error 1 at every corner), the choice 0 .. 1 codes below its path's best on every lane | 168.8 s, 171 s, 9.5 |
 | RG11 | `/usr/bin/time -v python3 flow/run.py --check-clocks --workdir build/clockcheck_RG11` (the flow's synthesis and one OpenSTA session on the changed RTL) | "clock check: clk_fast 0.5 ns, clk_word 1 ns: as the clock plan", exit 0; 17,499 cells after synthesis | 92.1 s, 94 s, 9.5 |
 | RG12, RG13 | the whole bench on a copy of commit 996d02f (`git archive`, its own build) and on this tree, side by side | 9 of 9 and 11 of 11 pass | 143.6 s (build included), 121 s; 160.4 s, 160 s |
 | RG14, RG15 | the same again, both on built binaries, side by side (the cost of this change) | before: 9 cases, 92.2 CPU-s; after: 11 cases, 141.9 CPU-s (cocotb's times a case: the training cases 16.4 .. 20.7 s against 16.2 .. 19.1 before, writes_busy 30.1 s, offsets_3sigma_neg 18.0 s) | 92.2 s, 92 s; 141.9 s, 142 s; 2.5 .. 4 |
