@@ -293,7 +293,7 @@ the model"; the format is in `docs/logic_model.md`).
 
 | bench | what | figures |
 |---|---|---|
-| `logic` | `rtl/tb/logic/run.py`: cocotb 2.1 with Verilator 5.046, the RTL against the model (`model.slice.Slice`) of 8 lanes and WCK; cases registers, tx_order, train_tt, train_ss, train_ff, closed_eye, offsets_3sigma, skew, bit_error | `failures`, `cases` |
+| `logic` | `rtl/tb/logic/run.py`: cocotb 2.1 with Verilator 5.046, the RTL against the model (`model.slice.Slice`) of 8 lanes and WCK; cases registers, tx_order, train_tt, train_ss, train_ff, closed_eye, offsets_3sigma, skew, bit_error, writes_busy, offsets_3sigma_neg (each training case also checks the registers read after it and judges the trim's choice, rtl/tb/logic/trim_score.py) | `failures`, `cases` |
 | `reset` | `rtl/tb/reset/run.py`: the top in Icarus, every output bit checked for x or z during and after reset | `unknown_outputs`, `output_bits` |
 | `flow` | `flow/run.py --through grt`: the top (all 8 lanes and WCK) through the kit's stock OpenROAD-flow-scripts asap7 flow (`flow/config.mk`, `flow/constraint.sdc`) to its global route (synthesis, floorplan, place, clock tree, global route, with their repairs), then OpenSTA on that layout with placement parasitics, one corner loaded a session (the kit's slow and fast Liberty); `make flow` runs the whole flow, detailed route and final report included, and times the final layout with its extracted parasitics | `fast_clock_period_ns`, `word_clock_period_ns`, `grt_setup_slack_ns`, `grt_hold_slack_ns` and each corner's, `synth_cells`, `cpu_flow_s`; the whole flow also `route_violations`, `setup_slack_ns`, `hold_slack_ns` |
 
