@@ -3257,6 +3257,8 @@ offsets_3sigma_neg (offsets_3sigma's draws negated). A second logic fault, fault
 | RG16, RG17 | fault_trim's command on this tree and in a patched copy (`git archive HEAD`, `patch -p1`), side by side | clean: failures = 0, exit 0; patched: "case train_tt: FAIL", exit 1 (the first try of the patched copy stopped after 0.5 s with "logic bench failed: FileNotFoundError(2, 'No such file or directory')", not seen again in RG17 or RG18) | 19.6 s, 19 s; 66.4 s (build included), 44 s; 5.3 |
 | RG18 | the patched copy made again from `git archive HEAD` and run alone | "case train_tt: FAIL", exit 1 | 60.4 s (build included), 40 s |
 | RG19 | RG8's pytest on the final tree | 52 passed | 8.4 s, 8.4 s |
+| RG20 | `python3 rtl/tb/logic/run.py --train model/params/tt.json --json build/logic/RG20/train.json --workdir build/logic/RG20 --ideal` (the model and lane benches' training, through the changed bench.train) | 45,921 word clocks, lane 0 level 2/3, de-emphasis 0, peaking 1, PI 63 (the codes of today), no miss; the trim's PI 62 read from the outputs | 23.4 s, 23 s, 4 |
+| RG21 | `/usr/bin/time -v python3 rtl/tb/logic/run.py --workdir build/logic/RG21` on commit 9d4f0dc (the whole bench at the end) | failures = 0, cases = 11, the figures of RG10 | 128.3 s, 128 s, 4.1 |
 
 The model against the registers on the 48 lanes (288 slicers) of RG10's six training cases: T0's
 lo + hi minus the model's -3 (2 slicers), -2 (14), -1 (70), 0 (132), +1 (57), +2 (12), +3 (1); T3's
