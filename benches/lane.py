@@ -55,24 +55,37 @@ are characterised at this corner (model/characterise/), the model's parameter fi
 the 8 lanes of the model with zero slicer offsets and zero skew (the transistor lane draws no
 mismatch); the transistor lane runs on the codes of lane 0.
 
-With --bench model (signoff's `model` bench: the same script, no transistor lane) the training
-runs on the 8 lanes of the Slice of seed "slice" (11 mV offsets, 10 ps rms skews) and it prints
+With --bench model (signoff's `model` bench: the same script, no transistor lane) the RTL trains
+the 8 lanes of the Slice of each of the bench's seeds (lane_model.MODEL_SEEDS, 8 names: 11 mV
+offsets and 10 ps rms skews drawn from each), and once the linear model (linear levels, ideal
+PI steps) of the first seed, three trainings at a time; it prints
 
-    margin_ui             at the trained codes, the worst distance (UI) from a slicer's sampling
-                          instant to where the estimated SER crosses 1e-12 (model.ser.margin;
-                          1 ps rms jitter on data and WCK; noise at the decision point the
-                          root sum of squares of the slicers' 2 mV rms and the equaliser's
-                          output noise at the lane's peaking code: an estimate)
-    margin_linear_ui      the same with linear levels and ideal 3.906 ps PI steps
-    train_word_clocks     reset to done of the 8 lanes' training (the RTL in Verilator)
-    pi_code_error         trained PI code against the model's eye centre, worst lane
-    threshold_code_error  trained threshold codes against the model's eye centre, worst slicer
-    offset_before_mv, offset_after_mv  the largest slicer offsets that the training measured
+    margin_ui             at each seed's trained codes, the worst distance (UI) from a slicer's
+                          sampling instant to where the estimated SER crosses 1e-12
+                          (model.ser.margin; 1 ps rms jitter on data and WCK; noise at the
+                          decision point the root sum of squares of the slicers' 2 mV rms and the
+                          equaliser's output noise at the lane's peaking code: an estimate); the
+                          worst over the seeds
+    margin_median_ui      the median over the seeds
+    margin_linear_ui      the same criterion with linear levels and ideal 3.906 ps PI steps, at
+                          the codes that the training on the linear model found
+    train_word_clocks     reset to done of the 8 lanes' training (the RTL in Verilator), the
+                          worst over the seeds
+    pi_code_error         trained PI code against the model's eye centre on the margin's
+                          criterion (model/centre.py), worst lane, worst seed
+    threshold_code_error  trained threshold codes against it, worst slicer, lane and seed
+    offset_before_mv      the largest slicer offset before trim: each sub-eye centre that the
+                          training measured (OFFB) less the mean of the same threshold's over the
+                          8 lanes (mV through the ladder's taps), the worst seed
+    offset_after_mv       the largest distance of a trained threshold from the model's centre
+                          (mV), the worst seed
     margin_lane, margin_slicer, lanes_done
     noise_peaking, noise_ctle_mv, noise_total_mv  the margin lane's trained peaking code, the
                           equaliser's output noise there (the parameter file's, as characterised)
                           and the decision point's noise that the margin used (mV rms)
-    cpu_char_s, cpu_train_s  CPU seconds of the characterisation and of the training
+    cpu_char_s, cpu_train_s, cpu_margin_s  CPU seconds of the characterisation, of the
+                          trainings and of the margins
+Each seed's figures are lines of the run's log ("lane: seed NAME: ...").
 
 It exits non-zero, printing no figure, when a simulation fails or a figure can't be measured.
 A driver whose DC table the characterisation refuses as no working PAM4 driver's (its four
@@ -203,7 +216,7 @@ from lane_report import (  # noqa: E402, F401
 from lane_model import (  # noqa: E402, F401
     characterise_parts, cpu_seconds, TRAIN_RUNNER, CHAR_JOBS, MODEL_FIGURES, characterise_and_train,
     trained_codes, trained_peaking, trained_margin, trained_slice, model_figures, print_figures,
-    agreement)
+    agreement, MODEL_SEEDS, check_seeds, train_all, judge_trainings)
 from ebbquad import codes, measure, spicerun, stimulus as st  # noqa: E402, F401
 
 
@@ -264,7 +277,8 @@ def run(args):
         if args.bench == "model":
             print_figures(dict(model_figures(params, result, folder / "params.json"), **result["cpu"]),
                           MODEL_FIGURES + ("margin_lane", "margin_slicer", "lanes_done", "noise_peaking",
-                                           "noise_ctle_mv", "noise_total_mv", "cpu_char_s", "cpu_train_s"))
+                                           "noise_ctle_mv", "noise_total_mv", "cpu_char_s", "cpu_train_s",
+                                           "cpu_margin_s"))
             return
         if not result["lanes"][0].get("done"):
             raise BenchError("the training did not end in done on the lane of zero offset and "

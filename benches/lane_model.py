@@ -33,23 +33,86 @@ def cpu_seconds():
 
 TRAIN_RUNNER = ROOT / "rtl" / "tb" / "logic" / "run.py"
 CHAR_JOBS = 3                # ngspice runs of the characterisation at a time
-MODEL_FIGURES = ("margin_ui", "margin_linear_ui", "train_word_clocks", "pi_code_error",
+TRAIN_JOBS = 3               # trainings (and margins) of the model bench at a time, one core each
+MODEL_FIGURES = ("margin_ui", "margin_median_ui", "margin_linear_ui", "train_word_clocks", "pi_code_error",
                  "threshold_code_error", "offset_before_mv", "offset_after_mv")
+# The model bench's offset-and-skew seeds: the Slice's seed names (offsets "NAME/offset", skews
+# "NAME/skew"; model.slice.Slice). A training on each and the margin at its trained codes; the
+# rows' figures are the worst over them. The first is the seed of the linear model's training.
+MODEL_SEEDS = ("slice", "slice-1", "slice-2", "slice-3", "slice-4", "slice-5", "slice-6", "slice-7")
+# At a wire_wck_scale other than 1 (the bench's points at 2x, where the one row that reads it is
+# margin_wire2x, reported) the first seed alone and no linear model: eight trainings at each of
+# the six points would cost about 19 CPU-minutes more a CI run, against about 10 so
+# (docs/runs.md, "The model's eye centre on the margin's criterion, ..." runs MC6, MC9).
+SEEDS_AT_OTHER_WIRE = MODEL_SEEDS[:1]
 
 
-def characterise_and_train(folder, header, netlist, vdd, corner, bench, ideal):
+def seeds_for(wire_wck_scale):
+    """(seeds, linear) of the model bench at a wire_wck_scale: MODEL_SEEDS and the linear model's
+    training at 1, else SEEDS_AT_OTHER_WIRE and none."""
+    return (MODEL_SEEDS, True) if float(wire_wck_scale) == 1.0 else (SEEDS_AT_OTHER_WIRE, False)
+
+
+def check_seeds(seeds):
+    """The seed names as a tuple; refuses (BenchError) a list that is empty, holds a name that
+    is not a non-empty string, or repeats a name."""
+    if isinstance(seeds, str):
+        raise BenchError(f"the model bench's seeds must be a list of names, not the string {seeds!r}")
+    seeds = tuple(seeds)
+    if not seeds:
+        raise BenchError("the model bench's seed list is empty: no training, no margin")
+    bad = [s for s in seeds if not isinstance(s, str) or not s.strip()]
+    if bad:
+        raise BenchError(f"the model bench's seeds must be non-empty names, not {bad!r}")
+    repeated = sorted({s for s in seeds if seeds.count(s) > 1})
+    if repeated:
+        raise BenchError(f"the model bench's seed list repeats {repeated}: each seed a training of its own")
+    return seeds
+
+
+def train_on_model(path, folder, name, seed="slice", ideal=False, linear=False, judge=True):
+    """One training of the RTL on the model of 8 lanes (rtl/tb/logic/run.py --train) on the
+    parameter file path, the Slice of the named seed (ideal: zero offsets and skews; linear:
+    the linear model; judge False: without the logic bench's judge, judge_trainings does it);
+    results in folder/NAME.json, its log NAME.log, its run folder logic_NAME. Returns the
+    results dict (with "name"). Raises BenchError when the run fails; a training that times out is a result."""
+    import subprocess
+    out = folder / f"{name}.json"
+    if out.exists():
+        out.unlink()
+    cmd = [sys.executable, str(TRAIN_RUNNER), "--train", str(path), "--json", str(out),
+           "--workdir", str(folder / f"logic_{name}"), "--seed", seed] + (["--ideal"] if ideal else []) + \
+          (["--linear"] if linear else []) + ([] if judge else ["--no-judge"])
+    done = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
+    text = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(text)
+    if done.returncode != 0 or not out.is_file():
+        tail = text.strip().splitlines()[-5:]
+        raise BenchError(f"the training on the model failed ({name}.log): {' | '.join(tail)}")
+    result = json.loads(out.read_text())
+    result["name"] = name
+    return result
+
+
+def characterise_and_train(folder, header, netlist, vdd, corner, bench, ideal, seeds=None):
     """The loop of the specification up to the codes: the blocks measured at this corner
     (model/characterise/), the model's parameter file written from them, and the RTL's
     training on the model of 8 lanes and WCK under Verilator (rtl/tb/logic/run.py --train).
 
-    ideal: the model's lanes have zero slicer offsets and zero skew (the lane that the
-    transistor lane stands for, which draws no mismatch); else the offsets and skews of the
-    Slice's seed "slice". Returns (Params, training results dict); the results' entry "cpu"
-    holds cpu_char_s and cpu_train_s, the CPU seconds of the two (this process and its children).
+    ideal (the lane bench): one training, the model's lanes with zero slicer offsets and zero
+    skew (the lane that the transistor lane stands for, which draws no mismatch). Else (the
+    model bench) a training on the Slice of each seed of `seeds` (check_seeds; None:
+    seeds_for the wire scale) and, at wire_wck_scale 1, one on the linear model (Slice
+    linear=True: linear levels, ideal PI steps) of the first seed, TRAIN_JOBS at a time. Returns (Params, training results dict): the lane bench's training,
+    or the model bench's {"seeds": {name: results}, "linear": results}; its entry "cpu" holds
+    cpu_char_s and cpu_train_s, the CPU seconds of the two (this process and its children).
     Raises BenchError when a step fails; a training that times out is a result, not a failure.
     """
     from model import characterise, params as mparams
     wire = float(env("SIGNOFF_WIRE_WCK_SCALE"))
+    default_seeds, linear = seeds_for(wire)
+    if not ideal:
+        seeds = check_seeds(default_seeds if seeds is None else seeds)
     run_text = (f"signoff bench {bench}, corner {corner}, wire_wck_scale {wire:g}, "
                 f"{datetime.date.today().isoformat()}")
 
@@ -68,23 +131,62 @@ def characterise_and_train(folder, header, netlist, vdd, corner, bench, ideal):
     path = folder / "params.json"
     path.write_text(characterise.params_text(params))
     loaded = mparams.load(path, corner=corner)
-    out = folder / "train.json"
-    if out.exists():
-        out.unlink()
-    cmd = [sys.executable, str(TRAIN_RUNNER), "--train", str(path), "--json", str(out),
-           "--workdir", str(folder / "logic")] + (["--ideal"] if ideal else [])
-    import subprocess
-    progress(folder, "the training: the RTL on the model of 8 lanes (Verilator)")
     cpu0 = cpu_seconds()
-    done = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
+    result = train_all(path, folder, ideal, seeds, linear=linear)
     cpu["cpu_train_s"] = cpu_seconds() - cpu0
-    (folder / "train.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or not out.is_file():
-        tail = (done.stdout + done.stderr).strip().splitlines()[-5:]
-        raise BenchError(f"the training on the model failed (train.log): {' | '.join(tail)}")
-    result = json.loads(out.read_text())
     result["cpu"] = cpu
     return loaded, result
+
+
+def train_all(path, folder, ideal, seeds=MODEL_SEEDS, linear=True):
+    """The trainings of characterise_and_train on the parameter file path (its results, without
+    "cpu"): ideal, the lane bench's one; else the model bench's, one a seed and (linear) the
+    linear model's of the first seed, TRAIN_JOBS at a time (each a Verilator process of one
+    thread), then judged here (judge_trainings). Returns {"seeds": {name: results}, "linear":
+    results or None}."""
+    if ideal:
+        progress(folder, "the training: the RTL on the model of 8 lanes (Verilator)")
+        return train_on_model(path, folder, "train", ideal=True)
+    seeds = check_seeds(seeds)
+    progress(folder, f"the trainings: the RTL on the model of 8 lanes (Verilator), seeds "
+                     f"{', '.join(seeds)}{' and the linear model' if linear else ''}, {TRAIN_JOBS} at a time")
+    from concurrent.futures import ThreadPoolExecutor
+    jobs = [(f"train_{s}", s, False) for s in seeds]
+    if linear:
+        jobs.append((f"train_linear_{seeds[0]}", seeds[0], True))
+    with ThreadPoolExecutor(TRAIN_JOBS) as pool:
+        runs = [pool.submit(train_on_model, path, folder, name, seed=s, linear=lin, judge=False)
+                for name, s, lin in jobs]
+        done = [r.result() for r in runs]
+    progress(folder, "the trainings judged against the model's eye centre (model/centre.py)")
+    judge_trainings(path, done)
+    for r in done:
+        (folder / f"{r['name']}.json").write_text(json.dumps(r, indent=1) + "\n")
+    return {"seeds": {s: r for s, r in zip(seeds, done)}, "linear": done[len(seeds)] if linear else None}
+
+
+def judge_trainings(params, results):
+    """The logic bench's judge (rtl/tb/logic/bench.py judge: train_pi, train_threshold, the
+    offsets) of each training's results, in place, here: each on the Slice of its training's
+    seed and model (linear or not) at the noise of the training's model (TRAIN_NOISE_V) and at
+    its trained codes, all of them sharing one cache, so that the model's distributions of the
+    levels (which depend on the codes, not on the seed's offsets and skews) are built once for
+    all the seeds. params: a Params or the path of a parameter file."""
+    from model import params as mparams
+    from model.slice import Slice
+    sys.path.insert(0, str(ROOT / "rtl" / "tb" / "logic"))
+    import bench as logic_bench
+    if isinstance(params, (str, Path)):
+        params = mparams.load(Path(params))
+    cache = {}
+    for result in results:
+        model = Slice(params, seed=result.get("seed", "slice"), noise_v=logic_bench.TRAIN_NOISE_V,
+                      linear=bool(result.get("linear")))
+        model._centre_cache = cache
+        for lane, row in enumerate(result["lanes"]):
+            c = trained_codes(result, lane)
+            model.set_codes(lane, c["msb"], c["lsb"], c["deemph"], c["pi"], c["thresholds"], peaking=c["peaking"])
+        logic_bench.judge(model, result)
 
 
 def trained_codes(result, lane=0):
@@ -129,78 +231,142 @@ def trained_peaking(result, lane=0):
     return found[0]
 
 
-def trained_margin(params, result, linear):
-    """model.ser.margin at the trained codes of the 8 lanes, on the Slice of the training's seed.
-    params: a Params, or the path of a parameter file (a worker process loads it)."""
+def trained_margin(params, result, linear, cache=None):
+    """model.ser.margin at the trained codes of the 8 lanes, on the Slice of the training's seed
+    (linear: the linear model's margin, ser.margin(linear=True), on the Slice of the training's
+    own model, linear or not). params: a Params, or the path of a parameter file (a worker
+    process loads it); cache: ser.margin's (a dict of the level distributions, which depend on
+    the codes and not on the seed: margins on one parameter file may share it, with the same
+    figures). Returns the margin's dict with "cpu_s", the CPU seconds it took."""
+    import time
     from model import params as mparams, ser
+    t0 = time.process_time()
     if isinstance(params, (str, Path)):
         params = mparams.load(Path(params))
-    return ser.margin(trained_slice(params, result), linear=linear)
+    out = ser.margin(trained_slice(params, result), linear=linear, cache=cache)
+    out["cpu_s"] = time.process_time() - t0
+    return out
+
+
+def trained_margins(params, jobs):
+    """trained_margin of each (results, linear) of jobs in turn, one cache for them all (a
+    worker's share of the model bench's margins)."""
+    from model import params as mparams
+    if isinstance(params, (str, Path)):
+        params = mparams.load(Path(params))
+    cache = {}
+    return [trained_margin(params, r, linear, cache=cache) for r, linear in jobs]
 
 
 def trained_slice(params, result):
-    """The Slice of the training's seed (its offsets and skews) at the trained codes of every
-    lane, peaking code included (trained_margin; model/plot_bathtub.py)."""
+    """The Slice of the training's seed (its offsets and skews; the linear model when the
+    training ran on it) at the trained codes of every lane, peaking code included
+    (trained_margin; model/plot_bathtub.py)."""
     from model.slice import Slice
-    model = Slice(params, seed=result.get("seed", "slice"))
+    kw = {"linear": True} if result.get("linear") else {}
+    model = Slice(params, seed=result.get("seed", "slice"), **kw)
     for lane, row in enumerate(result["lanes"]):
         c = trained_codes(result, lane)
         model.set_codes(lane, c["msb"], c["lsb"], c["deemph"], c["pi"], c["thresholds"], peaking=c["peaking"])
     return model
 
 
-def model_figures(params, result, path=None):
-    """The model bench's figures from the parameter file and the training's results.
+def _worst(values):
+    return max(values) if values else None
 
-    margin_ui and margin_linear_ui: model.ser.margin at the trained codes of the 8 lanes, on the
-    Slice of the same seed as the training (its offsets and skews), each lane at its trained
-    peaking code too; with path (the parameter
-    file of params) the two run side by side in two worker processes, else in turn here.
-    pi_code_error and threshold_code_error: the training's codes against the model's eye centre
-    (the logic bench's judge); they are left out, so that their rows fail, when some lane has
-    no model eye centre to compare with. noise_ctle_mv and noise_total_mv: the noise that the
-    margin used at the trained peaking code (noise_peaking) of the margin's lane (margin_lane):
-    the equaliser's output noise from the parameter file and the decision point's, the root sum
-    of squares of it and the slicers' 2 mV (model.rx.decision_noise_v). Error rates are
-    estimates (model/README.md).
+
+def model_figures(params, trainings, path=None):
+    """The model bench's figures from the parameter file and the trainings' results
+    (characterise_and_train's {"seeds": {name: results}, "linear": results}).
+
+    margin_ui: the worst over the seeds of model.ser.margin at each seed's trained codes of the
+    8 lanes, on the Slice of that seed (its offsets and skews), each lane at its trained
+    peaking code too; margin_median_ui the median over the seeds; margin_seed the worst one.
+    margin_linear_ui: ser.margin(linear=True) at the codes that the training on the linear
+    model (linear levels, ideal PI steps) found (not printed without that training: the points
+    at a wire scale other than 1). With path (the parameter file of params) the
+    margins run TRAIN_JOBS at a time in worker processes, else in turn here.
+    train_word_clocks, pi_code_error, threshold_code_error, offset_before_mv, offset_after_mv:
+    the worst over the seeds (the logic bench's judge of each training: its codes against the
+    model's eye centre on the margin's criterion, model/centre.py); pi_code_error and
+    threshold_code_error are left out, so that their rows fail, when some lane of some seed has
+    no model eye centre to compare with, and train_word_clocks when some training did not end
+    in done. noise_ctle_mv and noise_total_mv: the noise that the margin used at the trained
+    peaking code (noise_peaking) of the worst seed's margin lane (margin_lane): the equaliser's
+    output noise from the parameter file and the decision point's, the root sum of squares of
+    it and the slicers' 2 mV (model.rx.decision_noise_v). Each seed's figures are printed as a
+    line of the run's log. Error rates are estimates (model/README.md).
     """
+    seeds = check_seeds(list(trainings["seeds"]))
+    results = [trainings["seeds"][s] for s in seeds]
+    linear_result = trainings.get("linear")
+    jobs = [(r, False) for r in results] + ([(linear_result, True)] if linear_result is not None else [])
     if path is None:
-        real = trained_margin(params, result, False)
-        linear = trained_margin(params, result, True)
+        margins = trained_margins(params, jobs)
     else:
+        # TRAIN_JOBS workers, each a share of the margins in turn with one cache (the seeds'
+        # trainings often leave lanes at the same codes, whose distributions it builds once)
         import multiprocessing
         from concurrent.futures import ProcessPoolExecutor
-        with ProcessPoolExecutor(2, mp_context=multiprocessing.get_context("spawn")) as pool:
-            jobs = [pool.submit(trained_margin, str(path), result, linear) for linear in (False, True)]
-            real, linear = (job.result() for job in jobs)
-    figures = {"margin_ui": real["margin_ui"], "margin_linear_ui": linear["margin_ui"],
-               "margin_lane": real["lane"], "margin_slicer": real["slicer"],
-               "offset_before_mv": result["offset_before_mv"],
-               "offset_after_mv": result["offset_after_mv"]}
+        shares = [list(range(i, len(jobs), TRAIN_JOBS)) for i in range(min(TRAIN_JOBS, len(jobs)))]
+        with ProcessPoolExecutor(len(shares), mp_context=multiprocessing.get_context("spawn")) as pool:
+            futures = [pool.submit(trained_margins, str(path), [jobs[i] for i in share]) for share in shares]
+            margins = [None] * len(jobs)
+            for share, f in zip(shares, futures):
+                for i, m in zip(share, f.result()):
+                    margins[i] = m
+    real, linear = margins[:len(seeds)], (margins[len(seeds)] if linear_result is not None else None)
+    worst = min(range(len(seeds)), key=lambda i: real[i]["margin_ui"])
+    w = real[worst]
+    figures = {"margin_ui": w["margin_ui"], "margin_median_ui": float(np.median([m["margin_ui"] for m in real])),
+               "margin_lane": w["lane"], "margin_slicer": w["slicer"],
+               "cpu_margin_s": float(sum(m.get("cpu_s", 0.0) for m in margins))}
+    print(f"lane: margin_ui at the worst of the {len(seeds)} seed{'s' if len(seeds) > 1 else ''}, {seeds[worst]}")
+    if linear is not None:
+        figures["margin_linear_ui"] = linear["margin_ui"]
+    else:
+        print("lane: no training on the linear model at this point: margin_linear_ui not printed")
     # the noise that the margin counted at the margin lane's trained peaking code
     from model import rx
-    k = trained_peaking(result, real["lane"])
+    k = trained_peaking(results[worst], w["lane"])
     figures["noise_peaking"] = int(k)
     figures["noise_ctle_mv"] = params.ctle[k].noise_v * 1e3
     figures["noise_total_mv"] = rx.decision_noise_v(params.ctle[k].noise_v) * 1e3
-    used = real["per_lane"][real["lane"]]["noise_v"]
+    used = w["per_lane"][w["lane"]]["noise_v"]
     if abs(used * 1e3 - figures["noise_total_mv"]) > 1e-9:
         raise BenchError(f"the margin used {used * 1e3:.6g} mV rms of noise, not the parameter file's "
                          f"{figures['noise_total_mv']:.6g} mV at peaking code {k}")
+    done = [bool(r.get("done")) and all(row.get("done") for row in r["lanes"]) for r in results]
+    judged = [all("reference_pi" in row for row in r["lanes"]) for r in results]
+    for s, r, m, d, j in zip(seeds, results, real, done, judged):
+        print(f"lane: seed {s}: margin_ui {m['margin_ui']:.6g} (lane {m['lane']}, slicer {m['slicer']}), "
+              f"train_word_clocks {r.get('train_word_clocks')}{'' if d else ' (not done)'}, "
+              f"pi_code_error {r.get('pi_code_error') if j else '-'}, threshold_code_error "
+              f"{r.get('threshold_code_error') if j else '-'} (the former centre's: "
+              f"{r.get('prbs7_pi_code_error')}, {r.get('prbs7_threshold_code_error')}), offset_before_mv "
+              f"{r.get('offset_before_mv')}, offset_after_mv {r.get('offset_after_mv')}")
+    if linear is not None:
+        print(f"lane: linear model, seed {linear_result.get('seed')}: margin_linear_ui {linear['margin_ui']:.6g}, "
+              f"train_word_clocks {linear_result.get('train_word_clocks')}, pi_code_error "
+              f"{linear_result.get('pi_code_error')}, threshold_code_error "
+              f"{linear_result.get('threshold_code_error')}")
     # train_word_clocks is reset to done: a training that ended in a time-out has no such figure
-    if result.get("done") and all(row.get("done") for row in result["lanes"]):
-        figures["train_word_clocks"] = int(result["train_word_clocks"])
+    if all(done):
+        figures["train_word_clocks"] = int(max(r["train_word_clocks"] for r in results))
     else:
-        print(f"lane: the training ended after {result.get('train_word_clocks')} word clocks "
-              "without done (time-out flags set): train_word_clocks not printed")
-    if all("reference_pi" in row for row in result["lanes"]):
-        figures["pi_code_error"] = int(result["pi_code_error"])
-        figures["threshold_code_error"] = int(result["threshold_code_error"])
+        print(f"lane: the trainings of seeds {[s for s, d in zip(seeds, done) if not d]} ended without "
+              "done (time-out flags set): train_word_clocks not printed")
+    if all(judged):
+        figures["pi_code_error"] = int(max(r["pi_code_error"] for r in results))
+        figures["threshold_code_error"] = int(max(r["threshold_code_error"] for r in results))
     else:
-        missing = [row.get("lane") for row in result["lanes"] if "reference_pi" not in row]
-        print(f"lane: no model eye centre for lanes {missing}: pi_code_error and "
-              "threshold_code_error not printed")
-    figures["lanes_done"] = sum(1 for row in result["lanes"] if row.get("done"))
+        print(f"lane: no model eye centre for some lane of seeds {[s for s, j in zip(seeds, judged) if not j]}: "
+              "pi_code_error and threshold_code_error not printed")
+    for name in ("offset_before_mv", "offset_after_mv"):
+        values = [r.get(name) for r in results]
+        if all(v is not None and np.isfinite(v) for v in values):
+            figures[name] = float(max(values))
+    figures["lanes_done"] = min(sum(1 for row in r["lanes"] if row.get("done")) for r in results)
     return figures
 
 

@@ -91,7 +91,10 @@ class LevelDistribution:
     P(v > theta | s), (phases, 4) arrays, s the decided symbol.
     """
 
-    def __init__(self, step, table, ui, x_s, noise_v=NOISE_V, xstep=None, xlevels=None, pad_table=None):
+    def __init__(self, step, table, ui, x_s, noise_v=NOISE_V, xstep=None, xlevels=None, pad_table=None,
+                 support="bound"):
+        if support not in ("bound", "exact"):
+            raise ValueError(f"support must be 'bound' or 'exact', not {support!r}")
         if not noise_v > 0:
             raise ValueError("the statistical error rate needs noise_v > 0")
         self.x = np.asarray(x_s, dtype=float)
@@ -154,6 +157,12 @@ class LevelDistribution:
             # the window: every value the sum can take, and WINDOW_SIGMAS noise sigmas beyond
             low = np.minimum(pulse[:, :, None, None] * table, 0).min(axis=(2, 3)).sum(axis=1)
             high = np.maximum(pulse[:, :, None, None] * table, 0).max(axis=(2, 3)).sum(axis=1)
+        if support == "exact":
+            # the window from the sum's own extremes at each phase (support_extremes: the least
+            # and the largest value that the chain's terms can add up to), not the bound above,
+            # which adds each cursor's extremes as if they were independent: a window 3 times
+            # shorter at tt, so 3 times fewer frequencies (model.centre's distributions)
+            low, high = support_extremes(pulse, table, self._levelled, int(np.flatnonzero(self.cursors == 0)[0]))
         if x_values is not None:
             low, high = low + x_values.min(axis=1), high + x_values.max(axis=1)
         span = WINDOW_SIGMAS * self.noise_v
@@ -364,6 +373,44 @@ class LevelDistribution:
         asked for: the blocks of phases are built alike and the sums run phase by phase."""
         below, above = self.cdf_below(theta, rows), self.cdf_above(theta, rows)
         return 0.25 * (below[:, m + 1:].sum(axis=1) + above[:, :m + 1].sum(axis=1))
+
+
+def support_extremes(pulse, table, levelled, i0):
+    """(low, high), (T,) each: the least and the largest value of the lane's part of the sum at
+    each phase, over every sequence of symbols, by dynamic programming over the same chain as
+    LevelDistribution's recursion (a minimum over the previous symbols where the recursion sums).
+
+    pulse: LevelDistribution's (the one-step pulses (T, I), or (near, old, edge) of a
+    level-following stage); table: V[s, previous] (V); i0: the index of cursor 0 (the decided
+    symbol: for the extremes over all decided symbols its place in the chain does not matter)."""
+    table = np.asarray(table, dtype=float)
+
+    def least(sign):
+        tab = sign * table
+        if not levelled:
+            p = sign * pulse                                                  # (T, I)
+            m = None
+            for n in range(p.shape[1] - 1, -1, -1):                           # oldest first
+                c = p[:, n, None, None] * table[None]                         # (T, s, previous)
+                m = c.min(axis=2) if m is None else (c + m[:, None, :]).min(axis=2)
+            return m.min(axis=1)
+        near, old, edge = pulse
+        near = sign * near
+        if edge is None:
+            F = np.broadcast_to(tab, (near.shape[0], 4, 4))                   # (T, a, b)
+        else:
+            F4 = None
+            for c in range(old.shape[1], 0, -1):
+                e = sign * old[:, c - 1, None, None] * table[None]            # (T, s, p)
+                F4 = e.min(axis=2) if F4 is None else (e + F4[:, None, :]).min(axis=2)
+            F = (sign * edge)[:, None, None] * table[None]
+            if F4 is not None:
+                F = F + F4[:, None, :]
+        for c in range(near.shape[1] - 1, -1, -1):
+            F = (near[:, c] + F[:, None, :, :]).min(axis=3)                 # (T, s, s')
+        return F.min(axis=(1, 2))
+
+    return least(1.0), -least(-1.0)
 
 
 def _quarter(a):

@@ -112,7 +112,7 @@ class Slice:
 
     def __init__(self, params, lanes=8, seed="slice", offset_sigma_v=11e-3, skew=10e-12,
                  noise=True, noise_v=None, rj_data_s=1e-12, rj_wck_s=1e-12, closed=False,
-                 neighbour=True, alignment=0, offsets_v=None):
+                 neighbour=True, alignment=0, offsets_v=None, linear=False):
         if isinstance(lanes, bool) or not isinstance(lanes, (int, np.integer)) or lanes < 1:
             raise ValueError(f"lanes must be a whole number >= 1, not {lanes!r}")
         if isinstance(params, (str, os.PathLike)):
@@ -133,7 +133,10 @@ class Slice:
         self._B = B = len(self.slicer_steps[0].bases)
         if any(len(ts.bases) != B for ts in self.slicer_steps):
             raise ValueError("the receive stage's codes have different counts of level steps")
-        self.clock = Clock(params)
+        # linear: the statistical-eye flow's assumptions in the bit-by-bit path (levels from the
+        # plane through the end points, the pad's and the slicer input's; ideal PI steps)
+        self.linear = bool(linear)
+        self.clock = Clock(params, ideal=self.linear)
         self.ladder = Ladder(params)
         self.neighbour = bool(neighbour)
         self.noise = bool(noise)
@@ -252,14 +255,17 @@ class Slice:
 
     # ------------------------------------------------------------------ construction helpers
 
-    def _levels(self, lane, codes=None, linear=False):
+    def _levels(self, lane, codes=None, linear=None):
         c = self.codes[lane] if codes is None else codes
+        linear = self.linear if linear is None else linear
         return self.rx_stages[c["peaking"]].levels(self.driver.levels(c["msb"], c["lsb"], c["deemph"]),
                                                    linear=linear)
 
-    def _pad_levels(self, lane, codes=None, linear=False):
-        """The pad's DC levels V[s, previous] (4 x 4, V) of a lane at its codes (or `codes`)."""
+    def _pad_levels(self, lane, codes=None, linear=None):
+        """The pad's DC levels V[s, previous] (4 x 4, V) of a lane at its codes (or `codes`);
+        linear None: the Slice's own (linear=True, the plane through the end points)."""
         c = self.codes[lane] if codes is None else codes
+        linear = self.linear if linear is None else linear
         return self.driver.levels(c["msb"], c["lsb"], c["deemph"], linear=linear)
 
     def _weights_table(self, lane, codes=None):
@@ -281,10 +287,11 @@ class Slice:
         k = self.codes[lane]["peaking"] if peaking is None else check_code("peaking", peaking, PEAKING_CODES - 1)
         return self._code_noise_v[k]
 
-    def slicer_levels(self, lane, linear=False):
+    def slicer_levels(self, lane, linear=None):
         """V[s, previous s] (4 x 4, V) at the slicers' input of a lane at its codes now: the
         driver's DC levels at the DRAM pad through the receive stage's static curve at the lane's
-        peaking code (linear: the plane through their end points, RxStage.levels)."""
+        peaking code (linear: the plane through their end points, RxStage.levels; None: the
+        Slice's own, linear=True of a linear Slice)."""
         lane = check_code("lane", lane, self.lanes - 1)
         return self._levels(lane, linear=linear)
 
@@ -672,6 +679,21 @@ class Slice:
                             f"{self.codes[lane]['deemph']}" + ("" if pi is None else f" (at PI {pi})"))
         return EyeCentre(pi=int(found), thresholds=tuple(int(c) for c in thresholds), pi_runs=runs,
                          pi_alternatives=[eye._middle(a, n, rx.PI_CODES) for a, n in runs])
+
+    def ser_centre(self, lane, pi=None, cache=None):
+        """The model's eye centre on the margin's criterion (model.centre.SerCentre): the centre of
+        each slicer's estimated 1e-12 window over random data at the lane's codes now, with its
+        offsets and skew, at the noise of the Slice's decisions (decision_noise_v); pi given: the
+        threshold centres at that PI code. cache: a dict shared by calls on this Slice (None: the
+        Slice's own, which keeps the lanes' distributions and grids by what they depend on).
+        Raises ClosedEye when no PI code opens every window at 1e-12 .. 1e-3."""
+        from . import centre
+        lane = check_code("lane", lane, self.lanes - 1)
+        if pi is not None:
+            pi = check_code("PI", pi, rx.PI_CODES - 1)
+        if cache is None:
+            cache = self.__dict__.setdefault("_centre_cache", {})
+        return centre.ser_centre(self, lane, pi=pi, cache=cache)
 
     def lag(self, lane):
         """Slots after which a sent symbol is decided: symbol k is decided in slot k + lag (even

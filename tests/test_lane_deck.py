@@ -525,9 +525,11 @@ SET_PEAKING = {}       # lane: the peaking code that model_figures set in the Sl
 CTLE_NOISE_V = (9e-3, 10e-3, 11e-3, 12e-3)   # the stand-in file's equaliser noise at codes 0..3
 
 
-def _model_figures_of(monkeypatch, result, used_v=None):
+def _model_figures_of(monkeypatch, result, used_v=None, seeds=None, margins=None):
     """lane.model_figures with the model's Slice, margin and parameter file replaced by
-    stand-ins; the margin's noise at its lane 3 the file's at that lane's code (or used_v)."""
+    stand-ins; the margin's noise at its lane 3 the file's at that lane's code (or used_v).
+    seeds: {name: results} (default one seed "slice" of `result`); margins: {seed: margin_ui}
+    of the stand-in margin (0.05 each); the linear model's training is `result`."""
     from types import SimpleNamespace
     from model import ser, slice as mslice
 
@@ -541,12 +543,18 @@ def _model_figures_of(monkeypatch, result, used_v=None):
     noise = [float(np.hypot(2e-3, CTLE_NOISE_V[lane.trained_peaking(result, k)])) for k in range(8)]
     if used_v is not None:
         noise[3] = used_v
-    monkeypatch.setattr(mslice, "Slice", Quiet)
-    monkeypatch.setattr(ser, "margin", lambda model, linear=False: {
-        "margin_ui": 0.07 if linear else 0.05, "lane": 3, "slicer": 4,
+    class Seeded(Quiet):
+        def __init__(self, params, seed="slice", **kw):
+            self.seed = seed
+
+    seeds = {"slice": result} if seeds is None else seeds
+    margins = margins or {}
+    monkeypatch.setattr(mslice, "Slice", Seeded)
+    monkeypatch.setattr(ser, "margin", lambda model, linear=False, cache=None: {
+        "margin_ui": 0.07 if linear else margins.get(model.seed, 0.05), "lane": 3, "slicer": 4,
         "per_lane": [{"noise_v": v} for v in noise]})
     params = SimpleNamespace(ctle=[SimpleNamespace(noise_v=v) for v in CTLE_NOISE_V])
-    return lane.model_figures(params, result)
+    return lane.model_figures(params, {"seeds": seeds, "linear": dict(result, linear=True)})
 
 
 def _training(done, reference=True):
@@ -584,6 +592,71 @@ def test_model_figures_leave_out_what_a_timed_out_training_has_not(monkeypatch):
     f = _model_figures_of(monkeypatch, _training(0, reference=False))
     assert "train_word_clocks" not in f
     assert "pi_code_error" not in f and "threshold_code_error" not in f
+
+
+@pytest.mark.parametrize("order", [("slice", "slice-1", "slice-2"), ("slice-2", "slice", "slice-1")])
+def test_model_figures_are_the_worst_over_the_seeds_in_both_orders(monkeypatch, capsys, order):
+    trainings = {}
+    for n, name in enumerate(order):
+        r = _training(1)
+        r.update(seed=name, train_word_clocks=40000 + {"slice": 0, "slice-1": 7, "slice-2": 3}[name],
+                 pi_code_error={"slice": 1, "slice-1": 0, "slice-2": 2}[name],
+                 threshold_code_error={"slice": 0, "slice-1": 1, "slice-2": 0}[name],
+                 offset_before_mv={"slice": 20.0, "slice-1": 31.0, "slice-2": 5.0}[name],
+                 offset_after_mv={"slice": 2.0, "slice-1": 1.0, "slice-2": 4.0}[name])
+        r["lanes"] = [dict(row, lane=k) for k, row in enumerate(r["lanes"])]
+        trainings[name] = r
+    f = _model_figures_of(monkeypatch, _training(1), seeds=trainings,
+                          margins={"slice": 0.04, "slice-1": 0.09, "slice-2": 0.02})
+    assert f["margin_ui"] == 0.02 and f["margin_median_ui"] == 0.04 and f["margin_linear_ui"] == 0.07
+    assert f["train_word_clocks"] == 40007 and f["pi_code_error"] == 2 and f["threshold_code_error"] == 1
+    assert f["offset_before_mv"] == 31.0 and f["offset_after_mv"] == 4.0
+    out = capsys.readouterr().out
+    assert "worst of the 3 seeds, slice-2" in out
+    for name in order:                                   # each seed's figures in the log
+        assert f"seed {name}: margin_ui" in out
+
+
+@pytest.mark.parametrize("seeds, match", [((), "empty"), (("slice", "slice-1", "slice"), "repeats"),
+                                          (("slice", ""), "non-empty"), ("slice", "list of names"),
+                                          (("slice", 3), "non-empty")])
+def test_the_model_bench_refuses_a_seed_list_empty_or_repeating(seeds, match):
+    with pytest.raises(lane.BenchError, match=match):
+        lane.check_seeds(seeds)
+
+
+def test_the_model_benchs_seeds_are_eight_distinct_names():
+    assert lane.check_seeds(lane.MODEL_SEEDS) == lane.MODEL_SEEDS
+    assert len(lane.MODEL_SEEDS) >= 8 and lane.MODEL_SEEDS[0] == "slice"
+    assert lane_model_module().seeds_for(1.0) == (lane.MODEL_SEEDS, True)
+    assert lane_model_module().seeds_for(2.0) == (("slice",), False)
+
+
+def test_model_figures_without_the_linear_models_training_leave_margin_linear_out(monkeypatch, capsys):
+    from types import SimpleNamespace
+    from model import ser, slice as mslice
+    r = _training(1)
+    monkeypatch.setattr(mslice, "Slice", lambda *a, **k: SimpleNamespace(set_codes=lambda *a, **k: None))
+    monkeypatch.setattr(ser, "margin", lambda model, linear=False, cache=None: {
+        "margin_ui": 0.05, "lane": 3, "slicer": 4,
+        "per_lane": [{"noise_v": float(np.hypot(2e-3, CTLE_NOISE_V[1]))}] * 8})
+    params = SimpleNamespace(ctle=[SimpleNamespace(noise_v=v) for v in CTLE_NOISE_V])
+    f = lane.model_figures(params, {"seeds": {"slice": r}, "linear": None})
+    assert "margin_linear_ui" not in f and f["margin_ui"] == 0.05
+    assert "margin_linear_ui not printed" in capsys.readouterr().out
+
+
+def test_the_model_bench_trains_on_no_seed_list_it_refuses(tmp_path, monkeypatch):
+    ran = []
+    monkeypatch.setattr(lane_model_module(), "train_on_model", lambda *a, **k: ran.append(a))
+    with pytest.raises(lane.BenchError, match="repeats"):
+        lane_model_module().train_all(tmp_path / "params.json", tmp_path, False, seeds=("a", "a"))
+    assert ran == []
+
+
+def lane_model_module():
+    import lane_model
+    return lane_model
 
 
 def test_segment_deck_records_the_clock_currents(tmp_path):

@@ -117,26 +117,44 @@ def test_cyclic_distance():
     assert bench.cyclic(10, 7) == 3
 
 
+def fake_ladder(step_v=2.5e-3):
+    """A ladder of step_v a code, window m from 0.1*m V (model.rx.Ladder of made-up taps)."""
+    from model.rx import Ladder
+    taps = np.concatenate([0.1 * m + np.arange(32) * step_v for m in range(3)])
+    return Ladder(SimpleNamespace(taps_v=taps, vsel_tau_s=1e-9))
+
+
 class FakeModel:
-    """eye_centre of a model with two runs of PI codes, a UI apart."""
+    """ser_centre (and eye_centre, the former reference) of a model with two runs of PI codes, a
+    UI apart; thresholds_at: {pi: six codes} (each window's middle, half codes twice the code)."""
 
-    def __init__(self, pi, alternatives, thresholds_at):
+    def __init__(self, pi, alternatives, thresholds_at, old_at=None):
         self.pi, self.alt, self.th = pi, alternatives, thresholds_at
+        self.old = old_at or thresholds_at
+        self.ladder = fake_ladder()
 
-    def eye_centre(self, lane, pi=None):
-        if pi is None:
-            return SimpleNamespace(pi=self.pi, pi_alternatives=self.alt, pi_runs=[], thresholds=self.th[self.pi])
-        return SimpleNamespace(pi=pi, pi_alternatives=self.alt, pi_runs=[], thresholds=self.th[pi])
+    def ser_centre(self, lane, pi=None):
+        p = self.pi if pi is None else pi
+        return SimpleNamespace(pi=p, pi_alternatives=self.alt, pi_runs=[], thresholds=self.th[p],
+                               half_codes=tuple(2 * c for c in self.th[p]), level_k=12,
+                               windows=tuple((c - 5, c + 5) for c in self.th[p]))
+
+    def eye_centre(self, lane, pi=None, seed=None):
+        p = self.pi if pi is None else pi
+        return SimpleNamespace(pi=p, pi_alternatives=self.alt, pi_runs=[], thresholds=self.old[p])
 
 
 def test_reference_takes_the_run_nearest_the_trained_code():
     th = {3: (20, 10, 5, 20, 10, 5), 35: (21, 11, 6, 21, 11, 6)}
     m = FakeModel(3, [3, 35], th)
-    assert bench.reference(m, 0, 34)[1:] == (35, th[35])
-    assert bench.reference(m, 0, 2)[1:] == (3, th[3])
+    assert bench.reference(m, 0, 34)[1:3] == (35, th[35])
+    assert bench.reference(m, 0, 2)[1:3] == (3, th[3])
     m2 = FakeModel(35, [3, 35], th)          # the other order
-    assert bench.reference(m2, 0, 34)[1:] == (35, th[35])
-    assert bench.reference(m2, 0, 2)[1:] == (3, th[3])
+    assert bench.reference(m2, 0, 34)[1:3] == (35, th[35])
+    assert bench.reference(m2, 0, 2)[1:3] == (3, th[3])
+    # on equal distances, the lane's own centre
+    assert bench.reference(FakeModel(35, [3, 35], th), 0, 19)[1] == 35
+    assert bench.reference(FakeModel(3, [3, 35], th), 0, 19)[1] == 3
 
 
 def result(pis, ths, words=30000, done=1):
@@ -144,7 +162,8 @@ def result(pis, ths, words=30000, done=1):
     for l, (p, t) in enumerate(zip(pis, ths)):
         lanes.append(dict(lane=l, done=1, pi=p, thresholds=list(t), outputs_agree=True,
                           timeout_lock=0, timeout_trim=0, timeout_eye=0,
-                          offset_before_mv=[1.29 * (l + 1)] * 6, offset_after_mv=[0.0] * 6))
+                          offset_before_half_codes=[l - 1] * 6, offset_before_mv=[1.29 * (l - 1)] * 6,
+                          offset_after_mv=[0.0] * 6))
     return dict(word_clocks=words, done=done, watchdog=0, lanes=lanes, post_errors=[0] * 8)
 
 
@@ -154,7 +173,11 @@ def test_judge_limits_and_worst_in_both_orders():
     ok = result([3, 5], [th[3], (21, 9, 5, 20, 10, 6)])
     assert bench.judge(m, ok) == []
     assert ok["pi_code_error"] == 2 and ok["threshold_code_error"] == 1
-    assert ok["offset_before_mv"] == pytest.approx(2.58)
+    # OFFB half codes 30 and 31: centres 15 and 15.5 codes, 1.25 mV apart about their mean
+    assert ok["offset_before_mv"] == pytest.approx(0.625)
+    # lane 1's thresholds against the centre (half codes 2x): +1, -1, 0, 0, 0, +1 codes of 2.5 mV
+    assert ok["lanes"][1]["offset_after_mv"] == pytest.approx([2.5, -2.5, 0, 0, 0, 2.5])
+    assert ok["offset_after_mv"] == pytest.approx(2.5)
     for pis in ([3, 6], [6, 3]):                        # 3 codes off, in either lane
         r = result(pis, [th[3], th[3]])
         misses = bench.judge(m, r)
@@ -216,13 +239,49 @@ def test_sent_states_garbled_or_short_fails():
         bench.sent_states(words_of(np.zeros(idx.size, dtype=int)))
 
 
+def test_judge_keeps_the_former_centres_figures_unjudged():
+    th = {3: (20, 10, 5, 20, 10, 5)}
+    old = {3: (24, 10, 5, 20, 10, 5)}
+    m = FakeModel(3, [3], th, old_at=old)
+    r = result([3, 3], [th[3], th[3]])
+    assert bench.judge(m, r) == []
+    assert r["threshold_code_error"] == 0 and r["prbs7_threshold_code_error"] == 4
+    r = result([3, 3], [old[3], th[3]])
+    assert bench.judge(m, r) and r["threshold_code_error"] == 4 and r["prbs7_threshold_code_error"] == 4
+
+
+def test_offsets_before_trim_known_values_and_signs():
+    ladder = fake_ladder()
+    # slicer 0: centres 15.5, 16.5, 14.5 codes and one lane without (63): mean 15.5 codes
+    halves = [[31, 30, 0, 62, 31, 31], [33, 30, 0, 62, 31, 31], [29, 30, 0, 62, 31, 31],
+              [None, 30, 0, 62, 31, 31]]
+    v = bench.offsets_before_v(ladder, halves)
+    assert v[:3, 0] == pytest.approx([0.0, 2.5e-3, -2.5e-3])      # above the mean is positive
+    assert np.isnan(v[3, 0])
+    assert np.allclose(v[:, 1:], 0.0)
+    # the middle threshold's window (0.1 V + ...) gives the same mV: a difference of the taps
+    halves2 = [[31] * 6, [35] * 6]
+    assert bench.offsets_before_v(ladder, halves2)[:, 4] == pytest.approx([-2.5e-3, 2.5e-3])
+    with pytest.raises(bench.BenchError):
+        bench.offsets_before_v(ladder, [[31] * 5])
+
+
+def test_offsets_after_trim_known_values_and_signs():
+    ladder = fake_ladder()
+    got = bench.offset_after_v(ladder, [16, 14, 15, 15, 0, 31], [30, 31, 30, 31, -4, 66])
+    # trained code less the centre (half codes / 2): +1, -1.5, 0, -0.5, +2, -2 codes of 2.5 mV
+    assert got == pytest.approx(np.array([1, -1.5, 0, -0.5, 2, -2]) * 2.5e-3)
+    with pytest.raises(bench.BenchError):
+        bench.offset_after_v(ladder, [16] * 5, [32] * 6)
+
+
 def test_judge_sent_stream_figures_are_not_judged():
     th = {3: (20, 10, 5, 20, 10, 5)}
     sent = {3: (22, 10, 5, 20, 10, 5)}
 
     class SeedModel(FakeModel):
         def eye_centre(self, lane, pi=None, seed=None):
-            table = sent if seed == 57 else self.th
+            table = sent if seed == 57 else self.old
             p = self.pi if pi is None else pi
             return SimpleNamespace(pi=p, pi_alternatives=self.alt, pi_runs=[], thresholds=table[p])
 

@@ -413,21 +413,65 @@ def cyclic(a, b, n=64):
     return min(d, n - d)
 
 
-def reference(model, lane, pi, seed=None):
-    """The model's eye centre of a lane that a trained PI code is judged against.
+def reference(model, lane, pi):
+    """The model's eye centre of a lane that a trained PI code is judged against: the centre of
+    each slicer's estimated 1e-12 window over random data (Slice.ser_centre, model/centre.py;
+    docs/logic_model.md, "The eye centre on the margin's criterion"), at the noise of the
+    training's own Slice (TRAIN_NOISE_V: the training and its judge see one model).
 
-    Slice.eye_centre gives the middle of the longest run of open PI codes and, as equally valid
+    Slice.ser_centre gives the middle of the longest run of good PI codes and, as equally valid
     centres, the middle of every run (the runs one UI apart). The reference is the middle of the
-    run nearest the trained code, and the thresholds at that code (Slice.eye_centre with pi).
-    seed: None for the model's own pattern (the seed "lane": the judged reference); a 7-bit
-    PRBS7 state for the centre of that stream (the sent stream's, a figure that is not judged).
-    Returns (eye centre, reference PI, reference thresholds) or raises model's ClosedEye.
+    run nearest the trained code (on equal distances the lane's own centre), and the threshold
+    centres at that code (Slice.ser_centre with pi).
+    Returns (centre, reference PI, reference thresholds, the SerCentre at the reference PI) or
+    raises model's ClosedEye.
     """
+    ec = model.ser_centre(lane)
+    ref_pi = min(ec.pi_alternatives, key=lambda c: (cyclic(c, pi), c != ec.pi))
+    ref = model.ser_centre(lane, pi=ref_pi)
+    return ec, ref_pi, ref.thresholds, ref
+
+
+def prbs7_reference(model, lane, pi, seed=None):
+    """The former reference, not judged: the noiseless eye centre of the lane's PRBS7 cut by the
+    32-code threshold windows (Slice.eye_centre), the middle of its run nearest the trained code
+    and the thresholds there. seed: None for the model's own pattern (the seed "lane"); a 7-bit
+    PRBS7 state for the centre of that stream (the sent stream's).
+    Returns (eye centre, reference PI, reference thresholds) or raises model's ClosedEye."""
     kw = {} if seed is None else {"seed": seed}
     ec = model.eye_centre(lane, **kw)
     ref_pi = min(ec.pi_alternatives, key=lambda c: (cyclic(c, pi), c != ec.pi))
     ref = model.eye_centre(lane, pi=ref_pi, **kw)
     return ec, ref_pi, ref.thresholds
+
+
+def offsets_before_v(ladder, half_codes):
+    """Each slicer's offset before trim (V), (lanes, 6), NaN where a register read 63 (no open
+    code): its sub-eye centre, OFFB's lo + hi of T0 in half codes (half_codes: the results'
+    offset_before_half_codes + 31, None where 63), in volts through the ladder's taps (the mean
+    of the two taps about a half code), less the mean of the same threshold selector's centre
+    over the lanes that have one."""
+    from model.centre import half_code_volts
+    h = np.array([[np.nan if v is None else float(v) for v in row] for row in half_codes])
+    if h.ndim != 2 or h.shape[1] != SLICERS:
+        raise BenchError(f"offsets before trim: {SLICERS} half codes a lane needed, not {half_codes!r}")
+    volts = np.full(h.shape, np.nan)
+    for k in range(SLICERS):
+        ok = np.isfinite(h[:, k])
+        volts[ok, k] = half_code_volts(ladder, k, h[ok, k])
+    mean = np.array([c[np.isfinite(c)].mean() if np.isfinite(c).any() else np.nan for c in volts.T])
+    return volts - mean[None, :]
+
+
+def offset_after_v(ladder, thresholds, centre_half_codes):
+    """Each trained threshold's distance (V) from the model's centre, (6,): the ladder's tap at
+    the trained code less the tap at the centre (centre_half_codes: the SerCentre's first + last
+    of each window, its exact middle in half codes)."""
+    from model.centre import half_code_volts, threshold_volts
+    if len(thresholds) != SLICERS or len(centre_half_codes) != SLICERS:
+        raise BenchError("offsets after trim: six thresholds and six centres needed")
+    return np.array([float(threshold_volts(ladder, k, thresholds[k]) - half_code_volts(ladder, k, centre_half_codes[k]))
+                     for k in range(SLICERS)])
 
 
 async def train(drv, limit=60000, trace=None):
@@ -522,9 +566,10 @@ def judge(model, res):
     if res["watchdog"]:
         misses.append("the watchdog ended the training")
     pi_err = th_err = 0
+    old_pi_err = old_th_err = 0
     sent_pi_err = sent_th_err = 0
     states = res.get("sent_prbs_states")
-    before, after = [], []
+    halves, after = [], []
     for out in res["lanes"]:
         lane = out["lane"]
         if not out["done"]:
@@ -532,15 +577,30 @@ def judge(model, res):
                           f"{out['timeout_lock']}{out['timeout_trim']}{out['timeout_eye']})")
         if not out["outputs_agree"]:
             misses.append(f"lane {lane}: registers and outputs disagree")
+        halves.append([None if v is None else v + 31 for v in out["offset_before_half_codes"]])
+        # not judged: the former reference (the noiseless PRBS7 centre cut by the code range)
         try:
-            ec, ref_pi, ref_th = reference(model, lane, out["pi"])
+            _, o_pi, o_th = prbs7_reference(model, lane, out["pi"])
+            out["prbs7_reference_pi"] = o_pi
+            out["prbs7_reference_thresholds"] = list(o_th)
+            out["prbs7_pi_code_error"] = cyclic(out["pi"], o_pi)
+            out["prbs7_threshold_code_error"] = max(abs(a - b) for a, b in zip(out["thresholds"], o_th))
+            old_pi_err = max(old_pi_err, out["prbs7_pi_code_error"])
+            old_th_err = max(old_th_err, out["prbs7_threshold_code_error"])
+        except ClosedEye:
+            out["prbs7_reference_pi"] = None
+        try:
+            ec, ref_pi, ref_th, ref = reference(model, lane, out["pi"])
         except ClosedEye as err:
             misses.append(f"lane {lane}: the model has no eye centre ({err})")
             continue
         out["model_pi"] = ec.pi
         out["model_pi_runs"] = ec.pi_runs
+        out["model_level_k"] = ec.level_k
         out["reference_pi"] = ref_pi
         out["reference_thresholds"] = list(ref_th)
+        out["reference_half_codes"] = list(ref.half_codes)
+        out["reference_windows"] = [list(w) for w in ref.windows]
         out["pi_code_error"] = cyclic(out["pi"], ref_pi)
         out["threshold_code_error"] = max(abs(a - b) for a, b in zip(out["thresholds"], ref_th))
         pi_err = max(pi_err, out["pi_code_error"])
@@ -549,7 +609,7 @@ def judge(model, res):
             # not judged: the same comparison on the stream that the lane was sent (its PRBS7
             # phase against the model's neighbour differs from the model's own pattern's)
             try:
-                _, s_pi, s_th = reference(model, lane, out["pi"], seed=states[lane])
+                _, s_pi, s_th = prbs7_reference(model, lane, out["pi"], seed=states[lane])
                 out["sent_stream_pi"] = s_pi
                 out["sent_stream_thresholds"] = list(s_th)
                 out["sent_stream_pi_code_error"] = cyclic(out["pi"], s_pi)
@@ -559,7 +619,9 @@ def judge(model, res):
                 sent_th_err = max(sent_th_err, out["sent_stream_threshold_code_error"])
             except ClosedEye:
                 out["sent_stream_pi"] = None
-        before += [abs(v) for v in out["offset_before_mv"] if v is not None]
+        # after trim: the trained thresholds' distances from the model's centre
+        out["offset_after_register_mv"] = out.get("offset_after_mv")
+        out["offset_after_mv"] = (offset_after_v(model.ladder, out["thresholds"], ref.half_codes) * 1e3).tolist()
         after += [abs(v) for v in out["offset_after_mv"]]
         if out["pi_code_error"] > PI_TOLERANCE:
             misses.append(f"lane {lane}: PI {out['pi']} is {out['pi_code_error']} codes from "
@@ -567,10 +629,20 @@ def judge(model, res):
         if out["threshold_code_error"] > TH_TOLERANCE:
             misses.append(f"lane {lane}: thresholds {out['thresholds']} against the model's "
                           f"{list(ref_th)}")
+    # before trim: each sub-eye centre that the training measured (OFFB) less the mean of the
+    # same threshold's centre over the lanes
+    before_v = offsets_before_v(model.ladder, halves)
+    before = []
+    for out, row in zip(res["lanes"], before_v):
+        out["offset_before_register_mv"] = out.get("offset_before_mv")
+        out["offset_before_mv"] = [None if not np.isfinite(v) else float(v * 1e3) for v in row]
+        before += [abs(v) for v in out["offset_before_mv"] if v is not None]
     if any(res["post_errors"]):
         misses.append(f"post rails wrong in {res['post_errors']} symbols")
     res["pi_code_error"] = pi_err
     res["threshold_code_error"] = th_err
+    res["prbs7_pi_code_error"] = old_pi_err
+    res["prbs7_threshold_code_error"] = old_th_err
     if states is not None:
         res["sent_stream_pi_code_error"] = sent_pi_err
         res["sent_stream_threshold_code_error"] = sent_th_err

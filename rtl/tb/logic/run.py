@@ -14,10 +14,14 @@ is a figure, not an exit code).
   python3 rtl/tb/logic/run.py [--trace PNG]     the cases; --trace writes the training trace
                                                  (PI codes, threshold codes and lane 0's counts
                                                  against word clocks) of the tt case
-  python3 rtl/tb/logic/run.py --train PARAMS --json OUT [--seed NAME] [--ideal]
+  python3 rtl/tb/logic/run.py --train PARAMS --json OUT [--seed NAME] [--ideal] [--linear] [--no-judge]
                                                  one training on a parameter file, its results
                                                  to OUT (for the model and lane benches;
-                                                 --ideal: zero offsets and skews)
+                                                 --ideal: zero offsets and skews; --linear: the
+                                                 linear model, Slice(linear=True): linear
+                                                 levels and ideal PI steps; --no-judge:
+                                                 the results without bench.judge's figures,
+                                                 for a caller that judges them itself)
 
   python3 rtl/tb/logic/run.py --build-shared    the binary that every run may share, built
                                                  once into build/logic_bin (make logic-bin)
@@ -237,6 +241,13 @@ def figures(case, cases_dir):
              f"{d.get('pi_code_error')} codes, threshold error {d.get('threshold_code_error')} "
              f"codes, offsets before {fmt(d.get('offset_before_mv'))} mV, after "
              f"{fmt(d.get('offset_after_mv'))} mV, lanes done {sum(o['done'] for o in lanes)}/8")
+        lk = sorted({o.get("model_level_k") for o in lanes if o.get("model_level_k") is not None})
+        if lk and lk != [12]:
+            s += f"; the centre of the 1e-k contour, k = {lk} (no PI code opens every 1e-12 window)"
+        if d.get("prbs7_threshold_code_error") is not None:
+            s += (f"; not judged, against the former centre (noiseless PRBS7, cut by the code "
+                  f"range): PI error {d.get('prbs7_pi_code_error')}, threshold error "
+                  f"{d.get('prbs7_threshold_code_error')} codes")
         if d.get("sent_stream_threshold_code_error") is not None:
             s += (f"; not judged, against the centre of the stream sent (PRBS7 state "
                   f"{d['sent_prbs_states'][0]} at the model's symbol 0): PI error "
@@ -311,6 +322,10 @@ def main(argv=None):
     ap.add_argument("--seed", default="slice", help="with --train: the Slice's seed name")
     ap.add_argument("--ideal", action="store_true",
                     help="with --train: lanes with zero slicer offsets and zero skew")
+    ap.add_argument("--linear", action="store_true",
+                    help="with --train: the linear model (linear levels, ideal PI steps)")
+    ap.add_argument("--no-judge", action="store_true",
+                    help="with --train: leave bench.judge out (the caller judges the results)")
     ap.add_argument("--cases", help="comma-separated cases (default: all)")
     ap.add_argument("--workdir", help="run folder (default: $SIGNOFF_DIR/logic, else build/logic)")
     ap.add_argument("--build-shared", action="store_true",
@@ -343,7 +358,9 @@ def main(argv=None):
             res = run_tests(r, work, ["train_params"],
                             {"LOGIC_TRAIN_PARAMS": str(params), "LOGIC_TRAIN_JSON": str(out),
                              "LOGIC_TRAIN_SEED": args.seed, "LOGIC_OUT": str(cases_dir),
-                             "LOGIC_TRAIN_IDEAL": "1" if args.ideal else "0"}, built)
+                             "LOGIC_TRAIN_IDEAL": "1" if args.ideal else "0",
+                             "LOGIC_TRAIN_LINEAR": "1" if args.linear else "0",
+                             "LOGIC_TRAIN_JUDGE": "0" if args.no_judge else "1"}, built)
             ok, msg = res.get("train_params", (False, "not run"))
             if not ok or not out.is_file():
                 raise LogicBenchError(f"the training run failed: {msg}")

@@ -345,15 +345,21 @@ async def train_params(dut):
     # LOGIC_TRAIN_IDEAL: every lane with zero slicer offsets and zero skew, the lane that the
     # transistor lane bench stands for (it draws no mismatch); else the seed's offsets and skews
     ideal = os.environ.get("LOGIC_TRAIN_IDEAL") == "1"
-    model = (Slice(p, seed=seed, offset_sigma_v=0.0, skew=0.0, noise_v=bench.TRAIN_NOISE_V) if ideal
-             else Slice(p, seed=seed, noise_v=bench.TRAIN_NOISE_V))
+    # LOGIC_TRAIN_LINEAR: the linear model (the statistical-eye flow's assumptions: linear levels,
+    # ideal PI steps; Slice linear=True), on which the model bench reads margin_linear_ui
+    linear = os.environ.get("LOGIC_TRAIN_LINEAR") == "1"
+    model = (Slice(p, seed=seed, offset_sigma_v=0.0, skew=0.0, noise_v=bench.TRAIN_NOISE_V, linear=linear) if ideal
+             else Slice(p, seed=seed, noise_v=bench.TRAIN_NOISE_V, linear=linear))
     drv = await start(dut, model)
     trace = {} if os.environ.get("LOGIC_TRAIN_TRACE") else None
     res = await bench.train(drv, trace=trace)
     if trace is not None:
         bench.write_json(os.environ["LOGIC_TRAIN_TRACE"], trace)
-    misses = bench.judge(model, res)
-    res.update(params=str(path), seed=seed, corner=p.corner, ideal=ideal,
+    # LOGIC_TRAIN_JUDGE=0: the caller judges the results itself (the model bench, its seeds
+    # sharing the model's distributions)
+    if os.environ.get("LOGIC_TRAIN_JUDGE", "1") != "0":
+        bench.judge(model, res)
+    res.update(params=str(path), seed=seed, corner=p.corner, ideal=ideal, linear=linear,
                train_word_clocks=res["word_clocks"],
                timeouts=[{k: o[k] for k in ("timeout_lock", "timeout_trim", "timeout_eye")}
                          for o in res["lanes"]])

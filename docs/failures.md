@@ -1071,3 +1071,17 @@ ctle v5). Scratch decks and scripts under build/cv/ (not committed).
   training's thresholds land 3 to 4 codes off and five logic cases miss (NM13 .. NM16). Not fixed:
   the training's model runs on the slicers' 2 mV alone (TRAIN_NOISE_V, signoff/pending,
   train_noise) until the training is aimed at the centre that the noise moves.
+- **The training's thresholds against the eye centre on the margin's criterion.** Judged
+  against the centre of each slicer's estimated 1e-12 window over random data (model/centre.py,
+  at the training's 2 mV), the landed training's thresholds lie 5 / 4 / 6 codes from it at
+  tt / ss / ff (MC1 .. MC3; 4 to 8 codes over the model bench's 8 seeds at tt, MC6), where
+  train_threshold allows 1; against the former centre (the noiseless PRBS7's, cut by the 32
+  codes) 1 at every corner. The PI codes stay within 1 (2 on the linear model at ff). Cause:
+  the RTL centres each threshold in the run of codes that its own count finds error-free over
+  0..31, which is nearer the noiseless PRBS7 eye: the random data's 1e-12 window is narrower and
+  not centred in it (the rare ISI sequences that PRBS7 lacks close one side further), and where a
+  slicer's offset takes its sub-eye past code 0 or 31 (some lanes at 11 mV sigma) the RTL's run
+  is cut by the code range while the 1e-12 window runs on (tt lane 0, slicer 1: window -2 .. 15,
+  centre 6; trained 11). **Not fixed here:** aiming the training at this centre is the training's
+  own change (rtl/ebb_train_*.sv); until then train_threshold and the logic bench's training
+  cases miss (MC8).

@@ -165,9 +165,9 @@ What the characterisation (model/characterise/) puts in each entry, beyond the c
   rounding. The bit-by-bit model (Slice), the eye centre, the lane eye and the folds carry one
   cursor set a level step (6 a code); the crosstalk goes through the middle step (a small
   signal about the lane's level), and a symbol's delay (the slicer input's symbol grid, the lag)
-  is the middle step's. The statistical error rate (model/ser.py: margin_ui, margin_linear_ui)
-  still takes the middle step alone: its four-state chain would need sixteen states (a
-  transition's step depends on three symbols).
+  is the middle step's. The statistical error rate (model/ser.py: margin_ui, margin_linear_ui,
+  and the eye centre on the margin's criterion) follows the pad's level too, with a
+  sixteen-state chain (a transition's step depends on three symbols).
 - A parameter file holds exactly these keys; the run's other figures (CPU time of each part,
   checks) go to figures.json beside it in the run folder.
 
@@ -203,22 +203,103 @@ API used by the logic's bench (`model/README.md` has the equations):
   k + `Slice.lag(lane)` (a few UI: the channel's delay less the sampling phase), the first call
   returning slots -8 .. -1.
   `Slice.run(words)` does the same for (N, lanes, 8) words at once (long runs at fixed codes).
-- `Slice.eye_centre(lane, pi=None)`: the model's eye centre at the lane's current level,
+- `Slice.eye_centre(lane, pi=None)`: the model's former eye centre at the lane's current level,
   de-emphasis and peaking codes, an `EyeCentre(pi, thresholds, pi_runs, pi_alternatives)`: the PI code at the
   middle of the longest circular run of PI codes where every slicer has an open sub-eye (on a tie,
   the run that starts at the lower code), and at that code each slicer's threshold code at the
   middle of its run of error-free codes (noiseless, with the slicer's offset, on the lane's PRBS7
-  from the seed "lane", steady state). ck samples every other symbol and its period is 2 UI, so the
-  open codes come in two runs about 32 codes apart, equally valid: `pi_alternatives` lists the
-  middle of each run, and `eye_centre(lane, pi=c)` gives the threshold codes at the RTL's own PI
-  code c. train_pi compares the RTL's PI code with the nearest of `pi_alternatives`, and
-  train_threshold its threshold codes with the model's centre there, `eye_centre(lane,
-  pi=<that nearest middle>)` (`rtl/tb/logic/bench.py`, reference and judge). Raises
+  from the seed "lane", steady state, cut by the 32 codes of the threshold's window). ck
+  samples every other symbol and its period is 2 UI, so the open codes come in two runs about
+  32 codes apart, equally valid: `pi_alternatives` lists the middle of each run. Raises
   `model.slice.ClosedEye` (a ValueError) when no PI code opens every sub-eye. The logic bench
-  hands the model its first word in the word in which every lane sends the PRBS7's first word
-  (the seed "lane"), so that the stream the lanes are sent is the pattern the centre is taken on,
-  with the neighbour's crosstalk on the same symbols; it prints the PRBS7 state of the stream
-  sent at the model's symbol 0 (127, the seed "lane") and the errors against that stream's centre.
+  no longer judges against it: it prints the errors against it as a figure that is not judged
+  (`prbs7_pi_code_error`, `prbs7_threshold_code_error`), and, as before, against the centre of
+  the stream sent (`sent_stream_*`). The logic bench hands the model its first word in the word
+  in which every lane sends the PRBS7's first word (the seed "lane"), so that the stream the
+  lanes are sent is the pattern the former centre is taken on.
+- `Slice.ser_centre(lane, pi=None, cache=None)`: the model's eye centre on the margin's
+  criterion, a `model.centre.SerCentre(pi, thresholds, half_codes, pi_runs, pi_alternatives,
+  level_k, windows, clipped, reaches_end)` ("The eye centre on the margin's criterion", below).
+  train_pi compares the RTL's PI code with the nearest of its `pi_alternatives` (on equal
+  distances the lane's own centre), and train_threshold its threshold codes with the threshold
+  centres there, `ser_centre(lane, pi=<that nearest middle>)` (`rtl/tb/logic/bench.py`,
+  reference and judge). Raises `model.slice.ClosedEye` when no PI code opens every window at
+  any contour from 1e-12 to 1e-3.
+- `Slice(..., linear=True)`: the linear model, the statistical-eye flow's assumptions in the
+  bit-by-bit path: every level from the plane through the end points (the pad's,
+  `tx.Driver.levels(linear=True)`, for the level steps' weights, and the slicer input's,
+  `RxStage.levels(linear=True)`) and the PI's ideal steps (`rx.Clock(ideal=True)`: code 0's
+  crossings plus 3.906 ps a code); its eye centres, `ser_centre` and `eye_centre`, take the same.
+  `rtl/tb/logic/run.py --train PARAMS --linear` trains the RTL on it; the model bench reads
+  `ser.margin(linear=True)` at the codes so found (margin_linear_ui).
+
+## The eye centre on the margin's criterion (model/centre.py)
+The rows margin (margin_ui) and train_pi, train_threshold read one criterion: the estimated
+1e-12 symbol error rate over random data. The centre that the training is judged against is
+the centre of each slicer's 1e-12 window, in the model's statistics (model/ser.py: the level
+distribution of the decided symbol's sample at each sampling phase over random equiprobable
+symbols, the lane's compressed levels through the receive stage and its level-following steps,
+the neighbour's crosstalk; 1 ps rms jitter on data and on WCK, one Gaussian error of the
+sampling instant of sqrt(2) ps rms), with the lane's slicer offsets and skew, its real PI
+phases (a linear Slice: linear levels, ideal steps) and the noise of the Slice's decisions at the
+lane's peaking code (`Slice.decision_noise_v`): the training's Slice is given the slicers' 2 mV
+alone (`rtl/tb/logic/bench.py` TRAIN_NOISE_V), so the judge sees the training's model.
+
+Definitions, a lane, slicer k (0..2 on ck, 3..5 on ckb; sub-eye k mod 3):
+- SER_k(p, t) at PI code p and threshold code t: the error rate of sub-eye k mod 3 at the
+  threshold of tap t plus the slicer's offset, at the instant of the slicer's clock at p (the
+  Clock's phase plus the aperture, less the lane's skew, in the decided symbol's UI). The rate
+  against phase is built on a grid of 2 ps over one UI and the jitter's reach, interpolated as
+  a Gaussian tail (the margin's interpolant) and averaged over the jitter's Gaussian at each
+  instant. t runs past the code range, 32 codes either side, on the ladder's taps continued by
+  its end steps (`centre.threshold_volts`), so the SER is defined beyond codes 0 and 31 and no
+  window is cut by the code range: a window that reaches code 0 or 31 runs on past it; a
+  window that met the continued codes' end (-32 or 63) would be cut there and flagged
+  (`reaches_end`; none does on the product's sub-eyes, some 15 to 25 codes high).
+- The window of slicer k at p at a rate r: the longest run of consecutive codes with
+  SER_k(p, t) <= r (on a tie the lower run). It is open when it holds at least 3 codes: its
+  middle code and both neighbours of it then have SER <= r (the threshold's guard).
+- A PI code p counts (is good) when every slicer's window is open at p - 1, p and p + 1
+  (circular over the 64 codes: the PI's guard).
+- The lane's PI centre `pi`: the middle of the longest circular run of good codes, first +
+  (length - 1) // 2 (on an even length the lower middle; on a tie of lengths the run that
+  starts at the lower code); `pi_alternatives`: the middle of every run (the runs one UI apart
+  are equally valid, as the former centre's).
+- Each slicer's threshold centre at the lane's PI code (or at a PI code given): the middle of
+  its window there, (first + last) // 2 (the lower code on a half code), clipped to 0..31
+  (`clipped` names the slicers whose middle lay beyond); `half_codes`: first + last, the exact
+  middle in half codes, which the offset after trim reads.
+- r = 1e-12. Where no PI code is good at 1e-12, the centre is the deepest open contour's: r =
+  1e-k for the largest k of 12, 11, .., 3 at which some PI code is good, named in the result
+  (`level_k`; the logic bench prints it when it is not 12). None: ClosedEye.
+
+Cost: one distribution (`ser.LevelDistribution`, support="exact": its window from the sum's own
+least and largest value at each phase, found by dynamic programming over the same chain, not
+the margin's bound that adds each cursor's extremes; at tt about a third as long, so a third of
+the frequencies) for each distinct table of levels, peaking code and neighbour alignment of a
+Slice, shared by the lanes through the Slice's cache, over 81 phases; the error rates of all
+6 x 96 thresholds from its Fourier series at once (numpy's einsum, which starts no BLAS
+threads). The 2 ps grid against the margin's 0.5 ps, on three lanes at tt (run MC5): the same
+centres, PI and thresholds, in every lane; the error rates within 0.028 decades between
+1e-14 and 1e-2, 2 of the 768 window ends at 1e-12 one code apart.
+
+## The offsets that the training measured (the registers, and what the bench computes)
+- OFFB01, OFFB23, OFFB45 (lane registers 0x9 .. 0xB): slicer k's lo + hi of the threshold run
+  that the trim's first scan (T0) found open, in half codes (0..62; 63: no open code). The
+  training's results hold it as `offset_before_half_codes` = value - 31 (None for 63), the
+  former figure `offset_before_register_mv` = that times 80/62 mV (the nominal half code, from
+  the window's middle 15.5).
+- OFFA (0xC): bit k, (lo + hi) mod 2 of the last scan (T3): whether slicer k's trimmed centre
+  lay on a half code. Its former figure `offset_after_register_mv` = bit times 1.29 mV.
+- offset_before_mv (`bench.offsets_before_v`): each slicer's sub-eye centre from OFFB, in
+  volts through the ladder's taps of its threshold (the mean of the two taps about a half code,
+  the parameter file's ladder), less the mean over the 8 lanes of the same threshold
+  selector's centre (lanes whose register read 63 are left out of both). The row's figure: the
+  largest magnitude over the slicers and lanes (over the seeds, in the model bench).
+- offset_after_mv (`bench.offset_after_v`): each trained threshold's distance from the model's
+  centre: the tap of its trained code less the volts of the centre's `half_codes` at the
+  reference PI code (the centre on the margin's criterion, above). The row's figure: the
+  largest magnitude.
 
 ## Settling that the sequencer waits for
 Stated in the RTL header with the bench that gave each: a PI step (pi bench: 2 WCK periods and

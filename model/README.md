@@ -16,8 +16,9 @@ the lane's peaking code ("Noise", below).
 | `params.py` | `load(path, corner=None)`: the parameter file (format 3: the receive stage at each peaking code 0..3, its output noise among it), checked; `ParamsError` names the file and the entry (and the line of a JSON syntax error) |
 | `tx.py` | `Driver` (the DC levels, straight from the table; `linear=True` the plane through its end points), `Step` (a sampled step), the neighbour's PRBS7 source, `periodic_response` |
 | `rx.py` | `RxStage(params, peaking)` (the receive CTLE between the DRAM pad and the slicers at a peaking code: its static curve and its rise and fall steps at three pad levels, as characterised; `cascade` of two steps), `Clock` (the PI's 64 measured phases, or ideal steps), `Ladder` (threshold taps, settling time constant), `named_rng` |
-| `slice.py` | `Slice`: the 8-lane model the logic's bench calls (`set_codes` with the peaking code, `word`, `eye_centre`, `run`, `lag`, `set_skew`, `stage`) |
+| `slice.py` | `Slice`: the 8-lane model the logic's bench calls (`set_codes` with the peaking code, `word`, `ser_centre`, `eye_centre`, `run`, `lag`, `set_skew`, `stage`; `linear=True` the linear model: linear levels, ideal PI steps) |
 | `eye.py` | noiseless waveforms and sub-eyes (`waveform`, `lane_eye`), the eye centre search, `linear_ceiling`, `neighbour_alignment` |
+| `centre.py` | the eye centre on the margin's criterion: the centre of each slicer's estimated 1e-12 window over random data (`ser_centre`, `SerCentre`; docs/logic_model.md, "The eye centre on the margin's criterion"), which the logic bench judges the training against |
 | `ser.py` | the statistical error rate against phase (`LevelDistribution`, built a block of phases at a time when first needed) and the timing margin (`margin`); `pchip`, scipy's PCHIP interpolant to the last bit |
 | `conv.py` | `fftconvolve`: scipy.signal's full convolution to the last bit, through numpy.fft, so that the model imports no scipy |
 | `report.py` | `python3 model/report.py PARAMS [--corner C] [--codes CODES.json]`: the figures below (CODES.json's lanes each with their peaking code) |
@@ -76,20 +77,40 @@ the lane's peaking code ("Noise", below).
   (1 ps each) are taken as one Gaussian error of the sampling instant of sqrt(2) ps rms: the error
   rate against phase is convolved with it. A slicer's rate is
   1/4 [sum over symbols above its sub-eye of P(v < threshold) + over the others of P(v > threshold)].
+- **Eye centre.** The centre that the training is judged against (`centre.py`): at each PI
+  code and threshold code (the codes continued past 0..31 on the ladder's end steps) each
+  slicer's error rate as the margin's (the distribution over random data at its instant,
+  with jitter; the Slice's noise, at the training's 2 mV), its window the longest run of
+  threshold codes at or below 1e-12, open at 3 codes or more; the PI centre the middle of the
+  longest circular run of PI codes where every window is open at the code and both its
+  neighbours; each threshold's centre the middle of its window there; where no PI code opens
+  every 1e-12 window, the deepest contour 1e-k (k = 12 .. 3) that does (docs/logic_model.md).
 - **Margin.** At the trained codes, for each slicer, the distance from its sampling instant (the
   real phase of its PI code, plus the aperture, less the lane's skew) to where its estimated error
   rate crosses 1e-12, early and late; margin_ui is the smallest over the sub-eyes, the six slicers
   and the 8 lanes. margin_linear_ui: the same with linear levels (the plane through the four end
   points of the slicer input's levels, so neither the driver's nor the CTLE's compression) and ideal 3.906 ps PI steps, the assumptions of statistical-eye and linear AMI
-  flows.
+  flows, read at the codes that the training found on the linear model (Slice linear=True).
+  The model bench reads margin_ui on the Slices of 8 named seeds (benches/lane_model.py
+  MODEL_SEEDS), a training on each: the worst is the row's figure, the median printed beside it.
 
 ## Inputs and outputs
 - Input: the parameter file (docs/logic_model.md); its units are SI and are read as they are.
 - `Slice.word(symbols)`: (lanes, 8) ints 0..3 sent this word clock; returns (lanes, 8, 3) bool, the
   slicers' decisions of the slots sampled in the word clock before the call (rx_q_i's order). A sent
   symbol k is decided in slot k + `lag(lane)`.
-- `Slice.eye_centre(lane)`: an `EyeCentre` (pi, thresholds, pi_runs, pi_alternatives);
-  `ClosedEye` (a ValueError) when no PI code opens every sub-eye.
+- `Slice.ser_centre(lane, pi=None)`: a `centre.SerCentre` (pi, thresholds, half_codes, pi_runs,
+  pi_alternatives, level_k, windows): the centre of each slicer's estimated 1e-12 window over
+  random data at the Slice's decision noise, the one the training is judged against;
+  `ClosedEye` when no PI code opens every window at 1e-12 .. 1e-3.
+- `Slice.eye_centre(lane)`: an `EyeCentre` (pi, thresholds, pi_runs, pi_alternatives), the
+  former centre (noiseless PRBS7, cut by the 32 codes of a threshold's window), printed beside
+  the judged figures; `ClosedEye` (a ValueError) when no PI code opens every sub-eye.
+- `Slice(..., linear=True)`: the bit-by-bit path on the statistical-eye flow's assumptions:
+  levels from the plane through the end points (the pad's and the slicer input's) and ideal
+  3.906 ps PI steps (`rx.Clock(ideal=True)`); `ser.margin(model, linear=True)` of such a Slice
+  reads it at its own codes (the model bench's margin_linear_ui, at the codes that the training
+  on it found).
 - `eye.lane_eye(...)`: the noiseless waveform at the slicer input (the CTLE's output) on a 0.25 ps grid and its sub-eyes measured as
   benches/lane.py measures the transistor lane (ebbquad.measure.subeyes, +-15 mV), each clock's
   slicers on their own symbols.
