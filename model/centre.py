@@ -49,7 +49,7 @@ frequencies than the margin's bound), shared by lanes of the same codes through 
 error rates of each slicer's thresholds at once from one Fourier series (numpy's einsum).
 """
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -91,7 +91,6 @@ class SerCentre:
     windows: tuple
     clipped: tuple = ()
     reaches_end: tuple = ()
-    extra: dict = field(default_factory=dict)
 
 
 def threshold_volts(ladder, slicer, codes):

@@ -196,3 +196,20 @@ def test_pchip_columns_gives_pchip_of_each_column():
         assert np.array_equal(got[:, j], ser.pchip(x, Y[:, j], xn))
     with pytest.raises(ValueError):
         centre.pchip_columns(x[::-1], Y, xn)
+
+
+def test_the_linear_slice_takes_linear_levels_and_ideal_pi_steps():
+    from model import params
+    p = params.load(model_cases.SYNTHETIC)
+    real, lin = Slice(p, lanes=1), Slice(p, lanes=1, linear=True)
+    def steps(t):                               # a code's step (s), across the 250 ps wrap too
+        return np.diff(t) % 250e-12
+
+    te, to = lin.clock.instants(np.arange(64))
+    assert np.allclose(steps(te), 250e-12 / 64, atol=1e-18) and np.allclose(steps(to), 250e-12 / 64, atol=1e-18)
+    assert not np.allclose(steps(real.clock.instants(np.arange(64))[0]), 250e-12 / 64, atol=1e-16)
+    assert np.array_equal(lin.slicer_levels(0), real.slicer_levels(0, linear=True))
+    assert np.array_equal(lin.steps_of(0)[1], real._pad_levels(0, linear=True))
+    assert not np.array_equal(lin.slicer_levels(0), real.slicer_levels(0))
+    # the bit-by-bit path sends the linear levels
+    assert np.array_equal(lin._table[0], real.slicer_levels(0, linear=True).ravel())

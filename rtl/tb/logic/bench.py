@@ -14,12 +14,13 @@ one a word clock by the same loop, so the model keeps running while they happen.
 
 The model's time starts at the first word in which every lane sends the PRBS7's first word
 (symbols 0..7 of the seed "lane", a word or two after reset): the lanes are then sent the model's
-own pattern from the model's symbol 0, the stream on which Slice.eye_centre takes the centre that
-the training is judged against, with the neighbour's crosstalk on the same symbols. (Handing the
-model the word before it, as the bench first did, sent the lanes that pattern 8 symbols late, and
-at ff the centre of that stream stood up to 2 codes from the model's.) The training's results
-give each lane's PRBS7 state at the model's symbol 0 (sent_states) and the errors against the
-centre of that stream; with the bench aligned they are the judged ones.
+own pattern from the model's symbol 0, the stream on which Slice.eye_centre takes the former
+centre (noiseless PRBS7, printed beside the judged figures, not judged), with the neighbour's
+crosstalk on the same symbols. (Handing the model the word before it, as the bench first did, sent
+the lanes that pattern 8 symbols late, and at ff the centre of that stream stood up to 2 codes from
+the model's.) The training's results give each lane's PRBS7 state at the model's symbol 0
+(sent_states) and the errors against the former centre of that stream. The judged centre
+(reference, Slice.ser_centre) is taken over random data, whatever the pattern.
 
 Everything is vectorised over the 8 lanes; what is per word is a few handle accesses and one
 Slice.word() call. The handles are looked up once; the outputs are read as the GPI's bit strings
@@ -271,7 +272,7 @@ class Driver:
         if not self.aligned:
             # the model's time starts with the PRBS7's first word on every lane, so that the
             # lanes are sent the model's own pattern (the seed "lane" from symbol 0), on which
-            # Slice.eye_centre takes the model's centre; rx_q_i stays 0 until then
+            # Slice.eye_centre takes the former centre; rx_q_i stays 0 until then
             if np.array_equal(symbols, np.broadcast_to(PRBS7_FIRST_WORD, symbols.shape)):
                 self.aligned = True
             else:

@@ -75,14 +75,15 @@ skew (the transistor lane draws no mismatch), at each corner.
 | deemph_off | de-emphasis at code 0, at the driver pad into the reference load | 0 +- 0.5 dB | all | **-0.091 dB** | **-0.098 dB** | **-0.033 dB** | schematic | Z13 |
 | channel_loss | loss at 4 GHz between 50 ohm ports | 8.0 to 8.5 dB | tt | **8.234 dB** | | | channel model | Z13 |
 | channel_pulse | pulse, ngspice against the FFT of the RLGC equations | <= 5 % | tt | **0.0925 %** | | | channel model | Z13 |
-| margin | timing margin at an estimated 1e-12 SER, worst sub-eye, with the front end's noise at the decision point (below) | >= 0.10 UI | all | 0 UI | 0 UI | 0 UI | model | Z13 |
+| margin | timing margin at an estimated 1e-12 SER, worst sub-eye, with the front end's noise at the decision point (below); the worst over the model bench's 8 seeds, the median beside it | >= 0.10 UI | all | 0 UI (median 0) | 0 UI | 0 UI | model | MC6, MC10; Z13 |
 | (noise at the decision point) | the root sum of squares of the slicers' 2 mV rms and the receive equaliser's own output noise at the lane's peaking code (10 MHz .. 35 GHz, the characterisation's `.noise`) | - | all | 2 and 10.36: 10.55 mV | 2 and 9.72: 9.92 mV | 2 and 12.52: 12.68 mV | model, schematic | Z13 |
-| margin_linear | the same with linear levels and ideal PI steps (reported) | - | all | 0 | 0 | 0 | model | Z13 |
-| train_time | training of 8 lanes, reset to done | <= 50,000 word clocks | all | **46,040** | **45,839** | **45,983** | model | Z13 |
-| train_pi | trained PI code against the model's eye centre, worst lane | <= 2 codes | all | **1** | **1** | **1** | model | Z13 |
-| train_threshold | trained threshold code against the model's eye centre, worst slicer | <= 1 code | all | **1** | **1** | **1** | model | Z13 |
-| offset_before, offset_after | largest slicer offset that the training measured (reported) | - | all | 16.8, 1.29 mV | 25.8, 1.29 mV | 19.4, 1.29 mV | model | Z13 |
-| logic_failures, logic_cases | the logic's cocotb bench on the model | 0, >= 6 | tt | **0, 9** | | | RTL, model | Z13 |
+| margin_linear | the same with linear levels and ideal PI steps, at the codes of the training on the linear model (reported) | - | all | 0 | 0 | 0 | model | MC6, MC12 |
+| (margin and margin_linear at the slicers' 2 mV alone) | the real model at its trained codes; the linear flow at its own training's codes (what it claims beside the real: +0.009 / +0.013 / -0.055 UI) | - | all | 0.090; 0.099 UI | 0.027; 0.040 UI | 0.130; 0.075 UI | model | MC7 |
+| train_time | training of 8 lanes, reset to done (the worst of 8 seeds at tt) | <= 50,000 word clocks | all | **46,079** | **45,839** | **45,983** | model | MC6; Z13 |
+| train_pi | trained PI code against the model's eye centre on the margin's criterion (the centre of the 1e-12 windows), worst lane (and seed at tt) | <= 2 codes | all | **1** | **1** | **1** | model | MC6, MC1 .. MC3 |
+| train_threshold | trained threshold code against the same centre, worst slicer (and seed at tt); against the former centre (noiseless PRBS7, cut by the code range) 1 at each | <= 1 code | all | 8 (5 on the seed "slice") | 4 | 6 | model | MC6, MC1 .. MC3 |
+| offset_before, offset_after | before trim: the largest sub-eye centre (OFFB) less the mean of the same threshold's over the 8 lanes; after: the largest distance of a trained threshold from the model's centre (reported) | - | all | 23.4, 19.4 mV (21.3, 11.6 on the seed "slice") | 20.1, 9.8 mV | 20.8, 14.9 mV | model | MC6, MC1 .. MC3 |
+| logic_failures, logic_cases | the logic's cocotb bench on the model (its 5 training cases judged against the centre on the margin's criterion) | 0, >= 6 | tt | 5, **9** | | | RTL, model | MC8 |
 | reset_unknown, reset_outputs | outputs unknown after reset, outputs checked | 0, >= 16 | tt | **0, 667** | | | RTL | Z13 |
 | offset_sigma, mismatch_pi_dnl, mismatch_samples | mismatch over fixed seeds: slicer offset sigma before trim, the PI's worst \|DNL\|, seeds | <= 11 mV, <= 1 LSB, >= 20 | tt | **5.58 mV, 0.533 LSB, 20** | | | schematic | Z13 |
 | flow_fast_clock, flow_word_clock | the two clocks' periods as the flow timed them | 0.05 .. 0.5 ns, 0.05 .. 1.0 ns | tt | **0.5 ns, 1.0 ns** | | | layout (global route) | Z13 |
@@ -152,7 +153,21 @@ the main path, half the current gain; branches `quiet` and `ctle6c`), met its ow
 had a smaller eye: the margin stayed 0, the lane's width at ss fell to 0 and the training's
 thresholds missed by 2 codes, so ctle v4 stays (docs/runs.md, "The quiet equaliser in the lane
 (2026-12-20)"). The training's model runs on the slicers' 2 mV alone until the training is
-aimed at the centre that the noise moves (`signoff/pending`, train_noise). The de-emphasis rows are read into the reference load, as the field
+aimed at the centre that the noise moves (`signoff/pending`, train_noise).
+
+The training is judged against the model's eye centre on the margin's own criterion (2026-12-20,
+docs/logic_model.md, "The eye centre on the margin's criterion"): the centre of each slicer's
+estimated 1e-12 window over random data at the training's 2 mV, with the lanes' offsets and
+skews, not cut by the 32 threshold codes. Against it the landed training's PI codes stay within
+1 code, but its thresholds lie 5 / 4 / 6 codes off at tt / ss / ff (4 to 8 over the model bench's
+8 seeds at tt), where train_threshold allows 1: the RTL centres a threshold in the run that its
+own count finds error-free within codes 0..31, nearer the noiseless PRBS7 eye, and where an offset
+takes a sub-eye past code 0 or 31 that run is cut while the 1e-12 window runs on; the logic
+bench's 5 training cases miss with it (runs MC1 .. MC8 of docs/runs.md, "The model's eye centre
+on the margin's criterion, ..."; docs/failures.md). Aiming the training at this centre is the
+training's own change. The linear flow's margin, read at the codes that a training on the linear
+model finds, hides nothing with the equaliser's noise counted (both 0); at the slicers' 2 mV
+alone it claims 0.099 / 0.040 / 0.075 UI against the real model's 0.090 / 0.027 / 0.130 (MC7). The de-emphasis rows are read into the reference load, as the field
 defines a transmitter's de-emphasis (50 ohm to VSS with the pad's 200 fF, the back-termination
 beside it): -0.091 / -0.098 / -0.033 dB at code 0; the same codes into the channel are printed
 beside them (deemph_off_channel_db: -0.96 / -1.60 / -0.24 dB, the channel's near end). The lane's
@@ -260,7 +275,7 @@ datasheet: `docs/datasheet.md`.
 | `driver` | `benches/driver.sp`: serialiser, s2d, pre-drivers and driver, de-emphasis codes 0 and 7, each into the reference load (50 ohm to VSS with the pad's 200 fF, the back-termination beside it: the rows, as the field defines a transmitter's de-emphasis) and into the channel (reported beside them); `make driver-sweep CORNER=C`: every code 0..7, not in CI | `deemph_off_db`, `deemph_max_db`; `deemph_off_channel_db`, `deemph_max_channel_db` |
 | `pi` | `benches/pi.sp` + `benches/pi_post.py`: WCK buffer, interpolator, clock driver loaded by the six slicers' clock inputs (each its clock inverter, ckn on its measured load), all 64 codes in one transient at steps of a WCK period / 64, crossings read on the cubic through four points | `dnl_lsb`, `nonmonotonic_steps` |
 | `ctle` | `benches/ctle.sp` + `benches/ctle_post.py`: the receive equaliser behind the line's end, the pad and the termination, loaded by six slicers: AC response, DC levels of the linearity pattern, a step, the slicers' kickback, at the reset peaking code, the AC and DC response at each code, the AC at pad levels 0, 150 and 300 mV with their spread, and the output noise (`.noise`) | `dc_gain_db`, `peaking_db`, `rlm`, `power_uw`, `level_peaking_spread_db` (the project's own rows ctle_dc_gain, ctle_peaking, ctle_rlm, ctle_power, ctle_level_spread, at the reset code), `peaking_kK_db` and more for each code K, `noise_rms_mv` beside the model's `noise_model_mv` |
-| `model` | `benches/lane.py --bench model`: the blocks characterised at the corner (`model/characterise/`), the model's parameter file, the RTL's training on the model of 8 lanes under Verilator (`rtl/tb/logic/run.py --train`), the model's margins at the trained codes (`model/ser.py`) | `margin_ui`, `margin_linear_ui`, `train_word_clocks`, `pi_code_error`, `threshold_code_error`, `offset_before_mv`, `offset_after_mv` |
+| `model` | `benches/lane.py --bench model`: the blocks characterised at the corner (`model/characterise/`), the model's parameter file, the RTL's training on the model of 8 lanes under Verilator (`rtl/tb/logic/run.py --train`) on each of 8 named offset-and-skew seeds and on the linear model (at wire_wck_scale 1; the seed "slice" alone at 2), each judged against the model's eye centre on the margin's criterion (`model/centre.py`), the model's margins at the trained codes (`model/ser.py`), the worst over the seeds | `margin_ui`, `margin_median_ui`, `margin_linear_ui`, `train_word_clocks`, `pi_code_error`, `threshold_code_error`, `offset_before_mv`, `offset_after_mv` |
 | `lane` | `benches/lane.py`: the same characterisation and training (lanes of zero offset and skew), then the whole transistor lane on lane 0's codes (peaking code included), in one ngspice run over the whole frame from an operating point (ngspice's transient op; `--plan split` runs it as two segments side by side, the plan up to CI run Z10): PRBS7 through pads and channel, the six slicers decoded and compared with the symbols sent, each clock's sub-eyes on its own symbols, and the model's noiseless eye of the same run; the linearity pattern at the trained de-emphasis and, where that is not 0, again after a register write to 0 (rlm_0db); the energy of the four supplies and of the serialisers' clock pins | `symbol_errors`, `symbols`, `subeye_height_mv`, `subeye_width_ui`, `energy_pj_bit`, `rlm_trained`, `rlm_0db`, `agree_height_pct`, `agree_width_pct`; reported: `landing_pi_ps`, `landing_pi_codes`, `landing_pi_open_ps`, `landing_pi_open_codes`, `landing_threshold_mv`, `landing_threshold_codes` (the trained codes against the transistor eye's centres, `benches/lane_landing.py`) |
 | `mismatch` | `benches/mismatch.py`: 20 fixed, named seeds, each drawing delvtrand at vt_sigma_1fin/sqrt(nfin) on every device of the six slicers and their threshold selectors and of the WCK buffer, PI and clock driver (per-seed copies of the blocks); each seed's six slicer offsets by an 8-step bisection of a DC input behind the equaliser's output impedance, and its PI DNL from one short run of the WCK path (the slicers' clock inputs as their measured capacitance, 3-period dwells at steps of a WCK period / 64, each dwell's settled phase extrapolated from its last three periods on cubic crossings), measured by `benches/pi_post.py`'s measure; four ngspice runs side by side | `offset_sigma_mv`, `offset_mean_mv`, `pi_dnl_lsb`, `pi_dnl_worst_seed`, `samples`, `vt_sigma_1fin_mv`, `cpu_s` |
 | `characterise` | `benches/characterise.toml` + `model/characterise/` (`python3 -m model.characterise`): the blocks measured at one corner for the bit-by-bit model (DC levels of the transmit path, its step into the channel, crosstalk, the PI's 64 phases, the ladder, the slicer's aperture, the selector's settling), written as the model's parameter file; no row (`make characterise CORNER=tt`; the model and lane benches call the same function) | `cpu_PART_s` and the parts' figures |

@@ -3209,3 +3209,42 @@ an unused import and a dead assignment out of tools/lane_pi_scan.py (no figure m
 |---|---|---|
 | Z15 | `d=$(mktemp -d) && git clone . $d/c && cd $d/c && /usr/bin/time -v bash .ci/run` (with an empty HOME) on commit ad4d762, 2026-12-20 21:34 .. 21:54, the machine otherwise idle | exit 0, SIGNOFF OPEN: spec 35 of 40 items passed in 1,006 s (Z13's misses), faults 4 of 4 caught in 151 s, 854 tests passed in 173.0 s beside signoff; every figure of `values.csv` equal to Z13's; **wall 19:50, 7,295.3 CPU-s (user 7,186.0 + system 109.3): 121.6 CPU-minutes**, within the budget of 150 (the host slower again than at Z13: see the mismatch and flow benches' own counts in its folders) |
 The only commit after Z15 is its record here and the README's naming of it.
+
+## The model's eye centre on the margin's criterion, the margin over seeds and the linear flow's own centre (2026-12-20)
+The change: the training is judged against the centre of each slicer's estimated 1e-12 window
+over random data (model/centre.py, `Slice.ser_centre`; docs/logic_model.md, "The eye centre on
+the margin's criterion"), at the training's own noise (the slicers' 2 mV, TRAIN_NOISE_V), with
+the lanes' offsets and skews, compressed levels and real PI steps, instead of the noiseless
+PRBS7's centre cut by the 32 threshold codes (`Slice.eye_centre`, now printed as a figure that
+is not judged); the offsets as the specification means them, from the training's registers
+(docs/logic_model.md, "The offsets that the training measured"); a linear model in the Slice's
+bit-by-bit path (`Slice(linear=True)`, `rtl/tb/logic/run.py --train --linear`) on whose own
+training margin_linear_ui is read; the model bench over 8 named seeds (benches/lane_model.py
+MODEL_SEEDS) at wire_wck_scale 1. Runs on the committed parameter files (model/params/) unless
+named; the scripts of the runs without a bench of their own are `tools/centre_runs.py`'s. CPU is
+user + system of `/usr/bin/time -v`; the load is the machine's (other work ran beside).
+
+| run | command | CPU | wall | load | figures |
+|---|---|---|---|---|---|
+| MC1, MC2, MC3 | `python3 rtl/tb/logic/run.py --train model/params/C.json --json build/runs/MCn.json --workdir build/logic/MCn` for C = tt, ss, ff (seed "slice", the judge in the training's process), side by side | 24.55 / 23.94 / 24.26 s | 25 / 24 / 24 s | 4.9 | the landed training against the new centre: train_pi **1 / 1 / 1**, train_threshold 5 / 4 / 6 codes (missed, limit 1); against the former centre 1 / 1 / 1 and 1 / 1 / 1; train_time 46,040 / 45,839 / 45,983 (unchanged); offset_before 21.29 / 20.07 / 20.83 mV (former reading 16.77 / 25.81 / 19.35), offset_after 11.61 / 9.81 / 14.90 mV (former 1.29 at each); every lane's 1e-12 windows open (level_k 12) |
+| MC4 | the model bench's model part at tt (`tools/centre_runs.py model-part`'s first form, in a script without a main guard: its margin workers re-ran the trainings before they failed) | (851 s, not a figure) | 3:42 | 5 .. 8 | its 9 trainings' results, judged in their processes, are MC11's and MC6's input; no figure of its own |
+| MC5 | `python3 tools/centre_runs.py grid model/params/tt.json build/runs/MC1.json` | 16.2 s | 16 s | 5 | the centre on a 2 ps grid (kernel 0.2 ps) against 0.5 ps (kernel 0.05 ps), lanes 0, 2, 3 at MC1's codes: the same PI and threshold centres in every lane; error rates within 0.027 decades between 1e-14 and 1e-2; 0 / 2 / 2 of 768 window ends at 1e-12 one code apart; 3.4 against 11.8 CPU-s |
+| MC11 | `python3 tools/centre_runs.py judge model/params/tt.json build/runs/MC4` (benches/lane_model.py judge_trainings on MC4's 9 results in one process, one cache) | 23.2 s (44.2 s before the codes past the range were found 8 at a time and P(v > theta) from the same series) | 24 s | 5 | every lane's centre (PI, runs, windows, half codes, thresholds) equal to the in-process judge's of MC4 (all 96 codes found) |
+| MC6 | `python3 tools/centre_runs.py model-part model/params/tt.json build/runs/MC6` (9 trainings 3 at a time without their judge, judge_trainings, 9 margins) | 249.8 s: trainings and judge 192.4, margins 56.6 | 1:43 (trainings 82 s) | 5.4 | per seed (slice, slice-1 .. -7): margin_ui 0 at each (the equaliser's noise counted); train_word_clocks 46,040 / 46,031 / 46,040 / 46,079 / 45,914 / 45,953 / 46,029 / 45,913; train_pi 1 at each; train_threshold 5 / 6 / 4 / 7 / 6 / 6 / 8 / 4 (the former centre's 1 at each); offset_before 21.29 / 23.39 / 15.16 / 16.29 / 21.61 / 21.77 / 17.10 / 19.36 mV; offset_after 11.61 / 14.19 / 10.32 / 18.06 / 14.19 / 14.19 / 19.35 / 9.03 mV. The rows' figures (worst): margin_ui 0, margin_median_ui 0, margin_linear_ui 0 (the linear model's training: 45,905 word clocks, train_pi 1, train_threshold 7), train_word_clocks 46,079, train_pi 1, train_threshold 8, offset_before 23.39, offset_after 19.35 mV |
+| MC6b | `python3 tools/centre_runs.py model-part model/params/tt.json build/runs/MC6 --reuse` (the margins alone, each worker's share with one cache) | 39.5 s (cpu_margin_s 36.6) | 15 s | 5.4 | the same figures as MC6; the margins 38.4 against 56.6 CPU-s |
+| MC9 | `python3 tools/centre_runs.py model-part model/params/tt.json build/runs/MC9 --one` (the bench's points at wire_wck_scale 2: the seed "slice" alone, no linear model) | 33.8 s: training and judge 26.3, margin 6.9 | 34 s | 3.8 | margin_ui 0, train_word_clocks 46,040, train_pi 1, train_threshold 5, offsets 21.29, 11.61 mV; margin_linear_ui not printed |
+| MB1 | the model part before the change (commit 996d02f's benches/lane_model.py model_figures after one `run.py --train`, from an export of that commit) at tt, beside MC9 | 34.8 s: training 20.0, the two margins 14.2 | 28 s | 3.8 | margin_ui 0, margin_linear_ui 0, train_pi 1, train_threshold 1, offsets 16.77, 1.29 mV |
+| MC8 | `python3 rtl/tb/logic/run.py --workdir build/logic/MC8` (the logic bench, all cases) | 106.4 s | 1:47 | 5.1 | **failures = 5** of 9: train_tt, train_ss, train_ff, offsets_3sigma, skew miss on train_threshold (5 / 4 / 6 / 6 / 6 codes against the new centre; the former centre's 1 at each; PI within 1 at each); registers, tx_order, closed_eye, bit_error pass |
+| MB2 | the same on the export of commit 996d02f | 94.0 s | 1:34 | 5.9 | failures = 0 of 9 (Z13's) |
+| MC7 | `python3 rtl/tb/logic/run.py --train model/params/C.json --linear --json build/runs/MC7_linear_C.json ...` for C = ss, ff (tt's is MC6's), then `python3 tools/centre_runs.py margins-2mv C REAL LINEAR` with MC1 .. MC3 as REAL | trainings 20.8 / 23.3 s; margins 85.2 / 72.9 / 135.1 s at tt / ss / ff | | 5 | the linear model's training (seed "slice"): 45,905 / 45,984 / 46,037 word clocks, train_pi 1 / 1 / 2, train_threshold 7 / 5 / 6. At the slicers' 2 mV alone: margin 0.0901 / 0.0269 / 0.1297 UI (real levels and PI steps, at MC1 .. MC3's codes); margin_linear at the linear model's own trained codes 0.0992 / 0.0396 / 0.0747 UI (the linear flow claims +0.009 / +0.013 / -0.055 UI); the former reading, linear=True at the real training's codes, 0.0476 / 0.0024 / 0.0000 UI |
+| MC12 | ser.margin(linear=True) with the equaliser's noise counted at the linear trainings' codes (a script of four lines, in MC12.log) | 16.1 s | 16 s | 4 | margin_linear_ui 0 at tt, ss and ff |
+
+The cost in the CI (the model bench runs at 6 points: tt, ss, ff at wire_wck_scale 1 and 2, as
+Z15's folders show): at a point at 1x, 8 trainings and the linear model's, their judge and 9
+margins, 230.8 CPU-s (MC6's trainings and judge with MC6b's margins) against 34.8 (MB1): +196
+CPU-s; at a point at 2x (one seed, no linear model) 33.8 against 34.8 (MC9, MB1). In all about
++585 CPU-s, 9.8 CPU-minutes a CI run (at tt; ss and ff train as long). Eight seeds at the 2x
+points too would have added about 3 x 170 CPU-s more, 18 minutes in all, past the budget of
+about 12: so the 2x points, where the one row that reads the bench is margin_wire2x (reported),
+train the seed "slice" alone (benches/lane_model.py SEEDS_AT_OTHER_WIRE). The logic bench's 5
+judges add 12.4 CPU-s (MC8 against MB2).
