@@ -280,8 +280,12 @@ the frequencies) for each distinct table of levels, peaking code and neighbour a
 Slice, shared by the lanes through the Slice's cache, over 81 phases; the error rates of all
 6 x 96 thresholds from its Fourier series at once (numpy's einsum, which starts no BLAS
 threads). The 2 ps grid against the margin's 0.5 ps, on three lanes at tt (run MC5): the same
-centres, PI and thresholds, in every lane; the error rates within 0.028 decades between
-1e-14 and 1e-2, 2 of the 768 window ends at 1e-12 one code apart.
+centres, PI and thresholds, in every lane; the error rates within 0.027 decades between
+1e-14 and 1e-2; 0, 2 and 2 of each lane's 768 window ends at 1e-12 one code apart (3.4 against
+11.8 CPU-s). Past the code range the codes are found 8 at a time, on a side, while the last one
+found has an SER <= 1e-3 at some PI code (the rest taken as shut: past such a code the threshold
+nears the next levels); on the 72 lanes of the model bench's 9 trainings at tt every centre is
+the one found with all 96 codes (run MC11 on MC4's results: 23.2 against 44.2 CPU-s).
 
 ## The offsets that the training measured (the registers, and what the bench computes)
 - OFFB01, OFFB23, OFFB45 (lane registers 0x9 .. 0xB): slicer k's lo + hi of the threshold run
