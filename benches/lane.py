@@ -58,7 +58,9 @@ mismatch); the transistor lane runs on the codes of lane 0.
 With --bench model (signoff's `model` bench: the same script, no transistor lane) the RTL trains
 the 8 lanes of the Slice of each of the bench's seeds (lane_model.MODEL_SEEDS, 8 names: 11 mV
 offsets and 10 ps rms skews drawn from each), and once the linear model (linear levels, ideal
-PI steps) of the first seed, three trainings at a time; it prints
+PI steps) of the first seed, three trainings at a time, each judged here against the model's eye
+centre on the margin's criterion (model/centre.py); at a wire_wck_scale other than 1 the seed
+"slice" alone and the linear model (lane_model.seeds_for: the CPU budget); it prints
 
     margin_ui             at each seed's trained codes, the worst distance (UI) from a slicer's
                           sampling instant to where the estimated SER crosses 1e-12

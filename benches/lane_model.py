@@ -40,17 +40,18 @@ MODEL_FIGURES = ("margin_ui", "margin_median_ui", "margin_linear_ui", "train_wor
 # "NAME/skew"; model.slice.Slice). A training on each and the margin at its trained codes; the
 # rows' figures are the worst over them. The first is the seed of the linear model's training.
 MODEL_SEEDS = ("slice", "slice-1", "slice-2", "slice-3", "slice-4", "slice-5", "slice-6", "slice-7")
-# At a wire_wck_scale other than 1 (the bench's points at 2x, where the one row that reads it is
-# margin_wire2x, reported) the first seed alone and no linear model: eight trainings at each of
-# the six points would cost about 19 CPU-minutes more a CI run, against about 10 so
-# (docs/runs.md, "The model's eye centre on the margin's criterion, ..." runs MC6, MC9).
+# At a wire_wck_scale other than 1 (the bench's points at 2x, whose own row is margin_wire2x,
+# reported) the first seed alone, and the linear model's training (every row of the bench is read
+# at every point, margin_linear among them): eight trainings at each of the six points would cost
+# about 18 CPU-minutes more a CI run, against about 11 so (docs/runs.md, "The model's eye centre
+# on the margin's criterion, ..." runs MC6, MC9, MC13, MC14).
 SEEDS_AT_OTHER_WIRE = MODEL_SEEDS[:1]
 
 
 def seeds_for(wire_wck_scale):
-    """(seeds, linear) of the model bench at a wire_wck_scale: MODEL_SEEDS and the linear model's
-    training at 1, else SEEDS_AT_OTHER_WIRE and none."""
-    return (MODEL_SEEDS, True) if float(wire_wck_scale) == 1.0 else (SEEDS_AT_OTHER_WIRE, False)
+    """(seeds, linear) of the model bench at a wire_wck_scale: MODEL_SEEDS at 1, else
+    SEEDS_AT_OTHER_WIRE; the linear model's training at each."""
+    return (MODEL_SEEDS, True) if float(wire_wck_scale) == 1.0 else (SEEDS_AT_OTHER_WIRE, True)
 
 
 def check_seeds(seeds):
@@ -271,8 +272,8 @@ def trained_slice(params, result):
     return model
 
 
-def _worst(values):
-    return max(values) if values else None
+def _fmt(x):
+    return "-" if x is None else f"{float(x):.4f}"
 
 
 def model_figures(params, trainings, path=None):
@@ -283,8 +284,7 @@ def model_figures(params, trainings, path=None):
     8 lanes, on the Slice of that seed (its offsets and skews), each lane at its trained
     peaking code too; margin_median_ui the median over the seeds; margin_seed the worst one.
     margin_linear_ui: ser.margin(linear=True) at the codes that the training on the linear
-    model (linear levels, ideal PI steps) found (not printed without that training: the points
-    at a wire scale other than 1). With path (the parameter file of params) the
+    model (linear levels, ideal PI steps) found (not printed without that training). With path (the parameter file of params) the
     margins run TRAIN_JOBS at a time in worker processes, else in turn here.
     train_word_clocks, pi_code_error, threshold_code_error, offset_before_mv, offset_after_mv:
     the worst over the seeds (the logic bench's judge of each training: its codes against the
@@ -344,7 +344,7 @@ def model_figures(params, trainings, path=None):
               f"pi_code_error {r.get('pi_code_error') if j else '-'}, threshold_code_error "
               f"{r.get('threshold_code_error') if j else '-'} (the former centre's: "
               f"{r.get('prbs7_pi_code_error')}, {r.get('prbs7_threshold_code_error')}), offset_before_mv "
-              f"{r.get('offset_before_mv')}, offset_after_mv {r.get('offset_after_mv')}")
+              f"{_fmt(r.get('offset_before_mv'))}, offset_after_mv {_fmt(r.get('offset_after_mv'))}")
     if linear is not None:
         print(f"lane: linear model, seed {linear_result.get('seed')}: margin_linear_ui {linear['margin_ui']:.6g}, "
               f"train_word_clocks {linear_result.get('train_word_clocks')}, pi_code_error "

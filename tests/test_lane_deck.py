@@ -629,7 +629,7 @@ def test_the_model_benchs_seeds_are_eight_distinct_names():
     assert lane.check_seeds(lane.MODEL_SEEDS) == lane.MODEL_SEEDS
     assert len(lane.MODEL_SEEDS) >= 8 and lane.MODEL_SEEDS[0] == "slice"
     assert lane_model_module().seeds_for(1.0) == (lane.MODEL_SEEDS, True)
-    assert lane_model_module().seeds_for(2.0) == (("slice",), False)
+    assert lane_model_module().seeds_for(2.0) == (("slice",), True)
 
 
 def test_model_figures_without_the_linear_models_training_leave_margin_linear_out(monkeypatch, capsys):

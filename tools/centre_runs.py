@@ -3,12 +3,12 @@
 eye centre on the margin's criterion, the margin over seeds and the linear flow's own centre
 (2026-12-20)"), on parameter files, without the characterisation:
 
-  python3 tools/centre_runs.py model-part PARAMS FOLDER [--reuse | --one]
+  python3 tools/centre_runs.py model-part PARAMS FOLDER [--reuse | --one [--no-linear]]
       the model bench's model part (benches/lane_model.py train_all, then model_figures): the
       trainings on the 8 seeds and the linear model, 3 at a time, their judge, the margins; the
       figures as name = value lines and the CPU of each half. --reuse: the trainings' results
-      already in FOLDER (the margins alone); --one: the first seed alone, no linear model (the
-      bench's points at a wire scale other than 1).
+      already in FOLDER (the margins alone); --one: the first seed alone and the linear model
+      (the bench's points at a wire scale other than 1), --no-linear without it.
   python3 tools/centre_runs.py judge PARAMS FOLDER
       benches/lane_model.py judge_trainings again on a model part's results in FOLDER: its CPU,
       and every lane's centre against the one in the results.
@@ -52,7 +52,8 @@ def model_part(path, folder, reuse=False, one=False):
         res = {"seeds": {s: json.loads((folder / f"train_{s}.json").read_text()) for s in seeds},
                "linear": json.loads((folder / f"train_linear_{seeds[0]}.json").read_text())}
     elif one:
-        res = lane_model.train_all(path, folder, False, lane_model.SEEDS_AT_OTHER_WIRE, linear=False)
+        res = lane_model.train_all(path, folder, False, lane_model.SEEDS_AT_OTHER_WIRE,
+                                   linear="--no-linear" not in sys.argv)
     else:
         res = lane_model.train_all(path, folder, False)
     c1, w1 = cpu(), time.time()

@@ -275,7 +275,7 @@ datasheet: `docs/datasheet.md`.
 | `driver` | `benches/driver.sp`: serialiser, s2d, pre-drivers and driver, de-emphasis codes 0 and 7, each into the reference load (50 ohm to VSS with the pad's 200 fF, the back-termination beside it: the rows, as the field defines a transmitter's de-emphasis) and into the channel (reported beside them); `make driver-sweep CORNER=C`: every code 0..7, not in CI | `deemph_off_db`, `deemph_max_db`; `deemph_off_channel_db`, `deemph_max_channel_db` |
 | `pi` | `benches/pi.sp` + `benches/pi_post.py`: WCK buffer, interpolator, clock driver loaded by the six slicers' clock inputs (each its clock inverter, ckn on its measured load), all 64 codes in one transient at steps of a WCK period / 64, crossings read on the cubic through four points | `dnl_lsb`, `nonmonotonic_steps` |
 | `ctle` | `benches/ctle.sp` + `benches/ctle_post.py`: the receive equaliser behind the line's end, the pad and the termination, loaded by six slicers: AC response, DC levels of the linearity pattern, a step, the slicers' kickback, at the reset peaking code, the AC and DC response at each code, the AC at pad levels 0, 150 and 300 mV with their spread, and the output noise (`.noise`) | `dc_gain_db`, `peaking_db`, `rlm`, `power_uw`, `level_peaking_spread_db` (the project's own rows ctle_dc_gain, ctle_peaking, ctle_rlm, ctle_power, ctle_level_spread, at the reset code), `peaking_kK_db` and more for each code K, `noise_rms_mv` beside the model's `noise_model_mv` |
-| `model` | `benches/lane.py --bench model`: the blocks characterised at the corner (`model/characterise/`), the model's parameter file, the RTL's training on the model of 8 lanes under Verilator (`rtl/tb/logic/run.py --train`) on each of 8 named offset-and-skew seeds and on the linear model (at wire_wck_scale 1; the seed "slice" alone at 2), each judged against the model's eye centre on the margin's criterion (`model/centre.py`), the model's margins at the trained codes (`model/ser.py`), the worst over the seeds | `margin_ui`, `margin_median_ui`, `margin_linear_ui`, `train_word_clocks`, `pi_code_error`, `threshold_code_error`, `offset_before_mv`, `offset_after_mv` |
+| `model` | `benches/lane.py --bench model`: the blocks characterised at the corner (`model/characterise/`), the model's parameter file, the RTL's training on the model of 8 lanes under Verilator (`rtl/tb/logic/run.py --train`) on each of 8 named offset-and-skew seeds (at wire_wck_scale 1; the seed "slice" alone at 2) and on the linear model, each judged against the model's eye centre on the margin's criterion (`model/centre.py`), the model's margins at the trained codes (`model/ser.py`), the worst over the seeds | `margin_ui`, `margin_median_ui`, `margin_linear_ui`, `train_word_clocks`, `pi_code_error`, `threshold_code_error`, `offset_before_mv`, `offset_after_mv` |
 | `lane` | `benches/lane.py`: the same characterisation and training (lanes of zero offset and skew), then the whole transistor lane on lane 0's codes (peaking code included), in one ngspice run over the whole frame from an operating point (ngspice's transient op; `--plan split` runs it as two segments side by side, the plan up to CI run Z10): PRBS7 through pads and channel, the six slicers decoded and compared with the symbols sent, each clock's sub-eyes on its own symbols, and the model's noiseless eye of the same run; the linearity pattern at the trained de-emphasis and, where that is not 0, again after a register write to 0 (rlm_0db); the energy of the four supplies and of the serialisers' clock pins | `symbol_errors`, `symbols`, `subeye_height_mv`, `subeye_width_ui`, `energy_pj_bit`, `rlm_trained`, `rlm_0db`, `agree_height_pct`, `agree_width_pct`; reported: `landing_pi_ps`, `landing_pi_codes`, `landing_pi_open_ps`, `landing_pi_open_codes`, `landing_threshold_mv`, `landing_threshold_codes` (the trained codes against the transistor eye's centres, `benches/lane_landing.py`) |
 | `mismatch` | `benches/mismatch.py`: 20 fixed, named seeds, each drawing delvtrand at vt_sigma_1fin/sqrt(nfin) on every device of the six slicers and their threshold selectors and of the WCK buffer, PI and clock driver (per-seed copies of the blocks); each seed's six slicer offsets by an 8-step bisection of a DC input behind the equaliser's output impedance, and its PI DNL from one short run of the WCK path (the slicers' clock inputs as their measured capacitance, 3-period dwells at steps of a WCK period / 64, each dwell's settled phase extrapolated from its last three periods on cubic crossings), measured by `benches/pi_post.py`'s measure; four ngspice runs side by side | `offset_sigma_mv`, `offset_mean_mv`, `pi_dnl_lsb`, `pi_dnl_worst_seed`, `samples`, `vt_sigma_1fin_mv`, `cpu_s` |
 | `characterise` | `benches/characterise.toml` + `model/characterise/` (`python3 -m model.characterise`): the blocks measured at one corner for the bit-by-bit model (DC levels of the transmit path, its step into the channel, crosstalk, the PI's 64 phases, the ladder, the slicer's aperture, the selector's settling), written as the model's parameter file; no row (`make characterise CORNER=tt`; the model and lane benches call the same function) | `cpu_PART_s` and the parts' figures |

@@ -285,7 +285,7 @@ centres, PI and thresholds, in every lane; the error rates within 0.027 decades 
 11.8 CPU-s). Past the code range the codes are found 8 at a time, on a side, while the last one
 found has an SER <= 1e-3 at some PI code (the rest taken as shut: past such a code the threshold
 nears the next levels); on the 72 lanes of the model bench's 9 trainings at tt every centre is
-the one found with all 96 codes (run MC11 on MC4's results: 23.2 against 44.2 CPU-s).
+the one found with all 96 codes (run MC11 on MC4's results: 23.2 to 25.9 against 44.2 CPU-s).
 
 ## The offsets that the training measured (the registers, and what the bench computes)
 - OFFB01, OFFB23, OFFB45 (lane registers 0x9 .. 0xB): slicer k's lo + hi of the threshold run

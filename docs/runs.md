@@ -3229,22 +3229,29 @@ user + system of `/usr/bin/time -v`; the load is the machine's (other work ran b
 | MC1, MC2, MC3 | `python3 rtl/tb/logic/run.py --train model/params/C.json --json build/runs/MCn.json --workdir build/logic/MCn` for C = tt, ss, ff (seed "slice", the judge in the training's process), side by side | 24.55 / 23.94 / 24.26 s | 25 / 24 / 24 s | 4.9 | the landed training against the new centre: train_pi **1 / 1 / 1**, train_threshold 5 / 4 / 6 codes (missed, limit 1); against the former centre 1 / 1 / 1 and 1 / 1 / 1; train_time 46,040 / 45,839 / 45,983 (unchanged); offset_before 21.29 / 20.07 / 20.83 mV (former reading 16.77 / 25.81 / 19.35), offset_after 11.61 / 9.81 / 14.90 mV (former 1.29 at each); every lane's 1e-12 windows open (level_k 12) |
 | MC4 | the model bench's model part at tt (`tools/centre_runs.py model-part`'s first form, in a script without a main guard: its margin workers re-ran the trainings before they failed) | (851 s, not a figure) | 3:42 | 5 .. 8 | its 9 trainings' results, judged in their processes, are MC11's and MC6's input; no figure of its own |
 | MC5 | `python3 tools/centre_runs.py grid model/params/tt.json build/runs/MC1.json` | 16.2 s | 16 s | 5 | the centre on a 2 ps grid (kernel 0.2 ps) against 0.5 ps (kernel 0.05 ps), lanes 0, 2, 3 at MC1's codes: the same PI and threshold centres in every lane; error rates within 0.027 decades between 1e-14 and 1e-2; 0 / 2 / 2 of 768 window ends at 1e-12 one code apart; 3.4 against 11.8 CPU-s |
-| MC11 | `python3 tools/centre_runs.py judge model/params/tt.json build/runs/MC4` (benches/lane_model.py judge_trainings on MC4's 9 results in one process, one cache) | 23.2 s (44.2 s before the codes past the range were found 8 at a time and P(v > theta) from the same series) | 24 s | 5 | every lane's centre (PI, runs, windows, half codes, thresholds) equal to the in-process judge's of MC4 (all 96 codes found) |
+| MC11 | `python3 tools/centre_runs.py judge model/params/tt.json build/runs/MC4` (benches/lane_model.py judge_trainings on MC4's 9 results in one process, one cache) | 26.4 s (judge_trainings 25.9; 23.2 in a first run of the same code at a load of 5, 44.2 before the codes past the range were found 8 at a time and P(v > theta) from the same series) | 26 s | 3.7 | every lane's centre (PI, runs, windows, half codes, thresholds) of the 72 equal to the in-process judge's of MC4 (all 96 codes found): 0 differ |
 | MC6 | `python3 tools/centre_runs.py model-part model/params/tt.json build/runs/MC6` (9 trainings 3 at a time without their judge, judge_trainings, 9 margins) | 249.8 s: trainings and judge 192.4, margins 56.6 | 1:43 (trainings 82 s) | 5.4 | per seed (slice, slice-1 .. -7): margin_ui 0 at each (the equaliser's noise counted); train_word_clocks 46,040 / 46,031 / 46,040 / 46,079 / 45,914 / 45,953 / 46,029 / 45,913; train_pi 1 at each; train_threshold 5 / 6 / 4 / 7 / 6 / 6 / 8 / 4 (the former centre's 1 at each); offset_before 21.29 / 23.39 / 15.16 / 16.29 / 21.61 / 21.77 / 17.10 / 19.36 mV; offset_after 11.61 / 14.19 / 10.32 / 18.06 / 14.19 / 14.19 / 19.35 / 9.03 mV. The rows' figures (worst): margin_ui 0, margin_median_ui 0, margin_linear_ui 0 (the linear model's training: 45,905 word clocks, train_pi 1, train_threshold 7), train_word_clocks 46,079, train_pi 1, train_threshold 8, offset_before 23.39, offset_after 19.35 mV |
 | MC6b | `python3 tools/centre_runs.py model-part model/params/tt.json build/runs/MC6 --reuse` (the margins alone, each worker's share with one cache) | 39.5 s (cpu_margin_s 36.6) | 15 s | 5.4 | the same figures as MC6; the margins 38.4 against 56.6 CPU-s |
-| MC9 | `python3 tools/centre_runs.py model-part model/params/tt.json build/runs/MC9 --one` (the bench's points at wire_wck_scale 2: the seed "slice" alone, no linear model) | 33.8 s: training and judge 26.3, margin 6.9 | 34 s | 3.8 | margin_ui 0, train_word_clocks 46,040, train_pi 1, train_threshold 5, offsets 21.29, 11.61 mV; margin_linear_ui not printed |
+| MC9 | `python3 tools/centre_runs.py model-part model/params/tt.json build/runs/MC9 --one --no-linear` (the seed "slice" alone, no linear model: the first plan of the bench's points at wire_wck_scale 2, which MC13 refused) | 33.8 s: training and judge 26.3, margin 6.9 | 34 s | 3.8 | margin_ui 0, train_word_clocks 46,040, train_pi 1, train_threshold 5, offsets 21.29, 11.61 mV; margin_linear_ui not printed |
 | MB1 | the model part before the change (commit 996d02f's benches/lane_model.py model_figures after one `run.py --train`, from an export of that commit) at tt, beside MC9 | 34.8 s: training 20.0, the two margins 14.2 | 28 s | 3.8 | margin_ui 0, margin_linear_ui 0, train_pi 1, train_threshold 1, offsets 16.77, 1.29 mV |
 | MC8 | `python3 rtl/tb/logic/run.py --workdir build/logic/MC8` (the logic bench, all cases) | 106.4 s | 1:47 | 5.1 | **failures = 5** of 9: train_tt, train_ss, train_ff, offsets_3sigma, skew miss on train_threshold (5 / 4 / 6 / 6 / 6 codes against the new centre; the former centre's 1 at each; PI within 1 at each); registers, tx_order, closed_eye, bit_error pass |
 | MB2 | the same on the export of commit 996d02f | 94.0 s | 1:34 | 5.9 | failures = 0 of 9 (Z13's) |
 | MC7 | `python3 rtl/tb/logic/run.py --train model/params/C.json --linear --json build/runs/MC7_linear_C.json ...` for C = ss, ff (tt's is MC6's), then `python3 tools/centre_runs.py margins-2mv C REAL LINEAR` with MC1 .. MC3 as REAL | trainings 20.8 / 23.3 s; margins 85.2 / 72.9 / 135.1 s at tt / ss / ff | | 5 | the linear model's training (seed "slice"): 45,905 / 45,984 / 46,037 word clocks, train_pi 1 / 1 / 2, train_threshold 7 / 5 / 6. At the slicers' 2 mV alone: margin 0.0901 / 0.0269 / 0.1297 UI (real levels and PI steps, at MC1 .. MC3's codes); margin_linear at the linear model's own trained codes 0.0992 / 0.0396 / 0.0747 UI (the linear flow claims +0.009 / +0.013 / -0.055 UI); the former reading, linear=True at the real training's codes, 0.0476 / 0.0024 / 0.0000 UI |
 | MC12 | ser.margin(linear=True) with the equaliser's noise counted at the linear trainings' codes (a script of four lines, in MC12.log) | 16.1 s | 16 s | 4 | margin_linear_ui 0 at tt, ss and ff |
+| MC10 | `make kit && make logic-bin`, then `/usr/bin/time -v signoff sim signoff/ebb_quad.toml model --corner tt --out build/sim/MC10 --at wire_wck_scale=1.0` | 303.9 s (cpu_char_s 117.4, cpu_train_s 150.1: 9 trainings and their judge, cpu_margin_s 33.3) | 2:03 | 3.8 | the bench's figures at tt 1x are MC6's to the digit: margin_ui 0 (median 0), margin_linear_ui 0, train_word_clocks 46,079, pi_code_error 1, threshold_code_error 8, offset_before_mv 23.3871, offset_after_mv 19.3545, lanes_done 8; each seed's line in the log; rows margin, margin_stretch, train_threshold missed, train_time, train_pi met |
+| MC13 | the same at `--at wire_wck_scale=2.0`, the seed "slice" alone and no linear model | 170.4 s (cpu_char_s 137.3, cpu_train_s 25.3, cpu_margin_s 5.4) | 1:24 | 3.5 | margin_ui 0, train_word_clocks 45,911, train_pi 1, train_threshold 6, offsets 16.29, 14.19 mV; **row margin_linear not measured** (signoff reads every row of the bench at each of its points): so the 2x points train the linear model too (MC14) |
+| MC14 | the same as MC13 with the linear model's training at 2x (benches/lane_model.py seeds_for) | 238.3 s (cpu_char_s 167.2, cpu_train_s 55.0, cpu_margin_s 13.0) | 1:45 | 3.2 | margin_ui 0, margin_linear_ui 0 (the linear model: 45,974 word clocks, train_pi 1, train_threshold 6), train_word_clocks 45,911, train_pi 1, train_threshold 6, offset_before 16.29, offset_after 14.19 mV; every row measured |
 
 The cost in the CI (the model bench runs at 6 points: tt, ss, ff at wire_wck_scale 1 and 2, as
-Z15's folders show): at a point at 1x, 8 trainings and the linear model's, their judge and 9
-margins, 230.8 CPU-s (MC6's trainings and judge with MC6b's margins) against 34.8 (MB1): +196
-CPU-s; at a point at 2x (one seed, no linear model) 33.8 against 34.8 (MC9, MB1). In all about
-+585 CPU-s, 9.8 CPU-minutes a CI run (at tt; ss and ff train as long). Eight seeds at the 2x
-points too would have added about 3 x 170 CPU-s more, 18 minutes in all, past the budget of
-about 12: so the 2x points, where the one row that reads the bench is margin_wire2x (reported),
-train the seed "slice" alone (benches/lane_model.py SEEDS_AT_OTHER_WIRE). The logic bench's 5
-judges add 12.4 CPU-s (MC8 against MB2).
+Z15's folders show, and signoff reads every one of its rows at each point): before, a point
+trained once, 14.4 .. 20.7 CPU-s (Z15's cpu_train_s), and read two margins, 14.2 CPU-s (MB1);
+after, a point at 1x trains the 8 seeds and the linear model and judges them, 150.1 CPU-s, and
+reads 9 margins, 33.3 (MC10; MC6 at a load of 5: 192.4 and 38.4): +155 (+196) CPU-s; a point at
+2x trains the seed "slice" and the linear model, 55.0, and reads 2 margins, 13.0 (MC14): +34
+CPU-s. In all about 3 x 155 + 3 x 34 = 567 CPU-s, 9.5 CPU-minutes a CI run (11.5 at MC6's
+load; at tt, ss and ff train as long: Z15's cpu_train_s). Eight seeds at the 2x points too would
+add about 3 x 150 CPU-s more, about 17 minutes in all, past the budget of about 12: so the 2x
+points, whose own row is margin_wire2x (reported), train the seed "slice" alone
+(benches/lane_model.py SEEDS_AT_OTHER_WIRE), and margin_ui, train_time, train_pi,
+train_threshold and the offsets there are that seed's. The logic bench's 5 judges add 12.4
+CPU-s (MC8 against MB2).
