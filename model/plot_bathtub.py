@@ -7,7 +7,7 @@ RTL's training found, for the lane whose margin is the worst of the 8.
 
 PARAMS: a parameter file of the model (model/params/C.json or a bench's params.json);
 TRAIN.json: the training's results on it (rtl/tb/logic/run.py --train PARAMS --json TRAIN.json,
-or the model bench's train.json). The Slice is the training's (its seed's 11 mV offsets and
+or one of the model bench's train_SEED.json). The Slice is the training's (its seed's 11 mV offsets and
 10 ps skews), each lane at its trained codes and peaking code, as the model bench's margin_ui
 (benches/lane.py trained_margin). The curves are model.ser.lane_bathtub's; the margin drawn is
 model.ser.margin's, whose 1e-12 crossings lie on them (tests/test_model_ser.py). Error rates are

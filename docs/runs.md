@@ -3255,3 +3255,6 @@ points, whose own row is margin_wire2x (reported), train the seed "slice" alone
 (benches/lane_model.py SEEDS_AT_OTHER_WIRE), and margin_ui, train_time, train_pi,
 train_threshold and the offsets there are that seed's. The logic bench's 5 judges add 12.4
 CPU-s (MC8 against MB2).
+Tests: `python3 -m pytest -q tests/` on the branch's last code: 884 passed in 100 s (one
+process; tests/test_model_centre.py new, tests/test_logic_bench.py and tests/test_lane_deck.py
+with the judge's, the offsets' and the seeds' new tests).
