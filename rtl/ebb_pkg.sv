@@ -124,16 +124,18 @@ package ebb_pkg;
   localparam logic [4:0] ArgP1 = 5'd1;  // final PI pass: time-out if not open
 
   // The final threshold pass (T3) finds each edge of a slicer's run by a ladder of LadderSteps
-  // probes one code apart across the edge that the threshold pass before it (T2) found, from
-  // outside the run inward: the edge is the ladder's outer code plus the number of its probes
-  // that were shut (a window with an error). Under the slicer noise each probe near the edge is
-  // open by chance, and the count is the sum of those chances, which puts the edge where a probe
-  // is open half the time, whether one pattern or many set the edge; a halving stops at the
-  // first chance outcome. A ladder starts LadderReach codes outside T2's edge and reaches
-  // LadderSteps - 1 - LadderReach = 4 codes inside it: T2 ran at the PI code before the final PI
-  // pass, and at the final code an edge may lie further in (4 codes at ss, E11).
+  // probes one code apart across the edge that the grid and halving before it (TF, at the same
+  // PI code) found, from outside the run inward: the edge is the ladder's outer code plus the
+  // number of its probes that were shut (a window with an error). Under the slicer noise each
+  // probe near the edge is open by chance, and the count is the sum of those chances, which puts
+  // the edge where a probe is open half the time, whether one pattern or many set the edge; a
+  // halving stops at the first chance outcome, either way. A ladder starts LadderReach codes
+  // outside TF's edge and reaches LadderSteps - 1 - LadderReach = 3 codes inside it. (It reached
+  // 2 out and 4 in while it started from T2's edges, measured at the PI code before the final PI
+  // pass, where an edge could lie 4 codes further in at ss; runs TR1 .. TR3 of "Runs behind
+  // the figures", section "The training's final pass, flags and trim".)
   localparam int unsigned LadderSteps = 7;
-  localparam logic [4:0]  LadderReach = 5'd2;
+  localparam logic [4:0]  LadderReach = 5'd3;
 
   // The next 16 bits t[0..15] (bit k of the result is t[k]) from a state.
   function automatic logic [15:0] prbs7_bits(logic [6:0] state);

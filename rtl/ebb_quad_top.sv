@@ -96,22 +96,25 @@
 //      window (the equaliser's own switching transient is not measured; the model leaves it out).
 //   5. T2 and P1 as T0 and P0 at the best combination: the PI code at the middle of the run
 //      of PI codes where every slicer is open; the base PI code shut in P1 is the eye time-out.
-//   6. Final threshold pass T3 at that PI code, each edge by a ladder of LadderSteps = 7
-//      probes one code apart (ebb_pkg), from LadderReach = 2 codes outside T2's edge to 4
-//      inside it (the lower edge's ladder up from lo - 2, held at T2's hi; the upper edge's down
-//      from hi + 2, held at the new lo): the edge is the ladder's outer code plus the number of
-//      its probes that were shut, and each threshold goes to the middle (lo + hi) / 2. Under
-//      the slicer noise (2 mV rms against a code of 2.45 .. 2.71 mV) a probe near an edge is
-//      open by chance, and the count adds those chances: it puts the edge where a probe is open
-//      half the time, whether one pattern or many set it. A halving (T0, T2) stops at the first
-//      chance outcome, and a window that allows one error (the first form of T3) passes codes
-//      beyond an edge that a single pattern sets, 2 .. 3 codes at ff on runs cut by the code
-//      range, whose other end can't move to match ("Runs behind the figures", section "The
-//      final threshold pass at ff"). The ladders reach further in than out: T2 ran at the PI
-//      code before P1, and at P1's code an edge lay up to 4 codes further in at ss (section
-//      "The peaking code in the level trim"). A ladder with no open probe leaves its edge one
-//      code past its inner end. T3's (lo + hi) mod 2 is the offset left after trim
-//      (half-codes). A slicer with no open probe in either ladder: eye time-out, the lane stops.
+//   6. Final threshold pass at that PI code: TF, a grid and halving as T0 (without the
+//      centre), then T3, each edge by a ladder of LadderSteps = 7 probes one code apart
+//      (ebb_pkg), from LadderReach = 3 codes outside TF's edge to 3 inside it (the lower edge's
+//      ladder up from lo - 3, held at TF's hi; the upper edge's down from hi + 3, held at the
+//      new lo): the edge is the ladder's outer code plus the number of its probes that were
+//      shut, and each threshold goes to the middle (lo + hi) / 2. Under the slicer noise (2 mV
+//      rms against a code of 2.45 .. 2.71 mV) a probe near an edge is open by chance, and the
+//      count adds those chances: it puts the edge where a probe is open half the time, whether
+//      one pattern or many set it. A halving (T0, T2, TF) stops at the first chance outcome,
+//      and a window that allows one error (the first form of T3) passes codes beyond an edge
+//      that a single pattern sets, 2 .. 3 codes at ff on runs cut by the code range, whose
+//      other end can't move to match ("Runs behind the figures", section "The final threshold
+//      pass at ff"). TF measures at the final PI code: T3's ladders once started from T2's
+//      edges, measured at the PI code before P1, reaching 2 codes out and 4 in, and at ss the
+//      thresholds landed 2 codes from the model's centre on two of four seeds (runs TR1 ..
+//      TR3, section "The training's final pass, flags and trim"). A ladder with no open probe
+//      leaves its edge one code past its inner end. T3's (lo + hi) mod 2 is the offset left
+//      after trim (half-codes). A slicer with no open probe in either ladder: eye time-out, the
+//      lane stops.
 //   A lane that stops keeps its codes, and is not done; train_done_o needs every lane done.
 //   When every lane has stopped the schedule ends.
 //
@@ -134,10 +137,10 @@
 // an acquisition point 18 (PI) + 200 + 4 x 175 (grid) + 8 (score) = 926, 4 of them, and the
 // end 8 + 112 + 40 = 160, so acquisition 3864; a threshold pass 160 + 8 x 123 + 160 + 98 +
 // 160 + 98 + 120 = 1780; a PI pass 12 x (175 + 135) + 135 = 3855; a trim combination
-// 20 + 1660 + 8 = 1688, 18 of them, and 20 for the best; the final threshold pass
-// 2 x (160 + 6 x 98) + 120 = 1616; the end 8. From the rising start to the end:
-// 120 + 3864 + 1780 + 3855 + 30384 + 20 + 1780 + 3855 + 1616 + 8 = 47282 word clocks, against
-// the specification's 50,000. A full 64 x 32 scan at one level combination would take
+// 20 + 1660 + 8 = 1688, 18 of them, and 20 for the best; the final threshold pass, TF
+// 1780 - 120 = 1660 and T3 2 x (160 + 6 x 98) + 120 = 1616; the end 8. From the rising start
+// to the end: 120 + 3864 + 1780 + 3855 + 30384 + 20 + 1780 + 3855 + 1660 + 1616 + 8 = 48942
+// word clocks, against the specification's 50,000. A full 64 x 32 scan at one level combination would take
 // 64 x 32 x 74 = 151552. The watchdog (TrainMaxCycles = 50000) ends a training that runs
 // longer, with STATUS bit 3.
 //

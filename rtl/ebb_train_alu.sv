@@ -272,8 +272,8 @@ module ebb_train_alu
           end
         end
         // OpTLadLo: T3's lower edge. Probe 0: each found slicer to LadderReach codes below the
-        // lowest open code of T2 (lo), and lo to that code: from here lo counts the ladder's
-        // shut probes up. Probes 1..6: one code up, held at T2's highest open code (hi), so that
+        // lowest open code of TF (lo), and lo to that code: from here lo counts the ladder's
+        // shut probes up. Probes 1..6: one code up, held at TF's highest open code (hi), so that
         // a narrow run does not put a probe above it
         OpTLadLo: begin
           if (arg_i == 5'd0) begin
@@ -290,7 +290,7 @@ module ebb_train_alu
             end
           end
         end
-        // OpTLadHi: T3's upper edge, as OpTLadLo from LadderReach codes above T2's hi down, held
+        // OpTLadHi: T3's upper edge, as OpTLadLo from LadderReach codes above TF's hi down, held
         // at the lower ladder's edge (lo)
         OpTLadHi: begin
           for (int k = 0; k < NumSlicers; k++) begin

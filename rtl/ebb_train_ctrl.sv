@@ -63,8 +63,9 @@ module ebb_train_ctrl
     PhTrim  = 4'd4,
     PhT2    = 4'd5,
     PhP1    = 4'd6,
-    PhT3    = 4'd7,
-    PhFin   = 4'd8
+    PhTF    = 4'd7,   // threshold grid and halving at the final PI code (no centre): T3's start
+    PhT3    = 4'd8,
+    PhFin   = 4'd9
   } phase_e;
 
   typedef enum logic [2:0] {
@@ -193,13 +194,19 @@ module ebb_train_ctrl
           sub_last = 1'b1;
         end
       end
-      // PhT0, PhT2: threshold grid, edge halving, centre
-      PhT0, PhT2: begin
+      // PhT0, PhT2: threshold grid, edge halving, centre. PhTF: the grid and halving alone, at
+      // the final PI code that P1 chose, so that T3's ladders start from edges measured at the
+      // code they measure at (T2 ran at the code before P1, where an edge may lie 4 codes from
+      // its place at P1's code at ss; runs TR1 .. TR3)
+      PhT0, PhT2, PhTF: begin
         if (step_q < 5'd13) begin
           op  = t_op;
           arg = tsub;
           wt  = t_wt;
           win = 1'b1;
+          if (ph_q == PhTF && step_q == 5'd12) begin
+            last = 1'b1;
+          end
         end else begin
           op   = OpTCentre;
           arg  = (ph_q == PhT0) ? ArgT0 : ArgT2;

@@ -3209,3 +3209,30 @@ an unused import and a dead assignment out of tools/lane_pi_scan.py (no figure m
 |---|---|---|
 | Z15 | `d=$(mktemp -d) && git clone . $d/c && cd $d/c && /usr/bin/time -v bash .ci/run` (with an empty HOME) on commit ad4d762, 2026-12-20 21:34 .. 21:54, the machine otherwise idle | exit 0, SIGNOFF OPEN: spec 35 of 40 items passed in 1,006 s (Z13's misses), faults 4 of 4 caught in 151 s, 854 tests passed in 173.0 s beside signoff; every figure of `values.csv` equal to Z13's; **wall 19:50, 7,295.3 CPU-s (user 7,186.0 + system 109.3): 121.6 CPU-minutes**, within the budget of 150 (the host slower again than at Z13: see the mismatch and flow benches' own counts in its folders) |
 The only commit after Z15 is its record here and the README's naming of it.
+
+## The training's final pass, flags and trim (2026-12-20)
+Each TR run of trainings is 15 trainings on the committed parameter files (ctle v4):
+`python3 rtl/tb/logic/run.py --train model/params/C.json --json OUT --workdir DIR --seed S
+[--ideal]` for C in tt, ss, ff and S in slice (the bench's seed), s1, s2, s3, and --ideal (seed
+slice), three at once (`xargs -P3`), each on the shared binary of `make logic-bin`; judged by
+the logic bench's judge() (the model's noiseless PRBS7 centre, reference()). "At the trained PI"
+is the same comparison against the middle of the model's error-free runs at the trained PI code
+itself (tools/train_eye_counts.py, err_here), which takes out the part of the judged error that
+comes from a PI code one away from the reference's.
+
+| run | what | CPU, wall, load | figures |
+|---|---|---|---|
+| TR1 | the 15 trainings on main's RTL (before) | 273.2 CPU-s (user 268.4 + system 4.7), 1:32 wall, load 1.0 at the start | word clocks tt 46,040 / ss 45,839 / ff 45,983 (slice); threshold error (judged) tt 1 1 1 1 / ss 1 **2 2** 1 / ff 1 1 1 1 (slice s1 s2 s3), ideal 1 / 1 / 1; PI error 1 everywhere; the 720 slicers: 498 at 0, 220 at 1, 2 at 2 codes (judged), at the trained PI 509 / 211 / 0; ideal lane 0: tt 2/3 de0 pk1 PI63 th 14 14 13 13 14 13, ss 2/4 de0 pk0 PI29 th 15 12 10 14 11 11, ff 2/3 de0 pk0 PI63 th 13 x 6 |
+| TR2 | TF (a grid and halving at P1's code) before T3, ladders as before (2 codes out, 4 in) | 256.1 CPU-s, 1:23, load 2.6 | word clocks 47,700 / 47,499 / 47,643 (slice); judged threshold error tt 1 1 1 1 ideal **2** / ss 1 **2 2** 1 ideal **2** / ff **2** 1 1 1 ideal 1; slicers 488 / 227 / 5, at the trained PI 493 / 226 / 1 |
+| TR3 | TF, ladders LadderReach 3 (3 out, 3 in: TF's edge is at the same code) | 302.0 CPU-s (user 296.9 + system 5.1), 1:41, load 4.1 | word clocks 47,700 / 47,499 / 47,643 (slice), 47,581 .. 47,769 over all 15; judged threshold error tt 1 1 1 1 ideal **2** / ss 1 1 **2 2** ideal 1 / ff 1 1 1 1 ideal 1; PI error 1 everywhere; slicers 492 / 225 / 3 (judged), **at the trained PI 506 / 214 / 0**; ideal lane 0: tt 2/3 de0 pk1 PI63 th 13 14 13 13 14 14, ss 2/4 de0 pk0 PI29 th 15 11 11 15 10 10, ff 2/3 de0 pk0 PI63 th 13 x 6 |
+| TR4 | the logic bench on TR3's RTL: `python3 rtl/tb/logic/run.py --workdir build/logic/TR4`; `make reset` | 75.4 CPU-s, 1:15 wall; reset 0.3 s | 9 of 9 cases pass (train_tt / ss / ff: 47,700 / 47,499 / 47,643 word clocks, PI error 1, threshold error 1); reset: unknown_outputs = 0 of 667 output bits |
+
+What TR1 .. TR3 show: with T3's ladders started from T2's edges (TR1) every threshold already
+lay within 1 code of the middle of the model's runs at the trained PI code; the judged misses of
+2 codes (ss s1 lane 4, ss s2 lane 7 in TR1; tt ideal lane 7, ss s2 lane 7, ss s3 lane 3 in TR3)
+are all on lanes whose trained PI code is one from the reference's, where the runs that set the
+reference's thresholds differ by 1 .. 2 codes (most runs are cut by the code range at one end, so
+the middle follows the other end). Measuring at the final code (TF) keeps every slicer within 1
+code at the trained PI and moves which seeds miss, not how many: the judged count of 2-code
+misses over the 15 trainings is 2 before and 3 after, within the spread of the noise draws
+(TR2 against TR3 differ by the ladders' reach alone: 5 and 3).
