@@ -68,6 +68,9 @@ package ebb_pkg;
     logic to_lock;             // acquisition's time-out: no lock at any PI point
     logic to_trim;             // level trim's time-out: no combination with an open eye
     logic to_eye;              // eye search's time-out: a slicer or the PI run not open
+    logic cut;                 // final pass: some slicer's run of error-free codes reaches code 0
+                               // or 31, so its threshold's centre is not known (the lane may
+                               // still be done)
   } flags_t;
 
   // One lane's search registers, which rotate through the shared datapath (ebb_train_lanes).
@@ -102,7 +105,7 @@ package ebb_pkg;
 
   // Widths of the records, for flat vectors of eight lanes (lane l at [W*l +: W]).
   localparam int unsigned CodesBits = 47;
-  localparam int unsigned FlagsBits = 5;
+  localparam int unsigned FlagsBits = 6;
   localparam int unsigned RecBits   = 186;
 
   // The level trim's combinations (OpLvl arg): de-emphasis 0 .. TrimDeN - 1, then TrimPkN

@@ -160,7 +160,9 @@
 //   +0x2 TH_A     rw  threshold codes of slicers 0, 1, 2 at [4:0], [9:5], [14:10]
 //   +0x3 TH_B     rw  slicers 3, 4, 5, likewise
 //   +0x4 FLAGS    ro  [0] done, [1] locked, [2] lock time-out, [3] trim time-out, [4] eye
-//                     time-out, [5] active (training, not timed out)
+//                     time-out, [5] active (training, not timed out), [6] cut run: in the
+//                     final pass some slicer's run of error-free codes reached code 0 or 31
+//                     (its threshold's centre is not known; the lane may still be done)
 //   +0x5 BITERR   ro  received bits in error while locked, saturating at 0xFFFF
 //   +0x6 SERR01   ro  slicer 0 count [7:0], slicer 1 [15:8], saturating at 63
 //   +0x7 SERR23   ro  slicers 2, 3;  +0x8 SERR45: slicers 4, 5
@@ -300,7 +302,7 @@ module ebb_quad_top
 
     // the time-out flags reach the outputs through the registers (ebb_regs) alone
     logic unused_f;
-    assign unused_f = ^{f.to_lock, f.to_trim, f.to_eye};
+    assign unused_f = ^{f.to_lock, f.to_trim, f.to_eye, f.cut};
 
     ebb_prbs_chk u_chk (
       .clk_i     (clk_word_i),

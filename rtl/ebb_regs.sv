@@ -180,7 +180,7 @@ module ebb_regs
         // [5] active (training and not timed out)
         LaneFlags: begin
           mapped = 1'b1;
-          rval   = {10'd0, l_flags.active, l_flags.to_eye, l_flags.to_trim, l_flags.to_lock, l_lock,
+          rval   = {9'd0, l_flags.cut, l_flags.active, l_flags.to_eye, l_flags.to_trim, l_flags.to_lock, l_lock,
                     l_flags.done};
         end
         // BITERR: received bits in error while locked, saturating

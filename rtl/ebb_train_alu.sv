@@ -170,6 +170,7 @@ module ebb_train_alu
           flags_o.to_lock = 1'b0;
           flags_o.to_trim = 1'b0;
           flags_o.to_eye  = 1'b0;
+          flags_o.cut     = 1'b0;
           rec_o.acq      = 1'b0;
           rec_o.acq_best = '0;
           rec_o.bmsb     = codes_i.msb;
@@ -265,6 +266,10 @@ module ebb_train_alu
           end
           if (arg_i == ArgT3) begin
             rec_o.offa = sum_odd;
+            // a run that reaches the end of the code range is cut by it: the sub-eye goes on
+            // beyond the window, and the middle of the run is not its centre (the model's runs
+            // at the trained codes reach code 0 or 31 on most slicers, run TR5)
+            flags_o.cut = |(t3_found & (lo_is0 | hi_max));
             if (!(&t3_found)) begin
               flags_o.to_eye = 1'b1;
               flags_o.active = 1'b0;

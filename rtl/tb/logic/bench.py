@@ -484,7 +484,7 @@ async def train(drv, limit=60000, trace=None):
         codes = drv.codes
         out = {"lane": lane, "done": f & 1, "locked": (f >> 1) & 1,
                "timeout_lock": (f >> 2) & 1, "timeout_trim": (f >> 3) & 1,
-               "timeout_eye": (f >> 4) & 1,
+               "timeout_eye": (f >> 4) & 1, "cut_run": (f >> 6) & 1,
                "msb": lv & 7, "lsb": (lv >> 4) & 7, "deemph": (lv >> 8) & 7,
                "peaking": (lv >> 12) & 3, "pi": pi,
                "thresholds": th, "height_codes": height,

@@ -44,7 +44,7 @@ import xml.etree.ElementTree as ET
 HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parents[2]
 CASES = ["registers", "tx_order", "train_tt", "train_ss", "train_ff", "closed_eye",
-         "offsets_3sigma", "skew", "bit_error"]
+         "offsets_3sigma", "skew", "bit_error", "cut_run"]
 MIN_VERILATOR = (5, 36)
 BUILD_JOBS = 2
 
@@ -247,6 +247,11 @@ def figures(case, cases_dir):
         s = (f"word clocks {d.get('word_clocks')}, done {d.get('done')}, lanes with a lock "
              f"time-out {sum(o['timeout_lock'] for o in lanes)}/8, trim "
              f"{sum(o['timeout_trim'] for o in lanes)}/8, eye {sum(o['timeout_eye'] for o in lanes)}/8")
+    elif case == "cut_run":
+        lanes = d.get("lanes", [])
+        s = (f"word clocks {d.get('word_clocks')}, lane 0 slicer 0 offset "
+             f"{1e3 * d.get('offset_v', float('nan')):+.0f} mV, cut-run flags {d.get('cut_flags')}, "
+             f"lanes done {sum(o['done'] for o in lanes)}/8")
     elif case == "bit_error":
         s = f"bit errors counted {d.get('biterr')}, lane 0 slicer counts {d.get('serr', [[]])[0]}"
     elif case == "tx_order":

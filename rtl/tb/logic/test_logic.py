@@ -358,3 +358,34 @@ async def train_params(dut):
                timeouts=[{k: o[k] for k in ("timeout_lock", "timeout_trim", "timeout_eye")}
                          for o in res["lanes"]])
     bench.write_json(os.environ["LOGIC_TRAIN_JSON"], res)
+
+
+def cut_offsets(p, lane=0, slicer=0, offset_v=33e-3):
+    """The bench's seed's offsets with one slicer's at 3 sigma (33 mV) in the sign that pushes its
+    sub-eye out of the threshold window (away from code 15.5: v > threshold + offset, so a
+    positive offset moves the centre code down); (offsets (lanes, 6) V, the slicer's centre code
+    without it)."""
+    base = Slice(p)
+    offsets = np.array(base.offsets_v, dtype=float)
+    code = base.eye_centre(lane).thresholds[slicer]
+    offsets[lane, slicer] = offset_v if code < 15.5 else -offset_v
+    return offsets, code
+
+
+@cocotb.test()
+async def cut_run(dut):
+    """Lane 0's slicer 0 with a 33 mV offset that pushes its sub-eye out of the window: its run of
+    error-free codes in the final pass reaches the end of the code range, and the lane's FLAGS
+    bit 6 (cut run) must read 1. Every lane's flag and the model's cut runs at the trained codes
+    are recorded (at the seed's own offsets the model's runs reach code 0 or 31 on most slicers
+    too: the flag is set there as well, as it should be)."""
+    p, path, note = params_for("tt")
+    offsets, code = cut_offsets(p)
+    model = Slice(p, offsets_v=offsets, noise_v=bench.TRAIN_NOISE_V)
+    drv = await start(dut, model)
+    res = await bench.train(drv)
+    res.update(case="cut_run", params=path, note=note, slicer_centre_before=code,
+               offset_v=float(offsets[0, 0]), cut_flags=[o["cut_run"] for o in res["lanes"]])
+    record("cut_run", res)
+    assert res["lanes"][0]["cut_run"] == 1, f"lane 0's cut-run flag is 0: {res['cut_flags']}"
+    assert not res["watchdog"] and res["word_clocks"] <= bench.TRAIN_LIMIT

@@ -3236,3 +3236,14 @@ the middle follows the other end). Measuring at the final code (TF) keeps every 
 code at the trained PI and moves which seeds miss, not how many: the judged count of 2-code
 misses over the 15 trainings is 2 before and 3 after, within the spread of the noise draws
 (TR2 against TR3 differ by the ladders' reach alone: 5 and 3).
+| TR5 | `python3 tools/train_eye_counts.py build/logic/TR3/*.json` (the model's noiseless runs at TR3's trained codes, 15 trainings) | about 20 CPU-s | cut runs (a slicer's error-free run at the trained PI code reaching code 0 or 31), bench's seed: **tt 43 of 48 slicers, ss 27, ff 35, on 8 of 8 lanes at each corner**; ideal lanes (zero offsets): 48 / 32 / 48 of 48; seeds s1 .. s3: tt 47 / 46 / 44, ss 32 / 26 / 29, ff 42 / 39 / 41. A cut sub-eye goes on beyond its 80 mV window by up to 23.6 / 22.1 / 23.6 mV (bench's seed) and 7.1 / 7.6 / 7.2 mV (ideal). Smallest eye (smallest of six runs, codes): bench's seed 22 / 17 / 22, ideal 28 / 21 / 27, seeds s1 .. s3 17 21 22 / 13 17 18 / 17 20 22 (tt / ss / ff); smallest PI run (all six open, codes): 19 / 14 / 21, ideal 20 / 15 / 21, seeds 19 19 19 / 15 14 14 / 21 20 20 |
+| TR6 | the logic bench with the cut-run flag (FLAGS bit 6) and its case cut_run: `python3 rtl/tb/logic/run.py --workdir build/logic/TR6` | 130.2 CPU-s, 2:13 wall, load 7 .. 11 (other work on the machine) | 10 of 10 cases pass; the trainings' figures equal TR4's (train_tt / ss / ff 47,700 / 47,499 / 47,643 word clocks, PI and threshold errors 1); cut_run: lane 0's slicer 0 at +33 mV, 47,700 word clocks, cut-run flags 1 on 8 of 8 lanes (every lane has cut runs at the seed's own offsets, TR5), 8 lanes done |
+
+The windows: at the trained codes the sub-eyes are taller than the threshold selector's 80 mV
+windows or stand off their middles, so that nearly every run is cut by the code range even with
+zero offsets (TR5), and by up to 24 mV with the seed's 11 mV offsets; the centre that the training
+and the model's judge take is then the middle of the part of the sub-eye inside the window, not
+the sub-eye's own. Holding a sub-eye with a 3 sigma (33 mV) offset inside its window would take
+the windows (the ladder, vladder and vsel) about 2 x 33 mV + the 7 mV seen with zero offsets
+wider, roughly 150 mV instead of 80 (an estimate from TR5's figures, not a design): a circuit
+change, not made here.
