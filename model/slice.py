@@ -106,13 +106,14 @@ class Slice:
     (V rms a decision) sets that one rms at every code (the former 2 mV, for tests of a known
     answer). The margin (model.ser) takes the same figure unless given its own.
     closed: the levels shorted (every level of a code set their mean), so that no code opens the
-    eye. neighbour: False leaves the neighbour DQ quiet; alignment: its PRBS7 offset (0..126),
+    eye; squeeze: every level of a code set moved toward their mean by that fraction (0 .. 1), an
+    eye that opens but small. neighbour: False leaves the neighbour DQ quiet; alignment: its PRBS7 offset (0..126),
     one for all lanes or one a lane.
     """
 
     def __init__(self, params, lanes=8, seed="slice", offset_sigma_v=11e-3, skew=10e-12,
                  noise=True, noise_v=None, rj_data_s=1e-12, rj_wck_s=1e-12, closed=False,
-                 neighbour=True, alignment=0, offsets_v=None):
+                 neighbour=True, alignment=0, offsets_v=None, squeeze=0.0):
         if isinstance(lanes, bool) or not isinstance(lanes, (int, np.integer)) or lanes < 1:
             raise ValueError(f"lanes must be a whole number >= 1, not {lanes!r}")
         if isinstance(params, (str, os.PathLike)):
@@ -121,7 +122,7 @@ class Slice:
         self.lanes = L = int(lanes)
         self.ui = float(params.ui_s)
         self.seed = str(seed)
-        self.driver = Driver(params, "rx", closed=closed)
+        self.driver = Driver(params, "rx", closed=closed, squeeze=squeeze)
         # the receive stage at each peaking code, and the steps at the slicer input through it
         self.rx_stages = [RxStage(params, k) for k in range(PEAKING_CODES)]
         pad, xpad = tx.pad_step(params, "rx"), tx.xtalk_step(params)

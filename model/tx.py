@@ -37,14 +37,19 @@ class Driver:
 
     pad: "rx" (the DRAM pad, the slicers' side) or "tx" (the driver pad).
     closed: every level of a code set replaced by their mean, so that no code opens an eye (the
-    logic bench's case of a calibration that can't succeed).
+    logic bench's case of a calibration that can't succeed). squeeze: every level of a code set
+    moved toward their mean by that fraction (0: the table's levels, 1: closed), an eye that
+    opens but small (the logic bench's case of an eye below the training's minimum).
     """
 
-    def __init__(self, params, pad="rx", closed=False):
+    def __init__(self, params, pad="rx", closed=False, squeeze=0.0):
         if pad not in ("rx", "tx"):
             raise ValueError(f"pad must be 'rx' or 'tx', not {pad!r}")
         self.table = params.pad_rx_v if pad == "rx" else params.pad_tx_v
         self.closed = bool(closed)
+        self.squeeze = float(squeeze)
+        if not 0.0 <= self.squeeze <= 1.0:
+            raise ValueError(f"squeeze must lie in 0 .. 1, not {squeeze!r}")
 
     def levels(self, msb, lsb, deemph, linear=False):
         """V[s, previous s] (4 x 4, volts) at level codes msb, lsb (0..4) and de-emphasis (0..7).
@@ -60,6 +65,8 @@ class Driver:
             v = linear_levels(v)
         if self.closed:
             v = np.full_like(v, v.mean())
+        elif self.squeeze:
+            v = v.mean() + (1.0 - self.squeeze) * (v - v.mean())
         return v
 
 

@@ -138,6 +138,18 @@ package ebb_pkg;
   // pass, where an edge could lie 4 codes further in at ss; runs TR1 .. TR3 of "Runs behind
   // the figures", section "The training's final pass, flags and trim".)
   localparam int unsigned LadderSteps = 7;
+
+  // The smallest final eye that a lane is done with: EyeHMinCodes, the smallest of the six runs of
+  // error-free threshold codes that T3 measures, and PiRunMinCodes, the run of PI codes where
+  // every slicer is open that P1 measures. A lane below either ends in the eye time-out, not done.
+  // From the model at the codes that the trainings chose (tt, ss, ff; the bench's seed, s1 .. s3
+  // and the ideal lanes, runs TR3 and TR5): the smallest eye 13 codes (ss, seed s1; 17 .. 28
+  // elsewhere), the smallest PI run 14 codes (ss; 19 .. 21 at tt and ff); each minimum is about
+  // 60 % of that smallest, 5 .. 6 codes of room for other draws of offsets and noise (the measured
+  // runs lie about a code inside the noiseless ones). At 8 codes (about 21 mV) the threshold in the
+  // middle stands 5 slicer-noise sigmas (2 mV) from either edge; 8 PI codes are about 0.25 UI.
+  localparam logic [5:0]  EyeHMinCodes  = 6'd8;
+  localparam logic [5:0]  PiRunMinCodes = 6'd8;
   localparam logic [4:0]  LadderReach = 5'd3;
 
   // The next 16 bits t[0..15] (bit k of the result is t[k]) from a state.

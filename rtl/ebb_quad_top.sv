@@ -95,7 +95,8 @@
 //      combination's first threshold probe waits ThFarCycles more: 124 word clocks before its
 //      window (the equaliser's own switching transient is not measured; the model leaves it out).
 //   5. T2 and P1 as T0 and P0 at the best combination: the PI code at the middle of the run
-//      of PI codes where every slicer is open; the base PI code shut in P1 is the eye time-out.
+//      of PI codes where every slicer is open; the base PI code shut in P1, or a run shorter
+//      than PiRunMinCodes = 8 (ebb_pkg, from the model's trained eyes), is the eye time-out.
 //   6. Final threshold pass at that PI code: TF, a grid and halving as T0 (without the
 //      centre), then T3, each edge by a ladder of LadderSteps = 7 probes one code apart
 //      (ebb_pkg), from LadderReach = 3 codes outside TF's edge to 3 inside it (the lower edge's
@@ -113,8 +114,10 @@
 //      thresholds landed 2 codes from the model's centre on two of four seeds (runs TR1 ..
 //      TR3, section "The training's final pass, flags and trim"). A ladder with no open probe
 //      leaves its edge one code past its inner end. T3's (lo + hi) mod 2 is the offset left
-//      after trim (half-codes). A slicer with no open probe in either ladder: eye time-out, the
-//      lane stops.
+//      after trim (half-codes). A slicer with no open probe in either ladder, or a smallest run
+//      of the six below EyeHMinCodes = 8 (ebb_pkg): eye time-out, the lane stops. A run that
+//      reaches code 0 or 31 sets the lane's cut-run flag (FLAGS [6]): its middle is not its
+//      sub-eye's centre, which lies beyond the window (the lane may still be done).
 //   A lane that stops keeps its codes, and is not done; train_done_o needs every lane done.
 //   When every lane has stopped the schedule ends.
 //

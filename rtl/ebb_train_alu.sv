@@ -63,6 +63,9 @@ module ebb_train_alu
   logic            second;   // the PI probe's second window
   logic [5:0]      sum_odd;  // (lo + hi) mod 2
   logic [5:0]      hmin;
+  logic [5:0]      h3;       // T3's run of a slicer, hi - lo + 1 (0 if the ladders crossed)
+  logic [5:0]      h3min;    // T3's smallest run of the six
+  logic [5:0]      prun;     // P's run of open PI codes, phi - plo + 1
   logic [5:0]      goff;     // offset of PI scan point arg
   logic [5:0]      psum;     // plo + phi
   logic [5:0]      pmid;     // (plo + phi) / 2, rounded down
@@ -120,6 +123,7 @@ module ebb_train_alu
   assign act      = flags_i.active;
   assign psum     = rec_i.plo + rec_i.phi;
   assign pmid     = {psum[5], psum[5:1]};
+  assign prun     = rec_i.phi - rec_i.plo + 6'd1;
   assign t3_found = found & rec_i.popa;
 
   logic unused_psum;
@@ -141,6 +145,15 @@ module ebb_train_alu
     for (int k = 1; k < NumSlicers; k++) begin
       if (height[6*k +: 6] < hmin) begin
         hmin = height[6*k +: 6];
+      end
+    end
+    // T3's runs: its ladders may cross (lo above hi) on a run narrower than they are
+    h3min = 6'd63;
+    for (int k = 0; k < NumSlicers; k++) begin
+      h3 = (hi[5*k +: 5] < lo[5*k +: 5]) ? 6'd0
+         : {1'b0, hi[5*k +: 5]} - {1'b0, lo[5*k +: 5]} + 6'd1;
+      if (h3 < h3min) begin
+        h3min = h3;
       end
     end
     // PI scan points: arg 0 the base, 1..3 up by 4, 8, 12; 4..7 down by 4, 8, 12, 16
@@ -270,7 +283,9 @@ module ebb_train_alu
             // beyond the window, and the middle of the run is not its centre (the model's runs
             // at the trained codes reach code 0 or 31 on most slicers, run TR5)
             flags_o.cut = |(t3_found & (lo_is0 | hi_max));
-            if (!(&t3_found)) begin
+            // every slicer open but the smallest run below EyeHMinCodes: an eye too small to be
+            // done with (ebb_pkg; run TR8)
+            if (!(&t3_found) || h3min < EyeHMinCodes) begin
               flags_o.to_eye = 1'b1;
               flags_o.active = 1'b0;
             end
@@ -343,7 +358,8 @@ module ebb_train_alu
             endcase
           end
         end
-        // OpPCentre: the middle of the run; the final pass times out if the base was shut
+        // OpPCentre: the middle of the run; the final pass times out if the base was shut, or if
+        // its run of open PI codes is shorter than PiRunMinCodes (ebb_pkg; run TR8)
         OpPCentre: begin
           codes_o.pi = rec_i.popen ? rec_i.pbase + pmid : rec_i.pbase;
           for (int k = 0; k < NumSlicers; k++) begin
@@ -351,7 +367,7 @@ module ebb_train_alu
               th_n[5*k +: 5] = mid[5*k +: 5];
             end
           end
-          if (arg_i == ArgP1 && !rec_i.popen) begin
+          if (arg_i == ArgP1 && (!rec_i.popen || prun < PiRunMinCodes)) begin
             flags_o.to_eye = 1'b1;
             flags_o.active = 1'b0;
           end

@@ -44,7 +44,7 @@ import xml.etree.ElementTree as ET
 HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parents[2]
 CASES = ["registers", "tx_order", "train_tt", "train_ss", "train_ff", "closed_eye",
-         "offsets_3sigma", "skew", "bit_error", "cut_run"]
+         "offsets_3sigma", "skew", "bit_error", "cut_run", "small_eye"]
 MIN_VERILATOR = (5, 36)
 BUILD_JOBS = 2
 
@@ -242,11 +242,14 @@ def figures(case, cases_dir):
                   f"{d['sent_prbs_states'][0]} at the model's symbol 0): PI error "
                   f"{d.get('sent_stream_pi_code_error')}, threshold error "
                   f"{d.get('sent_stream_threshold_code_error')} codes")
-    elif case == "closed_eye":
+    elif case in ("closed_eye", "small_eye"):
         lanes = d.get("lanes", [])
         s = (f"word clocks {d.get('word_clocks')}, done {d.get('done')}, lanes with a lock "
              f"time-out {sum(o['timeout_lock'] for o in lanes)}/8, trim "
              f"{sum(o['timeout_trim'] for o in lanes)}/8, eye {sum(o['timeout_eye'] for o in lanes)}/8")
+        if case == "small_eye":
+            s += (f", lanes done {sum(o['done'] for o in lanes)}/8, the model's smallest runs "
+                  f"{d.get('model_heights')} and PI runs {d.get('model_pi_runs')} at the trained codes")
     elif case == "cut_run":
         lanes = d.get("lanes", [])
         s = (f"word clocks {d.get('word_clocks')}, lane 0 slicer 0 offset "

@@ -389,3 +389,38 @@ async def cut_run(dut):
     record("cut_run", res)
     assert res["lanes"][0]["cut_run"] == 1, f"lane 0's cut-run flag is 0: {res['cut_flags']}"
     assert not res["watchdog"] and res["word_clocks"] <= bench.TRAIN_LIMIT
+
+
+SMALL_EYE_SQUEEZE = 0.4     # levels 40 % of the way to their mean: at tt the model's smallest
+                            # run at the best PI code 3 .. 9 codes (7 of 8 lanes below 8), the
+                            # sub-eyes open on every lane (build-time figures of run TR8)
+
+
+@cocotb.test()
+async def small_eye(dut):
+    """The levels pulled toward their mean (Slice squeeze): the eye opens, but smaller than the
+    training's minimum (ebb_pkg EyeHMinCodes, PiRunMinCodes). A lane below it must end with the
+    eye time-out after a lock and a trim (an open eye), not done, and train_done_o low; a lane
+    that is done must have, on the model at its trained codes, a smallest run and a PI run no
+    more than a code below the minimums (the measured runs lie inside the noiseless ones)."""
+    sys.path.insert(0, str(ROOT / "tools"))
+    import train_eye_counts
+    p, path, note = params_for("tt")
+    model = Slice(p, squeeze=SMALL_EYE_SQUEEZE, noise_v=bench.TRAIN_NOISE_V)
+    drv = await start(dut, model)
+    res = await bench.train(drv)
+    figs = [train_eye_counts.lane_figures(model, o) for o in res["lanes"]]
+    res.update(case="small_eye", params=path, note=note, squeeze=SMALL_EYE_SQUEEZE,
+               model_heights=[g["height"] for g in figs], model_pi_runs=[g["pi_run"] for g in figs])
+    record("small_eye", res)
+    eye_to = [o["lane"] for o in res["lanes"] if o["timeout_eye"] and not o["timeout_lock"]
+              and not o["timeout_trim"]]
+    assert eye_to, "no lane ended in the eye time-out after its lock and trim"
+    assert all(not res["lanes"][l]["done"] for l in eye_to)
+    assert not res["done"] and value_of(dut.train_done_o) == 0, "done with a small eye"
+    for o, g in zip(res["lanes"], figs):
+        if o["done"]:
+            assert g["height"] >= 7 and g["pi_run"] >= 7, (
+                f"lane {o['lane']} done with the model's eye {g['height']} codes, PI run "
+                f"{g['pi_run']} at its trained codes")
+    assert not res["watchdog"] and res["word_clocks"] <= bench.TRAIN_LIMIT

@@ -3247,3 +3247,5 @@ the sub-eye's own. Holding a sub-eye with a 3 sigma (33 mV) offset inside its wi
 the windows (the ladder, vladder and vsel) about 2 x 33 mV + the 7 mV seen with zero offsets
 wider, roughly 150 mV instead of 80 (an estimate from TR5's figures, not a design): a circuit
 change, not made here.
+| TR7 | the 15 trainings with the eye minimums (EyeHMinCodes = PiRunMinCodes = 8) | 305.6 CPU-s (user 300.6 + system 5.0), 1:43 wall, load 3.9 | every figure equal to TR3's (no lane near the minimums): word clocks 47,700 / 47,499 / 47,643 (slice), judged threshold error as TR3, ideal codes as TR3 |
+| TR8 | the logic bench with the small-eye case: `python3 rtl/tb/logic/run.py --workdir build/logic/TR8`; `make reset`; `make rtl-lint`; `yosys -q -p "read_slang <rtl/sources.f>; synth -top ebb_quad_top -flatten; stat"`; `python3 -m pytest -q tests/test_logic_build.py tests/test_rtl_order.py tests/test_rtl_prbs.py tests/test_reset_bench.py` | logic 137 s wall; synth 17.0 CPU-s; pytest 8.3 CPU-s | 11 of 11 cases pass; small_eye (the model's levels 40 % of the way to their mean, Slice squeeze 0.4, at tt): 47,646 word clocks, no lock or trim time-out, the eye time-out on 5 of 8 lanes, 3 lanes done, train_done_o low; the model's smallest runs at the trained codes 8 6 9 5 7 11 9 7 codes and PI runs 16 15 17 14 16 19 18 15 (the lanes done: 2, 5, 6 at 9, 11, 9 codes); before the case, the model at squeeze 0.4 at level 2/3, de-emphasis 0, peaking 1: the smallest run at the best PI code 3 .. 9 codes, every sub-eye open; reset 0 unknown of 667 output bits; lint: no warning in Verilator -Wall, Icarus and yosys read_slang; synthesis without error; 32 tests pass |
