@@ -363,3 +363,19 @@ def test_bulk_runs_draw_the_same_noise_as_word_calls():
         m.set_codes(1, 2, 3, 1, 0, (16,) * 6, peaking=3)
     one = np.array([a.word(w) for w in words])
     assert np.array_equal(b.run(words), one)
+
+
+def test_squeeze_pulls_levels_toward_their_mean(p):
+    from model.tx import Driver
+    full = Driver(p).levels(2, 3, 0)
+    half = Driver(p, squeeze=0.5).levels(2, 3, 0)
+    # every level halfway to the mean, the mean kept; squeeze 1 is the closed eye
+    assert np.allclose(half - full.mean(), 0.5 * (full - full.mean()), atol=1e-12)
+    assert np.allclose(Driver(p, squeeze=1.0).levels(2, 3, 0), Driver(p, closed=True).levels(2, 3, 0))
+    assert np.array_equal(Driver(p, squeeze=0.0).levels(2, 3, 0), full)
+    for bad in (-0.1, 1.5):
+        with pytest.raises(ValueError):
+            Driver(p, squeeze=bad)
+    # a slice squeezed by 0.4 still opens its eye, smaller than the full one's
+    small = Slice(p, squeeze=0.4, noise=False).eye_centre(0)
+    assert small.pi_runs[0][1] < Slice(p, noise=False).eye_centre(0).pi_runs[0][1]
