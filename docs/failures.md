@@ -1071,3 +1071,22 @@ ctle v5). Scratch decks and scripts under build/cv/ (not committed).
   training's thresholds land 3 to 4 codes off and five logic cases miss (NM13 .. NM16). Not fixed:
   the training's model runs on the slicers' 2 mV alone (TRAIN_NOISE_V, signoff/pending,
   train_noise) until the training is aimed at the centre that the noise moves.
+
+## The training's final pass, flags and trim (docs/runs.md, "The training's final pass, flags and trim (2026-12-20)")
+- **The final threshold pass measured its edges at another PI code.** Cause: T3's ladders started
+  from T2's edges, measured at the PI code before the final PI pass P1, and reached 2 codes out
+  and 4 in to cover the move. Fix: TF, a grid and halving at P1's code, before the ladders, which
+  now reach 3 codes either side (TR1 .. TR4). The judged 2-code misses at ss (TR1) did not go:
+  every slicer was already within 1 code of the model's runs' middle at the trained PI code, and
+  the misses are on lanes whose PI code is one from the reference's (TR3).
+- **Most threshold runs are cut by the code range.** Cause: at the trained codes the sub-eyes are
+  taller than the selector's 80 mV windows or stand off their middles: 43 / 27 / 35 of 48 runs
+  reach code 0 or 31 at tt / ss / ff on the bench's seed, 48 / 32 / 48 with zero offsets; a cut
+  sub-eye goes on up to 24 mV beyond its window (TR5). The middle of a cut run is not the
+  sub-eye's centre. Flagged, not fixed: the lane's cut-run flag (FLAGS bit 6) says so; the
+  windows (vladder, vsel) would have to widen, about to 150 mV to hold a 3 sigma offset (an
+  estimate), a circuit change.
+- **A lane with an open but tiny eye was done.** Cause: the final pass timed out only when a
+  slicer or the base PI code had no open code at all. Fix: minimums EyeHMinCodes and
+  PiRunMinCodes (8 and 8, about 60 % of the smallest trained eye and PI run on the model, TR5);
+  below either, the eye time-out (TR7, TR8).

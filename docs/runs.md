@@ -3249,3 +3249,7 @@ wider, roughly 150 mV instead of 80 (an estimate from TR5's figures, not a desig
 change, not made here.
 | TR7 | the 15 trainings with the eye minimums (EyeHMinCodes = PiRunMinCodes = 8) | 305.6 CPU-s (user 300.6 + system 5.0), 1:43 wall, load 3.9 | every figure equal to TR3's (no lane near the minimums): word clocks 47,700 / 47,499 / 47,643 (slice), judged threshold error as TR3, ideal codes as TR3 |
 | TR8 | the logic bench with the small-eye case: `python3 rtl/tb/logic/run.py --workdir build/logic/TR8`; `make reset`; `make rtl-lint`; `yosys -q -p "read_slang <rtl/sources.f>; synth -top ebb_quad_top -flatten; stat"`; `python3 -m pytest -q tests/test_logic_build.py tests/test_rtl_order.py tests/test_rtl_prbs.py tests/test_reset_bench.py` | logic 137 s wall; synth 17.0 CPU-s; pytest 8.3 CPU-s | 11 of 11 cases pass; small_eye (the model's levels 40 % of the way to their mean, Slice squeeze 0.4, at tt): 47,646 word clocks, no lock or trim time-out, the eye time-out on 5 of 8 lanes, 3 lanes done, train_done_o low; the model's smallest runs at the trained codes 8 6 9 5 7 11 9 7 codes and PI runs 16 15 17 14 16 19 18 15 (the lanes done: 2, 5, 6 at 9, 11, 9 codes); before the case, the model at squeeze 0.4 at level 2/3, de-emphasis 0, peaking 1: the smallest run at the best PI code 3 .. 9 codes, every sub-eye open; reset 0 unknown of 667 output bits; lint: no warning in Verilator -Wall, Icarus and yosys read_slang; synthesis without error; 32 tests pass |
+| TR9 | `python3 tools/trim_score_rank.py --corner C --lanes .. --json build/tr/TR9/C_NN.json` for C in tt, ss, ff, lanes in three groups at once; then `--from-json` to rank (the RTL's score, rtl/tb/logic/trim_score.py, computed there) | 2,351.6 CPU-s (user 2,343.8 + system 7.8) for the 24 lanes' 384 margins (8 CPU-s a margin at tt), about 13 min wall in all, load 3 .. 6 | the margin (model.ser.lane_margin, 2 mV) at each de-emphasis x peaking combination's best codes (level 2/3) against the scores, summed over 8 lanes, **margin lost against each lane's best of 16 (UI)**: former coordinate search by the smallest run at the lane's code (de-emphasis at peaking 1, then peaking) **0.165 / 0.045 / 0.073** at tt / ss / ff (best chosen on 3 / 4 / 5 lanes); the same score searched jointly 0.165 / 0.058 / 0.073; **the RTL's new score (halving from T0's centres, the smaller smallest run at the lane's code +- 3, de-emphasis 0..1 joint) 0.141 / 0.051 / 0.015** (best on 3 / 3 / 6, Spearman with the margin 0.90 / 0.77 / 0.82 against 0.87 / 0.78 / 0.81); the full runs at +- d: d = 2 0.141 / 0.051 / 0.073, 3 0.141 / 0.051 / 0.015, 4 0.137 / 0.122 / 0.015, 5 0.116 / 0.181 / 0.015, 6 0.159 / 0.175 / 0.015; at the PI run's quarter points (4 .. 5 codes) 0.116 / 0.122 / 0.015. De-emphasis 2 and 3: margin 0 on 22 of 24 lanes at their best codes, 0.036 and 0.014 UI on tt lanes 4 and 6 (their best 0.137 and 0.148). tt lane 4 at level 2/3, PI 30: de-emphasis 0 with peaking 1 0.118 UI, with peaking 3 0.077 UI (the former score ranks peaking 2 first, 0.094 UI) |
+| TR10 | `/usr/bin/time -v signoff sim signoff/ebb_quad.toml lane --corner tt --out build/sim/TR10` on the RTL of TR7 (items up to the eye minimums, before the trim's change) | 616.5 CPU-s (user 611.0 + system 5.6), 8:44 wall, load 1.3 .. 3 | training 47,581 word clocks, codes level 2/3, de-emphasis 0, PI 63, peaking 1, thresholds 13 14 13 13 14 14 (main: 14 14 13 13 14 13); 0 errors of 144 symbols, subeye_height 74.32 mV (main 74.33), **subeye_width 0.4339 UI (main 0.4527)**, rlm_trained 0.9606, energy 0.9064 pJ/bit, agree_height 11.89 %, agree_width 7.38 % |
+| TR11, TR12 | TR11: one training at tt on the trim's new form (joint de-emphasis 0..1 x peaking, width-aware score, halving from T0's centres); TR12: the 15 trainings on it, two at once (`P=2`, beside TR10's ngspice run) | TR12 757.6 CPU-s (user 707.4 + system 50.1), 4:52 wall, load 3 .. 5 | word clocks **tt 45,786 / ss 45,633 / ff 45,768** (slice; 45,633 .. 45,900 over all 15, against 47,499 .. 47,769 in TR7); done on every training; PI error 1 everywhere; judged threshold error tt 1 1 1 1 ideal 1 / ss 1 **2** 1 **2** ideal 1 / ff 1 1 1 1 ideal 1; the 720 slicers 491 / 227 / 2 (judged), at the trained PI 496 / 224 / 0; ideal lane 0: **tt 3/3 de0 pk1 PI63 th 14 14 15 14 14 14; ss 2/3 de0 pk0 PI30 th 14 11 10 15 11 10; ff 1/3 de0 pk0 PI63 th 13 12 12 13 12 13** (the codes moved at every corner) |
+| TR13 | the logic bench on TR12's RTL: `python3 rtl/tb/logic/run.py --workdir build/logic/TR13`; `make reset`; `make rtl-lint`; yosys synth as TR8; `python3 -m pytest -q tests/test_trim_score.py tests/test_logic_build.py tests/test_rtl_order.py tests/test_rtl_prbs.py tests/test_reset_bench.py tests/test_logic_bench.py` | logic 152 s of cases, 30 s build (its own binary); synth 22.7 CPU-s | 11 of 11 cases pass (train_tt / ss / ff 45,786 / 45,633 / 45,768 word clocks, PI and threshold errors 1; offsets_3sigma 45,942; skew 45,717; small_eye: 4 lanes in the eye time-out after lock and trim, 1 in the trim time-out (the model's eye at its codes 0), 3 done with the model's smallest runs 8 .. 11 codes); reset 0 unknown of 667 output bits; lint without warnings; synthesis without error; 56 tests pass |
