@@ -166,8 +166,9 @@ package ebb_pkg;
   // every slicer is open that P1 measures. A lane below either ends in the eye time-out, not done.
   // From the model at the codes that the trainings chose (tt, ss, ff; the bench's seed, s1 .. s3
   // and the ideal lanes, runs TR3 and TR5): the smallest eye 13 codes (ss, seed s1; 17 .. 28
-  // elsewhere), the smallest PI run 14 codes (ss; 19 .. 21 at tt and ff); each minimum is about
-  // 60 % of that smallest, 5 .. 6 codes of room for other draws of offsets and noise (the measured
+  // elsewhere; 12 after the trim's change, TR15), the smallest PI run 14 codes (ss; 18 .. 21 at
+  // tt and ff); each minimum is about 60 % of that smallest, 4 .. 6 codes of room for other
+  // draws of offsets and noise (the measured
   // runs lie about a code inside the noiseless ones). At 8 codes (about 21 mV) the threshold in the
   // middle stands 5 slicer-noise sigmas (2 mV) from either edge; 8 PI codes are about 0.25 UI.
   localparam logic [5:0]  EyeHMinCodes  = 6'd8;

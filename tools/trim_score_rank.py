@@ -25,8 +25,13 @@ the old score: de-emphasis at peaking 1 first, then peaking at that de-emphasis)
 against the best (UI), the lanes where the choice is the best's, and the rank correlation
 (Spearman) of the score with the margin, mean over lanes.
 
+With --levels DE PK it prints instead the RTL's score of each MSB level 0..4 (at LSB 3) and
+each LSB level 0..4 (at MSB 2) at de-emphasis DE and peaking PK, at the lane's code, for each
+lane (--ideal: zero offsets and skews): how flat the levels' scores lie about the reset codes.
+
 Usage: tools/trim_score_rank.py --corner tt [--lanes 0 1 ..] [--offsets 2 3 4 5 6]
        [--noise-v 2e-3] [--json OUT]
+       tools/trim_score_rank.py --corner tt --levels 0 1 [--ideal] [--lanes ..]
 """
 
 import argparse
@@ -160,7 +165,26 @@ def main(argv=None):
     ap.add_argument("--noise-v", type=float, default=2e-3)
     ap.add_argument("--json", help="write the rows here")
     ap.add_argument("--from-json", nargs="+", help="summarise rows written before (no model runs)")
+    ap.add_argument("--levels", type=int, nargs=2, metavar=("DE", "PK"),
+                    help="the RTL's score of each MSB and LSB level at DE, PK")
+    ap.add_argument("--ideal", action="store_true", help="with --levels: zero offsets and skews")
     args = ap.parse_args(argv)
+    if args.levels:
+        p = mparams.load(ROOT / "model" / "params" / f"{args.corner}.json")
+        model = Slice(p, offset_sigma_v=0.0, skew=0.0) if args.ideal else Slice(p)
+        de, pk = args.levels
+        for lane in args.lanes:
+            base, _ = base_pi(model, lane)
+            cen = ts.centres(ts.open_table(model, lane), base)
+            msb, lsb = [], []
+            for code in range(5):
+                model.set_codes(lane, code, 3, de, base, [16] * 6, peaking=pk)
+                msb.append(ts.trim_score(model, lane, base, cen, joint=False))
+                model.set_codes(lane, 2, code, de, base, [16] * 6, peaking=pk)
+                lsb.append(ts.trim_score(model, lane, base, cen, joint=False))
+            print(f"{args.corner} lane {lane} (PI {base}, de-emphasis {de}, peaking {pk}): MSB 0..4 "
+                  f"{msb}, LSB 0..4 {lsb}")
+        return 0
     if args.from_json:
         data = {}
         for f in args.from_json:

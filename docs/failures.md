@@ -1090,3 +1090,12 @@ ctle v5). Scratch decks and scripts under build/cv/ (not committed).
   slicer or the base PI code had no open code at all. Fix: minimums EyeHMinCodes and
   PiRunMinCodes (8 and 8, about 60 % of the smallest trained eye and PI run on the model, TR5);
   below either, the eye time-out (TR7, TR8).
+- **The trim's levels moved on ties.** Cause: on the model the MSB and LSB scores are flat about
+  the reset codes (TR17), so the first of equals from MSB 0 up, or a code's chance outcome, moved
+  the lane bench's trained level to 3/3 at tt (rlm_trained 0.9468 against the stretch row's 0.95,
+  TR14) and 1/3 at ff (TR19). Tried: the levels from their reset codes up with a gain of 2 codes
+  (TR17); it put a run against code 31 at ff and missed train_threshold by a code. Not fixed.
+- **The lane's width at ss moves with a code of threshold.** Cause: the small eye (22 codes,
+  0.22 UI); TF's thresholds, a code from main's on five slicers, gave 0.1779 UI against 0.2201
+  (TR18). Not fixed: the training aims at the model's centre, 4 .. 5 codes from the transistor
+  eye's (landing_threshold), and under its noise lands within a code of it.

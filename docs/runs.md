@@ -3253,3 +3253,21 @@ change, not made here.
 | TR10 | `/usr/bin/time -v signoff sim signoff/ebb_quad.toml lane --corner tt --out build/sim/TR10` on the RTL of TR7 (items up to the eye minimums, before the trim's change) | 616.5 CPU-s (user 611.0 + system 5.6), 8:44 wall, load 1.3 .. 3 | training 47,581 word clocks, codes level 2/3, de-emphasis 0, PI 63, peaking 1, thresholds 13 14 13 13 14 14 (main: 14 14 13 13 14 13); 0 errors of 144 symbols, subeye_height 74.32 mV (main 74.33), **subeye_width 0.4339 UI (main 0.4527)**, rlm_trained 0.9606, energy 0.9064 pJ/bit, agree_height 11.89 %, agree_width 7.38 % |
 | TR11, TR12 | TR11: one training at tt on the trim's new form (joint de-emphasis 0..1 x peaking, width-aware score, halving from T0's centres); TR12: the 15 trainings on it, two at once (`P=2`, beside TR10's ngspice run) | TR12 757.6 CPU-s (user 707.4 + system 50.1), 4:52 wall, load 3 .. 5 | word clocks **tt 45,786 / ss 45,633 / ff 45,768** (slice; 45,633 .. 45,900 over all 15, against 47,499 .. 47,769 in TR7); done on every training; PI error 1 everywhere; judged threshold error tt 1 1 1 1 ideal 1 / ss 1 **2** 1 **2** ideal 1 / ff 1 1 1 1 ideal 1; the 720 slicers 491 / 227 / 2 (judged), at the trained PI 496 / 224 / 0; ideal lane 0: **tt 3/3 de0 pk1 PI63 th 14 14 15 14 14 14; ss 2/3 de0 pk0 PI30 th 14 11 10 15 11 10; ff 1/3 de0 pk0 PI63 th 13 12 12 13 12 13** (the codes moved at every corner) |
 | TR13 | the logic bench on TR12's RTL: `python3 rtl/tb/logic/run.py --workdir build/logic/TR13`; `make reset`; `make rtl-lint`; yosys synth as TR8; `python3 -m pytest -q tests/test_trim_score.py tests/test_logic_build.py tests/test_rtl_order.py tests/test_rtl_prbs.py tests/test_reset_bench.py tests/test_logic_bench.py` | logic 152 s of cases, 30 s build (its own binary); synth 22.7 CPU-s | 11 of 11 cases pass (train_tt / ss / ff 45,786 / 45,633 / 45,768 word clocks, PI and threshold errors 1; offsets_3sigma 45,942; skew 45,717; small_eye: 4 lanes in the eye time-out after lock and trim, 1 in the trim time-out (the model's eye at its codes 0), 3 done with the model's smallest runs 8 .. 11 codes); reset 0 unknown of 667 output bits; lint without warnings; synthesis without error; 56 tests pass |
+| TR15 | `python3 tools/train_eye_counts.py build/logic/TR12/*.json` (the model's runs at TR12's codes) | 3.4 CPU-s | cut runs, bench's seed: **tt 42 / ss 27 / ff 41 of 48** slicers, on 8 of 8 lanes at each corner (ideal 48 / 32 / 48; seeds s1 .. s3 27 .. 43); a cut sub-eye goes on beyond its window by up to 23.6 / 22.6 / 23.5 mV (bench's seed), 36.9 mV at the most (ff, seed s1); smallest eye 23 / 15 / 22 codes (bench's seed), 12 at the least (ss, seed s1); smallest PI run 19 / 14 / 21 codes, 14 at the least: above the minimums of 8 by 4 and 6 codes |
+| TR14 | `signoff sim signoff/ebb_quad.toml lane --corner tt --out build/sim/TR14` on the trim's new form (commit 3deff3f) | 601.9 CPU-s (user 596.0 + system 5.9), 8:10 wall, load 1.7 .. 3 | training 45,685 word clocks, codes **level 3/3**, de-emphasis 0, PI 63, peaking 1, thresholds 14 14 15 14 14 14; 0 errors of 144, subeye_height 74.37 mV, subeye_width 0.4449 UI, **rlm_trained 0.9468 (main 0.9606): rlm_trained_stretch (0.95) missed**, energy 0.9194 pJ/bit, agree_height 11.51 %, agree_width 8.23 % |
+| TR16 | the same at ss (`--corner ss --out build/sim/TR16`) | 548.8 CPU-s, 7:37 wall | training 45,672 word clocks, level 2/3, de-emphasis 0, PI 30, peaking 0, thresholds 14 11 10 15 11 10; 0 errors, subeye_height 58.08 mV, **subeye_width 0.1823 UI (main 0.2201; a row on signoff/pending)**, rlm_trained 0.9822, energy 0.6581 pJ/bit, agree_height 3.22 %, agree_width 7.06 % |
+| TR17 | a variant of the trim, not kept: MSB and LSB searched from their reset codes up (2, 3, 4, 0, 1 and 3, 4, 0, 1, 2), a level code kept only if it gains 2 codes; the 15 trainings two at once; and `tools/trim_score_rank.py --corner C --levels DE PK --ideal` at tt (0, 1), ss (0, 0), ff (0, 0) | 397.2 CPU-s, 3:03 wall; the level sweeps 2.2 CPU-s a corner | the model's level scores (RTL's score, zero offsets, 8 lanes alike): tt MSB 0..4 21 26 28 28 27, LSB 25 27 28 28 28; ss MSB 14 21 21 21 20, LSB 17 19 20 21 21; ff MSB 21 24 24 24 24, LSB 20 23 24 24 25: flat about the reset codes. The trainings: ideal codes back at main's levels (tt 2/3, ss 2/4, ff 2/3), but **ff on the bench's seed: threshold error 2** (lane 1, slicer 2, whose run at level 2/3 reaches code 31: trained 16 against 18), a judged miss of the logic bench's train_ff; withdrawn, the RTL back at 3deff3f |
+| TR18 | `signoff sim signoff/ebb_quad.toml lane --corner ss --out build/sim/TR18` in a temporary detached worktree at commit 9ad30d1 (the final pass, flags and minimums, before the trim's change; `make kit`, `make logic-bin` there), the worktree removed after the run (its folder with it; the figures from the bench's printed log) | 551.8 CPU-s, 7:43 wall, load 3 (about a minute beside TR19's characterisation: 4 cores) | training 47,568 word clocks, main's codes level 2/4, de-emphasis 0, PI 29, peaking 0 with thresholds 15 11 11 15 10 10 (main 15 12 10 14 11 11); 0 errors, subeye_height 58.21 mV, **subeye_width 0.1779 UI (main 0.2201)**, rlm_trained 0.9884, agree_height 1.40 %, agree_width 5.77 %: the thresholds alone, a code on five slicers, move the width at ss by 0.04 UI |
+| TR19 | the trim's new form at ff (`--corner ff --out build/sim/TR19`) | 645.0 CPU-s, 9:09 wall | training 45,774 word clocks, level **1/3**, de-emphasis 0, PI 63, peaking 0, thresholds 13 12 12 13 12 13; 0 errors, subeye_height 82.22 mV (main 83.53), subeye_width 0.5238 UI (main 0.5333), rlm_trained 0.9293 (main 0.9311; the stretch row missed on main too), energy 1.2244 pJ/bit, agree_height 5.63 %, agree_width 2.59 % |
+
+The lane bench at the trained codes, against main (Z13: tt 0 errors, 74.33 mV, 0.4527 UI, RLM
+0.9606; ss 58.22 mV, 0.2201 UI, 0.9884; ff 83.53 mV, 0.5333 UI, 0.9311): with the final pass
+measured at the final PI code (TR10 at tt, TR18 at ss; ff's codes unchanged) the width fell to
+0.4339 and 0.1779 UI, the thresholds a code from main's on three and five slicers; with the trim's
+new form on top (TR14, TR16, TR19) the widths are 0.4449 / 0.1823 / 0.5238 UI, the heights
+74.37 / 58.08 / 82.22 mV, RLM 0.9468 / 0.9822 / 0.9293, 0 errors at every corner. Every row met
+on main stays met but rlm_trained_stretch at tt (0.9468 against 0.95, TR14: the trim moved the
+MSB level to 3 on a tie of the model's scores, TR17); subeye_width at ss, on signoff/pending,
+moves from 0.2201 to 0.1823 UI. The lane's single training is one draw of the slicers' noise:
+a code of threshold moves the width by up to 0.04 UI at ss (TR18), so these figures rank draws as
+much as designs.
