@@ -3271,3 +3271,11 @@ MSB level to 3 on a tie of the model's scores, TR17); subeye_width at ss, on sig
 moves from 0.2201 to 0.1823 UI. The lane's single training is one draw of the slicers' noise:
 a code of threshold moves the width by up to 0.04 UI at ss (TR18), so these figures rank draws as
 much as designs.
+
+| run | what | CPU, wall | figures |
+|---|---|---|---|
+| TR20 | `python3 -m pytest -q -x tests/` on commit 221a2f7, beside nothing else of this section's | 108.0 CPU-s (user 99.4 + system 8.7), 1:49 wall | 863 passed (854 on main, the 9 new: the squeeze option, the trim's score) |
+
+Not done in this section: the training's pattern (a PRBS15 mode of the generator for the
+training) and the final pass placing edges by the counts themselves; both wait on the items
+above.
