@@ -48,10 +48,7 @@ package ebb_pkg;
     OpFinish   = 5'd19,  // lane done unless timed out
     OpAcqEval  = 5'd20,  // acquisition: this PI point's open sub-eyes against the best
     OpTLadLo   = 5'd21,  // final pass T3: lower edge ladder, probe arg (0..6) one code up
-    OpTLadHi   = 5'd22,  // final pass T3: upper edge ladder, probe arg (0..6) one code down
-    OpTrimPi   = 5'd23,  // level trim: PI to the side's code (arg[4] side, arg[3] joint), relock
-    OpHLo      = 5'd24,  // level trim: lower edge, halving from the centre, probe arg[1:0]
-    OpHHi      = 5'd25   // level trim: upper edge, halving from the centre, probe arg[1:0]
+    OpTLadHi   = 5'd22   // final pass T3: upper edge ladder, probe arg (0..6) one code down
   } op_e;
 
   // One lane's codes: the outputs of the training, in fixed registers a lane.
@@ -85,8 +82,7 @@ package ebb_pkg;
     logic [2:0]      blsb;
     logic [2:0]      bde;
     logic [1:0]      bpk;
-    logic [5:0]      bh;       // its score: smallest sub-eye, codes
-    logic [5:0]      hside;    // a joint combination's smallest sub-eye at its first PI code
+    logic [5:0]      bh;       // its smallest sub-eye, codes
     logic [5:0]      pbase;    // PI code that the PI search runs about
     logic [5:0]      plo;      // PI run's lower edge, offset from pbase (two's complement)
     logic [5:0]      phi;      // PI run's upper edge, offset from pbase
@@ -110,36 +106,18 @@ package ebb_pkg;
   // Widths of the records, for flat vectors of eight lanes (lane l at [W*l +: W]).
   localparam int unsigned CodesBits = 47;
   localparam int unsigned FlagsBits = 6;
-  localparam int unsigned RecBits   = 192;
+  localparam int unsigned RecBits   = 186;
 
-  // The level trim's combinations (OpLvl arg): de-emphasis and peaking jointly, arg 0..7 =
-  // TrimPkN * de + p for de-emphasis 0 .. TrimDeN - 1 and the peaking codes from the reset code up
-  // (p = 0..3: codes 1, 2, 3, 0; equals keep the first); then the MSB level 0..4, then the LSB
-  // level 0..4, each at the best so far. De-emphasis stops at 1: on the model at their best codes
-  // de-emphasis 2 and 3 gave a timing margin (2 mV) of 0 on 22 of 24 lanes at tt, ss and ff, at
-  // most 0.036 UI (tt, where de-emphasis 0 or 1 gave 0.113 .. 0.161 UI), and every training
-  // before chose 0 (run TR9). The joint search costs no more combinations than the coordinate
-  // search before (de-emphasis 0..3 at the reset peaking code, then 4 peaking codes at the best
-  // de-emphasis: the peaking code was chosen at one de-emphasis only).
+  // The level trim's combinations (OpLvl arg): de-emphasis 0 .. TrimDeN - 1, then TrimPkN
+  // peaking codes from the reset code up (1, 2, 3, 0: equals keep the reset code), then the MSB
+  // level 0..4, then the LSB level 0..4.
   localparam logic [4:0] TrimPkN    = 5'd4;
-  localparam logic [4:0] TrimDeN    = 5'd2;
-  localparam logic [4:0] TrimMsb0   = 5'(TrimDeN * TrimPkN);    // 8: first MSB combination
+  localparam logic [4:0] TrimDeN    = 5'd4;
+  localparam logic [4:0] TrimDe0    = 5'd0;                     // first de-emphasis combination
+  localparam logic [4:0] TrimPk0    = TrimDeN;                  // first peaking combination
+  localparam logic [4:0] TrimMsb0   = TrimPk0 + TrimPkN;        // first MSB combination
   localparam logic [4:0] TrimLsb0   = TrimMsb0 + 5'd5;          // first LSB combination
   localparam logic [4:0] TrimCombos = TrimLsb0 + 5'd5;          // 18
-
-  // The trim's score of a combination: its smallest sub-eye (the smallest of the six slicers' runs
-  // of error-free codes), each run's edges found by halving from the slicer's centre of the first
-  // threshold pass (T0's (lo + hi) / 2, held in OFFB), 4 probes an edge (8, 4, 2, 1 codes), a
-  // run with no open probe 0. A joint de-emphasis x peaking combination is measured at the two
-  // PI codes TrimPiOff either side of the lane's code (P0's) and scores the smaller: width-aware,
-  // a combination whose eye narrows loses at one of them (on the model, 8 lanes at each corner,
-  // the choice by this score lost 0.141 / 0.051 / 0.015 UI of margin at tt / ss / ff, summed over
-  // the lanes, against each lane's best of the 16 de-emphasis x peaking combinations; the former
-  // coordinate search by the smallest run at the lane's code alone 0.165 / 0.045 / 0.073; run
-  // TR9, tools/trim_score_rank.py; rtl/tb/logic/trim_score.py computes this score). The
-  // MSB and LSB combinations are measured at the lane's code (their best so far starts again at
-  // the first MSB combination, the first measured there: the two scores don't compare).
-  localparam logic [5:0] TrimPiOff  = 6'd3;
 
   // Arguments of OpTCentre and OpPCentre: which pass of the search this is.
   localparam logic [4:0] ArgT0 = 5'd0;  // first threshold pass: offsets before trim
@@ -166,9 +144,8 @@ package ebb_pkg;
   // every slicer is open that P1 measures. A lane below either ends in the eye time-out, not done.
   // From the model at the codes that the trainings chose (tt, ss, ff; the bench's seed, s1 .. s3
   // and the ideal lanes, runs TR3 and TR5): the smallest eye 13 codes (ss, seed s1; 17 .. 28
-  // elsewhere; 12 after the trim's change, TR15), the smallest PI run 14 codes (ss; 18 .. 21 at
-  // tt and ff); each minimum is about 60 % of that smallest, 4 .. 6 codes of room for other
-  // draws of offsets and noise (the measured
+  // elsewhere), the smallest PI run 14 codes (ss; 19 .. 21 at tt and ff); each minimum is about
+  // 60 % of that smallest, 5 .. 6 codes of room for other draws of offsets and noise (the measured
   // runs lie about a code inside the noiseless ones). At 8 codes (about 21 mV) the threshold in the
   // middle stands 5 slicer-noise sigmas (2 mV) from either edge; 8 PI codes are about 0.25 UI.
   localparam logic [5:0]  EyeHMinCodes  = 6'd8;

@@ -75,32 +75,25 @@
 //      a run cut by the code range), which one fixed threshold would miss on one side. A probe
 //      needs every slicer that the threshold pass before it found open (in P0, one that the
 //      coarse acquisition left off its sub-eye does not keep the others from being centred).
-//   4. Level trim: de-emphasis 0..1 and the receive equaliser's peaking code 1, 2, 3, 0 (from
-//      the reset code up, then 0) jointly (8 combinations), then the MSB level 0..4, then the
-//      LSB level 0..4 (18 combinations, ebb_pkg TrimDeN ..), the other codes at the best so
-//      far. A combination's score is its smallest sub-eye, the smallest run of error-free
-//      codes of the six slicers, each run's edges found by halving from the slicer's centre of
-//      T0 (4 probes an edge: 8, 4, 2, 1 codes; a run with no open probe 0). A joint combination
-//      is measured at the two PI codes TrimPiOff = 3 either side of the lane's code (each after
-//      a relock with the thresholds at their centres) and scores the smaller: width-aware, so
-//      that a combination whose eye narrows or moves in time loses (on the model the choice
-//      by this score lost 0.141 / 0.051 / 0.015 UI of timing margin at tt / ss / ff, summed
-//      over 8 lanes against each lane's best de-emphasis x peaking combination, the former
-//      coordinate search by the smallest run at the lane's code alone 0.165 / 0.045 / 0.073;
-//      run TR9, section "The training's final pass, flags and trim"). The MSB and LSB
-//      combinations are measured at the lane's code, their best starting again at the first
-//      MSB combination; the largest score is kept (the first of equals: an equal peaking code
-//      keeps the reset code). None open: trim time-out, the lane stops. De-emphasis and
-//      peaking are searched jointly: a coordinate search chose the peaking code at one
-//      de-emphasis only. De-emphasis stops at 1: on the model de-emphasis 2 and 3 gave a margin
-//      of 0 on 22 of 24 lanes at their best codes (TR9), and the trainings chose 0 (through the
-//      equaliser de-emphasis above 3 equalises twice: at the former reset de-emphasis 4 a
+//   4. Level trim, a coordinate search: de-emphasis 0..3, then the receive equaliser's
+//      peaking code 1, 2, 3, 0 (from the reset code up, then 0), then the MSB level 0..4,
+//      then the LSB level 0..4 (18 combinations, ebb_pkg TrimDeN ..), the other codes at the
+//      best so far; each combination measured by a threshold pass (as T0, without the
+//      centre), its smallest sub-eye the smallest run of error-free codes of the six slicers;
+//      the largest is kept (the first of equals: an equal peaking code keeps the reset code).
+//      None open: trim time-out, the lane stops. De-emphasis comes first, so that the peaking
+//      code is chosen at the de-emphasis that goes with it: with the peaking code first, at
+//      the reset de-emphasis 1, a stronger code equalises twice and the search stays at the
+//      reset code, where the model ranks de-emphasis 0 with peaking 2 above (at tt on the
+//      model, at PI 1: 25 threshold codes against 21 for the reset peaking code with
+//      de-emphasis 1; "Runs behind the figures", E21); de-emphasis stops at 3: through the
+//      equaliser de-emphasis above 3 equalises twice (at the former reset de-emphasis 4 a
 //      lane's eye opened over 3 PI codes and the trim timed out; design failures, "Receive
-//      stage of the model"). The halving replaced a grid of 9 codes and 4 halvings (1,688 word
-//      clocks a combination), so that two PI codes fit the time. A peaking change is applied
-//      as a level code (LvlWaitCycles), and the combination's first relock or threshold probe
-//      waits ThFarCycles more: 124 word clocks before its lock or window (the equaliser's own
-//      switching transient is not measured; the model leaves it out).
+//      stage of the model"), and the trainings through it chose 0 .. 2 ("Runs behind the
+//      figures", section "The peaking code in the
+//      level trim"). A peaking change is applied as a level code (LvlWaitCycles), and the
+//      combination's first threshold probe waits ThFarCycles more: 124 word clocks before its
+//      window (the equaliser's own switching transient is not measured; the model leaves it out).
 //   5. T2 and P1 as T0 and P0 at the best combination: the PI code at the middle of the run
 //      of PI codes where every slicer is open; the base PI code shut in P1, or a run shorter
 //      than PiRunMinCodes = 8 (ebb_pkg, from the model's trained eyes), is the eye time-out.
@@ -146,14 +139,10 @@
 // wait + its lock wait + 32 (window) + 8 (eval burst), as it has them: start 8 + 112 = 120;
 // an acquisition point 18 (PI) + 200 + 4 x 175 (grid) + 8 (score) = 926, 4 of them, and the
 // end 8 + 112 + 40 = 160, so acquisition 3864; a threshold pass 160 + 8 x 123 + 160 + 98 +
-// 160 + 98 + 120 = 1780; a PI pass 12 x (175 + 135) + 135 = 3855; the trim: a side with its
-// relock 8 + 112 + 40 (relock) + 135 + 2 x 131 + 106 (lower edge) + 168 + 2 x 131 + 106 (upper)
-// = 1199, without it 1072; a joint combination 20 + 2 x 1199 + 8 = 2426, 8 of them; the first
-// MSB combination 20 + 1199 + 8 = 1227, the other 9 20 + 1072 + 8 = 1100; the trim 30535, and
-// 20 for the best (the former trim, a grid and halving a combination: 18 x 1688 = 30384); the
-// final threshold pass, TF 1780 - 120 = 1660 and T3 2 x (160 + 6 x 98) + 120 = 1616; the end 8.
-// From the rising start to the end: 120 + 3864 + 1780 + 3855 + 30535 + 20 + 1780 + 3855 + 1660
-// + 1616 + 8 = 49093
+// 160 + 98 + 120 = 1780; a PI pass 12 x (175 + 135) + 135 = 3855; a trim combination
+// 20 + 1660 + 8 = 1688, 18 of them, and 20 for the best; the final threshold pass, TF
+// 1780 - 120 = 1660 and T3 2 x (160 + 6 x 98) + 120 = 1616; the end 8. From the rising start
+// to the end: 120 + 3864 + 1780 + 3855 + 30384 + 20 + 1780 + 3855 + 1660 + 1616 + 8 = 48942
 // word clocks, against the specification's 50,000. A full 64 x 32 scan at one level combination would take
 // 64 x 32 x 74 = 151552. The watchdog (TrainMaxCycles = 50000) ends a training that runs
 // longer, with STATUS bit 3.

@@ -66,17 +66,6 @@ module ebb_train_alu
   logic [5:0]      h3;       // T3's run of a slicer, hi - lo + 1 (0 if the ladders crossed)
   logic [5:0]      h3min;    // T3's smallest run of the six
   logic [5:0]      prun;     // P's run of open PI codes, phi - plo + 1
-  logic [35:0]     offb_f;   // the record's offsets before trim, flat (rec_i.offb)
-  logic [29:0]     cen;      // each slicer's centre of T0 ((lo + hi) / 2 from OFFB; 16 if none)
-  logic [29:0]     hl_n;     // the trim's next lower-edge probe of each slicer
-  logic [29:0]     hh_n;     // the trim's next upper-edge probe
-  logic [35:0]     th_ps;    // each threshold + hstep
-  logic [29:0]     th_ms;    // each threshold - hstep (modulo 32)
-  logic [5:0]      th_lt;    // the threshold below hstep
-  logic [4:0]      hstep;    // the trim's halving step of probe arg[1:0]: 8, 4, 2, 1
-  logic            tjoint;   // OpTrimPi: a joint de-emphasis x peaking combination
-  logic            tside;    // OpTrimPi: its second PI code
-  logic [5:0]      tscore;   // OpTrimEval: the combination's score
   logic [5:0]      goff;     // offset of PI scan point arg
   logic [5:0]      psum;     // plo + phi
   logic [5:0]      pmid;     // (plo + phi) / 2, rounded down
@@ -120,23 +109,6 @@ module ebb_train_alu
     assign hi_bot[k]        = (hi[5*k +: 5] == 5'd0);
     assign height[6*k +: 6] = found[k] ? ({1'b0, hi[5*k +: 5]} - {1'b0, lo[5*k +: 5]} + 6'd1)
                                        : 6'd0;
-    assign cen[5*k +: 5]    = (offb_f[6*k +: 6] == 6'd63) ? ThNomCode : offb_f[6*k+1 +: 5];
-    // the trim's halving: probe 0 at the centre -+ 8 (held in range); then down by the step after
-    // an open probe, up after a shut one (the lower edge; the upper edge the other way), held
-    // between the range's end and the centre
-    assign th_ps[6*k +: 6]  = {1'b0, th_i[5*k +: 5]} + {1'b0, hstep};
-    assign th_lt[k]         = (th_i[5*k +: 5] < hstep);
-    assign th_ms[5*k +: 5]  = th_i[5*k +: 5] - hstep;
-    assign hl_n[5*k +: 5]   = (arg_i[1:0] == 2'd0)
-                              ? ((cen[5*k +: 5] < 5'd8) ? 5'd0 : cen[5*k +: 5] - 5'd8)
-                            : rec_i.popa[k] ? (th_lt[k] ? 5'd0 : th_ms[5*k +: 5])
-                            : (th_ps[6*k +: 6] > {1'b0, cen[5*k +: 5]}) ? cen[5*k +: 5]
-                                                                        : th_ps[6*k +: 5];
-    assign hh_n[5*k +: 5]   = (arg_i[1:0] == 2'd0)
-                              ? ((cen[5*k +: 5] > 5'd23) ? 5'd31 : cen[5*k +: 5] + 5'd8)
-                            : rec_i.popa[k] ? ((th_ps[6*k +: 6] > 6'd31) ? 5'd31 : th_ps[6*k +: 5])
-                            : (th_lt[k] || th_ms[5*k +: 5] < cen[5*k +: 5]) ? cen[5*k +: 5]
-                                                                            : th_ms[5*k +: 5];
   end
 
   // A PI probe counts each slicer in two windows, at the lower and at the upper quarter point
@@ -152,12 +124,6 @@ module ebb_train_alu
   assign psum     = rec_i.plo + rec_i.phi;
   assign pmid     = {psum[5], psum[5:1]};
   assign prun     = rec_i.phi - rec_i.plo + 6'd1;
-  assign offb_f   = rec_i.offb;
-  assign tside    = arg_i[4];
-  assign tjoint   = arg_i[3];
-  assign hstep    = 5'd8 >> arg_i[1:0];
-  // a joint combination scores the smaller of its two PI codes' smallest sub-eyes
-  assign tscore   = (arg_i < TrimMsb0 && rec_i.hside < hmin) ? rec_i.hside : hmin;
   assign t3_found = found & rec_i.popa;
 
   logic unused_psum;
@@ -396,8 +362,6 @@ module ebb_train_alu
         // its run of open PI codes is shorter than PiRunMinCodes (ebb_pkg; run TR8)
         OpPCentre: begin
           codes_o.pi = rec_i.popen ? rec_i.pbase + pmid : rec_i.pbase;
-          // the lane's code, about which the trim measures (the next PI pass takes its own)
-          rec_o.pbase = codes_o.pi;
           for (int k = 0; k < NumSlicers; k++) begin
             if (found[k]) begin
               th_n[5*k +: 5] = mid[5*k +: 5];
@@ -408,29 +372,28 @@ module ebb_train_alu
             flags_o.active = 1'b0;
           end
         end
-        // OpLvl: combination arg: 0..7 de-emphasis arg / 4 (0, 1) with peaking code arg mod 4 +
-        // the reset code (1, 2, 3, 0), jointly; 8..12 MSB level 0..4, 13..17 LSB level 0..4
-        // (ebb_pkg, TrimDeN ..), the other codes at the best so far
+        // OpLvl: combination arg: 0..3 de-emphasis 0..3, 4..7 peaking codes 1, 2, 3, 0, 8..12
+        // MSB level 0..4, 13..17 LSB level 0..4 (ebb_pkg, TrimDeN ..), the other codes at the
+        // best so far
         OpLvl: begin
           codes_o.msb = rec_i.bmsb;
           codes_o.lsb = rec_i.blsb;
           codes_o.de  = rec_i.bde;
           codes_o.pk  = rec_i.bpk;
-          if (arg_i < TrimMsb0) begin
-            codes_o.de = 3'(arg_i / TrimPkN);
-            codes_o.pk = 2'(arg_i % TrimPkN) + PkReset;
+          if (arg_i < TrimPk0) begin
+            codes_o.de = 3'(arg_i - TrimDe0);
+          end else if (arg_i < TrimMsb0) begin
+            codes_o.pk = 2'(arg_i - TrimPk0) + PkReset;
           end else if (arg_i < TrimLsb0) begin
             codes_o.msb = 3'(arg_i - TrimMsb0);
           end else begin
             codes_o.lsb = 3'(arg_i - TrimLsb0);
           end
         end
-        // OpTrimEval (arg: the combination): keep it if its score (tscore: a joint
-        // combination's smaller smallest sub-eye of its two PI codes, else its smallest sub-eye)
-        // beats the best; the first MSB combination starts the levels' best again
+        // OpTrimEval: keep this combination if its smallest sub-eye beats the best
         OpTrimEval: begin
-          if (tscore > rec_i.bh || arg_i == TrimMsb0) begin
-            rec_o.bh   = tscore;
+          if (hmin > rec_i.bh) begin
+            rec_o.bh   = hmin;
             rec_o.bmsb = codes_i.msb;
             rec_o.blsb = codes_i.lsb;
             rec_o.bde  = codes_i.de;
@@ -447,31 +410,6 @@ module ebb_train_alu
             flags_o.to_trim = 1'b1;
             flags_o.active  = 1'b0;
           end
-        end
-        // OpTrimPi: PI to the side's code (a joint combination: the lane's code -+ TrimPiOff, else
-        // the lane's code), every threshold at its centre, for the relock; the second side keeps
-        // the first side's smallest sub-eye
-        OpTrimPi: begin
-          codes_o.pi = !tjoint ? rec_i.pbase
-                     : tside ? rec_i.pbase + TrimPiOff : rec_i.pbase - TrimPiOff;
-          th_n = cen;
-          if (tside) begin
-            rec_o.hside = hmin;
-          end
-        end
-        // OpHLo: the lower edge by halving from the centre; probe 0 starts the combination's
-        // search (no slicer found, both edges at the centre)
-        OpHLo: begin
-          th_n = hl_n;
-          if (arg_i[1:0] == 2'd0) begin
-            found_n = '0;
-            lo_n    = cen;
-            hi_n    = cen;
-          end
-        end
-        // OpHHi: the upper edge likewise
-        OpHHi: begin
-          th_n = hh_n;
         end
         // OpFinish: done, as no loop timed out
         OpFinish: begin
@@ -527,30 +465,6 @@ module ebb_train_alu
           for (int k = 0; k < NumSlicers; k++) begin
             if (found[k] && open[k] && !hi_max[k]) begin
               hi_n[5*k +: 5] = hi_p1[5*k +: 5];
-            end
-          end
-        end
-        // OpHLo, OpHHi: an open probe is the lowest (highest) open code so far and marks the
-        // slicer; the outcome steers the next probe
-        OpHLo: begin
-          rec_o.popa = open;
-          for (int k = 0; k < NumSlicers; k++) begin
-            if (open[k]) begin
-              found_n[k] = 1'b1;
-              if (th_i[5*k +: 5] < lo[5*k +: 5]) begin
-                lo_n[5*k +: 5] = th_i[5*k +: 5];
-              end
-            end
-          end
-        end
-        OpHHi: begin
-          rec_o.popa = open;
-          for (int k = 0; k < NumSlicers; k++) begin
-            if (open[k]) begin
-              found_n[k] = 1'b1;
-              if (th_i[5*k +: 5] > hi[5*k +: 5]) begin
-                hi_n[5*k +: 5] = th_i[5*k +: 5];
-              end
             end
           end
         end

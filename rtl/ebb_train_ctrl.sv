@@ -108,32 +108,13 @@ module ebb_train_ctrl
   assign start_rise = start_i & ~start_q;
   assign all_locked = &(lock_i | ~active_i);
 
-  // Threshold search steps, shared by the T passes and the acquisition: tsub 0..8 grid points,
-  // 9, 10 lower edge, 11, 12 upper edge.
+  // Threshold search steps, shared by the T passes, the acquisition and the trim: tsub 0..8
+  // grid points, 9, 10 lower edge, 11, 12 upper edge.
   logic [4:0] tsub;
   op_e        t_op;
   wait_e      t_wt;
 
-  assign tsub = step_q;
-
-  // The level trim's steps of a combination after its OpLvl (step 0): a joint combination
-  // (de-emphasis x peaking) at two PI codes, each side a relock at its code (OpTrimPi, trim
-  // sub-step 0), the lower edge's 4 probes (1..4), the upper edge's (5..8); then OpTrimEval
-  // (sub-step 18). An MSB or LSB combination at the lane's code: one side, the relock only at
-  // the first MSB combination (the PI code moves back from the joint combinations' last side);
-  // the others start at sub-step 1, OpTrimEval at 9.
-  logic       tr_joint, tr_pi, tr_side, tr_eval;
-  logic [4:0] tr_s;                // sub-step, 0 the relock
-  logic [3:0] tr_u;                // within the side: 0 relock, 1..4 lower edge, 5..8 upper edge
-  logic [4:0] tr_arg;
-
-  assign tr_joint = (combo_q < TrimMsb0);
-  assign tr_pi    = tr_joint || (combo_q == TrimMsb0);
-  assign tr_s     = tr_pi ? step_q - 5'd1 : step_q;
-  assign tr_side  = tr_joint && (tr_s >= 5'd9);
-  assign tr_u     = 4'(tr_side ? tr_s - 5'd9 : tr_s);
-  assign tr_eval  = tr_joint ? (tr_s == 5'd18) : (tr_s == 5'd9);
-  assign tr_arg   = {tr_side, tr_joint, 1'b0, 2'(tr_u >= 4'd5 ? tr_u - 4'd5 : tr_u - 4'd1)};
+  assign tsub = (ph_q == PhTrim) ? step_q - 5'd1 : step_q;
 
   always_comb begin
     t_op = OpTGrid;
@@ -283,11 +264,8 @@ module ebb_train_ctrl
           default: op = OpPGrid;
         endcase
       end
-      // PhTrim: TrimCombos (18) combinations, each: set, the edges by halving from the centres
-      // (at two PI codes for a joint combination), compare; then the best. Waits: the relock's
-      // thresholds jump to the centres (any jump); a lower edge's first probe 8 codes from the
-      // centre (any jump without the relock before it: from the last upper probe); an upper
-      // edge's first probe from the lower edge (any jump); then 4, 2 and 1 codes
+      // PhTrim: TrimCombos (18) combinations, each: set, threshold grid and halving, compare;
+      // then the best
       PhTrim: begin
         if (combo_q == TrimCombos) begin
           op   = OpLvlBest;
@@ -297,37 +275,14 @@ module ebb_train_ctrl
           op  = OpLvl;
           arg = combo_q;
           wt  = WtLvl;
-        end else if (tr_eval) begin
-          op       = OpTrimEval;
-          arg      = combo_q;
-          sub_last = 1'b1;
-        end else if (tr_u == 4'd0) begin
-          op       = OpTrimPi;
-          arg      = tr_arg;
-          wt       = WtThFar;
-          resync   = 1'b1;
-          lockwait = 1'b1;
-        end else begin
-          if (tr_u >= 4'd5) begin
-            op = OpHHi;
-          end else begin
-            op = OpHLo;
-          end
-          arg = tr_arg;
+        end else if (step_q <= 5'd13) begin
+          op  = t_op;
+          arg = tsub;
+          wt  = t_wt;
           win = 1'b1;
-          unique case (tr_u)
-            4'd1: begin
-              if (tr_pi) begin
-                wt = WtTh8;
-              end else begin
-                wt = WtThFar;
-              end
-            end
-            4'd5:    wt = WtThFar;
-            4'd4,
-            4'd8:    wt = WtTh1;
-            default: wt = WtTh4;
-          endcase
+        end else begin
+          op       = OpTrimEval;
+          sub_last = 1'b1;
         end
       end
       // PhFin: every lane not timed out is done
