@@ -68,6 +68,9 @@ package ebb_pkg;
     logic to_lock;             // acquisition's time-out: no lock at any PI point
     logic to_trim;             // level trim's time-out: no combination with an open eye
     logic to_eye;              // eye search's time-out: a slicer or the PI run not open
+    logic cut;                 // final pass: some slicer's run of error-free codes reaches code 0
+                               // or 31, so its threshold's centre is not known (the lane may
+                               // still be done)
   } flags_t;
 
   // One lane's search registers, which rotate through the shared datapath (ebb_train_lanes).
@@ -102,7 +105,7 @@ package ebb_pkg;
 
   // Widths of the records, for flat vectors of eight lanes (lane l at [W*l +: W]).
   localparam int unsigned CodesBits = 47;
-  localparam int unsigned FlagsBits = 5;
+  localparam int unsigned FlagsBits = 6;
   localparam int unsigned RecBits   = 186;
 
   // The level trim's combinations (OpLvl arg): de-emphasis 0 .. TrimDeN - 1, then TrimPkN
@@ -124,16 +127,30 @@ package ebb_pkg;
   localparam logic [4:0] ArgP1 = 5'd1;  // final PI pass: time-out if not open
 
   // The final threshold pass (T3) finds each edge of a slicer's run by a ladder of LadderSteps
-  // probes one code apart across the edge that the threshold pass before it (T2) found, from
-  // outside the run inward: the edge is the ladder's outer code plus the number of its probes
-  // that were shut (a window with an error). Under the slicer noise each probe near the edge is
-  // open by chance, and the count is the sum of those chances, which puts the edge where a probe
-  // is open half the time, whether one pattern or many set the edge; a halving stops at the
-  // first chance outcome. A ladder starts LadderReach codes outside T2's edge and reaches
-  // LadderSteps - 1 - LadderReach = 4 codes inside it: T2 ran at the PI code before the final PI
-  // pass, and at the final code an edge may lie further in (4 codes at ss, E11).
+  // probes one code apart across the edge that the grid and halving before it (TF, at the same
+  // PI code) found, from outside the run inward: the edge is the ladder's outer code plus the
+  // number of its probes that were shut (a window with an error). Under the slicer noise each
+  // probe near the edge is open by chance, and the count is the sum of those chances, which puts
+  // the edge where a probe is open half the time, whether one pattern or many set the edge; a
+  // halving stops at the first chance outcome, either way. A ladder starts LadderReach codes
+  // outside TF's edge and reaches LadderSteps - 1 - LadderReach = 3 codes inside it. (It reached
+  // 2 out and 4 in while it started from T2's edges, measured at the PI code before the final PI
+  // pass, where an edge could lie 4 codes further in at ss; runs TR1 .. TR3 of "Runs behind
+  // the figures", section "The training's final pass, flags and trim".)
   localparam int unsigned LadderSteps = 7;
-  localparam logic [4:0]  LadderReach = 5'd2;
+
+  // The smallest final eye that a lane is done with: EyeHMinCodes, the smallest of the six runs of
+  // error-free threshold codes that T3 measures, and PiRunMinCodes, the run of PI codes where
+  // every slicer is open that P1 measures. A lane below either ends in the eye time-out, not done.
+  // From the model at the codes that the trainings chose (tt, ss, ff; the bench's seed, s1 .. s3
+  // and the ideal lanes, runs TR3 and TR5): the smallest eye 13 codes (ss, seed s1; 17 .. 28
+  // elsewhere), the smallest PI run 14 codes (ss; 19 .. 21 at tt and ff); each minimum is about
+  // 60 % of that smallest, 5 .. 6 codes of room for other draws of offsets and noise (the measured
+  // runs lie about a code inside the noiseless ones). At 8 codes (about 21 mV) the threshold in the
+  // middle stands 5 slicer-noise sigmas (2 mV) from either edge; 8 PI codes are about 0.25 UI.
+  localparam logic [5:0]  EyeHMinCodes  = 6'd8;
+  localparam logic [5:0]  PiRunMinCodes = 6'd8;
+  localparam logic [4:0]  LadderReach = 5'd3;
 
   // The next 16 bits t[0..15] (bit k of the result is t[k]) from a state.
   function automatic logic [15:0] prbs7_bits(logic [6:0] state);

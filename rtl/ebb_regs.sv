@@ -189,11 +189,12 @@ module ebb_regs
           rval     = {1'b0, l_codes.th[5:3]};
         end
         // FLAGS: [0] done, [1] locked, [2] lock time-out, [3] trim time-out, [4] eye time-out,
-        // [5] active (started by the last training and not timed out; 1 after it ends done)
+        // [5] active (started by the last training and not timed out; 1 after it ends done),
+        // [6] cut run (a slicer's final run of error-free codes reached code 0 or 31)
         LaneFlags: begin
           mapped = 1'b1;
-          rval   = {10'd0, l_flags.active, l_flags.to_eye, l_flags.to_trim, l_flags.to_lock, l_lock,
-                    l_flags.done};
+          rval   = {9'd0, l_flags.cut, l_flags.active, l_flags.to_eye, l_flags.to_trim,
+                    l_flags.to_lock, l_lock, l_flags.done};
         end
         // BITERR: received bits in error while locked, saturating
         LaneBitErr: begin

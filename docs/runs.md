@@ -3324,3 +3324,73 @@ CPU-s (MC8 against MB2).
 Tests: `python3 -m pytest -q tests/` on the branch's last code: 884 passed in 100 s (one
 process; tests/test_model_centre.py new, tests/test_logic_bench.py and tests/test_lane_deck.py
 with the judge's, the offsets' and the seeds' new tests).
+
+## The training's final pass, flags and trim (2026-12-20)
+Each TR run of trainings is 15 trainings on the committed parameter files (ctle v4):
+`python3 rtl/tb/logic/run.py --train model/params/C.json --json OUT --workdir DIR --seed S
+[--ideal]` for C in tt, ss, ff and S in slice (the bench's seed), s1, s2, s3, and --ideal (seed
+slice), three at once (`xargs -P3`), each on the shared binary of `make logic-bin`; judged by
+the logic bench's judge() (the model's noiseless PRBS7 centre, reference()). "At the trained PI"
+is the same comparison against the middle of the model's error-free runs at the trained PI code
+itself (tools/train_eye_counts.py, err_here), which takes out the part of the judged error that
+comes from a PI code one away from the reference's.
+
+| run | what | CPU, wall, load | figures |
+|---|---|---|---|
+| TR1 | the 15 trainings on main's RTL (before) | 273.2 CPU-s (user 268.4 + system 4.7), 1:32 wall, load 1.0 at the start | word clocks tt 46,040 / ss 45,839 / ff 45,983 (slice); threshold error (judged) tt 1 1 1 1 / ss 1 **2 2** 1 / ff 1 1 1 1 (slice s1 s2 s3), ideal 1 / 1 / 1; PI error 1 everywhere; the 720 slicers: 498 at 0, 220 at 1, 2 at 2 codes (judged), at the trained PI 509 / 211 / 0; ideal lane 0: tt 2/3 de0 pk1 PI63 th 14 14 13 13 14 13, ss 2/4 de0 pk0 PI29 th 15 12 10 14 11 11, ff 2/3 de0 pk0 PI63 th 13 x 6 |
+| TR2 | TF (a grid and halving at P1's code) before T3, ladders as before (2 codes out, 4 in) | 256.1 CPU-s, 1:23, load 2.6 | word clocks 47,700 / 47,499 / 47,643 (slice); judged threshold error tt 1 1 1 1 ideal **2** / ss 1 **2 2** 1 ideal **2** / ff **2** 1 1 1 ideal 1; slicers 488 / 227 / 5, at the trained PI 493 / 226 / 1 |
+| TR3 | TF, ladders LadderReach 3 (3 out, 3 in: TF's edge is at the same code) | 302.0 CPU-s (user 296.9 + system 5.1), 1:41, load 4.1 | word clocks 47,700 / 47,499 / 47,643 (slice), 47,581 .. 47,769 over all 15; judged threshold error tt 1 1 1 1 ideal **2** / ss 1 1 **2 2** ideal 1 / ff 1 1 1 1 ideal 1; PI error 1 everywhere; slicers 492 / 225 / 3 (judged), **at the trained PI 506 / 214 / 0**; ideal lane 0: tt 2/3 de0 pk1 PI63 th 13 14 13 13 14 14, ss 2/4 de0 pk0 PI29 th 15 11 11 15 10 10, ff 2/3 de0 pk0 PI63 th 13 x 6 |
+| TR4 | the logic bench on TR3's RTL: `python3 rtl/tb/logic/run.py --workdir build/logic/TR4`; `make reset` | 75.4 CPU-s, 1:15 wall; reset 0.3 s | 9 of 9 cases pass (train_tt / ss / ff: 47,700 / 47,499 / 47,643 word clocks, PI error 1, threshold error 1); reset: unknown_outputs = 0 of 667 output bits |
+
+What TR1 .. TR3 show: with T3's ladders started from T2's edges (TR1) every threshold already
+lay within 1 code of the middle of the model's runs at the trained PI code; the judged misses of
+2 codes (ss s1 lane 4, ss s2 lane 7 in TR1; tt ideal lane 7, ss s2 lane 7, ss s3 lane 3 in TR3)
+are all on lanes whose trained PI code is one from the reference's, where the runs that set the
+reference's thresholds differ by 1 .. 2 codes (most runs are cut by the code range at one end, so
+the middle follows the other end). Measuring at the final code (TF) keeps every slicer within 1
+code at the trained PI and moves which seeds miss, not how many: the judged count of 2-code
+misses over the 15 trainings is 2 before and 3 after, within the spread of the noise draws
+(TR2 against TR3 differ by the ladders' reach alone: 5 and 3).
+| TR5 | `python3 tools/train_eye_counts.py build/logic/TR3/*.json` (the model's noiseless runs at TR3's trained codes, 15 trainings) | about 20 CPU-s | cut runs (a slicer's error-free run at the trained PI code reaching code 0 or 31), bench's seed: **tt 43 of 48 slicers, ss 27, ff 35, on 8 of 8 lanes at each corner**; ideal lanes (zero offsets): 48 / 32 / 48 of 48; seeds s1 .. s3: tt 47 / 46 / 44, ss 32 / 26 / 29, ff 42 / 39 / 41. A cut sub-eye goes on beyond its 80 mV window by up to 23.6 / 22.1 / 23.6 mV (bench's seed) and 7.1 / 7.6 / 7.2 mV (ideal). Smallest eye (smallest of six runs, codes): bench's seed 22 / 17 / 22, ideal 28 / 21 / 27, seeds s1 .. s3 17 21 22 / 13 17 18 / 17 20 22 (tt / ss / ff); smallest PI run (all six open, codes): 19 / 14 / 21, ideal 20 / 15 / 21, seeds 19 19 19 / 15 14 14 / 21 20 20 |
+| TR6 | the logic bench with the cut-run flag (FLAGS bit 6) and its case cut_run: `python3 rtl/tb/logic/run.py --workdir build/logic/TR6` | 130.2 CPU-s, 2:13 wall, load 7 .. 11 (other work on the machine) | 10 of 10 cases pass; the trainings' figures equal TR4's (train_tt / ss / ff 47,700 / 47,499 / 47,643 word clocks, PI and threshold errors 1); cut_run: lane 0's slicer 0 at +33 mV, 47,700 word clocks, cut-run flags 1 on 8 of 8 lanes (every lane has cut runs at the seed's own offsets, TR5), 8 lanes done |
+
+The windows: at the trained codes the sub-eyes are taller than the threshold selector's 80 mV
+windows or stand off their middles, so that nearly every run is cut by the code range even with
+zero offsets (TR5), and by up to 24 mV with the seed's 11 mV offsets; the centre that the training
+and the model's judge take is then the middle of the part of the sub-eye inside the window, not
+the sub-eye's own. Holding a sub-eye with a 3 sigma (33 mV) offset inside its window would take
+the windows (the ladder, vladder and vsel) about 2 x 33 mV + the 7 mV seen with zero offsets
+wider, roughly 150 mV instead of 80 (an estimate from TR5's figures, not a design): a circuit
+change, not made here.
+| TR7 | the 15 trainings with the eye minimums (EyeHMinCodes = PiRunMinCodes = 8) | 305.6 CPU-s (user 300.6 + system 5.0), 1:43 wall, load 3.9 | every figure equal to TR3's (no lane near the minimums): word clocks 47,700 / 47,499 / 47,643 (slice), judged threshold error as TR3, ideal codes as TR3 |
+| TR8 | the logic bench with the small-eye case: `python3 rtl/tb/logic/run.py --workdir build/logic/TR8`; `make reset`; `make rtl-lint`; `yosys -q -p "read_slang <rtl/sources.f>; synth -top ebb_quad_top -flatten; stat"`; `python3 -m pytest -q tests/test_logic_build.py tests/test_rtl_order.py tests/test_rtl_prbs.py tests/test_reset_bench.py` | logic 137 s wall; synth 17.0 CPU-s; pytest 8.3 CPU-s | 11 of 11 cases pass; small_eye (the model's levels 40 % of the way to their mean, Slice squeeze 0.4, at tt): 47,646 word clocks, no lock or trim time-out, the eye time-out on 5 of 8 lanes, 3 lanes done, train_done_o low; the model's smallest runs at the trained codes 8 6 9 5 7 11 9 7 codes and PI runs 16 15 17 14 16 19 18 15 (the lanes done: 2, 5, 6 at 9, 11, 9 codes); before the case, the model at squeeze 0.4 at level 2/3, de-emphasis 0, peaking 1: the smallest run at the best PI code 3 .. 9 codes, every sub-eye open; reset 0 unknown of 667 output bits; lint: no warning in Verilator -Wall, Icarus and yosys read_slang; synthesis without error; 32 tests pass |
+| TR9 | `python3 tools/trim_score_rank.py --corner C --lanes .. --json build/tr/TR9/C_NN.json` for C in tt, ss, ff, lanes in three groups at once; then `--from-json` to rank (the RTL's score, rtl/tb/logic/trim_score.py, computed there) | 2,351.6 CPU-s (user 2,343.8 + system 7.8) for the 24 lanes' 384 margins (8 CPU-s a margin at tt), about 13 min wall in all, load 3 .. 6 | the margin (model.ser.lane_margin, 2 mV) at each de-emphasis x peaking combination's best codes (level 2/3) against the scores, summed over 8 lanes, **margin lost against each lane's best of 16 (UI)**: former coordinate search by the smallest run at the lane's code (de-emphasis at peaking 1, then peaking) **0.165 / 0.045 / 0.073** at tt / ss / ff (best chosen on 3 / 4 / 5 lanes); the same score searched jointly 0.165 / 0.058 / 0.073; **the RTL's new score (halving from T0's centres, the smaller smallest run at the lane's code +- 3, de-emphasis 0..1 joint) 0.141 / 0.051 / 0.015** (best on 3 / 3 / 6, Spearman with the margin 0.90 / 0.77 / 0.82 against 0.87 / 0.78 / 0.81); the full runs at +- d: d = 2 0.141 / 0.051 / 0.073, 3 0.141 / 0.051 / 0.015, 4 0.137 / 0.122 / 0.015, 5 0.116 / 0.181 / 0.015, 6 0.159 / 0.175 / 0.015; at the PI run's quarter points (4 .. 5 codes) 0.116 / 0.122 / 0.015. De-emphasis 2 and 3: margin 0 on 22 of 24 lanes at their best codes, 0.036 and 0.014 UI on tt lanes 4 and 6 (their best 0.137 and 0.148). tt lane 4 at level 2/3, PI 30: de-emphasis 0 with peaking 1 0.118 UI, with peaking 3 0.077 UI (the former score ranks peaking 2 first, 0.094 UI) |
+| TR10 | `/usr/bin/time -v signoff sim signoff/ebb_quad.toml lane --corner tt --out build/sim/TR10` on the RTL of TR7 (items up to the eye minimums, before the trim's change) | 616.5 CPU-s (user 611.0 + system 5.6), 8:44 wall, load 1.3 .. 3 | training 47,581 word clocks, codes level 2/3, de-emphasis 0, PI 63, peaking 1, thresholds 13 14 13 13 14 14 (main: 14 14 13 13 14 13); 0 errors of 144 symbols, subeye_height 74.32 mV (main 74.33), **subeye_width 0.4339 UI (main 0.4527)**, rlm_trained 0.9606, energy 0.9064 pJ/bit, agree_height 11.89 %, agree_width 7.38 % |
+| TR11, TR12 | TR11: one training at tt on the trim's new form (joint de-emphasis 0..1 x peaking, width-aware score, halving from T0's centres); TR12: the 15 trainings on it, two at once (`P=2`, beside TR10's ngspice run) | TR12 757.6 CPU-s (user 707.4 + system 50.1), 4:52 wall, load 3 .. 5 | word clocks **tt 45,786 / ss 45,633 / ff 45,768** (slice; 45,633 .. 45,900 over all 15, against 47,499 .. 47,769 in TR7); done on every training; PI error 1 everywhere; judged threshold error tt 1 1 1 1 ideal 1 / ss 1 **2** 1 **2** ideal 1 / ff 1 1 1 1 ideal 1; the 720 slicers 491 / 227 / 2 (judged), at the trained PI 496 / 224 / 0; ideal lane 0: **tt 3/3 de0 pk1 PI63 th 14 14 15 14 14 14; ss 2/3 de0 pk0 PI30 th 14 11 10 15 11 10; ff 1/3 de0 pk0 PI63 th 13 12 12 13 12 13** (the codes moved at every corner) |
+| TR13 | the logic bench on TR12's RTL: `python3 rtl/tb/logic/run.py --workdir build/logic/TR13`; `make reset`; `make rtl-lint`; yosys synth as TR8; `python3 -m pytest -q tests/test_trim_score.py tests/test_logic_build.py tests/test_rtl_order.py tests/test_rtl_prbs.py tests/test_reset_bench.py tests/test_logic_bench.py` | logic 152 s of cases, 30 s build (its own binary); synth 22.7 CPU-s | 11 of 11 cases pass (train_tt / ss / ff 45,786 / 45,633 / 45,768 word clocks, PI and threshold errors 1; offsets_3sigma 45,942; skew 45,717; small_eye: 4 lanes in the eye time-out after lock and trim, 1 in the trim time-out (the model's eye at its codes 0), 3 done with the model's smallest runs 8 .. 11 codes); reset 0 unknown of 667 output bits; lint without warnings; synthesis without error; 56 tests pass |
+| TR15 | `python3 tools/train_eye_counts.py build/logic/TR12/*.json` (the model's runs at TR12's codes) | 3.4 CPU-s | cut runs, bench's seed: **tt 42 / ss 27 / ff 41 of 48** slicers, on 8 of 8 lanes at each corner (ideal 48 / 32 / 48; seeds s1 .. s3 27 .. 43); a cut sub-eye goes on beyond its window by up to 23.6 / 22.6 / 23.5 mV (bench's seed), 36.9 mV at the most (ff, seed s1); smallest eye 23 / 15 / 22 codes (bench's seed), 12 at the least (ss, seed s1); smallest PI run 19 / 14 / 21 codes, 14 at the least: above the minimums of 8 by 4 and 6 codes |
+| TR14 | `signoff sim signoff/ebb_quad.toml lane --corner tt --out build/sim/TR14` on the trim's new form (commit 3deff3f) | 601.9 CPU-s (user 596.0 + system 5.9), 8:10 wall, load 1.7 .. 3 | training 45,685 word clocks, codes **level 3/3**, de-emphasis 0, PI 63, peaking 1, thresholds 14 14 15 14 14 14; 0 errors of 144, subeye_height 74.37 mV, subeye_width 0.4449 UI, **rlm_trained 0.9468 (main 0.9606): rlm_trained_stretch (0.95) missed**, energy 0.9194 pJ/bit, agree_height 11.51 %, agree_width 8.23 % |
+| TR16 | the same at ss (`--corner ss --out build/sim/TR16`) | 548.8 CPU-s, 7:37 wall | training 45,672 word clocks, level 2/3, de-emphasis 0, PI 30, peaking 0, thresholds 14 11 10 15 11 10; 0 errors, subeye_height 58.08 mV, **subeye_width 0.1823 UI (main 0.2201; a row on signoff/pending)**, rlm_trained 0.9822, energy 0.6581 pJ/bit, agree_height 3.22 %, agree_width 7.06 % |
+| TR17 | a variant of the trim, not kept: MSB and LSB searched from their reset codes up (2, 3, 4, 0, 1 and 3, 4, 0, 1, 2), a level code kept only if it gains 2 codes; the 15 trainings two at once; and `tools/trim_score_rank.py --corner C --levels DE PK --ideal` at tt (0, 1), ss (0, 0), ff (0, 0) | 397.2 CPU-s, 3:03 wall; the level sweeps 2.2 CPU-s a corner | the model's level scores (RTL's score, zero offsets, 8 lanes alike): tt MSB 0..4 21 26 28 28 27, LSB 25 27 28 28 28; ss MSB 14 21 21 21 20, LSB 17 19 20 21 21; ff MSB 21 24 24 24 24, LSB 20 23 24 24 25: flat about the reset codes. The trainings: ideal codes back at main's levels (tt 2/3, ss 2/4, ff 2/3), but **ff on the bench's seed: threshold error 2** (lane 1, slicer 2, whose run at level 2/3 reaches code 31: trained 16 against 18), a judged miss of the logic bench's train_ff; withdrawn, the RTL back at 3deff3f |
+| TR18 | `signoff sim signoff/ebb_quad.toml lane --corner ss --out build/sim/TR18` in a temporary detached worktree at commit 9ad30d1 (the final pass, flags and minimums, before the trim's change; `make kit`, `make logic-bin` there), the worktree removed after the run (its folder with it; the figures from the bench's printed log) | 551.8 CPU-s, 7:43 wall, load 3 (about a minute beside TR19's characterisation: 4 cores) | training 47,568 word clocks, main's codes level 2/4, de-emphasis 0, PI 29, peaking 0 with thresholds 15 11 11 15 10 10 (main 15 12 10 14 11 11); 0 errors, subeye_height 58.21 mV, **subeye_width 0.1779 UI (main 0.2201)**, rlm_trained 0.9884, agree_height 1.40 %, agree_width 5.77 %: the thresholds alone, a code on five slicers, move the width at ss by 0.04 UI |
+| TR19 | the trim's new form at ff (`--corner ff --out build/sim/TR19`) | 645.0 CPU-s, 9:09 wall | training 45,774 word clocks, level **1/3**, de-emphasis 0, PI 63, peaking 0, thresholds 13 12 12 13 12 13; 0 errors, subeye_height 82.22 mV (main 83.53), subeye_width 0.5238 UI (main 0.5333), rlm_trained 0.9293 (main 0.9311; the stretch row missed on main too), energy 1.2244 pJ/bit, agree_height 5.63 %, agree_width 2.59 % |
+
+The lane bench at the trained codes, against main (Z13: tt 0 errors, 74.33 mV, 0.4527 UI, RLM
+0.9606; ss 58.22 mV, 0.2201 UI, 0.9884; ff 83.53 mV, 0.5333 UI, 0.9311): with the final pass
+measured at the final PI code (TR10 at tt, TR18 at ss; ff's codes unchanged) the width fell to
+0.4339 and 0.1779 UI, the thresholds a code from main's on three and five slicers; with the trim's
+new form on top (TR14, TR16, TR19) the widths are 0.4449 / 0.1823 / 0.5238 UI, the heights
+74.37 / 58.08 / 82.22 mV, RLM 0.9468 / 0.9822 / 0.9293, 0 errors at every corner. Every row met
+on main stays met but rlm_trained_stretch at tt (0.9468 against 0.95, TR14: the trim moved the
+MSB level to 3 on a tie of the model's scores, TR17); subeye_width at ss, on signoff/pending,
+moves from 0.2201 to 0.1823 UI. The lane's single training is one draw of the slicers' noise:
+a code of threshold moves the width by up to 0.04 UI at ss (TR18), so these figures rank draws as
+much as designs.
+
+| run | what | CPU, wall | figures |
+|---|---|---|---|
+| TR20 | `python3 -m pytest -q -x tests/` on commit 221a2f7, beside nothing else of this section's | 108.0 CPU-s (user 99.4 + system 8.7), 1:49 wall | 863 passed (854 on main, the 9 new: the squeeze option, the trim's score) |
+
+Not done in this section: the training's pattern (a PRBS15 mode of the generator for the
+training) and the final pass placing edges by the counts themselves; both wait on the items
+above.
