@@ -763,7 +763,11 @@ def check_registers(model, res):
         lane = o["lane"]
         f = o["flags_register"]
         chk = {}
-        _reserved(f, 0x3F, "FLAGS", lane, misses)
+        # bits 0..6 (bit 6 the cut-run flag, which its own case cut_run judges; here it must be
+        # 0 on a lane stopped before the final pass, the only pass that sets it)
+        _reserved(f, 0x7F, "FLAGS", lane, misses)
+        if (o["timeout_lock"] or o["timeout_trim"]) and o["cut_run"]:
+            misses.append(f"lane {lane}: FLAGS say cut run on a lane stopped before the final pass")
         if ((st >> (8 + lane)) & 1) != o["locked"]:
             misses.append(f"lane {lane}: FLAGS locked {o['locked']} against STATUS's lock bit")
         tos = o["timeout_lock"] + o["timeout_trim"] + o["timeout_eye"]
