@@ -206,13 +206,13 @@ def test_trim_pi_known_and_refused():
 
 
 def lane_result(lane, done=1, timeouts=(0, 0, 0), locked=1, offb=None, thresholds=None,
-                offa=0, height=20, combo=RESET, pi=5, t0_pi=5, trim_pi=5):
+                offa=0, height=20, combo=RESET, pi=5, t0_pi=5, trim_pi=5, cut=0):
     f = done | locked << 1 | timeouts[0] << 2 | timeouts[1] << 3 | timeouts[2] << 4 | \
-        int(not any(timeouts)) << 5
+        int(not any(timeouts)) << 5 | cut << 6
     offb = offb or [63] * 6
     return {"lane": lane, "done": done, "locked": locked, "timeout_lock": timeouts[0],
             "timeout_trim": timeouts[1], "timeout_eye": timeouts[2], "active": int(not any(timeouts)),
-            "flags_register": f, "offb": offb,
+            "cut_run": cut, "flags_register": f, "offb": offb,
             "offb_registers": [offb[0] | offb[1] << 8, offb[2] | offb[3] << 8, offb[4] | offb[5] << 8],
             "offa_register": offa, "offset_after_half_codes": [(offa >> k) & 1 for k in range(6)],
             "height_codes": height, "thresholds": thresholds or [16] * 6,
@@ -295,3 +295,14 @@ def test_registers_of_a_done_lane_against_the_model(params):
     lanes[1] = done_lane(m, 1)
     lanes[1]["trim_pi"], lanes[1]["trim_pi_error"] = None, "lane 1: no trim seen"
     assert "lane 1: no trim seen" in bench.check_registers(m, registers_result(lanes))
+
+
+def test_cut_run_flag_is_no_reserved_bit_but_not_on_a_lane_stopped_before_the_final_pass():
+    m = None                                         # no done lane: the model is not read
+    eye = [lane_result(l, done=0, timeouts=(0, 0, 1)) for l in range(8)]
+    assert bench.check_registers(m, registers_result(eye)) == []
+    eye[2] = lane_result(2, done=0, timeouts=(0, 0, 1), cut=1)   # the final pass ran: a cut is no fault
+    assert bench.check_registers(m, registers_result(eye)) == []
+    eye[4] = lane_result(4, done=0, timeouts=(0, 1, 0), cut=1)   # stopped in the trim: no final pass
+    misses = bench.check_registers(m, registers_result(eye))
+    assert len(misses) == 1 and "lane 4" in misses[0] and "cut run" in misses[0]
