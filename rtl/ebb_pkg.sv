@@ -95,7 +95,8 @@ package ebb_pkg;
     logic [5:0][4:0] hi;       // highest open threshold code (during the grid: last open point)
     logic [5:0]      found;    // the slicer has an open code
     logic [5:0][5:0] offb;     // lo + hi of the first pass, half-codes; 63: no open code
-    logic [5:0]      offa;     // (lo + hi) mod 2 of the final pass, half-codes
+    logic [5:0]      offa;     // the final pass's centre in half-codes, mod 2 (lo + hi mod 2
+                               // on a run not cut at one end alone)
   } rec_t;
 
   // A lane's counts as the shared datapath reads them.
@@ -151,6 +152,43 @@ package ebb_pkg;
   localparam logic [5:0]  EyeHMinCodes  = 6'd8;
   localparam logic [5:0]  PiRunMinCodes = 6'd8;
   localparam logic [4:0]  LadderReach = 5'd3;
+
+  // The height (codes) that T3 takes for a sub-eye whose runs are cut by the code range on both
+  // clocks (slicer k and its partner (k + 3) mod 6 both reach code 0 or 31), so that the centre
+  // of a run cut at one end is put (height - 1) / 2 codes from the edge that it shows: the low,
+  // middle and high sub-eye (ebb_train_alu, OpTCentre at ArgT3). From the model at the codes of
+  // 12 trainings (tt, ss, ff; the bench's seed and s1 .. s3, main's RTL, runs CC1 and CC2 of "Runs
+  // behind the figures", section "The centre of a threshold run cut by the code range"): the
+  // runs where a 32-word probe is clean half the time, continued past codes 0 and 31 on the
+  // ladder's end steps, of the slicers whose run in the range is cut, have median heights of
+  // 28 / 30 / 26 codes (tt 29 / 30.5 / 28, ss 21 / 27 / 22, ff 28 / 30 / 26; the runs that are not
+  // cut are shorter: tt 28.5 / 29.5 / 28, ss 21 / 26 / 22); the final pass emulated on the model
+  // (tools/cut_centre_emulate.py, run CC11: the ladders' expected edges) with heights 22 .. 32 a
+  // sub-eye, before the cap below, put the thresholds nearest the model's eye centre at
+  // 26 .. 27 / 30 / 25 (each training's largest error 2 .. 4 codes against 4 .. 7 at the middle
+  // of the cut run), and 27 / 30 / 25 held on 9 trainings not used to choose it (seeds s4 .. s6,
+  // run CC3: 2 .. 4 codes against 2 .. 7); with the cap, heights 24 .. 31 and margins 2 .. 4, the
+  // sum of the trainings' largest errors is 25 codes at 27 / 30 / 25 with 3 as at the best
+  // (CC11). One height for every corner: the runs are cut mostly at tt and ff, where the sub-eyes
+  // are tallest; at ss the sub-eyes are some 6 codes shorter, and there a lane whose two runs of
+  // a sub-eye are both cut lands up to 3 .. 4 codes from the centre.
+  // Where the lane has a run cut at neither end (of any sub-eye), the height taken is at most
+  // CutWholeMargin codes above the tallest of them: the sub-eyes of a lane differ by a few codes
+  // (the model's continued runs of cut slicers, medians low / middle / high: tt 29 / 30.5 / 28,
+  // ss 21 / 27 / 22, ff 28 / 30 / 26), so that at ss, where the sub-eyes are some 6 codes
+  // shorter than at tt and ff and most lanes have whole runs, the height follows the lane's
+  // eye. The final pass emulated on the model with the slicers' noise (100 draws of each
+  // ladder's probes on the 12 trainings, margins 2, 3 and 4 tried): the mean of each training's
+  // largest error 2.49 codes with 3 against 2.77 without the cap (5.40 at the middle of the cut
+  // run), 2.68 against 2.83 (4.78) on the 9 trainings of seeds s4 .. s6 (run CC11).
+  localparam logic [5:0]  CutWholeMargin = 6'd3;
+  localparam logic [5:0]  CutRunH0 = 6'd27;
+  localparam logic [5:0]  CutRunH1 = 6'd30;
+  localparam logic [5:0]  CutRunH2 = 6'd25;
+
+  function automatic logic [5:0] cut_run_h(int m);
+    return (m == 0) ? CutRunH0 : (m == 1) ? CutRunH1 : CutRunH2;
+  endfunction
 
   // The next 16 bits t[0..15] (bit k of the result is t[k]) from a state.
   function automatic logic [15:0] prbs7_bits(logic [6:0] state);

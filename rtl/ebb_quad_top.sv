@@ -102,7 +102,7 @@
 //      (ebb_pkg), from LadderReach = 3 codes outside TF's edge to 3 inside it (the lower edge's
 //      ladder up from lo - 3, held at TF's hi; the upper edge's down from hi + 3, held at the
 //      new lo): the edge is the ladder's outer code plus the number of its probes that were
-//      shut, and each threshold goes to the middle (lo + hi) / 2. Under the slicer noise (2 mV
+//      shut, and each threshold goes to the centre of its run (below). Under the slicer noise (2 mV
 //      rms against a code of 2.45 .. 2.71 mV) a probe near an edge is open by chance, and the
 //      count adds those chances: it puts the edge where a probe is open half the time, whether
 //      one pattern or many set it. A halving (T0, T2, TF) stops at the first chance outcome,
@@ -113,11 +113,24 @@
 //      edges, measured at the PI code before P1, reaching 2 codes out and 4 in, and at ss the
 //      thresholds landed 2 codes from the model's centre on two of four seeds (runs TR1 ..
 //      TR3, section "The training's final pass, flags and trim"). A ladder with no open probe
-//      leaves its edge one code past its inner end. T3's (lo + hi) mod 2 is the offset left
-//      after trim (half-codes). A slicer with no open probe in either ladder, or a smallest run
-//      of the six below EyeHMinCodes = 8 (ebb_pkg): eye time-out, the lane stops. A run that
-//      reaches code 0 or 31 sets the lane's cut-run flag (FLAGS [6]): its middle is not its
-//      sub-eye's centre, which lies beyond the window (the lane may still be done).
+//      leaves its edge one code past its inner end. The centre: a run cut at neither end (or at
+//      both) takes its middle, lo + hi half-codes; a run that reaches code 0 but not 31 shows its
+//      upper edge alone, and its centre is put (H - 1) / 2 codes below it (2 hi + 1 - H
+//      half-codes), one that reaches 31 but not 0 as far above its lower edge (2 lo - 1 + H),
+//      held to 0 .. 62 half-codes. H, the sub-eye's height: the run of the partner (slicer
+//      (k + 3) mod 6, the same sub-eye on the other clock, half a WCK period apart) where that
+//      run is cut at neither end; else the sub-eye's constant (CutRunH0 .. CutRunH2 = 27, 30, 25
+//      codes, low, middle, high: ebb_pkg, from the model's runs), at most CutWholeMargin = 3
+//      codes above the lane's tallest run cut at neither end, and at least the partner's run;
+//      in either case at least the slicer's own run. The threshold is the centre // 2 and the
+//      offset left after trim (OFFA) the centre mod 2 (half-codes). The middle of a cut run
+//      followed the window, not the sub-eye: on the bench's seed the thresholds lay 6 / 4 / 5
+//      codes from the model's eye centre at tt / ss / ff, 2 / 2 / 2 with the cut runs' centres
+//      ("Runs behind the figures", section "The centre of a threshold run cut by the code
+//      range"). A slicer with no open probe in either ladder, or a smallest run of the six
+//      below EyeHMinCodes = 8 (ebb_pkg): eye time-out, the lane stops. A run that reaches code 0
+//      or 31 sets the lane's cut-run flag (FLAGS [6]): its sub-eye's centre lies beyond the
+//      window's part of it, and is estimated as above (the lane may still be done).
 //   A lane that stops keeps its codes, and is not done; train_done_o needs every lane done.
 //   When every lane has stopped the schedule ends.
 //
@@ -179,7 +192,9 @@
 //                     offset before trim is value - 31 half-codes (1.29 mV a half-code);
 //                     63: no open code
 //   +0xA OFFB23, +0xB OFFB45  slicers 2, 3 and 4, 5, likewise
-//   +0xC OFFA     ro  bit k: slicer k's offset after trim, (lo + hi) mod 2 of T3, half-codes
+//   +0xC OFFA     ro  bit k: slicer k's offset after trim, T3's centre mod 2, half-codes
+//                     ((lo + hi) mod 2 on a run not cut at one end alone; step 6); 0 for a
+//                     slicer with no open probe in T3
 //   +0xD HEIGHT   ro  [5:0] the trim's best smallest sub-eye, codes
 //   Every other address is unmapped. Code writes (LEVEL, PI, TH_A, TH_B) out of range, with
 //   reserved bits set or while busy, and CTRL writes with bit 1 or 2 set while busy, are

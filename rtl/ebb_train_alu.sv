@@ -61,10 +61,21 @@ module ebb_train_alu
   logic [29:0]     qhi;      // (lo + 3 hi) / 4, its upper quarter point
   logic [5:0]      p_open;   // a PI probe's slicers open at either quarter point
   logic            second;   // the PI probe's second window
-  logic [5:0]      sum_odd;  // (lo + hi) mod 2
   logic [5:0]      hmin;
   logic [5:0]      h3;       // T3's run of a slicer, hi - lo + 1 (0 if the ladders crossed)
   logic [5:0]      h3min;    // T3's smallest run of the six
+  logic [35:0]     h3v;      // T3's run of each slicer (h3), slicer k at [6*k +: 6]
+  logic [5:0]      cut_k;    // T3's run reaches code 0 or 31
+  logic [5:0]      cut_lo;   // it reaches code 0 but not 31: its upper edge is the one seen
+  logic [5:0]      cut_hi;   // it reaches code 31 but not 0: its lower edge is the one seen
+  logic [5:0]      p_ok;     // the partner's run (the same sub-eye on the other clock) is whole
+  int              pk;       // the partner of slicer k
+  logic [5:0]      wmax;     // the tallest of the lane's T3 runs cut at neither end (0: none)
+  logic [5:0]      hcap;     // the sub-eye height taken where both runs of a sub-eye are cut
+  logic [5:0]      hk;       // the estimated height of slicer k's sub-eye, codes
+  logic [7:0]      sk;       // its centre in half-codes
+  logic [41:0]     tsum;     // T3's centre of each slicer in half-codes, slicer k at [7*k +: 7]
+  logic [5:0]      tsum_odd; // that centre mod 2 (OFFA; 0 for a slicer with no run)
   logic [5:0]      prun;     // P's run of open PI codes, phi - plo + 1
   logic [5:0]      goff;     // offset of PI scan point arg
   logic [5:0]      psum;     // plo + phi
@@ -99,7 +110,6 @@ module ebb_train_alu
                                  {2'b00, hi[5*k +: 5]}) >> 2);
     assign qhi[5*k +: 5]    = 5'(({2'b00, hi[5*k +: 5]} + {1'b0, hi[5*k +: 5], 1'b0} +
                                  {2'b00, lo[5*k +: 5]}) >> 2);
-    assign sum_odd[k]       = sum[6*k];
     assign lo_out[5*k +: 5] = (lo[5*k +: 5] < LadderReach) ? 5'd0 : lo[5*k +: 5] - LadderReach;
     assign hi_out[5*k +: 5] = (hi[5*k +: 5] > 5'd31 - LadderReach) ? 5'd31
                                                                   : hi[5*k +: 5] + LadderReach;
@@ -152,9 +162,58 @@ module ebb_train_alu
     for (int k = 0; k < NumSlicers; k++) begin
       h3 = (hi[5*k +: 5] < lo[5*k +: 5]) ? 6'd0
          : {1'b0, hi[5*k +: 5]} - {1'b0, lo[5*k +: 5]} + 6'd1;
+      h3v[6*k +: 6] = h3;
       if (h3 < h3min) begin
         h3min = h3;
       end
+    end
+    // T3's centre of a run cut by the code range, from the edge that it shows (header of
+    // ebb_quad_top, step 6). Slicer k and its partner (k + 3) mod 6 sample the same sub-eye half
+    // a WCK period apart, so the partner's whole run gives the sub-eye's height; where the
+    // partner's run is cut too, the constant of the sub-eye (ebb_pkg, CutRunH0 ..), at most
+    // CutWholeMargin codes above the tallest whole run of the lane, held at least at the
+    // partner's run (where the partner has one). Either is held at least at the slicer's own
+    // run (a cut sub-eye is taller than its run). The centre in half-codes: the seen upper edge
+    // less (height - 1) / 2 codes, or the seen lower edge plus it, held to 0 .. 62; a run cut
+    // at neither end or at both keeps lo + hi.
+    wmax = '0;
+    for (int k = 0; k < NumSlicers; k++) begin
+      cut_k[k]  = lo_is0[k] | hi_max[k];
+      cut_lo[k] = lo_is0[k] & ~hi_max[k];
+      cut_hi[k] = hi_max[k] & ~lo_is0[k];
+      if (t3_found[k] && !cut_k[k] && h3v[6*k +: 6] > wmax) begin
+        wmax = h3v[6*k +: 6];
+      end
+    end
+    for (int k = 0; k < NumSlicers; k++) begin
+      pk = (k < 3) ? k + 3 : k - 3;
+      p_ok[k] = t3_found[pk] && !cut_k[pk] && (h3v[6*pk +: 6] != 6'd0);
+      hcap = cut_run_h(k % 3);
+      if (wmax != 6'd0 && wmax + CutWholeMargin < hcap) begin
+        hcap = wmax + CutWholeMargin;
+      end
+      hk = p_ok[k] ? h3v[6*pk +: 6] : hcap;
+      if (!p_ok[k] && t3_found[pk] && h3v[6*pk +: 6] > hk) begin
+        hk = h3v[6*pk +: 6];
+      end
+      if (h3v[6*k +: 6] > hk) begin
+        hk = h3v[6*k +: 6];
+      end
+      if (cut_lo[k]) begin
+        sk = {2'b00, hi[5*k +: 5], 1'b1} - {2'b00, hk};
+        if (sk[7]) begin
+          sk = 8'd0;
+        end
+      end else if (cut_hi[k]) begin
+        sk = {2'b00, lo[5*k +: 5], 1'b0} - 8'd1 + {2'b00, hk};
+        if (sk > 8'd62) begin
+          sk = 8'd62;
+        end
+      end else begin
+        sk = {2'b00, sum[6*k +: 6]};
+      end
+      tsum[7*k +: 7] = sk[6:0];
+      tsum_odd[k]    = sk[0] & t3_found[k];
     end
     // PI scan points: arg 0 the base, 1..3 up by 4, 8, 12; 4..7 down by 4, 8, 12, 16
     if (arg_i[2:0] < 3'd4) begin
@@ -272,13 +331,15 @@ module ebb_train_alu
             found_n = t3_found;
           end
           for (int k = 0; k < NumSlicers; k++) begin
-            th_n[5*k +: 5] = found_n[k] ? mid[5*k +: 5] : ThNomCode;
+            th_n[5*k +: 5] = !found_n[k] ? ThNomCode
+                           : (arg_i == ArgT3) ? tsum[7*k+1 +: 5] : mid[5*k +: 5];
             if (arg_i == ArgT0) begin
               offb_n[6*k +: 6] = found[k] ? sum[6*k +: 6] : 6'd63;
             end
           end
           if (arg_i == ArgT3) begin
-            rec_o.offa = sum_odd;
+            // the offset after trim: T3's centre in half-codes, mod 2
+            rec_o.offa = tsum_odd;
             // a run that reaches the end of the code range is cut by it: the sub-eye goes on
             // beyond the window, and the middle of the run is not its centre (the model's runs
             // at the trained codes reach code 0 or 31 on most slicers, run TR5)

@@ -212,7 +212,7 @@ def lane_result(lane, done=1, timeouts=(0, 0, 0), locked=1, offb=None, threshold
     offb = offb or [63] * 6
     return {"lane": lane, "done": done, "locked": locked, "timeout_lock": timeouts[0],
             "timeout_trim": timeouts[1], "timeout_eye": timeouts[2], "active": int(not any(timeouts)),
-            "flags_register": f, "offb": offb,
+            "cut_run": 0, "flags_register": f, "offb": offb,
             "offb_registers": [offb[0] | offb[1] << 8, offb[2] | offb[3] << 8, offb[4] | offb[5] << 8],
             "offa_register": offa, "offset_after_half_codes": [(offa >> k) & 1 for k in range(6)],
             "height_codes": height, "thresholds": thresholds or [16] * 6,
@@ -263,13 +263,17 @@ def test_registers_of_stopped_lanes_and_garbled_ones():
 
 def done_lane(m, lane):
     """A done lane whose registers hold exactly the model's runs: T0 and the trim at the lane's
-    eye centre PI with the reset codes, T3 there too."""
+    eye centre PI with the reset codes, T3 there too (its centre as the RTL puts it,
+    bench.t3_centre_half_codes)."""
     pi = m.eye_centre(lane).pi
     s = ts.trim_score(m, lane, pi, RESET)
     sums = [lo + hi for lo, hi in zip(s["lo"], s["hi"])]
-    offa = sum((v & 1) << k for k, v in enumerate(sums))
-    return lane_result(lane, offb=sums, thresholds=[v // 2 for v in sums], offa=offa,
-                       height=s["score"], pi=pi, t0_pi=pi, trim_pi=pi)
+    centres = bench.t3_centre_half_codes(list(zip(s["lo"], s["hi"])))
+    offa = sum((v & 1) << k for k, v in enumerate(centres))
+    out = lane_result(lane, offb=sums, thresholds=[v // 2 for v in centres], offa=offa,
+                      height=s["score"], pi=pi, t0_pi=pi, trim_pi=pi)
+    out["cut_run"] = int(any(lo == 0 or hi == 31 for lo, hi in zip(s["lo"], s["hi"])))
+    return out
 
 
 def test_registers_of_a_done_lane_against_the_model(params):
@@ -292,6 +296,13 @@ def test_registers_of_a_done_lane_against_the_model(params):
     for dt, missed in ((1, False), (-1, False), (2, True), (-2, True)):   # 2 or 4 half-codes
         lanes[1]["thresholds"][4] = t + dt
         assert any("slicer 4's final run" in x for x in bench.check_registers(m, registers_result(lanes))) == missed
+    # slicer 5's run is cut at code 0 (the model's (0, 14); its partner 2's whole, (5, 21)): its
+    # centre is 2 * 14 + 1 - 17 = 12 half-codes, within CUT_SUM_TOLERANCE = 4 (2 codes)
+    lanes[1] = done_lane(m, 1)
+    assert lanes[1]["thresholds"][5] == 6
+    for dt, missed in ((2, False), (-2, False), (3, True), (-3, True)):
+        lanes[1]["thresholds"][5] = 6 + dt
+        assert any("slicer 5's final run" in x for x in bench.check_registers(m, registers_result(lanes))) == missed
     lanes[1] = done_lane(m, 1)
     lanes[1]["trim_pi"], lanes[1]["trim_pi_error"] = None, "lane 1: no trim seen"
     assert "lane 1: no trim seen" in bench.check_registers(m, registers_result(lanes))

@@ -685,6 +685,16 @@ def judge(model, res):
 HALVING_SUM_TOLERANCE = 3
 LADDER_SUM_TOLERANCE = 2
 HEIGHT_TOLERANCE = 3
+# T3's centre of a run cut by the code range at one end (t3_centre_half_codes): the edge it
+# shows within a code of the model's (2 half-codes) and the height it takes within 2 codes (the
+# partner's run, both ends a code each; 1 half-code a code of height), so 4 half-codes.
+CUT_SUM_TOLERANCE = 4
+# The heights (codes) that T3 takes for a sub-eye whose runs are cut on both clocks, low, middle
+# and high sub-eye: ebb_pkg's CutRunH0 .. CutRunH2 (tests/test_logic_bench.py reads them there).
+CUT_RUN_HEIGHTS = (27, 30, 25)
+# ... at most CUT_WHOLE_MARGIN codes above the tallest run of the lane cut at neither end
+# (ebb_pkg's CutWholeMargin).
+CUT_WHOLE_MARGIN = 3
 # A slicer with no open code in T0 (OFFB 63) is a miss only where the model's run there is long
 # enough that T0's grid (codes 0, 4, .., 28, 31: at most 4 apart) finds it with each end one code
 # in: 4 + 2 codes.
@@ -718,6 +728,78 @@ def trace_points(code_changes, lane, start, start_combo, offb):
         out["t0_pi_error"] = (f"lane {lane}: the thresholds {want} that OFFB gives as T0's "
                               f"centre never stood on the outputs")
     return out
+
+
+def t3_centre_half_codes(runs, heights=CUT_RUN_HEIGHTS, margin=CUT_WHOLE_MARGIN):
+    """T3's centre of each slicer in half-codes, as the RTL puts it (ebb_train_alu, OpTCentre at
+    ArgT3; header of ebb_quad_top, step 6), from the six runs (lo, hi) of the final pass (None:
+    no open code). A run that reaches code 0 but not 31 shows its upper edge alone: its centre is
+    2 hi + 1 - H half-codes, one that reaches 31 but not 0 2 lo - 1 + H, with H the height of its
+    partner's run (slicer (k + 3) mod 6, the same sub-eye on the other clock) where that run is
+    cut at neither end, else the sub-eye's height in `heights` (low, middle, high), at most
+    `margin` codes above the tallest run of the lane cut at neither end (where there is one),
+    held at least at the partner's run; H is held at least at the slicer's own run; the result
+    is held to 0 .. 62. Any other run: lo + hi. Returns a list of six (None where the run is
+    None). Raises BenchError on runs of the wrong form."""
+    if len(runs) != SLICERS or len(heights) != 3:
+        raise BenchError(f"T3's centre: {SLICERS} runs and 3 heights needed, not {runs!r}, {heights!r}")
+    for r in runs:
+        if r is not None and not (len(r) == 2 and 0 <= r[0] <= r[1] <= 31):
+            raise BenchError(f"T3's centre: a run (lo, hi) with 0 <= lo <= hi <= 31 needed, not {r!r}")
+
+    def cut(r):
+        return r[0] == 0 or r[1] == 31
+
+    whole = [r[1] - r[0] + 1 for r in runs if r is not None and not cut(r)]
+    out = []
+    for k, r in enumerate(runs):
+        if r is None:
+            out.append(None)
+            continue
+        lo, hi = r
+        if cut(r) and not (lo == 0 and hi == 31):
+            p = runs[(k + 3) % SLICERS]
+            if p is not None and not cut(p):
+                h = p[1] - p[0] + 1
+            else:
+                cap = heights[k % 3] if not whole else min(heights[k % 3], max(whole) + margin)
+                h = max(cap, 0 if p is None else p[1] - p[0] + 1)
+            h = max(h, hi - lo + 1)
+            v = 2 * hi + 1 - h if lo == 0 else 2 * lo - 1 + h
+            out.append(min(max(v, 0), 62))
+        else:
+            out.append(lo + hi)
+    return out
+
+
+def _end_variants(r):
+    """The runs a measured final pass may show for the model's noiseless run r: each end as the
+    model has it, or across the range's end where it lies a code from it (a probe at code 0 or 31
+    open or shut by chance)."""
+    if r is None:
+        return [None]
+    lo, hi = r
+    los = {lo} | ({0} if lo == 1 else set()) | ({1} if lo == 0 and hi > 0 else set())
+    his = {hi} | ({31} if hi == 30 else set()) | ({30} if hi == 31 and lo < 31 else set())
+    return [(a, b) for a in sorted(los) for b in sorted(his) if a <= b]
+
+
+def t3_sum_candidates(runs, k):
+    """The centres (half-codes) and their tolerances that slicer k's final run may give, from the
+    model's noiseless runs: t3_centre_half_codes over the variants of k's and its partner's runs
+    (_end_variants), each with LADDER_SUM_TOLERANCE where the run is cut at neither end alone,
+    else CUT_SUM_TOLERANCE. Returns a list of (centre, tolerance)."""
+    p = (k + 3) % SLICERS
+    out = set()
+    for rk in _end_variants(runs[k]):
+        for rp in _end_variants(runs[p]):
+            if rk is None:
+                continue
+            rr = list(runs)
+            rr[k], rr[p] = rk, rp
+            one_end = (rk[0] == 0) != (rk[1] == 31)
+            out.add((t3_centre_half_codes(rr)[k], CUT_SUM_TOLERANCE if one_end else LADDER_SUM_TOLERANCE))
+    return sorted(out)
 
 
 def _reserved(value, mask, name, lane, misses):
@@ -807,18 +889,24 @@ def check_registers(model, res):
                 elif abs(v - mv) > HALVING_SUM_TOLERANCE:
                     misses.append(f"lane {lane}: OFFB of slicer {k} is {v} half-codes, the "
                                   f"model's lo + hi at T0 (PI {o['t0_pi']}) {mv}")
-        # OFFA: (lo + hi) mod 2 of T3, which with the final thresholds (lo + hi) // 2 gives T3's
-        # lo + hi = 2 * threshold + OFFA bit, against the model's run at the final codes
+        # OFFA: T3's centre in half-codes mod 2, which with the final thresholds (the centre
+        # // 2) gives T3's centre = 2 * threshold + OFFA bit, against the same centre of the
+        # model's runs at the final codes (t3_centre_half_codes: lo + hi, or from the edge shown
+        # on a run cut at one end; t3_sum_candidates)
         final = (o["msb"], o["lsb"], o["deemph"], o["peaking"])
         runs = trim_score.trim_score(model, lane, o["pi"], final)
+        mruns = [None if lo is None else (lo, hi) for lo, hi in zip(runs["lo"], runs["hi"])]
         chk["t3_sum"] = [2 * t + b for t, b in zip(o["thresholds"], o["offset_after_half_codes"])]
-        chk["t3_sum_model"] = [None if lo is None else lo + hi for lo, hi in zip(runs["lo"], runs["hi"])]
+        chk["t3_sum_model"] = t3_centre_half_codes(mruns)
         for k in range(SLICERS):
-            got, mv = chk["t3_sum"][k], chk["t3_sum_model"][k]
-            if mv is None or abs(got - mv) > LADDER_SUM_TOLERANCE:
+            got = chk["t3_sum"][k]
+            cands = [] if mruns[k] is None else t3_sum_candidates(mruns, k)
+            if not any(abs(got - v) <= tol for v, tol in cands):
                 misses.append(f"lane {lane}: slicer {k}'s final run (threshold "
                               f"{o['thresholds'][k]}, OFFA bit {o['offset_after_half_codes'][k]}: "
-                              f"lo + hi {got}) against the model's lo + hi {mv} at the final codes")
+                              f"centre {got} half-codes) against the model's "
+                              f"{chk['t3_sum_model'][k]} at the final codes (run {mruns[k]}, "
+                              f"partner's {mruns[(k + 3) % SLICERS]})")
         # HEIGHT: the trim's best smallest sub-eye, against the model's score of the chosen
         # combination at the trim's PI code
         h = o["height_codes"]

@@ -1128,3 +1128,21 @@ ctle v5). Scratch decks and scripts under build/cv/ (not committed).
   0.22 UI); TF's thresholds, a code from main's on five slicers, gave 0.1779 UI against 0.2201
   (TR18). Not fixed: the training aims at the model's centre, 4 .. 5 codes from the transistor
   eye's (landing_threshold), and under its noise lands within a code of it.
+
+## The centre of a threshold run cut by the code range (docs/runs.md, "The centre of a threshold run cut by the code range (2026-12-21)")
+- **The final pass centred a cut run at its middle.** Cause: T3 put every threshold at
+  (lo + hi) / 2; most runs reach code 0 or 31 (the cut-run flag on every lane), and the middle of
+  a cut run follows the window, not the sub-eye, so the thresholds lay 6 / 4 / 5 codes from the
+  model's eye centre at tt / ss / ff on the bench's seed and 4 .. 8 on seeds s1 .. s6 (CC1 ..
+  CC3). Fix: a run cut at one end is centred from the edge that it shows, by the height of its
+  partner's run (the same sub-eye on the other clock) or, where that is cut too, a constant a
+  sub-eye capped by the lane's tallest whole run (ebb_pkg CutRunH0 .. CutRunH2,
+  CutWholeMargin): 2 / 2 / 2 codes on the bench's seed, 2 .. 4 on seeds s1 .. s6 (CC6 .. CC8).
+  **Not met: train_threshold (limit 1 code).** What is left: the constant for a sub-eye cut on
+  both clocks does not follow the corner (the cut sub-eyes are some 6 codes shorter at ss than
+  at tt and ff: 21 .. 25 % of the slicers so centred land more than a code off in the
+  emulation's draws), and even a run cut at neither end lands more than a code off on 4 .. 5 %
+  of the slicers (the 1e-12 window's centre is not the middle of the run where a 32-word probe
+  is clean half the time; the ladders' noise; CC11), so a lane of 48 slicers rarely has all
+  within a code.
+

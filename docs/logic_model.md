@@ -293,8 +293,13 @@ the one found with all 96 codes (run MC11 on MC4's results: 23.2 to 25.9 against
   training's results hold it as `offset_before_half_codes` = value - 31 (None for 63), the
   former figure `offset_before_register_mv` = that times 80/62 mV (the nominal half code, from
   the window's middle 15.5).
-- OFFA (0xC): bit k, (lo + hi) mod 2 of the last scan (T3): whether slicer k's trimmed centre
-  lay on a half code. Its former figure `offset_after_register_mv` = bit times 1.29 mV.
+- OFFA (0xC): bit k, the last scan's (T3's) centre of slicer k in half codes, mod 2: whether
+  slicer k's trimmed centre lay on a half code. The centre is lo + hi on a run cut at neither
+  end; on a run cut by the code range at one end it is put from the edge that the run shows, by
+  the sub-eye's height from the partner slicer's run or a constant (the header of
+  rtl/ebb_quad_top.sv, step 6; `rtl/tb/logic/bench.py` t3_centre_half_codes states the same, and
+  the bench's register check compares it with the model's runs). Its former figure
+  `offset_after_register_mv` = bit times 1.29 mV.
 - offset_before_mv (`bench.offsets_before_v`): each slicer's sub-eye centre from OFFB, in
   volts through the ladder's taps of its threshold (the mean of the two taps about a half code,
   the parameter file's ladder), less the mean over the 8 lanes of the same threshold

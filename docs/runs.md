@@ -3394,3 +3394,52 @@ much as designs.
 Not done in this section: the training's pattern (a PRBS15 mode of the generator for the
 training) and the final pass placing edges by the counts themselves; both wait on the items
 above.
+
+## The centre of a threshold run cut by the code range (2026-12-21)
+The change: the final pass (T3, OpTCentre at ArgT3) centres a run that reaches code 0 but not
+31 at 2 hi + 1 - H half-codes, one that reaches 31 but not 0 at 2 lo - 1 + H, with H the run of
+the partner slicer ((k + 3) mod 6, the same sub-eye on the other clock) where that run is cut at
+neither end, else a height a sub-eye (ebb_pkg CutRunH0 .. CutRunH2 = 27 / 30 / 25 codes) capped
+at CutWholeMargin = 3 codes above the lane's tallest whole run and held at least at the
+partner's run; H is held at least at the slicer's own run. Runs cut at neither end (or at both)
+keep lo + hi. The threshold is the centre // 2 and OFFA the centre mod 2. Combinational in the
+shared datapath; the schedule is unchanged (the same word clocks). The logic bench's register
+check states the same rule (`rtl/tb/logic/bench.py` t3_centre_half_codes) and compares it with
+the model's runs (4 half-codes' tolerance on a cut run, 2 elsewhere). Runs on the committed
+parameter files, the shared binary of `make logic-bin` for each tree; "before" is main's RTL
+(commit 3c203a6), "first form" the partner or the constant without the cap, "after" the change
+as committed. CPU is user + system of `/usr/bin/time -v`; load is `uptime`'s at the start (other
+work on the machine ran beside). The trainings are deterministic (fixed seeds): their figures, not the
+CPU, are what compares.
+
+| run | command | CPU, wall, load | figures |
+|---|---|---|---|
+| CC1 | before: `python3 rtl/tb/logic/run.py --cases train_tt,train_ss,train_ff --workdir build/logic/CC1` | 70.6 s, 1:11, 1.1 | train_tt / ss / ff: 47,700 / 47,499 / 47,643 word clocks, PI error 1 / 1 / 1, **threshold error 6 / 4 / 5**; slicers by error (144): 51 at 0, 49 at 1, 20 at 2, 18 at 3, 3 at 4, 2 at 5, 1 at 6 |
+| CC2 | before: `python3 rtl/tb/logic/run.py --train model/params/C.json --json build/runs/CC2/C_S.json --workdir build/logic/CC2_C_S --seed S` for C in tt, ss, ff and S in s1, s2, s3, two at once (beside CC1) | 222.7 s, 2:01, 1.1 | threshold error tt 7 5 6, ss 5 4 4, ff 8 5 6 (s1 s2 s3); PI error 1 but ss s2 2; word clocks 47,565 .. 47,769; done on all; slicers by error (432): 110 / 161 / 66 / 42 / 35 / 11 / 5 / 1 / 1 at 0 .. 8 |
+| CC3 | before: the same for S in s4, s5, s6 (held out: not used to choose the constants) | 176.3 s, 1:33, 0.9 | threshold error tt 8 4 5, ss 5 3 3, ff 8 4 5; PI error 1 but ff s4 0, ss s5 2; word clocks 47,499 .. 47,819; slicers (432): 136 / 147 / 81 / 44 / 16 / 6 / 0 / 0 / 2 at 0 .. 8 |
+| CC4 | first form: as CC1 | 71.6 s, 1:11, 1.1 | threshold error **2 / 4 / 2**, every other figure as CC1 (word clocks, PI, registers checked); slicers (144): 61 / 61 / 19 / 1 / 2 |
+| CC5 | first form: as CC2 (beside CC4) | 269.6 s, 2:07, 1.2 | threshold error tt 3 3 3, ss 4 4 3, ff 3 3 3; word clocks and PI as CC2; slicers (432): 119 / 194 / 92 / 24 / 3 |
+| CC6 | after: as CC1 | 60.2 s, 1:00, 1.6 | train_tt / ss / ff: 47,700 / 47,499 / 47,643 word clocks (unchanged), PI error 1 / 1 / 1, **threshold error 2 / 2 / 2**, offset_after 3.87 / 4.90 / 5.42 mV (CC1: 14.19 / 9.81 / 12.19), registers checked; slicers (144): 63 / 64 / 17 at 0 / 1 / 2 |
+| CC7 | after: as CC2 (beside CC6 and a yosys synthesis) | 453.0 s (user 423.5 + system 29.5), 3:03, 1.6 | **threshold error tt 3 3 3, ss 3 3 3, ff 3 3 3**; word clocks and PI as CC2; slicers (432): 132 / 204 / 76 / 20 at 0 .. 3 |
+| CC8 | after: as CC3 (a first start of it, which built binaries of its own after a comment changed, was stopped and its folders removed) | 211.9 s, 1:50, 2.9 | threshold error tt 3 2 3, ss 3 4 3, ff 3 2 3 (CC3: 8 4 5, 5 3 3, 8 4 5); word clocks and PI as CC3; slicers (432): 175 / 171 / 72 / 13 / 1 |
+| CC10 | `make reset` on the change | 0.3 s | unknown_outputs = 0 of 667 output bits |
+| CC11 | `python3 tools/cut_centre_emulate.py FILES [--draws 100] [--margin none\|2\|4] [--heights-of-cut] [--search ...]` on CC1 and CC2's results (12 trainings) and on CC3's (9) | 2.2 .. 11 s a call, load 2 | the final pass emulated on the model at the trained codes (each probe clean with the model's probability under the 2 mV noise; the ladders' expected edges, or 100 draws of every probe): medians of the continued runs of the cut slicers 28 / 30 / 26 codes (tt 29 / 30.5 / 28, ss 21 / 27 / 22, ff 28 / 30 / 26); mean of each training's largest error over the draws, 12 trainings / 9 held out: **middle of the run 5.40 / 4.78 codes, first form 2.77 / 2.83, after 2.49 / 2.68** (margin 2: 2.60, 4: 2.50 on the 12); share of slicers more than a code off 0.324 / 0.310, 0.168 / 0.186, 0.133 / 0.158; after, by how a run is centred: whole runs 0.047 / 0.044, from the partner 0.082 / 0.083, from the constant 0.207 / 0.247 (half the slicers); search of the heights by the expected edges: without the cap 26 .. 27 / 30 / 25 at the best (sum of the largest errors 28), with it (24 .. 31, margins 2 .. 4) 25 at the best, which 27 / 30 / 25 with 3 reaches |
+| CC12 | yosys `read_slang <rtl/sources.f>; synth -top ebb_quad_top -flatten; tee -o FILE stat` on main's sources (a copy under build/synth_before) and on the change | 13.6 / 20.8 s | 20,490 / 21,772 cells (+1,282, the one shared datapath), flip-flops unchanged (3,024); no error |
+| CC9b | before: `python3 rtl/tb/logic/run.py --workdir build/logic/CC9b` in an export of commit 3c203a6 under build/main_export (its own binary) | 282.2 s (with the build), 4:18, 0.5 | failures = 7 of 13: train_tt / ss / ff (threshold error 6 / 4 / 5), offsets_3sigma 5, skew 5, offsets_3sigma_neg 8, writes_busy (the thresholds against the model's); registers, tx_order, closed_eye, bit_error, cut_run, small_eye pass |
+| CC9 | after (the change before its last edit, below): `python3 rtl/tb/logic/run.py --workdir build/logic/CC9` | 185.6 s, 3:05, 2.0 | failures = 7 of 13, the same cases: train_tt / ss / ff **2 / 2 / 2**, offsets_3sigma 5, skew 3, offsets_3sigma_neg 2, writes_busy (thresholds); every word clock count as CC9b (47,700 / 47,499 / 47,643, 47,850, 47,631, 47,544, 3,953, 47,646); no register check missed (the OFFA check on the new centre included); the same 6 cases pass |
+| CC13 | after, as committed (the partner's run bounds the height only where the partner has one; OFFA 0 for a slicer with no run): as CC9 | 219.3 s, 3:40, 1.9 | every case's figures as CC9 |
+| CC14 | `python3 -m pytest -q tests/test_logic_bench.py tests/test_logic_build.py tests/test_reset_bench.py tests/test_trim_score.py tests/test_rtl_cut_centre.py tests/test_cut_centre_emulate.py tests/test_rtl_order.py tests/test_rtl_prbs.py`; `make reset`; `make rtl-lint` | 12.2 s; reset 0.3 s | 89 passed (tests/test_rtl_cut_centre.py: the datapath in Icarus equal to the bench's rule on 306 sets of runs; tests/test_cut_centre_emulate.py; tests/test_trim_score.py's register tests, which failed on main because their lanes had no cut_run field, now with it and a cut slicer's check); reset: unknown_outputs = 0 of 667; lint: no warning from Verilator -Wall, Icarus or yosys read_slang |
+
+What the runs show: the middle of a cut run followed the window; from the edge that the run
+shows the thresholds land 2 / 2 / 2 codes from the model's centre on the bench's seed (6 / 4 / 5
+before) and 2 .. 4 on seeds s1 .. s6 (3 .. 8 before), with the same word clocks. The emulation
+(CC11) agrees with the trainings (before 4 .. 8, after 2 .. 4) and says where the rest comes
+from: half the slicers are cut on both clocks, and there the constant a sub-eye misses by more
+than a code on a fifth of them (the cut sub-eyes' heights spread by 5 codes within a corner, and
+by 6 between ss and tt or ff); whole runs and runs centred from their partner still land more than
+a code off on 4 .. 8 % (the 1e-12 window's centre is not the middle of the run where a probe is
+clean half the time, and the ladders' noise). Over 48 slicers a training's largest error stays at
+2 .. 4: **train_threshold (limit 1 code) is not met**. The cap on the constant (the lane's tallest
+whole run + 3) is the one estimate beyond the partner and the constant that is kept: it gained
+2.77 to 2.49 codes (mostly at ss, CC11); CC4 .. CC5 against CC6 .. CC7 show the same on the RTL
+(ss 4 4 3 to 3 3 3, train_ss 4 to 2).
