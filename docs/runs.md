@@ -3429,6 +3429,8 @@ CPU, are what compares.
 | CC9 | after (the change before its last edit, below): `python3 rtl/tb/logic/run.py --workdir build/logic/CC9` | 185.6 s, 3:05, 2.0 | failures = 7 of 13, the same cases: train_tt / ss / ff **2 / 2 / 2**, offsets_3sigma 5, skew 3, offsets_3sigma_neg 2, writes_busy (thresholds); every word clock count as CC9b (47,700 / 47,499 / 47,643, 47,850, 47,631, 47,544, 3,953, 47,646); no register check missed (the OFFA check on the new centre included); the same 6 cases pass |
 | CC13 | after, as committed (the partner's run bounds the height only where the partner has one; OFFA 0 for a slicer with no run): as CC9 | 219.3 s, 3:40, 1.9 | every case's figures as CC9 |
 | CC14 | `python3 -m pytest -q tests/test_logic_bench.py tests/test_logic_build.py tests/test_reset_bench.py tests/test_trim_score.py tests/test_rtl_cut_centre.py tests/test_cut_centre_emulate.py tests/test_rtl_order.py tests/test_rtl_prbs.py`; `make reset`; `make rtl-lint` | 12.2 s; reset 0.3 s | 89 passed (tests/test_rtl_cut_centre.py: the datapath in Icarus equal to the bench's rule on 306 sets of runs; tests/test_cut_centre_emulate.py; tests/test_trim_score.py's register tests, which failed on main because their lanes had no cut_run field, now with it and a cut slicer's check); reset: unknown_outputs = 0 of 667; lint: no warning from Verilator -Wall, Icarus or yosys read_slang |
+| CC15 | `python3 -m pytest -q -x tests/` on commit ba201c1 | 125.3 s, 2:07, 0.5 | 923 passed |
+| CC16 | `make kit && make logic-bin`, then `signoff sim signoff/ebb_quad.toml model --corner tt --out build/sim/CC16 --at wire_wck_scale=1.0` on commit ba201c1 | 354.5 s, 2:24, 0.1 | train_threshold **4 codes** (the worst of 8 seeds; slice 2, slice-1 .. -7 2 2 3 3 3 4 2; the linear model's training 2), against 8 in MC6 and MC10 (an older RTL; not run on main's here); train_pi 1, train_time 47,739, offset_before 23.3871 mV, offset_after 9.0325 mV (MC10: 19.3545); margin_ui 0 as before (margin and margin_stretch missed, signoff/pending) |
 
 What the runs show: the middle of a cut run followed the window; from the edge that the run
 shows the thresholds land 2 / 2 / 2 codes from the model's centre on the bench's seed (6 / 4 / 5
