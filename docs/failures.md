@@ -1146,3 +1146,20 @@ ctle v5). Scratch decks and scripts under build/cv/ (not committed).
   is clean half the time; the ladders' noise; CC11), so a lane of 48 slicers rarely has all
   within a code.
 
+
+## The training on the margin's criterion, merged (docs/runs.md, "The training on the margin's criterion, merged (2026-12-21)")
+- **The trim's joint, width-aware score lost rows met on the transistor lane.** Cause: scored by
+  the smaller smallest sub-eye at the lane's PI code +-3 over de-emphasis 0..1 x peaking, with
+  edges by halving from T0's centres, the trim ranked the model's margins better at tt and ff
+  (0.141 and 0.015 UI lost over 8 lanes against 0.165 and 0.073, TR9) but the MSB and LSB scores
+  are flat about the reset codes, so the lane bench's trained levels moved to 3/3 at tt
+  (rlm_trained 0.9468, below the stretch row's 0.95, TR14) and its width at ss fell to 0.1823 UI
+  (TR16). Not landed: the RTL keeps the coordinate search (commit ce17cc5); the change stays on
+  branch train (commit 3deff3f) with its score's model and ranking tool.
+- **PRBS15 as the training's pattern did not move the thresholds.** Cause: the final pass puts
+  an edge where a 32-word probe is clean half the time, an error rate of about 5e-3 whatever the
+  pattern, where a sub-eye's run is 25 .. 30 codes high and reaches code 0 or 31 on most slicers;
+  211 of the 218 slicers more than a code off over 15 trainings had a cut run (PB4). It also let
+  the trim's chance pick MSB level 4 at ff (rlm_trained 0.9072 against 0.92, PB10). Not landed:
+  branch prbs (commits 5ce5e2c .. 5b50c49); what moved the thresholds was the centre of a cut run
+  from its visible edge (CC6), landed.

@@ -3445,3 +3445,131 @@ clean half the time, and the ladders' noise). Over 48 slicers a training's large
 whole run + 3) is the one estimate beyond the partner and the constant that is kept: it gained
 2.77 to 2.49 codes (mostly at ss, CC11); CC4 .. CC5 against CC6 .. CC7 show the same on the RTL
 (ss 4 4 3 to 3 3 3, train_ss 4 to 2).
+
+## The training's pattern: PRBS15 while training (2026-12-20; branch prbs, not landed)
+Recorded from branch prbs (commits 5ce5e2c, 7e499e5, 5b50c49), which is not merged: the change did
+not move the thresholds and lost rlm_trained at ff (below; docs/failures.md, "The training on the
+margin's criterion, merged"). Files and tools named here are the branch's, not the product's.
+The change: while the training is busy the shared generator sends PRBS15 (x^15 + x^14 + 1, from
+15'h7FFF at each training's start; rtl/ebb_prbs_gen.sv), the PRBS7 held meanwhile and resumed
+after it; each checker follows the mode (rtl/ebb_prbs_chk.sv: a 15-MSB load over two words, no
+load for 16 word clocks after a mode change); the logic bench tracks what the lanes send and
+checks PRBS7 before the training, PRBS15 from its seed for exactly the word clocks of busy, and
+PRBS7 resumed after it (rtl/tb/logic/bench.py PatternTracker, pattern_checks), and every done
+lane's checker relocked on PRBS7 64 word clocks after the training. Runs on the committed
+parameter files; "before" is an export of main (commit 96aa139) under build/, each with its own
+shared binary. CPU is user + system of `/usr/bin/time -v`; the load is the machine's.
+
+| run | command | CPU | wall | load | figures |
+|---|---|---|---|---|---|
+| PB1 | `python3 rtl/tb/logic/run.py --train model/params/C.json --json OUT --workdir DIR [--seed S] [--ideal]` on main's export, C = tt, ss, ff, S = slice, s1, s2, s3 and --ideal: 15 trainings, 3 at a time | 413.5 s (26.1 .. 30.7 each) | 2:19 | 5.7 | below (the table's first column) |
+| PB2 | the same 15 on the branch | 418.2 s (25.8 .. 29.7 each) | 2:20 | 2.9 | below; every training's pattern check passed (PRBS7, PRBS15 for exactly busy's word clocks, PRBS7 resumed; the lines 2 word clocks behind busy at both ends) |
+| PB3 | `python3 tools/prbs_lock.py` | 11.6 s | 0:11 | 1.2 | the trial (64 MSBs, at most 12 errors): random decisions lock with a chance of 2.3e-7 a trial; a load on the other pattern errs on at least 23 of 64 (PRBS7 sent, PRBS15 mode) and 10 (PRBS15 sent, PRBS7 mode); across a change of pattern a false load errs on as few as 10 (the start) and 8 (the end): hence no load for 16 word clocks after a mode change |
+| PB4 | `python3 tools/cut_runs.py PB2/C_S.json model/params/C.json` for PB2's 15 results | 81.7 s | 1:22 | about 4 (PB6, PB7 beside it) | at the training's contour (ln 2 / 128 = 5.4e-3 a decision) each slicer's window over random data is 25 .. 30 codes high; of the slicers more than a code from the 1e-12 centre, 87 of 88 / 46 of 49 / 78 of 81 at tt / ss / ff have that window cut at code 0 or 31, and every trained threshold lies within 2 codes of the middle of the cut window (T3's lo + hi within 2 half-codes of its lo + hi on 432 of the 438 slicers whose trained PI is the reference's) |
+| PB5 | PB2's 15 trainings with `ebb_train_ctrl #(.WinCycles(40))` in ebb_quad_top.sv (an export of the branch, not committed) | 416.2 s | 2:19 | 1.9 | below (third column); word clocks 48,620 .. 48,902 (the schedule's worst case 47,282 + 342 windows x 8 = 50,018, 18 past the watchdog: 39 is the most within 50,000); `tools/cut_runs.py --win-words 40` on tt "slice": 31 of 48 slicers still cut, 14 of its 15 misses cut |
+| PB6 | `python3 rtl/tb/logic/run.py --workdir build/logic/PB6` (the logic bench, 11 cases) | 200.9 s | 3:21 | 4.6 | failures = 7 of 11: train_tt, train_ss, train_ff, offsets_3sigma, skew, writes_busy, offsets_3sigma_neg miss on train_threshold (5 / 5 / 6 / 5 / 5 / - / 9 codes, writes_busy on 8 lanes' thresholds; PI within 2), and 14 register checks in 5 of them (OFFB's and T3's lo + hi against the model's noiseless PRBS7 runs, 3 to 5 half-codes off); registers, tx_order, closed_eye, bit_error pass; no pattern or relock miss |
+| PB7 | the same on main's export, beside PB6 | 189.2 s | 3:09 | 4.6 | failures = 7 of 11, the same cases, on train_threshold alone (5 / 4 / 6 / 6 / 6 / - / 8 codes, writes_busy on 7 lanes' thresholds) |
+| PB13 | `make rtl-cells` on the branch and on main's export, side by side (yosys synthesis mapped to ASAP7, a count for sizing) | 21.6 s, 21.6 s | 0:20, 0:20 | 1.7 | 16,464 cells against 15,459 (+1,005, 6.5 %), 3,192 flip-flops against 3,016 (+176: the generator's PRBS15 state, and a lane's checker its mode, the word before's MSBs, the turn count and 8 more reference bits); the flow (layout, timing) not run |
+| PB12 | `python3 tools/slicer_sweep.py PB2/tt_slice.json model/params/tt.json --lane 0 --words 508 --pattern prbs7 --noiseless`, then the same with `--words 2000` (random symbols, the training's 2 mV) | 2.4 s, 4.5 s | 0:02, 0:05 | 1.3 | the bit-by-bit model's error counts against each threshold code at PB2's codes, every slicer of lane 0 at the code at once: noiseless on PRBS7 the error-free runs' middles are Slice.eye_centre's (11, 12, 16, 14, 15, 13), so the sweep counts as the former centre does; over random data slicer 1 is error-free on 0 .. 20 of 8000 decisions and within 1e-2 up to 23, where its 1e-12 window ends at 15 and starts at -2 (model/centre.py): the training's run [0, 23] (T3's lo + hi 23) is the shallow contour cut at code 0 |
+
+The trainings (threshold error / PI error / word clocks, and in brackets the errors against the
+former centre, the noiseless PRBS7's, not judged); the limits: 1 threshold code, 2 PI codes,
+50,000 word clocks:
+
+| corner | seed | PB1: main (PRBS7) | PB2: PRBS15 | PB5: PRBS15, WinCycles 40 |
+|---|---|---|---|---|
+| tt | slice | 5 / 1 / 46,040 (1 / 1) | 5 / 1 / 46,145 (2 / 1) | 5 / 1 / 48,830 (1 / 1) |
+| tt | s1 | 7 / 1 / 45,914 (1 / 1) | 6 / 1 / 46,007 (2 / 1) | 7 / 1 / 48,731 (1 / 1) |
+| tt | s2 | 6 / 1 / 45,905 (1 / 1) | 5 / 1 / 45,974 (1 / 1) | 6 / 1 / 48,695 (2 / 2) |
+| tt | s3 | 6 / 1 / 46,013 (1 / 1) | 6 / 2 / 46,055 (1 / 2) | 6 / 1 / 48,761 (2 / 1) |
+| tt | --ideal | 3 / 1 / 45,921 (1 / 1) | 3 / 1 / 45,947 (1 / 1) | 3 / 1 / 48,695 (2 / 1) |
+| ss | slice | 4 / 1 / 45,839 (1 / 1) | 5 / 1 / 46,145 (1 / 1) | 3 / 1 / 48,902 (2 / 1) |
+| ss | s1 | 5 / 1 / 46,109 (2 / 1) | 6 / 1 / 46,046 (1 / 1) | 6 / 1 / 48,869 (2 / 1) |
+| ss | s2 | 5 / 2 / 46,034 (2 / 1) | 4 / 1 / 46,046 (2 / 1) | 3 / 1 / 48,764 (2 / 1) |
+| ss | s3 | 5 / 1 / 45,911 (1 / 1) | 4 / 2 / 46,115 (1 / 1) | 4 / 1 / 48,749 (1 / 1) |
+| ss | --ideal | 2 / 1 / 45,908 (1 / 1) | 2 / 1 / 46,046 (1 / 1) | 2 / 4 / 48,725 (2 / 4) |
+| ff | slice | 6 / 1 / 45,983 (1 / 1) | 6 / 1 / 46,019 (1 / 1) | 4 / 1 / 48,761 (2 / 0) |
+| ff | s1 | 8 / 1 / 46,031 (1 / 1) | 6 / 1 / 45,998 (1 / 1) | 6 / 1 / 48,695 (2 / 1) |
+| ff | s2 | 6 / 1 / 46,058 (1 / 1) | 5 / 1 / 45,974 (2 / 1) | 4 / 2 / 48,740 (2 / 1) |
+| ff | s3 | 6 / 1 / 45,983 (1 / 1) | 5 / 1 / 45,998 (2 / 1) | 4 / 1 / 48,740 (2 / 1) |
+| ff | --ideal | 2 / 1 / 45,971 (1 / 1) | 2 / 1 / 45,908 (1 / 1) | 2 / 1 / 48,620 (2 / 1) |
+
+The lane bench (`make kit`, `make logic-bin`, then `signoff sim signoff/ebb_quad.toml lane
+--corner C --out build/sim/PBn`): its own training (lanes of zero offset and skew, as --ideal)
+chose other codes at every corner (PB1 against PB2's --ideal rows: tt thresholds [14, 14, 13, 13,
+14, 13] to [13, 13, 14, 13, 13, 13]; ss level 2/4 and PI 29 to 2/3 and PI 63, thresholds [15, 12,
+10, 14, 11, 11] to [14, 11, 10, 14, 11, 10]; ff level 2/3 and PI 63 to 4/3 and PI 0, thresholds
+[13, 13, 13, 13, 13, 13] to [12, 13, 15, 12, 13, 15]; de-emphasis 0 and peaking 1 / 0 / 0
+unchanged), the same codes as each lane bench printed, so each corner's lane ran once. Before:
+CI run Z15's figures.
+
+| run | corner | CPU | wall | load | errors | subeye_height | subeye_width | rlm_trained (rlm_0db) | energy | agree height / width | landing PI / threshold codes |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| Z15 | tt | | | | 0 of 144 | 74.33 mV | 0.4527 UI | 0.9606 (0.9609) | 0.906 pJ/bit | 11.88 / 7.31 % | -2.18 / 3.93 |
+| PB8 | tt | 600.6 s | 8:24 | 1.8 | 0 of 144 | 74.30 mV | 0.4339 UI | 0.9606 (0.9609) | 0.906 pJ/bit | 11.92 / 7.39 % | -2.18 / 3.79 |
+| Z15 | ss | | | | 0 of 144 | 58.22 mV | 0.2201 UI (missed, 0.3) | 0.9884 (0.9886) | 0.662 pJ/bit | 1.40 / 5.80 % | -3.19 / 5.50 |
+| PB9 | ss | 502.9 s | 6:55 | 2.2 | 0 of 144 | 58.55 mV | **0.1832 UI** (missed) | 0.9822 (0.9824) | 0.658 pJ/bit | 3.99 / 7.35 % | -4.13 / 6.21 |
+| Z15 | ff | | | | 0 of 144 | 83.53 mV | 0.5333 UI | 0.9311 (0.9313) | 1.252 pJ/bit | 3.69 / 3.05 % | -4.05 / 2.97 |
+| PB10 | ff | 686.2 s | 9:33 | 0.2 | 0 of 144 | 82.20 mV | 0.5042 UI | **0.9072 (0.9074): rlm_trained and rlm_0db missed** (at least 0.92) | 1.279 pJ/bit | 4.89 / 4.64 % | -4.84 / 1.75 |
+
+At ff the level trim chose the MSB level 4 on 7 of the 8 lanes (PB2's --ideal run; 2 on all 8
+on PRBS7, PB1), and the lane bench takes lane 0's codes: the trim's best smallest sub-eye is 26 ..
+28 codes on every lane either way (HEIGHT), so the combinations score within a code or two of one
+another and the choice falls to the windows' chance outcomes; on PRBS15 at the training's shallow
+contour the runs reach the code range's ends (PB4), which flattens the scores further.
+
+What moved (the rows as these runs read them; the README's rows come from the model bench and
+CI, which were not run): train_threshold stays missed (worst of the 4 seeds 6 / 6 / 6 codes at
+tt / ss / ff on PRBS15 against 7 / 5 / 8 on PRBS7; "slice" 5 / 5 / 6 against 5 / 4 / 6);
+train_pi stays met (at most 2); train_time stays met and grows by up to 306 word clocks on
+"slice" (46,145 / 46,145 / 46,019 against 46,040 / 45,839 / 45,983: more lock waits on PRBS15;
+the schedule's worst case, 47,282, is unchanged); logic_failures 7 of 11 either way, with 14
+register checks more missed (PB6); the lane bench: rlm_trained and rlm_0db at ff from met to
+missed (PB10), subeye_width at ss further below its limit (PB9), tt's rows met as before (PB8).
+Tests: PB11, `python3 -m pytest -q tests` (one process): 933 passed in 92 s (CPU 91.9 s, load
+1.3); new: tests/test_rtl_prbs.py's PRBS15 tests (the reference on known bits, its period, the
+15-bit masks, the generator and a checker in Icarus through both modes, the lock figures),
+tests/test_logic_bench.py's pattern tracker and judge tests, tests/test_prbs_readings.py.
+
+## The training on the margin's criterion, merged (2026-12-21)
+What the change landed, from four branches merged by hand into main, and what it set aside:
+- **Landed:** branch regs (the register block refuses CTRL writes that clear or resync while
+  busy; the logic bench's checks of the registers and of the trim's choice; fault_trim; runs
+  RG1 .. RG21); branch centre (the model's eye centre on the margin's criterion, model/centre.py,
+  and the judge against it; the linear model's own training; the model bench over 8 named seeds;
+  the offsets from the registers as the specification means them; MC1 .. MC16); branch train
+  without its trim change (the final pass TF at the final PI code, the cut-run flag FLAGS bit 6,
+  the minimum eye EyeHMinCodes / PiRunMinCodes, cases cut_run and small_eye; TR1 .. TR8); branch
+  cutc (the centre of a run cut by the code range from its visible edge; CC1 .. CC16).
+- **Not landed:** the trim's joint, width-aware score (branch train, commit 3deff3f; TR9 .. TR19):
+  the lane bench on it lost rlm_trained's stretch row at tt (0.9468) and width at ss (0.1823 UI);
+  the RTL keeps the coordinate search (commit ce17cc5). PRBS15 as the training's pattern (branch
+  prbs; section "The training's pattern: PRBS15 while training (2026-12-20; branch prbs, not
+  landed)" below): the thresholds did not move (5 / 5 / 6 codes, PB2) and rlm_trained at ff fell
+  to 0.9072 (PB10). docs/failures.md, "The training on the margin's criterion, merged".
+
+Runs on main between the merges (one process each, load 1 .. 4):
+| run | what | command | figures | CPU (user + sys), wall |
+|---|---|---|---|---|
+| M1 | logic bench after regs and centre (commit 96aa139) | `python3 rtl/tb/logic/run.py --workdir build/logic/M1` | 7 of 11 cases fail, each on train_threshold against the new centre (train_tt 5, train_ss 4, train_ff 6, skew 6, offsets_3sigma 6, offsets_3sigma_neg 8 codes, writes_busy as train_tt) | 178.9 s, 2:58 |
+| M2 | the same after branch train without its trim (commit eae6de1) | `... --workdir build/logic/M2` | 7 of 13 fail: train_threshold (6 / 4 / 5 at tt / ss / ff) and the register check's FLAGS mask, which took the new cut-run bit for a reserved one (mended, commit 3c203a6) | 175.7 s, 2:55 |
+| M4 | pytest after the FLAGS mend | `python3 -m pytest -q -p no:cacheprovider tests` | 910 passed | 1:47 wall |
+| CT1 | the model's windows at shallower contours, at run MC10's training at tt (seed "slice", 8 lanes, 2 mV) | `python3 tools/centre_contours.py model/params/tt.json MC10/.../train_slice.json --ks 12,8,6,5,4,3,2` | below | 7.2 s, 6.8 s |
+
+CT1: the middles of the windows at 1e-3 and 1e-2 lie within 0.5 code of the 1e-12 window's on 47
+of 48 slicers, on threshold codes continued past 0 .. 31; but the windows that a probe can measure
+are taller than the code range leaves them (heights in codes, and windows that reach past code 0
+or 31, of 48):
+| contour | height min / median / max | past 0 or 31 |
+|---|---|---|
+| 1e-12 | 11 / 14 / 18 | 1 |
+| 1e-8 | 15 / 18 / 22 | 3 |
+| 1e-6 | 17 / 20 / 25 | 8 |
+| 1e-5 | 19 / 22 / 26 | 14 |
+| 1e-4 | 21 / 24 / 28 | 15 |
+| 1e-3 | 24 / 27 / 31 | 21 |
+| 1e-2 | 28 / 30 / 34 | 34 |
+A 32-word probe is clean half the time at about 5e-3 (PB4), so the training sees one edge of most
+runs: the analysis behind train_threshold's pending row. What the landed centre of a cut run
+leaves: 2 / 2 / 2 codes at tt / ss / ff on the seed "slice" (CC6), 2 .. 4 on six more seeds
+(CC7, CC8).
