@@ -173,12 +173,16 @@ What the characterisation (model/characterise/) puts in each entry, beyond the c
 
 API used by the logic's bench (`model/README.md` has the equations):
 - `model.slice.Slice(params, lanes=8, seed="slice", offset_sigma_v=11e-3, skew=10e-12, noise=True,
-  noise_v=None, closed=False, neighbour=True, alignment=0, offsets_v=None)`: 8 lanes and WCK; each lane has its
+  noise_v=None, closed=False, neighbour=True, alignment=0, offsets_v=None, linear=False, squeeze=0.0)`:
+  8 lanes and WCK; each lane has its
   own slicer offsets (11 mV sigma, seed "slice/offset") and data skew against WCK (10 ps rms, seed
   "slice/skew"). Options of the bench: `offset_sigma_v=33e-3` (the 3 sigma case: the same draws
   three times larger) or `offsets_v` (lanes x 6 volts); `skew` a sequence of the lanes' skews (s,
   within +-250 ps) or `set_skew(lane, s)` (one lane's, most of a UI); `closed=True` shorts the
-  levels (every level of a code set their mean, so no code opens an eye); `noise=False` turns the
+  levels (every level of a code set their mean, so no code opens an eye); `squeeze=f` (0 .. 1)
+  moves every level of a code set toward their mean by the fraction f (1 is `closed`; the logic
+  bench's small_eye case takes 0.4: an eye that opens but is below the training's minimum; the
+  value is refused outside 0 .. 1); `noise=False` turns the
   slicer noise and both jitters off (for `eye_centre` and the comparison with the noiseless
   transistor lane); the decisions' noise is the front end's at each lane's peaking code
   (`Slice.decision_noise_v(lane)`: the slicers' 2 mV and the equaliser's, root sum of
