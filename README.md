@@ -158,14 +158,22 @@ aimed at the centre that the noise moves (`signoff/pending`, train_noise).
 The training is judged against the model's eye centre on the margin's own criterion (2026-12-20,
 docs/logic_model.md, "The eye centre on the margin's criterion"): the centre of each slicer's
 estimated 1e-12 window over random data at the training's 2 mV, with the lanes' offsets and
-skews, not cut by the 32 threshold codes. Against it the landed training's PI codes stay within
-1 code, but its thresholds lie 5 / 4 / 6 codes off at tt / ss / ff (4 to 8 over the model bench's
-8 seeds at tt), where train_threshold allows 1: the RTL centres a threshold in the run that its
-own count finds error-free within codes 0..31, nearer the noiseless PRBS7 eye, and where an offset
-takes a sub-eye past code 0 or 31 that run is cut while the 1e-12 window runs on; the logic
-bench's 5 training cases miss with it (runs MC1 .. MC8 of docs/runs.md, "The model's eye centre
-on the margin's criterion, ..."; docs/failures.md). Aiming the training at this centre is the
-training's own change. The linear flow's margin, read at the codes that a training on the linear
+skews, on threshold codes continued past the 32 of the ladder. The training's PI codes land
+within 2 codes of it. Its thresholds landed 6 / 4 / 5 codes off at tt / ss / ff: a 32-word probe
+is clean half the time at an error rate of about 5e-3, where a sub-eye's run is 25 .. 30 codes
+high, so with 11 mV rms offsets most runs reach code 0 or 31 of the specification's +-40 mV and
+the training sees one edge (the model's windows at 1e-3 reach past the code range on 21 of 48
+slicers at tt, run CT1). The final pass now centres a cut run from its visible edge and an
+estimated height (its partner's on the other clock, or a stated height a sub-eye), which brings
+the thresholds to 2 / 2 / 2 codes on the bench's seed and 2 .. 5 over the model bench's 8 seeds;
+train_threshold (1 code) stays on `signoff/pending` with its attempts (PRBS15 as the training's
+pattern and a longer window did not move it; branch `prbs`). The final threshold pass measures
+at the final PI code; a run cut by the code range sets the lane's cut-run flag (FLAGS bit 6); a
+final eye below 8 codes high or 8 PI codes wide ends in the eye time-out. The register block
+refuses a CTRL write that would clear the counts or resync while the training is busy, and the
+logic bench checks the registers read after each training and the level trim's choice against
+the model's best on its search path (a second logic fault, fault_trim, throws the trim's result
+away and is caught). The linear flow's margin, read at the codes that a training on the linear
 model finds, hides nothing with the equaliser's noise counted (both 0); at the slicers' 2 mV
 alone it claims 0.099 / 0.040 / 0.075 UI against the real model's 0.090 / 0.027 / 0.130 (MC7). The de-emphasis rows are read into the reference load, as the field
 defines a transmitter's de-emphasis (50 ohm to VSS with the pad's 200 fF, the back-termination

@@ -3573,3 +3573,26 @@ A 32-word probe is clean half the time at about 5e-3 (PB4), so the training sees
 runs: the analysis behind train_threshold's pending row. What the landed centre of a cut run
 leaves: 2 / 2 / 2 codes at tt / ss / ff on the seed "slice" (CC6), 2 .. 4 on six more seeds
 (CC7, CC8).
+
+### CI run Z16 (commit a5bafc3, 2026-12-21), stopped
+`.ci/run` on a clean clone with an empty HOME under `/usr/bin/time -v`, started 00:37 UTC; stopped
+by hand at 01:07 in the flow bench's clock-tree step, before the faults, after 30 minutes of wall:
+the cut run's centre (merge of branch cutc) made the training's shared datapath 96 gates deep by
+yosys's longest topological path (`read_slang rtl/ebb_pkg.sv rtl/ebb_train_alu.sv`, `synth
+-flatten`, `abc -g AND,OR,XOR,MUX`, `ltp -noff`), against 61 before it (commit eae6de1) and 57 at
+Z15 (commit 996d02f), and the clock-tree step's timing repair started at -328 ps worst setup slack
+on 309 endpoints (u_lanes.codes_o, the 1 GHz word clock; -30 ps on 16 at Z15) and ran 1,081
+iterations without gain (-307.6 ps). Its other benches had ended; their figures, which the
+change that splits that logic (section "The cut run's centre in two passes of the datapath") must
+leave as they are:
+| bench, point | figures | CPU-s |
+|---|---|---|
+| lane tt | 0 errors, height 74.31 mV, width 0.4339 UI, rlm_trained 0.9606, rlm_0db 0.9609, agree 11.91 / 7.38 % | char 184.1, train 23.0, run 477.0 |
+| lane ss | 0 errors, 58.21 mV, **0.1332 UI**, 0.9884, 0.9886, 1.39 / 5.76 % | 175.6, 27.0, 420.5 |
+| lane ff | 0 errors, 83.52 mV, 0.5263 UI, 0.9311, 0.9313, 3.71 / 3.06 % | 179.1, 24.2, 504.5 |
+| model tt, ss, ff (8 seeds) | margin 0 / 0 / 0 (median 0), margin_linear 0, train_time 47,739 / 47,691 / 47,739, train_pi 1 / 2 / 2, train_threshold 4 / 3 / 5, offset_before 23.4 / 31.1 / 27.1 mV, offset_after 9.0 / 7.4 / 12.2 mV | char 191.9 / 189.1 / 195.9, train 236.8 / 230.8 / 239.1, margin 42.5 / 53.2 / 45.7 |
+| model at wire_wck_scale 2 (seed "slice") | train_pi 1 / 1 / 1, train_threshold 2 / 2 / 2 | char 187.5 / 175.4 / 158.6, train 52.4 / 49.2 / 59.5 |
+| logic | 7 failures of 13 cases (train_threshold) | |
+| mismatch | | 2,032.6 |
+The lane's width at ss fell from 0.2201 UI (Z15) to 0.1332 on the new thresholds (its row was
+already on signoff/pending; its best figure stays AL2's 0.274).
