@@ -48,7 +48,9 @@ package ebb_pkg;
     OpFinish   = 5'd19,  // lane done unless timed out
     OpAcqEval  = 5'd20,  // acquisition: this PI point's open sub-eyes against the best
     OpTLadLo   = 5'd21,  // final pass T3: lower edge ladder, probe arg (0..6) one code up
-    OpTLadHi   = 5'd22   // final pass T3: upper edge ladder, probe arg (0..6) one code down
+    OpTLadHi   = 5'd22,  // final pass T3: upper edge ladder, probe arg (0..6) one code down
+    OpTCutH    = 5'd23   // final pass T3: each slicer's sub-eye height for a cut run's centre
+                         // (in agrid, acq_best), before OpTCentre at ArgT3
   } op_e;
 
   // One lane's codes: the outputs of the training, in fixed registers a lane.
@@ -76,8 +78,11 @@ package ebb_pkg;
   // One lane's search registers, which rotate through the shared datapath (ebb_train_lanes).
   typedef struct packed {
     logic            acq;      // some acquisition point had an open sub-eye
-    logic [8:0]      acq_best; // best point's score: {slicers open, open grid points}
-    logic [5:0][3:0] agrid;    // best point's middle open grid point of each slicer
+    logic [8:0]      acq_best; // best point's score: {slicers open, open grid points}; from
+                               // T3's OpTCutH, [5:0] the top six bits of the heights (agrid)
+    logic [5:0][3:0] agrid;    // best point's middle open grid point of each slicer; from T3's
+                               // OpTCutH, {acq_best[5:0], agrid}: each slicer's sub-eye height
+                               // less one code for a cut run's centre, slicer k at [5*k +: 5]
     logic [2:0]      bmsb;     // best level combination so far
     logic [2:0]      blsb;
     logic [2:0]      bde;

@@ -122,8 +122,11 @@
 //      run is cut at neither end; else the sub-eye's constant (CutRunH0 .. CutRunH2 = 27, 30, 25
 //      codes, low, middle, high: ebb_pkg, from the model's runs), at most CutWholeMargin = 3
 //      codes above the lane's tallest run cut at neither end, and at least the partner's run;
-//      in either case at least the slicer's own run. The threshold is the centre // 2 and the
-//      offset left after trim (OFFA) the centre mod 2 (half-codes). The middle of a cut run
+//      in either case at least the slicer's own run. Two passes of the datapath make it: OpTCutH
+//      computes each slicer's H into its search registers, OpTCentre then the centre from it
+//      (in one pass the datapath was 96 gates deep against 61 before the cut runs' centre, run
+//      PP3; ebb_train_alu). The threshold is the centre // 2 and the offset left after trim
+//      (OFFA) the centre mod 2 (half-codes). The middle of a cut run
 //      followed the window, not the sub-eye: on the bench's seed the thresholds lay 6 / 4 / 5
 //      codes from the model's eye centre at tt / ss / ff, 2 / 2 / 2 with the cut runs' centres
 //      ("Runs behind the figures", section "The centre of a threshold run cut by the code
@@ -154,9 +157,10 @@
 // end 8 + 112 + 40 = 160, so acquisition 3864; a threshold pass 160 + 8 x 123 + 160 + 98 +
 // 160 + 98 + 120 = 1780; a PI pass 12 x (175 + 135) + 135 = 3855; a trim combination
 // 20 + 1660 + 8 = 1688, 18 of them, and 20 for the best; the final threshold pass, TF
-// 1780 - 120 = 1660 and T3 2 x (160 + 6 x 98) + 120 = 1616; the end 8. From the rising start
-// to the end: 120 + 3864 + 1780 + 3855 + 30384 + 20 + 1780 + 3855 + 1660 + 1616 + 8 = 48942
-// word clocks, against the specification's 50,000. A full 64 x 32 scan at one level combination would take
+// 1780 - 120 = 1660 and T3 2 x (160 + 6 x 98) + 8 (the cut runs' heights, an apply burst
+// alone) + 120 = 1624; the end 8. From the rising start to the end: 120 + 3864 + 1780 + 3855 +
+// 30384 + 20 + 1780 + 3855 + 1660 + 1624 + 8 = 48950 word clocks, against the specification's
+// 50,000. A full 64 x 32 scan at one level combination would take
 // 64 x 32 x 74 = 151552. The watchdog (TrainMaxCycles = 50000) ends a training that runs
 // longer, with STATUS bit 3.
 //

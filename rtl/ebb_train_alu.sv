@@ -8,7 +8,9 @@
 // ebb_quad_top. A slicer is open when the lane is locked and the slicer's count is 0; a PI
 // code is open when every slicer that had an open threshold code in the last threshold pass is
 // open (the final pass needs all six: the threshold pass after it times out otherwise). The
-// final threshold pass T3 measures each edge by a ladder of probes (OpTLadLo, OpTLadHi).
+// final threshold pass T3 measures each edge by a ladder of probes (OpTLadLo, OpTLadHi), and
+// centres each run in two passes (OpTCutH, then OpTCentre at ArgT3), so that neither is as deep
+// as the two together (run PP3).
 
 `default_nettype none
 
@@ -62,6 +64,7 @@ module ebb_train_alu
   logic [5:0]      p_open;   // a PI probe's slicers open at either quarter point
   logic            second;   // the PI probe's second window
   logic [5:0]      hmin;
+  logic [17:0]     hpair;    // the smaller height of slicers 0, 1; 2, 3; 4, 5
   logic [5:0]      h3;       // T3's run of a slicer, hi - lo + 1 (0 if the ladders crossed)
   logic [5:0]      h3min;    // T3's smallest run of the six
   logic [35:0]     h3v;      // T3's run of each slicer (h3), slicer k at [6*k +: 6]
@@ -73,6 +76,13 @@ module ebb_train_alu
   logic [5:0]      wmax;     // the tallest of the lane's T3 runs cut at neither end (0: none)
   logic [5:0]      hcap;     // the sub-eye height taken where both runs of a sub-eye are cut
   logic [5:0]      hk;       // the estimated height of slicer k's sub-eye, codes
+  logic            c_ph, c_oh, c_op;  // partner's run > hcap, own > hcap, own > partner's
+  logic            use_p;    // hk before the own run's hold is the partner's run
+  logic [35:0]     wcand;    // h3 of each slicer where its run counts for wmax, else 0
+  logic [17:0]     wpair;    // the larger of slicers 0, 1; 2, 3; 4, 5 in wcand
+  logic [5:0]      wmax01;   // the larger of the first two pairs
+  logic [29:0]     cuth_n;   // OpTCutH: hk - 1 of each slicer, slicer k at [5*k +: 5]
+  logic [29:0]     cuth;     // the same as the record holds it for OpTCentre at ArgT3
   logic [7:0]      sk;       // its centre in half-codes
   logic [41:0]     tsum;     // T3's centre of each slicer in half-codes, slicer k at [7*k +: 7]
   logic [5:0]      tsum_odd; // that centre mod 2 (OFFA; 0 for a slicer with no run)
@@ -94,6 +104,7 @@ module ebb_train_alu
   assign found = rec_i.found;
   assign open  = res_i.open;
   assign agrid = rec_i.agrid;
+  assign cuth  = {rec_i.acq_best[5:0], rec_i.agrid};
 
   for (genvar k = 0; k < NumSlicers; k++) begin : gen_slc
     assign lo_c[5*k +: 5]   = grid_code(lo[5*k +: 4]);
@@ -151,12 +162,15 @@ module ebb_train_alu
       // a slicer with no open point takes grid point 4 (code 16, nominal)
       agrid_n[4*k +: 4] = found[k] ? mid[5*k +: 4] : 4'd4;
     end
-    hmin = height[5:0];
-    for (int k = 1; k < NumSlicers; k++) begin
-      if (height[6*k +: 6] < hmin) begin
-        hmin = height[6*k +: 6];
-      end
+    // the smallest of the six as a tree of pairs (the same value as a chain; the trim's path
+    // height -> hmin -> bh was the datapath's longest after the cut run's centre went to two
+    // passes, run PP3)
+    for (int p = 0; p < 3; p++) begin
+      hpair[6*p +: 6] = (height[12*p+6 +: 6] < height[12*p +: 6]) ? height[12*p+6 +: 6]
+                                                                 : height[12*p +: 6];
     end
+    hmin = (hpair[11:6] < hpair[5:0]) ? hpair[11:6] : hpair[5:0];
+    hmin = (hpair[17:12] < hmin) ? hpair[17:12] : hmin;
     // T3's runs: its ladders may cross (lo above hi) on a run narrower than they are
     h3min = 6'd63;
     for (int k = 0; k < NumSlicers; k++) begin
@@ -176,15 +190,27 @@ module ebb_train_alu
     // run (a cut sub-eye is taller than its run). The centre in half-codes: the seen upper edge
     // less (height - 1) / 2 codes, or the seen lower edge plus it, held to 0 .. 62; a run cut
     // at neither end or at both keeps lo + hi.
-    wmax = '0;
+    // Two passes of the datapath (run PP3 of "Runs behind the figures", section "The cut run's
+    // centre in two passes of the datapath"): in one pass the height and the centre made the
+    // datapath's longest topological path 96 gates (yosys, synth -flatten, abc -g
+    // AND,OR,XOR,MUX, ltp -noff; 61 before the cut runs' centre), and the word clock was missed.
+    // OpTCutH computes each slicer's height less one code (hk - 1, 0 .. 31, for a cut run at
+    // least its own run of 1 code or more) into record fields free after the acquisition (agrid,
+    // acq_best[5:0]); OpTCentre at ArgT3 then adds it to, or takes it from, the seen edge:
+    // 2 hi + 1 - hk = 2 hi - (hk - 1), 2 lo - 1 + hk = 2 lo + (hk - 1). The tallest whole run
+    // is taken as a tree of pairs (the same largest value as a chain, shallower).
     for (int k = 0; k < NumSlicers; k++) begin
       cut_k[k]  = lo_is0[k] | hi_max[k];
       cut_lo[k] = lo_is0[k] & ~hi_max[k];
       cut_hi[k] = hi_max[k] & ~lo_is0[k];
-      if (t3_found[k] && !cut_k[k] && h3v[6*k +: 6] > wmax) begin
-        wmax = h3v[6*k +: 6];
-      end
+      wcand[6*k +: 6] = (t3_found[k] && !cut_k[k]) ? h3v[6*k +: 6] : 6'd0;
     end
+    for (int p = 0; p < 3; p++) begin
+      wpair[6*p +: 6] = (wcand[12*p+6 +: 6] > wcand[12*p +: 6]) ? wcand[12*p+6 +: 6]
+                                                               : wcand[12*p +: 6];
+    end
+    wmax01 = (wpair[11:6] > wpair[5:0]) ? wpair[11:6] : wpair[5:0];
+    wmax   = (wpair[17:12] > wmax01) ? wpair[17:12] : wmax01;
     for (int k = 0; k < NumSlicers; k++) begin
       pk = (k < 3) ? k + 3 : k - 3;
       p_ok[k] = t3_found[pk] && !cut_k[pk] && (h3v[6*pk +: 6] != 6'd0);
@@ -192,20 +218,24 @@ module ebb_train_alu
       if (wmax != 6'd0 && wmax + CutWholeMargin < hcap) begin
         hcap = wmax + CutWholeMargin;
       end
-      hk = p_ok[k] ? h3v[6*pk +: 6] : hcap;
-      if (!p_ok[k] && t3_found[pk] && h3v[6*pk +: 6] > hk) begin
-        hk = h3v[6*pk +: 6];
-      end
-      if (h3v[6*k +: 6] > hk) begin
-        hk = h3v[6*k +: 6];
-      end
+      // hk: the partner's run where it is whole or taller than hcap, else hcap; then at least
+      // the slicer's own run. The three comparisons side by side, so that hcap (the deepest)
+      // passes one comparison and two selections
+      c_ph  = h3v[6*pk +: 6] > hcap;
+      c_oh  = h3v[6*k +: 6] > hcap;
+      c_op  = h3v[6*k +: 6] > h3v[6*pk +: 6];
+      use_p = p_ok[k] || (t3_found[pk] && c_ph);
+      hk = use_p ? (c_op ? h3v[6*k +: 6] : h3v[6*pk +: 6])
+                 : (c_oh ? h3v[6*k +: 6] : hcap);
+      cuth_n[5*k +: 5] = 5'(hk - 6'd1);
+      // OpTCentre at ArgT3: the centre from the seen edge and the stored hk - 1
       if (cut_lo[k]) begin
-        sk = {2'b00, hi[5*k +: 5], 1'b1} - {2'b00, hk};
+        sk = {2'b00, hi[5*k +: 5], 1'b0} - {3'b000, cuth[5*k +: 5]};
         if (sk[7]) begin
           sk = 8'd0;
         end
       end else if (cut_hi[k]) begin
-        sk = {2'b00, lo[5*k +: 5], 1'b0} - 8'd1 + {2'b00, hk};
+        sk = {2'b00, lo[5*k +: 5], 1'b0} + {3'b000, cuth[5*k +: 5]};
         if (sk > 8'd62) begin
           sk = 8'd62;
         end
@@ -322,6 +352,13 @@ module ebb_train_alu
               th_n[5*k +: 5] = hi_p1[5*k +: 5];
             end
           end
+        end
+        // OpTCutH: before T3's centre, each slicer's sub-eye height less one code (above) into
+        // agrid and acq_best[5:0], which only the acquisition reads (OpAcqEval, OpAcqEnd; OpStart
+        // clears acq_best before the next one, and agrid is read only after OpAcqEval wrote it)
+        OpTCutH: begin
+          rec_o.agrid         = cuth_n[23:0];
+          rec_o.acq_best[5:0] = cuth_n[29:24];
         end
         // OpTCentre: each threshold to the middle of its run (nominal if none); offsets. After
         // T3's ladders a slicer counts as found if either ladder had an open probe (a ladder

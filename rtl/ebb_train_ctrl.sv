@@ -215,7 +215,8 @@ module ebb_train_ctrl
         end
       end
       // PhT3: the lower edge's ladder (steps 0..6), the upper edge's (7..13), each a far jump to
-      // its outer code and then one code a probe; the centre
+      // its outer code and then one code a probe; the cut runs' heights (OpTCutH, an apply
+      // burst alone: it sets no code) and the centre, two passes of the datapath (run PP3)
       PhT3: begin
         if (step_q < 5'(2 * LadderSteps)) begin
           if (step_q < 5'(LadderSteps)) begin
@@ -231,6 +232,8 @@ module ebb_train_ctrl
             wt = WtTh1;
           end
           win = 1'b1;
+        end else if (step_q == 5'(2 * LadderSteps)) begin
+          op = OpTCutH;
         end else begin
           op   = OpTCentre;
           arg  = ArgT3;

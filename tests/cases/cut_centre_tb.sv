@@ -1,5 +1,7 @@
-// cut_centre_tb: the training's datapath (ebb_train_alu) alone at the final pass's centre
-// (OpTCentre, ArgT3) in Icarus, for tests/test_rtl_cut_centre.py. Reads the cases from the file
+// cut_centre_tb: the training's datapath (ebb_train_alu) alone at the final pass's centre in
+// Icarus, for tests/test_rtl_cut_centre.py: the two passes that the schedule makes, OpTCutH (the
+// heights into the record) and then OpTCentre at ArgT3 on the record that it gave, as the ring
+// hands it back (the codes and flags of the first pass to the second). Reads the cases from the file
 // named by +cases=FILE, a line a case: found mask (hex), ladders' open mask (hex), then lo and hi
 // of slicers 0..5 (decimal); prints "th t0 .. t5 offa X cut C eye E" a case.
 `default_nettype none
@@ -33,8 +35,6 @@ module cut_centre_tb;
       $display("error: cannot open %s", fname);
       $finish;
     end
-    op     = OpTCentre;
-    arg    = ArgT3;
     apply  = 1'b1;
     eval_w = 1'b0;
     res_i  = '0;
@@ -53,6 +53,21 @@ module cut_centre_tb;
       rec_i.popa  = popa[5:0];
       rec_i.lo = {lo[5][4:0], lo[4][4:0], lo[3][4:0], lo[2][4:0], lo[1][4:0], lo[0][4:0]};
       rec_i.hi = {hi[5][4:0], hi[4][4:0], hi[3][4:0], hi[2][4:0], hi[1][4:0], hi[0][4:0]};
+      codes_i = '0;
+      flags_i = '0;
+      flags_i.active = 1'b1;
+      op  = OpTCutH;
+      arg = 5'd0;
+      #1;
+      if (codes_o != codes_i || flags_o != flags_i) begin
+        $display("error: OpTCutH changed the codes or the flags");
+        $finish;
+      end
+      rec_i   = rec_o;
+      codes_i = codes_o;
+      flags_i = flags_o;
+      op      = OpTCentre;
+      arg     = ArgT3;
       #1;
       $display("th %0d %0d %0d %0d %0d %0d offa %0d cut %0d eye %0d", codes_o.th[0], codes_o.th[1],
                codes_o.th[2], codes_o.th[3], codes_o.th[4], codes_o.th[5], rec_o.offa,
