@@ -3573,3 +3573,62 @@ A 32-word probe is clean half the time at about 5e-3 (PB4), so the training sees
 runs: the analysis behind train_threshold's pending row. What the landed centre of a cut run
 leaves: 2 / 2 / 2 codes at tt / ss / ff on the seed "slice" (CC6), 2 .. 4 on six more seeds
 (CC7, CC8).
+
+## The cut run's centre in two passes of the datapath (2026-12-21)
+
+The final pass's centre of a run cut by the code range (commit ba201c1) made the shared datapath
+ebb_train_alu 96 gates deep (longest topological path), 61 before it (commit eae6de1) and 57 in
+the last design that the flow timed (commit 996d02f); the path runs lo / hi -> each run's height
+-> the tallest whole run (a chain of six comparisons) -> the cap -> the height H -> the centre ->
+the threshold. The split: OpTCutH, a new step of PhT3 after the ladders (an apply burst alone:
+no code changes, no wait, no window), computes each slicer's H less one code (0 .. 31: a cut run
+is at least one code, and H at least the run) into agrid and acq_best[5:0]; OpTCentre at ArgT3
+then takes 2 hi - (H - 1) or 2 lo + (H - 1) (the same values as 2 hi + 1 - H and 2 lo - 1 + H)
+and holds them to 0 .. 62. agrid and acq_best are read only in the acquisition: OpAcqEval
+compares against acq_best and writes both, OpAcqEnd reads agrid only where acq is set, which only
+OpAcqEval sets after writing agrid, and OpStart clears acq and acq_best before the next
+acquisition; neither is read back (the read-back is OFFB, OFFA, HEIGHT). No record bit added
+(rec_t stays 186 bits a lane: 0 flip-flops). The tallest whole run and the trim's smallest
+height (the trim's height -> hmin -> HEIGHT path, the longest before the cut runs' centre) are
+taken as trees of pairs, the same values as the chains. The training's word clocks grow by the
+burst, 8: 47,708 at tt (47,700 before), the schedule's worst case 48,950 (48,942).
+
+Depth by `bash /work/wt/pipe_depth.sh DIR` (yosys read_slang; synth -flatten; abc -g
+AND,OR,XOR,MUX; ltp -noff; cells as synth and as abc count them):
+| run | design | longest path | cells | CPU (user + sys), wall, load |
+|---|---|---|---|---|
+| PP3 | main (c06118f, the centre in one pass) | 96 | 7227 / 7814 | 5.7 s, 5.4 s, 1.1 |
+| PP3 | commit eae6de1 (before the cut runs' centre) | 61 | 6010 / 6300 | 5.8 s, 5.6 s, 1.4 |
+| PP3 | commit 996d02f (the last design the flow timed) | 57 | 5650 / 5966 | 4.9 s, 4.7 s, 1.5 |
+| PP3 | branch pipe, commit 083255a (two passes, trees) | **55** | 7359 / 7758 | 7.5 s, 7.3 s, 1.3 |
+| PP3 | variant: two passes, the tallest whole run still a chain (not kept) | 70 | | |
+| PP3 | variant: one pass, both trees (not kept) | 65 | | |
+| PP3 | variant: two passes, tallest run as a tree, the trim's smallest height a chain (not kept) | 62 .. 63 (the trim's path) | | |
+The longest path of commit 083255a runs from a record bit of hi through OpTCutH's height to
+acq_best; OpTCentre's path from the stored height is shorter.
+
+The logic bench before (main) and after (branch pipe), six cases, one process each:
+| run | tree | command | CPU (user + sys), wall, load at start |
+|---|---|---|---|
+| PP1 | main (c06118f) | `python3 rtl/tb/logic/run.py --cases train_tt,train_ss,train_ff,skew,offsets_3sigma,offsets_3sigma_neg --workdir build/logic/PP1` | 153.8 s, 2:34, 1.7 |
+| PP2 | pipe, the two passes before their comments were final | `... --workdir build/logic/PP2` | 152.5 s, 2:33, 2.4 |
+| PP4 | pipe, commit 083255a | `... --workdir build/logic/PP4` | 148.2 s, 2:28, 1.3 |
+
+Compared key by key over each case's JSON (every key of every lane, and the case's own keys):
+every lane field (thresholds, PI, levels, de-emphasis, peaking, OFFA and the
+offsets after trim, OFFB, HEIGHT, FLAGS, done, cut run, time-outs, the references and errors
+judged against them) is the same in PP2 and PP4 as in PP1; the cases' word clocks and CYCLES
+are 8 more: train_tt 47,700 -> 47,708, train_ss 47,499 -> 47,507, train_ff 47,643 -> 47,651,
+skew 47,631 -> 47,639, offsets_3sigma 47,850 -> 47,858, offsets_3sigma_neg 47,544 -> 47,552.
+Every case fails as on main, on train_threshold alone (threshold error 2 / 2 / 2 codes at
+tt / ss / ff, 3 skew, 5 offsets_3sigma, 2 offsets_3sigma_neg: the pending row), unchanged.
+
+Tests on commit 083255a: tests/test_rtl_cut_centre.py (the testbench now drives OpTCutH, checks
+that it leaves codes and flags alone, and hands its record to OpTCentre; with OpTCutH's write of
+agrid removed in a copy the test fails), test_logic_bench.py, test_logic_build.py,
+test_trim_score.py, test_rtl_order.py, test_rtl_prbs.py, test_reset_bench.py,
+test_cut_centre_emulate.py, test_flow.py, test_model_report.py: 139 passed (`python3 -m pytest
+-q -p no:cacheprovider` on the ten files, 13.6 s CPU, 13.8 s wall); `make reset`: 0 unknown of 667 output bits; `make rtl-lint` (Verilator
+-Wall, Icarus, yosys): no warning; every patch of tests/faults/ applies (`patch -p1 --dry-run`),
+fault_trim's hunk renumbered to its new line (498), context unchanged. Not run: the flow and CI
+(the timing of the two-pass datapath is not measured), the whole pytest suite.
