@@ -1163,3 +1163,16 @@ ctle v5). Scratch decks and scripts under build/cv/ (not committed).
   the trim's chance pick MSB level 4 at ff (rlm_trained 0.9072 against 0.92, PB10). Not landed:
   branch prbs (commits 5ce5e2c .. 5b50c49); what moved the thresholds was the centre of a cut run
   from its visible edge (CC6), landed.
+
+## The cut run's centre in two passes of the datapath (docs/runs.md, "The cut run's centre in two passes of the datapath (2026-12-21)")
+
+- **The cut run's centre made the training's datapath miss the word clock.** Cause: the centre
+  of a run cut by the code range (height of each run, the lane's tallest whole run by a chain of
+  six comparisons, the cap, the partner's height, the centre, the threshold) was one pass of the
+  shared datapath ebb_train_alu, 96 gates on its longest topological path against 61 before
+  (PP3); the flow's clock-tree timing repair started at -328 ps worst slack on 309 endpoints of
+  the 1 GHz word clock. Fix: a new step OpTCutH computes each slicer's height into record fields
+  that only the acquisition uses (agrid, acq_best) and OpTCentre finishes the centre from it;
+  the tallest whole run and the trim's smallest height as trees of pairs: 55 gates, every lane
+  of the logic bench's six training cases the same (PP1, PP4), 8 word clocks more. The flow's
+  timing of it is not run.
