@@ -1170,8 +1170,7 @@ ctle v5). Scratch decks and scripts under build/cv/ (not committed).
   of a run cut by the code range (height of each run, the lane's tallest whole run by a chain of
   six comparisons, the cap, the partner's height, the centre, the threshold) was one pass of the
   shared datapath ebb_train_alu, 96 gates on its longest topological path against 61 before
-  (PP3); the flow's clock-tree timing repair started at -328 ps worst slack on 309 endpoints of
-  the 1 GHz word clock. Fix: a new step OpTCutH computes each slicer's height into record fields
+  (PP3), and in CI's flow bench the logic missed the 1 GHz word clock (u_lanes.codes_o). Fix: a new step OpTCutH computes each slicer's height into record fields
   that only the acquisition uses (agrid, acq_best) and OpTCentre finishes the centre from it;
   the tallest whole run and the trim's smallest height as trees of pairs: 55 gates, every lane
   of the logic bench's six training cases the same (PP1, PP4), 8 word clocks more. The flow's
