@@ -12,8 +12,9 @@ import sys
 
 import pytest
 
+import icarus_build
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "rtl" / "tb" / "logic"))
 import bench  # noqa: E402
 
@@ -89,12 +90,7 @@ def random_runs(rng):
 @pytest.fixture(scope="module")
 def icarus(tmp_path_factory):
     out = tmp_path_factory.mktemp("cut_centre")
-    sources = [ROOT / p for p in (ROOT / "rtl" / "sources.f").read_text().split()]
-    vvp = out / "tb.vvp"
-    comp = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), "-s", "cut_centre_tb",
-                           *map(str, sources), str(CASES / "cut_centre_tb.sv")],
-                          capture_output=True, text=True)
-    assert comp.returncode == 0, comp.stderr
+    vvp = icarus_build.compile_tb(out, "cut_centre_tb")
 
     def run(cases):
         f = out / "cases.txt"

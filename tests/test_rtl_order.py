@@ -16,10 +16,11 @@ import subprocess
 import numpy as np
 import pytest
 
+import icarus_build
+
 from ebbquad import stimulus
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
 LANES = 8
 
 
@@ -69,12 +70,7 @@ def test_mux4_order_garbled_fails(text):
 @pytest.fixture(scope="module")
 def icarus_run(tmp_path_factory):
     out = tmp_path_factory.mktemp("rtl_order")
-    sources = [ROOT / p for p in (ROOT / "rtl" / "sources.f").read_text().split()]
-    vvp = out / "tb.vvp"
-    comp = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), "-s", "rtl_order_tb",
-                           *map(str, sources), str(CASES / "rtl_order_tb.sv")],
-                          capture_output=True, text=True)
-    assert comp.returncode == 0, comp.stderr
+    vvp = icarus_build.compile_tb(out, "rtl_order_tb")
     sim = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, timeout=120)
     assert sim.returncode == 0, sim.stderr
     lines, words = [], []

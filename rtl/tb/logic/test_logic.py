@@ -262,19 +262,25 @@ def value_of(handle):
     return bench.value(handle)
 
 
-@cocotb.test()
-async def offsets_3sigma(dut):
-    """Every slicer offset at 3 sigma (33 mV), each in the sign that keeps its sub-eye in the
-    threshold range (the sign that moves its centre code toward 15.5)."""
-    p, path, note = params_for("tt")
+def three_sigma_offsets(sign):
+    """Every slicer offset at 3 sigma (33 mV) on the tt model: sign +1 in the sign that moves each
+    slicer's centre code toward 15.5 (v > threshold + offset: a positive offset moves the centre
+    code down), -1 the same draws negated, away from it; (lanes, 6) volts."""
+    p, _, _ = params_for("tt")
     probe = Slice(p, offset_sigma_v=0.0)
     offsets = np.zeros((LANES, SLICERS))
     for lane in range(LANES):
         centre = probe.eye_centre(lane)
         for k, code in enumerate(centre.thresholds):
-            # v > threshold + offset: a positive offset moves the centre code down
-            offsets[lane, k] = 33e-3 if code > 15.5 else -33e-3
-    await train_case(dut, "offsets_3sigma", "tt", offsets_v=offsets)
+            offsets[lane, k] = sign * (33e-3 if code > 15.5 else -33e-3)
+    return offsets
+
+
+@cocotb.test()
+async def offsets_3sigma(dut):
+    """Every slicer offset at 3 sigma (33 mV), each in the sign that keeps its sub-eye in the
+    threshold range (the sign that moves its centre code toward 15.5)."""
+    await train_case(dut, "offsets_3sigma", "tt", offsets_v=three_sigma_offsets(+1))
 
 
 @cocotb.test()
@@ -495,14 +501,7 @@ async def offsets_3sigma_neg(dut):
     """The draws of offsets_3sigma negated: every slicer offset at 3 sigma (33 mV) in the sign
     that moves its centre code away from 15.5, which may cut a sub-eye by the code range (0..31);
     a miss here stays a miss of the bench."""
-    p, path, note = params_for("tt")
-    probe = Slice(p, offset_sigma_v=0.0)
-    offsets = np.zeros((LANES, SLICERS))
-    for lane in range(LANES):
-        centre = probe.eye_centre(lane)
-        for k, code in enumerate(centre.thresholds):
-            offsets[lane, k] = -(33e-3 if code > 15.5 else -33e-3)
-    await train_case(dut, "offsets_3sigma_neg", "tt", offsets_v=offsets)
+    await train_case(dut, "offsets_3sigma_neg", "tt", offsets_v=three_sigma_offsets(-1))
 
 
 def cut_offsets(p, lane=0, slicer=0, offset_v=33e-3):
