@@ -3655,3 +3655,12 @@ test_cut_centre_emulate.py, test_flow.py, test_model_report.py: 139 passed (`pyt
 -Wall, Icarus, yosys): no warning; every patch of tests/faults/ applies (`patch -p1 --dry-run`),
 fault_trim's hunk renumbered to its new line (498), context unchanged. Not run: the flow and CI
 (the timing of the two-pass datapath is not measured), the whole pytest suite.
+
+### The flow on the two-pass datapath (FP1, 2026-12-21)
+`python3 flow/run.py --through grt --workdir build/flow_FP1` on commit aa6a39a (as the CI's flow
+bench, one thread, alone on the machine): the clock-tree step's timing repair started at -37.3 ps
+on 42 endpoints (u_lanes.ring_q; -30 ps on 16 at Z15, -328 ps on 309 at Z16) and took 70.8 CPU-s
+(39.1 at Z15); at the global route, with placement parasitics: setup slack +12.0 ps at the slow
+corner and +218.7 ps at the fast one, hold +14.5 ps (slow) and +8.8 ps (fast) (Z15: +10.9, +243.7,
++9.3, +7.9); 19,402 cells after synthesis, 3,024 flip-flops; 513.2 CPU-s and 8 min 34 s of wall
+in all (386.5 CPU-s at Z15).
