@@ -2,6 +2,7 @@
 simulator: thermometer and code decode, line and decision packing, the reference eye centre,
 the limits and the results file."""
 
+import json
 import importlib.util
 import pathlib
 import sys
@@ -407,3 +408,23 @@ def test_the_training_runs_on_the_slicers_own_noise():
     comment), the model's SLICER_NOISE_V; the margins count the equaliser's noise on top."""
     from model import rx
     assert bench.TRAIN_NOISE_V == rx.SLICER_NOISE_V == 2e-3
+
+
+def _case_json(folder, case, body):
+    (folder / f"{case}.json").write_text(body if isinstance(body, str) else json.dumps(body))
+
+
+def test_trim_misses_reads_the_trims_judge_and_refuses_what_it_cant_read(tmp_path):
+    ok = {"trim": [{"lane": 0, "miss": None}, {"lane": 1, "miss": None}]}
+    bad = {"trim": [{"lane": 0, "miss": None}, {"lane": 3, "miss": "lane 3: the trim chose 2/3 de1 pk1"}]}
+    _case_json(tmp_path, "a", ok)
+    _case_json(tmp_path, "b", bad)
+    assert logic_run.trim_misses(["a"], tmp_path) == []
+    assert logic_run.trim_misses(["a", "b"], tmp_path) == [("b", "lane 3: the trim chose 2/3 de1 pk1")]
+    assert logic_run.trim_misses(["b", "a"], tmp_path) == [("b", "lane 3: the trim chose 2/3 de1 pk1")]
+    for body in ("{garbled", {"trim": []}, {"lanes": []}, {"trim": [{"lane": 0}]}, {"trim": ["x"]}):
+        _case_json(tmp_path, "c", body)
+        with pytest.raises(logic_run.LogicBenchError):
+            logic_run.trim_misses(["a", "c"], tmp_path)
+    with pytest.raises(logic_run.LogicBenchError):
+        logic_run.trim_misses(["missing"], tmp_path)

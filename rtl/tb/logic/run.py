@@ -230,6 +230,31 @@ def read_results(path):
     return out
 
 
+def trim_misses(cases, cases_dir):
+    """The misses of the trim's judge (bench.judge_trim: each done lane's level-trim choice against
+    the model's best on its coordinate path) in the cases' JSONs, as [(case, text)]: the fault
+    fault_trim's own test (--strict-trim). A case whose JSON is missing, garbled or holds no
+    judgement of the trim raises LogicBenchError: a check that can't run is no pass."""
+    out = []
+    for case in cases:
+        f = pathlib.Path(cases_dir) / f"{case}.json"
+        if not f.is_file():
+            raise LogicBenchError(f"case {case}: no figures written, so no judgement of the trim")
+        try:
+            d = json.loads(f.read_text())
+        except json.JSONDecodeError as err:
+            raise LogicBenchError(f"case {case}: its figures can't be read ({err})") from None
+        judged = d.get("trim") if isinstance(d, dict) else None
+        if not isinstance(judged, list) or not judged:
+            raise LogicBenchError(f"case {case}: no judgement of the trim's choice in its figures")
+        for j in judged:
+            if not isinstance(j, dict) or "miss" not in j:
+                raise LogicBenchError(f"case {case}: a garbled entry of the trim's judgement: {j!r}")
+            if j["miss"]:
+                out.append((case, str(j["miss"])))
+    return out
+
+
 def figures(case, cases_dir):
     """A one-line summary of a case's figures from its JSON."""
     f = cases_dir / f"{case}.json"
@@ -352,6 +377,9 @@ def main(argv=None):
                     help="build the binary that the benches share into build/logic_bin (make logic-bin)")
     ap.add_argument("--strict", action="store_true",
                     help="exit 1 when a case fails (a test of its own; the bench prints failures)")
+    ap.add_argument("--strict-trim", action="store_true",
+                    help="exit 1 when the trim's judge misses in a case (the fault fault_trim's "
+                         "own test: its other checks are the cases' own), or can't be read")
     args = ap.parse_args(argv)
     base = args.workdir or (os.path.join(os.environ["SIGNOFF_DIR"], "logic")
                             if os.environ.get("SIGNOFF_DIR") else str(ROOT / "build" / "logic"))
@@ -420,6 +448,17 @@ def main(argv=None):
         print(f"trace: {args.trace}")
     print(f"failures = {failures}")
     print(f"cases = {len(cases)}")
+    if args.strict_trim:
+        try:
+            found = trim_misses(cases, cases_dir)
+        except LogicBenchError as err:
+            print(f"logic bench failed: {err}", file=sys.stderr)
+            return 1
+        for case, text in found:
+            print(f"case {case}: trim's judge: {text}")
+        print(f"trim_misses = {len(found)}")
+        if found:
+            return 1
     return 1 if args.strict and failures else 0
 
 
