@@ -3664,3 +3664,27 @@ on 42 endpoints (u_lanes.ring_q; -30 ps on 16 at Z15, -328 ps on 309 at Z16) and
 corner and +218.7 ps at the fast one, hold +14.5 ps (slow) and +8.8 ps (fast) (Z15: +10.9, +243.7,
 +9.3, +7.9); 19,402 cells after synthesis, 3,024 flip-flops; 513.2 CPU-s and 8 min 34 s of wall
 in all (386.5 CPU-s at Z15).
+
+### CI run Z17 (commit aa6a39a, 2026-12-21): FAIL on the fault fault_trim
+`.ci/run` on a clean clone with an empty HOME under `/usr/bin/time -v`: exit 2, **SIGNOFF FAIL**:
+every [[spec]] row that misses is on signoff/pending (subeye_width at ss, margin at tt / ss / ff,
+train_threshold, logic_failures and the three routed-layout rows), pytest 926 passed, but the
+faults were 4 of 5: fault_trim's command (`run.py --cases train_tt --strict`) failed on the clean
+copy too, since its train_tt case now misses train_threshold (pending), so no fault could be told
+from the clean tree. Mended (commit 5448e0d): the fault's own test is the judge of the trim's
+choice alone (`--strict-trim`: exit 1 when it misses on some lane or can't be read), which passes
+on a clean copy (FT1: exit 0, trim_misses 0, 26.5 CPU-s) and fails on the patched one (FT2: exit
+1, misses on lanes 0, 1, 3, 4, 5, .., e.g. "lane 0: the trim chose 2/3 de1 pk1 (model score 19
+codes at PI 61), the best on its path is 2/3 de0 pk1 (22 codes)"; 52.7 CPU-s with its own build).
+Wall 21 min 7 s; 6,983.9 CPU-s (116.4 CPU-minutes; user 6,878.5, system 105.4). Its figures, the
+same as Z16's but the training's word clocks (8 more: the cut run's centre in two passes):
+| bench, point | figures | CPU-s |
+|---|---|---|
+| lane tt | 0 errors, 74.31 mV, 0.4339 UI, rlm_trained 0.9606, agree 11.91 / 7.38 % | char 140.8, train 19.1, run 387.1 |
+| lane ss | 0 errors, 58.21 mV, 0.1332 UI, 0.9884, 1.39 / 5.76 % | 138.4, 21.9, 349.1 |
+| lane ff | 0 errors, 83.52 mV, 0.5263 UI, 0.9311, 3.71 / 3.06 % | 139.8, 19.7, 414.1 |
+| model tt, ss, ff (8 seeds) | margin 0 / 0 / 0, train_time 47,747 / 47,699 / 47,747, train_pi 1 / 2 / 2, train_threshold 4 / 3 / 5, offset_before 23.4 / 31.1 / 27.1 mV, offset_after 9.0 / 7.4 / 12.2 mV | char 132.3 / 127.3 / 137.2, train 200.7 / 196.8 / 192.1, margin 31.7 / 39.7 / 42.9 |
+| model, wire_wck_scale 2 (seed "slice") | margin 0, train_time 47,579 / 47,576 / 47,681, train_pi 1, train_threshold 2 | char 138.4 / 121.9 / 158.1, train 47.1 / 60.2 / 60.6, margin 11.5 / 17.3 / 15.2 |
+| logic | 7 failures of 13 cases (train_threshold alone) | |
+| flow (to the global route) | setup +12.0 ps (slow), +218.7 ps (fast); hold +14.5 ps (slow), +8.8 ps (fast) | 490.4 |
+| mismatch | | 1,671 |
