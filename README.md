@@ -64,57 +64,57 @@ skew (the transistor lane draws no mismatch), at each corner.
 | rlm_0db | RLM at the driver pad, de-emphasis off | >= 0.92 | all | **0.961** | **0.989** | **0.931** | schematic | Z13 |
 | rlm_trained | RLM at the driver pad, trained codes | >= 0.92 | all | **0.961** | **0.988** | **0.931** | schematic | Z13 |
 | rlm_0db_stretch, rlm_trained_stretch | the same, stretch | >= 0.95 | all | met, met | met, met | 0.931 missed, 0.931 missed | schematic | Z13 |
-| subeye_height | smallest sub-eye height at the slicer input (the equaliser's output), noiseless | >= 40 mV | all | **74.3 mV** | **58.2 mV** | **83.5 mV** | schematic | Z13 |
-| subeye_width | smallest sub-eye width at +-15 mV | >= 0.30 UI | all | **0.453 UI** | 0.220 UI | **0.533 UI** | schematic | Z13 |
+| subeye_height | smallest sub-eye height at the slicer input (the equaliser's output), noiseless | >= 40 mV | all | **74.3 mV** | **58.2 mV** | **83.5 mV** | schematic | Z18 |
+| subeye_width | smallest sub-eye width at +-15 mV | >= 0.30 UI | all | **0.434 UI** | 0.133 UI | **0.526 UI** | schematic | Z18 |
 | energy | energy a bit, four domains and the serialisers' clock pins | <= 2.2 pJ | tt | **0.906 pJ** | (0.662) | (1.252) | schematic | Z13 |
-| agree_height | model against transistors, smallest sub-eye's height | <= 20 % | all | **11.9 %** | **1.40 %** | **3.69 %** | model and schematic | Z13 |
-| agree_width | the same sub-eye's width at its threshold | <= 20 % | all | **7.31 %** | **5.80 %** | **3.05 %** | model and schematic | Z13 |
+| agree_height | model against transistors, smallest sub-eye's height | <= 20 % | all | **11.9 %** | **1.39 %** | **3.71 %** | model and schematic | Z18 |
+| agree_width | the same sub-eye's width at its threshold | <= 20 % | all | **7.38 %** | **5.76 %** | **3.06 %** | model and schematic | Z18 |
 | pi_dnl, pi_monotonic | PI DNL, non-monotonic steps | <= 1 LSB, 0 | all | **0.279, 0** | **0.548, 0** | **0.255, 0** | schematic | Z13 |
 | pi_dnl_wire2x, pi_monotonic_wire2x | the same, WCK wire loads doubled | <= 1 LSB, 0 | all | **0.313, 0** | **0.554, 0** | **0.253, 0** | schematic | Z13 |
 | deemph_max | de-emphasis at code 7, at the driver pad into the reference load | >= 6 dB | all | **9.27 dB** | **8.78 dB** | **9.37 dB** | schematic | Z13 |
 | deemph_off | de-emphasis at code 0, at the driver pad into the reference load | 0 +- 0.5 dB | all | **-0.091 dB** | **-0.098 dB** | **-0.033 dB** | schematic | Z13 |
 | channel_loss | loss at 4 GHz between 50 ohm ports | 8.0 to 8.5 dB | tt | **8.234 dB** | | | channel model | Z13 |
 | channel_pulse | pulse, ngspice against the FFT of the RLGC equations | <= 5 % | tt | **0.0925 %** | | | channel model | Z13 |
-| margin | timing margin at an estimated 1e-12 SER, worst sub-eye, with the front end's noise at the decision point (below); the worst over the model bench's 8 seeds, the median beside it | >= 0.10 UI | all | 0 UI (median 0) | 0 UI | 0 UI | model | MC6, MC10; Z13 |
+| margin | timing margin at an estimated 1e-12 SER, worst sub-eye, with the front end's noise at the decision point (below); the worst over the model bench's 8 seeds, the median beside it | >= 0.10 UI | all | 0 UI (median 0) | 0 UI (median 0) | 0 UI (median 0) | model | Z18 |
 | (noise at the decision point) | the root sum of squares of the slicers' 2 mV rms and the receive equaliser's own output noise at the lane's peaking code (10 MHz .. 35 GHz, the characterisation's `.noise`) | - | all | 2 and 10.36: 10.55 mV | 2 and 9.72: 9.92 mV | 2 and 12.52: 12.68 mV | model, schematic | Z13 |
-| margin_linear | the same with linear levels and ideal PI steps, at the codes of the training on the linear model (reported) | - | all | 0 | 0 | 0 | model | MC6, MC12 |
+| margin_linear | the same with linear levels and ideal PI steps, at the codes of the training on the linear model (reported) | - | all | 0 | 0 | 0 | model | Z18 |
 | (margin and margin_linear at the slicers' 2 mV alone) | the real model at its trained codes; the linear flow at its own training's codes (what it claims beside the real: +0.009 / +0.013 / -0.055 UI) | - | all | 0.090; 0.099 UI | 0.027; 0.040 UI | 0.130; 0.075 UI | model | MC7 |
-| train_time | training of 8 lanes, reset to done (the worst of 8 seeds at tt) | <= 50,000 word clocks | all | **46,079** | **45,839** | **45,983** | model | MC6; Z13 |
-| train_pi | trained PI code against the model's eye centre on the margin's criterion (the centre of the 1e-12 windows), worst lane (and seed at tt) | <= 2 codes | all | **1** | **1** | **1** | model | MC6, MC1 .. MC3 |
-| train_threshold | trained threshold code against the same centre, worst slicer (and seed at tt); against the former centre (noiseless PRBS7, cut by the code range) 1 at each | <= 1 code | all | 8 (5 on the seed "slice") | 4 | 6 | model | MC6, MC1 .. MC3 |
-| offset_before, offset_after | before trim: the largest sub-eye centre (OFFB) less the mean of the same threshold's over the 8 lanes; after: the largest distance of a trained threshold from the model's centre (reported) | - | all | 23.4, 19.4 mV (21.3, 11.6 on the seed "slice") | 20.1, 9.8 mV | 20.8, 14.9 mV | model | MC6, MC1 .. MC3 |
-| logic_failures, logic_cases | the logic's cocotb bench on the model (its 5 training cases judged against the centre on the margin's criterion) | 0, >= 6 | tt | 5, **9** | | | RTL, model | MC8 |
+| train_time | training of 8 lanes, reset to done, the worst of the model bench's 8 seeds | <= 50,000 word clocks | all | **47,747** | **47,699** | **47,747** | model | Z18 |
+| train_pi | trained PI code against the model's eye centre on the margin's criterion (the centre of the 1e-12 windows), worst lane and seed | <= 2 codes | all | **1** | **2** | **2** | model | Z18 |
+| train_threshold | trained threshold code against the same centre, worst slicer and seed (on the seed "slice": 2 at each corner) | <= 1 code | all | 4 | 3 | 5 | model | Z18, CC6 |
+| offset_before, offset_after | before trim: the largest sub-eye centre (OFFB) less the mean of the same threshold's over the 8 lanes; after: the largest distance of a trained threshold from the model's centre (reported), worst seed | - | all | 23.4, 9.0 mV | 31.1, 7.4 mV | 27.1, 12.2 mV | model | Z18 |
+| logic_failures, logic_cases | the logic's cocotb bench on the model (its 7 training cases judged against the centre on the margin's criterion, each missing on train_threshold alone) | 0, >= 6 | tt | 7, **13** | | | RTL, model | Z18 |
 | reset_unknown, reset_outputs | outputs unknown after reset, outputs checked | 0, >= 16 | tt | **0, 667** | | | RTL | Z13 |
 | offset_sigma, mismatch_pi_dnl, mismatch_samples | mismatch over fixed seeds: slicer offset sigma before trim, the PI's worst \|DNL\|, seeds | <= 11 mV, <= 1 LSB, >= 20 | tt | **5.58 mV, 0.533 LSB, 20** | | | schematic | Z13 |
 | flow_fast_clock, flow_word_clock | the two clocks' periods as the flow timed them | 0.05 .. 0.5 ns, 0.05 .. 1.0 ns | tt | **0.5 ns, 1.0 ns** | | | layout (global route) | Z13 |
-| flow_violations, flow_setup, flow_hold | routing violations, worst setup and hold slack over the kit's slow and fast corners, after the detailed route | 0, >= 0, >= 0 | tt | not run in CI (the detailed route); at the global route setup +10.9 ps (slow), hold +7.9 ps (fast), placement parasitics | | | layout | Z13, F6 |
+| flow_violations, flow_setup, flow_hold | routing violations, worst setup and hold slack over the kit's slow and fast corners, after the detailed route | 0, >= 0, >= 0 | tt | not run in CI (the detailed route); at the global route setup +12.0 ps (slow), hold +8.8 ps (fast), placement parasitics | | | layout | Z18, F6 |
 
 Bold: the rows met. Every row not met is on `signoff/pending` with its reason and attempts; the
-stretch rows gate nothing. Z13 (`docs/runs.md`, "The CI run at the end of the quiet front end's
-change (Z13)") is the `.ci/run` at the end of this work on a clean clone: its `signoff run` ran the `lane` bench (the
-characterisation, the model, the training, then the transistor lane in one ngspice run over its
-frame), the `model` bench at wire_wck_scale 1 and 2, the `mismatch`, `flow` (through the
-global route), `pi`, `driver`, `ctle`, `channel`, `logic` and `reset` benches, and the four
-faults. The trained codes of the transistor lanes (lane 0 of a training with zero offsets and
-skews): level 2/3, de-emphasis 0, peaking 1, PI 63 at tt; level 2/4, de-emphasis 0, peaking 0,
-PI 29 at ss; level 2/3, de-emphasis 0, peaking 0, PI 63 at ff.
+stretch rows gate nothing. Z18 (`docs/runs.md`, "CI run Z18 at the end of the training's change
+(2026-12-21)") is the `.ci/run` at the end of this work on a clean clone (commit 5448e0d): its
+`signoff run` ran the `lane` bench (the characterisation, the model, the training, then the
+transistor lane in one ngspice run over its frame), the `model` bench at wire_wck_scale 1 (8
+trainings on named offset-and-skew seeds and one on the linear model) and 2 (the seed "slice"
+and the linear model), the `mismatch`, `flow` (through the global route), `pi`, `driver`,
+`ctle`, `channel`, `logic` and `reset` benches, and the five faults. The trained codes of the
+transistor lanes (lane 0 of a training with zero offsets and skews): level 2/3, de-emphasis 0,
+peaking 1, PI 63 at tt; level 2/4, de-emphasis 0, peaking 0 at ss; level 2/3, de-emphasis 0,
+peaking 0, PI 63 at ff. Rows that cite Z13 come from benches that this work left unchanged;
+Z18 gave the same figures there, to the digits shown.
 
-Z13 (commit afc3dff, 2026-12-20) exited 0 with SIGNOFF OPEN: 35 of 40 spec items passed (the
-specification's 35 rows but subeye_width at ss, margin at tt, ss and ff and the three rows of
-the routed layout, and the equaliser's 5 own bounds), every miss on `signoff/pending`, faults 4
-of 4 caught in 156 s, 854 tests passed, in **16 min 28 s of wall on 8 cores** and **5,654.3
-CPU-s (94.2 CPU-minutes)**: within the budget of 150 CPU-minutes and 25 minutes of wall. The
-host's speed moves that count by about a third from run to run: the same code cost 134.3
-CPU-minutes in Z11 and 102.8 in Z12 (docs/runs.md, "Cost of CI, fifth cut (2026-12-20)"), and
-the unchanged mismatch bench 1,504 CPU-s in Z13 against 2,167 in Z11; on a host as slow as Z9's
-the run would come to about 165 to 175 (an estimate). What costs it is the specification's own
-benches: the 20-seed mismatch bench (25 CPU-minutes in Z13), three transistor lanes (25), nine
-characterisations (about 20), six PI runs (at most 12) and the flow (6) (docs/runs.md, each
-bench's CPU in Z13). A 2-core machine would need about 50 to 70 minutes for it.
-Z14 (commit 4597acf) on Z13's code with header comments and the circuit fault's patch
-renumbered, and Z15 (commit ad4d762), the last run, with a constant taken from its source and
-two cleanups: every figure equal to Z13's, faults 4 of 4, 854 tests; 107.0 and 121.6
-CPU-minutes, 18 min 7 s and 19 min 50 s of wall.
+Z18 (2026-12-21) exited 0 with SIGNOFF OPEN: 33 of 40 spec items passed (the specification's 35
+rows but subeye_width at ss, margin at tt, ss and ff, train_threshold, logic_failures and the
+three rows of the routed layout, and the equaliser's 5 own bounds), every miss on
+`signoff/pending`, faults 5 of 5 caught in 162 s, 927 tests passed, in **19 min 50 s of wall on
+8 cores** and **6,964.1 CPU-s (116.1 CPU-minutes)**: within the budget of 150 CPU-minutes and
+25 minutes of wall. The host's speed moves that count by about a third from run to run (the
+unchanged mismatch bench took 1,574 CPU-s in Z18, 1,504 in Z13 and 2,167 in Z11). What costs it
+is the specification's own benches: the six model points (about 25 CPU-minutes, of which the 8
+seeds' trainings 10), three transistor lanes (24), the 20-seed mismatch bench (26), six PI runs
+(14) and the flow (7) (docs/runs.md, each bench's CPU in Z18). A 2-core machine would need
+about 60 to 75 minutes for it (an estimate). Z16 was stopped in the flow (the training's
+datapath too deep for the word clock, since split) and Z17 failed the fault fault_trim (its
+command failed on the clean copy too, since mended); both are recorded in docs/runs.md.
 
 The receive equaliser is ctle v4 (`analog/ctle.sp`): a class-A current chain so that no pad
 level starves it, and a peaking code that switches shares of the degeneration capacitance (46,
@@ -347,8 +347,8 @@ logic bench's corner cases train on the committed parameter files `model/params/
 Every committed plot is remade by `make plots` (`SIGNOFF_RUN=DIR` names a `signoff run` folder
 for the lane and flow runs when `build/sim/lane_C` and `build/flow` don't exist); each PNG's
 footer or the datasheet names its generator and its input. Those committed now are from CI run
-Z13's folders (the eyes and the layout) and from the committed `model/params/tt.json` (the
-bathtub and the training trace), made on 2026-12-20.
+Z18's folders (the eyes and the layout) and from the committed `model/params/tt.json` (the
+bathtub and the training trace), made on 2026-12-21.
 - `docs/img/channel_loss.png`: the channel's loss, crosstalk and pulse (`channel/plot_loss.py`).
 - `docs/img/eye_tt.png`, `eye_ss.png`, `eye_ff.png`: the eye at the slicer input (the receive
   equaliser's output) at each corner on its trained codes (`benches/lane.py --plot RUN`).

@@ -3688,3 +3688,29 @@ same as Z16's but the training's word clocks (8 more: the cut run's centre in tw
 | logic | 7 failures of 13 cases (train_threshold alone) | |
 | flow (to the global route) | setup +12.0 ps (slow), +218.7 ps (fast); hold +14.5 ps (slow), +8.8 ps (fast) | 490.4 |
 | mismatch | | 1,671 |
+
+### CI run Z18 at the end of the training's change (2026-12-21)
+`.ci/run` on a clean clone of commit 5448e0d with an empty HOME under `/usr/bin/time -v` (started
+01:49 UTC, nothing else running): exit 0, **SIGNOFF OPEN**, 33 of 40 spec items (misses, each on
+signoff/pending: subeye_width at ss, margin at tt / ss / ff, train_threshold, logic_failures,
+flow_violations, flow_setup, flow_hold); faults 5 of 5 caught in 162 s (fault_trim on its
+`--strict-trim` test); pytest 927 passed; **19 min 50 s of wall, 6,964.1 CPU-s = 116.1
+CPU-minutes** (user 6,854.5, system 109.7). Figures: those of Z17 above, digit for digit (lane,
+model, logic, flow; values.csv), and of Z13 on the benches that this change left alone (pi,
+driver, ctle, channel, mismatch, reset; the datasheet's rows, regenerated from Z18 by
+`python3 tools/datasheet_rows.py .../spec --run Z18`, changed only on the lane's, the model's and
+the logic's rows). Each bench's CPU (from its command.log's cpu_* figures, ngspice's "Total
+analysis time" for pi, driver and ctle):
+| bench | points | CPU-s |
+|---|---|---|
+| lane | tt, ss, ff: characterisation 168.1 / 164.2 / 169.2, training 22.9 / 24.9 / 22.0, the transistor run 357.7 / 320.9 / 400.3 | 1,650 |
+| model | tt, ss, ff at wire 1: characterisation 157.4 / 150.9 / 156.2, 9 trainings 191.9 / 189.7 / 196.6, margins 34.7 / 43.5 / 39.0; at wire 2: 151.9 / 128.2 / 131.8, 2 trainings 48.6 / 49.9 / 42.7, margins 11.6 / 14.6 / 11.4 | 1,751 |
+| mismatch | 20 seeds | 1,574 |
+| pi | six points (ngspice) | 829 |
+| flow | through the global route, one thread | 403 |
+| driver | three corners (ngspice) | 187 |
+| ctle | three corners (ngspice) | 107 |
+| faults | five | about 160 (162 s of wall) |
+| pytest | beside signoff | about 160 (158 s of wall) |
+The rest (setup, the logic bench, the reset and channel benches, signoff's own checks, the
+shared Verilator build) makes up the remainder.
