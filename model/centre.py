@@ -135,13 +135,6 @@ def _distribution(model, lane, cache):
     return out
 
 
-def _end_slope(h0, h1, m0, m1):
-    d = ((2 * h0 + h1) * m0 - h0 * m1) / (h0 + h1)
-    d = np.where(np.sign(d) != np.sign(m0), 0.0, d)
-    return np.where((np.sign(m0) != np.sign(m1)) & (np.abs(d) > 3.0 * np.abs(m0)) & (np.sign(d) == np.sign(m0)),
-                    3.0 * m0, d)
-
-
 def pchip_columns(x, Y, x_new):
     """ser.pchip (the monotone cubic, scipy's PchipInterpolator) of each column of Y (n, M) on
     the rising x, at x_new: (len(x_new), M); the same slopes and cubics as ser.pchip column by
@@ -160,8 +153,8 @@ def pchip_columns(x, Y, x_new):
         inner = np.where(condition, 0.0, 1.0 / whmean)
     d = np.empty_like(Y)
     d[1:-1] = inner
-    d[0] = _end_slope(h[0], h[1], mk[0], mk[1])
-    d[-1] = _end_slope(h[-1], h[-2], mk[-1], mk[-2])
+    d[0] = ser._pchip_end_slope(h[0], h[1], mk[0], mk[1])
+    d[-1] = ser._pchip_end_slope(h[-1], h[-2], mk[-1], mk[-2])
     slope = mk
     t = (d[:-1] + d[1:] - 2 * slope) / h
     c0, c1, c2, c3 = t / h, (slope - d[:-1]) / h - t, d[:-1], Y[:-1]
