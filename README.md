@@ -102,7 +102,10 @@ peaking 1, PI 63 at tt; level 2/4, de-emphasis 0, peaking 0 at ss; level 2/3, de
 peaking 0, PI 63 at ff. Rows that cite Z13 come from benches that this work left unchanged;
 Z18 gave the same figures there, to the digits shown.
 
-Z18 (2026-12-21) exited 0 with SIGNOFF OPEN: 33 of 40 spec items passed (the specification's 35
+Z19 (commit 442e270, 2026-12-21), the last run, on Z18's code with one mend (model/centre.py's
+PCHIP end slopes taken from model/ser.py), exited 0 with SIGNOFF OPEN, 33 of 40, faults 5 of 5,
+927 tests, in 19 min 40 s and 6,790.8 CPU-s (113.2 CPU-minutes), its values.csv identical to
+Z18's. Z18 (2026-12-21) exited 0 with SIGNOFF OPEN: 33 of 40 spec items passed (the specification's 35
 rows but subeye_width at ss, margin at tt, ss and ff, train_threshold, logic_failures and the
 three rows of the routed layout, and the equaliser's 5 own bounds), every miss on
 `signoff/pending`, faults 5 of 5 caught in 162 s, 927 tests passed, in **19 min 50 s of wall on

@@ -3714,3 +3714,13 @@ analysis time" for pi, driver and ctle):
 | pytest | beside signoff | about 160 (158 s of wall) |
 The rest (setup, the logic bench, the reset and channel benches, signoff's own checks, the
 shared Verilator build) makes up the remainder.
+
+### CI run Z19, the last (commit 442e270, 2026-12-21)
+`.ci/run` on a clean clone of commit 442e270 (Z18's code and one mend after the change's last
+reading: model/centre.py takes PCHIP's end slopes from ser._pchip_end_slope instead of a second
+copy; the centres of Z18's training at tt came out identical before and after) with an empty HOME
+under `/usr/bin/time -v`, nothing else running: exit 0, **SIGNOFF OPEN**, 33 of 40 spec items
+(the same misses as Z18, each on signoff/pending), faults 5 of 5 in 128 s, pytest 927 passed;
+**19 min 40 s of wall, 6,790.8 CPU-s = 113.2 CPU-minutes** (user 6,682.8, system 108.0), under
+the budget of 150. values.csv is identical to Z18's, byte for byte, so every figure of the README
+and the datasheet that cites Z18 is also Z19's.
