@@ -54,7 +54,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import eye, rx, ser
-from .slice import ClosedEye  # noqa: F401 (raised here; the callers catch model.slice's)
+from .closed_eye import ClosedEye  # noqa: F401 (raised here; model.slice.ClosedEye is this class)
 
 TARGET = ser.TARGET_SER
 DEEPEST_K = 12                 # the contours tried: 1e-12, then 1e-11, .. down to 1e-3

@@ -59,6 +59,7 @@ from . import eye, rx, tx
 from .rx import Clock, Ladder, RxStage, named_rng
 from .params import PEAKING_CODES, PEAKING_RESET, load as load_params
 from .tx import Driver, check_code
+from .closed_eye import ClosedEye  # noqa: F401 (model.slice.ClosedEye, as before)
 
 WORD = 8
 LEVEL_SETTLE_S = 0.7e-9
@@ -84,10 +85,6 @@ class EyeCentre:
     thresholds: tuple
     pi_runs: list
     pi_alternatives: list
-
-
-class ClosedEye(ValueError):
-    """No PI code opens every sub-eye of the lane: there is no eye centre."""
 
 
 class Slice:

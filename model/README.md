@@ -19,6 +19,7 @@ the lane's peaking code ("Noise", below).
 | `slice.py` | `Slice`: the 8-lane model the logic's bench calls (`set_codes` with the peaking code, `word`, `ser_centre`, `eye_centre`, `run`, `lag`, `set_skew`, `stage`; `linear=True` the linear model: linear levels, ideal PI steps) |
 | `eye.py` | noiseless waveforms and sub-eyes (`waveform`, `lane_eye`), the eye centre search, `linear_ceiling`, `neighbour_alignment` |
 | `centre.py` | the eye centre on the margin's criterion: the centre of each slicer's estimated 1e-12 window over random data (`ser_centre`, `SerCentre`; docs/logic_model.md, "The eye centre on the margin's criterion"), which the logic bench judges the training against |
+| `closed_eye.py` | `ClosedEye` (a ValueError), raised by `slice.py` and `centre.py` when no PI code opens the eye; its own module so that neither of those imports the other (model.slice.ClosedEye is the same class; tests/test_model_imports.py fails on an import circle in model/) |
 | `ser.py` | the statistical error rate against phase (`LevelDistribution`, built a block of phases at a time when first needed) and the timing margin (`margin`); `pchip`, scipy's PCHIP interpolant to the last bit |
 | `conv.py` | `fftconvolve`: scipy.signal's full convolution to the last bit, through numpy.fft, so that the model imports no scipy |
 | `report.py` | `python3 model/report.py PARAMS [--corner C] [--codes CODES.json]`: the figures below (CODES.json's lanes each with their peaking code) |
