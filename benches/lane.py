@@ -9,7 +9,8 @@ into SIGNOFF_DIR, runs ngspice there (one thread), and prints its figures as `na
 
     symbol_errors     PRBS7 symbols in error among those compared (slicer decisions, decoded)
     symbols           symbols compared with those sent (127 + margin sent)
-    subeye_height_mv  smallest sub-eye at the slicer input (the rx pad), height at its centre
+    subeye_height_mv  smallest sub-eye at the slicer input (slin, the equaliser's output), height
+                      at its centre
     subeye_width_ui   smallest sub-eye width at +-15 mV about its threshold (noiseless)
     energy_pj_bit     energy of vdd_ser + vdd_drv + vdd_wck + vdd_rx and of the serialisers'
                       clock pins over the compared window, per bit carried (2 bits a symbol);
@@ -172,8 +173,9 @@ the transistors. Their names are this file's too (imported below).
 Options (not used by signoff):
     --report DIR   print, from a finished run folder, the eye centre, the sampling instants of
                    ck and ckb and the PI and threshold codes nearest the eye centre
-    --plot DIR     write the eye at the rx pad of that run (--png, default docs/img/eye_tt.png; make lane
-                   writes build/plots/eye_C.png, make plots docs/img/eye_C.png)
+    --plot DIR     write the eye at the slicer input (slin, the equaliser's output) of that run
+                   (--png, default docs/img/eye_tt.png; make lane writes build/plots/eye_C.png,
+                   make plots docs/img/eye_C.png)
     --behavioural  use the stand-in lane of benches/behavioural/ (for developing this script;
                    no signoff row uses it)
     --plan P       single or split (PLAN, the bench's, unless given): split costs about 40 %

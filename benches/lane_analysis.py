@@ -54,8 +54,8 @@ def rising_edges(t, v, level):
 
 
 def clock_parity(edges, t_first):
-    """0 or 1: the parity of the symbols whose UI at the rx pad (symbol k over [t_first + k*UI,
-    t_first + (k+1)*UI)) holds most of a clock's rising edges (s)."""
+    """0 or 1: the parity of the symbols whose UI at the slicer input (slin, the equaliser's
+    output; symbol k over [t_first + k*UI, t_first + (k+1)*UI)) holds most of a clock's rising edges (s)."""
     index = np.floor((np.asarray(edges) - t_first) / UI).astype(int) % 2
     odd = int(np.count_nonzero(index))
     if 2 * odd == index.size:
@@ -124,7 +124,7 @@ def analyse_main(t, w, info, vdd, c, decided=None):
                  for s in SUPPLIES}
 
     # report: eye centre, sampling instants, codes nearest the eye's centres
-    centre = float(np.mean(eyes[0]["centre_t"]))  # s into the UI at the rx pad
+    centre = float(np.mean(eyes[0]["centre_t"]))  # s into the UI at the slicer input (slin)
     phases = {}
     for clock in ("ck", "ckb"):
         phases[clock] = float(np.median(((edges[clock] - t_first) % UI)))

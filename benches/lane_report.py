@@ -1,6 +1,10 @@
 """The lane bench's report and plot (benches/lane.py --report DIR, --plot DIR): the eye
 centre, the sampling instants and the codes nearest the eye centre (print_report), and the eye
-at the rx pad of a finished run (plot_eye).
+at the slicer input (slin, the equaliser's output) of a finished run (plot_eye). The report's
+nodes (lane_analysis.analyse_main): the delay to the receiver, the eye centre, the levels, the
+sub-eye centres, heights and widths on slin; the thresholds on the vsel outputs vth0 .. vth5; the
+clocks' rises on ck and ckb, within the UI of slin's symbol grid; the tx pad's delay and levels
+on the driver pad itself, v(pad_tx).
 """
 
 import json
@@ -15,16 +19,17 @@ def print_report(report, out=sys.stdout):
     ps = 1e12
     r = report
     lines = [
-        "lane report (eye at the rx pad; times in ps within the UI from the symbol grid there)",
+        "lane report: eye at the slicer input (slin, the equaliser's output); times in ps within the UI "
+        "from the symbol grid there",
         f"  corner {r.get('corner')}, run {r.get('when')}",
-        f"  delay serialiser -> tx pad {r['delay_tx_s'] * ps:.1f} ps, -> rx pad {r['delay_rx_s'] * ps:.1f} ps",
+        f"  delay serialiser -> tx pad {r['delay_tx_s'] * ps:.1f} ps, -> slicer input (slin) {r['delay_rx_s'] * ps:.1f} ps",
         f"  eye centre (ck's sub-eyes low/mid/high) {[round(x * ps, 1) for x in r['eye_centres_s'][0]]} ps,"
         f" mean {r['eye_centre_in_ui_s'] * ps:.1f} ps",
         f"  ck rises at {r['ck_rise_in_ui_s'] * ps:.1f} ps, ckb at {r['ckb_rise_in_ui_s'] * ps:.1f} ps",
         f"  ck's crossing to the mean sub-eye centre {r['ck_shift_s'] * ps:+.1f} ps: PI code {r['pi_code']} -> "
         f"{r['pi_code_nearest_centre']} (a code delays ck by 3.906 ps; the crossing, without the slicers' "
         "aperture: not the instant at which they decide, see the landing line)",
-        f"  levels at the rx pad {[round(x * 1e3, 1) for x in r['levels_rx_v']]} mV,"
+        f"  levels at the slicer input (slin) {[round(x * 1e3, 1) for x in r['levels_rx_v']]} mV,"
         f" sub-eye centres {[round(x * 1e3, 1) for x in r['subeye_mid_v']]} mV",
         f"  thresholds ck {[round(x * 1e3, 1) for x in r['thresholds_even_v']]} mV,"
         f" ckb {[round(x * 1e3, 1) for x in r['thresholds_odd_v']]} mV",

@@ -267,6 +267,32 @@ def test_sub_eyes_are_read_at_the_slicer_input_not_the_pad():
     assert moved["subeye_height_mv"] == pytest.approx(90, abs=1.5)
 
 
+def test_report_names_the_slicer_input_and_reads_its_figures_there():
+    # the slicer input carries 0, 0.1, 0.2, 0.3 V from d_rx on; the pad before it 10 .. 190 mV,
+    # 20 ps earlier: the report's receiver delay and levels are slin's (not 580 ps, not the
+    # pad's levels), and its lines say so
+    import io
+    t, w, info, vdd = synthetic_run(d_rx=0.6e-9)
+    _, rep = lane.analyse_main(t, w, info, vdd, CODES)
+    assert rep["delay_rx_s"] == pytest.approx(0.6e-9, abs=2e-12)
+    assert rep["levels_rx_v"] == pytest.approx([0.0, 0.1, 0.2, 0.3], abs=2e-3)
+    assert rep["subeye_mid_v"] == pytest.approx([0.05, 0.15, 0.25], abs=2e-3)
+    assert rep["levels_tx_v"] == pytest.approx([0.0, 0.1, 0.2, 0.3], abs=2e-3)
+    out = io.StringIO()
+    lane.print_report(dict(rep, corner="tt", when="test"), out)
+    text = out.getvalue()
+    assert "rx pad" not in text
+    assert text.startswith("lane report: eye at the slicer input (slin, the equaliser's output);")
+    delay = re.search(r"-> slicer input \(slin\) (\S+) ps", text)
+    assert delay and float(delay[1]) == pytest.approx(600, abs=2)
+    assert "levels at the slicer input (slin) [0.0, 100.0, 200.0, 300.0] mV" in text
+    assert "levels at the tx pad [0.0, 100.0, 200.0, 300.0] mV" in text
+    # the pad's levels halved, slin's kept: the report's receiver figures do not move
+    w["v(pad_rx)"] = 0.5 * w["v(pad_rx)"]
+    _, same = lane.analyse_main(t, w, info, vdd, CODES)
+    assert same["levels_rx_v"] == rep["levels_rx_v"] and same["delay_rx_s"] == rep["delay_rx_s"]
+
+
 def test_rlm_reads_the_holds_at_the_tx_pad():
     # level 2 low by 20 mV: Smin = 40 mV, RLM = 6*0.04/0.3 = 0.8
     t, w, info, vdd = synthetic_run(tx_levels=(0, 0.1, 0.18, 0.3))
