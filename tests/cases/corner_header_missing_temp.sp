@@ -1,0 +1,8 @@
+* A test input made by hand (tests/test_deck_corner.py): a header without .temp
+.param vdd=0.665
+.param res_scale=1.2
+.param cap_scale=0.9
+.param wire_local=1.7e-16
+.param wire_clk=1.3e-15
+.param wire_wck_scale=1.1
+.param vt_sigma_1fin=0.017

@@ -38,6 +38,12 @@ signoff's header sets, per corner: `vdd`, `res_scale`, `cap_scale`, `wire_local`
 `wire_wck_scale`, `vt_sigma_1fin`, and `.temp`. A deck may hold defaults for running it by hand
 (`.param res_scale=1 ...`); the last `.param` wins, so signoff's come after. A deck must use every
 parameter its rows set.
+A deck that a command bench writes from `$SIGNOFF_HEADER` gets its corner from that include alone
+(signoff restates the corner after `.endc` in the run.sp that it writes; a deck that the project
+writes has no such lines): no `.param` of a
+corner parameter, `.temp` or `.options temp` may follow the header, in the deck or in a file it
+includes after it. tests/test_deck_corner.py builds each such deck from a header of distinctive
+values and reads, in a tiny ngspice run of the deck's parameter section, the values in force.
 
 ## Supplies and levels
 - Every block is fed from `vdd` (0.7 V at tt, 0.665 V at ss, 0.735 V at ff) and `vss` (0 V).
