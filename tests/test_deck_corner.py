@@ -216,3 +216,36 @@ def test_project_decks_run_at_the_headers_corner(tmp_path, source):
         if misses:
             failures[name] = misses
     assert failures == {}
+
+
+# the functions that write a deck from the header, each covered by a deck above
+COVERED = {"model/characterise/tx.py": {"tx_calibration_deck", "tx_table_deck"},
+           "model/characterise/step.py": {"step_deck"}, "model/characterise/crosstalk.py": {"xtalk_deck"},
+           "model/characterise/ladder_taps.py": {"ladder_deck"}, "model/characterise/vsel.py": {"vsel_deck"},
+           "model/characterise/slicer.py": {"aperture_deck"}, "model/characterise/pi.py": {"pi_deck"},
+           "model/characterise/ctle.py": {"ctle_deck"}, "model/ctle_levels.py": {"level_deck"},
+           "model/characterise/common.py": {"_deck_head"},
+           "benches/lane_deck.py": {"threshold_deck", "write_deck"}, "benches/mismatch.py": {"pi_deck", "offset_deck"}}
+
+
+def header_writers(path):
+    """The functions of a Python file that call _deck_head or write `.include {header}`."""
+    import ast
+    tree = ast.parse(path.read_text(), filename=str(path))
+    found = set()
+    for fn in ast.walk(tree):
+        if not isinstance(fn, (ast.FunctionDef, ast.AsyncFunctionDef)):
+            continue
+        for node in ast.walk(fn):
+            calls = isinstance(node, ast.Call) and getattr(node.func, "id", None) == "_deck_head"
+            text = ast.unparse(node) if isinstance(node, ast.JoinedStr) else ""
+            if calls or re.search(r"\.include \{header\}", text):
+                found.add(fn.name)
+    return found
+
+
+def test_every_deck_written_from_the_header_is_covered():
+    files = sorted(p for d in ("model", "benches", "tools", "ebbquad") for p in (ROOT / d).rglob("*.py"))
+    writers = {str(p.relative_to(ROOT)): header_writers(p) for p in files}
+    writers = {k: v for k, v in writers.items() if v}
+    assert writers == COVERED
