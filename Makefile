@@ -8,7 +8,7 @@ CORNER ?= tt
 .PHONY: help setup kit lane test pytest signoff pending sim-channel sim-driver sim-pi sim-lane \
         sim-model characterise choose-codes plots clean rtl-lint reset logic rtl-cells bench-model \
         model-report driver-sweep lane-pi-scan lane-wire2x lane-wire2x-tt lane-wire2x-ss logic-bin flow \
-        flow-plot
+        flow-plot margin-account
 
 help:
 	@echo "make setup            install what the project uses (apt and pip) and check the tools"
@@ -31,6 +31,7 @@ help:
 	@echo "make flow-plot        build/plots/layout.png from the last make flow (klayout module of /opt/eda/bin/python)"
 	@echo "make bench-model      the model's speed, symbols a second a lane on one core (a benchmark, no test)"
 	@echo "make model-report     the model's margins, linear ceiling and neighbour ranking (PARAMS=file, CODES=file)"
+	@echo "make margin-account   the margin from an ideal receiver to the product, step by step, at tt ss ff (PARAMS=file, CORNER=c)"
 
 setup:
 	bash tools/setup.sh
@@ -212,6 +213,23 @@ bench-model:
 # The model's figures from a parameter file (default: the corner's model/params/CORNER.json).
 model-report:
 	$(PYTHON) model/report.py $(PARAMS_FILE) $(if $(CODES),--codes $(CODES))
+
+# The margin's account (model/account.py) at each corner: the model bench's trainings on
+# model/params/CORNER.json (8 seeds, ACCOUNT_JOBS at a time), the margin row, then the account on
+# the row's lane, its table and the bench's account figures (tools/margin_account.py). CORNER=c
+# for one corner; PARAMS=file for one file (its own corner); TRAININGS=DIR reads the trainings'
+# results from DIR/CORNER (or DIR with PARAMS) instead of running them. About 5 CPU-minutes a
+# corner with the trainings (docs/runs.md, "The margin's account (2026-12-21)").
+ACCOUNT_CORNERS = $(if $(filter command line environment,$(origin CORNER)),$(CORNER),tt ss ff)
+ACCOUNT_JOBS ?= 2
+margin-account:
+	@$(if $(TRAININGS),true,$(MAKE) --no-print-directory logic-bin)
+	@$(if $(PARAMS),$(PYTHON) tools/margin_account.py $(PARAMS) --jobs $(ACCOUNT_JOBS) \
+	  $(if $(TRAININGS),--trainings $(TRAININGS)),set -e; for c in $(ACCOUNT_CORNERS); do \
+	  echo "== margin account at $$c (model/params/$$c.json)"; \
+	  $(PYTHON) tools/margin_account.py model/params/$$c.json --corner $$c --jobs $(ACCOUNT_JOBS) \
+	    --workdir build/account/$$c $(if $(TRAININGS),--trainings $(TRAININGS)/$$c); \
+	done)
 
 clean:
 	rm -rf build

@@ -218,7 +218,7 @@ from lane_report import (  # noqa: E402, F401
 from lane_model import (  # noqa: E402, F401
     characterise_parts, cpu_seconds, TRAIN_RUNNER, CHAR_JOBS, MODEL_FIGURES, characterise_and_train,
     trained_codes, trained_peaking, trained_margin, trained_slice, model_figures, print_figures,
-    agreement, MODEL_SEEDS, check_seeds, train_all, judge_trainings)
+    agreement, MODEL_SEEDS, check_seeds, train_all, judge_trainings, account_figures)
 from ebbquad import codes, measure, spicerun, stimulus as st  # noqa: E402, F401
 
 
@@ -277,10 +277,17 @@ def run(args):
             print_figures(figures, list(figures))
             return
         if args.bench == "model":
-            print_figures(dict(model_figures(params, result, folder / "params.json"), **result["cpu"]),
-                          MODEL_FIGURES + ("margin_lane", "margin_slicer", "lanes_done", "noise_peaking",
-                                           "noise_ctle_mv", "noise_total_mv", "cpu_char_s", "cpu_train_s",
-                                           "cpu_margin_s"))
+            figures = dict(model_figures(params, result, folder / "params.json"), **result["cpu"])
+            print_figures(figures, MODEL_FIGURES + ("margin_lane", "margin_slicer", "lanes_done", "noise_peaking",
+                                                    "noise_ctle_mv", "noise_total_mv", "cpu_char_s", "cpu_train_s",
+                                                    "cpu_margin_s"))
+            # the margin's account at the corner, on the margin row's lane (reported, no row);
+            # the corner's scales as the characterisation takes them (res_scale from signoff's
+            # environment, cap_scale from its header)
+            from model.characterise import header_param
+            steps = account_figures(params, result, figures, float(env("SIGNOFF_RES_SCALE")),
+                                    header_param(header, "cap_scale"), corner)
+            print_figures(steps, list(steps))
             return
         if not result["lanes"][0].get("done"):
             raise BenchError("the training did not end in done on the lane of zero offset and "

@@ -319,7 +319,7 @@ def model_figures(params, trainings, path=None):
     worst = min(range(len(seeds)), key=lambda i: real[i]["margin_ui"])
     w = real[worst]
     figures = {"margin_ui": w["margin_ui"], "margin_median_ui": float(np.median([m["margin_ui"] for m in real])),
-               "margin_lane": w["lane"], "margin_slicer": w["slicer"],
+               "margin_lane": w["lane"], "margin_slicer": w["slicer"], "margin_seed": seeds[worst],
                "cpu_margin_s": float(sum(m.get("cpu_s", 0.0) for m in margins))}
     print(f"lane: margin_ui at the worst of the {len(seeds)} seed{'s' if len(seeds) > 1 else ''}, {seeds[worst]}")
     if linear is not None:
@@ -368,6 +368,40 @@ def model_figures(params, trainings, path=None):
             figures[name] = float(max(values))
     figures["lanes_done"] = min(sum(1 for row in r["lanes"] if row.get("done")) for r in results)
     return figures
+
+
+def account_figures(params, trainings, figures, res_scale, cap_scale, corner=None):
+    """The margin's account (model/account.py) at the bench's corner, on the margin row's lane:
+    the lane margin_lane of the seed margin_seed (model_figures' figures: the worst seed's worst
+    lane, the first of them on a tie, as on ctle v4, where every lane is at 0), at that
+    training's codes, its seed's offsets and skew. res_scale, cap_scale: the corner's (as the
+    characterisation takes them: signoff's SIGNOFF_RES_SCALE and its header's cap_scale), for
+    the ideal step's channel.
+
+    Prints the account's table as lines of the run's log; returns {account_N_NAME_ui: margin}
+    for each step and cpu_account_s. Raises BenchError when a step can't be computed
+    (model.account.AccountError, naming the step) or when its last step, the margin row's
+    reading of that lane, is not figures' margin_ui to the last bit."""
+    import time
+    from model import account
+    t0 = time.process_time()
+    seed, lane = figures.get("margin_seed"), figures.get("margin_lane")
+    if seed not in trainings.get("seeds", {}) or lane is None:
+        raise BenchError(f"the margin account needs the margin row's seed and lane, not {seed!r}, {lane!r}")
+    codes = trained_codes(trainings["seeds"][seed], lane)
+    try:
+        steps = account.account(params, codes, seed=seed, lane=lane, res_scale=res_scale, cap_scale=cap_scale)
+    except account.AccountError as problem:
+        raise BenchError(str(problem)) from None
+    print(f"lane: the margin account on seed {seed}, lane {lane} (the margin row's)")
+    for line in account.table_lines(steps, corner):
+        print(f"lane: {line}")
+    if steps[-1].margin_ui != figures["margin_ui"]:
+        raise BenchError(f"the margin account's last step reads {steps[-1].margin_ui!r} UI on seed {seed}, lane "
+                         f"{lane}, not the margin row's {figures['margin_ui']!r}")
+    out = {s.figure: s.margin_ui for s in steps}
+    out["cpu_account_s"] = time.process_time() - t0
+    return out
 
 
 def print_figures(figures, names):

@@ -21,6 +21,7 @@ the lane's peaking code ("Noise", below).
 | `centre.py` | the eye centre on the margin's criterion: the centre of each slicer's estimated 1e-12 window over random data (`ser_centre`, `SerCentre`; docs/logic_model.md, "The eye centre on the margin's criterion"), which the logic bench judges the training against |
 | `ser.py` | the statistical error rate against phase (`LevelDistribution`, built a block of phases at a time when first needed) and the timing margin (`margin`); `pchip`, scipy's PCHIP interpolant to the last bit |
 | `conv.py` | `fftconvolve`: scipy.signal's full convolution to the last bit, through numpy.fft, so that the model imports no scipy |
+| `account.py` | the margin's account: one lane from an ideal receiver (ideal levels, the channel's own step, an ideal equaliser, the eye's own centre) to the margin row's reading, one physical change a step (`account`, `table_lines`; `make margin-account`, tools/margin_account.py; the model bench's account_N_NAME_ui figures) |
 | `report.py` | `python3 model/report.py PARAMS [--corner C] [--codes CODES.json]`: the figures below (CODES.json's lanes each with their peaking code) |
 | `bench_speed.py` | `make bench-model`: the model's speed |
 
