@@ -218,17 +218,20 @@ model-report:
 # model/params/CORNER.json (8 seeds, ACCOUNT_JOBS at a time), the margin row, then the account on
 # the row's lane, its table and the bench's account figures (tools/margin_account.py). CORNER=c
 # for one corner; PARAMS=file for one file (its own corner); TRAININGS=DIR reads the trainings'
-# results from DIR/CORNER (or DIR with PARAMS) instead of running them. About 5 CPU-minutes a
+# results from DIR/CORNER (or DIR with PARAMS) instead of running them; ACCOUNT_LANE=SEED:LANE or
+# worst-2mv the account on that lane (tools/margin_account.py --lane). About 5 CPU-minutes a
 # corner with the trainings (docs/runs.md, "The margin's account (2026-12-21)").
 ACCOUNT_CORNERS = $(if $(filter command line environment,$(origin CORNER)),$(CORNER),tt ss ff)
 ACCOUNT_JOBS ?= 2
 margin-account:
 	@$(if $(TRAININGS),true,$(MAKE) --no-print-directory logic-bin)
 	@$(if $(PARAMS),$(PYTHON) tools/margin_account.py $(PARAMS) --jobs $(ACCOUNT_JOBS) \
-	  $(if $(TRAININGS),--trainings $(TRAININGS)),set -e; for c in $(ACCOUNT_CORNERS); do \
+	  $(if $(TRAININGS),--trainings $(TRAININGS)) $(if $(ACCOUNT_LANE),--lane $(ACCOUNT_LANE)),set -e; \
+	for c in $(ACCOUNT_CORNERS); do \
 	  echo "== margin account at $$c (model/params/$$c.json)"; \
 	  $(PYTHON) tools/margin_account.py model/params/$$c.json --corner $$c --jobs $(ACCOUNT_JOBS) \
-	    --workdir build/account/$$c $(if $(TRAININGS),--trainings $(TRAININGS)/$$c); \
+	    --workdir build/account/$$c $(if $(TRAININGS),--trainings $(TRAININGS)/$$c) \
+	    $(if $(ACCOUNT_LANE),--lane $(ACCOUNT_LANE)); \
 	done)
 
 clean:

@@ -82,6 +82,11 @@ def test_a_parameter_file_with_a_nan_or_an_entry_missing_is_refused_naming_it(tm
     assert entry in capsys.readouterr().err
 
 
+def test_a_lane_is_given_as_seed_and_lane_or_as_the_worst_at_2_mv():
+    assert tool.parse_lane("slice-3:5") == ("slice-3", 5)
+    assert tool.parse_lane("worst-2mv") == "worst-2mv"
+
+
 @pytest.mark.parametrize("bad", ["slice", "slice:x", ":3"])
 def test_a_lane_not_given_as_seed_and_lane_is_refused(bad):
     with pytest.raises(SystemExit) as done:

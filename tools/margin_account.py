@@ -2,7 +2,7 @@
 """The margin's account on a parameter file (`make margin-account`; model/account.py).
 
     python3 tools/margin_account.py PARAMS [--corner C] [--workdir DIR] [--jobs N]
-                                           [--trainings DIR] [--lane SEED:LANE]
+                                           [--trainings DIR] [--lane SEED:LANE | --lane worst-2mv]
 
 What it runs, as the model bench runs it on its own parameter file (benches/lane_model.py):
 the RTL's training on the model of 8 lanes of each of the bench's seeds (train_all, MODEL_SEEDS,
@@ -12,7 +12,10 @@ row (model_figures: margin_ui, the worst seed's worst lane), then the account on
 trainings' results (train_SEED.json of every seed) from DIR instead of running them; each must
 have been trained on a file with the same contents as PARAMS. --lane SEED:LANE runs the account
 on that lane of that seed's training instead (its last step is then that lane's margin, not the
-row's). The corner's res_scale and cap_scale (the ideal step's channel) come from the corner
+row's); --lane worst-2mv on the lane whose margin at the trained codes at the slicers' 2 mV
+alone (the account's step 7) is the smallest over every seed and lane (ser.margin of each
+seed's trained Slice at 2 mV, the first seed and lane on a tie): where the 2 mV margin of the
+product is. The corner's res_scale and cap_scale (the ideal step's channel) come from the corner
 table of signoff/ebb_quad.limits.toml, by the parameter file's corner.
 
 Prints the model bench's figures (margin_ui and the rest of model_figures, then account_N_NAME_ui
@@ -79,10 +82,27 @@ def read_trainings(folder, seeds, params_path):
     return {"seeds": out, "linear": None}
 
 
+def worst_at_2mv(p, trainings):
+    """(seed, lane, margin_ui): the seed and lane of the smallest margin at the trained codes at
+    the slicers' 2 mV alone (ser.margin of each seed's trained Slice, noise_v=2 mV, one cache for
+    all the seeds), the first on a tie."""
+    import lane_model
+    from model import account, ser
+    cache, found = {}, []
+    for seed, result in trainings["seeds"].items():
+        m = ser.margin(lane_model.trained_slice(p, result), noise_v=account.TRAIN_NOISE_V, cache=cache)
+        print(f"account: seed {seed}: margin at 2 mV {m['margin_ui']:.6g} (lane {m['lane']}, slicer {m['slicer']})")
+        found.append((m["margin_ui"], seed, m["lane"]))
+    worst = min(range(len(found)), key=lambda i: (found[i][0], i))
+    return found[worst][1], found[worst][2], found[worst][0]
+
+
 def parse_lane(text):
+    if text == "worst-2mv":
+        return text
     seed, sep, lane = (text or "").rpartition(":")
     if not sep or not seed or not lane.isdigit():
-        raise argparse.ArgumentTypeError(f"--lane wants SEED:LANE (e.g. slice-3:5), not {text!r}")
+        raise argparse.ArgumentTypeError(f"--lane wants SEED:LANE (e.g. slice-3:5) or worst-2mv, not {text!r}")
     return seed, int(lane)
 
 
@@ -93,7 +113,8 @@ def main(argv=None):
     parser.add_argument("--workdir", default=None, help="the trainings' folder (default build/account/CORNER)")
     parser.add_argument("--jobs", type=int, default=2, help="trainings and margins at a time (one core each)")
     parser.add_argument("--trainings", help="read the trainings' results from this folder instead")
-    parser.add_argument("--lane", type=parse_lane, help="SEED:LANE: the account on that lane instead of the row's")
+    parser.add_argument("--lane", type=parse_lane,
+                        help="SEED:LANE, or worst-2mv: the account on that lane instead of the row's")
     args = parser.parse_args(argv)
     if args.jobs < 1:
         parser.error("--jobs must be 1 or more")
@@ -120,14 +141,19 @@ def main(argv=None):
         c_train = cpu()
         figures = lane_model.model_figures(p, trainings, path)
         c_margin = cpu()
-        if args.lane:
+        if args.lane == "worst-2mv":
+            seed, lane, at_2mv = worst_at_2mv(p, trainings)
+            print(f"account: the smallest margin at 2 mV: {at_2mv:.6g} UI, seed {seed}, lane {lane}")
+        elif args.lane:
             seed, lane = args.lane
+        if args.lane:
             if seed not in trainings["seeds"]:
                 raise ValueError(f"--lane: no training of seed {seed!r} (seeds {', '.join(seeds)})")
             codes = lane_model.trained_codes(trainings["seeds"][seed], lane)
             t0 = time.process_time()
             steps = account.account(p, codes, seed=seed, lane=lane, res_scale=res_scale, cap_scale=cap_scale)
-            print(f"account: seed {seed}, lane {lane} (given: its last step is that lane's margin, not the row's)")
+            print(f"account: seed {seed}, lane {lane} (chosen by --lane: its last step is that lane's margin, "
+                  "not the row's)")
             for line in account.table_lines(steps, p.corner):
                 print(f"account: {line}")
             extra = {s.figure: s.margin_ui for s in steps}

@@ -3724,3 +3724,105 @@ under `/usr/bin/time -v`, nothing else running: exit 0, **SIGNOFF OPEN**, 33 of 
 **19 min 40 s of wall, 6,790.8 CPU-s = 113.2 CPU-minutes** (user 6,682.8, system 108.0), under
 the budget of 150. values.csv is identical to Z18's, byte for byte, so every figure of the README
 and the datasheet that cites Z18 is also Z19's.
+
+## The margin's account (2026-12-21)
+
+The specification's margin row reads 0 at every corner on ctle v4 with the receive equaliser's
+noise counted. model/account.py takes one lane from an ideal receiver to the row's reading, one
+physical change a step (its docstring defines each step; `make margin-account`,
+tools/margin_account.py; the model bench prints the steps as account_N_NAME_ui): 1 ideal (the
+pad's levels made linear, the channel's own step from channel/rlgc.py at the corner's scales,
+an ideal equaliser of one zero and two poles at 16 and 32 GHz whose zero is the best of a
+sweep, the slicers' 2 mV, the eye's own centre with both clocks at one phase), 2 the driver's
+real levels and step, 3 the real equaliser's response (RxStage at the lane's peaking code),
+4 the real clock (the PI's measured phases, the aperture, the PI and threshold code grids) at
+the best codes of a lane of zero offset and skew, 5 the seed's offsets and skew at the best
+codes, 6 the model's centre (the training's judge) in place of the best codes, 7 the trained
+codes, 8 the equaliser's noise counted (the margin row's reading). Steps 1 to 7 are at the
+slicers' 2 mV, the training's noise; the noise comes last, since it closes every lane.
+Every step keeps the neighbour's crosstalk at the Slice's alignment (0), not its worst.
+
+Runs (one process each unless said; the machine's load 4 .. 6 throughout, other helpers' jobs):
+| run | what | command | figures | CPU (user + sys), wall |
+|---|---|---|---|---|
+| MA1 | the ideal equaliser's landscape: the search's margin (own_centre_margin, estimate_only) on the lane's codes 4/3 de 0, zeros 0.9 .. 3.6 GHz, poles (12, 24), (16, 32), (25, 50) GHz, ideal and driver levels, tt / ss / ff | scratch script over model/account.py before its commit (build/acc/proto/sweep2.py, not committed) | below | not timed (about 1.2 CPU-s a point) |
+| MA2 | the search against the reading at tt, ideal levels, zero 1.899 GHz, before the guard | scratch (build/acc/proto/dbg2.py) | search 0.2703 UI, reading 0.1338 UI: an ISI bump of sub-eye 2 at 10^-11.99 (margin's grid) and 10^-12.01 (search's) 17 ps early; with GUARD_DECADES = 0.05 the search picks a threshold 0.5 mV higher: search 0.2685, reading 0.2689 | a few CPU-s |
+| MA3 | `make margin-account CORNER=tt` (8 trainings, 2 at a time; the account of that run's tree, equal to commit add0d5e in every file the figures depend on); then `python3 tools/margin_account.py model/params/tt.json --corner tt --jobs 1 --trainings build/account/tt` on commit add0d5e (the same trainings) | see the left | the table below; margin_ui 0 (median 0), the row's lane: seed slice, lane 0 | trainings 330.4 CPU-s, margins 36.0, account 56.5 (4:51 wall, 469.0 + 10.5 in all); the rerun: margins 23.8, account 47.8 (69.0 + 3.3, 1:12) |
+| MA3 | `make margin-account CORNER=ss ACCOUNT_JOBS=1` on commit add0d5e | | the table below; margin_ui 0, seed slice, lane 0 | trainings 353.2, margins 34.0, account 48.5 (496.4 + 10.8, 7:56) |
+| MA3 | `python3 tools/margin_account.py model/params/ff.json --corner ff --jobs 1 --workdir build/account/ff` on commit add0d5e | | the table below; margin_ui 0, seed slice, lane 0 | trainings 333.0, margins 37.3, account 64.3 (429.3 + 5.9, 7:16) |
+| MA4 | the account on the lane of the smallest margin at 2 mV at the trained codes (`--lane worst-2mv`, MA3's trainings), tt, ss and ff, commit add0d5e's account with the tool's --lane option (committed after) | `python3 tools/margin_account.py model/params/C.json --corner C --jobs 1 --trainings build/account/C --lane worst-2mv` | below | tt 191.7 + 1.0 (3:13), ss 230.6 + 1.0 (3:52), ff 292.0 + 1.3 (4:53) |
+| MA5 | pytest with the account (commit add0d5e) | `/usr/bin/time -v python3 -m pytest -q -p no:cacheprovider tests -x` | 982 passed (927 before; tests/test_model_account.py 38, tests/test_margin_account_tool.py 17) | 220.5 CPU-s user, 3:56 wall, beside MA3 |
+| MA6 | the account's cost by part at ff (seed slice, lane 0), the machine less loaded | scratch (build/acc/proto/prof5.py) | 50.7 CPU-s: the two sweeps 17.2 and 16.0 (22 searches of about 1.2 CPU-s, 2 readings of 3.2 .. 3.3), step 3 13.7 (the level-following distributions at 2 mV, which steps 4 .. 7 then share), steps 4 .. 8 3.2 | 50.7 |
+
+The account at the margin row's lane (MA3; seed slice, lane 0 at each corner; its trained codes
+tt 4/3 de 0 peaking 1, ss 4/4 de 0 pk 1, ff 3/3 de 0 pk 0), margin per side at 1e-12 (UI), the
+change from the step before in brackets:
+| step | tt | ss | ff |
+|---|---|---|---|
+| 1 ideal (zero of the ideal equaliser) | 0.2689 (1.93 GHz) | 0.2592 (1.88 GHz) | 0.2796 (1.93 GHz) |
+| 2 driver (zero swept again) | 0.2274 (-0.0414; 2.16 GHz) | 0.2129 (-0.0463; 2.04 GHz) | 0.2756 (-0.0040; 2.04 GHz) |
+| 3 equaliser | 0.1927 (-0.0347) | 0.1189 (-0.0940) | 0.2156 (-0.0600) |
+| 4 clock (best codes) | 0.1803 (-0.0124) | 0.1146 (-0.0043) | 0.2130 (-0.0026) |
+| 5 offsets (best codes) | 0.1869 (+0.0066) | 0.1098 (-0.0049) | 0.2109 (-0.0021) |
+| 6 centre | 0.1291 (-0.0579) | 0.0967 (-0.0131) | 0.1425 (-0.0684) |
+| 7 trained (2 mV) | 0.1515 (+0.0224) | 0.1023 (+0.0056) | 0.1602 (+0.0177) |
+| 8 noise (10.55 / 9.92 / 12.68 mV at the decision) | 0 (closed) | 0 (closed) | 0 (closed) |
+Step 8 is the margin row's figure at each corner (0; the bench's check that the two are equal
+to the last bit held). The row's lane is its first of 64 lanes at 0, so the table is one lane's.
+
+The account on the lane of the smallest 2 mV margin (MA4), the 2 mV margins of the eight seeds
+at the trained codes first:
+| | tt: seed slice-4, lane 4 (2/3 de 0 pk 1) | ss: seed slice-2, lane 1 (4/3 de 0 pk 0) | ff: seed slice-4, lane 0 (4/3 de 1 pk 1) |
+|---|---|---|---|
+| the seeds' 2 mV margins | 0.1114, 0.1034, 0.1145, 0.1221, 0.0947, 0.1326, 0.1095, 0.1213 | 0.0356, 0.0506, 0.0182, 0.0393, 0.0440, 0.0197, 0.0442, 0.0555 | 0.1291, 0.0769, 0.1090, 0.1302, 0.0655, 0.1129, 0.1122, 0.0866 |
+| 1 ideal | 0.2682 | 0.2589 | 0.2586 (zero 2.48 GHz) |
+| 2 driver | 0.2439 (-0.0243) | 0.2023 (-0.0566) | 0.2401 (-0.0185) |
+| 3 equaliser | 0.1973 (-0.0466) | 0.0841 (-0.1182) | 0.1947 (-0.0454) |
+| 4 clock | 0.1840 (-0.0133) | 0.0774 (-0.0067) | 0.1814 (-0.0133) |
+| 5 offsets | 0.1803 (-0.0037) | 0.0786 (+0.0012) | 0.1851 (+0.0037) |
+| 6 centre | 0.1485 (-0.0318) | 0.0471 (-0.0315) | 0.1036 (-0.0815) |
+| 7 trained | 0.0947 (-0.0538) | 0.0182 (-0.0289) | 0.0655 (-0.0381) |
+| 8 noise | 0 | 0 | 0 |
+
+MA1, the search's margin (UI) against the ideal equaliser's zero (GHz) at poles 16 and 32 GHz:
+| | 1.1 | 1.3 | 1.5 | 1.7 | 1.9 | 2.1 | 2.4 | 2.7 |
+|---|---|---|---|---|---|---|---|---|
+| tt ideal | 0.026 | 0.076 | 0.113 | 0.150 | 0.270 | 0.264 | 0.205 | 0 |
+| tt driver | 0.012 | 0.060 | 0.091 | 0.122 | 0.144 | 0.230 | 0 | 0 |
+| ss ideal | 0.005 | 0.063 | 0.110 | 0.186 | 0.259 | 0.249 | 0.126 | 0 |
+| ss driver | 0 | 0.018 | 0.060 | 0.103 | 0.153 | 0.199 | 0 | 0 |
+| ff ideal | 0.009 | 0.050 | 0.083 | 0.119 | 0.279 | 0.278 | 0.254 | 0.044 |
+| ff driver | 0 | 0.032 | 0.063 | 0.093 | 0.131 | 0.271 | 0.067 | 0 |
+At tt the best of each row at poles (12, 24) / (16, 32) / (25, 50) GHz: 0.266 / 0.270 / 0.271
+(ideal), 0.231 / 0.230 / 0.148 (driver, whose best at 25 and 50 GHz lies between the grid's
+2.1 and 2.4 GHz). The margin falls off a cliff on both sides of its best zero (an ISI bump of
+an over-equalised eye reaches 1e-12 and cuts the window); hence the sweep's refinement and the
+readings of the next zeros when a reading falls short of its search (equalised_step).
+
+Where the 0.16 UI goes (at 2 mV, the training's noise; the review's ideal receiver gave 0.199 /
+0.187 / 0.200 UI with the neighbour at its worst alignment and its own equaliser sweep, this
+ideal step 0.26 .. 0.28 with the neighbour at alignment 0, the 25 ps source edge and poles at
+16 and 32 GHz; not the same ideal, and the steps' differences are what this account gives):
+- **The receive equaliser's response is the largest single loss**, at ss above all: -0.094 UI on
+  the row's lane and -0.118 on the worst 2 mV lane (ideal equaliser, its zero swept, against
+  RxStage at the trained peaking code); -0.035 .. -0.047 at tt, -0.045 .. -0.060 at ff.
+- **The driver** costs 0.024 .. 0.057 UI at tt and ss (its levels and its slower step, with the
+  ideal equaliser's zero swept again for it), 0.004 .. 0.019 at ff.
+- **The centre that the training is judged against** costs 0.013 .. 0.082 UI against the best
+  codes of the same lane (tt -0.058, ff -0.068 .. -0.082): the middle of each threshold's
+  1e-12 window at the middle of the run of good PI codes is not where the timing margin is
+  largest (the codes of each are in the tables' logs, build/runs/MA3_C.log, MA4_C.log, not
+  committed). The training then lands +0.006 .. +0.022 better than that centre on the row's
+  lanes, and 0.029 .. 0.054 worse on the worst 2 mV lanes.
+- **The real clock, the code grids and the offsets after an ideal trim** cost little: -0.003 ..
+  -0.013 UI and -0.005 .. +0.007 UI.
+- At ss on its worst 2 mV lane the 0.24 UI from ideal (0.259) to the product (0.018) is 0.057
+  driver, 0.118 equaliser, 0.007 clock, -0.001 offsets, 0.032 centre, 0.029 training; at tt's
+  (0.268 to 0.095) 0.024, 0.047, 0.013, 0.004, 0.032, 0.054; at ff's (0.259 to 0.066) 0.019,
+  0.045, 0.013, -0.004, 0.082, 0.038.
+- **The equaliser's noise** (9.9 .. 12.7 mV at the decision) then closes every lane at every
+  corner (step 8): the margin row's 0.
+Not run: the model bench with the account (a signoff run of it takes 3 ngspice jobs and 3
+trainings at a time, more cores than this change had); its figures there are the names of
+MA3's account_N_NAME_ui lines, from the same function (benches/lane_model.py
+account_figures).
