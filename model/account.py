@@ -55,9 +55,10 @@ sub-eye at 1e-12; no PI code where the codes open every slicer; no model centre 
 corner scale missing or out of range, a figure that is not finite, a crossing outside the phase
 grid) raises AccountError naming the step.
 
-Cost on ctle v4 (one core): about 50 to 60 CPU-s a corner, of which the two sweeps about 25
-and the level-following margin distribution at 2 mV that steps 3 to 7 share about 20
-(docs/runs.md, "The margin's account (2026-12-21)").
+Cost on ctle v4 (one core): 47.8 / 48.5 / 64.3 CPU-s at tt / ss / ff at a machine's load of 4
+to 6 (runs MA3 of docs/runs.md, "The margin's account (2026-12-21)"); at ff, less loaded, 50.7,
+of which the two sweeps 33 (22 searches of about 1.2 CPU-s and their readings) and step 3's
+level-following distributions at 2 mV, which steps 4 to 7 then share, 14 (MA6).
 
 Units: seconds, volts; margins in UI.
 """

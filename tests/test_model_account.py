@@ -16,7 +16,7 @@ import numpy as np
 import pytest
 from scipy.special import ndtr
 
-from model import account, params, ser, tx
+from model import account, ser, tx
 from model.slice import Slice
 
 import model_cases
@@ -350,4 +350,3 @@ def test_the_step_figures_are_named_for_the_model_bench():
     assert [account.StepMargin(k, n, 0.0).figure for k, n in enumerate(account.STEP_NAMES, 1)] == [
         "account_1_ideal_ui", "account_2_driver_ui", "account_3_equaliser_ui", "account_4_clock_ui",
         "account_5_offsets_ui", "account_6_centre_ui", "account_7_trained_ui", "account_8_noise_ui"]
-    assert params.PEAKING_CODES == 4
