@@ -22,6 +22,7 @@ the lane's peaking code ("Noise", below).
 | `closed_eye.py` | `ClosedEye` (a ValueError), raised by `slice.py` and `centre.py` when no PI code opens the eye; its own module so that neither of those imports the other (model.slice.ClosedEye is the same class; tests/test_model_imports.py fails on an import circle in model/) |
 | `ser.py` | the statistical error rate against phase (`LevelDistribution`, built a block of phases at a time when first needed) and the timing margin (`margin`); `pchip`, scipy's PCHIP interpolant to the last bit |
 | `conv.py` | `fftconvolve`: scipy.signal's full convolution to the last bit, through numpy.fft, so that the model imports no scipy |
+| `account.py` | the margin's account: one lane from an ideal receiver (ideal levels, the channel's own step, an ideal equaliser, the eye's own centre) to the margin row's reading, one physical change a step (`account`, `table_lines`; `make margin-account`, tools/margin_account.py; the model bench's account_N_NAME_ui figures) |
 | `report.py` | `python3 model/report.py PARAMS [--corner C] [--codes CODES.json]`: the figures below (CODES.json's lanes each with their peaking code) |
 | `bench_speed.py` | `make bench-model`: the model's speed |
 
