@@ -626,6 +626,14 @@ def test_committed_parameter_files_hold_what_the_interface_says(corner, vdd):
         assert ctle["dt_s"] == ch.CTLE_DT and ctle["t0_s"] == 0.0
         assert abs(ctle["step"][-1] - 1) <= ch.CTLE_END_TOL
         assert 0.05 < ctle["step_from_v"] < ctle["step_to_v"] < 0.3
+    # the slicers' kickback: six rows on the part's grid, measured on the DC table's held levels,
+    # the aperture on the grid; a shift of a few mV (ctle v4's kick: 11 .. 17 mV peak to peak)
+    kick = data["kick"]
+    assert kick["code"] == ch.KICK_CODE and kick["dt_s"] == pytest.approx(1e-12) and kick["t0_s"] == 0.0
+    assert np.array(kick["shift_v"]).shape == (6, len(ch.KICK_OFFSETS))
+    assert kick["pad_v"] == pytest.approx([rx[k, k] for k in range(4)], abs=1e-6)
+    shifts = ch.kick_at_aperture(kick, data["slicer"]["aperture_s"])
+    assert all(abs(x) < 0.03 for x in shifts)
 
 
 def test_a_refusal_keeps_its_levels_through_a_worker():

@@ -14,6 +14,8 @@ says what its part measures):
   vsel    vsel.py, part 7: the settling time constant of a threshold
   ctle    ctle.py, part 8: the receive CTLE's static transfer, normalised step and output
           noise at each peaking code
+  kick    kick.py, part 9: the slicers' kickback onto slin, each slicer's shift of its
+          sub-eye's centre after its clock's crossing
 
 beside common.py (what the parts share: constants, errors, the log parser, the deck and run
 helpers, _env), rx_end.py (the DRAM end of the step, crosstalk and ctle decks), stage_fit.py
@@ -74,8 +76,8 @@ from .ladder_taps import (  # noqa: F401
 from .slicer import (  # noqa: F401
     APERTURE_SWING, APERTURE_CHECK_V, APERTURE_OFFSETS, APERTURE_STAGGER, APERTURE_START,
     APERTURE_PROBE, APERTURE_TSTEP, Q_READ, PI_OUT_MEAN, PI_OUT_SWING, THRESHOLD_RATIOS,
-    APERTURE_CLOCKS, aperture_plan, aperture_deck, flip_time, clock_phase, slicer_aperture,
-    aperture_from_run)
+    APERTURE_CLOCKS, aperture_plan, clock_lines, aperture_deck, flip_time, clock_phase, probe_phases,
+    slicer_aperture, aperture_from_run)
 from .vsel import (  # noqa: F401
     VSEL_FROM, VSEL_TO, VSEL_T1, VSEL_T2, VSEL_STOP, VSEL_FIT_FROM, VSEL_FIT_TO, VSEL_TSTEP,
     vsel_deck, fit_settling, vsel_tau, slowest)
@@ -87,9 +89,14 @@ from .ctle import (  # noqa: F401
     read_ascii_raw, homotopy_nodes, ctle_code_nodes, ctle_curve, stage_matrix, fit_stage_step,
     CTLE_PEAKING_CODES, CTLE_PEAKING_RESET, ctle_stage, ctle_code_stage, CTLE_NOISE_PAD_V,
     CTLE_NOISE_SWEEP, CTLE_NOISE_BAND_HZ, CTLE_NOISE_VECTOR, noise_name, noise_lines, ctle_noise)
+from .kick import (  # noqa: F401
+    KICK_THRESHOLD_RATIOS, KICK_OFFSETS, KICK_MID, KICK_FIRST, KICK_HOLD, KICK_EDGE, KICK_SETTLE_TOL,
+    KICK_TSTEP, KICK_REF_TSTEP, KICK_CODE, KICK_MAX_V, KICK_PATTERN, kick_plan, read_window, pad_points,
+    kick_deck, kick_from_runs, slicer_kick)
 from .rx_end import (  # noqa: F401
     SLICER_INN_V, netlist_ports, ctle_connections, ctle_ibias_a)
 from .run import (  # noqa: F401
-    characterise, SIDE_PARTS, SIDE_PARTS_2, MAX_JOBS, layout, KEY_ORDER, params_text)
+    characterise, SIDE_PARTS, SIDE_PARTS_2, MAX_JOBS, layout, KEY_ORDER, params_text, kick_levels,
+    kick_at_aperture)
 from .cli import (  # noqa: F401
     main)

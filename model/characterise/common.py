@@ -21,9 +21,9 @@ if str(ROOT) not in sys.path:
 
 from ebbquad import benchenv, codes, spicerun, stimulus as st  # noqa: E402
 
-FORMAT = "ebb-quad model parameters 3"
+FORMAT = "ebb-quad model parameters 4"
 GENERATOR = "model/characterise"
-PARTS = ("tx", "step", "xtalk", "pi", "ladder", "slicer", "vsel", "ctle")
+PARTS = ("tx", "step", "xtalk", "pi", "ladder", "slicer", "vsel", "ctle", "kick")
 
 UI = st.UI                    # 125 ps
 EDGE = st.EDGE                # 25 ps, 0-100 %, every bench trapezoid

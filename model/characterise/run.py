@@ -33,6 +33,7 @@ from .ladder_taps import ladder
 from .slicer import slicer_aperture
 from .vsel import vsel_tau
 from .ctle import _OneBlasThread, ctle_stage
+from .kick import slicer_kick
 
 
 # ---------------------------------------------------------------------------- the whole file
@@ -58,7 +59,7 @@ def _rounded(a, digits):
 
 
 def characterise(folder, header, netlist, corner, vdd, wire_wck_scale, temp_c=None, res_scale=None,
-                 parts=PARTS, jobs=1, run="", report=None):
+                 parts=PARTS, jobs=1, run="", report=None, kick_levels_v=None):
     """Measure the blocks at one corner; returns the parameter dict of docs/logic_model.md.
     Runs with one BLAS thread (_OneBlasThread; the step part's channel tail took 11.5 CPU-s on
     numpy's threads for 2.8 on one).
@@ -72,16 +73,25 @@ def characterise(folder, header, netlist, corner, vdd, wire_wck_scale, temp_c=No
     need no DC table beside the DC table and the parts that use it; run: the text of the file's "run" entry;
     report: a function called with (name, value) for each figure (CPU seconds a part among
     them), e.g. the command bench's printer; all of them also go to folder/figures.json.
+    kick_levels_v: the DRAM pad's four held levels (V) that the kick part holds (None: the DC
+    table's at the nominal level codes, de-emphasis 0, which a worker is given; kick_levels).
     Returns the parameter dict with the keys of docs/logic_model.md that the parts give (all of
     them with every part: params_text writes the file).
     """
     with _OneBlasThread():
         return _characterise(folder, header, netlist, corner, vdd, wire_wck_scale, temp_c, res_scale,
-                             parts, jobs, run, report)
+                             parts, jobs, run, report, kick_levels_v)
+
+
+def kick_levels(pad_rx_v):
+    """The DRAM pad's four held levels (V) at the nominal level codes, de-emphasis 0, from the DC
+    table (pad_rx_v[msb][lsb][de][symbol][previous]): the kick part's levels."""
+    c = nominal_codes()
+    return [float(pad_rx_v[c["msb"]][c["lsb"]][0][s][s]) for s in range(4)]
 
 
 def _characterise(folder, header, netlist, corner, vdd, wire_wck_scale, temp_c, res_scale, parts, jobs,
-                  run, report):
+                  run, report, kick_levels_v=None):
     """The body of characterise()."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -104,8 +114,8 @@ def _characterise(folder, header, netlist, corner, vdd, wire_wck_scale, temp_c, 
             report(name, value)
 
     from concurrent.futures import ThreadPoolExecutor
-    need_dc = any(p in parts for p in ("tx", "step", "xtalk"))
-    plan = layout(parts, jobs)
+    need_dc = any(p in parts for p in ("tx", "step", "xtalk")) or ("kick" in parts and kick_levels_v is None)
+    plan = layout(parts, jobs, need_dc)
     side = {}           # part -> the _Side worker that runs it
     pool = ThreadPoolExecutor(plan["tx_threads"]) if plan["tx_threads"] > 1 else None
     params = {"format": FORMAT,
@@ -116,17 +126,19 @@ def _characterise(folder, header, netlist, corner, vdd, wire_wck_scale, temp_c, 
 
     def start(when):
         for names in plan[when]:
+            # the kick part's levels: the DC table's, which a worker started after it is given
+            levels = kick_levels_v if kick_levels_v is not None or dc is None else kick_levels(dc["pad_rx_v"])
             worker = _Side(names, _characterise_side, (str(folder), str(header), str(netlist), corner, vdd,
-                                                       wire_wck_scale, temp_c, res_scale, names))
+                                                       wire_wck_scale, temp_c, res_scale, names, levels))
             watch.add(worker)
             for name in names:
                 side[name] = worker
 
+    dc = cal = None
     try:
         if not need_dc:
             start("first")
         cpu0 = _cpu()
-        dc = cal = None
         if need_dc:
             # the PI worker starts once the DRAM pad's nominal levels have passed (seconds in)
             dc = tx_table(folder, header, netlist, vdd, res_scale, c["iref_a"], pool,
@@ -147,7 +159,10 @@ def _characterise(folder, header, netlist, corner, vdd, wire_wck_scale, temp_c, 
                  ("ladder", lambda: ladder(folder, header, netlist, vdd, c["thresholds"])),
                  ("slicer", lambda: slicer_aperture(folder, header, netlist, vdd)),
                  ("vsel", lambda: vsel_tau(folder, header, netlist, vdd)),
-                 ("ctle", lambda: ctle_stage(folder, header, netlist, vdd)))
+                 ("ctle", lambda: ctle_stage(folder, header, netlist, vdd)),
+                 ("kick", lambda: slicer_kick(folder, header, netlist, vdd,
+                                              kick_levels_v if kick_levels_v is not None
+                                              else kick_levels(dc["pad_rx_v"]), res_scale)))
         for name, fn in steps:
             if name not in parts:
                 continue
@@ -166,6 +181,10 @@ def _characterise(folder, header, netlist, corner, vdd, wire_wck_scale, temp_c, 
             params[name] = _part_json(name, value)
             note(f"cpu_{name}_s", _cpu() - cpu0)
         watch.check()
+        if "kick" in params and "slicer" in params:
+            # the shift that the model takes: the kick table at the slicers' aperture
+            for k, v in enumerate(kick_at_aperture(params["kick"], params["slicer"]["aperture_s"])):
+                note(f"kick_shift_k{k}_mv", v * 1e3)
     except BaseException as error:
         # a worker's failure (which stopped this process's runs) is the one to report
         first = watch.error()
@@ -190,13 +209,13 @@ def _characterise(folder, header, netlist, corner, vdd, wire_wck_scale, temp_c, 
 
 # Parts that need nothing from the DC table: with jobs > 1 characterise() runs them in worker
 # processes (_characterise_side) beside the DC table, the step and the crosstalk (layout).
-SIDE_PARTS = ("pi", "ladder", "slicer", "vsel", "ctle")
+SIDE_PARTS = ("pi", "ladder", "slicer", "vsel", "ctle", "kick")   # the kick part given the DC table's levels
 # jobs = 2: the parts that the worker runs (the ctle part stays with the DC table's process).
 SIDE_PARTS_2 = ("pi", "ladder", "slicer", "vsel")
 MAX_JOBS = 3
 
 
-def layout(parts, jobs):
+def layout(parts, jobs, need_dc=None):
     """Where characterise() runs each part with `jobs` ngspice runs at a time (one a process or
     thread). Returns {'first': [groups], 'after_tx': [groups], 'tx_threads': n}: each group a
     tuple of parts (in the order of PARTS) that one worker process runs in turn, 'first' started
@@ -210,11 +229,14 @@ def layout(parts, jobs):
     jobs 3: the PI part (the longest, 96 CPU-s of 278 at tt, run C3K26) in a worker of its own
     from the first seconds, the DC table two decks at a time beside it, then the ladder, slicer,
     vsel and ctle parts in a second worker beside the step and the crosstalk: three runs at a
-    time at most.
+    time at most. The kick part needs the DC table's levels: with jobs 3 it runs in the second
+    worker (given them), with jobs 2 here. need_dc: whether the DC table runs (None: when a part
+    of tx, step, xtalk or kick is among the parts).
     """
     if not 1 <= jobs <= MAX_JOBS:
         raise CharacteriseError(f"jobs must be 1 to {MAX_JOBS}, not {jobs}")
-    need_dc = any(p in parts for p in ("tx", "step", "xtalk"))
+    if need_dc is None:
+        need_dc = any(p in parts for p in ("tx", "step", "xtalk", "kick"))
     plan = {"first": [], "after_tx": [], "tx_threads": 1}
     if jobs == 1:
         return plan
@@ -384,7 +406,8 @@ class _Watch:
             s.pipe.close()
 
 
-def _characterise_side(folder, header, netlist, corner, vdd, wire_wck_scale, temp_c, res_scale, parts):
+def _characterise_side(folder, header, netlist, corner, vdd, wire_wck_scale, temp_c, res_scale, parts,
+                       kick_levels_v=None):
     """The worker of characterise(): each of `parts` (of SIDE_PARTS) alone, in turn, in this
     process. Returns {part: (its entry of the parameter file, [(figure, value), ...] in the
     order noted, cpu_PART_s last)}; a failure raises as characterise() does."""
@@ -393,7 +416,7 @@ def _characterise_side(folder, header, netlist, corner, vdd, wire_wck_scale, tem
         found = []
         value = characterise(folder, header, netlist, corner, vdd, wire_wck_scale, temp_c=temp_c,
                              res_scale=res_scale, parts=(part,), jobs=1,
-                             report=lambda name, v: found.append((name, v)))
+                             report=lambda name, v: found.append((name, v)), kick_levels_v=kick_levels_v)
         out[part] = (value[part], found)
     return out
 
@@ -412,6 +435,10 @@ def _part_json(name, value):
         return {"aperture_s": _rounded(value["aperture_s"], 15)}
     if name == "vsel":
         return {"tau_s": _rounded(value["tau_s"], 12)}
+    if name == "kick":
+        # the shift table (kick.py): V at t0_s + n*dt_s after each slicer's clock's crossing
+        return {"code": int(value["code"]), "dt_s": float(value["dt_s"]), "t0_s": float(value["t0_s"]),
+                "shift_v": _rounded(value["shift_v"], 7), "pad_v": _rounded(value["pad_v"], 6)}
     if name == "ctle":
         out = {"codes": [{"code": int(e["code"]), "in_v": _rounded(e["in_v"], 6), "out_v": _rounded(e["out_v"], 6),
                           "dt_s": e["dt_s"], "t0_s": e["t0_s"], "step": _rounded(e["step"], 5),
@@ -428,6 +455,17 @@ def _part_json(name, value):
     raise CharacteriseError(f"no part {name}")
 
 
+def kick_at_aperture(kick, aperture_s):
+    """Each slicer's shift (V, six) from a kick entry ({'dt_s', 't0_s', 'shift_v'}) at the
+    aperture (s), linear between the table's samples (model/params.py reads it the same way)."""
+    shift = np.asarray(kick["shift_v"], float)
+    grid = float(kick["t0_s"]) + float(kick["dt_s"]) * np.arange(shift.shape[1])
+    if not grid[0] <= aperture_s <= grid[-1]:
+        raise CharacteriseError(f"kick: the aperture {aperture_s * 1e12:.2f} ps lies outside the table's "
+                                f"{grid[0] * 1e12:g} .. {grid[-1] * 1e12:g} ps")
+    return [float(np.interp(aperture_s, grid, row)) for row in shift]
+
+
 def ctle_noise_json(noise):
     """The ctle entry's output noise as the parameter file holds it: v_rms (V, to 1 nV), band_hz
     (the band integrated, Hz), pad_v (the pad's DC level of the .noise, V)."""
@@ -442,7 +480,7 @@ def ctle_levels_json(levels):
 
 
 KEY_ORDER = ("format", "generator", "run", "corner", "vdd_v", "temp_c", "wire_wck_scale", "ui_s",
-             "tx", "step", "xtalk", "ctle", "pi", "ladder", "slicer", "vsel")
+             "tx", "step", "xtalk", "ctle", "pi", "ladder", "slicer", "vsel", "kick")
 
 
 def params_text(params):

@@ -12,11 +12,13 @@ from .common import CLOCK_R, CharacteriseError
 SLICER_INN_V = 0.15           # V behind 1 kohm: a selector's output for the slicers held in reset
 
 
-def _rx_end(out, netlist, pad="pad_rx"):
+def _rx_end(out, netlist, pad="pad_rx", slicers=True):
     """The DRAM end as the lane has it (analog/rx.sp): 50 ohm to vss and its wire load on the
     pad; the receive CTLE from the pad to slin (the ctle cell, its ports as the netlist's
     .subckt line gives them, ctle_connections); slin's wire load and six slicer inputs, the
-    slicers held in reset (ck low behind 100 ohm), each inn at a selector's level."""
+    slicers held in reset (ck low behind 100 ohm), each inn at a selector's level. slicers
+    False: without the six slicers, their reset clock and their inn (the kickback part,
+    kick.py, adds its own clocked ones)."""
     conn = ctle_connections(netlist_ports(netlist, "ctle"), pad)
     out += [f"Rterm {pad} 0 {{50*res_scale}}", f"Cw_{pad} {pad} 0 {{wire_local*cap_scale}}",
             "Vdd_rx vdd_rx 0 {vdd}"]
@@ -26,8 +28,10 @@ def _rx_end(out, netlist, pad="pad_rx"):
     for port, bit in zip(("pk0", "pk1"), codes.peaking_bits(codes.PEAKING_RESET)):
         if port in conn.values():
             out += [f"V{port} s_{port} 0 {'{vdd}' if bit else 0}", f"R{port} s_{port} {port} {CLOCK_R:g}"]
-    out += [f"Xctle {' '.join(conn[p] for p in conn)} ctle", "Cw_slin slin 0 {wire_local*cap_scale}",
-            "Vck_rst s_ck_rst 0 0", f"Rck_rst s_ck_rst ck_rst {CLOCK_R:g}",
+    out += [f"Xctle {' '.join(conn[p] for p in conn)} ctle", "Cw_slin slin 0 {wire_local*cap_scale}"]
+    if not slicers:
+        return
+    out += ["Vck_rst s_ck_rst 0 0", f"Rck_rst s_ck_rst ck_rst {CLOCK_R:g}",
             "Cw_ck_rst ck_rst 0 {wire_clk*cap_scale}", f"Vinn s_inn 0 {SLICER_INN_V:g}", "Rinn s_inn inn 1k",
             "Cw_inn inn 0 {wire_local*cap_scale}"]
     for k in range(6):

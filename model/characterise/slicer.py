@@ -81,6 +81,25 @@ def _aperture_input(plan, edge0, vth, swing, rising, stagger=0.0):
     return pts
 
 
+def clock_lines(vdd):
+    """The deck lines of ck and ckb as the lane has them (see the part's comment): ckdrv on the
+    supply vdd_wck, its inputs a 4 GHz triangle of the PI's output level and swing behind the
+    PI's 2 kohm loads, inp rising over the first half period from t = 0; ck and ckb on their
+    clock-net wires. The kickback part (kick.py) clocks its slicers with the same lines."""
+    out = []
+    mean = PI_OUT_MEAN * vdd / 0.7
+    for port, high in (("inp", True), ("inn", False)):
+        v0, v1 = mean - PI_OUT_SWING / 2, mean + PI_OUT_SWING / 2
+        if not high:
+            v0, v1 = v1, v0
+        out.append(f"Vs_{port} s_{port} 0 PULSE({v0:.6g} {v1:.6g} 0 {WCK_PERIOD / 2 * 1e12:g}p "
+                   f"{WCK_PERIOD / 2 * 1e12:g}p 0 {WCK_PERIOD * 1e12:g}p)")
+        out.append(f"Rs_{port} s_{port} pio_{port} {{2000*res_scale}}")
+        out.append(f"Cw_pio_{port} pio_{port} 0 {{wire_clk*cap_scale*wire_wck_scale}}")
+    return out + ["Xckd pio_inp pio_inn ck ckb vdd_wck 0 ckdrv",
+                  "Cw_ck ck 0 {wire_clk*cap_scale}", "Cw_ckb ckb 0 {wire_clk*cap_scale}"]
+
+
 def aperture_deck(folder, header, netlist, vdd, plan, edges0, name="aperture", tstop=None, q_loads=False):
     """edges0: {'ck': s, 'ckb': s}, the clocks' expected 50 % phase; tstop: the run's end (default
     Q_READ after the last planned cycle's expected edge, and 10 ps); q_loads: kit-cell inputs on
@@ -91,17 +110,7 @@ def aperture_deck(folder, header, netlist, vdd, plan, edges0, name="aperture", t
         tstop = max(edges0.values()) + plan[-1][0] * WCK_PERIOD + Q_READ + 10e-12
     out = _deck_head("slicer aperture", header, netlist)
     out += ["Vdd_wck vdd_wck 0 {vdd}", "Vdd_rx vdd_rx 0 {vdd}", "Vdd_b vdd_b 0 {vdd}"]
-    mean = PI_OUT_MEAN * vdd / 0.7
-    for port, high in (("inp", True), ("inn", False)):
-        v0, v1 = mean - PI_OUT_SWING / 2, mean + PI_OUT_SWING / 2
-        if not high:
-            v0, v1 = v1, v0
-        out.append(f"Vs_{port} s_{port} 0 PULSE({v0:.6g} {v1:.6g} 0 {WCK_PERIOD / 2 * 1e12:g}p "
-                   f"{WCK_PERIOD / 2 * 1e12:g}p 0 {WCK_PERIOD * 1e12:g}p)")
-        out.append(f"Rs_{port} s_{port} pio_{port} {{2000*res_scale}}")
-        out.append(f"Cw_pio_{port} pio_{port} 0 {{wire_clk*cap_scale*wire_wck_scale}}")
-    out += ["Xckd pio_inp pio_inn ck ckb vdd_wck 0 ckdrv",
-            "Cw_ck ck 0 {wire_clk*cap_scale}", "Cw_ckb ckb 0 {wire_clk*cap_scale}"]
+    out += clock_lines(vdd)
     vectors = ["v(ck)", "v(ckb)"]
     k = 0
     for clock, direction in APERTURE_CLOCKS:
@@ -159,17 +168,23 @@ def clock_phase(t, v, vdd, after):
     return float(np.median(e % WCK_PERIOD))
 
 
+def probe_phases(folder, header, netlist, vdd, name, q_loads=False):
+    """{'ck': s, 'ckb': s}: the clocks' rising 50 % phases (clock_phase) from a short run of the
+    aperture deck (APERTURE_PROBE periods, the inputs at rest 20 mV off their thresholds)."""
+    probe = [(APERTURE_PROBE - 1, "hold", -APERTURE_SWING)]
+    deck, data, vectors, tstop = aperture_deck(folder, header, netlist, vdd, probe, {"ck": 0.0, "ckb": 0.0},
+                                               name, (APERTURE_PROBE + 1) * WCK_PERIOD, q_loads)
+    _run(deck, tstop, folder, deck.stem)
+    t, w = spicerun.read_wrdata(data, vectors)
+    return {clock: clock_phase(t, w[f"v({clock})"], vdd, (APERTURE_PROBE - 2.5) * WCK_PERIOD)
+            for clock, _ in APERTURE_CLOCKS}
+
+
 def slicer_aperture(folder, header, netlist, vdd, q_loads=False):
     """{'aperture_s'} and figures: the mean over the six slicers (three thresholds, ck rising and
     ckb falling crossings) of the offset of the input's threshold crossing from its clock's 50 %
     crossing at which the decision flips."""
-    probe = [(APERTURE_PROBE - 1, "hold", -APERTURE_SWING)]     # the inputs at rest, 20 mV off
-    deck, data, vectors, tstop = aperture_deck(folder, header, netlist, vdd, probe, {"ck": 0.0, "ckb": 0.0},
-                                               "aperture_probe", (APERTURE_PROBE + 1) * WCK_PERIOD, q_loads)
-    _run(deck, tstop, folder, deck.stem)
-    t, w = spicerun.read_wrdata(data, vectors)
-    edges0 = {clock: clock_phase(t, w[f"v({clock})"], vdd, (APERTURE_PROBE - 2.5) * WCK_PERIOD)
-              for clock, _ in APERTURE_CLOCKS}
+    edges0 = probe_phases(folder, header, netlist, vdd, "aperture_probe", q_loads)
     plan = aperture_plan()
     deck, data, vectors, tstop = aperture_deck(folder, header, netlist, vdd, plan, edges0, q_loads=q_loads)
     _run(deck, tstop, folder, deck.stem)
