@@ -15,7 +15,7 @@ Definitions (a lane; slicers k = 0..5, 0..2 on ck and 3..5 on ckb, sub-eye k % 3
 - SER_k(p, t): the error rate of slicer k at PI code p and threshold code t: at the sampling
   instant of its clock at p (the Clock's phase plus the aperture, less the lane's skew, folded
   into the decided symbol's UI), the threshold the ladder's tap of code t plus the slicer's
-  offset; the error rate against phase (ser.LevelDistribution.ser) on a grid of GRID_S,
+  offset less its kickback shift (Slice.decision_offsets_v); the error rate against phase (ser.LevelDistribution.ser) on a grid of GRID_S,
   interpolated between grid points as a Gaussian tail (ser.fine_jittered's interpolant, PCHIP of
   sqrt(-2 ln SER)) and averaged over the jitter's Gaussian (on a grid of KERNEL_S, +-8 sigma).
   The threshold codes run beyond the code range, up to EXTEND codes either side (t = -EXTEND
@@ -209,14 +209,14 @@ def ser_grid(model, lane, cache=None):
     tau = np.stack([te, to]) - model.skew_s[lane]                              # (2, 64)
     _, step, _ = model.stage(lane)
     x_star = tau + eye.lag(step, tau, model.ui) * model.ui                      # in [delay, delay + UI)
-    gkey = ("grid", dkey, x_star.tobytes(), model.offsets_v[lane].tobytes(), model.ladder.taps_v.tobytes())
+    gkey = ("grid", dkey, x_star.tobytes(), model.decision_offsets_v[lane].tobytes(), model.ladder.taps_v.tobytes())
     if cache is not None and gkey in cache:
         return cache[gkey], codes
     out = np.full((rx.SLICERS, rx.PI_CODES, codes.size), 1.0)
     shallowest = 10.0 ** -SHALLOWEST_K
     for k in range(rx.SLICERS):
         def fill(a, b):
-            thetas = threshold_volts(model.ladder, k, codes[a:b]) + model.offsets_v[lane, k]
+            thetas = threshold_volts(model.ladder, k, codes[a:b]) + model.decision_offsets_v[lane, k]
             out[k, :, a:b] = _ser_cube(dist, x_grid, sigma_t, x_star[k // 3], thetas, k % 3)
         # the code range first; then EXTEND_STEP codes further on a side while the SER at the
         # last code found there is <= 1e-3 at some PI code (a window of some contour may run on)

@@ -40,6 +40,15 @@ Checks, entry by entry:
   refused, naming the entry): an object with v_rms (V rms, finite, 0 .. NOISE_MAX_V), band_hz
   (the band it was integrated over, [low, high] Hz, 0 < low < high) and pad_v (the pad's DC
   level of the noise's operating point, V, finite).
+- kick (the slicers' kickback onto slin, model/characterise/kick.py; a file without it is
+  refused, naming the entry): code, the peaking code it was measured at (0 .. 3); dt_s > 0 (at
+  most 10 ps) and t0_s (finite, |t0| <= 50 ps), the table's grid after each slicer's clock's 50 %
+  crossing; shift_v, six rows (slicer 0 .. 5) of at least 2 finite volts within +-KICK_MAX_V,
+  slicer k's shift of its sub-eye's centre at slin at each offset of the grid (positive: slin
+  stands higher than the undisturbed slin, so the slicer decides as if its threshold stood lower
+  by it); the slicers' aperture (slicer.aperture_s) must lie on the grid. Params.kick_shift_v:
+  each row at the aperture (linear between samples), the shift that the model adds to its slicer
+  input at each decision; pad_v, the DRAM pad's four held levels of the measurement (V, rising).
 """
 
 import json
@@ -49,8 +58,9 @@ from pathlib import Path
 
 import numpy as np
 
-FORMAT = "ebb-quad model parameters 3"
+FORMAT = "ebb-quad model parameters 4"
 FORMATS_REFUSED = ("ebb-quad model parameters 1", "ebb-quad model parameters 2")
+FORMAT_WITHOUT_KICK = "ebb-quad model parameters 3"
 WCK_PERIOD_S = 250e-12
 PI_CODES = 64
 LEVEL_CODES = 5
@@ -66,6 +76,8 @@ PEAKING_CODES = 4          # the receive equaliser's peaking code k = pk0 + 2*pk
 PEAKING_RESET = 1          # the logic's reset code (the equaliser's response before the code)
 LEVELS_MIN = 2             # ctle.codes[i].levels: at least this many pad levels (the file: 3)
 NOISE_MAX_V = 0.1          # ctle.codes[i].noise.v_rms: at most this (V rms)
+KICK_MAX_V = 0.1           # kick.shift_v: |value| at most this (V)
+SLICERS = 6
 
 
 class ParamsError(ValueError):
@@ -124,7 +136,9 @@ class Params:
     to a unit step of the neighbour's source, sample n at n*xtalk_dt_s (s) after the step.
     ck_rise_s, ckb_rise_s: (64,) s after wi's rising 50 % crossing. taps_v: (96,) V.
     ctle: the receive stage at each peaking code, a tuple of PEAKING_CODES CtleCode, ctle[k]
-    that of code k.
+    that of code k. kick_table_v: (6, n) the file's kick.shift_v, sample n at kick_t0_s + n *
+    kick_dt_s (s) after the slicer's clock's crossing; kick_shift_v: (6,) V, each slicer's row at
+    the aperture (the shift that the model adds to its slicer input; positive: slin stands higher).
     raw: the file's JSON as read (params["vsel"]["tau_s"] reads it).
     """
     path: str
@@ -147,6 +161,10 @@ class Params:
     aperture_s: float
     vsel_tau_s: float
     ctle: tuple
+    kick_dt_s: float
+    kick_t0_s: float
+    kick_table_v: np.ndarray
+    kick_shift_v: np.ndarray
     generator: str = ""
     run: str = ""
     raw: dict = field(default_factory=dict, repr=False)
@@ -340,6 +358,32 @@ def check_ctle(path, data, ui, pad_rx_v):
     return tuple(CtleCode(code=k, **found[k][1]) for k in range(PEAKING_CODES))
 
 
+def check_kick(path, data, aperture_s):
+    """The checked "kick" section: {'kick_dt_s', 'kick_t0_s', 'kick_table_v', 'kick_shift_v'}
+    (the module's docstring); ParamsError naming the entry otherwise (the entry missing among
+    them)."""
+    section = _get(path, data, "kick")
+    if not isinstance(section, dict):
+        _fail(path, "kick", "not a JSON object (code, dt_s, t0_s, shift_v, pad_v)")
+    code = _get(path, data, "kick.code")
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < PEAKING_CODES:
+        _fail(path, "kick.code", f"{code!r} is not a peaking code (a whole number 0 .. {PEAKING_CODES - 1})")
+    dt = _number(path, data, "kick.dt_s", positive=True, high=10e-12)
+    t0 = _number(path, data, "kick.t0_s", low=-50e-12, high=50e-12)
+    table = _array(path, data, "kick.shift_v", low=-KICK_MAX_V, high=KICK_MAX_V)
+    if table.ndim != 2 or table.shape[0] != SLICERS or table.shape[1] < 2:
+        _fail(path, "kick.shift_v", f"shape {list(table.shape)}, not {SLICERS} rows of at least 2 shifts")
+    pad = _array(path, data, "kick.pad_v", shape=(4,), low=-1.0, high=2.0)
+    if np.any(np.diff(pad) <= 0):
+        _fail(path, "kick.pad_v", "the four levels do not rise")
+    grid = t0 + dt * np.arange(table.shape[1])
+    if not grid[0] <= aperture_s <= grid[-1]:
+        _fail(path, "kick.shift_v", f"its grid {grid[0] * 1e12:g} .. {grid[-1] * 1e12:g} ps does not hold the "
+                                    f"slicers' aperture (slicer.aperture_s, {aperture_s * 1e12:.3f} ps)")
+    shift = np.array([np.interp(aperture_s, grid, row) for row in table])
+    return dict(kick_dt_s=dt, kick_t0_s=t0, kick_table_v=table, kick_shift_v=shift)
+
+
 def load(path, corner=None):
     """The checked Params of the JSON file at path; corner: the corner it must be (e.g. "ss")."""
     path = str(path)
@@ -354,7 +398,8 @@ def load(path, corner=None):
     if not isinstance(data, dict):
         raise ParamsError(f"{path}: (top level): not a JSON object")
     if data.get("format") != FORMAT:
-        why = " (a format without one curve and step a peaking code)" if data.get("format") in FORMATS_REFUSED else ""
+        why = (" (a format without one curve and step a peaking code)" if data.get("format") in FORMATS_REFUSED else
+               " (a format without the slicers' kickback, kick)" if data.get("format") == FORMAT_WITHOUT_KICK else "")
         _fail(path, "format", f"{data.get('format')!r}, not {FORMAT!r}{why}")
     got_corner = _get(path, data, "corner")
     if not isinstance(got_corner, str) or not got_corner:
@@ -383,6 +428,8 @@ def load(path, corner=None):
             j = int(np.flatnonzero(np.diff(window) <= 0)[0])
             _fail(path, "ladder.taps_v", f"window {m} does not rise at code {j + 1} (tap {WINDOW * m + j + 1})")
     ctle = check_ctle(path, data, ui, tables["pad_rx_v"])
+    aperture = _number(path, data, "slicer.aperture_s", low=-50e-12, high=50e-12)
+    kick = check_kick(path, data, aperture)
     return Params(
         path=path, corner=got_corner,
         vdd_v=_number(path, data, "vdd_v", positive=True),
@@ -397,9 +444,9 @@ def load(path, corner=None):
         xtalk_rx=xtalk,
         ck_rise_s=phases["ck_rise_s"], ckb_rise_s=phases["ckb_rise_s"],
         taps_v=taps,
-        aperture_s=_number(path, data, "slicer.aperture_s", low=-50e-12, high=50e-12),
+        aperture_s=aperture,
         vsel_tau_s=_number(path, data, "vsel.tau_s", positive=True),
-        ctle=ctle,
+        ctle=ctle, **kick,
         generator=str(data.get("generator", "")), run=str(data.get("run", "")),
         raw=data,
     )

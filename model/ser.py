@@ -702,8 +702,8 @@ def _lane_setup(model, lane, linear, ideal_pi, noise_v, rj_data_s, rj_wck_s, cac
 
     The sampling instant of each clock is the PI code's phase (ideal_pi: code 0's plus 3.906 ps
     a code) plus the aperture, less the lane's skew; thresholds are the ladder's taps at the
-    codes plus the slicers' offsets; levels the table's (linear: the plane through its end
-    points). x_star: the two clocks' instants (s); thresholds: {parity: [three thresholds (V)]}.
+    codes plus the slicers' offsets less their kickback shifts (Slice.decision_offsets_v);
+    levels the table's (linear: the plane through its end points). x_star: the two clocks' instants (s); thresholds: {parity: [three thresholds (V)]}.
     """
     codes = model.codes[lane]
     ui = model.ui
@@ -728,7 +728,7 @@ def _lane_setup(model, lane, linear, ideal_pi, noise_v, rj_data_s, rj_wck_s, cac
                                  xstep if xlevels is not None else None, xlevels, pad_table=pads)
         if cache is not None:
             cache[key] = dist
-    thresholds = {parity: [model.ladder.volts(k, codes["thresholds"][k]) + model.offsets_v[lane, k]
+    thresholds = {parity: [model.ladder.volts(k, codes["thresholds"][k]) + model.decision_offsets_v[lane, k]
                            for k in slicers]
                   for parity, slicers in ((0, (0, 1, 2)), (1, (3, 4, 5)))}
     return dist, x_grid, x_star, sigma_t, thresholds

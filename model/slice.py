@@ -25,7 +25,9 @@ What a call computes, lane by lane (model/README.md has the equations):
   ck_rise_s[pi] plus the slicer's aperture, slot 2m+1 at the ckb crossing after it, each plus
   WCK jitter (1 ps rms, one draw a slot); v is taken there to first order in both jitters;
 - slicer k of a slot (0..2 on even slots, 3..5 on odd: low, middle, high) decides
-  v + noise > threshold + offset, offset fixed a slicer, noise a Gaussian draw a decision of the
+  v + kick_k + noise > threshold + offset, kick_k the slicers' kickback onto slin at slicer k's
+  instant (the parameter file's kick entry at the aperture, Params.kick_shift_v; kick=False
+  leaves it out), offset fixed a slicer, noise a Gaussian draw a decision of the
   front end's rms at the lane's peaking code in effect: the root sum of squares of the slicers'
   2 mV (rx.SLICER_NOISE_V) and the equaliser's output noise at that code (the parameter file's
   ctle.codes[i].noise; rx.decision_noise_v), or one rms given (noise_v) at every code;
@@ -108,13 +110,15 @@ class Slice:
     closed: the levels shorted (every level of a code set their mean), so that no code opens the
     eye; squeeze: every level of a code set moved toward their mean by that fraction (0 .. 1), an
     eye that opens but small. neighbour: False leaves the neighbour DQ quiet; alignment: its PRBS7 offset (0..126),
-    one for all lanes or one a lane.
+    one for all lanes or one a lane. kick: True (the default) adds each slicer's kickback shift
+    (params.kick_shift_v, V) to its input at each decision, as decision_offsets_v; False leaves
+    the kickback out (the model before 2026-12-21).
     """
 
     def __init__(self, params, lanes=8, seed="slice", offset_sigma_v=11e-3, skew=10e-12,
                  noise=True, noise_v=None, rj_data_s=1e-12, rj_wck_s=1e-12, closed=False,
                  neighbour=True, alignment=0, offsets_v=None, linear=False,
-                 squeeze=0.0):
+                 squeeze=0.0, kick=True):
         if isinstance(lanes, bool) or not isinstance(lanes, (int, np.integer)) or lanes < 1:
             raise ValueError(f"lanes must be a whole number >= 1, not {lanes!r}")
         if isinstance(params, (str, os.PathLike)):
@@ -167,6 +171,9 @@ class Slice:
                 raise ValueError("offset_sigma_v must be >= 0")
             offsets = named_rng(f"{self.seed}/offset").standard_normal((L, rx.SLICERS)) * offset_sigma_v
         self.offsets_v = offsets
+        # the slicers' kickback at their instants (V, six): a shift of each slicer's input
+        self.kick = bool(kick)
+        self.kick_shift_v = np.array(params.kick_shift_v, dtype=float) if self.kick else np.zeros(rx.SLICERS)
         if np.ndim(skew) == 0:
             if not float(skew) >= 0:
                 raise ValueError("a skew rms must be >= 0 s")
@@ -346,9 +353,16 @@ class Slice:
         r = np.arange(self._X.shape[1])
         self._X[lane] = X[r % 2, r % tx.PRBS_PERIOD]
 
+    @property
+    def decision_offsets_v(self):
+        """(lanes, 6) V: each slicer's offset less its kickback shift, the threshold's offset in
+        terms of the undisturbed slin (v + kick > th + offset as v > th + offset - kick): what
+        the decisions, the eye centres and the margins add to a threshold."""
+        return self.offsets_v - self.kick_shift_v
+
     def _update_thresholds(self):
-        # (th + offsets)[:, SLOT_SLICERS], as one take of flat indices (_slot_take)
-        self._thr8 = np.add(self._th, self.offsets_v).take(self._slot_take)
+        # (th + offsets - kick)[:, SLOT_SLICERS], as one take of flat indices (_slot_take)
+        self._thr8 = np.add(self._th, self.decision_offsets_v).take(self._slot_take)
 
     # ------------------------------------------------------------------------------ API
 
@@ -672,7 +686,7 @@ class Slice:
         _, step, xstep = self.stage(lane)
         steps, pads = self.steps_of(lane)
         found, thresholds, runs, _ = eye.centre(
-            steps, self._levels(lane), self.clock, self.ladder, self.offsets_v[lane],
+            steps, self._levels(lane), self.clock, self.ladder, self.decision_offsets_v[lane],
             self.skew_s[lane], self._pattern(seed), xstep if self.neighbour else None,
             self._xlevels(lane), pi=pi, pad_table=pads)
         if found is None or thresholds is None or None in thresholds:

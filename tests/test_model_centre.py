@@ -213,3 +213,25 @@ def test_the_linear_slice_takes_linear_levels_and_ideal_pi_steps():
     assert not np.array_equal(lin.slicer_levels(0), real.slicer_levels(0))
     # the bit-by-bit path sends the linear levels
     assert np.array_equal(lin._table[0], real.slicer_levels(0, linear=True).ravel())
+
+
+def kick_lane(kick_v, offsets=(0.0,) * 6, kick=True):
+    """flat_lane with the slicers' kickback shifts kick_v (V, six; Params.kick_shift_v)."""
+    from dataclasses import replace
+    p = replace(model_cases.two_tap(a=1.0, centres=(0.05, 0.15, 0.25)), kick_shift_v=np.array(kick_v, float))
+    return Slice(p, lanes=1, offsets_v=np.array([offsets]), skew=[0.0], neighbour=False, noise_v=SIGMA, kick=kick)
+
+
+@pytest.mark.parametrize("kick_mv, want", [(5.0, 18), (-5.0, 14), (10.0, 20)])
+def test_the_kickback_moves_the_centre_by_its_codes_against_an_offsets_sign(kick_mv, want):
+    """v + kick + n > threshold + offset: slin standing 5 mV higher at the instant (2 codes)
+    moves the centre 2 codes up, where an offset of +5 mV moves it 2 codes down; 10 mV, 4."""
+    kick = [0.0] * 6
+    kick[1] = kick[4] = kick_mv * 1e-3
+    c = kick_lane(kick).ser_centre(0)
+    assert c.thresholds[1] == want and c.thresholds[4] == want
+    assert c.thresholds[0] == c.thresholds[2] == c.thresholds[3] == c.thresholds[5] == 16
+    assert c.windows[1] == flat_window(-kick_mv * 1e-3)
+    # the same as the offset of the other sign, and nothing without the kick
+    assert c.windows == flat_lane([-x for x in kick]).ser_centre(0).windows
+    assert kick_lane(kick, kick=False).ser_centre(0).thresholds == (16,) * 6

@@ -147,7 +147,7 @@ def test_a_file_without_the_ctle_section_is_refused(tmp_path):
 def test_a_file_of_a_format_before_the_peaking_codes_is_refused(tmp_path, old):
     data = _data()
     data["format"] = old
-    with pytest.raises(ParamsError, match=rf"format: '{old}', not 'ebb-quad model parameters 3' "
+    with pytest.raises(ParamsError, match=rf"format: '{old}', not 'ebb-quad model parameters 4' "
                                           r"\(a format without one curve and step a peaking code\)"):
         params.load(_write(tmp_path, data))
 
@@ -276,4 +276,66 @@ def test_a_bad_noise_band_is_refused(tmp_path, band):
     data = _data()
     data["ctle"]["codes"][2]["noise"]["band_hz"] = band
     with pytest.raises(ParamsError, match=r"ctle\.codes\[2\] \(code 3\)\.noise(\.band_hz)?: "):
+        params.load(_write(tmp_path, data))
+
+
+# ---- the slicers' kickback (the kick entry, format 4)
+
+def test_a_format_3_file_is_refused_as_one_without_the_kickback(tmp_path):
+    data = _data()
+    data["format"] = "ebb-quad model parameters 3"
+    data.pop("kick")
+    with pytest.raises(ParamsError, match=r"format: 'ebb-quad model parameters 3', not 'ebb-quad model parameters 4' "
+                                          r"\(a format without the slicers' kickback, kick\)"):
+        params.load(_write(tmp_path, data))
+
+
+@pytest.mark.parametrize("drop, entry", [(None, "kick"), ("shift_v", "kick.shift_v"), ("dt_s", "kick.dt_s"),
+                                         ("t0_s", "kick.t0_s"), ("code", "kick.code"), ("pad_v", "kick.pad_v")])
+def test_a_file_without_the_kickback_is_refused_naming_the_entry(tmp_path, drop, entry):
+    data = _data()
+    if drop is None:
+        data.pop("kick")
+    else:
+        data["kick"].pop(drop)
+    with pytest.raises(ParamsError, match=rf"p\.json: {re.escape(entry)}: missing"):
+        params.load(_write(tmp_path, data))
+
+
+def _kick_table(rows):
+    """Six rows of 41 shifts (V) at 0 .. 40 ps: row k is rows(k, t_ps)."""
+    t = np.arange(41.0)
+    return [[rows(k, x) for x in t] for k in range(6)]
+
+
+def test_the_kick_is_read_at_the_aperture_per_slicer_signed(tmp_path):
+    # a ramp of its own a slicer, k mV at 0 ps to k mV + 40 * k * 0.1 mV at 40 ps, of sign
+    # (-1)^k: at the synthetic file's aperture (6 ps) slicer k reads (-1)^k (k + 0.6 k) mV
+    data = _data()
+    data["kick"]["shift_v"] = _kick_table(lambda k, x: (-1) ** k * (k + 0.1 * k * x) * 1e-3)
+    p = params.load(_write(tmp_path, data))
+    assert p.kick_shift_v == pytest.approx([(-1) ** k * 1.6 * k * 1e-3 for k in range(6)], abs=1e-12)
+    assert p.kick_table_v.shape == (6, 41) and p.kick_dt_s == 1e-12 and p.kick_t0_s == 0.0
+    # the same table's grid moved 2 ps later: the aperture reads it 2 ps earlier
+    data["kick"]["t0_s"] = 2e-12
+    p = params.load(_write(tmp_path, data))
+    assert p.kick_shift_v == pytest.approx([(-1) ** k * 1.4 * k * 1e-3 for k in range(6)], abs=1e-12)
+
+
+@pytest.mark.parametrize("change, match", [
+    (lambda k: k.__setitem__("shift_v", k["shift_v"][:5]), r"kick\.shift_v: shape \[5, 41\], not 6 rows"),
+    (lambda k: k.__setitem__("shift_v", [r[:1] for r in k["shift_v"]]), r"kick\.shift_v: shape \[6, 1\]"),
+    (lambda k: k["shift_v"][2].__setitem__(7, float("nan")), r"kick\.shift_v: value at index \[2, 7\] is not finite"),
+    (lambda k: k["shift_v"][2].__setitem__(7, "x"), r"kick\.shift_v: not a \(nested\) list"),
+    (lambda k: k["shift_v"][0].__setitem__(0, 0.5), r"kick\.shift_v: value \S*0\.5\)? lies outside -0\.1 \.\. 0\.1"),
+    (lambda k: k.__setitem__("t0_s", 10e-12), r"kick\.shift_v: its grid 10 \.\. 50 ps does not hold the slicers' aperture"),
+    (lambda k: k.__setitem__("dt_s", 0.0), r"kick\.dt_s: 0\.0 must be > 0"),
+    (lambda k: k.__setitem__("code", 4), r"kick\.code: 4 is not a peaking code"),
+    (lambda k: k.__setitem__("pad_v", [0.0, 0.2, 0.1, 0.3]), r"kick\.pad_v: the four levels do not rise"),
+    (lambda k: k.__setitem__("t0_s", float("inf")), r"kick\.t0_s: inf is not a finite number"),
+])
+def test_a_garbled_kick_entry_is_refused(tmp_path, change, match):
+    data = _data()
+    change(data["kick"])
+    with pytest.raises(ParamsError, match=match):
         params.load(_write(tmp_path, data))

@@ -379,3 +379,27 @@ def test_squeeze_pulls_levels_toward_their_mean(p):
     # a slice squeezed by 0.4 still opens its eye, smaller than the full one's
     small = Slice(p, squeeze=0.4, noise=False).eye_centre(0)
     assert small.pi_runs[0][1] < Slice(p, noise=False).eye_centre(0).pi_runs[0][1]
+
+
+def test_the_kickback_is_an_offset_of_the_other_sign_in_the_decisions_and_the_margin():
+    """Slicer k decides v + kick_k + noise > threshold + offset: a Slice with kickback shifts
+    gives the decisions and the margin of a Slice without them whose offsets are less the shifts,
+    to the last bit; kick=False leaves them out."""
+    from dataclasses import replace
+    from model import params as mparams, ser
+    p = mparams.load(SYNTHETIC)
+    kick = np.array([6e-3, -2e-3, 1e-3, 9e-3, 0.0, -4e-3])
+    pk = replace(p, kick_shift_v=kick)
+    offsets = np.random.default_rng(7).normal(0.0, 11e-3, (8, 6))
+    with_kick = Slice(pk, offsets_v=offsets, seed="kick")
+    moved = Slice(p, offsets_v=offsets - kick, seed="kick")
+    assert np.array_equal(with_kick.decision_offsets_v, offsets - kick)
+    assert np.array_equal(Slice(pk, offsets_v=offsets, kick=False).decision_offsets_v, offsets)
+    rng = np.random.default_rng(3)
+    for m in (with_kick, moved):
+        m.set_codes(0, 2, 3, 1, 20, [14, 16, 18, 15, 17, 19])
+    words = rng.integers(0, 4, (40, 8, 8))
+    a = np.array([with_kick.word(w) for w in words])
+    b = np.array([moved.word(w) for w in words])
+    assert np.array_equal(a, b)
+    assert ser.margin(with_kick, lanes=[0, 5])["margin_ui"] == ser.margin(moved, lanes=[0, 5])["margin_ui"]

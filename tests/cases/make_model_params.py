@@ -24,7 +24,9 @@ channel's own RLGC equations (channel/rlgc.py), not transistor runs:
 - the stage's output noise (ctle.codes[i].noise): 0 V rms at every code (a noiseless stage: the
   model's decision noise is then the slicers' 2 mV alone), over 10 MHz .. 35 GHz at 150 mV;
 - ladder: the curve's values at 75, 150, 225 mV +- 40 mV in 31 steps (the windows where a ladder
-  re-centred on the stage's output levels puts them); aperture 6 ps; threshold time constant 20 ns.
+  re-centred on the stage's output levels puts them); aperture 6 ps; threshold time constant 20 ns;
+- kick (the slicers' kickback): 0 V at every offset 0 .. 40 ps of every slicer (no kickback: the
+  model's decisions, centres and margins on this file are those of the model without it).
 
 Run: python3 tests/cases/make_model_params.py (a few seconds).
 """
@@ -145,7 +147,7 @@ def main():
     data = {
         "note": "A test input made by hand, not a corner: tests/cases/make_model_params.py wrote it "
                 "from channel/rlgc.py's equations and a hand-made driver and clock.",
-        "format": "ebb-quad model parameters 3",
+        "format": "ebb-quad model parameters 4",
         "generator": "tests/cases/make_model_params.py",
         "run": "python3 tests/cases/make_model_params.py",
         "corner": "synthetic", "vdd_v": 0.7, "temp_c": 25, "wire_wck_scale": 1.0,
@@ -160,6 +162,8 @@ def main():
         "ladder": {"taps_v": [round(x, 6) for x in taps]},
         "slicer": {"aperture_s": 6e-12},
         "vsel": {"tau_s": 20e-9},
+        "kick": {"code": 1, "dt_s": 1e-12, "t0_s": 0.0, "shift_v": [[0.0] * 41 for _ in range(6)],
+                 "pad_v": [0.0, 0.1, 0.2, 0.3]},
     }
     OUT.write_text(json.dumps(data, indent=None, separators=(",", ":")).replace('],"', '],\n"') + "\n")
     print(f"wrote {OUT}: rx step at 1 ns {np.interp(1e-9, t, steps['rx']):.3f}, last {steps['rx'][-1]:.4f}; "
