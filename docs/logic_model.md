@@ -38,7 +38,7 @@ naming the file and the entry (and, for a JSON syntax error, the line) for a mis
 non-monotonic (PI phases) or wrong-corner file.
 
 ```
-{"format": "ebb-quad model parameters 3",
+{"format": "ebb-quad model parameters 4",
  "generator": "...", "run": "...",            # the script and the run that made it
  "corner": "tt", "vdd_v": 0.7, "temp_c": 25, "wire_wck_scale": 1.0,
  "ui_s": 125e-12,
@@ -69,7 +69,12 @@ non-monotonic (PI phases) or wrong-corner file.
          # after the rising 50 % point of the bench's wi source (the lane bench's WCK_PHASE = 0)
  "ladder": {"taps_v": [96]},
  "slicer": {"aperture_s": ...},               # sampling instant after ck's 50 % crossing
- "vsel":   {"tau_s": ...}}                    # a threshold's settling time constant
+ "vsel":   {"tau_s": ...},                    # a threshold's settling time constant
+ "kick":   {"code": 1, "dt_s": 1e-12, "t0_s": 0.0, "shift_v": [6][41], "pad_v": [4]}}
+         # the slicers' kickback onto slin: slicer k's shift of its sub-eye's centre at slin
+         # (V; positive: slin stands higher than the undisturbed slin) at t0_s + n*dt_s after
+         # its clock's 50 % crossing, measured at peaking code `code` on the DRAM pad's held
+         # levels pad_v (V); the model takes each row at slicer.aperture_s
 ```
 
 The lane bench's time frame: the serialiser's symbol k opens its window at k*UI (ck0 rises at
@@ -102,6 +107,21 @@ What the characterisation (model/characterise/) puts in each entry, beyond the c
   ck with rising inputs, three on ckb with falling ones).
 - `vsel.tau_s`: the largest of six fitted time constants (three windows, a change of four codes
   up and down).
+- `kick` (model/characterise/kick.py, part 9; format 4, 2026-12-21): the DRAM end as rx has it
+  (the line's 50 ohm into the pad's 200 fF, rx's termination, the ctle at the reset code, slin's
+  wire load) in two runs of one pad waveform, the DRAM pad's four held levels at the nominal
+  level codes and de-emphasis 0 (the DC table's) held in turn (1.25 ns for the first while the
+  clocks start, 0.75 ns for each later one, 100 ps ramps between them): once with the six
+  slicers on slin clocked by ckdrv as in the lane (its inputs the PI's output behind the PI's
+  2 kohm loads; each inn at its window's nominal threshold behind 20 kohm and 500 fF; q, qb into
+  kit cells), once with them held in reset (the ctle part's load, in which the stage was
+  characterised). At each rising crossing of ck and of ckb in the last settled WCK period of
+  each level, the disturbance slin_clocked - slin_reset at 0 .. 40 ps after the crossing; slicer
+  k's row is the mean of its clock's disturbance at the two levels about its sub-eye (k mod 3
+  and k mod 3 + 1), each side of the sub-eye a half. The loader refuses a file without the entry
+  (naming it, or the number missing), a table that is not 6 rows of finite shifts within
+  +-0.1 V, and a grid that does not hold the aperture; format 3 (no kick entry) is refused as
+  such. Params.kick_shift_v: each row at the aperture, linear between samples.
 - `ctle`: the ctle cell at the corner driven through the line's 50 ohm into the pad's 200 fF, its
   wire load and rx's 50 ohm termination, its output loaded by slin's wire and six slicer inputs
   (held in reset), at each peaking code 0..3 in turn in one deck (the code pins' sources,
@@ -173,7 +193,8 @@ What the characterisation (model/characterise/) puts in each entry, beyond the c
 
 API used by the logic's bench (`model/README.md` has the equations):
 - `model.slice.Slice(params, lanes=8, seed="slice", offset_sigma_v=11e-3, skew=10e-12, noise=True,
-  noise_v=None, closed=False, neighbour=True, alignment=0, offsets_v=None, linear=False, squeeze=0.0)`:
+  noise_v=None, closed=False, neighbour=True, alignment=0, offsets_v=None, linear=False, squeeze=0.0,
+  kick=True)`:
   8 lanes and WCK; each lane has its
   own slicer offsets (11 mV sigma, seed "slice/offset") and data skew against WCK (10 ps rms, seed
   "slice/skew"). Options of the bench: `offset_sigma_v=33e-3` (the 3 sigma case: the same draws
@@ -186,7 +207,11 @@ API used by the logic's bench (`model/README.md` has the equations):
   slicer noise and both jitters off (for `eye_centre` and the comparison with the noiseless
   transistor lane); the decisions' noise is the front end's at each lane's peaking code
   (`Slice.decision_noise_v(lane)`: the slicers' 2 mV and the equaliser's, root sum of
-  squares), or `noise_v` (V rms) at every code when given (tests of a known answer).
+  squares), or `noise_v` (V rms) at every code when given (tests of a known answer). Slicer k
+  decides v + kick_k + noise > threshold + offset, kick_k the parameter file's kickback shift at
+  the aperture (`params.kick_shift_v`); `Slice.decision_offsets_v` (lanes x 6, offsets less the
+  shifts) is what the decisions, `eye_centre`, `ser_centre` and `ser.margin` add to each
+  threshold; `kick=False` leaves the kickback out.
 - `Slice.set_codes(lane, msb, lsb, deemph, pi, thresholds, peaking=None)`: raises ValueError out
   of range (and changes nothing); peaking is the receive equaliser's code 0..3, and a call
   without it (or with None) keeps the lane's code (a Slice starts at the reset code 1), so the
@@ -251,7 +276,7 @@ alone (`rtl/tb/logic/bench.py` TRAIN_NOISE_V), so the judge sees the training's 
 
 Definitions, a lane, slicer k (0..2 on ck, 3..5 on ckb; sub-eye k mod 3):
 - SER_k(p, t) at PI code p and threshold code t: the error rate of sub-eye k mod 3 at the
-  threshold of tap t plus the slicer's offset, at the instant of the slicer's clock at p (the
+  threshold of tap t plus the slicer's offset less its kickback shift, at the instant of the slicer's clock at p (the
   Clock's phase plus the aperture, less the lane's skew, in the decided symbol's UI). The rate
   against phase is built on a grid of 2 ps over one UI and the jitter's reach, interpolated as
   a Gaussian tail (the margin's interpolant) and averaged over the jitter's Gaussian at each

@@ -13,7 +13,7 @@ the lane's peaking code ("Noise", below).
 ## Files
 | file | what |
 |---|---|
-| `params.py` | `load(path, corner=None)`: the parameter file (format 3: the receive stage at each peaking code 0..3, its output noise among it), checked; `ParamsError` names the file and the entry (and the line of a JSON syntax error) |
+| `params.py` | `load(path, corner=None)`: the parameter file (format 4: the receive stage at each peaking code 0..3, its output noise among it, and the slicers' kickback, `kick`), checked; `ParamsError` names the file and the entry (and the line of a JSON syntax error) |
 | `tx.py` | `Driver` (the DC levels, straight from the table; `linear=True` the plane through its end points), `Step` (a sampled step), the neighbour's PRBS7 source, `periodic_response` |
 | `rx.py` | `RxStage(params, peaking)` (the receive CTLE between the DRAM pad and the slicers at a peaking code: its static curve and its rise and fall steps at three pad levels, as characterised; `cascade` of two steps), `Clock` (the PI's 64 measured phases, or ideal steps), `Ladder` (threshold taps, settling time constant), `named_rng` |
 | `slice.py` | `Slice`: the 8-lane model the logic's bench calls (`set_codes` with the peaking code, `word`, `ser_centre`, `eye_centre`, `run`, `lag`, `set_skew`, `stage`; `linear=True` the linear model: linear levels, ideal PI steps) |
@@ -53,8 +53,8 @@ the lane's peaking code ("Noise", below).
 - **Sampling.** Slot 2m at ck's rising crossing m*250 ps + ck_rise_s[pi] plus the slicer's aperture,
   slot 2m+1 at the next ckb crossing; the measured phases of all 64 codes, so the interpolator's
   real steps. Each lane has its own data skew against WCK (10 ps rms, seed "slice/skew").
-- **Slicers.** Slicer k decides v + n > threshold + offset: three on ck (low, middle, high), three on
-  ckb; threshold m at code j is ladder tap 32*m + j; n is Gaussian, one draw a decision, of rms
+- **Slicers.** Slicer k decides v + kick_k + n > threshold + offset: three on ck (low, middle, high), three on
+  ckb; kick_k the slicers' kickback onto slin at slicer k's instant ("Kickback", below); threshold m at code j is ladder tap 32*m + j; n is Gaussian, one draw a decision, of rms
   sigma_n(p) = sqrt(2 mV^2 + n_p^2), n_p the equaliser's output noise at the lane's peaking code
   p (`rx.decision_noise_v`, `Slice.decision_noise_v`; "Noise", below); the offsets are
   drawn once (11 mV sigma, seed "slice/offset"). Jitter: each symbol's edge moves by its own
@@ -136,10 +136,34 @@ the lane's peaking code ("Noise", below).
   above it at de-emphasis 4 at tt, where both are 7 .. 10 mV high (docs/runs.md, "Receive stage
   of the model", K10). A step of its own for rises and for falls did no better: the error grows
   with the step's size. The lane bench's agreement rows judge the form against the transistor
-  lane. The ctle's slicers were held in reset in its characterisation:
-  their kickback onto slin is left out, as the slicer's own is.
-- The slicer is an ideal sampler at its aperture instant with Gaussian input noise and a fixed
-  offset; no metastability, no kickback, no hysteresis.
+  lane. The ctle's slicers were held in reset in its characterisation: its curve and steps are
+  those of the undisturbed slin, and the kickback comes in as each slicer's shift at its
+  instant ("Kickback", below).
+- The slicer is an ideal sampler at its aperture instant with Gaussian input noise, a fixed
+  offset and a fixed kickback shift ("Kickback", below); no metastability, no hysteresis.
+
+## Kickback
+- What is counted: the six slicers' kickback onto slin, the equaliser's output, as each
+  slicer's systematic shift kick_k of its sub-eye's centre at slin at its instant (the
+  parameter file's `kick` entry, measured by model/characterise/kick.py: slin with the six
+  slicers clocked by ckdrv less slin with them held in reset, at the DRAM pad's four held levels
+  in turn, 0 .. 40 ps after each clock's crossing; kick_k the mean of its clock's disturbance at
+  the two levels about its sub-eye; docs/logic_model.md, "The model"). Positive: slin stands
+  higher at the instant than the undisturbed slin that the model computes, so the sub-eye's
+  centre stands higher and the slicer decides as if its threshold stood lower. The model takes
+  each slicer's row at the aperture (`Params.kick_shift_v`) and adds it to v at every decision
+  (`Slice.decision_offsets_v`, the offsets less the shifts, in the decisions, `eye_centre`,
+  `centre.ser_centre` and `ser.margin`); `Slice(kick=False)` leaves it out.
+- How it is treated: a constant a slicer, the same at every symbol and every code. On ctle v4
+  the disturbance is a pulse of about 10 ps that peaks 14 to 16 ps after the crossing and then
+  dips (docs/runs.md, "The slicers' kickback in the model (2026-12-21)"): its value at the
+  instant moves by up to 3 mV a ps on its flanks, so it rests on the aperture being right.
+- What it leaves out: its dependence on the data beyond the level about the sub-eye (a data
+  pattern through the channel at tt gave shifts within 0.6 mV of the held levels', with a spread
+  of about 3 mV over the previous symbol at a level; that section), on the peaking code (measured
+  at the reset code only), on the threshold codes (the thresholds held at their windows'
+  nominal taps) and on the level codes; the kickback's own noise; its effect on the waveform
+  away from the instants (`eye.lane_eye`'s waveform is the undisturbed slin).
 
 ## Noise
 - What is counted: the whole front end's noise at the decision point, the root sum of squares
