@@ -122,7 +122,10 @@ def kick_deck(folder, header, netlist, vdd, levels_v, res_scale, clocked, name=N
         out.append(".ic v(ck)=0 v(ckb)={vdd}")
         vectors += ["v(ck)", "v(ckb)"]
     out += _nodeset_lines(_rx_end_nodes(vdd))
-    out += [".options klu", OP_COLD, ".save " + " ".join(vectors), ".control",
+    # no KLU: the reset deck's operating point failed under it at ff (build/sim/char_ff, run KB5:
+    # "Transient op failed", node pad) and passed without it; the clocked deck cost the same
+    # without it there (13.9 CPU-s against 13.9)
+    out += [OP_COLD, ".save " + " ".join(vectors), ".control",
             f"tran 1p {tstop * 1e12:.4f}p 0 {(KICK_TSTEP if clocked else KICK_REF_TSTEP) * 1e12:g}p", "rusage tranpoints traniter totiter trantime",
             "set wr_vecnames", f"wrdata {name}.txt " + " ".join(vectors), ".endc", ".end"]
     deck = folder / f"{name}.sp"
