@@ -34,7 +34,8 @@ model/params/ff.json in every part but the ctle's, whose steps lie within 1e-4).
 slicers as their clock inputs in the PI part (pi_deck), that part's ngspice run took 84.0
 against 128.8 CPU-s at tt, 68.8 against 128.1 at ss, 60.8 against 108.3 at ff and 68.1 against
 122.5 at tt with wire_wck_scale 2 (runs Q13 .. Q20 of docs/runs.md, "A cheaper load for the WCK
-path's decks", the part run alone, load average about 6).
+path's decks", the part run alone, load average about 6). The kick part (2026-12-21): 16.0 .. 20.3 CPU-s a
+corner (runs KB6, KB8, KB9 of docs/runs.md, "The slicers' kickback in the model (2026-12-21)").
 
 Use:
   from model import characterise

@@ -23,9 +23,11 @@ table's), in turn (KICK_PATTERN; KICK_FIRST periods for the first, while the clo
 t = 0, KICK_HOLD for each later one; KICK_EDGE ramps between them). A held level, not a data
 pattern: without the channel the ctle's boost leaves slin far from its level after a symbol's
 edge (its peak 524 mV for a pad step to 281 mV at tt, where its level is about 390 mV; scratch
-run of 2026-12-21, docs/runs.md "The slicers' kickback in the model"), so that a slot of a data
+run KBS1 of docs/runs.md, "The slicers' kickback in the model (2026-12-21)"), so that a slot of a data
 pattern reads no level; at a held level every slicer decides as it does on that level's
-symbols, and the other clock's slicers last decided the same level.
+symbols, and the other clock's slicers last decided the same level. A data pattern through the
+channel (run KBS4 there, at tt) gave shifts within 0.6 mV of the held levels' at 4.4 times the
+CPU.
 
 The measure (kick_from_runs). In the last WCK period of each hold whose disturbance window ends
 before the next ramp (read_window), for each rising 50 % crossing e of ck and of ckb in the
@@ -42,7 +44,8 @@ edge of a clock (the clocks did not run), a run that ends early, an undisturbed 
 more than KICK_SETTLE_TOL over a read window or lies outside its level's place among the
 thresholds, and a disturbance or shift that is not finite (or beyond KICK_MAX_V).
 
-Cost: see docs/runs.md, "The slicers' kickback in the model (2026-12-21)".
+Cost: 16.0 .. 20.3 CPU-s a corner, the clocked deck about 14 of them (runs KB6, KB8, KB9 of
+docs/runs.md, "The slicers' kickback in the model (2026-12-21)").
 """
 
 import numpy as np

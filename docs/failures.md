@@ -1175,3 +1175,15 @@ ctle v5). Scratch decks and scripts under build/cv/ (not committed).
   the tallest whole run and the trim's smallest height as trees of pairs: 55 gates, every lane
   of the logic bench's six training cases the same (PP1, PP4), 8 word clocks more. The flow's
   timing of it is not run.
+
+## The slicers' kickback in the model (docs/runs.md, "The slicers' kickback in the model (2026-12-21)")
+
+- **The kick part's reset deck had no operating point at ff.** Cause: under KLU its transient
+  operating point failed ("Transient op failed", node pad; run KB5), at tt and ss it had passed.
+  Fix: both decks without KLU (the ctle part runs without it too), which passed at ff and cost
+  the clocked deck the same CPU there (13.9 CPU-s; KBS5); KB6, KB8, KB9.
+- **The kickback in the model did not land the thresholds.** The training moved each threshold
+  by its measured shift, but the transistor sub-eyes' centres do not fall over the levels as
+  the shift does: the worst threshold landing went from 3.90 to 2.93 codes at tt, from 7.47 to
+  6.27 at ss and to -3.76 codes at ff (the low sub-eyes' thresholds now above their centres);
+  the aim of 1 code is met at no corner (KB1, KB2, KB7, KB10 .. KB12). Cause not found; not mended.

@@ -3724,3 +3724,107 @@ under `/usr/bin/time -v`, nothing else running: exit 0, **SIGNOFF OPEN**, 33 of 
 **19 min 40 s of wall, 6,790.8 CPU-s = 113.2 CPU-minutes** (user 6,682.8, system 108.0), under
 the budget of 150. values.csv is identical to Z18's, byte for byte, so every figure of the README
 and the datasheet that cites Z18 is also Z19's.
+
+## The slicers' kickback in the model (2026-12-21)
+The six slicers' kickback onto slin measured at each corner by a part of the characterisation of
+its own (model/characterise/kick.py, part 9; the parameter file's `kick` entry, format 4) and
+carried by the model at every decision (model/README.md, "Kickback"; docs/logic_model.md, "The
+model"), so that the training's thresholds would move by it; and the lane bench before and
+after. Branch `kick`, commits 7090652 .. the one that adds this section. Lane runs are `/usr/bin/time -v
+signoff sim signoff/ebb_quad.toml lane --corner C --out build/sim/ID` under `taskset -c 0,1`
+(two cores of the 8, at most two runs at once), the "before" runs in an export of commit afd2e97
+(`git archive afd2e97`, build/old of the worktree, its own build/kit copied in); CPU is user +
+system of the whole command, children included.
+
+### The method
+Two runs of one pad waveform through the DRAM end as rx has it (the line's 50 ohm into the pad's
+200 fF, rx's termination, the ctle at the reset code 1, slin's wire load): the six slicers on
+slin clocked by ckdrv as in the lane (its inputs the PI's output level and swing behind the
+PI's 2 kohm loads, as the slicer part's aperture deck; each inn at its ladder window's nominal
+threshold behind 20 kohm with 500 fF; q, qb into kit cells), and the same slicers held in reset
+(the ctle part's load, in which the model's stage is characterised). The pad holds the DC
+table's four held levels at the nominal codes (2/3, de-emphasis 0) in turn. At each rising
+crossing of ck and of ckb in the last settled WCK period of each level, the disturbance
+slin_clocked - slin_reset at 0 .. 40 ps after the crossing (1 ps grid); slicer k's row is the mean
+of its clock's disturbance at the two levels about its sub-eye, a half each (the sub-eye's
+centre is the middle of its two sides). Positive: slin stands higher at that instant than the
+undisturbed slin. The model takes each row at the slicers' aperture and decides
+v + kick_k > threshold + offset.
+
+Why held levels and not a data pattern: without the channel a data pattern leaves slin far from
+its levels at the instants (the ctle's boost; KBS1, KBS2); through the channel (KBS4) it costs
+4.4 times the CPU and gave shifts within 0.6 mV of the held levels' at tt.
+
+### Scratch runs (build/kt of the worktree, scripts not committed)
+| run | what | CPU | result |
+|---|---|---|---|
+| KBS1 | tt, a de Bruijn pattern of symbol pairs (34 symbols, each pair at both clocks' slots) from the pad source behind 50 ohm, 25 ps edges, no channel | 32.4 + 19.8 CPU-s (ngspice, clocked and reset) | refused by the part's own check: the undisturbed slin of symbol 1 at the instants lay at 21 .. 227 mV; slin peaked at 524 mV after a pad step to 281 mV (its level about 390 mV); ckdrv's first edges from t = 0 came 331, 280, 257, 252 ps apart |
+| KBS2 | KBS1 with 100 ps source edges | about the same | refused: 60 .. 227 mV |
+| KBS3 | tt, the held levels (the part as committed, with KLU) | 21.3 CPU-s (clocked 17.9, reset 3.4) | at the aperture (14.11 ps) 12.52 / 5.32 / 0.31 mV on ck's low / middle / high slicers, 14.09 / 6.62 / 1.38 on ckb's |
+| KBS4 | tt, the same de Bruijn pattern (10 symbols of lead) through the channel (channel/channel.sp) from a Thevenin source behind 50 ohm, placed so that the instants sit at the eye's centre at slin (opening 86.5 mV there) | 93.6 CPU-s (probe 3.2, reset 23.5, clocked 66.9) | at the aperture 12.79 / 5.77 / 0.00 and 14.27 / 7.17 / 1.39 mV: within 0.6 mV of KBS3. Over the previous symbol at one level the disturbance spreads by about 3 mV (ck at level 0: 15.1, 15.8, 16.9, 18.1 mV after previous symbols 0 .. 3) |
+| KBS5 | ff, KB5's reset deck: without KLU; with `.option rshunt=1e12`; without `noopiter` | 13.9 CPU-s (the clocked deck without KLU, against 13.9 with it) | the operating point passed without KLU (1,537 iterations) and with the shunts, failed without noopiter |
+| KBS6 | tt, KB2's transistor slin less the model's noiseless slin (eye.lane_eye) on the lane's symbols after each crossing | under a minute | not done: the two waveforms did not align (138 mV rms at the best shift over +-1 ns); left |
+
+### Runs
+| run | command | CPU, wall | figures |
+|---|---|---|---|
+| KB1 | lane, tt, before (commit afd2e97) | 854.5 CPU-s, 11:54 | trained 2/3, de-emphasis 0, PI 63, peaking 1, thresholds 13 13 13 / 12 13 14; 0 errors; subeye 74.31 mV, 0.4339 UI; agree 11.91 / 7.38 %; **landing_threshold 10.07 mV (3.90 codes)**, landing_pi_open -3.75 ps (-0.96 codes), landing_pi -8.52 ps; each slicer's sub-eye centre less its threshold 6.75 5.98 10.07 / 9.41 8.29 7.17 mV; cpu_char_s 231.5 |
+| KB2 | lane, tt, after (commit d9b8f63: the part with KLU, whose table lies within 0.1 uV of KB8's) | 868.5 CPU-s, 13:03 (beside KB3 on the same two cores) | trained 2/3, 0, **PI 31** (one UI from 63), peaking 1, thresholds **18 15 14 / 17 15 14**; 0 errors; 74.36 mV, 0.4027 UI; agree 11.83 / 7.11 %; **landing_threshold 7.57 mV (2.93 codes)**, landing_pi_open -3.75 ps (-0.96 codes), landing_pi -8.52 ps; each slicer -5.90 3.30 7.18 / -3.44 0.97 7.57 mV; cpu_char_s 235.7 |
+| KB3 | `make characterise CORNER=tt` (commit d9b8f63) | 222.9 CPU-s, 5:10 | cpu_kick_s 20.0; every entry but kick equal to the committed file's |
+| KB4 | `make characterise CORNER=ss` | 193.3 CPU-s, 3:14 | cpu_kick_s 16.8 |
+| KB5 | `make characterise CORNER=ff` | 232.3 CPU-s, 3:53 | **failed**: the kick part's reset deck, "Transient op failed" (node pad) under KLU (docs/failures.md) |
+| KB6 | `make characterise CORNER=ff` (commit b3a1341: the decks without KLU) | 222.4 CPU-s, 4:58 | cpu_kick_s 18.8; committed as model/params/ff.json |
+| KB7 | lane, ss, before (afd2e97) | 805.8 CPU-s, 13:09 | trained 2/4, 0, PI 29, peaking 0, thresholds 15 10 10 / 15 9 9; 0 errors; 58.21 mV, **0.1332 UI (missed, as in Z19)**; agree 1.39 / 5.76 %; **landing_threshold 18.33 mV (7.47 codes)**, landing_pi_open -6.00 ps (-1.54 codes), landing_pi -12.46 ps; each slicer 3.51 13.72 6.99 / 2.90 10.12 18.33 mV |
+| KB8 | `make characterise CORNER=tt` (b3a1341) | 242.8 CPU-s, 4:05 | cpu_kick_s 16.0; the kick table within 0.1 uV of KB3's; committed |
+| KB9 | `make characterise CORNER=ss` (b3a1341) | 221.9 CPU-s, 4:18 | cpu_kick_s 20.3; within 0.9 uV of KB4's; committed |
+| KB10 | lane, ss, after (b3a1341's code) | 682.0 CPU-s, 11:00 | trained **2/3**, 0, **PI 62**, peaking 0, thresholds **17 10 10 / 18 12 10**; 0 errors; 58.08 mV, **0.1823 UI (missed)**; agree 3.23 / 5.60 %; **landing_threshold 15.39 mV (6.27 codes)**, **landing_pi_open -8.63 ps (-2.21 codes)**, landing_pi -14.41 ps; each slicer -3.35 7.17 15.39 / -5.08 9.49 6.20 mV |
+| KB11 | lane, ff, after | 740.0 CPU-s, 11:56 | trained 2/3, 0, PI 63, peaking 0, thresholds 17 15 13 / 18 15 14; 0 errors; 83.47 mV, 0.4998 UI; agree 3.77 / 3.07 %; **landing_threshold -10.20 mV (-3.76 codes)**, landing_pi_open +2.13 ps (+0.54 codes), landing_pi -15.82 ps; each slicer -9.20 -3.65 6.68 / -10.20 -0.98 5.41 mV |
+| KB12 | lane, ff, before (afd2e97) | 797.2 CPU-s, 11:22 | trained 2/3, 0, PI 63, peaking 0, thresholds 13 11 13 / 13 12 13; 0 errors; 83.52 mV, 0.5263 UI; agree 3.71 / 3.06 %; **landing_threshold 8.02 mV (2.96 codes)**, landing_pi_open +2.13 ps (+0.54 codes), landing_pi -15.82 ps; each slicer 1.44 6.98 6.61 / 3.17 6.94 8.02 mV |
+| KB13 | `python3 -m pytest -q -x tests` (b3a1341 with KB8's tt file and KB4's ss file; two cores shared with two runs) | 248 s of wall | 964 passed |
+| KB14 | `python3 -m pytest -q tests` on the three committed files (KB8, KB9, KB6), beside KB12 | 192.2 s of wall, 189.6 CPU-s | 964 passed |
+
+### The shifts (mV; the parameter files' rows at the aperture, figures kick_shift_kK_mv)
+| corner (run) | aperture | ck low | ck middle | ck high | ckb low | ckb middle | ckb high | pp of the disturbance |
+|---|---|---|---|---|---|---|---|---|
+| tt (KB8) | 14.11 ps | +12.52 | +5.33 | +0.31 | +14.09 | +6.62 | +1.38 | 26.3 |
+| ss (KB9) | 20.13 ps | +5.17 | +0.74 | -2.26 | +9.69 | +4.37 | +0.61 | 18.4 |
+| ff (KB6) | 10.35 ps | +17.05 | +8.17 | +1.96 | +17.52 | +8.66 | +2.33 | 33.2 |
+The disturbance is a pulse of 6 to 8 ps at half height that peaks near the aperture at each
+corner (14, 20 and 10 to 12 ps after the crossing at tt, ss, ff) and dips by 3 to 9 mV 8 to 16
+ps later; it falls with the level (at tt, ck: +16.2, +9.4, +2.2, -2.2 mV at levels 0 .. 3 at
+the aperture, KBS4), so the low sub-eyes take the largest shift. At ss the figures at 20 ps
+(+7.6 / +2.7 / -1.1 / -3.2 mV on ck, +12.7 / +6.8 / +2.2 / -0.7 on ckb, levels 0 .. 3) agree within
+0.5 mV with the prototype deck of "The trained codes against the transistor eye (2026-12-20)".
+On the lane's own 4 ps output grid (linearize), on which the landing figures read slin, the
+pulse at the aperture reads 0.1 to 3.0 mV lower (ff's low slicers: 14.8 for 17.1 mV).
+
+### Landing, before and after
+| corner | landing_threshold before | after | landing_pi_open before | after |
+|---|---|---|---|---|
+| tt | 10.07 mV, 3.90 codes (KB1) | 7.57 mV, 2.93 codes (KB2) | -0.96 codes | -0.96 codes |
+| ss | 18.33 mV, 7.47 codes (KB7) | 15.39 mV, 6.27 codes (KB10) | -1.54 codes | -2.21 codes |
+| ff | 8.02 mV, 2.96 codes (KB12) | -10.20 mV, -3.76 codes (KB11) | +0.54 codes | +0.54 codes |
+**Not met**: the aim of 1 threshold code and 2 PI codes at every corner. The training moved
+each threshold by its shift (tt, ck's low slicer: code 13 to 18, 12.7 mV, for a shift of 12.5
+mV), but the transistor sub-eyes' centres do not follow the shift's pattern over the levels:
+after it the low sub-eyes' thresholds stand 3.4 to 10.2 mV above their transistor centres
+(tt -5.90 / -3.44, ss -3.35 / -5.08, ff -9.20 / -10.20 mV on ck / ckb) and the high ones 5.4 to
+15.4 mV below (7.18 / 7.57, 15.39 / 6.20, 6.68 / 5.41). Before it, at tt, every slicer's
+threshold stood 6.0 to 10.1 mV below its centre, about as much at every level, and at ff 1.4 to
+8.0 mV, the low sub-eyes least (1.44 / 3.17 mV); the kickback's
+mean over the three sub-eyes (6.1 mV on ck, 7.4 on ckb at tt) is of that size, its fall over the
+levels (12.2 mV on ck from the low sub-eye to the high) is not in the transistor lane's misses.
+Why not is not found here: the lane's own slin against the model's at the lane's instants
+(KBS6) would show the pulse's height at each level in the lane, and did not align; the decision
+point of each slicer with and without the kick (the slicers' 50 % point against the undisturbed
+slin) is the other measure not made. At ss the training took level codes 2/3 where it took 2/4
+before and moved the PI a UI (29 to 62), and landing_pi_open went from -1.54 to -2.21 codes.
+
+### Cost
+The kick part: 16.0 .. 20.3 CPU-s a corner (cpu_kick_s: tt 16.0 / 20.0, ss 16.8 / 20.3, ff
+18.8; the two decks about 14 and 3 to 6 CPU-s of ngspice), about 110 CPU-s over CI's six
+characterisations (the model and lane benches at three corners). In the lane bench (jobs 3) it
+runs in the worker that starts after the DC table, beside the step part; in `make
+characterise` (jobs 1) after the ctle part. The characterisation's wall in the lane bench:
+1:58 in KB1, 2:44 in KB2 (KB2 beside another characterisation on the same two cores: no clean
+measure of the wall it adds).

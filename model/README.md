@@ -155,9 +155,16 @@ the lane's peaking code ("Noise", below).
   (`Slice.decision_offsets_v`, the offsets less the shifts, in the decisions, `eye_centre`,
   `centre.ser_centre` and `ser.margin`); `Slice(kick=False)` leaves it out.
 - How it is treated: a constant a slicer, the same at every symbol and every code. On ctle v4
-  the disturbance is a pulse of about 10 ps that peaks 14 to 16 ps after the crossing and then
-  dips (docs/runs.md, "The slicers' kickback in the model (2026-12-21)"): its value at the
-  instant moves by up to 3 mV a ps on its flanks, so it rests on the aperture being right.
+  the disturbance is a pulse of 6 to 8 ps at half height that peaks near the aperture (14, 20,
+  10 to 12 ps after the crossing at tt, ss, ff) and then dips (docs/runs.md, "The slicers'
+  kickback in the model (2026-12-21)"): its value at the instant moves by up to 4 mV a ps on
+  its flanks, so it rests on the aperture being right. At the aperture it falls with the level
+  (at tt +12.5 / +5.3 / +0.3 mV on ck's low / middle / high slicers).
+- What it did on the lane bench (that section): the training moved each threshold by its
+  shift, and the worst threshold landing went from 3.90 to 2.93 codes at tt and from 7.47 to
+  6.27 at ss, and at ff to -3.76 codes; the transistor sub-eyes' centres do not follow the
+  shift's fall over the levels (after it the low sub-eyes' thresholds stand 3 to 10 mV above
+  their transistor centres, the high ones 5 to 15 mV below), which is not explained there.
 - What it leaves out: its dependence on the data beyond the level about the sub-eye (a data
   pattern through the channel at tt gave shifts within 0.6 mV of the held levels', with a spread
   of about 3 mV over the previous symbol at a level; that section), on the peaking code (measured
