@@ -3764,6 +3764,8 @@ its levels at the instants (the ctle's boost; KBS1, KBS2); through the channel (
 | KBS4 | tt, the same de Bruijn pattern (10 symbols of lead) through the channel (channel/channel.sp) from a Thevenin source behind 50 ohm, placed so that the instants sit at the eye's centre at slin (opening 86.5 mV there) | 93.6 CPU-s (probe 3.2, reset 23.5, clocked 66.9) | at the aperture 12.79 / 5.77 / 0.00 and 14.27 / 7.17 / 1.39 mV: within 0.6 mV of KBS3. Over the previous symbol at one level the disturbance spreads by about 3 mV (ck at level 0: 15.1, 15.8, 16.9, 18.1 mV after previous symbols 0 .. 3) |
 | KBS5 | ff, KB5's reset deck: without KLU; with `.option rshunt=1e12`; without `noopiter` | 13.9 CPU-s (the clocked deck without KLU, against 13.9 with it) | the operating point passed without KLU (1,537 iterations) and with the shunts, failed without noopiter |
 | KBS6 | tt, KB2's transistor slin less the model's noiseless slin (eye.lane_eye) on the lane's symbols after each crossing | under a minute | not done: the two waveforms did not align (138 mV rms at the best shift over +-1 ns); left |
+| KBS7 | tt, the clocked deck with the pad held where the undisturbed slin sits at the low threshold (119.9 mV; the pad from the parameter file's ctle curve, the undisturbed slin read from the reset deck), ck's low slicer's inn a staircase of 2 mV steps (-4 .. +30 mV about the undisturbed slin) behind 100 ohm, one step a WCK period, its q read 200 ps after each edge | 23.9 CPU-s | the slicer decides 1 up to +8 mV and 0 from +10 mV: it decides as if slin stood about +9 mV higher, where slin at the aperture stands +11.6 mV higher (the disturbance at this level) |
+| KBS8 | KBS7 for ck's high slicer, slin at the high threshold (318.6 mV), steps -10 .. +24 mV | 25.5 CPU-s | decides 1 down to -6 mV and 0 from -4 mV: as if slin stood about -5 mV lower, where slin at the aperture stands within 0.1 mV of the undisturbed |
 
 ### Runs
 | run | command | CPU, wall | figures |
@@ -3815,9 +3817,16 @@ threshold stood 6.0 to 10.1 mV below its centre, about as much at every level, a
 mean over the three sub-eyes (6.1 mV on ck, 7.4 on ckb at tt) is of that size, its fall over the
 levels (12.2 mV on ck from the low sub-eye to the high) is not in the transistor lane's misses.
 Why not is not found here: the lane's own slin against the model's at the lane's instants
-(KBS6) would show the pulse's height at each level in the lane, and did not align; the decision
-point of each slicer with and without the kick (the slicers' 50 % point against the undisturbed
-slin) is the other measure not made. At ss the training took level codes 2/3 where it took 2/4
+(KBS6) would show the pulse's height at each level in the lane, and did not align. The decision
+point (KBS7, KBS8, two slicers at tt) says the slicers do not decide on slin at the aperture
+alone: ck's low slicer decided as if slin stood +9 mV higher (slin at the aperture: +11.6 mV),
+its high one as if -5 mV lower (slin at the aperture: +0.0 mV), as if each took in the pulse's
+dip 8 to 16 ps after it. So a shift by the decision point (of the decks with and without the
+kick) would fall over the levels more steeply still (about +9 to -5 mV at tt against +12.5 to
++0.3), and the landing figures, which read slin at the instant, would not show a threshold
+centred by decisions as centred: the model carries the shift at the instant, the landing
+figures' own reading; which of the two the training should follow is not settled here (the
+decision point's reference without the kick, a stiff slin, was not run). At ss the training took level codes 2/3 where it took 2/4
 before and moved the PI a UI (29 to 62), and landing_pi_open went from -1.54 to -2.21 codes.
 
 ### Cost

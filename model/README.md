@@ -170,7 +170,11 @@ the lane's peaking code ("Noise", below).
   of about 3 mV over the previous symbol at a level; that section), on the peaking code (measured
   at the reset code only), on the threshold codes (the thresholds held at their windows'
   nominal taps) and on the level codes; the kickback's own noise; its effect on the waveform
-  away from the instants (`eye.lane_eye`'s waveform is the undisturbed slin).
+  away from the instants (`eye.lane_eye`'s waveform is the undisturbed slin). The shift is slin's
+  at the instant, the reading of the lane bench's landing figures, not the slicer's decision
+  point: at tt ck's low slicer decided as if slin stood +9 mV higher where slin at the aperture
+  stood +11.6 mV higher, its high one as if -5 mV lower where slin stood +0.0 mV (that section,
+  KBS7, KBS8); a shift by the decision point is not built.
 
 ## Noise
 - What is counted: the whole front end's noise at the decision point, the root sum of squares
