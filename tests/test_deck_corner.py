@@ -19,7 +19,7 @@ import pytest
 
 from ebbquad import spicerun
 from model import characterise as ch, ctle_levels as cl
-from model.characterise import crosstalk as ch_x, step as ch_step, tx as ch_tx
+from model.characterise import crosstalk as ch_x, kick as ch_kick, step as ch_step, tx as ch_tx
 
 import deck_corner as dc
 
@@ -165,6 +165,9 @@ def _characterise_decks(folder, netlist):
     yield "ctle_code", ch.ctle_deck(folder, HEADER, netlist, VDD, code=1, nodes={})[0]
     yield "ctle_homotopy", ch.ctle_deck(folder, HEADER, netlist, VDD, name="ctle_h", homotopy=True)[0]
     yield "ctle_levels", cl.level_deck(folder, HEADER, netlist, VDD, 3, {"slin": 0.19})[0]
+    for clocked in (True, False):
+        yield f"kick_{'clocked' if clocked else 'reset'}", ch_kick.kick_deck(
+            folder, HEADER, netlist, VDD, [0.05, 0.12, 0.19, 0.26], 1.2, clocked)[0]
 
 
 def _lane_decks(folder, netlist):
@@ -197,7 +200,7 @@ def _mismatch_decks(folder, netlist):
 
 
 SOURCES = {"characterise": _characterise_decks, "lane": _lane_decks, "mismatch": _mismatch_decks}
-EXPECTED = {"characterise": 14, "lane": 4, "mismatch": 2}
+EXPECTED = {"characterise": 16, "lane": 4, "mismatch": 2}
 
 
 @pytest.mark.parametrize("source", sorted(SOURCES))
@@ -223,7 +226,7 @@ COVERED = {"model/characterise/tx.py": {"tx_calibration_deck", "tx_table_deck"},
            "model/characterise/step.py": {"step_deck"}, "model/characterise/crosstalk.py": {"xtalk_deck"},
            "model/characterise/ladder_taps.py": {"ladder_deck"}, "model/characterise/vsel.py": {"vsel_deck"},
            "model/characterise/slicer.py": {"aperture_deck"}, "model/characterise/pi.py": {"pi_deck"},
-           "model/characterise/ctle.py": {"ctle_deck"}, "model/ctle_levels.py": {"level_deck"},
+           "model/characterise/ctle.py": {"ctle_deck"}, "model/characterise/kick.py": {"kick_deck"}, "model/ctle_levels.py": {"level_deck"},
            "model/characterise/common.py": {"_deck_head"},
            "benches/lane_deck.py": {"threshold_deck", "write_deck"}, "benches/mismatch.py": {"pi_deck", "offset_deck"}}
 

@@ -446,3 +446,12 @@ Scratch runs under build/cv/ (not committed).
   shared datapath, 96 gates on its longest path. Fix: two steps (OpTCutH, OpTCentre), trees of
   pairs: 55 gates. The flow's timing of it was not run in that change (since: FP1). Runs: PP1,
   PP3, PP4.
+
+## The slicers' kickback in the model
+- **The kick part's reset deck had no operating point at ff** under KLU. Cause: its transient
+  operating point failed at node pad. Fix: both decks without KLU, same CPU. Runs: KB5 (failed),
+  KBS5, KB6, KB8, KB9.
+- **The kickback in the model did not land the thresholds** (worst landing 3.90 -> 2.93 codes at
+  tt, 7.47 -> 6.27 at ss, 2.96 -> -3.76 at ff, against 1). Cause: the transistor sub-eyes'
+  centres do not fall over the levels as slin's shift does; not found. Open. Runs: KB1, KB2,
+  KB7, KB10 .. KB12.
