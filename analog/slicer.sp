@@ -59,6 +59,16 @@
 * offsets, mean -3.61 mV (the nominal devices read -3 to -4 mV from the kickback through the
 * equaliser's output impedance), largest 20.8 mV: the estimate is 19 % high.
 *
+* Input-referred noise (an estimate by hand, not a simulation: ngspice's devices are silent in a
+* transient and no periodic noise analysis was run on this block): the integration nodes mp and
+* mm hold about 1.1 to 1.3 fF each (an estimate of the input devices' drains, the latch PMOS
+* sources and their wire); kT/C on one such node is 1.9 mV rms at tt (1.2 fF, 25 C). The noise
+* sampled on the two nodes, referred to the input through the gain of the integration and with
+* the input pair's channel noise over the aperture, is of that order: about 2 to 2.5 mV rms at
+* tt and 2.3 to 3 mV at ss (105 C, the nodes charged more slowly). The model keeps the
+* specification's 2 mV rms for the slicers (model/rx.py SLICER_NOISE_V), to which it adds the
+* receive equaliser's own output noise in quadrature.
+*
 * Devices (ASAP7 BSIM-CMG, l=21n, nf=1; junctions asej=adej=nfin*27n*27n, psej=pdej=2*(nfin*27n+27n)):
 *   name         role                 device     nfin  reason                                     alternative rejected
 *   Nmp_in_p/n   input pair           pmos_lvt   16    offset: 5.30 mV from the pair, well inside  8 fins: 7.5 mV from the pair alone, too

@@ -14,9 +14,13 @@
 * Analyses (the post script benches/ctle_post.py reads their data and prints the figures):
 *   tran      at the deck's peaking_code (the reset code 1 unless a run sets it, which the log
 *             echoes as `peaking_code = N`), from the operating point, the pad at 100 mV, a step
-*             to 200 mV at 0.1 ns with a 10 ps edge (0..100 %), held to the end; ck and ckb
-*             start at 3.2 ns, the pad held at 200 mV: ctle_tran.txt holds the raw time points
-*             of v(pad), v(slin), v(ck), v(ckb), before any linearize; step 1 ps, to 4.1 ns
+*             to 200 mV at 0.1 ns with a 10 ps edge (0..100 %); ck and ckb start at 3.2 ns,
+*             the pad held at 200 mV to 4.1 ns (the kickback is read over 3.6 .. 4.1 ns); then
+*             the large steps, each a 10 ps edge, the clocks still running: 300 mV at 4.1 ns,
+*             the large fall 300 -> 0 mV at 4.5 ns and the same rise back 0 -> 300 mV at 4.9 ns
+*             (each edge's slew: the post script's fall_slew_mv_ps, rise_slew_mv_ps and their
+*             ratio): ctle_tran.txt holds the raw time points of v(pad), v(slin), v(ck), v(ckb),
+*             before any linearize; step 1 ps, to 5.3 ns
 *   per code  then, for each peaking code K = 0 .. 3 in turn (the code pins' sources altered):
 *     ac      the pad at pad_level (150 mV, the mid-level, unless a run sets it; the log echoes
 *             it as `pad_level = V`; the source's DC value is pad_level times 1 + 1/res_scale,
@@ -98,7 +102,7 @@ Vdd vdd 0 {vdd}
 
 * ---- the line's end: 50 ohm source, pad capacitance, termination, wire load
 Vsrc src 0 DC {pad_level*(1+1/res_scale)} AC 1
-+ PWL(0 {0.1*(1+1/res_scale)} 0.1n {0.1*(1+1/res_scale)} 0.11n {0.2*(1+1/res_scale)})
++ PWL(0 {0.1*(1+1/res_scale)} 0.1n {0.1*(1+1/res_scale)} 0.11n {0.2*(1+1/res_scale)} 4.1n {0.2*(1+1/res_scale)} 4.11n {0.3*(1+1/res_scale)} 4.5n {0.3*(1+1/res_scale)} 4.51n 0 4.9n 0 4.91n {0.3*(1+1/res_scale)})
 Rline src pad 50
 Cpad pad 0 {200f*cap_scale}
 Rterm pad 0 {50*res_scale}
@@ -188,8 +192,9 @@ if pad_level < 0 | pad_level > 0.3
 end
 echo "peaking_code = $&peaking_code"
 echo "pad_level = $&pad_level"
-* the step between two pad levels, then the slicers clocked, at the deck's peaking_code
-tran 1p 4.1n 0 1p
+* the step between two pad levels, then the slicers clocked, then the large fall and rise, at the
+* deck's peaking_code
+tran 1p 5.3n 0 1p
 wrdata ctle_tran.txt v(pad) v(slin) v(ck) v(ckb)
 * each peaking code in turn: its small signal about the pad's pad_level (ac computes its own
 * operating point; the source's DC value puts the pad there) and its DC transfer

@@ -20,6 +20,10 @@ ac and dc sweep), checks that the transient reached its stop time, and prints (e
     overshoot_pct     slin's excursion beyond its settled level, share of the step
     kick_pp_mv, kick_shift_mv  slin's peak to peak while the six slicers are clocked (the pad
                       held at 200 mV), and its mean then less its mean with the slicers in reset
+    fall_slew_mv_ps, rise_slew_mv_ps  slin's slew (20 to 80 % of its own step over the time
+                      between) for the pad's large fall 300 -> 0 mV and the same rise back
+                      (10 ps edges, the slicers clocked); fall_rise_slew_ratio, fall over rise,
+                      well below 1 when the fall into the bottom level is slew-limited
     peaking_code      the peaking code of the figures above (the deck's peaking_code, which its
                       log echoes; the reset code 1 unless the run set another)
     and for each peaking code K = 0 .. 3 (the deck's ac and dc sweep at each code in turn):
@@ -72,13 +76,18 @@ AC_CODE = "ctle_ac_k{}.txt"   # the ac (with its operating point) and dc sweep o
 DC_CODE = "ctle_dc_k{}.txt"   # in turn; the run's own code's files give the rows' figures
 CODE_FIGURES = ("dc_gain_db", "peaking_db", "gain_4g_db", "peak_ghz", "rlm", "power_uw")
 # what the deck does, as this script assumes it (checked against run.sp)
-SOURCE_LINE = ("PWL(0 {0.1*(1+1/res_scale)} 0.1n {0.1*(1+1/res_scale)} 0.11n {0.2*(1+1/res_scale)})")
-# the pad at 100 mV, then 200 mV from 0.1 ns (a 10 ps edge)
+SOURCE_LINE = ("PWL(0 {0.1*(1+1/res_scale)} 0.1n {0.1*(1+1/res_scale)} 0.11n {0.2*(1+1/res_scale)} "
+               "4.1n {0.2*(1+1/res_scale)} 4.11n {0.3*(1+1/res_scale)} 4.5n {0.3*(1+1/res_scale)} 4.51n 0 "
+               "4.9n 0 4.91n {0.3*(1+1/res_scale)})")
+# the pad at 100 mV, then 200 mV from 0.1 ns (a 10 ps edge); 300 mV from 4.1 ns; the large fall
+# to 0 mV at 4.5 ns and the same rise back to 300 mV at 4.9 ns (10 ps edges)
 CLOCK_LINE = "PULSE(0 {vdd} 3.2n"             # ck starts at 3.2 ns
 T_STEP = 0.1e-9
 BEFORE = (0.02e-9, 0.1e-9)    # slin before the step (the transient starts from its operating point)
 AFTER = (2.6e-9, 3.1e-9)      # slin settled after it (2.5 to 3 ns after the step), the slicers in reset
-KICK = (3.6e-9, None)         # slicers clocked (from 0.4 ns after ck starts): to the transient's end
+KICK = (3.6e-9, 4.1e-9)       # slicers clocked (from 0.4 ns after ck starts), the pad held at 200 mV
+LARGE_FALL = (4.5e-9, (4.42e-9, 4.5e-9), (4.8e-9, 4.9e-9))   # (edge, before, after): 300 -> 0 mV
+LARGE_RISE = (4.9e-9, (4.82e-9, 4.9e-9), (5.2e-9, 5.3e-9))   # the same rise back, 0 -> 300 mV
 PAD_MID_V = 0.15
 LEVEL_FILE = "ctle_lv_{}.txt"  # the deck's code's ac at each pad level (its foreach word: 0, 0.15, 0.3)
 LEVEL_WORDS = {0.0: "0", 0.15: "0.15", 0.3: "0.3"}
@@ -159,7 +168,11 @@ def measure_run(folder, vdd, code=None):
     step = cm.step_figures(t, w["v(slin)"], T_STEP, BEFORE, AFTER)
     figures["rise_ps"] = step["rise_s"] * 1e12
     figures["overshoot_pct"] = step["overshoot_pct"]
-    pp, mean = cm.peak_to_peak(t, w["v(slin)"], KICK[0], stop)
+    pp, mean = cm.peak_to_peak(t, w["v(slin)"], KICK[0], KICK[1])
+    large = cm.large_step_slews(t, w["v(slin)"], LARGE_FALL, LARGE_RISE)
+    figures["fall_slew_mv_ps"] = large["fall_slew_v_per_s"] * 1e-9
+    figures["rise_slew_mv_ps"] = large["rise_slew_v_per_s"] * 1e-9
+    figures["fall_rise_slew_ratio"] = large["fall_over_rise"]
     figures["kick_pp_mv"] = pp * 1e3
     figures["kick_shift_mv"] = (mean - step["final_v"]) * 1e3
     figures["peaking_code"] = code
@@ -191,7 +204,8 @@ def measure_run(folder, vdd, code=None):
 
 NAMES = ("dc_gain_db", "peaking_db", "peak_db", "peak_ghz", "bw_ghz", "level0_mv", "level1_mv",
          "level2_mv", "level3_mv", "rlm", "span_gain_db", "cm_mv", "current_ua", "power_uw",
-         "rise_ps", "overshoot_pct", "kick_pp_mv", "kick_shift_mv", "peaking_code") + tuple(
+         "rise_ps", "overshoot_pct", "kick_pp_mv", "kick_shift_mv", "fall_slew_mv_ps", "rise_slew_mv_ps",
+         "fall_rise_slew_ratio", "peaking_code") + tuple(
     code_name(name, k) for k in range(codes.PEAKING_CODES) for name in CODE_FIGURES) + ("pad_level_mv",) + tuple(
     f"{name}_l{round(level * 1e3)}_{unit}" for level in cm.PAD_LEVELS_V
     for name, unit in (("dc_gain", "db"), ("peaking", "db"), ("bw", "ghz"), ("rise", "ps"))) + (

@@ -154,8 +154,9 @@ def step_figures(t, v, t_step, before=(None, None), after=(None, None)):
     step (the 'after' window ends the settled part). Returns {'initial_v', 'final_v', 'step_v'
     (final - initial), 'rise_s' (10 to 90 % of the step, the first crossings after t_step,
     interpolated), 'overshoot_pct' (100 * the largest excursion beyond the final level between
-    t_step and the 'after' window's start, over |step|; 0 when none)}. A falling step is timed
-    the same way, its excursion taken below the final level.
+    t_step and the 'after' window's start, over |step|; 0 when none), 'slew_v_per_s' (the step's
+    share from SLEW_LO to SLEW_HI, V, over the time between those crossings)}. A falling step is
+    timed the same way, its excursion taken below the final level.
     """
     t = _rising(t, "t")
     v = _finite(np.asarray(v, dtype=float), "v")
@@ -189,9 +190,31 @@ def step_figures(t, v, t_step, before=(None, None), after=(None, None)):
         return ts[i] + (level - us[i]) * (ts[i + 1] - ts[i]) / (us[i + 1] - us[i])
 
     rise = first_crossing(0.9) - first_crossing(0.1)
+    mid = first_crossing(SLEW_HI) - first_crossing(SLEW_LO)
     overshoot = max(0.0, float(us.max()) - 1.0) * 100.0
     return {"initial_v": initial, "final_v": final, "step_v": step, "rise_s": float(rise),
-            "overshoot_pct": overshoot}
+            "overshoot_pct": overshoot, "slew_v_per_s": (SLEW_HI - SLEW_LO) * abs(step) / float(mid)}
+
+
+SLEW_LO, SLEW_HI = 0.2, 0.8   # shares of a step between which step_figures' slew is read
+
+
+def large_step_slews(t, v, fall, rise):
+    """The slews of a large fall and the same rise back (V/s, both positive): fall and rise are
+    (t_edge, before, after) as step_figures takes them; each slew is 60 % of its own step (from
+    SLEW_LO to SLEW_HI) over the time between those crossings. Returns {'fall_slew_v_per_s',
+    'rise_slew_v_per_s', 'fall_over_rise' (their ratio: well below 1 when the fall is
+    slew-limited), 'fall_step_v', 'rise_step_v'}. CtleMeasureError when the fall does not fall or
+    the rise does not rise, or on what step_figures refuses."""
+    down = step_figures(t, v, fall[0], fall[1], fall[2])
+    up = step_figures(t, v, rise[0], rise[1], rise[2])
+    if not down["step_v"] < 0:
+        raise CtleMeasureError(f"the fall at {fall[0]:.6g} s rises by {down['step_v'] * 1e3:.3g} mV")
+    if not up["step_v"] > 0:
+        raise CtleMeasureError(f"the rise at {rise[0]:.6g} s falls by {-up['step_v'] * 1e3:.3g} mV")
+    return {"fall_slew_v_per_s": down["slew_v_per_s"], "rise_slew_v_per_s": up["slew_v_per_s"],
+            "fall_over_rise": down["slew_v_per_s"] / up["slew_v_per_s"],
+            "fall_step_v": down["step_v"], "rise_step_v": up["step_v"]}
 
 
 def peak_to_peak(t, v, start, stop):

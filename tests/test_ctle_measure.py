@@ -20,8 +20,9 @@ def write_run(folder, vdd=0.7, code=1):
     """A run folder as benches/ctle.sp leaves it at peaking code `code`, from signals with known
     answers: the deck's lines that the post script reads, a clean log, each code's AC and DC
     sweep (write_code), and a transient whose slin steps from 0.17 to 0.29 V at the post script's
-    T_STEP (first order, 10 ps) and then, from its KICK window's start, carries a 4 mV
-    peak-to-peak ripple about a mean 1 mV higher, to the tran line's stop time."""
+    T_STEP (first order, 10 ps), over its KICK window carries a 4 mV peak-to-peak ripple about
+    a mean 1 mV higher, and then steps to 0.40 V, falls to 0.04 V at LARGE_FALL's edge (first
+    order, FALL_TAU) and rises back at LARGE_RISE's (RISE_TAU), to the tran line's stop time."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(
         "* ctle bench (a test's copy)\n"
@@ -34,7 +35,13 @@ def write_run(folder, vdd=0.7, code=1):
     t = np.arange(0, TSTOP + 0.5e-12, 1e-12)
     kick = ctle_post.KICK[0]
     slin = first_order(t, ctle_post.T_STEP, 10e-12, 0.17, 0.29)
-    slin = slin + np.where(t >= kick, 0.001 + 0.002 * np.sin(2 * np.pi * 4e9 * (t - kick)), 0.0)
+    inside = (t >= kick) & (t < ctle_post.KICK[1])
+    slin = slin + np.where(inside, 0.001 + 0.002 * np.sin(2 * np.pi * 4e9 * (t - kick)), 0.0)
+    late = t >= ctle_post.KICK[1]
+    slin = np.where(late, first_order(t, ctle_post.KICK[1], 10e-12, 0.29, 0.40), slin)
+    fall, rise = ctle_post.LARGE_FALL[0], ctle_post.LARGE_RISE[0]
+    slin = np.where(t >= fall, first_order(t, fall, FALL_TAU, 0.40, 0.04), slin)
+    slin = np.where(t >= rise, first_order(t, rise, RISE_TAU, 0.04, 0.40), slin)
     rows = [" time v(pad) time v(slin) time v(ck) time v(ckb)"]
     rows += [f" {x:.10e} 0.1 {x:.10e} {y:.10e} {x:.10e} 0 {x:.10e} 0" for x, y in zip(t, slin)]
     (folder / "ctle_tran.txt").write_text("\n".join(rows) + "\n")
@@ -68,7 +75,8 @@ def write_noise(folder):
     (folder / ctle_post.NOISE).write_text("\n".join(rows) + "\n")
 
 
-TSTOP = 4.1e-9   # s: the test run's tran stop time (benches/ctle.sp's)
+TSTOP = 5.3e-9   # s: the test run's tran stop time (benches/ctle.sp's)
+FALL_TAU, RISE_TAU = 20e-12, 10e-12   # s: the large fall's and rise's first-order time constants
 
 
 # each peaking code's known answers: a DC gain, a zero, a compression of the top level and a current
@@ -240,6 +248,47 @@ def test_step_refuses_a_flat_trace_and_bad_windows():
         cm.step_figures(t, v, 1e-9, (0.5e-9, 1e-9), (3e-9, 5e-9))
 
 
+@pytest.mark.parametrize("fall_tau, rise_tau", [(20e-12, 10e-12), (10e-12, 20e-12)])
+def test_large_step_slews_of_first_order_edges_in_either_order(fall_tau, rise_tau):
+    t = np.arange(0, 3e-9, 0.5e-12)
+    v = first_order(t, 1e-9, fall_tau, 0.40, 0.04)
+    v = np.where(t >= 2e-9, first_order(t, 2e-9, rise_tau, 0.04, 0.40), v)
+    fig = cm.large_step_slews(t, v, (1e-9, (0.9e-9, 1e-9), (1.8e-9, 1.9e-9)), (2e-9, (1.9e-9, 2e-9), (2.8e-9, 2.9e-9)))
+    assert fig["fall_slew_v_per_s"] == pytest.approx(0.6 * 0.36 / (fall_tau * np.log(4)), rel=0.01)
+    assert fig["rise_slew_v_per_s"] == pytest.approx(0.6 * 0.36 / (rise_tau * np.log(4)), rel=0.01)
+    assert fig["fall_over_rise"] == pytest.approx(rise_tau / fall_tau, rel=0.01)
+    assert fig["fall_step_v"] == pytest.approx(-0.36, abs=1e-6) and fig["rise_step_v"] == pytest.approx(0.36, abs=1e-6)
+
+
+def test_large_step_slews_of_a_linear_ramp():
+    t = np.arange(0, 3e-9, 0.5e-12)
+    v = np.interp(t, [0, 1e-9, 1.03e-9, 2e-9, 2.01e-9, 3e-9], [0.4, 0.4, 0.04, 0.04, 0.40, 0.40])
+    fig = cm.large_step_slews(t, v, (1e-9, (0.9e-9, 1e-9), (1.8e-9, 1.9e-9)), (2e-9, (1.9e-9, 2e-9), (2.8e-9, 2.9e-9)))
+    assert fig["fall_slew_v_per_s"] == pytest.approx(0.36 / 30e-12, rel=1e-3)     # 12 mV/ps
+    assert fig["rise_slew_v_per_s"] == pytest.approx(0.36 / 10e-12, rel=1e-3)     # 36 mV/ps
+
+
+def test_large_step_slews_refuse_a_swapped_edge_and_a_garbled_trace():
+    t = np.arange(0, 3e-9, 0.5e-12)
+    v = first_order(t, 1e-9, 10e-12, 0.04, 0.40)       # rises where a fall is asked for
+    v = np.where(t >= 2e-9, first_order(t, 2e-9, 10e-12, 0.40, 0.04), v)
+    fall, rise = (1e-9, (0.9e-9, 1e-9), (1.8e-9, 1.9e-9)), (2e-9, (1.9e-9, 2e-9), (2.8e-9, 2.9e-9))
+    with pytest.raises(cm.CtleMeasureError, match="the fall at"):
+        cm.large_step_slews(t, v, fall, rise)
+    down = first_order(t, 1e-9, 10e-12, 0.40, 0.20)    # falls at both edges: no rise at the second
+    down = np.where(t >= 2e-9, first_order(t, 2e-9, 10e-12, 0.20, 0.04), down)
+    with pytest.raises(cm.CtleMeasureError, match="the rise at"):
+        cm.large_step_slews(t, down, fall, rise)
+    bad = v.copy()
+    bad[100] = np.nan
+    with pytest.raises(cm.CtleMeasureError, match="not finite"):
+        cm.large_step_slews(t, bad, fall, rise)
+    with pytest.raises(cm.CtleMeasureError, match="smaller"):
+        cm.large_step_slews(t, np.full_like(t, 0.2), fall, rise)
+    with pytest.raises(cm.CtleMeasureError, match="windows"):
+        cm.large_step_slews(t, v, (1e-9, (0.9e-9, 1e-9), (2.8e-9, 3.5e-9)), rise)
+
+
 def test_peak_to_peak():
     t = np.arange(0, 2e-9, 1e-12)
     v = 0.2 + 0.003 * np.sin(2 * np.pi * 4e9 * t)
@@ -297,6 +346,10 @@ def test_post_script_on_a_run_with_known_answers(tmp_path, capsys):
     assert out["overshoot_pct"] == pytest.approx(0, abs=1e-6)
     assert out["kick_pp_mv"] == pytest.approx(4.0, rel=0.01)
     assert out["kick_shift_mv"] == pytest.approx(1.0, abs=0.05)
+    # a first order's 20 .. 80 % lasts tau ln 4: 60 % of the 360 mV step over it
+    assert out["fall_slew_mv_ps"] == pytest.approx(0.6 * 360 / (20 * np.log(4)), rel=0.01)    # 7.79
+    assert out["rise_slew_mv_ps"] == pytest.approx(0.6 * 360 / (10 * np.log(4)), rel=0.01)    # 15.6
+    assert out["fall_rise_slew_ratio"] == pytest.approx(0.5, rel=0.01)
     assert out["peaking_code"] == 1
     for k in range(4):
         peaking = 20 * np.log10(abs(zero_pole(4e9, 1, CODE_ZERO_HZ[k], 4e9, 12e9)))
