@@ -16,7 +16,7 @@
 *   every code (the switched capacitors carry no DC).
 *   ctle v7 (2026-12-21): ctle v4's signal path five times wider (fins and currents x 5,
 *   resistors / 5, capacitors x 5) for 1/5 of its output noise power, with the main path's bias
-*   gates behind 2 Mohm filters so that the replica's and the bias's noise stay out of it. ctle v4
+*   gates behind 200 kohm filters so that the replica's and the bias's noise stay out of it. ctle v4
 *   (the same topology at 1/5 of the width, its gates unfiltered: 10.4 / 9.7 / 12.6 mV rms of
 *   noise) is described in docs/failures.md, "The noise of ctle v4", and docs/runs.md.
 *
@@ -56,7 +56,7 @@
 *     (Nmp_ref's current - Nmn_off's current), less the standing sink Nmn_ks at x2 (class A at
 *     the bottom level, as v4's, here 3 times v4's share, and the offset sink 40 fins of v4's 48
 *     before the x 5: the NMOS diode keeps 119 uA at the bottom level at tt, 122 at ss, so that
-*     the bottom level's bandwidth at ss is 13.5 GHz; v4 10.9).
+*     the bottom level's bandwidth at ss is 13.6 GHz; v4 10.9).
 *   replica and loop: the replica copies tails, pair, Rdeg, d2 chain, mirrors, sink and load at
 *     1/40 (Nmp_*_r, Nmn_*_r, Rdeg_r, Rload_r; no Cdeg), with its input at vref, so its output
 *     rep is the main output for a pad at vref. A 5-transistor OTA (PMOS pair Nmp_ota_a on rep,
@@ -66,29 +66,30 @@
 *   filters (why: ctle v4 drove its main sink from vbn, so the main output carried 16 times the
 *     replica's current noise up to the loop's crossover, 79 % of its 10.4 mV at tt; and its
 *     tails and standing sink from the bias, another 7 %): the main sink's gate vbn_f, the
-*     reference tail's gate vbp_f and the standing sink's gate nb_f sit behind 2 Mohm from vbn,
-*     vbp and nb, with 1, 2 and 3 pF (80, 40 and 27 kHz): their noise and the replica's reach
-*     slin 100 times attenuated from 10 MHz up (the replica, loop and bias 1.2 % of the output
-*     noise power at tt, QNS-style budget V7-N_tt). The in-side tail Nmp_t1 stays on vbp: its
-*     noise goes mostly into Nmp_in's source, to vss. Each filter capacitor is split to vdd and
+*     reference tail's gate vbp_f and the standing sink's gate nb_f sit behind 200 kohm from vbn,
+*     vbp and nb, with 1, 2 and 3 pF (800, 400 and 265 kHz): their noise and the replica's reach
+*     slin 12 to 38 times attenuated from 10 MHz up (the replica, loop and bias 1.2 % of the output
+*     noise power at tt, the filters' own resistors 0.5 %: budget V7-N_tt). The in-side tail
+*     Nmp_t1 stays on vbp: its noise goes mostly into Nmp_in's source, to vss. Each filter capacitor is split to vdd and
 *     vss in the ratio of its node's DC level (0.32, 0.628, 0.325 of vdd), so that a supply step
 *     charges it near its end at once.
 *   start-up bypass: Ctm (50 fF from vdd) and Rtm (120 kohm to vss) make tm jump to vdd at
 *     power-up and decay (6 ns at tt); two inverters give en (high) and enb (low) while tm is
 *     above about half of vdd: en falls at 4.72 / 6.17 / 3.42 ns at tt / ss / ff (scratch runs
 *     V7-S_start, every node at 0 V and the supplies at vdd from t = 0). While en is high,
-*     transmission gates of 16 + 16 fins short each filter's 2 Mohm, so the main path's gates
+*     transmission gates of 16 + 16 fins short each filter's 200 kohm, so the main path's gates
 *     follow vbn, vbp and nb with the loop closed through them.
 *     At every operating point (DC, AC, noise and every transient that starts from one) tm is at
-*     vss, the gates are off and the filters are plain 2 Mohm. The bias nodes vbp and nb and the
+*     vss, the gates are off and the filters are plain 200 kohm. The bias nodes vbp and nb and the
 *     loop's vbn carry the same split capacitors (ratios 0.628, 0.325, 0.32), and the reference
 *     string is compensated (every segment's R x C the same, 2 ns), so vref, vt and vpc start at
-*     their ratios of vdd: slin within 1.62 / 1.36 / 0.21 mV of its operating point at the end of
+*     their ratios of vdd: slin within 0.89 / 0.77 / 0.10 mV of its operating point at the end of
 *     the lane's 5 ns transient operating point at tt / ss / ff (scratch runs V7-S_optran of
 *     docs/runs.md: ngspice's optran as benches/lane_deck.py writes it, the pad at 150 mV, the
-*     clocks low). At ss the bypass opens 1.2 ns into the lane's transient; slin then sits 1.9
-*     mV from its operating point (at 8 ns; 2 Mohm's microseconds take the rest). Both supplies
-*     ramped from 0 V over 200 ps instead: within 2.0 / 1.4 / 0.2 mV at 5 ns (V7-S_ramp).
+*     clocks low). At ss the bypass opens 1.2 ns into the lane's transient; slin sits 1.14 /
+*     0.21 / 0.16 mV from its operating point at 8 ns at tt / ss / ff (the filters' 0.2 .. 0.6 us
+*     take the rest). Both supplies ramped from 0 V over 200 ps instead: within 1.26 / 0.76 /
+*     0.07 mV at 5 ns (V7-S_ramp).
 *   reference string: Rstr_top, Rstr_pt, Rstr_tr, Rstr_bot from vdd to vss, 3.6 kohm in all (ctle
 *     v4's at 1/11: 195 uA at tt): vpc = 0.40, vt = 0.310, vref = 0.207 of vdd (280, 217, 145 mV
 *     at tt), each segment with a capacitor of 2 ns / R across it. The main path's cascode gates
@@ -108,19 +109,19 @@
 *     vbp, source at nb) conducts while vbp sits near vdd and nb near 0 V.
 *
 * Inner nodes at tt, the pad at 150 mV, code 1 (operating point of the ctle bench's circuit with
-*   the slicers in reset, scratch run op_v3; ss and ff in brackets):
+*   the slicers in reset, scratch run V7-op; ss and ff in brackets):
 *   vt, vpc, vref   217.0, 280.0, 144.9 mV (206.2, 266.0, 137.7; 227.9, 294.0, 152.1)
 *   vbp, nb         444.4, 218.2 mV (416.8, 217.0; 470.5, 219.3); the reference 149 uA (158; 186)
 *                   in Nmp_bref; vbp_f, nb_f within 0.1 mV of vbp, nb
-*   s1, s2          386.6, 391.6 mV (371.9, 377.7; 397.6, 407.3); tail Nmp_t1 617 uA (654; 784);
-*                   Nmp_ref 606 uA (641; 759)
-*   d2              254.6 mV (248.1; 255.0): Nmn_dio 277 uA (239; 346), Nmn_off 329 uA (402; 413)
-*   pp, x1, x2      437.1, 549.4, 511.1 mV (422.1, 523.8, 463.7; 464.0, 572.6, 535.5); Nmp_pd
-*                   1190 uA (1024; 1507), Nmp_out 2505 uA (2273; 3146), of which Nmn_ks 906 uA
-*                   (957; 1127)
-*   out, rep, vbn   224.0, 218.4, 217.1 mV (221.1, 209.2, 222.4; 226.1, 229.2, 219.3); OTA tail
+*   s1, s2          386.6, 391.6 mV (372.0, 377.9; 397.6, 407.3); tail Nmp_t1 617 uA (654; 784);
+*                   Nmp_ref 607 uA (643; 759)
+*   d2              254.8 mV (248.5; 255.1): Nmn_dio 277 uA (241; 346), Nmn_off 329 uA (402; 413)
+*   pp, x1, x2      437.0, 549.5, 511.3 mV (421.6, 524.0, 464.4; 463.9, 572.6, 535.6); Nmp_pd
+*                   1192 uA (1029; 1508), Nmp_out 2510 uA (2285; 3148), of which Nmn_ks 905 uA
+*                   (956; 1127)
+*   out, rep, vbn   224.7, 218.4, 217.1 mV (223.2, 209.2, 222.4; 226.4, 229.2, 219.3); OTA tail
 *                   58 uA (62; 73)
-*   supply current  5.56 mA (5.21; 7.02)
+*   supply current  5.57 mA (5.23; 7.02)
 *
 * Devices (l = 21n all; junctions asej = adej = nfin*27n*27n, psej = pdej = 2*(nfin*27n + 27n)):
 * | name                 | role                    | size            | why this size                                   | rejected alternative                     |
@@ -147,14 +148,17 @@
 * | Nmp_pd / Nmp_pcd     | PMOS mirror, cascode    | slvt, 480 + 480 | v4's 96 + 96 x 5                                |                                          |
 * | Nmp_out / Nmp_pco    | PMOS output, cascode    | slvt, 960 + 960 | v4's 192 + 192 x 5                              |                                          |
 * | Nmn_ks               | standing sink at x2     | slvt, 480 fins  | 3 x v4's 32, x 5: 906 uA at tt; the bottom level| 2 x v4's (320 fins) on the first cut:    |
-* |                      |                         |                 |   13.5 GHz at ss                                |   12.7 GHz at ss, 4.56 mW at ff (V7H-c2);|
+* |                      |                         |                 |   13.6 GHz at ss                                |   12.7 GHz at ss, 4.56 mW at ff (V7H-c2);|
 * |                      |                         |                 |                                                 |   a cascode on it: 12.8 GHz (V7H-i3)     |
 * | Rload, Cload         | load                    | 140 ohm, 40 fF  | v4's 700 / 5; 40 fF: kickback 3.85 mV at ff     | 30 fF: 4.5 mV at ff (V7H-c1); 50 fF: the |
 * |                      |                         |                 |   (the slicers' kick into 1/5 of the impedance) |   bottom level 12.9 GHz at ss (V7H-i5)   |
-* | Rf_bn, Rf_bp, Rf_nb  | filters                 | 2 Mohm          | with the capacitors: 80, 40, 27 kHz, two        | the main sink on vbn unfiltered: about 6 |
-* |                      |                         |                 |   decades below the band's start                |   mV from the replica (reasoned from     |
+* | Rf_bn, Rf_bp, Rf_nb  | filters                 | 200 kohm        | with the capacitors: 800, 400, 265 kHz, a decade| the main sink on vbn unfiltered: about 6 |
+* |                      |                         |                 |   and more below the band's start               |   mV from the replica (reasoned from     |
 * |                      |                         |                 |                                                 |   v4's share); the bias unfiltered: 2.82 |
-* |                      |                         |                 |                                                 |   mV in all (V7H-f1)                     |
+* |                      |                         |                 |                                                 |   mV in all (V7H-f1); 2 Mohm: two of the |
+* |                      |                         |                 |                                                 |   48 skewed runs' operating points failed|
+* |                      |                         |                 |                                                 |   (V7-sweep, at ss, res_scale 0.8, 0 C,  |
+* |                      |                         |                 |                                                 |   0.665 V; 200 kohm converged, V7H-vd)   |
 * | Cf_bn (h + l)        | vbn_f's capacitor       | 1 pF, split     | 1 pF: the loop (OTA, Ccm) charges it within the | all three filters at 3 pF: slin 12 mV    |
 * |                      |                         |   0.32 / 0.68   |   start-up                                      |   from its end at 5 ns at ss (V7H-q1)    |
 * | Cf_bp, Cf_nb (h + l) | vbp_f's, nb_f's         | 2, 3 pF, split  | the drain-gate coupling of Nmp_t2 and Nmn_ks    | 1 pF each (and the cascodes on vpc, 50 fF|
@@ -192,41 +196,41 @@
 * ctle bench's circuit with a candidate, docs/runs.md, "ctle v7, a quiet and wide receive
 * equaliser (2026-12-21)"), except where a reason is given without a run.
 *
-* Results of ctle v7 (signoff sim signoff/ebb_quad.toml ctle --corner C --out build/sim/V7-1_C,
-* deck benches/ctle.sp with its post script, 2026-12-21; runs V7-1 of docs/runs.md, "ctle v7, a
+* Results of ctle v7 (signoff sim signoff/ebb_quad.toml ctle --corner C --out build/sim/V7-2_C,
+* deck benches/ctle.sp with its post script, 2026-12-21; runs V7-2 of docs/runs.md, "ctle v7, a
 * quiet and wide receive equaliser (2026-12-21)"), at the reset code 1; ctle v4 on the same deck
 * (V7-0, V7-0b) in brackets:
 *   | figure                         | tt                  | ss                  | ff                  |
 *   |--------------------------------|---------------------|---------------------|---------------------|
 *   | dc_gain_db (pad 150 mV)        | 1.93 (1.74)         | 1.22 (0.77)         | 2.06 (1.98)         |
-*   | peaking_db (4 GHz against DC)  | 7.06 (6.60)         | 7.17 (6.67)         | 5.87 (5.52)         |
-*   | levels for pad 0/100/200/300 mV| 39.5, 161.2, 286.5, 402.8 | 51.5, 163.2, 278.1, 376.0 | 38.0, 162.3, 289.7, 411.4 |
-*   | rlm of those levels            | 0.960 (0.959)       | 0.905 (0.920)       | 0.978 (0.975)       |
-*   | power_uw                       | 3892 (668)          | 3466 (582)          | 5158 (904)          |
+*   | peaking_db (4 GHz against DC)  | 7.06 (6.60)         | 7.18 (6.67)         | 5.87 (5.52)         |
+*   | levels for pad 0/100/200/300 mV| 40.1, 162.0, 287.2, 403.4 | 53.4, 165.3, 280.2, 377.6 | 38.2, 162.6, 290.0, 411.7 |
+*   | rlm of those levels            | 0.960 (0.959)       | 0.901 (0.920)       | 0.978 (0.975)       |
+*   | power_uw                       | 3897 (668)          | 3479 (582)          | 5160 (904)          |
 *   | rise_ps (10-90 %, pad 100 -> 200 mV) | 11.9 (12.5)   | 16.1 (16.9)         | 9.4 (9.9)           |
-*   | kick_pp_mv (six slicers clocked) | 2.98 (13.5)       | 2.39 (11.1)         | 3.85 (16.6)         |
-*   | noise_rms_mv (10 MHz .. 35 GHz)| 1.87 (10.36)        | 1.83 (9.72)         | 1.91 (12.57)        |
-*   | bw_l0_ghz (bottom level)       | 17.0 (12.4)         | 13.5 (10.9)         | 22.1 (15.6)         |
-*   | fall / rise slew (pad 300 <-> 0 mV), mV/ps | 13.1 / 23.5 (9.8 / 22.1) | 9.7 / 16.8 (7.3 / 15.8) | 16.9 / 31.5 (12.5 / 30.1) |
+*   | kick_pp_mv (six slicers clocked) | 2.98 (13.5)       | 2.38 (11.1)         | 3.85 (16.6)         |
+*   | noise_rms_mv (10 MHz .. 35 GHz)| 1.87 (10.36)        | 1.83 (9.72)         | 1.92 (12.57)        |
+*   | bw_l0_ghz (bottom level)       | 17.1 (12.4)         | 13.6 (10.9)         | 22.1 (15.6)         |
+*   | fall / rise slew (pad 300 <-> 0 mV), mV/ps | 13.1 / 23.4 (9.8 / 22.1) | 9.7 / 16.8 (7.3 / 15.8) | 16.9 / 31.5 (12.5 / 30.1) |
 *   The level table (the bench's AC about the pad's 0, 150 and 300 mV at code 1): DC gain (dB),
 *   peaking at 4 GHz against DC (dB), -3 dB bandwidth (GHz):
 *   | pad    | tt                  | ss                  | ff                  |
 *   |--------|---------------------|---------------------|---------------------|
-*   | 0 mV   | +1.15, 6.23, 17.0   | +0.33, 6.29, 13.5   | +1.33, 5.29, 22.1   |
-*   | 150 mV | +1.93, 7.06, 26.8   | +1.22, 7.17, 18.9   | +2.06, 5.87, 35.7   |
-*   | 300 mV | +0.20, 6.86, 26.8   | -2.08, 7.06, 19.5   | +1.02, 5.77, 36.1   |
-*   | spread | peaking 0.83 dB     | 0.89 dB             | 0.58 dB             |
+*   | 0 mV   | +1.16, 6.24, 17.1   | +0.36, 6.33, 13.6   | +1.34, 5.29, 22.1   |
+*   | 150 mV | +1.93, 7.06, 26.8   | +1.22, 7.18, 19.0   | +2.06, 5.87, 35.7   |
+*   | 300 mV | +0.18, 6.86, 26.8   | -2.16, 7.07, 19.5   | +1.02, 5.77, 36.1   |
+*   | spread | peaking 0.82 dB     | 0.85 dB             | 0.58 dB             |
 *   Each peaking code (peaking at 4 GHz against DC, dB): code 0 / 1 / 2 / 3 at tt 7.84 / 7.06 /
-*   6.57 / 6.00, ss 7.71 / 7.17 / 6.82 / 6.40, ff 6.81 / 5.87 / 5.31 / 4.70 (v4: 7.43 / 6.60 /
+*   6.57 / 6.00, ss 7.72 / 7.18 / 6.83 / 6.40, ff 6.81 / 5.87 / 5.31 / 4.70 (v4: 7.43 / 6.60 /
 *   6.10 / 5.51 at tt). The DC figures are those of code 1 at every code (within 0.01 dB).
 *   Noise: slin's noise from the bench's .noise (every source of the bench) over 10 MHz .. 35 GHz:
-*   1.87 / 1.83 / 1.91 mV rms at tt / ss / ff at code 1; at every code the characterisation's
+*   1.87 / 1.83 / 1.92 mV rms at tt / ss / ff at code 1; at every code the characterisation's
 *   own .noise gives 1.865 .. 1.867 (tt), 1.822 .. 1.833 (ss), 1.913 .. 1.914 mV (ff) (runs
 *   V7-P3). Budget at tt, device by device (a noise-only copy of the bench's deck, scratch run
-*   V7-N_tt, 1.856 mV in all): the main path 97.4 % of the power (Nmn_off 26.7 %, Nmn_dio 19.4,
-*   Nmp_t2 16.9, Nmp_ref 7.4, Nmn_mir 6.8, Nmp_pd 5.2, Nmp_in 3.3, Nmp_t1 3.0, Nmp_out 2.8, Rdeg
+*   V7-N_tt, 1.862 mV in all): the main path 96.9 % of the power (Nmn_off 26.5 %, Nmn_dio 19.3,
+*   Nmp_t2 16.8, Nmp_ref 7.4, Nmn_mir 6.8, Nmp_pd 5.2, Nmp_in 3.3, Nmp_t1 3.0, Nmp_out 2.8, Rdeg
 *   2.7, Nmn_ks 1.3, Rload 1.1), the slicers, line and termination 1.4 %, the bias 1.2 % (through
-*   Nmp_t1), the replica, loop, string and filters together 0.15 %.
+*   Nmp_t1), the filters' 200 kohm 0.5 %, the replica, loop and string together 0.12 %.
 *   The step: the model's characterisation fits it at every code (V7-P3: the fitted step ends at
 *   0.992 (tt), 0.993 .. 0.994 (ss), 0.989 .. 0.990 (ff) of the DC sweep; v4 1.004 .. 1.008).
 *   The model's linear ceiling (model/eye.py linear_ceiling, level 2/3, the best de-emphasis;
@@ -242,10 +246,10 @@
 *   105.1, 191.1, 271.8 mV): the midpoints that set the ladder's nominal thresholds move by -3.0,
 *   -0.8, +1.9 mV at tt (ss -7.0, -1.9, +2.5; ff -1.8, -0.6, +1.1), inside the ladder's +-40 mV
 *   windows; analog/vladder.sp was not changed.
-*   Not met: the power at ff (5.16 mW against the project's 4 mW; tt 3.89, ss 3.47): the load's
+*   Not met: the power at ff (5.16 mW against the project's 4 mW; tt 3.90, ss 3.48): the load's
 *   current (slin's 226 mV over 112 ohm at ff, 2.0 mA) and the class-A sink at the bottom level
 *   (1.1 mA, 1.7 mA with the mirror's share) are what a 4 mV kickback and a 13 GHz bottom level
-*   cost here; the DC gain at the top level at ss (-2.08 dB) and the levels' RLM at ss (0.905,
+*   cost here; the DC gain at the top level at ss (-2.16 dB) and the levels' RLM at ss (0.901,
 *   v4 0.920): the output stack's headroom with 3.3 mA in it at the top level; a large fall still
 *   slews at 0.54 .. 0.58 of the rise (v4 0.42 .. 0.46): the output's only pull-down is Rload
 *   once the chain's current reaches zero; the model's sub-eyes at tt and ff (above).
@@ -284,19 +288,19 @@ Nmp_ti1 enb tm vdd vdd pmos_slvt l=21n nfin=1 asej=729e-18 adej=729e-18 psej=108
 Nmn_ti1 enb tm vss vss nmos_slvt l=21n nfin=1 asej=729e-18 adej=729e-18 psej=108e-9 pdej=108e-9
 Nmp_ti2 en enb vdd vdd pmos_slvt l=21n nfin=2 asej=1458e-18 adej=1458e-18 psej=162e-9 pdej=162e-9
 Nmn_ti2 en enb vss vss nmos_slvt l=21n nfin=2 asej=1458e-18 adej=1458e-18 psej=162e-9 pdej=162e-9
-* ---- the main path's bias gates behind 2 Mohm (their capacitors split at the nodes' ratio of
+* ---- the main path's bias gates behind 200 kohm (their capacitors split at the nodes' ratio of
 * vdd), bypassed by transmission gates while en is high at start-up
-Rf_bn vbn vbn_f {2e+06*res_scale}
+Rf_bn vbn vbn_f {200000*res_scale}
 Cf_bn_h vbn_f vdd {320f*cap_scale}
 Cf_bn_l vbn_f vss {680f*cap_scale}
 Nmn_sw_bn vbn en vbn_f vss nmos_slvt l=21n nfin=16 asej=11664e-18 adej=11664e-18 psej=918e-9 pdej=918e-9
 Nmp_sw_bn vbn enb vbn_f vdd pmos_slvt l=21n nfin=16 asej=11664e-18 adej=11664e-18 psej=918e-9 pdej=918e-9
-Rf_bp vbp vbp_f {2e+06*res_scale}
+Rf_bp vbp vbp_f {200000*res_scale}
 Cf_bp_h vbp_f vdd {1256f*cap_scale}
 Cf_bp_l vbp_f vss {744f*cap_scale}
 Nmn_sw_bp vbp en vbp_f vss nmos_slvt l=21n nfin=16 asej=11664e-18 adej=11664e-18 psej=918e-9 pdej=918e-9
 Nmp_sw_bp vbp enb vbp_f vdd pmos_slvt l=21n nfin=16 asej=11664e-18 adej=11664e-18 psej=918e-9 pdej=918e-9
-Rf_nb nb nb_f {2e+06*res_scale}
+Rf_nb nb nb_f {200000*res_scale}
 Cf_nb_h nb_f vdd {975f*cap_scale}
 Cf_nb_l nb_f vss {2025f*cap_scale}
 Nmn_sw_nb nb en nb_f vss nmos_slvt l=21n nfin=16 asej=11664e-18 adej=11664e-18 psej=918e-9 pdej=918e-9

@@ -79,6 +79,10 @@
 * Results and cost of this deck with its level ACs and noise: analog/ctle.sp's header and
 * docs/runs.md, "The receive equaliser for the slow corner (2026-12-20)" (CE15: 64.2 and 66.8
 * CPU-s at tt and ss at a load of about 14 of 8 cores; CE1, before the shunts: 40.6 at tt).
+* With the large fall and rise (2026-12-21): ctle v7's figures in analog/ctle.sp's header (runs
+* V7-1 of docs/runs.md, "ctle v7, a quiet and wide receive equaliser (2026-12-21)": 38.5 / 37.6
+* / 41.6 CPU-s at tt / ss / ff, three at once); ctle v4 on this deck (V7-0b): fall / rise 9.75 /
+* 22.10, 7.28 / 15.85, 12.48 / 30.06 mV/ps at tt / ss / ff, its other figures those of CE15.
 * What it does not prove: the eye (the lane bench carries PRBS7 through the channel); offset
 * under mismatch (no mismatch is drawn); noise in transient (ngspice's devices are silent there;
 * the .noise is small-signal about one level, the slicers in reset); the

@@ -119,7 +119,11 @@ about 60 to 75 minutes for it (an estimate). Z16 was stopped in the flow (the tr
 datapath too deep for the word clock, since split) and Z17 failed the fault fault_trim (its
 command failed on the clean copy too, since mended); both are recorded in docs/runs.md.
 
-The receive equaliser is ctle v4 (`analog/ctle.sp`): a class-A current chain so that no pad
+The receive equaliser is ctle v7 (`analog/ctle.sp`, 2026-12-21): ctle v4's topology five times
+wider with its bias gates behind filters, 1.87 / 1.83 / 1.91 mV rms of output noise at tt / ss / ff
+against ctle v4's 10.4 / 9.7 / 12.6 (its header; docs/runs.md, "ctle v7, a quiet and wide receive
+equaliser (2026-12-21)"); no CI run, lane or model bench has been run on it yet, so the rest of this
+paragraph and the figures of the CI runs below are ctle v4's. ctle v4: a class-A current chain so that no pad
 level starves it, and a peaking code that switches shares of the degeneration capacitance (46,
 38, 34, 30 fF) instead of the load's, so that the zero holds over corners (1.12 GHz at ss at the
 reset code, upper poles near 17 GHz). At the reset code its 4 GHz peaking is 6.60 / 6.67 / 5.52
@@ -267,7 +271,7 @@ read_slang.
 | wckbuf | `analog/wckbuf.sp` | CML buffers of the 4 GHz I and Q WCK, band-limited for linear mixing |
 | pi | `analog/pi.sp` | CML current-steering interpolator, 2 quadrant bits, 16 thermometer units |
 | ckdrv | `analog/ckdrv.sp` | AC-coupled self-biased inverter chains to rail-to-rail ck and ckb |
-| ctle | `analog/ctle.sp` | receive equaliser (ctle v4), pad to slin (the slicer input): PMOS pair with RC degeneration, a class-A current chain (NMOS 1:4 then PMOS 1:2, a standing sink under the output cascode) into a 700 ohm load, a replica loop on its output common mode, a constant-gm bias; a 2-bit peaking code (pk0, pk1) switches shares of the degeneration capacitance (46, 38, 34, 30 fF), moving the zero up with the code: +1.74 dB DC at tt and 7.43, 6.60, 6.10, 5.51 dB more at 4 GHz at codes 0 .. 3 (reset code 1); its header holds the level table (pad 0, 150, 300 mV) at each corner |
+| ctle | `analog/ctle.sp` | receive equaliser (ctle v7), pad to slin (the slicer input): PMOS pair with RC degeneration, a class-A current chain (NMOS 1:4 then PMOS 1:2, a standing sink under the output cascode) into a 140 ohm load, ctle v4's path five times wider for 1/5 of its noise power, the main path's bias gates behind 2 Mohm filters (pre-charged, bypassed at start-up), a 1/40 replica loop on its output common mode, a constant-gm bias; a 2-bit peaking code (pk0, pk1) switches shares of the degeneration capacitance (230, 190, 170, 150 fF), moving the zero up with the code: +1.93 dB DC at tt and 7.84, 7.06, 6.57, 6.00 dB more at 4 GHz at codes 0 .. 3 (reset code 1); 1.87 mV rms of output noise at tt; its header holds the level table (pad 0, 150, 300 mV) at each corner |
 | tx, rx, lane | `analog/tx.sp`, `analog/rx.sp`, `analog/lane.sp` | the levels above the leaves (not cells) |
 | channel | `channel/channel.sp` | the RLGC ladder of the channel and its neighbour (not IP) |
 | model | `model/` (`model/README.md`) | the bit-by-bit model of 8 lanes and WCK: the driver's DC levels for each symbol and previous symbol at every code, its step into the channel, crosstalk, the PI's 64 measured phases, ladder taps, slicer aperture, noise, offsets and jitter; the statistical symbol error rate over the four-state chain of the previous symbol; margins; parameter files `model/params/CORNER.json` written by `model/characterise/` |

@@ -61,8 +61,9 @@ parameter its rows set.
   its window, taps rising by 80/31 mV (2.58 mV) from about -40 mV to +40 mV around the nominal
   threshold; codes 15 and 16 straddle it.
 - Peaking: the receive equaliser's `pk0 pk1`, binary; code k = pk0 + 2*pk1 (0..3) moves the
-  boost's zero up with k, so that the boost at 4 GHz falls with k (ctle v4 of 2026-12-20:
-  7.43 / 6.60 / 6.10 / 5.51 dB at tt; ctle v3 raised it with k); code 1 is the reset code
+  boost's zero up with k, so that the boost at 4 GHz falls with k (ctle v7 of 2026-12-21:
+  7.84 / 7.06 / 6.57 / 6.00 dB at tt; ctle v4 7.43 / 6.60 / 6.10 / 5.51; ctle v3 raised it with
+  k); code 1 is the reset code
   (analog/ctle.sp). The training searches every code, in no assumed direction.
 - A code bit is a static register output: in decks it is tied to its domain's supply or `vss`
   (`pk0 pk1` to vdd_rx or vss, as the threshold codes); a code that changes in a run (the
