@@ -70,8 +70,8 @@
 *     vbp and nb, with 1, 2 and 3 pF (800, 400 and 265 kHz): their noise and the replica's reach
 *     slin 12 to 38 times attenuated from 10 MHz up (the replica, loop and bias 1.2 % of the output
 *     noise power at tt, the filters' own resistors 0.5 %: budget V7-N_tt). The in-side tail
-*     Nmp_t1 stays on vbp: its noise goes mostly into Nmp_in's source, to vss. Each filter capacitor is split to vdd and
-*     vss in the ratio of its node's DC level (0.32, 0.628, 0.325 of vdd), so that a supply step
+*     Nmp_t1 stays on vbp: its noise goes mostly into Nmp_in's source, to vss. Each filter
+*     capacitor is split to vdd and vss in the ratio of its node's DC level (0.32, 0.628, 0.325 of vdd), so that a supply step
 *     charges it near its end at once.
 *   start-up bypass: Ctm (50 fF from vdd) and Rtm (120 kohm to vss) make tm jump to vdd at
 *     power-up and decay (6 ns at tt); two inverters give en (high) and enb (low) while tm is
@@ -225,23 +225,23 @@
 *   6.10 / 5.51 at tt). The DC figures are those of code 1 at every code (within 0.01 dB).
 *   Noise: slin's noise from the bench's .noise (every source of the bench) over 10 MHz .. 35 GHz:
 *   1.87 / 1.83 / 1.92 mV rms at tt / ss / ff at code 1; at every code the characterisation's
-*   own .noise gives 1.865 .. 1.867 (tt), 1.822 .. 1.833 (ss), 1.913 .. 1.914 mV (ff) (runs
-*   V7-P3). Budget at tt, device by device (a noise-only copy of the bench's deck, scratch run
+*   own .noise gives 1.871 .. 1.873 (tt), 1.828 .. 1.839 (ss), 1.921 mV (ff) (runs
+*   V7-P4). Budget at tt, device by device (a noise-only copy of the bench's deck, scratch run
 *   V7-N_tt, 1.862 mV in all): the main path 96.9 % of the power (Nmn_off 26.5 %, Nmn_dio 19.3,
 *   Nmp_t2 16.8, Nmp_ref 7.4, Nmn_mir 6.8, Nmp_pd 5.2, Nmp_in 3.3, Nmp_t1 3.0, Nmp_out 2.8, Rdeg
 *   2.7, Nmn_ks 1.3, Rload 1.1), the slicers, line and termination 1.4 %, the bias 1.2 % (through
 *   Nmp_t1), the filters' 200 kohm 0.5 %, the replica, loop and string together 0.12 %.
-*   The step: the model's characterisation fits it at every code (V7-P3: the fitted step ends at
-*   0.992 (tt), 0.993 .. 0.994 (ss), 0.989 .. 0.990 (ff) of the DC sweep; v4 1.004 .. 1.008).
+*   The step: the model's characterisation fits it at every code (V7-P4: the fitted step ends at
+*   0.992 (tt), 0.993 (ss), 0.989 .. 0.990 (ff) of the DC sweep; v4 1.004 .. 1.008).
 *   The model's linear ceiling (model/eye.py linear_ceiling, level 2/3, the best de-emphasis;
 *   smallest sub-eye's height mV / width UI) at codes 0 / 1 / 2 / 3, v7 against v4 (the committed
 *   parameter files of each):
-*   tt 68.8/0.448, 74.2/0.511, 73.4/0.519, 72.6/0.501 against 69.0/0.409, 77.3/0.442, 79.1/0.445, 71.1/0.422
-*   ss 50.8/0.257, 59.0/0.345, 60.9/0.392, 63.3/0.387 against 51.2/0.250, 57.9/0.330, 60.2/0.337, 62.8/0.332
-*   ff 74.5/0.584, 73.1/0.553, 73.2/0.527, 61.9/0.482 against 76.0/0.522, 80.3/0.498, 71.0/0.453, 67.2/0.465
-*   Wider at every code and corner; as high or higher at every code at ss, lower at tt (by 3.1
-*   mV at the reset code, 4.9 mV between the best codes) and at ff at codes 0, 1, 3 (by 7.3 mV at
-*   the reset code, 5.8 mV between the best codes).
+*   tt 68.8/0.452, 74.3/0.512, 73.5/0.519, 72.5/0.502 against 69.0/0.409, 77.3/0.442, 79.1/0.445, 71.1/0.422
+*   ss 50.9/0.261, 59.1/0.345, 61.0/0.394, 63.4/0.388 against 51.2/0.250, 57.9/0.330, 60.2/0.337, 62.8/0.332
+*   ff 74.6/0.584, 73.0/0.553, 73.1/0.527, 61.9/0.483 against 76.0/0.522, 80.3/0.498, 71.0/0.453, 67.2/0.465
+*   (runs V7-L7 and V7-L4). Wider at every code and corner; higher at ss at codes 1 .. 3 (code 0
+*   0.3 mV lower), lower at tt (by 3.0 mV at the reset code, 4.8 mV between the best codes) and
+*   at ff at codes 0, 1, 3 (by 7.3 mV at the reset code, 5.8 mV between the best codes).
 *   The DC levels against v4's at the driver's pad levels of analog/vladder.sp's header (19.3,
 *   105.1, 191.1, 271.8 mV): the midpoints that set the ladder's nominal thresholds move by -3.0,
 *   -0.8, +1.9 mV at tt (ss -7.0, -1.9, +2.5; ff -1.8, -0.6, +1.1), inside the ladder's +-40 mV

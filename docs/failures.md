@@ -1175,3 +1175,59 @@ ctle v5). Scratch decks and scripts under build/cv/ (not committed).
   the tallest whole run and the trim's smallest height as trees of pairs: 55 gates, every lane
   of the logic bench's six training cases the same (PP1, PP4), 8 word clocks more. The flow's
   timing of it is not run.
+
+## ctle v7 (docs/runs.md, "ctle v7, a quiet and wide receive equaliser (2026-12-21)")
+- **ctle v4 retired.** ctle v4 (the topology of ctle v7 at 1/5 of its width, its gates
+  unfiltered: 10.36 / 9.72 / 12.57 mV rms of noise, 668 / 582 / 904 uW, runs CE13 .. CE15) is
+  replaced by ctle v7 (analog/ctle.sp) with 1.87 / 1.83 / 1.92 mV at 3.9 / 3.5 / 5.2 mW (V7-2).
+- **The filters made the main path open-loop, and the pair's coupling into the reference string
+  then showed.** With the main sink on a filtered gate, what the main path's signal pushes into
+  the nodes it shares with the replica (vref, vpc through the string) is no longer undone by the
+  loop: the first cut's response sat 5.5 % below DC at 100 MHz (V7H-c1; v4 +0.5 %) and its
+  peaking 1 dB lower. Fix: the string at 1/10 of its resistance with 2 ns across each segment,
+  the main cascodes' gate on vpcx behind 2 kohm and 1 pF (0.988 .. 0.991 at 100 MHz).
+- **The filters' own coupling shortened the step.** The drain-gate capacitance of the filtered
+  devices into 1 pF left the response 0.9 % below DC from 1 MHz on and the characterisation's
+  fitted step at 0.982 .. 0.986 of DC (V7-ch1, V7-c8; the part refuses beyond 0.02), which cost
+  the model's sub-eyes about 3 .. 5 mV (V7-P, the steps divided by their end, scratch). Fix: 2 and
+  3 pF on the reference tail's and the standing sink's gates (the steps 0.989 .. 0.993, V7-P4).
+  Not a fix: cascodes on the filtered devices (V7H-k1, k3): a dip at 200 MHz instead, the bottom
+  level's bandwidth at ss 11.5 GHz; 3 pF on the sink's gate too (V7H-q1): the loop too slow to
+  start.
+- **The start-up froze the filters where the bias and the loop had not arrived.** The bypass
+  opens once, and what the filtered gates hold then stays for microseconds: with the bias at 5 x
+  v4's current, its decoupling to vdd alone (vbp kicked to vdd at power-up) and the gates opening
+  at 3.4 ns, slin sat 7.5 mV from its end at ss (V7H-e8; 8.1 .. 10.3 mV in h1, h2). Fix: the bias
+  at 10 x, every decoupling and filter capacitor split to vdd and vss at its node's ratio of vdd
+  (a supply step charges it near its end), the string compensated, the timer at 120 kohm: 0.89 /
+  0.77 / 0.10 mV at the end of the lane's 5 ns transient operating point (V7-S2). At ss the
+  bypass opens at 6.2 ns, 1.2 ns into the lane's transient; slin then sits 0.2 mV from its end.
+- **The characterisation's homotopy run failed on some cuts at tt** (V7-ch1 on V7H-i2, V7H-spl
+  w1, w5: "Timestep too small" at 0.11 ns of a transient that starts at rest, its six slicers'
+  latches at their metastable point; the same deck passed with a 2 ps step or 1 pS shunts,
+  scratch). A numerical accident of that deck, not a figure of the block; the committed cut
+  passes at tt, ss and ff (V7-P4). The deck is the model's (model/characterise/ctle.py) and was
+  not changed here.
+- **Two of the 48 skewed runs' operating points failed with the filters at 2 Mohm** (V7-sweep:
+  ss, res_scale 0.8, 0 C, 0.665 V, both cap_scales; the code-2 ac's operating point after code
+  1's DC sweep, gmin and source stepping and the transient operating point all failed). Fix: the
+  filters at 200 kohm (800, 400, 265 kHz, still a decade and more below the band's start; their
+  resistors 0.5 % of the noise power): the voided deck converged (V7H-vd), and the sweep again:
+  V7-sweep2.
+- **Not met: the power at ff** (5160 uW against the project's 4000 uW, V7-2; signoff/pending):
+  the load's 2.0 mA at ff and the class-A sink's 1.7 mA. Attempts: the sink at 2 x v4's share
+  (4.56 mW, the bottom level at ss 12.7 GHz, V7H-c2), a current gain of 6 (peaking 5.3 dB, 12.3
+  GHz, V7H-v2); the path at 4 x would give about 4.8 mV of kickback at ff against the 4 mV bound
+  (reasoned).
+- **Not met: the top level's DC gain at ss** (-2.16 dB against 0 dB) and the levels' RLM at ss
+  (0.901 against the aim of 0.92; v4 0.920): 3.3 mA in the output stack at the top level with
+  vdd - out = 0.29 V. vpc from 0.36 to 0.40 of vdd gave +0.12 dB; higher lost the top level
+  (V7H-v4b .. v6b).
+- **Not met: the large fall** slews at 0.54 .. 0.58 of the same rise (v4 0.42 .. 0.46, V7-0b):
+  once the pair's current into d2 reaches zero the only pull-down is Rload on 140 ohm x about
+  90 fF. Not attempted here: an active pull-down (ctle v5's, whose coupling to the PMOS gate
+  added noise and a tail to the step: "The receive equaliser v5" above).
+- **Not met: the model's sub-eyes at tt and ff.** The linear ceiling is wider at every code and
+  corner and higher at ss at codes 1 .. 3 (0.3 mV lower at code 0), but lower at tt (3.0 mV at
+  the reset code) and at ff (7.3 mV at the reset code, 5.8 mV between the best codes) (V7-L7
+  against V7-L4). Attempts: the load, Rdeg, Cdeg, Cf_bn, Nmn_ks (V7H-spl w1 .. w6): none higher at tt.

@@ -3724,3 +3724,107 @@ under `/usr/bin/time -v`, nothing else running: exit 0, **SIGNOFF OPEN**, 33 of 
 **19 min 40 s of wall, 6,790.8 CPU-s = 113.2 CPU-minutes** (user 6,682.8, system 108.0), under
 the budget of 150. values.csv is identical to Z18's, byte for byte, so every figure of the README
 and the datasheet that cites Z18 is also Z19's.
+
+## ctle v7, a quiet and wide receive equaliser (2026-12-21)
+ctle v7 (analog/ctle.sp, its header) replaces ctle v4 as the product: ctle v4's signal path five
+times wider (fins and currents x 5, resistors / 5, capacitors x 5), its sink, reference tail and
+standing sink on gates behind 2 Mohm (1, 2 and 3 pF), pre-charged by split capacitors and bypassed
+by a start-up timer, the bias at ten times its current, a compensated reference string at 1/11 of
+v4's resistance, the main cascodes' gate behind 2 kohm and 1 pF, vpc at 0.40 of vdd. Cause:
+ctle v4's own noise, 10.36 / 9.72 / 12.57 mV rms at tt / ss / ff, 79 % of it the 1/16 replica's
+through the loop (docs/failures.md, "The noise of ctle v4"). ctle v4, retired here, is the same
+topology at 1/5 of the width with every gate unfiltered (its header and its figures are in
+docs/failures.md and the sections above, CE13 .. CE15). Worktree `ctle7` (from commit afd2e97),
+at most three ngspice runs at once; the machine shared with other worktrees (load 2 .. 6).
+CPU: user + system (`/usr/bin/time`).
+
+### How the candidates were run (scratch, build/v7, not committed)
+- **V7H (harness)**: build/v7/h.py CAND CORNER MODE writes the ctle bench's circuit of run V7-0
+  (its run.sp and cells.spice, the corner's parameter lines after .endc kept) with a candidate
+  ctle: `bench` (the bench's own control section, the pad source's and tran lines changed to the
+  new deck's, then benches/ctle_post.py), `noise` (`noise v(slin) Vsrc dec 20 10meg 35g 1`, each
+  device's integrated onoise), `doublet` (an AC from 100 Hz: |H| at 10 MHz against 100 Hz, and
+  the small-signal step of the AC from 10 MHz up at 0.3 .. 1 ns, ebbquad/ctle_measure.py ac_step,
+  times that ratio: a proxy of the characterisation's fitted step end, 0.986 against its 0.985 on
+  V7H-i2, 1.003 against 1.004 .. 1.008 on v4), `couple` (each inner node's AC per volt of pad),
+  `start` (the pad at 150 mV, the clocks low, `tran 10p 8n 0 10p uic`: every node at 0 V, the
+  supplies at vdd from t = 0; slin against its operating point at 4, 5, 6, 8 ns), `ramp` (the same
+  with both supplies ramped from 0 V over 200 ps) and `optran` (`optran 0 0 0 10p 5n 0` as
+  benches/lane_deck.py writes it, then slin at the transient's t = 0 against the operating point).
+  build/v7/mk.py writes each candidate from a dictionary of sizes (tags c1 .. v6b below). A
+  harness bench run takes 35 .. 45 CPU-s, noise 4, doublet 3, start 25 .. 30.
+- **V7H-spl**: build/v7/splice.py runs the characterisation's ctle part (model/characterise/ctle.py
+  ctle_stage, in a copy of a full characterisation's run folder, 34 CPU-s at tt) on a candidate,
+  splices it into a copy of the corner's parameter file and prints model/eye.py linear_ceiling at
+  each code; on the cut of V7-P2 it gave that run's ceilings to the digits printed.
+
+### Runs
+| run | what | figures | CPU-s |
+|---|---|---|---|
+| V7-0 | `signoff sim signoff/ebb_quad.toml ctle --corner C --out build/sim/V7-0_C` at tt, ss, ff on ctle v4 (commit afd2e97, the deck before the large steps) | CE15's figures again: noise 10.357 / 9.718 / 12.570 mV, bw_l0 12.40 / 10.91 / 15.62 GHz, RLM 0.959 / 0.920 / 0.975, 668 / 582 / 904 uW, kick 13.5 / 11.1 / 16.6 mV | 62.9 / 59.1 / 61.7 |
+| V7-L4 | `python3 model/report.py model/params/C.json --corner C` on the committed parameter files (ctle v4), and build/v7/ceil.py (linear_ceiling at each code) | linear ceiling at the reset code 77.27 mV 0.442 UI (tt), 57.93 / 0.330 (ss), 80.34 / 0.498 (ff); codes 0 .. 3: tt 69.0/0.409, 77.3/0.442, 79.1/0.445, 71.1/0.422; ss 51.2/0.250, 57.9/0.330, 60.2/0.337, 62.8/0.332; ff 76.0/0.522, 80.3/0.498, 71.0/0.453, 67.2/0.465 | about 7 each |
+| V7-0b | V7H bench on ctle v4 with the new deck (the large fall and rise) | fall / rise slew 9.75 / 22.10 (tt), 7.28 / 15.85 (ss), 12.48 / 30.06 mV/ps (ff): ratio 0.44 / 0.46 / 0.42; the other figures as V7-0 | about 40 each |
+| V7H-c1 | v4 x 5 (fins, currents, 1/R, C), the sink 40 fins of v4's 48 before the x 5, Nmn_ks 3 x v4's, 2 Mohm / 1 pF on the main sink's, reference tail's and standing sink's gates (the in-side tail on vbp), bias x 5, replica 1/40, OTA and Ccm x 4, a compensated string (v4's resistors, 2 ns), timer Rtm 86 kohm | noise 1.75 / 1.75 / 1.76 mV; bw_l0 17.7 / 14.1 / 22.9 GHz; peaking 5.91 / 6.41 / 4.58 dB; 3726 / 3317 / 4976 uW; kick 3.51 / 2.80 / 4.52 mV; RLM ss 0.902, top level at ss -2.28 dB; the AC 5.5 % below DC at 100 MHz (doublet; v4 +0.5 %); start at tt 11 mV from its end at 5 ns | about 40 a corner |
+| V7H-c2, c3 | c1 with Nmn_ks 2 x / 1.5 x v4's, 40 fF of load | c2: ss bw_l0 12.73 GHz, ff 4555 uW, kick 4.14 mV; c3 ff 4344 uW | about 40 each |
+| V7H-d1 .. d4, e1 .. e10 | doublet hunts on c1: each filtered gate back on its own node, Cf_bn 3 pF, Rf 200 kohm, the string at 1/4 and 1/10, tau 0.2 / 4 ns, Nmp_t1 filtered, 2 pF on vbp, 20 pF on vpc / vt / vref | the main sink's filter (d3) and the string's resistance (e3, e8: 0.980, 0.988 at 100 MHz) hold the 100 MHz dip; the filters' own coupling about 0.9 % below 1 MHz; Cf_bn x 3 and Rf / 10 change nothing above 1 MHz | 3 each |
+| V7H-e8 | c1 with the string at 1/10 | start at tt within 2 mV at 5 ns, ss 7.5 mV (the bias and the loop still moving when the gates opened); noise 1.89 mV | about 30 |
+| V7-c8 | the characterisation's ctle part (build/v7/char.toml, `--parts ctle`) at tt on e8 | accepted, fitted steps end 0.985 (k0), 0.985 (k1) | about 60 |
+| V7H-f1 | e8 with the reference tail and the standing sink back on vbp and nb | noise 2.82 mV (the bias 2.1 mV of it) | 4 |
+| V7H-f2, f3, h1 .. h3 | start-up at ss: filters 400 fF; bias x 10; Rtm 86 .. 140 kohm | f2 doublet 0.982 at 10 MHz; h1 .. h3 8.1 / 10.3 / 5.7 mV at 5 ns (vbp kicked to vdd by its decoupling, the bias crawling) | 25 each |
+| V7H-i1, i2 | bias x 10, Rtm 120 kohm, the bias's and the loop's decoupling split at their nodes' ratio of vdd (i2: ratios tuned) | start at ss 3.29 (i1), 2.78 mV (i2) at 5 ns; i2: noise 1.81 / 1.77 / 1.86 mV, peaking 6.93 / 7.09 / 5.73 dB, bw_l0 16.9 / 13.55 / 21.9 GHz, 3885 / 3461 / 5145 uW, kick 2.99 / 2.38 / 3.86 mV, RLM ss 0.902 | about 40 a corner |
+| V7-ch1 | `signoff sim benches/characterise.toml characterise --corner C --out build/sim/V7-ch1_C` on i2 | tt: refused by ngspice ("Timestep too small" at 0.109 ns in the ctle part's homotopy run, its slicers' latches at their metastable point; the same deck passes with a 2 ps step or rshunt, scratch); ss, ff written: steps end 0.986 / 0.982; linear ceiling at code 1 56.1 / 0.332 (ss), 69.2 / 0.535 (ff) | 167.4 (tt, failed) / 235.3 / 214.6 |
+| V7H-k1, k3 | i2 with cascodes on the reference tail (gate vt), the offset sink and the standing sink (new string taps), tau 0.5 ns; k3 Rdeg 680 ohm | DC gain +0.6 dB, bw_l0 at ss 11.5 GHz, RLM ss 0.883; the doublet at 10 MHz 0.999 but a dip at 200 MHz: the characterisation's step 0.986 (V7-c3) | about 40 a corner |
+| V7H-i3, i4 | i2 with the standing sink's cascode alone (i3); with 50 fF of load (i4) | i3 bw_l0 at ss 12.82 GHz; i4: bw_l0 at ss 13.03, kick 2.15 (ss) / 3.51 mV (ff) | about 40 each |
+| V7-P | `make characterise CORNER=C` on i4 (the tree with uncommitted changes; the files were not kept) | accepted; linear ceiling at code 1 71.0 / 0.500 (tt), 56.2 / 0.332 (ss), 69.3 / 0.527 (ff); the steps end 0.985 .. 0.990; the level steps divided by their end (scratch): +3.5 mV (tt) and +4 .. 5 mV (ff) of sub-eye | 226.8 / 210.2 / 226.4 |
+| V7H-i5, i6 | i4 with vpcx (2 kohm, 1 pF) and the reference tail's and standing sink's filters at 2 and 3 pF (i5), then 40 fF of load (i6) | doublet proxy 0.991, flat from 0.3 to 1 ns; start at 5 ns 2.49 / 2.44 / 1.88 mV (i5); i5 bw_l0 at ss 12.92 GHz; i6 13.44 GHz | about 40 each |
+| V7H-q1 | i4 with vpcx and all three filters at 3 pF | start at ss 12.3 mV from its end at 5 ns (the loop slow with 3 pF on vbn_f) | 30 |
+| V7H-v2, v3, v4b .. v6b | i6 with a current gain of 6 (v2: Nmn_mir 1:3, Rdeg 460 ohm, Nmn_ks 2 x v4's); vpc at 0.40, 0.44, 0.48, 0.52 of vdd (v3, v4b .. v6b) | v2: DC gain 0.27 dB, peaking 5.27 dB, bw_l0 12.27 GHz at ss, noise 1.41 mV; at ss the DC gain at 150 mV / the top level / RLM: i6 0.99 / -2.21 / 0.902, v3 1.22 / -2.08 / 0.905, v4b 1.53 / -2.13 / 0.894, v5b 1.89 / -2.44 / 0.862, v6b 2.16 / -3.20 / 0.803 | about 40 each |
+| V7H-spl w1 .. w6 | v3 with 50 fF of load, Rdeg 680 ohm, Cf_bn 2 pF, Cdeg 170 / 130 fF, Nmn_ks 72 fins (x 5) | the reset code's ceiling at tt 74.2 mV on v3; w2 68.1, w3 74.6 (Cf_bn 2 pF, start-up slower: not taken), w4 70.9, w6 72.1; w1 and w5 refused by ngspice as V7-ch1 at tt | 34 each |
+| V7-P2 | `make characterise CORNER=C` on v3 (uncommitted tree; superseded by V7-P3) | accepted; the ceilings of V7-P3 below | 217.7 / 213.5 / 223.3 |
+| V7-N_tt | V7H noise on v3 at tt | 1.856 mV: the main path 97.4 % of the power (Nmn_off 26.7 %, Nmn_dio 19.4, Nmp_t2 16.9, Nmp_ref 7.4, Nmn_mir 6.8, Nmp_pd 5.2), the bias 1.2 %, the slicers and source 1.4 %, replica, loop, string and filters 0.15 % | 4 |
+| V7-S_optran, V7-S_start, V7-S_ramp | V7H optran, start and ramp on v3 at tt, ss, ff | optran: slin 1.62 / 1.36 / 0.21 mV from its operating point at the end of the 5 ns transient operating point; start: 1.62 / 1.36 / 0.21 mV at 5 ns, -0.56 / 1.92 / -0.46 mV at 8 ns, en falling at 4.72 / 6.17 / 3.42 ns; ramp: 2.00 / 1.37 / 0.18 mV at 5 ns, -0.64 / 1.84 / -0.53 at 8 ns | about 25 each |
+| V7-1 | `signoff sim signoff/ebb_quad.toml ctle --corner C --out build/sim/V7-1_C` on v3 (commit 893fbe1's netlist: the filters at 2 Mohm; the new deck) | DC gain 1.93 / 1.22 / 2.06 dB, peaking 7.06 / 7.17 / 5.87 dB, RLM 0.960 / 0.905 / 0.978, 3892 / 3466 / 5158 uW (ctle_power missed at ff), kick 2.98 / 2.39 / 3.85 mV, noise 1.87 / 1.83 / 1.91 mV, bw_l0 16.98 / 13.46 / 22.06 GHz, fall / rise 13.07 / 23.47, 9.68 / 16.83, 16.91 / 31.55 mV/ps (0.557 / 0.575 / 0.536), the top level's DC gain 0.20 / -2.08 / 1.02 dB; every other ctle row met | 38.5 / 37.6 / 41.6 |
+| V7-P3 | `make characterise CORNER=C` on commit 893fbe1 (clean, the filters at 2 Mohm), three at once: model/params/C.json of commit c88c2f2, superseded by V7-P4 | accepted at every code; fitted steps end 0.9926 .. 0.9920 (tt), 0.9939 .. 0.9933 (ss), 0.9898 .. 0.9891 (ff) over codes 0 .. 3; noise 1.8654 .. 1.8674 / 1.8221 .. 1.8330 / 1.9133 .. 1.9136 mV; the same files as V7-P2's to the digits read | 193.6 / 198.6 / 193.1 |
+| V7-L6 | `python3 model/report.py model/params/C.json --corner C` and build/v7/ceil.py on V7-P3's files (2 Mohm) | linear ceiling at the reset code 74.21 / 0.511 (tt), 58.95 / 0.345 (ss), 73.08 / 0.553 (ff) (v4 77.27 / 0.442, 57.93 / 0.330, 80.34 / 0.498); codes 0 .. 3: tt 68.8/0.448, 74.2/0.511, 73.4/0.519, 72.6/0.501; ss 50.8/0.257, 59.0/0.345, 60.9/0.392, 63.3/0.387; ff 74.5/0.584, 73.1/0.553, 73.2/0.527, 61.9/0.482; margin_ui 0 at every corner as on v4, noise at the decision 2.74 / 2.71 / 2.77 mV (v4 10.55 at tt); lane_subeye 61.25 mV / 0 UI (tt), 47.99 / 0.186 (ss), 67.61 / 0.507 (ff) (v4 63.72 / 0.409, 48.57 / 0.229, 69.56 / 0.461) | 12.7 / 13.1 / 15.0 |
+| V7-L6e | build/v7/laneeye.py on V7-P3's tt file: the report's lane eye per sub-eye, and ck's low threshold code swept | the eye centre (PI 29, thresholds 13 13 15 13 13 15; v4 30, 15 12 12 15 12 12) puts ck's low threshold at code 13, where that sub-eye is 0 UI wide at +-15 mV; at codes 14 .. 17 it is 0.488 .. 0.554 UI (v4 0.436 at its code 15), 61.3 mV high: the width of 0 is the model's centre's choice of code, not the block's eye; not followed further here (the model is another worktree's) | a few |
+| V7-sweep | `signoff sim signoff/ebb_quad.toml ctle --corner tt,ss,ff --at res_scale=0.8,1.2 --at cap_scale=0.9,1.1 --at vdd=0.665,0.735 --at temp=0,105 -j 3 --out build/sim/V7-sweep` (CE13's sweep) on commit c88c2f2 (the filters at 2 Mohm) | 46 of 48 measured; 2 voided: ss, res_scale 0.8, 0 C, 0.665 V at both cap_scales, the operating point of the code-2 ac after code 1's DC sweep ("Transient op failed", gmin and source stepping failed); over the 46 (build/v7/sweep_sum.py): noise 1.53 .. 2.45 mV (above 2 at 13, none above 3); the largest AC gain over DC at any code or level 10.47 dB at 5.8 GHz (code 0; ff, res_scale 1.2, cap_scale 1.1, 0 C, 0.735 V), a broad shelf, and slin's noise density at most 1.54 times its 200 MHz value: no resonance; peaking at the reset code 4.76 .. 9.12 dB (outside 3 .. 8 at 9 runs), code 0 5.49 .. 9.96, code 3 3.80 .. 7.96; DC gain 0.15 .. 2.49 dB; the levels' DC gain down to -4.91 dB (top) and -0.22 (bottom), some level below 0 dB at 28 runs; RLM 0.800 .. 0.985; power 2781 .. 6560 uW (above 4000 at 28); kick 2.21 .. 4.04 mV (above 4 at one: ff, res_scale 1.2, cap_scale 0.9, 0 C, 0.735 V); the bottom level 13.46 .. 22.06 GHz; fall over rise 0.38 .. 0.84 | 2,520.6 (3 at once, 14:22 of wall, load about 5) |
+| V7H-vd | the first voided deck of V7-sweep run by hand (build/v7/vd_a) and with the three filters at 200 kohm (vd_b) | vd_a: the same failure at the 6th analysis (stopped by hand after it); vd_b: all 14 analyses, 54 CPU-s | about 160 / 54 |
+| V7-2 | `signoff sim signoff/ebb_quad.toml ctle --corner C --out build/sim/V7-2_C` on commit 5c84623's netlist (the filters at 200 kohm) | analog/ctle.sp's Results: DC gain 1.93 / 1.22 / 2.06 dB, peaking 7.06 / 7.18 / 5.87 dB (codes 0 .. 3 at tt 7.84 / 7.06 / 6.57 / 6.00), levels 40.1 .. 403.4 / 53.4 .. 377.6 / 38.2 .. 411.7 mV, RLM 0.960 / 0.901 / 0.978, 3897 / 3479 / 5160 uW (**ctle_power missed at ff**), kick 2.98 / 2.38 / 3.85 mV, noise 1.87 / 1.83 / 1.92 mV, bw_l0 17.06 / 13.60 / 22.10 GHz, fall / rise 13.11 / 23.45, 9.74 / 16.78, 16.93 / 31.54 mV/ps (0.559 / 0.581 / 0.537), the top level's DC gain 0.18 / -2.16 / 1.02 dB, the bottom's 1.16 / 0.36 / 1.34; every other ctle row met | 71.7 / 58.8 / 72.0 (load about 6) |
+| V7-N_tt | V7H noise on the committed cut at tt | 1.862 mV: the main path 96.9 % of the power (Nmn_off 26.5 %, Nmn_dio 19.3, Nmp_t2 16.8, Nmp_ref 7.4, Nmn_mir 6.8, Nmp_pd 5.2, Nmp_in 3.3, Nmp_t1 3.0, Nmp_out 2.8, Rdeg 2.7), the slicers and source 1.4 %, the bias 1.2 %, the filters' resistors 0.5 %, replica, loop and string 0.12 % | 4 |
+| V7-S2 (optran, start, ramp) | V7H optran, start and ramp on the committed cut at tt, ss, ff | optran: slin 0.89 / -0.77 / 0.10 mV from its operating point at the end of the lane's 5 ns transient operating point; start: 0.89 / -0.77 / 0.11 mV at 5 ns, -1.14 / -0.21 / -0.16 at 8 ns, en falling at 4.72 / 6.17 / 3.42 ns; ramp (200 ps): 1.26 / -0.76 / 0.07 mV at 5 ns, -1.21 / -0.29 / -0.21 at 8 ns | about 25 each |
+| V7-op | the operating point of the bench's circuit (build/v7/opx.py) on the committed cut | the header's inner-node table | a few |
+| V7-F | tests/faults/fault_circuit.patch (made again for ctle v7: Cdeg 15 fF for 150 fF) applied to a copy of commit c88c2f2 (build/v7/wtf), `signoff sim signoff/ebb_quad.toml ctle --corner tt --out build/sim/V7-F_tt` there | the patch applies; ctle_peaking missed: 1.49 dB at tt (3 .. 8): fault_circuit is caught; every other ctle row met at tt | 50.8 |
+| V7-P4 | `make characterise CORNER=C` on commit 5c84623 (clean, the committed cut), three at once: model/params/C.json of commit 0521e7c | accepted at every code; fitted steps end 0.9925 .. 0.9918 (tt), 0.9935 .. 0.9929 (ss), 0.9897 .. 0.9890 (ff) over codes 0 .. 3; noise 1.8710 .. 1.8731 / 1.8277 .. 1.8387 / 1.9209 .. 1.9213 mV | 199.7 / 191.4 / 215.5 (load about 6) |
+| V7-L7 | `python3 model/report.py model/params/C.json --corner C` and build/v7/ceil.py on V7-P4's files | linear ceiling at the reset code 74.32 / 0.512 (tt), 59.14 / 0.345 (ss), 73.04 / 0.553 (ff) (v4 77.27 / 0.442, 57.93 / 0.330, 80.34 / 0.498); codes 0 .. 3: tt 68.8/0.452, 74.3/0.512, 73.5/0.519, 72.5/0.502; ss 50.9/0.261, 59.1/0.345, 61.0/0.394, 63.4/0.388; ff 74.6/0.584, 73.0/0.553, 73.1/0.527, 61.9/0.483; margin_ui 0 at every corner (as on v4), noise at the decision 2.74 / 2.71 / 2.77 mV (v4 10.55 at tt); lane_subeye 61.37 mV / 0.421 UI (tt), 48.22 / 0.202 (ss), 67.65 / 0.510 (ff) (v4 63.72 / 0.409, 48.57 / 0.229, 69.56 / 0.461) | 12 .. 15 each |
+
+### What holds, what doesn't
+Against the aims of this change (the committed cut, V7-2 and V7-P4 unless said):
+- **Noise: met.** 1.87 / 1.83 / 1.92 mV rms at tt / ss / ff at the reset code, 1.83 .. 1.92 at
+  every code (V7-P4), against the 2 mV aim; the 3 mV bound added as ctle_noise. The replica's
+  and the bias's share fell from 86 % of v4's power to 1.2 %; what is left is the main path's
+  own current noise at d2 (Nmn_off, Nmn_dio, Nmp_t2: 63 %).
+- **Bandwidth: met, the fall not.** The bottom level 13.6 GHz at ss (v4 10.9; 17.1 / 22.1 at tt
+  / ff); the bench now prints the large fall and rise: the fall slews at 0.56 / 0.58 / 0.54 of
+  the rise (v4 0.44 / 0.46 / 0.42), still slew-limited by Rload alone.
+- **Eye: not met at tt and ff.** The model's linear ceiling is wider than v4's at every code and
+  corner (0.512 against 0.442 UI at tt at the reset code) and higher at ss, but 3.0 mV lower at
+  tt and 7.3 mV lower at ff at the reset code (V7-L7). The characterisation accepts the block at
+  every code and corner (steps 0.989 .. 0.993 of DC).
+- **Kickback: met.** 2.98 / 2.38 / 3.85 mV peak to peak (v4 13.5 / 11.1 / 16.6); bound
+  ctle_kick (4 mV) added.
+- **DC: partly.** DC gain at 150 mV 1.93 / 1.22 / 2.06 dB; the levels' gain at or above 0 dB at
+  every level at tt and ff, at ss the top level -2.16 dB; RLM at ss 0.901 (aim 0.92, v4 0.920),
+  so ctle_rlm's bound (0.85) stays. The ladder's nominal thresholds would move by -3.0 / -0.8 /
+  +1.9 mV at tt to stay at the midpoints (analog/ctle.sp, Results); analog/vladder.sp not changed.
+- **Start-up: met.** slin within 0.89 / 0.77 / 0.10 mV of its operating point at the end of the
+  lane's 5 ns transient operating point (V7-S2, optran as the lane runs it).
+- **Power: met at tt and ss, not at ff.** 3.90 / 3.48 / 5.16 mW (0.24 / 0.22 / 0.32 pJ/bit at 16
+  Gb/s); ctle_power's bound at 4 mW misses at ff (signoff/pending). lane_energy_bound (1.2
+  pJ/bit at tt) added; the lane was not run here: with ctle v4's 0.668 mW replaced by 3.90 mW at
+  tt, the lane's 0.906 pJ/bit of CI run Z19 would become about 1.11 pJ/bit if the receiver's
+  supply carries only this difference (3.23 mW over 16 Gb/s: 0.20 pJ/bit; reasoned, not run).
+- **The skewed runs:** V7-sweep2 below.
+- **The slicer's noise:** an estimate in analog/slicer.sp's header (2 to 2.5 mV at tt, 2.3 to 3
+  mV at ss); the model keeps 2 mV.
+- Not run here: the lane bench and CI (not this change's to run), the model bench, the logic
+  bench, the mismatch bench.
