@@ -242,6 +242,13 @@
 *   (runs V7-L7 and V7-L4). Wider at every code and corner; higher at ss at codes 1 .. 3 (code 0
 *   0.3 mV lower), lower at tt (by 3.0 mV at the reset code, 4.8 mV between the best codes) and
 *   at ff at codes 0, 1, 3 (by 7.3 mV at the reset code, 5.8 mV between the best codes).
+*   Over the 48 skewed corners (V7-sweep2, CE13's sweep): all 48 measured; noise 1.49 .. 2.47 mV
+*   (none above 3); no resonance: the largest AC gain over DC at any code or level 10.46 dB at
+*   5.8 GHz, on the shelf (ff, res_scale 1.2, cap_scale 1.1, 0 C, 0.735 V), and slin's noise
+*   density falls with frequency at every run; peaking at code 1 4.76 .. 9.12 dB (above 8 at 9
+*   runs, all at res_scale 1.2); DC gain 0.13 .. 2.49 dB, some level below 0 dB at 30 runs (the
+*   top level down to -4.98 dB); RLM 0.797 .. 0.985; power 2785 .. 6576 uW (above 4000 at 30);
+*   kick 2.14 .. 4.04 mV; the bottom level 13.6 .. 22.1 GHz.
 *   The DC levels against v4's at the driver's pad levels of analog/vladder.sp's header (19.3,
 *   105.1, 191.1, 271.8 mV): the midpoints that set the ladder's nominal thresholds move by -3.0,
 *   -0.8, +1.9 mV at tt (ss -7.0, -1.9, +2.5; ff -1.8, -0.6, +1.1), inside the ladder's +-40 mV
@@ -253,6 +260,9 @@
 *   v4 0.920): the output stack's headroom with 3.3 mA in it at the top level; a large fall still
 *   slews at 0.54 .. 0.58 of the rise (v4 0.42 .. 0.46): the output's only pull-down is Rload
 *   once the chain's current reaches zero; the model's sub-eyes at tt and ff (above).
+* Cost of the bench: 71.7 / 58.8 / 72.0 CPU-s at tt / ss / ff (V7-2, three at once, load about
+*   6; 38.5 / 37.6 / 41.6 at a load of about 3, V7-1), against 62.9 / 59.1 / 61.7 for ctle v4 on
+*   the deck before the large steps (V7-0).
 
 .subckt ctle in out pk0 pk1 vdd vss
 * ---- reference string: vpc (cascode gates, through Rx_vpc to vpcx for the main path), vt (output

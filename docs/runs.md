@@ -3793,6 +3793,10 @@ CPU: user + system (`/usr/bin/time`).
 | V7-N_tt | V7H noise on the committed cut at tt | 1.862 mV: the main path 96.9 % of the power (Nmn_off 26.5 %, Nmn_dio 19.3, Nmp_t2 16.8, Nmp_ref 7.4, Nmn_mir 6.8, Nmp_pd 5.2, Nmp_in 3.3, Nmp_t1 3.0, Nmp_out 2.8, Rdeg 2.7), the slicers and source 1.4 %, the bias 1.2 %, the filters' resistors 0.5 %, replica, loop and string 0.12 % | 4 |
 | V7-S2 (optran, start, ramp) | V7H optran, start and ramp on the committed cut at tt, ss, ff | optran: slin 0.89 / -0.77 / 0.10 mV from its operating point at the end of the lane's 5 ns transient operating point; start: 0.89 / -0.77 / 0.11 mV at 5 ns, -1.14 / -0.21 / -0.16 at 8 ns, en falling at 4.72 / 6.17 / 3.42 ns; ramp (200 ps): 1.26 / -0.76 / 0.07 mV at 5 ns, -1.21 / -0.29 / -0.21 at 8 ns | about 25 each |
 | V7-op | the operating point of the bench's circuit (build/v7/opx.py) on the committed cut | the header's inner-node table | a few |
+| V7-F2 | V7-F again on commit 9659684's netlist (the committed cut; the patch made again for its line numbers, and once more for the header's last lines, the same hunk) | the patch applies; ctle_peaking missed: 1.49 dB at tt; every other ctle row met | 41.0 |
+| V7-sweep2 | V7-sweep's command on commit 0521e7c (the committed cut, filters at 200 kohm), `--out build/sim/V7-sweep2` | **48 of 48 measured** (ctle v4: 48 of 48, CE13); over the 48 (build/v7/sweep_sum.py): noise 1.49 .. 2.47 mV (above 2 at 15, none above 3; the highest at ff, res_scale 1.2, cap_scale 0.9, 105 C, 0.735 V); the largest AC gain over DC at any code or level 10.46 dB at 5.8 GHz (code 0; ff, res_scale 1.2, cap_scale 1.1, 0 C, 0.735 V), a broad shelf; slin's noise density highest at the sweep's 10 MHz end, at most 3.7 times its 200 MHz value (the filters' 800 kHz corner's tail, falling as 1/f^2: 74 / 31 / 21 nV/rtHz at 10 / 30 / 100 MHz at the worst run); at every run the density falls with frequency from 10 MHz to 35 GHz and never rises above a value at a lower frequency: no resonance; peaking at the reset code 4.76 .. 9.12 dB (above 8 at 9 runs, all at res_scale 1.2, 8 of them with cap_scale 1.1), codes 0 / 3 5.49 .. 9.96 / 3.80 .. 7.96; DC gain 0.13 .. 2.49 dB; the levels' DC gain down to -4.98 dB (top) and -0.20 (bottom), some level below 0 dB at 30 runs; RLM 0.797 .. 0.985; power 2785 .. 6576 uW (above 4000 at 30); kick 2.14 .. 4.04 mV (above 4 at one run, ff, res_scale 1.2, cap_scale 0.9, 0 C, 0.735 V); the bottom level 13.60 .. 22.10 GHz; fall over rise 0.38 .. 0.88; slin at 150 mV 222.2 .. 229.2 mV | 2,780.7 (3 at once, 15:47 of wall, load 6 .. 10) |
+| V7-T | `python3 -m pytest -q tests -x` in the worktree (the change's files as committed, the header's last comment lines not yet) | 931 passed | 146.8 (2:29 of wall) |
+| V7-D | `duplicates --change --base main` | no duplicates that the change adds (138 files read) | a few |
 | V7-F | tests/faults/fault_circuit.patch (made again for ctle v7: Cdeg 15 fF for 150 fF) applied to a copy of commit c88c2f2 (build/v7/wtf), `signoff sim signoff/ebb_quad.toml ctle --corner tt --out build/sim/V7-F_tt` there | the patch applies; ctle_peaking missed: 1.49 dB at tt (3 .. 8): fault_circuit is caught; every other ctle row met at tt | 50.8 |
 | V7-P4 | `make characterise CORNER=C` on commit 5c84623 (clean, the committed cut), three at once: model/params/C.json of commit 0521e7c | accepted at every code; fitted steps end 0.9925 .. 0.9918 (tt), 0.9935 .. 0.9929 (ss), 0.9897 .. 0.9890 (ff) over codes 0 .. 3; noise 1.8710 .. 1.8731 / 1.8277 .. 1.8387 / 1.9209 .. 1.9213 mV | 199.7 / 191.4 / 215.5 (load about 6) |
 | V7-L7 | `python3 model/report.py model/params/C.json --corner C` and build/v7/ceil.py on V7-P4's files | linear ceiling at the reset code 74.32 / 0.512 (tt), 59.14 / 0.345 (ss), 73.04 / 0.553 (ff) (v4 77.27 / 0.442, 57.93 / 0.330, 80.34 / 0.498); codes 0 .. 3: tt 68.8/0.452, 74.3/0.512, 73.5/0.519, 72.5/0.502; ss 50.9/0.261, 59.1/0.345, 61.0/0.394, 63.4/0.388; ff 74.6/0.584, 73.0/0.553, 73.1/0.527, 61.9/0.483; margin_ui 0 at every corner (as on v4), noise at the decision 2.74 / 2.71 / 2.77 mV (v4 10.55 at tt); lane_subeye 61.37 mV / 0.421 UI (tt), 48.22 / 0.202 (ss), 67.65 / 0.510 (ff) (v4 63.72 / 0.409, 48.57 / 0.229, 69.56 / 0.461) | 12 .. 15 each |
@@ -3823,7 +3827,11 @@ Against the aims of this change (the committed cut, V7-2 and V7-P4 unless said):
   pJ/bit at tt) added; the lane was not run here: with ctle v4's 0.668 mW replaced by 3.90 mW at
   tt, the lane's 0.906 pJ/bit of CI run Z19 would become about 1.11 pJ/bit if the receiver's
   supply carries only this difference (3.23 mW over 16 Gb/s: 0.20 pJ/bit; reasoned, not run).
-- **The skewed runs:** V7-sweep2 below.
+- **The skewed runs: all 48 measured** (V7-sweep2, on the committed cut; at 2 Mohm two operating
+  points had failed, V7-sweep): noise 1.49 .. 2.47 mV, none above 3; no resonance (the largest AC
+  peak 10.46 dB on the shelf at 5.8 GHz; slin's noise density falls with frequency at every run);
+  the power above 4 mW at 30 of the 48, some level's DC gain below 0 dB at 30, the reset code's
+  peaking above 8 dB at 9 (res_scale 1.2).
 - **The slicer's noise:** an estimate in analog/slicer.sp's header (2 to 2.5 mV at tt, 2.3 to 3
   mV at ss); the model keeps 2 mV.
 - Not run here: the lane bench and CI (not this change's to run), the model bench, the logic
