@@ -455,3 +455,28 @@ Scratch runs under build/cv/ (not committed).
   tt, 7.47 -> 6.27 at ss, 2.96 -> -3.76 at ff, against 1). Cause: the transistor sub-eyes'
   centres do not fall over the levels as slin's shift does; not found. Open. Runs: KB1, KB2,
   KB7, KB10 .. KB12.
+
+## ctle v7 (docs/runs.md, "ctle v7, a quiet and wide receive equaliser (2026-12-21)")
+- **ctle v4 retired** for its noise (10.36 / 9.72 / 12.57 mV rms at tt / ss / ff, CE13 .. CE15);
+  ctle v7 gives 1.87 / 1.83 / 1.92 mV at 3.9 / 3.5 / 5.2 mW (V7-2).
+- **The filtered main path sat 5.5 % below DC at 100 MHz.** Cause: the pair's coupling into the
+  reference string, no longer undone by the loop. Fix: the string at 1/10 of its resistance,
+  compensated, the cascodes' gate behind 2 kohm and 1 pF. Runs: V7H-c1.
+- **The filters' coupling shortened the step** (0.982 .. 0.986 of DC). Cause: drain-gate
+  capacitance into 1 pF. Fix: 2 and 3 pF on two gates (0.989 .. 0.993). Runs: V7-ch1, V7-c8, V7-P4.
+- **The start-up froze the filters before the bias arrived** (slin 7.5 mV off at ss). Fix: bias
+  at 10 x, capacitors split to vdd and vss at their node's ratio, the timer at 120 kohm (0.77 mV
+  at ss). Runs: V7H-e8, V7-S2.
+- **The characterisation's homotopy run failed on some cuts at tt** (a step too small at 0.11
+  ns, the slicers' latches metastable). Cause: that deck's numerics; the committed cut passes at
+  every corner. Runs: V7-ch1, V7-P4.
+- **Two of the 48 skewed runs had no operating point with 2 Mohm filters.** Fix: 200 kohm
+  (still a decade below the band). Runs: V7-sweep, V7H-vd, V7-sweep2.
+- **Open: the power at ff** (5160 uW against the project's 4000 uW). Cause: the load's 2.0 mA and
+  the class-A sink's 1.7 mA. Attempts: V7H-c2, V7H-v2, a 4 x path (reasoned). Runs: V7-2.
+- **Open: the top level's DC gain at ss** (-2.16 dB) and the levels' RLM at ss (0.901 against the
+  aim 0.92). Cause: the output stack's headroom at the top level. Runs: V7H-v4b .. v6b, V7-2.
+- **Open: the large fall slews at 0.54 .. 0.58 of the rise.** Cause: only Rload pulls down once
+  the chain's current reaches zero. Not attempted: an active pull-down. Runs: V7-0b, V7-2.
+- **Open: the model's sub-eyes lower at tt and ff** (3.0 and 7.3 mV at the reset code against v4),
+  wider at every corner. Attempts: V7H-spl w1 .. w6. Runs: V7-L4, V7-L7.
