@@ -367,7 +367,7 @@ def best_codes(model, lane, cache):
     worst = np.full(rx.PI_CODES, np.inf)
     picks = []
     for k in range(rx.SLICERS):
-        thetas = np.array([model.ladder.volts(k, t) for t in codes]) + model.offsets_v[lane, k]
+        thetas = np.array([model.ladder.volts(k, t) for t in codes]) + model.decision_offsets_v[lane, k]
         L, R = window_edges(xs, centre._ser_cube(dist, grid, sigma_t, xs, thetas, k % 3))
         t = tents(x_star[k // 3], L, R)                                          # (64, 32)
         best = np.argmax(t, axis=1)

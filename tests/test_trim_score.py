@@ -317,3 +317,28 @@ def test_cut_run_flag_is_no_reserved_bit_but_not_on_a_lane_stopped_before_the_fi
     eye[4] = lane_result(4, done=0, timeouts=(0, 1, 0), cut=1)   # stopped in the trim: no final pass
     misses = bench.check_registers(m, registers_result(eye))
     assert len(misses) == 1 and "lane 4" in misses[0] and "cut run" in misses[0]
+
+
+def test_kickback_moves_a_run_as_the_opposite_offset(params):
+    """The slicers' kickback (Params.kick_shift_v: slicer k decides v + kick > threshold +
+    offset) moves the trim's runs as an offset of the other sign: +3 code steps of kick on one
+    slicer move its run 3 codes up, -3 steps 3 codes down, the others unmoved; kick=False leaves
+    it out (the logic bench's register checks read these runs, so they follow the model's own
+    decisions)."""
+    import dataclasses
+    base = ideal(params)
+    lane, k = 0, 4                                    # slicer 4: the middle one on ckb
+    pi = base.eye_centre(lane).pi
+    s0 = ts.trim_score(base, lane, pi, RESET)
+    lo, hi, n = s0["lo"][k], s0["hi"][k], s0["runs"][k]
+    assert lo >= 3 and hi <= 28, "the known case needs a run clear of the window's ends"
+    step = base.ladder.volts(k, 1) - base.ladder.volts(k, 0)
+    for sign in (+1, -1):
+        kick = np.zeros(6)
+        kick[k] = sign * 3 * step
+        p = dataclasses.replace(params, kick_shift_v=kick)
+        s = ts.trim_score(ideal(p), lane, pi, RESET)
+        assert (s["lo"][k], s["hi"][k], s["runs"][k]) == (lo + 3 * sign, hi + 3 * sign, n)
+        assert [s["runs"][j] for j in range(6) if j != k] == [s0["runs"][j] for j in range(6) if j != k]
+        off = ts.trim_score(ideal(p, kick=False), lane, pi, RESET)
+        assert (off["lo"][k], off["hi"][k]) == (lo, hi)

@@ -130,7 +130,7 @@ def lane_tables(model, out):
     table = np.zeros((rx.SLICERS, EXT.size))
     for k in range(rx.SLICERS):
         p, m = divmod(k, 3)
-        th = threshold_volts(model.ladder, k, EXT) + model.offsets_v[lane][k]
+        th = threshold_volts(model.ladder, k, EXT) + model.decision_offsets_v[lane][k]
         table[k] = clean_probability(v[p], decided[p], m, th, sigma)
     return table
 

@@ -68,7 +68,7 @@ def open_table(model, lane):
     beyond = np.zeros((rx.SLICERS, rx.PI_CODES, 2))
     for k in range(rx.SLICERS):
         p, m = divmod(k, 3)
-        window = ladder.window(m) + model.offsets_v[lane][k]
+        window = ladder.window(m) + model.decision_offsets_v[lane][k]
         ok[k] = eye.open_codes(v[p], decided[p], m, window)
         # the sub-eye's opening (V) against the window's ends: how far it goes on below code 0
         # and above code 31 (0 where it ends inside)

@@ -138,7 +138,7 @@ class _Scorer:
             vr = v[rows]
             upper = np.where(above, vr, np.inf).min(axis=-1)
             lower = np.where(above, -np.inf, vr).max(axis=-1)
-            offs = np.array([m.offsets_v[lane] for lane, _ in members]).ravel()
+            offs = np.array([m.decision_offsets_v[lane] for lane, _ in members]).ravel()
             th = np.stack([m.ladder.window(j) for j in range(3)])[sub] + offs[:, None]
             ok = ((th > lower[:, None]) & (th < upper[:, None])).reshape(nm, rx.SLICERS, -1)
             count = ok.sum(axis=-1)
