@@ -285,7 +285,12 @@ def run(args):
                                                     "cpu_margin_s"))
             # the margin's account at the corner, on the margin row's lane (reported, no row);
             # the corner's scales as the characterisation takes them (res_scale from signoff's
-            # environment, cap_scale from its header)
+            # environment, cap_scale from its header); at the margin row's own wire load alone
+            # (wire_wck_scale 1: margin_wire2x is a reported figure and gets no account)
+            if float(env("SIGNOFF_WIRE_WCK_SCALE")) != 1.0:
+                print(f"lane: no margin account at wire_wck_scale {env('SIGNOFF_WIRE_WCK_SCALE')} "
+                      "(the account follows the margin row, at wire_wck_scale 1)")
+                return
             from model.characterise import header_param
             steps = account_figures(params, result, figures, float(env("SIGNOFF_RES_SCALE")),
                                     header_param(header, "cap_scale"), corner)
