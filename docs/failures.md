@@ -480,3 +480,10 @@ Scratch runs under build/cv/ (not committed).
   the chain's current reaches zero. Not attempted: an active pull-down. Runs: V7-0b, V7-2.
 - **Open: the model's sub-eyes lower at tt and ff** (3.0 and 7.3 mV at the reset code against v4),
   wider at every corner. Attempts: V7H-spl w1 .. w6. Runs: V7-L4, V7-L7.
+
+## ctle v7 and the kickback in the lane (docs/runs.md, "ctle v7 and the kickback in the lane: the integration runs (2026-12-21)")
+- **The kick part's reset deck stopped at ss on ctle v7's 2 Mohm cut** ("Timestep too small" at
+  40 ps, node pad). Fix: the 200 kohm cut, on which the same deck runs to its end. Runs: IN1, IN2.
+- **The logic bench's register checks missed on the low slicers at ss and ff** (OFFB 4
+  half-codes above the model's runs). Cause: trim_score read the offsets without the slicers'
+  kickback. Fix: the decision offsets, with a test. Runs: IN8, IN10.

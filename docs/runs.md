@@ -5343,3 +5343,51 @@ Against the aims of this change (the committed cut, V7-2 and V7-P4 unless said):
   corner and higher at ss at codes 1 .. 3 (0.3 mV lower at code 0), but lower at tt (3.0 mV at
   the reset code) and at ff (7.3 mV at the reset code, 5.8 mV between the best codes) (V7-L7
   against V7-L4). Attempts: the load, Rdeg, Cdeg, Cf_bn, Nmn_ks (V7H-spl w1 .. w6): none higher at tt.
+
+## ctle v7 and the kickback in the lane: the integration runs (2026-12-21)
+
+ctle v7 (docs/runs.md, "ctle v7, a quiet and wide receive equaliser (2026-12-21)"), the slicers'
+kickback in the characterisation and the model ("The slicers' kickback in the model
+(2026-12-21)") and the margin's account ("The margin's account (2026-12-21)") merged on one
+branch and run together, one bench at one corner a run folder (build/sim/IN*), on a shared
+8-core machine (load 4 to 16; the CPU figures below are under that load).
+
+| run | what | result |
+|---|---|---|
+| IN1 | `signoff sim signoff/ebb_quad.toml lane --corner C --out build/sim/IN1_lane_C`, C = tt, ss, ff, on ctle v7's first cut (2 Mohm filters, commit 893fbe1) | voided: at ss the kick part's reset deck stopped ("Timestep too small" at 40 ps, node pad); the same deck on the 200 kohm cut ran to its end (scratch, by hand); tt and ff stopped by hand for the final cut |
+| IN2 | the same on the final cut (commit bd39a28: ctle v7 with 200 kohm filters and the kick part) | 0 errors of 144 at tt, ss, ff; trained codes level 2/3, de-emphasis 0, peaking 2, PI 30 (tt); 4/3, 0, 1, PI 28 (ss); 2/3, 0, 1, PI 31 (ff); subeye_height 76.75 / 58.96 / 77.51 mV; subeye_width 0.493 / **0.231** / 0.540 UI (ss missed: ckb's high sub-eye; ckb's low 0.265); rlm_0db 0.9609 / 0.9568 / 0.9313, rlm_trained 0.9606 / 0.9566 / 0.9311; energy 1.108 / 0.853 / 1.526 pJ/bit (the project's bound of 1.2 at tt met); agree_height 2.06 / 2.55 / 3.51 %, agree_width 3.63 / 6.84 / 2.37 %; landing_threshold_codes -3.12 / +4.09 / -4.59, landing_pi_open_codes -1.50 / -2.62 / -0.48; kick at the aperture 0.1 .. 3.2 / -0.5 .. 2.2 / 0.5 .. 4.1 mV; CPU: characterisation 248 / 238 / 255 s (the kick part 23 s at tt), training 115 / 114 / 116 s (with its own Verilator build), the transistor run 540 / 504 / 585 s |
+| IN3 | `make characterise CORNER=C` at tt, ss, ff on commit 86b3cdc (the committed model/params/C.json, format 4) | written; the ctle's noise 1.87 / 1.83 / 1.92 mV at the reset code |
+| IN4 | `signoff sim signoff/ebb_quad.toml model --corner C --out build/sim/IN4_model_C` on commit 86b3cdc and IN3's code | margin 0.0337 (median 0.1117) / 0 (0) / 0 (0) UI with 2.74 / 2.71 / 2.77 mV at the decision; margin_wire2x 0.097 / 0 / 0; margin_linear 0.128 / 0.042 / 0; train_time 47,858 / 47,770 / 47,852; train_pi 1 / **3** / 1 (ss: seed slice-2, lane 4, whose 1e-12 window at the centre is 2 PI codes wide; the noiseless PRBS7 centre's error 0); train_threshold 3 / 5 / 3; offset_before 27.9 / 33.6 / 32.7 mV, offset_after 7.7 / 12.3 / 8.1 mV; the account (below); CPU: characterisation 228 / 221 / 238 s, trainings 1,111 / 1,095 / 1,098 s, margins 373 / 285 / 362 s, account 62 / 48 / 69 s (load 10 to 16) |
+| IN5 | `python3 -m pytest -q tests` on IN3's commit | 1,082 passed in 607 s (load 10 to 16) |
+| IN6 | `make lane-pi-scan CORNER=ss PI_SCAN_FROM=build/sim/IN2_lane_ss/spec/lane/ss PI_STEPS="-3 -1 1" PI_SCAN_JOBS=3`: the transistor lane at ss on PI 25, 27, 29, the other codes IN2's, thresholds those nearest IN2's sub-eye centres [17, 14, 14, 17, 14, 14] | 0 errors at each; smallest width at +-15 mV 0.164 / 0.179 / 0.175 UI (ckb's low sub-eye); each sub-eye's widest over its 32 taps: ck 0.431, 0.551, 0.434 / 0.429, 0.551, 0.428 / 0.428, 0.551, 0.426; ckb **0.270**, 0.427, 0.308 / **0.275**, 0.429, 0.317 / **0.273**, 0.428, 0.317 UI: no threshold code gives ckb's low sub-eye 0.30 UI at these codes; landing_pi_open_codes +0.45 / -1.76 / -3.30; 470 / 449 / 472 CPU-s |
+| IN7 | IN4 at ss with the kickback left out of the model (a scratch worktree of commit a9d1369 with Slice's kick default False; not the product) | margin 0, margin_linear 0.019, train_time 47,794, train_pi **3** (so the miss at ss is not the kickback's), train_threshold 4, offset_before 29.4 mV, offset_after 11.0 mV |
+| IN8 | `signoff sim signoff/ebb_quad.toml logic --corner tt --out build/sim/IN8_logic` on IN3's parameter files (commit a9d1369) | 7 of 13 cases fail: the seven that missed on ctle v4 (train_tt, train_ss, train_ff, offsets_3sigma, skew, writes_busy, offsets_3sigma_neg) on train_threshold, and train_ss and train_ff also on register checks: OFFB 4 half-codes above the model's T0 runs on the low slicers at ff (44 against 40, 42 against 38, 39 against 35) and at ss. Cause: the bench's model runs (rtl/tb/logic/trim_score.py) took the offsets without the slicers' kickback, while the model's decisions have it; the kick at ff is +4.0 mV on the low slicers, 1.6 codes (docs/failures.md) |
+| IN9 | IN8 in the scratch worktree without the kickback | stopped once IN8's cause was found |
+| IN10 | IN8 on commit 478b778 (trim_score, the account's best codes and two tools on the decision offsets, offsets less the kick) | 7 of 13 fail, the same seven on train_threshold (2 .. 5 codes); the OFFB misses are gone; train_ff also misses one register check: lane 5's slicer 0's final run flagged cut by the RTL (OFFA bit 1, centre 27 half-codes) where the model's run is (2, 28) (centre 30) |
+| IN11 | one training (`rtl/tb/logic/run.py --train model/params/tt.json`) on the shared binary, on afd2e97 (ctle v4's files) and on commit 478b778 side by side, load 2 | 52.2 and 51.6 s of wall, 52.4 and 51.8 CPU-s: the kickback costs the training nothing measurable; Z18's trainings took about 21 CPU-s each on its host (this host is about 2.5 times slower) |
+| LA1 | the landing error split into its parts (scratch scripts under build/ana/, not committed; lane 0 of IN2's three runs, the project's model, lane_landing and lane_analysis code): the training against the model's centre, the model's noiseless fold against the transistor sub-eye at the same instant, with the kickback and without, the threshold path, the pattern | the model's own waveform is the largest part at every corner: its low sub-eyes stand 5 .. 10 mV above the transistor's and its high ones 3 .. 6 mV below at the slicers' instant (the transistor's levels 1 and 2 spread further than the model's), so its sub-eyes are up to 10 mV taller; the kickback adds 1.1 .. 1.5 codes of that on the low slicers (its shift there +2.9 .. +4.1 mV at tt and ff); the threshold path (the lane's taps and hold below the characterised ones) +0.75 .. +1.03 codes on the high slicers; the training against the model's noiseless fold centre -0.25 .. +1.33 codes. Worst slicers (codes): tt ckb low: training -0.73, the 1e-12 centre against the fold +1.07, pattern -0.44, model -2.99, threshold path -0.03 (-3.12 in all); ss ckb high: -0.17, +0.64, +0.19, +2.40, +1.02 (+4.09); ff ckb low: -1.57, +1.82, -1.01, -3.75, -0.08 (-4.59). The PI: the model's open run about the trained phase is -1.95 / -2.50 / -1.60 codes from the transistor's (the transistor's run closes 7.5 .. 12.25 ps earlier on its late side); the trained PI is the model's margin's-criterion PI at each corner. About 21 CPU-s |
+
+### The margin's account on ctle v7 (IN4, the row's lane: the worst seed's worst lane)
+
+Each step adds one real part to the one before (model/account.py); steps 1 .. 7 at the slicers'
+2 mV, step 8 with the equaliser's noise at the decision (the margin row's reading). UI per side
+at an estimated 1e-12.
+
+| step | tt | ss | ff |
+|---|---|---|---|
+| 1 ideal levels, edges and equaliser | 0.2682 | 0.2589 | 0.2788 |
+| 2 the driver's real levels and step | 0.2437 | 0.2034 | 0.2784 |
+| 3 the real equaliser (ctle v7) | 0.1816 | 0.0653 | 0.2265 |
+| 4 the PI's real phases, the aperture, the code grids | 0.1684 | 0.0512 | 0.2118 |
+| 5 the seed's offsets and skew (the best codes) | 0.1686 | 0.0508 | 0.2141 |
+| 6 the model's centre in place of the best codes | 0.1164 | 0.0378 | 0.1911 |
+| 7 the trained codes | 0.1433 | 0.0297 | 0.1879 |
+| 8 the equaliser's noise counted (2.74 / 2.71 / 2.77 mV) | 0.0337 | 0 | 0 |
+
+On ctle v4 (MA3, its row's lane) the same steps read 0.269 .. 0.193 .. 0.152 .. 0 at tt and
+0.259 .. 0.119 .. 0.102 .. 0 at ss. So on v7: the equaliser's response is the largest loss at
+every corner (0.062 / 0.138 / 0.052 UI), the driver's second at ss (0.056); the centre and the
+trained codes cost 0.025 / 0.021 / 0.026 UI; and the noise, now 2.7 mV at the decision against
+10 .. 13 mV, still closes ss and ff on the row's lanes, whose trained thresholds stand 3 .. 5
+codes from the centre (train_threshold): at 2.7 mV a 1e-12 decision wants its sample about 19
+mV from its threshold, 14 mV at 2 mV.
