@@ -47,17 +47,23 @@ def test_runs_are_the_eye_centres_runs(params):
                 m.eye_centre(lane, pi=alt).thresholds
 
 
+def clear_run(base, lane, k):
+    """The known case of the run tests: (pi, score, lo, hi, run, step) of slicer k of a lane at
+    its eye centre's PI, its run clear of the window's ends; step the ladder's code step (V)."""
+    pi = base.eye_centre(lane).pi
+    s0 = ts.trim_score(base, lane, pi, RESET)
+    lo, hi, n = s0["lo"][k], s0["hi"][k], s0["runs"][k]
+    assert lo >= 3 and hi <= 28, "the known case needs a run clear of the window's ends"
+    return pi, s0, lo, hi, n, base.ladder.volts(k, 1) - base.ladder.volts(k, 0)
+
+
 def test_offset_moves_a_run_by_its_codes_and_the_window_cuts_it(params):
     """A slicer offset of +3 code steps moves the slicer's run 3 codes down (v > threshold +
     offset), -3 steps 3 codes up, the run's length kept; an offset that pushes the run below
     code 0 cuts it by the codes pushed out, and the score is the smallest run."""
     base = ideal(params)
     lane, k = 0, 1                                    # slicer 1: the middle one on ck
-    pi = base.eye_centre(lane).pi
-    s0 = ts.trim_score(base, lane, pi, RESET)
-    lo, hi, n = s0["lo"][k], s0["hi"][k], s0["runs"][k]
-    assert lo >= 3 and hi <= 28, "the known case needs a run clear of the window's ends"
-    step = base.ladder.volts(k, 1) - base.ladder.volts(k, 0)
+    pi, s0, lo, hi, n, step = clear_run(base, lane, k)
     for sign in (+1, -1):
         off = np.zeros((8, 6))
         off[lane, k] = sign * 3 * step
@@ -328,11 +334,7 @@ def test_kickback_moves_a_run_as_the_opposite_offset(params):
     import dataclasses
     base = ideal(params)
     lane, k = 0, 4                                    # slicer 4: the middle one on ckb
-    pi = base.eye_centre(lane).pi
-    s0 = ts.trim_score(base, lane, pi, RESET)
-    lo, hi, n = s0["lo"][k], s0["hi"][k], s0["runs"][k]
-    assert lo >= 3 and hi <= 28, "the known case needs a run clear of the window's ends"
-    step = base.ladder.volts(k, 1) - base.ladder.volts(k, 0)
+    pi, s0, lo, hi, n, step = clear_run(base, lane, k)
     for sign in (+1, -1):
         kick = np.zeros(6)
         kick[k] = sign * 3 * step
