@@ -64,35 +64,35 @@ touch.
 | prbs_tt_symbols | symbols compared | >= 127 | tt | **144** | | | schematic | Z20 |
 | prbs_errors | symbols in error, on the trained codes | 0 | all | **0** | **0** | **0** | schematic | Z20 |
 | prbs_symbols | symbols compared | >= 127 | all | **144** | **144** | **144** | schematic | Z20 |
-| rlm_0db | RLM at the driver pad, de-emphasis off | >= 0.92 | all | **@RLM0_TT@** | **@RLM0_SS@** | **@RLM0_FF@** | schematic | Z20 |
-| rlm_trained | RLM at the driver pad, trained codes | >= 0.92 | all | **@RLMT_TT@** | **@RLMT_SS@** | **@RLMT_FF@** | schematic | Z20 |
-| rlm_0db_stretch, rlm_trained_stretch | the same, stretch | >= 0.95 | all | met, met | met, met | @RLM0_FF@ missed, @RLMT_FF@ missed | schematic | Z20 |
-| subeye_height | smallest sub-eye height at the slicer input (the equaliser's output), noiseless | >= 40 mV | all | **@H_TT@ mV** | **@H_SS@ mV** | **@H_FF@ mV** | schematic | Z20 |
-| subeye_width | smallest sub-eye width at +-15 mV | >= 0.30 UI | all | **@W_TT@ UI** | @W_SS@ UI | **@W_FF@ UI** | schematic | Z20 |
-| energy | energy a bit, four domains and the serialisers' clock pins (the project's own bound at tt: 1.2 pJ) | <= 2.2 pJ | tt | **@E_TT@ pJ** | (@E_SS@) | (@E_FF@) | schematic | Z20 |
-| agree_height | model against transistors, smallest sub-eye's height | <= 20 % | all | **@AH_TT@ %** | **@AH_SS@ %** | **@AH_FF@ %** | model and schematic | Z20 |
-| agree_width | the same sub-eye's width at its threshold | <= 20 % | all | **@AW_TT@ %** | **@AW_SS@ %** | **@AW_FF@ %** | model and schematic | Z20 |
+| rlm_0db | RLM at the driver pad, de-emphasis off | >= 0.92 | all | **0.961** | **0.957** | **0.931** | schematic | Z20 |
+| rlm_trained | RLM at the driver pad, trained codes | >= 0.92 | all | **0.961** | **0.957** | **0.931** | schematic | Z20 |
+| rlm_0db_stretch, rlm_trained_stretch | the same, stretch | >= 0.95 | all | met, met | met, met | 0.931 missed, 0.931 missed | schematic | Z20 |
+| subeye_height | smallest sub-eye height at the slicer input (the equaliser's output), noiseless | >= 40 mV | all | **76.7 mV** | **59.0 mV** | **77.5 mV** | schematic | Z20 |
+| subeye_width | smallest sub-eye width at +-15 mV | >= 0.30 UI | all | **0.493 UI** | 0.231 UI | **0.540 UI** | schematic | Z20 |
+| energy | energy a bit, four domains and the serialisers' clock pins (the project's own bound at tt: 1.2 pJ) | <= 2.2 pJ | tt | **1.108 pJ** | (0.853) | (1.526) | schematic | Z20 |
+| agree_height | model against transistors, smallest sub-eye's height | <= 20 % | all | **2.06 %** | **2.55 %** | **3.51 %** | model and schematic | Z20 |
+| agree_width | the same sub-eye's width at its threshold | <= 20 % | all | **3.63 %** | **6.84 %** | **2.37 %** | model and schematic | Z20 |
 | pi_dnl, pi_monotonic | PI DNL, non-monotonic steps | <= 1 LSB, 0 | all | **0.279, 0** | **0.548, 0** | **0.255, 0** | schematic | Z13 |
 | pi_dnl_wire2x, pi_monotonic_wire2x | the same, WCK wire loads doubled | <= 1 LSB, 0 | all | **0.313, 0** | **0.554, 0** | **0.253, 0** | schematic | Z13 |
 | deemph_max | de-emphasis at code 7, at the driver pad into the reference load | >= 6 dB | all | **9.27 dB** | **8.78 dB** | **9.37 dB** | schematic | Z13 |
 | deemph_off | de-emphasis at code 0, at the driver pad into the reference load | 0 +- 0.5 dB | all | **-0.091 dB** | **-0.098 dB** | **-0.033 dB** | schematic | Z13 |
 | channel_loss | loss at 4 GHz between 50 ohm ports | 8.0 to 8.5 dB | tt | **8.234 dB** | | | channel model | Z13 |
 | channel_pulse | pulse, ngspice against the FFT of the RLGC equations | <= 5 % | tt | **0.0925 %** | | | channel model | Z13 |
-| margin | timing margin at an estimated 1e-12 SER, worst sub-eye, with the front end's noise at the decision point (below); the worst over the model bench's 8 seeds, the median beside it | >= 0.10 UI | all | @M_TT@ UI (median @MM_TT@) | @M_SS@ UI (median @MM_SS@) | @M_FF@ UI (median @MM_FF@) | model | Z20 |
-| (noise at the decision point) | the root sum of squares of the slicers' 2 mV rms and the receive equaliser's own output noise at the lane's peaking code (10 MHz .. 35 GHz, the characterisation's `.noise`) | - | all | 2 and @N_TT@: @NT_TT@ mV | 2 and @N_SS@: @NT_SS@ mV | 2 and @N_FF@: @NT_FF@ mV | model, schematic | Z20 |
-| margin_linear | the same with linear levels and ideal PI steps, at the codes of the training on the linear model (reported) | - | all | @ML_TT@ | @ML_SS@ | @ML_FF@ | model | Z20 |
-| train_time | training of 8 lanes, reset to done, the worst of the model bench's 8 seeds | <= 50,000 word clocks | all | **@TT_TT@** | **@TT_SS@** | **@TT_FF@** | model | Z20 |
-| train_pi | trained PI code against the model's eye centre on the margin's criterion (the centre of the 1e-12 windows), worst lane and seed | <= 2 codes | all | **@TP_TT@** | @TP_SS@ | **@TP_FF@** | model | Z20 |
-| train_threshold | trained threshold code against the same centre, worst slicer and seed | <= 1 code | all | @TH_TT@ | @TH_SS@ | @TH_FF@ | model | Z20 |
-| offset_before, offset_after | before trim: the largest sub-eye centre (OFFB) less the mean of the same threshold's over the 8 lanes; after: the largest distance of a trained threshold from the model's centre (reported), worst seed | - | all | @OB_TT@, @OA_TT@ mV | @OB_SS@, @OA_SS@ mV | @OB_FF@, @OA_FF@ mV | model | Z20 |
-| logic_failures, logic_cases | the logic's cocotb bench on the model (its training cases judged against the centre on the margin's criterion) | 0, >= 6 | tt | @LF@, **@LC@** | | | RTL, model | Z20 |
+| margin | timing margin at an estimated 1e-12 SER, worst sub-eye, with the front end's noise at the decision point (below); the worst over the model bench's 8 seeds, the median beside it | >= 0.10 UI | all | 0.0337 UI (median 0.1117) | 0 UI (median 0) | 0 UI (median 0) | model | Z20 |
+| (noise at the decision point) | the root sum of squares of the slicers' 2 mV rms and the receive equaliser's own output noise at the lane's peaking code (10 MHz .. 35 GHz, the characterisation's `.noise`) | - | all | 2 and 1.87: 2.74 mV | 2 and 1.83: 2.71 mV | 2 and 1.92: 2.77 mV | model, schematic | Z20 |
+| margin_linear | the same with linear levels and ideal PI steps, at the codes of the training on the linear model (reported) | - | all | 0.128 | 0.042 | 0 | model | Z20 |
+| train_time | training of 8 lanes, reset to done, the worst of the model bench's 8 seeds | <= 50,000 word clocks | all | **47,858** | **47,770** | **47,852** | model | Z20 |
+| train_pi | trained PI code against the model's eye centre on the margin's criterion (the centre of the 1e-12 windows), worst lane and seed | <= 2 codes | all | **1** | 3 | **1** | model | Z20 |
+| train_threshold | trained threshold code against the same centre, worst slicer and seed | <= 1 code | all | 3 | 5 | 3 | model | Z20 |
+| offset_before, offset_after | before trim: the largest sub-eye centre (OFFB) less the mean of the same threshold's over the 8 lanes; after: the largest distance of a trained threshold from the model's centre (reported), worst seed | - | all | 27.9, 7.7 mV | 33.6, 12.3 mV | 32.7, 8.1 mV | model | Z20 |
+| logic_failures, logic_cases | the logic's cocotb bench on the model (its training cases judged against the centre on the margin's criterion) | 0, >= 6 | tt | 7, **13** | | | RTL, model | Z20 |
 | reset_unknown, reset_outputs | outputs unknown after reset, outputs checked | 0, >= 16 | tt | **0, 667** | | | RTL | Z13 |
 | offset_sigma, mismatch_pi_dnl, mismatch_samples | mismatch over fixed seeds: slicer offset sigma before trim, the PI's worst \|DNL\|, seeds | <= 11 mV, <= 1 LSB, >= 20 | tt | **5.58 mV, 0.533 LSB, 20** | | | schematic | Z13 |
 | flow_fast_clock, flow_word_clock | the two clocks' periods as the flow timed them | 0.05 .. 0.5 ns, 0.05 .. 1.0 ns | tt | **0.5 ns, 1.0 ns** | | | layout (global route) | Z13 |
-| flow_violations, flow_setup, flow_hold | routing violations, worst setup and hold slack over the kit's slow and fast corners, after the detailed route | 0, >= 0, >= 0 | tt | not run in CI (the detailed route); at the global route setup @GS@ ps (slow), hold @GH@ ps (fast), placement parasitics | | | layout | Z20, F6 |
+| flow_violations, flow_setup, flow_hold | routing violations, worst setup and hold slack over the kit's slow and fast corners, after the detailed route | 0, >= 0, >= 0 | tt | not run in CI (the detailed route); at the global route setup +12.0 ps (slow), hold +8.8 ps (fast), placement parasitics | | | layout | Z20, F6 |
 
 Bold: the rows met. Every row not met is on `signoff/pending` with its reason and attempts; the
-stretch rows gate nothing. @CI_PARAGRAPH@
+stretch rows gate nothing. CI run Z20 (docs/runs.md, "CI run Z20 (2026-12-21)") ran `.ci/run` on a clean clone of commit 78e029b: its spec phase ended SIGNOFF OPEN, 34 of 43 items (the specification's 35 rows and the project's 8 own bounds; the misses subeye_width at ss, margin, train_pi at ss, train_threshold, logic_failures, the three rows of the routed layout and ctle_power at ff, each on `signoff/pending`), but its faults phase failed fault_circuit_model, whose row train_pi now misses at ss without the fault; the fault is now judged on train_time, and CI run Z21 (the same code with that fault's row) is the run that closes this change (docs/runs.md, "CI run Z21 (2026-12-21)"). Z20's figures are those of the integration runs IN2 and IN4 digit for digit.
 
 ### The receive equaliser, ctle v7
 
@@ -121,7 +121,7 @@ the class-A sink's 1.7 mA there), the top level's DC gain and the RLM at ss (the
 headroom), its large fall is still limited by the load alone once the chain's current reaches
 zero, and its eye in the model is wider at every corner but 3.0 and 7.3 mV lower at tt and ff;
 each is on `signoff/pending` or docs/failures.md with its attempts. The lane's energy at tt is
-@E_TT@ pJ/bit against ctle v4's 0.906, inside the project's own bound of 1.2.
+1.108 pJ/bit against ctle v4's 0.906, inside the project's own bound of 1.2.
 
 ### Where the margin goes: the margin's account
 
@@ -133,14 +133,14 @@ bench in CI run Z20:
 
 | step | tt | ss | ff |
 |---|---|---|---|
-| 1 ideal: linear PAM4 levels, ideal edges, the channel's own step, an ideal linear equaliser (the best zero of a sweep) | @A1_TT@ | @A1_SS@ | @A1_FF@ |
-| 2 the driver's real levels and step | @A2_TT@ | @A2_SS@ | @A2_FF@ |
-| 3 the real equaliser's response (ctle v7 at the lane's code) | @A3_TT@ | @A3_SS@ | @A3_FF@ |
-| 4 the PI's real phases, the slicers' aperture, the code grids (at the best codes) | @A4_TT@ | @A4_SS@ | @A4_FF@ |
-| 5 the seed's offsets and skew (at the best codes) | @A5_TT@ | @A5_SS@ | @A5_FF@ |
-| 6 the model's centre in place of the best codes | @A6_TT@ | @A6_SS@ | @A6_FF@ |
-| 7 the trained codes | @A7_TT@ | @A7_SS@ | @A7_FF@ |
-| 8 the equaliser's noise counted (the margin row) | @A8_TT@ | @A8_SS@ | @A8_FF@ |
+| 1 ideal: linear PAM4 levels, ideal edges, the channel's own step, an ideal linear equaliser (the best zero of a sweep) | 0.268 | 0.259 | 0.279 |
+| 2 the driver's real levels and step | 0.244 | 0.203 | 0.278 |
+| 3 the real equaliser's response (ctle v7 at the lane's code) | 0.182 | 0.065 | 0.227 |
+| 4 the PI's real phases, the slicers' aperture, the code grids (at the best codes) | 0.168 | 0.053 | 0.212 |
+| 5 the seed's offsets and skew (at the best codes) | 0.169 | 0.059 | 0.214 |
+| 6 the model's centre in place of the best codes | 0.116 | 0.038 | 0.191 |
+| 7 the trained codes | 0.143 | 0.030 | 0.188 |
+| 8 the equaliser's noise counted (the margin row) | 0.034 | 0 | 0 |
 
 The real equaliser's response is the largest loss at every corner, worst at ss, and the
 driver's levels and step the next at ss; the PI, the aperture and the offsets cost little; the
@@ -202,7 +202,7 @@ lane-wire2x`); the model's margin at 2x and the PI's DNL come from the final CI 
 | PI DNL (block bench) | 0.279; 0.313 LSB | 0.548; 0.554 LSB | 0.255; 0.253 LSB | schematic | Z9 (both) |
 | timing margin | 0.035; 0.023 UI | 0; 0 UI | 0.074; 0.062 UI | model | B17, B18, B19; B20, B21, B22 |
 | timing margin, the design above (ctle v4, the peaking code trained) | 0.090; 0.099 UI | 0.027; 0.028 UI | 0.130; 0.118 UI | model | Z9 (both) |
-| timing margin, ctle v7 with its noise counted (2.7 mV at the decision) | @M_TT@; @MW_TT@ UI | @M_SS@; @MW_SS@ UI | @M_FF@; @MW_FF@ UI | model | Z20 (both) |
+| timing margin, ctle v7 with its noise counted (2.7 mV at the decision) | 0.0337; 0.097 UI | 0; 0 UI | 0; 0 UI | model | Z20 (both) |
 
 Doubling the WCK path's wire loads takes about 0.01 UI of eye width at tt and ss and 0.012 UI
 of margin at tt and ff; the PI's DNL moves by at most 0.027 LSB. The lane at 2x at ff was not
@@ -238,7 +238,7 @@ sweeps that CI does not run: the driver bench at every de-emphasis code (`make d
 CORNER=C`) and the lane bench with the WCK wire loads doubled at tt and ss (`make
 lane-wire2x`), and the logic's layout through the kit's stock OpenROAD flow (`make flow`, the
 flow bench; `make flow-plot` draws its picture), and `make margin-account` (the margin's account
-at tt, ss and ff on the committed parameter files). @CI_CPU_SENTENCE@ The faults phase takes 156 s (fault_layout judged on a short own test of the layout's
+at tt, ss and ff on the committed parameter files). A whole CI run (Z20) took 244.2 CPU-minutes and 43 min 48 s of wall on this 8-core host, which ran the unchanged mismatch and flow benches 1.88 and 1.92 times slower than Z18's host (2,954 against 1,574 CPU-s; 773 against 403): about 130 CPU-minutes at Z18's speed, against Z19's 113.2 there, and over the budget of 150 CPU-minutes by this host's count (docs/runs.md, "CI run Z20 (2026-12-21)", each bench's CPU). The faults phase takes 156 s (fault_layout judged on a short own test of the layout's
 constraints, `flow/run.py --check-clocks`, not on the flow bench again).
 
 The project needs `signoff`, the machine's sign-off command: it judges every figure against the

@@ -5391,3 +5391,48 @@ trained codes cost 0.025 / 0.021 / 0.026 UI; and the noise, now 2.7 mV at the de
 10 .. 13 mV, still closes ss and ff on the row's lanes, whose trained thresholds stand 3 .. 5
 codes from the centre (train_threshold): at 2.7 mV a 1e-12 decision wants its sample about 19
 mV from its threshold, 14 mV at 2 mV.
+
+## CI run Z20 (2026-12-21)
+`.ci/run` on a clean clone of commit 78e029b (ctle v7, the slicers' kickback in the model, the
+margin's account, the repairs of this change) with an empty HOME under `/usr/bin/time -v`, the
+machine otherwise idle: **exit 2, SIGNOFF FAIL** on the faults phase: fault_circuit_model, judged
+on train_pi, which now misses at ss without the fault ("spec:train_pi fails without the fault too,
+so it can catch nothing"); mended in the next commit (the fault judged on train_time, met at every
+corner without it). The spec phase: OPEN, 34 of 43 items passed in 2,280 s (the specification's 35
+rows and the project's 8 own bounds: ctle_peaking, ctle_dc_gain, ctle_rlm, ctle_power, ctle_noise,
+ctle_kick, ctle_level_spread, lane_energy_bound); the misses, each on signoff/pending:
+subeye_width at ss (0.231 UI), margin (0.0337 / 0 / 0 UI), train_pi at ss (3 codes), train_threshold
+(3 / 5 / 3), logic_failures (7), flow_violations, flow_setup, flow_hold (not measured), ctle_power
+at ff (5,160 uW). Faults 4 of 5 in 260 s; pytest 1,083 passed in 404 s. **43 min 48 s of wall,
+14,654.1 CPU-s = 244.2 CPU-minutes** (user 14,494.7, system 159.4). Every lane and model figure
+equals the integration runs' (IN2, IN4) to the digits printed but the account's steps 4 and 5 at
+ss (0.0528 and 0.0594 UI against 0.0512 and 0.0508: the account's best codes now on the decision
+offsets, commit 478b778).
+
+This host ran slower than Z18's: the unchanged mismatch bench took 2,954 CPU-s (Z18 1,574: 1.88
+times) and the flow 773 (Z18 403: 1.92 times). At Z18's speed the run is about 130 CPU-minutes
+(Z19: 113.2); by this host's count it is over the budget of 150 CPU-minutes, and a 2-core machine
+of this speed would need about 2 hours. Each bench's CPU (command.log's cpu_* figures; ngspice's
+"Total analysis time" for pi, driver and ctle):
+| bench | points | CPU-s |
+|---|---|---|
+| lane | tt, ss, ff: characterisation 273.8 / 271.9 / 280.7 (the kick part about 23 of each), training 53.7 / 53.6 / 56.1, the transistor run 608.5 / 543.9 / 664.8 | 2,807 |
+| model | tt, ss, ff at wire 1: characterisation 286.6 / 282.2 / 302.3, 9 trainings 527.8 / 527.6 / 512.5, margins 393.3 / 291.7 / 369.9, the account 64.3 / 53.6 / 71.5; at wire 2: 284.8 / 245.7 / 237.6, 2 trainings 130.1 / 114.5 / 106.7, margins 149.1 / 72.0 / 109.0 | 5,133 |
+| mismatch | 20 seeds | 2,954 |
+| pi | six points (ngspice) | 1,406 |
+| flow | through the global route, one thread | 773 |
+| driver | three corners (ngspice) | 383 |
+| ctle | three corners (ngspice) | 256 |
+| faults | five | about 260 s of wall |
+| pytest | beside signoff | about 404 s of wall |
+What grew beyond the host's factor of about 1.9: the model bench's margins, 1,386 CPU-s against
+Z18's 155 (9 times): with ctle v4's 10 .. 13 mV at the decision every window closed at once,
+while with ctle v7's 2.7 mV the statistical eye opens and ser.margin's search reads every phase
+block; the account (189 CPU-s) and the kick part (about 140 over six characterisations) are new.
+The margins' cost is the lever left for CI's budget (the issue of the logic routed inside CI,
+which makes room in CI for the detailed route, takes it up).
+
+## CI run Z21 (2026-12-21)
+`.ci/run` on a clean clone of commit 4287609's successor (Z20's code with fault_circuit_model
+judged on train_time, and the README and datasheet on Z20's figures). Its result is recorded
+below once it has ended.
