@@ -348,14 +348,15 @@ logic bench's corner cases train on the committed parameter files `model/params/
 Every committed plot is remade by `make plots` (`SIGNOFF_RUN=DIR` names a `signoff run` folder
 for the lane and flow runs when `build/sim/lane_C` and `build/flow` don't exist); each PNG's
 footer or the datasheet names its generator and its input. Those committed now are from CI run
-Z18's folders (the eyes and the layout) and from the committed `model/params/tt.json` (the
-bathtub and the training trace), made on 2026-12-21.
+Z20's folders (the eyes, ctle v7), CI run Z18's (the layout; the logic has not changed since) and
+the committed `model/params/tt.json` of ctle v7 (the bathtub and the training trace), made on
+2026-12-21.
 - `docs/img/channel_loss.png`: the channel's loss, crosstalk and pulse (`channel/plot_loss.py`).
 - `docs/img/eye_tt.png`, `eye_ss.png`, `eye_ff.png`: the eye at the slicer input (the receive
   equaliser's output) at each corner on its trained codes (`benches/lane.py --plot RUN`).
 - `docs/img/bathtub_tt.png`: the model's bathtub at tt, each slicer of the worst lane against
-  its sampling phase at its trained codes, with the margin at 1e-12 (`model/plot_bathtub.py`);
-  with the equaliser's noise counted its floor lies near 1e-5 and the margin is 0.
+  its sampling phase at its trained codes, with the margin at 1e-12 (`model/plot_bathtub.py`),
+  the equaliser's noise counted.
 - `docs/img/training_trace.png`: the training on the model at tt, PI codes of the 8 lanes, lane
   0's threshold codes and slicer counts against word clocks (the logic bench's case train_tt
   with `--trace`).

@@ -331,10 +331,10 @@ CI runs the flow to its global route and the three rows of the routed layout sta
 | plot | what | made by |
 |---|---|---|
 | ![channel loss](img/channel_loss.png) | the channel's loss, crosstalk and one-UI pulse | `python3 channel/plot_loss.py` (the channel's RLGC equations) |
-| ![eye tt](img/eye_tt.png) | the eye at the slicer input at tt, trained codes, 144 PRBS7 symbols (Z18's lane bench, one ngspice run over the frame) | `make plots` from the lane bench's run (footer) |
+| ![eye tt](img/eye_tt.png) | the eye at the slicer input at tt, trained codes, 144 PRBS7 symbols (Z20's lane bench on ctle v7, one ngspice run over the frame) | `make plots` from the lane bench's run (footer) |
 | ![eye ss](img/eye_ss.png) | the same at ss | `make plots` |
 | ![eye ff](img/eye_ff.png) | the same at ff | `make plots` |
-| ![bathtub](img/bathtub_tt.png) | the model's bathtub at tt: each slicer's error rate against its phase, the worst lane of 8 (lane 0) at its trained codes, on the committed parameter file `model/params/tt.json` (margin 0 UI with the equaliser's noise counted: the error rate's floor between 1e-6 and 1e-5; at the former training's codes 0.0901 UI at the slicers' 2 mV alone, Z9, Z11), drawn on 2026-12-21 | `make plots` (`model/plot_bathtub.py`) |
+| ![bathtub](img/bathtub_tt.png) | the model's bathtub at tt: each slicer's error rate against its phase, the worst lane of 8 (lane 6) of a training on the seed "slice" at its trained codes, on the committed parameter file `model/params/tt.json` (ctle v7, its noise counted: margin 0.110 UI at 1e-12 on that seed; the worst of the model bench's 8 seeds is 0.0337 UI, Z20), drawn on 2026-12-21 | `make plots` (`model/plot_bathtub.py`) |
 | ![training trace](img/training_trace.png) | the training on the model at tt: PI codes of 8 lanes, lane 0's thresholds and counts | `make plots` (the logic bench's case train_tt) |
 | ![layout](img/layout.png) | the logic's layout at its global route (Z18's flow bench): placed cells, power grid and pins, 87.6 um square; no detailed route | `make plots` (`flow/plot_layout.py`) |
 
