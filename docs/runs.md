@@ -5433,6 +5433,14 @@ The margins' cost is the lever left for CI's budget (the issue of the logic rout
 which makes room in CI for the detailed route, takes it up).
 
 ## CI run Z21 (2026-12-21)
-`.ci/run` on a clean clone of commit 4287609's successor (Z20's code with fault_circuit_model
-judged on train_time, and the README and datasheet on Z20's figures). Its result is recorded
-below once it has ended.
+`.ci/run` on a clean clone of commit 4767a49 (Z20's code with fault_circuit_model judged on
+train_time, and the README and datasheet on Z20's figures) with an empty HOME under
+`/usr/bin/time -v`, the machine otherwise idle but for the plots of commit 26ddefb (about 6
+CPU-minutes of the logic bench and the bathtub in its first ten minutes): **exit 0, SIGNOFF
+OPEN**, 34 of 43 spec items in 2,441 s (Z20's misses, each on signoff/pending), **faults 5 of 5**
+in 266 s (fault_circuit_model now on train_time), pytest 1,083 passed in 434 s; **46 min 1 s of
+wall, 15,148.4 CPU-s = 252.5 CPU-minutes** (user 14,978.7, system 169.7). values.csv is identical
+to Z20's, byte for byte. The unchanged mismatch bench took 3,016 CPU-s (Z18: 1,574, 1.92 times)
+and the flow 864 (Z18: 403, 2.14 times): about 131 CPU-minutes at Z18's speed; by this host's
+count over the budget of 150 (Z20 above for each bench's CPU and what grew). The commits after
+it change only docs/runs.md, the README and the note of this work.
