@@ -92,7 +92,7 @@ touch.
 | flow_violations, flow_setup, flow_hold | routing violations, worst setup and hold slack over the kit's slow and fast corners, after the detailed route | 0, >= 0, >= 0 | tt | not run in CI (the detailed route); at the global route setup +12.0 ps (slow), hold +8.8 ps (fast), placement parasitics | | | layout | Z20, F6 |
 
 Bold: the rows met. Every row not met is on `signoff/pending` with its reason and attempts; the
-stretch rows gate nothing. CI run Z20 (docs/runs.md, "CI run Z20 (2026-12-21)") ran `.ci/run` on a clean clone of commit 78e029b: its spec phase ended SIGNOFF OPEN, 34 of 43 items (the specification's 35 rows and the project's 8 own bounds; the misses subeye_width at ss, margin, train_pi at ss, train_threshold, logic_failures, the three rows of the routed layout and ctle_power at ff, each on `signoff/pending`), but its faults phase failed fault_circuit_model, whose row train_pi now misses at ss without the fault; the fault is now judged on train_time, and CI run Z21 (the same code with that fault's row) is the run that closes this change (docs/runs.md, "CI run Z21 (2026-12-21)"). Z20's figures are those of the integration runs IN2 and IN4 digit for digit.
+stretch rows gate nothing. CI run Z20 (docs/runs.md, "CI run Z20 (2026-12-21)") ran `.ci/run` on a clean clone of commit 78e029b: its spec phase ended SIGNOFF OPEN, 34 of 43 items (the specification's 35 rows and the project's 8 own bounds; the misses subeye_width at ss, margin, train_pi at ss, train_threshold, logic_failures, the three rows of the routed layout and ctle_power at ff, each on `signoff/pending`), but its faults phase failed fault_circuit_model, whose row train_pi now misses at ss without the fault; the fault is now judged on train_time, and CI run Z21 (the same code with that fault's row) closes this change: exit 0, SIGNOFF OPEN, 34 of 43, faults 5 of 5, 1,083 tests, values.csv identical to Z20's (docs/runs.md, "CI run Z21 (2026-12-21)"). Z20's figures are those of the integration runs IN2 and IN4 digit for digit.
 
 ### The receive equaliser, ctle v7
 
@@ -238,7 +238,7 @@ sweeps that CI does not run: the driver bench at every de-emphasis code (`make d
 CORNER=C`) and the lane bench with the WCK wire loads doubled at tt and ss (`make
 lane-wire2x`), and the logic's layout through the kit's stock OpenROAD flow (`make flow`, the
 flow bench; `make flow-plot` draws its picture), and `make margin-account` (the margin's account
-at tt, ss and ff on the committed parameter files). A whole CI run (Z20) took 244.2 CPU-minutes and 43 min 48 s of wall on this 8-core host, which ran the unchanged mismatch and flow benches 1.88 and 1.92 times slower than Z18's host (2,954 against 1,574 CPU-s; 773 against 403): about 130 CPU-minutes at Z18's speed, against Z19's 113.2 there, and over the budget of 150 CPU-minutes by this host's count (docs/runs.md, "CI run Z20 (2026-12-21)", each bench's CPU). The faults phase takes 156 s (fault_layout judged on a short own test of the layout's
+at tt, ss and ff on the committed parameter files). A whole CI run took 244.2 CPU-minutes and 43 min 48 s of wall (Z20; Z21: 252.5 and 46 min 1 s) on this 8-core host, which ran the unchanged mismatch and flow benches 1.88 and 1.92 times slower than Z18's host (2,954 against 1,574 CPU-s; 773 against 403): about 130 CPU-minutes at Z18's speed, against Z19's 113.2 there, and over the budget of 150 CPU-minutes by this host's count (docs/runs.md, "CI run Z20 (2026-12-21)", each bench's CPU). The faults phase takes 156 s (fault_layout judged on a short own test of the layout's
 constraints, `flow/run.py --check-clocks`, not on the flow bench again).
 
 The project needs `signoff`, the machine's sign-off command: it judges every figure against the
