@@ -401,17 +401,9 @@ def _run(step, fn):
 
 def model_centre(model, lane, pi, cache=None):
     """(PI code, thresholds) of the model's centre on the margin's criterion that a trained PI
-    code pi is judged against (rtl/tb/logic/bench.py reference): of the middles of the runs of
-    good PI codes (Slice.ser_centre), the one nearest pi (circular; on equal distances the
-    lane's own centre), and the threshold centres there."""
-    ec = model.ser_centre(lane, cache=cache)
-
-    def distance(c):
-        d = abs(int(c) - int(pi)) % rx.PI_CODES
-        return min(d, rx.PI_CODES - d)
-
-    ref = min(ec.pi_alternatives, key=lambda c: (distance(c), c != ec.pi))
-    return int(ref), tuple(model.ser_centre(lane, pi=ref, cache=cache).thresholds)
+    code pi is judged against (model.centre.judged_centre, as rtl/tb/logic/bench.py's reference)."""
+    _, ref_pi, ref = centre.judged_centre(model, lane, pi, cache)
+    return ref_pi, tuple(ref.thresholds)
 
 
 def _set(model, lane, c, pi=None, thresholds=None):

@@ -306,3 +306,22 @@ def ser_centre(model, lane, pi=None, cache=None, target_k=None):
         return centre_from_grid(grid, codes, pi=pi, target_k=target_k)
     except ClosedEye as err:
         raise ClosedEye(f"lane {lane}: {err}") from None
+
+
+def cyclic_distance(a, b, n=rx.PI_CODES):
+    """The distance of two PI codes on the circle of n codes."""
+    d = abs(int(a) - int(b)) % n
+    return min(d, n - d)
+
+
+def judged_centre(model, lane, pi, cache=None):
+    """The centre that a trained PI code pi is judged against (the logic bench's reference, the
+    margin's account): Slice.ser_centre gives the middle of the longest run of good PI codes and,
+    as equally valid centres, the middle of every run (the runs one UI apart); the judged centre
+    is the middle of the run nearest pi (circular; on equal distances the lane's own centre), with
+    the threshold centres there. Returns (the lane's SerCentre, reference PI, the SerCentre at
+    it); raises ClosedEye."""
+    kw = {} if cache is None else {"cache": cache}     # None: the Slice's own cache
+    ec = model.ser_centre(lane, **kw)
+    ref_pi = min(ec.pi_alternatives, key=lambda c: (cyclic_distance(c, pi), c != ec.pi))
+    return ec, int(ref_pi), model.ser_centre(lane, pi=ref_pi, **kw)

@@ -39,6 +39,7 @@ import numpy as np
 
 from cocotb.triggers import Event, FallingEdge
 
+from model import centre
 from model.rx import SLICER_NOISE_V
 
 LANES = 8
@@ -410,8 +411,7 @@ def sent_states(first_symbols):
 
 
 def cyclic(a, b, n=64):
-    d = abs(int(a) - int(b)) % n
-    return min(d, n - d)
+    return centre.cyclic_distance(a, b, n)
 
 
 def reference(model, lane, pi):
@@ -427,9 +427,7 @@ def reference(model, lane, pi):
     Returns (centre, reference PI, reference thresholds, the SerCentre at the reference PI) or
     raises model's ClosedEye.
     """
-    ec = model.ser_centre(lane)
-    ref_pi = min(ec.pi_alternatives, key=lambda c: (cyclic(c, pi), c != ec.pi))
-    ref = model.ser_centre(lane, pi=ref_pi)
+    ec, ref_pi, ref = centre.judged_centre(model, lane, pi)
     return ec, ref_pi, ref.thresholds, ref
 
 
