@@ -5444,3 +5444,15 @@ to Z20's, byte for byte. The unchanged mismatch bench took 3,016 CPU-s (Z18: 1,5
 and the flow 864 (Z18: 403, 2.14 times): about 131 CPU-minutes at Z18's speed; by this host's
 count over the budget of 150 (Z20 above for each bench's CPU and what grew). The commits after
 it change only docs/runs.md, the README and the note of this work.
+
+## After CI run Z21: one definition of the judged centre (2026-12-21)
+Commit 474ffec moves the judged centre (the middle of the run of good PI codes nearest the
+trained code), which rtl/tb/logic/bench.py's reference and model/account.py's model_centre each
+wrote out, into model.centre.judged_centre; no figure changes by construction (the same
+expression, one place). Run by hand after it: `python3 -m pytest -q tests`, 1,083 passed in 245 s.
+Not run after it: a whole `.ci/run` on a clean clone: it takes about 46 minutes of wall on this
+host (Z21), more than was left of this session; Z21 (commit 4767a49, its code identical to
+474ffec's but for this move and docs) is the last whole run. The CPU budget: Z21 counted 252.5
+CPU-minutes against the 150 of the developers' rules, on a host about 1.9 times slower than
+Z18's (about 131 at Z18's speed): not met by this host's count; the largest growth is the model
+bench's margins (CI run Z20 above).
