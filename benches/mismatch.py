@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
-"""Command bench `mismatch`: slicer offset and PI DNL over fixed, named mismatch seeds.
+"""Command bench `mismatch`: slicer offset, PI DNL and the receive equaliser's DC levels over
+fixed, named mismatch seeds.
 
 signoff runs `python3 benches/mismatch.py` from the project's root at tt (the locked rows
-offset_sigma, mismatch_pi_dnl and mismatch_samples stand at tt only) with SIGNOFF_HEADER (models,
-.temp and the corner's parameters, vt_sigma_1fin among them), SIGNOFF_NETLIST (the cells vladder,
-vsel, slicer, wckbuf, pi, ckdrv), SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_VT_SIGMA_1FIN. This kit has
-no statistical models and no row has samples, so the bench loops over fixed seeds itself. It
-prints, as `name = number`:
+offset_sigma, mismatch_pi_dnl and mismatch_samples stand at tt only, and the project's own bound
+ctle_mismatch_unsplit with them) with SIGNOFF_HEADER (models, .temp and the corner's parameters,
+vt_sigma_1fin among them), SIGNOFF_NETLIST (the cells vladder, vsel, slicer, wckbuf, pi, ckdrv,
+ctle), SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_VT_SIGMA_1FIN. This kit has no statistical models and
+no row has samples, so the bench loops over fixed seeds itself. It prints, as `name = number`:
 
     offset_sigma_mv      the slicers' input-referred offset before trim: the sample sigma (n - 1)
                          over all six slicers of all seeds (120 offsets)
@@ -16,9 +17,18 @@ prints, as `name = number`:
     pi_dnl_lsb           the PI's largest |DNL| over the seeds (each seed's dnl_lsb as
                          benches/pi_post.py measures it), pi_dnl_worst_seed (its seed's number),
                          pi_dnl_median_lsb, pi_nonmonotonic_steps (the most of any seed)
-    samples              seeds measured to the end, both parts (20)
+    ctle_unsplit_seeds   seeds on which some sub-eye of the receive equaliser's DC levels is split
+                         by no tap of its threshold window (Equaliser, below; the bound 0)
+    ctle_margin_min_mv, ctle_margin_min_seed, ctle_margin_median_mv   the smallest sub-eye margin
+                         over the seeds, its seed, the median of each seed's smallest
+    ctle_level0_sigma_mv .. ctle_level3_sigma_mv, ctle_level_sigma_mv (the largest of the four),
+    ctle_level_shift_max_mv  the spread of the equaliser's four levels over the seeds (sample
+                         sigma, n - 1) and the largest move of a level from the nominal copy's
+    ctle_nominal_margin_mv, ctle_seeds   the copy without delvtrand's smallest margin; seeds
+    samples              seeds measured to the end, every part (20)
     vt_sigma_1fin_mv     the sigma of a one-fin device that the draw used
-    cpu_s, cpu_offset_s_a_seed, cpu_pi_s_a_seed   ngspice's CPU (user + system, os.wait4)
+    cpu_s, cpu_offset_s_a_seed, cpu_pi_s_a_seed, cpu_ctle_s_a_seed   ngspice's CPU (user +
+                         system, os.wait4)
     offset_tran_points, offset_iterations, pi_tran_points, pi_iterations, wall_s
 A seed whose run or measurement fails makes the whole bench fail (exit 1, no figure): no seed is
 dropped, so samples is 20 whenever a figure is printed.
@@ -27,10 +37,12 @@ command (the model runs M1 .. M10 of 2026-12-19 there are others).
 
 Seeds (ebbquad/mismatch.py, SEEDS): s01 .. s20, numpy.random.default_rng(20261221) ..
 default_rng(20261240) (s01 is 20261221, sK is 20261220 + K). A seed is one die: its draw gives
-every device of INSTANCES (in that order: wckbuf, pi, ckdrv, the six vsel, the six slicers; each
-block's devices in netlist order) delvtrand = N(0, vt_sigma_1fin/sqrt(nfin)), vt_sigma_1fin =
-15 mV from the corner's header (the specification, Technology: 15 mV for one fin, scaled by the
-square root of the fin count); 786 devices a seed (7 + 205 + 16 + 6 x (72 + 21)). The values
+every device of INSTANCES (in that order: wckbuf, pi, ckdrv, the six vsel, the six slicers, the
+receive equaliser; each block's devices in netlist order) delvtrand = N(0, vt_sigma_1fin/sqrt(nfin)),
+vt_sigma_1fin = 15 mV from the corner's header (the specification, Technology: 15 mV for one fin,
+scaled by the square root of the fin count); 786 devices a seed before the equaliser (7 + 205 +
+16 + 6 x (72 + 21)), whose draws come last, so that those 786 are the values they were before the
+equaliser was drawn. The values
 are written to delvtrand_SEED.json in the run folder. Each instance becomes its own copy of its
 block, BLOCK_SEED_INSTANCE (cells_SEED.sp), whose lines are the committed block's with
 ` delvtrand=VALUE` at the end of each device line; analog/*.sp is not changed.
@@ -71,6 +83,20 @@ point, so 8 steps cost about 10 cycles a slicer, where a ramp of 0.3 mV a cycle 
 would cost 260 (M9, M4). A transient that stops, alters the input and resumes
 (`stop when`, `resume`) was tried and dropped: ngspice 45 logged "doAnalyses: pause requested"
 and its data ended at the first stop (M8).
+
+Equaliser (measure_ctle): each seed's copy of the receive equaliser (analog/ctle.sp, every device
+drawn) in one DC sweep, as in rx: the source behind the line's 50 ohm, the pad's {50*res_scale}
+termination, its 200 fF and wire load, the peaking code's pins behind 100 ohm at the reset code
+1, slin with its wire load (the six slicers' inp are gates, which draw no DC current, so the DC
+levels do not depend on them), and the ladder (resistors only, so no draw) beside it. slin is
+read at the pad's 0, 100, 200, 300 mV (interpolated on the sweep, ebbquad.ctle_measure.dc_levels)
+and the 96 taps at the run's own operating point. Sub-eye w lies between levels w and w + 1; its
+margin (ebbquad.mismatch.split_margin) is the distance from the tap of window w nearest the two
+levels' middle to the nearer of them: above 0 when some threshold code of its window splits the
+two levels, 0 or less when none can, and then no training can open that sub-eye (a necessary
+condition only: the transient sub-eye is smaller than the DC step, and the slicers' offsets come
+on top). A copy without delvtrand (CTLE_NOMINAL) gives the reference levels and margins. About
+a CPU second a seed.
 
 PI DNL (measure_pi): each seed's wckbuf, pi and ckdrv in one transient that steps the code live
 0, 1, ..., 63 and back to 0, as benches/pi.sp, measured by benches/pi_post.py's measure (and so
@@ -187,8 +213,8 @@ pi_dnl_lsb 0.54733 (seed s03, step 30) and the median 0.339423; that reading was
 LSB a step off the settled references at s03 (Reading). On the former reading s08 read
 0.5464 (step 46, PC21), second to s03 in M35; its settled reference 0.5342 (PC22).
 
-Options (by hand; signoff passes none): --seeds NAME.. (a few seeds), --part offset|pi (one part,
-no figure), --nominal (no delvtrand; its kicks too small for a ratio, each dwell is read on its
+Options (by hand; signoff passes none): --seeds NAME.. (a few seeds), --part offset|pi|ctle (one
+part, no figure but the ctle part's own ctle_* figures), --nominal (no delvtrand; its kicks too small for a ratio, each dwell is read on its
 last period, its move checked, PC25), --pi-ref JSON (each seed's largest
 step difference from a pi bench's pi_summary.json), --pi-step PS, --pi-short N and --pi-long N
 (the PI run's largest step and its dwells in periods + 1 LSB), --pi-settle last|geometric and
@@ -213,7 +239,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from ebbquad import benchenv, codes, mismatch as mm, pi_measure as pm, spicerun  # noqa: E402
+from ebbquad import benchenv, codes, ctle_measure as cm, mismatch as mm, pi_measure as pm, spicerun  # noqa: E402
 import pi_post  # noqa: E402
 
 # ---- the draw: every device of these instances, in this order (ebbquad.mismatch.draw) ----
@@ -221,10 +247,13 @@ import pi_post  # noqa: E402
 # of rx (slicer K on selector K; K = 0, 1, 2 on ck against the low, middle, high window,
 # K = 3, 4, 5 on ckb against the same three).
 SLICERS = 6
+# The receive equaliser comes last, so that the draws of the blocks before it are those they had
+# before it was drawn (one generator walks the list in order).
 INSTANCES = ([("wck", "wckbuf"), ("pi", "pi"), ("ckd", "ckdrv")]
              + [(f"sel{k}", "vsel") for k in range(SLICERS)]
-             + [(f"sl{k}", "slicer") for k in range(SLICERS)])
-BLOCKS = ("wckbuf", "pi", "ckdrv", "vsel", "slicer", "vladder")
+             + [(f"sl{k}", "slicer") for k in range(SLICERS)]
+             + [("ctle", "ctle")])
+BLOCKS = ("wckbuf", "pi", "ckdrv", "vsel", "slicer", "vladder", "ctle")
 
 # ---- offset: bisection of each slicer's DC input about its threshold ----------------------
 OFFSET_SLICERS = tuple(range(SLICERS))   # the slicers measured a seed
@@ -245,6 +274,18 @@ OFFSET_TSTOP = 150e-12                   # decision read here, as ck falls (135 
 PRIOR_Q = 0                              # the output latch's state before the decision (a
                                          # .nodeset: q low, qb high); q high gave the same flips
 OFFSET_STEP = 2e-12                      # largest step, as the block benches (conventions)
+
+# ---- ctle: the receive equaliser's DC levels against the ladder's threshold windows --------
+CTLE_PADS_V = (0.0, 0.100, 0.200, 0.300)  # the pad's DC levels: the linearity pattern's 0 .. 300 mV
+                                          # (ebbquad.ctle_measure.LEVELS_V, the ctle bench's levels)
+CTLE_CODE = 1                            # the peaking code: the reset code (analog/ctle.sp)
+CTLE_WINDOWS = 3                         # threshold windows of the ladder, 32 taps each
+CTLE_TAPS = 32
+CTLE_SWEEP = (0.0, 0.8, 0.004)           # the source's DC sweep (V): the pad 0 .. 356 mV at ff,
+                                         # 0 .. 436 at ss (the line's 50 ohm against {50*res_scale})
+CTLE_DATA = "ctle_dc.txt"
+CTLE_NOMINAL = "nom"                     # the name of the copy without delvtrand (its reference)
+CTLE_MARKER = "CTLE_DONE"                # the deck's last control line echoes it (run_ngspice_ops)
 
 # ---- PI: the WCK path on a short run, codes 0..63 and back to 0 (benches/pi.sp's order) ----
 C_CKIN = 0.7115e-15                      # one slicer's clock input: charge of a 0 -> vdd swing of
@@ -453,6 +494,87 @@ def offset_deck(header, cells_file, seed, vdd, levels, data, slicers=OFFSET_SLIC
     return "\n".join(out) + "\n"
 
 
+# ------------------------------------------------------------------------------ ctle deck
+
+def ctle_vectors():
+    return ["v(pad)", "v(slin)"] + [f"v(vt{i})" for i in range(CTLE_WINDOWS * CTLE_TAPS)]
+
+
+def ctle_deck(header, cells_file, seed, vdd, data=CTLE_DATA):
+    """Deck text of one seed's receive equaliser in a DC sweep of the pad (its data into `data`):
+    the source behind the line's 50 ohm, the pad's termination, capacitance and wire load as in
+    rx, the peaking code's pins behind 100 ohm at the reset code, slin with its wire load, and
+    the ladder whose taps the sweep writes beside slin."""
+    bits = (CTLE_CODE % 2, CTLE_CODE // 2)
+    lo, hi, step = CTLE_SWEEP
+    vecs = ctle_vectors()
+    out = [f"* mismatch bench: receive equaliser DC sweep of seed {seed} (benches/mismatch.py writes it; do not edit)",
+           f".include {header}", f".include {cells_file}",
+           "Vdd_rx vddr 0 {vdd}",
+           "Vdd_ctle vdd_ctle 0 {vdd}",
+           "Xlad " + " ".join(f"vt{i}" for i in range(CTLE_WINDOWS * CTLE_TAPS)) + " vddr 0 vladder",
+           "Vsrc src 0 0",
+           "Rline src pad 50",
+           "Rterm pad 0 {50*res_scale}",
+           "Cpad pad 0 {200f*cap_scale}",
+           "Cw_pad pad 0 {wire_local*cap_scale}",
+           f"Vpk0 pk0_src 0 {{{bits[0]}*vdd}}", "Rpk0 pk0_src pk0 100",
+           f"Vpk1 pk1_src 0 {{{bits[1]}*vdd}}", "Rpk1 pk1_src pk1 100",
+           "Cw_pk0 pk0 0 {wire_local*cap_scale}", "Cw_pk1 pk1 0 {wire_local*cap_scale}",
+           f"Xctle pad slin pk0 pk1 vdd_ctle 0 {cell_name('ctle', seed, 'ctle')}",
+           "* slin: its wire load; the six slicers' inp are gates, which draw no DC current",
+           "Cw_slin slin 0 {wire_local*cap_scale}",
+           ".control", "set noaskquit", "set wr_vecnames",
+           f"dc Vsrc {lo:g} {hi:g} {step:g}",
+           "rusage all",
+           f"wrdata {data} " + " ".join(vecs),
+           f"echo {CTLE_MARKER}",
+           ".endc", ".end"]
+    return "\n".join(out) + "\n"
+
+
+def read_ctle(path):
+    """(levels V at CTLE_PADS_V, [taps V of each window]) from one ctle run's data file. The taps
+    must hold still over the sweep (the ladder's supply does not move) and rise within each
+    window, else BenchError; a missing or garbled file raises BenchError too."""
+    vecs = ctle_vectors()
+    try:
+        _, w = cm.read_table(path, vecs, "v-sweep")
+        levels = cm.dc_levels(w["v(pad)"], w["v(slin)"], CTLE_PADS_V)
+    except cm.CtleMeasureError as error:
+        raise BenchError(str(error)) from None
+    windows = []
+    for win in range(CTLE_WINDOWS):
+        taps = np.array([w[f"v(vt{CTLE_TAPS * win + j})"] for j in range(CTLE_TAPS)])
+        if np.ptp(taps, axis=1).max() > 1e-6:
+            raise BenchError(f"{path}: a tap of window {win} moved over the sweep")
+        first = taps[:, 0]
+        if np.any(np.diff(first) <= 0):
+            raise BenchError(f"{path}: the taps of window {win} do not rise")
+        windows.append([float(x) for x in first])
+    return [float(x) for x in levels], windows
+
+
+def measure_ctle(folder, header, cells_file, seed, vdd):
+    """One seed's equaliser: {'levels': [V], 'margins': [V of each sub-eye], 'windows': taps},
+    its CPU seconds and solver counts."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "ctle_dc.sp"
+    deck.write_text(ctle_deck(header, cells_file, seed, vdd))
+    log = folder / "ctle_dc.log"
+    spicerun.run_ngspice_ops(deck, log, CTLE_MARKER)
+    levels, windows = read_ctle(folder / CTLE_DATA)
+    try:
+        margins = mm.window_margins(levels, windows)
+    except mm.MismatchError as error:
+        raise BenchError(f"seed {seed}: {error}") from None
+    result = {"levels": levels, "margins": margins, "windows": windows}
+    (folder / "ctle.json").write_text(json.dumps(
+        {"seed": seed, "levels_mv": [v * 1e3 for v in levels], "margins_mv": [m * 1e3 for m in margins]}, indent=1))
+    return result, run_cpu(log)
+
+
 # ------------------------------------------------------------------------------- measuring
 
 def run_cpu(log):
@@ -601,13 +723,42 @@ def spiceinit(folder):
         "set num_threads=1\nset ng_nomodcheck\nosdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\n")
 
 
-def summarise(offsets, pis, sigma, cpu):
+def ctle_summary(ctles, nominal):
+    """The equaliser's figures over the seeds. ctles: {seed: measure_ctle's result}; nominal: the
+    same for the copy without delvtrand. A seed is unsplit when one of its sub-eyes has a margin
+    of 0 or less (ebbquad.mismatch.split_margin): no threshold code of its window lies between
+    its two levels."""
+    seeds = [s for s in mm.SEEDS if s in ctles]
+    if len(seeds) < 2:
+        raise BenchError(f"the equaliser was measured on {len(seeds)} seeds: a sigma needs two or more")
+    worst = {s: min(ctles[s]["margins"]) for s in seeds}
+    low = min(seeds, key=lambda s: worst[s])
+    out = {"ctle_unsplit_seeds": sum(1 for s in seeds if worst[s] <= 0),
+           "ctle_margin_min_mv": worst[low] * 1e3,
+           "ctle_margin_min_seed": int(low[1:]),
+           "ctle_margin_median_mv": float(np.median([worst[s] for s in seeds])) * 1e3,
+           "ctle_nominal_margin_mv": min(nominal["margins"]) * 1e3}
+    sigmas, shift = [], 0.0
+    for k in range(len(CTLE_PADS_V)):
+        values = [ctles[s]["levels"][k] for s in seeds]
+        _, sd = mm.sample_sigma(values)
+        sigmas.append(sd)
+        out[f"ctle_level{k}_sigma_mv"] = sd * 1e3
+        shift = max(shift, max(abs(v - nominal["levels"][k]) for v in values))
+    out["ctle_level_sigma_mv"] = max(sigmas) * 1e3
+    out["ctle_level_shift_max_mv"] = shift * 1e3
+    out["ctle_seeds"] = len(seeds)
+    return out
+
+
+def summarise(offsets, pis, sigma, cpu, ctles, nominal):
     """The bench's figures from every seed's results.
 
-    offsets: {seed: {k: (offset V, half-width V)}}; pis: {seed: PI figures}; sigma: the
-    one-fin sigma used (V); cpu: {'offset': {seed: s}, 'pi': {seed: s}}. Only seeds with both
-    parts count; samples is their number."""
-    seeds = [s for s in mm.SEEDS if s in offsets and s in pis]
+    offsets: {seed: {k: (offset V, half-width V)}}; pis: {seed: PI figures}; ctles: {seed:
+    measure_ctle's result} and nominal its result without delvtrand; sigma: the one-fin sigma
+    used (V); cpu: {'offset': {seed: s}, 'pi': {seed: s}, 'ctle': {seed: s}}. Only seeds with
+    every part count; samples is their number."""
+    seeds = [s for s in mm.SEEDS if s in offsets and s in pis and s in ctles]
     if not seeds:
         raise BenchError("no seed was measured")
     values = [offsets[s][k][0] for s in seeds for k in sorted(offsets[s])]
@@ -615,8 +766,8 @@ def summarise(offsets, pis, sigma, cpu):
     dnl = {s: pis[s]["dnl_lsb"] for s in seeds}
     worst = max(seeds, key=lambda s: dnl[s])
     nonmono = max(pis[s]["nonmonotonic_steps"] for s in seeds)
-    per_seed = {part: [cpu[part][s] for s in seeds] for part in ("offset", "pi")}
-    return {
+    per_seed = {part: [cpu[part][s] for s in seeds] for part in ("offset", "pi", "ctle")}
+    out = {
         "offset_sigma_mv": sd * 1e3,
         "offset_mean_mv": mean * 1e3,
         "offset_max_abs_mv": max(abs(v) for v in values) * 1e3,
@@ -629,10 +780,15 @@ def summarise(offsets, pis, sigma, cpu):
         "pi_nonmonotonic_steps": int(nonmono),
         "samples": len(seeds),
         "vt_sigma_1fin_mv": sigma * 1e3,
+    }
+    out.update(ctle_summary({s: ctles[s] for s in seeds}, nominal))
+    out.update({
         "cpu_offset_s_a_seed": float(np.mean(per_seed["offset"])),
         "cpu_pi_s_a_seed": float(np.mean(per_seed["pi"])),
-        "cpu_s": float(sum(per_seed["offset"]) + sum(per_seed["pi"])),
-    }
+        "cpu_ctle_s_a_seed": float(np.mean(per_seed["ctle"])),
+        "cpu_s": float(sum(sum(v) for v in per_seed.values())),
+    })
+    return out
 
 
 def run(args):
@@ -655,6 +811,11 @@ def run(args):
         if s not in mm.SEEDS:
             raise BenchError(f"no seed named {s}")
     files = {}
+    if args.part in ("all", "ctle"):
+        # the equaliser's reference: every block's copy without delvtrand
+        path = folder / f"cells_{CTLE_NOMINAL}.sp"
+        path.write_text(seed_cells(cells, CTLE_NOMINAL, None))
+        files[CTLE_NOMINAL] = path
     for s in seeds:
         values = None if args.nominal else mm.draw(s, devs, sigma)
         path = folder / f"cells_{s}.sp"
@@ -663,10 +824,12 @@ def run(args):
         if values is not None:
             (folder / f"delvtrand_{s}.json").write_text(json.dumps(values, indent=1))
     tasks = []
-    if args.part in ("both", "offset"):
+    if args.part in ("all", "offset"):
         tasks += [("offset", s) for s in seeds]
-    if args.part in ("both", "pi"):
+    if args.part in ("all", "pi"):
         tasks += [("pi", s) for s in seeds]
+    if args.part in ("all", "ctle"):
+        tasks += [("ctle", s) for s in [CTLE_NOMINAL] + seeds]
     # the PI runs first: they are the long ones, so the pool ends on the short offset runs
     tasks.sort(key=lambda task: task[0] != "pi")
     pi_args = {"step": args.pi_step * 1e-12} if args.pi_step else {}
@@ -678,7 +841,7 @@ def run(args):
         pi_args["settle"] = args.pi_settle
     if args.pi_crossing:
         pi_args["crossing"] = args.pi_crossing
-    offsets, pis, cpu = {}, {}, {"offset": {}, "pi": {}}
+    offsets, pis, ctles, cpu = {}, {}, {}, {"offset": {}, "pi": {}, "ctle": {}}
     counts = {"offset": [0, 0], "pi": [0, 0]}
     start = time.time()
 
@@ -687,6 +850,8 @@ def run(args):
         try:
             if part == "offset":
                 return task, measure_offsets(folder / f"offset_{s}", header, files[s], s, vdd)
+            if part == "ctle":
+                return task, measure_ctle(folder / f"ctle_{s}", header, files[s], s, vdd)
             return task, measure_pi(folder / f"pi_{s}", header, files[s], s, vdd, **pi_args)
         except (RuntimeError, ValueError, OSError) as error:
             raise BenchError(f"seed {s}, {part} part: {type(error).__name__}: {error}") from None
@@ -698,7 +863,13 @@ def run(args):
             try:
                 for future in as_completed(futures):
                     (part, s), result = future.result()
-                    if part == "offset":
+                    if part == "ctle":
+                        ctles[s], cpu["ctle"][s] = result
+                        print(f"mismatch: {'nominal' if s == CTLE_NOMINAL else 'seed ' + s} equaliser levels (mV): "
+                              + ", ".join(f"{v * 1e3:.1f}" for v in ctles[s]["levels"]) + "; sub-eye margins (mV): "
+                              + ", ".join(f"{m * 1e3:+.1f}" for m in ctles[s]["margins"])
+                              + f"; {cpu['ctle'][s]:.1f} CPU-s")
+                    elif part == "offset":
                         offsets[s], cpu["offset"][s], (p, i) = result
                         counts["offset"][0] += p
                         counts["offset"][1] += i
@@ -729,10 +900,18 @@ def run(args):
             worst, k = agreement(fig["_steps_lsb"], ref)
             print(f"mismatch: seed {s} against {args.pi_ref}: largest step difference "
                   f"{worst:.4f} LSB at step {k}")
-    if args.part != "both":
+    nominal = ctles.pop(CTLE_NOMINAL, None)
+    if args.part == "ctle" and not args.nominal:
+        # by hand: the equaliser's own figures, printed under the rows' names
+        figures = ctle_summary(ctles, nominal)
+        print(f"mismatch: part ctle only, {time.time() - start:.0f} s of wall")
+        for name, value in figures.items():
+            print(f"{name} = {value:d}" if isinstance(value, int) else f"{name} = {value:.6g}")
+        return {"ctles": ctles, "nominal": nominal, "cpu": cpu}
+    if args.part != "all":
         print(f"mismatch: part {args.part} only, {time.time() - start:.0f} s of wall; no figure")
-        return {"offsets": offsets, "pis": pis, "cpu": cpu}
-    figures = summarise(offsets, pis, sigma, cpu)
+        return {"offsets": offsets, "pis": pis, "ctles": ctles, "cpu": cpu}
+    figures = summarise(offsets, pis, sigma, cpu, ctles, nominal)
     figures.update({"offset_tran_points": counts["offset"][0], "offset_iterations": counts["offset"][1],
                     "pi_tran_points": counts["pi"][0], "pi_iterations": counts["pi"][1],
                     "wall_s": time.time() - start})
@@ -741,6 +920,9 @@ def run(args):
          "offsets_mv": {s: {str(k): v[0] * 1e3 for k, v in offsets[s].items()} for s in offsets},
          "pi_dnl_lsb": {s: pis[s]["dnl_lsb"] for s in pis},
          "pi_worst_step": {s: pis[s]["worst_step"] for s in pis},
+         "ctle_levels_mv": {s: [v * 1e3 for v in ctles[s]["levels"]] for s in ctles},
+         "ctle_margins_mv": {s: [m * 1e3 for m in ctles[s]["margins"]] for s in ctles},
+         "ctle_nominal_levels_mv": [v * 1e3 for v in nominal["levels"]],
          "cpu": cpu}, indent=1))
     for name, value in figures.items():
         print(f"{name} = {value:d}" if isinstance(value, int) else f"{name} = {value:.6g}")
@@ -750,8 +932,8 @@ def run(args):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--seeds", nargs="+", help="only these seeds (by hand; signoff runs all)")
-    parser.add_argument("--part", choices=("both", "offset", "pi"), default="both",
-                        help="one part only (by hand; prints no figure)")
+    parser.add_argument("--part", choices=("all", "offset", "pi", "ctle"), default="all",
+                        help="one part only (by hand; prints no figure but the ctle part's own)")
     parser.add_argument("--nominal", action="store_true",
                         help="no delvtrand (the agreement check by hand; no signoff row uses it)")
     parser.add_argument("--workers", type=int, default=2, help="ngspice runs side by side (2)")

@@ -211,3 +211,36 @@ def sample_sigma(values):
     if not np.all(np.isfinite(x)):
         raise MismatchError("a value is not finite")
     return float(np.mean(x)), float(np.std(x, ddof=1))
+
+
+def split_margin(low, high, taps):
+    """The DC margin (V) of one sub-eye against its threshold window: the largest, over the
+    window's taps t, of min(t - low, high - t), where low and high are the two levels (V) that the
+    sub-eye lies between and taps (V) are the window's thresholds. The best tap is the one
+    nearest the middle of the two levels; the margin is its distance to the nearer level. It is
+    above 0 only when some tap lies strictly between the levels (a threshold code splits them),
+    and 0 or less when both levels lie on one side of every tap, or when high is not above low
+    (the equaliser has lost the step). Raises MismatchError on a level or tap that is not a
+    finite number, or on an empty window."""
+    values = [low, high]
+    for v in values:
+        if not (isinstance(v, (int, float, np.floating)) and math.isfinite(v)):
+            raise MismatchError(f"a level is not a finite number: {v!r}")
+    t = np.asarray(taps, dtype=float)
+    if t.ndim != 1 or t.size == 0:
+        raise MismatchError("a threshold window needs one tap or more")
+    if not np.all(np.isfinite(t)):
+        raise MismatchError("a tap is not finite")
+    return float(np.max(np.minimum(t - float(low), float(high) - t)))
+
+
+def window_margins(levels, windows):
+    """[margin (V)] of each sub-eye: sub-eye w lies between levels[w] and levels[w + 1] and is
+    split by window w's taps (split_margin). levels: the equaliser's DC outputs for the pad's
+    PAM4 levels, lowest pad level first (len(windows) + 1 of them); windows: the taps of each
+    threshold window (V), lowest window first. Any other count raises MismatchError."""
+    levels = list(levels)
+    if len(windows) < 1 or len(levels) != len(windows) + 1:
+        raise MismatchError(f"{len(levels)} levels for {len(windows)} windows: need one level more "
+                            "than windows")
+    return [split_margin(levels[w], levels[w + 1], windows[w]) for w in range(len(windows))]

@@ -197,10 +197,13 @@ def _mismatch_decks(folder, netlist):
     offset.write_text(bench.offset_deck(str(HEADER), str(cells_file), "s01", VDD,
                                         {k: 0.1 + k / 100 for k in range(6)}, "d.txt"))
     yield "mismatch_offset", offset
+    ctle = folder / "mismatch_ctle.sp"
+    ctle.write_text(bench.ctle_deck(str(HEADER), str(cells_file), "s01", VDD))
+    yield "mismatch_ctle", ctle
 
 
 SOURCES = {"characterise": _characterise_decks, "lane": _lane_decks, "mismatch": _mismatch_decks}
-EXPECTED = {"characterise": 16, "lane": 4, "mismatch": 2}
+EXPECTED = {"characterise": 16, "lane": 4, "mismatch": 3}
 
 
 @pytest.mark.parametrize("source", sorted(SOURCES))
@@ -228,7 +231,7 @@ COVERED = {"model/characterise/tx.py": {"tx_calibration_deck", "tx_table_deck"},
            "model/characterise/slicer.py": {"aperture_deck"}, "model/characterise/pi.py": {"pi_deck"},
            "model/characterise/ctle.py": {"ctle_deck"}, "model/characterise/kick.py": {"kick_deck"}, "model/ctle_levels.py": {"level_deck"},
            "model/characterise/common.py": {"_deck_head"},
-           "benches/lane_deck.py": {"threshold_deck", "write_deck"}, "benches/mismatch.py": {"pi_deck", "offset_deck"}}
+           "benches/lane_deck.py": {"threshold_deck", "write_deck"}, "benches/mismatch.py": {"pi_deck", "offset_deck", "ctle_deck"}}
 
 
 def header_writers(path):

@@ -76,8 +76,10 @@ def test_every_device_gets_a_value_and_a_distinct_copy():
     text = bench.seed_cells(cells, "s05", values)
     n_lines = [line for line in text.splitlines() if line[:1] == "N"]
     expected = sum(len(d) for _, d in devs)
-    # the six slicers and selectors, the WCK buffer, PI and clock driver: 228 + 6*(21 + 72)
-    assert expected == 7 + 205 + 16 + 6 * (21 + 72)
+    # the six slicers and selectors, the WCK buffer, PI and clock driver: 228 + 6*(21 + 72),
+    # and every device of the receive equaliser
+    assert expected == 7 + 205 + 16 + 6 * (21 + 72) + len(mm.devices(cells["ctle"]))
+    assert len(mm.devices(cells["ctle"])) > 60
     assert len(n_lines) == expected
     assert all(" delvtrand=" in line for line in n_lines)
     names = [line.split()[1] for line in text.splitlines() if line.lower().startswith(".subckt")]
@@ -174,17 +176,115 @@ def test_sample_sigma_known_list():
 def test_summary_known_answer():
     offsets = {"s01": {0: (0.001, 1e-4), 1: (-0.003, 1e-4)}, "s02": {0: (0.002, 1e-4), 1: (0.004, 1e-4)}}
     pis = {"s01": {"dnl_lsb": 0.3, "nonmonotonic_steps": 0}, "s02": {"dnl_lsb": 0.45, "nonmonotonic_steps": 1}}
-    cpu = {"offset": {"s01": 10.0, "s02": 12.0}, "pi": {"s01": 70.0, "s02": 80.0}}
-    f = bench.summarise(offsets, pis, 0.015, cpu)
+    ctles = {"s01": fake_ctle_result(1), "s02": fake_ctle_result(2)}
+    cpu = {"offset": {"s01": 10.0, "s02": 12.0}, "pi": {"s01": 70.0, "s02": 80.0}, "ctle": {"s01": 0.0, "s02": 0.0}}
+    f = bench.summarise(offsets, pis, 0.015, cpu, ctles, fake_ctle_result(0))
     assert f["samples"] == 2 and f["offset_count"] == 4
     assert f["offset_mean_mv"] == pytest.approx(1.0)
     assert f["offset_sigma_mv"] == pytest.approx(np.std([1, -3, 2, 4], ddof=1))
     assert f["pi_dnl_lsb"] == 0.45 and f["pi_dnl_worst_seed"] == 2
     assert f["pi_nonmonotonic_steps"] == 1
     assert f["cpu_s"] == pytest.approx(172.0) and f["cpu_pi_s_a_seed"] == pytest.approx(75.0)
-    # a seed with one part only does not count
+    # a seed with one part only does not count (and one seed gives the equaliser no sigma)
     del pis["s02"]
-    assert bench.summarise(offsets, pis, 0.015, cpu)["samples"] == 1
+    with pytest.raises(bench.BenchError):
+        bench.summarise(offsets, pis, 0.015, cpu, ctles, fake_ctle_result(0))
+    del ctles["s02"]
+    with pytest.raises(bench.BenchError):
+        bench.summarise(offsets, pis, 0.015, cpu, ctles, fake_ctle_result(0))
+
+
+# ------------------------------------------------------------- the equaliser's sub-eyes
+
+WINDOW = [0.12, 0.15, 0.18]
+
+
+def test_split_margin_known_answer():
+    # levels 100 and 200 mV: the best tap 150 mV, 50 mV from each (not 100, not 25)
+    assert mm.split_margin(0.10, 0.20, WINDOW) == pytest.approx(0.050)
+    # levels 130 and 250 mV: the tap nearest their middle (190) is 180, 50 mV below 250 and
+    # 50 above 130; tap 150 would leave 20
+    assert mm.split_margin(0.13, 0.25, WINDOW) == pytest.approx(0.050)
+    # both levels above every tap: no code splits them, the margin is negative
+    assert mm.split_margin(0.20, 0.30, WINDOW) == pytest.approx(-0.020)
+    # both below: the same
+    assert mm.split_margin(0.02, 0.10, WINDOW) == pytest.approx(-0.020)
+    # a lost step (the levels swapped, or equal): never split
+    assert mm.split_margin(0.20, 0.10, WINDOW) < 0
+    assert mm.split_margin(0.15, 0.15, WINDOW) == pytest.approx(0.0)
+    # a tap on a level: a margin of 0, not split
+    assert mm.split_margin(0.18, 0.24, WINDOW) == pytest.approx(0.0)
+
+
+def test_split_margin_refuses_garbled_input():
+    for low, high, taps in ((float("nan"), 0.2, WINDOW), (0.1, float("inf"), WINDOW), (0.1, 0.2, []),
+                            (0.1, 0.2, [0.15, float("nan")]), ("0.1", 0.2, WINDOW), (None, 0.2, WINDOW)):
+        with pytest.raises(mm.MismatchError):
+            mm.split_margin(low, high, taps)
+
+
+def test_window_margins_each_sub_eye_on_its_own_window():
+    windows = [[0.10, 0.12], [0.20, 0.22], [0.30, 0.32]]
+    # sub-eye 0: 50 .. 150 on 100, 120 -> 50 (tap 100); sub-eye 1: 150 .. 230 on 200, 220 -> 30
+    # (tap 200); sub-eye 2: 230 .. 290 on 300, 320 -> -10 (both taps above both levels)
+    got = mm.window_margins([0.05, 0.15, 0.23, 0.29], windows)
+    assert got == pytest.approx([0.050, 0.030, -0.010])
+    # a window taken for another would give other margins: the order is the levels'
+    assert mm.window_margins([0.05, 0.15, 0.23, 0.29], windows[::-1]) != pytest.approx(got)
+    for levels in ([0.05, 0.15, 0.23], [0.05, 0.15, 0.23, 0.29, 0.4]):
+        with pytest.raises(mm.MismatchError):
+            mm.window_margins(levels, windows)
+
+
+def test_ctle_summary_picks_the_worst_seed_in_either_order():
+    good, bad = fake_ctle_result(10), fake_ctle_result(18)      # shifts 0 and +96 mV
+    nominal = fake_ctle_result(0)
+    for order in (("s01", good, "s02", bad), ("s01", bad, "s02", good)):
+        ctles = {order[0]: order[1], order[2]: order[3]}
+        f = bench.ctle_summary(ctles, nominal)
+        worst_seed = "s01" if order[1] is bad else "s02"
+        assert f["ctle_unsplit_seeds"] == 1
+        assert f["ctle_margin_min_seed"] == int(worst_seed[1:])
+        assert f["ctle_margin_min_mv"] == pytest.approx(min(bad["margins"]) * 1e3)
+        assert f["ctle_level_shift_max_mv"] == pytest.approx(96.0)
+        # the sample sigma of two levels 96 mV apart: 96 / sqrt(2), not 48
+        assert f["ctle_level_sigma_mv"] == pytest.approx(96.0 / math.sqrt(2))
+        assert f["ctle_nominal_margin_mv"] == pytest.approx(min(nominal["margins"]) * 1e3)
+
+
+def write_ctle_table(path, levels_at, taps, moving=False):
+    """A DC sweep file as the ctle deck writes it: v(pad) 0 .. 0.4 V, v(slin) linear through
+    levels_at(pad), and the 96 taps (one of them moving when asked)."""
+    pad = np.linspace(0.0, 0.4, 41)
+    cols = [("v(pad)", pad), ("v(slin)", levels_at(pad))]
+    for i in range(96):
+        v = np.full_like(pad, taps[i])
+        if moving and i == 40:
+            v = v + np.linspace(0, 1e-3, pad.size)
+        cols.append((f"v(vt{i})", v))
+    head = " ".join(f"v-sweep {name}" for name, _ in cols)
+    rows = [" ".join(f"{pad[j]:.9e} {col[j]:.9e}" for _, col in cols) for j in range(pad.size)]
+    path.write_text(head + "\n" + "\n".join(rows) + "\n")
+
+
+def test_read_ctle_known_answer_and_refusals(tmp_path):
+    taps = [0.08 + 0.1 * w + j * 0.08 / 31 for w in range(3) for j in range(32)]
+    f = tmp_path / "ctle_dc.txt"
+    write_ctle_table(f, lambda pad: 0.04 + 1.2 * pad, taps)
+    levels, windows = bench.read_ctle(f)
+    assert levels == pytest.approx([0.04, 0.16, 0.28, 0.40])
+    assert windows[1][0] == pytest.approx(0.18) and windows[2][31] == pytest.approx(0.36)
+    write_ctle_table(f, lambda pad: 0.04 + 1.2 * pad, taps, moving=True)
+    with pytest.raises(bench.BenchError, match="moved"):
+        bench.read_ctle(f)
+    write_ctle_table(f, lambda pad: 0.04 + 1.2 * pad, taps[:32] + taps[32:64][::-1] + taps[64:])
+    with pytest.raises(bench.BenchError, match="do not rise"):
+        bench.read_ctle(f)
+    f.write_text("v-sweep v(pad)\n0 0\n")
+    with pytest.raises(bench.BenchError):
+        bench.read_ctle(f)
+    with pytest.raises(bench.BenchError):
+        bench.read_ctle(tmp_path / "missing.txt")
 
 
 # --------------------------------------------------------- the bench's runs, ngspice faked
@@ -452,9 +552,25 @@ def fake_environment(tmp_path, monkeypatch):
     monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
 
 
+def fake_ctle_result(k0):
+    """A measure_ctle result of seed number k0 (0: the nominal copy): its levels are the nominal
+    40, 160, 280, 400 mV shifted by 12 (k0 - 10) mV, against windows of taps 80 .. 160, 180 ..
+    260 and 280 .. 360 mV. Seeds 1 .. 3 (shifts -108 .. -84 mV) put the two low levels below
+    80 mV, seeds 17 .. 20 (+84 .. +120 mV) the two high ones above 360 mV: 7 seeds unsplit
+    (seed 4, -72 mV, keeps 8 mV over tap 80; seed 16, +72 mV, 8 mV under tap 360)."""
+    shift = 0.0 if k0 == 0 else 0.012 * (k0 - 10)
+    levels = [v + shift for v in (0.040, 0.160, 0.280, 0.400)]
+    windows = [list(np.linspace(lo, lo + 0.080, 32)) for lo in (0.080, 0.180, 0.280)]
+    return {"levels": levels, "margins": mm.window_margins(levels, windows), "windows": windows}
+
+
 def fake_parts(monkeypatch, failing=None):
-    """measure_offsets and measure_pi replaced: seed K's slicer k has offset (K - 10.5 + k) mV
-    and its PI dnl K/100 LSB; the seed `failing` raises as a failed ngspice run does."""
+    """measure_offsets, measure_pi and measure_ctle replaced: seed K's slicer k has offset
+    (K - 10.5 + k) mV, its PI dnl K/100 LSB and its equaliser fake_ctle_result(K); the seed
+    `failing` raises as a failed ngspice run does."""
+    def ctle(folder, header, cells_file, seed, vdd, **_):
+        return fake_ctle_result(0 if seed == bench.CTLE_NOMINAL else int(seed[1:])), 1.0
+
     def offsets(folder, header, cells_file, seed, vdd, **_):
         if seed == failing:
             raise spicerun.SpiceError("ngspice failed on step0.sp (exit code 1)")
@@ -468,6 +584,7 @@ def fake_parts(monkeypatch, failing=None):
 
     monkeypatch.setattr(bench, "measure_offsets", offsets)
     monkeypatch.setattr(bench, "measure_pi", pi)
+    monkeypatch.setattr(bench, "measure_ctle", ctle)
 
 
 def test_whole_bench_known_answer(tmp_path, monkeypatch, capsys):
@@ -482,7 +599,14 @@ def test_whole_bench_known_answer(tmp_path, monkeypatch, capsys):
     assert float(fig["offset_mean_mv"]) == pytest.approx(np.mean(values), abs=1e-5)
     assert float(fig["pi_dnl_lsb"]) == pytest.approx(0.20) and fig["pi_dnl_worst_seed"] == "20"
     assert float(fig["vt_sigma_1fin_mv"]) == pytest.approx(15)
-    assert float(fig["cpu_s"]) == pytest.approx(20 * 150.0)
+    assert float(fig["cpu_s"]) == pytest.approx(20 * 151.0)
+    # the equaliser: seeds 1 .. 3 and 17 .. 20 lose a sub-eye (fake_ctle_result)
+    assert fig["ctle_unsplit_seeds"] == "7" and fig["ctle_seeds"] == "20"
+    # seed 20 (+120 mV): its high sub-eye's lower level 280 + 120 = 400 mV stands 40 mV above
+    # the window's top tap 360 (seed 1's worst is -28 mV)
+    assert float(fig["ctle_margin_min_mv"]) == pytest.approx(-40.0) and fig["ctle_margin_min_seed"] == "20"
+    assert float(fig["ctle_level_shift_max_mv"]) == pytest.approx(120.0, abs=1e-6)
+    assert float(fig["ctle_level_sigma_mv"]) == pytest.approx(12 * np.std(range(1, 21), ddof=1), rel=1e-6)
     # every seed's draw and copies were written
     run = tmp_path / "run"
     assert len(list(run.glob("cells_s*.sp"))) == 20 and len(list(run.glob("delvtrand_s*.json"))) == 20

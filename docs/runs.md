@@ -5456,3 +5456,20 @@ host (Z21), more than was left of this session; Z21 (commit 4767a49, its code id
 CPU-minutes against the 150 of the developers' rules, on a host about 1.9 times slower than
 Z18's (about 131 at Z18's speed): not met by this host's count; the largest growth is the model
 bench's margins (CI run Z20 above).
+
+## The receive equaliser under mismatch (2026-12-21)
+The mismatch bench draws the receive equaliser too (benches/mismatch.py, "Equaliser"): every
+device of analog/ctle.sp at delvtrand = N(0, 15 mV/sqrt(nfin)), drawn after the 786 devices that
+the bench drew before, so that their values and the offset and PI figures are unchanged. One DC
+sweep a seed; the row ctle_mismatch_unsplit counts the seeds on which some sub-eye's two levels
+have no tap of its window between them. The equaliser part alone ran through a scratch
+configuration (build/mmc/mmc.toml, not committed: the bench's cells and the command
+`python3 benches/mismatch.py --part ctle --workers 6`), `signoff sim build/mmc/mmc.toml mctle
+--corner tt --out build/sim/MC_N`, at tt.
+
+- **MC1** (ctle v7, the committed equaliser of commit cebf36f): ctle_unsplit_seeds 11 of 20; the
+  smallest margin -165.1 mV (seed s01, whose levels are 314.3, 427.5, 499.6, 535.4 mV: the whole
+  eye above the high window); the median of each seed's smallest margin -6.5 mV; the nominal
+  copy 40.1, 161.9, 287.2, 403.4 mV (the ctle bench's levels to the digit) and 57.7 mV of
+  margin; the levels' sigma 84.9, 108.3, 108.9, 91.3 mV; the largest move of a level 274 mV;
+  0.5 .. 0.9 CPU-s a seed, 3 s of wall on six workers.
