@@ -184,7 +184,10 @@
 * |                      |                         |                 |   (the main path has no loop to undo it)        |   (V7H-c1)                               |
 * | Rx_vpc, Cx_vpc       | cascode gate filter     | 2 kohm, 1 pF    | holds the string from the output cascode's      | the cascodes on vpc: the AC step at 1 ns |
 * |                      |                         |   split 0.36    |   coupling (above)                              |   0.3 % lower (V7H-i4, proxy)            |
-* | Nmp_*_r, Nmn_*_r     | replica                 | 1/40 of each    | integer fins at 1/40; its noise is filtered     | 1/80: fractional fins of the sink        |
+* | Nmp_*_r, Nmn_*_r     | replica                 | 1/40 of each    | integer fins at 1/40; its noise is filtered;    | 1/80: fractional fins of the sink; 1/20: |
+* |                      |                         |                 |   its offsets reach slin one for one (Results:  |   5 of 20 seeds unsplit (MC5); stacks of |
+* |                      |                         |                 |   11 of 20 seeds unsplit)                       |   4: 0 of 20, but slin 184 .. 311 mV over|
+* |                      |                         |                 |                                                 |   the skewed corners (MC4, V8-sweep)     |
 * | Rdeg_r, Rload_r      | replica resistors       | 24.8 k, 5.6 k   | 40 times Rdeg and Rload                         |                                          |
 * | Nmp_ota_*, Nmn_ota_* | OTA                     | lvt pair 32,    | 4 x v4's (58 uA at tt): the loop settles with   |                                          |
 * |                      |                         |   slvt 24, 32   |   1.56 pF on vbn during the start-up            |                                          |
@@ -259,7 +262,14 @@
 *   cost here; the DC gain at the top level at ss (-2.16 dB) and the levels' RLM at ss (0.901,
 *   v4 0.920): the output stack's headroom with 3.3 mA in it at the top level; a large fall still
 *   slews at 0.54 .. 0.58 of the rise (v4 0.42 .. 0.46): the output's only pull-down is Rload
-*   once the chain's current reaches zero; the model's sub-eyes at tt and ff (above).
+*   once the chain's current reaches zero; the model's sub-eyes at tt and ff (above); and the DC
+*   levels under the specification's mismatch (the mismatch bench's equaliser part, every device
+*   drawn, 20 fixed seeds at tt, run MC1 of docs/runs.md, "The receive equaliser under mismatch
+*   (2026-12-21)"): on 11 of the 20 seeds some sub-eye has no threshold code between its two
+*   levels (signoff/pending, ctle_mismatch_unsplit); the levels move together by 85 .. 109 mV
+*   rms, since the loop holds the replica's output at vt and so puts the replica's own offset on
+*   slin one for one (104 mV rms from the replica and OTA by one device at a time at +1 sigma, the
+*   main path's own devices 16.5 mV, MS1; Nmp_t2_r, Nmn_dio_r and Nmn_off_r about 55 mV each).
 * Cost of the bench: 71.7 / 58.8 / 72.0 CPU-s at tt / ss / ff (V7-2, three at once, load about
 *   6; 38.5 / 37.6 / 41.6 at a load of about 3, V7-1), against 62.9 / 59.1 / 61.7 for ctle v4 on
 *   the deck before the large steps (V7-0).

@@ -195,8 +195,15 @@ first two edges scatters about its seed's median by a standard deviation of 0.00
 with the kick's sign (MM6 .. MM8); a step of a period / 56 moved s08's dnl_lsb by 0.018 LSB
 (MM9); quadrant entries of 4 periods save 1.9 % and double the largest residual (MM11 .. MM13).
 
-Last results (PC20: signoff sim signoff/ebb_quad.toml mismatch --corner tt --out build/sim/PC_mism,
-2026-12-20, commit 8346e09, four workers): offset_sigma_mv 5.58152 over 120 offsets (6.46, 4.99,
+Last results of the equaliser part (run MC1 of docs/runs.md, "The receive equaliser under mismatch
+(2026-12-21)": this script with --part ctle --workers 6 through a scratch configuration of the
+bench's cells at tt, ctle v7): ctle_unsplit_seeds 11 against the project's 0
+(signoff/pending), ctle_margin_min_mv -165.14 (seed s01), ctle_margin_median_mv -6.47,
+ctle_nominal_margin_mv 57.73 (the nominal copy's levels those of the ctle bench to the digit),
+ctle_level0..3_sigma_mv 84.92, 108.26, 108.94, 91.34, ctle_level_shift_max_mv 274.2; 0.5 .. 0.9
+CPU-s a seed, 3 s of wall with six workers.
+Last results of the offset and PI parts (PC20: signoff sim signoff/ebb_quad.toml mismatch
+--corner tt --out build/sim/PC_mism, 2026-12-20, commit 8346e09, four workers): offset_sigma_mv 5.58152 over 120 offsets (6.46, 4.99,
 5.05 mV for the low, middle and high window's 40 each), offset_mean_mv -3.60972 (window means
 -4.84, -3.55, -2.44 mV; the nominal devices read -4.22, -3.91, -2.97, M27), offset_max_abs_mv
 20.7786, M35's to the digit (the offset part is unchanged), against the specification's 11 mV and

@@ -21,8 +21,9 @@ reset test in Icarus and its cocotb bench on the model. A receive equaliser (`ct
 1.9 mV rms of its own output noise) sits between the DRAM pad and the slicers, with a 2-bit
 peaking code that the logic's level trim trains and its register block holds; the model holds
 the equaliser at each code, its noise, and the slicers' kickback onto its output. A mismatch
-bench draws the transistors' threshold offsets over 20 fixed seeds (the slicers' offset and the
-PI's DNL). The logic is laid out by the kit's stock OpenROAD flow: in CI through its global route
+bench draws the transistors' threshold offsets over 20 fixed seeds (the slicers' offset, the
+PI's DNL, and the receive equaliser's DC levels against the slicers' threshold windows, which
+on 11 of the 20 seeds leave some sub-eye that no threshold code splits: `signoff/pending`). The logic is laid out by the kit's stock OpenROAD flow: in CI through its global route
 and timed there at the kit's slow and fast corners; its detailed route costs more than CI can
 carry and has not reached its end (`signoff/pending`). `signoff/pending` lists each row that is
 not met and each part not built, with its reason. The datasheet is `docs/datasheet.md`.
@@ -115,8 +116,12 @@ ctle bench, V7-2; the project's own design bounds in `signoff/ebb_quad.toml`):
 | RLM of the DC levels | bound 0.85, aim 0.92 at ss | 0.960 | 0.901 | 0.978 | 0.959 / 0.920 / 0.975 |
 | large fall against the same rise (300 <-> 0 mV) | aim: not slew-limited | 0.56 | 0.58 | 0.54 | 0.44 / 0.46 / 0.42 |
 | the model's linear ceiling at the reset code | aim: v4's | 74.3 mV, 0.512 UI | 59.1 mV, 0.345 UI | 73.0 mV, 0.553 UI | 77.3, 0.442 / 57.9, 0.330 / 80.3, 0.498 |
+| seeds of the mismatch bench's 20 whose sub-eye no threshold code splits, under the specification's mismatch (MC1) | bound 0 | 11 (pending) | | | |
+| spread of slin's DC levels under that mismatch, sigma over the 20 seeds (MC1) | reported | 85 .. 109 mV | | | |
 
-It meets its noise, kickback and bandwidth aims; it misses the 4 mW at ff (the load's 2.0 mA and
+It meets its noise, kickback and bandwidth aims; it misses its bound under mismatch (the loop
+puts its 1/40 replica's offsets on slin one for one: docs/runs.md, "The receive equaliser under
+mismatch (2026-12-21)", with three attempts), the 4 mW at ff (the load's 2.0 mA and
 the class-A sink's 1.7 mA there), the top level's DC gain and the RLM at ss (the output stack's
 headroom), its large fall is still limited by the load alone once the chain's current reaches
 zero, and its eye in the model is wider at every corner but 3.0 and 7.3 mV lower at tt and ff;

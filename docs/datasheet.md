@@ -285,14 +285,16 @@ run on ctle v4 (`make lane-wire2x` runs tt and ss; not in CI). The PI's DNL move
 ## Mismatch
 The mismatch bench (`benches/mismatch.py`) draws, for each of 20 fixed, named seeds (s01 ..
 s20), a threshold offset (BSIM-CMG's delvtrand) of N(0, vt_sigma_1fin/sqrt(nfin)), 15 mV for one
-fin, on every device of the six slicers and their threshold selectors and of the WCK buffer, PI
-and clock driver (786 devices a seed; a positive delvtrand lowers |Vt|, checked on one device
-of each polarity). Each seed's six slicer offsets come from an 8-step bisection of a DC input
+fin, on every device of the six slicers and their threshold selectors, of the WCK buffer, PI
+and clock driver (786 devices a seed), and of the receive equaliser (a positive delvtrand lowers
+|Vt|, checked on one device of each polarity). Each seed's six slicer offsets come from an 8-step bisection of a DC input
 behind the equaliser's output impedance, against the ladder's tap; its PI DNL from one run of the
 WCK path over the 64 codes on 3-period dwells at steps of a WCK period / 64, each dwell's
 settled phase extrapolated from its last three periods (under mismatch a unit's switching kicks
-ck's phase by up to 1 LSB, decaying about 3 times a period). At tt (this kit has no statistical
-models):
+ck's phase by up to 1 LSB, decaying about 3 times a period); its equaliser's DC levels at the
+slicer input for the pad's 0, 100, 200, 300 mV from one DC sweep, each sub-eye's margin being the
+distance from the tap of its threshold window nearest the middle of its two levels to the nearer
+of them (0 or less: no threshold code splits them). At tt (this kit has no statistical models):
 | figure | value | limit | run |
 |---|---|---|---|
 | slicer input-referred offset, sigma over 120 offsets (20 seeds x 6 slicers), before trim | 5.58 mV (low / middle / high window 6.46 / 4.99 / 5.05 mV) | <= 11 mV | Z9 |
@@ -302,8 +304,18 @@ models):
 | seeds | 20 | >= 20 | Z9 |
 | the model's raw offset sigma (the specification's assumption) | 11 mV | | - |
 | the slicer header's linear estimate (one device at a time) | 6.9 mV | | design-time |
-The transistors' offset sigma (5.58 mV) is half the 11 mV that the model assumes, so the model's
-margins and its training's offsets are the more pessimistic. The short PI run agrees with the pi
+| seeds whose receive equaliser leaves a sub-eye that no threshold code splits (the project's bound) | **11 of 20** | 0 | MC1 |
+| the equaliser's smallest sub-eye margin over the seeds; the median of each seed's smallest; the copy without mismatch | -165 mV (seed s01); -6.5 mV; 57.7 mV | | MC1 |
+| spread of the equaliser's four DC levels, sigma over the seeds; the largest move of a level | 84.9, 108.3, 108.9, 91.3 mV; 274 mV | | MC1 |
+The slicers' own offset sigma (5.58 mV) is half the 11 mV that the model assumes, and for the
+slicers alone the model's margins and its training's offsets are the more pessimistic. The
+receive equaliser is not: under the same mismatch its DC levels move together by 85 .. 109 mV
+rms (MC1), against threshold windows of +-40 mV, and on 11 of the 20 seeds some sub-eye has no
+threshold code between its two levels, so that no training can open it and that die's lane can't
+carry PAM4. The cause is the equaliser's 1/40 replica, whose offsets its loop puts on the
+output one for one; the model carries no offset of the equaliser, and the transistor lane draws
+no mismatch. The row stands unmet on `signoff/pending` (ctle_mismatch_unsplit) with its three
+attempts. The short PI run agrees with the pi
 bench within 0.037 LSB on every step without mismatch (PC25 of "Cheaper PI runs", docs/runs.md).
 The bench costs about 46 CPU-minutes in CI on Z9's host and 36 on Z11's (the same bench).
 
@@ -349,6 +361,7 @@ none of them is eased. In brief:
 | train_threshold | 3 / 5 / 3 codes at tt / ss / ff, the worst of the model bench's 8 seeds (Z20; ctle v4 4 / 3 / 5, Z18) | <= 1 code | judged against the model's eye centre on the margin's criterion (the centre of each slicer's estimated 1e-12 window, on codes continued past 0 .. 31): a 32-word probe is clean half the time at about 5e-3, where a sub-eye's run is 25 .. 30 codes high, so most runs reach code 0 or 31 of the +-40 mV ladder and the training sees one edge; the final pass's centre of a cut run from its visible edge brought 6 / 4 / 5 to 2 / 2 / 2 on the seed "slice" (CC6); PRBS15 as the training's pattern and a longer window did not move it (PB2, PB5) |
 | logic_failures | 7 of 13 cases (Z20, IN10) | 0 | the seven training cases miss on train_threshold (above), train_ff also on one register check (a final run flagged cut where the model's is not) |
 | ctle_power (the project's bound) | 5.16 mW at ff (3.90 / 3.48 at tt / ss; V7-2) | <= 4 mW | ctle v7's load and class-A sink at ff; attempts V7H-c2, V7H-v2 |
+| ctle_mismatch_unsplit (the project's bound) | 11 of 20 seeds at tt (MC1) | 0 | the equaliser's 1/40 replica, whose offsets its loop puts on slin one for one; attempts: stacked replica devices (0 of 20, but slin 184 .. 311 mV over the skewed corners: not kept), the sink on the bias without a loop (1 of 20, the slow corner 45 mV off), a 1/20 replica (5 of 20) (Mismatch, above) |
 | flow_violations, flow_setup, flow_hold | not measured in CI | 0, >= 0, >= 0 | the detailed route's cost (above); at the global route setup +12.0 ps and hold +8.8 ps (Z18) |
 No out_of_reach record in the locked table covers these rows, so a release check (`signoff run
 --release`) refuses them (as Z7R did the nine rows of Z7). Met in Z9 and pending before it:
@@ -366,6 +379,7 @@ symbols and proves no low error rate.
 ## Runs
 | run | command (from the project root) | date |
 |---|---|---|
+| MC1 | the mismatch bench's equaliser part, `python3 benches/mismatch.py --part ctle --workers 6`, through a scratch configuration of its cells at tt (docs/runs.md, "The receive equaliser under mismatch (2026-12-21)") | 2026-12-21 |
 | Z18 | the `.ci/run` at the end of the training's change on a clean clone: `signoff run signoff/ebb_quad.toml` whole, the five faults, pytest (docs/runs.md, "CI run Z18 at the end of the training's change (2026-12-21)") | 2026-12-21 |
 | CC6, PB2, PB5 | the training's centre of a cut run; PRBS15 as its pattern; a 40-word window (docs/runs.md, "The centre of a threshold run cut by the code range (2026-12-21)", "The training's pattern: PRBS15 while training (2026-12-20; branch prbs, not landed)") | 2026-12-21 |
 | Z11 | the `.ci/run` at the end of an earlier change on a clean clone: `signoff run signoff/ebb_quad.toml` whole, the faults, pytest; the lane on one ngspice run over its frame (docs/runs.md, "Cost of CI, fifth cut (2026-12-20)") | 2026-12-20 |

@@ -487,3 +487,16 @@ Scratch runs under build/cv/ (not committed).
 - **The logic bench's register checks missed on the low slicers at ss and ff** (OFFB 4
   half-codes above the model's runs). Cause: trim_score read the offsets without the slicers'
   kickback. Fix: the decision offsets, with a test. Runs: IN8, IN10.
+
+## The receive equaliser under mismatch (docs/runs.md, "The receive equaliser under mismatch (2026-12-21)")
+- **Open: ctle v7's DC levels leave the threshold windows under mismatch** (11 of 20 seeds with a
+  sub-eye that no threshold code splits; the levels 85 .. 109 mV rms). Cause: the loop puts the
+  1/40 replica's offsets (single devices of 2 to 24 fins) on slin one for one; no bench had drawn
+  the equaliser. Attempts: stacked replica devices, the sink on the bias without a loop, a 1/20
+  replica (signoff/pending, ctle_mismatch_unsplit). Runs: MC1, MS1, MC4, OL1, MC5.
+- **Stacked devices do not track single ones over the skewed corners** (slin at the pad's 150 mV
+  184 .. 311 mV against 222 .. 229). Cause: a stack's current against a short device's over
+  temperature, supply and res_scale, most in the tails. Not kept. Runs: V8-sweep, MS8.
+- **One stacked cut had no operating point for the ff bench's code-3 DC sweep** (Rload_r 6.72
+  kohm). Cause: the op's numerics with the stacks' inner nodes and the slicers' latches; 6.66 ..
+  6.76 kohm converged. Runs: V8-1, MS7.

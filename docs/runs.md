@@ -5473,3 +5473,52 @@ configuration (build/mmc/mmc.toml, not committed: the bench's cells and the comm
   copy 40.1, 161.9, 287.2, 403.4 mV (the ctle bench's levels to the digit) and 57.7 mV of
   margin; the levels' sigma 84.9, 108.3, 108.9, 91.3 mV; the largest move of a level 274 mV;
   0.5 .. 0.9 CPU-s a seed, 3 s of wall on six workers.
+- **MC2** (the first stacked cut: every replica device but the cascodes 4 high, the OTA's pair
+  and mirror 2 high, Rload_r 6.72 kohm): 0 of 20; the smallest margin 28.3 mV (s01); the levels'
+  sigma 17.8, 19.3, 19.5, 16.8 mV; its ctle bench at ff found no operating point (V8-1, MS7).
+- **MC3** (the stacks without the replica's pair and in-side tail, Rload_r 6.82 kohm): 0 of 20,
+  but the smallest margin 13.9 mV (s09) and the levels' sigma 30.1 .. 36.4 mV.
+- **MC4** (the stacked cut "v8": MC2's stacks with Rload_r 6.7 kohm; not kept, V8-sweep below): 0 of 20; the
+  smallest margin 27.7 mV (seed s01), the median of each seed's smallest 55.9 mV, the nominal
+  copy 41.4, 163.3, 288.6, 404.6 mV and 57.1 mV; the levels' sigma 17.8, 19.3, 19.5, 16.8 mV; the
+  largest move of a level 43.5 mV; 0.8 .. 1.5 CPU-s a seed.
+
+Scratch runs (build/scratch/mm/, not committed: ctle_mm.py, the equaliser alone at DC with the
+pad's levels on its gate and N copies side by side, each with its own draw of every device,
+numpy's default_rng of the bench's seed numbers over the equaliser's devices alone; sens.py, one
+copy a device with that device at +1 sigma; stack.py and stack2.py, which write copies of
+analog/ctle.sp with chosen devices as stacks; opchk.sh, the failing DC sweep's operating point
+of V8-1 at ff with another equaliser in its cells):
+| run | what | result |
+|---|---|---|
+| MS1 | sens.py on ctle v7 at tt, the pad at 150 mV | slin's shift for one device at +1 sigma, root sum of squares: the replica and OTA 103.8 mV, the rest 16.5 mV; largest Nmp_t2_r -56.4, Nmn_dio_r +56.0, Nmn_off_r +52.7, Nmn_mir_r -28.8, Nmp_pd_r +18.9, Nmp_out_r -13.9, Nmn_ks_r +11.2 mV; the main path's largest Nmn_off -8.9, Nmp_t2 +8.8, Nmn_dio -8.6 mV |
+| MS1b | ctle_mm.py on ctle v7 at tt (its own draws) | 9 of 20 unsplit, the levels' sigma 81 .. 109 mV |
+| OL1 | ctle v7 with Nmn_off on nb_f (no loop on the main path), ctle_mm.py and sens.py | the mid level -9.4 / +45.0 / 0 mV from v7's at tt / ss / ff; under mismatch 1 of 20 unsplit, sigma 34 .. 41 mV, the bias's Nmn_bm +25.4 and Nmp_bref -19.8 mV a sigma: the bias is then a replica too; not kept |
+| MS3 | every replica device 4 high and the OTA's 2 high, Rload_r 5.6 kohm (stack.py) | the mid level +37.7 / +29.3 / +49.8 mV from v7's at tt / ss / ff; under mismatch (ctle_mm.py) 0 of 20, sigma 17.6 .. 18.9 mV (k = 4) and 2 of 20, 17.7 .. 22.7 mV (k = 8) |
+| MS4 | one group at a time 4 high | the mid level at tt / ss / ff against v7: tails +64.9 / +48.1 / +79.8, pair -9.3 / -11.5 / -8.8, d2 diode and mirror +17.4 / +16.8 / +20.6, offset sink -28.5 / -20.2 / -33.3, PMOS mirror +9.6 / +11.8 / +9.5, standing sink -16.3 / -13.2 / -19.0, OTA -0.9 / -2.0 / -1.0 mV: the tails' stack carries the least current and spreads most over corners |
+| MS5 | the tails 2, 3 high, the offset sink 6 high | tt / ss / ff: tails 2 +20.0 / +18.0 / +27.3 mV (but the levels' sigma 32 .. 38 mV under mismatch), tails 3 +32.3 / +26.2 / +42.8, sink 6 +34.8 / +27.0 / +46.5 |
+| MS6 | MS3's stacks, Rload_r 6.6, 6.72 kohm; the tails' fins 26, 28, 30 | Rload_r 6.6 kohm: +4.2 / +0.9 / +13.9 mV; 6.72 kohm: +0.8 / -2.0 / +10.3 mV, under mismatch 0 of 20, worst margin 34.9 mV, sigma 17.1 .. 20.0 mV; the tails' fins moved ss against tt (26 fins: -15.2 / -34.7 / -3.2): not used |
+| MS2 | sens.py on MC2's cut, the replica's devices | the four devices of a stack at +1 sigma each: Nmn_dio_r 9.6, 7.1, 5.4, 4.5 mV (drain side first), Nmp_t2_r 9.5, 7.1, 5.4, 4.5, Nmn_off_r 8.3, 7.2, 5.9, 5.1: each stack about a quarter of its single device (MS1) |
+| MS7 | opchk.sh: ctle v7, MC2's cut, the cut without the pair's and in-side tail's stacks, each alone, Rload_r 6.66 .. 6.76 kohm | v7 converged (1.6 s); MC2's cut (6.72 kohm) failed gmin, source stepping and the transient op, and so did the same cut without the OTA's stacks; every other cut converged in 2.4 .. 4.7 s, 6.7 kohm in 2.6 s |
+
+Benches on the cuts:
+| run | command | result |
+|---|---|---|
+| V8-1 | `signoff sim signoff/ebb_quad.toml ctle --corner C --out build/sim/V8_C` on MC2's cut | tt, ss: every bound of the ctle bench met, the figures within 0.02 dB, 0.8 mV and 20 uW of ctle v7's; ff: no figure, the code-3 DC sweep's operating point failed (MS7) |
+| V8-2 | `signoff sim signoff/ebb_quad.toml ctle --corner C --out build/sim/V8c_C` on MC4's stacked cut | every bound met at tt, ss, ff but ctle_power at ff (5251 uW); levels 41.4, 163.3, 288.6, 404.6 / 51.9, 163.7, 278.7, 376.4 / 48.4, 173.5, 301.0, 421.8 mV; RLM 0.958 / 0.904 / 0.971; noise 1.87 / 1.83 / 1.93 mV; kick 2.98 / 2.39 / 3.81 mV; power 3896 / 3462 / 5251 uW; the bottom level 17.2 / 13.5 / 23.7 GHz; ngspice's elapsed time 54.8 / 51.9 / 62.2 s |
+| V8-op | V8-2's deck at each corner with an `op` and prints in place of its analyses (build/sim/V8c_C/spec/ctle/C/op.sp) | the inner nodes of analog/ctle.sp's header |
+| V8-L | model/eye.py linear_ceiling on the parameter files that `make characterise` wrote on MC4's cut (not committed), codes 0 .. 3 | tt 69.1/0.439, 74.5/0.512, 73.7/0.519, 72.4/0.502; ss 50.8/0.257, 59.0/0.345, 60.9/0.394, 63.3/0.388; ff 76.3/0.588, 73.1/0.557, 73.4/0.530, 62.1/0.492 (mV / UI) |
+| V8-sweep | `signoff sim signoff/ebb_quad.toml ctle --corner tt,ss,ff --at res_scale=0.8,1.2 --at cap_scale=0.9,1.1 --at vdd=0.665,0.735 --at temp=0,105 -j 6 --out build/sim/V8-sweep` (CE13's and V7-sweep2's 48 runs) on MC4's cut | **44 of 48 measured**: no operating point at tt and ff with res_scale 1.2, 0 C, 0.735 V (both cap_scales; "Transient op failed"); over the 44 (build/scratch/mm/sweep_sum.py, not committed): slin at the pad's 150 mV **184.2 .. 311.0 mV** (ctle v7 222.2 .. 229.2, V7-sweep2), high at 105 C, 0.735 V and res_scale 1.2 (ff 311.0, tt 280.6), low at ss, 105 C, 0.665 V, res_scale 0.8 (184.2); noise 1.52 .. 2.50 mV, peaking 4.80 .. 8.92 dB, RLM 0.866 .. 0.977, power 2683 .. 6976 uW, kick 2.19 .. 3.81 mV, the bottom level 12.2 .. 24.9 GHz |
+| MS8 | ctle_mm.py at ff / 0.735 V / 105 C / res_scale 1.2, ss / 0.665 V / 105 C / 0.8 and ff / 0.735 V / 0 C / 1.2, slin at the pad's 100 mV | ctle v7 167.0, 169.9, 159.4 mV (161.9 at tt); MC4's cut 248.4, 131.2, 188.0; one group 4 high at a time, against v7: tails +121, +18, +99 (+65 at tt), d2 diode and mirror +36, +9, +28, PMOS mirror +26, +3, +10, offset sink -26, -16, -41, standing sink -21, -10, -22, pair -10, -15, -8, OTA -2, -2, -1: a stack's current tracks a single device's over temperature, supply and res_scale only within tens of mV of slin, most of all in the tails |
+| MC5 | the replica at 1/20 of single devices (every replica device at twice ctle v7's fins, Rdeg_r 12.4 kohm, Rload_r 2.8 kohm; the OTA as v7's), the mismatch bench's equaliser part | 5 of 20 unsplit; the smallest margin -102.7 mV (s01), the median 21.0 mV; the levels' sigma 64.9, 83.6, 82.1, 68.0 mV (v7's at 1/40: 84.9 .. 108.9, about the square root of 2 more); its DC levels those of ctle v7 within 0.1 mV at tt, ss, ff (ctle_mm.py); 122 uA more from the supply at tt, 3983 uW against the 4 mW bound (the ctle bench at tt on this cut, `--out build/sim/R20_tt`) |
+
+What these runs show. The loop holds the replica's output at vt, so the replica's own offset,
+referred to its output, lands on slin one for one whatever the loop's gain (MS1: 104 mV rms by
+one device at a time at 1/40, against the main path's own 16.5 mV). At the same current
+density a replica's offset falls only as the square root of its current (MC5: 1/20 gives 84 mV),
+so a replica of single devices near the main path's own spread would draw about as much as the
+main path; the 4 mW bound left 17 uW at tt at 1/20 (MC5). Stacks give the area without the current
+(MC4: 0 of 20, 19.5 mV rms) but no longer track the main path's single devices over the skewed
+corners (V8-sweep, MS8), which ctle v7's replica of single devices does within 3.5 mV. Without a
+loop (OL1) the bias is a replica of its own and the slow corner stands 45 mV off. ctle v7 stays
+the committed equaliser; signoff/pending holds ctle_mismatch_unsplit with these attempts.
