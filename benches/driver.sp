@@ -5,10 +5,14 @@
 * every code 0 to 7 on both loads, whose figures are recorded in "Runs behind the figures" and
 * the datasheet.
 *
-* How the rows are read, and why. A transmitter's de-emphasis is, as the field defines it, the
-* ratio of its transition swing to its non-transition swing at its pins, measured into its
-* reference load, not into a particular channel, whose near end reshapes the first UI (the
-* project's notes, "Known on this machine", "Definitions the field uses"). So deemph_off and
+* How the rows are read, and why. The form: 20*log10 of the first UI's step from the settled low
+* over the settled swing of a full-scale step (Measurement, below), the form that "ebb-quad:
+* blocks and ports", "Benches" states. It is not the field's ratio of the transition swing to the
+* non-transition swing, which reads higher at every code from 1 up: with ideal tail units at code
+* k of 17 on the post tap this form gives (17 - k)/(17 - 2k) and that ratio 17/(17 - 2k). The
+* load: the field reads a transmitter's de-emphasis at its pins into its reference load, not into
+* a particular channel, whose near end reshapes the first UI (the project's notes, "Known on this
+* machine", "Definitions the field uses"). So deemph_off and
 * deemph_max are read at the driver pad into 50 ohm to vss with the pad's 200 fF
 * {200f*cap_scale}, the driver's own 50 ohm {50*res_scale} back-termination beside it (25 ohm
 * in all at tt). The 50 ohm is the test load's, fixed at every corner (no on-die resistor, so no

@@ -65,8 +65,8 @@ touch.
 | prbs_tt_symbols | symbols compared | >= 127 | tt | **144** | | | schematic | Z20 |
 | prbs_errors | symbols in error, on the trained codes | 0 | all | **0** | **0** | **0** | schematic | Z20 |
 | prbs_symbols | symbols compared | >= 127 | all | **144** | **144** | **144** | schematic | Z20 |
-| rlm_0db | RLM at the driver pad, de-emphasis off | >= 0.92 | all | **0.961** | **0.957** | **0.931** | schematic | Z20 |
-| rlm_trained | RLM at the driver pad, trained codes | >= 0.92 | all | **0.961** | **0.957** | **0.931** | schematic | Z20 |
+| rlm_0db | RLM at the driver pad, de-emphasis off; RLM in the form 6·Smin/(VD − VA), Smin = ½·min(VB − VA, VC − VB, VD − VC), on the linearity pattern's settled levels (*Design of a PAM4 transmitter for a PAM4-binary bridge*, Section 2.2) | >= 0.92 | all | **0.961** | **0.957** | **0.931** | schematic | Z20 |
+| rlm_trained | RLM at the driver pad, trained codes, in the same form as rlm_0db | >= 0.92 | all | **0.961** | **0.957** | **0.931** | schematic | Z20 |
 | rlm_0db_stretch, rlm_trained_stretch | the same, stretch | >= 0.95 | all | met, met | met, met | 0.931 missed, 0.931 missed | schematic | Z20 |
 | subeye_height | smallest sub-eye height at the slicer input (the equaliser's output), noiseless | >= 40 mV | all | **76.7 mV** | **59.0 mV** | **77.5 mV** | schematic | Z20 |
 | subeye_width | smallest sub-eye width at +-15 mV | >= 0.30 UI | all | **0.493 UI** | 0.231 UI | **0.540 UI** | schematic | Z20 |
@@ -75,8 +75,8 @@ touch.
 | agree_width | the same sub-eye's width at its threshold | <= 20 % | all | **3.63 %** | **6.84 %** | **2.37 %** | model and schematic | Z20 |
 | pi_dnl, pi_monotonic | PI DNL, non-monotonic steps | <= 1 LSB, 0 | all | **0.279, 0** | **0.548, 0** | **0.255, 0** | schematic | Z13 |
 | pi_dnl_wire2x, pi_monotonic_wire2x | the same, WCK wire loads doubled | <= 1 LSB, 0 | all | **0.313, 0** | **0.554, 0** | **0.253, 0** | schematic | Z13 |
-| deemph_max | de-emphasis at code 7, at the driver pad into the reference load | >= 6 dB | all | **9.27 dB** | **8.78 dB** | **9.37 dB** | schematic | Z13 |
-| deemph_off | de-emphasis at code 0, at the driver pad into the reference load | 0 +- 0.5 dB | all | **-0.091 dB** | **-0.098 dB** | **-0.033 dB** | schematic | Z13 |
+| deemph_max | de-emphasis at code 7, at the driver pad into the reference load; de-emphasis in the form 20·log10 of the first UI's step from the settled low over the settled swing of a full-scale step; the transition over non-transition form reads higher at every code from 1 up | >= 6 dB | all | **9.27 dB** | **8.78 dB** | **9.37 dB** | schematic | Z13 |
+| deemph_off | de-emphasis at code 0, at the driver pad into the reference load, in the same form as deemph_max | 0 +- 0.5 dB | all | **-0.091 dB** | **-0.098 dB** | **-0.033 dB** | schematic | Z13 |
 | channel_loss | loss at 4 GHz between 50 ohm ports | 8.0 to 8.5 dB | tt | **8.234 dB** | | | channel model | Z13 |
 | channel_pulse | pulse, ngspice against the FFT of the RLGC equations | <= 5 % | tt | **0.0925 %** | | | channel model | Z13 |
 | margin | timing margin at an estimated 1e-12 SER, worst sub-eye, with the front end's noise at the decision point (below); the worst over the model bench's 8 seeds, the median beside it | >= 0.10 UI | all | 0.0337 UI (median 0.1117) | 0 UI (median 0) | 0 UI (median 0) | model | Z20 |
@@ -184,10 +184,12 @@ cut-run flag (FLAGS bit 6); a final eye below 8 codes high or 8 PI codes wide en
 time-out. The register block refuses a CTRL write that would clear the counts or resync while
 the training is busy, and the logic bench checks the registers read after each training and
 the level trim's choice against the model's best on its search path (fault_trim throws the
-trim's result away and is caught). The de-emphasis rows are read into the reference load, as the
-field defines a transmitter's de-emphasis (50 ohm to VSS with the pad's 200 fF, the
-back-termination beside it); the same codes into the channel are printed beside them
-(deemph_off_channel_db: -0.96 / -1.60 / -0.24 dB, the channel's near end).
+trim's result away and is caught). The de-emphasis rows are read into the reference load, where the
+field reads a transmitter's de-emphasis (50 ohm to VSS with the pad's 200 fF, the
+back-termination beside it), in the first-UI form of the results table (the field's ratio of
+transition to non-transition swing reads higher at every code from 1 up); the same codes into
+the channel are printed beside them (deemph_off_channel_db: -0.96 / -1.60 / -0.24 dB, the
+channel's near end).
 
 ### The WCK wire loads doubled
 
@@ -286,7 +288,7 @@ datasheet: `docs/datasheet.md`.
 | bench | what | figures |
 |---|---|---|
 | `channel` | `benches/channel.sp` + `channel/pulse_check.py`: loss between 50 ohm ports at 4 GHz; the ngspice pulse against the pulse from the FFT of the ladder's own RLGC equations | `loss_4ghz_db`, `pulse_error_pct` |
-| `driver` | `benches/driver.sp`: serialiser, s2d, pre-drivers and driver, de-emphasis codes 0 and 7, each into the reference load (50 ohm to VSS with the pad's 200 fF, the back-termination beside it: the rows, as the field defines a transmitter's de-emphasis) and into the channel (reported beside them); `make driver-sweep CORNER=C`: every code 0..7, not in CI | `deemph_off_db`, `deemph_max_db`; `deemph_off_channel_db`, `deemph_max_channel_db` |
+| `driver` | `benches/driver.sp`: serialiser, s2d, pre-drivers and driver, de-emphasis codes 0 and 7, each into the reference load (50 ohm to VSS with the pad's 200 fF, the back-termination beside it: the rows, in the load where the field reads a transmitter's de-emphasis; the first UI's step from the settled low over the settled swing) and into the channel (reported beside them); `make driver-sweep CORNER=C`: every code 0..7, not in CI | `deemph_off_db`, `deemph_max_db`; `deemph_off_channel_db`, `deemph_max_channel_db` |
 | `pi` | `benches/pi.sp` + `benches/pi_post.py`: WCK buffer, interpolator, clock driver loaded by the six slicers' clock inputs (each its clock inverter, ckn on its measured load), all 64 codes in one transient at steps of a WCK period / 64, crossings read on the cubic through four points | `dnl_lsb`, `nonmonotonic_steps` |
 | `ctle` | `benches/ctle.sp` + `benches/ctle_post.py`: the receive equaliser behind the line's end, the pad and the termination, loaded by six slicers: AC response, DC levels of the linearity pattern, a step, the slicers' kickback, at the reset peaking code, the AC and DC response at each code, the AC at pad levels 0, 150 and 300 mV with their spread, and the output noise (`.noise`) | `dc_gain_db`, `peaking_db`, `rlm`, `power_uw`, `level_peaking_spread_db` (the project's own rows ctle_dc_gain, ctle_peaking, ctle_rlm, ctle_power, ctle_level_spread, at the reset code), `peaking_kK_db` and more for each code K, `noise_rms_mv` beside the model's `noise_model_mv` |
 | `model` | `benches/lane.py --bench model`: the blocks characterised at the corner (`model/characterise/`), the model's parameter file, the RTL's training on the model of 8 lanes under Verilator (`rtl/tb/logic/run.py --train`) on each of 8 named offset-and-skew seeds (at wire_wck_scale 1; the seed "slice" alone at 2) and on the linear model, each judged against the model's eye centre on the margin's criterion (`model/centre.py`), the model's margins at the trained codes (`model/ser.py`), the worst over the seeds | `margin_ui`, `margin_median_ui`, `margin_linear_ui`, `train_word_clocks`, `pi_code_error`, `threshold_code_error`, `offset_before_mv`, `offset_after_mv` |

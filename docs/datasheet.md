@@ -102,7 +102,13 @@ libraries; fast: FF libraries).
 
 ## Every row of the specification
 Every row of the specification's table at every corner that it names, then the project's own
-design bounds, from CI run Z20 (`signoff run
+design bounds. RLM is read in the form 6·Smin/(VD − VA), Smin = ½·min(VB − VA, VC − VB,
+VD − VC), on the linearity pattern's settled levels (*Design of a PAM4 transmitter for a
+PAM4-binary bridge*, Section 2.2, whence the 0.92 too). De-emphasis is read as 20·log10 of the
+first UI's step from the settled low over the settled swing of a full-scale step; the
+transition over non-transition form reads higher at every code from 1 up (with ideal tail units
+at code k of 17 on the post tap, (17 − k)/(17 − 2k) in this form against 17/(17 − 2k)). The
+figures are from CI run Z20 (`signoff run
 signoff/ebb_quad.toml` on a clean clone, 2026-12-21). The source of each row is named at the end
 of its text: schematic, model, RTL, channel model or layout. A stretch row gates nothing; a row
 marked "reported" has no limit. "not measured": the run printed no figure for it (the routed
@@ -174,13 +180,13 @@ equaliser's output (slin), the RLM and the de-emphasis at the driver pad.
 | PRBS7 symbols in error, through pads, channel and equaliser | 0 of 144 | 0 of at least 127 | schematic | Z20 |
 | smallest sub-eye height at the slicer input (noiseless) | 76.7 mV | >= 40 mV | schematic | Z20 |
 | smallest sub-eye width at +-15 mV about its threshold | 0.493 UI | >= 0.30 UI | schematic | Z20 |
-| RLM at the driver pad, trained de-emphasis (0) / de-emphasis off | 0.961 / 0.961 | >= 0.92 | schematic | Z20 |
+| RLM at the driver pad, trained de-emphasis (0) / de-emphasis off, in the form that "Every row of the specification" states | 0.961 / 0.961 | >= 0.92 | schematic | Z20 |
 | energy a bit, four domains and the serialisers' clock pins | 1.108 pJ | <= 2.2 pJ (the project's own bound 1.2) | schematic | Z20 |
 | model against transistors, smallest sub-eye: height, width at threshold | 2.06 %, 3.63 % | <= 20 % | model and schematic | Z20 |
 | the trained codes against the transistor eye's centres (reported): PI, worst threshold | -5.91 codes (-23.1 ps) from the sub-eyes' mean peak phase, -1.50 codes (-5.9 ps) from the middle of the run at which all six sub-eyes are open (the centre that the training aims at); -3.12 codes (-8.0 mV) | | schematic | Z20 |
-| de-emphasis at code 0 / code 7 at the driver pad, into the reference load (50 ohm to VSS and 200 fF, the back-termination beside it) | -0.091 dB / 9.27 dB | 0 +- 0.5 / >= 6 dB | schematic | Z9 |
+| de-emphasis at code 0 / code 7 at the driver pad, into the reference load (50 ohm to VSS and 200 fF, the back-termination beside it), the first UI's step from the settled low over the settled swing (the transition over non-transition form reads higher at code 7) | -0.091 dB / 9.27 dB | 0 +- 0.5 / >= 6 dB | schematic | Z9 |
 | the same with the channel attached (reported) | -0.96 dB / 8.46 dB | | schematic | Z9 |
-| de-emphasis codes 1..6 into the reference load / with the channel attached | 0.59, 1.28, 2.10, 3.14, 4.49, 6.37 / -0.29, 0.39, 1.21, 2.25, 3.61, 5.51 dB | | schematic | DE11 |
+| de-emphasis codes 1..6 into the reference load / with the channel attached, in the same form (the transition over non-transition form reads higher at every one of them) | 0.59, 1.28, 2.10, 3.14, 4.49, 6.37 / -0.29, 0.39, 1.21, 2.25, 3.61, 5.51 dB | | schematic | DE11 |
 | PI DNL / non-monotonic steps (64 codes) | 0.279 LSB / 0 | <= 1 LSB / 0 | schematic | Z9 |
 | PI INL; delay wi to ck at code 0 | 0.72 LSB; 115.2 ps | | schematic | PT1 |
 | WCK path power (buffer, interpolator, clock driver) | 323 uW | | schematic | PT1 |
@@ -254,18 +260,20 @@ level 4/3, de-emphasis 0, peaking 1, PI 28; ff: level 2/3, de-emphasis 0, peakin
 | PRBS7 symbols in error | 0 of 144 | 0 of 144 | Z20 |
 | smallest sub-eye height at the slicer input | 59.0 mV | 77.5 mV | Z20 |
 | smallest sub-eye width at +-15 mV | 0.231 UI (missed) | 0.540 UI | Z20 |
-| RLM, trained / off | 0.957 / 0.957 | 0.931 / 0.931 | Z20 |
+| RLM, trained / off (the form of "Every row of the specification") | 0.957 / 0.957 | 0.931 / 0.931 | Z20 |
 | energy a bit | 0.853 pJ | 1.526 pJ | Z20 |
 | model against transistors: height, width at threshold | 2.55 %, 6.84 % | 3.51 %, 2.37 % | Z20 |
 | the trained codes against the transistor eye's centres: PI (mean peak phase; open run's middle), worst threshold | -5.06, -2.62 codes; +4.09 codes | -5.95, -0.48 codes; -4.59 codes | Z20 |
 | receive equaliser (ctle v7) at the reset peaking code 1: DC gain, peaking at 4 GHz, power | +1.22 dB, 7.18 dB, 3.48 mW | +2.06 dB, 5.87 dB, 5.16 mW (the project's 4 mW missed) | V7-2, Z20 |
 | PI DNL / non-monotonic | 0.548 / 0 | 0.255 / 0 | Z9 |
-| de-emphasis code 0 / code 7, into the reference load | -0.098 / 8.78 dB | -0.033 / 9.37 dB | Z9 |
+| de-emphasis code 0 / code 7, into the reference load (the first UI's step from the settled low over the settled swing; the transition over non-transition form reads higher at code 7) | -0.098 / 8.78 dB | -0.033 / 9.37 dB | Z9 |
 | the same with the channel attached (reported) | -1.60 / 7.14 dB | -0.24 / 9.40 dB | Z9 |
 With the channel attached the pad's code 0 moves with the corner by the channel's near end: the
 pad sees the controller package's 45 ohm for the first UI and, settled, the line's DC
 resistance and the far end's termination (60 ohm at ss, 40 ohm at ff); the rows are read into
-the reference load, as the field defines a transmitter's de-emphasis.
+the reference load, where the field reads a transmitter's de-emphasis, in the first-UI form of
+"Every row of the specification" (the field's ratio of transition to non-transition swing reads
+higher at every code from 1 up).
 
 ## The WCK wire loads doubled (1x against 2x)
 The specification asks how eye width and PI DNL move when the wire loads of the interpolator and
