@@ -65,8 +65,8 @@ touch.
 | prbs_tt_symbols | symbols compared | >= 127 | tt | **144** | | | schematic | Z20 |
 | prbs_errors | symbols in error, on the trained codes | 0 | all | **0** | **0** | **0** | schematic | Z20 |
 | prbs_symbols | symbols compared | >= 127 | all | **144** | **144** | **144** | schematic | Z20 |
-| rlm_0db | RLM at the driver pad, de-emphasis off; RLM in the form 6·Smin/(VD − VA), Smin = ½·min(VB − VA, VC − VB, VD − VC), on the linearity pattern's settled levels (*Design of a PAM4 transmitter for a PAM4-binary bridge*, Section 2.2) | >= 0.92 | all | **0.961** | **0.957** | **0.931** | schematic | Z20 |
-| rlm_trained | RLM at the driver pad, trained codes, in the same form as rlm_0db | >= 0.92 | all | **0.961** | **0.957** | **0.931** | schematic | Z20 |
+| rlm_0db | RLM at the driver pad, de-emphasis off; RLM in the form 6·Smin/(VD − VA), Smin = ½·min(VB − VA, VC − VB, VD − VC), on the linearity pattern's settled levels (*Design of a PAM4 transmitter for a PAM4-binary bridge*, Section 2.2); in the IEEE 802.3 ES1/ES2 form the same levels read 0.908 / 0.914 / 0.803 and miss 0.92 at every corner (RI1) | >= 0.92 | all | **0.961** | **0.957** | **0.931** | schematic | Z20 |
+| rlm_trained | RLM at the driver pad, trained codes, in the same form as rlm_0db (in the IEEE 802.3 ES1/ES2 form 0.906 / 0.913 / 0.802, below 0.92 at every corner, RI1) | >= 0.92 | all | **0.961** | **0.957** | **0.931** | schematic | Z20 |
 | rlm_0db_stretch, rlm_trained_stretch | the same, stretch | >= 0.95 | all | met, met | met, met | 0.931 missed, 0.931 missed | schematic | Z20 |
 | subeye_height | smallest sub-eye height at the slicer input (the equaliser's output), noiseless | >= 40 mV | all | **76.7 mV** | **59.0 mV** | **77.5 mV** | schematic | Z20 |
 | subeye_width | smallest sub-eye width at +-15 mV | >= 0.30 UI | all | **0.493 UI** | 0.231 UI | **0.540 UI** | schematic | Z20 |
@@ -93,7 +93,7 @@ touch.
 | flow_violations, flow_setup, flow_hold | routing violations, worst setup and hold slack over the kit's slow and fast corners, after the detailed route | 0, >= 0, >= 0 | tt | not run in CI (the detailed route); at the global route setup +12.0 ps (slow), hold +8.8 ps (fast), placement parasitics | | | layout | Z20, F6 |
 
 Bold: the rows met. Every row not met is on `signoff/pending` with its reason and attempts; the
-stretch rows gate nothing. CI run Z20 (docs/runs.md, "CI run Z20 (2026-12-21)") ran `.ci/run` on a clean clone of commit 78e029b: its spec phase ended SIGNOFF OPEN, 34 of 43 items (the specification's 35 rows and the project's 8 own bounds; the misses subeye_width at ss, margin, train_pi at ss, train_threshold, logic_failures, the three rows of the routed layout and ctle_power at ff, each on `signoff/pending`), but its faults phase failed fault_circuit_model, whose row train_pi now misses at ss without the fault; the fault is now judged on train_time, and CI run Z21 (the same code with that fault's row) closes this change: exit 0, SIGNOFF OPEN, 34 of 43, faults 5 of 5, 1,083 tests, values.csv identical to Z20's (docs/runs.md, "CI run Z21 (2026-12-21)"). Z20's figures are those of the integration runs IN2 and IN4 digit for digit.
+stretch rows gate nothing. CI run Z22 (docs/runs.md, "CI run Z22 (2026-12-21)") ran `.ci/run` on a clean clone of commit 2504811 with an empty HOME: exit 0, SIGNOFF OPEN, 34 of 44 items (the specification's 35 rows and the project's 9 own bounds; the misses subeye_width at ss, margin, train_pi at ss, train_threshold, logic_failures, the three rows of the routed layout, ctle_power at ff and the new ctle_mismatch_unsplit, 11 of 20 seeds, each on `signoff/pending`), faults 5 of 5, 1,088 tests passed; every figure that it shares with CI run Z20 (docs/runs.md, "CI run Z20 (2026-12-21)", on ctle v7, the equaliser that Z22 ran too) is Z20's to the digit, so the table cites Z20 where it did. Z20's figures are those of the integration runs IN2 and IN4 digit for digit.
 
 ### The receive equaliser, ctle v7
 
@@ -245,7 +245,7 @@ sweeps that CI does not run: the driver bench at every de-emphasis code (`make d
 CORNER=C`) and the lane bench with the WCK wire loads doubled at tt and ss (`make
 lane-wire2x`), and the logic's layout through the kit's stock OpenROAD flow (`make flow`, the
 flow bench; `make flow-plot` draws its picture), and `make margin-account` (the margin's account
-at tt, ss and ff on the committed parameter files). A whole CI run took 244.2 CPU-minutes and 43 min 48 s of wall (Z20; Z21: 252.5 and 46 min 1 s) on this 8-core host, which ran the unchanged mismatch and flow benches 1.88 and 1.92 times slower than Z18's host (2,954 against 1,574 CPU-s; 773 against 403): about 130 CPU-minutes at Z18's speed, against Z19's 113.2 there, and over the budget of 150 CPU-minutes by this host's count (docs/runs.md, "CI run Z20 (2026-12-21)", each bench's CPU). The faults phase takes 156 s (fault_layout judged on a short own test of the layout's
+at tt, ss and ff on the committed parameter files). A whole CI run took 225.5 CPU-minutes and 39 min 59 s of wall (Z22; Z20: 244.2 and 43 min 48 s) on this 8-core host, which ran the mismatch bench's unchanged offset and PI parts and the flow bench 1.75 and 1.69 times slower than Z18's host (2,760.7 against 1,574 CPU-s; 681 against 403): about 131 CPU-minutes at Z18's speed, against Z19's 113.2 there, and over the budget of 150 CPU-minutes by this host's count (docs/runs.md, "CI run Z22 (2026-12-21)", each bench's CPU). The faults phase takes 156 s (fault_layout judged on a short own test of the layout's
 constraints, `flow/run.py --check-clocks`, not on the flow bench again).
 
 The project needs `signoff`, the machine's sign-off command: it judges every figure against the

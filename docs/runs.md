@@ -5522,3 +5522,66 @@ main path; the 4 mW bound left 17 uW at tt at 1/20 (MC5). Stacks give the area w
 corners (V8-sweep, MS8), which ctle v7's replica of single devices does within 3.5 mV. Without a
 loop (OL1) the bias is a replica of its own and the slow corner stands 45 mV off. ctle v7 stays
 the committed equaliser; signoff/pending holds ctle_mismatch_unsplit with these attempts.
+
+## CI run Z22 (2026-12-21)
+`.ci/run` on a clean clone of commit 2504811 (the mismatch bench drawing the receive equaliser,
+ctle v7 kept, the documents' forms of RLM and de-emphasis) with an empty HOME under
+`/usr/bin/time -v` (`env -i` with PATH, PDK_ROOT, FLOW_HOME, PYTHON_EXE, RUSTUP_HOME and a new
+HOME), the machine otherwise idle: **exit 0, SIGNOFF OPEN**: spec 34 of 44 items passed in
+2,080 s (the specification's 35 rows and the project's 9 own bounds, ctle_mismatch_unsplit the
+new one), the misses subeye_width at ss (0.231 UI), margin (0.0337 / 0 / 0 UI), train_pi at ss
+(3 codes), train_threshold (3 / 5 / 3), logic_failures (7), flow_violations, flow_setup,
+flow_hold (not measured), ctle_power at ff (5,160 uW) and ctle_mismatch_unsplit (11 of 20 seeds),
+each on signoff/pending; faults 5 of 5 in 274 s; pytest 1,088 passed in 348 s. **39 min 59 s of
+wall, 13,530.3 CPU-s = 225.5 CPU-minutes** (user 13,384.1, system 146.2). Every figure of
+values.csv that Z20 printed is Z20's to the digit (the lane's, the model's, the driver's, the
+pi's, the ctle's, the mismatch bench's offset and PI figures: offset_sigma 5.58152 mV,
+mismatch_pi_dnl 0.532656 LSB); the mismatch bench's equaliser part gives MC1's figures to the
+digit (ctle_unsplit_seeds 11, ctle_margin_min_mv -165.138, ctle_level_sigma_mv 108.94).
+
+This host ran the mismatch bench's unchanged offset and PI parts in 2,760.7 CPU-s (Z18 1,574:
+1.75 times) and the flow in 681 (Z18 403: 1.69 times): about 131 CPU-minutes at Z18's speed, over
+the budget of 150 CPU-minutes by this host's count. Each bench's CPU (command.log's cpu_*
+figures; ngspice's "Total analysis time" for pi, driver and ctle):
+| bench | points | CPU-s |
+|---|---|---|
+| lane | tt, ss, ff: characterisation 246.0 / 240.5 / 254.8, training 39.4 / 41.1 / 39.2, the transistor run 579.0 / 514.4 / 631.8 | 2,586 |
+| model | tt, ss, ff at wire 1: characterisation 243.0 / 240.4 / 268.7, 9 trainings 499.2 / 486.9 / 466.7, margins 408.0 / 304.5 / 381.4, the account 66.6 / 55.7 / 72.1; at wire 2: 261.2 / 268.6 / 250.3, 2 trainings 125.4 / 105.4 / 92.6, margins 148.5 / 72.8 / 82.4 | 4,900 |
+| mismatch | 20 seeds: offsets 17.7 and PI 119.7 CPU-s a seed, the equaliser 0.60 a seed (its 21 sweeps, the nominal copy's among them) | 2,761 |
+| pi | six points (ngspice) | 1,164 |
+| flow | through the global route, one thread | 681 |
+| driver | three corners (ngspice) | 267 |
+| ctle | three corners (ngspice) | 244 |
+| faults | five | 274 s of wall |
+| pytest | beside signoff | 348 s of wall |
+
+## RLM and de-emphasis in the field's other forms (2026-12-21)
+How the documents' forms were told apart from the other common forms, on the project's own runs.
+
+- **RI1**: the four driver-pad levels of each linearity pattern of Z22's lane folders, read again
+  from the runs' own data by `benches/lane.py --reuse --codes FILE` (the trained codes of each
+  corner) with measure.rlm wrapped to print its levels (build/scratch/rlm/levels.py, not
+  committed; copies of the folders in /tmp/rlm), then RLM in the project's form and in the IEEE
+  802.3 form min(3·ES1, 3·ES2, 2 − 3·ES1, 2 − 3·ES2), ES1 = (V1 − Vmid)/(V0 − Vmid),
+  ES2 = (V2 − Vmid)/(V3 − Vmid), Vmid = (V0 + V3)/2:
+| corner | pattern | levels (mV) | project's form | IEEE form |
+|---|---|---|---|---|
+| tt | trained (de-emphasis 0) | 0.011, 107.947, 210.292, 309.346 | 0.9606 | 0.9064 |
+| tt | de-emphasis 0 | 0.011, 107.843, 210.192, 309.236 | 0.9609 | 0.9077 |
+| ss | trained (de-emphasis 0) | 0.243, 90.795, 187.592, 275.293 | 0.9566 | 0.9131 |
+| ss | de-emphasis 0 | 0.243, 90.723, 187.533, 275.235 | 0.9568 | 0.9135 |
+| ff | trained (de-emphasis 0) | 0.000, 124.394, 234.203, 339.604 | 0.9311 | 0.8023 |
+| ff | de-emphasis 0 | 0.000, 124.286, 234.086, 339.475 | 0.9313 | 0.8033 |
+  The project's form gives Z22's rlm_trained and rlm_0db to the fourth digit; the IEEE form puts
+  every corner below 0.92 (its steps weigh the outer eyes against the middle, the project's the
+  smallest step against the span). The rows are the specification's in the project's form,
+  whose source (*Design of a PAM4 transmitter for a PAM4-binary bridge*, Section 2.2) gives the
+  0.92.
+- **DF1**: de-emphasis at code 7 from the driver bench's own printed levels of Z22 (pad_low_v,
+  pad_high_v, pad_first_v of code 7 into the reference load): the bench's form
+  20·log10((vfirst − vlo)/(vhi − vlo)) gives 9.274 / 8.777 / 9.366 dB at tt / ss / ff (its
+  rows); the ratio of the transition swing to the non-transition swing, with the first UI of a
+  falling transition taken as the rising one's mirror (transition swing 2·vfirst − vhi − vlo; the
+  bench runs no falling step, so this is that assumption's figure, not a reading), gives 13.66 /
+  13.05 / 13.77 dB. With ideal tail units at code k of 17 the two forms are (17 − k)/(17 − 2k) and
+  17/(17 − 2k): 10.5 and 15.1 dB at code 7, equal only at code 0.
