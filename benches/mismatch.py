@@ -283,8 +283,8 @@ PRIOR_Q = 0                              # the output latch's state before the d
 OFFSET_STEP = 2e-12                      # largest step, as the block benches (conventions)
 
 # ---- ctle: the receive equaliser's DC levels against the ladder's threshold windows --------
-CTLE_PADS_V = (0.0, 0.100, 0.200, 0.300)  # the pad's DC levels: the linearity pattern's 0 .. 300 mV
-                                          # (ebbquad.ctle_measure.LEVELS_V, the ctle bench's levels)
+CTLE_PADS_V = cm.LEVELS_V                # the pad's DC levels: the ctle bench's linearity pattern,
+                                         # 0, 100, 200, 300 mV
 CTLE_CODE = 1                            # the peaking code: the reset code (analog/ctle.sp)
 CTLE_WINDOWS = 3                         # threshold windows of the ladder, 32 taps each
 CTLE_TAPS = 32
