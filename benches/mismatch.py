@@ -90,7 +90,7 @@ termination, its 200 fF and wire load, the peaking code's pins behind 100 ohm at
 1, slin with its wire load (the six slicers' inp are gates, which draw no DC current, so the DC
 levels do not depend on them), and the ladder (resistors only, so no draw) beside it. slin is
 read at the pad's 0, 100, 200, 300 mV (interpolated on the sweep, ebbquad.ctle_measure.dc_levels)
-and the 96 taps at the run's own operating point. Sub-eye w lies between levels w and w + 1; its
+and the 96 taps on the same sweep, which must hold them still. Sub-eye w lies between levels w and w + 1; its
 margin (ebbquad.mismatch.split_margin) is the distance from the tap of window w nearest the two
 levels' middle to the nearer of them: above 0 when some threshold code of its window splits the
 two levels, 0 or less when none can, and then no training can open that sub-eye (a necessary
@@ -563,8 +563,8 @@ def read_ctle(path):
 
 
 def measure_ctle(folder, header, cells_file, seed, vdd):
-    """One seed's equaliser: {'levels': [V], 'margins': [V of each sub-eye], 'windows': taps},
-    its CPU seconds and solver counts."""
+    """One seed's equaliser: ({'levels': [V], 'margins': [V of each sub-eye], 'windows': taps},
+    its CPU seconds)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "ctle_dc.sp"
