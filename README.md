@@ -245,7 +245,7 @@ sweeps that CI does not run: the driver bench at every de-emphasis code (`make d
 CORNER=C`) and the lane bench with the WCK wire loads doubled at tt and ss (`make
 lane-wire2x`), and the logic's layout through the kit's stock OpenROAD flow (`make flow`, the
 flow bench; `make flow-plot` draws its picture), and `make margin-account` (the margin's account
-at tt, ss and ff on the committed parameter files). A whole CI run took 225.5 CPU-minutes and 39 min 59 s of wall (Z22; Z20: 244.2 and 43 min 48 s) on this 8-core host, which ran the mismatch bench's unchanged offset and PI parts and the flow bench 1.75 and 1.69 times slower than Z18's host (2,760.7 against 1,574 CPU-s; 681 against 403): about 131 CPU-minutes at Z18's speed, against Z19's 113.2 there, and over the budget of 150 CPU-minutes by this host's count (docs/runs.md, "CI run Z22 (2026-12-21)", each bench's CPU). The faults phase takes 156 s (fault_layout judged on a short own test of the layout's
+at tt, ss and ff on the committed parameter files). A whole CI run took 220.0 CPU-minutes and 41 min 35 s of wall (Z23; Z22: 225.5 and 39 min 59 s; Z20: 244.2 and 43 min 48 s) on this 8-core host: over the budget of 150 CPU-minutes by this host's count, so a 2-core machine of this speed would need about two hours (docs/runs.md, "CI run Z23 (2026-12-21)", each bench's CPU and where the cost is; Z22 ran the mismatch bench's unchanged offset and PI parts 1.75 times slower than Z18's host). The faults phase takes 156 s (fault_layout judged on a short own test of the layout's
 constraints, `flow/run.py --check-clocks`, not on the flow bench again).
 
 The project needs `signoff`, the machine's sign-off command: it judges every figure against the

@@ -5585,3 +5585,31 @@ How the documents' forms were told apart from the other common forms, on the pro
   bench runs no falling step, so this is that assumption's figure, not a reading), gives 13.66 /
   13.05 / 13.77 dB. With ideal tail units at code k of 17 the two forms are (17 − k)/(17 − 2k) and
   17/(17 − 2k): 10.5 and 15.1 dB at code 7, equal only at code 0.
+
+## CI run Z23 (2026-12-21)
+`d=$(mktemp -d) && git clone . $d/c && cd $d/c && bash .ci/run` on commit dac3ad5 (Z22's code with
+the mismatch bench's pad levels taken from ebbquad.ctle_measure), HOME a new empty folder, under
+`/usr/bin/time -v`, the machine otherwise idle: **exit 0, SIGNOFF OPEN**: spec 34 of 44 items in
+2,161 s (the same ten misses as Z22, each on signoff/pending), faults 5 of 5 in 287 s, pytest
+1,088 passed in 398 s; values.csv identical to Z22's. **41 min 35 s of wall, 13,200.2 CPU-s =
+220.0 CPU-minutes** (user 13,051.5, system 148.7): **over the budget of 150 CPU-minutes** by this
+host's count (the mismatch bench's offset and PI parts 2,497 CPU-s against Z18's 1,574: 1.59
+times; the flow 839 against 403). Each bench's CPU:
+| bench | points | CPU-s |
+|---|---|---|
+| lane | tt, ss, ff: characterisation 268.2 / 265.7 / 275.3, training 50.9 / 47.1 / 48.2, the transistor run 537.8 / 468.2 / 569.8 | 2,531 |
+| model | tt, ss, ff at wire 1: characterisation 238.0 / 228.6 / 230.6, 9 trainings 389.7 / 392.1 / 395.0, margins 407.7 / 303.5 / 360.0, the account 62.5 / 47.4 / 70.3; at wire 2: 207.8 / 237.5 / 218.3, 2 trainings 99.0 / 99.6 / 106.0, margins 142.6 / 73.3 / 96.8 | 4,406 |
+| mismatch | 20 seeds: offsets 16.6, PI 107.6, the equaliser 0.71 CPU-s a seed | 2,497 |
+| pi | six points (ngspice) | 1,340 |
+| flow | through the global route, one thread | 839 |
+| driver | three corners (ngspice) | 336 |
+| ctle | three corners (ngspice) | 239 |
+| faults | five | 287 s of wall |
+| pytest | beside signoff | 398 s of wall |
+Where the cost is: the model bench 33 %, the mismatch bench 19 %, the lane 19 %, the pi bench 10 %
+of the benches' 12,188 CPU-s. The nine characterisations (lane and model at each point, which
+share no results) take about 2,170 CPU-s, the model's margins 1,384 (each seed's margin about
+50 CPU-s at tt, 93 % of it building the level distributions' characteristic functions,
+model/ser.py _chain_levelled, whose frequency count grows as 1/noise: a profile of one margin on
+Z22's tt parameter file). Nothing in this change made CI cheaper; the equaliser part of the
+mismatch bench added about 15 CPU-s.
