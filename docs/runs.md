@@ -5609,7 +5609,7 @@ times; the flow 839 against 403). Each bench's CPU:
 Where the cost is: the model bench 33 %, the mismatch bench 19 %, the lane 19 %, the pi bench 10 %
 of the benches' 12,188 CPU-s. The nine characterisations (lane and model at each point, which
 share no results) take about 2,170 CPU-s, the model's margins 1,384 (each seed's margin about
-50 CPU-s at tt, 93 % of it building the level distributions' characteristic functions,
+50 CPU-s at tt, 92 % of it building the level distributions' characteristic functions,
 model/ser.py _chain_levelled, whose frequency count grows as 1/noise: a profile of one margin on
 Z22's tt parameter file). Nothing in this change made CI cheaper; the equaliser part of the
 mismatch bench added about 15 CPU-s.
