@@ -20,7 +20,17 @@
 *             the large fall 300 -> 0 mV at 4.5 ns and the same rise back 0 -> 300 mV at 4.9 ns
 *             (each edge's slew: the post script's fall_slew_mv_ps, rise_slew_mv_ps and their
 *             ratio): ctle_tran.txt holds the raw time points of v(pad), v(slin), v(ck), v(ckb),
-*             before any linearize; step 1 ps, to 5.3 ns
+*             before any linearize; step 1 ps, to 5.3 ns. Its operating point is the pad's 100 mV,
+*             where the equaliser's level loop settles (analog/ctle.sp, Topology): its levels
+*             are about that level, not the data's mean (the held levels' tran below is)
+*   held      at the deck's peaking_code, from the operating point at the pad's 150 mV (the
+*             level loop settled there, as at the data's mean; the source's DC value and its
+*             PWL both there), the pad stepped to 0, 100, 200, 300 mV, each held 1.5 ns (10 ps
+*             edges), the slicers in reset (ck and ckb held low past its end): ctle_held.txt
+*             holds v(pad) and v(slin), step 5 ps, to 6.1 ns; the four levels of the linearity
+*             pattern are slin at each hold's end (ebbquad/ctle_measure.py held_levels). The
+*             level loop (time constant about 0.85 us at tt) holds still over it, as with data,
+*             while a DC sweep follows each static level with it
 *   per code  then, for each peaking code K = 0 .. 3 in turn (the code pins' sources altered):
 *     ac      the pad at pad_level (150 mV, the mid-level, unless a run sets it; the log echoes
 *             it as `pad_level = V`; the source's DC value is pad_level times 1 + 1/res_scale,
@@ -30,11 +40,13 @@
 *             is taken from the pad node to slin (the ctle's own, without the pad's pole)
 *     dc      the source swept 0 .. 0.8 V in 4 mV steps (the pad 0 .. 356 mV at ff, 0 .. 436 mV
 *             at ss, in steps of the same share): ctle_dc_kK.txt holds v(pad), v(slin) and the
-*             ctle's supply current; the four levels of the linearity pattern are slin where
-*             the pad is at 0, 100, 200, 300 mV
+*             ctle's supply current (the power at the pad's 150 mV); at DC the level loop holds
+*             slin on its own line (1.2489 pad + 0.0534 vdd), so no level is read from it
 *             The rows' figures (dc_gain_db, peaking_db, rlm, power_uw, ...) are those of the
 *             deck's peaking_code's files.
 *   levels    at the deck's peaking_code, an ac about each of the pad's levels 0, 150 and 300 mV
+*             (each ac's own operating point, where the level loop has settled at that static
+*             level: at 0 and 300 mV the main sink is not where the data's mean holds it)
 *             (ctle_lv_0.txt, ctle_lv_0.15.txt, ctle_lv_0.3.txt: v(slin), v(pad), 10 MHz .. 100
 *             GHz, 50 points a decade, to the first null of the 10 ps edge whose small-signal
 *             step the post script integrates from them)
@@ -84,7 +96,9 @@
 * / 41.6 CPU-s at tt / ss / ff, three at once); ctle v4 on this deck (V7-0b): fall / rise 9.75 /
 * 22.10, 7.28 / 15.85, 12.48 / 30.06 mV/ps at tt / ss / ff, its other figures those of CE15.
 * What it does not prove: the eye (the lane bench carries PRBS7 through the channel); offset
-* under mismatch (no mismatch is drawn); noise in transient (ngspice's devices are silent there;
+* under mismatch (no mismatch is drawn; the mismatch bench draws it); the small-signal response
+* about the bottom and top levels with the level loop held at the data's mean (the level acs
+* are about each static level's own operating point); noise in transient (ngspice's devices are silent there;
 * the .noise is small-signal about one level, the slicers in reset); the
 * slicers' decisions (no figure reads q); corners other than the run's; the step and the
 * kickback at codes other than the deck's peaking_code (a run with peaking_code set gives them).
@@ -175,6 +189,12 @@ Xbqb5 0 vdd qb5 yqb5 BUFx2_ASAP7_75t_R
 * the slicers in reset hold their NOR latches: start them at q low, qb high (the operating
 * point lands on the latches' metastable point all the same, q = qb = 0.352 V at tt, run C3X7;
 * no figure reads q)
+* the equaliser's level loop (its OTA's output and the main sink's gate behind 100 Mohm) near
+* its ratio of vdd at every corner (217 .. 222 mV of 0.665 .. 0.735 V): without it two of the 48
+* skewed runs found no operating point for the held levels' transient (tt, res_scale 1.2, 0 C,
+* 0.735 V, either cap_scale; run V9-sweep of docs/runs.md, "The receive equaliser's level loop
+* (2026-12-22)"); a nodeset sets where Newton starts, not the solution
+.nodeset v(xctle.vbn_f)={0.31*vdd} v(xctle.vbo)={0.31*vdd}
 .nodeset v(q0)=0 v(q1)=0 v(q2)=0 v(q3)=0 v(q4)=0 v(q5)=0
 .nodeset v(qb0)={vdd} v(qb1)={vdd} v(qb2)={vdd} v(qb3)={vdd} v(qb4)={vdd} v(qb5)={vdd}
 
@@ -200,8 +220,27 @@ echo "pad_level = $&pad_level"
 * deck's peaking_code
 tran 1p 5.3n 0 1p
 wrdata ctle_tran.txt v(pad) v(slin) v(ck) v(ckb)
+* the held levels at the deck's peaking_code: from the operating point at the pad's 150 mV (the
+* level loop settled there, as at the data's mean), the pad stepped to 0, 100, 200 and 300 mV,
+* each held 1.5 ns (10 ps edges), the slicers in reset (ck and ckb held low past the end); the
+* level loop holds still over the 6.1 ns (its time constant about 0.85 us)
+let e_mid = 0.15*src_per_pad
+let e_1 = 0.1*src_per_pad
+let e_2 = 0.2*src_per_pad
+let e_3 = 0.3*src_per_pad
+* (the source's DC value set there too, so that the operating point is at 150 mV whichever of
+* the two ngspice takes; back to the deck's pad_level after)
+alter vsrc dc = e_mid
+alter @vsrc[pwl] = [ 0 $&e_mid 0.1n $&e_mid 0.11n 0 1.6n 0 1.61n $&e_1 3.1n $&e_1 3.11n $&e_2 4.6n $&e_2 4.61n $&e_3 ]
+alter @vck[pulse] = [ 0 $&vdd_code 100n 25p 25p 100p 250p ]
+alter @vckb[pulse] = [ 0 $&vdd_code 100n 25p 25p 100p 250p ]
+tran 1p 6.1n 0 5p
+wrdata ctle_held.txt v(pad) v(slin)
+let e_lvl = pad_level*src_per_pad
+alter vsrc dc = e_lvl
 * each peaking code in turn: its small signal about the pad's pad_level (ac computes its own
-* operating point; the source's DC value puts the pad there) and its DC transfer
+* operating point; the source's DC value puts the pad there) and its DC transfer (the level
+* loop settled at each point: the supply current)
 foreach code 0 1 2 3
   let pk1_bit = floor($code/2)
   let pk0_bit = $code - 2*pk1_bit

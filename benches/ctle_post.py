@@ -3,18 +3,21 @@
 
 signoff runs it in the project root after benches/ctle.sp, with SIGNOFF_DIR set to the run
 folder and SIGNOFF_VDD to the corner's supply. It reads from that folder the deck as run (run.sp:
-its tran stop time, and the step and clock times that this script assumes, which it checks), the
-ngspice log (run.log: no error line) and the data files (the transient, and each peaking code's
-ac and dc sweep), checks that the transient reached its stop time, and prints (ebbquad/ctle_measure.py does the measuring):
+its two tran stop times, and the step, held-level and clock lines that this script assumes, which
+it checks), the ngspice log (run.log: no error line) and the data files (the transient, the held
+levels' transient, and each peaking code's ac and dc sweep), checks that each transient reached
+its stop time, and prints (ebbquad/ctle_measure.py does the measuring):
 
     dc_gain_db        |v(slin)/v(pad)| at 10 MHz, the pad at 150 mV (slicers in reset)
     peaking_db        the same at 4 GHz against DC
     peak_db, peak_ghz the largest gain against DC and where it lies
     bw_ghz            where the gain falls 3 dB below DC above the peak
-    level0_mv .. level3_mv  slin at the pad's 0, 100, 200, 300 mV (DC sweep)
+    level0_mv .. level3_mv  slin at the pad's 0, 100, 200, 300 mV, held (ctle_held.txt: the pad
+                      stepped from the operating point at 150 mV, where the level loop settles,
+                      and held 1.5 ns at each level; ebbquad/ctle_measure.py held_levels)
     rlm               6*Smin/(VD - VA) of those four levels
     span_gain_db      20*log10((level3 - level0)/300 mV): the large-signal gain
-    cm_mv             slin at the pad's 150 mV
+    cm_mv             slin at the pad's 150 mV (DC sweep: the level loop's operating point)
     current_ua, power_uw   the ctle's supply current and power, the pad at 150 mV
     rise_ps           10 to 90 % of slin's step for the pad's 100 -> 200 mV step with a 10 ps edge
     overshoot_pct     slin's excursion beyond its settled level, share of the step
@@ -29,8 +32,9 @@ ac and dc sweep), checks that the transient reached its stop time, and prints (e
     and for each peaking code K = 0 .. 3 (the deck's ac and dc sweep at each code in turn):
     dc_gain_kK_db, peaking_kK_db, gain_4g_kK_db  DC gain, peaking at 4 GHz against DC, and the
                       gain at 4 GHz itself (the sum of the two)
-    peak_ghz_kK, rlm_kK, power_kK_uw  where the gain peaks, the RLM of the four DC levels, the
-                      power at the pad's 150 mV
+    peak_ghz_kK, power_kK_uw  where the gain peaks and the power at the pad's 150 mV (no RLM
+                      a code: the code switches capacitors alone, and a DC sweep gives the level
+                      loop's line, not the held levels)
     pad_level_mv      the pad's DC level of the AC figures above and of the noise (the deck's
                       pad_level, which its log echoes; 150 mV unless the run set another)
     and at the deck's peaking code, for the pad at L = 0, 150 and 300 mV (ctle_lv_*.txt):
@@ -74,7 +78,7 @@ TRAN = "ctle_tran.txt"
 TRAN_VECTORS = ["v(pad)", "v(slin)", "v(ck)", "v(ckb)"]
 AC_CODE = "ctle_ac_k{}.txt"   # the ac (with its operating point) and dc sweep of each peaking code
 DC_CODE = "ctle_dc_k{}.txt"   # in turn; the run's own code's files give the rows' figures
-CODE_FIGURES = ("dc_gain_db", "peaking_db", "gain_4g_db", "peak_ghz", "rlm", "power_uw")
+CODE_FIGURES = ("dc_gain_db", "peaking_db", "gain_4g_db", "peak_ghz", "power_uw")
 # what the deck does, as this script assumes it (checked against run.sp)
 SOURCE_LINE = ("PWL(0 {0.1*(1+1/res_scale)} 0.1n {0.1*(1+1/res_scale)} 0.11n {0.2*(1+1/res_scale)} "
                "4.1n {0.2*(1+1/res_scale)} 4.11n {0.3*(1+1/res_scale)} 4.5n {0.3*(1+1/res_scale)} 4.51n 0 "
@@ -82,6 +86,14 @@ SOURCE_LINE = ("PWL(0 {0.1*(1+1/res_scale)} 0.1n {0.1*(1+1/res_scale)} 0.11n {0.
 # the pad at 100 mV, then 200 mV from 0.1 ns (a 10 ps edge); 300 mV from 4.1 ns; the large fall
 # to 0 mV at 4.5 ns and the same rise back to 300 mV at 4.9 ns (10 ps edges)
 CLOCK_LINE = "PULSE(0 {vdd} 3.2n"             # ck starts at 3.2 ns
+HELD = "ctle_held.txt"        # the held levels' transient (the deck's second tran)
+HELD_VECTORS = ["v(pad)", "v(slin)"]
+HELD_HOLD_S, HELD_EDGE_S = 1.5e-9, 10e-12      # each level's hold and its edge
+HELD_POINTS, HELD_ENDS = cm.staircase(cm.LEVELS_V, HELD_HOLD_S, HELD_EDGE_S)
+# the deck's alter of the source for that transient (EMFs e_mid = 150 mV, e_1 .. e_3 = 100 ..
+# 300 mV at the pad), checked against HELD_POINTS
+HELD_LINE = ("alter @vsrc[pwl] = [ 0 $&e_mid 0.1n $&e_mid 0.11n 0 1.6n 0 1.61n $&e_1 3.1n $&e_1 "
+             "3.11n $&e_2 4.6n $&e_2 4.61n $&e_3 ]")
 T_STEP = 0.1e-9
 BEFORE = (0.02e-9, 0.1e-9)    # slin before the step (the transient starts from its operating point)
 AFTER = (2.6e-9, 3.1e-9)      # slin settled after it (2.5 to 3 ns after the step), the slicers in reset
@@ -99,17 +111,21 @@ NOISE_MODEL_V = 2e-3          # V rms: the slicers' own input noise (model/rx.py
                               # the model adds the equaliser's in quadrature
 
 
-def tran_stop(deck_text):
-    """The stop time (s) of the one `tran` line of a deck's text; more or none is refused."""
+def tran_stops(deck_text):
+    """The stop times (s) of the deck's two `tran` lines, in order (the step's, the held
+    levels'); another count is refused."""
     found = re.findall(r"(?im)^\s*\.?tran\s+(\S+)\s+(\S+)", deck_text)
-    if len(found) != 1:
-        raise cm.CtleMeasureError(f"the deck holds {len(found)} tran lines, not one")
-    word = found[0][1].lower()
+    if len(found) != 2:
+        raise cm.CtleMeasureError(f"the deck holds {len(found)} tran lines, not two")
     scale = {"p": 1e-12, "n": 1e-9, "u": 1e-6}
-    try:
-        return float(word[:-1]) * scale[word[-1]] if word[-1] in scale else float(word)
-    except ValueError:
-        raise cm.CtleMeasureError(f"the tran stop time {word!r} is not a number") from None
+    out = []
+    for _, word in found:
+        word = word.lower()
+        try:
+            out.append(float(word[:-1]) * scale[word[-1]] if word[-1] in scale else float(word))
+        except ValueError:
+            raise cm.CtleMeasureError(f"the tran stop time {word!r} is not a number") from None
+    return out
 
 
 def code_name(figure, k):
@@ -129,10 +145,14 @@ def measure_run(folder, vdd, code=None):
     if not deck.is_file():
         raise cm.CtleMeasureError(f"no deck {deck}")
     text = deck.read_text(errors="replace")
-    for line, what in ((SOURCE_LINE, "the pad source's step"), (CLOCK_LINE, "the clock's start")):
+    for line, what in ((SOURCE_LINE, "the pad source's step"), (CLOCK_LINE, "the clock's start"),
+                       (HELD_LINE, "the held levels' staircase")):
         if line not in text:
             raise cm.CtleMeasureError(f"{deck}: {what} is not {line!r}, which this script assumes")
-    stop = tran_stop(text)
+    stop, held_stop = tran_stops(text)
+    if abs(held_stop - HELD_ENDS[-1]) > 1e-15:
+        raise cm.CtleMeasureError(f"{deck}: the held levels' tran stops at {held_stop:.6g} s, not at the "
+                                  f"staircase's end {HELD_ENDS[-1]:.6g} s")
     log = folder / LOG
     if not log.is_file():
         raise cm.CtleMeasureError(f"no ngspice log {log}")
@@ -148,7 +168,16 @@ def measure_run(folder, vdd, code=None):
     figures = cm.ac_figures(f, ac["v(slin)"] / ac["v(pad)"])
 
     x, dc = cm.read_table(folder / DC_CODE.format(code), ["v(pad)", "v(slin)", "i(vdd_ctle)"], "v-sweep")
-    levels = cm.dc_levels(dc["v(pad)"], dc["v(slin)"])
+    held = folder / HELD
+    reached = spicerun.last_time(held)
+    if reached < HELD_ENDS[-1] * (1 - spicerun.END_TIME_RTOL):
+        raise cm.CtleMeasureError(f"the held levels' transient stopped at {reached:.6g} s, before its end "
+                                  f"{HELD_ENDS[-1]:.6g} s ({held})")
+    th, wh = spicerun.read_wrdata(held, HELD_VECTORS)
+    pads, levels = cm.held_levels(th, wh["v(pad)"], wh["v(slin)"], HELD_ENDS)
+    off = np.abs(pads - np.array(cm.LEVELS_V)).max()
+    if off > 1e-3:
+        raise cm.CtleMeasureError(f"{held}: the pad holds {off * 1e3:.3g} mV away from a level of the staircase")
     for k, level in enumerate(levels):
         figures[f"level{k}_mv"] = level * 1e3
     figures["rlm"] = measure.rlm(levels)

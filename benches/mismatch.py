@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Command bench `mismatch`: slicer offset, PI DNL and the receive equaliser's DC levels over
+"""Command bench `mismatch`: slicer offset, PI DNL and the receive equaliser's held levels over
 fixed, named mismatch seeds.
 
 signoff runs `python3 benches/mismatch.py` from the project's root at tt (the locked rows
@@ -17,8 +17,8 @@ no row has samples, so the bench loops over fixed seeds itself. It prints, as `n
     pi_dnl_lsb           the PI's largest |DNL| over the seeds (each seed's dnl_lsb as
                          benches/pi_post.py measures it), pi_dnl_worst_seed (its seed's number),
                          pi_dnl_median_lsb, pi_nonmonotonic_steps (the most of any seed)
-    ctle_unsplit_seeds   seeds on which some sub-eye of the receive equaliser's DC levels is split
-                         by no tap of its threshold window (Equaliser, below; the bound 0)
+    ctle_unsplit_seeds   seeds on which some sub-eye of the receive equaliser's held levels is
+                         split by no tap of its threshold window (Equaliser, below; the bound 0)
     ctle_margin_min_mv, ctle_margin_min_seed, ctle_margin_median_mv   the smallest sub-eye margin
                          over the seeds, its seed, the median of each seed's smallest
     ctle_level0_sigma_mv .. ctle_level3_sigma_mv, ctle_level_sigma_mv (the largest of the four),
@@ -85,18 +85,22 @@ would cost 260 (M9, M4). A transient that stops, alters the input and resumes
 and its data ended at the first stop (M8).
 
 Equaliser (measure_ctle): each seed's copy of the receive equaliser (analog/ctle.sp, every device
-drawn) in one DC sweep, as in rx: the source behind the line's 50 ohm, the pad's {50*res_scale}
+drawn) in one transient, as in rx: the source behind the line's 50 ohm, the pad's {50*res_scale}
 termination, its 200 fF and wire load, the peaking code's pins behind 100 ohm at the reset code
-1, slin with its wire load (the six slicers' inp are gates, which draw no DC current, so the DC
-levels do not depend on them), and the ladder (resistors only, so no draw) beside it. slin is
-read at the pad's 0, 100, 200, 300 mV (interpolated on the sweep, ebbquad.ctle_measure.dc_levels)
-and the 96 taps on the same sweep, which must hold them still. Sub-eye w lies between levels w and w + 1; its
-margin (ebbquad.mismatch.split_margin) is the distance from the tap of window w nearest the two
-levels' middle to the nearer of them: above 0 when some threshold code of its window splits the
-two levels, 0 or less when none can, and then no training can open that sub-eye (a necessary
-condition only: the transient sub-eye is smaller than the DC step, and the slicers' offsets come
-on top). A copy without delvtrand (CTLE_NOMINAL) gives the reference levels and margins. About
-a CPU second a seed.
+1, slin with its wire load (the six slicers' inp are gates, which draw no DC current, so the
+levels do not depend on them in reset), and the ladder (resistors only, so no draw) beside it.
+The equaliser's level loop holds slin's level against its own input at the data's mean and holds
+still over many symbols (analog/ctle.sp, Topology), so its levels are read as the ctle bench
+reads them: from the operating point at the pad's 150 mV (ebbquad.ctle_measure.HELD_REF_V, the
+loop settled there), the pad stepped to 0, 100, 200 and 300 mV, each held CTLE_HOLD_S, slin read
+at each hold's end (ebbquad.ctle_measure.held_levels, which refuses a hold that has not settled);
+a DC sweep would give the loop's own line instead. The 96 taps are written at every point and
+must hold still. Sub-eye w lies between levels w and w + 1; its margin
+(ebbquad.mismatch.split_margin) is the distance from the tap of window w nearest the two levels'
+middle to the nearer of them: above 0 when some threshold code of its window splits the two
+levels, 0 or less when none can, and then no training can open that sub-eye (a necessary
+condition only: the transient sub-eye is smaller than the settled step, and the slicers' offsets
+come on top). A copy without delvtrand (CTLE_NOMINAL) gives the reference levels and margins.
 
 PI DNL (measure_pi): each seed's wckbuf, pi and ckdrv in one transient that steps the code live
 0, 1, ..., 63 and back to 0, as benches/pi.sp, measured by benches/pi_post.py's measure (and so
@@ -282,15 +286,17 @@ PRIOR_Q = 0                              # the output latch's state before the d
                                          # .nodeset: q low, qb high); q high gave the same flips
 OFFSET_STEP = 2e-12                      # largest step, as the block benches (conventions)
 
-# ---- ctle: the receive equaliser's DC levels against the ladder's threshold windows --------
-CTLE_PADS_V = cm.LEVELS_V                # the pad's DC levels: the ctle bench's linearity pattern,
+# ---- ctle: the receive equaliser's held levels against the ladder's threshold windows -------
+CTLE_PADS_V = cm.LEVELS_V                # the pad's levels: the ctle bench's linearity pattern,
                                          # 0, 100, 200, 300 mV
 CTLE_CODE = 1                            # the peaking code: the reset code (analog/ctle.sp)
 CTLE_WINDOWS = 3                         # threshold windows of the ladder, 32 taps each
 CTLE_TAPS = 32
-CTLE_SWEEP = (0.0, 0.8, 0.004)           # the source's DC sweep (V): the pad 0 .. 356 mV at ff,
-                                         # 0 .. 436 at ss (the line's 50 ohm against {50*res_scale})
-CTLE_DATA = "ctle_dc.txt"
+CTLE_HOLD_S = 1.5e-9                     # each level's hold (the ctle bench's, benches/ctle_post.py)
+CTLE_EDGE_S = 10e-12                     # the pad source's edges
+CTLE_TSTEP = 5e-12                       # largest transient step (the ctle bench's held levels')
+CTLE_POINTS, CTLE_ENDS = cm.staircase(CTLE_PADS_V, CTLE_HOLD_S, CTLE_EDGE_S)
+CTLE_DATA = "ctle_held.txt"
 CTLE_NOMINAL = "nom"                     # the name of the copy without delvtrand (its reference)
 CTLE_MARKER = "CTLE_DONE"                # the deck's last control line echoes it (run_ngspice_ops)
 
@@ -508,19 +514,22 @@ def ctle_vectors():
 
 
 def ctle_deck(header, cells_file, seed, vdd, data=CTLE_DATA):
-    """Deck text of one seed's receive equaliser in a DC sweep of the pad (its data into `data`):
-    the source behind the line's 50 ohm, the pad's termination, capacitance and wire load as in
-    rx, the peaking code's pins behind 100 ohm at the reset code, slin with its wire load, and
-    the ladder whose taps the sweep writes beside slin."""
+    """Deck text of one seed's receive equaliser in the held levels' transient (its data into
+    `data`): the source (EMF twice the pad's level at res_scale 1) on the staircase CTLE_POINTS
+    behind the line's 50 ohm, the pad's termination, capacitance and wire load as in rx, the
+    peaking code's pins behind 100 ohm at the reset code, slin with its wire load, and the
+    ladder whose taps the run writes beside slin."""
     bits = (CTLE_CODE % 2, CTLE_CODE // 2)
-    lo, hi, step = CTLE_SWEEP
     vecs = ctle_vectors()
-    out = [f"* mismatch bench: receive equaliser DC sweep of seed {seed} (benches/mismatch.py writes it; do not edit)",
+    pwl = " ".join(f"{x * 1e12:.6g}p {{{v:g}*(1+1/res_scale)}}" for x, v in CTLE_POINTS)
+    out = [f"* mismatch bench: receive equaliser held levels of seed {seed} (benches/mismatch.py writes it; do not edit)",
            f".include {header}", f".include {cells_file}",
            "Vdd_rx vddr 0 {vdd}",
            "Vdd_ctle vdd_ctle 0 {vdd}",
            "Xlad " + " ".join(f"vt{i}" for i in range(CTLE_WINDOWS * CTLE_TAPS)) + " vddr 0 vladder",
-           "Vsrc src 0 0",
+           # the DC value at the staircase's start too: the operating point is there whichever
+           # of the two ngspice takes
+           f"Vsrc src 0 DC {{{CTLE_POINTS[0][1]:g}*(1+1/res_scale)}} PWL({pwl})",
            "Rline src pad 50",
            "Rterm pad 0 {50*res_scale}",
            "Cpad pad 0 {200f*cap_scale}",
@@ -532,7 +541,7 @@ def ctle_deck(header, cells_file, seed, vdd, data=CTLE_DATA):
            "* slin: its wire load; the six slicers' inp are gates, which draw no DC current",
            "Cw_slin slin 0 {wire_local*cap_scale}",
            ".control", "set noaskquit", "set wr_vecnames",
-           f"dc Vsrc {lo:g} {hi:g} {step:g}",
+           f"tran 1p {CTLE_ENDS[-1] * 1e12:.6g}p 0 {CTLE_TSTEP * 1e12:g}p",
            "rusage all",
            f"wrdata {data} " + " ".join(vecs),
            f"echo {CTLE_MARKER}",
@@ -541,20 +550,25 @@ def ctle_deck(header, cells_file, seed, vdd, data=CTLE_DATA):
 
 
 def read_ctle(path):
-    """(levels V at CTLE_PADS_V, [taps V of each window]) from one ctle run's data file. The taps
-    must hold still over the sweep (the ladder's supply does not move) and rise within each
-    window, else BenchError; a missing or garbled file raises BenchError too."""
+    """(levels V at CTLE_PADS_V, [taps V of each window]) from one ctle run's data file: slin held
+    at each level of the staircase (ebbquad.ctle_measure.held_levels at CTLE_ENDS; the pad within
+    1 mV of its level). The taps must hold still over the run (the ladder's supply does not move)
+    and rise within each window, else BenchError; a missing, short or garbled file, or a hold
+    that has not settled, raises BenchError too."""
     vecs = ctle_vectors()
     try:
-        _, w = cm.read_table(path, vecs, "v-sweep")
-        levels = cm.dc_levels(w["v(pad)"], w["v(slin)"], CTLE_PADS_V)
-    except cm.CtleMeasureError as error:
-        raise BenchError(str(error)) from None
+        t, w = spicerun.read_wrdata(path, vecs)
+        pads, levels = cm.held_levels(t, w["v(pad)"], w["v(slin)"], CTLE_ENDS)
+    except (cm.CtleMeasureError, spicerun.SpiceError) as error:
+        raise BenchError(f"{path}: {error}") from None
+    off = float(np.abs(pads - np.array(CTLE_PADS_V)).max())
+    if off > 1e-3:
+        raise BenchError(f"{path}: the pad holds {off * 1e3:.3g} mV away from a level of the staircase")
     windows = []
     for win in range(CTLE_WINDOWS):
         taps = np.array([w[f"v(vt{CTLE_TAPS * win + j})"] for j in range(CTLE_TAPS)])
         if np.ptp(taps, axis=1).max() > 1e-6:
-            raise BenchError(f"{path}: a tap of window {win} moved over the sweep")
+            raise BenchError(f"{path}: a tap of window {win} moved over the run")
         first = taps[:, 0]
         if np.any(np.diff(first) <= 0):
             raise BenchError(f"{path}: the taps of window {win} do not rise")
@@ -567,9 +581,9 @@ def measure_ctle(folder, header, cells_file, seed, vdd):
     its CPU seconds)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "ctle_dc.sp"
+    deck = folder / "ctle_held.sp"
     deck.write_text(ctle_deck(header, cells_file, seed, vdd))
-    log = folder / "ctle_dc.log"
+    log = folder / "ctle_held.log"
     spicerun.run_ngspice_ops(deck, log, CTLE_MARKER)
     levels, windows = read_ctle(folder / CTLE_DATA)
     try:

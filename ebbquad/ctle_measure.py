@@ -1,4 +1,4 @@
-"""Measurements of the receive equaliser (ctle) bench: AC response, DC levels, step, kickback.
+"""Measurements of the receive equaliser (ctle) bench: AC response, DC and held levels, step, kickback.
 
 benches/ctle_post.py reads the data that benches/ctle.sp writes and calls these functions.
 Units: frequency in Hz, time in s, voltage in V, current in A; gains in dB; figures that the
@@ -13,7 +13,6 @@ from pathlib import Path
 
 import numpy as np
 
-from ebbquad import measure
 
 F_EQ = 4e9                  # Hz: the frequency whose gain against DC is the peaking (Nyquist, 8 GBd)
 F_DC_MAX = 100e6            # Hz: the lowest point of the AC sweep must lie below this to count as DC
@@ -147,6 +146,69 @@ def dc_levels(pad, out, levels=LEVELS_V):
     return np.interp(levels, pad, out)
 
 
+# ---- the held levels: a staircase of pad levels from the operating point at the data's mean ----
+#
+# The equaliser's DC level is held by a slow loop on its own output and input (analog/ctle.sp,
+# Topology: offset loop), which at DC forces slin onto its resistor-set line. With data the loop
+# sits at the data's mean and holds still over many symbols, so the levels that the slicers see
+# are the equaliser's transfer with the loop held there: a transient from the operating point at
+# the pad's HELD_REF_V, the pad stepped through each level and held, slin read at each hold's end.
+HELD_REF_V = 0.15             # V at the pad: the loop's operating point, the pad's mid-level (the
+                              # driver's four pad levels average 146.8 mV at tt, analog/vladder.sp)
+HELD_READ_S = 0.15e-9         # s: each hold is read over this long, ending HELD_GAP_S before its end
+HELD_GAP_S = 0.02e-9
+HELD_SETTLE_V = 0.2e-3        # V: a hold whose read window's two halves differ by more is refused
+
+
+def staircase(levels, hold_s, edge_s, t0=0.1e-9, first_hold_s=None, start=HELD_REF_V):
+    """(points [(t s, v)], ends [s]) of a staircase: `start` until t0, then each of `levels` in
+    turn, each reached by a linear edge of edge_s and held for hold_s from its edge's start (the
+    first for first_hold_s when given); ends are the holds' ends, where held_levels reads them."""
+    levels = [float(v) for v in levels]
+    if not levels or not hold_s > edge_s > 0 or not t0 > 0 or (first_hold_s is not None and not first_hold_s > edge_s):
+        raise CtleMeasureError("a staircase needs levels, 0 < edge < hold and t0 > 0")
+    points, ends, t, v = [(0.0, float(start))], [], float(t0), float(start)
+    for i, level in enumerate(levels):
+        points += [(t, v), (t + edge_s, level)]
+        t += first_hold_s if (i == 0 and first_hold_s is not None) else hold_s
+        ends.append(t)
+        v = level
+    return points, ends
+
+
+def held_levels(t, pad, out, ends, read_s=HELD_READ_S, gap_s=HELD_GAP_S, settle_v=HELD_SETTLE_V):
+    """(pad V, out V): numpy arrays of the means of pad and out over [end - gap_s - read_s,
+    end - gap_s] of each hold that ends at `ends` (staircase). A window with fewer than four
+    points or outside the data, or whose two halves' means of out or pad differ by more than
+    settle_v (a hold that has not settled), raises CtleMeasureError."""
+    t = _rising(t, "t")
+    pad = _finite(np.asarray(pad, dtype=float), "pad")
+    out = _finite(np.asarray(out, dtype=float), "out")
+    if pad.shape != t.shape or out.shape != t.shape:
+        raise CtleMeasureError("t, pad and out must have the same length")
+    if not read_s > 0 or not gap_s >= 0:
+        raise CtleMeasureError("the read window must be longer than 0 and its gap not negative")
+    ps, os_ = [], []
+    for end in ends:
+        a, b = end - gap_s - read_s, end - gap_s
+        if a < t[0] or b > t[-1]:
+            raise CtleMeasureError(f"the hold read over [{a:.6g}, {b:.6g}] s lies outside the data "
+                                   f"[{t[0]:.6g}, {t[-1]:.6g}] s")
+        sel = (t >= a) & (t <= b)
+        if np.count_nonzero(sel) < 4:
+            raise CtleMeasureError(f"the hold read over [{a:.6g}, {b:.6g}] s holds fewer than four points")
+        mid = (a + b) / 2
+        for name, x, acc in (("out", out, os_), ("pad", pad, ps)):
+            first, second = x[sel & (t <= mid)], x[sel & (t > mid)]
+            if not first.size or not second.size:
+                raise CtleMeasureError(f"the hold read over [{a:.6g}, {b:.6g}] s has an empty half")
+            if abs(float(second.mean()) - float(first.mean())) > settle_v:
+                raise CtleMeasureError(f"{name} moves {abs(second.mean() - first.mean()) * 1e3:.3g} mV within the "
+                                       f"hold read over [{a:.6g}, {b:.6g}] s: not settled")
+            acc.append(float(np.trapezoid(x[sel], t[sel]) / (t[sel][-1] - t[sel][0])))
+    return np.array(ps), np.array(os_)
+
+
 def step_figures(t, v, t_step, before=(None, None), after=(None, None)):
     """Figures of a step in v (V) at t_step (s).
 
@@ -255,19 +317,18 @@ def logged_code(text, name="peaking_code"):
     return peaking_code(found[0])
 
 
-def code_figures(f, h, pad, out, current, vdd, levels=LEVELS_V, f_eq=F_EQ):
+def code_figures(f, h, pad, out, current, vdd, f_eq=F_EQ):
     """One peaking code's figures from its AC sweep (f, h = slin / pad) and its DC sweep (pad,
     out, the supply current drawn, A): {'dc_gain_db', 'peaking_db', 'gain_4g_db' (the gain at
-    f_eq itself, dc_gain_db + peaking_db), 'peak_ghz', 'rlm' (of the output at the pad's
-    levels), 'power_uw' (the current at the pad's mid-level, 150 mV, times vdd)}."""
+    f_eq itself, dc_gain_db + peaking_db), 'peak_ghz', 'power_uw' (the current at the pad's
+    mid-level, 150 mV, times vdd)}. The sweep must hold the pad's 150 mV (dc_levels)."""
     ac = ac_figures(f, h, f_eq)
-    lv = dc_levels(pad, out, levels)
     drawn = float(dc_levels(pad, current, [0.15])[0])
     if not drawn > 0:
         raise CtleMeasureError(f"the supply current at the pad's 150 mV is {drawn:.3g} A, not positive")
     return {"dc_gain_db": ac["dc_gain_db"], "peaking_db": ac["peaking_db"],
             "gain_4g_db": ac["dc_gain_db"] + ac["peaking_db"], "peak_ghz": ac["peak_ghz"],
-            "rlm": measure.rlm(lv), "power_uw": drawn * vdd * 1e6}
+            "power_uw": drawn * vdd * 1e6}
 
 
 

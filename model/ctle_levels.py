@@ -51,6 +51,7 @@ from model.characterise.rx_end import _rx_end, _rx_end_nodes, netlist_ports
 # what the ctle part (model/characterise/ctle.py) and this module share: the stage fit's
 # matrix, its smoothing weight, one BLAS thread (this module does not import ctle.py)
 from model.characterise.stage_fit import CTLE_SMOOTH, _OneBlasThread, stage_matrix_dense
+from ebbquad.ctle_measure import HELD_REF_V
 from model.tx import Step
 
 # The levels below and above the ctle part's middle step: (name, EMF held (V), EMF of the step's
@@ -63,6 +64,11 @@ LEVEL_PRE = 0.04e-9           # s of the fit window before the first edge starts
 LEVEL_FIT_S = 0.4e-9          # s: splice's default length of the fitted part
 LEVEL_TAPER_S = 0.2e-9        # s over which a level's difference from the middle step goes to 0
 LEVEL_TSTEP = 2e-12           # largest transient step (the ctle part's CTLE_TSTEP)
+LEVEL_SETTLE_S = 2.0e-9       # s from the operating point at the pad's 150 mV (the level loop
+                              # settled there, as at the data's mean) to the level's own time 0:
+                              # the source moves to the level over LEVEL_MOVE_S from 0.1 ns and
+                              # holds it; each transient's times below are from then on
+LEVEL_MOVE_S = 20e-12         # s: that move's edge
 LEVEL_REST_TOL = 2e-4         # V: the pad's and slin's movement allowed before the first edge
 LEVEL_TAIL_TOL = 0.08         # a level's step where its fit ends against the middle step's there (the
                               # largest in runs ML2, ML4, ML6, ML7 refitted: 0.044, ss, code 0, low rise;
@@ -86,27 +92,38 @@ def level_deck(folder, header, netlist, vdd, code, nodes, name="ctle_levels"):
     a = LEVELS[0][2] - LEVELS[0][1]
     out = _deck_head(f"receive CTLE: the step at each pad level, peaking code {code}", header, netlist)
     out += ["* the line's 50 ohm into the DRAM pad and its 200 fF; the level's source in series with",
-            "* the edges' source (its PWL set by alter for each level); then the DRAM end as rx has it",
-            f"Vs_lvl s_lvl 0 DC {LEVELS[0][1]:g}"]
-    t_r = LEVEL_T_RISE * 1e12
+            "* the edges' source (both PWLs set by alter for each level); then the DRAM end as rx has it",
+            f"Vs_lvl s_lvl 0 DC {LEVELS[0][1]:g} PWL(0 {LEVELS[0][1]:g} 1n {LEVELS[0][1]:g})"]
+    t_s = LEVEL_SETTLE_S * 1e12
+    t_r = LEVEL_T_RISE * 1e12 + t_s
     # the edges' PWL is set for each level's transient by alter (each its own fall time)
     out += [f"Vs_pad s_pad s_lvl DC 0 PWL(0 0 {t_r:g}p 0 {t_r + edge:g}p {a:g} "
-            f"{LEVELS[0][3] * 1e12:g}p {a:g} {LEVELS[0][3] * 1e12 + edge:g}p 0)",
+            f"{LEVELS[0][3] * 1e12 + t_s:g}p {a:g} {LEVELS[0][3] * 1e12 + t_s + edge:g}p 0)",
             "Rs_pad s_pad pad 50", "Cpad pad 0 {200f*cap_scale}"]
     _rx_end(out, netlist, pad="pad")
     out += _nodeset_lines({**_rx_end_nodes(vdd), **(nodes or {})})
     bits = codes.peaking_bits(code)
     vectors = ["v(pad)", "v(slin)"]
-    out += [".control", f"* peaking code {code}: pk0 {bits[0]}, pk1 {bits[1]}",
-            f"alter vpk0 dc = {vdd * bits[0]:g}", f"alter vpk1 dc = {vdd * bits[1]:g}"]
+    # the source's EMF a volt at the pad (the corner's res_scale), for the start at the pad's 150 mV
+    out += [".csparam ctle_src_per_pad={1+1/res_scale}",
+            ".control", f"* peaking code {code}: pk0 {bits[0]}, pk1 {bits[1]}",
+            f"alter vpk0 dc = {vdd * bits[0]:g}", f"alter vpk1 dc = {vdd * bits[1]:g}",
+            f"let ctle_e_ref = {HELD_REF_V:g}*ctle_src_per_pad"]
     data, stops = {}, {}
+    move = 100.0, 100.0 + LEVEL_MOVE_S * 1e12
     for level, emf, emf_top, t_fall, stop in LEVELS:
-        data[level], stops[level] = folder / f"{name}_k{code}_{level}.txt", stop
+        data[level], stops[level] = folder / f"{name}_k{code}_{level}.txt", stop + LEVEL_SETTLE_S
         a = emf_top - emf
-        pwl = f"[ 0 0 {t_r:g}p 0 {t_r + edge:g}p {a:g} {t_fall * 1e12:g}p {a:g} {t_fall * 1e12 + edge:g}p 0 ]"
-        out += [f"* level {level}: the source at {emf:g} V, then {emf_top:g} V and back",
-                f"alter vs_lvl dc = {emf:g}", f"alter @vs_pad[pwl] = {pwl}",
-                f"tran 1p {stop * 1e12:g}p 0 {LEVEL_TSTEP * 1e12:g}p",
+        t_f = t_fall * 1e12 + t_s
+        pwl = f"[ 0 0 {t_r:g}p 0 {t_r + edge:g}p {a:g} {t_f:g}p {a:g} {t_f + edge:g}p 0 ]"
+        out += [f"* level {level}: from the pad's {HELD_REF_V * 1e3:g} mV to the source at {emf:g} V, held; then "
+                f"{emf_top:g} V and back",
+                # the source's DC value at the pad's 150 mV too, so that the operating point is
+                # there whichever of the two ngspice takes
+                "alter vs_lvl dc = ctle_e_ref",
+                f"alter @vs_lvl[pwl] = [ 0 $&ctle_e_ref {move[0]:g}p $&ctle_e_ref {move[1]:g}p {emf:g} ]",
+                f"alter @vs_pad[pwl] = {pwl}",
+                f"tran 1p {stops[level] * 1e12:g}p 0 {LEVEL_TSTEP * 1e12:g}p",
                 "rusage tranpoints traniter totiter trantime",
                 "set wr_vecnames", f"wrdata {data[level].name} " + " ".join(vectors)]
     out += [".endc", ".end"]
@@ -257,6 +274,14 @@ def level_step(curve, t, pad, slin, middle, t_fall, stop, what="ctle levels"):
     return entry, fig
 
 
+def level_window(t, pad, slin):
+    """(t, pad, slin) of a level's transient from the level's own time 0 on (LEVEL_SETTLE_S after
+    its start at the pad's 150 mV), t counted from there."""
+    t, pad, slin = (np.asarray(x, float) for x in (t, pad, slin))
+    keep = t >= LEVEL_SETTLE_S
+    return t[keep] - LEVEL_SETTLE_S, pad[keep], slin[keep]
+
+
 def middle_level(entry):
     """The ctle part's own step of a code as its middle level's entry (one step both ways, the
     level its lower pad voltage)."""
@@ -285,10 +310,11 @@ def level_stage(folder, header, netlist, vdd, nodes, curve, entries, run=None):
         found = {}
         for level, _, _, t_fall, stop in LEVELS:
             t, w = spicerun.read_wrdata(data[level], vectors)
-            if t[-1] < stop * (1 - 1e-6):
+            if t[-1] < stops[level] * (1 - 1e-6):
                 raise CharacteriseError(f"ctle levels: code {code}, level {level}: the transient ends at "
-                                        f"{t[-1] * 1e12:.1f} ps, before {stop * 1e12:g} ps")
-            found[level], figs = level_step(curve, t, w["v(pad)"], w["v(slin)"], entry, t_fall, stop,
+                                        f"{t[-1] * 1e12:.1f} ps, before {stops[level] * 1e12:g} ps")
+            t, pad, slin = level_window(t, w["v(pad)"], w["v(slin)"])
+            found[level], figs = level_step(curve, t, pad, slin, entry, t_fall, stop,
                                             f"ctle levels: code {code}, level {level}")
             fig.update({f"ctle_k{code}_level_{level}_{n}": v for n, v in figs.items()})
         levels = [found["low"], middle_level(entry), found["high"]]

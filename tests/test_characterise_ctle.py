@@ -52,20 +52,36 @@ def noise_file(path, density, points=73, heading=" frequency onoise_spectrum"):
     return path
 
 
+def held_file(path, full, shift_v=0.0, holds=None, tau=10e-12):
+    """A code's held levels as its staircase's wrdata writes them: the pad at half the source's
+    EMF (the staircase's start at the pad's 150 mV), slin settling to curve(pad) + shift_v through a
+    first order of tau; holds: only that many levels (the run cut short after them)."""
+    points, ends = ch.held_staircase(full)
+    stop = ends[-1] if holds is None else ends[holds - 1] + 0.1e-9
+    t = np.arange(0, stop + 2.5e-12, 5e-12)
+    emf = np.interp(t, [x for x, _ in points], [0.3] * 2 + [v for _, v in points[2:]])
+    pad = 0.5 * emf
+    target = curve(pad) + shift_v
+    slin = np.empty_like(t)
+    slin[0] = target[0]
+    a = (t[1] - t[0]) / tau
+    for i in range(1, t.size):
+        slin[i] = slin[i - 1] + (target[i] - slin[i - 1]) * a / (1 + a)
+    rows = [f"{x:.12e} {y:.12e} {x:.12e} {z:.12e}" for x, y, z in zip(t, pad, slin)]
+    path.write_text(" time v(pad) time v(slin)\n" + "\n".join(rows) + "\n")
+
+
 def fake_run(tmp_path, stage=None, gain_scale=1.0, drift_v=0.0, points=None, truncate=False, check_shift_v=0.0):
     """(log text, data paths) of a run of the CTLE deck on a stage of `curve` and, at each code
     k, ctle_lti(FZ[k]) (or `stage` at the reset code; lti of DC gain 1): the pad = the source
-    halved through PAD_TAU; slin = curve(pad) for the sweeps (the check sweeps' outputs moved by
-    check_shift_v), f(in0) + (f(pad) changes) through the stage in each transient (gain_scale
-    times it)."""
-    lines = []
+    halved through PAD_TAU; slin = curve(pad) for the staircases' held levels (held_file; the
+    check staircases' outputs moved by check_shift_v; points: the reset code's staircase cut
+    after that many levels), f(in0) + (f(pad) changes) through the stage in each transient
+    (gain_scale times it)."""
     for code in range(ch.CTLE_PEAKING_CODES):
         full = code == ch.CTLE_PEAKING_RESET
-        start, stop, step = ch.CTLE_SWEEP_V if full else ch.CTLE_CHECK_V
-        n = (points or ch.ctle_sweep_points()) if full else ch.ctle_sweep_points(ch.CTLE_CHECK_V)
-        emf = start + step * np.arange(n)
-        tag, shift = ("ctledc", 0.0) if full else ("ctlechk", check_shift_v)
-        lines += [f"{tag} {code} {i} {0.5 * e * 1e6:.6g} {(curve(0.5 * e) + shift) * 1e6:.6g}" for i, e in enumerate(emf)]
+        held_file(tmp_path / ch.held_name("ctle_char", code), full, 0.0 if full else check_shift_v,
+                  points if full else None)
     t = np.arange(0, ch.CTLE_STOP + 0.5e-12, 0.5e-12)
     low = 0.5 * ch.CTLE_LOW_V
     pad = low + signal.lsim(signal.lti([1], [PAD_TAU, 1]), 0.5 * source(t) - low, t)[1]
@@ -81,7 +97,7 @@ def fake_run(tmp_path, stage=None, gain_scale=1.0, drift_v=0.0, points=None, tru
             rows[-1] = rows[-1][:20]
         data[code].write_text(" time v(pad) time v(slin)\n" + "\n".join(rows) + "\n")
         noise_file(tmp_path / ch.noise_name("ctle_char", code), NOISE_DENSITY[code])
-    return "\n".join(lines) + "\n", data
+    return "", data
 
 
 def level_source(t, emf, emf_top, t_fall):
@@ -103,6 +119,12 @@ def fake_level_data(deck, stages, gain=None):
         pad = low + signal.lsim(signal.lti([1], [PAD_TAU, 1]), 0.5 * level_source(t, emf, emf_top, t_fall) - low, t)[1]
         lti = stages(level, code)
         slin = curve(pad[0]) + (gain or 1.0) * signal.lsim(lti, curve(pad) - curve(pad[0]), t)[1]
+        # the deck's run holds the level for LEVEL_SETTLE_S first (from the pad's 150 mV: here held
+        # at the level, a stretch that the part drops)
+        pre = np.arange(0, cl.LEVEL_SETTLE_S - 2.5e-12, 5e-12)
+        t = np.concatenate((pre, t + cl.LEVEL_SETTLE_S))
+        pad = np.concatenate((np.full(pre.size, pad[0]), pad))
+        slin = np.concatenate((np.full(pre.size, slin[0]), slin))
         rows = [f"{a:.12e} {b:.12e} {a:.12e} {c:.12e}" for a, b, c in zip(t, pad, slin)]
         (deck.parent / f"{deck.stem}_{level}.txt").write_text(" time v(pad) time v(slin)\n" + "\n".join(rows) + "\n")
 
@@ -132,7 +154,7 @@ def run_part(tmp_path, monkeypatch, ports="in out pk0 pk1 vdd vss", one_deck=Fal
                 fake_level_data(deck, level_stages or (lambda level, k: own if (own is not None and
                                                        k == ch.CTLE_PEAKING_RESET) else ctle_lti(FZ[k])))
                 return ""
-            return "\n".join(line for line in log.splitlines() if line.split()[1] == str(code)) + "\n"
+            return ""
 
         monkeypatch.setattr(ch_ctle, "_run", run)
     value, fig = ch.ctle_stage(tmp_path, header, netlist, 0.7)
@@ -193,9 +215,16 @@ def test_a_pad_not_at_rest_before_the_step_is_refused(tmp_path, monkeypatch):
         run_part(tmp_path, monkeypatch, drift_v=1e-3)
 
 
-def test_a_sweep_with_a_point_missing_is_refused(tmp_path, monkeypatch):
-    with pytest.raises(CharacteriseError, match="ctledc values missing"):
+def test_a_staircase_cut_short_is_refused(tmp_path, monkeypatch):
+    with pytest.raises(CharacteriseError, match="ctle: code 1: the held levels: .*outside the data"):
         run_part(tmp_path, monkeypatch, points=ch.ctle_sweep_points() - 1)
+
+
+def test_a_held_level_not_settled_is_refused(tmp_path, monkeypatch):
+    log, data = fake_run(tmp_path)
+    held_file(tmp_path / ch.held_name("ctle_char", 1), True, tau=1e-9)
+    with pytest.raises(CharacteriseError, match="not settled"):
+        ch.held_curve(tmp_path / ch.held_name("ctle_char", 1), True, "ctle: code 1")
 
 
 def test_a_truncated_waveform_is_refused(tmp_path, monkeypatch):
@@ -239,11 +268,20 @@ def test_the_deck_wires_the_pad_the_stage_and_six_slicers(tmp_path):
     assert sum(1 for line in text.splitlines() if line.startswith("Xsl") and " slin " in line) == 6
     assert "Rs_pad s_pad pad 50" in text and "Rterm pad 0 {50*res_scale}" in text
     assert "Cpad pad 0 {200f*cap_scale}" in text
-    # the full sweep at the reset code, the check sweeps at the three others, a transient each
-    assert text.count("echo ctledc 1 ") == points == ch.ctle_sweep_points() == 43
-    assert all(text.count(f"echo ctlechk {k} ") == checks == 5 for k in (0, 2, 3))
-    assert "echo ctledc 0 " not in text and "echo ctlechk 1 " not in text
-    assert text.count("\ntran ") == 4 and sorted(data) == [0, 1, 2, 3]
+    # the full staircase at the reset code, the check staircases at the three others, a
+    # transient each; no DC sweep (it would give the level loop's line)
+    assert points == ch.ctle_sweep_points() == 43 and checks == 5
+    pwls = [line for line in text.splitlines() if line.startswith("alter @vs_pad[pwl] = [ 0 $&ctle_e_ref ")]
+    assert [line.count(" $&ctle_e_ref") for line in pwls] == [2] * 4
+    # the source's DC value with each PWL's start: at the pad's 150 mV for the staircase, then
+    # back at the step's low level
+    lines = text.splitlines()
+    for i in (lines.index(p) for p in pwls):
+        assert lines[i - 1] == "alter vs_pad dc = ctle_e_ref"
+    assert text.count(f"alter vs_pad dc = {ch.CTLE_LOW_V:g}\nalter @vs_pad[pwl] = [ 0 {ch.CTLE_LOW_V:g} ") == 4
+    assert [line.count("p ") // 2 for line in pwls] == [5, 43, 5, 5]       # levels a staircase
+    assert "\ndc " not in text and text.count("\ntran ") == 8 and sorted(data) == [0, 1, 2, 3]
+    assert all(f"wrdata {ch.held_name('ctle_char', k)} v(pad) v(slin)" in text for k in range(4))
     assert all(f"wrdata {data[k].name} v(pad) v(slin)" in text for k in range(4))
     assert tstop == ch.CTLE_STOP and vectors == ["v(pad)", "v(slin)"]
 
@@ -259,11 +297,11 @@ def test_the_deck_sets_each_codes_pins_before_its_analyses(tmp_path):
     alters = [line for line in lines if line.startswith("alter vpk")]
     assert alters == ["alter vpk0 dc = 0", "alter vpk1 dc = 0", "alter vpk0 dc = 0.7", "alter vpk1 dc = 0",
                       "alter vpk0 dc = 0", "alter vpk1 dc = 0.7", "alter vpk0 dc = 0.7", "alter vpk1 dc = 0.7"]
-    # each code's alter comes before its sweep and its transient
-    first_dc = [i for i, line in enumerate(lines) if line.startswith("dc ")]
-    first_tran = [i for i, line in enumerate(lines) if line.startswith("tran ")]
+    # each code's alter comes before its staircase and its transient
+    trans = [i for i, line in enumerate(lines) if line.startswith("tran ")]
     at = [i for i, line in enumerate(lines) if line.startswith("alter vpk1")]
-    assert all(a < d < t for a, d, t in zip(at, first_dc, first_tran)) and len(at) == len(first_dc) == 4
+    assert len(at) == 4 and len(trans) == 8
+    assert all(a < s < t for a, s, t in zip(at, trans[0::2], trans[1::2]))
 
 
 def test_a_cell_without_peaking_pins_is_refused(tmp_path):
@@ -295,16 +333,16 @@ def test_a_code_whose_dc_curve_moves_is_refused(tmp_path, monkeypatch):
 
 
 def test_ctle_curve_refuses_a_pad_that_falls_or_a_short_sweep():
-    n = 5
-    rising = {(i,): [1e6 * (-0.03 + 0.1 * i), 1e6 * 0.3] for i in range(n)}
-    in_v, out_v = ch.ctle_curve(rising, n)
+    pads = -0.03 + 0.1 * np.arange(5)
+    outs = np.full(5, 0.3)
+    in_v, out_v = ch.ctle_curve(pads, outs)
     assert in_v[0] == pytest.approx(-0.03) and out_v[2] == pytest.approx(0.3)
-    falling = dict(rising)
-    falling[(2,)], falling[(3,)] = rising[(3,)], rising[(2,)]
+    falling = pads.copy()
+    falling[2], falling[3] = pads[3], pads[2]
     with pytest.raises(CharacteriseError, match="does not rise"):
-        ch.ctle_curve(falling, n)
+        ch.ctle_curve(falling, outs)
     with pytest.raises(CharacteriseError, match="not -20 .. 350 mV"):
-        ch.ctle_curve(rising, 4)                       # the pad only reaches 270 mV
+        ch.ctle_curve(pads[:4], outs[:4])                # the pad only reaches 270 mV
 
 
 def test_fit_stage_step_recovers_an_ideal_delay_and_a_gain():
@@ -365,7 +403,7 @@ def test_a_codes_own_deck_holds_its_nodesets_and_its_analyses_alone(tmp_path):
     assert deck.name == "ctle_char_k0.sp" and sorted(data) == [0] and data[0].name == "ctle_char_k0.txt"
     assert "v(xctle.vt)=0.217" in text and "v(q0)=0.35" in text and "v(q0)=0 " not in text
     assert [l for l in text.splitlines() if l.startswith("alter vpk")] == ["alter vpk0 dc = 0", "alter vpk1 dc = 0"]
-    assert text.count("\ndc vs_pad 0 0.64 0.16") == 1 and text.count("\ntran ") == 1
+    assert "\ndc " not in text and text.count("\ntran ") == 2
     # its output noise after its transient: the source at the pad's 150 mV, then back
     lines = text.splitlines()
     i = lines.index("noise v(slin) vs_pad dec 20 1e+07 4e+10")
@@ -375,9 +413,9 @@ def test_a_codes_own_deck_holds_its_nodesets_and_its_analyses_alone(tmp_path):
                                   "setplot previous", "set wr_vecnames", "wrdata ctle_char_noise_k0.txt onoise_spectrum",
                                   "alter vs_pad dc = 0.24"]
     assert ".csparam ctle_src_per_pad={1+1/res_scale}" in lines and " AC 1 PWL(" in text
-    assert text.count("echo ctlechk 0 ") == checks == 5 and "echo ctledc" not in text
+    assert checks == 5 and f"wrdata {ch.held_name('ctle_char', 0)} v(pad) v(slin)" in text
     reset = ch.ctle_deck(tmp_path, tmp_path / "h.spice", _cells(tmp_path), 0.7, code=1, nodes={})[0].read_text()
-    assert reset.count("echo ctledc 1 ") == 43 and "echo ctlechk" not in reset
+    assert f"wrdata {ch.held_name('ctle_char', 1)} v(pad) v(slin)" in reset and "\ndc " not in reset
 
 
 def test_the_homotopy_deck_steps_the_pins_one_at_a_time_and_writes_every_vector(tmp_path):

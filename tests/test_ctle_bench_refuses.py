@@ -24,6 +24,10 @@ R2 out vss 1k
 R3 pk0 vss 1meg
 R4 pk1 vss 1meg
 R5 vdd vss 10k
+* the inner nodes that the bench's nodeset names (the level loop's vbn_f and vbo)
+R6 vdd vbn_f 1meg
+R7 vbn_f vbo 1meg
+R8 vbo vss 1meg
 .ends ctle
 .subckt slicer inp inn ck q qb vdd vss
 R1 inp vss 1meg

@@ -38,9 +38,10 @@ def fit_level(tmp_path, stages, level="low", gain=None, mangle=None):
     path = tmp_path / f"ctle_levels_k{CODE}_{level}.txt"
     if mangle:
         mangle(path)
-    t, w = spicerun.read_wrdata(path, ["v(pad)", "v(slin)"])
+    tt, w = spicerun.read_wrdata(path, ["v(pad)", "v(slin)"])
+    t, pad, slin = cl.level_window(tt, w["v(pad)"], w["v(slin)"])
     curve_in = np.arange(-0.05, 0.4001, 0.005)
-    return cl.level_step((curve_in, tc.curve(curve_in)), t, w["v(pad)"], w["v(slin)"],
+    return cl.level_step((curve_in, tc.curve(curve_in)), t, pad, slin,
                          middle_entry(tc.ctle_lti(tc.FZ[CODE])), t_fall, stop, f"level {level}")
 
 
@@ -116,8 +117,11 @@ def test_a_pad_not_at_rest_is_refused(tmp_path):
     def mangle(path):
         lines = path.read_text().splitlines()
         head, rows = lines[0], [line.split() for line in lines[1:]]
-        for r in rows[:40]:
-            r[1] = f"{float(r[1]) + 1e-3:.12e}" if int(float(r[0]) / 0.5e-12) % 2 else r[1]
+        # the first 20 ps of the level's own time (after the LEVEL_SETTLE_S that the part drops)
+        start = cl.LEVEL_SETTLE_S
+        for r in rows:
+            if start <= float(r[0]) < start + 20e-12:
+                r[1] = f"{float(r[1]) + 1e-3:.12e}" if int(round((float(r[0]) - start) / 0.5e-12)) % 2 else r[1]
         path.write_text(head + "\n" + "\n".join(" ".join(r) for r in rows) + "\n")
     with pytest.raises(CharacteriseError, match="pad moved .* not at rest"):
         fit_level(tmp_path, lambda lv, k: tc.ctle_lti(tc.FZ[CODE]), "low", mangle=mangle)
@@ -131,7 +135,7 @@ def test_a_truncated_run_is_refused(tmp_path):
         fit_level(tmp_path, lambda lv, k: tc.ctle_lti(tc.FZ[CODE]), "low", mangle=mangle)
 
 
-def test_the_deck_steps_each_level_from_its_own_operating_point(tmp_path):
+def test_the_deck_steps_each_level_from_the_operating_point_at_the_pads_150_mV(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text("* cells\n.subckt ctle in out pk0 pk1 vdd vss\nR1 in out 1k\n.ends ctle\n")
     header = tmp_path / "header.spice"
@@ -140,10 +144,13 @@ def test_the_deck_steps_each_level_from_its_own_operating_point(tmp_path):
     text = deck.read_text()
     assert "alter vpk0 dc = 0.7" in text and "alter vpk1 dc = 0.7" in text          # code 3
     assert "v(slin)=0.19" in text                                                  # its nodesets
+    t_s = cl.LEVEL_SETTLE_S * 1e12
     for level, emf, top, t_fall, stop in cl.LEVELS:
-        assert f"alter vs_lvl dc = {emf:g}" in text
-        assert f"{t_fall * 1e12:g}p {top - emf:g} {t_fall * 1e12 + cl.LEVEL_EDGE_S * 1e12:g}p 0 ]" in text
-        assert data[level].name in text
+        # from the pad's 150 mV (the level loop's operating point) to the level, held LEVEL_SETTLE_S
+        assert f"alter vs_lvl dc = ctle_e_ref\nalter @vs_lvl[pwl] = [ 0 $&ctle_e_ref 100p $&ctle_e_ref 120p {emf:g} ]" in text
+        assert f"{t_fall * 1e12 + t_s:g}p {top - emf:g} {t_fall * 1e12 + t_s + cl.LEVEL_EDGE_S * 1e12:g}p 0 ]" in text
+        assert data[level].name in text and stops[level] == pytest.approx(stop + cl.LEVEL_SETTLE_S)
+    assert "let ctle_e_ref = 0.15*ctle_src_per_pad" in text and ".csparam ctle_src_per_pad={1+1/res_scale}" in text
     assert text.count("tran 1p") == len(cl.LEVELS) and tstop == max(stops.values())
     netlist.write_text("* cells\n.subckt ctle in out vdd vss\nR1 in out 1k\n.ends ctle\n")
     with pytest.raises(CharacteriseError, match="no peaking pins"):

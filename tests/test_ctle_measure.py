@@ -19,7 +19,8 @@ import ctle_post  # noqa: E402
 def write_run(folder, vdd=0.7, code=1):
     """A run folder as benches/ctle.sp leaves it at peaking code `code`, from signals with known
     answers: the deck's lines that the post script reads, a clean log, each code's AC and DC
-    sweep (write_code), and a transient whose slin steps from 0.17 to 0.29 V at the post script's
+    sweep (write_code), the held levels' staircase (write_held), and a transient whose slin
+    steps from 0.17 to 0.29 V at the post script's
     T_STEP (first order, 10 ps), over its KICK window carries a 4 mV peak-to-peak ripple about
     a mean 1 mV higher, and then steps to 0.40 V, falls to 0.04 V at LARGE_FALL's edge (first
     order, FALL_TAU) and rises back at LARGE_RISE's (RISE_TAU), to the tran line's stop time."""
@@ -29,7 +30,8 @@ def write_run(folder, vdd=0.7, code=1):
         "Vsrc src 0 DC {0.15*(1+1/res_scale)} AC 1\n"
         "+ " + ctle_post.SOURCE_LINE + "\n"
         "Vck ck_src 0 " + ctle_post.CLOCK_LINE + " 25p 25p 100p 250p)\n"
-        f".control\ntran 1p {TSTOP * 1e9:g}n 0 1p\n.endc\n.end\n")
+        f".control\ntran 1p {TSTOP * 1e9:g}n 0 1p\n" + ctle_post.HELD_LINE + "\n"
+        f"tran 1p {ctle_post.HELD_ENDS[-1] * 1e9:g}n 0 5p\n.endc\n.end\n")
     (folder / "run.log").write_text(f"peaking_code = {code:e}\npad_level = {0.15:e}\n"
                                     "Note: Simulation executed from .control section\n")
     t = np.arange(0, TSTOP + 0.5e-12, 1e-12)
@@ -49,7 +51,28 @@ def write_run(folder, vdd=0.7, code=1):
         write_code(folder, k)
     write_levels(folder)
     write_noise(folder)
+    write_held(folder)
     return folder
+
+
+# the held levels' known answer (not the DC sweep's line): 45, 165, 285 and 395 mV (the top 10 mV
+# compressed), reached through a first order of 20 ps after each edge
+HELD_MV = (45.0, 165.0, 285.0, 395.0)
+
+
+def write_held(folder, tau=20e-12):
+    """ctle_held.txt as the deck's second tran writes it: the pad on the post script's staircase
+    (HELD_POINTS) and slin settling to HELD_MV at each level (230 mV before the first edge)."""
+    t = np.arange(0, ctle_post.HELD_ENDS[-1] + 0.5e-12, 1e-12)
+    pad = np.interp(t, *zip(*ctle_post.HELD_POINTS))
+    slin = np.full_like(t, 0.230)
+    starts = [x for x, _ in ctle_post.HELD_POINTS[1::2]]
+    prev = 0.230
+    for t0, level in zip(starts, HELD_MV):
+        slin = np.where(t >= t0, first_order(t, t0, tau, prev, level * 1e-3), slin)
+        prev = level * 1e-3
+    rows = [" time v(pad) time v(slin)"] + [f" {x:.10e} {a:.10e} {x:.10e} {b:.10e}" for x, a, b in zip(t, pad, slin)]
+    (folder / ctle_post.HELD).write_text("\n".join(rows) + "\n")
 
 
 # the three pad levels' known answers at the deck's code: a DC gain and a zero at each level
@@ -191,6 +214,63 @@ def test_dc_levels_refuse_a_short_or_garbled_sweep():
         cm.dc_levels(pad[::-1], pad)
     # a pad a few nV above 0 V at the sweep's start still holds the 0 V level
     assert cm.dc_levels(pad + 2e-9, pad)[0] == pytest.approx(0.0, abs=1e-8)
+
+
+# ---- held levels: a staircase from the operating point -------------------------------------
+
+def staircase_run(levels, tau, gain=1.25, offset=0.04, hold=1.5e-9, dt=2e-12, first_hold=None):
+    """(t, pad, out, ends): the pad stepped through `levels` as ctle_measure.staircase writes it,
+    and out = offset + gain * the pad through a first-order lag of tau."""
+    points, ends = cm.staircase(levels, hold, 20e-12, first_hold_s=first_hold)
+    t = np.arange(0, ends[-1] + dt / 2, dt)
+    pad = np.interp(t, *zip(*points))
+    lag = np.empty_like(pad)
+    lag[0] = pad[0]
+    a = dt / tau
+    for i in range(1, t.size):
+        lag[i] = lag[i - 1] + (pad[i] - lag[i - 1]) * a / (1 + a)
+    return t, pad, offset + gain * lag, ends
+
+
+def test_the_staircase_starts_at_the_reference_and_holds_each_level():
+    points, ends = cm.staircase([0.0, 0.3], 1e-9, 20e-12, t0=0.1e-9)
+    assert points[0] == (0.0, cm.HELD_REF_V) and points[1] == (0.1e-9, cm.HELD_REF_V)
+    assert points[2] == pytest.approx((0.12e-9, 0.0)) and points[4] == pytest.approx((1.12e-9, 0.3))
+    assert ends == pytest.approx([1.1e-9, 2.1e-9])
+    _, ends = cm.staircase([0.0, 0.3], 1e-9, 20e-12, first_hold_s=3e-9)
+    assert ends == pytest.approx([3.1e-9, 4.1e-9])
+    with pytest.raises(cm.CtleMeasureError):
+        cm.staircase((), 1e-9, 20e-12)
+    with pytest.raises(cm.CtleMeasureError):
+        cm.staircase([0.1], 10e-12, 20e-12)
+
+
+@pytest.mark.parametrize("levels", [(0.0, 0.1, 0.2, 0.3), (0.3, 0.2, 0.1, 0.0)])
+def test_held_levels_of_a_known_transfer_in_either_order(levels):
+    t, pad, out, ends = staircase_run(levels, tau=20e-12)
+    p, o = cm.held_levels(t, pad, out, ends)
+    assert p == pytest.approx(levels, abs=1e-9)
+    assert o == pytest.approx([0.04 + 1.25 * v for v in levels], abs=1e-6)
+    # a gain of twice catches a factor of 2 in the levels' steps
+    _, o2 = cm.held_levels(*staircase_run(levels, tau=20e-12, gain=2.5)[:3], ends)
+    assert np.diff(o2) == pytest.approx(2 * np.diff(o), rel=1e-6)
+
+
+def test_held_levels_refuse_an_unsettled_hold_and_garbled_data():
+    t, pad, out, ends = staircase_run((0.0, 0.3), tau=0.3e-9)
+    with pytest.raises(cm.CtleMeasureError, match="not settled"):
+        cm.held_levels(t, pad, out, ends)
+    t, pad, out, ends = staircase_run((0.0, 0.3), tau=20e-12)
+    with pytest.raises(cm.CtleMeasureError, match="outside the data"):
+        cm.held_levels(t[: t.size // 2], pad[: t.size // 2], out[: t.size // 2], ends)
+    with pytest.raises(cm.CtleMeasureError, match="same length"):
+        cm.held_levels(t, pad, out[:-1], ends)
+    bad = out.copy()
+    bad[5] = np.nan
+    with pytest.raises(cm.CtleMeasureError, match="not finite"):
+        cm.held_levels(t, pad, bad, ends)
+    with pytest.raises(cm.CtleMeasureError, match="fewer than four"):
+        cm.held_levels(t[::100], pad[::100], out[::100], ends)
 
 
 # ---- step --------------------------------------------------------------------------------
@@ -336,9 +416,10 @@ def test_post_script_on_a_run_with_known_answers(tmp_path, capsys):
     assert set(out) == set(ctle_post.NAMES)
     assert out["dc_gain_db"] == pytest.approx(20 * np.log10(1.2), abs=1e-3)
     assert out["peaking_db"] == pytest.approx(20 * np.log10(abs(zero_pole(4e9, 1, 1.5e9, 4e9, 12e9))), abs=0.01)
-    assert [out[f"level{k}_mv"] for k in range(4)] == pytest.approx([50, 170, 290, 410], abs=1e-3)
-    assert out["rlm"] == pytest.approx(1.0, abs=1e-5)
-    assert out["span_gain_db"] == pytest.approx(20 * np.log10(1.2), abs=1e-4)
+    # the held levels (write_held), not the DC sweep's 50, 170, 290, 410 mV
+    assert [out[f"level{k}_mv"] for k in range(4)] == pytest.approx(HELD_MV, abs=1e-3)
+    assert out["rlm"] == pytest.approx(3 * 110 / 350, abs=1e-5)
+    assert out["span_gain_db"] == pytest.approx(20 * np.log10(350 / 300), abs=1e-4)
     assert out["cm_mv"] == pytest.approx(230, abs=1e-3)
     assert out["current_ua"] == pytest.approx(710, abs=1e-3)         # code 1's files (write_code)
     assert out["power_uw"] == pytest.approx(497, abs=1e-3)           # 710 uA at 0.7 V
@@ -359,9 +440,8 @@ def test_post_script_on_a_run_with_known_answers(tmp_path, capsys):
         assert out[f"power_k{k}_uw"] == pytest.approx(CODE_CURRENT_UA[k] * 0.7, abs=1e-3)
     # the codes' peaking differs by more than 1 dB between neighbours: a swapped file would show
     assert out["peaking_k3_db"] - out["peaking_k2_db"] > 1 and out["peaking_k1_db"] - out["peaking_k0_db"] > 1
-    # levels 50, 50+g*100, 50+g*200, 50+g*300 mV less 20 mV at the top for code 2
-    assert out["rlm_k1"] == pytest.approx(1.0, abs=1e-5)
-    assert out["rlm_k2"] == pytest.approx(3 * (130 - 20) / (390 - 20), abs=1e-4)
+    # no RLM a code: a code's DC sweep is the level loop's line
+    assert not any(k.startswith("rlm_k") for k in out)
 
 
 def test_code_figures_and_the_code_checks():
@@ -370,7 +450,7 @@ def test_code_figures_and_the_code_checks():
     fig = cm.code_figures(f, zero_pole(f, 2.0, 1e9, 4e9, 12e9), pad, 0.1 + 0.5 * pad, np.full_like(pad, 1e-3), 0.7)
     assert fig["dc_gain_db"] == pytest.approx(20 * np.log10(2.0), abs=1e-3)
     assert fig["gain_4g_db"] == pytest.approx(20 * np.log10(abs(zero_pole(4e9, 2.0, 1e9, 4e9, 12e9))), abs=0.01)
-    assert fig["rlm"] == pytest.approx(1.0) and fig["power_uw"] == pytest.approx(700)
+    assert "rlm" not in fig and fig["power_uw"] == pytest.approx(700)
     with pytest.raises(cm.CtleMeasureError, match="not positive"):
         cm.code_figures(f, zero_pole(f, 2.0, 1e9, 4e9, 12e9), pad, 0.1 + 0.5 * pad, -np.full_like(pad, 1e-3), 0.7)
     assert [cm.peaking_code(x) for x in (0, 3, "2", "1.000000e+00")] == [0, 3, 2, 1]
@@ -429,6 +509,14 @@ def test_post_script_reads_the_code_that_the_deck_ran_at(tmp_path, capsys):
      "clock"),
     (lambda d: (d / "run.sp").write_text((d / "run.sp").read_text().replace(ctle_post.SOURCE_LINE, "PWL(0 0.2 1n 0.2)")),
      "source"),
+    (lambda d: (d / ctle_post.HELD).unlink(), "ctle_held.txt"),
+    (lambda d: (d / ctle_post.HELD).write_text("\n".join((d / ctle_post.HELD).read_text().splitlines()[:3000]) + "\n"),
+     "held levels' transient stopped"),
+    (lambda d: write_held(d, tau=0.4e-9), "not settled"),
+    (lambda d: (d / "run.sp").write_text((d / "run.sp").read_text().replace(ctle_post.HELD_LINE, "alter @vsrc[pwl] = [ 0 0 ]")),
+     "staircase"),
+    (lambda d: (d / "run.sp").write_text((d / "run.sp").read_text().replace("0 5p\n.endc", "0 5p\ntran 1p 1n\n.endc")),
+     "not two"),
 ])
 def test_post_script_refuses_a_spoiled_run(tmp_path, capsys, spoil, match):
     folder = run_folder(tmp_path)

@@ -252,39 +252,69 @@ def test_ctle_summary_picks_the_worst_seed_in_either_order():
         assert f["ctle_nominal_margin_mv"] == pytest.approx(min(nominal["margins"]) * 1e3)
 
 
-def write_ctle_table(path, levels_at, taps, moving=False):
-    """A DC sweep file as the ctle deck writes it: v(pad) 0 .. 0.4 V, v(slin) linear through
-    levels_at(pad), and the 96 taps (one of them moving when asked)."""
-    pad = np.linspace(0.0, 0.4, 41)
-    cols = [("v(pad)", pad), ("v(slin)", levels_at(pad))]
+def write_ctle_table(path, levels_at, taps, moving=False, tau=20e-12):
+    """A data file as the ctle deck writes it: v(pad) on the deck's staircase (CTLE_POINTS), v(slin)
+    settling to levels_at(pad) through a first order of tau after each edge, and the 96 taps (one
+    of them moving when asked)."""
+    t = np.arange(0.0, bench.CTLE_ENDS[-1] + 0.5e-12, 2e-12)
+    pad = np.interp(t, *zip(*bench.CTLE_POINTS))
+    target = levels_at(pad)
+    slin = np.empty_like(t)
+    slin[0] = target[0]
+    a = (t[1] - t[0]) / tau
+    for i in range(1, t.size):
+        slin[i] = slin[i - 1] + (target[i] - slin[i - 1]) * a / (1 + a)
+    cols = [("v(pad)", pad), ("v(slin)", slin)]
     for i in range(96):
-        v = np.full_like(pad, taps[i])
+        v = np.full_like(t, taps[i])
         if moving and i == 40:
-            v = v + np.linspace(0, 1e-3, pad.size)
+            v = v + np.linspace(0, 1e-3, t.size)
         cols.append((f"v(vt{i})", v))
-    head = " ".join(f"v-sweep {name}" for name, _ in cols)
-    rows = [" ".join(f"{pad[j]:.9e} {col[j]:.9e}" for _, col in cols) for j in range(pad.size)]
+    head = " ".join(f"time {name}" for name, _ in cols)
+    rows = [" ".join(f"{t[j]:.12e} {col[j]:.9e}" for _, col in cols) for j in range(t.size)]
     path.write_text(head + "\n" + "\n".join(rows) + "\n")
 
 
 def test_read_ctle_known_answer_and_refusals(tmp_path):
     taps = [0.08 + 0.1 * w + j * 0.08 / 31 for w in range(3) for j in range(32)]
-    f = tmp_path / "ctle_dc.txt"
+    f = tmp_path / "ctle_held.txt"
     write_ctle_table(f, lambda pad: 0.04 + 1.2 * pad, taps)
     levels, windows = bench.read_ctle(f)
-    assert levels == pytest.approx([0.04, 0.16, 0.28, 0.40])
+    assert levels == pytest.approx([0.04, 0.16, 0.28, 0.40], abs=1e-6)
     assert windows[1][0] == pytest.approx(0.18) and windows[2][31] == pytest.approx(0.36)
+    # a bent transfer: the top level 20 mV low, and the levels in the staircase's order
+    write_ctle_table(f, lambda pad: 0.04 + 1.2 * pad - 0.2 * np.clip(pad - 0.2, 0, None), taps)
+    assert bench.read_ctle(f)[0] == pytest.approx([0.04, 0.16, 0.28, 0.38], abs=1e-6)
     write_ctle_table(f, lambda pad: 0.04 + 1.2 * pad, taps, moving=True)
     with pytest.raises(bench.BenchError, match="moved"):
         bench.read_ctle(f)
     write_ctle_table(f, lambda pad: 0.04 + 1.2 * pad, taps[:32] + taps[32:64][::-1] + taps[64:])
     with pytest.raises(bench.BenchError, match="do not rise"):
         bench.read_ctle(f)
-    f.write_text("v-sweep v(pad)\n0 0\n")
+    write_ctle_table(f, lambda pad: 0.04 + 1.2 * pad, taps, tau=0.4e-9)
+    with pytest.raises(bench.BenchError, match="not settled"):
+        bench.read_ctle(f)
+    write_ctle_table(f, lambda pad: 0.04 + 1.2 * pad, taps)
+    lines = f.read_text().splitlines()
+    f.write_text("\n".join(lines[: len(lines) // 2]) + "\n")
+    with pytest.raises(bench.BenchError, match="outside the data"):
+        bench.read_ctle(f)
+    f.write_text("time v(pad)\n0 0\n")
     with pytest.raises(bench.BenchError):
         bench.read_ctle(f)
     with pytest.raises(bench.BenchError):
         bench.read_ctle(tmp_path / "missing.txt")
+
+
+def test_the_ctle_deck_steps_the_pad_from_the_reference_through_each_level():
+    text = bench.ctle_deck("h.sp", "cells.sp", "s01", 0.7)
+    src = next(line for line in text.splitlines() if line.startswith("Vsrc "))
+    # the DC value and the PWL's start both at the pad's 150 mV: the operating point is there
+    assert src.startswith("Vsrc src 0 DC {0.15*(1+1/res_scale)} PWL(0p {0.15*(1+1/res_scale)} 100p "
+                          "{0.15*(1+1/res_scale)} 110p {0*(1+1/res_scale)}")
+    assert src.endswith("4610p {0.3*(1+1/res_scale)})")
+    assert re.search(r"(?m)^tran 1p 6100p 0 5p$", text)
+    assert not re.search(r"(?m)^dc ", text)
 
 
 # --------------------------------------------------------- the bench's runs, ngspice faked

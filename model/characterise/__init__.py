@@ -85,11 +85,12 @@ from .vsel import (  # noqa: F401
 from .ctle import (  # noqa: F401
     CTLE_SWEEP_V, CTLE_LOW_V, CTLE_HIGH_V, CTLE_T_RISE, CTLE_T_FALL, CTLE_STOP, CTLE_TSTEP, CTLE_DT,
     CTLE_PRE, CTLE_HOLD, CTLE_REST_TOL, CTLE_END_TOL, CTLE_SMOOTH, CTLE_CURVE_SPAN_V,
-    CTLE_DC_ITERATIONS, CTLE_CHECK_V, CTLE_CODE_DC_TOL, CTLE_NODESETS, CTLE_HOMOTOPY,
+    CTLE_HELD_S, CTLE_HELD_FIRST_S, CTLE_HELD_CHECK_S, CTLE_HELD_EDGE_S, CTLE_HELD_TSTEP, CTLE_CHECK_V, CTLE_CODE_DC_TOL, CTLE_NODESETS, CTLE_HOMOTOPY,
     CTLE_HOMOTOPY_STOP, CTLE_HOMOTOPY_TSTEP, CTLE_HOMOTOPY_READ, ctle_sweep_points, ctle_deck,
     read_ascii_raw, homotopy_nodes, ctle_code_nodes, ctle_curve, stage_matrix, fit_stage_step,
     CTLE_PEAKING_CODES, CTLE_PEAKING_RESET, ctle_stage, ctle_code_stage, CTLE_NOISE_PAD_V,
-    CTLE_NOISE_SWEEP, CTLE_NOISE_BAND_HZ, CTLE_NOISE_VECTOR, noise_name, noise_lines, ctle_noise)
+    CTLE_NOISE_SWEEP, CTLE_NOISE_BAND_HZ, CTLE_NOISE_VECTOR, noise_name, noise_lines, ctle_noise, held_name,
+    held_staircase, held_curve)
 from .kick import (  # noqa: F401
     KICK_THRESHOLD_RATIOS, KICK_OFFSETS, KICK_MID, KICK_FIRST, KICK_HOLD, KICK_EDGE, KICK_SETTLE_TOL,
     KICK_TSTEP, KICK_REF_TSTEP, KICK_CODE, KICK_MAX_V, KICK_PATTERN, kick_plan, read_window, pad_points,

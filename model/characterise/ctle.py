@@ -4,8 +4,9 @@ characterisation runs (run.characterise).
 
   ctle    the receive CTLE between the DRAM pad and the slicers (the ctle cell driven through
           the line's 50 ohm into the pad's 200 fF and rx's 50 ohm, loaded by its wire and six
-          slicer inputs): its static transfer (a DC sweep of the pad from below -20 mV to above
-          350 mV) and its normalised step, fitted from the pad's and the output's waveforms of
+          slicer inputs): its static transfer (the pad from below -20 mV to above 350 mV, each
+          level held with the equaliser's level loop held at the pad's 150 mV) and its normalised
+          step, fitted from the pad's and the output's waveforms of
           a 60 mV step up and back down in the middle of the pad's range (both edges at once),
           so that the source's edge drops out; and (model/ctle_levels.py, called at the part's
           end) its rise and fall steps at a low and a high pad level, the parameter file's
@@ -19,9 +20,9 @@ from pathlib import Path
 
 import numpy as np
 
-from ebbquad import codes, spicerun, stimulus as st
+from ebbquad import codes, ctle_measure as cm, spicerun, stimulus as st
 
-from .common import CharacteriseError, EDGE, _deck_head, _echo_values, _nodeset_lines, _run, parse_tagged
+from .common import CharacteriseError, EDGE, _deck_head, _nodeset_lines, _run
 from .rx_end import _rx_end, _rx_end_nodes, netlist_ports
 # what this part shares with model/ctle_levels.py (the level steps), which imports it from there
 from .stage_fit import CTLE_SMOOTH, _BLAS_SYMBOLS, _OneBlasThread, stage_matrix, stage_matrix_dense  # noqa: F401
@@ -37,8 +38,13 @@ from .stage_fit import CTLE_SMOOTH, _BLAS_SYMBOLS, _OneBlasThread, stage_matrix,
 # analyses below at each peaking code 0..3 in turn, the code pins' sources (behind CLOCK_R, as
 # _rx_end has them) set to the code's bits between them (ngspice's alter), so that each code's
 # transient starts from its own operating point; the fit below is made for each code alone:
-# - the static transfer: a DC sweep of the source over CTLE_SWEEP_V (the pad from below -20 mV
-#   to above 350 mV at any res_scale), v(pad) and v(slin) at each point;
+# - the static transfer: the held levels (ebbquad.ctle_measure.held_levels) of a staircase of the
+#   source over the EMFs of CTLE_SWEEP_V (the pad from below -20 mV to above 350 mV at any
+#   res_scale), from the operating point at the pad's 150 mV (HELD_REF_V: the equaliser's level
+#   loop settled there, as at the data's mean), each level held CTLE_HELD_S (the first
+#   CTLE_HELD_FIRST_S), v(pad) and v(slin) read at each hold's end. A DC sweep would give the
+#   level loop's own line, which the equaliser follows only at the data's mean (analog/ctle.sp,
+#   Topology); the loop's time constant, about 0.85 us at tt, holds it still over the staircase;
 # - the step: a transient from the operating point at CTLE_LOW_V, a 25 ps edge to CTLE_HIGH_V
 #   (source EMF, twice the pad's level at res_scale 1) at CTLE_T_RISE and back at CTLE_T_FALL.
 # The stage's normalised step s (its output per unit step at its input node) is fitted from the
@@ -91,9 +97,18 @@ CTLE_HOLD = 0.2e-9            # s at a window's end over which s is held at its 
 CTLE_REST_TOL = 1e-4          # V: the pad's and slin's movement allowed before the edge
 CTLE_END_TOL = 0.02           # the fitted step must end within this of 1
 CTLE_CURVE_SPAN_V = (-0.02, 0.35)    # V: the pad range that the static curve must cover
-CTLE_DC_ITERATIONS = 400      # ngspice's itl2 for the DC sweeps (see ctle_deck)
 CTLE_CHECK_V = (0.0, 0.64, 0.16)     # V: the check sweep at the codes other than the reset code,
                                      # 5 points (the pad from 0 to about 320 mV)
+CTLE_HELD_S = 1.0e-9          # s: each level's hold in the staircases (10 mV steps; with the first
+                              # hold 4 ns, 1 ns holds moved no level of ctle v8 alone by more than
+                              # 0.12 mV against 3 ns holds at tt, scratch run HL1 of docs/runs.md;
+                              # a first hold of 2 ns left 0.31 mV of the first move's tail)
+CTLE_HELD_FIRST_S = 4.0e-9    # s: the first level's hold (from the pad's 150 mV to below -20 mV)
+CTLE_HELD_CHECK_S = 3.0e-9    # s: each level's hold in a check staircase (80 mV steps at the pad:
+                              # at 1 ns their lag left the codes 0.20 .. 0.44 mV from the reset
+                              # code's 10 mV staircase at ff, run CH11, against the 0.5 mV allowed)
+CTLE_HELD_EDGE_S = 20e-12     # s: the staircase's edges
+CTLE_HELD_TSTEP = 10e-12      # s: largest step of the staircase's transient (only settled levels are read)
 CTLE_CODE_DC_TOL = 0.5e-3     # V: a code's check sweep against the reset code's curve
 CTLE_NODESETS = True          # each code's deck with nodesets at its own operating point
                               # (ctle_code_nodes); False: the one deck of all codes, every op
@@ -177,23 +192,32 @@ def ctle_deck(folder, header, netlist, vdd, name="ctle_char", code=None, nodes=N
         return deck, raw, data, tstop, None, None
     points, checks = ctle_sweep_points(), ctle_sweep_points(CTLE_CHECK_V)
     vectors = ["v(pad)", "v(slin)"]
-    # the DC sweeps' iteration limit a point (ngspice's default 50): at code 0 the sweep's
-    # continuation from a pad of 45 to 50 mV failed to converge and fell back to a transient
-    # operating point with the pad at 120 mV (tt); with 400 every point converges directly
-    # the source's EMF a volt at the pad, for the noise's operating point (the corner's res_scale)
-    out += [f".options itl2={CTLE_DC_ITERATIONS}", ".csparam ctle_src_per_pad={1+1/res_scale}", ".control"]
+    # the source's EMF a volt at the pad, for the operating points at the pad's 150 mV (the
+    # staircases' and the noise's) at the corner's res_scale
+    out += [".csparam ctle_src_per_pad={1+1/res_scale}", ".control",
+            f"let ctle_e_ref = {cm.HELD_REF_V:g}*ctle_src_per_pad"]
+    step_pwl = (f"[ 0 {CTLE_LOW_V:g} {CTLE_T_RISE * 1e12:g}p {CTLE_LOW_V:g} {(CTLE_T_RISE + EDGE) * 1e12:g}p "
+                f"{CTLE_HIGH_V:g} {CTLE_T_FALL * 1e12:g}p {CTLE_HIGH_V:g} {(CTLE_T_FALL + EDGE) * 1e12:g}p {CTLE_LOW_V:g} ]")
     data = {}
     for k in (range(CTLE_PEAKING_CODES) if code is None else [code]):
         bits = codes.peaking_bits(k)
         full = k == CTLE_PEAKING_RESET
-        start, stop, step = CTLE_SWEEP_V if full else CTLE_CHECK_V
+        held = folder / held_name(name, k)
+        points_k, ends = held_staircase(full)
+        pwl = " ".join(("0" if x == 0 else f"{x * 1e12:.6g}p") + " " + ("$&ctle_e_ref" if i < 2 else f"{v:g}")
+                       for i, (x, v) in enumerate(points_k))
         out += [f"* peaking code {k}: pk0 {bits[0]}, pk1 {bits[1]}",
                 f"alter vpk0 dc = {vdd * bits[0]:g}", f"alter vpk1 dc = {vdd * bits[1]:g}",
-                f"dc vs_pad {start:g} {stop:g} {step:g}"]
-        for i in range(points if full else checks):
-            # in uV: echo prints six significant digits
-            out += _echo_values("ctledc" if full else "ctlechk", (k, i),
-                                [f"v(pad)[{i}]*1e6", f"v(slin)[{i}]*1e6"])
+                f"* its {'static curve' if full else 'check'}: the held levels of {len(ends)} EMFs from the pad's "
+                f"{cm.HELD_REF_V * 1e3:g} mV",
+                # the source's DC value at the staircase's start too, so that the operating point
+                # is there whichever of the two ngspice takes (it notes "dc value used for op
+                # instead of transient time=0 value" where they differ)
+                "alter vs_pad dc = ctle_e_ref", f"alter @vs_pad[pwl] = [ {pwl} ]",
+                f"tran 1p {ends[-1] * 1e12:.6g}p 0 {CTLE_HELD_TSTEP * 1e12:g}p",
+                "rusage tranpoints traniter totiter trantime",
+                "set wr_vecnames", f"wrdata {held.name} " + " ".join(vectors),
+                "* its step", f"alter vs_pad dc = {CTLE_LOW_V:g}", f"alter @vs_pad[pwl] = {step_pwl}"]
         data[k] = folder / f"{name}_k{k}.txt"
         out += [f"tran 1p {CTLE_STOP * 1e12:g}p 0 {CTLE_TSTEP * 1e12:g}p", "rusage tranpoints traniter totiter trantime",
                 "set wr_vecnames", f"wrdata {data[k].name} " + " ".join(vectors)]
@@ -202,6 +226,33 @@ def ctle_deck(folder, header, netlist, vdd, name="ctle_char", code=None, nodes=N
     deck = folder / (f"{name}.sp" if code is None else f"{name}_k{code}.sp")
     deck.write_text("\n".join(out) + "\n")
     return deck, data, vectors, CTLE_STOP, points, checks
+
+
+def held_name(name, code):
+    """The data file of a code's held levels in the deck NAME (NAME_held_kCODE.txt)."""
+    return f"{name}_held_k{code}.txt"
+
+
+def held_staircase(full):
+    """(points, ends) of a code's staircase (ebbquad.ctle_measure.staircase) over the source's EMFs
+    of CTLE_SWEEP_V (full, the reset code's static curve) or CTLE_CHECK_V (a check); the start's
+    value is the pad's 150 mV, which the deck writes as an EMF at the corner's res_scale."""
+    start, stop, step = CTLE_SWEEP_V if full else CTLE_CHECK_V
+    n = ctle_sweep_points(CTLE_SWEEP_V if full else CTLE_CHECK_V)
+    emfs = [round(start + step * i, 9) for i in range(n)]
+    return cm.staircase(emfs, CTLE_HELD_S if full else CTLE_HELD_CHECK_S, CTLE_HELD_EDGE_S,
+                        first_hold_s=CTLE_HELD_FIRST_S, start=cm.HELD_REF_V)
+
+
+def held_curve(path, full, what="ctle"):
+    """(in_v, out_v): a code's held levels (ebbquad.ctle_measure.held_levels) from its staircase's
+    data file; CharacteriseError on a missing, short or garbled file or a hold not settled."""
+    _, ends = held_staircase(full)
+    try:
+        t, w = spicerun.read_wrdata(path, ["v(pad)", "v(slin)"])
+        return cm.held_levels(t, w["v(pad)"], w["v(slin)"], ends)
+    except (cm.CtleMeasureError, spicerun.SpiceError) as error:
+        raise CharacteriseError(f"{what}: the held levels: {error}") from None
 
 
 def noise_name(name, code):
@@ -322,15 +373,14 @@ def ctle_code_nodes(folder, header, netlist, vdd, name="ctle_codes"):
     return homotopy_nodes(*read_ascii_raw(raw), vdd)
 
 
-def ctle_curve(found, points, code=None):
-    """(in_v, out_v): the static curve from the deck's echoed sweep {(i,): [pad uV, slin uV]}
-    (keys (code, i) with a code). Raises CharacteriseError when the pad does not rise with the
-    source or the curve does not cover CTLE_CURVE_SPAN_V."""
-    v = np.array([found[(i,) if code is None else (code, i)] for i in range(points)]) * 1e-6
-    in_v, out_v = v[:, 0], v[:, 1]
+def ctle_curve(in_v, out_v, code=None):
+    """(in_v, out_v): the static curve from the held levels of the reset code's staircase
+    (held_curve). Raises CharacteriseError when the pad does not rise with the source or the
+    curve does not cover CTLE_CURVE_SPAN_V."""
+    in_v, out_v = np.asarray(in_v, float), np.asarray(out_v, float)
     what = "ctle" if code is None else f"ctle: code {code}"
     if np.any(np.diff(in_v) <= 0):
-        raise CharacteriseError(f"{what}: the pad does not rise with the source over the DC sweep")
+        raise CharacteriseError(f"{what}: the pad does not rise with the source over the staircase")
     low, high = CTLE_CURVE_SPAN_V
     if in_v[0] > low or in_v[-1] < high:
         raise CharacteriseError(f"{what}: the sweep spans the pad over {in_v[0] * 1e3:.1f} .. {in_v[-1] * 1e3:.1f} mV, "
@@ -374,9 +424,9 @@ CTLE_PEAKING_RESET = codes.PEAKING_RESET
 def ctle_stage(folder, header, netlist, vdd):
     """{'codes': [one entry a peaking code 0..3]} and figures: the parameter file's ctle section.
 
-    One deck (ctle_deck) holds each code's DC sweep and transient. The code switches only shares
-    of the output's load capacitance, which carry no DC current: the static curve is measured in full
-    at the reset code, and each other code's check sweep (CTLE_CHECK_V) must lie on it within
+    One deck (ctle_deck) holds each code's staircase and transient. The code switches only shares
+    of the degeneration's capacitance, which carry no DC current: the static curve is measured in
+    full at the reset code, and each other code's check staircase (CTLE_CHECK_V) must lie on it within
     CTLE_CODE_DC_TOL (ctle_kK_dc_vs_reset_mv, the largest difference; CharacteriseError beyond),
     so every entry holds the reset code's curve. Each code's step is fitted from its own
     transient (ctle_code_stage); its figures are named ctle_kK_* for code K. Each code's output
@@ -397,11 +447,13 @@ def ctle_stage(folder, header, netlist, vdd):
         log = _run(deck, tstop, folder, deck.stem)
     reset = CTLE_PEAKING_RESET
     others = [k for k in range(CTLE_PEAKING_CODES) if k != reset]
-    curve = ctle_curve(parse_tagged(log, "ctledc", [(reset, i) for i in range(points)], 2), points, reset)
-    found = parse_tagged(log, "ctlechk", [(k, i) for k in others for i in range(checks)], 2)
+    folder_of = {k: data[k].parent for k in data}
+    curve = ctle_curve(*held_curve(folder_of[reset] / held_name(data[reset].stem.rsplit("_k", 1)[0], reset), True,
+                                   f"ctle: code {reset}"), reset)
     fig = {}
     for k in others:
-        v = np.array([found[(k, i)] for i in range(checks)]) * 1e-6
+        v = np.column_stack(held_curve(folder_of[k] / held_name(data[k].stem.rsplit("_k", 1)[0], k), False,
+                                       f"ctle: code {k}"))
         inside = (v[:, 0] >= curve[0][0]) & (v[:, 0] <= curve[0][-1])
         if not inside.all():
             raise CharacteriseError(f"ctle: code {k}: the check sweep's pad leaves the reset code's curve")

@@ -20,7 +20,13 @@ def _rx_end(out, netlist, pad="pad_rx", slicers=True):
     False: without the six slicers, their reset clock and their inn (the kickback part,
     kick.py, adds its own clocked ones)."""
     conn = ctle_connections(netlist_ports(netlist, "ctle"), pad)
-    out += [f"Rterm {pad} 0 {{50*res_scale}}", f"Cw_{pad} {pad} 0 {{wire_local*cap_scale}}",
+    # 1 pS from every node to ground (ngspice's rshunt), as the ctle bench and the lane bench have
+    # it: with the equaliser's level loop (its 100 Mohm and 2 Mohm filters) the kickback part's
+    # reset transient at ss stopped on "timestep too small" 49 ps in, and the homotopy run of the
+    # ctle part with other filter values; with the shunts both ran (runs HF1, HF2 of docs/runs.md,
+    # "The receive equaliser's level loop (2026-12-22)"); 0.7 pA at vdd against the microamperes
+    out += [".options rshunt=1e12",
+            f"Rterm {pad} 0 {{50*res_scale}}", f"Cw_{pad} {pad} 0 {{wire_local*cap_scale}}",
             "Vdd_rx vdd_rx 0 {vdd}"]
     if "ibias_ctle" in conn.values():
         out.append(f"Ib_ctle vdd_rx ibias_ctle {{{ctle_ibias_a():g}/res_scale}}")

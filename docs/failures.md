@@ -489,14 +489,33 @@ Scratch runs under build/cv/ (not committed).
   kickback. Fix: the decision offsets, with a test. Runs: IN8, IN10.
 
 ## The receive equaliser under mismatch (docs/runs.md, "The receive equaliser under mismatch (2026-12-21)")
-- **Open: ctle v7's DC levels leave the threshold windows under mismatch** (11 of 20 seeds with a
-  sub-eye that no threshold code splits; the levels 85 .. 109 mV rms). Cause: the loop puts the
-  1/40 replica's offsets (single devices of 2 to 24 fins) on slin one for one; no bench had drawn
-  the equaliser. Attempts: stacked replica devices, the sink on the bias without a loop, a 1/20
-  replica (signoff/pending, ctle_mismatch_unsplit). Runs: MC1, MS1, MC4, OL1, MC5.
+- **ctle v7's DC levels left the threshold windows under mismatch** (11 of 20 seeds with a
+  sub-eye that no threshold code splits; the levels 85 .. 109 mV rms). Cause: its loop put the
+  1/40 replica's offsets on slin one for one; no bench had drawn the equaliser. Fix (ctle v9): a
+  level loop on the main path's own output and input, the replica for the start-up only (0 of
+  20, 3.0 .. 4.9 mV rms). Runs: MC1, MS1, MC4, OL1, MC5, MC6.
 - **Stacked devices do not track single ones over the skewed corners** (slin at the pad's 150 mV
   184 .. 311 mV against 222 .. 229). Cause: a stack's current against a short device's over
   temperature, supply and res_scale, most in the tails. Not kept. Runs: V8-sweep, MS8.
 - **One stacked cut had no operating point for the ff bench's code-3 DC sweep** (Rload_r 6.72
   kohm). Cause: the op's numerics with the stacks' inner nodes and the slicers' latches; 6.66 ..
   6.76 kohm converged. Runs: V8-1, MS7.
+
+## The receive equaliser's level loop (docs/runs.md, "The receive equaliser's level loop (2026-12-22)")
+- **A DC sweep gave the level loop's line, not the equaliser's levels** (the top level 412 mV
+  against 402 mV held at tt). Cause: at DC the loop follows every static pad level. Fix: the
+  ctle bench, the mismatch bench and the characterisation read the levels held from the
+  operating point at the pad's 150 mV (ebbquad.ctle_measure.held_levels). Runs: SL1, V9-1.
+- **The lane's start drifted 4 .. 6 mV over its 30 ns** with 200 kohm bias filters beside the
+  100 Mohm loop filter. Cause: the filters froze mid start-up and then settled at different
+  rates. Fix: 2 Mohm (4 and 6 us). Runs: V9-S.
+- **Two of the 48 skewed runs found no operating point for the held levels** (tt, res_scale
+  1.2, 0 C, 0.735 V; ctle v7 found it). Cause: Newton from a cold start with the level loop's
+  100 Mohm node; a change of one resistor flipped it either way. Fix: a nodeset of that node and
+  the loop's OTA output in the ctle bench. Runs: V9-sweep, V9-sweepb.
+- **Transients at ss stopped on "timestep too small"** (the kick part's reset deck, the
+  homotopy run with 10 Mohm filters). Fix: 1 pS shunts in the characterisation's DRAM end, as
+  the ctle and lane benches have. Runs: HF1, HF2, CH11.
+- **Open: the level table's ACs sit at each static level's operating point**, where the loop has
+  moved the main sink (the bottom level 12.2 GHz at ss, held bias not measured). Cause: an AC
+  needs a DC operating point. Runs: V9-1 (signoff/pending, ctle_level_table).

@@ -5613,3 +5613,51 @@ share no results) take about 2,170 CPU-s, the model's margins 1,384 (each seed's
 model/ser.py _chain_levelled, whose frequency count grows as 1/noise: a profile of one margin on
 Z22's tt parameter file). Nothing in this change made CI cheaper; the equaliser part of the
 mismatch bench added about 15 CPU-s.
+
+## The receive equaliser's level loop (2026-12-22)
+ctle v9 (analog/ctle.sp): ctle v7's signal path, its main sink's gate vbn_f set by a level loop on
+the equaliser's own output and input instead of the 1/40 replica's loop, which now sets vbn_f
+during the start-up alone (analog/ctle.sp, Topology). With the loop, a DC sweep gives the loop's
+line, so the benches that read the equaliser's levels read them held: from the operating point at
+the pad's 150 mV, the pad stepped to each level and held (ebbquad.ctle_measure.staircase,
+held_levels): the ctle bench (its held levels' transient), the mismatch bench's equaliser part,
+and the characterisation's static curve (model/characterise/ctle.py) and level steps
+(model/ctle_levels.py). Scratch tools (build/scratch/sl/, not committed): mk.py writes a copy of
+analog/ctle.sp with a level loop of given shares and sizes; op.py, its operating point alone
+(the pad at a DC level on its gate) and its DC sweep; stair.py, stair2.py, its held levels
+alone; mm_st.py, its held levels under mismatch with numpy's default_rng of the bench's seed
+numbers over the equaliser's devices alone (not the bench's draws); startup.py and optran_ic.py,
+ngspice's optran as benches/lane_deck.py writes it (optran 0 0 0 10p 5n 0, the pad at 150 mV
+behind the line's 50 ohm, no slicers) and slin and the slow nodes after it; ceil.py,
+model/eye.py linear_ceiling at codes 0 .. 3 on a parameter file. build/scratch/v7cmp/ and
+build/scratch/v8op/ hold ctle v7 on the new deck and the operating point of the bench's
+circuit; build/scratch/hf/ and build/scratch/sw/ the copies of failing decks.
+
+Design runs (scratch, at tt unless named):
+| run | what | result |
+|---|---|---|
+| SL1 a1 | so = 0.75 out, si = 0.9367 in + 0.040 vdd (187.5 kohm each), OTA pair lvt 32, mirror 18, Rf_bn 20 Mohm from vbo | slin at the pad's 150 mV 224.60 mV (ctle v7 224.69); so - si -0.08 mV; the DC line 36.1 / 162.0 / 287.2 / 412.3 mV at 0 / 100 / 200 / 300 mV; held levels 41.94, 162.25, 286.48, 402.25 mV against ctle v7's held 41.91, 162.30, 286.63, 402.45 (stair.py, 2 ns holds); mm_st.py 0 of 20 unsplit, levels' sigma 8.9 .. 9.9 mV (the OTA's devices alone 9.0 .. 9.8, every other device 0.9 .. 3.3) |
+| LG1 | a1 with a source in series with the OTA's si input, 0 and 1 mV | slin +1.322 mV against 1.333 for an ideal loop: loop gain about 118 |
+| SL1 a2 | pair 128, mirror 72, Rf_bn 100 Mohm | levels' sigma 4.8 .. 5.8 mV, but slin +3.5 mV: the mirror's balanced output 169 mV against vbn_f's 217 |
+| SL1 a3 | a2 with 1.65 kohm in each mirror source | so - si -0.17 / +0.18 / -0.32 mV at tt / ss / ff; the DC line at the pad's 0 V 30.6 mV (the pair at 27 mV of common mode out of saturation) |
+| SL1 a4 | a3 with so = 0.6 out + 0.129 vdd, si = 0.7493 in + 0.161 vdd (the committed shares) | slin at the pad's 150 mV -0.04 / +0.09 / -0.08 mV from ctle v7's at tt / ss / ff; the DC line 36.8, 162.1, 287.2, 412.4 mV at tt; mm_st.py 0 of 20, 4.2 .. 5.5 mV; held levels at tt and ss within 0.2 mV of ctle v7's |
+| LS1 | a4, a 2 mV step at 10 ns in series with si's input, 3 us at a 5 ns step | slin +3.33 mV at the end, 70 % at 1 us, 44 % at 500 ns: time constant about 0.85 us, no overshoot |
+| HL1 | stair2.py on the committed cell, 38 levels of 10 mV, holds 0.6 / 1 / 2 / 3 ns, first hold 2 / 3 / 4 ns | against 3 ns holds: 1 ns with a first hold of 2 ns up to 0.31 mV (the first move's tail), with 4 ns 0.12 mV; 0.6 ns 0.28 mV |
+| V9-S | startup.py: slin from its operating point after the optran, at 0 / 5 / 30 / 100 ns, tt | ctle v7 +0.91 / -1.26 / -0.13 / +2.82 mV; the level loop with ctle v7's 200 kohm bias filters +0.94 / -1.84 / -3.80 / -7.43 (vbp_f -3.4, nb_f +2.2, vbn_f +3.2 mV from their DC at the start, settling at different rates); 100 Mohm bias filters +1.28 / -1.19 / -1.54 / -1.39 but vbp_f 4.0 mV from vbp at DC (the gates' leakage, 9 mV at ss); 10 Mohm +0.99 / -1.48 / -1.87 / -1.80; 2 Mohm (committed) +0.96 / -1.54 / -2.05 / -2.34, ss -0.82 / -0.55 / -1.13 / -1.09, ff +0.03 / -0.93 / -1.45 / -2.38, the leakage 0.09 / 0.31 / 0.03 mV |
+| V9-S .ic | optran_ic.py: the slow nodes by .ic from the equaliser's own operating point | vbn_f alone: slin -8.5 mV at the start; with vbp_f among them: slin about 0 V (the bias dead): not used |
+| HF1 | CH9's homotopy deck at ss (10 Mohm bias filters) by hand | "Timestep too small" at 50 ps, node pad; 8, 20, 5, 2, 1 Mohm and 200 kohm ran; 10 Mohm with `.options rshunt=1e12` ran |
+| HF2 | CH10's kick part reset deck at ss (2 Mohm) by hand | "Timestep too small" at 49 ps, node pad; ran with rshunt=1e12, with method=gear, with 200 kohm bias filters, with the si network at ten times its resistance or without its capacitors; Rf_bn at 10 Mohm still stopped |
+
+Benches and characterisations:
+| run | command | result |
+|---|---|---|
+| V9-1 | `signoff sim signoff/ebb_quad.toml ctle --corner C --out build/sim/V8S4_C` (C = tt, ss, ff, three at once beside three characterisations) | every bound met at tt and ss, ctle_power missed at ff (5216 uW): the figures of analog/ctle.sp's header; 64.4 / 59.9 / 79.5 CPU-s (user + system, /usr/bin/time) |
+| V7C | ctle v7's cell in V9-1's run folders by hand (build/scratch/v7cmp/C: ngspice on run.sp, then the post script) | the bracketed figures of analog/ctle.sp's header; its held levels 41.96, 162.37, 286.67, 402.47 (tt), 54.91, 165.66, 279.84, 377.01 (ss), 40.43, 163.02, 289.18, 410.29 mV (ff) |
+| V9-1b | V9-1 on the deck with the nodeset of the level loop (`--out build/sim/V9-1b_C`) | every figure within 1e-3 of V9-1's (ss dc_gain_l0_db -0.0113 against -0.0112) |
+| V9-op | V9-1's decks at each corner with an `op` and prints in place of their analyses (build/scratch/v8op/C) | the inner nodes of analog/ctle.sp's header |
+| V9-sweep | `signoff sim signoff/ebb_quad.toml ctle --corner tt,ss,ff --at res_scale=0.8,1.2 --at cap_scale=0.9,1.1 --at vdd=0.665,0.735 --at temp=0,105 -j 4 --out build/sim/V8c-sweep` on the deck before its nodeset | 46 of 48 measured: at tt, res_scale 1.2, 0 C, 0.735 V (both cap_scales) the held levels' operating point failed (gmin and source stepping, then "Transient op failed"); by hand one resistor's value either way flipped it (build/scratch/sw) and a nodeset of vbn_f and vbo at 0.31 vdd made both run |
+| V9-sweepb | `signoff sim signoff/ebb_quad.toml ctle --corner tt --at res_scale=1.2 --at temp=0 --at vdd=0.735 --at cap_scale=0.9,1.1 -j 2 --out build/sim/V9-sweepb` with the nodeset | both measured; the 48 together in analog/ctle.sp's header (build/scratch/mm/sweep_sum.py over V8c-sweep's 46 and these 2) |
+| MC6 | `signoff sim build/mmc/mmc.toml mctle --corner tt --out build/sim/MC6` (the mismatch bench's equaliser part, the bench's own draws) | 0 of 20 unsplit; the smallest margin 55.67 mV (s12), the median 57.29, the copy without mismatch 56.63 mV; the levels' sigma 4.92, 3.52, 2.99, 3.12 mV; the largest move of a level 10.95 mV; about 57 CPU-s for the 21 copies on six workers |
+| CH8 .. CH10 | `signoff sim benches/characterise.toml characterise --corner C --out build/sim/CHn_C` on the cuts before the committed one | CH8 (200 kohm bias filters): every part ran; CH9 (10 Mohm): the homotopy run stopped at ss (HF1); CH10 (2 Mohm): the kick part's reset deck stopped at ss (HF2) |
+| CH11 | the same with the DRAM end's 1 pS shunts | every part ran at tt, ss, ff; the static curve at tt 41.49, 162.05, 286.58, 402.34 mV at 0 / 100 / 200 / 300 mV (ctle v7's DC sweep 40.11, 161.95, 287.22, 403.56); the fitted steps end at 0.997 .. 0.998 / 0.999 .. 1.000 / 0.996; the codes' checks 0.20 .. 0.44 mV from the reset code's curve at 1 ns holds; cpu_ctle_s 99.5 / 114.3 / 105.3 s (ctle v7 about 31, CK15); 275 / 297 / 290 CPU-s for the whole characterisation |
+| V9-L | ceil.py on CH11's parameter files | the linear ceilings of analog/ctle.sp's header |
