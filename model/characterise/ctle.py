@@ -99,14 +99,13 @@ CTLE_END_TOL = 0.02           # the fitted step must end within this of 1
 CTLE_CURVE_SPAN_V = (-0.02, 0.35)    # V: the pad range that the static curve must cover
 CTLE_CHECK_V = (0.0, 0.64, 0.16)     # V: the check sweep at the codes other than the reset code,
                                      # 5 points (the pad from 0 to about 320 mV)
-CTLE_HELD_S = 1.0e-9          # s: each level's hold in the staircases (10 mV steps; with the first
-                              # hold 4 ns, 1 ns holds moved no level of ctle v8 alone by more than
+CTLE_HELD_S = 1.0e-9          # s: each level's hold in the staircases (the checks' 80 mV steps too:
+                              # at 3 ns the codes' checks lay 0.12 .. 0.39 mV from the reset code's
+                              # curve against 0.20 .. 0.44 at 1 ns, runs CH12, CH11; 10 mV steps: with the first
+                              # hold 4 ns, 1 ns holds moved no level of ctle v9 alone by more than
                               # 0.12 mV against 3 ns holds at tt, scratch run HL1 of docs/runs.md;
                               # a first hold of 2 ns left 0.31 mV of the first move's tail)
 CTLE_HELD_FIRST_S = 4.0e-9    # s: the first level's hold (from the pad's 150 mV to below -20 mV)
-CTLE_HELD_CHECK_S = 3.0e-9    # s: each level's hold in a check staircase (80 mV steps at the pad:
-                              # at 1 ns their lag left the codes 0.20 .. 0.44 mV from the reset
-                              # code's 10 mV staircase at ff, run CH11, against the 0.5 mV allowed)
 CTLE_HELD_EDGE_S = 20e-12     # s: the staircase's edges
 CTLE_HELD_TSTEP = 10e-12      # s: largest step of the staircase's transient (only settled levels are read)
 CTLE_CODE_DC_TOL = 0.5e-3     # V: a code's check sweep against the reset code's curve
@@ -240,8 +239,7 @@ def held_staircase(full):
     start, stop, step = CTLE_SWEEP_V if full else CTLE_CHECK_V
     n = ctle_sweep_points(CTLE_SWEEP_V if full else CTLE_CHECK_V)
     emfs = [round(start + step * i, 9) for i in range(n)]
-    return cm.staircase(emfs, CTLE_HELD_S if full else CTLE_HELD_CHECK_S, CTLE_HELD_EDGE_S,
-                        first_hold_s=CTLE_HELD_FIRST_S, start=cm.HELD_REF_V)
+    return cm.staircase(emfs, CTLE_HELD_S, CTLE_HELD_EDGE_S, first_hold_s=CTLE_HELD_FIRST_S, start=cm.HELD_REF_V)
 
 
 def held_curve(path, full, what="ctle"):

@@ -17,8 +17,8 @@ on that model under Verilator, and the transistor lane takes the codes of a lane
 and skew (the transistor lane draws no mismatch) and carries PRBS7 through pads and channel. The
 model is then compared with the transistors on the smallest sub-eye. The logic (RTL: transmit
 word path, 8:4 stage, PRBS7 generator and checker, training sequencer, registers) passes its
-reset test in Icarus and its cocotb bench on the model. A receive equaliser (`ctle`, ctle v7:
-1.9 mV rms of its own output noise) sits between the DRAM pad and the slicers, with a 2-bit
+reset test in Icarus and its cocotb bench on the model. A receive equaliser (`ctle`, ctle v9:
+1.9 mV rms of its own output noise, its level held by a loop on its own output and input) sits between the DRAM pad and the slicers, with a 2-bit
 peaking code that the logic's level trim trains and its register block holds; the model holds
 the equaliser at each code, its noise, and the slicers' kickback onto its output. A mismatch
 bench draws the transistors' threshold offsets over 20 fixed seeds (the slicers' offset, the
@@ -95,38 +95,44 @@ touch.
 Bold: the rows met. Every row not met is on `signoff/pending` with its reason and attempts; the
 stretch rows gate nothing. CI run Z22 (docs/runs.md, "CI run Z22 (2026-12-21)") ran `.ci/run` on a clean clone of commit 2504811 with an empty HOME: exit 0, SIGNOFF OPEN, 34 of 44 items (the specification's 35 rows and the project's 9 own bounds; the misses subeye_width at ss, margin, train_pi at ss, train_threshold, logic_failures, the three rows of the routed layout, ctle_power at ff and the new ctle_mismatch_unsplit, 11 of 20 seeds, each on `signoff/pending`), faults 5 of 5, 1,088 tests passed; every figure that it shares with CI run Z20 (docs/runs.md, "CI run Z20 (2026-12-21)", on ctle v7, the equaliser that Z22 ran too) is Z20's to the digit, so the table cites Z20 where it did. Z20's figures are those of the integration runs IN2 and IN4 digit for digit.
 
-### The receive equaliser, ctle v7
+### The receive equaliser, ctle v9
 
-ctle v7 (`analog/ctle.sp`, 2026-12-21; docs/runs.md, "ctle v7, a quiet and wide receive
-equaliser (2026-12-21)") is ctle v4's topology five times wider (fins and currents x 5,
-resistors / 5, capacitors x 5: a 140 ohm load), with the gates of its main sink, reference tail
-and standing sink behind 200 kohm filters that keep the 1/40 replica's noise off the main path
-(the replica's loop is left as a DC servo), a stiff compensated reference string, and a start-up
-timer that bypasses the filters at power-up (slin within 0.9 / 0.8 / 0.1 mV of its end at the end
-of the lane's 5 ns transient operating point). Its figures at tt / ss / ff at the reset code (the
-ctle bench, V7-2; the project's own design bounds in `signoff/ebb_quad.toml`):
+ctle v9 (`analog/ctle.sp`, 2026-12-22; docs/runs.md, "The receive equaliser's level loop
+(2026-12-22)") is ctle v7's signal path (ctle v4's topology five times wider: fins and currents x
+5, resistors / 5, capacitors x 5, a 140 ohm load; docs/runs.md, "ctle v7, a quiet and wide
+receive equaliser (2026-12-21)") with its level held by a slow level loop on its own output and
+input: two resistor networks and an OTA hold slin = 1.2489 pad + 0.0534 vdd at the data's mean
+through a 100 Mohm filter into the main sink's gate (time constant about 0.85 us), so that the
+main path's own offsets and those of everything before it stay out of slin's level. ctle v7's
+1/40 replica now sets that gate during the start-up alone; the bias gates sit behind 2 Mohm
+filters that hold their start-up values over the lane's 30 ns. At DC the loop follows every
+static pad level, so the levels are read held: from the operating point at the pad's 150 mV, the
+pad stepped to each level and held (ebbquad/ctle_measure.py held_levels, in the ctle bench, the
+mismatch bench and the characterisation). Its figures at tt / ss / ff at the reset code (the ctle
+bench, V9-1b; the project's own design bounds in `signoff/ebb_quad.toml`):
 
-| figure | aim or bound | tt | ss | ff | ctle v4 (tt / ss / ff) |
+| figure | aim or bound | tt | ss | ff | ctle v7 on the same bench (tt / ss / ff) |
 |---|---|---|---|---|---|
-| output noise at slin, 10 MHz .. 35 GHz | bound 3 mV, aim 2 mV | **1.87 mV** | **1.83 mV** | **1.92 mV** | 10.36 / 9.72 / 12.57 mV |
-| the six slicers' kickback at slin, peak to peak | bound 4 mV | **2.98 mV** | **2.38 mV** | **3.85 mV** | 13.5 / 11.1 / 16.6 mV |
-| bandwidth at the bottom level (pad 0 mV) | aim 13 GHz at ss | 17.1 GHz | **13.6 GHz** | 22.1 GHz | 12.4 / 10.9 / 15.6 GHz |
-| power | bound 4 mW | **3.90 mW** | **3.48 mW** | 5.16 mW (pending) | 0.67 / 0.58 / 0.90 mW |
-| DC gain at pad 0 / 150 / 300 mV | aim >= 0 dB | +1.16 / +1.93 / +0.18 dB | +0.36 / +1.22 / -2.16 dB | +1.34 / +2.06 / +1.02 dB | |
-| RLM of the DC levels | bound 0.85, aim 0.92 at ss | 0.960 | 0.901 | 0.978 | 0.959 / 0.920 / 0.975 |
-| large fall against the same rise (300 <-> 0 mV) | aim: not slew-limited | 0.56 | 0.58 | 0.54 | 0.44 / 0.46 / 0.42 |
-| the model's linear ceiling at the reset code | aim: v4's | 74.3 mV, 0.512 UI | 59.1 mV, 0.345 UI | 73.0 mV, 0.553 UI | 77.3, 0.442 / 57.9, 0.330 / 80.3, 0.498 |
-| seeds of the mismatch bench's 20 whose sub-eye no threshold code splits, under the specification's mismatch (MC1) | bound 0 | 11 (pending) | | | |
-| spread of slin's DC levels under that mismatch, sigma over the 20 seeds (MC1) | reported | 85 .. 109 mV | | | |
+| output noise at slin, 10 MHz .. 35 GHz | bound 3 mV, aim 2 mV | **1.87 mV** | **1.83 mV** | **1.91 mV** | 1.87 / 1.83 / 1.92 mV |
+| the six slicers' kickback at slin, peak to peak | bound 4 mV | **2.98 mV** | **2.39 mV** | **3.84 mV** | 2.98 / 2.38 / 3.85 mV |
+| power | bound 4 mW | **3.94 mW** | **3.52 mW** | 5.22 mW (pending) | 3.90 / 3.48 / 5.16 mW |
+| the held levels at pad 0 / 100 / 200 / 300 mV | | 42.0 / 162.4 / 286.6 / 402.3 mV | 55.0 / 165.7 / 279.9 / 377.0 mV | 40.5 / 163.0 / 289.1 / 410.1 mV | within 0.2 mV of these |
+| RLM of the held levels | bound 0.85, aim 0.92 at ss | 0.964 | 0.905 | 0.982 | 0.964 / 0.905 / 0.982 |
+| bandwidth at the bottom level, at its own DC operating point | aim 13 GHz at ss | 16.6 GHz | 12.2 GHz (see below) | 22.1 GHz | 17.1 / 13.6 / 22.1 GHz |
+| large fall against the same rise (300 <-> 0 mV) | aim: not slew-limited | 0.56 | 0.57 | 0.54 | 0.56 / 0.58 / 0.54 |
+| the model's linear ceiling at the reset code | aim: ctle v4's (77.3, 0.442 / 57.9, 0.330 / 80.3, 0.498) | 76.5 mV, 0.511 UI | 59.9 mV, 0.359 UI | 75.2 mV, 0.558 UI | 74.3, 0.512 / 59.1, 0.345 / 73.0, 0.553 |
+| seeds of the mismatch bench's 20 whose sub-eye no threshold code splits, under the specification's mismatch (MC6) | bound 0 | **0** | | | 11 (MC1) |
+| spread of slin's held levels under that mismatch, sigma over the 20 seeds (MC6) | reported | 3.0 .. 4.9 mV | | | 85 .. 109 mV (MC1) |
 
-It meets its noise, kickback and bandwidth aims; it misses its bound under mismatch (the loop
-puts its 1/40 replica's offsets on slin one for one: docs/runs.md, "The receive equaliser under
-mismatch (2026-12-21)", with three attempts), the 4 mW at ff (the load's 2.0 mA and
-the class-A sink's 1.7 mA there), the top level's DC gain and the RLM at ss (the output stack's
+It meets its noise and kickback aims and its bound under mismatch; it misses the 4 mW at ff (the
+load's 2.0 mA and the class-A sink's 1.7 mA there), the RLM aim at ss (the output stack's
 headroom), its large fall is still limited by the load alone once the chain's current reaches
-zero, and its eye in the model is wider at every corner but 3.0 and 7.3 mV lower at tt and ff;
-each is on `signoff/pending` or docs/failures.md with its attempts. The lane's energy at tt is
-1.108 pJ/bit against ctle v4's 0.906, inside the project's own bound of 1.2.
+zero, and its eye in the model is below ctle v4's at tt and ff. The bottom level's bandwidth is
+measured about the bottom level's own DC operating point, where the level loop has moved the main
+sink (at ss slin 36.6 mV there against 55.0 mV held), not about the held bottom level: that
+small-signal response is not measured (`signoff/pending`, ctle_level_table). Each is on
+`signoff/pending` or docs/failures.md with its attempts. The lane's energy at tt is 1.108 pJ/bit
+on ctle v7 (CI run Z20), inside the project's own bound of 1.2.
 
 ### Where the margin goes: the margin's account
 
@@ -272,7 +278,7 @@ read_slang.
 | wckbuf | `analog/wckbuf.sp` | CML buffers of the 4 GHz I and Q WCK, band-limited for linear mixing |
 | pi | `analog/pi.sp` | CML current-steering interpolator, 2 quadrant bits, 16 thermometer units |
 | ckdrv | `analog/ckdrv.sp` | AC-coupled self-biased inverter chains to rail-to-rail ck and ckb |
-| ctle | `analog/ctle.sp` | receive equaliser (ctle v7), pad to slin (the slicer input): PMOS pair with RC degeneration, a class-A current chain (NMOS 1:4 then PMOS 1:2, a standing sink under the output cascode) into a 140 ohm load, ctle v4's path five times wider for 1/5 of its noise power, the main path's bias gates behind 200 kohm filters (pre-charged, bypassed at start-up), a 1/40 replica loop on its output common mode, a constant-gm bias; a 2-bit peaking code (pk0, pk1) switches shares of the degeneration capacitance (230, 190, 170, 150 fF), moving the zero up with the code: +1.93 dB DC at tt and 7.84, 7.06, 6.57, 6.00 dB more at 4 GHz at codes 0 .. 3 (reset code 1); 1.87 mV rms of output noise at tt; its header holds the level table (pad 0, 150, 300 mV) at each corner |
+| ctle | `analog/ctle.sp` | receive equaliser (ctle v9), pad to slin (the slicer input): PMOS pair with RC degeneration, a class-A current chain (NMOS 1:4 then PMOS 1:2, a standing sink under the output cascode) into a 140 ohm load, ctle v4's path five times wider for 1/5 of its noise power, a level loop (resistor networks on slin and the pad, an OTA, 100 Mohm into the main sink's gate) that holds slin = 1.2489 pad + 0.0534 vdd at the data's mean, the bias gates behind 2 Mohm filters (pre-charged, bypassed at start-up), a 1/40 replica loop that sets the main sink's gate during the start-up, a constant-gm bias; a 2-bit peaking code (pk0, pk1) switches shares of the degeneration capacitance (230, 190, 170, 150 fF), moving the zero up with the code: +1.93 dB DC at tt and 7.84, 7.06, 6.57, 6.00 dB more at 4 GHz at codes 0 .. 3 (reset code 1); 1.87 mV rms of output noise at tt; its header holds the level table (pad 0, 150, 300 mV) at each corner |
 | tx, rx, lane | `analog/tx.sp`, `analog/rx.sp`, `analog/lane.sp` | the levels above the leaves (not cells) |
 | channel | `channel/channel.sp` | the RLGC ladder of the channel and its neighbour (not IP) |
 | model | `model/` (`model/README.md`) | the bit-by-bit model of 8 lanes and WCK: the driver's DC levels for each symbol and previous symbol at every code, its step into the channel, crosstalk, the PI's 64 measured phases, ladder taps, slicer aperture, noise, offsets and jitter; the statistical symbol error rate over the four-state chain of the previous symbol; margins; parameter files `model/params/CORNER.json` written by `model/characterise/` |

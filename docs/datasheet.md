@@ -305,10 +305,12 @@ and clock driver (786 devices a seed), and of the receive equaliser (a positive 
 behind the equaliser's output impedance, against the ladder's tap; its PI DNL from one run of the
 WCK path over the 64 codes on 3-period dwells at steps of a WCK period / 64, each dwell's
 settled phase extrapolated from its last three periods (under mismatch a unit's switching kicks
-ck's phase by up to 1 LSB, decaying about 3 times a period); its equaliser's DC levels at the
-slicer input for the pad's 0, 100, 200, 300 mV from one DC sweep, each sub-eye's margin being the
-distance from the tap of its threshold window nearest the middle of its two levels to the nearer
-of them (0 or less: no threshold code splits them). At tt (this kit has no statistical models):
+ck's phase by up to 1 LSB, decaying about 3 times a period); its equaliser's levels at the
+slicer input for the pad's 0, 100, 200, 300 mV held from the operating point at the pad's 150 mV
+(one transient: the equaliser's level loop settled at the data's mean and held), each sub-eye's
+margin being the distance from the tap of its threshold window nearest the middle of its two
+levels to the nearer of them (0 or less: no threshold code splits them). At tt (this kit has no
+statistical models):
 | figure | value | limit | run |
 |---|---|---|---|
 | slicer input-referred offset, sigma over 120 offsets (20 seeds x 6 slicers), before trim | 5.58 mV (low / middle / high window 6.46 / 4.99 / 5.05 mV) | <= 11 mV | Z9 |
@@ -318,18 +320,19 @@ of them (0 or less: no threshold code splits them). At tt (this kit has no stati
 | seeds | 20 | >= 20 | Z9 |
 | the model's raw offset sigma (the specification's assumption) | 11 mV | | - |
 | the slicer header's linear estimate (one device at a time) | 6.9 mV | | design-time |
-| seeds whose receive equaliser leaves a sub-eye that no threshold code splits (the project's bound) | **11 of 20** | 0 | MC1 |
-| the equaliser's smallest sub-eye margin over the seeds; the median of each seed's smallest; the copy without mismatch | -165 mV (seed s01); -6.5 mV; 57.7 mV | | MC1 |
-| spread of the equaliser's four DC levels, sigma over the seeds; the largest move of a level | 84.9, 108.3, 108.9, 91.3 mV; 274 mV | | MC1 |
+| seeds whose receive equaliser (ctle v9) leaves a sub-eye that no threshold code splits (the project's bound) | **0 of 20** (ctle v7: 11, MC1) | 0 | MC6 |
+| the equaliser's smallest sub-eye margin over the seeds; the median of each seed's smallest; the copy without mismatch | 55.7 mV (seed s12); 57.3 mV; 56.6 mV | | MC6 |
+| spread of the equaliser's four held levels, sigma over the seeds; the largest move of a level | 4.92, 3.52, 2.99, 3.12 mV; 10.9 mV (ctle v7: 84.9 .. 108.9 mV; 274 mV) | | MC6 |
 The slicers' own offset sigma (5.58 mV) is half the 11 mV that the model assumes, and for the
 slicers alone the model's margins and its training's offsets are the more pessimistic. The
-receive equaliser is not: under the same mismatch its DC levels move together by 85 .. 109 mV
-rms (MC1), against threshold windows of +-40 mV, and on 11 of the 20 seeds some sub-eye has no
-threshold code between its two levels, so that no training can open it and that die's lane can't
-carry PAM4. The cause is the equaliser's 1/40 replica, whose offsets its loop puts on the
-output one for one; the model carries no offset of the equaliser, and the transistor lane draws
-no mismatch. The row stands unmet on `signoff/pending` (ctle_mismatch_unsplit) with its three
-attempts. The short PI run agrees with the pi
+receive equaliser's held levels move by 3.0 .. 4.9 mV rms under the same mismatch (MC6), the
+OTA of its level loop the most of it, against threshold windows of +-40 mV: every sub-eye of every
+seed keeps a threshold code between its two levels, with 55.7 mV of margin at the least against
+56.6 mV without mismatch. The model carries no offset of the equaliser, and the transistor lane
+draws no mismatch; at 4.9 mV rms beside the slicers' 5.6 mV the model's 11 mV a slicer still
+stands above the two together (7.4 mV by root sum of squares, taking the two as independent). ctle v7's loop put
+its 1/40 replica's offsets on slin one for one (85 .. 109 mV rms, 11 of 20 seeds unsplit, MC1;
+docs/failures.md, "The receive equaliser under mismatch"). The short PI run agrees with the pi
 bench within 0.037 LSB on every step without mismatch (PC25 of "Cheaper PI runs", docs/runs.md).
 The bench costs about 46 CPU-minutes in CI on Z9's host and 36 on Z11's (the same bench).
 

@@ -5661,3 +5661,4 @@ Benches and characterisations:
 | CH8 .. CH10 | `signoff sim benches/characterise.toml characterise --corner C --out build/sim/CHn_C` on the cuts before the committed one | CH8 (200 kohm bias filters): every part ran; CH9 (10 Mohm): the homotopy run stopped at ss (HF1); CH10 (2 Mohm): the kick part's reset deck stopped at ss (HF2) |
 | CH11 | the same with the DRAM end's 1 pS shunts | every part ran at tt, ss, ff; the static curve at tt 41.49, 162.05, 286.58, 402.34 mV at 0 / 100 / 200 / 300 mV (ctle v7's DC sweep 40.11, 161.95, 287.22, 403.56); the fitted steps end at 0.997 .. 0.998 / 0.999 .. 1.000 / 0.996; the codes' checks 0.20 .. 0.44 mV from the reset code's curve at 1 ns holds; cpu_ctle_s 99.5 / 114.3 / 105.3 s (ctle v7 about 31, CK15); 275 / 297 / 290 CPU-s for the whole characterisation |
 | V9-L | ceil.py on CH11's parameter files | the linear ceilings of analog/ctle.sp's header |
+| CH12 | `make characterise CORNER=C` on commit 7af970b (checks at 3 ns holds) | model/params/C.json; the static curve as CH11's; the codes' checks 0.20 .. 0.33 / 0.12 .. 0.23 / 0.25 .. 0.39 mV at tt / ss / ff against CH11's 0.20 .. 0.33 / 0.20 .. 0.23 / 0.37 .. 0.44 at 1 ns (the same at tt: not the holds' lag), so the checks went back to 1 ns holds after, which moves no value of the parameter files (the checks give figures only); cpu_ctle_s 93.5 / 98.9 / 87.9 s, 228 / 233 / 230 CPU-s for the whole characterisation at a load of about 3 (Z23's nine characterisations about 2,170 CPU-s, about 241 each) |
