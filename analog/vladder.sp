@@ -37,11 +37,11 @@
 *
 * Tracking over corners: every tap is a ratio of resistors times vdd, so res_scale cancels: at ss
 * and ff the steps are vdd x 258.065/70000 = 2.4516 and 2.7097 mV and the nominals 113.9, 211.3,
-* 302.7 mV (ss) and 125.9, 233.5, 334.5 mV (ff) by arithmetic. The ctle's output common mode is
-* held to the same kind of ratio: its loop sets its output for a pad at its reference input
-* (0.207 of vdd) to 0.31 of vdd, and it draws its bias from a constant-gm reference, so over
-* res_scale, vdd, process and temperature the middle window follows the ctle's middle level
-* within the loop's error and the replica's match. The outer windows follow its levels only as
+* 302.7 mV (ss) and 125.9, 233.5, 334.5 mV (ff) by arithmetic. The ctle's level is held to the
+* same kind of ratio: its level loop holds slin = 1.2489 pad + 0.0534 vdd at the data's mean
+* (resistor shares; analog/ctle.sp, Topology), so over res_scale, vdd, process and temperature
+* the middle window follows the ctle's middle level within the loop's error (its OTA's offset,
+* and the pad's mean as the driver's levels put it). The outer windows follow its levels only as
 * far as the ctle's gain and the pad's levels hold: the ctle's DC gain is +1.56, +0.26 and
 * +1.87 dB at tt, ss and ff (runs X9, X10, X11), and the pad's levels are the driver's I*R, which
 * hold over res_scale but not over vdd and process. The ctle's midpoints for the driver's pad

@@ -88,8 +88,7 @@ SOURCE_LINE = ("PWL(0 {0.1*(1+1/res_scale)} 0.1n {0.1*(1+1/res_scale)} 0.11n {0.
 CLOCK_LINE = "PULSE(0 {vdd} 3.2n"             # ck starts at 3.2 ns
 HELD = "ctle_held.txt"        # the held levels' transient (the deck's second tran)
 HELD_VECTORS = ["v(pad)", "v(slin)"]
-HELD_HOLD_S, HELD_EDGE_S = 1.5e-9, 10e-12      # each level's hold and its edge
-HELD_POINTS, HELD_ENDS = cm.staircase(cm.LEVELS_V, HELD_HOLD_S, HELD_EDGE_S)
+HELD_POINTS, HELD_ENDS = cm.staircase(cm.LEVELS_V, cm.HELD_HOLD_S, cm.HELD_EDGE_S)
 # the deck's alter of the source for that transient (EMFs e_mid = 150 mV, e_1 .. e_3 = 100 ..
 # 300 mV at the pad), checked against HELD_POINTS
 HELD_LINE = ("alter @vsrc[pwl] = [ 0 $&e_mid 0.1n $&e_mid 0.11n 0 1.6n 0 1.61n $&e_1 3.1n $&e_1 "

@@ -92,7 +92,7 @@ levels do not depend on them in reset), and the ladder (resistors only, so no dr
 The equaliser's level loop holds slin's level against its own input at the data's mean and holds
 still over many symbols (analog/ctle.sp, Topology), so its levels are read as the ctle bench
 reads them: from the operating point at the pad's 150 mV (ebbquad.ctle_measure.HELD_REF_V, the
-loop settled there), the pad stepped to 0, 100, 200 and 300 mV, each held CTLE_HOLD_S, slin read
+loop settled there), the pad stepped to 0, 100, 200 and 300 mV, each held 1.5 ns, slin read
 at each hold's end (ebbquad.ctle_measure.held_levels, which refuses a hold that has not settled);
 a DC sweep would give the loop's own line instead. The 96 taps are written at every point and
 must hold still. Sub-eye w lies between levels w and w + 1; its margin
@@ -292,10 +292,8 @@ CTLE_PADS_V = cm.LEVELS_V                # the pad's levels: the ctle bench's li
 CTLE_CODE = 1                            # the peaking code: the reset code (analog/ctle.sp)
 CTLE_WINDOWS = 3                         # threshold windows of the ladder, 32 taps each
 CTLE_TAPS = 32
-CTLE_HOLD_S = 1.5e-9                     # each level's hold (the ctle bench's, benches/ctle_post.py)
-CTLE_EDGE_S = 10e-12                     # the pad source's edges
 CTLE_TSTEP = 5e-12                       # largest transient step (the ctle bench's held levels')
-CTLE_POINTS, CTLE_ENDS = cm.staircase(CTLE_PADS_V, CTLE_HOLD_S, CTLE_EDGE_S)
+CTLE_POINTS, CTLE_ENDS = cm.staircase(CTLE_PADS_V, cm.HELD_HOLD_S, cm.HELD_EDGE_S)   # the ctle bench's
 CTLE_DATA = "ctle_held.txt"
 CTLE_NOMINAL = "nom"                     # the name of the copy without delvtrand (its reference)
 CTLE_MARKER = "CTLE_DONE"                # the deck's last control line echoes it (run_ngspice_ops)

@@ -158,6 +158,8 @@ HELD_REF_V = 0.15             # V at the pad: the loop's operating point, the pa
 HELD_READ_S = 0.15e-9         # s: each hold is read over this long, ending HELD_GAP_S before its end
 HELD_GAP_S = 0.02e-9
 HELD_SETTLE_V = 0.2e-3        # V: a hold whose read window's two halves differ by more is refused
+HELD_HOLD_S = 1.5e-9          # s: each level's hold in the benches' staircase of the four levels
+HELD_EDGE_S = 10e-12          # s: its edges (the ctle bench's and the mismatch bench's)
 
 
 def staircase(levels, hold_s, edge_s, t0=0.1e-9, first_hold_s=None, start=HELD_REF_V):

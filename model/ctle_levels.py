@@ -13,8 +13,11 @@ source behind the line's 50 ohm into the DRAM pad and its 200 fF, then the DRAM 
 characterise._rx_end: rx's 50 ohm, the wire loads, six slicer inputs held in reset), the code
 pins' sources set to the code's bits, nodesets at the code's own operating point (the ctle
 part's ctle_code_nodes, which this module does not run again); two transients, one a level
-(LEVELS), each from its own operating point: the source held at the level's EMF (a DC source in
-series with the edges' PWL, both set between the transients by ngspice's alter), an edge of
+(LEVELS), each from the operating point at the pad's 150 mV, where the equaliser's level loop
+settles as at the data's mean (analog/ctle.sp, Topology; at the level's own operating point the
+loop would have followed the static level and moved the main sink): the level's source (in series
+with the edges' PWL, both set between the transients by ngspice's alter) moves to the level's
+EMF at 0.1 ns and holds it, and from LEVEL_SETTLE_S on, the level's own time 0, an edge of
 LEVEL_EDGE_S up by 40 mV of EMF at LEVEL_T_RISE and back 450 ps later, to 0.95 ns. The EMFs are
 fixed, as the ctle part's are: the pad at 0 .. 20 mV and 250 .. 270 mV at res_scale 1 (0 .. 22
 and 273 .. 295 mV at ss's 1.2, 0 .. 18 and 222 .. 240 mV at ff's 0.8). Small steps under slow
@@ -34,10 +37,10 @@ below). A level's step that has not settled (its last fitted value more than LEV
 from the middle step's) or that crosses 0.5 before LEVEL_T50_MIN of the middle step's 50 %
 point (its start left undetermined by the run) fails.
 
-Cost: two transients of 0.95 ns a code (four codes: 7.6 ns of the ctle cell, against the ctle
-part's 8.8 ns): 19.9 .. 24.1 CPU-s for the four codes at ss at a load of 16 to 21, about 14 to
-26 CPU-s more a corner in the ctle part (docs/runs.md, "The receive stage at each level
-(2026-12-20)").
+Cost: two transients of 2.95 ns a code (0.95 ns before the settling from the pad's 150 mV:
+19.9 .. 24.1 CPU-s for the four codes at ss at a load of 16 to 21, docs/runs.md, "The receive
+stage at each level (2026-12-20)"); about 11 CPU-s a code at tt with the settling (run CH8 of
+docs/runs.md, "The receive equaliser's level loop (2026-12-22)").
 
 Units: s, V. Failures raise characterise.CharacteriseError naming the code and the level.
 """

@@ -651,3 +651,19 @@ def test_post_script_refuses_a_bad_level_or_noise_file(tmp_path, capsys, spoil, 
     assert ctle_post.main(["--dir", str(folder), "--vdd", "0.7"]) == 1
     captured = capsys.readouterr()
     assert captured.out == "" and match in captured.err
+
+
+def test_the_held_levels_line_is_the_staircase_that_the_post_script_reads():
+    """The deck's alter of the source (ctle_post.HELD_LINE, which the post script checks in the
+    deck) holds the times of ctle_post.HELD_POINTS and their levels in order (e_mid the pad's 150
+    mV, e_1 .. e_3 the pad's 100 .. 300 mV, 0 the pad's 0 V), and the deck's held tran stops at
+    the staircase's end."""
+    words = ctle_post.HELD_LINE.split("= [", 1)[1].rstrip(" ]").split()
+    times = [0.0 if w == "0" else float(w[:-1]) * 1e-9 for w in words[0::2]]
+    names = {"$&e_mid": 0.15, "0": 0.0, "$&e_1": 0.1, "$&e_2": 0.2, "$&e_3": 0.3}
+    levels = [names[w] for w in words[1::2]]
+    assert times == pytest.approx([x for x, _ in ctle_post.HELD_POINTS], abs=1e-15)
+    assert levels == pytest.approx([v for _, v in ctle_post.HELD_POINTS])
+    deck = (ROOT / "benches" / "ctle.sp").read_text()
+    assert ctle_post.HELD_LINE in deck
+    assert ctle_post.tran_stops(deck)[1] == pytest.approx(ctle_post.HELD_ENDS[-1])

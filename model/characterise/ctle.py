@@ -74,6 +74,9 @@ from .stage_fit import CTLE_SMOOTH, _BLAS_SYMBOLS, _OneBlasThread, stage_matrix,
 # 0 mV of the curves (runs C3K11, C3K14 against C3K1, C3K2). The fit (fit_stage_step) solves
 # its normal equations dense, on one BLAS thread: 0.5 s a code where the sparse products took
 # 5 s. The part: 28.1 CPU-s at ss (C3K14) against 59.2 (C3K2), at a load average of about 8.
+# With the held staircases and the level steps' settling from the pad's 150 mV (2026-12-22):
+# 93.5 / 98.9 / 87.9 CPU-s at tt / ss / ff (cpu_ctle_s, run CH12 of docs/runs.md, "The receive
+# equaliser's level loop (2026-12-22)"), the whole characterisation 228 .. 233 CPU-s a corner.
 
 CTLE_SWEEP_V = (-0.05, 0.79, 0.02)   # V: the source's DC sweep at the reset code (start, stop,
                                      # step), 43 points: the pad every 10 mV from -25 to 395 mV

@@ -206,19 +206,33 @@ equaliser's output (slin), the RLM and the de-emphasis at the driver pad.
 | threshold ladder current | 30.0 uA | | schematic | R1 |
 
 ## The receive equaliser at each pad level
-ctle v7 (`analog/ctle.sp`, whose header holds the same table) at the reset peaking code 1, the
-ctle bench's AC about the pad's 0, 150 and 300 mV: DC gain (dB), peaking at 4 GHz against DC
-(dB), -3 dB bandwidth (GHz). Runs V7-2. Source: schematic.
+ctle v9 (`analog/ctle.sp`, whose header holds the same tables) at the reset peaking code 1. Its
+levels at the slicer input, held from the operating point at the pad's 150 mV (its level loop
+settled at the data's mean and held; the ctle bench's held levels' transient), in mV, and ctle
+v7's on the same bench in brackets (runs V9-1b, V7C; source: schematic):
 | pad | tt | ss | ff |
 |---|---|---|---|
-| 0 mV | +1.16, 6.24, 17.1 | +0.36, 6.33, 13.6 | +1.34, 5.29, 22.1 |
-| 150 mV | +1.93, 7.06, 26.8 | +1.22, 7.18, 19.0 | +2.06, 5.87, 35.7 |
-| 300 mV | +0.18, 6.86, 26.8 | -2.16, 7.07, 19.5 | +1.02, 5.77, 36.1 |
-| peaking spread (the project's bound ctle_level_spread, <= 2.5 dB) | 0.82 dB | 0.85 dB | 0.58 dB |
-The DC gain falls below 0 dB at ss at the top level (-2.16 dB), the levels' RLM at ss is 0.901
-against the aim of 0.92, and the large fall (pad 300 -> 0 mV) slews at 0.54 .. 0.58 of the same
-rise: aims of the design that are not met (`signoff/pending`, ctle_dc_levels, ctle_fall). The
-bottom level's bandwidth at ss is 13.6 GHz (ctle v4: 10.9).
+| 0 mV | 42.0 (42.0) | 55.0 (54.9) | 40.5 (40.4) |
+| 100 mV | 162.4 (162.4) | 165.7 (165.7) | 163.0 (163.0) |
+| 200 mV | 286.6 (286.7) | 279.9 (279.8) | 289.1 (289.2) |
+| 300 mV | 402.3 (402.5) | 377.0 (377.0) | 410.1 (410.3) |
+| RLM (the project's bound ctle_rlm, >= 0.85) | 0.964 | 0.905 | 0.982 |
+The ctle bench's AC about the pad's 0, 150 and 300 mV, each about its own DC operating point:
+DC gain (dB), peaking at 4 GHz against DC (dB), -3 dB bandwidth (GHz); run V9-1b:
+| pad | tt | ss | ff |
+|---|---|---|---|
+| 0 mV | +1.09, 6.17, 16.6 | -0.01, 5.89, 12.2 | +1.33, 5.30, 22.1 |
+| 150 mV | +1.93, 7.06, 26.8 | +1.21, 7.18, 19.0 | +2.06, 5.87, 35.7 |
+| 300 mV | -0.11, 6.87, 26.8 | -4.33, 7.11, 20.0 | +0.96, 5.79, 36.1 |
+| peaking spread (the project's bound ctle_level_spread, <= 2.5 dB) | 0.89 dB | 1.29 dB | 0.57 dB |
+At the pad's 0 and 300 mV that operating point is not the data's: the level loop follows a static
+pad level and moves the main sink to put slin on its line (at ss slin 36.6 mV at the pad's 0 V
+against 55.0 mV held), so the bottom level's d2 diode carries less current and the top level's
+output stack more than with data (ctle v7, whose loop held the sink at every level, read +0.36,
+6.33, 13.6 and -2.16, 7.07, 19.5 at ss). The response about the held bottom and top levels is
+not measured (`signoff/pending`, ctle_level_table). The levels' RLM at ss is 0.905 against the
+aim of 0.92, and the large fall (pad 300 -> 0 mV) slews at 0.54 .. 0.57 of the same rise: aims
+of the design that are not met (`signoff/pending`, ctle_dc_levels, ctle_fall).
 
 ## Energy by domain (the lane bench)
 The lane bench's energy a bit carried (16 Gb/s), each domain's supply current times its supply
@@ -377,8 +391,7 @@ none of them is eased. In brief:
 | train_pi | 3 codes at ss (1 at tt and ff; Z20) | <= 2 codes | met on ctle v4 (2 at ss); on ctle v7 one seed's lane at ss has a 1e-12 window 2 PI codes wide whose middle is 3 codes from the trained code (its noiseless centre 0 codes off); not the kickback's (IN7) |
 | train_threshold | 3 / 5 / 3 codes at tt / ss / ff, the worst of the model bench's 8 seeds (Z20; ctle v4 4 / 3 / 5, Z18) | <= 1 code | judged against the model's eye centre on the margin's criterion (the centre of each slicer's estimated 1e-12 window, on codes continued past 0 .. 31): a 32-word probe is clean half the time at about 5e-3, where a sub-eye's run is 25 .. 30 codes high, so most runs reach code 0 or 31 of the +-40 mV ladder and the training sees one edge; the final pass's centre of a cut run from its visible edge brought 6 / 4 / 5 to 2 / 2 / 2 on the seed "slice" (CC6); PRBS15 as the training's pattern and a longer window did not move it (PB2, PB5) |
 | logic_failures | 7 of 13 cases (Z20, IN10) | 0 | the seven training cases miss on train_threshold (above), train_ff also on one register check (a final run flagged cut where the model's is not) |
-| ctle_power (the project's bound) | 5.16 mW at ff (3.90 / 3.48 at tt / ss; V7-2) | <= 4 mW | ctle v7's load and class-A sink at ff; attempts V7H-c2, V7H-v2 |
-| ctle_mismatch_unsplit (the project's bound) | 11 of 20 seeds at tt (MC1) | 0 | the equaliser's 1/40 replica, whose offsets its loop puts on slin one for one; attempts: stacked replica devices (0 of 20, but slin 184 .. 311 mV over the skewed corners: not kept), the sink on the bias without a loop (1 of 20, the slow corner 45 mV off), a 1/20 replica (5 of 20) (Mismatch, above) |
+| ctle_power (the project's bound) | 5.22 mW at ff (3.94 / 3.52 at tt / ss; V9-1b) | <= 4 mW | ctle v9's load and class-A sink at ff (ctle v7's, with the level loop's OTA beside them); attempts V7H-c2, V7H-v2 |
 | flow_violations, flow_setup, flow_hold | not measured in CI | 0, >= 0, >= 0 | the detailed route's cost (above); at the global route setup +12.0 ps and hold +8.8 ps (Z18) |
 No out_of_reach record in the locked table covers these rows, so a release check (`signoff run
 --release`) refuses them (as Z7R did the nine rows of Z7). Met in Z9 and pending before it:
@@ -398,6 +411,8 @@ symbols and proves no low error rate.
 |---|---|---|
 | Z22 | the `.ci/run` at the end of this change on a clean clone with an empty HOME: `signoff run signoff/ebb_quad.toml` whole, the five faults, pytest (docs/runs.md, "CI run Z22 (2026-12-21)") | 2026-12-21 |
 | RI1 | the driver-pad levels of Z22's lane folders read again (`benches/lane.py --reuse --codes FILE` with measure.rlm's levels printed), RLM in the project's and the IEEE 802.3 ES1/ES2 forms (docs/runs.md, "RLM and de-emphasis in the field's other forms (2026-12-21)") | 2026-12-21 |
+| V9-1b, V7C | `signoff sim signoff/ebb_quad.toml ctle --corner C --out build/sim/V9-1b_C` on ctle v9; V7C ctle v7's cell in the same deck by hand (docs/runs.md, "The receive equaliser's level loop (2026-12-22)") | 2026-12-22 |
+| MC6 | the mismatch bench's equaliser part on ctle v9, as MC1 (docs/runs.md, "The receive equaliser's level loop (2026-12-22)") | 2026-12-22 |
 | MC1 | the mismatch bench's equaliser part, `python3 benches/mismatch.py --part ctle --workers 6`, through a scratch configuration of its cells at tt (docs/runs.md, "The receive equaliser under mismatch (2026-12-21)") | 2026-12-21 |
 | Z18 | the `.ci/run` at the end of the training's change on a clean clone: `signoff run signoff/ebb_quad.toml` whole, the five faults, pytest (docs/runs.md, "CI run Z18 at the end of the training's change (2026-12-21)") | 2026-12-21 |
 | CC6, PB2, PB5 | the training's centre of a cut run; PRBS15 as its pattern; a 40-word window (docs/runs.md, "The centre of a threshold run cut by the code range (2026-12-21)", "The training's pattern: PRBS15 while training (2026-12-20; branch prbs, not landed)") | 2026-12-21 |

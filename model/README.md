@@ -32,7 +32,8 @@ the lane's peaking code ("Noise", below).
   taken as the transistor TX path gave it, so the compression that moves with the de-emphasis
   code stays in. No level is scaled. At the slicer input (the receive CTLE's output, net slin)
   the level is f_p(V_k), f_p the CTLE's static curve at the lane's peaking code p (out against
-  in, characterised over the pad's range, linear between its points, not extrapolated): the
+  in, characterised over the pad's range with the equaliser's level loop held at the pad's 150
+  mV, as the data's mean holds it; linear between its points, not extrapolated): the
   CTLE's own compression applies to each (symbol, previous symbol) level. Every lane has its
   own code p (0..3, reset 1); the parameter file holds the curve and the step of each code.
 - **Waveform.** v(t) = sum_k (f(V_k) - f(V_{k-1})) g_s(t - k UI), g_s = g * dh: each change of level
