@@ -65,8 +65,9 @@
 *     output (Nmp_out / Nmp_pco) is 2 times larger and feeds Rload to vss: out = 8 x Rload x
 *     (Nmp_ref's current - Nmn_off's current), less the standing sink Nmn_ks at x2 (class A at
 *     the bottom level, as v4's, here 3 times v4's share, and the offset sink 40 fins of v4's 48
-*     before the x 5: the NMOS diode keeps 119 uA at the bottom level at tt, 122 at ss, so that
-*     the bottom level's bandwidth at ss is 13.6 GHz; v4 10.9).
+*     before the x 5: on ctle v7 the NMOS diode kept 119 uA at the bottom level at tt, 122 at ss,
+*     and the bottom level's bandwidth at ss was 13.6 GHz, v4 10.9; ctle v9 holds the same bottom
+*     level within 0.1 mV, Results).
 *   level loop: two resistor networks of 187.5 kohm each (Thevenin), so = 0.6 out + 0.129 vdd
 *     (Rso_out, Rso_vdd, Rso_vss) and si = 0.7493 in + 0.161 vdd (Rsi_in, Rsi_vdd, Rsi_vss), each
 *     with 53.3 fF split to vdd and vss at its node's ratio of vdd (0.32), so that both settle with
@@ -81,7 +82,8 @@
 *     it holds the line at the data's mean: the PAM4 levels' mean at the pad (146.8 mV at the
 *     driver's levels of analog/vladder.sp at tt) against slin's mean; slin's levels about it are
 *     the main path's own. Its input range: so and si from about 110 mV (the pad at 0 V) to 340
-*     mV (300 mV), the pair's sources below the tail's headroom at both ends. Under mismatch what
+*     mV (300 mV), over which its DC line holds within 0.6 mV at tt (36.8 and 412.4 mV against
+*     37.4 and 412.0 at the pad's 0 and 300 mV; SL1 a4). Under mismatch what
 *     reaches slin is the OTA's offset over 0.6 (the pair of 128 fins and the mirror of 72, 1.3 and
 *     1.8 mV a device) and the main path's gain about the mean (Results: 3.0 .. 4.9 mV rms).
 *   start-up replica and its loop: the replica copies tails, pair, Rdeg, d2 chain, mirrors, sink

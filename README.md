@@ -55,45 +55,45 @@ Each figure with its limit from the specification's table, the corner, the sourc
 the transistor netlists with estimated wire loads; model: the bit-by-bit model built from block
 simulations at the same corner) and the run that made it (`docs/runs.md`). The lane's rows ran
 on the codes that the RTL's training found on the model for a lane with zero offset and zero
-skew (the transistor lane draws no mismatch), at each corner. The receive equaliser is ctle v7
-(below); rows that cite Z13 come from benches that neither ctle v7 nor the model's kickback
+skew (the transistor lane draws no mismatch), at each corner. The receive equaliser is ctle v9
+(below); rows that cite Z13 come from benches that neither ctle v9 nor the model's kickback
 touch.
 
 | row | figure | limit | corners | tt | ss | ff | source | run |
 |---|---|---|---|---|---|---|---|---|
-| prbs_tt_errors | PRBS7 symbols in error, through pads, channel and the receive equaliser | 0 | tt | **0** | | | schematic | Z20 |
-| prbs_tt_symbols | symbols compared | >= 127 | tt | **144** | | | schematic | Z20 |
-| prbs_errors | symbols in error, on the trained codes | 0 | all | **0** | **0** | **0** | schematic | Z20 |
-| prbs_symbols | symbols compared | >= 127 | all | **144** | **144** | **144** | schematic | Z20 |
-| rlm_0db | RLM at the driver pad, de-emphasis off; RLM in the form 6·Smin/(VD − VA), Smin = ½·min(VB − VA, VC − VB, VD − VC), on the linearity pattern's settled levels (*Design of a PAM4 transmitter for a PAM4-binary bridge*, Section 2.2); in the IEEE 802.3 ES1/ES2 form the same levels read 0.908 / 0.914 / 0.803 and miss 0.92 at every corner (RI1) | >= 0.92 | all | **0.961** | **0.957** | **0.931** | schematic | Z20 |
-| rlm_trained | RLM at the driver pad, trained codes, in the same form as rlm_0db (in the IEEE 802.3 ES1/ES2 form 0.906 / 0.913 / 0.802, below 0.92 at every corner, RI1) | >= 0.92 | all | **0.961** | **0.957** | **0.931** | schematic | Z20 |
-| rlm_0db_stretch, rlm_trained_stretch | the same, stretch | >= 0.95 | all | met, met | met, met | 0.931 missed, 0.931 missed | schematic | Z20 |
-| subeye_height | smallest sub-eye height at the slicer input (the equaliser's output), noiseless | >= 40 mV | all | **76.7 mV** | **59.0 mV** | **77.5 mV** | schematic | Z20 |
-| subeye_width | smallest sub-eye width at +-15 mV | >= 0.30 UI | all | **0.493 UI** | 0.231 UI | **0.540 UI** | schematic | Z20 |
-| energy | energy a bit, four domains and the serialisers' clock pins (the project's own bound at tt: 1.2 pJ) | <= 2.2 pJ | tt | **1.108 pJ** | (0.853) | (1.526) | schematic | Z20 |
-| agree_height | model against transistors, smallest sub-eye's height | <= 20 % | all | **2.06 %** | **2.55 %** | **3.51 %** | model and schematic | Z20 |
-| agree_width | the same sub-eye's width at its threshold | <= 20 % | all | **3.63 %** | **6.84 %** | **2.37 %** | model and schematic | Z20 |
+| prbs_tt_errors | PRBS7 symbols in error, through pads, channel and the receive equaliser | 0 | tt | **0** | | | schematic | Z24 |
+| prbs_tt_symbols | symbols compared | >= 127 | tt | **144** | | | schematic | Z24 |
+| prbs_errors | symbols in error, on the trained codes | 0 | all | **0** | **0** | **0** | schematic | Z24 |
+| prbs_symbols | symbols compared | >= 127 | all | **144** | **144** | **144** | schematic | Z24 |
+| rlm_0db | RLM at the driver pad, de-emphasis off; RLM in the form 6·Smin/(VD − VA), Smin = ½·min(VB − VA, VC − VB, VD − VC), on the linearity pattern's settled levels (*Design of a PAM4 transmitter for a PAM4-binary bridge*, Section 2.2); in the IEEE 802.3 ES1/ES2 form the levels of ctle v7's trained codes (Z22) read 0.908 / 0.914 / 0.803 and miss 0.92 at every corner (RI1) | >= 0.92 | all | **0.961** | **0.982** | **0.931** | schematic | Z24 |
+| rlm_trained | RLM at the driver pad, trained codes, in the same form as rlm_0db (in the IEEE 802.3 ES1/ES2 form 0.906 / 0.913 / 0.802, below 0.92 at every corner, on ctle v7's trained codes of Z22, RI1) | >= 0.92 | all | **0.961** | **0.982** | **0.931** | schematic | Z24 |
+| rlm_0db_stretch, rlm_trained_stretch | the same, stretch | >= 0.95 | all | met, met | met, met | 0.931 missed, 0.931 missed | schematic | Z24 |
+| subeye_height | smallest sub-eye height at the slicer input (the equaliser's output), noiseless | >= 40 mV | all | **76.0 mV** | **60.9 mV** | **76.8 mV** | schematic | Z24 |
+| subeye_width | smallest sub-eye width at +-15 mV | >= 0.30 UI | all | **0.488 UI** | 0.267 UI | **0.524 UI** | schematic | Z24 |
+| energy | energy a bit, four domains and the serialisers' clock pins (the project's own bound at tt: 1.2 pJ) | <= 2.2 pJ | tt | **1.111 pJ** | (0.835) | (1.529) | schematic | Z24 |
+| agree_height | model against transistors, smallest sub-eye's height | <= 20 % | all | **5.69 %** | **5.13 %** | **0.38 %** | model and schematic | Z24 |
+| agree_width | the same sub-eye's width at its threshold | <= 20 % | all | **5.13 %** | **2.92 %** | **0.64 %** | model and schematic | Z24 |
 | pi_dnl, pi_monotonic | PI DNL, non-monotonic steps | <= 1 LSB, 0 | all | **0.279, 0** | **0.548, 0** | **0.255, 0** | schematic | Z13 |
 | pi_dnl_wire2x, pi_monotonic_wire2x | the same, WCK wire loads doubled | <= 1 LSB, 0 | all | **0.313, 0** | **0.554, 0** | **0.253, 0** | schematic | Z13 |
 | deemph_max | de-emphasis at code 7, at the driver pad into the reference load; de-emphasis in the form 20·log10 of the first UI's step from the settled low over the settled swing of a full-scale step; the transition over non-transition form reads higher at every code from 1 up | >= 6 dB | all | **9.27 dB** | **8.78 dB** | **9.37 dB** | schematic | Z13 |
 | deemph_off | de-emphasis at code 0, at the driver pad into the reference load, in the same form as deemph_max | 0 +- 0.5 dB | all | **-0.091 dB** | **-0.098 dB** | **-0.033 dB** | schematic | Z13 |
 | channel_loss | loss at 4 GHz between 50 ohm ports | 8.0 to 8.5 dB | tt | **8.234 dB** | | | channel model | Z13 |
 | channel_pulse | pulse, ngspice against the FFT of the RLGC equations | <= 5 % | tt | **0.0925 %** | | | channel model | Z13 |
-| margin | timing margin at an estimated 1e-12 SER, worst sub-eye, with the front end's noise at the decision point (below); the worst over the model bench's 8 seeds, the median beside it | >= 0.10 UI | all | 0.0337 UI (median 0.1117) | 0 UI (median 0) | 0 UI (median 0) | model | Z20 |
-| (noise at the decision point) | the root sum of squares of the slicers' 2 mV rms and the receive equaliser's own output noise at the lane's peaking code (10 MHz .. 35 GHz, the characterisation's `.noise`) | - | all | 2 and 1.87: 2.74 mV | 2 and 1.83: 2.71 mV | 2 and 1.92: 2.77 mV | model, schematic | Z20 |
-| margin_linear | the same with linear levels and ideal PI steps, at the codes of the training on the linear model (reported) | - | all | 0.128 | 0.042 | 0 | model | Z20 |
-| train_time | training of 8 lanes, reset to done, the worst of the model bench's 8 seeds | <= 50,000 word clocks | all | **47,858** | **47,770** | **47,852** | model | Z20 |
-| train_pi | trained PI code against the model's eye centre on the margin's criterion (the centre of the 1e-12 windows), worst lane and seed | <= 2 codes | all | **1** | 3 | **1** | model | Z20 |
-| train_threshold | trained threshold code against the same centre, worst slicer and seed | <= 1 code | all | 3 | 5 | 3 | model | Z20 |
-| offset_before, offset_after | before trim: the largest sub-eye centre (OFFB) less the mean of the same threshold's over the 8 lanes; after: the largest distance of a trained threshold from the model's centre (reported), worst seed | - | all | 27.9, 7.7 mV | 33.6, 12.3 mV | 32.7, 8.1 mV | model | Z20 |
-| logic_failures, logic_cases | the logic's cocotb bench on the model (its training cases judged against the centre on the margin's criterion) | 0, >= 6 | tt | 7, **13** | | | RTL, model | Z20 |
+| margin | timing margin at an estimated 1e-12 SER, worst sub-eye, with the front end's noise at the decision point (below); the worst over the model bench's 8 seeds, the median beside it | >= 0.10 UI | all | 0.0962 UI (median 0.117) | 0 UI (median 0) | 0 UI (median 0.127) | model | Z24 |
+| (noise at the decision point) | the root sum of squares of the slicers' 2 mV rms and the receive equaliser's own output noise at the lane's peaking code (10 MHz .. 35 GHz, the characterisation's `.noise`) | - | all | 2 and 1.87: 2.74 mV | 2 and 1.83: 2.71 mV | 2 and 1.91: 2.77 mV | model, schematic | Z24 |
+| margin_linear | the same with linear levels and ideal PI steps, at the codes of the training on the linear model (reported) | - | all | 0.110 | 0.043 | 0.154 | model | Z24 |
+| train_time | training of 8 lanes, reset to done, the worst of the model bench's 8 seeds | <= 50,000 word clocks | all | **47,855** | **47,770** | **47,852** | model | Z24 |
+| train_pi | trained PI code against the model's eye centre on the margin's criterion (the centre of the 1e-12 windows), worst lane and seed | <= 2 codes | all | **1** | **2** | **1** | model | Z24 |
+| train_threshold | trained threshold code against the same centre, worst slicer and seed | <= 1 code | all | 3 | 4 | 4 | model | Z24 |
+| offset_before, offset_after | before trim: the largest sub-eye centre (OFFB) less the mean of the same threshold's over the 8 lanes; after: the largest distance of a trained threshold from the model's centre (reported), worst seed | - | all | 26.3, 6.5 mV | 35.4, 11.0 mV | 32.2, 9.5 mV | model | Z24 |
+| logic_failures, logic_cases | the logic's cocotb bench on the model (its training cases judged against the centre on the margin's criterion) | 0, >= 6 | tt | 7, **13** | | | RTL, model | Z24 |
 | reset_unknown, reset_outputs | outputs unknown after reset, outputs checked | 0, >= 16 | tt | **0, 667** | | | RTL | Z13 |
 | offset_sigma, mismatch_pi_dnl, mismatch_samples | mismatch over fixed seeds: slicer offset sigma before trim, the PI's worst \|DNL\|, seeds | <= 11 mV, <= 1 LSB, >= 20 | tt | **5.58 mV, 0.533 LSB, 20** | | | schematic | Z13 |
 | flow_fast_clock, flow_word_clock | the two clocks' periods as the flow timed them | 0.05 .. 0.5 ns, 0.05 .. 1.0 ns | tt | **0.5 ns, 1.0 ns** | | | layout (global route) | Z13 |
 | flow_violations, flow_setup, flow_hold | routing violations, worst setup and hold slack over the kit's slow and fast corners, after the detailed route | 0, >= 0, >= 0 | tt | not run in CI (the detailed route); at the global route setup +12.0 ps (slow), hold +8.8 ps (fast), placement parasitics | | | layout | Z20, F6 |
 
 Bold: the rows met. Every row not met is on `signoff/pending` with its reason and attempts; the
-stretch rows gate nothing. CI run Z22 (docs/runs.md, "CI run Z22 (2026-12-21)") ran `.ci/run` on a clean clone of commit 2504811 with an empty HOME: exit 0, SIGNOFF OPEN, 34 of 44 items (the specification's 35 rows and the project's 9 own bounds; the misses subeye_width at ss, margin, train_pi at ss, train_threshold, logic_failures, the three rows of the routed layout, ctle_power at ff and the new ctle_mismatch_unsplit, 11 of 20 seeds, each on `signoff/pending`), faults 5 of 5, 1,088 tests passed; every figure that it shares with CI run Z20 (docs/runs.md, "CI run Z20 (2026-12-21)", on ctle v7, the equaliser that Z22 ran too) is Z20's to the digit, so the table cites Z20 where it did. Z20's figures are those of the integration runs IN2 and IN4 digit for digit.
+stretch rows gate nothing. CI run Z25 (docs/runs.md, "CI runs Z24 and Z25 (2026-12-22)") ran `.ci/run` on a clean clone of commit 9ff559e with an empty HOME: exit 0, SIGNOFF OPEN, 36 of 44 items (the specification's 35 rows and the project's 9 own bounds; the misses subeye_width at ss, margin, train_threshold, logic_failures, the three rows of the routed layout and ctle_power at ff, each on `signoff/pending`), faults 5 of 5, 1,100 tests passed, its values.csv identical to CI run Z24's on the same code and parameter files, which the table cites. Against ctle v7 (CI run Z22) train_pi is met at ss (2 codes against 3) and ctle_mismatch_unsplit (0 of 20 seeds against 11).
 
 ### The receive equaliser, ctle v9
 
@@ -131,8 +131,8 @@ zero, and its eye in the model is below ctle v4's at tt and ff. The bottom level
 measured about the bottom level's own DC operating point, where the level loop has moved the main
 sink (at ss slin 36.6 mV there against 55.0 mV held), not about the held bottom level: that
 small-signal response is not measured (`signoff/pending`, ctle_level_table). Each is on
-`signoff/pending` or docs/failures.md with its attempts. The lane's energy at tt is 1.108 pJ/bit
-on ctle v7 (CI run Z20), inside the project's own bound of 1.2.
+`signoff/pending` or docs/failures.md with its attempts. The lane's energy at tt is 1.111 pJ/bit
+on ctle v9 (CI run Z24; 1.108 on ctle v7, Z20), inside the project's own bound of 1.2.
 
 ### Where the margin goes: the margin's account
 
@@ -140,28 +140,30 @@ on ctle v7 (CI run Z20), inside the project's own bound of 1.2.
 `account_N_*_ui` figures take the margin row's lane (the worst seed's worst lane) from an ideal
 receiver to the product one physical step at a time (steps 1 .. 7 at the slicers' 2 mV, step 8
 with the equaliser's noise: the row's reading). UI per side at an estimated 1e-12, the model
-bench in CI run Z20:
+bench in CI run Z24 (ctle v9):
 
 | step | tt | ss | ff |
 |---|---|---|---|
-| 1 ideal: linear PAM4 levels, ideal edges, the channel's own step, an ideal linear equaliser (the best zero of a sweep) | 0.268 | 0.259 | 0.279 |
-| 2 the driver's real levels and step | 0.244 | 0.203 | 0.278 |
-| 3 the real equaliser's response (ctle v7 at the lane's code) | 0.182 | 0.065 | 0.227 |
-| 4 the PI's real phases, the slicers' aperture, the code grids (at the best codes) | 0.168 | 0.053 | 0.212 |
-| 5 the seed's offsets and skew (at the best codes) | 0.169 | 0.059 | 0.214 |
-| 6 the model's centre in place of the best codes | 0.116 | 0.038 | 0.191 |
-| 7 the trained codes | 0.143 | 0.030 | 0.188 |
-| 8 the equaliser's noise counted (the margin row) | 0.034 | 0 | 0 |
+| 1 ideal: linear PAM4 levels, ideal edges, the channel's own step, an ideal linear equaliser (the best zero of a sweep) | 0.267 | 0.257 | 0.279 |
+| 2 the driver's real levels and step | 0.210 | 0.224 | 0.279 |
+| 3 the real equaliser's response (ctle v9 at the lane's code) | 0.200 | 0.124 | 0.234 |
+| 4 the PI's real phases, the slicers' aperture, the code grids (at the best codes) | 0.186 | 0.118 | 0.216 |
+| 5 the seed's offsets and skew (at the best codes) | 0.196 | 0.116 | 0.217 |
+| 6 the model's centre in place of the best codes | 0.130 | 0.109 | 0.174 |
+| 7 the trained codes | 0.111 | 0.048 | 0.164 |
+| 8 the equaliser's noise counted (the margin row) | 0.096 | 0 | 0 |
 
-The real equaliser's response is the largest loss at every corner, worst at ss, and the
-driver's levels and step the next at ss; the PI, the aperture and the offsets cost little; the
-model's centre and the trained codes cost about 0.02 .. 0.03 UI; and the equaliser's noise, now
-2.7 mV at the decision against ctle v4's 10 .. 13 mV, closes the lanes whose trained thresholds
-stand 3 .. 5 codes from the centre (train_threshold): a 1e-12 decision wants its sample about 19
-mV from its threshold at 2.7 mV, 14 mV at 2 mV. On ctle v4 the same account read 0.269 to 0.152
-UI at tt and 0.259 to 0.102 at ss before its noise closed both (MA3). So what is left for the
-margin is the equaliser's response at ss and the training's threshold placement
-(`signoff/pending`, margin, train_threshold).
+The real equaliser's response is the largest loss at ss (0.10 UI) and ff (0.045), the driver's
+levels and step at tt (0.057); the PI, the aperture and the offsets cost little; the model's
+centre in place of the best codes costs 0.07 / 0.01 / 0.04 UI and the trained codes 0.02 / 0.06 /
+0.01 more; and the equaliser's noise, 2.7 mV at the decision against ctle v4's 10 .. 13 mV,
+closes the lanes whose trained thresholds stand 3 .. 4 codes from the centre (train_threshold) at
+ss and ff and takes 0.015 UI at tt: a 1e-12 decision wants its sample about 19 mV from its
+threshold at 2.7 mV, 14 mV at 2 mV. On ctle v7 (CI run Z20, its DC sweep as the model's static
+curve) the same account read 0.268 to 0.143 UI at tt and 0.259 to 0.030 at ss before the noise,
+0.034 / 0 / 0 after it; on ctle v4 0.269 to 0.152 UI at tt and 0.259 to 0.102 at ss before its
+noise closed both (MA3). So what is left for the margin is the equaliser's response at ss and
+the training's threshold placement (`signoff/pending`, margin, train_threshold).
 
 ### The slicers' kickback in the model
 
@@ -216,6 +218,7 @@ lane-wire2x`); the model's margin at 2x and the PI's DNL come from the final CI 
 | timing margin | 0.035; 0.023 UI | 0; 0 UI | 0.074; 0.062 UI | model | B17, B18, B19; B20, B21, B22 |
 | timing margin, the design above (ctle v4, the peaking code trained) | 0.090; 0.099 UI | 0.027; 0.028 UI | 0.130; 0.118 UI | model | Z9 (both) |
 | timing margin, ctle v7 with its noise counted (2.7 mV at the decision) | 0.0337; 0.097 UI | 0; 0 UI | 0; 0 UI | model | Z20 (both) |
+| timing margin, ctle v9 with its noise counted (2.7 mV at the decision) | 0.096; 0.112 UI | 0; 0 UI | 0; 0.135 UI | model | Z24 (both) |
 
 Doubling the WCK path's wire loads takes about 0.01 UI of eye width at tt and ss and 0.012 UI
 of margin at tt and ff; the PI's DNL moves by at most 0.027 LSB. The lane at 2x at ff was not
@@ -251,7 +254,7 @@ sweeps that CI does not run: the driver bench at every de-emphasis code (`make d
 CORNER=C`) and the lane bench with the WCK wire loads doubled at tt and ss (`make
 lane-wire2x`), and the logic's layout through the kit's stock OpenROAD flow (`make flow`, the
 flow bench; `make flow-plot` draws its picture), and `make margin-account` (the margin's account
-at tt, ss and ff on the committed parameter files). A whole CI run took 220.0 CPU-minutes and 41 min 35 s of wall (Z23; Z22: 225.5 and 39 min 59 s; Z20: 244.2 and 43 min 48 s) on this 8-core host: over the budget of 150 CPU-minutes by this host's count, so a 2-core machine of this speed would need about two hours (docs/runs.md, "CI run Z23 (2026-12-21)", each bench's CPU and where the cost is; Z22 ran the mismatch bench's unchanged offset and PI parts 1.75 times slower than Z18's host). The faults phase takes 156 s (fault_layout judged on a short own test of the layout's
+at tt, ss and ff on the committed parameter files). A whole CI run took 208.5 CPU-minutes and 37 min 3 s of wall (Z25; Z24, the same code: 179.0 and 31 min 36 s; Z23: 220.0 and 41 min 35 s) on this 8-core host: over the budget of 150 CPU-minutes by this host's count, so a 2-core machine of this speed would need about two hours (docs/runs.md, "CI runs Z24 and Z25 (2026-12-22)" and "CI run Z23 (2026-12-21)", each bench's CPU and where the cost is; Z22 ran the mismatch bench's unchanged offset and PI parts 1.75 times slower than Z18's host). The faults phase takes 156 s (fault_layout judged on a short own test of the layout's
 constraints, `flow/run.py --check-clocks`, not on the flow bench again).
 
 The project needs `signoff`, the machine's sign-off command: it judges every figure against the

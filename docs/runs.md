@@ -5662,3 +5662,53 @@ Benches and characterisations:
 | CH11 | the same with the DRAM end's 1 pS shunts | every part ran at tt, ss, ff; the static curve at tt 41.49, 162.05, 286.58, 402.34 mV at 0 / 100 / 200 / 300 mV (ctle v7's DC sweep 40.11, 161.95, 287.22, 403.56); the fitted steps end at 0.997 .. 0.998 / 0.999 .. 1.000 / 0.996; the codes' checks 0.20 .. 0.44 mV from the reset code's curve at 1 ns holds; cpu_ctle_s 99.5 / 114.3 / 105.3 s (ctle v7 about 31, CK15); 275 / 297 / 290 CPU-s for the whole characterisation |
 | V9-L | ceil.py on CH11's parameter files | the linear ceilings of analog/ctle.sp's header |
 | CH12 | `make characterise CORNER=C` on commit 7af970b (checks at 3 ns holds) | model/params/C.json; the static curve as CH11's; the codes' checks 0.20 .. 0.33 / 0.12 .. 0.23 / 0.25 .. 0.39 mV at tt / ss / ff against CH11's 0.20 .. 0.33 / 0.20 .. 0.23 / 0.37 .. 0.44 at 1 ns (the same at tt: not the holds' lag), so the checks went back to 1 ns holds after, which moves no value of the parameter files (the checks give figures only); cpu_ctle_s 93.5 / 98.9 / 87.9 s, 228 / 233 / 230 CPU-s for the whole characterisation at a load of about 3 (Z23's nine characterisations about 2,170 CPU-s, about 241 each) |
+
+## CI runs Z24 and Z25 (2026-12-22)
+`d=$(mktemp -d) && git clone . $d/c && cd $d/c && bash .ci/run`, HOME a new empty folder, under
+`/usr/bin/time -v`, the machine otherwise idle.
+
+**Z24** on commit eb4fb52 (ctle v9 and its parameter files): **exit 2, SIGNOFF FAIL**: spec 36 of
+45 items in 1,648 s, failed only by the pending list's own check: "nothing fails under the
+pending row ebb_quad:spec:train_pi: remove the row" (train_pi 1 / 2 / 1 codes at tt / ss / ff,
+met on ctle v9's parameter files); the other misses are each on signoff/pending (subeye_width
+0.267 UI at ss, margin 0.0962 / 0 / 0 UI, train_threshold 3 / 4 / 4 codes, logic_failures 7
+cases, the three rows of the routed layout, ctle_power 5216 uW at ff); ctle_mismatch_unsplit met
+(0 of 20 seeds); faults 5 of 5 in 218 s; pytest 1,099 passed in 330 s. **31 min 36 s of wall,
+10,738.4 CPU-s = 179.0 CPU-minutes** (user 10,619.0, system 119.5): over the budget of 150
+CPU-minutes by this host's count. The lane's trained codes: tt level 2/3, de-emphasis 0, peaking
+2, PI 30 (as on ctle v7); ss 2/3, 0, 1, PI 29 (ctle v7: 4/3, 0, 1, PI 28); ff 2/3, 0, 1, PI 31.
+Against CI run Z22 (ctle v7): subeye_width 0.488 / 0.267 / 0.524 UI (0.493 / 0.231 / 0.540),
+subeye_height 76.0 / 60.9 / 76.8 mV (76.7 / 59.0 / 77.5), rlm_trained 0.961 / 0.982 / 0.931
+(0.961 / 0.957 / 0.931), energy 1.111 pJ (1.108), agree_height 5.69 / 5.13 / 0.38 % (2.06 /
+2.55 / 3.51), agree_width 5.13 / 2.92 / 0.64 % (3.63 / 6.84 / 2.37), margin 0.0962 / 0 / 0 UI
+(0.0337 / 0 / 0), train_pi 1 / 2 / 1 (1 / 3 / 1), train_threshold 3 / 4 / 4 (3 / 5 / 3); the
+blocks that ctle v9 does not touch gave the same figures to the datasheet table's digits (pi,
+driver, channel, the mismatch bench's offset and PI parts, the flow's clocks). The model's account (README, "Where the margin goes")
+from Z24's model bench.
+Each bench's CPU (its own `cpu_*` figures; ngspice's "Total analysis time" for pi, driver, ctle):
+| bench | points | CPU-s |
+|---|---|---|
+| lane | tt, ss, ff: characterisation 227.7 / 238.4 / 237.6, training 37.5 / 37.3 / 39.6, the transistor run 440.3 / 371.2 / 478.0 | 2,108 |
+| model | tt, ss, ff at wire 1: characterisation 210.9 / 210.5 / 218.9, 9 trainings 354.4 / 345.4 / 351.7, margins 364.4 / 263.2 / 253.0, the account 53.9 / 43.2 / 61.4; at wire 2: 211.6 / 260.0 / 232.7, 2 trainings 86.2 / 87.7 / 67.9, margins 106.7 / 64.5 / 80.9 | 3,929 |
+| mismatch | 20 seeds: offsets 13.9, PI 84.6, the equaliser 2.18 CPU-s a seed | 2,014 |
+| pi | six points (ngspice's analysis time) | 868 |
+| flow | through the global route, one thread | 534 |
+| driver | three corners (ngspice's analysis time) | 283 |
+| ctle | three corners (ngspice's analysis time) | 152 |
+The nine characterisations took 2,048 CPU-s (Z23 about 2,170), though each ctle part now takes
+about 90 CPU-s against about 31 (CH12): the host's count moves by up to a third with its load
+(docs/runs.md, "Cost of CI (2026-12-19)"), and Z24 ran on an idler host than Z23 (220.0
+CPU-minutes, 41 min 35 s). The mismatch bench's equaliser part takes about 30 CPU-s more than
+Z23's (one transient a seed against one DC sweep).
+
+**Z25** on commit 9ff559e (Z24's code and parameter files, signoff/pending without the train_pi
+row): **exit 0, SIGNOFF OPEN**: spec 36 of 44 items in 1,943 s, the eight misses each on
+signoff/pending (those of Z24 but the pending check); faults 5 of 5 in 241 s; pytest 1,100
+passed in 375 s; values.csv identical to Z24's. **37 min 3 s of wall, 12,509.2 CPU-s = 208.5
+CPU-minutes** (user 12,370.9, system 138.3): over the budget of 150 CPU-minutes by this host's
+count, 16 % above Z24 on the same code and figures, with the host less idle (the lane's
+characterisations 324.8 / 324.6 / 326.0 CPU-s against Z24's 227.7 / 238.4 / 237.6). Its benches:
+lane 2,534, model 4,259 (characterisations 240.1 / 242.5 / 237.4 and 232.9 / 285.9 / 275.0),
+mismatch 2,276, pi 1,249, flow 687, driver 302, ctle 226 CPU-s. The commits after Z25 change
+only documents and comments (the equaliser's header, whose fault patch's hunk header moved
+with it).
