@@ -59,7 +59,7 @@ mismatch); the transistor lane runs on the codes of lane 0.
 With --bench model (signoff's `model` bench: the same script, no transistor lane) the RTL trains
 the 8 lanes of the Slice of each of the bench's seeds (lane_model.MODEL_SEEDS, 8 names: 11 mV
 offsets and 10 ps rms skews drawn from each), and once the linear model (linear levels, ideal
-PI steps) of the first seed, three trainings at a time, each judged here against the model's eye
+PI steps) of the first seed, --jobs trainings at a time, each judged here against the model's eye
 centre on the margin's criterion (model/centre.py); at a wire_wck_scale other than 1 the seed
 "slice" alone and the linear model (lane_model.seeds_for: the CPU budget); it prints
 
@@ -218,7 +218,7 @@ from lane_analysis import (  # noqa: E402, F401
 from lane_report import (  # noqa: E402, F401
     print_report, plot_eye)
 from lane_model import (  # noqa: E402, F401
-    characterise_parts, cpu_seconds, TRAIN_RUNNER, CHAR_JOBS, MODEL_FIGURES, characterise_and_train,
+    characterise_parts, cpu_seconds, TRAIN_RUNNER, CHAR_JOBS, TRAIN_JOBS, MODEL_FIGURES, characterise_and_train,
     trained_codes, trained_peaking, trained_margin, trained_slice, model_figures, print_figures,
     agreement, MODEL_SEEDS, check_seeds, train_all, judge_trainings, account_figures)
 from ebbquad import codes, measure, spicerun, stimulus as st  # noqa: E402, F401
@@ -265,7 +265,7 @@ def run(args):
                          f"({len(characterise_parts())} parts)")
         try:
             params, result = characterise_and_train(folder, header, netlist, vdd, corner, args.bench,
-                                                    ideal=args.bench == "lane")
+                                                    ideal=args.bench == "lane", jobs=args.jobs)
         except NotPam4Error as refusal:
             if args.bench != "model":
                 raise
@@ -279,7 +279,7 @@ def run(args):
             print_figures(figures, list(figures))
             return
         if args.bench == "model":
-            figures = dict(model_figures(params, result, folder / "params.json"), **result["cpu"])
+            figures = dict(model_figures(params, result, folder / "params.json", jobs=args.jobs), **result["cpu"])
             print_figures(figures, MODEL_FIGURES + ("margin_lane", "margin_slicer", "lanes_done", "noise_peaking",
                                                     "noise_ctle_mv", "noise_total_mv", "cpu_char_s", "cpu_train_s",
                                                     "cpu_margin_s"))
@@ -398,10 +398,16 @@ def main():
     parser.add_argument("--params", metavar="JSON",
                         help="with --codes: the parameter file whose slicer aperture the landing "
                              "figures take (else a --codes run prints none)")
+    parser.add_argument("--jobs", type=int, default=None,
+                        help=f"ngspice runs of the characterisation ({CHAR_JOBS}) and trainings and "
+                             f"margins ({TRAIN_JOBS}) at a time, 1 to 3 (signoff/ebb_quad.toml: 1, "
+                             "the one core that signoff hands each bench)")
     parser.add_argument("--reuse", action="store_true",
                         help="analyse the data already in SIGNOFF_DIR instead of simulating again "
                              "(for developing the analysis; signoff never passes it)")
     args = parser.parse_args()
+    if args.jobs is not None and not 1 <= args.jobs <= 3:
+        parser.error("--jobs must be 1 to 3")
     if args.params and not args.codes:
         parser.error("--params goes with --codes (the bench's own run takes its characterisation's aperture)")
     try:

@@ -32,8 +32,14 @@ def cpu_seconds():
 # ------------------------------------------------------------- the model and its training
 
 TRAIN_RUNNER = ROOT / "rtl" / "tb" / "logic" / "run.py"
-CHAR_JOBS = 3                # ngspice runs of the characterisation at a time
-TRAIN_JOBS = 3               # trainings (and margins) of the model bench at a time, one core each
+# The bench's work side by side (benches/lane.py --jobs; these are its defaults, for runs by
+# hand): ngspice runs of the characterisation at a time, and trainings (and margins) of the
+# model bench at a time, one core each. signoff hands each bench command one core and runs as
+# many commands at once as the machine has cores, so signoff/ebb_quad.toml passes --jobs 1:
+# at 3 the machine ran about twice as many processes as cores, and each took more CPU seconds
+# for the same work (docs/runs.md, "Each bench on the core that signoff hands it (2026-12-22)").
+CHAR_JOBS = 3
+TRAIN_JOBS = 3
 MODEL_FIGURES = ("margin_ui", "margin_median_ui", "margin_linear_ui", "train_word_clocks", "pi_code_error",
                  "threshold_code_error", "offset_before_mv", "offset_after_mv")
 # The model bench's offset-and-skew seeds: the Slice's seed names (offsets "NAME/offset", skews
@@ -95,7 +101,7 @@ def train_on_model(path, folder, name, seed="slice", ideal=False, linear=False, 
     return result
 
 
-def characterise_and_train(folder, header, netlist, vdd, corner, bench, ideal, seeds=None):
+def characterise_and_train(folder, header, netlist, vdd, corner, bench, ideal, seeds=None, jobs=None):
     """The loop of the specification up to the codes: the blocks measured at this corner
     (model/characterise/), the model's parameter file written from them, and the RTL's
     training on the model of 8 lanes and WCK under Verilator (rtl/tb/logic/run.py --train).
@@ -104,7 +110,9 @@ def characterise_and_train(folder, header, netlist, vdd, corner, bench, ideal, s
     skew (the lane that the transistor lane stands for, which draws no mismatch). Else (the
     model bench) a training on the Slice of each seed of `seeds` (check_seeds; None:
     seeds_for the wire scale) and, at wire_wck_scale 1, one on the linear model (Slice
-    linear=True: linear levels, ideal PI steps) of the first seed, TRAIN_JOBS at a time. Returns (Params, training results dict): the lane bench's training,
+    linear=True: linear levels, ideal PI steps) of the first seed, TRAIN_JOBS at a time. jobs:
+    the ngspice runs of the characterisation and the trainings at a time (None: CHAR_JOBS and
+    TRAIN_JOBS). Returns (Params, training results dict): the lane bench's training,
     or the model bench's {"seeds": {name: results}, "linear": results}; its entry "cpu" holds
     cpu_char_s and cpu_train_s, the CPU seconds of the two (this process and its children).
     Raises BenchError when a step fails; a training that times out is a result, not a failure.
@@ -123,41 +131,42 @@ def characterise_and_train(folder, header, netlist, vdd, corner, bench, ideal, s
 
     # jobs=3: three ngspice runs at a time (one thread each): the PI part in a worker of its
     # own, the DC table two decks at a time, then the other parts that need no DC table in a
-    # second worker beside the step (characterise.layout)
+    # second worker beside the step (characterise.layout); jobs=1: every part in turn here
     cpu0 = cpu_seconds()
     params = characterise.characterise(folder / "char", header, netlist, corner, vdd, wire,
-                                       jobs=CHAR_JOBS, run=run_text, report=report)
+                                       jobs=CHAR_JOBS if jobs is None else jobs, run=run_text, report=report)
     cpu = {"cpu_char_s": cpu_seconds() - cpu0}
     params.pop("figures", None)
     path = folder / "params.json"
     path.write_text(characterise.params_text(params))
     loaded = mparams.load(path, corner=corner)
     cpu0 = cpu_seconds()
-    result = train_all(path, folder, ideal, seeds, linear=linear)
+    result = train_all(path, folder, ideal, seeds, linear=linear, jobs=jobs)
     cpu["cpu_train_s"] = cpu_seconds() - cpu0
     result["cpu"] = cpu
     return loaded, result
 
 
-def train_all(path, folder, ideal, seeds=MODEL_SEEDS, linear=True):
+def train_all(path, folder, ideal, seeds=MODEL_SEEDS, linear=True, jobs=None):
     """The trainings of characterise_and_train on the parameter file path (its results, without
     "cpu"): ideal, the lane bench's one; else the model bench's, one a seed and (linear) the
-    linear model's of the first seed, TRAIN_JOBS at a time (each a Verilator process of one
-    thread), then judged here (judge_trainings). Returns {"seeds": {name: results}, "linear":
-    results or None}."""
+    linear model's of the first seed, jobs at a time (None: TRAIN_JOBS; each a Verilator process
+    of one thread), then judged here (judge_trainings). Returns {"seeds": {name: results},
+    "linear": results or None}."""
     if ideal:
         progress(folder, "the training: the RTL on the model of 8 lanes (Verilator)")
         return train_on_model(path, folder, "train", ideal=True)
     seeds = check_seeds(seeds)
+    jobs = TRAIN_JOBS if jobs is None else jobs
     progress(folder, f"the trainings: the RTL on the model of 8 lanes (Verilator), seeds "
-                     f"{', '.join(seeds)}{' and the linear model' if linear else ''}, {TRAIN_JOBS} at a time")
+                     f"{', '.join(seeds)}{' and the linear model' if linear else ''}, {jobs} at a time")
     from concurrent.futures import ThreadPoolExecutor
-    jobs = [(f"train_{s}", s, False) for s in seeds]
+    runs = [(f"train_{s}", s, False) for s in seeds]
     if linear:
-        jobs.append((f"train_linear_{seeds[0]}", seeds[0], True))
-    with ThreadPoolExecutor(TRAIN_JOBS) as pool:
+        runs.append((f"train_linear_{seeds[0]}", seeds[0], True))
+    with ThreadPoolExecutor(jobs) as pool:
         runs = [pool.submit(train_on_model, path, folder, name, seed=s, linear=lin, judge=False)
-                for name, s, lin in jobs]
+                for name, s, lin in runs]
         done = [r.result() for r in runs]
     progress(folder, "the trainings judged against the model's eye centre (model/centre.py)")
     judge_trainings(path, done)
@@ -276,7 +285,7 @@ def _fmt(x):
     return "-" if x is None else f"{float(x):.4f}"
 
 
-def model_figures(params, trainings, path=None):
+def model_figures(params, trainings, path=None, jobs=None):
     """The model bench's figures from the parameter file and the trainings' results
     (characterise_and_train's {"seeds": {name: results}, "linear": results}).
 
@@ -284,8 +293,9 @@ def model_figures(params, trainings, path=None):
     8 lanes, on the Slice of that seed (its offsets and skews), each lane at its trained
     peaking code too; margin_median_ui the median over the seeds; margin_seed the worst one.
     margin_linear_ui: ser.margin(linear=True) at the codes that the training on the linear
-    model (linear levels, ideal PI steps) found (not printed without that training). With path (the parameter file of params) the
-    margins run TRAIN_JOBS at a time in worker processes, else in turn here.
+    model (linear levels, ideal PI steps) found (not printed without that training). With path
+    (the parameter file of params) and jobs (None: TRAIN_JOBS) over 1 the margins run jobs at a
+    time in worker processes, else in turn here with one cache: the same figures either way.
     train_word_clocks, pi_code_error, threshold_code_error, offset_before_mv, offset_after_mv:
     the worst over the seeds (the logic bench's judge of each training: its codes against the
     model's eye centre on the margin's criterion, model/centre.py); pi_code_error and
@@ -300,15 +310,16 @@ def model_figures(params, trainings, path=None):
     seeds = check_seeds(list(trainings["seeds"]))
     results = [trainings["seeds"][s] for s in seeds]
     linear_result = trainings.get("linear")
+    workers = TRAIN_JOBS if jobs is None else jobs
     jobs = [(r, False) for r in results] + ([(linear_result, True)] if linear_result is not None else [])
-    if path is None:
+    if path is None or workers <= 1:
         margins = trained_margins(params, jobs)
     else:
-        # TRAIN_JOBS workers, each a share of the margins in turn with one cache (the seeds'
+        # `workers` processes, each a share of the margins in turn with one cache (the seeds'
         # trainings often leave lanes at the same codes, whose distributions it builds once)
         import multiprocessing
         from concurrent.futures import ProcessPoolExecutor
-        shares = [list(range(i, len(jobs), TRAIN_JOBS)) for i in range(min(TRAIN_JOBS, len(jobs)))]
+        shares = [list(range(i, len(jobs), workers)) for i in range(min(workers, len(jobs)))]
         with ProcessPoolExecutor(len(shares), mp_context=multiprocessing.get_context("spawn")) as pool:
             futures = [pool.submit(trained_margins, str(path), [jobs[i] for i in share]) for share in shares]
             margins = [None] * len(jobs)

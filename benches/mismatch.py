@@ -230,8 +230,9 @@ last period, its move checked, PC25), --pi-ref JSON (each seed's largest
 step difference from a pi bench's pi_summary.json), --pi-step PS, --pi-short N and --pi-long N
 (the PI run's largest step and its dwells in periods + 1 LSB), --pi-settle last|geometric and
 --pi-crossing linear|cubic (its readings; for trials), --workers N (ngspice runs side by side,
-2; signoff/ebb_quad.toml gives 4, so that on 8 cores the bench's wall time, 26 min 37 s with two
-workers in M35, is about halved; its CPU is about the same).
+2; signoff/ebb_quad.toml gives 2 since CI run Z25, 4 before, which halved the bench's wall time,
+26 min 37 s with two workers in M35, on an 8-core machine that ran nothing else, but in CI ran
+more processes than cores beside the other benches; the figures are the same with any number).
 """
 
 import argparse
