@@ -88,7 +88,7 @@ SOURCE_LINE = ("PWL(0 {0.1*(1+1/res_scale)} 0.1n {0.1*(1+1/res_scale)} 0.11n {0.
 CLOCK_LINE = "PULSE(0 {vdd} 3.2n"             # ck starts at 3.2 ns
 HELD = "ctle_held.txt"        # the held levels' transient (the deck's second tran)
 HELD_VECTORS = ["v(pad)", "v(slin)"]
-HELD_POINTS, HELD_ENDS = cm.staircase(cm.LEVELS_V, cm.HELD_HOLD_S, cm.HELD_EDGE_S)
+HELD_POINTS, HELD_ENDS = cm.LEVEL_STAIRCASE
 # the deck's alter of the source for that transient (EMFs e_mid = 150 mV, e_1 .. e_3 = 100 ..
 # 300 mV at the pad), checked against HELD_POINTS
 HELD_LINE = ("alter @vsrc[pwl] = [ 0 $&e_mid 0.1n $&e_mid 0.11n 0 1.6n 0 1.61n $&e_1 3.1n $&e_1 "
@@ -173,10 +173,10 @@ def measure_run(folder, vdd, code=None):
         raise cm.CtleMeasureError(f"the held levels' transient stopped at {reached:.6g} s, before its end "
                                   f"{HELD_ENDS[-1]:.6g} s ({held})")
     th, wh = spicerun.read_wrdata(held, HELD_VECTORS)
-    pads, levels = cm.held_levels(th, wh["v(pad)"], wh["v(slin)"], HELD_ENDS)
-    off = np.abs(pads - np.array(cm.LEVELS_V)).max()
-    if off > 1e-3:
-        raise cm.CtleMeasureError(f"{held}: the pad holds {off * 1e3:.3g} mV away from a level of the staircase")
+    try:
+        levels = cm.held_pad_levels(th, wh["v(pad)"], wh["v(slin)"], HELD_ENDS)
+    except cm.CtleMeasureError as error:
+        raise cm.CtleMeasureError(f"{held}: {error}") from None
     for k, level in enumerate(levels):
         figures[f"level{k}_mv"] = level * 1e3
     figures["rlm"] = measure.rlm(levels)

@@ -294,7 +294,7 @@ CTLE_CODE = 1                            # the peaking code: the reset code (ana
 CTLE_WINDOWS = 3                         # threshold windows of the ladder, 32 taps each
 CTLE_TAPS = 32
 CTLE_TSTEP = 5e-12                       # largest transient step (the ctle bench's held levels')
-CTLE_POINTS, CTLE_ENDS = cm.staircase(CTLE_PADS_V, cm.HELD_HOLD_S, cm.HELD_EDGE_S)   # the ctle bench's
+CTLE_POINTS, CTLE_ENDS = cm.LEVEL_STAIRCASE   # the ctle bench's staircase of CTLE_PADS_V
 CTLE_DATA = "ctle_held.txt"
 CTLE_NOMINAL = "nom"                     # the name of the copy without delvtrand (its reference)
 CTLE_MARKER = "CTLE_DONE"                # the deck's last control line echoes it (run_ngspice_ops)
@@ -550,19 +550,16 @@ def ctle_deck(header, cells_file, seed, vdd, data=CTLE_DATA):
 
 def read_ctle(path):
     """(levels V at CTLE_PADS_V, [taps V of each window]) from one ctle run's data file: slin held
-    at each level of the staircase (ebbquad.ctle_measure.held_levels at CTLE_ENDS; the pad within
-    1 mV of its level). The taps must hold still over the run (the ladder's supply does not move)
+    at each level of the staircase (ebbquad.ctle_measure.held_pad_levels at CTLE_ENDS: the pad
+    within 1 mV of its level). The taps must hold still over the run (the ladder's supply does not move)
     and rise within each window, else BenchError; a missing, short or garbled file, or a hold
     that has not settled, raises BenchError too."""
     vecs = ctle_vectors()
     try:
         t, w = spicerun.read_wrdata(path, vecs)
-        pads, levels = cm.held_levels(t, w["v(pad)"], w["v(slin)"], CTLE_ENDS)
+        levels = cm.held_pad_levels(t, w["v(pad)"], w["v(slin)"], CTLE_ENDS, CTLE_PADS_V)
     except (cm.CtleMeasureError, spicerun.SpiceError) as error:
         raise BenchError(f"{path}: {error}") from None
-    off = float(np.abs(pads - np.array(CTLE_PADS_V)).max())
-    if off > 1e-3:
-        raise BenchError(f"{path}: the pad holds {off * 1e3:.3g} mV away from a level of the staircase")
     windows = []
     for win in range(CTLE_WINDOWS):
         taps = np.array([w[f"v(vt{CTLE_TAPS * win + j})"] for j in range(CTLE_TAPS)])

@@ -211,6 +211,22 @@ def held_levels(t, pad, out, ends, read_s=HELD_READ_S, gap_s=HELD_GAP_S, settle_
     return np.array(ps), np.array(os_)
 
 
+# The benches' staircase of the four levels (the ctle bench's held transient and the mismatch
+# bench's): (points, ends) from the pad's HELD_REF_V, each level held HELD_HOLD_S
+LEVEL_STAIRCASE = staircase(LEVELS_V, HELD_HOLD_S, HELD_EDGE_S)
+HELD_PAD_TOL_V = 1e-3         # V: the pad's held level against the staircase's level
+
+
+def held_pad_levels(t, pad, out, ends=LEVEL_STAIRCASE[1], levels=LEVELS_V, pad_tol_v=HELD_PAD_TOL_V):
+    """out's held levels (numpy array, V) of the staircase of `levels` that ends at `ends`
+    (held_levels), the pad held within pad_tol_v of each of its levels, else CtleMeasureError."""
+    pads, held = held_levels(t, pad, out, ends)
+    off = float(np.abs(pads - np.array(levels, dtype=float)).max())
+    if off > pad_tol_v:
+        raise CtleMeasureError(f"the pad holds {off * 1e3:.3g} mV away from a level of the staircase")
+    return held
+
+
 def step_figures(t, v, t_step, before=(None, None), after=(None, None)):
     """Figures of a step in v (V) at t_step (s).
 

@@ -256,6 +256,13 @@ def held_curve(path, full, what="ctle"):
         raise CharacteriseError(f"{what}: the held levels: {error}") from None
 
 
+def _beside(data, namer, code):
+    """The file that a code's deck writes beside its transient's data file `data` (NAME_kCODE.txt):
+    namer(NAME, code) in the same folder (held_name, noise_name)."""
+    data = Path(data)
+    return data.parent / namer(data.stem.rsplit("_k", 1)[0], code)
+
+
 def noise_name(name, code):
     """The data file of a code's output noise in the deck NAME (NAME_noise_kCODE.txt)."""
     return f"{name}_noise_k{code}.txt"
@@ -448,13 +455,10 @@ def ctle_stage(folder, header, netlist, vdd):
         log = _run(deck, tstop, folder, deck.stem)
     reset = CTLE_PEAKING_RESET
     others = [k for k in range(CTLE_PEAKING_CODES) if k != reset]
-    folder_of = {k: data[k].parent for k in data}
-    curve = ctle_curve(*held_curve(folder_of[reset] / held_name(data[reset].stem.rsplit("_k", 1)[0], reset), True,
-                                   f"ctle: code {reset}"), reset)
+    curve = ctle_curve(*held_curve(_beside(data[reset], held_name, reset), True, f"ctle: code {reset}"), reset)
     fig = {}
     for k in others:
-        v = np.column_stack(held_curve(folder_of[k] / held_name(data[k].stem.rsplit("_k", 1)[0], k), False,
-                                       f"ctle: code {k}"))
+        v = np.column_stack(held_curve(_beside(data[k], held_name, k), False, f"ctle: code {k}"))
         inside = (v[:, 0] >= curve[0][0]) & (v[:, 0] <= curve[0][-1])
         if not inside.all():
             raise CharacteriseError(f"ctle: code {k}: the check sweep's pad leaves the reset code's curve")
@@ -469,8 +473,7 @@ def ctle_stage(folder, header, netlist, vdd):
         t, w = spicerun.read_wrdata(data[code], vectors)
         entry, figs = ctle_code_stage(curve, t, w["v(pad)"], w["v(slin)"], f"ctle: code {code}")
         # the output noise at this code (noise_lines, in the code's deck after its transient)
-        rms, _ = ctle_noise(data[code].parent / noise_name(data[code].stem.rsplit("_k", 1)[0], code),
-                            f"ctle: code {code}")
+        rms, _ = ctle_noise(_beside(data[code], noise_name, code), f"ctle: code {code}")
         entry["noise"] = {"v_rms": rms, "band_hz": list(CTLE_NOISE_BAND_HZ), "pad_v": CTLE_NOISE_PAD_V}
         figs["ctle_noise_mv"] = rms * 1e3
         entries.append(dict(entry, code=code))
