@@ -273,6 +273,20 @@ def test_held_levels_refuse_an_unsettled_hold_and_garbled_data():
         cm.held_levels(t[::100], pad[::100], out[::100], ends)
 
 
+def test_held_pad_levels_check_the_pad_against_each_level():
+    t, pad, out, ends = staircase_run(cm.LEVELS_V, tau=20e-12)
+    assert cm.held_pad_levels(t, pad, out, ends) == pytest.approx([0.04 + 1.25 * v for v in cm.LEVELS_V], abs=1e-6)
+    # a pad 0.5 mV off its level passes, 2 mV off (either sign) is refused
+    assert cm.held_pad_levels(t, pad + 0.5e-3, out, ends) == pytest.approx(cm.held_levels(t, pad, out, ends)[1])
+    for off in (2e-3, -2e-3):
+        with pytest.raises(cm.CtleMeasureError, match="away from a level"):
+            cm.held_pad_levels(t, pad + off, out, ends)
+    # levels in the other order: the staircase of the four levels read as the reverse is refused
+    with pytest.raises(cm.CtleMeasureError, match="away from a level"):
+        cm.held_pad_levels(t, pad, out, ends, levels=cm.LEVELS_V[::-1])
+    assert cm.LEVEL_STAIRCASE == cm.staircase(cm.LEVELS_V, cm.HELD_HOLD_S, cm.HELD_EDGE_S)
+
+
 # ---- step --------------------------------------------------------------------------------
 
 def first_order(t, t0, tau, v0, v1):
