@@ -519,3 +519,9 @@ Scratch runs under build/cv/ (not committed).
 - **Open: the level table's ACs sit at each static level's operating point**, where the loop has
   moved the main sink (the bottom level 12.2 GHz at ss, held bias not measured). Cause: an AC
   needs a DC operating point. Runs: V9-1 (signoff/pending, ctle_level_table).
+
+## Each bench on the core that signoff hands it (docs/runs.md, "Each bench on the core that signoff hands it (2026-12-22)")
+- **CI ran about twice as many processes as cores** (CI runs Z20 .. Z25 over 150 CPU-minutes).
+  Cause: signoff hands each bench command one core and runs eight at once; the lane and model
+  benches ran three jobs each, the mismatch bench four. Fix: `--jobs 1` and `--workers 2` in
+  signoff/ebb_quad.toml; the model bench's margins then share one cache. Runs: LD1, J1.

@@ -5712,3 +5712,32 @@ lane 2,534, model 4,259 (characterisations 240.1 / 242.5 / 237.4 and 232.9 / 285
 mismatch 2,276, pi 1,249, flow 687, driver 302, ctle 226 CPU-s. The commits after Z25 change
 only documents and comments (the equaliser's header, whose fault patch's hunk header moved
 with it).
+
+## Each bench on the core that signoff hands it (2026-12-22)
+signoff runs each bench command as a tool run of one core (OMP_NUM_THREADS=1) and runs as many of
+them at once as the machine has cores (8 here); the lane and model benches ran three ngspice runs
+of the characterisation and three trainings or margins at a time each, and the mismatch bench four
+workers, so that CI ran up to about 20 processes on 8 cores besides pytest. On this host the CPU
+seconds of the same work grow with the processes that run at once:
+- **LD1**: one ctle part deck of Z25 (ctle_char_k2.sp of the model bench's tt folder, ngspice
+  alone, one thread), N copies at once under `/usr/bin/time`, the host otherwise idle: 6.50 CPU-s
+  a copy alone, 6.86 with 4 at once, 8.18 with 6, 8.12 with 8, 9.85 with 12, 9.15 with 16, 9.82
+  with 24 (wall 6.5, 6.9, 8.2, 8.1, 14.1, 17.6, 28.5 s). Again beside the J1 runs below (load
+  about 4): 6.50 alone, 7.88 with 4, 9.60 with 12, then 8.92 alone: the host's count moves by a
+  third from one minute to the next.
+- The change (commit 8cd3322): `benches/lane.py --jobs N` (the characterisation's ngspice runs and
+  the model bench's trainings and margins at a time, 1 to 3, 3 by hand as before);
+  signoff/ebb_quad.toml passes `--jobs 1` to the lane and model benches and `--workers 2` to the
+  mismatch bench. With one job the model bench's margins run in its own process in turn with one
+  cache of the level distributions for all nine (before: three worker processes, each with its
+  own cache), the same figures.
+- **J1**: `signoff sim signoff/ebb_quad.toml model --corner tt --out build/sim/J1_model_tt` and
+  `signoff sim signoff/ebb_quad.toml lane --corner tt --out build/sim/J1_lane_tt` side by side
+  on commit 8cd3322, pytest beside them (load 2 to 5): every printed figure but the cpu_* ones
+  and both parameter files (but their generator and run lines) identical to Z25's tt folders, at
+  wire_wck_scale 1 and 2. Model bench at tt: cpu_char_s 248.7 (Z25 240.1), cpu_train_s 380.8
+  (395.7), cpu_margin_s 223.2 (363.9), cpu_account_s 55.7 (59.9); at wire 2: 238.1, 90.2, 115.5
+  (232.9, 103.1, 109.6); 1,344.9 + 13.0 CPU-s and 15 min 17 s of wall for both points. Lane bench
+  at tt: cpu_char_s 240.2 (324.8), cpu_train_s 39.8 (45.1), cpu_lane_run_s 491.1 (474.4); 774.7 +
+  5.1 CPU-s, 13 min 6 s of wall. The margins' one cache saves about 140 CPU-s at each corner at
+  wire 1; the rest moves with the host.
