@@ -22,10 +22,10 @@ Sources of the figures, as each row names them:
 
 Each figure names the run that made it (`docs/runs.md` records every run's command). The limits
 are the specification's. What is not met is listed at the end, with its reason, as in
-`signoff/pending`. Only `signoff run`'s SIGNOFF PASS is a sign-off; the project's CI run Z25
+`signoff/pending`. Only `signoff run`'s SIGNOFF PASS is a sign-off; the project's CI run Z26
 (2026-12-22, the receive equaliser ctle v9) ended SIGNOFF OPEN, every failing item on the pending
-list (docs/runs.md, "CI runs Z24 and Z25 (2026-12-22)"), with the figures of CI run Z24 on the
-same code and parameter files, so the tables cite Z24 where they changed with ctle v9. Figures
+list (docs/runs.md, "CI run Z26 (2026-12-22)"), with the figures of CI runs Z25 and Z24 on the
+same circuits and parameter files, so the tables cite Z24 where they changed with ctle v9. Figures
 from benches that the change did not touch cite the earlier runs that made them (Z9, Z13, Z20,
 Z22).
 
@@ -397,7 +397,8 @@ No out_of_reach record in the locked table covers these rows, so a release check
 subeye_height (58.2 mV at ss) and deemph_off (read into the reference load); train_threshold (1
 code at every corner against the former centre, the noiseless PRBS7's) and logic_failures (9 of
 9) were met until the training was judged on the margin's criterion (2026-12-21). Beside the
-rows: CI's cost is in docs/runs.md, "CI runs Z24 and Z25 (2026-12-22)", with each bench's CPU.
+rows: CI's cost is in docs/runs.md, "CI run Z26 (2026-12-22)", with each bench's CPU: 202.0
+CPU-minutes and 33 min 4 s of wall, over the budget of 150 CPU-minutes and 25 minutes.
 train_pi, pending on ctle v7 (3 codes at ss, Z20), is met on ctle v9 (1 / 2 / 1 codes, Z24).
 
 ## Not characterised
@@ -409,6 +410,7 @@ symbols and proves no low error rate.
 ## Runs
 | run | command (from the project root) | date |
 |---|---|---|
+| Z26 | the `.ci/run` on a clean clone with an empty HOME after the lane and model benches took `--jobs 1` (docs/runs.md, "CI run Z26 (2026-12-22)") | 2026-12-22 |
 | Z24, Z25 | the `.ci/run` on ctle v9 on a clean clone with an empty HOME: `signoff run signoff/ebb_quad.toml` whole, the five faults, pytest; Z25 after the pending list's train_pi row was removed (docs/runs.md, "CI runs Z24 and Z25 (2026-12-22)") | 2026-12-22 |
 | Z22 | the `.ci/run` at the end of an earlier change on a clean clone with an empty HOME: `signoff run signoff/ebb_quad.toml` whole, the five faults, pytest (docs/runs.md, "CI run Z22 (2026-12-21)") | 2026-12-21 |
 | RI1 | the driver-pad levels of Z22's lane folders read again (`benches/lane.py --reuse --codes FILE` with measure.rlm's levels printed), RLM in the project's and the IEEE 802.3 ES1/ES2 forms (docs/runs.md, "RLM and de-emphasis in the field's other forms (2026-12-21)") | 2026-12-21 |

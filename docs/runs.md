@@ -5741,3 +5741,36 @@ seconds of the same work grow with the processes that run at once:
   at tt: cpu_char_s 240.2 (324.8), cpu_train_s 39.8 (45.1), cpu_lane_run_s 491.1 (474.4); 774.7 +
   5.1 CPU-s, 13 min 6 s of wall. The margins' one cache saves about 140 CPU-s at each corner at
   wire 1; the rest moves with the host.
+
+## CI run Z26 (2026-12-22)
+`d=$(mktemp -d) && git clone . $d/c && cd $d/c && bash .ci/run` on commit e8d3fc2 (the lane and
+model benches with `--jobs 1`, the mismatch bench with two workers, the held levels read through
+one helper), HOME a new empty folder, under `/usr/bin/time -v`, the machine otherwise idle: **exit
+0, SIGNOFF OPEN**: spec 36 of 44 items in 1,694 s (the eight misses of Z25, each on
+signoff/pending: subeye_width at ss, margin, train_threshold, logic_failures, flow_violations,
+flow_setup, flow_hold, ctle_power at ff), faults 5 of 5 in 247 s, pytest 1,101 passed in 302 s;
+values.csv identical to Z25's (and so to Z24's), line for line. **33 min 4 s of wall, 12,122.2
+CPU-s = 202.0 CPU-minutes** (user 11,989.7, system 132.5): **over the budget of 150 CPU-minutes**
+and over its 25 minutes of wall. Each bench's CPU (its own `cpu_*` figures; ngspice's "Total
+analysis time" for pi, driver, ctle; the logic bench's cases by their wall, one process):
+| bench | points | CPU-s |
+|---|---|---|
+| lane | tt, ss, ff: characterisation 266.9 / 270.9 / 273.2, training 43.1 / 40.1 / 40.3, the transistor run 550.3 / 483.9 / 603.0 | 2,572 |
+| model | tt, ss, ff at wire 1: characterisation 254.7 / 262.7 / 266.1, 9 trainings 426.8 / 421.8 / 425.6, margins 200.3 / 144.3 / 170.5, the account 52.6 / 39.5 / 58.2; at wire 2: 268.3 / 267.2 / 255.2, 2 trainings 107.1 / 78.0 / 89.0, margins 131.2 / 71.1 / 98.9 | 4,089 |
+| mismatch | 20 seeds, two workers: PI 99.7, the equaliser 1.93 CPU-s a seed | 2,356 |
+| pi | six points | 730 |
+| flow | through the global route, one thread | 602 |
+| driver | three corners | 277 |
+| ctle | three corners | 176 |
+| logic | 13 cases | about 429 |
+The margins took 816 CPU-s against Z25's 1,169 and Z24's 1,133 (one cache a bench: the only cut
+of this change that is work and not the host). The rest ran slower than on Z24's host, not
+faster: the nine characterisations 2,385 CPU-s against 2,048 (each 255 .. 273 against 211 ..
+260), the lane's transistor runs 1,637 against 1,290, the unchanged mismatch bench 2,356 against
+2,014: with the load at 8 to 9 instead of about 20 (LD1's gain) the host itself ran 15 to 25 %
+slower than Z24's (Z24 179.0, Z25 208.5, Z26 202.0 CPU-minutes on the same figures). The work
+that stands against the budget (by Z26's count): the nine characterisations that the lane and
+model benches each run for themselves (2,385 CPU-s, which signoff's benches do not share), the
+model bench's 33 trainings (1,548) and the lane's three transistor runs (1,637), the mismatch
+bench's PI runs (1,995), the logic bench and the flow (about 1,030). Cutting 52 CPU-minutes of it
+means fewer or cheaper simulations of the specification's content; none was made here.
