@@ -15,7 +15,11 @@ The lane runs on codes that its own logic found: the blocks are characterised at
 the bit-by-bit model of 8 lanes and WCK is built from those figures, the RTL's training runs
 on that model under Verilator, and the transistor lane takes the codes of a lane of zero offset
 and skew (the transistor lane draws no mismatch) and carries PRBS7 through pads and channel. The
-model is then compared with the transistors on the smallest sub-eye. The logic (RTL: transmit
+model is then compared with the transistors on the smallest sub-eye. The trained codes hold at
+the temperature and supply of the training, so the lane trains again after either moves (on the
+codes trained at tt, 25 C and 0.70 V, the same tt lane at 105 C and 0.665 V keeps a smallest sub-eye
+0.256 UI wide at +-15 mV, against 0.377 UI trained there: runs TH1, TH3b of docs/runs.md, "The
+trained codes off their temperature and supply, and the line after a rest (2026-12-22)"). The logic (RTL: transmit
 word path, 8:4 stage, PRBS7 generator and checker, training sequencer, registers) passes its
 reset test in Icarus and its cocotb bench on the model. A receive equaliser (`ctle`, ctle v9:
 1.9 mV rms of its own output noise, its level held by a loop on its own output and input) sits between the DRAM pad and the slicers, with a 2-bit
@@ -23,7 +27,8 @@ peaking code that the logic's level trim trains and its register block holds; th
 the equaliser at each code, its noise, and the slicers' kickback onto its output. A mismatch
 bench draws the transistors' threshold offsets over 20 fixed seeds (the slicers' offset, the
 PI's DNL, and the receive equaliser's DC levels against the slicers' threshold windows, which
-on 11 of the 20 seeds leave some sub-eye that no threshold code splits: `signoff/pending`). The logic is laid out by the kit's stock OpenROAD flow: in CI through its global route
+on ctle v9 leave no seed of the 20 with a sub-eye that no threshold code splits, against 11 on
+ctle v7: runs MC6, MC1). The logic is laid out by the kit's stock OpenROAD flow: in CI through its global route
 and timed there at the kit's slow and fast corners; its detailed route costs more than CI can
 carry and has not reached its end (`signoff/pending`). `signoff/pending` lists each row that is
 not met and each part not built, with its reason. The datasheet is `docs/datasheet.md`.
@@ -103,7 +108,11 @@ ctle v9 (`analog/ctle.sp`, 2026-12-22; docs/runs.md, "The receive equaliser's le
 receive equaliser (2026-12-21)") with its level held by a slow level loop on its own output and
 input: two resistor networks and an OTA hold slin = 1.2489 pad + 0.0534 vdd at the data's mean
 through a 100 Mohm filter into the main sink's gate (time constant about 0.85 us), so that the
-main path's own offsets and those of everything before it stay out of slin's level. ctle v7's
+main path's own offsets and those of everything before it stay out of slin's level. Its levels,
+and so every sub-eye and trained code, hold with data running and the loop settled: after the
+pad rests at one level for about a microsecond or more, and after power-up, they sit off the
+trained thresholds until the loop settles again (at ss after a rest at level 0, 15 to 19 mV low,
+the low sub-eyes 0 UI wide at +-15 mV: run RS1 of docs/runs.md, "The trained codes off their temperature and supply, and the line after a rest (2026-12-22)"). ctle v7's
 1/40 replica now sets that gate during the start-up alone; the bias gates sit behind 2 Mohm
 filters that hold their start-up values over the lane's 30 ns. At DC the loop follows every
 static pad level, so the levels are read held: from the operating point at the pad's 150 mV, the

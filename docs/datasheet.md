@@ -96,8 +96,17 @@ libraries; fast: FF libraries).
   PI passes, the level trim over de-emphasis 0..3, the peaking code and the two level codes,
   then final PI and threshold passes; train_done_o when every lane is done, a watchdog at 50,000
   word clocks (the worst case is 47,282). The top's header gives the schedule and its waits.
+  The trained codes hold at the temperature and supply of the training; train again after
+  either moves (on the codes trained at tt, 25 C and 0.70 V, the same tt lane at 105 C and 0.665 V makes
+  no error in 144 symbols but its smallest sub-eye at +-15 mV is 0.256 UI wide, against 0.377 UI
+  on codes trained there and the 0.30 UI asked at each corner; runs TH1, TH3b). Start the
+  training once data has run long enough after power-up or an idle for the equaliser's level
+  loop to settle at the data's mean (a time constant of about 0.85 us; see "The receive
+  equaliser at each pad level").
 - **Mission** (CTRL bit 0 low, no training): each lane sends its wdata_i word, Gray-coded with
-  its post-cursor copies.
+  its post-cursor copies. A burst after an idle starts with the equaliser's levels off their
+  trained thresholds until the level loop settles again (see "The receive equaliser at each pad
+  level").
 - **Register access** (one word clock a request): CTRL, STATUS, CYCLES, SUMMARY and, for each
   lane, its codes (read and write while not training), flags, error counts and the offsets that
   the training measured.
@@ -208,7 +217,14 @@ equaliser's output (slin), the RLM and the de-emphasis at the driver pad.
 ctle v9 (`analog/ctle.sp`, whose header holds the same tables) at the reset peaking code 1. Its
 levels at the slicer input, held from the operating point at the pad's 150 mV (its level loop
 settled at the data's mean and held; the ctle bench's held levels' transient), in mV, and ctle
-v7's on the same bench in brackets (runs V9-1b, V7C; source: schematic):
+v7's on the same bench in brackets (runs V9-1b, V7C; source: schematic). These levels, and
+every sub-eye, width and trained code in this datasheet, hold with data running and the level
+loop settled at the data's mean. After the pad rests at one level for about the loop's time
+constant (0.85 us at tt) or longer, and after power-up, the loop has moved them, and the
+sub-eyes sit off their trained thresholds until it settles again. At ss, after a rest at level
+0, every level at slin sits 15 to 19 mV low and the two low sub-eyes are 0 UI wide at +-15 mV
+about their trained thresholds (run RS1; 0.257 UI with the loop at the data's mean, RS0; the
+noiseless run made no error in 144 symbols):
 | pad | tt | ss | ff |
 |---|---|---|---|
 | 0 mV | 42.0 (42.0) | 55.0 (54.9) | 40.5 (40.4) |
@@ -403,13 +419,18 @@ train_pi, pending on ctle v7 (3 codes at ss, Z20), is met on ctle v9 (1 / 2 / 1 
 
 ## Not characterised
 The receive equaliser's own switching transient when its peaking code changes (the model
-leaves it out), supply noise, the analog blocks' layout and any extracted parasitics. The
+leaves it out); the lane between the corners' own temperatures and supplies, but for runs TH1,
+TH2 and TH3b (tt transistors at 105 C and 0.665 V, and at 0 C and 0.735 V), where the
+characterisation fails at tt with 105 C and 0.665 V (docs/failures.md, "The trained codes off
+their temperature and supply"); supply noise, the analog blocks' layout and any extracted parasitics. The
 model's margins and error rates are estimates, not measurements; a transistor run compares 144
 symbols and proves no low error rate.
 
 ## Runs
 | run | command (from the project root) | date |
 |---|---|---|
+| TH0, TH1, TH2, TH3, TH3b | the lane bench at tt and ss on commit 19fa665 (TH0); TH0 tt's codes at tt with 105 C and 0.665 V (TH1) and 0 C and 0.735 V (TH2) through a private configuration (`benches/lane.py --codes FILE`); the bench's own training at 105 C and 0.665 V (TH3, failed in the characterisation) and with a scratch timing of its kick part (TH3b) (docs/runs.md, "The trained codes off their temperature and supply, and the line after a rest (2026-12-22)") | 2026-12-22 |
+| RS0, RS1 | the lane at ss on TH0 ss's codes with the equaliser's main sink gate started at its value with data (RS0) and after a long rest at level 0 (RS1), by a scratch wrapper of benches/lane.py (docs/runs.md, "The trained codes off their temperature and supply, and the line after a rest (2026-12-22)") | 2026-12-22 |
 | Z26 | the `.ci/run` on a clean clone with an empty HOME after the lane and model benches took `--jobs 1` (docs/runs.md, "CI run Z26 (2026-12-22)") | 2026-12-22 |
 | Z24, Z25 | the `.ci/run` on ctle v9 on a clean clone with an empty HOME: `signoff run signoff/ebb_quad.toml` whole, the five faults, pytest; Z25 after the pending list's train_pi row was removed (docs/runs.md, "CI runs Z24 and Z25 (2026-12-22)") | 2026-12-22 |
 | Z22 | the `.ci/run` at the end of an earlier change on a clean clone with an empty HOME: `signoff run signoff/ebb_quad.toml` whole, the five faults, pytest (docs/runs.md, "CI run Z22 (2026-12-21)") | 2026-12-21 |

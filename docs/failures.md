@@ -525,3 +525,12 @@ Scratch runs under build/cv/ (not committed).
   Cause: signoff hands each bench command one core and runs eight at once; the lane and model
   benches ran three jobs each, the mismatch bench four. Fix: `--jobs 1` and `--workers 2` in
   signoff/ebb_quad.toml; the model bench's margins then share one cache. Runs: LD1, J1.
+
+## The trained codes off their temperature and supply (docs/runs.md, "The trained codes off their temperature and supply, and the line after a rest (2026-12-22)")
+- **Open: the characterisation fails at tt with 105 C and 0.665 V.** The kick part found no
+  rising edge of ck in level 0's read window (910 .. 1160 ps; the edges at 907.1 and 1161.3 ps).
+  Cause: a window one WCK period long against start-up periods a few ps longer. Not mended;
+  TH3b trained there with a scratch first level of 6 periods. Runs: TH3, TH3b.
+- **The first run after a rest started with vbn_f 0.21 V high** (slin at 0 V, 98 errors). Cause:
+  the transient operating point steps the supplies up from the `.ic` values, and Cf_bn_h lifts
+  the node. Fix: an `.ic` chosen by short runs to land it at its DC value. Runs: RS1v, RSic, RS1.

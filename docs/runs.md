@@ -5774,3 +5774,53 @@ model benches each run for themselves (2,385 CPU-s, which signoff's benches do n
 model bench's 33 trainings (1,548) and the lane's three transistor runs (1,637), the mismatch
 bench's PI runs (1,995), the logic bench and the flow (about 1,030). Cutting 52 CPU-minutes of it
 means fewer or cheaper simulations of the specification's content; none was made here.
+
+## The trained codes off their temperature and supply, and the line after a rest (2026-12-22)
+
+Two conditions under which the lane's figures hold: the trained codes at the temperature and
+supply of the training, and the receive equaliser's level loop settled with data running
+(analog/ctle.sp, Topology: the loop holds slin at the data's mean with a time constant of about
+0.85 us at tt, run LS1, and at DC follows each static pad level). Runs on commit 19fa665, on a
+host that ran about twice as fast as Z26's (TH0's characterisation 131.6 CPU-s at tt against
+Z26's 266.9). The runs by hand go through a private configuration, build/th/th.toml (build/, not
+committed), which includes `signoff/ebb_quad.toml` and adds command benches with the lane
+bench's cells: `lane_codes_tt`, `python3 benches/lane.py --jobs 1 --codes build/th/codes_tt.toml`
+(TH0 tt's trained codes); `lane_kick6`, `python3 build/th/lane_kick6.py --jobs 1` (the lane
+bench with the characterisation's kick part holding its first level 6 WCK periods, KICK_FIRST
+6 against the product's 5, set by the wrapper before benches/lane.py runs); `lane_rest_ss` and
+`lane_mean_ss`, `python3 build/th/lane_rest.py --jobs 1 --codes build/th/codes_ss.toml` (TH0
+ss's codes) with the equaliser's main sink gate vbn_f started by `.ic` and its start-up bypass
+(Nmn_sw_bn, Nmp_sw_bn) held off in a copy of the run's cells, so that the transient operating
+point does not join vbn_f to the replica's vbn: the line as after a long rest at level 0
+(rest), or as with data (mean). CPU-s are user + system of `/usr/bin/time -v`, the whole
+`signoff sim`.
+
+| run | command | result | CPU-s, wall |
+|---|---|---|---|
+| TH0 (tt) | `signoff sim signoff/ebb_quad.toml lane --corner tt --out build/sim/TH0_tt` | trained codes level 2/3, de-emphasis 0, PI 30, thresholds 15 13 14 14 13 13, peaking 2; 0 errors of 144, subeye_height 76.03 mV, subeye_width 0.4883 UI, rlm 0.9606 / 0.9609, energy 1.1107 pJ/bit, agree 5.69 / 5.13 %: Z24's figures; levels at slin 64.9, 166.5, 266.1, 362.7 mV, at the driver pad 0.0, 108.0, 210.3, 309.3 mV; sub-eye centres 120.3, 216.7, 314.7 mV against thresholds 118.7, 214.9, 312.3 (ck) and 116.1, 214.9, 309.7 mV (ckb) | 465.2, 7:45 |
+| TH0 (ss) | the same at ss (`--out build/sim/TH0_ss`) | trained codes level 2/3, de-emphasis 0, PI 29, thresholds 12 9 11 13 9 11, peaking 1; 0 errors of 144, 60.91 mV, 0.2674 UI (missed, as in Z24), rlm 0.9822 / 0.9824, energy 0.8353 pJ/bit: Z24's figures; levels at slin 65.3, 158.0, 248.6, 336.7 mV; sub-eye centres 113.1, 200.3, 293.1 mV against 105.3, 194.1, 289.1 (ck) and 107.8, 194.1, 289.1 mV (ckb) | 435.2, 7:15 |
+| TH1 | `signoff sim build/th/th.toml lane_codes_tt --corner tt --at temp=105 --at vdd=0.665 --out build/sim/TH1`: TH0 tt's codes, tt transistors and passives at 105 C and 0.665 V | 0 errors of 144; smallest sub-eye 63.10 mV high, **0.2562 UI wide at +-15 mV** (ck's high sub-eye; ck 0.473, 0.558, 0.256, ckb 0.343, 0.451, 0.262 UI); levels at slin 74.4, 162.3, 246.0, 325.5 mV (a span of 251 mV against TH0's 298), at the driver pad 0.3, 101.6, 195.7, 285.6 mV; thresholds 112.7, 204.1, 296.7 (ck) and 110.3, 204.1, 294.3 mV (ckb), the ladder's ratios of vdd; sub-eye centres 122.9, 205.5, 286.1 mV: the low ones 10.2 .. 12.6 mV above their thresholds, the high ones 8.2 .. 10.6 mV below; the taps nearest the centres 19 13 9 / 19 13 9; rlm 0.9452; energy 1.0243 pJ/bit | 284.5, 4:44 |
+| TH2 | the same at `--at temp=0 --at vdd=0.735 --out build/sim/TH2` | 0 errors of 144; 80.60 mV, 0.5100 UI (ckb's low sub-eye); levels at slin 64.7, 174.1, 282.4, 387.6 mV; sub-eye centres 124.0, 228.2, 335.5 mV against 124.6, 225.6, 327.9 (ck) and 121.9, 225.6, 325.2 mV (ckb); nearest taps 15 14 16 / 15 14 16; energy 1.2264 pJ/bit | 318.4, 5:18 |
+| TH3 | `signoff sim signoff/ebb_quad.toml lane --corner tt --at temp=105 --at vdd=0.665 --out build/sim/TH3`: the bench's own training at that point | **no figure**: the characterisation's kick part refused its run, "no rising edge of ck in the read window of level 0 (0.9100 .. 1.1600 ns): the clocks did not run"; the clocks ran, ck's rising crossings at 907.1 and 1161.3 ps, either side of the window of one WCK period (docs/failures.md) | 133.0, 2:13 |
+| TH3b | `signoff sim build/th/th.toml lane_kick6 --corner tt --at temp=105 --at vdd=0.665 --out build/sim/TH3b` | every part ran; trained codes level 3/3, de-emphasis 0, PI 30, thresholds 16 14 10 16 13 10, peaking 1; 0 errors of 144, 62.01 mV, **0.3765 UI** (ckb's low sub-eye; ck 0.500, 0.575, 0.466, ckb 0.377, 0.438, 0.439 UI); levels at slin 72.0, 162.1, 251.5, 333.0 mV; rlm 0.9273 / 0.9275; agree 3.58 / 7.03 %; energy 1.0383 pJ/bit | 434.2, 7:14 |
+| RSop | `signoff sim signoff/ebb_quad.toml ctle --corner ss --out build/sim/TH_ctle`; its run.sp with `op` at the pad's static 0 and 150 mV in place of its analyses, the corner's restated parameters kept (build/th/vbnf/op2.sp) | vbn_f 224.33 mV at the pad's 0 V (slin 36.44 mV), 222.14 mV at 150 mV (slin 223.30 mV); the replica's vbn 222.40 mV at both | the bench's ngspice 28.9 s of analysis time (not timed by /usr/bin/time), the op deck 1.6 s of wall |
+| RS1v | the first rest run, `.ic` of vbn_f at 224.33 mV | **void**: vbn_f at 435.3 mV at the transient's t = 0, slin at 0 V, 98 errors of 136: the transient operating point steps the supplies up from the `.ic` values, and the filter's capacitor to vdd (Cf_bn_h) lifts vbn_f by about 0.21 V (docs/failures.md) | the lane run 256.9 |
+| RSic | 300 ps runs of RS1v's deck with vbn_f, vbo, vbn and en saved (build/th/dbg) | `.ic` 0.0134 V -> vbn_f 225.71 mV at t = 0; 0.01202 V -> 224.34 mV (slin 38.0 mV with the pad at rest at level 0); 0.00983 V -> 222.17 mV (slin 54.9 mV, the ctle bench's held bottom level at ss 55.0); en still high at t = 0 at ss (the bypass's timer) | about 25 each |
+| RS0 | `signoff sim build/th/th.toml lane_mean_ss --corner ss --out build/sim/RS0` (`.ic` 0.00983 V: vbn_f at the data's mean) | 0 errors of 144; 60.83 mV, 0.2572 UI; levels at slin 66.0, 158.8, 249.5, 337.5 mV, within 0.9 mV of TH0 ss's (which starts from the replica's vbn); sub-eye centres 113.9, 201.1, 294.0 mV; widths ck 0.383, 0.399, 0.414, ckb 0.295, 0.273, 0.257 UI | 245.3, 4:05 |
+| RS1 | `signoff sim build/th/th.toml lane_rest_ss --corner ss --out build/sim/RS1` (`.ic` 0.01202 V: vbn_f as after a long rest at level 0) | 0 errors of 144 (noiseless); smallest sub-eye 60.27 mV high, **0 UI wide at +-15 mV** (ck's and ckb's low sub-eyes; ck 0, 0.458, 0.156, ckb 0, 0.350, 0.180 UI); levels at slin 50.5, 140.3, 230.6, 320.7 mV, 15.5 .. 18.9 mV below RS0's; sub-eye centres 97.4, 182.5, 275.8 mV, 7.9 .. 13.3 mV below their thresholds (105.3, 194.1, 289.1 / 107.8, 194.1, 289.1 mV); the taps nearest the centres 9 4 5 / 9 4 5 | 234.3, 3:54 |
+
+What they show. The trained codes hold at the temperature and supply of the training: on the
+codes trained at tt, 25 C and 0.70 V, the tt lane at 105 C and 0.665 V carried PRBS7 without
+error, but its smallest sub-eye at +-15 mV about its threshold fell from 0.488 to 0.256 UI
+(TH1), below the 0.30 UI that the specification asks at each corner, against 0.377 UI on codes
+trained at that point (TH3b); at 0 C and 0.735 V the same codes kept 0.510 UI (TH2). The
+thresholds are fixed ratios of vdd, while slin's levels follow the driver's current into the
+resistors and the equaliser's gain, which move otherwise: at 105 C and 0.665 V the levels' span
+at slin is 251 mV against 298, so the outer sub-eyes' centres walk about 10 mV off their
+thresholds. The equaliser's levels hold with data running and the level loop settled: at ss,
+with the loop as after a long rest at level 0, every level at slin sits 15 to 19 mV lower than
+with the loop at the data's mean and the low sub-eyes are 0 UI wide at +-15 mV about their
+trained thresholds (RS1 against RS0), until the loop settles again (about 0.85 us a time
+constant at tt, LS1); the noiseless run made no error in its 144 symbols. The
+characterisation could not train the lane at tt, 105 C and 0.665 V on its own (TH3); TH3b's
+training ran on a scratch change of the kick part's timing that the product does not carry.
