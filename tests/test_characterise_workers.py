@@ -4,6 +4,7 @@ waiting for them. No ngspice: the workers sleep (time.sleep) or fail (int('x')),
 here are `sleep` children started through ebbquad.spicerun."""
 
 import time
+from multiprocessing.connection import wait
 from pathlib import Path
 
 import pytest
@@ -84,8 +85,11 @@ def test_watch_kills_the_other_workers_when_one_fails():
     try:
         with pytest.raises(ValueError):
             failing.result()
-        sleeper.process.join(5)
-        assert not sleeper.process.is_alive()
+        # the watch's thread kills and reaps the sleeper; this thread waits on its sentinel,
+        # which reaps nothing: a join and is_alive() here raced that thread's waitpid (a
+        # process reaped by the other thread reads as alive until it stores the exit code;
+        # CI run Z27)
+        assert wait([sleeper.process.sentinel], 5), "the sleeper still runs 5 s after the failure"
         assert time.monotonic() - t0 < 10
         with pytest.raises(ValueError):   # waiting on the killed one gives the first failure
             sleeper.result()

@@ -534,3 +534,9 @@ Scratch runs under build/cv/ (not committed).
 - **The first run after a rest started with vbn_f 0.21 V high** (slin at 0 V, 98 errors). Cause:
   the transient operating point steps the supplies up from the `.ic` values, and Cf_bn_h lifts
   the node. Fix: an `.ic` chosen by short runs to land it at its DC value. Runs: RS1v, RSic, RS1.
+
+## A test that raced the worker's reaper (docs/runs.md, "CI run Z27 (2026-12-22)")
+- **test_watch_kills_the_other_workers_when_one_fails failed once in CI** (Z27; every run before
+  passed). Cause: the test joined the sleeper and read is_alive() while the watch's thread killed
+  and reaped it; a process reaped by another thread reads as alive until that thread stores its
+  exit code. Fix: the test waits on the process's sentinel, which reaps nothing. Runs: Z27, Z28.

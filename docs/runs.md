@@ -5824,3 +5824,28 @@ trained thresholds (RS1 against RS0), until the loop settles again (about 0.85 u
 constant at tt, LS1); the noiseless run made no error in its 144 symbols. The
 characterisation could not train the lane at tt, 105 C and 0.665 V on its own (TH3); TH3b's
 training ran on a scratch change of the kick part's timing that the product does not carry.
+
+## CI run Z27 (2026-12-22)
+
+Z27: `.ci/run` on a clean clone of commit 675dd11 (the documents of the two conditions above;
+no product file changed since Z26's e8d3fc2 but documents), HOME a new empty folder, under
+`/usr/bin/time -v`, the machine otherwise idle: **exit 2**: SIGNOFF OPEN, spec 36 of 44 items in
+931 s (the eight misses of Z26, each on signoff/pending), faults 5 of 5 in 128 s, but pytest
+**1 failed**, 1,100 passed: tests/test_characterise_workers.py,
+test_watch_kills_the_other_workers_when_one_fails, the sleeper worker read as alive 5 s after
+the failure (docs/failures.md, "A test that raced the worker's reaper"). The figures of
+values.csv are Z24's (subeye_height 76.026 / 60.9075 / 76.7793 mV, subeye_width 0.488266 /
+0.267374 / 0.523943 UI, margin 0.0962 / 0 / 0 UI, train_threshold 3 / 4 / 4 codes, ctle_power
+3939 / 3522 / 5216 uW). 18 min 2 s of wall, 6,274.9 CPU-s = 104.6 CPU-minutes (user 6,179.0,
+system 95.9), on a host about twice as fast as Z26's: each bench's CPU (build/scratch/ci_cpu.py,
+not committed: the benches' own `cpu_*` figures; ngspice's "Total analysis time" for pi,
+driver, ctle):
+| bench | points | CPU-s |
+|---|---|---|
+| lane | tt, ss, ff: characterisation 159.8 / 158.4 / 158.4, training 18.4 / 18.1 / 19.5, the transistor run 317.6 / 260.5 / 338.7 | 1,449 |
+| model | tt, ss, ff at wire 1: characterisation 164.6 / 168.2 / 167.4, trainings 147.3 / 145.9 / 147.9, margins 120.4 / 87.2 / 104.3, the account 29.2 / 24.8 / 31.5; at wire 2: 159.9 / 156.1 / 142.0, 36.0 / 35.6 / 35.3, 57.8 / 35.0 / 48.7 | 2,045 |
+| mismatch | 20 seeds, two workers: PI 52.9, the equaliser 1.13 CPU-s a seed | 1,232 |
+| pi | six points | 364 |
+| flow | through the global route, one thread | 331 |
+| driver | three corners | 131 |
+| ctle | three corners | 91 |
