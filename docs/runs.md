@@ -5849,3 +5849,27 @@ driver, ctle):
 | flow | through the global route, one thread | 331 |
 | driver | three corners | 131 |
 | ctle | three corners | 91 |
+
+## CI run Z28 (2026-12-22)
+
+Z28: `.ci/run` on a clean clone of commit 2531072 (Z27's with the worker test waiting on the
+sentinel), HOME a new empty folder, under `/usr/bin/time -v`, the machine otherwise idle: **exit
+0, SIGNOFF OPEN**: spec 36 of 44 items in 902 s (the eight misses of Z26 and Z27, each on
+signoff/pending: subeye_width at ss, margin, train_threshold, logic_failures, flow_violations,
+flow_setup, flow_hold, ctle_power at ff), faults 5 of 5 in 152 s, pytest 1,101 passed in 129 s;
+values.csv identical to Z27's, line for line (and so Z24's figures). **17 min 53 s of wall,
+6,013.1 CPU-s = 100.2 CPU-minutes** (user 5,917.5, system 95.6): within the budget of 150
+CPU-minutes and 25 minutes of wall on this host, which ran about twice as fast as Z26's (202.0
+CPU-minutes for the same work; each characterisation 134 .. 144 CPU-s against 255 .. 273).
+Each bench's CPU (build/scratch/ci_cpu.py, not committed: the benches' own `cpu_*` figures;
+ngspice's "Total analysis time" for pi, driver, ctle; the logic bench's cases by their wall):
+| bench | points | CPU-s |
+|---|---|---|
+| lane | tt, ss, ff: characterisation 136.8 / 133.5 / 136.5, training 18.6 / 18.0 / 16.8, the transistor run 287.8 / 241.7 / 301.9 | 1,292 |
+| model | tt, ss, ff at wire 1: characterisation 141.6 / 138.8 / 139.7, trainings 152.1 / 150.1 / 148.0, margins 109.6 / 76.6 / 95.5, the account 28.6 / 23.7 / 33.2; at wire 2: 144.3 / 134.2 / 136.8, 41.7 / 36.8 / 41.9, 57.4 / 36.9 / 51.1 | 1,918 |
+| mismatch | 20 seeds, two workers: PI 48.2, the equaliser 1.4 CPU-s a seed | 1,178 |
+| flow | through the global route, one thread | 367 |
+| pi | six points | 337 |
+| driver | three corners | 131 |
+| ctle | three corners | 95 |
+| logic | 13 cases | about 172 |
