@@ -421,9 +421,9 @@ train_pi, pending on ctle v7 (3 codes at ss, Z20), is met on ctle v9 (1 / 2 / 1 
 ## Not characterised
 The receive equaliser's own switching transient when its peaking code changes (the model
 leaves it out); the lane between the corners' own temperatures and supplies, but for runs TH1,
-TH2 and TH3b (tt transistors at 105 C and 0.665 V, and at 0 C and 0.735 V), where the
-characterisation fails at tt with 105 C and 0.665 V (docs/failures.md, "The trained codes off
-their temperature and supply"); supply noise, the analog blocks' layout and any extracted parasitics. The
+TH2 and TH3b (tt transistors at 105 C and 0.665 V, and at 0 C and 0.735 V; the characterisation
+fails at tt with 105 C and 0.665 V: docs/failures.md, "The trained codes off their temperature
+and supply"); supply noise, the analog blocks' layout and any extracted parasitics. The
 model's margins and error rates are estimates, not measurements; a transistor run compares 144
 symbols and proves no low error rate.
 
