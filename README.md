@@ -98,7 +98,7 @@ touch.
 | flow_violations, flow_setup, flow_hold | routing violations, worst setup and hold slack over the kit's slow and fast corners, after the detailed route | 0, >= 0, >= 0 | tt | not run in CI (the detailed route); at the global route setup +12.0 ps (slow), hold +8.8 ps (fast), placement parasitics | | | layout | Z20, F6 |
 
 Bold: the rows met. Every row not met is on `signoff/pending` with its reason and attempts; the
-stretch rows gate nothing. CI run Z28 (docs/runs.md, "CI run Z28 (2026-12-22)") ran `.ci/run` on a clean clone of commit 2531072 with an empty HOME: exit 0, SIGNOFF OPEN, 36 of 44 items (the specification's 35 rows and the project's 9 own bounds; the misses subeye_width at ss, margin, train_threshold, logic_failures, the three rows of the routed layout and ctle_power at ff, each on `signoff/pending`), faults 5 of 5, 1,101 tests passed, its values.csv identical to those of CI runs Z27, Z26, Z25 and Z24 (docs/runs.md, "CI runs Z24 and Z25 (2026-12-22)") on the same circuits and parameter files; the table cites Z24, the run that made them. Against ctle v7 (CI run Z22) train_pi is met at ss (2 codes against 3) and ctle_mismatch_unsplit (0 of 20 seeds against 11).
+stretch rows gate nothing. CI run Z29 (docs/runs.md, "CI run Z29 (2026-12-22)") ran `.ci/run` on a clean clone of commit 1a8e2a9 with an empty HOME: exit 0, SIGNOFF OPEN, 36 of 44 items (the specification's 35 rows and the project's 9 own bounds; the misses subeye_width at ss, margin, train_threshold, logic_failures, the three rows of the routed layout and ctle_power at ff, each on `signoff/pending`), faults 5 of 5, 1,101 tests passed, its values.csv identical to those of CI runs Z28 .. Z24 (docs/runs.md, "CI runs Z24 and Z25 (2026-12-22)") on the same circuits and parameter files; the table cites Z24, the run that made them. Against ctle v7 (CI run Z22) train_pi is met at ss (2 codes against 3) and ctle_mismatch_unsplit (0 of 20 seeds against 11).
 
 ### The receive equaliser, ctle v9
 
@@ -263,7 +263,7 @@ sweeps that CI does not run: the driver bench at every de-emphasis code (`make d
 CORNER=C`) and the lane bench with the WCK wire loads doubled at tt and ss (`make
 lane-wire2x`), and the logic's layout through the kit's stock OpenROAD flow (`make flow`, the
 flow bench; `make flow-plot` draws its picture), and `make margin-account` (the margin's account
-at tt, ss and ff on the committed parameter files). A whole CI run took 100.2 CPU-minutes and 17 min 53 s of wall (Z28, each bench on the one core that signoff hands it), within the budget of 150 CPU-minutes and 25 minutes of wall on this 8-core host; the same work took 202.0 CPU-minutes and 33 min 4 s on a host about half as fast (Z26; Z25 208.5 and 37 min 3 s, Z24 179.0 and 31 min 36 s), over the budget by that host's count, so a 2-core machine of Z26's speed would need over an hour and a half (docs/runs.md, "CI run Z28 (2026-12-22)", "CI run Z26 (2026-12-22)" and "Each bench on the core that signoff hands it (2026-12-22)": each bench's CPU and where the cost is). The faults phase takes 156 s (fault_layout judged on a short own test of the layout's
+at tt, ss and ff on the committed parameter files). A whole CI run took 100.5 CPU-minutes and 17 min 31 s of wall (Z29, each bench on the one core that signoff hands it), within the budget of 150 CPU-minutes and 25 minutes of wall on this 8-core host; the same work took 202.0 CPU-minutes and 33 min 4 s on a host about half as fast (Z26; Z25 208.5 and 37 min 3 s, Z24 179.0 and 31 min 36 s), over the budget by that host's count, so a 2-core machine of Z26's speed would need over an hour and a half (docs/runs.md, "CI run Z29 (2026-12-22)", "CI run Z26 (2026-12-22)" and "Each bench on the core that signoff hands it (2026-12-22)": each bench's CPU and where the cost is). The faults phase takes 156 s (fault_layout judged on a short own test of the layout's
 constraints, `flow/run.py --check-clocks`, not on the flow bench again).
 
 The project needs `signoff`, the machine's sign-off command: it judges every figure against the

@@ -22,9 +22,9 @@ Sources of the figures, as each row names them:
 
 Each figure names the run that made it (`docs/runs.md` records every run's command). The limits
 are the specification's. What is not met is listed at the end, with its reason, as in
-`signoff/pending`. Only `signoff run`'s SIGNOFF PASS is a sign-off; the project's CI run Z28
+`signoff/pending`. Only `signoff run`'s SIGNOFF PASS is a sign-off; the project's CI run Z29
 (2026-12-22, the receive equaliser ctle v9) ended SIGNOFF OPEN, every failing item on the pending
-list (docs/runs.md, "CI run Z28 (2026-12-22)"), with the figures of CI runs Z27 .. Z24 on the
+list (docs/runs.md, "CI run Z29 (2026-12-22)"), with the figures of CI runs Z28 .. Z24 on the
 same circuits and parameter files, so the tables cite Z24 where they changed with ctle v9. Figures
 from benches that the change did not touch cite the earlier runs that made them (Z9, Z13, Z20,
 Z22).
@@ -413,8 +413,8 @@ No out_of_reach record in the locked table covers these rows, so a release check
 subeye_height (58.2 mV at ss) and deemph_off (read into the reference load); train_threshold (1
 code at every corner against the former centre, the noiseless PRBS7's) and logic_failures (9 of
 9) were met until the training was judged on the margin's criterion (2026-12-21). Beside the
-rows: CI's cost is in docs/runs.md, "CI run Z28 (2026-12-22)" and "CI run Z26 (2026-12-22)", with
-each bench's CPU: 100.2 CPU-minutes and 17 min 53 s of wall (Z28), within the budget of 150
+rows: CI's cost is in docs/runs.md, "CI run Z29 (2026-12-22)" and "CI run Z26 (2026-12-22)", with
+each bench's CPU: 100.5 CPU-minutes and 17 min 31 s of wall (Z29; Z28 100.2), within the budget of 150
 CPU-minutes and 25 minutes, and 202.0 and 33 min 4 s (Z26) on a host about half as fast, over it.
 train_pi, pending on ctle v7 (3 codes at ss, Z20), is met on ctle v9 (1 / 2 / 1 codes, Z24).
 
@@ -432,7 +432,7 @@ symbols and proves no low error rate.
 |---|---|---|
 | TH0, TH1, TH2, TH3, TH3b | the lane bench at tt and ss on commit 19fa665 (TH0); TH0 tt's codes at tt with 105 C and 0.665 V (TH1) and 0 C and 0.735 V (TH2) through a private configuration (`benches/lane.py --codes FILE`); the bench's own training at 105 C and 0.665 V (TH3, failed in the characterisation) and with a scratch timing of its kick part (TH3b) (docs/runs.md, "The trained codes off their temperature and supply, and the line after a rest (2026-12-22)") | 2026-12-22 |
 | RS0, RS1 | the lane at ss on TH0 ss's codes with the equaliser's main sink gate started at its value with data (RS0) and after a long rest at level 0 (RS1), by a scratch wrapper of benches/lane.py (docs/runs.md, "The trained codes off their temperature and supply, and the line after a rest (2026-12-22)") | 2026-12-22 |
-| Z28, Z27 | the `.ci/run` on a clean clone with an empty HOME after the documents of the trained codes' and the level loop's conditions; Z27 with one test that raced a worker's reaper, Z28 with it mended (docs/runs.md, "CI run Z27 (2026-12-22)", "CI run Z28 (2026-12-22)") | 2026-12-22 |
+| Z29, Z28, Z27 | the `.ci/run` on a clean clone with an empty HOME after the documents of the trained codes' and the level loop's conditions; Z27 with one test that raced a worker's reaper, Z28 with it mended, Z29 after the review's wording mends (docs/runs.md, "CI run Z27 (2026-12-22)", "CI run Z28 (2026-12-22)", "CI run Z29 (2026-12-22)") | 2026-12-22 |
 | Z26 | the `.ci/run` on a clean clone with an empty HOME after the lane and model benches took `--jobs 1` (docs/runs.md, "CI run Z26 (2026-12-22)") | 2026-12-22 |
 | Z24, Z25 | the `.ci/run` on ctle v9 on a clean clone with an empty HOME: `signoff run signoff/ebb_quad.toml` whole, the five faults, pytest; Z25 after the pending list's train_pi row was removed (docs/runs.md, "CI runs Z24 and Z25 (2026-12-22)") | 2026-12-22 |
 | Z22 | the `.ci/run` at the end of an earlier change on a clean clone with an empty HOME: `signoff run signoff/ebb_quad.toml` whole, the five faults, pytest (docs/runs.md, "CI run Z22 (2026-12-21)") | 2026-12-21 |

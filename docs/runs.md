@@ -5873,3 +5873,23 @@ ngspice's "Total analysis time" for pi, driver, ctle; the logic bench's cases by
 | driver | three corners | 131 |
 | ctle | three corners | 95 |
 | logic | 13 cases | about 172 |
+
+## CI run Z29 (2026-12-22)
+
+Z29: `.ci/run` on a clean clone of commit 1a8e2a9 (Z28's with two wording mends of the datasheet
+and the pending list), HOME a new empty folder, under `/usr/bin/time -v`, the machine otherwise
+idle: **exit 0, SIGNOFF OPEN**: spec 36 of 44 items in 896 s (the eight misses of Z28, each on
+signoff/pending), faults 5 of 5 in 127 s, pytest 1,101 passed in 146 s; values.csv identical to
+Z28's, line for line. **17 min 31 s of wall, 6,032.4 CPU-s = 100.5 CPU-minutes** (user 5,937.3,
+system 95.1): within the budget of 150 CPU-minutes and 25 minutes on this host. Each bench's CPU
+(build/scratch/ci_cpu.py, as Z28's):
+| bench | points | CPU-s |
+|---|---|---|
+| lane | tt, ss, ff: characterisation 150.7 / 146.5 / 147.1, training 16.7 / 16.2 / 15.7, the transistor run 293.8 / 270.1 / 326.6 | 1,383 |
+| model | tt, ss, ff at wire 1: characterisation 145.8 / 143.4 / 148.4, trainings 161.2 / 161.8 / 156.3, margins 106.9 / 76.4 / 93.3, the account 26.6 / 22.9 / 28.9; at wire 2: 146.4 / 127.5 / 125.9, 43.1 / 34.3 / 38.0, 65.5 / 34.5 / 47.9 | 1,935 |
+| mismatch | 20 seeds, two workers: PI 48.4, the equaliser 1.1 CPU-s a seed | 1,143 |
+| pi | six points | 399 |
+| flow | through the global route, one thread | 326 |
+| driver | three corners | 123 |
+| ctle | three corners | 88 |
+| logic | 13 cases | about 163 |
